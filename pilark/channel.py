@@ -1,0 +1,556 @@
+"""Pilark channel: host board trace plus module edge connector, as an RLGC line.
+
+The channel is one single-ended 50 ohm line per side (the differential channel
+is two equal, uncoupled lines: 100 ohm differential). Per metre it has
+
+    series   Z(f) = R(f) + j*2*pi*f*L,   R(f) = R_DC + R_SKIN*sqrt(f)*(1 + 1j)
+    shunt    Y(f) = G(f) + j*2*pi*f*C(f), G(f) = 2*pi*f*C(f)*tan_delta(f)
+
+The complex skin term is causal (its imaginary part is the internal inductance).
+The dielectric is the wideband Debye (Djordjevic-Sarkar) form
+
+    C_cplx(f) = C_INF + DS_DELTA_C * ln((DS_F_HIGH + j f)/(DS_F_LOW + j f)) / ln(DS_F_HIGH/DS_F_LOW)
+    C(f) = Re C_cplx(f),   G(f) = -2*pi*f * Im C_cplx(f)
+
+whose loss tangent is flat (TAN_DELTA, exact at F_REF) across the band, so that
+the model is causal too and a causal SPICE ladder can follow it. L and C(F_REF)
+give 50 ohm and DELAY_PER_M at F_REF. The line length LENGTH sets |S21| at the
+8 GHz Nyquist frequency, between 50 ohm ports and without pads, to 10.2 dB.
+
+The SPICE form (write_spice) is a ladder of identical pi sections built only of
+R, L and C elements. Each section has a series R_DC part, the external
+inductance, and parallel R-L skin branches in series (R rising about as sqrt(f)),
+and a shunt C with series R-C dielectric branches (G rising about as f). The
+branch values are a weighted linear least-squares fit (fixed poles, non-negative
+branch values) to the continuous Z(f) and Y(f); the fit and ladder errors are
+written into the generated file's header. The channel does not move with the
+process corners. The 150 fF pad and ESD capacitance at each end is not in the
+SPICE subcircuits (the benches add it); pulse_response can include it.
+
+Command line:
+    python -m pilark.channel --spice OUT.sp      write the ngspice include
+    python -m pilark.channel --plot OUT.png      |S21| of the model and of the ladder (ngspice .ac)
+"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+
+import numpy as np
+import skrf
+from scipy.optimize import brentq, lsq_linear
+
+# --- line parameters (per metre) ------------------------------------------------
+Z0 = 50.0                  # ohm, single-ended characteristic impedance at F_REF
+DELAY_PER_M = 6.5e-9       # s/m at F_REF (effective permittivity about 3.8, FR4-like)
+TAN_DELTA = 0.016          # dielectric loss tangent (flat over the band)
+F_REF = 1e9                # Hz, where Z0, DELAY_PER_M and TAN_DELTA hold exactly
+DS_F_LOW = 1e6             # Hz, low corner of the wideband Debye dielectric
+DS_F_HIGH = 1e12           # Hz, high corner of the wideband Debye dielectric
+R_DC = 3.5                 # ohm/m, about a 0.15 mm x 35 um copper trace plus its return
+R_SKIN = 2.0e-3            # ohm/(m sqrt(Hz)): 63 ohm/m at 1 GHz, 179 ohm/m at 8 GHz
+L_EXT = Z0 * DELAY_PER_M   # H/m, external inductance
+C_REF = DELAY_PER_M / Z0   # F/m, capacitance at F_REF
+
+F_NYQUIST = 8e9            # Hz
+TARGET_LOSS_DB = 10.2      # |S21| at F_NYQUIST, 50 ohm ports, pads excluded
+# From length_for_loss(TARGET_LOSS_DB), rounded to 0.1 mm (10.20 dB at 8 GHz).
+LENGTH = 0.2644            # m
+PAD_C = 150e-15            # F, pad and ESD capacitance at each end (not in the SPICE channel)
+
+# --- SPICE ladder ------------------------------------------------------------------
+SECTION_DELAY = 1.5e-12    # s, largest delay of one ladder section (UI is 62.5 ps)
+SKIN_POLES = np.geomspace(3e7, 1e11, 6)   # Hz, corners of the parallel R-L skin branches
+DIEL_POLES = np.geomspace(3e7, 1e11, 6)   # Hz, corners of the series R-C dielectric branches
+FIT_F_MIN = 1e6            # Hz, fit grid: log-spaced up to 1 GHz, linear above
+FIT_F_MAX = 48e9           # Hz
+FIT_WEIGHT_FLOOR = 0.02    # the fit weights each frequency by max(|S21|, this)
+
+
+def _freq_array(f, allow_dc=False):
+    """f (Hz, scalar or array) as a 1-D float array; raise on non-finite or negative values."""
+    arr = np.atleast_1d(np.asarray(f, dtype=float))
+    if arr.ndim != 1 or arr.size == 0:
+        raise ValueError("frequency must be a non-empty scalar or 1-D array")
+    if not np.all(np.isfinite(arr)):
+        raise ValueError("frequency must be finite")
+    if np.any(arr < 0) or (not allow_dc and np.any(arr == 0)):
+        raise ValueError("frequency must be > 0 Hz" + (" or 0" if allow_dc else ""))
+    return arr
+
+
+def _positive(value, name):
+    v = float(value)
+    if not math.isfinite(v) or v <= 0:
+        raise ValueError(f"{name} must be a positive finite number, got {value!r}")
+    return v
+
+
+def _ds_kernel(f):
+    """Normalised wideband Debye kernel: 1 at DC, 0 far above DS_F_HIGH."""
+    return np.log((DS_F_HIGH + 1j * f) / (DS_F_LOW + 1j * f)) / np.log(DS_F_HIGH / DS_F_LOW)
+
+
+_K_REF = _ds_kernel(F_REF)
+DS_DELTA_C = TAN_DELTA * C_REF / (-_K_REF.imag)     # F/m, dielectric dispersion step
+C_INF = C_REF - DS_DELTA_C * _K_REF.real            # F/m, capacitance far above DS_F_HIGH
+
+
+def complex_capacitance(f):
+    """Complex capacitance per metre of the wideband Debye dielectric (F/m)."""
+    f = _freq_array(f, allow_dc=True)
+    return C_INF + DS_DELTA_C * _ds_kernel(f)
+
+
+def rlgc(f):
+    """Per-metre R (complex, ohm/m), L (H/m), G (S/m), C (F/m) arrays at frequencies f > 0."""
+    f = _freq_array(f)
+    r = R_DC + R_SKIN * np.sqrt(f) * (1 + 1j)
+    l = np.full_like(f, L_EXT)
+    c_cplx = complex_capacitance(f)
+    c = c_cplx.real
+    g = -2 * np.pi * f * c_cplx.imag
+    return r, l, g, c
+
+
+def loss_tangent(f):
+    """tan_delta(f) = G / (2*pi*f*C) of the dielectric."""
+    _, _, g, c = rlgc(f)
+    return g / (2 * np.pi * _freq_array(f) * c)
+
+
+def series_impedance(f):
+    """Z(f) = R(f) + j*2*pi*f*L per metre."""
+    r, l, _, _ = rlgc(f)
+    return r + 2j * np.pi * _freq_array(f) * l
+
+
+def shunt_admittance(f):
+    """Y(f) = G(f) + j*2*pi*f*C(f) per metre."""
+    _, _, g, c = rlgc(f)
+    return g + 2j * np.pi * _freq_array(f) * c
+
+
+def _check_length(length):
+    return _positive(length, "channel length (m)")
+
+
+def _media(f):
+    if isinstance(f, skrf.Frequency):
+        freq = f
+        fa = _freq_array(freq.f)
+    else:
+        fa = _freq_array(f)
+        freq = skrf.Frequency.from_f(fa, unit="Hz")
+    r, l, g, c = rlgc(fa)
+    return skrf.media.DistributedCircuit(freq, z0_port=Z0, R=r, L=l, G=g, C=c)
+
+
+def channel_network(freq, length=LENGTH):
+    """Two-port Network (50 ohm ports) of one single-ended line, pads excluded.
+
+    freq is an skrf.Frequency or frequencies in Hz (all > 0).
+    """
+    length = _check_length(length)
+    return _media(freq).line(length, unit="m", name="pilark_channel")
+
+
+def insertion_loss_db(f, length=LENGTH):
+    """-20*log10|S21| (dB) of the line between 50 ohm ports, pads excluded."""
+    s21 = channel_network(f, length).s[:, 1, 0]
+    loss = -20 * np.log10(np.abs(s21))
+    return loss if np.ndim(f) else float(loss[0])
+
+
+def length_for_loss(loss_db=TARGET_LOSS_DB, f=F_NYQUIST):
+    """Line length (m) whose loss at f is loss_db, pads excluded."""
+    loss_db = _positive(loss_db, "loss_db")
+    f = float(_freq_array(f)[0])
+    return brentq(lambda x: insertion_loss_db(f, x) - loss_db, 1e-3, 10.0, xtol=1e-7)
+
+
+def end_to_end_transfer(f, pads_f=PAD_C, r_source=Z0, r_load=Z0, with_pads=True,
+                        length=LENGTH):
+    """V_load / E_source at frequencies f >= 0 (Hz).
+
+    E_source is the EMF of a source with internal resistance r_source; r_load
+    terminates the far end. With with_pads, a shunt pads_f sits at each end of
+    the line. A matched channel of no loss gives 1/2.
+    """
+    f = _freq_array(f, allow_dc=True)
+    length = _check_length(length)
+    r_source = _positive(r_source, "r_source")
+    r_load = _positive(r_load, "r_load")
+    if with_pads:
+        pads_f = float(pads_f)
+        if not math.isfinite(pads_f) or pads_f < 0:
+            raise ValueError(f"pads_f must be >= 0, got {pads_f!r}")
+    h = np.empty(f.size, dtype=complex)
+    dc = f == 0
+    # At DC the line is its series resistance and the pads are open.
+    h[dc] = r_load / (r_source + R_DC * length + r_load)
+    if np.any(~dc):
+        media = _media(f[~dc])
+        ntwk = media.line(length, unit="m")
+        if with_pads:
+            pad = media.shunt_capacitor(pads_f)
+            ntwk = pad ** ntwk ** pad
+        ntwk.renormalize(np.array([r_source, r_load], dtype=float))
+        h[~dc] = ntwk.s[:, 1, 0] * math.sqrt(r_load / r_source) / 2
+    if not np.all(np.isfinite(h)):
+        raise FloatingPointError("end-to-end transfer is not finite")
+    return h
+
+
+def pulse_spectrum(f, ui, t_edge):
+    """Spectrum of a unit pulse that ramps 0->1 over [0, t_edge] and 1->0 over [ui, ui + t_edge]."""
+    f = np.asarray(f, dtype=float)
+    box = ui * np.sinc(f * ui) * np.exp(-1j * np.pi * f * ui)
+    ramp = np.sinc(f * t_edge) * np.exp(-1j * np.pi * f * t_edge)
+    return box * ramp
+
+
+def pulse_response(ui=62.5e-12, dt=0.25e-12, pads_f=PAD_C, r_source=Z0, r_load=Z0,
+                   with_pads=True, t_edge=0.0, t_span=16e-9, length=LENGTH):
+    """Single-ended response (t, h) of the channel to a 1-UI pulse of unit source EMF.
+
+    Amplitude convention: the source EMF steps from 0 to 1 V (linear edges of
+    t_edge, the rise starting at t = 0, the fall at t = ui) behind r_source;
+    h is the voltage across r_load. A matched lossless channel would give a
+    pulse of height 1/2. The response is the inverse FFT of end_to_end_transfer
+    times the pulse spectrum on a uniform grid from DC (df = 1/t_span, no window).
+    """
+    ui = _positive(ui, "ui")
+    dt = _positive(dt, "dt")
+    t_span = _positive(t_span, "t_span")
+    t_edge = float(t_edge)
+    if not math.isfinite(t_edge) or t_edge < 0 or t_edge >= ui:
+        raise ValueError(f"t_edge must be in [0, ui), got {t_edge!r}")
+    if dt > ui / 8:
+        raise ValueError(f"dt = {dt:g} s is too coarse for ui = {ui:g} s (need dt <= ui/8)")
+    n = int(round(t_span / dt))
+    n += n % 2
+    if n < 64:
+        raise ValueError("t_span / dt gives fewer than 64 points")
+    f = np.fft.rfftfreq(n, dt)
+    spectrum = end_to_end_transfer(f, pads_f, r_source, r_load, with_pads, length)
+    h = np.fft.irfft(spectrum * pulse_spectrum(f, ui, t_edge), n) / dt
+    return np.arange(n) * dt, h
+
+
+# --- SPICE ladder --------------------------------------------------------------------
+
+def _branch_basis(f, poles):
+    """Columns j*w (for L or C) and the first-order high-pass j(f/p)/(1 + j f/p) of each pole."""
+    x = 1j * f[:, None] / np.asarray(poles)[None, :]
+    return np.hstack([2j * np.pi * f[:, None], x / (1 + x)])
+
+
+def _fit_grid():
+    return np.concatenate([np.geomspace(FIT_F_MIN, 1e9, 61)[:-1],
+                           np.linspace(1e9, FIT_F_MAX, 491)])
+
+
+@dataclass(frozen=True)
+class LadderFit:
+    """Per-metre values of the fitted ladder and its section count.
+
+    Series per metre: R_DC + j w l_series + sum_k skin_r[k] * j w tau / (1 + j w tau),
+    tau = skin_tau[k] (a parallel R-L branch: R = skin_r, L = skin_r * tau).
+    Shunt per metre: j w c_inf + sum_k diel_g[k] * j w tau / (1 + j w tau),
+    tau = diel_tau[k] (a series R-C branch: R = 1/diel_g, C = diel_g * tau).
+    """
+    length: float
+    n_sections: int
+    l_series: float
+    skin_r: np.ndarray
+    skin_tau: np.ndarray
+    c_inf: float
+    diel_g: np.ndarray
+    diel_tau: np.ndarray
+
+    def series_impedance(self, f):
+        f = _freq_array(f)
+        x = 2j * np.pi * f[:, None] * self.skin_tau[None, :]
+        return R_DC + 2j * np.pi * f * self.l_series + (self.skin_r * x / (1 + x)).sum(axis=1)
+
+    def shunt_admittance(self, f):
+        f = _freq_array(f)
+        x = 2j * np.pi * f[:, None] * self.diel_tau[None, :]
+        return 2j * np.pi * f * self.c_inf + (self.diel_g * x / (1 + x)).sum(axis=1)
+
+    def s21(self, f, z_ref=Z0):
+        """S21 of the discrete pi-section ladder between z_ref ports (closed form)."""
+        z = self.series_impedance(f) * self.length / self.n_sections
+        y = self.shunt_admittance(f) * self.length / self.n_sections
+        theta = np.arccosh(1 + z * y / 2)
+        theta = np.where(theta.real < 0, -theta, theta) * self.n_sections
+        zc = np.sqrt(z / (y * (1 + z * y / 4)))
+        e = np.exp(-theta)
+        return 2 * e / ((1 + e * e) + (zc / z_ref + z_ref / zc) * (1 - e * e) / 2)
+
+
+def _fit_branches(target, poles, scale, weight, free_first):
+    """Weighted least squares: target ~ basis @ x, x >= 0 except x[0] when free_first."""
+    a = _branch_basis(_fit_grid(), poles) * (scale * weight)[:, None]
+    b = target * scale * weight
+    lower = np.zeros(len(poles) + 1)
+    if free_first:
+        lower[0] = -np.inf
+    sol = lsq_linear(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]),
+                     bounds=(lower, np.inf))
+    if not sol.success:
+        raise RuntimeError(f"ladder fit failed: {sol.message}")
+    return sol.x
+
+
+def fit_ladder(length=LENGTH, section_delay=SECTION_DELAY):
+    """Fit the ladder's branch values to the continuous model and choose its section count.
+
+    Both fits minimise the error of the line's propagation exponent (gamma * length,
+    in nepers and radians), weighted at each frequency by max(|S21|, 0.02): the
+    skin branches fit R_SKIN*sqrt(f)*(1+1j) (plus a correction of L), the
+    dielectric branches fit Y(f).
+    """
+    length = _check_length(length)
+    section_delay = _positive(section_delay, "section_delay")
+    f = _fit_grid()
+    weight = np.maximum(np.abs(channel_network(f, length).s[:, 1, 0]), FIT_WEIGHT_FLOOR)
+    xs = _fit_branches(R_SKIN * np.sqrt(f) * (1 + 1j), SKIN_POLES, length / (2 * Z0), weight, True)
+    xd = _fit_branches(shunt_admittance(f), DIEL_POLES, length * Z0 / 2, weight, False)
+    n_sections = max(1, math.ceil(length * DELAY_PER_M / section_delay))
+    return LadderFit(length=length, n_sections=n_sections, l_series=L_EXT + xs[0],
+                     skin_r=xs[1:], skin_tau=1 / (2 * np.pi * SKIN_POLES),
+                     c_inf=xd[0], diel_g=xd[1:], diel_tau=1 / (2 * np.pi * DIEL_POLES))
+
+
+def ladder_errors(fit):
+    """Errors of the fit and of the discrete ladder against the continuous model.
+
+    Per-metre relative errors of R = Re Z, G = Re Y and C = Im Y / w from 100 MHz
+    to 32 GHz, and the ladder's |S21| (dB) and phase (rad) errors between 50 ohm
+    ports from 10 MHz up to 16 GHz and up to 32 GHz.
+    """
+    fb = np.geomspace(1e8, 32e9, 400)
+    zm, ym = series_impedance(fb), shunt_admittance(fb)
+    zf, yf = fit.series_impedance(fb), fit.shunt_admittance(fb)
+    w = 2 * np.pi * fb
+    fl = np.linspace(10e6, 32e9, 3200)
+    ratio = fit.s21(fl) / channel_network(fl, fit.length).s[:, 1, 0]
+    db = 20 * np.log10(np.abs(ratio))
+    ph = np.unwrap(np.angle(ratio))
+    low = fl <= 16e9
+    return {
+        "r_rel": float(np.max(np.abs(zf.real / zm.real - 1))),
+        "g_rel": float(np.max(np.abs(yf.real / ym.real - 1))),
+        "c_rel": float(np.max(np.abs(yf.imag / ym.imag - 1))),
+        "db_16g": float(np.max(np.abs(db[low]))),
+        "db_32g": float(np.max(np.abs(db))),
+        "ph_16g": float(np.max(np.abs(ph[low]))),
+        "ph_32g": float(np.max(np.abs(ph))),
+        "db_8g": float(np.interp(8e9, fl, db)),
+    }
+
+
+def _g(x):
+    return f"{x:.6g}"
+
+
+def write_spice(path, length=LENGTH, section_delay=SECTION_DELAY):
+    """Write the ngspice include with `.subckt channel_se in out` and `.subckt channel inp inn outp outn`.
+
+    Returns the LadderFit used.
+    """
+    fit = fit_ladder(length, section_delay)
+    err = ladder_errors(fit)
+    n = fit.n_sections
+    d = fit.length / n
+    lines = [
+        "* Generated by pilark.channel; do not edit: regenerate with",
+        f"*   python -m pilark.channel --spice {os.path.basename(str(path))}",
+        "* Pilark channel: host board trace plus module edge connector, one 50 ohm line a side,",
+        "* RLGC with skin (parallel R-L branches) and wideband Debye dielectric (series R-C branches).",
+        f"* length {fit.length:.4f} m, {n} pi sections of {d * 1e3:.4f} mm"
+        f" ({fit.length * DELAY_PER_M / n * 1e12:.3f} ps each), R, L, C elements only.",
+        f"* model: R_DC {R_DC} ohm/m, R_SKIN {R_SKIN} ohm/(m sqrt(Hz)), L {L_EXT * 1e9:.1f} nH/m,"
+        f" C {C_REF * 1e12:.1f} pF/m and tan_delta {TAN_DELTA} at {F_REF / 1e9:g} GHz",
+        f"*   (Debye corners {DS_F_LOW:g} Hz and {DS_F_HIGH:g} Hz); |S21| at 8 GHz"
+        f" {insertion_loss_db(F_NYQUIST, fit.length):.3f} dB, 50 ohm ports, no pads.",
+        "* fit: weighted linear least squares of the branch values (fixed poles) to the model.",
+        f"* fit error 100 MHz to 32 GHz (per metre): R {err['r_rel'] * 100:.2f} %,"
+        f" G {err['g_rel'] * 100:.2f} %, C {err['c_rel'] * 100:.3f} % (largest relative error).",
+        f"* ladder |S21| error vs model, 10 MHz to 16 GHz: {err['db_16g']:.3f} dB,"
+        f" {err['ph_16g']:.3f} rad; to 32 GHz: {err['db_32g']:.3f} dB, {err['ph_32g']:.3f} rad;"
+        f" at 8 GHz {err['db_8g']:+.3f} dB.",
+        "* The 150 fF pad and ESD capacitance at each end is not included. No corner parameters.",
+        "",
+        ".subckt channel_se in out",
+    ]
+    r0, l0, c0 = R_DC * d, fit.l_series * d, fit.c_inf * d
+    skin = [(r * d, r * d * tau) for r, tau in zip(fit.skin_r, fit.skin_tau) if r > 0]
+    diel = [(g * d, tau) for g, tau in zip(fit.diel_g, fit.diel_tau) if g > 0]
+
+    def node(i):
+        return "in" if i == 0 else ("out" if i == n else f"s{i}")
+
+    def shunt(i, share):
+        nd = node(i)
+        out = [f"C{i} {nd} 0 {_g(c0 * share)}"]
+        for k, (g, tau) in enumerate(diel):
+            out.append(f"Rd{i}_{k} {nd} d{i}_{k} {_g(1 / (g * share))}")
+            out.append(f"Cd{i}_{k} d{i}_{k} 0 {_g(g * share * tau)}")
+        return out
+
+    for i in range(n + 1):
+        lines += shunt(i, 0.5 if i in (0, n) else 1.0)
+        if i == n:
+            break
+        a, b = node(i), node(i + 1)
+        chain = [f"r{i}"] + [f"l{i}_{k}" for k in range(len(skin))]
+        lines.append(f"R{i} {a} {chain[0]} {_g(r0)}")
+        prev = chain[0]
+        nxt = chain[1] if skin else b
+        lines.append(f"L{i} {prev} {nxt} {_g(l0)}")
+        for k, (r, l) in enumerate(skin):
+            p = chain[k + 1]
+            q = chain[k + 2] if k + 2 < len(chain) else b
+            lines.append(f"Rs{i}_{k} {p} {q} {_g(r)}")
+            lines.append(f"Ls{i}_{k} {p} {q} {_g(l)}")
+    lines += [
+        ".ends channel_se",
+        "",
+        "* Differential channel: two equal uncoupled lines (100 ohm differential).",
+        ".subckt channel inp inn outp outn",
+        "Xp inp outp channel_se",
+        "Xn inn outn channel_se",
+        ".ends channel",
+        "",
+    ]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines))
+    return fit
+
+
+# --- ngspice -------------------------------------------------------------------------
+
+def run_ngspice(deck_text, folder, name="deck"):
+    """Run ngspice in batch mode on deck_text inside folder (one thread); return its output.
+
+    Writes folder/.spiceinit with `set num_threads=1`. Raises RuntimeError when
+    ngspice is missing, exits non-zero, or reports an error.
+    """
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise RuntimeError("ngspice not found on PATH")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\n")
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as fh:
+        fh.write(deck_text)
+    proc = subprocess.run([exe, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    bad = [ln for ln in log.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {name}.sp (exit {proc.returncode}):\n"
+                           + "\n".join((bad or log.splitlines())[-20:]))
+    return log
+
+
+def read_wrdata(path, n_columns):
+    """Read an ngspice wrdata file as an (n, n_columns) array; raise if missing or malformed."""
+    if not os.path.exists(path):
+        raise RuntimeError(f"ngspice wrote no data file {os.path.basename(path)}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != n_columns or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"ngspice data file {os.path.basename(path)} is malformed"
+                           f" (shape {data.shape})")
+    return data
+
+
+def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points_per_decade=20, folder=None):
+    """(f, S21) of `channel_se` from `netlist`, simulated by ngspice .ac between 50 ohm ports."""
+    netlist = os.path.abspath(netlist)
+    if not os.path.exists(netlist):
+        raise FileNotFoundError(netlist)
+    deck = "\n".join([
+        "pilark channel ac between 50 ohm ports",
+        f'.include "{netlist}"',
+        "Vsrc src 0 dc 0 ac 1",
+        f"Rsrc src in {Z0:g}",
+        "Xch in out channel_se",
+        f"Rload out 0 {Z0:g}",
+        f".ac dec {int(points_per_decade)} {f_start:g} {f_stop:g}",
+        ".control",
+        "run",
+        "wrdata ac_out.txt v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    with tempfile.TemporaryDirectory(prefix="pilark-ch-") as tmp:
+        work = folder or tmp
+        run_ngspice(deck, work, "channel_ac")
+        data = read_wrdata(os.path.join(work, "ac_out.txt"), 3)
+    f = data[:, 0]
+    if abs(f[0] / f_start - 1) > 1e-6 or abs(f[-1] / f_stop - 1) > 1e-3:
+        raise RuntimeError(f"ngspice .ac covered {f[0]:g}..{f[-1]:g} Hz, not {f_start:g}..{f_stop:g}")
+    return f, 2 * (data[:, 1] + 1j * data[:, 2])   # S21 = 2 V(out) / EMF with 50 ohm ports
+
+
+def plot_loss(png):
+    """Plot |S21| of the model and of the SPICE ladder (ngspice .ac), marking 8 GHz."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with tempfile.TemporaryDirectory(prefix="pilark-ch-") as tmp:
+        netlist = os.path.join(tmp, "channel.sp")
+        write_spice(netlist)
+        f_sp, s21_sp = ladder_ac_s21(netlist, folder=tmp)
+    f = np.geomspace(10e6, 32e9, 600)
+    model_db = -insertion_loss_db(f)
+    loss8 = insertion_loss_db(F_NYQUIST)
+    sp8 = -20 * np.log10(np.abs(np.interp(F_NYQUIST, f_sp, np.abs(s21_sp))))
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    ax.plot(f / 1e9, model_db, "-", color="tab:blue", lw=1.6, label="RLGC model (scikit-rf)")
+    ax.plot(f_sp / 1e9, 20 * np.log10(np.abs(s21_sp)), "o", ms=3, color="tab:orange",
+            label="SPICE ladder (ngspice .ac)")
+    ax.axvline(F_NYQUIST / 1e9, color="grey", ls="--", lw=1)
+    ax.annotate(f"8 GHz: model {loss8:.2f} dB, ladder {sp8:.2f} dB", xy=(F_NYQUIST / 1e9, -loss8),
+                xytext=(9.5, -loss8 + 4), arrowprops=dict(arrowstyle="->", color="grey"))
+    ax.set_xscale("log")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|S21| (dB)")
+    ax.set_title(f"Pilark channel, {LENGTH * 100:.2f} cm, 50 ohm ports, pads excluded")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png, dpi=100)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pilark.channel", description=__doc__.split("\n")[0])
+    parser.add_argument("--spice", metavar="OUT.sp", help="write the ngspice ladder include")
+    parser.add_argument("--plot", metavar="OUT.png", help="plot |S21| of model and ladder")
+    args = parser.parse_args(argv)
+    if not (args.spice or args.plot):
+        parser.error("give --spice and/or --plot")
+    if args.spice:
+        fit = write_spice(args.spice)
+        print(f"wrote {args.spice}: {fit.n_sections} sections, length {fit.length:.4f} m")
+    if args.plot:
+        plot_loss(args.plot)
+        print(f"wrote {args.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+# Pilark: electrical conventions between blocks
+
+These are the levels and loads that every block is designed to, so that each block can be
+designed and benched on its own and still fit the lane. Figures are at the typical corner
+(tt, 0.7 V, 25 C) unless said otherwise; the blocks must keep working at ss (0.665 V, 85 C) and
+ff (0.735 V, 0 C).
+
+## Supplies, bias and devices
+- One supply `vdd` (0.7 V nominal) and `vss`. Every block ends its port list with `vdd vss`.
+- `vbn`: the NMOS tail bias, made by `bias` from the bench's reference current. Its design
+  point: about 10 uA per fin in an nmos_lvt whose drain sits 0.1 V or more above `vss`
+  (vbn is about 0.42 V at tt). Every tail current in the design is a number of such fins, so
+  currents track across corners. A DAC bit is a binary-weighted group of tail fins (gate `vbn`)
+  in series with a switch of the same fin count (gate = the CMOS bit), switch next to `vss`.
+- `vcm`: the termination's common mode, also made by `bias` (`bias iref vbn vcm vdd vss`).
+- Devices: LVT (`nmos_lvt`, `pmos_lvt`) everywhere in the speed path, l = 21n. Each device
+  carries its junction areas `asej adej psej pdej` from its fin count by the rule of
+  `pilark/sizing.py` (`python -m pilark.sizing --junction N` prints the string). Each local net
+  carries `{cwire}` to `vss`; every on-chip resistor is written `{R*rscale}` and every on-chip
+  capacitor `{C*cscale}`.
+
+## Signals
+- Data path (CTLE out, summer out): CML, common mode 0.55 V to 0.62 V, linear swing up to about
+  +-0.15 V per side. The sampler's input pair needs a common mode of at least 0.52 V at tt.
+- Sampler and latch CML outputs (`cml_sampler` outp/outn, the mux inputs, the FIR inputs of the
+  next slice): high about vdd, low about vdd - 0.33 V when latched (0.3 V or more differential).
+- Clocks: full swing. The bench phases are 0 to vdd square waves, 4 GHz, 15 ps edges, through
+  50 ohm; `clkbuf` turns one phase pair into complementary full-swing clocks (outp = inp's
+  polarity) that drive the clock switches of the samplers, latches and mux. A CML block's clock
+  switch is an nmos_lvt in triode when on (gate at vdd) and off with its gate at vss.
+- DAC bits and `cal`: static CMOS levels (0 or vdd), bit 0 the LSB. In the lane the bits are tied
+  to `vdd` or `vss`.
+
+## Clock phases and slices
+Phase k of 8 is the 4 GHz clock delayed by k x 31.25 ps. The data clock of slice s is
+(phase 2s, phase 2s+4); its edge clock is (phase 2s-1, phase 2s+3) (mod 8). A sampler tracks while
+its `clkp` is low and latches (holds its decision) while `clkp` is high, so slice s decides at
+the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s.
+
+## Loads (what the next stage presents)
+- `summer` output: five `cml_sampler` inputs (each an nmos_lvt pair of 16 fins per side) plus
+  wire.
+- `cml_sampler` output: its `cml2cmos` input, the three FIR pairs of the next slice's five
+  samplers where it is a data sampler (4 fins per device each), and one `iir_mux` input pair.
+- `clkbuf` output (data clock): five samplers' clock switches (24 + 24 fins per sampler, plus
+  the FIR and threshold clock switches), five `cml2cmos` clocks and the mux's window switches.
