@@ -39,11 +39,11 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import skrf
-from scipy.optimize import brentq, lsq_linear
+from scipy.optimize import brentq, lsq_linear, minimize_scalar
 
 # --- line parameters (per metre) ------------------------------------------------
 Z0 = 50.0                  # ohm, single-ended characteristic impedance at F_REF
@@ -273,6 +273,7 @@ class LadderFit:
     c_inf: float
     diel_g: np.ndarray
     diel_tau: np.ndarray
+    delay_trim: float = 1.0   # factor already applied to l_series and c_inf
 
     def series_impedance(self, f):
         f = _freq_array(f)
@@ -315,7 +316,8 @@ def fit_ladder(length=LENGTH, section_delay=SECTION_DELAY):
     Both fits minimise the error of the line's propagation exponent (gamma * length,
     in nepers and radians), weighted at each frequency by max(|S21|, 0.02): the
     skin branches fit R_SKIN*sqrt(f)*(1+1j) (plus a correction of L), the
-    dielectric branches fit Y(f).
+    dielectric branches fit Y(f). The series L and C_inf are then trimmed by
+    one common factor against the excess delay of the lumped sections.
     """
     length = _check_length(length)
     section_delay = _positive(section_delay, "section_delay")
@@ -324,9 +326,31 @@ def fit_ladder(length=LENGTH, section_delay=SECTION_DELAY):
     xs = _fit_branches(R_SKIN * np.sqrt(f) * (1 + 1j), SKIN_POLES, length / (2 * Z0), weight, True)
     xd = _fit_branches(shunt_admittance(f), DIEL_POLES, length * Z0 / 2, weight, False)
     n_sections = max(1, math.ceil(length * DELAY_PER_M / section_delay))
-    return LadderFit(length=length, n_sections=n_sections, l_series=L_EXT + xs[0],
-                     skin_r=xs[1:], skin_tau=1 / (2 * np.pi * SKIN_POLES),
-                     c_inf=xd[0], diel_g=xd[1:], diel_tau=1 / (2 * np.pi * DIEL_POLES))
+    fit = LadderFit(length=length, n_sections=n_sections, l_series=L_EXT + xs[0],
+                    skin_r=xs[1:], skin_tau=1 / (2 * np.pi * SKIN_POLES),
+                    c_inf=xd[0], diel_g=xd[1:], diel_tau=1 / (2 * np.pi * DIEL_POLES))
+    return _trim_delay(fit)
+
+
+def _trim_delay(fit):
+    """Scale l_series and c_inf by one factor k (impedance kept) against the sections' excess delay.
+
+    A lumped ladder lags the line more as frequency rises. k minimises
+    sum |P(f)|^2 |S21_ladder(f) - S21_model(f)|^2 from 10 MHz to 32 GHz, where P
+    is the spectrum of a 62.5 ps pulse with 15 ps edges.
+    """
+    f = np.linspace(10e6, 32e9, 1600)
+    target = channel_network(f, fit.length).s[:, 1, 0]
+    weight = np.abs(pulse_spectrum(f, 62.5e-12, 15e-12)) ** 2
+
+    def trimmed(k):
+        return replace(fit, l_series=fit.l_series * k, c_inf=fit.c_inf * k, delay_trim=k)
+
+    sol = minimize_scalar(lambda k: np.sum(weight * np.abs(trimmed(k).s21(f) - target) ** 2),
+                          bounds=(0.98, 1.02), method="bounded", options={"xatol": 1e-7})
+    if not sol.success or not 0.98 < sol.x < 1.02:
+        raise RuntimeError(f"ladder delay trim failed: {sol.message}")
+    return trimmed(float(sol.x))
 
 
 def ladder_errors(fit):
@@ -381,7 +405,8 @@ def write_spice(path, length=LENGTH, section_delay=SECTION_DELAY):
         f" C {C_REF * 1e12:.1f} pF/m and tan_delta {TAN_DELTA} at {F_REF / 1e9:g} GHz",
         f"*   (Debye corners {DS_F_LOW:g} Hz and {DS_F_HIGH:g} Hz); |S21| at 8 GHz"
         f" {insertion_loss_db(F_NYQUIST, fit.length):.3f} dB, 50 ohm ports, no pads.",
-        "* fit: weighted linear least squares of the branch values (fixed poles) to the model.",
+        "* fit: weighted linear least squares of the branch values (fixed poles) to the model;",
+        f"*   series L and C_inf then scaled by {fit.delay_trim:.5f} against the sections' excess delay.",
         f"* fit error 100 MHz to 32 GHz (per metre): R {err['r_rel'] * 100:.2f} %,"
         f" G {err['g_rel'] * 100:.2f} %, C {err['c_rel'] * 100:.3f} % (largest relative error).",
         f"* ladder |S21| error vs model, 10 MHz to 16 GHz: {err['db_16g']:.3f} dB,"
@@ -474,8 +499,17 @@ def read_wrdata(path, n_columns):
     return data
 
 
-def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points_per_decade=20, folder=None):
-    """(f, S21) of `channel_se` from `netlist`, simulated by ngspice .ac between 50 ohm ports."""
+def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points=20, sweep="dec", folder=None):
+    """(f, S21) of `channel_se` from `netlist`, simulated by ngspice .ac between 50 ohm ports.
+
+    sweep "dec" takes `points` per decade, "lin" takes `points` in all (both ends included);
+    at least 3 either way.
+    """
+    if sweep not in ("dec", "lin"):
+        raise ValueError(f"sweep must be 'dec' or 'lin', got {sweep!r}")
+    if not 0 < f_start < f_stop or int(points) < 3:
+        # ngspice 45 returns a single point for `.ac lin 2`.
+        raise ValueError("need 0 < f_start < f_stop and at least 3 points")
     netlist = os.path.abspath(netlist)
     if not os.path.exists(netlist):
         raise FileNotFoundError(netlist)
@@ -486,7 +520,7 @@ def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points_per_decade=20, fold
         f"Rsrc src in {Z0:g}",
         "Xch in out channel_se",
         f"Rload out 0 {Z0:g}",
-        f".ac dec {int(points_per_decade)} {f_start:g} {f_stop:g}",
+        f".ac {sweep} {int(points)} {f_start:g} {f_stop:g}",
         ".control",
         "run",
         "wrdata ac_out.txt v(out)",
@@ -499,7 +533,8 @@ def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points_per_decade=20, fold
         run_ngspice(deck, work, "channel_ac")
         data = read_wrdata(os.path.join(work, "ac_out.txt"), 3)
     f = data[:, 0]
-    if abs(f[0] / f_start - 1) > 1e-6 or abs(f[-1] / f_stop - 1) > 1e-3:
+    last_step = 10 ** (1 / int(points)) if sweep == "dec" else 1 + 1e-6
+    if abs(f[0] / f_start - 1) > 1e-6 or not f_stop / last_step <= f[-1] <= f_stop * 1.000001:
         raise RuntimeError(f"ngspice .ac covered {f[0]:g}..{f[-1]:g} Hz, not {f_start:g}..{f_stop:g}")
     return f, 2 * (data[:, 1] + 1j * data[:, 2])   # S21 = 2 V(out) / EMF with 50 ohm ports
 
@@ -514,17 +549,18 @@ def plot_loss(png):
         netlist = os.path.join(tmp, "channel.sp")
         write_spice(netlist)
         f_sp, s21_sp = ladder_ac_s21(netlist, folder=tmp)
+        _, s21_8 = ladder_ac_s21(netlist, F_NYQUIST / 2, F_NYQUIST, 3, "lin", folder=tmp)
     f = np.geomspace(10e6, 32e9, 600)
     model_db = -insertion_loss_db(f)
     loss8 = insertion_loss_db(F_NYQUIST)
-    sp8 = -20 * np.log10(np.abs(np.interp(F_NYQUIST, f_sp, np.abs(s21_sp))))
+    sp8 = -20 * np.log10(np.abs(s21_8[-1]))
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     ax.plot(f / 1e9, model_db, "-", color="tab:blue", lw=1.6, label="RLGC model (scikit-rf)")
     ax.plot(f_sp / 1e9, 20 * np.log10(np.abs(s21_sp)), "o", ms=3, color="tab:orange",
             label="SPICE ladder (ngspice .ac)")
     ax.axvline(F_NYQUIST / 1e9, color="grey", ls="--", lw=1)
     ax.annotate(f"8 GHz: model {loss8:.2f} dB, ladder {sp8:.2f} dB", xy=(F_NYQUIST / 1e9, -loss8),
-                xytext=(9.5, -loss8 + 4), arrowprops=dict(arrowstyle="->", color="grey"))
+                xytext=(0.15, -loss8 - 8), arrowprops=dict(arrowstyle="->", color="grey"))
     ax.set_xscale("log")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S21| (dB)")

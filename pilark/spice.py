@@ -1,0 +1,129 @@
+"""Running ngspice for the Pilark benches.
+
+A command bench of the sign-off tool gets, in its environment, the corner's header
+(`SIGNOFF_HEADER`: models, `.temp`, `vdd`, `rscale`, `cscale`, `cwire`), the schematic netlists of
+its cells (`SIGNOFF_NETLIST`), its run folder (`SIGNOFF_DIR`) and the corner's name and supply.
+`Corner.from_env()` reads them; every deck that a bench writes starts with a title line and
+includes the header and the netlist, so it simulates exactly the schematics of that corner.
+
+`run()` writes one deck, runs ngspice on it in batch mode with one thread (the sign-off tool's
+start-up file sets `num_threads=1` and loads the kit's OSDI model; outside it, a `.spiceinit` of
+the same content is written into the run folder), and raises `SimulationError` when ngspice
+fails, prints an error, or stops before the last time point. No figure is ever read from a run
+that did not finish.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from pilark.measure import SimulationError, ngspice_log_ok
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One sign-off corner as a command bench sees it."""
+
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_env(cls) -> "Corner":
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                               "SIGNOFF_CORNER", "SIGNOFF_TEMP") if not os.environ.get(k)]
+        if missing:
+            raise SimulationError("not run by the sign-off tool: %s unset" % ", ".join(missing))
+        c = cls(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]), header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]), workdir=Path(os.environ["SIGNOFF_DIR"]))
+        for p in (c.header, c.netlist):
+            if not p.is_file():
+                raise SimulationError("sign-off file missing: %s" % p)
+        c.workdir.mkdir(parents=True, exist_ok=True)
+        return c
+
+    def preamble(self, title: str, extra_includes=()) -> str:
+        """Title line and the includes every deck of this corner starts with."""
+        lines = ["* %s (Pilark, corner %s)" % (title, self.name),
+                 ".include %s" % self.header, ".include %s" % self.netlist]
+        lines += [".include %s" % p for p in extra_includes]
+        return "\n".join(lines) + "\n"
+
+
+def _ensure_spiceinit(workdir: Path) -> None:
+    """Outside the sign-off tool, give ngspice the same start-up file it would have."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is unset: the ASAP7 OSDI model cannot be loaded")
+    osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError("ASAP7 OSDI model missing: %s" % osdi)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nosdi %s\n" % osdi)
+
+
+def run(deck: str, name: str, workdir: Path, timeout_s: float = 3600.0) -> Path:
+    """Write `name.sp` in `workdir`, run ngspice on it, and return the log's path.
+
+    Raises SimulationError on a non-zero exit, an error in the log, or a time-out.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    _ensure_spiceinit(workdir)
+    sp = workdir / ("%s.sp" % name)
+    log = workdir / ("%s.log" % name)
+    sp.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except FileNotFoundError as e:
+        raise SimulationError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimulationError("ngspice run %s timed out after %.0f s" % (name, timeout_s)) from e
+    log.write_text(proc.stdout + "\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise SimulationError("ngspice run %s exited with code %d (see %s)" % (name, proc.returncode, log))
+    ngspice_log_ok(log)
+    return log
+
+
+def measures(log: Path, names) -> dict[str, float]:
+    """Values of `.meas`/`print` lines `name = value` from a log; every name must be there once."""
+    text = Path(log).read_text()
+    out: dict[str, float] = {}
+    for name in names:
+        found = []
+        for line in text.splitlines():
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].lower() == name.lower() and parts[1] == "=":
+                found.append(parts[2])
+        if not found:
+            raise SimulationError("measure %s missing in %s" % (name, log))
+        try:
+            out[name] = float(found[-1])
+        except ValueError as e:
+            raise SimulationError("measure %s is not a number in %s: %r" % (name, log, found[-1])) from e
+        if len(found) > 1 and len(set(found)) > 1:
+            raise SimulationError("measure %s printed %d different values in %s" % (name, len(found), log))
+    return out
+
+
+def tie(bit: int) -> str:
+    """The net a static CMOS code bit is tied to in a deck."""
+    return "vdd" if bit else "0"
+
+
+def code_bits(value: int, width: int) -> list[int]:
+    """Bits of a code, LSB first; raises when the value does not fit."""
+    if not 0 <= int(value) < (1 << width):
+        raise ValueError("code %r does not fit in %d bits" % (value, width))
+    return [(int(value) >> k) & 1 for k in range(width)]
