@@ -4,7 +4,8 @@
 * current is measured, share the bench's clocks and the bias:
 *   X1  r = 0, c = 0, m = 24: the smallest R and C codes (shortest time constant)
 *   X2  r = 7, c = 7, m = 24: the largest R and C codes (longest time constant)
-*   X3  r = 0, c = 0, m = 24, outputs held at vdd - 60 mV by two bench sources, whose currents
+*   X3  r = 0, c = 0, m = 24, outputs held at vdd - 60 mV by two bench sources (through 1 ohm),
+*       whose currents
 *       are the mux's output current: the window test (the RC load carries a constant current
 *       there, so the difference of the two source currents is the pairs' differential current)
 * Clocks: the four data clocks, 0 / vdd square waves at 4 GHz with 15 ps edges, each line through
@@ -278,8 +279,12 @@ CW2P o2p 0 {cwire}
 CW2N o2n 0 {cwire}
 
 * ---- X3's outputs held: the source currents are the output current ---------------------------
-Vh3p o3p 0 {vdd-0.06}
-Vh3n o3n 0 {vdd-0.06}
+* (1 ohm in series: the outputs move by at most 0.3 mV, and the sparse solver, which stalled at
+* ff with the sources straight on the output nodes, runs normally)
+Vh3p h3p 0 {vdd-0.06}
+Rh3p h3p o3p 1
+Vh3n h3n 0 {vdd-0.06}
+Rh3n h3n o3n 1
 
 .control
 tran 0.5p 4.5n 0 1p

@@ -17,19 +17,36 @@ the model is causal too and a causal SPICE ladder can follow it. L and C(F_REF)
 give 50 ohm and DELAY_PER_M at F_REF. The line length LENGTH sets |S21| at the
 8 GHz Nyquist frequency, between 50 ohm ports and without pads, to 10.2 dB.
 
-The SPICE form (write_spice) is a ladder of identical pi sections built only of
-R, L and C elements. Each section has a series R_DC part, the external
-inductance, and parallel R-L skin branches in series (R rising about as sqrt(f)),
-and a shunt C with series R-C dielectric branches (G rising about as f). The
-branch values are a weighted linear least-squares fit (fixed poles, non-negative
-branch values) to the continuous Z(f) and Y(f); the fit and ladder errors are
-written into the generated file's header. The channel does not move with the
-process corners. The 150 fF pad and ESD capacitance at each end is not in the
-SPICE subcircuits (the benches add it); pulse_response can include it.
+The SPICE forms (write_spice) are built of identical pi sections of R, L and C
+elements. Each section has a series R_DC part, the external inductance, and
+parallel R-L skin branches in series (R rising about as sqrt(f)), and a shunt C
+with series R-C dielectric branches (G rising about as f). Two forms:
+
+  delay (the default): the delay is taken out. A short ladder stands for
+    LOSS_ALPHA*LENGTH of line that keeps the line's characteristic impedance Zc
+    and carries the line's propagation exponent less the delay t_ideal of two
+    ideal lossless T lines (z0 = Z0, rel = T_LINE_REL), one of t_ideal/2 at each
+    end: per metre of ladder Z' = Zc*g and Y' = g/Zc with
+    g = (gamma*LENGTH - j*w*t_ideal)/(LOSS_ALPHA*LENGTH), and
+    t_ideal = (1 - LOSS_ALPHA)*LENGTH*sqrt(L_EXT*C_INF). The ladder so carries all
+    of the loss and of the dispersion; its R and G per metre come out of the
+    order of 1/LOSS_ALPHA times the line's, and its series L and C_inf per metre
+    within 15 % of the line's (values in the header).
+  ladder: the whole line as a ladder of LADDER_SECTION_DELAY sections.
+
+The branch values are a weighted linear least-squares fit (fixed poles,
+non-negative branch values) to the target Z(f) and Y(f) per metre; the fit and
+form errors are written into the generated file's header. The delay form
+does not follow the model's S11: its ideal lines are 50 ohm where Zc is 50.7 to
+50.9 ohm from 1 to 16 GHz and 52 to 57 ohm from 100 MHz down to 10 MHz, and the
+short ladder's two ends reflect close together in time (the largest S11
+difference, about -28 dB near 100 MHz, is in the header). The channel does not
+move with the process corners. The 150 fF pad and ESD capacitance at each end is
+not in the SPICE subcircuits (the benches add it); pulse_response can include it.
 
 Command line:
-    python -m pilark.channel --spice OUT.sp      write the ngspice include
-    python -m pilark.channel --plot OUT.png      |S21| of the model and of the ladder (ngspice .ac)
+    python -m pilark.channel --spice OUT.sp [--form delay|ladder]   write the ngspice include
+    python -m pilark.channel --plot OUT.png      |S21| of the model and both forms (ngspice .ac)
 """
 
 import argparse
@@ -63,8 +80,13 @@ TARGET_LOSS_DB = 10.2      # |S21| at F_NYQUIST, 50 ohm ports, pads excluded
 LENGTH = 0.2644            # m
 PAD_C = 150e-15            # F, pad and ESD capacitance at each end (not in the SPICE channel)
 
-# --- SPICE ladder ------------------------------------------------------------------
-SECTION_DELAY = 1.5e-12    # s, largest delay of one ladder section (UI is 62.5 ps)
+# --- SPICE forms ---------------------------------------------------------------------
+SPICE_FORMS = ("delay", "ladder")
+DEFAULT_FORM = "delay"         # of write_spice and the command line
+LOSS_ALPHA = 0.05              # delay form: the loss ladder keeps this share of the high-frequency delay
+LOSS_SECTION_DELAY = 3e-12     # s, largest delay of one loss-ladder section (UI is 62.5 ps)
+LADDER_SECTION_DELAY = 1.5e-12 # s, largest delay of one section of the whole-line ladder
+T_LINE_REL = 10                # `rel` of the ideal T lines (looser breakpoints on slope changes)
 SKIN_POLES = np.geomspace(3e7, 1e11, 6)   # Hz, corners of the parallel R-L skin branches
 DIEL_POLES = np.geomspace(3e7, 1e11, 6)   # Hz, corners of the series R-C dielectric branches
 FIT_F_MIN = 1e6            # Hz, fit grid: log-spaced up to 1 GHz, linear above
@@ -243,7 +265,7 @@ def pulse_response(ui=62.5e-12, dt=0.25e-12, pads_f=PAD_C, r_source=Z0, r_load=Z
     return np.arange(n) * dt, h
 
 
-# --- SPICE ladder --------------------------------------------------------------------
+# --- SPICE forms ---------------------------------------------------------------------
 
 def _branch_basis(f, poles):
     """Columns j*w (for L or C) and the first-order high-pass j(f/p)/(1 + j f/p) of each pole."""
@@ -256,13 +278,79 @@ def _fit_grid():
                            np.linspace(1e9, FIT_F_MAX, 491)])
 
 
+def _check_form(form, alpha):
+    """(form, alpha) checked: alpha is 1 in the ladder form and in (0, 1) in the delay form."""
+    if form not in SPICE_FORMS:
+        raise ValueError(f"form must be one of {', '.join(SPICE_FORMS)}, got {form!r}")
+    if form == "ladder":
+        return form, 1.0
+    alpha = float(alpha)
+    if not 0 < alpha < 1:
+        raise ValueError(f"alpha must be in (0, 1) for the delay form, got {alpha!r}")
+    return form, alpha
+
+
+def _check_alpha(alpha):
+    a = float(alpha)
+    if not 0 < a <= 1:
+        raise ValueError(f"alpha must be in (0, 1], got {alpha!r}")
+    return a
+
+
+def ideal_line_delay(length=LENGTH, alpha=LOSS_ALPHA):
+    """Delay (s) the ideal lines of the delay form take out: (1 - alpha) * length * sqrt(L_EXT * C_INF).
+
+    sqrt(L_EXT * C_INF) is the line's delay per metre far above DS_F_HIGH, where
+    the dielectric and the skin term add none.
+    """
+    length = _check_length(length)
+    alpha = _check_alpha(alpha)
+    return (1 - alpha) * length * math.sqrt(L_EXT * C_INF)
+
+
+def loss_ladder_targets(f, length=LENGTH, alpha=LOSS_ALPHA):
+    """Per-metre series Z and shunt Y of a line of alpha*length that, behind ideal lines of
+    ideal_line_delay(length, alpha), stands for the whole line.
+
+    With the model's characteristic impedance Zc = sqrt(Z/Y) and exponent
+    gamma*length = sqrt(Z*Y)*length, the short line keeps Zc and carries
+    gamma*length - j*w*t_ideal:
+
+        g = (gamma*length - j*w*t_ideal) / (alpha*length),   Z' = Zc*g,   Y' = g/Zc.
+
+    alpha = 1 gives the model's own Z and Y.
+    """
+    f = _freq_array(f)
+    length = _check_length(length)
+    alpha = _check_alpha(alpha)
+    z, y = series_impedance(f), shunt_admittance(f)
+    if alpha == 1:
+        return z, y
+    gamma_len = np.sqrt(z * y) * length
+    zc = np.sqrt(z / y)
+    g = (gamma_len - 2j * np.pi * f * ideal_line_delay(length, alpha)) / (alpha * length)
+    return zc * g, g / zc
+
+
+def _abcd_product(*mats):
+    """Product of 2x2 ABCD matrices given as (a, b, c, d) tuples of arrays."""
+    a, b, c, d = mats[0]
+    for a2, b2, c2, d2 in mats[1:]:
+        a, b, c, d = a * a2 + b * c2, a * b2 + b * d2, c * a2 + d * c2, c * b2 + d * d2
+    return a, b, c, d
+
+
 @dataclass(frozen=True)
 class LadderFit:
-    """Per-metre values of the fitted ladder and its section count.
+    """The fitted SPICE form of one single-ended line of `length` metres.
 
-    Series per metre: R_DC + j w l_series + sum_k skin_r[k] * j w tau / (1 + j w tau),
+    A ladder of n_sections identical pi sections stands for alpha*length of line;
+    in the delay form an ideal lossless line (Z0, ideal_delay/2) sits at each end,
+    in the ladder form alpha is 1 and ideal_delay 0.
+
+    Series per metre of ladder: R_DC/alpha + j w l_series + sum_k skin_r[k] * j w tau / (1 + j w tau),
     tau = skin_tau[k] (a parallel R-L branch: R = skin_r, L = skin_r * tau).
-    Shunt per metre: j w c_inf + sum_k diel_g[k] * j w tau / (1 + j w tau),
+    Shunt per metre of ladder: j w c_inf + sum_k diel_g[k] * j w tau / (1 + j w tau),
     tau = diel_tau[k] (a series R-C branch: R = 1/diel_g, C = diel_g * tau).
     """
     length: float
@@ -274,26 +362,54 @@ class LadderFit:
     diel_g: np.ndarray
     diel_tau: np.ndarray
     delay_trim: float = 1.0   # factor already applied to l_series and c_inf
+    form: str = "ladder"
+    alpha: float = 1.0
+    ideal_delay: float = 0.0  # s, both ideal lines together
+
+    @property
+    def ladder_length(self):
+        return self.alpha * self.length
+
+    @property
+    def r_dc(self):
+        return R_DC / self.alpha
 
     def series_impedance(self, f):
         f = _freq_array(f)
         x = 2j * np.pi * f[:, None] * self.skin_tau[None, :]
-        return R_DC + 2j * np.pi * f * self.l_series + (self.skin_r * x / (1 + x)).sum(axis=1)
+        return self.r_dc + 2j * np.pi * f * self.l_series + (self.skin_r * x / (1 + x)).sum(axis=1)
 
     def shunt_admittance(self, f):
         f = _freq_array(f)
         x = 2j * np.pi * f[:, None] * self.diel_tau[None, :]
         return 2j * np.pi * f * self.c_inf + (self.diel_g * x / (1 + x)).sum(axis=1)
 
-    def s21(self, f, z_ref=Z0):
-        """S21 of the discrete pi-section ladder between z_ref ports (closed form)."""
-        z = self.series_impedance(f) * self.length / self.n_sections
-        y = self.shunt_admittance(f) * self.length / self.n_sections
+    def ladder_delay(self, f=F_REF):
+        """Phase delay (s) at f of the line the ladder stands for (its per-metre Z, Y over ladder_length)."""
+        f = _freq_array(f)
+        theta = np.sqrt(self.series_impedance(f) * self.shunt_admittance(f)) * self.ladder_length
+        return theta.imag / (2 * np.pi * f)
+
+    def s_params(self, f, z_ref=Z0):
+        """(S11, S21) of the form between z_ref ports (closed form of the discrete ladder)."""
+        f = _freq_array(f)
+        z = self.series_impedance(f) * self.ladder_length / self.n_sections
+        y = self.shunt_admittance(f) * self.ladder_length / self.n_sections
         theta = np.arccosh(1 + z * y / 2)
         theta = np.where(theta.real < 0, -theta, theta) * self.n_sections
         zc = np.sqrt(z / (y * (1 + z * y / 4)))
         e = np.exp(-theta)
-        return 2 * e / ((1 + e * e) + (zc / z_ref + z_ref / zc) * (1 - e * e) / 2)
+        # The ladder's ABCD matrix times e (so that it stays finite when the loss is large).
+        ladder = ((1 + e * e) / 2, zc * (1 - e * e) / 2, (1 - e * e) / (2 * zc), (1 + e * e) / 2)
+        phi = np.pi * f * self.ideal_delay            # each ideal line has half the delay
+        ideal = (np.cos(phi), 1j * Z0 * np.sin(phi), 1j * np.sin(phi) / Z0, np.cos(phi))
+        a, b, c, d = _abcd_product(ideal, ladder, ideal)
+        den = a + b / z_ref + c * z_ref + d
+        return (a + b / z_ref - c * z_ref - d) / den, 2 * e / den
+
+    def s21(self, f, z_ref=Z0):
+        """S21 of the form between z_ref ports (closed form of the discrete ladder)."""
+        return self.s_params(f, z_ref)[1]
 
 
 def _fit_branches(target, poles, scale, weight, free_first):
@@ -310,33 +426,48 @@ def _fit_branches(target, poles, scale, weight, free_first):
     return sol.x
 
 
-def fit_ladder(length=LENGTH, section_delay=SECTION_DELAY):
-    """Fit the ladder's branch values to the continuous model and choose its section count.
+def fit_ladder(length=LENGTH, section_delay=None, form=DEFAULT_FORM, alpha=LOSS_ALPHA):
+    """Fit the SPICE form's branch values to the continuous model and choose its section count.
 
-    Both fits minimise the error of the line's propagation exponent (gamma * length,
-    in nepers and radians), weighted at each frequency by max(|S21|, 0.02): the
-    skin branches fit R_SKIN*sqrt(f)*(1+1j) (plus a correction of L), the
-    dielectric branches fit Y(f). The series L and C_inf are then trimmed by
-    one common factor against the excess delay of the lumped sections.
+    form "delay": a ladder for alpha*length of line with the per-metre Z and Y of
+    loss_ladder_targets, plus ideal lines of ideal_line_delay(length, alpha);
+    form "ladder": the whole line as a ladder (alpha = 1, no ideal lines).
+    section_delay (default LOSS_SECTION_DELAY or LADDER_SECTION_DELAY) bounds
+    the delay of one section at F_REF.
+
+    Both fits minimise the error of the ladder's propagation exponent (in nepers
+    and radians), weighted at each frequency by max(|S21|, 0.02) of the model:
+    the skin branches fit the series target less R_DC/alpha and j*w*L_EXT (plus
+    a correction of L), the dielectric branches fit the shunt target. The series
+    L and C_inf are then trimmed by one common factor against the excess delay of
+    the lumped sections.
     """
     length = _check_length(length)
+    form, alpha = _check_form(form, alpha)
+    if section_delay is None:
+        section_delay = LADDER_SECTION_DELAY if form == "ladder" else LOSS_SECTION_DELAY
     section_delay = _positive(section_delay, "section_delay")
     f = _fit_grid()
     weight = np.maximum(np.abs(channel_network(f, length).s[:, 1, 0]), FIT_WEIGHT_FLOOR)
-    xs = _fit_branches(R_SKIN * np.sqrt(f) * (1 + 1j), SKIN_POLES, length / (2 * Z0), weight, True)
-    xd = _fit_branches(shunt_admittance(f), DIEL_POLES, length * Z0 / 2, weight, False)
-    n_sections = max(1, math.ceil(length * DELAY_PER_M / section_delay))
-    fit = LadderFit(length=length, n_sections=n_sections, l_series=L_EXT + xs[0],
+    z_target, y_target = loss_ladder_targets(f, length, alpha)
+    ideal = ideal_line_delay(length, alpha) if form == "delay" else 0.0
+    ladder_len = alpha * length
+    xs = _fit_branches(z_target - R_DC / alpha - 2j * np.pi * f * L_EXT, SKIN_POLES,
+                       ladder_len / (2 * Z0), weight, True)
+    xd = _fit_branches(y_target, DIEL_POLES, ladder_len * Z0 / 2, weight, False)
+    fit = LadderFit(length=length, n_sections=1, l_series=L_EXT + xs[0],
                     skin_r=xs[1:], skin_tau=1 / (2 * np.pi * SKIN_POLES),
-                    c_inf=xd[0], diel_g=xd[1:], diel_tau=1 / (2 * np.pi * DIEL_POLES))
-    return _trim_delay(fit)
+                    c_inf=xd[0], diel_g=xd[1:], diel_tau=1 / (2 * np.pi * DIEL_POLES),
+                    form=form, alpha=alpha, ideal_delay=ideal)
+    n_sections = max(1, math.ceil(float(fit.ladder_delay(F_REF)[0]) / section_delay))
+    return _trim_delay(replace(fit, n_sections=n_sections))
 
 
 def _trim_delay(fit):
     """Scale l_series and c_inf by one factor k (impedance kept) against the sections' excess delay.
 
     A lumped ladder lags the line more as frequency rises. k minimises
-    sum |P(f)|^2 |S21_ladder(f) - S21_model(f)|^2 from 10 MHz to 32 GHz, where P
+    sum |P(f)|^2 |S21_form(f) - S21_model(f)|^2 from 10 MHz to 32 GHz, where P
     is the spectrum of a 62.5 ps pulse with 15 ps edges.
     """
     f = np.linspace(10e6, 32e9, 1600)
@@ -354,18 +485,21 @@ def _trim_delay(fit):
 
 
 def ladder_errors(fit):
-    """Errors of the fit and of the discrete ladder against the continuous model.
+    """Errors of the fit and of the discrete SPICE form against the continuous model.
 
-    Per-metre relative errors of R = Re Z, G = Re Y and C = Im Y / w from 100 MHz
-    to 32 GHz, and the ladder's |S21| (dB) and phase (rad) errors between 50 ohm
-    ports from 10 MHz up to 16 GHz and up to 32 GHz.
+    Per-metre relative errors of the ladder's R = Re Z, G = Re Y and C = Im Y / w
+    against loss_ladder_targets from 100 MHz to 32 GHz; the whole form's |S21| (dB)
+    and phase (rad) errors between 50 ohm ports from 10 MHz up to 16 GHz and up to
+    32 GHz; and the largest |S11| of the form and of the model, and of their
+    difference, from 10 MHz to 16 GHz (dB).
     """
     fb = np.geomspace(1e8, 32e9, 400)
-    zm, ym = series_impedance(fb), shunt_admittance(fb)
+    zm, ym = loss_ladder_targets(fb, fit.length, fit.alpha)
     zf, yf = fit.series_impedance(fb), fit.shunt_admittance(fb)
-    w = 2 * np.pi * fb
     fl = np.linspace(10e6, 32e9, 3200)
-    ratio = fit.s21(fl) / channel_network(fl, fit.length).s[:, 1, 0]
+    model = channel_network(fl, fit.length).s
+    s11, s21 = fit.s_params(fl)
+    ratio = s21 / model[:, 1, 0]
     db = 20 * np.log10(np.abs(ratio))
     ph = np.unwrap(np.angle(ratio))
     low = fl <= 16e9
@@ -378,6 +512,9 @@ def ladder_errors(fit):
         "ph_16g": float(np.max(np.abs(ph[low]))),
         "ph_32g": float(np.max(np.abs(ph))),
         "db_8g": float(np.interp(8e9, fl, db)),
+        "s11_16g": float(20 * np.log10(np.max(np.abs(s11[low])))),
+        "s11_model_16g": float(20 * np.log10(np.max(np.abs(model[low, 0, 0])))),
+        "s11_diff_16g": float(20 * np.log10(np.max(np.abs(s11[low] - model[low, 0, 0])))),
     }
 
 
@@ -385,43 +522,71 @@ def _g(x):
     return f"{x:.6g}"
 
 
-def write_spice(path, length=LENGTH, section_delay=SECTION_DELAY):
-    """Write the ngspice include with `.subckt channel_se in out` and `.subckt channel inp inn outp outn`.
-
-    Returns the LadderFit used.
-    """
-    fit = fit_ladder(length, section_delay)
-    err = ladder_errors(fit)
+def _header(fit, err, path):
     n = fit.n_sections
-    d = fit.length / n
+    d_sec = float(fit.ladder_delay(F_REF)[0]) / n
     lines = [
         "* Generated by pilark.channel; do not edit: regenerate with",
-        f"*   python -m pilark.channel --spice {os.path.basename(str(path))}",
+        f"*   python -m pilark.channel --spice {os.path.basename(str(path))}"
+        + ("" if fit.form == DEFAULT_FORM else f" --form {fit.form}"),
         "* Pilark channel: host board trace plus module edge connector, one 50 ohm line a side,",
         "* RLGC with skin (parallel R-L branches) and wideband Debye dielectric (series R-C branches).",
-        f"* length {fit.length:.4f} m, {n} pi sections of {d * 1e3:.4f} mm"
-        f" ({fit.length * DELAY_PER_M / n * 1e12:.3f} ps each), R, L, C elements only.",
-        f"* model: R_DC {R_DC} ohm/m, R_SKIN {R_SKIN} ohm/(m sqrt(Hz)), L {L_EXT * 1e9:.1f} nH/m,"
-        f" C {C_REF * 1e12:.1f} pF/m and tan_delta {TAN_DELTA} at {F_REF / 1e9:g} GHz",
-        f"*   (Debye corners {DS_F_LOW:g} Hz and {DS_F_HIGH:g} Hz); |S21| at 8 GHz"
+        f"* model: length {fit.length:.4f} m, R_DC {R_DC} ohm/m, R_SKIN {R_SKIN} ohm/(m sqrt(Hz)),"
+        f" L {L_EXT * 1e9:.1f} nH/m, C {C_REF * 1e12:.1f} pF/m and tan_delta {TAN_DELTA}",
+        f"*   at {F_REF / 1e9:g} GHz (Debye corners {DS_F_LOW:g} Hz and {DS_F_HIGH:g} Hz); |S21| at 8 GHz"
         f" {insertion_loss_db(F_NYQUIST, fit.length):.3f} dB, 50 ohm ports, no pads.",
-        "* fit: weighted linear least squares of the branch values (fixed poles) to the model;",
+    ]
+    if fit.form == "ladder":
+        lines += [
+            f"* form: ladder. {n} pi sections of {fit.length / n * 1e3:.4f} mm"
+            f" ({d_sec * 1e12:.3f} ps each at 1 GHz), R, L, C elements only.",
+            "* fit: weighted linear least squares of the branch values (fixed poles) to the model;",
+        ]
+    else:
+        f8 = np.array([F_NYQUIST])
+        z8, y8 = loss_ladder_targets(f8, fit.length, fit.alpha)
+        lines += [
+            f"* form: delay-extracted. A ladder of {n} pi sections ({d_sec * 1e12:.3f} ps each at 1 GHz,"
+            f" {fit.ladder_delay(F_REF)[0] * 1e12:.1f} ps in all)",
+            f"*   carries the line's loss and dispersion with alpha {fit.alpha:g}: it stands for"
+            f" {fit.ladder_length * 1e3:.2f} mm of line that keeps",
+            "*   the line's characteristic impedance and carries the line's propagation exponent less"
+            " the ideal lines' delay.",
+            f"*   At 8 GHz its R * alpha is {z8.real[0] * fit.alpha:.1f} ohm/m and G * alpha"
+            f" {y8.real[0] * fit.alpha:.4f} S/m (line: {series_impedance(f8).real[0]:.1f} ohm/m,"
+            f" {shunt_admittance(f8).real[0]:.4f} S/m);",
+            f"*   series L {fit.l_series * 1e9:.1f} nH/m and C_inf {fit.c_inf * 1e12:.1f} pF/m"
+            f" (line: L {L_EXT * 1e9:.1f} nH/m, C far above {DS_F_HIGH:g} Hz {C_INF * 1e12:.1f} pF/m).",
+            f"*   An ideal lossless T line (z0 {Z0:g} ohm, rel={T_LINE_REL:g}) of td"
+            f" {fit.ideal_delay / 2 * 1e12:.2f} ps at each end carries the rest of the delay"
+            f" ({fit.ideal_delay * 1e12:.2f} ps).",
+            "* fit: weighted linear least squares of the branch values (fixed poles)"
+            " to those per-metre Z, Y;",
+        ]
+    lines += [
         f"*   series L and C_inf then scaled by {fit.delay_trim:.5f} against the sections' excess delay.",
         f"* fit error 100 MHz to 32 GHz (per metre): R {err['r_rel'] * 100:.2f} %,"
         f" G {err['g_rel'] * 100:.2f} %, C {err['c_rel'] * 100:.3f} % (largest relative error).",
-        f"* ladder |S21| error vs model, 10 MHz to 16 GHz: {err['db_16g']:.3f} dB,"
+        f"* |S21| error vs model, 10 MHz to 16 GHz: {err['db_16g']:.3f} dB,"
         f" {err['ph_16g']:.3f} rad; to 32 GHz: {err['db_32g']:.3f} dB, {err['ph_32g']:.3f} rad;"
         f" at 8 GHz {err['db_8g']:+.3f} dB.",
+        f"* largest |S11| 10 MHz to 16 GHz: {err['s11_16g']:.1f} dB (model {err['s11_model_16g']:.1f} dB);"
+        f" largest |S11 - S11 model| {err['s11_diff_16g']:.1f} dB.",
         "* The 150 fF pad and ESD capacitance at each end is not included. No corner parameters.",
-        "",
-        ".subckt channel_se in out",
     ]
-    r0, l0, c0 = R_DC * d, fit.l_series * d, fit.c_inf * d
+    return lines
+
+
+def _ladder_lines(fit, first, last):
+    """Element lines of the pi-section ladder from node `first` to node `last`."""
+    n = fit.n_sections
+    d = fit.ladder_length / n
+    r0, l0, c0 = fit.r_dc * d, fit.l_series * d, fit.c_inf * d
     skin = [(r * d, r * d * tau) for r, tau in zip(fit.skin_r, fit.skin_tau) if r > 0]
     diel = [(g * d, tau) for g, tau in zip(fit.diel_g, fit.diel_tau) if g > 0]
 
     def node(i):
-        return "in" if i == 0 else ("out" if i == n else f"s{i}")
+        return first if i == 0 else (last if i == n else f"s{i}")
 
     def shunt(i, share):
         nd = node(i)
@@ -431,6 +596,7 @@ def write_spice(path, length=LENGTH, section_delay=SECTION_DELAY):
             out.append(f"Cd{i}_{k} d{i}_{k} 0 {_g(g * share * tau)}")
         return out
 
+    lines = []
     for i in range(n + 1):
         lines += shunt(i, 0.5 if i in (0, n) else 1.0)
         if i == n:
@@ -446,6 +612,25 @@ def write_spice(path, length=LENGTH, section_delay=SECTION_DELAY):
             q = chain[k + 2] if k + 2 < len(chain) else b
             lines.append(f"Rs{i}_{k} {p} {q} {_g(r)}")
             lines.append(f"Ls{i}_{k} {p} {q} {_g(l)}")
+    return lines
+
+
+def write_spice(path, length=LENGTH, section_delay=None, form=DEFAULT_FORM, alpha=LOSS_ALPHA):
+    """Write the ngspice include with `.subckt channel_se in out` and `.subckt channel inp inn outp outn`.
+
+    form "delay" (the default): ideal T line, loss ladder, ideal T line;
+    form "ladder": the whole line as an R, L, C ladder. Returns the LadderFit used.
+    """
+    fit = fit_ladder(length, section_delay, form, alpha)
+    err = ladder_errors(fit)
+    lines = _header(fit, err, path) + ["", ".subckt channel_se in out"]
+    if fit.form == "ladder":
+        lines += _ladder_lines(fit, "in", "out")
+    else:
+        td = _g(fit.ideal_delay / 2)
+        lines.append(f"T1 in 0 la 0 z0={Z0:g} td={td} rel={T_LINE_REL:g}")
+        lines += _ladder_lines(fit, "la", "lb")
+        lines.append(f"T2 lb 0 out 0 z0={Z0:g} td={td} rel={T_LINE_REL:g}")
     lines += [
         ".ends channel_se",
         "",
@@ -540,33 +725,47 @@ def ladder_ac_s21(netlist, f_start=10e6, f_stop=32e9, points=20, sweep="dec", fo
 
 
 def plot_loss(png):
-    """Plot |S21| of the model and of the SPICE ladder (ngspice .ac), marking 8 GHz."""
+    """Plot |S21| of the model and of both SPICE forms (ngspice .ac), and their errors; mark 8 GHz."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    sims = {}
     with tempfile.TemporaryDirectory(prefix="pilark-ch-") as tmp:
-        netlist = os.path.join(tmp, "channel.sp")
-        write_spice(netlist)
-        f_sp, s21_sp = ladder_ac_s21(netlist, folder=tmp)
-        _, s21_8 = ladder_ac_s21(netlist, F_NYQUIST / 2, F_NYQUIST, 3, "lin", folder=tmp)
+        for form in SPICE_FORMS:
+            netlist = os.path.join(tmp, f"channel_{form}.sp")
+            write_spice(netlist, form=form)
+            f_sp, s21_sp = ladder_ac_s21(netlist, folder=tmp)
+            _, s21_8 = ladder_ac_s21(netlist, F_NYQUIST / 2, F_NYQUIST, 3, "lin", folder=tmp)
+            sims[form] = (f_sp, s21_sp, -20 * np.log10(np.abs(s21_8[-1])))
     f = np.geomspace(10e6, 32e9, 600)
     model_db = -insertion_loss_db(f)
     loss8 = insertion_loss_db(F_NYQUIST)
-    sp8 = -20 * np.log10(np.abs(s21_8[-1]))
-    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    style = {"delay": ("o", "tab:orange", "delay-extracted form (default)"),
+             "ladder": ("x", "tab:green", "whole-line ladder")}
+    fig, (ax, ax_err) = plt.subplots(2, 1, figsize=(8, 7), dpi=100, sharex=True,
+                                     gridspec_kw={"height_ratios": [3, 1.4]})
     ax.plot(f / 1e9, model_db, "-", color="tab:blue", lw=1.6, label="RLGC model (scikit-rf)")
-    ax.plot(f_sp / 1e9, 20 * np.log10(np.abs(s21_sp)), "o", ms=3, color="tab:orange",
-            label="SPICE ladder (ngspice .ac)")
-    ax.axvline(F_NYQUIST / 1e9, color="grey", ls="--", lw=1)
-    ax.annotate(f"8 GHz: model {loss8:.2f} dB, ladder {sp8:.2f} dB", xy=(F_NYQUIST / 1e9, -loss8),
-                xytext=(0.15, -loss8 - 8), arrowprops=dict(arrowstyle="->", color="grey"))
-    ax.set_xscale("log")
-    ax.set_xlabel("frequency (GHz)")
+    for form, (f_sp, s21_sp, _) in sims.items():
+        marker, color, label = style[form]
+        sp_db = 20 * np.log10(np.abs(s21_sp))
+        ax.plot(f_sp / 1e9, sp_db, marker, ms=3.5, color=color, mfc="none",
+                label=f"SPICE {label}, ngspice .ac")
+        ax_err.plot(f_sp / 1e9, sp_db + insertion_loss_db(f_sp), marker + "-", ms=3.5, lw=0.8,
+                    color=color, mfc="none", label=label)
+    for a in (ax, ax_err):
+        a.axvline(F_NYQUIST / 1e9, color="grey", ls="--", lw=1)
+        a.grid(True, which="both", alpha=0.3)
+    ax.annotate(f"8 GHz: model {loss8:.2f} dB, delay form {sims['delay'][2]:.2f} dB,"
+                f" ladder {sims['ladder'][2]:.2f} dB", xy=(F_NYQUIST / 1e9, -loss8),
+                xytext=(0.012, -loss8 - 12), arrowprops=dict(arrowstyle="->", color="grey"))
+    ax_err.set_xscale("log")
+    ax_err.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S21| (dB)")
+    ax_err.set_ylabel("SPICE - model (dB)")
     ax.set_title(f"Pilark channel, {LENGTH * 100:.2f} cm, 50 ohm ports, pads excluded")
-    ax.grid(True, which="both", alpha=0.3)
     ax.legend(loc="lower left")
+    ax_err.legend(loc="lower left", fontsize="small")
     fig.tight_layout()
     fig.savefig(png, dpi=100)
     plt.close(fig)
@@ -574,14 +773,18 @@ def plot_loss(png):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pilark.channel", description=__doc__.split("\n")[0])
-    parser.add_argument("--spice", metavar="OUT.sp", help="write the ngspice ladder include")
-    parser.add_argument("--plot", metavar="OUT.png", help="plot |S21| of model and ladder")
+    parser.add_argument("--spice", metavar="OUT.sp", help="write the ngspice include")
+    parser.add_argument("--form", choices=SPICE_FORMS, default=DEFAULT_FORM,
+                        help=f"SPICE form for --spice (default {DEFAULT_FORM})")
+    parser.add_argument("--plot", metavar="OUT.png", help="plot |S21| of the model and both SPICE forms")
     args = parser.parse_args(argv)
     if not (args.spice or args.plot):
         parser.error("give --spice and/or --plot")
     if args.spice:
-        fit = write_spice(args.spice)
-        print(f"wrote {args.spice}: {fit.n_sections} sections, length {fit.length:.4f} m")
+        fit = write_spice(args.spice, form=args.form)
+        extra = (f", ideal lines {fit.ideal_delay * 1e12:.1f} ps" if fit.form == "delay" else "")
+        print(f"wrote {args.spice}: {fit.form} form, {fit.n_sections} sections{extra},"
+              f" length {fit.length:.4f} m")
     if args.plot:
         plot_loss(args.plot)
         print(f"wrote {args.plot}")

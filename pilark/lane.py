@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from pilark import channel, measure, model, pam4, tx
-from pilark.spice import ROOT, Corner, code_bits, measures, run, tie
+from pilark.spice import ROOT, Corner, code_bits, measures, run, run_many, tie
 
 UI = 62.5e-12
 BAUD_GBD = 1e-9 / UI
@@ -47,8 +47,8 @@ R_CLK = 50.0          # source impedance of the bench's clock phases
 IREF = 20e-6          # the bench's reference current into `bias`
 TX_AMPLITUDE = 0.6    # differential EMF of a unit-amplitude symbol (0.6 Vppd into matched loads)
 
-N_SYMBOLS = 176       # symbols sent
-N_SETTLE = 24         # symbols skipped before the comparison starts
+N_SYMBOLS = 150       # symbols sent (127 compared, after N_SETTLE and the latency lead)
+N_SETTLE = 12        # symbols skipped before the comparison starts
 MAX_LATENCY = 16      # symbols searched for the latency
 MIN_CHECKED = 127     # at least one full PRBS7 period
 
@@ -148,7 +148,7 @@ def lane_instance(codes: Codes, nets: dict[str, str]) -> str:
 
 
 def default_nets(phase_nets=None) -> dict[str, str]:
-    nets = {"padp": "padp", "padn": "padn", "iref": "iref", "vdd": "vdd", "vss": "0"}
+    nets = {"padp": "padp", "padn": "padn", "iref": "iref", "vdd": "vsup", "vss": "0"}
     for k in range(8):
         nets["ph%d" % k] = (phase_nets or {}).get(k, "ph%d" % k)
     for s in SLICES:
@@ -172,8 +172,8 @@ def front_board(include_source=True) -> str:
         "CPAD3 padp 0 %g" % PAD_C,
         "CPAD4 padn 0 %g" % PAD_C,
         "* reference current: a bench current source with 100 kohm of output resistance",
-        "IREF vdd iref %g" % IREF,
-        "RREF vdd iref 100k",
+        "IREF vsup iref %g" % IREF,
+        "RREF vsup iref 100k",
     ]) + "\n"
 
 
@@ -220,13 +220,13 @@ def frontend_ac(c: Corner, chan: Path, ctle_codes, base: Codes):
     for i, (rd, cd) in enumerate(ctle_codes):
         cc = Codes(**{**base.__dict__, "rd": rd, "cd": cd})
         blocks.append((i, rd, cd, cc))
-    # one deck per code: the code is on the instance line (tied nets), not a source
-    results = {}
+    # one deck per code (the code is on the instance line as tied nets), run side by side
+    decks = []
     for i, rd, cd, cc in blocks:
         deck = c.preamble("front-end pulse response, ctle rd=%d cd=%d" % (rd, cd),
                           [chan] + levels_includes())
         deck += "\n".join([
-            "VDD vdd 0 {vdd}",
+            "VDD vsup 0 {vdd}",
             "VTXP txs_p 0 dc 0 ac 0.5",
             "VTXN txs_n 0 dc 0 ac -0.5",
             "RTXP txs_p txp 50",
@@ -244,9 +244,12 @@ def frontend_ac(c: Corner, chan: Path, ctle_codes, base: Codes):
             "wrdata fe_%d.txt hr hi" % i,
             ".endc",
             ".end", ""])
-        logp = run(deck, "fe_%d" % i, c.workdir)
-        op = measures(logp, ["v(xlane.xsa.sp)", "v(xlane.xsa.sn)", "v(xlane.ctp)", "v(xlane.iirp)",
-                             "v(xlane.vbn)", "v(xlane.vcm)"])
+        decks.append((deck, "fe_%d" % i))
+    logs = run_many(decks, c.workdir)
+    results = {}
+    for (i, rd, cd, cc), logp in zip(blocks, logs):
+        op = measures(logp, ["v(xlane.xsa.sp)", "v(xlane.xsa.sn)", "v(xlane.ctp)", "v(xlane.ctn)",
+                             "v(xlane.iirp)", "v(xlane.vbn)", "v(xlane.vcm)"])
         data = np.loadtxt(c.workdir / ("fe_%d.txt" % i))
         if data.ndim != 2 or data.shape[0] != f_n:
             raise measure.SimulationError("front-end .ac of code rd=%d cd=%d gave %s rows, not %d"
@@ -282,10 +285,10 @@ def sampler_dc(c: Corner, vcm_in: float):
         runs.append(("h%d_n" % h, 0, 0, h, 0))
     deck = c.preamble("sampler threshold and first-tap weight (DC, track mode)")
     deck += "\n".join([
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref %g" % IREF,
-        "RREF vdd iref 100k",
-        "xbias iref vbn vcmx vdd 0 bias",
+        "VDD vsup 0 {vdd}",
+        "IREF vsup iref %g" % IREF,
+        "RREF vsup iref 100k",
+        "xbias iref vbn vcmx vsup 0 bias",
         "VCKN clkn 0 {vdd}",
         "VCKP clkp 0 0",
         "VCM cm 0 %g" % vcm_in,
@@ -300,7 +303,7 @@ def sampler_dc(c: Corner, vcm_in: float):
         deck += "VT%d tap%d 0 0\nVH%d th%d 0 0\n" % (k, k, k, k)
     deck += "VS ths 0 0\n"
     deck += ("X1 inp inn clkp clkn f1p f1n f2p f2n f3p f3n tap0 tap1 tap2 tap3 tap4 tap5 "
-             "ths th0 th1 th2 th3 th4 th5 op on vbn vdd 0 cml_sampler\n")
+             "ths th0 th1 th2 th3 th4 th5 op on vbn vsup 0 cml_sampler\n")
     ctl = [".control"]
     for name, t_, L, h, sgn in runs:
         for k in range(6):
@@ -353,10 +356,10 @@ def iir_bench(c: Corner, ct_cm: float):
     vdd = c.vdd
     deck = c.preamble("IIR tap: RC load time constant and amplitude at the summer output")
     deck += "\n".join([
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref %g" % IREF,
-        "RREF vdd iref 100k",
-        "xbias iref vbn vcmx vdd 0 bias",
+        "VDD vsup 0 {vdd}",
+        "IREF vsup iref %g" % IREF,
+        "RREF vsup iref 100k",
+        "xbias iref vbn vcmx vsup 0 bias",
         "* window of slice a held open: cka and ckb high, ckc and ckd low",
         "VCKA ckap 0 {vdd}", "VCKAN ckan 0 0", "VCKB ckbp 0 {vdd}", "VCKBN ckbn 0 0",
         "VCKC ckcp 0 0", "VCKCN ckcn 0 {vdd}", "VCKD ckdp 0 0", "VCKDN ckdn 0 {vdd}",
@@ -379,9 +382,9 @@ def iir_bench(c: Corner, ct_cm: float):
                 ins += ["xl", "xh"]       # other slices at level 0; their windows are closed
     deck += "VA1P a1p 0 0\nVA1N a1n 0 0\nVA2P a2p 0 0\nVA2N a2n 0 0\nVA3P a3p 0 0\nVA3N a3n 0 0\n"
     deck += ("XMUX " + " ".join(ins) + " ckap ckan ckbp ckbn ckcp ckcn ckdp ckdn outp outn "
-             "m0 m1 m2 m3 m4 m5 r0 r1 r2 c0 c1 c2 vbn vdd 0 iir_mux\n")
+             "m0 m1 m2 m3 m4 m5 r0 r1 r2 c0 c1 c2 vbn vsup 0 iir_mux\n")
     for k in range(4):
-        deck += "XS%d ct ct outp outn s%dp s%dn vbn vdd 0 summer\n" % (k, k, k)
+        deck += "XS%d ct ct outp outn s%dp s%dn vbn vsup 0 summer\n" % (k, k, k)
     ctl = [".control"]
 
     def set_bits(prefix, value, width):
@@ -447,26 +450,26 @@ def clkbuf_delay(c: Corner) -> float:
     deck = c.preamble("clock buffer delay at its lane load", levels_includes())
     per = 4 * UI
     deck += "\n".join([
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref %g" % IREF, "RREF vdd iref 100k",
-        "xbias iref vbn vcmx vdd 0 bias",
+        "VDD vsup 0 {vdd}",
+        "IREF vsup iref %g" % IREF, "RREF vsup iref 100k",
+        "xbias iref vbn vcmx vsup 0 bias",
         "VP php 0 pulse(0 {vdd} 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
         "VN phn 0 pulse({vdd} 0 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
         "RP php inp %g" % R_CLK, "RN phn inn %g" % R_CLK,
-        "XCK inp inn ckp ckn vbn vdd 0 clkbuf",
+        "XCK inp inn ckp ckn vbn vsup 0 clkbuf",
         "* its load in the lane: five samplers and their five latches",
     ]) + "\n"
     for i in range(5):
-        deck += ("XS%d sp sn ckp ckn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o%dp o%dn vbn vdd 0 cml_sampler\n"
+        deck += ("XS%d sp sn ckp ckn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o%dp o%dn vbn vsup 0 cml_sampler\n"
                  % (i, i, i))
-        deck += "XL%d o%dp o%dn ckp ckn q%d vdd 0 cml2cmos\n" % (i, i, i, i)
+        deck += "XL%d o%dp o%dn ckp ckn q%d vsup 0 cml2cmos\n" % (i, i, i, i)
     deck += "VSP sp 0 0.56\nVSN sn 0 0.56\n"
     deck += "\n".join([
         ".tran 0.25p 700p",
         ".control",
         "run",
-        "meas tran tin when v(inp)={vdd/2} rise=2",
-        "meas tran tout when v(ckp)={vdd/2} rise=2",
+        "meas tran tin when v(inp)=%g rise=2" % (c.vdd / 2),
+        "meas tran tout when v(ckp)=%g rise=2" % (c.vdd / 2),
         "let d = tout - tin",
         "print d",
         ".endc", ".end", ""])
@@ -557,7 +560,7 @@ def phase_lines(t0: float, vdd_expr="{vdd}") -> str:
 
 def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop: float) -> str:
     deck = c.preamble("transistor lane, PRBS7 through pads and channel", [chan, txf] + levels_includes())
-    deck += "VDD vdd 0 {vdd}\n"
+    deck += "VDD vsup 0 {vdd}\n"
     deck += "xtx txp txn bench_tx\n"
     deck += front_board()
     deck += phase_lines(t0)
@@ -662,7 +665,7 @@ def main() -> int:
 
     n_tx = N_SYMBOLS
     txf = wd / "bench_tx.sp"
-    sent = tx.write_bench_tx(txf, n_tx, vcm=VCM_TX, t0=0.0, ui=UI, t_edge=T_EDGE)[0]
+    sent = tx.write_bench_tx(txf, n_tx, vcm=VCM_TX, t0=0.0, ui=UI, t_edge=T_EDGE, idle_mid=True)[0]
     sent = np.asarray(sent)
     if not np.array_equal(sent, pam4.symbols(n_tx)):
         raise measure.SimulationError("bench transmitter's sequence differs from PRBS7 Gray PAM4")

@@ -96,6 +96,35 @@ def run(deck: str, name: str, workdir: Path, timeout_s: float = 3600.0) -> Path:
     return log
 
 
+def jobs() -> int:
+    """ngspice processes a bench may run side by side: PILARK_JOBS, else 4 (each one thread)."""
+    n = int(os.environ.get("PILARK_JOBS", "4"))
+    if n < 1:
+        raise ValueError("PILARK_JOBS must be 1 or more")
+    return n
+
+
+def run_many(decks, workdir: Path, timeout_s: float = 3600.0) -> list[Path]:
+    """Run several (deck, name) pairs side by side, `jobs()` at a time; logs in the same order.
+
+    Every run must succeed: the first failure is raised after all have ended.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = [pool.submit(run, d, n, workdir, timeout_s) for d, n in decks]
+        errors = []
+        logs = []
+        for f in futures:
+            try:
+                logs.append(f.result())
+            except SimulationError as e:
+                errors.append(e)
+    if errors:
+        raise errors[0]
+    return logs
+
+
 def measures(log: Path, names) -> dict[str, float]:
     """Values of `.meas`/`print` lines `name = value` from a log; every name must be there once."""
     text = Path(log).read_text()
@@ -118,8 +147,12 @@ def measures(log: Path, names) -> dict[str, float]:
 
 
 def tie(bit: int) -> str:
-    """The net a static CMOS code bit is tied to in a deck."""
-    return "vdd" if bit else "0"
+    """The net a static CMOS code bit is tied to in a deck.
+
+    The benches name their supply net `vsup`: ngspice's subcircuit expansion replaced a node named
+    `vdd`, like the header's parameter, by the parameter's value two levels down.
+    """
+    return "vsup" if bit else "0"
 
 
 def code_bits(value: int, width: int) -> list[int]:

@@ -86,6 +86,23 @@ def test_pwl_edge_times_and_hold_before_t0(short_bench):
     assert after - before == pytest.approx(0.3 * 2.0, abs=1e-6)   # y from -1 to +1
 
 
+def test_idle_mid_rests_at_zero_differential_then_ramps(tmp_path):
+    path = tmp_path / "mid.sp"
+    levels, starts = tx.write_bench_tx(str(path), 9, vcm=0.35, t0=100e-12, pre_tap=-0.1,
+                                       idle_mid=True)
+    text = path.read_text()
+    tp, vp = read_pwl(text, "Vp")
+    tn, vn = read_pwl(text, "Vn")
+    y = ffe_expected(KNOWN_LEVELS[:9], KNOWN_LEVELS[9], -0.1)
+    before = np.linspace(0, 100e-12, 20)
+    assert np.allclose(np.interp(before, tp, vp), 0.35) and np.allclose(np.interp(before, tn, vn), 0.35)
+    # the first symbol ramps over 15 ps from t0, like every later one
+    assert np.interp(100e-12 + T_EDGE / 2, tp, vp) == pytest.approx(0.35 + 0.15 * y[0], abs=1e-6)
+    assert np.interp(100e-12 + T_EDGE, tp, vp) == pytest.approx(0.35 + 0.3 * y[0], abs=1e-6)
+    assert np.interp(starts[4] + 30e-12, tn, vn) == pytest.approx(0.35 - 0.3 * y[4], abs=1e-6)
+    assert "zero differential before t0" in text
+
+
 def test_netlist_form(short_bench):
     text, _, _ = short_bench
     lines = text.splitlines()
