@@ -1,28 +1,34 @@
 * iir_codes: time constant and amplitude of the IIR mux at every R and C code, and against m
 *
-* One iir_mux with the load and drive of the iir_tau bench (copy X1 there): four summer IIR input
-* pairs on its outputs, the four data clocks through 50 ohm, and every slice stepping from level
-* 0 to level 3 at its decision instant of cycle 3, so that the output current steps at 912.5 ps.
-* The codes are parameters, turned into the CMOS bit levels by the sources below; the .control
+* Two copies of iir_mux with the load and drive of the iir_tau bench (X1 and X1R there): four
+* summer IIR input pairs on each one's outputs, the four data clocks through 50 ohm. X1 steps
+* from level 0 to level 3 (every slice at its decision instant of cycle 3, so the output current
+* steps at 912.5 ps); X1R is held at level 3 and is X1's reference. The time constant is measured
+* as in iir_tau: the step's distance to its reference, dd = (X1R out) - (X1 out), decays after
+* the step without the window ripple, and the 10 % and 63.2 % points of the step are where dd
+* falls through 0.9 and 0.3679 of the step.
+* The codes are parameters, turned into the CMOS bit levels by the sources below; the control
 * part sets them with alterparam and runs the step once per code set:
-*   every (r, c) = (0..7, 0..7) at m = 24, then m = 4, 8, 16, 24, 32, 48, 63 at (r, c) = (0, 0)
+*   every (r, c) = (0..7, 0..7) at m = 24, then m = 4, 8, 16, 32, 48, 63 at (r, c) = (0, 0)
 *   and at (7, 7).
 * For each code set it prints, with R, C, M the codes:
-*   tau_rRcCmM_ps   (t63 - t10) / (1 + ln 0.9) of the step of v(outp) - v(outn), as in iir_tau
-*   amp_rRcCmM_mv   outer-level differential amplitude (half the step; level 0 is the mean over
-*                   the period before the step, level 3 the mean over 4.25 ns to 4.5 ns)
-*   cm_rRcCmM_v     output common mode over the last period
-*   idd_rRcCmM_ua   supply current of the mux over the last period
-* A code set whose measure fails or whose output has not settled prints an Error line instead.
-* The table at the end of circuits/iir_mux.sp is this deck's output at tt, ss and ff. A run takes
-* about 20 minutes for one corner (78 transients of 4.5 ns). The deck needs the header (models,
-* .temp, vdd, rscale, cscale, cwire) and the cells iir_mux and bias before it.
+*   tau_rRcCmM_ps   (t63 - t10) / (1 + ln 0.9)
+*   amp_rRcCmM_mv   outer-level differential amplitude: half the step from X1's level 0 to X1R's
+*                   level 3, each the mean over the period before the step
+*   cm_rRcCmM_v     output common mode of X1R over the last period (level 3)
+*   idd_rRcCmM_ua   supply current of X1 over the last period
+* A code set whose measure fails, whose output has the wrong sign, or whose step does not reach
+* its reference by 2.25 ns prints an Error line instead. The table at the end of
+* circuits/iir_mux.sp is this deck's output at tt, ss and ff. One corner runs 76 transients of
+* 2.5 ns. The deck needs the header (models, .temp, vdd, rscale, cscale, cwire) and the cells
+* iir_mux and bias before it.
 
 .param rcode=0 ccode=0 mcode=24
 
 * ---- supplies, bias, code bits ----------------------------------------------------------------
 Vdd vdd 0 {vdd}
 Vm1 vm1 0 {vdd}
+Vm1r vm1r 0 {vdd}
 Iref vdd iref dc 20u
 Xbias iref vbn vcm vdd 0 bias
 Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}
@@ -107,11 +113,51 @@ RD1d2N ssd2n d1d2n 50
 RD1d3P ssd3p d1d3p 50
 RD1d3N ssd3n d1d3n 50
 
-* ---- the mux and its load ----------------------------------------------------------------------
+RK1RAP gkap k1rap 50
+RK1RAN gkan k1ran 50
+RK1RBP gkbp k1rbp 50
+RK1RBN gkbn k1rbn 50
+RK1RCP gkcp k1rcp 50
+RK1RCN gkcn k1rcn 50
+RK1RDP gkdp k1rdp 50
+RK1RDN gkdn k1rdn 50
+* reference copies: every input held at level 3 (x<k>p high, x<k>n low) through 50 ohm
+VREFH refh 0 {vdd}
+VREFL refl 0 {vdd-0.33}
+RD1RA1P refh d1ra1p 50
+RD1RA1N refl d1ra1n 50
+RD1RA2P refh d1ra2p 50
+RD1RA2N refl d1ra2n 50
+RD1RA3P refh d1ra3p 50
+RD1RA3N refl d1ra3n 50
+RD1RB1P refh d1rb1p 50
+RD1RB1N refl d1rb1n 50
+RD1RB2P refh d1rb2p 50
+RD1RB2N refl d1rb2n 50
+RD1RB3P refh d1rb3p 50
+RD1RB3N refl d1rb3n 50
+RD1RC1P refh d1rc1p 50
+RD1RC1N refl d1rc1n 50
+RD1RC2P refh d1rc2p 50
+RD1RC2N refl d1rc2n 50
+RD1RC3P refh d1rc3p 50
+RD1RC3N refl d1rc3n 50
+RD1RD1P refh d1rd1p 50
+RD1RD1N refl d1rd1n 50
+RD1RD2P refh d1rd2p 50
+RD1RD2N refl d1rd2n 50
+RD1RD3P refh d1rd3p 50
+RD1RD3N refl d1rd3n 50
+
+* ---- the two copies and their loads -------------------------------------------------------------
 X1 d1a1p d1a1n d1a2p d1a2n d1a3p d1a3n d1b1p d1b1n d1b2p d1b2n d1b3p d1b3n
 + d1c1p d1c1n d1c2p d1c2n d1c3p d1c3n d1d1p d1d1n d1d2p d1d2n d1d3p d1d3n
 + k1ap k1an k1bp k1bn k1cp k1cn k1dp k1dn o1p o1n
 + m0 m1 m2 m3 m4 m5 r0 r1 r2 c0 c1 c2 vbn vm1 0 iir_mux
+X1R d1ra1p d1ra1n d1ra2p d1ra2n d1ra3p d1ra3n d1rb1p d1rb1n d1rb2p d1rb2n d1rb3p d1rb3n
++ d1rc1p d1rc1n d1rc2p d1rc2n d1rc3p d1rc3n d1rd1p d1rd1n d1rd2p d1rd2n d1rd3p d1rd3n
++ k1rap k1ran k1rbp k1rbn k1rcp k1rcn k1rdp k1rdn o1rp o1rn
++ m0 m1 m2 m3 m4 m5 r0 r1 r2 c0 c1 c2 vbn vm1r 0 iir_mux
 NL1AP l1ap o1p l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 NL1AN l1an o1n l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 NL1AT l1as vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
@@ -134,7 +180,28 @@ RL1DP vdd l1dp {168*rscale}
 RL1DN vdd l1dn {168*rscale}
 CW1P o1p 0 {cwire}
 CW1N o1n 0 {cwire}
-
+NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RAP vdd l1RAp {168*rscale}
+RL1RAN vdd l1RAn {168*rscale}
+NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RBP vdd l1RBp {168*rscale}
+RL1RBN vdd l1RBn {168*rscale}
+NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RCP vdd l1RCp {168*rscale}
+RL1RCN vdd l1RCn {168*rscale}
+NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RDP vdd l1RDp {168*rscale}
+RL1RDN vdd l1RDn {168*rscale}
+CW1RP o1rp 0 {cwire}
+CW1RN o1rn 0 {cwire}
 .control
 * every (r, c) at m = 24
 set mv = 24
@@ -144,32 +211,35 @@ foreach rv 0 1 2 3 4 5 6 7
     alterparam ccode = $cv
     alterparam mcode = $mv
     reset
-    save o1p o1n vm1#branch
-    tran 0.5p 4.5n 0 1p
+    save o1p o1n o1rp o1rn vm1#branch
+    tran 0.5p 2.5n 0 1p
     let tlast = time[length(time)-1]
     let vd = v(o1p) - v(o1n)
-    let vc = (v(o1p) + v(o1n)) / 2
+    let vr = v(o1rp) - v(o1rn)
+    let dd = vr - vd
+    let vc = (v(o1rp) + v(o1rn)) / 2
     let vi = 0
     let vf = 0
-    let vg = 0
+    let de = 1
     let cm = 0
     let id = 0
     let t10 = -1
     let t63 = -1
     meas tran vi avg vd from=662.5p to=912.5p
-    meas tran vf avg vd from=4250p to=4500p
-    meas tran vg avg vd from=4000p to=4250p
-    meas tran cm avg vc from=4250p to=4500p
-    meas tran id avg i(vm1) from=4250p to=4500p
-    let l10 = vi + 0.1 * (vf - vi)
-    let l63 = vi + 0.632121 * (vf - vi)
-    meas tran t10 when vd=l10 rise=1 from=912.5p
-    meas tran t63 when vd=l63 rise=1 from=912.5p
-    if tlast < 4.499e-9 | vf <= vi | abs(vf - vg) > 0.01 * abs(vf - vi) | t10 < 0 | t63 <= t10
+    meas tran vf avg vr from=662.5p to=912.5p
+    meas tran de avg dd from=2250p to=2500p
+    meas tran cm avg vc from=2250p to=2500p
+    meas tran id avg i(vm1) from=2250p to=2500p
+    let st = vf - vi
+    let l10 = 0.9 * st
+    let l63 = 0.367879 * st
+    meas tran t10 when dd=l10 fall=1 from=912.5p
+    meas tran t63 when dd=l63 fall=1 from=912.5p
+    if tlast < 2.499e-9 | vi >= 0 | vf <= 0 | abs(de) > 0.03 * st | t10 < 0 | t63 <= t10
       echo "Error: code set r=$rv c=$cv m=$mv: the step was not measured (stopped early, wrong sign, not settled or no crossing)"
     else
       let tau = (t63 - t10) / 0.894640 * 1e12
-      let amp = (vf - vi) / 2 * 1e3
+      let amp = st / 2 * 1e3
       let idd = -id * 1e6
       echo "tau_r{$rv}c{$cv}m{$mv}_ps = $&tau"
       echo "amp_r{$rv}c{$cv}m{$mv}_mv = $&amp"
@@ -187,32 +257,35 @@ foreach mv 4 8 16 32 48 63
     alterparam ccode = $cv
     alterparam mcode = $mv
     reset
-    save o1p o1n vm1#branch
-    tran 0.5p 4.5n 0 1p
+    save o1p o1n o1rp o1rn vm1#branch
+    tran 0.5p 2.5n 0 1p
     let tlast = time[length(time)-1]
     let vd = v(o1p) - v(o1n)
-    let vc = (v(o1p) + v(o1n)) / 2
+    let vr = v(o1rp) - v(o1rn)
+    let dd = vr - vd
+    let vc = (v(o1rp) + v(o1rn)) / 2
     let vi = 0
     let vf = 0
-    let vg = 0
+    let de = 1
     let cm = 0
     let id = 0
     let t10 = -1
     let t63 = -1
     meas tran vi avg vd from=662.5p to=912.5p
-    meas tran vf avg vd from=4250p to=4500p
-    meas tran vg avg vd from=4000p to=4250p
-    meas tran cm avg vc from=4250p to=4500p
-    meas tran id avg i(vm1) from=4250p to=4500p
-    let l10 = vi + 0.1 * (vf - vi)
-    let l63 = vi + 0.632121 * (vf - vi)
-    meas tran t10 when vd=l10 rise=1 from=912.5p
-    meas tran t63 when vd=l63 rise=1 from=912.5p
-    if tlast < 4.499e-9 | vf <= vi | abs(vf - vg) > 0.01 * abs(vf - vi) | t10 < 0 | t63 <= t10
+    meas tran vf avg vr from=662.5p to=912.5p
+    meas tran de avg dd from=2250p to=2500p
+    meas tran cm avg vc from=2250p to=2500p
+    meas tran id avg i(vm1) from=2250p to=2500p
+    let st = vf - vi
+    let l10 = 0.9 * st
+    let l63 = 0.367879 * st
+    meas tran t10 when dd=l10 fall=1 from=912.5p
+    meas tran t63 when dd=l63 fall=1 from=912.5p
+    if tlast < 2.499e-9 | vi >= 0 | vf <= 0 | abs(de) > 0.03 * st | t10 < 0 | t63 <= t10
       echo "Error: code set r=$rv c=$cv m=$mv: the step was not measured (stopped early, wrong sign, not settled or no crossing)"
     else
       let tau = (t63 - t10) / 0.894640 * 1e12
-      let amp = (vf - vi) / 2 * 1e3
+      let amp = st / 2 * 1e3
       let idd = -id * 1e6
       echo "tau_r{$rv}c{$cv}m{$mv}_ps = $&tau"
       echo "amp_r{$rv}c{$cv}m{$mv}_mv = $&amp"

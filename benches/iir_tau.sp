@@ -1,19 +1,20 @@
 * iir_tau: step response, time constant, amplitude and window timing of the IIR mux
 *
-* Three copies of iir_mux, fed from their own supplies (vm1, vm2, vm3) so that each one's supply
-* current is measured, share the bench's clocks and the bias:
-*   X1  r = 0, c = 0, m = 24: the smallest R and C codes (shortest time constant)
-*   X2  r = 7, c = 7, m = 24: the largest R and C codes (longest time constant)
-*   X3  r = 0, c = 0, m = 24, outputs held at vdd - 60 mV by two bench sources (through 1 ohm),
-*       whose currents
-*       are the mux's output current: the window test (the RC load carries a constant current
-*       there, so the difference of the two source currents is the pairs' differential current)
-* Clocks: the four data clocks, 0 / vdd square waves at 4 GHz with 15 ps edges, each line through
-* its own 50 ohm: cka rises (50 %) at 100 ps, ckb 62.5 ps later, ckc = not cka, ckd = not ckb;
-* ck<x>n is the complement of ck<x>p. Slice s decides at t_s = 100 ps + s * 62.5 ps + k * 250 ps
-* and its window is [t_s + 62.5 ps, t_s + 125 ps].
-* Data: each of the 24 input lines is a CML-level source (high vdd, low vdd - 0.33 V, 15 ps
-* edges) through 50 ohm, changing 20 ps after its slice's decision instant.
+* Five copies of iir_mux, each on its own supply so that its current is measured, share the
+* bench's clocks and the bias; the codes are tied to vdd or vss:
+*   X1   r = 0, c = 0, m = 24: the smallest R and C codes (shortest time constant), stepped
+*   X1R  the same codes, every input held at level 3: X1's reference
+*   X2   r = 7, c = 7, m = 24: the largest R and C codes (longest time constant), stepped
+*   X2R  the same codes, held at level 3: X2's reference
+*   X3   r = 0, c = 0, m = 24, outputs held at vdd - 60 mV by two bench sources (through 1 ohm):
+*        the window test. The RC load then carries a constant current, so the difference of the
+*        two source currents is the pairs' differential output current.
+* Clocks: the four data clocks, 0 / vdd square waves at 4 GHz with 15 ps edges, each line of each
+* copy through its own 50 ohm: cka rises (50 %) at 100 ps, ckb 62.5 ps later, ckc = not cka,
+* ckd = not ckb; ck<x>n is the complement of ck<x>p. Slice s decides at
+* t_s = 100 ps + s * 62.5 ps + k * 250 ps and its window is [t_s + 62.5 ps, t_s + 125 ps].
+* Data: each input line is a CML-level source (high vdd, low vdd - 0.33 V, 15 ps edges) through
+* 50 ohm, changing 20 ps after its slice's decision instant.
 *   X1, X2: every slice goes from level 0 to level 3 at its instant of cycle 3 (a at 870 ps, b at
 *           932.5 ps, c at 995 ps, d at 1057.5 ps) and stays, so the output current steps at the
 *           start of window a, 912.5 ps.
@@ -23,21 +24,26 @@
 *           its two cycles, from cka's rise to the next (1850-2100, 2350-2600, 2850-3100,
 *           3350-3600 ps): no input moves in that period, so the pairs' gate-drain coupling of
 *           the data edges stays out of the mean.
-* Loads: X1 and X2 each drive four summer IIR input pairs (the summer's draft: nmos_lvt 12 fins
-* per side, a 24-fin tail at vbn, 168 ohm loads to vdd).
+* Loads: X1, X1R, X2 and X2R each drive four summer IIR input pairs (the summer's draft: nmos_lvt
+* 12 fins per side, a 24-fin tail at vbn, 168 ohm loads to vdd) and a wire load.
 * Bias: the bias block, fed a 20 uA reference current; its vbn feeds the mux tails and the loads.
+*
+* Time constant. The window commutation puts a ripple at the 16 GHz symbol rate on the output
+* (the current dips at every window boundary), which moves single crossings of a slow edge by
+* several ps. The reference copy carries the same ripple at level 3, so the step's distance to
+* its final waveform, dd(t) = (X1R's outp - outn) - (X1's outp - outn), decays after the step as
+* exp(-t / tau) without it. The step is st = (X1R's level 3) - (X1's level 0), both the mean over
+* the period before the step (662.5 ps to 912.5 ps). The step's 10 %, 63.2 % and 90 % points are
+* where dd falls through 0.9, 0.3679 and 0.1 of st.
 *
 * Figures:
 *   tau_min_ps, tau_max_ps          time constant of X1 / X2: (t63 - t10) / (1 + ln 0.9), the
-*                                   time from 10 % to 63.2 % of the step of v(outp) - v(outn),
-*                                   exact for a single-pole response
+*                                   time from 10 % to 63.2 % of the step, exact for one pole
 *   tau_min_1090_ps, tau_max_1090_ps  the same from 10 % to 90 %: (t90 - t10) / ln 9, a check
 *                                   of the single-pole shape
-*   amplitude_min_codes_mv, amplitude_max_codes_mv   outer-level differential amplitude: half the
-*                                   step from level 0 (mean over the period before the step) to
-*                                   level 3 (mean over the last period, 4.25 ns to 4.5 ns)
-*   cm_min_codes_v, cm_max_codes_v  output common mode over the last period
-*   idd_min_codes_ua, idd_max_codes_ua   supply current of X1 and X2 over the last period
+*   amplitude_min_codes_mv, amplitude_max_codes_mv   outer-level differential amplitude, st / 2
+*   cm_min_codes_v, cm_max_codes_v  output common mode of X1R / X2R over the last period
+*   idd_min_codes_ua, idd_max_codes_ua   supply current of X1 / X2 over the last period
 *   window_a_centre_ps .. window_d_centre_ps   centre of the slice's output current pulse
 *                                   (midpoint of the rising and falling zero crossings of the
 *                                   differential current), measured from the slice's decision
@@ -47,14 +53,17 @@
 *   window_current_ua               differential output current of X3 at level 3 (its mean)
 *   level0_ratio, level1_ratio, level2_ratio   mean current at level 0, 1, 2 over that at level 3
 *                                   (ideal -1, -1/3, +1/3: the three pairs are equal)
-* A measure that fails prints ngspice's own Error line; a check that fails prints an Error line
-* and the deck prints no figure. The deck needs the header (models, .temp, vdd, rscale, cscale,
-* cwire) and the cells iir_mux and bias before it.
+* A measure that fails prints ngspice's own Error line; a check that fails (wrong polarity, a
+* reference not steady, a step that does not reach its reference, a pulse outside its slice's
+* data interval) prints an Error line, and then the deck prints no figure. The deck needs the
+* header (models, .temp, vdd, rscale, cscale, cwire) and the cells iir_mux and bias before it.
 
 * ---- supplies and bias ----------------------------------------------------------------------
 Vdd vdd 0 {vdd}
 Vm1 vm1 0 {vdd}
+Vm1r vm1r 0 {vdd}
 Vm2 vm2 0 {vdd}
+Vm2r vm2r 0 {vdd}
 Vm3 vm3 0 {vdd}
 Iref vdd iref dc 20u
 Xbias iref vbn vcm vdd 0 bias
@@ -92,6 +101,22 @@ RK3cP gkcp k3cp 50
 RK3cN gkcn k3cn 50
 RK3dP gkdp k3dp 50
 RK3dN gkdn k3dn 50
+RK1RAP gkap k1rap 50
+RK1RAN gkan k1ran 50
+RK1RBP gkbp k1rbp 50
+RK1RBN gkbn k1rbn 50
+RK1RCP gkcp k1rcp 50
+RK1RCN gkcn k1rcn 50
+RK1RDP gkdp k1rdp 50
+RK1RDN gkdn k1rdn 50
+RK2RAP gkap k2rap 50
+RK2RAN gkan k2ran 50
+RK2RBP gkbp k2rbp 50
+RK2RBN gkbn k2rbn 50
+RK2RCP gkcp k2rcp 50
+RK2RCN gkcn k2rcn 50
+RK2RDP gkdp k2rdp 50
+RK2RDN gkdn k2rdn 50
 
 * ---- data: CML-level sources, then 50 ohm into each copy's input pin -----------------------------
 * step sources: every slice goes from level 0 to level 3 at its own decision instant of cycle 3
@@ -216,67 +241,169 @@ RD3d2P swd2p d3d2p 50
 RD3d2N swd2n d3d2n 50
 RD3d3P swd3p d3d3p 50
 RD3d3N swd3n d3d3n 50
+* reference copies: every input held at level 3 (x<k>p high, x<k>n low) through 50 ohm
+VREFH refh 0 {vdd}
+VREFL refl 0 {vdd-0.33}
+RD1RA1P refh d1ra1p 50
+RD1RA1N refl d1ra1n 50
+RD1RA2P refh d1ra2p 50
+RD1RA2N refl d1ra2n 50
+RD1RA3P refh d1ra3p 50
+RD1RA3N refl d1ra3n 50
+RD1RB1P refh d1rb1p 50
+RD1RB1N refl d1rb1n 50
+RD1RB2P refh d1rb2p 50
+RD1RB2N refl d1rb2n 50
+RD1RB3P refh d1rb3p 50
+RD1RB3N refl d1rb3n 50
+RD1RC1P refh d1rc1p 50
+RD1RC1N refl d1rc1n 50
+RD1RC2P refh d1rc2p 50
+RD1RC2N refl d1rc2n 50
+RD1RC3P refh d1rc3p 50
+RD1RC3N refl d1rc3n 50
+RD1RD1P refh d1rd1p 50
+RD1RD1N refl d1rd1n 50
+RD1RD2P refh d1rd2p 50
+RD1RD2N refl d1rd2n 50
+RD1RD3P refh d1rd3p 50
+RD1RD3N refl d1rd3n 50
+RD2RA1P refh d2ra1p 50
+RD2RA1N refl d2ra1n 50
+RD2RA2P refh d2ra2p 50
+RD2RA2N refl d2ra2n 50
+RD2RA3P refh d2ra3p 50
+RD2RA3N refl d2ra3n 50
+RD2RB1P refh d2rb1p 50
+RD2RB1N refl d2rb1n 50
+RD2RB2P refh d2rb2p 50
+RD2RB2N refl d2rb2n 50
+RD2RB3P refh d2rb3p 50
+RD2RB3N refl d2rb3n 50
+RD2RC1P refh d2rc1p 50
+RD2RC1N refl d2rc1n 50
+RD2RC2P refh d2rc2p 50
+RD2RC2N refl d2rc2n 50
+RD2RC3P refh d2rc3p 50
+RD2RC3N refl d2rc3n 50
+RD2RD1P refh d2rd1p 50
+RD2RD1N refl d2rd1n 50
+RD2RD2P refh d2rd2p 50
+RD2RD2N refl d2rd2n 50
+RD2RD3P refh d2rd3p 50
+RD2RD3N refl d2rd3n 50
 
-* ---- the three copies (m = 24: m3 and m4 high) ------------------------------------------------
+* ---- the five copies (m = 24: m3 and m4 high) ------------------------------------------------
 X1 d1a1p d1a1n d1a2p d1a2n d1a3p d1a3n d1b1p d1b1n d1b2p d1b2n d1b3p d1b3n
 + d1c1p d1c1n d1c2p d1c2n d1c3p d1c3n d1d1p d1d1n d1d2p d1d2n d1d3p d1d3n
 + k1ap k1an k1bp k1bn k1cp k1cn k1dp k1dn o1p o1n
 + 0 0 0 vdd vdd 0 0 0 0 0 0 0 vbn vm1 0 iir_mux
+X1R d1ra1p d1ra1n d1ra2p d1ra2n d1ra3p d1ra3n d1rb1p d1rb1n d1rb2p d1rb2n d1rb3p d1rb3n
++ d1rc1p d1rc1n d1rc2p d1rc2n d1rc3p d1rc3n d1rd1p d1rd1n d1rd2p d1rd2n d1rd3p d1rd3n
++ k1rap k1ran k1rbp k1rbn k1rcp k1rcn k1rdp k1rdn o1rp o1rn
++ 0 0 0 vdd vdd 0 0 0 0 0 0 0 vbn vm1r 0 iir_mux
 X2 d2a1p d2a1n d2a2p d2a2n d2a3p d2a3n d2b1p d2b1n d2b2p d2b2n d2b3p d2b3n
 + d2c1p d2c1n d2c2p d2c2n d2c3p d2c3n d2d1p d2d1n d2d2p d2d2n d2d3p d2d3n
 + k2ap k2an k2bp k2bn k2cp k2cn k2dp k2dn o2p o2n
 + 0 0 0 vdd vdd 0 vdd vdd vdd vdd vdd vdd vbn vm2 0 iir_mux
+X2R d2ra1p d2ra1n d2ra2p d2ra2n d2ra3p d2ra3n d2rb1p d2rb1n d2rb2p d2rb2n d2rb3p d2rb3n
++ d2rc1p d2rc1n d2rc2p d2rc2n d2rc3p d2rc3n d2rd1p d2rd1n d2rd2p d2rd2n d2rd3p d2rd3n
++ k2rap k2ran k2rbp k2rbn k2rcp k2rcn k2rdp k2rdn o2rp o2rn
++ 0 0 0 vdd vdd 0 vdd vdd vdd vdd vdd vdd vbn vm2r 0 iir_mux
 X3 d3a1p d3a1n d3a2p d3a2n d3a3p d3a3n d3b1p d3b1n d3b2p d3b2n d3b3p d3b3n
 + d3c1p d3c1n d3c2p d3c2n d3c3p d3c3n d3d1p d3d1n d3d2p d3d2n d3d3p d3d3n
 + k3ap k3an k3bp k3bn k3cp k3cn k3dp k3dn o3p o3n
 + 0 0 0 vdd vdd 0 0 0 0 0 0 0 vbn vm3 0 iir_mux
 
-* ---- loads of X1 and X2: four summer IIR input pairs each -------------------------------------
-NL1AP l1ap o1p l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AN l1an o1n l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AT l1as vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL1AP vdd l1ap {168*rscale}
-RL1AN vdd l1an {168*rscale}
-NL1BP l1bp o1p l1bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BN l1bn o1n l1bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BT l1bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL1BP vdd l1bp {168*rscale}
-RL1BN vdd l1bn {168*rscale}
-NL1CP l1cp o1p l1cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CN l1cn o1n l1cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CT l1cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL1CP vdd l1cp {168*rscale}
-RL1CN vdd l1cn {168*rscale}
-NL1DP l1dp o1p l1ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DN l1dn o1n l1ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DT l1ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL1DP vdd l1dp {168*rscale}
-RL1DN vdd l1dn {168*rscale}
-NL2AP l2ap o2p l2as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2AN l2an o2n l2as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2AT l2as vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL2AP vdd l2ap {168*rscale}
-RL2AN vdd l2an {168*rscale}
-NL2BP l2bp o2p l2bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2BN l2bn o2n l2bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2BT l2bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL2BP vdd l2bp {168*rscale}
-RL2BN vdd l2bn {168*rscale}
-NL2CP l2cp o2p l2cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2CN l2cn o2n l2cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2CT l2cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL2CP vdd l2cp {168*rscale}
-RL2CN vdd l2cn {168*rscale}
-NL2DP l2dp o2p l2ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2DN l2dn o2n l2ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2DT l2ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-RL2DP vdd l2dp {168*rscale}
-RL2DN vdd l2dn {168*rscale}
-* wire from the mux to the summers
+* ---- loads: four summer IIR input pairs on each of X1, X1R, X2, X2R -----------------------------
+NL1AP l1Ap o1p l1As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1AN l1An o1n l1As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1AT l1As vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1AP vdd l1Ap {168*rscale}
+RL1AN vdd l1An {168*rscale}
+NL1BP l1Bp o1p l1Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1BN l1Bn o1n l1Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1BT l1Bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1BP vdd l1Bp {168*rscale}
+RL1BN vdd l1Bn {168*rscale}
+NL1CP l1Cp o1p l1Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1CN l1Cn o1n l1Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1CT l1Cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1CP vdd l1Cp {168*rscale}
+RL1CN vdd l1Cn {168*rscale}
+NL1DP l1Dp o1p l1Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1DN l1Dn o1n l1Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1DT l1Ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1DP vdd l1Dp {168*rscale}
+RL1DN vdd l1Dn {168*rscale}
 CW1P o1p 0 {cwire}
 CW1N o1n 0 {cwire}
+NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RAP vdd l1RAp {168*rscale}
+RL1RAN vdd l1RAn {168*rscale}
+NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RBP vdd l1RBp {168*rscale}
+RL1RBN vdd l1RBn {168*rscale}
+NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RCP vdd l1RCp {168*rscale}
+RL1RCN vdd l1RCn {168*rscale}
+NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL1RDP vdd l1RDp {168*rscale}
+RL1RDN vdd l1RDn {168*rscale}
+CW1RP o1rp 0 {cwire}
+CW1RN o1rn 0 {cwire}
+NL2AP l2Ap o2p l2As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2AN l2An o2n l2As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2AT l2As vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2AP vdd l2Ap {168*rscale}
+RL2AN vdd l2An {168*rscale}
+NL2BP l2Bp o2p l2Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2BN l2Bn o2n l2Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2BT l2Bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2BP vdd l2Bp {168*rscale}
+RL2BN vdd l2Bn {168*rscale}
+NL2CP l2Cp o2p l2Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2CN l2Cn o2n l2Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2CT l2Cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2CP vdd l2Cp {168*rscale}
+RL2CN vdd l2Cn {168*rscale}
+NL2DP l2Dp o2p l2Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2DN l2Dn o2n l2Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2DT l2Ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2DP vdd l2Dp {168*rscale}
+RL2DN vdd l2Dn {168*rscale}
 CW2P o2p 0 {cwire}
 CW2N o2n 0 {cwire}
+NL2RAP l2RAp o2rp l2RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RAN l2RAn o2rn l2RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RAT l2RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2RAP vdd l2RAp {168*rscale}
+RL2RAN vdd l2RAn {168*rscale}
+NL2RBP l2RBp o2rp l2RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RBN l2RBn o2rn l2RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RBT l2RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2RBP vdd l2RBp {168*rscale}
+RL2RBN vdd l2RBn {168*rscale}
+NL2RCP l2RCp o2rp l2RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RCN l2RCn o2rn l2RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RCT l2RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2RCP vdd l2RCp {168*rscale}
+RL2RCN vdd l2RCn {168*rscale}
+NL2RDP l2RDp o2rp l2RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RDN l2RDn o2rn l2RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NL2RDT l2RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+RL2RDP vdd l2RDp {168*rscale}
+RL2RDN vdd l2RDn {168*rscale}
+CW2RP o2rp 0 {cwire}
+CW2RN o2rn 0 {cwire}
 
 * ---- X3's outputs held: the source currents are the output current ---------------------------
 * (1 ohm in series: the outputs move by at most 0.3 mV, and the sparse solver, which stalled at
@@ -287,69 +414,76 @@ Vh3n h3n 0 {vdd-0.06}
 Rh3n h3n o3n 1
 
 .control
-tran 0.5p 4.5n 0 1p
+tran 0.5p 3.7n 0 1p
 let ok = 1
 let tlast = time[length(time)-1]
-if tlast < 4.499e-9
+if tlast < 3.699e-9
   echo "Error: the transient stopped early (last time point $&tlast s)"
   let ok = 0
 end
 
+* differential outputs of the stepped copies and of their level-3 references
 let vd1 = v(o1p) - v(o1n)
-let vc1 = (v(o1p) + v(o1n)) / 2
+let vr1 = v(o1rp) - v(o1rn)
 let vd2 = v(o2p) - v(o2n)
-let vc2 = (v(o2p) + v(o2n)) / 2
+let vr2 = v(o2rp) - v(o2rn)
+* distance of each step to its final waveform: after the step it decays as exp(-t/tau), free of
+* the window commutation ripple that both copies carry
+let dd1 = vr1 - vd1
+let dd2 = vr2 - vd2
+let vc1 = (v(o1rp) + v(o1rn)) / 2
+let vc2 = (v(o2rp) + v(o2rn)) / 2
 * differential output current of X3: positive when the decisions are high
 let iw = i(vh3p) - i(vh3n)
 
-* ---- X1 and X2: levels before and after the step, then the crossing times --------------------
+* ---- X1 and X2: level 0 before the step, level 3 from the reference copy ----------------------
 meas tran vi1 avg vd1 from=662.5p to=912.5p
-meas tran vf1 avg vd1 from=4250p to=4500p
-meas tran vg1 avg vd1 from=4000p to=4250p
-meas tran cm1 avg vc1 from=4250p to=4500p
-meas tran id1 avg i(vm1) from=4250p to=4500p
+meas tran vf1 avg vr1 from=662.5p to=912.5p
+meas tran vq1 avg vr1 from=412.5p to=662.5p
+meas tran de1 avg dd1 from=3450p to=3700p
+meas tran cm1 avg vc1 from=3450p to=3700p
+meas tran id1 avg i(vm1) from=3450p to=3700p
 meas tran vi2 avg vd2 from=662.5p to=912.5p
-meas tran vf2 avg vd2 from=4250p to=4500p
-meas tran vg2 avg vd2 from=4000p to=4250p
-meas tran cm2 avg vc2 from=4250p to=4500p
-meas tran id2 avg i(vm2) from=4250p to=4500p
-
-let l10a = vi1 + 0.1 * (vf1 - vi1)
-let l63a = vi1 + 0.632121 * (vf1 - vi1)
-let l90a = vi1 + 0.9 * (vf1 - vi1)
-let l10b = vi2 + 0.1 * (vf2 - vi2)
-let l63b = vi2 + 0.632121 * (vf2 - vi2)
-let l90b = vi2 + 0.9 * (vf2 - vi2)
+meas tran vf2 avg vr2 from=662.5p to=912.5p
+meas tran vq2 avg vr2 from=412.5p to=662.5p
+meas tran de2 avg dd2 from=3450p to=3700p
+meas tran cm2 avg vc2 from=3450p to=3700p
+meas tran id2 avg i(vm2) from=3450p to=3700p
+let st1 = vf1 - vi1
+let st2 = vf2 - vi2
+* the 10 %, 63.2 % and 90 % points of the step: dd = 0.9, 0.3679 and 0.1 of the step
+let l10a = 0.9 * st1
+let l63a = 0.367879 * st1
+let l90a = 0.1 * st1
+let l10b = 0.9 * st2
+let l63b = 0.367879 * st2
+let l90b = 0.1 * st2
 let t10a = -1
 let t63a = -1
 let t90a = -1
 let t10b = -1
 let t63b = -1
 let t90b = -1
-meas tran t10a when vd1=l10a rise=1 from=912.5p
-meas tran t63a when vd1=l63a rise=1 from=912.5p
-meas tran t90a when vd1=l90a rise=1 from=912.5p
-meas tran t10b when vd2=l10b rise=1 from=912.5p
-meas tran t63b when vd2=l63b rise=1 from=912.5p
-meas tran t90b when vd2=l90b rise=1 from=912.5p
+meas tran t10a when dd1=l10a fall=1 from=912.5p
+meas tran t63a when dd1=l63a fall=1 from=912.5p
+meas tran t90a when dd1=l90a fall=1 from=912.5p
+meas tran t10b when dd2=l10b fall=1 from=912.5p
+meas tran t63b when dd2=l63b fall=1 from=912.5p
+meas tran t90b when dd2=l90b fall=1 from=912.5p
 
-if vf1 <= vi1
-  echo "Error: X1 output did not rise with the decisions (before $&vi1 V, after $&vf1 V)"
+if vi1 >= 0 | vf1 <= 0 | vi2 >= 0 | vf2 <= 0
+  echo "Error: an output does not follow the decisions (outp must be high at level 3, low at level 0)"
   let ok = 0
 end
-if vf2 <= vi2
-  echo "Error: X2 output did not rise with the decisions (before $&vi2 V, after $&vf2 V)"
+if abs(vf1 - vq1) > 0.02 * st1 | abs(vf2 - vq2) > 0.02 * st2
+  echo "Error: a level-3 reference copy was not steady before the step"
   let ok = 0
 end
-if abs(vf1 - vg1) > 0.01 * abs(vf1 - vi1)
-  echo "Error: X1 not settled by 4.25 ns"
+if abs(de1) > 0.01 * st1 | abs(de2) > 0.01 * st2
+  echo "Error: a stepped copy did not reach its reference's waveform by 3.45 ns"
   let ok = 0
 end
-if abs(vf2 - vg2) > 0.01 * abs(vf2 - vi2)
-  echo "Error: X2 not settled by 4.25 ns"
-  let ok = 0
-end
-if t10a < 0 | t63a < 0 | t90a < 0 | t10b < 0 | t63b < 0 | t90b < 0
+if t10a < 0 | t63a <= t10a | t90a <= t63a | t10b < 0 | t63b <= t10b | t90b <= t63b
   echo "Error: a crossing of the step was not found"
   let ok = 0
 end
@@ -402,8 +536,8 @@ if ok > 0
   let tau_max_ps = (t63b - t10b) / 0.894640 * 1e12
   let tau_min_1090_ps = (t90a - t10a) / 2.197225 * 1e12
   let tau_max_1090_ps = (t90b - t10b) / 2.197225 * 1e12
-  let amplitude_min_codes_mv = (vf1 - vi1) / 2 * 1e3
-  let amplitude_max_codes_mv = (vf2 - vi2) / 2 * 1e3
+  let amplitude_min_codes_mv = st1 / 2 * 1e3
+  let amplitude_max_codes_mv = st2 / 2 * 1e3
   let cm_min_codes_v = cm1
   let cm_max_codes_v = cm2
   let idd_min_codes_ua = -id1 * 1e6

@@ -43,13 +43,15 @@ T_EDGE = 15e-12
 VCM_TX = 0.0          # the transmitter's own common mode; the board's AC coupling isolates it
 C_AC = 100e-9         # board AC-coupling capacitors
 PAD_C = 150e-15       # pad and ESD capacitance at each end
+T_STEP = "1p"          # largest transient step of the lane run
 R_CLK = 50.0          # source impedance of the bench's clock phases
 IREF = 20e-6          # the bench's reference current into `bias`
 TX_AMPLITUDE = 0.6    # differential EMF of a unit-amplitude symbol (0.6 Vppd into matched loads)
 
-N_SYMBOLS = 150       # symbols sent (127 compared, after N_SETTLE and the latency lead)
+N_SYMBOLS = 142       # symbols sent: N_SETTLE, then at least 127 compared, and one more for the eye
 N_SETTLE = 12        # symbols skipped before the comparison starts
-MAX_LATENCY = 16      # symbols searched for the latency
+MAX_LATENCY = 4       # symbols searched for the latency (the bench expects LEAD)
+LEAD = 2              # decisions read before the first compared symbol
 MIN_CHECKED = 127     # at least one full PRBS7 period
 
 SLICES = "abcd"
@@ -572,7 +574,7 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"]
     deck += ".save " + " ".join(vecs) + "\n"
-    deck += ".tran 0.5p %.6g\n" % t_stop
+    deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([
         ".control",
         "set wr_singlescale",
@@ -681,7 +683,7 @@ def main() -> int:
     names += ["i(vdd)"]
     wave = measure.read_wrdata(wd / "lane.txt", names, t_stop=t_stop)
 
-    lead = MAX_LATENCY // 2
+    lead = LEAD
     last = n_tx - 1
     idx, t_dec = decision_times(picked.t_s, N_SETTLE - lead, last)
     received = received_levels(c, wave, idx, t_dec)
