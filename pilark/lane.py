@@ -179,6 +179,16 @@ def front_board(include_source=True) -> str:
     ]) + "\n"
 
 
+# A block bench's supply, reference current and its own bias block (vbn for the tails)
+SUPPLY_AND_BIAS = "\n".join([
+    "VDD vsup 0 {vdd}",
+    "* reference current: a bench current source with 100 kohm of output resistance",
+    "IREF vsup iref %g" % IREF,
+    "RREF vsup iref 100k",
+    "xbias iref vbn vcmx vsup 0 bias",
+])
+
+
 # ---------------------------------------------------------------------------------------------
 # 1. Channel
 
@@ -287,10 +297,7 @@ def sampler_dc(c: Corner, vcm_in: float):
         runs.append(("h%d_n" % h, 0, 0, h, 0))
     deck = c.preamble("sampler threshold and first-tap weight (DC, track mode)")
     deck += "\n".join([
-        "VDD vsup 0 {vdd}",
-        "IREF vsup iref %g" % IREF,
-        "RREF vsup iref 100k",
-        "xbias iref vbn vcmx vsup 0 bias",
+        SUPPLY_AND_BIAS,
         "VCKN clkn 0 {vdd}",
         "VCKP clkp 0 0",
         "VCM cm 0 %g" % vcm_in,
@@ -358,10 +365,7 @@ def iir_bench(c: Corner, ct_cm: float):
     vdd = c.vdd
     deck = c.preamble("IIR tap: RC load time constant and amplitude at the summer output")
     deck += "\n".join([
-        "VDD vsup 0 {vdd}",
-        "IREF vsup iref %g" % IREF,
-        "RREF vsup iref 100k",
-        "xbias iref vbn vcmx vsup 0 bias",
+        SUPPLY_AND_BIAS,
         "* window of slice a held open: cka and ckb high, ckc and ckd low",
         "VCKA ckap 0 {vdd}", "VCKAN ckan 0 0", "VCKB ckbp 0 {vdd}", "VCKBN ckbn 0 0",
         "VCKC ckcp 0 0", "VCKCN ckcn 0 {vdd}", "VCKD ckdp 0 0", "VCKDN ckdn 0 {vdd}",
@@ -452,9 +456,7 @@ def clkbuf_delay(c: Corner) -> float:
     deck = c.preamble("clock buffer delay at its lane load", levels_includes())
     per = 4 * UI
     deck += "\n".join([
-        "VDD vsup 0 {vdd}",
-        "IREF vsup iref %g" % IREF, "RREF vsup iref 100k",
-        "xbias iref vbn vcmx vsup 0 bias",
+        SUPPLY_AND_BIAS,
         "VP php 0 pulse(0 {vdd} 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
         "VN phn 0 pulse({vdd} 0 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
         "RP php inp %g" % R_CLK, "RN phn inn %g" % R_CLK,

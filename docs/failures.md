@@ -29,3 +29,26 @@ the output was right at tt but had no margin. Fix: 3 kohm loads (low level 0.23 
 A PMOS written `P...` (or `M...` outside the sign-off tool) was read by ngspice as another device
 kind and the run stopped with "Unable to find definition of model". With the kit's OSDI
 BSIM-CMG model every transistor line starts with N, PMOS included (`NP1 ... pmos_lvt ...`).
+
+## Lane deck: a supply node named like the header's `vdd` parameter
+The first lane deck named its supply net `vdd`, as the block benches do. In the two-level
+hierarchy (rx_lane, then the leaf blocks) ngspice's expansion wrote the leaf blocks' supply node
+as `{vdd}`: the whole lane drew 23 uA (only the bench's reference current) and every block sat at
+0 V. `listing e` showed `r.xlane.xbias.rtop {vdd} xlane.vcm`. Fix: the benches name the supply
+net `vsup` (pilark/spice.py, `tie`); a one-level bench was never affected.
+
+## Lane deck: the AC coupling charged to the first symbol
+The bench transmitter held its first symbol's level before the data started, and the board's AC
+coupling capacitors took that level as their DC charge at the operating point. Every later symbol
+reached the receiver shifted by one outer level (level 0 read as the middle, level 3 far above the
+top threshold), and the decisions were mostly 3s. Fix: the transmitter rests at zero differential
+before its first symbol (`write_bench_tx(..., idle_mid=True)`), so the capacitors start at the
+data's mean.
+
+## Channel: a whole-line RLGC ladder was too slow for a lane transient
+The first SPICE channel was a ladder of 1146 sections of 1.5 ps (27 elements each, per side):
+about 118 s per simulated ns for the differential channel, more than all the transistors. Fix: the
+delay-extracted form, a 57-section ladder carrying the line's losses and dispersion with the
+branches re-fitted to keep its impedance, between two ideal T lines for the rest of the delay
+(about 1.75 s per ns); its pulse response is within 0.46 % of the model's at the peak
+(tests/test_channel.py).
