@@ -36,30 +36,44 @@ at each corner.
 ## Results
 
 Every figure below is from ngspice runs of the schematic netlists (transistors) or from the
-pulse-response model, as marked; no layout exists. The run that made them: `make lane`
-(`signoff sim signoff/pilark.toml lane --corner tt`), 2026-12-18, on the sources of this
-repository as committed with this table. The lane compared 138 symbols (276 bits) of PRBS7 after
-settling; ngspice's devices are silent in transient (no noise, no jitter), so this is no
-error-rate figure: it shows that the decisions are right on the data simulated.
+pulse-response model, as marked; no layout exists. The run that made them: `signoff run
+signoff/pilark.toml` (the lane bench at tt, ss and ff), 2026-12-18, on the circuits and the lane
+bench of this repository as committed with this table. At each corner the lane compared 130
+symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices are silent in
+transient (no noise, no jitter), so no error rate follows from it: it shows whether the decisions
+are right on the data simulated. Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors
++20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %.
 
-| Figure | Corner | Value | Source | Specification |
-|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd | tt | 0 of 138 symbols | transistors, lane run | 0 over at least 127 |
-| Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | all | 10.16 dB | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | tt | 61.1 mV | transistors, lane run | at least 25 mV at ss |
-| The same eye, width | tt | 0.54 UI | transistors, lane run | at least 0.30 UI at ss |
-| Energy per bit (lane supply; deserialiser and logic not built yet) | tt | 0.54 pJ/bit | transistors, lane run | at most 1.4 pJ/bit |
-| Model's smallest eye height | tt | 71.6 mV (17.3 % above the lane) | model | within 20 % |
-| IIR time constant range (R and C codes) | tt | 18.6 to 262.5 ps | transistors, lane bench's .ac | 40 to 300 ps at ss |
+| Figure | tt | ss | ff | Source | Specification |
+|---|---|---|---|---|---|
+| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 1 (symbol 129) | 0 | transistors, lane run | 0 at every corner, over at least 127 |
+| Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | 10.16 dB | channel netlist | at least 10 dB |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 60.7 mV | 64.9 mV | 52.3 mV | transistors, lane run | at least 25 mV at ss |
+| The same eye, width | 0.54 UI | 0.54 UI | 0.55 UI | transistors, lane run | at least 0.30 UI at ss |
+| Energy per bit (lane supply; deserialiser and logic not built yet) | 0.54 pJ/bit | 0.41 pJ/bit | 0.67 pJ/bit | transistors, lane run | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height (its error against the lane's) | 71.6 mV (18.0 %) | 77.3 mV (19.1 %) | 62.1 mV (18.9 %) | model | within 20 % at every corner |
+| IIR time constant range over the R and C codes | 18.6 to 262.5 ps | 23.8 to 329.8 ps | 14.0 to 194.6 ps | transistors, the lane bench's .ac | 40 to 300 ps at ss (block bench) |
 
-The slow and fast corners run in CI (`signoff run`); their figures are printed there and stand
-in `signoff/pending` until met. Rows not built yet (the logic, the mismatch, side-sampler,
-deserialiser, IIR and wire-load benches, the training on the model) are listed in
-`signoff/pending` with their reasons.
+The one error at ss is open (`signoff/pending`): slice b's bottom data sampler decided 1 on a
+level-0 symbol whose DFE-conditioned input was 28 mV below its threshold. A rerun of the ss lane
+deck that also saved the samplers' outputs showed why: at ss the sampler's tracked output was only
+about 20 mV at its edge, slice a's bottom sampler (the FIR input of slice b) took about 70 ps to
+regenerate, and the next symbol's steep rise fed through while slice b regenerated; the eye at the
+summer output is not what failed (docs/failures.md).
+The model reads about 18 % above the lane at every
+corner, close to the 20 % bar: it is linear, and the CTLE's block bench shows 17 to 25 %
+compression of a full-swing input at the R code the lane uses, which the model does not carry. Rows not built yet (the logic, the mismatch, side-sampler, deserialiser, IIR
+and wire-load benches, the training on the model) are listed in `signoff/pending` with their
+reasons.
 
 ![channel loss](docs/channel_loss.png)
 
 ![tt eye](docs/eye_tt.png)
+
+The eye above is slice a's sampler input (the summer output minus the first-tap weight times the
+previous symbol) from the tt lane run of the same `signoff run`, on the schematic netlists: the
+33 symbols of slice a among those compared, coloured by the level sent
+(`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder).
 
 ## Sign-off
 
@@ -76,8 +90,9 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 
 `make` builds everything from source (Python environment, the channel netlist, the gm/ID sizing
 tables in `build/sizing`); `make signoff` runs the whole sign-off as CI does (`.ci/run`). The lane
-at one corner takes about 25 minutes on one core (one thread per ngspice run; the front-end .ac
-runs go four at a time, `PILARK_JOBS`). Tools used as installed on this kind of machine: ngspice
+at one corner takes about 12 to 16 minutes: its transient runs on one thread for 10 to 14 minutes,
+after the front-end .ac runs, four at a time (`PILARK_JOBS`); `signoff run` runs the three corners
+side by side, and the whole of CI takes about 20 minutes on 8 cores. Tools used as installed on this kind of machine: ngspice
 with the ASAP7 OSDI model (`$PDK_ROOT/asap7`), `signoff`, Python 3.11; Python packages from
 `requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest), all served by the registry.
 

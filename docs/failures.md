@@ -52,3 +52,24 @@ delay-extracted form, a 57-section ladder carrying the line's losses and dispers
 branches re-fitted to keep its impedance, between two ideal T lines for the rest of the delay
 (about 1.75 s per ns); its pulse response is within 0.46 % of the model's at the peak
 (tests/test_channel.py).
+
+## Lane bench: the PRBS7 run split into two runs from rest
+To save time the lane was tried as two transient runs side by side (symbols 0..81 and 64..141,
+each starting from rest, spliced 16 symbols into the second). The second run's summer output
+stayed 2 to 7 mV away from the single run's at the same symbols even 80 symbols in: the channel's
+skin-effect tail carries the earlier symbols a long way, so a run from rest lacks their sum. The
+tt eye fell from 60.7 to 57.0 mV and the model's error rose from 18.0 to 25.6 % (runs of
+2026-12-18, schematic). Fix: kept the single run of 142 symbols; it takes about 10 minutes at
+tt with one thread, inside CI's time.
+
+## Slow corner: one wrong decision from a slow sampler (open)
+The ss lane (signoff run of 2026-12-18, schematic) made 1 symbol error in 130: symbol 129, level
+0, read as level 1 by slice b's bottom data sampler, though its DFE-conditioned input was 28 mV
+below the threshold. The same deck rerun with the samplers' outputs saved showed: slice b's
+tracked output at its clock edge was only -18 mV; slice a's bottom sampler, latched 62.5 ps
+earlier from about -14 mV, reached full swing only about 70 ps after its edge, so slice b's FIR
+pair was still switching while b tracked; and the next symbol (level 3) rose by 190 mV in the
+40 ps after b's edge, feeding through the 24-fin track pair while b regenerated from its small
+start, which pushed it to the wrong side. Cause: too little track gain and slow regeneration of
+the first-cut sampler at ss (0.665 V, 85 C). Fix: open; the sampler's tail current, load and pair
+sizes are to be reworked at ss (signoff/pending, row prbs).
