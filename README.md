@@ -58,7 +58,8 @@ The one error at ss is open (`signoff/pending`): slice b's bottom data sampler d
 level-0 symbol whose DFE-conditioned input was 28 mV below its threshold. A rerun of the ss lane
 deck that also saved the samplers' outputs showed why: at ss the sampler's tracked output was only
 about 20 mV at its edge, slice a's bottom sampler (the FIR input of slice b) took about 70 ps to
-regenerate, and the next symbol's steep rise fed through while slice b regenerated; the eye at the
+regenerate, and slice b went to the wrong side while the next symbol's input rose steeply (most
+likely fed through its track pair); the eye at the
 summer output is not what failed (docs/failures.md).
 The model reads about 18 % above the lane at every
 corner, close to the 20 % bar: it is linear, and the CTLE's block bench shows 17 to 25 %

@@ -69,7 +69,7 @@ below the threshold. The same deck rerun with the samplers' outputs saved showed
 tracked output at its clock edge was only -18 mV; slice a's bottom sampler, latched 62.5 ps
 earlier from about -14 mV, reached full swing only about 70 ps after its edge, so slice b's FIR
 pair was still switching while b tracked; and the next symbol (level 3) rose by 190 mV in the
-40 ps after b's edge, feeding through the 24-fin track pair while b regenerated from its small
-start, which pushed it to the wrong side. Cause: too little track gain and slow regeneration of
+40 ps after b's edge while b regenerated from its small start to the wrong side; the likely path
+is that rise fed through the 24-fin track pair (the run does not separate it from the others). Cause: too little track gain and slow regeneration of
 the first-cut sampler at ss (0.665 V, 85 C). Fix: open; the sampler's tail current, load and pair
 sizes are to be reworked at ss (signoff/pending, row prbs).
