@@ -569,6 +569,8 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     deck += front_board()
     deck += phase_lines(t0)
     deck += lane_instance(codes, default_nets()) + "\n"
+    # each latch output drives 0.5 fF, a capacitor standing in for the deser4 input (a few fins of
+    # gate and its wire) until that block exists (signoff/pending, lane-latch-load)
     for s in SLICES:
         for w in SAMPLERS:
             deck += "CQ%s%s q%s%s 0 0.5f\n" % (s, w, s, w)
