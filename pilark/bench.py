@@ -1,0 +1,175 @@
+"""Bench fixtures shared by the block benches and the transistor lane deck.
+
+The lane's codes (`Codes`) and how they appear on rx_lane's ports, the bench's board (AC coupling,
+pads, channel), the supply, reference current and bias block of a block bench, and the constants
+of the bench transmitter and clock phases. Nothing here runs a simulation.
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pilark.spice import ROOT, code_bits, tie
+
+UI = 62.5e-12
+BAUD_GBD = 1e-9 / UI
+T_EDGE = 15e-12
+VCM_TX = 0.0          # the transmitter's own common mode; the board's AC coupling isolates it
+C_AC = 100e-9         # board AC-coupling capacitors
+PAD_C = 150e-15       # pad and ESD capacitance at each end
+T_STEP = "1p"          # largest transient step of the lane run
+R_CLK = 50.0          # source impedance of the bench's clock phases
+IREF = 20e-6          # the bench's reference current into `bias`
+TX_AMPLITUDE = 0.6    # differential EMF of a unit-amplitude symbol (0.6 Vppd into matched loads)
+
+N_SYMBOLS = 142       # symbols sent: N_SETTLE, then at least 127 compared, and one more for the eye
+N_SETTLE = 12        # symbols skipped before the comparison starts
+MAX_LATENCY = 4       # symbols searched for the latency (the bench expects LEAD)
+LEAD = 2              # decisions read before the first compared symbol
+MIN_CHECKED = 127     # at least one full PRBS7 period
+
+SLICES = "abcd"
+SAMPLERS = ("1", "2", "3", "e", "x")
+
+AC_DF = 50e6          # .ac grid for the pulse responses: 0..AC_FMAX in AC_DF steps
+AC_FMAX = 64e9
+
+
+def log(msg: str) -> None:
+    """Progress to stderr (stdout carries only the figures)."""
+    print("lane: " + msg, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# Codes of the lane and how they appear on rx_lane's ports
+
+@dataclass
+class Codes:
+    rd: int = 0
+    cd: int = 0
+    cal: int = 0
+    iir_m: int = 0
+    iir_r: int = 0
+    iir_c: int = 0
+    tap: dict = field(default_factory=lambda: {s: 0 for s in SLICES})
+    # threshold words per slice and sampler: signed integers -63..63
+    th: dict = field(default_factory=lambda: {(s, k): 0 for s in SLICES for k in SAMPLERS})
+
+    def ports(self) -> dict[str, int]:
+        """rx_lane code port name -> bit."""
+        p = {"cal": self.cal}
+        for k, b in enumerate(code_bits(self.rd, 3)):
+            p["rd%d" % k] = b
+        for k, b in enumerate(code_bits(self.cd, 3)):
+            p["cd%d" % k] = b
+        for k, b in enumerate(code_bits(self.iir_m, 6)):
+            p["im%d" % k] = b
+        for k, b in enumerate(code_bits(self.iir_r, 3)):
+            p["ir%d" % k] = b
+        for k, b in enumerate(code_bits(self.iir_c, 3)):
+            p["ic%d" % k] = b
+        for s in SLICES:
+            for k, b in enumerate(code_bits(self.tap[s], 6)):
+                p["%stap%d" % (s, k)] = b
+            for w in SAMPLERS:
+                v = int(self.th[(s, w)])
+                if abs(v) > 63:
+                    raise ValueError("threshold code %d of sampler %s%s out of range" % (v, s, w))
+                p["%s%ss" % (s, w)] = 1 if v > 0 else 0
+                for k, b in enumerate(code_bits(abs(v), 6)):
+                    p["%s%s%d" % (s, w, k)] = b
+        return p
+
+    def describe(self) -> str:
+        t = " ".join("%s:%d" % (s, self.tap[s]) for s in SLICES)
+        th = " ".join("%s%s:%+d" % (s, w, self.th[(s, w)]) for s in SLICES for w in ("1", "2", "3"))
+        return ("ctle rd=%d cd=%d; iir m=%d r=%d c=%d; taps %s; data thresholds %s"
+                % (self.rd, self.cd, self.iir_m, self.iir_r, self.iir_c, t, th))
+
+
+def lane_ports() -> list[str]:
+    """rx_lane's port list, read from circuits/rx_lane.sp."""
+    text = (ROOT / "circuits" / "rx_lane.sp").read_text().splitlines()
+    ports: list[str] = []
+    grab = False
+    for line in text:
+        if line.lower().startswith(".subckt rx_lane"):
+            ports += line.split()[2:]
+            grab = True
+        elif grab and line.startswith("+"):
+            ports += line[1:].split()
+        elif grab:
+            break
+    if not ports:
+        raise RuntimeError("circuits/rx_lane.sp has no .subckt rx_lane line")
+    return ports
+
+
+def lane_instance(codes: Codes, nets: dict[str, str]) -> str:
+    """The rx_lane instance line: signal ports from `nets`, code ports tied by `codes`."""
+    bits = codes.ports()
+    items = []
+    for p in lane_ports():
+        if p in nets:
+            items.append(nets[p])
+        elif p in bits:
+            items.append(tie(bits[p]))
+        else:
+            raise RuntimeError("rx_lane port %s has no connection in the bench" % p)
+    lines = ["xlane " + " ".join(items[:10])]
+    for i in range(10, len(items), 10):
+        lines.append("+ " + " ".join(items[i:i + 10]))
+    lines[-1] += " rx_lane"
+    return "\n".join(lines)
+
+
+def default_nets(phase_nets=None) -> dict[str, str]:
+    nets = {"padp": "padp", "padn": "padn", "iref": "iref", "vdd": "vsup", "vss": "0"}
+    for k in range(8):
+        nets["ph%d" % k] = (phase_nets or {}).get(k, "ph%d" % k)
+    for s in SLICES:
+        for w in SAMPLERS:
+            nets["q%s%s" % (s, w)] = "q%s%s" % (s, w)
+    return nets
+
+
+def levels_includes() -> list[Path]:
+    return [ROOT / "circuits" / "rx_slice.sp", ROOT / "circuits" / "rx_lane.sp"]
+
+
+def front_board(include_source=True) -> str:
+    """Transmitter-side board: AC coupling, pads at both ends, the channel, the reference current."""
+    return "\n".join([
+        "CACP txp chp %g" % C_AC,
+        "CACN txn chn %g" % C_AC,
+        "CPAD1 chp 0 %g" % PAD_C,
+        "CPAD2 chn 0 %g" % PAD_C,
+        "xch chp chn padp padn channel",
+        "CPAD3 padp 0 %g" % PAD_C,
+        "CPAD4 padn 0 %g" % PAD_C,
+        "* reference current: a bench current source with 100 kohm of output resistance",
+        "IREF vsup iref %g" % IREF,
+        "RREF vsup iref 100k",
+    ]) + "\n"
+
+
+# A block bench's supply, reference current and its own bias block (vbn for the tails)
+SUPPLY_AND_BIAS = "\n".join([
+    "VDD vsup 0 {vdd}",
+    "* reference current: a bench current source with 100 kohm of output resistance",
+    "IREF vsup iref %g" % IREF,
+    "RREF vsup iref 100k",
+    "xbias iref vbn vcmx vsup 0 bias",
+])
+
+
+STATIC_PHASES = {k: (0 if k < 4 else 1) for k in range(8)}   # slices a, b track; c, d hold
+
+
+def static_phase_lines(vdd_name="vdd") -> str:
+    out = []
+    for k in range(8):
+        out.append("RPH%d php%d ph%d %g" % (k, k, k, R_CLK))
+        out.append("VPH%d php%d 0 %s" % (k, k, "{vdd}" if STATIC_PHASES[k] else "0"))
+    return "\n".join(out) + "\n"

@@ -1,0 +1,109 @@
+"""The transistor lane deck and its comparison with what was sent.
+
+The lane deck (circuits/rx_lane.sp with the codes tied to vdd or vss, driven by the bench
+transmitter through pads and channel, clocked by eight bench phases through 50 ohm), the decision
+instants, the levels read from the twelve data latches, and the DFE-conditioned eyes of the lane
+and of the model for the same symbols.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from pilark import measure, model, pam4
+from pilark.bench import (R_CLK, SAMPLERS, SLICES, T_EDGE, T_STEP, UI, Codes, default_nets,
+                          front_board, lane_instance, levels_includes)
+from pilark.codepick import Picked
+from pilark.spice import Corner
+
+# ---------------------------------------------------------------------------------------------
+# 4. The transistor lane
+
+def phase_lines(t0: float, vdd_expr="{vdd}") -> str:
+    """Eight 4 GHz phases, 0/vdd, 15 ps edges, through 50 ohm; phase k crosses vdd/2 rising at
+    t0 + k * UI/2 (mod one period)."""
+    per = 4 * UI
+    out = []
+    for k in range(8):
+        td = (t0 + k * UI / 2 - T_EDGE / 2) % per
+        out.append("VPH%d php%d 0 pulse(0 %s %.6g %g %g %g %g)"
+                   % (k, k, vdd_expr, td, T_EDGE, T_EDGE, per / 2 - T_EDGE, per))
+        out.append("RPH%d php%d ph%d %g" % (k, k, k, R_CLK))
+    return "\n".join(out) + "\n"
+
+
+def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop: float) -> str:
+    deck = c.preamble("transistor lane, PRBS7 through pads and channel", [chan, txf] + levels_includes())
+    deck += "VDD vsup 0 {vdd}\n"
+    deck += "xtx txp txn bench_tx\n"
+    deck += front_board()
+    deck += phase_lines(t0)
+    deck += lane_instance(codes, default_nets()) + "\n"
+    # each latch output drives 0.5 fF, a capacitor standing in for the deser4 input (a few fins of
+    # gate and its wire) until that block exists (signoff/pending, lane-latch-load)
+    for s in SLICES:
+        for w in SAMPLERS:
+            deck += "CQ%s%s q%s%s 0 0.5f\n" % (s, w, s, w)
+    vecs = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
+    vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
+    vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"]
+    deck += ".save " + " ".join(vecs) + "\n"
+    deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
+    deck += "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata lane.txt " + " ".join(vecs),
+        "meas tran tlast max v(ph0)",
+        ".endc", ".end", ""])
+    return deck
+
+
+def decision_times(t_s: float, first: int, last: int) -> tuple[np.ndarray, np.ndarray]:
+    """Transmitted symbol i is decided at i*UI + t_s by slice i mod 4 (the bench sets phase 0 so)."""
+    idx = np.arange(first, last + 1)
+    return idx, idx * UI + t_s
+
+
+def received_levels(c: Corner, wave: dict, idx, t_dec) -> np.ndarray:
+    """Levels read from the twelve data latches, each half-way through its hold (2.5 UI after
+    the decision), or -1 where a latch is undecided or the code is a bubble."""
+    t = wave["time"]
+    u = {}
+    for kk in ("1", "2", "3"):
+        vals = np.full(len(idx), -1)
+        for s_i, s in enumerate(SLICES):
+            sel = (idx % 4) == s_i
+            vals[sel] = measure.sample_latches(t, wave["v(q%s%s)" % (s, kk)], t_dec[sel] + 2.5 * UI, c.vdd)
+        u[kk] = vals
+    return measure.thermometer_to_level(u["1"], u["2"], u["3"])
+
+
+def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict):
+    """The DFE-conditioned eyes at the four summer outputs; the worst of all."""
+    t = wave["time"]
+    levels = np.asarray(levels)
+    out = {}
+    for s_i, s in enumerate(SLICES):
+        idx = np.array([i for i in range(first, last + 1) if i % 4 == s_i])
+        v = wave["v(xlane.xs%s.sp)" % s] - wave["v(xlane.xs%s.sn)" % s]
+        eyes = measure.dfe_eyes(t, v, levels[idx], idx * UI + t_s, levels[idx - 1], w1[s], UI)
+        out[s] = measure.worst_eye(eyes)
+    return out
+
+
+def model_eyes(picked: Picked, levels, first: int, last: int):
+    """The model's DFE-conditioned eyes for the same symbols, measured as the lane's are."""
+    levels = np.asarray(levels)
+    amps = np.asarray(pam4.level_to_amplitude(levels), dtype=float)
+    out = {}
+    t_grid = np.arange((first - 1) * UI + picked.t_s - UI, (last + 1) * UI + picked.t_s + UI, 0.5e-12)
+    v = model.summer_waveform(t_grid, amps, picked.t, picked.p, picked.a_iir, picked.tau, picked.t_s)
+    for s_i, s in enumerate(SLICES):
+        idx = np.array([i for i in range(first, last + 1) if i % 4 == s_i])
+        eyes = measure.dfe_eyes(t_grid, v, levels[idx], idx * UI + picked.t_s, levels[idx - 1],
+                                picked.w1[s], UI)
+        out[s] = measure.worst_eye(eyes)
+    return out
