@@ -78,11 +78,23 @@ def frontend_ac(c: Corner, chan: Path, ctle_codes, base: Codes):
             ".end", ""])
         decks.append((deck, "fe_%d" % i))
     logs = run_many(decks, c.workdir)
+    return frontend_ac_from_files(c.workdir, ctle_codes, logs)
+
+
+FE_OP = ["v(xlane.xsa.sp)", "v(xlane.xsa.sn)", "v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.iirp)",
+         "v(xlane.vbn)", "v(xlane.vcm)"]
+
+
+def frontend_ac_from_files(workdir, ctle_codes, logs=None):
+    """frontend_ac's result from its files fe_<i>.txt and logs fe_<i>.log in workdir (code i of
+    ctle_codes)."""
+    workdir = Path(workdir)
     results = {}
-    for (i, rd, cd, cc), logp in zip(blocks, logs):
-        op = measures(logp, ["v(xlane.xsa.sp)", "v(xlane.xsa.sn)", "v(xlane.ctp)", "v(xlane.ctn)",
-                             "v(xlane.iirp)", "v(xlane.vbn)", "v(xlane.vcm)"])
-        data = np.loadtxt(c.workdir / ("fe_%d.txt" % i))
+    for i, (rd, cd) in enumerate(ctle_codes):
+        logp = logs[i] if logs is not None else workdir / ("fe_%d.log" % i)
+        op = measures(logp, FE_OP)
+        data = np.loadtxt(workdir / ("fe_%d.txt" % i))
+        f_n = int(round(AC_FMAX / AC_DF))
         if data.ndim != 2 or data.shape[0] != f_n:
             raise measure.SimulationError("front-end .ac of code rd=%d cd=%d gave %s rows, not %d"
                                           % (rd, cd, data.shape[0] if data.ndim == 2 else 0, f_n))
@@ -105,8 +117,8 @@ def sampler_dc(c: Corner, vcm_in: float):
     L = 3), and the threshold for positive codes (the sign bit mirrors it; checked at two codes).
     """
     vdd = c.vdd
-    taps = [0, 4, 8, 16, 24, 32, 48, 63]
-    ths = [0, 2, 4, 8, 12, 16, 24, 32, 40, 48, 63]
+    taps = SAMPLER_TAPS
+    ths = SAMPLER_THS
     runs = []     # (name, tap, L, th, sign)
     for t_ in taps:
         for L in (0, 3):
@@ -149,7 +161,19 @@ def sampler_dc(c: Corner, vcm_in: float):
     ctl += [".endc", ".end", ""]
     deck += "\n".join(ctl)
     logp = run(deck, "sampler_dc", c.workdir)
-    vals = measures(logp, ["vth_%s" % r[0] for r in runs])
+    return sampler_dc_from_log(logp)
+
+
+SAMPLER_TAPS = [0, 4, 8, 16, 24, 32, 48, 63]
+SAMPLER_THS = [0, 2, 4, 8, 12, 16, 24, 32, 40, 48, 63]
+
+
+def sampler_dc_from_log(logp):
+    """sampler_dc's result from its ngspice log (so a saved run folder can be read again)."""
+    taps, ths = SAMPLER_TAPS, SAMPLER_THS
+    names = (["vth_t%d_L%d" % (t_, L) for t_ in taps for L in (0, 3)]
+             + ["vth_h%d_p" % h for h in ths] + ["vth_h%d_n" % h for h in (8, 32)])
+    vals = measures(logp, names)
     # the sweep moves only inp: the differential input is VIP, so vth is read directly
     w1 = [(vals["vth_t%d_L3" % t_] - vals["vth_t%d_L0" % t_]) / 6.0 for t_ in taps]
     vth = [vals["vth_h%d_p" % h] - vals["vth_h0_p"] for h in ths]
@@ -240,7 +264,7 @@ def iir_bench(c: Corner, ct_cm: float):
     for r in range(8):
         set_bits("R", r, 3)
         set_bits("C", 0, 3)
-        for m in (0, 8, 16, 32, 48, 63):
+        for m in IIR_AMP_M:
             set_bits("M", m, 6)
             for L in (0, 3):
                 set_level(L)
@@ -252,6 +276,16 @@ def iir_bench(c: Corner, ct_cm: float):
     ctl += [".endc", ".end", ""]
     deck += "\n".join(ctl)
     logp = run(deck, "iir_bench", c.workdir)
+    return iir_bench_from_log(logp)
+
+
+IIR_AMP_M = (0, 8, 16, 32, 48, 63)
+
+
+def iir_bench_from_log(logp):
+    """iir_bench's result from its ngspice log."""
+    names_tau = [(r, cc) for r in range(8) for cc in range(8)]
+    names_amp = [(r, m) for r in range(8) for m in IIR_AMP_M]
     f3 = measures(logp, ["f3_%d_%d" % rc for rc in names_tau])
     tau = np.zeros((8, 8))
     for r, cc in names_tau:

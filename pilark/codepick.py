@@ -1,15 +1,25 @@
-"""The model picks the lane's codes from the block benches of its corner.
+"""The model picks the lane's codes from the block benches of its corner, and realises any codes.
 
-CTLE code, per-slice FIR tap, IIR amplitude and time constant, and the thresholds at two thirds of
-the outer level, by the peak-distortion eye of the pulse-response model (pilark.model).
+`pick_codes`: CTLE code, per-slice FIR tap, IIR amplitude and time constant, and the thresholds at
+two thirds of the outer level. For each CTLE code of the search the FIR and IIR are fitted to the
+cursors of its pulse response (scaled by the large-signal term's small-signal gain), and the code
+is judged by the model's vertical eye at the sampling instant over the PRBS7 period with the
+front end's large-signal term F applied (pilark.model.large_signal; `ls` gives its (v_sat, gain)
+per code, from pilark.frontend), so that a code that compresses at full swing is not preferred
+blindly. Without `ls` the front end is linear and the eye is the peak-distortion eye of
+pilark.model, as before.
+
+`realise`: the Picked (per-slice w1, IIR amplitude and tau, sampling instant, pulse, large-signal
+term) for arbitrary codes, e.g. those the logic settled to, for the model's eye at those codes.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from pilark import measure, model
+from pilark import measure, model, pam4
 from pilark.bench import SLICES, Codes
 from pilark.blocks import code_for, value_at
 
@@ -25,8 +35,10 @@ class Picked:
     w1: dict              # realised first-tap weight per slice (V per unit of 2L-3)
     a_iir: float          # realised IIR amplitude (V at the summer output for a = 1)
     tau: float            # realised IIR time constant
-    model_eye_mv: float   # peak-distortion estimate of the smallest eye at these codes
+    model_eye_mv: float   # the model's smallest eye at these codes (see pick_codes)
     h0: float
+    ls_vsat: float = math.inf   # large-signal term F(x) = ls_gain ls_vsat tanh(x / ls_vsat)
+    ls_gain: float = 1.0
 
 
 def main_cursor_phase(t, p, t_max=8e-9):
@@ -35,7 +47,35 @@ def main_cursor_phase(t, p, t_max=8e-9):
     return float(t[sel][i])
 
 
-def pick_codes(fe, samp, iir, pre_tap) -> Picked:
+def _ls_for(ls, rd, cd):
+    if ls is None:
+        return math.inf, 1.0
+    if callable(ls):
+        return ls(rd, cd)
+    return ls[(rd, cd)]
+
+
+def sampled_eye(k, h, w1, a_iir, tau, v_sat=math.inf, gain=1.0):
+    """The model's smallest vertical eye at the sampling instant over one PRBS7 period (periodic
+    stream), with the large-signal term F applied to the linear signal before the DFE:
+    y_n = F(sum_k h_k a_(n-k)) - IIR - 3 w1 a_(n-1); eye k = min y over level k+1 - max over k.
+    Also returns the mean of y over the level-3 symbols (the outer level the error sampler
+    tracks)."""
+    lv = pam4.symbols(pam4.PRBS7_PERIOD)
+    a = pam4.level_to_amplitude(lv)
+    n = np.arange(len(a))
+    k = np.asarray(k)
+    idx = (n[:, None] - k[None, :]) % len(a)
+    x = (a[idx] * np.asarray(h)[None, :]).sum(axis=1)
+    g = model.iir_kernel(k, a_iir, tau)
+    fb = (a[idx] * g[None, :]).sum(axis=1) + 3 * w1 * a[(n - 1) % len(a)]
+    y = model.large_signal(x, v_sat, gain) - fb
+    eyes = [y[lv == j + 1].min() - y[lv == j].max() for j in range(3)]
+    return float(min(eyes)), float(y[lv == 3].mean())
+
+
+def pick_codes(fe, samp, iir, pre_tap, ls=None) -> Picked:
+    """`ls`: None (linear), {(rd, cd): (v_sat, gain)} or a function (rd, cd) -> (v_sat, gain)."""
     (tap_codes, w1_tab), (th_codes, vth_tab), _off = samp
     tau_tab, amp_tab, ocm_tab = iir
     taus = sorted({float(x) for x in tau_tab.ravel()})
@@ -43,7 +83,9 @@ def pick_codes(fe, samp, iir, pre_tap) -> Picked:
     for (rd, cd), (t, p1, _op) in fe.items():
         p = model.with_pre_tap(t, p1, pre_tap)
         t_s = main_cursor_phase(t, p)
-        k, h = model.cursors(t, p, t_s)
+        k, h_lin = model.cursors(t, p, t_s)
+        v_sat, gain = _ls_for(ls, rd, cd)
+        h = h_lin * gain
         h0 = float(h[k == 0][0])
         if h0 <= 0:
             continue
@@ -58,12 +100,17 @@ def pick_codes(fe, samp, iir, pre_tap) -> Picked:
         m = code_for(a_fit, ms, amps) if a_fit > 0 else 0
         a_iir = value_at(m, ms, amps)
         tau = float(tau_tab[r, cc])
-        eye = model.peak_distortion_eye(k, h, w1, a_iir, tau)
+        if ls is None:
+            eye = model.peak_distortion_eye(k, h, w1, a_iir, tau)
+            outer = h0
+        else:
+            eye, outer = sampled_eye(k, h_lin, w1, a_iir, tau, v_sat, gain)
         if best is None or eye > best[0]:
-            best = (eye, rd, cd, t, p, t_s, tap, w1, int(r), int(cc), int(m), a_iir, tau, h0)
+            best = (eye, rd, cd, t, p, t_s, tap, w1, int(r), int(cc), int(m), a_iir, tau, outer,
+                    v_sat, gain)
     if best is None:
         raise measure.SimulationError("no CTLE code gave a positive main cursor")
-    eye, rd, cd, t, p, t_s, tap, w1, r, cc, m, a_iir, tau, h0 = best
+    eye, rd, cd, t, p, t_s, tap, w1, r, cc, m, a_iir, tau, h0, v_sat, gain = best
     codes = Codes(rd=rd, cd=cd, iir_m=m, iir_r=r, iir_c=cc)
     th_top = code_for(2.0 / 3.0 * h0, th_codes, vth_tab)
     th_err = code_for(h0, th_codes, vth_tab)
@@ -75,7 +122,41 @@ def pick_codes(fe, samp, iir, pre_tap) -> Picked:
         codes.th[(s, "e")] = th_err
         codes.th[(s, "x")] = 0
     return Picked(codes=codes, t_s=t_s, t=t, p=p, w1={s: w1 for s in SLICES}, a_iir=a_iir,
-                  tau=tau, model_eye_mv=eye * 1e3, h0=h0)
+                  tau=tau, model_eye_mv=eye * 1e3, h0=h0, ls_vsat=v_sat, ls_gain=gain)
+
+
+def realise(codes: Codes, fe, samp, iir, pre_tap, ls=None, t_s=None) -> Picked:
+    """The Picked for arbitrary codes (the logic's, not the pick's).
+
+    codes: pilark.bench.Codes (per-slice taps; CTLE, IIR codes); fe: frontend_ac's result, which
+    must hold codes' (rd, cd); samp, iir: sampler_dc's and iir_bench's results; ls as in
+    pick_codes; t_s: the sampling instant (default: the main cursor's peak, where the lane bench
+    puts its clocks). Raises ValueError for a CTLE code the front-end bench did not run or a code
+    out of range. model_eye_mv is sampled_eye's smallest eye with the slice a tap."""
+    key = (int(codes.rd), int(codes.cd))
+    if key not in fe:
+        raise ValueError("the front-end bench holds no pulse response for ctle rd=%d cd=%d" % key)
+    for s in SLICES:
+        if not 0 <= int(codes.tap[s]) <= 63:
+            raise ValueError("tap code %r of slice %s out of range" % (codes.tap[s], s))
+    if not (0 <= codes.iir_m <= 63 and 0 <= codes.iir_r <= 7 and 0 <= codes.iir_c <= 7):
+        raise ValueError("IIR codes out of range: m=%r r=%r c=%r" % (codes.iir_m, codes.iir_r, codes.iir_c))
+    (tap_codes, w1_tab), _th, _off = samp
+    tau_tab, amp_tab, _ocm = iir
+    t, p1, _op = fe[key]
+    p = model.with_pre_tap(t, p1, pre_tap)
+    if t_s is None:
+        t_s = main_cursor_phase(t, p)
+    v_sat, gain = _ls_for(ls, *key)
+    w1 = {s: value_at(int(codes.tap[s]), tap_codes, w1_tab) for s in SLICES}
+    r = int(codes.iir_r)
+    ms = sorted(m for (rr, m) in amp_tab if rr == r)
+    a_iir = value_at(int(codes.iir_m), ms, [amp_tab[(r, m)] for m in ms])
+    tau = float(tau_tab[r, int(codes.iir_c)])
+    k, h = model.cursors(t, p, t_s)
+    eye, outer = sampled_eye(k, h, w1["a"], a_iir, tau, v_sat, gain)
+    return Picked(codes=codes, t_s=float(t_s), t=t, p=p, w1=w1, a_iir=a_iir, tau=tau,
+                  model_eye_mv=eye * 1e3, h0=outer, ls_vsat=v_sat, ls_gain=gain)
 
 
 CTLE_SEARCH = [(rd, cd) for rd in (0, 3, 7) for cd in (0, 2, 4, 6, 7)]

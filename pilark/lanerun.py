@@ -95,12 +95,20 @@ def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict):
 
 
 def model_eyes(picked: Picked, levels, first: int, last: int):
-    """The model's DFE-conditioned eyes for the same symbols, measured as the lane's are."""
+    """The model's DFE-conditioned eyes for the same symbols, measured as the lane's are.
+
+    The model's summer output is F(x(t)) - q(t): x the linear front end's response to the symbols
+    sent (the pulse response, pre-tap included), F the large-signal term of the picked code
+    (pilark.model.large_signal with picked.ls_vsat, picked.ls_gain; linear when ls_vsat is inf)
+    and q the IIR tap driven by the symbols sent."""
     levels = np.asarray(levels)
     amps = np.asarray(pam4.level_to_amplitude(levels), dtype=float)
     out = {}
     t_grid = np.arange((first - 1) * UI + picked.t_s - UI, (last + 1) * UI + picked.t_s + UI, 0.5e-12)
-    v = model.summer_waveform(t_grid, amps, picked.t, picked.p, picked.a_iir, picked.tau, picked.t_s)
+    x = model.summer_waveform(t_grid, amps, picked.t, picked.p, 0.0, picked.tau, picked.t_s)
+    q = model.summer_waveform(t_grid, amps, picked.t, np.zeros_like(picked.p), picked.a_iir,
+                              picked.tau, picked.t_s)
+    v = model.large_signal(x, getattr(picked, "ls_vsat", float("inf")), getattr(picked, "ls_gain", 1.0)) + q
     for s_i, s in enumerate(SLICES):
         idx = np.array([i for i in range(first, last + 1) if i % 4 == s_i])
         eyes = measure.dfe_eyes(t_grid, v, levels[idx], idx * UI + picked.t_s, levels[idx - 1],

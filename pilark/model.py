@@ -29,6 +29,7 @@ are those of the corner that CI simulates; `pulse_from_ac` does that transform.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -165,3 +166,38 @@ def decisions(y, prev_level, w1, thresholds):
     """
     y = np.asarray(y, dtype=float) - w1 * (2 * np.asarray(prev_level) - 3)
     return tuple((y > th).astype(int) for th in thresholds)
+
+
+# ---------------------------------------------------------------------------------------------
+# The large-signal term of the front end
+
+def large_signal(x, v_sat=math.inf, gain=1.0):
+    """The front end's memoryless odd nonlinearity at the summer output (a Wiener model: the
+    linearised front end's output x, then F): F(x) = gain * v_sat * tanh(x / v_sat).
+
+    v_sat = inf gives gain * x (linear). Fitted per CTLE code from a transient of the front end
+    with the received PRBS7 signal against its own .ac (pilark.frontend)."""
+    x = np.asarray(x, dtype=float)
+    if not v_sat > 0:
+        raise ValueError("v_sat must be > 0, got %r" % (v_sat,))
+    if math.isinf(v_sat):
+        return gain * x
+    return gain * v_sat * np.tanh(x / v_sat)
+
+
+def large_signal_slope(x, v_sat=math.inf, gain=1.0):
+    """dF/dx of large_signal."""
+    x = np.asarray(x, dtype=float)
+    if not v_sat > 0:
+        raise ValueError("v_sat must be > 0, got %r" % (v_sat,))
+    if math.isinf(v_sat):
+        return gain * np.ones_like(x)
+    return gain / np.cosh(x / v_sat) ** 2
+
+
+def compression_pct(v_sat, x_outer, gain=1.0):
+    """The ctle_tran bench's compression figure for F: 100 (1 - (F(x) - F(-x)) / (3 (F(x/3) - F(-x/3))))
+    for an outer level x (the inner step's own gain sets the reference)."""
+    f3 = float(large_signal(x_outer, v_sat, gain))
+    f1 = float(large_signal(x_outer / 3.0, v_sat, gain))
+    return 100.0 * (1.0 - f3 / (3.0 * f1))

@@ -1,0 +1,264 @@
+"""The `logic` command bench: pilark_logic's loops closed around the NumPy lane model with the
+stated parameters (pilark.stated: no process corner bears on it), one self-checking case each.
+
+    build/venv/bin/python -m pilark.logic_bench [--out DIR] [--jobs 2] [--only CASE ...]
+
+Works in $SIGNOFF_DIR (else --out), builds pilark_logic once there (Verilator, cocotb's runner)
+and runs every case in its own folder (train_in.json, train_params.npz, sim.log,
+train_result.npz). Prints `name = number` lines: failures, cases, saturation_flagged and each
+case's figures; a failed check prints `miss: CASE: why` on stderr and counts in `failures`.
+Exits non-zero when the build or a simulation crashes or a run did not finish.
+
+Cases (each runs a fixed count of 1 GHz words from reset: 300 000 (300 us) for the cases that
+must train, so that a settling time up to the limit can be seen with 30 us of hold after it,
+80 000 for the two that must fail; CTLE rd = 7, cd = 4, the code the lane uses at tt):
+- nominal: the 10.2 dB channel. cal_done_o, no fail_o, every code settled within the
+  specification's 250 us of reset (pilark.settle over every code, trims included), PRBS7 locked
+  at the end with no bit error counted after the settling time.
+- loss14: a 14 dB channel of the same construction. Pass: the same checks as nominal (it trains:
+  first pass done, no failure flag, codes settled within 250 us, PRBS7 locked at the end with no
+  error counted after settling).
+- offsets: every sampler offset drawn from the specification's mismatch: 20 mV threshold sigma
+  for two fins, falling with the square root of fin count, for each device of the sampler's
+  track pair (N1, N2 of circuits/cml_sampler.sp, fin count read from the netlist), times sqrt 2
+  for the pair's input offset; pilark.stated.random_offsets with seed 7. Pass: each sampler's residual offset after the trim
+  |offset_q - vth(TRIM[q])| at most the specification's 8 mV, and the nominal case's checks
+  (training completes).
+- saturate: a 24 dB channel of the same construction, beyond the IIR amplitude's range
+  (A_max 36 mV against a second cursor of about 20 mV that needs A (1 - r) of the same size).
+  Pass: fail_o set with a saturation cause in FAIL (sat_tap, sat_iir_m or sat_iir_rc);
+  saturation_flagged = 1 then.
+- err_stuck: the nominal channel with every error sampler stuck at 0 (ModelParams.err_stuck).
+  Pass: fail_o set with a time-out cause in FAIL (to_*).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CTLE = (7, 4)
+SETTLE_MAX_US = 250.0          # the specification's row: every code settled within 250 us
+OFFSET_MAX_MV = 8.0            # the specification's row: residual offset after trim
+OFFSET_SEED = 7
+
+
+@dataclass
+class Case:
+    name: str
+    loss_db: float
+    words: int
+    expect: str                 # "train", "saturate", "timeout"
+    offsets: object = None
+    err_stuck: object = None
+
+
+CASES = [
+    Case("nominal", 10.2, 300_000, "train"),
+    Case("loss14", 14.0, 300_000, "train"),
+    Case("offsets", 10.2, 300_000, "train", offsets="random"),
+    Case("saturate", 24.0, 80_000, "saturate"),
+    Case("err_stuck", 10.2, 80_000, "timeout", err_stuck=0),
+]
+
+
+SAMPLER_SP = Path(__file__).resolve().parent.parent / "circuits" / "cml_sampler.sp"
+SIGMA_2FIN = 20e-3             # the specification: threshold sigma of a two-fin device
+
+
+def track_pair_fins(path=SAMPLER_SP):
+    """Fin count of the sampler's track pair (devices N1 and N2, which must agree)."""
+    fins = {}
+    for line in Path(path).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0] in ("N1", "N2"):
+            for t in tok:
+                if t.startswith("nfin="):
+                    fins[tok[0]] = int(t[5:])
+    if set(fins) != {"N1", "N2"} or fins["N1"] != fins["N2"] or fins["N1"] < 1:
+        raise ValueError(f"{path}: no matching track pair N1/N2 with nfin ({fins})")
+    return fins["N1"]
+
+
+def offset_sigma(nfin):
+    """Input offset sigma of a pair of nfin-fin devices: sqrt 2 x 20 mV x sqrt(2 / nfin)."""
+    return np.sqrt(2.0) * SIGMA_2FIN * np.sqrt(2.0 / nfin)
+
+
+def case_params(c):
+    from pilark import stated
+    kw = {} if c.err_stuck is None else {"err_stuck": c.err_stuck}
+    offsets = c.offsets
+    if isinstance(offsets, str):
+        offsets = stated.random_offsets(OFFSET_SEED, offset_sigma(track_pair_fins()))
+    return stated.params(loss_db=c.loss_db, ctle=CTLE, offsets=offsets, seed=1, **kw)
+
+
+def _fail_bits(word):
+    from pilark import regmap
+    return regmap.decode("FAIL", int(word))
+
+
+def prbs_errors_after(r, t_us):
+    """PRBS7 errors counted (prbs_err_o) from the record at or after t_us to the end."""
+    e = r.stat("prbs_err")
+    i = int(np.searchsorted(r.times_us, t_us))
+    if i >= len(e):
+        raise ValueError("no record after the settling time")
+    return int(e[-1] - e[i])
+
+
+def residual_offsets_mv(r, params):
+    """|offset_q - vth(TRIM[q])| in mV for the twenty samplers, from the trims read back."""
+    from pilark import regmap
+    out = []
+    for q in range(20):
+        t = regmap.signed7(r.regs[f"TRIM[{q}]"])
+        out.append(abs(params.offsets[q] - params.vth[t + 63]) * 1e3)
+    return np.array(out)
+
+
+def check(c, r, params):
+    """(figures, misses) of one case's TrainResult."""
+    fig, miss = {}, []
+    fb = _fail_bits(r.flags["FAIL"])
+    fig[f"cal_done_{c.name}"] = r.flags["cal_done"]
+    fig[f"fail_{c.name}"] = r.flags["fail"]
+    fig[f"wall_s_{c.name}"] = round(r.wall_s, 1)
+    fig[f"words_{c.name}"] = r.words
+    ctle = (r.final["ctle_rd"], r.final["ctle_cd"])
+    if ctle != CTLE:
+        miss.append(f"CTLE outputs {ctle}, written {CTLE}")
+    if c.expect == "train":
+        if not r.flags["cal_done"]:
+            miss.append("cal_done_o never set")
+        if r.flags["fail"]:
+            miss.append("fail_o set, FAIL = " + ", ".join(k for k, v in fb.items() if v))
+        if not np.isfinite(r.settle_us):
+            miss.append("codes did not settle: " + r.settle_note)
+        else:
+            fig[f"settle_us_{c.name}"] = round(r.settle_us, 3)
+            if r.settle_us > SETTLE_MAX_US:
+                miss.append(f"settled at {r.settle_us:.1f} us, over {SETTLE_MAX_US} us")
+            lock = r.stat("prbs_lock")[r.times_us >= r.settle_us]
+            if not np.all(lock == 1):
+                miss.append("PRBS7 not locked through the run after settling (locked at "
+                            f"{100 * lock.mean():.0f} % of the records)")
+            else:                              # the checker counts errors only while locked
+                n_err = prbs_errors_after(r, r.settle_us)
+                fig[f"prbs_errors_after_settle_{c.name}"] = n_err
+                fig[f"prbs_bits_after_settle_{c.name}"] = int(
+                    round((r.times_us[-1] - r.settle_us) * 1e3 * 32))
+                if n_err:
+                    miss.append(f"{n_err} PRBS7 errors after settling")
+        if not r.flags["prbs_lock"]:
+            miss.append("PRBS7 not locked at the end")
+        fig[f"cal_time_us_{c.name}"] = round(r.flags["CAL_TIME"] * 64 * 2e-3, 3)
+        for n in ("tap0", "tap1", "tap2", "tap3", "iir_m", "iir_r", "iir_c"):
+            fig[f"{n}_{c.name}"] = r.final[n]
+        for s in range(4):
+            fig[f"ther{s}_{c.name}"] = r.regs[f"THER[{s}]"]
+        if c.offsets is not None:
+            before = np.abs(params.offsets) * 1e3
+            res = residual_offsets_mv(r, params)
+            fig["offset_sigma_mv"] = round(offset_sigma(track_pair_fins()) * 1e3, 3)
+            fig["offset_before_trim_max_mv"] = round(float(before.max()), 2)
+            fig["residual_offset_max_mv"] = round(float(res.max()), 2)
+            if res.max() > OFFSET_MAX_MV:
+                miss.append(f"residual offset {res.max():.2f} mV at sampler "
+                            f"{int(np.argmax(res))}, over {OFFSET_MAX_MV} mV")
+    elif c.expect == "saturate":
+        sat = bool(r.flags["fail"]) and any(fb[k] for k in ("sat_tap", "sat_iir_m",
+                                                           "sat_iir_rc"))
+        fig["saturation_flagged"] = int(sat)
+        if not sat:
+            miss.append("no failure with a tap saturation cause: fail_o = %d, FAIL = %s"
+                        % (r.flags["fail"], ", ".join(k for k, v in fb.items() if v) or "0"))
+    elif c.expect == "timeout":
+        to = bool(r.flags["fail"]) and any(v for k, v in fb.items() if k.startswith("to_"))
+        fig["timeout_flagged"] = int(to)
+        if not to:
+            miss.append("no failure with a time-out cause: fail_o = %d, FAIL = %s"
+                        % (r.flags["fail"], ", ".join(k for k, v in fb.items() if v) or "0"))
+    else:
+        raise ValueError(c.expect)
+    return fig, miss
+
+
+def run_case(c, out, bdir, jobs):
+    from pilark import training
+    params = case_params(c)
+    r = training.train(params, CTLE, out / c.name, c.words, seed=1, build_dir=bdir, jobs=jobs)
+    return r, params
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=None, help="work folder when $SIGNOFF_DIR is not set")
+    ap.add_argument("--jobs", type=int, default=2, help="build jobs and parallel cases (2)")
+    ap.add_argument("--only", nargs="*", default=None, help="run these cases only")
+    a = ap.parse_args(argv)
+    wd = os.environ.get("SIGNOFF_DIR") or a.out
+    if not wd:
+        print("logic_bench: no $SIGNOFF_DIR and no --out", file=sys.stderr)
+        return 2
+    out = Path(wd).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    cases = [c for c in CASES if a.only is None or c.name in a.only]
+    if not cases:
+        print("logic_bench: no case selected", file=sys.stderr)
+        return 2
+
+    from pilark import training
+    t0 = time.time()
+    try:
+        bdir = training.build(out / "sim_build", jobs=a.jobs)
+    except Exception as e:                       # a build that fails is a bench that fails
+        print(f"logic_bench: build failed: {e}", file=sys.stderr)
+        return 1
+    build_s = time.time() - t0
+
+    crashed = []
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        futs = {c.name: pool.submit(run_case, c, out, bdir, 1) for c in cases}
+        for c in cases:
+            try:
+                results[c.name] = futs[c.name].result()
+            except Exception as e:
+                crashed.append(c.name)
+                print(f"logic_bench: case {c.name} did not run: {e}", file=sys.stderr)
+                traceback.print_exc(file=sys.stderr)
+
+    failures = 0
+    figs = {"build_s": round(build_s, 1)}
+    for c in cases:
+        if c.name not in results:
+            failures += 1
+            print(f"miss: {c.name}: the simulation did not finish", file=sys.stderr)
+            continue
+        r, params = results[c.name]
+        f, miss = check(c, r, params)
+        figs.update(f)
+        for m in miss:
+            print(f"miss: {c.name}: {m}", file=sys.stderr)
+        failures += bool(miss)
+    if any(c.expect == "saturate" for c in cases):
+        figs.setdefault("saturation_flagged", 0)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    for k, v in figs.items():
+        print(f"{k} = {v}")
+    sys.stdout.flush()
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

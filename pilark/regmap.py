@@ -1,0 +1,297 @@
+"""The register map of pilark_logic: one table, and the generator of rtl/pilark_regmap_pkg.sv.
+
+The logic (rtl/pilark_regs.sv reads the generated package), the benches (through `address`,
+`encode` and `decode` below) and the datasheet (`python -m pilark.regmap --markdown`) all read
+`REGISTERS`. Registers are 16 bits wide on an 8-bit address; a register with `count > 1` is an
+array of that many consecutive addresses (index = address - offset).
+
+Access kinds of a field:
+  ro   read only (status)
+  rw   plain read/write register
+  w1p  write 1 for a one-cycle pulse; reads 0
+  frc  write: the forced value, driven when the group's override bit (register OVR) is set;
+       read: the code in effect (forced or adapted)
+
+    python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv      # write the package
+    python -m pilark.regmap --check rtl/pilark_regmap_pkg.sv   # exit 1 if it differs
+    python -m pilark.regmap --markdown                         # the table for the datasheet
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+REG_WIDTH = 16
+ADDR_WIDTH = 8
+ACCESS = ("ro", "rw", "w1p", "frc")
+ID_VALUE = 0x504C  # "PL"
+GENERATOR = "python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv"
+
+
+@dataclass(frozen=True)
+class Field:
+    name: str
+    lsb: int
+    width: int
+    access: str
+    reset: int = 0
+    doc: str = ""
+
+    @property
+    def mask(self) -> int:
+        return ((1 << self.width) - 1) << self.lsb
+
+
+@dataclass(frozen=True)
+class Register:
+    name: str
+    offset: int
+    fields: tuple
+    doc: str
+    count: int = 1
+
+    @property
+    def reset(self) -> int:
+        return sum((f.reset << f.lsb) for f in self.fields)
+
+    def field(self, name: str) -> Field:
+        for f in self.fields:
+            if f.name == name:
+                return f
+        raise KeyError(f"register {self.name} has no field {name!r}")
+
+
+F = Field
+REGISTERS = (
+    Register("ID", 0x00, (F("value", 0, 16, "ro", ID_VALUE, "constant 0x504C"),),
+             "identification"),
+    Register("CTRL", 0x01, (
+        F("restart", 0, 1, "w1p", 0, "restart the sequencer from the offset trim"),
+        F("prbs_clear", 1, 1, "w1p", 0, "clear the PRBS error count"),
+        F("bubble_clear", 2, 1, "w1p", 0, "clear the bubble count"),
+        F("bg_adapt", 3, 1, "rw", 1, "1: adaptation goes on after the first pass"),
+        F("cal_val", 4, 1, "rw", 0, "cal_o while OVR.cal is set"),
+    ), "control"),
+    Register("OVR", 0x02, (
+        F("trim", 0, 1, "rw", 0, "drive TRIM[q] force values as the trims; skip the trim "
+                                  "phase"),
+        F("th", 1, 1, "rw", 0, "drive TH[q] force values as the threshold words; skip the "
+                                "threshold phases"),
+        F("tap", 2, 1, "rw", 0, "drive TAP[s] force values; freeze the FIR loops"),
+        F("iir_m", 3, 1, "rw", 0, "drive the IIR_M force value; freeze its loop"),
+        F("iir_rc", 4, 1, "rw", 0, "drive the IIR_RC force value; freeze its loop"),
+        F("cal", 5, 1, "rw", 0, "drive CTRL.cal_val as cal_o"),
+    ), "override bit per code group"),
+    Register("CTLE", 0x03, (
+        F("rd", 0, 3, "rw", 7, "CTLE R DAC code (ctle_rd_o)"),
+        F("cd", 3, 3, "rw", 4, "CTLE C DAC code (ctle_cd_o)"),
+    ), "CTLE codes (not adapted)"),
+    Register("STATUS", 0x04, (
+        F("phase", 0, 3, "ro", 0, "sequencer state: 0 start, 1 trim, 2 threshold coarse, "
+                                  "3 threshold tracking, 4 tap adaptation, 5 done"),
+        F("cal_done", 3, 1, "ro", 0, "cal_done_o"),
+        F("fail", 4, 1, "ro", 0, "fail_o"),
+        F("prbs_lock", 5, 1, "ro", 0, "prbs_lock_o"),
+        F("cal", 6, 1, "ro", 1, "cal_o"),
+    ), "status"),
+    Register("FAIL", 0x05, (
+        F("sat_trim", 0, 1, "ro", 0, "a trim at +-63 reads one-sided (SAT_TRIM_* says which)"),
+        F("sat_ther", 1, 1, "ro", 0, "an error-sampler threshold THER saturated (SAT_SLICE.ther)"),
+        F("sat_tap", 2, 1, "ro", 0, "a FIR tap saturated (SAT_SLICE.tap)"),
+        F("sat_iir_m", 3, 1, "ro", 0, "the IIR amplitude saturated"),
+        F("sat_iir_rc", 4, 1, "ro", 0, "the IIR time-constant index saturated"),
+        F("to_trim", 8, 1, "ro", 0, "the trim phase timed out"),
+        F("to_th_coarse", 9, 1, "ro", 0, "the threshold coarse phase timed out"),
+        F("to_th_track", 10, 1, "ro", 0, "the threshold tracking phase timed out"),
+        F("to_adapt", 11, 1, "ro", 0, "the tap adaptation phase timed out"),
+    ), "failure causes, sticky until a restart"),
+    Register("SAT_SLICE", 0x06, (
+        F("tap", 0, 4, "ro", 0, "slices whose FIR tap saturated"),
+        F("ther", 4, 4, "ro", 0, "slices whose THER saturated"),
+    ), "saturated loops per slice"),
+    Register("SAT_TRIM_LO", 0x07, (F("q", 0, 16, "ro", 0, "samplers 0..15 whose trim saturated"),),
+             "saturated trims"),
+    Register("SAT_TRIM_HI", 0x08, (F("q", 0, 4, "ro", 0, "samplers 16..19 whose trim saturated"),),
+             "saturated trims"),
+    Register("PRBS_ERR", 0x09, (F("count", 0, 16, "ro", 0, "prbs_err_o (saturating)"),),
+             "PRBS7 bit errors while locked"),
+    Register("BUBBLES", 0x0A, (F("count", 0, 16, "ro", 0, "thermometer bubbles (saturating)"),),
+             "bubble count"),
+    Register("CAL_TIME", 0x0B, (F("t64", 0, 16, "ro", 0, "clk_i cycles / 64 from the start to the "
+                                                        "end of the first pass (saturating)"),),
+             "calibration time"),
+    Register("IIR_M", 0x0C, (F("m", 0, 6, "frc", 0, "IIR amplitude code (iir_m_o)"),),
+             "IIR amplitude"),
+    Register("IIR_RC", 0x0D, (F("index", 0, 6, "frc", 36, "{r, c}: iir_r_o = index >> 3, "
+                                                          "iir_c_o = index & 7"),),
+             "IIR time-constant index"),
+    Register("TAP", 0x10, (F("tap", 0, 6, "frc", 0, "first-tap code of slice s (tap_o[6s +: 6])"),),
+             "FIR tap of slice s", count=4),
+    Register("THER", 0x14, (F("ther", 0, 6, "ro", 0, "adapted error-sampler threshold of slice s, "
+                                                     "before the trim"),),
+             "tracked top level of slice s", count=4),
+    Register("TRIM", 0x20, (F("trim", 0, 7, "frc", 0, "signed offset trim of sampler q = 5s + w "
+                                                      "(two's complement, -63..63)"),),
+             "offset trim of sampler q", count=20),
+    Register("TH", 0x40, (F("word", 0, 7, "frc", 0, "signed threshold word of sampler q (adapted "
+                                                    "+ trim, saturated; two's complement)"),),
+             "threshold word of sampler q", count=20),
+)
+
+
+def check_table(regs=REGISTERS) -> None:
+    """Raise ValueError on an overlap, a field out of the word, a bad access or reset value."""
+    used = {}
+    names = set()
+    for r in regs:
+        if r.name in names:
+            raise ValueError(f"register name {r.name} twice")
+        names.add(r.name)
+        if r.count < 1:
+            raise ValueError(f"{r.name}: count must be at least 1")
+        for a in range(r.offset, r.offset + r.count):
+            if not 0 <= a < (1 << ADDR_WIDTH):
+                raise ValueError(f"{r.name}: address {a:#x} outside {ADDR_WIDTH} bits")
+            if a in used:
+                raise ValueError(f"{r.name}: address {a:#x} already used by {used[a]}")
+            used[a] = r.name
+        bits = 0
+        fnames = set()
+        for f in r.fields:
+            if f.name in fnames:
+                raise ValueError(f"{r.name}: field {f.name} twice")
+            fnames.add(f.name)
+            if f.access not in ACCESS:
+                raise ValueError(f"{r.name}.{f.name}: unknown access {f.access!r}")
+            if f.width < 1 or f.lsb < 0 or f.lsb + f.width > REG_WIDTH:
+                raise ValueError(f"{r.name}.{f.name}: bits {f.lsb}+{f.width} outside the word")
+            if bits & f.mask:
+                raise ValueError(f"{r.name}.{f.name}: overlaps another field")
+            bits |= f.mask
+            if not 0 <= f.reset < (1 << f.width):
+                raise ValueError(f"{r.name}.{f.name}: reset {f.reset} does not fit {f.width} bits")
+
+
+def register(name: str) -> Register:
+    for r in REGISTERS:
+        if r.name == name:
+            return r
+    raise KeyError(f"no register {name!r}")
+
+
+def address(name: str, index: int = 0) -> int:
+    """Address of register `name` (element `index` of an array)."""
+    r = register(name)
+    if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < r.count:
+        raise ValueError(f"{name}: index {index!r} outside 0..{r.count - 1}")
+    return r.offset + index
+
+
+def encode(name: str, **values: int) -> int:
+    """16-bit word of register `name` with the given field values (others 0)."""
+    r = register(name)
+    word = 0
+    for k, v in values.items():
+        f = r.field(k)
+        if not isinstance(v, int) or not 0 <= v < (1 << f.width):
+            raise ValueError(f"{name}.{k}: value {v!r} does not fit {f.width} bits")
+        word |= v << f.lsb
+    return word
+
+
+def decode(name: str, word: int) -> dict:
+    """Field values of a 16-bit word read from register `name`."""
+    if not isinstance(word, int) or not 0 <= word < (1 << REG_WIDTH):
+        raise ValueError(f"register word {word!r} is not a {REG_WIDTH}-bit value")
+    r = register(name)
+    return {f.name: (word >> f.lsb) & ((1 << f.width) - 1) for f in r.fields}
+
+
+def signed7(v: int) -> int:
+    """Two's-complement 7-bit field (TRIM, TH) to a Python int."""
+    if not 0 <= v < 128:
+        raise ValueError(f"{v!r} is not a 7-bit field value")
+    return v - 128 if v >= 64 else v
+
+
+def sv_package(regs=REGISTERS) -> str:
+    check_table(regs)
+    out = [
+        "// Pilark register map: addresses, fields, reset values and access of pilark_logic's",
+        "// registers (16 bits on an 8-bit address).",
+        "// GENERATED from the table in pilark/regmap.py by",
+        f"//   {GENERATOR}",
+        "// Do not edit: change the table and regenerate.",
+        "// Access: ro read only; rw read/write; w1p write 1 for a one-cycle pulse (reads 0);",
+        "// frc write the forced value (driven while the group's OVR bit is set), read the code in",
+        "// effect.",
+        "// Waiver: a register map's constants are not all used by the logic (widths, reset values",
+        "// of every field are here for completeness and for the benches).",
+        "/* verilator lint_off UNUSEDPARAM */",
+        "package pilark_regmap_pkg;",
+        "",
+        f"  localparam int unsigned PILARK_REG_W  = {REG_WIDTH};",
+        f"  localparam int unsigned PILARK_ADDR_W = {ADDR_WIDTH};",
+        "",
+    ]
+    for r in regs:
+        p = f"PILARK_{r.name}"
+        out.append(f"  // {r.name}: {r.doc}" + (f" ({r.count} registers)" if r.count > 1 else ""))
+        out.append(f"  localparam logic [7:0] {p}_OFFSET = 8'h{r.offset:02x};")
+        if r.count > 1:
+            out.append(f"  localparam int unsigned {p}_COUNT = {r.count};")
+        out.append(f"  localparam logic [15:0] {p}_RESVAL = 16'h{r.reset:04x};")
+        for f in r.fields:
+            q = f"{p}_{f.name.upper()}"
+            out += textwrap.wrap(f"{f.name} ({f.access}): {f.doc}", width=96,
+                                 initial_indent="  // ", subsequent_indent="  //   ")
+            out.append(f"  localparam int unsigned {q}_LSB = {f.lsb};")
+            out.append(f"  localparam int unsigned {q}_WIDTH = {f.width};")
+            out.append(f"  localparam logic [{f.width - 1}:0] {q}_RESVAL = "
+                       f"{f.width}'h{f.reset:x};")
+        out.append("")
+    out.append("endpackage")
+    out.append("/* verilator lint_on UNUSEDPARAM */")
+    out.append("")
+    return "\n".join(out)
+
+
+def markdown(regs=REGISTERS) -> str:
+    check_table(regs)
+    rows = ["| Address | Register | Field | Bits | Access | Reset | Meaning |",
+            "|---|---|---|---|---|---|---|"]
+    for r in regs:
+        a = f"0x{r.offset:02x}" + (f"..0x{r.offset + r.count - 1:02x}" if r.count > 1 else "")
+        for f in r.fields:
+            bits = f"{f.lsb}" if f.width == 1 else f"{f.lsb + f.width - 1}:{f.lsb}"
+            rows.append(f"| {a} | {r.name} | {f.name} | {bits} | {f.access} | {f.reset:#x} | "
+                        f"{f.doc} |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--sv", type=Path, help="write the SystemVerilog package here")
+    g.add_argument("--check", type=Path, help="compare the package with this file")
+    g.add_argument("--markdown", action="store_true", help="print the register table")
+    a = ap.parse_args(argv)
+    text = sv_package()
+    if a.sv:
+        a.sv.write_text(text)
+        return 0
+    if a.check:
+        if not a.check.is_file() or a.check.read_text() != text:
+            print(f"Error: {a.check} differs from the table in pilark/regmap.py; run {GENERATOR}",
+                  file=sys.stderr)
+            return 1
+        return 0
+    sys.stdout.write(markdown())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

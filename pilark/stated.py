@@ -1,0 +1,223 @@
+"""The no-corner parameter set of the lane model (pilark.decide) for the logic's bench.
+
+No ngspice runs here: the channel is the model's own (pilark.channel, the scikit-rf RLGC line,
+its length set for the loss asked at 8 GHz, with the 150 fF pads), and each block is a stated
+figure of the schematic at tt, from the header comments of its netlist or from the lane bench's
+printout of the last whole sign-off, as cited beside each constant. The set is meant for the
+logic's loops (offset trim, tap and threshold adaptation, saturation and time-out cases), not for
+a figure of the lane: those come from pilark.decide.ModelParams.from_blocks at a corner.
+
+The front end, pad to summer output (differential):
+    H(f) = TX_AMPLITUDE * H_ch(f) * H_ctle(f; rd, cd) * H_sum(f)
+- H_ch: pilark.channel.end_to_end_transfer (50 ohm source, 100 ohm termination = 50 ohm a side,
+  150 fF pads at both ends) of a line of length channel.length_for_loss(loss_db);
+- H_ctle: a source-degenerated pair (circuits/ctle.sp header), as a pole-zero transfer:
+      H_ctle = A_HF * (1 + s R C) / (1 + s R C + gm R / 2) / (1 + s / w_out)
+  gm = 18.4 mS and A_HF = gm RL = 1.2 (header); the degeneration conductance 1/R rises linearly
+  with rd (the R DAC is binary in conductance) from the header's dc gains -8.6 dB (rd = 0) to
+  -2.5 dB (rd = 7); C = 36 fF per cd code (the C DAC, between the sources); the output pole w_out
+  from "with cd = 0 the gain is 1 dB below dc at 33 GHz" (65 GHz). This gives 7.3 dB of peaking at
+  8 GHz for rd = 0, cd = 7, where the header states 6.8 dB: the stated CTLE peaks a little more.
+- H_sum: the summer, gain 1.00 and a 64.5 GHz pole (circuits/summer.sp header, tt).
+- Large-signal term (pilark.model.large_signal, a tanh at the summer output): v_sat per rd from
+  the front end's large-signal bench (pilark.frontend) at tt on the nominal channel, run of
+  2026-12-19 on the schematics as committed then: 0.289 V (rd = 0), 0.273 V (rd = 3), 0.261 V
+  (rd = 7), the same at cd = 0 and 4; 1/v_sat interpolated linearly in rd in between (VSAT_TT).
+  At the nominal channel's full-swing outer level this compresses 2.5 % (rd = 0) to 10.8 %
+  (rd = 7); the headers' clean-step figures are 3.6 % pad to summer at rd = 0 and 17 % for the
+  CTLE alone at rd = 7.
+Sampler DACs (circuits/cml_sampler.sp header, tt): first tap 1.1 mV of input-referred weight per
+code per unit of 2L-3 (tap 4: 4.5 mV, tap 16: 17.4 mV); above code 16, where the header gives
+nothing, the lane bench's sampler_dc at tt (2026-12-19: 27.9, 34.9, 43.8, 48.7 mV at codes 24,
+32, 48, 63; the DAC compresses). Threshold 3.4 mV per LSB near zero, 26.5 mV at code 8, 87 mV at
+code 32 (header), and above 32 the same run's sampler_dc (95.8, 101.3, 108.0 mV at 40, 48, 63),
+mirrored by the sign bit.
+IIR tap: tau(r, c) = R(r) * C(c) with R(r) the mux header's tt table (451 .. 1153 ohm) and
+C(c) = 56 fF + 28 fF * c (its effective 56 fF at c = 0: tau(0, 0) = 25.4 ps, and its binary
+28 / 56 / 112 fF DAC); amplitude at the summer output A(r, m) = 36 mV * tanh(k m R(r) / 36 mV):
+the summer's IIR pair switches fully at about 36 mV (summer header), and k is set so that
+A(4, 53) = 34.7 mV, the lane bench's figure at tt (README, "Codes the lane used").
+Noise and jitter: NOISE_RMS and JITTER_RMS below, with their sources.
+Offsets: none, or the twenty given; `offsets="random"` draws them with `seed` from
+OFFSET_SIGMA (the specification's mismatch figure for the sampler's 24-fin track pair).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from pilark import channel, model, tx
+from pilark.decide import N_SAMPLERS, ModelParams
+
+TX_AMPLITUDE = 0.6              # differential EMF of a unit symbol (pilark.bench)
+AC_DF = 50e6                    # frequency grid of the pulse response (as the lane bench's .ac)
+AC_FMAX = 64e9
+
+# CTLE (circuits/ctle.sp header, tt)
+CTLE_GM = 18.4e-3               # input pair gm
+CTLE_A_HF = 1.2                 # gm * RL
+CTLE_DC_DB = (-8.6, -2.5)       # dc gain at rd = 0 and rd = 7
+CTLE_C_LSB = 36e-15             # C DAC LSB between the sources
+CTLE_F_OUT = 65e9               # output pole: 1 dB down at 33 GHz with cd = 0
+# summer (circuits/summer.sp header, tt)
+SUM_GAIN = 1.0
+SUM_F3DB = 64.5e9
+# large-signal term: v_sat per rd at tt (pilark.frontend's bench, 2026-12-19), gain 1
+VSAT_TT = {0: 0.289, 3: 0.273, 7: 0.261}
+# sampler DACs (circuits/cml_sampler.sp header, tt)
+FIR_LSB = 1.1e-3                # V per code per unit of 2L-3, to code 16
+FIR_POINTS = ((0, 0.0), (4, 4.5e-3), (16, 17.4e-3), (24, 27.9e-3), (32, 34.9e-3), (48, 43.8e-3),
+              (63, 48.7e-3))
+VTH_POINTS = ((0, 0.0), (1, 3.4e-3), (8, 26.5e-3), (32, 87e-3), (40, 95.8e-3), (48, 101.3e-3),
+              (63, 108.0e-3))
+# IIR (circuits/iir_mux.sp header, tt; README for the amplitude's calibration point)
+IIR_R = (451.0, 494.0, 546.0, 610.0, 692.0, 798.0, 943.0, 1153.0)
+IIR_C0 = 56e-15
+IIR_C_LSB = 28e-15
+IIR_A_MAX = 36e-3
+IIR_CAL = (4, 53, 34.7e-3)      # (r, m, amplitude at the summer output)
+
+# Noise and jitter the stated set assumes
+# NOISE_RMS: input-referred noise at the sampler, of the front end and sampler together; the
+# figure of the .noise block bench (pilark.frontend.noise_rms) at tt, rounded up: see
+# NOISE_SOURCE. JITTER_RMS: random jitter of each sampling clock, an assumption (the bench's
+# clock phases are ideal-edged sources with no jitter in ngspice).
+NOISE_RMS = 1.7e-3
+NOISE_SOURCE = ("pilark.frontend.noise_rms at tt, CTLE rd = 7, cd = 4, nominal channel: 1.63 mV rms "
+                "at the sampler input (2.52 mV at the sampler output over a track gain of 1.55, "
+                "1 MHz to 200 GHz), run of 2026-12-19 on the schematics then committed; rounded up. "
+                "The same bench gave 1.97 mV at ss and 1.49 mV at ff.")
+JITTER_RMS = 0.5e-12
+
+# Mismatch (the specification: 20 mV threshold sigma for two fins, falling as 1/sqrt(fins)):
+# the sampler's track pair has 24 fins a device (circuits/cml_sampler.sp), so each device has
+# 20 mV * sqrt(2/24) = 5.8 mV, and the pair's input offset sqrt(2) times that.
+TRACK_PAIR_FINS = 24
+OFFSET_SIGMA = math.sqrt(2) * 20e-3 * math.sqrt(2.0 / TRACK_PAIR_FINS)
+
+
+def ctle_transfer(f, rd, cd):
+    """H_ctle(f) of the stated pole-zero CTLE at codes (rd, cd)."""
+    rd = int(rd)
+    cd = int(cd)
+    if not (0 <= rd <= 7 and 0 <= cd <= 7):
+        raise ValueError("CTLE codes (%r, %r) outside 0..7" % (rd, cd))
+    a0, a7 = (10 ** (x / 20) for x in CTLE_DC_DB)
+    g0 = CTLE_GM / (2 * (CTLE_A_HF / a0 - 1))       # degeneration conductance at rd = 0
+    g7 = CTLE_GM / (2 * (CTLE_A_HF / a7 - 1))
+    g = g0 + (g7 - g0) * rd / 7.0
+    r = 1.0 / g
+    c = CTLE_C_LSB * cd
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return CTLE_A_HF * (1 + s * r * c) / (1 + s * r * c + CTLE_GM * r / 2) / (1 + s / (2 * math.pi * CTLE_F_OUT))
+
+
+def summer_transfer(f):
+    return SUM_GAIN / (1 + 1j * np.asarray(f, dtype=float) / SUM_F3DB)
+
+
+def frontend_transfer(f, loss_db, rd, cd):
+    length = channel.length_for_loss(loss_db)
+    return channel.end_to_end_transfer(f, length=length) * ctle_transfer(f, rd, cd) * summer_transfer(f)
+
+
+def vsat_for(rd):
+    """v_sat of the stated large-signal term at CTLE code rd (1/v_sat linear in rd)."""
+    rd = int(rd)
+    if not 0 <= rd <= 7:
+        raise ValueError("rd %r outside 0..7" % rd)
+    k = sorted(VSAT_TT)
+    return 1.0 / float(np.interp(rd, k, [1.0 / VSAT_TT[x] for x in k]))
+
+
+def _table(points):
+    codes = np.array([c for c, _ in points], float)
+    vals = np.array([v for _, v in points], float)
+    return np.interp(np.arange(64), codes, vals)
+
+
+def fir_table():
+    return _table(FIR_POINTS)
+
+
+def vth_table():
+    vp = _table(VTH_POINTS)
+    return np.concatenate([-vp[:0:-1], vp])
+
+
+def iir_tables():
+    r_ = np.array(IIR_R)
+    c_ = IIR_C0 + IIR_C_LSB * np.arange(8)
+    tau = r_[:, None] * c_[None, :]
+    rc, mc, ac = IIR_CAL
+    k = IIR_A_MAX * math.atanh(ac / IIR_A_MAX) / (mc * r_[rc])
+    amp = IIR_A_MAX * np.tanh(k * np.arange(64)[None, :] * r_[:, None] / IIR_A_MAX)
+    return amp, tau
+
+
+def random_offsets(seed, sigma=OFFSET_SIGMA):
+    """Twenty sampler offsets (V), Gaussian of rms sigma, from numpy's generator seeded by seed."""
+    return np.random.default_rng(int(seed)).standard_normal(N_SAMPLERS) * float(sigma)
+
+
+def pulse(loss_db=channel.TARGET_LOSS_DB, ctle=(7, 4), pre_tap=tx.PRE_TAP):
+    """(t, p, t_s): the stated front end's pulse response with the transmitter's pre-tap, and its
+    sampling instant (the main cursor's peak)."""
+    loss_db = float(loss_db)
+    if not (math.isfinite(loss_db) and 0 < loss_db < 80):
+        raise ValueError("loss_db %r out of range" % loss_db)
+    rd, cd = ctle
+    f = np.arange(0, AC_FMAX + AC_DF / 2, AC_DF)
+    h = frontend_transfer(f, loss_db, rd, cd)
+    t, p1 = model.pulse_from_ac(f, h, TX_AMPLITUDE)
+    p = model.with_pre_tap(t, p1, pre_tap)
+    i = int(np.argmax(p[: len(p) * 3 // 4]))
+    return t, p, float(t[i])
+
+
+def params(loss_db=channel.TARGET_LOSS_DB, ctle=(7, 4), offsets=None, seed=1, **kw) -> ModelParams:
+    """The stated ModelParams for a channel of loss_db at 8 GHz and CTLE codes ctle = (rd, cd).
+
+    offsets: None (all zero), an array of 20 volts, or "random" (random_offsets(seed)). Other
+    keywords go to ModelParams (noise_rms, jitter_rms, err_stuck ...)."""
+    rd, cd = ctle
+    t, p, t_s = pulse(loss_db, (rd, cd))
+    if isinstance(offsets, str):
+        if offsets != "random":
+            raise ValueError("offsets must be None, 20 volts or 'random'")
+        offsets = random_offsets(seed)
+    amp, tau = iir_tables()
+    v_sat = vsat_for(rd)
+    kw.setdefault("noise_rms", NOISE_RMS)
+    kw.setdefault("jitter_rms", JITTER_RMS)
+    return ModelParams.from_pulse(t, p, t_s, fir_w1=fir_table(), vth=vth_table(), iir_amp=amp,
+                                  iir_tau=tau, offsets=offsets, ls_vsat=v_sat,
+                                  source="stated: %.1f dB, ctle rd=%d cd=%d" % (loss_db, rd, cd),
+                                  **kw)
+
+
+def needed_codes(p: ModelParams, taus=None):
+    """What the stated blocks would need for a pulse response, unclipped: the FIR tap code that
+    cancels h1 (h1 / 3 over the tap LSB), the IIR amplitude and time constant of the best fit to
+    h2.. (pilark.model.fit_iir over the stated tau table), and the largest IIR amplitude the
+    stated table reaches. A FIR code above 63 or an IIR amplitude above the largest one is a
+    channel that saturates the taps."""
+    amp, tau = iir_tables()
+    if taus is None:
+        taus = sorted({float(x) for x in tau.ravel()})
+    k = np.arange(len(p.h)) - p.n_pre
+    a_fit, tau_fit, res = model.fit_iir(k, p.h, taus)
+    fir = fir_table()
+    w1 = p.cursor(1) / 3.0
+    code = float(np.interp(w1, fir, np.arange(64))) if w1 <= fir[-1] else 63.0 + (w1 - fir[-1]) / (fir[-1] - fir[-2])
+    return {"fir_code": code, "fir_w1": w1, "fir_w1_max": float(fir[-1]), "iir_amplitude": a_fit,
+            "iir_tau": tau_fit, "iir_fit_rms": res, "iir_amplitude_max": float(amp.max())}
+
+
+# A channel that saturates the taps (for the logic's saturation case): at 30 dB and CTLE
+# rd = 7, cd = 4 the IIR tail needs about 77 mV against the 36 mV that the summer's IIR pair can
+# give (m = 63 at every r). The FIR tap cannot saturate on this channel family: the weight h1 / 3
+# it needs peaks near 13 mV (14 to 16 dB, code about 12) and falls with more loss, against the
+# 48.7 mV of code 63 (needed_codes).
+SATURATING_LOSS_DB = 30.0

@@ -1,0 +1,474 @@
+"""The logic's loops closed around the model: pilark_logic in Verilator (cocotb), the samplers'
+decisions from the NumPy model, one 1 GHz word at a time (docs/logic.md, "The model's side").
+
+    from pilark.training import train
+    r = train(params, ctle=(7, 4), workdir="build/runs/x", words=100_000, seed=1)
+    r.settle_us, r.flags, r.final, r.times_us, r.codes, r.names
+
+Host side (`train`): builds pilark_logic from rtl/*.sv with cocotb's Verilator runner into
+`workdir/sim_build` (or reuses a build made by `build`), writes the run's inputs into workdir
+(train_in.json and train_params.npz), runs the cocotb test `closed_loop` of this module in the
+simulator and reads back what it wrote (train_out.npz). Nothing is shared between runs.
+
+Simulator side (`closed_loop`): clk_1g_i (1 ns) and clk_i (2 ns) start together at t = 0, so
+every other rising edge of clk_1g_i is a rising edge of clk_i; rst_ni is held low for
+`RESET_NS` and released on a falling edge of clk_1g_i (t = 0 of the trace). After reset the
+CTLE code and any overrides are written through the register port, one write per clk_i cycle,
+set up on clk_i's falling edge (the inputs are 0 until then: about 2 ns a write). Then, on
+every falling edge of clk_1g_i (half a period from the capturing rising edge, so the inputs are
+stable there), the loop reads the code outputs, asks the model for the next 16 symbols'
+decisions at those codes and drives therm_i, err_i and edge_i, which the logic captures at the
+next rising edge: the model's decisions lag the codes by the logic's own latency plus one word.
+It records every code whenever one changes and every `record_every` words, with the status
+(ports cal_done_o, fail_o, prbs_lock_o, prbs_err_o, and the registers of STATUS_REGS, read in
+turn through the register port, one a word) and the share of ones of each sampler's decisions
+since the last record. In the run's last words it reads every register of pilark.regmap
+(TrainResult.regs: trims, THER, causes). The run's count of words is fixed; nothing is timed.
+"""
+from __future__ import annotations
+
+import dataclasses
+import importlib
+import json
+import logging
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_DIR = ROOT / "rtl"
+TOP = "pilark_logic"
+RESET_NS = 20                    # rst_ni low for 20 clk_1g_i periods
+IN_JSON, IN_PARAMS, OUT_NPZ = "train_in.json", "train_params.npz", "train_out.npz"
+
+# Code columns of a trace, in order. th<q> is sampler q's signed threshold word (trim included).
+CODE_NAMES = (["cal"] + [f"tap{s}" for s in range(4)] + [f"th{q}" for q in range(20)]
+              + ["iir_m", "iir_r", "iir_c", "ctle_rd", "ctle_cd"])
+# Status columns: the ports, then the registers of STATUS_REGS as read (raw 16-bit words).
+STATUS_NAMES = ["cal_done", "fail", "prbs_lock", "prbs_err",
+                "STATUS", "FAIL", "SAT_SLICE", "CAL_TIME", "BUBBLES", "PRBS_ERR"]
+
+
+# ---------------------------------------------------------------------------------------------
+# Port packing (docs/logic.md): pure functions, shared by both sides and tested on their own.
+
+def unpack_codes(cal, tap, th_sign, th_mag, iir_m, iir_r, iir_c):
+    """Integers read from the code ports -> (cal, [4 taps], [20 signed thresholds], m, r, c)."""
+    taps = [(tap >> (6 * s)) & 0x3F for s in range(4)]
+    th = []
+    for q in range(20):
+        mag = (th_mag >> (6 * q)) & 0x3F
+        th.append(mag if (th_sign >> q) & 1 else -mag)
+    return int(cal) & 1, taps, th, int(iir_m), int(iir_r), int(iir_c)
+
+
+def decision_shares(words):
+    """Share of ones of each sampler q = 5 s + w over a block of words.
+
+    words: sequence of (therm, err, edge) integers as driven (48, 16, 16 bits). Returns 20
+    floats: w = 0..2 the data samplers (therm bit 3 i + w), 3 the error, 4 the edge sampler,
+    each over the symbols i of its slice s = i mod 4."""
+    if len(words) == 0:
+        raise ValueError("decision_shares: no words")
+    arr = np.array([[int(t), int(e), int(g)] for t, e, g in words], dtype=object)
+    therm = np.array([[(int(t) >> b) & 1 for b in range(48)] for t in arr[:, 0]])
+    err = np.array([[(int(e) >> b) & 1 for b in range(16)] for e in arr[:, 1]])
+    edge = np.array([[(int(g) >> b) & 1 for b in range(16)] for g in arr[:, 2]])
+    out = np.empty(20)
+    for s in range(4):
+        syms = np.arange(s, 16, 4)
+        for w in range(3):
+            out[5 * s + w] = therm[:, 3 * syms + w].mean()
+        out[5 * s + 3] = err[:, syms].mean()
+        out[5 * s + 4] = edge[:, syms].mean()
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Results
+
+@dataclass
+class TrainResult:
+    """A closed-loop run. times_us: record times from the release of reset; codes: records x
+    len(names) integers; status: records x len(status_names); shares: records x 20 share of
+    ones of each sampler since the previous record; final, flags: the last record by name;
+    settle_us: pilark.settle.settle_us over every code (NaN with settle_note when it did not
+    settle); words: 1 GHz words run; wall_s: the simulator's wall time; regs: every register
+    read through the register port in the run's last words, {'NAME' or 'NAME[i]': word}."""
+    times_us: np.ndarray
+    names: list
+    codes: np.ndarray
+    status_names: list
+    status: np.ndarray
+    shares: np.ndarray
+    words: int
+    wall_s: float
+    settle_us: float = float("nan")
+    settle_note: str = ""
+    final: dict = field(default_factory=dict)
+    flags: dict = field(default_factory=dict)
+    regs: dict = field(default_factory=dict)
+
+    def code(self, name):
+        return self.codes[:, self.names.index(name)]
+
+    def stat(self, name):
+        return self.status[:, self.status_names.index(name)]
+
+    def save(self, path):
+        np.savez(path, times_us=self.times_us, names=np.array(self.names), codes=self.codes,
+                 status_names=np.array(self.status_names), status=self.status,
+                 shares=self.shares, words=self.words, wall_s=self.wall_s,
+                 settle_us=self.settle_us, settle_note=self.settle_note,
+                 reg_names=np.array(list(self.regs)), reg_values=np.array(list(self.regs.values())))
+
+    @classmethod
+    def load(cls, path):
+        with np.load(path, allow_pickle=False) as z:
+            r = cls(times_us=z["times_us"], names=[str(n) for n in z["names"]],
+                    codes=z["codes"], status_names=[str(n) for n in z["status_names"]],
+                    status=z["status"], shares=z["shares"], words=int(z["words"]),
+                    wall_s=float(z["wall_s"]))
+            r.regs = {str(n): int(v) for n, v in zip(z["reg_names"], z["reg_values"])}
+            if "settle_us" in z:
+                r.settle_us = float(z["settle_us"])
+                r.settle_note = str(z["settle_note"])
+        r._finish()
+        return r
+
+    def _finish(self):
+        if self.codes.ndim != 2 or self.codes.shape != (self.times_us.size, len(self.names)):
+            raise ValueError("training trace: codes do not match the time axis")
+        if self.times_us.size < 2:
+            raise ValueError("training trace: fewer than two records")
+        self.final = {n: int(v) for n, v in zip(self.names, self.codes[-1])}
+        self.flags = {n: int(v) for n, v in zip(self.status_names, self.status[-1])}
+
+
+# ---------------------------------------------------------------------------------------------
+# Host side
+
+def _params_to_files(params, workdir):
+    """ModelParams (a dataclass of scalars, arrays and None) -> NPZ plus the JSON field spec."""
+    if not dataclasses.is_dataclass(params):
+        raise TypeError(f"model parameters must be a dataclass, not {type(params).__name__}")
+    arrays, spec = {}, {}
+    for f in dataclasses.fields(params):
+        v = getattr(params, f.name)
+        if v is None:
+            spec[f.name] = "none"
+        elif isinstance(v, (bool, int, float, str)):
+            spec[f.name] = {"bool": "bool", "int": "int", "float": "float", "str": "str"}[
+                type(v).__name__]
+            arrays[f.name] = np.asarray(v)
+        elif isinstance(v, (tuple, list)) and not any(dataclasses.is_dataclass(x) for x in v):
+            spec[f.name] = type(v).__name__
+            arrays[f.name] = np.asarray(v)
+        elif isinstance(v, np.ndarray):
+            spec[f.name] = "array"
+            arrays[f.name] = v
+        else:
+            raise TypeError(f"model parameter {f.name!r} of type {type(v).__name__} cannot be "
+                            "written to the run's files")
+    np.savez(Path(workdir) / IN_PARAMS, **arrays)
+    return spec
+
+
+def _params_from_files(cls, spec, path):
+    kw = {}
+    with np.load(path, allow_pickle=False) as z:
+        for name, kind in spec.items():
+            if kind == "none":
+                kw[name] = None
+            elif kind in ("bool", "int", "float", "str"):
+                kw[name] = {"bool": bool, "int": int, "float": float, "str": str}[kind](
+                    z[name].item())
+            elif kind == "tuple":
+                kw[name] = tuple(z[name].tolist())
+            elif kind == "list":
+                kw[name] = z[name].tolist()
+            else:
+                kw[name] = np.array(z[name])
+    return cls(**kw)
+
+
+def rtl_sources(rtl_dir=RTL_DIR):
+    """rtl/*.sv, packages first (a package must be compiled before its users)."""
+    src = sorted(Path(rtl_dir).glob("*.sv"))
+    if not any(p.stem == TOP for p in src):
+        raise FileNotFoundError(f"no {TOP}.sv in {rtl_dir}")
+    return sorted(src, key=lambda p: (not p.stem.endswith("_pkg"), p.name))
+
+
+def _runner(jobs):
+    from cocotb_tools import runner as cr
+    cr.MAX_PARALLEL_BUILD_JOBS = int(jobs)          # make -j (the CPU share of this work)
+    logging.getLogger("cocotb").setLevel(logging.WARNING)
+    return cr.get_runner("verilator")
+
+
+def _quiet_env():
+    os.environ["OBJCACHE"] = ""                     # no compiler cache (benches keep no cache)
+    os.environ.setdefault("PYTHONDONTWRITEBYTECODE", "1")
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+
+
+def build(build_dir, rtl_dir=RTL_DIR, jobs=2):
+    """Verilate and compile pilark_logic into build_dir (its log in build_dir/build.log).
+    Returns build_dir. Raises RuntimeError when the build fails."""
+    _quiet_env()
+    bdir = Path(build_dir).resolve()
+    bdir.mkdir(parents=True, exist_ok=True)
+    try:
+        _runner(jobs).build(sources=rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=bdir,
+                            always=True, timescale=("1ns", "1ps"),
+                            build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style"],
+                            log_file=bdir / "build.log")
+    except (RuntimeError, SystemExit) as e:
+        raise RuntimeError(f"Verilator build of {TOP} failed ({e}); see {bdir / 'build.log'}")
+    if not (bdir / TOP).is_file():
+        raise RuntimeError(f"Verilator build left no {TOP} executable in {bdir}")
+    return bdir
+
+
+def run_cocotb(build_dir, module, testcase, workdir, env, seed=1, jobs=2):
+    """Run cocotb test `testcase` of `module` (importable from sys.path) on the build in
+    build_dir, in workdir (sim.log, results.xml there). Raises RuntimeError unless exactly that
+    one test ran and passed."""
+    _quiet_env()
+    wd = Path(workdir).resolve()
+    xml = wd / "results.xml"
+    xml.unlink(missing_ok=True)
+    try:
+        _runner(jobs).test(test_module=module, hdl_toplevel=TOP, testcase=testcase,
+                           hdl_toplevel_lang="verilog", build_dir=Path(build_dir).resolve(),
+                           test_dir=wd, results_xml=str(xml), seed=int(seed),
+                           extra_env=dict(env), log_file=wd / "sim.log",
+                           timescale=("1ns", "1ps"))
+    except SystemExit as e:
+        raise RuntimeError(f"simulation of {TOP} failed (exit {e.code}); see {wd / 'sim.log'}")
+    from cocotb_tools.check_results import get_results
+    ntests, nfail = get_results(xml)
+    if ntests != 1 or nfail != 0:
+        raise RuntimeError(f"cocotb test {module}.{testcase}: {nfail} of {ntests} failed; "
+                           f"see {wd / 'sim.log'}")
+
+
+def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
+          record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None):
+    """Run the logic closed around the model for `words` 1 GHz words from reset.
+
+    params: pilark.decide.ModelParams (or a stand-in: the model class is taken from the module
+    that defines type(params)); ctle: (rd, cd) written to the CTLE register after reset;
+    workdir: this run's folder; seed: the model's seed; overrides: {register name: value}
+    written after the CTLE code (names of pilark.regmap); build_dir: a folder made by `build`
+    (else the run builds into workdir/sim_build). Returns a TrainResult; raises RuntimeError
+    when the simulation crashes or did not run all its words."""
+    from pilark import settle
+
+    words = int(words)
+    if words < 2 * record_every:
+        raise ValueError(f"train: {words} words is too short a run")
+    rd, cd = (int(x) for x in ctle)
+    if not (0 <= rd < 8 and 0 <= cd < 8):
+        raise ValueError(f"train: CTLE code {ctle} outside 0..7")
+    wd = Path(workdir).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    for f in (OUT_NPZ, "results.xml"):
+        (wd / f).unlink(missing_ok=True)
+    writes = register_writes(rd, cd, overrides or {}, regmap)
+    cfg = {"model_module": type(params).__module__, "model_class": type(params).__name__,
+           "params": _params_to_files(params, wd), "seed": int(seed), "words": words,
+           "record_every": int(record_every), "reset_ns": RESET_NS, "writes": writes,
+           "status_addrs": status_addresses(regmap), "dump": all_registers(regmap)}
+    (wd / IN_JSON).write_text(json.dumps(cfg, indent=1))
+    bdir = build(wd / "sim_build", rtl_dir, jobs) if build_dir is None else Path(build_dir).resolve()
+    t0 = time.time()
+    run_cocotb(bdir, "pilark.training", "closed_loop", wd, {"PILARK_TRAIN_DIR": str(wd)},
+               seed, jobs)
+    if not (wd / OUT_NPZ).is_file():
+        raise RuntimeError(f"closed-loop run wrote no {OUT_NPZ}; see {wd / 'sim.log'}")
+    r = TrainResult.load(wd / OUT_NPZ)
+    if r.words != words or r.times_us[-1] * 1e3 < words:
+        raise RuntimeError(f"closed-loop run ended at {r.times_us[-1]} us, not after {words} "
+                           "words")
+    r.wall_s = time.time() - t0
+    try:
+        r.settle_us = settle.settle_us(r.times_us, r.codes, hold_us=hold_us)
+    except settle.NotSettledError as e:
+        r.settle_us, r.settle_note = float("nan"), str(e)
+    r.save(wd / "train_result.npz")
+    return r
+
+
+# ---------------------------------------------------------------------------------------------
+# The register map (pilark.regmap, generated into rtl/pilark_regmap_pkg.sv)
+
+# Registers read back in turn through the register port, one a word (reads are combinational:
+# the address is set on a falling edge of clk_1g_i and the word read on the next one).
+STATUS_REGS = ["STATUS", "FAIL", "SAT_SLICE", "CAL_TIME", "BUBBLES", "PRBS_ERR"]
+SIGNED_FIELDS = {("TRIM", "trim"), ("TH", "word")}
+
+
+def _regmap(regmap=None):
+    return importlib.import_module(regmap or "pilark.regmap")
+
+
+def _split_name(key):
+    """'TH[7]' -> ('TH', 7); 'OVR' -> ('OVR', 0)."""
+    key = str(key).strip()
+    if key.endswith("]") and "[" in key:
+        name, idx = key[:-1].split("[", 1)
+        return name.strip(), int(idx)
+    return key, 0
+
+
+def register_writes(rd, cd, overrides, regmap=None):
+    """[(address, data)]: the CTLE code, then each override in order.
+
+    overrides: {register: {field: value}} (or a list of such pairs), register 'NAME' or
+    'NAME[i]' for an array. Fields not named keep their reset value where they are 'rw', and
+    are 0 otherwise; TRIM.trim and TH.word take signed values (-63..63)."""
+    rm = _regmap(regmap)
+    out = [(rm.address("CTLE"), rm.encode("CTLE", rd=int(rd), cd=int(cd)))]
+    items = overrides.items() if isinstance(overrides, dict) else list(overrides)
+    for key, fields in items:
+        name, idx = _split_name(key)
+        reg = rm.register(name)
+        vals = {f.name: f.reset for f in reg.fields if f.access == "rw"}
+        for fname, v in dict(fields).items():
+            f = reg.field(fname)
+            v = int(v)
+            if (name, fname) in SIGNED_FIELDS:
+                if not -63 <= v <= 63:
+                    raise ValueError(f"{key}.{fname} = {v} outside -63..63")
+                v &= (1 << f.width) - 1
+            vals[fname] = v
+        out.append((rm.address(name, idx), rm.encode(name, **vals)))
+    return [(int(a), int(d)) for a, d in out]
+
+
+def status_addresses(regmap=None):
+    rm = _regmap(regmap)
+    return [int(rm.address(n)) for n in STATUS_REGS]
+
+
+def all_registers(regmap=None):
+    """[(label, address)] of every register, 'NAME' or 'NAME[i]' for an array."""
+    rm = _regmap(regmap)
+    out = []
+    for r in rm.REGISTERS:
+        for i in range(r.count):
+            out.append((r.name if r.count == 1 else f"{r.name}[{i}]", int(r.offset + i)))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Simulator side
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.simtime import get_sim_time
+    from cocotb.triggers import FallingEdge, RisingEdge
+except ImportError:                                    # the host side needs no cocotb import
+    cocotb = None
+
+
+def _uint(h):
+    return int(h.value)          # raises on X or Z
+
+
+if cocotb is not None:
+    @cocotb.test()
+    async def closed_loop(dut):
+        wd = Path(os.environ["PILARK_TRAIN_DIR"])
+        cfg = json.loads((wd / IN_JSON).read_text())
+        mod = importlib.import_module(cfg["model_module"])
+        params = _params_from_files(getattr(mod, cfg["model_class"]), cfg["params"],
+                                    wd / IN_PARAMS)
+        model = mod.LaneModel(params, seed=cfg["seed"])
+        CodeWord = mod.CodeWord
+        nwords, every = cfg["words"], cfg["record_every"]
+
+        dut.rst_ni.value = 0
+        dut.therm_i.value = 0
+        dut.err_i.value = 0
+        dut.edge_i.value = 0
+        dut.reg_we_i.value = 0
+        sa = cfg["status_addrs"]
+        dut.reg_addr_i.value = sa[0]
+        dut.reg_wdata_i.value = 0
+        Clock(dut.clk_1g_i, 1, unit="ns").start(start_high=True)
+        Clock(dut.clk_i, 2, unit="ns").start(start_high=True)
+        for _ in range(cfg["reset_ns"]):
+            await FallingEdge(dut.clk_1g_i)
+        dut.rst_ni.value = 1
+        t_rst = get_sim_time(unit="ns")
+
+        # register writes: set up on clk_i's falling edge, taken on its next rising edge
+        for addr, data in cfg["writes"]:
+            await FallingEdge(dut.clk_i)
+            dut.reg_we_i.value = 1
+            dut.reg_addr_i.value = addr
+            dut.reg_wdata_i.value = data
+            await RisingEdge(dut.clk_i)
+        await FallingEdge(dut.clk_i)
+        dut.reg_we_i.value = 0
+        dut.reg_addr_i.value = sa[0]
+
+        h = [dut.cal_o, dut.tap_o, dut.th_sign_o, dut.th_mag_o, dut.iir_m_o, dut.iir_r_o,
+             dut.iir_c_o]
+        hx = [dut.ctle_rd_o, dut.ctle_cd_o]
+        hs = [dut.cal_done_o, dut.fail_o, dut.prbs_lock_o, dut.prbs_err_o]
+        rdata = dut.reg_rdata_o
+        regs = [0] * len(sa)
+        k_reg = 0
+        dump = cfg["dump"]                     # every register, read in the last words
+        w_dump = nwords - len(dump)
+        if w_dump < nwords // 2:
+            raise ValueError(f"{nwords} words leave no room to read {len(dump)} registers")
+        dump_val = []
+        t_rec, c_rec, s_rec, sh_rec = [], [], [], []
+        block = []
+        last_raw, cw, row = None, None, None
+        clk1g = FallingEdge(dut.clk_1g_i)
+        for w in range(nwords):
+            await clk1g
+            raw = tuple(_uint(x) for x in h)
+            changed = raw != last_raw
+            if changed:
+                cal, taps, th, m, r, c = unpack_codes(*raw)
+                cw = CodeWord(cal=cal, tap=taps, th=th, iir_m=m, iir_r=r, iir_c=c)
+                row = [cal] + taps + th + [m, r, c] + [_uint(x) for x in hx]
+                last_raw = raw
+            therm, err, edge = model.step(cw)
+            dut.therm_i.value = int(therm)
+            dut.err_i.value = int(err)
+            dut.edge_i.value = int(edge)
+            block.append((therm, err, edge))
+            if w < w_dump:
+                regs[k_reg] = _uint(rdata)             # the register addressed a word ago
+                k_reg = (k_reg + 1) % len(sa)
+                dut.reg_addr_i.value = sa[k_reg] if w + 1 < w_dump else dump[0][1]
+            else:                                      # dump[w - w_dump] was addressed
+                dump_val.append(_uint(rdata))
+                k = w - w_dump + 1
+                if k < len(dump):
+                    dut.reg_addr_i.value = dump[k][1]
+            if changed or (w + 1) % every == 0 or w == nwords - 1:
+                t_rec.append((get_sim_time(unit="ns") - t_rst) * 1e-3)
+                c_rec.append(list(row))
+                s_rec.append([_uint(x) for x in hs] + regs)
+                sh_rec.append(decision_shares(block))
+                block = []
+        np.savez(wd / OUT_NPZ, times_us=np.array(t_rec), names=np.array(CODE_NAMES),
+                 codes=np.array(c_rec, dtype=np.int64),
+                 status_names=np.array(STATUS_NAMES), status=np.array(s_rec, dtype=np.int64),
+                 shares=np.array(sh_rec), words=nwords, wall_s=0.0,
+                 reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val))

@@ -1,0 +1,232 @@
+// pilark_logic: the Pilark receive slice's logic (ports and word layout: docs/logic.md).
+//
+//   therm_i/err_i/edge_i (1 GHz) -> pilark_deser2 (1:2, to clk_i) -> pilark_decode (Gray, bubbles)
+//     -> data_o, pilark_prbs_chk (PRBS7 lock and errors)
+//     -> pilark_votes (per-cycle statistics) -> pilark_seq (trim, thresholds, taps, time-outs)
+//     -> pilark_codes (overrides, threshold words, registered code outputs)
+//   pilark_regs: the register port (pilark_regmap_pkg).
+// Everything runs on clk_i (500 MHz) except the input capture in pilark_deser2 (clk_1g_i).
+// rst_ni is asynchronous, active low; its release is expected synchronous to clk_i (and so to
+// clk_1g_i, from the same source), as from a reset synchroniser outside this module.
+module pilark_logic import pilark_pkg::*; (
+  input  logic         clk_1g_i,
+  input  logic         clk_i,
+  input  logic         rst_ni,
+  // decisions at 1 GHz
+  input  logic [47:0]  therm_i,
+  input  logic [15:0]  err_i,
+  input  logic [15:0]  edge_i,
+  // codes
+  output logic         cal_o,
+  output logic [2:0]   ctle_rd_o,
+  output logic [2:0]   ctle_cd_o,
+  output logic [23:0]  tap_o,
+  output logic [19:0]  th_sign_o,
+  output logic [119:0] th_mag_o,
+  output logic [5:0]   iir_m_o,
+  output logic [2:0]   iir_r_o,
+  output logic [2:0]   iir_c_o,
+  // data and status at 500 MHz
+  output logic [63:0]  data_o,
+  output logic         data_valid_o,
+  output logic         prbs_lock_o,
+  output logic [15:0]  prbs_err_o,
+  output logic         cal_done_o,
+  output logic         fail_o,
+  // register port
+  input  logic         reg_we_i,
+  input  logic [7:0]   reg_addr_i,
+  input  logic [15:0]  reg_wdata_i,
+  output logic [15:0]  reg_rdata_o
+);
+
+  // ---- Data path -------------------------------------------------------------------------------
+  logic [2*InWordW-1:0]     pair;
+  logic                     pair_valid;
+  logic [3*SymPerCycle-1:0] dec_therm;
+  logic [SymPerCycle-1:0]   dec_err, dec_edge, dec_bubble;
+  logic [15:0]              bubbles;
+  logic                     prbs_clr, bubble_clr;
+
+  pilark_deser2 u_deser2 (
+    .clk_1g_i,
+    .clk_i,
+    .rst_ni,
+    .word_i  ({edge_i, err_i, therm_i}),
+    .pair_o  (pair),
+    .valid_o (pair_valid)
+  );
+
+  pilark_decode u_decode (
+    .clk_i,
+    .rst_ni,
+    .pair_i       (pair),
+    .valid_i      (pair_valid),
+    .bubble_clr_i (bubble_clr),
+    .data_o,
+    .valid_o      (data_valid_o),
+    .therm_o      (dec_therm),
+    .err_o        (dec_err),
+    .edge_o       (dec_edge),
+    .bubble_o     (dec_bubble),
+    .bubble_cnt_o (bubbles)
+  );
+
+  pilark_prbs_chk u_prbs (
+    .clk_i,
+    .rst_ni,
+    .data_i    (data_o),
+    .valid_i   (data_valid_o),
+    .clr_i     (prbs_clr),
+    .lock_o    (prbs_lock_o),
+    .err_cnt_o (prbs_err_o)
+  );
+
+  // ---- Adaptation ------------------------------------------------------------------------------
+  logic [NumSamplers-1:0][3:0] trim_ones;
+  logic [NumSlices-1:0][3:0]   err_ones;
+  logic [NumSlices-1:0][4:0]   ther_vote, fir_vote;
+  logic [6:0]                  m_vote, tau_vote;
+  logic                        votes_valid;
+
+  pilark_votes u_votes (
+    .clk_i,
+    .rst_ni,
+    .valid_i     (data_valid_o),
+    .therm_i     (dec_therm),
+    .err_i       (dec_err),
+    .edge_i      (dec_edge),
+    .bubble_i    (dec_bubble),
+    .valid_o     (votes_valid),
+    .trim_ones_o (trim_ones),
+    .err_ones_o  (err_ones),
+    .ther_vote_o (ther_vote),
+    .fir_vote_o  (fir_vote),
+    .m_vote_o    (m_vote),
+    .tau_vote_o  (tau_vote)
+  );
+
+  logic                              restart, bg_adapt, cal_val;
+  logic                              ovr_trim, ovr_th, ovr_tap, ovr_iir_m, ovr_iir_rc, ovr_cal;
+  logic [NumSamplers-1:0][TrimW-1:0] seq_trim, trim_f, th_f, trim_eff, th_eff;
+  logic [NumSlices-1:0][CodeW-1:0]   seq_ther, seq_tap, tap_f;
+  logic [CodeW-1:0]                  seq_iir_m, seq_iir_rc, iir_m_f, iir_rc_f, iir_rc_eff;
+  logic                              seq_cal;
+  seq_state_e                        seq_state;
+  logic [15:0]                       fail_cause;
+  logic [NumSlices-1:0]              sat_tap, sat_ther;
+  logic [NumSamplers-1:0]            sat_trim;
+  logic [15:0]                       cal_time;
+
+  pilark_seq u_seq (
+    .clk_i,
+    .rst_ni,
+    .restart_i    (restart || !votes_valid),
+    .bg_adapt_i   (bg_adapt),
+    .ovr_trim_i   (ovr_trim),
+    .ovr_th_i     (ovr_th),
+    .ovr_tap_i    (ovr_tap),
+    .ovr_iir_m_i  (ovr_iir_m),
+    .ovr_iir_rc_i (ovr_iir_rc),
+    .trim_ones_i  (trim_ones),
+    .err_ones_i   (err_ones),
+    .ther_vote_i  (ther_vote),
+    .fir_vote_i   (fir_vote),
+    .m_vote_i     (m_vote),
+    .tau_vote_i   (tau_vote),
+    .trim_o       (seq_trim),
+    .ther_o       (seq_ther),
+    .tap_o        (seq_tap),
+    .iir_m_o      (seq_iir_m),
+    .iir_rc_o     (seq_iir_rc),
+    .cal_o        (seq_cal),
+    .state_o      (seq_state),
+    .fail_cause_o (fail_cause),
+    .sat_tap_o    (sat_tap),
+    .sat_ther_o   (sat_ther),
+    .sat_trim_o   (sat_trim),
+    .fail_o,
+    .cal_done_o,
+    .cal_time_o   (cal_time)
+  );
+
+  pilark_codes u_codes (
+    .clk_i,
+    .rst_ni,
+    .trim_i       (seq_trim),
+    .ther_i       (seq_ther),
+    .tap_i        (seq_tap),
+    .iir_m_i      (seq_iir_m),
+    .iir_rc_i     (seq_iir_rc),
+    .cal_i        (seq_cal),
+    .ovr_trim_i   (ovr_trim),
+    .ovr_th_i     (ovr_th),
+    .ovr_tap_i    (ovr_tap),
+    .ovr_iir_m_i  (ovr_iir_m),
+    .ovr_iir_rc_i (ovr_iir_rc),
+    .ovr_cal_i    (ovr_cal),
+    .trim_f_i     (trim_f),
+    .th_f_i       (th_f),
+    .tap_f_i      (tap_f),
+    .iir_m_f_i    (iir_m_f),
+    .iir_rc_f_i   (iir_rc_f),
+    .cal_f_i      (cal_val),
+    .cal_o,
+    .tap_o,
+    .th_sign_o,
+    .th_mag_o,
+    .iir_m_o,
+    .iir_r_o,
+    .iir_c_o,
+    .trim_eff_o   (trim_eff),
+    .th_eff_o     (th_eff),
+    .iir_rc_eff_o (iir_rc_eff)
+  );
+
+  // ---- Registers -------------------------------------------------------------------------------
+  pilark_regs u_regs (
+    .clk_i,
+    .rst_ni,
+    .we_i         (reg_we_i),
+    .addr_i       (reg_addr_i),
+    .wdata_i      (reg_wdata_i),
+    .rdata_o      (reg_rdata_o),
+    .restart_o    (restart),
+    .prbs_clr_o   (prbs_clr),
+    .bubble_clr_o (bubble_clr),
+    .bg_adapt_o   (bg_adapt),
+    .cal_val_o    (cal_val),
+    .ovr_trim_o   (ovr_trim),
+    .ovr_th_o     (ovr_th),
+    .ovr_tap_o    (ovr_tap),
+    .ovr_iir_m_o  (ovr_iir_m),
+    .ovr_iir_rc_o (ovr_iir_rc),
+    .ovr_cal_o    (ovr_cal),
+    .ctle_rd_o,
+    .ctle_cd_o,
+    .trim_f_o     (trim_f),
+    .th_f_o       (th_f),
+    .tap_f_o      (tap_f),
+    .iir_m_f_o    (iir_m_f),
+    .iir_rc_f_o   (iir_rc_f),
+    .state_i      (seq_state),
+    .cal_done_i   (cal_done_o),
+    .fail_i       (fail_o),
+    .prbs_lock_i  (prbs_lock_o),
+    .cal_i        (cal_o),
+    .fail_cause_i (fail_cause),
+    .sat_tap_i    (sat_tap),
+    .sat_ther_i   (sat_ther),
+    .sat_trim_i   (sat_trim),
+    .prbs_err_i   (prbs_err_o),
+    .bubbles_i    (bubbles),
+    .cal_time_i   (cal_time),
+    .iir_m_i      (iir_m_o),
+    .iir_rc_i     (iir_rc_eff),
+    .tap_i        (tap_o),
+    .ther_i       (seq_ther),
+    .trim_i       (trim_eff),
+    .th_i         (th_eff)
+  );
+
+endmodule

@@ -1,0 +1,104 @@
+// Pilark logic: widths, state encodings and constants shared by every module of pilark_logic.
+//
+// Word layout and ports: docs/logic.md. Register addresses and fields are in the generated
+// pilark_regmap_pkg (from pilark/regmap.py), not here.
+//
+// Rates: clk_1g_i carries 16 symbols a word (4 per slice); clk_i (500 MHz) carries two such words,
+// 32 symbols a cycle, 8 per slice. So 256 decisions of one sampler (or 256 symbols of one slice)
+// take 32 clk_i cycles, and 1024 symbols of all four slices take 32 clk_i cycles as well: every
+// averaging window below is one shared window of AvgCycles counting cycles.
+//
+// Time budget (the specification's limit: every code settled within 250 us of reset). A window is
+// WaitCycles + AvgCycles = 40 cycles = 80 ns. The phases' time-outs add up to
+// StartCycles + TimeoutTrim + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
+//   = 16 + 1024 + 4096 + 8192 + 16384 = 29712 cycles = 59.4 us,
+// so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
+// 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
+// Waiver: not every module uses every constant of the package.
+/* verilator lint_off UNUSEDPARAM */
+package pilark_pkg;
+
+  // ---- Word geometry ------------------------------------------------------------------------
+  localparam int unsigned NumSlices      = 4;   // slices a..d
+  localparam int unsigned SymPerWord     = 16;  // symbols of one 1 GHz word
+  localparam int unsigned SymPerCycle    = 32;  // symbols of one clk_i cycle (two words)
+  localparam int unsigned SymPerSlice    = 8;   // symbols of one slice in one clk_i cycle
+  localparam int unsigned SamplersPerSl  = 5;   // bottom, middle, top data; error; edge
+  localparam int unsigned NumSamplers    = 20;
+  localparam int unsigned InWordW        = 80;  // 48 therm + 16 err + 16 edge bits
+  localparam int unsigned DataW          = 64;  // decoded bits a clk_i cycle
+
+  // Sampler number q = 5 s + w within a slice s.
+  localparam int unsigned SmpBottom = 0;
+  localparam int unsigned SmpMiddle = 1;
+  localparam int unsigned SmpTop    = 2;
+  localparam int unsigned SmpErr    = 3;
+  localparam int unsigned SmpEdge   = 4;
+
+  // ---- Codes --------------------------------------------------------------------------------
+  localparam int unsigned CodeW   = 6;    // tap, IIR amplitude, IIR {r, c}, THER, magnitude
+  localparam int unsigned CodeMax = 63;
+  localparam int unsigned TrimW   = 7;    // signed trim and threshold words, -63..63
+  localparam int          TrimMax = 63;
+
+  // Start values after the trim (and during it): taps and IIR amplitude 0; the IIR time constant
+  // index {r, c} in the middle of its range (r = 4, c = 4), so that the loop can go either way.
+  localparam logic [CodeW-1:0] TapStart   = 6'd0;
+  localparam logic [CodeW-1:0] IirMStart  = 6'd0;
+  localparam logic [CodeW-1:0] IirRcStart = 6'd36;
+  localparam logic [CodeW-1:0] TherStart  = 6'd0;
+
+  // CTLE codes after reset (a plain register; the model bench sets it).
+  localparam logic [2:0] CtleRdReset = 3'd7;
+  localparam logic [2:0] CtleCdReset = 3'd4;
+
+  // ---- Averaging windows --------------------------------------------------------------------
+  localparam int unsigned WaitCycles = 8;   // cycles discarded after a code step (loop latency
+                                            // from a code register to its decisions: about 5)
+  localparam int unsigned AvgCycles  = 32;  // 256 decisions of a sampler / symbols of a slice,
+                                            // = 1024 symbols of all slices
+  localparam int unsigned WinCycles  = WaitCycles + AvgCycles;
+  localparam int unsigned WinCntW    = 6;
+
+  // Offset trim: binary search of 6 steps (32, 16, 8, 4, 2, 1 codes) over -63..63, each decided
+  // by the majority of 256 decisions, then one check window at the final code.
+  localparam int unsigned TrimSteps   = 6;
+  localparam int unsigned TrimHalf    = 128;  // majority: more than 128 ones of 256
+  localparam int unsigned TrimCntW    = 9;
+
+  // Threshold coarse phase: THER rises one code a window until the error sampler reads one on at
+  // most 25 % of 256 symbols (uniform PAM4: only the top level is above a THER between the upper
+  // two levels).
+  localparam int unsigned CoarseMaxOnes = 64;
+
+  // Saturation: a loop that stays at a limit of its code for SatSteps consecutive windows.
+  localparam int unsigned SatSteps = 16;
+  localparam int unsigned SatCntW  = 5;
+  // Settled: a loop that has reversed its direction at least SettleRevs times.
+  localparam int unsigned SettleRevs = 2;
+
+  // ---- Sequencer ----------------------------------------------------------------------------
+  typedef enum logic [2:0] {
+    SeqStart    = 3'd0,  // pipeline fill after reset or restart (cal_o high)
+    SeqTrim     = 3'd1,  // offset trim of all 20 samplers (cal_o high, taps and IIR 0)
+    SeqThCoarse = 3'd2,  // THER rises to where at most 25 % of symbols read above it
+    SeqThTrack  = 3'd3,  // sign-sign tracking of the top level on level-3 symbols
+    SeqAdapt    = 3'd4,  // edge-based FIR tap, IIR amplitude, IIR time constant
+    SeqDone     = 3'd5   // first pass over; adaptation goes on in the background
+  } seq_state_e;
+
+  localparam int unsigned StartCycles     = 16;
+  localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows = 280 cycles
+  localparam int unsigned TimeoutThCoarse = 4096;   // 63 windows at most = 2520 cycles
+  localparam int unsigned TimeoutThTrack  = 8192;
+  localparam int unsigned TimeoutAdapt    = 16384;
+  localparam int unsigned PhaseCntW       = 15;
+  localparam int unsigned CalTimeW        = 22;     // cycles; the register shows [21:6]
+
+  // ---- PRBS7 checker ------------------------------------------------------------------------
+  localparam int unsigned PrbsLockWords   = 4;   // clean self-synchronised words to lock
+  localparam int unsigned PrbsBadBits     = 16;  // errors in a 64-bit word that make it bad
+  localparam int unsigned PrbsUnlockWords = 4;   // consecutive bad words to drop the lock
+
+endpackage
+/* verilator lint_on UNUSEDPARAM */

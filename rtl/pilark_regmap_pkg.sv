@@ -1,0 +1,260 @@
+// Pilark register map: addresses, fields, reset values and access of pilark_logic's
+// registers (16 bits on an 8-bit address).
+// GENERATED from the table in pilark/regmap.py by
+//   python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv
+// Do not edit: change the table and regenerate.
+// Access: ro read only; rw read/write; w1p write 1 for a one-cycle pulse (reads 0);
+// frc write the forced value (driven while the group's OVR bit is set), read the code in
+// effect.
+// Waiver: a register map's constants are not all used by the logic (widths, reset values
+// of every field are here for completeness and for the benches).
+/* verilator lint_off UNUSEDPARAM */
+package pilark_regmap_pkg;
+
+  localparam int unsigned PILARK_REG_W  = 16;
+  localparam int unsigned PILARK_ADDR_W = 8;
+
+  // ID: identification
+  localparam logic [7:0] PILARK_ID_OFFSET = 8'h00;
+  localparam logic [15:0] PILARK_ID_RESVAL = 16'h504c;
+  // value (ro): constant 0x504C
+  localparam int unsigned PILARK_ID_VALUE_LSB = 0;
+  localparam int unsigned PILARK_ID_VALUE_WIDTH = 16;
+  localparam logic [15:0] PILARK_ID_VALUE_RESVAL = 16'h504c;
+
+  // CTRL: control
+  localparam logic [7:0] PILARK_CTRL_OFFSET = 8'h01;
+  localparam logic [15:0] PILARK_CTRL_RESVAL = 16'h0008;
+  // restart (w1p): restart the sequencer from the offset trim
+  localparam int unsigned PILARK_CTRL_RESTART_LSB = 0;
+  localparam int unsigned PILARK_CTRL_RESTART_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_RESTART_RESVAL = 1'h0;
+  // prbs_clear (w1p): clear the PRBS error count
+  localparam int unsigned PILARK_CTRL_PRBS_CLEAR_LSB = 1;
+  localparam int unsigned PILARK_CTRL_PRBS_CLEAR_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_PRBS_CLEAR_RESVAL = 1'h0;
+  // bubble_clear (w1p): clear the bubble count
+  localparam int unsigned PILARK_CTRL_BUBBLE_CLEAR_LSB = 2;
+  localparam int unsigned PILARK_CTRL_BUBBLE_CLEAR_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_BUBBLE_CLEAR_RESVAL = 1'h0;
+  // bg_adapt (rw): 1: adaptation goes on after the first pass
+  localparam int unsigned PILARK_CTRL_BG_ADAPT_LSB = 3;
+  localparam int unsigned PILARK_CTRL_BG_ADAPT_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_BG_ADAPT_RESVAL = 1'h1;
+  // cal_val (rw): cal_o while OVR.cal is set
+  localparam int unsigned PILARK_CTRL_CAL_VAL_LSB = 4;
+  localparam int unsigned PILARK_CTRL_CAL_VAL_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_CAL_VAL_RESVAL = 1'h0;
+
+  // OVR: override bit per code group
+  localparam logic [7:0] PILARK_OVR_OFFSET = 8'h02;
+  localparam logic [15:0] PILARK_OVR_RESVAL = 16'h0000;
+  // trim (rw): drive TRIM[q] force values as the trims; skip the trim phase
+  localparam int unsigned PILARK_OVR_TRIM_LSB = 0;
+  localparam int unsigned PILARK_OVR_TRIM_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_TRIM_RESVAL = 1'h0;
+  // th (rw): drive TH[q] force values as the threshold words; skip the threshold phases
+  localparam int unsigned PILARK_OVR_TH_LSB = 1;
+  localparam int unsigned PILARK_OVR_TH_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_TH_RESVAL = 1'h0;
+  // tap (rw): drive TAP[s] force values; freeze the FIR loops
+  localparam int unsigned PILARK_OVR_TAP_LSB = 2;
+  localparam int unsigned PILARK_OVR_TAP_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_TAP_RESVAL = 1'h0;
+  // iir_m (rw): drive the IIR_M force value; freeze its loop
+  localparam int unsigned PILARK_OVR_IIR_M_LSB = 3;
+  localparam int unsigned PILARK_OVR_IIR_M_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_IIR_M_RESVAL = 1'h0;
+  // iir_rc (rw): drive the IIR_RC force value; freeze its loop
+  localparam int unsigned PILARK_OVR_IIR_RC_LSB = 4;
+  localparam int unsigned PILARK_OVR_IIR_RC_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_IIR_RC_RESVAL = 1'h0;
+  // cal (rw): drive CTRL.cal_val as cal_o
+  localparam int unsigned PILARK_OVR_CAL_LSB = 5;
+  localparam int unsigned PILARK_OVR_CAL_WIDTH = 1;
+  localparam logic [0:0] PILARK_OVR_CAL_RESVAL = 1'h0;
+
+  // CTLE: CTLE codes (not adapted)
+  localparam logic [7:0] PILARK_CTLE_OFFSET = 8'h03;
+  localparam logic [15:0] PILARK_CTLE_RESVAL = 16'h0027;
+  // rd (rw): CTLE R DAC code (ctle_rd_o)
+  localparam int unsigned PILARK_CTLE_RD_LSB = 0;
+  localparam int unsigned PILARK_CTLE_RD_WIDTH = 3;
+  localparam logic [2:0] PILARK_CTLE_RD_RESVAL = 3'h7;
+  // cd (rw): CTLE C DAC code (ctle_cd_o)
+  localparam int unsigned PILARK_CTLE_CD_LSB = 3;
+  localparam int unsigned PILARK_CTLE_CD_WIDTH = 3;
+  localparam logic [2:0] PILARK_CTLE_CD_RESVAL = 3'h4;
+
+  // STATUS: status
+  localparam logic [7:0] PILARK_STATUS_OFFSET = 8'h04;
+  localparam logic [15:0] PILARK_STATUS_RESVAL = 16'h0040;
+  // phase (ro): sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4
+  //   tap adaptation, 5 done
+  localparam int unsigned PILARK_STATUS_PHASE_LSB = 0;
+  localparam int unsigned PILARK_STATUS_PHASE_WIDTH = 3;
+  localparam logic [2:0] PILARK_STATUS_PHASE_RESVAL = 3'h0;
+  // cal_done (ro): cal_done_o
+  localparam int unsigned PILARK_STATUS_CAL_DONE_LSB = 3;
+  localparam int unsigned PILARK_STATUS_CAL_DONE_WIDTH = 1;
+  localparam logic [0:0] PILARK_STATUS_CAL_DONE_RESVAL = 1'h0;
+  // fail (ro): fail_o
+  localparam int unsigned PILARK_STATUS_FAIL_LSB = 4;
+  localparam int unsigned PILARK_STATUS_FAIL_WIDTH = 1;
+  localparam logic [0:0] PILARK_STATUS_FAIL_RESVAL = 1'h0;
+  // prbs_lock (ro): prbs_lock_o
+  localparam int unsigned PILARK_STATUS_PRBS_LOCK_LSB = 5;
+  localparam int unsigned PILARK_STATUS_PRBS_LOCK_WIDTH = 1;
+  localparam logic [0:0] PILARK_STATUS_PRBS_LOCK_RESVAL = 1'h0;
+  // cal (ro): cal_o
+  localparam int unsigned PILARK_STATUS_CAL_LSB = 6;
+  localparam int unsigned PILARK_STATUS_CAL_WIDTH = 1;
+  localparam logic [0:0] PILARK_STATUS_CAL_RESVAL = 1'h1;
+
+  // FAIL: failure causes, sticky until a restart
+  localparam logic [7:0] PILARK_FAIL_OFFSET = 8'h05;
+  localparam logic [15:0] PILARK_FAIL_RESVAL = 16'h0000;
+  // sat_trim (ro): a trim at +-63 reads one-sided (SAT_TRIM_* says which)
+  localparam int unsigned PILARK_FAIL_SAT_TRIM_LSB = 0;
+  localparam int unsigned PILARK_FAIL_SAT_TRIM_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_SAT_TRIM_RESVAL = 1'h0;
+  // sat_ther (ro): an error-sampler threshold THER saturated (SAT_SLICE.ther)
+  localparam int unsigned PILARK_FAIL_SAT_THER_LSB = 1;
+  localparam int unsigned PILARK_FAIL_SAT_THER_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_SAT_THER_RESVAL = 1'h0;
+  // sat_tap (ro): a FIR tap saturated (SAT_SLICE.tap)
+  localparam int unsigned PILARK_FAIL_SAT_TAP_LSB = 2;
+  localparam int unsigned PILARK_FAIL_SAT_TAP_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_SAT_TAP_RESVAL = 1'h0;
+  // sat_iir_m (ro): the IIR amplitude saturated
+  localparam int unsigned PILARK_FAIL_SAT_IIR_M_LSB = 3;
+  localparam int unsigned PILARK_FAIL_SAT_IIR_M_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_SAT_IIR_M_RESVAL = 1'h0;
+  // sat_iir_rc (ro): the IIR time-constant index saturated
+  localparam int unsigned PILARK_FAIL_SAT_IIR_RC_LSB = 4;
+  localparam int unsigned PILARK_FAIL_SAT_IIR_RC_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_SAT_IIR_RC_RESVAL = 1'h0;
+  // to_trim (ro): the trim phase timed out
+  localparam int unsigned PILARK_FAIL_TO_TRIM_LSB = 8;
+  localparam int unsigned PILARK_FAIL_TO_TRIM_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_TO_TRIM_RESVAL = 1'h0;
+  // to_th_coarse (ro): the threshold coarse phase timed out
+  localparam int unsigned PILARK_FAIL_TO_TH_COARSE_LSB = 9;
+  localparam int unsigned PILARK_FAIL_TO_TH_COARSE_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_TO_TH_COARSE_RESVAL = 1'h0;
+  // to_th_track (ro): the threshold tracking phase timed out
+  localparam int unsigned PILARK_FAIL_TO_TH_TRACK_LSB = 10;
+  localparam int unsigned PILARK_FAIL_TO_TH_TRACK_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_TO_TH_TRACK_RESVAL = 1'h0;
+  // to_adapt (ro): the tap adaptation phase timed out
+  localparam int unsigned PILARK_FAIL_TO_ADAPT_LSB = 11;
+  localparam int unsigned PILARK_FAIL_TO_ADAPT_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_TO_ADAPT_RESVAL = 1'h0;
+
+  // SAT_SLICE: saturated loops per slice
+  localparam logic [7:0] PILARK_SAT_SLICE_OFFSET = 8'h06;
+  localparam logic [15:0] PILARK_SAT_SLICE_RESVAL = 16'h0000;
+  // tap (ro): slices whose FIR tap saturated
+  localparam int unsigned PILARK_SAT_SLICE_TAP_LSB = 0;
+  localparam int unsigned PILARK_SAT_SLICE_TAP_WIDTH = 4;
+  localparam logic [3:0] PILARK_SAT_SLICE_TAP_RESVAL = 4'h0;
+  // ther (ro): slices whose THER saturated
+  localparam int unsigned PILARK_SAT_SLICE_THER_LSB = 4;
+  localparam int unsigned PILARK_SAT_SLICE_THER_WIDTH = 4;
+  localparam logic [3:0] PILARK_SAT_SLICE_THER_RESVAL = 4'h0;
+
+  // SAT_TRIM_LO: saturated trims
+  localparam logic [7:0] PILARK_SAT_TRIM_LO_OFFSET = 8'h07;
+  localparam logic [15:0] PILARK_SAT_TRIM_LO_RESVAL = 16'h0000;
+  // q (ro): samplers 0..15 whose trim saturated
+  localparam int unsigned PILARK_SAT_TRIM_LO_Q_LSB = 0;
+  localparam int unsigned PILARK_SAT_TRIM_LO_Q_WIDTH = 16;
+  localparam logic [15:0] PILARK_SAT_TRIM_LO_Q_RESVAL = 16'h0;
+
+  // SAT_TRIM_HI: saturated trims
+  localparam logic [7:0] PILARK_SAT_TRIM_HI_OFFSET = 8'h08;
+  localparam logic [15:0] PILARK_SAT_TRIM_HI_RESVAL = 16'h0000;
+  // q (ro): samplers 16..19 whose trim saturated
+  localparam int unsigned PILARK_SAT_TRIM_HI_Q_LSB = 0;
+  localparam int unsigned PILARK_SAT_TRIM_HI_Q_WIDTH = 4;
+  localparam logic [3:0] PILARK_SAT_TRIM_HI_Q_RESVAL = 4'h0;
+
+  // PRBS_ERR: PRBS7 bit errors while locked
+  localparam logic [7:0] PILARK_PRBS_ERR_OFFSET = 8'h09;
+  localparam logic [15:0] PILARK_PRBS_ERR_RESVAL = 16'h0000;
+  // count (ro): prbs_err_o (saturating)
+  localparam int unsigned PILARK_PRBS_ERR_COUNT_LSB = 0;
+  localparam int unsigned PILARK_PRBS_ERR_COUNT_WIDTH = 16;
+  localparam logic [15:0] PILARK_PRBS_ERR_COUNT_RESVAL = 16'h0;
+
+  // BUBBLES: bubble count
+  localparam logic [7:0] PILARK_BUBBLES_OFFSET = 8'h0a;
+  localparam logic [15:0] PILARK_BUBBLES_RESVAL = 16'h0000;
+  // count (ro): thermometer bubbles (saturating)
+  localparam int unsigned PILARK_BUBBLES_COUNT_LSB = 0;
+  localparam int unsigned PILARK_BUBBLES_COUNT_WIDTH = 16;
+  localparam logic [15:0] PILARK_BUBBLES_COUNT_RESVAL = 16'h0;
+
+  // CAL_TIME: calibration time
+  localparam logic [7:0] PILARK_CAL_TIME_OFFSET = 8'h0b;
+  localparam logic [15:0] PILARK_CAL_TIME_RESVAL = 16'h0000;
+  // t64 (ro): clk_i cycles / 64 from the start to the end of the first pass (saturating)
+  localparam int unsigned PILARK_CAL_TIME_T64_LSB = 0;
+  localparam int unsigned PILARK_CAL_TIME_T64_WIDTH = 16;
+  localparam logic [15:0] PILARK_CAL_TIME_T64_RESVAL = 16'h0;
+
+  // IIR_M: IIR amplitude
+  localparam logic [7:0] PILARK_IIR_M_OFFSET = 8'h0c;
+  localparam logic [15:0] PILARK_IIR_M_RESVAL = 16'h0000;
+  // m (frc): IIR amplitude code (iir_m_o)
+  localparam int unsigned PILARK_IIR_M_M_LSB = 0;
+  localparam int unsigned PILARK_IIR_M_M_WIDTH = 6;
+  localparam logic [5:0] PILARK_IIR_M_M_RESVAL = 6'h0;
+
+  // IIR_RC: IIR time-constant index
+  localparam logic [7:0] PILARK_IIR_RC_OFFSET = 8'h0d;
+  localparam logic [15:0] PILARK_IIR_RC_RESVAL = 16'h0024;
+  // index (frc): {r, c}: iir_r_o = index >> 3, iir_c_o = index & 7
+  localparam int unsigned PILARK_IIR_RC_INDEX_LSB = 0;
+  localparam int unsigned PILARK_IIR_RC_INDEX_WIDTH = 6;
+  localparam logic [5:0] PILARK_IIR_RC_INDEX_RESVAL = 6'h24;
+
+  // TAP: FIR tap of slice s (4 registers)
+  localparam logic [7:0] PILARK_TAP_OFFSET = 8'h10;
+  localparam int unsigned PILARK_TAP_COUNT = 4;
+  localparam logic [15:0] PILARK_TAP_RESVAL = 16'h0000;
+  // tap (frc): first-tap code of slice s (tap_o[6s +: 6])
+  localparam int unsigned PILARK_TAP_TAP_LSB = 0;
+  localparam int unsigned PILARK_TAP_TAP_WIDTH = 6;
+  localparam logic [5:0] PILARK_TAP_TAP_RESVAL = 6'h0;
+
+  // THER: tracked top level of slice s (4 registers)
+  localparam logic [7:0] PILARK_THER_OFFSET = 8'h14;
+  localparam int unsigned PILARK_THER_COUNT = 4;
+  localparam logic [15:0] PILARK_THER_RESVAL = 16'h0000;
+  // ther (ro): adapted error-sampler threshold of slice s, before the trim
+  localparam int unsigned PILARK_THER_THER_LSB = 0;
+  localparam int unsigned PILARK_THER_THER_WIDTH = 6;
+  localparam logic [5:0] PILARK_THER_THER_RESVAL = 6'h0;
+
+  // TRIM: offset trim of sampler q (20 registers)
+  localparam logic [7:0] PILARK_TRIM_OFFSET = 8'h20;
+  localparam int unsigned PILARK_TRIM_COUNT = 20;
+  localparam logic [15:0] PILARK_TRIM_RESVAL = 16'h0000;
+  // trim (frc): signed offset trim of sampler q = 5s + w (two's complement, -63..63)
+  localparam int unsigned PILARK_TRIM_TRIM_LSB = 0;
+  localparam int unsigned PILARK_TRIM_TRIM_WIDTH = 7;
+  localparam logic [6:0] PILARK_TRIM_TRIM_RESVAL = 7'h0;
+
+  // TH: threshold word of sampler q (20 registers)
+  localparam logic [7:0] PILARK_TH_OFFSET = 8'h40;
+  localparam int unsigned PILARK_TH_COUNT = 20;
+  localparam logic [15:0] PILARK_TH_RESVAL = 16'h0000;
+  // word (frc): signed threshold word of sampler q (adapted + trim, saturated; two's
+  //   complement)
+  localparam int unsigned PILARK_TH_WORD_LSB = 0;
+  localparam int unsigned PILARK_TH_WORD_WIDTH = 7;
+  localparam logic [6:0] PILARK_TH_WORD_RESVAL = 7'h0;
+
+endpackage
+/* verilator lint_on UNUSEDPARAM */

@@ -1,0 +1,191 @@
+// Register block on clk_i: the map of pilark_regmap_pkg (generated from pilark/regmap.py).
+//
+// Writes take effect at the clk_i edge where reg_we_i is high; reads are combinational from
+// registers (reg_rdata_o follows reg_addr_i), and an address outside the map reads 0. A w1p field
+// gives a one-cycle pulse in the cycle after the write. A frc register stores the forced value on
+// a write and reads the code in effect (forced or adapted). The CTLE codes are a plain register.
+module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
+  input  logic                              clk_i,
+  input  logic                              rst_ni,
+  input  logic                              we_i,
+  input  logic [7:0]                        addr_i,
+  input  logic [15:0]                       wdata_i,
+  output logic [15:0]                       rdata_o,
+  // control
+  output logic                              restart_o,
+  output logic                              prbs_clr_o,
+  output logic                              bubble_clr_o,
+  output logic                              bg_adapt_o,
+  output logic                              cal_val_o,
+  output logic                              ovr_trim_o,
+  output logic                              ovr_th_o,
+  output logic                              ovr_tap_o,
+  output logic                              ovr_iir_m_o,
+  output logic                              ovr_iir_rc_o,
+  output logic                              ovr_cal_o,
+  output logic [2:0]                        ctle_rd_o,
+  output logic [2:0]                        ctle_cd_o,
+  output logic [NumSamplers-1:0][TrimW-1:0] trim_f_o,
+  output logic [NumSamplers-1:0][TrimW-1:0] th_f_o,
+  output logic [NumSlices-1:0][CodeW-1:0]   tap_f_o,
+  output logic [CodeW-1:0]                  iir_m_f_o,
+  output logic [CodeW-1:0]                  iir_rc_f_o,
+  // status and codes in effect
+  input  seq_state_e                        state_i,
+  input  logic                              cal_done_i,
+  input  logic                              fail_i,
+  input  logic                              prbs_lock_i,
+  input  logic                              cal_i,
+  input  logic [15:0]                       fail_cause_i,
+  input  logic [NumSlices-1:0]              sat_tap_i,
+  input  logic [NumSlices-1:0]              sat_ther_i,
+  input  logic [NumSamplers-1:0]            sat_trim_i,
+  input  logic [15:0]                       prbs_err_i,
+  input  logic [15:0]                       bubbles_i,
+  input  logic [15:0]                       cal_time_i,    // cycles / 64
+  input  logic [CodeW-1:0]                  iir_m_i,
+  input  logic [CodeW-1:0]                  iir_rc_i,
+  input  logic [NumSlices*CodeW-1:0]        tap_i,
+  input  logic [NumSlices-1:0][CodeW-1:0]   ther_i,
+  input  logic [NumSamplers-1:0][TrimW-1:0] trim_i,
+  input  logic [NumSamplers-1:0][TrimW-1:0] th_i
+);
+
+  // ---- Address decode --------------------------------------------------------------------------
+  function automatic logic in_array(input logic [7:0] a, input logic [7:0] base,
+                                    input logic [8:0] count);
+    return (a >= base) && ({1'b0, a} < {1'b0, base} + count);
+  endfunction
+
+  logic [7:0] tap_idx, trim_idx, th_idx;
+  assign tap_idx  = addr_i - PILARK_TAP_OFFSET;
+  assign trim_idx = addr_i - PILARK_TRIM_OFFSET;
+  assign th_idx   = addr_i - PILARK_TH_OFFSET;
+
+  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc, wr_tap, wr_trim, wr_th;
+  assign wr_ctrl   = we_i && (addr_i == PILARK_CTRL_OFFSET);
+  assign wr_ovr    = we_i && (addr_i == PILARK_OVR_OFFSET);
+  assign wr_ctle   = we_i && (addr_i == PILARK_CTLE_OFFSET);
+  assign wr_iir_m  = we_i && (addr_i == PILARK_IIR_M_OFFSET);
+  assign wr_iir_rc = we_i && (addr_i == PILARK_IIR_RC_OFFSET);
+  assign wr_tap    = we_i && in_array(addr_i, PILARK_TAP_OFFSET, 9'(PILARK_TAP_COUNT));
+  assign wr_trim   = we_i && in_array(addr_i, PILARK_TRIM_OFFSET, 9'(PILARK_TRIM_COUNT));
+  assign wr_th     = we_i && in_array(addr_i, PILARK_TH_OFFSET, 9'(PILARK_TH_COUNT));
+
+  // ---- Registers -------------------------------------------------------------------------------
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      restart_o    <= 1'b0;
+      prbs_clr_o   <= 1'b0;
+      bubble_clr_o <= 1'b0;
+      bg_adapt_o   <= PILARK_CTRL_BG_ADAPT_RESVAL;
+      cal_val_o    <= PILARK_CTRL_CAL_VAL_RESVAL;
+      ovr_trim_o   <= PILARK_OVR_TRIM_RESVAL;
+      ovr_th_o     <= PILARK_OVR_TH_RESVAL;
+      ovr_tap_o    <= PILARK_OVR_TAP_RESVAL;
+      ovr_iir_m_o  <= PILARK_OVR_IIR_M_RESVAL;
+      ovr_iir_rc_o <= PILARK_OVR_IIR_RC_RESVAL;
+      ovr_cal_o    <= PILARK_OVR_CAL_RESVAL;
+      ctle_rd_o    <= PILARK_CTLE_RD_RESVAL;
+      ctle_cd_o    <= PILARK_CTLE_CD_RESVAL;
+      iir_m_f_o    <= PILARK_IIR_M_M_RESVAL;
+      iir_rc_f_o   <= PILARK_IIR_RC_INDEX_RESVAL;
+      tap_f_o      <= {NumSlices{PILARK_TAP_TAP_RESVAL}};
+      trim_f_o     <= {NumSamplers{PILARK_TRIM_TRIM_RESVAL}};
+      th_f_o       <= {NumSamplers{PILARK_TH_WORD_RESVAL}};
+    end else begin
+      restart_o    <= wr_ctrl && wdata_i[PILARK_CTRL_RESTART_LSB];
+      prbs_clr_o   <= wr_ctrl && wdata_i[PILARK_CTRL_PRBS_CLEAR_LSB];
+      bubble_clr_o <= wr_ctrl && wdata_i[PILARK_CTRL_BUBBLE_CLEAR_LSB];
+      if (wr_ctrl) begin
+        bg_adapt_o <= wdata_i[PILARK_CTRL_BG_ADAPT_LSB];
+        cal_val_o  <= wdata_i[PILARK_CTRL_CAL_VAL_LSB];
+      end
+      if (wr_ovr) begin
+        ovr_trim_o   <= wdata_i[PILARK_OVR_TRIM_LSB];
+        ovr_th_o     <= wdata_i[PILARK_OVR_TH_LSB];
+        ovr_tap_o    <= wdata_i[PILARK_OVR_TAP_LSB];
+        ovr_iir_m_o  <= wdata_i[PILARK_OVR_IIR_M_LSB];
+        ovr_iir_rc_o <= wdata_i[PILARK_OVR_IIR_RC_LSB];
+        ovr_cal_o    <= wdata_i[PILARK_OVR_CAL_LSB];
+      end
+      if (wr_ctle) begin
+        ctle_rd_o <= wdata_i[PILARK_CTLE_RD_LSB +: PILARK_CTLE_RD_WIDTH];
+        ctle_cd_o <= wdata_i[PILARK_CTLE_CD_LSB +: PILARK_CTLE_CD_WIDTH];
+      end
+      if (wr_iir_m) begin
+        iir_m_f_o <= wdata_i[PILARK_IIR_M_M_LSB +: PILARK_IIR_M_M_WIDTH];
+      end
+      if (wr_iir_rc) begin
+        iir_rc_f_o <= wdata_i[PILARK_IIR_RC_INDEX_LSB +: PILARK_IIR_RC_INDEX_WIDTH];
+      end
+      for (int s = 0; s < NumSlices; s++) begin
+        if (wr_tap && (tap_idx == 8'(s))) begin
+          tap_f_o[s] <= wdata_i[PILARK_TAP_TAP_LSB +: PILARK_TAP_TAP_WIDTH];
+        end
+      end
+      for (int q = 0; q < NumSamplers; q++) begin
+        if (wr_trim && (trim_idx == 8'(q))) begin
+          trim_f_o[q] <= wdata_i[PILARK_TRIM_TRIM_LSB +: PILARK_TRIM_TRIM_WIDTH];
+        end
+        if (wr_th && (th_idx == 8'(q))) begin
+          th_f_o[q] <= wdata_i[PILARK_TH_WORD_LSB +: PILARK_TH_WORD_WIDTH];
+        end
+      end
+    end
+  end
+
+  // ---- Read ------------------------------------------------------------------------------------
+  always_comb begin
+    rdata_o = '0;
+    unique case (addr_i)
+      PILARK_ID_OFFSET: rdata_o = PILARK_ID_RESVAL;
+      PILARK_CTRL_OFFSET: begin
+        rdata_o[PILARK_CTRL_BG_ADAPT_LSB] = bg_adapt_o;
+        rdata_o[PILARK_CTRL_CAL_VAL_LSB]  = cal_val_o;
+      end
+      PILARK_OVR_OFFSET: begin
+        rdata_o[PILARK_OVR_TRIM_LSB]   = ovr_trim_o;
+        rdata_o[PILARK_OVR_TH_LSB]     = ovr_th_o;
+        rdata_o[PILARK_OVR_TAP_LSB]    = ovr_tap_o;
+        rdata_o[PILARK_OVR_IIR_M_LSB]  = ovr_iir_m_o;
+        rdata_o[PILARK_OVR_IIR_RC_LSB] = ovr_iir_rc_o;
+        rdata_o[PILARK_OVR_CAL_LSB]    = ovr_cal_o;
+      end
+      PILARK_CTLE_OFFSET: begin
+        rdata_o[PILARK_CTLE_RD_LSB +: PILARK_CTLE_RD_WIDTH] = ctle_rd_o;
+        rdata_o[PILARK_CTLE_CD_LSB +: PILARK_CTLE_CD_WIDTH] = ctle_cd_o;
+      end
+      PILARK_STATUS_OFFSET: begin
+        rdata_o[PILARK_STATUS_PHASE_LSB +: PILARK_STATUS_PHASE_WIDTH] = state_i;
+        rdata_o[PILARK_STATUS_CAL_DONE_LSB]  = cal_done_i;
+        rdata_o[PILARK_STATUS_FAIL_LSB]      = fail_i;
+        rdata_o[PILARK_STATUS_PRBS_LOCK_LSB] = prbs_lock_i;
+        rdata_o[PILARK_STATUS_CAL_LSB]       = cal_i;
+      end
+      PILARK_FAIL_OFFSET:        rdata_o = fail_cause_i;
+      PILARK_SAT_SLICE_OFFSET: begin
+        rdata_o[PILARK_SAT_SLICE_TAP_LSB +: PILARK_SAT_SLICE_TAP_WIDTH]   = sat_tap_i;
+        rdata_o[PILARK_SAT_SLICE_THER_LSB +: PILARK_SAT_SLICE_THER_WIDTH] = sat_ther_i;
+      end
+      PILARK_SAT_TRIM_LO_OFFSET: rdata_o = sat_trim_i[15:0];
+      PILARK_SAT_TRIM_HI_OFFSET: rdata_o[3:0] = sat_trim_i[19:16];
+      PILARK_PRBS_ERR_OFFSET:    rdata_o = prbs_err_i;
+      PILARK_BUBBLES_OFFSET:     rdata_o = bubbles_i;
+      PILARK_CAL_TIME_OFFSET:    rdata_o = cal_time_i;
+      PILARK_IIR_M_OFFSET:       rdata_o[CodeW-1:0] = iir_m_i;
+      PILARK_IIR_RC_OFFSET:      rdata_o[CodeW-1:0] = iir_rc_i;
+      default: begin
+        for (int s = 0; s < NumSlices; s++) begin
+          if (addr_i == PILARK_TAP_OFFSET + 8'(s)) rdata_o[CodeW-1:0] = tap_i[CodeW*s +: CodeW];
+          if (addr_i == PILARK_THER_OFFSET + 8'(s)) rdata_o[CodeW-1:0] = ther_i[s];
+        end
+        for (int q = 0; q < NumSamplers; q++) begin
+          if (addr_i == PILARK_TRIM_OFFSET + 8'(q)) rdata_o[TrimW-1:0] = trim_i[q];
+          if (addr_i == PILARK_TH_OFFSET + 8'(q))   rdata_o[TrimW-1:0] = th_i[q];
+        end
+      end
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,287 @@
+// The calibration sequencer: offset trim, threshold adaptation, edge-based tap adaptation, each
+// phase with a time-out, then background adaptation.
+//
+//   SeqStart     StartCycles cycles: the loops held at their start values, cal_o high.
+//   SeqTrim      pilark_trim: 7 windows (280 cycles). Time-out TimeoutTrim.
+//   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
+//                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
+//   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
+//                Time-out TimeoutThTrack. Tracking goes on through the later states.
+//   SeqAdapt     FIR tap per slice and IIR amplitude from the start; the IIR time-constant loop
+//                starts once the amplitude loop has settled (before that its D-3 votes mostly
+//                show the missing amplitude). Until every loop has settled or saturated.
+//                Time-out TimeoutAdapt.
+//   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i.
+// A time-out sets its cause and moves on to the next phase; a saturation sets its cause and the
+// loop stays at its limit; the sequencer always runs to SeqDone, so that every cause is recorded.
+// fail_o is any cause; the causes are sticky until restart_i. A group under override (ovr_*_i)
+// is not adapted: its phase is skipped (trim, thresholds) or its loop counts as settled.
+module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
+  input  logic                              clk_i,
+  input  logic                              rst_ni,
+  input  logic                              restart_i,
+  input  logic                              bg_adapt_i,
+  input  logic                              ovr_trim_i,
+  input  logic                              ovr_th_i,
+  input  logic                              ovr_tap_i,
+  input  logic                              ovr_iir_m_i,
+  input  logic                              ovr_iir_rc_i,
+  // statistics from pilark_votes
+  input  logic [NumSamplers-1:0][3:0]       trim_ones_i,
+  input  logic [NumSlices-1:0][3:0]         err_ones_i,
+  input  logic [NumSlices-1:0][4:0]         ther_vote_i,
+  input  logic [NumSlices-1:0][4:0]         fir_vote_i,
+  input  logic [6:0]                        m_vote_i,
+  input  logic [6:0]                        tau_vote_i,
+  // adapted codes
+  output logic [NumSamplers-1:0][TrimW-1:0] trim_o,
+  output logic [NumSlices-1:0][CodeW-1:0]   ther_o,
+  output logic [NumSlices-1:0][CodeW-1:0]   tap_o,
+  output logic [CodeW-1:0]                  iir_m_o,
+  output logic [CodeW-1:0]                  iir_rc_o,
+  output logic                              cal_o,
+  // status
+  output seq_state_e                        state_o,
+  output logic [15:0]                       fail_cause_o,   // register FAIL's layout
+  output logic [NumSlices-1:0]              sat_tap_o,
+  output logic [NumSlices-1:0]              sat_ther_o,
+  output logic [NumSamplers-1:0]            sat_trim_o,
+  output logic                              fail_o,
+  output logic                              cal_done_o,
+  output logic [15:0]                       cal_time_o      // clk_i cycles / 64
+);
+
+  seq_state_e state_q, state_d;
+  logic       clear;
+
+  // ---- Window and phase timers ---------------------------------------------------------------
+  // A window: win_q = 0 .. WaitCycles-1 discarded, WaitCycles .. WinCycles-1 counted (acc_en).
+  // The step pulse comes in the cycle after the last counting cycle (the first discarded cycle
+  // of the next window), when each loop's registered sum holds the whole window: a loop decides
+  // on a register, not through the last cycle's addition.
+  logic [WinCntW-1:0]   win_q;
+  logic [PhaseCntW-1:0] ph_q;
+  logic                 acc_en, last, step_q, timeout, moving;
+
+  assign moving  = (state_d != state_q);
+  assign acc_en  = (win_q >= WinCntW'(WaitCycles));
+  assign last    = (win_q == WinCntW'(WinCycles - 1));
+
+  always_comb begin
+    unique case (state_q)
+      SeqStart:    timeout = (ph_q == PhaseCntW'(StartCycles - 1));
+      SeqTrim:     timeout = (ph_q == PhaseCntW'(TimeoutTrim - 1));
+      SeqThCoarse: timeout = (ph_q == PhaseCntW'(TimeoutThCoarse - 1));
+      SeqThTrack:  timeout = (ph_q == PhaseCntW'(TimeoutThTrack - 1));
+      SeqAdapt:    timeout = (ph_q == PhaseCntW'(TimeoutAdapt - 1));
+      default:     timeout = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      win_q <= '0;
+      ph_q  <= '0;
+      step_q <= 1'b0;
+    end else if (restart_i || moving) begin
+      win_q <= '0;
+      ph_q  <= '0;
+      step_q <= 1'b0;
+    end else begin
+      win_q <= last ? '0 : win_q + 1'b1;
+      step_q <= last;
+      if (state_q != SeqDone) begin
+        ph_q <= ph_q + 1'b1;
+      end
+    end
+  end
+
+  // ---- Loops ---------------------------------------------------------------------------------
+  logic                 bg, adapting;
+  logic                 trim_done;
+  logic [NumSlices-1:0] coarse_done, ther_settled, fir_settled;
+  logic                 m_settled, m_sat, tau_settled, tau_sat, tau_go_q;
+  logic                 trim_en, coarse_en, ther_track_en, fir_en, m_en, tau_en;
+
+  assign clear         = (state_q == SeqStart);
+  assign bg            = (state_q == SeqDone) && bg_adapt_i;
+  assign adapting      = (state_q == SeqAdapt) || bg;
+  // (No package constant appears inside a port connection below: Icarus 13 makes an undeclared
+  // identifier there an implicit net before it looks into the imported package.)
+  assign trim_en       = (state_q == SeqTrim);
+  assign coarse_en     = (state_q == SeqThCoarse) && !ovr_th_i;
+  assign ther_track_en = ((state_q == SeqThTrack) || adapting) && !ovr_th_i;
+  assign fir_en        = adapting && !ovr_tap_i;
+  assign m_en          = adapting && !ovr_iir_m_i;
+  assign tau_en        = adapting && !ovr_iir_rc_i && tau_go_q;
+
+  pilark_trim u_trim (
+    .clk_i,
+    .rst_ni,
+    .clear_i  (clear),
+    .en_i     (trim_en),
+    .acc_en_i (acc_en),
+    .step_i   (step_q),
+    .ones_i   (trim_ones_i),
+    .trim_o,
+    .done_o   (trim_done),
+    .sat_o    (sat_trim_o)
+  );
+
+  for (genvar s = 0; s < NumSlices; s++) begin : g_slice
+    pilark_ther u_ther (
+      .clk_i,
+      .rst_ni,
+      .clear_i       (clear),
+      .coarse_en_i   (coarse_en),
+      .track_en_i    (ther_track_en),
+      .acc_en_i      (acc_en),
+      .step_i        (step_q),
+      .err_ones_i    (err_ones_i[s]),
+      .vote_i        (ther_vote_i[s]),
+      .ther_o        (ther_o[s]),
+      .coarse_done_o (coarse_done[s]),
+      .settled_o     (ther_settled[s]),
+      .sat_o         (sat_ther_o[s])
+    );
+
+    pilark_ss_loop #(
+      .VoteW (5),
+      .AccW  (10),
+      .Start (TapStart)
+    ) u_fir (
+      .clk_i,
+      .rst_ni,
+      .clear_i    (clear),
+      .en_i       (fir_en),
+      .acc_en_i   (acc_en),
+      .step_i     (step_q),
+      .vote_i     (fir_vote_i[s]),
+      .load_i     (1'b0),
+      .load_val_i ('0),
+      .code_o     (tap_o[s]),
+      .settled_o  (fir_settled[s]),
+      .sat_o      (sat_tap_o[s])
+    );
+  end
+
+  pilark_ss_loop #(
+    .VoteW (7),
+    .AccW  (12),
+    .Start (IirMStart)
+  ) u_iir_m (
+    .clk_i,
+    .rst_ni,
+    .clear_i    (clear),
+    .en_i       (m_en),
+    .acc_en_i   (acc_en),
+    .step_i     (step_q),
+    .vote_i     (m_vote_i),
+    .load_i     (1'b0),
+    .load_val_i ('0),
+    .code_o     (iir_m_o),
+    .settled_o  (m_settled),
+    .sat_o      (m_sat)
+  );
+
+  pilark_ss_loop #(
+    .VoteW (7),
+    .AccW  (12),
+    .Start (IirRcStart)
+  ) u_iir_rc (
+    .clk_i,
+    .rst_ni,
+    .clear_i    (clear),
+    .en_i       (tau_en),
+    .acc_en_i   (acc_en),
+    .step_i     (step_q),
+    .vote_i     (tau_vote_i),
+    .load_i     (1'b0),
+    .load_val_i ('0),
+    .code_o     (iir_rc_o),
+    .settled_o  (tau_settled),
+    .sat_o      (tau_sat)
+  );
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tau_go_q <= 1'b0;
+    end else if (clear) begin
+      tau_go_q <= 1'b0;
+    end else if (m_settled || m_sat || ovr_iir_m_i) begin
+      tau_go_q <= 1'b1;
+    end
+  end
+
+  // ---- State machine -------------------------------------------------------------------------
+  logic ther_track_done, adapt_done;
+  assign ther_track_done = &(ther_settled | sat_ther_o);
+  assign adapt_done = (ovr_tap_i || &(fir_settled | sat_tap_o)) &&
+                      (ovr_iir_m_i || m_settled || m_sat) &&
+                      (ovr_iir_rc_i || tau_settled || tau_sat);
+
+  always_comb begin
+    state_d = state_q;
+    unique case (state_q)
+      SeqStart:    if (timeout) state_d = SeqTrim;
+      SeqTrim:     if (ovr_trim_i || trim_done || timeout) state_d = SeqThCoarse;
+      SeqThCoarse: begin
+        if (ovr_th_i) state_d = SeqAdapt;
+        else if (&coarse_done || timeout) state_d = SeqThTrack;
+      end
+      SeqThTrack:  if (ovr_th_i || ther_track_done || timeout) state_d = SeqAdapt;
+      SeqAdapt:    if (adapt_done || timeout) state_d = SeqDone;
+      SeqDone:     state_d = SeqDone;
+      default:     state_d = SeqStart;
+    endcase
+    if (restart_i) begin
+      state_d = SeqStart;
+    end
+  end
+
+  // ---- Failure causes ------------------------------------------------------------------------
+  logic [15:0] cause_set;
+  always_comb begin
+    cause_set = '0;
+    cause_set[PILARK_FAIL_SAT_TRIM_LSB]   = !ovr_trim_i && (|sat_trim_o);
+    cause_set[PILARK_FAIL_SAT_THER_LSB]   = !ovr_th_i && (|sat_ther_o);
+    cause_set[PILARK_FAIL_SAT_TAP_LSB]    = !ovr_tap_i && (|sat_tap_o);
+    cause_set[PILARK_FAIL_SAT_IIR_M_LSB]  = !ovr_iir_m_i && m_sat;
+    cause_set[PILARK_FAIL_SAT_IIR_RC_LSB] = !ovr_iir_rc_i && tau_sat;
+    cause_set[PILARK_FAIL_TO_TRIM_LSB]    = (state_q == SeqTrim) && timeout &&
+                                            !ovr_trim_i && !trim_done;
+    cause_set[PILARK_FAIL_TO_TH_COARSE_LSB] = (state_q == SeqThCoarse) && timeout &&
+                                              !ovr_th_i && !(&coarse_done);
+    cause_set[PILARK_FAIL_TO_TH_TRACK_LSB]  = (state_q == SeqThTrack) && timeout &&
+                                              !ovr_th_i && !ther_track_done;
+    cause_set[PILARK_FAIL_TO_ADAPT_LSB]     = (state_q == SeqAdapt) && timeout && !adapt_done;
+  end
+
+  logic [CalTimeW-1:0] cal_time_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q      <= SeqStart;
+      fail_cause_o <= '0;
+      cal_time_q   <= '0;
+    end else begin
+      state_q <= state_d;
+      if (restart_i || clear) begin
+        fail_cause_o <= '0;
+      end else begin
+        fail_cause_o <= fail_cause_o | cause_set;
+      end
+      if (restart_i) begin
+        cal_time_q <= '0;
+      end else if (state_q != SeqDone && cal_time_q != '1) begin
+        cal_time_q <= cal_time_q + 1'b1;
+      end
+    end
+  end
+
+  assign state_o    = state_q;
+  assign cal_o      = (state_q == SeqStart) || (state_q == SeqTrim);
+  assign fail_o     = |fail_cause_o;
+  assign cal_done_o = (state_q == SeqDone) && !fail_o;
+  assign cal_time_o = cal_time_q[CalTimeW-1 -: 16];
+
+endmodule

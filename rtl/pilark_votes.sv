@@ -1,0 +1,164 @@
+// Per-cycle statistics of the decisions for the sequencer's loops (registered: trim, error and
+// threshold statistics one cycle after the decisions, the edge votes two).
+//
+// From the 32 symbols of a 500 MHz word (symbol m decided by slice s = m mod 4), with the last
+// three symbols of the previous word as history:
+//   trim_ones[q]  decisions of sampler q = 5 s + w that read 1 (0..8), for the offset trim;
+//   err_ones[s]   error-sampler ones of slice s (0..8), for the threshold coarse phase;
+//   ther_vote[s]  threshold tracking (Roshan-Zamir et al., 2019, Section IV-A, simplified): over
+//                 slice s's symbols decided as level 3 (u3 = 1, not a bubble), +1 when the error
+//                 bit is 1 (the level is above THER: raise it), -1 when it is 0;
+//   fir_vote[s], m_vote, tau_vote: edge-based sign-sign votes (Section IV-B) over symmetric
+//                 transitions (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)} (levels as decided; the
+//                 sum of the two levels is 3 and neither is a bubble). E is the edge bit of the
+//                 present symbol (1: above 0). A vote is +1 when E agrees with the polarity of
+//                 D-1 (FIR, per slice of D0), of D-2 (IIR amplitude, all slices) or of D-3 (IIR
+//                 time constant, all slices), and -1 otherwise; polarity + is a level >= 2, the
+//                 bit u2. A positive vote means too little tap.
+module pilark_votes import pilark_pkg::*; (
+  input  logic                         clk_i,
+  input  logic                         rst_ni,
+  input  logic                         valid_i,
+  input  logic [3*SymPerCycle-1:0]     therm_i,   // [3m +: 3] = {u3, u2, u1}
+  input  logic [SymPerCycle-1:0]       err_i,
+  input  logic [SymPerCycle-1:0]       edge_i,
+  input  logic [SymPerCycle-1:0]       bubble_i,
+  output logic                         valid_o,
+  output logic [NumSamplers-1:0][3:0]  trim_ones_o,
+  output logic [NumSlices-1:0][3:0]    err_ones_o,
+  output logic [NumSlices-1:0][4:0]    ther_vote_o,  // signed -8..8
+  output logic [NumSlices-1:0][4:0]    fir_vote_o,   // signed -8..8
+  output logic [6:0]                   m_vote_o,     // signed -32..32
+  output logic [6:0]                   tau_vote_o    // signed -32..32
+);
+
+  localparam int unsigned H = 3;  // symbols of history
+
+  // Symbol e of the extended arrays is symbol m = e - H (e < H: the previous word's last three).
+  logic [3*(SymPerCycle+H)-1:0] th_x;
+  logic [SymPerCycle+H-1:0]     bub_x;
+  logic [3*H-1:0]               hist_th_q;
+  logic [H-1:0]                 hist_bub_q;
+
+  assign th_x  = {therm_i, hist_th_q};
+  assign bub_x = {bubble_i, hist_bub_q};
+
+  logic [SymPerCycle+H-1:0]     pol_x;     // u2
+  logic [SymPerCycle+H-1:0][1:0] lvl_x;    // u1 + u2 + u3 (meaningful when not a bubble)
+  logic [SymPerCycle-1:0]       sym;       // symbol m ends a symmetric transition
+  logic [SymPerCycle-1:0]       agree1, agree2, agree3;
+
+  always_comb begin
+    pol_x  = '0;
+    lvl_x  = '0;
+    sym    = '0;
+    agree1 = '0;
+    agree2 = '0;
+    agree3 = '0;
+    for (int e = 0; e < SymPerCycle + H; e++) begin
+      pol_x[e] = th_x[3*e+1];
+      lvl_x[e] = {1'b0, th_x[3*e]} + {1'b0, th_x[3*e+1]} + {1'b0, th_x[3*e+2]};
+    end
+    for (int m = 0; m < SymPerCycle; m++) begin
+      sym[m] = !bub_x[m+H] && !bub_x[m+H-1] &&
+               ({1'b0, lvl_x[m+H]} + {1'b0, lvl_x[m+H-1]} == 3'd3);
+      agree1[m] = (edge_i[m] == pol_x[m+H-1]);
+      agree2[m] = (edge_i[m] == pol_x[m+H-2]);
+      agree3[m] = (edge_i[m] == pol_x[m+H-3]);
+    end
+  end
+
+  // Stage 1 registers the transition flags; the edge votes are counted from them in stage 2
+  // (the path from the thermometer bits through a 32-symbol count is split in two).
+  logic [SymPerCycle-1:0] sym_q, agree1_q, agree2_q, agree3_q;
+  logic                   valid_q;
+
+  // ---- Counts ----------------------------------------------------------------------------------
+  logic [NumSamplers-1:0][3:0] trim_ones_d;
+  logic [NumSlices-1:0][3:0]   err_ones_d, ther_pos, ther_neg, fir_pos, fir_neg;
+  logic [5:0]                  m_pos, m_neg, tau_pos, tau_neg;
+
+  always_comb begin
+    trim_ones_d = '0;
+    err_ones_d  = '0;
+    ther_pos    = '0;
+    ther_neg    = '0;
+    fir_pos     = '0;
+    fir_neg     = '0;
+    m_pos       = '0;
+    m_neg       = '0;
+    tau_pos     = '0;
+    tau_neg     = '0;
+    for (int m = 0; m < SymPerCycle; m++) begin
+      // Slice s = m % 4; sampler q = 5 s + w.
+      trim_ones_d[5*(m%4)+0] = trim_ones_d[5*(m%4)+0] + {3'd0, therm_i[3*m]};
+      trim_ones_d[5*(m%4)+1] = trim_ones_d[5*(m%4)+1] + {3'd0, therm_i[3*m+1]};
+      trim_ones_d[5*(m%4)+2] = trim_ones_d[5*(m%4)+2] + {3'd0, therm_i[3*m+2]};
+      trim_ones_d[5*(m%4)+3] = trim_ones_d[5*(m%4)+3] + {3'd0, err_i[m]};
+      trim_ones_d[5*(m%4)+4] = trim_ones_d[5*(m%4)+4] + {3'd0, edge_i[m]};
+      err_ones_d[m%4] = err_ones_d[m%4] + {3'd0, err_i[m]};
+      ther_pos[m%4] = ther_pos[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m] & err_i[m]};
+      ther_neg[m%4] = ther_neg[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m] & !err_i[m]};
+      fir_pos[m%4]  = fir_pos[m%4] + {3'd0, sym_q[m] & agree1_q[m]};
+      fir_neg[m%4]  = fir_neg[m%4] + {3'd0, sym_q[m] & !agree1_q[m]};
+      m_pos   = m_pos + {5'd0, sym_q[m] & agree2_q[m]};
+      m_neg   = m_neg + {5'd0, sym_q[m] & !agree2_q[m]};
+      tau_pos = tau_pos + {5'd0, sym_q[m] & agree3_q[m]};
+      tau_neg = tau_neg + {5'd0, sym_q[m] & !agree3_q[m]};
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      hist_th_q   <= '0;
+      hist_bub_q  <= '1;   // no history after reset: the first word's first symbol is no transition
+      valid_q     <= 1'b0;
+      sym_q       <= '0;
+      agree1_q    <= '0;
+      agree2_q    <= '0;
+      agree3_q    <= '0;
+      trim_ones_o <= '0;
+      err_ones_o  <= '0;
+      ther_vote_o <= '0;
+    end else begin
+      valid_q <= valid_i;
+      if (valid_i) begin
+        hist_th_q  <= therm_i[3*SymPerCycle-1 -: 3*H];
+        hist_bub_q <= bubble_i[SymPerCycle-1 -: H];
+        sym_q       <= sym;
+        agree1_q    <= agree1;
+        agree2_q    <= agree2;
+        agree3_q    <= agree3;
+        trim_ones_o <= trim_ones_d;
+        err_ones_o  <= err_ones_d;
+        for (int s = 0; s < NumSlices; s++) begin
+          ther_vote_o[s] <= {1'b0, ther_pos[s]} - {1'b0, ther_neg[s]};
+        end
+      end else begin
+        sym_q       <= '0;
+        trim_ones_o <= '0;
+        err_ones_o  <= '0;
+        ther_vote_o <= '0;
+      end
+    end
+  end
+
+  // Stage 2: the edge votes (one cycle after the other statistics; no loop depends on the two
+  // being aligned).
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      valid_o    <= 1'b0;
+      fir_vote_o <= '0;
+      m_vote_o   <= '0;
+      tau_vote_o <= '0;
+    end else begin
+      valid_o <= valid_q;
+      for (int s = 0; s < NumSlices; s++) begin
+        fir_vote_o[s] <= {1'b0, fir_pos[s]} - {1'b0, fir_neg[s]};
+      end
+      m_vote_o   <= {1'b0, m_pos} - {1'b0, m_neg};
+      tau_vote_o <= {1'b0, tau_pos} - {1'b0, tau_neg};
+    end
+  end
+
+endmodule

@@ -1,0 +1,193 @@
+# Pilark logic: ports, word layout and the model's interface
+
+The SystemVerilog `pilark_logic` (`rtl/`) takes the twenty samplers' decisions at 1 GHz from the
+twenty `deser4`, trims the samplers' offsets, adapts the taps and thresholds, checks PRBS7 and
+hands out 64-bit Gray-decoded words at 500 MHz. The register map is one table,
+`pilark/regmap.py`, from which `rtl/pilark_regmap_pkg.sv` is generated; the logic, the benches and
+the datasheet all read that table.
+
+## Clocks and reset
+- `clk_1g_i`: the deserialisers' 1 GHz word clock; the input words are captured on its rising edge.
+- `clk_i`: the 500 MHz main clock, from the same source, its rising edges aligned with every other
+  rising edge of `clk_1g_i`. Everything but the input capture runs on it.
+- `rst_ni`: asynchronous, active low.
+
+## Input words (at 1 GHz)
+A 1 GHz word carries 16 consecutive symbols, index `i = 0..15` in time order (symbol `i` of word
+`w` is symbol `16 w + i` of the stream). Symbol `i` is decided by slice `s = i mod 4` (a = 0 ..
+d = 3) as that slice's decision `j = i div 4` of the word (deser4 output `q_j`, `q0` earliest).
+
+| port | width | bit | meaning |
+|---|---|---|---|
+| `therm_i` | 48 | `3 i + (k - 1)` | thermometer bit `u_k` of symbol `i` (`k` = 1 bottom, 2 middle, 3 top data sampler): 1 when the sampler's input is above its threshold |
+| `err_i` | 16 | `i` | error sampler of slice `i mod 4` at symbol `i`'s sampling instant: 1 when above its threshold |
+| `edge_i` | 16 | `i` | edge sampler of slice `i mod 4`, half a UI before symbol `i`'s sampling instant (the transition from symbol `i - 1` to `i`): 1 when above its threshold |
+
+## Codes (outputs, static CMOS levels to the analog lane)
+Sampler number `q = 5 s + w`, with `w` = 0 bottom, 1 middle, 2 top data sampler, 3 error, 4 edge.
+
+| port | width | meaning |
+|---|---|---|
+| `cal_o` | 1 | CTLE inputs shorted to their common mode (offset trim) |
+| `ctle_rd_o`, `ctle_cd_o` | 3 + 3 | CTLE R and C DAC codes (a register: set by the model bench, not adapted) |
+| `tap_o` | 24 | slice `s`'s first-tap code at `[6 s +: 6]` |
+| `th_sign_o` | 20 | sampler `q`'s threshold sign at `[q]`: 1 for a positive threshold |
+| `th_mag_o` | 120 | sampler `q`'s threshold magnitude at `[6 q +: 6]` |
+| `iir_m_o`, `iir_r_o`, `iir_c_o` | 6 + 3 + 3 | IIR amplitude, R (coarse) and C (fine) codes |
+
+A threshold word is sign and magnitude: the signed code `v = -63..63` gives sign `v > 0` and
+magnitude `|v|`. The word sent to a sampler is the adapted threshold plus that sampler's trim.
+
+## Data and status outputs (at 500 MHz)
+- `data_o[63:0]`: 32 symbols (two 1 GHz words, the earlier one in symbols 0..15), symbol `m` at
+  `[2 m +: 2]` as `{MSB, LSB}`; Gray PAM4 from the thermometer bits: MSB = `u2`, LSB = `u1 ^ u3`.
+  A bubble (a thermometer code that is not 000, 001, 011 or 111 read as `u3 u2 u1`) is decoded by
+  the same rule and counted.
+- `data_valid_o`: `data_o` holds a new word.
+- `prbs_lock_o`, `prbs_err_o[15:0]`: the PRBS7 checker on the decoded bit stream (MSB first, then
+  LSB, symbol by symbol); the error count saturates.
+- `cal_done_o`: offset trim and the first pass of every adaptation phase finished.
+- `fail_o`: a code saturated or a phase timed out; the cause is in the status register.
+- Register port on `clk_i`: `reg_we_i`, `reg_addr_i[7:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`
+  (read combinationally from registers). Every code can be read and overridden.
+- After reset the outputs are known: codes at their start values (`cal_o` 1, taps 0, thresholds
+  0, IIR amplitude 0, IIR index 36), CTLE rd 7, cd 4; `data_valid_o` rises three `clk_i` cycles
+  after the reset's release.
+
+## The model's side (pilark.decide)
+The benches close the logic's loops around the NumPy model, one 1 GHz word at a time: on each
+rising edge of `clk_1g_i` they read the code outputs, ask the model for the next 16 symbols'
+decisions of all twenty samplers at those codes, and drive `therm_i`, `err_i`, `edge_i`.
+
+## Modules (`rtl/`, one a file)
+
+| Module | What it does |
+|---|---|
+| `pilark_pkg` | widths, constants (averaging, time-outs, start values), the sequencer's state enum |
+| `pilark_regmap_pkg` | generated from `pilark/regmap.py`: addresses, fields, reset values |
+| `pilark_deser2` | final 1:2 deserialiser: a two-word shift register on `clk_1g_i`, read on `clk_i` |
+| `pilark_decode` | thermometer to Gray, bubble flags and the saturating bubble count |
+| `pilark_prbs_chk` | PRBS7 checker: self-synchronised lock, then a local LFSR; saturating error count |
+| `pilark_votes` | per-cycle statistics for the loops (trim ones, error-sampler ones, sign-sign votes) |
+| `pilark_ss_loop` | one sign-sign loop (code 0..63, settled and saturated flags) |
+| `pilark_ther` | THER of one slice: coarse phase, then tracking |
+| `pilark_trim` | offset trim of the 20 samplers (binary search, check window) |
+| `pilark_seq` | the sequencer: phases, windows, time-outs, failure causes |
+| `pilark_codes` | overrides, threshold words (adapted + trim, saturated), registered code outputs |
+| `pilark_regs` | the register block |
+| `pilark_logic` | the top |
+
+Compile order: `pilark.reset_bench.RTL_SOURCES` (packages first). Icarus (`iverilog -g2012`),
+Verilator (`--lint-only -Wall`, clean with no waiver beyond the packages' unused constants) and
+Yosys (`read_slang`) read the same files.
+
+The 1:2 deserialiser: on every `clk_1g_i` edge the input word moves into `word1` and the previous
+one into `word0`; each `clk_i` edge (which coincides with every other `clk_1g_i` edge) takes
+`{word1, word0}`, two consecutive words in time order, as an ordinary single-cycle path of one
+`clk_1g_i` period. Which two words pair up depends on the `clk_i` phase alone; nothing downstream
+depends on it (the PRBS checker and the loops keep three symbols of history across words).
+
+## Timing
+
+`clk_i` (2 ns) and `clk_1g_i` (1 ns) come from one source with coincident rising edges, so the
+constraints declare both clocks at time 0 and leave the paths between them timed (no false path,
+no multicycle): the only ones are `word0`/`word1` (clk_1g_i) to the 160-bit pair register
+(clk_i), single flop-to-flop paths of 1 ns. Everything else is on `clk_i` with registered
+stages: the decode, its popcounts, the PRBS comparison (64 bits, then a registered popcount, then
+the count), the votes (per-cycle counts, registered), the loops (a 12-bit sum and a compare), the
+two-thirds product of THER (registered before the threshold sum), and registered code outputs.
+`reg_rdata_o` is a combinational read of registers from `reg_addr_i`.
+
+## Running it
+
+    verilator --lint-only -Wall --top-module pilark_logic <RTL_SOURCES>
+    TMPDIR=/tmp yosys -p "read_slang <RTL_SOURCES> --top pilark_logic; synth -top pilark_logic; stat"
+    build/venv/bin/python -m pilark.reset_bench DIR          # the reset bench (Icarus)
+    build/venv/bin/python -m pytest -q tests/test_regmap.py tests/test_rtl_*.py
+    build/venv/bin/python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv   # after a map change
+
+`<RTL_SOURCES>` is `pilark.reset_bench.RTL_SOURCES` under `rtl/`. The SystemVerilog benches are in
+`rtl/tb/` (not synthesisable, Icarus only): `tb_reset.sv` (the reset bench), `tb_decode.sv`,
+`tb_prbs.sv`, `tb_words.sv` (units and word order) and `tb_seq.sv` (the sequencer around a small
+behavioural lane of integer arithmetic with known answers; not the model bench).
+
+## The sequencer
+
+All loops share one window: 8 cycles discarded after a step (the loop latency from a code register
+to its decisions is about 5 cycles), then 32 counting cycles: 256 decisions of one sampler, 256
+symbols of one slice, or 1024 symbols of all four. A window is 80 ns.
+
+| State (STATUS.phase) | What runs | Ends when | Time-out (cycles at 500 MHz) |
+|---|---|---|---|
+| 0 start | nothing; every loop at its start value; `cal_o` 1 | 16 cycles | - |
+| 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows (280 cycles) | 1024 |
+| 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4096 |
+| 3 threshold tracking | sign-sign on level-3 symbols (u3 = 1): +1 when the error bit is 1, -1 when 0; goes on after this phase | every slice settled or saturated | 8192 |
+| 4 tap adaptation | FIR tap per slice (D-1's polarity), IIR amplitude (D-2), then, once the amplitude has settled, the IIR index {r, c} (D-3); edge bit on symmetric transitions | every loop settled or saturated | 16384 |
+| 5 done | `cal_done_o` if no cause is set; loops go on while CTRL.bg_adapt | restart | - |
+
+The time-outs add up to 59.4 us with the start, inside the specification's 250 us for every
+code. Settled: the loop reversed its direction twice. Saturated: the code stayed at 0 or 63
+pushed further for 16 consecutive windows; a trim at +63 (-63) whose check window still reads a
+majority of ones (zeros). A saturation or a time-out sets its cause bit (register FAIL, sticky until
+a restart) and `fail_o`; the sequencer still runs through every phase, so that all causes are
+recorded. An error sampler stuck at 0 never reads over 25 % and one stuck at 1 never under it: the
+threshold coarse phase times out (FAIL.to_th_coarse). Thresholds sent: bottom and top data
+-+round(2/3 THER), middle data and edge 0, error THER; each plus its sampler's trim, saturated to
+-63..63. Start values: taps, IIR amplitude and THER 0; IIR index 36 (r = 4, c = 4).
+
+Overrides (register OVR, one bit per group): while set, the group's codes are the forced values
+written to its registers (TRIM, TH, TAP, IIR_M, IIR_RC, CTRL.cal_val) and its loop does not step
+(the trim and threshold phases are skipped; a forced loop counts as settled). A frc register reads
+the code in effect.
+
+## Register map
+
+Generated from the table in `pilark/regmap.py` (`python -m pilark.regmap --markdown`); 16-bit
+registers. TRIM and TH hold 7-bit two's-complement words.
+
+<!-- regmap table: begin -->
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | ID | value | 15:0 | ro | 0x504c | constant 0x504C |
+| 0x01 | CTRL | restart | 0 | w1p | 0x0 | restart the sequencer from the offset trim |
+| 0x01 | CTRL | prbs_clear | 1 | w1p | 0x0 | clear the PRBS error count |
+| 0x01 | CTRL | bubble_clear | 2 | w1p | 0x0 | clear the bubble count |
+| 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
+| 0x01 | CTRL | cal_val | 4 | rw | 0x0 | cal_o while OVR.cal is set |
+| 0x02 | OVR | trim | 0 | rw | 0x0 | drive TRIM[q] force values as the trims; skip the trim phase |
+| 0x02 | OVR | th | 1 | rw | 0x0 | drive TH[q] force values as the threshold words; skip the threshold phases |
+| 0x02 | OVR | tap | 2 | rw | 0x0 | drive TAP[s] force values; freeze the FIR loops |
+| 0x02 | OVR | iir_m | 3 | rw | 0x0 | drive the IIR_M force value; freeze its loop |
+| 0x02 | OVR | iir_rc | 4 | rw | 0x0 | drive the IIR_RC force value; freeze its loop |
+| 0x02 | OVR | cal | 5 | rw | 0x0 | drive CTRL.cal_val as cal_o |
+| 0x03 | CTLE | rd | 2:0 | rw | 0x7 | CTLE R DAC code (ctle_rd_o) |
+| 0x03 | CTLE | cd | 5:3 | rw | 0x4 | CTLE C DAC code (ctle_cd_o) |
+| 0x04 | STATUS | phase | 2:0 | ro | 0x0 | sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4 tap adaptation, 5 done |
+| 0x04 | STATUS | cal_done | 3 | ro | 0x0 | cal_done_o |
+| 0x04 | STATUS | fail | 4 | ro | 0x0 | fail_o |
+| 0x04 | STATUS | prbs_lock | 5 | ro | 0x0 | prbs_lock_o |
+| 0x04 | STATUS | cal | 6 | ro | 0x1 | cal_o |
+| 0x05 | FAIL | sat_trim | 0 | ro | 0x0 | a trim at +-63 reads one-sided (SAT_TRIM_* says which) |
+| 0x05 | FAIL | sat_ther | 1 | ro | 0x0 | an error-sampler threshold THER saturated (SAT_SLICE.ther) |
+| 0x05 | FAIL | sat_tap | 2 | ro | 0x0 | a FIR tap saturated (SAT_SLICE.tap) |
+| 0x05 | FAIL | sat_iir_m | 3 | ro | 0x0 | the IIR amplitude saturated |
+| 0x05 | FAIL | sat_iir_rc | 4 | ro | 0x0 | the IIR time-constant index saturated |
+| 0x05 | FAIL | to_trim | 8 | ro | 0x0 | the trim phase timed out |
+| 0x05 | FAIL | to_th_coarse | 9 | ro | 0x0 | the threshold coarse phase timed out |
+| 0x05 | FAIL | to_th_track | 10 | ro | 0x0 | the threshold tracking phase timed out |
+| 0x05 | FAIL | to_adapt | 11 | ro | 0x0 | the tap adaptation phase timed out |
+| 0x06 | SAT_SLICE | tap | 3:0 | ro | 0x0 | slices whose FIR tap saturated |
+| 0x06 | SAT_SLICE | ther | 7:4 | ro | 0x0 | slices whose THER saturated |
+| 0x07 | SAT_TRIM_LO | q | 15:0 | ro | 0x0 | samplers 0..15 whose trim saturated |
+| 0x08 | SAT_TRIM_HI | q | 3:0 | ro | 0x0 | samplers 16..19 whose trim saturated |
+| 0x09 | PRBS_ERR | count | 15:0 | ro | 0x0 | prbs_err_o (saturating) |
+| 0x0a | BUBBLES | count | 15:0 | ro | 0x0 | thermometer bubbles (saturating) |
+| 0x0b | CAL_TIME | t64 | 15:0 | ro | 0x0 | clk_i cycles / 64 from the start to the end of the first pass (saturating) |
+| 0x0c | IIR_M | m | 5:0 | frc | 0x0 | IIR amplitude code (iir_m_o) |
+| 0x0d | IIR_RC | index | 5:0 | frc | 0x24 | {r, c}: iir_r_o = index >> 3, iir_c_o = index & 7 |
+| 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
+| 0x14..0x17 | THER | ther | 5:0 | ro | 0x0 | adapted error-sampler threshold of slice s, before the trim |
+| 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
+| 0x40..0x53 | TH | word | 6:0 | frc | 0x0 | signed threshold word of sampler q (adapted + trim, saturated; two's complement) |
+<!-- regmap table: end -->
