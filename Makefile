@@ -3,12 +3,18 @@
 #   make test    install what the tests need and run them
 #   make lane    run the transistor lane at the typical corner through the sign-off tool
 #   make signoff the whole sign-off (every bench at every corner), as CI runs it
-#   make plots   the committed plots (channel loss; the eye of the last tt lane run)
+#   make plots   the committed plots (channel loss; eyes of the last lane runs; training trace)
+#   make lint    Verilator lint of the logic (rtl/)
+#   make synth   Yosys synthesis of the logic (generic cells), to check it is synthesisable
+#   make regmap  regenerate rtl/pilark_regmap_pkg.sv from pilark/regmap.py
+#   make logic   the logic's closed-loop bench (cocotb, Verilator, the model) through signoff
+#   make reset   the logic's reset test (Icarus) through signoff
+#   make model   the model bench (block benches, model, the logic trained on it) at tt
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane signoff plots clean
+.PHONY: all venv channel sizing test lane model logic reset lint synth regmap signoff plots clean
 
 all: venv channel sizing
 
@@ -36,6 +42,27 @@ test: $(VENV)
 
 lane: $(VENV)
 	signoff sim signoff/pilark.toml lane --corner tt
+
+model: $(VENV)
+	signoff sim signoff/pilark.toml model --corner tt
+
+logic: $(VENV)
+	signoff sim signoff/pilark.toml logic
+
+reset: $(VENV)
+	signoff sim signoff/pilark.toml reset
+
+RTL = $(shell $(PY) -c "from pilark.reset_bench import RTL_SOURCES; print(' '.join(RTL_SOURCES))")
+
+lint:
+	verilator --lint-only -Wall --top-module pilark_logic $(addprefix rtl/,$(RTL))
+
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(addprefix rtl/,$(RTL)) --top pilark_logic; synth -top pilark_logic; check -assert; stat"
+
+regmap: $(VENV)
+	$(PY) -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv
 
 signoff: all
 	signoff run signoff/pilark.toml

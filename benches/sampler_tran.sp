@@ -42,7 +42,8 @@
 *                              90 % of its step from 0 to 0.33 V
 *   clk_to_fir_ps              ckb's edge (vdd/2) to the sampler's differential output crossing
 *                              that level, 10 mV input after an opposite full-scale decision
-*                              (rise: +10 mV after -fs, fall: -10 mV after +fs); worst
+*                              (rise: +10 mV after -fs, fall: -10 mV after +fs); worst; 1000
+*                              where the output does not cross it within the hold (125 ps)
 *   next_slice_90pct_<cfg>_<rise|fall>_ps  ckb's edge to 90 % of the observer's FIR step (its
 *                              output at the edge to its output 110 ps later), the three
 *                              samplers under test deciding together
@@ -642,10 +643,10 @@ repeat 6
     meas tran tsw_n1 when od1=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p1 - te2)*1e12
     let ctf_n = (tsw_n1 - te4)*1e12
-    if tsw_p1 < 0
+    if tsw_p1 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n1 < 0
+    if tsw_n1 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_c0_bot_rise_ps = $&ctf_p"
@@ -663,10 +664,10 @@ repeat 6
     meas tran tsw_n2 when od2=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p2 - te2)*1e12
     let ctf_n = (tsw_n2 - te4)*1e12
-    if tsw_p2 < 0
+    if tsw_p2 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n2 < 0
+    if tsw_n2 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_c0_mid_rise_ps = $&ctf_p"
@@ -684,10 +685,10 @@ repeat 6
     meas tran tsw_n3 when od3=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p3 - te2)*1e12
     let ctf_n = (tsw_n3 - te4)*1e12
-    if tsw_p3 < 0
+    if tsw_p3 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n3 < 0
+    if tsw_n3 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_c0_top_rise_ps = $&ctf_p"
@@ -1206,10 +1207,10 @@ repeat 6
     meas tran tsw_n1 when od1=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p1 - te2)*1e12
     let ctf_n = (tsw_n1 - te4)*1e12
-    if tsw_p1 < 0
+    if tsw_p1 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n1 < 0
+    if tsw_n1 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_lane_bot_rise_ps = $&ctf_p"
@@ -1227,10 +1228,10 @@ repeat 6
     meas tran tsw_n2 when od2=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p2 - te2)*1e12
     let ctf_n = (tsw_n2 - te4)*1e12
-    if tsw_p2 < 0
+    if tsw_p2 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n2 < 0
+    if tsw_n2 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_lane_mid_rise_ps = $&ctf_p"
@@ -1248,10 +1249,10 @@ repeat 6
     meas tran tsw_n3 when od3=$s_vswn fall=1 td=$&te4
     let ctf_p = (tsw_p3 - te2)*1e12
     let ctf_n = (tsw_n3 - te4)*1e12
-    if tsw_p3 < 0
+    if tsw_p3 < 0 | ctf_p > 125
       let ctf_p = 1000
     end
-    if tsw_n3 < 0
+    if tsw_n3 < 0 | ctf_n > 125
       let ctf_n = 1000
     end
     echo "clk_to_fir_lane_top_rise_ps = $&ctf_p"

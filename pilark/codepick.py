@@ -39,12 +39,19 @@ class Picked:
     h0: float
     ls_vsat: float = math.inf   # large-signal term F(x) = ls_gain ls_vsat tanh(x / ls_vsat)
     ls_gain: float = 1.0
+    ls_gain_edge: float | None = None   # its gain at the edge instants (None: ls_gain)
 
 
 def main_cursor_phase(t, p, t_max=8e-9):
     sel = t < t_max
     i = int(np.argmax(p[sel]))
     return float(t[sel][i])
+
+
+def sampling_instants(fe, pre_tap) -> dict:
+    """{(rd, cd): t_s}: the main cursor's peak of each code's pulse response (pre-tap applied),
+    where the lane bench puts its clocks for that code."""
+    return {code: main_cursor_phase(t, model.with_pre_tap(t, p1, pre_tap)) for code, (t, p1, _op) in fe.items()}
 
 
 def _ls_for(ls, rd, cd):

@@ -16,7 +16,9 @@ and sampler q = 5 s + w decides u = 1 when y + offset_q + noise_q > vth(th_q), w
   x' are the slopes (the same sums of the pulse's derivative), j_d and j_e the clock jitter of the
   data and edge clocks at that symbol;
 - F is the large-signal term of the front end, a memoryless odd (Wiener) nonlinearity at the
-  summer output: F(x) = g V tanh(x / V) (pilark.model.large_signal; linear when V is infinite);
+  summer output: F(x) = g V tanh(x / V) (pilark.model.large_signal; linear when V is infinite),
+  with its own gain g_e at the edge instants (the clocked samplers lift the summer output at the
+  sampling instants by a few per cent, less half a UI earlier: pilark.frontend);
 - I_d, I_e are the IIR tap at the two instants, driven by the model's own decisions (pilark.model's
   q(t): the mux passes decision j during the UI that starts one UI after j's sampling instant into
   an RC load of time constant tau): with r = exp(-UI/tau), d_j = (2 L[j] - 3)/3 and
@@ -159,7 +161,8 @@ class ModelParams:
       (volts at the sampler input per unit amplitude; h[n_pre] is the main cursor);
     dh, dh_edge: the pulse's slope at the same instants (V/s per unit amplitude), for the jitter;
     ls_vsat, ls_gain: the large-signal term F(x) = ls_gain * ls_vsat * tanh(x / ls_vsat) at the
-      summer output (ls_vsat = inf: linear);
+      summer output (ls_vsat = inf: linear); ls_gain_edge: its gain at the edge instants (default
+      ls_gain);
     fir_w1[64]: first-tap weight per tap code (V per unit of 2L - 3);
     vth[127]: threshold per signed code -63..63 (index code + 63), V;
     iir_amp: IIR amplitude per m code, [64] or per (r, m) [8, 64] (V at the summer output, a = 1);
@@ -183,6 +186,7 @@ class ModelParams:
     jitter_rms: float = 0.0
     ls_vsat: float = math.inf
     ls_gain: float = 1.0
+    ls_gain_edge: float | None = None
     err_stuck: int | None = None
     ui: float = UI
     t_s: float = float("nan")
@@ -221,6 +225,9 @@ class ModelParams:
         self.ls_gain = float(self.ls_gain)
         if not (math.isfinite(self.ls_gain) and self.ls_gain > 0):
             raise ValueError("ls_gain must be finite and > 0")
+        self.ls_gain_edge = self.ls_gain if self.ls_gain_edge is None else float(self.ls_gain_edge)
+        if not (math.isfinite(self.ls_gain_edge) and self.ls_gain_edge > 0):
+            raise ValueError("ls_gain_edge must be finite and > 0")
         if self.err_stuck is not None:
             self.err_stuck = _int(self.err_stuck, "err_stuck", 0, 1)
         if not self.ui > 0:
@@ -278,6 +285,7 @@ class ModelParams:
         pilark.codepick.Picked (pick_codes' or realise's)."""
         kw.setdefault("ls_vsat", getattr(picked, "ls_vsat", math.inf))
         kw.setdefault("ls_gain", getattr(picked, "ls_gain", 1.0))
+        kw.setdefault("ls_gain_edge", getattr(picked, "ls_gain_edge", None))
         return cls.from_blocks(picked.t, picked.p, picked.t_s, samp, iir, **kw)
 
 
@@ -326,10 +334,10 @@ class LaneModel:
 
         xd, xe = conv(params.h), conv(params.h_edge)
         sd, se = conv(params.dh), conv(params.dh_edge)
-        self._xd, self._xe = model.large_signal(xd, params.ls_vsat, params.ls_gain), \
-            model.large_signal(xe, params.ls_vsat, params.ls_gain)
+        self._xd = model.large_signal(xd, params.ls_vsat, params.ls_gain)
+        self._xe = model.large_signal(xe, params.ls_vsat, params.ls_gain_edge)
         self._sd = sd * model.large_signal_slope(xd, params.ls_vsat, params.ls_gain)
-        self._se = se * model.large_signal_slope(xe, params.ls_vsat, params.ls_gain)
+        self._se = se * model.large_signal_slope(xe, params.ls_vsat, params.ls_gain_edge)
         self.n = 0                 # symbols decided so far
         self._prev_sum = 0         # thermometer sum of the previous decision (0..3)
         self._d1 = -1.0            # decided amplitude of symbol n-1

@@ -6,22 +6,29 @@ operating point; at the CTLE codes of high dc gain the CTLE compresses a full-sw
 large-signal behaviour at the corner, as a Wiener model (the linear response, then a memoryless
 odd nonlinearity at the summer output, pilark.model.large_signal):
 
-1. `tran_decks`: a transient of the received PRBS7 signal at the corner's full swing: the bench
+1. `tran_deck`: a transient of the received PRBS7 signal at the corner's full swing: the bench
    transmitter (pilark.tx, 600 mVppd EMF, 50 ohm a side, 15 ps edges, pre-cursor tap) through the
    board's AC coupling, the pads and the channel, into rx_term, the CTLE at the code asked, and
-   the four summers. Slice a's summer drives its five cml_samplers (track mode: clkn high, FIR
-   inputs at level 0, codes 0); slices b, c and d's summers drive the gate load of five samplers'
-   input pairs with their tails and 160 ohm loads (the stand-in of benches/ctle_tran.sp). The
-   summers' IIR inputs sit at the IIR mux's output common mode of the lane's own operating point
-   (the front-end .ac's op), each through 50 ohm: the tap is quiet. Wires {cwire} on every net.
+   the four summers. Slice a's summer drives its five cml_samplers (FIR inputs at level 0, codes
+   0), clocked as in the lane: the bench's phases (0/vdd, 15 ps edges, 50 ohm) through clkbuf 0
+   (data clock) and clkbuf 7 (edge clock) at the phase the lane bench sets for the code's
+   sampling instant, each sampler followed by its cml2cmos latch loaded by 0.5 fF. Slices b, c and
+   d's summers drive the gate load of five samplers' input pairs with their tails and 160 ohm
+   loads (the stand-in of benches/ctle_tran.sp). The summers' IIR inputs sit at the IIR mux's
+   output common mode of the lane's own operating point (the front-end .ac's op), each through
+   50 ohm: the tap is quiet. Wires {cwire} on every net. The clocking matters: at tt, rd = 7,
+   cd = 4 the summer output at slice a's sampling instants came out 6.3 % above the linear
+   prediction with the samplers clocked (1.063) and 0.6 % with them tracking (1.006), while V
+   stayed 0.26 to 0.27 V; the transistor lane's own summer outputs asked for 1.05 (2026-12-19).
 2. `ac_decks`: the same circuit's .ac from the transmitter's differential EMF to slice a's summer
    output (and to its middle sampler's output, for the noise bench's gain): its own linear part.
-3. `fit_large_signal`: the transient's summer output at the data and edge instants (t_s + k UI
-   and t_s - UI/2 + k UI of the code's own pulse-response peak) against the same deck's linear
-   prediction x(t) = sum_j a_j p(t - j UI) (pre-tap included), least squares of
-   y = g V tanh(x / V) over V (log grid, then refined) and g (linear for each V).
-   The result per code: V, g, the compression it gives at the full-swing outer level (the measure
-   of benches/ctle_tran.sp), the fit's rms residual and the linear model's.
+3. `fit_large_signal`: the transient's summer output at slice a's data instants (t_s + 4 m UI,
+   t_s the lane's sampling instant for the code) against the same deck's linear prediction
+   x(t) = sum_j a_j p(t - j UI) (pre-tap included), least squares of y = g V tanh(x / V) over V
+   (log grid, then refined) and g (linear for each V); and the gain g_edge at slice a's edge
+   instants with V held. The result per code: V, g, g_edge, the compression at the full-swing
+   outer level (the measure of benches/ctle_tran.sp), the fit's rms residual and the linear
+   model's.
 4. `noise_rms`: a .noise run of the same circuit (default solver: KLU breaks .noise) at one code,
    the output noise at slice a's middle sampler's output in track mode, integrated from 1 MHz to
    200 GHz (the sampler's own bandwidth ends the integrand), referred to the sampler input by the
@@ -29,9 +36,10 @@ odd nonlinearity at the summer output, pilark.model.large_signal):
    summer and sampler together (termination, the channel's resistors and the transmitter's 50 ohm
    source resistors included, all at the corner's temperature).
 
-The transient costs about a minute of one core per code at 90 symbols; the bench runs it at a few
-codes (FIT_CODES) and the model takes V and g for any other code by linear interpolation in rd (the
-cd dependence is not fitted: stated, and checked where a run covers two cd at one rd).
+The transient costs one to two and a half minutes of one core per code at 90 symbols; the bench
+runs it at FIT_CODES and the model takes V and g for any other code by linear interpolation in rd
+(1/V linear). The cd dependence is not fitted: with the samplers tracking, rd = 7 at cd = 0 and
+cd = 4 gave V within 1 % and g within 0.1 % at tt, ss and ff (2026-12-19).
 """
 from __future__ import annotations
 
@@ -48,7 +56,7 @@ from pilark.spice import Corner, code_bits, measures, run_many, tie
 N_SYMBOLS = 90            # symbols of the transient: PRBS7 from its start
 N_SETTLE = 12             # symbols before the fit starts (the channel's delay and the CTLE's settling)
 T_STEP = "1p"
-FIT_CODES = [(0, 4), (3, 4), (7, 4), (7, 0)]
+FIT_CODES = [(0, 4), (3, 4), (7, 4)]
 NOISE_F = (1e6, 200e9)
 
 
@@ -61,8 +69,11 @@ def _codes_lines(rd, cd):
     return bits
 
 
-def receiver_lines(rd: int, cd: int, iir_cm: float) -> str:
-    """rx_term, CTLE at (rd, cd), four summers and their loads, from the pads padp/padn on."""
+def receiver_lines(rd: int, cd: int, iir_cm: float, clocked: bool = False) -> str:
+    """rx_term, CTLE at (rd, cd), four summers and their loads, from the pads padp/padn on.
+
+    clocked: slice a's samplers take the data clock ckp/ckn (the edge sampler ekp/ekn) and drive
+    their cml2cmos latches (clock_lines makes those nets); else they track (clkn high)."""
     b = _codes_lines(rd, cd)
     L = [SUPPLY_AND_BIAS,
          "XTERM padp padn vcmx vsup 0 rx_term",
@@ -72,11 +83,13 @@ def receiver_lines(rd: int, cd: int, iir_cm: float) -> str:
          "VIIR viir 0 %.6g" % iir_cm, "RIIRP viir iirp 50", "RIIRN viir iirn 50"]
     for s in "abcd":
         L.append("XS%s ctp ctn iirp iirn s%sp s%sn vbn vsup 0 summer" % (s.upper(), s, s))
-    L += ["* slice a's five samplers in track mode (clkn high), FIR inputs at level 0, codes 0",
+    L += ["* slice a's five samplers (%s), FIR inputs at level 0, codes 0"
+          % ("clocked as in the lane" if clocked else "in track mode: clkn high"),
           "VFL fl 0 %s" % "{vdd-0.33}"]
     for k in range(5):
-        L.append("XSM%d sap san 0 vsup fl vsup fl vsup fl vsup 0 0 0 0 0 0 0 0 0 0 0 0 0 "
-                 "o%dp o%dn vbn vsup 0 cml_sampler" % (k, k, k))
+        ck = ("ekp ekn" if k == 4 else "ckp ckn") if clocked else "0 vsup"
+        L.append("XSM%d sap san %s fl vsup fl vsup fl vsup 0 0 0 0 0 0 0 0 0 0 0 0 0 "
+                 "o%dp o%dn vbn vsup 0 cml_sampler" % (k, ck, k, k))
     L.append("* slices b, c, d: the gate load of five samplers' input pairs (benches/ctle_tran.sp)")
     for s in "bcd":
         L += ["RL%sp vsup d%sp {160*rscale}" % (s, s), "RL%sn vsup d%sn {160*rscale}" % (s, s),
@@ -103,10 +116,32 @@ def board_lines() -> str:
         "CPAD3 padp 0 %g" % PAD_C, "CPAD4 padn 0 %g" % PAD_C]) + "\n"
 
 
-def tran_deck(c: Corner, chan: Path, txf: Path, rd: int, cd: int, iir_cm: float, tag: str) -> str:
+def clock_lines(t0: float) -> str:
+    """Slice a's clocks as in the lane: the bench's eight phases (pilark.lanerun.phase_lines:
+    0/vdd, 15 ps edges, 50 ohm; phase k crosses at t0 + k UI/2), clkbuf 0 (phases 0, 4) for the
+    data clock and clkbuf 7 (phases 7, 3) for the edge clock; each sampler's cml2cmos latch on
+    its clock, its output loaded by 0.5 fF (the lane's stand-in for the deserialiser)."""
+    from pilark.lanerun import phase_lines
+    L = [phase_lines(t0).rstrip("\n"),
+         "XCB0 ph0 ph4 ckp ckn vbn vsup 0 clkbuf", "XCB7 ph7 ph3 ekp ekn vbn vsup 0 clkbuf"]
+    for k in range(5):
+        ck = "ekp ekn" if k == 4 else "ckp ckn"
+        L += ["XLT%d o%dp o%dn %s q%d vsup 0 cml2cmos" % (k, k, k, ck, k), "CQ%d q%d 0 0.5f" % (k, k)]
+    for i, n in enumerate(["ckp", "ckn", "ekp", "ekn"] + ["ph%d" % k for k in range(8)]):
+        L.append("CWK%d %s 0 {cwire}" % (i, n))
+    return "\n".join(L) + "\n"
+
+
+def tran_deck(c: Corner, chan: Path, txf: Path, rd: int, cd: int, iir_cm: float, tag: str,
+              t0: float | None = None) -> str:
+    """The transient; with t0 (the clock phase, as the lane bench sets it) slice a's samplers
+    are clocked (clock_lines), else they track."""
     t_stop = (N_SYMBOLS + 2) * UI + 3e-9
-    deck = c.preamble("front end at full swing, PRBS7, ctle rd=%d cd=%d" % (rd, cd), [chan, txf])
-    deck += "xtx txp txn bench_tx\n" + board_lines() + receiver_lines(rd, cd, iir_cm)
+    deck = c.preamble("front end at full swing, PRBS7, ctle rd=%d cd=%d%s"
+                      % (rd, cd, ", slice a clocked" if t0 is not None else ""), [chan, txf])
+    deck += "xtx txp txn bench_tx\n" + board_lines() + receiver_lines(rd, cd, iir_cm, t0 is not None)
+    if t0 is not None:
+        deck += clock_lines(t0)
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -214,34 +249,52 @@ def fit_tanh(x, y):
 
 
 def fit_large_signal(t_tran, y_tran, t, p1, pre_tap=tx.PRE_TAP, n_symbols=N_SYMBOLS,
-                     n_settle=N_SETTLE):
+                     n_settle=N_SETTLE, t_s=None):
     """Fit of the Wiener term for one code: the transient's summer output y_tran(t_tran) against
-    the same circuit's linear prediction from its pulse response p1 (t). Returns a dict."""
+    the same circuit's linear prediction from its pulse response p1 (t). Returns a dict.
+
+    Without t_s (a transient with tracking samplers): fitted at every symbol's data and edge
+    instants, t_s the pulse's own peak. With t_s (slice a clocked at that phase): (V, g) at
+    slice a's data instants t_s + 4 m UI, and the edge instants' own gain `gain_edge` (V held)
+    at t_s - UI/2 + 4 m UI."""
     p = model.with_pre_tap(t, p1, pre_tap)
-    sel = t < 8e-9
-    t_s = float(t[sel][int(np.argmax(p[sel]))])
     k = np.arange(n_settle, n_symbols - 2)
-    td = t_s + k * UI
-    te = td - UI / 2
-    ts = np.sort(np.concatenate([td, te]))
-    if ts[-1] > t_tran[-1]:
+    if t_s is None:
+        sel = t < 8e-9
+        t_s = float(t[sel][int(np.argmax(p[sel]))])
+        ts = np.sort(np.concatenate([t_s + k * UI, t_s - UI / 2 + k * UI]))
+        te = ts
+    else:
+        k = k[k % 4 == 0]
+        ts = t_s + k * UI
+        te = ts - UI / 2
+    if max(ts[-1], te[-1]) > t_tran[-1]:
         raise measure.SimulationError("the transient ends before its last fitted instant")
     x = linear_prediction(ts, t, p, n_symbols)
     y = np.interp(ts, t_tran, y_tran)
     v, g, res = fit_tanh(x, y)
+    xe = linear_prediction(te, t, p, n_symbols)
+    ye = np.interp(te, t_tran, y_tran)
+    be = model.large_signal(xe, v, 1.0)
+    g_edge = float(np.dot(be, ye) / np.dot(be, be))
     lin = float(np.dot(x, y) / np.dot(x, x))
     res_lin = float(np.sqrt(np.mean((y - lin * x) ** 2)))
     # the full-swing outer level: a long run of level 3 (dc gain of the pulse response)
     x_outer = float(np.sum(np.interp(t_s + np.arange(-4, 400) * UI, t, p, left=0, right=0)))
     comp = model.compression_pct(v, x_outer, g) if math.isfinite(v) else 0.0
-    return dict(v_sat=v, gain=g, rms=res, rms_linear=res_lin, gain_linear=lin, t_s=t_s,
+    return dict(v_sat=v, gain=g, gain_edge=g_edge, rms=res, rms_linear=res_lin, gain_linear=lin, t_s=t_s,
                 x_outer=x_outer, compression_pct=comp, x_max=float(np.max(np.abs(x))),
                 n_points=len(ts))
 
 
-def large_signal_bench(c: Corner, chan: Path, codes, iir_cm: float, prefix="ls"):
+def large_signal_bench(c: Corner, chan: Path, codes, iir_cm: float, t_s=None, d_clk=None,
+                       prefix="ls"):
     """Run the transient and its .ac per code (side by side, pilark.spice.jobs() at a time), and
-    fit. Returns {(rd, cd): fit dict}."""
+    fit. t_s: {(rd, cd): sampling instant} (the lane's, from its front-end pulse response) and
+    d_clk (the clock buffer's delay) clock slice a as the lane does; without them the samplers
+    track. Returns {(rd, cd): fit dict}."""
+    if (t_s is None) != (d_clk is None):
+        raise ValueError("give both t_s and d_clk, or neither")
     wd = c.workdir
     txf = wd / ("%s_tx.sp" % prefix)
     sent = tx.write_bench_tx(txf, N_SYMBOLS, vcm=VCM_TX, t0=0.0, ui=UI, t_edge=T_EDGE, idle_mid=True)[0]
@@ -250,36 +303,39 @@ def large_signal_bench(c: Corner, chan: Path, codes, iir_cm: float, prefix="ls")
     decks = []
     for rd, cd in codes:
         tag = "%s_r%dc%d" % (prefix, rd, cd)
-        decks.append((tran_deck(c, chan, txf, rd, cd, iir_cm, tag + "_tran"), tag + "_tran"))
+        t0 = None if t_s is None else (t_s[(rd, cd)] - d_clk) % (4 * UI)
+        decks.append((tran_deck(c, chan, txf, rd, cd, iir_cm, tag + "_tran", t0), tag + "_tran"))
         decks.append((ac_deck(c, chan, rd, cd, iir_cm, tag + "_ac"), tag + "_ac"))
     run_many(decks, wd)
-    return fit_from_files(wd, codes, prefix)
+    return fit_from_files(wd, codes, prefix, t_s)
 
 
-def fit_from_files(wd: Path, codes, prefix="ls"):
+def fit_from_files(wd: Path, codes, prefix="ls", t_s=None):
     t_stop = (N_SYMBOLS + 2) * UI + 3e-9
     out = {}
     for rd, cd in codes:
         tag = "%s_r%dc%d" % (prefix, rd, cd)
         wave = measure.read_wrdata(Path(wd) / (tag + "_tran.txt"), ["v(sap)", "v(san)"], t_stop=t_stop)
         t, p1 = pulse_from_ac_file(Path(wd) / (tag + "_ac.txt"))
-        out[(rd, cd)] = fit_large_signal(wave["time"], wave["v(sap)"] - wave["v(san)"], t, p1)
+        out[(rd, cd)] = fit_large_signal(wave["time"], wave["v(sap)"] - wave["v(san)"], t, p1,
+                                         t_s=None if t_s is None else t_s[(rd, cd)])
     return out
 
 
-def interpolate(fits: dict, rd: int, cd: int):
+def interpolate(fits: dict, rd: int, cd: int, gain_key="gain"):
     """(v_sat, gain) for a code: the fit at that code if run, else linear in rd between the fitted
-    codes of the nearest cd (1/v_sat is interpolated, so a linear code stays linear)."""
+    codes of the nearest cd (1/v_sat is interpolated, so a linear code stays linear).
+    gain_key="gain_edge" gives the edge instants' gain instead."""
     if (rd, cd) in fits:
         f = fits[(rd, cd)]
-        return f["v_sat"], f["gain"]
+        return f["v_sat"], f.get(gain_key, f["gain"])
     if not fits:
         raise ValueError("no large-signal fit")
     cds = sorted({k[1] for k in fits}, key=lambda x: (abs(x - cd), x))
     pts = sorted((k[0], v) for k, v in fits.items() if k[1] == cds[0])
     rds = np.array([r for r, _ in pts], float)
     inv = np.array([0.0 if math.isinf(v["v_sat"]) else 1.0 / v["v_sat"] for _, v in pts])
-    g = np.array([v["gain"] for _, v in pts])
+    g = np.array([v.get(gain_key, v["gain"]) for _, v in pts])
     iv = float(np.interp(rd, rds, inv))
     return (math.inf if iv <= 0 else 1.0 / iv), float(np.interp(rd, rds, g))
 

@@ -21,7 +21,7 @@ def training(npz_path, out_png, title=None):
 
     r = TrainResult.load(npz_path)
     t = r.times_us
-    fig, ax = plt.subplots(5, 1, figsize=(9, 11), sharex=True)
+    fig, ax = plt.subplots(5, 1, figsize=(9, 11.5), sharex=True)
     for s in range(4):
         ax[0].step(t, r.code(f"tap{s}"), where="post", label=f"slice {'abcd'[s]}")
     ax[0].set_ylabel("FIR tap code")
@@ -52,7 +52,9 @@ def training(npz_path, out_png, title=None):
             else "did not settle: " + r.settle_note)
     note += (f"; at the end cal_done_o = {r.flags['cal_done']}, fail_o = {r.flags['fail']}, "
              f"prbs_lock_o = {r.flags['prbs_lock']}")
-    fig.suptitle((title + "\n" if title else "") + note, fontsize=10)
+    import textwrap
+    fig.suptitle((title + "\n" if title else "") + "\n".join(textwrap.wrap(note, 110)),
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out_png, dpi=110)
     plt.close(fig)

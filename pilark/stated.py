@@ -19,13 +19,14 @@ The front end, pad to summer output (differential):
   from "with cd = 0 the gain is 1 dB below dc at 33 GHz" (65 GHz). This gives 7.3 dB of peaking at
   8 GHz for rd = 0, cd = 7, where the header states 6.8 dB: the stated CTLE peaks a little more.
 - H_sum: the summer, gain 1.00 and a 64.5 GHz pole (circuits/summer.sp header, tt).
-- Large-signal term (pilark.model.large_signal, a tanh at the summer output): v_sat per rd from
-  the front end's large-signal bench (pilark.frontend) at tt on the nominal channel, run of
-  2026-12-19 on the schematics as committed then: 0.289 V (rd = 0), 0.273 V (rd = 3), 0.261 V
-  (rd = 7), the same at cd = 0 and 4; 1/v_sat interpolated linearly in rd in between (VSAT_TT).
-  At the nominal channel's full-swing outer level this compresses 2.5 % (rd = 0) to 10.8 %
-  (rd = 7); the headers' clean-step figures are 3.6 % pad to summer at rd = 0 and 17 % for the
-  CTLE alone at rd = 7.
+- Large-signal term (pilark.model.large_signal, g V tanh(x / V) at the summer output): V per rd
+  and g from the front end's large-signal bench (pilark.frontend, slice a's samplers clocked) at
+  tt on the nominal channel, in the lane bench's run of 2026-12-19 on the schematics as committed
+  then: V = 0.312 V (rd = 0), 0.286 V (rd = 3), 0.272 V (rd = 7), 1/V interpolated linearly in rd
+  (VSAT_TT); g = 1.064 at the data instants and 1.041 at the edge instants (rd = 7; 1.062 to
+  1.066 over rd). At the nominal channel's full-swing outer level this compresses 2.2 % (rd = 0)
+  to 10.0 % (rd = 7); the headers' clean-step figures are 3.6 % pad to summer at rd = 0 and 17 %
+  for the CTLE alone at rd = 7.
 Sampler DACs (circuits/cml_sampler.sp header, tt): first tap 1.1 mV of input-referred weight per
 code per unit of 2L-3 (tap 4: 4.5 mV, tap 16: 17.4 mV); above code 16, where the header gives
 nothing, the lane bench's sampler_dc at tt (2026-12-19: 27.9, 34.9, 43.8, 48.7 mV at codes 24,
@@ -63,8 +64,10 @@ CTLE_F_OUT = 65e9               # output pole: 1 dB down at 33 GHz with cd = 0
 # summer (circuits/summer.sp header, tt)
 SUM_GAIN = 1.0
 SUM_F3DB = 64.5e9
-# large-signal term: v_sat per rd at tt (pilark.frontend's bench, 2026-12-19), gain 1
-VSAT_TT = {0: 0.289, 3: 0.273, 7: 0.261}
+# large-signal term at tt (pilark.frontend's bench in the lane bench, 2026-12-19)
+VSAT_TT = {0: 0.312, 3: 0.286, 7: 0.272}
+LS_GAIN = 1.064
+LS_GAIN_EDGE = 1.041
 # sampler DACs (circuits/cml_sampler.sp header, tt)
 FIR_LSB = 1.1e-3                # V per code per unit of 2L-3, to code 16
 FIR_POINTS = ((0, 0.0), (4, 4.5e-3), (16, 17.4e-3), (24, 27.9e-3), (32, 34.9e-3), (48, 43.8e-3),
@@ -189,6 +192,8 @@ def params(loss_db=channel.TARGET_LOSS_DB, ctle=(7, 4), offsets=None, seed=1, **
         offsets = random_offsets(seed)
     amp, tau = iir_tables()
     v_sat = vsat_for(rd)
+    kw.setdefault("ls_gain", LS_GAIN)
+    kw.setdefault("ls_gain_edge", LS_GAIN_EDGE)
     kw.setdefault("noise_rms", NOISE_RMS)
     kw.setdefault("jitter_rms", JITTER_RMS)
     return ModelParams.from_pulse(t, p, t_s, fir_w1=fir_table(), vth=vth_table(), iir_amp=amp,

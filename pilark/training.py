@@ -301,7 +301,8 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     try:
         r.settle_us = settle.settle_us(r.times_us, r.codes, hold_us=hold_us)
     except settle.NotSettledError as e:
-        r.settle_us, r.settle_note = float("nan"), str(e)
+        r.settle_us = float("nan")
+        r.settle_note = str(e).replace(f"code {e.code} ", f"code {e.code} ({r.names[e.code]}) ", 1)
     r.save(wd / "train_result.npz")
     return r
 

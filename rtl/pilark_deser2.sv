@@ -12,10 +12,15 @@
 // Output word: pair_o[0 +: 80] is the earlier word (its symbols become symbols 0..15 of the
 // 500 MHz word) and pair_o[80 +: 80] the later one. Each 80-bit word is {edge, err, therm}:
 // therm at [47:0], err at [63:48], edge at [79:64] (docs/logic.md).
+//
+// Resets: rst_1g_ni for the clk_1g_i flops and rst_ni for the clk_i flops, each from its own
+// clock's reset synchroniser in pilark_logic (the two release within a clk_i period of each other;
+// valid_o waits for two captures after the clk_1g_i side's release either way).
 module pilark_deser2 import pilark_pkg::*; (
   input  logic                 clk_1g_i,
   input  logic                 clk_i,
-  input  logic                 rst_ni,
+  input  logic                 rst_1g_ni, // clk_1g_i domain
+  input  logic                 rst_ni,    // clk_i domain
   input  logic [InWordW-1:0]   word_i,    // {edge_i, err_i, therm_i}, on clk_1g_i
   output logic [2*InWordW-1:0] pair_o,    // {later, earlier}, on clk_i
   output logic                 valid_o    // pair_o holds two words captured after reset
@@ -25,8 +30,8 @@ module pilark_deser2 import pilark_pkg::*; (
   logic [1:0]         fill_1g_q;   // words captured since reset (saturates at 2)
   logic               full_1g;
 
-  always_ff @(posedge clk_1g_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk_1g_i or negedge rst_1g_ni) begin
+    if (!rst_1g_ni) begin
       word0_q   <= '0;
       word1_q   <= '0;
       fill_1g_q <= 2'd0;

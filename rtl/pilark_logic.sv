@@ -6,8 +6,10 @@
 //     -> pilark_codes (overrides, threshold words, registered code outputs)
 //   pilark_regs: the register port (pilark_regmap_pkg).
 // Everything runs on clk_i (500 MHz) except the input capture in pilark_deser2 (clk_1g_i).
-// rst_ni is asynchronous, active low; its release is expected synchronous to clk_i (and so to
-// clk_1g_i, from the same source), as from a reset synchroniser outside this module.
+// rst_ni is asynchronous, active low, and may be released at any time: one pilark_rst_sync per
+// clock (asynchronous assertion, de-assertion through two flops) gives rst_sync_n (clk_i) and
+// rst_1g_n (clk_1g_i), and no other flop sees rst_ni. The logic leaves reset just after the
+// second rising edge of clk_i after rst_ni rises (a register write must come after that edge).
 module pilark_logic import pilark_pkg::*; (
   input  logic         clk_1g_i,
   input  logic         clk_i,
@@ -40,6 +42,21 @@ module pilark_logic import pilark_pkg::*; (
   output logic [15:0]  reg_rdata_o
 );
 
+  // ---- Reset synchronisers ---------------------------------------------------------------------
+  logic rst_sync_n, rst_1g_n;
+
+  pilark_rst_sync u_rst_sync (
+    .clk_i,
+    .rst_ni,
+    .rst_no (rst_sync_n)
+  );
+
+  pilark_rst_sync u_rst_sync_1g (
+    .clk_i  (clk_1g_i),
+    .rst_ni,
+    .rst_no (rst_1g_n)
+  );
+
   // ---- Data path -------------------------------------------------------------------------------
   logic [2*InWordW-1:0]     pair;
   logic                     pair_valid;
@@ -51,7 +68,8 @@ module pilark_logic import pilark_pkg::*; (
   pilark_deser2 u_deser2 (
     .clk_1g_i,
     .clk_i,
-    .rst_ni,
+    .rst_1g_ni (rst_1g_n),
+    .rst_ni    (rst_sync_n),
     .word_i  ({edge_i, err_i, therm_i}),
     .pair_o  (pair),
     .valid_o (pair_valid)
@@ -59,7 +77,7 @@ module pilark_logic import pilark_pkg::*; (
 
   pilark_decode u_decode (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .pair_i       (pair),
     .valid_i      (pair_valid),
     .bubble_clr_i (bubble_clr),
@@ -74,7 +92,7 @@ module pilark_logic import pilark_pkg::*; (
 
   pilark_prbs_chk u_prbs (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .data_i    (data_o),
     .valid_i   (data_valid_o),
     .clr_i     (prbs_clr),
@@ -88,11 +106,13 @@ module pilark_logic import pilark_pkg::*; (
   logic [NumSlices-1:0][4:0]   ther_vote, fir_vote;
   logic [6:0]                  m_vote, tau_vote;
   logic                        votes_valid;
+  logic                        edge_mode;     // CTRL.edge_mode: the tap rule
 
   pilark_votes u_votes (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .valid_i     (data_valid_o),
+    .edge_mode_i (edge_mode),
     .therm_i     (dec_therm),
     .err_i       (dec_err),
     .edge_i      (dec_edge),
@@ -120,7 +140,7 @@ module pilark_logic import pilark_pkg::*; (
 
   pilark_seq u_seq (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .restart_i    (restart || !votes_valid),
     .bg_adapt_i   (bg_adapt),
     .ovr_trim_i   (ovr_trim),
@@ -152,7 +172,7 @@ module pilark_logic import pilark_pkg::*; (
 
   pilark_codes u_codes (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .trim_i       (seq_trim),
     .ther_i       (seq_ther),
     .tap_i        (seq_tap),
@@ -186,7 +206,7 @@ module pilark_logic import pilark_pkg::*; (
   // ---- Registers -------------------------------------------------------------------------------
   pilark_regs u_regs (
     .clk_i,
-    .rst_ni,
+    .rst_ni       (rst_sync_n),
     .we_i         (reg_we_i),
     .addr_i       (reg_addr_i),
     .wdata_i      (reg_wdata_i),
@@ -196,6 +216,7 @@ module pilark_logic import pilark_pkg::*; (
     .bubble_clr_o (bubble_clr),
     .bg_adapt_o   (bg_adapt),
     .cal_val_o    (cal_val),
+    .edge_mode_o  (edge_mode),
     .ovr_trim_o   (ovr_trim),
     .ovr_th_o     (ovr_th),
     .ovr_tap_o    (ovr_tap),

@@ -58,7 +58,35 @@ package pilark_pkg;
   localparam int unsigned AvgCycles  = 32;  // 256 decisions of a sampler / symbols of a slice,
                                             // = 1024 symbols of all slices
   localparam int unsigned WinCycles  = WaitCycles + AvgCycles;
-  localparam int unsigned WinCntW    = 6;
+  // Background adaptation (after the first pass): windows of BgAvgCycles counting cycles (four
+  // times the averaging: 1024 symbols of a slice, 4096 of all four; 272 ns a window) and a dead
+  // band on every loop's window sum (pilark_ss_loop): the loop steps only when the sum exceeds
+  // the band. sigma below is the standard deviation of a long window's sum at the equilibrium
+  // (votes of +-1 on the level-3 symbols: 256 of a slice, sigma 16; 1024 of all slices, sigma
+  // 32); the slopes are the sum's change per code step on the model's nominal channel (the
+  // vote sweeps of docs/logic.md, "Tap rules"). The bands keep a loop at its equilibrium's code
+  // or its neighbour (the settling criterion of the specification's row is one LSB), not at two
+  // codes from it: with a band of 1 sigma on THER and the IIR amplitude, both drifted two codes
+  // from their final values late in a 300 us run.
+  localparam int unsigned BgAvgCycles = 4 * AvgCycles;
+  localparam int unsigned BgWinCycles = WaitCycles + BgAvgCycles;
+  localparam int unsigned WinCntW     = 8;
+  localparam int unsigned DeadBandFir  = 16;   // 1 sigma; slope about 150 a code
+  localparam int unsigned DeadBandTher = 32;   // 2 sigma; slope about 23 a code near code 58
+  localparam int unsigned DeadBandIirM = 64;   // 2 sigma; slope about 31 a code
+  // The IIR time constant: 8 sigma, a quarter of the votes. An index step (about 20 % of tau)
+  // moves the amplitude the lane needs by about 5 codes, and the equilibrium falls between two
+  // indices, so a loop that stepped on every nonzero sum would swing between them and drag the
+  // amplitude with it (model, nominal channel: index 35 <-> 36, amplitude 19 <-> 25; with a band
+  // of 96 every few us, with 192 once in 290 us, at a vote of -0.14 of the symbols at index 36).
+  // With this band the background holds the first pass's index and corrects one that is off by
+  // two steps or more (votes of +0.25 and -0.41 at indices 34 and 38 on that channel).
+  localparam int unsigned DeadBandTau  = 256;
+  // The IIR time-constant loop steps only after the amplitude loop has reversed its direction
+  // TauPaceRevs times since the time constant's last step: a step of the index moves the
+  // amplitude the lane needs by up to about 10 codes, and the time-constant votes are only
+  // meaningful with the amplitude at its equilibrium (docs/logic.md, "Tap rules").
+  localparam int unsigned TauPaceRevs = 2;
 
   // Offset trim: binary search of 6 steps (32, 16, 8, 4, 2, 1 codes) over -63..63, each decided
   // by the majority of 256 decisions, then one check window at the final code.
@@ -82,8 +110,8 @@ package pilark_pkg;
     SeqStart    = 3'd0,  // pipeline fill after reset or restart (cal_o high)
     SeqTrim     = 3'd1,  // offset trim of all 20 samplers (cal_o high, taps and IIR 0)
     SeqThCoarse = 3'd2,  // THER rises to where at most 25 % of symbols read above it
-    SeqThTrack  = 3'd3,  // sign-sign tracking of the top level on level-3 symbols
-    SeqAdapt    = 3'd4,  // edge-based FIR tap, IIR amplitude, IIR time constant
+    SeqThTrack  = 3'd3,  // sign-sign tracking of the top level; the tap loops start
+    SeqAdapt    = 3'd4,  // FIR tap, IIR amplitude, IIR time constant (CTRL.edge_mode)
     SeqDone     = 3'd5   // first pass over; adaptation goes on in the background
   } seq_state_e;
 

@@ -45,6 +45,11 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CTRL_CAL_VAL_LSB = 4;
   localparam int unsigned PILARK_CTRL_CAL_VAL_WIDTH = 1;
   localparam logic [0:0] PILARK_CTRL_CAL_VAL_RESVAL = 1'h0;
+  // edge_mode (rw): tap rules: 0 data-instant sign-sign on the error bit (the default: fixed
+  //   clock phases), 1 edge-based on symmetric transitions (for a clock a CDR positions)
+  localparam int unsigned PILARK_CTRL_EDGE_MODE_LSB = 5;
+  localparam int unsigned PILARK_CTRL_EDGE_MODE_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_EDGE_MODE_RESVAL = 1'h0;
 
   // OVR: override bit per code group
   localparam logic [7:0] PILARK_OVR_OFFSET = 8'h02;

@@ -17,6 +17,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic                              bubble_clr_o,
   output logic                              bg_adapt_o,
   output logic                              cal_val_o,
+  output logic                              edge_mode_o,
   output logic                              ovr_trim_o,
   output logic                              ovr_th_o,
   output logic                              ovr_tap_o,
@@ -80,6 +81,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       bubble_clr_o <= 1'b0;
       bg_adapt_o   <= PILARK_CTRL_BG_ADAPT_RESVAL;
       cal_val_o    <= PILARK_CTRL_CAL_VAL_RESVAL;
+      edge_mode_o  <= PILARK_CTRL_EDGE_MODE_RESVAL;
       ovr_trim_o   <= PILARK_OVR_TRIM_RESVAL;
       ovr_th_o     <= PILARK_OVR_TH_RESVAL;
       ovr_tap_o    <= PILARK_OVR_TAP_RESVAL;
@@ -100,6 +102,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       if (wr_ctrl) begin
         bg_adapt_o <= wdata_i[PILARK_CTRL_BG_ADAPT_LSB];
         cal_val_o  <= wdata_i[PILARK_CTRL_CAL_VAL_LSB];
+        edge_mode_o <= wdata_i[PILARK_CTRL_EDGE_MODE_LSB];
       end
       if (wr_ovr) begin
         ovr_trim_o   <= wdata_i[PILARK_OVR_TRIM_LSB];
@@ -143,6 +146,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       PILARK_CTRL_OFFSET: begin
         rdata_o[PILARK_CTRL_BG_ADAPT_LSB] = bg_adapt_o;
         rdata_o[PILARK_CTRL_CAL_VAL_LSB]  = cal_val_o;
+        rdata_o[PILARK_CTRL_EDGE_MODE_LSB] = edge_mode_o;
       end
       PILARK_OVR_OFFSET: begin
         rdata_o[PILARK_OVR_TRIM_LSB]   = ovr_trim_o;

@@ -1,17 +1,22 @@
-// The calibration sequencer: offset trim, threshold adaptation, edge-based tap adaptation, each
-// phase with a time-out, then background adaptation.
+// The calibration sequencer: offset trim, threshold adaptation, tap adaptation, each phase with a
+// time-out, then background adaptation.
 //
 //   SeqStart     StartCycles cycles: the loops held at their start values, cal_o high.
 //   SeqTrim      pilark_trim: 7 windows (280 cycles). Time-out TimeoutTrim.
 //   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
 //                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
 //   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
-//                Time-out TimeoutThTrack. Tracking goes on through the later states.
-//   SeqAdapt     FIR tap per slice and IIR amplitude from the start; the IIR time-constant loop
-//                starts once the amplitude loop has settled (before that its D-3 votes mostly
-//                show the missing amplitude). Until every loop has settled or saturated.
-//                Time-out TimeoutAdapt.
-//   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i.
+//                Time-out TimeoutThTrack. Tracking goes on through the later states. The tap
+//                loops start here (taps_on, below).
+//   SeqAdapt     FIR tap per slice and IIR amplitude; the IIR time-constant loop starts once
+//                the amplitude loop has settled (before that its D-3 votes mostly show the
+//                missing amplitude) and then steps only after two reversals of the amplitude
+//                loop. Until every loop has settled or saturated. Time-out TimeoutAdapt.
+//   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i,
+//                with windows four times longer and a dead band on every loop (pilark_pkg).
+// The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (the default; the
+// edge-based rules of Roshan-Zamir et al., 2019, Section IV-B, need a clock that a CDR
+// positions, and this design has none: docs/logic.md, "Tap rules") or edge-based.
 // A time-out sets its cause and moves on to the next phase; a saturation sets its cause and the
 // loop stays at its limit; the sequencer always runs to SeqDone, so that every cause is recorded.
 // fail_o is any cause; the causes are sticky until restart_i. A group under override (ovr_*_i)
@@ -62,10 +67,11 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   logic [WinCntW-1:0]   win_q;
   logic [PhaseCntW-1:0] ph_q;
   logic                 acc_en, last, step_q, timeout, moving;
+  logic                 bg;   // background adaptation: long windows, dead bands
 
   assign moving  = (state_d != state_q);
   assign acc_en  = (win_q >= WinCntW'(WaitCycles));
-  assign last    = (win_q == WinCntW'(WinCycles - 1));
+  assign last    = bg ? (win_q == WinCntW'(BgWinCycles - 1)) : (win_q == WinCntW'(WinCycles - 1));
 
   always_comb begin
     unique case (state_q)
@@ -97,10 +103,12 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   end
 
   // ---- Loops ---------------------------------------------------------------------------------
-  logic                 bg, adapting;
+  logic                 adapting, taps_on;
   logic                 trim_done;
   logic [NumSlices-1:0] coarse_done, ther_settled, fir_settled;
-  logic                 m_settled, m_sat, tau_settled, tau_sat, tau_go_q;
+  logic                 m_settled, m_sat, tau_settled, tau_sat, tau_go_q, m_rev;
+  logic [NumSlices-1:0] unused_fir_rev;
+  logic                 unused_tau_rev;
   logic                 trim_en, coarse_en, ther_track_en, fir_en, m_en, tau_en;
 
   assign clear         = (state_q == SeqStart);
@@ -111,9 +119,14 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   assign trim_en       = (state_q == SeqTrim);
   assign coarse_en     = (state_q == SeqThCoarse) && !ovr_th_i;
   assign ther_track_en = ((state_q == SeqThTrack) || adapting) && !ovr_th_i;
-  assign fir_en        = adapting && !ovr_tap_i;
-  assign m_en          = adapting && !ovr_iir_m_i;
-  assign tau_en        = adapting && !ovr_iir_rc_i && tau_go_q;
+  // The tap loops start with the threshold tracking, right after the coarse phase (taps_on):
+  // with taps 0 the eye may be closed, and THER tracked alone on level-3 decisions climbs with
+  // the top data threshold (2/3 THER) that picks those decisions, to the DAC's top (the model's
+  // nominal channel did so in 6 us); the taps opening the eye keep THER on the outer level.
+  assign taps_on       = (state_q == SeqThTrack) || adapting;
+  assign fir_en        = taps_on && !ovr_tap_i;
+  assign m_en          = taps_on && !ovr_iir_m_i;
+  assign tau_en        = taps_on && !ovr_iir_rc_i && tau_go_q;
 
   pilark_trim u_trim (
     .clk_i,
@@ -137,6 +150,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       .track_en_i    (ther_track_en),
       .acc_en_i      (acc_en),
       .step_i        (step_q),
+      .db_en_i       (bg),
       .err_ones_i    (err_ones_i[s]),
       .vote_i        (ther_vote_i[s]),
       .ther_o        (ther_o[s]),
@@ -146,9 +160,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     );
 
     pilark_ss_loop #(
-      .VoteW (5),
-      .AccW  (10),
-      .Start (TapStart)
+      .VoteW    (5),
+      .AccW     (12),
+      .Start    (TapStart),
+      .DeadBand (DeadBandFir)
     ) u_fir (
       .clk_i,
       .rst_ni,
@@ -156,19 +171,22 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       .en_i       (fir_en),
       .acc_en_i   (acc_en),
       .step_i     (step_q),
+      .db_en_i    (bg),
       .vote_i     (fir_vote_i[s]),
       .load_i     (1'b0),
       .load_val_i ('0),
       .code_o     (tap_o[s]),
       .settled_o  (fir_settled[s]),
-      .sat_o      (sat_tap_o[s])
+      .sat_o      (sat_tap_o[s]),
+      .rev_o      (unused_fir_rev[s])
     );
   end
 
   pilark_ss_loop #(
-    .VoteW (7),
-    .AccW  (12),
-    .Start (IirMStart)
+    .VoteW    (7),
+    .AccW     (14),
+    .Start    (IirMStart),
+    .DeadBand (DeadBandIirM)
   ) u_iir_m (
     .clk_i,
     .rst_ni,
@@ -176,40 +194,63 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .en_i       (m_en),
     .acc_en_i   (acc_en),
     .step_i     (step_q),
+    .db_en_i    (bg),
     .vote_i     (m_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),
     .code_o     (iir_m_o),
     .settled_o  (m_settled),
-    .sat_o      (m_sat)
+    .sat_o      (m_sat),
+    .rev_o      (m_rev)
   );
 
+  // The time-constant loop steps at a window's end only once the amplitude loop has reversed
+  // TauPaceRevs times since the time constant's last decision (or the amplitude is forced or
+  // saturated): the two loops would otherwise chase each other (a longer tau needs more
+  // amplitude; with the amplitude lagging, the residual looks like too short a tau).
+  logic [1:0] m_revs_q;
+  logic       tau_step, m_paced;
+  assign m_paced  = (m_revs_q >= 2'(TauPaceRevs)) || m_sat || ovr_iir_m_i;
+  assign tau_step = step_q && m_paced;
+
   pilark_ss_loop #(
-    .VoteW (7),
-    .AccW  (12),
-    .Start (IirRcStart)
+    .VoteW    (7),
+    .AccW     (14),
+    .Start    (IirRcStart),
+    .DeadBand (DeadBandTau)
   ) u_iir_rc (
     .clk_i,
     .rst_ni,
     .clear_i    (clear),
     .en_i       (tau_en),
     .acc_en_i   (acc_en),
-    .step_i     (step_q),
+    .step_i     (tau_step),
+    .db_en_i    (bg),
     .vote_i     (tau_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),
     .code_o     (iir_rc_o),
     .settled_o  (tau_settled),
-    .sat_o      (tau_sat)
+    .sat_o      (tau_sat),
+    .rev_o      (unused_tau_rev)
   );
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       tau_go_q <= 1'b0;
+      m_revs_q <= '0;
     end else if (clear) begin
       tau_go_q <= 1'b0;
-    end else if (m_settled || m_sat || ovr_iir_m_i) begin
-      tau_go_q <= 1'b1;
+      m_revs_q <= '0;
+    end else begin
+      if (m_settled || m_sat || ovr_iir_m_i) begin
+        tau_go_q <= 1'b1;
+      end
+      if (tau_en && tau_step) begin
+        m_revs_q <= '0;
+      end else if (m_rev && (m_revs_q != 2'd3)) begin
+        m_revs_q <= m_revs_q + 2'd1;
+      end
     end
   end
 

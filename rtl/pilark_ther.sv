@@ -17,6 +17,7 @@ module pilark_ther import pilark_pkg::*; (
   input  logic             track_en_i,
   input  logic             acc_en_i,
   input  logic             step_i,
+  input  logic             db_en_i,      // background: the tracking loop's dead band
   input  logic [3:0]       err_ones_i,
   input  logic [4:0]       vote_i,
   output logic [CodeW-1:0] ther_o,
@@ -60,10 +61,13 @@ module pilark_ther import pilark_pkg::*; (
     end
   end
 
+  logic unused_rev;
+
   pilark_ss_loop #(
-    .VoteW (5),
-    .AccW  (10),
-    .Start (TherStart)
+    .VoteW    (5),
+    .AccW     (12),
+    .Start    (TherStart),
+    .DeadBand (DeadBandTher)
   ) u_loop (
     .clk_i,
     .rst_ni,
@@ -71,12 +75,14 @@ module pilark_ther import pilark_pkg::*; (
     .en_i       (track_en_i),
     .acc_en_i,
     .step_i,
+    .db_en_i,
     .vote_i,
     .load_i     (load),
     .load_val_i (ther_o + 1'b1),
     .code_o     (ther_o),
     .settled_o,
-    .sat_o
+    .sat_o,
+    .rev_o      (unused_rev)
   );
 
 endmodule

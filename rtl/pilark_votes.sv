@@ -8,17 +8,39 @@
 //   ther_vote[s]  threshold tracking (Roshan-Zamir et al., 2019, Section IV-A, simplified): over
 //                 slice s's symbols decided as level 3 (u3 = 1, not a bubble), +1 when the error
 //                 bit is 1 (the level is above THER: raise it), -1 when it is 0;
-//   fir_vote[s], m_vote, tau_vote: edge-based sign-sign votes (Section IV-B) over symmetric
-//                 transitions (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)} (levels as decided; the
-//                 sum of the two levels is 3 and neither is a bubble). E is the edge bit of the
-//                 present symbol (1: above 0). A vote is +1 when E agrees with the polarity of
-//                 D-1 (FIR, per slice of D0), of D-2 (IIR amplitude, all slices) or of D-3 (IIR
-//                 time constant, all slices), and -1 otherwise; polarity + is a level >= 2, the
-//                 bit u2. A positive vote means too little tap.
+//   fir_vote[s], m_vote, tau_vote: sign-sign tap votes, one of two rules (edge_mode_i):
+//     data-instant (edge_mode_i = 0, the reset default): over the symbols D0 decided as level 3
+//                 (u3 = 1, not a bubble), whose error bit e says whether the sample at the data
+//                 instant is above THER (tracked to the median of the level-3 samples). A vote is
+//                 (2e - 1) * sgn(D-k): +1 when e agrees with the polarity of D-1 (FIR, per slice of
+//                 D0), of D-2 (IIR amplitude, all slices) or of D-3 (IIR time constant, all
+//                 slices), -1 otherwise. e agreeing with D-k means a positive residual k-th
+//                 post-cursor at the data instant: too little tap. With THER at the median, e is
+//                 1 on half of the level-3 symbols whatever D-k is when the residual is zero, so
+//                 the votes carry no bias from the threshold loop that shares the error bits.
+//     edge-based (edge_mode_i = 1; Section IV-B): over symmetric transitions (D-1, D0) in
+//                 {(3,0), (0,3), (2,1), (1,2)} (levels as decided; the sum of the two levels is 3
+//                 and neither is a bubble), with the edge bit E of the present symbol (1: above 0)
+//                 in place of e. This rule needs a clock that a CDR positions: at fixed phases it
+//                 drives the FIR tap to where the pulse is equal half a UI either side of the
+//                 sampling instant, not to the first post-cursor (docs/logic.md, "Tap rules").
+//                 Why the data-instant rule is the reset default: on the model's nominal
+//                 10.2 dB channel (pilark.stated, CTLE rd 7, cd 4; build/runs/logicbench/
+//                 votes2.py, 2026-12-19) the pulse at the edge instants either side of the
+//                 main cursor is 69.5 and 69.1 mV against a 34.4 mV first post-cursor at the
+//                 data instant (FIR vote -0.75 at tap 13, driving the tap to 0), and the IIR,
+//                 whose mux passes D-2 only from t_s - UI, has risen to 8.3 mV at D0's edge
+//                 instant at full amplitude against a 20.1 mV second post-cursor there (vote
+//                 +0.07 at m 63: the amplitude saturates). The closed loop on the model with
+//                 the edge rules (pilark.logic_bench, nominal, 2026-12-19) ended with FAIL =
+//                 sat_ther, sat_tap, sat_iir_m; with the data-instant rule it trained (taps 8, 9,
+//                 IIR 25 at index 36, no PRBS7 error after settling).
+//     Polarity + is a level >= 2, the bit u2. A positive vote means too little tap in both rules.
 module pilark_votes import pilark_pkg::*; (
   input  logic                         clk_i,
   input  logic                         rst_ni,
   input  logic                         valid_i,
+  input  logic                         edge_mode_i,  // 1: edge-based tap votes
   input  logic [3*SymPerCycle-1:0]     therm_i,   // [3m +: 3] = {u3, u2, u1}
   input  logic [SymPerCycle-1:0]       err_i,
   input  logic [SymPerCycle-1:0]       edge_i,
@@ -46,12 +68,19 @@ module pilark_votes import pilark_pkg::*; (
   logic [SymPerCycle+H-1:0]     pol_x;     // u2
   logic [SymPerCycle+H-1:0][1:0] lvl_x;    // u1 + u2 + u3 (meaningful when not a bubble)
   logic [SymPerCycle-1:0]       sym;       // symbol m ends a symmetric transition
-  logic [SymPerCycle-1:0]       agree1, agree2, agree3;
+  logic [SymPerCycle-1:0]       top;       // symbol m decided as level 3 (u3, not a bubble)
+  logic [SymPerCycle-1:0]       agree1, agree2, agree3;   // of the selected rule
+  logic [SymPerCycle-1:0]       ref_bit;   // edge bit (edge-based) or error bit (data-instant)
+  logic [SymPerCycle-1:0]       use_sym;   // symbols that vote under the selected rule
+
+  assign ref_bit = edge_mode_i ? edge_i : err_i;
+  assign use_sym = edge_mode_i ? sym : top;
 
   always_comb begin
     pol_x  = '0;
     lvl_x  = '0;
     sym    = '0;
+    top    = '0;
     agree1 = '0;
     agree2 = '0;
     agree3 = '0;
@@ -62,15 +91,16 @@ module pilark_votes import pilark_pkg::*; (
     for (int m = 0; m < SymPerCycle; m++) begin
       sym[m] = !bub_x[m+H] && !bub_x[m+H-1] &&
                ({1'b0, lvl_x[m+H]} + {1'b0, lvl_x[m+H-1]} == 3'd3);
-      agree1[m] = (edge_i[m] == pol_x[m+H-1]);
-      agree2[m] = (edge_i[m] == pol_x[m+H-2]);
-      agree3[m] = (edge_i[m] == pol_x[m+H-3]);
+      top[m] = th_x[3*(m+H)+2] && !bub_x[m+H];
+      agree1[m] = (ref_bit[m] == pol_x[m+H-1]);
+      agree2[m] = (ref_bit[m] == pol_x[m+H-2]);
+      agree3[m] = (ref_bit[m] == pol_x[m+H-3]);
     end
   end
 
   // Stage 1 registers the transition flags; the edge votes are counted from them in stage 2
   // (the path from the thermometer bits through a 32-symbol count is split in two).
-  logic [SymPerCycle-1:0] sym_q, agree1_q, agree2_q, agree3_q;
+  logic [SymPerCycle-1:0] sym_q, agree1_q, agree2_q, agree3_q;   // sym_q: the voting symbols
   logic                   valid_q;
 
   // ---- Counts ----------------------------------------------------------------------------------
@@ -125,7 +155,7 @@ module pilark_votes import pilark_pkg::*; (
       if (valid_i) begin
         hist_th_q  <= therm_i[3*SymPerCycle-1 -: 3*H];
         hist_bub_q <= bubble_i[SymPerCycle-1 -: H];
-        sym_q       <= sym;
+        sym_q       <= use_sym;
         agree1_q    <= agree1;
         agree2_q    <= agree2;
         agree3_q    <= agree3;

@@ -243,3 +243,24 @@ def test_integrated_noise_of_a_flat_density():
         frontend.integrated_noise(f[::-1], np.full(101, 1e-9))
     with pytest.raises(ValueError):
         frontend.integrated_noise(f, np.full(100, 1e-9))
+
+
+def test_fit_large_signal_at_slice_a_instants_gives_the_edge_gain():
+    f = grid()
+    h = 0.8 / (1 + 1j * f / 10e9) * np.exp(-2j * np.pi * f * 0.8e-9)
+    t, p1 = model.pulse_from_ac(f, h, 0.6)
+    p = model.with_pre_tap(t, p1, -0.05)
+    tt = np.arange(0, 8e-9, 0.5e-12)
+    x = frontend.linear_prediction(tt, t, p)
+    t_s = float(t[np.argmax(p)])
+    # a summer output whose gain is 1.06 at the data instants of slice a and 1.02 half a UI
+    # earlier: a waveform built by blending two gains by phase within the 4-UI period
+    ph = ((tt - t_s) / UI) % 4
+    near0 = np.minimum(ph, 4 - ph) < 0.2
+    gain = np.where(near0, 1.06, np.where(np.abs(ph - 3.5) < 0.2, 1.02, 1.0))
+    y = gain * model.large_signal(x, 0.3, 1.0)
+    fit = frontend.fit_large_signal(tt, y, t, p1, pre_tap=-0.05, t_s=t_s)
+    assert fit["v_sat"] == pytest.approx(0.3, rel=0.03)
+    assert fit["gain"] == pytest.approx(1.06, rel=0.003)
+    assert fit["gain_edge"] == pytest.approx(1.02, rel=0.003)
+    assert frontend.interpolate({(7, 4): fit}, 7, 4, "gain_edge")[1] == pytest.approx(1.02, rel=0.003)

@@ -1,9 +1,10 @@
 """pilark_logic's sequencer in Icarus around a small behavioural lane (rtl/tb/tb_seq.sv).
 
 Not the model bench: the lane of tb_seq.sv is a few lines of integer arithmetic in threshold-code
-units, whose right codes are known: trims at the samplers' offsets, THER at 3 A, taps at H1, the
-IIR amplitude at H2 and its index at 64 H3 / H2. Each case runs a few thousand clk_i cycles
-(about 15 s in Icarus).
+units, whose right codes are known: trims at the samplers' offsets, THER at 3 A, and the
+zero-forcing codes of its pulse, taps at H1, the IIR amplitude at H2 and its index at 64 H3 / H2,
+under both tap rules (the data-instant default and CTRL.edge_mode). Each case runs a few
+thousand clk_i cycles (about 10 to 20 s in Icarus).
 """
 import pytest
 
@@ -29,17 +30,21 @@ def run_seq(tmp_path, **plus):
             r["m"], r["index"] = int(f[1]), int(f[2])
         elif f and f[0] == "done":
             r["done"] = int(f[1])
+        elif f and f[0] == "mode":
+            r["mode"] = int(f[1])
         elif f and f[0] == "result":
             kv = dict(zip(f[1::2], f[2::2]))
             r["cal_done"], r["fail"] = kv["cal_done"] == "1", kv["fail"] == "1"
             r["cause"], r["state"] = int(kv["cause"]), int(kv["state"])
-    assert len(r["trim"]) == 20 and len(r["tap"]) == 4 and "cause" in r
+    assert len(r["trim"]) == 20 and len(r["tap"]) == 4 and "cause" in r and "mode" in r
+    assert r["mode"] == int(plus.get("edge_mode", 0)), "CTRL.edge_mode not as written"
     return r
 
 
-@pytest.mark.parametrize("a,h1,h2,h3", [(15, 10, 6, 3), (12, 20, 8, 2)])
-def test_every_loop_reaches_its_known_answer(tmp_path, a, h1, h2, h3):
-    r = run_seq(tmp_path, a=a, h1=h1, h2=h2, h3=h3, max=20000)
+@pytest.mark.parametrize("a,h1,h2,h3,mode", [(15, 10, 6, 3, 0), (12, 20, 8, 2, 0),
+                                             (15, 10, 6, 3, 1)])
+def test_every_loop_reaches_its_known_answer(tmp_path, a, h1, h2, h3, mode):
+    r = run_seq(tmp_path, a=a, h1=h1, h2=h2, h3=h3, edge_mode=mode, max=20000)
     assert r["cal_done"] and not r["fail"] and r["cause"] == 0 and r["state"] == 5
     assert r["done"] < CYCLES_250US
     for q, (trim, off) in r["trim"].items():
@@ -52,10 +57,29 @@ def test_every_loop_reaches_its_known_answer(tmp_path, a, h1, h2, h3):
 
 
 def test_lossy_channel_saturates_the_taps(tmp_path):
-    r = run_seq(tmp_path, h1=90, max=20000)
+    # a first post-cursor that needs a tap of 4 x 20 = 80 codes (the same lane trains with a
+    # tap weight of one code, above): the taps end at 63 and flag
+    r = run_seq(tmp_path, a=12, h1=20, h2=8, h3=2, tapdiv=4, max=20000)
     assert r["fail"] and not r["cal_done"]
     assert r["cause"] >> FAIL["sat_tap"] & 1
     assert all(r["tap"][s] == 63 for s in range(4))
+
+
+def test_lossy_channel_flags_in_edge_mode(tmp_path):
+    # the same lane under the edge-based rule: it ends flagged with saturation causes (its taps
+    # end at 0 there, not at 63: its eye is closed at the start, and the edge rule's votes on
+    # wrongly decided transitions push the other way)
+    r = run_seq(tmp_path, a=12, h1=20, h2=8, h3=2, tapdiv=4, edge_mode=1, max=20000)
+    assert r["fail"] and not r["cal_done"]
+    assert r["cause"] >> FAIL["sat_tap"] & 1
+
+
+def test_closed_eye_flags(tmp_path):
+    # ISI of 3 x 90 codes against levels 30 apart: no decision to adapt on; THER cannot find
+    # the outer level (the coarse phase times out) and the run ends flagged
+    r = run_seq(tmp_path, h1=90, max=20000)
+    assert r["fail"] and not r["cal_done"]
+    assert r["cause"] >> FAIL["to_th_coarse"] & 1
 
 
 @pytest.mark.parametrize("stuck", [0, 1])

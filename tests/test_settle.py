@@ -3,7 +3,7 @@ a run that never settles, and garbled input."""
 import numpy as np
 import pytest
 
-from pilark.settle import NotSettledError, settle_times_us, settle_us
+from pilark.settle import NotSettledError, final_values, settle_times_us, settle_us
 
 T = np.arange(0.0, 100.0, 1.0)          # 100 samples, 1 us apart
 
@@ -76,3 +76,24 @@ def test_bad_hold_raises():
         settle_us(T, step(10.0, 0, 10), hold_us=200.0)
     with pytest.raises(ValueError):
         settle_us(T, step(10.0, 0, 10), hold_us=float("nan"))
+
+
+def test_dither_either_side_of_the_final_value_gives_one_figure_whichever_side_it_ends():
+    # after 25 us the code sits at 17 and visits 16 and 18 for one sample in four
+    base = step(25.0, 0, 17)
+    pat = np.array([0, 1, 0, -1])
+    d = np.where(T >= 25.0, pat[T.astype(int) % 4], 0)
+    ends_high = base + d                           # the last sample (T = 99) is 17 - 1 = 16
+    ends_low = base + np.roll(d, 2)                # the same dither, ending on 18 instead
+    assert ends_high[-1] == 16 and ends_low[-1] == 18
+    assert list(final_values(T, ends_high)) == [17.0] == list(final_values(T, ends_low))
+    assert settle_us(T, ends_high) == settle_us(T, ends_low) == 25.0
+
+
+def test_final_value_is_the_value_held_longest_tie_to_the_last():
+    c = np.where(T < 95, 3, 5)                     # window 90..99: 3 for 5 us, 5 for 5 us
+    assert final_values(T, c)[0] == 5.0
+    c = np.where(T < 97, 3, 5)                     # 3 held longer in the window
+    assert final_values(T, c)[0] == 3.0
+    with pytest.raises(NotSettledError):           # 5 is two LSB from 3 and came last
+        settle_us(T, c)

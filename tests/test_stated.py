@@ -35,12 +35,14 @@ def test_ctle_dc_gains_and_peaking_are_the_stated_figures():
 
 
 def test_large_signal_term_is_the_stated_fit():
-    assert stated.params(10.2, (7, 4)).ls_vsat == pytest.approx(0.261)
-    assert stated.params(10.2, (0, 0)).ls_vsat == pytest.approx(0.289)
+    p = stated.params(10.2, (7, 4))
+    assert p.ls_vsat == pytest.approx(0.272)
+    assert (p.ls_gain, p.ls_gain_edge) == (1.064, 1.041)
+    assert stated.params(10.2, (0, 0)).ls_vsat == pytest.approx(0.312)
     v5 = stated.vsat_for(5)
-    assert 1 / v5 == pytest.approx(1 / 0.273 + (1 / 0.261 - 1 / 0.273) * 2 / 4)
-    # the nominal channel's outer level at rd = 7 (about 171 mV) compresses about 11 %
-    assert model.compression_pct(stated.vsat_for(7), 0.171) == pytest.approx(10.8, abs=0.2)
+    assert 1 / v5 == pytest.approx(1 / 0.286 + (1 / 0.272 - 1 / 0.286) * 2 / 4)
+    # the nominal channel's outer level at rd = 7 (about 171 mV) compresses about 10 %
+    assert model.compression_pct(stated.vsat_for(7), 0.171) == pytest.approx(10.0, abs=0.2)
     with pytest.raises(ValueError):
         stated.vsat_for(8)
 

@@ -3,13 +3,18 @@
 // code units, enough to give every loop of the sequencer a known answer.
 //
 // Symbols: Gray PAM4 of PRBS7 (x^7 + x^6 + 1, seed all ones, MSB first), a = -3, -1, 1, 3.
-// Data and error samplers see x = A a (cal_o high: x = 0); the edge sampler of a symbol sees the
-// residual of a symmetric transition's crossing, (H1 - tap) a[-1] + (H2 - m) a[-2] +
-// (H3 - m index / 64) a[-3]. Each sampler q adds its offset OFF[q] and a noise of -3..+4 codes
-// (a 16-bit LFSR) and decides 1 when that is above its threshold word. So the trims must end at
-// OFF[q] (within a code or two; the noise's mean is +0.5), THER at 3 A, the taps at H1, the IIR
-// amplitude at H2 and the index at 64 H3 / H2. Plusargs: +a=A +h1= +h2= +h3= +stuck=0|1 (error
-// samplers stuck) +max=N.
+// The residual inter-symbol interference after the taps is
+//   R = (H1 - tap) a[-1] + (H2 - m) a[-2] + (H3 - m index / 64) a[-3]
+// (the sent symbols stand for the decided ones: an ideal feedback path). Data and error samplers
+// see x = A a + R at the data instant (cal_o high: x = 0), the edge sampler of a symbol sees R
+// alone (the residual at a symmetric transition's crossing). Each sampler q adds its offset OFF[q]
+// and a noise of -3..+4 codes (a 16-bit LFSR) and decides 1 when that is above its threshold
+// word. Both tap rules (CTRL.edge_mode) then have the same answers: the trims at OFF[q] (within a
+// code or two; the noise's mean is +0.5), THER at 3 A, the taps at H1, the IIR amplitude at H2
+// and the index at 64 H3 / H2: the zero-forcing codes of this pulse. Plusargs: +a=A +h1= +h2=
+// +h3= +stuck=0|1 (error samplers stuck) +edge_mode=1 (CTRL written after reset) +max=N
+// +tapdiv=D (the FIR tap's weight is 1/D of a threshold code: the taps' answer is D H1).
+// (The FIR term above is ((D H1 - tap) a[-1]) / D.)
 // Runs until 200 cycles after the sequencer's first pass ends (or +max cycles) and prints:
 //   done CYCLE | trim Q VALUE OFFSET | tap S VALUE | ther S VALUE | iir M INDEX | result ...
 `timescale 1ps/1ps
@@ -39,7 +44,7 @@ module tb_seq;
     forever #1000 clk_i = ~clk_i;
   end
 
-  int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000;
+  int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000, edge_mode = 0, tapdiv = 1;
   int off [20];
   logic [6:0]  st = 7'h7f;
   logic [15:0] nz = 16'hace1;
@@ -70,9 +75,10 @@ module tb_seq;
         b1 = prbs_bit();
         lv = (b0 == 0) ? ((b1 == 0) ? 0 : 1) : ((b1 == 1) ? 2 : 3);
         a  = 2 * lv - 3;
-        x  = cal_o ? 0 : A * a;
-        e  = cal_o ? 0 : ((H1 - int'(tap_o[6*s +: 6])) * a1 + (H2 - int'(iir_m_o)) * a2 +
+        e  = cal_o ? 0 : (((tapdiv * H1 - int'(tap_o[6*s +: 6])) * a1) / tapdiv +
+                          (H2 - int'(iir_m_o)) * a2 +
                           ((64 * H3 - int'(iir_m_o) * int'({iir_r_o, iir_c_o})) * a3) / 64);
+        x  = cal_o ? 0 : A * a + e;
         therm_i[3*i]   <= (x + off[5*s]   + noise() > th(5*s));
         therm_i[3*i+1] <= (x + off[5*s+1] + noise() > th(5*s+1));
         therm_i[3*i+2] <= (x + off[5*s+2] + noise() > th(5*s+2));
@@ -93,8 +99,20 @@ module tb_seq;
     void'($value$plusargs("h3=%d", H3));
     void'($value$plusargs("stuck=%d", stuck));
     void'($value$plusargs("max=%d", max_cyc));
+    void'($value$plusargs("edge_mode=%d", edge_mode));
+    void'($value$plusargs("tapdiv=%d", tapdiv));
     for (int q = 0; q < 20; q++) off[q] = ((q * 37) % 41) - 20;
     #3700 rst_ni = 1'b1;
+    // CTRL: bg_adapt (its reset value) and edge_mode, written after the reset synchronisers
+    // have released the logic; then the address goes back to FAIL for the final read.
+    repeat (4) @(posedge clk_i);
+    @(negedge clk_i);
+    reg_addr_i  = 8'h01;
+    reg_wdata_i = 16'h0008 | (16'(edge_mode & 1) << 5);
+    reg_we_i    = 1'b1;
+    @(negedge clk_i);
+    reg_we_i    = 1'b0;
+    reg_addr_i  = 8'h05;
     done_at = -1;
     for (k = 0; k < max_cyc; k++) begin
       @(posedge clk_i);
@@ -112,6 +130,7 @@ module tb_seq;
       $display("ther %0d %0d", s, dut.seq_ther[s]);
     end
     $display("iir %0d %0d", iir_m_o, {iir_r_o, iir_c_o});
+    $display("mode %0d", dut.edge_mode);
     $display("result cycles %0d cal_done %b fail %b cause %0d state %0d lock %b",
              k, cal_done_o, fail_o, reg_rdata_o, dut.u_seq.state_q, prbs_lock_o);
     $display("end");

@@ -73,3 +73,52 @@ pair was still switching while b tracked; and the next symbol (level 3) rose by 
 is that rise fed through the 24-fin track pair (the run does not separate it from the others). Cause: too little track gain and slow regeneration of
 the first-cut sampler at ss (0.665 V, 85 C). Fix: open; the sampler's tail current, load and pair
 sizes are to be reworked at ss (signoff/pending, row prbs).
+Outcome (2026-12-19): `cml_sampler` reworked into a continuous summing stage and a
+track-and-latch (the three entries below); the ss lane then made 0 symbol errors of 130 (lane
+bench at ss, schematic, eye 61.8 mV, 0.567 UI).
+
+## Sampler: the latch decided on another threshold than the DC one (DAC tails switched by the clock)
+`sampler_tran` at ss on the first-cut `cml_sampler` (schematic, 2026-12-19, codes tap 10 and
+thresholds -27/0/+27, one 10 mV run and one bisection step): an input 10 mV past its DC threshold, after an opposite
+full-scale decision, was decided low by the bottom data sampler and -10 mV was decided high by the
+middle and top ones. The FIR and threshold pairs summed on the latch's outputs and their tails
+were switched off by clkn at the latch edge; the tails and the track pair's source node do not
+turn off at the same rate, so at the edge the threshold current went away before (or after) the
+input's, by more than 10 mV input-referred at the lane's codes. Fix: a continuous summing stage
+(input pair, FIR pairs and threshold pair into R1, nothing clocked) ahead of the track-and-latch;
+the same tests then passed at 10 mV at ss, tt and ff (`sampler_tran` on that cut, 2026-12-19).
+
+## Sampler: three FIR pairs on one tail wait for the previous decision's full swing
+Same run: the next slice's FIR pair reached 90 % of its step only at 300 mV of differential
+input (the reference copy in `sampler_tran`), and the FIR loop margin at ss was -7.5 ps. Three
+pairs on one tail form a maximum circuit: a pair takes its share only when its high gate is
+within a few mV of the others' high gates, which sit at vdd, so the step waits until the
+previous sampler has fully regenerated. Fix: one tail per FIR pair (three copies of the tap DAC
+sharing the bit switches); with 4-fin pairs 90 % of the step is reached at 180 mV at ss, and the
+loop margin at ss was 33.6 ps (`sampler_tran` at ss, lane codes, one 10 mV run, 2026-12-19).
+
+## Sampler: DAC ranges that the lane's DC measurement cannot measure
+The lane bench measures every sampler's threshold and tap weight by DC sweeps of +-0.2 V at codes
+up to 63 (`pilark/blocks.py`, sampler_dc), and every sweep must cross zero. First two-stage cuts
+(DC replica of that measurement, schematic, 2026-12-19): single-fin threshold sources gave
+4.3 mV per code and no crossing at code 63 at tt; the FIR with single-fin (then stacked) sources
+and half of each pair's current sent to vdd had no crossing at tap 48 and 63 (then 63) at ff,
+because the three pairs' current exceeded what the stage-1 input pair can balance; and with a
+24-fin stage-1 tail the threshold at code 63 sat at 196 mV at ff (input common mode 0.54 V),
+4 mV from no crossing. A limiter in the threshold tail (20 or 48 fins) compressed the threshold
+range to 74 or 111 mV at tt. Fix: stacked DAC sources (two devices at vbn in series, about
+0.6 times the current per code), a 6-fin limiter at vbn in each FIR tail, and a 28-fin stage-1
+tail: every code crosses at tt, ss and ff (threshold at code 63: 139 mV at tt, 146 mV at ff),
+and the lane's own measurement passed at ss, tt and ff (lane runs of 2026-12-19).
+
+## Sampler: the bottom data sampler's latch-edge threshold moves at a large threshold code (open)
+`sampler_tran` at ss on the reworked `cml_sampler` (schematic, 2026-12-19; tap 6, thresholds
+-33/0/+33, DC thresholds -117.5/-13.8/+76.0 mV): the bottom sampler needed 10.9 mV past its
+threshold to decide high after a low decision and 0.3 mV to decide low after a high one (tt:
+3.75 and 0.31 mV); the top sampler 2.8 / 0.3 mV, the middle one 1.6 mV at most. Likely cause, not
+shown: at -117 mV the stage-1 input pair is nearly fully switched (its tail is 248 uA at ss), so
+stage 1's gain at the threshold is small and the disturbances at the latch edge (the cml2cmos
+kickback, which depends on the previous decision) weigh more. Tried: 4-fin sign-bit inverters, one
+for each side of the threshold pair: the bottom sampler still decided +10 mV low (same bench at
+ss). The ss lane picked -27 (-78 mV) and made no error. Fix: open; next to try a wider stage-1
+linear range (fewer input fins at the same tail, or more tail current).
