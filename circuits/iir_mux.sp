@@ -144,16 +144,16 @@ NPD3N outp d3n sd vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 pse
 * ---- window switches: a two-level tree, two switches in series on every slice's path ----------
 * second level (slice node to kb / kd): gate cka (slices a, d) or ckc (slices b, c), each carried
 * on its own clock pin
-NWA sa ckap kb vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NWB sb ckcp kb vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NWC sc ckan kd vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NWD sd ckcn kd vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NWA sa ckap kb vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
+NWB sb ckcp kb vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
+NWC sc ckan kd vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
+NWD sd ckcn kd vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 * first level (kb / kd to the tail): ckb for slices a and b, ckd for slices c and d, each as two
 * 24-fin halves driven by the two clock lines that carry the same phase
-NKBP kb ckbp tail vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NKBN kb ckdn tail vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NKDP kd ckdp tail vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NKDN kd ckbn tail vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NKBP kb ckbp tail vss nmos_lvt nfin=36 l=21n asej=33.048e-15 adej=33.048e-15 psej=1.04e-6 pdej=1.04e-6
+NKBN kb ckdn tail vss nmos_lvt nfin=36 l=21n asej=33.048e-15 adej=33.048e-15 psej=1.04e-6 pdej=1.04e-6
+NKDP kd ckdp tail vss nmos_lvt nfin=36 l=21n asej=33.048e-15 adej=33.048e-15 psej=1.04e-6 pdej=1.04e-6
+NKDN kd ckbn tail vss nmos_lvt nfin=36 l=21n asej=33.048e-15 adej=33.048e-15 psej=1.04e-6 pdej=1.04e-6
 
 * ---- tail current DAC: 2^k fins at vbn over a switch of the same fin count (gate = bit) -------
 NM0 tail vbn xm0 vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
@@ -171,37 +171,37 @@ NMS5 xm5 m5 vss vss nmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=
 
 * ---- R DAC, each side: a fixed 1150 ohm and three branches switched in by pmos_lvt -----------
 * (bit low: pmos on, branch in, R lower; the branches weigh 1 : 2 : 4 in conductance)
-RL0P vdd outp {1150*rscale}
-NR0P rb0p r0 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-RL1P rb0p outp {4700*rscale}
-NR1P rb1p r1 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
-RL2P rb1p outp {2350*rscale}
-NR2P rb2p r2 vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
-RL3P rb2p outp {1175*rscale}
-RL0N vdd outn {1150*rscale}
-NR0N rb0n r0 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-RL1N rb0n outn {4700*rscale}
-NR1N rb1n r1 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
-RL2N rb1n outn {2350*rscale}
-NR2N rb2n r2 vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
-RL3N rb2n outn {1175*rscale}
+RL0P vdd outp {575*rscale}
+NR0P rb0p r0 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+RL1P rb0p outp {2350*rscale}
+NR1P rb1p r1 vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+RL2P rb1p outp {1175*rscale}
+NR2P rb2p r2 vdd vdd pmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+RL3P rb2p outp {587.5*rscale}
+RL0N vdd outn {575*rscale}
+NR0N rb0n r0 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+RL1N rb0n outn {2350*rscale}
+NR1N rb1n r1 vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+RL2N rb1n outn {1175*rscale}
+NR2N rb2n r2 vdd vdd pmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+RL3N rb2n outn {587.5*rscale}
 
 * ---- C DAC, each side: a fixed 29 fF and 28 / 56 / 112 fF switched to vss by nmos_lvt --------
 * (bit high: switch on, capacitor in)
-CL0P outp vss {29e-15*cscale}
-CL1P outp cb0p {28e-15*cscale}
-NC0P cb0p c0 vss vss nmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
-CL2P outp cb1p {56e-15*cscale}
-NC1P cb1p c1 vss vss nmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
-CL3P outp cb2p {112e-15*cscale}
-NC2P cb2p c2 vss vss nmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
-CL0N outn vss {29e-15*cscale}
-CL1N outn cb0n {28e-15*cscale}
-NC0N cb0n c0 vss vss nmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
-CL2N outn cb1n {56e-15*cscale}
-NC1N cb1n c1 vss vss nmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
-CL3N outn cb2n {112e-15*cscale}
-NC2N cb2n c2 vss vss nmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+CL0P outp vss {63e-15*cscale}
+CL1P outp cb0p {56e-15*cscale}
+NC0P cb0p c0 vss vss nmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+CL2P outp cb1p {112e-15*cscale}
+NC1P cb1p c1 vss vss nmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+CL3P outp cb2p {224e-15*cscale}
+NC2P cb2p c2 vss vss nmos_lvt nfin=256 l=21n asej=235.008e-15 adej=235.008e-15 psej=6.98e-6 pdej=6.98e-6
+CL0N outn vss {63e-15*cscale}
+CL1N outn cb0n {56e-15*cscale}
+NC0N cb0n c0 vss vss nmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+CL2N outn cb1n {112e-15*cscale}
+NC1N cb1n c1 vss vss nmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+CL3N outn cb2n {224e-15*cscale}
+NC2N cb2n c2 vss vss nmos_lvt nfin=256 l=21n asej=235.008e-15 adej=235.008e-15 psej=6.98e-6 pdej=6.98e-6
 
 * ---- wire loads: every local net, and the two outputs -----------------------------------------
 CWSA sa vss {cwire}

@@ -56,9 +56,15 @@ NTP sp vbn vss vss nmos_lvt nfin=64 l=21n asej=5.875e-14 adej=5.875e-14 psej=1.7
 NTN sn vbn vss vss nmos_lvt nfin=64 l=21n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 RS sp sn {175*rscale}
 * IIR pair (iirp pulls outp down) on one tail
-N3 outp iirp si vss nmos_lvt nfin=12 l=21n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
-N4 outn iirn si vss nmos_lvt nfin=12 l=21n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
-NTI si vbn vss vss nmos_lvt nfin=24 l=21n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+N3 outp iirp si vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+N4 outn iirn si vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NTI si vbn vss vss nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
+* bleed
+NBB vbp vbn vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+NBD vbp vbp vdd vdd pmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+NBP outp vbp vdd vdd pmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NBQ outn vbp vdd vdd pmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CW7 vbp vss {cwire}
 * wire loads
 CW1 outp vss {cwire}
 CW2 outn vss {cwire}

@@ -15,6 +15,13 @@ Access kinds of a field:
     python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv      # write the package
     python -m pilark.regmap --check rtl/pilark_regmap_pkg.sv   # exit 1 if it differs
     python -m pilark.regmap --markdown                         # the table for the datasheet
+    python -m pilark.regmap --tables rtl/pilark_tables_pkg.sv  # the DAC tables' package
+    python -m pilark.regmap --check-tables rtl/pilark_tables_pkg.sv
+
+The second package, rtl/pilark_tables_pkg.sv, holds the ROMs the logic takes from the stated DAC
+curves (pilark.stated): the threshold DAC's volts per code, the data thresholds' T(c), the eye
+check's code, and the IIR time constant's tau-sorted index. If pilark.stated's tables change,
+rerun the generator (make target `tables`).
 """
 from __future__ import annotations
 
@@ -24,11 +31,16 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 REG_WIDTH = 16
 ADDR_WIDTH = 8
 ACCESS = ("ro", "rw", "w1p", "frc")
 ID_VALUE = 0x504C  # "PL"
 GENERATOR = "python -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv"
+TABLES_GENERATOR = "python -m pilark.regmap --tables rtl/pilark_tables_pkg.sv"
+VTH_UNIT = 1e-4          # the threshold ROM's unit: 0.1 mV
+EYE_FRACTION = 0.75      # the eye check's error threshold, as a fraction of THER in volts
 
 
 @dataclass(frozen=True)
@@ -94,7 +106,8 @@ REGISTERS = (
     ), "CTLE codes (not adapted)"),
     Register("STATUS", 0x04, (
         F("phase", 0, 3, "ro", 0, "sequencer state: 0 start, 1 trim, 2 threshold coarse, "
-                                  "3 threshold tracking, 4 tap adaptation, 5 done"),
+                                  "3 threshold tracking, 4 tap adaptation, 5 done, "
+                                  "6 eye check"),
         F("cal_done", 3, 1, "ro", 0, "cal_done_o"),
         F("fail", 4, 1, "ro", 0, "fail_o"),
         F("prbs_lock", 5, 1, "ro", 0, "prbs_lock_o"),
@@ -106,6 +119,9 @@ REGISTERS = (
         F("sat_tap", 2, 1, "ro", 0, "a FIR tap saturated (SAT_SLICE.tap)"),
         F("sat_iir_m", 3, 1, "ro", 0, "the IIR amplitude saturated"),
         F("sat_iir_rc", 4, 1, "ro", 0, "the IIR time-constant index saturated"),
+        F("eye_closed", 5, 1, "ro", 0, "the eye check after the first pass found a closed eye: "
+                                       "over 1/16 of a slice's level-3 decisions below 5/6 "
+                                       "THER, or under 64 of 1024 (SAT_SLICE.eye)"),
         F("to_trim", 8, 1, "ro", 0, "the trim phase timed out"),
         F("to_th_coarse", 9, 1, "ro", 0, "the threshold coarse phase timed out"),
         F("to_th_track", 10, 1, "ro", 0, "the threshold tracking phase timed out"),
@@ -114,6 +130,7 @@ REGISTERS = (
     Register("SAT_SLICE", 0x06, (
         F("tap", 0, 4, "ro", 0, "slices whose FIR tap saturated"),
         F("ther", 4, 4, "ro", 0, "slices whose THER saturated"),
+        F("eye", 8, 4, "ro", 0, "slices whose eye check failed"),
     ), "saturated loops per slice"),
     Register("SAT_TRIM_LO", 0x07, (F("q", 0, 16, "ro", 0, "samplers 0..15 whose trim saturated"),),
              "saturated trims"),
@@ -128,8 +145,9 @@ REGISTERS = (
              "calibration time"),
     Register("IIR_M", 0x0C, (F("m", 0, 6, "frc", 0, "IIR amplitude code (iir_m_o)"),),
              "IIR amplitude"),
-    Register("IIR_RC", 0x0D, (F("index", 0, 6, "frc", 36, "{r, c}: iir_r_o = index >> 3, "
-                                                          "iir_c_o = index & 7"),),
+    Register("IIR_RC", 0x0D, (F("index", 0, 6, "frc", 39, "tau rank (0 shortest): {iir_r_o, "
+                                                          "iir_c_o} = tau_rc(index) of "
+                                                          "pilark_tables_pkg; 39 is {4, 4}"),),
              "IIR time-constant index"),
     Register("TAP", 0x10, (F("tap", 0, 6, "frc", 0, "first-tap code of slice s (tap_o[6s +: 6])"),),
              "FIR tap of slice s", count=4),
@@ -274,6 +292,103 @@ def markdown(regs=REGISTERS) -> str:
                         f"{f.doc} |")
     return "\n".join(rows) + "\n"
 
+# ---------------------------------------------------------------------------------------------
+# The DAC tables' package (rtl/pilark_tables_pkg.sv), from pilark.stated's tables
+
+
+def vth_codes():
+    """The threshold DAC's volts at codes 0..63 (pilark.stated.vth_table, the positive half)."""
+    from pilark import stated
+    return stated.vth_table()[63:]
+
+
+def vth_rom():
+    """The threshold ROM: code 0..63 -> threshold in VTH_UNIT (0.1 mV), rounded."""
+    return [int(round(v / VTH_UNIT)) for v in vth_codes()]
+
+
+def nearest_code(v_units, rom=None):
+    """The signed code -63..63 whose ROM value is nearest v_units (a tie goes to the smaller
+    magnitude), the rule the threshold-word search of pilark_codes converges to."""
+    rom = vth_rom() if rom is None else rom
+    a = abs(int(v_units))
+    k = 0
+    while k < 63 and 2 * a > rom[k] + rom[k + 1]:
+        k += 1
+    return k if v_units >= 0 else -k
+
+
+def two_thirds_rom():
+    """T(c): the code nearest two thirds of code c's threshold in volts (the data thresholds)."""
+    v = vth_codes()
+    return [int(np.argmin(np.abs(v - 2.0 / 3.0 * v[c]))) for c in range(64)]
+
+
+def eye_rom():
+    """E(c): the code nearest EYE_FRACTION of code c's threshold in volts (the eye check)."""
+    v = vth_codes()
+    return [int(np.argmin(np.abs(v - EYE_FRACTION * v[c]))) for c in range(64)]
+
+
+def tau_order():
+    """The 64 {r, c} pairs sorted by the stated IIR load's tau(r, c) (ties: the smaller index
+    r * 8 + c first): entry k is the pair of the k-th shortest tau. Returns (pairs, taus)."""
+    from pilark import stated
+    _, tau = stated.iir_tables()
+    pairs = sorted(((float(tau[r, c]), 8 * r + c) for r in range(8) for c in range(8)))
+    return [i for _, i in pairs], [t for t, _ in pairs]
+
+
+def tau_rank_start():
+    """The start rank: that of {r, c} = {4, 4}, the old start index 36 (116 ps on the stated
+    table), in the middle of the range."""
+    return tau_order()[0].index(36)
+
+
+def _rom_function(name, width, values, doc):
+    out = [f"  // {doc}", f"  function automatic logic [{width - 1}:0] {name}(input logic [5:0] x);",
+           f"    logic [{width - 1}:0] r;", "    unique case (x)"]
+    items = [f"6'd{i}: r = {width}'d{v};" for i, v in enumerate(values)]
+    for i in range(0, 64, 4):
+        out.append("      " + "  ".join(f"{it:<22}" for it in items[i:i + 4]).rstrip())
+    out += ["      default: r = '0;", "    endcase", "    return r;", "  endfunction", ""]
+    return out
+
+
+def tables_package() -> str:
+    from pilark import stated
+    rom = vth_rom()
+    order, taus = tau_order()
+    sums = [0] + [rom[k - 1] + rom[k] for k in range(1, 64)]
+    out = [
+        "// Pilark DAC tables: the ROMs pilark_logic takes from the stated DAC curves.",
+        "// GENERATED from pilark.stated (VTH_POINTS, IIR_R, IIR_C0, IIR_C_LSB) by pilark/regmap.py:",
+        f"//   {TABLES_GENERATOR}",
+        "// Do not edit: change the stated tables and regenerate.",
+        "// vth_mv10(c): the threshold DAC at code c (0..63) in 0.1 mV; vth_pair(k) = vth_mv10(k-1) +",
+        "//   vth_mv10(k) (k = 1..63; 0 at 0), the doubled midpoint between codes k-1 and k;",
+        "// two_thirds(c): the code nearest two thirds of code c in volts (data thresholds);",
+        f"// eye_code(c): the code nearest {EYE_FRACTION:.4f} of code c in volts (the eye check's",
+        "//   error threshold, between the top data threshold and THER);",
+        "// tau_rc(k): the {r, c} pair (r * 8 + c) of the k-th shortest IIR time constant, sorted by",
+        "//   the stated tt table tau(r, c) = R(r) C(c); R and C scale together over the corners",
+        "//   (rscale, cscale), so the order holds at every corner.",
+        f"//   tau_rc(0) = {order[0]} ({taus[0] * 1e12:.1f} ps) .. tau_rc(63) = {order[-1]} "
+        f"({taus[-1] * 1e12:.1f} ps); start rank {tau_rank_start()} = {{4, 4}}.",
+        "/* verilator lint_off UNUSEDPARAM */",
+        "package pilark_tables_pkg;",
+        "",
+        f"  localparam logic [5:0] TauRankStart = 6'd{tau_rank_start()};",
+        "",
+    ]
+    out += _rom_function("vth_mv10", 11, rom, "threshold DAC, 0.1 mV a unit")
+    out += _rom_function("vth_pair", 12, sums, "vth_mv10(k - 1) + vth_mv10(k)")
+    out += _rom_function("two_thirds", 6, two_thirds_rom(), "T(c), two thirds in volts")
+    out += _rom_function("eye_code", 6, eye_rom(), "E(c), the eye check's fraction in volts")
+    out += _rom_function("tau_rc", 6, order, "{r, c} of the k-th shortest tau")
+    out += ["endpackage", "/* verilator lint_on UNUSEDPARAM */", ""]
+    return "\n".join(out)
+
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -281,7 +396,18 @@ def main(argv=None) -> int:
     g.add_argument("--sv", type=Path, help="write the SystemVerilog package here")
     g.add_argument("--check", type=Path, help="compare the package with this file")
     g.add_argument("--markdown", action="store_true", help="print the register table")
+    g.add_argument("--tables", type=Path, help="write the DAC tables' package here")
+    g.add_argument("--check-tables", type=Path, help="compare the tables' package with this file")
     a = ap.parse_args(argv)
+    if a.tables:
+        a.tables.write_text(tables_package())
+        return 0
+    if a.check_tables:
+        if not a.check_tables.is_file() or a.check_tables.read_text() != tables_package():
+            print(f"Error: {a.check_tables} differs from pilark.stated's tables; run "
+                  f"{TABLES_GENERATOR}", file=sys.stderr)
+            return 1
+        return 0
     text = sv_package()
     if a.sv:
         a.sv.write_text(text)

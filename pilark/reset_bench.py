@@ -32,7 +32,7 @@ TB = "tb/tb_reset.sv"
 TOP = "pilark_logic"
 # Compile order: packages first, then the modules (one a file, named as the file).
 RTL_SOURCES = (
-    "pilark_pkg.sv", "pilark_regmap_pkg.sv", "pilark_rst_sync.sv", "pilark_deser2.sv",
+    "pilark_tables_pkg.sv", "pilark_pkg.sv", "pilark_regmap_pkg.sv", "pilark_rst_sync.sv", "pilark_deser2.sv",
     "pilark_decode.sv",
     "pilark_prbs_chk.sv", "pilark_votes.sv", "pilark_ss_loop.sv", "pilark_ther.sv",
     "pilark_trim.sv", "pilark_seq.sv", "pilark_codes.sv", "pilark_regs.sv", "pilark_logic.sv",

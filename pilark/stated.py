@@ -27,12 +27,12 @@ The front end, pad to summer output (differential):
   1.066 over rd). At the nominal channel's full-swing outer level this compresses 2.2 % (rd = 0)
   to 10.0 % (rd = 7); the headers' clean-step figures are 3.6 % pad to summer at rd = 0 and 17 %
   for the CTLE alone at rd = 7.
-Sampler DACs (circuits/cml_sampler.sp header, tt): first tap 1.1 mV of input-referred weight per
-code per unit of 2L-3 (tap 4: 4.5 mV, tap 16: 17.4 mV); above code 16, where the header gives
-nothing, the lane bench's sampler_dc at tt (2026-12-19: 27.9, 34.9, 43.8, 48.7 mV at codes 24,
-32, 48, 63; the DAC compresses). Threshold 3.4 mV per LSB near zero, 26.5 mV at code 8, 87 mV at
-code 32 (header), and above 32 the same run's sampler_dc (95.8, 101.3, 108.0 mV at 40, 48, 63),
-mirrored by the sign bit.
+Sampler DACs: the lane bench's own sampler_dc block bench (DC, track mode) at tt on the reworked
+two-stage cml_sampler (run: signoff sim of the model bench at tt, 2026-12-19, schematic): first
+tap 7.74, 13.03, 19.59, 23.45, 25.99, 29.11, 30.86 mV of input-referred weight per unit of 2L-3 at
+codes 4, 8, 16, 24, 32, 48, 63 (each FIR pair's tail limiter compresses it); threshold 4.95, 9.86,
+19.65, 29.41, 39.18, 58.77, 78.36, 97.28, 114.29, 139.27 mV at codes 2, 4, 8, 12, 16, 24, 32, 40,
+48, 63, mirrored by the sign bit (-19.75 and -79.84 mV at codes -8 and -32 in the same run).
 IIR tap: tau(r, c) = R(r) * C(c) with R(r) the mux header's tt table (451 .. 1153 ohm) and
 C(c) = 56 fF + 28 fF * c (its effective 56 fF at c = 0: tau(0, 0) = 25.4 ps, and its binary
 28 / 56 / 112 fF DAC); amplitude at the summer output A(r, m) = 36 mV * tanh(k m R(r) / 36 mV):
@@ -40,7 +40,7 @@ the summer's IIR pair switches fully at about 36 mV (summer header), and k is se
 A(4, 53) = 34.7 mV, the lane bench's figure at tt (README, "Codes the lane used").
 Noise and jitter: NOISE_RMS and JITTER_RMS below, with their sources.
 Offsets: none, or the twenty given; `offsets="random"` draws them with `seed` from
-OFFSET_SIGMA (the specification's mismatch figure for the sampler's 24-fin track pair).
+OFFSET_SIGMA (the specification's mismatch figure for the sampler's 24-fin input pair).
 """
 from __future__ import annotations
 
@@ -68,12 +68,11 @@ SUM_F3DB = 64.5e9
 VSAT_TT = {0: 0.312, 3: 0.286, 7: 0.272}
 LS_GAIN = 1.064
 LS_GAIN_EDGE = 1.041
-# sampler DACs (circuits/cml_sampler.sp header, tt)
-FIR_LSB = 1.1e-3                # V per code per unit of 2L-3, to code 16
-FIR_POINTS = ((0, 0.0), (4, 4.5e-3), (16, 17.4e-3), (24, 27.9e-3), (32, 34.9e-3), (48, 43.8e-3),
-              (63, 48.7e-3))
-VTH_POINTS = ((0, 0.0), (1, 3.4e-3), (8, 26.5e-3), (32, 87e-3), (40, 95.8e-3), (48, 101.3e-3),
-              (63, 108.0e-3))
+# sampler DACs (sampler_dc at tt on the two-stage cml_sampler, 2026-12-19)
+FIR_POINTS = ((0, 0.0), (4, 7.74e-3), (8, 13.03e-3), (16, 19.59e-3), (24, 23.45e-3),
+              (32, 25.99e-3), (48, 29.11e-3), (63, 30.86e-3))
+VTH_POINTS = ((0, 0.0), (2, 4.95e-3), (4, 9.86e-3), (8, 19.65e-3), (12, 29.41e-3), (16, 39.18e-3),
+              (24, 58.77e-3), (32, 78.36e-3), (40, 97.28e-3), (48, 114.29e-3), (63, 139.27e-3))
 # IIR (circuits/iir_mux.sp header, tt; README for the amplitude's calibration point)
 IIR_R = (451.0, 494.0, 546.0, 610.0, 692.0, 798.0, 943.0, 1153.0)
 IIR_C0 = 56e-15
@@ -94,8 +93,10 @@ NOISE_SOURCE = ("pilark.frontend.noise_rms at tt, CTLE rd = 7, cd = 4, nominal c
 JITTER_RMS = 0.5e-12
 
 # Mismatch (the specification: 20 mV threshold sigma for two fins, falling as 1/sqrt(fins)):
-# the sampler's track pair has 24 fins a device (circuits/cml_sampler.sp), so each device has
-# 20 mV * sqrt(2/24) = 5.8 mV, and the pair's input offset sqrt(2) times that.
+# the sampler's input pair (NA1/NA2, the summing stage ahead of the latch) has 24 fins a device
+# (circuits/cml_sampler.sp), so each device has 20 mV * sqrt(2/24) = 5.8 mV, and the pair's input
+# offset sqrt(2) times that; the latch stage's own offset, divided by the first stage's gain, is
+# left out of this stated figure.
 TRACK_PAIR_FINS = 24
 OFFSET_SIGMA = math.sqrt(2) * 20e-3 * math.sqrt(2.0 / TRACK_PAIR_FINS)
 

@@ -42,6 +42,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 TOP = "pilark_logic"
+WRITE_WAIT_EDGES = 4            # clk_i rising edges after the release before the first write
 RESET_NS = 20                    # rst_ni low for 20 clk_1g_i periods
 IN_JSON, IN_PARAMS, OUT_NPZ = "train_in.json", "train_params.npz", "train_out.npz"
 
@@ -197,11 +198,14 @@ def _params_from_files(cls, spec, path):
 
 
 def rtl_sources(rtl_dir=RTL_DIR):
-    """rtl/*.sv, packages first (a package must be compiled before its users)."""
-    src = sorted(Path(rtl_dir).glob("*.sv"))
-    if not any(p.stem == TOP for p in src):
-        raise FileNotFoundError(f"no {TOP}.sv in {rtl_dir}")
-    return sorted(src, key=lambda p: (not p.stem.endswith("_pkg"), p.name))
+    """The RTL sources in pilark.reset_bench.RTL_SOURCES' order (packages first, each before its
+    users: pilark_pkg reads pilark_tables_pkg)."""
+    from pilark.reset_bench import RTL_SOURCES
+    src = [Path(rtl_dir) / f for f in RTL_SOURCES]
+    missing = [str(p) for p in src if not p.is_file()]
+    if missing or not any(p.stem == TOP for p in src):
+        raise FileNotFoundError(f"RTL sources missing in {rtl_dir}: {missing or TOP}")
+    return src
 
 
 def _runner(jobs):
@@ -411,6 +415,11 @@ if cocotb is not None:
             await FallingEdge(dut.clk_1g_i)
         dut.rst_ni.value = 1
         t_rst = get_sim_time(unit="ns")
+        # The reset synchronisers (pilark_rst_sync, two flops a clock) hold the register block
+        # in reset through the first clk_i edges after the release: a write taken on the first
+        # edge is lost (docs/logic.md, "Clocks and reset"). Let WRITE_WAIT_EDGES pass first.
+        for _ in range(WRITE_WAIT_EDGES):
+            await RisingEdge(dut.clk_i)
 
         # register writes: set up on clk_i's falling edge, taken on its next rising edge
         for addr, data in cfg["writes"]:

@@ -13,7 +13,13 @@
 // (tests/test_rtl_codes.py recomputes it from pilark.stated.vth_table). The word sent is that
 // plus the sampler's trim, saturated to -63..63, as sign (1: word > 0) and magnitude.
 // With OVR.th the forced word (clamped to -63..63) is sent instead; with OVR.trim the forced trims.
-module pilark_codes import pilark_pkg::*; (
+// The ROMs (T, E, tau_rc) are in the generated pilark_tables_pkg (pilark/regmap.py --tables).
+// Eye check (eye_chk_i, pilark_seq's SeqEyeChk): the error sampler's adapted word is E(THER), the
+// code nearest 3/4 of THER in volts, in place of THER.
+// IIR time constant: the loop's code (and IIR_RC's force value) is a rank of the tau-sorted
+// index; {iir_r_o, iir_c_o} = tau_rc(rank). The {r, c} index itself is not monotonic in tau
+// (index 15 = 124 ps, index 16 = 31 ps on the stated table), the rank is.
+module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,
   // adapted
@@ -23,6 +29,7 @@ module pilark_codes import pilark_pkg::*; (
   input  logic [CodeW-1:0]                  iir_m_i,
   input  logic [CodeW-1:0]                  iir_rc_i,
   input  logic                              cal_i,
+  input  logic                              eye_chk_i,   // error samplers at E(THER)
   // overrides and forced values
   input  logic                              ovr_trim_i,
   input  logic                              ovr_th_i,
@@ -57,30 +64,6 @@ module pilark_codes import pilark_pkg::*; (
 
   // Functions on whole elements (Icarus 13 does not take a bit select after a variable index into
   // a packed array).
-  // The data thresholds' magnitude for a THER code: the ROM T (header).
-  function automatic logic [CodeW-1:0] two_thirds(input logic [CodeW-1:0] x);
-    logic [CodeW-1:0] r;
-    unique case (x)
-      6'd0: r = 6'd0;     6'd1: r = 6'd1;     6'd2: r = 6'd1;     6'd3: r = 6'd2;
-      6'd4: r = 6'd3;     6'd5: r = 6'd3;     6'd6: r = 6'd4;     6'd7: r = 6'd5;
-      6'd8: r = 6'd5;     6'd9: r = 6'd6;     6'd10: r = 6'd6;    6'd11: r = 6'd7;
-      6'd12: r = 6'd7;    6'd13: r = 6'd8;    6'd14: r = 6'd8;    6'd15: r = 6'd9;
-      6'd16: r = 6'd10;   6'd17: r = 6'd10;   6'd18: r = 6'd11;   6'd19: r = 6'd12;
-      6'd20: r = 6'd12;   6'd21: r = 6'd13;   6'd22: r = 6'd14;   6'd23: r = 6'd14;
-      6'd24: r = 6'd15;   6'd25: r = 6'd16;   6'd26: r = 6'd16;   6'd27: r = 6'd17;
-      6'd28: r = 6'd18;   6'd29: r = 6'd18;   6'd30: r = 6'd19;   6'd31: r = 6'd20;
-      6'd32: r = 6'd20;   6'd33: r = 6'd21;   6'd34: r = 6'd21;   6'd35: r = 6'd21;
-      6'd36: r = 6'd22;   6'd37: r = 6'd22;   6'd38: r = 6'd22;   6'd39: r = 6'd23;
-      6'd40: r = 6'd23;   6'd41: r = 6'd23;   6'd42: r = 6'd23;   6'd43: r = 6'd23;
-      6'd44: r = 6'd24;   6'd45: r = 6'd24;   6'd46: r = 6'd24;   6'd47: r = 6'd24;
-      6'd48: r = 6'd24;   6'd49: r = 6'd24;   6'd50: r = 6'd25;   6'd51: r = 6'd25;
-      6'd52: r = 6'd25;   6'd53: r = 6'd25;   6'd54: r = 6'd25;   6'd55: r = 6'd25;
-      6'd56: r = 6'd25;   6'd57: r = 6'd25;   6'd58: r = 6'd25;   6'd59: r = 6'd26;
-      6'd60: r = 6'd26;   6'd61: r = 6'd26;   6'd62: r = 6'd26;   6'd63: r = 6'd26;
-      default: r = 6'd0;
-    endcase
-    return r;
-  endfunction
   function automatic logic [7:0] sext8(input logic [TrimW-1:0] v);
     return {v[TrimW-1], v};
   endfunction
@@ -93,6 +76,7 @@ module pilark_codes import pilark_pkg::*; (
 
   // ---- Stage 1: the data thresholds T(THER) per slice, trims in effect ---------------------
   logic [NumSlices-1:0][CodeW-1:0] two3_q, ther_q;
+  logic [CodeW-1:0]                rank;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -103,37 +87,105 @@ module pilark_codes import pilark_pkg::*; (
       for (int s = 0; s < NumSlices; s++) begin
         two3_q[s] <= two_thirds(ther_i[s]);
       end
-      ther_q <= ther_i;
+      for (int s = 0; s < NumSlices; s++) begin
+        ther_q[s] <= eye_chk_i ? eye_code(ther_i[s]) : ther_i[s];
+      end
       for (int q = 0; q < NumSamplers; q++) begin
         trim_eff_o[q] <= ovr_trim_i ? clamp7(trim_f_i[q]) : trim_i[q];
       end
     end
   end
 
-  // ---- Stage 2: threshold words --------------------------------------------------------------
-  logic [NumSamplers-1:0][7:0]       adapted, sum;
-  logic [NumSamplers-1:0][TrimW-1:0] word;
+  assign rank = ovr_iir_rc_i ? iir_rc_f_i : iir_rc_i;
+
+  // ---- Stage 2: targets in volts -----------------------------------------------------------
+  // Sampler q's adapted code a (bottom -T, top +T, error THER or E(THER), others 0) and trim t:
+  // the word sent is the code nearest V(a) + V(t), V the threshold DAC's signed curve in 0.1 mV
+  // (pilark_tables_pkg::vth_mv10), not a + t: the DAC compresses (3.4 mV a code near 0, 0.45 mV
+  // near code 58), so a trim of k codes found at a = 0 (the trim phase) is worth its volts only
+  // there. target_q registers V(a) + V(t); direct_q says the word is exact without a search (a or
+  // t is 0, or OVR.th forces the word) and direct_word_q holds it.
+  function automatic logic signed [12:0] vs(input logic [TrimW-1:0] v);   // V of a signed code
+    logic signed [12:0] m;
+    m = signed'({2'b00, vth_mv10(mag(v))});
+    return v[TrimW-1] ? -m : m;
+  endfunction
+
+  logic [NumSamplers-1:0][TrimW-1:0]  adapted;
+  logic [NumSamplers-1:0][7:0]        sum;
+  logic [NumSamplers-1:0][TrimW-1:0]  sum_sat;
   always_comb begin
     adapted = '0;
     sum     = '0;
-    word    = '0;
+    sum_sat = '0;
     for (int q = 0; q < NumSamplers; q++) begin
       unique case (q % SamplersPerSl)
-        SmpBottom: adapted[q] = 8'd0 - {2'b00, two3_q[q / SamplersPerSl]};
-        SmpTop:    adapted[q] = {2'b00, two3_q[q / SamplersPerSl]};
-        SmpErr:    adapted[q] = {2'b00, ther_q[q / SamplersPerSl]};
-        default:   adapted[q] = 8'd0;   // middle data, edge
+        SmpBottom: adapted[q] = 7'd0 - {1'b0, two3_q[q / SamplersPerSl]};
+        SmpTop:    adapted[q] = {1'b0, two3_q[q / SamplersPerSl]};
+        SmpErr:    adapted[q] = {1'b0, ther_q[q / SamplersPerSl]};
+        default:   adapted[q] = 7'd0;   // middle data, edge
       endcase
-      sum[q] = adapted[q] + sext8(trim_eff_o[q]);
+      sum[q] = sext8(adapted[q]) + sext8(trim_eff_o[q]);   // exact when a or t is 0
       if ($signed(sum[q]) > 8'sd63) begin
-        word[q] = 7'd63;
+        sum_sat[q] = 7'd63;
       end else if ($signed(sum[q]) < -8'sd63) begin
-        word[q] = 7'h41;   // -63
+        sum_sat[q] = 7'h41;   // -63
       end else begin
-        word[q] = TrimW'(sum[q]);
+        sum_sat[q] = TrimW'(sum[q]);
       end
-      if (ovr_th_i) begin
-        word[q] = clamp7(th_f_i[q]);
+    end
+  end
+
+  logic [NumSamplers-1:0][12:0]      target_q;
+  logic [NumSamplers-1:0]            direct_q;
+  logic [NumSamplers-1:0][TrimW-1:0] direct_word_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      target_q      <= '0;
+      direct_q      <= '1;
+      direct_word_q <= '0;
+    end else begin
+      for (int q = 0; q < NumSamplers; q++) begin
+        target_q[q]      <= vs(adapted[q]) + vs(trim_eff_o[q]);
+        direct_q[q]      <= ovr_th_i || (adapted[q] == '0) || (trim_eff_o[q] == '0);
+        direct_word_q[q] <= ovr_th_i ? clamp7(th_f_i[q]) : sum_sat[q];
+      end
+    end
+  end
+
+  // ---- Stage 3: the search -------------------------------------------------------------------
+  // The word moves one code a cycle towards the code nearest the target: up when the target is
+  // above the midpoint to the next code, down when below the midpoint to the previous one
+  // (compared doubled: 2 target against vth_pair, the sum of the two codes' volts). The curve is
+  // monotonic, so the word stops at the nearest code (a tie keeps the word), within |change|
+  // cycles of a change: one or two codes for a loop's step (the loops step once a window of 40
+  // cycles and discard the first 8), up to about 30 for the eye check (which waits 64 cycles).
+  function automatic logic signed [13:0] pair_up(input logic [TrimW-1:0] w);  // Vs(w) + Vs(w+1)
+    logic signed [13:0] p;
+    if (!w[TrimW-1]) p = signed'({2'b00, vth_pair(CodeW'(w[CodeW-1:0] + 1'b1))});
+    else             p = -signed'({2'b00, vth_pair(mag(w))});
+    return p;
+  endfunction
+  function automatic logic signed [13:0] pair_dn(input logic [TrimW-1:0] w);  // Vs(w-1) + Vs(w)
+    logic signed [13:0] p;
+    if (!w[TrimW-1] && (w != '0)) p = signed'({2'b00, vth_pair(w[CodeW-1:0])});
+    else                          p = -signed'({2'b00, vth_pair(CodeW'(mag(w) + 1'b1))});
+    return p;
+  endfunction
+
+  logic [NumSamplers-1:0][TrimW-1:0] word;
+  always_comb begin
+    word = '0;
+    for (int q = 0; q < NumSamplers; q++) begin
+      word[q] = th_eff_o[q];
+      if (direct_q[q]) begin
+        word[q] = direct_word_q[q];
+      end else if ((th_eff_o[q] != 7'd63) &&
+                   ($signed({target_q[q], 1'b0}) > pair_up(th_eff_o[q]))) begin
+        word[q] = th_eff_o[q] + 1'b1;
+      end else if ((th_eff_o[q] != 7'h41) &&
+                   ($signed({target_q[q], 1'b0}) < pair_dn(th_eff_o[q]))) begin
+        word[q] = th_eff_o[q] - 1'b1;
       end
     end
   end
@@ -146,8 +198,7 @@ module pilark_codes import pilark_pkg::*; (
       th_mag_o     <= '0;
       th_eff_o     <= '0;
       iir_m_o      <= IirMStart;
-      iir_r_o      <= IirRcStart[5:3];
-      iir_c_o      <= IirRcStart[2:0];
+      {iir_r_o, iir_c_o} <= tau_rc(IirRcStart);
       iir_rc_eff_o <= IirRcStart;
     end else begin
       cal_o <= ovr_cal_i ? cal_f_i : cal_i;
@@ -160,9 +211,8 @@ module pilark_codes import pilark_pkg::*; (
         th_mag_o[CodeW*q +: CodeW] <= mag(word[q]);
       end
       iir_m_o      <= ovr_iir_m_i ? iir_m_f_i : iir_m_i;
-      iir_rc_eff_o <= ovr_iir_rc_i ? iir_rc_f_i : iir_rc_i;
-      iir_r_o      <= ovr_iir_rc_i ? iir_rc_f_i[5:3] : iir_rc_i[5:3];
-      iir_c_o      <= ovr_iir_rc_i ? iir_rc_f_i[2:0] : iir_rc_i[2:0];
+      iir_rc_eff_o <= rank;
+      {iir_r_o, iir_c_o} <= tau_rc(rank);
     end
   end
 

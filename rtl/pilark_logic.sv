@@ -104,6 +104,7 @@ module pilark_logic import pilark_pkg::*; (
   logic [NumSamplers-1:0][3:0] trim_ones;
   logic [NumSlices-1:0][3:0]   err_ones;
   logic [NumSlices-1:0][4:0]   ther_vote, fir_vote;
+  logic [NumSlices-1:0][3:0]   top_cnt, top_low;
   logic [6:0]                  m_vote, tau_vote;
   logic                        votes_valid;
   logic                        edge_mode;     // CTRL.edge_mode: the tap rule
@@ -121,6 +122,8 @@ module pilark_logic import pilark_pkg::*; (
     .trim_ones_o (trim_ones),
     .err_ones_o  (err_ones),
     .ther_vote_o (ther_vote),
+    .top_cnt_o   (top_cnt),
+    .top_low_o   (top_low),
     .fir_vote_o  (fir_vote),
     .m_vote_o    (m_vote),
     .tau_vote_o  (tau_vote)
@@ -136,6 +139,8 @@ module pilark_logic import pilark_pkg::*; (
   logic [15:0]                       fail_cause;
   logic [NumSlices-1:0]              sat_tap, sat_ther;
   logic [NumSamplers-1:0]            sat_trim;
+  logic                              eye_chk;
+  logic [NumSlices-1:0]              eye_closed;
   logic [15:0]                       cal_time;
 
   pilark_seq u_seq (
@@ -151,6 +156,8 @@ module pilark_logic import pilark_pkg::*; (
     .trim_ones_i  (trim_ones),
     .err_ones_i   (err_ones),
     .ther_vote_i  (ther_vote),
+    .top_cnt_i    (top_cnt),
+    .top_low_i    (top_low),
     .fir_vote_i   (fir_vote),
     .m_vote_i     (m_vote),
     .tau_vote_i   (tau_vote),
@@ -165,6 +172,8 @@ module pilark_logic import pilark_pkg::*; (
     .sat_tap_o    (sat_tap),
     .sat_ther_o   (sat_ther),
     .sat_trim_o   (sat_trim),
+    .eye_chk_o    (eye_chk),
+    .eye_closed_o (eye_closed),
     .fail_o,
     .cal_done_o,
     .cal_time_o   (cal_time)
@@ -179,6 +188,7 @@ module pilark_logic import pilark_pkg::*; (
     .iir_m_i      (seq_iir_m),
     .iir_rc_i     (seq_iir_rc),
     .cal_i        (seq_cal),
+    .eye_chk_i    (eye_chk),
     .ovr_trim_i   (ovr_trim),
     .ovr_th_i     (ovr_th),
     .ovr_tap_i    (ovr_tap),
@@ -238,6 +248,7 @@ module pilark_logic import pilark_pkg::*; (
     .fail_cause_i (fail_cause),
     .sat_tap_i    (sat_tap),
     .sat_ther_i   (sat_ther),
+    .eye_closed_i (eye_closed),
     .sat_trim_i   (sat_trim),
     .prbs_err_i   (prbs_err_o),
     .bubbles_i    (bubbles),

@@ -11,7 +11,8 @@
 // Time budget (the specification's limit: every code settled within 250 us of reset). A window is
 // WaitCycles + AvgCycles = 40 cycles = 80 ns. The phases' time-outs add up to
 // StartCycles + TimeoutTrim + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
-//   = 16 + 1024 + 4096 + 8192 + 16384 = 29712 cycles = 59.4 us,
+//   + EyeWaitCycles + EyeCycles + 2
+//   = 16 + 1024 + 4096 + 8192 + 16384 + 194 = 29906 cycles = 59.8 us,
 // so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
 // 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
 // Waiver: not every module uses every constant of the package.
@@ -45,7 +46,9 @@ package pilark_pkg;
   // index {r, c} in the middle of its range (r = 4, c = 4), so that the loop can go either way.
   localparam logic [CodeW-1:0] TapStart   = 6'd0;
   localparam logic [CodeW-1:0] IirMStart  = 6'd0;
-  localparam logic [CodeW-1:0] IirRcStart = 6'd36;
+  // IirRcStart is a rank of the tau-sorted index (pilark_tables_pkg::tau_rc): rank 39 is
+  // {r, c} = {4, 4}, 116 ps on the stated table.
+  localparam logic [CodeW-1:0] IirRcStart = pilark_tables_pkg::TauRankStart;
   localparam logic [CodeW-1:0] TherStart  = 6'd0;
 
   // CTLE codes after reset (a plain register; the model bench sets it).
@@ -112,7 +115,8 @@ package pilark_pkg;
     SeqThCoarse = 3'd2,  // THER rises to where at most 25 % of symbols read above it
     SeqThTrack  = 3'd3,  // sign-sign tracking of the top level; the tap loops start
     SeqAdapt    = 3'd4,  // FIR tap, IIR amplitude, IIR time constant (CTRL.edge_mode)
-    SeqDone     = 3'd5   // first pass over; adaptation goes on in the background
+    SeqDone     = 3'd5,  // first pass over; adaptation goes on in the background
+    SeqEyeChk   = 3'd6   // eye check after the tap adaptation (loops frozen), then SeqDone
   } seq_state_e;
 
   localparam int unsigned StartCycles     = 16;
@@ -120,6 +124,30 @@ package pilark_pkg;
   localparam int unsigned TimeoutThCoarse = 4096;   // 63 windows at most = 2520 cycles
   localparam int unsigned TimeoutThTrack  = 8192;
   localparam int unsigned TimeoutAdapt    = 16384;
+  // Eye check (SeqEyeChk, after SeqAdapt): the error sampler of each slice is set to E(THER), the
+  // code nearest 3/4 of THER in volts (pilark_tables_pkg::eye_code), between the top data
+  // threshold (2/3) and THER; after EyeWaitCycles (the threshold words move one code a cycle in
+  // pilark_codes' search, and E(THER) is up to about 30 codes below THER) it counts, per slice,
+  // the symbols decided as level 3 and those among them whose error bit is 0 (a sample between the
+  // top data threshold and 3/4 THER: the upper eye less than a quarter open above the threshold)
+  // over EyeCycles cycles (1024 symbols of a slice). A slice whose fraction exceeds
+  // 1 / 2^EyeLowShift (1/16), or with fewer than EyeMinTop level-3 decisions (256 expected), has
+  // a closed eye: FAIL.eye_closed. On the model (pilark.stated with the two-stage sampler's
+  // threshold DAC, at the final codes of the logic bench's run of 2026-12-19, 04:16 UTC, 2000
+  // words a case; build/runs/rtl3/eyest.py 0.75) the fraction was 0 in every slice at 10.2 and
+  // 14 dB, 0.075 to 0.16 at 24 dB and 0.064 to 0.17 at 30 dB (the lane does not work there, and
+  // at 24 dB the loops had found codes inside their ranges on the earlier stated tables). At 5/6
+  // of THER the 14 dB channel read up to 0.0005 on the earlier tables, and the tb_seq lane, with
+  // its coarse codes, failed the check on a trained eye. The thermometer bubbles do not show a closed eye: the three data samplers
+  // of a slice see the same input, about 70 mV apart in threshold, so a bubble needs 35 mV of
+  // noise against 1.7 mV rms; the bubble count at the end of the runs was the same at 24 dB as at
+  // 10.2 dB (nearly all of it counted during the offset trim, where every sampler sits at its
+  // threshold).
+  localparam int unsigned EyeWaitCycles = 64;
+  localparam int unsigned EyeCycles     = 128;
+  localparam int unsigned EyeLowShift   = 4;
+  localparam int unsigned EyeMinTop     = 64;
+  localparam int unsigned EyeCntW       = 11;   // up to 1024 symbols of a slice
   localparam int unsigned PhaseCntW       = 15;
   localparam int unsigned CalTimeW        = 22;     // cycles; the register shows [21:6]
 

@@ -95,7 +95,7 @@ package pilark_regmap_pkg;
   localparam logic [7:0] PILARK_STATUS_OFFSET = 8'h04;
   localparam logic [15:0] PILARK_STATUS_RESVAL = 16'h0040;
   // phase (ro): sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4
-  //   tap adaptation, 5 done
+  //   tap adaptation, 5 done, 6 eye check
   localparam int unsigned PILARK_STATUS_PHASE_LSB = 0;
   localparam int unsigned PILARK_STATUS_PHASE_WIDTH = 3;
   localparam logic [2:0] PILARK_STATUS_PHASE_RESVAL = 3'h0;
@@ -139,6 +139,11 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_FAIL_SAT_IIR_RC_LSB = 4;
   localparam int unsigned PILARK_FAIL_SAT_IIR_RC_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_SAT_IIR_RC_RESVAL = 1'h0;
+  // eye_closed (ro): the eye check after the first pass found a closed eye: over 1/16 of a
+  //   slice's level-3 decisions below 5/6 THER, or under 64 of 1024 (SAT_SLICE.eye)
+  localparam int unsigned PILARK_FAIL_EYE_CLOSED_LSB = 5;
+  localparam int unsigned PILARK_FAIL_EYE_CLOSED_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_EYE_CLOSED_RESVAL = 1'h0;
   // to_trim (ro): the trim phase timed out
   localparam int unsigned PILARK_FAIL_TO_TRIM_LSB = 8;
   localparam int unsigned PILARK_FAIL_TO_TRIM_WIDTH = 1;
@@ -167,6 +172,10 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_SAT_SLICE_THER_LSB = 4;
   localparam int unsigned PILARK_SAT_SLICE_THER_WIDTH = 4;
   localparam logic [3:0] PILARK_SAT_SLICE_THER_RESVAL = 4'h0;
+  // eye (ro): slices whose eye check failed
+  localparam int unsigned PILARK_SAT_SLICE_EYE_LSB = 8;
+  localparam int unsigned PILARK_SAT_SLICE_EYE_WIDTH = 4;
+  localparam logic [3:0] PILARK_SAT_SLICE_EYE_RESVAL = 4'h0;
 
   // SAT_TRIM_LO: saturated trims
   localparam logic [7:0] PILARK_SAT_TRIM_LO_OFFSET = 8'h07;
@@ -218,11 +227,12 @@ package pilark_regmap_pkg;
 
   // IIR_RC: IIR time-constant index
   localparam logic [7:0] PILARK_IIR_RC_OFFSET = 8'h0d;
-  localparam logic [15:0] PILARK_IIR_RC_RESVAL = 16'h0024;
-  // index (frc): {r, c}: iir_r_o = index >> 3, iir_c_o = index & 7
+  localparam logic [15:0] PILARK_IIR_RC_RESVAL = 16'h0027;
+  // index (frc): tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of
+  //   pilark_tables_pkg; 39 is {4, 4}
   localparam int unsigned PILARK_IIR_RC_INDEX_LSB = 0;
   localparam int unsigned PILARK_IIR_RC_INDEX_WIDTH = 6;
-  localparam logic [5:0] PILARK_IIR_RC_INDEX_RESVAL = 6'h24;
+  localparam logic [5:0] PILARK_IIR_RC_INDEX_RESVAL = 6'h27;
 
   // TAP: FIR tap of slice s (4 registers)
   localparam logic [7:0] PILARK_TAP_OFFSET = 8'h10;

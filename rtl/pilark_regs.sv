@@ -40,6 +40,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [15:0]                       fail_cause_i,
   input  logic [NumSlices-1:0]              sat_tap_i,
   input  logic [NumSlices-1:0]              sat_ther_i,
+  input  logic [NumSlices-1:0]              eye_closed_i,
   input  logic [NumSamplers-1:0]            sat_trim_i,
   input  logic [15:0]                       prbs_err_i,
   input  logic [15:0]                       bubbles_i,
@@ -171,6 +172,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       PILARK_SAT_SLICE_OFFSET: begin
         rdata_o[PILARK_SAT_SLICE_TAP_LSB +: PILARK_SAT_SLICE_TAP_WIDTH]   = sat_tap_i;
         rdata_o[PILARK_SAT_SLICE_THER_LSB +: PILARK_SAT_SLICE_THER_WIDTH] = sat_ther_i;
+        rdata_o[PILARK_SAT_SLICE_EYE_LSB +: PILARK_SAT_SLICE_EYE_WIDTH]   = eye_closed_i;
       end
       PILARK_SAT_TRIM_LO_OFFSET: rdata_o = sat_trim_i[15:0];
       PILARK_SAT_TRIM_HI_OFFSET: rdata_o[3:0] = sat_trim_i[19:16];

@@ -12,6 +12,10 @@
 //                the amplitude loop has settled (before that its D-3 votes mostly show the
 //                missing amplitude) and then steps only after two reversals of the amplitude
 //                loop. Until every loop has settled or saturated. Time-out TimeoutAdapt.
+//   SeqEyeChk    the eye check (pilark_pkg, EyeWaitCycles ..): every loop frozen, the error
+//                samplers at E(THER) (3/4 of THER in volts); a slice with over 1/16 of its
+//                level-3 decisions below that, or too few level-3 decisions, sets
+//                FAIL.eye_closed: a closed eye on which no loop saturates. Fixed length.
 //   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i,
 //                with windows four times longer and a dead band on every loop (pilark_pkg).
 // The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (the default; the
@@ -35,6 +39,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [NumSamplers-1:0][3:0]       trim_ones_i,
   input  logic [NumSlices-1:0][3:0]         err_ones_i,
   input  logic [NumSlices-1:0][4:0]         ther_vote_i,
+  input  logic [NumSlices-1:0][3:0]         top_cnt_i,
+  input  logic [NumSlices-1:0][3:0]         top_low_i,
   input  logic [NumSlices-1:0][4:0]         fir_vote_i,
   input  logic [6:0]                        m_vote_i,
   input  logic [6:0]                        tau_vote_i,
@@ -51,6 +57,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic [NumSlices-1:0]              sat_tap_o,
   output logic [NumSlices-1:0]              sat_ther_o,
   output logic [NumSamplers-1:0]            sat_trim_o,
+  output logic                              eye_chk_o,      // error samplers at E(THER)
+  output logic [NumSlices-1:0]              eye_closed_o,
   output logic                              fail_o,
   output logic                              cal_done_o,
   output logic [15:0]                       cal_time_o      // clk_i cycles / 64
@@ -80,6 +88,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       SeqThCoarse: timeout = (ph_q == PhaseCntW'(TimeoutThCoarse - 1));
       SeqThTrack:  timeout = (ph_q == PhaseCntW'(TimeoutThTrack - 1));
       SeqAdapt:    timeout = (ph_q == PhaseCntW'(TimeoutAdapt - 1));
+      SeqEyeChk:   timeout = (ph_q == PhaseCntW'(EyeWaitCycles + EyeCycles + 1));
       default:     timeout = 1'b0;
     endcase
   end
@@ -254,6 +263,45 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     end
   end
 
+  // ---- Eye check ----------------------------------------------------------------------------
+  // Counting cycles: ph_q in [EyeWaitCycles, EyeWaitCycles + EyeCycles); the counts arrive one
+  // cycle after the votes' register, and the verdict (eye_bad) is read at the state's last cycle,
+  // ph_q = EyeWaitCycles + EyeCycles + 1, when the sums hold every counted cycle.
+  logic                                eye_acc;
+  logic [NumSlices-1:0][EyeCntW-1:0]   eye_top_q, eye_low_q;
+  logic [NumSlices-1:0]                eye_bad;
+  assign eye_acc = (state_q == SeqEyeChk) && (ph_q >= PhaseCntW'(EyeWaitCycles)) &&
+                   (ph_q < PhaseCntW'(EyeWaitCycles + EyeCycles));
+  always_comb begin
+    eye_bad = '0;
+    for (int s = 0; s < NumSlices; s++) begin
+      eye_bad[s] = ({eye_low_q[s], EyeLowShift'(0)} > {{EyeLowShift{1'b0}}, eye_top_q[s]}) ||
+                   (eye_top_q[s] < EyeCntW'(EyeMinTop));
+    end
+  end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      eye_top_q    <= '0;
+      eye_low_q    <= '0;
+      eye_closed_o <= '0;
+    end else if (restart_i || clear) begin
+      eye_top_q    <= '0;
+      eye_low_q    <= '0;
+      eye_closed_o <= '0;
+    end else begin
+      if (eye_acc) begin
+        for (int s = 0; s < NumSlices; s++) begin
+          eye_top_q[s] <= eye_top_q[s] + EyeCntW'(top_cnt_i[s]);
+          eye_low_q[s] <= eye_low_q[s] + EyeCntW'(top_low_i[s]);
+        end
+      end
+      if ((state_q == SeqEyeChk) && timeout) begin
+        eye_closed_o <= eye_bad;
+      end
+    end
+  end
+  assign eye_chk_o = (state_q == SeqEyeChk);
+
   // ---- State machine -------------------------------------------------------------------------
   logic ther_track_done, adapt_done;
   assign ther_track_done = &(ther_settled | sat_ther_o);
@@ -271,7 +319,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
         else if (&coarse_done || timeout) state_d = SeqThTrack;
       end
       SeqThTrack:  if (ovr_th_i || ther_track_done || timeout) state_d = SeqAdapt;
-      SeqAdapt:    if (adapt_done || timeout) state_d = SeqDone;
+      SeqAdapt:    if (adapt_done || timeout) state_d = SeqEyeChk;
+      SeqEyeChk:   if (timeout) state_d = SeqDone;
       SeqDone:     state_d = SeqDone;
       default:     state_d = SeqStart;
     endcase
@@ -296,6 +345,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     cause_set[PILARK_FAIL_TO_TH_TRACK_LSB]  = (state_q == SeqThTrack) && timeout &&
                                               !ovr_th_i && !ther_track_done;
     cause_set[PILARK_FAIL_TO_ADAPT_LSB]     = (state_q == SeqAdapt) && timeout && !adapt_done;
+    cause_set[PILARK_FAIL_EYE_CLOSED_LSB]   = (state_q == SeqEyeChk) && timeout && (|eye_bad);
   end
 
   logic [CalTimeW-1:0] cal_time_q;

@@ -5,6 +5,8 @@
 // three symbols of the previous word as history:
 //   trim_ones[q]  decisions of sampler q = 5 s + w that read 1 (0..8), for the offset trim;
 //   err_ones[s]   error-sampler ones of slice s (0..8), for the threshold coarse phase;
+//   top_cnt[s], top_low[s]  slice s's symbols decided as level 3, and those of them whose
+//                 error bit is 0 (the eye check of pilark_seq);
 //   ther_vote[s]  threshold tracking (Roshan-Zamir et al., 2019, Section IV-A, simplified): over
 //                 slice s's symbols decided as level 3 (u3 = 1, not a bubble), +1 when the error
 //                 bit is 1 (the level is above THER: raise it), -1 when it is 0;
@@ -49,6 +51,8 @@ module pilark_votes import pilark_pkg::*; (
   output logic [NumSamplers-1:0][3:0]  trim_ones_o,
   output logic [NumSlices-1:0][3:0]    err_ones_o,
   output logic [NumSlices-1:0][4:0]    ther_vote_o,  // signed -8..8
+  output logic [NumSlices-1:0][3:0]    top_cnt_o,    // level-3 decisions of slice s (0..8)
+  output logic [NumSlices-1:0][3:0]    top_low_o,    // those with the error bit 0 (eye check)
   output logic [NumSlices-1:0][4:0]    fir_vote_o,   // signed -8..8
   output logic [6:0]                   m_vote_o,     // signed -32..32
   output logic [6:0]                   tau_vote_o    // signed -32..32
@@ -150,6 +154,8 @@ module pilark_votes import pilark_pkg::*; (
       trim_ones_o <= '0;
       err_ones_o  <= '0;
       ther_vote_o <= '0;
+      top_cnt_o   <= '0;
+      top_low_o   <= '0;
     end else begin
       valid_q <= valid_i;
       if (valid_i) begin
@@ -163,12 +169,16 @@ module pilark_votes import pilark_pkg::*; (
         err_ones_o  <= err_ones_d;
         for (int s = 0; s < NumSlices; s++) begin
           ther_vote_o[s] <= {1'b0, ther_pos[s]} - {1'b0, ther_neg[s]};
+          top_cnt_o[s]   <= ther_pos[s] + ther_neg[s];
+          top_low_o[s]   <= ther_neg[s];
         end
       end else begin
         sym_q       <= '0;
         trim_ones_o <= '0;
         err_ones_o  <= '0;
         ther_vote_o <= '0;
+        top_cnt_o   <= '0;
+        top_low_o   <= '0;
       end
     end
   end

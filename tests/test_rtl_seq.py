@@ -1,8 +1,9 @@
 """pilark_logic's sequencer in Icarus around a small behavioural lane (rtl/tb/tb_seq.sv).
 
-Not the model bench: the lane of tb_seq.sv is a few lines of integer arithmetic in threshold-code
-units, whose right codes are known: trims at the samplers' offsets, THER at 3 A, and the
-zero-forcing codes of its pulse, taps at H1, the IIR amplitude at H2 and its index at 64 H3 / H2,
+Not the model bench: the lane of tb_seq.sv is a few lines of integer arithmetic (1.4 mV a unit,
+thresholds read through the stated threshold DAC's curve), whose right codes are known: trims at
+the codes nearest the samplers' offsets, THER at the code nearest 3 A, and the zero-forcing codes
+of its pulse, taps at H1, the IIR amplitude at H2 and its tau rank at 64 H3 / H2,
 under both tap rules (the data-instant default and CTRL.edge_mode). Each case runs a few
 thousand clk_i cycles (about 10 to 20 s in Icarus).
 """
@@ -13,10 +14,13 @@ from pilark.reset_bench import RTL, icarus, rtl_paths
 
 FAIL = {f.name: f.lsb for f in regmap.register("FAIL").fields}
 CYCLES_250US = 125_000
+UNIT = 14                     # tb_seq's lane unit in 0.1 mV (its +unit default)
 
 
 def run_seq(tmp_path, **plus):
-    args = [f"{k}={v}" for k, v in plus.items()]
+    vrom = tmp_path / "vrom.hex"
+    vrom.write_text("".join(f"{v:04x}\n" for v in regmap.vth_rom()))
+    args = [f"{k}={v}" for k, v in plus.items()] + [f"vrom={vrom}"]
     out = icarus(tmp_path, RTL / "tb" / "tb_seq.sv", "tb_seq", rtl_paths(), args, name="seq")
     lines = [ln.split() for ln in out.splitlines()]
     assert ["end"] in lines, "the bench did not reach its end"
@@ -48,9 +52,10 @@ def test_every_loop_reaches_its_known_answer(tmp_path, a, h1, h2, h3, mode):
     assert r["cal_done"] and not r["fail"] and r["cause"] == 0 and r["state"] == 5
     assert r["done"] < CYCLES_250US
     for q, (trim, off) in r["trim"].items():
-        assert abs(trim - off) <= 2, (q, trim, off)
+        # the lane reads a word as the stated DAC's volts, U = 1.4 mV a lane unit
+        assert abs(trim - regmap.nearest_code(UNIT * off)) <= 2, (q, trim, off)
     for s in range(4):
-        assert abs(r["ther"][s] - 3 * a) <= 3, r["ther"]
+        assert abs(r["ther"][s] - regmap.nearest_code(UNIT * 3 * a)) <= 3, r["ther"]
         assert abs(r["tap"][s] - h1) <= 2, r["tap"]
     assert abs(r["m"] - h2) <= 2
     assert abs(r["index"] - 64 * h3 / h2) <= 8
@@ -87,3 +92,17 @@ def test_stuck_error_sampler_times_out(tmp_path, stuck):
     r = run_seq(tmp_path, stuck=stuck, max=6000)
     assert r["fail"] and not r["cal_done"]
     assert r["cause"] >> FAIL["to_th_coarse"] & 1
+
+
+def test_isi_no_loop_cancels_fails_the_eye_check(tmp_path):
+    # a fourth post-cursor of 10 units (outer level 45) that neither tap reaches: every loop
+    # settles inside its range, and half of the level-3 samples lie below 3/4 THER
+    r = run_seq(tmp_path, h4=10, max=20000)
+    assert r["fail"] and not r["cal_done"]
+    assert r["cause"] >> FAIL["eye_closed"] & 1
+    assert not any(r["cause"] >> FAIL[k] & 1 for k in FAIL if k != "eye_closed"), r["cause"]
+
+
+def test_small_uncancelled_isi_passes_the_eye_check(tmp_path):
+    r = run_seq(tmp_path, h4=1, max=20000)
+    assert r["cal_done"] and not r["fail"] and r["cause"] == 0

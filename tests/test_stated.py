@@ -49,12 +49,12 @@ def test_large_signal_term_is_the_stated_fit():
 
 def test_tables_match_the_headers():
     fir = stated.fir_table()
-    assert fir[4] == pytest.approx(4.5e-3) and fir[16] == pytest.approx(17.4e-3)
-    assert fir[63] == pytest.approx(48.7e-3) and np.all(np.diff(fir) > 0)
+    assert fir[4] == pytest.approx(7.74e-3) and fir[16] == pytest.approx(19.59e-3)
+    assert fir[63] == pytest.approx(30.86e-3) and np.all(np.diff(fir) > 0)
     vth = stated.vth_table()
-    assert vth[63 + 8] == pytest.approx(26.5e-3) and vth[63 + 32] == pytest.approx(87e-3)
-    assert vth[-1] == pytest.approx(108e-3) and np.all(np.diff(vth) > 0)
-    assert vth[63 - 32] == pytest.approx(-87e-3) and vth[63] == 0
+    assert vth[63 + 8] == pytest.approx(19.65e-3) and vth[63 + 32] == pytest.approx(78.36e-3)
+    assert vth[-1] == pytest.approx(139.27e-3) and np.all(np.diff(vth) > 0)
+    assert vth[63 - 32] == pytest.approx(-78.36e-3) and vth[63] == 0
     amp, tau = stated.iir_tables()
     assert amp[4, 53] == pytest.approx(34.7e-3, rel=1e-6)
     assert tau[0, 0] == pytest.approx(451 * 56e-15)

@@ -173,16 +173,37 @@ def test_bench_settle_limit_is_the_specifications():
     assert any("over 250" in m for m in miss)
 
 
-def test_bench_saturation_needs_a_tap_saturation_cause():
+def test_bench_saturation_needs_a_reported_failure():
     from pilark import logic_bench as lb
-    c = lb.Case("saturate", 24.0, 100_000, "saturate")
+    c = lb.Case("saturate", None, 100_000, "saturate")
     sat_tap = regmap.encode("FAIL", sat_tap=1)
-    to_adapt = regmap.encode("FAIL", to_adapt=1)
-    assert lb.check(c, _result(fail=1, fail_word=sat_tap), None)[0]["saturation_flagged"] == 1
-    fig, miss = lb.check(c, _result(fail=1, fail_word=to_adapt), None)
+    eye = regmap.encode("FAIL", eye_closed=1)
+    fig, miss = lb.check(c, _result(fail=1, fail_word=sat_tap), None)
+    assert fig["saturation_flagged"] == 1 and fig["saturate_tap_sat_cause"] == 1 and miss == []
+    fig, miss = lb.check(c, _result(fail=1, fail_word=eye), None)
+    assert fig["saturation_flagged"] == 1 and fig["saturate_tap_sat_cause"] == 0 and miss == []
+    assert fig["saturate_eye_closed_cause"] == 1
+    fig, miss = lb.check(c, _result(fail=0, fail_word=0), None)            # no failure
     assert fig["saturation_flagged"] == 0 and miss
     fig, miss = lb.check(c, _result(fail=0, fail_word=sat_tap), None)      # cause, no flag
     assert fig["saturation_flagged"] == 0 and miss
+
+
+def test_bench_saturating_channel_exceeds_a_code():
+    from pilark import logic_bench as lb
+    fig, codes = lb.saturating_codes(stated.params(loss_db=stated.SATURATING_LOSS_DB))
+    assert codes == ["iir_m"]
+    assert fig["saturate_needed_iir_amplitude_mv"] > 2 * fig["saturate_iir_amplitude_max_mv"]
+    assert lb.saturating_codes(stated.params(loss_db=10.2))[1] == []    # the nominal one does not
+
+
+def test_bench_closed_eye_needs_the_eye_cause():
+    from pilark import logic_bench as lb
+    c = lb.Case("closed_eye", 24.0, 100_000, "eye_closed")
+    eye = regmap.encode("FAIL", eye_closed=1)
+    assert lb.check(c, _result(fail=1, fail_word=eye), None)[1] == []
+    assert lb.check(c, _result(fail=1, fail_word=regmap.encode("FAIL", sat_tap=1)), None)[1]
+    assert lb.check(c, _result(fail=0, fail_word=0), None)[1]
 
 
 def test_bench_timeout_needs_a_timeout_cause():

@@ -1,22 +1,29 @@
 // Sequencer bench of pilark_logic around a small behavioural lane (Icarus; driven by
-// tests/test_rtl_seq.py). Not the model bench: a few lines of integer arithmetic, in threshold-
-// code units, enough to give every loop of the sequencer a known answer.
+// tests/test_rtl_seq.py). Not the model bench: a few lines of integer arithmetic in lane units of
+// U tenths of a mV (+unit=, 14: 1.4 mV), enough to give every loop of the sequencer a known
+// answer. A threshold word reads as the stated threshold DAC's volts (+vrom=FILE, the ROM
+// vth_mv10 of pilark_tables_pkg), so the lane sees the DAC's curve; the taps and the IIR stay
+// linear in their codes, one lane unit a code.
 //
 // Symbols: Gray PAM4 of PRBS7 (x^7 + x^6 + 1, seed all ones, MSB first), a = -3, -1, 1, 3.
 // The residual inter-symbol interference after the taps is
-//   R = (H1 - tap) a[-1] + (H2 - m) a[-2] + (H3 - m index / 64) a[-3]
+//   R = (H1 - tap) a[-1] + (H2 - m) a[-2] + (H3 - m rank / 64) a[-3] + H4 a[-4]
+// (rank: the IIR time constant's tau rank, IIR_RC in effect; H4, +h4=, is a cursor no loop
+// cancels: the eye check's case)
 // (the sent symbols stand for the decided ones: an ideal feedback path). Data and error samplers
 // see x = A a + R at the data instant (cal_o high: x = 0), the edge sampler of a symbol sees R
 // alone (the residual at a symmetric transition's crossing). Each sampler q adds its offset OFF[q]
-// and a noise of -3..+4 codes (a 16-bit LFSR) and decides 1 when that is above its threshold
-// word. Both tap rules (CTRL.edge_mode) then have the same answers: the trims at OFF[q] (within a
-// code or two; the noise's mean is +0.5), THER at 3 A, the taps at H1, the IIR amplitude at H2
-// and the index at 64 H3 / H2: the zero-forcing codes of this pulse. Plusargs: +a=A +h1= +h2=
+// and a noise of -3..+4 units (a 16-bit LFSR) and decides 1 when U times that is above its
+// threshold word's volts. Both tap rules (CTRL.edge_mode) then have the same answers: the trims at
+// the code nearest U OFF[q] (within a code or two; the noise's mean is +0.5), THER at the code
+// nearest U 3 A, the taps at H1, the IIR amplitude at H2 and the rank at 64 H3 / H2: the
+// zero-forcing codes of this pulse. Plusargs: +a=A +h1= +h2=
 // +h3= +stuck=0|1 (error samplers stuck) +edge_mode=1 (CTRL written after reset) +max=N
 // +tapdiv=D (the FIR tap's weight is 1/D of a threshold code: the taps' answer is D H1).
 // (The FIR term above is ((D H1 - tap) a[-1]) / D.)
 // Runs until 200 cycles after the sequencer's first pass ends (or +max cycles) and prints:
-//   done CYCLE | trim Q VALUE OFFSET | tap S VALUE | ther S VALUE | iir M INDEX | result ...
+//   done CYCLE | trim Q VALUE OFFSET WORD | tap S VALUE | ther S VALUE | eye S TOP LOW |
+//   iir M RANK RC | result ...
 `timescale 1ps/1ps
 module tb_seq;
   logic         clk_1g_i = 1'b0, clk_i = 1'b0, rst_ni = 1'b0;
@@ -44,15 +51,22 @@ module tb_seq;
     forever #1000 clk_i = ~clk_i;
   end
 
+  int H4 = 0;   // a fourth post-cursor that no loop cancels (+h4=): the eye check's case
   int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000, edge_mode = 0, tapdiv = 1;
+  // The lane's unit is U tenths of a mV at the samplers: a threshold word w reads as the stated
+  // DAC's signed volts, vrom[|w|] in 0.1 mV (+vrom=FILE: 64 hex lines, the ROM vth_mv10 of
+  // pilark_tables_pkg as pilark.regmap.vth_rom gives it), so the lane sees the DAC's compression.
+  int U = 14;
+  logic [15:0] vrom [0:63];
+  string vrom_file;
   int off [20];
   logic [6:0]  st = 7'h7f;
   logic [15:0] nz = 16'hace1;
-  int a1 = 0, a2 = 0, a3 = 0;
+  int a1 = 0, a2 = 0, a3 = 0, a4 = 0;
 
-  function automatic int th(input int q);
+  function automatic int th(input int q);     // threshold of sampler q, 0.1 mV
     int v;
-    v = int'(th_mag_o[6*q +: 6]);
+    v = int'(vrom[th_mag_o[6*q +: 6]]);
     return th_sign_o[q] ? v : -v;
   endfunction
   function automatic int noise();
@@ -77,13 +91,14 @@ module tb_seq;
         a  = 2 * lv - 3;
         e  = cal_o ? 0 : (((tapdiv * H1 - int'(tap_o[6*s +: 6])) * a1) / tapdiv +
                           (H2 - int'(iir_m_o)) * a2 +
-                          ((64 * H3 - int'(iir_m_o) * int'({iir_r_o, iir_c_o})) * a3) / 64);
-        x  = cal_o ? 0 : A * a + e;
-        therm_i[3*i]   <= (x + off[5*s]   + noise() > th(5*s));
-        therm_i[3*i+1] <= (x + off[5*s+1] + noise() > th(5*s+1));
-        therm_i[3*i+2] <= (x + off[5*s+2] + noise() > th(5*s+2));
-        err_i[i]       <= (stuck >= 0) ? stuck[0] : (x + off[5*s+3] + noise() > th(5*s+3));
-        edge_i[i]      <= (e + off[5*s+4] + noise() > th(5*s+4));
+                          ((64 * H3 - int'(iir_m_o) * int'(dut.iir_rc_eff)) * a3) / 64);
+        x  = cal_o ? 0 : A * a + e + H4 * a4;
+        therm_i[3*i]   <= (U * (x + off[5*s]   + noise()) > th(5*s));
+        therm_i[3*i+1] <= (U * (x + off[5*s+1] + noise()) > th(5*s+1));
+        therm_i[3*i+2] <= (U * (x + off[5*s+2] + noise()) > th(5*s+2));
+        err_i[i]       <= (stuck >= 0) ? stuck[0] : (U * (x + off[5*s+3] + noise()) > th(5*s+3));
+        edge_i[i]      <= (U * (e + off[5*s+4] + noise()) > th(5*s+4));
+        a4 = a3;
         a3 = a2;
         a2 = a1;
         a1 = a;
@@ -97,6 +112,13 @@ module tb_seq;
     void'($value$plusargs("h1=%d", H1));
     void'($value$plusargs("h2=%d", H2));
     void'($value$plusargs("h3=%d", H3));
+    void'($value$plusargs("h4=%d", H4));
+    if (!$value$plusargs("vrom=%s", vrom_file)) begin
+      $display("Error: +vrom=FILE needed");
+      $finish;
+    end
+    $readmemh(vrom_file, vrom);
+    void'($value$plusargs("unit=%d", U));
     void'($value$plusargs("stuck=%d", stuck));
     void'($value$plusargs("max=%d", max_cyc));
     void'($value$plusargs("edge_mode=%d", edge_mode));
@@ -124,12 +146,13 @@ module tb_seq;
     end
     #100;
     for (int q = 0; q < 20; q++)
-      $display("trim %0d %0d %0d", q, $signed(dut.trim_eff[q]), off[q]);
+      $display("trim %0d %0d %0d %0d", q, $signed(dut.trim_eff[q]), off[q], $signed(dut.th_eff[q]));
     for (int s = 0; s < 4; s++) begin
       $display("tap %0d %0d", s, tap_o[6*s +: 6]);
       $display("ther %0d %0d", s, dut.seq_ther[s]);
+      $display("eye %0d %0d %0d", s, dut.u_seq.eye_top_q[s], dut.u_seq.eye_low_q[s]);
     end
-    $display("iir %0d %0d", iir_m_o, {iir_r_o, iir_c_o});
+    $display("iir %0d %0d %0d", iir_m_o, dut.iir_rc_eff, {iir_r_o, iir_c_o});
     $display("mode %0d", dut.edge_mode);
     $display("result cycles %0d cal_done %b fail %b cause %0d state %0d lock %b",
              k, cal_done_o, fail_o, reg_rdata_o, dut.u_seq.state_q, prbs_lock_o);

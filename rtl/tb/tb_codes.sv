@@ -1,0 +1,62 @@
+// pilark_codes alone (Icarus only, not synthesisable): the threshold words' search in volts, the
+// eye check's error code and the tau-sorted IIR index. tests/test_rtl_codes.py writes the vector
+// file and checks the printed words.
+// +n=N +stim=FILE: N lines of hex {eye, rank[5:0], ther0[5:0], trim0[6:0]}, slice 0's THER and
+// sampler 0's trim (the bottom data sampler) ... applied as: every slice's THER = ther0, every
+// sampler's trim = trim0. Each vector is held 160 cycles, then the bench prints
+//   out K TH0 TH2 TH3 TH1 R C   (signed words of samplers 0, 2, 3, 1 and the IIR outputs)
+// and `end` after the last.
+`timescale 1ns/1ps
+module tb_codes;
+  logic clk = 1'b0, rst_n = 1'b0;
+  always #1 clk = ~clk;
+
+  logic [20-1:0][7-1:0] trim, trim_eff, th_eff;
+  logic [4-1:0][6-1:0]   ther, tap;
+  logic [6-1:0]                  rank, rc_eff, iir_m;
+  logic                              eye, cal;
+  logic [23:0]                       tap_o;
+  logic [20-1:0]            th_sign;
+  logic [119:0]                      th_mag;
+  logic [2:0]                        r, c;
+
+  pilark_codes dut (
+    .clk_i (clk), .rst_ni (rst_n),
+    .trim_i (trim), .ther_i (ther), .tap_i ('0), .iir_m_i ('0), .iir_rc_i (rank), .cal_i (1'b0),
+    .eye_chk_i (eye),
+    .ovr_trim_i (1'b0), .ovr_th_i (1'b0), .ovr_tap_i (1'b0), .ovr_iir_m_i (1'b0),
+    .ovr_iir_rc_i (1'b0), .ovr_cal_i (1'b0),
+    .trim_f_i ('0), .th_f_i ('0), .tap_f_i ('0), .iir_m_f_i ('0), .iir_rc_f_i ('0), .cal_f_i (1'b0),
+    .cal_o (cal), .tap_o (tap_o), .th_sign_o (th_sign), .th_mag_o (th_mag), .iir_m_o (iir_m),
+    .iir_r_o (r), .iir_c_o (c), .trim_eff_o (trim_eff), .th_eff_o (th_eff), .iir_rc_eff_o (rc_eff)
+  );
+
+  function automatic int sw(input logic [6:0] v);
+    return v[6] ? int'(v) - 128 : int'(v);
+  endfunction
+
+  logic [19:0] vec [0:255];
+  int n;
+  string stim;
+  initial begin
+    if (!$value$plusargs("n=%d", n) || !$value$plusargs("stim=%s", stim)) begin
+      $display("Error: +n and +stim needed");
+      $finish;
+    end
+    $readmemh(stim, vec);
+    trim = '0; ther = '0; rank = '0; eye = 1'b0;
+    #5 rst_n = 1'b1;
+    for (int k = 0; k < n; k++) begin
+      @(negedge clk);
+      eye  = vec[k][19];
+      rank = vec[k][18:13];
+      for (int s = 0; s < 4; s++) ther[s] = vec[k][12:7];
+      for (int q = 0; q < 20; q++) trim[q] = vec[k][6:0];
+      repeat (160) @(negedge clk);   // a full-range swing of the search: 126 codes
+      $display("out %0d %0d %0d %0d %0d %0d %0d", k, sw(th_eff[0]), sw(th_eff[2]), sw(th_eff[3]),
+               sw(th_eff[1]), r, c);
+    end
+    $display("end");
+    $finish;
+  end
+endmodule

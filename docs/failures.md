@@ -120,5 +120,17 @@ shown: at -117 mV the stage-1 input pair is nearly fully switched (its tail is 2
 stage 1's gain at the threshold is small and the disturbances at the latch edge (the cml2cmos
 kickback, which depends on the previous decision) weigh more. Tried: 4-fin sign-bit inverters, one
 for each side of the threshold pair: the bottom sampler still decided +10 mV low (same bench at
-ss). The ss lane picked -27 (-78 mV) and made no error. Fix: open; next to try a wider stage-1
-linear range (fewer input fins at the same tail, or more tail current).
+ss). A 16-fin input pair (same tail) at the same codes moved the thresholds out to -173/+101 mV
+and the bottom sampler then needed 32.5 mV (same bench at ss, two bisection steps): the codes
+would have to be scaled to compare. The ss lane picked -27 (-78 mV) and made no error. Fix: open;
+next to try more stage-1 tail current, with the codes scaled to the same thresholds.
+
+## Lane: the model's eye further from the transistors' after the sampler rework (open)
+Lane bench, schematic, 2026-12-19, with the reworked `cml_sampler`: 0 symbol errors of 130 at tt,
+ss and ff, but the model's smallest eye read 30.99 % above the lane's at tt (74.0 against
+56.5 mV) and 30.76 % at ff (59.4 against 45.4 mV), against 18.0 % and 18.9 % before; 16.7 % at
+ss. The codes the model picked moved too (tt: CTLE rd 7 cd 6, IIR m 62 of 63, tap 7; before rd 7
+cd 4, m 53). Cause not found yet; the model is linear from the front end's .ac, and the new
+sampler's first stage is never switched off, so its input pairs load the summer output the same
+way in both clock phases and stage 1 couples the latch and FIR edges back through its gate-drain
+capacitance.
