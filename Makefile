@@ -10,11 +10,12 @@
 #   make logic   the logic's closed-loop bench (cocotb, Verilator, the model) through signoff
 #   make reset   the logic's reset test (Icarus) through signoff
 #   make model   the model bench (block benches, model, the logic trained on it) at tt
+#   make sampler the sampler's transient bench at tt, ss and ff (long: not part of CI)
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane model logic reset lint synth regmap signoff plots clean
+.PHONY: all venv channel sizing test lane model logic reset sampler lint synth regmap signoff plots clean
 
 all: venv channel sizing
 
@@ -52,6 +53,9 @@ logic: $(VENV)
 reset: $(VENV)
 	signoff sim signoff/pilark.toml reset
 
+sampler: $(VENV)
+	signoff sim benches/sampler_tran.toml sampler_tran --corner tt,ss,ff --out build/sampler
+
 RTL = $(shell $(PY) -c "from pilark.reset_bench import RTL_SOURCES; print(' '.join(RTL_SOURCES))")
 
 lint:
@@ -63,6 +67,7 @@ synth:
 
 regmap: $(VENV)
 	$(PY) -m pilark.regmap --sv rtl/pilark_regmap_pkg.sv
+	$(PY) -m pilark.regmap --tables rtl/pilark_tables_pkg.sv
 
 signoff: all
 	signoff run signoff/pilark.toml

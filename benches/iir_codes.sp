@@ -18,8 +18,10 @@
 *   cm_rRcCmM_v     output common mode of X1R over the last period (level 3)
 *   idd_rRcCmM_ua   supply current of X1 over the last period
 * A code set whose measure fails, whose output has the wrong sign, or whose step does not reach
-* its reference by 2.25 ns prints an Error line instead. The table at the end of
-* circuits/iir_mux.sp is this deck's output at tt, ss and ff. One corner runs 76 transients of
+* its reference by 2.25 ns prints an Error line instead. The first cut's tables at the end of
+* circuits/iir_mux.sp were this deck's output at tt, ss and ff; it has not been re-run on the
+* present load (R halved, C doubled), whose tables come from the lane bench's IIR block bench
+* deck. The loads are the present summer's IIR pairs. One corner runs 76 transients of
 * 2.5 ns. The deck needs the header (models, .temp, vdd, rscale, cscale, cwire) and the cells
 * iir_mux and bias before it.
 
@@ -158,46 +160,46 @@ X1R d1ra1p d1ra1n d1ra2p d1ra2n d1ra3p d1ra3n d1rb1p d1rb1n d1rb2p d1rb2n d1rb3p
 + d1rc1p d1rc1n d1rc2p d1rc2n d1rc3p d1rc3n d1rd1p d1rd1n d1rd2p d1rd2n d1rd3p d1rd3n
 + k1rap k1ran k1rbp k1rbn k1rcp k1rcn k1rdp k1rdn o1rp o1rn
 + m0 m1 m2 m3 m4 m5 r0 r1 r2 c0 c1 c2 vbn vm1r 0 iir_mux
-NL1AP l1ap o1p l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AN l1an o1n l1as 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AT l1as vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AP l1ap o1p l1as 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AN l1an o1n l1as 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AT l1as vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1AP vdd l1ap {168*rscale}
 RL1AN vdd l1an {168*rscale}
-NL1BP l1bp o1p l1bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BN l1bn o1n l1bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BT l1bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BP l1bp o1p l1bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BN l1bn o1n l1bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BT l1bs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1BP vdd l1bp {168*rscale}
 RL1BN vdd l1bn {168*rscale}
-NL1CP l1cp o1p l1cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CN l1cn o1n l1cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CT l1cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CP l1cp o1p l1cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CN l1cn o1n l1cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CT l1cs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1CP vdd l1cp {168*rscale}
 RL1CN vdd l1cn {168*rscale}
-NL1DP l1dp o1p l1ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DN l1dn o1n l1ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DT l1ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DP l1dp o1p l1ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DN l1dn o1n l1ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DT l1ds vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1DP vdd l1dp {168*rscale}
 RL1DN vdd l1dn {168*rscale}
 CW1P o1p 0 {cwire}
 CW1N o1n 0 {cwire}
-NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RAP vdd l1RAp {168*rscale}
 RL1RAN vdd l1RAn {168*rscale}
-NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RBP vdd l1RBp {168*rscale}
 RL1RBN vdd l1RBn {168*rscale}
-NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RCP vdd l1RCp {168*rscale}
 RL1RCN vdd l1RCn {168*rscale}
-NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RDP vdd l1RDp {168*rscale}
 RL1RDN vdd l1RDn {168*rscale}
 CW1RP o1rp 0 {cwire}

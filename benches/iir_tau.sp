@@ -24,8 +24,9 @@
 *           its two cycles, from cka's rise to the next (1850-2100, 2350-2600, 2850-3100,
 *           3350-3600 ps): no input moves in that period, so the pairs' gate-drain coupling of
 *           the data edges stays out of the mean.
-* Loads: X1, X1R, X2 and X2R each drive four summer IIR input pairs (the summer's draft: nmos_lvt
-* 12 fins per side, a 24-fin tail at vbn, 168 ohm loads to vdd) and a wire load.
+* Loads: X1, X1R, X2 and X2R each drive four summer IIR input pairs (as in circuits/summer.sp:
+* nmos_lvt 24 fins per side, a 52-fin tail at vbn, 168 ohm loads to vdd; the summer's pmos bleed,
+* on the pairs' drains, is left out) and a wire load.
 * Bias: the bias block, fed a 20 uA reference current; its vbn feeds the mux tails and the loads.
 *
 * Time constant. The window commutation puts a ripple at the 16 GHz symbol rate on the output
@@ -316,90 +317,90 @@ X3 d3a1p d3a1n d3a2p d3a2n d3a3p d3a3n d3b1p d3b1n d3b2p d3b2n d3b3p d3b3n
 + 0 0 0 vdd vdd 0 0 0 0 0 0 0 vbn vm3 0 iir_mux
 
 * ---- loads: four summer IIR input pairs on each of X1, X1R, X2, X2R -----------------------------
-NL1AP l1Ap o1p l1As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AN l1An o1n l1As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1AT l1As vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AP l1Ap o1p l1As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AN l1An o1n l1As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1AT l1As vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1AP vdd l1Ap {168*rscale}
 RL1AN vdd l1An {168*rscale}
-NL1BP l1Bp o1p l1Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BN l1Bn o1n l1Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1BT l1Bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BP l1Bp o1p l1Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BN l1Bn o1n l1Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1BT l1Bs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1BP vdd l1Bp {168*rscale}
 RL1BN vdd l1Bn {168*rscale}
-NL1CP l1Cp o1p l1Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CN l1Cn o1n l1Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1CT l1Cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CP l1Cp o1p l1Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CN l1Cn o1n l1Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1CT l1Cs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1CP vdd l1Cp {168*rscale}
 RL1CN vdd l1Cn {168*rscale}
-NL1DP l1Dp o1p l1Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DN l1Dn o1n l1Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1DT l1Ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DP l1Dp o1p l1Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DN l1Dn o1n l1Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1DT l1Ds vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1DP vdd l1Dp {168*rscale}
 RL1DN vdd l1Dn {168*rscale}
 CW1P o1p 0 {cwire}
 CW1N o1n 0 {cwire}
-NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RAP vdd l1RAp {168*rscale}
 RL1RAN vdd l1RAn {168*rscale}
-NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RBP vdd l1RBp {168*rscale}
 RL1RBN vdd l1RBn {168*rscale}
-NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RCP vdd l1RCp {168*rscale}
 RL1RCN vdd l1RCn {168*rscale}
-NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL1RDP vdd l1RDp {168*rscale}
 RL1RDN vdd l1RDn {168*rscale}
 CW1RP o1rp 0 {cwire}
 CW1RN o1rn 0 {cwire}
-NL2AP l2Ap o2p l2As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2AN l2An o2n l2As 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2AT l2As vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2AP l2Ap o2p l2As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2AN l2An o2n l2As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2AT l2As vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2AP vdd l2Ap {168*rscale}
 RL2AN vdd l2An {168*rscale}
-NL2BP l2Bp o2p l2Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2BN l2Bn o2n l2Bs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2BT l2Bs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2BP l2Bp o2p l2Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2BN l2Bn o2n l2Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2BT l2Bs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2BP vdd l2Bp {168*rscale}
 RL2BN vdd l2Bn {168*rscale}
-NL2CP l2Cp o2p l2Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2CN l2Cn o2n l2Cs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2CT l2Cs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2CP l2Cp o2p l2Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2CN l2Cn o2n l2Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2CT l2Cs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2CP vdd l2Cp {168*rscale}
 RL2CN vdd l2Cn {168*rscale}
-NL2DP l2Dp o2p l2Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2DN l2Dn o2n l2Ds 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2DT l2Ds vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2DP l2Dp o2p l2Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2DN l2Dn o2n l2Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2DT l2Ds vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2DP vdd l2Dp {168*rscale}
 RL2DN vdd l2Dn {168*rscale}
 CW2P o2p 0 {cwire}
 CW2N o2n 0 {cwire}
-NL2RAP l2RAp o2rp l2RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RAN l2RAn o2rn l2RAs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RAT l2RAs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RAP l2RAp o2rp l2RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RAN l2RAn o2rn l2RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RAT l2RAs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2RAP vdd l2RAp {168*rscale}
 RL2RAN vdd l2RAn {168*rscale}
-NL2RBP l2RBp o2rp l2RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RBN l2RBn o2rn l2RBs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RBT l2RBs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RBP l2RBp o2rp l2RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RBN l2RBn o2rn l2RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RBT l2RBs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2RBP vdd l2RBp {168*rscale}
 RL2RBN vdd l2RBn {168*rscale}
-NL2RCP l2RCp o2rp l2RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RCN l2RCn o2rn l2RCs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RCT l2RCs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RCP l2RCp o2rp l2RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RCN l2RCn o2rn l2RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RCT l2RCs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2RCP vdd l2RCp {168*rscale}
 RL2RCN vdd l2RCn {168*rscale}
-NL2RDP l2RDp o2rp l2RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RDN l2RDn o2rn l2RDs 0 nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
-NL2RDT l2RDs vbn 0 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RDP l2RDp o2rp l2RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RDN l2RDn o2rn l2RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NL2RDT l2RDs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
 RL2RDP vdd l2RDp {168*rscale}
 RL2RDN vdd l2RDn {168*rscale}
 CW2RP o2rp 0 {cwire}

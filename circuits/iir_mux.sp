@@ -14,21 +14,21 @@
 *
 *     vdd --+-----------+-----------+-----------+
 *           |           |           |           |
-*        RL0 1150    NR0 (r0)    NR1 (r1)    NR2 (r2)      pmos_lvt 16 / 32 / 64 fins
-*           |        RL1 4700    RL2 2350    RL3 1175      (bit low: branch in, R lower)
+*        RL0 575     NR0 (r0)    NR1 (r1)    NR2 (r2)      pmos_lvt 32 / 64 / 128 fins
+*           |        RL1 2350    RL2 1175    RL3 587.5     (bit low: branch in, R lower)
 *           +-----------+-----------+-----------+--------- outp
 *           |           |           |           |
-*        CL0 29f     CL1 28f     CL2 56f     CL3 112f
-*           |        NC0 (c0)    NC1 (c1)    NC2 (c2)      nmos_lvt 32 / 64 / 128 fins
+*        CL0 63f     CL1 56f     CL2 112f    CL3 224f
+*           |        NC0 (c0)    NC1 (c1)    NC2 (c2)      nmos_lvt 64 / 128 / 256 fins
 *          vss          vss         vss         vss        (bit high: capacitor in)
 *
 *   per slice: three pairs (x1, x2, x3), 12 fins per device, x<k>p on the device whose drain is
 *   outn, x<k>n on the one whose drain is outp, common source s<slice>
 *
-*   sa --NWA (ckap)--+              sc --NWC (ckan)--+          second level, 24 fins each
+*   sa --NWA (ckap)--+              sc --NWC (ckan)--+          second level, 48 fins each
 *   sb --NWB (ckcp)--+-- kb         sd --NWD (ckcn)--+-- kd
 *                    |                               |
-*     NKBP (ckbp) || NKBN (ckdn)       NKDP (ckdp) || NKDN (ckbn)   first level, 2 x 24 fins
+*     NKBP (ckbp) || NKBN (ckdn)       NKDP (ckdp) || NKDN (ckbn)   first level, 2 x 36 fins
 *                    +------------- tail ------------+
 *                                     |
 *     tail DAC: NM0..NM5, 1 2 4 8 16 32 fins at vbn, each over a switch NMS0..NMS5 of the same
@@ -40,72 +40,86 @@
 * d's NWD (cka) then kd (ckd): every path is two switches in series whose gates are ck_s and
 * ck_(s+1), in triode when on. Sharing the first level between two slices moves the current
 * through one level at each window boundary, and lets each of the eight clock pins drive exactly
-* one 24-fin gate, the mux load that clkbuf is sized for.
+* one gate: 48 fins on ckap, ckcp, ckan, ckcn (second level), 36 fins on ckbp, ckdn, ckdp, ckbn
+* (first level), against the 24 fins a side that clkbuf was sized for (its header: 244 and 404
+* gate fins on its two outputs with the samplers and latches, so 24 more fins are 6 to 10 %).
 *
 * Sizes. Operating points are this cell's, ngspice op with the clocks held in window a (ckap,
-* ckbp high), slice a at level 3, m = 24, r = 0, vbn from a 2-fin nmos_lvt diode fed 20 uA;
-* values at tt, with ss and ff in brackets. On-resistances of one fin with the gate at vdd
-* (nmos_lvt) or vss (pmos_lvt) and 10 mV across: nmos 5.33 kohm (7.16, 4.26), pmos 7.22 kohm
-* (10.59, 5.39).
-* - Tail DAC, LSB one fin (the project's DAC bit: 2^k fins at vbn over an equal switch). Its
-*   switch drops about 35 mV, so a fin gives less than the 10 uA design point: a 32-fin group
-*   over its 32-fin switch carried 6.4 uA per fin with its drain at 0.2 V and 6.9 uA at 0.3 V
-*   (dc sweep, tt). m = 24: tail current 155.5 uA (143.0 ss, 162.2 ff), tail node 0.263 V
-*   (0.206, 0.321), 35 mV across the 16-fin switch.
-* - Data pairs, 12 fins: the on device carries 51.8 uA (4.3 uA per fin) at VGS 0.331 V: gm
-*   0.777 mS, gm/ID 15.0 (12.6 ss, 17.2 ff), Cgg 0.489 fF, fT 253 GHz (218 ss, 274 ff), Vth
-*   0.291 V, VDS(sat) 0.112 V. The off device, 0.33 V lower at the gate, carries 1.1 nA:
-*   the pair switches fully, so the three pairs add exactly (level ratios in iir_tau).
-*   Fewer fins raise VGS and push the slice node and the tail down (8 fins with two 24-fin
-*   switches in series per slice left the tail at 0.17 V at m = 32, tt); more load the samplers.
-* - Window switches, 24 fins (the clkbuf load): at m = 24 the second level drops 77 mV (89 ss,
-*   69 ff) and the two first-level halves 29 mV (33, 26). 32-fin switches raised the tail current
-*   at m = 24 by 1 % (155.4 against 153.6 uA in a step run at tt), not worth a third more clock
-*   load.
-* - R DAC: a fixed 1150 ohm and three branches of pmos switch plus resistor, 1 : 2 : 4 in
-*   conductance, so R(r) = 1 / (1/1150 + the branches whose bit is low). The switches (451,
-*   226, 113 ohm at tt from the figures above) are 9 % of their branches. R(r), r = 0..7, as the
-*   amplitude at c = 0 (table 1) over the window test's output current (152.8 uA tt, 139.3 ss,
-*   160.0 ff): tt 451 494 546 610 692 798 943 1153 ohm; ss 547 598 661 737 834 961 1132 1375;
-*   ff 359 394 435 487 552 637 754 923. Against tt, ss is 1.21 times at r = 0 and 1.19 times at
-*   r = 7 (rscale 1.2) and ff 0.80 times at both (rscale 0.8): the switches' spread is small.
-* - C DAC: a fixed 29 fF and 28 / 56 / 112 fF, each over an nmos switch sized with its capacitor
-*   (R_on * C = 4.7 ps at tt, 6.9 ps at ss), small against the time constants it sets.
-* - Parasitics: tau(0, 0) = 25.4 ps over R = 451 ohm (tt) is an effective 56 fF per side, of
-*   which CL0 is 29 fF; the rest are the twelve pair drains, the four summer pairs' gates, the
-*   off C-DAC branches (capacitor in series with its switch's junction), the R-DAC branch nodes
-*   and the few ps the current takes to turn at the step.
+* ckbp high), slice a at level 3, the other slices at level 0, c = 0, vbn from the bias block fed
+* 20 uA, four summers (circuits/summer.sp) on the outputs (the deck of the lane bench's IIR block
+* bench); values at tt, with ss and ff in brackets. On-resistances of one fin with the gate at
+* vdd (nmos_lvt) or vss (pmos_lvt) and 10 mV across: nmos 5.33 kohm (7.16, 4.26), pmos
+* 7.22 kohm (10.59, 5.39).
+* - Why the load is R / 2 with C x 2 (against the first cut: 1150 ohm fixed, branches 4700 /
+*   2350 / 1175, 29 fF fixed, 28 / 56 / 112 fF). The tap's amplitude at the summer output was
+*   capped at about 36 to 41 mV at m = 63 by the summer's IIR pair (its tail current times the
+*   summer's load), and a larger pair needs gate headroom: with the first-cut load at m = 63,
+*   r = 7 the mux's low output sat at vdd - 355 mV (common mode 0.522 V tt, 0.504 V ss), and
+*   6- or 8-fin or degenerated summer pairs with a doubled tail current starved their own tails
+*   (tail node 0.05 to 0.07 V at tt in the lane bench's IIR block bench deck; summer header).
+*   Halving every resistor and doubling every capacitor keeps R * C and halves the swing for the
+*   same current; the summer's IIR pair doubles its gain instead (24 fins, 52-fin tail). At
+*   m = 63, r = 7 the outputs now sit at 0.700 and 0.461 V (0.665 / 0.441 ss, 0.735 / 0.519 ff).
+* - Tail DAC, LSB one fin (the project's DAC bit: 2^k fins at vbn over an equal switch). m = 24:
+*   tail current 176.3 uA (160.9 ss, 187.3 ff), tail node 0.292 V (0.241, 0.345), 40 mV (50, 34)
+*   across the 16-fin switch. m = 63: 415 uA at r = 7 and 420 uA at r = 0 (325 / 332 ss, 469 /
+*   470 ff), tail node 0.162 V (0.124, 0.223), 36 mV (38, 32) across the switches. A 2-fin unit,
+*   or equal switches of twice the fins (which raised the LSB current by 22 %), raises the LSB
+*   with the top: with 2-fin switches (and 48 / 2 x 24-fin window switches, the summer before its
+*   bleed) the largest step at r = 7 was 1.81 mV at ss and at tt (top 66.3 mV ss, 77.3 mV tt),
+*   coarser than the 1.5 mV per code the tap's loop is sized for. So the
+*   LSB stays one fin and the top is bought with headroom (window switches, below).
+* - Data pairs, 12 fins (the sampler-side load is unchanged): at m = 24 the on device carries a
+*   third of 176 uA; in the first cut (153 uA) it sat at VGS 0.331 V, gm/ID 15.0 (12.6 ss, 17.2
+*   ff), fT 253 GHz, and the off device, 0.33 V lower at the gate, carried 1.1 nA: the pairs
+*   switch fully and add exactly. At m = 63, r = 7, ss, the on device has VGS 0.430 V and
+*   VDS 0.206 V (output 0.441 V, slice node 0.235 V).
+* - Window switches, second level 48 fins, first level two halves of 36 fins. The stack under
+*   the data pairs bounds the top of the DAC at ss: with 24-fin switches at m = 63 (ss, r = 7,
+*   on a step with R x 0.65) the two levels dropped 121 and 46 mV, the tail sat at 0.091 V and
+*   the DAC's fins, at 61 mV, were in triode: 263 uA against a linear 400 uA; with this load and
+*   24-fin switches the tap's top at ss was 53.0 mV, 1.36 times the first cut's. 48 / 2 x 36 fins drop 71 and 40 mV there (tail 0.124 V, 325 uA; at
+*   m = 24, tt, 45 and 24 mV against 77 and 29 mV), and the top at ss reaches 62.2 mV. 48 / 2 x
+*   24 fins gave 60.0 mV; the first level is cheaper per mV because each half carries half.
+* - R DAC: a fixed 575 ohm and three branches of pmos switch plus resistor, 1 : 2 : 4 in
+*   conductance, so R(r) = 1 / (1/575 + the branches whose bit is low); the switches are 32 / 64
+*   / 128 fins (226, 113, 56 ohm at tt), 9 to 10 % of their branches as in the first cut.
+* - C DAC: a fixed 63 fF and 56 / 112 / 224 fF, each over an nmos switch of 64 / 128 / 256 fins
+*   (R_on * C = 4.7 ps at tt, 6.9 ps at ss, as before). The fixed capacitor is not 2 x 29 fF:
+*   with R halved the parasitics (pair drains, R- and C-DAC switch junctions, now twice the
+*   fins, and the summer pairs' gates, now twice the fins) doubled too: a first try with 83 fF
+*   put tau above the first cut's by 20 fF times R(r) (4.5 ps at r = 0, 11.6 ps at r = 7, the
+*   slope in c matched to 0.1 to 1 %); 63 fF takes the 20 fF out.
 *
-* Ranges (how the tau range and the amplitude share the load). The specification's IIR row asks
-* for a time constant tunable from 40 ps or less to 300 ps or more at the slow corner. Since
-* A = I * R and the common mode is vdd - A / 2, a common mode of 0.55 V or more is an amplitude
-* of at most 2 * (vdd - 0.55 V): 0.30 V at tt, 0.23 V at ss, 0.37 V at ff, whatever the codes.
-* R moves the amplitude, C does not. So R spans only 2.56 : 1 and C carries the rest of the
-* range (4.6 : 1 at r = 0, tt, parasitics included); then one amplitude code serves the whole
-* tau range at every corner: at m = 24 every (r, c) has an outer-level amplitude from 57.4 mV
-* (ff, r = 0) to 191.9 mV (ss, r = 7) and a common mode of 0.569 V (ss, r = 7) or more (tables
-* below). Higher m raises the amplitude in proportion until the tail compresses (table 2); the
-* common mode at r = 7 bounds m there: it stays at 0.55 V or more up to about m = 30 at ss and
-* m = 46 at tt (interpolated between the rows of table 2); at r = 0 every m keeps it at 0.596 V
-* or more. The tau range at ss: 32.0 ps at (0, 0) to 361.3 ps at (7, 7); tau rises with r at
-* every c and with c at every r, and no two neighbours of the sorted list of all 64 are more
-* than 13 % apart (tt and ss).
+* Ranges. The specification's IIR row asks for a time constant tunable from 40 ps or less to
+* 300 ps or more at the slow corner. R spans 2.56 : 1 and C carries the rest; tau(r, c) from the
+* lane bench's IIR block bench (.ac of the load, m = 32) is within 0.3 to 1.3 % of the first
+* cut's at tt and 0.5 to 3.8 % at ss: 18.8 to 266.1 ps at tt, 24.2 to 341.6 ps at ss (first cut
+* 18.6 to 262.5, 23.8 to 329.8), table below. The amplitude: A = I * R at the mux output and a
+* common mode of vdd - A / 2: at m = 63 the common mode is 0.581 V or more at tt (r = 7; 0.653 V
+* at r = 0) and 0.553 V or more at ss, where the first cut went down to 0.504 V.
 *
-* Power (iir_tau, m = 24): 153 uA, 0.107 mW at tt (139 uA, 0.092 mW ss; 160 uA, 0.118 mW ff);
-* at m = 63 and r = 0, 330 uA, 0.231 mW at tt (table 2). The LSB is one fin, so the current
-* follows from the amplitude and its resolution (one LSB is 2.9 mV at r = 0, 7.3 mV at r = 7, tt),
-* and the block stays well under its 1 mW target.
+* Power: at m = 63 the mux draws 420 uA, 0.294 mW at tt (332 uA, 0.221 mW ss; 470 uA, 0.345 mW
+* ff), within its 1.5 mW budget; at m = 24, 176 uA (0.123 mW) at tt.
 *
-* Loads it presents: each data input one 12-fin nmos_lvt gate; each clock pin one 24-fin gate.
+* Loads it presents: each data input one 12-fin nmos_lvt gate; clock pins ckap, ckcp, ckan, ckcn
+* one 48-fin gate each, ckbp, ckdn, ckdp, ckbn one 36-fin gate each.
 * Known behaviour: at every window boundary the slice node that joins the tail has floated up to
 * near the output level while its window was shut, and its discharge takes part of the tail
-* current: the output current dips at every UI boundary (to a minimum of 31 uA against its 153 uA
-* mean, tt, window test), which leaves a ripple at the symbol rate on the output: 24.1 mV peak to
-* peak at r = 0, c = 0 and 6.8 mV at r = 7, c = 7 (tt, m = 24; 20.4 and 5.6 mV at ss). The ripple
-* follows the data like the rest of the current, so it is part of the tap's pulse shape. A
-* slice's current pulse is centred 100.2 to 100.3 ps after its decision instant (tt; 100.9 to
-* 101.2 at ss, 99.6 to 99.9 at ff), against 93.75 ps for the ideal window, and is 59.4 ps
-* (slices a, c) or 65.1 ps (b, d) wide at tt.
+* current: the output current dips at every UI boundary, which leaves a ripple at the symbol rate
+* on the output (first cut, tt, m = 24: a minimum of 31 uA against the 153 uA mean, 24.1 mV peak
+* to peak at r = 0, c = 0 and 6.8 mV at r = 7, c = 7; not re-measured with this load and these
+* switches). The ripple follows the data like the rest of the current, so it is part of the
+* tap's pulse shape. benches/iir_tau.sp at tt (2026-12-19, schematic, m = 24): a slice's current
+* pulse is centred 101.3 (slices a, c) or 101.7 ps (b, d) after its decision instant (first cut
+* 100.2 to 100.3 ps), against 93.75 ps for the ideal window, and is 58.3 ps (a, c) or 65.6 ps
+* (b, d) wide (first cut 59.4, 65.1 ps); level ratios -0.9996, -0.334, +0.334 (the pairs add
+* exactly); window-test current 155.7 uA; the step's tau 27.8 ps at (0, 0) and 282.1 ps at
+* (7, 7) (first cut 25.4, 279.0 ps: the larger switches' charge adds to the commutation at the
+* short end); outer-level amplitude at the mux output 35.1 and 89.6 mV (first cut 68.9, 176.0).
+* The same bench at ss: tau 33.8 ps at (0, 0) and 367.1 ps at (7, 7) (first cut 32.0, 361.3 ps),
+* the specification's 40 ps or less and 300 ps or more; the largest window-centre error 8.7 ps
+* against 93.75 ps; level ratios -1.0000, -0.334, +0.334.
 *
 * Junction areas from the fin count (ASAP7 sizing summary, "Junction-area rule"); every local
 * net and both outputs carry {cwire} to vss.
@@ -235,103 +249,54 @@ CWOUTN outn vss {cwire}
 .ends iir_mux
 
 * ---- Measured time constant and amplitude per code ---------------------------------------------
-* Output of benches/iir_codes.sp (ngspice; this cell with the iir_tau loads and drive) at tt
-* (0.7 V, 25 C), ss (0.665 V, 85 C, R x 1.2, C x 1.1) and ff (0.735 V, 0 C, R x 0.8, C x 0.9).
-* tau: (t63 - t10) / (1 + ln 0.9) of the step from level 0 to level 3, taken against the
-* level-3 reference copy; A: outer-level differential amplitude (half the step). The common
-* mode is vdd - A / 2 to within 0.5 mV at every code set (column cm of table 2). tau also moves
-* with m (table 2: at r = 0, c = 0, tt, 35.7 ps at m = 4 and 21.9 ps at m = 63), as the window
-* commutation takes a larger share of a small current; table 1 is at m = 24.
-*
-* Table 1, m = 24, every (r, c): tau (ps) and outer-level amplitude A (mV, differential)
-*   r c |  tau_tt   A_tt  |  tau_ss   A_ss  |  tau_ff   A_ff
-*   0 0 |    25.4   68.9  |    32.0   76.2  |    19.6   57.5
-*   0 1 |    38.9   68.9  |    49.3   76.1  |    30.9   57.5
-*   0 2 |    51.4   68.8  |    68.2   76.1  |    39.5   57.5
-*   0 3 |    65.1   68.8  |    87.6   76.1  |    48.1   57.5
-*   0 4 |    78.1   68.8  |   104.0   76.1  |    57.1   57.4
-*   0 5 |    93.3   68.8  |   120.1   76.0  |    67.2   57.4
-*   0 6 |   104.6   68.8  |   136.3   76.0  |    76.2   57.4
-*   0 7 |   116.5   68.8  |   155.7   76.0  |    86.7   57.4
-*   1 0 |    27.7   75.5  |    34.4   83.3  |    21.5   63.0
-*   1 1 |    41.9   75.4  |    53.5   83.3  |    33.4   63.0
-*   1 2 |    55.9   75.4  |    74.0   83.3  |    42.6   63.0
-*   1 3 |    71.1   75.4  |    95.3   83.2  |    52.0   62.9
-*   1 4 |    86.7   75.4  |   112.5   83.2  |    62.6   62.9
-*   1 5 |   100.3   75.3  |   130.2   83.2  |    73.1   62.9
-*   1 6 |   113.4   75.3  |   150.4   83.2  |    84.1   62.9
-*   1 7 |   126.4   75.3  |   167.0   83.2  |    94.9   62.9
-*   2 0 |    30.4   83.4  |    37.2   92.0  |    23.7   69.7
-*   2 1 |    45.6   83.4  |    58.8   92.0  |    35.8   69.6
-*   2 2 |    61.7   83.3  |    82.0   91.9  |    46.3   69.6
-*   2 3 |    77.7   83.3  |   103.0   91.9  |    57.0   69.6
-*   2 4 |    95.3   83.3  |   122.7   91.9  |    69.3   69.6
-*   2 5 |   109.4   83.3  |   143.4   91.9  |    80.6   69.6
-*   2 6 |   123.9   83.3  |   163.5   91.9  |    93.4   69.6
-*   2 7 |   138.4   83.2  |   182.2   91.8  |   103.2   69.5
-*   3 0 |    33.3   93.2  |    40.9  102.7  |    26.4   77.9
-*   3 1 |    50.3   93.2  |    65.8  102.7  |    39.1   77.9
-*   3 2 |    69.0   93.1  |    92.2  102.6  |    50.9   77.8
-*   3 3 |    88.0   93.1  |   113.4  102.6  |    63.9   77.8
-*   3 4 |   104.7   93.1  |   135.6  102.6  |    76.7   77.8
-*   3 5 |   120.8   93.1  |   159.4  102.6  |    90.9   77.8
-*   3 6 |   137.1   93.1  |   180.1  102.5  |   102.4   77.8
-*   3 7 |   156.1   93.0  |   201.2  102.5  |   113.8   77.8
-*   4 0 |    36.6  105.7  |    45.3  116.2  |    29.5   88.4
-*   4 1 |    56.3  105.6  |    73.5  116.2  |    43.2   88.3
-*   4 2 |    77.1  105.6  |   101.5  116.1  |    57.0   88.3
-*   4 3 |    98.3  105.6  |   126.2  116.1  |    72.1   88.2
-*   4 4 |   116.7  105.5  |   154.4  116.1  |    87.6   88.2
-*   4 5 |   135.1  105.5  |   177.0  116.1  |   101.2   88.2
-*   4 6 |   156.2  105.5  |   201.1  116.1  |   114.2   88.2
-*   4 7 |   173.3  105.5  |   225.0  116.1  |   127.3   88.2
-*   5 0 |    41.4  121.9  |    51.5  133.8  |    33.4  102.0
-*   5 1 |    65.2  121.9  |    85.4  133.7  |    48.9  102.0
-*   5 2 |    90.3  121.8  |   114.7  133.7  |    66.1  101.9
-*   5 3 |   111.4  121.8  |   145.2  133.7  |    83.3  101.9
-*   5 4 |   132.9  121.8  |   173.5  133.6  |    99.9  101.9
-*   5 5 |   156.6  121.8  |   201.1  133.6  |   114.9  101.8
-*   5 6 |   176.8  121.7  |   228.7  133.7  |   130.1  101.8
-*   5 7 |   197.5  121.7  |   257.4  133.7  |   146.6  101.8
-*   6 0 |    47.8  144.1  |    60.2  157.6  |    38.1  120.7
-*   6 1 |    76.1  144.1  |    98.8  157.5  |    56.9  120.6
-*   6 2 |   104.1  144.0  |   133.6  157.5  |    77.2  120.6
-*   6 3 |   129.6  144.0  |   168.1  157.5  |    97.8  120.5
-*   6 4 |   157.1  144.0  |   201.1  157.5  |   115.7  120.5
-*   6 5 |   181.1  143.9  |   233.1  157.5  |   133.6  120.5
-*   6 6 |   205.8  143.9  |   267.3  157.6  |   154.2  120.5
-*   6 7 |   230.3  143.9  |   300.2  157.6  |   171.2  120.4
-*   7 0 |    57.7  176.2  |    73.6  191.5  |    45.2  147.7
-*   7 1 |    93.7  176.1  |   116.9  191.4  |    70.0  147.7
-*   7 2 |   124.0  176.0  |   161.4  191.4  |    95.2  147.6
-*   7 3 |   157.7  176.0  |   200.8  191.4  |   116.7  147.6
-*   7 4 |   187.8  176.0  |   239.8  191.5  |   139.1  147.5
-*   7 5 |   217.3  176.0  |   281.5  191.6  |   162.9  147.5
-*   7 6 |   247.4  176.0  |   322.5  191.7  |   184.3  147.5
-*   7 7 |   279.0  176.0  |   361.3  191.9  |   205.9  147.5
-*
-* Table 2, m against the extreme codes: tau (ps), A (mV), common mode (V), supply current (uA)
-*   tt:   m | r=0 c=0: tau     A     cm    idd | r=7 c=7: tau     A     cm    idd
-*         4 |        35.7   12.3  0.694   27.0 |       294.1   30.5  0.684   27.0
-*         8 |        34.0   24.1  0.688   53.2 |       289.0   60.8  0.669   53.3
-*        16 |        28.7   47.0  0.677  104.3 |       282.3  119.7  0.640  104.3
-*        24 |        25.4   68.9  0.666  153.0 |       279.0  176.0  0.612  152.9
-*        32 |        23.9   89.5  0.655  198.7 |       276.8  228.3  0.586  198.1
-*        48 |        22.5  124.8  0.638  276.7 |       270.1  310.9  0.545  270.4
-*        63 |        21.9  149.1  0.626  330.1 |       260.4  354.7  0.522  309.8
-*   ss:   m | r=0 c=0: tau     A     cm    idd | r=7 c=7: tau     A     cm    idd
-*         4 |        47.5   14.3  0.658   25.9 |       372.2   35.0  0.647   25.9
-*         8 |        39.1   27.9  0.651   50.8 |       372.5   69.6  0.630   50.9
-*        16 |        34.2   53.5  0.638   97.6 |       366.0  134.9  0.598   97.8
-*        24 |        32.0   76.2  0.627  138.8 |       361.3  191.9  0.569  138.7
-*        32 |        30.8   94.9  0.618  172.9 |       357.0  237.2  0.547  171.5
-*        48 |        29.6  121.5  0.604  220.8 |       347.8  293.7  0.518  214.0
-*        63 |        29.0  137.1  0.596  248.9 |       339.9  321.7  0.504  235.8
-*   ff:   m | r=0 c=0: tau     A     cm    idd | r=7 c=7: tau     A     cm    idd
-*         4 |        32.7   10.1  0.730   27.9 |       227.2   25.4  0.722   27.9
-*         8 |        31.3   19.9  0.725   55.1 |       216.5   50.6  0.710   55.1
-*        16 |        22.5   39.0  0.716  108.4 |       209.0   99.7  0.685  108.4
-*        24 |        19.6   57.5  0.706  160.4 |       205.9  147.5  0.661  160.5
-*        32 |        18.3   75.7  0.697  211.0 |       203.6  194.0  0.638  210.9
-*        48 |        17.1  109.9  0.680  306.3 |       199.9  280.4  0.595  304.7
-*        63 |        16.6  138.6  0.666  386.0 |       196.3  345.6  0.562  376.0
+* The lane bench's IIR block bench deck (pilark/blocks.py, iir_bench: window a held open, slice a
+* at level 0 or 3, four summers (circuits/summer.sp) on the outputs, their CTLE inputs at the
+* lane's CTLE output common mode, 0.592 V tt, 0.551 V ss, 0.642 V ff), run by a copy of its deck
+* at every m code (ngspice, 2026-12-19, schematic). tau = 1 / (2 pi f3) of the load's impedance
+* (.ac, current into the outputs, m = 32); A = half the summer output's step from level 0 to 3.
+* Table 1: tau (ps) per (r, c); rows r = 0..7, columns c = 0..7
+*   tt
+*     r=0   18.8   32.5   45.5   58.1   70.6   82.9   95.2  107.3
+*     r=1   20.8   35.7   49.9   63.6   77.3   90.7  104.1  117.4
+*     r=2   23.2   39.6   55.1   70.2   85.3  100.1  114.8  129.4
+*     r=3   26.3   44.3   61.6   78.4   95.2  111.7  128.1  144.3
+*     r=4   30.0   50.3   69.7   88.7  107.6  126.2  144.7  162.9
+*     r=5   35.0   58.1   80.4  102.2  123.9  145.2  166.3  187.2
+*     r=6   41.8   68.8   94.9  120.5  145.9  170.8  195.5  219.8
+*     r=7   51.6   84.2  115.8  146.8  177.5  207.5  237.1  266.1
+*   ss
+*     r=0   24.2   42.8   60.3   77.2   93.9  110.3  126.7  142.8
+*     r=1   26.8   46.9   65.9   84.3  102.5  120.5  138.2  155.8
+*     r=2   29.8   51.8   72.7   92.9  112.9  132.6  152.1  171.4
+*     r=3   33.6   57.9   81.0  103.5  125.7  147.5  169.2  190.6
+*     r=4   38.3   65.5   91.4  116.6  141.6  166.1  190.4  214.3
+*     r=5   44.5   75.4  105.0  133.8  162.3  190.3  217.9  244.9
+*     r=6   52.9   88.8  123.3  156.9  190.1  222.5  254.4  285.5
+*     r=7   64.9  107.9  149.3  189.7  229.2  267.7  305.2  341.6
+*   ff
+*     r=0   14.0   23.8   33.1   42.2   51.1   60.0   68.7   77.5
+*     r=1   15.6   26.2   36.3   46.2   56.0   65.6   75.3   84.8
+*     r=2   17.4   29.1   40.2   51.0   61.8   72.5   83.1   93.6
+*     r=3   19.7   32.6   45.0   57.1   69.1   81.0   92.8  104.5
+*     r=4   22.6   37.0   51.0   64.6   78.2   91.6  105.0  118.2
+*     r=5   26.4   42.9   58.9   74.6   90.2  105.6  121.0  136.2
+*     r=6   31.5   50.8   69.6   88.1  106.5  124.6  142.7  160.5
+*     r=7   39.0   62.4   85.2  107.7  130.0  152.0  173.8  195.3
+* Table 2: amplitude at the summer output (mV) at c = 0, m = 0 8 16 24 32 40 48 56 63; the mux
+* output common mode (V) and mux supply current (uA) at m = 63; largest and smallest step
+* between neighbouring codes (mV; every step is positive: monotonic)
+*   tt r=0   0.0   4.5   8.9  13.2  17.4  21.4  25.2  28.7  31.4 | cm 0.653  idd 420.5 | step 0.57 .. 0.37
+*   tt r=4   0.0   6.9  13.7  20.3  26.6  32.7  38.3  43.4  47.2 | cm 0.628  idd 419.4 | step 0.87 .. 0.52
+*   tt r=7   0.0  11.5  22.8  33.7  43.8  53.0  60.7  66.9  70.9 | cm 0.581  idd 415.3 | step 1.46 .. 0.50
+*   ss r=0   0.0   4.5   8.9  13.1  16.9  20.2  23.0  25.3  27.0 | cm 0.620  idd 331.8 | step 0.58 .. 0.22
+*   ss r=4   0.0   6.9  13.7  20.0  25.8  30.8  34.9  38.2  40.6 | cm 0.596  idd 330.2 | step 0.88 .. 0.32
+*   ss r=7   0.0  11.5  22.7  33.0  42.1  49.4  55.1  59.4  62.2 | cm 0.553  idd 324.9 | step 1.46 .. 0.36
+*   ff r=0   0.0   3.8   7.6  11.3  15.0  18.5  22.0  25.4  28.3 | cm 0.693  idd 470.4 | step 0.49 .. 0.40
+*   ff r=4   0.0   5.9  11.7  17.4  22.9  28.3  33.5  38.4  42.4 | cm 0.670  idd 470.0 | step 0.75 .. 0.56
+*   ff r=7   0.0   9.9  19.6  28.9  37.8  45.9  53.2  59.4  63.6 | cm 0.627  idd 468.7 | step 1.25 .. 0.54
+* The first cut on the same deck (1150 ohm / 29 fF load, 24-fin window switches, the summer's
+* 12-fin IIR pair on a 24-fin tail): top at r = 7, m = 63 39.9 mV tt, 38.9 mV ss, 35.0 mV ff
+* (nearly flat above m = 48: smallest steps 0.002, 0.02, 0.00 mV), at r = 0 27.4, 22.6, 26.0 mV; tau
+* 18.6 to 262.5 ps tt, 23.8 to 329.8 ps ss, 14.0 to 194.6 ps ff. benches/iir_codes.sp (step
+* response per code, with the summer pairs of circuits/summer.sp as its loads) was not re-run
+* on this load; its first-cut tables are in the repository's history.

@@ -20,16 +20,16 @@ must train, so that a settling time up to the limit can be seen with 30 us of ho
   error counted after settling).
 - offsets: every sampler offset drawn from the specification's mismatch: 20 mV threshold sigma
   for two fins, falling with the square root of fin count, for each device of the sampler's
-  track pair (N1, N2 of circuits/cml_sampler.sp, fin count read from the netlist), times sqrt 2
+  input pair (NA1, NA2 of circuits/cml_sampler.sp, fin count read from the netlist), times sqrt 2
   for the pair's input offset; pilark.stated.random_offsets with seed 7. Pass: each sampler's residual offset after the trim
   |offset_q - vth(TRIM[q])| at most the specification's 8 mV, and the nominal case's checks
   (training completes).
-- saturate: a channel of pilark.stated.SATURATING_LOSS_DB (30 dB) of the same construction,
+- saturate: a channel of pilark.stated.SATURATING_LOSS_DB (34 dB) of the same construction,
   for which pilark.stated.needed_codes exceeds a code's range (the bench prints which: the IIR
-  amplitude, about 77 mV needed against 36 mV; a channel that exceeds none is a miss).
+  amplitude, about 85 mV needed against 70.9 mV; a channel that exceeds none is a miss).
   Pass: fail_o set with a cause in FAIL (the specification's row: the logic reports a failure);
   saturation_flagged = 1 then. saturate_tap_sat_cause says whether a tap saturation is among
-  the causes (on the stated model at 30 dB it was not: the eye check flagged it).
+  the causes.
 - closed_eye: the 24 dB channel, on which the loops find codes inside their ranges while the
   lane does not work (no code saturates). Pass: fail_o set with FAIL.eye_closed (the eye check
   after the first pass, pilark_seq).
@@ -79,18 +79,24 @@ SAMPLER_SP = Path(__file__).resolve().parent.parent / "circuits" / "cml_sampler.
 SIGMA_2FIN = 20e-3             # the specification: threshold sigma of a two-fin device
 
 
-def track_pair_fins(path=SAMPLER_SP):
-    """Fin count of the sampler's track pair (devices N1 and N2, which must agree)."""
+INPUT_PAIR = ("NA1", "NA2")    # the sampler's input pair (its summing stage ahead of the latch)
+
+
+def input_pair_fins(path=SAMPLER_SP):
+    """Fin count of the sampler's input pair (devices NA1 and NA2, which must agree): the pair
+    whose threshold mismatch is the sampler's input offset (the latch stage's own offset,
+    divided by the first stage's gain, is left out)."""
+    a, b = INPUT_PAIR
     fins = {}
     for line in Path(path).read_text().splitlines():
         tok = line.split()
-        if tok and tok[0] in ("N1", "N2"):
+        if tok and tok[0] in INPUT_PAIR:
             for t in tok:
                 if t.startswith("nfin="):
                     fins[tok[0]] = int(t[5:])
-    if set(fins) != {"N1", "N2"} or fins["N1"] != fins["N2"] or fins["N1"] < 1:
-        raise ValueError(f"{path}: no matching track pair N1/N2 with nfin ({fins})")
-    return fins["N1"]
+    if set(fins) != {a, b} or fins[a] != fins[b] or fins[a] < 1:
+        raise ValueError(f"{path}: no matching input pair {a}/{b} with nfin ({fins})")
+    return fins[a]
 
 
 def offset_sigma(nfin):
@@ -103,7 +109,7 @@ def case_params(c):
     kw = {} if c.err_stuck is None else {"err_stuck": c.err_stuck}
     offsets = c.offsets
     if isinstance(offsets, str):
-        offsets = stated.random_offsets(OFFSET_SEED, offset_sigma(track_pair_fins()))
+        offsets = stated.random_offsets(OFFSET_SEED, offset_sigma(input_pair_fins()))
     loss = stated.SATURATING_LOSS_DB if c.loss_db is None else c.loss_db
     return stated.params(loss_db=loss, ctle=CTLE, offsets=offsets, seed=1, **kw)
 
@@ -189,7 +195,7 @@ def check(c, r, params):
         if c.offsets is not None:
             before = np.abs(params.offsets) * 1e3
             res = residual_offsets_mv(r, params)
-            fig["offset_sigma_mv"] = round(offset_sigma(track_pair_fins()) * 1e3, 3)
+            fig["offset_sigma_mv"] = round(offset_sigma(input_pair_fins()) * 1e3, 3)
             fig["offset_before_trim_max_mv"] = round(float(before.max()), 2)
             fig["residual_offset_max_mv"] = round(float(res.max()), 2)
             if res.max() > OFFSET_MAX_MV:

@@ -147,7 +147,8 @@ REGISTERS = (
              "IIR amplitude"),
     Register("IIR_RC", 0x0D, (F("index", 0, 6, "frc", 39, "tau rank (0 shortest): {iir_r_o, "
                                                           "iir_c_o} = tau_rc(index) of "
-                                                          "pilark_tables_pkg; 39 is {4, 4}"),),
+                                                          "pilark_tables_pkg; 39 is {7, 2}, 129 ps "
+                                                          "on the stated table"),),
              "IIR time-constant index"),
     Register("TAP", 0x10, (F("tap", 0, 6, "frc", 0, "first-tap code of slice s (tap_o[6s +: 6])"),),
              "FIR tap of slice s", count=4),
@@ -330,19 +331,38 @@ def eye_rom():
     return [int(np.argmin(np.abs(v - EYE_FRACTION * v[c]))) for c in range(64)]
 
 
-def tau_order():
-    """The 64 {r, c} pairs sorted by the stated IIR load's tau(r, c) (ties: the smaller index
-    r * 8 + c first): entry k is the pair of the k-th shortest tau. Returns (pairs, taus)."""
+def tau_pairs():
+    """The {r, c} pairs the time-constant loop uses, sorted by the stated tau(r, c): a pair of a
+    lower R (r < 7) only where its tau is below the next R's shortest, tau(r + 1, 0), and every C
+    of the highest R. The load's R also sets the tap's amplitude (A = I R), so for a time
+    constant that a higher R reaches the loop takes the higher R: on the stated tables the top
+    amplitude is 31.4 mV at r = 0 and 70.9 mV at r = 7 (tt). Returns (pairs r * 8 + c, taus)."""
     from pilark import stated
     _, tau = stated.iir_tables()
-    pairs = sorted(((float(tau[r, c]), 8 * r + c) for r in range(8) for c in range(8)))
-    return [i for _, i in pairs], [t for t, _ in pairs]
+    keep = [(float(tau[r, c]), 8 * r + c) for r in range(8) for c in range(8)
+            if r == 7 or tau[r, c] < tau[r + 1, 0]]
+    keep.sort()
+    return [i for _, i in keep], [t for t, _ in keep]
+
+
+def tau_order():
+    """The 64 ranks of the time-constant loop: rank k is pair tau_pairs()[k * n // 64] (n pairs),
+    so the ranks rise with tau and each pair holds about 64 / n neighbouring ranks. Returns
+    (pairs by rank, taus by rank)."""
+    pairs, taus = tau_pairs()
+    n = len(pairs)
+    idx = [k * n // 64 for k in range(64)]
+    return [pairs[i] for i in idx], [taus[i] for i in idx]
+
+
+TAU_START_PS = 116.0      # the start time constant, mid-range (the first cut's start pair {4, 4})
 
 
 def tau_rank_start():
-    """The start rank: that of {r, c} = {4, 4}, the old start index 36 (116 ps on the stated
-    table), in the middle of the range."""
-    return tau_order()[0].index(36)
+    """The start rank: the first rank of the pair whose stated tau is nearest TAU_START_PS."""
+    order, taus = tau_order()
+    best = min(range(64), key=lambda k: (abs(taus[k] * 1e12 - TAU_START_PS), k))
+    return order.index(order[best])
 
 
 def _rom_function(name, width, values, doc):
@@ -370,11 +390,14 @@ def tables_package() -> str:
         "// two_thirds(c): the code nearest two thirds of code c in volts (data thresholds);",
         f"// eye_code(c): the code nearest {EYE_FRACTION:.4f} of code c in volts (the eye check's",
         "//   error threshold, between the top data threshold and THER);",
-        "// tau_rc(k): the {r, c} pair (r * 8 + c) of the k-th shortest IIR time constant, sorted by",
-        "//   the stated tt table tau(r, c) = R(r) C(c); R and C scale together over the corners",
-        "//   (rscale, cscale), so the order holds at every corner.",
+        "// tau_rc(k): the {r, c} pair (r * 8 + c) of rank k of the IIR time constant: the pairs of",
+        "//   pilark.regmap.tau_pairs (a lower R only below the next R's shortest tau, every C of the",
+        "//   highest R, since R also sets the tap's amplitude), sorted by the stated tt table",
+        "//   tau(r, c) = R(r) C(c) and spread over the 64 ranks; R and C scale together over the",
+        "//   corners (rscale, cscale), so the order holds at every corner.",
         f"//   tau_rc(0) = {order[0]} ({taus[0] * 1e12:.1f} ps) .. tau_rc(63) = {order[-1]} "
-        f"({taus[-1] * 1e12:.1f} ps); start rank {tau_rank_start()} = {{4, 4}}.",
+        f"({taus[-1] * 1e12:.1f} ps); start rank {tau_rank_start()} = pair {order[tau_rank_start()]} "
+        f"({taus[tau_rank_start()] * 1e12:.1f} ps).",
         "/* verilator lint_off UNUSEDPARAM */",
         "package pilark_tables_pkg;",
         "",

@@ -35,9 +35,11 @@ codes 4, 8, 16, 24, 32, 48, 63 (each FIR pair's tail limiter compresses it); thr
 48, 63, mirrored by the sign bit (-19.75 and -79.84 mV at codes -8 and -32 in the same run).
 IIR tap: tau(r, c) = R(r) * C(c) with R(r) the mux header's tt table (451 .. 1153 ohm) and
 C(c) = 56 fF + 28 fF * c (its effective 56 fF at c = 0: tau(0, 0) = 25.4 ps, and its binary
-28 / 56 / 112 fF DAC); amplitude at the summer output A(r, m) = 36 mV * tanh(k m R(r) / 36 mV):
-the summer's IIR pair switches fully at about 36 mV (summer header), and k is set so that
-A(4, 53) = 34.7 mV, the lane bench's figure at tt (README, "Codes the lane used").
+28 / 56 / 112 fF DAC; the reworked mux halves every R and doubles every C, which keeps tau within
+1.4 % at tt); amplitude at the summer output A(r, m) = A_MAX * tanh(k m R(r) / A_MAX), with
+A_MAX = 102 mV the asymptote of a fit to the lane bench's iir_bench at tt on the reworked mux and
+summer (the summer's 24-fin IIR pair on a 52-fin tail; run of 2026-12-19, schematic: 0.76 mV rms,
+2.2 mV worst over 48 points) and k set so that A(7, 63) = 70.9 mV, the top of that table.
 Noise and jitter: NOISE_RMS and JITTER_RMS below, with their sources.
 Offsets: none, or the twenty given; `offsets="random"` draws them with `seed` from
 OFFSET_SIGMA (the specification's mismatch figure for the sampler's 24-fin input pair).
@@ -77,8 +79,8 @@ VTH_POINTS = ((0, 0.0), (2, 4.95e-3), (4, 9.86e-3), (8, 19.65e-3), (12, 29.41e-3
 IIR_R = (451.0, 494.0, 546.0, 610.0, 692.0, 798.0, 943.0, 1153.0)
 IIR_C0 = 56e-15
 IIR_C_LSB = 28e-15
-IIR_A_MAX = 36e-3
-IIR_CAL = (4, 53, 34.7e-3)      # (r, m, amplitude at the summer output)
+IIR_A_MAX = 102e-3
+IIR_CAL = (7, 63, 70.9e-3)      # (r, m, amplitude at the summer output)
 
 # Noise and jitter the stated set assumes
 # NOISE_RMS: input-referred noise at the sampler, of the front end and sampler together; the
@@ -221,9 +223,10 @@ def needed_codes(p: ModelParams, taus=None):
             "iir_tau": tau_fit, "iir_fit_rms": res, "iir_amplitude_max": float(amp.max())}
 
 
-# A channel that saturates the taps (for the logic's saturation case): at 30 dB and CTLE
-# rd = 7, cd = 4 the IIR tail needs about 77 mV against the 36 mV that the summer's IIR pair can
-# give (m = 63 at every r). The FIR tap cannot saturate on this channel family: the weight h1 / 3
-# it needs peaks near 13 mV (14 to 16 dB, code about 12) and falls with more loss, against the
-# 48.7 mV of code 63 (needed_codes).
-SATURATING_LOSS_DB = 30.0
+# A channel that saturates the taps (for the logic's saturation case): at 34 dB and CTLE
+# rd = 7, cd = 4 the IIR tail needs about 85 mV with a time constant at the top of the table
+# (291 ps), against the 70.9 mV that the IIR tap gives at r = 7, m = 63 (needed_codes; at 30 dB
+# it needs 77 mV, too close to the top to be sure of it). The FIR tap cannot saturate on this
+# channel family: the weight h1 / 3 it needs peaks near 13 mV (14 to 16 dB) and falls with more
+# loss, against the 30.9 mV of code 63.
+SATURATING_LOSS_DB = 34.0

@@ -43,11 +43,11 @@ package pilark_pkg;
   localparam int          TrimMax = 63;
 
   // Start values after the trim (and during it): taps and IIR amplitude 0; the IIR time constant
-  // index {r, c} in the middle of its range (r = 4, c = 4), so that the loop can go either way.
+  // rank in the middle of its range, so that the loop can go either way.
   localparam logic [CodeW-1:0] TapStart   = 6'd0;
   localparam logic [CodeW-1:0] IirMStart  = 6'd0;
   // IirRcStart is a rank of the tau-sorted index (pilark_tables_pkg::tau_rc): rank 39 is
-  // {r, c} = {4, 4}, 116 ps on the stated table.
+  // {r, c} = {7, 2}, 129 ps on the stated table, in the middle of the range.
   localparam logic [CodeW-1:0] IirRcStart = pilark_tables_pkg::TauRankStart;
   localparam logic [CodeW-1:0] TherStart  = 6'd0;
 

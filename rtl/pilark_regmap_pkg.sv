@@ -229,7 +229,7 @@ package pilark_regmap_pkg;
   localparam logic [7:0] PILARK_IIR_RC_OFFSET = 8'h0d;
   localparam logic [15:0] PILARK_IIR_RC_RESVAL = 16'h0027;
   // index (frc): tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of
-  //   pilark_tables_pkg; 39 is {4, 4}
+  //   pilark_tables_pkg; 39 is {7, 2}, 129 ps on the stated table
   localparam int unsigned PILARK_IIR_RC_INDEX_LSB = 0;
   localparam int unsigned PILARK_IIR_RC_INDEX_WIDTH = 6;
   localparam logic [5:0] PILARK_IIR_RC_INDEX_RESVAL = 6'h27;

@@ -7,10 +7,12 @@
 // two_thirds(c): the code nearest two thirds of code c in volts (data thresholds);
 // eye_code(c): the code nearest 0.7500 of code c in volts (the eye check's
 //   error threshold, between the top data threshold and THER);
-// tau_rc(k): the {r, c} pair (r * 8 + c) of the k-th shortest IIR time constant, sorted by
-//   the stated tt table tau(r, c) = R(r) C(c); R and C scale together over the corners
-//   (rscale, cscale), so the order holds at every corner.
-//   tau_rc(0) = 0 (25.3 ps) .. tau_rc(63) = 63 (290.6 ps); start rank 39 = {4, 4}.
+// tau_rc(k): the {r, c} pair (r * 8 + c) of rank k of the IIR time constant: the pairs of
+//   pilark.regmap.tau_pairs (a lower R only below the next R's shortest tau, every C of the
+//   highest R, since R also sets the tap's amplitude), sorted by the stated tt table
+//   tau(r, c) = R(r) C(c) and spread over the 64 ranks; R and C scale together over the
+//   corners (rscale, cscale), so the order holds at every corner.
+//   tau_rc(0) = 0 (25.3 ps) .. tau_rc(63) = 63 (290.6 ps); start rank 39 = pair 58 (129.1 ps).
 /* verilator lint_off UNUSEDPARAM */
 package pilark_tables_pkg;
 
@@ -120,22 +122,22 @@ package pilark_tables_pkg;
   function automatic logic [5:0] tau_rc(input logic [5:0] x);
     logic [5:0] r;
     unique case (x)
-      6'd0: r = 6'd0;         6'd1: r = 6'd8;         6'd2: r = 6'd16;        6'd3: r = 6'd24;
-      6'd4: r = 6'd1;         6'd5: r = 6'd32;        6'd6: r = 6'd9;         6'd7: r = 6'd40;
-      6'd8: r = 6'd17;        6'd9: r = 6'd2;         6'd10: r = 6'd25;       6'd11: r = 6'd48;
-      6'd12: r = 6'd10;       6'd13: r = 6'd33;       6'd14: r = 6'd18;       6'd15: r = 6'd3;
-      6'd16: r = 6'd56;       6'd17: r = 6'd41;       6'd18: r = 6'd26;       6'd19: r = 6'd11;
-      6'd20: r = 6'd4;        6'd21: r = 6'd19;       6'd22: r = 6'd34;       6'd23: r = 6'd49;
-      6'd24: r = 6'd12;       6'd25: r = 6'd27;       6'd26: r = 6'd5;        6'd27: r = 6'd42;
-      6'd28: r = 6'd20;       6'd29: r = 6'd13;       6'd30: r = 6'd57;       6'd31: r = 6'd35;
-      6'd32: r = 6'd6;        6'd33: r = 6'd28;       6'd34: r = 6'd50;       6'd35: r = 6'd21;
-      6'd36: r = 6'd14;       6'd37: r = 6'd43;       6'd38: r = 6'd7;        6'd39: r = 6'd36;
-      6'd40: r = 6'd29;       6'd41: r = 6'd22;       6'd42: r = 6'd15;       6'd43: r = 6'd58;
-      6'd44: r = 6'd51;       6'd45: r = 6'd44;       6'd46: r = 6'd37;       6'd47: r = 6'd30;
-      6'd48: r = 6'd23;       6'd49: r = 6'd31;       6'd50: r = 6'd38;       6'd51: r = 6'd45;
-      6'd52: r = 6'd52;       6'd53: r = 6'd59;       6'd54: r = 6'd39;       6'd55: r = 6'd46;
-      6'd56: r = 6'd53;       6'd57: r = 6'd60;       6'd58: r = 6'd47;       6'd59: r = 6'd54;
-      6'd60: r = 6'd61;       6'd61: r = 6'd55;       6'd62: r = 6'd62;       6'd63: r = 6'd63;
+      6'd0: r = 6'd0;         6'd1: r = 6'd0;         6'd2: r = 6'd0;         6'd3: r = 6'd0;
+      6'd4: r = 6'd0;         6'd5: r = 6'd8;         6'd6: r = 6'd8;         6'd7: r = 6'd8;
+      6'd8: r = 6'd8;         6'd9: r = 6'd16;        6'd10: r = 6'd16;       6'd11: r = 6'd16;
+      6'd12: r = 6'd16;       6'd13: r = 6'd24;       6'd14: r = 6'd24;       6'd15: r = 6'd24;
+      6'd16: r = 6'd24;       6'd17: r = 6'd24;       6'd18: r = 6'd32;       6'd19: r = 6'd32;
+      6'd20: r = 6'd32;       6'd21: r = 6'd32;       6'd22: r = 6'd40;       6'd23: r = 6'd40;
+      6'd24: r = 6'd40;       6'd25: r = 6'd40;       6'd26: r = 6'd48;       6'd27: r = 6'd48;
+      6'd28: r = 6'd48;       6'd29: r = 6'd48;       6'd30: r = 6'd56;       6'd31: r = 6'd56;
+      6'd32: r = 6'd56;       6'd33: r = 6'd56;       6'd34: r = 6'd56;       6'd35: r = 6'd57;
+      6'd36: r = 6'd57;       6'd37: r = 6'd57;       6'd38: r = 6'd57;       6'd39: r = 6'd58;
+      6'd40: r = 6'd58;       6'd41: r = 6'd58;       6'd42: r = 6'd58;       6'd43: r = 6'd59;
+      6'd44: r = 6'd59;       6'd45: r = 6'd59;       6'd46: r = 6'd59;       6'd47: r = 6'd60;
+      6'd48: r = 6'd60;       6'd49: r = 6'd60;       6'd50: r = 6'd60;       6'd51: r = 6'd60;
+      6'd52: r = 6'd61;       6'd53: r = 6'd61;       6'd54: r = 6'd61;       6'd55: r = 6'd61;
+      6'd56: r = 6'd62;       6'd57: r = 6'd62;       6'd58: r = 6'd62;       6'd59: r = 6'd62;
+      6'd60: r = 6'd63;       6'd61: r = 6'd63;       6'd62: r = 6'd63;       6'd63: r = 6'd63;
       default: r = '0;
     endcase
     return r;

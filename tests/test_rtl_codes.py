@@ -59,16 +59,25 @@ def test_eye_rom_is_three_quarters_in_volts():
     assert all(t[c] <= rom[c] <= c for c in range(64))     # between the data threshold and THER
 
 
-def test_tau_rom_sorted_and_a_permutation():
+def test_tau_rom_sorted_and_prefers_the_higher_r():
     rom = rom_of(committed(), "tau_rc")
     _, tau = stated.iir_tables()
     taus = [tau[rom[k] >> 3, rom[k] & 7] for k in range(64)]
-    assert sorted(rom.values()) == list(range(64))
     assert all(a <= b for a, b in zip(taus, taus[1:]))
     # the raw {r, c} index is not monotonic (15 -> 16 falls from 124 to 31 ps): the rank is
     assert tau[1, 7] > 3 * tau[2, 0]
-    assert rom[regmap.tau_rank_start()] == 36
-    assert f"TauRankStart = 6'd{regmap.tau_rank_start()};" in committed()
+    # both ends of the stated table are reached, every pair of the highest R is used, and a lower
+    # R only below the next R's shortest tau (R also sets the amplitude)
+    assert taus[0] == tau.min() and taus[-1] == tau.max()
+    pairs = set(rom.values())
+    assert {8 * 7 + c for c in range(8)} <= pairs
+    for p in pairs:
+        r, c = p >> 3, p & 7
+        assert r == 7 or tau[r, c] < tau[r + 1, 0]
+    # the start rank is the first rank of its pair, the pair nearest 116 ps
+    k0 = regmap.tau_rank_start()
+    assert rom[k0] == 8 * 7 + 2 and (k0 == 0 or rom[k0 - 1] != rom[k0])
+    assert f"TauRankStart = 6'd{k0};" in committed()
 
 
 def test_rom_reader_rejects_a_garbled_rom():

@@ -56,9 +56,9 @@ def test_tables_match_the_headers():
     assert vth[-1] == pytest.approx(139.27e-3) and np.all(np.diff(vth) > 0)
     assert vth[63 - 32] == pytest.approx(-78.36e-3) and vth[63] == 0
     amp, tau = stated.iir_tables()
-    assert amp[4, 53] == pytest.approx(34.7e-3, rel=1e-6)
+    assert amp[7, 63] == pytest.approx(70.9e-3, rel=1e-6)
     assert tau[0, 0] == pytest.approx(451 * 56e-15)
-    assert amp.max() < 36e-3 and np.all(np.diff(amp, axis=1) > 0)
+    assert amp.max() == pytest.approx(70.9e-3, rel=1e-6) and np.all(np.diff(amp, axis=1) > 0)
 
 
 def test_random_offsets_are_seeded_and_of_the_stated_sigma():
@@ -94,7 +94,7 @@ def test_nominal_channel_decides_right_at_the_codes_the_model_would_pick():
 
 def test_the_saturating_channel_needs_more_than_the_taps_have():
     need = stated.needed_codes(stated.params(stated.SATURATING_LOSS_DB, (7, 4)))
-    assert need["iir_amplitude"] > 1.5 * need["iir_amplitude_max"]
+    assert need["iir_amplitude"] > 1.15 * need["iir_amplitude_max"]
     nominal = stated.needed_codes(stated.params(10.2, (7, 4)))
     assert nominal["iir_amplitude"] < nominal["iir_amplitude_max"]
     assert 5 < nominal["fir_code"] < 63

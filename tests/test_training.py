@@ -193,7 +193,7 @@ def test_bench_saturating_channel_exceeds_a_code():
     from pilark import logic_bench as lb
     fig, codes = lb.saturating_codes(stated.params(loss_db=stated.SATURATING_LOSS_DB))
     assert codes == ["iir_m"]
-    assert fig["saturate_needed_iir_amplitude_mv"] > 2 * fig["saturate_iir_amplitude_max_mv"]
+    assert fig["saturate_needed_iir_amplitude_mv"] > 1.15 * fig["saturate_iir_amplitude_max_mv"]
     assert lb.saturating_codes(stated.params(loss_db=10.2))[1] == []    # the nominal one does not
 
 
@@ -229,20 +229,20 @@ def test_bench_residual_offsets_from_the_trims_read_back():
     assert any("residual offset" in m for m in miss) and fig["residual_offset_max_mv"] > 8
 
 
-def test_offset_sigma_from_the_track_pair(tmp_path):
+def test_offset_sigma_from_the_input_pair(tmp_path):
     from pilark import logic_bench as lb
     assert abs(lb.offset_sigma(2) - np.sqrt(2) * 20e-3) < 1e-12
     assert abs(lb.offset_sigma(32) - np.sqrt(2) * 5e-3) < 1e-12        # 20 mV / sqrt(16)
     sp = tmp_path / "s.sp"
-    sp.write_text("N1 a b c d nmos_lvt nfin=8 l=21n\nN2 a b c d nmos_lvt nfin=8 l=21n\n")
-    assert lb.track_pair_fins(sp) == 8
-    sp.write_text("N1 a b c d nmos_lvt nfin=8 l=21n\nN2 a b c d nmos_lvt nfin=6 l=21n\n")
+    sp.write_text("NA1 a b c d nmos_lvt nfin=8 l=21n\nNA2 a b c d nmos_lvt nfin=8 l=21n\n")
+    assert lb.input_pair_fins(sp) == 8
+    sp.write_text("NA1 a b c d nmos_lvt nfin=8 l=21n\nNA2 a b c d nmos_lvt nfin=6 l=21n\n")
     with pytest.raises(ValueError):
-        lb.track_pair_fins(sp)
+        lb.input_pair_fins(sp)
     sp.write_text("* nothing\n")
     with pytest.raises(ValueError):
-        lb.track_pair_fins(sp)
-    assert lb.track_pair_fins() >= 2                     # the project's own sampler
+        lb.input_pair_fins(sp)
+    assert lb.input_pair_fins() >= 2                     # the project's own sampler
 
 
 def test_result_round_trip_and_plot(tmp_path):

@@ -134,3 +134,82 @@ cd 4, m 53). Cause not found yet; the model is linear from the front end's .ac, 
 sampler's first stage is never switched off, so its input pairs load the summer output the same
 way in both clock phases and stage 1 couples the latch and FIR edges back through its gate-drain
 capacitance.
+
+## Model: the linear front end read 18 to 19 % above the lane
+The model's eye was the linearised `.ac` response of the front end, and the front end compresses
+10 to 11 % at CTLE rd = 7 at full swing (the lane bench's large-signal fit at tt, 2026-12-19,
+schematic). Fix: a memoryless tanh term at the summer output (`pilark.frontend`), fitted per CTLE
+code from a PRBS7 transient of the front end through pads and channel against the same deck's own
+`.ac`. With slice a's samplers only tracking in that transient the fit gave a gain of 1.006; with
+them clocked as in the lane it gave 1.064, which the lane's own waveform needs: the clocked
+samplers lift the summer output at the sampling instants. On saved lane runs of the first-cut
+sampler (2026-12-19) the model's error then fell to +1.5 / -1.7 / +4.7 % at tt / ss / ff.
+
+## ngspice: a vector named `gt`
+A `.control` vector named `gt` in the large-signal bench was read as the comparison operator and
+the run stopped with a parse error (PPerror). Fix: renamed the vector.
+
+## Logic: the edge-based tap loops at a fixed clock phase
+The first sequencer adapted the FIR tap, the IIR amplitude and its time constant by the edge-based
+sign-sign rules of Roshan-Zamir et al., 2019, Section IV-B (the edge sample on symmetric
+transitions correlated with the polarity of D-1, D-2, D-3). Closed around the model (stated
+parameters, nominal 10.2 dB channel, RTL and model of 2026-12-19) it ended with the FIR taps at 0,
+the IIR amplitude at 63 and the threshold loop saturated. Cause: the paper's loop works together
+with a CDR that moves the clock, and this design's clocks are fixed by the bench (the CDR is later
+work). At the main cursor's peak p(t_s + UI/2) - p(t_s - UI/2) = -0.4 mV (69.1 against 69.5 mV)
+against a first post-cursor of 34.4 mV, so the FIR rule settles near 0; the two agree (43 against
+42 mV) only about 10 ps before the peak, where a CDR would put the phase. The IIR mux passes D-2
+during the UI before D0's sampling instant, so at D0's edge instant the RC load has risen for half
+a UI only: 8.3 mV at full amplitude against a 20.1 mV second post-cursor there, and the amplitude
+vote stayed positive (+0.07) at code 63. Fix: data-instant sign-sign rules as the reset default
+(the error sampler on symbols decided as level 3, correlated with D-1, D-2 and D-3); the edge-based
+rules stay selectable (CTRL.edge_mode) for a clock that a CDR positions (docs/logic.md, Tap rules).
+
+## Logic: two thirds of the threshold code of a compressive DAC
+The first sequencer set the top and bottom data thresholds at two thirds of the error sampler's
+code. The threshold DAC compresses, so THER at code 60 (106.7 mV on the stated curve then) gave
+95.8 mV where 71.0 mV was right: 32 symbol errors in 4736 on the nominal model. Fix: two thirds in
+volts, through a table of the DAC's curve (0 errors on the same case).
+
+## Logic: the threshold loop run alone with the taps at 0
+Tracking THER with the taps still at 0 ran it to code 63 within 6 us (the outer level with
+uncancelled ISI is above the DAC's range) and set its saturation cause. Fix: the tap loops start
+right after THER's coarse phase.
+
+## Logic: the IIR amplitude and time-constant loops chasing each other
+Stepping both IIR loops together drove the time-constant index to its limit; in the background,
+without dead bands, the index swung 35 to 36 and dragged the amplitude between 19 and 25, so the
+codes never settled. Fix: the time constant steps only after the amplitude loop has reversed
+twice, and the background loops take longer windows with a dead band (docs/logic.md).
+
+## Icarus: a package enum constant in a port connection
+Icarus 13 turned a package enum constant used in a port connection (`SeqTrim`) into an implicit
+one-bit net, and the sequencer's state went to Z in the reset bench's smoke run. Fix: no package
+constants in port connections, and every Icarus compile runs with `-Wimplicit` and fails on it.
+Icarus also rejected a bit select after a variable index into a packed two-dimensional array:
+small functions now take whole elements.
+
+## Logic: the IIR time-constant index not monotonic in tau
+The sequencer first stepped the 6-bit index {r, c} (R coarse, C fine), but tau is not monotonic in
+it (on the stated table index 15 is 124 ps and index 16 is 31 ps), so a sign-sign step could jump
+the wrong way. Fix: the loop steps a rank sorted by the stated tau table, through a generated ROM
+(rtl/pilark_tables_pkg.sv from pilark/regmap.py); R and C scale together over corners, so the
+order holds.
+
+## Logic: a closed eye on a 24 dB channel was not flagged
+On a 24 dB channel (stated model, 2026-12-19) every loop ended inside its range, the logic raised
+cal_done and PRBS7 never locked. Thermometer bubbles do not show it (6803 against 6666 on the
+nominal channel, nearly all from the trim phase): the three data samplers see the same input.
+Fix: an eye check after the first pass (FAIL.eye_closed): each error sampler at 3/4 of THER in
+volts over 1024 symbols of its slice; 5/6 of THER flagged a trained eye of the RTL's own integer
+lane (tb_seq), so 3/4 was taken.
+
+## Logic: trims added as codes on a compressive DAC
+The threshold word was first the adapted code plus the trim code; where the DAC compresses one
+code is worth much less than near zero (0.45 mV near code 58 against 3.4 mV near 0 on the stated
+curve of the first-cut sampler), so a trim did not cancel the same offset there. Fix: the sum is
+taken in volts and the nearest code is searched for (one code a cycle).
+
+## Logic: a register write right after reset was lost
+With the reset synchronisers, a write on the first clk_i edge after rst_ni's release is lost.
+Fix: the benches wait four clk_i edges before their first write.

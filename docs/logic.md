@@ -59,7 +59,7 @@ sampler's trim, added in volts ("The sequencer", thresholds sent).
 - Register port on `clk_i`: `reg_we_i`, `reg_addr_i[7:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`
   (read combinationally from registers). Every code can be read and overridden.
 - After reset the outputs are known: codes at their start values (`cal_o` 1, taps 0, thresholds
-  0, IIR amplitude 0, IIR tau rank 39, which is {r, c} = {4, 4}), CTLE rd 7, cd 4; `data_valid_o` is high after the fourth
+  0, IIR amplitude 0, IIR tau rank 39, which is {r, c} = {7, 2}), CTLE rd 7, cd 4; `data_valid_o` is high after the fourth
   rising edge of `clk_i` after the release (Icarus, 2026-12-19, release between edges).
 
 ## The model's side (pilark.decide)
@@ -192,7 +192,7 @@ near 0, 87 mV at 32, 108 mV at 63), and two thirds of the code, the first rule, 
 threshold at 95.8 mV for a THER of 60 (106.7 mV), 11 mV under the outer level; T(60) = 26 is
 71.0 mV. On the model's nominal channel that rule gave 32 symbol errors in 4736 at THER 60, this
 one none (build/runs/rtl2/divotes.py, 2026-12-19). Start values: taps, IIR amplitude and THER 0;
-IIR tau rank 39 ({r, c} = {4, 4}, 116 ps).
+IIR tau rank 39 ({r, c} = {7, 2}, 129 ps on the stated table).
 
 The IIR time-constant loop steps a rank, not {r, c}: the index {r, c} is not monotonic in tau (the
 C range, 4.5 to 1, is wider than the R range, 2.6 to 1: index 15 is 124 ps, index 16 is 31 ps), so
@@ -349,7 +349,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x0a | BUBBLES | count | 15:0 | ro | 0x0 | thermometer bubbles (saturating) |
 | 0x0b | CAL_TIME | t64 | 15:0 | ro | 0x0 | clk_i cycles / 64 from the start to the end of the first pass (saturating) |
 | 0x0c | IIR_M | m | 5:0 | frc | 0x0 | IIR amplitude code (iir_m_o) |
-| 0x0d | IIR_RC | index | 5:0 | frc | 0x27 | tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of pilark_tables_pkg; 39 is {4, 4} |
+| 0x0d | IIR_RC | index | 5:0 | frc | 0x27 | tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of pilark_tables_pkg; 39 is {7, 2}, 129 ps on the stated table |
 | 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
 | 0x14..0x17 | THER | ther | 5:0 | ro | 0x0 | adapted error-sampler threshold of slice s, before the trim |
 | 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
