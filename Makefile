@@ -3,7 +3,7 @@
 #   make test    install what the tests need and run them
 #   make lane    run the transistor lane at the typical corner through the sign-off tool
 #   make signoff the whole sign-off (every bench at every corner), as CI runs it
-#   make plots   the committed plots (channel loss; eyes of the last lane runs; training trace)
+#   make plots   the committed plots (channel loss; eyes and training trace of the last make signoff)
 #   make lint    Verilator lint of the logic (rtl/)
 #   make synth   Yosys synthesis of the logic (generic cells), to check it is synthesisable
 #   make regmap  regenerate rtl/pilark_regmap_pkg.sv from pilark/regmap.py
@@ -74,7 +74,9 @@ signoff: all
 
 plots: $(VENV)
 	$(PY) -m pilark.channel --plot docs/channel_loss.png
-	$(PY) -m pilark.plots eye build/signoff/pilark.sim.lane/spec/lane/tt/eye_slice_a.npz docs/eye_tt.png
+	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/tt/eye_slice_a.npz docs/eye_tt.png
+	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/eye_ss.png
+	$(PY) -m pilark.plot_training training build/signoff/pilark/spec/model/tt/train_result.npz docs/training.png
 
 clean:
 	rm -rf build

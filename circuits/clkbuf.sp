@@ -20,9 +20,15 @@
 * The block is CMOS and needs no bias: vbn is a port of the uniform port list and is not used
 * inside this cell (no device connects to it).
 *
-* Load. The two outputs carry unequal loads: in cml_sampler the clkn input drives the track switch
+* Load (the first-cut sampler's, for which these sizes were chosen; see the note below). The two
+* outputs carry unequal loads: in the first-cut cml_sampler the clkn input drove the track switch
 * (32 fins) and the FIR and threshold clock switches (16 + 16 fins), clkp only the latch switch
-* (32 fins); cml2cmos has 12 fins on each; the IIR mux window switches are about 24 fins a side.
+* (32 fins); cml2cmos has 12 fins on each; the IIR mux window switches were about 24 fins a side.
+* Note: the reworked cml_sampler puts 40 fins on each of clkp and clkn (its summing stage is not
+* clocked), so five samplers and five latches are now 260 fins on each output, and the reworked
+* iir_mux puts 48 or 36 fins on each window pin. This cell was not re-benched at that load; the
+* lane bench's clock-buffer delay bench (pilark/blocks.py) simulates it with the present samplers
+* and latches (14.7 ps at tt, 17.6 ps at ss, 12.8 ps at ff in the sign-off run of 2026-12-19).
 * For five samplers and five latches this is 404 nmos_lvt gate fins on outn and 244 on outp
 * (ratio 1.66; four samplers and latches, as a data clock of rx_slice drives, give 328 / 200, and
 * the edge clock of one sampler and latch 76 / 44). Gate capacitance, nmos_lvt at tt, op, drain,

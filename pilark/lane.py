@@ -30,13 +30,12 @@ from pathlib import Path
 
 import numpy as np
 
-from pilark import channel, decide, frontend, measure, pam4, stated, training, tx
-from pilark.bench import (BAUD_GBD, LEAD, MAX_LATENCY, MIN_CHECKED, N_SETTLE, N_SYMBOLS, SAMPLERS,
-                          SLICES, T_EDGE, UI, VCM_TX, Codes, log)
+from pilark import channel, decide, frontend, measure, stated, training, tx
+from pilark.bench import SAMPLERS, SLICES, Codes, log
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
-from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, realise, sampling_instants
-from pilark.lanerun import decision_times, lane_deck, lane_eyes, model_eyes, received_levels
-from pilark.spice import Corner, run
+from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, sampling_instants
+from pilark.lanerun import transistor_lane
+from pilark.spice import Corner
 
 TRAIN_WORDS = 300_000     # 1 GHz words of the logic's run from reset (300 us, past the 250 us limit)
 TRAIN_SEED = 1            # the model's noise and jitter draws
@@ -135,58 +134,6 @@ def code_figures(prefix: str, codes: Codes):
         for w in SAMPLERS:
             out.append((prefix + "th_%s%s" % (s, w), codes.th[(s, w)]))
     return out
-
-
-def transistor_lane(c: Corner, b: CornerBlocks, codes: Codes):
-    """The transistor lane on `codes`, compared with the symbols sent and with the model."""
-    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=b.picked.t_s)
-    wd = c.workdir
-    n_tx = N_SYMBOLS
-    txf = wd / "bench_tx.sp"
-    sent = np.asarray(tx.write_bench_tx(txf, n_tx, vcm=VCM_TX, t0=0.0, ui=UI, t_edge=T_EDGE,
-                                        idle_mid=True)[0])
-    if not np.array_equal(sent, pam4.symbols(n_tx)):
-        raise measure.SimulationError("bench transmitter's sequence differs from PRBS7 Gray PAM4")
-    t0 = (at.t_s - b.d_clk) % (4 * UI)
-    t_stop = at.t_s + (n_tx + 3) * UI
-    deck = lane_deck(c, b.chan, txf, codes, t0, t_stop)
-    log("lane: %.2f ns of transient" % (t_stop * 1e9))
-    t_lane = time.time()
-    run(deck, "lane", wd)
-    log("lane simulated in %.0f s" % (time.time() - t_lane))
-    names = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
-    names += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
-    names += ["i(vdd)"]
-    wave = measure.read_wrdata(wd / "lane.txt", names, t_stop=t_stop)
-    last = n_tx - 1
-    idx, t_dec = decision_times(at.t_s, N_SETTLE - LEAD, last)
-    received = received_levels(c, wave, idx, t_dec)
-    cmp_ = measure.compare_symbols(sent[N_SETTLE:last + 1], received, max_latency=MAX_LATENCY,
-                                   min_checked=MIN_CHECKED)
-    eyes = lane_eyes(wave, sent, at.t_s, N_SETTLE, last - 1, at.w1)
-    eye_h = min(e.height for e in eyes.values())
-    eye_w = min(e.width for e in eyes.values())
-    m_h = min(e.height for e in model_eyes(at, sent, N_SETTLE, last - 1).values())
-    e_bit = measure.energy_per_bit(wave["time"], -wave["i(vdd)"], c.vdd, N_SETTLE * UI + at.t_s,
-                                   last * UI + at.t_s, UI)
-    np.savez_compressed(wd / "eye_slice_a.npz", t=wave["time"],
-                        v=wave["v(xlane.xsa.sp)"] - wave["v(xlane.xsa.sn)"], levels=sent,
-                        t_s=at.t_s, ui=UI, w1=at.w1["a"], first=N_SETTLE, last=last - 1,
-                        corner=c.name)
-    err_pct = abs(m_h - eye_h) / abs(eye_h) * 100.0 if eye_h != 0 else float("inf")
-    log("latency %d symbols; first error %s" % (cmp_.latency, cmp_.first_error))
-    figures = [
-        ("symbol_errors", cmp_.symbol_errors), ("bit_errors", cmp_.bit_errors),
-        ("symbols_checked", cmp_.checked), ("bits_checked", 2 * cmp_.checked),
-        ("latency_symbols", cmp_.latency), ("baud_gbd", BAUD_GBD),
-        ("eye_height_mv", eye_h * 1e3), ("eye_width_ui", eye_w),
-        ("model_eye_height_mv", m_h * 1e3), ("model_eye_error_pct", err_pct),
-        ("energy_pj_per_bit", e_bit * 1e12),
-        ("fir_w1_mv", at.w1["a"] * 1e3), ("iir_amplitude_mv", at.a_iir * 1e3),
-        ("iir_tau_ps", at.tau * 1e12), ("sample_phase_ps", at.t_s * 1e12),
-    ]
-    figures += [("eye_height_%s_mv" % s, eyes[s].height * 1e3) for s in SLICES]
-    return figures
 
 
 def main(argv=None) -> int:

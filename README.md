@@ -4,15 +4,17 @@ Pilark is a 32 Gb/s PAM4 receive slice (16 GBd, quarter-rate clocking) for the h
 electrical input of an optical module, designed at transistor level on the ASAP7 predictive
 FinFET kit at 0.7 V (5 % either way, 0 to 85 C). It takes Gray-coded PAM4 from the pads through a
 100 ohm termination and a source-degenerated CTLE into four quarter-rate slices; each slice has a
-CML summer that subtracts an IIR tap and five CML samplers (three data, one error, one edge) with
-an embedded first-post-cursor FIR tap and a threshold DAC, followed by CML-to-CMOS latches. A
-full-rate current-mode 4:1 mux re-serialises the twelve data decisions into a tunable RC load to
-make the IIR tap. The equaliser is the one-tap FIR plus IIR DFE of Roshan-Zamir et al., "A
-56-Gb/s PAM4 Receiver With Low-Overhead Techniques for Threshold and Edge-Based DFE FIR- and
-IIR-Tap Adaptation in 65-nm CMOS", IEEE Journal of Solid-State Circuits, 2019 (Sections II to IV).
-Nothing is drawn: the circuits are hand-written SPICE simulated in ngspice with junction areas and
-estimated wire loads; a NumPy pulse-response model (`pilark/model.py`) is fitted to block benches
-at each corner.
+CML summer that subtracts an IIR tap and five CML samplers (three data, one error, one edge), each
+a continuous summing stage with the embedded first-post-cursor FIR tap and the threshold DAC ahead
+of a track-and-latch, followed by CML-to-CMOS latches. A full-rate current-mode 4:1 mux
+re-serialises the twelve data decisions into a tunable RC load to make the IIR tap. The equaliser
+is the one-tap FIR plus IIR DFE of Roshan-Zamir et al., "A 56-Gb/s PAM4 Receiver With Low-Overhead
+Techniques for Threshold and Edge-Based DFE FIR- and IIR-Tap Adaptation in 65-nm CMOS", IEEE
+Journal of Solid-State Circuits, 2019 (Sections II to IV). The SystemVerilog logic (`rtl/`) trims
+the samplers' offsets, adapts the thresholds and the taps, checks PRBS7 and deserialises to 64-bit
+words at 500 MHz. Nothing is drawn: the circuits are hand-written SPICE simulated in ngspice with
+junction areas and estimated wire loads; a NumPy model (`pilark/model.py`, `pilark/decide.py`)
+is fitted to block benches at each corner, and the logic is trained on it.
 
 ## Block diagram
 
@@ -28,53 +30,128 @@ at each corner.
                              |  data decisions of slice k-1 --> FIR tap of slice k (1 UI loop)
                              |  12 data decisions (CML) --> iir_mux: 4:1 to full rate, RC load
                              v
-                    CMOS outputs (deser4 and the logic: not built yet)
+                    CMOS outputs --> deser4 (not built yet) --> pilark_logic (SystemVerilog)
+                                     codes back to the lane: cal, CTLE, taps, thresholds, IIR
  bench: 8 phases (4 GHz, 45 degrees apart, 0/vdd, 50 ohm) --> clkbuf x8 --> samplers, latches, mux
  bench: 20 uA reference --> bias --> vbn (every tail), vcm (termination centre tap)
 ```
 
 ## Results
 
-Every figure below is from ngspice runs of the schematic netlists (transistors) or from the
-pulse-response model, as marked; no layout exists. The run that made them: `signoff run
-signoff/pilark.toml` (the lane bench at tt, ss and ff), 2026-12-18, on the circuits and the lane
-bench of this repository as committed with this table. At each corner the lane compared 130
-symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices are silent in
-transient (no noise, no jitter), so no error rate follows from it: it shows whether the decisions
-are right on the data simulated. Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors
-+20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %.
+Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
+model, or from the logic in Verilator on the model, as marked; no layout exists. The run that made
+them: CI's `signoff run signoff/pilark.toml` on a clean clone of the commit that added these
+circuits and benches (2026-12-19, 05:23 to 05:58 UTC; verdict SIGNOFF OPEN, every failed item on
+the pending list). At each corner the lane compared 130 symbols (260 bits) of PRBS7 after 12
+symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no error
+rate follows from it: it shows whether the decisions are right on the data simulated. Corners, as
+the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors +20 %, capacitors
++10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %.
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 1 (symbol 129) | 0 | transistors, lane run | 0 at every corner, over at least 127 |
+| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
+| Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | 1 | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | 10.16 dB | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 60.7 mV | 64.9 mV | 52.3 mV | transistors, lane run | at least 25 mV at ss |
-| The same eye, width | 0.54 UI | 0.54 UI | 0.55 UI | transistors, lane run | at least 0.30 UI at ss |
-| Energy per bit (lane supply; deserialiser and logic not built yet) | 0.54 pJ/bit | 0.41 pJ/bit | 0.67 pJ/bit | transistors, lane run | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height (its error against the lane's) | 71.6 mV (18.0 %) | 77.3 mV (19.1 %) | 62.1 mV (18.9 %) | model | within 20 % at every corner |
-| IIR time constant range over the R and C codes | 18.6 to 262.5 ps | 23.8 to 329.8 ps | 14.0 to 194.6 ps | transistors, the lane bench's .ac | 40 to 300 ps at ss (block bench) |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 55.5 mV | 56.4 mV | 46.5 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.53 UI | 0.52 UI | 0.53 UI | transistors, lane bench | at least 0.30 UI at ss |
+| Energy per bit (lane supply; deserialiser not built yet) | 0.69 pJ/bit | 0.55 pJ/bit | 0.82 pJ/bit | transistors, lane bench | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 56.0 mV (0.78 %) | 56.6 mV (0.44 %) | 46.7 mV (0.51 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled | 7.4 us | 6.5 us | 8.0 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -28/-1/+28/+45 | 7/7; 4 3 3 4; 16, 7, 1; -28/+1/+28/+46 | 7/4; 6 6 6 6; 15, 7, 2; -26/-1/+26/+42 | logic on the model, lane bench | |
+| First-tap weight, IIR amplitude and time constant at those codes (slice a) | 9.1 mV, 20.0 mV, 84 ps | 10.2 mV, 22.7 mV, 108 ps | 8.6 mV, 18.4 mV, 85 ps | block benches of the lane bench | |
+| Noise at the sampler input (the model's) | 1.46 mV rms | 1.79 mV rms | 1.37 mV rms | transistors, .noise block bench | |
+| Logic bench: failed cases of 6; failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
+| Reset test: unknown output bits of 283 | 0 | | | logic in Icarus | 0 of at least 64 |
+| IIR time constant range over the R and C codes | 18.8 to 266.1 ps | 24.2 to 341.6 ps | 14.0 to 195.3 ps | transistors, the lane bench's IIR .ac | 40 to 300 ps at ss (block bench `iir`: not in the sign-off yet) |
 
-The one error at ss is open (`signoff/pending`): slice b's bottom data sampler decided 1 on a
-level-0 symbol whose DFE-conditioned input was 28 mV below its threshold. A rerun of the ss lane
-deck that also saved the samplers' outputs showed why: at ss the sampler's tracked output was only
-about 20 mV at its edge, slice a's bottom sampler (the FIR input of slice b) took about 70 ps to
-regenerate, and slice b went to the wrong side while the next symbol's input rose steeply (most
-likely fed through its track pair); the eye at the
-summer output is not what failed (docs/failures.md).
-The model reads about 18 % above the lane at every
-corner, close to the 20 % bar: it is linear, and the CTLE's block bench shows 17 to 25 %
-compression of a full-swing input at the R code the lane uses, which the model does not carry. Rows not built yet (the logic, the mismatch, side-sampler, deserialiser, IIR
-and wire-load benches, the training on the model) are listed in `signoff/pending` with their
-reasons.
+Still open (`signoff/pending`): the mismatch, side-sampler, deserialiser, IIR and wire-load
+benches, the CMOS deserialiser `deser4`, the logic's flow, the four planted faults, the
+statistical eye and the datasheet; the bottom data sampler's 10.9 mV of latch-edge threshold
+shift at ss at a large threshold code (`make sampler`, docs/failures.md; the lanes above made no
+error); clkbuf's own header against its new load; and CI's time (below).
 
 ![channel loss](docs/channel_loss.png)
 
+![ss eye](docs/eye_ss.png)
+
 ![tt eye](docs/eye_tt.png)
 
-The eye above is slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the tt lane run of the same `signoff run`, on the schematic netlists: the
-33 symbols of slice a among those compared, coloured by the level sent
+The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
+previous symbol) from the ss and tt lane runs of the same `signoff run`, on the schematic
+netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder).
+
+## Training: the logic on the model
+
+The sign-off's `model` and `lane` benches (one script, `pilark/lane.py`) run the corner's block
+benches, build the model of every sampler's decision from them (`pilark/decide.py`), pick the CTLE
+code with the model (the specification adapts the taps, the thresholds and the offsets, not the
+CTLE: the CTLE code is a register, CTLE at 0x03, that the bench writes after reset), and run the
+logic (`rtl/`, in Verilator through cocotb) closed around the model from reset for 300 000 words of
+1 GHz (300 us): the offset trim with `cal` high, the error sampler's threshold on the outer level
+with the top and bottom data thresholds at two thirds of it in volts, and the sign-sign tap loops
+(FIR per slice over 256 symbols, IIR amplitude and time constant over 1024). `settle_us` is the
+time from reset until every code stays within one LSB of its final value to the end of the run
+(`pilark/settle.py`). The `lane` bench then runs the transistor lane on the codes the logic
+settled to and prints `codes_from_logic = 1` when the logic ended with calibration done, no
+failure and every code settled.
+
+The tap loops use the error sampler at the data instant (CTRL.edge_mode = 0, the default), not
+the edge-based rules of Roshan-Zamir et al., 2019, Section IV-B, which stay selectable: those
+rules work with a CDR that moves the clock, and this design's clocks are fixed by the bench (the
+CDR is later work). At a fixed phase they drove the FIR taps to 0 and the IIR amplitude to its top
+on the model (docs/failures.md, "the edge-based tap loops at a fixed clock phase"; docs/logic.md,
+"Tap rules").
+
+In that run the logic settled in 7.4 / 6.5 / 8.0 us at tt / ss / ff (model bench), with
+calibration done, no failure flag and the PRBS7 checker locked; the paper's measured convergence
+is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
+2019, Section V). The plot is the model bench's run at tt: every code against time from reset,
+with `settle_us` dashed (`python -m pilark.plot_training training RUN/train_result.npz
+docs/training.png`). The FIR taps dither by one code in the background adaptation, inside the one
+LSB that `settle_us` allows.
+
+![training](docs/training.png)
+
+The logic's own bench (`logic`, no corner: the model with stated parameters, `pilark/stated.py`)
+closes the same loops over six cases: the nominal channel, a 14 dB channel, random sampler
+offsets of the specification's sigma (8.2 mV for the sampler's 24-fin input pair), a 34 dB
+channel that the IIR tap cannot cancel (it must end in the failure flag), a 24 dB channel whose
+eye the loops cannot open (the eye check must flag it) and error samplers stuck at 0 (the
+threshold phase must time out). In the same run all six passed: the nominal, 14 dB and offsets cases trained (settled in 49.3,
+8.9 and 8.5 us, no PRBS7 error after settling; the trim left at most 2.59 mV of the 15.5 mV
+drawn), the 34 dB channel ended in the failure flag (its IIR tail needs 85 mV against the tap's
+70.9 mV), the 24 dB channel in the eye check's flag and the stuck error samplers in the threshold
+phase's time-out. The reset bench (`reset`, Icarus) drives every input
+to X during reset and checks every output bit of `pilark_logic` for X or Z after it: 0 of 283.
+
+### Noise and jitter the model assumes
+- Noise: white Gaussian at each sampler's input, independent for each sampler and each decision.
+  At a corner its rms is the `.noise` block bench of the front end and the sampler in track mode
+  at the CTLE code picked (`pilark/frontend.py`, integrated from 1 MHz to 200 GHz and referred to
+  the sampler input): 1.46 / 1.79 / 1.37 mV rms at tt / ss / ff in the run above (CTLE codes 7/6, 7/7, 7/4). The stated set of the logic bench uses 1.7 mV rms.
+- Jitter: 0.5 ps rms random on each data and edge clock, an assumption (the bench's phases carry
+  no jitter in ngspice), applied through the signal's slope.
+- Offsets: at a corner, every sampler at the threshold the sampler's DC block bench measures at
+  code 0 (the schematic has no mismatch); in the logic bench's offsets case, drawn with a fixed
+  seed from the specification's mismatch (20 mV threshold sigma for two fins, falling with the
+  square root of fin count).
+- Large signal: a tanh term at the summer output per CTLE code, fitted from a clocked PRBS7
+  transient of the front end through pads and channel against the same deck's `.ac`.
+- The seeds are fixed (the model's draws: seed 1), so a run repeats.
+
+## Register map
+
+One table, `pilark/regmap.py`, from which `rtl/pilark_regmap_pkg.sv` and the table in
+`docs/logic.md` are generated (`make regmap`; tests check that the committed files are the
+generated ones). 16-bit registers on an 8-bit address: ID 0x00; CTRL 0x01 (restart, clears,
+background adaptation, `cal` value, edge_mode); OVR 0x02 (an override bit per code group); CTLE
+0x03 (rd, cd); STATUS 0x04 (phase, cal_done, fail, PRBS lock, cal); FAIL 0x05 (saturation of a
+trim, THER, tap, IIR amplitude or time constant; closed eye; time-out of each phase); saturation
+masks 0x06 to 0x08; PRBS_ERR 0x09; BUBBLES 0x0A; CAL_TIME 0x0B; IIR_M 0x0C; IIR_RC 0x0D (the
+time-constant rank); TAP 0x10 + s; THER 0x14 + s; TRIM 0x20 + q; TH 0x40 + q (sampler q = 5 s + w:
+bottom, middle, top, error, edge). Every code reads back the value in effect and can be forced.
 
 ## Sign-off
 
@@ -84,56 +161,76 @@ included by `signoff/pilark.toml`); the project writes no check of its own for w
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
+CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (337 tests, about
+2.5 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The last run on a clean clone with an empty HOME took 37.7 minutes on 8 cores (2026-12-19, exit
+0), over the 30 minutes it aims at (`signoff/pending`, ci-time). What limits it is the lane
+bench: at each corner the block benches, the front end's large-signal transients and the logic's
+training took about 13 minutes beside the other benches, and then the lane's transient ran 1307 to
+1339 s on one thread (tt, ss, ff side by side; the model and logic benches run at a lower
+priority). The lane's netlist grew with the two-stage sampler (71 transistors a sampler against 43 in the first cut, twenty samplers in the lane).
+A larger time step buys little: the tt lane deck of the same circuits with a 2 ps largest step in
+place of 1 ps ran in 1062 s against 1162 s (both on the loaded machine, so only roughly
+comparable), with 21 % fewer time points, and moved slice a's summer output by at most 0.60 mV
+(0.14 mV rms) over the run: ngspice's step is set by its truncation-error control on the 15 ps
+edges, not by the largest step. A lighter channel form was not measured. The sampler's own
+transient bench takes 15 to 25 minutes a corner and is a make target (`make sampler`), with its
+figures recorded in the header of `circuits/cml_sampler.sp`.
+
 ## Set-up and use
 
     make test     # installs the Python packages (build/venv) and runs the tests
-    make lane     # runs the transistor lane at the typical corner through signoff and prints its figures
+    make lane     # the transistor lane at the typical corner through signoff
+    make model    # the model bench (block benches, model, the logic trained on it) at tt
+    make logic    # the logic's closed-loop bench (cocotb, Verilator, the stated model)
+    make reset    # the logic's reset test (Icarus)
+    make sampler  # the sampler's transient bench at tt, ss and ff (15 to 25 minutes a corner)
+    make lint     # Verilator lint of rtl/;  make synth: Yosys synthesis (generic cells)
 
 `make` builds everything from source (Python environment, the channel netlist, the gm/ID sizing
-tables in `build/sizing`); `make signoff` runs the whole sign-off as CI does (`.ci/run`). The lane
-at one corner takes about 12 to 16 minutes: its transient runs on one thread for 10 to 14 minutes,
-after the front-end .ac runs, four at a time (`PILARK_JOBS`); `signoff run` runs the three corners
-side by side, and the whole of CI takes about 20 minutes on 8 cores. Tools used as installed on this kind of machine: ngspice
-with the ASAP7 OSDI model (`$PDK_ROOT/asap7`), `signoff`, Python 3.11; Python packages from
-`requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest), all served by the registry.
-
-## Codes the lane used (tt)
-
-Picked by the pulse-response model in the lane bench from the block benches of the same corner
-(the logic's sequencer takes this over later; the lane prints `codes_from_logic = 0`):
-CTLE rd = 7, cd = 4; FIR tap code 10 in every slice (12.1 mV per unit of 2L-3); IIR amplitude
-code 53 (34.7 mV at the summer output), R code 4, C code 5 (125.7 ps); data thresholds -27, 0,
-+27 (two thirds of the 121 mV outer level); error sampler at the outer level; edge sampler at 0.
-Sampling instant 1763.8 ps after a symbol's start at the transmitter.
+tables in `build/sizing`); `make signoff` runs the whole sign-off as CI does (`.ci/run`). Tools
+used as installed on this kind of machine: ngspice with the ASAP7 OSDI model (`$PDK_ROOT/asap7`),
+`signoff`, Verilator (5.036 or newer, which cocotb 2 needs), Icarus Verilog, Yosys (with its
+built-in `read_slang`), Python 3.11 and a C++ compiler for Verilator; Python packages from
+`requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest, cocotb), all served by the
+registry.
 
 ## Power budget
 
 The specification allows 1.4 pJ/bit at 32 Gb/s: 44.8 mW for the slice, clock buffers included and
-synthesised logic excluded. Budget per block, and the first cut's figure from its block bench at
-tt (block benches in `benches/`; the lane's total is measured from its supply):
+synthesised logic excluded. Budget per block, and each block's figure from its own header at tt
+(the lane's total is measured from its supply):
 
-| Block | Count | Budget (mW, all instances) | First cut at tt |
+| Block | Count | Budget (mW, all instances) | At tt |
 |---|---|---|---|
 | rx_term | 1 | 0 | 0 (passive) |
 | ctle | 1 | 4.0 | 2.0 mW (2.89 mA) |
-| summer | 4 | 6.0 | 4.1 mW (1.46 mA each) |
-| cml_sampler | 20 | 12.0 | 5.3 mW (0.38 mA each with codes 0; the DAC currents add) |
-| cml2cmos | 20 | 5.0 | about 2.5 mW (about 0.18 mA each, from its sampler bench) |
-| iir_mux | 1 | 1.5 | set by its amplitude code |
-| clkbuf | 8 | 4.0 | 1.0 mW (0.18 mA each at 4 GHz) |
+| summer | 4 | 6.0 | 5.0 mW (1.79 mA each, with its larger IIR pair) |
+| cml_sampler | 20 | 12.0 | 9.5 to 11.6 mW (0.68 mA each at codes 0, about 0.83 mA at the lane's codes) |
+| cml2cmos | 20 | 5.0 | about 2.5 mW (about 0.18 mA each) |
+| iir_mux | 1 | 1.5 | 0.29 mW at the top amplitude code |
+| clkbuf | 8 | 4.0 | 1.0 mW (0.18 mA each at 4 GHz, first-cut load) |
 | bias | 1 | 0.3 | 0.07 mW |
 | deser4 | 20 | 6.0 | not built yet |
 | margin | | 6.0 | |
-| **total** | | **44.8** | lane: 17.2 mW (0.54 pJ/bit), measured |
+| **total** | | **44.8** | lane: 0.69 pJ/bit (22.0 mW), measured |
 
 ## Layout of the repository
 
 - `circuits/`: one leaf block a file (`rx_term`, `ctle`, `summer`, `cml_sampler`, `cml2cmos`,
   `iir_mux`, `clkbuf`, `bias`) and the levels `rx_slice.sp`, `rx_lane.sp`.
-- `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool).
+- `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool);
+  `benches/sampler_tran.toml` runs the sampler's transient bench (`make sampler`).
+- `rtl/`: the SystemVerilog (`pilark_logic` and its modules, the generated register map and DAC
+  tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, sequencer).
 - `pilark/`: the Python package: `channel` (scikit-rf RLGC model and its SPICE form), `tx` (bench
   transmitter), `pam4`, `measure` (eye, symbol comparison, energy), `model` (pulse-response
-  model), `spice` (ngspice runner), `lane` (the lane bench), `sizing` (gm/ID tables), `plots`.
+  model), `decide` (every sampler's decision, symbol by symbol), `frontend` (the front end at
+  full swing, the noise bench), `stated` (the no-corner parameter set), `spice` (ngspice runner),
+  `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model and lane benches), `training`
+  and `settle` (the logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`,
+  `plots`, `plot_training`.
 - `tests/`: pytest; `tests/cases/` holds test inputs the project writes.
 - `signoff/`: `pilark.toml`, the locked `pilark.limits.toml`, `pending`.
-- `docs/`: `interfaces.md` (levels and loads between blocks), `sizing.md`, `failures.md`, plots.
+- `docs/`: `interfaces.md` (levels and loads between blocks), `logic.md` (the logic's ports,
+  sequencer and register map), `sizing.md`, `failures.md`, plots.

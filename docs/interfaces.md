@@ -38,9 +38,13 @@ its `clkp` is low and latches (holds its decision) while `clkp` is high, so slic
 the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s.
 
 ## Loads (what the next stage presents)
-- `summer` output: five `cml_sampler` inputs (each an nmos_lvt pair of 16 fins per side) plus
-  wire.
+- `summer` output: five `cml_sampler` inputs (each the summing stage's nmos_lvt input pair,
+  24 fins per side) plus wire.
 - `cml_sampler` output: its `cml2cmos` input, the three FIR pairs of the next slice's five
   samplers where it is a data sampler (4 fins per device each), and one `iir_mux` input pair.
-- `clkbuf` output (data clock): five samplers' clock switches (24 + 24 fins per sampler, plus
-  the FIR and threshold clock switches), five `cml2cmos` clocks and the mux's window switches.
+- `clkbuf` output (data clock): five samplers' clock switches (40 fins on clkp and 40 on clkn
+  per sampler, the track-and-latch stage; the summing stage, the FIR and the threshold DAC are
+  not clocked), five `cml2cmos` clocks and one of the mux's window switches (48 fins on the
+  second level's pins ckap, ckcp, ckan, ckcn; 36 on the first level's ckbp, ckdn, ckdp, ckbn).
+  clkbuf was sized for the first cut's load (64 and 32 fins per sampler, 24 per mux pin); the
+  lane bench's clock-buffer delay bench carries the present load, clkbuf's own header does not.
