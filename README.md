@@ -42,7 +42,8 @@ Every figure below is from ngspice runs of the schematic netlists (transistors),
 model, or from the logic in Verilator on the model, as marked; no layout exists. The run that made
 them: CI's `signoff run signoff/pilark.toml` on a clean clone of the commit that added these
 circuits and benches (2026-12-19, 05:23 to 05:58 UTC; verdict SIGNOFF OPEN, every failed item on
-the pending list). At each corner the lane compared 130 symbols (260 bits) of PRBS7 after 12
+the pending list); CI on the next commit, which moved the lane comparison into its own module,
+gave the same figures in every row (spec/values.csv of both runs equal, 06:08 to 06:43 UTC). At each corner the lane compared 130 symbols (260 bits) of PRBS7 after 12
 symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no error
 rate follows from it: it shows whether the decisions are right on the data simulated. Corners, as
 the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors +20 %, capacitors
@@ -163,8 +164,8 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (337 tests, about
 2.5 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-The last run on a clean clone with an empty HOME took 37.7 minutes on 8 cores (2026-12-19, exit
-0), over the 30 minutes it aims at (`signoff/pending`, ci-time). What limits it is the lane
+The last two runs on a clean clone with an empty HOME took 37.7 and 38.5 minutes on 8 cores
+(2026-12-19, exit 0 both), over the 30 minutes it aims at (`signoff/pending`, ci-time). What limits it is the lane
 bench: at each corner the block benches, the front end's large-signal transients and the logic's
 training took about 13 minutes beside the other benches, and then the lane's transient ran 1307 to
 1339 s on one thread (tt, ss, ff side by side; the model and logic benches run at a lower
