@@ -11,11 +11,15 @@
 #   make reset   the logic's reset test (Icarus) through signoff
 #   make model   the model bench (block benches, model, the logic trained on it) at tt
 #   make sampler the sampler's transient bench at tt, ss and ff (long: not part of CI)
+#   make deser   the deserialiser's setup/hold margins and start states at tt, ss and ff
+#   make clkbuf  the clock buffer's transient bench at its lane load at tt, ss and ff
+#   make wire2x  every bench with corners again with every wire load doubled, beside the last
+#                make signoff's figures, into docs/wire2x.md (long: not part of CI)
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane model logic reset sampler lint synth regmap signoff plots clean
+.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf wire2x lint synth regmap signoff plots clean
 
 all: venv channel sizing
 
@@ -56,6 +60,15 @@ reset: $(VENV)
 sampler: $(VENV)
 	signoff sim benches/sampler_tran.toml sampler_tran --corner tt,ss,ff --out build/sampler
 
+deser: $(VENV)
+	signoff sim benches/deser.toml deser_margins deser_start --corner tt,ss,ff --out build/deser
+
+clkbuf: $(VENV)
+	signoff sim benches/clkbuf.toml clkbuf_tran --corner tt,ss,ff --out build/clkbuf
+
+wire2x: all
+	$(PY) -m pilark.wire2x
+
 RTL = $(shell $(PY) -c "from pilark.reset_bench import RTL_SOURCES; print(' '.join(RTL_SOURCES))")
 
 lint:
@@ -76,6 +89,7 @@ plots: $(VENV)
 	$(PY) -m pilark.channel --plot docs/channel_loss.png
 	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/tt/eye_slice_a.npz docs/eye_tt.png
 	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/eye_ss.png
+	$(PY) -m pilark.plots margin build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/margin_ss.png
 	$(PY) -m pilark.plot_training training build/signoff/pilark/spec/model/tt/train_result.npz docs/training.png
 
 clean:

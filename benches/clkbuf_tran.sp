@@ -1,12 +1,12 @@
 * clkbuf_tran: transient bench of the local clock buffer with its slice load
 *
 * One bench phase pair, 0 / vdd square waves at 4 GHz (period 250 ps) with 15 ps edges, each
-* through 50 ohm, inn the complement of inp (the phase half a period later). Each output drives
-* one nmos_lvt gate, drain, source and bulk at vss, of the clock-switch fins it sees in the lane
-* for five cml_sampler and five cml2cmos on one data clock plus the IIR mux window switches:
-*   outp (clkp side): 5 x 32 (latch switch) + 5 x 12 (cml2cmos) + 24 (mux) = 244 fins
-*   outn (clkn side): 5 x (32 + 16 + 16) (track, FIR and threshold switches) + 5 x 12 + 24 = 404
-* vbn is held at a bench level; the cell does not use it.
+* through 50 ohm, inn the complement of inp (the phase half a period later). The outputs drive the
+* load of one data clock in the lane, the cells themselves: five cml_sampler (clkp, clkn) and their
+* five cml2cmos latches, one whole deser4 and four deser4 input stages on outn (deser4_in: the edge
+* on which deser4 samples), and the IIR mux's window switches on this clock, one 48-fin nmos_lvt gate a side
+* (circuits/iir_mux.sp: 48 fins on ckap and ckan), with a wire load on each output. The samplers'
+* inputs are held at 0.56 V (summer output common mode); the bias block gives the tails vbn.
 *
 * Figures (cycle 3 after start, steady state), times in ps, thresholds as fractions of vdd:
 *   rise_outp_ps fall_outp_ps rise_outn_ps fall_outn_ps   10 % - 90 % edges at the load
@@ -18,23 +18,53 @@
 *   duty_error_pct                                        largest |duty - 50 %|
 *   skew_rise_ps   outp rise - outn fall, skew_fall_ps   outp fall - outn rise, at vdd/2
 *   skew_max_ps                                           largest |skew|
-*   idd_ua, power_uw                                      cell supply over two whole periods
+*   idd_ua, power_uw                                      cell supply (its own source) over two whole periods
 * The deck needs the header (models, .temp, vdd, rscale, cscale, cwire) and the cell before it.
 
+* KLU: with the sparse solver the operating point of this load failed (gmin and source
+* stepping) at tt and ff; KLU, the solver of the command benches, finds it.
+.option klu
 .param tper=250p tedge=15p tstart=100p
 
 Vdd vdd 0 {vdd}
-Vbn vbn 0 0.4
+Vdes vdes 0 {vdd}
+Iref vdd iref 20u
+Rref vdd iref 100k
+Xbias iref vbn vcmx vdd 0 bias
 
 Vinp sinp 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
 Vinn sinn 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {tper/2-tedge} {tper})
 Rsinp sinp inp 50
 Rsinn sinn inn 50
 
-Xdut inp inn outp outn vbn vdd 0 clkbuf
+* the cell on its own supply, so that idd is its current alone
+Vck vck 0 {vdd}
+Xdut inp inn outp outn vbn vck 0 clkbuf
 
-Nloadp 0 outp 0 0 nmos_lvt nfin=244 l=21n asej=223.992e-15 adej=223.992e-15 psej=6.656e-6 pdej=6.656e-6
-Nloadn 0 outn 0 0 nmos_lvt nfin=404 l=21n asej=370.872e-15 adej=370.872e-15 psej=10.976e-6 pdej=10.976e-6
+* the load of one data clock: five samplers, their latches, one whole deser4 and four deser4
+* input stages (the lane carries input stages; the clock load of deser4 is in its input stage)
+VSP sp 0 0.56
+VSN sn 0 0.56
+XS0 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o0p o0n vbn vdd 0 cml_sampler
+XL0 o0p o0n outp outn q0 vdd 0 cml2cmos
+XD0 q0 outn w00 w01 w02 w03 wck0 vdes 0 deser4
+XS1 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o1p o1n vbn vdd 0 cml_sampler
+XL1 o1p o1n outp outn q1 vdd 0 cml2cmos
+XD1 q1 outn dx1 dk1 dkb1 vdes 0 deser4_in
+XS2 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o2p o2n vbn vdd 0 cml_sampler
+XL2 o2p o2n outp outn q2 vdd 0 cml2cmos
+XD2 q2 outn dx2 dk2 dkb2 vdes 0 deser4_in
+XS3 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o3p o3n vbn vdd 0 cml_sampler
+XL3 o3p o3n outp outn q3 vdd 0 cml2cmos
+XD3 q3 outn dx3 dk3 dkb3 vdes 0 deser4_in
+XS4 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o4p o4n vbn vdd 0 cml_sampler
+XL4 o4p o4n outp outn q4 vdd 0 cml2cmos
+XD4 q4 outn dx4 dk4 dkb4 vdes 0 deser4_in
+* the IIR mux's window switches on this clock: one 48-fin gate a side (source and drain at vss)
+Nmuxp 0 outp 0 0 nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
+Nmuxn 0 outn 0 0 nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
+CWP outp 0 {cwire}
+CWN outn 0 {cwire}
 
 .control
 tran 0.1p 1.2n 0 0.5p
@@ -58,7 +88,7 @@ else
   meas tran m_nr when v(outn)=$&v50 rise=3
   meas tran m_nf when v(outn)=$&v50 fall=3
   meas tran m_nf4 when v(outn)=$&v50 fall=4
-  meas tran m_idd avg i(vdd) from=600p to=1100p
+  meas tran m_idd avg i(vck) from=600p to=1100p
   let rise_outp_ps = m_trp*1e12
   let fall_outp_ps = m_tfp*1e12
   let rise_outn_ps = m_trn*1e12

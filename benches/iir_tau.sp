@@ -24,9 +24,9 @@
 *           its two cycles, from cka's rise to the next (1850-2100, 2350-2600, 2850-3100,
 *           3350-3600 ps): no input moves in that period, so the pairs' gate-drain coupling of
 *           the data edges stays out of the mean.
-* Loads: X1, X1R, X2 and X2R each drive four summer IIR input pairs (as in circuits/summer.sp:
-* nmos_lvt 24 fins per side, a 52-fin tail at vbn, 168 ohm loads to vdd; the summer's pmos bleed,
-* on the pairs' drains, is left out) and a wire load.
+* Loads: X1, X1R, X2 and X2R each drive four summer cells (circuits/summer.sp) on their IIR inputs,
+* as the mux drives the lane's four slices, and a wire load; the summers' CTLE inputs are held at
+* the CTLE's output common mode by a bench source through 50 ohm (see the loads below).
 * Bias: the bias block, fed a 20 uA reference current; its vbn feeds the mux tails and the loads.
 *
 * Time constant. The window commutation puts a ripple at the 16 GHz symbol rate on the output
@@ -316,93 +316,98 @@ X3 d3a1p d3a1n d3a2p d3a2n d3a3p d3a3n d3b1p d3b1n d3b2p d3b2n d3b3p d3b3n
 + k3ap k3an k3bp k3bn k3cp k3cn k3dp k3dn o3p o3n
 + 0 0 0 vdd vdd 0 0 0 0 0 0 0 vbn vm3 0 iir_mux
 
-* ---- loads: four summer IIR input pairs on each of X1, X1R, X2, X2R -----------------------------
-NL1AP l1Ap o1p l1As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1AN l1An o1n l1As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1AT l1As vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1AP vdd l1Ap {168*rscale}
-RL1AN vdd l1An {168*rscale}
-NL1BP l1Bp o1p l1Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1BN l1Bn o1n l1Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1BT l1Bs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1BP vdd l1Bp {168*rscale}
-RL1BN vdd l1Bn {168*rscale}
-NL1CP l1Cp o1p l1Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1CN l1Cn o1n l1Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1CT l1Cs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1CP vdd l1Cp {168*rscale}
-RL1CN vdd l1Cn {168*rscale}
-NL1DP l1Dp o1p l1Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1DN l1Dn o1n l1Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1DT l1Ds vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1DP vdd l1Dp {168*rscale}
-RL1DN vdd l1Dn {168*rscale}
+* ---- loads: four summers on each of X1, X1R, X2, X2R (the IIR inputs of a lane's four slices) ---
+* The summers are the cell itself (circuits/summer.sp). Their CTLE inputs sit at the CTLE's output
+* common mode, vdd - 0.108 V (0.592 V at tt, as the lane bench's front end gives at tt), from one
+* bench source through 50 ohm per line; their outputs carry a wire load (the samplers they drive
+* in the lane are not here: the IIR input sees them only through N3/N4's gate-drain capacitance).
+Vctcm ctcm 0 {vdd-0.108}
+Rsi1ap ctcm si1ap 50
+Rsi1an ctcm si1an 50
+XS1a si1ap si1an o1p o1n so1ap so1an vbn vdd 0 summer
+CWS1ap so1ap 0 {cwire}
+CWS1an so1an 0 {cwire}
+Rsi1bp ctcm si1bp 50
+Rsi1bn ctcm si1bn 50
+XS1b si1bp si1bn o1p o1n so1bp so1bn vbn vdd 0 summer
+CWS1bp so1bp 0 {cwire}
+CWS1bn so1bn 0 {cwire}
+Rsi1cp ctcm si1cp 50
+Rsi1cn ctcm si1cn 50
+XS1c si1cp si1cn o1p o1n so1cp so1cn vbn vdd 0 summer
+CWS1cp so1cp 0 {cwire}
+CWS1cn so1cn 0 {cwire}
+Rsi1dp ctcm si1dp 50
+Rsi1dn ctcm si1dn 50
+XS1d si1dp si1dn o1p o1n so1dp so1dn vbn vdd 0 summer
+CWS1dp so1dp 0 {cwire}
+CWS1dn so1dn 0 {cwire}
 CW1P o1p 0 {cwire}
 CW1N o1n 0 {cwire}
-NL1RAP l1RAp o1rp l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RAN l1RAn o1rn l1RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RAT l1RAs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1RAP vdd l1RAp {168*rscale}
-RL1RAN vdd l1RAn {168*rscale}
-NL1RBP l1RBp o1rp l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RBN l1RBn o1rn l1RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RBT l1RBs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1RBP vdd l1RBp {168*rscale}
-RL1RBN vdd l1RBn {168*rscale}
-NL1RCP l1RCp o1rp l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RCN l1RCn o1rn l1RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RCT l1RCs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1RCP vdd l1RCp {168*rscale}
-RL1RCN vdd l1RCn {168*rscale}
-NL1RDP l1RDp o1rp l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RDN l1RDn o1rn l1RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL1RDT l1RDs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL1RDP vdd l1RDp {168*rscale}
-RL1RDN vdd l1RDn {168*rscale}
+Rsi1rap ctcm si1rap 50
+Rsi1ran ctcm si1ran 50
+XS1ra si1rap si1ran o1rp o1rn so1rap so1ran vbn vdd 0 summer
+CWS1rap so1rap 0 {cwire}
+CWS1ran so1ran 0 {cwire}
+Rsi1rbp ctcm si1rbp 50
+Rsi1rbn ctcm si1rbn 50
+XS1rb si1rbp si1rbn o1rp o1rn so1rbp so1rbn vbn vdd 0 summer
+CWS1rbp so1rbp 0 {cwire}
+CWS1rbn so1rbn 0 {cwire}
+Rsi1rcp ctcm si1rcp 50
+Rsi1rcn ctcm si1rcn 50
+XS1rc si1rcp si1rcn o1rp o1rn so1rcp so1rcn vbn vdd 0 summer
+CWS1rcp so1rcp 0 {cwire}
+CWS1rcn so1rcn 0 {cwire}
+Rsi1rdp ctcm si1rdp 50
+Rsi1rdn ctcm si1rdn 50
+XS1rd si1rdp si1rdn o1rp o1rn so1rdp so1rdn vbn vdd 0 summer
+CWS1rdp so1rdp 0 {cwire}
+CWS1rdn so1rdn 0 {cwire}
 CW1RP o1rp 0 {cwire}
 CW1RN o1rn 0 {cwire}
-NL2AP l2Ap o2p l2As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2AN l2An o2n l2As 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2AT l2As vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2AP vdd l2Ap {168*rscale}
-RL2AN vdd l2An {168*rscale}
-NL2BP l2Bp o2p l2Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2BN l2Bn o2n l2Bs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2BT l2Bs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2BP vdd l2Bp {168*rscale}
-RL2BN vdd l2Bn {168*rscale}
-NL2CP l2Cp o2p l2Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2CN l2Cn o2n l2Cs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2CT l2Cs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2CP vdd l2Cp {168*rscale}
-RL2CN vdd l2Cn {168*rscale}
-NL2DP l2Dp o2p l2Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2DN l2Dn o2n l2Ds 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2DT l2Ds vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2DP vdd l2Dp {168*rscale}
-RL2DN vdd l2Dn {168*rscale}
+Rsi2ap ctcm si2ap 50
+Rsi2an ctcm si2an 50
+XS2a si2ap si2an o2p o2n so2ap so2an vbn vdd 0 summer
+CWS2ap so2ap 0 {cwire}
+CWS2an so2an 0 {cwire}
+Rsi2bp ctcm si2bp 50
+Rsi2bn ctcm si2bn 50
+XS2b si2bp si2bn o2p o2n so2bp so2bn vbn vdd 0 summer
+CWS2bp so2bp 0 {cwire}
+CWS2bn so2bn 0 {cwire}
+Rsi2cp ctcm si2cp 50
+Rsi2cn ctcm si2cn 50
+XS2c si2cp si2cn o2p o2n so2cp so2cn vbn vdd 0 summer
+CWS2cp so2cp 0 {cwire}
+CWS2cn so2cn 0 {cwire}
+Rsi2dp ctcm si2dp 50
+Rsi2dn ctcm si2dn 50
+XS2d si2dp si2dn o2p o2n so2dp so2dn vbn vdd 0 summer
+CWS2dp so2dp 0 {cwire}
+CWS2dn so2dn 0 {cwire}
 CW2P o2p 0 {cwire}
 CW2N o2n 0 {cwire}
-NL2RAP l2RAp o2rp l2RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RAN l2RAn o2rn l2RAs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RAT l2RAs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2RAP vdd l2RAp {168*rscale}
-RL2RAN vdd l2RAn {168*rscale}
-NL2RBP l2RBp o2rp l2RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RBN l2RBn o2rn l2RBs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RBT l2RBs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2RBP vdd l2RBp {168*rscale}
-RL2RBN vdd l2RBn {168*rscale}
-NL2RCP l2RCp o2rp l2RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RCN l2RCn o2rn l2RCs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RCT l2RCs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2RCP vdd l2RCp {168*rscale}
-RL2RCN vdd l2RCn {168*rscale}
-NL2RDP l2RDp o2rp l2RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RDN l2RDn o2rn l2RDs 0 nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
-NL2RDT l2RDs vbn 0 0 nmos_lvt nfin=52 l=21n asej=47.736e-15 adej=47.736e-15 psej=1.472e-6 pdej=1.472e-6
-RL2RDP vdd l2RDp {168*rscale}
-RL2RDN vdd l2RDn {168*rscale}
+Rsi2rap ctcm si2rap 50
+Rsi2ran ctcm si2ran 50
+XS2ra si2rap si2ran o2rp o2rn so2rap so2ran vbn vdd 0 summer
+CWS2rap so2rap 0 {cwire}
+CWS2ran so2ran 0 {cwire}
+Rsi2rbp ctcm si2rbp 50
+Rsi2rbn ctcm si2rbn 50
+XS2rb si2rbp si2rbn o2rp o2rn so2rbp so2rbn vbn vdd 0 summer
+CWS2rbp so2rbp 0 {cwire}
+CWS2rbn so2rbn 0 {cwire}
+Rsi2rcp ctcm si2rcp 50
+Rsi2rcn ctcm si2rcn 50
+XS2rc si2rcp si2rcn o2rp o2rn so2rcp so2rcn vbn vdd 0 summer
+CWS2rcp so2rcp 0 {cwire}
+CWS2rcn so2rcn 0 {cwire}
+Rsi2rdp ctcm si2rdp 50
+Rsi2rdn ctcm si2rdn 50
+XS2rd si2rdp si2rdn o2rp o2rn so2rdp so2rdn vbn vdd 0 summer
+CWS2rdp so2rdp 0 {cwire}
+CWS2rdn so2rdn 0 {cwire}
 CW2RP o2rp 0 {cwire}
 CW2RN o2rn 0 {cwire}
 

@@ -24,12 +24,15 @@
 * outputs carry unequal loads: in the first-cut cml_sampler the clkn input drove the track switch
 * (32 fins) and the FIR and threshold clock switches (16 + 16 fins), clkp only the latch switch
 * (32 fins); cml2cmos has 12 fins on each; the IIR mux window switches were about 24 fins a side.
-* Note: the reworked cml_sampler puts 40 fins on each of clkp and clkn (its summing stage is not
-* clocked), so five samplers and five latches are now 260 fins on each output, and the reworked
-* iir_mux puts 48 or 36 fins on each window pin. This cell was not re-benched at that load; the
-* lane bench's clock-buffer delay bench (pilark/blocks.py) simulates it with the present samplers
-* and latches (14.7 ps at tt, 17.6 ps at ss, 12.8 ps at ff in the sign-off run of 2026-12-19).
-* For five samplers and five latches this is 404 nmos_lvt gate fins on outn and 244 on outp
+* Its present load (the reworked cml_sampler puts 40 fins on each of clkp and clkn, its summing
+* stage is not clocked; the reworked iir_mux 48 fins on each of ckap and ckan) was benched with
+* the cells themselves: benches/clkbuf_tran.sp, five cml_sampler, five cml2cmos, one deser4 and
+* four deser4 input stages on outn, one 48-fin mux window gate a side, vbn from bias (signoff sim
+* of that deck, 2026-12-19, schematic): slowest 10-90 % edge 8.7 / 11.5 / 7.1 ps at tt / ss / ff,
+* delay inp -> outp 15.5 / 18.8 / 13.4 ps, largest skew outp against outn 1.6 / 2.2 / 1.2 ps,
+* duty-cycle error at most 0.52 %, supply current 172 / 149 / 205 uA. The sizes below were chosen
+* at the first cut's load (the figures that follow); they were not re-chosen for this one.
+* At the first cut, five samplers and five latches were 404 nmos_lvt gate fins on outn and 244 on outp
 * (ratio 1.66; four samplers and latches, as a data clock of rx_slice drives, give 328 / 200, and
 * the edge clock of one sampler and latch 76 / 44). Gate capacitance, nmos_lvt at tt, op, drain,
 * source and bulk at vss: 404 fins 9.1 fF (gate at 0 V) to 27.8 fF (gate at vdd); 244 fins

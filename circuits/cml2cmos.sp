@@ -9,7 +9,11 @@
 * Timing: the sampler before it holds its decision while clkp is high; this latch is transparent
 * then and holds while clkn is high (the sampler tracks), so out carries one decision from about
 * 40 ps after the sampler's edge for a whole period (4 UI). out is high when the sampler's outp
-* is high.
+* is high. Measured since (deser bench, circuits/deser4.sp): out rises about 25 ps after clkp but
+* falls only when this latch regenerates, 8 ps (tt) to 20 ps (ss) after clkn, so its valid window
+* is about 130 ps of the 250 ps at tt and ss, in the hold half; and under mismatch (mismatch bench,
+* seed 1, tt) one latch's lp sat at 0.336 V in the transparent half, near the inverters' 0.35 V
+* trip point (docs/failures.md). deser4 and the lane's reads sample it in the hold half.
 *
 * Sizes (this cell in ngspice with its sampler, tt/ss/ff):
 * - The port list has no bias, so the latch has no tail: when on, its clock switch N5/N6 (12 fins,

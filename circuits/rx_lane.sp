@@ -13,7 +13,9 @@
 *
 *  Ports: pads, reference current, the eight phases, the twenty CMOS latch outputs
 *  (q<slice><1|2|3|e|x>), the CTLE codes, the IIR codes (im* amplitude, ir* R, ic* C), each slice's tap code and each slice's five
-*  threshold words (<slice><1|2|3|e|x>s sign, then bits 0..5).
+*  threshold words (<slice><1|2|3|e|x>s sign, then bits 0..5), and the n sides of the eight
+*  clkbuf outputs (ck0n..ck7n), which clock the twenty deser4: a latch on clkbuf k is read by
+*  its deser4 on the rising edge of clkbuf k+3's outn (mod 8; circuits/deser4.sp).
 .subckt rx_lane padp padn iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 qa1
 + qa2 qa3 qae qax qb1 qb2 qb3 qbe qbx qc1 qc2 qc3
 + qce qcx qd1 qd2 qd3 qde qdx cal rd0 rd1 rd2 cd0
@@ -31,7 +33,8 @@
 + ce2 ce3 ce4 ce5 cxs cx0 cx1 cx2 cx3 cx4 cx5 d1s
 + d10 d11 d12 d13 d14 d15 d2s d20 d21 d22 d23 d24
 + d25 d3s d30 d31 d32 d33 d34 d35 des de0 de1 de2
-+ de3 de4 de5 dxs dx0 dx1 dx2 dx3 dx4 dx5 vdd vss
++ de3 de4 de5 dxs dx0 dx1 dx2 dx3 dx4 dx5 ck0n ck1n ck2n ck3n ck4n ck5n
++ ck6n ck7n vdd vss
 xterm padp padn vcm vdd vss rx_term
 xbias iref vbn vcm vdd vss bias
 xctle padp padn ctp ctn cal rd0 rd1 rd2 cd0 cd1 cd2 vbn vdd vss ctle

@@ -18,8 +18,9 @@ T_EDGE = 15e-12
 VCM_TX = 0.0          # the transmitter's own common mode; the board's AC coupling isolates it
 C_AC = 100e-9         # board AC-coupling capacitors
 PAD_C = 150e-15       # pad and ESD capacitance at each end
-T_STEP = "1p"          # largest transient step of the lane run
+T_STEP = "2p"          # largest transient step of the lane run (the sources set no breakpoints)
 R_CLK = 50.0          # source impedance of the bench's clock phases
+T_CLK = 4 * 62.5e-12  # period of the quarter-rate clock phases
 IREF = 20e-6          # the bench's reference current into `bias`
 TX_AMPLITUDE = 0.6    # differential EMF of a unit-amplitude symbol (0.6 Vppd into matched loads)
 
@@ -39,6 +40,37 @@ AC_FMAX = 64e9
 def log(msg: str) -> None:
     """Progress to stderr (stdout carries only the figures)."""
     print("lane: " + msg, file=sys.stderr, flush=True)
+
+
+def clock_source(name: str, node: str, t_rise: float, per: float = T_CLK, vdd_expr: str = "{vdd}",
+                 t_edge: float = T_EDGE) -> str:
+    """One bench clock phase as a behavioural source: vdd/2 (1 + tanh(K sin(2 pi (t - t_rise)/per))).
+
+    It crosses vdd/2 rising at t_rise (mod per) and falling half a period later, and its 10-90 %
+    edge is 0.8 t_edge, that of a trapezoid with t_edge linear edges (K = atanh(0.8) per /
+    (pi * 0.8 t_edge); 7.3 for 15 ps at 4 GHz). A B source sets no breakpoints: the eight
+    PULSE phases set two every 31.25 ps, which held ngspice's step near 0.5 ps in the lane run."""
+    import math
+    k = math.atanh(0.8) * per / (math.pi * 0.8 * t_edge)
+    return ("B%s %s 0 V = %s*0.5*(1+tanh(%.6g*sin(%.16g*(time-%.6g))))"
+            % (name, node, vdd_expr, k, 2 * math.pi / per, t_rise))
+
+
+def print_figures(figures) -> None:
+    """A command bench's figures on stdout, one `name = number` line each, as the sign-off reads them."""
+    for name, val in figures:
+        print("%s = %.6g" % (name, val))
+
+
+def command_main(main, what: str) -> None:
+    """Run a command bench's main(); a measurement or simulation that fails (or a file that is
+    missing) prints its reason on stderr and exits 1, so the sign-off sees no figure."""
+    from pilark.measure import MeasurementError, SimulationError
+    try:
+        sys.exit(main())
+    except (MeasurementError, SimulationError, RuntimeError, ValueError, OSError) as e:
+        print("%s failed: %s" % (what, e), file=sys.stderr)
+        sys.exit(1)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -88,6 +120,26 @@ class Codes:
                 % (self.rd, self.cd, self.iir_m, self.iir_r, self.iir_c, t, th))
 
 
+def deser_loads(outputs, supply: str = "vdes") -> str:
+    """Each latch output's load: the first stage of its deser4 as the cell has it, on its own
+    supply so that the lane's supply current leaves it out (the deser bench gives the whole
+    deser4's energy). The stage is `deser4_in` (the devices whose gates the latch output drives,
+    with the local clock inverters) and the master keeper of the first flip-flop (deser4_inv and
+    deser4_tinv as in deser4_ms), which holds deser4_in's output x1 while its input is off: without
+    it x1 floats and the operating point of the lane fails.
+
+    outputs: (latch output net, clock net) pairs; the clock is the clkbuf outn on which that
+    deser4 samples (deser_clock). The rest of deser4 is not carried (twenty whole deserialisers
+    would double the lane's transient); its bench proves it."""
+    lines = ["* deser4 first stages on every latch output (own supply %s)" % supply]
+    for q, ck in outputs:
+        lines.append("XD%s %s %s dx1_%s dck_%s dckb_%s %s 0 deser4_in" % (q, q, ck, q, q, q, supply))
+        lines.append("XDI%s dx1_%s dy1_%s %s 0 deser4_inv" % (q, q, q, supply))
+        lines.append("XDK%s dy1_%s dx1_%s dck_%s dckb_%s %s 0 deser4_tinv" % (q, q, q, q, q, supply))
+        lines.append("CWQ%s %s 0 {cwire}" % (q, q))
+        lines.append("CWY%s dy1_%s 0 {cwire}" % (q, q))
+    return "\n".join(lines) + "\n"
+
 def lane_ports() -> list[str]:
     """rx_lane's port list, read from circuits/rx_lane.sp."""
     text = (ROOT / "circuits" / "rx_lane.sp").read_text().splitlines()
@@ -131,7 +183,17 @@ def default_nets(phase_nets=None) -> dict[str, str]:
     for s in SLICES:
         for w in SAMPLERS:
             nets["q%s%s" % (s, w)] = "q%s%s" % (s, w)
+    for k in range(8):
+        nets["ck%dn" % k] = "dck%d" % k               # clkbuf k's outn, a deser4 clock
     return nets
+
+
+def deser_clock(s_i: int, w: str) -> int:
+    """The clkbuf whose outn clocks the deser4 of sampler w of slice s_i: a latch on clkbuf k is
+    read on the rising edge of clkbuf k+3's outn (circuits/deser4.sp, "Which clock samples d").
+    Slice s's data and error latches are on clkbuf 2s, its edge latch on clkbuf 2s-1."""
+    k = (2 * s_i - 1) % 8 if w == "x" else 2 * s_i
+    return (k + 3) % 8
 
 
 def levels_includes() -> list[Path]:

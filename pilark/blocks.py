@@ -18,8 +18,8 @@ import numpy as np
 
 from pilark import measure, model
 from pilark.bench import (AC_DF, AC_FMAX, R_CLK, SLICES, SUPPLY_AND_BIAS, T_EDGE, TX_AMPLITUDE, UI,
-                          Codes, default_nets, front_board, lane_instance, levels_includes,
-                          static_phase_lines)
+                          Codes, clock_source, default_nets, deser_loads, front_board,
+                          lane_instance, levels_includes, static_phase_lines)
 from pilark.spice import Corner, measures, run, run_many
 
 # ---------------------------------------------------------------------------------------------
@@ -311,16 +311,17 @@ def clkbuf_delay(c: Corner) -> float:
     per = 4 * UI
     deck += "\n".join([
         SUPPLY_AND_BIAS,
-        "VP php 0 pulse(0 {vdd} 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
-        "VN phn 0 pulse({vdd} 0 100p %g %g %g %g)" % (T_EDGE, T_EDGE, per / 2 - T_EDGE, per),
+        clock_source("P", "php", 100e-12 + T_EDGE / 2, per),
+        clock_source("N", "phn", 100e-12 + T_EDGE / 2 + per / 2, per),
         "RP php inp %g" % R_CLK, "RN phn inn %g" % R_CLK,
         "XCK inp inn ckp ckn vbn vsup 0 clkbuf",
-        "* its load in the lane: five samplers and their five latches",
+        "* its load in the lane: five samplers and their five latches (with their deser4 input stages)",
     ]) + "\n"
     for i in range(5):
         deck += ("XS%d sp sn ckp ckn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o%dp o%dn vbn vsup 0 cml_sampler\n"
                  % (i, i, i))
         deck += "XL%d o%dp o%dn ckp ckn q%d vsup 0 cml2cmos\n" % (i, i, i, i)
+    deck += "VDES vdes 0 {vdd}\n" + deser_loads([("q%d" % i, "ckn") for i in range(5)])
     deck += "VSP sp 0 0.56\nVSN sn 0 0.56\n"
     deck += "\n".join([
         ".tran 0.25p 700p",

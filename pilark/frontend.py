@@ -10,9 +10,9 @@ odd nonlinearity at the summer output, pilark.model.large_signal):
    transmitter (pilark.tx, 600 mVppd EMF, 50 ohm a side, 15 ps edges, pre-cursor tap) through the
    board's AC coupling, the pads and the channel, into rx_term, the CTLE at the code asked, and
    the four summers. Slice a's summer drives its five cml_samplers (FIR inputs at level 0, codes
-   0), clocked as in the lane: the bench's phases (0/vdd, 15 ps edges, 50 ohm) through clkbuf 0
+   0), clocked as in the lane: the bench's phases (0/vdd, 12 ps 10-90 % edges, 50 ohm) through clkbuf 0
    (data clock) and clkbuf 7 (edge clock) at the phase the lane bench sets for the code's
-   sampling instant, each sampler followed by its cml2cmos latch loaded by 0.5 fF. Slices b, c and
+   sampling instant, each sampler followed by its cml2cmos latch loaded by its deser4 input stage. Slices b, c and
    d's summers drive the gate load of five samplers' input pairs with their tails and 160 ohm
    loads (the stand-in of benches/ctle_tran.sp). The summers' IIR inputs sit at the IIR mux's
    output common mode of the lane's own operating point (the front-end .ac's op), each through
@@ -50,12 +50,12 @@ import numpy as np
 
 from pilark import measure, model, pam4, tx
 from pilark.bench import (AC_DF, AC_FMAX, C_AC, PAD_C, SUPPLY_AND_BIAS, T_EDGE, TX_AMPLITUDE, UI,
-                          VCM_TX)
+                          VCM_TX, deser_loads)
 from pilark.spice import Corner, code_bits, measures, run_many, tie
 
 N_SYMBOLS = 90            # symbols of the transient: PRBS7 from its start
 N_SETTLE = 12             # symbols before the fit starts (the channel's delay and the CTLE's settling)
-T_STEP = "1p"
+T_STEP = "2p"            # largest transient step (the bench sources set no breakpoints)
 FIT_CODES = [(0, 4), (3, 4), (7, 4)]
 NOISE_F = (1e6, 200e9)
 
@@ -118,15 +118,16 @@ def board_lines() -> str:
 
 def clock_lines(t0: float) -> str:
     """Slice a's clocks as in the lane: the bench's eight phases (pilark.lanerun.phase_lines:
-    0/vdd, 15 ps edges, 50 ohm; phase k crosses at t0 + k UI/2), clkbuf 0 (phases 0, 4) for the
+    0/vdd, the 10-90 % edge of a 15 ps trapezoid, 50 ohm; phase k crosses at t0 + k UI/2), clkbuf 0 (phases 0, 4) for the
     data clock and clkbuf 7 (phases 7, 3) for the edge clock; each sampler's cml2cmos latch on
-    its clock, its output loaded by 0.5 fF (the lane's stand-in for the deserialiser)."""
+    its clock, its output loaded by its deser4's input stage as in the lane (bench.deser_loads)."""
     from pilark.lanerun import phase_lines
     L = [phase_lines(t0).rstrip("\n"),
          "XCB0 ph0 ph4 ckp ckn vbn vsup 0 clkbuf", "XCB7 ph7 ph3 ekp ekn vbn vsup 0 clkbuf"]
     for k in range(5):
         ck = "ekp ekn" if k == 4 else "ckp ckn"
-        L += ["XLT%d o%dp o%dn %s q%d vsup 0 cml2cmos" % (k, k, k, ck, k), "CQ%d q%d 0 0.5f" % (k, k)]
+        L += ["XLT%d o%dp o%dn %s q%d vsup 0 cml2cmos" % (k, k, k, ck, k)]
+    L += ["VDES vdes 0 {vdd}", deser_loads([("q%d" % k, "ckn") for k in range(5)]).rstrip("\n")]
     for i, n in enumerate(["ckp", "ckn", "ekp", "ekn"] + ["ph%d" % k for k in range(8)]):
         L.append("CWK%d %s 0 {cwire}" % (i, n))
     return "\n".join(L) + "\n"

@@ -18,20 +18,29 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
 4. pilark.lanerun: the transistor lane deck with the codes the logic settled to, PRBS7 through
    pads and channel, the levels read from the twelve data latches, the DFE-conditioned eyes of
    the lane and of the model at the same codes, and the energy per bit.
+
+`--bench wireload` (the design's layout step; nothing analog is drawn on this kit) runs steps 1
+to 3 once at nominal wire loads, then the transistor lane twice side by side on the codes the
+logic settled to: once as the lane bench does, once with every `{cwire}` doubled (a copy of the
+corner's header with the parameter doubled, nothing else changed). The logic is not trained
+again on a model with doubled wires: the figure is the eye height that the doubled loads cost
+at fixed codes.
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
-import sys
+import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from pilark import channel, decide, frontend, measure, stated, training, tx
-from pilark.bench import SAMPLERS, SLICES, Codes, log
+from pilark import channel, decide, deser_bench, frontend, stated, training, tx
+from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
 from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, sampling_instants
 from pilark.lanerun import transistor_lane
@@ -136,9 +145,83 @@ def code_figures(prefix: str, codes: Codes):
     return out
 
 
+WIRE_PARAM = re.compile(r"^\.param[ \t]+cwire[ \t]*=[ \t]*(\S+)[ \t]*$", re.I | re.M)
+
+
+def scaled_wire_header(text: str, factor: float) -> str:
+    """The corner's header with its one `.param cwire=` line scaled by `factor`, nothing else
+    changed. Raises ValueError unless there is exactly one such line with a number."""
+    found = WIRE_PARAM.findall(text)
+    if len(found) != 1:
+        raise ValueError("the corner's header has %d .param cwire lines, not one" % len(found))
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError("the corner's cwire is not a number: %r" % found[0]) from None
+    if not value > 0:
+        raise ValueError("the corner's cwire is not positive: %r" % found[0])
+    return WIRE_PARAM.sub(".param cwire=%.6g" % (value * factor), text)
+
+
+def eye_height_loss_pct(nominal_mv: float, loaded_mv: float) -> float:
+    """Loss of eye height as a share of the nominal height (positive when the height falls)."""
+    if not (math.isfinite(nominal_mv) and math.isfinite(loaded_mv)) or nominal_mv <= 0:
+        raise ValueError("eye heights %r, %r: the nominal eye must be open" % (nominal_mv, loaded_mv))
+    return (nominal_mv - loaded_mv) / nominal_mv * 100.0
+
+
+DESERS = 20                 # deser4 blocks of the lane, one per latch
+DESER_RATE = 4e9            # decisions per second into each deser4 (one per quarter-rate period)
+LANE_RATE = 2 * 16e9        # lane bits per second (2 bits a symbol at 16 GBd)
+
+
+def energy_per_lane_bit(lane_pj: float, deser_pj_per_input_bit: float) -> float:
+    """The energy row: the lane's supply energy per lane bit plus the twenty deser4, each taking
+    DESER_RATE decisions a second at its bench's energy per decision, shared over LANE_RATE."""
+    for v in (lane_pj, deser_pj_per_input_bit):
+        if not (math.isfinite(v) and v > 0):
+            raise ValueError("energy %r is not a positive number" % v)
+    return lane_pj + DESERS * DESER_RATE * deser_pj_per_input_bit / LANE_RATE
+
+
+def energy_figures(lane_pj: float, des) -> list:
+    """The energy row and its parts; the deser run's bit check is printed beside them (the
+    `deser` bench judges it; this bench only sums the energy)."""
+    if des.bit_errors != 0:
+        log("deser bench beside the lane: %d bit errors of %d" % (des.bit_errors, des.bits_checked))
+    total = energy_per_lane_bit(lane_pj, des.energy_pj_per_bit)
+    log("energy: lane %.4f pJ/bit + 20 deser4 at %.2f fJ each per decision = %.4f pJ per lane bit"
+        % (lane_pj, des.energy_pj_per_bit * 1e3, total))
+    return [("deser_energy_fj_per_bit", des.energy_pj_per_bit * 1e3),
+            ("deser_bit_errors", des.bit_errors), ("deser_bits_checked", des.bits_checked),
+            ("energy_pj_per_bit", total)]
+
+
+def wireload(c: Corner, b: CornerBlocks, codes: Codes):
+    """The lane at nominal and at doubled wire loads, side by side, on the same codes."""
+    runs = {}
+    for tag, factor in (("nominal", 1.0), ("wire2x", 2.0)):
+        wd = c.workdir / tag
+        wd.mkdir(parents=True, exist_ok=True)
+        hdr = wd / "header.spice"
+        hdr.write_text(scaled_wire_header(c.header.read_text(), factor))
+        runs[tag] = dataclasses.replace(c, header=hdr, workdir=wd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {tag: pool.submit(transistor_lane, cc, b, codes) for tag, cc in runs.items()}
+        res = {tag: dict(f.result()) for tag, f in futs.items()}
+    nom, dbl = res["nominal"]["eye_height_mv"], res["wire2x"]["eye_height_mv"]
+    log("wire loads doubled: eye height %.2f mV against %.2f mV nominal" % (dbl, nom))
+    figures = [("eye_height_loss_pct", eye_height_loss_pct(nom, dbl))]
+    for tag in ("nominal", "wire2x"):
+        for k in ("eye_height_mv", "eye_width_ui", "symbol_errors", "symbols_checked",
+                  "lane_energy_pj_per_bit"):
+            figures.append(("%s_%s" % (tag, k), res[tag][k]))
+    return figures
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Pilark model and lane benches (run by signoff)")
-    ap.add_argument("--bench", choices=("model", "lane"), required=True)
+    ap = argparse.ArgumentParser(description="Pilark model, lane and wireload benches (run by signoff)")
+    ap.add_argument("--bench", choices=("model", "lane", "wireload"), required=True)
     args = ap.parse_args(argv)
     t_start = time.time()
     c = Corner.from_env()
@@ -150,21 +233,25 @@ def main(argv=None) -> int:
                ("settle_us", settle), ("cal_done", int(bool(r.flags.get("cal_done")))),
                ("logic_fail", int(bool(r.flags.get("fail"))))]
     figures += code_figures("", codes)
-    if args.bench == "lane":
-        figures += transistor_lane(c, b, codes)
+    if args.bench == "wireload":
+        figures = wireload(c, b, codes) + [("codes_from_logic", 1 if ok else 0)]
+    elif args.bench == "lane":
+        # the deser bench (the twenty deser4 are outside the lane run: it carries their first
+        # stages on their own supply) runs beside the lane transient, in its own folder
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            f_des = pool.submit(deser_bench.deser_run, c, c.workdir / "deser")
+            f_lane = pool.submit(transistor_lane, c, b, codes)
+            des, lane_figs = f_des.result(), f_lane.result()
+        figures += lane_figs
+        figures += energy_figures(dict(lane_figs)["lane_energy_pj_per_bit"], des)
         figures.append(("codes_from_logic", 1 if ok else 0))
         if not ok:
             log("the logic did not settle cleanly on the model: the lane ran on its last codes, "
                 "and codes_from_logic = 0")
     log("%.0f s in all" % (time.time() - t_start))
-    for name, val in figures:
-        print("%s = %.6g" % (name, val))
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasurementError, measure.SimulationError, RuntimeError, ValueError, OSError) as e:
-        print("lane failed: %s" % e, file=sys.stderr)
-        sys.exit(1)
+    command_main(main, "lane")

@@ -15,7 +15,7 @@ import numpy as np
 
 from pilark import measure, model, pam4, tx
 from pilark.bench import (BAUD_GBD, LEAD, MAX_LATENCY, MIN_CHECKED, N_SETTLE, N_SYMBOLS, R_CLK,
-                          SAMPLERS, SLICES, T_EDGE, T_STEP, UI, VCM_TX, Codes, default_nets,
+                          SAMPLERS, SLICES, T_EDGE, T_STEP, UI, VCM_TX, Codes, clock_source, default_nets, deser_clock, deser_loads,
                           front_board, lane_instance, levels_includes, log)
 from pilark.codepick import Picked, realise
 from pilark.spice import Corner, run
@@ -24,14 +24,12 @@ from pilark.spice import Corner, run
 # 4. The transistor lane
 
 def phase_lines(t0: float, vdd_expr="{vdd}") -> str:
-    """Eight 4 GHz phases, 0/vdd, 15 ps edges, through 50 ohm; phase k crosses vdd/2 rising at
-    t0 + k * UI/2 (mod one period)."""
+    """Eight 4 GHz phases, 0/vdd, edges of a 15 ps trapezoid's 10-90 % (bench.clock_source),
+    through 50 ohm; phase k crosses vdd/2 rising at t0 + k * UI/2 (mod one period)."""
     per = 4 * UI
     out = []
     for k in range(8):
-        td = (t0 + k * UI / 2 - T_EDGE / 2) % per
-        out.append("VPH%d php%d 0 pulse(0 %s %.6g %g %g %g %g)"
-                   % (k, k, vdd_expr, td, T_EDGE, T_EDGE, per / 2 - T_EDGE, per))
+        out.append(clock_source("PH%d" % k, "php%d" % k, (t0 + k * UI / 2) % per, per, vdd_expr))
         out.append("RPH%d php%d ph%d %g" % (k, k, k, R_CLK))
     return "\n".join(out) + "\n"
 
@@ -43,11 +41,11 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     deck += front_board()
     deck += phase_lines(t0)
     deck += lane_instance(codes, default_nets()) + "\n"
-    # each latch output drives 0.5 fF, a capacitor standing in for the deser4 input (a few fins of
-    # gate and its wire) until that block exists (signoff/pending, lane-latch-load)
-    for s in SLICES:
-        for w in SAMPLERS:
-            deck += "CQ%s%s q%s%s 0 0.5f\n" % (s, w, s, w)
+    # each latch output drives its deser4's input stage, clocked by the slice's data clock
+    deck += "VDES vdes 0 {vdd}\n"
+    deck += deser_loads([("q%s%s" % (s, w), "dck%d" % deser_clock(s_i, w))
+                         for s_i, s in enumerate(SLICES) for w in SAMPLERS])
+    deck += "".join("CWD%d dck%d 0 {cwire}\n" % (k, k) for k in range(8))
     vecs = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"]
@@ -97,8 +95,8 @@ def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict):
     return out
 
 
-def model_eyes(picked: Picked, levels, first: int, last: int):
-    """The model's DFE-conditioned eyes for the same symbols, measured as the lane's are.
+def model_waveform(picked: Picked, levels, first: int, last: int):
+    """The model's summer output for the symbols sent, on a 0.5 ps grid around symbols first..last.
 
     The model's summer output is F(x(t)) - q(t): x the linear front end's response to the symbols
     sent (the pulse response, pre-tap included), F the large-signal term of the picked code
@@ -106,12 +104,19 @@ def model_eyes(picked: Picked, levels, first: int, last: int):
     and q the IIR tap driven by the symbols sent."""
     levels = np.asarray(levels)
     amps = np.asarray(pam4.level_to_amplitude(levels), dtype=float)
-    out = {}
     t_grid = np.arange((first - 1) * UI + picked.t_s - UI, (last + 1) * UI + picked.t_s + UI, 0.5e-12)
     x = model.summer_waveform(t_grid, amps, picked.t, picked.p, 0.0, picked.tau, picked.t_s)
     q = model.summer_waveform(t_grid, amps, picked.t, np.zeros_like(picked.p), picked.a_iir,
                               picked.tau, picked.t_s)
     v = model.large_signal(x, getattr(picked, "ls_vsat", float("inf")), getattr(picked, "ls_gain", 1.0)) + q
+    return t_grid, v
+
+
+def model_eyes(picked: Picked, levels, first: int, last: int):
+    """The model's DFE-conditioned eyes for the same symbols, measured as the lane's are."""
+    levels = np.asarray(levels)
+    t_grid, v = model_waveform(picked, levels, first, last)
+    out = {}
     for s_i, s in enumerate(SLICES):
         idx = np.array([i for i in range(first, last + 1) if i % 4 == s_i])
         eyes = measure.dfe_eyes(t_grid, v, levels[idx], idx * UI + picked.t_s, levels[idx - 1],
@@ -156,10 +161,11 @@ def transistor_lane(c: Corner, b, codes: Codes):
     m_h = min(e.height for e in model_eyes(at, sent, N_SETTLE, last - 1).values())
     e_bit = measure.energy_per_bit(wave["time"], -wave["i(vdd)"], c.vdd, N_SETTLE * UI + at.t_s,
                                    last * UI + at.t_s, UI)
+    m_t, m_v = model_waveform(at, sent, N_SETTLE, last - 1)
     np.savez_compressed(wd / "eye_slice_a.npz", t=wave["time"],
                         v=wave["v(xlane.xsa.sp)"] - wave["v(xlane.xsa.sn)"], levels=sent,
                         t_s=at.t_s, ui=UI, w1=at.w1["a"], first=N_SETTLE, last=last - 1,
-                        corner=c.name)
+                        corner=c.name, model_t=m_t, model_v=m_v)
     err_pct = abs(m_h - eye_h) / abs(eye_h) * 100.0 if eye_h != 0 else float("inf")
     log("latency %d symbols; first error %s" % (cmp_.latency, cmp_.first_error))
     figures = [
@@ -168,7 +174,7 @@ def transistor_lane(c: Corner, b, codes: Codes):
         ("latency_symbols", cmp_.latency), ("baud_gbd", BAUD_GBD),
         ("eye_height_mv", eye_h * 1e3), ("eye_width_ui", eye_w),
         ("model_eye_height_mv", m_h * 1e3), ("model_eye_error_pct", err_pct),
-        ("energy_pj_per_bit", e_bit * 1e12),
+        ("lane_energy_pj_per_bit", e_bit * 1e12),
         ("fir_w1_mv", at.w1["a"] * 1e3), ("iir_amplitude_mv", at.a_iir * 1e3),
         ("iir_tau_ps", at.tau * 1e12), ("sample_phase_ps", at.t_s * 1e12),
     ]

@@ -1,6 +1,8 @@
-"""Plots that the project commits: the lane's DFE-conditioned eye at one sampler input.
+"""Plots that the project commits: the lane's DFE-conditioned eye at one sampler input, and the
+sampling margin of the lane beside the model's.
 
     python -m pilark.plots eye RUN/eye_slice_a.npz docs/eye_tt.png
+    python -m pilark.plots margin RUN/eye_slice_a.npz docs/margin_ss.png
 
 The lane bench (pilark.lane) saves the summer output of slice a, the levels sent, the sampling
 instant and the first-tap weight of its run in its run folder (not committed); this draws the eye
@@ -48,12 +50,55 @@ def eye_png(npz_path: Path, png_path: Path) -> None:
     plt.close(fig)
 
 
+def margin_png(npz_path: Path, png_path: Path) -> None:
+    """Slice a's three DFE-conditioned eye openings against the sampling phase (a bathtub of the
+    eye height: the worst symbol pair at each phase, no noise), the lane's and the model's for the
+    same symbols side by side, with the specification's 25 mV height row."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from pilark import measure
+
+    if not Path(npz_path).is_file():
+        raise FileNotFoundError("no lane eye data at %s (run the lane bench first)" % npz_path)
+    d = np.load(npz_path)
+    for key in ("model_t", "model_v"):
+        if key not in d:
+            raise KeyError("%s holds no %s (a lane run before the model waveform was saved)" % (npz_path, key))
+    levels = d["levels"]
+    t_s, ui, w1 = float(d["t_s"]), float(d["ui"]), float(d["w1"])
+    first, last = int(d["first"]), int(d["last"])
+    idx = np.array([i for i in range(first, last + 1) if i % 4 == 0])
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.8), dpi=100, sharey=True)
+    names = ("lower", "middle", "upper")
+    for ax, (what, t, v) in zip(axes, (("lane (transistors)", d["t"], d["v"]),
+                                       ("model", d["model_t"], d["model_v"]))):
+        eyes = measure.dfe_eyes(t, v, levels[idx], idx * ui + t_s, levels[idx - 1], w1, ui)
+        for e in eyes:
+            ax.plot(e.tau * 1e12, e.h * 1e3, label="%s eye: %.1f mV, %.2f UI" % (names[e.eye], e.height * 1e3, e.width))
+        ax.axhline(25, color="k", ls="--", lw=0.8)
+        ax.axhline(0, color="k", lw=0.5)
+        ax.set_title("%s, corner %s, slice a (%d symbols)" % (what, str(d["corner"]), len(idx)), fontsize=9)
+        ax.set_xlabel("sampling phase from the lane's instant (ps)")
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, loc="lower center")
+    axes[0].set_ylabel("eye height (mV, differential)")
+    fig.suptitle("Sampling margin: DFE-conditioned eye height against phase; dashed: the 25 mV row", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png_path)
+    plt.close(fig)
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 3 and argv[0] == "eye":
         eye_png(Path(argv[1]), Path(argv[2]))
         return 0
-    print("usage: python -m pilark.plots eye RUN/eye_slice_a.npz OUT.png", file=sys.stderr)
+    if len(argv) == 3 and argv[0] == "margin":
+        margin_png(Path(argv[1]), Path(argv[2]))
+        return 0
+    print("usage: python -m pilark.plots eye|margin RUN/eye_slice_a.npz OUT.png", file=sys.stderr)
     return 2
 
 

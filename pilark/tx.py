@@ -117,10 +117,19 @@ def _pwl_points(values, starts, t_edge, idle=None):
 
 
 def _pwl_source(name, node, pts, per_line=4):
-    lines = [f"{name} {node} 0 PWL("]
+    """The corners as a behavioural source, `B<name> node 0 V = pwl(time, t0, v0, ...)`.
+
+    A B source holds the same piecewise-linear waveform as a PWL source but sets no breakpoint at
+    its corners; with the eight clock phases, the PWL corners' breakpoints (one every few ps)
+    kept ngspice's step near 0.5 ps in the lane run. `name` keeps its first letter out: "Vp"
+    becomes "Bp". The pwl function goes on along its last segment after the last corner (a PWL
+    source holds its last value), so a corner 1 us after the last holds the last value."""
+    pts = list(pts) + [(pts[-1][0] + 1e-6, pts[-1][1])]
+    lines = [f"B{name[1:]} {node} 0 V = pwl(time,"]
     for k in range(0, len(pts), per_line):
         chunk = pts[k:k + per_line]
-        lines.append("+ " + "  ".join(f"{t * 1e12:.4f}p {v:.6f}" for t, v in chunk))
+        tail = "," if k + per_line < len(pts) else ""
+        lines.append("+ " + ", ".join(f"{t * 1e12:.4f}p, {v:.6f}" for t, v in chunk) + tail)
     lines.append("+ )")
     return lines
 

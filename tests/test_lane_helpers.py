@@ -51,13 +51,30 @@ def test_lane_instance_refuses_an_unconnected_port():
 
 def test_phases_are_half_a_ui_apart():
     text = lanerun.phase_lines(10e-12)
-    tds = [float(m) for m in re.findall(r"pulse\(0 \{vdd\} (\S+) ", text)]
-    assert len(tds) == 8
-    # crossing = td + edge/2; phase k crosses at 10 ps + k * 31.25 ps (mod 250 ps)
-    cross = (np.array(tds) + bench.T_EDGE / 2) % (4 * bench.UI)
+    rises = [float(m) for m in re.findall(r"\(time-(\S+?)\)", text)]
+    assert len(rises) == 8
+    # phase k crosses vdd/2 rising at 10 ps + k * 31.25 ps (mod 250 ps)
     want = (10e-12 + np.arange(8) * bench.UI / 2) % (4 * bench.UI)
-    assert np.allclose(cross, want, atol=1e-15)
+    assert np.allclose(rises, want, atol=1e-15)
     assert text.count(" 50\n") == 8          # each through 50 ohm
+
+
+def test_clock_source_crossings_and_edge():
+    """The phase waveform: vdd/2 rising at t_rise, falling half a period later, 10-90 % edge 12 ps
+    for 15 ps (a factor of 2 in K or a swapped sign would move these)."""
+    import math
+    line = bench.clock_source("X", "n", 30e-12, 250e-12, "0.7")
+    k, w, t0 = [float(x) for x in re.search(r"tanh\((\S+?)\*sin\((\S+?)\*\(time-(\S+?)\)", line).groups()]
+    v = lambda t: 0.7 * 0.5 * (1 + math.tanh(k * math.sin(w * (t - t0))))
+    assert v(30e-12) == pytest.approx(0.35, abs=1e-9)
+    assert v(40e-12) > 0.6 and v(20e-12) < 0.1                # rising at 30 ps
+    assert v(155e-12) == pytest.approx(0.35, abs=1e-9)
+    assert v(165e-12) < 0.1                                   # falling at 155 ps
+    ts = np.linspace(0, 60e-12, 60001)
+    vs = np.array([v(t) for t in ts])
+    t10 = ts[np.argmax(vs > 0.07)]
+    t90 = ts[np.argmax(vs > 0.63)]
+    assert t90 - t10 == pytest.approx(12e-12, abs=0.1e-12)
 
 
 def test_code_for_picks_the_nearest_code():
@@ -73,3 +90,38 @@ def test_decision_times_follow_the_slices():
     assert list(idx % 4) == [0, 1, 2, 3, 0, 1, 2, 3]
     assert t[1] - t[0] == pytest.approx(bench.UI)
     assert t[0] == pytest.approx(4 * bench.UI + 30e-12)
+
+
+def test_scaled_wire_header_doubles_only_cwire():
+    from pilark import lane
+    hdr = "* ss\n.include m.pm\n.temp 85\n.param vdd=0.665\n.param cscale=1.1\n.param cwire=1.5e-16\n"
+    out = lane.scaled_wire_header(hdr, 2.0)
+    assert ".param cwire=3e-16" in out
+    assert out.replace(".param cwire=3e-16", ".param cwire=1.5e-16") == hdr
+    with pytest.raises(ValueError):
+        lane.scaled_wire_header(hdr.replace(".param cwire=1.5e-16\n", ""), 2.0)
+    with pytest.raises(ValueError):
+        lane.scaled_wire_header(hdr + ".param cwire=2e-16\n", 2.0)
+    with pytest.raises(ValueError):
+        lane.scaled_wire_header(hdr.replace("1.5e-16", "abc"), 2.0)
+
+
+def test_eye_height_loss_pct_sign_and_scale():
+    from pilark import lane
+    assert lane.eye_height_loss_pct(50.0, 40.0) == pytest.approx(20.0)
+    assert lane.eye_height_loss_pct(40.0, 50.0) == pytest.approx(-25.0)
+    with pytest.raises(ValueError):
+        lane.eye_height_loss_pct(0.0, 10.0)
+    with pytest.raises(ValueError):
+        lane.eye_height_loss_pct(float("nan"), 10.0)
+
+
+def test_energy_per_lane_bit_adds_twenty_deser4():
+    from pilark import lane
+    # 20 deser4 at 4 Gb/s, 0.005 pJ per decision, over 32 Gb/s: 2.5 x 0.005 = 0.0125 pJ per lane bit
+    assert lane.energy_per_lane_bit(0.7, 0.005) == pytest.approx(0.7125)
+    assert lane.energy_per_lane_bit(0.7, 0.010) == pytest.approx(0.725)
+    with pytest.raises(ValueError):
+        lane.energy_per_lane_bit(0.7, float("nan"))
+    with pytest.raises(ValueError):
+        lane.energy_per_lane_bit(-0.1, 0.005)

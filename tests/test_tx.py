@@ -19,17 +19,19 @@ def _value(token):
 
 
 def read_pwl(text, name):
-    """(t, v) corners of PWL source `name` in a bench_tx include."""
+    """(t, v) corners of the source `name` ("Vp" is written as the B source "Bp") in a bench_tx
+    include."""
     lines = text.splitlines()
-    start = next(i for i, ln in enumerate(lines) if ln.split()[:1] == [name])
-    assert lines[start].rstrip().endswith("PWL(")
+    bname = "B" + name[1:]
+    start = next(i for i, ln in enumerate(lines) if ln.split()[:1] == [bname])
+    assert lines[start].rstrip().endswith("V = pwl(time,")
     tokens = []
     for ln in lines[start + 1:]:
-        assert ln.startswith("+"), "PWL continuation must start with '+'"
+        assert ln.startswith("+"), "pwl continuation must start with '+'"
         body = ln[1:].strip()
         if body == ")":
             break
-        tokens += body.split()
+        tokens += [tok for tok in body.replace(",", " ").split()]
     values = np.array([_value(tok) for tok in tokens])
     return values[0::2], values[1::2]
 
@@ -73,7 +75,10 @@ def test_pwl_edge_times_and_hold_before_t0(short_bench):
     text, _, starts = short_bench
     tp, vp = read_pwl(text, "Vp")
     expected_t = [0.0] + [x for s in starts[1:] for x in (s, s + T_EDGE)]
+    # the last corner holds the last value 1 us on (a B source's pwl goes on along its last segment)
+    expected_t.append(expected_t[-1] + 1e-6)
     assert np.allclose(tp, expected_t, rtol=0, atol=1e-16)
+    assert vp[-1] == vp[-2]
     assert np.all(np.diff(tp) > 0)
     # Before t0 and through the first symbol the output holds the first symbol's value.
     held = np.interp(np.linspace(0, starts[1], 50), tp, vp)
@@ -112,7 +117,7 @@ def test_netlist_form(short_bench):
     assert "seed 0x7F" in head and "c = -0.1000" in head and "600 mVppd" in head
     assert ".subckt bench_tx outp outn" in lines
     assert "Rp emfp outp 50" in lines and "Rn emfn outn 50" in lines
-    assert lines[lines.index(".subckt bench_tx outp outn") + 1] == "Vp emfp 0 PWL("
+    assert lines[lines.index(".subckt bench_tx outp outn") + 1] == "Bp emfp 0 V = pwl(time,"
 
 
 def test_ngspice_outputs_into_matched_load(tmp_path):

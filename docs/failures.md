@@ -213,3 +213,67 @@ taken in volts and the nearest code is searched for (one code a cycle).
 ## Logic: a register write right after reset was lost
 With the reset synchronisers, a write on the first clk_i edge after rst_ni's release is lost.
 Fix: the benches wait four clk_i edges before their first write.
+
+## Benches: the lane's transient held near 0.5 ps a step by the sources' breakpoints
+The lane run took 1307 to 1355 s a corner for 10.83 ns of transient: 22597 time points, about
+0.48 ps each, with no rejected step, and 83 % of the time in the device loads (ngspice `rusage`
+on the lane deck at tt over its first 3 ns: 6234 points, 17200 iterations, 253 of 305 s loading
+the matrix). A channel replaced by 50 ohm saved only 9 % of it, and a 2 ps largest step only
+about 9 %. The step was held small by breakpoints: the eight PULSE clock phases and the
+transmitter's PWL set a breakpoint every few ps, and ngspice cuts its step at each one. Fix: the
+bench's clock phases are behavioural sources, vdd/2 (1 + tanh(K sin)) with the 10-90 % edge of a
+15 ps trapezoid, and the transmitter's waveform is the same PWL corners in a B source's `pwl()`,
+which sets no breakpoint (a corner 1 us after the last holds the last value: `pwl()` goes on along
+its last segment); the largest step is 2 ps. Measured on the first 1.5 ns at tt: 152.8 s with
+PULSE/PWL and a 1 ps step, 109.6 s with the clocks alone as B sources, 100.0 s with the
+transmitter too, 73.1 s with a 2 ps step as well (Gear integration instead: 118.1 s). The whole
+lane transient at tt then took 387 s and the lane bench 740 s (12.3 min, was 35 min); the
+front end's three full-swing transients 70 to 80 s each (were about 400 s).
+The 2 ps step against 1 ps, both with the behavioural sources, on the same lane deck at tt (codes
+of that run, 2026-12-19): 5421 against 10834 time points, 387 s against 719 s; the four slices'
+DFE-conditioned eye heights 51.92 / 55.85 / 57.90 / 60.24 mV against 52.17 / 55.97 / 57.97 /
+60.14 mV, and the summer outputs at the 128 decision instants at most 0.36 mV apart.
+
+## deser4: sampled on its latch's clkn edge
+cml2cmos's output rises about 25 ps after its sampler's clkp edge but falls only when the latch
+regenerates, 8 ps (tt) to 20 ps (ss) after its clkn edge, so a deser4 clocked on that clkn edge
+(plus about 20 ps of local clock delay) sampled on the falling transitions: 34 bit errors of 136
+at tt in the deser bench's first run. Fix: deser4 takes the outn of the clkbuf seven phases after
+its latch's clkp (a latch on clkbuf k, clkbuf k+3's outn); phase 6 left 37 ps of setup and 109 ps
+of hold at ss, phase 7 gives 66 / 80 ps.
+
+## deser4: a 1 + 1-fin input stage too slow at ss
+With 1 + 1 fins in F0's input stage, x1 reached only 0.35 V in 34 ps after d fell and the keeper
+pulled it back (clock 31 ps early at ss: 26 errors of 48 bits). Fix: a 2 + 2-fin pull-up; the load
+on d is 3 fins.
+
+## Lane: deser4's input stage alone left a floating node
+The first cut of the lane's latch loads was deser4_in alone; its output x1 floats while its
+clocked inverter is off, and the mismatch bench's lane deck failed its operating point (gmin and
+source stepping, then "timestep too small" at iref; seed 1, tt). Fix: the load carries F0's master
+keeper on x1 as well (pilark.bench.deser_loads); the lane's operating point then converged.
+
+## Side-sampler bench: a clean source compared only zeros of the error sampler
+With no intersymbol interference every top symbol sits on the tracked outer level, inside the
+guard band, so only the lower levels (all truth 0) were compared and a stuck-at-0 sampler would
+have passed (60-symbol tt development run). Fix: the source's -0.2 pre-cursor tap spreads each
+level to four values; the outer two of the top level are compared (4 ones a corner).
+
+## ngspice: a vector named `ge`
+`let ge = ...` stopped the side bench's DC deck with "PPerror: syntax error". The comparison
+operators (ge, gt, le, lt, ne, eq, and, or, not) cannot be vector names. Fix: renamed.
+
+## Mismatch bench: the AC-coupled rest and the first clock edges
+With the board's 100 nF coupling and a 0 V source the transient stopped at 92 fs with "Timestep
+too small" on the source's branch (seed 1, tt). Fix: the pads are held at their rest voltage,
+from an .op of the lane without draws, through 50 ohm. Every phase starts low, so slice b's
+samplers decided high on their first edge and low after it, and one sampler near its flip did the
+same on its first valid edge (seed 1, window 5, tt). Fix: only edges after a whole track phase are
+read, and one more is skipped.
+
+## cml2cmos under mismatch: a level near the trip point in the transparent half
+With seed 1's draws at tt, slice a's bottom latch had node lp at 0.336 V in its transparent half,
+near the output inverters' 0.35 V trip point: its output read high while the decision was low, and
+right (lp 0.22 V) in the hold half. The lane and the mismatch bench read latches in the hold half
+and deser4 samples there (its valid window, circuits/deser4.sp); cml2cmos's header claim "held for
+a whole period" does not hold under mismatch. Open: not re-sized.

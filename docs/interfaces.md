@@ -24,7 +24,8 @@ ff (0.735 V, 0 C).
   +-0.15 V per side. The sampler's input pair needs a common mode of at least 0.52 V at tt.
 - Sampler and latch CML outputs (`cml_sampler` outp/outn, the mux inputs, the FIR inputs of the
   next slice): high about vdd, low about vdd - 0.33 V when latched (0.3 V or more differential).
-- Clocks: full swing. The bench phases are 0 to vdd square waves, 4 GHz, 15 ps edges, through
+- Clocks: full swing. The bench phases are 0 to vdd, 4 GHz, with the 10-90 % edge (12 ps) of a
+  15 ps trapezoid (behavioural sources, `pilark.bench.clock_source`, which set no breakpoints), through
   50 ohm; `clkbuf` turns one phase pair into complementary full-swing clocks (outp = inp's
   polarity) that drive the clock switches of the samplers, latches and mux. A CML block's clock
   switch is an nmos_lvt in triode when on (gate at vdd) and off with its gate at vss.
@@ -44,7 +45,11 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
   samplers where it is a data sampler (4 fins per device each), and one `iir_mux` input pair.
 - `clkbuf` output (data clock): five samplers' clock switches (40 fins on clkp and 40 on clkn
   per sampler, the track-and-latch stage; the summing stage, the FIR and the threshold DAC are
-  not clocked), five `cml2cmos` clocks and one of the mux's window switches (48 fins on the
+  not clocked), five `cml2cmos` clocks, on outn the five `deser4` clock inputs (their local clock
+  inverters, in `deser4_in`), and one of the mux's window switches (48 fins on the
   second level's pins ckap, ckcp, ckan, ckcn; 36 on the first level's ckbp, ckdn, ckdp, ckbn).
-  clkbuf was sized for the first cut's load (64 and 32 fins per sampler, 24 per mux pin); the
-  lane bench's clock-buffer delay bench carries the present load, clkbuf's own header does not.
+  clkbuf was sized for the first cut's load (64 and 32 fins per sampler, 24 per mux pin);
+  benches/clkbuf_tran.sp now carries the present load (figures in circuits/clkbuf.sp).
+- `cml2cmos` output: its `deser4` input (`deser4_in`: the first clocked inverter and the local
+  clock inverters) plus wire. The lane carries `deser4_in` on every latch output, on its own
+  supply; the rest of `deser4` is proven by the `deser` bench.
