@@ -47,6 +47,7 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
                          for s_i, s in enumerate(SLICES) for w in SAMPLERS])
     deck += "".join("CWD%d dck%d 0 {cwire}\n" % (k, k) for k in range(8))
     vecs = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
+    vecs += ["v(dx1_q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"]
     deck += ".save " + " ".join(vecs) + "\n"
@@ -68,16 +69,29 @@ def decision_times(t_s: float, first: int, last: int) -> tuple[np.ndarray, np.nd
     return idx, idx * UI + t_s
 
 
+# A latch on clkbuf k is captured by its deser4 on the rising edge of clkbuf k+3's outn, seven
+# half-UI phases after the latch's sampler decided (circuits/deser4.sp); deser4's first-stage
+# master (x1 = not d) then holds for half a 4 GHz period. The lane reads x1 one UI into that hold.
+DESER_EDGE = 3.5 * UI
+READ_AFTER_DECISION = DESER_EDGE + UI
+
+
 def received_levels(c: Corner, wave: dict, idx, t_dec) -> np.ndarray:
-    """Levels read from the twelve data latches, each half-way through its hold (2.5 UI after
-    the decision), or -1 where a latch is undecided or the code is a bubble."""
+    """Levels as the twelve data latches' deser4 capture them: each deser4 first stage's master
+    node x1 (the inverse of the latch output, bench.deser_loads), read READ_AFTER_DECISION after
+    the decision, inside the master's hold; -1 where a node is undecided or the code is a bubble.
+
+    (The latch output itself is valid only from 8 to 20 ps after its clkn edge to about 25 ps after
+    the next clkp edge at tt and ss; read at 2.5 UI, as the first cut of this bench did, it sat on
+    the falling transitions once the wire loads doubled: docs/failures.md.)"""
     t = wave["time"]
     u = {}
     for kk in ("1", "2", "3"):
         vals = np.full(len(idx), -1)
         for s_i, s in enumerate(SLICES):
             sel = (idx % 4) == s_i
-            vals[sel] = measure.sample_latches(t, wave["v(q%s%s)" % (s, kk)], t_dec[sel] + 2.5 * UI, c.vdd)
+            x1 = measure.sample_latches(t, wave["v(dx1_q%s%s)" % (s, kk)], t_dec[sel] + READ_AFTER_DECISION, c.vdd)
+            vals[sel] = np.where(x1 < 0, -1, 1 - x1)
         u[kk] = vals
     return measure.thermometer_to_level(u["1"], u["2"], u["3"])
 
@@ -140,13 +154,14 @@ def transistor_lane(c: Corner, b, codes: Codes):
     if not np.array_equal(sent, pam4.symbols(n_tx)):
         raise measure.SimulationError("bench transmitter's sequence differs from PRBS7 Gray PAM4")
     t0 = (at.t_s - b.d_clk) % (4 * UI)
-    t_stop = at.t_s + (n_tx + 3) * UI
+    t_stop = at.t_s + (n_tx - 1) * UI + READ_AFTER_DECISION + UI   # the last read, then one UI
     deck = lane_deck(c, b.chan, txf, codes, t0, t_stop)
     log("lane: %.2f ns of transient" % (t_stop * 1e9))
     t_lane = time.time()
     run(deck, "lane", wd)
     log("lane simulated in %.0f s" % (time.time() - t_lane))
     names = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
+    names += ["v(dx1_q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     names += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     names += ["i(vdd)"]
     wave = measure.read_wrdata(wd / "lane.txt", names, t_stop=t_stop)

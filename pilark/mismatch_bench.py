@@ -22,8 +22,8 @@ SEEDS:
    sampler's trim code (the adapted thresholds are 0 during the trim: rtl/pilark_trim.sv,
    rtl/pilark_seq.sv), the pads held at their rest voltage (from an .op of the lane without
    mismatch) by the bench's source through 50 ohm, no data; the eight clock phases from bench
-   sources through 50 ohm as in the lane deck; each latch output loaded by 0.5 fF, the stand-in
-   for the deser4 input of the committed lane deck (see trim_deck).
+   sources through 50 ohm as in the lane deck; each latch output loaded by its deser4's first
+   stage as in the lane deck (bench.deser_loads; those devices get no draws, see trim_deck).
 3. The trim: rtl/pilark_trim.sv in Icarus (`RtlTrim`), replayed from reset with the decision
    history so far. Each window of the RTL asks for a code set (twenty signed trim codes); the
    bench simulates the transistors at those codes for DECISIONS decisions of every sampler,
@@ -58,8 +58,9 @@ for a sampler within an LSB of its flip, and a longer settle per window takes ba
 that the RTL chooses during the run, with ideal steps on the code nets. So the bench runs one
 deck per window. With 1.07 ns a window, two seeds side by side (JOBS = 2) took 5.6 / 4.7 min at
 tt / ss (signoff sim, 2026-12-19; 7 windows of about 40 s, after the .op and DC bench), and ff
-with one process (PILARK_JOBS=1) 10.9 min: inside the 12 minutes a corner that CI allows this
-bench. A third seed would need a third ngspice process or another round of seven windows, so
+with one process (PILARK_JOBS=1) 10.9 min: inside the 12 minutes a corner aimed at for this
+bench (those runs had the latches loaded by 0.5 fF; with the deser4 first stages, tt took 8.5 min
+beside other benches, residual 2.52 mV, before trim 48.5 mV). A third seed would need a third ngspice process or another round of seven windows, so
 the seed list holds two.
 
 It prints, in `name = number` lines: residual_offset_mv, offset_before_trim_mv (worst of 20

@@ -45,8 +45,9 @@ The steps, each an ngspice run of this corner:
    the group delay of step 2. Truth is sign(v_in(t_dec) - v_th), v_in the probed summer output
    (differential), v_th the sampler's threshold of step 2. A decision is ambiguous, and excluded
    (counted), when v_in comes within GUARD of v_th anywhere in the aperture window
-   t_dec +- APERTURE; the rest are compared with the latch output read half-way through its hold
-   (the clock edge + 2.5 UI, pilark.measure.sample_latches; an undecided latch is an error). The
+   t_dec +- APERTURE; the rest are compared with the latch output read where its deser4 captures
+   it (the clock edge + READ_AT = 3.5 UI, the rising edge of the deser4's clock, circuits/deser4.sp;
+   pilark.measure.sample_latches; an undecided latch is an error). The
    latency (whole clock periods between a decision and the latch read that carries it) is searched
    over 0..MAX_LATENCY, one value for both samplers.
 
@@ -104,6 +105,8 @@ EDGE_CODE = 0             # the edge sampler's threshold word
 ERROR_TABLE = [-32, -24, -16, 0, 16, 24, 32, 40, 44, 48]
 GUARD = 12e-3             # volts: guard band around a threshold (see the module's docstring)
 APERTURE = 6e-12          # seconds: half-width of the aperture window around a decision instant
+READ_AT = 3.5 * 62.5e-12  # seconds after its clock edge at which a latch is read: the rising edge of
+                          # its deser4's clock (clkbuf k+3 outn), inside the latch's valid window
 N_SYMBOLS = 400           # symbols sent (95 decisions per sampler)
 SETTLE_PERIODS = 3        # clock periods skipped at the start (the bias and clocks settling)
 MAX_LATENCY = 1           # clock periods searched for the latch latency
@@ -473,7 +476,7 @@ def judge_both(t, wave_e: dict, wave_x: dict, vdd: float, guard: float = GUARD,
     wave_<w>: {"v": summer output, "v_th": threshold, "edges": the sampler's clock edges (rising
     clkp - clkn crossings), "delay": group delay from the summer output to the sampler, "q": its
     latch output}. Decision k is at edges[k] - delay and is read from the latch at
-    edges[k + L] + 2.5 UI, L the latency, 0..max_latency, the one with the fewest errors of both
+    edges[k + L] + READ_AT, L the latency, 0..max_latency, the one with the fewest errors of both
     samplers together (the smaller on a tie)."""
     if int(max_latency) != max_latency or max_latency < 0:
         raise MeasurementError("judge: max_latency must be a non-negative integer")
@@ -493,7 +496,7 @@ def judge_both(t, wave_e: dict, wave_x: dict, vdd: float, guard: float = GUARD,
     for L in range(int(max_latency) + 1):
         res = {}
         for w, (edges, n_dec, truth, amb, q) in prepared.items():
-            bits = measure.sample_latches(t, q, edges[L:L + n_dec] + 2.5 * UI, vdd)
+            bits = measure.sample_latches(t, q, edges[L:L + n_dec] + READ_AT, vdd)
             res[w] = judge_sampler(truth, amb, bits)
         errs = sum(r.errors for r in res.values())
         if best is None or errs < best[0]:
@@ -541,7 +544,7 @@ def main() -> int:
     t = wave["time"]
     v = wave["v(xs.sp)"] - wave["v(xs.sn)"]
     t_from = SETTLE_PERIODS * 4 * UI
-    t_last = t_stop - 3.5 * UI - APERTURE     # the last read needs 2.5 UI after its edge
+    t_last = t_stop - READ_AT - UI - APERTURE     # the last read needs READ_AT after its edge
     ed = rising_crossings(t, wave["v(ckp)"], wave["v(ckn)"], t_from)
     ex = rising_crossings(t, wave["v(ekp)"], wave["v(ekn)"], t_from)
     ed, ex = ed[ed <= t_last], ex[ex <= t_last]

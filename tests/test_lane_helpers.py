@@ -125,3 +125,28 @@ def test_energy_per_lane_bit_adds_twenty_deser4():
         lane.energy_per_lane_bit(0.7, float("nan"))
     with pytest.raises(ValueError):
         lane.energy_per_lane_bit(-0.1, 0.005)
+
+
+def test_received_levels_read_the_deser4_master_inverted_at_its_hold():
+    """x1 is the inverse of the latch output; the read is 4.5 UI after the decision (the deser4
+    edge 3.5 UI after it, then one UI into the master's hold). A wrong polarity or read time shows."""
+    class C:
+        vdd = 0.7
+    ui = bench.UI
+    t = np.arange(0, 40 * ui, 0.5e-12)
+    idx = np.array([4, 5, 6, 7])
+    t_dec = idx * ui + 10e-12
+    read = t_dec + lanerun.READ_AFTER_DECISION
+    assert lanerun.READ_AFTER_DECISION == pytest.approx(4.5 * ui)
+    wave = {"time": t}
+    # level 2 for every slice: u1 = u2 = 1, u3 = 0 -> x1 low, low, high at the read instants
+    want = {"1": 1, "2": 1, "3": 0}
+    for s in bench.SLICES:
+        for k, bit in want.items():
+            v = np.full(t.size, 0.7 if bit else 0.0)      # wrong values everywhere else ...
+            for tr in read:
+                v[np.abs(t - tr) < 20e-12] = 0.0 if bit else 0.7   # ... x1 = not bit near the read
+            wave["v(dx1_q%s%s)" % (s, k)] = v
+    assert lanerun.received_levels(C, wave, idx, t_dec).tolist() == [2, 2, 2, 2]
+    # read 1 UI early (the old instant would be 2.5 UI): the values there are the wrong ones
+    assert lanerun.received_levels(C, wave, idx, t_dec - 2 * ui).tolist() != [2, 2, 2, 2]

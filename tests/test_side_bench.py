@@ -195,7 +195,7 @@ def test_latency_is_found_in_both_orders():
 def test_undecided_latch_is_an_error():
     c = build()
     k = first_clear(c["te"], c["ae"], 1)
-    c["qe"] = np.where((c["t"] > c["ed"][k] + 2 * UI) & (c["t"] < c["ed"][k] + 3 * UI), VDD / 2, c["qe"])
+    c["qe"] = np.where((c["t"] > c["ed"][k] + 3 * UI) & (c["t"] < c["ed"][k] + 4 * UI), VDD / 2, c["qe"])
     lat, r = judge(c)
     assert r["e"].errors == 1 and r["e"].bits[k] == -1
 

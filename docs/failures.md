@@ -277,3 +277,14 @@ near the output inverters' 0.35 V trip point: its output read high while the dec
 right (lp 0.22 V) in the hold half. The lane and the mismatch bench read latches in the hold half
 and deser4 samples there (its valid window, circuits/deser4.sp); cml2cmos's header claim "held for
 a whole period" does not hold under mismatch. Open: not re-sized.
+
+## Lane bench: the latches read on their falling transitions with doubled wire loads
+The lane bench read each data latch 2.5 UI after its decision ("half-way through its hold"). The
+latch output falls only when the latch regenerates, 8 to 20 ps after its clkn edge (2 UI after the
+decision), so 2.5 UI sat 11 to 23 ps after the falling transitions. With every wire load doubled
+(wireload bench at ss, 2026-12-19) the latch waveforms moved 6 to 8 ps later and were otherwise
+the same (largest mismatch of the decisions against the nominal run 2.6 % of the time, after the
+shift), yet 98 of 130 symbols read as thermometer bubbles, though the eye height moved by 0.2 %.
+Fix: the lane reads the decisions where deser4 captures them: the master node x1 of each deser4
+first stage, one UI into its hold, 4.5 UI after the decision (the deser4 clock's edge is 3.5 UI
+after it); the side-sampler bench reads its latches at the deser4 clock's edge (3.5 UI).
