@@ -30,7 +30,7 @@ is fitted to block benches at each corner, and the logic is trained on it.
                              |  data decisions of slice k-1 --> FIR tap of slice k (1 UI loop)
                              |  12 data decisions (CML) --> iir_mux: 4:1 to full rate, RC load
                              v
-                    CMOS outputs --> deser4 (not built yet) --> pilark_logic (SystemVerilog)
+                    CMOS outputs --> deser4 x20 (4:1, 1 GHz) --> pilark_logic (SystemVerilog)
                                      codes back to the lane: cal, CTLE, taps, thresholds, IIR
  bench: 8 phases (4 GHz, 45 degrees apart, 0/vdd, 50 ohm) --> clkbuf x8 --> samplers, latches, mux
  bench: 20 uA reference --> bias --> vbn (every tail), vcm (termination centre tap)
@@ -82,6 +82,58 @@ The eyes above are slice a's sampler input (the summer output minus the first-ta
 previous symbol) from the ss and tt lane runs of the same `signoff run`, on the schematic
 netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder).
+
+## Block benches
+
+Each block outside the lane's data path, and each part of the lane that the lane run does not
+exercise, has its own bench in the sign-off; each runs its own simulations (benches share no
+results). Figures in this section are from `signoff sim` runs of those benches on the schematic
+netlists (2026-12-19); the sign-off run's figures are in the table above.
+
+- **deser4** (`circuits/deser4.sp`, bench `deser`, `pilark/deser_bench.py`): a CMOS 4:1 of one
+  latch output, static C2MOS master-slave flip-flops, a four-bit shift register at 4 GHz, a
+  two-flop Johnson counter for the 1 GHz word clock, four output flip-flops; no reset (every
+  counter state is on its one cycle). The bench drives a transistor `cml2cmos` with CML PRBS7 at
+  4 Gb/s through 50 ohm, clocks both from `clkbuf`s, and compares q0..q3 at clkout with the bits
+  sent: 0 errors of 132 at tt, ss and ff, 5.51 / 4.98 / 6.51 fJ per bit on deser4's own supply.
+  A latch on clkbuf k is captured on the rising edge of clkbuf k+3's outn: the latch output falls
+  only when the latch regenerates, after its clkn edge, so its own clkn edge sampled on the
+  transitions (docs/failures.md). Setup and hold margins (`make deser`, the clock moved by
+  bisection): 82.0 / 74.2 ps at tt, 66.4 / 80.1 ps at ss, 138.7 / 70.3 ps at ff. The lane carries
+  each deser4's first stage (its input clocked inverter, local clock inverters and the first
+  master's keeper) on every latch output, on its own supply, and reads its decisions from that
+  master; twenty whole deser4 would double the lane's transient.
+- **Energy**: the lane bench runs the deser bench beside its transient and adds twenty deser4 at
+  4 Gb/s each to the lane's supply energy (`pilark/lane.py`, `energy_per_lane_bit`).
+- **Side samplers** (bench `side_samplers`, `pilark/side_bench.py`): one `rx_slice` with its
+  five samplers and latches, two `clkbuf`s from the bench phases, a PRBS7 Gray PAM4 source at the
+  CTLE's output common mode. The error sampler sits at the code the logic settles to for the outer
+  level (+44), the input's amplitude solved so that this code's measured threshold is the outer
+  level; the edge sampler on the edge clock at 0. Truth is the sign of the transistor summer
+  output against the measured threshold at the decision instant; decisions within 12 mV of the
+  threshold (the sampler's known latch-edge shift) are ambiguous and counted apart. tt / ss / ff:
+  0 errors of 162 / 150 / 174 compared (30 / 42 / 18 ambiguous).
+- **IIR load** (bench `iir`, `benches/iir_tau.sp`): the mux with its RC load driving four summer
+  cells on their IIR inputs; a step at the shortest and at the longest R and C codes: 33.8 ps and
+  367.1 ps at ss (rows: at most 40 and at least 300 ps).
+- **Mismatch** (bench `mismatch`, `pilark/mismatch_bench.py`): the whole lane with `cal` high,
+  every one of its 1871 transistors drawn (`delvtrand`, 20 mV for two fins, falling as
+  1/sqrt(nfin/2)) for two fixed seeds, and the logic's own trim (`rtl/pilark_trim.sv` in Icarus,
+  replayed from reset with the decision history) deciding window by window on the transistors.
+  ngspice's transient has no noise, so each window simulates two decisions per sampler and repeats
+  their counts over the RTL's 256 (the bench says so). Within a seed each fin-count group of 16 or
+  more devices is moment-matched (centred and scaled to the specification's sigma), so the
+  measured `sigma_2fin_mv` is 20 mV to rounding: it checks the sigma rule and the values written
+  into the netlist copy, not sampling luck. The residual is the bound that the bracket of each
+  sampler's flip implies (one DAC step at the trimmed code, the DAC measured in the same bench).
+- **Wire loads** (bench `wireload`, the design's layout step, as nothing analog is drawn): the
+  lane bench's steps once at nominal loads at ss, then the lane twice side by side on the logic's
+  codes, nominal and with every `{cwire}` doubled; the logic is not trained again on a
+  doubled-wire model. `make wire2x` runs every bench with corners again with doubled wire loads
+  and writes `docs/wire2x.md` beside the sign-off run's figures.
+- **clkbuf** at its present load (`make clkbuf`, `benches/clkbuf_tran.sp`: five samplers, five
+  latches, deser4 clock inputs, a mux window gate): slowest edge 8.7 / 11.5 / 7.1 ps, skew at most
+  1.6 / 2.2 / 1.2 ps at tt / ss / ff.
 
 ## Training: the logic on the model
 
@@ -186,6 +238,9 @@ figures recorded in the header of `circuits/cml_sampler.sp`.
     make logic    # the logic's closed-loop bench (cocotb, Verilator, the stated model)
     make reset    # the logic's reset test (Icarus)
     make sampler  # the sampler's transient bench at tt, ss and ff (15 to 25 minutes a corner)
+    make deser    # deser4's setup and hold margins and its divider's start states, tt ss ff
+    make clkbuf   # the clock buffer's transient bench at its lane load, tt ss ff
+    make wire2x   # every bench with corners again with every wire load doubled: docs/wire2x.md
     make lint     # Verilator lint of rtl/;  make synth: Yosys synthesis (generic cells)
 
 `make` builds everything from source (Python environment, the channel netlist, the gm/ID sizing
@@ -210,28 +265,31 @@ synthesised logic excluded. Budget per block, and each block's figure from its o
 | cml_sampler | 20 | 12.0 | 9.5 to 11.6 mW (0.68 mA each at codes 0, about 0.83 mA at the lane's codes) |
 | cml2cmos | 20 | 5.0 | about 2.5 mW (about 0.18 mA each) |
 | iir_mux | 1 | 1.5 | 0.29 mW at the top amplitude code |
-| clkbuf | 8 | 4.0 | 1.0 mW (0.18 mA each at 4 GHz, first-cut load) |
+| clkbuf | 8 | 4.0 | 1.0 mW (0.17 mA each at 4 GHz at a data clock's load, benches/clkbuf_tran.sp) |
 | bias | 1 | 0.3 | 0.07 mW |
-| deser4 | 20 | 6.0 | not built yet |
+| deser4 | 20 | 6.0 | 0.44 mW (5.51 fJ per decision at 4 Gb/s each, deser bench) |
 | margin | | 6.0 | |
 | **total** | | **44.8** | lane: 0.69 pJ/bit (22.0 mW), measured |
 
 ## Layout of the repository
 
 - `circuits/`: one leaf block a file (`rx_term`, `ctle`, `summer`, `cml_sampler`, `cml2cmos`,
-  `iir_mux`, `clkbuf`, `bias`) and the levels `rx_slice.sp`, `rx_lane.sp`.
-- `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool);
-  `benches/sampler_tran.toml` runs the sampler's transient bench (`make sampler`).
+  `iir_mux`, `clkbuf`, `bias`, `deser4`) and the levels `rx_slice.sp`, `rx_lane.sp`.
+- `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool) and the
+  configurations of the longer runs that are make targets (`sampler_tran.toml`, `deser.toml`,
+  `clkbuf.toml`).
 - `rtl/`: the SystemVerilog (`pilark_logic` and its modules, the generated register map and DAC
   tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, sequencer).
 - `pilark/`: the Python package: `channel` (scikit-rf RLGC model and its SPICE form), `tx` (bench
   transmitter), `pam4`, `measure` (eye, symbol comparison, energy), `model` (pulse-response
   model), `decide` (every sampler's decision, symbol by symbol), `frontend` (the front end at
   full swing, the noise bench), `stated` (the no-corner parameter set), `spice` (ngspice runner),
-  `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model and lane benches), `training`
-  and `settle` (the logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`,
-  `plots`, `plot_training`.
+  `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model, lane and wireload benches),
+  `deser_bench`, `side_bench`, `mismatch_bench` (block benches), `training` and `settle` (the
+  logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`, `wire2x` (`make
+  wire2x`), `plots`, `plot_training`.
 - `tests/`: pytest; `tests/cases/` holds test inputs the project writes.
 - `signoff/`: `pilark.toml`, the locked `pilark.limits.toml`, `pending`.
 - `docs/`: `interfaces.md` (levels and loads between blocks), `logic.md` (the logic's ports,
-  sequencer and register map), `sizing.md`, `failures.md`, plots.
+  sequencer and register map), `sizing.md`, `failures.md`, `wire2x.md` (generated by `make
+  wire2x`), plots.
