@@ -78,7 +78,9 @@ source piecewise linear with 15 ps ramps, each through 50 ohm, setting no breakp
   ff       94.3 mV           94.2 mV             128.3 mV               -30/0/+30   319 s
 The runs above had each latch output loaded by 0.5 fF; with the deser4 input stages as the
 load (signoff sim of signoff/pilark.toml at ss, 2026-12-19 08:11 UTC) ss gave the same counts:
-0 errors, 150 compared (86/64), 42 ambiguous, 319 s.
+0 errors, 150 compared (86/64), 42 ambiguous, 319 s. With the latches read at the deser4 clock's
+edge (READ_AT) in place of 2.5 UI after the clock edge, CI's sign-off run (2026-12-19 10:02 UTC)
+gave 0 errors of 160 / 148 / 172 compared at tt / ss / ff (30 / 42 / 18 ambiguous).
 A planted fault, the error sampler's word at -44 in the transient with the truth at +44's
 threshold (tt, 120 symbols, a development run), gave 18 wrong of 23 compared.
 """

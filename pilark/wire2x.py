@@ -73,6 +73,11 @@ def corner_benches(config: Path = CONFIG) -> list[str]:
     return [b["name"] for b in cfg.get("bench", []) if "no_corners" not in b and b["name"] not in SKIPPED]
 
 
+def all_benches(config: Path = CONFIG) -> list[str]:
+    """Every bench of the configuration."""
+    return [b["name"] for b in tomllib.loads(config.read_text()).get("bench", [])]
+
+
 def read_values(path: Path) -> dict:
     """{(row, corner): (value or None, unit)} from a sign-off spec/values.csv."""
     path = Path(path)
@@ -125,8 +130,8 @@ def table(limits: dict, nominal: dict, doubled: dict, corners: list[str]) -> lis
                 continue
             d = doubled.get((name, corner), (None, ""))[0]
             if bench not in corner_benches():
-                lines.append("| %s | %s | %s | %s | not run (no corners) | | |"
-                             % (name, _limit(row), corner, _fmt(n)))
+                why = "not run (no corners)" if bench in all_benches() else "no bench yet"
+                lines.append("| %s | %s | %s | %s | %s | | |" % (name, _limit(row), corner, _fmt(n), why))
                 continue
             change = ""
             if n is not None and d is not None and n != 0:
@@ -186,9 +191,13 @@ def main(argv=None) -> int:
         "",
         "- Doubled run: %s." % stamp.read_text().strip(),
         "  Every corner's `cwire` doubled in a copy of the limits file, nothing else changed.",
-        "- Nominal column: %s (%s)." % (args.nominal_run or "the sign-off run whose values file is",
-                                        Path(args.nominal).relative_to(ROOT) if Path(args.nominal).is_relative_to(ROOT)
-                                        else args.nominal),
+        "- Nominal column: %s (its values: %s)." % (args.nominal_run or "a sign-off run",
+                                                   Path(args.nominal).relative_to(ROOT) if Path(args.nominal).is_relative_to(ROOT)
+                                                   else args.nominal),
+        "- The doubled run is the sign-off's benches as they stand: the model and lane benches run",
+        "  their block benches and the logic's training with the doubled loads too, so the lane runs on",
+        "  the codes the logic settled to there, which may differ from the nominal run's; the",
+        "  `wireload` bench instead keeps the nominal codes for both lanes.",
         "- Not run with doubled loads: the benches without corners (logic, reset: RTL, no wires), and",
         "  `wireload`, which %s." % SKIPPED["wireload"],
         "",

@@ -40,37 +40,41 @@ is fitted to block benches at each corner, and the logic is trained on it.
 
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, or from the logic in Verilator on the model, as marked; no layout exists. The run that made
-them: CI's `signoff run signoff/pilark.toml` on a clean clone of the commit that added these
-circuits and benches (2026-12-19, 05:23 to 05:58 UTC; verdict SIGNOFF OPEN, every failed item on
-the pending list); CI on the next commit, which moved the lane comparison into its own module,
-gave the same figures in every row (spec/values.csv of both runs equal, 06:08 to 06:43 UTC). At each corner the lane compared 130 symbols (260 bits) of PRBS7 after 12
-symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no error
-rate follows from it: it shows whether the decisions are right on the data simulated. Corners, as
-the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors +20 %, capacitors
-+10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %.
+them: CI's `signoff run signoff/pilark.toml` on a clean clone of commit 99ec110 (2026-12-19,
+10:02 to 10:45 UTC, exit 0; verdict SIGNOFF OPEN, 25 of 32 spec items passed, the seven failed
+ones the flow's rows, every one on the pending list). At each corner the lane compared 130
+symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices are silent in
+transient (no noise, no jitter), so no error rate follows from it: it shows whether the decisions
+are right on the data simulated. Corners, as the locked limits define them: tt 0.70 V 25 C; ss
+0.665 V 85 C, resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors
+-10 %. The doubled-wire-load figure of every row is in [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | 1 | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | 10.16 dB | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 55.5 mV | 56.4 mV | 46.5 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.53 UI | 0.52 UI | 0.53 UI | transistors, lane bench | at least 0.30 UI at ss |
-| Energy per bit (lane supply; deserialiser not built yet) | 0.69 pJ/bit | 0.55 pJ/bit | 0.82 pJ/bit | transistors, lane bench | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 56.0 mV (0.78 %) | 56.6 mV (0.44 %) | 46.7 mV (0.51 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled | 7.4 us | 6.5 us | 8.0 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -28/-1/+28/+45 | 7/7; 4 3 3 4; 16, 7, 1; -28/+1/+28/+46 | 7/4; 6 6 6 6; 15, 7, 2; -26/-1/+26/+42 | logic on the model, lane bench | |
-| First-tap weight, IIR amplitude and time constant at those codes (slice a) | 9.1 mV, 20.0 mV, 84 ps | 10.2 mV, 22.7 mV, 108 ps | 8.6 mV, 18.4 mV, 85 ps | block benches of the lane bench | |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 51.9 mV | 54.7 mV | 46.1 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.51 UI | 0.53 UI | 0.54 UI | transistors, lane bench | at least 0.30 UI at ss |
+| Energy per bit: the lane's supply plus twenty deser4 | 0.696 pJ/bit (0.682 + 0.014) | 0.562 pJ/bit | 0.829 pJ/bit | transistors, lane bench (with the deser bench) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 54.3 mV (4.6 %) | 56.6 mV (3.5 %) | 46.7 mV (1.4 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled | 7.1 us | 8.5 us | 7.0 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 4; 14, 7, 1; -28/-1/+28/+45 | 7/7; 3 4 4 4; 16, 7, 1; -29/+1/+29/+47 | 7/4; 6 6 6 6; 15, 7, 2; -26/-1/+26/+42 | logic on the model, lane bench | |
+| First-tap weight, IIR amplitude and time constant at those codes (slice a) | 7.8 mV, 20.0 mV, 84 ps | 7.7 mV, 22.7 mV, 108 ps | 8.6 mV, 18.4 mV, 85 ps | block benches of the lane bench | |
 | Noise at the sampler input (the model's) | 1.46 mV rms | 1.79 mV rms | 1.37 mV rms | transistors, .noise block bench | |
+| deser4: bit errors of 132 through cml2cmos into deser4; energy per decision | 0; 5.51 fJ | 0; 4.98 fJ | 0; 6.51 fJ | transistors, deser bench | 0 over at least 127 |
+| Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
+| IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
+| Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
+| Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
+| Eye height lost with every wire load doubled (same codes) | | 0.20 % (54.69 to 54.58 mV) | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 6; failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
 | Reset test: unknown output bits of 283 | 0 | | | logic in Icarus | 0 of at least 64 |
-| IIR time constant range over the R and C codes | 18.8 to 266.1 ps | 24.2 to 341.6 ps | 14.0 to 195.3 ps | transistors, the lane bench's IIR .ac | 40 to 300 ps at ss (block bench `iir`: not in the sign-off yet) |
 
-Still open (`signoff/pending`): the mismatch, side-sampler, deserialiser, IIR and wire-load
-benches, the CMOS deserialiser `deser4`, the logic's flow, the four planted faults, the
-statistical eye and the datasheet; the bottom data sampler's 10.9 mV of latch-edge threshold
-shift at ss at a large threshold code (`make sampler`, docs/failures.md; the lanes above made no
-error); clkbuf's own header against its new load; and CI's time (below).
+Still open (`signoff/pending`): the logic's flow, the four planted faults, the statistical eye
+(the stretch rows at 14 dB) and the datasheet; the bottom data sampler's 10.9 mV of latch-edge
+threshold shift at ss at a large threshold code (`make sampler`, docs/failures.md; the lanes above
+and the side-sampler bench made no error); and CI's time (below).
 
 ![channel loss](docs/channel_loss.png)
 
@@ -78,10 +82,15 @@ error); clkbuf's own header against its new load; and CI's time (below).
 
 ![tt eye](docs/eye_tt.png)
 
+![ss margin](docs/margin_ss.png)
+
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
 previous symbol) from the ss and tt lane runs of the same `signoff run`, on the schematic
 netlists: the 33 symbols of slice a among those compared, coloured by the level sent
-(`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder).
+(`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
+margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
+against the sampling phase, for the transistor lane and for the model at the same codes and
+symbols (`python -m pilark.plots margin`), with no noise, jitter or offset taken off.
 
 ## Block benches
 
@@ -111,8 +120,9 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   level (+44), the input's amplitude solved so that this code's measured threshold is the outer
   level; the edge sampler on the edge clock at 0. Truth is the sign of the transistor summer
   output against the measured threshold at the decision instant; decisions within 12 mV of the
-  threshold (the sampler's known latch-edge shift) are ambiguous and counted apart. tt / ss / ff:
-  0 errors of 162 / 150 / 174 compared (30 / 42 / 18 ambiguous).
+  threshold (the sampler's known latch-edge shift) are ambiguous and counted apart; each latch is
+  read where its deser4 captures it. In the CI run above, tt / ss / ff: 0 errors of 160 / 148 /
+  172 compared (30 / 42 / 18 ambiguous).
 - **IIR load** (bench `iir`, `benches/iir_tau.sp`): the mux with its RC load driving four summer
   cells on their IIR inputs; a step at the shortest and at the longest R and C codes: 33.8 ps and
   367.1 ps at ss (rows: at most 40 and at least 300 ps).
@@ -130,7 +140,9 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   lane bench's steps once at nominal loads at ss, then the lane twice side by side on the logic's
   codes, nominal and with every `{cwire}` doubled; the logic is not trained again on a
   doubled-wire model. `make wire2x` runs every bench with corners again with doubled wire loads
-  and writes `docs/wire2x.md` beside the sign-off run's figures.
+  (training included) and writes `docs/wire2x.md` beside the sign-off run's figures: in its run
+  (2026-12-19, 09:26 to 09:57 UTC) every row measured was still met, the ss eye 55.2 mV against
+  54.7 mV (other codes), the energy 0.702 against 0.696 pJ/bit.
 - **clkbuf** at its present load (`make clkbuf`, `benches/clkbuf_tran.sp`: five samplers, five
   latches, deser4 clock inputs, a mux window gate): slowest edge 8.7 / 11.5 / 7.1 ps, skew at most
   1.6 / 2.2 / 1.2 ps at tt / ss / ff.
@@ -157,7 +169,7 @@ CDR is later work). At a fixed phase they drove the FIR taps to 0 and the IIR am
 on the model (docs/failures.md, "the edge-based tap loops at a fixed clock phase"; docs/logic.md,
 "Tap rules").
 
-In that run the logic settled in 7.4 / 6.5 / 8.0 us at tt / ss / ff (model bench), with
+In that run the logic settled in 7.1 / 8.5 / 7.0 us at tt / ss / ff (model bench), with
 calibration done, no failure flag and the PRBS7 checker locked; the paper's measured convergence
 is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
 2019, Section V). The plot is the model bench's run at tt: every code against time from reset,
@@ -214,21 +226,33 @@ included by `signoff/pilark.toml`); the project writes no check of its own for w
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (337 tests, about
-2.5 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-The last two runs on a clean clone with an empty HOME took 37.7 and 38.5 minutes on 8 cores
-(2026-12-19, exit 0 both), over the 30 minutes it aims at (`signoff/pending`, ci-time). What limits it is the lane
-bench: at each corner the block benches, the front end's large-signal transients and the logic's
-training took about 13 minutes beside the other benches, and then the lane's transient ran 1307 to
-1339 s on one thread (tt, ss, ff side by side; the model and logic benches run at a lower
-priority). The lane's netlist grew with the two-stage sampler (71 transistors a sampler against 43 in the first cut, twenty samplers in the lane).
-A larger time step buys little: the tt lane deck of the same circuits with a 2 ps largest step in
-place of 1 ps ran in 1062 s against 1162 s (both on the loaded machine, so only roughly
-comparable), with 21 % fewer time points, and moved slice a's summer output by at most 0.60 mV
-(0.14 mV rms) over the run: ngspice's step is set by its truncation-error control on the 15 ps
-edges, not by the largest step. A lighter channel form was not measured. The sampler's own
-transient bench takes 15 to 25 minutes a corner and is a make target (`make sampler`), with its
-figures recorded in the header of `circuits/cml_sampler.sp`.
+CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (402 tests, about
+3 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run on a clean clone with an empty HOME (commit 99ec110, 2026-12-19 10:02 to 10:45 UTC, exit
+0) took 42.9 minutes on 8 cores (the sign-off's spec checks 39 minutes), over the 30 minutes it
+aims at (`signoff/pending`, ci-time). What limits it:
+- The work is CPU-bound. The sign-off runs eight benches side by side from the start (the lane
+  and model benches at three corners, the mismatch bench at tt, the IIR bench), and each lane or
+  model bench runs four ngspice processes at once for its front-end `.ac` benches; the load stayed
+  near 20 on 8 cores for the first 15 minutes. The lane benches took 17 to 18 minutes (their
+  transients 556 to 621 s), the model benches 24 to 25 minutes (at a lower priority), the
+  mismatch bench 12 to 18 minutes a corner (two seeds, two ngspice processes).
+- The `wireload` bench (its one row is last in the locked limits) started only when the first
+  wave freed a slot, 28 minutes in, and took 14 minutes (two lane transients side by side at ss
+  after its block benches and training): it ended the run. Without it the last bench ended at 33
+  minutes.
+- What made the lane slow was measured and fixed: the bench's clock phases and transmitter, as
+  PULSE and PWL sources, set a breakpoint every few ps and held ngspice's step near 0.5 ps (the
+  lane's transient was 1307 to 1355 s a corner). They are now behavioural sources that set none,
+  with the same crossings and edges, and the largest step is 2 ps: 387 s at tt alone, with the
+  eye heights within 0.25 mV of a 1 ps step (docs/failures.md). The model bench's front-end
+  transients went from about 400 s to 70 to 80 s each.
+- Not done: the lane and model benches each run the same block benches and training at a corner
+  (benches share no results), and the `wireload` bench runs them once more at ss.
+The sampler's own transient bench takes 15 to 25 minutes a corner and is a make target (`make
+sampler`), with its figures recorded in the header of `circuits/cml_sampler.sp`; so are the
+deserialiser's margins (`make deser`), the clock buffer's bench (`make clkbuf`) and the
+doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md).
 
 ## Set-up and use
 
