@@ -229,8 +229,11 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (402 tests, about
 3 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 The run on a clean clone with an empty HOME (commit 99ec110, 2026-12-19 10:02 to 10:45 UTC, exit
-0) took 42.9 minutes on 8 cores (the sign-off's spec checks 39 minutes), over the 30 minutes it
-aims at (`signoff/pending`, ci-time). What limits it:
+0) took 42.9 minutes on 8 cores (the sign-off's spec checks 39 minutes); the run on the next
+commit, which changed the README, docs and plots and the wording of two docstrings and of
+wire2x.py's document (2772e49, 10:51 to 11:36 UTC, exit 0), took 44.8 minutes and gave the same
+spec/values.csv. Both are over the 30 minutes CI aims at (`signoff/pending`, ci-time). What
+limits it:
 - The work is CPU-bound. The sign-off runs eight benches side by side from the start (the lane
   and model benches at three corners, the mismatch bench at tt, the IIR bench), and each lane or
   model bench runs four ngspice processes at once for its front-end `.ac` benches; the load stayed
