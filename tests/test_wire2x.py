@@ -49,3 +49,8 @@ def test_table_change_and_status(monkeypatch):
     assert "MISSED" in err_ss
     err_tt = next(ln for ln in lines if ln.startswith("| err ") and "| tt |" in ln)
     assert "| met |" in err_tt
+
+
+def test_paths_inside_the_repository_are_written_relative(tmp_path):
+    assert wire2x._rel(wire2x.ROOT / "build" / "wire2x" / "run") == "build/wire2x/run"
+    assert wire2x._rel(tmp_path) == str(tmp_path.resolve())
