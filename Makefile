@@ -15,11 +15,15 @@
 #   make clkbuf  the clock buffer's transient bench at its lane load at tt, ss and ff
 #   make wire2x  every bench with corners again with every wire load doubled, beside the last
 #                make signoff's figures, into docs/wire2x.md (long: not part of CI)
+#   make flow    the logic through the stock ORFS asap7 flow into build/flow, and
+#                docs/layout_logic.png from its GDS (KLayout of $PYTHON_EXE)
+#   make datasheet  docs/datasheet.md from the last make signoff (or CI's run copied into
+#                build/signoff) and docs/wire2x.md; RUN="words" names that run
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf wire2x lint synth regmap signoff plots clean
+.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf wire2x datasheet flow lint synth regmap signoff plots clean
 
 all: venv channel sizing
 
@@ -69,6 +73,14 @@ clkbuf: $(VENV)
 wire2x: all
 	$(PY) -m pilark.wire2x
 
+flow: $(VENV)
+	flow/run.sh build/flow
+	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/pilark_logic/base/6_final.gds docs/layout_logic.png
+
+RUN ?= the last make signoff
+datasheet: $(VENV)
+	$(PY) -m pilark.datasheet --run "$(RUN)"
+
 RTL = $(shell $(PY) -c "from pilark.reset_bench import RTL_SOURCES; print(' '.join(RTL_SOURCES))")
 
 lint:
@@ -91,6 +103,7 @@ plots: $(VENV)
 	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/eye_ss.png
 	$(PY) -m pilark.plots margin build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/margin_ss.png
 	$(PY) -m pilark.plot_training training build/signoff/pilark/spec/model/tt/train_result.npz docs/training.png
+	$(PY) -m pilark.plots bathtub build/signoff/pilark/spec/model/tt/stateye_nominal.npz build/signoff/pilark/spec/lane/tt/eye_slice_a.npz docs/bathtub_tt.png
 
 clean:
 	rm -rf build

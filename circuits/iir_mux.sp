@@ -183,7 +183,7 @@ NMS4 xm4 m4 vss vss nmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=
 NM5 tail vbn xm5 vss nmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
 NMS5 xm5 m5 vss vss nmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
 
-* ---- R DAC, each side: a fixed 1150 ohm and three branches switched in by pmos_lvt -----------
+* ---- R DAC, each side: a fixed 575 ohm and three branches switched in by pmos_lvt -----------
 * (bit low: pmos on, branch in, R lower; the branches weigh 1 : 2 : 4 in conductance)
 RL0P vdd outp {575*rscale}
 NR0P rb0p r0 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
@@ -200,7 +200,7 @@ RL2N rb1n outn {1175*rscale}
 NR2N rb2n r2 vdd vdd pmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
 RL3N rb2n outn {587.5*rscale}
 
-* ---- C DAC, each side: a fixed 29 fF and 28 / 56 / 112 fF switched to vss by nmos_lvt --------
+* ---- C DAC, each side: a fixed 63 fF and 56 / 112 / 224 fF switched to vss by nmos_lvt -------
 * (bit high: switch on, capacitor in)
 CL0P outp vss {63e-15*cscale}
 CL1P outp cb0p {56e-15*cscale}

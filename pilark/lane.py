@@ -14,7 +14,10 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
 3. pilark.decide, pilark.training: the model of every sampler's decisions at this corner, with
    the logic (SystemVerilog in Verilator) trained on it from reset: offset trim, thresholds, FIR
    and IIR taps; pilark.settle: the time until every code has settled;
-   --bench model stops here;
+   --bench model adds the model's statistical eye (pilark.stateye, an estimate with its assumed
+   noise, jitter and offset) of the nominal channel at the logic's settled codes, and of a 14 dB
+   channel of the same construction at the codes the model picks for it (its own front-end .ac
+   runs, beside the training; the logic is not trained on that channel), and stops there;
 4. pilark.lanerun: the transistor lane deck with the codes the logic settled to, PRBS7 through
    pads and channel, the levels read from the twelve data latches, the DFE-conditioned eyes of
    the lane and of the model at the same codes, and the energy per bit.
@@ -39,10 +42,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pilark import channel, decide, deser_bench, frontend, stated, training, tx
+from pilark import channel, decide, deser_bench, frontend, stated, stateye, training, tx
 from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
-from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, sampling_instants
+from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, realise, sampling_instants
 from pilark.lanerun import transistor_lane
 from pilark.spice import Corner
 
@@ -193,6 +196,7 @@ def energy_figures(lane_pj: float, des) -> list:
     log("energy: lane %.4f pJ/bit + 20 deser4 at %.2f fJ each per decision = %.4f pJ per lane bit"
         % (lane_pj, des.energy_pj_per_bit * 1e3, total))
     return [("deser_energy_fj_per_bit", des.energy_pj_per_bit * 1e3),
+            ("energy_deser4_pj_per_bit", total - lane_pj),
             ("deser_bit_errors", des.bit_errors), ("deser_bits_checked", des.bits_checked),
             ("energy_pj_per_bit", total)]
 
@@ -219,6 +223,86 @@ def wireload(c: Corner, b: CornerBlocks, codes: Codes):
     return figures
 
 
+# The model bench's statistical eyes (pilark.stateye): error rates and the 14 dB channel
+STAT_RATES = (1e-6, 1e-12)
+STAT_LOSS_DB = 14.0
+# The CTLE codes searched on the 14 dB channel, cut to three to keep the bench short:
+# pilark.stated's front end over 14 dB, all 64 codes through codepick.sampled_eye, ranked its best
+# ten at cd = 6 or 7; the transistor front end's .ac over 14 dB at tt at rd 0, 3, 7 and cd 6, 7
+# gave the pick's model eye 35.9 / 35.9, 37.5 / 38.0 and 38.7 / 39.0 mV (cd 6 / 7): cd 7 within
+# 0.5 mV of cd 6 at each rd, and the pick (7, 7).
+STAT_CTLE_SEARCH = [(rd, 7) for rd in (0, 3, 7)]
+
+
+def channel_14db(c: Corner, b: CornerBlocks):
+    """The 14 dB channel's front end and the model's pick on it (run beside the training, in its
+    own folder ch14): the channel of the nominal one's construction at length_for_loss(14), its
+    loss, the front-end .ac at STAT_CTLE_SEARCH, pick_codes with the nominal channel's sampler, IIR
+    and large-signal benches, and the .noise run at the pick's CTLE code.
+    Returns (loss_db, picked, noise_in, seconds)."""
+    t0 = time.time()
+    c14 = dataclasses.replace(c, workdir=c.workdir / "ch14")
+    c14.workdir.mkdir(parents=True, exist_ok=True)
+    chan = c14.workdir / "channel_14db.sp"
+    channel.write_spice(chan, length=channel.length_for_loss(STAT_LOSS_DB))
+    loss = channel_loss_db(c14, chan)
+    fe = frontend_ac(c14, chan, STAT_CTLE_SEARCH, Codes(**BASE_IIR))
+    picked = pick_codes(fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls)
+    op = fe[(picked.codes.rd, picked.codes.cd)][2]
+    noise_in, _out, _g = frontend.noise_rms(c14, chan, picked.codes.rd, picked.codes.cd,
+                                            op["v(xlane.iirp)"])
+    return loss, picked, noise_in, time.time() - t0
+
+
+def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14) -> list:
+    """The model's statistical eyes (estimates): the nominal channel at the logic's codes
+    (eye_1e6_*, eye_1e12_*), saved with its bathtub and contour in stateye_nominal.npz, and the
+    14 dB channel at the model's pick (eye14_*, at 1e-6)."""
+    t0 = time.time()
+    jit = stated.JITTER_RMS
+    off = stateye.OFFSET_TRIMMED
+    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=b.picked.t_s)
+    nom = stateye.slice_eyes(at, noise_rms=b.noise_in, jitter_rms=jit, offset=off, rates=STAT_RATES)
+    log("statistical eye, nominal channel (%.2f dB), the logic's codes: %s"
+        % (b.loss_db, stateye.Assumptions(b.noise_in, jit, off).describe()))
+    figs = []
+    for rate, tag in zip(STAT_RATES, ("eye_1e6", "eye_1e12")):
+        figs += stateye.figures(nom, rate, tag)
+        s, e = stateye.worst_slice(nom, rate)
+        (h, jh), (w, jw) = e.height(rate), e.width(rate)
+        log("  estimate at %g: height %.2f mV (slice %s, eye %d), width %.3f UI (eye %d); "
+            "heights of the three eyes %s mV" % (rate, h * 1e3, s, jh, w, jw,
+                                                 np.round(e.eye_heights(rate) * 1e3, 2)))
+    lb = stateye.link_budget(at)
+    log("link budget at the logic's codes (model, phase 0): main cursor %.2f mV, level spacing "
+        "%.2f mV, residual ISI after the DFE %.2f mV (sum of magnitudes)"
+        % (lb["main_cursor"] * 1e3, lb["level_spacing"] * 1e3, lb["residual_isi"] * 1e3))
+    figs += [("main_cursor_mv", lb["main_cursor"] * 1e3), ("level_spacing_mv", lb["level_spacing"] * 1e3),
+             ("residual_isi_mv", lb["residual_isi"] * 1e3), ("stateye_jitter_ps", jit * 1e12),
+             ("stateye_offset_mv", off * 1e3)]
+    s, e = stateye.worst_slice(nom, STAT_RATES[0])
+    stateye.save(c.workdir / "stateye_nominal.npz", e, corner=c.name, slice=s, loss_db=b.loss_db,
+                 what="model estimate: nominal channel, the logic's settled codes")
+    loss14, p14, noise14, t_bg = ch14
+    log("14 dB channel: loss at 8 GHz %.2f dB; the model's pick %s (the logic is not trained on "
+        "this channel); noise at the sampler input %.3f mV rms" % (loss14, p14.codes.describe(),
+                                                                    noise14 * 1e3))
+    e14 = stateye.slice_eyes(p14, noise_rms=noise14, jitter_rms=jit, offset=off,
+                             rates=STAT_RATES[:1])
+    log("statistical eye, 14 dB channel, the model's pick: %s"
+        % stateye.Assumptions(noise14, jit, off).describe())
+    f14 = stateye.figures(e14, STAT_RATES[0], "eye14")
+    s, e = stateye.worst_slice(e14, STAT_RATES[0])
+    log("  estimate at %g: height %.2f mV, width %.3f UI (slice %s); heights of the three eyes "
+        "%s mV" % (STAT_RATES[0], f14[0][1], f14[1][1], s,
+                   np.round(e.eye_heights(STAT_RATES[0]) * 1e3, 2)))
+    stateye.save(c.workdir / "stateye_14db.npz", e, corner=c.name, slice=s, loss_db=loss14,
+                 what="model estimate: 14 dB channel, the model's pick")
+    log("statistical eyes: %.0f s of 14 dB benches beside the training, %.1f s of eye estimates"
+        % (t_bg, time.time() - t0))
+    return f14 + figs + [("channel14_loss_db", loss14), ("noise14_rms_mv", noise14 * 1e3)]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Pilark model, lane and wireload benches (run by signoff)")
     ap.add_argument("--bench", choices=("model", "lane", "wireload"), required=True)
@@ -226,13 +310,23 @@ def main(argv=None) -> int:
     t_start = time.time()
     c = Corner.from_env()
     b = block_benches(c)
-    r, settle, ok = train_logic(c, b)
+    if args.bench == "model":
+        # the 14 dB channel's benches run beside the training (ngspice processes; the training is
+        # Verilator and Python)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            f_14 = pool.submit(channel_14db, c, b)
+            r, settle, ok = train_logic(c, b)
+            ch14 = f_14.result()
+    else:
+        r, settle, ok = train_logic(c, b)
     codes = logic_codes(r.final, b.picked.codes.rd, b.picked.codes.cd)
     figures = [("channel_loss_db", b.loss_db), ("noise_rms_mv", b.noise_in * 1e3),
                ("ls_vsat_mv", b.picked.ls_vsat * 1e3), ("ls_gain", b.picked.ls_gain),
                ("settle_us", settle), ("cal_done", int(bool(r.flags.get("cal_done")))),
                ("logic_fail", int(bool(r.flags.get("fail"))))]
     figures += code_figures("", codes)
+    if args.bench == "model":
+        figures += stat_eye_figures(c, b, codes, ch14)
     if args.bench == "wireload":
         figures = wireload(c, b, codes) + [("codes_from_logic", 1 if ok else 0)]
     elif args.bench == "lane":

@@ -1,0 +1,69 @@
+# Constraints of pilark_logic for the stock ORFS asap7 flow (flow/config.mk). The asap7 Liberty
+# counts time in ps and capacitance in fF, so every number here is in ps or fF.
+#
+# Clocks (rtl/pilark_logic.sv, rtl/pilark_deser2.sv): clk_i (500 MHz) runs everything but the
+# input capture; clk_1g_i (1 GHz) clocks only the input words' two-word shift register in
+# pilark_deser2 and its reset synchroniser. Both come from one source with coincident rising
+# edges (every other clk_1g_i edge is a clk_i edge), so both are declared with their first rising
+# edge at 0 and the paths between them stay timed: no clock groups, no false or multicycle path.
+# The only crossing is word0_q/word1_q and fill_1g_q (clk_1g_i) to pair_o and valid_o (clk_i),
+# which the timer checks as a single-cycle path of one clk_1g_i period (launch at 1000 ps,
+# capture at 2000 ps) with its hold check at the coincident edge, as the RTL's header intends.
+# Nothing runs from clk_i to clk_1g_i.
+
+current_design pilark_logic
+
+# The first period in this file is the main clock's: the flow reads it for ABC's target.
+set clk_period 2000
+set clk_1g_period 1000
+
+create_clock -name clk_i -period $clk_period [get_ports clk_i]
+create_clock -name clk_1g_i -period $clk_1g_period [get_ports clk_1g_i]
+
+# Jitter and the two clocks' skew where they leave the analog side: 20 ps for setup, 10 for hold.
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+
+# On-chip variation: 5 % early and late on cell and net delays, at every corner.
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Drivers and loads: every input from a BUFx2 (the platform's smallest buffer the flow uses),
+# every output into 4 fF (a code input of an analog block and its wire).
+set data_inputs [get_ports {therm_i[*] err_i[*] edge_i[*]}]
+set reg_inputs [get_ports {reg_we_i reg_addr_i[*] reg_wdata_i[*]}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 4 [all_outputs]
+
+# Port budgets follow the tree: each counts from the clock's arrival at a register of the port's
+# own group (-reference_pin), not from the clock at the port, so that the tree's latency is on both
+# sides of every port path, as the sign-off tool's port budgets count it. Before the tree is built
+# the clocks are ideal and a reference pin's arrival is the edge itself. The reference
+# registers are leaf flops of the flat netlist: the first input word's bit 0 for the decisions
+# (u_deser2.word1_q) and the cal code output (u_codes.cal_o) for the rest.
+set ref_1g [get_pins {u_deser2.word1_q[0]$_DFF_PN0_/CLK}]
+set ref_main [get_pins {u_codes.cal_o$_DFF_PN1_/CLK}]
+
+# The decisions come from the twenty deser4 on the edge of the clock that they also drive out as
+# clk_1g_i: they change 20 ps after it at the earliest and settle 250 ps after it at the latest.
+set_input_delay -clock clk_1g_i -reference_pin $ref_1g -max 250 $data_inputs
+set_input_delay -clock clk_1g_i -reference_pin $ref_1g -min 20 $data_inputs
+
+# The register port is driven from clk_i's domain: settled 600 ps after the edge, held 20 ps.
+set_input_delay -clock clk_i -reference_pin $ref_main -max 600 $reg_inputs
+set_input_delay -clock clk_i -reference_pin $ref_main -min 20 $reg_inputs
+
+# Outputs on clk_i: the codes, data and status are taken 400 ps before the next edge, with no
+# hold requirement beyond the edge itself. reg_rdata_o is also a combinational read from
+# reg_addr_i, and is timed from it through these budgets.
+set_output_delay -clock clk_i -reference_pin $ref_main -max 400 [all_outputs]
+set_output_delay -clock clk_i -reference_pin $ref_main -min 0 [all_outputs]
+
+# rst_ni is asynchronous and may change at any time: it only clears the two reset synchronisers
+# (pilark_rst_sync), whose own two flops time its release. Its path keeps a bound of one clk_i
+# period to the synchronisers' clear pins, and no hold check.
+set_input_delay -clock clk_i 0 [get_ports rst_ni]
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_ni]
+set_false_path -hold -from [get_ports rst_ni]

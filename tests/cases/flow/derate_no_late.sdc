@@ -1,0 +1,2 @@
+# only the early derate: the late one is missing
+set_timing_derate -early 0.9500

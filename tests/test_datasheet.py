@@ -1,0 +1,107 @@
+"""Tests of the datasheet's readers and tables (pilark.datasheet), on tests/cases/datasheet/."""
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pilark import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def _limits():
+    return tomllib.loads((CASES / "limits.toml").read_text())
+
+
+def test_values_and_printed_figures_read_back():
+    v = datasheet.read_values(CASES / "spec" / "values.csv")
+    assert v[("eye_height", "ss")] == (30.5, "mV", "schematic")
+    assert v[("prbs", "ss")][0] == 2.0
+    p = datasheet.read_printed(CASES / "spec" / "lane" / "tt" / "command.log")
+    assert p["eye_height_mv"] == 41.25 and p["symbol_errors"] == 0
+    assert "lane" not in p
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    bad = tmp_path / "values.csv"
+    bad.write_text("row,where,value,unit,netlist\nprbs,tt,zero,symbols,schematic\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(bad)
+    bad.write_text("row,value\nprbs,0\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(bad)
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(tmp_path / "none.csv")
+    log = tmp_path / "command.log"
+    log.write_text("eye_height_mv = abc\n")
+    with pytest.raises(ValueError):
+        datasheet.read_printed(log)
+    log.write_text("only a log line\n")
+    with pytest.raises(ValueError):
+        datasheet.read_printed(log)
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_printed(tmp_path / "none.log")
+
+
+def test_doubled_table_reads_and_rejects_a_broken_line(tmp_path):
+    d = datasheet.read_doubled(CASES / "wire2x.md")
+    assert d[("eye_height", "ss")] == ("27.1", "-11.1 %", "met")
+    assert d[("prbs", "ss")][2] == "MISSED"
+    broken = tmp_path / "w.md"
+    text = (CASES / "wire2x.md").read_text().replace("| 27.1 | -11.1 % |", "| 27.1 |")
+    broken.write_text(text)
+    with pytest.raises(ValueError):
+        datasheet.read_doubled(broken)
+    broken.write_text("# no table\n")
+    with pytest.raises(ValueError):
+        datasheet.read_doubled(broken)
+
+
+def test_source_comes_from_the_about_text():
+    assert datasheet.source_of({"about": "Eye (transistors, lane run)"}) == "transistors, lane run"
+    with pytest.raises(ValueError):
+        datasheet.source_of({"name": "x", "about": "no source"})
+
+
+def test_rows_table_marks_misses_and_printed_figures():
+    run = datasheet.Run(CASES / "spec")
+    d = datasheet.read_doubled(CASES / "wire2x.md")
+    lines = datasheet.rows_table(_limits(), run, d, ["tt", "ss"], {"logic"})
+    eye = next(ln for ln in lines if ln.startswith("| eye_height "))
+    # judged at ss only: tt is the bench's printed figure in parentheses; ss is met
+    assert "| (41.25) | 30.5 |" in eye and eye.endswith("| met |") and "27.1" in eye
+    prbs = next(ln for ln in lines if ln.startswith("| prbs "))
+    # 0 at tt met, 2 at ss missed: bold and named, whichever corner is worse
+    assert "| 0 | **2** |" in prbs and "ss MISSED" in prbs and "tt MISSED" not in prbs
+    logic = next(ln for ln in lines if ln.startswith("| logic_bench "))
+    assert "0 (no corner)" in logic and "no wires" in logic
+
+
+def test_energy_table_needs_the_parts_to_add_up(tmp_path):
+    run = datasheet.Run(CASES / "spec")
+    saved = datasheet.ENERGY_BLOCKS
+    try:
+        datasheet.ENERGY_BLOCKS = [("deser4", 20, "energy_deser4_pj_per_bit")]
+        lines = datasheet.energy_table(run, ["tt"])
+        assert "0.5000 + 0.1000 = 0.6000" in lines[-1]
+        assert "(3.20)" in lines[2]         # 0.1 pJ/bit at 32 Gb/s is 3.2 mW
+        # at ss the row's energy (0.7) is not lane (0.4) plus deser4 (0.1): refused
+        with pytest.raises(ValueError):
+            datasheet.energy_table(run, ["tt", "ss"])
+    finally:
+        datasheet.ENERGY_BLOCKS = saved
+
+
+def test_a_figure_a_bench_did_not_print_fails(tmp_path):
+    run = datasheet.Run(CASES / "spec")
+    with pytest.raises(KeyError):
+        run.figure("lane", "no_such_figure", "tt")
+    with pytest.raises(FileNotFoundError):
+        run.figure("model", "noise_rms_mv", "tt")
+    assert run.figure("tx", "swing_mvppd", "tt") == pytest.approx(600.0)
+
+
+def test_open_failures_lists_only_open_entries(tmp_path):
+    f = tmp_path / "failures.md"
+    f.write_text("# notes\n## A (open)\ntext\n## B (mended)\n## C\n")
+    assert datasheet.open_failures(f) == ["A"]
