@@ -60,8 +60,8 @@ BUDGET = [
      "model bench (pilark.codepick)"),
     ("Main cursor at the summer output, full-scale symbol", "model", "main_cursor_mv", "mV",
      "model bench: the front end's pulse response (.ac of the transistor front end) at the codes"),
-    ("PAM4 level spacing at the summer output (2/3 of the main cursor)", "model",
-     "level_spacing_mv", "mV", "model bench"),
+    ("PAM4 level spacing at the summer output, after the front end's compression", "model",
+     "level_spacing_mv", "mV", "model bench: (F(h0) - F(-h0)) / 3, F the large-signal term"),
     ("Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes", "model",
      "residual_isi_mv", "mV", "model bench, statistical eye (pilark.stateye)"),
     ("Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV)", "mismatch",
@@ -142,12 +142,26 @@ def read_doubled(path: Path) -> dict:
     return out
 
 
+# A row whose `about` text ends in no parenthesis takes its bench's source.
+BENCH_SOURCE = {
+    "lane": "transistors, lane run",
+    "model": "the logic on the model",
+    "mismatch": "transistors, mismatch bench",
+    "logic": "logic in Verilator, closed around the stated model",
+    "reset": "logic in Icarus",
+    "flow": "routed logic, stock OpenROAD flow",
+}
+
+
 def source_of(row: dict) -> str:
-    """The figure's source, from the last parenthesis of the row's `about` text."""
+    """The figure's source: the last parenthesis of the row's `about` text, else its bench's."""
     m = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
-    if not m:
+    if m and re.search(r"transistor|model|ngspice|bench|Icarus|Verilator|lane", m.group(1)):
+        return m.group(1)
+    bench = row.get("figure", "").split(".")[0]
+    if bench not in BENCH_SOURCE:
         raise ValueError("row %s names no source in its about text" % row.get("name"))
-    return m.group(1)
+    return BENCH_SOURCE[bench]
 
 
 def limit_text(row: dict) -> str:
@@ -220,7 +234,7 @@ def rows_table(limits: dict, run: Run, doubled: dict, corners: list[str], no_cor
             text = "%s (no corner)" % fmt(v) if v is not None else "not measured"
             cells = [text] + [""] * (len(corners) - 1)
             status.append("not measured" if v is None else ("met" if meets(row, v) else "MISSED"))
-            dbl = ["no wires (%s)" % ("logic" if bench != "flow" else "flow")]
+            dbl = ["no wires (RTL)" if bench != "flow" else "not run (the logic's flow)"]
         else:
             for corner in corners:
                 if corner in judged:
@@ -239,9 +253,12 @@ def rows_table(limits: dict, run: Run, doubled: dict, corners: list[str], no_cor
                     cells.append("-")
                 d = doubled.get((name, corner))
                 if corner in judged:
-                    dbl.append(d[0] if d and d[0] else "-")
+                    text = d[0] if d and d[0] else "-"
+                    dbl.append("its own doubled run" if text == "(see note)" else text)
         stat = "; ".join(status) if status else "met"
-        if row.get("stretch"):
+        if "min" not in row and "max" not in row:
+            stat = "reported" + ("; " + "; ".join(status) if status else "")
+        elif row.get("stretch"):
             stat = "stretch: " + stat
         lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
             name, limit_text(row), row.get("unit", ""), source_of(row), " | ".join(cells),
@@ -288,6 +305,25 @@ def budget_table(run: Run, corners: list[str]) -> list[str]:
     return lines
 
 
+STAT_EYE = [
+    ("nominal channel, the logic's codes, 1e-6", "eye_1e6_height_mv", "eye_1e6_width_ui"),
+    ("nominal channel, the logic's codes, 1e-12", "eye_1e12_height_mv", "eye_1e12_width_ui"),
+    ("14 dB channel, the model's pick, 1e-6 (rows eye_14db, eye_14db_width)", "eye14_height_mv",
+     "eye14_width_ui"),
+]
+
+
+def stat_eye_table(run: Run, corners: list[str]) -> list[str]:
+    lines = ["| Eye (model estimate) | " + " | ".join("%s mV, UI" % c for c in corners) + " |",
+             "|" + "---|" * (1 + len(corners))]
+    for label, h, w in STAT_EYE:
+        lines.append("| %s | %s |" % (label, " | ".join(
+            "%s, %s" % (fmt(run.figure("model", h, c)), fmt(run.figure("model", w, c))) for c in corners)))
+    lines.append("| 14 dB channel's loss at 8 GHz (dB) | %s |" % " | ".join(
+        fmt(run.figure("model", "channel14_loss_db", c)) for c in corners))
+    return lines
+
+
 def assumptions_table(run: Run, corners: list[str]) -> list[str]:
     names = [("noise_rms_mv", "noise at the sampler input, rms (mV), from the corner's .noise run"),
              ("stateye_jitter_ps", "clock jitter, rms (ps), stated (pilark.stated)"),
@@ -331,7 +367,9 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "- Figures: %s (its spec/values.csv and each bench's printed figures)." % run_words,
         "- Doubled wire loads: %s." % wire_words,
         "- A figure in parentheses was printed by the row's bench at a corner where the row is not",
-        "  judged; '-' means the bench did not run there. A figure in bold misses its limit.",
+        "  judged; '-' means the bench did not run there, or, in the doubled-wire column, that the",
+        "  doubled run printed no figure for the row (rows whose figures it predates). A figure in",
+        "  bold misses its limit.",
         "- Error rates from the model are estimates, with the noise, jitter and offset below. The",
         "  transistor lane checks 130 PRBS7 symbols (260 bits) per corner, and ngspice's devices are",
         "  silent in transient: it proves no low error rate.",
@@ -360,14 +398,21 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "",
     ] + budget_table(run, corners) + [
         "",
+        "## Statistical eye",
+        "",
+        "The model's statistical eye (pilark.stateye): the smallest of the three PAM4 eyes over the",
+        "four slices, its height after the offset's worst case and its width at the error rate.",
+        "Estimates from the model with the assumptions below, not measured rates.",
+        "",
+    ] + stat_eye_table(run, corners) + [
+        "",
         "## What the error-rate estimates assume",
         "",
     ] + assumptions_table(run, corners) + [
         "",
         "## Known open design faults",
         "",
-        "Entries of docs/failures.md marked open (cause and what was tried there); none of them",
-        "misses a row of the specification in the run above:",
+        "Entries of docs/failures.md marked open (their cause and what was tried are there):",
         "",
     ] + ["- %s" % h for h in open_failures(failures)] + [""]
     return doc

@@ -59,8 +59,10 @@ def test_doubled_table_reads_and_rejects_a_broken_line(tmp_path):
 
 def test_source_comes_from_the_about_text():
     assert datasheet.source_of({"about": "Eye (transistors, lane run)"}) == "transistors, lane run"
+    assert datasheet.source_of({"figure": "flow.route_violations", "about": "Violations"}) == \
+        datasheet.BENCH_SOURCE["flow"]
     with pytest.raises(ValueError):
-        datasheet.source_of({"name": "x", "about": "no source"})
+        datasheet.source_of({"name": "x", "figure": "nobench.x", "about": "no source"})
 
 
 def test_rows_table_marks_misses_and_printed_figures():

@@ -39,15 +39,19 @@ is fitted to block benches at each corner, and the logic is trained on it.
 ## Results
 
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
-model, or from the logic in Verilator on the model, as marked; no layout exists. The run that made
-them: CI's `signoff run signoff/pilark.toml` on a clean clone of commit 99ec110 (2026-12-19,
-10:02 to 10:45 UTC, exit 0; verdict SIGNOFF OPEN, 25 of 32 spec items passed, the seven failed
-ones the flow's rows, every one on the pending list). At each corner the lane compared 130
-symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices are silent in
-transient (no noise, no jitter), so no error rate follows from it: it shows whether the decisions
-are right on the data simulated. Corners, as the locked limits define them: tt 0.70 V 25 C; ss
-0.665 V 85 C, resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors
--10 %. The doubled-wire-load figure of every row is in [docs/wire2x.md](docs/wire2x.md).
+model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
+OpenROAD flow, as marked; no analog layout exists. The run that made them: CI's `signoff run signoff/pilark.toml` on a clean clone of
+commit dd843ea with an empty HOME (2026-12-19, 14:41 to 16:02 UTC, exit 0; verdict SIGNOFF PASS:
+the spec check 32 of 32 items passed, the faults check 3 of 3, the fourth fault being a
+release-only one). At each corner
+the lane compared 130 symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices
+are silent in transient (no noise, no jitter), so no error rate follows from it: it shows whether
+the decisions are right on the data simulated. Error rates are the model's statistical eye, an
+estimate with the noise, jitter and offset it states (below). Corners, as the locked limits
+define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors +20 %, capacitors +10 %; ff 0.735 V 0 C,
+resistors -20 %, capacitors -10 %. Every row with its source, its doubled-wire-load figure, the
+energy per block and the link budget: [docs/datasheet.md](docs/datasheet.md); the doubled-wire
+study alone: [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
@@ -70,11 +74,20 @@ are right on the data simulated. Corners, as the locked limits define them: tt 0
 | Eye height lost with every wire load doubled (same codes) | | 0.20 % (54.69 to 54.58 mV) | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 6; failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
 | Reset test: unknown output bits of 283 | 0 | | | logic in Icarus | 0 of at least 64 |
+| Statistical eye, nominal channel at the logic's codes: height / width at 1e-6 | 14.4 mV / 0.18 UI | 21.5 mV / 0.23 UI | 14.5 mV / 0.19 UI | model, estimate (noise of the corner's .noise, 0.5 ps jitter, 8 mV offset), model bench | |
+| The same eye at 1e-12 | 1.3 mV / 0.03 UI | 8.1 mV / 0.11 UI | 3.5 mV / 0.07 UI | model, estimate, model bench | |
+| Statistical eye over a 14 dB channel at 1e-6, height / width | 11.5 mV / 0.17 UI | 12.5 mV / 0.20 UI | 5.7 mV / 0.12 UI | model, estimate, model bench | stretch: open (at least 0) |
+| Logic's flow: clock period; derate early and late | 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.119 / +0.066 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.571 / +0.028 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Violations left by the detailed router | 0 | | | the same | 0 |
 
-Still open (`signoff/pending`): the logic's flow, the four planted faults, the statistical eye
-(the stretch rows at 14 dB) and the datasheet; the bottom data sampler's 10.9 mV of latch-edge
-threshold shift at ss at a large threshold code (`make sampler`, docs/failures.md; the lanes above
-and the side-sampler bench made no error); and CI's time (below).
+Still open (`signoff/pending`, none of them a row of the specification): the layout fault, which
+reruns the whole flow and so runs with `--release` only; CI's time (80.6 minutes, over the 30 it
+aims at; docs/attempts/ci-time.md). The bottom data sampler's 10.9 mV of latch-edge threshold shift
+at ss at a large threshold code (`make sampler`) is an open design fault of docs/failures.md with
+no row of its own; the lanes above and the side-sampler bench made no error (the datasheet lists
+the open design faults).
 
 ![channel loss](docs/channel_loss.png)
 
@@ -113,7 +126,12 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   master's keeper) on every latch output, on its own supply, and reads its decisions from that
   master; twenty whole deser4 would double the lane's transient.
 - **Energy**: the lane bench runs the deser bench beside its transient and adds twenty deser4 at
-  4 Gb/s each to the lane's supply energy (`pilark/lane.py`, `energy_per_lane_bit`).
+  4 Gb/s each to the lane's supply energy (`pilark/lane.py`, `energy_per_lane_bit`). The lane
+  deck includes copies of `rx_slice` and `rx_lane` in which each leaf instance's vdd pin is fed
+  through its own 0 V source (an ammeter), so the transient gives each block's energy over the
+  same symbols; the blocks must add up to the lane supply's own figure within 1 % or the bench
+  fails (`pilark/lanerun.py`, `block_energies`; at tt they left 0.0005 pJ/bit of 0.682
+  unaccounted). The datasheet lists them.
 - **Side samplers** (bench `side_samplers`, `pilark/side_bench.py`): one `rx_slice` with its
   five samplers and latches, two `clkbuf`s from the bench phases, a PRBS7 Gray PAM4 source at the
   CTLE's output common mode. The error sampler sits at the code the logic settles to for the outer
@@ -206,6 +224,112 @@ to X during reset and checks every output bit of `pilark_logic` for X or Z after
   transient of the front end through pads and channel against the same deck's `.ac`.
 - The seeds are fixed (the model's draws: seed 1), so a run repeats.
 
+## Statistical eye (model, estimate)
+
+`pilark/stateye.py` (its docstring holds the equations) turns the model's pulse response at the
+codes into error-rate estimates: for each sampling phase and each PAM4 level, the residual
+intersymbol interference left after the one-tap FIR and the IIR tap (every cursor from 4
+pre-cursors to 100 post-cursors, the symbols independent and equally likely, the fed-back
+decisions taken as right), convolved on a voltage grid with the Gaussian noise of the corner's
+`.noise` run of the front end and sampler, averaged over the clock's random jitter (0.5 ps rms,
+stated), and with a residual offset after trim of 8 mV (the specification's limit for
+`offset_trimmed`, taken as an assumption because benches share no results) as a worst-case shift
+of every threshold. The front end's large-signal term is linearised about each level's mean;
+against a Monte Carlo of 2e6 symbol draws the approximation read 0.5 to 0.7 mV high on the outer
+eyes (its tests and docstring). The model bench prints, at each corner, the nominal channel's
+eye at the logic's settled codes at 1e-6 and 1e-12, and the stretch figures `eye14_height_mv` and
+`eye14_width_ui`: the eye at 1e-6 over a 14 dB channel of the same construction
+(`channel.length_for_loss(14)`, 13.9 dB at 8 GHz), with the front end's `.ac` on that channel and
+the codes that the model picks for it (the logic is not trained on it). Each is an estimate from
+the model, with the noise, jitter and offset above; none is a measured error rate.
+
+| Estimate (model bench, CI's run) | tt | ss | ff |
+|---|---|---|---|
+| Nominal channel, the logic's codes: height / width at 1e-6 | 14.4 mV / 0.18 UI | 21.5 mV / 0.23 UI | 14.5 mV / 0.19 UI |
+| The same at 1e-12 | 1.3 mV / 0.03 UI | 8.1 mV / 0.11 UI | 3.5 mV / 0.07 UI |
+| 14 dB channel (13.9 dB at 8 GHz), the model's pick: at 1e-6 (stretch rows, at least 0) | 11.5 mV / 0.17 UI | 12.5 mV / 0.20 UI | 5.7 mV / 0.12 UI |
+| Noise assumed (the corner's .noise), jitter, offset | 1.46 mV, 0.5 ps, 8 mV | 1.79 mV, 0.5 ps, 8 mV | 1.37 mV, 0.5 ps, 8 mV |
+
+The assumed 8 mV offset costs 16 mV of every height (both sides at its worst); the trimmed
+offsets that the mismatch bench measured were at most 3.3 mV. At 1e-12 the nominal eye is barely
+open at tt. The logic's codes give a smaller estimated eye than the model's own pick at tt: the
+statistical eye evaluated offline on a working model-bench run at tt (not the sign-off's run; its
+figures at the logic's codes were the same) gave 24.7 / 38.6 / 24.7 mV at 1e-6 at the pick's IIR
+codes against 17.3 / 14.4 / 17.3 mV at the logic's (m = 14, r = 7, c = 1); the cause is not
+shown.
+
+![bathtub](docs/bathtub_tt.png)
+
+The bathtub is the model's estimate at tt (slice a's worst eye against the sampling phase, the
+offset at its worst for either side) beside the transistor lane's DFE-conditioned eye opening at
+tt from the same sign-off run (142 symbols simulated, 130 of them compared; no device noise: an
+opening, not a rate).
+
+## The logic through the OpenROAD flow
+
+`flow/run.sh` takes `rtl/` through the stock OpenROAD-flow-scripts asap7 platform from
+`$FLOW_HOME` into one run folder (`flow/config.mk`, `flow/pilark_logic.sdc`): synthesis on the
+slow Liberty (`CORNER = WC`), floorplan, placement, clock tree, global and detailed routing, with
+both corners repaired (`CORNERS = slow fast` on the WC and BC NLDM lists); then the routed design
+is timed once per corner with only that corner's Liberty loaded (`flow/sta_corner.tcl`). The
+constraints are in ps: clk_i at 2000 ps, clk_1g_i at 1000 ps from the same source, a 5 % early and
+late derate on cell and net delays, port budgets counted from a register's clock pin. The bench
+`flow` (`pilark/flow_bench.py`, no corner) runs it in the sign-off's run folder and parses the
+flow's own reports: the period from the timer's clock report, the derate from the constraints the
+timer wrote back, each corner's worst setup and hold slack from its report, the violations from
+the detailed router's log. `make lvs` of the flow is not used (it fails as installed).
+
+In CI's run above (the flow bench, 2326 s in the run): 30,568 cells after synthesis on the slow
+Liberty, 4,301 um^2 of cells on a 127.3 um square die (28 % utilisation after repair; the
+floorplan at 25 % of the synthesised area with a placement density of 0.45); the detailed router
+took 22.8 minutes on six threads (13.2 GB) and left 0 violations. Slack with a 5 % early and late
+derate on cell and net delays, each corner timed alone: setup +0.119 ns and hold +0.066 ns at the
+slow corner, setup +0.571 ns and hold +0.028 ns at the fast one; the clock period the timer
+holds is 2.0 ns. At 40 % utilisation and a density of 0.60 the router's first pass left 9,880
+violations after 29 minutes on two threads, and the run was stopped by the bench's one-hour limit in the second pass; the
+figures of that attempt and of a run on seven threads are in `flow/config.mk`'s comments and
+docs/attempts/ci-time.md.
+
+![routed logic](docs/layout_logic.png)
+
+The picture is the routed logic of the same run, rendered from the flow's 6_final.gds by
+`flow/plot.py` with KLayout (routing metals M2 to M7 only: M2 blue, M3 red, M4 green, M5 purple,
+M6 orange, M7 black; the power grid's M2 rails and upper stripes among them); the GDS is not kept
+in the repository.
+
+## Planted faults
+
+Four `[[fault]]` entries in `signoff/pilark.toml`, each a patch in `tests/faults/` whose first
+lines say it is a deliberate test bug; the sign-off applies each to a copy and reruns the row it
+names at every corner of that row, which must turn from met to missed:
+
+- `iir_cdac_bit0_gate.patch` (circuit, a row of the model): in the IIR mux's C DAC the bit-0
+  switches are written on bit 1's gate; the model bench's measured time constants per code lose
+  their even spacing (at tt 51.6, 51.6, 146.8, 146.8 ... ps), and the logic trained on that model
+  does not settle: in CI's run `settle` read 300 us at tt (the run's length: not settled), and
+  its three corners gave 12.6 to 300 us, two of them over 250 us.
+- `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
+  clock pins swapped: `deser` counted 18 bit errors of 132 at tt, ss and ff in CI's run.
+- `logic_fir_vote_sign.patch` (logic): the FIR tap's sign-sign vote with its sign flipped: the
+  logic bench's cases that must train fail: 3 of 6 failed in CI's run (nominal, 14 dB and
+  offsets: taps at 0, saturation flags, no PRBS7 lock).
+- `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
+  written as the time after the launching edge (1600 ps) instead of before the capturing edge
+  (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, so it carries `release = true`
+  and CI's run does not plant it (`signoff/pending`, fault-layout). Before the flow's repair
+  margins were raised, the flow under it on a copy showed -834.9 ps of setup slack at
+  reg_rdata_o[1] after the repair at global routing (parasitics from the global routes); no
+  routed run under it has ended yet.
+
+## Datasheet
+
+[docs/datasheet.md](docs/datasheet.md), generated by `python -m pilark.datasheet` (`make
+datasheet`) from the sign-off run's `spec/values.csv` and each bench's printed figures, with
+`docs/wire2x.md` for the doubled wire loads: every row at each corner with its source, the
+doubled-wire-load figure beside it, the energy per block, the link budget from the transmitter's
+swing to the sampling margin with each line's row or bench, and the noise, jitter and offset the
+error-rate estimates assume.
+
 ## Register map
 
 One table, `pilark/regmap.py`, from which `rtl/pilark_regmap_pkg.sv` and the table in
@@ -226,24 +350,24 @@ included by `signoff/pilark.toml`); the project writes no check of its own for w
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (402 tests, about
+CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (468 tests, about
 3 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-The run on a clean clone with an empty HOME (commit 99ec110, 2026-12-19 10:02 to 10:45 UTC, exit
-0) took 42.9 minutes on 8 cores (the sign-off's spec checks 39 minutes); the run on the next
-commit, which changed the README, docs and plots and the wording of two docstrings and of
-wire2x.py's document (2772e49, 10:51 to 11:36 UTC, exit 0), took 44.8 minutes and gave the same
-spec/values.csv. Both are over the 30 minutes CI aims at (`signoff/pending`, ci-time). What
-limits it:
-- The work is CPU-bound. The sign-off runs eight benches side by side from the start (the lane
-  and model benches at three corners, the mismatch bench at tt, the IIR bench), and each lane or
-  model bench runs four ngspice processes at once for its front-end `.ac` benches; the load stayed
-  near 20 on 8 cores for the first 15 minutes. The lane benches took 17 to 18 minutes (their
-  transients 556 to 621 s), the model benches 24 to 25 minutes (at a lower priority), the
-  mismatch bench 12 to 18 minutes a corner (two seeds, two ngspice processes).
-- The `wireload` bench (its one row is last in the locked limits) started only when the first
-  wave freed a slot, 28 minutes in, and took 14 minutes (two lane transients side by side at ss
-  after its block benches and training): it ended the run. Without it the last bench ended at 33
-  minutes.
+The run on a clean clone with an empty HOME (commit dd843ea, 2026-12-19 14:41 to 16:02 UTC, exit
+0, SIGNOFF PASS) took 80.6 minutes on 8 cores: the spec check 65.5 minutes (3928 s), the faults
+check 11.6 minutes (693 s). Before the flow bench and the faults came in, CI took 42.9 minutes
+(commit 99ec110). Both are over the 30 minutes CI aims at (`signoff/pending`, ci-time;
+docs/attempts/ci-time.md). What limits it:
+- The flow bench (`flow`) places and routes 30,568 cells; its rows are last in the locked limits,
+  so it started only when the first benches had freed slots, 26.7 minutes into the spec check, and
+  took 38.8 minutes (its detailed router 22.8 minutes on six threads): it ended the spec check.
+- The work before it is CPU-bound. The sign-off runs eight benches side by side from the start
+  (the lane and model benches at three corners, the mismatch bench, the IIR bench), and each lane
+  or model bench runs four ngspice processes at once for its front-end `.ac` benches. The lane
+  benches took about 17 minutes, the model benches 27 to 28 minutes (at a lower priority, with the
+  14 dB benches in a thread beside the training), the wireload bench 14 minutes from 22 minutes in.
+- The faults check reruns the settle row's model bench at three corners under the IIR-mux fault,
+  the deser bench at three corners and the logic bench; the layout fault, which would rerun the
+  whole flow, runs with `--release` only.
 - What made the lane slow was measured and fixed: the bench's clock phases and transmitter, as
   PULSE and PWL sources, set a breakpoint every few ps and held ngspice's step near 0.5 ps (the
   lane's transient was 1307 to 1355 s a corner). They are now behavioural sources that set none,
@@ -268,35 +392,40 @@ doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md
     make deser    # deser4's setup and hold margins and its divider's start states, tt ss ff
     make clkbuf   # the clock buffer's transient bench at its lane load, tt ss ff
     make wire2x   # every bench with corners again with every wire load doubled: docs/wire2x.md
+    make flow     # the logic through the stock ORFS asap7 flow (build/flow), docs/layout_logic.png
+    make datasheet RUN="words naming the run"   # docs/datasheet.md from build/signoff/pilark
     make lint     # Verilator lint of rtl/;  make synth: Yosys synthesis (generic cells)
 
 `make` builds everything from source (Python environment, the channel netlist, the gm/ID sizing
 tables in `build/sizing`); `make signoff` runs the whole sign-off as CI does (`.ci/run`). Tools
 used as installed on this kind of machine: ngspice with the ASAP7 OSDI model (`$PDK_ROOT/asap7`),
 `signoff`, Verilator (5.036 or newer, which cocotb 2 needs), Icarus Verilog, Yosys (with its
-built-in `read_slang`), Python 3.11 and a C++ compiler for Verilator; Python packages from
+built-in `read_slang`), OpenROAD with OpenROAD-flow-scripts and its asap7 platform (`$FLOW_HOME`),
+KLayout's Python module (`$PYTHON_EXE`, for the layout plot only), Python 3.11 and a C++ compiler
+for Verilator; Python packages from
 `requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest, cocotb), all served by the
 registry.
 
 ## Power budget
 
 The specification allows 1.4 pJ/bit at 32 Gb/s: 44.8 mW for the slice, clock buffers included and
-synthesised logic excluded. Budget per block, and each block's figure from its own header at tt
-(the lane's total is measured from its supply):
+synthesised logic excluded. Budget per block, and each block's energy measured in the lane bench at
+tt in CI's run above (each leaf's supply metered in the lane deck; deser4 from the deser bench
+beside it; docs/datasheet.md gives ss and ff):
 
-| Block | Count | Budget (mW, all instances) | At tt |
+| Block | Count | Budget (mW, all instances) | At tt, measured (mW; pJ per lane bit) |
 |---|---|---|---|
 | rx_term | 1 | 0 | 0 (passive) |
-| ctle | 1 | 4.0 | 2.0 mW (2.89 mA) |
-| summer | 4 | 6.0 | 5.0 mW (1.79 mA each, with its larger IIR pair) |
-| cml_sampler | 20 | 12.0 | 9.5 to 11.6 mW (0.68 mA each at codes 0, about 0.83 mA at the lane's codes) |
-| cml2cmos | 20 | 5.0 | about 2.5 mW (about 0.18 mA each) |
-| iir_mux | 1 | 1.5 | 0.29 mW at the top amplitude code |
-| clkbuf | 8 | 4.0 | 1.0 mW (0.17 mA each at 4 GHz at a data clock's load, benches/clkbuf_tran.sp) |
-| bias | 1 | 0.3 | 0.07 mW |
-| deser4 | 20 | 6.0 | 0.44 mW (5.51 fJ per decision at 4 Gb/s each, deser bench) |
+| ctle | 1 | 4.0 | 2.29 (0.0716) |
+| summer | 4 | 6.0 | 5.58 (0.1745) |
+| cml_sampler | 20 | 12.0 | 10.93 (0.3416) |
+| cml2cmos | 20 | 5.0 | 2.12 (0.0662) |
+| iir_mux | 1 | 1.5 | 0.07 (0.0023) |
+| clkbuf | 8 | 4.0 | 0.74 (0.0232) |
+| bias | 1 | 0.3 | 0.07 (0.0022) |
+| deser4 | 20 | 6.0 | 0.44 (0.0138; 5.51 fJ per decision at 4 Gb/s each) |
 | margin | | 6.0 | |
-| **total** | | **44.8** | lane: 0.69 pJ/bit (22.0 mW), measured |
+| **total** | | **44.8** | 22.27 (0.6960, the energy row; the blocks' sum 0.6955) |
 
 ## Layout of the repository
 
@@ -314,9 +443,14 @@ synthesised logic excluded. Budget per block, and each block's figure from its o
   `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model, lane and wireload benches),
   `deser_bench`, `side_bench`, `mismatch_bench` (block benches), `training` and `settle` (the
   logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`, `wire2x` (`make
-  wire2x`), `plots`, `plot_training`.
-- `tests/`: pytest; `tests/cases/` holds test inputs the project writes.
+  wire2x`), `stateye` (the statistical eye), `flow_bench` (the flow's bench), `datasheet` (`make
+  datasheet`), `plots`, `plot_training`.
+- `flow/`: the logic's flow through the stock OpenROAD-flow-scripts (`run.sh`, `config.mk`,
+  `pilark_logic.sdc`, `sta_corner.tcl`) and the layout plot (`plot.py`).
+- `tests/`: pytest; `tests/cases/` holds test inputs the project writes; `tests/faults/` the
+  planted faults (patches).
 - `signoff/`: `pilark.toml`, the locked `pilark.limits.toml`, `pending`.
-- `docs/`: `interfaces.md` (levels and loads between blocks), `logic.md` (the logic's ports,
-  sequencer and register map), `sizing.md`, `failures.md`, `wire2x.md` (generated by `make
-  wire2x`), plots.
+- `docs/`: `datasheet.md` (generated by `make datasheet`), `interfaces.md` (levels and loads
+  between blocks), `logic.md` (the logic's ports, sequencer and register map), `sizing.md`,
+  `failures.md`, `wire2x.md` (generated by `make wire2x`), `attempts/` (figures out of reach and
+  the attempts made), plots.

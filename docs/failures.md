@@ -292,3 +292,17 @@ shift), yet 98 of 130 symbols read as thermometer bubbles, though the eye height
 Fix: the lane reads the decisions where deser4 captures them: the master node x1 of each deser4
 first stage, one UI into its hold, 4.5 UI after the decision (the deser4 clock's edge is 3.5 UI
 after it); the side-sampler bench reads its latches at the deser4 clock's edge (3.5 UI).
+
+## Flow: the logic's first floorplan too dense to route in the bench's time
+The logic (30,568 cells after synthesis) through the stock asap7 flow at 40 % utilisation and a
+placement density of 0.60 (`flow/config.mk`, 2026-12-19): the detailed router's first pass took
+29 minutes on two threads and left 9,880 violations; the second pass was still running when the
+bench's one-hour limit stopped it, so the bench printed no figure. Before that, with the input
+budgets counted from the clock at the port, the hold repair put about 2,380 buffers on input paths,
+some on the register read path (reg_addr_i to reg_rdata_o), which then had 1.6 ps of setup slack
+after the clock tree. Fix: the port budgets count from a register's clock pin (-reference_pin);
+25 % utilisation and a density of 0.45; repair margins of 80 ps for setup and 30 ps for hold. The
+flow on its own at 25 % and 0.45 (still with 20 ps margins) left 8,636 violations after the first
+pass (6.5 minutes on seven threads) and 0 after four more, with slow setup +0.107 ns and fast hold
++0.017 ns; in CI's run of dd843ea it routed with 0 violations, slow setup +0.119 ns
+and fast hold +0.028 ns (flow bench).
