@@ -316,10 +316,12 @@ names at every corner of that row, which must turn from met to missed:
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
   (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, so it carries `release = true`
-  and CI's run does not plant it (`signoff/pending`, fault-layout). Before the flow's repair
-  margins were raised, the flow under it on a copy showed -834.9 ps of setup slack at
-  reg_rdata_o[1] after the repair at global routing (parasitics from the global routes); no
-  routed run under it has ended yet.
+  and CI's run does not plant it (`signoff/pending`, fault-layout). Planted by hand on a copy of
+  dd843ea (`patch -p1`, then `signoff sim signoff/pilark.toml flow` there, 2026-12-19, 16:02 to
+  16:42 UTC, eight cores), the flow ran to the end and the bench printed every figure: setup slack
+  -0.870 ns at the slow corner and -0.527 ns at the fast one (rows flow_setup_slow and
+  flow_setup_fast missed), hold +0.057 / +0.028 ns, 0 route violations. That is a `signoff sim`
+  run, not the sign-off's faults check.
 
 ## Datasheet
 
