@@ -26,7 +26,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from pilark import tx
+from pilark import tx, wire2x
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pilark.limits.toml"
@@ -165,16 +165,10 @@ def source_of(row: dict) -> str:
 
 
 def limit_text(row: dict) -> str:
-    parts = []
-    if "min" in row:
-        parts.append("at least %g" % row["min"])
-    if "max" in row:
-        parts.append("at most %g" % row["max"])
-    return " and ".join(parts) or "reported"
+    return wire2x.limit_text(row, none="reported")
 
 
-def meets(row: dict, v) -> bool:
-    return ("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"])
+meets = wire2x.row_met
 
 
 def fmt(v) -> str:

@@ -94,19 +94,25 @@ def read_values(path: Path) -> dict:
     return out
 
 
-def _limit(row: dict) -> str:
+def limit_text(row: dict, none: str = "no limit") -> str:
+    """A row's limit in words ("at least 25 and at most 40"); `none` where it has neither."""
     parts = []
     if "min" in row:
         parts.append("at least %g" % row["min"])
     if "max" in row:
         parts.append("at most %g" % row["max"])
-    return " and ".join(parts) or "no limit"
+    return " and ".join(parts) or none
+
+
+def row_met(row: dict, v) -> bool:
+    """Whether figure v lies within the row's min and max (either may be absent)."""
+    return ("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"])
 
 
 def _meets(row: dict, v) -> str:
     if v is None:
         return "not measured"
-    ok = ("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"])
+    ok = row_met(row, v)
     if row.get("stretch"):
         return "stretch, " + ("met" if ok else "missed")
     return "met" if ok else "MISSED"
@@ -126,18 +132,18 @@ def table(limits: dict, nominal: dict, doubled: dict, corners: list[str]) -> lis
         for corner in where:
             n = nominal.get((name, corner), (None, ""))[0]
             if bench in SKIPPED:
-                lines.append("| %s | %s | %s | %s | (see note) | | |" % (name, _limit(row), corner, _fmt(n)))
+                lines.append("| %s | %s | %s | %s | (see note) | | |" % (name, limit_text(row), corner, _fmt(n)))
                 continue
             d = doubled.get((name, corner), (None, ""))[0]
             if bench not in corner_benches():
                 why = "not run (no corners)" if bench in all_benches() else "no bench yet"
-                lines.append("| %s | %s | %s | %s | %s | | |" % (name, _limit(row), corner, _fmt(n), why))
+                lines.append("| %s | %s | %s | %s | %s | | |" % (name, limit_text(row), corner, _fmt(n), why))
                 continue
             change = ""
             if n is not None and d is not None and n != 0:
                 change = "%+.1f %%" % ((d - n) / abs(n) * 100)
             lines.append("| %s | %s | %s | %s | %s | %s | %s |"
-                         % (name, _limit(row), corner, _fmt(n), _fmt(d), change, _meets(row, d)))
+                         % (name, limit_text(row), corner, _fmt(n), _fmt(d), change, _meets(row, d)))
     return lines
 
 
