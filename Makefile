@@ -1,7 +1,8 @@
 # Pilark: build, test and sign-off entry points.
 #   make         build all from source (Python environment, channel netlist, sizing tables)
 #   make test    install what the tests need and run them
-#   make lane    run the transistor lane at the typical corner through the sign-off tool
+#   make lane    run the transistor lane at the typical corner through the sign-off tool; this and
+#                the other bench targets print the bench's progress as it goes (pilark.progress)
 #   make signoff the whole sign-off (every bench at every corner), as CI runs it
 #   make plots   the committed plots (channel loss; eyes and training trace of the last make signoff)
 #   make lint    Verilator lint of the logic (rtl/)
@@ -49,26 +50,34 @@ sizing: build/sizing/.done
 test: $(VENV)
 	$(PY) -m pytest -q tests
 
+# Each `signoff sim` target runs through pilark.progress (SIM below), which prints the bench's log
+# lines as they come (the sign-off tool itself prints a bench's output only when it has ended), each
+# step with its wall and CPU seconds, and once a minute how long ago each run folder was last
+# written (a deck bench's ngspice writes nothing until it ends). Each target has its own run folder
+# under build/ (emptied first), apart from the sign-off's build/signoff. `make flow` runs
+# flow/run.sh in the foreground, which prints the flow's own log as it goes.
+SIM = $(PY) -m pilark.progress
+
 lane: $(VENV)
-	signoff sim signoff/pilark.toml lane --corner tt
+	$(SIM) build/lane -- signoff sim signoff/pilark.toml lane --corner tt --out build/lane
 
 model: $(VENV)
-	signoff sim signoff/pilark.toml model --corner tt
+	$(SIM) build/model -- signoff sim signoff/pilark.toml model --corner tt --out build/model
 
 logic: $(VENV)
-	signoff sim signoff/pilark.toml logic
+	$(SIM) build/logic -- signoff sim signoff/pilark.toml logic --out build/logic
 
 reset: $(VENV)
-	signoff sim signoff/pilark.toml reset
+	$(SIM) build/reset -- signoff sim signoff/pilark.toml reset --out build/reset
 
 sampler: $(VENV)
-	signoff sim benches/sampler_tran.toml sampler_tran --corner tt,ss,ff --out build/sampler
+	$(SIM) build/sampler -- signoff sim benches/sampler_tran.toml sampler_tran --corner tt,ss,ff --out build/sampler
 
 deser: $(VENV)
-	signoff sim benches/deser.toml deser_margins deser_start --corner tt,ss,ff --out build/deser
+	$(SIM) build/deser -- signoff sim benches/deser.toml deser_margins deser_start --corner tt,ss,ff --out build/deser
 
 clkbuf: $(VENV)
-	signoff sim benches/clkbuf.toml clkbuf_tran --corner tt,ss,ff --out build/clkbuf
+	$(SIM) build/clkbuf -- signoff sim benches/clkbuf.toml clkbuf_tran --corner tt,ss,ff --out build/clkbuf
 
 wire2x: all
 	$(PY) -m pilark.wire2x

@@ -47,7 +47,8 @@ VSP sp 0 0.56
 VSN sn 0 0.56
 XS0 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o0p o0n vbn vdd 0 cml_sampler
 XL0 o0p o0n outp outn q0 vdd 0 cml2cmos
-XD0 q0 outn w00 w01 w02 w03 wck0 vdes 0 deser4
+* deser4 ports d clk fr q0..q3: its word-clock frame input fr held low (the 4 GHz clock load is the same)
+XD0 q0 outn 0 w00 w01 w02 w03 vdes 0 deser4
 XS1 sp sn outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o1p o1n vbn vdd 0 cml_sampler
 XL1 o1p o1n outp outn q1 vdd 0 cml2cmos
 XD1 q1 outn dx1 dk1 dkb1 vdes 0 deser4_in

@@ -18,26 +18,50 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Repair setup to 80 ps and hold to 30 ps above zero at each corner (the SDC's units are ps), so
+# Repair setup to 40 ps and hold to 10 ps above zero at each corner (the SDC's units are ps), so
 # that the routed design's extracted parasitics do not take a path that the repair left near zero
-# below it: with 20 ps for both, the slow corner's worst setup slack was +23.5 ps after global
-# routing (parasitics from the global routes, 40 % utilisation), within what extraction can move.
-export HOLD_SLACK_MARGIN  = 30
-export SETUP_SLACK_MARGIN = 80
+# below it. With the 30,568-cell logic, 20 ps for both left the slow corner's worst setup slack at
+# +23.5 ps after global routing (40 % utilisation), and 80 and 30 ps were used. With the 12,366-
+# cell logic (the shared threshold-word engine) 80 and 30 ps made the clock tree's hold repair
+# insert 2,035 buffers (+7.3 % area) on 443 endpoints, mostly the input words' and the 1:2
+# deserialiser's one-cycle paths, and global routing's setup repair stopped at +59 ps on a THER
+# loop's window sum (flow/run.sh, working tree, 2026-12-19 23:12 UTC, 30 % and 0.50; stopped in
+# the detailed router's second pass at a load of 16 to 21 on the eight cores).
+# At 40 and 10 ps (flow/run.sh, working tree, 2026-12-19 23:55 to 00:43 UTC, 30 % and 0.50,
+# timing-driven global placement off): 1,176 hold buffers (+4.4 % area) on 268 endpoints; the
+# routed design timed at each corner alone: setup +74.3 ps and hold +32.4 ps at the slow corner,
+# setup +546.9 ps and hold +12.3 ps at the fast one; 0 route violations.
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 40
 
 # The flow's own metrics reports (report_metrics at each step) are skipped: each took a minute
 # here, and the routed design is timed by flow/sta_corner.tcl, one corner at a time.
 export SKIP_REPORT_METRICS = 1
 
 # Floorplan: the core at CORE_UTILIZATION percent of the synthesised cell area, square, with a
-# margin for the pins and the power ring. At 40 % and a placement density of 0.60 (30,568 cells
-# after synthesis) the detailed router's first pass left 9,880 violations and took 29 minutes on
+# margin for the pins and the power ring. With the 30,568-cell logic: at 40 % and a placement
+# density of 0.60 the detailed router's first pass left 9,880 violations and took 29 minutes on
 # two threads; at 25 % and 0.45 it left 8,636 on seven threads in 6.5 minutes, and its first
-# optimisation pass 897.
-export CORE_UTILIZATION  = 25
+# optimisation pass 897. With the 12,366-cell logic at 30 % and 0.50 (the run above): a core of
+# 6,284 um^2, no routing overflow in global placement, 3,154 violations after the detailed
+# router's first pass (18.4 minutes, 6.2 GB, at that load); pin access took 421 s in global routing
+# and 243 s again in the detailed router. The run of the margins below (same floorplan; core
+# 5,863 um^2): 47.8 minutes wall and 8,080 s CPU for the whole flow/run.sh (both STA runs
+# included) at a load of 8.1 to 20.8 (mean 14.3) on the eight cores, other work beside it:
+# synthesis 1.7 min, placement 5.1, clock tree 1.0, global routing 6.3 (pin access 288 s), the
+# detailed router 30.1 minutes, 6,303 s CPU, 7.07 GB peak (its own pin access again 4.2 minutes;
+# violations 3,016, 335, 226, 6, 0 over five passes). The detailed router's CPU alone is over
+# 13 minutes on eight idle threads: the flow does not fit in 10 minutes on this machine.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.45
+export PLACE_DENSITY     = 0.50
+
+# Global placement without its timing-driven iterations (the repairs after placement, the clock
+# tree and global routing time the design at both corners): global_placement took 193 s with
+# them in the first run of the shared-engine logic (0 routing overflow) and the placement step
+# 166 s without them in the second, both at loads of 15 to 21: little of the time.
+export GPL_TIMING_DRIVEN = 0
 
 # One flat netlist, as the timing and the layout plot read it.
 export SYNTH_HIERARCHICAL = 0

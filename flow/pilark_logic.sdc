@@ -43,13 +43,16 @@ set_load 4 [all_outputs]
 # the clocks are ideal and a reference pin's arrival is the edge itself. The reference
 # registers are leaf flops of the flat netlist: the first input word's bit 0 for the decisions
 # (u_deser2.word1_q) and the cal code output (u_codes.cal_o) for the rest.
-set ref_1g [get_pins {u_deser2.word1_q[0]$_DFF_PN0_/CLK}]
+set ref_1g [get_pins {u_deser2.word1_q[0]$_DFF_P_/CLK}]
 set ref_main [get_pins {u_codes.cal_o$_DFF_PN1_/CLK}]
 
-# The decisions come from the twenty deser4 on the edge of the clock that they also drive out as
-# clk_1g_i: they change 20 ps after it at the earliest and settle 250 ps after it at the latest.
-set_input_delay -clock clk_1g_i -reference_pin $ref_1g -max 250 $data_inputs
-set_input_delay -clock clk_1g_i -reference_pin $ref_1g -min 20 $data_inputs
+# The decisions come from the twenty deser4, whose output registers load on their own retimed
+# word frames (circuits/deser4.sp, circuits/wordclk.sp); clk_1g_i is the shared divider's clk1g.
+# At the port they change 453 ps (ff) to 690 ps (ss) after clk_1g_i rises (the deser bench's
+# "q after clk1g", the two simulated deser4 and the other phases by their offsets; deser4 header).
+# Budgets: the latest change rounded up to 700 ps and the earliest down to 450 ps.
+set_input_delay -clock clk_1g_i -reference_pin $ref_1g -max 700 $data_inputs
+set_input_delay -clock clk_1g_i -reference_pin $ref_1g -min 450 $data_inputs
 
 # The register port is driven from clk_i's domain: settled 600 ps after the edge, held 20 ps.
 set_input_delay -clock clk_i -reference_pin $ref_main -max 600 $reg_inputs

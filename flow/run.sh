@@ -4,7 +4,9 @@
 # results, objects) goes under RUN_DIR; nothing is written in $FLOW_HOME or the repository.
 # After the flow's own steps, the routed design is timed once for each corner with only that
 # corner's Liberty loaded (flow/sta_corner.tcl, through the flow's own `run` target):
-# RUN_DIR/reports/asap7/pilark_logic/base/7_sta_{slow,fast}.rpt. NUM_CORES defaults to 6.
+# RUN_DIR/reports/asap7/pilark_logic/base/7_sta_{slow,fast}.rpt. NUM_CORES (the threads of the
+# placer, the router and the repair) defaults to every core the process may use (nproc, its
+# affinity).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -24,7 +26,9 @@ done
 
 export PILARK_ROOT=$ROOT PILARK_RTL
 export TMPDIR=/tmp                      # Yosys's ABC hangs with a long TMPDIR
-export NUM_CORES=${NUM_CORES:-6}
+# nproc with the OpenMP limits unset: the sign-off runs its benches with OMP_NUM_THREADS=1, which
+# nproc would report (a run of the flow bench went single-threaded); the CPU affinity stays.
+export NUM_CORES=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 
 orfs() {
   make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \

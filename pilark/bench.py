@@ -6,7 +6,9 @@ of the bench transmitter and clock phases. Nothing here runs a simulation.
 """
 from __future__ import annotations
 
+import os
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,12 +36,57 @@ SLICES = "abcd"
 SAMPLERS = ("1", "2", "3", "e", "x")
 
 AC_DF = 50e6          # .ac grid for the pulse responses: 0..AC_FMAX in AC_DF steps
-AC_FMAX = 64e9
+# 40 GHz, down from 64: on the whole lane's .ac at tt (2026-12-19) the pulse response moved by
+# 2.7e-4 of its peak and the model's eye at the 15 CTLE codes by at most 0.04 mV; a 32 GHz top
+# moved the eye by up to 0.39 mV and a 100 MHz step (a 10 ns window) by up to 0.67 mV.
+AC_FMAX = 40e9
 
 
-def log(msg: str) -> None:
-    """Progress to stderr (stdout carries only the figures)."""
-    print("lane: " + msg, file=sys.stderr, flush=True)
+_T0 = None            # (wall, cpu) at this process's first log line or step
+
+
+def cpu_seconds() -> float:
+    """CPU seconds of this process (user + system) and of every child it has waited for (each
+    ngspice run, the Verilator build and simulation, Icarus)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def _clock():
+    global _T0
+    if _T0 is None:
+        _T0 = (time.time(), cpu_seconds())
+    return time.time() - _T0[0], cpu_seconds() - _T0[1]
+
+
+def log(msg: str, who: str = "lane") -> None:
+    """Progress to stderr (stdout carries only the figures), as it goes, each line stamped with
+    the wall and CPU seconds since the bench's first line (CPU: this process and its finished
+    children). The sign-off tool writes stderr into the run folder's command.log as it comes, which
+    the Makefile's targets follow."""
+    wall, cpu = _clock()
+    print("%s: [%5.0f s, cpu %5.0f s] %s" % (who, wall, cpu, msg), file=sys.stderr, flush=True)
+
+
+class step:
+    """A bench step timed: `with step("front-end .ac, 15 codes"):` logs its start and, at its end,
+    its own wall and CPU seconds (CPU of processes that ended inside it; steps run side by side in
+    threads share the process's count, so their CPU figures overlap)."""
+
+    def __init__(self, what: str, who: str = "lane"):
+        self.what, self.who = what, who
+
+    def __enter__(self):
+        _clock()
+        self.t0, self.c0 = time.time(), cpu_seconds()
+        log("start: %s" % self.what, self.who)
+        return self
+
+    def __exit__(self, kind, value, tb):
+        self.wall, self.cpu = time.time() - self.t0, cpu_seconds() - self.c0
+        log("%s: %s, %.0f s wall, %.0f s CPU"
+            % ("failed" if kind else "done", self.what, self.wall, self.cpu), self.who)
+        return False
 
 
 def clock_source(name: str, node: str, t_rise: float, per: float = T_CLK, vdd_expr: str = "{vdd}",

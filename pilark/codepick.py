@@ -132,6 +132,19 @@ def pick_codes(fe, samp, iir, pre_tap, ls=None) -> Picked:
                   tau=tau, model_eye_mv=eye * 1e3, h0=h0, ls_vsat=v_sat, ls_gain=gain)
 
 
+def code_eyes(fe, samp, iir, pre_tap, ls=None) -> dict:
+    """{(rd, cd): the model's smallest eye (V)} for each CTLE code of `fe` alone, at the FIR and
+    IIR codes pick_codes fits for it (-inf where the code gives no positive main cursor);
+    pick_codes takes the code with the largest."""
+    out = {}
+    for code in fe:
+        try:
+            out[code] = pick_codes({code: fe[code]}, samp, iir, pre_tap, ls=ls).model_eye_mv * 1e-3
+        except measure.SimulationError:
+            out[code] = -math.inf
+    return out
+
+
 def realise(codes: Codes, fe, samp, iir, pre_tap, ls=None, t_s=None) -> Picked:
     """The Picked for arbitrary codes (the logic's, not the pick's).
 
@@ -167,4 +180,33 @@ def realise(codes: Codes, fe, samp, iir, pre_tap, ls=None, t_s=None) -> Picked:
 
 
 CTLE_SEARCH = [(rd, cd) for rd in (0, 3, 7) for cd in (0, 2, 4, 6, 7)]
+
+# The lane's code search runs within CTLE_SEARCH in two stages (pilark.lane.block_benches): the
+# front end's .ac at COARSE_SEARCH (each rd at cd 7, and the large-signal bench's codes
+# pilark.frontend.FIT_CODES, (3, 4) and (7, 4), whose pulse responses that bench needs), then
+# at the rd of the best coarse code the rest of that rd's row (fine_search): 8 codes of the 15
+# (9 if rd 0 led). The model's eye at all 15 codes (front end's deck, 2026-12-19, tt from the
+# lane bench's files, ss and ff from the block benches run alone; the large-signal term fitted
+# at (0, 4), (3, 4), (7, 4) at tt and ss, at (0, 4), (7, 4) at ff; mV, rd 0 / 3 / 7 rows over
+# cd 0 2 4 6 7):
+#   tt  31.58 32.04 36.87 38.72 43.94 | 44.98 45.77 48.70 47.17 52.89 | 50.43 51.00 49.92 53.27 53.17
+#   ss  33.74 40.68 41.09 49.73 48.92 | 44.84 43.09 50.77 52.47 51.75 | 49.74 50.48 48.99 54.16 54.31
+#   ff  25.90 24.10 27.19 31.77 31.90 | 39.24 39.97 38.69 42.35 42.15 | 44.15 44.45 44.83 44.48 44.17
+# The best of every corner lies in the rd 7 row, which the coarse stage chose at each (its best
+# coarse code against rd 3's: 53.17 / 52.89, 54.31 / 51.75, 44.83 / 42.15 mV), so the two
+# stages picked what all 15 picked: 7/6, 7/7, 7/4. Had the coarse stage chosen rd 3 at tt, its
+# row's best (52.89 mV) was 0.38 mV under the 15 codes' best.
+COARSE_SEARCH = [(0, 7), (3, 7), (7, 7), (3, 4), (7, 4)]
+FINE_CD = (0, 2, 4, 6, 7)
+
+
+def fine_search(coarse_eyes: dict) -> list:
+    """The second stage: the codes of FINE_CD at the rd of the best coarse code (the larger rd
+    where two are equal) that the coarse stage did not run. coarse_eyes: {(rd, cd): eye}."""
+    if not coarse_eyes:
+        raise ValueError("fine_search: no coarse code")
+    best = max(coarse_eyes, key=lambda code: (coarse_eyes[code], code[0]))
+    if not math.isfinite(coarse_eyes[best]):
+        raise measure.SimulationError("no coarse CTLE code gave a positive main cursor")
+    return [(best[0], cd) for cd in FINE_CD if (best[0], cd) not in coarse_eyes]
 BASE_IIR = dict(iir_m=16, iir_r=3, iir_c=3)

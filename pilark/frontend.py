@@ -36,9 +36,10 @@ odd nonlinearity at the summer output, pilark.model.large_signal):
    summer and sampler together (termination, the channel's resistors and the transmitter's 50 ohm
    source resistors included, all at the corner's temperature).
 
-The transient costs one to two and a half minutes of one core per code at 90 symbols; the bench
-runs it at FIT_CODES and the model takes V and g for any other code by linear interpolation in rd
-(1/V linear). The cd dependence is not fitted: with the samplers tracking, rd = 7 at cd = 0 and
+The transient cost one to two and a half minutes of one core per code at 90 symbols and 8.75 ns;
+it now ends 0.1 ns after its last fitted instant (7.3 ns at tt). The bench runs it at FIT_CODES
+and the model takes V and g for any other code by linear interpolation in rd (1/V linear). The
+cd dependence is not fitted: with the samplers tracking, rd = 7 at cd = 0 and
 cd = 4 gave V within 1 % and g within 0.1 % at tt, ss and ff (2026-12-19).
 """
 from __future__ import annotations
@@ -51,12 +52,22 @@ import numpy as np
 from pilark import measure, model, pam4, tx
 from pilark.bench import (AC_DF, AC_FMAX, C_AC, PAD_C, SUPPLY_AND_BIAS, T_EDGE, TX_AMPLITUDE, UI,
                           VCM_TX, deser_loads)
-from pilark.spice import Corner, code_bits, measures, run_many, tie
+from pilark.spice import KLU, Corner, code_bits, measures, run_many, tie
 
 N_SYMBOLS = 90            # symbols of the transient: PRBS7 from its start
 N_SETTLE = 12             # symbols before the fit starts (the channel's delay and the CTLE's settling)
 T_STEP = "2p"            # largest transient step (the bench sources set no breakpoints)
-FIT_CODES = [(0, 4), (3, 4), (7, 4)]
+# Two codes (the model takes any other code by linear interpolation in rd, and rd = 0 as rd = 3):
+# against the three codes (0, 4), (3, 4), (7, 4) of the bench before, the model's eye at the 15
+# codes of pilark.codepick.CTLE_SEARCH moved by at most 0.25 mV at tt and 0.20 mV at ss, all at
+# rd = 0 (at least 4.6 mV under the best code at every corner), and the pick stayed (the tt lane
+# bench's files and the ss block benches of 2026-12-19, offline). Fitted at (0, 4) and (7, 4)
+# instead, the rd = 3 codes, the rd = 7 row's nearest rivals, moved by up to 0.60 mV at ss (V
+# 0.237 V fitted at rd = 3 against 0.233 V interpolated). The fit's rms at tt, with the runs
+# ending at tran_stop: 0.28 mV at rd = 3 and 0.31 mV at rd = 7, as with the 8.75 ns runs (signoff
+# sim of the lane bench, 2026-12-19; rd = 0 had given 0.35 mV).
+FIT_CODES = [(3, 4), (7, 4)]
+T_AFTER = 100e-12         # a clocked transient ends this long after the last data instant fitted
 NOISE_F = (1e6, 200e9)
 
 
@@ -133,16 +144,29 @@ def clock_lines(t0: float) -> str:
     return "\n".join(L) + "\n"
 
 
+def tran_stop(t_s: float | None = None) -> float:
+    """End of the transient. With t_s (slice a clocked at that sampling instant): T_AFTER after
+    the last data instant that fit_large_signal reads, t_s + (N_SYMBOLS - 3) UI (before, every
+    run went on to (N_SYMBOLS + 2) UI + 3 ns, 1.4 ns past it at tt; the fit reads the same points).
+    Without (tracking samplers, every instant fitted): (N_SYMBOLS + 2) UI + 3 ns."""
+    if t_s is None:
+        return (N_SYMBOLS + 2) * UI + 3e-9
+    if not 0 < t_s < 3e-9:
+        raise ValueError("sampling instant %r s is not within the first 3 ns" % t_s)
+    return t_s + (N_SYMBOLS - 3) * UI + T_AFTER
+
+
 def tran_deck(c: Corner, chan: Path, txf: Path, rd: int, cd: int, iir_cm: float, tag: str,
-              t0: float | None = None) -> str:
+              t0: float | None = None, t_stop: float | None = None) -> str:
     """The transient; with t0 (the clock phase, as the lane bench sets it) slice a's samplers
-    are clocked (clock_lines), else they track."""
-    t_stop = (N_SYMBOLS + 2) * UI + 3e-9
+    are clocked (clock_lines), else they track. t_stop: tran_stop()'s, by default."""
+    t_stop = tran_stop() if t_stop is None else t_stop
     deck = c.preamble("front end at full swing, PRBS7, ctle rd=%d cd=%d%s"
                       % (rd, cd, ", slice a clocked" if t0 is not None else ""), [chan, txf])
     deck += "xtx txp txn bench_tx\n" + board_lines() + receiver_lines(rd, cd, iir_cm, t0 is not None)
     if t0 is not None:
         deck += clock_lines(t0)
+    deck += KLU + "\n"                      # compared with the default solver: pilark.spice.KLU
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -305,17 +329,18 @@ def large_signal_bench(c: Corner, chan: Path, codes, iir_cm: float, t_s=None, d_
     for rd, cd in codes:
         tag = "%s_r%dc%d" % (prefix, rd, cd)
         t0 = None if t_s is None else (t_s[(rd, cd)] - d_clk) % (4 * UI)
-        decks.append((tran_deck(c, chan, txf, rd, cd, iir_cm, tag + "_tran", t0), tag + "_tran"))
+        t_stop = tran_stop(None if t_s is None else t_s[(rd, cd)])
+        decks.append((tran_deck(c, chan, txf, rd, cd, iir_cm, tag + "_tran", t0, t_stop), tag + "_tran"))
         decks.append((ac_deck(c, chan, rd, cd, iir_cm, tag + "_ac"), tag + "_ac"))
     run_many(decks, wd)
     return fit_from_files(wd, codes, prefix, t_s)
 
 
 def fit_from_files(wd: Path, codes, prefix="ls", t_s=None):
-    t_stop = (N_SYMBOLS + 2) * UI + 3e-9
     out = {}
     for rd, cd in codes:
         tag = "%s_r%dc%d" % (prefix, rd, cd)
+        t_stop = tran_stop(None if t_s is None else t_s[(rd, cd)])
         wave = measure.read_wrdata(Path(wd) / (tag + "_tran.txt"), ["v(sap)", "v(san)"], t_stop=t_stop)
         t, p1 = pulse_from_ac_file(Path(wd) / (tag + "_ac.txt"))
         out[(rd, cd)] = fit_large_signal(wave["time"], wave["v(sap)"] - wave["v(san)"], t, p1,

@@ -15,9 +15,11 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
    the logic (SystemVerilog in Verilator) trained on it from reset: offset trim, thresholds, FIR
    and IIR taps; pilark.settle: the time until every code has settled;
    --bench model adds the model's statistical eye (pilark.stateye, an estimate with its assumed
-   noise, jitter and offset) of the nominal channel at the logic's settled codes, and of a 14 dB
-   channel of the same construction at the codes the model picks for it (its own front-end .ac
-   runs, beside the training; the logic is not trained on that channel), and stops there;
+   noise, jitter and offset) at the lane's sampling instant (pilark.margins.lane_instant) of the
+   nominal channel at the logic's settled codes, and of a 14 dB channel of the same construction
+   at the codes the logic settles to on that channel's model (its own front-end .ac runs and its
+   own training from reset, in a process beside the nominal training), with the model's own pick
+   on it as a second figure, and stops there;
 4. pilark.lanerun: the transistor lane deck with the codes the logic settled to, PRBS7 through
    pads and channel, the levels read from the twelve data latches, the DFE-conditioned eyes of
    the lane and of the model at the same codes, and the energy per bit.
@@ -42,10 +44,11 @@ from pathlib import Path
 
 import numpy as np
 
-from pilark import channel, decide, deser_bench, frontend, stated, stateye, training, tx
-from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures
+from pilark import channel, decide, deser_bench, frontend, margins, stated, stateye, training, tx
+from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures, step
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
-from pilark.codepick import BASE_IIR, CTLE_SEARCH, pick_codes, realise, sampling_instants
+from pilark.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
+                             realise, sampling_instants)
 from pilark.lanerun import transistor_lane
 from pilark.spice import Corner
 
@@ -69,34 +72,54 @@ class CornerBlocks:
 
 
 def block_benches(c: Corner) -> CornerBlocks:
+    """The corner's block benches, each step logged with its wall and CPU seconds: the channel's
+    loss; the front end's .ac at codepick.COARSE_SEARCH; the sampler, IIR and clock-buffer benches;
+    the large-signal transients at frontend.FIT_CODES; the front end's .ac at the rest of the best
+    coarse code's rd row (codepick.fine_search); the model's pick over the codes run; the .noise
+    run at its CTLE code."""
     chan = c.workdir / "channel.sp"
     channel.write_spice(chan)
-    loss = channel_loss_db(c, chan)
+    with step("channel loss .ac"):
+        loss = channel_loss_db(c, chan)
     log("channel loss at 8 GHz %.2f dB" % loss)
-    fe = frontend_ac(c, chan, CTLE_SEARCH, Codes(**BASE_IIR))
+    with step("front-end .ac at %d coarse CTLE codes" % len(COARSE_SEARCH)):
+        fe = frontend_ac(c, chan, COARSE_SEARCH, Codes(**BASE_IIR))
     op = next(iter(fe.values()))[2]
     vcm_in = 0.5 * (op["v(xlane.xsa.sp)"] + op["v(xlane.xsa.sn)"])
     ct_cm = 0.5 * (op["v(xlane.ctp)"] + op["v(xlane.ctn)"])
     log("front end: %d codes, summer output common mode %.3f V, CTLE output %.3f V"
         % (len(fe), vcm_in, ct_cm))
-    samp = sampler_dc(c, vcm_in)
+    with step("sampler DC bench"):
+        samp = sampler_dc(c, vcm_in)
     log("sampler: w1 per tap code %s mV" % np.round(samp[0][1] * 1e3, 2))
-    iir = iir_bench(c, ct_cm)
+    with step("IIR tap bench"):
+        iir = iir_bench(c, ct_cm)
     log("iir: tau %.1f .. %.1f ps" % (iir[0].min() * 1e12, iir[0].max() * 1e12))
-    d_clk = clkbuf_delay(c)
+    with step("clock buffer delay"):
+        d_clk = clkbuf_delay(c)
     log("clock buffer delay %.1f ps" % (d_clk * 1e12))
     # the front end at full swing: the model's large-signal term, fitted per code
     iir_cm = op["v(xlane.iirp)"]
-    fits = frontend.large_signal_bench(c, chan, frontend.FIT_CODES, iir_cm,
-                                       t_s=sampling_instants(fe, tx.PRE_TAP), d_clk=d_clk)
+    with step("large-signal transients and their .ac at %d codes" % len(frontend.FIT_CODES)):
+        fits = frontend.large_signal_bench(c, chan, frontend.FIT_CODES, iir_cm,
+                                           t_s=sampling_instants(fe, tx.PRE_TAP), d_clk=d_clk)
     for (rd, cd), f in sorted(fits.items()):
         log("large signal rd=%d cd=%d: v_sat %.3f V, gain %.4f (edge %.4f), %.1f %% compression at "
             "%.0f mV, fit rms %.2f mV (linear %.2f mV)"
             % (rd, cd, f["v_sat"], f["gain"], f["gain_edge"], f["compression_pct"],
                f["x_outer"] * 1e3, f["rms"] * 1e3, f["rms_linear"] * 1e3))
     ls = lambda rd, cd: frontend.interpolate(fits, rd, cd)
+    # the code search's second stage: the rest of the best coarse code's rd row (codepick)
+    fine = fine_search(code_eyes(fe, samp, iir, tx.PRE_TAP, ls))
+    with step("front-end .ac at %d fine CTLE codes (rd = %d)" % (len(fine), fine[0][0] if fine else -1)):
+        if fine:
+            fe.update(frontend_ac(c, chan, fine, Codes(**BASE_IIR),
+                                  nodeset=c.workdir / "fe_nodeset.inc"))
     picked = pick_codes(fe, samp, iir, tx.PRE_TAP, ls=ls)
-    noise_in, _out, g_track = frontend.noise_rms(c, chan, picked.codes.rd, picked.codes.cd, iir_cm)
+    log("model's eye per CTLE code (mV): " + ", ".join(
+        "%d/%d %.2f" % (rd, cd, e * 1e3) for (rd, cd), e in code_eyes(fe, samp, iir, tx.PRE_TAP, ls).items()))
+    with step(".noise at the pick's CTLE code"):
+        noise_in, _out, g_track = frontend.noise_rms(c, chan, picked.codes.rd, picked.codes.cd, iir_cm)
     log("noise at the sampler input %.3f mV rms (track gain %.2f)" % (noise_in * 1e3, g_track))
     log("model's pick: " + picked.codes.describe())
     return CornerBlocks(loss, chan, fe, samp, iir, d_clk, ls, noise_in, picked)
@@ -109,8 +132,9 @@ def train_logic(c: Corner, b: CornerBlocks):
                                             jitter_rms=stated.JITTER_RMS)
     log("training the logic on the model: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
         "jitter %.2f ps rms" % (rd, cd, TRAIN_WORDS, b.noise_in * 1e3, stated.JITTER_RMS * 1e12))
-    r = training.train(params, ctle=(rd, cd), workdir=c.workdir / "train", words=TRAIN_WORDS,
-                       seed=TRAIN_SEED, jobs=JOBS)
+    with step("training (Verilator build and %d words)" % TRAIN_WORDS):
+        r = training.train(params, ctle=(rd, cd), workdir=c.workdir / "train", words=TRAIN_WORDS,
+                           seed=TRAIN_SEED, jobs=JOBS)
     r.save(c.workdir / "train_result.npz")
     run_us = TRAIN_WORDS * 1e-3
     if math.isfinite(r.settle_us):
@@ -175,29 +199,44 @@ def eye_height_loss_pct(nominal_mv: float, loaded_mv: float) -> float:
 
 DESERS = 20                 # deser4 blocks of the lane, one per latch
 DESER_RATE = 4e9            # decisions per second into each deser4 (one per quarter-rate period)
+WORDCLKS = 1                # the word-clock divider that the twenty deser4 share (circuits/wordclk.sp)
+WORD_RATE = 1e9             # its periods per second: one a word of the logic (clk_1g_i)
 LANE_RATE = 2 * 16e9        # lane bits per second (2 bits a symbol at 16 GBd)
 
 
-def energy_per_lane_bit(lane_pj: float, deser_pj_per_input_bit: float) -> float:
+def energy_per_lane_bit(lane_pj: float, deser_pj_per_input_bit: float,
+                        divider_pj_per_word: float) -> float:
     """The energy row: the lane's supply energy per lane bit plus the twenty deser4, each taking
-    DESER_RATE decisions a second at its bench's energy per decision, shared over LANE_RATE."""
-    for v in (lane_pj, deser_pj_per_input_bit):
+    DESER_RATE decisions a second at its bench's energy per decision, plus the one shared divider,
+    WORD_RATE periods a second at its bench's energy per period, shared over LANE_RATE."""
+    for v in (lane_pj, deser_pj_per_input_bit, divider_pj_per_word):
         if not (math.isfinite(v) and v > 0):
             raise ValueError("energy %r is not a positive number" % v)
-    return lane_pj + DESERS * DESER_RATE * deser_pj_per_input_bit / LANE_RATE
+    return lane_pj + (DESERS * DESER_RATE * deser_pj_per_input_bit
+                      + WORDCLKS * WORD_RATE * divider_pj_per_word) / LANE_RATE
 
 
 def energy_figures(lane_pj: float, des) -> list:
-    """The energy row and its parts; the deser run's bit check is printed beside them (the
-    `deser` bench judges it; this bench only sums the energy)."""
-    if des.bit_errors != 0:
-        log("deser bench beside the lane: %d bit errors of %d" % (des.bit_errors, des.bits_checked))
-    total = energy_per_lane_bit(lane_pj, des.energy_pj_per_bit)
-    log("energy: lane %.4f pJ/bit + 20 deser4 at %.2f fJ each per decision = %.4f pJ per lane bit"
-        % (lane_pj, des.energy_pj_per_bit * 1e3, total))
+    """The energy row and its parts; `des` is the deser bench's run beside the lane
+    (deser_bench.deser_run: energy per deser4 decision and per divider period). Its bit and word
+    checks are printed beside them (the `deser` bench judges them; this bench only sums the
+    energy). energy_deser4_pj_per_bit is the deserialisers' whole share: twenty deser4 and the
+    divider; energy_wordclk_pj_per_bit the divider's part of it."""
+    if des.bit_errors != 0 or des.words_misaligned != 0:
+        log("deser bench beside the lane: %d bit errors of %d, %d misaligned words of %d"
+            % (des.bit_errors, des.bits_checked, des.words_misaligned, des.words_checked))
+    total = energy_per_lane_bit(lane_pj, des.energy_pj_per_bit, des.divider_pj_per_word)
+    divider = WORDCLKS * WORD_RATE * des.divider_pj_per_word / LANE_RATE
+    log("energy: lane %.4f pJ/bit + 20 deser4 at %.2f fJ each per decision + the divider at %.2f fJ "
+        "per word = %.4f pJ per lane bit" % (lane_pj, des.energy_pj_per_bit * 1e3,
+                                             des.divider_pj_per_word * 1e3, total))
     return [("deser_energy_fj_per_bit", des.energy_pj_per_bit * 1e3),
+            ("wordclk_energy_fj_per_word", des.divider_pj_per_word * 1e3),
+            ("energy_wordclk_pj_per_bit", divider),
             ("energy_deser4_pj_per_bit", total - lane_pj),
             ("deser_bit_errors", des.bit_errors), ("deser_bits_checked", des.bits_checked),
+            ("deser_words_misaligned", des.words_misaligned),
+            ("deser_words_checked", des.words_checked),
             ("energy_pj_per_bit", total)]
 
 
@@ -210,7 +249,8 @@ def wireload(c: Corner, b: CornerBlocks, codes: Codes):
         hdr = wd / "header.spice"
         hdr.write_text(scaled_wire_header(c.header.read_text(), factor))
         runs[tag] = dataclasses.replace(c, header=hdr, workdir=wd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with step("two lane transients side by side (nominal, wire loads doubled)"), \
+            ThreadPoolExecutor(max_workers=2) as pool:
         futs = {tag: pool.submit(transistor_lane, cc, b, codes) for tag, cc in runs.items()}
         res = {tag: dict(f.result()) for tag, f in futs.items()}
     nom, dbl = res["nominal"]["eye_height_mv"], res["wire2x"]["eye_height_mv"]
@@ -234,45 +274,121 @@ STAT_LOSS_DB = 14.0
 STAT_CTLE_SEARCH = [(rd, 7) for rd in (0, 3, 7)]
 
 
-def channel_14db(c: Corner, b: CornerBlocks):
-    """The 14 dB channel's front end and the model's pick on it (run beside the training, in its
-    own folder ch14): the channel of the nominal one's construction at length_for_loss(14), its
-    loss, the front-end .ac at STAT_CTLE_SEARCH, pick_codes with the nominal channel's sampler, IIR
-    and large-signal benches, and the .noise run at the pick's CTLE code.
-    Returns (loss_db, picked, noise_in, seconds)."""
-    t0 = time.time()
+# The logic's run on the 14 dB channel's model (in its own process beside the nominal training):
+# 100 000 words (100 us) from reset, a third of the nominal run's. The figure stands on it because
+# the codes settle long before its end and pilark.settle asks them to hold over the last tenth of
+# the run (10 us): the logic bench's 14 dB case (pilark.stated) settled in 8.9 us, and the
+# sequencer's time-outs add up to 59.8 us (docs/logic.md, "The sequencer"), so every phase of the
+# first pass has ended, done or timed out, 40 us before the run does. The bench prints its
+# settling time (eye14_settle_us) and flags with the figure.
+TRAIN14_WORDS = 100_000
+
+
+@dataclass
+class Channel14:
+    """The 14 dB channel's benches and the logic's training on its model."""
+    loss_db: float
+    fe: dict
+    picked: object          # the model's pick on this channel (its t_s: the lane's instant)
+    noise_in: float
+    train: object           # pilark.training.TrainResult of the logic's run from reset
+    settle_us: float        # the run's settling time (NaN: not settled within the run)
+    ok: bool                # cal_done, no failure flag, settled
+    wall_s: float = float("nan")   # the whole step (benches and training), measured by main
+    cpu_s: float = float("nan")
+
+
+def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
+    """The 14 dB channel, in its own folder ch14: the channel of the nominal one's construction at
+    length_for_loss(14), its loss, the front-end .ac at STAT_CTLE_SEARCH, pick_codes with the
+    nominal channel's sampler, IIR and large-signal benches, the .noise run at the pick's CTLE
+    code; then the logic trained from reset (Verilator, pilark.training, TRAIN14_WORDS words) on
+    the model of this channel at the corner (decide.ModelParams.from_picked: the pick's pulse,
+    sampled at the lane's instant for that CTLE code, margins.lane_instant), the CTLE code of
+    the pick written into its register as the nominal bench does."""
     c14 = dataclasses.replace(c, workdir=c.workdir / "ch14")
     c14.workdir.mkdir(parents=True, exist_ok=True)
     chan = c14.workdir / "channel_14db.sp"
     channel.write_spice(chan, length=channel.length_for_loss(STAT_LOSS_DB))
-    loss = channel_loss_db(c14, chan)
-    fe = frontend_ac(c14, chan, STAT_CTLE_SEARCH, Codes(**BASE_IIR))
-    picked = pick_codes(fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls)
-    op = fe[(picked.codes.rd, picked.codes.cd)][2]
-    noise_in, _out, _g = frontend.noise_rms(c14, chan, picked.codes.rd, picked.codes.cd,
-                                            op["v(xlane.iirp)"])
-    return loss, picked, noise_in, time.time() - t0
+    with step("14 dB channel: loss, front-end .ac at %d CTLE codes, .noise" % len(STAT_CTLE_SEARCH),
+              "lane14"):
+        loss = channel_loss_db(c14, chan)
+        fe = frontend_ac(c14, chan, STAT_CTLE_SEARCH, Codes(**BASE_IIR))
+        picked = pick_codes(fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls)
+        rd, cd = picked.codes.rd, picked.codes.cd
+        op = fe[(rd, cd)][2]
+        noise_in, _out, _g = frontend.noise_rms(c14, chan, rd, cd, op["v(xlane.iirp)"])
+    t_lane = margins.lane_instant(fe, (rd, cd), tx.PRE_TAP)
+    if not math.isclose(t_lane, picked.t_s, rel_tol=0.0, abs_tol=1e-15):
+        raise ValueError("14 dB channel: the pick's instant %.3f ps is not the lane's %.3f ps"
+                         % (picked.t_s * 1e12, t_lane * 1e12))
+    log("14 dB channel: loss at 8 GHz %.2f dB; the model's pick %s; noise at the sampler input "
+        "%.3f mV rms; the lane's instant %.2f ps" % (loss, picked.codes.describe(), noise_in * 1e3,
+                                                     t_lane * 1e12), "lane14")
+    params = decide.ModelParams.from_picked(picked, b.samp, b.iir, noise_rms=noise_in,
+                                            jitter_rms=stated.JITTER_RMS)
+    with step("14 dB channel: training (Verilator build and %d words)" % TRAIN14_WORDS, "lane14"):
+        r = training.train(params, ctle=(rd, cd), workdir=c14.workdir / "train",
+                           words=TRAIN14_WORDS, seed=TRAIN_SEED, jobs=JOBS)
+    r.save(c14.workdir / "train_result.npz")
+    ok = bool(r.flags.get("cal_done")) and not r.flags.get("fail") and math.isfinite(r.settle_us)
+    log("14 dB channel, logic: settle %s, cal_done %s, fail %s, final %s"
+        % ("%.1f us" % r.settle_us if math.isfinite(r.settle_us) else "none (%s)" % r.settle_note,
+           r.flags.get("cal_done"), r.flags.get("fail"), r.final), "lane14")
+    return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok)
 
 
-def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14) -> list:
-    """The model's statistical eyes (estimates): the nominal channel at the logic's codes
-    (eye_1e6_*, eye_1e12_*), saved with its bathtub and contour in stateye_nominal.npz, and the
-    14 dB channel at the model's pick (eye14_*, at 1e-6)."""
+def _eye_log(what, eyes, rate, phase):
+    s, e = (stateye.worst_slice(eyes, rate) if phase is None
+            else stateye.worst_slice_at(eyes, rate, phase))
+    if phase is None:
+        (h, jh), (w, jw), hh = e.height(rate), e.width(rate), e.eye_heights(rate)
+    else:
+        (h, jh), (w, jw), hh = e.height_at(rate, phase), e.width_at(rate, phase), e.heights_at(rate, phase)
+    log("  %s at %g: height %.2f mV (slice %s, eye %d), width %.3f UI (eye %d); heights of the "
+        "three eyes %s mV" % (what, rate, h * 1e3, s, jh, w, jw, np.round(hh * 1e3, 2)))
+    return s, e
+
+
+def _picked_record(prefix, p):
+    out = {prefix + "t": p.t, prefix + "p": p.p, prefix + "t_s": p.t_s,
+           prefix + "w1": np.array([p.w1[s] for s in SLICES]), prefix + "a_iir": p.a_iir,
+           prefix + "tau": p.tau, prefix + "ls_vsat": p.ls_vsat, prefix + "ls_gain": p.ls_gain}
+    cd = p.codes
+    out[prefix + "codes"] = np.array([cd.rd, cd.cd, cd.iir_m, cd.iir_r, cd.iir_c]
+                                     + [cd.tap[s] for s in SLICES])
+    return out
+
+
+STAT_LANE_PHASE = 0.0     # the eyes' phase offset from the lane's instant: at the lane's instant
+
+
+def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14) -> list:
+    """The model's statistical eyes (estimates), each at the codes the logic trained to and at
+    the lane's sampling instant (margins.lane_instant):
+    - the nominal channel at 1e-6 and 1e-12 (eye_1e6_*, eye_1e12_*), saved with its bathtub and
+      contour in stateye_nominal.npz; the same eyes at their best phase beside them
+      (eye_1e6_best_*);
+    - the 14 dB channel at 1e-6 (eye14_*, the stretch rows), the codes of the logic's own run on
+      that channel's model; the model's pick on it at its best phase (eye14_pick_*, the figure
+      the stretch rows first took) and at the lane's instant (eye14_pick_lane_*).
+    The eyes' Pickeds go into margins_eyes.npz (a record for inspection; nothing reads it)."""
     t0 = time.time()
     jit = stated.JITTER_RMS
     off = stateye.OFFSET_TRIMMED
-    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=b.picked.t_s)
+    ph = STAT_LANE_PHASE
+    t_lane = margins.lane_instant(b.fe, (codes.rd, codes.cd), tx.PRE_TAP)
+    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=t_lane)
     nom = stateye.slice_eyes(at, noise_rms=b.noise_in, jitter_rms=jit, offset=off, rates=STAT_RATES)
-    log("statistical eye, nominal channel (%.2f dB), the logic's codes: %s"
-        % (b.loss_db, stateye.Assumptions(b.noise_in, jit, off).describe()))
+    log("statistical eye, nominal channel (%.2f dB), the logic's codes at the lane's instant "
+        "(%.2f ps): %s" % (b.loss_db, t_lane * 1e12,
+                           stateye.Assumptions(b.noise_in, jit, off).describe()))
     figs = []
     for rate, tag in zip(STAT_RATES, ("eye_1e6", "eye_1e12")):
-        figs += stateye.figures(nom, rate, tag)
-        s, e = stateye.worst_slice(nom, rate)
-        (h, jh), (w, jw) = e.height(rate), e.width(rate)
-        log("  estimate at %g: height %.2f mV (slice %s, eye %d), width %.3f UI (eye %d); "
-            "heights of the three eyes %s mV" % (rate, h * 1e3, s, jh, w, jw,
-                                                 np.round(e.eye_heights(rate) * 1e3, 2)))
+        figs += stateye.figures(nom, rate, tag, phase=ph)
+        _eye_log("estimate, lane's instant,", nom, rate, ph)
+        figs += stateye.figures(nom, rate, tag + "_best")
+        _eye_log("estimate, best phase,", nom, rate, None)
     lb = stateye.link_budget(at)
     log("link budget at the logic's codes (model, phase 0): main cursor %.2f mV, level spacing "
         "%.2f mV, residual ISI after the DFE %.2f mV (sum of magnitudes)"
@@ -280,27 +396,55 @@ def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14) -> list:
     figs += [("main_cursor_mv", lb["main_cursor"] * 1e3), ("level_spacing_mv", lb["level_spacing"] * 1e3),
              ("residual_isi_mv", lb["residual_isi"] * 1e3), ("stateye_jitter_ps", jit * 1e12),
              ("stateye_offset_mv", off * 1e3)]
-    s, e = stateye.worst_slice(nom, STAT_RATES[0])
+    s, e = stateye.worst_slice_at(nom, STAT_RATES[0], ph)
     stateye.save(c.workdir / "stateye_nominal.npz", e, corner=c.name, slice=s, loss_db=b.loss_db,
-                 what="model estimate: nominal channel, the logic's settled codes")
-    loss14, p14, noise14, t_bg = ch14
-    log("14 dB channel: loss at 8 GHz %.2f dB; the model's pick %s (the logic is not trained on "
-        "this channel); noise at the sampler input %.3f mV rms" % (loss14, p14.codes.describe(),
-                                                                    noise14 * 1e3))
-    e14 = stateye.slice_eyes(p14, noise_rms=noise14, jitter_rms=jit, offset=off,
+                 what="model estimate: nominal channel, the logic's settled codes, phase from the "
+                      "lane's instant")
+    # the 14 dB channel: the logic's codes from its own run, then the pick
+    p14 = ch14.picked
+    r14 = ch14.train
+    codes14 = logic_codes(r14.final, p14.codes.rd, p14.codes.cd)
+    at14 = realise(codes14, ch14.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=p14.t_s)
+    log("statistical eye, 14 dB channel (%.2f dB), the codes the logic trained to on it %s, at "
+        "the lane's instant (%.2f ps): %s"
+        % (ch14.loss_db, codes14.describe(), p14.t_s * 1e12,
+           stateye.Assumptions(ch14.noise_in, jit, off).describe()))
+    e14 = stateye.slice_eyes(at14, noise_rms=ch14.noise_in, jitter_rms=jit, offset=off,
                              rates=STAT_RATES[:1])
-    log("statistical eye, 14 dB channel, the model's pick: %s"
-        % stateye.Assumptions(noise14, jit, off).describe())
-    f14 = stateye.figures(e14, STAT_RATES[0], "eye14")
-    s, e = stateye.worst_slice(e14, STAT_RATES[0])
-    log("  estimate at %g: height %.2f mV, width %.3f UI (slice %s); heights of the three eyes "
-        "%s mV" % (STAT_RATES[0], f14[0][1], f14[1][1], s,
-                   np.round(e.eye_heights(STAT_RATES[0]) * 1e3, 2)))
-    stateye.save(c.workdir / "stateye_14db.npz", e, corner=c.name, slice=s, loss_db=loss14,
-                 what="model estimate: 14 dB channel, the model's pick")
-    log("statistical eyes: %.0f s of 14 dB benches beside the training, %.1f s of eye estimates"
-        % (t_bg, time.time() - t0))
-    return f14 + figs + [("channel14_loss_db", loss14), ("noise14_rms_mv", noise14 * 1e3)]
+    f14 = stateye.figures(e14, STAT_RATES[0], "eye14", phase=ph)
+    s, e = _eye_log("estimate, the logic's codes, lane's instant,", e14, STAT_RATES[0], ph)
+    stateye.save(c.workdir / "stateye_14db.npz", e, corner=c.name, slice=s, loss_db=ch14.loss_db,
+                 what="model estimate: 14 dB channel, the codes the logic trained to on it, phase "
+                      "from the lane's instant")
+    ep = stateye.slice_eyes(p14, noise_rms=ch14.noise_in, jitter_rms=jit, offset=off,
+                            rates=STAT_RATES[:1])
+    f14 += stateye.figures(ep, STAT_RATES[0], "eye14_pick")
+    _eye_log("estimate, the model's pick %s, best phase," % p14.codes.describe(), ep,
+             STAT_RATES[0], None)
+    f14 += stateye.figures(ep, STAT_RATES[0], "eye14_pick_lane", phase=ph)
+    _eye_log("estimate, the model's pick, lane's instant,", ep, STAT_RATES[0], ph)
+    run14_us = r14.words * 1e-3
+    settle14 = ch14.settle_us if math.isfinite(ch14.settle_us) else run14_us
+    if not math.isfinite(ch14.settle_us):
+        log("14 dB channel: the codes did not settle within the run (%s): eye14_settle_us printed "
+            "as the run's %.0f us, a lower bound" % (r14.settle_note, run14_us))
+    f14 += [("eye14_settle_us", settle14), ("eye14_train_us", run14_us),
+            ("eye14_cal_done", int(bool(r14.flags.get("cal_done")))),
+            ("eye14_logic_fail", int(bool(r14.flags.get("fail")))),
+            ("eye14_codes_ok", 1 if ch14.ok else 0),
+            ("eye14_ctle_rd", codes14.rd), ("eye14_ctle_cd", codes14.cd),
+            ("eye14_iir_m_code", codes14.iir_m), ("eye14_iir_r_code", codes14.iir_r),
+            ("eye14_iir_c_code", codes14.iir_c)]
+    f14 += [("eye14_tap_%s" % s, codes14.tap[s]) for s in SLICES]
+    f14 += [("eye14_step_wall_s", ch14.wall_s), ("eye14_step_cpu_s", ch14.cpu_s)]
+    np.savez_compressed(c.workdir / "margins_eyes.npz", corner=c.name, noise_in=b.noise_in,
+                        noise14=ch14.noise_in, jitter=jit, offset=off,
+                        **_picked_record("pick_", b.picked), **_picked_record("logic_", at),
+                        **_picked_record("pick14_", p14), **_picked_record("logic14_", at14))
+    log("statistical eyes: the 14 dB step (benches and training, its own process) %.0f s wall, "
+        "%.0f s CPU beside the nominal training; %.1f s of eye estimates"
+        % (ch14.wall_s, ch14.cpu_s, time.time() - t0))
+    return f14 + figs + [("channel14_loss_db", ch14.loss_db), ("noise14_rms_mv", ch14.noise_in * 1e3)]
 
 
 def main(argv=None) -> int:
@@ -309,14 +453,17 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t_start = time.time()
     c = Corner.from_env()
-    b = block_benches(c)
+    with step("block benches"):
+        b = block_benches(c)
     if args.bench == "model":
-        # the 14 dB channel's benches run beside the training (ngspice processes; the training is
-        # Verilator and Python)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            f_14 = pool.submit(channel_14db, c, b)
-            r, settle, ok = train_logic(c, b)
-            ch14 = f_14.result()
+        # the 14 dB channel's benches and the logic's training on its model run beside the
+        # nominal training, in a forked process of their own (margins.fork_call), so that their
+        # wall and CPU time are measured apart
+        job14 = margins.fork_call(channel_14db, c, b)
+        r, settle, ok = train_logic(c, b)
+        ch14, wall14, cpu14 = job14.result()
+        ch14 = dataclasses.replace(ch14, wall_s=wall14, cpu_s=cpu14)
+        log("14 dB step (its own process): %.0f s wall, %.0f s CPU" % (wall14, cpu14))
     else:
         r, settle, ok = train_logic(c, b)
     codes = logic_codes(r.final, b.picked.codes.rd, b.picked.codes.cd)
@@ -332,7 +479,8 @@ def main(argv=None) -> int:
     elif args.bench == "lane":
         # the deser bench (the twenty deser4 are outside the lane run: it carries their first
         # stages on their own supply) runs beside the lane transient, in its own folder
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with step("lane transient, with the deser bench beside it"), \
+                ThreadPoolExecutor(max_workers=2) as pool:
             f_des = pool.submit(deser_bench.deser_run, c, c.workdir / "deser")
             f_lane = pool.submit(transistor_lane, c, b, codes)
             des, lane_figs = f_des.result(), f_lane.result()

@@ -18,7 +18,7 @@ from pilark.bench import (BAUD_GBD, LEAD, MAX_LATENCY, MIN_CHECKED, N_SETTLE, N_
                           SAMPLERS, SLICES, T_EDGE, T_STEP, UI, VCM_TX, Codes, clock_source, default_nets, deser_clock, deser_loads,
                           front_board, lane_instance, levels_includes, log)
 from pilark.codepick import Picked, realise
-from pilark.spice import Corner, run
+from pilark.spice import KLU, Corner, run
 
 # ---------------------------------------------------------------------------------------------
 # 4. The transistor lane
@@ -148,6 +148,24 @@ def phase_lines(t0: float, vdd_expr="{vdd}") -> str:
     return "\n".join(out) + "\n"
 
 
+WORDCLK_CLOCK = 0          # the clkbuf whose outn clocks the shared divider (circuits/wordclk.sp)
+
+
+def wordclk_load(supply: str = "vdes") -> str:
+    """The shared word-clock divider's load on its clkbuf (outn of clkbuf WORDCLK_CLOCK, net
+    dck0): its local clock pair, wordclk_ckinv IC1 and IC2 as the cell has them, on the deser
+    supply (the divider's energy is the deser bench's, counted once by the lane bench), with
+    {cwire} on each node. The rest of the divider (counter, frames) is not carried, as the rest of
+    each deser4 is not; the deser bench simulates it whole."""
+    ck = "dck%d" % WORDCLK_CLOCK
+    return "\n".join([
+        "* the shared word-clock divider's local clock pair on %s (circuits/wordclk.sp)" % ck,
+        "XWIC1 %s wck_b %s 0 wordclk_ckinv" % (ck, supply),
+        "XWIC2 wck_b wck %s 0 wordclk_ckinv" % supply,
+        "CWWB wck_b 0 {cwire}",
+        "CWWK wck 0 {cwire}", ""])
+
+
 def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop: float,
               levels: list[Path] | None = None, meters: list[str] = ()) -> str:
     """The lane deck; `levels` are the level netlists to include (default the committed ones),
@@ -164,11 +182,13 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     deck += deser_loads([("q%s%s" % (s, w), "dck%d" % deser_clock(s_i, w))
                          for s_i, s in enumerate(SLICES) for w in SAMPLERS])
     deck += "".join("CWD%d dck%d 0 {cwire}\n" % (k, k) for k in range(8))
+    deck += wordclk_load()
     vecs = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(dx1_q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"] + list(meters)
     deck += ".save " + " ".join(vecs) + "\n"
+    deck += KLU + "\n"                      # compared with the default solver: pilark.spice.KLU
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([
         ".control",

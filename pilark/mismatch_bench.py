@@ -61,7 +61,12 @@ tt / ss (signoff sim, 2026-12-19; 7 windows of about 40 s, after the .op and DC 
 with one process (PILARK_JOBS=1) 10.9 min: inside the 12 minutes a corner aimed at for this
 bench (those runs had the latches loaded by 0.5 fF; with the deser4 first stages, tt took 8.5 min
 beside other benches, residual 2.52 mV, before trim 48.5 mV). A third seed would need a third ngspice process or another round of seven windows, so
-the seed list holds two.
+the seed list holds two. The windows' transients run on KLU (pilark.spice.KLU): at tt the whole
+bench on KLU asked and read the same codes and decisions in all 14 windows and printed the same
+figures in 1305 CPU seconds against 1467 (signoff sim, 2026-12-19, beside other work). One
+decision a window (0.82 ns in place of 1.07 ns) was not taken: at tt seed 2 split two windows (a
+sampler read one of its two decisions high), so a shorter window would change what the trim sees
+near a flip.
 
 It prints, in `name = number` lines: residual_offset_mv, offset_before_trim_mv (worst of 20
 samplers over all seeds), samplers_trimmed (samplers drawn and trimmed in every seed with no
@@ -87,7 +92,9 @@ MATCH_MIN = 16            # fin-count groups of at least this many devices in a 
 
 
 def log(msg: str) -> None:
-    print("mismatch: " + msg, file=sys.stderr, flush=True)
+    """Progress to stderr as it goes, stamped with the bench's wall and CPU seconds (pilark.bench.log)."""
+    from pilark.bench import log as bench_log
+    bench_log(msg, "mismatch")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -316,6 +323,7 @@ def trim_deck(c, includes, trims, t_stop: float, title: str, vpad=None, control=
     from pilark.bench import (R_CLK, SAMPLERS, SLICES, T_STEP, Codes, default_nets, deser_clock,
                               deser_loads, lane_instance)
     from pilark.lanerun import phase_lines
+    from pilark.spice import KLU
 
     codes = Codes(rd=CTLE_RD, cd=CTLE_CD, cal=1)
     trims = list(trims)
@@ -351,6 +359,7 @@ def trim_deck(c, includes, trims, t_stop: float, title: str, vpad=None, control=
         return deck + "\n".join([".control"] + list(control) + [".endc", ".end", ""])
     vecs = latch_vectors()
     deck += ".save " + " ".join(vecs) + "\n"
+    deck += KLU + "\n"                      # compared with the default solver: pilark.spice.KLU
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "run",
                        "wrdata %s.txt %s" % (title, " ".join(vecs)), ".endc", ".end", ""])
@@ -414,8 +423,14 @@ TRIM_TB = r"""// Replay testbench of pilark_trim for the mismatch bench (written
 // Reads +hist=FILE: a first line N, then N lines of 20 per-cycle counts (0..8, sampler q = 5 s + w),
 // one line a window. From reset it runs the sequencer's window timing (pilark_seq: WaitCycles
 // discarded with acc_en low, AvgCycles counting, the step pulse in the first cycle of the next
-// window) with each window's counts on ones_i in every counting cycle, and prints the codes that
-// the trim asks for in each window 0..N, then done_o and sat_o after window N's step.
+// window) with each window's counts on ones_i in every counting cycle, and a free-running 0..19
+// count on sel_i in place of the
+// threshold-word engine's round robin (pilark_thword), which the trim's serial update follows.
+// The samplers of pilark_pkg::TrimLent are counted, as in pilark_seq, by pilark_ss_loop window
+// sums in their counting mode (the loops lend them to the trim; all 12 bits wide here, where the
+// IIR loops' are 14: a count of 256 at most reads the same); the others by the trim itself. It
+// prints the codes in effect in each window 0..N (read at the window's first counting cycle, after
+// the serial update that the step began), then done_o and sat_o at that cycle after window N's step.
 `timescale 1ns/1ps
 module tb_mismatch_trim;
   import pilark_pkg::*;
@@ -424,13 +439,33 @@ module tb_mismatch_trim;
   logic [NumSamplers-1:0][TrimW-1:0] trim;
   logic                              done;
   logic [NumSamplers-1:0]            sat;
+  logic [NumSlices-1:0]              err_high;
+  logic [4:0]                        sel = 5'd0;
   integer fd, n, w, q, cyc, v, r;
   integer cnt [0:NumSamplers-1];
   reg [8*512-1:0] hist;
 
+  logic [NumSamplers-1:0][TrimCntW-1:0] lent;
   pilark_trim dut (.clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .en_i(en), .acc_en_i(acc_en),
-                   .step_i(step), .ones_i(ones), .trim_o(trim), .done_o(done), .sat_o(sat));
+                   .step_i(step), .ones_i(ones), .lent_i(lent), .sel_i(sel), .trim_o(trim),
+                   .done_o(done), .sat_o(sat), .err_high_o(err_high));
+  for (genvar g = 0; g < NumSamplers; g++) begin : g_lent
+    if (TrimLent[g]) begin : g_loop
+      logic [11:0] acc;
+      logic [5:0]  unused_code;
+      logic        unused_settled, unused_sat, unused_rev;
+      pilark_ss_loop #(.VoteW(5), .AccW(12)) u_sum (
+        .clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .en_i(1'b0), .acc_en_i(acc_en),
+        .step_i(1'b0), .db_en_i(1'b0), .vote_i(5'd0), .load_i(1'b0), .load_val_i(6'd0),
+        .cnt_mode_i(1'b1), .cnt_i(ones[g]), .acc_o(acc), .code_o(unused_code),
+        .settled_o(unused_settled), .sat_o(unused_sat), .rev_o(unused_rev));
+      assign lent[g] = acc[TrimCntW-1:0];
+    end else begin : g_own
+      assign lent[g] = '0;
+    end
+  end
   always #1 clk = ~clk;
+  always @(posedge clk) sel <= (sel == 5'(NumSamplers - 1)) ? 5'd0 : sel + 5'd1;
 
   task automatic show(input integer win);
     $write("codes %0d", win);
@@ -456,19 +491,23 @@ module tb_mismatch_trim;
       ones = '0;
       @(negedge clk);
       step = 1'b0;
-      show(w);
-      if (w == n) begin
-        $display("done %0d sat %b", done, sat);
-        $display("replay_end");
-        $finish;
-      end
-      for (q = 0; q < NumSamplers; q++) begin
-        r = $fscanf(fd, "%d", v);
-        if (r != 1 || v < 0 || v > 8) begin $display("ERROR bad count in window %0d", w); $finish; end
-        cnt[q] = v;
+      if (w < n) begin
+        for (q = 0; q < NumSamplers; q++) begin
+          r = $fscanf(fd, "%d", v);
+          if (r != 1 || v < 0 || v > 8) begin $display("ERROR bad count in window %0d", w); $finish; end
+          cnt[q] = v;
+        end
       end
       for (cyc = 1; cyc < WinCycles; cyc++) begin
         acc_en = (cyc >= WaitCycles);
+        if (cyc == WaitCycles) begin
+          show(w);
+          if (w == n) begin
+            $display("done %0d sat %b", done, sat);
+            $display("replay_end");
+            $finish;
+          end
+        end
         for (q = 0; q < NumSamplers; q++) ones[q] = acc_en ? 4'(cnt[q]) : 4'd0;
         @(negedge clk);
       end
@@ -477,7 +516,7 @@ module tb_mismatch_trim;
 endmodule
 """
 
-RTL_FILES = ("pilark_tables_pkg.sv", "pilark_pkg.sv", "pilark_trim.sv")
+RTL_FILES = ("pilark_tables_pkg.sv", "pilark_pkg.sv", "pilark_ss_loop.sv", "pilark_trim.sv")
 CYCLE_DECISIONS = 8       # decisions of one sampler in one 500 MHz clk_i cycle (pilark_pkg)
 MAX_WINDOWS = 10          # the trim's 7 windows, and at most 3 more at neighbour codes
 

@@ -39,7 +39,12 @@ The steps, each an ngspice run of this corner:
    design), the outer two well outside it, so the compared decisions of the error sampler include
    both ones and zeros. The data thresholds sit at the logic's rule, two thirds of the outer
    level in volts (converted with the same DAC table), the middle one at 0.
-4. `tran_deck`: the transient, N_SYMBOLS symbols at 1 ps largest step.
+4. `tran_deck`: the transient, N_SYMBOLS symbols at 2 ps largest step (the sources set no
+   breakpoints). At 1 ps (signoff sim at tt, 2026-12-19, beside other runs) it took 864 s of
+   transient and 605 CPU seconds in all; at 2 ps 333 s and 367 CPU seconds, with the same counts
+   (0 errors of 160 compared, 30 ambiguous, the same ones), the tracked outer level 106.63
+   against 106.62 mV and the data decisions' phase -1.04 against -1.15 ps. At ss at 2 ps: 0 errors
+   of 148 compared, 42 ambiguous, as CI's 1 ps run of 2026-12-19 (365 CPU seconds).
 5. `judge`: for each decision of the error and edge samplers, the decision instant is the rising
    crossing of that sampler's clock pair (clkp - clkn through 0, read from the waveform) minus
    the group delay of step 2. Truth is sign(v_in(t_dec) - v_th), v_in the probed summer output
@@ -116,14 +121,16 @@ MIN_CHECKED = 127         # compared decisions of the two samplers together, at 
 T_SRC0 = 100e-12          # the first symbol starts here (zero differential before it)
 D_CLK_GUESS = 15e-12      # clkbuf delay assumed for placing the phases; the instants are measured
 DC_SWEEP = (-0.24, 0.24, 0.004)
-T_STEP = "1p"
+T_STEP = "2p"             # 1p before: the same counts at tt, 367 against 605 CPU seconds (docstring)
 CW = "{cwire}"
 
 SAMPLERS = ("1", "2", "3", "e", "x")
 
 
 def log(msg: str) -> None:
-    print("side_samplers: " + msg, file=sys.stderr, flush=True)
+    """Progress to stderr as it goes, stamped with the bench's wall and CPU seconds (pilark.bench.log)."""
+    from pilark.bench import log as bench_log
+    bench_log(msg, "side_samplers")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -513,6 +520,7 @@ def main() -> int:
     t_start = time.time()
     c = Corner.from_env()
     wd = c.workdir
+    log("corner %s: CTLE operating point, then the DC decks" % c.name)
     cm = ctle_cm(c)
     log("CTLE output common mode %.4f V" % cm)
     t1 = time.time()
@@ -538,6 +546,7 @@ def main() -> int:
     t_mid0 = T_SRC0 + 0.5 * UI + dc.tg_summer
     t0 = (t_mid0 + dc.tg_error - D_CLK_GUESS) % (4 * UI)
     t_stop = T_SRC0 + (N_SYMBOLS + 0.5) * UI
+    log("transient of %d symbols (%.2f ns, largest step %s) starts" % (N_SYMBOLS, t_stop * 1e9, T_STEP))
     t2 = time.time()
     run(tran_deck(c, cm, values, words, t0, t_stop), "side_tran", wd)
     t_tran = time.time() - t2

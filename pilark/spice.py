@@ -58,6 +58,27 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+# ngspice's KLU solver, for the decks where a comparison on the same deck showed that it agrees
+# with the default solver (2026-12-19, on the schematics):
+# - the front end's .ac deck (pilark.blocks; rd = 7, cd = 4) at tt, ss and ff: H(f) within 1.3e-8
+#   of its peak, operating point within 1 nV (the whole lane's deck at tt, rd = 0, cd = 0: within
+#   1.5e-5 and 1 nV);
+# - the large-signal transient (pilark.frontend.tran_deck; rd = 7, cd = 4) at tt, ss and ff: V, g,
+#   g_edge and the fit's rms the same to six digits;
+# - the lane's transient (pilark.lanerun.lane_deck, the logic's codes) at tt and ss (not run at
+#   ff): the same decisions (0 errors of 130), every slice's eye height within 1e-5 mV, the
+#   energy within 1e-8 of it;
+# - the mismatch bench's trim windows (pilark.mismatch_bench.trim_deck) at tt, the whole bench
+#   (not run at ss or ff): all 14 windows of its two seeds asked the same codes and read the same
+#   decisions, split ones included, and every figure it prints came out the same.
+# It took 10 to 30 % less CPU time on those decks (runs beside other work, so roughly). Not in a
+# .noise deck (KLU breaks .noise), nor in an operating point from scratch of the front end's deck
+# (pilark.blocks._frontend_deck: KLU found another of its operating points); the decks never
+# compared (the side-sampler bench, the sampler, IIR and clock-buffer benches) keep the default
+# solver.
+KLU = ".option klu"
+
+
 def _ensure_spiceinit(workdir: Path) -> None:
     """Outside the sign-off tool, give ngspice the same start-up file it would have."""
     if os.environ.get("SPICE_USERINIT_DIR"):

@@ -59,6 +59,10 @@ worst-case shift of every comparator's threshold by +-8 mV:
   that peak where the height is above 0 (as pilark.measure.dfe_eyes measures the lane's eye);
   the slice's figures are the worst of the three eyes (heights and widths each), and of the
   slices when their first-tap weights differ.
+- at one sampling phase (StatEye.height_at, width_at; figures(..., phase=0.0)): the height at that
+  phase (interpolated on the phase grid) and the width of the span about it where the height stays
+  above 0 (0 when closed there). The model bench reads its figures at phase 0, the lane's sampling
+  instant (pilark.margins.lane_instant), not at the best phase.
 - bathtub of eye j: min_v [S_j(v - 8 mV) + F_j(v + 8 mV)] against the phase: the rate at the best
   threshold with the offset at its worst for either side.
 - contour: log10 E_j(phi, v) (no offset) on the phase and voltage grid.
@@ -250,6 +254,61 @@ class StatEye:
             out.append((right - left) / self.ui)
         return np.array(out)
 
+    def heights_at(self, rate, phase=0.0):
+        """Each eye's height at `rate` at one sampling phase (s, offset from the instant the eye
+        was computed about; 0: that instant itself), interpolated linearly on the phase grid.
+        Raises ValueError for a phase outside the grid or not finite."""
+        phase = _number(phase, "phase")
+        ph = self.phase
+        if not ph[0] <= phase <= ph[-1]:
+            raise ValueError("phase %g s is outside the eye's phase grid (%g .. %g s)"
+                             % (phase, ph[0], ph[-1]))
+        h = self.heights[self._rate(rate)]
+        return np.array([float(np.interp(phase, ph, row)) for row in h])
+
+    def widths_at(self, rate, phase=0.0):
+        """Each eye's width at `rate` (UI) about one sampling phase: the span of phase around
+        `phase` where the height stays above 0, its ends interpolated linearly (0 where the eye
+        is closed at that phase; an end at the grid's edge where it is still open there)."""
+        hp = self.heights_at(rate, phase)
+        phase = float(phase)
+        h = self.heights[self._rate(rate)]
+        keep = self.phase != phase
+        out = []
+        for row, h_at in zip(h, hp):
+            if h_at <= 0:
+                out.append(0.0)
+                continue
+            # the grid with the phase itself inserted, then the eye's curve through it
+            ph = np.concatenate([self.phase[keep], [phase]])
+            hh = np.concatenate([row[keep], [h_at]])
+            order = np.argsort(ph, kind="stable")
+            ph, hh = ph[order], hh[order]
+            c = int(np.searchsorted(ph, phase))
+            lo = c
+            while lo > 0 and hh[lo - 1] > 0:
+                lo -= 1
+            hi = c
+            while hi < len(hh) - 1 and hh[hi + 1] > 0:
+                hi += 1
+            left = ph[0] if lo == 0 else ph[lo - 1] + (ph[lo] - ph[lo - 1]) * (-hh[lo - 1]) / (hh[lo] - hh[lo - 1])
+            right = (ph[-1] if hi == len(hh) - 1
+                     else ph[hi] + (ph[hi + 1] - ph[hi]) * hh[hi] / (hh[hi] - hh[hi + 1]))
+            out.append((right - left) / self.ui)
+        return np.array(out)
+
+    def height_at(self, rate, phase=0.0):
+        """(worst eye height, which eye) at `rate` and one sampling phase."""
+        h = self.heights_at(rate, phase)
+        j = int(np.argmin(h))
+        return float(h[j]), j
+
+    def width_at(self, rate, phase=0.0):
+        """(worst eye width in UI, which eye) at `rate` about one sampling phase."""
+        w = self.widths_at(rate, phase)
+        j = int(np.argmin(w))
+        return float(w[j]), j
+
     def height(self, rate):
         """(worst eye height, which eye) at `rate`."""
         h = self.eye_heights(rate)
@@ -432,12 +491,28 @@ def worst_slice(eyes: dict, rate):
     return min(eyes.items(), key=lambda kv: (kv[1].height(rate)[0], kv[0]))
 
 
-def figures(eyes: dict, rate, prefix: str):
+def figures(eyes: dict, rate, prefix: str, phase=None):
     """(name, value) pairs: the worst height over slices and eyes (mV) and the worst width (UI)
-    at `rate`."""
-    h = min(e.height(rate)[0] for e in eyes.values())
-    w = min(e.width(rate)[0] for e in eyes.values())
+    at `rate`. phase None: each eye at its best phase (height: the largest over the phase;
+    width: around that peak); a number (s, offset from the instant the eyes were computed about,
+    0 for that instant): every eye at that one sampling phase (StatEye.height_at, width_at)."""
+    if not eyes:
+        raise ValueError("no statistical eyes")
+    if phase is None:
+        h = min(e.height(rate)[0] for e in eyes.values())
+        w = min(e.width(rate)[0] for e in eyes.values())
+    else:
+        h = min(e.height_at(rate, phase)[0] for e in eyes.values())
+        w = min(e.width_at(rate, phase)[0] for e in eyes.values())
     return [(prefix + "_height_mv", h * 1e3), (prefix + "_width_ui", w)]
+
+
+def worst_slice_at(eyes: dict, rate, phase=0.0):
+    """(slice, StatEye) of the smallest height at `rate` at one sampling phase; on a tie the
+    first slice in order."""
+    if not eyes:
+        raise ValueError("no statistical eyes")
+    return min(eyes.items(), key=lambda kv: (kv[1].height_at(rate, phase)[0], kv[0]))
 
 
 def save(path, eye: StatEye, **extra):

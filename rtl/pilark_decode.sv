@@ -6,8 +6,10 @@
 // 111 (read u3 u2 u1) are the four levels; any other code is a bubble: it is decoded by the same
 // rule (not hidden or corrected) and counted in a saturating counter.
 //
-// Pipeline: stage 1 registers the decoded word, the bubble flags and the decisions re-ordered by
-// symbol (for the adaptation); stage 2 registers the bubble popcount; stage 3 adds it to the count.
+// Pipeline: stage 1 registers the decoded word and the bubble flags; stage 2 registers the bubble
+// popcount; stage 3 adds it to the count. The decisions re-ordered by symbol and the bubble flags
+// for the adaptation (therm_o .. bubble_o) are wires from pair_i, valid with valid_i: pilark_votes
+// registers what it counts.
 module pilark_decode import pilark_pkg::*; (
   input  logic                      clk_i,
   input  logic                      rst_ni,
@@ -16,10 +18,11 @@ module pilark_decode import pilark_pkg::*; (
   input  logic                      bubble_clr_i, // clear the bubble count
   output logic [DataW-1:0]          data_o,
   output logic                      valid_o,
+  // the decisions of pair_i by symbol (combinational, valid with valid_i)
   output logic [3*SymPerCycle-1:0]  therm_o,      // [3m +: 3] = {u3, u2, u1} of symbol m
   output logic [SymPerCycle-1:0]    err_o,        // [m]
   output logic [SymPerCycle-1:0]    edge_o,       // [m]
-  output logic [SymPerCycle-1:0]    bubble_o,     // [m]: symbol m was a bubble
+  output logic [SymPerCycle-1:0]    bubble_o,     // [m]: symbol m is a bubble (0 while not valid)
   output logic [15:0]               bubble_cnt_o
 );
 
@@ -44,21 +47,25 @@ module pilark_decode import pilark_pkg::*; (
     end
   end
 
+  assign therm_o  = therm;
+  assign err_o    = err;
+  assign edge_o   = edge_b;
+  assign bubble_o = valid_i ? bubble_d : '0;
+
+  // The data register has no reset (valid_o says when it holds the inputs' words); the bubble
+  // flags, which the bubble count adds, are reset and 0 while not valid.
+  logic [SymPerCycle-1:0] bub_q;
+  always_ff @(posedge clk_i) begin
+    data_o <= data_d;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      data_o   <= '0;
-      valid_o  <= 1'b0;
-      therm_o  <= '0;
-      err_o    <= '0;
-      edge_o   <= '0;
-      bubble_o <= '0;
+      valid_o <= 1'b0;
+      bub_q   <= '0;
     end else begin
-      data_o   <= data_d;
-      valid_o  <= valid_i;
-      therm_o  <= therm;
-      err_o    <= err;
-      edge_o   <= edge_b;
-      bubble_o <= valid_i ? bubble_d : '0;
+      valid_o <= valid_i;
+      bub_q   <= bubble_o;
     end
   end
 
@@ -68,7 +75,7 @@ module pilark_decode import pilark_pkg::*; (
   always_comb begin
     nbub_d = '0;
     for (int m = 0; m < SymPerCycle; m++) begin
-      nbub_d = nbub_d + {5'd0, bubble_o[m]};
+      nbub_d = nbub_d + {5'd0, bub_q[m]};
     end
     bub_sum = {1'b0, bubble_cnt_o} + {11'd0, nbub_q};
   end

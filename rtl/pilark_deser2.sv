@@ -13,9 +13,10 @@
 // 500 MHz word) and pair_o[80 +: 80] the later one. Each 80-bit word is {edge, err, therm}:
 // therm at [47:0], err at [63:48], edge at [79:64] (docs/logic.md).
 //
-// Resets: rst_1g_ni for the clk_1g_i flops and rst_ni for the clk_i flops, each from its own
+// Resets: rst_1g_ni for the clk_1g_i side's fill count and rst_ni for valid_o, each from its own
 // clock's reset synchroniser in pilark_logic (the two release within a clk_i period of each other;
-// valid_o waits for two captures after the clk_1g_i side's release either way).
+// valid_o waits for two captures after the clk_1g_i side's release either way). The word
+// registers are data and have no reset: pair_o is the inputs' words whenever valid_o is high.
 module pilark_deser2 import pilark_pkg::*; (
   input  logic                 clk_1g_i,
   input  logic                 clk_i,
@@ -30,28 +31,30 @@ module pilark_deser2 import pilark_pkg::*; (
   logic [1:0]         fill_1g_q;   // words captured since reset (saturates at 2)
   logic               full_1g;
 
+  // The words are data, not reset (valid_o says when they are the inputs' words).
+  always_ff @(posedge clk_1g_i) begin
+    word1_q <= word_i;
+    word0_q <= word1_q;
+  end
+
   always_ff @(posedge clk_1g_i or negedge rst_1g_ni) begin
     if (!rst_1g_ni) begin
-      word0_q   <= '0;
-      word1_q   <= '0;
       fill_1g_q <= 2'd0;
-    end else begin
-      word1_q <= word_i;
-      word0_q <= word1_q;
-      if (fill_1g_q != 2'd2) begin
-        fill_1g_q <= fill_1g_q + 2'd1;
-      end
+    end else if (fill_1g_q != 2'd2) begin
+      fill_1g_q <= fill_1g_q + 2'd1;
     end
   end
 
   assign full_1g = (fill_1g_q == 2'd2);
 
+  always_ff @(posedge clk_i) begin
+    pair_o <= {word1_q, word0_q};
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      pair_o  <= '0;
       valid_o <= 1'b0;
     end else begin
-      pair_o  <= {word1_q, word0_q};
       valid_o <= full_1g;
     end
   end

@@ -3,7 +3,8 @@
 //   therm_i/err_i/edge_i (1 GHz) -> pilark_deser2 (1:2, to clk_i) -> pilark_decode (Gray, bubbles)
 //     -> data_o, pilark_prbs_chk (PRBS7 lock and errors)
 //     -> pilark_votes (per-cycle statistics) -> pilark_seq (trim, thresholds, taps, time-outs)
-//     -> pilark_codes (overrides, threshold words, registered code outputs)
+//     -> pilark_codes (overrides, registered code outputs; the threshold words from one shared
+//        engine, pilark_thword)
 //   pilark_regs: the register port (pilark_regmap_pkg).
 // Everything runs on clk_i (500 MHz) except the input capture in pilark_deser2 (clk_1g_i).
 // rst_ni is asynchronous, active low, and may be released at any time: one pilark_rst_sync per
@@ -102,7 +103,6 @@ module pilark_logic import pilark_pkg::*; (
 
   // ---- Adaptation ------------------------------------------------------------------------------
   logic [NumSamplers-1:0][3:0] trim_ones;
-  logic [NumSlices-1:0][3:0]   err_ones;
   logic [NumSlices-1:0][4:0]   ther_vote, fir_vote;
   logic [NumSlices-1:0][3:0]   top_cnt, top_low;
   logic [6:0]                  m_vote, tau_vote;
@@ -112,7 +112,7 @@ module pilark_logic import pilark_pkg::*; (
   pilark_votes u_votes (
     .clk_i,
     .rst_ni       (rst_sync_n),
-    .valid_i     (data_valid_o),
+    .valid_i     (pair_valid),
     .edge_mode_i (edge_mode),
     .therm_i     (dec_therm),
     .err_i       (dec_err),
@@ -120,7 +120,6 @@ module pilark_logic import pilark_pkg::*; (
     .bubble_i    (dec_bubble),
     .valid_o     (votes_valid),
     .trim_ones_o (trim_ones),
-    .err_ones_o  (err_ones),
     .ther_vote_o (ther_vote),
     .top_cnt_o   (top_cnt),
     .top_low_o   (top_low),
@@ -131,7 +130,8 @@ module pilark_logic import pilark_pkg::*; (
 
   logic                              restart, bg_adapt, cal_val;
   logic                              ovr_trim, ovr_th, ovr_tap, ovr_iir_m, ovr_iir_rc, ovr_cal;
-  logic [NumSamplers-1:0][TrimW-1:0] seq_trim, trim_f, th_f, trim_eff, th_eff;
+  logic [NumSamplers-1:0][TrimW-1:0] seq_trim, trim_f, th_f, trim_eff;
+  logic [4:0]                        th_sel;
   logic [NumSlices-1:0][CodeW-1:0]   seq_ther, seq_tap, tap_f;
   logic [CodeW-1:0]                  seq_iir_m, seq_iir_rc, iir_m_f, iir_rc_f, iir_rc_eff;
   logic                              seq_cal;
@@ -154,13 +154,13 @@ module pilark_logic import pilark_pkg::*; (
     .ovr_iir_m_i  (ovr_iir_m),
     .ovr_iir_rc_i (ovr_iir_rc),
     .trim_ones_i  (trim_ones),
-    .err_ones_i   (err_ones),
     .ther_vote_i  (ther_vote),
     .top_cnt_i    (top_cnt),
     .top_low_i    (top_low),
     .fir_vote_i   (fir_vote),
     .m_vote_i     (m_vote),
     .tau_vote_i   (tau_vote),
+    .th_sel_i     (th_sel),
     .trim_o       (seq_trim),
     .ther_o       (seq_ther),
     .tap_o        (seq_tap),
@@ -208,8 +208,8 @@ module pilark_logic import pilark_pkg::*; (
     .iir_m_o,
     .iir_r_o,
     .iir_c_o,
+    .th_sel_o     (th_sel),
     .trim_eff_o   (trim_eff),
-    .th_eff_o     (th_eff),
     .iir_rc_eff_o (iir_rc_eff)
   );
 
@@ -258,7 +258,8 @@ module pilark_logic import pilark_pkg::*; (
     .tap_i        (tap_o),
     .ther_i       (seq_ther),
     .trim_i       (trim_eff),
-    .th_i         (th_eff)
+    .th_sign_i    (th_sign_o),
+    .th_mag_i     (th_mag_o)
   );
 
 endmodule

@@ -9,10 +9,10 @@
 // averaging window below is one shared window of AvgCycles counting cycles.
 //
 // Time budget (the specification's limit: every code settled within 250 us of reset). A window is
-// WaitCycles + AvgCycles = 40 cycles = 80 ns. The phases' time-outs add up to
+// WaitCycles + AvgCycles = 33 + 32 = 65 cycles = 130 ns. The phases' time-outs add up to
 // StartCycles + TimeoutTrim + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
 //   + EyeWaitCycles + EyeCycles + 2
-//   = 16 + 1024 + 4096 + 8192 + 16384 + 194 = 29906 cycles = 59.8 us,
+//   = 16 + 1024 + 4225 + 8192 + 16384 + 194 = 30035 cycles = 60.1 us,
 // so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
 // 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
 // Waiver: not every module uses every constant of the package.
@@ -55,9 +55,21 @@ package pilark_pkg;
   localparam logic [2:0] CtleRdReset = 3'd7;
   localparam logic [2:0] CtleCdReset = 3'd4;
 
+  // ---- Threshold-word engine (pilark_thword) -------------------------------------------------
+  // One pipeline serves the 20 samplers in turn (ThRound cycles a round); a sampler's word is in
+  // its code register ThPipe edges after the engine took its THER and trim. A change of THER, a
+  // trim or the eye check's switch at a clock edge is in every threshold word after ThLatency
+  // edges.
+  localparam int unsigned ThRound   = 20;
+  localparam int unsigned ThPipe    = 5;
+  localparam int unsigned ThLatency = ThRound + ThPipe;
+
   // ---- Averaging windows --------------------------------------------------------------------
-  localparam int unsigned WaitCycles = 8;   // cycles discarded after a code step (loop latency
-                                            // from a code register to its decisions: about 5)
+  // Cycles discarded after a code step: the threshold words' ThLatency, then the loop latency
+  // from a code register to its decisions (about 5 cycles: the bench's next word, the capture,
+  // the decode and the votes) with 3 to spare, the 8 cycles a window discarded before the words
+  // came from a shared engine.
+  localparam int unsigned WaitCycles = ThLatency + 8;
   localparam int unsigned AvgCycles  = 32;  // 256 decisions of a sampler / symbols of a slice,
                                             // = 1024 symbols of all slices
   localparam int unsigned WinCycles  = WaitCycles + AvgCycles;
@@ -84,6 +96,10 @@ package pilark_pkg;
   // of 96 every few us, with 192 once in 290 us, at a vote of -0.14 of the symbols at index 36).
   // With this band the background holds the first pass's index and corrects one that is off by
   // two steps or more (votes of +0.25 and -0.41 at indices 34 and 38 on that channel).
+  // In the background the index also needs two consecutive paced windows beyond the band in the
+  // same direction (pilark_ss_loop Persist): on the model bench's tt model one window's excursion
+  // past the band stepped it at 235.7 us and back at 261.8 us, and the amplitude with it, so
+  // that the codes settled only at 262.8 us (Pilark logic, "The sequencer").
   localparam int unsigned DeadBandTau  = 256;
   // The IIR time-constant loop steps only after the amplitude loop has reversed its direction
   // TauPaceRevs times since the time constant's last step: a step of the index moves the
@@ -96,6 +112,9 @@ package pilark_pkg;
   localparam int unsigned TrimSteps   = 6;
   localparam int unsigned TrimHalf    = 128;  // majority: more than 128 ones of 256
   localparam int unsigned TrimCntW    = 9;
+  // Samplers whose trim counts are window sums of the sequencer's loops (pilark_seq): 5 s
+  // (bottom data, the FIR loops), 5 s + 3 (error, the THER loops), 1 and 6 (the IIR loops).
+  localparam logic [NumSamplers-1:0] TrimLent = 20'h4A56B;
 
   // Threshold coarse phase: THER rises one code a window until the error sampler reads one on at
   // most 25 % of 256 symbols (uniform PAM4: only the top level is above a THER between the upper
@@ -120,8 +139,10 @@ package pilark_pkg;
   } seq_state_e;
 
   localparam int unsigned StartCycles     = 16;
-  localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows = 280 cycles
-  localparam int unsigned TimeoutThCoarse = 4096;   // 63 windows at most = 2520 cycles
+  localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows and the last serial
+                                                    // pass (pilark_trim): 475 cycles
+  // THER rises a code a window: 63 windows at most (4095 cycles), and two windows to spare.
+  localparam int unsigned TimeoutThCoarse = (CodeMax + 2) * WinCycles;
   localparam int unsigned TimeoutThTrack  = 8192;
   localparam int unsigned TimeoutAdapt    = 16384;
   // Eye check (SeqEyeChk, after SeqAdapt): the error sampler of each slice is set to E(THER), the

@@ -72,7 +72,6 @@ module pilark_prbs_chk import pilark_pkg::*; (
       state_q  <= '0;
       good_q   <= '0;
       bad_q    <= '0;
-      errv_q   <= '0;
       errv_v_q <= 1'b0;
     end else begin
       errv_v_q <= 1'b0;
@@ -91,7 +90,6 @@ module pilark_prbs_chk import pilark_pkg::*; (
           end
         end else begin
           state_q  <= lf_ext[DataW+6:DataW];
-          errv_q   <= lf_err;
           errv_v_q <= 1'b1;
         end
       end
@@ -120,13 +118,18 @@ module pilark_prbs_chk import pilark_pkg::*; (
     cnt_sum = {1'b0, err_cnt_o} + {10'd0, nerr_q};
   end
 
+  // The error flags and their count are data registers (no reset), loaded every cycle and counted
+  // only where their valid flags (errv_v_q, nerr_v_q, reset) say so.
+  always_ff @(posedge clk_i) begin
+    errv_q <= lf_err;
+    nerr_q <= nerr_d;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      nerr_q    <= '0;
       nerr_v_q  <= 1'b0;
       err_cnt_o <= '0;
     end else begin
-      nerr_q   <= nerr_d;
       nerr_v_q <= errv_v_q;
       if (clr_i) begin
         err_cnt_o <= '0;

@@ -26,8 +26,8 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic                              ovr_cal_o,
   output logic [2:0]                        ctle_rd_o,
   output logic [2:0]                        ctle_cd_o,
-  output logic [NumSamplers-1:0][TrimW-1:0] trim_f_o,
-  output logic [NumSamplers-1:0][TrimW-1:0] th_f_o,
+  output logic [NumSamplers-1:0][TrimW-1:0] trim_f_o,   // clamped to -63..63
+  output logic [NumSamplers-1:0][TrimW-1:0] th_f_o,     // {word > 0, |word|}, clamped
   output logic [NumSlices-1:0][CodeW-1:0]   tap_f_o,
   output logic [CodeW-1:0]                  iir_m_f_o,
   output logic [CodeW-1:0]                  iir_rc_f_o,
@@ -50,7 +50,8 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [NumSlices*CodeW-1:0]        tap_i,
   input  logic [NumSlices-1:0][CodeW-1:0]   ther_i,
   input  logic [NumSamplers-1:0][TrimW-1:0] trim_i,
-  input  logic [NumSamplers-1:0][TrimW-1:0] th_i
+  input  logic [NumSamplers-1:0]            th_sign_i,   // the threshold words sent
+  input  logic [NumSamplers*CodeW-1:0]      th_mag_i
 );
 
   // ---- Address decode --------------------------------------------------------------------------
@@ -59,20 +60,26 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
     return (a >= base) && ({1'b0, a} < {1'b0, base} + count);
   endfunction
 
-  logic [7:0] tap_idx, trim_idx, th_idx;
-  assign tap_idx  = addr_i - PILARK_TAP_OFFSET;
-  assign trim_idx = addr_i - PILARK_TRIM_OFFSET;
-  assign th_idx   = addr_i - PILARK_TH_OFFSET;
 
-  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc, wr_tap, wr_trim, wr_th;
+  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc;
   assign wr_ctrl   = we_i && (addr_i == PILARK_CTRL_OFFSET);
   assign wr_ovr    = we_i && (addr_i == PILARK_OVR_OFFSET);
   assign wr_ctle   = we_i && (addr_i == PILARK_CTLE_OFFSET);
   assign wr_iir_m  = we_i && (addr_i == PILARK_IIR_M_OFFSET);
   assign wr_iir_rc = we_i && (addr_i == PILARK_IIR_RC_OFFSET);
-  assign wr_tap    = we_i && in_array(addr_i, PILARK_TAP_OFFSET, 9'(PILARK_TAP_COUNT));
-  assign wr_trim   = we_i && in_array(addr_i, PILARK_TRIM_OFFSET, 9'(PILARK_TRIM_COUNT));
-  assign wr_th     = we_i && in_array(addr_i, PILARK_TH_OFFSET, 9'(PILARK_TH_COUNT));
+
+  // ---- Forced trims and words, clamped to -63..63 once at the write --------------------------------
+  // (-64, the one two's-complement value outside, becomes -63). A forced word is kept as the sign
+  // and magnitude that pilark_codes sends.
+  logic [TrimW-1:0] wr_trim_val, wr_th_val, wr_word;
+  always_comb begin
+    wr_word     = wdata_i[PILARK_TH_WORD_LSB +: PILARK_TH_WORD_WIDTH];
+    wr_word     = (wr_word == 7'h40) ? 7'h41 : wr_word;
+    wr_th_val   = {!wr_word[TrimW-1] && (wr_word != '0),
+                   wr_word[TrimW-1] ? CodeW'(7'd0 - wr_word) : wr_word[CodeW-1:0]};
+    wr_trim_val = wdata_i[PILARK_TRIM_TRIM_LSB +: PILARK_TRIM_TRIM_WIDTH];
+    wr_trim_val = (wr_trim_val == 7'h40) ? 7'h41 : wr_trim_val;
+  end
 
   // ---- Registers -------------------------------------------------------------------------------
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -124,24 +131,28 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         iir_rc_f_o <= wdata_i[PILARK_IIR_RC_INDEX_LSB +: PILARK_IIR_RC_INDEX_WIDTH];
       end
       for (int s = 0; s < NumSlices; s++) begin
-        if (wr_tap && (tap_idx == 8'(s))) begin
+        if (we_i && (addr_i == PILARK_TAP_OFFSET + 8'(s))) begin
           tap_f_o[s] <= wdata_i[PILARK_TAP_TAP_LSB +: PILARK_TAP_TAP_WIDTH];
         end
       end
       for (int q = 0; q < NumSamplers; q++) begin
-        if (wr_trim && (trim_idx == 8'(q))) begin
-          trim_f_o[q] <= wdata_i[PILARK_TRIM_TRIM_LSB +: PILARK_TRIM_TRIM_WIDTH];
+        if (we_i && (addr_i == PILARK_TRIM_OFFSET + 8'(q))) begin
+          trim_f_o[q] <= wr_trim_val;
         end
-        if (wr_th && (th_idx == 8'(q))) begin
-          th_f_o[q] <= wdata_i[PILARK_TH_WORD_LSB +: PILARK_TH_WORD_WIDTH];
+        if (we_i && (addr_i == PILARK_TH_OFFSET + 8'(q))) begin
+          th_f_o[q] <= wr_th_val;
         end
       end
     end
   end
 
   // ---- Read ------------------------------------------------------------------------------------
+  logic [CodeW-1:0] th_mag;
+  logic             th_pos;
   always_comb begin
     rdata_o = '0;
+    th_mag  = '0;
+    th_pos  = 1'b0;
     unique case (addr_i)
       PILARK_ID_OFFSET: rdata_o = PILARK_ID_RESVAL;
       PILARK_CTRL_OFFSET: begin
@@ -188,7 +199,14 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         end
         for (int q = 0; q < NumSamplers; q++) begin
           if (addr_i == PILARK_TRIM_OFFSET + 8'(q)) rdata_o[TrimW-1:0] = trim_i[q];
-          if (addr_i == PILARK_TH_OFFSET + 8'(q))   rdata_o[TrimW-1:0] = th_i[q];
+          if (addr_i == PILARK_TH_OFFSET + 8'(q)) begin
+            th_mag = th_mag_i[CodeW*q +: CodeW];
+            th_pos = th_sign_i[q];
+          end
+        end
+        // TH reads the word sent: sign and magnitude to two's complement after the selection
+        if (in_array(addr_i, PILARK_TH_OFFSET, 9'(PILARK_TH_COUNT))) begin
+          rdata_o[TrimW-1:0] = th_pos ? {1'b0, th_mag} : 7'd0 - {1'b0, th_mag};
         end
       end
     endcase

@@ -2,7 +2,8 @@
 // time-out, then background adaptation.
 //
 //   SeqStart     StartCycles cycles: the loops held at their start values, cal_o high.
-//   SeqTrim      pilark_trim: 7 windows (280 cycles). Time-out TimeoutTrim.
+//   SeqTrim      pilark_trim: 7 windows (538 cycles with its last serial pass). Time-out
+//                TimeoutTrim.
 //   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
 //                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
 //   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
@@ -37,13 +38,13 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              ovr_iir_rc_i,
   // statistics from pilark_votes
   input  logic [NumSamplers-1:0][3:0]       trim_ones_i,
-  input  logic [NumSlices-1:0][3:0]         err_ones_i,
   input  logic [NumSlices-1:0][4:0]         ther_vote_i,
   input  logic [NumSlices-1:0][3:0]         top_cnt_i,
   input  logic [NumSlices-1:0][3:0]         top_low_i,
   input  logic [NumSlices-1:0][4:0]         fir_vote_i,
   input  logic [6:0]                        m_vote_i,
   input  logic [6:0]                        tau_vote_i,
+  input  logic [4:0]                        th_sel_i,       // pilark_thword's round robin
   // adapted codes
   output logic [NumSamplers-1:0][TrimW-1:0] trim_o,
   output logic [NumSlices-1:0][CodeW-1:0]   ther_o,
@@ -137,6 +138,41 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   assign m_en          = taps_on && !ovr_iir_m_i;
   assign tau_en        = taps_on && !ovr_iir_rc_i && tau_go_q;
 
+  // ---- Window sums lent as counters ---------------------------------------------------------
+  // A loop that does not step in a phase lends its window sum (pilark_ss_loop, cnt_mode_i) as a
+  // counter, with the same clearing outside the counting cycles: in the trim and the threshold
+  // coarse phase the four THER loops count the error samplers' ones (the trim's counters of
+  // samplers 5 s + 3 and the coarse phase's), the four FIR loops those of samplers 5 s (bottom
+  // data) and the IIR loops those of samplers 1 and 6 (pilark_pkg::TrimLent); in the eye check the
+  // FIR loops count slice s's level-3 decisions and the THER loops those with the error bit 0,
+  // over the check's counting cycles. The other samplers' trim counters are pilark_trim's own.
+  logic                                  lend_trim, lend_eye, eye_acc, acc_eye;
+  logic [NumSlices-1:0][3:0]             fir_cnt, ther_cnt;
+  logic [NumSlices-1:0][11:0]            fir_acc, ther_acc;
+  logic [13:0]                           m_acc, tau_acc;
+  logic [NumSamplers-1:0][TrimCntW-1:0]  lent_ones;
+  logic [NumSlices-1:0]                  err_high;   // the coarse phase's verdicts
+
+  // (Casts of whole elements: Icarus 13 takes no part select after a variable index.)
+  assign lend_trim = (state_q == SeqTrim) || (state_q == SeqThCoarse);
+  assign lend_eye  = (state_q == SeqEyeChk);
+  assign eye_acc   = lend_eye && (ph_q >= PhaseCntW'(EyeWaitCycles)) &&
+                     (ph_q < PhaseCntW'(EyeWaitCycles + EyeCycles));
+  assign acc_eye   = lend_eye ? eye_acc : acc_en;    // the FIR and THER loops' counting cycles
+  always_comb begin
+    lent_ones = '0;
+    for (int s = 0; s < NumSlices; s++) begin
+      fir_cnt[s]  = lend_eye ? top_cnt_i[s] : trim_ones_i[SamplersPerSl * s + SmpBottom];
+      ther_cnt[s] = lend_eye ? top_low_i[s] : trim_ones_i[SamplersPerSl * s + SmpErr];
+      lent_ones[SamplersPerSl * s + SmpBottom] = TrimCntW'(fir_acc[s]);
+      lent_ones[SamplersPerSl * s + SmpErr]    = TrimCntW'(ther_acc[s]);
+    end
+    lent_ones[1] = m_acc[TrimCntW-1:0];
+    lent_ones[6] = tau_acc[TrimCntW-1:0];
+  end
+  logic unused_lent;   // the IIR sums' upper bits: a count of 256 at most
+  assign unused_lent = ^{m_acc[13:TrimCntW], tau_acc[13:TrimCntW]};
+
   pilark_trim u_trim (
     .clk_i,
     .rst_ni,
@@ -145,9 +181,12 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .acc_en_i (acc_en),
     .step_i   (step_q),
     .ones_i   (trim_ones_i),
+    .lent_i   (lent_ones),
+    .sel_i    (th_sel_i),
     .trim_o,
     .done_o   (trim_done),
-    .sat_o    (sat_trim_o)
+    .sat_o      (sat_trim_o),
+    .err_high_o (err_high)
   );
 
   for (genvar s = 0; s < NumSlices; s++) begin : g_slice
@@ -157,11 +196,14 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       .clear_i       (clear),
       .coarse_en_i   (coarse_en),
       .track_en_i    (ther_track_en),
-      .acc_en_i      (acc_en),
+      .acc_en_i      (acc_eye),
       .step_i        (step_q),
       .db_en_i       (bg),
-      .err_ones_i    (err_ones_i[s]),
+      .high_i        (err_high[s]),
       .vote_i        (ther_vote_i[s]),
+      .cnt_mode_i    (lend_trim || lend_eye),
+      .cnt_i         (ther_cnt[s]),
+      .acc_o         (ther_acc[s]),
       .ther_o        (ther_o[s]),
       .coarse_done_o (coarse_done[s]),
       .settled_o     (ther_settled[s]),
@@ -178,12 +220,15 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       .rst_ni,
       .clear_i    (clear),
       .en_i       (fir_en),
-      .acc_en_i   (acc_en),
+      .acc_en_i   (acc_eye),
       .step_i     (step_q),
       .db_en_i    (bg),
       .vote_i     (fir_vote_i[s]),
       .load_i     (1'b0),
       .load_val_i ('0),
+      .cnt_mode_i (lend_trim || lend_eye),
+      .cnt_i      (fir_cnt[s]),
+      .acc_o      (fir_acc[s]),
       .code_o     (tap_o[s]),
       .settled_o  (fir_settled[s]),
       .sat_o      (sat_tap_o[s]),
@@ -207,6 +252,9 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .vote_i     (m_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),
+    .cnt_mode_i (lend_trim),
+    .cnt_i      (trim_ones_i[1]),
+    .acc_o      (m_acc),
     .code_o     (iir_m_o),
     .settled_o  (m_settled),
     .sat_o      (m_sat),
@@ -226,7 +274,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .VoteW    (7),
     .AccW     (14),
     .Start    (IirRcStart),
-    .DeadBand (DeadBandTau)
+    .DeadBand (DeadBandTau),
+    .Persist  (1'b1)
   ) u_iir_rc (
     .clk_i,
     .rst_ni,
@@ -238,6 +287,9 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .vote_i     (tau_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),
+    .cnt_mode_i (lend_trim),
+    .cnt_i      (trim_ones_i[6]),
+    .acc_o      (tau_acc),
     .code_o     (iir_rc_o),
     .settled_o  (tau_settled),
     .sat_o      (tau_sat),
@@ -264,40 +316,29 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   end
 
   // ---- Eye check ----------------------------------------------------------------------------
-  // Counting cycles: ph_q in [EyeWaitCycles, EyeWaitCycles + EyeCycles); the counts arrive one
-  // cycle after the votes' register, and the verdict (eye_bad) is read at the state's last cycle,
-  // ph_q = EyeWaitCycles + EyeCycles + 1, when the sums hold every counted cycle.
-  logic                                eye_acc;
+  // Counting cycles: ph_q in [EyeWaitCycles, EyeWaitCycles + EyeCycles) (eye_acc, above), in the
+  // FIR loops' window sums (level-3 decisions of slice s) and the THER loops' (those of them with
+  // the error bit 0); the verdict (eye_bad) is registered in the cycle after the last counting
+  // cycle, ph_q = EyeWaitCycles + EyeCycles, when the sums hold every counted cycle, and FAIL
+  // takes it at the state's last cycle.
   logic [NumSlices-1:0][EyeCntW-1:0]   eye_top_q, eye_low_q;
   logic [NumSlices-1:0]                eye_bad;
-  assign eye_acc = (state_q == SeqEyeChk) && (ph_q >= PhaseCntW'(EyeWaitCycles)) &&
-                   (ph_q < PhaseCntW'(EyeWaitCycles + EyeCycles));
   always_comb begin
     eye_bad = '0;
     for (int s = 0; s < NumSlices; s++) begin
+      eye_top_q[s] = EyeCntW'(fir_acc[s]);
+      eye_low_q[s] = EyeCntW'(ther_acc[s]);
       eye_bad[s] = ({eye_low_q[s], EyeLowShift'(0)} > {{EyeLowShift{1'b0}}, eye_top_q[s]}) ||
                    (eye_top_q[s] < EyeCntW'(EyeMinTop));
     end
   end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      eye_top_q    <= '0;
-      eye_low_q    <= '0;
       eye_closed_o <= '0;
     end else if (restart_i || clear) begin
-      eye_top_q    <= '0;
-      eye_low_q    <= '0;
       eye_closed_o <= '0;
-    end else begin
-      if (eye_acc) begin
-        for (int s = 0; s < NumSlices; s++) begin
-          eye_top_q[s] <= eye_top_q[s] + EyeCntW'(top_cnt_i[s]);
-          eye_low_q[s] <= eye_low_q[s] + EyeCntW'(top_low_i[s]);
-        end
-      end
-      if ((state_q == SeqEyeChk) && timeout) begin
-        eye_closed_o <= eye_bad;
-      end
+    end else if (lend_eye && (ph_q == PhaseCntW'(EyeWaitCycles + EyeCycles))) begin
+      eye_closed_o <= eye_bad;
     end
   end
   assign eye_chk_o = (state_q == SeqEyeChk);
@@ -345,7 +386,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     cause_set[PILARK_FAIL_TO_TH_TRACK_LSB]  = (state_q == SeqThTrack) && timeout &&
                                               !ovr_th_i && !ther_track_done;
     cause_set[PILARK_FAIL_TO_ADAPT_LSB]     = (state_q == SeqAdapt) && timeout && !adapt_done;
-    cause_set[PILARK_FAIL_EYE_CLOSED_LSB]   = (state_q == SeqEyeChk) && timeout && (|eye_bad);
+    cause_set[PILARK_FAIL_EYE_CLOSED_LSB]   = (state_q == SeqEyeChk) && timeout && (|eye_closed_o);
   end
 
   logic [CalTimeW-1:0] cal_time_q;

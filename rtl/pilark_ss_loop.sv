@@ -14,11 +14,18 @@
 // Saturated (sticky until clear_i): the code sat at 0 or 63 with the votes pushing it further for
 // SatSteps consecutive windows (a window with a zero sum neither counts nor resets). load_i sets
 // the code directly (the threshold coarse phase), without touching the bookkeeping.
+// Persist (the IIR time-constant loop): in the background a step needs two consecutive windows
+// (step_i pulses) beyond the dead band in the same direction, so that one window's excursion of
+// the sum past the band does not move the code (pilark_pkg, DeadBandTau).
+// Shared window sum: while cnt_mode_i the sum adds cnt_i (a count, unsigned) in place of the
+// votes, and acc_o shows it: the sequencer lends the sums of loops that are not stepping to the
+// offset trim, the threshold coarse phase and the eye check (pilark_seq), as their counters.
 module pilark_ss_loop import pilark_pkg::*; #(
   parameter int unsigned      VoteW = 7,
   parameter int unsigned      AccW  = 12,
   parameter logic [CodeW-1:0] Start = '0,
-  parameter int unsigned      DeadBand = 0
+  parameter int unsigned      DeadBand = 0,
+  parameter bit               Persist  = 1'b0   // background: two windows beyond the band
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -30,6 +37,9 @@ module pilark_ss_loop import pilark_pkg::*; #(
   input  logic [VoteW-1:0] vote_i,      // signed
   input  logic             load_i,
   input  logic [CodeW-1:0] load_val_i,
+  input  logic             cnt_mode_i,  // the sum counts cnt_i (the loop must not step)
+  input  logic [3:0]       cnt_i,
+  output logic [AccW-1:0]  acc_o,       // the window sum
   output logic [CodeW-1:0] code_o,
   output logic             settled_o,
   output logic             sat_o,
@@ -37,24 +47,50 @@ module pilark_ss_loop import pilark_pkg::*; #(
 );
 
   logic signed [AccW-1:0] acc_q, total;
-  logic                   up, dn, at_max, at_min;
+  logic                   up_w, dn_w, up, dn, hold, at_max, at_min;
+  logic                   pend_q, pend_up_q;   // a band crossing that waits for the next window
   logic                   dir_q, have_dir_q;   // dir 1: up
   logic [1:0]             rev_q;
   logic [SatCntW-1:0]     sat_cnt_q;
 
-  assign total  = acc_q + signed'({{(AccW-VoteW){vote_i[VoteW-1]}}, vote_i});
+  assign total  = acc_q + (cnt_mode_i ? signed'(AccW'(cnt_i))
+                                      : signed'({{(AccW-VoteW){vote_i[VoteW-1]}}, vote_i}));
+  assign acc_o  = acc_q;
   localparam logic signed [AccW-1:0] Db = AccW'(DeadBand);
-  assign up     = db_en_i ? (acc_q > Db) : (acc_q > 0);
-  assign dn     = db_en_i ? (acc_q < -Db) : (acc_q < 0);
+  assign up_w   = db_en_i ? (acc_q > Db) : (acc_q > 0);
+  assign dn_w   = db_en_i ? (acc_q < -Db) : (acc_q < 0);
+  // With Persist, a background step needs the previous window (its previous step_i) beyond the
+  // band in the same direction as well; a first crossing only marks it (pend_q).
+  assign hold   = Persist && db_en_i && (up_w || dn_w) && !(pend_q && (pend_up_q == up_w));
+  assign up     = up_w && !hold;
+  assign dn     = dn_w && !hold;
   assign at_max = (code_o == CodeW'(CodeMax));
   assign at_min = (code_o == '0);
   assign settled_o = (rev_q >= 2'(SettleRevs));
   assign rev_o     = en_i && step_i && !load_i && ((up && !at_max) || (dn && !at_min)) &&
                      have_dir_q && (dir_q != up);
 
+  // The window sum: cleared outside the counting cycles (the first WaitCycles of every window,
+  // from the reset on) and by clear_i.
+  always_ff @(posedge clk_i) begin
+    acc_q <= (clear_i || !acc_en_i) ? '0 : total;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      acc_q      <= '0;
+      pend_q    <= 1'b0;
+      pend_up_q <= 1'b0;
+    end else if (clear_i || !db_en_i) begin
+      pend_q    <= 1'b0;
+      pend_up_q <= 1'b0;
+    end else if (en_i && step_i && !load_i) begin
+      pend_q    <= hold;
+      pend_up_q <= up_w;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       code_o     <= Start;
       dir_q      <= 1'b0;
       have_dir_q <= 1'b0;
@@ -62,7 +98,6 @@ module pilark_ss_loop import pilark_pkg::*; #(
       sat_cnt_q  <= '0;
       sat_o      <= 1'b0;
     end else if (clear_i) begin
-      acc_q      <= '0;
       code_o     <= Start;
       dir_q      <= 1'b0;
       have_dir_q <= 1'b0;
@@ -70,11 +105,6 @@ module pilark_ss_loop import pilark_pkg::*; #(
       sat_cnt_q  <= '0;
       sat_o      <= 1'b0;
     end else begin
-      if (!acc_en_i) begin
-        acc_q <= '0;
-      end else begin
-        acc_q <= total;
-      end
       if (load_i) begin
         code_o <= load_val_i;
       end else if (en_i && step_i) begin

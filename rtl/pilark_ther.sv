@@ -2,7 +2,8 @@
 // Section IV-A, simplified).
 //
 // Coarse phase (coarse_en_i): THER starts at 0 and rises one code a window while the error
-// sampler reads one on more than CoarseMaxOnes (25 %) of the slice's 256 symbols of the window;
+// sampler reads one on more than CoarseMaxOnes (25 %) of the slice's 256 symbols of the window
+// (high_i: the error sampler's window counter of pilark_trim, which counts in every phase);
 // it is done at the first window at or under 25 % after one over it (uniform PAM4: about half of
 // the symbols are above 0, a quarter above a THER between the two upper levels). An error sampler
 // stuck at 0 never reads over 25 % and one stuck at 1 never reads under it: either waits for the
@@ -18,39 +19,33 @@ module pilark_ther import pilark_pkg::*; (
   input  logic             acc_en_i,
   input  logic             step_i,
   input  logic             db_en_i,      // background: the tracking loop's dead band
-  input  logic [3:0]       err_ones_i,
+  input  logic             high_i,       // the window's error-sampler ones over CoarseMaxOnes
   input  logic [4:0]       vote_i,
+  input  logic             cnt_mode_i,   // the loop's window sum lent as a counter (pilark_seq)
+  input  logic [3:0]       cnt_i,
+  output logic [11:0]      acc_o,
   output logic [CodeW-1:0] ther_o,
   output logic             coarse_done_o,
   output logic             settled_o,
   output logic             sat_o
 );
 
-  logic [8:0] ones_q, ones_total;
   logic       seen_high_q;
   logic       load;
   logic       high;
 
-  assign ones_total = ones_q + {5'd0, err_ones_i};
-  assign high       = (ones_q > 9'(CoarseMaxOnes));   // at step_i: the whole window
+  assign high       = high_i;   // at step_i: the whole window
   assign load       = coarse_en_i && step_i && !coarse_done_o && high &&
                       (ther_o != CodeW'(CodeMax));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ones_q        <= '0;
       seen_high_q   <= 1'b0;
       coarse_done_o <= 1'b0;
     end else if (clear_i) begin
-      ones_q        <= '0;
       seen_high_q   <= 1'b0;
       coarse_done_o <= 1'b0;
     end else begin
-      if (!acc_en_i) begin
-        ones_q <= '0;
-      end else begin
-        ones_q <= ones_total;
-      end
       if (coarse_en_i && step_i && !coarse_done_o) begin
         if (high) begin
           seen_high_q <= 1'b1;
@@ -79,6 +74,9 @@ module pilark_ther import pilark_pkg::*; (
     .vote_i,
     .load_i     (load),
     .load_val_i (ther_o + 1'b1),
+    .cnt_mode_i,
+    .cnt_i,
+    .acc_o,
     .code_o     (ther_o),
     .settled_o,
     .sat_o,

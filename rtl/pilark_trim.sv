@@ -1,5 +1,5 @@
-// Offset trim of the 20 samplers, all in parallel (cal_o high: the CTLE inputs shorted, taps and
-// IIR amplitude 0, every adapted threshold 0).
+// Offset trim of the 20 samplers (cal_o high: the CTLE inputs shorted, taps and IIR amplitude 0,
+// every adapted threshold 0).
 //
 // Each sampler's signed trim code (added to its threshold word) is found by a binary search over
 // -63..63: from 0, TrimSteps steps of 32, 16, 8, 4, 2, 1 codes, each decided by the majority of
@@ -8,68 +8,109 @@
 // the reached code checks the result: a trim at +63 that still reads a majority of ones, or at
 // -63 a majority of zeros, is one-sided at its limit: a saturation (sat_o[q], sticky until
 // clear_i). Within the range the search ends within one code of the 50 % point.
+//
+// Serial update: every sampler counts its window's ones in its own counter, but one shared unit
+// takes the decisions. From a window's step (step_i) on, for 20 cycles, it decides one sampler a
+// cycle from that sampler's majority and updates its trim (search windows) or its saturation
+// flag (the check window): the sampler that the threshold-word engine (pilark_thword) takes in
+// the next cycle, sel_i + 1, so that each new trim goes into the engine's round at once and is in
+// its word within pilark_pkg's ThLatency of the step, as a parallel update's would be. done_o
+// rises after the check window's pass (20 cycles after its step). The same 7 windows and the same
+// decisions as a parallel search.
+// The counters run in every phase (cleared outside the counting cycles, which the start state
+// and every phase change begin with). Ten of the twenty are window sums of the sequencer's loops,
+// lent while those do not step (lent_i, pilark_pkg::TrimLent), among them the error samplers',
+// which also give the threshold coarse phase its verdict (err_high_o).
 module pilark_trim import pilark_pkg::*; (
-  input  logic                             clk_i,
-  input  logic                             rst_ni,
-  input  logic                             clear_i,
-  input  logic                             en_i,
-  input  logic                             acc_en_i,
-  input  logic                             step_i,
-  input  logic [NumSamplers-1:0][3:0]      ones_i,
+  input  logic                              clk_i,
+  input  logic                              rst_ni,
+  input  logic                              clear_i,
+  input  logic                              en_i,
+  input  logic                              acc_en_i,
+  input  logic                              step_i,
+  input  logic [NumSamplers-1:0][3:0]       ones_i,
+  // the window counts of the samplers in TrimLent (pilark_pkg), from the sequencer's loops
+  input  logic [NumSamplers-1:0][TrimCntW-1:0] lent_i,
+  input  logic [4:0]                        sel_i,    // the engine's sampler this cycle
   output logic [NumSamplers-1:0][TrimW-1:0] trim_o,   // signed
-  output logic                             done_o,
-  output logic [NumSamplers-1:0]           sat_o
+  output logic                              done_o,
+  output logic [NumSamplers-1:0]            sat_o,
+  // the threshold coarse phase's verdict (pilark_ther), from the same counters: the error
+  // sampler of slice s read one on more than CoarseMaxOnes of the window's 256 decisions
+  output logic [NumSlices-1:0]              err_high_o
 );
 
-  logic [2:0]                          idx_q;    // search step 0..5, 6: the check window
-  logic [NumSamplers-1:0][TrimCntW-1:0] ones_q;
-  logic [NumSamplers-1:0][TrimCntW-1:0] ones_total;
-  logic [NumSamplers-1:0]               high;
-  logic [TrimW-1:0]                     step_size;
+  logic [2:0]                           idx_q;     // search step 0..5, 6: the check window
+  logic [NumSamplers-1:0][TrimCntW-1:0] ones_q;    // own counters (the others: lent_i)
+  logic [NumSamplers-1:0][TrimCntW-1:0] wcnt;      // every sampler's window count
+  logic [NumSamplers-1:0]               high_q;    // the window's verdicts, for the pass
+  logic                                 busy_q;    // in a serial pass, after its first cycle
+  logic [4:0]                           cnt_q;     // samplers updated so far in the pass
+  logic [4:0]                           k, cnt;    // the sampler updated in this cycle
+  logic [TrimW-1:0]                     cur, step_size;
+  logic                                 hi, start, pass, last;
 
   always_comb begin
-    ones_total = '0;
-    high       = '0;
+    start     = en_i && step_i && !done_o && !busy_q;
+    pass      = start || busy_q;
+    cnt       = start ? 5'd0 : cnt_q;
+    last      = (cnt == 5'(NumSamplers - 1));
+    k         = (sel_i == 5'(NumSamplers - 1)) ? 5'd0 : sel_i + 5'd1;
+    cur       = trim_o[k];
     for (int q = 0; q < NumSamplers; q++) begin
-      ones_total[q] = ones_q[q] + {5'd0, ones_i[q]};
-      high[q]       = (ones_q[q] > TrimCntW'(TrimHalf));   // at step_i: the whole window
+      wcnt[q] = TrimLent[q] ? lent_i[q] : ones_q[q];
     end
+    hi        = start ? (wcnt[k] > TrimCntW'(TrimHalf)) : high_q[k];
     step_size = 7'd32 >> idx_q;
+    for (int s = 0; s < NumSlices; s++) begin
+      err_high_o[s] = (wcnt[SamplersPerSl * s + SmpErr] > TrimCntW'(CoarseMaxOnes));
+    end
+  end
+
+  // The window counters have no reset: they are cleared outside the counting cycles (the first
+  // WaitCycles of every window, from the reset on). At the step they hold the whole window; its
+  // majorities are registered there for the rest of the pass.
+  always_ff @(posedge clk_i) begin
+    for (int q = 0; q < NumSamplers; q++) begin
+      ones_q[q] <= (acc_en_i && !TrimLent[q]) ? ones_q[q] + {5'd0, ones_i[q]} : '0;
+    end
+    if (start) begin
+      for (int q = 0; q < NumSamplers; q++) begin
+        high_q[q] <= (wcnt[q] > TrimCntW'(TrimHalf));
+      end
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       idx_q  <= '0;
-      ones_q <= '0;
+      busy_q <= 1'b0;
+      cnt_q  <= '0;
       trim_o <= '0;
       done_o <= 1'b0;
       sat_o  <= '0;
     end else if (clear_i) begin
       idx_q  <= '0;
-      ones_q <= '0;
+      busy_q <= 1'b0;
+      cnt_q  <= '0;
       trim_o <= '0;
       done_o <= 1'b0;
       sat_o  <= '0;
     end else begin
-      for (int q = 0; q < NumSamplers; q++) begin
-        if (!acc_en_i) begin
-          ones_q[q] <= '0;
-        end else begin
-          ones_q[q] <= ones_total[q];
-        end
-      end
-      if (en_i && step_i && !done_o) begin
+      if (pass) begin
         if (idx_q < 3'(TrimSteps)) begin
-          for (int q = 0; q < NumSamplers; q++) begin
-            trim_o[q] <= high[q] ? trim_o[q] + step_size : trim_o[q] - step_size;
-          end
-          idx_q <= idx_q + 3'd1;
+          trim_o[k] <= hi ? cur + step_size : cur - step_size;
         end else begin
-          for (int q = 0; q < NumSamplers; q++) begin
-            sat_o[q] <= ((trim_o[q] == 7'(TrimMax)) && high[q]) ||
-                        ((trim_o[q] == 7'(-TrimMax)) && !high[q]);
+          sat_o[k] <= ((cur == 7'(TrimMax)) && hi) || ((cur == 7'(-TrimMax)) && !hi);
+        end
+        cnt_q  <= cnt + 5'd1;
+        busy_q <= !last;
+        if (last) begin
+          if (idx_q < 3'(TrimSteps)) begin
+            idx_q <= idx_q + 3'd1;
+          end else begin
+            done_o <= 1'b1;
           end
-          done_o <= 1'b1;
         end
       end
     end

@@ -1,10 +1,12 @@
-// Per-cycle statistics of the decisions for the sequencer's loops (registered: trim, error and
-// threshold statistics one cycle after the decisions, the edge votes two).
+// Per-cycle statistics of the decisions for the sequencer's loops: the trim, error and threshold
+// counts combinational from the decisions (pilark_decode's wires from the 1:2 deserialiser's
+// register), the tap votes registered twice (the transition flags, then the counts).
 //
 // From the 32 symbols of a 500 MHz word (symbol m decided by slice s = m mod 4), with the last
 // three symbols of the previous word as history:
 //   trim_ones[q]  decisions of sampler q = 5 s + w that read 1 (0..8), for the offset trim;
-//   err_ones[s]   error-sampler ones of slice s (0..8), for the threshold coarse phase;
+//   trim_ones[5 s + 3] the error-sampler ones of slice s (0..8), also the threshold coarse
+//                 phase's count;
 //   top_cnt[s], top_low[s]  slice s's symbols decided as level 3, and those of them whose
 //                 error bit is 0 (the eye check of pilark_seq);
 //   ther_vote[s]  threshold tracking (Roshan-Zamir et al., 2019, Section IV-A, simplified): over
@@ -48,8 +50,7 @@ module pilark_votes import pilark_pkg::*; (
   input  logic [SymPerCycle-1:0]       edge_i,
   input  logic [SymPerCycle-1:0]       bubble_i,
   output logic                         valid_o,
-  output logic [NumSamplers-1:0][3:0]  trim_ones_o,
-  output logic [NumSlices-1:0][3:0]    err_ones_o,
+  output logic [NumSamplers-1:0][3:0]  trim_ones_o,  // err_ones of slice s: [5 s + 3]
   output logic [NumSlices-1:0][4:0]    ther_vote_o,  // signed -8..8
   output logic [NumSlices-1:0][3:0]    top_cnt_o,    // level-3 decisions of slice s (0..8)
   output logic [NumSlices-1:0][3:0]    top_low_o,    // those with the error bit 0 (eye check)
@@ -70,7 +71,6 @@ module pilark_votes import pilark_pkg::*; (
   assign bub_x = {bubble_i, hist_bub_q};
 
   logic [SymPerCycle+H-1:0]     pol_x;     // u2
-  logic [SymPerCycle+H-1:0][1:0] lvl_x;    // u1 + u2 + u3 (meaningful when not a bubble)
   logic [SymPerCycle-1:0]       sym;       // symbol m ends a symmetric transition
   logic [SymPerCycle-1:0]       top;       // symbol m decided as level 3 (u3, not a bubble)
   logic [SymPerCycle-1:0]       agree1, agree2, agree3;   // of the selected rule
@@ -82,7 +82,6 @@ module pilark_votes import pilark_pkg::*; (
 
   always_comb begin
     pol_x  = '0;
-    lvl_x  = '0;
     sym    = '0;
     top    = '0;
     agree1 = '0;
@@ -90,11 +89,13 @@ module pilark_votes import pilark_pkg::*; (
     agree3 = '0;
     for (int e = 0; e < SymPerCycle + H; e++) begin
       pol_x[e] = th_x[3*e+1];
-      lvl_x[e] = {1'b0, th_x[3*e]} + {1'b0, th_x[3*e+1]} + {1'b0, th_x[3*e+2]};
     end
     for (int m = 0; m < SymPerCycle; m++) begin
+      // levels summing to 3: for two thermometer codes (no bubble) u_k of one is the inverse of
+      // u_(4-k) of the other
       sym[m] = !bub_x[m+H] && !bub_x[m+H-1] &&
-               ({1'b0, lvl_x[m+H]} + {1'b0, lvl_x[m+H-1]} == 3'd3);
+               (th_x[3*(m+H)] ^ th_x[3*(m+H-1)+2]) && (th_x[3*(m+H)+1] ^ th_x[3*(m+H-1)+1]) &&
+               (th_x[3*(m+H)+2] ^ th_x[3*(m+H-1)]);
       top[m] = th_x[3*(m+H)+2] && !bub_x[m+H];
       agree1[m] = (ref_bit[m] == pol_x[m+H-1]);
       agree2[m] = (ref_bit[m] == pol_x[m+H-2]);
@@ -108,21 +109,21 @@ module pilark_votes import pilark_pkg::*; (
   logic                   valid_q;
 
   // ---- Counts ----------------------------------------------------------------------------------
+  // A vote is a count of agreements minus one of disagreements over the same symbols, computed as
+  // 2 pos - n: pos the agreements, n the voting symbols (one popcount fewer than pos - neg). The
+  // error-sampler ones of slice s are trim_ones[5 s + 3] (the same bits).
   logic [NumSamplers-1:0][3:0] trim_ones_d;
-  logic [NumSlices-1:0][3:0]   err_ones_d, ther_pos, ther_neg, fir_pos, fir_neg;
-  logic [5:0]                  m_pos, m_neg, tau_pos, tau_neg;
+  logic [NumSlices-1:0][3:0]   ther_pos, top_n, fir_pos, sym_n;
+  logic [5:0]                  m_pos, tau_pos, sym_all;
 
   always_comb begin
     trim_ones_d = '0;
-    err_ones_d  = '0;
     ther_pos    = '0;
-    ther_neg    = '0;
+    top_n       = '0;
     fir_pos     = '0;
-    fir_neg     = '0;
+    sym_n       = '0;
     m_pos       = '0;
-    m_neg       = '0;
     tau_pos     = '0;
-    tau_neg     = '0;
     for (int m = 0; m < SymPerCycle; m++) begin
       // Slice s = m % 4; sampler q = 5 s + w.
       trim_ones_d[5*(m%4)+0] = trim_ones_d[5*(m%4)+0] + {3'd0, therm_i[3*m]};
@@ -130,75 +131,68 @@ module pilark_votes import pilark_pkg::*; (
       trim_ones_d[5*(m%4)+2] = trim_ones_d[5*(m%4)+2] + {3'd0, therm_i[3*m+2]};
       trim_ones_d[5*(m%4)+3] = trim_ones_d[5*(m%4)+3] + {3'd0, err_i[m]};
       trim_ones_d[5*(m%4)+4] = trim_ones_d[5*(m%4)+4] + {3'd0, edge_i[m]};
-      err_ones_d[m%4] = err_ones_d[m%4] + {3'd0, err_i[m]};
       ther_pos[m%4] = ther_pos[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m] & err_i[m]};
-      ther_neg[m%4] = ther_neg[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m] & !err_i[m]};
+      top_n[m%4]    = top_n[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m]};
       fir_pos[m%4]  = fir_pos[m%4] + {3'd0, sym_q[m] & agree1_q[m]};
-      fir_neg[m%4]  = fir_neg[m%4] + {3'd0, sym_q[m] & !agree1_q[m]};
+      sym_n[m%4]    = sym_n[m%4] + {3'd0, sym_q[m]};
       m_pos   = m_pos + {5'd0, sym_q[m] & agree2_q[m]};
-      m_neg   = m_neg + {5'd0, sym_q[m] & !agree2_q[m]};
       tau_pos = tau_pos + {5'd0, sym_q[m] & agree3_q[m]};
-      tau_neg = tau_neg + {5'd0, sym_q[m] & !agree3_q[m]};
     end
+    sym_all = {2'd0, sym_n[0]} + {2'd0, sym_n[1]} + {2'd0, sym_n[2]} + {2'd0, sym_n[3]};
   end
 
+  // The history and the valid flags are reset; the tap votes are registered without a reset, 0
+  // while the input is not valid (every loop clears its window sum for the first WaitCycles after
+  // a reset or a step, so nothing counts a statistic of the cycles around a reset).
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      hist_th_q   <= '0;
-      hist_bub_q  <= '1;   // no history after reset: the first word's first symbol is no transition
-      valid_q     <= 1'b0;
-      sym_q       <= '0;
-      agree1_q    <= '0;
-      agree2_q    <= '0;
-      agree3_q    <= '0;
-      trim_ones_o <= '0;
-      err_ones_o  <= '0;
-      ther_vote_o <= '0;
-      top_cnt_o   <= '0;
-      top_low_o   <= '0;
+      hist_th_q  <= '0;
+      hist_bub_q <= '1;   // no history after reset: the first word's first symbol is no transition
+      valid_q    <= 1'b0;
+      valid_o    <= 1'b0;
     end else begin
       valid_q <= valid_i;
+      valid_o <= valid_q;
       if (valid_i) begin
         hist_th_q  <= therm_i[3*SymPerCycle-1 -: 3*H];
         hist_bub_q <= bubble_i[SymPerCycle-1 -: H];
-        sym_q       <= use_sym;
-        agree1_q    <= agree1;
-        agree2_q    <= agree2;
-        agree3_q    <= agree3;
-        trim_ones_o <= trim_ones_d;
-        err_ones_o  <= err_ones_d;
-        for (int s = 0; s < NumSlices; s++) begin
-          ther_vote_o[s] <= {1'b0, ther_pos[s]} - {1'b0, ther_neg[s]};
-          top_cnt_o[s]   <= ther_pos[s] + ther_neg[s];
-          top_low_o[s]   <= ther_neg[s];
-        end
-      end else begin
-        sym_q       <= '0;
-        trim_ones_o <= '0;
-        err_ones_o  <= '0;
-        ther_vote_o <= '0;
-        top_cnt_o   <= '0;
-        top_low_o   <= '0;
       end
     end
+  end
+
+  // The counts of the decisions themselves go out as wires (0 while not valid): each loop that
+  // takes them registers their sum.
+  always_comb begin
+    trim_ones_o = '0;
+    ther_vote_o = '0;
+    top_cnt_o   = '0;
+    top_low_o   = '0;
+    if (valid_i) begin
+      trim_ones_o = trim_ones_d;
+      for (int s = 0; s < NumSlices; s++) begin
+        ther_vote_o[s] = {ther_pos[s], 1'b0} - {1'b0, top_n[s]};
+        top_cnt_o[s]   = top_n[s];
+        top_low_o[s]   = top_n[s] - ther_pos[s];
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    // the agreement flags count only where sym_q is set (0 while not valid)
+    agree1_q <= agree1;
+    agree2_q <= agree2;
+    agree3_q <= agree3;
+    sym_q    <= valid_i ? use_sym : '0;
   end
 
   // Stage 2: the edge votes (one cycle after the other statistics; no loop depends on the two
   // being aligned).
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      valid_o    <= 1'b0;
-      fir_vote_o <= '0;
-      m_vote_o   <= '0;
-      tau_vote_o <= '0;
-    end else begin
-      valid_o <= valid_q;
-      for (int s = 0; s < NumSlices; s++) begin
-        fir_vote_o[s] <= {1'b0, fir_pos[s]} - {1'b0, fir_neg[s]};
-      end
-      m_vote_o   <= {1'b0, m_pos} - {1'b0, m_neg};
-      tau_vote_o <= {1'b0, tau_pos} - {1'b0, tau_neg};
+  always_ff @(posedge clk_i) begin
+    for (int s = 0; s < NumSlices; s++) begin
+      fir_vote_o[s] <= {fir_pos[s], 1'b0} - {1'b0, sym_n[s]};
     end
+    m_vote_o   <= {m_pos, 1'b0} - {1'b0, sym_all};
+    tau_vote_o <= {tau_pos, 1'b0} - {1'b0, sym_all};
   end
 
 endmodule

@@ -1,5 +1,7 @@
-"""Tests of the deser bench's measurement (pilark.deser_bench): edge times, word alignment and
-bit comparison, energy per bit, and the reading of a waveform file, on signals with known answers."""
+"""Tests of the deser bench's measurement (pilark.deser_bench): edge times, the latches' decisions,
+word alignment, bit comparison and the misaligned-word count, energy per bit, the outputs' timing
+against the word clock, the lane's wiring of the frames, and the reading of a waveform file, on
+signals with known answers."""
 
 import numpy as np
 import pytest
@@ -21,6 +23,7 @@ def _words(sent, newest, latency, order=(0, 1, 2, 3)):
 
 
 SENT = pam4.prbs7(200).astype(np.int64)
+SENT2 = pam4.prbs7(200, seed=0x35).astype(np.int64)
 NEWEST = 20 + 4 * np.arange(36)
 
 
@@ -34,6 +37,8 @@ def test_rising_edges_known_times_and_direction():
     assert np.allclose(r, [1 * NS, 2 * NS, 3 * NS], atol=1.0 * PS)
     f = db.rising_edges(t, -v, -VDD / 2)             # falls at 0.5, 1.5, ... ns: not rises
     assert np.allclose(f, [0.5 * NS, 1.5 * NS, 2.5 * NS, 3.5 * NS], atol=1.0 * PS)
+    both = db.transitions(t, v, VDD / 2)
+    assert np.allclose(both, [0.5 * NS, 1 * NS, 1.5 * NS, 2 * NS, 2.5 * NS, 3 * NS, 3.5 * NS], atol=1.0 * PS)
 
 
 def test_rising_edges_interpolates():
@@ -50,6 +55,49 @@ def test_rising_edges_none_or_garbled_raises():
         db.rising_edges(t, np.full(t.size, np.nan), VDD / 2)
     with pytest.raises(MeasurementError):
         db.rising_edges(t[::-1], np.linspace(0, VDD, t.size), VDD / 2)
+    assert db.transitions(t, np.zeros_like(t), VDD / 2).size == 0   # no change is no change
+
+
+# --- what the latches are sent ---------------------------------------------------------------
+
+def test_data_and_edge_decisions_known_answers():
+    lev = np.array([0, 3, 1, 2, 2, 0, 3, 3, 1, 0, 2, 3])
+    # slice b (1) decides symbols 1, 5, 9: levels 3, 0, 0 -> u2 = 1, 0, 0
+    assert list(db.data_decisions(lev, 1, 3)) == [1, 0, 0]
+    # slice a (0): symbols 0, 4, 8: 0, 2, 1 -> 0, 1, 0
+    assert list(db.data_decisions(lev, 0, 3)) == [0, 1, 0]
+    # slice c's edge (2): transitions 1->2 (3 -> 1: +1 +(-1/3) > 0), 5->6 (0 -> 3: a tie, the later
+    # symbol +1 decides 1), 9->10 (0 -> 2: -1 + 1/3 < 0)
+    assert list(db.edge_decisions(lev, 2, 3)) == [1, 1, 0]
+    # the tie the other way: 3 -> 0 decides 0
+    assert list(db.edge_decisions(np.array([3, 0]), 1, 1)) == [0]
+    with pytest.raises(MeasurementError):           # slice a's first edge needs symbol -1
+        db.edge_decisions(lev, 0, 2)
+    with pytest.raises(MeasurementError):           # too few symbols
+        db.data_decisions(lev, 3, 4)
+
+
+def test_channels_are_two_slices_on_both_frames():
+    b, c = db.CHANNELS
+    assert (b.s_i, b.w, b.latch_clkbuf, b.deser_clkbuf, b.frame, b.phase) == (1, "2", 2, 5, "fra", 9)
+    assert (c.s_i, c.w, c.latch_clkbuf, c.deser_clkbuf, c.frame, c.phase) == (2, "x", 3, 6, "frb", 10)
+
+
+def test_frames_and_phases_of_the_twenty():
+    # capture phases 6..13 in the order of the symbols: edge a, data a, edge b, data b, ...
+    phases = {(s, w): db.capture_phase(s, w) for s in range(4) for w in ("1", "2", "3", "e", "x")}
+    assert [phases[(s, "x")] for s in range(4)] == [6, 8, 10, 12]
+    assert [phases[(s, "2")] for s in range(4)] == [7, 9, 11, 13]
+    assert phases[(0, "e")] == 7 and phases[(3, "1")] == 13
+    assert [db.deser_frame(s) for s in range(4)] == ["fra", "fra", "frb", "frb"]
+    # each group retimes its frame 6 to 9 phases after the frame's edge (fra at 4, frb at 8: the
+    # divider on clkbuf 0's outn)
+    assert db.WORDCLK_CLKBUF == 0
+    for (s, w), p in phases.items():
+        edge = 4 if db.deser_frame(s) == "fra" else 8
+        assert 6 <= (p + 4) - edge <= 9, (s, w)
+    with pytest.raises(ValueError):
+        db.deser_frame(4)
 
 
 # --- word alignment and bit comparison -----------------------------------------------------
@@ -83,7 +131,7 @@ def test_compare_words_counts_a_flipped_and_an_undecided_bit():
 
 
 def test_compare_words_fixed_latency_reports_a_bit_slip():
-    # the deser4 sampled one bit late: at the search it is a latency, at a fixed latency errors
+    # the deser4 sampled one decision late: at the search it is a latency, at a fixed latency errors
     w = _words(SENT, NEWEST, 2)
     assert db.compare_words(SENT, w, NEWEST, 8, 127).bit_errors == 0
     assert db.compare_words(SENT, w, NEWEST, 8, 127, latency=3).bit_errors >= 20
@@ -98,7 +146,7 @@ def test_compare_words_bad_input_raises():
     w = _words(SENT, NEWEST, 3)
     with pytest.raises(MeasurementError):         # too few bits
         db.compare_words(SENT, w[:10], NEWEST[:10], 8, 127)
-    with pytest.raises(MeasurementError):         # a missing clkout edge
+    with pytest.raises(MeasurementError):         # a missing clock edge
         db.compare_words(SENT, np.delete(w, 5, axis=0), np.delete(NEWEST, 5), 8, 100)
     with pytest.raises(MeasurementError):         # three bits a word
         db.compare_words(SENT, w[:, :3], NEWEST, 8, 100)
@@ -115,7 +163,7 @@ def test_word_index_known_phase_and_wrap():
     t_w = t_b0 + np.array([0, 4, 8]) * tb + 60 * PS     # phase 0.24
     idx, ph = db.word_index(t_w, t_b0, tb)
     assert list(idx) == [0, 4, 8] and ph == pytest.approx(0.24, abs=1e-9)
-    # edges near a bit boundary, jittered across it: floor would flip, the index must not
+    # edges near a boundary, jittered across it: floor would flip, the index must not
     jit = np.array([-3, 2, -1, 3, -2]) * PS
     t_w = t_b0 + np.arange(5) * 4 * tb + jit
     idx, ph = db.word_index(t_w, t_b0, tb)
@@ -127,7 +175,7 @@ def test_word_index_known_phase_and_wrap():
 
 def test_word_index_not_synchronous_raises():
     t_b0, tb = 0.0, 250 * PS
-    t_w = np.array([0, 1000, 2125]) * PS                # the last is half a bit off the others
+    t_w = np.array([0, 1000, 2125]) * PS                # the last is half a decision off the others
     with pytest.raises(MeasurementError):
         db.word_index(t_w, t_b0, tb)
     with pytest.raises(MeasurementError):
@@ -136,7 +184,64 @@ def test_word_index_not_synchronous_raises():
         db.word_index(t_w[:2], t_b0, tb, phase=1.5)
 
 
-# --- energy --------------------------------------------------------------------------------
+# --- the misaligned-word count ---------------------------------------------------------------
+
+def test_count_misaligned_aligned_words():
+    wb, wc = _words(SENT, NEWEST, 5), _words(SENT2, NEWEST, 5)
+    a = db.count_misaligned([SENT, SENT2], [wb, wc], NEWEST, 8, 32)
+    assert (a.latency, a.words_checked, a.words_misaligned, a.first_misaligned) == (5, 36, 0, None)
+
+
+@pytest.mark.parametrize("slip", [1, 3, 4])
+def test_count_misaligned_a_deser4_in_another_group_counts_every_word(slip):
+    # slice c's deser4 takes its words `slip` decisions later than slice b's: each deser4 alone is
+    # right at its own latency (no bit error), together (nearly) no word has the layout: a word
+    # of the slipped deser4 matches by chance one time in 16
+    wb, wc = _words(SENT, NEWEST, 3), _words(SENT2, NEWEST, 3 + slip)
+    assert db.compare_words(SENT, wb, NEWEST, 8, 127).bit_errors == 0
+    assert db.compare_words(SENT2, wc, NEWEST, 8, 127).bit_errors == 0
+    for sents, words in (([SENT, SENT2], [wb, wc]), ([SENT2, SENT], [wc, wb])):   # both orders
+        a = db.count_misaligned(sents, words, NEWEST, 8, 20)
+        assert a.words_checked >= 20
+        assert a.words_misaligned >= 0.8 * a.words_checked
+        assert a.first_misaligned is not None and a.first_misaligned <= 2
+
+
+def test_count_misaligned_a_few_bad_words_at_the_shared_latency():
+    wb, wc = _words(SENT, NEWEST, 5).copy(), _words(SENT2, NEWEST, 5).copy()
+    wc[7, 1] ^= 1          # one wrong bit in word 7
+    wb[12, 3] = -1         # one undecided bit in word 12
+    wb[30, 0] ^= 1
+    wc[30, 0] ^= 1         # two wrong bits of one word count once
+    a = db.count_misaligned([SENT, SENT2], [wb, wc], NEWEST, 8, 32)
+    assert (a.latency, a.words_misaligned, a.first_misaligned) == (5, 3, 7)
+    # at a fixed latency one off, every word is misaligned
+    a1 = db.count_misaligned([SENT, SENT2], [wb, wc], NEWEST, 8, 32, latency=4)
+    assert a1.words_misaligned == a1.words_checked
+
+
+def test_count_misaligned_bad_input_raises():
+    wb, wc = _words(SENT, NEWEST, 5), _words(SENT2, NEWEST, 5)
+    with pytest.raises(MeasurementError):         # one deser4 alone proves no alignment
+        db.count_misaligned([SENT], [wb], NEWEST, 8, 10)
+    with pytest.raises(MeasurementError):         # words not taken on the same edges
+        db.count_misaligned([SENT, SENT2], [wb, wc[:-1]], NEWEST, 8, 10)
+    with pytest.raises(MeasurementError):         # sent and words lists of different lengths
+        db.count_misaligned([SENT, SENT2], [wb], NEWEST, 8, 10)
+    with pytest.raises(MeasurementError):         # a missing word-clock edge
+        db.count_misaligned([SENT, SENT2], [np.delete(wb, 3, axis=0), np.delete(wc, 3, axis=0)],
+                            np.delete(NEWEST, 3), 8, 10)
+    with pytest.raises(MeasurementError):         # fewer words than asked for
+        db.count_misaligned([SENT, SENT2], [wb[:5], wc[:5]], NEWEST[:5], 8, 32)
+    with pytest.raises(MeasurementError):         # a garbled bit
+        bad = wc.copy()
+        bad[2, 2] = 7
+        db.count_misaligned([SENT, SENT2], [wb, bad], NEWEST, 8, 10)
+    with pytest.raises(MeasurementError):         # no word within the decisions sent
+        db.count_misaligned([SENT[:10], SENT2[:10]], [wb, wc], NEWEST + 400, 8, 1)
+
+
+# --- energy and timing -----------------------------------------------------------------------
 
 def test_energy_known_current():
     t = np.linspace(0, 10 * NS, 10001)
@@ -147,6 +252,8 @@ def test_energy_known_current():
     assert e_bit == pytest.approx(14e-6 * 1 * NS / 4, rel=1e-9)   # 3.5 fJ per bit
     e2, _ = db.energy_per_bit_periods(t, 2 * i, VDD, edges)
     assert e2 == pytest.approx(2 * e_bit, rel=1e-9)
+    e_word, _ = db.energy_per_bit_periods(t, i, VDD, edges, bits_per_period=1)
+    assert e_word == pytest.approx(14e-15, rel=1e-9)              # 14 fJ a 1 GHz period
 
 
 def test_energy_pulsed_current():
@@ -165,29 +272,65 @@ def test_energy_bad_input_raises():
         db.energy_per_bit_periods(t, np.full(t.size, 1e-6), VDD, np.array([1]) * NS)
     with pytest.raises(MeasurementError):            # outside the waveform
         db.energy_per_bit_periods(t, np.full(t.size, 1e-6), VDD, np.array([5, 12]) * NS)
+    with pytest.raises(MeasurementError):            # no bits a period
+        db.energy_per_bit_periods(t, np.full(t.size, 1e-6), VDD, np.array([1, 2]) * NS, 0)
+
+
+def test_change_after_edges_known_delays():
+    edges = np.arange(1, 6) * NS
+    changes = np.array([0.5, 1.3, 2.7, 2.71, 4.05, 5.95]) * NS     # the first is before any edge
+    d = db.change_after_edges(changes, edges, NS)
+    assert np.allclose(d, np.array([0.3, 0.7, 0.71, 0.05, 0.95]) * NS)
+    with pytest.raises(MeasurementError):            # an edge missing
+        db.change_after_edges(changes, np.delete(edges, 2), NS)
+    with pytest.raises(MeasurementError):            # nothing changed
+        db.change_after_edges(np.array([0.2]) * NS, edges, NS)
+
+
+def test_lane_window_from_the_phases_both_ways():
+    # b is on capture phase 9, c on 10; the twenty span phases 6..13, so a deser4's earliest change
+    # moves 3 (b) or 4 (c) phases earlier and its latest 4 (b) or 3 (c) phases later
+    ph = db.T_PHASE
+    lo, hi = db.lane_window({"b": np.array([300, 310]) * PS, "c": np.array([340, 400]) * PS})
+    assert lo == pytest.approx(300 * PS - 3 * ph)      # 206.25 ps, from b (c gives 215)
+    assert hi == pytest.approx(400 * PS + 3 * ph)      # 493.75 ps, from c (b gives 435)
+    lo, hi = db.lane_window({"b": np.array([340, 400]) * PS, "c": np.array([300, 310]) * PS})
+    assert lo == pytest.approx(300 * PS - 4 * ph)      # 175 ps, from c
+    assert hi == pytest.approx(400 * PS + 4 * ph)      # 525 ps, from b
+    with pytest.raises(MeasurementError):
+        db.lane_window({"b": np.array([]), "c": np.array([1.0]) * PS})
 
 
 # --- the bench's reading of a waveform file ------------------------------------------------
 
-def _write_wave(path, latency, n_words=db.N_WORDS, order=(0, 1, 2, 3), cut=None, garble=False):
-    """A wrdata file as the bench's deck writes it: clkout rising 0.5 ns into each word, q0..q3
-    a correct word at `latency`, d and the clocks as flat lines, i(vdes) -10 uA."""
+def _write_wave(path, latency=5, slip_c=0, n_words=db.N_WORDS, cut=None, garble=False, offset=0):
+    """A wrdata file as the bench's deck writes it: clk1g rising at 0.3 ns + k ns; both deser4's
+    q0..q3 a correct word at `latency` (slice c's `slip_c` decisions later), changing 0.4 ns after
+    each edge; the supplies drawing 10, 12 and 3 uA; the divider counting from 00."""
     t_stop = db.T_SETTLE + (n_words + 0.75) * NS
     t = np.arange(0.0, t_stop + 0.5 * PS, 2 * PS)
-    phase = 0.3 * NS
-    clkout = np.where(((t - phase) % NS) < 0.5 * NS, VDD, 0.0)
-    # word k is valid over [phase - 0.5 ns + k ns, phase + 0.5 ns + k ns): its clkout edge in the middle
-    k = np.floor((t - phase + 0.5 * NS) / NS).astype(int)
-    t_edge = phase + k * NS
-    newest = np.floor((t_edge - db.T0 - db.T_CML) / db.T_BIT).astype(int)
-    sent = pam4.prbs7(db._n_bits(n_words)).astype(np.int64)
-    first = np.clip(newest - latency - 3, 0, sent.size - 4)
-    q = [VDD * sent[first + j] for j in range(4)]
-    q = [q[o] for o in order]
-    cols = {"time": t, "v(d)": np.zeros_like(t), "v(ck0n)": np.zeros_like(t),
-            "v(ck3n)": np.zeros_like(t), "v(q0)": q[0], "v(q1)": q[1], "v(q2)": q[2],
-            "v(q3)": q[3], "v(clkout)": clkout, "i(vdes)": np.full(t.size, -10e-6),
-            "v(xd.d1)": np.zeros_like(t), "v(xd.d2)": np.zeros_like(t)}
+    t_clk = 0.3 * NS
+    clk1g = np.where(((t - t_clk) % NS) < 0.5 * NS, VDD, 0.0)
+    # the word held around edge k is valid from 0.6 ns before it to 0.4 ns after it
+    k = np.floor((t - t_clk + 0.6 * NS) / NS).astype(int)
+    t_edge = t_clk + k * NS
+    x = (t_edge - db.cml_first_edge(db.CHANNELS[0])) / db.T_BIT
+    newest = np.round(x - (x[0] % 1.0)).astype(int)           # word_index's rounding at its phase
+    n_dec = db._n_decisions(n_words)
+    sent = db.sent_decisions(n_dec, offset)
+    cols = {"time": t, "v(clk1g)": clk1g, "i(vdb)": np.full(t.size, -10e-6),
+            "i(vdc)": np.full(t.size, -12e-6), "i(vdw)": np.full(t.size, -3e-6)}
+    for tag, lat in (("b", latency), ("c", latency + slip_c)):
+        first = np.clip(newest - lat - 3, 0, n_dec - 4)
+        for j in range(4):
+            cols["v(%sq%d)" % (tag, j)] = VDD * sent[tag][first + j]
+    # the divider from 00: D1' = not D2, D2' = D1 a quarter-rate period apart
+    seq = [(0, 0), (1, 0), (1, 1), (0, 1)]
+    ph = np.floor((t - db.divider_samples(1)[0] - db.T_BIT / 2) / db.T_BIT).astype(int) + 1
+    cols["v(xw.d1)"] = VDD * np.array([seq[p % 4][0] for p in ph])
+    cols["v(xw.d2)"] = VDD * np.array([seq[p % 4][1] for p in ph])
+    for n in ("v(db)", "v(dc)", "v(fra)", "v(frb)"):
+        cols[n] = np.zeros_like(t)
     names = ["time"] + db.VECTORS
     rows = np.stack([cols[n] for n in names], axis=1)
     if cut is not None:
@@ -201,31 +344,46 @@ def _write_wave(path, latency, n_words=db.N_WORDS, order=(0, 1, 2, 3), cut=None,
 
 def test_analyse_known_file(tmp_path):
     f = tmp_path / "deser.txt"
-    sent, t_stop = _write_wave(f, latency=3)
-    cmp_, e_bit, periods, _ = db.analyse(f, sent, VDD, t_stop, db.N_WORDS)
-    assert (cmp_.bit_errors, cmp_.latency, cmp_.bits_checked) == (0, 3, 4 * db.N_WORDS)
+    sent, t_stop = _write_wave(f, latency=5)
+    cmps, align, e_des, e_div, periods, q_delay, phase, wave = db.analyse(f, sent, VDD, t_stop, db.N_WORDS)
+    for tag in ("b", "c"):
+        assert (cmps[tag].bit_errors, cmps[tag].latency, cmps[tag].bits_checked) == (0, 5, 4 * db.N_WORDS)
+        assert np.all(np.abs(q_delay[tag] - 0.4 * NS) < 3 * PS)
+    assert (align.latency, align.words_checked, align.words_misaligned) == (5, db.N_WORDS, 0)
     assert periods == db.N_WORDS - 1
-    assert e_bit == pytest.approx(VDD * 10e-6 * NS / 4, rel=1e-6)      # 1.75 fJ per bit
+    assert e_des["b"] == pytest.approx(VDD * 10e-6 * NS / 4, rel=1e-6)      # 1.75 fJ per decision
+    assert e_des["c"] == pytest.approx(VDD * 12e-6 * NS / 4, rel=1e-6)      # 2.1 fJ
+    assert e_div == pytest.approx(VDD * 3e-6 * NS, rel=1e-6)                # 2.1 fJ per word
+    seq = db.divider_sequence(wave["time"], wave["v(xw.d1)"], wave["v(xw.d2)"], VDD, db.divider_samples(6))
+    assert seq[0] == (0, 0) and db.is_johnson_cycle(seq)
 
 
-def test_analyse_swapped_q0_q3_is_caught(tmp_path):
+def test_analyse_a_deser4_one_decision_late_is_misaligned(tmp_path):
     f = tmp_path / "deser.txt"
-    sent, t_stop = _write_wave(f, latency=3, order=(3, 1, 2, 0))
-    cmp_, _, _, _ = db.analyse(f, sent, VDD, t_stop, db.N_WORDS)
-    assert cmp_.bit_errors > 0
+    sent, t_stop = _write_wave(f, latency=5, slip_c=1)
+    cmps, align, *_ = db.analyse(f, sent, VDD, t_stop, db.N_WORDS)
+    assert cmps["b"].bit_errors == 0 and cmps["c"].bit_errors == 0      # each alone looks right
+    assert cmps["c"].latency == 6
+    assert align.words_checked == db.N_WORDS
+    assert align.words_misaligned >= db.N_WORDS - 2     # a word matches by chance one time in 16
 
 
 def test_analyse_missing_short_or_garbled_file_raises(tmp_path):
+    sent = db.sent_decisions(db._n_decisions(db.N_WORDS), 0)
     with pytest.raises(WaveformError):
-        db.analyse(tmp_path / "none.txt", SENT, VDD, 30 * NS, db.N_WORDS)
+        db.analyse(tmp_path / "none.txt", sent, VDD, 30 * NS, db.N_WORDS)
     f = tmp_path / "short.txt"
-    sent, t_stop = _write_wave(f, latency=3, cut=0.8)
+    sent, t_stop = _write_wave(f, cut=0.8)
     with pytest.raises(WaveformError):
         db.analyse(f, sent, VDD, t_stop, db.N_WORDS)
     g = tmp_path / "garbled.txt"
-    sent, t_stop = _write_wave(g, latency=3, garble=True)
+    sent, t_stop = _write_wave(g, garble=True)
     with pytest.raises(WaveformError):
         db.analyse(g, sent, VDD, t_stop, db.N_WORDS)
+    h = tmp_path / "few.txt"                         # fewer word-clock edges than asked for
+    sent, t_stop = _write_wave(h, n_words=4)
+    with pytest.raises(MeasurementError):
+        db.analyse(h, sent, VDD, t_stop, db.N_WORDS)
 
 
 # --- the divider's start states ------------------------------------------------------------
@@ -245,3 +403,39 @@ def test_divider_sequence_reads_levels_and_raises_between():
     assert db.divider_sequence(t, d1, d2, VDD, [250 * PS, 750 * PS]) == [(0, 1), (1, 1)]
     with pytest.raises(MeasurementError):
         db.divider_sequence(t, np.full(t.size, VDD / 2), d2, VDD, [250 * PS])
+
+
+def test_divider_samples_sit_between_its_clock_edges():
+    # the divider's clock (clkbuf 0's outn) rises at phase 4: T0 + 4 T_PHASE (mod T_BIT); each
+    # sample lies half a period before a rising edge, the first one within the first period
+    s = db.divider_samples(4)
+    rise = (db.T0 + 4 * db.T_PHASE) % db.T_BIT
+    assert 0 < s[0] < db.T_BIT
+    assert np.allclose(((rise - s) % db.T_BIT), db.T_BIT / 2)
+    assert np.allclose(np.diff(s), db.T_BIT)
+
+
+def _result(states, words=9, bits=72):
+    runs = tuple(db.RunResult(st, {}, db.WordAlignment(3, words, 0, None), {}, 1e-15, 8, {}, [], 0.1, 1.0)
+                 for st in states)
+    return db.DeserResult("tt", 0, bits * len(states), 0, words * len(states), (3,) * len(states),
+                          0.005, 0.013, 32, (0, 1), (0, 1), runs, 1.0)
+
+
+def test_check_counts_wants_every_start_state_and_enough_words():
+    db.check_counts(_result(db.START_STATES))                      # 36 words, 288 bits
+    with pytest.raises(MeasurementError):                           # a start state left out
+        db.check_counts(_result(db.START_STATES[:3]))
+    with pytest.raises(MeasurementError):                           # one state run twice
+        db.check_counts(_result(db.START_STATES[:3] + db.START_STATES[:1]))
+    with pytest.raises(MeasurementError):                           # 28 words
+        db.check_counts(_result(db.START_STATES, words=7))
+    with pytest.raises(MeasurementError):                           # 120 bits
+        db.check_counts(_result(db.START_STATES, bits=30))
+
+
+def test_deser_run_refuses_a_state_off_the_cycle(tmp_path):
+    with pytest.raises(ValueError):
+        db.deser_run(None, tmp_path, states=[(2, 0)])
+    with pytest.raises(ValueError):
+        db.deser_run(None, tmp_path, states=[])

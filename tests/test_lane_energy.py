@@ -87,3 +87,42 @@ def test_block_energies_fail_when_the_meters_miss_current_or_are_absent():
         lanerun.block_energies(t, {"m1": ("ctle", i)}, 2 * i, 0.7, 0.0, 8 * ui, ui)
     with pytest.raises(measure.MeasurementError):
         lanerun.block_energies(t, {}, i, 0.7, 0.0, 8 * ui, ui)
+
+
+# --- the energy row: lane supply, twenty deser4 and the one shared divider -------------------
+
+class _Deser:
+    """What the lane bench reads of deser_bench.deser_run."""
+    def __init__(self, e_dec_pj, e_word_pj, bit_errors=0, words_misaligned=0):
+        self.energy_pj_per_bit = e_dec_pj
+        self.divider_pj_per_word = e_word_pj
+        self.bit_errors, self.bits_checked = bit_errors, 72
+        self.words_misaligned, self.words_checked = words_misaligned, 9
+
+
+def test_energy_row_counts_twenty_deser4_and_the_divider_once():
+    from pilark import lane
+    # 20 x 4e9 x 5.0 fJ = 400 uW; 1 x 1e9 x 13.4 fJ = 13.4 uW; over 32 Gb/s: 0.0125 + 0.00041875 pJ/bit
+    e = lane.energy_per_lane_bit(0.68, 0.0050, 0.0134)
+    assert e == pytest.approx(0.68 + 0.0125 + 0.0134 / 32, rel=1e-12)
+    # the divider counted twenty times (once a deser4) would add 0.008375 pJ/bit, not 0.00041875
+    assert e < 0.68 + 0.0125 + 20 * 0.0134 / 32 - 0.007
+    # the two energies swapped give another total (a decision weighs 80 times a divider period)
+    assert lane.energy_per_lane_bit(0.68, 0.0134, 0.0050) == pytest.approx(0.68 + 0.0335 + 0.0050 / 32)
+    for bad in ((0.68, 0.005, 0.0), (0.68, 0.005, float("nan")), (0.68, -0.005, 0.01), (0.0, 0.005, 0.01)):
+        with pytest.raises(ValueError):
+            lane.energy_per_lane_bit(*bad)
+
+
+def test_energy_figures_parts_add_up():
+    from pilark import lane
+    figs = dict(lane.energy_figures(0.68, _Deser(0.0050, 0.0134)))
+    assert figs["energy_pj_per_bit"] == pytest.approx(0.68 + 0.0125 + 0.0134 / 32)
+    # the deserialisers' share (what the datasheet adds to the lane's supply) holds the divider
+    assert figs["energy_pj_per_bit"] == pytest.approx(0.68 + figs["energy_deser4_pj_per_bit"], rel=1e-12)
+    assert figs["energy_wordclk_pj_per_bit"] == pytest.approx(0.0134 / 32)
+    assert figs["deser_energy_fj_per_bit"] == pytest.approx(5.0)
+    assert figs["wordclk_energy_fj_per_word"] == pytest.approx(13.4)
+    assert (figs["deser_words_misaligned"], figs["deser_words_checked"]) == (0, 9)
+    with pytest.raises(ValueError):       # a deser run without a divider energy cannot be summed
+        lane.energy_figures(0.68, _Deser(0.0050, float("nan")))

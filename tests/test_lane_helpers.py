@@ -118,13 +118,14 @@ def test_eye_height_loss_pct_sign_and_scale():
 
 def test_energy_per_lane_bit_adds_twenty_deser4():
     from pilark import lane
-    # 20 deser4 at 4 Gb/s, 0.005 pJ per decision, over 32 Gb/s: 2.5 x 0.005 = 0.0125 pJ per lane bit
-    assert lane.energy_per_lane_bit(0.7, 0.005) == pytest.approx(0.7125)
-    assert lane.energy_per_lane_bit(0.7, 0.010) == pytest.approx(0.725)
+    # 20 deser4 at 4 Gb/s, 0.005 pJ per decision, over 32 Gb/s: 2.5 x 0.005 = 0.0125 pJ per lane bit;
+    # the shared divider at 0.016 pJ a 1 GHz period: 0.016 / 32 = 0.0005 (tests/test_lane_energy.py)
+    assert lane.energy_per_lane_bit(0.7, 0.005, 0.016) == pytest.approx(0.713)
+    assert lane.energy_per_lane_bit(0.7, 0.010, 0.016) == pytest.approx(0.7255)
     with pytest.raises(ValueError):
-        lane.energy_per_lane_bit(0.7, float("nan"))
+        lane.energy_per_lane_bit(0.7, float("nan"), 0.016)
     with pytest.raises(ValueError):
-        lane.energy_per_lane_bit(-0.1, 0.005)
+        lane.energy_per_lane_bit(-0.1, 0.005, 0.016)
 
 
 def test_received_levels_read_the_deser4_master_inverted_at_its_hold():

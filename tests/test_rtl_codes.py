@@ -107,6 +107,7 @@ def run_codes(tmp_path, vecs):
                  [f"n={len(vecs)}", f"stim={stim}"], name="codes")
     lines = [ln.split() for ln in out.splitlines()]
     assert ["end"] in lines, "the bench did not reach its end"
+    assert not any(ln and ln[0].startswith("Error") for ln in lines), out
     rows = [[int(x) for x in ln[1:]] for ln in lines if ln and ln[0] == "out"]
     assert len(rows) == len(vecs)
     return rows
@@ -120,12 +121,12 @@ VECS = [(0, 0, 0, 5), (0, 39, 58, -6), (0, 63, 58, 6), (0, 5, 20, -3), (1, 39, 5
 def test_words_are_nearest_in_volts_and_tau_rank(tmp_path):
     rows = run_codes(tmp_path, VECS)
     t3, ey, tau = (rom_of(committed(), n) for n in ("two_thirds", "eye_code", "tau_rc"))
-    for (e, k, ther, trim), (_, w0, w2, w3, w1, r, c) in zip(VECS, rows):
+    for (e, k, ther, trim), (_, w0, w2, w3, w1, r, c, w4, _) in zip(VECS, rows):
         a_err = ey[ther] if e else ther
         assert w3 == nearest(vs(a_err) + vs(trim)), (e, ther, trim)
         assert w2 == nearest(vs(t3[ther]) + vs(trim))
         assert w0 == nearest(vs(-t3[ther]) + vs(trim))
-        assert w1 == trim                          # middle data: adapted 0, the trim itself
+        assert w1 == trim and w4 == trim           # middle data, edge: adapted 0, the trim
         assert 8 * r + c == tau[k]
     # the code-domain sum (the rule replaced) is no nearer the volts asked than the word sent:
     # THER 58 with a trim of -6 codes (the trim phase's volts at code 0)
@@ -134,3 +135,48 @@ def test_words_are_nearest_in_volts_and_tau_rank(tmp_path):
     assert w3 == nearest(target)
     assert abs(vs(w3) - target) <= abs(vs(58 - 6) - target)
     assert abs(vs(w3) - target) <= 0.5 * (vs(min(abs(w3) + 1, 63)) - vs(abs(w3) - 1)) + 1
+
+
+def pkg_const(name):
+    m = re.search(rf"localparam int unsigned {name}\s*=\s*([^;]+);",
+                  (RTL / "pilark_pkg.sv").read_text())
+    if not m:
+        raise ValueError(f"no {name} in pilark_pkg")
+    return m.group(1).strip()
+
+
+def test_engine_every_code_and_its_latency(tmp_path):
+    """The shared engine against the rule over THER 0..63 with trims of both signs (the eye
+    check's code among them), and the words in place within ThLatency edges of a change."""
+    rng = np.random.default_rng(5)
+    vecs = [(int(e), 39, int(c), int(t)) for c, t, e in
+            zip(range(64), rng.integers(-63, 64, 64), rng.integers(0, 2, 64))]
+    vecs += [(0, 39, 63, 63), (0, 39, 0, -63), (1, 39, 63, -63), (0, 39, 40, 0), (0, 39, 0, 0)]
+    rows = run_codes(tmp_path, vecs)
+    t3, ey = (rom_of(committed(), n) for n in ("two_thirds", "eye_code"))
+    lat = int(pkg_const("ThRound")) + int(pkg_const("ThPipe"))
+    assert pkg_const("ThLatency") == "ThRound + ThPipe"
+    assert pkg_const("WaitCycles").startswith("ThLatency")
+    for (e, k, ther, trim), (_, w0, w2, w3, w1, r, c, w4, n) in zip(vecs, rows):
+        assert w3 == nearest(vs(ey[ther] if e else ther) + vs(trim)), (e, ther, trim)
+        assert w2 == nearest(vs(t3[ther]) + vs(trim)), (ther, trim)
+        assert w0 == nearest(vs(-t3[ther]) + vs(trim)), (ther, trim)
+        assert w1 == trim and w4 == trim
+        assert n <= lat, (n, lat)
+    # a full-range change reaches the last word in its last round: not much sooner than that
+    assert max(n for *_, n in rows) >= lat - 5
+
+
+def test_a_tie_keeps_the_word_in_effect(tmp_path):
+    """A target exactly on the midpoint between two codes: the word stays on the side it came
+    from (the rule of the earlier one-code-a-cycle search), so that a THER step of one code
+    never moves a word by two across a tie. THER 46 with a trim of -3: the error word's target
+    is the midpoint of codes 42 and 43."""
+    rom = regmap.vth_rom()
+    assert 2 * (rom[46] - rom[3]) == rom[42] + rom[43]          # the tie, as the test needs it
+    rows = run_codes(tmp_path, [(0, 39, 40, -3), (0, 39, 46, -3), (0, 39, 50, -3),
+                                (0, 39, 46, -3), (0, 39, 0, 0), (0, 39, 46, -3)])
+    w3 = [r[3] for r in rows]
+    assert w3[1] == 42 == nearest(vs(46) + vs(-3))              # from below: the lower code
+    assert w3[2] > 43 and w3[3] == 43                           # from above: the upper one
+    assert w3[4] == 0 and w3[5] == 42

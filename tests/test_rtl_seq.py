@@ -5,16 +5,25 @@ thresholds read through the stated threshold DAC's curve), whose right codes are
 the codes nearest the samplers' offsets, THER at the code nearest 3 A, and the zero-forcing codes
 of its pulse, taps at H1, the IIR amplitude at H2 and its tau rank at 64 H3 / H2,
 under both tap rules (the data-instant default and CTRL.edge_mode). Each case runs a few
-thousand clk_i cycles (about 10 to 20 s in Icarus).
+thousand clk_i cycles (3 500 to 13 000 in the runs of 2026-12-19; 100 s and more each in Icarus at
+a load of 16 to 20 on this machine).
 """
 import pytest
 
-from pilark import regmap
+from pilark import regmap, reset_bench
 from pilark.reset_bench import RTL, icarus, rtl_paths
 
 FAIL = {f.name: f.lsb for f in regmap.register("FAIL").fields}
 CYCLES_250US = 125_000
 UNIT = 14                     # tb_seq's lane unit in 0.1 mV (its +unit default)
+
+
+@pytest.fixture(autouse=True)
+def _wall_guard(monkeypatch):
+    """Each run is bounded by its +max cycles; the simulator's wall-clock guard (120 s for the
+    short benches) is raised for these longer ones: with 65-cycle windows a case runs up to
+    13 000 cycles, which took over 120 s in Icarus on this machine at a load of 16 to 20."""
+    monkeypatch.setattr(reset_bench, "SIM_TIMEOUT_S", 900)
 
 
 def run_seq(tmp_path, **plus):

@@ -146,7 +146,8 @@ module tb_seq;
     end
     #100;
     for (int q = 0; q < 20; q++)
-      $display("trim %0d %0d %0d %0d", q, $signed(dut.trim_eff[q]), off[q], $signed(dut.th_eff[q]));
+      $display("trim %0d %0d %0d %0d", q, $signed(dut.trim_eff[q]), off[q],
+               th_sign_o[q] ? int'(th_mag_o[6*q +: 6]) : -int'(th_mag_o[6*q +: 6]));
     for (int s = 0; s < 4; s++) begin
       $display("tap %0d %0d", s, tap_o[6*s +: 6]);
       $display("ther %0d %0d", s, dut.seq_ther[s]);

@@ -112,19 +112,31 @@ exercise, has its own bench in the sign-off; each runs its own simulations (benc
 results). Figures in this section are from `signoff sim` runs of those benches on the schematic
 netlists (2026-12-19); the sign-off run's figures are in the table above.
 
-- **deser4** (`circuits/deser4.sp`, bench `deser`, `pilark/deser_bench.py`): a CMOS 4:1 of one
-  latch output, static C2MOS master-slave flip-flops, a four-bit shift register at 4 GHz, a
-  two-flop Johnson counter for the 1 GHz word clock, four output flip-flops; no reset (every
-  counter state is on its one cycle). The bench drives a transistor `cml2cmos` with CML PRBS7 at
-  4 Gb/s through 50 ohm, clocks both from `clkbuf`s, and compares q0..q3 at clkout with the bits
-  sent: 0 errors of 132 at tt, ss and ff, 5.51 / 4.98 / 6.51 fJ per bit on deser4's own supply.
-  A latch on clkbuf k is captured on the rising edge of clkbuf k+3's outn: the latch output falls
-  only when the latch regenerates, after its clkn edge, so its own clkn edge sampled on the
-  transitions (docs/failures.md). Setup and hold margins (`make deser`, the clock moved by
-  bisection): 82.0 / 74.2 ps at tt, 66.4 / 80.1 ps at ss, 138.7 / 70.3 ps at ff. The lane carries
-  each deser4's first stage (its input clocked inverter, local clock inverters and the first
-  master's keeper) on every latch output, on its own supply, and reads its decisions from that
-  master; twenty whole deser4 would double the lane's transient.
+- **deser4** and **wordclk** (`circuits/deser4.sp`, `circuits/wordclk.sp`, bench `deser`,
+  `pilark/deser_bench.py`): deser4 is a CMOS 4:1 of one latch output, static C2MOS master-slave
+  flip-flops, a four-bit shift register at 4 GHz and four output flip-flops; its word frame comes
+  from one divider that the twenty share (wordclk: a two-flop Johnson counter on clkbuf 0's outn
+  with no reset, its frame in two copies half a 4 GHz period apart), which each deser4 retimes
+  into its own clock phase, so that all twenty form their words from the same four decisions of
+  their slices whatever state the counter powers up in (with a counter in each deser4 they did
+  not: docs/failures.md); the logic's clk_1g_i is the divider's clk1g. The bench feeds slice b's
+  data latch and slice c's edge latch (transistor `cml2cmos`, CML through 50 ohm) with one PRBS7
+  Gray PAM4 symbol stream as their samplers decide it, clocks them and their deser4 from
+  `clkbuf`s on the lane's phases and frames, starts the divider from each of its four states
+  (.ic), and compares the words taken on clk1g bit by bit and with the logic's word layout:
+  0 bit errors of 288 and 0 misaligned words of 36 at tt, ss and ff; 5.07 / 4.57 / 6.01 fJ per
+  decision on a deser4's own supply and 13.4 / 11.6 / 15.9 fJ per word on the divider's; the
+  twenty words change 453 to 690 ps after clk1g (from the two simulated, by their phase offsets).
+  A latch on clkbuf k is captured on the rising edge of clkbuf k+3's outn: the latch
+  output falls only when the latch regenerates, after its clkn edge, so its own clkn edge sampled
+  on the transitions (docs/failures.md). Margins at ss (`make deser`'s margin runs, the clocks
+  moved by bisection): the divider's clock 80.1 ps later and 91.8 ps earlier (frame setup and
+  hold), the deser4s' clocks 62.5 ps earlier and 78.1 ps later against their latches (data setup
+  and hold); tt and ff were not run. The bench takes 328 to 515 s of CPU a corner (four ngspice
+  runs one after the other). The lane carries each deser4's first stage
+  (its input clocked inverter, local clock inverters and the first master's keeper) on every
+  latch output, on its own supply, and reads its decisions from that master; twenty whole deser4
+  would double the lane's transient.
 - **Energy**: the lane bench runs the deser bench beside its transient and adds twenty deser4 at
   4 Gb/s each to the lane's supply energy (`pilark/lane.py`, `energy_per_lane_bit`). The lane
   deck includes copies of `rx_slice` and `rx_lane` in which each leaf instance's vdd pin is fed
@@ -236,27 +248,62 @@ stated), and with a residual offset after trim of 8 mV (the specification's limi
 `offset_trimmed`, taken as an assumption because benches share no results) as a worst-case shift
 of every threshold. The front end's large-signal term is linearised about each level's mean;
 against a Monte Carlo of 2e6 symbol draws the approximation read 0.5 to 0.7 mV high on the outer
-eyes (its tests and docstring). The model bench prints, at each corner, the nominal channel's
-eye at the logic's settled codes at 1e-6 and 1e-12, and the stretch figures `eye14_height_mv` and
-`eye14_width_ui`: the eye at 1e-6 over a 14 dB channel of the same construction
-(`channel.length_for_loss(14)`, 13.9 dB at 8 GHz), with the front end's `.ac` on that channel and
-the codes that the model picks for it (the logic is not trained on it). Each is an estimate from
-the model, with the noise, jitter and offset above; none is a measured error rate.
+eyes (its tests and docstring). Every figure the model bench prints is read at the lane's sampling
+instant (`pilark/margins.py`, `lane_instant`: the main cursor's peak of the pulse response at the
+CTLE code the bench writes, where the lane bench puts its phase 0 less the clock buffer's delay;
+phase 0 of the eye) and at the codes the logic trained to, unless its name says otherwise:
 
-| Estimate (model bench, CI's run) | tt | ss | ff |
+- `eye_1e6_height_mv`, `eye_1e6_width_ui`, `eye_1e12_*`: the nominal channel at the logic's
+  settled codes (the bench's own training), at the lane's instant; the width is the span of phase
+  about that instant where the eye stays open (0 when it is closed there). `eye_1e6_best_*`,
+  `eye_1e12_best_*`: the same eyes at their best phase (each eye's largest height over the phase,
+  its width about that peak), the definition these figures had before.
+- `eye14_height_mv`, `eye14_width_ui` (the stretch rows eye_14db and eye_14db_width): a 14 dB
+  channel of the same construction (`channel.length_for_loss(14)`, 13.9 dB at 8 GHz), with the
+  front end's `.ac` and `.noise` on that channel, the CTLE code the model picks for it, and the
+  codes the logic trains to on that channel's model: the bench trains the logic on it from reset
+  too (Verilator through `pilark.training`, as for the nominal channel), in a process beside the
+  nominal training, for 100 000 words (the codes settle in about 12 us, the sequencer's
+  time-outs add up to 59.8 us, and the settling rule holds the last 10 us; `eye14_settle_us`,
+  `eye14_cal_done`, `eye14_logic_fail` and the codes `eye14_*_code`, `eye14_tap_*` are printed
+  beside it), at that channel's lane instant. `eye14_pick_*`: the model's own pick on that
+  channel at its best phase (the figure the stretch rows took before); `eye14_pick_lane_*`: the
+  pick at the lane's instant. `eye14_step_wall_s`, `eye14_step_cpu_s`: the 14 dB step's own wall
+  and CPU time (its benches, the Verilator build and the training).
+
+Each is an estimate from the model, with the noise, jitter and offset above; none is a measured
+error rate.
+
+| Estimate (model bench, `signoff sim signoff/pilark.toml model --corner tt` of the working tree, 2026-12-19 23:22 to 23:43 UTC) | Codes | Phase | tt |
 |---|---|---|---|
-| Nominal channel, the logic's codes: height / width at 1e-6 | 14.4 mV / 0.18 UI | 21.5 mV / 0.23 UI | 14.5 mV / 0.19 UI |
-| The same at 1e-12 | 1.3 mV / 0.03 UI | 8.1 mV / 0.11 UI | 3.5 mV / 0.07 UI |
-| 14 dB channel (13.9 dB at 8 GHz), the model's pick: at 1e-6 (stretch rows, at least 0) | 11.5 mV / 0.17 UI | 12.5 mV / 0.20 UI | 5.7 mV / 0.12 UI |
-| Noise assumed (the corner's .noise), jitter, offset | 1.46 mV, 0.5 ps, 8 mV | 1.79 mV, 0.5 ps, 8 mV | 1.37 mV, 0.5 ps, 8 mV |
+| Nominal channel at 1e-6 (`eye_1e6_*`) | the logic's: taps 5 5 5 5, IIR m 14, r 7, c 1 | the lane's instant | 18.59 mV / 0.21 UI |
+| The same at its best phase (`eye_1e6_best_*`) | the logic's | best | 20.81 mV / 0.21 UI |
+| Nominal channel at 1e-12 (`eye_1e12_*`) | the logic's | the lane's instant | 4.33 mV / 0.10 UI |
+| The same at its best phase (`eye_1e12_best_*`) | the logic's | best | 8.33 mV / 0.10 UI |
+| 14 dB channel (13.91 dB) at 1e-6 (`eye14_*`: stretch rows, at least 0) | the logic's, trained on that channel (settled in 12.7 us): taps 7 7 7 6, IIR m 19, r 7, c 1 | the lane's instant | -7.79 mV / 0 UI: the height row missed (the width row's 0 UI meets its limit of at least 0) |
+| The same channel, the model's pick (`eye14_pick_*`) | taps 7, IIR m 63, r 3, c 7 | best | 11.53 mV / 0.17 UI |
+| The same, at the lane's instant (`eye14_pick_lane_*`) | the pick's | the lane's instant | 7.29 mV / 0.17 UI |
+| Noise assumed (the corner's .noise), jitter, offset | | | 1.456 mV (14 dB: 1.457 mV), 0.5 ps, 8 mV |
+
+In that run the 14 dB step took 355 s wall and 184 s CPU in its own process (89 s CPU of
+benches, 95 s of Verilator build and training) and ended 41 s before the nominal training (395 s
+wall; the machine ran other work at a load near 20 on 8 cores); the whole bench took 21.3 minutes
+wall and 13.2 CPU-minutes. An earlier run of the same bench (22:43 UTC, the tree of that time)
+ended with the FIR tap at 4 in one slice, the other side of its one-code dither, and printed
+10.65 mV for `eye_1e6_height_mv` (14.37 mV at the best phase); its 14 dB figures were the same to
+0.01 mV. ss and ff were not run with these definitions; CI's last sign-off run (commit dd843ea)
+printed the earlier ones: the nominal eye at 1e-6 at its best phase 14.4 / 21.5 / 14.5 mV at tt /
+ss / ff, and the 14 dB figures at the model's pick at its best phase, 11.5 / 12.5 / 5.7 mV.
 
 The assumed 8 mV offset costs 16 mV of every height (both sides at its worst); the trimmed
-offsets that the mismatch bench measured were at most 3.3 mV. At 1e-12 the nominal eye is barely
-open at tt. The logic's codes give a smaller estimated eye than the model's own pick at tt: the
-statistical eye evaluated offline on a working model-bench run at tt (not the sign-off's run; its
-figures at the logic's codes were the same) gave 24.7 / 38.6 / 24.7 mV at 1e-6 at the pick's IIR
-codes against 17.3 / 14.4 / 17.3 mV at the logic's (m = 14, r = 7, c = 1); the cause is not
-shown.
+offsets that the mismatch bench measured were at most 3.3 mV. The logic's codes give a smaller
+estimated eye than the model's own pick (24.32 mV at the lane's instant on the nominal channel
+at tt, in the 22:43 UTC run): the data-instant tap rules vote on the level-3 decisions only, so
+the FIR and the IIR amplitude cancel the outer level's ISI, which the front end's compression
+makes 0.80 of the inner levels' slope, and the middle eye keeps 17 % of every cursor from both of
+its levels; the IIR's time-constant rule fits the second and third post-cursors only and leaves
+the slower tail; and the sign-sign dither of the FIR tap moves the figure by 8 mV a code
+(docs/logic.md, "Trained codes against the model's pick", with the figures and the runs).
 
 ![bathtub](docs/bathtub_tt.png)
 
@@ -376,8 +423,18 @@ docs/attempts/ci-time.md). What limits it:
   with the same crossings and edges, and the largest step is 2 ps: 387 s at tt alone, with the
   eye heights within 0.25 mV of a 1 ps step (docs/failures.md). The model bench's front-end
   transients went from about 400 s to 70 to 80 s each.
-- Not done: the lane and model benches each run the same block benches and training at a corner
-  (benches share no results), and the `wireload` bench runs them once more at ss.
+- The lane, model and wireload benches each run the same block benches and training at a corner
+  (benches share no results). Since that run they cost less (docs/attempts/ci-time.md, attempt
+  4): the front end's pulse response is the `.ac` of rx_lane less its twenty latches, one
+  operating point solved from scratch and each code's started from its node voltages, 40 GHz
+  wide, at 8 of the 15 CTLE codes (a coarse search, then the best rd's row); the large-signal
+  transients run at two codes and end at their last fitted instant; KLU where it was compared
+  with the default solver on the same decks. At tt (`signoff sim signoff/pilark.toml BENCH
+  --corner tt`, 2026-12-19, beside other work; before: ac33b59, after: these changes on it) the
+  block benches took 444 CPU seconds against 1155, the lane bench 1485 against 2276, the model
+  bench 736 against 1468, the side-sampler bench (a 2 ps step) 367 against 605 and the mismatch
+  bench 1305 against 1467; estimated from those, these benches' share of CI went from about 417
+  to about 269 CPU-minutes. Each bench prints its steps' wall and CPU seconds as it goes.
 The sampler's own transient bench takes 15 to 25 minutes a corner and is a make target (`make
 sampler`), with its figures recorded in the header of `circuits/cml_sampler.sp`; so are the
 deserialiser's margins (`make deser`), the clock buffer's bench (`make clkbuf`) and the
@@ -397,6 +454,10 @@ doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md
     make flow     # the logic through the stock ORFS asap7 flow (build/flow), docs/layout_logic.png
     make datasheet RUN="words naming the run"   # docs/datasheet.md from build/signoff/pilark
     make lint     # Verilator lint of rtl/;  make synth: Yosys synthesis (generic cells)
+
+The bench targets print the bench's log as it runs, each step with its wall and CPU seconds, and a
+line a minute (`pilark/progress.py`; `signoff sim` alone prints a bench's output only at its end);
+each writes its run folder under `build/` (`build/lane`, `build/model`, ...).
 
 `make` builds everything from source (Python environment, the channel netlist, the gm/ID sizing
 tables in `build/sizing`); `make signoff` runs the whole sign-off as CI does (`.ci/run`). Tools

@@ -306,3 +306,89 @@ flow on its own at 25 % and 0.45 (still with 20 ps margins) left 8,636 violation
 pass (6.5 minutes on seven threads) and 0 after four more, with slow setup +0.107 ns and fast hold
 +0.017 ns; in CI's run of dd843ea it routed with 0 violations, slow setup +0.119 ns
 and fast hold +0.028 ns (flow bench).
+
+## deser4: twenty word dividers, each from its own power-up state
+Each deser4 divided by four with a two-flop Johnson counter of its own and no reset, and the cell's
+header said that the logic aligns words itself; it does not: pilark_logic takes all twenty words
+on one clk_1g_i with the fixed layout of the logic's "Input words" (symbol i of a word is slice
+i mod 4's decision i div 4), and its 1:2 deserialiser aligns no input. Two deser4 whose counters
+powered up in different states formed their words from groups of four decisions up to three apart.
+No bench showed it: the deser bench had one deser4 and read it on its own clkout. Fix: one
+word-clock divider shared by the twenty (circuits/wordclk.sp): its Johnson counter, on clkbuf 0's
+outn (phase 4), makes the 1 GHz frame in two copies half a 4 GHz period apart (fra, and frb on the
+clock's falling edge); each deser4 retimes its frame on the falling edge of its own clock (slices
+a and b on fra, c and d on frb, each 6 to 9 phases after its frame's clock edge) and forms its
+word when the retimed frame falls; the logic's clk_1g_i is the divider's clk1g, rising where the
+twenty words are settled. A first cut on clkbuf 2's outn (4 to 7 phases) left 18 ps of frame
+setup at ss against 155 ps of hold (the frame's clock-to-q, about 3 phases at ss, was estimated at
+1.5): moved two phases earlier. The deser bench now runs slice b's data latch (on fra) and slice c's edge latch
+(on frb) into their deser4 with one symbol stream, from each of the divider's four start states
+(.ic), and counts the words that do not hold the layout (words_misaligned, rows
+deser_words_aligned and deser_words_count of signoff/pilark.toml): 0 of 36 at tt, ss and ff, 0 bit
+errors of 288 (`signoff sim signoff/pilark.toml deser`, working tree, 2026-12-20, 00:32 to 00:50
+UTC). Under the planted fault (a shift-register flop's clock pins swapped, on a patched copy) the
+same bench at tt counted 39 bit errors of 288 and 27 misaligned words of 36.
+The bench's deck itself: the transient stopped with "time step too small" at a bench clock
+phase's node at ff (start states 10 and 11), with the trapezoidal rule and with Gear, at 5 ps;
+Gear with a 4 ps largest step and a {cwire} on each phase node ran every start state at every
+corner.
+
+## Block benches: the front end's .ac solved the whole lane's operating point twice a code
+CI took 80.6 minutes and about 650 CPU-minutes (commit dd843ea), and the lane, model and wireload
+benches each spent about 19 CPU-minutes on their block benches at a corner (1155 CPU seconds of
+the lane bench's 2276 at tt, `signoff sim signoff/pilark.toml lane --corner tt` on a copy of
+ac33b59, 2026-12-19 22:38 to 23:04 UTC, beside other work). Half of it was the front end's pulse
+response: fifteen decks of the whole transistor lane, each with an `op` and then an `.ac` that
+solves its own operating point again, both from scratch: the whole lane converges only by
+ngspice's gmin stepping, about 12 s each of a 37 s run at tt on an idle core, 1280 points to
+64 GHz the rest. A large-signal transient at 4 ps largest step (to halve its cost) stopped with
+"Timestep too small" at 137 ps (ff, rd = 7, cd = 4). Fix (pilark/blocks.py, pilark/frontend.py,
+pilark/codepick.py): the .ac deck is rx_lane less its twenty cml2cmos latches (the same summer
+output to 6e-6 of its peak at tt); one operating point from scratch, each code's deck started from
+its node voltages (.nodeset); 800 points to 40 GHz; a coarse search of 5 codes, then the best rd's
+row (8 of 15 codes); the large-signal transients at two codes, ending 0.1 ns after their last
+fitted instant, still at 2 ps; KLU on the decks where it was compared with the default solver
+(pilark/spice.py, KLU). At tt the model's eye at every one of the 15 codes moved by at most
+0.04 mV against the whole lane's .ac and the pick stayed (docs/attempts/ci-time.md, attempt 4).
+
+## The shared threshold-word engine: an error word two codes apart on a tie (logic, model)
+The first shared engine (`pilark_thword`) sent the code nearest the target in volts with a tie to
+the smaller magnitude. In the logic bench's offsets case (`python -m pilark.logic_bench`, working
+tree, 2026-12-19 22:58 UTC) THER of slice c dithered between 46 and 47 in the background
+adaptation, and sampler 13's error word with it between 42 and 44: at THER 46 and a trim of -3
+the target, 1100 - 74 = 1026 (0.1 mV), lies exactly on the midpoint between codes 42 and 43
+(1015 + 1037 = 2 x 1026), and THER 47 adds 22 units, more than the code spacing there (21), so
+the word jumped two codes on every THER step and the case failed its settling (th13 still moving
+at 299.8 us). The earlier one-code-a-cycle search stopped on a tie from either side (43 from
+above), so the same codes had settled (8.5 us on that case with the earlier RTL). Fix
+(`rtl/pilark_thword.sv`, `rtl/pilark_codes.sv`): the engine flags an exact tie and the code
+register keeps the upper code when it is the one in effect, the earlier rule
+(`tests/test_rtl_codes.py::test_a_tie_keeps_the_word_in_effect`).
+
+## Front end's .ac deck: more than one operating point, and KLU found another
+The front end's static .ac deck (the lane's blocks on static clock phases) has more than one
+operating point: the samplers that hold decide on their static inputs, and their decisions set
+the IIR mux's output, which the summers' IIR pairs see. Solved from scratch, the default solver
+put the mux output at 0.700 / 0.664 V (p / n) at tt, as the whole lane's deck always had; KLU
+(`signoff sim signoff/pilark.toml model --corner tt` of the working tree, 2026-12-19 23:35 UTC)
+put it at 0.664 / 0.700 V, with one of slice d's samplers balanced at 0.525 V on both outputs.
+The large-signal fit, which takes its IIR level from that operating point, gave V 0.244 V
+against 0.241 V, and the model picked rd 7, cd 7 in place of rd 7, cd 6. Fix: the operating
+point from scratch (pilark.blocks.frontend_nodeset) stays on the default solver; the codes'
+decks start from its node voltages and keep that state on either solver (compared at tt, ss and
+ff). Open: which static state the deck takes is the solver's choice, not the design's; the deck
+does not set it.
+
+## The shared-engine logic on the tt model: a background step of the IIR index at 235.7 us (logic, model)
+On the model bench's tt model (`signoff sim signoff/pilark.toml model --corner tt`, working tree,
+2026-12-19 23:58 UTC) the logic with the shared threshold-word engine finished its first pass
+and then, in the background adaptation, stepped the IIR time-constant index once at 235.7 us
+(C code 1 to 2) and back at 261.8 us; the IIR amplitude followed (13 to 18 and back), so every
+code settled only at 262.8 us (the specification: 250 us). The earlier RTL, replayed on the same
+model parameters (`pilark.training.train`, seed 1, 300 000 words), settled at 7.3 us with the
+same final codes and no such step: at that index the window sum of the index's votes lies near
+its dead band (256), and one excursion past it in about 900 background windows is the noise's
+draw. Fix (`rtl/pilark_ss_loop.sv` Persist, set for the IIR index in `rtl/pilark_seq.sv`): in the
+background the index steps only after two consecutive paced windows beyond the band in the same
+direction; replayed on the same parameters the logic then settled at 11.9 us (cal_done, no
+failure).

@@ -22,6 +22,15 @@ A 1 GHz word carries 16 consecutive symbols, index `i = 0..15` in time order (sy
 `w` is symbol `16 w + i` of the stream). Symbol `i` is decided by slice `s = i mod 4` (a = 0 ..
 d = 3) as that slice's decision `j = i div 4` of the word (deser4 output `q_j`, `q0` earliest).
 
+The logic aligns no input word: the twenty `deser4` form their words in step. One word-clock
+divider (`wordclk`) shared by the twenty makes the word frame, and each `deser4` retimes it into its
+own clock phase, so all twenty take the same four decisions of their slices whatever state the
+divider powers up in; `clk_1g_i` is the divider's `clk1g`. The twenty words change 453 to 690 ps
+after its rising edge at the three corners (the deser bench on the schematics, working tree,
+2026-12-20: two `deser4` simulated, the other phases from their offsets; the timing is in the
+headers of the `wordclk` and `deser4` cells), so each edge takes the word that settled 310 ps or
+more before it and that stays 453 ps or more after it, before the logic's own clock latency.
+
 | port | width | bit | meaning |
 |---|---|---|---|
 | `therm_i` | 48 | `3 i + (k - 1)` | thermometer bit `u_k` of symbol `i` (`k` = 1 bottom, 2 middle, 3 top data sampler): 1 when the sampler's input is above its threshold |
@@ -76,14 +85,15 @@ decisions of all twenty samplers at those codes, and drive `therm_i`, `err_i`, `
 | `pilark_regmap_pkg` | generated from `pilark/regmap.py`: addresses, fields, reset values |
 | `pilark_rst_sync` | reset synchroniser of one clock (asynchronous assertion, two-flop release) |
 | `pilark_deser2` | final 1:2 deserialiser: a two-word shift register on `clk_1g_i`, read on `clk_i` |
-| `pilark_decode` | thermometer to Gray, bubble flags and the saturating bubble count |
+| `pilark_decode` | thermometer to Gray (registered `data_o`), bubble flags and the saturating bubble count; the decisions by symbol for the loops as wires |
 | `pilark_prbs_chk` | PRBS7 checker: self-synchronised lock, then a local LFSR; saturating error count |
-| `pilark_votes` | per-cycle statistics for the loops (trim ones, error-sampler ones, sign-sign votes of the data-instant or the edge-based tap rule) |
-| `pilark_ss_loop` | one sign-sign loop (code 0..63, settled and saturated flags, background dead band) |
+| `pilark_votes` | per-cycle statistics for the loops (trim ones, the threshold votes and the eye check's counts as wires; the sign-sign votes of the data-instant or the edge-based tap rule registered twice) |
+| `pilark_ss_loop` | one sign-sign loop (code 0..63, settled and saturated flags, background dead band); its window sum can be lent as a counter while the loop does not step |
 | `pilark_ther` | THER of one slice: coarse phase, then tracking |
-| `pilark_trim` | offset trim of the 20 samplers (binary search, check window) |
+| `pilark_trim` | offset trim of the 20 samplers (binary search, check window): a counter a sampler (ten of them lent by the loops), one shared unit that decides and updates the samplers in turn |
 | `pilark_seq` | the sequencer: phases, windows, time-outs, failure causes |
-| `pilark_codes` | overrides, threshold words (the code nearest adapted + trim in volts, by a one-code-a-cycle search), the eye check's error code, the tau rank to {r, c}, registered code outputs |
+| `pilark_thword` | the threshold-word engine: one pipeline for the 20 samplers in turn, the code nearest adapted + trim in volts (T, E and the DAC's volts from ROMs, a radix-8 search over the DAC's midpoints) |
+| `pilark_codes` | overrides, the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
 | `pilark_regs` | the register block |
 | `pilark_logic` | the top |
 
@@ -103,19 +113,86 @@ depends on it (the PRBS checker and the loops keep three symbols of history acro
 constraints declare both clocks at time 0 and leave the paths between them timed (no false path,
 no multicycle): the only ones are `word0`/`word1` (clk_1g_i) to the 160-bit pair register
 (clk_i), single flop-to-flop paths of 1 ns. Everything else is on `clk_i` with registered
-stages: the decode, its popcounts, the PRBS comparison (64 bits, then a registered popcount, then
-the count), the votes (transition flags registered, then the 32-symbol counts registered), the
-loops (a registered 12-bit window sum; the step decision, in the cycle after the window's last
-counting cycle, reads only that register), the two-thirds product of THER (registered before
-the threshold sum), the threshold targets in volts (registered), the search step and registered
-code outputs. `reg_rdata_o` is a combinational read of registers from `reg_addr_i`. The longest
-path of the generic-gate netlist (Yosys `ltp -noff` after `synth` and `abc -g` with two-input
-gates, 2026-12-19) is 44 gates, from a threshold word through the search's midpoint ROM, the
-14-bit comparison and the step to the sign-magnitude output (30 gates, in the IIR time
-constant's vote count, before the search in volts); `synth` gives 30 167 cells, 2 938 of them
-flops (14 182 and 2 499 before the search, the eye check and the tau ROM); no library timing was
-run here (the flow does that). If the flow finds that path short of slack, the sign-magnitude
-output can be registered from the word one cycle later (the loops discard 8 cycles a window).
+stages: the decode (`data_o` and the bubble flags registered; the loops' statistics are counted
+straight from the pair register), the bubble popcount, the PRBS comparison (64 bits, then a
+registered popcount, then the count), the votes (the trim ones, the threshold votes and the eye
+check's counts go as wires into the registered window sums; the tap votes: transition flags
+registered, then the 32-symbol counts registered), the loops (a registered 12- or 14-bit window
+sum; the step decision, in the cycle after the window's last counting cycle, reads only that
+register), the threshold-word engine (below: a ROM read and a comparison never in one cycle)
+and the registered code outputs. `reg_rdata_o` is a combinational read of registers from
+`reg_addr_i`. The longest path of the generic-gate netlist (Yosys `synth -flatten`, then `abc -g` with two-input
+gates and muxes, `ltp -noff`, working tree, 2026-12-19 23:47 UTC) is 39 gates, from the pair
+register through the threshold vote's count into a THER loop's window sum; 12 525 cells, 2 035
+of them flops (`make synth`: 12 550 cells; 30 167 and 2 938 before the engine was shared). The
+routed logic's timing is the flow's (the project overview, "The logic through the OpenROAD flow").
+
+Registers without a reset: the data path's registers (`pilark_deser2`'s words and pair,
+`data_o`, the PRBS error flags and their count, the tap votes), the threshold-word engine's
+pipeline, and every window sum (the loops', the trim's), which the start state and the first
+WaitCycles of every window clear. Every register that holds a code, a count of a register, a
+state or a flag has its reset, and the code outputs are at their start values from the reset on
+(the engine writes no word in the ThPipe cycles after it).
+
+## Cells
+
+The flow's synthesis (`flow/run.sh`'s synthesis step alone: `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk synth`, the stock asap7 platform, slow Liberty) maps the flat logic
+of the working tree (2026-12-20 01:05 UTC) onto 12 719 cells (1 800 um^2), against 30 568 before
+the threshold-word engine was shared; the same RTL before the IIR index's second window
+(`pilark_ss_loop` Persist: two flops and a few gates) gave 12 366 cells (1 769 um^2, 2026-12-19
+23:19 UTC, and the same in the routed run of 23:55 UTC). ABC's mapping moves the count by a few
+hundred cells on changes that small: two rewrites of the same function (the tap votes'
+counts registered before the votes instead of the flags; the trim unit reading the engine's
+selection of the trims) each raised it by 117 to 277 cells, and were taken back. The flat
+netlist has no modules, so the count per module is from a second synthesis of the 12 366-cell
+RTL with the hierarchy kept (`SYNTH_HIERARCHICAL=1` on that command, 23:52 UTC; each module
+synthesised on its own boundary, 13 657 cells in all; the modules below the top that Yosys
+flattened into their parents are counted there):
+
+| Module | Cells (hierarchical) | Before the shared engine (same kind of run) |
+|---|---|---|
+| `pilark_codes` (the code registers, overrides, tau ROM) | 1 590 | 19 216 (with the twelve searches) |
+| `pilark_thword` (the shared threshold-word engine) | 1 411 | - |
+| `pilark_seq` (sequencer, ten loops with THER's) | 2 945 | 2 436 and 1 104 (`pilark_ther`, four) |
+| `pilark_trim` (ten own counters, the serial unit) | 1 975 | 2 578 |
+| `pilark_votes` | 2 065 | 2 757 |
+| `pilark_regs` | 2 064 | 1 960 |
+| `pilark_logic` (with `pilark_deser2`, `pilark_decode`, `pilark_prbs_chk`, `pilark_rst_sync`) | 1 607 | 2 374 |
+| total | 13 657 | 32 425 |
+
+About a third of the cells are inverters and buffers: the kit's only flop with a reset,
+DFFASRHQNx1, has an inverted output (the data path's registers have no reset and map onto
+DFFHQx4), its half and full adder cells have inverted outputs, and ABC's speed mapping buffers
+fanout (with a 4 ns target instead of 2 ns the count was the same). The goal of at most 12 000
+cells is missed by 719 (6 %).
+
+## The threshold-word engine (`pilark_thword`)
+
+One pipeline serves the 20 samplers in turn, one a cycle (a round of ThRound = 20 cycles): in
+the cycle its turn comes, the sampler's THER and trim in effect and the eye-check flag are taken
+into the pipeline, and ThPipe = 5 cycles later its word is written into its code register in
+`pilark_codes`. Stages: S0 the ROM T or E of THER (or THER itself for the error sampler, 0 for
+the middle data and edge samplers) and the trim's magnitude; S1 the ROM `vth_mv10` of both; S2
+the signed sum in volts, its magnitude doubled; CH the upper three bits of the word's magnitude,
+by comparing against the seven constant midpoints `vth_pair(8 j)`; RL the ROM reads of the
+seven midpoints inside that octave; CL the lower three bits (counting the midpoints below the
+target), combinational into the code register. The word is the code nearest the target (a tie
+to the smaller magnitude), except that on an exact tie the code in effect stays if it is the
+upper one: the rule of the earlier one-code-a-cycle search, which stopped on a tie from either
+side (without it, a THER step of one code moved the error word of the logic bench's offsets
+case by two codes, 42 to 44, on every step, and the codes never settled). A change of THER, a
+trim or the eye check at a clock edge is in every word after ThLatency = ThRound + ThPipe = 25
+edges (`tests/test_rtl_codes.py` measures 24 to 25 on the RTL), so the loops' windows discard
+WaitCycles = ThLatency + 8 = 33 cycles after a step (8 before the engine was shared).
+
+The trim's serial unit (`pilark_trim`) follows the engine's round robin: in the 20 cycles after a
+trim window's step it updates the sampler that the engine takes next, so that each new trim is
+in its word within the same ThLatency. Ten of the trim's 20 window counters are the window sums
+of the loops that do not step in the trim phase (the FIR, THER and IIR loops, lent as counters:
+`pilark_pkg::TrimLent`); the THER loops' sums also count the error samplers' ones for the
+threshold coarse phase, and in the eye check the FIR and THER loops' sums count the level-3
+decisions and those with the error bit 0.
 
 ## Running it
 
@@ -129,28 +206,35 @@ output can be registered from the word one cycle later (the loops discard 8 cycl
 `<RTL_SOURCES>` is `pilark.reset_bench.RTL_SOURCES` under `rtl/`. The SystemVerilog benches are in
 `rtl/tb/` (not synthesisable, Icarus only): `tb_reset.sv` (the reset bench), `tb_decode.sv`,
 `tb_prbs.sv`, `tb_words.sv` (units and word order), `tb_codes.sv` (`pilark_codes` alone: the
-threshold words' search in volts, the eye check's code, the tau rank) and `tb_seq.sv` (the sequencer around a small
+threshold words' engine in volts against the rule, its latency, a tie, the eye check's code, the tau rank) and `tb_seq.sv` (the sequencer around a small
 behavioural lane of integer arithmetic with known answers; not the model bench).
 
 ## The sequencer
 
-All loops share one window: 8 cycles discarded after a step (the loop latency from a code register
-through the bench's next word, the capture, the decode and the votes back to a loop is about 5
-cycles), then 32 counting cycles: 256 decisions of one sampler, 256 symbols of one slice, or 1024
-symbols of all four. A window is 80 ns.
+All loops share one window: 33 cycles discarded after a step (WaitCycles: the threshold words'
+ThLatency of 25 cycles, then 8 for the loop latency from a code register through the bench's next
+word, the capture, the decode and the votes back to a loop, about 5 cycles; 8 in all before the
+threshold-word engine was shared), then 32 counting cycles: 256 decisions of one sampler, 256
+symbols of one slice, or 1024 symbols of all four. A window is 65 cycles, 130 ns.
 
 | State (STATUS.phase) | What runs | Ends when | Time-out (cycles at 500 MHz) |
 |---|---|---|---|
 | 0 start | nothing; every loop at its start value; `cal_o` 1 | 16 cycles | - |
-| 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows (280 cycles) | 1024 |
-| 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4096 |
+| 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows and the last serial pass (475 cycles) | 1024 |
+| 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4225 (65 windows: THER's 63 steps and two) |
 | 3 threshold tracking | sign-sign on level-3 symbols (u3 = 1): +1 when the error bit is 1, -1 when 0; goes on after this phase. The tap loops start here too (below) | every slice settled or saturated | 8192 |
 | 4 tap adaptation | FIR tap per slice (D-1's polarity), IIR amplitude (D-2), then, once the amplitude has settled, the IIR index {r, c} (D-3), by the tap rule of CTRL.edge_mode ("Tap rules") | every loop settled or saturated | 16384 |
 | 6 eye check | every loop frozen; each slice's error sampler at E(THER), the code nearest 3/4 of THER in volts; counts the level-3 decisions and those whose error bit is 0 | 194 cycles (64 wait, 128 counting, 2) | fixed length |
 | 5 done | `cal_done_o` if no cause is set; loops go on while CTRL.bg_adapt | restart | - |
 
-The time-outs add up to 59.8 us with the start and the eye check, inside the specification's 250 us for every
-code (the first pass took 7.3 and 8.4 us on the model's nominal channel, below). Settled: the loop reversed its
+The time-outs add up to 60.1 us with the start and the eye check, inside the specification's 250 us for every
+code. With the shared threshold-word engine and its 65-cycle windows, on the model with the
+stated parameters (`signoff sim signoff/pilark.toml logic`, working tree, 2026-12-19 23:46 to
+00:03 UTC, the model, not the schematic): 6 cases, 0 failures; the first pass took 12.9, 12.4 and
+11.4 us and every code settled at 14.6, 14.1 and 12.7 us (nominal, 14 dB, offsets; residual
+offset 2.49 mV at most, no PRBS7 error after settling); saturate, closed_eye and err_stuck
+flagged. The earlier RTL's first pass took 7.3 and 8.4 us on the nominal channel (the runs
+below). Settled: the loop reversed its
 direction twice. Saturated: the code stayed at 0 or 63
 pushed further for 16 consecutive windows; a trim at +63 (-63) whose check window still reads a
 majority of ones (zeros). A saturation or a time-out sets its cause bit (register FAIL, sticky until
@@ -159,7 +243,8 @@ recorded. An error sampler stuck at 0 never reads over 25 % and one stuck at 1 n
 threshold coarse phase times out (FAIL.to_th_coarse).
 
 The eye check (state 6, after the tap adaptation) flags a closed eye on which no loop saturates
-(FAIL.eye_closed, the slices in SAT_SLICE.eye): over 128 cycles (1024 symbols of a slice) a slice
+(FAIL.eye_closed, the slices in SAT_SLICE.eye; the counts in the FIR and THER loops' window sums,
+lent while the loops are frozen): over 128 cycles (1024 symbols of a slice) a slice
 whose error bit is 0 on more than 1/16 of its level-3 decisions with the error threshold at E(THER)
 (a sample between the top data threshold, 2/3 of THER, and 3/4 of THER: less than a quarter of the upper eye open above that threshold), or with fewer than 64 level-3
 decisions (256 expected). On the model (pilark.stated with the two-stage sampler's threshold DAC,
@@ -179,13 +264,12 @@ curve (ROM `vth_mv10`, 0.1 mV a unit, from `pilark.stated.VTH_POINTS`), not the 
 the trim is found at adapted code 0, where a code is 3.4 mV, and near code 58 a code is 0.45 mV, so
 a trim of -6 codes (-19.9 mV) added as codes to a THER of 58 gave 52 (103.1 mV) where 32 (87.0 mV)
 is asked; the THER loop absorbs the error sampler's offset, but T(THER) then missed it by two
-thirds of the difference. `pilark_codes` finds the nearest code by a search, one code a clock
-cycle (up when twice the target is above `vth_pair` of the next code, down when below that of
-the previous one; a tie keeps the word), and sends the exact sum without a search when the adapted
-code or the trim is 0 (the trim phase, the middle data and edge samplers) or OVR.th forces the
-word. A loop's step moves a word by one or two codes (one or two cycles, inside the 8 cycles a
-window discards); the eye check's jump of up to about 30 codes is inside its 64-cycle wait; after
-a forced trim (OVR.trim) the words take up to 63 cycles to follow.
+thirds of the difference. The shared engine `pilark_thword` ("The threshold-word engine" above)
+finds the nearest code for each sampler in turn (a tie keeps the word in effect); with the
+adapted code or the trim at 0 the word is the other exactly. A loop's step is in every word
+within 25 cycles, inside the 33 cycles a window discards; so is the eye check's jump of up to
+about 30 codes (inside its 64-cycle wait) and a forced trim (OVR.trim); OVR.th's forced words are
+written every cycle.
 T(c) is the code whose threshold is two thirds of code c's in volts (a ROM in `pilark_tables_pkg`, from
 the threshold DAC's stated curve, `pilark.stated.VTH_POINTS`): the DAC compresses (3.4 mV a code
 near 0, 87 mV at 32, 108 mV at 63), and two thirds of the code, the first rule, put the top data
@@ -211,10 +295,22 @@ amplitude the lane needs by about 5 codes, and with the amplitude lagging, the r
 too short a time constant, so the two loops stepping together ran the index to its limit
 (FAIL.sat_iir_rc on the model).
 
-Background adaptation (state 5 with CTRL.bg_adapt): windows of 8 + 128 cycles (four times the
+Background adaptation (state 5 with CTRL.bg_adapt): windows of 33 + 128 cycles (four times the
 averaging), and each loop steps only when its window's sum exceeds a dead band: FIR 16, THER 32,
-IIR amplitude 64, IIR index 256 votes (`pilark_pkg`, with the reasons). The first pass has no dead
-band.
+IIR amplitude 64, IIR index 256 votes (`pilark_pkg`, with the reasons), and the IIR index steps
+only after two consecutive (paced) windows beyond its band in the same direction
+(`pilark_ss_loop`, Persist). The first pass has no dead band. Why the second window: on the
+model bench's tt model (`signoff sim signoff/pilark.toml model --corner tt`, working tree,
+2026-12-19 23:58 UTC, the model, not the schematic) the shared-engine logic's background stepped
+the index once at 235.7 us (C code 1 to 2) and back at 261.8 us, the amplitude following from 13
+to 18 and back, and every code settled only at 262.8 us, over the specification's 250 us; the
+earlier RTL, replayed on the same model parameters (seed 1, 300 000 words), settled at 7.3 us
+with the same final codes and no background step of the index: at that index the window sum
+lies near the band, and one excursion past it in about 900 windows is a matter of the noise's
+draw, not of the rule. With the second window, replayed on the same parameters, the codes
+settled at 11.9 us (cal_done, no failure), and the model bench at tt, run again on the working
+tree (2026-12-20 00:48 to 00:54 UTC; its own CTLE pick, rd 7, cd 6), printed settle 11.1 us;
+at ss and ff (00:54 to 01:01 UTC) 25.5 and 11.7 us (the earlier RTL: 7.0 to 8.5 us).
 
 Overrides (register OVR, one bit per group): while set, the group's codes are the forced values
 written to its registers (TRIM, TH, TAP, IIR_M, IIR_RC, CTRL.cal_val) and its loop does not step
@@ -301,6 +397,114 @@ or 9 (9.3 mV a unit of 2L - 3) against 10.5 (11.5 mV) for the linear pulse
 (`pilark.stated.needed_codes`); IIR A (1 - r) = 11.0 mV and A (1 - r) r = 6.4 mV (m 25, index 36,
 116 ps) against 0.84 x (13.2, 7.0) mV. The fit over the whole tail in `needed_codes` (34.2 mV,
 138 ps) is not what a data-instant zero-forcing loop reaches.
+
+## Trained codes against the model's pick
+
+Why the codes the logic settles to on the model give a smaller statistical eye than the model's
+own pick (pilark.codepick.pick_codes). Everything here is the model's (an estimate, not the
+transistors), from one `signoff sim signoff/pilark.toml model --corner tt` run of the working tree
+(2026-12-19, 22:43 to 22:57 UTC; the logic's RTL as it stood then, data-instant tap rules), read
+again offline by `python -m pilark.margins RUN/spec/model/tt --scan` (pilark.margins, which
+simulates nothing: it rebuilds the pulses and tables from the run's files). Statistical eye
+(pilark.stateye) at 1e-6, worst of three eyes and four slices, at the lane's sampling instant
+(the main cursor's peak, where the lane bench puts its clocks; pilark.margins.lane_instant) unless
+"best phase" is said; noise 1.456 mV rms (the corner's .noise run at the CTLE code), 0.5 ps rms
+random jitter, 8 mV residual offset as a worst-case threshold shift. Front end at CTLE rd 7, cd 6
+(the pick's, which the bench writes): main cursor 116.0 mV, large-signal term F(x) = g V tanh(x /
+V) with V = 0.241 V, g = 0.999, so the slope F' is 0.80 at the outer levels (+-116 mV) and 0.97
+at the inner ones (+-38.7 mV).
+
+| Nominal channel, tt | FIR w1 (worst slice) | IIR amplitude, tau | Eye at the lane's instant (outer / middle / outer) | Best phase |
+|---|---|---|---|---|
+| The logic's codes: taps 5 5 4 5, IIR m 14, r 7, c 1 | 7.76 mV (tap 4, slice c) | 20.0 mV, 84.2 ps | 10.65 mV (14.08 / 10.65 / 14.08) | 14.37 mV |
+| The pick: taps 6, IIR m 45, r 3, c 6 | 10.41 mV | 32.0 mV, 128.1 ps | 24.32 mV (24.32 / 36.87 / 24.32) | 24.71 mV |
+| The pick's FIR, the logic's IIR | 10.41 mV | 20.0 mV, 84.2 ps | 19.90 mV (19.90 / 25.95 / 19.90) | 20.23 mV |
+| The logic's FIR, the pick's IIR | 7.76 mV | 32.0 mV, 128.1 ps | 18.40 mV (18.40 / 21.22 / 18.40) | 21.64 mV |
+| The logic's, with the pick's IIR amplitude only | 7.76 mV | 32.0 mV, 84.2 ps | 7.89 mV | 11.50 mV |
+| The logic's, with the pick's IIR tau only | 7.76 mV | 20.0 mV, 128.1 ps | 8.92 mV | 12.77 mV |
+| The logic's IIR, every tap at 5 (the other side of the FIR's dither) | 9.09 mV | 20.0 mV, 84.2 ps | 18.59 mV | |
+
+Residual ISI at the lane's instant, r_{L,k} = F'(h0 a_L) h_k - 3 w1 [k = 1] - q_k (first order
+about each level, as pilark.stateye has it), worst slice, mV:
+
+| | k = -1 | k = 1 | k = 2 | k = 3 | sum of abs, k >= 4 | sum of abs, all k |
+|---|---|---|---|---|---|---|
+| the logic's codes, outer level | -0.84 | +2.95 | -0.09 | +0.30 | 13.59 | 18.38 |
+| the logic's codes, inner level | -1.02 | +8.69 | +2.19 | +1.46 | 17.56 | 31.64 |
+| the pick, outer level | -0.84 | -5.00 | -1.95 | -2.29 | 10.18 | 20.86 |
+| the pick, inner level | -1.02 | +0.74 | +0.32 | -1.13 | 11.64 | 15.59 |
+
+What the loops null. The data-instant rules ("Tap rules") vote only on the symbols decided as
+level 3, with the error sampler held at the median of those samples; the expected vote of each
+loop (pilark.margins.votes: the model's sampler inputs on the PRBS7 stream, the decisions fed back
+taken as right, Gaussian noise) is zero where the outer level's residual at its cursor is zero:
+
+- FIR: +0.565 at tap 4 (outer r1 +2.95 mV) and -0.258 at tap 5 (-1.02 mV): the equilibrium is
+  between them, and the tap dithers 4 <-> 5 in the background adaptation (the run ended with 4 in
+  slice c and 5 in the others; an earlier run of the same bench, 22:29 UTC, ended with 4 in every
+  slice and the same IIR codes).
+- IIR amplitude: -0.031 at m 14 (outer r2 -0.09 mV); along each r = 7 time constant its zero lies
+  near m 9.7 (c 0), 13.7 (c 1), 18 (c 2), 22.3 (c 3) (interpolated on the scan's 4-code grid).
+- IIR time constant (D-3): along the amplitude's zero it is about +0.36 at c 0, +0.11 at c 1 and
+  -0.22 at c 2 (r 7): the equilibrium is between c 1 and c 2 (84 and 116 ps), nearer c 1, where the
+  outer r3 is zero; the index ended at c 1. On the
+  PRBS7 stream the vote at the logic's codes is +0.162 against +0.041 with independent symbols (a
+  D0 of level 3 allows only levels 0 and 2 at D-3): the pattern pushes towards a longer time
+  constant, the right way; it is not the cause.
+
+What the statistical eye maximises is the worst of the three eyes at 1e-6, each eye between two
+levels: the middle eye between the two inner levels, the outer eyes between an outer and an inner
+level. The loops zero-force the outer level's pulse, which the front end compresses to 0.80 of
+the inner levels' slope, so every cursor leaves 17 % of itself on the inner levels: 8.69 mV at
+k = 1, 2.19 at k = 2, and the middle eye takes it from both of its levels and is the worst
+(10.65 against 14.08 mV). The pick fits the taps with the small-signal gain (the inner levels'
+slope): it cancels the inner levels' ISI (+0.74, +0.32 mV) and leaves the outer levels -5.00 and
+-1.95 mV, which its outer eyes take once: 24.32 mV, the middle eye 36.87 mV. Scans about the
+logic's codes (the same run, `--scan`; worst eye at the lane's instant):
+
+- the tap alone at the logic's IIR: -0.99, 10.65, 18.59, 19.90, 13.98, 6.05 mV at taps 3 to 8:
+  the eye peaks at tap 6, the pick's (outer r1 -5.00, inner +0.74 mV), not at the loop's 4.7;
+- the IIR alone at the logic's taps: 5.5 (m 12, c 0), 15.0 (m 16, c 1), 19.4 (m 20, c 2), 18.7
+  (m 20, c 3) mV at the best m of each r = 7 time constant; 20.0 mV at m 40, r 3, c 6 (128 ps, the
+  scan's best), against 10.65 mV at the logic's m 14, c 1. At c 0 to c 2 the eye's best amplitude
+  lies about 2 codes above the amplitude loop's zero (the inner levels' larger slope wants more;
+  15.0 mV at m 16 against 10.65 mV at m 14, c 1), and the longer time constants cancel the tail
+  that the D-3 rule does not see: the loop's exponential
+  is set by r2 and r3 alone, and beyond k = 3 the pulse decays more slowly, which leaves 13.6 /
+  17.6 mV of tail (outer / inner, k >= 4) against the pick's 10.2 / 11.6 mV (its least-squares
+  fit over h2 .. h40).
+
+So the cause is in what the rules null, not in a loop that fails to converge, in this order of
+size on the nominal channel: (1) the FIR and the IIR amplitude zero-force the compressed outer
+level, and the inner levels keep 17 % of each cursor (the FIR alone: 10.65 against 19.90 mV at
+tap 6); (2) the time-constant rule fits the IIR to the second and third post-cursors and leaves the
+slower tail (the IIR alone: 10.65 against 18.40 mV with the pick's IIR); (3) the sign-sign dither
+of the FIR tap moves the figure by 8 mV a code (10.65 mV at tap 4, 18.59 mV at tap 5), so a
+figure at the codes of one run's last word carries that spread (a later run of the same bench,
+23:22 UTC, ended with tap 5 in every slice and printed 18.59 mV); (4) the lane's instant is not the
+eye's best phase at the logic's codes (10.65 against 14.37 mV), and nearly is at the pick's (24.32
+against 24.71 mV). The statistical eye also places every threshold at its best, within the 8 mV
+offset: the logic's thresholds (two thirds of THER) are not those.
+
+On the 14 dB channel (13.91 dB, CTLE rd 7, cd 7, the lane's instant 2400.50 ps, noise 1.457 mV
+rms; the logic trained from reset on that channel's model in the same run, 100 000 words,
+settled in 12.4 us, no failure flag) the same holds:
+
+| 14 dB channel, tt | FIR w1 (worst slice) | IIR amplitude, tau | Eye at the lane's instant | Best phase |
+|---|---|---|---|---|
+| The logic's codes: taps 7 6 7 6, IIR m 19, r 7, c 1 | 10.41 mV (tap 6, slice b) | 26.8 mV, 84.2 ps | -7.79 mV (closed; -3.68 / -7.79 / -3.68) | -7.72 mV |
+| The pick: taps 7, IIR m 63, r 3, c 7 | 11.74 mV | 42.0 mV, 144.3 ps | 7.29 mV (7.29 / 13.83 / 7.29) | 11.53 mV |
+| The pick's FIR, the logic's IIR | 11.74 mV | 26.8 mV, 84.2 ps | -3.47 mV | -0.52 mV |
+| The logic's FIR, the pick's IIR | 10.41 mV | 42.0 mV, 144.3 ps | 6.97 mV | 7.09 mV |
+
+Here the IIR dominates: the tail k >= 4 keeps 22.0 / 25.7 mV (outer / inner) at the logic's 84 ps
+against 15.0 / 16.3 mV at the pick's 144 ps; the FIR's zero-forcing of the outer level (outer r1
++0.39, inner +4.51 mV at tap 6) adds the rest. The first pre-cursor, +3.0 / +3.4 mV, is left by
+both code sets (only the transmitter's fixed tap acts on it).
+
+The rules are not changed here; the stretch rows (eye_14db, eye_14db_width) are now printed at the
+logic's codes and the lane's instant and read as missed at tt in this run (-7.79 mV; the width
+row's 0 UI of a closed eye meets its limit of at least 0).
 
 ## Register map
 

@@ -49,3 +49,76 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
    bench's 14 dB benches run in a thread beside the logic's training (no added wall time at tt);
    the layout fault, which reruns the whole flow, runs with `--release` only. CI on that commit:
    80.6 minutes, of which the flow bench 38.8, ending the spec check at 65.5 minutes.
+4. **The block benches, the side-sampler and mismatch benches, and the benches' progress**
+   (working tree after ac33b59, 2026-12-19, 22:38 UTC to 00:21 UTC). Each command bench now prints
+   the wall and CPU seconds of each step as it goes (`pilark.bench.step`), and `make lane`,
+   `make model` and the other bench targets print the bench's log as it runs
+   (`pilark/progress.py`). Measured with `signoff sim signoff/pilark.toml BENCH --corner C` at
+   `nice -n 5`, "before" on a copy of ac33b59 with only those prints added, "after" on a copy
+   with the changes below (the rest of the tree as in ac33b59), beside other work (load 6 to 25
+   on the 8 cores: wall times are not comparable between runs and CPU times only roughly, as
+   contention inflates them; the lane's transient took 387 s alone at tt and about 850 CPU
+   seconds here). CPU: the bench's process and its children.
+
+   | bench | corner | before: wall s | before: CPU s | after: wall s | after: CPU s |
+   |---|---|---|---|---|---|
+   | lane | tt | 1550 | 2276 | 1202 | 1485 |
+   | of which the block benches | tt | 464 | 1155 | 293 | 444 |
+   | of which the training | tt | 138 | 154 | 151 | 173 |
+   | of which the lane transient, the deser bench beside it | tt | 946 | 961 | 758 | 860 |
+   | model | tt | 2334 | 1468 | 1373 | 736 |
+   | side_samplers | tt | 924 | 605 | 387 | 367 |
+   | mismatch | tt | 1010 | 1467 | 1195 | 1305 |
+   | iir (unchanged) | ss | 63 | 58 | | |
+
+   The lane bench's block benches, before / after (CPU s at tt): front-end .ac 582 (15 codes) /
+   74 + 36 (5 coarse codes, then 3); sampler 28 / 26; IIR 38 / 34; clock buffer 54 / 30 (its run
+   ends at 450 ps in place of 700 ps; the delay the same, 14.6 ps); large-signal transients and
+   their .ac 449 (3 codes) / 241 (2 codes); .noise 3 / 3. The changes:
+   - The front end's pulse response is the `.ac` of rx_lane less its twenty cml2cmos latches
+     (`pilark.blocks.frontend_levels`: termination, CTLE, four summers, the twenty samplers, the
+     IIR mux at its real output level, eight clock buffers on static bench phases through
+     50 ohm, bias), one operating point solved from scratch and each code's deck started from its
+     node voltages (`.nodeset`), 800 points to 40 GHz. Against the whole lane's .ac at tt (the
+     before run's files): each of the 15 codes' pulse responses within 3.4e-4 of its peak, the
+     model's eye at each within 0.04 mV, the same pick (rd 7, cd 6, same FIR and IIR codes).
+   - The code search: 5 coarse codes (each rd at cd 7, and the large-signal codes), then the rest
+     of the best rd's row: 8 codes of 15. On the model's eyes at all 15 codes at tt, ss and ff
+     (pilark/codepick.py) it picks what all 15 pick: 7/6, 7/7, 7/4.
+   - The large-signal transients at (3, 4) and (7, 4) only (the model's eye at the 15 codes moved
+     by at most 0.25 mV at tt and 0.20 mV at ss, all at rd 0; fit rms 0.28 and 0.31 mV at tt, as
+     before), each ending 0.1 ns after its last fitted instant (7.3 ns in place of 8.75 ns at tt;
+     the same points fitted). Not taken: a 4 ps largest step ("Timestep too small" at ff); 70 or
+     60 symbols in place of 90 (V moved by 1 to 2 % at rd 7 for 7 to 15 % of the run).
+   - KLU (pilark/spice.py, KLU) on the front end's .ac decks started from their nodesets, the
+     large-signal transients, the lane's transient and the mismatch bench's windows, each
+     compared with the default solver on the same decks (the front end's and large-signal decks
+     at tt, ss and ff, the lane at tt and ss: eye heights within 1e-5 mV; the mismatch bench at
+     tt: the same codes and decisions in all 14 windows, the same figures). From scratch, KLU put
+     the front end's static deck on another of its operating points (docs/failures.md), so that
+     operating point stays on the default solver.
+   - The side-sampler bench's transient at a 2 ps largest step (1 ps before): the same counts
+     at tt (0 errors of 160 compared, 30 ambiguous) and at ss (0 of 148, 42 ambiguous, as in CI's
+     run of dd843ea; 365 CPU seconds); ff was not run.
+   - Not taken for the mismatch bench: one decision a window (0.82 ns in place of 1.07 ns), as
+     seed 2 split two windows at tt.
+   In the after runs the model picked the same codes, but the logic, trained on the slightly
+   different model (ls_vsat 240.94 against 241.08 mV, ls_gain 0.99924 against 0.99900), settled
+   one code elsewhere on two FIR taps and the IIR amplitude (taps 5 5 4 4 and m 13, against
+   4 4 4 4 and m 14): the lane's eye 55.90 mV against 51.89 mV, the model's 55.08 mV (1.5 %), 0
+   errors of 130, settle 7.2 us. Offline at ss (the front end's deck at all 15 codes with the
+   large-signal bench at three, the logic trained on that model, the lane on its codes with the
+   default solver and with KLU side by side): eye 56.20 mV on both, 0 errors of 130. Under the
+   planted IIR-mux fault (tests/faults/iir_cdac_bit0_gate.patch on a copy of the after tree),
+   the model bench at tt still missed its row: settle 300 us, the run's length (558 s wall, 711
+   CPU seconds); ss and ff were not run under the fault.
+
+   What CI comes to: the sign-off runs the model bench at three corners and again under the IIR
+   fault, the lane bench at three, wireload at ss (the block benches, the training and two lane
+   transients), side_samplers and mismatch at three, iir at ss. With each run at its tt figure
+   above (wireload from the lane bench's parts), these benches came to about 417 CPU-minutes
+   before (model 147, lane 114, wireload 52, side_samplers 30, mismatch 73, iir 1) and about 269
+   after (model 74, lane 74, wireload 37, side_samplers 18, mismatch 65, iir 1), of CI's 650. Still
+   over what the 30 minutes and 200 CPU-minutes allow, with the flow, deser, logic and reset
+   benches on top: the five lane transients (about 800 CPU seconds each under CI's load), the
+   mismatch bench's 14 trim windows a corner, and the model bench's six runs.
