@@ -1,6 +1,6 @@
 # Pilark: build, test and sign-off entry points.
 #   make         build all from source (Python environment, channel netlist, sizing tables)
-#   make test    install what the tests need and run them
+#   make test    install what the tests need and run them (pytest-xdist, one worker a core)
 #   make lane    run the transistor lane at the typical corner through the sign-off tool; this and
 #                the other bench targets print the bench's progress as it goes (pilark.progress)
 #   make signoff the whole sign-off (every bench at every corner), as CI runs it
@@ -48,7 +48,7 @@ build/sizing/.done: pilark/sizing.py $(VENV)
 sizing: build/sizing/.done
 
 test: $(VENV)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n auto tests
 
 # Each `signoff sim` target runs through pilark.progress (SIM below), which prints the bench's log
 # lines as they come (the sign-off tool itself prints a bench's output only when it has ended), each

@@ -44,7 +44,7 @@ ENERGY_BLOCKS = [
     ("cml2cmos", 20, "energy_cml2cmos_pj_per_bit"),
     ("iir_mux", 1, "energy_iir_mux_pj_per_bit"),
     ("clkbuf", 8, "energy_clkbuf_pj_per_bit"),
-    ("deser4", 20, "energy_deser4_pj_per_bit"),
+    ("deser4 (and the shared wordclk divider, once)", 20, "energy_deser4_pj_per_bit"),
 ]
 
 # The link budget: (line, bench, figure, unit, where it comes from). The bench `tx` stands for
@@ -300,10 +300,18 @@ def budget_table(run: Run, corners: list[str]) -> list[str]:
 
 
 STAT_EYE = [
-    ("nominal channel, the logic's codes, 1e-6", "eye_1e6_height_mv", "eye_1e6_width_ui"),
-    ("nominal channel, the logic's codes, 1e-12", "eye_1e12_height_mv", "eye_1e12_width_ui"),
-    ("14 dB channel, the model's pick, 1e-6 (rows eye_14db, eye_14db_width)", "eye14_height_mv",
-     "eye14_width_ui"),
+    ("nominal channel, the logic's codes, the lane's sampling instant, 1e-6", "eye_1e6_height_mv",
+     "eye_1e6_width_ui"),
+    ("nominal channel, the logic's codes, the lane's sampling instant, 1e-12", "eye_1e12_height_mv",
+     "eye_1e12_width_ui"),
+    ("nominal channel, the logic's codes, each eye at its best phase, 1e-6", "eye_1e6_best_height_mv",
+     "eye_1e6_best_width_ui"),
+    ("14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 "
+     "(rows eye_14db, eye_14db_width)", "eye14_height_mv", "eye14_width_ui"),
+    ("14 dB channel, the model's pick, its best phase, 1e-6", "eye14_pick_height_mv",
+     "eye14_pick_width_ui"),
+    ("14 dB channel, the model's pick, the lane's sampling instant, 1e-6", "eye14_pick_lane_height_mv",
+     "eye14_pick_lane_width_ui"),
 ]
 
 
@@ -380,7 +388,8 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "",
         "The lane bench meters each block's supply (a 0 V source in series with each leaf's vdd",
         "pin in the lane deck) over the same symbols as the energy row; deser4 is from the deser",
-        "bench beside the lane, twenty instances at 4 Gb/s each. Per lane bit at 32 Gb/s.",
+        "bench beside the lane, twenty instances at 4 Gb/s each and the word-clock divider that",
+        "they share once, at 1 GHz. Per lane bit at 32 Gb/s.",
         "",
     ] + energy_table(run, corners) + [
         "",
@@ -412,6 +421,17 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
     return doc
 
 
+def with_project_rows(limits: dict, cfg: dict) -> dict:
+    """The locked limits with the project's own [[spec]] rows of signoff/pilark.toml after them
+    (the sign-off judges both); a project row that takes a locked row's name is an error."""
+    locked = {r["name"] for r in limits.get("spec", [])}
+    own = cfg.get("spec", [])
+    clash = sorted(locked & {r["name"] for r in own})
+    if clash:
+        raise ValueError("project rows reuse locked row names: %s" % ", ".join(clash))
+    return {**limits, "spec": list(limits.get("spec", [])) + list(own)}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--spec", default=str(ROOT / "build/signoff/pilark/spec"))
@@ -419,7 +439,8 @@ def main(argv=None) -> int:
     ap.add_argument("--wire2x", default=str(ROOT / "docs/wire2x.md"))
     ap.add_argument("--out", default=str(ROOT / "docs/datasheet.md"))
     args = ap.parse_args(argv)
-    limits = tomllib.loads(LIMITS.read_text())
+    limits = with_project_rows(tomllib.loads(LIMITS.read_text()),
+                               tomllib.loads((ROOT / "signoff" / "pilark.toml").read_text()))
     wire = Path(args.wire2x)
     first = [ln for ln in wire.read_text().splitlines() if ln.startswith("- Doubled run:")] if wire.is_file() else []
     doubled = read_doubled(wire)

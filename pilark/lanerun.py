@@ -18,7 +18,7 @@ from pilark.bench import (BAUD_GBD, LEAD, MAX_LATENCY, MIN_CHECKED, N_SETTLE, N_
                           SAMPLERS, SLICES, T_EDGE, T_STEP, UI, VCM_TX, Codes, clock_source, default_nets, deser_clock, deser_loads,
                           front_board, lane_instance, levels_includes, log)
 from pilark.codepick import Picked, realise
-from pilark.spice import KLU, Corner, run
+from pilark.spice import Corner, run
 
 # ---------------------------------------------------------------------------------------------
 # 4. The transistor lane
@@ -188,7 +188,8 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
     vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"] + list(meters)
     deck += ".save " + " ".join(vecs) + "\n"
-    deck += KLU + "\n"                      # compared with the default solver: pilark.spice.KLU
+    # the default solver: with KLU the ff lane stopped at 121 ps ("timestep too small", node ph6;
+    # docs/failures.md), while the same deck ran on the default solver
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([
         ".control",

@@ -65,9 +65,12 @@ class Corner:
 #   1.5e-5 and 1 nV);
 # - the large-signal transient (pilark.frontend.tran_deck; rd = 7, cd = 4) at tt, ss and ff: V, g,
 #   g_edge and the fit's rms the same to six digits;
-# - the lane's transient (pilark.lanerun.lane_deck, the logic's codes) at tt and ss (not run at
-#   ff): the same decisions (0 errors of 130), every slice's eye height within 1e-5 mV, the
-#   energy within 1e-8 of it;
+# - the lane's transient (pilark.lanerun.lane_deck, the logic's codes) at tt and ss: the same
+#   decisions (0 errors of 130), every slice's eye height within 1e-5 mV, the energy within 1e-8
+#   of it; but at ff, with the shared divider's clock pair added on clkbuf 0's outn, KLU stopped
+#   the transient at 121 ps ("timestep too small", node ph6) where the default solver ran on, so
+#   the lane's transient keeps the default solver (without the pair KLU stopped it at 622 ps;
+#   docs/failures.md);
 # - the mismatch bench's trim windows (pilark.mismatch_bench.trim_deck) at tt, the whole bench
 #   (not run at ss or ff): all 14 windows of its two seeds asked the same codes and read the same
 #   decisions, split ones included, and every figure it prints came out the same.

@@ -107,3 +107,17 @@ def test_open_failures_lists_only_open_entries(tmp_path):
     f = tmp_path / "failures.md"
     f.write_text("# notes\n## A (open)\ntext\n## B (mended)\n## C\n")
     assert datasheet.open_failures(f) == ["A"]
+
+
+def test_project_rows_follow_the_locked_ones():
+    limits = {"corner": [], "spec": [{"name": "a"}, {"name": "b"}]}
+    cfg = {"spec": [{"name": "c"}]}
+    got = datasheet.with_project_rows(limits, cfg)
+    assert [r["name"] for r in got["spec"]] == ["a", "b", "c"]
+    assert [r["name"] for r in limits["spec"]] == ["a", "b"]          # the input is not changed
+    assert [r["name"] for r in datasheet.with_project_rows(limits, {})["spec"]] == ["a", "b"]
+
+
+def test_project_row_with_a_locked_name_fails():
+    with pytest.raises(ValueError):
+        datasheet.with_project_rows({"spec": [{"name": "deser"}]}, {"spec": [{"name": "deser"}]})

@@ -31,6 +31,8 @@ is fitted to block benches at each corner, and the logic is trained on it.
                              |  12 data decisions (CML) --> iir_mux: 4:1 to full rate, RC load
                              v
                     CMOS outputs --> deser4 x20 (4:1, 1 GHz) --> pilark_logic (SystemVerilog)
+                                       ^ word frames fra, frb      ^ clk_1g_i = clk1g
+                                     wordclk (one divider shared by the twenty, on clkbuf 0's outn)
                                      codes back to the lane: cal, CTLE, taps, thresholds, IIR
  bench: 8 phases (4 GHz, 45 degrees apart, 0/vdd, 50 ohm) --> clkbuf x8 --> samplers, latches, mux
  bench: 20 uA reference --> bias --> vbn (every tail), vcm (termination centre tap)
@@ -40,54 +42,60 @@ is fitted to block benches at each corner, and the logic is trained on it.
 
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
-OpenROAD flow, as marked; no analog layout exists. The run that made them: CI's `signoff run signoff/pilark.toml` on a clean clone of
-commit dd843ea with an empty HOME (2026-12-19, 14:41 to 16:02 UTC, exit 0; verdict SIGNOFF PASS:
-the spec check 32 of 32 items passed, the faults check 3 of 3, the fourth fault being a
-release-only one). At each corner
-the lane compared 130 symbols (260 bits) of PRBS7 after 12 symbols of settling; ngspice's devices
-are silent in transient (no noise, no jitter), so no error rate follows from it: it shows whether
-the decisions are right on the data simulated. Error rates are the model's statistical eye, an
-estimate with the noise, jitter and offset it states (below). Corners, as the locked limits
-define them: tt 0.70 V 25 C; ss 0.665 V 85 C, resistors +20 %, capacitors +10 %; ff 0.735 V 0 C,
-resistors -20 %, capacitors -10 %. Every row with its source, its doubled-wire-load figure, the
-energy per block and the link budget: [docs/datasheet.md](docs/datasheet.md); the doubled-wire
-study alone: [docs/wire2x.md](docs/wire2x.md).
+OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
+clone of commit f9f7aa9 with an empty HOME (2026-12-20, from 01:27 UTC; tests 524 passed in 11.0
+minutes, the spec check 2961 s). That run did **not** sign off: the spec check ended in ERROR, 27
+of 34 items passed, for two causes, both mended after it (docs/failures.md, the last two entries)
+and not run through CI again in full:
+- the lane bench at ff stopped: ngspice's KLU solver ended the lane's transient at 121 ps
+  ("timestep too small"); the lane's transient is back on the default solver, which ran that
+  deck past the point (by hand, the failed run's deck: see below);
+- the model bench, at nice 10 beside the rest, hit its 40-minute time-out at all three corners,
+  so `settle` and the 14 dB stretch rows gave no value there; it now runs at nice 5 with 90
+  minutes.
+Every other row was met. At each corner the lane compares 130 symbols (260 bits) of PRBS7 after
+12 symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no
+error rate follows from it: it shows whether the decisions are right on the data simulated.
+Error rates are the model's statistical eye, an estimate with the noise, jitter and offset it
+states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
+resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %. Every row
+with its source, the doubled-wire-load figures and the link budget: [docs/datasheet.md](docs/datasheet.md)
+(generated from CI's run of dd843ea, the last that signed off; not regenerated from the run
+above, whose model bench gave no figures); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
-| Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | 1 | lane bench | 1 |
-| Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | 10.16 dB | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 51.9 mV | 54.7 mV | 46.1 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.51 UI | 0.53 UI | 0.54 UI | transistors, lane bench | at least 0.30 UI at ss |
-| Energy per bit: the lane's supply plus twenty deser4 | 0.696 pJ/bit (0.682 + 0.014) | 0.562 pJ/bit | 0.829 pJ/bit | transistors, lane bench (with the deser bench) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 54.3 mV (4.6 %) | 56.6 mV (3.5 %) | 46.7 mV (1.4 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled | 7.1 us | 8.5 us | 7.0 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 4; 14, 7, 1; -28/-1/+28/+45 | 7/7; 3 4 4 4; 16, 7, 1; -29/+1/+29/+47 | 7/4; 6 6 6 6; 15, 7, 2; -26/-1/+26/+42 | logic on the model, lane bench | |
-| First-tap weight, IIR amplitude and time constant at those codes (slice a) | 7.8 mV, 20.0 mV, 84 ps | 7.7 mV, 22.7 mV, 108 ps | 8.6 mV, 18.4 mV, 85 ps | block benches of the lane bench | |
-| Noise at the sampler input (the model's) | 1.46 mV rms | 1.79 mV rms | 1.37 mV rms | transistors, .noise block bench | |
-| deser4: bit errors of 132 through cml2cmos into deser4; energy per decision | 0; 5.51 fJ | 0; 4.98 fJ | 0; 6.51 fJ | transistors, deser bench | 0 over at least 127 |
+| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | not measured (the transient stopped, see above) | transistors, lane bench | 0 at every corner, over at least 127 |
+| Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
+| Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 55.3 mV | 56.0 mV | | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.54 UI | 0.55 UI | | transistors, lane bench | at least 0.30 UI at ss |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider | 0.699 pJ/bit (0.685 + 0.0136, of which the divider 0.0004) | 0.563 pJ/bit | | transistors, lane bench (with the deser bench) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 55.9 mV (1.2 %) | 57.0 mV (1.8 %) | | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled, the lane bench's own training | 11.1 us | 25.5 us | 11.7 us | logic on the model, lane bench (the model bench's `settle` row gave no value in that run) | at most 250 us |
+| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -30/+1/+30/+44 | 7/7; 4 4 4 4; 15, 7, 1; -30/+1/+32/+46 | 7/4; 5 5 5 5; 15, 7, 2; -29/+1/+29/+42 | logic on the model, lane bench | |
+| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.07 fJ; 13.4 fJ | 0, 0; 4.57 fJ; 11.6 fJ | 0, 0; 6.01 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
 | Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
-| Eye height lost with every wire load doubled (same codes) | | 0.20 % (54.69 to 54.58 mV) | | transistors, wireload bench | stretch: at most 20 % at ss |
+| Eye height lost with every wire load doubled (same codes) | | 0.09 % (56.02 to 55.97 mV) | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 6; failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
 | Reset test: unknown output bits of 283 | 0 | | | logic in Icarus | 0 of at least 64 |
-| Statistical eye, nominal channel at the logic's codes: height / width at 1e-6 | 14.4 mV / 0.18 UI | 21.5 mV / 0.23 UI | 14.5 mV / 0.19 UI | model, estimate (noise of the corner's .noise, 0.5 ps jitter, 8 mV offset), model bench | |
-| The same eye at 1e-12 | 1.3 mV / 0.03 UI | 8.1 mV / 0.11 UI | 3.5 mV / 0.07 UI | model, estimate, model bench | |
-| Statistical eye over a 14 dB channel at 1e-6, height / width | 11.5 mV / 0.17 UI | 12.5 mV / 0.20 UI | 5.7 mV / 0.12 UI | model, estimate, model bench | stretch: open (at least 0) |
-| Logic's flow: clock period; derate early and late | 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.119 / +0.066 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.571 / +0.028 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Logic's flow: cells after synthesis; clock period; derate early and late | 12,719; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.047 / +0.039 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.233 / +0.010 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
+| Statistical eyes (model, estimate) | see "Statistical eye" below: `signoff sim` runs of the model bench, not that run | | | model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
 
-Still open (`signoff/pending`, none of them a row of the specification): the layout fault, which
-reruns the whole flow and so runs with `--release` only; CI's time (80.6 minutes, over the 30 it
-aims at; docs/attempts/ci-time.md). The bottom data sampler's 10.9 mV of latch-edge threshold shift
-at ss at a large threshold code (`make sampler`) is an open design fault of docs/failures.md with
-no row of its own; the lanes above and the side-sampler bench made no error (the datasheet lists
-the open design faults).
+Still open (`signoff/pending`): CI's time (over the 30 minutes and 200 CPU-minutes it aims at),
+the flow's time (about 29 to 45 minutes, over the 10 aimed at) and the logic's cells (12,719, over
+the 12,000 aimed at), all in docs/attempts/ci-time.md; the layout fault, which reruns the whole
+flow and so runs with `--release` only; the 14 dB stretch row, missed at the codes the logic
+trains to. The bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large
+threshold code (`make sampler`) and the front end's static deck's several operating points are
+open design faults of docs/failures.md with no row of their own; the tt and ss lanes above and the
+side-sampler bench made no error (the datasheet lists the open design faults).
 
 ![channel loss](docs/channel_loss.png)
 
@@ -98,7 +106,7 @@ the open design faults).
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the same `signoff run`, on the schematic
+previous symbol) from the ss and tt lane runs of the clean-clone run of f9f7aa9, on the schematic
 netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
@@ -199,10 +207,13 @@ CDR is later work). At a fixed phase they drove the FIR taps to 0 and the IIR am
 on the model (docs/failures.md, "the edge-based tap loops at a fixed clock phase"; docs/logic.md,
 "Tap rules").
 
-In that run the logic settled in 7.1 / 8.5 / 7.0 us at tt / ss / ff (model bench), with
-calibration done, no failure flag and the PRBS7 checker locked; the paper's measured convergence
+In the clean-clone run of f9f7aa9 the logic, with the shared threshold-word engine and the
+serial trim, settled in 11.1 / 25.5 / 11.7 us at tt / ss / ff (the lane bench's own training;
+the model bench timed out in that run, see Results; 7.1 / 8.5 / 7.0 us before, with the
+earlier logic, in CI's run of dd843ea), with calibration done, no failure flag and the PRBS7
+checker locked; the paper's measured convergence
 is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
-2019, Section V). The plot is the model bench's run at tt: every code against time from reset,
+2019, Section V). The plot is the lane bench's training at tt in that run: every code against time from reset,
 with `settle_us` dashed (`python -m pilark.plot_training training RUN/train_result.npz
 docs/training.png`). The FIR taps dither by one code in the background adaptation, inside the one
 LSB that `settle_us` allows.
@@ -309,8 +320,9 @@ the slower tail; and the sign-sign dither of the FIR tap moves the figure by 8 m
 
 The bathtub is the model's estimate at tt (slice a's worst eye against the sampling phase, the
 offset at its worst for either side) beside the transistor lane's DFE-conditioned eye opening at
-tt from the same sign-off run (142 symbols simulated, 130 of them compared; no device noise: an
-opening, not a rate).
+tt, both from CI's run of dd843ea with the earlier logic and its codes (not regenerated: the model
+bench of the f9f7aa9 run gave no statistical eye; 142 symbols simulated, 130 of them compared; no
+device noise: an opening, not a rate).
 
 ## The logic through the OpenROAD flow
 
@@ -326,20 +338,28 @@ flow's own reports: the period from the timer's clock report, the derate from th
 timer wrote back, each corner's worst setup and hold slack from its report, the violations from
 the detailed router's log. `make lvs` of the flow is not used (it fails as installed).
 
-In CI's run above (the flow bench, 2326 s in the run): 30,568 cells after synthesis on the slow
-Liberty, 4,301 um^2 of cells on a 127.3 um square die (28 % utilisation after repair; the
-floorplan at 25 % of the synthesised area with a placement density of 0.45); the detailed router
-took 22.8 minutes on six threads (13.2 GB) and left 0 violations. Slack with a 5 % early and late
-derate on cell and net delays, each corner timed alone: setup +0.119 ns and hold +0.066 ns at the
-slow corner, setup +0.571 ns and hold +0.028 ns at the fast one; the clock period the timer
-holds is 2.0 ns. At 40 % utilisation and a density of 0.60 the router's first pass left 9,880
-violations after 29 minutes on two threads, and the run was stopped by the bench's one-hour limit in the second pass; the
-figures of that attempt and of a run on seven threads are in `flow/config.mk`'s comments and
-docs/attempts/ci-time.md.
+The logic is 12,719 cells after the flow's synthesis on the slow Liberty (30,568 before the
+shared threshold-word engine and the serial trim; docs/logic.md, "Cells"). The floorplan is at
+30 % of the synthesised area with a placement density of 0.50, the repair margins 40 ps (setup)
+and 10 ps (hold), timing-driven global placement off, and the placer, repair and router threads
+NUM_CORES from nproc (flow/config.mk and flow/run.sh, whose comments hold each run's figures).
+In the clean-clone CI run of f9f7aa9 (the flow bench, 2677 s: the spec check starts it first, as
+its rows lead the locked file) every flow row was met: setup +0.047 ns and hold +0.039 ns at the
+slow corner, setup +0.233 ns and hold +0.010 ns at the fast one, each corner timed alone with a
+5 % early and late derate on cell and net delays; the clock period the timer holds is 2.0 ns; 0
+violations left by the detailed router, on an 81.4 um square die. Of the 44.6 minutes, synthesis
+took 2.1, global placement 1.7, the clock tree 0.8, global routing 4.4 (899 CPU seconds) and the
+detailed router 29.9 (6,581 CPU seconds, 7.2 GB at most), beside the rest of the spec check at a
+load near 20 on the eight cores. The flow does not fit the 10 minutes it aims at
+(`signoff/pending`, flow-time; docs/attempts/ci-time.md).
+
+The decisions' input budget follows the deser bench: the twenty words change 453 to 690 ps after
+clk_1g_i rises at the port (the shared divider's clk1g), so the SDC takes them as changing 450 ps
+after it at the earliest and 700 ps at the latest.
 
 ![routed logic](docs/layout_logic.png)
 
-The picture is the routed logic of the same run, rendered from the flow's 6_final.gds by
+The picture is the routed logic of the clean-clone run of f9f7aa9 (12,719 cells, 81.4 um die), rendered from the flow's 6_final.gds by
 `flow/plot.py` with KLayout (routing metals M2 to M7 only: M2 blue, M3 red, M4 green, M5 purple,
 M6 orange, M7 black; the power grid's M2 rails and upper stripes among them); the GDS is not kept
 in the repository.
@@ -352,23 +372,26 @@ names at every corner of that row, which must turn from met to missed:
 
 - `iir_cdac_bit0_gate.patch` (circuit, a row of the model): in the IIR mux's C DAC the bit-0
   switches are written on bit 1's gate; the model bench's measured time constants per code lose
-  their even spacing (at tt 51.6, 51.6, 146.8, 146.8 ... ps), and the logic trained on that model
-  does not settle: in CI's run `settle` read 300 us at tt (the run's length: not settled), and
-  its three corners gave 12.6 to 300 us, two of them over 250 us.
+  their even spacing, and the logic trained on that model does not settle. Planted by hand on a copy of the working
+  tree (`signoff sim signoff/pilark.toml model --corner tt`, 2026-12-19, before the 14 dB
+  training came in) `settle` read 300 us, the run's length (not settled).
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
-  clock pins swapped: `deser` counted 18 bit errors of 132 at tt, ss and ff in CI's run.
+  clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
+  --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words of 36
 - `logic_fir_vote_sign.patch` (logic): the FIR tap's sign-sign vote with its sign flipped: the
-  logic bench's cases that must train fail: 3 of 6 failed in CI's run (nominal, 14 dB and
-  offsets: taps at 0, saturation flags, no PRBS7 lock).
+  logic bench's cases that must train fail. On a patched copy of the working tree (`signoff sim
+  signoff/pilark.toml logic`, 2026-12-20) 3 of 6 failed (nominal, 14 dB and offsets: taps at 0).
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
-  (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, so it carries `release = true`
+  (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the compact logic
+  still takes about 29 minutes and 130 CPU-minutes on eight threads, so it keeps `release = true`
   and CI's run does not plant it (`signoff/pending`, fault-layout). Planted by hand on a copy of
-  dd843ea (`patch -p1`, then `signoff sim signoff/pilark.toml flow` there, 2026-12-19, 16:02 to
-  16:42 UTC, eight cores), the flow ran to the end and the bench printed every figure: setup slack
-  -0.870 ns at the slow corner and -0.527 ns at the fast one (rows flow_setup_slow and
-  flow_setup_fast missed), hold +0.057 / +0.028 ns, 0 route violations. That is a `signoff sim`
-  run, not the sign-off's faults check.
+  the working tree (`patch -p1`, then `signoff sim signoff/pilark.toml flow` there, 2026-12-20,
+  28.9 minutes on eight threads, before the decisions' input budget was set from the deser
+  bench), the flow ran to the end and the bench printed every figure: setup slack -1.020 ns at
+  the slow corner and -0.612 ns at the fast one (rows flow_setup_slow and flow_setup_fast missed),
+  hold +0.022 / +0.009 ns, 0 route violations. That is a `signoff sim` run, not the sign-off's
+  faults check.
 
 ## Datasheet
 
@@ -399,24 +422,28 @@ included by `signoff/pilark.toml`); the project writes no check of its own for w
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses, builds from source, runs `make test` (468 tests, about
-3 minutes) and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-The run on a clean clone with an empty HOME (commit dd843ea, 2026-12-19 14:41 to 16:02 UTC, exit
-0, SIGNOFF PASS) took 80.6 minutes on 8 cores: the spec check 65.5 minutes (3928 s), the faults
-check 11.6 minutes (693 s). Before the flow bench and the faults came in, CI took 42.9 minutes
-(commit 99ec110). Both are over the 30 minutes CI aims at (`signoff/pending`, ci-time;
-docs/attempts/ci-time.md). What limits it:
-- The flow bench (`flow`) places and routes 30,568 cells; its rows are last in the locked limits,
-  so it started only when the first benches had freed slots, 26.7 minutes into the spec check, and
-  took 38.8 minutes (its detailed router 22.8 minutes on six threads): it ended the spec check.
-- The work before it is CPU-bound. The sign-off runs eight benches side by side from the start
-  (the lane and model benches at three corners, the mismatch bench, the IIR bench), and each lane
-  or model bench runs four ngspice processes at once for its front-end `.ac` benches. The lane
-  benches took about 17 minutes, the model benches 27 to 28 minutes (at a lower priority, with the
-  14 dB benches in a thread beside the training), the wireload bench 14 minutes from 22 minutes in.
+CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
+each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
+and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
+run that signed off (a clean clone of dd843ea with an empty HOME, 2026-12-19, exit 0, SIGNOFF
+PASS) took 80.6 minutes on 8 cores. The last clean-clone run (f9f7aa9, 2026-12-20 from 01:27 UTC)
+ended in ERROR (see Results; mended after it, not rerun in full): tests 11.0 minutes (524 tests,
+single-threaded; the sequencer's Icarus runs take most of it; `make test` now runs them on one
+pytest-xdist worker a core: 526 passed in 5.2 minutes on 8 cores, by hand on the working tree),
+the spec check 49.4 minutes (2961 s), then the faults check. Both are over the 30 minutes and the 200 CPU-minutes CI aims at
+(`signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
+- The flow bench: 44.6 minutes in that run, its detailed router 29.9 minutes and 6,581 CPU
+  seconds on eight threads for the 12,719-cell logic; the flow's rows now lead the locked file, so
+  it starts first and ends the spec check.
+- The analog benches are CPU-bound: eight benches side by side from the start, each lane or
+  model bench with several ngspice processes of its own; the load stays near 20 on 8 cores. In
+  that run the lane benches took 24 minutes at tt and ss (1367 CPU seconds each, KLU then), the
+  wireload bench 24 minutes (1907 CPU seconds), the mismatch bench 19 to 28 minutes a corner, the
+  side-sampler bench 7 to 12, the deser bench 6 to 7; the model benches, at nice 10, had about 750
+  CPU seconds in their 40 minutes and timed out.
 - The faults check reruns the settle row's model bench at three corners under the IIR-mux fault,
   the deser bench at three corners and the logic bench; the layout fault, which would rerun the
-  whole flow, runs with `--release` only.
+  whole flow (about 29 minutes and 130 CPU-minutes more), runs with `--release` only.
 - What made the lane slow was measured and fixed: the bench's clock phases and transmitter, as
   PULSE and PWL sources, set a breakpoint every few ps and held ngspice's step near 0.5 ps (the
   lane's transient was 1307 to 1355 s a corner). They are now behavioural sources that set none,
@@ -466,34 +493,34 @@ used as installed on this kind of machine: ngspice with the ASAP7 OSDI model (`$
 built-in `read_slang`), OpenROAD with OpenROAD-flow-scripts and its asap7 platform (`$FLOW_HOME`),
 KLayout's Python module (`$PYTHON_EXE`, for the layout plot only), Python 3.11 and a C++ compiler
 for Verilator; Python packages from
-`requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest, cocotb), all served by the
+`requirements.txt` (NumPy, SciPy, Matplotlib, scikit-rf, pytest with pytest-xdist, cocotb), all served by the
 registry.
 
 ## Power budget
 
 The specification allows 1.4 pJ/bit at 32 Gb/s: 44.8 mW for the slice, clock buffers included and
 synthesised logic excluded. Budget per block, and each block's energy measured in the lane bench at
-tt in CI's run above (each leaf's supply metered in the lane deck; deser4 from the deser bench
-beside it; docs/datasheet.md gives ss and ff):
+tt in the clean-clone run of f9f7aa9 (each leaf's supply metered in the lane deck; deser4 and the
+divider from the deser bench beside it):
 
 | Block | Count | Budget (mW, all instances) | At tt, measured (mW; pJ per lane bit) |
 |---|---|---|---|
 | rx_term | 1 | 0 | 0 (passive) |
 | ctle | 1 | 4.0 | 2.29 (0.0716) |
 | summer | 4 | 6.0 | 5.58 (0.1745) |
-| cml_sampler | 20 | 12.0 | 10.93 (0.3416) |
+| cml_sampler | 20 | 12.0 | 11.02 (0.3443) |
 | cml2cmos | 20 | 5.0 | 2.12 (0.0662) |
 | iir_mux | 1 | 1.5 | 0.07 (0.0023) |
-| clkbuf | 8 | 4.0 | 0.74 (0.0232) |
+| clkbuf | 8 | 4.0 | 0.74 (0.0233) |
 | bias | 1 | 0.3 | 0.07 (0.0022) |
-| deser4 | 20 | 6.0 | 0.44 (0.0138; 5.51 fJ per decision at 4 Gb/s each) |
+| deser4 and the shared wordclk divider | 20 + 1 | 6.0 | 0.43 (0.0136; 5.27 fJ per decision at 4 Gb/s each, the divider 0.0004) |
 | margin | | 6.0 | |
-| **total** | | **44.8** | 22.27 (0.6960, the energy row; the blocks' sum 0.6955) |
+| **total** | | **44.8** | 22.35 (0.6985, the energy row; the blocks' sum 0.6980) |
 
 ## Layout of the repository
 
 - `circuits/`: one leaf block a file (`rx_term`, `ctle`, `summer`, `cml_sampler`, `cml2cmos`,
-  `iir_mux`, `clkbuf`, `bias`, `deser4`) and the levels `rx_slice.sp`, `rx_lane.sp`.
+  `iir_mux`, `clkbuf`, `bias`, `deser4`, `wordclk`) and the levels `rx_slice.sp`, `rx_lane.sp`.
 - `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool) and the
   configurations of the longer runs that are make targets (`sampler_tran.toml`, `deser.toml`,
   `clkbuf.toml`).
@@ -506,8 +533,10 @@ beside it; docs/datasheet.md gives ss and ff):
   `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model, lane and wireload benches),
   `deser_bench`, `side_bench`, `mismatch_bench` (block benches), `training` and `settle` (the
   logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`, `wire2x` (`make
-  wire2x`), `stateye` (the statistical eye), `flow_bench` (the flow's bench), `datasheet` (`make
-  datasheet`), `plots`, `plot_training`.
+  wire2x`), `stateye` (the statistical eye), `margins` (the lane's sampling instant, the 14 dB
+  training beside the nominal one, the comparison of trained codes and the model's pick),
+  `flow_bench` (the flow's bench), `datasheet` (`make datasheet`), `progress` (the make targets'
+  progress), `plots`, `plot_training`.
 - `flow/`: the logic's flow through the stock OpenROAD-flow-scripts (`run.sh`, `config.mk`,
   `pilark_logic.sdc`, `sta_corner.tcl`) and the layout plot (`plot.py`).
 - `tests/`: pytest; `tests/cases/` holds test inputs the project writes; `tests/faults/` the

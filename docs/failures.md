@@ -365,7 +365,7 @@ above), so the same codes had settled (8.5 us on that case with the earlier RTL)
 register keeps the upper code when it is the one in effect, the earlier rule
 (`tests/test_rtl_codes.py::test_a_tie_keeps_the_word_in_effect`).
 
-## Front end's .ac deck: more than one operating point, and KLU found another
+## Front end's .ac deck: more than one operating point, and KLU found another (open)
 The front end's static .ac deck (the lane's blocks on static clock phases) has more than one
 operating point: the samplers that hold decide on their static inputs, and their decisions set
 the IIR mux's output, which the summers' IIR pairs see. Solved from scratch, the default solver
@@ -392,3 +392,25 @@ draw. Fix (`rtl/pilark_ss_loop.sv` Persist, set for the IIR index in `rtl/pilark
 background the index steps only after two consecutive paced windows beyond the band in the same
 direction; replayed on the same parameters the logic then settled at 11.9 us (cal_done, no
 failure).
+
+## Lane at ff: KLU stopped the transient at 121 ps with the divider's clock pair on clkbuf 0
+In the clean-clone run of `.ci/run` on commit f9f7aa9 (2026-12-20, 01:27 UTC on) the lane bench
+at ff failed: ngspice stopped the lane's transient at 121 ps, "timestep too small", trouble with
+node ph6 (a bench phase), after gmin stepping with singular-matrix warnings. That commit had put
+the lane's transient on KLU (compared with the default solver at tt and ss only) and added the
+shared word-clock divider's local clock pair (wordclk_ckinv IC1 and IC2) on clkbuf 0's outn. The
+same deck run by hand (ngspice of the failed run's deck and includes): KLU with the pair
+stopped at 121 ps; KLU without it passed 0.4 ns but stopped at 622 ps in the whole run; the
+default solver with the pair ran on (BFULL). So KLU, compared with the default solver at tt and ss
+only, does not hold this deck at ff. Fix: the lane's transient keeps the default solver
+(pilark/lanerun.py; pilark/spice.py's note), and the divider's clock load stays in the lane deck. The tt and ss lanes of that run (KLU, with the
+pair) made 0 errors of 130.
+
+## Model bench: its time-out at nice 10 beside the rest of CI
+In the same run the model bench (now with the 14 dB training beside the nominal one) ran at
+nice 10 beside the lane, wireload, mismatch and side-sampler benches and the flow (load near 20
+on 8 cores): after 40 minutes, its time-out, it had used about 750 CPU seconds (its whole run is
+about 740 at tt when it has its share), and the sign-off voided settle at all three corners.
+Fix: the model bench runs at the others' priority (nice 5) with a time-out of 90 minutes
+(signoff/pilark.toml); the lane and wireload benches, whose transient is back on the default
+solver, get 70 minutes.

@@ -53,3 +53,10 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
 - `cml2cmos` output: its `deser4` input (`deser4_in`: the first clocked inverter and the local
   clock inverters) plus wire. The lane carries `deser4_in` on every latch output, on its own
   supply; the rest of `deser4` is proven by the `deser` bench.
+- `wordclk` (the word-clock divider that the twenty `deser4` share; ports `clk fra frb clk1g vdd
+  vss`): its clock is clkbuf 0's outn, where it adds its local clock pair (`wordclk_ckinv` IC1
+  and IC2, 3 + 2 fins of gate on the clkbuf); the lane carries that pair on clkbuf 0's outn, on the
+  deser supply (pilark.lanerun.wordclk_load). `fra` goes to the ten `deser4` of slices a and b,
+  `frb` to the ten of slices c and d (each `deser4`'s `fr` input, its 1-fin retiming flip-flop),
+  and `clk1g` is the logic's `clk_1g_i`. `deser4`'s ports are `d clk fr q0 q1 q2 q3 vdd vss`: its
+  own divider and clkout are gone (circuits/deser4.sp, "Start-up").

@@ -8,6 +8,13 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
 42.9 minutes: `.ci/run` on a clean clone with an empty HOME, commit 99ec110 (2026-12-19, 10:02 to
 10:45 UTC, exit 0), before the flow bench and the faults came in. With them: 80.6 minutes (commit dd843ea, 2026-12-19, 14:41 to
 16:02 UTC, exit 0, SIGNOFF PASS; the spec check 65.5 minutes, the faults check 11.6).
+The last clean-clone run, of f9f7aa9 (2026-12-20 from 01:27 UTC, with the compact logic, the
+shared divider and the cheaper benches of attempts 4 and 5), ended its spec check in ERROR after
+49.4 minutes (the lane at ff stopped under KLU; the model bench, at nice 10, timed out at 40
+minutes: docs/failures.md), after 12.0 minutes of build and tests (the tests 11.0 minutes, up from
+about 3: the sequencer's Icarus runs of the compact logic); its CPU total was not read, as the
+run did not reach its end inside the time left. The 200 CPU-minutes stay out of reach: the
+flow alone used about 130 CPU-minutes in it.
 
 ## Analysis
 
@@ -122,3 +129,20 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
    over what the 30 minutes and 200 CPU-minutes allow, with the flow, deser, logic and reset
    benches on top: the five lane transients (about 800 CPU seconds each under CI's load), the
    mismatch bench's 14 trim windows a corner, and the model bench's six runs.
+5. **A compact logic and the flow sized for it** (working tree after ac33b59, 2026-12-19 22:30 to
+   2026-12-20 01:17 UTC). One pipelined threshold-word engine in place of twelve copies of the
+   search, a serial trim and other sharing (docs/logic.md, "Cells"): 12,719 cells after the
+   flow's synthesis against 30,568 (the goal was 12,000; flow/config.mk). The flow with the
+   floorplan at 30 % and a placement density of 0.50, repair margins of 40 ps (setup) and 10 ps
+   (hold), timing-driven global placement off, and NUM_CORES from nproc (flow/run.sh; the
+   sign-off sets OMP_NUM_THREADS=1, which nproc would have reported): every flow row met (setup
+   +74.3 / hold +32.4 ps at the slow corner, +546.9 / +12.3 ps at the fast one, 0 route
+   violations), in 47.8 minutes wall and 8,080 CPU seconds beside other work (mean load 14.3 on
+   eight cores), of which the detailed router 30.1 minutes and 6,303 CPU seconds at 7.07 GB; the
+   layout fault's run on a patched copy took 28.9 minutes on eight threads. The router's own CPU
+   is over 13 minutes on eight idle threads, and its pin access runs twice (global routing and
+   again in the detailed router, about 4 to 7 minutes each): the 10 minutes aimed at for the flow
+   are out of reach with this router on this logic, so the layout fault stays release-only (it
+   would add a second flow of about 29 minutes and 130 CPU-minutes to CI's faults check).
+   Not tried: serialising the ten sign-sign loops' step logic (an estimated 300 to 600 cells), a
+   smaller die with the router's pin access cached between the two routing steps.
