@@ -374,13 +374,17 @@ names at every corner of that row, which must turn from met to missed:
   switches are written on bit 1's gate; the model bench's measured time constants per code lose
   their even spacing, and the logic trained on that model does not settle. Planted by hand on a copy of the working
   tree (`signoff sim signoff/pilark.toml model --corner tt`, 2026-12-19, before the 14 dB
-  training came in) `settle` read 300 us, the run's length (not settled).
+  training came in) `settle` read 300 us, the run's length (not settled); in the faults check
+  of the clean-clone run of f9f7aa9 it read 300 us at tt and 262.8 us at ss (ff not finished when
+  read).
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
   clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
-  --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words of 36
+  --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words of 36; in the faults check
+  of the clean-clone run of f9f7aa9, 39 and 27 at tt and at ss (ff not finished when read).
 - `logic_fir_vote_sign.patch` (logic): the FIR tap's sign-sign vote with its sign flipped: the
   logic bench's cases that must train fail. On a patched copy of the working tree (`signoff sim
-  signoff/pilark.toml logic`, 2026-12-20) 3 of 6 failed (nominal, 14 dB and offsets: taps at 0).
+  signoff/pilark.toml logic`, 2026-12-20) 3 of 6 failed (nominal, 14 dB and offsets: taps at 0);
+  3 of 6 in the faults check of the clean-clone run of f9f7aa9.
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
   (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the compact logic
