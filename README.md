@@ -49,7 +49,8 @@ of 34 items passed, for two causes, both mended after it (docs/failures.md, the 
 and not run through CI again in full:
 - the lane bench at ff stopped: ngspice's KLU solver ended the lane's transient at 121 ps
   ("timestep too small"); the lane's transient is back on the default solver, which ran that
-  deck past the point (by hand, the failed run's deck: see below);
+  deck to its end (10.92 ns, 826 s, by hand on the failed run's deck; its decisions were not
+  compared by hand, the lane bench does that);
 - the model bench, at nice 10 beside the rest, hit its 40-minute time-out at all three corners,
   so `settle` and the 14 dB stretch rows gave no value there; it now runs at nice 5 with 90
   minutes.

@@ -401,7 +401,8 @@ the lane's transient on KLU (compared with the default solver at tt and ss only)
 shared word-clock divider's local clock pair (wordclk_ckinv IC1 and IC2) on clkbuf 0's outn. The
 same deck run by hand (ngspice of the failed run's deck and includes): KLU with the pair
 stopped at 121 ps; KLU without it passed 0.4 ns but stopped at 622 ps in the whole run; the
-default solver with the pair ran on (BFULL). So KLU, compared with the default solver at tt and ss
+default solver with the pair ran to the end of the run, 10.92 ns, in 826 s (its decisions were not
+compared by hand: the lane bench does that). So KLU, compared with the default solver at tt and ss
 only, does not hold this deck at ff. Fix: the lane's transient keeps the default solver
 (pilark/lanerun.py; pilark/spice.py's note), and the divider's clock load stays in the lane deck. The tt and ss lanes of that run (KLU, with the
 pair) made 0 errors of 130.
