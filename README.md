@@ -435,7 +435,9 @@ PASS) took 80.6 minutes on 8 cores. The last clean-clone run (f9f7aa9, 2026-12-2
 ended in ERROR (see Results; mended after it, not rerun in full): tests 11.0 minutes (524 tests,
 single-threaded; the sequencer's Icarus runs take most of it; `make test` now runs them on one
 pytest-xdist worker a core: 526 passed in 5.2 minutes on 8 cores, by hand on the working tree),
-the spec check 49.4 minutes (2961 s), then the faults check. Both are over the 30 minutes and the 200 CPU-minutes CI aims at
+the spec check 49.4 minutes (2961 s), the faults check 15.4 minutes (925 s; 2 of 3 passed: the
+IIR fault could catch nothing, as `settle` had given no value without it either); in all 76.8
+minutes and 443 CPU-minutes (exit 1, SIGNOFF FAIL). Both are over the 30 minutes and the 200 CPU-minutes CI aims at
 (`signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
 - The flow bench: 44.6 minutes in that run, its detailed router 29.9 minutes and 6,581 CPU
   seconds on eight threads for the 12,719-cell logic; the flow's rows now lead the locked file, so

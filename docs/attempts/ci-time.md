@@ -12,9 +12,10 @@ The last clean-clone run, of f9f7aa9 (2026-12-20 from 01:27 UTC, with the compac
 shared divider and the cheaper benches of attempts 4 and 5), ended its spec check in ERROR after
 49.4 minutes (the lane at ff stopped under KLU; the model bench, at nice 10, timed out at 40
 minutes: docs/failures.md), after 12.0 minutes of build and tests (the tests 11.0 minutes, up from
-about 3: the sequencer's Icarus runs of the compact logic); its CPU total was not read, as the
-run did not reach its end inside the time left. The 200 CPU-minutes stay out of reach: the
-flow alone used about 130 CPU-minutes in it.
+about 3: the sequencer's Icarus runs of the compact logic), and a faults check of 15.4 minutes:
+76.8 minutes and 443 CPU-minutes in all (exit 1, SIGNOFF FAIL). The 200 CPU-minutes stay out of
+reach: the flow alone used about 130 CPU-minutes in it. The tests now run on pytest-xdist (5.2
+minutes on 8 cores by hand).
 
 ## Analysis
 
