@@ -66,7 +66,7 @@ above, whose model bench gave no figures); the doubled-wire study alone: [docs/w
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | not measured (the transient stopped, see above) | transistors, lane bench | 0 at every corner, over at least 127 |
+| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | stopped in that run; 0 in `signoff sim signoff/pilark.toml lane --corner ff` of d230e9f (2026-12-20, 02:48 to 03:07 UTC, default solver: eye 44.6 mV / 0.51 UI, model agreement 4.4 %, 0.828 pJ/bit) | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
 | Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 55.3 mV | 56.0 mV | | transistors, lane bench | at least 25 mV at ss |

@@ -415,3 +415,6 @@ about 740 at tt when it has its share), and the sign-off voided settle at all th
 Fix: the model bench runs at the others' priority (nice 5) with a time-out of 90 minutes
 (signoff/pilark.toml); the lane and wireload benches, whose transient is back on the default
 solver, get 70 minutes.
+Run after the fix: `signoff sim signoff/pilark.toml lane --corner ff` of commit d230e9f (2026-12-20,
+02:48 to 03:07 UTC, 1110 s wall, 1407 CPU seconds): 0 symbol errors of 130, eye 44.6 mV /
+0.51 UI, model agreement 4.4 %, every lane row met at ff.
