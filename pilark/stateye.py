@@ -202,6 +202,22 @@ class Assumptions:
                                                 self.offset * 1e3))
 
 
+def _open_span(ph, h, c):
+    """The span of phase (s) around grid index c where the height h stays above 0: from the
+    last closed point before it to the first after it, each end interpolated linearly to the
+    zero crossing, or the grid's end where the eye is still open there. h[c] must be > 0."""
+    lo = c
+    while lo > 0 and h[lo - 1] > 0:
+        lo -= 1
+    hi = c
+    while hi < len(h) - 1 and h[hi + 1] > 0:
+        hi += 1
+    left = ph[0] if lo == 0 else ph[lo - 1] + (ph[lo] - ph[lo - 1]) * (-h[lo - 1]) / (h[lo] - h[lo - 1])
+    right = (ph[-1] if hi == len(h) - 1
+             else ph[hi] + (ph[hi + 1] - ph[hi]) * h[hi] / (h[hi] - h[hi + 1]))
+    return right - left
+
+
 @dataclass
 class StatEye:
     """One slice's statistical eye (volts, seconds). heights[rate]: (3, n_phase) per eye."""
@@ -236,22 +252,7 @@ class StatEye:
             if row[top] <= 0:
                 out.append(0.0)
                 continue
-            lo = top
-            while lo > 0 and row[lo - 1] > 0:
-                lo -= 1
-            hi = top
-            while hi < len(row) - 1 and row[hi + 1] > 0:
-                hi += 1
-            ph = self.phase
-            if lo == 0:
-                left = ph[0]
-            else:
-                left = ph[lo - 1] + (ph[lo] - ph[lo - 1]) * (-row[lo - 1]) / (row[lo] - row[lo - 1])
-            if hi == len(row) - 1:
-                right = ph[-1]
-            else:
-                right = ph[hi] + (ph[hi + 1] - ph[hi]) * row[hi] / (row[hi] - row[hi + 1])
-            out.append((right - left) / self.ui)
+            out.append(_open_span(self.phase, row, top) / self.ui)
         return np.array(out)
 
     def heights_at(self, rate, phase=0.0):
@@ -284,17 +285,7 @@ class StatEye:
             hh = np.concatenate([row[keep], [h_at]])
             order = np.argsort(ph, kind="stable")
             ph, hh = ph[order], hh[order]
-            c = int(np.searchsorted(ph, phase))
-            lo = c
-            while lo > 0 and hh[lo - 1] > 0:
-                lo -= 1
-            hi = c
-            while hi < len(hh) - 1 and hh[hi + 1] > 0:
-                hi += 1
-            left = ph[0] if lo == 0 else ph[lo - 1] + (ph[lo] - ph[lo - 1]) * (-hh[lo - 1]) / (hh[lo] - hh[lo - 1])
-            right = (ph[-1] if hi == len(hh) - 1
-                     else ph[hi] + (ph[hi + 1] - ph[hi]) * hh[hi] / (hh[hi] - hh[hi + 1]))
-            out.append((right - left) / self.ui)
+            out.append(_open_span(ph, hh, int(np.searchsorted(ph, phase))) / self.ui)
         return np.array(out)
 
     def height_at(self, rate, phase=0.0):
