@@ -70,6 +70,21 @@ F(x(theta)) against a feedback that stays put. (The receiver's UI differs from t
 f_tx/f_rx - 1, a ppm-level change of r that is left out; random jitter moves the instant against
 the IIR waveform too, which is left out as pilark.decide leaves it out.)
 
+The DCO's own jitter
+--------------------
+A free-running ring's period is the nominal one plus an independent error each period of rms
+sigma_T (its period jitter): the receiver's instants then walk. Over a quarter of a period (one
+symbol) the error has variance sigma_T^2 / 4, so with dco_jitter_s = sigma_T
+
+    Phi_k = ... + sum_{j < k} w_j,     w_j ~ N(0, (sigma_T / (2 UI))^2)  independent
+
+(a receiver instant that comes late is a positive w_j, as a slower clock). The walk is drawn
+from a generator of its own, seeded from the model's seed and DCO_JITTER_STREAM, so that the
+noise and jitter draws of pilark.decide stay as they are, and with dco_jitter_s = 0 nothing is
+drawn: the decisions are those without it, bit for bit. The loop sees the walk through the phase
+detector and corrects it as it corrects any phase error; that is the point of modelling it. The
+spectrum of the period errors (white here) and any flicker component are left out.
+
 Cycle slips
 -----------
 Decision k is taken as a decision of transmitter symbol k + m_k, m_k = round(Phi_k) (the nearest
@@ -88,7 +103,8 @@ API (for the logic's closed-loop bench):
 
     pp = PhaseParams.from_blocks(t, p, t_s, samp, iir, ...)   # or from_picked, from_pulse, stated
     dco = DcoTable(f)           # f[16384] over code = (coarse << 8) | fine, or f[64, 256]
-    m = PhaseLaneModel(pp, dco, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, phase0_ui=0.0, seed=1)
+    m = PhaseLaneModel(pp, dco, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, phase0_ui=0.0, seed=1,
+                       dco_jitter_s=0.0)
     therm, err, edge = m.step(cw, dco_code)   # the next 16 symbols, as LaneModel.step(cw)
     m.phase_ui, m.slips, m.sent_levels(n0, n1), m.levels_at_decisions(n0, n1)
 
@@ -114,6 +130,7 @@ N_COARSE = 6
 N_FINE = 8
 N_CODE = 1 << (N_COARSE + N_FINE)
 F_NOMINAL = 4e9              # Hz: the quarter-rate clock at 16 GBd
+DCO_JITTER_STREAM = 0xDC0    # the DCO walk's generator: numpy default_rng([seed, this])
 
 
 def _num(v, name, lo=None, hi=None, lo_open=False):
@@ -414,11 +431,13 @@ class PhaseLaneModel(LaneModel):
 
     params: a PhaseParams; dco_table: a DcoTable; ppm: the transmitter's offset from 4 GHz;
     sj_uipp, sj_hz: its sinusoidal jitter (UI peak-to-peak, Hz); phase0_ui: Phi_0; seed: as
-    LaneModel's (the same draws in the same order). step(cw, dco_code) returns what
+    LaneModel's (the same draws in the same order); dco_jitter_s: the DCO's period jitter (s rms,
+    the receiver's phase walk of "The DCO's own jitter"). step(cw, dco_code) returns what
     LaneModel.step returns."""
 
     def __init__(self, params: PhaseParams, dco_table: DcoTable, ppm=0.0, sj_uipp=0.0, sj_hz=0.0,
-                 phase0_ui=0.0, seed: int = 1, sj_theta=0.0, grid: int = GRID, interp: str = "cubic"):
+                 phase0_ui=0.0, seed: int = 1, sj_theta=0.0, grid: int = GRID, interp: str = "cubic",
+                 dco_jitter_s=0.0):
         if not isinstance(params, PhaseParams):
             raise ValueError("params must be a PhaseParams (ModelParams with its pulse response)")
         if not isinstance(dco_table, DcoTable):
@@ -431,6 +450,10 @@ class PhaseLaneModel(LaneModel):
         self.sj_hz = _num(sj_hz, "sj_hz", lo=0.0)
         self.sj_theta = _num(sj_theta, "sj_theta")
         self.f_tx = F_NOMINAL * (1 + self.ppm / 1e6)
+        self.dco_jitter_s = _num(dco_jitter_s, "dco_jitter_s", lo=0.0, hi=1e-11)
+        self._walk_sigma = self.dco_jitter_s / (2.0 * self.p.ui)      # UI a symbol
+        self._walk_rng = (np.random.default_rng([int(seed), DCO_JITTER_STREAM])
+                          if self._walk_sigma > 0.0 else None)
         self.tables = SignalTables(params, grid, interp)
         self._phif = _num(phase0_ui, "phase0_ui", lo=-1e6, hi=1e6)   # Phi without the SJ
         self._m = None                       # alignment m of the last decision
@@ -501,15 +524,25 @@ class PhaseLaneModel(LaneModel):
         # phase, alignment and slips, symbol by symbol (plain floats: 16 symbols are too few
         # for NumPy to pay; the arithmetic is IEEE double either way)
         phif = self._phif
+        if self._walk_rng is None:
+            base = [phif + delta * i for i in range(WORD)]
+            self._phif = phif + delta * WORD
+        else:                                  # the DCO's walk: w_j before each symbol's step
+            w = self._walk_rng.standard_normal(WORD) * self._walk_sigma
+            base = []
+            acc = phif
+            for i in range(WORD):
+                base.append(acc)
+                acc += delta + float(w[i])
+            self._phif = acc
         if self.sj_uipp == 0.0:
-            phi = [phif + delta * i for i in range(WORD)]
+            phi = base
         else:
             fu = self.sj_hz * self.p.ui
             amp = -0.5 * self.sj_uipp
             sj = [amp * math.sin(2 * math.pi * ((k * fu) % 1.0) + self.sj_theta)
                   for k in range(n, n + WORD)]
-            phi = [(phif + delta * i) + sj[i] for i in range(WORD)]
-        self._phif = phif + delta * WORD
+            phi = [base[i] + sj[i] for i in range(WORD)]
         self.last_phases = np.array(phi)
         m_prev = self._m
         for i in range(WORD):

@@ -232,6 +232,57 @@ def test_the_signal_is_continuous_across_a_symbol_boundary_of_the_position():
         assert np.max(np.abs(a - b)) < 1e-6
 
 
+def test_the_dcos_period_jitter_walks_the_phase_by_its_known_spread_per_word():
+    pp = synth()
+    cw = CodeWord(th=th_all())
+    # sigma_T = 1 ps: a symbol's step N(0, (0.5 ps / UI)^2), a word's (16 symbols) 2 ps / UI rms
+    m = PhaseLaneModel(pp, dco(), dco_jitter_s=1e-12, seed=3)
+    ph = []
+    for w in range(3000):
+        m.step(cw, code())
+        ph.append(m.phase_ui)
+    d = np.diff(np.array([0.0] + ph))
+    assert abs(d.mean()) < 4 * (2e-12 / UI) / math.sqrt(3000)          # no drift: zero mean
+    assert d.std() == pytest.approx(2e-12 / UI, rel=0.05)              # not 1/2 or 2 times it
+    # within a word the steps are the symbol's: 0.5 ps / UI rms
+    steps = np.diff(m.last_phases)
+    assert steps.std() < 3 * 0.5e-12 / UI
+    # the same seed gives the same walk; another seed another
+    m2 = PhaseLaneModel(pp, dco(), dco_jitter_s=1e-12, seed=3)
+    m3 = PhaseLaneModel(pp, dco(), dco_jitter_s=1e-12, seed=4)
+    for w in range(20):
+        m2.step(cw, code())
+        m3.step(cw, code())
+    assert m2.phase_ui == pytest.approx(ph[19], abs=0) and m3.phase_ui != m2.phase_ui
+    # with a frequency offset the walk adds to the offset's ramp
+    m4 = PhaseLaneModel(pp, dco(), ppm=50.0, dco_jitter_s=1e-12, seed=3)
+    for w in range(20):
+        m4.step(cw, code())
+    assert m4.phase_ui == pytest.approx(ph[19] + 20 * 16 * 50e-6, abs=1e-9)
+
+
+def test_the_dcos_walk_leaves_the_models_own_draws_and_is_absent_at_zero():
+    pp = PhaseParams.stated(noise_rms=stated.NOISE_RMS, jitter_rms=2e-12, seed=5)
+    cw = CodeWord(tap=[5, 5, 5, 5], th=[-30, 1, 30, 44, 0] * 4, iir_m=14, iir_r=7, iir_c=1)
+    a = PhaseLaneModel(pp, dco(), seed=7)
+    b = PhaseLaneModel(pp, dco(), seed=7, dco_jitter_s=0.0)
+    c = PhaseLaneModel(pp, dco(), seed=7, dco_jitter_s=2e-13)
+    for w in range(100):
+        assert a.step(cw, code()) == b.step(cw, code())
+        c.step(cw, code())
+    assert b.phase_ui == 0.0 and c.phase_ui != 0.0
+    # the noise and jitter generator is at the same state with and without the walk
+    assert a.rng.bit_generator.state == c.rng.bit_generator.state
+    for bad in (-1e-13, float("nan"), "x", 1e-9):
+        with pytest.raises(ValueError):
+            PhaseLaneModel(pp, dco(), dco_jitter_s=bad)
+
+
+def test_the_stated_dco_jitter_is_the_oscillator_benchs_estimate():
+    assert stated.DCO_PERIOD_JITTER == pytest.approx(194e-15)
+    assert "dco_bench --jitter" in stated.DCO_JITTER_SOURCE
+
+
 def test_a_slip_is_counted_when_the_phase_passes_a_ui_and_the_alignment_shifts_by_one():
     pp = synth()
     cw = CodeWord(th=[-40, 0, 40, 62, 0] * 4)
