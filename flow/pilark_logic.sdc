@@ -60,7 +60,9 @@ set_input_delay -clock clk_i -reference_pin $ref_main -min 20 $reg_inputs
 
 # Outputs on clk_i: the codes, data and status are taken 400 ps before the next edge, with no
 # hold requirement beyond the edge itself. reg_rdata_o is also a combinational read from
-# reg_addr_i, and is timed from it through these budgets.
+# reg_addr_i, and is timed from it through these budgets. The oscillator's codes (dco_coarse_o,
+# dco_fine_o) and cdr_lock_o are codes like the others: static levels from pilark_cdr's
+# registers straight to the oscillator's code inputs (4 fF above), under the same budgets.
 set_output_delay -clock clk_i -reference_pin $ref_main -max 400 [all_outputs]
 set_output_delay -clock clk_i -reference_pin $ref_main -min 0 [all_outputs]
 

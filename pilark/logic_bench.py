@@ -35,6 +35,40 @@ must train, so that a settling time up to the limit can be seen with 30 us of ho
   after the first pass, pilark_seq).
 - err_stuck: the nominal channel with every error sampler stuck at 0 (ModelParams.err_stuck).
   Pass: fail_o set with a time-out cause in FAIL (to_*).
+
+The clock recovery closed around the model (pilark.training's CdrSetup: pilark.phase's
+PhaseLaneModel with the receiver's phase as a state, the DCO code read from dco_coarse_o and
+dco_fine_o every word). Every case from reset, the CDR and the adaptation together, the nominal
+channel, no offsets; the DCO on the stated table (DCO_* below: the project overview's "Oscillator
+(DCO)" at tt, linear in the period) with the stated period jitter (pilark.stated
+.DCO_PERIOD_JITTER, 194 fs rms, as PhaseLaneModel's phase walk); written after reset: CDR_CTRL
+kp = CDR_KP, ki = CDR_KI, and CDR_CODE coarse 20 with the fine start at the code nearest 4 GHz on
+the table (151: from the reset value 128 the DCO runs 2250 ppm fast at tt, which the loop has no
+frequency acquisition for). The CDR runs from the end of the offset trim (pilark_logic: cal_o 0).
+- lock_{p,m}200_{00,25,50,75}: the transmitter at +200 / -200 ppm, the receiver's phase at the
+  first symbol 0, 0.25, 0.5, 0.75 UI; 80 000 words (the trim, a lock within 20 us and 50 us after
+  it, with room). The lock time is the first word from which cdr_lock_o stays 1 AND the phase
+  error |wrap(Phi - Phi_lock)| stays within LOCK_BAND_UI (0.2 UI) to the run's end, Phi_lock the
+  circular mean of the phase over the run's last 10 us; the band holds the wander that the
+  stated DCO walk leaves (about 0.026 UI rms at kp 5, peaks up to 0.17 UI in the first us after
+  the lock) and excludes a slip (an error through 1/2 UI). Pass: lock time from reset within 20 us (printed from the CDR's enable
+  too), no slip in the 50 us after it, and the nominal case's checks (trained, codes settled,
+  PRBS7 locked with no error after settling). cdr_lock_us_max and cdr_slips_max: the worst over
+  the eight (the project rows).
+- jtol_{1,4,10,40}mhz: +200 ppm, sinusoidal jitter at 1, 4, 10, 40 MHz of the amplitude in
+  JTOL_POINTS (near the tolerance the loop reaches there: a bang-bang loop's transfer depends on
+  the amplitude), 60 000 words. An estimate at 1e-6: the error transfer |1 - H| at f_sj from a
+  least-squares fit of the phase over the run's last 20 us (tracking), then
+  pilark.phase.jitter_tolerance on the model's statistical eye (pilark.stateye, stated noise
+  1.7 mV rms, the specification's 8 mV residual offset as a worst-case threshold shift) at the
+  codes held longest in that window and the fit's mean phase, with random jitter the stated
+  0.5 ps and the loop's own residual phase (what the fit leaves: the DCO walk tracked, the limit
+  cycle) added in quadrature, both taken as Gaussian; the worst slice. stateye reads the IIR tap
+  at the swept phase (its eye-diagram view), where with the clock recovery the IIR follows the
+  receiver's clock (pilark.phase): an approximation of the eye's edges. PRBS7 errors in the
+  window are printed (a count over 640 000 bits, no rate). Pass: no slip in the window. The
+  40 MHz point is judged by the project row cdr_jtol_40mhz (at least 0.15 UI peak to peak): under
+  it the case prints a note, not a miss, so that `failures` counts the cases that did not work.
 """
 from __future__ import annotations
 
@@ -56,13 +90,29 @@ OFFSET_SEED = 7
 
 
 @dataclass
+class CdrCase:
+    """The clock recovery's part of a case: the transmitter's offset (ppm from 4 GHz), the
+    receiver's phase at the first symbol (UI), its sinusoidal jitter (UI peak to peak, Hz), and
+    the CDR_CTRL gains and CDR_CODE start written after reset (None: the register's reset)."""
+    ppm: float
+    phase0_ui: float = 0.0
+    sj_uipp: float = 0.0
+    sj_hz: float = 0.0
+    kp: object = None
+    ki: object = None
+    fine_start: object = "4ghz"      # "4ghz": the fine code nearest 4 GHz on the stated table
+    dco_jitter_s: object = "stated"  # "stated": pilark.stated.DCO_PERIOD_JITTER (194 fs rms)
+
+
+@dataclass
 class Case:
     name: str
     loss_db: float
     words: int
-    expect: str                 # "train", "saturate", "timeout"
+    expect: str                 # "train", "saturate", "eye_closed", "timeout", "lock", "jtol"
     offsets: object = None
     err_stuck: object = None
+    cdr: object = None          # a CdrCase for "lock" and "jtol"
 
 
 CASES = [
@@ -73,6 +123,74 @@ CASES = [
     Case("closed_eye", 24.0, 80_000, "eye_closed"),
     Case("err_stuck", 10.2, 80_000, "timeout", err_stuck=0),
 ]
+
+
+# ---- The clock recovery closed around the model ----------------------------------------------
+# The DCO on the stated figures (DcoTable.from_linear): the project overview, "Oscillator (DCO)",
+# tt column (the dco bench's run on the schematic, 2026-12-20): 4.009 GHz at coarse 20 (the code
+# nearest 4 GHz) and fine 128; the fine LSB 97.7 ppm (the mean over 0..255); the coarse step
+# 1.64 % there. Linear in the period, as from_linear takes it; the measured steps at the major
+# carry (98.7 and 96.0 ppm) and the ss / ff LSBs (158 / 60 ppm) are not in the table.
+DCO_F0 = 4.009e9
+DCO_COARSE0 = 20
+DCO_FINE0 = 128
+DCO_FINE_LSB_PPM = 97.7
+DCO_COARSE_STEP_PCT = 1.64
+F_TX = 4e9                     # the transmitter's quarter-rate clock at 0 ppm (pilark.phase)
+
+# CDR_CTRL.kp and ki written for the clock-recovery cases: kp 5 (Kp = 2 fine LSB, 195 ppm at
+# tt), not the reset's 2. The stated DCO period jitter walks the phase by 0.0088 UI rms a 2 ns
+# cycle, eleven times kp 2's proportional step (0.00078 UI a cycle). Closed-loop runs of these
+# cases (2026-12-20, stated model, seed 1, one run each): kp 2 lost the lock at about 25 us on
+# lock_p200_50 and its integral drifted off (1663 slips by 80 us); kp 3 and 4 held the phase
+# (0.045 and 0.030 UI rms after the lock) but cdr_lock_o read 1 only 1 to 77 % of the time; kp 5
+# and 6 held both (0.025 and 0.032 UI rms from 10 to 80 us on lock_m200_00, locked by 5.1 us) and
+# the 40 MHz estimate read 0.045 and 0.054 UIpp at 0.15 UIpp of SJ: kp 5, the smaller wander.
+# ki 7 read as ki 8 (the reset) on lock_m200_00 and at 1 and 40 MHz. Without the DCO's jitter
+# (dco_jitter_s 0, jtol_40mhz at 0.15 UIpp) the estimate read 0.13 UIpp at kp 5, 0.21 at kp 2.
+CDR_KP = 5
+CDR_KI = 8
+LOCK_MAX_US = 20.0             # the lock time asked (project row cdr_lock_time)
+LOCK_HOLD_US = 50.0            # slips counted over this span after the lock
+LOCK_BAND_UI = 0.2             # the phase error's band about the lock phase for the lock time
+LOCK_REF_US = 10.0             # the lock phase: the circular mean over the run's last 10 us
+JTOL_RATE = 1e-6
+JTOL_WINDOW_US = 20.0          # the tracking fit over the run's last 20 us
+JTOL_MIN_40MHZ_UIPP = 0.15     # project row cdr_jtol_40mhz
+
+
+def dco_table():
+    """The stated DCO table (DCO_* above) as a pilark.phase.DcoTable."""
+    from pilark import phase
+    return phase.DcoTable.from_linear(DCO_F0, DCO_COARSE_STEP_PCT, DCO_FINE_LSB_PPM,
+                                      DCO_COARSE0, DCO_FINE0)
+
+
+def fine_nearest(table, coarse, f_hz):
+    """The fine code whose frequency at `coarse` is nearest f_hz on a DcoTable."""
+    from pilark import phase
+    f = table.f[phase.dco_code(coarse, 0):phase.dco_code(coarse, 255) + 1]
+    return int(np.argmin(np.abs(f - float(f_hz))))
+
+
+def _cdr_cases():
+    out = []
+    for ppm in (200, -200):
+        for ph in (0.0, 0.25, 0.5, 0.75):
+            tag = ("p" if ppm > 0 else "m") + f"{abs(ppm)}_{int(round(ph * 100)):02d}"
+            out.append(Case("lock_" + tag, 10.2, 80_000, "lock", cdr=CdrCase(ppm, ph)))
+    for f_mhz, a in JTOL_POINTS:
+        out.append(Case(f"jtol_{f_mhz}mhz", 10.2, 60_000, "jtol",
+                        cdr=CdrCase(200, 0.0, sj_uipp=a, sj_hz=f_mhz * 1e6)))
+    return out
+
+
+# Sinusoidal jitter of the tolerance cases: (MHz, UI peak to peak), each near the tolerance the
+# loop reaches there (a bang-bang loop's transfer depends on the amplitude): at these amplitudes
+# the estimates read 0.80, 0.21, 0.12 and 0.068 UIpp (logic_bench --only of the twelve cases,
+# working tree, 2026-12-20, kp 5).
+JTOL_POINTS = ((1, 0.6), (4, 0.1), (10, 0.06), (40, 0.06))
+CASES.extend(_cdr_cases())
 
 
 SAMPLER_SP = Path(__file__).resolve().parent.parent / "circuits" / "cml_sampler.sp"
@@ -152,6 +270,324 @@ def residual_offsets_mv(r, params):
     return np.array(out)
 
 
+# ---- Clock-recovery measurements (pure functions of a trace; tests/test_training.py) ----------
+
+def _vec(x, name, n=None, integer=False):
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < 2:
+        raise ValueError(f"{name}: need a 1-D array of at least two values")
+    if n is not None and a.size != n:
+        raise ValueError(f"{name}: {a.size} values where {n} are expected")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: a value that is not finite")
+    if integer and np.any(a != np.round(a)):
+        raise ValueError(f"{name}: values must be integers")
+    return a
+
+
+def wrap_ui(x):
+    """A phase (UI) wrapped into [-1/2, 1/2)."""
+    return np.mod(np.asarray(x, dtype=float) + 0.5, 1.0) - 0.5
+
+
+def lock_phase(phase_ui):
+    """The circular mean of phases (UI) wrapped into [-1/2, 1/2): the phase a locked loop holds,
+    whatever whole UI it slipped to. Raises ValueError on an empty, non-finite or spread-out set
+    (mean resultant below 0.5: no phase held)."""
+    ph = _vec(phase_ui, "lock_phase")
+    z = np.mean(np.exp(2j * np.pi * ph))
+    if abs(z) < 0.5:
+        raise ValueError(f"lock_phase: the phases hold no one phase (resultant {abs(z):.2f})")
+    return float(wrap_ui(np.angle(z) / (2 * np.pi)))
+
+
+def cdr_enable_us(times_us, cal):
+    """The time the clock recovery is let run: the end of the first span of cal_o = 1 (the
+    offset trim), the first record after it with cal 0. Raises ValueError when cal never reads 1
+    or never falls back to 0."""
+    t = _vec(times_us, "times_us")
+    c = _vec(cal, "cal", n=t.size, integer=True)
+    on = np.flatnonzero(c == 1)
+    if on.size == 0:
+        raise ValueError("cal_o never 1: no offset trim seen")
+    off = np.flatnonzero((c == 0) & (np.arange(c.size) > on[0]))
+    if off.size == 0:
+        raise ValueError("cal_o never fell after the offset trim")
+    return float(t[off[0]])
+
+
+def lock_time_us(times_us, lock, phase_ui, ref_ui, band_ui):
+    """The first time from which cdr_lock_o stays 1 AND the phase error |wrap(Phi - ref)| stays
+    within band_ui to the end of the arrays (times, lock and phase per word or record). Returns
+    NaN when the last sample fails (never locked). Raises ValueError on garbled input."""
+    t = _vec(times_us, "times_us")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("lock_time_us: times must rise")
+    lk = _vec(lock, "lock", n=t.size, integer=True)
+    if np.any((lk != 0) & (lk != 1)):
+        raise ValueError("lock_time_us: lock must be 0 or 1")
+    ph = _vec(phase_ui, "phase_ui", n=t.size)
+    band = float(band_ui)
+    if not (np.isfinite(band) and 0 < band < 0.5) or not np.isfinite(ref_ui):
+        raise ValueError("lock_time_us: band must lie in (0, 1/2) UI and ref be finite")
+    ok = (lk == 1) & (np.abs(wrap_ui(ph - float(ref_ui))) <= band)
+    bad = np.flatnonzero(~ok)
+    if bad.size == 0:
+        return float(t[0])
+    if bad[-1] == t.size - 1:
+        return float("nan")
+    return float(t[bad[-1] + 1])
+
+
+def slips_between(times_us, slips, t0_us, t1_us):
+    """Slips counted from t0_us to t1_us on the cumulative count of the records: the count at the
+    first record at or after t1_us less the count at the last record at or before t0_us (a slip
+    between two records counts, on the side of more). Raises ValueError when the records do not
+    reach t1_us or start after t0_us, or the count falls."""
+    t = _vec(times_us, "times_us")
+    n = _vec(slips, "slips", n=t.size, integer=True)
+    if np.any(np.diff(n) < 0):
+        raise ValueError("slips_between: a cumulative slip count that falls")
+    t0, t1 = float(t0_us), float(t1_us)
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 <= t1):
+        raise ValueError("slips_between: need t0 <= t1")
+    eps = 1e-6                       # us: the word times and the records' agree to rounding
+    if t[-1] < t1 - eps:
+        raise ValueError(f"slips_between: the run ends at {t[-1]:.3f} us, before {t1:.3f} us")
+    if t[0] > t0 + eps:
+        raise ValueError(f"slips_between: the records start at {t[0]:.3f} us, after {t0:.3f} us")
+    i0 = max(0, int(np.searchsorted(t, t0 + eps, side="right")) - 1)
+    i1 = min(t.size - 1, int(np.searchsorted(t, t1 - eps, side="left")))
+    return int(n[i1] - n[i0])
+
+
+def tracking(k_sym, phase_ui, sj_uipp, sj_hz, sj_theta=0.0, ui=None):
+    """The loop's error transfer at the sinusoidal jitter's frequency from the phase Phi at
+    symbols k_sym (UI; pilark.phase: the SJ enters Phi as -(A/2) sin(2 pi f k UI + theta)).
+
+    Least squares of Phi on {1, k, cos, sin} at f: the phasor c of Phi's component at f, against
+    the SJ's own phasor S = (A/2) e^{i (theta + pi/2)}, gives 1 - H = c / S. Returns a dict:
+    err (complex 1 - H), err_abs, amp_ui (|c|, peak), mean_ui (the constant at the window's
+    middle, wrapped), resid_rms_ui (what the fit leaves: the loop's dither and the rest),
+    periods (of f in the window). Raises ValueError for no SJ, a window under two periods, or
+    garbled input."""
+    from pilark import phase as ph_mod
+    ui = ph_mod.UI if ui is None else float(ui)
+    k = _vec(k_sym, "k_sym")
+    y = _vec(phase_ui, "phase_ui", n=k.size)
+    a, f = float(sj_uipp), float(sj_hz)
+    if not (np.isfinite(a) and np.isfinite(f) and a > 0 and f > 0):
+        raise ValueError("tracking: need a sinusoidal jitter (amplitude and frequency > 0)")
+    t = k * ui
+    periods = (t[-1] - t[0]) * f
+    if periods < 2:
+        raise ValueError(f"tracking: the window holds {periods:.2f} periods of the jitter, "
+                         "fewer than 2")
+    w = 2 * np.pi * f * t
+    x = (k - k.mean()) / max(1.0, float(np.ptp(k)))
+    m = np.column_stack([np.ones_like(t), x, np.cos(w), np.sin(w)])
+    coef, *_ = np.linalg.lstsq(m, y, rcond=None)
+    c = complex(coef[2], -coef[3])
+    s_ph = 0.5 * a * np.exp(1j * (float(sj_theta) + np.pi / 2))
+    err = c / s_ph
+    resid = y - m @ coef
+    return {"err": err, "err_abs": abs(err), "amp_ui": abs(c),
+            "mean_ui": float(wrap_ui(coef[0])), "resid_rms_ui": float(np.sqrt(np.mean(resid ** 2))),
+            "periods": float(periods)}
+
+
+EYE_CODES = ("tap0", "tap1", "tap2", "tap3", "iir_m", "iir_r", "iir_c")
+
+
+def held_codes(r, t0_us, names=EYE_CODES):
+    """{code: the value it held longest from t0_us to the run's end} (each record's value held
+    until the next record; a tie goes to the value held last), so that a tap dithering by one
+    code in the background adaptation gives the code it sits at, not the one it happened to end
+    on. Raises ValueError when no record lies after t0_us."""
+    t = np.asarray(r.times_us, dtype=float)
+    i0 = int(np.searchsorted(t, float(t0_us), side="right")) - 1
+    if i0 >= t.size - 1 or not np.isfinite(t0_us):
+        raise ValueError(f"held_codes: no record after {t0_us} us")
+    i0 = max(i0, 0)
+    tt = np.concatenate([[max(float(t0_us), t[i0])], t[i0 + 1:]])
+    dur = np.diff(np.concatenate([tt, [t[-1]]]))
+    out = {}
+    for n in names:
+        c = r.code(n)[i0:]
+        best, best_d, best_last = None, -1.0, -1
+        for v in np.unique(c):
+            m = c == v
+            d = float(dur[m].sum())
+            last = int(np.flatnonzero(m)[-1])
+            if d > best_d + 1e-12 or (abs(d - best_d) <= 1e-12 and last > best_last):
+                best, best_d, best_last = int(v), d, last
+        out[n] = best
+    return out
+
+
+def cdr_eyes(final, loss_db, ctle=CTLE, jitter_rms=None, rate=JTOL_RATE):
+    """The statistical eye of each slice (pilark.stateye) at the codes the logic ended on
+    (`final`: TrainResult.final), on the stated model of the case's channel (pilark.stated: its
+    pulse, tables, noise and large-signal term; the specification's 8 mV residual offset as
+    stateye takes it), with random jitter `jitter_rms` (s; default the stated 0.5 ps).
+    Returns {slice index: StatEye}; slices with the same tap share one."""
+    from pilark import stated, stateye
+    t, p, t_s = stated.pulse(loss_db, ctle)
+    amp, tau = stated.iir_tables()
+    fir = stated.fir_table()
+    r, m, cc = int(final["iir_r"]), int(final["iir_m"]), int(final["iir_c"])
+    jit = stated.JITTER_RMS if jitter_rms is None else float(jitter_rms)
+    out, by_tap = {}, {}
+    for s_i in range(4):
+        tap = int(final[f"tap{s_i}"])
+        if tap not in by_tap:
+            by_tap[tap] = stateye.stat_eye(
+                t, p, t_s, float(fir[tap]), float(amp[r, m]), float(tau[r, cc]),
+                noise_rms=stated.NOISE_RMS, jitter_rms=jit, offset=stateye.OFFSET_TRIMMED,
+                v_sat=stated.vsat_for(ctle[0]), gain=stated.LS_GAIN, rates=(rate,))
+        out[s_i] = by_tap[tap]
+    return out
+
+
+def tolerance_uipp(eyes, phase_ui, err, rate=JTOL_RATE):
+    """The SJ tolerance estimate (UI peak to peak) over the slices' eyes at the lock phase
+    phase_ui (UI from the eyes' instant): min over slices of pilark.phase.jitter_tolerance with
+    the measured error transfer err = 1 - H (complex). Returns (tolerance, slice, left, right):
+    the worst slice and its open phase either side (UI). 0 where an eye is closed at the lock
+    phase. Raises ValueError for no eyes or a non-finite or zero error transfer."""
+    from pilark import phase as ph_mod
+    if not eyes:
+        raise ValueError("tolerance_uipp: no eyes")
+    e = complex(err)
+    if not (np.isfinite(e.real) and np.isfinite(e.imag)) or abs(e) == 0:
+        raise ValueError("tolerance_uipp: the error transfer must be finite and not zero")
+    ph = float(phase_ui)
+    best = None
+    for s_i, eye in eyes.items():
+        try:
+            lr = ph_mod.eye_margins(eye, rate, ph * eye.ui)
+            a = float(ph_mod.jitter_tolerance(eye, rate, [1.0], lambda _f: 1 - e,
+                                              phase=ph * eye.ui)[0])
+        except ValueError as ex:
+            if "closed at the sampling phase" not in str(ex):
+                raise
+            lr, a = (0.0, 0.0), 0.0
+        if best is None or a < best[0]:
+            best = (a, s_i, float(lr[0]), float(lr[1]))
+    return best
+
+
+def lock_checks(c, r):
+    """(figures, misses) of a lock case's clock recovery: the lock time from reset and from the
+    CDR's enable (lock_time_us with LOCK_BAND_UI about the lock phase of the run's last
+    LOCK_REF_US), within LOCK_MAX_US; the slips over LOCK_HOLD_US after it, none."""
+    fig, miss = {}, []
+    n = c.name
+    if not r.has_cdr:
+        return fig, ["no clock-recovery record in the run"]
+    tw = r.word_times_us()
+    t_en = cdr_enable_us(r.times_us, r.code("cal"))
+    ref = lock_phase(r.word_phase[tw >= tw[-1] - LOCK_REF_US])
+    fig[f"cdr_enable_us_{n}"] = round(t_en, 3)
+    fig[f"cdr_phase_ui_{n}"] = round(ref, 4)
+    t_lock = lock_time_us(tw, r.word_lock, r.word_phase, ref, LOCK_BAND_UI)
+    fin = r.word_code[tw >= tw[-1] - LOCK_REF_US] & 0xFF
+    fig[f"cdr_fine_mean_{n}"] = round(float(fin.mean()), 3)
+    fig[f"cdr_slips_total_{n}"] = int(r.cdr_col("slips")[-1])
+    if not np.isfinite(t_lock):
+        miss.append(f"the clock recovery never stayed locked within {LOCK_BAND_UI} UI of its "
+                    f"lock phase {ref:.3f} UI to the run's end")
+        return fig, miss
+    fig[f"lock_us_{n}"] = round(t_lock, 3)
+    fig[f"lock_from_enable_us_{n}"] = round(t_lock - t_en, 3)
+    after = tw >= t_lock
+    fig[f"cdr_phase_pp_ui_{n}"] = round(float(np.ptp(wrap_ui(r.word_phase[after] - ref))), 4)
+    if t_lock > LOCK_MAX_US:
+        miss.append(f"locked at {t_lock:.2f} us from reset, over {LOCK_MAX_US} us")
+    if tw[-1] < t_lock + LOCK_HOLD_US:
+        miss.append(f"the run ends {tw[-1] - t_lock:.1f} us after the lock, short of the "
+                    f"{LOCK_HOLD_US} us whose slips are counted")
+    else:
+        k = slips_between(r.times_us, r.cdr_col("slips"), t_lock, t_lock + LOCK_HOLD_US)
+        fig[f"slips_after_lock_{n}"] = k
+        if k:
+            miss.append(f"{k} slips in the {LOCK_HOLD_US} us after the lock")
+    return fig, miss
+
+
+def jtol_checks(c, r):
+    """(figures, misses) of a jitter-tolerance case: the error transfer at f_sj from the phase
+    of the run's last JTOL_WINDOW_US (tracking; no slip and cdr_lock_o's share there printed),
+    the statistical eyes at the codes held longest in that window (held_codes) with the loop's
+    own residual phase jitter added to the stated random jitter (cdr_eyes), and the tolerance
+    estimate
+    (tolerance_uipp at the fit's mean phase). A 40 MHz point under JTOL_MIN_40MHZ_UIPP is
+    noted on stderr (its row judges it), not a miss."""
+    from pilark import phase as ph_mod, stated
+    fig, miss = {}, []
+    cc = c.cdr
+    tag = f"{cc.sj_hz / 1e6:g}mhz"
+    if not r.has_cdr:
+        return fig, ["no clock-recovery record in the run"]
+    tw = r.word_times_us()
+    win = tw >= tw[-1] - JTOL_WINDOW_US
+    t0, t1 = float(tw[win][0]), float(tw[-1])
+    k_sym = np.flatnonzero(win) * 16           # word w's first symbol (16 symbols a word)
+    tr = tracking(k_sym, r.word_phase[win], cc.sj_uipp, cc.sj_hz, 0.0)
+    slips = slips_between(r.times_us, r.cdr_col("slips"), t0, t1)
+    fig[f"jtol_sj_uipp_{tag}"] = cc.sj_uipp
+    fig[f"jtol_err_transfer_{tag}"] = round(tr["err_abs"], 4)
+    fig[f"jtol_err_phase_deg_{tag}"] = round(float(np.degrees(np.angle(tr["err"]))), 1)
+    fig[f"jtol_phase_ui_{tag}"] = round(tr["mean_ui"], 4)
+    fig[f"jtol_resid_rms_ui_{tag}"] = round(tr["resid_rms_ui"], 5)
+    fig[f"jtol_slips_{tag}"] = slips
+    fig[f"jtol_lock_share_{tag}"] = round(float(r.word_lock[win].mean()), 3)
+    e = r.stat("prbs_err")
+    i0 = int(np.searchsorted(r.times_us, t0))
+    fig[f"jtol_prbs_errors_{tag}"] = int(e[-1] - e[i0])
+    fig[f"jtol_prbs_bits_{tag}"] = int(round((t1 - r.times_us[i0]) * 1e3 * 32))
+    if slips:
+        miss.append(f"{slips} slips in the tracking window: the loop did not track "
+                    f"{cc.sj_uipp} UIpp at {tag}")
+    jit = float(np.hypot(stated.JITTER_RMS, tr["resid_rms_ui"] * ph_mod.UI))
+    fig[f"jtol_eye_jitter_ps_{tag}"] = round(jit * 1e12, 3)
+    codes = held_codes(r, t0)
+    for k, v in codes.items():
+        fig[f"jtol_{k}_{tag}"] = v
+    eyes = cdr_eyes(codes, c.loss_db, CTLE, jitter_rms=jit)
+    a, s_i, left, right = tolerance_uipp(eyes, tr["mean_ui"], tr["err"])
+    fig[f"jtol_uipp_{tag}"] = round(a, 4)
+    fig[f"jtol_eye_left_ui_{tag}"] = round(left, 4)
+    fig[f"jtol_eye_right_ui_{tag}"] = round(right, 4)
+    fig[f"jtol_worst_slice_{tag}"] = s_i
+    if abs(cc.sj_hz - 40e6) < 1 and a < JTOL_MIN_40MHZ_UIPP:
+        # judged by its own row (cdr_jtol_40mhz), not as a failed case: the case ran, and its
+        # loop held the lock without a slip; the estimate is what falls short
+        print(f"note: {c.name}: jitter tolerance {a:.3f} UIpp at 40 MHz, under "
+              f"{JTOL_MIN_40MHZ_UIPP} (row cdr_jtol_40mhz)", file=sys.stderr)
+    return fig, miss
+
+
+def cdr_summary(figs, cases):
+    """(figures, notes): the bench's worst figures over the clock-recovery cases (the project
+    rows): cdr_lock_us_max and cdr_slips_max over the lock cases, cdr_jtol_40mhz_uipp; each only
+    when every lock case printed its own, so that a case without the figure leaves the row's
+    figure missing (a failed row), never a better worst. notes: which case set each worst."""
+    out, notes = {}, []
+    lock = [c.name for c in cases if c.expect == "lock"]
+    for key, fig_name in (("lock_us", "cdr_lock_us_max"), ("slips_after_lock", "cdr_slips_max")):
+        vals = [(figs.get(f"{key}_{n}"), n) for n in lock]
+        if lock and all(v is not None and np.isfinite(v) for v, _ in vals):
+            v, n = max(vals, key=lambda x: x[0])
+            out[fig_name] = v
+            notes.append(f"{fig_name} = {v} from case {n}")
+    if any(c.expect == "jtol" and abs(c.cdr.sj_hz - 40e6) < 1 for c in cases):
+        v = figs.get("jtol_uipp_40mhz")
+        if v is not None and np.isfinite(v):
+            out["cdr_jtol_40mhz_uipp"] = v
+    return out, notes
+
+
 def check(c, r, params):
     """(figures, misses) of one case's TrainResult."""
     fig, miss = {}, []
@@ -163,7 +599,7 @@ def check(c, r, params):
     ctle = (r.final["ctle_rd"], r.final["ctle_cd"])
     if ctle != CTLE:
         miss.append(f"CTLE outputs {ctle}, written {CTLE}")
-    if c.expect == "train":
+    if c.expect in ("train", "lock"):
         if not r.flags["cal_done"]:
             miss.append("cal_done_o never set")
         if r.flags["fail"]:
@@ -238,13 +674,50 @@ def check(c, r, params):
         if not to:
             miss.append("no failure with a time-out cause: fail_o = %d, FAIL = %s"
                         % (r.flags["fail"], ", ".join(k for k, v in fb.items() if v) or "0"))
+    elif c.expect == "jtol":
+        if not r.flags["cal_done"]:
+            miss.append("cal_done_o never set")
+        if r.flags["fail"]:
+            miss.append("fail_o set, FAIL = " + ", ".join(k for k, v in fb.items() if v))
+        f2, m2 = jtol_checks(c, r)
+        fig.update(f2)
+        miss += m2
     else:
         raise ValueError(c.expect)
+    if c.expect == "lock":
+        f2, m2 = lock_checks(c, r)
+        fig.update(f2)
+        miss += m2
     return fig, miss
+
+
+def cdr_setup(c):
+    """(PhaseParams, CdrSetup, register overrides) of a clock-recovery case: the stated model
+    with its pulse, the stated DCO table and period jitter, CDR_CTRL's gains (CDR_KP, CDR_KI unless the case
+    names its own) and CDR_CODE: coarse DCO_COARSE0, the fine start nearest 4 GHz on the table
+    (or the case's own code)."""
+    from pilark import phase, stated, training
+    cc = c.cdr
+    pp = phase.PhaseParams.stated(c.loss_db, CTLE, seed=1)
+    jit = stated.DCO_PERIOD_JITTER if cc.dco_jitter_s == "stated" else float(cc.dco_jitter_s)
+    table = dco_table()
+    fine = (fine_nearest(table, DCO_COARSE0, F_TX) if cc.fine_start == "4ghz"
+            else int(cc.fine_start))
+    ovr = {"CDR_CTRL": {"kp": CDR_KP if cc.kp is None else int(cc.kp),
+                        "ki": CDR_KI if cc.ki is None else int(cc.ki)},
+           "CDR_CODE": {"coarse": DCO_COARSE0, "fine_start": fine}}
+    setup = training.CdrSetup(table, ppm=cc.ppm, phase0_ui=cc.phase0_ui, sj_uipp=cc.sj_uipp,
+                              sj_hz=cc.sj_hz, dco_jitter_s=jit)
+    return pp, setup, ovr
 
 
 def run_case(c, out, bdir, jobs):
     from pilark import training
+    if c.cdr is not None:
+        pp, setup, ovr = cdr_setup(c)
+        r = training.train(pp, CTLE, out / c.name, c.words, seed=1, overrides=ovr,
+                           build_dir=bdir, jobs=jobs, cdr=setup)
+        return r, pp
     params = case_params(c)
     r = training.train(params, CTLE, out / c.name, c.words, seed=1, build_dir=bdir, jobs=jobs)
     return r, params
@@ -296,13 +769,20 @@ def main(argv=None):
             print(f"miss: {c.name}: the simulation did not finish", file=sys.stderr)
             continue
         r, params = results[c.name]
-        f, miss = check(c, r, params)
+        try:
+            f, miss = check(c, r, params)
+        except (ValueError, KeyError) as e:        # a trace the checks cannot read fails
+            f, miss = {}, [f"the checks could not read the run: {e}"]
         figs.update(f)
         for m in miss:
             print(f"miss: {c.name}: {m}", file=sys.stderr)
         failures += bool(miss)
     if any(c.expect == "saturate" for c in cases):
         figs.setdefault("saturation_flagged", 0)
+    summary, notes = cdr_summary(figs, cases)
+    figs.update(summary)
+    for n in notes:
+        print("note: " + n, file=sys.stderr)
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     for k, v in figs.items():

@@ -155,6 +155,37 @@ REGISTERS = (
     Register("THER", 0x14, (F("ther", 0, 6, "ro", 0, "adapted error-sampler threshold of slice s, "
                                                      "before the trim"),),
              "tracked top level of slice s", count=4),
+    Register("CDR_CTRL", 0x18, (
+        F("en", 0, 1, "rw", 1, "1: the clock recovery runs once the sequencer is past the offset "
+                               "trim (cal_o 0); 0: it holds CDR_CODE.fine_start, lock cleared"),
+        F("pd_mode", 1, 1, "rw", 0, "phase detector vote: 0 the sign of late - early, 1 a "
+                                    "majority by pd_margin"),
+        F("pd_margin", 2, 5, "rw", 0, "the majority's margin (pd_mode 1; 0 taken as 1)"),
+        F("kp", 7, 3, "rw", 2, "proportional step 2^kp / 16 fine LSB a vote"),
+        F("ki", 10, 4, "rw", 8, "integral step 2^-ki fine LSB a vote"),
+    ), "clock recovery control"),
+    Register("CDR_LOCK", 0x19, (
+        F("lock_win", 0, 4, "rw", 5, "lock window 2^lock_win cycles (below 2 taken as 2)"),
+        F("lock_frac", 4, 4, "rw", 1, "a window is quiet when |sum of votes| <= "
+                                      "2^(lock_win - lock_frac)"),
+        F("lock_n", 8, 4, "rw", 8, "quiet windows for cdr_lock_o (0 taken as 1)"),
+    ), "clock recovery lock detector"),
+    Register("CDR_CODE", 0x1A, (
+        F("coarse", 0, 6, "rw", 20, "the oscillator's coarse code (dco_coarse_o), held; not "
+                                    "stepped by the loop"),
+        F("fine_start", 6, 8, "rw", 128, "the fine code (dco_fine_o) while the loop holds, and "
+                                         "the integral's start"),
+    ), "oscillator codes"),
+    Register("CDR_STATUS", 0x1B, (
+        F("locked", 0, 1, "ro", 0, "cdr_lock_o"),
+        F("near_end", 1, 2, "ro", 0, "{integral above 239 LSB, below 16 LSB}: the fine code near "
+                                     "an end of its range"),
+        F("fine", 8, 8, "ro", 128, "the fine code in effect (dco_fine_o)"),
+    ), "clock recovery status"),
+    Register("CDR_INTEG", 0x1C, (
+        F("integ", 0, 16, "ro", 128 << 8, "the loop's integral, its upper 16 bits: fine LSB in "
+                                          "8.8"),
+    ), "clock recovery integral"),
     Register("TRIM", 0x20, (F("trim", 0, 7, "frc", 0, "signed offset trim of sampler q = 5s + w "
                                                       "(two's complement, -63..63)"),),
              "offset trim of sampler q", count=20),

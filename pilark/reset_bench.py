@@ -35,7 +35,8 @@ RTL_SOURCES = (
     "pilark_tables_pkg.sv", "pilark_pkg.sv", "pilark_regmap_pkg.sv", "pilark_rst_sync.sv", "pilark_deser2.sv",
     "pilark_decode.sv",
     "pilark_prbs_chk.sv", "pilark_votes.sv", "pilark_ss_loop.sv", "pilark_ther.sv",
-    "pilark_trim.sv", "pilark_seq.sv", "pilark_thword.sv", "pilark_codes.sv", "pilark_regs.sv", "pilark_logic.sv",
+    "pilark_trim.sv", "pilark_seq.sv", "pilark_thword.sv", "pilark_codes.sv", "pilark_regs.sv",
+    "pilark_cdr.sv", "pilark_logic.sv",
 )
 END_MARK = "checked_end"
 SIM_TIMEOUT_S = 120

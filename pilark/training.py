@@ -24,6 +24,19 @@ It records every code whenever one changes and every `record_every` words, with 
 turn through the register port, one a word) and the share of ones of each sampler's decisions
 since the last record. In the run's last words it reads every register of pilark.regmap
 (TrainResult.regs: trims, THER, causes). The run's count of words is fixed; nothing is timed.
+
+With the clock recovery closed around the model (`cdr=CdrSetup(...)`; params a
+pilark.phase.PhaseParams), the simulator side runs pilark.phase.PhaseLaneModel in place of
+LaneModel: on every falling edge of clk_1g_i it reads dco_coarse_o and dco_fine_o beside the other
+code outputs and passes the 14-bit code (coarse << 8) | fine to step() with the codes, so the
+receiver's clock during a word's 16 symbols is the DCO's at the code read at that word's start
+(the code outputs change on a clk_i edge, half a clk_1g_i period or more before that read). The
+status gets the port cdr_lock_o and the registers CDR_STATUS and CDR_INTEG in the turn of
+registers read (CDR_STATUS_REGS); each record adds the model's phase Phi (UI, unwrapped, of the
+next symbol), its slips (skipped, repeated) and the DCO code (TrainResult.cdr, CDR_NAMES); and every
+word adds its first symbol's phase, the DCO code it ran at and cdr_lock_o (TrainResult.word_phase,
+word_code, word_lock; word w is at word_t0_us + w / 1000 us). Without `cdr` nothing of this is
+read or recorded and the run is as before.
 """
 from __future__ import annotations
 
@@ -52,6 +65,57 @@ CODE_NAMES = (["cal"] + [f"tap{s}" for s in range(4)] + [f"th{q}" for q in range
 # Status columns: the ports, then the registers of STATUS_REGS as read (raw 16-bit words).
 STATUS_NAMES = ["cal_done", "fail", "prbs_lock", "prbs_err",
                 "STATUS", "FAIL", "SAT_SLICE", "CAL_TIME", "BUBBLES", "PRBS_ERR"]
+# With the clock recovery (CdrSetup): the port cdr_lock_o after the other ports, and two more
+# registers in the turn; per record the model's phase, slips and the DCO code (CDR_NAMES).
+CDR_PORT_NAMES = ["cdr_lock"]
+CDR_STATUS_REGS = ["CDR_STATUS", "CDR_INTEG"]
+CDR_NAMES = ["phase_ui", "slips", "skipped", "repeated", "dco_coarse", "dco_fine"]
+IN_CDR = "train_cdr.npz"
+
+
+def status_names(cdr=False):
+    """The status columns of a run: STATUS_NAMES, with the clock recovery's port and registers
+    when `cdr` (the port after the other ports, the registers after the others)."""
+    if not cdr:
+        return list(STATUS_NAMES)
+    return STATUS_NAMES[:4] + CDR_PORT_NAMES + STATUS_NAMES[4:] + CDR_STATUS_REGS
+
+
+@dataclass
+class CdrSetup:
+    """The clock recovery closed around the model (pilark.phase.PhaseLaneModel's arguments):
+    table: a pilark.phase.DcoTable (the DCO's frequency at every 14-bit code); ppm: the
+    transmitter's offset from 4 GHz; phase0_ui: the receiver's phase at the first symbol (UI);
+    sj_uipp, sj_hz, sj_theta: the transmitter's sinusoidal jitter (UI peak to peak, Hz, phase in
+    rad at the first symbol); dco_jitter_s: the DCO's period jitter (s rms, pilark.phase's walk
+    of the receiver's phase)."""
+    table: object
+    ppm: float = 0.0
+    phase0_ui: float = 0.0
+    sj_uipp: float = 0.0
+    sj_hz: float = 0.0
+    sj_theta: float = 0.0
+    dco_jitter_s: float = 0.0
+
+    FIELDS = ("ppm", "phase0_ui", "sj_uipp", "sj_hz", "sj_theta", "dco_jitter_s")
+
+    def __post_init__(self):
+        from pilark import phase
+        if not isinstance(self.table, phase.DcoTable):
+            raise TypeError("CdrSetup.table must be a pilark.phase.DcoTable")
+        for name in self.FIELDS:
+            v = getattr(self, name)
+            if isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)):
+                raise TypeError(f"CdrSetup.{name} must be a number, got {v!r}")
+            if not np.isfinite(v):
+                raise ValueError(f"CdrSetup.{name} must be finite, got {v!r}")
+            setattr(self, name, float(v))
+        if self.sj_uipp < 0 or self.sj_hz < 0 or self.dco_jitter_s < 0:
+            raise ValueError("CdrSetup: jitter amplitudes and the SJ frequency must be >= 0")
+
+    def spec(self):
+        """The scalars for the run's JSON (the table goes into its own file)."""
+        return {k: getattr(self, k) for k in self.FIELDS}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -99,7 +163,11 @@ class TrainResult:
     ones of each sampler since the previous record; final, flags: the last record by name;
     settle_us: pilark.settle.settle_us over every code (NaN with settle_note when it did not
     settle); words: 1 GHz words run; wall_s: the simulator's wall time; regs: every register
-    read through the register port in the run's last words, {'NAME' or 'NAME[i]': word}."""
+    read through the register port in the run's last words, {'NAME' or 'NAME[i]': word}.
+    With the clock recovery (CdrSetup), else empty: cdr_names, cdr (records x len(cdr_names):
+    the model's phase in UI, slips, the DCO code, at each record); word_phase (the phase of every
+    word's first symbol, UI), word_code (the DCO code each word ran at), word_lock (cdr_lock_o
+    read at each word), word_t0_us (the time of word 0: word w is at word_t0_us + w / 1000)."""
     times_us: np.ndarray
     names: list
     codes: np.ndarray
@@ -113,6 +181,16 @@ class TrainResult:
     final: dict = field(default_factory=dict)
     flags: dict = field(default_factory=dict)
     regs: dict = field(default_factory=dict)
+    cdr_names: list = field(default_factory=list)
+    cdr: np.ndarray = field(default_factory=lambda: np.zeros((0, 0)))
+    word_phase: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    word_code: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
+    word_lock: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
+    word_t0_us: float = float("nan")
+
+    @property
+    def has_cdr(self):
+        return bool(self.cdr_names)
 
     def code(self, name):
         return self.codes[:, self.names.index(name)]
@@ -120,12 +198,31 @@ class TrainResult:
     def stat(self, name):
         return self.status[:, self.status_names.index(name)]
 
+    def cdr_col(self, name):
+        """A column of the clock recovery's records (CDR_NAMES); KeyError without the clock
+        recovery or for another name."""
+        if name not in self.cdr_names:
+            raise KeyError(f"no clock-recovery column {name!r} in this run ({self.cdr_names})")
+        return self.cdr[:, self.cdr_names.index(name)]
+
+    def word_times_us(self):
+        """The time of every word of the per-word arrays (us from the release of reset)."""
+        if not self.has_cdr:
+            raise KeyError("no per-word clock-recovery record in this run")
+        return self.word_t0_us + np.arange(self.word_phase.size) * 1e-3
+
     def save(self, path):
+        extra = {}
+        if self.has_cdr:
+            extra = dict(cdr_names=np.array(self.cdr_names), cdr=self.cdr,
+                         word_phase=self.word_phase, word_code=self.word_code,
+                         word_lock=self.word_lock, word_t0_us=self.word_t0_us)
         np.savez(path, times_us=self.times_us, names=np.array(self.names), codes=self.codes,
                  status_names=np.array(self.status_names), status=self.status,
                  shares=self.shares, words=self.words, wall_s=self.wall_s,
                  settle_us=self.settle_us, settle_note=self.settle_note,
-                 reg_names=np.array(list(self.regs)), reg_values=np.array(list(self.regs.values())))
+                 reg_names=np.array(list(self.regs)), reg_values=np.array(list(self.regs.values())),
+                 **extra)
 
     @classmethod
     def load(cls, path):
@@ -138,6 +235,13 @@ class TrainResult:
             if "settle_us" in z:
                 r.settle_us = float(z["settle_us"])
                 r.settle_note = str(z["settle_note"])
+            if "cdr_names" in z:
+                r.cdr_names = [str(n) for n in z["cdr_names"]]
+                r.cdr = np.array(z["cdr"], dtype=float)
+                r.word_phase = np.array(z["word_phase"], dtype=float)
+                r.word_code = np.array(z["word_code"], dtype=np.int64)
+                r.word_lock = np.array(z["word_lock"], dtype=np.int64)
+                r.word_t0_us = float(z["word_t0_us"])
         r._finish()
         return r
 
@@ -146,6 +250,18 @@ class TrainResult:
             raise ValueError("training trace: codes do not match the time axis")
         if self.times_us.size < 2:
             raise ValueError("training trace: fewer than two records")
+        if self.status.shape != (self.times_us.size, len(self.status_names)):
+            raise ValueError("training trace: status does not match the time axis")
+        if self.has_cdr:
+            if self.cdr.shape != (self.times_us.size, len(self.cdr_names)):
+                raise ValueError("training trace: clock-recovery records do not match the time "
+                                 "axis")
+            n = self.word_phase.size
+            if n < 2 or self.word_code.shape != (n,) or self.word_lock.shape != (n,):
+                raise ValueError("training trace: per-word clock-recovery arrays missing or of "
+                                 "unequal length")
+            if not (np.all(np.isfinite(self.word_phase)) and np.isfinite(self.word_t0_us)):
+                raise ValueError("training trace: a phase that is not finite")
         self.final = {n: int(v) for n, v in zip(self.names, self.codes[-1])}
         self.flags = {n: int(v) for n, v in zip(self.status_names, self.status[-1])}
 
@@ -264,15 +380,17 @@ def run_cocotb(build_dir, module, testcase, workdir, env, seed=1, jobs=2):
 
 
 def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
-          record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None):
+          record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None, cdr=None):
     """Run the logic closed around the model for `words` 1 GHz words from reset.
 
     params: pilark.decide.ModelParams (or a stand-in: the model class is taken from the module
     that defines type(params)); ctle: (rd, cd) written to the CTLE register after reset;
     workdir: this run's folder; seed: the model's seed; overrides: {register name: value}
     written after the CTLE code (names of pilark.regmap); build_dir: a folder made by `build`
-    (else the run builds into workdir/sim_build). Returns a TrainResult; raises RuntimeError
-    when the simulation crashes or did not run all its words."""
+    (else the run builds into workdir/sim_build); cdr: a CdrSetup to close the clock recovery
+    around pilark.phase.PhaseLaneModel (params then a pilark.phase.PhaseParams; the module's
+    docstring). Returns a TrainResult; raises RuntimeError when the simulation crashes or did
+    not run all its words."""
     from pilark import settle
 
     words = int(words)
@@ -281,15 +399,29 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     rd, cd = (int(x) for x in ctle)
     if not (0 <= rd < 8 and 0 <= cd < 8):
         raise ValueError(f"train: CTLE code {ctle} outside 0..7")
+    model_params = params
+    if cdr is not None:
+        from pilark import phase
+        if not isinstance(cdr, CdrSetup):
+            raise TypeError("train: cdr must be a CdrSetup")
+        if not isinstance(params, phase.PhaseParams):
+            raise TypeError("train: with the clock recovery the parameters must be a "
+                            "pilark.phase.PhaseParams (the model with its pulse response)")
+        model_params = params.model
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    for f in (OUT_NPZ, "results.xml"):
+    for f in (OUT_NPZ, "results.xml", IN_CDR):
         (wd / f).unlink(missing_ok=True)
     writes = register_writes(rd, cd, overrides or {}, regmap)
-    cfg = {"model_module": type(params).__module__, "model_class": type(params).__name__,
-           "params": _params_to_files(params, wd), "seed": int(seed), "words": words,
+    cfg = {"model_module": type(model_params).__module__,
+           "model_class": type(model_params).__name__,
+           "params": _params_to_files(model_params, wd), "seed": int(seed), "words": words,
            "record_every": int(record_every), "reset_ns": RESET_NS, "writes": writes,
            "status_addrs": status_addresses(regmap), "dump": all_registers(regmap)}
+    if cdr is not None:
+        cfg["cdr"] = cdr.spec()
+        cfg["status_addrs"] = status_addresses(regmap, cdr=True)
+        np.savez(wd / IN_CDR, t=params.t, p=params.p, dco_f=cdr.table.f)
     (wd / IN_JSON).write_text(json.dumps(cfg, indent=1))
     bdir = build(wd / "sim_build", rtl_dir, jobs) if build_dir is None else Path(build_dir).resolve()
     t0 = time.time()
@@ -301,6 +433,8 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     if r.words != words or r.times_us[-1] * 1e3 < words:
         raise RuntimeError(f"closed-loop run ended at {r.times_us[-1]} us, not after {words} "
                            "words")
+    if (cdr is not None) != r.has_cdr or (cdr is not None and r.word_phase.size != words):
+        raise RuntimeError("closed-loop run: the clock recovery's record is missing or short")
     r.wall_s = time.time() - t0
     try:
         r.settle_us = settle.settle_us(r.times_us, r.codes, hold_us=hold_us)
@@ -358,9 +492,10 @@ def register_writes(rd, cd, overrides, regmap=None):
     return [(int(a), int(d)) for a, d in out]
 
 
-def status_addresses(regmap=None):
+def status_addresses(regmap=None, cdr=False):
+    """Addresses of the registers read in turn: STATUS_REGS, then CDR_STATUS_REGS when `cdr`."""
     rm = _regmap(regmap)
-    return [int(rm.address(n)) for n in STATUS_REGS]
+    return [int(rm.address(n)) for n in STATUS_REGS + (CDR_STATUS_REGS if cdr else [])]
 
 
 def all_registers(regmap=None):
@@ -397,7 +532,18 @@ if cocotb is not None:
         mod = importlib.import_module(cfg["model_module"])
         params = _params_from_files(getattr(mod, cfg["model_class"]), cfg["params"],
                                     wd / IN_PARAMS)
-        model = mod.LaneModel(params, seed=cfg["seed"])
+        ccfg = cfg.get("cdr")
+        if ccfg is None:
+            model = mod.LaneModel(params, seed=cfg["seed"])
+        else:
+            from pilark import phase
+            with np.load(wd / IN_CDR, allow_pickle=False) as z:
+                pp = phase.PhaseParams(params, z["t"], z["p"])
+                table = phase.DcoTable(z["dco_f"])
+            model = phase.PhaseLaneModel(pp, table, ppm=ccfg["ppm"], sj_uipp=ccfg["sj_uipp"],
+                                         sj_hz=ccfg["sj_hz"], phase0_ui=ccfg["phase0_ui"],
+                                         seed=cfg["seed"], sj_theta=ccfg["sj_theta"],
+                                         dco_jitter_s=ccfg["dco_jitter_s"])
         CodeWord = mod.CodeWord
         nwords, every = cfg["words"], cfg["record_every"]
 
@@ -436,6 +582,14 @@ if cocotb is not None:
              dut.iir_c_o]
         hx = [dut.ctle_rd_o, dut.ctle_cd_o]
         hs = [dut.cal_done_o, dut.fail_o, dut.prbs_lock_o, dut.prbs_err_o]
+        if ccfg is not None:
+            hs.append(dut.cdr_lock_o)
+            hd = [dut.dco_coarse_o, dut.dco_fine_o]
+            wph = np.zeros(nwords)
+            wcode = np.zeros(nwords, dtype=np.int64)
+            wlock = np.zeros(nwords, dtype=np.int64)
+            cdr_rec = []
+            t_w0 = None
         rdata = dut.reg_rdata_o
         regs = [0] * len(sa)
         k_reg = 0
@@ -457,7 +611,17 @@ if cocotb is not None:
                 cw = CodeWord(cal=cal, tap=taps, th=th, iir_m=m, iir_r=r, iir_c=c)
                 row = [cal] + taps + th + [m, r, c] + [_uint(x) for x in hx]
                 last_raw = raw
-            therm, err, edge = model.step(cw)
+            if ccfg is None:
+                therm, err, edge = model.step(cw)
+            else:
+                coarse, fine = _uint(hd[0]), _uint(hd[1])
+                dco = (coarse << 8) | fine
+                therm, err, edge = model.step(cw, dco)
+                wph[w] = model.last_phases[0]
+                wcode[w] = dco
+                wlock[w] = _uint(dut.cdr_lock_o)
+                if t_w0 is None:
+                    t_w0 = (get_sim_time(unit="ns") - t_rst) * 1e-3
             dut.therm_i.value = int(therm)
             dut.err_i.value = int(err)
             dut.edge_i.value = int(edge)
@@ -477,8 +641,16 @@ if cocotb is not None:
                 s_rec.append([_uint(x) for x in hs] + regs)
                 sh_rec.append(decision_shares(block))
                 block = []
+                if ccfg is not None:
+                    cdr_rec.append([model.phase_ui, model.slips, model.skipped, model.repeated,
+                                    coarse, fine])
+        extra = {}
+        if ccfg is not None:
+            extra = dict(cdr_names=np.array(CDR_NAMES), cdr=np.array(cdr_rec, dtype=float),
+                         word_phase=wph, word_code=wcode, word_lock=wlock, word_t0_us=t_w0)
         np.savez(wd / OUT_NPZ, times_us=np.array(t_rec), names=np.array(CODE_NAMES),
                  codes=np.array(c_rec, dtype=np.int64),
-                 status_names=np.array(STATUS_NAMES), status=np.array(s_rec, dtype=np.int64),
+                 status_names=np.array(status_names(ccfg is not None)),
+                 status=np.array(s_rec, dtype=np.int64),
                  shares=np.array(sh_rec), words=nwords, wall_s=0.0,
-                 reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val))
+                 reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val), **extra)

@@ -1,7 +1,9 @@
 // Bang-bang clock recovery for the lane's oscillator (circuits/dco.sp): a PAM4 phase detector on
 // symmetric transitions, a proportional-plus-integral loop filter onto the DCO's fine code with a
-// first-order sigma-delta fraction, and a lock detector. Standalone: not yet instantiated in
-// pilark_logic (no register of the map drives it yet; its controls are ports).
+// first-order sigma-delta fraction, and a lock detector. Instantiated in pilark_logic (its header:
+// the inputs, the enable rule and the ports), its controls from the registers CDR_CTRL, CDR_LOCK
+// and CDR_CODE, read back through CDR_STATUS and CDR_INTEG (pilark/regmap.py); the ports here
+// keep their names so that the module's own bench (rtl/tb/tb_cdr.sv) drives it alone.
 //
 // Input: one 500 MHz word of 32 consecutive symbols (pilark_deser2's pair, symbol m at therm_i
 // [3m +: 3] = {u3, u2, u1}, edge bit E_m at edge_i[m]: the edge sampler at threshold 0 half a UI
@@ -57,8 +59,7 @@
 // 200 ppm); a window of W cycles then holds at least h / 2 of one run, |S| >= h - W, loud when
 // h - W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can
 // read quiet: the detector is for the tracking range, not for an acquisition from far away.
-// Suggested start values (the registers to come): lock_win 5 (32 cycles), lock_frac 1 (1/2),
-// lock_n 8.
+// The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8.
 //
 // Latency (clk_i edges): the word on the inputs at edge t sets the flags late/early at t (stage
 // 1), the vote at t + 1 (stage 2), and at t + 2 (stage 3, registered outputs) integ_o and

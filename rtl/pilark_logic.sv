@@ -5,12 +5,33 @@
 //     -> pilark_votes (per-cycle statistics) -> pilark_seq (trim, thresholds, taps, time-outs)
 //     -> pilark_codes (overrides, registered code outputs; the threshold words from one shared
 //        engine, pilark_thword)
+//     -> pilark_cdr (the clock recovery: the oscillator's codes dco_coarse_o, dco_fine_o and
+//        cdr_lock_o, below)
 //   pilark_regs: the register port (pilark_regmap_pkg).
 // Everything runs on clk_i (500 MHz) except the input capture in pilark_deser2 (clk_1g_i).
 // rst_ni is asynchronous, active low, and may be released at any time: one pilark_rst_sync per
 // clock (asynchronous assertion, de-assertion through two flops) gives rst_sync_n (clk_i) and
 // rst_1g_n (clk_1g_i), and no other flop sees rst_ni. The logic leaves reset just after the
 // second rising edge of clk_i after rst_ni rises (a register write must come after that edge).
+//
+// Clock recovery (pilark_cdr; its header holds the design note). Its input is the same as
+// pilark_votes': the 32 symbols of pilark_deser2's pair as pilark_decode's wires (therm and edge
+// bits by symbol) and the pair's valid. Its controls are the registers CDR_CTRL, CDR_LOCK and
+// CDR_CODE; CDR_STATUS and CDR_INTEG read it back. It runs while CDR_CTRL.en is 1 and the
+// sequencer is past its offset trim: cal_o (the code in effect, an override included) has been 0
+// for CdrCalWait = 8 clk_i edges, the latency from a code register to the decisions (about 5
+// cycles, pilark_pkg's WaitCycles) with 3 to spare, so that no word decided with the samplers'
+// inputs shorted (no data) reaches the loop. Otherwise it holds: the fine code and the integral
+// are loaded with CDR_CODE.fine_start, the lock is cleared. The coarse code follows
+// CDR_CODE.coarse at all times (one register edge in pilark_cdr); the loop never steps it.
+// dco_coarse_o, dco_fine_o and cdr_lock_o are pilark_cdr's registers (code_o {fine, coarse},
+// locked_o) straight to the ports, static CMOS levels to the oscillator's c0..c5 (dco_coarse_o[k]
+// is c_k) and f0..f7, no logic after the flops. Latency: a pair of words in pilark_deser2's pair
+// register at clk_i edge t moves dco_fine_o by the proportional step at edge t + 3 and by the
+// integral's step at t + 4; from the input ports, the later of the two 1 GHz words is captured at
+// the clk_1g_i edge 1 ns before t: 7 ns to the proportional step, 9 ns to the integral's (8 and
+// 10 ns for the earlier word). After reset the codes are CDR_CODE's reset values (coarse 20, fine
+// 128) and cdr_lock_o is 0; cal_o is 1 from the reset on, so the loop holds until the trim ends.
 module pilark_logic import pilark_pkg::*; (
   input  logic         clk_1g_i,
   input  logic         clk_i,
@@ -29,6 +50,8 @@ module pilark_logic import pilark_pkg::*; (
   output logic [5:0]   iir_m_o,
   output logic [2:0]   iir_r_o,
   output logic [2:0]   iir_c_o,
+  output logic [5:0]   dco_coarse_o,  // the oscillator's c5..c0 (CDR_CODE.coarse)
+  output logic [7:0]   dco_fine_o,    // f7..f0 (the clock recovery's loop)
   // data and status at 500 MHz
   output logic [63:0]  data_o,
   output logic         data_valid_o,
@@ -36,6 +59,7 @@ module pilark_logic import pilark_pkg::*; (
   output logic [15:0]  prbs_err_o,
   output logic         cal_done_o,
   output logic         fail_o,
+  output logic         cdr_lock_o,
   // register port
   input  logic         reg_we_i,
   input  logic [7:0]   reg_addr_i,
@@ -213,6 +237,68 @@ module pilark_logic import pilark_pkg::*; (
     .iir_rc_eff_o (iir_rc_eff)
   );
 
+  // ---- Clock recovery --------------------------------------------------------------------------
+  localparam int unsigned CdrCalWait = 8;   // clk_i edges of cal_o at 0 before the loop runs
+
+  logic        cdr_en, cdr_pd_mode, cdr_run;
+  logic [4:0]  cdr_pd_margin;
+  logic [2:0]  cdr_kp;
+  logic [3:0]  cdr_ki, cdr_lock_win, cdr_lock_frac, cdr_lock_n;
+  logic [5:0]  cdr_coarse;
+  logic [7:0]  cdr_fine_start;
+  logic [13:0] cdr_code;
+  logic [23:0] cdr_integ;
+  logic [1:0]  cdr_near_end;
+  logic [3:0]  cal_low_q;    // clk_i edges since cal_o fell, saturating at CdrCalWait
+  // pilark_cdr's outputs that no register reads (the last cycle's sum and vote, the integral's
+  // lower 8 bits: CDR_INTEG reads the upper 16); synthesis removes what drives only these
+  logic [6:0]  unused_cdr_sum;
+  logic [1:0]  unused_cdr_vote;
+  logic [7:0]  unused_cdr_integ;
+
+  always_ff @(posedge clk_i or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      cal_low_q <= '0;
+    end else if (cal_o) begin
+      cal_low_q <= '0;
+    end else if (cal_low_q != 4'(CdrCalWait)) begin
+      cal_low_q <= cal_low_q + 4'd1;
+    end
+  end
+
+  assign cdr_run = cdr_en && (cal_low_q == 4'(CdrCalWait));
+
+  pilark_cdr #(
+    .FineReset   (pilark_regmap_pkg::PILARK_CDR_CODE_FINE_START_RESVAL),
+    .CoarseReset (pilark_regmap_pkg::PILARK_CDR_CODE_COARSE_RESVAL)
+  ) u_cdr (
+    .clk_i,
+    .rst_ni       (rst_sync_n),
+    .valid_i      (pair_valid),
+    .therm_i      (dec_therm),
+    .edge_i       (dec_edge),
+    .en_i         (cdr_run),
+    .pd_mode_i    (cdr_pd_mode),
+    .pd_margin_i  (cdr_pd_margin),
+    .kp_i         (cdr_kp),
+    .ki_i         (cdr_ki),
+    .coarse_i     (cdr_coarse),
+    .fine_start_i (cdr_fine_start),
+    .lock_win_i   (cdr_lock_win),
+    .lock_frac_i  (cdr_lock_frac),
+    .lock_n_i     (cdr_lock_n),
+    .code_o       (cdr_code),
+    .integ_o      (cdr_integ),
+    .pd_sum_o     (unused_cdr_sum),
+    .vote_o       (unused_cdr_vote),
+    .locked_o     (cdr_lock_o),
+    .near_end_o   (cdr_near_end)
+  );
+
+  assign dco_fine_o       = cdr_code[13:6];
+  assign dco_coarse_o     = cdr_code[5:0];
+  assign unused_cdr_integ = cdr_integ[7:0];
+
   // ---- Registers -------------------------------------------------------------------------------
   pilark_regs u_regs (
     .clk_i,
@@ -240,6 +326,16 @@ module pilark_logic import pilark_pkg::*; (
     .tap_f_o      (tap_f),
     .iir_m_f_o    (iir_m_f),
     .iir_rc_f_o   (iir_rc_f),
+    .cdr_en_o         (cdr_en),
+    .cdr_pd_mode_o    (cdr_pd_mode),
+    .cdr_pd_margin_o  (cdr_pd_margin),
+    .cdr_kp_o         (cdr_kp),
+    .cdr_ki_o         (cdr_ki),
+    .cdr_lock_win_o   (cdr_lock_win),
+    .cdr_lock_frac_o  (cdr_lock_frac),
+    .cdr_lock_n_o     (cdr_lock_n),
+    .cdr_coarse_o     (cdr_coarse),
+    .cdr_fine_start_o (cdr_fine_start),
     .state_i      (seq_state),
     .cal_done_i   (cal_done_o),
     .fail_i       (fail_o),
@@ -259,7 +355,11 @@ module pilark_logic import pilark_pkg::*; (
     .ther_i       (seq_ther),
     .trim_i       (trim_eff),
     .th_sign_i    (th_sign_o),
-    .th_mag_i     (th_mag_o)
+    .th_mag_i     (th_mag_o),
+    .cdr_locked_i   (cdr_lock_o),
+    .cdr_near_end_i (cdr_near_end),
+    .cdr_fine_i     (dco_fine_o),
+    .cdr_integ_i    (cdr_integ[23:8])
   );
 
 endmodule

@@ -252,6 +252,84 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_THER_THER_WIDTH = 6;
   localparam logic [5:0] PILARK_THER_THER_RESVAL = 6'h0;
 
+  // CDR_CTRL: clock recovery control
+  localparam logic [7:0] PILARK_CDR_CTRL_OFFSET = 8'h18;
+  localparam logic [15:0] PILARK_CDR_CTRL_RESVAL = 16'h2101;
+  // en (rw): 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0);
+  //   0: it holds CDR_CODE.fine_start, lock cleared
+  localparam int unsigned PILARK_CDR_CTRL_EN_LSB = 0;
+  localparam int unsigned PILARK_CDR_CTRL_EN_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_CTRL_EN_RESVAL = 1'h1;
+  // pd_mode (rw): phase detector vote: 0 the sign of late - early, 1 a majority by pd_margin
+  localparam int unsigned PILARK_CDR_CTRL_PD_MODE_LSB = 1;
+  localparam int unsigned PILARK_CDR_CTRL_PD_MODE_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_CTRL_PD_MODE_RESVAL = 1'h0;
+  // pd_margin (rw): the majority's margin (pd_mode 1; 0 taken as 1)
+  localparam int unsigned PILARK_CDR_CTRL_PD_MARGIN_LSB = 2;
+  localparam int unsigned PILARK_CDR_CTRL_PD_MARGIN_WIDTH = 5;
+  localparam logic [4:0] PILARK_CDR_CTRL_PD_MARGIN_RESVAL = 5'h0;
+  // kp (rw): proportional step 2^kp / 16 fine LSB a vote
+  localparam int unsigned PILARK_CDR_CTRL_KP_LSB = 7;
+  localparam int unsigned PILARK_CDR_CTRL_KP_WIDTH = 3;
+  localparam logic [2:0] PILARK_CDR_CTRL_KP_RESVAL = 3'h2;
+  // ki (rw): integral step 2^-ki fine LSB a vote
+  localparam int unsigned PILARK_CDR_CTRL_KI_LSB = 10;
+  localparam int unsigned PILARK_CDR_CTRL_KI_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_CTRL_KI_RESVAL = 4'h8;
+
+  // CDR_LOCK: clock recovery lock detector
+  localparam logic [7:0] PILARK_CDR_LOCK_OFFSET = 8'h19;
+  localparam logic [15:0] PILARK_CDR_LOCK_RESVAL = 16'h0815;
+  // lock_win (rw): lock window 2^lock_win cycles (below 2 taken as 2)
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_WIN_LSB = 0;
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_WIN_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_LOCK_LOCK_WIN_RESVAL = 4'h5;
+  // lock_frac (rw): a window is quiet when |sum of votes| <= 2^(lock_win - lock_frac)
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_FRAC_LSB = 4;
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_FRAC_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_LOCK_LOCK_FRAC_RESVAL = 4'h1;
+  // lock_n (rw): quiet windows for cdr_lock_o (0 taken as 1)
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_N_LSB = 8;
+  localparam int unsigned PILARK_CDR_LOCK_LOCK_N_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_LOCK_LOCK_N_RESVAL = 4'h8;
+
+  // CDR_CODE: oscillator codes
+  localparam logic [7:0] PILARK_CDR_CODE_OFFSET = 8'h1a;
+  localparam logic [15:0] PILARK_CDR_CODE_RESVAL = 16'h2014;
+  // coarse (rw): the oscillator's coarse code (dco_coarse_o), held; not stepped by the loop
+  localparam int unsigned PILARK_CDR_CODE_COARSE_LSB = 0;
+  localparam int unsigned PILARK_CDR_CODE_COARSE_WIDTH = 6;
+  localparam logic [5:0] PILARK_CDR_CODE_COARSE_RESVAL = 6'h14;
+  // fine_start (rw): the fine code (dco_fine_o) while the loop holds, and the integral's start
+  localparam int unsigned PILARK_CDR_CODE_FINE_START_LSB = 6;
+  localparam int unsigned PILARK_CDR_CODE_FINE_START_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_CODE_FINE_START_RESVAL = 8'h80;
+
+  // CDR_STATUS: clock recovery status
+  localparam logic [7:0] PILARK_CDR_STATUS_OFFSET = 8'h1b;
+  localparam logic [15:0] PILARK_CDR_STATUS_RESVAL = 16'h8000;
+  // locked (ro): cdr_lock_o
+  localparam int unsigned PILARK_CDR_STATUS_LOCKED_LSB = 0;
+  localparam int unsigned PILARK_CDR_STATUS_LOCKED_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_STATUS_LOCKED_RESVAL = 1'h0;
+  // near_end (ro): {integral above 239 LSB, below 16 LSB}: the fine code near an end of its
+  //   range
+  localparam int unsigned PILARK_CDR_STATUS_NEAR_END_LSB = 1;
+  localparam int unsigned PILARK_CDR_STATUS_NEAR_END_WIDTH = 2;
+  localparam logic [1:0] PILARK_CDR_STATUS_NEAR_END_RESVAL = 2'h0;
+  // fine (ro): the fine code in effect (dco_fine_o)
+  localparam int unsigned PILARK_CDR_STATUS_FINE_LSB = 8;
+  localparam int unsigned PILARK_CDR_STATUS_FINE_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_STATUS_FINE_RESVAL = 8'h80;
+
+  // CDR_INTEG: clock recovery integral
+  localparam logic [7:0] PILARK_CDR_INTEG_OFFSET = 8'h1c;
+  localparam logic [15:0] PILARK_CDR_INTEG_RESVAL = 16'h8000;
+  // integ (ro): the loop's integral, its upper 16 bits: fine LSB in 8.8
+  localparam int unsigned PILARK_CDR_INTEG_INTEG_LSB = 0;
+  localparam int unsigned PILARK_CDR_INTEG_INTEG_WIDTH = 16;
+  localparam logic [15:0] PILARK_CDR_INTEG_INTEG_RESVAL = 16'h8000;
+
   // TRIM: offset trim of sampler q (20 registers)
   localparam logic [7:0] PILARK_TRIM_OFFSET = 8'h20;
   localparam int unsigned PILARK_TRIM_COUNT = 20;

@@ -3,7 +3,9 @@
 // Writes take effect at the clk_i edge where reg_we_i is high; reads are combinational from
 // registers (reg_rdata_o follows reg_addr_i), and an address outside the map reads 0. A w1p field
 // gives a one-cycle pulse in the cycle after the write. A frc register stores the forced value on
-// a write and reads the code in effect (forced or adapted). The CTLE codes are a plain register.
+// a write and reads the code in effect (forced or adapted). The CTLE codes are a plain register,
+// and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE: pilark_cdr's inputs);
+// CDR_STATUS and CDR_INTEG read pilark_cdr's registered outputs.
 module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,
@@ -31,6 +33,17 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic [NumSlices-1:0][CodeW-1:0]   tap_f_o,
   output logic [CodeW-1:0]                  iir_m_f_o,
   output logic [CodeW-1:0]                  iir_rc_f_o,
+  // clock recovery (pilark_cdr)
+  output logic                              cdr_en_o,
+  output logic                              cdr_pd_mode_o,
+  output logic [4:0]                        cdr_pd_margin_o,
+  output logic [2:0]                        cdr_kp_o,
+  output logic [3:0]                        cdr_ki_o,
+  output logic [3:0]                        cdr_lock_win_o,
+  output logic [3:0]                        cdr_lock_frac_o,
+  output logic [3:0]                        cdr_lock_n_o,
+  output logic [5:0]                        cdr_coarse_o,
+  output logic [7:0]                        cdr_fine_start_o,
   // status and codes in effect
   input  seq_state_e                        state_i,
   input  logic                              cal_done_i,
@@ -51,7 +64,11 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [NumSlices-1:0][CodeW-1:0]   ther_i,
   input  logic [NumSamplers-1:0][TrimW-1:0] trim_i,
   input  logic [NumSamplers-1:0]            th_sign_i,   // the threshold words sent
-  input  logic [NumSamplers*CodeW-1:0]      th_mag_i
+  input  logic [NumSamplers*CodeW-1:0]      th_mag_i,
+  input  logic                              cdr_locked_i,
+  input  logic [1:0]                        cdr_near_end_i,
+  input  logic [7:0]                        cdr_fine_i,    // the fine code in effect
+  input  logic [15:0]                       cdr_integ_i    // the integral's upper 16 bits (8.8)
 );
 
   // ---- Address decode --------------------------------------------------------------------------
@@ -61,12 +78,15 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   endfunction
 
 
-  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc;
+  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc, wr_cdr_ctrl, wr_cdr_lock, wr_cdr_code;
   assign wr_ctrl   = we_i && (addr_i == PILARK_CTRL_OFFSET);
   assign wr_ovr    = we_i && (addr_i == PILARK_OVR_OFFSET);
   assign wr_ctle   = we_i && (addr_i == PILARK_CTLE_OFFSET);
   assign wr_iir_m  = we_i && (addr_i == PILARK_IIR_M_OFFSET);
   assign wr_iir_rc = we_i && (addr_i == PILARK_IIR_RC_OFFSET);
+  assign wr_cdr_ctrl = we_i && (addr_i == PILARK_CDR_CTRL_OFFSET);
+  assign wr_cdr_lock = we_i && (addr_i == PILARK_CDR_LOCK_OFFSET);
+  assign wr_cdr_code = we_i && (addr_i == PILARK_CDR_CODE_OFFSET);
 
   // ---- Forced trims and words, clamped to -63..63 once at the write --------------------------------
   // (-64, the one two's-complement value outside, becomes -63). A forced word is kept as the sign
@@ -103,6 +123,16 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       tap_f_o      <= {NumSlices{PILARK_TAP_TAP_RESVAL}};
       trim_f_o     <= {NumSamplers{PILARK_TRIM_TRIM_RESVAL}};
       th_f_o       <= {NumSamplers{PILARK_TH_WORD_RESVAL}};
+      cdr_en_o         <= PILARK_CDR_CTRL_EN_RESVAL;
+      cdr_pd_mode_o    <= PILARK_CDR_CTRL_PD_MODE_RESVAL;
+      cdr_pd_margin_o  <= PILARK_CDR_CTRL_PD_MARGIN_RESVAL;
+      cdr_kp_o         <= PILARK_CDR_CTRL_KP_RESVAL;
+      cdr_ki_o         <= PILARK_CDR_CTRL_KI_RESVAL;
+      cdr_lock_win_o   <= PILARK_CDR_LOCK_LOCK_WIN_RESVAL;
+      cdr_lock_frac_o  <= PILARK_CDR_LOCK_LOCK_FRAC_RESVAL;
+      cdr_lock_n_o     <= PILARK_CDR_LOCK_LOCK_N_RESVAL;
+      cdr_coarse_o     <= PILARK_CDR_CODE_COARSE_RESVAL;
+      cdr_fine_start_o <= PILARK_CDR_CODE_FINE_START_RESVAL;
     end else begin
       restart_o    <= wr_ctrl && wdata_i[PILARK_CTRL_RESTART_LSB];
       prbs_clr_o   <= wr_ctrl && wdata_i[PILARK_CTRL_PRBS_CLEAR_LSB];
@@ -129,6 +159,25 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       end
       if (wr_iir_rc) begin
         iir_rc_f_o <= wdata_i[PILARK_IIR_RC_INDEX_LSB +: PILARK_IIR_RC_INDEX_WIDTH];
+      end
+      if (wr_cdr_ctrl) begin
+        cdr_en_o        <= wdata_i[PILARK_CDR_CTRL_EN_LSB];
+        cdr_pd_mode_o   <= wdata_i[PILARK_CDR_CTRL_PD_MODE_LSB];
+        cdr_pd_margin_o <= wdata_i[PILARK_CDR_CTRL_PD_MARGIN_LSB +:
+                                   PILARK_CDR_CTRL_PD_MARGIN_WIDTH];
+        cdr_kp_o        <= wdata_i[PILARK_CDR_CTRL_KP_LSB +: PILARK_CDR_CTRL_KP_WIDTH];
+        cdr_ki_o        <= wdata_i[PILARK_CDR_CTRL_KI_LSB +: PILARK_CDR_CTRL_KI_WIDTH];
+      end
+      if (wr_cdr_lock) begin
+        cdr_lock_win_o  <= wdata_i[PILARK_CDR_LOCK_LOCK_WIN_LSB +: PILARK_CDR_LOCK_LOCK_WIN_WIDTH];
+        cdr_lock_frac_o <= wdata_i[PILARK_CDR_LOCK_LOCK_FRAC_LSB +:
+                                   PILARK_CDR_LOCK_LOCK_FRAC_WIDTH];
+        cdr_lock_n_o    <= wdata_i[PILARK_CDR_LOCK_LOCK_N_LSB +: PILARK_CDR_LOCK_LOCK_N_WIDTH];
+      end
+      if (wr_cdr_code) begin
+        cdr_coarse_o     <= wdata_i[PILARK_CDR_CODE_COARSE_LSB +: PILARK_CDR_CODE_COARSE_WIDTH];
+        cdr_fine_start_o <= wdata_i[PILARK_CDR_CODE_FINE_START_LSB +:
+                                    PILARK_CDR_CODE_FINE_START_WIDTH];
       end
       for (int s = 0; s < NumSlices; s++) begin
         if (we_i && (addr_i == PILARK_TAP_OFFSET + 8'(s))) begin
@@ -192,6 +241,30 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       PILARK_CAL_TIME_OFFSET:    rdata_o = cal_time_i;
       PILARK_IIR_M_OFFSET:       rdata_o[CodeW-1:0] = iir_m_i;
       PILARK_IIR_RC_OFFSET:      rdata_o[CodeW-1:0] = iir_rc_i;
+      PILARK_CDR_CTRL_OFFSET: begin
+        rdata_o[PILARK_CDR_CTRL_EN_LSB]      = cdr_en_o;
+        rdata_o[PILARK_CDR_CTRL_PD_MODE_LSB] = cdr_pd_mode_o;
+        rdata_o[PILARK_CDR_CTRL_PD_MARGIN_LSB +: PILARK_CDR_CTRL_PD_MARGIN_WIDTH] = cdr_pd_margin_o;
+        rdata_o[PILARK_CDR_CTRL_KP_LSB +: PILARK_CDR_CTRL_KP_WIDTH] = cdr_kp_o;
+        rdata_o[PILARK_CDR_CTRL_KI_LSB +: PILARK_CDR_CTRL_KI_WIDTH] = cdr_ki_o;
+      end
+      PILARK_CDR_LOCK_OFFSET: begin
+        rdata_o[PILARK_CDR_LOCK_LOCK_WIN_LSB +: PILARK_CDR_LOCK_LOCK_WIN_WIDTH]   = cdr_lock_win_o;
+        rdata_o[PILARK_CDR_LOCK_LOCK_FRAC_LSB +: PILARK_CDR_LOCK_LOCK_FRAC_WIDTH] = cdr_lock_frac_o;
+        rdata_o[PILARK_CDR_LOCK_LOCK_N_LSB +: PILARK_CDR_LOCK_LOCK_N_WIDTH]       = cdr_lock_n_o;
+      end
+      PILARK_CDR_CODE_OFFSET: begin
+        rdata_o[PILARK_CDR_CODE_COARSE_LSB +: PILARK_CDR_CODE_COARSE_WIDTH] = cdr_coarse_o;
+        rdata_o[PILARK_CDR_CODE_FINE_START_LSB +: PILARK_CDR_CODE_FINE_START_WIDTH] =
+            cdr_fine_start_o;
+      end
+      PILARK_CDR_STATUS_OFFSET: begin
+        rdata_o[PILARK_CDR_STATUS_LOCKED_LSB] = cdr_locked_i;
+        rdata_o[PILARK_CDR_STATUS_NEAR_END_LSB +: PILARK_CDR_STATUS_NEAR_END_WIDTH] =
+            cdr_near_end_i;
+        rdata_o[PILARK_CDR_STATUS_FINE_LSB +: PILARK_CDR_STATUS_FINE_WIDTH] = cdr_fine_i;
+      end
+      PILARK_CDR_INTEG_OFFSET:   rdata_o = cdr_integ_i;
       default: begin
         for (int s = 0; s < NumSlices; s++) begin
           if (addr_i == PILARK_TAP_OFFSET + 8'(s)) rdata_o[CodeW-1:0] = tap_i[CodeW*s +: CodeW];

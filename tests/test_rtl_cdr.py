@@ -1,5 +1,5 @@
-"""pilark_cdr (the bang-bang clock recovery, not yet in pilark_logic) alone: Icarus through
-rtl/tb/tb_cdr.sv, Verilator's lint and a Yosys synthesis of the module alone.
+"""pilark_cdr (the bang-bang clock recovery) alone: Icarus through rtl/tb/tb_cdr.sv, Verilator's
+lint and a Yosys synthesis of the module alone (inside pilark_logic: tests/test_rtl_cdr_logic.py).
 
 Rows of the stimulus bench: line k of the stimulus is sampled at rising edge k + 1; row r shows
 the outputs after r rising edges. The module's latency: line k's vote is in row k + 2, its code

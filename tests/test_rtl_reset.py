@@ -8,8 +8,9 @@ from pilark import reset_bench as rb
 
 # The output bits of pilark_logic's port list, added by hand once as a known answer:
 # cal 1, ctle_rd 3, ctle_cd 3, tap 24, th_sign 20, th_mag 120, iir_m 6, iir_r 3, iir_c 3,
-# data 64, data_valid 1, prbs_lock 1, prbs_err 16, cal_done 1, fail 1, reg_rdata 16.
-OUTPUT_BITS = 283
+# data 64, data_valid 1, prbs_lock 1, prbs_err 16, cal_done 1, fail 1, reg_rdata 16,
+# dco_coarse 6, dco_fine 8, cdr_lock 1.
+OUTPUT_BITS = 298
 
 
 def good_log(ports, unknown=None):

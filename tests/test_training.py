@@ -256,3 +256,393 @@ def test_result_round_trip_and_plot(tmp_path):
     assert (tmp_path / "t.png").stat().st_size > 10_000 and out == tmp_path / "t.png"
     with pytest.raises(FileNotFoundError):
         plot_training.training(tmp_path / "missing.npz", tmp_path / "u.png")
+
+
+# ---- the clock recovery around the model: the harness's option and the bench's measurements
+# (no simulator; each measurement on a synthetic trace with a known answer) ------------------
+
+def _table():
+    from pilark import logic_bench as lb
+    return lb.dco_table()
+
+
+def test_cdr_setup_checks_its_input():
+    s = training.CdrSetup(_table(), ppm=200, phase0_ui=0.25, sj_uipp=0.2, sj_hz=4e6)
+    assert s.spec() == {"ppm": 200.0, "phase0_ui": 0.25, "sj_uipp": 0.2, "sj_hz": 4e6,
+                        "sj_theta": 0.0, "dco_jitter_s": 0.0}
+    with pytest.raises(ValueError):
+        training.CdrSetup(_table(), dco_jitter_s=-1e-15)
+    with pytest.raises(TypeError):
+        training.CdrSetup(np.ones(16384) * 4e9)                 # not a DcoTable
+    with pytest.raises(ValueError):
+        training.CdrSetup(_table(), ppm=float("nan"))
+    with pytest.raises(ValueError):
+        training.CdrSetup(_table(), sj_uipp=-0.1)
+    with pytest.raises(TypeError):
+        training.CdrSetup(_table(), ppm="200")
+
+
+def test_train_with_cdr_needs_phase_params(tmp_path):
+    p = stated.params(loss_db=10.2, ctle=(7, 4))
+    with pytest.raises(TypeError):                             # a ModelParams has no pulse
+        training.train(p, (7, 4), tmp_path, 1000, seed=1, cdr=training.CdrSetup(_table()))
+    from pilark import phase
+    pp = phase.PhaseParams.stated(10.2, (7, 4))
+    with pytest.raises(TypeError):
+        training.train(pp, (7, 4), tmp_path, 1000, seed=1, cdr={"ppm": 200})
+
+
+def test_status_names_and_addresses_with_and_without_cdr():
+    assert training.status_names() == training.STATUS_NAMES
+    n = training.status_names(cdr=True)
+    assert n[:4] == training.STATUS_NAMES[:4] and n[4] == "cdr_lock"
+    assert n[-2:] == ["CDR_STATUS", "CDR_INTEG"] and len(n) == len(training.STATUS_NAMES) + 3
+    a0, a1 = training.status_addresses(), training.status_addresses(cdr=True)
+    assert a1[:len(a0)] == a0
+    assert a1[len(a0):] == [regmap.address("CDR_STATUS"), regmap.address("CDR_INTEG")]
+
+
+def _cdr_result(n_words=4000, lock_from=1000, slip_at=None, phase_ref=0.1):
+    """A run with the clock recovery: cal 1 for the first 1 us, cdr_lock_o from word lock_from,
+    the phase settling onto phase_ref (UI) at word lock_from, a slip (+1 UI) at slip_at."""
+    r = _result(t_end=n_words * 1e-3 + 1.0)
+    t = r.times_us
+    r.codes[:, training.CODE_NAMES.index("cal")] = (t < 1.0).astype(int)
+    w = np.arange(n_words)
+    ph = np.where(w < lock_from, phase_ref + 3.0 * (1 - w / lock_from), phase_ref)
+    ph = ph + 0.01 * np.sin(w * 0.3)                               # a small limit cycle
+    slips_w = np.zeros(n_words)
+    if slip_at is not None:
+        ph[w >= slip_at] += 1.0
+        slips_w[w >= slip_at] = 1
+    r.cdr_names = list(training.CDR_NAMES)
+    r.cdr = np.zeros((t.size, len(r.cdr_names)))
+    idx = np.clip(np.round((t - 0.5) * 1e3).astype(int), 0, n_words - 1)
+    r.cdr[:, 1] = slips_w[idx]
+    r.word_phase = ph
+    r.word_code = np.full(n_words, (20 << 8) | 151)
+    r.word_lock = (w >= lock_from).astype(int)
+    r.word_t0_us = 0.5
+    r._finish()
+    return r
+
+
+def test_cdr_result_round_trip(tmp_path):
+    r = _cdr_result()
+    r.save(tmp_path / "r.npz")
+    q = training.TrainResult.load(tmp_path / "r.npz")
+    assert q.has_cdr and q.cdr_names == r.cdr_names and np.array_equal(q.cdr, r.cdr)
+    assert np.array_equal(q.word_phase, r.word_phase) and q.word_t0_us == 0.5
+    assert np.allclose(q.word_times_us()[[0, 1000]], [0.5, 1.5])
+    assert not _result().has_cdr                                  # a run without it
+    with pytest.raises(KeyError):
+        _result().cdr_col("phase_ui")
+    r.word_lock = r.word_lock[:-1]                                 # garbled: unequal lengths
+    with pytest.raises(ValueError):
+        r._finish()
+
+
+def test_wrap_and_lock_phase():
+    from pilark import logic_bench as lb
+    assert np.allclose(lb.wrap_ui([0.4, 0.6, -0.6, 2.25, 0.5]), [0.4, -0.4, 0.4, 0.25, -0.5])
+    # the same phase on either side of a whole-UI jump (a slip) and of the wrap at 1/2
+    assert abs(lb.lock_phase([0.1, 1.1, -0.9, 0.1]) - 0.1) < 1e-12
+    assert abs(lb.lock_phase([0.49, -0.49, 0.49, -0.49]) - (-0.5)) < 1e-9
+    assert abs(lb.lock_phase([-0.2, -0.2, 5.8]) + 0.2) < 1e-12      # sign kept
+    with pytest.raises(ValueError):
+        lb.lock_phase([0.0, 0.5, 0.25, 0.75])                      # no one phase
+    with pytest.raises(ValueError):
+        lb.lock_phase([0.1, float("nan")])
+    with pytest.raises(ValueError):
+        lb.lock_phase([])
+
+
+def test_cdr_enable_from_the_end_of_the_trim():
+    from pilark import logic_bench as lb
+    t = np.arange(10.0)
+    assert lb.cdr_enable_us(t, [0, 1, 1, 1, 0, 0, 1, 0, 0, 0]) == 4.0   # the first fall
+    with pytest.raises(ValueError):
+        lb.cdr_enable_us(t, np.zeros(10))
+    with pytest.raises(ValueError):
+        lb.cdr_enable_us(t, np.ones(10))
+    with pytest.raises(ValueError):
+        lb.cdr_enable_us(t, [0, 1])                                 # lengths differ
+
+
+def test_lock_time_needs_lock_and_phase_to_the_end():
+    from pilark import logic_bench as lb
+    t = np.arange(100) * 0.1
+    lock = (t >= 3.0).astype(int)
+    ph = np.where(t >= 5.0, 0.2, 0.45)                          # in band (0.05) from 5 us
+    assert lb.lock_time_us(t, lock, ph, 0.2, 0.05) == pytest.approx(5.0)
+    ph2 = np.where(t >= 2.0, 0.2, 0.45)                         # phase first, lock later
+    assert lb.lock_time_us(t, lock, ph2, 0.2, 0.05) == pytest.approx(3.0)
+    ph3 = ph2 + 1.0 * (t >= 7.0)                                # a slip: wraps to the same phase
+    assert lb.lock_time_us(t, lock, ph3, 0.2, 0.05) == pytest.approx(3.0)
+    lk = lock.copy()
+    lk[60] = 0                                                  # lock lost once at 6 us
+    assert lb.lock_time_us(t, lk, ph2, 0.2, 0.05) == pytest.approx(6.1)
+    ph4 = ph2.copy()
+    ph4[80] = 0.26                                              # out of band once at 8 us
+    assert lb.lock_time_us(t, lock, ph4, 0.2, 0.05) == pytest.approx(8.1)
+    assert lb.lock_time_us(t, lock, ph4, -0.2, 0.05) != lb.lock_time_us(t, lock, ph4, 0.2, 0.05)
+    lk[-1] = 0                                                  # not locked at the end
+    assert np.isnan(lb.lock_time_us(t, lk, ph2, 0.2, 0.05))
+    assert lb.lock_time_us(t, np.ones(100), np.full(100, 0.2), 0.2, 0.05) == 0.0
+    with pytest.raises(ValueError):
+        lb.lock_time_us(t, lock * 2, ph, 0.2, 0.05)
+    with pytest.raises(ValueError):
+        lb.lock_time_us(t, lock[:-1], ph, 0.2, 0.05)
+    with pytest.raises(ValueError):
+        lb.lock_time_us(t[::-1], lock, ph, 0.2, 0.05)
+    with pytest.raises(ValueError):
+        lb.lock_time_us(t, lock, ph, 0.2, 0.0)
+
+
+def test_slips_between():
+    from pilark import logic_bench as lb
+    t = np.arange(0.0, 100.0, 1.0)
+    n = np.zeros(100)
+    n[30:] = 1                                                   # one slip between 29 and 30 us
+    n[70:] = 3                                                   # two more at 70 us
+    assert lb.slips_between(t, n, 40.0, 60.0) == 0
+    assert lb.slips_between(t, n, 29.5, 40.0) == 1                  # between two records: counted
+    assert lb.slips_between(t, n, 20.0, 80.0) == 3
+    assert lb.slips_between(t, n, 30.0, 69.5) == 2                  # counts on the side of more
+    with pytest.raises(ValueError):
+        lb.slips_between(t, n, 40.0, 120.0)                         # the run ends first
+    with pytest.raises(ValueError):
+        lb.slips_between(t + 10.0, n, 5.0, 20.0)                    # records start later
+    with pytest.raises(ValueError):
+        lb.slips_between(t, n[::-1], 40.0, 60.0)                    # a count that falls
+    with pytest.raises(ValueError):
+        lb.slips_between(t, n, 60.0, 40.0)
+
+
+@pytest.mark.parametrize("err", [0.3 * np.exp(0.5j), 1.7 * np.exp(-2.0j), -1.0 + 0j])
+def test_tracking_recovers_a_known_error_transfer(err):
+    from pilark import logic_bench as lb, phase
+    f, a, theta = 10e6, 0.2, 0.7
+    k = np.arange(0, 200_000, 16)
+    t = k * phase.UI
+    s = 0.5 * a * np.exp(1j * (theta + np.pi / 2))
+    rng = np.random.default_rng(3)
+    y = (7.12 + 2e-7 * k + np.real(err * s * np.exp(2j * np.pi * f * t))
+         + 0.004 * rng.standard_normal(k.size))
+    tr = lb.tracking(k, y, a, f, theta)
+    assert abs(tr["err"] - err) < 0.01 * abs(err) + 0.003
+    assert tr["amp_ui"] == pytest.approx(abs(err) * a / 2, rel=0.02)
+    assert tr["resid_rms_ui"] == pytest.approx(0.004, rel=0.05)
+    assert tr["periods"] == pytest.approx(200_000 * phase.UI * f, rel=1e-3)
+    # the SJ as PhaseLaneModel adds it, untracked, gives 1 - H = 1
+    y0 = 0.1 + phase.sj_phase_ui(k, a, f, theta=theta)
+    assert abs(lb.tracking(k, y0, a, f, theta)["err"] - 1.0) < 1e-6
+    assert lb.tracking(k, y0, a, f, theta)["mean_ui"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_tracking_rejects_short_or_garbled_input():
+    from pilark import logic_bench as lb
+    k = np.arange(0, 16 * 30, 16)                                # 30 ns: under 2 periods at 40 MHz
+    with pytest.raises(ValueError):
+        lb.tracking(k, np.zeros(k.size), 0.2, 40e6)
+    k = np.arange(0, 16 * 1000, 16)
+    with pytest.raises(ValueError):
+        lb.tracking(k, np.zeros(k.size), 0.0, 40e6)                  # no SJ
+    with pytest.raises(ValueError):
+        lb.tracking(k, np.zeros(k.size - 1), 0.2, 40e6)
+    y = np.zeros(k.size)
+    y[5] = np.nan
+    with pytest.raises(ValueError):
+        lb.tracking(k, y, 0.2, 40e6)
+
+
+def _tri_eye(half_ui, centre_ui=0.0):
+    """A StatEye whose three eyes' heights fall linearly from 10 mV at centre_ui to 0 at
+    centre_ui +- half_ui: margins known."""
+    from pilark import stateye
+    ui = stateye.UI
+    ph = np.linspace(-0.5, 0.5, 129) * ui
+    h = 10e-3 * (1 - np.abs(ph / ui - centre_ui) / half_ui)
+    hh = np.vstack([h, h + 1e-3, h + 2e-3 * (np.abs(ph) < 1)])
+    z = np.zeros((3, ph.size))
+    return stateye.StatEye(phase=ph, rates=(1e-6,), heights={1e-6: hh}, bathtub=z,
+                           v=np.zeros(2), log_rate=np.zeros((3, ph.size, 2)),
+                           assumptions=stateye.Assumptions(1e-3, 0.0, 0.0), ui=ui)
+
+
+def test_tolerance_from_eye_and_error_transfer():
+    from pilark import logic_bench as lb
+    eye = _tri_eye(0.2)
+    a, s, left, right = lb.tolerance_uipp({0: eye}, 0.0, 1.0)
+    assert (left, right) == (pytest.approx(0.2, abs=1e-3), pytest.approx(0.2, abs=1e-3))
+    assert a == pytest.approx(0.4, abs=2e-3) and s == 0
+    # off centre: the nearer edge sets it; |1 - H| of 0.5 doubles it
+    a, s, left, right = lb.tolerance_uipp({0: eye}, -0.05, 0.5j)
+    assert left == pytest.approx(0.15, abs=1e-3) and right == pytest.approx(0.25, abs=1e-3)
+    assert a == pytest.approx(0.6, abs=3e-3)
+    # the worst slice, in both orders
+    narrow, wide = _tri_eye(0.1), _tri_eye(0.3)
+    assert lb.tolerance_uipp({0: narrow, 1: wide}, 0.0, 1.0)[:2] == (pytest.approx(0.2, abs=2e-3), 0)
+    assert lb.tolerance_uipp({0: wide, 1: narrow}, 0.0, 1.0)[:2] == (pytest.approx(0.2, abs=2e-3), 1)
+    # closed at the lock phase: no tolerance
+    assert lb.tolerance_uipp({0: narrow}, 0.3, 1.0)[0] == 0.0
+    with pytest.raises(ValueError):
+        lb.tolerance_uipp({}, 0.0, 1.0)
+    with pytest.raises(ValueError):
+        lb.tolerance_uipp({0: eye}, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        lb.tolerance_uipp({0: eye}, 0.0, complex("nan"))
+
+
+def test_lock_checks_on_a_made_up_run():
+    from pilark import logic_bench as lb
+    c = lb.Case("lock_x", 10.2, 4000, "lock", cdr=lb.CdrCase(200, 0.0))
+    saved = (lb.LOCK_HOLD_US, lb.LOCK_REF_US, lb.LOCK_MAX_US)
+    try:
+        lb.LOCK_HOLD_US = 2.0                                   # the made-up run is 4 us long
+        lb.LOCK_REF_US = 0.5
+        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000))
+        assert miss == [] and fig["lock_us_lock_x"] == pytest.approx(1.5)
+        assert fig["lock_from_enable_us_lock_x"] == pytest.approx(0.5)
+        assert fig["slips_after_lock_lock_x"] == 0 and fig["cdr_phase_ui_lock_x"] == pytest.approx(0.1, abs=0.01)
+        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000, slip_at=2500))
+        assert fig["slips_after_lock_lock_x"] == 1 and any("slips" in m for m in miss)
+        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=3000))  # 1 us of hold left
+        assert any("short of" in m for m in miss)
+        lb.LOCK_MAX_US = 1.0
+        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000))
+        assert any("over 1.0 us" in m for m in miss)
+    finally:
+        lb.LOCK_HOLD_US, lb.LOCK_REF_US, lb.LOCK_MAX_US = saved
+    assert lb.lock_checks(c, _result())[1] == ["no clock-recovery record in the run"]
+
+
+def test_cdr_summary_takes_the_worst_and_needs_every_case():
+    from pilark import logic_bench as lb
+    cases = [lb.Case("lock_a", 10.2, 1, "lock", cdr=lb.CdrCase(200)),
+             lb.Case("lock_b", 10.2, 1, "lock", cdr=lb.CdrCase(-200)),
+             lb.Case("jtol_40mhz", 10.2, 1, "jtol", cdr=lb.CdrCase(200, sj_uipp=0.2, sj_hz=40e6))]
+    figs = {"lock_us_lock_a": 3.0, "lock_us_lock_b": 7.5, "slips_after_lock_lock_a": 0,
+            "slips_after_lock_lock_b": 2, "jtol_uipp_40mhz": 0.21}
+    out, notes = lb.cdr_summary(figs, cases)
+    assert out == {"cdr_lock_us_max": 7.5, "cdr_slips_max": 2, "cdr_jtol_40mhz_uipp": 0.21}
+    figs2 = dict(figs, lock_us_lock_a=7.5, lock_us_lock_b=3.0, slips_after_lock_lock_a=2,
+                 slips_after_lock_lock_b=0)                    # the other order
+    out2, notes2 = lb.cdr_summary(figs2, cases)
+    assert out2 == out and "lock_a" in notes2[0] and "lock_b" in notes[0]
+    del figs["lock_us_lock_b"]                                 # a case that never locked
+    out, _ = lb.cdr_summary(figs, cases)
+    assert "cdr_lock_us_max" not in out and out["cdr_slips_max"] == 2
+    assert lb.cdr_summary({}, cases[:2])[0] == {}
+
+
+def test_stated_dco_table_and_start_code():
+    from pilark import logic_bench as lb, phase
+    t = lb.dco_table()
+    assert t.freq(phase.dco_code(20, 128)) == pytest.approx(4.009e9)
+    # a fine LSB lowers the frequency by about 97.7 ppm
+    assert t.freq(phase.dco_code(20, 129)) / t.freq(phase.dco_code(20, 128)) == pytest.approx(
+        1 - 97.7e-6, abs=1e-8)
+    f = lb.fine_nearest(t, 20, 4e9)
+    assert f == 151                                    # 2250 ppm / 97.7 ppm = 23 codes up
+    assert abs(t.freq(phase.dco_code(20, f)) / 4e9 - 1) < 0.5 * 97.7e-6
+    assert lb.fine_nearest(t, 20, 4.009e9) == 128
+    pp, setup, ovr = lb.cdr_setup(lb.Case("x", 10.2, 1, "lock", cdr=lb.CdrCase(-200, 0.5)))
+    assert ovr["CDR_CODE"] == {"coarse": 20, "fine_start": 151}
+    assert ovr["CDR_CTRL"] == {"kp": lb.CDR_KP, "ki": lb.CDR_KI}
+    assert setup.ppm == -200 and setup.phase0_ui == 0.5
+    w = training.register_writes(7, 4, ovr)
+    assert regmap.decode("CDR_CODE", w[2][1])["fine_start"] == 151
+    assert regmap.decode("CDR_CTRL", w[1][1])["en"] == 1          # the enable keeps its reset
+
+
+def test_jtol_checks_on_a_made_up_run(monkeypatch, capsys):
+    from pilark import logic_bench as lb, phase
+    f, a = 40e6, 0.2
+    r = _cdr_result(n_words=30_000, lock_from=2000)
+    w = np.arange(r.word_phase.size)
+    err = 0.9 * np.exp(0.3j)                              # the loop's 1 - H, made up
+    s = 0.5 * a * np.exp(1j * np.pi / 2)
+    r.word_phase = 0.05 + np.real(err * s * np.exp(2j * np.pi * f * w * 16 * phase.UI))
+    r.word_lock = np.ones(w.size, dtype=int)
+    eyes_seen = {}
+
+    def fake_eyes(final, loss_db, ctle, jitter_rms):
+        eyes_seen["jit"] = jitter_rms
+        eyes_seen["codes"] = dict(final)
+        return {0: _tri_eye(0.2), 1: _tri_eye(0.15)}
+
+    monkeypatch.setattr(lb, "cdr_eyes", fake_eyes)
+    c = lb.Case("jtol_40mhz", 10.2, 30_000, "jtol", cdr=lb.CdrCase(200, sj_uipp=a, sj_hz=f))
+    fig, miss = lb.jtol_checks(c, r)
+    assert fig["jtol_err_transfer_40mhz"] == pytest.approx(0.9, abs=2e-3)
+    assert fig["jtol_phase_ui_40mhz"] == pytest.approx(0.05, abs=1e-3)
+    # slice 1 is the narrower: 2 x (0.15 - 0.05) / 0.9
+    assert fig["jtol_uipp_40mhz"] == pytest.approx(2 * 0.10 / 0.9, abs=3e-3)
+    assert fig["jtol_worst_slice_40mhz"] == 1 and miss == []
+    assert eyes_seen["jit"] == pytest.approx(0.5e-12, rel=1e-3)      # no dither in this trace
+    assert eyes_seen["codes"]["tap2"] == 12                           # the code held in the window
+    monkeypatch.setattr(lb, "cdr_eyes", lambda *a_, **k: {0: _tri_eye(0.1)})
+    fig, miss = lb.jtol_checks(c, r)                    # 2 x 0.05 / 0.9 = 0.11 < 0.15
+    assert fig["jtol_uipp_40mhz"] == pytest.approx(2 * 0.05 / 0.9, abs=3e-3) and miss == []
+    assert "under 0.15" in capsys.readouterr().err      # noted; the row cdr_jtol_40mhz judges it
+
+
+def test_held_codes_take_the_longest_held_value():
+    from pilark import logic_bench as lb
+    r = _result(t_end=10.0)                      # records every 0.5 us from 0 to 9.5
+    i = training.CODE_NAMES.index("tap0")
+    t = r.times_us
+    r.codes[:, i] = np.where(t < 3.0, 9, np.where(t < 7.0, 6, 7))   # 6 held 4 us, 7 held 2.5 us
+    assert lb.held_codes(r, 2.0)["tap0"] == 6
+    assert lb.held_codes(r, 6.0)["tap0"] == 7                        # from 6 us: 6 for 1, 7 for 2.5
+    r.codes[:, i] = np.where(t < 3.0, 9, np.where(t < 7.0, 7, 6))   # the other order
+    assert lb.held_codes(r, 2.0)["tap0"] == 7 and lb.held_codes(r, 6.0)["tap0"] == 6
+    assert lb.held_codes(r, 0.0)["tap0"] == 7                        # 9 held 3 us, 7 held 4 us
+    assert set(lb.held_codes(r, 2.0)) == set(lb.EYE_CODES)
+    with pytest.raises(ValueError):
+        lb.held_codes(r, 20.0)
+
+
+def test_cdr_held_code_sets_the_models_clock(built, tmp_path):
+    # the loop held (CDR_CTRL.en 0) at fine_start 100 and then at 200: the model's clock is the
+    # table's frequency at (20 << 8) | fine_start, so the phase moves by 16 (f_tx / f - 1) a word,
+    # a known slope of opposite signs for the two codes (a swapped coarse / fine read, or a code
+    # not passed, gives another)
+    from pilark import logic_bench as lb, phase
+    table = lb.dco_table()
+    pp = phase.PhaseParams.stated(10.2, (7, 4))
+    slopes = []
+    for fine in (100, 200):
+        ovr = {"CDR_CTRL": {"en": 0}, "CDR_CODE": {"coarse": 20, "fine_start": fine}}
+        r = training.train(pp, (7, 4), tmp_path / str(fine), 3000, seed=1, build_dir=built,
+                           overrides=ovr, cdr=training.CdrSetup(table, ppm=0.0))
+        code = phase.dco_code(20, fine)
+        assert np.all(r.word_code[100:] == code)
+        slope = np.diff(r.word_phase[100:]).mean()
+        assert slope == pytest.approx(16 * (4e9 / table.freq(code) - 1), rel=1e-9)
+        slopes.append(slope)
+        assert np.all(r.word_lock == 0) and np.all(r.stat("cdr_lock") == 0)
+        st = regmap.decode("CDR_STATUS", int(r.flags["CDR_STATUS"]))
+        assert st["fine"] == fine and st["locked"] == 0
+        assert int(r.flags["CDR_INTEG"]) == fine << 8
+        assert r.cdr_col("dco_fine")[-1] == fine and r.cdr_col("dco_coarse")[-1] == 20
+        assert r.cdr_col("slips")[-1] == r.cdr_col("skipped")[-1] + r.cdr_col("repeated")[-1]
+    assert slopes[0] < 0 < slopes[1]          # fine 100 faster than 4 GHz, 200 slower (Phi grows)
+
+def test_cdr_closed_loop_locks_at_200ppm(built, tmp_path):
+    # the loop closed around the model at +200 ppm from phase 0.5 UI with the stated DCO walk:
+    # locked within a few us (a loop of the wrong sign runs away and slips all along)
+    from pilark import logic_bench as lb
+    c = lb.Case("lock_t", 10.2, 8000, "lock", cdr=lb.CdrCase(200, 0.5))
+    pp, setup, ovr = lb.cdr_setup(c)
+    r = training.train(pp, (7, 4), tmp_path, 8000, seed=1, build_dir=built, overrides=ovr,
+                       cdr=setup)
+    tw = r.word_times_us()
+    tail = tw > 5.0
+    ref = lb.lock_phase(r.word_phase[tail])
+    assert np.abs(lb.wrap_ui(r.word_phase[tail] - ref)).max() < lb.LOCK_BAND_UI
+    assert lb.slips_between(r.times_us, r.cdr_col("slips"), 5.0, r.times_us[-1]) == 0
+    assert r.word_lock[-1] == 1 and r.word_lock[tail].mean() > 0.9
+    # the integral holds the offset: fine codes about 200 ppm / 97.7 ppm below the 4 GHz code
+    assert np.mean(r.word_code[tail] & 0xFF) == pytest.approx(151 - 200 / 97.7, abs=0.5)

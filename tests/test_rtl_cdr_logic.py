@@ -1,0 +1,237 @@
+"""The clock recovery inside pilark_logic (rtl/tb/tb_cdr_logic.sv, Icarus): the CDR registers'
+reset values, fields and read-back, the oscillator code ports, the enable rule (CDR_CTRL.en and
+cal_o, with the sequencer's own offset trim and with cal_o forced) and the latency from the input
+ports to dco_fine_o. pilark_cdr's own arithmetic is tests/test_rtl_cdr.py's.
+
+Row r of the bench is the r-th rising edge of clk_i after the reset's release (t_r = 6500 + 2000 r
+ps): its outputs 100 ps after that edge, then line r's inputs (the register port sampled at edge
+r + 1; word A captured at t_r + 1000 ps, word B at t_r + 2000 ps)."""
+import pytest
+
+from pilark import regmap
+from pilark.reset_bench import RTL, BenchError, icarus, rtl_paths
+
+TB = RTL / "tb" / "tb_cdr_logic.sv"
+T0_PS, CYCLE_PS = 6500, 2000
+LEAD = 4          # lines before the first write (the logic leaves reset after the second edge)
+
+
+# ---- words and lines --------------------------------------------------------------------------
+def word(levels, edges):
+    """(therm 48 bits, edge 16 bits) of a 1 GHz word of 16 levels."""
+    th = sum((int(lv >= 1) | int(lv >= 2) << 1 | int(lv >= 3) << 2) << (3 * i)
+             for i, lv in enumerate(levels))
+    return th, sum(int(e) << i for i, e in enumerate(edges))
+
+
+# levels 1, 3, 0, 3, 0 ... 3: symmetric transitions at symbols 2..15 only (14 a word; the
+# pair (3, 1) across words and (1, 3) are not symmetric), E = 1 on a rising one is late
+_LEV = [1] + [3 if i % 2 else 0 for i in range(1, 16)]
+LATE = word(_LEV, [int(i >= 2 and lv == 3) for i, lv in enumerate(_LEV)])
+EARLY = word(_LEV, [int(i >= 2 and lv == 0) for i, lv in enumerate(_LEV)])
+QUIET = word([0] * 16, [0] * 16)          # no transition: no vote
+
+
+def ln(a=QUIET, b=QUIET, we=0, addr=0, wdata=0):
+    return (we, addr, wdata, a, b)
+
+
+def wr(name, a=QUIET, b=QUIET, **fields):
+    return ln(a, b, 1, regmap.address(name), regmap.encode(name, **fields))
+
+
+def rd(name, a=QUIET, b=QUIET):
+    return ln(a, b, 0, regmap.address(name), 0)
+
+
+def run(tmp_path, lines, name="cdrl"):
+    stim = tmp_path / f"{name}.hex"
+    stim.write_text("".join(f"{we:x} {addr:x} {wd:x} {a[0]:x} {a[1]:x} {b[0]:x} {b[1]:x}\n"
+                            for we, addr, wd, a, b in lines))
+    out = icarus(tmp_path, TB, "tb_cdr_logic", rtl_paths(), [f"stim={stim}", f"n={len(lines)}"],
+                 name=name)
+    return parse(out, len(lines))
+
+
+def parse(out, n):
+    rows = []
+    seen_end = False
+    for s in out.splitlines():
+        f = s.split()
+        if not f:
+            continue
+        if f[0].startswith("error"):
+            raise BenchError("bench error: " + s)
+        if f == ["end"]:
+            seen_end = True
+        elif f[0] == "o":
+            if len(f) != 8 or any(c in "xXzZ" for c in "".join(f[1:])):
+                raise BenchError(f"garbled or unknown row {f}")
+            r, t, cal, fine, coarse, lock = (int(v) for v in f[1:7])
+            rows.append(dict(r=r, t=t, cal=cal, fine=fine, coarse=coarse, lock=lock,
+                             rdata=int(f[7], 16)))
+    if not seen_end:
+        raise BenchError("the bench did not reach its end")
+    if [row["r"] for row in rows] != list(range(n)):
+        raise BenchError("rows missing or out of order")
+    if any(row["t"] != T0_PS + CYCLE_PS * row["r"] for row in rows):
+        raise BenchError("rows not at the stated edges")
+    return rows
+
+
+def ref_fine(votes, fstart=128, kp=2, ki=8):
+    """The fine code after each vote (pilark_cdr's header: the proportional step and the
+    sigma-delta on the integral before the vote's own step), from I = fstart, r = 0."""
+    one, imax = 1 << 16, (256 << 16) - 1
+    i, r, out = fstart << 16, 0, []
+    for v in votes:
+        x = i + r - v * (one * (1 << kp) // 16)
+        i = min(max(i - v * (one >> ki), 0), imax)
+        if 0 <= x <= imax:
+            f, r = x >> 16, x & 0xFFFF
+        else:
+            f = 0 if x < 0 else 255
+        out.append(f)
+    return out
+
+
+def first_change(rows, key, start):
+    v0 = rows[start][key]
+    for row in rows[start:]:
+        if row[key] != v0:
+            return row["r"]
+    return None
+
+
+# ---- tests ------------------------------------------------------------------------------------
+def test_reset_values_and_register_fields(tmp_path):
+    """Each CDR register reads its reset value from the table; the ports start at CDR_CODE's reset
+    (coarse 20, fine 128) with the lock low; fields written with unequal values read back at their
+    positions (CDR_CTRL written all ones reads its 14 bits), and CDR_CODE drives the ports while the
+    loop holds (cal_o is 1 through the sequencer's start and trim)."""
+    names = ["CDR_CTRL", "CDR_LOCK", "CDR_CODE", "CDR_STATUS", "CDR_INTEG"]
+    lines = [ln()] * LEAD + [rd(nm) for nm in names]
+    ctrl = dict(en=0, pd_mode=1, pd_margin=19, kp=5, ki=11)
+    lock = dict(lock_win=9, lock_frac=3, lock_n=12)
+    lines += [wr("CDR_CTRL", **ctrl), wr("CDR_LOCK", **lock), wr("CDR_CODE", coarse=45,
+                                                                   fine_start=77)]
+    lines += [rd("CDR_CTRL"), rd("CDR_LOCK"), rd("CDR_CODE"), rd("CDR_STATUS"), rd("CDR_INTEG")]
+    lines += [ln(we=1, addr=regmap.address("CDR_CTRL"), wdata=0xFFFF), rd("CDR_CTRL"), ln()]
+    rows = run(tmp_path, lines)
+    assert regmap.register("CDR_CTRL").reset == 0x2101 and regmap.register("CDR_CODE").reset == 0x2014
+    for k, nm in enumerate(names):      # line LEAD + k is read in row LEAD + k + 1
+        assert rows[LEAD + k + 1]["rdata"] == regmap.register(nm).reset, nm
+    assert all(row["coarse"] == 20 and row["fine"] == 128 and row["lock"] == 0
+               for row in rows[:LEAD + 6])
+    b = LEAD + 5                        # the writes: lines b, b + 1, b + 2; reads from line b + 3
+    assert regmap.decode("CDR_CTRL", rows[b + 4]["rdata"]) == ctrl
+    assert regmap.decode("CDR_LOCK", rows[b + 5]["rdata"]) == lock
+    assert regmap.decode("CDR_CODE", rows[b + 6]["rdata"]) == dict(coarse=45, fine_start=77)
+    st = regmap.decode("CDR_STATUS", rows[b + 7]["rdata"])
+    assert st == dict(locked=0, near_end=0, fine=77)
+    assert rows[b + 8]["rdata"] == 77 << 8              # the integral loaded with fine_start
+    # CDR_CODE written at edge b + 3: pilark_cdr's registers take it at edge b + 4
+    assert (rows[b + 3]["coarse"], rows[b + 3]["fine"]) == (20, 128)
+    assert (rows[b + 4]["coarse"], rows[b + 4]["fine"]) == (45, 77)
+    assert rows[b + 10]["rdata"] == 0x3FFF
+    assert all(row["cal"] == 1 for row in rows)
+
+
+@pytest.mark.parametrize("kind,sign", [("late", -1), ("early", +1)])
+def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
+    """Late (early) words from the start, no override: the sequencer's start and offset trim keep
+    cal_o at 1 and the fine code at 128; the loop runs from the 9th edge after cal_o falls
+    (CdrCalWait = 8 edges of cal_o at 0, then pilark_cdr's stage 3): from that edge on the fine
+    code is the header's arithmetic for one vote a cycle, bit for bit (down for a late clock, up
+    for an early one; a late clock moves it at that very edge, 128 - 1/4 LSB); CDR_STATUS.fine
+    reads dco_fine_o."""
+    w = LATE if kind == "late" else EARLY
+    n = 1400
+    lines = [ln(w, w)] * LEAD + [rd("CDR_STATUS", w, w)] * (n - LEAD)
+    rows = run(tmp_path, lines, name=kind)
+    fall = next(row["r"] for row in rows if row["r"] > 0 and row["cal"] == 0)
+    assert 16 < fall < n - 200 and all(row["cal"] == 0 for row in rows[fall:])
+    assert all(row["fine"] == 128 for row in rows[:fall + 9])
+    fines = [row["fine"] for row in rows[fall + 9:]]
+    assert fines == ref_fine([-sign] * len(fines))
+    if kind == "late":
+        assert first_change(rows, "fine", 0) == fall + 9
+    assert (fines[-1] - 128) * sign >= 1
+    for row in rows[LEAD + 1:]:
+        st = regmap.decode("CDR_STATUS", row["rdata"])
+        assert st["fine"] == row["fine"] and st["locked"] == row["lock"]
+
+
+def test_en_low_holds_with_cal_low(tmp_path):
+    """cal_o forced to 0 (OVR.cal with CTRL.cal_val 0) and late words: with CDR_CTRL.en 0 the fine
+    code stays at fine_start (CDR_CODE 90) and the lock low; written back to 1, the loop runs from
+    the second edge after the write's line (the write's edge, then pilark_cdr's stage 3): the fine
+    code from there is the header's arithmetic for a late vote a cycle from 90, bit for bit."""
+    lw = (LATE, LATE)
+    lines = [ln(*lw)] * LEAD
+    lines += [wr("CDR_CTRL", *lw, en=0, kp=2, ki=8), wr("CDR_CODE", *lw, coarse=20, fine_start=90),
+              wr("OVR", *lw, cal=1)]
+    lines += [ln(*lw)] * 60
+    on = len(lines)
+    lines += [wr("CDR_CTRL", *lw, en=1, kp=2, ki=8)] + [ln(*lw)] * 40
+    rows = run(tmp_path, lines, name="enlow")
+    assert all(row["cal"] == 0 for row in rows[LEAD + 4:])
+    assert all(row["fine"] == 90 and row["lock"] == 0 for row in rows[LEAD + 3:on + 1])
+    # the write is sampled at edge on + 1; cdr_en, then pilark_cdr's stage 3 at on + 2
+    ch = first_change(rows, "fine", on)
+    assert ch == on + 2
+    fines = [row["fine"] for row in rows[ch:]]
+    assert fines == ref_fine([1] * len(fines), fstart=90) and fines[0] == 89
+
+
+@pytest.mark.parametrize("which", ["A", "B"])
+def test_latency_from_the_input_ports(tmp_path, which):
+    """cal_o forced to 0, quiet words, then late words from word A (the later word of a pair) or
+    word B (the earlier one) of line k0: dco_fine_o first moves 7 ns after the capture edge of the
+    first late word when it is the later one, 8 ns when it is the earlier one."""
+    lines = [ln()] * LEAD + [wr("OVR", cal=1)] + [ln()] * 40
+    k0 = len(lines)
+    if which == "A":
+        lines += [ln(LATE, LATE)] * 30
+        capture = T0_PS + CYCLE_PS * k0 + 1000
+    else:
+        lines += [ln(QUIET, LATE)] + [ln(LATE, LATE)] * 29
+        capture = T0_PS + CYCLE_PS * k0 + 2000
+    rows = run(tmp_path, lines, name="lat" + which)
+    assert all(row["fine"] == 128 for row in rows[:k0])
+    ch = first_change(rows, "fine", k0)
+    assert ch is not None and rows[ch]["fine"] == 127
+    # t: the rising edge of clk_i that moved the code
+    assert rows[ch]["t"] - capture == (7000 if which == "A" else 8000)
+
+
+def test_lock_on_zero_mean_votes_and_cleared_by_en(tmp_path):
+    """Alternating late and early cycles (mean vote 0) with cal_o forced to 0: cdr_lock_o rises
+    after lock_n = 8 quiet windows of 32 cycles (not before 8 x 32 cycles of running) and
+    CDR_STATUS.locked with it; CDR_CTRL.en written 0 clears it at once and loads fine_start."""
+    lines = [ln()] * LEAD + [wr("OVR", cal=1)]
+    run_from = len(lines) + 9
+    # word A of line k and word B of line k - 1 pair up: kinds by line, K(k) for A, K(k + 1) for B
+    kinds = [LATE if k % 2 else EARLY for k in range(8 * 32 + 81)]
+    lines += [ln(kinds[k], kinds[k + 1]) for k in range(8 * 32 + 80)]
+    off = len(lines)
+    lines += [wr("CDR_CTRL", en=0, kp=2, ki=8)] + [rd("CDR_STATUS")] * 6
+    rows = run(tmp_path, lines, name="lock")
+    lk = [row["lock"] for row in rows]
+    up = lk.index(1)
+    assert run_from + 8 * 32 - 32 <= up <= run_from + 8 * 32 + 40
+    assert all(lk[up:off + 1])
+    # the first vote is early (word A of the first line with B of the line before, quiet), then
+    # late, early ...: 128 + 1/4, 128 + 1/256 - 1/4 + 1/4 ... the code stays at 128 (a late vote
+    # first would swing it 127, 129, 127 ...)
+    assert {row["fine"] for row in rows[:off + 3]} == {128}
+    assert lk[off + 2] == 0 and rows[off + 2]["fine"] == 128
+    assert all(regmap.decode("CDR_STATUS", row["rdata"])["locked"] == 0 for row in rows[off + 3:])
+
+
+def test_bench_fails_on_a_short_stimulus(tmp_path):
+    stim = tmp_path / "short.hex"
+    stim.write_text("0 0 0 0 0 0 0\n")
+    with pytest.raises(BenchError):
+        parse(icarus(tmp_path, TB, "tb_cdr_logic", rtl_paths(), [f"stim={stim}", "n=3"],
+                     name="short"), 3)

@@ -223,7 +223,9 @@ threshold phase must time out). In the same run all six passed: the nominal, 14 
 drawn), the 34 dB channel ended in the failure flag (its IIR tail needs 85 mV against the tap's
 70.9 mV), the 24 dB channel in the eye check's flag and the stuck error samplers in the threshold
 phase's time-out. The reset bench (`reset`, Icarus) drives every input
-to X during reset and checks every output bit of `pilark_logic` for X or Z after it: 0 of 283.
+to X during reset and checks every output bit of `pilark_logic` for X or Z after it: 0 of 283
+(0 of 298 with the clock recovery's three ports added: `python -m pilark.reset_bench`, working
+tree, 2026-12-20, Icarus; not yet in a sign-off run).
 
 ### Noise and jitter the model assumes
 - Noise: white Gaussian at each sampler's input, independent for each sampler and each decision.
@@ -348,6 +350,11 @@ check starts it first, as its rows lead the locked file) every flow row was met:
 and hold +0.037 ns at the slow corner, setup +0.244 ns and hold +0.012 ns at the fast one, each
 corner timed alone with a 5 % early and late derate on cell and net delays; the clock period the
 timer holds is 2.0 ns; 0 violations left by the detailed router, on a 78.8 um square die.
+With the clock recovery in `pilark_logic` (flow/run.sh on a copy of the working tree, 2026-12-20
+10:32 to 11:12 UTC, eight threads, other work beside it; not a sign-off run): 13,701 cells after
+synthesis (1,926 um^2), an 84.1 um square die at the same 30 %, setup +0.066 ns and hold +0.040
+ns at the slow corner, setup +0.245 ns and hold +0.012 ns at the fast one, 0 route violations
+(docs/logic.md, "Clock recovery (pilark_cdr)").
 Synthesis took 1.7 minutes, global placement 1.2, global routing 1.2 and the detailed router 25.5
 (5,157 CPU seconds), beside the rest of the spec check at a load near 20 on the eight cores. Run
 outside CI on the working tree of the same logic (flow/run.sh, 2026-12-20 05:45 to 06:07 UTC,
@@ -642,10 +649,13 @@ the bench's eight phases, and the logic still adapts at the data instant by defa
 far, none of it in a sign-off row yet:
 - `rtl/pilark_cdr.sv`: the PAM4 bang-bang phase detector on symmetric transitions, a
   proportional-plus-integral loop with a sigma-delta fine bit onto the oscillator's 14-bit code,
-  and a lock detector; a standalone module with its tests (tests/test_rtl_cdr.py: the detector's
-  truth table, the loop's steps and latency, saturation, lock, reset, lint, a loop check around an
-  ideal phase integrator). It is not in `pilark_logic`, the register map or the flow yet
-  (docs/logic.md, "Clock recovery (pilark_cdr, not yet in pilark_logic)").
+  and a lock detector, with its tests (tests/test_rtl_cdr.py: the detector's truth table, the
+  loop's steps and latency, saturation, lock, reset, lint, a loop check around an ideal phase
+  integrator). It is in `pilark_logic`: new ports `dco_coarse_o[5:0]`, `dco_fine_o[7:0]` (to the
+  oscillator's c0..c5, f0..f7) and `cdr_lock_o`, registers CDR_CTRL, CDR_LOCK, CDR_CODE,
+  CDR_STATUS and CDR_INTEG; it runs once the offset trim is over (`cal_o` 0) while CDR_CTRL.en is
+  1, and holds CDR_CODE's codes otherwise (tests/test_rtl_cdr_logic.py; docs/logic.md, "Clock
+  recovery (pilark_cdr)"). No bench connects its codes to the oscillator yet.
 - `pilark/phase.py`: the model with the receiver's phase as a state (the oscillator's code to
   frequency, the transmitter's ppm offset and sinusoidal jitter, cycle slips counted); at phase 0
   it gives the fixed-phase model's decisions bit for bit (tests/test_phase.py).

@@ -65,5 +65,7 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
   phases, full-swing CMOS (0 / vdd), phase `k` 45 degrees after phase `k - 1`; each drives the
   `inp` or `inn` of one `clkbuf` (phase pair `k` is phases `k` and `k + 4`) plus `{cwire}` of
   route. `c0..c5` (coarse) and `f0..f7` (fine) are static CMOS code bits; a set bit lowers the
-  frequency (circuits/dco.sp). Benched by `dco` (pilark/dco_bench.py) with the eight clkbufs and
+  frequency (circuits/dco.sp). They are `pilark_logic`'s `dco_coarse_o[k]` (`c_k`) and
+  `dco_fine_o[k]` (`f_k`), registered outputs on `clk_i` (docs/logic.md, "Clock recovery
+  (pilark_cdr)"); no bench connects them to the `dco` yet. Benched by `dco` (pilark/dco_bench.py) with the eight clkbufs and
   their lane load; the lane still runs on the bench's phases.

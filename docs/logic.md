@@ -48,6 +48,8 @@ Sampler number `q = 5 s + w`, with `w` = 0 bottom, 1 middle, 2 top data sampler,
 | `th_sign_o` | 20 | sampler `q`'s threshold sign at `[q]`: 1 for a positive threshold |
 | `th_mag_o` | 120 | sampler `q`'s threshold magnitude at `[6 q +: 6]` |
 | `iir_m_o`, `iir_r_o`, `iir_c_o` | 6 + 3 + 3 | IIR amplitude, R (coarse) and C (fine) codes |
+| `dco_coarse_o` | 6 | the oscillator's coarse code, bit `k` to its `c_k` (register CDR_CODE.coarse, held) |
+| `dco_fine_o` | 8 | the oscillator's fine code, bit `k` to its `f_k` (the clock recovery's loop; CDR_CODE.fine_start while it holds) |
 
 A threshold word is sign and magnitude: the signed code `v = -63..63` gives sign `v > 0` and
 magnitude `|v|`. The word sent to a sampler is the code nearest the adapted threshold plus that
@@ -65,11 +67,16 @@ sampler's trim, added in volts ("The sequencer", thresholds sent).
   with no failure cause.
 - `fail_o`: a code saturated, a phase timed out or the eye check found a closed eye; the cause is
   in register FAIL.
+- `cdr_lock_o`: the clock recovery's lock detector (CDR_STATUS.locked; "Clock recovery
+  (pilark_cdr)").
 - Register port on `clk_i`: `reg_we_i`, `reg_addr_i[7:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`
   (read combinationally from registers). Every code can be read and overridden.
 - After reset the outputs are known: codes at their start values (`cal_o` 1, taps 0, thresholds
-  0, IIR amplitude 0, IIR tau rank 39, which is {r, c} = {7, 2}), CTLE rd 7, cd 4; `data_valid_o` is high after the fourth
-  rising edge of `clk_i` after the release (Icarus, 2026-12-19, release between edges).
+  0, IIR amplitude 0, IIR tau rank 39, which is {r, c} = {7, 2}), CTLE rd 7, cd 4, the
+  oscillator's coarse code 20 and fine code 128 with `cdr_lock_o` 0; `data_valid_o` is high after
+  the fourth rising edge of `clk_i` after the release (Icarus, 2026-12-19, release between edges).
+  The reset bench read 0 of the 298 output bits X or Z after the release
+  (`python -m pilark.reset_bench`, working tree, 2026-12-20, with the clock recovery's ports).
 
 ## The model's side (pilark.decide)
 The benches close the logic's loops around the NumPy model, one 1 GHz word at a time: on each
@@ -95,6 +102,7 @@ decisions of all twenty samplers at those codes, and drive `therm_i`, `err_i`, `
 | `pilark_thword` | the threshold-word engine: one pipeline for the 20 samplers in turn, the code nearest adapted + trim in volts (T, E and the DAC's volts from ROMs, a radix-8 search over the DAC's midpoints) |
 | `pilark_codes` | overrides, the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
 | `pilark_regs` | the register block |
+| `pilark_cdr` | the clock recovery: phase detector on symmetric transitions, PI loop with a sigma-delta onto the oscillator's fine code, the coarse code held, lock detector |
 | `pilark_logic` | the top |
 
 Compile order: `pilark.reset_bench.RTL_SOURCES` (packages first). Icarus (`iverilog -g2012`),
@@ -217,7 +225,9 @@ flattened into their parents are counted there), against the same run on the RTL
 
 A fifth of the cells are still inverters and buffers (2 278: 1 491 and 787; 2 891 before): the
 half- and full-adder cells' inverted outputs, the 822 flops with a reset, and ABC's speed
-mapping, which buffers fanout. The goal of at most 12 000 cells is met, 264 under it.
+mapping, which buffers fanout. The goal of at most 12 000 cells is met, 264 under it, by that
+RTL; with the clock recovery in `pilark_logic` the same synthesis gave 13 701 ("Clock recovery
+(pilark_cdr)"): the goal is not met.
 
 ## The threshold-word engine (`pilark_thword`)
 
@@ -256,7 +266,8 @@ decisions and those with the error bit 0.
     build/venv/bin/python -m pilark.regmap --tables rtl/pilark_tables_pkg.sv  # after pilark.stated's tables change
 
 `<RTL_SOURCES>` is `pilark.reset_bench.RTL_SOURCES` under `rtl/`. The SystemVerilog benches are in
-`rtl/tb/` (not synthesisable, Icarus only): `tb_reset.sv` (the reset bench), `tb_decode.sv`,
+`rtl/tb/` (not synthesisable, Icarus only): `tb_reset.sv` (the reset bench), `tb_cdr.sv`
+(`pilark_cdr` alone), `tb_cdr_logic.sv` (the clock recovery inside `pilark_logic`), `tb_decode.sv`,
 `tb_prbs.sv`, `tb_words.sv` (units and word order), `tb_codes.sv` (`pilark_codes` alone: the
 threshold words' engine in volts against the rule, its latency, a tie, the eye check's code, the tau rank) and `tb_seq.sv` (the sequencer around a small
 behavioural lane of integer arithmetic with known answers; not the model bench).
@@ -608,17 +619,33 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x0d | IIR_RC | index | 5:0 | frc | 0x27 | tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of pilark_tables_pkg; 39 is {7, 2}, 129 ps on the stated table |
 | 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
 | 0x14..0x17 | THER | ther | 5:0 | ro | 0x0 | adapted error-sampler threshold of slice s, before the trim |
+| 0x18 | CDR_CTRL | en | 0 | rw | 0x1 | 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0); 0: it holds CDR_CODE.fine_start, lock cleared |
+| 0x18 | CDR_CTRL | pd_mode | 1 | rw | 0x0 | phase detector vote: 0 the sign of late - early, 1 a majority by pd_margin |
+| 0x18 | CDR_CTRL | pd_margin | 6:2 | rw | 0x0 | the majority's margin (pd_mode 1; 0 taken as 1) |
+| 0x18 | CDR_CTRL | kp | 9:7 | rw | 0x2 | proportional step 2^kp / 16 fine LSB a vote |
+| 0x18 | CDR_CTRL | ki | 13:10 | rw | 0x8 | integral step 2^-ki fine LSB a vote |
+| 0x19 | CDR_LOCK | lock_win | 3:0 | rw | 0x5 | lock window 2^lock_win cycles (below 2 taken as 2) |
+| 0x19 | CDR_LOCK | lock_frac | 7:4 | rw | 0x1 | a window is quiet when |sum of votes| <= 2^(lock_win - lock_frac) |
+| 0x19 | CDR_LOCK | lock_n | 11:8 | rw | 0x8 | quiet windows for cdr_lock_o (0 taken as 1) |
+| 0x1a | CDR_CODE | coarse | 5:0 | rw | 0x14 | the oscillator's coarse code (dco_coarse_o), held; not stepped by the loop |
+| 0x1a | CDR_CODE | fine_start | 13:6 | rw | 0x80 | the fine code (dco_fine_o) while the loop holds, and the integral's start |
+| 0x1b | CDR_STATUS | locked | 0 | ro | 0x0 | cdr_lock_o |
+| 0x1b | CDR_STATUS | near_end | 2:1 | ro | 0x0 | {integral above 239 LSB, below 16 LSB}: the fine code near an end of its range |
+| 0x1b | CDR_STATUS | fine | 15:8 | ro | 0x80 | the fine code in effect (dco_fine_o) |
+| 0x1c | CDR_INTEG | integ | 15:0 | ro | 0x8000 | the loop's integral, its upper 16 bits: fine LSB in 8.8 |
 | 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
 | 0x40..0x53 | TH | word | 6:0 | frc | 0x0 | signed threshold word of sampler q (adapted + trim, saturated; two's complement) |
 <!-- regmap table: end -->
 
-## Clock recovery (pilark_cdr, not yet in pilark_logic)
+## Clock recovery (pilark_cdr)
 
-`rtl/pilark_cdr.sv` is the first piece of the bang-bang clock recovery for the lane's oscillator
-(the project overview, "Oscillator (DCO)"): a standalone module, not instantiated in
-`pilark_logic`, not in `pilark.reset_bench.RTL_SOURCES` and not in the flow; its controls are
-ports, not registers of the map yet. Its header holds the design note (rules, arithmetic,
-figures); in short:
+`rtl/pilark_cdr.sv` is the bang-bang clock recovery for the lane's oscillator (the project
+overview, "Oscillator (DCO)"), instantiated in `pilark_logic` and read by every tool
+(`pilark.reset_bench.RTL_SOURCES`: lint, synthesis, the training build, the reset bench, the
+flow). Its controls are the registers CDR_CTRL, CDR_LOCK and CDR_CODE, read back through
+CDR_STATUS and CDR_INTEG ("Register map"). The lane's benches still run on the bench's eight
+fixed phases: the oscillator's codes go to no oscillator in any bench yet. Its header holds the
+design note (rules, arithmetic, figures); in short:
 
 - Phase detector: symmetric transitions only, (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)} with
   neither symbol a bubble (their crossing is at the edge sampler's threshold 0 whatever their
@@ -637,7 +664,7 @@ figures); in short:
   until it falls to 0.
 - Latency: the word on the inputs at clk_i edge t moves `code_o` by the proportional step at edge
   t + 2 and by the integral's step at t + 3 (3 and 4 edges from `pilark_deser2`'s pair register).
-- Defaults (the reset values the registers are to have): kp 2 (Kp = 1/4 LSB), ki 8 (Ki = 2^-8 LSB
+- Defaults (the registers' reset values): kp 2 (Kp = 1/4 LSB), ki 8 (Ki = 2^-8 LSB
   a vote), pd_mode 0, lock_win 5, lock_frac 1, lock_n 8. With a loop delay of about 6 cycles
   (an estimate of the path from the edge sampler through the deserialisers and this module; not
   measured), the limit cycle is about 2 (D + 1) Kp LSB 2 ns = 0.69 ps at tt and 1.16 ps at ss
@@ -663,7 +690,13 @@ Synthesis of the module alone (`TMPDIR=/tmp yosys -p "read_slang rtl/pilark_cdr.
 pilark_cdr; synth -top pilark_cdr; stat"`, working tree, 2026-12-20): 2 143 generic cells, 169 of
 them flops (all with an asynchronous reset); the longest path after `abc -g` with two-input gates
 and muxes (`ltp -noff`) is 51 gates, from the sigma-delta's residue through its adder into the
-fine code (39 for `pilark_logic`, "Timing"). The flow's timing of it is not run.
+fine code (39 for `pilark_logic`, "Timing").
+
+`pilark_logic` with the clock recovery (the command of `make synth`: Yosys `read_slang`, `synth
+-top pilark_logic`, generic cells; working tree, 2026-12-20): 14 560 cells, 2 252 of them flops,
+against 12 533 and 2 047 for the same command on the RTL before it (the same day): 2 027 cells
+more, 205 flops (`pilark_cdr`'s 169 less the per-cycle sum's 7 that nothing reads, the five
+registers' 40 bits, the enable's 4-bit count). The flow's run of it is below.
 
 A check of the loop's arithmetic, not a model of the lane: the bench's loop mode closes the RTL
 around an ideal phase integrator (edge bits from the sign of the phase error on the symmetric
@@ -688,21 +721,81 @@ below that walk. The gain that balances the limit cycle against the oscillator's
 the closed-loop bench with the lane to choose; the pytest runs the first three rows at 6 000
 cycles.
 
-Left for the wiring into `pilark_logic`:
-- ports of `pilark_logic`: `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` (or one `dco_code_o[13:0]`),
-  static CMOS to the dco's c0..c5, f0..f7; `cdr_lock_o` if the lock is wanted outside the map;
-- instance: `therm_i`, `edge_i` and `valid_i` from `pilark_deser2`'s pair and `valid_o` (the
-  bits the votes read), `rst_ni` from the clk_i reset synchroniser;
-- registers in `pilark/regmap.py` (and the generated package, the datasheet's table): CDR_CTRL
-  (en, pd_mode, kp 3 bits reset 2, ki 4 bits reset 8, pd_margin 5 bits), CDR_LOCK (lock_win 4
-  bits reset 5, lock_frac 4 bits reset 1, lock_n 4 bits reset 8), CDR_CODE (coarse 6 bits,
-  fine_start 8 bits, rw, reset 20 and 128), CDR_STATUS (ro: locked, near_end 2 bits, the fine
-  code), CDR_INTEG (ro: the integral's upper 16 bits, 8.8 LSB); the sequencer's use of `en_i`
-  (after the thresholds, before the edge-based tap rules, CTRL.edge_mode) and a failure cause for
-  `near_end_o` or a lost lock;
-- `pilark.reset_bench.RTL_SOURCES`, the lint test's top, the flow's file list, and the flow's
-  timing of the 51-gate path; the closed-loop bench with the model's edge samples and the dco's
-  measured steps.
+In `pilark_logic` (its header; `rtl/pilark_logic.sv`):
+
+- Input: the same bits as `pilark_votes`': the 32 symbols of `pilark_deser2`'s pair as
+  `pilark_decode`'s wires (`therm` and `edge` by symbol) with the pair's valid; reset from the
+  `clk_i` reset synchroniser.
+- Enable rule: the loop runs while CDR_CTRL.en is 1 (its reset value) and the sequencer is past
+  its offset trim: `cal_o`, the code in effect (an OVR.cal override included), has been 0 for
+  CdrCalWait = 8 `clk_i` edges, the latency from a code register to the decisions (about 5
+  cycles, as in `pilark_pkg`'s WaitCycles) with 3 to spare, so that no word decided with the
+  samplers' inputs shorted (no data) reaches the loop. Otherwise it holds: the fine code and the
+  integral are loaded with CDR_CODE.fine_start and the lock is cleared. `cal_o` is 1 from the reset
+  through the sequencer's start and trim, and again after CTRL.restart. The coarse code follows
+  CDR_CODE.coarse at all times, one edge after the register; the loop never steps it.
+- Ports: `dco_coarse_o[5:0]` (the oscillator's c0..c5, bit `k` to `c_k`), `dco_fine_o[7:0]`
+  (f0..f7) and `cdr_lock_o`, static CMOS levels: `pilark_cdr`'s registers (`code_o` = {fine,
+  coarse}, `locked_o`) straight to the ports, no logic after the flops, so no further code
+  register adds to the loop delay. After reset: coarse 20, fine 128 (CDR_CODE's reset values,
+  also `pilark_cdr`'s FineReset and CoarseReset), lock 0.
+- Latency from the input ports: a pair in `pilark_deser2`'s pair register at `clk_i` edge t moves
+  `dco_fine_o` by the proportional step at edge t + 3 and by the integral's step at t + 4. The
+  later of the pair's two 1 GHz words is captured at the `clk_1g_i` edge 1 ns before t, the
+  earlier one 2 ns before it: 7 ns (8 ns) from the capture of the later (earlier) word to the
+  proportional step, 9 ns (10 ns) to the integral's.
+- Registers (addresses 0x18 to 0x1c): CDR_CTRL (en, pd_mode, pd_margin, kp, ki), CDR_LOCK
+  (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start at the bits of `code_o`'s layout),
+  read/write; CDR_STATUS (locked, near_end, the fine code in effect) and CDR_INTEG (the integral's
+  upper 16 bits, fine LSB in 8.8), read only. A register written at edge t is in `pilark_cdr`'s
+  inputs from t on: CDR_CODE.coarse reaches `dco_coarse_o` at t + 1; a loop that holds loads a
+  new fine_start at t + 1; CDR_CTRL.en written 1 with the enable rule met lets the first vote
+  reach `dco_fine_o` at t + 1.
+- Not read by any register: `pilark_cdr`'s per-cycle sum and vote and the integral's lower 8 bits
+  (signals named `unused_*`, the project's convention for Verilator's lint; synthesis removes the
+  sum's register).
+
+The flow's run with the clock recovery (`flow/run.sh` on a copy of the working tree with the
+clock recovery in `pilark_logic`, 2026-12-20 10:32 to 11:12 UTC, 2 405 s wall, eight threads at a
+load of up to 13 from other work; the figures as `pilark.flow_bench --reports` reads them; not a
+sign-off run): 13 701 cells after the flow's synthesis on the slow Liberty (1 926 um^2; 11 736
+and 1 678 um^2 before it, "Cells": the goal of at most 12 000 cells is no longer met, 1 701
+over), of them 2 098 flops (1 027 DFFASRHQNx1, 1 071 DFFHQx4; 822 and 1 071 before: every
+register of `pilark_cdr` has its asynchronous reset). The floorplan at the same 30 % gave a die
+of 84.1 um square (core 6 396 um^2; 78.8 um before), no change to `flow/config.mk`; 1 160 hold
+buffers in the clock tree's repair; 35 % utilisation after routing. The detailed router took 29.1
+minutes (3 283 violations after its first pass, 0 after its last). Routed, each corner timed
+alone: setup +66.3 ps and hold +39.8 ps at the slow corner, setup +244.6 ps and hold +12.3 ps
+at the fast one, 0 route violations. The worst setup path at the slow corner is the register
+read, `reg_addr_i` to `reg_rdata_o` through the read's address decode (the map has five
+registers more; the worst setup slack of the last run before, in flow/config.mk's comments, was
++89.2 ps); the clock recovery's own register paths are in the clk_i group, whose worst is that
+read, so they have at least that slack; the 51-gate path above was not reported on its own.
+`docs/layout_logic.png` is not redrawn from this run.
+
+Tests of the wiring (`tests/test_rtl_cdr_logic.py`, Icarus with `rtl/tb/tb_cdr_logic.sv`, the
+whole `pilark_logic`; RTL): the five registers' reset values and every field written with
+unequal values and read back at its position (CDR_CTRL written all ones reads 0x3fff);
+CDR_CODE driving both ports while the loop holds (from the edge after the write); late and early
+words from the reset with no override: the fine code held at 128 through the sequencer's start
+and trim, then, from the ninth edge after `cal_o` falls, the header's arithmetic bit for bit
+(down for late, up for early); CDR_CTRL.en 0 holding fine_start with `cal_o` forced to 0, and the
+loop running from the second edge after en is written back to 1; the latency from the input
+ports, 7 ns from the later word's capture edge and 8 ns from the earlier word's; the lock
+rising after 8 quiet windows of zero-mean votes and cleared with en; a stimulus cut short
+failing the bench. 8 tests, all passing (`build/venv/bin/python -m pytest -q
+tests/test_rtl_cdr_logic.py`, working tree, 2026-12-20, about 9 s). Not run: the closed loop with
+the model's edge samples and the oscillator's measured steps (`pilark.phase`), and any bench
+where the oscillator's codes move a clock.
+
+Left open:
+- the sequencer's use of the loop: today it runs from the end of the offset trim, through the
+  threshold and tap phases, whatever CTRL.edge_mode is; whether it should start after the
+  thresholds, and a failure cause for `near_end` or a lost lock, are for the closed-loop bench to
+  decide;
+- the closed-loop bench with the model's edge samples and the oscillator's measured steps, which
+  is to choose kp (its reset value trades the limit cycle against the oscillator's jitter,
+  above).
 
 ## Edge rules beside a CDR
 
