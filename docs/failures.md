@@ -498,3 +498,31 @@ pilark.decide's edge decision has no FIR term. In the open-loop model the lock t
 the FIR on the edge samplers, stated parameters, 2026-12-20). The closed loop of the logic's clock
 recovery around the model is where the lock point is measured (docs/logic.md, "Clock recovery").
 
+
+## (open) Clock recovery: the jitter tolerance at 40 MHz under 0.15 UIpp (model, estimate)
+The logic bench's `jtol_40mhz` (the clock recovery closed around the model, 60,000 words,
+2026-12-20) estimated 0.0675 UIpp against the 0.15 asked. Cause: the oscillator's stated period
+jitter (194 fs rms) walks the phase 0.0088 UI rms every 2 ns cycle; the bang-bang loop keeps up
+with it at kp 5 but its limit cycle, with a loop delay of about 6 cycles, leaves 0.026 UI rms of
+phase wander, and at 40 MHz the loop does not track (|1 - H| 1.18). Without the oscillator's
+jitter the estimate was 0.13 UIpp (kp 5) and 0.21 (kp 2). Attempts in docs/attempts/cdr-jtol.md.
+
+## Clock recovery at its first reset gain (kp 2) lost the lock under the oscillator's jitter
+On the logic bench's `lock_p200_50` (model, 2026-12-20) the loop locked, lost the lock at about
+25 us, and the integral then ran from fine code 149 to 172 with 1663 slips by 80 us; cdr_lock_o
+read 1 while it slipped fast. Cause: the oscillator's walk (0.0088 UI rms a cycle) is eleven times
+kp 2's proportional step (0.00078 UI a cycle); why a slipping loop pulled the frequency further
+away was not analysed. Fix: the tracking gain's reset is kp 5 (2 fine LSB); the lock detector's
+reading of a fast slip as quiet stays a limit of its window (pilark_cdr's header).
+
+## Clock recovery: no frequency acquisition from the reset code
+From CDR_CODE.fine_start's reset (128) the oscillator runs 2250 ppm fast at tt (4.009 GHz at
+coarse 20). At +200 ppm and kp 5 the loop slipped 1219 times and locked only at 40.9 us, and the
+sequencer's first adaptation pass, run on a slipping clock, ended in FAIL.eye_closed with
+cal_done never set (logic bench, model, 2026-12-20). The lock cases wrote fine_start 151 (the code
+nearest 4 GHz on the stated table) meanwhile.
+
+## (open) pilark_logic over its 12,000-cell goal with the clock recovery
+13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with
+pilark_cdr inside, 2026-12-20). Cause: pilark_cdr (about 2,000 cells; its 169 flops all have an
+asynchronous reset) and its five registers.
