@@ -45,6 +45,7 @@ ENERGY_BLOCKS = [
     ("iir_mux", 1, "energy_iir_mux_pj_per_bit"),
     ("clkbuf", 8, "energy_clkbuf_pj_per_bit"),
     ("deser4 (and the shared wordclk divider, once)", 20, "energy_deser4_pj_per_bit"),
+    ("dco (its power run at the CDR's reset code)", 1, "energy_dco_pj_per_bit"),
 ]
 
 # The link budget: (line, bench, figure, unit, where it comes from). The bench `tx` stands for
@@ -276,13 +277,14 @@ def energy_table(run: Run, corners: list[str]) -> list[str]:
         lane = run.figure("lane", "lane_energy_pj_per_bit", c)
         total = run.figure("lane", "energy_pj_per_bit", c)
         deser = run.figure("lane", "energy_deser4_pj_per_bit", c)
-        rows.append((lane, total, totals[c], lane + deser))
-        if abs(total - (lane + deser)) > 1e-3 * total:
-            raise ValueError("lane bench at %s: energy %.6g is not lane %.6g plus deser4 %.6g"
-                             % (c, total, lane, deser))
+        dco = run.figure("lane", "energy_dco_pj_per_bit", c)
+        rows.append((lane, total, totals[c], deser, dco))
+        if abs(total - (lane + deser + dco)) > 1e-3 * total:
+            raise ValueError("lane bench at %s: energy %.6g is not lane %.6g plus deser4 %.6g plus "
+                             "dco %.6g" % (c, total, lane, deser, dco))
     lines.append("| sum of the blocks | | %s |" % " | ".join("%.4f (%.2f)" % (r[2], r[2] * LANE_RATE_GBPS) for r in rows))
-    lines.append("| lane supply (measured) + deser4 = row energy | | %s |" % " | ".join(
-        "%.4f + %.4f = %.4f" % (r[0], r[1] - r[0], r[1]) for r in rows))
+    lines.append("| lane supply (measured) + deser4 + dco = row energy | | %s |" % " | ".join(
+        "%.4f + %.4f + %.4f = %.4f" % (r[0], r[3], r[4], r[1]) for r in rows))
     return lines
 
 

@@ -491,6 +491,25 @@ class Bench:
         return r
 
 
+# The code the clock recovery starts from out of reset (rtl/pilark_cdr.sv: CoarseReset, FineReset),
+# at which another bench measures the oscillator's supply power.
+RESET_CODE = (20, 128)
+
+
+def power_run(c: Corner, code=RESET_CODE) -> RunResult:
+    """One run of this bench's deck (the dco, its wires and the eight loaded clkbufs) at `code`
+    (coarse, fine) on the corner's supply: its frequency and its supply current (RunResult.idd,
+    the mean over the measured periods; power = idd x vdd). For the lane bench's energy row, which
+    calls it in a folder of its own (c.workdir)."""
+    text = Path(c.header).read_text()
+    c.workdir.mkdir(parents=True, exist_ok=True)
+    b = Bench(c, header_param(text, "cscale"), header_param(text, "cwire"))
+    r = b.simulate(int(code[0]), int(code[1]), F_TARGET)
+    if not (math.isfinite(r.idd) and r.idd > 0 and math.isfinite(r.f) and r.f > 0):
+        raise MeasurementError("dco power run at %r: current %r A, frequency %r Hz" % (code, r.idd, r.f))
+    return r
+
+
 def node_drivers(netlist: str, node: str) -> list[str]:
     """The device lines of the dco subcircuit whose drain is the phase node `node` and whose gate
     is another phase node (the ring inverter and the cross-pair inverter that drive it)."""

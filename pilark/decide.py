@@ -6,7 +6,7 @@ symbols, with the transmitter's pre-cursor tap already in the pulse response. Sy
 by slice s = n mod 4 (docs/logic.md, "Input words"). At symbol n the five samplers of slice s see
 
     data, error:  y_d[n] = F(x_d[n] + x_d'[n] j_d) - I_d[n] - w1_s (2 L[n-1] - 3)
-    edge:         y_e[n] = F(x_e[n] + x_e'[n] j_e) - I_e[n] - w1_s (2 L[n-1] - 3)
+    edge:         y_e[n] = F(x_e[n] + x_e'[n] j_e) - I_e[n]
 
 and sampler q = 5 s + w decides u = 1 when y + offset_q + noise_q > vth(th_q), where
 
@@ -27,7 +27,9 @@ and sampler q = 5 s + w decides u = 1 when y + offset_q + noise_q > vth(th_q), w
 - L[n-1] is the previous symbol's decided level, the sum of its three thermometer bits (each of
   the previous slice's data samplers switches one of the three FIR pairs of every sampler of this
   slice, so a bubble feeds back as the sum of its bits); w1_s is the weight of slice s's tap code.
-  The error and edge samplers carry the same FIR tap as the data samplers (circuits/rx_slice.sp).
+  The error sampler carries the same FIR tap as the data samplers; the edge sampler's tap code
+  is tied to 0 (circuits/rx_slice.sp: a FIR at the edge instant would move a clock recovery's
+  lock on the symmetric transitions early), so its decision has no FIR term.
 - With cal = 1 the CTLE's inputs are shorted: the signal terms are zero and the samplers see the
   IIR and FIR feedback (zero at codes 0), their offsets and the noise.
 
@@ -423,12 +425,12 @@ class LaneModel:
             fir = w1[s] * (2 * prev - 3)
             iir_d = gd * S
             iir_e = ge2 * d2 + ge1 * Sp
-            if cal:
+            if cal:                      # (the edge sampler has no FIR: rx_slice ties its code to 0)
                 yd = -iir_d - fir
-                ye = -iir_e - fir
+                ye = -iir_e
             else:
                 yd = yd_l[off + i] - iir_d - fir
-                ye = ye_l[off + i] - iir_e - fir
+                ye = ye_l[off + i] - iir_e
             nz = nz_l[b]
             q = 5 * s
             u1 = 1 if yd + nz[0] > vth[q] else 0

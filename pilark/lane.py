@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pilark import channel, decide, deser_bench, frontend, margins, stated, stateye, training, tx
+from pilark import channel, dco_bench, decide, deser_bench, frontend, margins, stated, stateye, training, tx
 from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures, step
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
 from pilark.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
@@ -202,38 +202,52 @@ DESER_RATE = 4e9            # decisions per second into each deser4 (one per qua
 WORDCLKS = 1                # the word-clock divider that the twenty deser4 share (circuits/wordclk.sp)
 WORD_RATE = 1e9             # its periods per second: one a word of the logic (clk_1g_i)
 LANE_RATE = 2 * 16e9        # lane bits per second (2 bits a symbol at 16 GBd)
+DCOS = 1                    # the lane's own oscillator (circuits/dco.sp), one a lane
 
 
 def energy_per_lane_bit(lane_pj: float, deser_pj_per_input_bit: float,
-                        divider_pj_per_word: float) -> float:
+                        divider_pj_per_word: float, dco_w: float) -> float:
     """The energy row: the lane's supply energy per lane bit plus the twenty deser4, each taking
     DESER_RATE decisions a second at its bench's energy per decision, plus the one shared divider,
-    WORD_RATE periods a second at its bench's energy per period, shared over LANE_RATE."""
-    for v in (lane_pj, deser_pj_per_input_bit, divider_pj_per_word):
-        if not (math.isfinite(v) and v > 0):
-            raise ValueError("energy %r is not a positive number" % v)
+    WORD_RATE periods a second at its bench's energy per period, plus the oscillator's supply power
+    dco_w (W), all shared over LANE_RATE."""
+    for v in (lane_pj, deser_pj_per_input_bit, divider_pj_per_word, dco_w):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise ValueError("energy %r is not a positive number" % (v,))
     return lane_pj + (DESERS * DESER_RATE * deser_pj_per_input_bit
-                      + WORDCLKS * WORD_RATE * divider_pj_per_word) / LANE_RATE
+                      + WORDCLKS * WORD_RATE * divider_pj_per_word) / LANE_RATE \
+        + DCOS * dco_w / LANE_RATE * 1e12
 
 
-def energy_figures(lane_pj: float, des) -> list:
+def energy_figures(lane_pj: float, des, dco, vdd: float) -> list:
     """The energy row and its parts; `des` is the deser bench's run beside the lane
-    (deser_bench.deser_run: energy per deser4 decision and per divider period). Its bit and word
-    checks are printed beside them (the `deser` bench judges them; this bench only sums the
-    energy). energy_deser4_pj_per_bit is the deserialisers' whole share: twenty deser4 and the
-    divider; energy_wordclk_pj_per_bit the divider's part of it."""
+    (deser_bench.deser_run: energy per deser4 decision and per divider period), `dco` the
+    oscillator's power run beside it (dco_bench.power_run: its supply current idd on `vdd` and its
+    frequency f). The deser run's bit and word checks are printed beside them (the `deser` bench
+    judges them; this bench only sums the energy). energy_deser4_pj_per_bit is the deserialisers'
+    whole share: twenty deser4 and the divider; energy_wordclk_pj_per_bit the divider's part of
+    it; energy_dco_pj_per_bit the oscillator's."""
     if des.bit_errors != 0 or des.words_misaligned != 0:
         log("deser bench beside the lane: %d bit errors of %d, %d misaligned words of %d"
             % (des.bit_errors, des.bits_checked, des.words_misaligned, des.words_checked))
-    total = energy_per_lane_bit(lane_pj, des.energy_pj_per_bit, des.divider_pj_per_word)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError("supply %r V is not a positive number" % (vdd,))
+    dco_w = dco.idd * vdd
+    total = energy_per_lane_bit(lane_pj, des.energy_pj_per_bit, des.divider_pj_per_word, dco_w)
     divider = WORDCLKS * WORD_RATE * des.divider_pj_per_word / LANE_RATE
+    deser = (DESERS * DESER_RATE * des.energy_pj_per_bit) / LANE_RATE + divider
+    e_dco = DCOS * dco_w / LANE_RATE * 1e12
     log("energy: lane %.4f pJ/bit + 20 deser4 at %.2f fJ each per decision + the divider at %.2f fJ "
-        "per word = %.4f pJ per lane bit" % (lane_pj, des.energy_pj_per_bit * 1e3,
-                                             des.divider_pj_per_word * 1e3, total))
+        "per word + the oscillator's %.1f uW (%.4f GHz, code %d/%d) = %.4f pJ per lane bit"
+        % (lane_pj, des.energy_pj_per_bit * 1e3, des.divider_pj_per_word * 1e3, dco_w * 1e6,
+           dco.f / 1e9, dco.coarse, dco.fine, total))
     return [("deser_energy_fj_per_bit", des.energy_pj_per_bit * 1e3),
             ("wordclk_energy_fj_per_word", des.divider_pj_per_word * 1e3),
             ("energy_wordclk_pj_per_bit", divider),
-            ("energy_deser4_pj_per_bit", total - lane_pj),
+            ("energy_deser4_pj_per_bit", deser),
+            ("dco_power_uw", dco_w * 1e6), ("dco_f_ghz", dco.f / 1e9),
+            ("dco_coarse", dco.coarse), ("dco_fine", dco.fine),
+            ("energy_dco_pj_per_bit", e_dco),
             ("deser_bit_errors", des.bit_errors), ("deser_bits_checked", des.bits_checked),
             ("deser_words_misaligned", des.words_misaligned),
             ("deser_words_checked", des.words_checked),
@@ -479,13 +493,19 @@ def main(argv=None) -> int:
     elif args.bench == "lane":
         # the deser bench (the twenty deser4 are outside the lane run: it carries their first
         # stages on their own supply) runs beside the lane transient, in its own folder
-        with step("lane transient, with the deser bench beside it"), \
+        # and the oscillator's power run (one deck of the dco bench, at the CDR's reset code) after
+        # the deser bench, on the same thread
+        def side_runs():
+            des = deser_bench.deser_run(c, c.workdir / "deser")
+            return des, dco_bench.power_run(dataclasses.replace(c, workdir=c.workdir / "dco"))
+
+        with step("lane transient, with the deser bench and the oscillator's power run beside it"), \
                 ThreadPoolExecutor(max_workers=2) as pool:
-            f_des = pool.submit(deser_bench.deser_run, c, c.workdir / "deser")
+            f_side = pool.submit(side_runs)
             f_lane = pool.submit(transistor_lane, c, b, codes)
-            des, lane_figs = f_des.result(), f_lane.result()
+            (des, dco), lane_figs = f_side.result(), f_lane.result()
         figures += lane_figs
-        figures += energy_figures(dict(lane_figs)["lane_energy_pj_per_bit"], des)
+        figures += energy_figures(dict(lane_figs)["lane_energy_pj_per_bit"], des, dco, c.vdd)
         figures.append(("codes_from_logic", 1 if ok else 0))
         if not ok:
             log("the logic did not settle cleanly on the model: the lane ran on its last codes, "

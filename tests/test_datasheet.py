@@ -85,9 +85,9 @@ def test_energy_table_needs_the_parts_to_add_up(tmp_path):
     try:
         datasheet.ENERGY_BLOCKS = [("deser4", 20, "energy_deser4_pj_per_bit")]
         lines = datasheet.energy_table(run, ["tt"])
-        assert "0.5000 + 0.1000 = 0.6000" in lines[-1]
+        assert "0.5000 + 0.1000 + 0.0100 = 0.6100" in lines[-1]
         assert "(3.20)" in lines[2]         # 0.1 pJ/bit at 32 Gb/s is 3.2 mW
-        # at ss the row's energy (0.7) is not lane (0.4) plus deser4 (0.1): refused
+        # at ss the row's energy (0.7) is not lane (0.4) plus deser4 (0.1) plus dco (0.02): refused
         with pytest.raises(ValueError):
             datasheet.energy_table(run, ["tt", "ss"])
     finally:

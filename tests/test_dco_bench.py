@@ -287,3 +287,31 @@ def test_node_drivers_of_the_real_ring():
         assert len(d.node_drivers(net, "ph%d" % k)) == 4
     with pytest.raises(MeasurementError):
         d.node_drivers(net, "ph9")
+
+
+def _power_corner(tmp_path):
+    from pilark.spice import Corner
+    hdr = tmp_path / "header.spice"
+    hdr.write_text(".param vdd=0.7\n.param cscale=1.0\n.param cwire=1.5e-16\n")
+    net = Path(__file__).resolve().parent.parent / "circuits" / "dco.sp"
+    return Corner(name="tt", vdd=0.7, temp=25.0, header=hdr, netlist=net, workdir=tmp_path / "dco")
+
+
+def test_power_run_takes_the_reset_code_and_refuses_a_run_without_current(tmp_path, monkeypatch):
+    seen = []
+
+    def fake(self, coarse, fine, f_guess, dv=0.0, high=None):
+        seen.append((coarse, fine))
+        return d.RunResult(coarse, fine, dv, fake.f, 0.05e-12, 0.5, 0.5, fake.idd, 1.0, 1.0)
+
+    monkeypatch.setattr(d.Bench, "simulate", fake)
+    c = _power_corner(tmp_path)
+    fake.f, fake.idd = 4.01e9, 392e-6
+    r = d.power_run(c)
+    assert seen == [d.RESET_CODE] == [(20, 128)] and r.idd == 392e-6 and c.workdir.is_dir()
+    d.power_run(c, (31, 7))
+    assert seen[-1] == (31, 7)
+    for f, idd in ((4e9, float("nan")), (4e9, 0.0), (4e9, -1e-4), (float("nan"), 392e-6), (0.0, 392e-6)):
+        fake.f, fake.idd = f, idd
+        with pytest.raises(MeasurementError):
+            d.power_run(c)

@@ -149,12 +149,15 @@ def _edge_bits_on_transitions(p, tap):
 
 
 def test_edge_sampler_reads_the_half_ui_residual_on_symmetric_transitions():
-    # edge instant of symbol n: a_n e_0 + a_(n-1) e_1 - w1 (2 L(n-1) - 3); rising -1 -> +1:
-    # e_0 - e_1 + 3 w1.  e_0 = p(t_s - UI/2) = 0.10, e_1 = p(t_s + UI/2) = 0.20
-    # (h1 = 0.15 at the data instant, so that tap 50 also decides the data right)
+    # edge instant of symbol n: a_n e_0 + a_(n-1) e_1, no FIR term (circuits/rx_slice.sp ties the
+    # edge sampler's tap code to 0); rising -1 -> +1: e_0 - e_1.  e_0 = p(t_s - UI/2) = 0.10,
+    # e_1 = p(t_s + UI/2) = 0.20 (h1 = 0.15 at the data instant, so that tap 50 also decides the
+    # data right)
     p = params(h=(0.3, 0.15), h_edge=(0.10, 0.20))
     assert _edge_bits_on_transitions(p, tap=0) == ({0}, {1})        # -0.10 rising
-    assert _edge_bits_on_transitions(p, tap=50) == ({1}, {0})       # -0.10 + 0.15
+    # the data samplers' tap does not reach the edge sampler: a FIR of 3 w1 = 0.15 subtracted there
+    # would read -0.10 + 0.15 > 0 on a rising transition
+    assert _edge_bits_on_transitions(p, tap=50) == ({0}, {1})
     # the other order of the two half-UI cursors
     p = params(h=(0.3, 0.15), h_edge=(0.20, 0.10))
     assert _edge_bits_on_transitions(p, tap=0) == ({1}, {0})

@@ -100,29 +100,52 @@ class _Deser:
         self.words_misaligned, self.words_checked = words_misaligned, 9
 
 
-def test_energy_row_counts_twenty_deser4_and_the_divider_once():
+class _Dco:
+    """What the lane bench reads of dco_bench.power_run."""
+    def __init__(self, idd, f=4.0e9, coarse=20, fine=128):
+        self.idd, self.f, self.coarse, self.fine = idd, f, coarse, fine
+
+
+DCO_W = 275e-6                 # 275 uW: 275e-6 / 32e9 = 8.59375 fJ per lane bit
+
+
+def test_energy_row_counts_twenty_deser4_the_divider_once_and_the_oscillator():
     from pilark import lane
     # 20 x 4e9 x 5.0 fJ = 400 uW; 1 x 1e9 x 13.4 fJ = 13.4 uW; over 32 Gb/s: 0.0125 + 0.00041875 pJ/bit
-    e = lane.energy_per_lane_bit(0.68, 0.0050, 0.0134)
-    assert e == pytest.approx(0.68 + 0.0125 + 0.0134 / 32, rel=1e-12)
+    e = lane.energy_per_lane_bit(0.68, 0.0050, 0.0134, DCO_W)
+    assert e == pytest.approx(0.68 + 0.0125 + 0.0134 / 32 + 0.00859375, rel=1e-12)
     # the divider counted twenty times (once a deser4) would add 0.008375 pJ/bit, not 0.00041875
-    assert e < 0.68 + 0.0125 + 20 * 0.0134 / 32 - 0.007
+    assert e < 0.68 + 0.0125 + 20 * 0.0134 / 32 + 0.00859375 - 0.007
     # the two energies swapped give another total (a decision weighs 80 times a divider period)
-    assert lane.energy_per_lane_bit(0.68, 0.0134, 0.0050) == pytest.approx(0.68 + 0.0335 + 0.0050 / 32)
-    for bad in ((0.68, 0.005, 0.0), (0.68, 0.005, float("nan")), (0.68, -0.005, 0.01), (0.0, 0.005, 0.01)):
+    assert lane.energy_per_lane_bit(0.68, 0.0134, 0.0050, DCO_W) == pytest.approx(
+        0.68 + 0.0335 + 0.0050 / 32 + 0.00859375)
+    # the oscillator's power doubled adds its own share again: W over the lane rate, in pJ
+    assert lane.energy_per_lane_bit(0.68, 0.0050, 0.0134, 2 * DCO_W) - e == pytest.approx(0.00859375)
+    for bad in ((0.68, 0.005, 0.0, DCO_W), (0.68, 0.005, float("nan"), DCO_W),
+                (0.68, -0.005, 0.01, DCO_W), (0.0, 0.005, 0.01, DCO_W), (0.68, 0.005, 0.01, 0.0),
+                (0.68, 0.005, 0.01, float("nan")), (0.68, 0.005, 0.01, None)):
         with pytest.raises(ValueError):
             lane.energy_per_lane_bit(*bad)
 
 
 def test_energy_figures_parts_add_up():
     from pilark import lane
-    figs = dict(lane.energy_figures(0.68, _Deser(0.0050, 0.0134)))
-    assert figs["energy_pj_per_bit"] == pytest.approx(0.68 + 0.0125 + 0.0134 / 32)
-    # the deserialisers' share (what the datasheet adds to the lane's supply) holds the divider
-    assert figs["energy_pj_per_bit"] == pytest.approx(0.68 + figs["energy_deser4_pj_per_bit"], rel=1e-12)
+    figs = dict(lane.energy_figures(0.68, _Deser(0.0050, 0.0134), _Dco(392.9e-6), 0.7))
+    dco_pj = 392.9e-6 * 0.7 / 32e9 * 1e12
+    assert figs["energy_pj_per_bit"] == pytest.approx(0.68 + 0.0125 + 0.0134 / 32 + dco_pj)
+    # the parts (what the datasheet adds to the lane's supply) hold the divider and the oscillator
+    assert figs["energy_pj_per_bit"] == pytest.approx(
+        0.68 + figs["energy_deser4_pj_per_bit"] + figs["energy_dco_pj_per_bit"], rel=1e-12)
+    assert figs["energy_deser4_pj_per_bit"] == pytest.approx(0.0125 + 0.0134 / 32)
     assert figs["energy_wordclk_pj_per_bit"] == pytest.approx(0.0134 / 32)
+    assert figs["energy_dco_pj_per_bit"] == pytest.approx(dco_pj)
+    assert figs["dco_power_uw"] == pytest.approx(275.03)
     assert figs["deser_energy_fj_per_bit"] == pytest.approx(5.0)
     assert figs["wordclk_energy_fj_per_word"] == pytest.approx(13.4)
     assert (figs["deser_words_misaligned"], figs["deser_words_checked"]) == (0, 9)
     with pytest.raises(ValueError):       # a deser run without a divider energy cannot be summed
-        lane.energy_figures(0.68, _Deser(0.0050, float("nan")))
+        lane.energy_figures(0.68, _Deser(0.0050, float("nan")), _Dco(392.9e-6), 0.7)
+    for bad_dco, vdd in ((_Dco(float("nan")), 0.7), (_Dco(-1e-4), 0.7), (_Dco(392.9e-6), 0.0),
+                         (_Dco(392.9e-6), float("nan"))):
+        with pytest.raises(ValueError):
+            lane.energy_figures(0.68, _Deser(0.0050, 0.0134), bad_dco, vdd)

@@ -477,7 +477,7 @@ sigma-delta residue into the fine code, against 39 for `pilark_logic`'s longest.
 proportional step is added to the integral before the vote's own step, and the phase detector's
 count is an adder tree: 51 gates (not yet timed by the flow, as the module is not in it).
 
-## (open) A clock recovery on the edge samplers would lock early: they carry the FIR tap
+## A clock recovery on the edge samplers would lock early: they carried the FIR tap
 Found by analysis, not in a bench: every sampler of a slice, the edge sampler included, subtracts
 the first tap's w1 (2 L[n-1] - 3) (circuits/rx_slice.sp, pilark/decide.py). On a symmetric
 transition D-1 = -D0, so at the edge instant the FIR adds 3 w1 a0 to the transition's own term,
@@ -486,7 +486,15 @@ instead of the crossing of the pulse's halves: with the FIR at the codes that ca
 post-cursor the lock moves about 0.14 UI early of the main cursor's peak on the nominal channel
 and 0.20 UI on 14 dB (`python -m pilark.edgerules`, model with the stated parameters, open loop,
 2026-12-20). At that phase the model's eye at 1e-6 is 5.4 to 9.5 mV against 21.3 mV at the peak.
-Not mended yet: the choices are an edge sampler without the FIR pairs (a change of rx_slice and
-its benches) or a phase correction in the clock recovery's loop; the closed-loop comparison comes
-with the CDR in the logic.
+The choices were an edge sampler without the FIR or a phase correction in the clock recovery's
+loop. A bang-bang loop has no phase offset to set short of biasing its votes, which would move
+with the channel and the codes, while the FIR at the edge instant serves no rule once the FIR vote
+is taken at the data instant (below).
+
+Fix: the edge sampler's tap code is tied to 0 in circuits/rx_slice.sp (its FIR pairs carry no
+current; their gates still load the previous slice's decisions as the other samplers' do), and
+pilark.decide's edge decision has no FIR term. In the open-loop model the lock then stays within
+0.006 UI of the main cursor's peak at 10.2 dB (`python -m pilark.edgerules`, the variant without
+the FIR on the edge samplers, stated parameters, 2026-12-20). The closed loop of the logic's clock
+recovery around the model is where the lock point is measured (docs/logic.md, "Clock recovery").
 
