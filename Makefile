@@ -21,11 +21,14 @@
 #                docs/layout_logic.png from its GDS (KLayout of $PYTHON_EXE)
 #   make datasheet  docs/datasheet.md from the last make signoff (or CI's run copied into
 #                build/signoff) and docs/wire2x.md; RUN="words" names that run
+#   make edge-rules  the two tap rules (CTRL.edge_mode 0 and 1) trained from reset on the stated
+#                model at fixed sampling phases, with the model's eye at their codes, into
+#                build/edge-rules (pilark.edge_compare; long: not part of CI)
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf dco wire2x datasheet flow lint synth regmap signoff plots clean
+.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf dco wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
 all: venv channel sizing
 
@@ -89,6 +92,9 @@ wire2x: all
 flow: $(VENV)
 	flow/run.sh build/flow
 	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/pilark_logic/base/6_final.gds docs/layout_logic.png
+
+edge-rules: $(VENV)
+	OMP_NUM_THREADS=1 $(PY) -m pilark.edge_compare --out build/edge-rules --jobs 2
 
 RUN ?= the last make signoff
 datasheet: $(VENV)

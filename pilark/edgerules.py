@@ -20,17 +20,21 @@ symbol; the FIR and IIR do not move with Phi, pilark.phase). F_g(x) = g V tanh(x
 data instants' gain g and the edge instants' g_e (pilark.model.large_signal). Noise: each
 sampler sees y + N(0, sigma^2), sigma^2 = noise_rms^2 + (slope jitter_rms)^2, slope the signal's
 own time derivative there. Offsets are zero; the four slices carry the same FIR tap. The edge
-samplers carry the data samplers' FIR tap (circuits/rx_slice.sp); EdgeModel(edge_fir=0) drops it
-there, a variant for comparison only.
+samplers' FIR is edge_fir times the data samplers' (the term 3 w1 a[n-1] of y_e above). The
+design has none there now: circuits/rx_slice.sp ties the edge sampler's tap code to 0 and
+pilark.decide's edge decision has no FIR term, which is EdgeModel(edge_fir=0). The default
+edge_fir = 1 is the slice before that change (every sampler with the slice's FIR tap), which the
+algebra below and its tests were written for; report() prints both.
 
 Votes (a positive tap vote: too little tap; sgn(D) = +1 for a level >= 2, the bit u2):
 
 - pd: the bang-bang phase detector of pilark_cdr, over symmetric transitions (D-1, D0) in
   {(3,0), (0,3), (2,1), (1,2)}: mean of sgn(a0) (2 P(E = 1) - 1), E = [y_e > 0]; positive is
   late. `pd_null` finds the phase where it is zero (the CDR's lock, rising through zero).
-- edge_vote(k): mean over the same transitions of (2 P(E = 1) - 1) sgn(D-k). k = 1 is the FIR
-  rule of pilark_votes' edge mode today, k = 2 and 3 its IIR amplitude and index rules; k = 3
-  and 4 are the amplitude and index rules derived in docs/logic.md, "Edge rules beside a CDR".
+- edge_vote(k): mean over the same transitions of (2 P(E = 1) - 1) sgn(D-k). k = 1, 2 and 3 are
+  the FIR, IIR amplitude and index rules of pilark_votes' earlier edge mode (RULES "edge_now");
+  k = 3 and 4 are the amplitude and index rules derived in docs/logic.md, "Edge rules beside a
+  CDR", which pilark_votes' edge mode takes now (with the data-instant FIR vote: "edge_new").
 - data_vote(k): pilark_votes' data-instant rule: over the symbols sent as level 3, THER at the
   median of their samples (the threshold loop's equilibrium), mean of (2 P(e = 1) - 1) sgn(D-k).
 
@@ -61,8 +65,8 @@ IIR_FOLD = 8                 # periods of the stream the IIR kernel is summed ov
 RULES = {
     # name: (FIR vote, IIR amplitude vote, IIR index vote); each (sampler, k) or None (held)
     "data": (("data", 1), ("data", 2), ("data", 3)),
-    # today's edge rules; their FIR vote (E with D-1) is minus the phase detector on these
-    # transitions, zero at the CDR's lock whatever w1 is: the FIR is held
+    # the earlier edge rules of pilark_votes; their FIR vote (E with D-1) is minus the phase
+    # detector on these transitions, zero at the CDR's lock whatever w1 is: the FIR is held
     "edge_now": (None, ("edge", 2), ("edge", 3)),
     "edge_new": (("data", 1), ("edge", 3), ("edge", 4)),
     # the IIR rules alone, the FIR held (for a scan of the FIR code along the CDR's lock)
@@ -95,9 +99,9 @@ class EdgeModel:
     t, p: the pulse response at the summer output (transmitter pre-tap included; V per unit
     amplitude); t_s: the data instant at Phi = 0; ls_vsat, ls_gain, ls_gain_edge: the
     large-signal term; noise_rms (V), jitter_rms (s); levels: the periodic stream (default one
-    PRBS7 period); edge_fir: the edge samplers' FIR as a fraction of the data samplers' (1, the
-    design's; 0 for the comparison with an edge sampler without it). Anything garbled raises
-    ValueError."""
+    PRBS7 period); edge_fir: the edge samplers' FIR as a fraction of the data samplers' (0, the
+    design's since circuits/rx_slice.sp ties the edge sampler's tap code to 0; 1, the default,
+    the slice before that). Anything garbled raises ValueError."""
 
     def __init__(self, t, p, t_s, *, ls_vsat=math.inf, ls_gain=1.0, ls_gain_edge=None,
                  noise_rms=0.0, jitter_rms=0.0, levels=None, ui=UI, edge_fir=1.0):
@@ -121,8 +125,8 @@ class EdgeModel:
                                                             lo_open=True)
         self.noise_rms = _num(noise_rms, "noise_rms", lo=0.0)
         self.jitter_rms = _num(jitter_rms, "jitter_rms", lo=0.0)
-        # the FIR tap the edge samplers carry, as a fraction of the data samplers' (1: the same
-        # tap, as circuits/rx_slice.sp has it; 0: an edge sampler without it, for comparison)
+        # the FIR tap the edge samplers carry, as a fraction of the data samplers' (0: none, as
+        # circuits/rx_slice.sp has it now; 1: the same tap, the slice before that)
         self.edge_fir = _num(edge_fir, "edge_fir", lo=0.0, hi=1.0)
         lv = pam4.symbols(pam4.PRBS7_PERIOD) if levels is None else np.asarray(levels)
         if lv.ndim != 1 or len(lv) < 16 or not np.issubdtype(lv.dtype, np.integer):
@@ -563,8 +567,8 @@ def report(loss_db, out=sys.stdout, eyes=True):
     # the current FIR rule at the lock (minus the PD there)
     pr("    current FIR rule per slice: the FIR vote is minus the PD; every slice at the mean: "
        "E.D-1 %+.4f at the lock" % em.edge_vote(1, ph, tp))
-    # for comparison: edge samplers without the FIR tap (not the design: circuits/rx_slice.sp
-    # gives them the data samplers' tap), the CDR and the same rule sets
+    # edge samplers without the FIR tap (the design now: circuits/rx_slice.sp ties the edge
+    # sampler's tap code to 0), the CDR and the same rule sets
     em0 = EdgeModel.from_phase_params(pp, edge_fir=0.0)
     res["data_nofir_edge"] = equilibrium(em0, "data", start)
     res["edge_new_nofir_edge"] = equilibrium(em0, "edge_new", start)

@@ -10,9 +10,10 @@
 //                Time-out TimeoutThTrack. Tracking goes on through the later states. The tap
 //                loops start here (taps_on, below).
 //   SeqAdapt     FIR tap per slice and IIR amplitude; the IIR time-constant loop starts once
-//                the amplitude loop has settled (before that its D-3 votes mostly show the
-//                missing amplitude) and then steps only after two reversals of the amplitude
-//                loop. Until every loop has settled or saturated. Time-out TimeoutAdapt.
+//                the amplitude loop has settled (before that its votes, on D-3 or on D-4 by the
+//                rule, mostly show the missing amplitude) and then steps only after two
+//                reversals of the amplitude loop. Until every loop has settled or saturated.
+//                Time-out TimeoutAdapt.
 //   SeqEyeChk    the eye check (pilark_pkg, EyeWaitCycles ..): every loop frozen, the error
 //                samplers at E(THER) (3/4 of THER in volts); a slice with over 1/16 of its
 //                level-3 decisions below that, or too few level-3 decisions, sets
@@ -20,8 +21,9 @@
 //   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i,
 //                with windows four times longer and a dead band on every loop (pilark_pkg).
 // The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (the default; the
-// edge-based rules of Roshan-Zamir et al., 2019, Section IV-B, need a clock that a CDR
-// positions, and this design has none: docs/logic.md, "Tap rules") or edge-based.
+// edge-based rules are for a clock that a CDR positions, and the lane has none: docs/logic.md,
+// "Tap rules") or edge-based (the FIR vote the data-instant one, the IIR votes on the edge bits
+// against D-3 and D-4: docs/logic.md, "Edge rules beside a CDR").
 // A time-out sets its cause and moves on to the next phase; a saturation sets its cause and the
 // loop stays at its limit; the sequencer always runs to SeqDone, so that every cause is recorded.
 // fail_o is any cause; the causes are sticky until restart_i. A group under override (ovr_*_i)

@@ -4,7 +4,7 @@
 // the counts).
 //
 // From the 32 symbols of a 500 MHz word (symbol m decided by slice s = m mod 4), with the last
-// three symbols of the previous word as history:
+// four symbols of the previous word as history:
 //   trim_ones[q]  decisions of sampler q = 5 s + w that read 1 (0..8), for the offset trim;
 //   trim_ones[5 s + 3] the error-sampler ones of slice s (0..8), also the threshold coarse
 //                 phase's count;
@@ -13,7 +13,12 @@
 //   ther_vote[s]  threshold tracking (Roshan-Zamir et al., 2019, Section IV-A, simplified): over
 //                 slice s's symbols decided as level 3 (u3 = 1, not a bubble), +1 when the error
 //                 bit is 1 (the level is above THER: raise it), -1 when it is 0;
-//   fir_vote[s], m_vote, tau_vote: sign-sign tap votes, one of two rules (edge_mode_i):
+//   fir_vote[s], m_vote, tau_vote: sign-sign tap votes, one of two rule sets (edge_mode_i).
+//                 A vote is the count of agreements minus the count of disagreements between a
+//                 reference bit and the polarity of an earlier decision D-k, over the voting
+//                 symbols. Polarity + is a level >= 2, the bit u2. A positive vote means too
+//                 little tap in both rule sets (pilark_seq raises the FIR tap, the IIR amplitude,
+//                 the IIR time constant).
 //     data-instant (edge_mode_i = 0, the reset default): over the symbols D0 decided as level 3
 //                 (u3 = 1, not a bubble), whose error bit e says whether the sample at the data
 //                 instant is above THER (tracked to the median of the level-3 samples). A vote is
@@ -23,24 +28,30 @@
 //                 post-cursor at the data instant: too little tap. With THER at the median, e is
 //                 1 on half of the level-3 symbols whatever D-k is when the residual is zero, so
 //                 the votes carry no bias from the threshold loop that shares the error bits.
-//     edge-based (edge_mode_i = 1; Section IV-B): over symmetric transitions (D-1, D0) in
-//                 {(3,0), (0,3), (2,1), (1,2)} (levels as decided; the sum of the two levels is 3
-//                 and neither is a bubble), with the edge bit E of the present symbol (1: above 0)
-//                 in place of e. This rule needs a clock that a CDR positions: at fixed phases it
-//                 drives the FIR tap to where the pulse is equal half a UI either side of the
-//                 sampling instant, not to the first post-cursor (docs/logic.md, "Tap rules").
-//                 Why the data-instant rule is the reset default: on the model's nominal
-//                 10.2 dB channel (pilark.stated, CTLE rd 7, cd 4; build/runs/logicbench/
-//                 votes2.py, 2026-12-19) the pulse at the edge instants either side of the
-//                 main cursor is 69.5 and 69.1 mV against a 34.4 mV first post-cursor at the
-//                 data instant (FIR vote -0.75 at tap 13, driving the tap to 0), and the IIR,
-//                 whose mux passes D-2 only from t_s - UI, has risen to 8.3 mV at D0's edge
-//                 instant at full amplitude against a 20.1 mV second post-cursor there (vote
-//                 +0.07 at m 63: the amplitude saturates). The closed loop on the model with
-//                 the edge rules (pilark.logic_bench, nominal, 2026-12-19) ended with FAIL =
-//                 sat_ther, sat_tap, sat_iir_m; with the data-instant rule it trained (taps 8, 9,
-//                 IIR 25 at index 36, no PRBS7 error after settling).
-//     Polarity + is a level >= 2, the bit u2. A positive vote means too little tap in both rules.
+//     edge-based (edge_mode_i = 1), the rules derived for a clock that a CDR positions on the
+//                 same symmetric transitions (docs/logic.md, "Edge rules beside a CDR"):
+//                 FIR tap: the data-instant vote above (e against D-1 over the level-3 symbols
+//                 of the slice), unchanged: on a symmetric transition E against D-1 is minus the
+//                 CDR's phase detector, zero at its lock whatever the tap is.
+//                 IIR amplitude: (2E - 1) * sgn(D-3) and IIR time constant: (2E - 1) * sgn(D-4),
+//                 each over the symmetric transitions (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)}
+//                 of all slices (levels as decided; the sum of the two levels is 3 and neither is
+//                 a bubble), E the edge bit of D0 (1: above 0). At D0's edge instant the IIR has
+//                 risen half a UI for D-2 only; for k >= 3 it is the data instants' exponential
+//                 half a UI earlier, so E agreeing with D-3 is a positive residual third
+//                 post-cursor at the edge instant (too little amplitude) and, with that residual
+//                 nulled, E agreeing with D-4 is a tail that decays more slowly than the IIR's
+//                 (too short a time constant). The four symbols of history (H) are for D-4.
+//                 The edge rules before these (FIR on E against D-1, IIR on E against D-2 and
+//                 D-3) are gone: beside a CDR their FIR vote carries no information and their IIR
+//                 pair runs to the shortest time constant (docs/logic.md, "Edge rules beside a
+//                 CDR").
+//                 Why the data-instant rule is the reset default: the lane has no CDR (the bench
+//                 fixes the clock phases), and the edge-instant IIR votes null the residual half
+//                 a UI before the data instants, right only near the main cursor's peak: trained
+//                 from reset on the model 0.14 UI early of it, they ran the time constant to
+//                 39 ps and closed the eye, where the data-instant rule kept it open
+//                 (docs/attempts/edge-rules.md, model runs of 2026-12-20 at fixed phases).
 module pilark_votes import pilark_pkg::*; (
   input  logic                         clk_i,
   input  logic                         rst_ni,
@@ -60,9 +71,9 @@ module pilark_votes import pilark_pkg::*; (
   output logic [6:0]                   tau_vote_o    // signed -32..32
 );
 
-  localparam int unsigned H = 3;  // symbols of history
+  localparam int unsigned H = 4;  // symbols of history (D-4 for the edge-based time constant)
 
-  // Symbol e of the extended arrays is symbol m = e - H (e < H: the previous word's last three).
+  // Symbol e of the extended arrays is symbol m = e - H (e < H: the previous word's last four).
   logic [3*(SymPerCycle+H)-1:0] th_x;
   logic [SymPerCycle+H-1:0]     bub_x;
   logic [3*H-1:0]               hist_th_q;
@@ -74,11 +85,11 @@ module pilark_votes import pilark_pkg::*; (
   logic [SymPerCycle+H-2:0]     pol_x;     // u2 (of every symbol but the last)
   logic [SymPerCycle-1:0]       sym;       // symbol m ends a symmetric transition
   logic [SymPerCycle-1:0]       top;       // symbol m decided as level 3 (u3, not a bubble)
-  logic [SymPerCycle-1:0]       ref_bit;   // edge bit (edge-based) or error bit (data-instant)
-  logic [SymPerCycle-1:0]       use_sym;   // symbols that vote under the selected rule
+  logic [SymPerCycle-1:0]       iir_ref;   // IIR votes' reference: edge bit (edge-based) or e
+  logic [SymPerCycle-1:0]       iir_sym;   // symbols that vote on the IIR under the selected rule
 
-  assign ref_bit = edge_mode_i ? edge_i : err_i;
-  assign use_sym = edge_mode_i ? sym : top;
+  assign iir_ref = edge_mode_i ? edge_i : err_i;
+  assign iir_sym = edge_mode_i ? sym : top;
 
   always_comb begin
     pol_x  = '0;
@@ -97,18 +108,24 @@ module pilark_votes import pilark_pkg::*; (
     end
   end
 
-  // Stage 1 registers the voting flags (sym_q), the reference bits and the polarities (fewer bits
-  // than the three agreement flags of every symbol); the agreements and the tap votes' counts are
-  // formed from them in stage 2 (the path from the thermometer bits through a 32-symbol count is
-  // split in two).
-  logic [SymPerCycle-1:0]     sym_q, ref_q;   // sym_q: the voting symbols
-  logic [SymPerCycle+H-2:0]   pol_q;          // the polarities of D-3 .. D-1 of every symbol
-  logic [SymPerCycle-1:0]     agree1, agree2, agree3;   // of the selected rule
+  // Stage 1 registers the voting flags, the reference bits, the polarities and the rule (fewer
+  // bits than the three agreement flags of every symbol); the agreements and the tap votes'
+  // counts are formed from them in stage 2 (the path from the thermometer bits through a
+  // 32-symbol count is split in two). The FIR votes take the level-3 symbols and their error
+  // bits under both rules; the IIR votes take the rule's symbols and reference bits (the same
+  // as the FIR's under the data-instant rule).
+  logic [SymPerCycle-1:0]     fir_q, err_q;   // fir_q: the level-3 symbols (FIR votes)
+  logic [SymPerCycle-1:0]     iir_q, iref_q;  // iir_q: the IIR votes' symbols
+  logic [SymPerCycle+H-2:0]   pol_q;          // the polarities of D-4 .. D-1 of every symbol
+  logic                       mode_q;         // the rule the stage-1 flags were taken under
+  logic [SymPerCycle-1:0]     agree_fir, agree_m, agree_tau;
   always_comb begin
     for (int m = 0; m < SymPerCycle; m++) begin
-      agree1[m] = (ref_q[m] == pol_q[m+H-1]);
-      agree2[m] = (ref_q[m] == pol_q[m+H-2]);
-      agree3[m] = (ref_q[m] == pol_q[m+H-3]);
+      // FIR: e against D-1; IIR amplitude: D-2 (data-instant) or D-3 (edge-based); IIR time
+      // constant: D-3 (data-instant) or D-4 (edge-based)
+      agree_fir[m] = (err_q[m] == pol_q[m+H-1]);
+      agree_m[m]   = (iref_q[m] == (mode_q ? pol_q[m+H-3] : pol_q[m+H-2]));
+      agree_tau[m] = (iref_q[m] == (mode_q ? pol_q[m+H-4] : pol_q[m+H-3]));
     end
   end
   logic                   valid_q;
@@ -118,15 +135,15 @@ module pilark_votes import pilark_pkg::*; (
   // 2 pos - n: pos the agreements, n the voting symbols (one popcount fewer than pos - neg). The
   // error-sampler ones of slice s are trim_ones[5 s + 3] (the same bits).
   logic [NumSamplers-1:0][3:0] trim_ones_d;
-  logic [NumSlices-1:0][3:0]   ther_pos, top_n, fir_pos, sym_n;
-  logic [5:0]                  m_pos, tau_pos, sym_all;
+  logic [NumSlices-1:0][3:0]   ther_pos, top_n, fir_pos, fir_n;
+  logic [5:0]                  m_pos, tau_pos, iir_n;
 
   always_comb begin
     trim_ones_d = '0;
     ther_pos    = '0;
     top_n       = '0;
     fir_pos     = '0;
-    sym_n       = '0;
+    fir_n       = '0;
     for (int m = 0; m < SymPerCycle; m++) begin
       // Slice s = m % 4; sampler q = 5 s + w.
       trim_ones_d[5*(m%4)+0] = trim_ones_d[5*(m%4)+0] + {3'd0, therm_i[3*m]};
@@ -136,12 +153,12 @@ module pilark_votes import pilark_pkg::*; (
       trim_ones_d[5*(m%4)+4] = trim_ones_d[5*(m%4)+4] + {3'd0, edge_i[m]};
       ther_pos[m%4] = ther_pos[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m] & err_i[m]};
       top_n[m%4]    = top_n[m%4] + {3'd0, therm_i[3*m+2] & !bubble_i[m]};
-      fir_pos[m%4]  = fir_pos[m%4] + {3'd0, sym_q[m] & agree1[m]};
-      sym_n[m%4]    = sym_n[m%4] + {3'd0, sym_q[m]};
+      fir_pos[m%4]  = fir_pos[m%4] + {3'd0, fir_q[m] & agree_fir[m]};
+      fir_n[m%4]    = fir_n[m%4] + {3'd0, fir_q[m]};
     end
-    m_pos   = ones32(sym_q & agree2);
-    tau_pos = ones32(sym_q & agree3);
-    sym_all = {2'd0, sym_n[0]} + {2'd0, sym_n[1]} + {2'd0, sym_n[2]} + {2'd0, sym_n[3]};
+    m_pos   = ones32(iir_q & agree_m);
+    tau_pos = ones32(iir_q & agree_tau);
+    iir_n   = ones32(iir_q);
   end
 
   // The history and the valid flags are reset; the tap votes are registered without a reset, 0
@@ -181,20 +198,23 @@ module pilark_votes import pilark_pkg::*; (
   end
 
   always_ff @(posedge clk_i) begin
-    // the agreement flags count only where sym_q is set (0 while not valid)
-    ref_q    <= ref_bit;
+    // the agreement flags count only where fir_q or iir_q is set (both 0 while not valid)
+    err_q    <= err_i;
+    iref_q   <= iir_ref;
     pol_q    <= pol_x;
-    sym_q    <= valid_i ? use_sym : '0;
+    mode_q   <= edge_mode_i;
+    fir_q    <= valid_i ? top : '0;
+    iir_q    <= valid_i ? iir_sym : '0;
   end
 
-  // Stage 2: the edge votes (one cycle after the other statistics; no loop depends on the two
+  // Stage 2: the tap votes (one cycle after the other statistics; no loop depends on the two
   // being aligned).
   always_ff @(posedge clk_i) begin
     for (int s = 0; s < NumSlices; s++) begin
-      fir_vote_o[s] <= {fir_pos[s], 1'b0} - {1'b0, sym_n[s]};
+      fir_vote_o[s] <= {fir_pos[s], 1'b0} - {1'b0, fir_n[s]};
     end
-    m_vote_o   <= {m_pos, 1'b0} - {1'b0, sym_all};
-    tau_vote_o <= {tau_pos, 1'b0} - {1'b0, sym_all};
+    m_vote_o   <= {m_pos, 1'b0} - {1'b0, iir_n};
+    tau_vote_o <= {tau_pos, 1'b0} - {1'b0, iir_n};
   end
 
 endmodule

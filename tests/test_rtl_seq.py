@@ -4,8 +4,9 @@ Not the model bench: the lane of tb_seq.sv is a few lines of integer arithmetic 
 thresholds read through the stated threshold DAC's curve), whose right codes are known: trims at
 the codes nearest the samplers' offsets, THER at the code nearest 3 A, and the zero-forcing codes
 of its pulse, taps at H1, the IIR amplitude at H2 and its tau rank at 64 H3 / H2,
-under both tap rules (the data-instant default and CTRL.edge_mode). Each case runs a few
-thousand clk_i cycles (3 500 to 13 000 in the runs of 2026-12-19; 100 s and more each in Icarus at
+under both tap rules (the data-instant default and CTRL.edge_mode; for the edge-based rules the
+edge sampler sees the residual half a UI before the data instant, rtl/tb/tb_seq.sv). Each case
+runs a few thousand clk_i cycles (3 500 to 13 000 in the runs of 2026-12-19; 100 s and more each in Icarus at
 a load of 16 to 20 on this machine).
 """
 import pytest
@@ -80,12 +81,15 @@ def test_lossy_channel_saturates_the_taps(tmp_path):
 
 
 def test_lossy_channel_flags_in_edge_mode(tmp_path):
-    # the same lane under the edge-based rule: it ends flagged with saturation causes (its taps
-    # end at 0 there, not at 63: its eye is closed at the start, and the edge rule's votes on
-    # wrongly decided transitions push the other way)
+    # the same lane under the edge-based rules: the FIR vote is the data-instant one, so the taps
+    # end at 63 as above; the edge-instant IIR votes, on decisions wrong at the start, saturate
+    # the IIR codes. In the run of 2026-12-20 (working tree): FAIL = sat_iir_m, sat_iir_rc,
+    # eye_closed, the taps at 63 without FAIL.sat_tap when the bench stopped, 200 cycles after
+    # the first pass. The run must end flagged with a saturation cause and the taps at 63.
     r = run_seq(tmp_path, a=12, h1=20, h2=8, h3=2, tapdiv=4, edge_mode=1, max=20000)
     assert r["fail"] and not r["cal_done"]
-    assert r["cause"] >> FAIL["sat_tap"] & 1
+    assert all(r["tap"][s] == 63 for s in range(4)), r["tap"]
+    assert any(r["cause"] >> FAIL[k] & 1 for k in ("sat_tap", "sat_iir_m", "sat_iir_rc")), r["cause"]
 
 
 def test_closed_eye_flags(tmp_path):

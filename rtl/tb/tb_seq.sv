@@ -11,13 +11,21 @@
 // (rank: the IIR time constant's tau rank, IIR_RC in effect; H4, +h4=, is a cursor no loop
 // cancels: the eye check's case)
 // (the sent symbols stand for the decided ones: an ideal feedback path). Data and error samplers
-// see x = A a + R at the data instant (cal_o high: x = 0), the edge sampler of a symbol sees R
-// alone (the residual at a symmetric transition's crossing). Each sampler q adds its offset OFF[q]
-// and a noise of -3..+4 units (a 16-bit LFSR) and decides 1 when U times that is above its
-// threshold word's volts. Both tap rules (CTRL.edge_mode) then have the same answers: the trims at
-// the code nearest U OFF[q] (within a code or two; the noise's mean is +0.5), THER at the code
-// nearest U 3 A, the taps at H1, the IIR amplitude at H2 and the rank at 64 H3 / H2: the
-// zero-forcing codes of this pulse. Plusargs: +a=A +h1= +h2=
+// see x = A a + R at the data instant (cal_o high: x = 0). The edge sampler of a symbol sees the
+// residual half a UI earlier (at a symmetric transition's crossing), with the tail from D-2 on an
+// exponential of ratio rho = H3 / H2 a UI and the IIR one of ratio rc = rank / 64, both read half
+// a UI before the data instants for D-3 and D-4 (the edge rules of pilark_votes, docs/logic.md,
+// "Edge rules beside a CDR"):
+//   R_e = (H1 - tap) a[-1] + (H2 - m) a[-2] + (H2 sqrt(rho) - m sqrt(rc)) a[-3]
+//         + (H2 rho sqrt(rho) - m rc sqrt(rc)) a[-4]      (rounded to a lane unit)
+// (H4 is not in it; the D-2 term stands in for the edge instant's own, which no edge rule votes
+// on). Each sampler q adds its offset OFF[q] and a noise of -3..+4 units (a 16-bit LFSR) and
+// decides 1 when U times that is above its threshold word's volts. Both tap rules
+// (CTRL.edge_mode) then have the same answers: the trims at the code nearest U OFF[q] (within a
+// code or two; the noise's mean is +0.5), THER at the code nearest U 3 A, the taps at H1, the IIR
+// amplitude at H2 and the rank at 64 H3 / H2: the zero-forcing codes of this pulse (with an
+// exponential tail, H4 = H2 rho^2 would be its next cursor; the edge-based pair nulls the tail at
+// the edge instants, which the same m and rc do). Plusargs: +a=A +h1= +h2=
 // +h3= +stuck=0|1 (error samplers stuck) +edge_mode=1 (CTRL written after reset) +max=N
 // +tapdiv=D (the FIR tap's weight is 1/D of a threshold code: the taps' answer is D H1).
 // (The FIR term above is ((D H1 - tap) a[-1]) / D.)
@@ -83,7 +91,8 @@ module tb_seq;
   always @(negedge clk_1g_i) begin
     if (rst_ni) begin
       for (int i = 0; i < 16; i++) begin
-        int s, b0, b1, lv, a, x, e;
+        int s, b0, b1, lv, a, x, e, ee;
+        real rho, rc, tail;
         s  = i % 4;
         b0 = prbs_bit();
         b1 = prbs_bit();
@@ -93,11 +102,18 @@ module tb_seq;
                           (H2 - int'(iir_m_o)) * a2 +
                           ((64 * H3 - int'(iir_m_o) * int'(dut.iir_rc_eff)) * a3) / 64);
         x  = cal_o ? 0 : A * a + e + H4 * a4;
+        // the edge instant's residual (header): the tail's D-3 and D-4 terms half a UI earlier
+        rho  = (H2 > 0) ? real'(H3) / real'(H2) : 0.0;
+        rc   = real'(dut.iir_rc_eff) / 64.0;
+        tail = (H2 * $sqrt(rho) - int'(iir_m_o) * $sqrt(rc)) * a3 +
+               (H2 * rho * $sqrt(rho) - int'(iir_m_o) * rc * $sqrt(rc)) * a4;
+        ee = cal_o ? 0 : (((tapdiv * H1 - int'(tap_o[6*s +: 6])) * a1) / tapdiv +
+                          (H2 - int'(iir_m_o)) * a2 + $rtoi(tail + ((tail >= 0.0) ? 0.5 : -0.5)));
         therm_i[3*i]   <= (U * (x + off[5*s]   + noise()) > th(5*s));
         therm_i[3*i+1] <= (U * (x + off[5*s+1] + noise()) > th(5*s+1));
         therm_i[3*i+2] <= (U * (x + off[5*s+2] + noise()) > th(5*s+2));
         err_i[i]       <= (stuck >= 0) ? stuck[0] : (U * (x + off[5*s+3] + noise()) > th(5*s+3));
-        edge_i[i]      <= (U * (e + off[5*s+4] + noise()) > th(5*s+4));
+        edge_i[i]      <= (U * (ee + off[5*s+4] + noise()) > th(5*s+4));
         a4 = a3;
         a3 = a2;
         a2 = a1;

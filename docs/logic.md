@@ -387,13 +387,33 @@ is a decided level >= 2 (the bit u2).
   D-3 carries the larger cursor (7.0 mV against 4.4 mV for D-4 on the model's nominal channel), so
   more signal a vote. (On PRBS7, a D0 of level 3 allows only levels 0 and 2 at D-3; the vote's
   sign still follows the residual.)
-- Edge-based (CTRL.edge_mode = 1; Roshan-Zamir et al., 2019, Section IV-B): over symmetric
-  transitions (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)}, the edge bit E in place of e. For a clock
-  that a CDR positions.
+- Edge-based (CTRL.edge_mode = 1), the rules derived for a clock that a CDR positions on the same
+  symmetric transitions ("Edge rules beside a CDR"): the FIR tap of slice s is the data-instant
+  vote above, unchanged (e against D-1 on the slice's level-3 symbols); the IIR amplitude is
+  (2E - 1) sgn(D-3) and the IIR index (2E - 1) sgn(D-4), each summed over the symmetric
+  transitions (D-1, D0) in {(3,0), (0,3), (2,1), (1,2)} of all four slices in the window (levels
+  as decided, neither a bubble), E the edge bit of D0. A positive vote is too little amplitude
+  or too short a time constant, as in the data-instant rule. `pilark_votes` keeps four symbols of
+  the previous word for D-4. The sequencer and its windows are the same for both rules.
+
+Edge-based rules before these (until 2026-12-20; Roshan-Zamir et al., 2019, Section IV-B as
+first read here): the FIR on E against D-1, the IIR amplitude on E against D-2 and the index on E
+against D-3, over the same transitions. Beside a CDR their FIR vote is minus the phase detector
+(no information) and their IIR pair runs to the shortest time constant ("Edge rules beside a
+CDR"); they are not in the RTL any more. The figures below of the edge-based rules at a fixed
+phase are of those earlier rules; the derived rules at fixed phases on the model (from reset,
+both rules, 10.2 and 14 dB, phase 0 and two held phases) are in docs/attempts/edge-rules.md.
+There (`make edge-rules`, working tree, 2026-12-20 11:11 to 11:31 UTC, 300 000
+words a run, one run a case, model, not the schematic), at 10.2 dB and phase 0 both rules
+trained: taps 6 in every slice, IIR m 18 at {7, 1} (data-instant) and m 19 at {7, 1} (derived),
+no PRBS7 error after settling over 9.2 Mbit each, the model's eye at 1e-12 without offset 19.77
+and 22.14 mV. Held 0.14 UI early of the main cursor's peak the derived IIR rules ran the time
+constant to 38.8 ps and closed the eye (-26.14 mV against +7.96 mV for the data-instant rules).
+The comparison with the clock recovery positioning the clock has not been run.
 
 Why the data-instant rule is the default: this design has no CDR (the bench fixes the clock
-phases), and at a fixed phase the edge-based rules do not converge to the codes that cancel the
-ISI at the data instant. The FIR rule settles where 3 w1 = p(t_s + UI/2) - p(t_s - UI/2), near 0
+phases). At a fixed phase the earlier edge-based rules did not converge to the codes that cancel
+the ISI at the data instant. Their FIR rule settled where 3 w1 = p(t_s + UI/2) - p(t_s - UI/2), near 0
 at the main cursor's peak: on the model's nominal 10.2 dB channel (pilark.stated, CTLE rd 7, cd 4)
 the edge-instant pulse is 69.5 and 69.1 mV either side, against a first post-cursor of 34.4 mV at
 the data instant, and the FIR vote at tap 13 was -0.75 (pushing the tap to 0). The IIR mux passes
@@ -708,8 +728,13 @@ Left for the wiring into `pilark_logic`:
 
 The edge-based tap rules (Roshan-Zamir et al., 2019, Section IV-B) derived again for a clock that
 the bang-bang loop of "Clock recovery" positions with the same symmetric transitions (that
-paper's Section III), and what each rule converges to on the model. Analysis and the model's
-figures only; `rtl/pilark_votes.sv` is not changed here.
+paper's Section III), and what each rule converges to on the model. The analysis and the model's
+open-loop figures below were made with the FIR tap on the edge samplers, as the slice had it then.
+Since then `pilark_votes`' edge mode takes the derived rules (FIR: the data-instant vote; IIR
+amplitude: E against D-3; IIR index: E against D-4; "Tap rules"), and circuits/rx_slice.sp ties
+the edge sampler's tap code to 0 (docs/failures.md, "A clock recovery on the edge samplers would
+lock early"): the rows "edge samplers without the FIR" below are the slice as it is now. The
+derived rules trained from reset at fixed phases on the model: docs/attempts/edge-rules.md.
 
 **The edge sample on a symmetric transition.** Symbol n's edge sampler samples at
 t_s + (Phi - 1/2) UI on the receiver's clock, with the data samplers' FIR tap and the IIR at the
@@ -735,7 +760,7 @@ lock: with w1 = 0 it is where the pulse halves are equal (the stated nominal pul
 e_1 = 69.12 mV at the main cursor's peak), and any positive w1 pulls it early. On PRBS7 the IIR
 codes move it by at most 0.015 UI (figures below).
 
-**FIR tap.** sgn(D-1) = -sgn(a_0) on these transitions, so today's FIR vote E.sgn(D-1) is -M
+**FIR tap.** sgn(D-1) = -sgn(a_0) on these transitions, so the earlier FIR vote E.sgn(D-1) is -M
 exactly, zero at the lock whatever w1 is: with the CDR running, the common mode of the four
 slices' taps is neutral (it walks), and only a slice apart from the others is pulled back (the
 loop nulls the mean of c over the slices, so slice s sees c_s = 3 (w1_s - mean w1): an algebraic
@@ -753,7 +778,7 @@ a UI only, while the data-instant rule nulls A (1 - r) = F' h_2: the edge rule a
 (g_e e_2 / F' h_2)(1 + sqrt r) times the data-instant amplitude, 3.2 times at 10.2 dB and 2.9 at
 14 dB by this first-order formula at the derived rules' lock and tau (e_2 22.96 and 28.73 mV,
 h_2 14.65 and 19.18 mV, F' 0.91 and 0.98); the vote's own zero lies further out (98 mV against
-27 mV at 97 ps, 10.2 dB). Beside today's index rule (D-3: rho_3 = 0 with rho_2 = 0, so
+27 mV at 97 ps, 10.2 dB). Beside the earlier index rule (D-3: rho_3 = 0 with rho_2 = 0, so
 sqrt r (1 + sqrt r) = e_3 / e_2 = 0.44, r = 0.11, 28 ps) the pair runs to the shortest time
 constants: 30.9 ps (rank 9, {2, 0}) and 33.0 mV, which over-cancels h_2 (the data-instant vote
 there -0.74) and closes the eye (below).
@@ -775,7 +800,7 @@ votes (a sign-sign vote moves only where the residual it looks for flips the sig
 pattern bias them: at the derived codes the D-3 amplitude zero is 31.2 mV on PRBS7 and 34.0 mV on
 independent symbols (8192 symbols, seed 11), 45.2 against 50.3 mV at 14 dB; the D-4 vote is +0.009 at rank 36 (97 ps) and -0.013
 at rank 44 (161 ps) against +0.012 and -0.27 for the data-instant D-3 vote at the same ranks.
-The votes of `pilark_votes` keep three symbols of history; D-4 needs four.
+`pilark_votes` keeps four symbols of history for D-4 (three before the derived rules).
 
 **Figures** (model, stated parameters, open loop: `python -m pilark.edgerules`, working tree,
 2026-12-20 07:15 to 07:20 UTC, 313 s CPU on one core; `pilark.edgerules`, which takes each
@@ -803,7 +828,7 @@ at m 0, 16, 24, 32, 48, 63 (no zero: saturates at this tau), E.D-3 +0.219, +0.10
 (zero near m 23), e.D-2 +0.589, +0.375, +0.018, -0.265 (zero near m 24); along each rule's
 amplitude zero, tau ranks 20, 28, 36, 44, 52 (39 to 226 ps): E.D-4 +0.252, +0.121, +0.009, -0.013,
 -0.045 (zero near 117 ps), e.D-3 +0.465, +0.369, +0.012, -0.271, -0.360 (zero near 98 ps), and
-today's E.D-3 beside E.D-2 +0.143 at rank 4 (25 ps), -0.006 at rank 12 (31 ps), -0.40 to -0.75
+the earlier E.D-3 beside E.D-2 +0.143 at rank 4 (25 ps), -0.006 at rank 12 (31 ps), -0.40 to -0.75
 above (zero near 31 ps). At 14 dB (lock -0.202 UI) the same shapes: E.D-3's zero near m 34, e.D-2
 near m 41, E.D-4 +0.009 at rank 36, -0.001 at rank 44.
 
@@ -813,13 +838,13 @@ equilibrium's own phase; the IIR amplitude clipped at code 63 of the nearest ran
 
 | 10.2 dB | phase (UI) | FIR w1 (code) | IIR A (m at r 7), tau (pair, rank) | eye at 1e-6 | width |
 |---|---|---|---|---|---|
-| data-instant rules, no CDR (phase 0, the default today) | 0 | 10.37 mV (6.0) | 25.50 mV (18.8), 102.8 ps ({7, 1}, 35) | 21.25 mV | 0.218 UI |
+| data-instant rules, no CDR (phase 0, the default) | 0 | 10.37 mV (6.0) | 25.50 mV (18.8), 102.8 ps ({7, 1}, 35) | 21.25 mV | 0.218 UI |
 | data-instant rules with the CDR | -0.140 | 12.53 mV (7.6) | 27.60 mV (20.4), 98.1 ps ({7, 1}, 35) | 5.41 mV | 0.249 UI |
 | derived: e.D-1, E.D-3, E.D-4 with the CDR | -0.137 | 12.45 mV (7.6) | 31.16 mV (23.2), 116.8 ps ({7, 2}, 39) | 9.51 mV | 0.276 UI |
 | data-instant codes at the derived rules' phase | -0.137 | 12.45 mV (7.6) | 27.62 mV (20.4), 98.3 ps | 5.67 mV | 0.249 UI |
-| today's edge rules (FIR held), with the CDR | -0.142 | 12.45 mV (7.6) | 33.04 mV (m 52 at r 2), 30.9 ps ({2, 0}, 9) | -32.83 mV | 0 |
-| not the design: edge samplers without the FIR, data-instant rules | -0.006 | 10.34 mV (6.0) | 25.74 mV (18.9), 104.0 ps | 19.94 mV | 0.219 UI |
-| not the design: edge samplers without the FIR, derived rules | -0.003 | 10.41 mV (6.0) | 31.27 mV (23.3), 144.4 ps ({7, 2}, 39) | 25.80 mV | 0.251 UI |
+| the earlier edge rules (FIR held), with the CDR | -0.142 | 12.45 mV (7.6) | 33.04 mV (m 52 at r 2), 30.9 ps ({2, 0}, 9) | -32.83 mV | 0 |
+| edge samplers without the FIR (the slice now), data-instant rules | -0.006 | 10.34 mV (6.0) | 25.74 mV (18.9), 104.0 ps | 19.94 mV | 0.219 UI |
+| edge samplers without the FIR (the slice now), derived rules | -0.003 | 10.41 mV (6.0) | 31.27 mV (23.3), 144.4 ps ({7, 2}, 39) | 25.80 mV | 0.251 UI |
 
 | 14 dB | phase (UI) | FIR w1 (code) | IIR A (m at r 7), tau | eye at 1e-6 |
 |---|---|---|---|---|
@@ -827,8 +852,8 @@ equilibrium's own phase; the IIR amplitude clipped at code 63 of the nearest ran
 | data-instant rules with the CDR | -0.204 | 15.07 mV (10.5) | 41.17 mV (31.4), 107.7 ps | -9.56 mV |
 | derived rules with the CDR | -0.202 | 15.19 mV (10.6) | 45.16 mV (34.9), 139.1 ps | -5.60 mV |
 | data-instant codes at the derived rules' phase | -0.202 | 15.19 mV (10.6) | 40.84 mV (31.2), 107.0 ps | -8.85 mV |
-| today's edge rules (FIR held), with the CDR | -0.216 | 15.19 mV (10.6) | 43.11 mV (m 63 at r 2, clipped to 39.3), 32.0 ps | -60.82 mV |
-| not the design: no FIR on the edge samplers, data-instant / derived | +0.048 / +0.053 | 11.79 / 11.71 mV | 36.94 mV, 113.4 ps / 49.04 mV, 200.3 ps | -6.20 / -3.02 mV |
+| the earlier edge rules (FIR held), with the CDR | -0.216 | 15.19 mV (10.6) | 43.11 mV (m 63 at r 2, clipped to 39.3), 32.0 ps | -60.82 mV |
+| no FIR on the edge samplers (the slice now), data-instant / derived | +0.048 / +0.053 | 11.79 / 11.71 mV | 36.94 mV, 113.4 ps / 49.04 mV, 200.3 ps | -6.20 / -3.02 mV |
 
 needed_codes (linear pulse at t_s): FIR 6.8 and 7.7, IIR 34.2 mV at 137.6 ps and 46.4 mV at
 153.7 ps (10.2 and 14 dB). Along the lock with the FIR held at a code (the IIR rules and the CDR
@@ -837,9 +862,9 @@ with the derived IIR rules and -12.10, 1.29, 5.61, 7.22, 0.52 mV with the data-i
 (phases -0.088 to -0.177 UI); at 14 dB -26.60, -19.12, -11.80, -7.21, -3.28 mV against -31.53,
 -23.51, -12.07, -9.81, -8.08 mV.
 
-**What follows, on the model.** (1) Today's edge rules cannot run beside this CDR: their FIR vote
+**What follows, on the model.** (1) The earlier edge rules cannot run beside this CDR: their FIR vote
 is the phase detector's negative (no information), and their IIR pair runs to the shortest time
-constant and closes the eye (-32.8 mV at 10.2 dB). (2) For edge mode the rules are: FIR, the
+constant and closes the eye (-32.8 mV at 10.2 dB). (2) For edge mode the rules are (in pilark_votes now): FIR, the
 error bit against D-1 on level-3 symbols (the data-instant vote, unchanged); IIR amplitude, E
 against D-3 over symmetric transitions; IIR index, E against D-4 over symmetric transitions
 (pilark_votes' history from three symbols to four). At the CDR's phase they do at least as well
@@ -847,14 +872,14 @@ as the data-instant rules: 9.51 against 5.67 mV at 10.2 dB and -5.60 against -8.
 at the same phase (open loop), from the longer time constant that fits the slower tail. Their
 D-4 vote is weak (+0.009 and -0.013 at ranks 36 and 44, either side of its zero) and the D-3
 zero moves 3 to 5 mV with the pattern: the closed loop has to show that the index loop finds its zero. (3) The larger effect
-is the lock itself: the edge samplers carry the FIR tap, so any FIR that cancels h_1 pulls the
+was the lock itself: with the edge samplers carrying the FIR tap, any FIR that cancels h_1 pulls the
 CDR's lock 0.14 UI (10.2 dB) to 0.20 UI (14 dB) early of the main cursor's peak, and the eye
 there falls from 21.25 mV (data-instant rules, no CDR, phase 0) to 9.51 mV at best; at 14 dB every
 rule set is closed at 1e-6 with the 8 mV offset. Without the FIR on the edge samplers (not the
 design, an analog change of circuits/rx_slice.sp; a model variant only) the lock stays within
 0.006 UI of the peak at 10.2 dB and the derived rules give 25.80 mV against 19.94 mV for the
-data-instant ones (and 21.25 mV for the data-instant rules at phase 0 without a CDR). Which of the two (an edge sampler without the FIR, or a correction of the
-lock in the loop) is for the CDR's wiring to decide; neither is done here.
+data-instant ones (and 21.25 mV for the data-instant rules at phase 0 without a CDR). Of the two mends (an edge sampler without the FIR, or a correction of the
+lock in the loop) the slice now has the first (circuits/rx_slice.sp).
 
 Tests (`tests/test_edgerules.py`, 12, model, not the schematic; `build/venv/bin/python -m pytest
 -q -n 0 tests/test_edgerules.py`, working tree, 2026-12-20 07:23 UTC, 58 s on one core, all passing): on a

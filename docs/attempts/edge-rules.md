@@ -1,0 +1,131 @@
+# Edge rules: the derived edge-based tap rules against the data-instant rules
+
+Not a row of the specification: the record of how the two tap rules of `pilark_votes`
+(CTRL.edge_mode) compare when the logic trains from reset on the model. The rules are in
+docs/logic.md, "Tap rules (CTRL.edge_mode)"; their algebra and the model's open-loop figures in
+"Edge rules beside a CDR". What is here so far is a comparison at fixed sampling phases. The
+comparison that matters for edge mode, with the clock recovery's closed loop (pilark_cdr around
+PhaseLaneModel) positioning the clock, at three corners, has not been run: the CDR is not in
+`pilark_logic` yet.
+
+## The rules compared
+
+- edge_mode 0 (data-instant, the reset default): FIR e against D-1 per slice, IIR amplitude e
+  against D-2, IIR index e against D-3, on the level-3 symbols.
+- edge_mode 1 (the derived edge-based rules): FIR the same data-instant vote; IIR amplitude E
+  against D-3 and IIR index E against D-4, on the symmetric transitions of all slices.
+
+## How the runs were made
+
+`python -m pilark.edge_compare` (`make edge-rules` runs it into build/edge-rules). Each run is
+`pilark.training.train` from reset: `pilark_logic` in Verilator closed around the model,
+300 000 1 GHz words (300 us), model seed 1, the stated parameters (`pilark.stated.params`, 1.7 mV
+noise, 0.5 ps jitter, offsets zero), CTLE rd 7, cd 4 written after reset, then CTRL written
+through the register port with edge_mode 0 or 1 (bg_adapt at its reset value 1, so the loops go
+on in the background after the first pass). Model, not the schematic.
+
+Phases (UI, late positive):
+
+- "0": `pilark.decide.LaneModel` (the logic bench's model), phase 0.
+- "lock": `pilark.phase.PhaseLaneModel` held at the open-loop lock of the CDR beside the derived
+  rules that `pilark.edgerules` gives (`equilibrium(..., "edge_new")`) with the edge samplers
+  without the FIR tap, as circuits/rx_slice.sp now has them: -0.0029 UI at 10.2 dB, +0.0527 UI at
+  14 dB.
+- "lock_fir": the same lock with the FIR tap on the edge samplers (`EdgeModel` edge_fir = 1, the
+  slice before its edge sampler's tap code was tied to 0): -0.1371 UI at 10.2 dB, -0.2024 UI at
+  14 dB. The model has no FIR on the edge samplers at any phase (pilark.decide), so these runs are
+  the two rules trained 0.14 and 0.20 UI early of the main cursor's peak, not the earlier slice.
+
+How the phase is held: a `DcoTable` whose frequency is the transmitter's 4 GHz at every code,
+ppm 0, no SJ and no DCO jitter, so that each symbol's step f_tx / f_rx - 1 is exactly 0, and
+`phase0_ui` set to the phase; the model raises if the phase moves or a symbol slips (none did).
+
+The eye: `pilark.stateye`'s statistical eye at 1e-12 at the codes each run settled to, at the
+run's phase (the eye's instant moved to t_s + phase UI, the IIR on the receiver's clock, as
+`pilark.edgerules.eye` takes it), the worst over the slices' FIR codes and the three eyes; the
+samplers' residual offset 0 and 8 mV (stateye.OFFSET_TRIMMED), the stated noise and jitter. An
+estimate: no error rate follows from the 9 Mbit that each run checks after settling.
+
+Runs (working tree on commit 603a5b0 with the derived rules in `pilark_votes`; one thread per
+simulation, two at a time):
+
+- phase 0: `build/venv/bin/python -m pilark.edge_compare --out RUN/cmp --jobs 2`, 2026-12-20
+  10:31:56 to 10:37:41 UTC (345 s). Its eight held-phase runs stopped at their start (the model's
+  class was looked up in `__main__` under `python -m`; mended in `pilark.edge_compare` since, with
+  a test) and were run again in the next command; the phase-0 figures below are this command's.
+- held phases: `build/venv/bin/python -m pilark.edge_compare --out RUN/cmp_lock --jobs 2
+  --phases lock lock_fir`, 2026-12-20 10:38:02 to 10:52:38 UTC (798 s; 157 to 187 s a training
+  run).
+
+(RUN: a run folder outside the repository.) Then all twelve in one command, `make edge-rules`
+(`python -m pilark.edge_compare --out build/edge-rules --jobs 2`), 2026-12-20 11:11:51 to
+11:31:18 UTC (1167 s), on the working tree with the comment edits made since: every row of both
+tables below the same, digit for digit.
+
+## Results
+
+Every run set cal_done, no failure flag, and its codes settled (pilark.settle) within 25 us.
+PRBS7 errors counted after settling, of about 9.1 to 9.3 Mbit each.
+
+| Channel, phase | edge_mode | settle (us) | PRBS7 errors after settling (bits) | taps | IIR m, {r, c} (A mV, tau ps) | THER | eye 1e-12, offset 0: height / width | offset 8 mV |
+|---|---|---|---|---|---|---|---|---|
+| 10.2 dB, 0 | 0 | 12.4 | 0 (9 204 416) | 6 6 6 6 | 18, {7, 1} (24.5, 96.8) | 49 48 46 48 | 19.77 mV / 0.201 UI | 3.77 mV / 0.096 UI |
+| 10.2 dB, 0 | 1 | 11.1 | 0 (9 245 824) | 6 6 6 6 | 19, {7, 1} (25.8, 96.8) | 48 48 46 48 | 22.14 mV / 0.215 UI | 6.14 mV / 0.111 UI |
+| 10.2 dB, lock -0.0029 | 0 | 12.8 | 0 (9 192 128) | 6 6 6 6 | 18, {7, 1} (24.5, 96.8) | 49 49 46 48 | 19.04 mV / 0.201 UI | 3.04 mV / 0.096 UI |
+| 10.2 dB, lock -0.0029 | 1 | 10.0 | 0 (9 279 680) | 6 6 6 6 | 21, {7, 2} (28.4, 129.1) | 49 49 46 48 | 24.99 mV / 0.241 UI | 8.99 mV / 0.137 UI |
+| 10.2 dB, lock_fir -0.1371 | 0 | 13.1 | 0 (9 179 840) | 8 8 8 8 | 20, {7, 1} (27.1, 96.8) | 46 46 44 46 | 7.96 mV / 0.242 UI | -8.04 mV / 0 |
+| 10.2 dB, lock_fir -0.1371 | 1 | 24.8 | 0 (8 805 440) | 7 8 7 7 | 36, {4, 0} (29.2, 38.8) | 46 46 44 46 | -26.14 mV / 0 | -42.14 mV / 0 |
+| 14 dB, 0 | 0 | 15.1 | 0 (9 117 248) | 7 7 8 8 | 25, {7, 1} (33.4, 96.8) | 37 37 36 38 | -11.02 mV / 0 | -27.02 mV / 0 |
+| 14 dB, 0 | 1 | 11.9 | 0 (9 218 880) | 8 8 8 7 | 24, {7, 1} (32.2, 96.8) | 38 38 36 37 | -13.36 mV / 0 | -29.36 mV / 0 |
+| 14 dB, lock +0.0527 | 0 | 15.4 | 0 (9 107 136) | 7 7 7 7 | 23, {7, 1} (30.9, 96.8) | 38 37 36 38 | -18.07 mV / 0 | -34.08 mV / 0 |
+| 14 dB, lock +0.0527 | 1 | 15.1 | 0 (9 117 440) | 6 7 7 7 | 34, {7, 3} (44.1, 161.4) | 38 38 36 38 | -7.82 mV / 0 | -23.82 mV / 0 |
+| 14 dB, lock_fir -0.2024 | 0 | 14.0 | 0 (9 153 088) | 10 10 11 10 | 28, {7, 1} (37.1, 96.8) | 34 34 33 34 | -20.83 mV / 0 | -36.83 mV / 0 |
+| 14 dB, lock_fir -0.2024 | 1 | 14.6 | 3 450 (9 134 080) | 11 11 11 11 | 37, {7, 0} (47.4, 64.6) | 35 35 33 35 | -32.73 mV / 0 | -48.73 mV / 0 |
+
+The open-loop joint zeros of each rule set at the same fixed phases (`pilark.edgerules`, edge
+samplers without the FIR as the model has them, no CDR, codes continuous; the same commands):
+
+| Channel, phase | data-instant: w1 (FIR code), A (m at r), tau (rank) | derived: the same |
+|---|---|---|
+| 10.2 dB, 0 | 10.37 mV (6.0), 25.50 mV (18.8 at r 7), 102.8 ps (35) | 10.37 mV (6.0), 39.36 mV (29.9 at r 7), 201.5 ps (47) |
+| 10.2 dB, -0.0029 | 10.41 mV (6.0), 25.55 mV (18.8 at r 7), 103.0 ps (35) | 10.41 mV (6.0), 31.27 mV (23.3 at r 7), 144.4 ps (39) |
+| 10.2 dB, -0.1371 | 12.46 mV (7.6), 27.60 mV (20.4 at r 7), 98.3 ps (35) | 12.46 mV (7.6), 29.09 mV (50.3 at r 1), 27.4 ps (5) |
+| 14 dB, 0 | 12.18 mV (7.4), 36.03 mV (27.1 at r 7), 105.6 ps (35) | 12.18 mV (7.4), 34.16 mV (25.6 at r 7), 132.1 ps (39) |
+| 14 dB, +0.0527 | 11.77 mV (7.0), 37.09 mV (28.0 at r 7), 113.9 ps (39) | 11.77 mV (7.0), 49.04 mV (38.5 at r 7), 200.3 ps (47) |
+| 14 dB, -0.2024 | 15.24 mV (10.7), 40.77 mV (31.1 at r 7), 106.8 ps (35) | 15.24 mV (10.7), 37.97 mV (41.5 at r 5), 45.9 ps (22) |
+
+## What follows, on the model at fixed phases
+
+1. Both rules train from reset at every phase tried (cal_done, no flag, settled in 10 to 25 us).
+   The FIR taps agree within one code between the rules at each phase: the FIR vote is the same
+   data-instant vote in both.
+2. Near the main cursor's peak (phase 0 and the lock of the slice as it is now, -0.003 UI at
+   10.2 dB) the derived rules give the larger eye at 10.2 dB: 22.14 against 19.77 mV at phase 0
+   and 24.99 against 19.04 mV at -0.003 UI (1e-12, offset 0; 6.14 against 3.77 and 8.99 against
+   3.04 mV with 8 mV of offset), from a little more IIR amplitude (m 19 and 21 against 18) and at
+   -0.003 UI a longer time constant ({7, 2}, 129 ps, against {7, 1}, 97 ps).
+3. The index loop ends near its start, rank 39 ({7, 2}, IirRcStart), in most runs: the pairs went
+   {7, 2}, {7, 1}, {7, 2}, {7, 1} and stayed under both rules at phase 0 (ranks 35 to 42 hold
+   only these two pairs; the rank itself is not in the trace), against the derived rules'
+   open-loop zero at rank 47 (201.5 ps) at phase 0 and rank 39 (144.4 ps) at -0.003 UI. The D-4
+   vote is weak near its zero (docs/logic.md, "Edge rules beside a CDR": +0.009 and -0.013 at
+   ranks 36 and 44), so the loop settles on its first reversals and the background's dead band
+   holds it. The closed loop therefore does not show the derived index rule reaching its
+   open-loop zero near the peak; where its vote is strong (the held phase 0.14 UI early) it does
+   move: {7, 2} to {4, 0} in five steps.
+4. 0.14 and 0.20 UI early of the peak (lock_fir: where the CDR would lock with the FIR on the
+   edge samplers) the derived rules run the time constant short, as the open loop says they would
+   (27.4 and 45.9 ps): 38.8 ps at 10.2 dB with the eye closed (-26.14 mV against +7.96 mV for the
+   data-instant rules), and at 14 dB 3 450 PRBS7 errors after settling of 9.1 Mbit with no
+   failure flagged (the eye check passed). With the edge sampler's FIR tied to 0 the CDR is not
+   expected to lock there, but the derived IIR rules are only right near the peak.
+5. 14 dB: every eye at 1e-12 is closed, under both rules and at every phase (the 14 dB stretch
+   row is missed at 1e-6 already). At the lock of the slice now (+0.053 UI) the derived rules are
+   less closed (-7.82 against -18.07 mV); at phase 0 the data-instant ones (-11.02 against
+   -13.36 mV).
+6. One run a case and one seed: the differences of one to three codes between the two rules at
+   phase 0 are within what a sign-sign loop's dither moves between runs; the eye figures above
+   are estimates of the model at the codes one run settled to.
+
+Still to come: the same comparison with the CDR's closed loop positioning the clock (pilark_cdr
+in the logic, PhaseLaneModel with the DCO table of the oscillator bench), at tt, ss and ff.
