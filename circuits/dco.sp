@@ -9,10 +9,13 @@
 * f0..f7 (inputs), vdd, vss.
 *
 * Topology: the loop ph0 -> ph5 -> ph2 -> ph7 -> ph4 -> ph1 -> ph6 -> ph3 -> ph0, eight
-* inverters (R*, 8/6 fins), each node one inverter delay (T/8) after the last but inverted, so
-* that node k of the loop is phase k x 5 mod 8. Four cross-coupled inverter pairs (X*, 6/3)
+* inverters (R*, 32/24 fins), each node one inverter delay (T/8) after the last but inverted, so
+* that node k of the loop is phase k x 5 mod 8. Four cross-coupled inverter pairs (X*, 24/12)
 * tie each phase k to its complement k+4: they keep the two halves of the ring in antiphase (the
 * differential mode: 50 % duty, eight equal steps) and the ring out of its common-mode state.
+* A pair of MOS capacitors on every node (MC*: pmos gate to vdd, nmos gate to vss) stands in
+* for the growth of the node's outside load (the clkbufs' inputs), which does not grow with the
+* ring (see Scale below).
 *
 *   ph0 -[R]- ph5 -[R]- ph2 -[R]- ph7 -[R]- ph4 -[R]- ph1 -[R]- ph6 -[R]- ph3 -[R]- (ph0)
 *    |X|       |X|       |X|       |X|    : X = inverter pair between ph k and ph k+4
@@ -28,352 +31,411 @@
 * (fin counts pmos/nmos; every device l = 21n, LVT; nmos bulk vss, pmos bulk vdd; C in aF/fF
 * times cscale; every local net carries {cwire})
 *
-* Sizes (sweeps run in ngspice on this ring with the eight clkbufs and their lane load as in the
-* dco bench, 2026-12-20, scratch decks of the design, schematic):
-* - Ring inverters 8/6 (these sweeps with cross pairs of half the ring inverter, 2/1 and 4/2,
-*   before the start-up check below chose 6/3). With no bank, 4/3 ran at 4.87 / 3.82 /
-*   5.82 GHz at tt / ss / ff (too slow for the fast end of the range once a bank hangs on the
-*   nodes); 8/6 at tt ran 8.57 GHz,
-*   and with C added to every node 5.67 / 4.25 / 3.20 GHz at 3 / 6 / 10 fF: 1/f = 19.6 ps/fF x
-*   (5.95 fF + C), so each node holds 5.95 fF of its own (the clkbufs' inputs, 48 pmos + 24 nmos
-*   gate fins, about 3.6 fF; the ring's and cross pairs' devices; wire). The pmos/nmos ratio 8/6
-*   (pmos_lvt gives 29.6 against nmos_lvt 37.3 uA a fin at VGS = vdd, VDS = 0.35 V, tt: ASAP7
-*   sizing summary, "VDS(sat) guidance") keeps the duty cycle within 0.6 % of 50 % at tt, ss
-*   and ff (dco bench, every code it ran).
-* - Cross pairs 6/3. An even ring of inverters has a static state in which every inverter has
-*   settled and each phase equals its complement (ph0 = ph2 = ph4 = ph6 high, the odd ones low);
-*   the cross pairs must be strong enough to make it unstable. Started there (.ic) at coarse 24 /
-*   fine 128, tt: with 4/2 the ring stayed latched for the whole 6 ns run (even phases 0.619 V,
-*   odd 0.113 V); with 6/3 and 8/4 it ran in its eight-phase mode from the first period, at
-*   3.78 and 3.57 GHz against 3.98 GHz with 4/2 (the pairs fight each edge a little). 6/3 is the
-*   smaller of the two that start; the dco bench repeats the start from that state at every
-*   corner (start_common_ok).
-* - Coarse bank, binary, on each of the eight nodes: bit i adds about 0.2 fF x 2^i (targets
-*   from the ring's 1/f line: the fastest code (bank off, its cells' off capacitance about 2 fF a
-*   node) above 4.2 GHz at ss, the slowest below 3.8 GHz at ff, each with some 10 % to spare).
-*   Cs from delta with C_x = 150 aF + 40 aF a switch fin: 342 aF, 569 aF, 1.031 fF, 1.900 fF,
-*   3.660 fF, 7.129 fF; switches 1, 1, 2, 3, 6, 12 fins, on resistance times Cs at most
-*   about 4 ps (a fin about 6 kohm in triode at VGS = vdd) against the stage's 31 ps. A first cut
-*   with the bank 1.23 times smaller (deltas 0.163 fF x 2^i) reached only 3.94 GHz at ff.
-* - Fine bank, binary, the LSB delta 10 aF (about 100 ppm of the 8 x 12.8 fF of the ring at
-*   4 GHz, tt): cells on one node each where the step is small (a cell of delta d on one node adds
-*   d / C_node x 31 ps to that one stage, 0.2 ps for 80 aF), so no cell needs to be split over the
-*   eight nodes. Bits 0, 1, 2: one cell each, Cs 50, 74 and 111.7 aF (delta 10, 20, 40 aF with
-*   C_x = 190 aF) on ph0, ph2, ph1. Bits 3..7: 1, 2, 4, 8 and 16 copies of one unit cell U
-*   (Cs 172.7 aF, delta 80 aF), so that every bit from 3 up is an exact multiple of U: bit 3 on
-*   ph3, bit 4 on ph5 and ph7, bit 5 on ph0, ph2, ph4, ph6, bit 6 one U on every node, bit 7 two.
-*   The fine range (255 LSB, 1.5 to 4 %) bridges the coarse step at the code nearest 4 GHz
-*   (1.38 to 1.58 times it in the bench; other coarse steps were not all measured).
+* Scale: four times the first ring, for half its period jitter. The first ring (ring 8/6, cross
+* pairs 6/3, the banks below at a quarter of their deltas) had an estimated 194 fs rms period
+* jitter at tt (the dco bench's --jitter at coarse 20, fine 128), 275 uW. The period jitter of
+* a ring limited by its devices' thermal noise falls as the square root of its power at a fixed
+* frequency and swing: with every device and every capacitor N times, a node's noise current
+* density (A^2/Hz) grows as N and its charge per edge as N, so the jitter falls as 1/sqrt(N).
+* 100 fs asks N = (194 / 100)^2 = 3.76; N = 4 is the smallest scale near it that keeps every
+* fin count of the first ring a whole number (8/6, 6/3, the switches' 1 .. 12; 3.75 would give
+* 22.5 nmos fins), and the estimate gave 95.2 fs with it (Figures below), 194 / 95.2 = 2.04
+* against sqrt(4) = 2. What does not grow with the ring is each node's load from outside: two
+* clkbuf inputs (48 pmos + 24 nmos gate fins) and the two {cwire} of the phase net. To keep the
+* frequency of every code, the oscillator itself must add (N - 1) times that load on each node.
+* Runs of the dco bench's deck (single codes, by hand, 2026-12-20, schematic, tt unless named):
+* - the scaled ring and banks with nothing added ran at 6.193 GHz at coarse 20, fine 128
+*   (the first ring 4.009 GHz), 1592 uA;
+* - with a plain capacitor on every node (times cscale, as the banks), 16.5 / 17.0 / 17.5 fF gave
+*   4.060 / 4.019 / 3.978 GHz there, and 17.1 fF 4.011 GHz; but the fastest code at ss ran only
+*   4.165 GHz (4.1 % over 4 GHz, the row asks 5 %) and the slowest at ff 3.441 GHz: a capacitor
+*   follows cscale (1.1 at ss, 0.9 at ff) while the clkbufs' gate load it stands for falls at ss
+*   and grows at ff (Cgg a fin at VGS = the corner's vdd, VDS = 0.05 V: 56.5 / 68.4 / 85.8 aF
+*   nmos_lvt at ss / tt / ff, ASAP7 sizing tables), so the range was squeezed at both ends;
+* - MOS capacitors, pmos and nmos in the clkbuf input's 2 : 1, follow the clkbufs' load over the
+*   corners (Cgg a fin from 22.6 aF off to 68.4 aF on at tt, nmos_lvt and pmos_lvt alike, the
+*   same tables; about 45 aF a fin for the pair over a swing): 192/96 fins gave 4.271 GHz and
+*   240/120 3.969 GHz at coarse 20, fine 128; 1/f linear in the fin count puts 4.009 GHz at
+*   350 fins, and 232/116 (348) ran 4.016 GHz. With them the fastest code ran 5.980 / 4.713 GHz
+*   at tt / ss and the slowest 3.232 GHz at ff: the first ring's range, a little wider at ss.
+* The gate capacitance of the MOS capacitors carries no noise in the bench's estimate (their
+* channels sit on the rails); their gate leakage is in the supply current below.
+*
+* Sizes (the first ring's reasons, its sweeps run in ngspice on the first ring with the eight
+* clkbufs and their lane load as in the dco bench, 2026-12-20, scratch decks of the design,
+* schematic; every fin count and capacitor here is four times the first ring's, the bank cells'
+* Cs as noted):
+* - Ring inverters 8/6 in the first ring (these sweeps with cross pairs of half the ring
+*   inverter, 2/1 and 4/2, before the start-up check below chose 6/3). With no bank, 4/3 ran at
+*   4.87 / 3.82 / 5.82 GHz at tt / ss / ff (too slow for the fast end of the range once a bank
+*   hangs on the nodes); 8/6 at tt ran 8.57 GHz, and with C added to every node 5.67 / 4.25 /
+*   3.20 GHz at 3 / 6 / 10 fF: 1/f = 19.6 ps/fF x (5.95 fF + C), so each node held 5.95 fF of
+*   its own (the clkbufs' inputs, 48 pmos + 24 nmos gate fins, about 3.6 fF; the ring's and
+*   cross pairs' devices; wire). The pmos/nmos ratio 8/6 (pmos_lvt gives 29.6 against nmos_lvt
+*   37.3 uA a fin at VGS = vdd, VDS = 0.35 V, tt: ASAP7 sizing summary, "VDS(sat) guidance")
+*   keeps the duty cycle within 0.6 % of 50 % at tt, ss and ff (dco bench, every code it ran).
+* - Cross pairs 6/3 in the first ring, 24/12 here (the same ratio to the ring inverter). An even
+*   ring of inverters has a static state in which every inverter has settled and each phase
+*   equals its complement (ph0 = ph2 = ph4 = ph6 high, the odd ones low); the cross pairs must be
+*   strong enough to make it unstable. Started there (.ic) at coarse 24 / fine 128, tt, the first
+*   ring: with 4/2 it stayed latched for the whole 6 ns run (even phases 0.619 V, odd 0.113 V);
+*   with 6/3 and 8/4 it ran in its eight-phase mode from the first period, at 3.78 and 3.57 GHz
+*   against 3.98 GHz with 4/2 (the pairs fight each edge a little). 6/3 was the smaller of the
+*   two that start; the dco bench repeats the start from that state at every corner
+*   (start_common_ok), on this ring too.
+* - Coarse bank, binary, on each of the eight nodes: bit i adds about 0.85 fF x 2^i (0.88 to
+*   26.2 fF), four times the first ring's deltas (targets from the first ring's 1/f line: the
+*   fastest code above 4.2 GHz at ss, the slowest below 3.8 GHz at ff, each with some 10 % to
+*   spare; a first cut with that bank 1.23 times smaller reached only 3.94 GHz at ff).
+*   Switches four times the first ring's, 4, 4, 8, 12, 24, 48 fins (on resistance times Cs the
+*   same, at most about 4 ps, a fin about 6 kohm in triode at VGS = vdd, against the stage's
+*   31 ps); Cs from delta with C_x = 150 aF + 40 aF a switch fin (the floating node's {cwire}
+*   does not grow): 1.122, 1.974, 3.790, 7.234, 14.26, 28.13 fF.
+* - Fine bank, binary, the LSB delta 41.7 aF (four times the first ring's, about 100 ppm of the
+*   ring's 8 x 48 fF at 4 GHz, tt): cells on one node each where the step is small (a cell of
+*   delta d on one node adds d / C_node x 31 ps to that one stage), so no cell needs to be split
+*   over the eight nodes. Every fine switch stays 1 fin (C_x = 190 aF; Cs x 6 kohm at most
+*   2.8 ps), so Cs is taken from four times the first ring's delta: bits 0, 1, 2 one cell each,
+*   Cs 112.2, 173.7 and 278.3 aF (delta 41.7, 83.0, 165.4 aF) on ph0, ph2, ph1. Bits 3..7: 1, 2,
+*   4, 8 and 16 copies of one unit cell U (Cs 463.7 aF, delta 328.9 aF), so that every bit from
+*   3 up is an exact multiple of U: bit 3 on ph3, bit 4 on ph5 and ph7, bit 5 on ph0, ph2, ph4,
+*   ph6, bit 6 one U on every node, bit 7 two.
+* - MOS capacitors 232/116 a node (Scale above).
 *
 * Start-up and the floating nodes: the node x of a cell whose bit is off floats; in the running
 * ring it settles where its switch's leakage and its short conduction below vss balance, within
-* a few periods from the bench's initial state. From there it creeps on by leakage: at ss, coarse
-* and fine 0, the period grew 2 ppm a period over a 10 ns run, and a run from another initial
-* state of those nodes was still 0.15 % slower after 3.5 ns; the CDR's loop is to track it.
+* a few periods from the bench's initial state. From there it creeps on by leakage: in the first
+* ring, at ss, coarse and fine 0, the period grew 2 ppm a period over a 10 ns run, and a run from
+* another initial state of those nodes was still 0.15 % slower after 3.5 ns (not run on this
+* ring); the CDR's loop is to track it.
 *
 * Figures (dco bench, `signoff sim signoff/pilark.toml dco --corner tt|ss|ff`, working tree on
-* a374b90, 2026-12-20, schematic; tt / ss / ff):
-*   fastest code (coarse 0, fine 0) 5.99 / 4.57 / 7.40 GHz, slowest (63, 255) 2.34 / 1.59 /
-*   3.29 GHz: 4 GHz lies 14.2 % below the fastest (ss) and 17.7 % above the slowest (ff) at worst;
-*   coarse code nearest 4 GHz 20 / 4 / 43; there the fine step 127 -> 128 and 128 -> 129 at most
-*   98.7 / 164.9 / 69.1 ppm, the mean fine LSB 97.7 / 158.1 / 60.3 ppm, the fine range 1.52 /
-*   1.58 / 1.38 times the coarse step; phase spacing error 0.068 / 0.091 / 0.043 ps (at most
-*   0.17 ps over every code the bench ran); duty 50.15 to 50.52 % over every code; started from
-*   the common-mode state it runs at its normal frequency at every corner; supply sensitivity
-*   +1755 / +1988 / +1487 ppm/mV; supply current near 4 GHz 392 / 265 / 567 uA (275 / 176 /
-*   417 uW). Period jitter, an estimate at tt only (the bench's --jitter at coarse 20, fine
-*   128: .noise of a node's drivers at the trip point, 4.0 pA/sqrt(Hz), injected on every node
-*   as seeded noise currents): 194 fs rms over 100 periods, 268 fs cycle to cycle. Power-up at
-*   tt (by hand: no initial state, the supply ramped 0 to vdd in 1 ns): running from 0.8 to
-*   0.96 ns on, 4.0092 GHz after 5 ns, as from the bench's initial state.
+* ca6e67d with this netlist, 2026-12-20, schematic; tt / ss / ff):
+*   fastest code (coarse 0, fine 0) 5.98 / 4.71 / 7.09 GHz, slowest (63, 255) 2.34 / 1.62 /
+*   3.23 GHz: 4 GHz lies 17.8 % below the fastest (ss) and 19.2 % above the slowest (ff) at
+*   worst; coarse code nearest 4 GHz 20 / 5 / 41 (the first ring: 20 / 4 / 43); there the fine
+*   step 127 -> 128 and 128 -> 129 at most 97.2 / 158.4 / 66.4 ppm, the mean fine LSB 95.0 /
+*   146.3 / 60.9 ppm, the fine range 1.40 / 1.65 / 1.52 times the coarse step; phase spacing
+*   error 0.027 / 0.037 / 0.018 ps (at most 0.104 ps over every code the bench ran); duty 50.06
+*   to 50.48 % over every code; started from the common-mode state it runs at its normal
+*   frequency at every corner; supply sensitivity +1333 / +1513 / +1105 ppm/mV; supply current
+*   near 4 GHz 1537 / 1032 / 2229 uA (1076 / 686 / 1638 uW; the first ring 275 / 176 / 417 uW).
+*   Period jitter, an estimate at tt only (by hand, the bench's --jitter at coarse 20, fine 128
+*   in the environment of the tt run above: .noise of a node's drivers at the trip point,
+*   8.0 pA/sqrt(Hz) against the first ring's 4.0, injected on every node as seeded noise
+*   currents): 95.2 fs rms over 100 periods at 4.018 GHz, 138.9 fs cycle to cycle, 1.0 fs
+*   without the sources (the first ring 194 / 268 fs); flicker noise left out, not run at ss or
+*   ff. Power-up (by hand: the bench's deck with no initial state, the dco's supply ramped 0 to
+*   vdd in 1 ns, 8 ns, at the coarse code nearest 4 GHz, fine 128): running from 0.79 to
+*   0.95 ns on at tt, 4.0160 GHz after 5 ns (the bench's run from its initial state
+*   4.0158 GHz); at ss (coarse 5) from 0.75 to 0.91 ns, 4.0294 GHz (4.0292); at ff (coarse 41)
+*   from 0.79 to 0.94 ns, 4.0199 GHz (4.0198).
 *
 .subckt dco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
 
 * ring: eight inverters, phase k's inverter drives the next node of the loop
-NR0p ph5 ph0 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR0n ph5 ph0 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR5p ph2 ph5 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR5n ph2 ph5 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR2p ph7 ph2 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR2n ph7 ph2 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR7p ph4 ph7 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR7n ph4 ph7 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR4p ph1 ph4 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR4n ph1 ph4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR1p ph6 ph1 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR1n ph6 ph1 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR6p ph3 ph6 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR6n ph3 ph6 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NR3p ph0 ph3 vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NR3n ph0 ph3 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+NR0p ph5 ph0 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR0n ph5 ph0 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR5p ph2 ph5 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR5n ph2 ph5 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR2p ph7 ph2 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR2n ph7 ph2 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR7p ph4 ph7 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR7n ph4 ph7 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR4p ph1 ph4 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR4n ph1 ph4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR1p ph6 ph1 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR1n ph6 ph1 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR6p ph3 ph6 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR6n ph3 ph6 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NR3p ph0 ph3 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
+NR3n ph0 ph3 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 
 * cross-coupled pairs between complementary phases (k, k+4)
-NX0p ph4 ph0 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX0n ph4 ph0 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX1p ph5 ph1 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX1n ph5 ph1 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX2p ph6 ph2 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX2n ph6 ph2 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX3p ph7 ph3 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX3n ph7 ph3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX4p ph0 ph4 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX4n ph0 ph4 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX5p ph1 ph5 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX5n ph1 ph5 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX6p ph2 ph6 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX6n ph2 ph6 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
-NX7p ph3 ph7 vdd vdd pmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NX7n ph3 ph7 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+NX0p ph4 ph0 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX0n ph4 ph0 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX1p ph5 ph1 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX1n ph5 ph1 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX2p ph6 ph2 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX2n ph6 ph2 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX3p ph7 ph3 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX3n ph7 ph3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX4p ph0 ph4 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX4n ph0 ph4 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX5p ph1 ph5 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX5n ph1 ph5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX6p ph2 ph6 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX6n ph2 ph6 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NX7p ph3 ph7 vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NX7n ph3 ph7 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 
 * coarse bank: on every phase node, bit i a capacitor to a switch (gate c<i>)
-CC0P0 ph0 xc0p0 {0.342e-15*cscale}
-NC0P0 xc0p0 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P0 ph0 xc0p0 {1.122e-15*cscale}
+NC0P0 xc0p0 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P0 xc0p0 vss {cwire}
-CC1P0 ph0 xc1p0 {0.569e-15*cscale}
-NC1P0 xc1p0 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P0 ph0 xc1p0 {1.974e-15*cscale}
+NC1P0 xc1p0 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P0 xc1p0 vss {cwire}
-CC2P0 ph0 xc2p0 {1.031e-15*cscale}
-NC2P0 xc2p0 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P0 ph0 xc2p0 {3.79e-15*cscale}
+NC2P0 xc2p0 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P0 xc2p0 vss {cwire}
-CC3P0 ph0 xc3p0 {1.9e-15*cscale}
-NC3P0 xc3p0 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P0 ph0 xc3p0 {7.234e-15*cscale}
+NC3P0 xc3p0 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P0 xc3p0 vss {cwire}
-CC4P0 ph0 xc4p0 {3.66e-15*cscale}
-NC4P0 xc4p0 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P0 ph0 xc4p0 {14.26e-15*cscale}
+NC4P0 xc4p0 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P0 xc4p0 vss {cwire}
-CC5P0 ph0 xc5p0 {7.129e-15*cscale}
-NC5P0 xc5p0 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P0 ph0 xc5p0 {28.13e-15*cscale}
+NC5P0 xc5p0 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P0 xc5p0 vss {cwire}
-CC0P1 ph1 xc0p1 {0.342e-15*cscale}
-NC0P1 xc0p1 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P1 ph1 xc0p1 {1.122e-15*cscale}
+NC0P1 xc0p1 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P1 xc0p1 vss {cwire}
-CC1P1 ph1 xc1p1 {0.569e-15*cscale}
-NC1P1 xc1p1 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P1 ph1 xc1p1 {1.974e-15*cscale}
+NC1P1 xc1p1 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P1 xc1p1 vss {cwire}
-CC2P1 ph1 xc2p1 {1.031e-15*cscale}
-NC2P1 xc2p1 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P1 ph1 xc2p1 {3.79e-15*cscale}
+NC2P1 xc2p1 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P1 xc2p1 vss {cwire}
-CC3P1 ph1 xc3p1 {1.9e-15*cscale}
-NC3P1 xc3p1 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P1 ph1 xc3p1 {7.234e-15*cscale}
+NC3P1 xc3p1 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P1 xc3p1 vss {cwire}
-CC4P1 ph1 xc4p1 {3.66e-15*cscale}
-NC4P1 xc4p1 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P1 ph1 xc4p1 {14.26e-15*cscale}
+NC4P1 xc4p1 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P1 xc4p1 vss {cwire}
-CC5P1 ph1 xc5p1 {7.129e-15*cscale}
-NC5P1 xc5p1 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P1 ph1 xc5p1 {28.13e-15*cscale}
+NC5P1 xc5p1 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P1 xc5p1 vss {cwire}
-CC0P2 ph2 xc0p2 {0.342e-15*cscale}
-NC0P2 xc0p2 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P2 ph2 xc0p2 {1.122e-15*cscale}
+NC0P2 xc0p2 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P2 xc0p2 vss {cwire}
-CC1P2 ph2 xc1p2 {0.569e-15*cscale}
-NC1P2 xc1p2 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P2 ph2 xc1p2 {1.974e-15*cscale}
+NC1P2 xc1p2 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P2 xc1p2 vss {cwire}
-CC2P2 ph2 xc2p2 {1.031e-15*cscale}
-NC2P2 xc2p2 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P2 ph2 xc2p2 {3.79e-15*cscale}
+NC2P2 xc2p2 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P2 xc2p2 vss {cwire}
-CC3P2 ph2 xc3p2 {1.9e-15*cscale}
-NC3P2 xc3p2 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P2 ph2 xc3p2 {7.234e-15*cscale}
+NC3P2 xc3p2 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P2 xc3p2 vss {cwire}
-CC4P2 ph2 xc4p2 {3.66e-15*cscale}
-NC4P2 xc4p2 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P2 ph2 xc4p2 {14.26e-15*cscale}
+NC4P2 xc4p2 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P2 xc4p2 vss {cwire}
-CC5P2 ph2 xc5p2 {7.129e-15*cscale}
-NC5P2 xc5p2 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P2 ph2 xc5p2 {28.13e-15*cscale}
+NC5P2 xc5p2 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P2 xc5p2 vss {cwire}
-CC0P3 ph3 xc0p3 {0.342e-15*cscale}
-NC0P3 xc0p3 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P3 ph3 xc0p3 {1.122e-15*cscale}
+NC0P3 xc0p3 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P3 xc0p3 vss {cwire}
-CC1P3 ph3 xc1p3 {0.569e-15*cscale}
-NC1P3 xc1p3 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P3 ph3 xc1p3 {1.974e-15*cscale}
+NC1P3 xc1p3 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P3 xc1p3 vss {cwire}
-CC2P3 ph3 xc2p3 {1.031e-15*cscale}
-NC2P3 xc2p3 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P3 ph3 xc2p3 {3.79e-15*cscale}
+NC2P3 xc2p3 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P3 xc2p3 vss {cwire}
-CC3P3 ph3 xc3p3 {1.9e-15*cscale}
-NC3P3 xc3p3 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P3 ph3 xc3p3 {7.234e-15*cscale}
+NC3P3 xc3p3 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P3 xc3p3 vss {cwire}
-CC4P3 ph3 xc4p3 {3.66e-15*cscale}
-NC4P3 xc4p3 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P3 ph3 xc4p3 {14.26e-15*cscale}
+NC4P3 xc4p3 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P3 xc4p3 vss {cwire}
-CC5P3 ph3 xc5p3 {7.129e-15*cscale}
-NC5P3 xc5p3 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P3 ph3 xc5p3 {28.13e-15*cscale}
+NC5P3 xc5p3 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P3 xc5p3 vss {cwire}
-CC0P4 ph4 xc0p4 {0.342e-15*cscale}
-NC0P4 xc0p4 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P4 ph4 xc0p4 {1.122e-15*cscale}
+NC0P4 xc0p4 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P4 xc0p4 vss {cwire}
-CC1P4 ph4 xc1p4 {0.569e-15*cscale}
-NC1P4 xc1p4 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P4 ph4 xc1p4 {1.974e-15*cscale}
+NC1P4 xc1p4 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P4 xc1p4 vss {cwire}
-CC2P4 ph4 xc2p4 {1.031e-15*cscale}
-NC2P4 xc2p4 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P4 ph4 xc2p4 {3.79e-15*cscale}
+NC2P4 xc2p4 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P4 xc2p4 vss {cwire}
-CC3P4 ph4 xc3p4 {1.9e-15*cscale}
-NC3P4 xc3p4 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P4 ph4 xc3p4 {7.234e-15*cscale}
+NC3P4 xc3p4 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P4 xc3p4 vss {cwire}
-CC4P4 ph4 xc4p4 {3.66e-15*cscale}
-NC4P4 xc4p4 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P4 ph4 xc4p4 {14.26e-15*cscale}
+NC4P4 xc4p4 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P4 xc4p4 vss {cwire}
-CC5P4 ph4 xc5p4 {7.129e-15*cscale}
-NC5P4 xc5p4 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P4 ph4 xc5p4 {28.13e-15*cscale}
+NC5P4 xc5p4 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P4 xc5p4 vss {cwire}
-CC0P5 ph5 xc0p5 {0.342e-15*cscale}
-NC0P5 xc0p5 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P5 ph5 xc0p5 {1.122e-15*cscale}
+NC0P5 xc0p5 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P5 xc0p5 vss {cwire}
-CC1P5 ph5 xc1p5 {0.569e-15*cscale}
-NC1P5 xc1p5 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P5 ph5 xc1p5 {1.974e-15*cscale}
+NC1P5 xc1p5 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P5 xc1p5 vss {cwire}
-CC2P5 ph5 xc2p5 {1.031e-15*cscale}
-NC2P5 xc2p5 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P5 ph5 xc2p5 {3.79e-15*cscale}
+NC2P5 xc2p5 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P5 xc2p5 vss {cwire}
-CC3P5 ph5 xc3p5 {1.9e-15*cscale}
-NC3P5 xc3p5 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P5 ph5 xc3p5 {7.234e-15*cscale}
+NC3P5 xc3p5 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P5 xc3p5 vss {cwire}
-CC4P5 ph5 xc4p5 {3.66e-15*cscale}
-NC4P5 xc4p5 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P5 ph5 xc4p5 {14.26e-15*cscale}
+NC4P5 xc4p5 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P5 xc4p5 vss {cwire}
-CC5P5 ph5 xc5p5 {7.129e-15*cscale}
-NC5P5 xc5p5 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P5 ph5 xc5p5 {28.13e-15*cscale}
+NC5P5 xc5p5 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P5 xc5p5 vss {cwire}
-CC0P6 ph6 xc0p6 {0.342e-15*cscale}
-NC0P6 xc0p6 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P6 ph6 xc0p6 {1.122e-15*cscale}
+NC0P6 xc0p6 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P6 xc0p6 vss {cwire}
-CC1P6 ph6 xc1p6 {0.569e-15*cscale}
-NC1P6 xc1p6 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P6 ph6 xc1p6 {1.974e-15*cscale}
+NC1P6 xc1p6 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P6 xc1p6 vss {cwire}
-CC2P6 ph6 xc2p6 {1.031e-15*cscale}
-NC2P6 xc2p6 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P6 ph6 xc2p6 {3.79e-15*cscale}
+NC2P6 xc2p6 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P6 xc2p6 vss {cwire}
-CC3P6 ph6 xc3p6 {1.9e-15*cscale}
-NC3P6 xc3p6 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P6 ph6 xc3p6 {7.234e-15*cscale}
+NC3P6 xc3p6 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P6 xc3p6 vss {cwire}
-CC4P6 ph6 xc4p6 {3.66e-15*cscale}
-NC4P6 xc4p6 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P6 ph6 xc4p6 {14.26e-15*cscale}
+NC4P6 xc4p6 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P6 xc4p6 vss {cwire}
-CC5P6 ph6 xc5p6 {7.129e-15*cscale}
-NC5P6 xc5p6 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P6 ph6 xc5p6 {28.13e-15*cscale}
+NC5P6 xc5p6 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P6 xc5p6 vss {cwire}
-CC0P7 ph7 xc0p7 {0.342e-15*cscale}
-NC0P7 xc0p7 c0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC0P7 ph7 xc0p7 {1.122e-15*cscale}
+NC0P7 xc0p7 c0 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC0P7 xc0p7 vss {cwire}
-CC1P7 ph7 xc1p7 {0.569e-15*cscale}
-NC1P7 xc1p7 c1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CC1P7 ph7 xc1p7 {1.974e-15*cscale}
+NC1P7 xc1p7 c1 vss vss nmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
 CwC1P7 xc1p7 vss {cwire}
-CC2P7 ph7 xc2p7 {1.031e-15*cscale}
-NC2P7 xc2p7 c2 vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+CC2P7 ph7 xc2p7 {3.79e-15*cscale}
+NC2P7 xc2p7 c2 vss vss nmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
 CwC2P7 xc2p7 vss {cwire}
-CC3P7 ph7 xc3p7 {1.9e-15*cscale}
-NC3P7 xc3p7 c3 vss vss nmos_lvt nfin=3 l=21n asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
+CC3P7 ph7 xc3p7 {7.234e-15*cscale}
+NC3P7 xc3p7 c3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
 CwC3P7 xc3p7 vss {cwire}
-CC4P7 ph7 xc4p7 {3.66e-15*cscale}
-NC4P7 xc4p7 c4 vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+CC4P7 ph7 xc4p7 {14.26e-15*cscale}
+NC4P7 xc4p7 c4 vss vss nmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
 CwC4P7 xc4p7 vss {cwire}
-CC5P7 ph7 xc5p7 {7.129e-15*cscale}
-NC5P7 xc5p7 c5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+CC5P7 ph7 xc5p7 {28.13e-15*cscale}
+NC5P7 xc5p7 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P7 xc5p7 vss {cwire}
 
-* fine bank: bits 0..2 one tuned cell each; bits 3..7 1, 2, 4, 8, 16 unit cells U (172.7 aF)
-CF0P0 ph0 xf0p0 {0.05e-15*cscale}
-NF0P0 xf0p0 f0 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+* fine bank: bits 0..2 one tuned cell each; bits 3..7 1, 2, 4, 8, 16 unit cells U (463.7 aF)
+CF0P0 ph0 xf0p0 {0.1122e-15*cscale}
+NF0P0 xf0p0 f0 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF0P0 xf0p0 vss {cwire}
-CF1P2 ph2 xf1p2 {0.074e-15*cscale}
-NF1P2 xf1p2 f1 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF1P2 ph2 xf1p2 {0.1737e-15*cscale}
+NF1P2 xf1p2 f1 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF1P2 xf1p2 vss {cwire}
-CF2P1 ph1 xf2p1 {0.1117e-15*cscale}
-NF2P1 xf2p1 f2 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF2P1 ph1 xf2p1 {0.2783e-15*cscale}
+NF2P1 xf2p1 f2 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF2P1 xf2p1 vss {cwire}
-CF3P3 ph3 xf3p3 {0.1727e-15*cscale}
-NF3P3 xf3p3 f3 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF3P3 ph3 xf3p3 {0.4637e-15*cscale}
+NF3P3 xf3p3 f3 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF3P3 xf3p3 vss {cwire}
-CF4P5 ph5 xf4p5 {0.1727e-15*cscale}
-NF4P5 xf4p5 f4 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF4P5 ph5 xf4p5 {0.4637e-15*cscale}
+NF4P5 xf4p5 f4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF4P5 xf4p5 vss {cwire}
-CF4P7 ph7 xf4p7 {0.1727e-15*cscale}
-NF4P7 xf4p7 f4 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF4P7 ph7 xf4p7 {0.4637e-15*cscale}
+NF4P7 xf4p7 f4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF4P7 xf4p7 vss {cwire}
-CF5P0 ph0 xf5p0 {0.1727e-15*cscale}
-NF5P0 xf5p0 f5 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF5P0 ph0 xf5p0 {0.4637e-15*cscale}
+NF5P0 xf5p0 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P0 xf5p0 vss {cwire}
-CF5P2 ph2 xf5p2 {0.1727e-15*cscale}
-NF5P2 xf5p2 f5 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF5P2 ph2 xf5p2 {0.4637e-15*cscale}
+NF5P2 xf5p2 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P2 xf5p2 vss {cwire}
-CF5P4 ph4 xf5p4 {0.1727e-15*cscale}
-NF5P4 xf5p4 f5 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF5P4 ph4 xf5p4 {0.4637e-15*cscale}
+NF5P4 xf5p4 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P4 xf5p4 vss {cwire}
-CF5P6 ph6 xf5p6 {0.1727e-15*cscale}
-NF5P6 xf5p6 f5 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF5P6 ph6 xf5p6 {0.4637e-15*cscale}
+NF5P6 xf5p6 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P6 xf5p6 vss {cwire}
-CF6P0 ph0 xf6p0 {0.1727e-15*cscale}
-NF6P0 xf6p0 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P0 ph0 xf6p0 {0.4637e-15*cscale}
+NF6P0 xf6p0 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P0 xf6p0 vss {cwire}
-CF6P1 ph1 xf6p1 {0.1727e-15*cscale}
-NF6P1 xf6p1 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P1 ph1 xf6p1 {0.4637e-15*cscale}
+NF6P1 xf6p1 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P1 xf6p1 vss {cwire}
-CF6P2 ph2 xf6p2 {0.1727e-15*cscale}
-NF6P2 xf6p2 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P2 ph2 xf6p2 {0.4637e-15*cscale}
+NF6P2 xf6p2 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P2 xf6p2 vss {cwire}
-CF6P3 ph3 xf6p3 {0.1727e-15*cscale}
-NF6P3 xf6p3 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P3 ph3 xf6p3 {0.4637e-15*cscale}
+NF6P3 xf6p3 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P3 xf6p3 vss {cwire}
-CF6P4 ph4 xf6p4 {0.1727e-15*cscale}
-NF6P4 xf6p4 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P4 ph4 xf6p4 {0.4637e-15*cscale}
+NF6P4 xf6p4 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P4 xf6p4 vss {cwire}
-CF6P5 ph5 xf6p5 {0.1727e-15*cscale}
-NF6P5 xf6p5 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P5 ph5 xf6p5 {0.4637e-15*cscale}
+NF6P5 xf6p5 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P5 xf6p5 vss {cwire}
-CF6P6 ph6 xf6p6 {0.1727e-15*cscale}
-NF6P6 xf6p6 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P6 ph6 xf6p6 {0.4637e-15*cscale}
+NF6P6 xf6p6 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P6 xf6p6 vss {cwire}
-CF6P7 ph7 xf6p7 {0.1727e-15*cscale}
-NF6P7 xf6p7 f6 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF6P7 ph7 xf6p7 {0.4637e-15*cscale}
+NF6P7 xf6p7 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P7 xf6p7 vss {cwire}
-CF7P0a ph0 xf7p0a {0.1727e-15*cscale}
-NF7P0a xf7p0a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P0a ph0 xf7p0a {0.4637e-15*cscale}
+NF7P0a xf7p0a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P0a xf7p0a vss {cwire}
-CF7P1a ph1 xf7p1a {0.1727e-15*cscale}
-NF7P1a xf7p1a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P1a ph1 xf7p1a {0.4637e-15*cscale}
+NF7P1a xf7p1a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P1a xf7p1a vss {cwire}
-CF7P2a ph2 xf7p2a {0.1727e-15*cscale}
-NF7P2a xf7p2a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P2a ph2 xf7p2a {0.4637e-15*cscale}
+NF7P2a xf7p2a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P2a xf7p2a vss {cwire}
-CF7P3a ph3 xf7p3a {0.1727e-15*cscale}
-NF7P3a xf7p3a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P3a ph3 xf7p3a {0.4637e-15*cscale}
+NF7P3a xf7p3a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P3a xf7p3a vss {cwire}
-CF7P4a ph4 xf7p4a {0.1727e-15*cscale}
-NF7P4a xf7p4a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P4a ph4 xf7p4a {0.4637e-15*cscale}
+NF7P4a xf7p4a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P4a xf7p4a vss {cwire}
-CF7P5a ph5 xf7p5a {0.1727e-15*cscale}
-NF7P5a xf7p5a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P5a ph5 xf7p5a {0.4637e-15*cscale}
+NF7P5a xf7p5a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P5a xf7p5a vss {cwire}
-CF7P6a ph6 xf7p6a {0.1727e-15*cscale}
-NF7P6a xf7p6a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P6a ph6 xf7p6a {0.4637e-15*cscale}
+NF7P6a xf7p6a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P6a xf7p6a vss {cwire}
-CF7P7a ph7 xf7p7a {0.1727e-15*cscale}
-NF7P7a xf7p7a f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P7a ph7 xf7p7a {0.4637e-15*cscale}
+NF7P7a xf7p7a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P7a xf7p7a vss {cwire}
-CF7P0b ph0 xf7p0b {0.1727e-15*cscale}
-NF7P0b xf7p0b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P0b ph0 xf7p0b {0.4637e-15*cscale}
+NF7P0b xf7p0b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P0b xf7p0b vss {cwire}
-CF7P1b ph1 xf7p1b {0.1727e-15*cscale}
-NF7P1b xf7p1b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P1b ph1 xf7p1b {0.4637e-15*cscale}
+NF7P1b xf7p1b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P1b xf7p1b vss {cwire}
-CF7P2b ph2 xf7p2b {0.1727e-15*cscale}
-NF7P2b xf7p2b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P2b ph2 xf7p2b {0.4637e-15*cscale}
+NF7P2b xf7p2b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P2b xf7p2b vss {cwire}
-CF7P3b ph3 xf7p3b {0.1727e-15*cscale}
-NF7P3b xf7p3b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P3b ph3 xf7p3b {0.4637e-15*cscale}
+NF7P3b xf7p3b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P3b xf7p3b vss {cwire}
-CF7P4b ph4 xf7p4b {0.1727e-15*cscale}
-NF7P4b xf7p4b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P4b ph4 xf7p4b {0.4637e-15*cscale}
+NF7P4b xf7p4b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P4b xf7p4b vss {cwire}
-CF7P5b ph5 xf7p5b {0.1727e-15*cscale}
-NF7P5b xf7p5b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P5b ph5 xf7p5b {0.4637e-15*cscale}
+NF7P5b xf7p5b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P5b xf7p5b vss {cwire}
-CF7P6b ph6 xf7p6b {0.1727e-15*cscale}
-NF7P6b xf7p6b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P6b ph6 xf7p6b {0.4637e-15*cscale}
+NF7P6b xf7p6b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P6b xf7p6b vss {cwire}
-CF7P7b ph7 xf7p7b {0.1727e-15*cscale}
-NF7P7b xf7p7b f7 vss vss nmos_lvt nfin=1 l=21n asej=0.918e-15 adej=0.918e-15 psej=95e-9 pdej=95e-9
+CF7P7b ph7 xf7p7b {0.4637e-15*cscale}
+NF7P7b xf7p7b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P7b xf7p7b vss {cwire}
+
+* MOS capacitors of the phase nodes (MC*): pmos gate to vdd, nmos gate to vss
+NMCP0 vdd ph0 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN0 vss ph0 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP1 vdd ph1 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN1 vss ph1 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP2 vdd ph2 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN2 vss ph2 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP3 vdd ph3 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN3 vss ph3 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP4 vdd ph4 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN4 vss ph4 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP5 vdd ph5 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN5 vss ph5 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP6 vdd ph6 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN6 vss ph6 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP7 vdd ph7 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
+NMCN7 vss ph7 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
 
 * wire loads of the phase nodes
 Cwph0 ph0 vss {cwire}

@@ -95,11 +95,12 @@ NOISE_SOURCE = ("pilark.frontend.noise_rms at tt, CTLE rd = 7, cd = 4, nominal c
 JITTER_RMS = 0.5e-12
 # The lane's own oscillator (circuits/dco.sp): period jitter, an estimate at tt only, used by the
 # model with the sampling phase as a state (pilark.phase, "The DCO's own jitter").
-DCO_PERIOD_JITTER = 194e-15
+DCO_PERIOD_JITTER = 95.2e-15
 DCO_JITTER_SOURCE = ("python -m pilark.dco_bench --jitter 20 128 at tt, run by hand on the schematic "
-                     "on 2026-12-20 (README, Oscillator (DCO)): the trip point's .noise current "
-                     "density injected on the eight phase nodes, 100 periods at 4.011 GHz: 194 fs "
-                     "rms period jitter; not run at ss or ff, flicker noise left out")
+                     "on 2026-12-20 (README, Oscillator (DCO)), the ring four times the first one: "
+                     "the trip point's .noise current density (8.0 pA/sqrt(Hz)) injected on the eight "
+                     "phase nodes, 100 periods at 4.018 GHz: 95.2 fs rms period jitter (the first "
+                     "ring 194 fs); not run at ss or ff, flicker noise left out")
 
 # Mismatch (the specification: 20 mV threshold sigma for two fins, falling as 1/sqrt(fins)):
 # the sampler's input pair (NA1/NA2, the summing stage ahead of the latch) has 24 fins a device

@@ -279,7 +279,7 @@ def test_the_dcos_walk_leaves_the_models_own_draws_and_is_absent_at_zero():
 
 
 def test_the_stated_dco_jitter_is_the_oscillator_benchs_estimate():
-    assert stated.DCO_PERIOD_JITTER == pytest.approx(194e-15)
+    assert stated.DCO_PERIOD_JITTER == pytest.approx(95.2e-15)
     assert "dco_bench --jitter" in stated.DCO_JITTER_SOURCE
 
 

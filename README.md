@@ -572,68 +572,84 @@ runs on it:
 ## Oscillator (DCO)
 
 `circuits/dco.sp` is the oscillator of the coming bang-bang CDR: a four-stage pseudo-differential
-ring of CMOS inverters (8/6 fins) with cross-coupled pairs (6/3) between each phase and its
+ring of CMOS inverters (32/24 fins) with cross-coupled pairs (24/12) between each phase and its
 complement, whose eight nodes are the eight quarter-rate phases, full swing, each driving its two
-clkbuf inputs directly. A 6-bit coarse code and an 8-bit fine code (static CMOS bits from the
-logic, a set bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the
-nodes; the fine bank's LSB is about 10 aF of the ring's 100 fF, a static step (no dither is
-needed). Its ports and the reason for every size are in the file's header. It does not replace
-the bench phases in the lane yet.
+clkbuf inputs directly. A 6-bit coarse code and an 8-bit fine code (static CMOS bits from the logic,
+a set bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the nodes;
+the fine bank's LSB is about 42 aF of the ring's 400 fF, a static step (no dither is needed). It is
+four times the first ring (8/6, 6/3, its banks a quarter of today's), for half its period jitter:
+every device and every bank capacitor four times, and on every node a pair of MOS capacitors (232
+pmos + 116 nmos gate fins) in place of the growth that the clkbufs' input load cannot have (it does
+not grow with the ring), sized so that coarse 20, fine 128 stays near 4 GHz at tt. A plain capacitor
+there (17.1 fF a node) gave the same frequency at tt but squeezed the coarse range to 4.1 % over 4
+GHz at ss, since it follows the corners' capacitor scale while the gate load it stands for does the
+opposite; the MOS capacitors follow the gate load. Its ports, the scaling and the reason for every
+size, with the runs that chose them, are in the file's header. It does not replace the bench phases
+in the lane yet.
 
 Its bench is the command bench `dco` (`pilark/dco_bench.py`): the dco on its own supply, the
 lane's eight clkbufs on its phases as the lane wires them, each clkbuf output loaded by the gate
 fins of the blocks it clocks in the lane (the deser bench's stated equivalent); a fixed count of
-periods (4 skipped, 6 measured) in each of about 15 runs. Figures of
-`signoff sim signoff/pilark.toml dco --corner CORNER --out ...` (working tree on a374b90,
-2026-12-20, schematic, transistors), each corner on one thread:
+periods (4 skipped, 6 measured) in each of 15 runs. Figures of
+`signoff sim signoff/pilark.toml dco --corner CORNER --out ...` (working tree on ca6e67d with
+today's circuits/dco.sp, 2026-12-20, schematic, transistors), each corner on one thread:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 5.99; 49.7 % | 4.57; 14.2 % | 7.40; 84.9 % |
-| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.34; 41.5 % | 1.59; 60.2 % | 3.29; 17.7 % |
-| coarse sweep at fine 0 / 255: coarse 32, GHz | 3.394 / 3.324 | 2.391 / 2.334 | 4.582 / 4.504 |
-| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.009 | 4: 4.024 | 43: 4.020 |
-| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -98.7 / -96.0 | -135.8 / -164.9 | -69.1 / -58.7 |
-| fine LSB, mean over 0..255, ppm; fine range | 97.7; 2.49 % | 158.1; 4.03 % | 60.3; 1.54 % |
-| coarse step there; fine range over it | 1.64 %; 1.52 | 2.56 %; 1.58 | 1.11 %; 1.38 |
-| phase spacing error near 4 GHz (all runs), ps | 0.068 (0.131) | 0.091 (0.170) | 0.043 (0.100) |
-| duty cycle near 4 GHz (all runs), % | 50.31..50.32 (50.15..50.45) | 50.22..50.23 (50.16..50.41) | 50.45..50.46 (50.19..50.52) |
-| started from its common-mode state | runs, 4.009 GHz | runs, 4.024 GHz | runs, 4.020 GHz |
-| supply sensitivity (dco supply +-10 mV), ppm/mV | +1755 | +1988 | +1487 |
-| supply current near 4 GHz, uA; power, uW | 392; 275 | 265; 176 | 567; 417 |
-| largest drift of a window's period (settling), ppm | 5.5 | 9.4 | 13.1 |
-| bench cost: wall / CPU (one thread), s | 444 / 443 | 481 / 471 | 360 / 359 |
+| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 5.98; 49.5 % | 4.71; 17.8 % | 7.09; 77.2 % |
+| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.34; 41.5 % | 1.62; 59.6 % | 3.23; 19.2 % |
+| coarse sweep at fine 0 / 255: coarse 32, GHz | 3.413 / 3.343 | 2.448 / 2.390 | 4.486 / 4.410 |
+| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.016 | 5: 4.029 | 41: 4.020 |
+| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -82.0 / -97.2 | -89.7 / -158.4 | -66.4 / -60.4 |
+| fine LSB, mean over 0..255, ppm; fine range | 95.0; 2.42 % | 146.3; 3.73 % | 60.9; 1.55 % |
+| coarse step there; fine range over it | 1.73 %; 1.40 | 2.25 %; 1.65 | 1.02 %; 1.52 |
+| phase spacing error near 4 GHz (all runs), ps | 0.027 (0.069) | 0.037 (0.104) | 0.018 (0.047) |
+| duty cycle near 4 GHz (all runs), % | 50.27..50.28 (50.06..50.42) | 50.18..50.19 (50.10..50.39) | 50.40..50.41 (50.09..50.48) |
+| started from its common-mode state | runs, 4.016 GHz | runs, 4.029 GHz | runs, 4.020 GHz |
+| supply sensitivity (dco supply +-10 mV), ppm/mV | +1333 | +1513 | +1105 |
+| supply current near 4 GHz, uA; power, uW | 1537; 1076 | 1032; 686 | 2229; 1638 |
+| largest drift of a window's period (settling), ppm | 11.9 | 9.9 | 4.7 |
+| bench cost: wall / CPU (one thread), s | 598 / 574 | 666 / 643 | 571 / 507 |
 
-Period jitter, an estimate at tt only (`python -m pilark.dco_bench --jitter 20 128` by hand in
-the environment of the tt run above, 2026-12-20, 1030 s on one thread; the method is in the
-bench's docstring): the devices driving a phase node give 4.0 pA/sqrt(Hz) of noise current at
-their trip point (.noise, white at 1 GHz); with that density injected on each of the eight nodes
-(seeded trrandom, held 1 ps) 100 periods at 4.011 GHz gave 194 fs rms period jitter and 268 fs
-rms cycle to cycle, against 2.0 fs without the sources (the numerical floor). The injected
-density is the trip point's all period long, not the running ring's cyclostationary noise, and
-flicker noise is left out: its order, not a noise analysis. Not run at ss or ff, and not in the
-sign-off's run.
+The first ring's figures (same bench, working tree on a374b90): fastest 5.99 / 4.57 / 7.40 GHz,
+slowest 2.34 / 1.59 / 3.29 GHz, coarse code nearest 4 GHz 20 / 4 / 43, largest fine step 98.7 /
+164.9 / 69.1 ppm, 275 / 176 / 417 uW at tt / ss / ff.
+
+Period jitter, an estimate at tt only (`python -m pilark.dco_bench --jitter 20 128` by hand in the
+environment of the tt run above, 2026-12-20, 1342 s on one thread; the method is in the bench's
+docstring): the devices driving a phase node give 8.0 pA/sqrt(Hz) of noise current at their trip
+point (.noise, white at 1 GHz; the first ring's 4.0); with that density injected on each of the
+eight nodes (seeded trrandom, held 1 ps) 100 periods at 4.018 GHz gave 95.2 fs rms period jitter and
+138.9 fs rms cycle to cycle, against 1.0 fs without the sources (the numerical floor); the first
+ring gave 194 fs and 268 fs in the same kind of run. The injected density is the trip point's all
+period long, not the running ring's cyclostationary noise, and flicker noise is left out: its order,
+not a noise analysis (100 periods: the rms itself is known to some 7 %). Not run at ss or ff, and
+not in the sign-off's run.
 
 Every row of the oscillator (`dco_range_high`, `dco_range_low`, `dco_fine_step`,
 `dco_fine_overlap`, `dco_spacing`, `dco_duty_low`, `dco_duty_high`, `dco_start`) was met at tt,
-ss and ff in those runs. For the lane's energy row, later: 0.275 mW at tt is 8.6 fJ per lane bit
-at 32 Gb/s (the clkbufs are counted apart, as now).
+ss and ff in those runs. For the lane's energy row, later: 1.076 mW at tt is 33.6 fJ per lane bit
+at 32 Gb/s (the clkbufs are counted apart, as now; the first ring's 0.275 mW was 8.6 fJ).
 
 Not done yet, or open:
-- The supply sensitivity, about 0.18 % per mV at tt, is that of an inverter ring straight on
+- The supply sensitivity, about 0.13 % per mV at tt, is that of an inverter ring straight on
   vdd; the CDR's loop must track supply noise, or the ring needs a regulated supply (not
   designed).
 - Mismatch: the ring was not run with `delvtrand`; its spacing error with device mismatch is
-  not measured. The fine bank's capacitors (50 aF to 173 aF) carry no mismatch either.
+  not measured. The fine bank's capacitors (112 aF to 464 aF) carry no mismatch either.
 - The route from the oscillator to the eight clkbufs is only `{cwire}` on each phase net (nothing
-  is drawn); a longer wire slows the ring (about 19.6 ps of period per fF on every node at tt)
-  and the coarse margins above are what covers it.
-- Power-up, by hand at tt only (the bench's deck at coarse 20, fine 128 with no initial state and
-  the dco's supply ramped from 0 to vdd in 1 ns, 8 ns, 2026-12-20): the ring ran from 0.8 to
-  0.96 ns on (each phase's first rise), and after 5 ns at 4.0092 GHz with 0.067 ps spacing error,
-  as the bench's run from its initial state (4.0091 GHz). In a simulation without noise its start
-  rests on the ring's small asymmetries (the fine cells on single nodes); at ss and ff it was not
-  run.
+  is drawn); a longer wire slows the ring (about 5.1 ps of period per fF on every node at tt, from
+  the plain-capacitor runs in the file's header; the first ring's 19.6 ps) and the coarse margins
+  above are what covers it.
+- The MOS capacitors' channel noise and the switches' noise are not in the jitter estimate (only
+  the ring and cross-pair devices' .noise at the trip point is injected).
+- Power-up, by hand (the bench's deck at the coarse code nearest 4 GHz, fine 128, with no initial
+  state and the dco's supply ramped from 0 to vdd in 1 ns, 8 ns, 2026-12-20, schematic): at tt the
+  ring ran from 0.79 to 0.95 ns on (each phase's first rise), and after 5 ns at 4.0160 GHz with
+  0.026 ps spacing error, as the bench's run from its initial state (4.0158 GHz); at ss (coarse 5)
+  from 0.75 to 0.91 ns, 4.0294 GHz (4.0292 GHz); at ff (coarse 41) from 0.79 to 0.94 ns, 4.0199 GHz
+  (4.0198 GHz). In a simulation without noise its start rests on the ring's small asymmetries (the
+  fine cells on single nodes).
 
 ## Clock recovery (in progress)
 
