@@ -45,7 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from pilark import channel, dco_bench, decide, deser_bench, frontend, margins, stated, stateye, training, tx
-from pilark.bench import SAMPLERS, SLICES, Codes, command_main, log, print_figures, step
+from pilark.bench import SAMPLERS, SLICES, UI, Codes, command_main, log, print_figures, step
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
 from pilark.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
                              realise, sampling_instants)
@@ -125,29 +125,92 @@ def block_benches(c: Corner) -> CornerBlocks:
     return CornerBlocks(loss, chan, fe, samp, iir, d_clk, ls, noise_in, picked)
 
 
-def train_logic(c: Corner, b: CornerBlocks):
-    """The logic trained from reset on the model of this corner, at the CTLE code of the pick."""
-    rd, cd = b.picked.codes.rd, b.picked.codes.cd
-    params = decide.ModelParams.from_picked(b.picked, b.samp, b.iir, noise_rms=b.noise_in,
-                                            jitter_rms=stated.JITTER_RMS)
-    log("training the logic on the model: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
-        "jitter %.2f ps rms" % (rd, cd, TRAIN_WORDS, b.noise_in * 1e3, stated.JITTER_RMS * 1e12))
-    with step("training (Verilator build and %d words)" % TRAIN_WORDS):
-        r = training.train(params, ctle=(rd, cd), workdir=c.workdir / "train", words=TRAIN_WORDS,
-                           seed=TRAIN_SEED, jobs=JOBS)
-    r.save(c.workdir / "train_result.npz")
-    run_us = TRAIN_WORDS * 1e-3
+CDR_LOCK_REF_US = 10.0      # the lock phase: the circular mean over the training's last 10 us
+
+
+@dataclass
+class CdrLock:
+    """Where the logic's clock recovery held the phase at the end of the training on the model:
+    phase_ui, the circular mean of the receiver's phase over the run's last CDR_LOCK_REF_US
+    (pilark.logic_bench.lock_phase; UI, late positive, from the pick's instant); locked, cdr_lock_o
+    at the end; slips over the whole run; wander_ui, the rms of the phase about phase_ui over the
+    same span."""
+    phase_ui: float
+    locked: int
+    slips: int
+    wander_ui: float
+
+    def instant(self, t_s: float) -> float:
+        """The lane's sampling instant: the pick's t_s moved by the lock phase."""
+        return t_s + self.phase_ui * UI
+
+
+def cdr_lock(r) -> CdrLock:
+    """The CdrLock of a training run with the clock recovery (raises without it, or when the
+    phases of the last span hold no one phase: a loop that did not lock)."""
+    from pilark import logic_bench
+    if not r.has_cdr:
+        raise ValueError("the training ran without the clock recovery")
+    t = r.word_times_us()
+    sel = t >= t[-1] - CDR_LOCK_REF_US
+    ph = r.word_phase[sel]
+    phi = logic_bench.lock_phase(ph)
+    wander = float(np.sqrt(np.mean(logic_bench.wrap_ui(ph - phi) ** 2)))
+    return CdrLock(phi, int(r.word_lock[-1]), int(r.cdr_col("slips")[-1]), wander)
+
+
+def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, words: int,
+                edge_mode: int = 0, what: str = "", tag: str = "lane", build_dir=None):
+    """The logic trained from reset on the model of `picked` (its pulse at its instant), at the
+    pick's CTLE code, with its clock recovery closed around the model (pilark.phase.PhaseLaneModel:
+    the transmitter at 0 ppm, the oscillator on the logic bench's stated table and with the
+    stated period jitter, the logic bench's CDR registers) and CTRL.edge_mode written as given (0:
+    the data-instant tap rules, the reset's; 1: the edge rules). Returns the run, its settling
+    time, whether it trained (cal_done, no failure, settled, the clock recovery locked at the end)
+    and its CdrLock. build_dir: a Verilator build of pilark_logic to reuse (training.build), else
+    one is made in workdir."""
+    from pilark import logic_bench, phase
+    rd, cd = picked.codes.rd, picked.codes.cd
+    params = phase.PhaseParams.from_picked(picked, samp, iir, noise_rms=noise_in,
+                                           jitter_rms=stated.JITTER_RMS)
+    table = logic_bench.dco_table()
+    setup = training.CdrSetup(table, ppm=0.0, phase0_ui=0.0, dco_jitter_s=stated.DCO_PERIOD_JITTER)
+    ovr = logic_bench.cdr_registers(table)
+    if edge_mode:
+        ovr["CTRL"] = {"edge_mode": 1}
+    log("training the logic on the model%s: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
+        "jitter %.2f ps rms, edge_mode %d; the clock recovery closed (0 ppm, oscillator jitter "
+        "%.0f fs rms, %s)" % (what, rd, cd, words, noise_in * 1e3, stated.JITTER_RMS * 1e12,
+                              int(edge_mode), stated.DCO_PERIOD_JITTER * 1e15, ovr), tag)
+    with step("training%s (Verilator build and %d words)" % (what, words), tag):
+        r = training.train(params, ctle=(rd, cd), workdir=workdir, words=words,
+                           seed=TRAIN_SEED, jobs=JOBS, overrides=ovr, cdr=setup,
+                           build_dir=build_dir)
+    r.save(workdir / "train_result.npz")
+    lock = cdr_lock(r)
+    run_us = words * 1e-3
     if math.isfinite(r.settle_us):
         settle = r.settle_us
     else:
         # not settled within the run: the figure printed is the run's length, a lower bound
         log("the codes did not settle within the run (%s): settle_us printed as the run's %.0f us, "
-            "a lower bound" % (r.settle_note, run_us))
+            "a lower bound" % (r.settle_note, run_us), tag)
         settle = run_us
-    ok = bool(r.flags.get("cal_done")) and not r.flags.get("fail") and math.isfinite(r.settle_us)
-    log("logic: settle %.1f us, cal_done %s, fail %s, final %s"
-        % (settle, r.flags.get("cal_done"), r.flags.get("fail"), r.final))
-    return r, settle, ok
+    ok = (bool(r.flags.get("cal_done")) and not r.flags.get("fail") and math.isfinite(r.settle_us)
+          and bool(lock.locked))
+    log("logic%s: settle %.1f us, cal_done %s, fail %s, final %s"
+        % (what, settle, r.flags.get("cal_done"), r.flags.get("fail"), r.final), tag)
+    log("clock recovery%s: locked %d at the end, phase %+.4f UI from the pick's instant (the last "
+        "%.0f us), wander %.4f UI rms, %d slips in the run"
+        % (what, lock.locked, lock.phase_ui, CDR_LOCK_REF_US, lock.wander_ui, lock.slips), tag)
+    return r, settle, ok, lock
+
+
+def train_logic(c: Corner, b: CornerBlocks, edge_mode: int = 0, build_dir=None):
+    """train_model on the nominal channel's pick, in c.workdir / train (edge_mode 1: train_edge)."""
+    wd = c.workdir / ("train" if not edge_mode else "train_edge")
+    return train_model(c, wd, b.picked, b.samp, b.iir, b.noise_in, TRAIN_WORDS, edge_mode,
+                       "" if not edge_mode else " (edge rules)", build_dir=build_dir)
 
 
 def logic_codes(final: dict, rd: int, cd: int) -> Codes:
@@ -254,8 +317,9 @@ def energy_figures(lane_pj: float, des, dco, vdd: float) -> list:
             ("energy_pj_per_bit", total)]
 
 
-def wireload(c: Corner, b: CornerBlocks, codes: Codes):
-    """The lane at nominal and at doubled wire loads, side by side, on the same codes."""
+def wireload(c: Corner, b: CornerBlocks, codes: Codes, t_s: float):
+    """The lane at nominal and at doubled wire loads, side by side, on the same codes, sampled at
+    the instant t_s (the clock recovery's lock on the model)."""
     runs = {}
     for tag, factor in (("nominal", 1.0), ("wire2x", 2.0)):
         wd = c.workdir / tag
@@ -265,7 +329,7 @@ def wireload(c: Corner, b: CornerBlocks, codes: Codes):
         runs[tag] = dataclasses.replace(c, header=hdr, workdir=wd)
     with step("two lane transients side by side (nominal, wire loads doubled)"), \
             ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {tag: pool.submit(transistor_lane, cc, b, codes) for tag, cc in runs.items()}
+        futs = {tag: pool.submit(transistor_lane, cc, b, codes, t_s) for tag, cc in runs.items()}
         res = {tag: dict(f.result()) for tag, f in futs.items()}
     nom, dbl = res["nominal"]["eye_height_mv"], res["wire2x"]["eye_height_mv"]
     log("wire loads doubled: eye height %.2f mV against %.2f mV nominal" % (dbl, nom))
@@ -307,7 +371,9 @@ class Channel14:
     noise_in: float
     train: object           # pilark.training.TrainResult of the logic's run from reset
     settle_us: float        # the run's settling time (NaN: not settled within the run)
-    ok: bool                # cal_done, no failure flag, settled
+    ok: bool                # cal_done, no failure flag, settled, the clock recovery locked
+    lock: object = None     # its CdrLock (the lock phase on this channel's model)
+    edge: object = None     # the same training with the edge rules: (run, settle, ok, CdrLock)
     wall_s: float = float("nan")   # the whole step (benches and training), measured by main
     cpu_s: float = float("nan")
 
@@ -317,9 +383,10 @@ def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
     length_for_loss(14), its loss, the front-end .ac at STAT_CTLE_SEARCH, pick_codes with the
     nominal channel's sampler, IIR and large-signal benches, the .noise run at the pick's CTLE
     code; then the logic trained from reset (Verilator, pilark.training, TRAIN14_WORDS words) on
-    the model of this channel at the corner (decide.ModelParams.from_picked: the pick's pulse,
-    sampled at the lane's instant for that CTLE code, margins.lane_instant), the CTLE code of
-    the pick written into its register as the nominal bench does."""
+    the model of this channel at the corner (train_model: the pick's pulse, sampled at the lane's
+    instant for that CTLE code, margins.lane_instant, with the clock recovery closed), the CTLE
+    code of the pick written into its register as the nominal bench does, once with the
+    data-instant tap rules and once with the edge rules."""
     c14 = dataclasses.replace(c, workdir=c.workdir / "ch14")
     c14.workdir.mkdir(parents=True, exist_ok=True)
     chan = c14.workdir / "channel_14db.sp"
@@ -339,17 +406,13 @@ def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
     log("14 dB channel: loss at 8 GHz %.2f dB; the model's pick %s; noise at the sampler input "
         "%.3f mV rms; the lane's instant %.2f ps" % (loss, picked.codes.describe(), noise_in * 1e3,
                                                      t_lane * 1e12), "lane14")
-    params = decide.ModelParams.from_picked(picked, b.samp, b.iir, noise_rms=noise_in,
-                                            jitter_rms=stated.JITTER_RMS)
-    with step("14 dB channel: training (Verilator build and %d words)" % TRAIN14_WORDS, "lane14"):
-        r = training.train(params, ctle=(rd, cd), workdir=c14.workdir / "train",
-                           words=TRAIN14_WORDS, seed=TRAIN_SEED, jobs=JOBS)
-    r.save(c14.workdir / "train_result.npz")
-    ok = bool(r.flags.get("cal_done")) and not r.flags.get("fail") and math.isfinite(r.settle_us)
-    log("14 dB channel, logic: settle %s, cal_done %s, fail %s, final %s"
-        % ("%.1f us" % r.settle_us if math.isfinite(r.settle_us) else "none (%s)" % r.settle_note,
-           r.flags.get("cal_done"), r.flags.get("fail"), r.final), "lane14")
-    return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok)
+    with step("14 dB channel: the logic's Verilator build", "lane14"):
+        bdir = training.build(c14.workdir / "sim_build", jobs=JOBS)
+    r, _settle, ok, lock = train_model(c14, c14.workdir / "train", picked, b.samp, b.iir, noise_in,
+                                       TRAIN14_WORDS, 0, " (14 dB)", "lane14", bdir)
+    edge = train_model(c14, c14.workdir / "train_edge", picked, b.samp, b.iir, noise_in,
+                       TRAIN14_WORDS, 1, " (14 dB, edge rules)", "lane14", bdir)
+    return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok, lock, edge)
 
 
 def _eye_log(what, eyes, rate, phase):
@@ -377,9 +440,11 @@ def _picked_record(prefix, p):
 STAT_LANE_PHASE = 0.0     # the eyes' phase offset from the lane's instant: at the lane's instant
 
 
-def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14) -> list:
+def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14,
+                     lock: CdrLock) -> list:
     """The model's statistical eyes (estimates), each at the codes the logic trained to and at
-    the lane's sampling instant (margins.lane_instant):
+    the lane's sampling instant: margins.lane_instant (the pick's) moved by the clock recovery's
+    lock phase on the channel's model (lock; ch14.lock):
     - the nominal channel at 1e-6 and 1e-12 (eye_1e6_*, eye_1e12_*), saved with its bathtub and
       contour in stateye_nominal.npz; the same eyes at their best phase beside them
       (eye_1e6_best_*);
@@ -391,7 +456,7 @@ def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14) 
     jit = stated.JITTER_RMS
     off = stateye.OFFSET_TRIMMED
     ph = STAT_LANE_PHASE
-    t_lane = margins.lane_instant(b.fe, (codes.rd, codes.cd), tx.PRE_TAP)
+    t_lane = lock.instant(margins.lane_instant(b.fe, (codes.rd, codes.cd), tx.PRE_TAP))
     at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=t_lane)
     nom = stateye.slice_eyes(at, noise_rms=b.noise_in, jitter_rms=jit, offset=off, rates=STAT_RATES)
     log("statistical eye, nominal channel (%.2f dB), the logic's codes at the lane's instant "
@@ -418,10 +483,11 @@ def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14) 
     p14 = ch14.picked
     r14 = ch14.train
     codes14 = logic_codes(r14.final, p14.codes.rd, p14.codes.cd)
-    at14 = realise(codes14, ch14.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=p14.t_s)
+    t14 = ch14.lock.instant(p14.t_s)
+    at14 = realise(codes14, ch14.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=t14)
     log("statistical eye, 14 dB channel (%.2f dB), the codes the logic trained to on it %s, at "
-        "the lane's instant (%.2f ps): %s"
-        % (ch14.loss_db, codes14.describe(), p14.t_s * 1e12,
+        "the clock recovery's instant on it (%.2f ps): %s"
+        % (ch14.loss_db, codes14.describe(), t14 * 1e12,
            stateye.Assumptions(ch14.noise_in, jit, off).describe()))
     e14 = stateye.slice_eyes(at14, noise_rms=ch14.noise_in, jitter_rms=jit, offset=off,
                              rates=STAT_RATES[:1])
@@ -461,6 +527,46 @@ def stat_eye_figures(c: Corner, b: CornerBlocks, codes: Codes, ch14: Channel14) 
     return f14 + figs + [("channel14_loss_db", ch14.loss_db), ("noise14_rms_mv", ch14.noise_in * 1e3)]
 
 
+RULE_CMP_RATE = 1e-12       # the rules' comparison: the statistical eye at 1e-12 ...
+RULE_CMP_OFFSETS = (0.0, stateye.OFFSET_TRIMMED)    # ... with no offset and the specification's 8 mV
+
+
+def rule_eye_mv(fe, samp, iir, ls, codes: Codes, t_s: float, noise_in: float, offset: float) -> float:
+    """The model's eye height at RULE_CMP_RATE at `codes` sampled at t_s: the worst slice's
+    height at that instant (mV; negative when closed), the stated random jitter."""
+    at = realise(codes, fe, samp, iir, tx.PRE_TAP, ls=ls, t_s=t_s)
+    eyes = stateye.slice_eyes(at, noise_rms=noise_in, jitter_rms=stated.JITTER_RMS, offset=offset,
+                              rates=(RULE_CMP_RATE,))
+    _s, e = stateye.worst_slice_at(eyes, RULE_CMP_RATE, 0.0)
+    return float(e.height_at(RULE_CMP_RATE, 0.0)[0] * 1e3)
+
+
+def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dict) -> list:
+    """The two tap rules side by side on one channel (the model bench's comparison): for each of
+    runs {"data": (run, settle, ok, CdrLock), "edge": ...}, trained from reset with the clock
+    recovery closed, whether it trained, its lock phase, its codes, and the model's eye at 1e-12
+    at its codes and its lock instant with no offset and with 8 mV (rule_eye_mv). Printed as
+    rules_TAG_RULE_*; rules_TAG_edge_minus_data_mv the edge rules' eye less the data-instant
+    rules' (8 mV case), at least 0 where the edge rules are at least as good."""
+    out, eye8 = [], {}
+    for rule in ("data", "edge"):
+        r, settle, ok, lock = runs[rule]
+        codes = logic_codes(r.final, picked.codes.rd, picked.codes.cd)
+        t_s = lock.instant(picked.t_s)
+        h0, h8 = (rule_eye_mv(fe, samp, iir, ls, codes, t_s, noise_in, off) for off in RULE_CMP_OFFSETS)
+        eye8[rule] = h8
+        k = "rules_%s_%s_" % (tag, rule)
+        out += [(k + "trained", int(bool(ok))), (k + "settle_us", settle),
+                (k + "cdr_phase_ui", lock.phase_ui), (k + "eye_1e12_mv", h0),
+                (k + "eye_1e12_off8_mv", h8), (k + "tap_a", codes.tap["a"]),
+                (k + "iir_m", codes.iir_m), (k + "iir_r", codes.iir_r), (k + "iir_c", codes.iir_c)]
+        log("tap rules, %s, %s: trained %d, settle %.1f us, lock %+.4f UI, %s; eye at 1e-12 "
+            "%.2f mV (no offset), %.2f mV (8 mV)" % (tag, rule, int(bool(ok)), settle, lock.phase_ui,
+                                                    codes.describe(), h0, h8))
+    out.append(("rules_%s_edge_minus_data_mv" % tag, eye8["edge"] - eye8["data"]))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Pilark model, lane and wireload benches (run by signoff)")
     ap.add_argument("--bench", choices=("model", "lane", "wireload"), required=True)
@@ -474,22 +580,36 @@ def main(argv=None) -> int:
         # nominal training, in a forked process of their own (margins.fork_call), so that their
         # wall and CPU time are measured apart
         job14 = margins.fork_call(channel_14db, c, b)
-        r, settle, ok = train_logic(c, b)
+        with step("the logic's Verilator build"):
+            bdir = training.build(c.workdir / "sim_build", jobs=JOBS)
+        with ThreadPoolExecutor(max_workers=1) as pool:     # the edge rules' training beside
+            f_edge = pool.submit(train_logic, c, b, 1, bdir)
+            r, settle, ok, lock = train_logic(c, b, 0, bdir)
+            edge_run = f_edge.result()
         ch14, wall14, cpu14 = job14.result()
         ch14 = dataclasses.replace(ch14, wall_s=wall14, cpu_s=cpu14)
         log("14 dB step (its own process): %.0f s wall, %.0f s CPU" % (wall14, cpu14))
     else:
-        r, settle, ok = train_logic(c, b)
+        r, settle, ok, lock = train_logic(c, b)
     codes = logic_codes(r.final, b.picked.codes.rd, b.picked.codes.cd)
+    t_s = lock.instant(b.picked.t_s)
     figures = [("channel_loss_db", b.loss_db), ("noise_rms_mv", b.noise_in * 1e3),
                ("ls_vsat_mv", b.picked.ls_vsat * 1e3), ("ls_gain", b.picked.ls_gain),
                ("settle_us", settle), ("cal_done", int(bool(r.flags.get("cal_done")))),
-               ("logic_fail", int(bool(r.flags.get("fail"))))]
+               ("logic_fail", int(bool(r.flags.get("fail")))),
+               ("cdr_locked", lock.locked), ("cdr_phase_ui", lock.phase_ui),
+               ("cdr_wander_ui", lock.wander_ui), ("cdr_slips", lock.slips),
+               ("pick_instant_ps", b.picked.t_s * 1e12), ("lane_instant_ps", t_s * 1e12)]
     figures += code_figures("", codes)
     if args.bench == "model":
-        figures += stat_eye_figures(c, b, codes, ch14)
+        figures += stat_eye_figures(c, b, codes, ch14, lock)
+        figures += rule_figures("nominal", b.fe, b.samp, b.iir, b.ls, b.picked, b.noise_in,
+                                {"data": (r, settle, ok, lock), "edge": edge_run})
+        figures += rule_figures("14db", ch14.fe, b.samp, b.iir, b.ls, ch14.picked, ch14.noise_in,
+                                {"data": (ch14.train, ch14.settle_us, ch14.ok, ch14.lock),
+                                 "edge": ch14.edge})
     if args.bench == "wireload":
-        figures = wireload(c, b, codes) + [("codes_from_logic", 1 if ok else 0)]
+        figures = wireload(c, b, codes, t_s) + [("codes_from_logic", 1 if ok else 0)]
     elif args.bench == "lane":
         # the deser bench (the twenty deser4 are outside the lane run: it carries their first
         # stages on their own supply) runs beside the lane transient, in its own folder
@@ -502,7 +622,7 @@ def main(argv=None) -> int:
         with step("lane transient, with the deser bench and the oscillator's power run beside it"), \
                 ThreadPoolExecutor(max_workers=2) as pool:
             f_side = pool.submit(side_runs)
-            f_lane = pool.submit(transistor_lane, c, b, codes)
+            f_lane = pool.submit(transistor_lane, c, b, codes, t_s)
             (des, dco), lane_figs = f_side.result(), f_lane.result()
         figures += lane_figs
         figures += energy_figures(dict(lane_figs)["lane_energy_pj_per_bit"], des, dco, c.vdd)

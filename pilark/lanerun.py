@@ -278,13 +278,17 @@ def model_eyes(picked: Picked, levels, first: int, last: int):
     return out
 
 
-def transistor_lane(c: Corner, b, codes: Codes):
+def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None):
     """The transistor lane on `codes`, compared with the symbols sent and with the model.
 
     b: the corner's block benches (pilark.lane.CornerBlocks: channel netlist, front-end pulse
     responses, sampler and IIR tables, clock-buffer delay, large-signal term, the pick's sampling
-    instant). Returns the lane's figures as (name, value) pairs."""
-    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=b.picked.t_s)
+    instant); t_s: the lane's sampling instant (the bench's eight phases are placed for it), by
+    default the pick's. Returns the lane's figures as (name, value) pairs."""
+    t_s = b.picked.t_s if t_s is None else float(t_s)
+    if not np.isfinite(t_s):
+        raise ValueError("the lane's sampling instant %r is not a number" % (t_s,))
+    at = realise(codes, b.fe, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=t_s)
     wd = c.workdir
     n_tx = N_SYMBOLS
     txf = wd / "bench_tx.sp"

@@ -691,6 +691,16 @@ def check(c, r, params):
     return fig, miss
 
 
+def cdr_registers(table, kp=None, ki=None, fine_start="4ghz"):
+    """The register overrides of the clock recovery's runs on the model: CDR_CTRL's gains (CDR_KP,
+    CDR_KI unless given) and CDR_CODE: coarse DCO_COARSE0 and the fine start nearest 4 GHz on
+    `table` ("4ghz") or the code given. Shared by these cases and the lane benches' training."""
+    fine = (fine_nearest(table, DCO_COARSE0, F_TX) if fine_start == "4ghz" else int(fine_start))
+    return {"CDR_CTRL": {"kp": CDR_KP if kp is None else int(kp),
+                         "ki": CDR_KI if ki is None else int(ki)},
+            "CDR_CODE": {"coarse": DCO_COARSE0, "fine_start": fine}}
+
+
 def cdr_setup(c):
     """(PhaseParams, CdrSetup, register overrides) of a clock-recovery case: the stated model
     with its pulse, the stated DCO table and period jitter, CDR_CTRL's gains (CDR_KP, CDR_KI unless the case
@@ -701,11 +711,7 @@ def cdr_setup(c):
     pp = phase.PhaseParams.stated(c.loss_db, CTLE, seed=1)
     jit = stated.DCO_PERIOD_JITTER if cc.dco_jitter_s == "stated" else float(cc.dco_jitter_s)
     table = dco_table()
-    fine = (fine_nearest(table, DCO_COARSE0, F_TX) if cc.fine_start == "4ghz"
-            else int(cc.fine_start))
-    ovr = {"CDR_CTRL": {"kp": CDR_KP if cc.kp is None else int(cc.kp),
-                        "ki": CDR_KI if cc.ki is None else int(cc.ki)},
-           "CDR_CODE": {"coarse": DCO_COARSE0, "fine_start": fine}}
+    ovr = cdr_registers(table, cc.kp, cc.ki, cc.fine_start)
     setup = training.CdrSetup(table, ppm=cc.ppm, phase0_ui=cc.phase0_ui, sj_uipp=cc.sj_uipp,
                               sj_hz=cc.sj_hz, dco_jitter_s=jit)
     return pp, setup, ovr

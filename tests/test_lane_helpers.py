@@ -119,13 +119,14 @@ def test_eye_height_loss_pct_sign_and_scale():
 def test_energy_per_lane_bit_adds_twenty_deser4():
     from pilark import lane
     # 20 deser4 at 4 Gb/s, 0.005 pJ per decision, over 32 Gb/s: 2.5 x 0.005 = 0.0125 pJ per lane bit;
-    # the shared divider at 0.016 pJ a 1 GHz period: 0.016 / 32 = 0.0005 (tests/test_lane_energy.py)
-    assert lane.energy_per_lane_bit(0.7, 0.005, 0.016) == pytest.approx(0.713)
-    assert lane.energy_per_lane_bit(0.7, 0.010, 0.016) == pytest.approx(0.7255)
+    # the shared divider at 0.016 pJ a 1 GHz period: 0.016 / 32 = 0.0005; the oscillator's 320 uW
+    # over 32 Gb/s: 0.01 pJ (tests/test_lane_energy.py)
+    assert lane.energy_per_lane_bit(0.7, 0.005, 0.016, 320e-6) == pytest.approx(0.723)
+    assert lane.energy_per_lane_bit(0.7, 0.010, 0.016, 320e-6) == pytest.approx(0.7355)
     with pytest.raises(ValueError):
-        lane.energy_per_lane_bit(0.7, float("nan"), 0.016)
+        lane.energy_per_lane_bit(0.7, float("nan"), 0.016, 320e-6)
     with pytest.raises(ValueError):
-        lane.energy_per_lane_bit(-0.1, 0.005, 0.016)
+        lane.energy_per_lane_bit(-0.1, 0.005, 0.016, 320e-6)
 
 
 def test_received_levels_read_the_deser4_master_inverted_at_its_hold():
@@ -151,3 +152,82 @@ def test_received_levels_read_the_deser4_master_inverted_at_its_hold():
     assert lanerun.received_levels(C, wave, idx, t_dec).tolist() == [2, 2, 2, 2]
     # read 1 UI early (the old instant would be 2.5 UI): the values there are the wrong ones
     assert lanerun.received_levels(C, wave, idx, t_dec - 2 * ui).tolist() != [2, 2, 2, 2]
+
+
+def _cdr_run(phases, lock_end=1, slips=0):
+    """A made-up training run with the clock recovery: one word a ns, the given phases (UI)."""
+    from pilark.training import CDR_NAMES, CODE_NAMES, STATUS_NAMES, TrainResult
+    n = len(phases)
+    t = np.array([0.0, n * 1e-3])
+    cdr = np.zeros((2, len(CDR_NAMES)))
+    cdr[:, CDR_NAMES.index("slips")] = [0, slips]
+    lock = np.ones(n, dtype=np.int64)
+    lock[-1] = lock_end
+    return TrainResult(times_us=t, names=list(CODE_NAMES), codes=np.zeros((2, len(CODE_NAMES)), dtype=np.int64),
+                       status_names=list(STATUS_NAMES), status=np.zeros((2, len(STATUS_NAMES)), dtype=np.int64),
+                       shares=np.zeros((2, 20)), words=n, wall_s=1.0, cdr_names=list(CDR_NAMES), cdr=cdr,
+                       word_phase=np.asarray(phases, float), word_code=np.zeros(n, dtype=np.int64),
+                       word_lock=lock, word_t0_us=0.0)
+
+
+def test_cdr_lock_takes_the_last_ten_microseconds_and_moves_the_instant_by_it():
+    from pilark import lane
+    rng = np.random.default_rng(1)
+    # 30 us of words: the first 20 us far off (0.4 UI), the last 10 us at 0.1 UI with 0.02 UI rms
+    ph = np.r_[np.full(20_000, 0.4), 0.1 + 0.02 * rng.standard_normal(10_000)]
+    lk = lane.cdr_lock(_cdr_run(ph, slips=3))
+    assert lk.phase_ui == pytest.approx(0.1, abs=2e-3)                # not 0.2 or the first span's
+    assert lk.wander_ui == pytest.approx(0.02, rel=0.05)
+    assert (lk.locked, lk.slips) == (1, 3)
+    # late is positive: the instant moves later by 0.1 UI (6.25 ps at 16 GBd)
+    assert lk.instant(100e-12) == pytest.approx(100e-12 + lk.phase_ui * 62.5e-12, abs=1e-18)
+    # a phase held across the wrap (+-1/2 UI) and whole UIs slipped: the circular mean
+    ph = np.r_[np.full(20_000, 0.0), 3.49 + 0.02 * np.sign(rng.standard_normal(10_000))]
+    lk = lane.cdr_lock(_cdr_run(ph, lock_end=0))
+    assert abs(abs(lk.phase_ui) - 0.49) < 0.01 and lk.locked == 0
+    assert lk.wander_ui == pytest.approx(0.02, abs=2e-3)
+
+
+def test_cdr_lock_refuses_a_run_without_the_clock_recovery_or_without_a_lock():
+    from pilark import lane
+    r = _cdr_run(np.zeros(100))
+    r.cdr_names = []
+    with pytest.raises(ValueError):
+        lane.cdr_lock(r)
+    rng = np.random.default_rng(2)
+    with pytest.raises(ValueError):                       # phases spread over the UI: no lock
+        lane.cdr_lock(_cdr_run(rng.uniform(-0.5, 0.5, 20_000)))
+    with pytest.raises(ValueError):
+        lane.cdr_lock(_cdr_run([0.1, float("nan"), 0.1]))
+
+
+
+def test_rule_figures_compare_the_two_rules_at_their_own_lock_instants(monkeypatch):
+    from types import SimpleNamespace
+    from pilark import lane, training
+    final = {n: 0 for n in training.CODE_NAMES}
+    final.update({"tap0": 5, "tap1": 5, "tap2": 5, "tap3": 5, "iir_m": 14, "iir_r": 7, "iir_c": 1})
+    fin_e = dict(final, tap0=6, iir_m=20)
+    run_d, run_e = SimpleNamespace(final=final), SimpleNamespace(final=fin_e)
+    picked = SimpleNamespace(codes=SimpleNamespace(rd=7, cd=4), t_s=100e-12)
+    seen = []
+
+    def fake_eye(fe, samp, iir, ls, codes, t_s, noise_in, offset):
+        seen.append((codes.tap["a"], round(t_s * 1e15), offset))
+        # data rules' eye 20 mV (12 with 8 mV), the edge rules' 25 mV (17 with 8 mV)
+        return (25.0 if codes.tap["a"] == 6 else 20.0) - 1e3 * offset
+    monkeypatch.setattr(lane, "rule_eye_mv", fake_eye)
+    runs = {"data": (run_d, 11.0, True, lane.CdrLock(0.0, 1, 0, 0.02)),
+            "edge": (run_e, 14.0, True, lane.CdrLock(-0.08, 1, 0, 0.02))}
+    f = dict(lane.rule_figures("nominal", None, None, None, None, picked, 1.5e-3, runs))
+    assert f["rules_nominal_data_eye_1e12_mv"] == 20.0 and f["rules_nominal_edge_eye_1e12_off8_mv"] == 17.0
+    assert f["rules_nominal_edge_minus_data_mv"] == pytest.approx(5.0)      # edge less data, not the reverse
+    assert f["rules_nominal_edge_cdr_phase_ui"] == -0.08 and f["rules_nominal_edge_iir_m"] == 20
+    # each rule's eye at its own lock instant: 100 ps, and 100 ps - 0.08 UI = 95 ps
+    assert (5, 100000, 0.0) in seen and (6, 95000, 0.008) in seen
+    # the rules in the other order of merit give a negative difference
+    runs = {"data": runs["edge"], "edge": runs["data"]}
+    f = dict(lane.rule_figures("14db", None, None, None, None, picked, 1.5e-3, runs))
+    assert f["rules_14db_edge_minus_data_mv"] == pytest.approx(-5.0)
+    with pytest.raises(KeyError):
+        lane.rule_figures("x", None, None, None, None, picked, 1.5e-3, {"data": runs["data"]})
