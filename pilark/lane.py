@@ -159,29 +159,42 @@ def cdr_lock(r) -> CdrLock:
     return CdrLock(phi, int(r.word_lock[-1]), int(r.cdr_col("slips")[-1]), wander)
 
 
+RULES = {0: "data", 1: "edge"}   # CTRL.edge_mode: the tap rules' names in the figures
+
+
+def default_edge_mode() -> int:
+    """CTRL.edge_mode's reset value (pilark.regmap): the tap rules the lane trains with."""
+    from pilark import regmap
+    return int(regmap.register("CTRL").field("edge_mode").reset)
+
+
 def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, words: int,
-                edge_mode: int = 0, what: str = "", tag: str = "lane", build_dir=None):
+                edge_mode=None, what: str = "", tag: str = "lane", build_dir=None):
     """The logic trained from reset on the model of `picked` (its pulse at its instant), at the
     pick's CTLE code, with its clock recovery closed around the model (pilark.phase.PhaseLaneModel:
     the transmitter at 0 ppm, the oscillator on the logic bench's stated table and with the
     stated period jitter, the logic bench's CDR registers) and CTRL.edge_mode written as given (0:
-    the data-instant tap rules, the reset's; 1: the edge rules). Returns the run, its settling
+    the data-instant tap rules, 1: the edge rules; None: not written, the reset's rules, which the
+    lane trains with: default_edge_mode). Returns the run, its settling
     time, whether it trained (cal_done, no failure, settled, the clock recovery locked at the end)
     and its CdrLock. build_dir: a Verilator build of pilark_logic to reuse (training.build), else
     one is made in workdir."""
     from pilark import logic_bench, phase
+    if edge_mode is not None and edge_mode not in RULES:
+        raise ValueError("edge_mode %r is neither 0 nor 1" % (edge_mode,))
     rd, cd = picked.codes.rd, picked.codes.cd
     params = phase.PhaseParams.from_picked(picked, samp, iir, noise_rms=noise_in,
                                            jitter_rms=stated.JITTER_RMS)
     table = logic_bench.dco_table()
     setup = training.CdrSetup(table, ppm=0.0, phase0_ui=0.0, dco_jitter_s=stated.DCO_PERIOD_JITTER)
     ovr = logic_bench.cdr_registers(table)
-    if edge_mode:
-        ovr["CTRL"] = {"edge_mode": 1}
+    if edge_mode is not None:
+        ovr["CTRL"] = {"edge_mode": int(edge_mode)}
+    mode = default_edge_mode() if edge_mode is None else int(edge_mode)
     log("training the logic on the model%s: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
         "jitter %.2f ps rms, edge_mode %d; the clock recovery closed (0 ppm, oscillator jitter "
         "%.0f fs rms, %s)" % (what, rd, cd, words, noise_in * 1e3, stated.JITTER_RMS * 1e12,
-                              int(edge_mode), stated.DCO_PERIOD_JITTER * 1e15, ovr), tag)
+                              mode, stated.DCO_PERIOD_JITTER * 1e15, ovr), tag)
     with step("training%s (Verilator build and %d words)" % (what, words), tag):
         r = training.train(params, ctle=(rd, cd), workdir=workdir, words=words,
                            seed=TRAIN_SEED, jobs=JOBS, overrides=ovr, cdr=setup,
@@ -206,11 +219,13 @@ def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, wo
     return r, settle, ok, lock
 
 
-def train_logic(c: Corner, b: CornerBlocks, edge_mode: int = 0, build_dir=None):
-    """train_model on the nominal channel's pick, in c.workdir / train (edge_mode 1: train_edge)."""
-    wd = c.workdir / ("train" if not edge_mode else "train_edge")
+def train_logic(c: Corner, b: CornerBlocks, edge_mode=None, build_dir=None):
+    """train_model on the nominal channel's pick: with the reset's tap rules in c.workdir / train
+    (edge_mode None), or with the rules given written, in train_data or train_edge."""
+    wd = c.workdir / ("train" if edge_mode is None else "train_" + RULES[edge_mode])
+    what = "" if edge_mode is None else " (%s rules)" % RULES[edge_mode]
     return train_model(c, wd, b.picked, b.samp, b.iir, b.noise_in, TRAIN_WORDS, edge_mode,
-                       "" if not edge_mode else " (edge rules)", build_dir=build_dir)
+                       what, build_dir=build_dir)
 
 
 def logic_codes(final: dict, rd: int, cd: int) -> Codes:
@@ -373,7 +388,8 @@ class Channel14:
     settle_us: float        # the run's settling time (NaN: not settled within the run)
     ok: bool                # cal_done, no failure flag, settled, the clock recovery locked
     lock: object = None     # its CdrLock (the lock phase on this channel's model)
-    edge: object = None     # the same training with the edge rules: (run, settle, ok, CdrLock)
+    other: object = None    # the same training with the other tap rules than the reset's:
+                            # (run, settle, ok, CdrLock)
     wall_s: float = float("nan")   # the whole step (benches and training), measured by main
     cpu_s: float = float("nan")
 
@@ -409,10 +425,12 @@ def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
     with step("14 dB channel: the logic's Verilator build", "lane14"):
         bdir = training.build(c14.workdir / "sim_build", jobs=JOBS)
     r, _settle, ok, lock = train_model(c14, c14.workdir / "train", picked, b.samp, b.iir, noise_in,
-                                       TRAIN14_WORDS, 0, " (14 dB)", "lane14", bdir)
-    edge = train_model(c14, c14.workdir / "train_edge", picked, b.samp, b.iir, noise_in,
-                       TRAIN14_WORDS, 1, " (14 dB, edge rules)", "lane14", bdir)
-    return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok, lock, edge)
+                                       TRAIN14_WORDS, None, " (14 dB)", "lane14", bdir)
+    other = 1 - default_edge_mode()
+    alt = train_model(c14, c14.workdir / ("train_" + RULES[other]), picked, b.samp, b.iir,
+                      noise_in, TRAIN14_WORDS, other, " (14 dB, %s rules)" % RULES[other],
+                      "lane14", bdir)
+    return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok, lock, alt)
 
 
 def _eye_log(what, eyes, rate, phase):
@@ -582,10 +600,11 @@ def main(argv=None) -> int:
         job14 = margins.fork_call(channel_14db, c, b)
         with step("the logic's Verilator build"):
             bdir = training.build(c.workdir / "sim_build", jobs=JOBS)
-        with ThreadPoolExecutor(max_workers=1) as pool:     # the edge rules' training beside
-            f_edge = pool.submit(train_logic, c, b, 1, bdir)
-            r, settle, ok, lock = train_logic(c, b, 0, bdir)
-            edge_run = f_edge.result()
+        other = 1 - default_edge_mode()
+        with ThreadPoolExecutor(max_workers=1) as pool:     # the other rules' training beside
+            f_other = pool.submit(train_logic, c, b, other, bdir)
+            r, settle, ok, lock = train_logic(c, b, None, bdir)
+            other_run = f_other.result()
         ch14, wall14, cpu14 = job14.result()
         ch14 = dataclasses.replace(ch14, wall_s=wall14, cpu_s=cpu14)
         log("14 dB step (its own process): %.0f s wall, %.0f s CPU" % (wall14, cpu14))
@@ -603,11 +622,13 @@ def main(argv=None) -> int:
     figures += code_figures("", codes)
     if args.bench == "model":
         figures += stat_eye_figures(c, b, codes, ch14, lock)
+        dflt = RULES[default_edge_mode()]
         figures += rule_figures("nominal", b.fe, b.samp, b.iir, b.ls, b.picked, b.noise_in,
-                                {"data": (r, settle, ok, lock), "edge": edge_run})
+                                {dflt: (r, settle, ok, lock), RULES[other]: other_run})
         figures += rule_figures("14db", ch14.fe, b.samp, b.iir, b.ls, ch14.picked, ch14.noise_in,
-                                {"data": (ch14.train, ch14.settle_us, ch14.ok, ch14.lock),
-                                 "edge": ch14.edge})
+                                {dflt: (ch14.train, ch14.settle_us, ch14.ok, ch14.lock),
+                                 RULES[other]: ch14.other})
+        figures.append(("rules_default_edge_mode", default_edge_mode()))
     if args.bench == "wireload":
         figures = wireload(c, b, codes, t_s) + [("codes_from_logic", 1 if ok else 0)]
     elif args.bench == "lane":

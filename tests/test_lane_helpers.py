@@ -231,3 +231,11 @@ def test_rule_figures_compare_the_two_rules_at_their_own_lock_instants(monkeypat
     assert f["rules_14db_edge_minus_data_mv"] == pytest.approx(-5.0)
     with pytest.raises(KeyError):
         lane.rule_figures("x", None, None, None, None, picked, 1.5e-3, {"data": runs["data"]})
+
+
+def test_the_lanes_tap_rules_are_the_registers_reset(monkeypatch):
+    from pilark import lane, regmap
+    f = regmap.register("CTRL").field("edge_mode")
+    assert lane.default_edge_mode() == f.reset and lane.RULES[f.reset] in ("data", "edge")
+    with pytest.raises(ValueError):             # a mode that is neither rule is refused
+        lane.train_model(None, None, None, None, None, 1e-3, 10, edge_mode=2)
