@@ -127,5 +127,41 @@ samplers without the FIR as the model has them, no CDR, codes continuous; the sa
    phase 0 are within what a sign-sign loop's dither moves between runs; the eye figures above
    are estimates of the model at the codes one run settled to.
 
-Still to come: the same comparison with the CDR's closed loop positioning the clock (pilark_cdr
-in the logic, PhaseLaneModel with the DCO table of the oscillator bench), at tt, ss and ff.
+## With the clock recovery closed, at three corners
+
+The model bench (`signoff sim signoff/pilark.toml model`, pilark/lane.py: `rule_figures`) trains
+the logic from reset on the corner's model (its block benches' pulse at the pick's instant) with
+its clock recovery closed around the model (pilark.phase.PhaseLaneModel: the transmitter at
+0 ppm, the oscillator on the logic bench's stated table with the stated period jitter, CDR_CTRL
+kp 5, ki 8, CDR_CODE coarse 20 and the fine start nearest 4 GHz), once with each tap rule, on the
+nominal channel (300 000 words) and on 14 dB (100 000 words), and takes the model's eye at 1e-12
+at each run's codes and its own lock instant (the circular mean of its phase over the run's last
+10 us), noise of the corner's .noise, random jitter 0.5 ps, with no offset and with the
+specification's 8 mV. Runs of 2026-12-20: tt on the working tree of 5e18b33 with the first
+oscillator's stated jitter (194 fs rms; 11:36 to 11:53 UTC); ss and ff on 5e18b33 itself with the
+quieter oscillator's (95 fs; 11:55 to 12:12 UTC). Model, not the schematic; one run and one seed
+a case.
+
+| Corner, channel | data-instant: lock (UI), settle (us), eye no offset / 8 mV (mV) | edge rules: the same | edge less data, 8 mV case |
+|---|---|---|---|
+| tt, 10.16 dB | -0.0094, 177.7, 10.21 / -5.79 | -0.0072, 10.9, 19.92 / 3.92 | +9.71 |
+| tt, 13.91 dB | +0.0349, 12.4, 2.70 / -13.30 | +0.0351, 10.5, 0.51 / -15.49 | -2.19 |
+| ss, 10.16 dB | -0.0066, 11.8, 17.83 / 1.83 | -0.0048, 9.6, 24.78 / 8.78 | +6.95 |
+| ss, 14 dB | +0.0017, 6.9, 11.77 / -4.23 | +0.0021, 10.2, 13.64 / -2.36 | +1.87 |
+| ff, 10.16 dB | -0.0013, 10.7, 17.64 / 1.64 | +0.0006, 10.4, 17.21 / 1.21 | -0.43 |
+| ff, 14 dB | +0.0223, 9.6, 2.42 / -13.58 | +0.0254, 16.7, 7.02 / -8.98 | +4.60 |
+
+Every run trained (cal_done, no failure, settled) and its clock recovery ended locked with no
+slip. The clock recovery locks within 0.035 UI of the pick's instant under both rules (the edge
+sampler without the FIR). The edge rules gave the larger eye in four of the six cases, by 1.9 to
+9.7 mV; they were smaller at ff on the nominal channel by 0.43 mV (less than one code of the
+threshold DAC, about 2.4 mV) and at tt on 14 dB by 2.19 mV, where both eyes are closed with the
+8 mV offset. At tt on the nominal channel the data-instant rules' IIR amplitude wandered from
+13 to 19 with the clock's phase wander and settled only at 177.7 us; the edge rules' settled at
+10.9 us.
+
+Outcome: the edge rules are CTRL.edge_mode's reset (the specification's technique), with the two
+cases where they were smaller stated here and in the README. The same comparison is printed by
+every run of the model bench (`rules_*` figures), with the other rule trained beside the
+default.
+
