@@ -193,12 +193,14 @@ time from reset until every code stays within one LSB of its final value to the 
 settled to and prints `codes_from_logic = 1` when the logic ended with calibration done, no
 failure and every code settled.
 
-The tap loops use the error sampler at the data instant (CTRL.edge_mode = 0, the default), not
-the edge-based rules of Roshan-Zamir et al., 2019, Section IV-B, which stay selectable: those
-rules work with a CDR that moves the clock, and this design's clocks are fixed by the bench (the
-CDR is later work). At a fixed phase they drove the FIR taps to 0 and the IIR amplitude to its top
-on the model (docs/failures.md, "the edge-based tap loops at a fixed clock phase"; docs/logic.md,
-"Tap rules").
+The tap loops use the edge rules (CTRL.edge_mode = 1, the reset default; Roshan-Zamir et al.,
+2019, Section IV-B, derived again for the clock recovery: the FIR vote at the data instant, the
+IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions;
+docs/logic.md, "Tap rules"); the data-instant rules stay selectable (CTRL.edge_mode = 0). The
+comparison that chose the default is in "Clock recovery" below. The edge-based rules first read
+from that paper (the FIR on the edge bit against D-1) drove the FIR taps to 0 and the IIR
+amplitude to its top at a fixed phase (docs/failures.md, "the edge-based tap loops at a fixed
+clock phase") and are no longer in the RTL.
 
 In the clean-clone run of 094204f the logic, with the shared threshold-word engine, the serial
 trim and the smaller registers, settled in 11.1 / 25.5 / 11.7 us at tt / ss / ff (the model
@@ -525,9 +527,12 @@ The specification allows 1.4 pJ/bit at 32 Gb/s: 44.8 mW for the slice, clock buf
 synthesised logic excluded. Budget per block, and each block's energy measured in the lane bench at
 tt in the clean-clone run of 094204f (each leaf's supply metered in the lane deck; deser4 and the
 divider from the deser bench beside it; the same figures as in the run of f9f7aa9). The lane still
-runs on the bench's clock phases; the oscillator (`dco`, not yet in the lane) drew 0.275 mW at
-tt near 4 GHz in its own bench (8.6 fJ per lane bit), which the row will include once the lane
-runs on it:
+runs on the bench's clock phases; the energy row now also counts the oscillator: the lane bench
+runs one deck of the oscillator's bench (the dco with its eight loaded clkbufs on its own supply)
+at the clock recovery's reset code beside the lane transient. The first ring drew 0.275 mW there
+(8.6 fJ per lane bit; `signoff sim signoff/pilark.toml lane --corner tt`, 2026-12-20, energy
+row 0.7046 pJ/bit); the ring scaled four times for half the jitter draws 1.076 mW at tt in its own
+bench (33.6 fJ per lane bit):
 
 | Block | Count | Budget (mW, all instances) | At tt, measured (mW; pJ per lane bit) |
 |---|---|---|---|
@@ -540,7 +545,7 @@ runs on it:
 | clkbuf | 8 | 4.0 | 0.74 (0.0233) |
 | bias | 1 | 0.3 | 0.07 (0.0022) |
 | deser4 and the shared wordclk divider | 20 + 1 | 6.0 | 0.43 (0.0136; 5.27 fJ per decision at 4 Gb/s each, the divider 0.0004) |
-| dco (not yet in the lane or the row) | 1 | (in the margin) | 0.28 (0.0086), dco bench |
+| dco (in the row since its power run beside the lane) | 1 | (in the margin) | 1.08 (0.0336), dco bench (the first ring: 0.28, 0.0086) |
 | margin | | 6.0 | |
 | **total** | | **44.8** | 22.35 (0.6985, the energy row; the blocks' sum 0.6980) |
 
@@ -658,29 +663,56 @@ Not done yet, or open:
   (4.0198 GHz). In a simulation without noise its start rests on the ring's small asymmetries (the
   fine cells on single nodes).
 
-## Clock recovery (in progress)
+## Clock recovery
 
-The oscillator above is the first block of a bang-bang clock recovery; the lane still runs on
-the bench's eight phases, and the logic still adapts at the data instant by default. Built so
-far, none of it in a sign-off row yet:
-- `rtl/pilark_cdr.sv`: the PAM4 bang-bang phase detector on symmetric transitions, a
-  proportional-plus-integral loop with a sigma-delta fine bit onto the oscillator's 14-bit code,
-  and a lock detector, with its tests (tests/test_rtl_cdr.py: the detector's truth table, the
-  loop's steps and latency, saturation, lock, reset, lint, a loop check around an ideal phase
-  integrator). It is in `pilark_logic`: new ports `dco_coarse_o[5:0]`, `dco_fine_o[7:0]` (to the
-  oscillator's c0..c5, f0..f7) and `cdr_lock_o`, registers CDR_CTRL, CDR_LOCK, CDR_CODE,
-  CDR_STATUS and CDR_INTEG; it runs once the offset trim is over (`cal_o` 0) while CDR_CTRL.en is
-  1, and holds CDR_CODE's codes otherwise (tests/test_rtl_cdr_logic.py; docs/logic.md, "Clock
-  recovery (pilark_cdr)"). No bench connects its codes to the oscillator yet.
-- `pilark/phase.py`: the model with the receiver's phase as a state (the oscillator's code to
-  frequency, the transmitter's ppm offset and sinusoidal jitter, cycle slips counted); at phase 0
-  it gives the fixed-phase model's decisions bit for bit (tests/test_phase.py).
-- `pilark/edgerules.py` and docs/logic.md, "Edge rules beside a CDR": the edge-based rules
-  derived again. On the model with the stated parameters, open loop (expected votes at fixed
-  codes and phase, not the RTL closed around the model): today's FIR vote on the edge bit and
-  D-1 is the phase detector itself; the IIR's amplitude and time constant can be voted on the
-  edge bit against D-3 and D-4; and since the edge samplers carry the FIR tap, a CDR on them locks
-  about 0.14 UI early at the nominal channel (0.20 UI at 14 dB), which costs most of the eye
-  (21.3 mV at 1e-6 at the main cursor's peak against 9.5 mV at that lock with the derived rules;
-  docs/failures.md, open).
+The lane's clock is recovered by the logic: `rtl/pilark_cdr.sv`, inside `pilark_logic`, a PAM4
+bang-bang phase detector on the symmetric transitions ((3,0), (0,3), (2,1), (1,2): their crossing
+lies at the edge sampler's threshold 0 whatever the ISI), a proportional-plus-integral loop onto the
+oscillator's fine code with a sigma-delta fraction, and a lock detector; the coarse code is a
+register (CDR_CODE). Its ports `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` are the oscillator's
+c0..c5 and f0..f7; `cdr_lock_o` and the registers CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_STATUS and
+CDR_INTEG are its controls and read-back (docs/logic.md, "Clock recovery (pilark_cdr)"). It runs
+from the end of the offset trim (the samplers' inputs are shorted during it: no data).
 
+What is closed where:
+- **The logic bench** closes the clock recovery and the adaptation together around the model with
+  the sampling phase as a state (`pilark/phase.py`: every sampler decides at the instants the
+  oscillator's code gives, the IIR windows move with the receiver's clock, the transmitter's ppm
+  offset and sinusoidal jitter, the oscillator's period jitter as a walk of the phase, slips
+  counted), the oscillator on a stated table (its tt figures, linear in the period). Cases from
+  reset: eight lock cases (start phases 0, 0.25, 0.5, 0.75 UI at +200 and -200 ppm) and four of
+  sinusoidal jitter (1, 4, 10, 40 MHz), with rows for the lock time (at most 20 us), the slips in
+  the 50 us after lock (0) and the jitter tolerance at 40 MHz (at least 0.15 UIpp, an estimate:
+  the loop's error transfer measured in the closed loop, with the model's statistical eye at 1e-6
+  at the trained codes; the method is in the bench's docstring).
+- **The lane, model and wireload benches** train the logic on the corner's model with the clock
+  recovery closed (0 ppm), and the lane runs its transistors at the instant the clock recovery
+  locked to there (the pick's instant moved by the lock phase: the circular mean of the phase over
+  the training's last 10 us), with the bench's eight phases placed for it (the lane on the
+  oscillator itself is later work).
+- **The tap rules**: the edge rules (derived again for a clock that this loop positions: the FIR
+  vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and
+  D-4; docs/logic.md, "Edge rules beside a CDR") are the reset default, the specification's
+  technique. The model bench trains both rules on both channels with the clock recovery closed and
+  prints their eyes side by side (`rules_*`).
+
+Figures so far (model and logic, not the schematic; one run and one seed each):
+- Lock (logic bench, stated model, tt table, the first oscillator's 194 fs jitter, `signoff sim
+  signoff/pilark.toml logic --corner tt` on the tree merged as 1b174cc, 2026-12-20 10:56 to
+  11:07 UTC): locked from reset in 2.93 to 3.12 us over the eight lock cases (1.94 to 2.13 us from
+  the loop's enable at 0.995 us), 0 slips in the 50 us after lock, no PRBS7 error after settling
+  (about 2.1 Mbit a case); lock phase -0.004 UI.
+- The jitter tolerance at 40 MHz was 0.0675 UIpp with the first oscillator (194 fs): its phase walk
+  left 0.026 UI rms of wander in the loop; with the quieter oscillator (95 fs) the same case read
+  0.153 UIpp (`python -m pilark.logic_bench --only jtol_40mhz jtol_10mhz lock_p200_50` on a2ba5b0,
+  2026-12-20 11:55 UTC; |1 - H| 1.22 at 40 MHz, 10 MHz 0.128 UIpp): the row is met at the edge of its
+  limit. Attempts: docs/attempts/cdr-jtol.md.
+- The transistor lane at the clock recovery's instant (`signoff sim signoff/pilark.toml lane
+  --corner tt`, working tree after 6d82fe6, 2026-12-20 11:31 to 11:52 UTC; data-instant rules and
+  the 194 fs oscillator then): locked at -0.0094 UI, wander 0.025 UI rms, no slip; 0 symbol errors
+  of 130, eye 55.4 mV and 0.53 UI, model agreement 1.15 %.
+- The tap rules with the clock recovery closed (docs/attempts/edge-rules.md, the table there):
+  the edge rules' eye at 1e-12 with the 8 mV offset against the data-instant rules', nominal
+  channel: +9.71 mV at tt, +6.95 at ss, -0.43 at ff; 14 dB: -2.19 at tt, +1.87 at ss, +4.60 at
+  ff. The edge rules are smaller in two of the six cases: at ff on the nominal channel by less than
+  one threshold code, and at tt over 14 dB where both eyes are closed with the 8 mV offset.
