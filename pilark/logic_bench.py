@@ -41,10 +41,9 @@ PhaseLaneModel with the receiver's phase as a state, the DCO code read from dco_
 dco_fine_o every word). Every case from reset, the CDR and the adaptation together, the nominal
 channel, no offsets; the DCO on the stated table (DCO_* below: the project overview's "Oscillator
 (DCO)" at tt, linear in the period) with the stated period jitter (pilark.stated
-.DCO_PERIOD_JITTER, 194 fs rms, as PhaseLaneModel's phase walk); written after reset: CDR_CTRL
+.DCO_PERIOD_JITTER, 95 fs rms, as PhaseLaneModel's phase walk); written after reset: CDR_CTRL
 kp = CDR_KP, ki = CDR_KI, and CDR_CODE coarse 20 with the fine start at the code nearest 4 GHz on
-the table (151: from the reset value 128 the DCO runs 2250 ppm fast at tt, which the loop has no
-frequency acquisition for). The CDR runs from the end of the offset trim (pilark_logic: cal_o 0).
+the table (170: from the reset value 128 the DCO runs 3990 ppm fast at tt on the table). The CDR runs from the end of the offset trim (pilark_logic: cal_o 0).
 - lock_{p,m}200_{00,25,50,75}: the transmitter at +200 / -200 ppm, the receiver's phase at the
   first symbol 0, 0.25, 0.5, 0.75 UI; 80 000 words (the trim, a lock within 20 us and 50 us after
   it, with room). The lock time is the first word from which cdr_lock_o stays 1 AND the phase
@@ -127,15 +126,16 @@ CASES = [
 
 # ---- The clock recovery closed around the model ----------------------------------------------
 # The DCO on the stated figures (DcoTable.from_linear): the project overview, "Oscillator (DCO)",
-# tt column (the dco bench's run on the schematic, 2026-12-20): 4.009 GHz at coarse 20 (the code
-# nearest 4 GHz) and fine 128; the fine LSB 97.7 ppm (the mean over 0..255); the coarse step
-# 1.64 % there. Linear in the period, as from_linear takes it; the measured steps at the major
-# carry (98.7 and 96.0 ppm) and the ss / ff LSBs (158 / 60 ppm) are not in the table.
-DCO_F0 = 4.009e9
+# tt column (the dco bench's run on the schematic of the ring scaled four times, 2026-12-20):
+# 4.016 GHz at coarse 20 (the code nearest 4 GHz) and fine 128; the fine LSB 95.0 ppm (the mean
+# over 0..255); the coarse step 1.73 % there. Linear in the period, as from_linear takes it; the
+# measured steps at the major carry (82.0 and 97.2 ppm) and the ss / ff LSBs (146 / 61 ppm) are
+# not in the table. (The first ring's: 4.009 GHz, 97.7 ppm, 1.64 %.)
+DCO_F0 = 4.016e9
 DCO_COARSE0 = 20
 DCO_FINE0 = 128
-DCO_FINE_LSB_PPM = 97.7
-DCO_COARSE_STEP_PCT = 1.64
+DCO_FINE_LSB_PPM = 95.0
+DCO_COARSE_STEP_PCT = 1.73
 F_TX = 4e9                     # the transmitter's quarter-rate clock at 0 ppm (pilark.phase)
 
 # CDR_CTRL.kp and ki written for the clock-recovery cases: kp 5 (Kp = 2 fine LSB, 195 ppm at

@@ -539,20 +539,20 @@ def test_cdr_summary_takes_the_worst_and_needs_every_case():
 def test_stated_dco_table_and_start_code():
     from pilark import logic_bench as lb, phase
     t = lb.dco_table()
-    assert t.freq(phase.dco_code(20, 128)) == pytest.approx(4.009e9)
-    # a fine LSB lowers the frequency by about 97.7 ppm
+    assert t.freq(phase.dco_code(20, 128)) == pytest.approx(4.016e9)
+    # a fine LSB lowers the frequency by about 95.0 ppm
     assert t.freq(phase.dco_code(20, 129)) / t.freq(phase.dco_code(20, 128)) == pytest.approx(
-        1 - 97.7e-6, abs=1e-8)
+        1 - 95.0e-6, abs=1e-8)
     f = lb.fine_nearest(t, 20, 4e9)
-    assert f == 151                                    # 2250 ppm / 97.7 ppm = 23 codes up
-    assert abs(t.freq(phase.dco_code(20, f)) / 4e9 - 1) < 0.5 * 97.7e-6
-    assert lb.fine_nearest(t, 20, 4.009e9) == 128
+    assert f == 170                                    # 3990 ppm / 95.0 ppm = 42 codes up
+    assert abs(t.freq(phase.dco_code(20, f)) / 4e9 - 1) < 0.5 * 95.0e-6
+    assert lb.fine_nearest(t, 20, 4.016e9) == 128
     pp, setup, ovr = lb.cdr_setup(lb.Case("x", 10.2, 1, "lock", cdr=lb.CdrCase(-200, 0.5)))
-    assert ovr["CDR_CODE"] == {"coarse": 20, "fine_start": 151}
+    assert ovr["CDR_CODE"] == {"coarse": 20, "fine_start": 170}
     assert ovr["CDR_CTRL"] == {"kp": lb.CDR_KP, "ki": lb.CDR_KI}
     assert setup.ppm == -200 and setup.phase0_ui == 0.5
     w = training.register_writes(7, 4, ovr)
-    assert regmap.decode("CDR_CODE", w[2][1])["fine_start"] == 151
+    assert regmap.decode("CDR_CODE", w[2][1])["fine_start"] == 170
     assert regmap.decode("CDR_CTRL", w[1][1])["en"] == 1          # the enable keeps its reset
 
 
@@ -644,5 +644,5 @@ def test_cdr_closed_loop_locks_at_200ppm(built, tmp_path):
     assert np.abs(lb.wrap_ui(r.word_phase[tail] - ref)).max() < lb.LOCK_BAND_UI
     assert lb.slips_between(r.times_us, r.cdr_col("slips"), 5.0, r.times_us[-1]) == 0
     assert r.word_lock[-1] == 1 and r.word_lock[tail].mean() > 0.9
-    # the integral holds the offset: fine codes about 200 ppm / 97.7 ppm below the 4 GHz code
-    assert np.mean(r.word_code[tail] & 0xFF) == pytest.approx(151 - 200 / 97.7, abs=0.5)
+    # the integral holds the offset: fine codes about 200 ppm / 95.0 ppm below the 4 GHz code
+    assert np.mean(r.word_code[tail] & 0xFF) == pytest.approx(170 - 200 / 95.0, abs=0.5)
