@@ -526,3 +526,28 @@ nearest 4 GHz on the stated table) meanwhile.
 13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with
 pilark_cdr inside, 2026-12-20). Cause: pilark_cdr (about 2,000 cells; its 169 flops all have an
 asynchronous reset) and its five registers.
+
+## dco scaled four times: a plain capacitor on each node squeezed the coarse range at ss
+For half its period jitter the ring was scaled four times (every device and bank capacitor), and
+the clkbufs' input load, which does not scale with it, had to be stood in for on every node. A
+plain capacitor (17.1 fF x cscale a node) brought coarse 20, fine 128 back to 4 GHz at tt, but the
+fastest code at ss then ran only 4.165 GHz (4.1 % over 4 GHz against the 5 % row) and the slowest
+at ff 3.441 GHz (`signoff sim signoff/pilark.toml dco`, schematic, 2026-12-20). Cause: a capacitor
+follows cscale (1.1 at ss, 0.9 at ff) while the gate load it stood for falls at ss and grows at ff.
+Fix: MOS capacitors (232 pmos + 116 nmos gate fins a node), which follow the gate load: margins
+17.8 % at ss and 19.2 % at ff.
+
+## (open) Edge-rule IIR votes trained off the main cursor's peak give errors with no flag
+Found on the model at fixed phases (`make edge-rules`, 2026-12-20, docs/attempts/edge-rules.md):
+held 0.20 UI early of the peak at 14 dB, edge mode counted 3,450 PRBS7 errors after settling over
+9.1 Mbit while the eye check passed; held 0.14 UI early at 10.2 dB, the IIR time constant ran to
+38.8 ps and the model's eye closed. Cause: E against D-3 and D-4 nulls the residual at the edge
+instants, which matches the data instants' tail only near the peak. With the edge sampler's FIR at
+0 the clock recovery locks within 0.035 UI of the pick's instant on the model (three corners, two
+channels), where the rules trained without error; a clock held far from the peak (a lock detector
+that fails to see it) would leave them wrong with no flag.
+
+## (open) Under the edge rules the IIR time-constant loop settles at its start
+At phase 0 it dithers between {7, 1} and {7, 2} and settles after two reversals; the D-4 rule's
+open-loop zero is rank 47 (201.5 ps), its vote is weak near the zero, and the background's dead
+band (256) holds the code (`make edge-rules`, model, 2026-12-20).
