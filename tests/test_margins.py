@@ -326,12 +326,15 @@ def bench_inputs():
     return b, fe14, p14, worse
 
 
-def bench_figures(tmp_path, bench_inputs, trained14):
+def bench_figures(tmp_path, bench_inputs, trained14, phase14=0.0, phase=0.0):
+    """The model bench's eye figures, the clock recovery's lock at `phase` (UI) on the nominal
+    channel and at `phase14` on 14 dB (0: at the picks' instants)."""
     from pilark import lane
     b, fe14, p14, _worse = bench_inputs
-    ch = lane.Channel14(14.0, fe14, p14, 1.7e-3, fake_train(trained14), 9.0, True, 10.0, 20.0)
+    ch = lane.Channel14(14.0, fe14, p14, 1.7e-3, fake_train(trained14), 9.0, True,
+                        lock=lane.CdrLock(phase14, 1, 0, 0.0), wall_s=10.0, cpu_s=20.0)
     c = SimpleNamespace(workdir=tmp_path, name="tt")
-    return dict(lane.stat_eye_figures(c, b, b.picked.codes, ch))
+    return dict(lane.stat_eye_figures(c, b, b.picked.codes, ch, lane.CdrLock(phase, 1, 0, 0.0)))
 
 
 def test_the_bench_figures_read_the_trained_codes_at_the_lane_instant(tmp_path, bench_inputs):
@@ -357,6 +360,16 @@ def test_the_bench_figures_read_the_trained_codes_at_the_lane_instant(tmp_path, 
     g = bench_figures(tmp_path, bench_inputs, p14.codes)
     assert g["eye14_height_mv"] == pytest.approx(g["eye14_pick_lane_height_mv"], abs=1e-6)
     assert g["eye14_height_mv"] > f["eye14_height_mv"] + 3.0
+    # a lock 0.15 UI late on 14 dB: eye14 is the trained codes' eye sampled that much later
+    h = bench_figures(tmp_path, bench_inputs, worse, phase14=0.15)
+    at = codepick.realise(worse, fe14, b.samp, b.iir, tx.PRE_TAP, ls=b.ls, t_s=p14.t_s + 0.15 * UI)
+    e = stateye.slice_eyes(at, noise_rms=1.7e-3, jitter_rms=jit, offset=off, rates=(RATE,))
+    assert h["eye14_height_mv"] == pytest.approx(e["a"].height_at(RATE, 0.0)[0] * 1e3)
+    assert abs(h["eye14_height_mv"] - f["eye14_height_mv"]) > 0.5      # the instant did move
+    # and on the nominal channel the lane's instant moves with its own lock
+    k = bench_figures(tmp_path, bench_inputs, worse, phase=-0.15)
+    assert abs(k["eye_1e6_height_mv"] - f["eye_1e6_height_mv"]) > 0.5
+    assert k["eye14_height_mv"] == pytest.approx(f["eye14_height_mv"])
 
 
 def test_the_bench_figures_fail_on_a_training_without_codes(tmp_path, bench_inputs):
@@ -364,6 +377,8 @@ def test_the_bench_figures_fail_on_a_training_without_codes(tmp_path, bench_inpu
     b, fe14, p14, _worse = bench_inputs
     r = fake_train(p14.codes)
     del r.final["iir_m"]
-    ch = lane.Channel14(14.0, fe14, p14, 1.7e-3, r, 9.0, True, 10.0, 20.0)
+    ch = lane.Channel14(14.0, fe14, p14, 1.7e-3, r, 9.0, True, lock=lane.CdrLock(0.0, 1, 0, 0.0),
+                        wall_s=10.0, cpu_s=20.0)
     with pytest.raises(KeyError):
-        lane.stat_eye_figures(SimpleNamespace(workdir=tmp_path, name="tt"), b, b.picked.codes, ch)
+        lane.stat_eye_figures(SimpleNamespace(workdir=tmp_path, name="tt"), b, b.picked.codes, ch,
+                              lane.CdrLock(0.0, 1, 0, 0.0))
