@@ -107,7 +107,7 @@ REGISTERS = (
     Register("STATUS", 0x04, (
         F("phase", 0, 3, "ro", 0, "sequencer state: 0 start, 1 trim, 2 threshold coarse, "
                                   "3 threshold tracking, 4 tap adaptation, 5 done, "
-                                  "6 eye check"),
+                                  "6 eye check, 7 wait for the clock recovery's lock"),
         F("cal_done", 3, 1, "ro", 0, "cal_done_o"),
         F("fail", 4, 1, "ro", 0, "fail_o"),
         F("prbs_lock", 5, 1, "ro", 0, "prbs_lock_o"),
@@ -126,6 +126,9 @@ REGISTERS = (
         F("to_th_coarse", 9, 1, "ro", 0, "the threshold coarse phase timed out"),
         F("to_th_track", 10, 1, "ro", 0, "the threshold tracking phase timed out"),
         F("to_adapt", 11, 1, "ro", 0, "the tap adaptation phase timed out"),
+        F("to_cdr", 12, 1, "ro", 0, "the wait for the clock recovery's lock (after the trim, "
+                                    "CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 10240 "
+                                    "cycles (20.48 us)"),
     ), "failure causes, sticky until a restart"),
     Register("SAT_SLICE", 0x06, (
         F("tap", 0, 4, "ro", 0, "slices whose FIR tap saturated"),
@@ -161,8 +164,9 @@ REGISTERS = (
         F("pd_mode", 1, 1, "rw", 0, "phase detector vote: 0 the sign of late - early, 1 a "
                                     "majority by pd_margin"),
         F("pd_margin", 2, 5, "rw", 0, "the majority's margin (pd_mode 1; 0 taken as 1)"),
-        F("kp", 7, 3, "rw", 2, "proportional step 2^kp / 16 fine LSB a vote"),
-        F("ki", 10, 4, "rw", 8, "integral step 2^-ki fine LSB a vote"),
+        F("kp", 7, 3, "rw", 5, "tracking proportional step 2^kp / 16 fine LSB a vote (once "
+                               "cdr_lock_o has risen; CDR_ACQ before)"),
+        F("ki", 10, 4, "rw", 8, "tracking integral step 2^-ki fine LSB a vote"),
     ), "clock recovery control"),
     Register("CDR_LOCK", 0x19, (
         F("lock_win", 0, 4, "rw", 5, "lock window 2^lock_win cycles (below 2 taken as 2)"),
@@ -178,6 +182,8 @@ REGISTERS = (
     ), "oscillator codes"),
     Register("CDR_STATUS", 0x1B, (
         F("locked", 0, 1, "ro", 0, "cdr_lock_o"),
+        F("acq", 3, 1, "ro", 1, "1: the loop runs on the acquisition gains (CDR_ACQ), from its "
+                                "start until cdr_lock_o first rises; 0: on CDR_CTRL's kp, ki"),
         F("near_end", 1, 2, "ro", 0, "{integral above 239 LSB, below 16 LSB}: the fine code near "
                                      "an end of its range"),
         F("fine", 8, 8, "ro", 128, "the fine code in effect (dco_fine_o)"),
@@ -186,6 +192,11 @@ REGISTERS = (
         F("integ", 0, 16, "ro", 128 << 8, "the loop's integral, its upper 16 bits: fine LSB in "
                                           "8.8"),
     ), "clock recovery integral"),
+    Register("CDR_ACQ", 0x1D, (
+        F("kp_acq", 0, 3, "rw", 6, "the acquisition's proportional step 2^kp_acq / 16 fine LSB "
+                                   "a vote (from the loop's start until cdr_lock_o first rises)"),
+        F("ki_acq", 4, 4, "rw", 5, "the acquisition's integral step 2^-ki_acq fine LSB a vote"),
+    ), "clock recovery acquisition gains"),
     Register("TRIM", 0x20, (F("trim", 0, 7, "frc", 0, "signed offset trim of sampler q = 5s + w "
                                                       "(two's complement, -63..63)"),),
              "offset trim of sampler q", count=20),

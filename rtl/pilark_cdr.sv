@@ -24,8 +24,9 @@
 //
 // Loop filter (the DCO's fine code in units of LSB with F = 16 fraction bits). A set code bit
 // lowers the frequency, and a late clock must speed up: the code moves by -v.
-//   integral  I' = sat(I - v Ki),      Ki = 2^-ki_i LSB a vote           (I: 8.16 unsigned)
-//   total     x  = I + (-v) Kp,        Kp = 2^kp_i / 16 LSB              (only while v != 0)
+//   integral  I' = sat(I - v Ki),      Ki = 2^-ki LSB a vote             (I: 8.16 unsigned)
+//   total     x  = I + (-v) Kp,        Kp = 2^kp / 16 LSB                (only while v != 0)
+// (kp, ki: the gear's, kp_acq_i, ki_acq_i or kp_i, ki_i: "Gears" below)
 //   sigma-delta  y = floor(x + r), r <- frac(x + r): fine code = sat(y) 0..255, r held at an end
 // (x takes the integral before this vote's step, so that one adder lies between the vote and the
 // code: the integral's step reaches the code one edge after the proportional step.)
@@ -59,44 +60,75 @@
 // 200 ppm); a window of W cycles then holds at least h / 2 of one run, |S| >= h - W, loud when
 // h - W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can
 // read quiet: the detector is for the tracking range, not for an acquisition from far away.
-// The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8.
+// The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8. A slip much
+// faster than the window (at 2250 ppm, a slip every 14 cycles) reads quiet: its mean vote, Kp /
+// Delta, is small, and a window holds several slips (loop check above: locked_o at 258 cycles).
 //
-// Latency (clk_i edges): the word on the inputs at edge t sets the flags late/early at t (stage
-// 1), the vote at t + 1 (stage 2), and at t + 2 (stage 3, registered outputs) integ_o and
-// code_o's proportional step; the integral's step is in code_o at t + 3. From pilark_deser2's
-// pair register (edge t - 1): 3 edges (6 ns) for the proportional path, 4 for the integral's.
+// Latency (clk_i edges): the word on the inputs at edge t sets the vote at t (stage 1: the flags,
+// the two counts, the difference and the vote rule in one cycle), and at t + 1 (stage 2,
+// registered outputs) integ_o and code_o's proportional step; the integral's step is in code_o at
+// t + 2. From pilark_deser2's pair register (edge t - 1): 2 edges (4 ns) for the proportional
+// path, 3 for the integral's (3 and 4 before the flags and the counts shared a stage). Stage 1's
+// depth, an estimate from the logic, not a timing run: the bubble and symmetry tests and the
+// late / early flag (about 6 gates), two counts of 32 flags as adder trees (4-bit groups, then
+// 3-, 4- and 5-bit adders: about 10 full-adder delays with their carries), the 7-bit difference
+// and the vote's comparison (about 8 more): about 25 gate delays, of the order of 1 ns at the slow
+// corner against the 2 ns cycle. The proportional step at t from the pair (t + 1 from the pair
+// register) would put stage 2's 27-bit three-input sum and its saturation (the module's longest
+// path alone, 51 two-input gates after abc) behind stage 1: about twice the cycle, not done.
 //
-// Gains and the limit cycle at the defaults (Kp = 1/4 LSB: kp_i = 2; Ki = 2^-8: ki_i = 8).
+// Gears. The loop runs on the acquisition gains kp_acq_i, ki_acq_i from en_i rising (acq_o 1)
+// until locked_o first rises, then on the tracking gains kp_i, ki_i (acq_o 0) until en_i falls;
+// the gears change at the edge where locked_o rises (acq_q, a register; the gain multiplexers are
+// on the register inputs' side, not on the vote's path). Below: Kp = 2^kp / 16 LSB, Ki = 2^-ki
+// LSB of the gear in effect; the tracking defaults kp 5, ki 8 (Kp = 2 LSB, Ki = 2^-8 LSB), the
+// acquisition defaults kp_acq 6, ki_acq 5 (Kp = 4 LSB, Ki = 2^-5 LSB).
+//
 // Loop delay D from the edge sampler's decision to the frequency change, an estimate of the
 // parts, not measured: the symbol waits up to 1 ns for its 1 GHz word, which changes 0.45 to
 // 0.69 ns after clk_1g_i and is captured at the next clk_1g_i edge, paired at the next clk_i edge
-// (up to 1 ns more), then this module's 3 edges (6 ns): about 10 ns, taken as D = 6 cycles (the
-// code goes straight to the DCO; a further code register adds one).
-//   Phase step of the proportional path: s = Kp x LSB x 2 ns = 0.25 x 98 ppm x 2 ns = 0.049 ps a
-//   cycle at tt; 0.25 x 165 ppm (ss, the largest single step measured) x 2 ns = 0.083 ps.
-//   A bang-bang loop with delay D keeps stepping D cycles after the phase crosses its lock
-//   point: limit cycle peak to peak about 2 (D + 1) s = 14 s = 0.69 ps (0.011 UI) at tt, 1.16 ps
-//   (0.018 UI) at ss; the sigma-delta adds at most one LSB for one cycle, 0.20 / 0.33 ps: at
-//   most 1.5 ps (0.024 UI) at ss, against the 0.05 UI (3.1 ps) asked. (A Kp of 1 LSB would
-//   give 2.7 / 4.6 ps, 0.044 / 0.074 UI: over it at ss.) The loop check of the test (an ideal
-//   phase integrator, D = 6, +200 ppm, no noise; Icarus, working tree, 2026-12-20) read 0.97 /
-//   1.66 / 0.63 ps peak to peak at a LSB of 97.7 / 165 / 60.3 ppm over the last 4000 of 20 000
-//   cycles (0.016 / 0.027 / 0.010 UI), 0.1 to 0.2 ps over the estimate with the sigma-delta's
-//   LSB (14 s + one LSB-cycle: 0.89 / 1.49 / 0.54 ps): the estimate is close, not a bound.
-//   Integral: Ki D = 6 / 256 = 0.023 LSB, a tenth of Kp (Kp / (Ki D) = 10.7): the integral
+// (up to 1 ns more), then this module's 2 edges (4 ns): about 8 ns, taken as D = 5 cycles (6
+// with 3 edges before; the code goes straight to the DCO; a further code register adds one).
+//   Tracking. Phase step of the proportional path s = Kp x LSB x 2 ns = 2 x 98 ppm x 2 ns = 0.39
+//   ps a cycle at tt (0.0063 UI), 2 x 165 ppm x 2 ns = 0.66 ps at ss's largest step; the
+//   oscillator's own period jitter (194 fs rms at tt) walks the phase 0.0088 UI rms a cycle,
+//   which a Kp of 2 LSB about matches (the logic bench's runs chose kp 5). A bang-bang loop with
+//   delay D keeps stepping D cycles after the phase crosses its lock point: limit cycle peak to
+//   peak about 2 (D + 1) s = 12 s = 4.7 ps (0.075 UI) at tt, 7.9 ps at ss (14 s, 5.5 ps and
+//   9.2 ps, with D = 6). Ki D = 5 / 256 LSB against Kp = 2 LSB (Kp / (Ki D) = 102): the integral
 //   moves the frequency little within one loop delay, so the proportional step sets the limit
-//   cycle. Acquisition of an offset Delta0 (LSB) larger than the proportional step: a slipping
-//   clock's mean vote is Kp / Delta, so Delta^2 falls by 2 Ki Kp a cycle: Delta0^2 / (2 Ki Kp) =
-//   2.05^2 x 512 = 2150 cycles (4.3 us) for 200 ppm at tt, 1.21^2 x 512 = 750 at ss's 165 ppm,
-//   3.33^2 x 512 = 5.7k cycles (11 us) at ff; the loop check (LSB 97.7 / 165 / 60.3 ppm) read
-//   the phase settled (within 3 ps for good) after 2555 / 831 / 6767 cycles and locked_o from
-//   2882 / 1186 / 7266. Tracking: the proportional path slews s a cycle (Kp x LSB = 24 ppm at
-//   tt): a phase random walk faster than that (the DCO's own period jitter, 194 fs rms a period
-//   at tt, accumulates to 0.55 ps rms over the 8 periods of a cycle, free running) is what a larger
-//   Kp trades against the limit cycle: in the same loop check with that random walk added
-//   (0.0088 UI rms a cycle, 12 000 cycles, tt LSB) the phase error was 3.8 / 2.5 / 2.0 ps rms at
-//   Kp = 1/4, 1/2, 1 LSB, and the default never read locked. The closed-loop bench with the
-//   lane is to choose it (kp_i is a register).
+//   cycle.
+//   Acquisition of an offset Delta0 (LSB) larger than the proportional step: a slipping clock's
+//   mean vote is Kp / Delta, so Delta^2 falls by 2 Ki Kp a cycle: Delta0^2 / (2 Ki Kp) cycles.
+//   For 2250 ppm (CDR_CODE.fine_start's reset 128 at tt: 23 LSB; 14.2 LSB at ss's 158 ppm,
+//   37.5 at ff's 60 ppm) at the acquisition defaults (2 Ki Kp = 1/4): 2116 cycles (4.2 us) at
+//   tt, 807 (1.6 us) at ss, 5625 (11 us) at ff; at the tracking gains (2 Ki Kp = 1/64) 68k
+//   cycles (135 us) at tt. Stability in acquisition: Ki D = 5 / 32 LSB against Kp = 4 LSB
+//   (Kp / (Ki D) = 26); its limit cycle, about 9.4 ps (0.15 UI) peak to peak at tt, lasts
+//   until the lock. The estimate does not hold far out: it takes the proportional step's
+//   reaction as immediate, and with the delay the correction is the vote of D cycles before;
+//   for a slip period of T cycles the mean vote's pull changes sign when D exceeds about T / 4,
+//   so the pull-in range is about 1 / (4 D) UI a cycle (the limit of a bang-bang loop's
+//   frequency acquisition, whatever the gains): 1560 ppm at D = 5 (1950 at 4). 2250 ppm
+//   (0.072 UI a cycle, T = 14 cycles) is outside it. And the lock detector (below) reads a
+//   slip faster than about 325 ppm as quiet when its slip period is well under the window: the
+//   gear shifts, and locked_o rises, on a fast slip.
+//   The loop check of the test (tests/test_rtl_cdr.py's bench mode: an ideal phase integrator,
+//   D = 5, the phase walk of 0.0088 UI rms a cycle, seed 1; Icarus, working tree, 2026-12-20):
+//   +200 ppm at LSB 97.7 / 158 / 60 ppm: no slip, the mean fine code 128 - ppm / LSB to 0.03
+//   LSB, locked_o from 322 / 258 / 482 cycles on the two default gears (1154 at tt on the
+//   tracking gains alone), the phase 2.1 / 2.6 / 1.8 ps rms over the last 4000 of 8000 cycles
+//   (at ff locked_o read 0 at times until 7586 cycles: Kp = 2 LSB is 120 ppm there, slower than
+//   the walk). +2250 ppm at tt: locked_o (and the gear shift) from 258 cycles and 400 to 900
+//   slips after it, the mean fine code 121 to 138 over the last 2000 cycles (105 asked), on
+//   every gain pair run (kp / ki 4 / 2, 5 / 3, 6 / 3, 7 / 4, 7 / 6 as one gear, 8000 cycles;
+//   acquisition 5 / 8 and 6 / 5 before tracking 5 / 8, 12 000 cycles); with the lock detector
+//   kept from reading locked (lock_frac 15, lock_n 15) and one gear (0 / 1, 0 / 2, 1 / 2, 2 / 2,
+//   3 / 2, 2 / 3, 4 / 3, 3 / 1), 115 to 124 after 6000 cycles: no gain pair acquired it. At 1000
+//   and 1500 ppm (acquisition 5 / 5 to 6 / 6) locked_o rose at 258 cycles on a slipping clock.
+//   A frequency acquisition from 2250 ppm needs more than gears: a start code nearer the
+//   transmitter's frequency (CDR_CODE.fine_start, as the logic bench writes) or a frequency
+//   detector; open.
 //
 // Reset: asynchronous (rst_ni); every register has a reset value: code_o {FineReset, CoarseReset}
 // (the fine code's middle, the coarse code nearest 4 GHz at tt), I = FineReset, r = 0, the
@@ -115,7 +147,9 @@ module pilark_cdr #(
   input  logic        pd_mode_i,    // 0: sign of the sum; 1: majority by pd_margin_i
   input  logic [4:0]  pd_margin_i,
   input  logic [2:0]  kp_i,         // Kp = 2^kp_i / 16 LSB
-  input  logic [3:0]  ki_i,         // Ki = 2^-ki_i LSB a vote
+  input  logic [3:0]  ki_i,         // Ki = 2^-ki_i LSB a vote (tracking: once locked_o rose)
+  input  logic [2:0]  kp_acq_i,     // the acquisition's Kp (until locked_o first rises)
+  input  logic [3:0]  ki_acq_i,     // the acquisition's Ki
   input  logic [5:0]  coarse_i,
   input  logic [7:0]  fine_start_i,
   input  logic [3:0]  lock_win_i,   // window 2^lock_win_i cycles (below 2 taken as 2)
@@ -126,19 +160,22 @@ module pilark_cdr #(
   output logic [6:0]  pd_sum_o,     // d of the last cycle (signed, -32..32)
   output logic [1:0]  vote_o,       // {late, early}: v = +1 late, -1 early, 0 neither
   output logic        locked_o,
+  output logic        acq_o,        // 1: the acquisition gains are in use
   output logic [1:0]  near_end_o    // {integral above 255 - NearEnd, below NearEnd}
 );
 
   localparam int unsigned N = 32;
   localparam int unsigned F = 16;   // fraction bits
 
-  // ---- Stage 1: symmetric transitions, late and early flags ----------------------------------
+  // ---- Stage 1: symmetric transitions, late and early flags, the cycle's sum and vote --------
+  // One register stage from the inputs to the vote (late_v_q, early_v_q): the flags of the 32
+  // symbols, their two counts, the difference and the vote rule in one cycle (depth: header,
+  // "Latency").
   logic [3*(N+1)-1:0] th_x;          // symbol e of the extended word is m = e - 1
   logic [N:0]         ok_x;          // the symbol is known and not a bubble
   logic [2:0]         hist_th_q;
   logic               hist_ok_q;
-  logic [N-1:0]       late_d, early_d, late_q, early_q;
-  logic               v1_q;
+  logic [N-1:0]       late_d, early_d;
 
   assign th_x = {therm_i, hist_th_q};
 
@@ -162,23 +199,6 @@ module pilark_cdr #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      hist_th_q <= 3'd0;
-      hist_ok_q <= 1'b0;
-      late_q    <= '0;
-      early_q   <= '0;
-      v1_q      <= 1'b0;
-    end else begin
-      hist_th_q <= therm_i[3*N-1 -: 3];
-      hist_ok_q <= valid_i && ok_x[N];
-      late_q    <= late_d;
-      early_q   <= early_d;
-      v1_q      <= valid_i;
-    end
-  end
-
-  // ---- Stage 2: the cycle's sum and vote ------------------------------------------------------
   // ones of 32 bits as a tree: 4-bit groups, then sums in pairs (5 adder levels, not 32)
   function automatic logic [5:0] ones(input logic [N-1:0] x);
     logic [7:0][2:0] c4;
@@ -197,7 +217,7 @@ module pilark_cdr #(
   logic              up_d, dn_d;       // up: late (v = +1)
 
   always_comb begin
-    d_sum  = $signed({1'b0, ones(late_q)}) - $signed({1'b0, ones(early_q)});
+    d_sum  = $signed({1'b0, ones(late_d)}) - $signed({1'b0, ones(early_d)});
     margin = (pd_margin_i == 5'd0) ? 5'd1 : pd_margin_i;
     if (pd_mode_i) begin
       up_d = (d_sum >= $signed({2'b00, margin}));
@@ -211,18 +231,23 @@ module pilark_cdr #(
   logic late_v_q, early_v_q;
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      hist_th_q <= 3'd0;
+      hist_ok_q <= 1'b0;
       pd_sum_o  <= '0;
       late_v_q  <= 1'b0;
       early_v_q <= 1'b0;
     end else begin
-      pd_sum_o  <= v1_q ? d_sum : 7'sd0;
-      late_v_q  <= v1_q && up_d;
-      early_v_q <= v1_q && dn_d;
+      hist_th_q <= therm_i[3*N-1 -: 3];
+      hist_ok_q <= valid_i && ok_x[N];
+      // a word that is not valid has no flag set: its sum is 0 and it votes nothing
+      pd_sum_o  <= d_sum;
+      late_v_q  <= up_d;
+      early_v_q <= dn_d;
     end
   end
   assign vote_o = {late_v_q, early_v_q};
 
-  // ---- Stage 3: integral, proportional, sigma-delta, code ------------------------------------
+  // ---- Stage 2: integral, proportional, sigma-delta, code ------------------------------------
   localparam logic [23:0] IMax = 24'hFF_FFFF;
   logic [23:0]        integ_q, integ_d;
   logic [F-1:0]       res_q, res_d;
@@ -238,9 +263,17 @@ module pilark_cdr #(
   assign x_int  = x_sum[23:16];
   assign x_frac = x_sum[F-1:0];
 
+  // the gains in effect: the acquisition's until locked_o first rises, then the tracking ones
+  // (acq_q, a register: the gears change at an edge, not through the lock detector's logic)
+  logic       acq_q;
+  logic [2:0] kp_g;
+  logic [3:0] ki_g;
+  assign kp_g = acq_q ? kp_acq_i : kp_i;
+  assign ki_g = acq_q ? ki_acq_i : ki_i;
+
   always_comb begin
-    ki_step = 27'sd1 <<< (F - {28'd0, ki_i});        // 2^(16 - ki) units: 2^-ki LSB
-    kp_step = 27'sd1 <<< (F - 4 + {28'd0, kp_i});    // 2^(12 + kp) units: 2^kp / 16 LSB
+    ki_step = 27'sd1 <<< (F - {28'd0, ki_g});        // 2^(16 - ki) units: 2^-ki LSB
+    kp_step = 27'sd1 <<< (F - 4 + {28'd0, kp_g});    // 2^(12 + kp) units: 2^kp / 16 LSB
     // late (v = +1) lowers the code: a higher frequency
     i_sum = $signed({3'b000, integ_q});
     if (late_v_q)       i_sum = i_sum - ki_step;
@@ -285,6 +318,7 @@ module pilark_cdr #(
   end
 
   assign code_o     = {fine_q, coarse_q};
+  assign acq_o      = acq_q;
   assign integ_o    = integ_q;
   assign near_end_o = {integ_q[23:16] > 8'(255 - NearEnd), integ_q[23:16] < 8'(NearEnd)};
 
@@ -319,17 +353,24 @@ module pilark_cdr #(
       s_q       <= '0;
       score_q   <= '0;
       locked_o  <= 1'b0;
+      acq_q     <= 1'b1;
     end else if (!en_i) begin
       win_cnt_q <= '0;
       s_q       <= '0;
       score_q   <= '0;
       locked_o  <= 1'b0;
+      acq_q     <= 1'b1;
     end else if (win_end) begin
       win_cnt_q <= '0;
       s_q       <= '0;
       score_q   <= score_d;
-      if (score_d >= need)      locked_o <= 1'b1;
-      else if (score_d == 4'd0) locked_o <= 1'b0;
+      // the gears shift at the edge where locked_o rises, and stay until the loop holds again
+      if (score_d >= need) begin
+        locked_o <= 1'b1;
+        acq_q    <= 1'b0;
+      end else if (score_d == 4'd0) begin
+        locked_o <= 1'b0;
+      end
     end else begin
       win_cnt_q <= win_cnt_q + 15'd1;
       s_q       <= s_last;

@@ -16,8 +16,9 @@
 //
 // Clock recovery (pilark_cdr; its header holds the design note). Its input is the same as
 // pilark_votes': the 32 symbols of pilark_deser2's pair as pilark_decode's wires (therm and edge
-// bits by symbol) and the pair's valid. Its controls are the registers CDR_CTRL, CDR_LOCK and
-// CDR_CODE; CDR_STATUS and CDR_INTEG read it back. It runs while CDR_CTRL.en is 1 and the
+// bits by symbol) and the pair's valid. Its controls are the registers CDR_CTRL (the tracking
+// gains), CDR_ACQ (the acquisition gains), CDR_LOCK and CDR_CODE; CDR_STATUS and CDR_INTEG read
+// it back. It runs while CDR_CTRL.en is 1 and the
 // sequencer is past its offset trim: cal_o (the code in effect, an override included) has been 0
 // for CdrCalWait = 8 clk_i edges, the latency from a code register to the decisions (about 5
 // cycles, pilark_pkg's WaitCycles) with 3 to spare, so that no word decided with the samplers'
@@ -27,10 +28,11 @@
 // dco_coarse_o, dco_fine_o and cdr_lock_o are pilark_cdr's registers (code_o {fine, coarse},
 // locked_o) straight to the ports, static CMOS levels to the oscillator's c0..c5 (dco_coarse_o[k]
 // is c_k) and f0..f7, no logic after the flops. Latency: a pair of words in pilark_deser2's pair
-// register at clk_i edge t moves dco_fine_o by the proportional step at edge t + 3 and by the
-// integral's step at t + 4; from the input ports, the later of the two 1 GHz words is captured at
-// the clk_1g_i edge 1 ns before t: 7 ns to the proportional step, 9 ns to the integral's (8 and
-// 10 ns for the earlier word). After reset the codes are CDR_CODE's reset values (coarse 20, fine
+// register at clk_i edge t moves dco_fine_o by the proportional step at edge t + 2 and by the
+// integral's step at t + 3; from the input ports, the later of the two 1 GHz words is captured at
+// the clk_1g_i edge 1 ns before t: 5 ns to the proportional step, 7 ns to the integral's (6 and
+// 8 ns for the earlier word). With CDR_CTRL.en 1 the sequencer waits after its offset trim for
+// cdr_lock_o (pilark_seq, SeqCdrWait; time-out FAIL.to_cdr) before the threshold and tap passes. After reset the codes are CDR_CODE's reset values (coarse 20, fine
 // 128) and cdr_lock_o is 0; cal_o is 1 from the reset on, so the loop holds until the trim ends.
 module pilark_logic import pilark_pkg::*; (
   input  logic         clk_1g_i,
@@ -166,6 +168,7 @@ module pilark_logic import pilark_pkg::*; (
   logic                              eye_chk;
   logic [NumSlices-1:0]              eye_closed;
   logic [15:0]                       cal_time;
+  logic                              cdr_en;        // CDR_CTRL.en (the sequencer waits for the lock)
 
   pilark_seq u_seq (
     .clk_i,
@@ -177,6 +180,8 @@ module pilark_logic import pilark_pkg::*; (
     .ovr_tap_i    (ovr_tap),
     .ovr_iir_m_i  (ovr_iir_m),
     .ovr_iir_rc_i (ovr_iir_rc),
+    .cdr_en_i     (cdr_en),
+    .cdr_lock_i   (cdr_lock_o),
     .trim_ones_i  (trim_ones),
     .ther_vote_i  (ther_vote),
     .top_cnt_i    (top_cnt),
@@ -240,10 +245,13 @@ module pilark_logic import pilark_pkg::*; (
   // ---- Clock recovery --------------------------------------------------------------------------
   localparam int unsigned CdrCalWait = 8;   // clk_i edges of cal_o at 0 before the loop runs
 
-  logic        cdr_en, cdr_pd_mode, cdr_run;
+  logic        cdr_pd_mode, cdr_run;
   logic [4:0]  cdr_pd_margin;
   logic [2:0]  cdr_kp;
   logic [3:0]  cdr_ki, cdr_lock_win, cdr_lock_frac, cdr_lock_n;
+  logic [2:0]  cdr_kp_acq;
+  logic [3:0]  cdr_ki_acq;
+  logic        cdr_acq;
   logic [5:0]  cdr_coarse;
   logic [7:0]  cdr_fine_start;
   logic [13:0] cdr_code;
@@ -282,6 +290,8 @@ module pilark_logic import pilark_pkg::*; (
     .pd_margin_i  (cdr_pd_margin),
     .kp_i         (cdr_kp),
     .ki_i         (cdr_ki),
+    .kp_acq_i     (cdr_kp_acq),
+    .ki_acq_i     (cdr_ki_acq),
     .coarse_i     (cdr_coarse),
     .fine_start_i (cdr_fine_start),
     .lock_win_i   (cdr_lock_win),
@@ -292,6 +302,7 @@ module pilark_logic import pilark_pkg::*; (
     .pd_sum_o     (unused_cdr_sum),
     .vote_o       (unused_cdr_vote),
     .locked_o     (cdr_lock_o),
+    .acq_o        (cdr_acq),
     .near_end_o   (cdr_near_end)
   );
 
@@ -331,6 +342,8 @@ module pilark_logic import pilark_pkg::*; (
     .cdr_pd_margin_o  (cdr_pd_margin),
     .cdr_kp_o         (cdr_kp),
     .cdr_ki_o         (cdr_ki),
+    .cdr_kp_acq_o     (cdr_kp_acq),
+    .cdr_ki_acq_o     (cdr_ki_acq),
     .cdr_lock_win_o   (cdr_lock_win),
     .cdr_lock_frac_o  (cdr_lock_frac),
     .cdr_lock_n_o     (cdr_lock_n),
@@ -357,6 +370,7 @@ module pilark_logic import pilark_pkg::*; (
     .th_sign_i    (th_sign_o),
     .th_mag_i     (th_mag_o),
     .cdr_locked_i   (cdr_lock_o),
+    .cdr_acq_i      (cdr_acq),
     .cdr_near_end_i (cdr_near_end),
     .cdr_fine_i     (dco_fine_o),
     .cdr_integ_i    (cdr_integ[23:8])

@@ -10,9 +10,9 @@
 //
 // Time budget (the specification's limit: every code settled within 250 us of reset). A window is
 // WaitCycles + AvgCycles = 33 + 32 = 65 cycles = 130 ns. The phases' time-outs add up to
-// StartCycles + TimeoutTrim + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
+// StartCycles + TimeoutTrim + TimeoutCdr + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
 //   + EyeWaitCycles + EyeCycles + 2
-//   = 16 + 1024 + 4225 + 8192 + 16384 + 194 = 30035 cycles = 60.1 us,
+//   = 16 + 1024 + 10240 + 4225 + 8192 + 16384 + 194 = 40275 cycles = 80.6 us,
 // so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
 // 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
 // Waiver: not every module uses every constant of the package.
@@ -135,12 +135,17 @@ package pilark_pkg;
     SeqThTrack  = 3'd3,  // sign-sign tracking of the top level; the tap loops start
     SeqAdapt    = 3'd4,  // FIR tap, IIR amplitude, IIR time constant (CTRL.edge_mode)
     SeqDone     = 3'd5,  // first pass over; adaptation goes on in the background
-    SeqEyeChk   = 3'd6   // eye check after the tap adaptation (loops frozen), then SeqDone
+    SeqEyeChk   = 3'd6,  // eye check after the tap adaptation (loops frozen), then SeqDone
+    SeqCdrWait  = 3'd7   // after the trim, with CDR_CTRL.en 1: wait for cdr_lock_o (cal_o low)
   } seq_state_e;
 
   localparam int unsigned StartCycles     = 16;
   localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows and the last serial
                                                     // pass (pilark_trim): 475 cycles
+  // The wait for the clock recovery's lock (SeqCdrWait): 10240 cycles, 20.48 us from the end of
+  // the trim (the specification's lock time, 20 us; the loop itself starts CdrCalWait = 8 cycles
+  // after cal_o falls, pilark_logic).
+  localparam int unsigned TimeoutCdr      = 10240;
   // THER rises a code a window: 63 windows at most (4095 cycles), and two windows to spare.
   localparam int unsigned TimeoutThCoarse = (CodeMax + 2) * WinCycles;
   localparam int unsigned TimeoutThTrack  = 8192;

@@ -95,7 +95,7 @@ package pilark_regmap_pkg;
   localparam logic [7:0] PILARK_STATUS_OFFSET = 8'h04;
   localparam logic [15:0] PILARK_STATUS_RESVAL = 16'h0040;
   // phase (ro): sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4
-  //   tap adaptation, 5 done, 6 eye check
+  //   tap adaptation, 5 done, 6 eye check, 7 wait for the clock recovery's lock
   localparam int unsigned PILARK_STATUS_PHASE_LSB = 0;
   localparam int unsigned PILARK_STATUS_PHASE_WIDTH = 3;
   localparam logic [2:0] PILARK_STATUS_PHASE_RESVAL = 3'h0;
@@ -160,6 +160,11 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_FAIL_TO_ADAPT_LSB = 11;
   localparam int unsigned PILARK_FAIL_TO_ADAPT_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_TO_ADAPT_RESVAL = 1'h0;
+  // to_cdr (ro): the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed
+  //   out: cdr_lock_o not 1 within 10240 cycles (20.48 us)
+  localparam int unsigned PILARK_FAIL_TO_CDR_LSB = 12;
+  localparam int unsigned PILARK_FAIL_TO_CDR_WIDTH = 1;
+  localparam logic [0:0] PILARK_FAIL_TO_CDR_RESVAL = 1'h0;
 
   // SAT_SLICE: saturated loops per slice
   localparam logic [7:0] PILARK_SAT_SLICE_OFFSET = 8'h06;
@@ -254,7 +259,7 @@ package pilark_regmap_pkg;
 
   // CDR_CTRL: clock recovery control
   localparam logic [7:0] PILARK_CDR_CTRL_OFFSET = 8'h18;
-  localparam logic [15:0] PILARK_CDR_CTRL_RESVAL = 16'h2101;
+  localparam logic [15:0] PILARK_CDR_CTRL_RESVAL = 16'h2281;
   // en (rw): 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0);
   //   0: it holds CDR_CODE.fine_start, lock cleared
   localparam int unsigned PILARK_CDR_CTRL_EN_LSB = 0;
@@ -268,11 +273,12 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CDR_CTRL_PD_MARGIN_LSB = 2;
   localparam int unsigned PILARK_CDR_CTRL_PD_MARGIN_WIDTH = 5;
   localparam logic [4:0] PILARK_CDR_CTRL_PD_MARGIN_RESVAL = 5'h0;
-  // kp (rw): proportional step 2^kp / 16 fine LSB a vote
+  // kp (rw): tracking proportional step 2^kp / 16 fine LSB a vote (once cdr_lock_o has risen;
+  //   CDR_ACQ before)
   localparam int unsigned PILARK_CDR_CTRL_KP_LSB = 7;
   localparam int unsigned PILARK_CDR_CTRL_KP_WIDTH = 3;
-  localparam logic [2:0] PILARK_CDR_CTRL_KP_RESVAL = 3'h2;
-  // ki (rw): integral step 2^-ki fine LSB a vote
+  localparam logic [2:0] PILARK_CDR_CTRL_KP_RESVAL = 3'h5;
+  // ki (rw): tracking integral step 2^-ki fine LSB a vote
   localparam int unsigned PILARK_CDR_CTRL_KI_LSB = 10;
   localparam int unsigned PILARK_CDR_CTRL_KI_WIDTH = 4;
   localparam logic [3:0] PILARK_CDR_CTRL_KI_RESVAL = 4'h8;
@@ -307,11 +313,16 @@ package pilark_regmap_pkg;
 
   // CDR_STATUS: clock recovery status
   localparam logic [7:0] PILARK_CDR_STATUS_OFFSET = 8'h1b;
-  localparam logic [15:0] PILARK_CDR_STATUS_RESVAL = 16'h8000;
+  localparam logic [15:0] PILARK_CDR_STATUS_RESVAL = 16'h8008;
   // locked (ro): cdr_lock_o
   localparam int unsigned PILARK_CDR_STATUS_LOCKED_LSB = 0;
   localparam int unsigned PILARK_CDR_STATUS_LOCKED_WIDTH = 1;
   localparam logic [0:0] PILARK_CDR_STATUS_LOCKED_RESVAL = 1'h0;
+  // acq (ro): 1: the loop runs on the acquisition gains (CDR_ACQ), from its start until
+  //   cdr_lock_o first rises; 0: on CDR_CTRL's kp, ki
+  localparam int unsigned PILARK_CDR_STATUS_ACQ_LSB = 3;
+  localparam int unsigned PILARK_CDR_STATUS_ACQ_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_STATUS_ACQ_RESVAL = 1'h1;
   // near_end (ro): {integral above 239 LSB, below 16 LSB}: the fine code near an end of its
   //   range
   localparam int unsigned PILARK_CDR_STATUS_NEAR_END_LSB = 1;
@@ -329,6 +340,19 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CDR_INTEG_INTEG_LSB = 0;
   localparam int unsigned PILARK_CDR_INTEG_INTEG_WIDTH = 16;
   localparam logic [15:0] PILARK_CDR_INTEG_INTEG_RESVAL = 16'h8000;
+
+  // CDR_ACQ: clock recovery acquisition gains
+  localparam logic [7:0] PILARK_CDR_ACQ_OFFSET = 8'h1d;
+  localparam logic [15:0] PILARK_CDR_ACQ_RESVAL = 16'h0056;
+  // kp_acq (rw): the acquisition's proportional step 2^kp_acq / 16 fine LSB a vote (from the
+  //   loop's start until cdr_lock_o first rises)
+  localparam int unsigned PILARK_CDR_ACQ_KP_ACQ_LSB = 0;
+  localparam int unsigned PILARK_CDR_ACQ_KP_ACQ_WIDTH = 3;
+  localparam logic [2:0] PILARK_CDR_ACQ_KP_ACQ_RESVAL = 3'h6;
+  // ki_acq (rw): the acquisition's integral step 2^-ki_acq fine LSB a vote
+  localparam int unsigned PILARK_CDR_ACQ_KI_ACQ_LSB = 4;
+  localparam int unsigned PILARK_CDR_ACQ_KI_ACQ_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_ACQ_KI_ACQ_RESVAL = 4'h5;
 
   // TRIM: offset trim of sampler q (20 registers)
   localparam logic [7:0] PILARK_TRIM_OFFSET = 8'h20;

@@ -4,7 +4,8 @@
 // registers (reg_rdata_o follows reg_addr_i), and an address outside the map reads 0. A w1p field
 // gives a one-cycle pulse in the cycle after the write. A frc register stores the forced value on
 // a write and reads the code in effect (forced or adapted). The CTLE codes are a plain register,
-// and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE: pilark_cdr's inputs);
+// and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_ACQ: pilark_cdr's
+// inputs);
 // CDR_STATUS and CDR_INTEG read pilark_cdr's registered outputs.
 module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              clk_i,
@@ -39,6 +40,8 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic [4:0]                        cdr_pd_margin_o,
   output logic [2:0]                        cdr_kp_o,
   output logic [3:0]                        cdr_ki_o,
+  output logic [2:0]                        cdr_kp_acq_o,
+  output logic [3:0]                        cdr_ki_acq_o,
   output logic [3:0]                        cdr_lock_win_o,
   output logic [3:0]                        cdr_lock_frac_o,
   output logic [3:0]                        cdr_lock_n_o,
@@ -66,6 +69,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [NumSamplers-1:0]            th_sign_i,   // the threshold words sent
   input  logic [NumSamplers*CodeW-1:0]      th_mag_i,
   input  logic                              cdr_locked_i,
+  input  logic                              cdr_acq_i,     // the acquisition gains in use
   input  logic [1:0]                        cdr_near_end_i,
   input  logic [7:0]                        cdr_fine_i,    // the fine code in effect
   input  logic [15:0]                       cdr_integ_i    // the integral's upper 16 bits (8.8)
@@ -79,6 +83,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
 
 
   logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc, wr_cdr_ctrl, wr_cdr_lock, wr_cdr_code;
+  logic wr_cdr_acq;
   assign wr_ctrl   = we_i && (addr_i == PILARK_CTRL_OFFSET);
   assign wr_ovr    = we_i && (addr_i == PILARK_OVR_OFFSET);
   assign wr_ctle   = we_i && (addr_i == PILARK_CTLE_OFFSET);
@@ -87,6 +92,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   assign wr_cdr_ctrl = we_i && (addr_i == PILARK_CDR_CTRL_OFFSET);
   assign wr_cdr_lock = we_i && (addr_i == PILARK_CDR_LOCK_OFFSET);
   assign wr_cdr_code = we_i && (addr_i == PILARK_CDR_CODE_OFFSET);
+  assign wr_cdr_acq  = we_i && (addr_i == PILARK_CDR_ACQ_OFFSET);
 
   // ---- Forced trims and words, clamped to -63..63 once at the write --------------------------------
   // (-64, the one two's-complement value outside, becomes -63). A forced word is kept as the sign
@@ -128,6 +134,8 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       cdr_pd_margin_o  <= PILARK_CDR_CTRL_PD_MARGIN_RESVAL;
       cdr_kp_o         <= PILARK_CDR_CTRL_KP_RESVAL;
       cdr_ki_o         <= PILARK_CDR_CTRL_KI_RESVAL;
+      cdr_kp_acq_o     <= PILARK_CDR_ACQ_KP_ACQ_RESVAL;
+      cdr_ki_acq_o     <= PILARK_CDR_ACQ_KI_ACQ_RESVAL;
       cdr_lock_win_o   <= PILARK_CDR_LOCK_LOCK_WIN_RESVAL;
       cdr_lock_frac_o  <= PILARK_CDR_LOCK_LOCK_FRAC_RESVAL;
       cdr_lock_n_o     <= PILARK_CDR_LOCK_LOCK_N_RESVAL;
@@ -173,6 +181,10 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         cdr_lock_frac_o <= wdata_i[PILARK_CDR_LOCK_LOCK_FRAC_LSB +:
                                    PILARK_CDR_LOCK_LOCK_FRAC_WIDTH];
         cdr_lock_n_o    <= wdata_i[PILARK_CDR_LOCK_LOCK_N_LSB +: PILARK_CDR_LOCK_LOCK_N_WIDTH];
+      end
+      if (wr_cdr_acq) begin
+        cdr_kp_acq_o <= wdata_i[PILARK_CDR_ACQ_KP_ACQ_LSB +: PILARK_CDR_ACQ_KP_ACQ_WIDTH];
+        cdr_ki_acq_o <= wdata_i[PILARK_CDR_ACQ_KI_ACQ_LSB +: PILARK_CDR_ACQ_KI_ACQ_WIDTH];
       end
       if (wr_cdr_code) begin
         cdr_coarse_o     <= wdata_i[PILARK_CDR_CODE_COARSE_LSB +: PILARK_CDR_CODE_COARSE_WIDTH];
@@ -260,11 +272,16 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       end
       PILARK_CDR_STATUS_OFFSET: begin
         rdata_o[PILARK_CDR_STATUS_LOCKED_LSB] = cdr_locked_i;
+        rdata_o[PILARK_CDR_STATUS_ACQ_LSB]    = cdr_acq_i;
         rdata_o[PILARK_CDR_STATUS_NEAR_END_LSB +: PILARK_CDR_STATUS_NEAR_END_WIDTH] =
             cdr_near_end_i;
         rdata_o[PILARK_CDR_STATUS_FINE_LSB +: PILARK_CDR_STATUS_FINE_WIDTH] = cdr_fine_i;
       end
       PILARK_CDR_INTEG_OFFSET:   rdata_o = cdr_integ_i;
+      PILARK_CDR_ACQ_OFFSET: begin
+        rdata_o[PILARK_CDR_ACQ_KP_ACQ_LSB +: PILARK_CDR_ACQ_KP_ACQ_WIDTH] = cdr_kp_acq_o;
+        rdata_o[PILARK_CDR_ACQ_KI_ACQ_LSB +: PILARK_CDR_ACQ_KI_ACQ_WIDTH] = cdr_ki_acq_o;
+      end
       default: begin
         for (int s = 0; s < NumSlices; s++) begin
           if (addr_i == PILARK_TAP_OFFSET + 8'(s)) rdata_o[CodeW-1:0] = tap_i[CodeW*s +: CodeW];

@@ -4,6 +4,12 @@
 //   SeqStart     StartCycles cycles: the loops held at their start values, cal_o high.
 //   SeqTrim      pilark_trim: 7 windows (538 cycles with its last serial pass). Time-out
 //                TimeoutTrim.
+//   SeqCdrWait   only with cdr_en_i (CDR_CTRL.en) 1: cal_o is low, the clock recovery runs
+//                (pilark_logic starts it CdrCalWait cycles after cal_o falls) and the sequencer
+//                waits for cdr_lock_i, so that the threshold and tap passes run on a recovered
+//                clock. Time-out TimeoutCdr (FAIL.to_cdr). With cdr_en_i 0 the trim goes straight
+//                to SeqThCoarse, as without a clock recovery; cdr_en_i falling during the wait
+//                ends it without a cause.
 //   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
 //                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
 //   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
@@ -36,6 +42,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              ovr_tap_i,
   input  logic                              ovr_iir_m_i,
   input  logic                              ovr_iir_rc_i,
+  input  logic                              cdr_en_i,       // CDR_CTRL.en: wait for the lock
+  input  logic                              cdr_lock_i,     // cdr_lock_o
   // statistics from pilark_votes
   input  logic [NumSamplers-1:0][3:0]       trim_ones_i,
   input  logic [NumSlices-1:0][4:0]         ther_vote_i,
@@ -91,6 +99,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     unique case (state_q)
       SeqStart:    timeout = (ph_q == PhaseCntW'(StartCycles - 1));
       SeqTrim:     timeout = (ph_q == PhaseCntW'(TimeoutTrim - 1));
+      SeqCdrWait:  timeout = (ph_q == PhaseCntW'(TimeoutCdr - 1));
       SeqThCoarse: timeout = (ph_q == PhaseCntW'(TimeoutThCoarse - 1));
       SeqThTrack:  timeout = (ph_q == PhaseCntW'(TimeoutThTrack - 1));
       SeqAdapt:    timeout = (ph_q == PhaseCntW'(TimeoutAdapt - 1));
@@ -352,7 +361,11 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     state_d = state_q;
     unique case (state_q)
       SeqStart:    if (timeout) state_d = SeqTrim;
-      SeqTrim:     if (ovr_trim_i || trim_done || timeout) state_d = SeqThCoarse;
+      SeqTrim:     if (ovr_trim_i || trim_done || timeout) begin
+        if (cdr_en_i) state_d = SeqCdrWait;
+        else          state_d = SeqThCoarse;
+      end
+      SeqCdrWait:  if (!cdr_en_i || cdr_lock_i || timeout) state_d = SeqThCoarse;
       SeqThCoarse: begin
         if (ovr_th_i) state_d = SeqAdapt;
         else if (&coarse_done || timeout) state_d = SeqThTrack;
@@ -379,6 +392,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     cause_set[PILARK_FAIL_SAT_IIR_RC_LSB] = !ovr_iir_rc_i && tau_sat;
     cause_set[PILARK_FAIL_TO_TRIM_LSB]    = (state_q == SeqTrim) && timeout &&
                                             !ovr_trim_i && !trim_done;
+    cause_set[PILARK_FAIL_TO_CDR_LSB]       = (state_q == SeqCdrWait) && timeout &&
+                                              cdr_en_i && !cdr_lock_i;
     cause_set[PILARK_FAIL_TO_TH_COARSE_LSB] = (state_q == SeqThCoarse) && timeout &&
                                               !ovr_th_i && !(&coarse_done);
     cause_set[PILARK_FAIL_TO_TH_TRACK_LSB]  = (state_q == SeqThTrack) && timeout &&

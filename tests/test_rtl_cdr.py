@@ -2,8 +2,8 @@
 lint and a Yosys synthesis of the module alone (inside pilark_logic: tests/test_rtl_cdr_logic.py).
 
 Rows of the stimulus bench: line k of the stimulus is sampled at rising edge k + 1; row r shows
-the outputs after r rising edges. The module's latency: line k's vote is in row k + 2, its code
-in row k + 3 (the word at edge t moves code_o at edge t + 2)."""
+the outputs after r rising edges. The module's latency: line k's vote is in row k + 1, its code
+in row k + 2 (the word sampled at edge t votes at edge t and moves code_o at edge t + 1)."""
 import os
 import random
 import re
@@ -64,7 +64,7 @@ def parse(out, n_rows):
     rows = []
     for ln in lines:
         if ln and ln[0] == "o":
-            if len(ln) != 8:
+            if len(ln) != 9:
                 raise BenchError(f"garbled row {ln}")
             rows.append(ln)
     if [int(r[1]) for r in rows] != list(range(n_rows)):
@@ -78,7 +78,7 @@ def has_x(field):
 
 def val(rows, r, key):
     """Row r's field as a number: code, fine, coarse, integ, sum (signed), vote (+1/0/-1),
-    locked, near."""
+    locked, near, acq."""
     ln = rows[r]
     if has_x("".join(ln[2:])):
         raise AssertionError(f"X or Z in row {r}: {ln}")
@@ -102,6 +102,8 @@ def val(rows, r, key):
         return int(ln[6])
     if key == "near":
         return int(ln[7], 2)
+    if key == "acq":
+        return int(ln[8])
     raise KeyError(key)
 
 
@@ -176,11 +178,11 @@ def test_pd_truth_table_every_pair_both_ways(tmp_path):
     expect = {(3, 0, 0): 1, (3, 0, 1): -1, (2, 1, 0): 1, (2, 1, 1): -1,   # falling: E = 0 late
               (0, 3, 1): 1, (0, 3, 0): -1, (1, 2, 1): 1, (1, 2, 0): -1}   # rising: E = 1 late
     for a, b, e, k in cases:
-        got = val(rows, k + 2, "sum")
+        got = val(rows, k + 1, "sum")
         assert got == expect.get((a, b, e), 0), f"pair ({a},{b}) E={e}: sum {got}"
-        assert val(rows, k + 2, "vote") == got
+        assert val(rows, k + 1, "vote") == got
     # the idle words between the cases vote nothing
-    assert all(val(rows, k + 1, "sum") == 0 for *_, k in cases)
+    assert all(val(rows, k, "sum") == 0 for *_, k in cases)
 
 
 def test_pd_pairs_symbol_zero_with_the_previous_word(tmp_path):
@@ -197,13 +199,13 @@ def test_pd_pairs_symbol_zero_with_the_previous_word(tmp_path):
              line([2] * 30 + [0, 3], [1] * 32, bubble_at=(31,)),    # the (0, 3) on a bubble
              idle(), idle(), idle()]
     rows = run(tmp_path, lines)
-    sums = [val(rows, k + 2, "sum") for k in range(1, 9)]
+    sums = [val(rows, k + 1, "sum") for k in range(1, 9)]
     assert sums == [0, 1, -1, 0, 0, 1, 0, 0]
     # the same two words without the bubbles count: -1 (falling, E = 1) and +1 (rising, E = 1)
     lines[7] = line([3] * 16 + [0] * 16, [1] * 32)
     lines[8] = line([2] * 30 + [0, 3], [1] * 32)
     rows = run(tmp_path, lines, name="nobub")
-    assert [val(rows, k + 2, "sum") for k in (7, 8)] == [-1, 1]
+    assert [val(rows, k + 1, "sum") for k in (7, 8)] == [-1, 1]
 
 
 def test_known_sum_on_random_words_and_both_vote_rules(tmp_path):
@@ -230,22 +232,22 @@ def test_known_sum_on_random_words_and_both_vote_rules(tmp_path):
     for mode, margin in ((0, 0), (1, 3)):
         rows = run(tmp_path, lines, name=f"sum{mode}", mode=mode, margin=margin)
         for k, d in enumerate(ds):
-            assert val(rows, k + 2, "sum") == d, f"cycle {k}"
-            assert val(rows, k + 2, "vote") == ref_vote(d, mode, margin), f"cycle {k}"
+            assert val(rows, k + 1, "sum") == d, f"cycle {k}"
+            assert val(rows, k + 1, "vote") == ref_vote(d, mode, margin), f"cycle {k}"
 
 
 def test_majority_margin_zero_is_the_sign(tmp_path):
     lines = [line(*late_word(1, 0)), line(*late_word(0, 1)), line(*late_word(2, 0))] + [idle()] * 3
     rows = run(tmp_path, lines, mode=1, margin=0)
-    assert [val(rows, k, "vote") for k in (2, 3, 4)] == [1, -1, 1]
+    assert [val(rows, k, "vote") for k in (1, 2, 3)] == [1, -1, 1]
     rows = run(tmp_path, lines, name="m2", mode=1, margin=2)
-    assert [val(rows, k, "vote") for k in (2, 3, 4)] == [0, 0, 1]
+    assert [val(rows, k, "vote") for k in (1, 2, 3)] == [0, 0, 1]
 
 
 @pytest.mark.parametrize("direction", [+1, -1])
 def test_loop_filter_constant_vote_amounts_and_latency(tmp_path, direction):
     """A constant late (early) word from line 4 on, en high from the start. The integral falls
-    (rises) by Ki = 2^-8 LSB a cycle from row 4 + 3 = 7 on; the fine code first moves in row 7
+    (rises) by Ki = 2^-8 LSB a cycle from row 4 + 2 = 6 on; the fine code first moves in row 6
     (the proportional step) and never the wrong way; each row is the reference arithmetic bit
     for bit; over the run the code's sum is the integral's plus the proportional step's (Kp =
     1/4 LSB a cycle) to within one LSB (the sigma-delta's bound)."""
@@ -254,22 +256,22 @@ def test_loop_filter_constant_vote_amounts_and_latency(tmp_path, direction):
     lines = [idle()] * 4 + [line(*lw) for _ in range(n)] + [idle()] * 3
     rows = run(tmp_path, lines, name=f"const{direction}")
     start = 128 << 16
-    for r in range(0, 7):
+    for r in range(0, 6):
         assert val(rows, r, "integ") == start and val(rows, r, "fine") == 128, f"row {r}"
-    assert val(rows, 7, "integ") == start - direction * 256
+    assert val(rows, 6, "integ") == start - direction * 256
     votes = [direction] * n
     ref = ref_filter(votes, kp=2, ki=8, fstart=128)
     for j, (i_ref, f_ref) in enumerate(ref):
-        assert val(rows, 7 + j, "integ") == i_ref and val(rows, 7 + j, "fine") == f_ref, f"vote {j}"
-    fines = [val(rows, 7 + j, "fine") for j in range(n)]
+        assert val(rows, 6 + j, "integ") == i_ref and val(rows, 6 + j, "fine") == f_ref, f"vote {j}"
+    fines = [val(rows, 6 + j, "fine") for j in range(n)]
     assert all((f - 128) * direction <= 0 for f in fines)          # never the wrong way
     assert (fines[-1] - fines[0]) * direction < 0
     # integral after n votes: n / 256 LSB; the code's mean: integral + Kp
-    assert val(rows, 7 + n - 1, "integ") == start - direction * n * 256
-    # row 7 + j: the j-th vote's proportional step on the integral of the j votes before it
+    assert val(rows, 6 + n - 1, "integ") == start - direction * n * 256
+    # row 6 + j: the j-th vote's proportional step on the integral of the j votes before it
     ideal = sum(128 - direction * (j / 256 + 0.25) for j in range(n))
     assert abs(sum(fines) - ideal) < 1.0
-    assert val(rows, 7 + n - 1, "fine") == pytest.approx(128 - direction * (n / 256 + 0.25), abs=1)
+    assert val(rows, 6 + n - 1, "fine") == pytest.approx(128 - direction * (n / 256 + 0.25), abs=1)
 
 
 @pytest.mark.parametrize("kp,ki", [(4, 12), (6, 12), (2, 3), (2, 5)])
@@ -279,15 +281,15 @@ def test_proportional_and_integral_gains_scale(tmp_path, kp, ki):
     integral stays 2^-ki LSB lower. Unequal gains both ways: 1 and 4 LSB, 1/8 and 1/32 LSB."""
     lines = [idle()] * 3 + [line(*late_word(20, 0))] + [idle()] * 40
     rows = run(tmp_path, lines, name=f"g{kp}{ki}", kp=kp, ki=ki)
-    # line 3 is sampled at edge 4: the code moves at edge 6 (row 6), not before
-    assert val(rows, 5, "fine") == 128 and val(rows, 5, "integ") == 128 << 16
-    assert val(rows, 5, "integ") - val(rows, 6, "integ") == ONE >> ki
-    assert val(rows, 6, "fine") < 128
-    moved = sum(128 - val(rows, r, "fine") for r in range(6, 44))
-    i_total = (ONE >> ki) / ONE * (44 - 6)        # the integral's lower value in every later row
+    # line 3 is sampled at edge 4 (its vote): the code moves at edge 5 (row 5), not before
+    assert val(rows, 4, "fine") == 128 and val(rows, 4, "integ") == 128 << 16
+    assert val(rows, 4, "integ") - val(rows, 5, "integ") == ONE >> ki
+    assert val(rows, 5, "fine") < 128
+    moved = sum(128 - val(rows, r, "fine") for r in range(5, 43))
+    i_total = (ONE >> ki) / ONE * (43 - 5)        # the integral's lower value in every later row
     assert abs(moved - ((1 << kp) / 16 + i_total)) < 1.0
     ref = ref_filter([1] + [0] * 37, kp=kp, ki=ki, fstart=128)
-    assert [val(rows, 6 + j, "fine") for j in range(38)] == [f for _, f in ref]
+    assert [val(rows, 5 + j, "fine") for j in range(38)] == [f for _, f in ref]
 
 
 @pytest.mark.parametrize("direction,fstart", [(+1, 3), (-1, 252)])
@@ -302,13 +304,14 @@ def test_saturation_at_both_ends_never_wraps(tmp_path, direction, fstart):
     rows = run(tmp_path, lines, name=f"sat{direction}", kp=7, ki=0, fstart=fstart)
     assert val(rows, 3, "fine") == fstart and val(rows, 3, "integ") == fstart << 16
     end_f, end_i = (0, 0) if direction > 0 else (255, (256 << 16) - 1)
-    fines = [val(rows, r, "fine") for r in range(3, 43)]
+    # the pushing words' codes are rows 3 .. 41 (line 39's vote at edge 40, its code at 41)
+    fines = [val(rows, r, "fine") for r in range(3, 42)]
     assert all((b - a) * direction <= 0 for a, b in zip(fines, fines[1:])), fines
     assert fines[-30:] == [end_f] * 30
-    assert all(val(rows, r, "integ") == end_i for r in range(13, 43))
-    assert val(rows, 42, "near") == (0b01 if direction > 0 else 0b10)
-    assert (val(rows, 44, "fine") - end_f) * direction > 0        # leaves the end
-    assert val(rows, 43, "integ") != end_i
+    assert all(val(rows, r, "integ") == end_i for r in range(13, 42))
+    assert val(rows, 41, "near") == (0b01 if direction > 0 else 0b10)
+    assert (val(rows, 43, "fine") - end_f) * direction > 0        # leaves the end
+    assert val(rows, 42, "integ") != end_i
 
 
 def test_en_low_holds_the_start_code_and_coarse_follows(tmp_path):
@@ -334,7 +337,7 @@ def test_lock_detector_zero_mean_locks_after_n_windows(tmp_path):
     lk = [val(rows, r, "locked") for r in range(len(rows))]
     first = lk.index(1)
     # the window counter runs from the reset: windows end at edges 32, 64, ...; the first
-    # window holds the votes of rows 2 .. 32 (line 0's vote at edge 2), all quiet
+    # window holds the votes of rows 1 .. 31 (line 0's vote at edge 1), all quiet
     assert first == 4 * 32
     assert all(lk[first:32 * 12])
 
@@ -402,7 +405,7 @@ def _constant_late_check(tmp_path, src):
     rows = run(tmp_path, lines, name="mut", src=src)
     ref = ref_filter([1] * 50, kp=2, ki=8, fstart=128)
     for j, (i_ref, f_ref) in enumerate(ref):
-        assert val(rows, 7 + j, "integ") == i_ref and val(rows, 7 + j, "fine") == f_ref
+        assert val(rows, 6 + j, "integ") == i_ref and val(rows, 6 + j, "fine") == f_ref
 
 
 # ---- lint and synthesis of the module alone ---------------------------------------------------
@@ -417,8 +420,9 @@ def test_verilator_lint_wall_clean_alone():
 
 def test_yosys_synthesis_alone(tmp_path):
     """read_slang and synth of the module alone to generic cells: it maps, with every register
-    a flop (169: 69 in the PD's first stage, 9 in its second, 24 + 16 + 8 + 6 in the filter and
-    code, 15 + 17 + 4 + 1 in the lock detector), and no latch."""
+    a flop (105: 13 in the PD's one stage (3 + 1 of the history, 7 of the sum, 2 of the vote),
+    24 + 16 + 8 + 6 in the filter and code, 15 + 17 + 4 + 1 in the lock detector, 1 for the
+    gear), and no latch."""
     assert shutil.which("yosys"), "yosys not found on PATH"
     res = subprocess.run(["yosys", "-q", "-p", f"read_slang {SRC} --top pilark_cdr; "
                           "synth -top pilark_cdr; tee -o " + str(tmp_path / "stat.txt") + " stat"],
@@ -430,13 +434,13 @@ def test_yosys_synthesis_alone(tmp_path):
     flops = sum(int(n) for n, _ in re.findall(r"(\d+)\s+\$_(S?DFFE?_\w+)", stat))
     assert "LATCH" not in stat.upper().replace("LATCHES", "")
     assert 500 < cells < 5000, cells
-    assert flops == 169, flops
+    assert flops == 105, flops
 
 
 # ---- the loop's arithmetic closed around an ideal phase integrator ---------------------------
 # A check of the loop's arithmetic, not a model of the lane: rtl/tb/tb_cdr.sv's loop mode (ideal
 # edges from the sign of the phase error, no ISI, no DCO nonlinearity; the fine code acts 3
-# cycles after code_o, a loop delay of 6 cycles from the word to the phase's rate).
+# cycles after code_o, a loop delay of 5 cycles from the word to the phase's rate).
 LOOP_CYCLES = 6000
 
 
@@ -473,14 +477,14 @@ def test_closed_loop_tracks_200_ppm(tmp_path, ppm, lsb):
 
 
 def test_lock_score_rides_out_one_loud_window(tmp_path):
-    """Window w counts the votes of lines k with (k + 2) // 32 == w. Ten quiet windows (score
+    """Window w counts the votes of lines k with (k + 1) // 32 == w. Ten quiet windows (score
     10; locked from the fourth, lock_n 4), one loud (score 6: still locked), two quiet (8), then
     loud windows: 4 (locked), 0 (lost at the end of window 14, edge 480)."""
     plan = ["q"] * 10 + ["L"] + ["q"] * 2 + ["L"] * 3
     words = {1: late_word(20, 0), -1: late_word(0, 20)}
     lines = []
-    for k in range(32 * len(plan) - 2):
-        kind = plan[(k + 2) // 32]
+    for k in range(32 * len(plan) - 1):
+        kind = plan[(k + 1) // 32]
         lines.append(line(*words[1 if kind == "L" or k % 2 else -1]))
     lines += [idle()] * 3
     rows = run(tmp_path, lines, name="score", ln=4, lfrac=1)
@@ -489,3 +493,32 @@ def test_lock_score_rides_out_one_loud_window(tmp_path):
     assert all(at_end[w] == 1 for w in range(3, 14)), at_end
     assert at_end[14] == 0
     assert all(val(rows, r, "locked") == 1 for r in range(128, 480))
+
+
+def test_gears_acquisition_until_the_lock_then_tracking_and_back_on_hold(tmp_path):
+    """Acquisition gains kp_acq 6 (4 LSB), ki_acq 4 (2^-4 LSB) against the tracking kp 2 (1/4 LSB),
+    ki 8 (2^-8 LSB): alternating votes (quiet windows, lock_n 4) lock at edge 128; every integral
+    step before it is 2^-4 LSB, every one after it 2^-8 LSB (unequal both ways: a swapped gear
+    fails), acq reads 1 until the edge where locked_o rises and 0 after; a hold (en low) sets it
+    back to 1. The fine code swings by 2 Kp: 8 LSB before, 1/2 LSB (2 with the sigma-delta) after."""
+    words = {1: late_word(20, 0), -1: late_word(0, 20)}
+    n = 32 * 7
+    lines = [line(*words[1 if k % 2 else -1]) for k in range(n)]
+    lines += [idle(en=0)] * 3 + [idle()] * 3
+    rows = run(tmp_path, lines, name="gears", kp=2, ki=8, kpa=6, kia=4, ln=4, lfrac=1)
+    lk = [val(rows, r, "locked") for r in range(len(rows))]
+    acq = [val(rows, r, "acq") for r in range(len(rows))]
+    first = lk.index(1)
+    assert first == 4 * 32
+    assert acq[:first] == [1] * first and acq[first:n] == [0] * (n - first)
+    steps = [abs(val(rows, r, "integ") - val(rows, r - 1, "integ")) for r in range(2, n + 1)]
+    # row r's step is the vote of row r - 1 with the gear in effect before edge r
+    before, after = steps[:first - 1], steps[first:]
+    assert set(before) == {ONE >> 4}, set(before)
+    assert set(after) == {ONE >> 8}, set(after)
+    swing_acq = max(val(rows, r, "fine") for r in range(8, first)) - \
+        min(val(rows, r, "fine") for r in range(8, first))
+    swing_trk = max(val(rows, r, "fine") for r in range(first + 8, n)) - \
+        min(val(rows, r, "fine") for r in range(first + 8, n))
+    assert 7 <= swing_acq <= 9 and swing_trk <= 2, (swing_acq, swing_trk)
+    assert acq[n + 2] == 1 and lk[n + 2] == 0

@@ -14,6 +14,9 @@ from pilark.reset_bench import RTL, BenchError, icarus, rtl_paths
 TB = RTL / "tb" / "tb_cdr_logic.sv"
 T0_PS, CYCLE_PS = 6500, 2000
 LEAD = 4          # lines before the first write (the logic leaves reset after the second edge)
+# the acquisition gains (CDR_ACQ's reset), in effect from the loop's start until cdr_lock_o rises
+KP_ACQ = regmap.register("CDR_ACQ").field("kp_acq").reset
+KI_ACQ = regmap.register("CDR_ACQ").field("ki_acq").reset
 
 
 # ---- words and lines --------------------------------------------------------------------------
@@ -107,9 +110,9 @@ def first_change(rows, key, start):
 def test_reset_values_and_register_fields(tmp_path):
     """Each CDR register reads its reset value from the table; the ports start at CDR_CODE's reset
     (coarse 20, fine 128) with the lock low; fields written with unequal values read back at their
-    positions (CDR_CTRL written all ones reads its 14 bits), and CDR_CODE drives the ports while the
-    loop holds (cal_o is 1 through the sequencer's start and trim)."""
-    names = ["CDR_CTRL", "CDR_LOCK", "CDR_CODE", "CDR_STATUS", "CDR_INTEG"]
+    positions (CDR_CTRL written all ones reads its 14 bits, CDR_ACQ its 7), and CDR_CODE drives
+    the ports while the loop holds (cal_o is 1 through the sequencer's start and trim)."""
+    names = ["CDR_CTRL", "CDR_LOCK", "CDR_CODE", "CDR_STATUS", "CDR_INTEG", "CDR_ACQ"]
     lines = [ln()] * LEAD + [rd(nm) for nm in names]
     ctrl = dict(en=0, pd_mode=1, pd_margin=19, kp=5, ki=11)
     lock = dict(lock_win=9, lock_frac=3, lock_n=12)
@@ -117,23 +120,28 @@ def test_reset_values_and_register_fields(tmp_path):
                                                                    fine_start=77)]
     lines += [rd("CDR_CTRL"), rd("CDR_LOCK"), rd("CDR_CODE"), rd("CDR_STATUS"), rd("CDR_INTEG")]
     lines += [ln(we=1, addr=regmap.address("CDR_CTRL"), wdata=0xFFFF), rd("CDR_CTRL"), ln()]
+    lines += [wr("CDR_ACQ", kp_acq=3, ki_acq=11), rd("CDR_ACQ"),
+              ln(we=1, addr=regmap.address("CDR_ACQ"), wdata=0xFFFF), rd("CDR_ACQ"), ln()]
     rows = run(tmp_path, lines)
-    assert regmap.register("CDR_CTRL").reset == 0x2101 and regmap.register("CDR_CODE").reset == 0x2014
+    assert regmap.register("CDR_CTRL").reset == 0x2281 and regmap.register("CDR_CODE").reset == 0x2014
+    assert regmap.register("CDR_ACQ").reset == 0x56
     for k, nm in enumerate(names):      # line LEAD + k is read in row LEAD + k + 1
         assert rows[LEAD + k + 1]["rdata"] == regmap.register(nm).reset, nm
     assert all(row["coarse"] == 20 and row["fine"] == 128 and row["lock"] == 0
-               for row in rows[:LEAD + 6])
-    b = LEAD + 5                        # the writes: lines b, b + 1, b + 2; reads from line b + 3
+               for row in rows[:LEAD + 7])
+    b = LEAD + 6                        # the writes: lines b, b + 1, b + 2; reads from line b + 3
     assert regmap.decode("CDR_CTRL", rows[b + 4]["rdata"]) == ctrl
     assert regmap.decode("CDR_LOCK", rows[b + 5]["rdata"]) == lock
     assert regmap.decode("CDR_CODE", rows[b + 6]["rdata"]) == dict(coarse=45, fine_start=77)
     st = regmap.decode("CDR_STATUS", rows[b + 7]["rdata"])
-    assert st == dict(locked=0, near_end=0, fine=77)
+    assert st == dict(locked=0, near_end=0, acq=1, fine=77)
     assert rows[b + 8]["rdata"] == 77 << 8              # the integral loaded with fine_start
     # CDR_CODE written at edge b + 3: pilark_cdr's registers take it at edge b + 4
     assert (rows[b + 3]["coarse"], rows[b + 3]["fine"]) == (20, 128)
     assert (rows[b + 4]["coarse"], rows[b + 4]["fine"]) == (45, 77)
     assert rows[b + 10]["rdata"] == 0x3FFF
+    assert regmap.decode("CDR_ACQ", rows[b + 13]["rdata"]) == dict(kp_acq=3, ki_acq=11)
+    assert rows[b + 15]["rdata"] == 0xF7
     assert all(row["cal"] == 1 for row in rows)
 
 
@@ -141,10 +149,11 @@ def test_reset_values_and_register_fields(tmp_path):
 def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
     """Late (early) words from the start, no override: the sequencer's start and offset trim keep
     cal_o at 1 and the fine code at 128; the loop runs from the 9th edge after cal_o falls
-    (CdrCalWait = 8 edges of cal_o at 0, then pilark_cdr's stage 3): from that edge on the fine
-    code is the header's arithmetic for one vote a cycle, bit for bit (down for a late clock, up
-    for an early one; a late clock moves it at that very edge, 128 - 1/4 LSB); CDR_STATUS.fine
-    reads dco_fine_o."""
+    (CdrCalWait = 8 edges of cal_o at 0, then pilark_cdr's code stage): from that edge on the fine
+    code is the header's arithmetic for one vote a cycle on the acquisition gains (CDR_ACQ's
+    reset: a one-sided vote never locks), bit for bit (down for a late clock, up for an early
+    one; a late clock moves it at that very edge, 128 - Kp_acq); CDR_STATUS.fine reads
+    dco_fine_o."""
     w = LATE if kind == "late" else EARLY
     n = 1400
     lines = [ln(w, w)] * LEAD + [rd("CDR_STATUS", w, w)] * (n - LEAD)
@@ -153,7 +162,8 @@ def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
     assert 16 < fall < n - 200 and all(row["cal"] == 0 for row in rows[fall:])
     assert all(row["fine"] == 128 for row in rows[:fall + 9])
     fines = [row["fine"] for row in rows[fall + 9:]]
-    assert fines == ref_fine([-sign] * len(fines))
+    assert fines == ref_fine([-sign] * len(fines), kp=KP_ACQ, ki=KI_ACQ)
+    assert fines[0] == 128 + sign * (1 << KP_ACQ) // 16
     if kind == "late":
         assert first_change(rows, "fine", 0) == fall + 9
     assert (fines[-1] - 128) * sign >= 1
@@ -165,8 +175,10 @@ def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
 def test_en_low_holds_with_cal_low(tmp_path):
     """cal_o forced to 0 (OVR.cal with CTRL.cal_val 0) and late words: with CDR_CTRL.en 0 the fine
     code stays at fine_start (CDR_CODE 90) and the lock low; written back to 1, the loop runs from
-    the second edge after the write's line (the write's edge, then pilark_cdr's stage 3): the fine
-    code from there is the header's arithmetic for a late vote a cycle from 90, bit for bit."""
+    the second edge after the write's line (the write's edge, then pilark_cdr's code stage): the
+    fine code from there is the header's arithmetic for a late vote a cycle from 90 on the
+    acquisition gains (CDR_ACQ's reset; CDR_CTRL's kp 2, ki 8 are the tracking ones), bit for
+    bit."""
     lw = (LATE, LATE)
     lines = [ln(*lw)] * LEAD
     lines += [wr("CDR_CTRL", *lw, en=0, kp=2, ki=8), wr("CDR_CODE", *lw, coarse=20, fine_start=90),
@@ -177,19 +189,22 @@ def test_en_low_holds_with_cal_low(tmp_path):
     rows = run(tmp_path, lines, name="enlow")
     assert all(row["cal"] == 0 for row in rows[LEAD + 4:])
     assert all(row["fine"] == 90 and row["lock"] == 0 for row in rows[LEAD + 3:on + 1])
-    # the write is sampled at edge on + 1; cdr_en, then pilark_cdr's stage 3 at on + 2
+    # the write is sampled at edge on + 1; cdr_en, then pilark_cdr's code stage at on + 2
     ch = first_change(rows, "fine", on)
     assert ch == on + 2
     fines = [row["fine"] for row in rows[ch:]]
-    assert fines == ref_fine([1] * len(fines), fstart=90) and fines[0] == 89
+    assert fines == ref_fine([1] * len(fines), fstart=90, kp=KP_ACQ, ki=KI_ACQ)
+    assert fines[0] == 90 - (1 << KP_ACQ) // 16
 
 
 @pytest.mark.parametrize("which", ["A", "B"])
 def test_latency_from_the_input_ports(tmp_path, which):
     """cal_o forced to 0, quiet words, then late words from word A (the later word of a pair) or
-    word B (the earlier one) of line k0: dco_fine_o first moves 7 ns after the capture edge of the
-    first late word when it is the later one, 8 ns when it is the earlier one."""
-    lines = [ln()] * LEAD + [wr("OVR", cal=1)] + [ln()] * 40
+    word B (the earlier one) of line k0: dco_fine_o first moves 5 ns after the capture edge of the
+    first late word when it is the later one, 6 ns when it is the earlier one (the pair register,
+    the vote, the code: three clk_i edges). The acquisition's Kp written to 1/4 LSB, so that the
+    first step is one LSB down."""
+    lines = [ln()] * LEAD + [wr("CDR_ACQ", kp_acq=2, ki_acq=8), wr("OVR", cal=1)] + [ln()] * 40
     k0 = len(lines)
     if which == "A":
         lines += [ln(LATE, LATE)] * 30
@@ -202,17 +217,19 @@ def test_latency_from_the_input_ports(tmp_path, which):
     ch = first_change(rows, "fine", k0)
     assert ch is not None and rows[ch]["fine"] == 127
     # t: the rising edge of clk_i that moved the code
-    assert rows[ch]["t"] - capture == (7000 if which == "A" else 8000)
+    assert rows[ch]["t"] - capture == (5000 if which == "A" else 6000)
 
 
 def test_lock_on_zero_mean_votes_and_cleared_by_en(tmp_path):
     """Alternating late and early cycles (mean vote 0) with cal_o forced to 0: cdr_lock_o rises
     after lock_n = 8 quiet windows of 32 cycles (not before 8 x 32 cycles of running) and
-    CDR_STATUS.locked with it; CDR_CTRL.en written 0 clears it at once and loads fine_start."""
-    lines = [ln()] * LEAD + [wr("OVR", cal=1)]
+    CDR_STATUS.locked with it; CDR_CTRL.en written 0 clears it at once and loads fine_start.
+    Both gears written to Kp 1/4 LSB, Ki 2^-8 LSB (so that the code stays at 128, below)."""
+    lines = [ln()] * LEAD + [wr("CDR_ACQ", kp_acq=2, ki_acq=8), wr("CDR_CTRL", en=1, kp=2, ki=8),
+                             wr("OVR", cal=1)]
     run_from = len(lines) + 9
     # word A of line k and word B of line k - 1 pair up: kinds by line, K(k) for A, K(k + 1) for B
-    kinds = [LATE if k % 2 else EARLY for k in range(8 * 32 + 81)]
+    kinds = [EARLY if k % 2 else LATE for k in range(8 * 32 + 81)]
     lines += [ln(kinds[k], kinds[k + 1]) for k in range(8 * 32 + 80)]
     off = len(lines)
     lines += [wr("CDR_CTRL", en=0, kp=2, ki=8)] + [rd("CDR_STATUS")] * 6
@@ -235,3 +252,77 @@ def test_bench_fails_on_a_short_stimulus(tmp_path):
     with pytest.raises(BenchError):
         parse(icarus(tmp_path, TB, "tb_cdr_logic", rtl_paths(), [f"stim={stim}", "n=3"],
                      name="short"), 3)
+
+
+# ---- the sequencer's wait for the lock (pilark_seq, SeqCdrWait) --------------------------------
+PHASE_WAIT = 7                # STATUS.phase of SeqCdrWait
+TIMEOUT_CDR = 10240           # pilark_pkg's TimeoutCdr
+
+
+def phases(rows, start):
+    """STATUS.phase of every row from start (every line reads STATUS): row r shows the state
+    after edge r."""
+    return [regmap.decode("STATUS", row["rdata"])["phase"] for row in rows[start:]]
+
+
+def runs_of(seq):
+    out = []
+    for v in seq:
+        if not out or out[-1][0] != v:
+            out.append([v, 0])
+        out[-1][1] += 1
+    return out
+
+
+def test_sequencer_waits_for_the_lock_after_the_trim(tmp_path):
+    """Alternating late and early words (mean vote 0) from the start, no override, every register
+    at its reset (CDR_CTRL.en 1): start (0), trim (1), then the wait (7) from the trim's end, with
+    cal_o 0 and the loop running from CdrCalWait edges later; the sequencer leaves the wait for
+    the threshold coarse phase (2) at the edge after cdr_lock_o rises, and FAIL.to_cdr stays 0
+    (these words saturate trims: other causes are set, not that one)."""
+    n = 1400
+    lines = [ln(LATE, EARLY)] * LEAD + [rd("STATUS", LATE, EARLY)] * (n - LEAD - 10)
+    lines += [rd("FAIL", LATE, EARLY)] * 10
+    rows = run(tmp_path, lines, name="wait")
+    ph = phases(rows, LEAD + 1)[:n - LEAD - 11]
+    order = [v for v, _ in runs_of(ph)]
+    assert order[:4] == [0, 1, PHASE_WAIT, 2], order[:6]
+    w0 = LEAD + 1 + ph.index(PHASE_WAIT)
+    w1 = LEAD + 1 + ph.index(2)
+    # cal_o, pilark_codes' register, falls one edge after the state
+    assert rows[w0]["cal"] == 1 and all(row["cal"] == 0 for row in rows[w0 + 1:])
+    up = next(row["r"] for row in rows if row["lock"] == 1)
+    assert w0 + 8 + 8 * 32 - 32 <= up <= w0 + 8 + 8 * 32 + 40     # 8 quiet windows of running
+    assert w1 == up + 1
+    assert regmap.decode("FAIL", rows[-1]["rdata"])["to_cdr"] == 0
+
+
+def test_sequencer_wait_times_out_with_its_cause(tmp_path):
+    """Late words only (the loop never reads a quiet window): the wait lasts TimeoutCdr = 10240
+    cycles, then FAIL.to_cdr is set (sticky; STATUS.fail with it) and the sequencer goes on to
+    the threshold coarse phase."""
+    n = 16 + 1100 + TIMEOUT_CDR + 60
+    lines = [ln(LATE, LATE)] * LEAD + [rd("STATUS", LATE, LATE)] * (n - LEAD - 40)
+    lines += [rd("FAIL", LATE, LATE)] * 40
+    rows = run(tmp_path, lines, name="wait_to")
+    ph = phases(rows, LEAD + 1)[:n - LEAD - 41]
+    rl = runs_of(ph)
+    assert [v for v, _ in rl][:4] == [0, 1, PHASE_WAIT, 2], rl[:6]
+    assert rl[2][1] == TIMEOUT_CDR
+    assert all(row["lock"] == 0 for row in rows)
+    assert regmap.decode("STATUS", rows[-41]["rdata"])["fail"] == 1
+    assert regmap.decode("FAIL", rows[-1]["rdata"])["to_cdr"] == 1
+
+
+def test_no_wait_with_en_low(tmp_path):
+    """CDR_CTRL.en written 0 after the reset, the same words as the lock case: the trim goes
+    straight to the threshold coarse phase (0, 1, 2: no 7), as the sequencer without a clock
+    recovery."""
+    n = 1000
+    lines = [ln(LATE, EARLY)] * LEAD + [wr("CDR_CTRL", LATE, EARLY, en=0, kp=5, ki=8)]
+    lines += [rd("STATUS", LATE, EARLY)] * (n - LEAD - 1)
+    rows = run(tmp_path, lines, name="nowait")
+    ph = phases(rows, LEAD + 2)
+    order = [v for v, _ in runs_of(ph)]
+    assert order[:3] == [0, 1, 2] and PHASE_WAIT not in ph, order[:6]
+    assert all(row["lock"] == 0 for row in rows)

@@ -26,10 +26,19 @@ def _wall_guard(monkeypatch):
     monkeypatch.setattr(reset_bench, "SIM_TIMEOUT_S", 900)
 
 
-def run_seq(tmp_path, **plus):
+def cdr_ctrl_word(en):
+    """CDR_CTRL's reset value with its en field set to en."""
+    f = regmap.register("CDR_CTRL").field("en")
+    return (regmap.register("CDR_CTRL").reset & ~(1 << f.lsb)) | (int(en) << f.lsb)
+
+
+def run_seq(tmp_path, cdr_en=0, **plus):
+    """cdr_en: CDR_CTRL.en written after the reset (0 by default: this lane's clock is fixed, and
+    with en 1 the sequencer waits for the clock recovery's lock after the trim)."""
     vrom = tmp_path / "vrom.hex"
     vrom.write_text("".join(f"{v:04x}\n" for v in regmap.vth_rom()))
     args = [f"{k}={v}" for k, v in plus.items()] + [f"vrom={vrom}"]
+    args += [f"cdr_addr={regmap.address('CDR_CTRL')}", f"cdr_ctrl={cdr_ctrl_word(cdr_en)}"]
     out = icarus(tmp_path, RTL / "tb" / "tb_seq.sv", "tb_seq", rtl_paths(), args, name="seq")
     lines = [ln.split() for ln in out.splitlines()]
     assert ["end"] in lines, "the bench did not reach its end"
@@ -115,3 +124,18 @@ def test_isi_no_loop_cancels_fails_the_eye_check(tmp_path):
 def test_small_uncancelled_isi_passes_the_eye_check(tmp_path):
     r = run_seq(tmp_path, h4=1, max=20000)
     assert r["cal_done"] and not r["fail"] and r["cause"] == 0
+
+
+def test_cdr_wait_times_out_on_the_fixed_clock(tmp_path):
+    """CDR_CTRL.en 1 (its reset): after the trim the sequencer waits for the clock recovery's lock,
+    which this lane's fixed clock never gives (its edge samples are the residual ISI, not a
+    recovered clock's): after TimeoutCdr = 10240 cycles FAIL.to_cdr alone is set, and the pass goes
+    on to its end, the taps where the same case without the wait puts them."""
+    base = run_seq(tmp_path, a=15, h1=10, h2=6, h3=3, max=20000)
+    r = run_seq(tmp_path, cdr_en=1, a=15, h1=10, h2=6, h3=3, max=40000)
+    assert r["fail"] and not r["cal_done"] and r["state"] == 5
+    assert r["cause"] == 1 << FAIL["to_cdr"]
+    # the wait's 10240 cycles, and the rest of the pass on the lane's noise from another point of
+    # its sequence (195 cycles longer in the run of 2026-12-20): within 20 windows of that
+    assert abs(r["done"] - base["done"] - 10240) < 20 * 65, r["done"] - base["done"]
+    assert all(r["tap"][s] == base["tap"][s] for s in range(4))

@@ -3,7 +3,7 @@
 // Stimulus (default): +stim=FILE +n=LINES, one line a cycle "en valid edge therm" in hex (edge 32
 // bits, therm 96 bits, symbol m at [3m +: 3] = {u3, u2, u1}). The inputs are X during the reset;
 // the reset is released between two rising edges. At each falling edge of clk_i the bench prints
-// the outputs ("o ROW code integ pd_sum vote locked near_end", hex; ROW = rising edges since the
+// the outputs ("o ROW code integ pd_sum vote locked near_end acq", hex; ROW = rising edges since the
 // release) and then applies line ROW: line k is sampled at rising edge k + 1.
 //
 // Loop (+loop): a check of the loop's arithmetic, not a model of the lane. An ideal phase
@@ -12,10 +12,11 @@
 // Gaussian draw of +jit UI rms when given), the other edge bits at random, and moves the phase
 // error (UI, + late) by 32 (ppm + lsb (fine - 128)) 1e-6 a cycle, the fine code taken +ext cycles
 // after code_o gives it, plus a Gaussian random walk of +walk UI rms a cycle when given (a
-// free-running oscillator's accumulated jitter). It prints "l ROW phase_ps fine locked integ"
+// free-running oscillator's accumulated jitter). It prints "l ROW phase_ps fine locked integ acq"
 // each cycle.
 //
-// Controls: +kp +ki +mode +margin +coarse +fstart +lwin +lfrac +ln (the ports of the same names).
+// Controls: +kp +ki +mode +margin +coarse +fstart +lwin +lfrac +ln (the ports of the same names),
+// +kpa +kia (kp_acq_i, ki_acq_i; when not given, the same as +kp, +ki: one gear).
 `timescale 1ns/1ps
 module tb_cdr;
   logic        clk = 1'b0;
@@ -29,16 +30,19 @@ module tb_cdr;
   logic [1:0]  vote;
   logic        locked;
   logic [1:0]  near_end;
+  logic        acq;
 
   int kp = 2, ki = 8, mode = 0, margin = 0, coarse = 20, fstart = 128;
   int lwin = 5, lfrac = 2, ln = 8;
+  int kpa = -1, kia = -1;
 
   pilark_cdr dut (
     .clk_i(clk), .rst_ni(rst_n), .valid_i(valid), .therm_i(therm), .edge_i(edges), .en_i(en),
     .pd_mode_i(mode[0]), .pd_margin_i(margin[4:0]), .kp_i(kp[2:0]), .ki_i(ki[3:0]),
+    .kp_acq_i(kpa[2:0]), .ki_acq_i(kia[3:0]),
     .coarse_i(coarse[5:0]), .fine_start_i(fstart[7:0]), .lock_win_i(lwin[3:0]),
     .lock_frac_i(lfrac[3:0]), .lock_n_i(ln[3:0]), .code_o(code), .integ_o(integ),
-    .pd_sum_o(pd_sum), .vote_o(vote), .locked_o(locked), .near_end_o(near_end));
+    .pd_sum_o(pd_sum), .vote_o(vote), .locked_o(locked), .acq_o(acq), .near_end_o(near_end));
 
   always #1 clk = ~clk;
 
@@ -65,6 +69,8 @@ module tb_cdr;
     void'($value$plusargs("lwin=%d", lwin));
     void'($value$plusargs("lfrac=%d", lfrac));
     void'($value$plusargs("ln=%d", ln));
+    if (!$value$plusargs("kpa=%d", kpa)) kpa = kp;
+    if (!$value$plusargs("kia=%d", kia)) kia = ki;
     en = 1'bx; valid = 1'bx; therm = 'x; edges = 'x;
     #5.3 rst_n = 1'b1;
     if ($test$plusargs("loop")) begin
@@ -81,7 +87,7 @@ module tb_cdr;
       lev[32] = 0;
       for (int k = 0; k < ncyc; k++) begin
         @(negedge clk);
-        $display("l %0d %0.4f %0d %0d %0d", k, phi * 62.5, fine_dl[ext], locked, integ);
+        $display("l %0d %0.4f %0d %0d %0d %0d", k, phi * 62.5, fine_dl[ext], locked, integ, acq);
         // the phase moves through the cycle at the rate of the code in effect
         dphi = 32.0 * (ppm + lsb * (fine_dl[ext] - 128)) * 1.0e-6;
         lev[0] = lev[32];
@@ -115,7 +121,7 @@ module tb_cdr;
       end
       for (int k = 0; k < n; k++) begin
         @(negedge clk);
-        $display("o %0d %h %h %h %b %b %b", k, code, integ, pd_sum, vote, locked, near_end);
+        $display("o %0d %h %h %h %b %b %b %b", k, code, integ, pd_sum, vote, locked, near_end, acq);
         rc = $fscanf(fd, "%h %h %h %h\n", en_r, valid_r, edge_r, therm_r);
         if (rc != 4) begin
           $display("error: line %0d of the stimulus not read", k);
@@ -124,7 +130,7 @@ module tb_cdr;
         en = en_r[0]; valid = valid_r[0]; edges = edge_r; therm = therm_r;
       end
       @(negedge clk);
-      $display("o %0d %h %h %h %b %b %b", n, code, integ, pd_sum, vote, locked, near_end);
+      $display("o %0d %h %h %h %b %b %b %b", n, code, integ, pd_sum, vote, locked, near_end, acq);
     end
     $display("end");
     $finish;

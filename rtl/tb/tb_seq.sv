@@ -20,6 +20,10 @@
 // zero-forcing codes of this pulse. Plusargs: +a=A +h1= +h2=
 // +h3= +stuck=0|1 (error samplers stuck) +edge_mode=1 (CTRL written after reset) +max=N
 // +tapdiv=D (the FIR tap's weight is 1/D of a threshold code: the taps' answer is D H1).
+// +cdr_addr=A +cdr_ctrl=V (both needed): the word V written to register address A (CDR_CTRL)
+// after the reset, with CTRL: tests/test_rtl_seq.py writes CDR_CTRL's reset with en 0 (the
+// sequencer's pass without the wait for the clock recovery: this lane's clock is fixed and its
+// edge samples are not a recovered clock's) or with en 1 (the wait, which times out here).
 // (The FIR term above is ((D H1 - tap) a[-1]) / D.)
 // Runs until 200 cycles after the sequencer's first pass ends (or +max cycles) and prints:
 //   done CYCLE | trim Q VALUE OFFSET WORD | tap S VALUE | ther S VALUE | eye S TOP LOW |
@@ -56,6 +60,7 @@ module tb_seq;
 
   int H4 = 0;   // a fourth post-cursor that no loop cancels (+h4=): the eye check's case
   int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000, edge_mode = 0, tapdiv = 1;
+  int cdr_addr = -1, cdr_ctrl = -1;
   // The lane's unit is U tenths of a mV at the samplers: a threshold word w reads as the stated
   // DAC's signed volts, vrom[|w|] in 0.1 mV (+vrom=FILE: 64 hex lines, the ROM vth_mv10 of
   // pilark_tables_pkg as pilark.regmap.vth_rom gives it), so the lane sees the DAC's compression.
@@ -126,6 +131,10 @@ module tb_seq;
     void'($value$plusargs("max=%d", max_cyc));
     void'($value$plusargs("edge_mode=%d", edge_mode));
     void'($value$plusargs("tapdiv=%d", tapdiv));
+    if (!$value$plusargs("cdr_addr=%d", cdr_addr) || !$value$plusargs("cdr_ctrl=%d", cdr_ctrl)) begin
+      $display("Error: +cdr_addr=A and +cdr_ctrl=V needed");
+      $finish;
+    end
     for (int q = 0; q < 20; q++) off[q] = ((q * 37) % 41) - 20;
     #3700 rst_ni = 1'b1;
     // CTRL: bg_adapt (its reset value) and edge_mode, written after the reset synchronisers
@@ -135,6 +144,10 @@ module tb_seq;
     reg_addr_i  = 8'h01;
     reg_wdata_i = 16'h0008 | (16'(edge_mode & 1) << 5);
     reg_we_i    = 1'b1;
+    @(negedge clk_i);
+    // CDR_CTRL (+cdr_addr, +cdr_ctrl)
+    reg_addr_i  = 8'(cdr_addr);
+    reg_wdata_i = 16'(cdr_ctrl);
     @(negedge clk_i);
     reg_we_i    = 1'b0;
     reg_addr_i  = 8'h05;

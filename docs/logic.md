@@ -229,6 +229,12 @@ mapping, which buffers fanout. The goal of at most 12 000 cells is met, 264 unde
 RTL; with the clock recovery in `pilark_logic` the same synthesis gave 13 701 ("Clock recovery
 (pilark_cdr)"): the goal is not met.
 
+`make synth` (Yosys generic cells, not the flow's mapping; working tree, 2026-12-20 11:30 and
+11:57 UTC): 14 560 cells, 2 098 of them flops (cells of a `$_*DFF*_` type), before the clock
+recovery's delay cut, the acquisition gears and the sequencer's wait for the lock; 14 549 and
+2 043 after them (the vote stage's 64 flag flops and one valid flop gone; the gear flop,
+CDR_ACQ's 7 bits and the sequencer's wait added).
+
 ## The threshold-word engine (`pilark_thword`)
 
 One pipeline serves the 20 samplers in turn, one a cycle (a round of ThRound = 20 cycles): in
@@ -284,14 +290,26 @@ symbols of one slice, or 1024 symbols of all four. A window is 65 cycles, 130 ns
 |---|---|---|---|
 | 0 start | nothing; every loop at its start value; `cal_o` 1 | 16 cycles | - |
 | 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows and the last serial pass (475 cycles) | 1024 |
+| 7 wait for the clock recovery (only with CDR_CTRL.en 1) | nothing adapts; `cal_o` 0, the clock recovery runs from CdrCalWait = 8 cycles after the trim ("Clock recovery") | `cdr_lock_o` 1 (or CDR_CTRL.en written 0) | 10240 (20.48 us, the lock time asked; FAIL.to_cdr) |
 | 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4225 (65 windows: THER's 63 steps and two) |
 | 3 threshold tracking | sign-sign on level-3 symbols (u3 = 1): +1 when the error bit is 1, -1 when 0; goes on after this phase. The tap loops start here too (below) | every slice settled or saturated | 8192 |
 | 4 tap adaptation | FIR tap per slice (D-1's polarity), IIR amplitude (D-2), then, once the amplitude has settled, the IIR index {r, c} (D-3), by the tap rule of CTRL.edge_mode ("Tap rules") | every loop settled or saturated | 16384 |
 | 6 eye check | every loop frozen; each slice's error sampler at E(THER), the code nearest 3/4 of THER in volts; counts the level-3 decisions and those whose error bit is 0 | 194 cycles (64 wait, 128 counting, 2) | fixed length |
 | 5 done | `cal_done_o` if no cause is set; loops go on while CTRL.bg_adapt | restart | - |
 
-The time-outs add up to 60.1 us with the start and the eye check, inside the specification's 250 us for every
-code. With the shared threshold-word engine and its 65-cycle windows, on the model with the
+The time-outs add up to 80.6 us with the start, the wait for the clock recovery and the eye check
+(60.1 us without the wait), inside the specification's 250 us for every code. With CDR_CTRL.en 0
+the trim goes straight to state 2, the sequence without a clock recovery, cycle for cycle; with
+en 1 (the reset) the threshold and tap passes start only once the clock recovery reads locked, so
+that they do not run on a slipping clock. The wait's time-out is a cause like the others: sticky,
+and the sequencer goes on to state 2. The logic bench's six cases without a clock recovery run
+with en 1 (the reset) on the model's fixed clock, where the loop moves no clock: the sequencer
+waited 0.52 us (loss14, closed_eye), 0.60 us (saturate), 2.6 us (offsets) and 3.5 us (nominal,
+err_stuck) from the trim's end at 0.995 us for `cdr_lock_o`, and the six passed with no
+FAIL.to_cdr (`python -m pilark.logic_bench --only ...`, working tree, 2026-12-20 11:50 to 12:00
+UTC, the model, not the schematic; first pass 15.1, 12.0 and 13.8 us on nominal, loss14 and
+offsets). A lock on a clock that the loop does not move is not a recovered clock: the wait
+then only delays the pass. With the shared threshold-word engine and its 65-cycle windows, on the model with the
 stated parameters (`signoff sim signoff/pilark.toml logic`, working tree, 2026-12-19 23:46 to
 00:03 UTC, the model, not the schematic): 6 cases, 0 failures; the first pass took 12.9, 12.4 and
 11.4 us and every code settled at 14.6, 14.1 and 12.7 us (nominal, 14 dB, offsets; residual
@@ -592,7 +610,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x02 | OVR | cal | 5 | rw | 0x0 | drive CTRL.cal_val as cal_o |
 | 0x03 | CTLE | rd | 2:0 | rw | 0x7 | CTLE R DAC code (ctle_rd_o) |
 | 0x03 | CTLE | cd | 5:3 | rw | 0x4 | CTLE C DAC code (ctle_cd_o) |
-| 0x04 | STATUS | phase | 2:0 | ro | 0x0 | sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4 tap adaptation, 5 done, 6 eye check |
+| 0x04 | STATUS | phase | 2:0 | ro | 0x0 | sequencer state: 0 start, 1 trim, 2 threshold coarse, 3 threshold tracking, 4 tap adaptation, 5 done, 6 eye check, 7 wait for the clock recovery's lock |
 | 0x04 | STATUS | cal_done | 3 | ro | 0x0 | cal_done_o |
 | 0x04 | STATUS | fail | 4 | ro | 0x0 | fail_o |
 | 0x04 | STATUS | prbs_lock | 5 | ro | 0x0 | prbs_lock_o |
@@ -607,6 +625,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x05 | FAIL | to_th_coarse | 9 | ro | 0x0 | the threshold coarse phase timed out |
 | 0x05 | FAIL | to_th_track | 10 | ro | 0x0 | the threshold tracking phase timed out |
 | 0x05 | FAIL | to_adapt | 11 | ro | 0x0 | the tap adaptation phase timed out |
+| 0x05 | FAIL | to_cdr | 12 | ro | 0x0 | the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 10240 cycles (20.48 us) |
 | 0x06 | SAT_SLICE | tap | 3:0 | ro | 0x0 | slices whose FIR tap saturated |
 | 0x06 | SAT_SLICE | ther | 7:4 | ro | 0x0 | slices whose THER saturated |
 | 0x06 | SAT_SLICE | eye | 11:8 | ro | 0x0 | slices whose eye check failed |
@@ -622,17 +641,20 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x18 | CDR_CTRL | en | 0 | rw | 0x1 | 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0); 0: it holds CDR_CODE.fine_start, lock cleared |
 | 0x18 | CDR_CTRL | pd_mode | 1 | rw | 0x0 | phase detector vote: 0 the sign of late - early, 1 a majority by pd_margin |
 | 0x18 | CDR_CTRL | pd_margin | 6:2 | rw | 0x0 | the majority's margin (pd_mode 1; 0 taken as 1) |
-| 0x18 | CDR_CTRL | kp | 9:7 | rw | 0x2 | proportional step 2^kp / 16 fine LSB a vote |
-| 0x18 | CDR_CTRL | ki | 13:10 | rw | 0x8 | integral step 2^-ki fine LSB a vote |
+| 0x18 | CDR_CTRL | kp | 9:7 | rw | 0x5 | tracking proportional step 2^kp / 16 fine LSB a vote (once cdr_lock_o has risen; CDR_ACQ before) |
+| 0x18 | CDR_CTRL | ki | 13:10 | rw | 0x8 | tracking integral step 2^-ki fine LSB a vote |
 | 0x19 | CDR_LOCK | lock_win | 3:0 | rw | 0x5 | lock window 2^lock_win cycles (below 2 taken as 2) |
 | 0x19 | CDR_LOCK | lock_frac | 7:4 | rw | 0x1 | a window is quiet when |sum of votes| <= 2^(lock_win - lock_frac) |
 | 0x19 | CDR_LOCK | lock_n | 11:8 | rw | 0x8 | quiet windows for cdr_lock_o (0 taken as 1) |
 | 0x1a | CDR_CODE | coarse | 5:0 | rw | 0x14 | the oscillator's coarse code (dco_coarse_o), held; not stepped by the loop |
 | 0x1a | CDR_CODE | fine_start | 13:6 | rw | 0x80 | the fine code (dco_fine_o) while the loop holds, and the integral's start |
 | 0x1b | CDR_STATUS | locked | 0 | ro | 0x0 | cdr_lock_o |
+| 0x1b | CDR_STATUS | acq | 3 | ro | 0x1 | 1: the loop runs on the acquisition gains (CDR_ACQ), from its start until cdr_lock_o first rises; 0: on CDR_CTRL's kp, ki |
 | 0x1b | CDR_STATUS | near_end | 2:1 | ro | 0x0 | {integral above 239 LSB, below 16 LSB}: the fine code near an end of its range |
 | 0x1b | CDR_STATUS | fine | 15:8 | ro | 0x80 | the fine code in effect (dco_fine_o) |
 | 0x1c | CDR_INTEG | integ | 15:0 | ro | 0x8000 | the loop's integral, its upper 16 bits: fine LSB in 8.8 |
+| 0x1d | CDR_ACQ | kp_acq | 2:0 | rw | 0x6 | the acquisition's proportional step 2^kp_acq / 16 fine LSB a vote (from the loop's start until cdr_lock_o first rises) |
+| 0x1d | CDR_ACQ | ki_acq | 7:4 | rw | 0x5 | the acquisition's integral step 2^-ki_acq fine LSB a vote |
 | 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
 | 0x40..0x53 | TH | word | 6:0 | frc | 0x0 | signed threshold word of sampler q (adapted + trim, saturated; two's complement) |
 <!-- regmap table: end -->
@@ -642,7 +664,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 `rtl/pilark_cdr.sv` is the bang-bang clock recovery for the lane's oscillator (the project
 overview, "Oscillator (DCO)"), instantiated in `pilark_logic` and read by every tool
 (`pilark.reset_bench.RTL_SOURCES`: lint, synthesis, the training build, the reset bench, the
-flow). Its controls are the registers CDR_CTRL, CDR_LOCK and CDR_CODE, read back through
+flow). Its controls are the registers CDR_CTRL, CDR_LOCK, CDR_CODE and CDR_ACQ, read back through
 CDR_STATUS and CDR_INTEG ("Register map"). The lane's benches still run on the bench's eight
 fixed phases: the oscillator's codes go to no oscillator in any bench yet. Its header holds the
 design note (rules, arithmetic, figures); in short:
@@ -655,21 +677,38 @@ design note (rules, arithmetic, figures); in short:
   |d| >= `pd_margin_i`).
 - Loop filter on the fine code (8 integer, 16 fraction bits): integral I -= v 2^-ki LSB,
   proportional -v 2^kp / 16 LSB, a first-order sigma-delta from the fraction to the 8-bit fine
-  code; I and the code saturate at both ends (never wrap). A late clock (v = +1) lowers the code:
+  code; two gears: CDR_ACQ's kp_acq, ki_acq from the loop's start until `locked_o` first rises,
+  then CDR_CTRL's kp, ki until the loop holds again (CDR_STATUS.acq says which); I and the code saturate at both ends (never wrap). A late clock (v = +1) lowers the code:
   a set bit lowers the frequency. The coarse code is held from `coarse_i` (a coarse step is 161 to
   185 fine LSB, not known to better than about 7 %: a step inside the loop would lose the data);
   `near_end_o` flags an integral within 16 LSB of an end.
 - Lock detector: windows of 2^`lock_win_i` cycles, quiet when |sum of votes| <= 2^(`lock_win_i` -
   `lock_frac_i`); a score +1 a quiet window, -4 a loud one; `locked_o` from a score of `lock_n_i`
   until it falls to 0.
-- Latency: the word on the inputs at clk_i edge t moves `code_o` by the proportional step at edge
-  t + 2 and by the integral's step at t + 3 (3 and 4 edges from `pilark_deser2`'s pair register).
-- Defaults (the registers' reset values): kp 2 (Kp = 1/4 LSB), ki 8 (Ki = 2^-8 LSB
-  a vote), pd_mode 0, lock_win 5, lock_frac 1, lock_n 8. With a loop delay of about 6 cycles
-  (an estimate of the path from the edge sampler through the deserialisers and this module; not
-  measured), the limit cycle is about 2 (D + 1) Kp LSB 2 ns = 0.69 ps at tt and 1.16 ps at ss
-  (165 ppm a LSB) peak to peak, plus one LSB-cycle of sigma-delta (0.20 / 0.33 ps): under the
-  0.05 UI (3.1 ps) asked. A Kp of 1 LSB would be 0.074 UI at ss.
+- Latency: the word on the inputs at clk_i edge t sets the vote at t (the flags, the two counts,
+  the difference and the vote rule in one stage) and moves `code_o` by the proportional step at
+  edge t + 1 and by the integral's step at t + 2: 2 and 3 edges from `pilark_deser2`'s pair
+  register (3 and 4 before the flags and the counts shared a stage). The vote stage's depth is
+  an estimate from the logic (about 25 gate delays, of the order of 1 ns at the slow corner);
+  the code stage's 27-bit sum behind it in the same cycle would be about twice the cycle, so the
+  proportional step is at the second edge after the pair, not the first.
+- Defaults (the registers' reset values): tracking kp 5 (Kp = 2 LSB), ki 8 (Ki = 2^-8 LSB a
+  vote), from the logic bench's closed-loop runs (the oscillator's period jitter walks the phase
+  0.0088 UI rms a cycle, which kp 2 could not follow); acquisition kp_acq 6 (4 LSB), ki_acq 5
+  (2^-5 LSB); pd_mode 0, lock_win 5, lock_frac 1, lock_n 8. With a loop delay D of about 5
+  cycles (an estimate of the path from the edge sampler through the deserialisers and this
+  module, 6 before the cut; not measured), the tracking limit cycle is about 2 (D + 1) Kp LSB
+  2 ns = 4.7 ps (0.075 UI) at tt peak to peak (5.5 ps with D = 6).
+- Acquisition: Delta0^2 / (2 Ki Kp) cycles for an offset of Delta0 LSB, on paper; for the 2250
+  ppm of CDR_CODE.fine_start's reset 128 at tt (23 LSB; 14.2 at ss, 37.5 at ff) at the
+  acquisition defaults, 2116 cycles (4.2 us) at tt, 807 (1.6 us) at ss, 5625 (11 us) at ff,
+  against 68k cycles (135 us) at tt on the tracking gains. It does not hold there: with the
+  loop delay the proportional correction is D cycles late, and for a slip period of T cycles
+  the pull changes sign once D exceeds about T / 4 (the pull-in range of a bang-bang loop, about
+  1 / (4 D) UI a cycle: 1560 ppm at D = 5); and a slip much faster than the lock window reads
+  quiet, so `locked_o` rises (and the gears shift) on a slipping clock. The loop check below
+  found no gain pair that acquires 2250 ppm; the gears shorten the lock within the pull-in
+  range (at +200 ppm, tt: 322 cycles against 1154 on the tracking gains alone).
 
 Tests (`tests/test_rtl_cdr.py`, Icarus with `rtl/tb/tb_cdr.sv`; RTL, not the schematic): the
 phase detector on all 16 level pairs with E = 0 and 1 (the four symmetric pairs both ways as
@@ -682,15 +721,18 @@ LSB and 1/8 / 1/32 LSB both ways; saturation at both ends with large gains (no w
 window's end), on biased streams both ways (never), at its bound (8 of 32 quiet, 10 loud), on a
 loss and over one loud window; every output bit 0 or 1 after a reset with X inputs; a missing
 stimulus failing the bench; a copy with the integral's sign slipped failing the direction check;
-Verilator `--lint-only -Wall` on the module alone (no waiver); a Yosys synthesis of the module
-alone. 26 tests, all passing (`build/venv/bin/python -m pytest -q -n 0 tests/test_rtl_cdr.py`,
-working tree, 2026-12-20 06:40 UTC, 44 s wall on one core).
+the two gears (acquisition Kp 4 LSB, Ki 2^-4 against tracking 1/4 LSB, 2^-8: every integral step
+before the lock edge the one, every step after it the other, CDR_STATUS.acq's bit with them, and
+back to acquisition on a hold); Verilator `--lint-only -Wall` on the module alone (no waiver); a
+Yosys synthesis of the module alone. 27 tests, all passing (`build/venv/bin/python -m pytest -q
+-n 4 tests/test_rtl_cdr.py`, working tree, 2026-12-20 11:45 UTC, 30 s wall).
 
 Synthesis of the module alone (`TMPDIR=/tmp yosys -p "read_slang rtl/pilark_cdr.sv --top
-pilark_cdr; synth -top pilark_cdr; stat"`, working tree, 2026-12-20): 2 143 generic cells, 169 of
-them flops (all with an asynchronous reset); the longest path after `abc -g` with two-input gates
-and muxes (`ltp -noff`) is 51 gates, from the sigma-delta's residue through its adder into the
-fine code (39 for `pilark_logic`, "Timing").
+pilark_cdr; synth -top pilark_cdr; stat"`, working tree, 2026-12-20 12:00 UTC): 1 989 generic
+cells, 105 of them flops (all with an asynchronous reset; 2 143 and 169 before the delay cut,
+whose flags register of 64 bits is gone). Before the cut, the longest path after `abc -g` with
+two-input gates and muxes (`ltp -noff`) was 51 gates, from the sigma-delta's residue through its
+adder into the fine code (39 for `pilark_logic`, "Timing"); not run again after it.
 
 `pilark_logic` with the clock recovery (the command of `make synth`: Yosys `read_slang`, `synth
 -top pilark_logic`, generic cells; working tree, 2026-12-20): 14 560 cells, 2 252 of them flops,
@@ -701,9 +743,28 @@ registers' 40 bits, the enable's 4-bit count). The flow's run of it is below.
 A check of the loop's arithmetic, not a model of the lane: the bench's loop mode closes the RTL
 around an ideal phase integrator (edge bits from the sign of the phase error on the symmetric
 transitions, random ones elsewhere, random PAM4 levels; the fine code acts on the phase rate 3
-cycles after `code_o`, a loop delay of 6 cycles; no ISI, no DCO nonlinearity, the tb's fine step
-a constant). Icarus, working tree, 2026-12-20 06:35 to 06:40 UTC, 20 000 cycles each (about 45 s
-each on one core), the default gains:
+cycles after `code_o`; no ISI, no DCO nonlinearity, the tb's fine step a constant). After the
+delay cut (a loop delay of 5 cycles; Icarus, working tree, 2026-12-20 11:30 to 11:50 UTC, seed 1,
+the phase walk of 0.0088 UI rms a cycle, 8000 cycles; tracking kp 5, ki 8, acquisition 6 / 5):
++200 ppm at a LSB of 97.7, 158 and 60 ppm, no slip, the mean fine code 128 - ppm / LSB to 0.03
+LSB, `locked_o` from 322, 258 and 482 cycles (1154 at tt on the tracking gains alone), the phase
+2.1, 2.6 and 1.8 ps rms over the last 4000 cycles; at ff `locked_o` read 0 at times until 7586
+cycles (Kp = 2 LSB is 120 ppm there, slower than the walk). +2250 ppm at tt (`pilark_cdr`'s
+header lists the gains): no gain pair acquired it; `locked_o` rose at 258 cycles on the slipping
+clock (as at 1000 and 1500 ppm), 400 to 900 slips followed, and the mean fine code stayed at 121
+to 138 (105 asked). Closed around the model after the cut (`python -m pilark.logic_bench
+--only nominal lock_p200_50 jtol_40mhz --jobs 3`, working tree, 2026-12-20 11:50 UTC; the model
+with the stated DCO table and period jitter, seed 1, not the schematic; tracking kp 5, ki 8,
+acquisition 6 / 5, fine_start 151): lock_p200_50 locked 1.52 us from reset (0.53 us from the
+enable), no slip in the 50 us after it, 0.27 UI peak to peak of phase after the lock;
+jtol_40mhz (0.06 UIpp of SJ, 60 000 words) left 0.0257 UI rms of residual phase and estimated
+0.068 UIpp of tolerance at 40 MHz, as before the cut (0.068; 0.026 UI rms), against the 0.15
+asked. The same lock case with CDR_CODE.fine_start at its reset 128 (2250 ppm at tt): `cdr_lock_o`
+rose at 1.53 us on a slipping clock, the sequencer left its wait, the loop slipped on (1032 slips)
+until 37.7 us, and the pass ended with FAIL.eye_closed: the failure of the earlier RTL, not
+fixed by the gears. The table below is of the RTL before the delay cut (a loop delay of 6
+cycles; one gear, the then default kp 2, ki 8; Icarus, working tree, 2026-12-20 06:35 to 06:40
+UTC, 20 000 cycles each, about 45 s each on one core):
 
 | Case | locked_o from (cycles) | phase within 3 ps from | mean fine code (128 - ppm / LSB) | phase peak to peak, last 4000 cycles |
 |---|---|---|---|---|
@@ -740,14 +801,18 @@ In `pilark_logic` (its header; `rtl/pilark_logic.sv`):
   register adds to the loop delay. After reset: coarse 20, fine 128 (CDR_CODE's reset values,
   also `pilark_cdr`'s FineReset and CoarseReset), lock 0.
 - Latency from the input ports: a pair in `pilark_deser2`'s pair register at `clk_i` edge t moves
-  `dco_fine_o` by the proportional step at edge t + 3 and by the integral's step at t + 4. The
+  `dco_fine_o` by the proportional step at edge t + 2 and by the integral's step at t + 3. The
   later of the pair's two 1 GHz words is captured at the `clk_1g_i` edge 1 ns before t, the
-  earlier one 2 ns before it: 7 ns (8 ns) from the capture of the later (earlier) word to the
-  proportional step, 9 ns (10 ns) to the integral's.
-- Registers (addresses 0x18 to 0x1c): CDR_CTRL (en, pd_mode, pd_margin, kp, ki), CDR_LOCK
-  (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start at the bits of `code_o`'s layout),
-  read/write; CDR_STATUS (locked, near_end, the fine code in effect) and CDR_INTEG (the integral's
-  upper 16 bits, fine LSB in 8.8), read only. A register written at edge t is in `pilark_cdr`'s
+  earlier one 2 ns before it: 5 ns (6 ns) from the capture of the later (earlier) word to the
+  proportional step, 7 ns (8 ns) to the integral's (7 and 9 ns, 8 and 10 ns, before the cut).
+- The sequencer's wait ("The sequencer", state 7): with CDR_CTRL.en 1, after the offset trim the
+  sequencer waits for `cdr_lock_o` before the threshold and tap passes, up to 10240 cycles
+  (FAIL.to_cdr); with en 0 it does not wait.
+- Registers (addresses 0x18 to 0x1d): CDR_CTRL (en, pd_mode, pd_margin, kp, ki: the tracking
+  gains), CDR_LOCK (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start at the bits of
+  `code_o`'s layout), CDR_ACQ (kp_acq, ki_acq), read/write; CDR_STATUS (locked, near_end, acq,
+  the fine code in effect) and CDR_INTEG (the integral's upper 16 bits, fine LSB in 8.8), read
+  only. A register written at edge t is in `pilark_cdr`'s
   inputs from t on: CDR_CODE.coarse reaches `dco_coarse_o` at t + 1; a loop that holds loads a
   new fine_start at t + 1; CDR_CTRL.en written 1 with the enable rule met lets the first vote
   reach `dco_fine_o` at t + 1.
@@ -773,26 +838,43 @@ registers more; the worst setup slack of the last run before, in flow/config.mk'
 read, so they have at least that slack; the 51-gate path above was not reported on its own.
 `docs/layout_logic.png` is not redrawn from this run.
 
+The flow's run after the delay cut, the gears and the sequencer's wait (`flow/run.sh` on a copy
+of the working tree, 2026-12-20 11:38 to 12:45 UTC, 3 914 s wall, two threads; the copy's
+CDR_ACQ reset values were kp_acq 5, ki_acq 6, since changed to 6 and 5, the rest the RTL
+described here; `pilark.flow_bench --reports`; not a sign-off run): 13 729 cells after the flow's
+synthesis (1 915 um^2), 2 043 flops (972 DFFASRHQNx1, 1 071 DFFHQx4); routed with 0 violations;
+setup +82.5 ps and hold +19.4 ps at the slow corner, setup +233.8 ps and hold +10.3 ps at the
+fast one. The worst setup path at the slow corner is still the register read (`reg_addr_i[6]` to
+`reg_rdata_o[4]`), so every `clk_i` register path, the clock recovery's vote stage included, has
+at least +82.5 ps; the vote stage's own path was not reported on its own.
+
 Tests of the wiring (`tests/test_rtl_cdr_logic.py`, Icarus with `rtl/tb/tb_cdr_logic.sv`, the
-whole `pilark_logic`; RTL): the five registers' reset values and every field written with
-unequal values and read back at its position (CDR_CTRL written all ones reads 0x3fff);
+whole `pilark_logic`; RTL): the six registers' reset values and every field written with
+unequal values and read back at its position (CDR_CTRL written all ones reads 0x3fff, CDR_ACQ
+0xf7);
 CDR_CODE driving both ports while the loop holds (from the edge after the write); late and early
 words from the reset with no override: the fine code held at 128 through the sequencer's start
-and trim, then, from the ninth edge after `cal_o` falls, the header's arithmetic bit for bit
-(down for late, up for early); CDR_CTRL.en 0 holding fine_start with `cal_o` forced to 0, and the
-loop running from the second edge after en is written back to 1; the latency from the input
-ports, 7 ns from the later word's capture edge and 8 ns from the earlier word's; the lock
-rising after 8 quiet windows of zero-mean votes and cleared with en; a stimulus cut short
-failing the bench. 8 tests, all passing (`build/venv/bin/python -m pytest -q
-tests/test_rtl_cdr_logic.py`, working tree, 2026-12-20, about 9 s). Not run: the closed loop with
+and trim, then, from the ninth edge after `cal_o` falls, the header's arithmetic on the
+acquisition gains bit for bit (down for late, up for early); CDR_CTRL.en 0 holding fine_start
+with `cal_o` forced to 0, and the loop running from the second edge after en is written back to
+1; the latency from the input ports, 5 ns from the later word's capture edge and 6 ns from the
+earlier word's; the lock rising after 8 quiet windows of zero-mean votes and cleared with en;
+the sequencer's wait: states 0, 1, 7, 2 with the move to 2 at the edge after `cdr_lock_o`
+rises, the wait lasting exactly 10240 cycles on votes that never lock with FAIL.to_cdr set after
+it, and 0, 1, 2 with no wait at en 0; a stimulus cut short failing the bench. 11 tests, all
+passing (`build/venv/bin/python -m pytest -q -n 3 tests/test_rtl_cdr_logic.py`, working tree,
+2026-12-20 11:55 UTC, 22 s wall). `tests/test_rtl_seq.py` writes CDR_CTRL.en 0 for its
+fixed-clock lane; one case with en 1 checks the wait's time-out there (FAIL.to_cdr alone, the
+pass 10240 cycles longer to within 20 windows). Not run: the closed loop with
 the model's edge samples and the oscillator's measured steps (`pilark.phase`), and any bench
 where the oscillator's codes move a clock.
 
 Left open:
-- the sequencer's use of the loop: today it runs from the end of the offset trim, through the
-  threshold and tap phases, whatever CTRL.edge_mode is; whether it should start after the
-  thresholds, and a failure cause for `near_end` or a lost lock, are for the closed-loop bench to
-  decide;
+- a frequency acquisition from 2250 ppm (CDR_CODE.fine_start's reset at tt): outside a bang-bang
+  loop's pull-in range at this loop delay (above), and the lock detector reads the fast slip as
+  locked; a start code nearer the transmitter (as the logic bench writes) or a frequency
+  detector is needed;
+- a failure cause for `near_end` or for a lock lost after the wait;
 - the closed-loop bench with the model's edge samples and the oscillator's measured steps, which
   is to choose kp (its reset value trades the limit cycle against the oscillator's jitter,
   above).
