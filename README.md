@@ -703,10 +703,17 @@ Figures so far (model and logic, not the schematic; one run and one seed each):
   the loop's enable at 0.995 us), 0 slips in the 50 us after lock, no PRBS7 error after settling
   (about 2.1 Mbit a case); lock phase -0.004 UI.
 - The jitter tolerance at 40 MHz was 0.0675 UIpp with the first oscillator (194 fs): its phase walk
-  left 0.026 UI rms of wander in the loop; with the quieter oscillator (95 fs) the same case read
-  0.153 UIpp (`python -m pilark.logic_bench --only jtol_40mhz jtol_10mhz lock_p200_50` on a2ba5b0,
-  2026-12-20 11:55 UTC; |1 - H| 1.22 at 40 MHz, 10 MHz 0.128 UIpp): the row is met at the edge of its
-  limit. Attempts: docs/attempts/cdr-jtol.md.
+  left 0.026 UI rms of wander in the loop. With the quieter oscillator (95 fs) it read 0.153 UIpp on
+  the first RTL and 0.126 UIpp on the RTL as merged (the shorter loop delay, the acquisition gains,
+  the sequencer's wait, the edge rules; `python -m pilark.logic_bench --only jtol_40mhz
+  lock_p200_50 lock_m200_75 nominal` on a0cdbd9, 2026-12-20 12:47 UTC, |1 - H| 1.31 at 40 MHz),
+  0.10 to 0.14 at other gains: the row `cdr_jtol_40mhz` is missed (signoff/pending; four attempts
+  in docs/attempts/cdr-jtol.md). The same run locked lock_p200_50 and lock_m200_75 in 1.65 us from
+  reset with 0 slips after the lock and no PRBS7 error after settling.
+- No frequency acquisition: from CDR_CODE's reset fine code the oscillator runs some 4000 ppm fast
+  on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
+  a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts
+  (docs/failures.md, open).
 - The transistor lane at the clock recovery's instant (`signoff sim signoff/pilark.toml lane
   --corner tt`, working tree after 6d82fe6, 2026-12-20 11:31 to 11:52 UTC; data-instant rules and
   the 194 fs oscillator then): locked at -0.0094 UI, wander 0.025 UI rms, no slip; 0 symbol errors

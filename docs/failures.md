@@ -505,7 +505,10 @@ The logic bench's `jtol_40mhz` (the clock recovery closed around the model, 60,0
 jitter (194 fs rms) walks the phase 0.0088 UI rms every 2 ns cycle; the bang-bang loop keeps up
 with it at kp 5 but its limit cycle, with a loop delay of about 6 cycles, leaves 0.026 UI rms of
 phase wander, and at 40 MHz the loop does not track (|1 - H| 1.18). Without the oscillator's
-jitter the estimate was 0.13 UIpp (kp 5) and 0.21 (kp 2). Attempts in docs/attempts/cdr-jtol.md.
+jitter the estimate was 0.13 UIpp (kp 5) and 0.21 (kp 2). Attempts in docs/attempts/cdr-jtol.md:
+the loop's delay cut by a cycle, the oscillator scaled for half its jitter (95 fs) and the gain
+tuned again on it gave 0.10 to 0.15 UIpp, 0.126 at the reset's kp 5 on the merged RTL; the eye's
+early side at 1e-6 at the loop's lock is what is left short. Open.
 
 ## Clock recovery at its first reset gain (kp 2) lost the lock under the oscillator's jitter
 On the logic bench's `lock_p200_50` (model, 2026-12-20) the loop locked, lost the lock at about
@@ -521,6 +524,27 @@ coarse 20). At +200 ppm and kp 5 the loop slipped 1219 times and locked only at 
 sequencer's first adaptation pass, run on a slipping clock, ended in FAIL.eye_closed with
 cal_done never set (logic bench, model, 2026-12-20). The lock cases wrote fine_start 151 (the code
 nearest 4 GHz on the stated table) meanwhile.
+
+Tried: acquisition gains (CDR_ACQ kp_acq 6, ki_acq 5, used until the first lock), and the
+sequencer waiting for cdr_lock_o after the trim (time-out FAIL.to_cdr). From fine_start 128 the
+loop still did not acquire: cdr_lock_o rose at 1.53 us on a clock still slipping, the sequencer
+left its wait, 1032 slips followed, the loop locked only at 37.7 us and the pass ended with
+FAIL.eye_closed (lock_p200_50 with the register's reset, model, 2026-12-20). In the Icarus loop
+check (an ideal phase integrator, loop delay 5 cycles) none of 15 gain pairs acquired 2250 ppm.
+Cause: at this loop delay a bang-bang loop pulls in at most about 1/(4 D) UI a cycle (about
+1560 ppm at D = 5), and the lock detector reads a slip far faster than its window as quiet.
+Still open: a frequency detector, or a lock detector that sees slips; until then the code
+nearest the transmitter's frequency is written before the loop starts (the benches write the
+stated table's, 170 for the scaled ring at tt), and the sequencer's wait guards the adaptation
+only against a loop that is slow to lock, not against a false lock.
+
+## Clock recovery: the flags and the vote in separate register stages
+The phase detector's flags, then its counts and vote, then the code were three register stages:
+the proportional step came 3 edges after the pair register (a loop delay of about 6 cycles, which
+sets the limit cycle). Fix: the flags, counts, difference and vote in one stage, the step 2 edges
+after the pair (about 5 cycles); the routed logic's setup slack at the slow corner was +82.5 ps
+with it (flow/run.sh on a copy, 2026-12-20), the register read path still the worst. A step at
+1 edge would put the 27-bit sum behind the vote, about twice the 2 ns cycle.
 
 ## (open) pilark_logic over its 12,000-cell goal with the clock recovery
 13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with

@@ -43,3 +43,47 @@ ki 7 read as ki 8. Best: kp 5, ki 8, the 40 MHz estimate at 0.06 UIpp of SJ: |1 
 
 The whole curve at kp 5 (the same run): 1 MHz 0.80 UIpp (|1 - H| 0.102, at 0.6 UIpp of SJ),
 4 MHz 0.21 (0.398, at 0.1), 10 MHz 0.117 (1.10, at 0.06), 40 MHz 0.0675 (1.18, at 0.06).
+
+## Attempt 2: a shorter loop delay
+
+The phase detector's flags and its vote in one register stage: the proportional step two clk_i
+edges after the pair register instead of three (the loop delay about 5 cycles instead of 6;
+docs/failures.md, "the flags and the vote in separate register stages"). The jtol_40mhz case on
+that RTL with the first oscillator's jitter (194 fs, `python -m pilark.logic_bench --only nominal
+lock_p200_50 jtol_40mhz`, 2026-12-20, model): 0.0257 UI rms of residual phase, 0.068 UIpp: no
+change. The limit cycle falls as D + 1 does (7 to 6), a sixth, within what one run's estimate
+moves.
+
+## Attempt 3: an oscillator with half the period jitter
+
+circuits/dco.sp scaled four times (95.2 fs rms period jitter at tt, an estimate; 1.076 mW against
+0.275; README, "Oscillator (DCO)"): the phase walk falls to 0.0044 UI rms a cycle. On the RTL of
+attempt 1 (loop delay about 6, the data-instant tap rules then the default) with the stated
+jitter set to 95 fs, jtol_40mhz read 0.153 UIpp (|1 - H| 1.218; 10 MHz 0.128 UIpp; `python -m
+pilark.logic_bench --only jtol_40mhz jtol_10mhz lock_p200_50` on a2ba5b0, 2026-12-20 11:55 UTC):
+the limit just reached. On the merged RTL (the shorter delay, the acquisition gains, the
+sequencer's wait for the lock, the edge rules the default; the oscillator table of the scaled
+ring) the same case read 0.126 UIpp (|1 - H| 1.313; a0cdbd9 with the sequencer's comment only
+changed, 12:47 UTC).
+
+## Attempt 4: the tracking gain again, on the quieter oscillator
+
+On the same merged RTL, jtol_40mhz with CDR_CTRL.kp written and the SJ amplitude the case's 0.06
+UIpp and twice it (2026-12-20 12:55 UTC, one run each, model):
+
+| kp | SJ (UIpp) | \|1 - H\| | residual phase (UI rms) | eye left / right at 1e-6 (UI) | estimate (UIpp) |
+|---|---|---|---|---|---|
+| 3 | 0.06 | 1.060 | 0.0209 | 0.0748 / 0.0872 | 0.141 (cdr_lock_o 1 for 92 % of the window) |
+| 4 | 0.06 | 1.128 | 0.0159 | 0.0643 / 0.0989 | 0.114 |
+| 4 | 0.12 | 1.099 | 0.0196 | 0.0645 / 0.0898 | 0.117 |
+| 5 | 0.06 | 1.313 | | | 0.126 (attempt 3) |
+| 5 | 0.12 | 1.198 | 0.0173 | 0.0592 / 0.0958 | 0.099 |
+
+Outcome: 0.10 to 0.15 UIpp across these runs, under the 0.15 asked except the one run of
+attempt 3; the row stays unmet at the reset's kp 5 (0.126 UIpp). What limits it now is the eye's
+early side at 1e-6 (0.06 to 0.075 UI against 0.09 to 0.10 on the late side): the loop locks where
+the symmetric transitions cross, which is not the middle of the eye's opening at 1e-6, and the
+residual phase (0.016 to 0.021 UI rms, taken as Gaussian jitter) takes 4.75 times itself off
+each side. The next levers are a phase offset between the edge and data clocks (a clkbuf delay
+code) to centre the lock in the eye, and a lower loop delay than the 2 ns cycle allows (a vote
+at clk_1g_i); neither is built.
