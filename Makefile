@@ -121,7 +121,7 @@ plots: $(VENV)
 	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/tt/eye_slice_a.npz docs/eye_tt.png
 	$(PY) -m pilark.plots eye build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/eye_ss.png
 	$(PY) -m pilark.plots margin build/signoff/pilark/spec/lane/ss/eye_slice_a.npz docs/margin_ss.png
-	$(PY) -m pilark.plot_training training build/signoff/pilark/spec/model/tt/train_result.npz docs/training.png
+	$(PY) -m pilark.plot_training training build/signoff/pilark/spec/model/tt/train/train_result.npz docs/training.png
 	$(PY) -m pilark.plots bathtub build/signoff/pilark/spec/model/tt/stateye_nominal.npz build/signoff/pilark/spec/lane/tt/eye_slice_a.npz docs/bathtub_tt.png
 
 clean:

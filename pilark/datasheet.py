@@ -288,6 +288,45 @@ def energy_table(run: Run, corners: list[str]) -> list[str]:
     return lines
 
 
+def rules_table(run: Run, corners: list[str]) -> list[str]:
+    """The two tap rules side by side, as the model bench trains them with the clock recovery
+    closed (pilark.lane.rule_figures): the eye at 1e-12 with the 8 mV offset under each, and the
+    edge rules' less the data-instant rules', per channel and corner; the default named."""
+    lines = ["| Channel | Rule | " + " | ".join(corners) + " |", "|" + "---|" * (2 + len(corners))]
+    for tag, label in (("nominal", "nominal"), ("14db", "14 dB")):
+        for rule, name in (("data", "data-instant"), ("edge", "edge")):
+            cells = ["%.2f mV (lock %+.4f UI)" % (run.figure("model", "rules_%s_%s_eye_1e12_off8_mv" % (tag, rule), c),
+                                                  run.figure("model", "rules_%s_%s_cdr_phase_ui" % (tag, rule), c))
+                     for c in corners]
+            lines.append("| %s | %s | %s |" % (label, name, " | ".join(cells)))
+        diffs = []
+        for c in corners:
+            d = run.figure("model", "rules_%s_edge_minus_data_mv" % tag, c)
+            e = run.figure("model", "rules_%s_edge_eye_1e12_off8_mv" % tag, c)
+            a = run.figure("model", "rules_%s_data_eye_1e12_off8_mv" % tag, c)
+            if abs(d - (e - a)) > 1e-3:
+                raise ValueError("model bench at %s: %s edge less data %.4f is not %.4f - %.4f"
+                                 % (c, tag, d, e, a))
+            diffs.append(("**%+.2f mV**" if d < 0 else "%+.2f mV") % d)
+        lines.append("| %s | edge less data-instant | %s |" % (label, " | ".join(diffs)))
+    modes = {int(run.figure("model", "rules_default_edge_mode", c)) for c in corners}
+    if len(modes) != 1:
+        raise ValueError("the model bench's default tap rules differ between corners: %s" % modes)
+    smaller = sum(run.figure("model", "rules_%s_edge_minus_data_mv" % tag, c) < 0
+                  for tag in ("nominal", "14db") for c in corners)
+    mode = modes.pop()
+    head = "The lane trains with the %s rules (CTRL.edge_mode = %d, the reset); " % (
+        "edge" if mode == 1 else "data-instant", mode)
+    if smaller:
+        tail = ("a difference in bold is a case where the edge rules' eye was the smaller: %d of %d "
+                "in this run, so they are not at least as good in every case (README, \"Clock "
+                "recovery\")." % (smaller, 2 * len(corners)))
+    else:
+        tail = "in this run the edge rules' eye was at least the data-instant rules' in every case."
+    lines += ["", head + tail]
+    return lines
+
+
 def budget_table(run: Run, corners: list[str]) -> list[str]:
     lines = ["| Line | " + " | ".join(corners) + " | Unit | From |", "|" + "---|" * (3 + len(corners))]
     for label, bench, fig, unit, src in BUDGET:
@@ -410,6 +449,15 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "Estimates from the model with the assumptions below, not measured rates.",
         "",
     ] + stat_eye_table(run, corners) + [
+        "",
+        "## Tap rules compared",
+        "",
+        "The model bench trains the logic from reset with its clock recovery closed around the",
+        "corner's model once with each tap rule, on the nominal and the 14 dB channel, and takes",
+        "the model's eye at 1e-12 with the 8 mV offset at each run's codes and its own lock",
+        "instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.md).",
+        "",
+    ] + rules_table(run, corners) + [
         "",
         "## What the error-rate estimates assume",
         "",

@@ -98,7 +98,9 @@ def test_a_figure_a_bench_did_not_print_fails(tmp_path):
     run = datasheet.Run(CASES / "spec")
     with pytest.raises(KeyError):
         run.figure("lane", "no_such_figure", "tt")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError):        # no model run at ff in the case
+        run.figure("model", "noise_rms_mv", "ff")
+    with pytest.raises(KeyError):                 # the model run at tt printed no noise figure
         run.figure("model", "noise_rms_mv", "tt")
     assert run.figure("tx", "swing_mvppd", "tt") == pytest.approx(600.0)
 
@@ -121,3 +123,20 @@ def test_project_rows_follow_the_locked_ones():
 def test_project_row_with_a_locked_name_fails():
     with pytest.raises(ValueError):
         datasheet.with_project_rows({"spec": [{"name": "deser"}]}, {"spec": [{"name": "deser"}]})
+
+
+def test_rules_table_puts_both_rules_side_by_side_and_checks_the_difference():
+    run = datasheet.Run(CASES / "spec")
+    lines = datasheet.rules_table(run, ["tt"])
+    nominal = [ln for ln in lines if ln.startswith("| nominal |")]
+    assert "| nominal | data-instant | 3.00 mV (lock -0.0100 UI) |" in nominal
+    assert "| nominal | edge | 5.50 mV (lock -0.0050 UI) |" in nominal
+    # the edge rules larger: plain; smaller: bold
+    assert "| nominal | edge less data-instant | +2.50 mV |" in lines
+    assert "| 14 dB | edge less data-instant | **-2.00 mV** |" in lines
+    assert any("edge rules (CTRL.edge_mode = 1" in ln and "1 of 2 in this run" in ln for ln in lines)
+    # at ss the printed difference on 14 dB (-1.0) is not edge less data (-4 - -5 = +1): refused
+    with pytest.raises(ValueError):
+        datasheet.rules_table(run, ["tt", "ss"])
+    with pytest.raises(FileNotFoundError):        # a corner the bench did not run
+        datasheet.rules_table(run, ["ff"])

@@ -43,9 +43,11 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit 094204f with an empty HOME (2026-12-20, 06:19 to 07:37 UTC, 8 cores, exit 0,
-SIGNOFF PASS; tests 545 passed in 9.8 minutes, the spec check 42 of 42 items in 3176 s, the
-faults check 3 of 3 in 857 s; two processes of other work ran beside it on one core each).
+clone of commit 418fd37 with an empty HOME (2026-12-20, from 13:03 UTC, 8 cores; tests 658 passed
+in 13.3 minutes, the spec check 44 of 45 items in 3092 s, the one missed the clock recovery's
+40 MHz jitter tolerance, which is on the pending list, so the verdict is SIGNOFF OPEN, not PASS).
+The lane, model and wireload benches now train the logic with its clock recovery closed around
+the model and run the lane at the instant it locked to ("Clock recovery" below).
 At each corner the lane compares 130 symbols (260 bits) of PRBS7 after
 12 symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no
 error rate follows from it: it shows whether the decisions are right on the data simulated.
@@ -60,32 +62,37 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices) | 55.3 mV | 56.0 mV | 44.6 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.54 UI | 0.55 UI | 0.51 UI | transistors, lane bench | at least 0.30 UI at ss |
-| Energy per bit: the lane's supply plus twenty deser4 and their shared divider | 0.699 pJ/bit (0.685 + 0.0136, of which the divider 0.0004) | 0.563 pJ/bit | 0.828 pJ/bit | transistors, lane bench (with the deser bench) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 55.9 mV (1.2 %) | 57.0 mV (1.8 %) | 46.5 mV (4.4 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 11.1 us | 25.5 us | 11.7 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -30/+1/+30/+44 | 7/7; 4 4 4 4; 15, 7, 1; -30/+1/+32/+46 | 7/4; 5 5 5 5; 15, 7, 2; -29/+1/+29/+42 | logic on the model, lane bench | |
-| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.07 fJ; 13.4 fJ | 0, 0; 4.57 fJ; 11.6 fJ | 0, 0; 6.01 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 51.0 mV | 55.3 mV | 45.7 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.52 UI | 0.54 UI | 0.53 UI | transistors, lane bench | at least 0.30 UI at ss |
+| The clock recovery's lock on the model: phase from the pick's instant; residual phase | -0.0078 UI; 0.013 UI rms | -0.0051 UI; 0.014 UI rms | +0.0003 UI; 0.013 UI rms | logic on the model, lane bench | |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator (its reset code) | 0.729 pJ/bit (0.681 + 0.0136 + 0.0336) | 0.582 pJ/bit | 0.876 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 53.4 mV (4.8 %) | 57.7 mV (4.3 %) | 46.5 mV (1.9 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 10.6 us | 11.2 us | 12.4 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (edge rules; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 5; 17, 7, 2; -29/+1/+31/+45 | 7/7; 4 4 4 3; 21, 7, 2; -30/+1/+32/+47 | 7/4; 6 6 6 6; 17, 7, 3; -27/+1/+29/+42 | logic on the model, lane bench | |
+| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.27 fJ; 13.4 fJ | 0, 0; 4.71 fJ; 11.6 fJ | 0, 0; 6.24 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
 | Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
-| Eye height lost with every wire load doubled (same codes) | | 0.09 % (56.02 to 55.97 mV) | | transistors, wireload bench | stretch: at most 20 % at ss |
-| Logic bench: failed cases of 6; failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
-| Reset test: unknown output bits of 283 | 0 | | | logic in Icarus | 0 of at least 64 |
-| Logic's flow: cells after synthesis; clock period; derate early and late | 11,736; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.089 / +0.037 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.244 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Eye height lost with every wire load doubled (same codes) | | 0.28 % | | transistors, wireload bench | stretch: at most 20 % at ss |
+| Logic bench: failed cases of 18 (six training cases, eight lock cases, four of sinusoidal jitter); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
+| Clock recovery: longest lock time from reset over the eight lock cases; slips in the 50 us after lock | 1.65 us; 0 | | | logic in Verilator on the model with the phase as a state, logic bench | project rows: at most 20 us; 0 |
+| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.83 / 0.455 / 0.180 / 0.126 UIpp | | | the same, with the model's statistical eye | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
+| Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
+| Logic's flow: cells after synthesis; clock period; derate early and late | 13,985; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.084 / +0.026 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.238 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
-| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the lane's instant (estimate; more in "Statistical eye" below) | -7.8 mV (0 UI) | +1.0 mV (0.07 UI) | -1.3 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
-| Oscillator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error; duty | 49.7 / 41.5 %; 98.7 ppm; 0.07 ps; 50.3 % | 14.2 / 60.2 %; 164.9 ppm; 0.09 ps; 50.2 % | 84.9 / 17.7 %; 69.1 ppm; 0.04 ps; 50.5 % | transistors, dco bench | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 % |
+| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -0.06 mV (0 UI) | +0.22 mV (0.04 UI) | -6.2 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
+| Oscillator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error (all runs); duty (all runs); power near 4 GHz | 49.5 / 41.5 %; 97.2 ppm; 0.07 ps; 50.06..50.42 %; 1.08 mW | 17.8 / 59.6 %; 158.4 ppm; 0.10 ps; 50.10..50.39 %; 0.69 mW | 77.2 / 19.2 %; 66.4 ppm; 0.05 ps; 50.09..50.48 %; 1.64 mW | transistors, dco bench | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 % |
 
-Still open (`signoff/pending`): CI's time (over the 30 minutes and 200 CPU-minutes it aims at),
-the flow's time (about 21 minutes with the cells padded and the smaller logic, over the 10 aimed at;
-docs/attempts/ci-time.md and docs/attempts/flow-time.md); the layout fault, which reruns the whole
-flow and so runs with `--release` only; the 14 dB stretch row, missed at the codes the logic
-trains to. The bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large
+Still open (`signoff/pending`): the clock recovery's jitter tolerance at 40 MHz (0.126 UIpp
+against 0.15, an estimate; docs/attempts/cdr-jtol.md); CI's time (over the 30 minutes and 200
+CPU-minutes it aims at), the flow's time (about 21 minutes with the cells padded and the smaller
+logic, over the 10 aimed at; docs/attempts/ci-time.md and docs/attempts/flow-time.md); the
+logic's cells over 12,000 with the clock recovery inside; the layout fault, which reruns the
+whole flow and so runs with `--release` only; the 14 dB stretch row, missed at the codes the
+logic trains to. The bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large
 threshold code (`make sampler`) and the front end's static deck's several operating points are
 open design faults of docs/failures.md with no row of their own; the tt and ss lanes above and the
 side-sampler bench made no error (the datasheet lists the open design faults).
@@ -99,8 +106,8 @@ side-sampler bench made no error (the datasheet lists the open design faults).
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the clean-clone run of 094204f, on the schematic
-netlists: the 33 symbols of slice a among those compared, coloured by the level sent
+previous symbol) from the ss and tt lane runs of the clean-clone run of 418fd37 (sampled at the
+clock recovery's instant on the model, the codes of the edge rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
 against the sampling phase, for the transistor lane and for the model at the same codes and
@@ -202,10 +209,10 @@ from that paper (the FIR on the edge bit against D-1) drove the FIR taps to 0 an
 amplitude to its top at a fixed phase (docs/failures.md, "the edge-based tap loops at a fixed
 clock phase") and are no longer in the RTL.
 
-In the clean-clone run of 094204f the logic, with the shared threshold-word engine, the serial
-trim and the smaller registers, settled in 11.1 / 25.5 / 11.7 us at tt / ss / ff (the model
-bench's `settle`; the lane bench's own training gave the same; 7.1 / 8.5 / 7.0 us with the
-earlier logic, in CI's run of dd843ea), with calibration done, no failure flag and the PRBS7
+In the clean-clone run of 418fd37 the logic, with its clock recovery closed around the model and
+the edge rules, settled in 10.6 / 11.2 / 12.4 us at tt / ss / ff (the model bench's `settle`; the
+lane bench's own training gave the same; 11.1 / 25.5 / 11.7 us at fixed phase with the
+data-instant rules in CI's run of 094204f, 7.1 / 8.5 / 7.0 us with the earlier logic in dd843ea), with calibration done, no failure flag and the PRBS7
 checker locked; the paper's measured convergence
 is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
 2019, Section V). The plot is the lane bench's training at tt in that run: every code against time from reset,
@@ -282,7 +289,7 @@ phase 0 of the eye) and at the codes the logic trained to, unless its name says 
 Each is an estimate from the model, with the noise, jitter and offset above; none is a measured
 error rate.
 
-| Estimate (model bench in CI's clean-clone run of 094204f, 2026-12-20) | Phase | tt | ss | ff |
+| Estimate (model bench in CI's clean-clone run of 094204f, 2026-12-20, before the clock recovery: at the pick's instant, data-instant rules; the run of 418fd37's figures are in docs/datasheet.md) | Phase | tt | ss | ff |
 |---|---|---|---|---|
 | Nominal channel at 1e-6 (`eye_1e6_*`), at the logic's codes | the lane's instant | 18.59 mV / 0.21 UI | 21.92 mV / 0.25 UI | 7.66 mV / 0.16 UI |
 | The same at its best phase (`eye_1e6_best_*`) | best | 20.81 mV / 0.21 UI | 22.16 mV / 0.25 UI | 9.97 mV / 0.16 UI |
@@ -320,8 +327,8 @@ the slower tail; and the sign-sign dither of the FIR tap moves the figure by 8 m
 
 The bathtub is the model's estimate at tt (slice a's worst eye against the sampling phase, the
 offset at its worst for either side) beside the transistor lane's DFE-conditioned eye opening at
-tt, both from CI's clean-clone run of 094204f at the logic's codes (142 symbols simulated, 130 of
-them compared; no device noise: an opening, not a rate).
+tt, both from CI's clean-clone run of 418fd37 at the logic's codes and the clock recovery's instant
+(142 symbols simulated, 130 of them compared; no device noise: an opening, not a rate).
 
 ## The logic through the OpenROAD flow
 
@@ -347,9 +354,9 @@ in global placement and one in detailed placement (which took the router's pin a
 three minutes to seconds in each routing step), the repair margins 40 ps (setup) and 10 ps (hold),
 timing-driven global placement off, and the placer, repair and router threads NUM_CORES from
 nproc (flow/config.mk and flow/run.sh, whose comments hold each run's figures).
-In the clean-clone CI run of 094204f (the flow bench 35.1 minutes and 103 CPU-minutes: the spec
-check starts it first, as its rows lead the locked file) every flow row was met: setup +0.089 ns
-and hold +0.037 ns at the slow corner, setup +0.244 ns and hold +0.012 ns at the fast one, each
+In the clean-clone CI run of 418fd37 (the logic with the clock recovery, 13,985 cells; the flow
+bench 34.0 minutes) every flow row was met: setup +0.084 ns and hold +0.026 ns at the slow corner,
+setup +0.238 ns and hold +0.012 ns at the fast one, each
 corner timed alone with a 5 % early and late derate on cell and net delays; the clock period the
 timer holds is 2.0 ns; 0 violations left by the detailed router, on a 78.8 um square die.
 With the clock recovery in `pilark_logic` (flow/run.sh on a copy of the working tree, 2026-12-20
@@ -373,7 +380,7 @@ after it at the earliest and 700 ps at the latest.
 
 ![routed logic](docs/layout_logic.png)
 
-The picture is the routed logic of the clean-clone run of 094204f (11,736 cells, 78.8 um die),
+The picture is the routed logic of the clean-clone run of 418fd37 (13,985 cells, 84.7 um die),
 rendered from the flow's 6_final.gds by
 `flow/plot.py` with KLayout (routing metals M2 to M7 only: M2 blue, M3 red, M4 green, M5 purple,
 M6 orange, M7 black; the power grid's M2 rails and upper stripes among them); the GDS is not kept
@@ -696,30 +703,32 @@ What is closed where:
   technique. The model bench trains both rules on both channels with the clock recovery closed and
   prints their eyes side by side (`rules_*`).
 
-Figures so far (model and logic, not the schematic; one run and one seed each):
-- Lock (logic bench, stated model, tt table, the first oscillator's 194 fs jitter, `signoff sim
-  signoff/pilark.toml logic --corner tt` on the tree merged as 1b174cc, 2026-12-20 10:56 to
-  11:07 UTC): locked from reset in 2.93 to 3.12 us over the eight lock cases (1.94 to 2.13 us from
-  the loop's enable at 0.995 us), 0 slips in the 50 us after lock, no PRBS7 error after settling
-  (about 2.1 Mbit a case); lock phase -0.004 UI.
-- The jitter tolerance at 40 MHz was 0.0675 UIpp with the first oscillator (194 fs): its phase walk
-  left 0.026 UI rms of wander in the loop. With the quieter oscillator (95 fs) it read 0.153 UIpp on
-  the first RTL and 0.126 UIpp on the RTL as merged (the shorter loop delay, the acquisition gains,
-  the sequencer's wait, the edge rules; `python -m pilark.logic_bench --only jtol_40mhz
-  lock_p200_50 lock_m200_75 nominal` on a0cdbd9, 2026-12-20 12:47 UTC, |1 - H| 1.31 at 40 MHz),
-  0.10 to 0.14 at other gains: the row `cdr_jtol_40mhz` is missed (signoff/pending; four attempts
-  in docs/attempts/cdr-jtol.md). The same run locked lock_p200_50 and lock_m200_75 in 1.65 us from
-  reset with 0 slips after the lock and no PRBS7 error after settling.
+Figures of the clean-clone CI run of 418fd37 (2026-12-20; model and logic unless marked; one run
+and one seed each):
+- Lock (logic bench, stated model, the oscillator's tt table and 95 fs period jitter): the longest
+  lock time from reset over the eight lock cases 1.65 us, 0 slips in the 50 us after lock, no
+  PRBS7 error after settling; 18 cases, 0 failed.
+- Jitter tolerance at 1e-6 (estimate: the closed loop's error transfer with the model's
+  statistical eye, noise 1.7 mV rms, 8 mV offset, 0.5 ps random jitter plus the loop's residual
+  phase): 1.83 / 0.455 / 0.180 / 0.126 UIpp at 1 / 4 / 10 / 40 MHz (|1 - H| 0.099 / 0.379 / 0.927 /
+  1.313). The 40 MHz row (at least 0.15) is missed; the first oscillator (194 fs) gave 0.068, the
+  quieter one 0.153 on the first RTL and 0.10 to 0.14 at other gains on the RTL as merged (four
+  attempts: docs/attempts/cdr-jtol.md). What is left short is the eye's early side at 1e-6 at the
+  loop's lock.
+- The transistor lane at the clock recovery's instant (lane bench, schematic): locked at -0.0078 /
+  -0.0051 / +0.0003 UI from the pick's instant at tt / ss / ff with 0.013 to 0.014 UI rms of
+  residual phase on the model; 0 symbol errors of 130 at every corner; eye 51.0 / 55.3 / 45.7 mV
+  and 0.52 / 0.54 / 0.53 UI; model agreement 4.8 / 4.3 / 1.9 %.
+- The tap rules side by side (model bench; the eye at 1e-12 with the 8 mV offset, each run at its
+  own lock; the table per corner is in docs/datasheet.md, "Tap rules compared"): the edge rules'
+  eye less the data-instant rules', nominal channel -2.23 / +6.99 / +4.29 mV at tt / ss / ff; 14 dB
+  +19.51 / -1.28 / -4.12 mV. With the runs before CI (docs/attempts/edge-rules.md) the edge rules
+  gave the larger eye in 7 of 12 cases, by 1.9 to 19.5 mV, and the smaller in 5, by 0.4 to 4.1 mV:
+  they are not at least as good in every case. They are the default as the specification asks;
+  on the specification's channel they were the larger in four of six and settled sooner where the
+  data-instant rules' IIR amplitude wandered (177.7 us at tt before CI). This deviation from "at
+  least as good" is stated here and in the datasheet.
 - No frequency acquisition: from CDR_CODE's reset fine code the oscillator runs some 4000 ppm fast
   on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
   a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts
   (docs/failures.md, open).
-- The transistor lane at the clock recovery's instant (`signoff sim signoff/pilark.toml lane
-  --corner tt`, working tree after 6d82fe6, 2026-12-20 11:31 to 11:52 UTC; data-instant rules and
-  the 194 fs oscillator then): locked at -0.0094 UI, wander 0.025 UI rms, no slip; 0 symbol errors
-  of 130, eye 55.4 mV and 0.53 UI, model agreement 1.15 %.
-- The tap rules with the clock recovery closed (docs/attempts/edge-rules.md, the table there):
-  the edge rules' eye at 1e-12 with the 8 mV offset against the data-instant rules', nominal
-  channel: +9.71 mV at tt, +6.95 at ss, -0.43 at ff; 14 dB: -2.19 at tt, +1.87 at ss, +4.60 at
-  ff. The edge rules are smaller in two of the six cases: at ff on the nominal channel by less than
-  one threshold code, and at tt over 14 dB where both eyes are closed with the 8 mV offset.

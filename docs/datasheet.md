@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: CI's signoff run on a clean clone of commit 094204f with an empty HOME (2026-12-20, 06:19 to 07:37 UTC, exit 0, SIGNOFF PASS) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 418fd37 (.ci/run with an empty HOME, 2026-12-20 from 13:03 UTC, 8 cores) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -30,25 +30,25 @@ parameters from block benches at the same corner.
 |---|---|---|---|---|---|---|---|---|
 | flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 2 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_derate | at least 5 | % | routed logic, stock OpenROAD flow | 5 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.08916 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.03676 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2436 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01239 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.08354 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.0265 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.238 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01219 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_route | at most 0 | violations | routed logic, stock OpenROAD flow | 0 (no corner) |  |  | not run (the logic's flow) | met |
 | prbs_tt | at most 0 | symbols | transistors, lane run | 0 | (0) | (0) | 0 | met |
 | prbs | at most 0 | symbols | transistors, lane run | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | prbs_symbols | at least 127 | symbols | transistors, lane run | 130 | 130 | 130 | 130 / 130 / 130 | met |
 | prbs_baud | at least 16 | GBd | transistors, lane run | 16 | 16 | 16 | 16 / 16 / 16 | met |
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
-| eye_height | at least 25 | mV | transistors, lane run | (55.26) | 55.99 | (44.56) | 55.239 | met |
-| eye_width | at least 0.3 | UI | transistors, lane run | (0.5375) | 0.5468 | (0.5073) | 0.51752 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.6985 | (0.5625) | (0.8276) | 0.70179 | met |
+| eye_height | at least 25 | mV | transistors, lane run | (50.97) | 55.3 | (45.68) | 55.239 | met |
+| eye_width | at least 0.3 | UI | transistors, lane run | (0.5159) | 0.5363 | (0.5265) | 0.51752 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.7287 | (0.5816) | (0.8758) | 0.70179 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| model_agreement | at most 20 | % | model against transistors | 1.237 | 1.816 | 4.424 | 5.0792 / 1.4662 / 1.5965 | met |
-| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.09343 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 11.14 | 25.53 | 11.71 | 7.427 / 12.259 / 9.347 | met |
-| eye_14db | at least 0 | mV | model, estimate | **-7.789** | 0.9945 | **-1.25** | - / - / - | stretch: tt missed; ff missed |
-| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0.06685 | 0 | - / - / - | stretch: met |
+| model_agreement | at most 20 | % | model against transistors | 4.808 | 4.293 | 1.875 | 5.0792 / 1.4662 / 1.5965 | met |
+| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2784 | - | its own doubled run | stretch: met |
+| settle | at most 250 | us | the logic on the model | 10.55 | 11.2 | 12.38 | 7.427 / 12.259 / 9.347 | met |
+| eye_14db | at least 0 | mV | model, estimate | **-0.05557** | 0.2238 | **-6.226** | - / - / - | stretch: tt missed; ff missed |
+| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0.03773 | 0 | - / - / - | stretch: met |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
 | iir_tau_high | at least 300 | ps | transistors, block bench | - | 367.1 | - | 367.65 | met |
 | offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.525 | 3.291 | 2.166 | 2.5248 / 3.2907 / 2.1658 | met |
@@ -60,19 +60,22 @@ parameters from block benches at the same corner.
 | deser | at most 0 | bits | transistors, block bench | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | deser_count | at least 127 | bits | transistors, block bench | 288 | 288 | 288 | 132 / 132 / 132 | met |
 | logic_bench | at most 0 | cases | logic in Verilator, closed around the stated model | 0 (no corner) |  |  | no wires (RTL) | met |
-| logic_cases | at least 3 | cases | logic in Verilator, closed around the stated model | 6 (no corner) |  |  | no wires (RTL) | met |
+| logic_cases | at least 3 | cases | logic in Verilator, closed around the stated model | 18 (no corner) |  |  | no wires (RTL) | met |
 | logic_cannot_calibrate | at least 1 | flag | logic in Verilator, closed around the stated model | 1 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset | at most 0 | bits | Icarus | 0 (no corner) |  |  | no wires (RTL) | met |
-| logic_reset_count | at least 64 | bits | Icarus | 283 (no corner) |  |  | no wires (RTL) | met |
+| logic_reset_count | at least 64 | bits | Icarus | 298 (no corner) |  |  | no wires (RTL) | met |
 | deser_words_aligned | at most 0 | words | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
-| dco_range_high | at least 5 | % | transistors, block bench | 49.69 | 14.16 | 84.92 | - / - / - | met |
-| dco_range_low | at least 5 | % | transistors, block bench | 41.52 | 60.19 | 17.65 | - / - / - | met |
-| dco_fine_step | at most 200 | ppm | transistors, block bench | 98.65 | 164.9 | 69.05 | - / - / - | met |
-| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.519 | 1.576 | 1.383 | - / - / - | met |
-| dco_spacing | at most 1 | ps | transistors, block bench | 0.06791 | 0.0909 | 0.0427 | - / - / - | met |
-| dco_duty_low | at least 48 | % | transistors, block bench | 50.31 | 50.22 | 50.45 | - / - / - | met |
-| dco_duty_high | at most 52 | % | transistors, block bench | 50.32 | 50.23 | 50.46 | - / - / - | met |
+| cdr_lock_time | at most 20 | us | the logic on the model | 1.651 (no corner) |  |  | no wires (RTL) | met |
+| cdr_slips | at most 0 | slips | the logic on the model | 0 (no corner) |  |  | no wires (RTL) | met |
+| cdr_jtol_40mhz | at least 0.15 | UIpp | noise and jitter stated in the bench's output | 0.1256 (no corner) |  |  | no wires (RTL) | MISSED |
+| dco_range_high | at least 5 | % | transistors, block bench | 49.49 | 17.84 | 77.21 | - / - / - | met |
+| dco_range_low | at least 5 | % | transistors, block bench | 41.45 | 59.62 | 19.2 | - / - / - | met |
+| dco_fine_step | at most 200 | ppm | transistors, block bench | 97.22 | 158.4 | 66.44 | - / - / - | met |
+| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.397 | 1.655 | 1.52 | - / - / - | met |
+| dco_spacing | at most 1 | ps | transistors, block bench | 0.02671 | 0.03718 | 0.01763 | - / - / - | met |
+| dco_duty_low | at least 48 | % | transistors, block bench | 50.27 | 50.18 | 50.4 | - / - / - | met |
+| dco_duty_high | at most 52 | % | transistors, block bench | 50.27 | 50.19 | 50.41 | - / - / - | met |
 | dco_start | at least 1 | flag | transistors, block bench | 1 | 1 | 1 | - / - / - | met |
 
 ## Energy per block
@@ -85,16 +88,17 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 | Block | Instances | tt pJ/bit (mW) | ss pJ/bit (mW) | ff pJ/bit (mW) |
 |---|---|---|---|---|
 | rx_term | 1 | 0.0000 (0.00) | 0.0000 (0.00) | 0.0000 (0.00) |
-| bias | 1 | 0.0022 (0.07) | 0.0017 (0.05) | 0.0030 (0.10) |
-| ctle | 1 | 0.0716 (2.29) | 0.0598 (1.91) | 0.0812 (2.60) |
-| summer | 4 | 0.1745 (5.58) | 0.1534 (4.91) | 0.1947 (6.23) |
-| cml_sampler | 20 | 0.3443 (11.02) | 0.2674 (8.56) | 0.4038 (12.92) |
+| bias | 1 | 0.0022 (0.07) | 0.0016 (0.05) | 0.0030 (0.10) |
+| ctle | 1 | 0.0718 (2.30) | 0.0602 (1.93) | 0.0809 (2.59) |
+| summer | 4 | 0.1748 (5.60) | 0.1527 (4.89) | 0.1940 (6.21) |
+| cml_sampler | 20 | 0.3399 (10.88) | 0.2643 (8.46) | 0.4014 (12.84) |
 | cml2cmos | 20 | 0.0662 (2.12) | 0.0461 (1.48) | 0.0965 (3.09) |
-| iir_mux | 1 | 0.0023 (0.07) | 0.0021 (0.07) | 0.0027 (0.09) |
+| iir_mux | 1 | 0.0028 (0.09) | 0.0029 (0.09) | 0.0031 (0.10) |
 | clkbuf | 8 | 0.0233 (0.74) | 0.0193 (0.62) | 0.0291 (0.93) |
 | deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.52) |
-| sum of the blocks | | 0.6980 (22.34) | 0.5621 (17.99) | 0.8271 (26.47) |
-| lane supply (measured) + deser4 = row energy | | 0.6849 + 0.0136 = 0.6985 | 0.5504 + 0.0121 = 0.5625 | 0.8115 + 0.0161 = 0.8276 |
+| dco (its power run at the CDR's reset code) | 1 | 0.0336 (1.08) | 0.0217 (0.69) | 0.0511 (1.63) |
+| sum of the blocks | | 0.7282 (23.30) | 0.5811 (18.60) | 0.8753 (28.01) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6815 + 0.0136 + 0.0336 = 0.7287 | 0.5477 + 0.0121 + 0.0217 = 0.5816 | 0.8087 + 0.0161 + 0.0511 = 0.8758 |
 
 ## Link budget
 
@@ -108,14 +112,14 @@ rms), the clock jitter and the offset of the assumptions below.
 | Transmitter pre-cursor FFE tap | -0.0583 | -0.0583 | -0.0583 |  | fixed in the bench transmitter (pilark.tx) |
 | Channel insertion loss at 8 GHz, pads excluded | 10.16 | 10.16 | 10.16 | dB | row channel_loss (lane bench, ngspice .ac of the channel netlist) |
 | CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/4 |  | model bench (pilark.codepick) |
-| Main cursor at the summer output, full-scale symbol | 116 | 120.4 | 96.37 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
+| Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 96.37 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
 | PAM4 level spacing at the summer output, after the front end's compression | 71.81 | 74 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
-| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 29.68 | 23.75 | 27.04 | mV | model bench, statistical eye (pilark.stateye) |
+| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 30.44 | 24.98 | 21.37 | mV | model bench, statistical eye (pilark.stateye) |
 | Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.525 | 3.291 | 2.166 | mV | row offset_trimmed (mismatch bench, transistors) |
 | Noise at the sampler input, rms | 1.456 | 1.79 | 1.369 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
-| Eye height at 1e-6, smallest of three (estimate) | 18.59 | 21.92 | 7.657 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
-| Eye height at 1e-12, smallest of three (estimate) | 4.326 | 9.401 | -4.699 | mV | model bench, statistical eye (pilark.stateye) |
-| Eye height of the transistor lane, smallest of three, no device noise | 55.26 | 55.99 | 44.56 | mV | row eye_height (lane bench, transistors, 130 symbols) |
+| Eye height at 1e-6, smallest of three (estimate) | 14.29 | 20.89 | 16.94 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
+| Eye height at 1e-12, smallest of three (estimate) | 1.686 | 8.702 | 5.884 | mV | model bench, statistical eye (pilark.stateye) |
+| Eye height of the transistor lane, smallest of three, no device noise | 50.97 | 55.3 | 45.68 | mV | row eye_height (lane bench, transistors, 130 symbols) |
 
 ## Statistical eye
 
@@ -125,13 +129,31 @@ Estimates from the model with the assumptions below, not measured rates.
 
 | Eye (model estimate) | tt mV, UI | ss mV, UI | ff mV, UI |
 |---|---|---|---|
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 18.59, 0.2137 | 21.92, 0.2519 | 7.657, 0.1584 |
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 4.326, 0.1048 | 9.401, 0.1255 | -4.699, 0 |
-| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 20.81, 0.2137 | 22.16, 0.2519 | 9.97, 0.1584 |
-| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -7.789, 0 | 0.9945, 0.06685 | -1.25, 0 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 14.29, 0.2221 | 20.89, 0.2528 | 16.94, 0.2089 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 1.686, 0.1106 | 8.702, 0.1471 | 5.884, 0.1081 |
+| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 19.97, 0.2221 | 24.92, 0.2528 | 17.2, 0.2089 |
+| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -0.05557, 0 | 0.2238, 0.03773 | -6.226, 0 |
 | 14 dB channel, the model's pick, its best phase, 1e-6 | 11.53, 0.1651 | 12.64, 0.2007 | 5.72, 0.1179 |
 | 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.291, 0.1651 | 11.24, 0.2007 | 4.095, 0.1179 |
 | 14 dB channel's loss at 8 GHz (dB) | 13.91 | 13.91 | 13.91 |
+
+## Tap rules compared
+
+The model bench trains the logic from reset with its clock recovery closed around the
+corner's model once with each tap rule, on the nominal and the 14 dB channel, and takes
+the model's eye at 1e-12 with the 8 mV offset at each run's codes and its own lock
+instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.md).
+
+| Channel | Rule | tt | ss | ff |
+|---|---|---|---|---|
+| nominal | data-instant | 3.92 mV (lock -0.0072 UI) | 1.71 mV (lock -0.0071 UI) | 1.59 mV (lock -0.0015 UI) |
+| nominal | edge | 1.69 mV (lock -0.0078 UI) | 8.70 mV (lock -0.0051 UI) | 5.88 mV (lock +0.0003 UI) |
+| nominal | edge less data-instant | **-2.23 mV** | +6.99 mV | +4.29 mV |
+| 14 dB | data-instant | -32.81 mV (lock +0.0318 UI) | -9.03 mV (lock +0.0028 UI) | -13.59 mV (lock +0.0226 UI) |
+| 14 dB | edge | -13.30 mV (lock +0.0350 UI) | -10.30 mV (lock +0.0024 UI) | -17.71 mV (lock +0.0212 UI) |
+| 14 dB | edge less data-instant | +19.51 mV | **-1.28 mV** | **-4.12 mV** |
+
+The lane trains with the edge rules (CTRL.edge_mode = 1, the reset); a difference in bold is a case where the edge rules' eye was the smaller: 3 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
 
 ## What the error-rate estimates assume
 

@@ -165,3 +165,22 @@ cases where they were smaller stated here and in the README. The same comparison
 every run of the model bench (`rules_*` figures), with the other rule trained beside the
 default.
 
+
+The clean-clone CI run of 418fd37 (the RTL with the shorter loop delay, the acquisition gains and
+the sequencer's wait; the edge rules the default; the quieter oscillator's 95 fs at every corner;
+2026-12-20 from 13:03 UTC), the same figures (`rules_*` of the model bench):
+
+| Corner, channel | data-instant: lock (UI), settle (us), eye no offset / 8 mV (mV) | edge rules: the same | edge less data, 8 mV case |
+|---|---|---|---|
+| tt, nominal | -0.0072, 11.9, 19.92 / 3.92 | -0.0078, 10.6, 17.69 / 1.69 | -2.23 |
+| tt, 14 dB | +0.0318, 12.4, -16.81 / -32.81 | +0.0350, 14.0, 2.70 / -13.30 | +19.51 |
+| ss, nominal | -0.0071, 12.9, 17.71 / 1.71 | -0.0051, 11.2, 24.70 / 8.70 | +6.99 |
+| ss, 14 dB | +0.0028, 8.9, 6.97 / -9.03 | +0.0024, 9.6, 5.70 / -10.30 | -1.28 |
+| ff, nominal | -0.0015, 11.4, 17.59 / 1.59 | +0.0003, 12.4, 21.88 / 5.88 | +4.29 |
+| ff, 14 dB | +0.0226, 10.8, 2.41 / -13.59 | +0.0212, 10.2, -1.71 / -17.71 | -4.12 |
+
+Between the two sets the sign of the difference changed in four of the six cases: one run a case
+does not separate the rules by more than a few millivolts. Over the twelve the edge rules were the
+larger in seven (by 1.9 to 19.5 mV) and the smaller in five (by 0.4 to 4.1 mV). They stay the
+default (the specification's technique), with the deviation stated: not at least as good in every
+case.
