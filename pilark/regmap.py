@@ -86,10 +86,10 @@ REGISTERS = (
         F("bubble_clear", 2, 1, "w1p", 0, "clear the bubble count"),
         F("bg_adapt", 3, 1, "rw", 1, "1: adaptation goes on after the first pass"),
         F("cal_val", 4, 1, "rw", 0, "cal_o while OVR.cal is set"),
-        F("edge_mode", 5, 1, "rw", 1, "tap rules: 1 edge-based (the default: the FIR vote at "
-                                      "the data instant, the IIR's amplitude and time constant "
-                                      "on the edge bit against D-3 and D-4 on symmetric "
-                                      "transitions), 0 data-instant sign-sign on the error bit"),
+        F("edge_mode", 5, 1, "rw", 0, "tap rules: 0 data-instant sign-sign on the error bit "
+                                      "(the default), 1 edge-based (the FIR vote at the data "
+                                      "instant, the IIR's amplitude and time constant on the "
+                                      "edge bit against D-3 and D-4 on symmetric transitions)"),
     ), "control"),
     Register("OVR", 0x02, (
         F("trim", 0, 1, "rw", 0, "drive TRIM[q] force values as the trims; skip the trim "

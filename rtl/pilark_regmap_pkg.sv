@@ -24,7 +24,7 @@ package pilark_regmap_pkg;
 
   // CTRL: control
   localparam logic [7:0] PILARK_CTRL_OFFSET = 8'h01;
-  localparam logic [15:0] PILARK_CTRL_RESVAL = 16'h0028;
+  localparam logic [15:0] PILARK_CTRL_RESVAL = 16'h0008;
   // restart (w1p): restart the sequencer from the offset trim
   localparam int unsigned PILARK_CTRL_RESTART_LSB = 0;
   localparam int unsigned PILARK_CTRL_RESTART_WIDTH = 1;
@@ -45,12 +45,12 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CTRL_CAL_VAL_LSB = 4;
   localparam int unsigned PILARK_CTRL_CAL_VAL_WIDTH = 1;
   localparam logic [0:0] PILARK_CTRL_CAL_VAL_RESVAL = 1'h0;
-  // edge_mode (rw): tap rules: 1 edge-based (the default: the FIR vote at the data instant, the
-  //   IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric
-  //   transitions), 0 data-instant sign-sign on the error bit
+  // edge_mode (rw): tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-
+  //   based (the FIR vote at the data instant, the IIR's amplitude and time constant on the
+  //   edge bit against D-3 and D-4 on symmetric transitions)
   localparam int unsigned PILARK_CTRL_EDGE_MODE_LSB = 5;
   localparam int unsigned PILARK_CTRL_EDGE_MODE_WIDTH = 1;
-  localparam logic [0:0] PILARK_CTRL_EDGE_MODE_RESVAL = 1'h1;
+  localparam logic [0:0] PILARK_CTRL_EDGE_MODE_RESVAL = 1'h0;
 
   // OVR: override bit per code group
   localparam logic [7:0] PILARK_OVR_OFFSET = 8'h02;

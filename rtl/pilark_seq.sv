@@ -26,10 +26,10 @@
 //                FAIL.eye_closed: a closed eye on which no loop saturates. Fixed length.
 //   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i,
 //                with windows four times longer and a dead band on every loop (pilark_pkg).
-// The tap votes follow the rule of CTRL.edge_mode (pilark_votes): edge-based (the reset default,
-// for the clock that pilark_cdr positions: the FIR vote the data-instant one, the IIR votes on the
-// edge bits against D-3 and D-4: docs/logic.md, "Edge rules beside a CDR") or data-instant
-// (docs/logic.md, "Tap rules").
+// The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (the reset default:
+// docs/logic.md, "Tap rules") or edge-based (for the clock that pilark_cdr positions: the FIR vote
+// the data-instant one, the IIR votes on the edge bits against D-3 and D-4: docs/logic.md, "Edge
+// rules beside a CDR").
 // A time-out sets its cause and moves on to the next phase; a saturation sets its cause and the
 // loop stays at its limit; the sequencer always runs to SeqDone, so that every cause is recorded.
 // fail_o is any cause; the causes are sticky until restart_i. A group under override (ovr_*_i)

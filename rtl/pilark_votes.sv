@@ -19,7 +19,7 @@
 //                 symbols. Polarity + is a level >= 2, the bit u2. A positive vote means too
 //                 little tap in both rule sets (pilark_seq raises the FIR tap, the IIR amplitude,
 //                 the IIR time constant).
-//     data-instant (edge_mode_i = 0): over the symbols D0 decided as level 3
+//     data-instant (edge_mode_i = 0, the reset default): over the symbols D0 decided as level 3
 //                 (u3 = 1, not a bubble), whose error bit e says whether the sample at the data
 //                 instant is above THER (tracked to the median of the level-3 samples). A vote is
 //                 (2e - 1) * sgn(D-k): +1 when e agrees with the polarity of D-1 (FIR, per slice of
@@ -28,7 +28,7 @@
 //                 post-cursor at the data instant: too little tap. With THER at the median, e is
 //                 1 on half of the level-3 symbols whatever D-k is when the residual is zero, so
 //                 the votes carry no bias from the threshold loop that shares the error bits.
-//     edge-based (edge_mode_i = 1, the reset default), the rules derived for a clock that a CDR positions on the
+//     edge-based (edge_mode_i = 1), the rules derived for a clock that a CDR positions on the
 //                 same symmetric transitions (docs/logic.md, "Edge rules beside a CDR"):
 //                 FIR tap: the data-instant vote above (e against D-1 over the level-3 symbols
 //                 of the slice), unchanged: on a symmetric transition E against D-1 is minus the
@@ -46,15 +46,16 @@
 //                 D-3) are gone: beside a CDR their FIR vote carries no information and their IIR
 //                 pair runs to the shortest time constant (docs/logic.md, "Edge rules beside a
 //                 CDR").
-//                 Why the edge rules are the reset default: the lane's clock is the clock
-//                 recovery's (pilark_cdr), which holds it near the main cursor's peak (the edge
-//                 sampler carries no FIR tap: circuits/rx_slice.sp), where the edge-instant IIR
-//                 votes find the tail the data instants see; trained from reset with the clock
-//                 recovery closed around the model at tt, ss and ff on the nominal and 14 dB
-//                 channels they gave the larger eye at 1e-12 in four of the six cases
-//                 (README, "Clock recovery"). Held 0.14 UI early of the peak (the lock the edge
-//                 sampler's FIR used to give) they ran the time constant to 39 ps and closed the
-//                 eye (docs/attempts/edge-rules.md, model runs at fixed phases).
+//                 Why the data-instant rule is the reset default: trained from reset with the
+//                 clock recovery closed around the model (three corners, two channels, two sets
+//                 of runs) the edge rules gave the larger eye at 1e-12 in 7 of 12 cases and the
+//                 smaller in 5, so they are not at least as good in every case; and under them
+//                 the IIR time-constant loop stays at its start (its D-4 vote is weak near its
+//                 zero): with bit 0 of the IIR load's C DAC broken (the planted fault
+//                 iir_cdac_bit0_gate) the edge rules settled as if nothing were wrong, while the
+//                 data-instant rules' time-constant loop reacts (docs/attempts/edge-rules.md).
+//                 Held 0.14 UI early of the peak the edge rules ran the time constant to 39 ps and
+//                 closed the eye (model runs at fixed phases).
 module pilark_votes import pilark_pkg::*; (
   input  logic                         clk_i,
   input  logic                         rst_ni,

@@ -37,7 +37,7 @@ def test_known_addresses_and_resets():
     assert regmap.address("TRIM", 19) == 0x33
     assert regmap.address("TH", 0) == 0x40
     assert regmap.register("CTLE").reset == (4 << 3) | 7      # rd = 7, cd = 4
-    assert regmap.register("CTRL").reset == (1 << 3) | (1 << 5)  # bg_adapt, edge_mode
+    assert regmap.register("CTRL").reset == 1 << 3             # bg_adapt
     assert regmap.register("IIR_RC").reset == 39       # tau rank of {r, c} = {4, 4}
     assert "localparam logic [15:0] PILARK_CTLE_RESVAL = 16'h0027;" in regmap.sv_package()
 

@@ -42,8 +42,8 @@ def test_register_writes():
                                         "TH[7]": {"word": -40}, "TH[3]": {"word": 40}})
     assert w[0] == (regmap.address("CTLE"), 5 | (2 << 3))
     assert w[1] == (regmap.address("OVR"), (1 << 1) | (1 << 5))
-    # CTRL keeps its rw reset values (bg_adapt = 1, edge_mode = 1) where a field is not named
-    assert w[2] == (regmap.address("CTRL"), (1 << 3) | (1 << 4) | (1 << 5))
+    # CTRL keeps its rw reset values (bg_adapt = 1) where a field is not named
+    assert w[2] == (regmap.address("CTRL"), (1 << 3) | (1 << 4))
     assert w[3] == (regmap.address("TH", 7), 128 - 40)
     assert regmap.signed7(w[3][1]) == -40
     assert w[4] == (regmap.address("TH", 3), 40)

@@ -404,7 +404,7 @@ Both rules are sign-sign votes counted by `pilark_votes` and stepped by the same
 engine (windows, settled, saturated, time-outs); a positive vote means too little tap. Polarity +
 is a decided level >= 2 (the bit u2).
 
-- Data-instant (CTRL.edge_mode = 0). On the symbols D0 decided as level 3 (u3,
+- Data-instant (CTRL.edge_mode = 0, the reset default). On the symbols D0 decided as level 3 (u3,
   not a bubble) the error bit e says whether the sample at the data instant is above THER, which
   the threshold loop tracks to the median of the level-3 samples. FIR tap of slice s: the sum over
   that slice's level-3 symbols of (2e - 1) sgn(D-1), 256 symbols of the slice a window; IIR
@@ -416,7 +416,7 @@ is a decided level >= 2 (the bit u2).
   D-3 carries the larger cursor (7.0 mV against 4.4 mV for D-4 on the model's nominal channel), so
   more signal a vote. (On PRBS7, a D0 of level 3 allows only levels 0 and 2 at D-3; the vote's
   sign still follows the residual.)
-- Edge-based (CTRL.edge_mode = 1, the reset default), the rules derived for a clock that a CDR positions on the same
+- Edge-based (CTRL.edge_mode = 1), the rules derived for a clock that a CDR positions on the same
   symmetric transitions ("Edge rules beside a CDR"): the FIR tap of slice s is the data-instant
   vote above, unchanged (e against D-1 on the slice's level-3 symbols); the IIR amplitude is
   (2E - 1) sgn(D-3) and the IIR index (2E - 1) sgn(D-4), each summed over the symmetric
@@ -621,7 +621,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x01 | CTRL | bubble_clear | 2 | w1p | 0x0 | clear the bubble count |
 | 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
 | 0x01 | CTRL | cal_val | 4 | rw | 0x0 | cal_o while OVR.cal is set |
-| 0x01 | CTRL | edge_mode | 5 | rw | 0x1 | tap rules: 1 edge-based (the default: the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions), 0 data-instant sign-sign on the error bit |
+| 0x01 | CTRL | edge_mode | 5 | rw | 0x0 | tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions) |
 | 0x02 | OVR | trim | 0 | rw | 0x0 | drive TRIM[q] force values as the trims; skip the trim phase |
 | 0x02 | OVR | th | 1 | rw | 0x0 | drive TH[q] force values as the threshold words; skip the threshold phases |
 | 0x02 | OVR | tap | 2 | rw | 0x0 | drive TAP[s] force values; freeze the FIR loops |
