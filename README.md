@@ -68,7 +68,7 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator (its reset code) | 0.729 pJ/bit (0.681 + 0.0136 + 0.0336) | 0.582 pJ/bit | 0.876 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
 | Model's smallest eye height at the same codes (its error against the lane's) | 53.4 mV (4.8 %) | 57.7 mV (4.3 %) | 46.5 mV (1.9 %) | model, lane bench | within 20 % at every corner |
 | Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 10.6 us | 11.2 us | 12.4 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (edge rules; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 5; 17, 7, 2; -29/+1/+31/+45 | 7/7; 4 4 4 3; 21, 7, 2; -30/+1/+32/+47 | 7/4; 6 6 6 6; 17, 7, 3; -27/+1/+29/+42 | logic on the model, lane bench | |
+| Codes the logic settled to (in the 418fd37 run the edge rules, then the default; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 5; 17, 7, 2; -29/+1/+31/+45 | 7/7; 4 4 4 3; 21, 7, 2; -30/+1/+32/+47 | 7/4; 6 6 6 6; 17, 7, 3; -27/+1/+29/+42 | logic on the model, lane bench | |
 | deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.27 fJ; 13.4 fJ | 0, 0; 4.71 fJ; 11.6 fJ | 0, 0; 6.24 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
@@ -200,11 +200,12 @@ time from reset until every code stays within one LSB of its final value to the 
 settled to and prints `codes_from_logic = 1` when the logic ended with calibration done, no
 failure and every code settled.
 
-The tap loops use the edge rules (CTRL.edge_mode = 1, the reset default; Roshan-Zamir et al.,
-2019, Section IV-B, derived again for the clock recovery: the FIR vote at the data instant, the
-IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions;
-docs/logic.md, "Tap rules"); the data-instant rules stay selectable (CTRL.edge_mode = 0). The
-comparison that chose the default is in "Clock recovery" below. The edge-based rules first read
+The tap loops use the error sampler at the data instant (CTRL.edge_mode = 0, the reset default).
+The specification's technique, the edge-based rules (Roshan-Zamir et al., 2019, Section IV-B),
+derived again for the clock recovery (the FIR vote at the data instant, the IIR's amplitude and
+time constant on the edge bit against D-3 and D-4 on symmetric transitions; docs/logic.md, "Tap
+rules"), is selectable (CTRL.edge_mode = 1) and not the default: a deviation from the
+specification, with the comparison that decided it in "Clock recovery" below. The edge-based rules first read
 from that paper (the FIR on the edge bit against D-1) drove the FIR taps to 0 and the IIR
 amplitude to its top at a fixed phase (docs/failures.md, "the edge-based tap loops at a fixed
 clock phase") and are no longer in the RTL.
@@ -699,9 +700,9 @@ What is closed where:
   oscillator itself is later work).
 - **The tap rules**: the edge rules (derived again for a clock that this loop positions: the FIR
   vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and
-  D-4; docs/logic.md, "Edge rules beside a CDR") are the reset default, the specification's
-  technique. The model bench trains both rules on both channels with the clock recovery closed and
-  prints their eyes side by side (`rules_*`).
+  D-4; docs/logic.md, "Edge rules beside a CDR") are selectable; the data-instant rules stay the
+  reset default (below). The model bench trains both rules on both channels with the clock
+  recovery closed and prints their eyes side by side (`rules_*`).
 
 Figures of the clean-clone CI run of 418fd37 (2026-12-20; model and logic unless marked; one run
 and one seed each):
@@ -724,10 +725,14 @@ and one seed each):
   eye less the data-instant rules', nominal channel -2.23 / +6.99 / +4.29 mV at tt / ss / ff; 14 dB
   +19.51 / -1.28 / -4.12 mV. With the runs before CI (docs/attempts/edge-rules.md) the edge rules
   gave the larger eye in 7 of 12 cases, by 1.9 to 19.5 mV, and the smaller in 5, by 0.4 to 4.1 mV:
-  they are not at least as good in every case. They are the default as the specification asks;
-  on the specification's channel they were the larger in four of six and settled sooner where the
-  data-instant rules' IIR amplitude wandered (177.7 us at tt before CI). This deviation from "at
-  least as good" is stated here and in the datasheet.
+  they are not at least as good in every case. The CI run of 418fd37 had them as the default; its
+  faults check then found that under them the planted fault of the IIR load's C DAC (bit 0 switched
+  by bit 1's gate) went unnoticed (settle 10.3 / 26.4 / 11.6 us at ff / ss / tt, where the
+  data-instant rules read 14.3 / 228.7 / 300 us): their time-constant loop stays at its start.
+  So the data-instant rules are the reset default again (f7306d7), and the specification's
+  technique is selectable, not the default: the deviation is stated here, in docs/logic.md and in
+  docs/attempts/edge-rules.md. The datasheet (docs/datasheet.md) is of the 418fd37 run and says
+  which rules that run's lane trained with.
 - No frequency acquisition: from CDR_CODE's reset fine code the oscillator runs some 4000 ppm fast
   on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
   a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts

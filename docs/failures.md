@@ -575,3 +575,13 @@ that fails to see it) would leave them wrong with no flag.
 At phase 0 it dithers between {7, 1} and {7, 2} and settles after two reversals; the D-4 rule's
 open-loop zero is rank 47 (201.5 ps), its vote is weak near the zero, and the background's dead
 band (256) holds the code (`make edge-rules`, model, 2026-12-20).
+
+## (open) Under the edge rules a broken bit of the IIR load's C DAC went unnoticed
+The clean-clone CI run of 418fd37 (2026-12-20), with the edge rules as CTRL.edge_mode's reset,
+failed its faults check: with the planted fault iir_cdac_bit0_gate (bit 0's switch on bit 1's
+gate) the model bench's settle row read 10.3 / 26.4 / 11.6 us at ff / ss / tt, within its 250 us,
+so the fault was not caught; the data-instant rules, trained beside them in the same runs, read
+14.3 / 228.7 / 300 us. Cause: under the edge rules the time-constant loop stays at its start (its
+D-4 vote is weak near its zero, the background's dead band holds it), so it never steps onto the
+broken codes. Done: the data-instant rules are the reset default again (f7306d7; with them the
+fault is caught at tt). Open: a time-constant rule under the edge rules that moves the index.

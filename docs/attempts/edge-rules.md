@@ -160,8 +160,8 @@ threshold DAC, about 2.4 mV) and at tt on 14 dB by 2.19 mV, where both eyes are 
 13 to 19 with the clock's phase wander and settled only at 177.7 us; the edge rules' settled at
 10.9 us.
 
-Outcome: the edge rules are CTRL.edge_mode's reset (the specification's technique), with the two
-cases where they were smaller stated here and in the README. The same comparison is printed by
+Outcome of these runs: the edge rules became CTRL.edge_mode's reset (cc2aaab), with the two
+cases where they were smaller stated (but see the CI run below). The same comparison is printed by
 every run of the model bench (`rules_*` figures), with the other rule trained beside the
 default.
 
@@ -181,6 +181,15 @@ the sequencer's wait; the edge rules the default; the quieter oscillator's 95 fs
 
 Between the two sets the sign of the difference changed in four of the six cases: one run a case
 does not separate the rules by more than a few millivolts. Over the twelve the edge rules were the
-larger in seven (by 1.9 to 19.5 mV) and the smaller in five (by 0.4 to 4.1 mV). They stay the
-default (the specification's technique), with the deviation stated: not at least as good in every
+larger in seven (by 1.9 to 19.5 mV) and the smaller in five (by 0.4 to 4.1 mV): not at least as
+good in every case. The same CI run's faults check found that under the edge rules the planted
+fault of the IIR load's C DAC (iir_cdac_bit0_gate: bit 0 switched by bit 1's gate) went unnoticed:
+the model bench's settle row read 10.3 / 26.4 / 11.6 us at ff / ss / tt (within 250 us), where the
+data-instant rules trained beside them read 14.3 / 228.7 / 300 us. Their time-constant loop stays
+at its start (docs/failures.md), so a broken time-constant DAC goes unseen under them.
+
+Outcome: the data-instant rules are CTRL.edge_mode's reset again (f7306d7); the edge rules, the
+specification's technique, are selectable. A deviation from the specification, stated in the
+README. What would make them the default: a time-constant rule under them that moves the index
+(a stronger vote than E against D-4 near its zero), and a comparison over more than one run a
 case.
