@@ -452,7 +452,13 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-run, a clean clone of 580e300 with an empty HOME on the otherwise idle 8 cores (2026-12-20, 07:49
+whole run, a clean clone of 418fd37 with an empty HOME (2026-12-20 from 13:03 UTC, 8 cores), took
+83.1 minutes (4985 s) and 505 CPU-minutes (tests 13.3 minutes, 658 passed; the spec check 51.5
+minutes, 44 of 45, the one missed on the pending list; the faults check 17.4 minutes) and ended
+with exit 1, SIGNOFF FAIL: the faults check caught 2 of its 3 faults, the IIR C-DAC fault not, under
+the edge rules then the default (docs/failures.md). The data-instant rules are the default again
+since f7306d7; on that commit the faults check and the lane at ss and ff were run again on a clean
+clone (below, "Since the last whole CI run"). The run before, a clean clone of 580e300 with an empty HOME on the otherwise idle 8 cores (2026-12-20, 07:49
 to 08:58 UTC, exit 0, SIGNOFF PASS, every figure the same as in the run below), took 69.4
 minutes (4164 s) and 430 CPU-minutes: tests 9.1 minutes (598 passed; the tail is the sequencer's
 Icarus runs of 20,000 cycles each), the spec check 46.5 minutes (2791 s; the flow bench 31.4
