@@ -743,3 +743,16 @@ and one seed each):
   on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
   a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts
   (docs/failures.md, open).
+
+## Since the last whole CI run
+
+The last whole CI run is of 418fd37 (exit 1: its faults check missed the IIR C-DAC fault under the
+edge rules, then the default). f7306d7 made the data-instant rules the default again; the commits
+after it change only docs and the pending list. On a clean clone of f7306d7 (2026-12-20, from
+14:31 UTC, 8 cores) the following were run again, not the whole of CI:
+- `signoff sim signoff/pilark.toml lane --corner ss,ff` (schematic, the data-instant rules with the
+  clock recovery closed on the model): at ss 0 symbol errors of 130, eye 56.3 mV and 0.525 UI, the
+  lock at -0.0072 UI from the pick's instant, settled at 11.5 us; ff had not finished when this was
+  written.
+- `signoff run signoff/pilark.toml --only faults`: had not finished when this was written.
+A whole CI run of the head is still to be made.
