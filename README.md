@@ -752,7 +752,8 @@ after it change only docs and the pending list. On a clean clone of f7306d7 (202
 14:31 UTC, 8 cores) the following were run again, not the whole of CI:
 - `signoff sim signoff/pilark.toml lane --corner ss,ff` (schematic, the data-instant rules with the
   clock recovery closed on the model): at ss 0 symbol errors of 130, eye 56.3 mV and 0.525 UI, the
-  lock at -0.0072 UI from the pick's instant, settled at 11.5 us; ff had not finished when this was
-  written.
+  lock at -0.0072 UI from the pick's instant, settled at 11.5 us; at ff 0 symbol errors of 130, eye
+  46.7 mV and 0.519 UI, the lock at -0.0016 UI; every row of the run met (model agreement 0.63 to
+  1.36 %), exit 0.
 - `signoff run signoff/pilark.toml --only faults`: had not finished when this was written.
 A whole CI run of the head is still to be made.
