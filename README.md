@@ -755,5 +755,9 @@ after it change only docs and the pending list. On a clean clone of f7306d7 (202
   lock at -0.0072 UI from the pick's instant, settled at 11.5 us; at ff 0 symbol errors of 130, eye
   46.7 mV and 0.519 UI, the lock at -0.0016 UI; every row of the run met (model agreement 0.63 to
   1.36 %), exit 0.
-- `signoff run signoff/pilark.toml --only faults`: had not finished when this was written.
+- `signoff run signoff/pilark.toml --only faults`: each of the three planted faults' runs failed
+  the rows it aims at (the IIR C-DAC fault: settle 300 us at tt and ss, 13.5 us at ff; the logic
+  and deser faults their rows), so each would count as caught; the faults check's clean baseline
+  (it reruns the aimed rows, the flow among them, unpatched) had not finished when this was
+  written, so the check has no verdict yet.
 A whole CI run of the head is still to be made.
