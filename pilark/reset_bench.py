@@ -161,6 +161,47 @@ def icarus(workdir: Path, tb: Path, top: str, sources, plusargs=(), name: str = 
     return sim.stdout
 
 
+def verilator_build(workdir: Path, tb: Path, top: str, sources, name: str = "vsim",
+                    jobs: int = 4) -> Path:
+    """Compile `tb` with `sources` into a Verilator binary (--binary --timing, two-state) in
+    `workdir`/NAME.obj and return its path. For benches that run one design many times with
+    different plusargs (each run then costs well under a second, where Icarus takes minutes on
+    pilark_logic). Raises BenchError when verilator is missing or the build fails. Writes
+    NAME.build.log."""
+    workdir = Path(workdir)
+    if not workdir.is_dir():
+        raise BenchError(f"work folder {workdir} does not exist")
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator not found on PATH")
+    if not Path(tb).is_file():
+        raise BenchError(f"testbench {tb} missing")
+    mdir = workdir / f"{name}.obj"
+    cmd = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+           "--top-module", top, "-j", str(jobs), "--Mdir", str(mdir), "-o", top, str(tb)]
+    cmd += [str(p) for p in sources]
+    comp = subprocess.run(cmd, capture_output=True, text=True, timeout=SIM_TIMEOUT_S * 5)
+    blog = workdir / f"{name}.build.log"
+    blog.write_text(comp.stdout + comp.stderr)
+    exe = mdir / top
+    if comp.returncode != 0 or not exe.is_file():
+        raise BenchError(f"verilator failed (exit {comp.returncode}); see {blog}")
+    return exe
+
+
+def run_binary(workdir: Path, exe: Path, plusargs=(), name: str = "sim") -> str:
+    """Run a simulation binary from verilator_build in `workdir` with +plusargs; return its
+    standard output. Raises BenchError when it is missing or exits non-zero. Writes NAME.log."""
+    workdir = Path(workdir)
+    if not Path(exe).is_file():
+        raise BenchError(f"simulation binary {exe} missing")
+    sim = subprocess.run([str(exe)] + [f"+{a}" for a in plusargs], cwd=workdir,
+                         capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+    (workdir / f"{name}.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise BenchError(f"{Path(exe).name} failed (exit {sim.returncode}); see {workdir / (name + '.log')}")
+    return sim.stdout
+
+
 def run(workdir: Path, rtl_dir: Path = RTL) -> tuple[int, int]:
     """Compile and run the reset test in `workdir`; return (unknown_outputs, outputs_checked)."""
     rtl_dir = Path(rtl_dir)

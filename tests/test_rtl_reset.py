@@ -103,3 +103,33 @@ def test_port_list_not_understood_raises(tmp_path):
     f.write_text("module pilark_logic (\n  output logic [W-1:0] x_o\n);\nendmodule\n")
     with pytest.raises(rb.BenchError):
         rb.output_ports(f)
+
+
+def test_verilator_build_and_run_fail_loudly(tmp_path, monkeypatch):
+    # pilark.reset_bench's Verilator helpers (the sequencer tests' simulator): a missing folder,
+    # testbench or binary, a failed build and a binary that exits non-zero each raise
+    with pytest.raises(rb.BenchError):
+        rb.verilator_build(tmp_path / "nowhere", rb.RTL / "tb" / "tb_seq.sv", "tb_seq", rb.rtl_paths())
+    with pytest.raises(rb.BenchError):
+        rb.verilator_build(tmp_path, tmp_path / "no_tb.sv", "tb_seq", rb.rtl_paths())
+    bad = tmp_path / "bad.sv"
+    bad.write_text("module bad; this is not verilog endmodule\n")
+    with pytest.raises(rb.BenchError):
+        rb.verilator_build(tmp_path, bad, "bad", [])
+    with pytest.raises(rb.BenchError):
+        rb.run_binary(tmp_path, tmp_path / "no_binary")
+    failing = tmp_path / "failing"
+    failing.write_text("#!/bin/sh\necho partial\nexit 3\n")
+    failing.chmod(0o755)
+    with pytest.raises(rb.BenchError):
+        rb.run_binary(tmp_path, failing)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(rb.BenchError):
+        rb.verilator_build(tmp_path, rb.RTL / "tb" / "tb_seq.sv", "tb_seq", rb.rtl_paths())
+
+
+def test_run_binary_passes_plusargs(tmp_path):
+    echo = tmp_path / "echo_args"
+    echo.write_text('#!/bin/sh\necho "$@"\n')
+    echo.chmod(0o755)
+    assert rb.run_binary(tmp_path, echo, ["a=1", "vrom=x.hex"]).split() == ["+a=1", "+vrom=x.hex"]

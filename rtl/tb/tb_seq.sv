@@ -1,7 +1,7 @@
-// Sequencer bench of pilark_logic around a small behavioural lane (Icarus; driven by
-// tests/test_rtl_seq.py). Not the model bench: a few lines of integer arithmetic in lane units of
-// U tenths of a mV (+unit=, 14: 1.4 mV), enough to give every loop of the sequencer a known
-// answer. A threshold word reads as the stated threshold DAC's volts (+vrom=FILE, the ROM
+// Sequencer bench of pilark_logic around a small behavioural lane (Verilator --binary --timing;
+// driven by tests/test_rtl_seq.py). Not the model bench: a few lines of integer arithmetic in
+// lane units of U tenths of a mV (+unit=, 14: 1.4 mV), enough to give every loop of the sequencer
+// a known answer. A threshold word reads as the stated threshold DAC's volts (+vrom=FILE, the ROM
 // vth_mv10 of pilark_tables_pkg), so the lane sees the DAC's curve; the taps and the IIR stay
 // linear in their codes, one lane unit a code.
 //
@@ -113,8 +113,9 @@ module tb_seq;
         // the edge instant's residual (header): the tail's D-3 and D-4 terms half a UI earlier
         rho  = (H2 > 0) ? real'(H3) / real'(H2) : 0.0;
         rc   = real'(dut.iir_rc_eff) / 64.0;
-        tail = (H2 * $sqrt(rho) - int'(iir_m_o) * $sqrt(rc)) * a3 +
-               (H2 * rho * $sqrt(rho) - int'(iir_m_o) * rc * $sqrt(rc)) * a4;
+        // (real'() of the code: Verilator 5.046 stops with an internal error on int'() times a real)
+        tail = (H2 * $sqrt(rho) - real'(iir_m_o) * $sqrt(rc)) * a3 +
+               (H2 * rho * $sqrt(rho) - real'(iir_m_o) * rc * $sqrt(rc)) * a4;
         ee = cal_o ? 0 : (((tapdiv * H1 - int'(tap_o[6*s +: 6])) * a1) / tapdiv +
                           (H2 - int'(iir_m_o)) * a2 + $rtoi(tail + ((tail >= 0.0) ? 0.5 : -0.5)));
         therm_i[3*i]   <= (U * (x + off[5*s]   + noise()) > th(5*s));

@@ -272,7 +272,8 @@ decisions and those with the error bit 0.
     build/venv/bin/python -m pilark.regmap --tables rtl/pilark_tables_pkg.sv  # after pilark.stated's tables change
 
 `<RTL_SOURCES>` is `pilark.reset_bench.RTL_SOURCES` under `rtl/`. The SystemVerilog benches are in
-`rtl/tb/` (not synthesisable, Icarus only): `tb_reset.sv` (the reset bench), `tb_cdr.sv`
+`rtl/tb/` (not synthesisable; Icarus, but for `tb_seq.sv`, which the tests build with Verilator
+`--binary --timing`, its eleven cases printing the same lines in both): `tb_reset.sv` (the reset bench), `tb_cdr.sv`
 (`pilark_cdr` alone), `tb_cdr_logic.sv` (the clock recovery inside `pilark_logic`), `tb_decode.sv`,
 `tb_prbs.sv`, `tb_words.sv` (units and word order), `tb_codes.sv` (`pilark_codes` alone: the
 threshold words' engine in volts against the rule, its latency, a tie, the eye check's code, the tau rank) and `tb_seq.sv` (the sequencer around a small
