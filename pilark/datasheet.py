@@ -315,8 +315,12 @@ def rules_table(run: Run, corners: list[str]) -> list[str]:
     smaller = sum(run.figure("model", "rules_%s_edge_minus_data_mv" % tag, c) < 0
                   for tag in ("nominal", "14db") for c in corners)
     mode = modes.pop()
-    head = "The lane trains with the %s rules (CTRL.edge_mode = %d, the reset); " % (
-        "edge" if mode == 1 else "data-instant", mode)
+    if mode == 1:
+        head = "The lane trains with the edge rules (CTRL.edge_mode = 1, the reset); "
+    else:
+        head = ("The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not "
+                "with the specification's edge-based rules, which are selectable (CTRL.edge_mode = "
+                "1): a deviation from the specification's technique (README, \"Clock recovery\"); ")
     if smaller:
         tail = ("a difference in bold is a case where the edge rules' eye was the smaller: %d of %d "
                 "in this run, so they are not at least as good in every case (README, \"Clock "

@@ -1,4 +1,5 @@
 """Tests of the datasheet's readers and tables (pilark.datasheet), on tests/cases/datasheet/."""
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -140,3 +141,18 @@ def test_rules_table_puts_both_rules_side_by_side_and_checks_the_difference():
         datasheet.rules_table(run, ["tt", "ss"])
     with pytest.raises(FileNotFoundError):        # a corner the bench did not run
         datasheet.rules_table(run, ["ff"])
+
+
+def test_rules_table_states_the_deviation_under_the_data_instant_default(tmp_path):
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    log = tmp_path / "spec" / "model" / "tt" / "command.log"
+    text = log.read_text()
+    assert "rules_default_edge_mode = 1\n" in text
+    log.write_text(text.replace("rules_default_edge_mode = 1\n", "rules_default_edge_mode = 0\n"))
+    lines = datasheet.rules_table(datasheet.Run(tmp_path / "spec"), ["tt"])
+    note = [ln for ln in lines if "CTRL.edge_mode = 0, the reset" in ln]
+    assert len(note) == 1 and "a deviation from the specification's technique" in note[0]
+    assert "1 of 2 in this run" in note[0]
+    # under the edge rules' default no deviation is stated
+    lines = datasheet.rules_table(datasheet.Run(CASES / "spec"), ["tt"])
+    assert not any("deviation" in ln for ln in lines)
