@@ -410,15 +410,17 @@ names at every corner of that row, which must turn from met to missed:
   3 of 6 in the faults checks of the clean-clone runs of f9f7aa9 and 094204f.
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
-  (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the compact logic
-  still takes about 21 minutes and 89 CPU-minutes on eight threads, so it keeps `release = true`
-  and CI's run does not plant it (`signoff/pending`, fault-layout). Planted by hand on a copy of
-  the working tree (`patch -p1`, then `signoff sim signoff/pilark.toml flow` there, 2026-12-20,
-  28.9 minutes on eight threads, before the decisions' input budget was set from the deser
-  bench), the flow ran to the end and the bench printed every figure: setup slack -1.020 ns at
-  the slow corner and -0.612 ns at the fast one (rows flow_setup_slow and flow_setup_fast missed),
-  hold +0.022 / +0.009 ns, 0 route violations. That is a `signoff sim` run, not the sign-off's
-  faults check.
+  (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the 13,985-cell
+  logic takes about 23 minutes and 90 CPU-minutes on eight threads, so it keeps `release = true`
+  and CI's run does not plant it (`signoff/pending`, fault-layout). Its patch had stopped applying
+  when the constraints' comment on the outputs changed with the clock recovery; it was written
+  again, and `tests/test_faults.py` now checks that every planted patch applies to the tree.
+  Planted by hand on a clone of c4a1822 with the refreshed patch (`git apply`, then `signoff sim
+  signoff/pilark.toml flow` there, 2026-12-20 from 19:20 UTC, 23.0 minutes and 90 CPU-minutes on
+  eight threads beside the test suite), the flow ran to the end and the bench printed every
+  figure: setup slack -0.978 ns at the slow corner and -0.579 ns at the fast one (rows
+  flow_setup_slow and flow_setup_fast missed), hold +0.043 / +0.013 ns, 0 route violations. That
+  is a `signoff sim` run, not the sign-off's faults check.
 
 ## Datasheet
 
