@@ -100,7 +100,7 @@ class CdrCase:
     kp: object = None
     ki: object = None
     fine_start: object = "4ghz"      # "4ghz": the fine code nearest 4 GHz on the stated table
-    dco_jitter_s: object = "stated"  # "stated": pilark.stated.DCO_PERIOD_JITTER (194 fs rms)
+    dco_jitter_s: object = "stated"  # "stated": pilark.stated.DCO_PERIOD_JITTER (95.2 fs rms)
 
 
 @dataclass
@@ -139,9 +139,10 @@ DCO_COARSE_STEP_PCT = 1.73
 F_TX = 4e9                     # the transmitter's quarter-rate clock at 0 ppm (pilark.phase)
 
 # CDR_CTRL.kp and ki written for the clock-recovery cases: kp 5 (Kp = 2 fine LSB, 195 ppm at
-# tt), not the reset's 2. The stated DCO period jitter walks the phase by 0.0088 UI rms a 2 ns
-# cycle, eleven times kp 2's proportional step (0.00078 UI a cycle). Closed-loop runs of these
-# cases (2026-12-20, stated model, seed 1, one run each): kp 2 lost the lock at about 25 us on
+# tt), not the reset's 2. The first ring's stated period jitter (194 fs) walked the phase by
+# 0.0088 UI rms a 2 ns cycle, eleven times kp 2's proportional step (0.00078 UI a cycle); the
+# scaled ring's (95.2 fs) walks it 0.0043 UI. Closed-loop runs of these cases with the first
+# ring's jitter (2026-12-20, stated model, seed 1, one run each): kp 2 lost the lock at about 25 us on
 # lock_p200_50 and its integral drifted off (1663 slips by 80 us); kp 3 and 4 held the phase
 # (0.045 and 0.030 UI rms after the lock) but cdr_lock_o read 1 only 1 to 77 % of the time; kp 5
 # and 6 held both (0.025 and 0.032 UI rms from 10 to 80 us on lock_m200_00, locked by 5.1 us) and

@@ -91,8 +91,10 @@
 // with 3 edges before; the code goes straight to the DCO; a further code register adds one).
 //   Tracking. Phase step of the proportional path s = Kp x LSB x 2 ns = 2 x 98 ppm x 2 ns = 0.39
 //   ps a cycle at tt (0.0063 UI), 2 x 165 ppm x 2 ns = 0.66 ps at ss's largest step; the
-//   oscillator's own period jitter (194 fs rms at tt) walks the phase 0.0088 UI rms a cycle,
-//   which a Kp of 2 LSB about matches (the logic bench's runs chose kp 5). A bang-bang loop with
+//   oscillator's own period jitter walks the phase sqrt(8) times its period jitter a cycle: 0.0088
+//   UI rms for the first ring's 194 fs, which a Kp of 2 LSB about matched (the logic bench's runs
+//   chose kp 5), and 0.0043 UI for the scaled ring's 95 fs (pilark.stated, an estimate at tt;
+//   README, "Oscillator (DCO)"). A bang-bang loop with
 //   delay D keeps stepping D cycles after the phase crosses its lock point: limit cycle peak to
 //   peak about 2 (D + 1) s = 12 s = 4.7 ps (0.075 UI) at tt, 7.9 ps at ss (14 s, 5.5 ps and
 //   9.2 ps, with D = 6). Ki D = 5 / 256 LSB against Kp = 2 LSB (Kp / (Ki D) = 102): the integral
@@ -100,7 +102,9 @@
 //   cycle.
 //   Acquisition of an offset Delta0 (LSB) larger than the proportional step: a slipping clock's
 //   mean vote is Kp / Delta, so Delta^2 falls by 2 Ki Kp a cycle: Delta0^2 / (2 Ki Kp) cycles.
-//   For 2250 ppm (CDR_CODE.fine_start's reset 128 at tt: 23 LSB; 14.2 LSB at ss's 158 ppm,
+//   For 2250 ppm (CDR_CODE.fine_start's reset 128 at tt on the first ring; on the scaled ring
+//   the reset runs about 4000 ppm fast at tt, 42 LSB from the code nearest 4 GHz, and the coarse
+//   reset is the tt code: pilark.stated, dco bench) (23 LSB; 14.2 LSB at ss's 158 ppm,
 //   37.5 at ff's 60 ppm) at the acquisition defaults (2 Ki Kp = 1/4): 2116 cycles (4.2 us) at
 //   tt, 807 (1.6 us) at ss, 5625 (11 us) at ff; at the tracking gains (2 Ki Kp = 1/64) 68k
 //   cycles (135 us) at tt. Stability in acquisition: Ki D = 5 / 32 LSB against Kp = 4 LSB
