@@ -43,11 +43,12 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit 418fd37 with an empty HOME (2026-12-20, from 13:03 UTC, 8 cores; tests 658 passed
-in 13.3 minutes, the spec check 44 of 45 items in 3092 s, the one missed the clock recovery's
-40 MHz jitter tolerance, which is on the pending list, so the verdict is SIGNOFF OPEN, not PASS).
-The lane, model and wireload benches now train the logic with its clock recovery closed around
-the model and run the lane at the instant it locked to ("Clock recovery" below).
+clone of commit a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores, exit 0; tests
+672 passed in 75 s, the spec check 44 of 45 items in 2840 s, the one missed the clock recovery's
+40 MHz jitter tolerance, which is on the pending list, the faults check 3 of 3 in 903 s, so the
+verdict is SIGNOFF OPEN, not PASS). The lane, model and wireload benches train the logic with its
+clock recovery closed around the model, on the data-instant tap rules (CTRL.edge_mode's reset),
+and run the lane at the instant it locked to ("Clock recovery" below).
 At each corner the lane compares 130 symbols (260 bits) of PRBS7 after
 12 symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no
 error rate follows from it: it shows whether the decisions are right on the data simulated.
@@ -62,40 +63,44 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 51.0 mV | 55.3 mV | 45.7 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.52 UI | 0.54 UI | 0.53 UI | transistors, lane bench | at least 0.30 UI at ss |
-| The clock recovery's lock on the model: phase from the pick's instant; residual phase | -0.0078 UI; 0.013 UI rms | -0.0051 UI; 0.014 UI rms | +0.0003 UI; 0.013 UI rms | logic on the model, lane bench | |
-| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator (its reset code) | 0.729 pJ/bit (0.681 + 0.0136 + 0.0336) | 0.582 pJ/bit | 0.876 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 53.4 mV (4.8 %) | 57.7 mV (4.3 %) | 46.5 mV (1.9 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 10.6 us | 11.2 us | 12.4 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (in the 418fd37 run the edge rules, then the default; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 4 5; 17, 7, 2; -29/+1/+31/+45 | 7/7; 4 4 4 3; 21, 7, 2; -30/+1/+32/+47 | 7/4; 6 6 6 6; 17, 7, 3; -27/+1/+29/+42 | logic on the model, lane bench | |
-| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.27 fJ; 13.4 fJ | 0, 0; 4.71 fJ; 11.6 fJ | 0, 0; 6.24 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 50.4 mV | 56.3 mV | 46.7 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.52 UI | 0.52 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
+| The clock recovery's lock on the model: phase from the pick's instant; residual phase | -0.0071 UI; 0.013 UI rms | -0.0072 UI; 0.014 UI rms | -0.0016 UI; 0.014 UI rms | logic on the model, lane bench | |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator (its reset code) | 0.727 pJ/bit (0.680 + 0.0136 + 0.0336) | 0.581 pJ/bit | 0.875 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 53.1 mV (5.3 %) | 56.6 mV (0.6 %) | 47.3 mV (1.4 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 11.9 us | 11.5 us | 10.4 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 5 4 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 3 3 4; 16, 7, 1; -30/+1/+32/+46 | 7/4; 6 6 5 6; 14, 7, 2; -27/+1/+29/+41 | logic on the model, lane bench | |
+| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.07 fJ; 13.4 fJ | 0, 0; 4.57 fJ; 11.6 fJ | 0, 0; 6.01 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
 | Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
-| Eye height lost with every wire load doubled (same codes) | | 0.28 % | | transistors, wireload bench | stretch: at most 20 % at ss |
+| Eye height lost with every wire load doubled (same codes) | | 0.15 % | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 18 (six training cases, eight lock cases, four of sinusoidal jitter); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
 | Clock recovery: longest lock time from reset over the eight lock cases; slips in the 50 us after lock | 1.65 us; 0 | | | logic in Verilator on the model with the phase as a state, logic bench | project rows: at most 20 us; 0 |
-| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.83 / 0.455 / 0.180 / 0.126 UIpp | | | the same, with the model's statistical eye | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
+| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.54 / 0.418 / 0.150 / 0.101 UIpp | | | the same, with the model's statistical eye | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
 | Logic's flow: cells after synthesis; clock period; derate early and late | 13,985; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.084 / +0.026 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.238 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.080 / +0.019 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.237 / +0.009 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
-| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -0.06 mV (0 UI) | +0.22 mV (0.04 UI) | -6.2 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
+| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -8.98 mV (0 UI) | -1.24 mV (0 UI) | -1.32 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at every corner) |
 | Oscillator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error (all runs); duty (all runs); power near 4 GHz | 49.5 / 41.5 %; 97.2 ppm; 0.07 ps; 50.06..50.42 %; 1.08 mW | 17.8 / 59.6 %; 158.4 ppm; 0.10 ps; 50.10..50.39 %; 0.69 mW | 77.2 / 19.2 %; 66.4 ppm; 0.05 ps; 50.09..50.48 %; 1.64 mW | transistors, dco bench | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 % |
 
-Still open (`signoff/pending`): the clock recovery's jitter tolerance at 40 MHz (0.126 UIpp
-against 0.15, an estimate; docs/attempts/cdr-jtol.md); CI's time (over the 30 minutes and 200
-CPU-minutes it aims at), the flow's time (about 21 minutes with the cells padded and the smaller
-logic, over the 10 aimed at; docs/attempts/ci-time.md and docs/attempts/flow-time.md); the
-logic's cells over 12,000 with the clock recovery inside; the layout fault, which reruns the
-whole flow and so runs with `--release` only; the 14 dB stretch row, missed at the codes the
-logic trains to. The bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large
-threshold code (`make sampler`) and the front end's static deck's several operating points are
-open design faults of docs/failures.md with no row of their own; the tt and ss lanes above and the
-side-sampler bench made no error (the datasheet lists the open design faults).
+Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
+40 MHz (0.101 UIpp in this run against 0.15, an estimate; docs/attempts/cdr-jtol.md); no frequency
+acquisition from the reset code (the benches write the oscillator's start code); the oscillator
+straight on its supply; the specification's edge-based rules selectable but not the default, and
+their time-constant loop, which does not move; CI's time (over the 30 minutes and 200 CPU-minutes
+it aims at) and the flow's (over the 10 minutes aimed at; docs/attempts/ci-time.md and
+docs/attempts/flow-time.md); the logic's cells over 12,000 with the clock recovery inside; the
+layout fault, which reruns the whole flow and so runs with `--release` only; the 14 dB stretch
+row, missed at the codes the logic trains to; and the open design faults of docs/failures.md (the
+bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large threshold code, a
+cml2cmos level near its trip point under mismatch, the front end's static deck's several operating
+points, the large-signal bench's fixed window) and the decision-margin row not yet built. At these
+codes the model's nominal eye at 1e-12 with the 8 mV offset is closed at ff (-7.35 mV, an
+estimate; "Statistical eye" below), though the ff lane made no error on the 130 symbols it compares.
 
 ![channel loss](docs/channel_loss.png)
 
@@ -106,8 +111,8 @@ side-sampler bench made no error (the datasheet lists the open design faults).
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the clean-clone run of 418fd37 (sampled at the
-clock recovery's instant on the model, the codes of the edge rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
+previous symbol) from the ss and tt lane runs of the clean-clone run of a96b1f9 (sampled at the
+clock recovery's instant on the model, the codes of the data-instant rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
 against the sampling phase, for the transistor lane and for the model at the same codes and
@@ -210,10 +215,11 @@ from that paper (the FIR on the edge bit against D-1) drove the FIR taps to 0 an
 amplitude to its top at a fixed phase (docs/failures.md, "the edge-based tap loops at a fixed
 clock phase") and are no longer in the RTL.
 
-In the clean-clone run of 418fd37 the logic, with its clock recovery closed around the model and
-the edge rules, settled in 10.6 / 11.2 / 12.4 us at tt / ss / ff (the model bench's `settle`; the
-lane bench's own training gave the same; 11.1 / 25.5 / 11.7 us at fixed phase with the
-data-instant rules in CI's run of 094204f, 7.1 / 8.5 / 7.0 us with the earlier logic in dd843ea), with calibration done, no failure flag and the PRBS7
+In the clean-clone run of a96b1f9 the logic, with its clock recovery closed around the model and
+the data-instant rules, settled in 11.9 / 11.5 / 10.4 us at tt / ss / ff (the model bench's
+`settle`; the lane bench's own training gave the same; 10.6 / 11.2 / 12.4 us under the edge rules in
+CI's run of 418fd37, 11.1 / 25.5 / 11.7 us at fixed phase with the data-instant rules in CI's run of
+094204f, 7.1 / 8.5 / 7.0 us with the earlier logic in dd843ea), with calibration done, no failure flag and the PRBS7
 checker locked; the paper's measured convergence
 is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
 2019, Section V). The plot is the lane bench's training at tt in that run: every code against time from reset,
@@ -228,14 +234,13 @@ closes the same loops over six cases: the nominal channel, a 14 dB channel, rand
 offsets of the specification's sigma (8.2 mV for the sampler's 24-fin input pair), a 34 dB
 channel that the IIR tap cannot cancel (it must end in the failure flag), a 24 dB channel whose
 eye the loops cannot open (the eye check must flag it) and error samplers stuck at 0 (the
-threshold phase must time out). In the same run all six passed: the nominal, 14 dB and offsets cases trained (settled in 49.3,
-8.9 and 8.5 us, no PRBS7 error after settling; the trim left at most 2.59 mV of the 15.5 mV
+threshold phase must time out). In the same run all six passed: the nominal, 14 dB and offsets cases trained (settled in 16.8,
+13.7 and 15.2 us, no PRBS7 error after settling; the trim left at most 2.49 mV of the 15.5 mV
 drawn), the 34 dB channel ended in the failure flag (its IIR tail needs 85 mV against the tap's
 70.9 mV), the 24 dB channel in the eye check's flag and the stuck error samplers in the threshold
 phase's time-out. The reset bench (`reset`, Icarus) drives every input
-to X during reset and checks every output bit of `pilark_logic` for X or Z after it: 0 of 283
-(0 of 298 with the clock recovery's three ports added: `python -m pilark.reset_bench`, working
-tree, 2026-12-20, Icarus; not yet in a sign-off run).
+to X during reset and checks every output bit of `pilark_logic` for X or Z after it: 0 of 298 in
+the same run (the clock recovery's three ports among them).
 
 ### Noise and jitter the model assumes
 - Noise: white Gaussian at each sampler's input, independent for each sampler and each decision.
@@ -290,26 +295,28 @@ phase 0 of the eye) and at the codes the logic trained to, unless its name says 
 Each is an estimate from the model, with the noise, jitter and offset above; none is a measured
 error rate.
 
-| Estimate (model bench in CI's clean-clone run of 094204f, 2026-12-20, before the clock recovery: at the pick's instant, data-instant rules; the run of 418fd37's figures are in docs/datasheet.md) | Phase | tt | ss | ff |
+| Estimate (model bench in CI's clean-clone run of a96b1f9, 2026-12-20: at the clock recovery's instant, the data-instant rules) | Phase | tt | ss | ff |
 |---|---|---|---|---|
-| Nominal channel at 1e-6 (`eye_1e6_*`), at the logic's codes | the lane's instant | 18.59 mV / 0.21 UI | 21.92 mV / 0.25 UI | 7.66 mV / 0.16 UI |
-| The same at its best phase (`eye_1e6_best_*`) | best | 20.81 mV / 0.21 UI | 22.16 mV / 0.25 UI | 9.97 mV / 0.16 UI |
-| Nominal channel at 1e-12 (`eye_1e12_*`) | the lane's instant | 4.33 mV / 0.10 UI | 9.40 mV / 0.13 UI | -4.70 mV / 0 UI |
-| The same at its best phase (`eye_1e12_best_*`) | best | 8.33 mV / 0.10 UI | 9.84 mV / 0.13 UI | -1.56 mV / 0 UI |
-| 14 dB channel (13.91 dB) at 1e-6 (`eye14_*`: stretch rows, at least 0), at the codes the logic trained to on it | the lane's instant | -7.79 mV / 0 UI (missed) | +0.99 mV / 0.07 UI | -1.25 mV / 0 UI (missed) |
+| Nominal channel at 1e-6 (`eye_1e6_*`), at the logic's codes | the lane's instant | 16.17 mV / 0.24 UI | 16.16 mV / 0.23 UI | 5.33 mV / 0.14 UI |
+| The same at its best phase (`eye_1e6_best_*`) | best | 21.74 mV / 0.24 UI | 21.43 mV / 0.23 UI | 7.89 mV / 0.14 UI |
+| Nominal channel at 1e-12 (`eye_1e12_*`) | the lane's instant | 3.94 mV / 0.13 UI | 1.69 mV / 0.11 UI | -7.35 mV / 0 UI |
+| The same at its best phase (`eye_1e12_best_*`) | best | 10.68 mV / 0.13 UI | 8.12 mV / 0.11 UI | -3.90 mV / 0 UI |
+| 14 dB channel (13.91 dB) at 1e-6 (`eye14_*`: stretch rows, at least 0), at the codes the logic trained to on it | the lane's instant | -8.98 mV / 0 UI (missed) | -1.24 mV / 0 UI (missed) | -1.32 mV / 0 UI (missed) |
 | The same channel, the model's pick (`eye14_pick_*`) | best | 11.53 mV / 0.17 UI | 12.64 mV / 0.20 UI | 5.72 mV / 0.12 UI |
 | The same, at the lane's instant (`eye14_pick_lane_*`) | the lane's instant | 7.29 mV / 0.17 UI | 11.24 mV / 0.20 UI | 4.10 mV / 0.12 UI |
 | Noise assumed (the corner's .noise; 14 dB), jitter, offset | | 1.456 mV (1.457), 0.5 ps, 8 mV | 1.790 mV (1.790), 0.5 ps, 8 mV | 1.369 mV (1.370), 0.5 ps, 8 mV |
 
-The logic's nominal codes (taps a b c d; IIR m, r, c): 5 5 5 5; 14, 7, 1 at tt, 4 4 4 4; 15, 7, 1
-at ss, 5 5 5 5; 15, 7, 2 at ff. On the 14 dB channel it trained to 7 7 7 6; 19, 7, 1 (CTLE 7/7)
-at tt, 2 1 2 2; 8, 7, 3 (CTLE 0/7) at ss and 4 4 5 4; 18, 7, 3 (CTLE 3/7) at ff, settling in
-12.7, 9.3 and 10.6 us; the model's pick at tt was taps 7, IIR m 63, r 3, c 7. At ff the nominal
+The logic's nominal codes (taps a b c d; IIR m, r, c): 4 5 4 5; 18, 7, 2 at tt, 4 3 3 4; 16, 7, 1
+at ss, 6 6 5 6; 14, 7, 2 at ff. On the 14 dB channel it trained to 6 6 6 6; 19, 7, 1 (CTLE 7/7)
+at tt, 2 2 2 1; 6, 7, 2 (CTLE 0/7) at ss and 5 5 5 5; 17, 7, 3 (CTLE 3/7) at ff, settling in
+11.6, 7.8 and 11.8 us; the model's pick at tt was taps 7, IIR m 63, r 3, c 7. At ff the nominal
 eye at 1e-12 is closed at these assumptions (the 8 mV offset against the 2.2 mV that the mismatch
-bench left after trim at ff).
+bench left after trim at ff). In CI's clean-clone run of 094204f (before the clock recovery, at
+the pick's instant, data-instant rules) the same figures were 18.59 / 21.92 / 7.66 mV at 1e-6 and
+4.33 / 9.40 / -4.70 mV at 1e-12.
 
-In that run the 14 dB step took 627 to 651 s wall and 161 to 180 s CPU in its own process,
-beside the nominal training; the whole model bench 32 to 33 minutes at nice 5 beside seven other
+In the run of a96b1f9 the 14 dB step took 919 to 943 s wall and 190 to 200 s CPU in its own
+process, beside the nominal training; the whole model bench 32 to 33 minutes at nice 5 beside seven other
 benches. The nominal figures move with the FIR tap's one-code dither in the background
 adaptation, by about 8 mV a code (an earlier tt run ended with one slice's tap at 4 and printed
 10.65 mV for `eye_1e6_height_mv`).
@@ -328,7 +335,7 @@ the slower tail; and the sign-sign dither of the FIR tap moves the figure by 8 m
 
 The bathtub is the model's estimate at tt (slice a's worst eye against the sampling phase, the
 offset at its worst for either side) beside the transistor lane's DFE-conditioned eye opening at
-tt, both from CI's clean-clone run of 418fd37 at the logic's codes and the clock recovery's instant
+tt, both from CI's clean-clone run of a96b1f9 at the logic's codes and the clock recovery's instant
 (142 symbols simulated, 130 of them compared; no device noise: an opening, not a rate).
 
 ## The logic through the OpenROAD flow
@@ -355,11 +362,11 @@ in global placement and one in detailed placement (which took the router's pin a
 three minutes to seconds in each routing step), the repair margins 40 ps (setup) and 10 ps (hold),
 timing-driven global placement off, and the placer, repair and router threads NUM_CORES from
 nproc (flow/config.mk and flow/run.sh, whose comments hold each run's figures).
-In the clean-clone CI run of 418fd37 (the logic with the clock recovery, 13,985 cells; the flow
-bench 34.0 minutes) every flow row was met: setup +0.084 ns and hold +0.026 ns at the slow corner,
-setup +0.238 ns and hold +0.012 ns at the fast one, each
+In the clean-clone CI run of a96b1f9 (the logic with the clock recovery, 13,985 cells; the flow
+bench 30.7 minutes) every flow row was met: setup +0.080 ns and hold +0.019 ns at the slow corner,
+setup +0.237 ns and hold +0.009 ns at the fast one, each
 corner timed alone with a 5 % early and late derate on cell and net delays; the clock period the
-timer holds is 2.0 ns; 0 violations left by the detailed router, on a 78.8 um square die.
+timer holds is 2.0 ns; 0 violations left by the detailed router, on an 84.7 um square die.
 With the clock recovery in `pilark_logic` (flow/run.sh on a copy of the working tree, 2026-12-20
 10:32 to 11:12 UTC, eight threads, other work beside it; not a sign-off run): 13,701 cells after
 synthesis (1,926 um^2), an 84.1 um square die at the same 30 %, setup +0.066 ns and hold +0.040
@@ -381,7 +388,7 @@ after it at the earliest and 700 ps at the latest.
 
 ![routed logic](docs/layout_logic.png)
 
-The picture is the routed logic of the clean-clone run of 418fd37 (13,985 cells, 84.7 um die),
+The picture is the routed logic of the clean-clone run of a96b1f9 (13,985 cells, 84.7 um die),
 rendered from the flow's 6_final.gds by
 `flow/plot.py` with KLayout (routing metals M2 to M7 only: M2 blue, M3 red, M4 green, M5 purple,
 M6 orange, M7 black; the power grid's M2 rails and upper stripes among them); the GDS is not kept
@@ -398,16 +405,19 @@ names at every corner of that row, which must turn from met to missed:
   their even spacing, and the logic trained on that model does not settle. Planted by hand on a copy of the working
   tree (`signoff sim signoff/pilark.toml model --corner tt`, 2026-12-19, before the 14 dB
   training came in) `settle` read 300 us, the run's length (not settled); in the faults check
-  of the clean-clone run of 094204f it read 300 us at tt, over 250 us at ss, and 19.8 us at ff
-  (where the faulty C DAC still settles: the row is missed at two of its three corners).
+  of the clean-clone run of a96b1f9 it read 300 us at tt and ss and 13.5 us at ff (where the
+  faulty C DAC still settles: the row is missed at two of its three corners; 300 / over 250 / 19.8
+  us in the run of 094204f). Under the edge rules it went unnoticed (docs/failures.md).
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
   clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
   --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words
-  of 36; in the faults check of the clean-clone run of 094204f, 39 bit errors at tt, ss and ff.
+  of 36; in the faults checks of the clean-clone runs of 094204f and a96b1f9, 39 bit errors at tt,
+  ss and ff.
 - `logic_fir_vote_sign.patch` (logic): the FIR tap's sign-sign vote with its sign flipped: the
   logic bench's cases that must train fail. On a patched copy of the working tree (`signoff sim
   signoff/pilark.toml logic`, 2026-12-20) 3 of 6 failed (nominal, 14 dB and offsets: taps at 0);
-  3 of 6 in the faults checks of the clean-clone runs of f9f7aa9 and 094204f.
+  3 of 6 in the faults checks of the clean-clone runs of f9f7aa9 and 094204f; 15 of 18 (the
+  clock recovery's twelve cases among them) in that of a96b1f9.
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
   (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the 13,985-cell
@@ -454,37 +464,33 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-whole run, a clean clone of 418fd37 with an empty HOME (2026-12-20 from 13:03 UTC, 8 cores), took
-83.1 minutes (4985 s) and 505 CPU-minutes (tests 13.3 minutes, 658 passed; the spec check 51.5
-minutes, 44 of 45, the one missed on the pending list; the faults check 17.4 minutes) and ended
-with exit 1, SIGNOFF FAIL: the faults check caught 2 of its 3 faults, the IIR C-DAC fault not, under
-the edge rules then the default (docs/failures.md). The data-instant rules are the default again
-since f7306d7; on that commit the faults check and the lane at ss and ff were run again on a clean
-clone (below, "Since the last whole CI run"). The run before, a clean clone of 580e300 with an empty HOME on the otherwise idle 8 cores (2026-12-20, 07:49
-to 08:58 UTC, exit 0, SIGNOFF PASS, every figure the same as in the run below), took 69.4
-minutes (4164 s) and 430 CPU-minutes: tests 9.1 minutes (598 passed; the tail is the sequencer's
-Icarus runs of 20,000 cycles each), the spec check 46.5 minutes (2791 s; the flow bench 31.4
-minutes), the faults check 12.9 minutes (772 s, 3 of 3). The run before it (a clean clone of 094204f with an empty HOME, 2026-12-20 06:19 to 07:37 UTC, 8 cores, exit 0,
-SIGNOFF PASS; two processes of other work beside it on one core each) took 78.0 minutes (4678 s)
-and 459 CPU-minutes: build 1 minute, tests 9.8 minutes (545 passed on pytest-xdist), the spec
-check 52.9 minutes (3176 s), the faults check 14.3 minutes (857 s, 3 of 3 caught: the logic
-fault 3 failed cases, the IIR-mux fault settle 300 us at tt, the deser fault 39 bit errors).
-Both are over the 30 minutes and the 200 CPU-minutes CI aims at; on a 2-core machine the same
-CPU would be about 230 minutes of wall time, past CI's limit of 120 (an estimate: the flow's
-threads and the benches' contention would not cost the same there; `signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
-- The flow bench: 35.1 minutes in that run, its detailed router 25.5 minutes and 5,157 CPU
-  seconds on eight threads for the 11,736-cell logic beside the analog benches (12.2 minutes at a
-  load of 4 to 8); its rows lead the locked file, so it starts first.
+whole run, a clean clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores,
+nothing else running beside it but file edits), took 64.5 minutes (3870 s) and 444
+CPU-minutes and ended with exit 0, SIGNOFF OPEN: tests 75 s (672 passed), the spec check 47.3
+minutes (2840 s, 44 of 45, the one missed, cdr_jtol_40mhz, on the pending list; the flow bench
+30.7 minutes of it), the faults check 15.1 minutes (903 s, 3 of 3 caught). The tests took 13.3
+minutes in the run before (418fd37, 83.1 minutes and 505 CPU-minutes, exit 1: its faults check
+missed the IIR C-DAC fault under the edge rules, then the default): the sequencer's cases ran
+20,000 to 40,000 cycles each in Icarus, 30 to 230 s a case; they now run on one Verilator build
+of their bench, well under a second a case (docs/attempts/ci-time.md, attempt 7). The run of
+580e300 (2026-12-20, 07:49 to 08:58 UTC, exit 0, SIGNOFF PASS, before the clock recovery was in
+the logic) took 69.4 minutes and 430 CPU-minutes. All are over the 30 minutes and the 200
+CPU-minutes CI aims at; on a 2-core machine the same CPU would be about 220 minutes of wall time,
+past CI's limit of 120 (an estimate: the flow's threads and the benches' contention would not
+cost the same there; `signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
+- The flow bench: 30.7 minutes in the run of a96b1f9 for the 13,985-cell logic (35.1 minutes,
+  its detailed router 25.5 minutes and 5,157 CPU seconds, for the 11,736-cell logic in the run of
+  094204f), beside the analog benches; its rows lead the locked file, so it starts first.
 - The analog benches are CPU-bound: eight benches side by side from the start, each lane or
   model bench with several ngspice processes of its own; the load stays near 20 on 8 cores. In
-  that run the lane benches took 34 to 36 minutes (1407 to 1557 CPU seconds each; the lane's
+  the run of 094204f the lane benches took 34 to 36 minutes (1407 to 1557 CPU seconds each; the lane's
   transient on the default solver 862 to 1006 CPU seconds), the model benches 32 to 33 minutes
   (about 780 to 810 CPU seconds of their own process and 160 to 180 of the 14 dB step's), the
   wireload bench 34 minutes (2023 CPU seconds), the mismatch bench 14 to 17 minutes a corner, the
   side-sampler bench 8 to 9, the deser bench 6 to 9 and the dco bench 9 to 10.
 - The faults check reruns the settle row's model bench at three corners under the IIR-mux fault,
   the deser bench at three corners and the logic bench; the layout fault, which would rerun the
-  whole flow (about 21 minutes and 89 CPU-minutes more), runs with `--release` only.
+  whole flow (about 23 minutes and 90 CPU-minutes more), runs with `--release` only.
 - What made the lane slow was measured and fixed: the bench's clock phases and transmitter, as
   PULSE and PWL sources, set a breakpoint every few ps and held ngspice's step near 0.5 ps (the
   lane's transient was 1307 to 1355 s a corner). They are now behavioural sources that set none,
@@ -541,29 +547,28 @@ registry.
 
 The specification allows 1.4 pJ/bit at 32 Gb/s: 44.8 mW for the slice, clock buffers included and
 synthesised logic excluded. Budget per block, and each block's energy measured in the lane bench at
-tt in the clean-clone run of 094204f (each leaf's supply metered in the lane deck; deser4 and the
-divider from the deser bench beside it; the same figures as in the run of f9f7aa9). The lane still
-runs on the bench's clock phases; the energy row now also counts the oscillator: the lane bench
-runs one deck of the oscillator's bench (the dco with its eight loaded clkbufs on its own supply)
-at the clock recovery's reset code beside the lane transient. The first ring drew 0.275 mW there
-(8.6 fJ per lane bit; `signoff sim signoff/pilark.toml lane --corner tt`, 2026-12-20, energy
-row 0.7046 pJ/bit); the ring scaled four times for half the jitter draws 1.076 mW at tt in its own
-bench (33.6 fJ per lane bit):
+tt in the clean-clone run of a96b1f9 (each leaf's supply metered in the lane deck; deser4 and the
+divider from the deser bench beside it; the oscillator from one deck of its own bench, the dco with
+its eight loaded clkbufs on its own supply at the clock recovery's reset code, run beside the lane
+transient; docs/datasheet.md has ss and ff). The lane still runs on the bench's clock phases. The
+first ring drew 0.275 mW there (8.6 fJ per lane bit; `signoff sim signoff/pilark.toml lane
+--corner tt`, 2026-12-20, energy row 0.7046 pJ/bit); the ring scaled four times for half the
+jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
 
 | Block | Count | Budget (mW, all instances) | At tt, measured (mW; pJ per lane bit) |
 |---|---|---|---|
 | rx_term | 1 | 0 | 0 (passive) |
 | ctle | 1 | 4.0 | 2.29 (0.0716) |
-| summer | 4 | 6.0 | 5.58 (0.1745) |
-| cml_sampler | 20 | 12.0 | 11.02 (0.3443) |
+| summer | 4 | 6.0 | 5.58 (0.1743) |
+| cml_sampler | 20 | 12.0 | 10.86 (0.3392) |
 | cml2cmos | 20 | 5.0 | 2.12 (0.0662) |
-| iir_mux | 1 | 1.5 | 0.07 (0.0023) |
+| iir_mux | 1 | 1.5 | 0.09 (0.0029) |
 | clkbuf | 8 | 4.0 | 0.74 (0.0233) |
 | bias | 1 | 0.3 | 0.07 (0.0022) |
-| deser4 and the shared wordclk divider | 20 + 1 | 6.0 | 0.43 (0.0136; 5.27 fJ per decision at 4 Gb/s each, the divider 0.0004) |
-| dco (in the row since its power run beside the lane) | 1 | (in the margin) | 1.08 (0.0336), dco bench (the first ring: 0.28, 0.0086) |
+| deser4 and the shared wordclk divider | 20 + 1 | 6.0 | 0.43 (0.0136; 5.07 fJ per decision at 4 Gb/s each, the divider 0.0004) |
+| dco | 1 | (in the margin) | 1.08 (0.0336), its power run beside the lane (the first ring: 0.28, 0.0086) |
 | margin | | 6.0 | |
-| **total** | | **44.8** | 22.35 (0.6985, the energy row; the blocks' sum 0.6980) |
+| **total** | | **44.8** | 23.28 (0.7274, the energy row; the blocks' sum 0.7269) |
 
 ## Layout of the repository
 
@@ -574,7 +579,8 @@ bench (33.6 fJ per lane bit):
   configurations of the longer runs that are make targets (`sampler_tran.toml`, `deser.toml`,
   `clkbuf.toml`).
 - `rtl/`: the SystemVerilog (`pilark_logic` and its modules, the generated register map and DAC
-  tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, sequencer).
+  tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, codes,
+  votes, sequencer, the clock recovery alone and inside the logic).
 - `pilark/`: the Python package: `channel` (scikit-rf RLGC model and its SPICE form), `tx` (bench
   transmitter), `pam4`, `measure` (eye, symbol comparison, energy), `model` (pulse-response
   model), `decide` (every sampler's decision, symbol by symbol), `frontend` (the front end at
@@ -585,8 +591,9 @@ bench (33.6 fJ per lane bit):
   wire2x`), `stateye` (the statistical eye), `margins` (the lane's sampling instant, the 14 dB
   training beside the nominal one, the comparison of trained codes and the model's pick),
   `flow_bench` (the flow's bench), `datasheet` (`make datasheet`), `progress` (the make targets'
-  progress), `plots`, `plot_training`; for the coming clock recovery, `phase` (the model with the
-  sampling phase as a state) and `edgerules` (the edge-based tap rules beside a CDR, open loop).
+  progress), `plots`, `plot_training`; for the clock recovery, `phase` (the model with the
+  sampling phase as a state), `edgerules` (the edge-based tap rules beside a CDR, open loop) and
+  `edge_compare` (`make edge-rules`).
 - `flow/`: the logic's flow through the stock OpenROAD-flow-scripts (`run.sh`, `config.mk`,
   `pilark_logic.sdc`, `sta_corner.tcl`) and the layout plot (`plot.py`).
 - `tests/`: pytest; `tests/cases/` holds test inputs the project writes; `tests/faults/` the
@@ -599,8 +606,8 @@ bench (33.6 fJ per lane bit):
 
 ## Oscillator (DCO)
 
-`circuits/dco.sp` is the oscillator of the coming bang-bang CDR: a four-stage pseudo-differential
-ring of CMOS inverters (32/24 fins) with cross-coupled pairs (24/12) between each phase and its
+`circuits/dco.sp` is the oscillator of the bang-bang clock recovery (below): a four-stage
+pseudo-differential ring of CMOS inverters (32/24 fins) with cross-coupled pairs (24/12) between each phase and its
 complement, whose eight nodes are the eight quarter-rate phases, full swing, each driving its two
 clkbuf inputs directly. A 6-bit coarse code and an 8-bit fine code (static CMOS bits from the logic,
 a set bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the nodes;
@@ -656,7 +663,7 @@ not in the sign-off's run.
 
 Every row of the oscillator (`dco_range_high`, `dco_range_low`, `dco_fine_step`,
 `dco_fine_overlap`, `dco_spacing`, `dco_duty_low`, `dco_duty_high`, `dco_start`) was met at tt,
-ss and ff in those runs. For the lane's energy row, later: 1.076 mW at tt is 33.6 fJ per lane bit
+ss and ff in those runs. In the lane's energy row (its power run beside the lane): 1.076 mW at tt is 33.6 fJ per lane bit
 at 32 Gb/s (the clkbufs are counted apart, as now; the first ring's 0.275 mW was 8.6 fJ).
 
 Not done yet, or open:
@@ -712,54 +719,41 @@ What is closed where:
   reset default (below). The model bench trains both rules on both channels with the clock
   recovery closed and prints their eyes side by side (`rules_*`).
 
-Figures of the clean-clone CI run of 418fd37 (2026-12-20; model and logic unless marked; one run
-and one seed each):
+Figures of the clean-clone CI run of a96b1f9 (2026-12-20; model and logic unless marked; one run
+and one seed each; the data-instant rules, the reset):
 - Lock (logic bench, stated model, the oscillator's tt table and 95 fs period jitter): the longest
   lock time from reset over the eight lock cases 1.65 us, 0 slips in the 50 us after lock, no
   PRBS7 error after settling; 18 cases, 0 failed.
 - Jitter tolerance at 1e-6 (estimate: the closed loop's error transfer with the model's
   statistical eye, noise 1.7 mV rms, 8 mV offset, 0.5 ps random jitter plus the loop's residual
-  phase): 1.83 / 0.455 / 0.180 / 0.126 UIpp at 1 / 4 / 10 / 40 MHz (|1 - H| 0.099 / 0.379 / 0.927 /
-  1.313). The 40 MHz row (at least 0.15) is missed; the first oscillator (194 fs) gave 0.068, the
-  quieter one 0.153 on the first RTL and 0.10 to 0.14 at other gains on the RTL as merged (four
-  attempts: docs/attempts/cdr-jtol.md). What is left short is the eye's early side at 1e-6 at the
-  loop's lock.
-- The transistor lane at the clock recovery's instant (lane bench, schematic): locked at -0.0078 /
-  -0.0051 / +0.0003 UI from the pick's instant at tt / ss / ff with 0.013 to 0.014 UI rms of
-  residual phase on the model; 0 symbol errors of 130 at every corner; eye 51.0 / 55.3 / 45.7 mV
-  and 0.52 / 0.54 / 0.53 UI; model agreement 4.8 / 4.3 / 1.9 %.
+  phase): 1.54 / 0.418 / 0.150 / 0.101 UIpp at 1 / 4 / 10 / 40 MHz (|1 - H| 0.087 / 0.323 / 0.904 /
+  1.328, measured at 0.6 / 0.1 / 0.06 / 0.06 UIpp of sinusoidal jitter: the 1 and 4 MHz figures lie
+  past the amplitudes run, linear in |1 - H|, and hold only as far as that does). The 40 MHz row (at
+  least 0.15) is missed; the run of 418fd37 gave 0.126 under the edge rules, the first oscillator
+  (194 fs) 0.068, the quieter one 0.153 on the first RTL and 0.10 to 0.14 at other gains on the RTL
+  as merged (four attempts: docs/attempts/cdr-jtol.md). What is left short is the eye's early side
+  at 1e-6 at the loop's lock.
+- The transistor lane at the clock recovery's instant (lane bench, schematic): locked at -0.0071 /
+  -0.0072 / -0.0016 UI from the pick's instant at tt / ss / ff with 0.013 to 0.014 UI rms of
+  residual phase on the model; 0 symbol errors of 130 at every corner; eye 50.4 / 56.3 / 46.7 mV
+  and 0.52 / 0.52 / 0.52 UI; model agreement 5.3 / 0.6 / 1.4 %.
 - The tap rules side by side (model bench; the eye at 1e-12 with the 8 mV offset, each run at its
   own lock; the table per corner is in docs/datasheet.md, "Tap rules compared"): the edge rules'
-  eye less the data-instant rules', nominal channel -2.23 / +6.99 / +4.29 mV at tt / ss / ff; 14 dB
-  +19.51 / -1.28 / -4.12 mV. With the runs before CI (docs/attempts/edge-rules.md) the edge rules
-  gave the larger eye in 7 of 12 cases, by 1.9 to 19.5 mV, and the smaller in 5, by 0.4 to 4.1 mV:
-  they are not at least as good in every case. The CI run of 418fd37 had them as the default; its
-  faults check then found that under them the planted fault of the IIR load's C DAC (bit 0 switched
-  by bit 1's gate) went unnoticed (settle 10.3 / 26.4 / 11.6 us at ff / ss / tt, where the
-  data-instant rules read 14.3 / 228.7 / 300 us): their time-constant loop stays at its start.
-  So the data-instant rules are the reset default again (f7306d7), and the specification's
-  technique is selectable, not the default: the deviation is stated here, in docs/logic.md and in
-  docs/attempts/edge-rules.md. The datasheet (docs/datasheet.md) is of the 418fd37 run and says
-  which rules that run's lane trained with.
+  eye less the data-instant rules', nominal channel -2.25 / +5.95 / +6.65 mV at tt / ss / ff; 14 dB
+  +7.06 / +2.01 / -5.69 mV: the edge rules gave the larger eye in 4 of 6 cases and the smaller in 2.
+  In the run of 418fd37 (the edge rules then the default) it was -2.23 / +6.99 / +4.29 and +19.51 /
+  -1.28 / -4.12 mV, the smaller in 3 of 6; with the runs before CI (docs/attempts/edge-rules.md) the
+  smaller in 5 of 12. One seed a case: between runs the sign changed in some cases, so the
+  comparison does not show the edge rules at least as good in every case. That run's faults check
+  also found that under them the planted fault of the IIR load's C DAC (bit 0 switched by bit 1's
+  gate) went unnoticed (settle 10.3 / 26.4 / 11.6 us at ff / ss / tt, where the data-instant rules
+  read 14.3 / 228.7 / 300 us): their time-constant loop stays at its start. So the data-instant
+  rules are the reset default (since f7306d7), and the specification's technique is selectable,
+  not the default: a deviation from the specification, stated here, in docs/logic.md, in
+  docs/attempts/edge-rules.md and in the datasheet, and a row of `signoff/pending`
+  (edge-rules-default, edge-rules-tau). The faults check of the run of a96b1f9, on that default,
+  caught the C-DAC fault.
 - No frequency acquisition: from CDR_CODE's reset fine code the oscillator runs some 4000 ppm fast
   on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
   a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts
-  (docs/failures.md, open).
-
-## Since the last whole CI run
-
-The last whole CI run is of 418fd37 (exit 1: its faults check missed the IIR C-DAC fault under the
-edge rules, then the default). f7306d7 made the data-instant rules the default again; the commits
-after it change only docs and the pending list. On a clean clone of f7306d7 (2026-12-20, from
-14:31 UTC, 8 cores) the following were run again, not the whole of CI:
-- `signoff sim signoff/pilark.toml lane --corner ss,ff` (schematic, the data-instant rules with the
-  clock recovery closed on the model): at ss 0 symbol errors of 130, eye 56.3 mV and 0.525 UI, the
-  lock at -0.0072 UI from the pick's instant, settled at 11.5 us; at ff 0 symbol errors of 130, eye
-  46.7 mV and 0.519 UI, the lock at -0.0016 UI; every row of the run met (model agreement 0.63 to
-  1.36 %), exit 0.
-- `signoff run signoff/pilark.toml --only faults`: each of the three planted faults' runs failed
-  the rows it aims at (the IIR C-DAC fault: settle 300 us at tt and ss, 13.5 us at ff; the logic
-  and deser faults their rows), so each would count as caught; the faults check's clean baseline
-  (it reruns the aimed rows, the flow among them, unpatched) had not finished when this was
-  written, so the check has no verdict yet.
-A whole CI run of the head is still to be made.
+  (docs/failures.md, open; `signoff/pending`, cdr-freq-acq).

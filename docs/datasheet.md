@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 418fd37 (.ci/run with an empty HOME, 2026-12-20 from 13:03 UTC, 8 cores) (its spec/values.csv and each bench's printed figures).
+- Figures: .ci/run on a clean clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -30,25 +30,25 @@ parameters from block benches at the same corner.
 |---|---|---|---|---|---|---|---|---|
 | flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 2 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_derate | at least 5 | % | routed logic, stock OpenROAD flow | 5 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.08354 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.0265 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.238 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01219 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.0802 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01922 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2372 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.009099 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_route | at most 0 | violations | routed logic, stock OpenROAD flow | 0 (no corner) |  |  | not run (the logic's flow) | met |
 | prbs_tt | at most 0 | symbols | transistors, lane run | 0 | (0) | (0) | 0 | met |
 | prbs | at most 0 | symbols | transistors, lane run | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | prbs_symbols | at least 127 | symbols | transistors, lane run | 130 | 130 | 130 | 130 / 130 / 130 | met |
 | prbs_baud | at least 16 | GBd | transistors, lane run | 16 | 16 | 16 | 16 / 16 / 16 | met |
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
-| eye_height | at least 25 | mV | transistors, lane run | (50.97) | 55.3 | (45.68) | 55.239 | met |
-| eye_width | at least 0.3 | UI | transistors, lane run | (0.5159) | 0.5363 | (0.5265) | 0.51752 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.7287 | (0.5816) | (0.8758) | 0.70179 | met |
+| eye_height | at least 25 | mV | transistors, lane run | (50.41) | 56.27 | (46.7) | 55.239 | met |
+| eye_width | at least 0.3 | UI | transistors, lane run | (0.5174) | 0.5249 | (0.5192) | 0.51752 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.7274 | (0.5805) | (0.875) | 0.70179 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| model_agreement | at most 20 | % | model against transistors | 4.808 | 4.293 | 1.875 | 5.0792 / 1.4662 / 1.5965 | met |
-| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2784 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 10.55 | 11.2 | 12.38 | 7.427 / 12.259 / 9.347 | met |
-| eye_14db | at least 0 | mV | model, estimate | **-0.05557** | 0.2238 | **-6.226** | - / - / - | stretch: tt missed; ff missed |
-| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0.03773 | 0 | - / - / - | stretch: met |
+| model_agreement | at most 20 | % | model against transistors | 5.263 | 0.6302 | 1.356 | 5.0792 / 1.4662 / 1.5965 | met |
+| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.1505 | - | its own doubled run | stretch: met |
+| settle | at most 250 | us | the logic on the model | 11.93 | 11.47 | 10.44 | 7.427 / 12.259 / 9.347 | met |
+| eye_14db | at least 0 | mV | model, estimate | **-8.984** | **-1.237** | **-1.317** | - / - / - | stretch: tt missed; ss missed; ff missed |
+| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0 | 0 | - / - / - | stretch: met |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
 | iir_tau_high | at least 300 | ps | transistors, block bench | - | 367.1 | - | 367.65 | met |
 | offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.525 | 3.291 | 2.166 | 2.5248 / 3.2907 / 2.1658 | met |
@@ -68,7 +68,7 @@ parameters from block benches at the same corner.
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
 | cdr_lock_time | at most 20 | us | the logic on the model | 1.651 (no corner) |  |  | no wires (RTL) | met |
 | cdr_slips | at most 0 | slips | the logic on the model | 0 (no corner) |  |  | no wires (RTL) | met |
-| cdr_jtol_40mhz | at least 0.15 | UIpp | noise and jitter stated in the bench's output | 0.1256 (no corner) |  |  | no wires (RTL) | MISSED |
+| cdr_jtol_40mhz | at least 0.15 | UIpp | noise and jitter stated in the bench's output | 0.1008 (no corner) |  |  | no wires (RTL) | MISSED |
 | dco_range_high | at least 5 | % | transistors, block bench | 49.49 | 17.84 | 77.21 | - / - / - | met |
 | dco_range_low | at least 5 | % | transistors, block bench | 41.45 | 59.62 | 19.2 | - / - / - | met |
 | dco_fine_step | at most 200 | ppm | transistors, block bench | 97.22 | 158.4 | 66.44 | - / - / - | met |
@@ -89,16 +89,16 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 |---|---|---|---|---|
 | rx_term | 1 | 0.0000 (0.00) | 0.0000 (0.00) | 0.0000 (0.00) |
 | bias | 1 | 0.0022 (0.07) | 0.0016 (0.05) | 0.0030 (0.10) |
-| ctle | 1 | 0.0718 (2.30) | 0.0602 (1.93) | 0.0809 (2.59) |
-| summer | 4 | 0.1748 (5.60) | 0.1527 (4.89) | 0.1940 (6.21) |
-| cml_sampler | 20 | 0.3399 (10.88) | 0.2643 (8.46) | 0.4014 (12.84) |
+| ctle | 1 | 0.0716 (2.29) | 0.0602 (1.93) | 0.0810 (2.59) |
+| summer | 4 | 0.1743 (5.58) | 0.1533 (4.90) | 0.1943 (6.22) |
+| cml_sampler | 20 | 0.3392 (10.86) | 0.2634 (8.43) | 0.4008 (12.83) |
 | cml2cmos | 20 | 0.0662 (2.12) | 0.0461 (1.48) | 0.0965 (3.09) |
-| iir_mux | 1 | 0.0028 (0.09) | 0.0029 (0.09) | 0.0031 (0.10) |
+| iir_mux | 1 | 0.0029 (0.09) | 0.0023 (0.07) | 0.0025 (0.08) |
 | clkbuf | 8 | 0.0233 (0.74) | 0.0193 (0.62) | 0.0291 (0.93) |
 | deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.52) |
 | dco (its power run at the CDR's reset code) | 1 | 0.0336 (1.08) | 0.0217 (0.69) | 0.0511 (1.63) |
-| sum of the blocks | | 0.7282 (23.30) | 0.5811 (18.60) | 0.8753 (28.01) |
-| lane supply (measured) + deser4 + dco = row energy | | 0.6815 + 0.0136 + 0.0336 = 0.7287 | 0.5477 + 0.0121 + 0.0217 = 0.5816 | 0.8087 + 0.0161 + 0.0511 = 0.8758 |
+| sum of the blocks | | 0.7269 (23.26) | 0.5800 (18.56) | 0.8745 (27.98) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6802 + 0.0136 + 0.0336 = 0.7274 | 0.5467 + 0.0121 + 0.0217 = 0.5805 | 0.8078 + 0.0161 + 0.0511 = 0.8750 |
 
 ## Link budget
 
@@ -113,13 +113,13 @@ rms), the clock jitter and the offset of the assumptions below.
 | Channel insertion loss at 8 GHz, pads excluded | 10.16 | 10.16 | 10.16 | dB | row channel_loss (lane bench, ngspice .ac of the channel netlist) |
 | CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/4 |  | model bench (pilark.codepick) |
 | Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 96.37 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
-| PAM4 level spacing at the summer output, after the front end's compression | 71.81 | 74 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
-| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 30.44 | 24.98 | 21.37 | mV | model bench, statistical eye (pilark.stateye) |
+| PAM4 level spacing at the summer output, after the front end's compression | 71.81 | 73.99 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
+| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 29.04 | 30.88 | 28.42 | mV | model bench, statistical eye (pilark.stateye) |
 | Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.525 | 3.291 | 2.166 | mV | row offset_trimmed (mismatch bench, transistors) |
 | Noise at the sampler input, rms | 1.456 | 1.79 | 1.369 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
-| Eye height at 1e-6, smallest of three (estimate) | 14.29 | 20.89 | 16.94 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
-| Eye height at 1e-12, smallest of three (estimate) | 1.686 | 8.702 | 5.884 | mV | model bench, statistical eye (pilark.stateye) |
-| Eye height of the transistor lane, smallest of three, no device noise | 50.97 | 55.3 | 45.68 | mV | row eye_height (lane bench, transistors, 130 symbols) |
+| Eye height at 1e-6, smallest of three (estimate) | 16.17 | 16.16 | 5.325 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
+| Eye height at 1e-12, smallest of three (estimate) | 3.94 | 1.687 | -7.35 | mV | model bench, statistical eye (pilark.stateye) |
+| Eye height of the transistor lane, smallest of three, no device noise | 50.41 | 56.27 | 46.7 | mV | row eye_height (lane bench, transistors, 130 symbols) |
 
 ## Statistical eye
 
@@ -129,10 +129,10 @@ Estimates from the model with the assumptions below, not measured rates.
 
 | Eye (model estimate) | tt mV, UI | ss mV, UI | ff mV, UI |
 |---|---|---|---|
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 14.29, 0.2221 | 20.89, 0.2528 | 16.94, 0.2089 |
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 1.686, 0.1106 | 8.702, 0.1471 | 5.884, 0.1081 |
-| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 19.97, 0.2221 | 24.92, 0.2528 | 17.2, 0.2089 |
-| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -0.05557, 0 | 0.2238, 0.03773 | -6.226, 0 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 16.17, 0.2353 | 16.16, 0.2283 | 5.325, 0.137 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 3.94, 0.1304 | 1.687, 0.1067 | -7.35, 0 |
+| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 21.74, 0.2353 | 21.43, 0.2283 | 7.887, 0.137 |
+| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -8.984, 0 | -1.237, 0 | -1.317, 0 |
 | 14 dB channel, the model's pick, its best phase, 1e-6 | 11.53, 0.1651 | 12.64, 0.2007 | 5.72, 0.1179 |
 | 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.291, 0.1651 | 11.24, 0.2007 | 4.095, 0.1179 |
 | 14 dB channel's loss at 8 GHz (dB) | 13.91 | 13.91 | 13.91 |
@@ -146,14 +146,14 @@ instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.
 
 | Channel | Rule | tt | ss | ff |
 |---|---|---|---|---|
-| nominal | data-instant | 3.92 mV (lock -0.0072 UI) | 1.71 mV (lock -0.0071 UI) | 1.59 mV (lock -0.0015 UI) |
-| nominal | edge | 1.69 mV (lock -0.0078 UI) | 8.70 mV (lock -0.0051 UI) | 5.88 mV (lock +0.0003 UI) |
-| nominal | edge less data-instant | **-2.23 mV** | +6.99 mV | +4.29 mV |
-| 14 dB | data-instant | -32.81 mV (lock +0.0318 UI) | -9.03 mV (lock +0.0028 UI) | -13.59 mV (lock +0.0226 UI) |
-| 14 dB | edge | -13.30 mV (lock +0.0350 UI) | -10.30 mV (lock +0.0024 UI) | -17.71 mV (lock +0.0212 UI) |
-| 14 dB | edge less data-instant | +19.51 mV | **-1.28 mV** | **-4.12 mV** |
+| nominal | data-instant | 3.94 mV (lock -0.0071 UI) | 1.69 mV (lock -0.0072 UI) | -7.35 mV (lock -0.0016 UI) |
+| nominal | edge | 1.69 mV (lock -0.0078 UI) | 7.64 mV (lock -0.0054 UI) | -0.70 mV (lock +0.0003 UI) |
+| nominal | edge less data-instant | **-2.25 mV** | +5.95 mV | +6.65 mV |
+| 14 dB | data-instant | -24.87 mV (lock +0.0318 UI) | -12.32 mV (lock +0.0019 UI) | -12.03 mV (lock +0.0229 UI) |
+| 14 dB | edge | -17.80 mV (lock +0.0342 UI) | -10.31 mV (lock +0.0023 UI) | -17.71 mV (lock +0.0212 UI) |
+| 14 dB | edge less data-instant | +7.06 mV | +2.01 mV | **-5.69 mV** |
 
-The lane trains with the edge rules (CTRL.edge_mode = 1, the reset); a difference in bold is a case where the edge rules' eye was the smaller: 3 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
+The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
 
 ## What the error-rate estimates assume
 

@@ -585,3 +585,13 @@ so the fault was not caught; the data-instant rules, trained beside them in the 
 D-4 vote is weak near its zero, the background's dead band holds it), so it never steps onto the
 broken codes. Done: the data-instant rules are the reset default again (f7306d7; with them the
 fault is caught at tt). Open: a time-constant rule under the edge rules that moves the index.
+
+## Planted faults: the layout fault's patch no longer applied
+When the clock recovery's outputs came into `flow/pilark_logic.sdc`, the comment above the output
+budget gained three lines, and `tests/faults/flow_output_delay_after_edge.patch`, which holds that
+comment as its context, stopped applying ("patch failed: flow/pilark_logic.sdc:58"). The fault
+runs only with `--release`, so CI's run did not plant it and nothing showed it. Fix: the patch
+written again against the constraints as they are, and `tests/test_faults.py`, which checks with
+`git apply --check` that every planted patch applies to the tree (and fails on the old patch).
+Planted on a clone of c4a1822 the refreshed fault missed flow_setup_slow at -0.978 ns and
+flow_setup_fast at -0.579 ns (`signoff sim signoff/pilark.toml flow`, 2026-12-20).

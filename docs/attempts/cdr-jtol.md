@@ -87,3 +87,13 @@ residual phase (0.016 to 0.021 UI rms, taken as Gaussian jitter) takes 4.75 time
 each side. The next levers are a phase offset between the edge and data clocks (a clkbuf delay
 code) to centre the lock in the eye, and a lower loop delay than the 2 ns cycle allows (a vote
 at clk_1g_i); neither is built.
+
+## Since the attempts: the clean-clone CI run of a96b1f9
+
+The same RTL and gains (kp 5), the data-instant tap rules the reset again (2026-12-20, 19:43 to
+20:48 UTC; the logic bench's cases, one run each, model): 1.54 / 0.418 / 0.150 / 0.101 UIpp at
+1 / 4 / 10 / 40 MHz (|1 - H| 0.087 / 0.323 / 0.904 / 1.328 at 0.6 / 0.1 / 0.06 / 0.06 UIpp of
+SJ; residual phase 0.014 to 0.0145 UI rms; the eye at 1e-6 0.067 UI early and 0.099 UI late at
+40 MHz). The row stays unmet at 0.101 UIpp; it moves with the run (0.126 under the edge rules in
+the run of 418fd37). The 1 and 4 MHz figures are |1 - H| measured at 0.6 and 0.1 UIpp taken as
+linear up to the tolerance, past the amplitudes run.

@@ -5,6 +5,11 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
 
 ## Best figure
 
+With the flow bench and the faults in CI: 64.5 minutes and 444 CPU-minutes, `.ci/run` on a clean
+clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, exit 0, SIGNOFF OPEN: the one
+missed row, cdr_jtol_40mhz, on the pending list; attempt 7). The figures below are the earlier
+history.
+
 42.9 minutes: `.ci/run` on a clean clone with an empty HOME, commit 99ec110 (2026-12-19, 10:02 to
 10:45 UTC, exit 0), before the flow bench and the faults came in. With them: 80.6 minutes (commit dd843ea, 2026-12-19, 14:41 to
 16:02 UTC, exit 0, SIGNOFF PASS; the spec check 65.5 minutes, the faults check 11.6).
@@ -168,3 +173,15 @@ CPU-minutes; tests 9.8 minutes, the spec check 52.9 minutes, the faults check 14
    CPU-minutes against 76.8 and 443 for f9f7aa9: the flow's saving went into the new bench and
    the spec check's longer analog benches (this run had the lane's transient on the default
    solver at every corner; KLU's 770 CPU seconds a corner had been measured at tt and ss only).
+7. **The sequencer's tests on Verilator** (commit a24e345, clean-clone run of a96b1f9, 2026-12-20
+   19:43 to 20:48 UTC, 8 cores, nothing else running, exit 0, SIGNOFF OPEN). The run of 418fd37
+   before it took 83.1 minutes and 505 CPU-minutes, its tests 13.3 minutes: the tail was the
+   sequencer's eleven cases in Icarus (`tests/test_rtl_seq.py`, 20,000 to 40,000 cycles of
+   pilark_logic each, 30 to 230 s a case in a test run of 2026-12-20 on 8 workers beside a flow
+   run; the longest, the clock recovery's time-out case, 234 s). Built once with Verilator
+   (`--binary --timing`, about 45 s on one core, shared by the workers under a lock) the same
+   cases run in well under a second each, and printed the same lines as Icarus on all eleven
+   plusarg sets (run side by side outside pytest). The tests then took 75 s (672 passed), and
+   the whole run 64.5 minutes and 444 CPU-minutes: the spec check 47.3 minutes (its flow bench
+   30.7), the faults check 15.1. What is left is the spec check's analog benches and the flow,
+   as in attempt 6; the 30 minutes and 200 CPU-minutes stay out of reach with the flow in CI.

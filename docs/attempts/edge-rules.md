@@ -193,3 +193,18 @@ specification's technique, are selectable. A deviation from the specification, s
 README. What would make them the default: a time-constant rule under them that moves the index
 (a stronger vote than E against D-4 near its zero), and a comparison over more than one run a
 case.
+
+The clean-clone CI run of a96b1f9 (the same RTL, the data-instant rules the reset; 2026-12-20,
+19:43 to 20:48 UTC), the same figures (`rules_*` of the model bench; docs/datasheet.md, "Tap rules
+compared"), the edge rules' eye less the data-instant rules', 8 mV case:
+
+| Corner | nominal (mV) | 14 dB (mV) |
+|---|---|---|
+| tt | -2.25 (data 3.94, edge 1.69) | +7.06 (data -24.87, edge -17.80) |
+| ss | +5.95 (data 1.69, edge 7.64) | +2.01 (data -12.32, edge -10.31) |
+| ff | +6.65 (data -7.35, edge -0.70) | -5.69 (data -12.03, edge -17.71) |
+
+The edge rules the larger in four of six, the smaller in two (tt nominal, ff 14 dB); against the
+run of 418fd37 the sign changed at ss on 14 dB (-1.28 there, +2.01 here). The comparison stays
+one run a case; the default stays the data-instant rules, and that run's faults check caught the
+IIR C-DAC fault on them (settle 300 us at tt and ss, 13.5 us at ff).
