@@ -123,7 +123,7 @@ for each side of the threshold pair: the bottom sampler still decided +10 mV low
 ss). A 16-fin input pair (same tail) at the same codes moved the thresholds out to -173/+101 mV
 and the bottom sampler then needed 32.5 mV (same bench at ss, two bisection steps): the codes
 would have to be scaled to compare. The ss lane picked -27 (-78 mV) and made no error. Fix: open;
-next to try more stage-1 tail current, with the codes scaled to the same thresholds.
+next to try more stage-1 tail current, with the codes scaled to the same thresholds. (`signoff/pending`: sampler-bottom-shift)
 
 ## Lane: the model's eye further from the transistors' after the sampler rework (mended)
 Lane bench, schematic, 2026-12-19, with the reworked `cml_sampler`: 0 symbol errors of 130 at tt,
@@ -377,7 +377,7 @@ against 0.241 V, and the model picked rd 7, cd 7 in place of rd 7, cd 6. Fix: th
 point from scratch (pilark.blocks.frontend_nodeset) stays on the default solver; the codes'
 decks start from its node voltages and keep that state on either solver (compared at tt, ss and
 ff). Open: which static state the deck takes is the solver's choice, not the design's; the deck
-does not set it.
+does not set it. (`signoff/pending`: frontend-op)
 
 ## The shared-engine logic on the tt model: a background step of the IIR index at 235.7 us (logic, model)
 On the model bench's tt model (`signoff sim signoff/pilark.toml model --corner tt`, working tree,
@@ -508,7 +508,7 @@ phase wander, and at 40 MHz the loop does not track (|1 - H| 1.18). Without the 
 jitter the estimate was 0.13 UIpp (kp 5) and 0.21 (kp 2). Attempts in docs/attempts/cdr-jtol.md:
 the loop's delay cut by a cycle, the oscillator scaled for half its jitter (95 fs) and the gain
 tuned again on it gave 0.10 to 0.15 UIpp, 0.126 at the reset's kp 5 on the merged RTL; the eye's
-early side at 1e-6 at the loop's lock is what is left short. Open.
+early side at 1e-6 at the loop's lock is what is left short. Open. (`signoff/pending`: pilark:spec:cdr_jtol_40mhz)
 
 ## Clock recovery at its first reset gain (kp 2) lost the lock under the oscillator's jitter
 On the logic bench's `lock_p200_50` (model, 2026-12-20) the loop locked, lost the lock at about
@@ -536,7 +536,7 @@ Cause: at this loop delay a bang-bang loop pulls in at most about 1/(4 D) UI a c
 Still open: a frequency detector, or a lock detector that sees slips; until then the code
 nearest the transmitter's frequency is written before the loop starts (the benches write the
 stated table's, 170 for the scaled ring at tt), and the sequencer's wait guards the adaptation
-only against a loop that is slow to lock, not against a false lock.
+only against a loop that is slow to lock, not against a false lock. (`signoff/pending`: cdr-freq-acq)
 
 ## Clock recovery: the flags and the vote in separate register stages
 The phase detector's flags, then its counts and vote, then the code were three register stages:
@@ -549,7 +549,7 @@ with it (flow/run.sh on a copy, 2026-12-20), the register read path still the wo
 ## (open) pilark_logic over its 12,000-cell goal with the clock recovery
 13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with
 pilark_cdr inside, 2026-12-20). Cause: pilark_cdr (about 2,000 cells; its 169 flops all have an
-asynchronous reset) and its five registers.
+asynchronous reset) and its five registers. (`signoff/pending`: logic-cells)
 
 ## dco scaled four times: a plain capacitor on each node squeezed the coarse range at ss
 For half its period jitter the ring was scaled four times (every device and bank capacitor), and
@@ -569,12 +569,12 @@ held 0.20 UI early of the peak at 14 dB, edge mode counted 3,450 PRBS7 errors af
 instants, which matches the data instants' tail only near the peak. With the edge sampler's FIR at
 0 the clock recovery locks within 0.035 UI of the pick's instant on the model (three corners, two
 channels), where the rules trained without error; a clock held far from the peak (a lock detector
-that fails to see it) would leave them wrong with no flag.
+that fails to see it) would leave them wrong with no flag. (`signoff/pending`: edge-rules-off-peak)
 
 ## (open) Under the edge rules the IIR time-constant loop settles at its start
 At phase 0 it dithers between {7, 1} and {7, 2} and settles after two reversals; the D-4 rule's
 open-loop zero is rank 47 (201.5 ps), its vote is weak near the zero, and the background's dead
-band (256) holds the code (`make edge-rules`, model, 2026-12-20).
+band (256) holds the code (`make edge-rules`, model, 2026-12-20). (`signoff/pending`: edge-rules-tau)
 
 ## (open) Under the edge rules a broken bit of the IIR load's C DAC went unnoticed
 The clean-clone CI run of 418fd37 (2026-12-20), with the edge rules as CTRL.edge_mode's reset,
@@ -584,7 +584,7 @@ so the fault was not caught; the data-instant rules, trained beside them in the 
 14.3 / 228.7 / 300 us. Cause: under the edge rules the time-constant loop stays at its start (its
 D-4 vote is weak near its zero, the background's dead band holds it), so it never steps onto the
 broken codes. Done: the data-instant rules are the reset default again (f7306d7; with them the
-fault is caught at tt). Open: a time-constant rule under the edge rules that moves the index.
+fault is caught at tt). Open: a time-constant rule under the edge rules that moves the index. (`signoff/pending`: edge-rules-tau, edge-rules-default)
 
 ## Planted faults: the layout fault's patch no longer applied
 When the clock recovery's outputs came into `flow/pilark_logic.sdc`, the comment above the output
