@@ -468,7 +468,11 @@ whole run, a clean clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:
 nothing else running beside it but file edits), took 64.5 minutes (3870 s) and 444
 CPU-minutes and ended with exit 0, SIGNOFF OPEN: tests 75 s (672 passed), the spec check 47.3
 minutes (2840 s, 44 of 45, the one missed, cdr_jtol_40mhz, on the pending list; the flow bench
-30.7 minutes of it), the faults check 15.1 minutes (903 s, 3 of 3 caught). The tests took 13.3
+30.7 minutes of it), the faults check 15.1 minutes (903 s, 3 of 3 caught). The same on a clean
+clone of 176ef5a (only comments and docs changed since; 2026-12-20, 20:59 to 22:10 UTC): exit 0,
+SIGNOFF OPEN, every row's figure the same as in the run of a96b1f9, 70.5 minutes (4227 s) and 488
+CPU-minutes (tests 79 s, the spec check 51.2 minutes with its flow bench 32.3, the faults check
+17.2): one run to the next moves the time by some 10 %. The tests took 13.3
 minutes in the run before (418fd37, 83.1 minutes and 505 CPU-minutes, exit 1: its faults check
 missed the IIR C-DAC fault under the edge rules, then the default): the sequencer's cases ran
 20,000 to 40,000 cycles each in Icarus, 30 to 230 s a case; they now run on one Verilator build

@@ -185,3 +185,6 @@ CPU-minutes; tests 9.8 minutes, the spec check 52.9 minutes, the faults check 14
    the whole run 64.5 minutes and 444 CPU-minutes: the spec check 47.3 minutes (its flow bench
    30.7), the faults check 15.1. What is left is the spec check's analog benches and the flow,
    as in attempt 6; the 30 minutes and 200 CPU-minutes stay out of reach with the flow in CI.
+   A second clean-clone run, of 176ef5a (comments and docs only since; 2026-12-20, 20:59 to 22:10
+   UTC, exit 0, every figure the same), took 70.5 minutes and 488 CPU-minutes: tests 79 s, the
+   spec check 51.2 minutes (the flow bench 32.3), the faults check 17.2.
