@@ -31,6 +31,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # timing-driven global placement off): 1,176 hold buffers (+4.4 % area) on 268 endpoints; the
 # routed design timed at each corner alone: setup +74.3 ps and hold +32.4 ps at the slow corner,
 # setup +546.9 ps and hold +12.3 ps at the fast one; 0 route violations.
+# With the frequency acquisition (15,164 cells; signoff sim flow, working tree, 2026-12-21 01:06 to
+# 01:51 UTC, eight threads beside other work): 427 hold buffers at the clock tree, setup +67.3 /
+# hold +13.8 ps slow, +211.0 / +6.0 ps fast, 0 route violations; the detailed router 32.9 minutes.
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 40
 

@@ -72,3 +72,11 @@ set_output_delay -clock clk_i -reference_pin $ref_main -min 0 [all_outputs]
 set_input_delay -clock clk_i 0 [get_ports rst_ni]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_ni]
 set_false_path -hold -from [get_ports rst_ni]
+
+# refclk_i (the clock recovery's reference, 156.25 MHz nominal) is asynchronous to both clocks:
+# it enters pilark_fll's two-flop synchroniser on clk_1g_i (u_cdr.u_fll.ref_s1_q, then ref_s2_q)
+# and nothing else reads it; the second flop's clk_1g_i period is the first one's time to
+# resolve (rtl/pilark_fll.sv, header). No phase to the clocks exists to time it against: the
+# input delay only anchors the port to clk_1g_i, and its paths are false paths (setup and hold).
+set_input_delay -clock clk_1g_i 0 [get_ports refclk_i]
+set_false_path -from [get_ports refclk_i]

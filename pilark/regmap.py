@@ -128,8 +128,8 @@ REGISTERS = (
         F("to_th_track", 10, 1, "ro", 0, "the threshold tracking phase timed out"),
         F("to_adapt", 11, 1, "ro", 0, "the tap adaptation phase timed out"),
         F("to_cdr", 12, 1, "ro", 0, "the wait for the clock recovery's lock (after the trim, "
-                                    "CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 10240 "
-                                    "cycles (20.48 us)"),
+                                    "CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 16384 "
+                                    "cycles (32.77 us)"),
     ), "failure causes, sticky until a restart"),
     Register("SAT_SLICE", 0x06, (
         F("tap", 0, 4, "ro", 0, "slices whose FIR tap saturated"),
@@ -154,6 +154,18 @@ REGISTERS = (
                                                           "pilark_tables_pkg; 39 is {7, 2}, 129 ps "
                                                           "on the stated table"),),
              "IIR time-constant index"),
+    Register("CDR_FREQ", 0x0E, (
+        F("ref_cnt", 0, 8, "rw", 32, "the frequency acquisition's expected count of clk_1g_i "
+                                     "cycles (the oscillator / 4) in ref_div reference periods: "
+                                     "32 for 156.25 MHz and 4 GHz"),
+        F("ref_div", 8, 4, "rw", 5, "reference periods in the acquisition's base window (0 taken "
+                                    "as 1)"),
+        F("acq_off", 12, 1, "rw", 0, "1: no frequency acquisition: the loop starts from "
+                                     "CDR_CODE and the lock ignores the frequency monitor"),
+        F("mon_tol", 13, 3, "rw", 1, "the frequency monitor's tolerance: |count error| in a "
+                                     "window of 64 base windows (2048 ns, 488 ppm a count) "
+                                     "above it clears cdr_lock_o"),
+    ), "clock recovery frequency acquisition (reference clock refclk_i)"),
     Register("TAP", 0x10, (F("tap", 0, 6, "frc", 0, "first-tap code of slice s (tap_o[6s +: 6])"),),
              "FIR tap of slice s", count=4),
     Register("THER", 0x14, (F("ther", 0, 6, "ro", 0, "adapted error-sampler threshold of slice s, "
@@ -198,6 +210,18 @@ REGISTERS = (
                                    "a vote (from the loop's start until cdr_lock_o first rises)"),
         F("ki_acq", 4, 4, "rw", 5, "the acquisition's integral step 2^-ki_acq fine LSB a vote"),
     ), "clock recovery acquisition gains"),
+    Register("CDR_FOUND", 0x1E, (
+        F("coarse", 0, 6, "ro", 20, "the coarse code the frequency acquisition found (held by "
+                                    "the loop; CDR_CODE.coarse with CDR_FREQ.acq_off 1)"),
+        F("fine", 6, 8, "ro", 128, "the fine code it found (the integral's start)"),
+    ), "clock recovery acquisition result"),
+    Register("CDR_FERR", 0x1F, (
+        F("err", 0, 12, "ro", 0, "the last frequency window's count error: count - expected "
+                                 "(two's complement, clamped to -2048..2047)"),
+        F("state", 12, 3, "ro", 0, "acquisition: 0 off, 1 coarse search, 2 fine search, 3 "
+                                   "found (the loop not yet running), 4 tracking (the monitor)"),
+        F("freq_ok", 15, 1, "ro", 0, "the last monitor window within CDR_FREQ.mon_tol"),
+    ), "clock recovery frequency error and acquisition state"),
     Register("TRIM", 0x20, (F("trim", 0, 7, "frc", 0, "signed offset trim of sampler q = 5s + w "
                                                       "(two's complement, -63..63)"),),
              "offset trim of sampler q", count=20),

@@ -36,7 +36,7 @@ RTL_SOURCES = (
     "pilark_decode.sv",
     "pilark_prbs_chk.sv", "pilark_votes.sv", "pilark_ss_loop.sv", "pilark_ther.sv",
     "pilark_trim.sv", "pilark_seq.sv", "pilark_thword.sv", "pilark_codes.sv", "pilark_regs.sv",
-    "pilark_cdr.sv", "pilark_logic.sv",
+    "pilark_fll.sv", "pilark_cdr.sv", "pilark_cdr_regs.sv", "pilark_logic.sv",
 )
 END_MARK = "checked_end"
 SIM_TIMEOUT_S = 120
@@ -55,7 +55,7 @@ def rtl_paths(rtl_dir: Path = RTL) -> list[Path]:
 
 
 _PORT = re.compile(r"^\s*(input|output|inout)\s+(?:logic|wire|reg)?\s*(\[[^\]]*\])?\s*"
-                   r"([A-Za-z_][A-Za-z0-9_]*)\s*,?\s*(//.*)?$")
+                   r"([A-Za-z_][A-Za-z0-9_]*)\s*(?:=\s*[^,/]+?)?\s*,?\s*(//.*)?$")
 
 
 def output_ports(source: Path, top: str = TOP) -> dict[str, int]:

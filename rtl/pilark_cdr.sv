@@ -1,9 +1,12 @@
-// Bang-bang clock recovery for the lane's oscillator (circuits/dco.sp): a PAM4 phase detector on
-// symmetric transitions, a proportional-plus-integral loop filter onto the DCO's fine code with a
-// first-order sigma-delta fraction, and a lock detector. Instantiated in pilark_logic (its header:
-// the inputs, the enable rule and the ports), its controls from the registers CDR_CTRL, CDR_LOCK
-// and CDR_CODE, read back through CDR_STATUS and CDR_INTEG (pilark/regmap.py); the ports here
-// keep their names so that the module's own bench (rtl/tb/tb_cdr.sv) drives it alone.
+// Bang-bang clock recovery for the lane's oscillator (circuits/dco.sp): a frequency acquisition
+// against a reference clock (pilark_fll, on clk_1g_i: "Frequency acquisition" below), a PAM4
+// phase detector on symmetric transitions, a proportional-plus-integral loop filter onto the
+// DCO's fine code with a first-order sigma-delta fraction, and a lock detector that needs both
+// quiet vote windows and a frequency window within its tolerance. Instantiated in pilark_logic
+// (its header: the inputs, the enable rule and the ports), its controls from the registers
+// CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_ACQ and CDR_FREQ, read back through CDR_STATUS, CDR_INTEG,
+// CDR_FOUND and CDR_FERR (pilark/regmap.py); the ports here keep their names so that the module's
+// own bench (rtl/tb/tb_cdr.sv) drives it alone.
 //
 // Input: one 500 MHz word of 32 consecutive symbols (pilark_deser2's pair, symbol m at therm_i
 // [3m +: 3] = {u3, u2, u1}, edge bit E_m at edge_i[m]: the edge sampler at threshold 0 half a UI
@@ -35,31 +38,63 @@
 // ss to ff), a code between two LSBs that only the sigma-delta can give, and the integral step
 // Ki must be far below Kp (below): 16 fraction bits take Ki down to 2^-15 LSB (0.003 ppm at tt),
 // and the sigma-delta's residue has the same 16 bits, so the mean fine code is the integral's
-// value to 2^-16 LSB. While en_i is low the loop holds: I is loaded with fine_start_i (fraction
-// 0), r with 0, and the code is {fine_start_i, coarse_i}.
+// value to 2^-16 LSB. While the loop holds (run low: en_i low, or the acquisition on and not yet
+// done) I is loaded with the start code (fraction 0), r with 0, and the code is the start code:
+// {the acquisition's fine, its coarse} with acq_en_i, {fine_start_i, coarse_i} without.
 //
-// Coarse code: held from coarse_i (a register, chosen at training with the fine code near its
-// middle). No coarse step in the loop: a coarse step is 1.1 to 2.6 % and the fine range is 1.38
-// to 1.58 coarse steps (README, "Oscillator (DCO)"), so a coarse step is 161 to 185 fine LSB and
-// not known in the logic to better than about 7 %; a coarse step with a compensating fine jump
+// Coarse code: the acquisition's (with acq_en_i; coarse_i, a register, without it), held while
+// the loop runs. No coarse step in the loop: a coarse step is 1.1 to 2.6 % and the fine range is
+// 1.38 to 1.58 coarse steps (README, "Oscillator (DCO)"), so a coarse step is 161 to 185 fine LSB
+// and not known in the logic to better than about 7 %; a coarse step with a compensating fine jump
 // would leave up to about 12 LSB (0.12 % at tt, 2.3 ps a cycle of phase) of frequency error that
 // the integral takes 12 / Ki cycles to remove, a phase excursion of many UI: the data would be
 // lost at every step. Held coarse leaves the fine code +-0.69 coarse steps (+-0.77 % at ff) of
 // range about its middle, 38 times the 200 ppm; near_end_o flags an integral within NearEnd LSB
-// of either end, so that the sequencer can re-train the coarse code (with the data interrupted).
+// of either end (the acquisition hands over at 16 to 239 where it can: pilark_fll, "Coarse
+// boundary").
 //
-// Lock detector: over windows of 2^lock_win_i cycles (2..15), S = the sum of the votes v. A
-// window is quiet when |S| <= 2^(lock_win_i - lock_frac_i) (a mean vote within 2^-lock_frac_i),
-// loud otherwise. A score (0..15) rises by 1 at a quiet window and falls by 4 at a loud one
-// (floor 0); locked_o is set when the score reaches lock_n_i (0 is taken as 1) and cleared when
-// it falls to 0 (and while en_i is low): lock_n_i quiet windows in a row lock it; a slipping
+// Frequency acquisition (pilark_fll; its header holds the design and the figures). With
+// acq_en_i (CDR_CTRL.en 1 and CDR_FREQ.acq_off 0, the reset) it counts clk_1g_i cycles over
+// windows of the reference refclk_i (one count 1 ns; the reference enters through two flops on
+// clk_1g_i, the only clock crossing), searches the coarse code (6 windows of 512 ns at fine 40)
+// and then the fine code (5 windows of 256 ns to 4096 ns, each moving the code by its count
+// error), steps the coarse code at a fine range's end, and holds the found codes (CDR_FOUND)
+// until en_i lets the loop run from them: the whole coarse range (0 to 63) is its pull-in, and
+// it hands over within about 530 ppm of the reference (its model; 80 to 196 ppm in the module
+// bench's tables) where the bang-bang loop pulls in about 1560 ppm. About 11.4 us from the
+// reset (reference time). Then the same counter runs on as the frequency monitor (windows of
+// 2048 ns). run = en_i and (the acquisition done, or
+// acq_en_i 0): the loop's enable from here on. fll_* are clk_1g_i registers sampled at clk_i
+// edges: the clocks have coincident rising edges (one source), so these are timed paths.
+//
+// Lock detector: locked_o needs both parts below: the vote windows' score and, with acq_en_i,
+// the frequency monitor (fll_ok: the last monitor window within mon_tol_i counts); a failed
+// frequency window, or the integral at either rail (0 or its top: a loop against an end cannot
+// hold the phase), clears the score and locked_o as a hold does (lock_clr). Which slips each part
+// catches: the vote windows read a slip slower than about 325 ppm loud (below); the monitor reads
+// the oscillator against the reference and fails surely on an offset over (mon_tol_i + 1) counts
+// of 488 ppm, 977 ppm at the reset (mon_tol 1; a lock at the transmitter's +-200 ppm against the
+// reference reads |e| <= 1 and passes), and a window over 16 counts (7800 ppm) makes the
+// acquisition search the fine code again. Within the loop's pull-in (1560 ppm) a closed loop does
+// not keep slipping, so a lasting slip between 325 and 977 ppm needs the loop at a rail (caught)
+// or open. Not caught: a transmitter beyond the pull-in from the reference (the specification's
+// is 200 ppm): the oscillator then stays at the reference's frequency, which the monitor passes,
+// and the fast slip reads quiet in the vote windows: the module bench's tt case with the
+// transmitter 3000 ppm off read locked_o 1 on a slipping clock (Icarus, working tree,
+// 2026-12-21); a data-side slip detector (decisions against edges) would see it, not built.
+//
+// Vote windows: over windows of 2^lock_win_i cycles (2..15), S = the sum of the votes v. A window
+// is quiet when |S| <= 2^(lock_win_i - lock_frac_i) (a mean vote within 2^-lock_frac_i), loud
+// otherwise. A score (0..15) rises by 1 at a quiet window and falls by 4 at a loud one (floor 0);
+// locked_o is set when the score reaches lock_n_i (0 is taken as 1) and cleared when it falls to 0
+// (and while the loop holds or lock_clr): lock_n_i quiet windows in a row lock it; a slipping
 // clock, whose windows are loud about every other one, never builds a score; a locked loop whose
-// votes are noise loses lock only after several loud windows close together (with random votes
-// a 32-cycle window is loud, |S| > 16, about once in 200 windows). A clock slipping at a residual
+// votes are noise loses lock only after several loud windows close together (with random votes a
+// 32-cycle window is loud, |S| > 16, about once in 200 windows). A clock slipping at a residual
 // offset Delta votes one way for half a slip period, h = UI / (2 Delta 2 ns) cycles (78 cycles at
-// 200 ppm); a window of W cycles then holds at least h / 2 of one run, |S| >= h - W, loud when
-// h - W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can
-// read quiet: the detector is for the tracking range, not for an acquisition from far away.
+// 200 ppm); a window of W cycles then holds at least h / 2 of one run, |S| >= h - W, loud when h -
+// W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can read
+// quiet: the vote windows are for the tracking range; the frequency monitor (above) for the rest.
 // The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8. A slip much
 // faster than the window (at 2250 ppm, a slip every 14 cycles) reads quiet: its mean vote, Kp /
 // Delta, is small, and a window holds several slips (loop check above: locked_o at 258 cycles).
@@ -130,13 +165,19 @@
 //   kept from reading locked (lock_frac 15, lock_n 15) and one gear (0 / 1, 0 / 2, 1 / 2, 2 / 2,
 //   3 / 2, 2 / 3, 4 / 3, 3 / 1), 115 to 124 after 6000 cycles: no gain pair acquired it. At 1000
 //   and 1500 ppm (acquisition 5 / 5 to 6 / 6) locked_o rose at 258 cycles on a slipping clock.
-//   A frequency acquisition from 2250 ppm needs more than gears: a start code nearer the
-//   transmitter's frequency (CDR_CODE.fine_start, as the logic bench writes) or a frequency
-//   detector; open.
+//   A frequency acquisition from 2250 ppm needs more than gears: pilark_fll's, against the
+//   reference (above), which from the reset hands over within the pull-in: the module bench
+//   (tests/test_rtl_cdr.py's table cases, Icarus, working tree, 2026-12-21; the oscillator from
+//   a table, the reference from its accumulated time, seed 1, the walk of 0.0088 UI rms a cycle):
+//   at the tt, ss and ff tables (+200, +200, -200 ppm; tt -200 as well) the codes found 20 / 170,
+//   5 / 154, 41 / 192 (-196, -104, +80 ppm from the reference), the hand-over at 11.40 us and
+//   locked_o at 13.99 us of the oscillator's time, no slip after it (at ff locked_o read 0 in
+//   784 of the last 2000 cycles, the vote windows as above, with no slip; the monitor passed).
 //
-// Reset: asynchronous (rst_ni); every register has a reset value: code_o {FineReset, CoarseReset}
-// (the fine code's middle, the coarse code nearest 4 GHz at tt), I = FineReset, r = 0, the
-// history empty, the lock detector cleared.
+// Reset: asynchronous (rst_ni; pilark_fll on rst_1g_ni, the clk_1g_i domain's); every register
+// has a reset value: code_o {FineReset, CoarseReset} (the fine code's middle, the coarse code
+// nearest 4 GHz at tt; the ports keep them until the reference's first base window), I =
+// FineReset, r = 0, the history empty, the lock detector cleared, the acquisition off.
 module pilark_cdr #(
   parameter logic [7:0] FineReset   = 8'd128,
   parameter logic [5:0] CoarseReset = 6'd20,
@@ -165,7 +206,20 @@ module pilark_cdr #(
   output logic [1:0]  vote_o,       // {late, early}: v = +1 late, -1 early, 0 neither
   output logic        locked_o,
   output logic        acq_o,        // 1: the acquisition gains are in use
-  output logic [1:0]  near_end_o    // {integral above 255 - NearEnd, below NearEnd}
+  output logic [1:0]  near_end_o,   // {integral above 255 - NearEnd, below NearEnd}
+  // frequency acquisition and monitor (pilark_fll, on clk_1g_i)
+  input  logic        clk_1g_i,
+  input  logic        rst_1g_ni,
+  input  logic        refclk_i,     // asynchronous reference clock
+  input  logic        acq_en_i,     // 1: the codes from the acquisition (CDR_CTRL.en, !acq_off)
+  input  logic [7:0]  ref_cnt_i,    // expected counts in a base window
+  input  logic [3:0]  ref_div_i,    // reference periods in a base window
+  input  logic [2:0]  mon_tol_i,    // the monitor's tolerance, counts
+  output logic [5:0]  found_coarse_o,
+  output logic [7:0]  found_fine_o,
+  output logic [2:0]  acq_state_o,
+  output logic [11:0] ferr_o,
+  output logic        freq_ok_o
 );
 
   localparam int unsigned N = 32;
@@ -251,6 +305,60 @@ module pilark_cdr #(
   end
   assign vote_o = {late_v_q, early_v_q};
 
+  // ---- Frequency acquisition (pilark_fll, clk_1g_i) and the hand-over ---------------------------
+  // With acq_en_i the codes come from the acquisition until it has found them (fll_done), and
+  // the loop runs (run: en_i and fll_done) from the found codes: the hold loads the integral with
+  // the acquisition's fine code, and the coarse code is the acquisition's at all times. Without
+  // acq_en_i the loop is the one before the acquisition: CDR_CODE's codes, en_i alone. fll_*
+  // are clk_1g_i registers read at clk_i edges: the two clocks have coincident rising edges (one
+  // source, clk_i = clk_1g_i / 2), so these are timed synchronous paths of one clk_1g_i period,
+  // not crossings.
+  logic       fll_done, fll_ok, run;
+  logic [5:0] fll_coarse, coarse_src;
+  logic [7:0] fll_fine, fine_src;
+
+  pilark_fll #(
+    .FineReset   (FineReset),
+    .CoarseReset (CoarseReset)
+  ) u_fll (
+    .clk_i      (clk_1g_i),
+    .rst_ni     (rst_1g_ni),
+    .refclk_i,
+    .en_i       (acq_en_i),
+    .loop_run_i (en_i),
+    .ref_cnt_i,
+    .ref_div_i,
+    .mon_tol_i,
+    .coarse_o   (fll_coarse),
+    .fine_o     (fll_fine),
+    .done_o     (fll_done),
+    .freq_ok_o  (fll_ok),
+    .state_o    (acq_state_o),
+    .err_o      (ferr_o)
+  );
+
+  // done and the monitor's verdict are taken into clk_i registers (one edge): the hand-over's
+  // enable and the lock's clear fan out to some 60 flops, too many for the 1 ns from a clk_1g_i
+  // edge to the next clk_i edge (a synthesis of the module alone timed with the slow Liberty,
+  // unsized: +71 ps with them straight from pilark_fll)
+  logic fll_done_q, fll_ok_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fll_done_q <= 1'b0;
+      fll_ok_q   <= 1'b0;
+    end else begin
+      fll_done_q <= fll_done;
+      fll_ok_q   <= fll_ok;
+    end
+  end
+
+  assign run            = en_i && (fll_done_q || !acq_en_i);
+  assign coarse_src     = acq_en_i ? fll_coarse : coarse_i;
+  assign fine_src       = acq_en_i ? fll_fine : fine_start_i;
+  assign found_coarse_o = fll_coarse;
+  assign found_fine_o   = fll_fine;
+  assign freq_ok_o      = fll_ok_q;
+
   // ---- Stage 2: integral, proportional, sigma-delta, code ------------------------------------
   localparam logic [23:0] IMax = 24'hFF_FFFF;
   logic [23:0]        integ_q, integ_d;
@@ -308,11 +416,11 @@ module pilark_cdr #(
       fine_q   <= FineReset;
       coarse_q <= CoarseReset;
     end else begin
-      coarse_q <= coarse_i;
-      if (!en_i) begin
-        integ_q <= {fine_start_i, 16'd0};
+      coarse_q <= coarse_src;
+      if (!run) begin
+        integ_q <= {fine_src, 16'd0};
         res_q   <= '0;
-        fine_q  <= fine_start_i;
+        fine_q  <= fine_src;
       end else begin
         integ_q <= integ_d;
         res_q   <= res_d;
@@ -335,6 +443,11 @@ module pilark_cdr #(
   logic               win_end, quiet;
   logic signed [16:0] s_last, s_abs;
   logic [16:0]        bound;
+  logic               lock_clr;           // the frequency monitor's verdict, or a rail
+
+  // A failed frequency window (with the acquisition on) or an integral at either rail clears the
+  // score and the lock, as a hold does; the window counter and the gear restart with them.
+  assign lock_clr = (acq_en_i && !fll_ok_q) || (integ_q == '0) || (integ_q == IMax);
 
   always_comb begin
     win     = (lock_win_i < 4'd2) ? 4'd2 : lock_win_i;
@@ -358,7 +471,7 @@ module pilark_cdr #(
       score_q   <= '0;
       locked_o  <= 1'b0;
       acq_q     <= 1'b1;
-    end else if (!en_i) begin
+    end else if (!run || lock_clr) begin
       win_cnt_q <= '0;
       s_q       <= '0;
       score_q   <= '0;

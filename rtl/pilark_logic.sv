@@ -14,7 +14,12 @@
 // rst_1g_n (clk_1g_i), and no other flop sees rst_ni. The logic leaves reset just after the
 // second rising edge of clk_i after rst_ni rises (a register write must come after that edge).
 //
-// Clock recovery (pilark_cdr; its header holds the design note). Its input is the same as
+// Clock recovery (pilark_cdr; its header holds the design note; its frequency acquisition
+// pilark_fll, on clk_1g_i, the only reader of refclk_i). The acquisition runs from the reset on
+// CDR_CTRL.en alone (it needs no data) against refclk_i (CDR_FREQ: the expected count, the
+// divider, acq_off, the monitor's tolerance; CDR_FOUND and CDR_FERR read it back, through
+// pilark_cdr_regs, whose read word is ORed with pilark_regs': each reads 0 at the other's
+// addresses); the phase loop below runs only once it has found the codes. Its input is the same as
 // pilark_votes': the 32 symbols of pilark_deser2's pair as pilark_decode's wires (therm and edge
 // bits by symbol) and the pair's valid. Its controls are the registers CDR_CTRL (the tracking
 // gains), CDR_ACQ (the acquisition gains), CDR_LOCK and CDR_CODE; CDR_STATUS and CDR_INTEG read
@@ -23,8 +28,9 @@
 // for CdrCalWait = 8 clk_i edges, the latency from a code register to the decisions (about 5
 // cycles, pilark_pkg's WaitCycles) with 3 to spare, so that no word decided with the samplers'
 // inputs shorted (no data) reaches the loop. Otherwise it holds: the fine code and the integral
-// are loaded with CDR_CODE.fine_start, the lock is cleared. The coarse code follows
-// CDR_CODE.coarse at all times (one register edge in pilark_cdr); the loop never steps it.
+// are loaded with the start code (the acquisition's; CDR_CODE.fine_start with CDR_FREQ.acq_off
+// 1), the lock is cleared. The coarse code is the acquisition's (CDR_CODE.coarse, one register
+// edge in pilark_cdr, with acq_off 1); the loop never steps it.
 // dco_coarse_o, dco_fine_o and cdr_lock_o are pilark_cdr's registers (code_o {fine, coarse},
 // locked_o) straight to the ports, static CMOS levels to the oscillator's c0..c5 (dco_coarse_o[k]
 // is c_k) and f0..f7, no logic after the flops. Latency: a pair of words in pilark_deser2's pair
@@ -32,12 +38,19 @@
 // integral's step at t + 3; from the input ports, the later of the two 1 GHz words is captured at
 // the clk_1g_i edge 1 ns before t: 5 ns to the proportional step, 7 ns to the integral's (6 and
 // 8 ns for the earlier word). With CDR_CTRL.en 1 the sequencer waits after its offset trim for
-// cdr_lock_o (pilark_seq, SeqCdrWait; time-out FAIL.to_cdr) before the threshold and tap passes. After reset the codes are CDR_CODE's reset values (coarse 20, fine
-// 128) and cdr_lock_o is 0; cal_o is 1 from the reset on, so the loop holds until the trim ends.
+// cdr_lock_o (pilark_seq, SeqCdrWait; time-out FAIL.to_cdr) before the threshold and tap
+// passes, and returns to that wait when the frequency monitor fails after it (cdr_freq_ok;
+// held 1 with the acquisition off). After reset the codes are CDR_CODE's reset values (coarse
+// 20, fine 128) until the reference's first base window, and cdr_lock_o is 0; cal_o is 1 from
+// the reset on, so the loop holds at least until the trim ends.
 module pilark_logic import pilark_pkg::*; (
   input  logic         clk_1g_i,
   input  logic         clk_i,
   input  logic         rst_ni,
+  // the reference clock, asynchronous, 156.25 MHz nominal, read by pilark_fll's synchroniser
+  // alone; with no reference edges the acquisition waits, and CDR_FREQ.acq_off with CDR_CODE
+  // forces the codes
+  input  logic         refclk_i,
   // decisions at 1 GHz
   input  logic [47:0]  therm_i,
   input  logic [15:0]  err_i,
@@ -169,6 +182,8 @@ module pilark_logic import pilark_pkg::*; (
   logic [NumSlices-1:0]              eye_closed;
   logic [15:0]                       cal_time;
   logic                              cdr_en;        // CDR_CTRL.en (the sequencer waits for the lock)
+  logic                              cdr_acq_en;    // the frequency acquisition on
+  logic                              cdr_freq_ok;   // its monitor's verdict
 
   pilark_seq u_seq (
     .clk_i,
@@ -182,6 +197,7 @@ module pilark_logic import pilark_pkg::*; (
     .ovr_iir_rc_i (ovr_iir_rc),
     .cdr_en_i     (cdr_en),
     .cdr_lock_i   (cdr_lock_o),
+    .cdr_freq_ok_i (cdr_freq_ok || !cdr_acq_en),
     .trim_ones_i  (trim_ones),
     .ther_vote_i  (ther_vote),
     .top_cnt_i    (top_cnt),
@@ -263,6 +279,15 @@ module pilark_logic import pilark_pkg::*; (
   logic [6:0]  unused_cdr_sum;
   logic [1:0]  unused_cdr_vote;
   logic [7:0]  unused_cdr_integ;
+  // the frequency acquisition (pilark_fll inside pilark_cdr; registers in pilark_cdr_regs)
+  logic [7:0]  cdr_ref_cnt;
+  logic [3:0]  cdr_ref_div;
+  logic [2:0]  cdr_mon_tol, cdr_acq_state;
+  logic        cdr_acq_off;
+  logic [5:0]  cdr_found_coarse;
+  logic [7:0]  cdr_found_fine;
+  logic [11:0] cdr_ferr;
+  logic [15:0] regs_rdata, cdr_rdata;
 
   always_ff @(posedge clk_i or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -274,7 +299,8 @@ module pilark_logic import pilark_pkg::*; (
     end
   end
 
-  assign cdr_run = cdr_en && (cal_low_q == 4'(CdrCalWait));
+  assign cdr_run    = cdr_en && (cal_low_q == 4'(CdrCalWait));
+  assign cdr_acq_en = cdr_en && !cdr_acq_off;
 
   pilark_cdr #(
     .FineReset   (pilark_regmap_pkg::PILARK_CDR_CODE_FINE_START_RESVAL),
@@ -303,7 +329,19 @@ module pilark_logic import pilark_pkg::*; (
     .vote_o       (unused_cdr_vote),
     .locked_o     (cdr_lock_o),
     .acq_o        (cdr_acq),
-    .near_end_o   (cdr_near_end)
+    .near_end_o   (cdr_near_end),
+    .clk_1g_i,
+    .rst_1g_ni      (rst_1g_n),
+    .refclk_i,
+    .acq_en_i       (cdr_acq_en),
+    .ref_cnt_i      (cdr_ref_cnt),
+    .ref_div_i      (cdr_ref_div),
+    .mon_tol_i      (cdr_mon_tol),
+    .found_coarse_o (cdr_found_coarse),
+    .found_fine_o   (cdr_found_fine),
+    .acq_state_o    (cdr_acq_state),
+    .ferr_o         (cdr_ferr),
+    .freq_ok_o      (cdr_freq_ok)
   );
 
   assign dco_fine_o       = cdr_code[13:6];
@@ -317,7 +355,7 @@ module pilark_logic import pilark_pkg::*; (
     .we_i         (reg_we_i),
     .addr_i       (reg_addr_i),
     .wdata_i      (reg_wdata_i),
-    .rdata_o      (reg_rdata_o),
+    .rdata_o      (regs_rdata),
     .restart_o    (restart),
     .prbs_clr_o   (prbs_clr),
     .bubble_clr_o (bubble_clr),
@@ -375,5 +413,26 @@ module pilark_logic import pilark_pkg::*; (
     .cdr_fine_i     (dco_fine_o),
     .cdr_integ_i    (cdr_integ[23:8])
   );
+
+  pilark_cdr_regs u_cdr_regs (
+    .clk_i,
+    .rst_ni         (rst_sync_n),
+    .we_i           (reg_we_i),
+    .addr_i         (reg_addr_i),
+    .wdata_i        (reg_wdata_i),
+    .rdata_o        (cdr_rdata),
+    .ref_cnt_o      (cdr_ref_cnt),
+    .ref_div_o      (cdr_ref_div),
+    .acq_off_o      (cdr_acq_off),
+    .mon_tol_o      (cdr_mon_tol),
+    .found_coarse_i (cdr_found_coarse),
+    .found_fine_i   (cdr_found_fine),
+    .state_i        (cdr_acq_state),
+    .ferr_i         (cdr_ferr),
+    .freq_ok_i      (cdr_freq_ok)
+  );
+
+  // each block reads 0 at the other's addresses
+  assign reg_rdata_o = regs_rdata | cdr_rdata;
 
 endmodule

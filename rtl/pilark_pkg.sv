@@ -12,7 +12,7 @@
 // WaitCycles + AvgCycles = 33 + 32 = 65 cycles = 130 ns. The phases' time-outs add up to
 // StartCycles + TimeoutTrim + TimeoutCdr + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
 //   + EyeWaitCycles + EyeCycles + 2
-//   = 16 + 1024 + 10240 + 4225 + 8192 + 16384 + 194 = 40275 cycles = 80.6 us,
+//   = 16 + 1024 + 16384 + 4225 + 8192 + 16384 + 194 = 46419 cycles = 92.8 us,
 // so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
 // 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
 // Waiver: not every module uses every constant of the package.
@@ -142,10 +142,14 @@ package pilark_pkg;
   localparam int unsigned StartCycles     = 16;
   localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows and the last serial
                                                     // pass (pilark_trim): 475 cycles
-  // The wait for the clock recovery's lock (SeqCdrWait): 10240 cycles, 20.48 us from the end of
-  // the trim (the specification's lock time, 20 us; the loop itself starts CdrCalWait = 8 cycles
-  // after cal_o falls, pilark_logic).
-  localparam int unsigned TimeoutCdr      = 10240;
+  // The wait for the clock recovery's lock (SeqCdrWait): 16384 cycles, 32.77 us from the end of
+  // the trim (the loop itself starts CdrCalWait = 8 cycles after cal_o falls, pilark_logic). It
+  // holds the frequency acquisition's longest path: the searches and the phase lock in about 14 us
+  // from reset, and about 22 us where the fine search ends near an end of its range and the coarse
+  // code steps once (pilark_fll; the module bench, tests/test_rtl_cdr.py, 2026-12-21); the
+  // project's row on the lock from reset asks at most 30 us. (10240 cycles, 20.48 us, before the
+  // acquisition: that path timed out.)
+  localparam int unsigned TimeoutCdr      = 16384;
   // THER rises a code a window: 63 windows at most (4095 cycles), and two windows to spare.
   localparam int unsigned TimeoutThCoarse = (CodeMax + 2) * WinCycles;
   localparam int unsigned TimeoutThTrack  = 8192;

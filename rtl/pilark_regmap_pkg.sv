@@ -162,7 +162,7 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_FAIL_TO_ADAPT_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_TO_ADAPT_RESVAL = 1'h0;
   // to_cdr (ro): the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed
-  //   out: cdr_lock_o not 1 within 10240 cycles (20.48 us)
+  //   out: cdr_lock_o not 1 within 16384 cycles (32.77 us)
   localparam int unsigned PILARK_FAIL_TO_CDR_LSB = 12;
   localparam int unsigned PILARK_FAIL_TO_CDR_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_TO_CDR_RESVAL = 1'h0;
@@ -239,6 +239,29 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_IIR_RC_INDEX_LSB = 0;
   localparam int unsigned PILARK_IIR_RC_INDEX_WIDTH = 6;
   localparam logic [5:0] PILARK_IIR_RC_INDEX_RESVAL = 6'h27;
+
+  // CDR_FREQ: clock recovery frequency acquisition (reference clock refclk_i)
+  localparam logic [7:0] PILARK_CDR_FREQ_OFFSET = 8'h0e;
+  localparam logic [15:0] PILARK_CDR_FREQ_RESVAL = 16'h2520;
+  // ref_cnt (rw): the frequency acquisition's expected count of clk_1g_i cycles (the oscillator
+  //   / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz
+  localparam int unsigned PILARK_CDR_FREQ_REF_CNT_LSB = 0;
+  localparam int unsigned PILARK_CDR_FREQ_REF_CNT_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_FREQ_REF_CNT_RESVAL = 8'h20;
+  // ref_div (rw): reference periods in the acquisition's base window (0 taken as 1)
+  localparam int unsigned PILARK_CDR_FREQ_REF_DIV_LSB = 8;
+  localparam int unsigned PILARK_CDR_FREQ_REF_DIV_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_FREQ_REF_DIV_RESVAL = 4'h5;
+  // acq_off (rw): 1: no frequency acquisition: the loop starts from CDR_CODE and the lock
+  //   ignores the frequency monitor
+  localparam int unsigned PILARK_CDR_FREQ_ACQ_OFF_LSB = 12;
+  localparam int unsigned PILARK_CDR_FREQ_ACQ_OFF_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_FREQ_ACQ_OFF_RESVAL = 1'h0;
+  // mon_tol (rw): the frequency monitor's tolerance: |count error| in a window of 64 base
+  //   windows (2048 ns, 488 ppm a count) above it clears cdr_lock_o
+  localparam int unsigned PILARK_CDR_FREQ_MON_TOL_LSB = 13;
+  localparam int unsigned PILARK_CDR_FREQ_MON_TOL_WIDTH = 3;
+  localparam logic [2:0] PILARK_CDR_FREQ_MON_TOL_RESVAL = 3'h1;
 
   // TAP: FIR tap of slice s (4 registers)
   localparam logic [7:0] PILARK_TAP_OFFSET = 8'h10;
@@ -354,6 +377,37 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CDR_ACQ_KI_ACQ_LSB = 4;
   localparam int unsigned PILARK_CDR_ACQ_KI_ACQ_WIDTH = 4;
   localparam logic [3:0] PILARK_CDR_ACQ_KI_ACQ_RESVAL = 4'h5;
+
+  // CDR_FOUND: clock recovery acquisition result
+  localparam logic [7:0] PILARK_CDR_FOUND_OFFSET = 8'h1e;
+  localparam logic [15:0] PILARK_CDR_FOUND_RESVAL = 16'h2014;
+  // coarse (ro): the coarse code the frequency acquisition found (held by the loop;
+  //   CDR_CODE.coarse with CDR_FREQ.acq_off 1)
+  localparam int unsigned PILARK_CDR_FOUND_COARSE_LSB = 0;
+  localparam int unsigned PILARK_CDR_FOUND_COARSE_WIDTH = 6;
+  localparam logic [5:0] PILARK_CDR_FOUND_COARSE_RESVAL = 6'h14;
+  // fine (ro): the fine code it found (the integral's start)
+  localparam int unsigned PILARK_CDR_FOUND_FINE_LSB = 6;
+  localparam int unsigned PILARK_CDR_FOUND_FINE_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_FOUND_FINE_RESVAL = 8'h80;
+
+  // CDR_FERR: clock recovery frequency error and acquisition state
+  localparam logic [7:0] PILARK_CDR_FERR_OFFSET = 8'h1f;
+  localparam logic [15:0] PILARK_CDR_FERR_RESVAL = 16'h0000;
+  // err (ro): the last frequency window's count error: count - expected (two's complement,
+  //   clamped to -2048..2047)
+  localparam int unsigned PILARK_CDR_FERR_ERR_LSB = 0;
+  localparam int unsigned PILARK_CDR_FERR_ERR_WIDTH = 12;
+  localparam logic [11:0] PILARK_CDR_FERR_ERR_RESVAL = 12'h0;
+  // state (ro): acquisition: 0 off, 1 coarse search, 2 fine search, 3 found (the loop not yet
+  //   running), 4 tracking (the monitor)
+  localparam int unsigned PILARK_CDR_FERR_STATE_LSB = 12;
+  localparam int unsigned PILARK_CDR_FERR_STATE_WIDTH = 3;
+  localparam logic [2:0] PILARK_CDR_FERR_STATE_RESVAL = 3'h0;
+  // freq_ok (ro): the last monitor window within CDR_FREQ.mon_tol
+  localparam int unsigned PILARK_CDR_FERR_FREQ_OK_LSB = 15;
+  localparam int unsigned PILARK_CDR_FERR_FREQ_OK_WIDTH = 1;
+  localparam logic [0:0] PILARK_CDR_FERR_FREQ_OK_RESVAL = 1'h0;
 
   // TRIM: offset trim of sampler q (20 registers)
   localparam logic [7:0] PILARK_TRIM_OFFSET = 8'h20;

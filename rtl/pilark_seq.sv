@@ -9,7 +9,19 @@
 //                waits for cdr_lock_i, so that the threshold and tap passes run on a recovered
 //                clock. Time-out TimeoutCdr (FAIL.to_cdr). With cdr_en_i 0 the trim goes straight
 //                to SeqThCoarse, as without a clock recovery; cdr_en_i falling during the wait
-//                ends it without a cause.
+//                ends it without a cause. cdr_lock_i is pilark_cdr's true lock (the vote
+//                windows quiet, a frequency window against the reference within its tolerance
+//                after the acquisition's hand-over: pilark_cdr, "Lock detector"). A loss of the
+//                frequency (cdr_freq_ok_i falling: a monitor window beyond its tolerance; 1 when
+//                the acquisition is off) after a wait that ended on the lock (cdr_held_q), in
+//                any later state (SeqDone included), comes back here: a vote window's loss of
+//                cdr_lock_i alone does not (on a locked loop at ff the vote windows read loud at
+//                times with no slip: pilark_cdr's header). Back here the adaptation stops, the
+//                loops hold their codes (no clear), cal_done_o falls, and once the lock is back
+//                the pass resumes from SeqThCoarse on those codes, the flags of the phases done
+//                still set (a done coarse phase moves straight on; time-out and FAIL.to_cdr as
+//                above). After a wait that timed out the pass goes on without the lock, as
+//                before, so that it still reaches SeqDone with its causes.
 //   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
 //                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
 //   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
@@ -46,6 +58,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              ovr_iir_rc_i,
   input  logic                              cdr_en_i,       // CDR_CTRL.en: wait for the lock
   input  logic                              cdr_lock_i,     // cdr_lock_o
+  input  logic                              cdr_freq_ok_i,  // the frequency monitor passes
   // statistics from pilark_votes
   input  logic [NumSamplers-1:0][3:0]       trim_ones_i,
   input  logic [NumSlices-1:0][4:0]         ther_vote_i,
@@ -359,6 +372,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
                       (ovr_iir_m_i || m_settled || m_sat) &&
                       (ovr_iir_rc_i || tau_settled || tau_sat);
 
+  // the wait ended on the lock: a later loss of it returns to SeqCdrWait
+  logic cdr_held_q, cdr_lost;
+  assign cdr_lost = cdr_held_q && cdr_en_i && !cdr_freq_ok_i;
+
   always_comb begin
     state_d = state_q;
     unique case (state_q)
@@ -378,6 +395,9 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       SeqDone:     state_d = SeqDone;
       default:     state_d = SeqStart;
     endcase
+    if (cdr_lost && (state_q != SeqCdrWait)) begin
+      state_d = SeqCdrWait;
+    end
     if (restart_i) begin
       state_d = SeqStart;
     end
@@ -410,8 +430,14 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       state_q      <= SeqStart;
       fail_cause_o <= '0;
       cal_time_q   <= '0;
+      cdr_held_q   <= 1'b0;
     end else begin
       state_q <= state_d;
+      if (restart_i || (state_q == SeqStart) || cdr_lost) begin
+        cdr_held_q <= 1'b0;
+      end else if ((state_q == SeqCdrWait) && cdr_en_i && cdr_lock_i) begin
+        cdr_held_q <= 1'b1;
+      end
       if (restart_i || clear) begin
         fail_cause_o <= '0;
       end else begin

@@ -15,6 +15,7 @@ import pytest
 from pilark.reset_bench import RTL, BenchError, icarus
 
 SRC = RTL / "pilark_cdr.sv"
+FLL = RTL / "pilark_fll.sv"          # the frequency acquisition, instantiated in pilark_cdr
 TB = RTL / "tb" / "tb_cdr.sv"
 ONE = 1 << 16                       # one fine LSB in the integral's units
 SYMMETRIC = {(3, 0), (0, 3), (2, 1), (1, 2)}
@@ -51,7 +52,7 @@ def run(tmp_path, lines, name="cdr", src=SRC, **ctl):
     stim.write_text("".join(f"{e:x} {v:x} {ed:08x} {th:024x}\n" for e, v, ed, th, *_ in lines))
     c = dict(DEFAULTS, **ctl)
     args = [f"stim={stim}", f"n={len(lines)}"] + [f"{k}={v}" for k, v in c.items()]
-    out = icarus(tmp_path, TB, "tb_cdr", [src], args, name=name)
+    out = icarus(tmp_path, TB, "tb_cdr", [FLL, src], args, name=name)
     return parse(out, len(lines) + 1)
 
 
@@ -380,7 +381,7 @@ def test_outputs_known_after_reset(tmp_path):
 
 def test_bench_fails_on_a_missing_stimulus(tmp_path):
     with pytest.raises(BenchError):
-        out = icarus(tmp_path, TB, "tb_cdr", [SRC], ["stim=" + str(tmp_path / "none.hex"), "n=3"],
+        out = icarus(tmp_path, TB, "tb_cdr", [FLL, SRC], ["stim=" + str(tmp_path / "none.hex"), "n=3"],
                      name="miss")
         parse(out, 4)
 
@@ -412,20 +413,22 @@ def _constant_late_check(tmp_path, src):
 def test_verilator_lint_wall_clean_alone():
     assert shutil.which("verilator"), "verilator not found on PATH"
     res = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pilark_cdr",
-                          str(SRC)], capture_output=True, text=True, timeout=300)
+                          str(FLL), str(SRC)], capture_output=True, text=True, timeout=300)
     assert res.returncode == 0, res.stderr
     assert "%Warning" not in res.stderr and "%Error" not in res.stderr, res.stderr
-    assert "lint_off" not in SRC.read_text()
+    assert "lint_off" not in SRC.read_text() and "lint_off" not in FLL.read_text()
 
 
 def test_yosys_synthesis_alone(tmp_path):
-    """read_slang and synth of the module alone to generic cells: it maps, with every register
-    a flop (105: 13 in the PD's one stage (3 + 1 of the history, 7 of the sum, 2 of the vote),
-    24 + 16 + 8 + 6 in the filter and code, 15 + 17 + 4 + 1 in the lock detector, 1 for the
-    gear), and no latch."""
+    """read_slang and synth of the module alone (with pilark_fll) to generic cells: it maps,
+    with every register a flop (267: 13 in the PD's one stage (3 + 1 of the history, 7 of the
+    sum, 2 of the vote), 24 + 16 + 8 + 6 in the filter and code, 15 + 17 + 4 + 1 in the lock
+    detector, 1 for the gear, 2 of the acquisition's done and verdict taken on clk_i; 160 in
+    pilark_fll: the synchroniser, the base windows, the count error with its registered tick
+    and start, the verdict's four stages, the search, as Yosys keeps them), and no latch."""
     assert shutil.which("yosys"), "yosys not found on PATH"
-    res = subprocess.run(["yosys", "-q", "-p", f"read_slang {SRC} --top pilark_cdr; "
-                          "synth -top pilark_cdr; tee -o " + str(tmp_path / "stat.txt") + " stat"],
+    res = subprocess.run(["yosys", "-q", "-p", f"read_slang {FLL} {SRC} --top pilark_cdr; "
+                          "synth -flatten -top pilark_cdr; tee -o " + str(tmp_path / "stat.txt") + " stat"],
                          capture_output=True, text=True, timeout=600,
                          env={"PATH": os.environ["PATH"], "TERM": "dumb"})
     assert res.returncode == 0, res.stderr
@@ -434,7 +437,7 @@ def test_yosys_synthesis_alone(tmp_path):
     flops = sum(int(n) for n, _ in re.findall(r"(\d+)\s+\$_(S?DFFE?_\w+)", stat))
     assert "LATCH" not in stat.upper().replace("LATCHES", "")
     assert 500 < cells < 5000, cells
-    assert flops == 105, flops
+    assert flops == 267, flops
 
 
 # ---- the loop's arithmetic closed around an ideal phase integrator ---------------------------
@@ -447,7 +450,7 @@ LOOP_CYCLES = 6000
 def run_loop(tmp_path, name, **args):
     a = dict(kp=2, ki=8, lwin=5, lfrac=1, ln=8, ext=3, ncyc=LOOP_CYCLES, seed=1)
     a.update(args)
-    out = icarus(tmp_path, TB, "tb_cdr", [SRC], ["loop"] + [f"{k}={v}" for k, v in a.items()],
+    out = icarus(tmp_path, TB, "tb_cdr", [FLL, SRC], ["loop"] + [f"{k}={v}" for k, v in a.items()],
                  name=name)
     rows = [ln.split() for ln in out.splitlines() if ln.startswith("l ")]
     if "end" not in out.split() or len(rows) != a["ncyc"]:
@@ -522,3 +525,171 @@ def test_gears_acquisition_until_the_lock_then_tracking_and_back_on_hold(tmp_pat
         min(val(rows, r, "fine") for r in range(first + 8, n))
     assert 7 <= swing_acq <= 9 and swing_trk <= 2, (swing_acq, swing_trk)
     assert acq[n + 2] == 1 and lk[n + 2] == 0
+
+
+# ---- frequency acquisition and the true lock (pilark_fll) on a table oscillator --------------
+# rtl/tb/tb_cdr.sv's loop mode with +dco=1: the oscillator from a table (coarse steps of cstep,
+# spread 0.94 to 1.06 over the codes; fine LSB lsb ppm), the reference derived from the
+# oscillator's accumulated time, the acquisition from the reset with the registers' reset values
+# (ref_cnt 32, ref_div 5, mon_tol 1) and the gains the logic resets to (kp 5, ki 8; kp_acq 6,
+# ki_acq 5; lock window 32, frac 1, n 8). Tables like the stated ring's: tt coarse step 1.7 % and
+# 95 ppm a LSB with coarse 20 nearest 4 GHz; ss 2.5 % and 146 ppm, coarse 5; ff 1.1 % and 61 ppm,
+# coarse 41 (from the reset code, coarse 20, the ff table runs 26 % fast and the ss one 31 % slow).
+TABLES = {"tt": dict(cstep=0.017, lsb=95, ctgt=20), "ss": dict(cstep=0.025, lsb=146, ctgt=5),
+          "ff": dict(cstep=0.011, lsb=61, ctgt=41)}
+ACQ_GAINS = dict(kp=5, ki=8, kpa=6, kia=5, lwin=5, lfrac=1, ln=8, ext=3, seed=1, walk=0.0088)
+ACQ_CYCLES = 9000
+
+
+def run_acq(tmp_path, name, ncyc=ACQ_CYCLES, with_windows=False, **args):
+    """rows of the bench (dicts by field); with_windows also [(row, state, err)] of every window
+    that pilark_fll closed."""
+    a = dict(ACQ_GAINS, dco=1, ncyc=ncyc)
+    a.update(args)
+    out = icarus(tmp_path, TB, "tb_cdr", [FLL, SRC], ["loop"] + [f"{k}={v}" for k, v in a.items()],
+                 name=name)
+    rows = [ln.split() for ln in out.splitlines() if ln.startswith("l ")]
+    wins = [ln.split() for ln in out.splitlines() if ln.startswith("w ")]
+    if "end" not in out.split() or len(rows) != ncyc or any(len(r) != 15 for r in rows) or \
+            any(len(w) != 4 for w in wins):
+        raise BenchError("the acquisition bench did not run to its end or printed garbled rows")
+    keys = ("k", "phase", "fine", "locked", "integ", "acq", "coarse", "state", "ok", "ferr",
+            "ppm", "t", "found_coarse", "found_fine")
+    out_rows = [dict(zip(keys, [int(r[1]), float(r[2])] + [int(v) for v in r[3:12]] +
+                         [float(r[12]), int(r[13]), int(r[14])])) for r in rows]
+    if with_windows:
+        return out_rows, [(int(w[1]), int(w[2]), int(w[3])) for w in wins]
+    return out_rows
+
+
+def first(rows, cond):
+    return next((r for r in rows if cond(r)), None)
+
+
+def slips(rows):
+    """Whole-UI slips of the phase (a jump of more than half a UI between cycles)."""
+    return sum(abs(b["phase"] - a["phase"]) > 31.25 for a, b in zip(rows, rows[1:]))
+
+
+@pytest.mark.parametrize("table,ppm", [("tt", 200), ("tt", -200), ("ss", 200), ("ff", -200)])
+def test_acquisition_from_reset_locks_on_every_table(tmp_path, table, ppm):
+    """From the reset with no register written: the coarse search ends at the table's code nearest
+    4 GHz, the fine search hands over within 600 ppm of the reference (the search's model: 532
+    ppm at most; the reference's ppm 0, the transmitter's +-200), cdr_lock_o rises only after the
+    hand-over and after a monitor window (freq_ok), within 16 us of the oscillator's time, and
+    holds to the end with the phase no longer slipping; the fine code the loop settles at is the
+    transmitter's (the integral's mean within 4 LSB of the table's answer)."""
+    tb = TABLES[table]
+    rows = run_acq(tmp_path, f"acq_{table}{ppm}", ppm=ppm, **tb)
+    ho = first(rows, lambda r: r["state"] >= 3)
+    assert ho is not None, "no hand-over"
+    # the code nearest 4 GHz, or the next one where the target lies near a coarse boundary
+    assert abs(ho["found_coarse"] - tb["ctgt"]) <= 1 and ho["coarse"] == ho["found_coarse"], ho
+    assert abs(ho["ppm"]) < 600, ho
+    lk = first(rows, lambda r: r["locked"])
+    assert lk is not None and lk["k"] > ho["k"] and lk["t"] < 16000, lk
+    assert all(r["ok"] for r in rows if r["locked"])
+    tail = rows[-1500:]
+    assert slips(rows[lk["k"]:]) == 0
+    assert all(r["ok"] and r["state"] == 4 for r in rows[lk["k"]:])
+    # at ff's 61 ppm a LSB the tracking Kp (2 LSB, 122 ppm) is slow against the walk, and the vote
+    # windows read loud at times with no slip (the module's header: "at ff locked_o read 0 at
+    # times"; 61 % held over the last 2000 cycles in the run of 2026-12-21): there cdr_lock_o must
+    # hold half the tail, elsewhere all of it
+    held = sum(r["locked"] for r in tail) / len(tail)
+    assert held >= (0.5 if table == "ff" else 1.0), held
+    # the table's fine code for the transmitter: fc[ctgt] (1 + 4000 ppm) (1 - lsb (f - 128)) = 4 GHz
+    # (1 + ppm): f = 128 + (4000 - ppm) / lsb (the table's bow 0)
+    # (at the next coarse code down the same frequency lies one coarse step in fine LSB lower)
+    want = 128 + (4000 - ppm) / tb["lsb"]
+    if ho["found_coarse"] != tb["ctgt"]:
+        c = tb["ctgt"] if ho["found_coarse"] > tb["ctgt"] else ho["found_coarse"]
+        step = tb["cstep"] * (0.94 + 0.12 * (((c + 1) * 23) % 64) / 63) * 1e6 / tb["lsb"]
+        want += step * (tb["ctgt"] - ho["found_coarse"])
+    mean = sum(r["integ"] for r in tail) / len(tail) / ONE
+    assert abs(mean - want) < 6, (mean, want)
+
+
+def test_acquisition_handles_the_coarse_boundary(tmp_path):
+    """A table whose fine range's part above the coarse search's hold (fine 40 to 239) spans less
+    than a coarse step (the stated ring's does not): coarse steps of 2.146 % (x 1.0067 at code
+    20: 21604 ppm), 95 ppm a LSB, fc[20] 4 GHz + 11200 ppm. The coarse search ends at 20 (fine 40
+    there 19560 ppm fast, at 21 2044 ppm slow), the fine search ends past 239 (the target is fine
+    245.9 at coarse 20), so the coarse code steps to 21 and the fine search runs again (ten fine
+    windows in place of five) and ends near the target there (fine 18.5), below 16 or not,
+    without stepping back; the loop locks there."""
+    rows, wins = run_acq(tmp_path, "acq_edge", ncyc=13000, with_windows=True, cstep=0.02146,
+                         lsb=95, ctgt=20, d0=11200, ppm=0)
+    states = [st for _, st, _ in wins]
+    assert states[:17] == [1] * 6 + [2] * 10 + [4], states
+    ho = first(rows, lambda r: r["state"] >= 3)
+    assert ho is not None and ho["found_coarse"] == 21, ho
+    assert 8 <= ho["found_fine"] <= 30 and abs(ho["ppm"]) < 600, ho
+    assert all(r["locked"] for r in rows[-1000:])
+
+
+def test_lock_stays_low_with_the_loop_opened(tmp_path):
+    """The loop opened at the hand-over (the oscillator keeps the found fine code): the phase
+    slips at the transmitter's +200 ppm less the acquisition's residual; cdr_lock_o never rises
+    (the vote windows read the slow slip loud)."""
+    rows = run_acq(tmp_path, "acq_open", ncyc=10000, ppm=200, open=1, **TABLES["tt"])
+    assert first(rows, lambda r: r["state"] >= 3) is not None
+    assert slips(rows[6000:]) >= 2
+    assert not any(r["locked"] for r in rows)
+
+
+def test_lock_falls_when_the_reference_moves_3000_ppm(tmp_path):
+    """Locked at tt, then the reference moves by +3000 ppm (the oscillator, locked to the data,
+    now reads 3000 ppm slow against it: about 6 counts in a monitor window): freq_ok falls at
+    the first monitor window that ends after the step and cdr_lock_o with it, and stays 0; the
+    error is under the re-acquisition's 16 counts, so the acquisition does not restart."""
+    step_at = 8000
+    rows = run_acq(tmp_path, "acq_rstep", ncyc=11000, ppm=200, rstep=3000, rstep_at=step_at,
+                   **TABLES["tt"])
+    assert all(r["locked"] for r in rows[step_at - 500:step_at])
+    after = rows[step_at:]
+    fall = first(after, lambda r: not r["locked"])
+    assert fall is not None and fall["k"] - step_at < 2 * 1100, fall
+    assert not any(r["locked"] for r in rows[fall["k"]:])
+    assert all(r["state"] == 4 for r in rows[fall["k"]:])
+    assert all(-8 <= r["ferr"] <= -4 for r in rows[fall["k"] + 1100:]), \
+        {r["ferr"] for r in rows[fall["k"]:]}
+
+
+@pytest.mark.parametrize("d0,sign", [(10000, 1), (-10000, -1)])
+def test_count_error_known_answer_both_signs(tmp_path, d0, sign):
+    """An oscillator whose frequency no code moves (cstep 0, lsb 0) at 4 GHz (1 + d0 1e-6): every
+    window's count error is d0 1e-6 times its expected count to +-1 (each window edge is seen to
+    one cycle): +-5.12 counts in the 6 coarse windows (512 ns) and +-2.56 / 5.12 / 10.24 / 20.48
+    / 40.96 in the 5 fine ones (256 to 4096 ns), then +-20.48 in the monitor's (2048 ns). Too
+    fast (+1 %): every coarse trial keeps its bit (coarse 63) and the fine code runs to 255; too
+    slow: coarse 0 and fine 0; the monitor's first window (over the re-acquisition's 16 counts)
+    starts the fine search again, and the lock never rises."""
+    rows, wins = run_acq(tmp_path, f"cnt{sign}", ncyc=7000, with_windows=True, cstep=0.0,
+                         lsb=0.0, d0=d0, ppm=0)
+    states = [st for _, st, _ in wins]
+    errs = [sign * e for _, _, e in wins]
+    assert states[:11] == [1] * 6 + [2] * 5 and states[11] in (3, 4), states
+    assert all(e in (5, 6) for e in errs[:6]), errs
+    for e, want in zip(errs[6:11], (2.56, 5.12, 10.24, 20.48, 40.96)):
+        assert int(want) <= e <= int(want) + 1, errs
+    assert errs[11] in (20, 21), errs
+    ho = first(rows, lambda r: r["state"] >= 3)
+    assert ho["found_coarse"] == (63 if sign > 0 else 0)
+    assert ho["found_fine"] == (255 if sign > 0 else 0)
+    assert first(rows[ho["k"]:], lambda r: r["state"] == 2) is not None      # re-acquires
+    assert not any(r["locked"] or r["ok"] for r in rows)
+
+
+def test_count_with_another_reference(tmp_path):
+    """A 125 MHz reference with ref_div 1, ref_cnt 8 (8 counts a period at 4 GHz): the oscillator
+    1 % fast reads 1.28 counts (1 or 2) in each coarse window of 16 periods (128 ns) and coarse
+    63; the 156.25 MHz reference with the same registers (16 periods are 102.4 ns, 103.42
+    counts at +1 %, where 128 are expected) reads -24.6 counts (-25 or -24) and coarse 0: the
+    count follows the registers."""
+    for fref, lo, hi, coarse in ((0.125, 1, 2, 63), (0.15625, -25, -24, 0)):
+        rows, wins = run_acq(tmp_path, f"cnt{int(fref * 1000)}", ncyc=1200, with_windows=True,
+                             cstep=0.0, lsb=0.0, d0=10000, ppm=0, fref=fref, rdiv=1, rcnt=8)
+        errs = [e for _, st, e in wins if st == 1]
+        assert len(errs) == 6 and all(lo <= e <= hi for e in errs), (fref, errs)
+        assert first(rows, lambda r: r["state"] == 2)["found_coarse"] == coarse

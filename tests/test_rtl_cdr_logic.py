@@ -19,6 +19,12 @@ KP_ACQ = regmap.register("CDR_ACQ").field("kp_acq").reset
 KI_ACQ = regmap.register("CDR_ACQ").field("ki_acq").reset
 
 
+# CDR_FREQ with the acquisition off (the other fields at their resets): the loop alone from
+# CDR_CODE, as before the acquisition came in; these tests drive no reference clock
+FREQ_RESET = {f.name: f.reset for f in regmap.register("CDR_FREQ").fields}
+ACQ_OFF = dict(FREQ_RESET, acq_off=1)
+
+
 # ---- words and lines --------------------------------------------------------------------------
 def word(levels, edges):
     """(therm 48 bits, edge 16 bits) of a 1 GHz word of 16 levels."""
@@ -156,7 +162,8 @@ def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
     dco_fine_o."""
     w = LATE if kind == "late" else EARLY
     n = 1400
-    lines = [ln(w, w)] * LEAD + [rd("CDR_STATUS", w, w)] * (n - LEAD)
+    lines = [ln(w, w)] * LEAD + [wr("CDR_FREQ", w, w, **ACQ_OFF)]
+    lines += [rd("CDR_STATUS", w, w)] * (n - LEAD - 1)
     rows = run(tmp_path, lines, name=kind)
     fall = next(row["r"] for row in rows if row["r"] > 0 and row["cal"] == 0)
     assert 16 < fall < n - 200 and all(row["cal"] == 0 for row in rows[fall:])
@@ -167,7 +174,7 @@ def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
     if kind == "late":
         assert first_change(rows, "fine", 0) == fall + 9
     assert (fines[-1] - 128) * sign >= 1
-    for row in rows[LEAD + 1:]:
+    for row in rows[LEAD + 2:]:
         st = regmap.decode("CDR_STATUS", row["rdata"])
         assert st["fine"] == row["fine"] and st["locked"] == row["lock"]
 
@@ -180,15 +187,15 @@ def test_en_low_holds_with_cal_low(tmp_path):
     acquisition gains (CDR_ACQ's reset; CDR_CTRL's kp 2, ki 8 are the tracking ones), bit for
     bit."""
     lw = (LATE, LATE)
-    lines = [ln(*lw)] * LEAD
+    lines = [ln(*lw)] * LEAD + [wr("CDR_FREQ", *lw, **ACQ_OFF)]
     lines += [wr("CDR_CTRL", *lw, en=0, kp=2, ki=8), wr("CDR_CODE", *lw, coarse=20, fine_start=90),
               wr("OVR", *lw, cal=1)]
     lines += [ln(*lw)] * 60
     on = len(lines)
     lines += [wr("CDR_CTRL", *lw, en=1, kp=2, ki=8)] + [ln(*lw)] * 40
     rows = run(tmp_path, lines, name="enlow")
-    assert all(row["cal"] == 0 for row in rows[LEAD + 4:])
-    assert all(row["fine"] == 90 and row["lock"] == 0 for row in rows[LEAD + 3:on + 1])
+    assert all(row["cal"] == 0 for row in rows[LEAD + 5:])
+    assert all(row["fine"] == 90 and row["lock"] == 0 for row in rows[LEAD + 4:on + 1])
     # the write is sampled at edge on + 1; cdr_en, then pilark_cdr's code stage at on + 2
     ch = first_change(rows, "fine", on)
     assert ch == on + 2
@@ -204,7 +211,8 @@ def test_latency_from_the_input_ports(tmp_path, which):
     first late word when it is the later one, 6 ns when it is the earlier one (the pair register,
     the vote, the code: three clk_i edges). The acquisition's Kp written to 1/4 LSB, so that the
     first step is one LSB down."""
-    lines = [ln()] * LEAD + [wr("CDR_ACQ", kp_acq=2, ki_acq=8), wr("OVR", cal=1)] + [ln()] * 40
+    lines = [ln()] * LEAD + [wr("CDR_FREQ", **ACQ_OFF), wr("CDR_ACQ", kp_acq=2, ki_acq=8),
+                             wr("OVR", cal=1)] + [ln()] * 40
     k0 = len(lines)
     if which == "A":
         lines += [ln(LATE, LATE)] * 30
@@ -225,8 +233,8 @@ def test_lock_on_zero_mean_votes_and_cleared_by_en(tmp_path):
     after lock_n = 8 quiet windows of 32 cycles (not before 8 x 32 cycles of running) and
     CDR_STATUS.locked with it; CDR_CTRL.en written 0 clears it at once and loads fine_start.
     Both gears written to Kp 1/4 LSB, Ki 2^-8 LSB (so that the code stays at 128, below)."""
-    lines = [ln()] * LEAD + [wr("CDR_ACQ", kp_acq=2, ki_acq=8), wr("CDR_CTRL", en=1, kp=2, ki=8),
-                             wr("OVR", cal=1)]
+    lines = [ln()] * LEAD + [wr("CDR_FREQ", **ACQ_OFF), wr("CDR_ACQ", kp_acq=2, ki_acq=8),
+                             wr("CDR_CTRL", en=1, kp=2, ki=8), wr("OVR", cal=1)]
     run_from = len(lines) + 9
     # word A of line k and word B of line k - 1 pair up: kinds by line, K(k) for A, K(k + 1) for B
     kinds = [EARLY if k % 2 else LATE for k in range(8 * 32 + 81)]
@@ -256,7 +264,7 @@ def test_bench_fails_on_a_short_stimulus(tmp_path):
 
 # ---- the sequencer's wait for the lock (pilark_seq, SeqCdrWait) --------------------------------
 PHASE_WAIT = 7                # STATUS.phase of SeqCdrWait
-TIMEOUT_CDR = 10240           # pilark_pkg's TimeoutCdr
+TIMEOUT_CDR = 16384           # pilark_pkg's TimeoutCdr
 
 
 def phases(rows, start):
@@ -281,14 +289,15 @@ def test_sequencer_waits_for_the_lock_after_the_trim(tmp_path):
     the threshold coarse phase (2) at the edge after cdr_lock_o rises, and FAIL.to_cdr stays 0
     (these words saturate trims: other causes are set, not that one)."""
     n = 1400
-    lines = [ln(LATE, EARLY)] * LEAD + [rd("STATUS", LATE, EARLY)] * (n - LEAD - 10)
+    lines = [ln(LATE, EARLY)] * LEAD + [wr("CDR_FREQ", LATE, EARLY, **ACQ_OFF)]
+    lines += [rd("STATUS", LATE, EARLY)] * (n - LEAD - 11)
     lines += [rd("FAIL", LATE, EARLY)] * 10
     rows = run(tmp_path, lines, name="wait")
-    ph = phases(rows, LEAD + 1)[:n - LEAD - 11]
+    ph = phases(rows, LEAD + 2)[:n - LEAD - 12]
     order = [v for v, _ in runs_of(ph)]
     assert order[:4] == [0, 1, PHASE_WAIT, 2], order[:6]
-    w0 = LEAD + 1 + ph.index(PHASE_WAIT)
-    w1 = LEAD + 1 + ph.index(2)
+    w0 = LEAD + 2 + ph.index(PHASE_WAIT)
+    w1 = LEAD + 2 + ph.index(2)
     # cal_o, pilark_codes' register, falls one edge after the state
     assert rows[w0]["cal"] == 1 and all(row["cal"] == 0 for row in rows[w0 + 1:])
     up = next(row["r"] for row in rows if row["lock"] == 1)
@@ -298,7 +307,7 @@ def test_sequencer_waits_for_the_lock_after_the_trim(tmp_path):
 
 
 def test_sequencer_wait_times_out_with_its_cause(tmp_path):
-    """Late words only (the loop never reads a quiet window): the wait lasts TimeoutCdr = 10240
+    """Late words only (the loop never reads a quiet window): the wait lasts TimeoutCdr = 16384
     cycles, then FAIL.to_cdr is set (sticky; STATUS.fail with it) and the sequencer goes on to
     the threshold coarse phase."""
     n = 16 + 1100 + TIMEOUT_CDR + 60
@@ -326,3 +335,86 @@ def test_no_wait_with_en_low(tmp_path):
     order = [v for v, _ in runs_of(ph)]
     assert order[:3] == [0, 1, 2] and PHASE_WAIT not in ph, order[:6]
     assert all(row["lock"] == 0 for row in rows)
+
+
+# ---- the frequency acquisition's registers and its chain to the sequencer ---------------------
+def test_frequency_registers_reset_and_fields(tmp_path):
+    """CDR_FREQ, CDR_FOUND and CDR_FERR read their table resets (ref_cnt 32, ref_div 5, acq_off 0,
+    mon_tol 1; found coarse 20, fine 128; error 0, state 1 with CDR_CTRL.en 1 and no reference
+    edge yet, freq_ok 0); CDR_FREQ written with unequal fields reads them back at their places,
+    all ones reads 0xFFFF; without a reference the ports keep CDR_CODE's reset codes."""
+    names = ["CDR_FREQ", "CDR_FOUND", "CDR_FERR"]
+    lines = [ln()] * LEAD + [rd(nm) for nm in names]
+    val = dict(ref_cnt=0xA5, ref_div=9, acq_off=1, mon_tol=6)
+    lines += [wr("CDR_FREQ", **val), rd("CDR_FREQ"), ln(we=1, addr=regmap.address("CDR_FREQ"),
+                                                        wdata=0xFFFF), rd("CDR_FREQ"), ln()]
+    rows = run(tmp_path, lines, name="freqregs")
+    assert regmap.register("CDR_FREQ").reset == 0x2520
+    assert rows[LEAD + 1]["rdata"] == 0x2520
+    assert regmap.decode("CDR_FOUND", rows[LEAD + 2]["rdata"]) == dict(coarse=20, fine=128)
+    assert regmap.decode("CDR_FERR", rows[LEAD + 3]["rdata"]) == dict(err=0, state=1, freq_ok=0)
+    b = LEAD + 3
+    assert regmap.decode("CDR_FREQ", rows[b + 2]["rdata"]) == val
+    assert rows[b + 4]["rdata"] == 0xFFFF
+    assert all(row["coarse"] == 20 and row["fine"] == 128 and row["lock"] == 0 for row in rows)
+
+
+def test_acquisition_lock_and_the_sequencer_on_a_reference(tmp_path):
+    """A 156.25 MHz reference (6400 ps) against the bench's fixed clocks, which are the target
+    exactly: with no register written the acquisition runs from the reset through its searches
+    (CDR_FERR.state 1, 2, then 3 or 4), the ports take the found codes (CDR_FOUND), the monitor
+    reads |err| <= 1 (freq_ok 1); on mean-zero words the loop locks only after that, and the
+    sequencer leaves its wait (7) for the threshold coarse phase (2) at the lock. Then the
+    reference's period grows by 1 % (6464 ps: +20.5 counts a monitor window): freq_ok and
+    cdr_lock_o fall, the acquisition starts its fine search again (state 2, the count error over
+    its 16), and the sequencer goes back to its wait (7)."""
+    n, step = 9200, 7800
+    w = (LATE, EARLY)
+    lines = [ln(*w)] * LEAD
+    for k in range(LEAD, n):
+        lines.append(rd("CDR_FERR" if k % 3 == 0 else ("STATUS" if k % 3 == 1 else "CDR_FOUND"),
+                        *w))
+    stim_rows = None
+    out_rows = run_ref(tmp_path, lines, ref=6400, ref2=6464, ref2_at=step)
+    rows = out_rows
+    # row r shows the read of line r - 1
+    ferr = {r: regmap.decode("CDR_FERR", rows[r]["rdata"]) for r in range(LEAD + 1, n)
+            if (r - 1) % 3 == 0}
+    stat = {r: regmap.decode("STATUS", rows[r]["rdata"]) for r in range(LEAD + 1, n)
+            if (r - 1) % 3 == 1}
+    found = {r: regmap.decode("CDR_FOUND", rows[r]["rdata"]) for r in range(LEAD + 1, n)
+             if (r - 1) % 3 == 2}
+    states = [v["state"] for _, v in sorted(ferr.items())]
+    order = [s for i, s in enumerate(states) if i == 0 or states[i - 1] != s]
+    assert order[:3] == [1, 2, 3] or order[:3] == [1, 2, 4], order
+    ho = min(r for r, v in ferr.items() if v["state"] >= 3)
+    assert 5000 < ho < 6000, ho                    # about 11.4 us from the reset
+    lk = next(row["r"] for row in rows if row["lock"])
+    assert lk > ho
+    ok_rows = [r for r, v in ferr.items() if v["freq_ok"]]
+    assert ok_rows and min(ok_rows) < lk
+    assert all(abs(v["err"] - (4096 if v["err"] >= 2048 else 0)) <= 1
+               for r, v in ferr.items() if ho + 60 < r < step)
+    f = found[max(r for r in found if r < step)]
+    assert all((row["coarse"], row["fine"]) == (f["coarse"], f["fine"])
+               for row in rows[ho + 10:lk - 10])
+    ph = {r: v["phase"] for r, v in stat.items()}
+    wait_end = min(r for r, p in ph.items() if r > lk - 3 and p == 2)
+    assert all(p == 7 for r, p in ph.items() if 1200 < r < lk - 3), "not waiting for the lock"
+    assert wait_end - lk < 6
+    assert all(row["lock"] for row in rows[lk:step])
+    # the reference moves at row `step`: within two monitor windows (1024 rows each) all falls
+    lost = next(row["r"] for row in rows[step:] if not row["lock"])
+    assert lost - step < 2 * 1024 + 60
+    assert any(v["state"] == 2 for r, v in ferr.items() if r > lost)
+    assert any(p == 7 for r, p in ph.items() if r > lost)
+    assert not any(row["lock"] for row in rows[lost:])
+
+
+def run_ref(tmp_path, lines, name="ref", **plus):
+    stim = tmp_path / f"{name}.hex"
+    stim.write_text("".join(f"{we:x} {addr:x} {wd:x} {a[0]:x} {a[1]:x} {b[0]:x} {b[1]:x}\n"
+                            for we, addr, wd, a, b in lines))
+    args = [f"stim={stim}", f"n={len(lines)}"] + [f"{k}={v}" for k, v in plus.items()]
+    out = icarus(tmp_path, TB, "tb_cdr_logic", rtl_paths(), args, name=name)
+    return parse(out, len(lines))

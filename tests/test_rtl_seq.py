@@ -73,11 +73,14 @@ def run_seq(exe, tmp_path, cdr_en=0, **plus):
             r["done"] = int(f[1])
         elif f and f[0] == "mode":
             r["mode"] = int(f[1])
+        elif f and f[0] == "cdrwait":
+            r["cdr_wait"] = int(f[1])
         elif f and f[0] == "result":
             kv = dict(zip(f[1::2], f[2::2]))
             r["cal_done"], r["fail"] = kv["cal_done"] == "1", kv["fail"] == "1"
             r["cause"], r["state"] = int(kv["cause"]), int(kv["state"])
     assert len(r["trim"]) == 20 and len(r["tap"]) == 4 and "cause" in r and "mode" in r
+    assert "cdr_wait" in r, "the bench printed no cdrwait line"
     assert r["mode"] == int(plus.get("edge_mode", 0)), "CTRL.edge_mode not as written"
     return r
 
@@ -151,13 +154,16 @@ def test_small_uncancelled_isi_passes_the_eye_check(seq_exe, tmp_path):
 def test_cdr_wait_times_out_on_the_fixed_clock(seq_exe, tmp_path):
     """CDR_CTRL.en 1 (its reset): after the trim the sequencer waits for the clock recovery's lock,
     which this lane's fixed clock never gives (its edge samples are the residual ISI, not a
-    recovered clock's): after TimeoutCdr = 10240 cycles FAIL.to_cdr alone is set, and the pass goes
+    recovered clock's): after TimeoutCdr = 16384 cycles FAIL.to_cdr alone is set, and the pass goes
     on to its end, the taps where the same case without the wait puts them."""
     base = run_seq(seq_exe, tmp_path, a=15, h1=10, h2=6, h3=3, max=20000)
     r = run_seq(seq_exe, tmp_path, cdr_en=1, a=15, h1=10, h2=6, h3=3, max=40000)
     assert r["fail"] and not r["cal_done"] and r["state"] == 5
     assert r["cause"] == 1 << FAIL["to_cdr"]
-    # the wait's 10240 cycles, and the rest of the pass on the lane's noise from another point of
-    # its sequence (195 cycles longer in the run of 2026-12-20): within 20 windows of that
-    assert abs(r["done"] - base["done"] - 10240) < 20 * 65, r["done"] - base["done"]
+    # the wait lasts exactly TimeoutCdr cycles (the bench counts the cycles in SeqCdrWait), and none
+    # without CDR_CTRL.en; the rest of the pass runs on the lane's noise from another point of its
+    # sequence, so its end moves by more than the wait (195 cycles more with the 10240-cycle wait,
+    # 2015 with this one in the runs of 2026-12-20 and 2026-12-21): it still ends after the wait
+    assert r["cdr_wait"] == 16384 and base["cdr_wait"] == 0, (r["cdr_wait"], base["cdr_wait"])
+    assert r["done"] - base["done"] >= 16384, r["done"] - base["done"]
     assert all(r["tap"][s] == base["tap"][s] for s in range(4))

@@ -8,10 +8,13 @@
 // prints "o r t_r cal_o dco_fine_o dco_coarse_o cdr_lock_o reg_rdata_o" (decimal, reg_rdata_o
 // in hex), then applies line r: the register port (sampled at edge r + 1) and word A, then 1 ns
 // later word B. Word A is captured at clk_1g_i's edge t_r + 1000 ps and word B at t_r + 2000 ps
-// (the next clk_i edge); pilark_deser2 pairs A of line r with B of line r - 1.
+// (the next clk_i edge); pilark_deser2 pairs A of line r with B of line r - 1. The clocks are
+// fixed (1 GHz, 500 MHz): against a reference of +ref=PS the frequency acquisition measures them
+// as an oscillator that no code moves.
 `timescale 1ps/1ps
 module tb_cdr_logic;
   logic         clk_1g_i = 1'b0, clk_i = 1'b0, rst_ni = 1'b0;
+  logic         refclk_i = 1'b0;
   logic [47:0]  therm_i = '0;
   logic [15:0]  err_i = '0, edge_i = '0;
   logic         reg_we_i = 1'b0;
@@ -46,6 +49,21 @@ module tb_cdr_logic;
   logic [7:0]  addr;
   logic [15:0] wdata, ed_a, ed_b;
   logic [47:0] th_a, th_b;
+
+  // +ref=PS: refclk_i a clock of period PS ps (its first edge at 137 ps, not aligned to the
+  // logic's clocks); +ref2=PS +ref2_at=ROW: that period from row ROW on. Without +ref it stays 0.
+  int ref_ps = 0, ref2_ps = 0, ref2_at = -1;
+  initial begin
+    void'($value$plusargs("ref2=%d", ref2_ps));
+    void'($value$plusargs("ref2_at=%d", ref2_at));
+    if ($value$plusargs("ref=%d", ref_ps) && ref_ps > 0) begin
+      #(137);
+      forever begin
+        if (ref2_at >= 0 && r >= ref2_at && ref2_ps > 0) ref_ps = ref2_ps;
+        #(ref_ps / 2) refclk_i = ~refclk_i;
+      end
+    end
+  end
 
   initial begin
     if (!$value$plusargs("stim=%s", stim) || !$value$plusargs("n=%d", n)) begin

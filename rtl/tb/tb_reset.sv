@@ -1,9 +1,9 @@
 // Reset test of pilark_logic (Icarus, run by pilark/reset_bench.py; not synthesisable).
 //
-// Every input, the two clocks included, is X from time 0 while rst_ni is low; the clocks start
-// after 5 ns and the other inputs stay X until 20 ns, then take known values (a fixed pattern)
-// and rst_ni rises at 31 ns, between rising clock edges. After CHECK_CYCLES rising edges of
-// clk_i every output port is checked bit by bit for X or Z, and a line per port is printed:
+// Every input, the two clocks and the reference clock refclk_i included, is X from time 0 while
+// rst_ni is low; the clocks start after 5 ns and the other inputs stay X until 20 ns, then take
+// known values (a fixed pattern; refclk_i a 156.25 MHz clock) and rst_ni rises at 31 ns,
+// between rising clock edges. After CHECK_CYCLES rising edges of clk_i every output port is checked bit by bit for X or Z, and a line per port is printed:
 //   port NAME WIDTH UNKNOWN_BITS
 // then `checked_end` as the last line. The bench compares the ports and widths printed here with
 // the port list of rtl/pilark_logic.sv, so a port left out of this list fails it.
@@ -11,7 +11,7 @@
 module tb_reset;
   localparam int CHECK_CYCLES = 8;
 
-  logic         clk_1g_i, clk_i, rst_ni;
+  logic         clk_1g_i, clk_i, rst_ni, refclk_i;
   logic [47:0]  therm_i;
   logic [15:0]  err_i, edge_i;
   logic         reg_we_i;
@@ -76,6 +76,7 @@ module tb_reset;
     reg_we_i    = 1'bx;
     reg_addr_i  = 'x;
     reg_wdata_i = 'x;
+    refclk_i    = 1'bx;
     #20000;
     therm_i     = 48'h5a5a_0f0f_3c3c;
     err_i       = 16'h1234;
@@ -83,6 +84,15 @@ module tb_reset;
     reg_we_i    = 1'b0;
     reg_addr_i  = 8'h04;       // STATUS
     reg_wdata_i = 16'h0000;
+    // the reference clock from 20 ns: 156.25 MHz (3.2 ns a half period), not aligned to the
+    // logic's clocks
+    fork
+      forever begin
+        refclk_i = 1'b0;
+        #3200 refclk_i = 1'b1;
+        #3200;
+      end
+    join_none
     #11000;                     // 31 ns: between rising edges (29.5 and 31.5 ns)
     rst_ni = 1'b1;
     repeat (CHECK_CYCLES) @(posedge clk_i);

@@ -39,6 +39,7 @@
 `timescale 1ps/1ps
 module tb_seq;
   logic         clk_1g_i = 1'b0, clk_i = 1'b0, rst_ni = 1'b0;
+  logic         refclk_i = 1'b0;   // no reference: CDR_CTRL.en 0, or the wait's time-out case
   logic [47:0]  therm_i = '0;
   logic [15:0]  err_i = '0, edge_i = '0;
   logic         reg_we_i = 1'b0;
@@ -132,7 +133,7 @@ module tb_seq;
   end
 
   initial begin
-    int k, done_at;
+    int k, done_at, wait_cyc;
     void'($value$plusargs("a=%d", A));
     void'($value$plusargs("h1=%d", H1));
     void'($value$plusargs("h2=%d", H2));
@@ -169,8 +170,10 @@ module tb_seq;
     reg_we_i    = 1'b0;
     reg_addr_i  = 8'h05;
     done_at = -1;
+    wait_cyc = 0;
     for (k = 0; k < max_cyc; k++) begin
       @(posedge clk_i);
+      if (int'(dut.u_seq.state_q) == 7) wait_cyc++;   // SeqCdrWait: the wait for the lock
       if (done_at < 0 && int'(dut.u_seq.state_q) == 5) begin
         done_at = k;
         $display("done %0d", k);
@@ -188,6 +191,7 @@ module tb_seq;
     end
     $display("iir %0d %0d %0d", iir_m_o, dut.iir_rc_eff, {iir_r_o, iir_c_o});
     $display("mode %0d", dut.edge_mode);
+    $display("cdrwait %0d", wait_cyc);
     $display("result cycles %0d cal_done %b fail %b cause %0d state %0d lock %b",
              k, cal_done_o, fail_o, reg_rdata_o, dut.u_seq.state_q, prbs_lock_o);
     $display("end");

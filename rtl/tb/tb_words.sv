@@ -9,6 +9,7 @@
 `timescale 1ps/1ps
 module tb_words;
   logic         clk_1g_i = 1'b0, clk_i = 1'b0, rst_ni = 1'b0;
+  logic         refclk_i = 1'b0;   // no reference: this bench reads the word order only
   logic [47:0]  therm_i = '0;
   logic [15:0]  err_i = '0, edge_i = '0;
   logic         reg_we_i = 1'b0;

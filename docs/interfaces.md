@@ -69,3 +69,34 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
   `dco_fine_o[k]` (`f_k`), registered outputs on `clk_i` (docs/logic.md, "Clock recovery
   (pilark_cdr)"); no bench connects them to the `dco` yet. Benched by `dco` (pilark/dco_bench.py) with the eight clkbufs and
   their lane load; the lane still runs on the bench's phases.
+
+## Reference clock and frequency acquisition (pilark_logic)
+- Port `refclk_i` (input of `pilark_logic`, 1 bit): a reference clock asynchronous to the logic,
+  nominal 156.25 MHz, full-swing CMOS level. The logic samples it on rising edges of `clk_1g_i`
+  (the oscillator divided by 4) through two flops (`pilark_fll`); nothing else reads it. A bench
+  may change it at any time; the bench of the logic changes it on the falling
+  edges of `clk_1g_i` as floor(2 f_ref t) mod 2, t the receiver's elapsed time (the sum of the
+  oscillator's periods at its codes).
+- With no register written after the reset, the clock recovery acquires the frequency from the
+  reference (a coarse search, then a fine search on the count error), hands over to the bang-bang
+  loop, and `cdr_lock_o` rises only once the phase loop is quiet and a frequency window after the
+  handover read within the tolerance. Acquisition time (reset to handover): 11.40 us of the
+  oscillator's time on tables like the stated ring's at tt, ss and ff, the windows being set by
+  the reference (19.5 us where a coarse boundary step is needed); `cdr_lock_o` 13.99 us from the
+  reset (module bench; docs/logic.md, "Frequency acquisition (pilark_fll)"). The sequencer's
+  wait for the lock starts at the trim's end and times out 20.48 us later.
+- Registers (pilark/regmap.py is the table; reset values are the working ones):
+  - CDR_FREQ (0x0E, rw): `ref_cnt` [7:0] reset 32, the expected count of `clk_1g_i` cycles in
+    `ref_div` reference periods (32 for 156.25 MHz and a 4 GHz oscillator); `ref_div` [11:8]
+    reset 5 (0 taken as 1); `acq_off` [12] reset 0 (1: no acquisition, the loop starts from
+    CDR_CODE as before and the lock ignores the frequency monitor); `mon_tol` [15:13] reset 1,
+    the monitor's tolerance in counts of its 64-base-window window (2048 ns at the reset values,
+    1 count 488 ppm).
+  - CDR_FOUND (0x1E, ro): `coarse` [5:0], `fine` [13:6]: the codes the acquisition found (reset
+    20 and 128).
+  - CDR_FERR (0x1F, ro): `err` [11:0] the last window's count error (count - expected, two's
+    complement, clamped to -2048..2047), `state` [14:12] (0 off, 1 coarse search, 2 fine search,
+    3 found, waiting for the loop, 4 tracking with the monitor), `freq_ok` [15] (the last monitor
+    window within `mon_tol`).
+  - CDR_CTRL's reset is kp 5, ki 8 and CDR_CODE's coarse 20, fine_start 128: nothing needs
+    writing. CDR_CODE is used only with CDR_FREQ.acq_off 1 or CDR_CTRL.en 0 (a forced code).

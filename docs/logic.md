@@ -10,6 +10,9 @@ the datasheet all read that table.
 - `clk_1g_i`: the deserialisers' 1 GHz word clock; the input words are captured on its rising edge.
 - `clk_i`: the 500 MHz main clock, from the same source, its rising edges aligned with every other
   rising edge of `clk_1g_i`. Everything but the input capture runs on it.
+- `refclk_i`: the clock recovery's reference clock (156.25 MHz nominal, asynchronous to both
+  clocks), read only by the frequency acquisition's two-flop synchroniser on `clk_1g_i`
+  ("Frequency acquisition (pilark_fll)").
 - `rst_ni`: asynchronous, active low, released at any time: `pilark_logic` has one reset
   synchroniser per clock (`pilark_rst_sync`: asynchronous assertion, de-assertion through two
   flops), and no other flop sees `rst_ni`. The logic leaves reset just after the second rising edge
@@ -291,7 +294,7 @@ symbols of one slice, or 1024 symbols of all four. A window is 65 cycles, 130 ns
 |---|---|---|---|
 | 0 start | nothing; every loop at its start value; `cal_o` 1 | 16 cycles | - |
 | 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows and the last serial pass (475 cycles) | 1024 |
-| 7 wait for the clock recovery (only with CDR_CTRL.en 1) | nothing adapts; `cal_o` 0, the clock recovery runs from CdrCalWait = 8 cycles after the trim ("Clock recovery") | `cdr_lock_o` 1 (or CDR_CTRL.en written 0) | 10240 (20.48 us, the lock time asked; FAIL.to_cdr) |
+| 7 wait for the clock recovery (only with CDR_CTRL.en 1) | nothing adapts; `cal_o` 0, the clock recovery runs from CdrCalWait = 8 cycles after the trim ("Clock recovery") | `cdr_lock_o` 1 (or CDR_CTRL.en written 0) | 16384 (32.77 us: the frequency acquisition's longest path, with one coarse step, about 22 us from reset; FAIL.to_cdr) |
 | 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4225 (65 windows: THER's 63 steps and two) |
 | 3 threshold tracking | sign-sign on level-3 symbols (u3 = 1): +1 when the error bit is 1, -1 when 0; goes on after this phase. The tap loops start here too (below) | every slice settled or saturated | 8192 |
 | 4 tap adaptation | FIR tap per slice (D-1's polarity), IIR amplitude (D-2), then, once the amplitude has settled, the IIR index {r, c} (D-3), by the tap rule of CTRL.edge_mode ("Tap rules") | every loop settled or saturated | 16384 |
@@ -646,7 +649,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x05 | FAIL | to_th_coarse | 9 | ro | 0x0 | the threshold coarse phase timed out |
 | 0x05 | FAIL | to_th_track | 10 | ro | 0x0 | the threshold tracking phase timed out |
 | 0x05 | FAIL | to_adapt | 11 | ro | 0x0 | the tap adaptation phase timed out |
-| 0x05 | FAIL | to_cdr | 12 | ro | 0x0 | the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 10240 cycles (20.48 us) |
+| 0x05 | FAIL | to_cdr | 12 | ro | 0x0 | the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 16384 cycles (32.77 us) |
 | 0x06 | SAT_SLICE | tap | 3:0 | ro | 0x0 | slices whose FIR tap saturated |
 | 0x06 | SAT_SLICE | ther | 7:4 | ro | 0x0 | slices whose THER saturated |
 | 0x06 | SAT_SLICE | eye | 11:8 | ro | 0x0 | slices whose eye check failed |
@@ -657,6 +660,10 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x0b | CAL_TIME | t64 | 15:0 | ro | 0x0 | clk_i cycles / 64 from the start to the end of the first pass (saturating) |
 | 0x0c | IIR_M | m | 5:0 | frc | 0x0 | IIR amplitude code (iir_m_o) |
 | 0x0d | IIR_RC | index | 5:0 | frc | 0x27 | tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of pilark_tables_pkg; 39 is {7, 2}, 129 ps on the stated table |
+| 0x0e | CDR_FREQ | ref_cnt | 7:0 | rw | 0x20 | the frequency acquisition's expected count of clk_1g_i cycles (the oscillator / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz |
+| 0x0e | CDR_FREQ | ref_div | 11:8 | rw | 0x5 | reference periods in the acquisition's base window (0 taken as 1) |
+| 0x0e | CDR_FREQ | acq_off | 12 | rw | 0x0 | 1: no frequency acquisition: the loop starts from CDR_CODE and the lock ignores the frequency monitor |
+| 0x0e | CDR_FREQ | mon_tol | 15:13 | rw | 0x1 | the frequency monitor's tolerance: |count error| in a window of 64 base windows (2048 ns, 488 ppm a count) above it clears cdr_lock_o |
 | 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
 | 0x14..0x17 | THER | ther | 5:0 | ro | 0x0 | adapted error-sampler threshold of slice s, before the trim |
 | 0x18 | CDR_CTRL | en | 0 | rw | 0x1 | 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0); 0: it holds CDR_CODE.fine_start, lock cleared |
@@ -676,6 +683,11 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x1c | CDR_INTEG | integ | 15:0 | ro | 0x8000 | the loop's integral, its upper 16 bits: fine LSB in 8.8 |
 | 0x1d | CDR_ACQ | kp_acq | 2:0 | rw | 0x6 | the acquisition's proportional step 2^kp_acq / 16 fine LSB a vote (from the loop's start until cdr_lock_o first rises) |
 | 0x1d | CDR_ACQ | ki_acq | 7:4 | rw | 0x5 | the acquisition's integral step 2^-ki_acq fine LSB a vote |
+| 0x1e | CDR_FOUND | coarse | 5:0 | ro | 0x14 | the coarse code the frequency acquisition found (held by the loop; CDR_CODE.coarse with CDR_FREQ.acq_off 1) |
+| 0x1e | CDR_FOUND | fine | 13:6 | ro | 0x80 | the fine code it found (the integral's start) |
+| 0x1f | CDR_FERR | err | 11:0 | ro | 0x0 | the last frequency window's count error: count - expected (two's complement, clamped to -2048..2047) |
+| 0x1f | CDR_FERR | state | 14:12 | ro | 0x0 | acquisition: 0 off, 1 coarse search, 2 fine search, 3 found (the loop not yet running), 4 tracking (the monitor) |
+| 0x1f | CDR_FERR | freq_ok | 15 | ro | 0x0 | the last monitor window within CDR_FREQ.mon_tol |
 | 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
 | 0x40..0x53 | TH | word | 6:0 | frc | 0x0 | signed threshold word of sampler q (adapted + trim, saturated; two's complement) |
 <!-- regmap table: end -->
@@ -700,12 +712,16 @@ design note (rules, arithmetic, figures); in short:
   proportional -v 2^kp / 16 LSB, a first-order sigma-delta from the fraction to the 8-bit fine
   code; two gears: CDR_ACQ's kp_acq, ki_acq from the loop's start until `locked_o` first rises,
   then CDR_CTRL's kp, ki until the loop holds again (CDR_STATUS.acq says which); I and the code saturate at both ends (never wrap). A late clock (v = +1) lowers the code:
-  a set bit lowers the frequency. The coarse code is held from `coarse_i` (a coarse step is 161 to
-  185 fine LSB, not known to better than about 7 %: a step inside the loop would lose the data);
+  a set bit lowers the frequency. The coarse code is held while the loop runs, the frequency
+  acquisition's (`coarse_i`, CDR_CODE, with CDR_FREQ.acq_off 1) (a coarse step is 161 to 185 fine
+  LSB, not known to better than about 7 %: a step inside the loop would lose the data);
   `near_end_o` flags an integral within 16 LSB of an end.
 - Lock detector: windows of 2^`lock_win_i` cycles, quiet when |sum of votes| <= 2^(`lock_win_i` -
   `lock_frac_i`); a score +1 a quiet window, -4 a loud one; `locked_o` from a score of `lock_n_i`
-  until it falls to 0.
+  until it falls to 0. With the acquisition on, a frequency window beyond CDR_FREQ.mon_tol (the
+  monitor, below) clears the score and `locked_o`, and so does the integral at either rail: the
+  vote windows catch slips slower than about 325 ppm, the monitor offsets over 977 ppm from the
+  reference (mon_tol 1); a transmitter beyond the pull-in from the reference is not caught (below).
 - Latency: the word on the inputs at clk_i edge t sets the vote at t (the flags, the two counts,
   the difference and the vote rule in one stage) and moves `code_o` by the proportional step at
   edge t + 1 and by the integral's step at t + 2: 2 and 3 edges from `pilark_deser2`'s pair
@@ -729,7 +745,89 @@ design note (rules, arithmetic, figures); in short:
   1 / (4 D) UI a cycle: 1560 ppm at D = 5); and a slip much faster than the lock window reads
   quiet, so `locked_o` rises (and the gears shift) on a slipping clock. The loop check below
   found no gain pair that acquires 2250 ppm; the gears shorten the lock within the pull-in
-  range (at +200 ppm, tt: 322 cycles against 1154 on the tracking gains alone).
+  range (at +200 ppm, tt: 322 cycles against 1154 on the tracking gains alone). The frequency
+  acquisition (below) now brings the loop within the pull-in from any code.
+
+### Frequency acquisition (pilark_fll)
+
+The chosen design is a reference-clock frequency-locked acquisition (`rtl/pilark_fll.sv`, inside
+`pilark_cdr`, on `clk_1g_i`; its header is the design note). Its pull-in range is the whole
+oscillator: every coarse code 0 to 63 with the fine code, against a reference the registers
+describe (CDR_FREQ: `ref_cnt` counts of `clk_1g_i` in `ref_div` reference periods, reset 32 in 5,
+156.25 MHz against 4 GHz). From the reset, with no register written:
+
+| Step | Windows | Resolution (1 count) | Time |
+|---|---|---|---|
+| first base window (loads coarse 32, fine 40) | 32 ns | | 32 ns |
+| coarse binary search, fine held at 40, bit 5 first | 6 x 512 ns, a 32 ns skip after each | 1953 ppm | 3.26 us |
+| fine search: fine += e 2^(8 - j) LSB, from 128 | 256, 512, 1024, 2048, 4096 ns, each with its skip | 3906 to 244 ppm | 8.10 us |
+| hand-over to the bang-bang loop (its integral loaded with the found fine code; each window's verdict 4 cycles after it) | | | 11.40 us |
+| monitor windows (`freq_ok`), vote windows (`cdr_lock_o`) | 2048 ns, back to back | 488 ppm | about 2.6 us more |
+
+- Counting: the reference through two flops (the only clock crossing; the metastability
+  argument is in the module's header: a late resolution moves an edge by one cycle, which is
+  the count's own +-1), a base-window divider, and one counter of the count error, started at
+  1 - `ref_cnt` 2^j when a window opens (from registers: no 1 GHz cycle holds more than an
+  increment; the verdict then takes four register stages: the module's header, "Timing", with
+  the three versions that failed the flow's setup repair at 1 GHz).
+- Coarse search: fine 40 rather than 128 during it puts the target between fine 40 and 40 plus
+  one coarse step (161 to 185 LSB), the middle of the range, give or take the 1953 ppm
+  resolution (13 to 32 LSB): fine 8 to 247; at 128 about half the cases would end past 255.
+- Fine search: the move is the count error's LSB on 122 ppm a LSB (the middle of 61 to 146),
+  so each window removes 50 to 120 % of the error and the windows double as it shrinks. A
+  binary search on the sign alone cannot end finer than its shortest window (a wrong decision
+  near the target is never undone): a Python model of the counts' quantisation (fine LSB 61, 95
+  and 146 ppm, targets over the range; run 2026-12-21, not kept in the repository) ended the
+  sign search with windows of 256 to 4096 ns up to 4700 ppm off and this one within 532 ppm
+  (over two draws; 486 / 254 / 378 ppm at 61 / 95 / 146 ppm a LSB in one).
+- Coarse boundary: a fine search ending below 16 or above 239 steps the coarse code (once more
+  at most, and only on in the same direction) and searches again (8.1 us more).
+- Monitor: after the hand-over the same counter over 2048 ns windows; `freq_ok` is |e| <=
+  `mon_tol` (reset 1): it passes any offset under 488 ppm from the reference and fails any over
+  977 ppm; over 16 counts (7800 ppm) the fine search starts again.
+- Status: CDR_FOUND (the codes found), CDR_FERR (the last window's count error, the state: 0
+  off, 1 coarse, 2 fine, 3 found, 4 tracking; `freq_ok`); CDR_FREQ.acq_off 1 gives the loop of
+  before (CDR_CODE's codes, the lock without the monitor).
+- Not caught by the lock: a transmitter beyond the loop's pull-in (about 1560 ppm) from the
+  reference, out of the specification's 200 ppm: the oscillator stays at the reference's
+  frequency, the monitor passes it and the vote windows read the fast slip quiet (the module
+  bench with the transmitter 3000 ppm off at tt: `locked_o` 1 in 4050 of the last 5000 cycles,
+  462 slips; Icarus, working tree, 2026-12-21). A detector on the data side (decisions against
+  the edge samples) would see it; not built (`signoff/pending`, cdr-freq-acq).
+
+Module bench (`tests/test_rtl_cdr.py`, `rtl/tb/tb_cdr.sv`'s loop mode with `+dco=1`: the
+oscillator from a table, coarse steps of cstep spread 0.94 to 1.06 over the codes, the fine LSB
+constant, fc at the coarse code nearest 4 GHz 4000 ppm fast at fine 128; the reference as
+floor(2 f_ref t) mod 2 of the oscillator's accumulated time t, set at each falling edge of
+`clk_1g_i`; the phase integrator of the loop mode with the walk of 0.0088 UI rms a cycle, seed 1,
+the reset gains; Icarus, working tree, 2026-12-21; the RTL, not the schematic). Times are of the
+oscillator's time:
+
+| Table (cstep, LSB, code nearest 4 GHz), transmitter | found coarse / fine, ppm from the reference at the hand-over | hand-over | `cdr_lock_o` | after the lock |
+|---|---|---|---|---|
+| tt (1.7 %, 95 ppm, 20), +200 ppm | 20 / 170, -196 ppm | 11.40 us | 13.99 us | no slip, locked to the end |
+| tt, -200 ppm | 20 / 170, -196 ppm | 11.40 us | 13.99 us | no slip, locked |
+| ss (2.5 %, 146 ppm, 5; the reset code 31 % slow), +200 ppm | 5 / 154, -104 ppm | 11.40 us | 13.99 us | no slip, locked |
+| ff (1.1 %, 61 ppm, 41; the reset code 26 % fast), -200 ppm | 41 / 192, +80 ppm | 11.40 us | 13.99 us | no slip; `cdr_lock_o` 0 in 784 of the last 2000 cycles (the vote windows at ff, as before), `freq_ok` 1 |
+| a boundary table (2.146 %, 95 ppm, fc[20] 11200 ppm fast), 0 ppm | 21 / 14 after a coarse step, -118 ppm | 19.49 us | 22.09 us | locked |
+
+Forced slips: the loop opened at the hand-over (the oscillator keeps the found code; +200 ppm at
+tt): `cdr_lock_o` never rose (the vote windows read the slow slip; 44 slips after cycle 6000). The reference moved by +3000
+ppm at row 8000 of a locked tt case: the monitor's windows read -4 (the partial one) and -6
+counts, `cdr_lock_o` fell 742 cycles after the step (at the first window's verdict) and stayed 0,
+no re-acquisition (under 16 counts). Count known answers: an oscillator that no code moves, 1 %
+fast (slow): the coarse windows read +5 or +6 (-5 or -6) counts, the fine windows 2 or 3, 5 or 6,
+10 or 11, 20 or 21, 40 or 41, the coarse search ends at 63 (0) and the fine at 255 (0); a 125 MHz
+reference with ref_div 1, ref_cnt 8 reads 1 or 2 a 128 ns window. In `pilark_logic`
+(`tests/test_rtl_cdr_logic.py`, a 6400 ps reference against the bench's fixed clocks): the
+searches, the found codes on the ports, |err| <= 1, the lock after `freq_ok`, the sequencer's
+wait ending at the lock, and with the reference's period 1 % longer the lock and `freq_ok`
+falling, the fine search again and the sequencer back in its wait. `tests/test_rtl_cdr.py` (37
+tests, 10 of them these) and `tests/test_rtl_cdr_logic.py` (15, 2 of them) passed with the
+sequencer's, reset, lint and word-order tests (89 in all; `pytest -n 2`, working tree, 2026-12-21
+01:10 UTC, 237 s); the 12 new ones take about 3 CPU-minutes (Icarus, 5 to 22 s each). The
+flow on this RTL met every flow row (setup +67.3 ps at the slow corner, 15,164 cells after
+synthesis: the project overview, "The logic through the OpenROAD flow").
 
 Tests (`tests/test_rtl_cdr.py`, Icarus with `rtl/tb/tb_cdr.sv`; RTL, not the schematic): the
 phase detector on all 16 level pairs with E = 0 and 1 (the four symmetric pairs both ways as
@@ -753,7 +851,13 @@ pilark_cdr; synth -top pilark_cdr; stat"`, working tree, 2026-12-20 12:00 UTC): 
 cells, 105 of them flops (all with an asynchronous reset; 2 143 and 169 before the delay cut,
 whose flags register of 64 bits is gone). Before the cut, the longest path after `abc -g` with
 two-input gates and muxes (`ltp -noff`) was 51 gates, from the sigma-delta's residue through its
-adder into the fine code (39 for `pilark_logic`, "Timing"); not run again after it.
+adder into the fine code (39 for `pilark_logic`, "Timing"); not run again after it. With the
+frequency acquisition (`read_slang rtl/pilark_fll.sv rtl/pilark_cdr.sv --top pilark_cdr; synth
+-flatten -top pilark_cdr`, working tree, 2026-12-21 01:08 UTC): 2 864 generic cells, 267 flops;
+`pilark_fll` alone 783 cells (160 flops: its count error is a counter started from a register of
+minus the expected count, and its verdict passes four register stages at 1 GHz, its header,
+"Timing"), `pilark_cdr_regs` alone 134 (46 flops: CDR_FREQ's 16 and the 30 bits of status
+captured on `clk_i`).
 
 `pilark_logic` with the clock recovery (the command of `make synth`: Yosys `read_slang`, `synth
 -top pilark_logic`, generic cells; working tree, 2026-12-20): 14 560 cells, 2 252 of them flops,
@@ -813,9 +917,12 @@ In `pilark_logic` (its header; `rtl/pilark_logic.sv`):
   CdrCalWait = 8 `clk_i` edges, the latency from a code register to the decisions (about 5
   cycles, as in `pilark_pkg`'s WaitCycles) with 3 to spare, so that no word decided with the
   samplers' inputs shorted (no data) reaches the loop. Otherwise it holds: the fine code and the
-  integral are loaded with CDR_CODE.fine_start and the lock is cleared. `cal_o` is 1 from the reset
-  through the sequencer's start and trim, and again after CTRL.restart. The coarse code follows
-  CDR_CODE.coarse at all times, one edge after the register; the loop never steps it.
+  integral are loaded with the start code and the lock is cleared. `cal_o` is 1 from the reset
+  through the sequencer's start and trim, and again after CTRL.restart. The frequency acquisition
+  runs from the reset on CDR_CTRL.en alone (it needs no data: the trim does not hold it), and the
+  loop runs only once it has found its codes; the start code is the acquisition's (CDR_CODE's
+  with CDR_FREQ.acq_off 1, whose coarse code then follows CDR_CODE.coarse one edge after the
+  register). The loop never steps the coarse code.
 - Ports: `dco_coarse_o[5:0]` (the oscillator's c0..c5, bit `k` to `c_k`), `dco_fine_o[7:0]`
   (f0..f7) and `cdr_lock_o`, static CMOS levels: `pilark_cdr`'s registers (`code_o` = {fine,
   coarse}, `locked_o`) straight to the ports, no logic after the flops, so no further code
@@ -827,13 +934,20 @@ In `pilark_logic` (its header; `rtl/pilark_logic.sv`):
   earlier one 2 ns before it: 5 ns (6 ns) from the capture of the later (earlier) word to the
   proportional step, 7 ns (8 ns) to the integral's (7 and 9 ns, 8 and 10 ns, before the cut).
 - The sequencer's wait ("The sequencer", state 7): with CDR_CTRL.en 1, after the offset trim the
-  sequencer waits for `cdr_lock_o` before the threshold and tap passes, up to 10240 cycles
-  (FAIL.to_cdr); with en 0 it does not wait.
-- Registers (addresses 0x18 to 0x1d): CDR_CTRL (en, pd_mode, pd_margin, kp, ki: the tracking
-  gains), CDR_LOCK (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start at the bits of
-  `code_o`'s layout), CDR_ACQ (kp_acq, ki_acq), read/write; CDR_STATUS (locked, near_end, acq,
-  the fine code in effect) and CDR_INTEG (the integral's upper 16 bits, fine LSB in 8.8), read
-  only. A register written at edge t is in `pilark_cdr`'s
+  sequencer waits for `cdr_lock_o` before the threshold and tap passes, up to 16384 cycles (32.77 us)
+  (FAIL.to_cdr); with en 0 it does not wait. After a wait that ended on the lock, a failed
+  frequency window (the monitor's `freq_ok` falling) brings it back to the wait from any later
+  state: the loops hold their codes and the pass resumes once the lock is back. A vote window's
+  loss of `cdr_lock_o` alone does not (at ff the vote windows read loud at times on a locked
+  loop).
+- Registers (addresses 0x18 to 0x1d, 0x0e, 0x1e, 0x1f): CDR_CTRL (en, pd_mode, pd_margin, kp,
+  ki: the tracking gains), CDR_LOCK (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start
+  at the bits of `code_o`'s layout), CDR_ACQ (kp_acq, ki_acq), CDR_FREQ (ref_cnt, ref_div,
+  acq_off, mon_tol), read/write; CDR_STATUS (locked, near_end, acq, the fine code in effect),
+  CDR_INTEG (the integral's upper 16 bits, fine LSB in 8.8), CDR_FOUND (the acquisition's codes)
+  and CDR_FERR (its last count error, state and freq_ok), read only. CDR_FREQ, CDR_FOUND and
+  CDR_FERR are `pilark_cdr_regs`' (its status captured on `clk_i` from `pilark_fll`'s clk_1g_i
+  registers), the others `pilark_regs`'; `reg_rdata_o` is the OR of the two blocks' read words. A register written at edge t is in `pilark_cdr`'s
   inputs from t on: CDR_CODE.coarse reaches `dco_coarse_o` at t + 1; a loop that holds loads a
   new fine_start at t + 1; CDR_CTRL.en written 1 with the enable rule met lets the first vote
   reach `dco_fine_o` at t + 1.
@@ -881,12 +995,12 @@ with `cal_o` forced to 0, and the loop running from the second edge after en is 
 1; the latency from the input ports, 5 ns from the later word's capture edge and 6 ns from the
 earlier word's; the lock rising after 8 quiet windows of zero-mean votes and cleared with en;
 the sequencer's wait: states 0, 1, 7, 2 with the move to 2 at the edge after `cdr_lock_o`
-rises, the wait lasting exactly 10240 cycles on votes that never lock with FAIL.to_cdr set after
+rises, the wait lasting exactly 10240 cycles (the time-out then; 16384 since the acquisition) on votes that never lock with FAIL.to_cdr set after
 it, and 0, 1, 2 with no wait at en 0; a stimulus cut short failing the bench. 11 tests, all
 passing (`build/venv/bin/python -m pytest -q -n 3 tests/test_rtl_cdr_logic.py`, working tree,
 2026-12-20 11:55 UTC, 22 s wall). `tests/test_rtl_seq.py` writes CDR_CTRL.en 0 for its
 fixed-clock lane; one case with en 1 checks the wait's time-out there (FAIL.to_cdr alone, the
-pass 10240 cycles longer to within 20 windows). Not run: the closed loop with
+pass TimeoutCdr cycles longer to within 20 windows). Not run: the closed loop with
 the model's edge samples and the oscillator's measured steps (`pilark.phase`), and any bench
 where the oscillator's codes move a clock.
 
