@@ -1,12 +1,18 @@
 * dco: the lane's digitally controlled clock oscillator, eight quarter-rate phases at 4 GHz.
 *
-* Function: a four-stage pseudo-differential ring of CMOS inverters whose eight nodes are the
-* eight phases ph0..ph7 (phase k delayed k x 31.25 ps at 4 GHz, 45 degrees apart), full swing
-* 0 / vdd, each driving its two clkbuf inputs directly (clkbuf k's inp and clkbuf k+4's inn: the
-* same load on every phase). Frequency set by a 6-bit coarse code c0..c5 and an 8-bit fine code
-* f0..f7, static CMOS levels from the logic (bit 0 the LSB). A set bit switches capacitance onto
-* the ring: a higher code is a lower frequency. Ports in order: ph0..ph7 (outputs), c0..c5,
-* f0..f7 (inputs), vdd, vss.
+* Ports in order (unchanged): ph0..ph7 (outputs, the subcircuit's q0..q7), c0..c5, f0..f7
+* (inputs, the subcircuit's ci0..ci5, fi0..fi7), vdd, vss. vdd is the ring's own supply: the
+* output of its regulator (circuits/dco_reg.sp, vreg, about 0.566 V at tt), not the lane's rail.
+* The phase outputs swing 0 / vdd (the regulated level) into the clkbufs on the lane's rail; the
+* code bits come at the logic's levels (0 / the lane's rail) and are buffered inside on vdd.
+*
+* Function: a four-stage pseudo-differential ring of CMOS inverters whose eight nodes (ph0..ph7
+* inside) are the eight phases (phase k delayed k x 31.25 ps at 4 GHz, 45 degrees apart), full
+* swing 0 / vdd; each ring node drives one output buffer (an inverter on vdd) whose output is a
+* phase port, and each phase port drives its two clkbuf inputs (clkbuf k's inp and clkbuf k+4's
+* inn: the same load on every phase). Frequency set by a 6-bit coarse code c0..c5 and an 8-bit
+* fine code f0..f7, static CMOS levels from the logic (bit 0 the LSB). A set bit switches
+* capacitance onto the ring: a higher code is a lower frequency.
 *
 * Topology: the loop ph0 -> ph5 -> ph2 -> ph7 -> ph4 -> ph1 -> ph6 -> ph3 -> ph0, eight
 * inverters (R*, 32/24 fins), each node one inverter delay (T/8) after the last but inverted, so
@@ -28,10 +34,27 @@
 *   ({cwire} and the switch's drain, about 40 aF a fin), so a cell adds
 *   delta = Cs^2 / (Cs + C_x) when its bit is set.
 *
+*   output buffer k (OB*, 16/12): ring node ph(k+4) -> q k (phase port k): the inverse of the
+*   complementary node, so q k follows ring node k one buffer delay later, every phase alike
+*   code-bit buffer (BA*, 2/1, then BB*, 4/2): ci<i> -> c<i>b -> c<i> (fi<i> -> f<i>b -> f<i>),
+*   both on vdd, so that every bank switch's gate is 0 or vdd (the regulated level)
+*
+* Why the buffers (the rail's other paths to the ring, found on the regulated ring: dco bench's
+* deck, tt, coarse 20, fine 128, the rail 10 mV down and up, scratch runs, 2026-12-20,
+* schematic): with the regulator holding the ring's supply within 0.02 mV the frequency still
+* moved -168 ppm per mV of the lane's rail. -146 ppm/mV of it stayed with the code bits on a
+* fixed level: the clkbufs' inputs on the ring's nodes (their pmos sources are on the rail, so
+* their gate charge over a swing of the ring moves with the rail, and their first stage's Miller
+* charge grows with its own swing); the other -22 ppm/mV was the bank switches' gates on the
+* rail (their on-resistance in series with the bank's capacitors). The output buffers put the
+* clkbufs' rail-dependent input on a buffer (its delay, a phase common to all eight, moves with
+* the rail; the ring's period does not), and the bit buffers put the switches' gates on vdd.
+*
 * (fin counts pmos/nmos; every device l = 21n, LVT; nmos bulk vss, pmos bulk vdd; C in aF/fF
 * times cscale; every local net carries {cwire})
 *
-* Scale: four times the first ring, for half its period jitter. The first ring (ring 8/6, cross
+* Scale (on the lane's 0.7 V rail, before the regulator; the MOS capacitors' size on the regulator
+* is under Sizes): four times the first ring, for half its period jitter. The first ring (ring 8/6, cross
 * pairs 6/3, the banks below at a quarter of their deltas) had an estimated 194 fs rms period
 * jitter at tt (the dco bench's --jitter at coarse 20, fine 128), 275 uW. The period jitter of
 * a ring limited by its devices' thermal noise falls as the square root of its power at a fixed
@@ -99,39 +122,182 @@
 *   Cs 112.2, 173.7 and 278.3 aF (delta 41.7, 83.0, 165.4 aF) on ph0, ph2, ph1. Bits 3..7: 1, 2,
 *   4, 8 and 16 copies of one unit cell U (Cs 463.7 aF, delta 328.9 aF), so that every bit from
 *   3 up is an exact multiple of U: bit 3 on ph3, bit 4 on ph5 and ph7, bit 5 on ph0, ph2, ph4,
-*   ph6, bit 6 one U on every node, bit 7 two.
-* - MOS capacitors 232/116 a node (Scale above).
+*   ph6, bit 6 one U on every node, bit 7 two. On the regulated ring (less capacitance a node:
+*   the MOS capacitors below) those cells gave an LSB step 128 -> 129 of 196.4 ppm at ss against
+*   the row's 200 (fine LSB mean 182.2 ppm, fine range over the coarse step 1.40 at ss, 1.40 at
+*   tt; dco bench, 2026-12-21, schematic), so every fine delta is now 0.85 times that: Cs 101.6,
+*   156.4 and 248.2 aF for bits 0, 1, 2 and U 409.4 aF (delta 35.4, 70.6, 140.6 and 279.6 aF,
+*   Cs = (d + sqrt(d^2 + 4 d C_x)) / 2), for a step near 167 ppm at ss and a fine range near 1.19
+*   coarse steps (the bench's runs below).
+* - MOS capacitors 122/61 a node (232/116 on the lane's 0.7 V rail, Scale above). On the
+*   regulator's 0.566 V the ring is slower, and the output buffers (16/12 of gate) took the place
+*   of the two clkbuf inputs (48/24) on each node. Runs of the dco bench's deck on the regulator
+*   (scratch, from the regulator's operating point, 30 periods skipped, tt, coarse 20, fine 128,
+*   2026-12-20, schematic): with the clkbufs on the nodes, 80/40 3.920 GHz and 68/34 4.004 GHz;
+*   with the buffers, 68/34 4.424 GHz and 100/50 4.161 GHz, 1/f linear in the fins putting 4 GHz
+*   at 122/61 (the bench's runs below).
+* - Output buffers 16/12 (half the ring inverter): each drives the two clkbuf inputs of its phase
+*   (48 pmos + 24 nmos gate fins) and its wires, a fan-out near 2.6, and loads its ring node with
+*   28 fins of gate against the clkbufs' 72. Its p/n ratio is the ring inverter's (pmos_lvt 29.6
+*   against nmos_lvt 37.3 uA a fin, above); the duty cycle read at the ports (half the regulated
+*   level) was 49.55 % at tt in the scratch runs above, within the rows' 48 to 52 %.
+* - Bit buffers 2/1 then 4/2: static levels (the code changes at the logic's 1 GHz at most, the
+*   fine LSB's sigma-delta every 2 ns), so only leakage and an edge well inside 2 ns matter; the
+*   largest load, coarse bit 5's 8 x 48 switch fins (about 25 fF of gate), takes an RC of some
+*   75 ps from the 4/2 stage (2 nmos fins at about 6 kohm a fin in triode; an estimate, not run).
 *
 * Start-up and the floating nodes: the node x of a cell whose bit is off floats; in the running
 * ring it settles where its switch's leakage and its short conduction below vss balance, within
 * a few periods from the bench's initial state. From there it creeps on by leakage: in the first
 * ring, at ss, coarse and fine 0, the period grew 2 ppm a period over a 10 ns run, and a run from
-* another initial state of those nodes was still 0.15 % slower after 3.5 ns (not run on this
-* ring); the CDR's loop is to track it.
+* another initial state of those nodes was still 0.15 % slower after 3.5 ns (not run on the
+* scaled ring). Whether the fine LSB's step holds when the bit toggles (the clock recovery's
+* sigma-delta, a new fine code every 2 ns): at tt (by hand, the bench's --toggle 20 128 in
+* the environment of the tt run below, the LSB driven by an inverter on the rail from a square
+* wave with 20 ps edges, three periods of 4 ns, 2026-12-21) the five toggles after the first half
+* stepped -134.3 (out of the first half, which still settled: 39.9 ppm of drift), -119.7, -114.7,
+* -109.8 and -112.2 ppm against -109.4 ppm between the static codes 128 and 129 from the same
+* regulator state, and each later half drifted at most 2.2 ppm: the step holds within about 10 %
+* at that rate, so the off cells are left floating. Not run at ss or ff.
 *
-* Figures (dco bench, `signoff sim signoff/pilark.toml dco --corner tt|ss|ff`, working tree on
-* ca6e67d with this netlist, 2026-12-20, schematic; tt / ss / ff):
-*   fastest code (coarse 0, fine 0) 5.98 / 4.71 / 7.09 GHz, slowest (63, 255) 2.34 / 1.62 /
-*   3.23 GHz: 4 GHz lies 17.8 % below the fastest (ss) and 19.2 % above the slowest (ff) at
-*   worst; coarse code nearest 4 GHz 20 / 5 / 41 (the first ring: 20 / 4 / 43); there the fine
-*   step 127 -> 128 and 128 -> 129 at most 97.2 / 158.4 / 66.4 ppm, the mean fine LSB 95.0 /
-*   146.3 / 60.9 ppm, the fine range 1.40 / 1.65 / 1.52 times the coarse step; phase spacing
-*   error 0.027 / 0.037 / 0.018 ps (at most 0.104 ps over every code the bench ran); duty 50.06
-*   to 50.48 % over every code; started from the common-mode state it runs at its normal
-*   frequency at every corner; supply sensitivity +1333 / +1513 / +1105 ppm/mV; supply current
-*   near 4 GHz 1537 / 1032 / 2229 uA (1076 / 686 / 1638 uW; the first ring 275 / 176 / 417 uW).
-*   Period jitter, an estimate at tt only (by hand, the bench's --jitter at coarse 20, fine 128
-*   in the environment of the tt run above: .noise of a node's drivers at the trip point,
-*   8.0 pA/sqrt(Hz) against the first ring's 4.0, injected on every node as seeded noise
-*   currents): 95.2 fs rms over 100 periods at 4.018 GHz, 138.9 fs cycle to cycle, 1.0 fs
-*   without the sources (the first ring 194 / 268 fs); flicker noise left out, not run at ss or
-*   ff. Power-up (by hand: the bench's deck with no initial state, the dco's supply ramped 0 to
-*   vdd in 1 ns, 8 ns, at the coarse code nearest 4 GHz, fine 128): running from 0.79 to
-*   0.95 ns on at tt, 4.0160 GHz after 5 ns (the bench's run from its initial state
-*   4.0158 GHz); at ss (coarse 5) from 0.75 to 0.91 ns, 4.0294 GHz (4.0292); at ff (coarse 41)
-*   from 0.79 to 0.94 ns, 4.0199 GHz (4.0198).
+* Figures on the regulator (dco bench, `signoff sim signoff/pilark.toml dco --corner tt|ss|ff`,
+* working tree on d6f6ed3 with this netlist and circuits/dco_reg.sp, 2026-12-21, schematic;
+* tt / ss / ff): regulator output 0.5656 / 0.5674 / 0.5522 V (dropout 134.4 / 97.6 / 182.8 mV);
+* fastest code (coarse 0, fine 0) 7.07 / 5.78 / 8.09 GHz, slowest (63, 255) 2.05 / 1.48 / 2.69
+* GHz; coarse code nearest 4 GHz 20 / 10 / 33, there 4.0099 / 3.9842 / 3.9856 GHz; fine step 127
+* -> 128 -97.6 / -103.7 / -43.3 ppm and 128 -> 129 -109.4 / -167.9 / -112.4 ppm, fine LSB mean
+* 108.8 / 157.2 / 75.8 ppm, fine range 1.20 / 1.21 / 1.29 coarse steps (coarse step 2.31 / 3.32 /
+* 1.50 %); phase spacing error 0.043 / 0.057 / 0.033 ps (at most 0.100 / 0.137 / 0.074 ps over
+* every run); duty 49.53 to 49.92 % over every run; started from the common-mode state it runs at
+* its normal frequency at every corner; the lane's rail at dc +9.0 / +28.6 / +6.1 ppm/mV (signed),
+* a 3 mV sine at 40 MHz 14.4 / 37.2 / 12.1 and at 200 MHz 69.6 / 52.6 / 66.9 ppm/mV; current from
+* the rail near 4 GHz 1061 / 859 / 1251 uA (the ring's 1005 / 805 / 1195 uA), 743 / 571 / 919 uW.
+* (ff: a second run, with the start from the common-mode state read after 30 periods; tt and ss
+* read it after 4.)
+* Before the regulator (the ring on the lane's rail, 232/116 MOS capacitors, the fine cells 1/0.85
+* of today's, no output or bit buffers; the same bench on ca6e67d, 2026-12-20): rail sensitivity
+* +1333 / +1513 / +1105 ppm/mV, coarse code nearest 4 GHz 20 / 5 / 41, fine LSB mean 95.0 / 146.3
+* / 60.9 ppm, 1076 / 686 / 1638 uW. Period jitter, an estimate at tt of that ring only (by hand,
+* the bench's --jitter at coarse 20, fine 128: .noise of a node's drivers at the trip point,
+* 8.0 pA/sqrt(Hz) against the first ring's 4.0, injected on every node as seeded noise currents):
+* 95.2 fs rms over 100 periods at 4.018 GHz, 138.9 fs cycle to cycle, 1.0 fs without the sources
+* (the first ring 194 / 268 fs); not run on the regulated ring. Power-up of that ring (by hand, its
+* supply ramped 0 to vdd in 1 ns): running from 0.79 to 0.95 ns on at tt, 0.75 to 0.91 ns at ss,
+* 0.79 to 0.94 ns at ff; not run with the regulator on a ramped rail.
 *
-.subckt dco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+.subckt dco q0 q1 q2 q3 q4 q5 q6 q7 ci0 ci1 ci2 ci3 ci4 ci5 fi0 fi1 fi2 fi3 fi4 fi5 fi6 fi7 vdd vss
+
+* output buffers on the ring's supply: phase k's output q k is the inverse of ring node k+4
+NOB0p q0 ph4 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB0n q0 ph4 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq0 q0 vss {cwire}
+NOB1p q1 ph5 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB1n q1 ph5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq1 q1 vss {cwire}
+NOB2p q2 ph6 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB2n q2 ph6 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq2 q2 vss {cwire}
+NOB3p q3 ph7 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB3n q3 ph7 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq3 q3 vss {cwire}
+NOB4p q4 ph0 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB4n q4 ph0 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq4 q4 vss {cwire}
+NOB5p q5 ph1 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB5n q5 ph1 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq5 q5 vss {cwire}
+NOB6p q6 ph2 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB6n q6 ph2 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq6 q6 vss {cwire}
+NOB7p q7 ph3 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB7n q7 ph3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwq7 q7 vss {cwire}
+
+* code-bit buffers on the ring's supply: two inverters a bit, the switches' gates on c<i> / f<i>
+NBAc0p c0b ci0 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc0n c0b ci0 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc0p c0 c0b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc0n c0 c0b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc0b c0b vss {cwire}
+Cwc0 c0 vss {cwire}
+NBAc1p c1b ci1 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc1n c1b ci1 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc1p c1 c1b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc1n c1 c1b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc1b c1b vss {cwire}
+Cwc1 c1 vss {cwire}
+NBAc2p c2b ci2 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc2n c2b ci2 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc2p c2 c2b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc2n c2 c2b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc2b c2b vss {cwire}
+Cwc2 c2 vss {cwire}
+NBAc3p c3b ci3 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc3n c3b ci3 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc3p c3 c3b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc3n c3 c3b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc3b c3b vss {cwire}
+Cwc3 c3 vss {cwire}
+NBAc4p c4b ci4 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc4n c4b ci4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc4p c4 c4b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc4n c4 c4b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc4b c4b vss {cwire}
+Cwc4 c4 vss {cwire}
+NBAc5p c5b ci5 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAc5n c5b ci5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBc5p c5 c5b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBc5n c5 c5b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwc5b c5b vss {cwire}
+Cwc5 c5 vss {cwire}
+NBAf0p f0b fi0 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf0n f0b fi0 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf0p f0 f0b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf0n f0 f0b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf0b f0b vss {cwire}
+Cwf0 f0 vss {cwire}
+NBAf1p f1b fi1 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf1n f1b fi1 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf1p f1 f1b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf1n f1 f1b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf1b f1b vss {cwire}
+Cwf1 f1 vss {cwire}
+NBAf2p f2b fi2 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf2n f2b fi2 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf2p f2 f2b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf2n f2 f2b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf2b f2b vss {cwire}
+Cwf2 f2 vss {cwire}
+NBAf3p f3b fi3 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf3n f3b fi3 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf3p f3 f3b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf3n f3 f3b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf3b f3b vss {cwire}
+Cwf3 f3 vss {cwire}
+NBAf4p f4b fi4 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf4n f4b fi4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf4p f4 f4b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf4n f4 f4b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf4b f4b vss {cwire}
+Cwf4 f4 vss {cwire}
+NBAf5p f5b fi5 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf5n f5b fi5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf5p f5 f5b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf5n f5 f5b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf5b f5b vss {cwire}
+Cwf5 f5 vss {cwire}
+NBAf6p f6b fi6 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf6n f6b fi6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf6p f6 f6b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf6n f6 f6b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf6b f6b vss {cwire}
+Cwf6 f6 vss {cwire}
+NBAf7p f7b fi7 vdd vdd pmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+NBAf7n f7b fi7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
+NBBf7p f7 f7b vdd vdd pmos_lvt nfin=4 l=21n asej=3.672e-15 adej=3.672e-15 psej=176e-9 pdej=176e-9
+NBBf7n f7 f7b vss vss nmos_lvt nfin=2 l=21n asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Cwf7b f7b vss {cwire}
+Cwf7 f7 vss {cwire}
 
 * ring: eight inverters, phase k's inverter drives the next node of the loop
 NR0p ph5 ph0 vdd vdd pmos_lvt nfin=32 l=21n asej=29.376e-15 adej=29.376e-15 psej=932e-9 pdej=932e-9
@@ -315,127 +481,127 @@ CC5P7 ph7 xc5p7 {28.13e-15*cscale}
 NC5P7 xc5p7 c5 vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 CwC5P7 xc5p7 vss {cwire}
 
-* fine bank: bits 0..2 one tuned cell each; bits 3..7 1, 2, 4, 8, 16 unit cells U (463.7 aF)
-CF0P0 ph0 xf0p0 {0.1122e-15*cscale}
+* fine bank: bits 0..2 one tuned cell each; bits 3..7 1, 2, 4, 8, 16 unit cells U (409.4 aF)
+CF0P0 ph0 xf0p0 {0.1016e-15*cscale}
 NF0P0 xf0p0 f0 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF0P0 xf0p0 vss {cwire}
-CF1P2 ph2 xf1p2 {0.1737e-15*cscale}
+CF1P2 ph2 xf1p2 {0.1564e-15*cscale}
 NF1P2 xf1p2 f1 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF1P2 xf1p2 vss {cwire}
-CF2P1 ph1 xf2p1 {0.2783e-15*cscale}
+CF2P1 ph1 xf2p1 {0.2482e-15*cscale}
 NF2P1 xf2p1 f2 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF2P1 xf2p1 vss {cwire}
-CF3P3 ph3 xf3p3 {0.4637e-15*cscale}
+CF3P3 ph3 xf3p3 {0.4094e-15*cscale}
 NF3P3 xf3p3 f3 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF3P3 xf3p3 vss {cwire}
-CF4P5 ph5 xf4p5 {0.4637e-15*cscale}
+CF4P5 ph5 xf4p5 {0.4094e-15*cscale}
 NF4P5 xf4p5 f4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF4P5 xf4p5 vss {cwire}
-CF4P7 ph7 xf4p7 {0.4637e-15*cscale}
+CF4P7 ph7 xf4p7 {0.4094e-15*cscale}
 NF4P7 xf4p7 f4 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF4P7 xf4p7 vss {cwire}
-CF5P0 ph0 xf5p0 {0.4637e-15*cscale}
+CF5P0 ph0 xf5p0 {0.4094e-15*cscale}
 NF5P0 xf5p0 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P0 xf5p0 vss {cwire}
-CF5P2 ph2 xf5p2 {0.4637e-15*cscale}
+CF5P2 ph2 xf5p2 {0.4094e-15*cscale}
 NF5P2 xf5p2 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P2 xf5p2 vss {cwire}
-CF5P4 ph4 xf5p4 {0.4637e-15*cscale}
+CF5P4 ph4 xf5p4 {0.4094e-15*cscale}
 NF5P4 xf5p4 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P4 xf5p4 vss {cwire}
-CF5P6 ph6 xf5p6 {0.4637e-15*cscale}
+CF5P6 ph6 xf5p6 {0.4094e-15*cscale}
 NF5P6 xf5p6 f5 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF5P6 xf5p6 vss {cwire}
-CF6P0 ph0 xf6p0 {0.4637e-15*cscale}
+CF6P0 ph0 xf6p0 {0.4094e-15*cscale}
 NF6P0 xf6p0 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P0 xf6p0 vss {cwire}
-CF6P1 ph1 xf6p1 {0.4637e-15*cscale}
+CF6P1 ph1 xf6p1 {0.4094e-15*cscale}
 NF6P1 xf6p1 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P1 xf6p1 vss {cwire}
-CF6P2 ph2 xf6p2 {0.4637e-15*cscale}
+CF6P2 ph2 xf6p2 {0.4094e-15*cscale}
 NF6P2 xf6p2 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P2 xf6p2 vss {cwire}
-CF6P3 ph3 xf6p3 {0.4637e-15*cscale}
+CF6P3 ph3 xf6p3 {0.4094e-15*cscale}
 NF6P3 xf6p3 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P3 xf6p3 vss {cwire}
-CF6P4 ph4 xf6p4 {0.4637e-15*cscale}
+CF6P4 ph4 xf6p4 {0.4094e-15*cscale}
 NF6P4 xf6p4 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P4 xf6p4 vss {cwire}
-CF6P5 ph5 xf6p5 {0.4637e-15*cscale}
+CF6P5 ph5 xf6p5 {0.4094e-15*cscale}
 NF6P5 xf6p5 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P5 xf6p5 vss {cwire}
-CF6P6 ph6 xf6p6 {0.4637e-15*cscale}
+CF6P6 ph6 xf6p6 {0.4094e-15*cscale}
 NF6P6 xf6p6 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P6 xf6p6 vss {cwire}
-CF6P7 ph7 xf6p7 {0.4637e-15*cscale}
+CF6P7 ph7 xf6p7 {0.4094e-15*cscale}
 NF6P7 xf6p7 f6 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF6P7 xf6p7 vss {cwire}
-CF7P0a ph0 xf7p0a {0.4637e-15*cscale}
+CF7P0a ph0 xf7p0a {0.4094e-15*cscale}
 NF7P0a xf7p0a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P0a xf7p0a vss {cwire}
-CF7P1a ph1 xf7p1a {0.4637e-15*cscale}
+CF7P1a ph1 xf7p1a {0.4094e-15*cscale}
 NF7P1a xf7p1a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P1a xf7p1a vss {cwire}
-CF7P2a ph2 xf7p2a {0.4637e-15*cscale}
+CF7P2a ph2 xf7p2a {0.4094e-15*cscale}
 NF7P2a xf7p2a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P2a xf7p2a vss {cwire}
-CF7P3a ph3 xf7p3a {0.4637e-15*cscale}
+CF7P3a ph3 xf7p3a {0.4094e-15*cscale}
 NF7P3a xf7p3a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P3a xf7p3a vss {cwire}
-CF7P4a ph4 xf7p4a {0.4637e-15*cscale}
+CF7P4a ph4 xf7p4a {0.4094e-15*cscale}
 NF7P4a xf7p4a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P4a xf7p4a vss {cwire}
-CF7P5a ph5 xf7p5a {0.4637e-15*cscale}
+CF7P5a ph5 xf7p5a {0.4094e-15*cscale}
 NF7P5a xf7p5a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P5a xf7p5a vss {cwire}
-CF7P6a ph6 xf7p6a {0.4637e-15*cscale}
+CF7P6a ph6 xf7p6a {0.4094e-15*cscale}
 NF7P6a xf7p6a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P6a xf7p6a vss {cwire}
-CF7P7a ph7 xf7p7a {0.4637e-15*cscale}
+CF7P7a ph7 xf7p7a {0.4094e-15*cscale}
 NF7P7a xf7p7a f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P7a xf7p7a vss {cwire}
-CF7P0b ph0 xf7p0b {0.4637e-15*cscale}
+CF7P0b ph0 xf7p0b {0.4094e-15*cscale}
 NF7P0b xf7p0b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P0b xf7p0b vss {cwire}
-CF7P1b ph1 xf7p1b {0.4637e-15*cscale}
+CF7P1b ph1 xf7p1b {0.4094e-15*cscale}
 NF7P1b xf7p1b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P1b xf7p1b vss {cwire}
-CF7P2b ph2 xf7p2b {0.4637e-15*cscale}
+CF7P2b ph2 xf7p2b {0.4094e-15*cscale}
 NF7P2b xf7p2b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P2b xf7p2b vss {cwire}
-CF7P3b ph3 xf7p3b {0.4637e-15*cscale}
+CF7P3b ph3 xf7p3b {0.4094e-15*cscale}
 NF7P3b xf7p3b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P3b xf7p3b vss {cwire}
-CF7P4b ph4 xf7p4b {0.4637e-15*cscale}
+CF7P4b ph4 xf7p4b {0.4094e-15*cscale}
 NF7P4b xf7p4b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P4b xf7p4b vss {cwire}
-CF7P5b ph5 xf7p5b {0.4637e-15*cscale}
+CF7P5b ph5 xf7p5b {0.4094e-15*cscale}
 NF7P5b xf7p5b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P5b xf7p5b vss {cwire}
-CF7P6b ph6 xf7p6b {0.4637e-15*cscale}
+CF7P6b ph6 xf7p6b {0.4094e-15*cscale}
 NF7P6b xf7p6b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P6b xf7p6b vss {cwire}
-CF7P7b ph7 xf7p7b {0.4637e-15*cscale}
+CF7P7b ph7 xf7p7b {0.4094e-15*cscale}
 NF7P7b xf7p7b f7 vss vss nmos_lvt nfin=1 l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9
 CwF7P7b xf7p7b vss {cwire}
 
 * MOS capacitors of the phase nodes (MC*): pmos gate to vdd, nmos gate to vss
-NMCP0 vdd ph0 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN0 vss ph0 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP1 vdd ph1 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN1 vss ph1 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP2 vdd ph2 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN2 vss ph2 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP3 vdd ph3 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN3 vss ph3 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP4 vdd ph4 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN4 vss ph4 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP5 vdd ph5 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN5 vss ph5 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP6 vdd ph6 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN6 vss ph6 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
-NMCP7 vdd ph7 vdd vdd pmos_lvt nfin=232 l=21n asej=212.976e-15 adej=212.976e-15 psej=6.332e-6 pdej=6.332e-6
-NMCN7 vss ph7 vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NMCP0 vdd ph0 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN0 vss ph0 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP1 vdd ph1 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN1 vss ph1 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP2 vdd ph2 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN2 vss ph2 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP3 vdd ph3 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN3 vss ph3 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP4 vdd ph4 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN4 vss ph4 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP5 vdd ph5 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN5 vss ph5 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP6 vdd ph6 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN6 vss ph6 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
+NMCP7 vdd ph7 vdd vdd pmos_lvt nfin=122 l=21n asej=111.996e-15 adej=111.996e-15 psej=3.362e-6 pdej=3.362e-6
+NMCN7 vss ph7 vss vss nmos_lvt nfin=61 l=21n asej=55.998e-15 adej=55.998e-15 psej=1.715e-6 pdej=1.715e-6
 
 * wire loads of the phase nodes
 Cwph0 ph0 vss {cwire}

@@ -1,11 +1,15 @@
-"""The `dco` command bench: the lane's own clock oscillator (circuits/dco.sp) with its load, the
-eight clkbufs of the lane, at every corner.
+"""The `dco` command bench: the lane's own clock oscillator (circuits/dco.sp) on its regulator
+(circuits/dco_reg.sp) with its load, the eight clkbufs of the lane, at every corner.
 
 Run by the sign-off tool once per corner as `python -m pilark.dco_bench`. Each run is one deck
 (kept in the run folder as dco_CODE.sp with its log and waveform file):
 
-* the dco on a supply of its own (vdco: its current alone), its coarse and fine code bits tied to
-  the bench's supply net or to ground (static CMOS levels, as the logic's code registers hold them);
+* the regulator on the lane's rail (vsup, the corner's vdd) through a 0 V ammeter (vdco: the
+  current of the regulator and the ring from the rail), its reference current (20 uA with
+  100 kohm across the source, as the lane's bias takes its own) from a supply of its own that no
+  run moves; the ring on the regulator's output through a 0 V ammeter (vring: the ring's current);
+* the dco's coarse and fine code bits tied to the lane's rail or to ground (static CMOS levels, as
+  the logic's code registers hold them);
 * its eight phase ports into the eight clkbufs as the lane wires them (clkbuf k takes phase k on
   inp and phase k+4 on inn, so each phase drives one inp and one inn), each phase net with its wire;
 * every clkbuf output loaded as in the lane, by the gate fins of the blocks it clocks (the same
@@ -16,31 +20,56 @@ Run by the sign-off tool once per corner as `python -m pilark.dco_bench`. Each r
   even ones, one more for the word-clock divider on clkbuf 0); {cwire} on every output;
 * an initial state of the ring (.ic: phases 0..3 high, 4..7 low, a snapshot of the running ring)
   and of the floating node of every bank cell that its code leaves off (the cell's capacitive
-  share of its ring node's level), so that the ring starts in its running state.
+  share of its ring node's level), so that the ring starts in its running state; and, in every
+  run after the first, of the regulator's output and pass gate at the running state that the
+  first run (the calibration: CAL_SETTLE periods from the regulator's own operating point, where
+  the still ring draws no current) ended in. The ring's current hardly changes with its code (887
+  to 893 uA at tt over every code), so one state serves every code; the gate, which follows the
+  rail, is moved with it in the runs on a moved rail.
 
 The count of periods sets each run: SETTLE_PERIODS rising edges of phase 0 are skipped, the next
 MEASURE_PERIODS periods are measured (the stop time is taken from the period the sweep expects,
 and a run that holds too few edges is run again twice as long, once). Figures:
 
-* the coarse sweep: f at coarse codes 0, 32, 63, each at fine code 0 and 255; the range margins
-  about 4 GHz (range_high_pct from coarse 0 / fine 0, the fastest code; range_low_pct from
-  coarse 63 / fine 255, the slowest);
-* the coarse code nearest 4 GHz at fine code 128 (coarse_code, f_center_ghz: picked from the
-  sweep, 1/f linear in the code, then run with its neighbour above, and below where that one may
-  be nearer, the nearest kept), then fine codes
+* the calibration run (cal_drift_ppm) at the corner's expected centre code (CENTRE_GUESS);
+* the two ends of the range: the range margins about 4 GHz (range_high_pct from coarse 0 / fine
+  0, the fastest code; range_low_pct from coarse 63 / fine 255, the slowest);
+* the coarse code nearest 4 GHz at fine code 128 (coarse_code, f_center_ghz: picked on the line
+  between the two ends, 1/f linear in the code, then stepped one coarse code at a time until the
+  frequency crosses 4 GHz, the nearer of the two kept), its neighbour above, then fine codes
   127, 129, 0 and 255 there: the largest single-code step at 127 -> 128 (all fine bits change, the
   major carry) and 128 -> 129 (the LSB alone), fine_step_ppm; the mean LSB over the whole fine
   range, its range, the coarse step at that code and the ratio of the two (fine_over_coarse >= 1:
   the fine range bridges a coarse step);
 * at that code: phase spacing error (largest |spacing - T/8| of the eight adjacent pairs, each
-  the mean over the measured periods), duty cycle of each phase (lowest and highest), supply
-  current and power, and the supply sensitivity from the dco's supply 10 mV above and below;
+  the mean over the measured periods), duty cycle of each phase (lowest and highest; the ring's
+  level is half the regulator's output), the current and power from the lane's rail (regulator
+  and ring), the ring's own current, the regulator's output, dropout and gate, and its own current
+  (reg_iq_ua: the rail's less the ring's in the running state; reg_iq_op_ua: at its operating
+  point in the calibration run, the ring still, which power_run adds to the ring's current);
+* the rail's sensitivity at that code: at dc from the lane's rail 10 mV above and below
+  (SUPPLY_SETTLE edges skipped), supply_dc_ppm_per_mv = |f(+10) - f(-10)| / 20 mV / f; and one run
+  with two sines of 3 mV on the rail at once (40 and 200 MHz, in series with its dc): after
+  TONE_SETTLE edges of phase 0 (the loop's response to the sines' start dies out), the next
+  TONE_PERIODS periods (25 ns at 4 GHz: one period of the 40 MHz sine, five of the 200 MHz one)
+  are fitted by least squares with the mean period and a cosine and a sine at each tone's known
+  frequency (tone_fit), and each tone's amplitude of the relative period (= of the frequency)
+  over its 3 mV is its ppm per mV. The system is linear at these amplitudes, so the tones do not
+  mix. A 10 MHz sine is not in this run: fitted over this window it read 3.5 to 51 ppm/mV at tt
+  depending on where the window began (it cannot tell a fifth of the tone's period from the
+  loop's settling); `--tone 10` (make dco-supply-10mhz) runs it alone over half its period;
 * the start from the ring's common-mode state (.ic: every phase equal to its complement, the
-  state in which an even ring of inverters can latch): start_common_ok = 1 when, after the same
-  settling count, it runs at the frequency of the normal start (within 0.1 %) with its phases in
-  order and spacing error below 1 ps, else 0 (also when it does not oscillate at all);
+  state in which an even ring of inverters can latch): start_common_ok = 1 when, after
+  COMMON_SETTLE edges (the start's current dips the regulator's output, which the loop restores),
+  it runs at the frequency of the normal start (within 0.1 %) with its phases in order and spacing
+  error below 1 ps, else 0 (also when it does not oscillate at all);
 * drift_ppm, the largest change of the mean period between the two halves of a run's measured
-  window (the settling check), and periods, wall_s, cpu_s.
+  window (the settling check; the start from the common-mode state left out), and periods,
+  wall_s, cpu_s.
+
+`--toggle COARSE FINE` (by hand) drives the fine code's bit 0 from an inverter on the rail with a
+square wave, a new level every 2 ns (the clock recovery's sigma-delta at its fastest), and reads
+each 2 ns half's frequency and drift against the static codes FINE and FINE + 1.
 
 The sign-off's run prints no period jitter. `--jitter COARSE FINE` (by hand, in the environment
 the sign-off gives a command bench) estimates it at one code: .noise of the devices that drive a
@@ -60,6 +89,7 @@ import argparse
 import math
 import re
 import time
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,8 +109,6 @@ SETTLE_PERIODS = 4           # rising edges of phase 0 skipped (the start from t
 MEASURE_PERIODS = 6          # periods measured after them
 T_STEP = "1p"                # largest step (ASAP7 may need 1 ps or less)
 DV_SUPPLY = 0.010            # V: the dco's supply moved this much either way (supply sensitivity)
-SWEEP_COARSE = (0, 32, 63)
-SWEEP_FINE = (0, (1 << N_FINE) - 1)
 FINE_MID = 1 << (N_FINE - 1)  # 128: the fine code at which the coarse code is chosen
 F_GUESS_FAST = 5.0e9         # Hz: the first run's stop time only (a run too short is run again longer)
 SLOW_OVER_FAST = 1 / 3.2     # the slowest code's frequency over the fastest's, for its stop time
@@ -97,8 +125,24 @@ START_TOL = 1e-3             # the ring started from its common-mode state runs 
 IC_COMMON = (0, 2, 4, 6)     # the ring's common-mode state: every inverter settled, each phase equal
                              # to its complement (ph k = ph k+4), the cross pairs fighting it
 C_JUNCTION_PER_FIN = 40e-18  # F: a switch's drain (junction and intrinsic), for the initial state only
+VRING_IC = 0.566             # V: the ring's phases' initial levels (the regulator's output at tt)
+# The rail's sensitivity: dc from the rail DV_SUPPLY either way (SUPPLY_SETTLE edges skipped: the
+# regulator settles from its operating point with the ring still), and three sines on the rail in
+# one run, fitted over TONE_PERIODS periods of phase 0 (tone_fit)
+SUPPLY_SETTLE = 8
+CAL_SETTLE = 40              # the calibration run's settling count (the regulator from its op)
+COMMON_SETTLE = 30           # the start from the common-mode state: its first periods draw more
+                             # current and dip the regulator's output (1.5 mV at ff), which the loop
+                             # takes some 20 periods to restore
+RAIL_TONES = ((3e-3, 40e6), (3e-3, 200e6))   # (V, Hz): the sign-off's run
+TONE_SETTLE = 16             # edges skipped: the loop's response to the sines' start dies out
+TONE_PERIODS = 100           # one period of the 40 MHz sine, five of the 200 MHz one, at 4 GHz
+SLOW_TONE = (3e-3, 10e6)     # --tone 10 (by hand, make dco-supply-10mhz): alone, over half its period
+SLOW_TONE_SHARE = 0.5
+IREF = 20e-6                 # A: the regulator's reference current (as the lane's bias takes)
+R_IREF = 100e3               # ohm: across the reference current source (its output impedance)
 
-VECTORS = ["v(ph%d)" % k for k in range(N_PHASES)] + ["i(vdco)"]
+VECTORS = ["v(ph%d)" % k for k in range(N_PHASES)] + ["i(vdco)", "i(vring)", "v(vreg)", "v(xreg.vg)"]
 
 # Period jitter (--jitter, by hand; not in the sign-off's run): each ring node gets a seeded
 # Gaussian noise current (trrandom, held for T_NOISE) of the one-sided density that .noise gives
@@ -252,7 +296,8 @@ def largest_step(steps: dict) -> float:
 
 def pick_coarse(sweep: dict, f_target: float = F_TARGET, n_coarse: int = N_COARSE) -> int:
     """Coarse code expected nearest f_target at the middle fine code, from a sweep {coarse code:
-    (f at fine 0, f at fine 255)}: 1/f taken halfway between the two fine codes' 1/f and
+    (f at fine 0, f at fine 255)} (a code run at one fine code only given as (f, f)): 1/f taken
+    halfway between the two fine codes' 1/f and
     interpolated linearly in the coarse code (a capacitor bank adds capacitance in proportion to
     its code, and the period follows the capacitance). Raises when the target lies outside the
     sweep."""
@@ -312,11 +357,11 @@ _NUM = r"([0-9.]+(?:e[-+]?[0-9]+)?)"
 def bank_cells(netlist: str) -> list[BankCell]:
     """The bank cells of the dco subcircuit: a capacitor `C... phK NODE {VALUE*cscale}` from a
     phase port to a node that the drain of an nmos switch `N... NODE BIT vss vss nmos_lvt nfin=N`
-    holds, its gate on a code port. Raises when the subcircuit or its cells are missing."""
+    holds, its gate on a code bit's net (c0.., f0..: the bit's port, or the buffered bit inside the
+    subcircuit). Raises when the subcircuit or its cells are missing."""
     m = re.search(r"^\.subckt\s+dco\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
     if not m:
         raise MeasurementError("bank_cells: no .subckt dco in the netlist")
-    ports = m.group(1).split()
     body = m.group(2).splitlines()
     caps, switches = {}, {}
     for line in body:
@@ -327,8 +372,7 @@ def bank_cells(netlist: str) -> list[BankCell]:
             v = re.fullmatch(r"\{" + _NUM + r"\*cscale\}", f[3])
             if v:
                 caps[f[2]] = (f[1], float(v.group(1)))
-        if f[0][0] in "Nn" and len(f) >= 6 and f[5] == "nmos_lvt" and f[2] in ports \
-                and re.fullmatch(r"[cf][0-9]", f[2]):
+        if f[0][0] in "Nn" and len(f) >= 6 and f[5] == "nmos_lvt" and re.fullmatch(r"[cf][0-9]", f[2]):
             n = re.search(r"nfin=(\d+)", line)
             switches[f[1]] = (f[2], int(n.group(1)) if n else 0)
     cells = [BankCell(node, caps[node][0], caps[node][1], switches[node][0], switches[node][1])
@@ -336,6 +380,35 @@ def bank_cells(netlist: str) -> list[BankCell]:
     if not cells or any(c.nfin < 1 for c in cells):
         raise MeasurementError("bank_cells: no bank cell found in the dco subcircuit")
     return cells
+
+
+def tone_fit(edges, freqs) -> dict:
+    """Relative amplitude of the period's modulation at each frequency of `freqs` (Hz), from a
+    window of rising edges of one phase: each period p_m = e[m+1] - e[m] is taken at its middle
+    time t_m, and p(t) = p0 + sum_k (a_k cos(2 pi f_k t) + b_k sin(2 pi f_k t)) is fitted by least
+    squares; returns {f_k: sqrt(a_k^2 + b_k^2) / p0}. The window need not hold a whole period of a
+    tone (the fit takes the sine's known frequency), but it must hold at least four periods of
+    the ring per fitted parameter. Raises on too few edges, a frequency that is not positive or
+    repeated, or an ill-conditioned fit."""
+    e = np.asarray(edges, dtype=float)
+    freqs = [float(f) for f in freqs]
+    if not freqs or any(not (f > 0 and math.isfinite(f)) for f in freqs) or len(set(freqs)) != len(freqs):
+        raise MeasurementError("tone_fit: the frequencies must be positive and distinct")
+    if e.ndim != 1 or e.size < 4 * (1 + 2 * len(freqs)) + 1 or np.any(np.diff(e) <= 0):
+        raise MeasurementError("tone_fit: %d edges (increasing, at least %d needed)"
+                               % (e.size, 4 * (1 + 2 * len(freqs)) + 1))
+    p = np.diff(e)
+    tm = 0.5 * (e[1:] + e[:-1])
+    cols = [np.ones_like(tm)]
+    for f in freqs:
+        cols += [np.cos(2 * np.pi * f * tm), np.sin(2 * np.pi * f * tm)]
+    a = np.column_stack(cols)
+    if np.linalg.cond(a) > 1e3:
+        raise MeasurementError("tone_fit: the fit is ill-conditioned (window too short for the tones)")
+    coef, *_ = np.linalg.lstsq(a, p, rcond=None)
+    if not coef[0] > 0:
+        raise MeasurementError("tone_fit: the mean period is not positive")
+    return {f: float(math.hypot(coef[1 + 2 * k], coef[2 + 2 * k]) / coef[0]) for k, f in enumerate(freqs)}
 
 
 def header_param(text: str, name: str) -> float:
@@ -364,11 +437,14 @@ def bit_levels(coarse: int, fine: int) -> dict:
 
 def initial_state(cells, coarse: int, fine: int, vdd: float, cscale: float, cwire: float,
                   high=IC_HIGH) -> str:
-    """.ic lines: the ring's phases (0..3 high, 4..7 low) and each off cell's floating node at its
-    capacitive share of its ring node's level (an on cell's node is held at vss by its switch)."""
+    """.ic lines: the ring's nodes inside the dco (xdco.ph0..7: 0..3 high, 4..7 low) and the dco's
+    phase outputs (ph0..7 in the deck: the output buffers' inverse of ring node k+4, so at ring
+    node k's level), and each off cell's floating node at its capacitive share of its ring node's
+    level (an on cell's node is held at vss by its switch)."""
     lv = bit_levels(coarse, fine)
     ring = {"ph%d" % k: (vdd if k in high else 0.0) for k in range(N_PHASES)}
-    out = [".ic " + " ".join("v(%s)=%g" % (n, v) for n, v in ring.items())]
+    out = [".ic " + " ".join("v(xdco.%s)=%g" % (n, v) for n, v in ring.items()),
+           ".ic " + " ".join("v(%s)=%g" % (n, v) for n, v in ring.items())]
     for c in cells:
         if not lv[c.bit]:
             cs = c.c * cscale
@@ -396,21 +472,59 @@ def clkbuf_load(k: int) -> str:
     return "\n".join(out) + "\n"
 
 
+def regulator_state(reg_ic, dv: float = 0.0) -> str:
+    """.ic of the regulator's output and pass gate at the running state (RegState, from the
+    calibration run on the corner's rail): the gate, which follows the rail, moved by dv with it."""
+    if not (0.2 < reg_ic.vreg < 1.0 and 0.0 < reg_ic.vg < 1.0):
+        raise MeasurementError("regulator state out of range: vreg %r V, vg %r V" % (reg_ic.vreg, reg_ic.vg))
+    return ".ic v(vreg)=%.6g v(xreg.vg)=%.6g\n" % (reg_ic.vreg, reg_ic.vg + dv)
+
+
+def tones_title(tones) -> str:
+    return " + ".join("%g mV at %g MHz" % (a * 1e3, f / 1e6) for a, f in tones)
+
+
+def rail_source(dv: float, tones=()) -> str:
+    """The lane's rail (vsup): the corner's vdd moved by dv, plus a sine for each (amplitude V,
+    frequency Hz) of `tones`, each a source in series (sin(0) at t = 0)."""
+    if not tones:
+        return "Vsup vsup 0 {vdd%+g}\n" % dv
+    out, node = [], "vsup"
+    for k, (a, f) in enumerate(tones):
+        if not (a > 0 and f > 0):
+            raise ValueError("rail tone (%r V, %r Hz): amplitude and frequency must be positive" % (a, f))
+        nxt = "rs%d" % k
+        out.append("VT%d %s %s dc 0 sin(0 %g %g 0 0)" % (k, node, nxt, a, f))
+        node = nxt
+    out.append("Vsup %s 0 {vdd%+g}" % (node, dv))
+    return "* the lane's rail: dc and sines in series\n" + "\n".join(out) + "\n"
+
+
 def dco_deck(c: Corner, cells, coarse: int, fine: int, t_stop: float, dv: float = 0.0,
              cscale: float = 1.0, cwire: float = 1.5e-16, wave: str = "dco.txt", extra: str = "",
-             high=IC_HIGH) -> str:
+             high=IC_HIGH, tones=(), vring: float | None = None, reg_ic=None, nets=None) -> str:
     lv = bit_levels(coarse, fine)
-    bits = " ".join(tie(lv["c%d" % i]) for i in range(N_COARSE)) + " " + \
-        " ".join(tie(lv["f%d" % i]) for i in range(N_FINE))
-    deck = c.preamble("dco bench, coarse %d fine %d, supply %+g mV" % (coarse, fine, dv * 1e3))
-    deck += "Vsup vsup 0 {vdd}\n"
-    deck += "* the dco on its own supply (its current alone)\nVdco vdco 0 {vdd%+g}\n" % dv
-    deck += "Xdco %s %s vdco 0 dco\n" % (" ".join("ph%d" % k for k in range(N_PHASES)), bits)
+    nets = nets or {}
+    bits = " ".join(nets.get("c%d" % i, tie(lv["c%d" % i])) for i in range(N_COARSE)) + " " + \
+        " ".join(nets.get("f%d" % i, tie(lv["f%d" % i])) for i in range(N_FINE))
+    deck = c.preamble("dco bench, coarse %d fine %d, rail %+g mV%s" % (coarse, fine, dv * 1e3,
+                                                                       ", " + tones_title(tones) if tones else ""))
+    deck += rail_source(dv, tones)
+    deck += ("* the regulator's reference current: %g uA with %g kohm across it, from a supply of its own\n"
+             "Vrs vrs 0 {vdd}\nIREFD vrs irefd %g\nRREFD vrs irefd %g\n"
+             % (IREF * 1e6, R_IREF / 1e3, IREF, R_IREF))
+    deck += "* the regulator on the lane's rail through an ammeter (its current and the ring's)\n"
+    deck += "Vdco vsup vdco 0\nXreg vreg irefd vdco 0 dco_reg\n"
+    deck += "* the ring on the regulator's output through an ammeter (the ring's current)\n"
+    deck += "Vring vreg vring 0\n"
+    deck += "Xdco %s %s vring 0 dco\n" % (" ".join("ph%d" % k for k in range(N_PHASES)), bits)
     deck += "* the phase nets' wires to the clkbufs\n"
     deck += "".join("CWPH%d ph%d 0 {cwire}\n" % (k, k) for k in range(N_PHASES))
     deck += "* the eight clkbufs of the lane and their loads\n"
     deck += "".join(clkbuf_load(k) for k in range(N_PHASES))
-    deck += initial_state(cells, coarse, fine, c.vdd + dv, cscale, cwire, high)
+    deck += initial_state(cells, coarse, fine, c.vdd + dv if vring is None else vring, cscale, cwire, high)
+    if reg_ic is not None:
+        deck += regulator_state(reg_ic, dv)
     deck += extra
     deck += ".option method=gear\n"
     deck += ".save " + " ".join(VECTORS) + "\n"
@@ -424,6 +538,13 @@ def dco_deck(c: Corner, cells, coarse: int, fine: int, t_stop: float, dv: float 
 # One run
 
 @dataclass(frozen=True)
+class RegState:
+    """The regulator's running state: its output and its pass device's gate (V)."""
+    vreg: float
+    vg: float
+
+
+@dataclass(frozen=True)
 class RunResult:
     coarse: int
     fine: int
@@ -432,28 +553,51 @@ class RunResult:
     spacing_err: float       # s
     duty_min: float          # fraction
     duty_max: float
-    idd: float               # A, mean supply current of the dco over the measured periods
+    idd: float               # A, mean current from the lane's rail (regulator and ring) over the measured periods
     drift_ppm: float
     wall_s: float
+    iring: float = float("nan")   # A, mean current of the ring from the regulator's output
+    vreg: float = float("nan")    # V, mean of the regulator's output over the measured periods
+    vg: float = float("nan")      # V, mean of the pass device's gate over the measured periods
+    iq: float = float("nan")      # A, rail less ring at the run's first point: the regulator's own current
+                                  # at its operating point (ring still) in a run without a regulator state
 
 
-def analyse(path, vdd: float, t_stop: float, coarse: int, fine: int, dv: float, wall_s: float) -> RunResult:
+def ring_level(t, vreg) -> float:
+    """The ring's switching level: half the regulator's output (the ring's supply), its median
+    over the second half of the run."""
+    t = np.asarray(t, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if t.shape != vreg.shape or t.size < 2:
+        raise MeasurementError("ring_level: time and vreg must be arrays of the same length")
+    v = float(np.median(vreg[t >= 0.5 * t[-1]]))
+    if not (0.2 < v < 1.0):
+        raise MeasurementError("ring_level: the regulator's output is %.4g V (no supply for the ring)" % v)
+    return 0.5 * v
+
+
+def analyse(path, vdd: float, t_stop: float, coarse: int, fine: int, dv: float, wall_s: float,
+            settle: int = SETTLE_PERIODS, count: int = MEASURE_PERIODS) -> RunResult:
     w = read_wrdata(path, VECTORS, t_stop=t_stop)
     t = w["time"]
-    level = 0.5 * (vdd + dv)
+    level = ring_level(t, w["v(vreg)"])
     rises = [rising_edges(t, w["v(ph%d)" % k], level) for k in range(N_PHASES)]
     falls = [falling_edges(t, w["v(ph%d)" % k], level) for k in range(N_PHASES)]
-    w0 = window(rises[0], SETTLE_PERIODS, MEASURE_PERIODS)
+    w0 = window(rises[0], settle, count)
     period = mean_period(w0)
     sp = phase_spacing(rises, w0)
     duties = []
     for k in range(N_PHASES):
         first = rises[k][rises[k] >= w0[0]]
-        wk = window(first, 0, MEASURE_PERIODS - 1)
+        wk = window(first, 0, count - 1)
         duties.append(duty(rises[k], falls[k], wk))
-    idd = -mean_current(t, w["i(vdco)"], w0[0], w0[-1])
+    idd = mean_current(t, w["i(vdco)"], w0[0], w0[-1])
+    iring = mean_current(t, w["i(vring)"], w0[0], w0[-1])
+    vreg = mean_current(t, w["v(vreg)"], w0[0], w0[-1])
+    vg = mean_current(t, w["v(xreg.vg)"], w0[0], w0[-1])
+    iq = float(w["i(vdco)"][0] - w["i(vring)"][0])
     return RunResult(coarse, fine, dv, 1 / period, spacing_error(sp, period), min(duties),
-                     max(duties), idd, drift_ppm(w0), wall_s)
+                     max(duties), idd, drift_ppm(w0), wall_s, iring, vreg, vg, iq)
 
 
 class Bench:
@@ -461,53 +605,139 @@ class Bench:
         self.c, self.cscale, self.cwire = c, cscale, cwire
         self.cells = bank_cells(Path(c.netlist).read_text())
         self.runs: dict = {}
+        self.reg_ic = None
 
-    def simulate(self, coarse: int, fine: int, f_guess: float, dv: float = 0.0, high=IC_HIGH) -> RunResult:
-        key = (coarse, fine, round(dv * 1e4)) + (() if high == IC_HIGH else (tuple(high),))
-        if key in self.runs:
-            return self.runs[key]
-        name = "dco_c%02d_f%03d%s%s" % (coarse, fine, "" if dv == 0 else ("_%+dmv" % round(dv * 1e3)),
-                                        "" if high == IC_HIGH else "_common")
-        t_stop = (SETTLE_PERIODS + MEASURE_PERIODS + 2) * 1.15 / f_guess
+    def calibrate(self, coarse: int, fine: int, f_guess: float) -> RunResult:
+        """A long run (CAL_SETTLE periods, then MEASURE_PERIODS measured) from the regulator's own
+        operating point, whose regulator state is the initial state of every later run. The ring's
+        current hardly changes with its code (the bank's capacitance and the frequency trade), so
+        one state serves every code."""
+        t_stop = (CAL_SETTLE + MEASURE_PERIODS + 2) * 1.15 / f_guess
+        name = "dco_cal_c%02d_f%03d" % (coarse, fine)
         for attempt in (0, 1):
             t0 = time.time()
-            deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, dv, self.cscale, self.cwire,
-                            wave=name + ".txt", high=high)
+            deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, 0.0, self.cscale, self.cwire,
+                            wave=name + ".txt", vring=VRING_IC)
             run(deck, name, self.c.workdir)
             try:
-                r = analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t_stop, coarse, fine, dv,
-                            time.time() - t0)
+                r = analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t_stop, coarse, fine, 0.0,
+                            time.time() - t0, CAL_SETTLE, MEASURE_PERIODS)
                 break
             except MeasurementError as e:
                 if attempt or "edges" not in str(e):
                     raise
                 log("%s: %s; run again twice as long" % (name, e))
                 t_stop *= 2
-        log("coarse %2d fine %3d supply %+3.0f mV: %.4f GHz, spacing error %.3f ps, duty %.2f..%.2f %%, "
-            "%.1f uA, drift %.1f ppm, %.0f s" % (coarse, fine, dv * 1e3, r.f / 1e9, r.spacing_err * 1e12,
-                                                 100 * r.duty_min, 100 * r.duty_max, r.idd * 1e6,
-                                                 r.drift_ppm, r.wall_s))
+        self.reg_ic = RegState(r.vreg, r.vg)
+        # the run at this code: better settled than a run from the state it ends in
+        self.runs.setdefault((coarse, fine, 0), r)
+        log("calibration at coarse %d fine %d: %.4f GHz, regulator %.4f V, gate %.4f V, drift %.1f ppm, %.0f s"
+            % (coarse, fine, r.f / 1e9, r.vreg, r.vg, r.drift_ppm, r.wall_s))
+        return r
+
+    def simulate(self, coarse: int, fine: int, f_guess: float, dv: float = 0.0, high=IC_HIGH,
+                 settle: int = SETTLE_PERIODS, count: int = MEASURE_PERIODS) -> RunResult:
+        key = (coarse, fine, round(dv * 1e4)) + (() if high == IC_HIGH else (tuple(high),))
+        if key in self.runs:
+            return self.runs[key]
+        name = "dco_c%02d_f%03d%s%s" % (coarse, fine, "" if dv == 0 else ("_%+dmv" % round(dv * 1e3)),
+                                        "" if high == IC_HIGH else "_common")
+        t_stop = (settle + count + 2) * 1.15 / f_guess
+        for attempt in (0, 1):
+            t0 = time.time()
+            deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, dv, self.cscale, self.cwire,
+                            wave=name + ".txt", high=high, vring=VRING_IC, reg_ic=self.reg_ic)
+            run(deck, name, self.c.workdir)
+            try:
+                r = analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t_stop, coarse, fine, dv,
+                            time.time() - t0, settle, count)
+                break
+            except MeasurementError as e:
+                if attempt or "edges" not in str(e):
+                    raise
+                log("%s: %s; run again twice as long" % (name, e))
+                t_stop *= 2
+        log("coarse %2d fine %3d rail %+3.0f mV: %.4f GHz, spacing error %.3f ps, duty %.2f..%.2f %%, "
+            "rail %.1f uA, ring %.1f uA at %.4f V, drift %.1f ppm, %.0f s"
+            % (coarse, fine, dv * 1e3, r.f / 1e9, r.spacing_err * 1e12, 100 * r.duty_min,
+               100 * r.duty_max, r.idd * 1e6, r.iring * 1e6, r.vreg, r.drift_ppm, r.wall_s))
         self.runs[key] = r
         return r
 
+    def tones(self, coarse: int, fine: int, f_guess: float, tones=RAIL_TONES,
+              periods: int = TONE_PERIODS) -> dict:
+        """One run with the lane's rail carrying every sine of `tones` (amplitude V, frequency Hz):
+        TONE_SETTLE rising edges of phase 0 skipped, the next `periods` periods fitted
+        (tone_fit). Returns {frequency: ppm per mV}."""
+        name = "dco_c%02d_f%03d_tones%s" % (coarse, fine, "".join("_%gm" % (f / 1e6) for _, f in tones))
+        t_stop = (TONE_SETTLE + periods + 2) * 1.05 / f_guess
+        t0 = time.time()
+        deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, 0.0, self.cscale, self.cwire,
+                        wave=name + ".txt", tones=tones, vring=VRING_IC, reg_ic=self.reg_ic)
+        run(deck, name, self.c.workdir)
+        w = read_wrdata(self.c.workdir / (name + ".txt"), VECTORS, t_stop=t_stop)
+        r0 = rising_edges(w["time"], w["v(ph0)"], ring_level(w["time"], w["v(vreg)"]))
+        edges = window(r0, TONE_SETTLE, periods)
+        fit = tone_fit(edges, [f for _, f in tones])
+        out = {f: fit[f] / (a * 1e3) * 1e6 for a, f in tones}
+        log("rail sines %s: %s (%.0f s)" % (tones_title(tones), ", ".join(
+            "%.1f ppm/mV at %g MHz" % (out[f], f / 1e6) for _, f in tones), time.time() - t0))
+        return out
 
-# The code the clock recovery starts from out of reset (rtl/pilark_cdr.sv: CoarseReset, FineReset),
-# at which another bench measures the oscillator's supply power.
+
+# The code the clock recovery starts from out of reset (rtl/pilark_cdr.sv: CoarseReset, FineReset):
+# the calibration run's code.
 RESET_CODE = (20, 128)
+# The coarse code nearest 4 GHz at fine 128 at each corner (this bench's runs on the regulated ring,
+# 2026-12-21, schematic): where power_run starts its search.
+CENTRE_GUESS = {"tt": 20, "ss": 9, "ff": 33}
+MAX_STEPS = 12               # nearest_code: coarse steps at most from its start
 
 
-def power_run(c: Corner, code=RESET_CODE) -> RunResult:
-    """One run of this bench's deck (the dco, its wires and the eight loaded clkbufs) at `code`
-    (coarse, fine) on the corner's supply: its frequency and its supply current (RunResult.idd,
-    the mean over the measured periods; power = idd x vdd). For the lane bench's energy row, which
-    calls it in a folder of its own (c.workdir)."""
+def nearest_code(b: "Bench", start: int, fine: int = FINE_MID, max_steps: int = MAX_STEPS) -> RunResult:
+    """From coarse code `start` at `fine`, step the coarse code one at a time towards F_TARGET
+    until the frequency crosses it; returns the run nearer F_TARGET of the two on either side.
+    Raises when the frequency does not cross F_TARGET within max_steps or the codes' range."""
+    cc = int(start)
+    r = b.simulate(cc, fine, F_TARGET)
+    step = 1 if r.f > F_TARGET else -1        # a higher code is a lower frequency
+    for _ in range(max_steps):
+        n = cc + step
+        if not 0 <= n < (1 << N_COARSE):
+            break
+        rn = b.simulate(n, fine, r.f)
+        if (rn.f - F_TARGET) * (r.f - F_TARGET) <= 0:
+            return rn if abs(rn.f - F_TARGET) < abs(r.f - F_TARGET) else r
+        cc, r = n, rn
+    raise MeasurementError("nearest_code: no coarse code within %d steps of %d crosses %.3g GHz (last %d: %.4g GHz)"
+                           % (max_steps, start, F_TARGET / 1e9, cc, r.f / 1e9))
+
+
+def power_run(c: Corner, code=None) -> RunResult:
+    """Runs of this bench's deck (the regulator on the lane's rail, the ring on it, its wires and
+    the eight loaded clkbufs) for the power at the corner's coarse code nearest 4 GHz at fine 128
+    (the search from CENTRE_GUESS; or at `code` (coarse, fine) when given): the run's frequency,
+    and as RunResult.idd the current from the lane's rail in the running state, the ring's mean
+    current (from the regulator's output) plus the regulator's own current at its operating point
+    (power = idd x vdd). These runs start from the regulator's operating point (no calibration
+    run): in their short window the decoupling capacitor still carries part of the ring's current,
+    so the rail's current read there would be short of it, while the ring's own current is not
+    (the main bench prints both, calibrated: rail_vs_parts_pct). For the lane bench's energy row,
+    which calls it in a folder of its own (c.workdir)."""
     text = Path(c.header).read_text()
     c.workdir.mkdir(parents=True, exist_ok=True)
     b = Bench(c, header_param(text, "cscale"), header_param(text, "cwire"))
-    r = b.simulate(int(code[0]), int(code[1]), F_TARGET)
-    if not (math.isfinite(r.idd) and r.idd > 0 and math.isfinite(r.f) and r.f > 0):
-        raise MeasurementError("dco power run at %r: current %r A, frequency %r Hz" % (code, r.idd, r.f))
-    return r
+    if code is None:
+        if c.name not in CENTRE_GUESS:
+            raise MeasurementError("power_run: no starting code for corner %r" % c.name)
+        r = nearest_code(b, CENTRE_GUESS[c.name])
+    else:
+        r = b.simulate(int(code[0]), int(code[1]), F_TARGET)
+    idd = r.iring + r.iq
+    if not (math.isfinite(idd) and r.iring > 0 and r.iq > 0 and math.isfinite(r.f) and r.f > 0):
+        raise MeasurementError("dco power run at %r: ring %r A, regulator %r A, frequency %r Hz"
+                               % ((r.coarse, r.fine), r.iring, r.iq, r.f))
+    return dataclasses.replace(r, idd=idd)
 
 
 def node_drivers(netlist: str, node: str) -> list[str]:
@@ -583,17 +813,98 @@ def jitter_main(c: Corner, cscale: float, cwire: float, coarse: int, fine: int, 
             ("period_jitter_quiet_fs", out["quiet"][1][0] * 1e15)]
 
 
-def guess_between(sweep_inv: dict, coarse: int) -> float:
-    """Frequency expected at a coarse code from the runs so far (1/f linear in the code)."""
-    codes = sorted(sweep_inv)
-    inv = [sweep_inv[k] for k in codes]
-    return 1 / float(np.interp(coarse, codes, inv))
+# The LSB toggling (--toggle, by hand; not in the sign-off's run): the fine code's bit 0 driven
+# by a CMOS inverter on the lane's rail whose input is a square wave with TOGGLE_EDGE edges, held
+# TOGGLE_HALF at each level (the clock recovery's sigma-delta at its fastest: a new fine code
+# every 2 ns), for TOGGLE_CYCLES periods; every half after the first TOGGLE_SKIP periods of the ring
+# is read (mean frequency, and its first against its second half).
+TOGGLE_HALF = 2e-9
+TOGGLE_CYCLES = 3
+TOGGLE_EDGE = 20e-12
+TOGGLE_SKIP = 2
+
+
+def toggle_driver(vdd: float, half: float = TOGGLE_HALF, cycles: int = TOGGLE_CYCLES,
+                  edge: float = TOGGLE_EDGE, net: str = "ftog") -> str:
+    """The toggling bit's driver: a CMOS inverter (pmos 2 / nmos 1 fins, LVT) on the lane's rail,
+    its output `net` with its wire, its input a square wave starting high (the bit starts low),
+    low from `half` on, high again from 2 half, and so on, `cycles` periods."""
+    pts = [(0.0, vdd)]
+    for k in range(1, 2 * cycles + 1):
+        level = 0.0 if k % 2 else vdd
+        t = k * half
+        pts += [(t, pts[-1][1]), (t + edge, level)]
+    pwl = " ".join("%.6g %.6g" % tv for tv in pts)
+    return ("* the toggling bit: an inverter on the lane's rail from a square wave\n"
+            "VTGL tin 0 pwl(%s)\n"
+            "NTGP %s tin vsup vsup pmos_lvt %s\nNTGN %s tin 0 0 nmos_lvt %s\nCWTG %s 0 {cwire}\n"
+            % (pwl, net, device_params(2), net, device_params(1), net))
+
+
+def toggle_segments(edges, half: float, cycles: int, skip: int = TOGGLE_SKIP) -> list:
+    """Each half period of the toggling bit, k = 0 .. 2 cycles - 1, from k half to (k+1) half:
+    (k, mean frequency, drift ppm (second half of its periods against the first)) over the
+    rising edges inside it after the first `skip`. Raises when a half holds too few edges."""
+    e = np.asarray(edges, dtype=float)
+    out = []
+    for k in range(2 * cycles):
+        seg = e[(e >= k * half) & (e < (k + 1) * half)]
+        if seg.size < skip + 5:
+            raise MeasurementError("toggle_segments: half %d holds %d edges (%d needed)" % (k, seg.size, skip + 5))
+        w = seg[skip:]
+        out.append((k, 1 / mean_period(w), drift_ppm(w)))
+    return out
+
+
+def toggle_main(c: Corner, cscale: float, cwire: float, coarse: int, fine: int) -> list:
+    """--toggle: the LSB of `fine` (which must have bit 0 clear) toggled every TOGGLE_HALF, against
+    the static codes fine and fine + 1 run from the same regulator state."""
+    if fine & 1:
+        raise ValueError("--toggle: the fine code's bit 0 must be 0 (it is the toggled bit)")
+    b = Bench(c, cscale, cwire)
+    b.calibrate(coarse, fine, F_TARGET)
+    s0 = b.simulate(coarse, fine, F_TARGET)
+    s1 = b.simulate(coarse, fine + 1, F_TARGET)
+    static_ppm = (s1.f - s0.f) / s0.f * 1e6
+    name = "dco_toggle_c%02d_f%03d" % (coarse, fine)
+    t_stop = 2 * TOGGLE_CYCLES * TOGGLE_HALF
+    deck = dco_deck(c, b.cells, coarse, fine, t_stop, 0.0, cscale, cwire, wave=name + ".txt",
+                    extra=toggle_driver(c.vdd), vring=VRING_IC, reg_ic=b.reg_ic, nets={"f0": "ftog"})
+    run(deck, name, c.workdir)
+    w = read_wrdata(c.workdir / (name + ".txt"), VECTORS, t_stop=t_stop)
+    r0 = rising_edges(w["time"], w["v(ph0)"], ring_level(w["time"], w["v(vreg)"]))
+    segs = toggle_segments(r0, TOGGLE_HALF, TOGGLE_CYCLES)
+    steps = [(segs[k][1] - segs[k - 1][1]) / segs[k - 1][1] * 1e6 * (1 if k % 2 else -1)
+             for k in range(1, len(segs))]           # each toggle's step as 'fine -> fine + 1'
+    for k, f, dr in segs:
+        log("toggle half %d (bit %d): %.5f GHz, drift %.1f ppm" % (k, k % 2, f / 1e9, dr))
+    return [("toggle_static_step_ppm", static_ppm), ("toggle_step_mean_ppm", float(np.mean(steps))),
+            ("toggle_step_min_ppm", min(steps)), ("toggle_step_max_ppm", max(steps)),
+            ("toggle_drift_max_ppm", max(abs(dr) for _, _, dr in segs)), ("toggle_halves", len(segs))]
+
+
+def tone_main(c: Corner, cscale: float, cwire: float, tone=SLOW_TONE, share: float = SLOW_TONE_SHARE) -> list:
+    """--tone: one sine alone on the lane's rail at the corner's coarse code nearest 4 GHz (fine
+    128, searched from CENTRE_GUESS after the calibration run), fitted over `share` of its period
+    (tone_fit with that one frequency)."""
+    a, f = tone
+    b = Bench(c, cscale, cwire)
+    b.calibrate(CENTRE_GUESS.get(c.name, RESET_CODE[0]), FINE_MID, F_TARGET)
+    mid = nearest_code(b, CENTRE_GUESS.get(c.name, RESET_CODE[0]))
+    periods = int(round(share * mid.f / f))
+    ac = b.tones(mid.coarse, FINE_MID, mid.f, tones=(tone,), periods=periods)
+    return [("coarse_code", mid.coarse), ("f_center_ghz", mid.f / 1e9), ("tone_periods", periods),
+            ("supply_%dmhz_ppm_per_mv" % round(f / 1e6), ac[f])]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--jitter", nargs=2, type=int, metavar=("COARSE", "FINE"),
                     help="only the period-jitter estimate at this code (by hand, not in the sign-off)")
+    ap.add_argument("--tone", type=float, metavar="MHZ",
+                    help="only a 3 mV sine at MHZ alone on the rail, fitted over half its period (by hand)")
+    ap.add_argument("--toggle", nargs=2, type=int, metavar=("COARSE", "FINE"),
+                    help="only the fine LSB toggled every 2 ns at this code (by hand, not in the sign-off)")
     args = ap.parse_args(argv)
     t_wall, t_cpu = time.time(), cpu_seconds()
     c = Corner.from_env()
@@ -603,39 +914,37 @@ def main(argv=None) -> int:
                               args.jitter[0], args.jitter[1], F_TARGET)
         print_figures(figures + [("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)])
         return 0
+    if args.tone:
+        figures = tone_main(c, header_param(text, "cscale"), header_param(text, "cwire"),
+                            (SLOW_TONE[0], args.tone * 1e6))
+        print_figures(figures + [("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)])
+        return 0
+    if args.toggle:
+        figures = toggle_main(c, header_param(text, "cscale"), header_param(text, "cwire"),
+                              args.toggle[0], args.toggle[1])
+        print_figures(figures + [("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)])
+        return 0
     b = Bench(c, header_param(text, "cscale"), header_param(text, "cwire"))
     figures = []
 
-    # coarse sweep at the two ends of the fine code
-    sweep = {}
+    # the regulator's running state (one long run), the initial state of every run after it
+    cal = b.calibrate(CENTRE_GUESS.get(c.name, RESET_CODE[0]), FINE_MID, F_TARGET)
+    # the two ends of the range: the fastest code and the slowest
     fast = b.simulate(0, 0, F_GUESS_FAST)
     slow = b.simulate(63, 255, fast.f * SLOW_OVER_FAST)
-    inv = {0: 1 / fast.f, 63: 1 / slow.f}
-    for cc in SWEEP_COARSE:
-        fs = []
-        for ff in SWEEP_FINE:
-            fs.append(b.simulate(cc, ff, guess_between(inv, cc)).f)
-        sweep[cc] = tuple(fs)
-        inv[cc] = 1 / fs[0]
-        figures += [("f_c%02d_f%03d_ghz" % (cc, ff), f / 1e9) for ff, f in zip(SWEEP_FINE, fs)]
-    f_max, f_min = b.runs[(0, 0, 0)].f, b.runs[(63, 255, 0)].f
+    f_max, f_min = fast.f, slow.f
     figures += [("f_max_ghz", f_max / 1e9), ("f_min_ghz", f_min / 1e9),
                 ("range_high_pct", (f_max / F_TARGET - 1) * 100),
                 ("range_low_pct", (1 - f_min / F_TARGET) * 100)]
 
-    # the coarse code nearest 4 GHz at fine 128 (one correction from the measured coarse step)
-    cc = pick_coarse(sweep)
-    mid = b.simulate(cc, FINE_MID, F_TARGET)
-    nxt = b.simulate(min(cc + 1, 63), FINE_MID, F_TARGET) if cc < 63 else None
-    if nxt is not None and abs(nxt.f - F_TARGET) < abs(mid.f - F_TARGET):
-        cc, mid = cc + 1, nxt
-        nxt = b.simulate(min(cc + 1, 63), FINE_MID, F_TARGET) if cc < 63 else None
-    elif cc > 0 and mid.f < F_TARGET:
-        prv = b.simulate(cc - 1, FINE_MID, F_TARGET)
-        if abs(prv.f - F_TARGET) < abs(mid.f - F_TARGET):
-            cc, nxt, mid = cc - 1, mid, prv
-    if nxt is None:
+    # the coarse code nearest 4 GHz at fine 128: from the pick on the line between the two ends
+    # (1/f linear in the code; each end run at one fine code only), one coarse step at a time
+    # until the frequency crosses 4 GHz
+    mid = nearest_code(b, pick_coarse({0: (f_max, f_max), 63: (f_min, f_min)}))
+    cc = mid.coarse
+    if cc >= (1 << N_COARSE) - 1:
         raise MeasurementError("the coarse code nearest 4 GHz is the last one: no coarse step above it")
+    nxt = b.simulate(cc + 1, FINE_MID, mid.f)
     fine = {n: b.simulate(cc, n, mid.f).f for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1, 0, 255)}
     steps = steps_ppm({n: fine[n] for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1)})
     fine_range = (fine[0] - fine[255]) / mid.f
@@ -649,12 +958,24 @@ def main(argv=None) -> int:
     if not coarse_step > 0:
         raise MeasurementError("the coarse step at code %d is not positive (%.4g)" % (cc, coarse_step))
 
-    # spacing, duty, power at that code; the supply 10 mV either way
-    lo = b.simulate(cc, FINE_MID, mid.f, dv=-DV_SUPPLY)
-    hi = b.simulate(cc, FINE_MID, mid.f, dv=+DV_SUPPLY)
+    # spacing, duty, power at that code; the lane's rail 10 mV either way, and three sines on it
+    lo = b.simulate(cc, FINE_MID, mid.f, dv=-DV_SUPPLY, settle=SUPPLY_SETTLE)
+    hi = b.simulate(cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE)
+    ac = b.tones(cc, FINE_MID, mid.f)
+    s_dc = sensitivity_ppm_per_mv(lo.f, hi.f, mid.f, DV_SUPPLY)
+    figures += [("supply_dc_signed_ppm_per_mv", s_dc), ("supply_dc_ppm_per_mv", abs(s_dc))]
+    figures += [("supply_%dmhz_ppm_per_mv" % round(f / 1e6), ac[f]) for _, f in RAIL_TONES]
+    # the regulator's own current: from the rail less the ring's, in the running state (a run from
+    # the calibrated state), and at its operating point (the calibration run's first point, the ring
+    # still: what power_run adds to the ring's current)
+    figures += [("reg_vout_v", mid.vreg), ("reg_dropout_mv", (c.vdd - mid.vreg) * 1e3),
+                ("reg_vout_low_rail_v", lo.vreg), ("reg_vout_high_rail_v", hi.vreg),
+                ("reg_iq_ua", (mid.idd - mid.iring) * 1e6), ("reg_iq_op_ua", cal.iq * 1e6),
+                ("ring_idd_ua", mid.iring * 1e6), ("reg_gate_v", mid.vg),
+                ("cal_drift_ppm", cal.drift_ppm)]
     # start-up from the ring's common-mode state (every phase equal to its complement)
     try:
-        cm = b.simulate(cc, FINE_MID, mid.f, high=IC_COMMON)
+        cm = b.simulate(cc, FINE_MID, mid.f, high=IC_COMMON, settle=COMMON_SETTLE)
         start_ok = int(abs(cm.f / mid.f - 1) < START_TOL and cm.spacing_err < 1e-12)
         f_cm = cm.f
     except MeasurementError as e:
@@ -666,9 +987,8 @@ def main(argv=None) -> int:
                 ("duty_min_pct", 100 * mid.duty_min), ("duty_max_pct", 100 * mid.duty_max),
                 ("duty_min_all_pct", 100 * min(r.duty_min for r in b.runs.values())),
                 ("duty_max_all_pct", 100 * max(r.duty_max for r in b.runs.values())),
-                ("supply_ppm_per_mv", sensitivity_ppm_per_mv(lo.f, hi.f, mid.f, DV_SUPPLY)),
                 ("idd_ua", mid.idd * 1e6), ("power_uw", mid.idd * c.vdd * 1e6),
-                ("drift_ppm", max(abs(r.drift_ppm) for r in b.runs.values())),
+                ("drift_ppm", max(abs(r.drift_ppm) for k, r in b.runs.items() if len(k) == 3)),
                 ("runs", len(b.runs)), ("periods", MEASURE_PERIODS),
                 ("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)]
     print_figures(figures)

@@ -198,7 +198,8 @@ def test_initial_state_sets_only_off_cells():
     cells = d.bank_cells(NET)
     ic = d.initial_state(cells, 1, 0, VDD, 1.0, 1.5e-16)      # c0 on, f7 off
     assert "xdco.xc0p0" not in ic and "v(xdco.xf7p3)=" in ic
-    assert "v(ph0)=0.7" in ic and "v(ph4)=0 " in ic
+    assert "v(ph0)=0.7" in ic and "v(ph4)=0 " in ic                 # the phase ports (buffers' outputs)
+    assert "v(xdco.ph0)=0.7" in ic and "v(xdco.ph4)=0 " in ic       # the ring's nodes inside
     ic2 = d.initial_state(cells, 0, 128, VDD, 1.0, 1.5e-16)   # c0 off (ph0 high), f7 on
     assert "v(xdco.xc0p0)=" in ic2 and "xf7p3" not in ic2
     with pytest.raises(ValueError):
@@ -219,9 +220,10 @@ def test_header_param():
 
 # --- the whole analysis of a waveform file ---------------------------------------------------
 
-def _write(path, t, ph, i, names=None):
-    names = names or ["time"] + ["v(ph%d)" % k for k in range(8)] + ["i(vdco)"]
-    cols = np.column_stack([t] + ph + [i])
+def _write(path, t, ph, i, names=None, iring=None, vreg=VDD, vg=0.42):
+    names = names or ["time"] + ["v(ph%d)" % k for k in range(8)] + ["i(vdco)", "i(vring)", "v(vreg)", "v(xreg.vg)"]
+    iring = np.asarray(i) - 50e-6 if iring is None else iring
+    cols = np.column_stack([t] + ph + [i, iring, np.full(t.size, vreg), np.full(t.size, vg)])
     with open(path, "w") as fh:
         fh.write(" ".join(names) + "\n")
         for row in cols:
@@ -232,13 +234,22 @@ def test_analyse_known_waveforms(tmp_path):
     t = np.arange(0, 3.2e-9, 0.5 * PS)
     ph = _phases(t, {5: -0.4 * PS})                 # phase 5 early by 0.4 ps
     p = tmp_path / "w.txt"
-    _write(p, t, ph, np.full(t.size, -120e-6))
+    _write(p, t, ph, np.full(t.size, 120e-6), iring=np.full(t.size, 100e-6))
     r = d.analyse(p, VDD, t[-1], 10, 128, 0.0, 1.0)
     assert r.f == pytest.approx(4e9, rel=1e-6)
     assert r.spacing_err == pytest.approx(0.4 * PS, abs=0.02 * PS)
     assert r.duty_min == pytest.approx(0.5, abs=1e-3) and r.duty_max == pytest.approx(0.5, abs=1e-3)
-    assert r.idd == pytest.approx(120e-6, rel=1e-9)                 # drawn from the supply: positive
+    assert r.idd == pytest.approx(120e-6, rel=1e-9)                 # drawn from the rail: positive
+    assert r.iring == pytest.approx(100e-6, rel=1e-9) and r.iq == pytest.approx(20e-6, rel=1e-9)
+    assert r.vreg == pytest.approx(VDD) and r.vg == pytest.approx(0.42)
     assert abs(r.drift_ppm) < 1
+    # the switching level is half the regulator's output: a ring on 0.56 V read at 0.28 V
+    _write(p, t, [0.8 * v for v in ph], np.full(t.size, 120e-6), vreg=0.8 * VDD)
+    r2 = d.analyse(p, VDD, t[-1], 10, 128, 0.0, 1.0)
+    assert r2.f == pytest.approx(4e9, rel=1e-6) and r2.duty_min == pytest.approx(0.5, abs=1e-3)
+    _write(p, t, ph, np.full(t.size, 120e-6), vreg=0.0)             # no supply for the ring
+    with pytest.raises(MeasurementError, match="regulator"):
+        d.analyse(p, VDD, t[-1], 10, 128, 0.0, 1.0)
 
 
 def test_analyse_missing_or_short_raises(tmp_path):
@@ -246,7 +257,7 @@ def test_analyse_missing_or_short_raises(tmp_path):
     ph = _phases(t)
     p = tmp_path / "w.txt"
     _write(p, t, ph, np.full(t.size, -1e-4),
-           names=["time"] + ["v(ph%d)" % k for k in range(7)] + ["v(phx)", "i(vdco)"])
+           names=["time"] + ["v(ph%d)" % k for k in range(7)] + ["v(phx)", "i(vdco)", "i(vring)", "v(vreg)", "v(xreg.vg)"])
     with pytest.raises(WaveformError):
         d.analyse(p, VDD, t[-1], 0, 0, 0.0, 1.0)
     _write(p, t, ph, np.full(t.size, -1e-4))
@@ -297,21 +308,140 @@ def _power_corner(tmp_path):
     return Corner(name="tt", vdd=0.7, temp=25.0, header=hdr, netlist=net, workdir=tmp_path / "dco")
 
 
-def test_power_run_takes_the_reset_code_and_refuses_a_run_without_current(tmp_path, monkeypatch):
+def _fake_runs(monkeypatch, f_of_code, idd=900e-6):
     seen = []
 
-    def fake(self, coarse, fine, f_guess, dv=0.0, high=None):
+    def fake(self, coarse, fine, f_guess, dv=0.0, high=None, settle=None, count=None):
         seen.append((coarse, fine))
-        return d.RunResult(coarse, fine, dv, fake.f, 0.05e-12, 0.5, 0.5, fake.idd, 1.0, 1.0)
+        f = f_of_code(coarse, fine)
+        return d.RunResult(coarse, fine, dv, f, 0.05e-12, 0.5, 0.5, 0.8 * fake.idd, 1.0, 1.0, fake.idd - 60e-6, 0.566, 0.42, 60e-6)
 
+    def cal(self, coarse, fine, f_guess):
+        seen.append(("cal", coarse, fine))
+        self.reg_ic = d.RegState(0.566, 0.42)
+
+    fake.idd = idd
     monkeypatch.setattr(d.Bench, "simulate", fake)
+    monkeypatch.setattr(d.Bench, "calibrate", cal)
+    return seen, fake
+
+
+def _linear(f20):
+    """1/f linear in the coarse code, 1.7 % a code, f20 at code 20."""
+    return lambda c, fine: 1 / ((1 / f20) * (1 + 0.017 * (c - 20)))
+
+
+def test_nearest_code_from_either_side(monkeypatch, tmp_path):
     c = _power_corner(tmp_path)
-    fake.f, fake.idd = 4.01e9, 392e-6
+    text = Path(c.header).read_text()
+    for f20, want in ((4.10e9, 21), (3.90e9, 19), (4.02e9, 20), (4.5e9, 27)):
+        seen, _ = _fake_runs(monkeypatch, _linear(f20))
+        b = d.Bench(c, d.header_param(text, "cscale"), d.header_param(text, "cwire"))
+        r = d.nearest_code(b, 20)
+        f = _linear(f20)
+        assert r.coarse == want, (f20, r.coarse)
+        assert abs(f(want, 128) - 4e9) <= min(abs(f(want - 1, 128) - 4e9), abs(f(want + 1, 128) - 4e9))
+    seen, _ = _fake_runs(monkeypatch, _linear(6e9))                     # 4 GHz far beyond 8 steps
+    b = d.Bench(c, 1.0, 1.5e-16)
+    with pytest.raises(MeasurementError, match="crosses"):
+        d.nearest_code(b, 20)
+
+
+def test_power_run_searches_the_corner_code_and_refuses_a_run_without_current(tmp_path, monkeypatch):
+    seen, fake = _fake_runs(monkeypatch, _linear(4.10e9), idd=942e-6)
+    c = _power_corner(tmp_path)
     r = d.power_run(c)
-    assert seen == [d.RESET_CODE] == [(20, 128)] and r.idd == 392e-6 and c.workdir.is_dir()
+    assert seen[0] == (d.CENTRE_GUESS["tt"], 128) and "cal" not in [x[0] for x in seen]
+    # the rail's current in the running state: the ring's plus the regulator's own (not the
+    # short window's rail reading, 0.8 of it in the fake)
+    assert (r.coarse, r.fine) == (21, 128) and r.idd == pytest.approx(942e-6) and c.workdir.is_dir()
     d.power_run(c, (31, 7))
     assert seen[-1] == (31, 7)
-    for f, idd in ((4e9, float("nan")), (4e9, 0.0), (4e9, -1e-4), (float("nan"), 392e-6), (0.0, 392e-6)):
-        fake.f, fake.idd = f, idd
+    import dataclasses
+    with pytest.raises(MeasurementError, match="starting code"):
+        d.power_run(dataclasses.replace(c, name="xx"))
+    for idd in (float("nan"), 0.0, -1e-4):
+        fake.idd = idd
         with pytest.raises(MeasurementError):
-            d.power_run(c)
+            d.power_run(c, (20, 128))
+
+
+# --- the rail's sensitivity: the sines' fit, the rail source, the regulator's state -------------
+
+def _modulated_edges(mods, n=200, p0=T, t0=2e-9, phase=0.3):
+    """Rising edges of a clock whose period is p0 (1 + sum m sin(2 pi f t + phase)) (mods: (m, f))."""
+    e = [t0]
+    for _ in range(n):
+        t = e[-1] + 0.5 * p0
+        e.append(e[-1] + p0 * (1 + sum(m * np.sin(2 * np.pi * f * t + phase) for m, f in mods)))
+    return np.array(e)
+
+
+def test_tone_fit_known_amplitudes_in_both_orders():
+    freqs = [10e6, 40e6, 200e6]
+    e = _modulated_edges([(30e-6, 10e6), (100e-6, 40e6), (20e-6, 200e6)], n=160)
+    got = d.tone_fit(e, freqs)
+    assert got[10e6] == pytest.approx(30e-6, rel=0.03)
+    assert got[40e6] == pytest.approx(100e-6, rel=0.02)           # not halved (peak, not peak-peak)
+    assert got[200e6] == pytest.approx(20e-6, rel=0.03)
+    e2 = _modulated_edges([(30e-6, 10e6), (20e-6, 40e6), (100e-6, 200e6)], n=160)
+    got2 = d.tone_fit(e2, freqs)                                   # the two amplitudes swapped
+    assert got2[40e6] == pytest.approx(20e-6, rel=0.03) and got2[200e6] == pytest.approx(100e-6, rel=0.02)
+    assert all(v < 1e-7 for v in d.tone_fit(_modulated_edges([]), freqs).values())   # no modulation
+
+
+def test_tone_fit_refuses_bad_input():
+    e = _modulated_edges([(1e-4, 40e6)], n=160)
+    with pytest.raises(MeasurementError):
+        d.tone_fit(e[:10], [10e6, 40e6, 200e6])                    # too few edges
+    with pytest.raises(MeasurementError):
+        d.tone_fit(e, [40e6, 40e6])
+    with pytest.raises(MeasurementError):
+        d.tone_fit(e, [0.0])
+    with pytest.raises(MeasurementError):
+        d.tone_fit(e[::-1], [40e6])
+    with pytest.raises(MeasurementError, match="ill-conditioned"):
+        d.tone_fit(e[:40], [0.1e6, 0.2e6])                         # 10 ns cannot tell two slow tones apart
+
+
+def test_rail_source_and_regulator_state():
+    assert d.rail_source(0.01) == "Vsup vsup 0 {vdd+0.01}\n"
+    src = d.rail_source(0.0, ((3e-3, 10e6), (3e-3, 40e6)))
+    assert "VT0 vsup rs0 dc 0 sin(0 0.003 1e+07 0 0)" in src and "VT1 rs0 rs1 dc 0 sin(0 0.003 4e+07 0 0)" in src
+    assert src.rstrip().endswith("Vsup rs1 0 {vdd+0}")
+    with pytest.raises(ValueError):
+        d.rail_source(0.0, ((0.0, 10e6),))
+    ic = d.regulator_state(d.RegState(0.566, 0.42), 0.01)          # the gate follows the rail
+    assert ic == ".ic v(vreg)=0.566 v(xreg.vg)=0.43\n"
+    with pytest.raises(MeasurementError):
+        d.regulator_state(d.RegState(0.0, 0.42))
+    with pytest.raises(MeasurementError):
+        d.regulator_state(d.RegState(0.566, float("nan")))
+
+
+# --- the LSB toggling (--toggle) -----------------------------------------------------------------
+
+def test_toggle_segments_read_each_half_and_its_drift():
+    half = 2e-9
+    e, t = [0.0], 0.0
+    while t < 4 * half:                               # 250 ps in even halves, 250.05 ps (200 ppm) in odd ones
+        k = int(t // half)
+        t += T * (1 + (200e-6 if k % 2 else 0.0))
+        e.append(t)
+    segs = d.toggle_segments(np.array(e), half, 2)
+    assert [k for k, _, _ in segs] == [0, 1, 2, 3]
+    assert segs[0][1] == pytest.approx(4e9, rel=1e-9) and segs[2][1] == pytest.approx(4e9, rel=1e-9)
+    assert (segs[1][1] - segs[0][1]) / segs[0][1] * 1e6 == pytest.approx(-200, rel=1e-3)   # slower when set
+    assert all(abs(dr) < 1 for _, _, dr in segs)
+    with pytest.raises(MeasurementError, match="half"):
+        d.toggle_segments(np.array(e), half, 3)       # a third period the run does not hold
+
+
+def test_toggle_driver_starts_low_and_toggles_every_half():
+    src = d.toggle_driver(0.7, 2e-9, 2)
+    pwl = src.split("pwl(")[1].split(")")[0].split()
+    pts = [(float(pwl[i]), float(pwl[i + 1])) for i in range(0, len(pwl), 2)]
+    assert pts[0] == (0.0, 0.7)                        # input high: the bit (the inverter's output) low
+    assert (2e-9, 0.7) in pts and (2.02e-9, 0.0) in pts and (4.02e-9, 0.7) in pts
+    assert len(pts) == 1 + 2 * 4
+    assert "NTGP ftog tin vsup vsup pmos_lvt" in src and "NTGN ftog tin 0 0 nmos_lvt" in src
