@@ -74,7 +74,7 @@ BUDGET = [
     ("Eye height at 1e-12, smallest of three (estimate)", "model", "eye_1e12_height_mv", "mV",
      "model bench, statistical eye (pilark.stateye)"),
     ("Eye height of the transistor lane, smallest of three, no device noise", "lane",
-     "eye_height_mv", "mV", "row eye_height (lane bench, transistors, 130 symbols)"),
+     "eye_height_mv", "mV", "row eye_height (lane bench, transistors, 132 symbols)"),
 ]
 
 
@@ -418,7 +418,7 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "  doubled run printed no figure for the row (rows whose figures it predates). A figure in",
         "  bold misses its limit.",
         "- Error rates from the model are estimates, with the noise, jitter and offset below. The",
-        "  transistor lane checks 130 PRBS7 symbols (260 bits) per corner, and ngspice's devices are",
+        "  transistor lane checks 132 PRBS7 symbols (264 bits) per corner, and ngspice's devices are",
         "  silent in transient: it proves no low error rate.",
         "",
         "## Conditions",

@@ -144,15 +144,29 @@ def clock_lines(t0: float) -> str:
     return "\n".join(L) + "\n"
 
 
+# The sampling instant may lie anywhere in the first half of the front-end pulse response's
+# periodic window (1/AC_DF = 20 ns: the .ac grid's step sets it): past it the pulse's tail wraps
+# onto its start. The window of a clocked transient follows the sampling instant, and so the
+# channel's delay: it runs T_AFTER past the last fitted symbol's arrival. (The bench first took
+# the instant only within 3 ns: on a channel with more delay than the specification's it stopped
+# in its block benches; docs/failures.md.)
+T_SAMPLE_MAX = 0.5 / AC_DF
+T_TRACK_DELAY = 3e-9      # tracking samplers: the transient allows for this much channel delay
+
+
 def tran_stop(t_s: float | None = None) -> float:
-    """End of the transient. With t_s (slice a clocked at that sampling instant): T_AFTER after
-    the last data instant that fit_large_signal reads, t_s + (N_SYMBOLS - 3) UI (before, every
-    run went on to (N_SYMBOLS + 2) UI + 3 ns, 1.4 ns past it at tt; the fit reads the same points).
-    Without (tracking samplers, every instant fitted): (N_SYMBOLS + 2) UI + 3 ns."""
+    """End of the transient. With t_s (slice a clocked at that sampling instant, the main
+    cursor's arrival: the channel's delay and the front end's): T_AFTER after the last data
+    instant that fit_large_signal reads, t_s + (N_SYMBOLS - 3) UI (before, every run went on to
+    (N_SYMBOLS + 2) UI + 3 ns, 1.4 ns past it at tt; the fit reads the same points). t_s must
+    lie in (0, T_SAMPLE_MAX). Without (tracking samplers, every instant fitted; no bench runs
+    it so): (N_SYMBOLS + 2) UI + T_TRACK_DELAY, and fit_large_signal raises when the pulse's peak
+    puts the last fitted instant past it."""
     if t_s is None:
-        return (N_SYMBOLS + 2) * UI + 3e-9
-    if not 0 < t_s < 3e-9:
-        raise ValueError("sampling instant %r s is not within the first 3 ns" % t_s)
+        return (N_SYMBOLS + 2) * UI + T_TRACK_DELAY
+    if not (math.isfinite(t_s) and 0 < t_s < T_SAMPLE_MAX):
+        raise ValueError("sampling instant %r s is not within the front-end pulse response's first "
+                         "%.3g ns (half its periodic window)" % (t_s, T_SAMPLE_MAX * 1e9))
     return t_s + (N_SYMBOLS - 3) * UI + T_AFTER
 
 

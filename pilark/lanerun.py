@@ -3,8 +3,18 @@
 The lane deck (circuits/rx_lane.sp with the codes tied to vdd or vss, driven by the bench
 transmitter through pads and channel, clocked by eight bench phases through 50 ohm), the decision
 instants, the levels read from the twelve data latches, the DFE-conditioned eyes of the lane and
-of the model for the same symbols, and `transistor_lane`, which runs the deck on given codes and
-compares it with the symbols sent and with the model.
+of the model for the same symbols, the data samplers' decision margins, and `transistor_lane`,
+which runs the deck on given codes and compares it with the symbols sent and with the model.
+
+The decision margin: an eye height is a gap between adjacent levels at the eye's own best phase,
+blind to where each sampler's threshold sits. A decision fails on the sampler's margin to its own
+threshold at its own clock instant: for data sampler k of slice s and symbol n it decides,
+m = v_s(t_n) - vth_sk(L) when level n >= k and vth_sk(L) - v_s(t_n) otherwise, v_s the summer
+output, t_n the instant slice s's data clock (its clkbuf's outp, saved by the deck) crosses vdd/2
+rising, vth_sk(L) the threshold of a DC sweep of the transistor sampler at its tap and threshold
+codes with level L fed back (pilark.thresholds), L the level the previous decision put on the FIR
+pairs (its high data bits, as read from the latches). The lane prints each sampler's smallest
+margin over every decision read (the lead ones included) and the worst of them.
 """
 from __future__ import annotations
 
@@ -13,10 +23,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pilark import measure, model, pam4, tx
+from pilark import measure, model, pam4, thresholds, tx
 from pilark.bench import (BAUD_GBD, LEAD, MAX_LATENCY, MIN_CHECKED, N_SETTLE, N_SYMBOLS, R_CLK,
                           SAMPLERS, SLICES, T_EDGE, T_STEP, UI, VCM_TX, Codes, clock_source, default_nets, deser_clock, deser_loads,
-                          front_board, lane_instance, levels_includes, log)
+                          front_board, lane_instance, levels_includes, log, step)
 from pilark.codepick import Picked, realise
 from pilark.spice import Corner, run
 
@@ -186,7 +196,7 @@ def lane_deck(c: Corner, chan: Path, txf: Path, codes: Codes, t0: float, t_stop:
     vecs = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(dx1_q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     vecs += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
-    vecs += ["i(vdd)", "v(xlane.ck0p)", "v(ph0)"] + list(meters)
+    vecs += ["i(vdd)", "v(ph0)"] + list(DATA_CLOCKS.values()) + list(meters)
     deck += ".save " + " ".join(vecs) + "\n"
     # the default solver: with KLU the ff lane stopped at 121 ps ("timestep too small", node ph6;
     # docs/failures.md), while the same deck ran on the default solver
@@ -215,10 +225,11 @@ DESER_EDGE = 3.5 * UI
 READ_AFTER_DECISION = DESER_EDGE + UI
 
 
-def received_levels(c: Corner, wave: dict, idx, t_dec) -> np.ndarray:
-    """Levels as the twelve data latches' deser4 capture them: each deser4 first stage's master
-    node x1 (the inverse of the latch output, bench.deser_loads), read READ_AFTER_DECISION after
-    the decision, inside the master's hold; -1 where a node is undecided or the code is a bubble.
+def received_bits(c: Corner, wave: dict, idx, t_dec) -> dict:
+    """{"1": u1, "2": u2, "3": u3}: the twelve data latches' decisions as their deser4 capture
+    them: each deser4 first stage's master node x1 (the inverse of the latch output,
+    bench.deser_loads), read READ_AFTER_DECISION after the decision, inside the master's hold;
+    -1 where a node is undecided.
 
     (The latch output itself is valid only from 8 to 20 ps after its clkn edge to about 25 ps after
     the next clkp edge at tt and ss; read at 2.5 UI, as the first cut of this bench did, it sat on
@@ -232,20 +243,97 @@ def received_levels(c: Corner, wave: dict, idx, t_dec) -> np.ndarray:
             x1 = measure.sample_latches(t, wave["v(dx1_q%s%s)" % (s, kk)], t_dec[sel] + READ_AFTER_DECISION, c.vdd)
             vals[sel] = np.where(x1 < 0, -1, 1 - x1)
         u[kk] = vals
+    return u
+
+
+def received_levels(c: Corner, wave: dict, idx, t_dec) -> np.ndarray:
+    """Levels from received_bits; -1 where a bit is undecided or the code is a bubble."""
+    u = received_bits(c, wave, idx, t_dec)
     return measure.thermometer_to_level(u["1"], u["2"], u["3"])
 
 
-def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict):
-    """The DFE-conditioned eyes at the four summer outputs; the worst of all."""
+def fed_back_levels(u: dict) -> np.ndarray:
+    """The level each decision puts on the next slice's FIR pairs: the number of its three data
+    decisions that are high (each FIR pair has its own tail, so a bubble code counts its high bits
+    as well); -1 where one of them is undecided."""
+    b = np.array([np.asarray(u[k]) for k in ("1", "2", "3")])
+    return np.where(np.all(b >= 0, axis=0), b.clip(0).sum(axis=0), -1)
+
+
+def lane_margins(wave: dict, sent, idx, fed, t_s: float, vth: dict, offsets=None) -> dict:
+    """{(slice, sampler): margins} of the twelve data samplers, each to its own threshold at its
+    clock instant t_s + n UI + offsets[slice] (clock_offset; 0 where not given), for the symbols n
+    of idx[1:] (the decisions read, less the first, whose previous decision was not read); fed:
+    fed_back_levels of the decisions of idx (the level decision n - 1 fed back to decision n);
+    vth: {(slice, sampler): four thresholds at fed-back level 0..3} (pilark.thresholds)."""
+    offsets = offsets or {}
+    t = wave["time"]
+    sent = np.asarray(sent)
+    idx = np.asarray(idx)
+    if len(idx) != len(fed) or len(idx) < 2 or np.any(np.diff(idx) != 1):
+        raise measure.MeasurementError("lane_margins: idx must be consecutive symbols with one "
+                                       "fed-back level each")
+    n, prev = idx[1:], np.asarray(fed)[:-1]
+    out = {}
+    for s_i, s in enumerate(SLICES):
+        sel = (n % 4) == s_i
+        v = wave["v(xlane.xs%s.sp)" % s] - wave["v(xlane.xs%s.sn)" % s]
+        for k in ("1", "2", "3"):
+            out[(s, k)] = measure.decision_margins(t, v, n[sel] * UI + t_s + offsets.get(s, 0.0),
+                                                   sent[n[sel]], prev[sel], vth[(s, k)], int(k))
+    return out
+
+
+DATA_CLOCKS = {s: "v(xlane.ck%dp)" % (2 * s_i) for s_i, s in enumerate(SLICES)}  # clkbuf 2s: slice s
+
+
+def clock_offset(t, v, vdd: float, t_nominal: float, t_from: float) -> float:
+    """A slice's data clock (its clkbuf's outp, the samplers' clkp) against the bench's intent:
+    the mean over its rising crossings of vdd/2 after t_from of each crossing less the nearest
+    t_nominal + 4 m UI (s). Raises MeasurementError when fewer than 8 crossings are found."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    sel = t >= t_from
+    t, v = t[sel], v[sel] - vdd / 2
+    i = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if len(i) < 8:
+        raise measure.MeasurementError("clock_offset: %d rising clock edges after %.3g s" % (len(i), t_from))
+    tc = t[i] + (t[i + 1] - t[i]) * (0 - v[i]) / (v[i + 1] - v[i])
+    per = 4 * UI
+    d = (tc - t_nominal) - per * np.round((tc - t_nominal) / per)
+    return float(np.mean(d))
+
+
+def lane_eye_sets(wave: dict, levels, t_s: float, first: int, last: int, w1: dict):
+    """The three DFE-conditioned eyes (measure.EyeOpening, phases from t_s + n UI) at each of
+    the four summer outputs: {slice: (lower, middle, upper)}."""
     t = wave["time"]
     levels = np.asarray(levels)
     out = {}
     for s_i, s in enumerate(SLICES):
         idx = np.array([i for i in range(first, last + 1) if i % 4 == s_i])
         v = wave["v(xlane.xs%s.sp)" % s] - wave["v(xlane.xs%s.sn)" % s]
-        eyes = measure.dfe_eyes(t, v, levels[idx], idx * UI + t_s, levels[idx - 1], w1[s], UI)
-        out[s] = measure.worst_eye(eyes)
+        out[s] = measure.dfe_eyes(t, v, levels[idx], idx * UI + t_s, levels[idx - 1], w1[s], UI)
     return out
+
+
+def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict, sets=None):
+    """The worst of each slice's DFE-conditioned eyes (lane_eye_sets, or `sets` already made)."""
+    sets = lane_eye_sets(wave, levels, t_s, first, last, w1) if sets is None else sets
+    return {s: measure.worst_eye(e) for s, e in sets.items()}
+
+
+def lead_comparison(sent, received, latency: int):
+    """The lead decisions against what was sent: received[j] (j < latency, read before the first
+    compared symbol) against sent[N_SETTLE - latency + j], at the latency that compare_symbols
+    found (measure.compare_symbols with no latency search). None when the latency is 0."""
+    if latency <= 0:
+        return None
+    if latency > N_SETTLE or len(received) < latency:
+        raise measure.MeasurementError("lead_comparison: latency %d with %d decisions read"
+                                       % (latency, len(received)))
+    return measure.compare_symbols(np.asarray(sent)[N_SETTLE - latency:N_SETTLE],
+                                   np.asarray(received)[:latency], max_latency=0,
+                                   min_checked=latency)
 
 
 def model_waveform(picked: Picked, levels, first: int, last: int):
@@ -278,13 +366,31 @@ def model_eyes(picked: Picked, levels, first: int, last: int):
     return out
 
 
-def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None):
+def data_thresholds(c: Corner, b, codes: Codes):
+    """The twelve data samplers' thresholds at `codes` (pilark.thresholds.sampler_thresholds: one
+    DC sweep in c.workdir), the input common mode that of the summer's output at the codes' CTLE
+    code in the front-end .ac's operating point (b.fe); and the sweep's wall seconds (one ngspice
+    process on one thread: about its CPU seconds)."""
+    key = (codes.rd, codes.cd)
+    if key not in b.fe:
+        raise ValueError("no front-end operating point at ctle rd=%d cd=%d" % key)
+    op = b.fe[key][2]
+    vcm = 0.5 * (op["v(xlane.xsa.sp)"] + op["v(xlane.xsa.sn)"])
+    with step("data samplers' thresholds: one DC sweep at the combined codes (common mode %.3f V)"
+              % vcm) as st:
+        vth = thresholds.sampler_thresholds(c, codes, vcm)
+    return vth, st.wall
+
+
+def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None, thresholds_fn=None):
     """The transistor lane on `codes`, compared with the symbols sent and with the model.
 
     b: the corner's block benches (pilark.lane.CornerBlocks: channel netlist, front-end pulse
     responses, sampler and IIR tables, clock-buffer delay, large-signal term, the pick's sampling
     instant); t_s: the lane's sampling instant (the bench's eight phases are placed for it), by
-    default the pick's. Returns the lane's figures as (name, value) pairs."""
+    default the pick's; thresholds_fn: a call that returns data_thresholds' result (run beside
+    the transient by the caller), else data_thresholds runs after the transient. Returns the
+    lane's figures as (name, value) pairs."""
     t_s = b.picked.t_s if t_s is None else float(t_s)
     if not np.isfinite(t_s):
         raise ValueError("the lane's sampling instant %r is not a number" % (t_s,))
@@ -307,14 +413,47 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None):
     names = ["v(q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     names += ["v(dx1_q%s%s)" % (s, w) for s in SLICES for w in ("1", "2", "3")]
     names += ["v(xlane.xs%s.sp)" % s for s in SLICES] + ["v(xlane.xs%s.sn)" % s for s in SLICES]
-    names += ["i(vdd)"] + [v for v, _ in meters]
+    names += ["i(vdd)"] + [v for v, _ in meters] + list(DATA_CLOCKS.values())
     wave = measure.read_wrdata(wd / "lane.txt", names, t_stop=t_stop)
     last = n_tx - 1
-    idx, t_dec = decision_times(at.t_s, N_SETTLE - LEAD, last)
-    received = received_levels(c, wave, idx, t_dec)
+    # the decisions from LEAD before the first compared symbol, and one more before them: the
+    # level it fed back to the first of them (for the decision margins)
+    idx_all, t_all = decision_times(at.t_s, N_SETTLE - LEAD - 1, last)
+    bits = received_bits(c, wave, idx_all, t_all)
+    received = measure.thermometer_to_level(bits["1"], bits["2"], bits["3"])[1:]
     cmp_ = measure.compare_symbols(sent[N_SETTLE:last + 1], received, max_latency=MAX_LATENCY,
                                    min_checked=MIN_CHECKED)
-    eyes = lane_eyes(wave, sent, at.t_s, N_SETTLE, last - 1, at.w1)
+    lead = lead_comparison(sent, received, cmp_.latency)
+    lead_err = (0, 0, 0) if lead is None else (lead.symbol_errors, lead.bit_errors, lead.checked)
+    log("lead decisions (read before the first compared symbol, at latency %d): %d symbol errors "
+        "of %d" % (cmp_.latency, lead_err[0], lead_err[2]))
+    # each slice's data clock as it reached its samplers, against the instant the bench meant
+    offsets = {s: clock_offset(wave["time"], wave[DATA_CLOCKS[s]], c.vdd, at.t_s + s_i * UI,
+                               at.t_s + N_SETTLE * UI) for s_i, s in enumerate(SLICES)}
+    vth, sweep_s = thresholds_fn() if thresholds_fn is not None else data_thresholds(c, b, codes)
+    lin = thresholds.linear_thresholds(codes, b.samp)
+    fed = fed_back_levels(bits)
+    margins = lane_margins(wave, sent, idx_all, fed, at.t_s, vth, offsets)
+    margins_lin = lane_margins(wave, sent, idx_all, fed, at.t_s, lin, offsets)
+    key = lambda m: {"%s%s" % k: v for k, v in m.items()}
+    w_name, w_margin, w_i = measure.worst_margin(key(margins))
+    wl_name, wl_margin, _ = measure.worst_margin(key(margins_lin))
+    n_w = idx_all[1:][(idx_all[1:] % 4) == SLICES.index(w_name[0])][w_i]
+    log("decision margins at each sampler's clock instant (mV; thresholds from the DC sweep at the "
+        "combined codes): " + ", ".join("%s%s %.2f" % (k[0], k[1], margins[k].min() * 1e3)
+                                         for k in sorted(margins)))
+    log("worst decision margin %.2f mV: sampler %s, symbol %d (level %d sent, level %d fed back), "
+        "threshold %.2f mV; on the sum of the single-code tables %.2f mV (sampler %s); the sweep's "
+        "thresholds differ from that sum by up to %.2f mV; clock offsets %s ps"
+        % (w_margin * 1e3, w_name, n_w, sent[n_w], fed[n_w - idx_all[0] - 1],
+           vth[(w_name[0], w_name[1])][max(fed[n_w - idx_all[0] - 1], 0)] * 1e3, wl_margin * 1e3,
+           wl_name, max(float(np.max(np.abs(vth[k] - lin[k]))) for k in vth) * 1e3,
+           " ".join("%s %+.2f" % (s, offsets[s] * 1e12) for s in SLICES)))
+    sets = lane_eye_sets(wave, sent, at.t_s, N_SETTLE, last - 1, at.w1)
+    eyes = lane_eyes(wave, sent, at.t_s, N_SETTLE, last - 1, at.w1, sets=sets)
+    phases = {(s, e.eye): e.tau_peak - offsets[s] for s in SLICES for e in sets[s]}
+    log("eye centres against each slice's clock (ps; lower, middle, upper): " + "; ".join(
+        "%s %s" % (s, " ".join("%+.1f" % (phases[(s, j)] * 1e12) for j in range(3))) for s in SLICES))
     eye_h = min(e.height for e in eyes.values())
     eye_w = min(e.width for e in eyes.values())
     m_h = min(e.height for e in model_eyes(at, sent, N_SETTLE, last - 1).values())
@@ -333,9 +472,14 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None):
     err_pct = abs(m_h - eye_h) / abs(eye_h) * 100.0 if eye_h != 0 else float("inf")
     log("latency %d symbols; first error %s" % (cmp_.latency, cmp_.first_error))
     figures = [
-        ("symbol_errors", cmp_.symbol_errors), ("bit_errors", cmp_.bit_errors),
-        ("symbols_checked", cmp_.checked), ("bits_checked", 2 * cmp_.checked),
+        ("symbol_errors", cmp_.symbol_errors + lead_err[0]),
+        ("bit_errors", cmp_.bit_errors + lead_err[1]),
+        ("symbols_checked", cmp_.checked + lead_err[2]),
+        ("bits_checked", 2 * (cmp_.checked + lead_err[2])),
+        ("lead_symbol_errors", lead_err[0]), ("lead_symbols_checked", lead_err[2]),
         ("latency_symbols", cmp_.latency), ("baud_gbd", BAUD_GBD),
+        ("decision_margin_mv", w_margin * 1e3), ("decision_margin_linear_mv", wl_margin * 1e3),
+        ("threshold_sweep_s", sweep_s),
         ("eye_height_mv", eye_h * 1e3), ("eye_width_ui", eye_w),
         ("model_eye_height_mv", m_h * 1e3), ("model_eye_error_pct", err_pct),
         ("lane_energy_pj_per_bit", e_bit * 1e12),
@@ -343,6 +487,11 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None):
         ("iir_tau_ps", at.tau * 1e12), ("sample_phase_ps", at.t_s * 1e12),
     ]
     figures += [("eye_height_%s_mv" % s, eyes[s].height * 1e3) for s in SLICES]
+    figures += [("decision_margin_%s%s_mv" % k, margins[k].min() * 1e3) for k in sorted(margins)]
+    figures += [("clock_offset_%s_ps" % s, offsets[s] * 1e12) for s in SLICES]
+    figures += [("eye_phase_%s%d_ps" % k, phases[k] * 1e12) for k in sorted(phases)]
+    figures += [("eye_phase_min_ps", min(phases.values()) * 1e12),
+                ("eye_phase_max_ps", max(phases.values()) * 1e12)]
     figures += [("energy_%s_pj_per_bit" % cell, e_blocks[cell] * 1e12)
                 for cell in LEAF_CELLS if cell in e_blocks]
     return figures

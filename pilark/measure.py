@@ -57,6 +57,8 @@ __all__ = [
     "WorstEye",
     "dfe_eyes",
     "worst_eye",
+    "decision_margins",
+    "worst_margin",
     "supply_energy",
     "energy_per_bit",
     "UNDECIDED",
@@ -592,6 +594,75 @@ def worst_eye(eyes: Sequence[EyeOpening]) -> WorstEye:
     by_height = min(eyes, key=lambda e: (e.height, e.eye))
     by_width = min(eyes, key=lambda e: (e.width, e.eye))
     return WorstEye(by_height.height, by_height.eye, by_width.width, by_width.eye)
+
+
+# ---------------------------------------------------------------------------
+# Decision margin: each data sampler against its own threshold
+# ---------------------------------------------------------------------------
+
+def decision_margins(t, v, t_sample, levels, fed_back, thresholds, k: int) -> np.ndarray:
+    """Margin of one data sampler to its own threshold at each of its decision instants (volts).
+
+    Parameters
+    ----------
+    t, v : time and differential voltage at the sampler input (the summer output).
+    t_sample : the sampler's clock instant for each symbol it decides.
+    levels : level 0..3 sent as each of those symbols.
+    fed_back : the level on the sampler's FIR pairs at that decision: the number of the previous
+        slice's three data decisions that are high (0..3), or -1 when one of them was undecided,
+        in which case the smallest margin over the four levels is taken.
+    thresholds : the sampler's threshold (volts, input-referred differential) with level 0, 1, 2
+        and 3 fed back: four finite values.
+    k : 1, 2 or 3: the sampler decides "level >= k" (bottom, middle, top).
+
+    Returns m_n = v(t_n) - vth[L_n] for a symbol of level >= k and vth[L_n] - v(t_n) for one
+    below it (v interpolated linearly in time): positive where the sampler decides right on its
+    DC threshold, negative where it decides wrong.
+
+    Raises MeasurementError on arrays of other lengths, a level or fed-back level out of range,
+    thresholds that are not four finite values, k not 1..3, or an instant outside the waveform.
+    """
+    what = "decision_margins"
+    t = _time_axis(t, what)
+    v = _signal(v, t.size, what, "v")
+    levels = _levels(levels, what, "levels", allow_undecided=False)
+    fed = _levels(fed_back, what, "fed_back", allow_undecided=True)
+    t_sample = np.atleast_1d(np.asarray(t_sample, dtype=float))
+    if not (levels.shape == fed.shape == t_sample.shape):
+        raise MeasurementError(f"{what}: levels, fed_back and t_sample differ in length "
+                               f"({levels.size}, {fed.size}, {t_sample.size})")
+    vth = np.asarray(thresholds, dtype=float)
+    if vth.shape != (_N_LEVELS,) or not np.all(np.isfinite(vth)):
+        raise MeasurementError(f"{what}: thresholds must be four finite values, got {thresholds!r}")
+    if k not in (1, 2, 3):
+        raise MeasurementError(f"{what}: k must be 1, 2 or 3, got {k!r}")
+    if not np.all(np.isfinite(t_sample)) or t_sample.min() < t[0] or t_sample.max() > t[-1]:
+        raise MeasurementError(f"{what}: a decision instant is not finite or lies outside the waveform "
+                               f"({t[0]:.6e}..{t[-1]:.6e} s)")
+    x = np.interp(t_sample, t, v)
+    side = np.where(levels >= k, 1.0, -1.0)
+    each = side[:, None] * (x[:, None] - vth[None, :])        # margin at every fed-back level
+    known = fed >= 0
+    out = each.min(axis=1)
+    out[known] = each[known, fed[known]]
+    return out
+
+
+def worst_margin(margins: Mapping[str, Sequence[float]]) -> tuple[str, float, int]:
+    """(name, smallest margin, index) over samplers {name: margins per decision}; on a tie the
+    first name in sorted order. Raises MeasurementError when empty, or a sampler has no finite
+    margins."""
+    if not margins:
+        raise MeasurementError("worst_margin: no sampler")
+    best = None
+    for name in sorted(margins):
+        m = np.atleast_1d(np.asarray(margins[name], dtype=float))
+        if m.ndim != 1 or m.size == 0 or not np.all(np.isfinite(m)):
+            raise MeasurementError(f"worst_margin: sampler {name!r} has no finite margins")
+        i = int(np.argmin(m))
+        if best is None or m[i] < best[1]:
+            best = (name, float(m[i]), i)
+    return best
 
 
 # ---------------------------------------------------------------------------

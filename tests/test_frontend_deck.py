@@ -214,3 +214,23 @@ def test_only_the_decks_started_from_nodesets_use_klu(tmp_path):
                                     nodeset=tmp_path / "fe_nodeset.inc")
     assert KLU not in scratch
     assert KLU in started and ".include %s" % (tmp_path / "fe_nodeset.inc") in started
+
+
+def test_the_large_signal_window_follows_a_25_db_channels_delay():
+    """The clocked transient's window follows the sampling instant: on a 25 dB channel of the
+    nominal construction the main cursor arrives past 3 ns (where the bench first stopped), and
+    the run ends T_AFTER past the last fitted symbol's arrival, not at a fixed time."""
+    from pilark import channel, frontend
+    from pilark.bench import UI
+    t, h = channel.pulse_response(length=channel.length_for_loss(25.0), t_span=20e-9)
+    t_peak = float(t[int(np.argmax(h))])
+    t0, h0 = channel.pulse_response(t_span=20e-9)
+    t_nom = float(t0[int(np.argmax(h0))])
+    assert 3e-9 < t_peak < frontend.T_SAMPLE_MAX and t_nom < 3e-9
+    stop = frontend.tran_stop(t_peak)
+    assert stop == pytest.approx(t_peak + (frontend.N_SYMBOLS - 3) * UI + frontend.T_AFTER)
+    # the window moves with the delay, one for one
+    assert stop - frontend.tran_stop(t_nom) == pytest.approx(t_peak - t_nom)
+    for bad in (0.0, -1e-12, frontend.T_SAMPLE_MAX, float("nan")):
+        with pytest.raises(ValueError):
+            frontend.tran_stop(bad)

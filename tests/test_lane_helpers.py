@@ -239,3 +239,87 @@ def test_the_lanes_tap_rules_are_the_registers_reset(monkeypatch):
     assert lane.default_edge_mode() == f.reset and lane.RULES[f.reset] in ("data", "edge")
     with pytest.raises(ValueError):             # a mode that is neither rule is refused
         lane.train_model(None, None, None, None, None, 1e-3, 10, edge_mode=2)
+
+
+# ---------------------------------------------------------------------------------------------
+# The decision margins, the clocks and the lead decisions (pilark.lanerun)
+
+def test_fed_back_levels_count_the_high_bits_and_mark_an_undecided_one():
+    u = {"1": np.array([0, 1, 1, 1, 1, -1]), "2": np.array([0, 0, 1, 1, 0, 1]),
+         "3": np.array([0, 0, 0, 1, 1, 1])}
+    # a bubble (1, 0, 1) still puts two FIR pairs high; an undecided bit gives -1
+    assert lanerun.fed_back_levels(u).tolist() == [0, 1, 2, 3, 2, -1]
+
+
+def _flat_lane(levels, step=20e-3):
+    """Four summer outputs holding symbol n's level over [nUI, (n+1)UI): 20 mV a level about 0."""
+    ui = bench.UI
+    t = np.arange(0, len(levels) * ui, 0.5e-12)
+    n = np.minimum((t // ui).astype(int), len(levels) - 1)
+    v = step * np.asarray(levels)[n] - 1.5 * step
+    wave = {"time": t}
+    for s in bench.SLICES:
+        wave["v(xlane.xs%s.sp)" % s] = 0.5 + v / 2
+        wave["v(xlane.xs%s.sn)" % s] = 0.5 - v / 2
+    return wave
+
+
+def test_lane_margins_take_each_sampler_at_its_clock_against_its_own_threshold():
+    sent = np.array([0, 1, 2, 3, 3, 2, 1, 0, 0, 2, 1, 3, 2, 0, 3, 1])
+    wave = _flat_lane(sent)
+    idx = np.arange(3, 15)
+    vth = {(s, k): np.full(4, (int(k) - 2) * 20e-3) for s in bench.SLICES for k in "123"}
+    vth[("c", "3")] = np.array([20e-3, 20e-3, 20e-3, 27e-3])   # 7 mV higher after a level 3
+
+    def want(sent_, fed_, s, k):
+        n = idx[1:][(idx[1:] % 4) == bench.SLICES.index(s)]
+        v = 20e-3 * sent_[n] - 30e-3
+        th = vth[(s, k)][fed_[n - idx[0] - 1]]
+        return np.where(sent_[n] >= int(k), v - th, th - v)
+
+    fed = sent[idx]                     # the decisions right: decision n - 1 fed back to n
+    m = lanerun.lane_margins(wave, sent, idx, fed, 0.5 * bench.UI, vth)
+    assert sorted(m) == [(s, k) for s in "abcd" for k in "123"]
+    for key, v in m.items():
+        assert v == pytest.approx(want(sent, fed, *key), abs=1e-9), key
+    # slice c's top sampler: symbol 14 (level 3, 30 mV) follows a 0 and keeps 10 mV; a wrong
+    # decision fed back to it (a 3 where a 0 was sent) raises its threshold to 27 mV: 3 mV
+    fed2 = fed.copy()
+    fed2[13 - idx[0]] = 3
+    m2 = lanerun.lane_margins(wave, sent, idx, fed2, 0.5 * bench.UI, vth)
+    assert m2[("c", "3")].min() == pytest.approx(10e-3 - 7e-3, abs=1e-9)
+    assert m[("c", "3")].min() == pytest.approx(10e-3, abs=1e-9)
+    # a clock a whole UI late reads the next symbol: some margin goes negative
+    late = lanerun.lane_margins(wave, sent, idx[:-1], fed[:-1], 0.5 * bench.UI, vth,
+                                {s: bench.UI for s in bench.SLICES})
+    assert min(v.min() for v in late.values()) < 0
+    with pytest.raises(Exception):
+        lanerun.lane_margins(wave, sent, idx, fed[:-1], 0.5 * bench.UI, vth)
+
+
+def test_clock_offset_reads_the_rising_crossings_against_the_intent():
+    ui = bench.UI
+    t = np.arange(0, 100 * ui, 0.25e-12)
+    t_nom = 30e-12
+    for late in (1.7e-12, -2.3e-12):
+        v = 0.35 * (1 + np.sin(2 * np.pi * (t - t_nom - late) / (4 * ui)))
+        assert lanerun.clock_offset(t, v, 0.7, t_nom, 10 * ui) == pytest.approx(late, abs=0.05e-12)
+    with pytest.raises(Exception):
+        lanerun.clock_offset(t, np.zeros_like(t), 0.7, t_nom, 10 * ui)
+
+
+def test_lead_comparison_reads_the_decisions_before_the_first_compared_symbol():
+    from pilark import pam4
+    sent = pam4.symbols(bench.N_SYMBOLS)
+    L = bench.LEAD
+    received = np.asarray(sent[bench.N_SETTLE - L:]).copy()
+    lead = lanerun.lead_comparison(sent, received, L)
+    assert (lead.checked, lead.symbol_errors) == (L, 0)
+    received[0] = (received[0] + 1) % 4         # the first lead decision wrong
+    lead = lanerun.lead_comparison(sent, received, L)
+    assert (lead.checked, lead.symbol_errors) == (L, 1)
+    # the compared symbols do not see it
+    cmp_ = __import__("pilark.measure", fromlist=["x"]).compare_symbols(
+        sent[bench.N_SETTLE:], received, max_latency=bench.MAX_LATENCY, min_checked=bench.MIN_CHECKED)
+    assert cmp_.latency == L and cmp_.symbol_errors == 0
+    assert lanerun.lead_comparison(sent, received, 0) is None

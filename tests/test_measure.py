@@ -419,3 +419,85 @@ def test_supply_energy_bad_window():
         m.energy_per_bit(T_WAVE, i, 0.7, 0.3e-9, 1.33e-9, UI)
     with pytest.raises(m.MeasurementError, match="shape"):
         m.supply_energy(T_WAVE, i[:-1], 0.7, 0.3e-9, 1.3e-9)
+
+
+# ---------------------------------------------------------------------------
+# Decision margin: each data sampler against its own threshold
+# ---------------------------------------------------------------------------
+
+# A staircase: symbol n holds level L_n at 20 mV a step (-30, -10, 10, 30 mV) flat over its UI,
+# sampled at its centre; the middle sampler's threshold 0 at every fed-back level, the bottom
+# one's -20 mV with a 4 mV step per level fed back.
+_MT = np.arange(0, 40) * UI
+
+
+def _staircase(levels):
+    t = np.arange(0, len(levels) * UI, 0.5 * PS)
+    v = (20e-3 * np.asarray(levels)[np.minimum((t // UI).astype(int), len(levels) - 1)] - 30e-3)
+    return t, v
+
+
+def test_decision_margins_known_answer_and_sign():
+    levels = np.array([0, 1, 2, 3, 2, 1, 0, 3])
+    t, v = _staircase(levels)
+    ts = (np.arange(len(levels)) + 0.5) * UI
+    fed = np.array([0, 0, 1, 2, 3, 2, 1, 0])
+    mid = m.decision_margins(t, v, ts, levels, fed, [0.0, 0.0, 0.0, 0.0], 2)
+    # every symbol sits 10 or 30 mV from the middle threshold, on its own side
+    assert mid == pytest.approx([30e-3, 10e-3, 10e-3, 30e-3, 10e-3, 10e-3, 30e-3, 30e-3], abs=1e-9)
+    # the bottom sampler: vth = -20 + 4 L mV; level 0 (-30 mV) must sit below, the rest above
+    bot = m.decision_margins(t, v, ts, levels, fed, [-20e-3, -16e-3, -12e-3, -8e-3], 1)
+    want = [-20e-3 - -30e-3, -10e-3 - -20e-3, 10e-3 - -16e-3, 30e-3 - -12e-3, 10e-3 - -8e-3,
+            -10e-3 - -12e-3, -16e-3 - -30e-3, 30e-3 - -20e-3]
+    assert bot == pytest.approx(want, abs=1e-9)
+    # a threshold past a symbol gives a negative margin (a wrong decision), of the right size
+    high = m.decision_margins(t, v, ts, levels, fed, [-5e-3] * 4, 1)
+    assert high[1] == pytest.approx(-5e-3, abs=1e-9)     # level 1 at -10 mV, threshold -5 mV
+    # swapping the sampler's sense (k) flips the sign of a symbol between the two thresholds
+    k3 = m.decision_margins(t, v, ts, levels, fed, [0.0] * 4, 3)
+    assert k3[2] == pytest.approx(-10e-3, abs=1e-9) and mid[2] == pytest.approx(10e-3, abs=1e-9)
+
+
+def test_decision_margins_read_the_fed_back_level_and_the_worst_when_undecided():
+    levels = np.array([2, 2, 2])
+    t, v = _staircase(levels)
+    ts = (np.arange(3) + 0.5) * UI
+    vth = [-6e-3, -2e-3, 2e-3, 6e-3]
+    got = m.decision_margins(t, v, ts, levels, [0, 3, -1], vth, 2)
+    # 10 mV against -6 mV (level 0 fed back), 6 mV (level 3) and, undecided, the worst: 6 mV
+    assert got == pytest.approx([16e-3, 4e-3, 4e-3], abs=1e-9)
+    # the same with the thresholds' order reversed: the worst is then the level-0 entry
+    got = m.decision_margins(t, v, ts, levels, [0, 3, -1], vth[::-1], 2)
+    assert got == pytest.approx([4e-3, 16e-3, 4e-3], abs=1e-9)
+
+
+def test_decision_margins_refuse_garbled_inputs():
+    levels = np.array([0, 1, 2, 3])
+    t, v = _staircase(levels)
+    ts = (np.arange(4) + 0.5) * UI
+    fed = [0, 0, 1, 2]
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts, levels, fed, [0.0, 0.0, 0.0], 2)          # three thresholds
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts, levels, fed, [0.0, np.nan, 0.0, 0.0], 2)
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts, levels, fed, [0.0] * 4, 4)
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts, levels, [0, 0, 4, 2], [0.0] * 4, 2)
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts[:3], levels, fed, [0.0] * 4, 2)
+    with pytest.raises(m.MeasurementError):
+        m.decision_margins(t, v, ts + 10 * UI, levels, fed, [0.0] * 4, 2)     # past the waveform
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_over_samplers_in_both_orders(order):
+    items = [("a1", [12e-3, 7e-3, 9e-3]), ("c3", [4e-3, 30e-3]), ("b2", [5e-3])]
+    got = m.worst_margin(dict(items[::order]))
+    assert got == ("c3", pytest.approx(4e-3), 0)
+    items = [("a1", [12e-3, -2e-3]), ("c3", [4e-3, 30e-3])]
+    assert m.worst_margin(dict(items[::order])) == ("a1", pytest.approx(-2e-3), 1)
+    with pytest.raises(m.MeasurementError):
+        m.worst_margin({})
+    with pytest.raises(m.MeasurementError):
+        m.worst_margin({"a1": []})
