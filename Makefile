@@ -15,6 +15,16 @@
 #   make deser   the deserialiser's setup/hold margins and start states at tt, ss and ff
 #   make clkbuf  the clock buffer's transient bench at its lane load at tt, ss and ff
 #   make dco     the oscillator's bench (range, fine step, phases, duty, supply) at tt, ss and ff
+#   make dco-supply-10mhz  the oscillator's sensitivity to a 10 MHz sine on the lane's rail, alone,
+#                over half its period (benches/dco_tone.toml), at tt, ss and ff (not part of CI)
+#   make clock   the clock bench (phases at the clkbuf outputs with mismatch and wire imbalance)
+#                at tt, ss and ff
+#   make clock-jitter  the oscillator's period jitter (every device's seeded noise) at tt and ss,
+#                into build/clock-jitter (pilark.clock_bench --jitter; long: not part of CI)
+#   make cdr     the clock recovery's bench (the logic on the model, each corner's oscillator) at
+#                tt, ss and ff through signoff
+#   make jtol    the clock recovery's jitter-tolerance searches at 1, 4, 10 and 40 MHz at tt, ss and
+#                ff (pilark.cdr_bench --jtol) into build/jtol/CORNER (long: not part of CI)
 #   make wire2x  every bench with corners again with every wire load doubled, beside the last
 #                make signoff's figures, into docs/wire2x.md (long: not part of CI)
 #   make flow    the logic through the stock ORFS asap7 flow into build/flow, and
@@ -24,11 +34,15 @@
 #   make edge-rules  the two tap rules (CTRL.edge_mode 0 and 1) trained from reset on the stated
 #                model at fixed sampling phases, with the model's eye at their codes, into
 #                build/edge-rules (pilark.edge_compare; long: not part of CI)
+#   make lane-25db  the lane bench's block benches on a 25 dB channel of the nominal construction
+#                at tt (benches/lane_25db.toml; a study run, not part of CI); make lane-25db-lane
+#                the whole lane bench on it (long)
 SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf dco wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
+.PHONY: lane-25db lane-25db-lane
+.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
 all: venv channel sizing
 
@@ -86,6 +100,30 @@ clkbuf: $(VENV)
 dco: $(VENV)
 	$(SIM) build/dco -- signoff sim signoff/pilark.toml dco --corner tt,ss,ff --out build/dco
 
+.PHONY: dco-supply-10mhz
+dco-supply-10mhz: $(VENV)
+	$(SIM) build/dco-supply-10mhz -- signoff sim benches/dco_tone.toml dco_tone10 --corner tt,ss,ff --out build/dco-supply-10mhz
+
+clock: $(VENV)
+	$(SIM) build/clock -- signoff sim signoff/pilark.toml clock --corner tt,ss,ff --out build/clock
+
+# one ngspice process a corner, the two corners side by side
+clock-jitter: $(VENV)
+	PILARK_JOBS=1 $(SIM) build/clock-jitter -- signoff sim benches/clock.toml clock_jitter --corner tt,ss -j 2 --out build/clock-jitter
+
+# one corner at a time: each runs two closed-loop simulations side by side
+cdr: $(VENV)
+	$(SIM) build/cdr -- signoff sim signoff/pilark.toml cdr --corner tt,ss,ff -j 1 --out build/cdr
+
+# Each corner's searches on two jobs, one corner after the other; each prints its figures into
+# build/jtol/CORNER.txt (the README's "Clock recovery" records them, failures too).
+jtol: $(VENV)
+	mkdir -p build/jtol
+	for c in tt ss ff; do \
+	  $(PY) -B -m pilark.cdr_bench --jtol 1,4,10,40 --corner $$c --out build/jtol/$$c \
+	    > build/jtol/$$c.txt 2> build/jtol/$$c.log || exit 1; \
+	done
+
 wire2x: all
 	$(PY) -m pilark.wire2x
 
@@ -95,6 +133,12 @@ flow: $(VENV)
 
 edge-rules: $(VENV)
 	OMP_NUM_THREADS=1 $(PY) -m pilark.edge_compare --out build/edge-rules --jobs 2
+
+lane-25db: $(VENV)
+	PILARK_JOBS=2 $(SIM) build/lane-25db -- signoff sim benches/lane_25db.toml lane25 --corner tt --out build/lane-25db
+
+lane-25db-lane: $(VENV)
+	PILARK_JOBS=2 $(SIM) build/lane-25db-lane -- signoff sim benches/lane_25db.toml lane25_lane --corner tt --out build/lane-25db-lane
 
 RUN ?= the last make signoff
 datasheet: $(VENV)

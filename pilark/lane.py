@@ -21,8 +21,16 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
    own training from reset, in a process beside the nominal training), with the model's own pick
    on it as a second figure, and stops there;
 4. pilark.lanerun: the transistor lane deck with the codes the logic settled to, PRBS7 through
-   pads and channel, the levels read from the twelve data latches, the DFE-conditioned eyes of
-   the lane and of the model at the same codes, and the energy per bit.
+   pads and channel, the levels read from the twelve data latches (the lead decisions read before
+   the first compared symbol compared too), the DFE-conditioned eyes of the lane and of the model
+   at the same codes with each eye centre's phase against its slice's clock, each data sampler's
+   decision margin to its own threshold at its clock instant (pilark.thresholds: one DC sweep of
+   the sampler at the combined codes, run beside the transient after the side runs), and the
+   energy per bit.
+
+`--bench blocks` runs step 1 alone and prints the pick (a study run); `--loss-db L` puts a channel
+of the nominal construction with L dB at 8 GHz in place of the specification's (make lane-25db);
+the sign-off passes neither.
 
 `--bench wireload` (the design's layout step; nothing analog is drawn on this kit) runs steps 1
 to 3 once at nominal wire loads, then the transistor lane twice side by side on the codes the
@@ -49,7 +57,7 @@ from pilark.bench import SAMPLERS, SLICES, UI, Codes, command_main, log, print_f
 from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
 from pilark.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
                              realise, sampling_instants)
-from pilark.lanerun import transistor_lane
+from pilark.lanerun import data_thresholds, transistor_lane
 from pilark.spice import Corner
 
 TRAIN_WORDS = 300_000     # 1 GHz words of the logic's run from reset (300 us, past the 250 us limit)
@@ -71,14 +79,17 @@ class CornerBlocks:
     picked: object
 
 
-def block_benches(c: Corner) -> CornerBlocks:
+def block_benches(c: Corner, loss_db=None) -> CornerBlocks:
     """The corner's block benches, each step logged with its wall and CPU seconds: the channel's
     loss; the front end's .ac at codepick.COARSE_SEARCH; the sampler, IIR and clock-buffer benches;
     the large-signal transients at frontend.FIT_CODES; the front end's .ac at the rest of the best
     coarse code's rd row (codepick.fine_search); the model's pick over the codes run; the .noise
     run at its CTLE code."""
     chan = c.workdir / "channel.sp"
-    channel.write_spice(chan)
+    if loss_db is None:
+        channel.write_spice(chan)
+    else:       # a study run's longer channel of the same construction (--loss-db)
+        channel.write_spice(chan, length=channel.length_for_loss(loss_db))
     with step("channel loss .ac"):
         loss = channel_loss_db(c, chan)
     log("channel loss at 8 GHz %.2f dB" % loss)
@@ -123,6 +134,20 @@ def block_benches(c: Corner) -> CornerBlocks:
     log("noise at the sampler input %.3f mV rms (track gain %.2f)" % (noise_in * 1e3, g_track))
     log("model's pick: " + picked.codes.describe())
     return CornerBlocks(loss, chan, fe, samp, iir, d_clk, ls, noise_in, picked)
+
+
+def block_figures(b: CornerBlocks) -> list:
+    """--bench blocks (a study run of the block benches alone, make lane-25db): the channel's
+    loss, the noise and large-signal term at the pick, the pick's sampling instant, codes and the
+    model's eye at them."""
+    p = b.picked
+    return [("channel_loss_db", b.loss_db), ("noise_rms_mv", b.noise_in * 1e3),
+            ("ls_vsat_mv", p.ls_vsat * 1e3), ("ls_gain", p.ls_gain),
+            ("pick_instant_ps", p.t_s * 1e12), ("clkbuf_delay_ps", b.d_clk * 1e12),
+            ("pick_ctle_rd", p.codes.rd), ("pick_ctle_cd", p.codes.cd),
+            ("pick_tap_a", p.codes.tap["a"]), ("pick_iir_m_code", p.codes.iir_m),
+            ("pick_fir_w1_mv", p.w1["a"] * 1e3), ("pick_iir_amplitude_mv", p.a_iir * 1e3),
+            ("pick_model_eye_mv", p.model_eye_mv)]
 
 
 CDR_LOCK_REF_US = 10.0      # the lock phase: the circular mean over the training's last 10 us
@@ -172,29 +197,30 @@ def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, wo
                 edge_mode=None, what: str = "", tag: str = "lane", build_dir=None):
     """The logic trained from reset on the model of `picked` (its pulse at its instant), at the
     pick's CTLE code, with its clock recovery closed around the model (pilark.phase.PhaseLaneModel:
-    the transmitter at 0 ppm, the oscillator on the logic bench's stated table and with the
-    stated period jitter, the logic bench's CDR registers) and CTRL.edge_mode written as given (0:
+    the transmitter at 0 ppm, the oscillator on the corner's stated table and with the stated
+    period jitter, the registers of pilark.cdr_bench.lane_cdr: its LANE_START) and CTRL.edge_mode
+    written as given (0:
     the data-instant tap rules, 1: the edge rules; None: not written, the reset's rules, which the
     lane trains with: default_edge_mode). Returns the run, its settling
     time, whether it trained (cal_done, no failure, settled, the clock recovery locked at the end)
     and its CdrLock. build_dir: a Verilator build of pilark_logic to reuse (training.build), else
     one is made in workdir."""
-    from pilark import logic_bench, phase
+    from pilark import cdr_bench, phase
     if edge_mode is not None and edge_mode not in RULES:
         raise ValueError("edge_mode %r is neither 0 nor 1" % (edge_mode,))
     rd, cd = picked.codes.rd, picked.codes.cd
     params = phase.PhaseParams.from_picked(picked, samp, iir, noise_rms=noise_in,
                                            jitter_rms=stated.JITTER_RMS)
-    table = logic_bench.dco_table()
-    setup = training.CdrSetup(table, ppm=0.0, phase0_ui=0.0, dco_jitter_s=stated.DCO_PERIOD_JITTER)
-    ovr = logic_bench.cdr_registers(table)
+    table, ovr = cdr_bench.lane_cdr(c.name)
+    jit = stated.dco_period_jitter(c.name)
+    setup = training.CdrSetup(table, ppm=0.0, phase0_ui=0.0, dco_jitter_s=jit)
     if edge_mode is not None:
         ovr["CTRL"] = {"edge_mode": int(edge_mode)}
     mode = default_edge_mode() if edge_mode is None else int(edge_mode)
     log("training the logic on the model%s: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
         "jitter %.2f ps rms, edge_mode %d; the clock recovery closed (0 ppm, oscillator jitter "
         "%.0f fs rms, %s)" % (what, rd, cd, words, noise_in * 1e3, stated.JITTER_RMS * 1e12,
-                              mode, stated.DCO_PERIOD_JITTER * 1e15, ovr), tag)
+                              mode, jit * 1e15, ovr), tag)
     with step("training%s (Verilator build and %d words)" % (what, words), tag):
         r = training.train(params, ctle=(rd, cd), workdir=workdir, words=words,
                            seed=TRAIN_SEED, jobs=JOBS, overrides=ovr, cdr=setup,
@@ -300,8 +326,8 @@ def energy_per_lane_bit(lane_pj: float, deser_pj_per_input_bit: float,
 def energy_figures(lane_pj: float, des, dco, vdd: float) -> list:
     """The energy row and its parts; `des` is the deser bench's run beside the lane
     (deser_bench.deser_run: energy per deser4 decision and per divider period), `dco` the
-    oscillator's power run beside it (dco_bench.power_run: its supply current idd on `vdd` and its
-    frequency f). The deser run's bit and word checks are printed beside them (the `deser` bench
+    oscillator's power run beside it (dco_bench.power_run: the current idd that its regulator and
+    ring draw from the lane's rail `vdd` at the corner's code nearest 4 GHz, and its frequency f). The deser run's bit and word checks are printed beside them (the `deser` bench
     judges them; this bench only sums the energy). energy_deser4_pj_per_bit is the deserialisers'
     whole share: twenty deser4 and the divider; energy_wordclk_pj_per_bit the divider's part of
     it; energy_dco_pj_per_bit the oscillator's."""
@@ -587,12 +613,19 @@ def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dic
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Pilark model, lane and wireload benches (run by signoff)")
-    ap.add_argument("--bench", choices=("model", "lane", "wireload"), required=True)
+    ap.add_argument("--bench", choices=("model", "lane", "wireload", "blocks"), required=True)
+    ap.add_argument("--loss-db", type=float, default=None,
+                    help="a study run: a channel of the nominal construction with this loss at "
+                         "8 GHz in place of the specification's (make lane-25db); the sign-off "
+                         "never passes it")
     args = ap.parse_args(argv)
     t_start = time.time()
     c = Corner.from_env()
     with step("block benches"):
-        b = block_benches(c)
+        b = block_benches(c, args.loss_db)
+    if args.bench == "blocks":
+        print_figures(block_figures(b))
+        return 0
     if args.bench == "model":
         # the 14 dB channel's benches and the logic's training on its model run beside the
         # nominal training, in a forked process of their own (margins.fork_call), so that their
@@ -634,8 +667,9 @@ def main(argv=None) -> int:
     elif args.bench == "lane":
         # the deser bench (the twenty deser4 are outside the lane run: it carries their first
         # stages on their own supply) runs beside the lane transient, in its own folder
-        # and the oscillator's power run (one deck of the dco bench, at the CDR's reset code) after
-        # the deser bench, on the same thread
+        # and the oscillator's power run (the dco bench's decks: the regulator and the ring from the
+        # lane's rail at the corner's coarse code nearest 4 GHz, fine 128) after the deser bench,
+        # on the same thread
         def side_runs():
             des = deser_bench.deser_run(c, c.workdir / "deser")
             return des, dco_bench.power_run(dataclasses.replace(c, workdir=c.workdir / "dco"))
@@ -643,7 +677,12 @@ def main(argv=None) -> int:
         with step("lane transient, with the deser bench and the oscillator's power run beside it"), \
                 ThreadPoolExecutor(max_workers=2) as pool:
             f_side = pool.submit(side_runs)
-            f_lane = pool.submit(transistor_lane, c, b, codes, t_s)
+            # the data samplers' threshold sweep, queued behind the side runs on their thread
+            # (so that no more than two simulations run at once); the lane reads it after its
+            # transient
+            vth = {}
+            f_lane = pool.submit(transistor_lane, c, b, codes, t_s, lambda: vth["f"].result())
+            vth["f"] = pool.submit(data_thresholds, c, b, codes)
             (des, dco), lane_figs = f_side.result(), f_lane.result()
         figures += lane_figs
         figures += energy_figures(dict(lane_figs)["lane_energy_pj_per_bit"], des, dco, c.vdd)

@@ -36,38 +36,12 @@ must train, so that a settling time up to the limit can be seen with 30 us of ho
 - err_stuck: the nominal channel with every error sampler stuck at 0 (ModelParams.err_stuck).
   Pass: fail_o set with a time-out cause in FAIL (to_*).
 
-The clock recovery closed around the model (pilark.training's CdrSetup: pilark.phase's
-PhaseLaneModel with the receiver's phase as a state, the DCO code read from dco_coarse_o and
-dco_fine_o every word). Every case from reset, the CDR and the adaptation together, the nominal
-channel, no offsets; the DCO on the stated table (DCO_* below: the project overview's "Oscillator
-(DCO)" at tt, linear in the period) with the stated period jitter (pilark.stated
-.DCO_PERIOD_JITTER, 95 fs rms, as PhaseLaneModel's phase walk); written after reset: CDR_CTRL
-kp = CDR_KP, ki = CDR_KI, and CDR_CODE coarse 20 with the fine start at the code nearest 4 GHz on
-the table (170: from the reset value 128 the DCO runs 3990 ppm fast at tt on the table). The CDR runs from the end of the offset trim (pilark_logic: cal_o 0).
-- lock_{p,m}200_{00,25,50,75}: the transmitter at +200 / -200 ppm, the receiver's phase at the
-  first symbol 0, 0.25, 0.5, 0.75 UI; 80 000 words (the trim, a lock within 20 us and 50 us after
-  it, with room). The lock time is the first word from which cdr_lock_o stays 1 AND the phase
-  error |wrap(Phi - Phi_lock)| stays within LOCK_BAND_UI (0.2 UI) to the run's end, Phi_lock the
-  circular mean of the phase over the run's last 10 us; the band holds the wander that the
-  stated DCO walk leaves (about 0.026 UI rms at kp 5, peaks up to 0.17 UI in the first us after
-  the lock) and excludes a slip (an error through 1/2 UI). Pass: lock time from reset within 20 us (printed from the CDR's enable
-  too), no slip in the 50 us after it, and the nominal case's checks (trained, codes settled,
-  PRBS7 locked with no error after settling). cdr_lock_us_max and cdr_slips_max: the worst over
-  the eight (the project rows).
-- jtol_{1,4,10,40}mhz: +200 ppm, sinusoidal jitter at 1, 4, 10, 40 MHz of the amplitude in
-  JTOL_POINTS (near the tolerance the loop reaches there: a bang-bang loop's transfer depends on
-  the amplitude), 60 000 words. An estimate at 1e-6: the error transfer |1 - H| at f_sj from a
-  least-squares fit of the phase over the run's last 20 us (tracking), then
-  pilark.phase.jitter_tolerance on the model's statistical eye (pilark.stateye, stated noise
-  1.7 mV rms, the specification's 8 mV residual offset as a worst-case threshold shift) at the
-  codes held longest in that window and the fit's mean phase, with random jitter the stated
-  0.5 ps and the loop's own residual phase (what the fit leaves: the DCO walk tracked, the limit
-  cycle) added in quadrature, both taken as Gaussian; the worst slice. stateye reads the IIR tap
-  at the swept phase (its eye-diagram view), where with the clock recovery the IIR follows the
-  receiver's clock (pilark.phase): an approximation of the eye's edges. PRBS7 errors in the
-  window are printed (a count over 640 000 bits, no rate). Pass: no slip in the window. The
-  40 MHz point is judged by the project row cdr_jtol_40mhz (at least 0.15 UI peak to peak): under
-  it the case prints a note, not a miss, so that `failures` counts the cases that did not work.
+The clock recovery's cases (lock, supply, jitter tolerance) are the `cdr` bench's
+(pilark.cdr_bench), which runs them at every corner on that corner's oscillator; the training
+cases here run without the phase model (the samplers at the model's fixed instant; the logic's
+oscillator codes drive nothing). The clock recovery's measurements that the cdr bench shares (wrap_ui, lock_phase,
+lock_time_us, slips_between, tracking, held_codes, cdr_eyes, tolerance_uipp) stay here, with their
+tests in tests/test_training.py.
 """
 from __future__ import annotations
 
@@ -89,29 +63,13 @@ OFFSET_SEED = 7
 
 
 @dataclass
-class CdrCase:
-    """The clock recovery's part of a case: the transmitter's offset (ppm from 4 GHz), the
-    receiver's phase at the first symbol (UI), its sinusoidal jitter (UI peak to peak, Hz), and
-    the CDR_CTRL gains and CDR_CODE start written after reset (None: the register's reset)."""
-    ppm: float
-    phase0_ui: float = 0.0
-    sj_uipp: float = 0.0
-    sj_hz: float = 0.0
-    kp: object = None
-    ki: object = None
-    fine_start: object = "4ghz"      # "4ghz": the fine code nearest 4 GHz on the stated table
-    dco_jitter_s: object = "stated"  # "stated": pilark.stated.DCO_PERIOD_JITTER (95.2 fs rms)
-
-
-@dataclass
 class Case:
     name: str
     loss_db: float
     words: int
-    expect: str                 # "train", "saturate", "eye_closed", "timeout", "lock", "jtol"
+    expect: str                 # "train", "saturate", "eye_closed", "timeout"
     offsets: object = None
     err_stuck: object = None
-    cdr: object = None          # a CdrCase for "lock" and "jtol"
 
 
 CASES = [
@@ -124,47 +82,15 @@ CASES = [
 ]
 
 
-# ---- The clock recovery closed around the model ----------------------------------------------
-# The DCO on the stated figures (DcoTable.from_linear): the project overview, "Oscillator (DCO)",
-# tt column (the dco bench's run on the schematic of the ring scaled four times, 2026-12-20):
-# 4.016 GHz at coarse 20 (the code nearest 4 GHz) and fine 128; the fine LSB 95.0 ppm (the mean
-# over 0..255); the coarse step 1.73 % there. Linear in the period, as from_linear takes it; the
-# measured steps at the major carry (82.0 and 97.2 ppm) and the ss / ff LSBs (146 / 61 ppm) are
-# not in the table. (The first ring's: 4.009 GHz, 97.7 ppm, 1.64 %.)
-DCO_F0 = 4.016e9
-DCO_COARSE0 = 20
-DCO_FINE0 = 128
-DCO_FINE_LSB_PPM = 95.0
-DCO_COARSE_STEP_PCT = 1.73
+# ---- The clock recovery's measurements (pure functions; pilark.cdr_bench runs its cases) ----
+# The clock recovery's cases moved to the `cdr` bench (pilark.cdr_bench: the oscillator's table
+# of the corner it runs at, from reset); the measurements it shares stay here with their tests.
 F_TX = 4e9                     # the transmitter's quarter-rate clock at 0 ppm (pilark.phase)
-
-# CDR_CTRL.kp and ki written for the clock-recovery cases: kp 5 (Kp = 2 fine LSB, 195 ppm at
-# tt), not the reset's 2. The first ring's stated period jitter (194 fs) walked the phase by
-# 0.0088 UI rms a 2 ns cycle, eleven times kp 2's proportional step (0.00078 UI a cycle); the
-# scaled ring's (95.2 fs) walks it 0.0043 UI. Closed-loop runs of these cases with the first
-# ring's jitter (2026-12-20, stated model, seed 1, one run each): kp 2 lost the lock at about 25 us on
-# lock_p200_50 and its integral drifted off (1663 slips by 80 us); kp 3 and 4 held the phase
-# (0.045 and 0.030 UI rms after the lock) but cdr_lock_o read 1 only 1 to 77 % of the time; kp 5
-# and 6 held both (0.025 and 0.032 UI rms from 10 to 80 us on lock_m200_00, locked by 5.1 us) and
-# the 40 MHz estimate read 0.045 and 0.054 UIpp at 0.15 UIpp of SJ: kp 5, the smaller wander.
-# ki 7 read as ki 8 (the reset) on lock_m200_00 and at 1 and 40 MHz. Without the DCO's jitter
-# (dco_jitter_s 0, jtol_40mhz at 0.15 UIpp) the estimate read 0.13 UIpp at kp 5, 0.21 at kp 2.
-CDR_KP = 5
-CDR_KI = 8
-LOCK_MAX_US = 20.0             # the lock time asked (project row cdr_lock_time)
 LOCK_HOLD_US = 50.0            # slips counted over this span after the lock
 LOCK_BAND_UI = 0.2             # the phase error's band about the lock phase for the lock time
 LOCK_REF_US = 10.0             # the lock phase: the circular mean over the run's last 10 us
 JTOL_RATE = 1e-6
 JTOL_WINDOW_US = 20.0          # the tracking fit over the run's last 20 us
-JTOL_MIN_40MHZ_UIPP = 0.15     # project row cdr_jtol_40mhz
-
-
-def dco_table():
-    """The stated DCO table (DCO_* above) as a pilark.phase.DcoTable."""
-    from pilark import phase
-    return phase.DcoTable.from_linear(DCO_F0, DCO_COARSE_STEP_PCT, DCO_FINE_LSB_PPM,
-                                      DCO_COARSE0, DCO_FINE0)
 
 
 def fine_nearest(table, coarse, f_hz):
@@ -172,26 +98,6 @@ def fine_nearest(table, coarse, f_hz):
     from pilark import phase
     f = table.f[phase.dco_code(coarse, 0):phase.dco_code(coarse, 255) + 1]
     return int(np.argmin(np.abs(f - float(f_hz))))
-
-
-def _cdr_cases():
-    out = []
-    for ppm in (200, -200):
-        for ph in (0.0, 0.25, 0.5, 0.75):
-            tag = ("p" if ppm > 0 else "m") + f"{abs(ppm)}_{int(round(ph * 100)):02d}"
-            out.append(Case("lock_" + tag, 10.2, 80_000, "lock", cdr=CdrCase(ppm, ph)))
-    for f_mhz, a in JTOL_POINTS:
-        out.append(Case(f"jtol_{f_mhz}mhz", 10.2, 60_000, "jtol",
-                        cdr=CdrCase(200, 0.0, sj_uipp=a, sj_hz=f_mhz * 1e6)))
-    return out
-
-
-# Sinusoidal jitter of the tolerance cases: (MHz, UI peak to peak), each near the tolerance the
-# loop reaches there (a bang-bang loop's transfer depends on the amplitude): at these amplitudes
-# the estimates read 0.80, 0.21, 0.12 and 0.068 UIpp (logic_bench --only of the twelve cases,
-# working tree, 2026-12-20, kp 5).
-JTOL_POINTS = ((1, 0.6), (4, 0.1), (10, 0.06), (40, 0.06))
-CASES.extend(_cdr_cases())
 
 
 SAMPLER_SP = Path(__file__).resolve().parent.parent / "circuits" / "cml_sampler.sp"
@@ -478,117 +384,6 @@ def tolerance_uipp(eyes, phase_ui, err, rate=JTOL_RATE):
     return best
 
 
-def lock_checks(c, r):
-    """(figures, misses) of a lock case's clock recovery: the lock time from reset and from the
-    CDR's enable (lock_time_us with LOCK_BAND_UI about the lock phase of the run's last
-    LOCK_REF_US), within LOCK_MAX_US; the slips over LOCK_HOLD_US after it, none."""
-    fig, miss = {}, []
-    n = c.name
-    if not r.has_cdr:
-        return fig, ["no clock-recovery record in the run"]
-    tw = r.word_times_us()
-    t_en = cdr_enable_us(r.times_us, r.code("cal"))
-    ref = lock_phase(r.word_phase[tw >= tw[-1] - LOCK_REF_US])
-    fig[f"cdr_enable_us_{n}"] = round(t_en, 3)
-    fig[f"cdr_phase_ui_{n}"] = round(ref, 4)
-    t_lock = lock_time_us(tw, r.word_lock, r.word_phase, ref, LOCK_BAND_UI)
-    fin = r.word_code[tw >= tw[-1] - LOCK_REF_US] & 0xFF
-    fig[f"cdr_fine_mean_{n}"] = round(float(fin.mean()), 3)
-    fig[f"cdr_slips_total_{n}"] = int(r.cdr_col("slips")[-1])
-    if not np.isfinite(t_lock):
-        miss.append(f"the clock recovery never stayed locked within {LOCK_BAND_UI} UI of its "
-                    f"lock phase {ref:.3f} UI to the run's end")
-        return fig, miss
-    fig[f"lock_us_{n}"] = round(t_lock, 3)
-    fig[f"lock_from_enable_us_{n}"] = round(t_lock - t_en, 3)
-    after = tw >= t_lock
-    fig[f"cdr_phase_pp_ui_{n}"] = round(float(np.ptp(wrap_ui(r.word_phase[after] - ref))), 4)
-    if t_lock > LOCK_MAX_US:
-        miss.append(f"locked at {t_lock:.2f} us from reset, over {LOCK_MAX_US} us")
-    if tw[-1] < t_lock + LOCK_HOLD_US:
-        miss.append(f"the run ends {tw[-1] - t_lock:.1f} us after the lock, short of the "
-                    f"{LOCK_HOLD_US} us whose slips are counted")
-    else:
-        k = slips_between(r.times_us, r.cdr_col("slips"), t_lock, t_lock + LOCK_HOLD_US)
-        fig[f"slips_after_lock_{n}"] = k
-        if k:
-            miss.append(f"{k} slips in the {LOCK_HOLD_US} us after the lock")
-    return fig, miss
-
-
-def jtol_checks(c, r):
-    """(figures, misses) of a jitter-tolerance case: the error transfer at f_sj from the phase
-    of the run's last JTOL_WINDOW_US (tracking; no slip and cdr_lock_o's share there printed),
-    the statistical eyes at the codes held longest in that window (held_codes) with the loop's
-    own residual phase jitter added to the stated random jitter (cdr_eyes), and the tolerance
-    estimate
-    (tolerance_uipp at the fit's mean phase). A 40 MHz point under JTOL_MIN_40MHZ_UIPP is
-    noted on stderr (its row judges it), not a miss."""
-    from pilark import phase as ph_mod, stated
-    fig, miss = {}, []
-    cc = c.cdr
-    tag = f"{cc.sj_hz / 1e6:g}mhz"
-    if not r.has_cdr:
-        return fig, ["no clock-recovery record in the run"]
-    tw = r.word_times_us()
-    win = tw >= tw[-1] - JTOL_WINDOW_US
-    t0, t1 = float(tw[win][0]), float(tw[-1])
-    k_sym = np.flatnonzero(win) * 16           # word w's first symbol (16 symbols a word)
-    tr = tracking(k_sym, r.word_phase[win], cc.sj_uipp, cc.sj_hz, 0.0)
-    slips = slips_between(r.times_us, r.cdr_col("slips"), t0, t1)
-    fig[f"jtol_sj_uipp_{tag}"] = cc.sj_uipp
-    fig[f"jtol_err_transfer_{tag}"] = round(tr["err_abs"], 4)
-    fig[f"jtol_err_phase_deg_{tag}"] = round(float(np.degrees(np.angle(tr["err"]))), 1)
-    fig[f"jtol_phase_ui_{tag}"] = round(tr["mean_ui"], 4)
-    fig[f"jtol_resid_rms_ui_{tag}"] = round(tr["resid_rms_ui"], 5)
-    fig[f"jtol_slips_{tag}"] = slips
-    fig[f"jtol_lock_share_{tag}"] = round(float(r.word_lock[win].mean()), 3)
-    e = r.stat("prbs_err")
-    i0 = int(np.searchsorted(r.times_us, t0))
-    fig[f"jtol_prbs_errors_{tag}"] = int(e[-1] - e[i0])
-    fig[f"jtol_prbs_bits_{tag}"] = int(round((t1 - r.times_us[i0]) * 1e3 * 32))
-    if slips:
-        miss.append(f"{slips} slips in the tracking window: the loop did not track "
-                    f"{cc.sj_uipp} UIpp at {tag}")
-    jit = float(np.hypot(stated.JITTER_RMS, tr["resid_rms_ui"] * ph_mod.UI))
-    fig[f"jtol_eye_jitter_ps_{tag}"] = round(jit * 1e12, 3)
-    codes = held_codes(r, t0)
-    for k, v in codes.items():
-        fig[f"jtol_{k}_{tag}"] = v
-    eyes = cdr_eyes(codes, c.loss_db, CTLE, jitter_rms=jit)
-    a, s_i, left, right = tolerance_uipp(eyes, tr["mean_ui"], tr["err"])
-    fig[f"jtol_uipp_{tag}"] = round(a, 4)
-    fig[f"jtol_eye_left_ui_{tag}"] = round(left, 4)
-    fig[f"jtol_eye_right_ui_{tag}"] = round(right, 4)
-    fig[f"jtol_worst_slice_{tag}"] = s_i
-    if abs(cc.sj_hz - 40e6) < 1 and a < JTOL_MIN_40MHZ_UIPP:
-        # judged by its own row (cdr_jtol_40mhz), not as a failed case: the case ran, and its
-        # loop held the lock without a slip; the estimate is what falls short
-        print(f"note: {c.name}: jitter tolerance {a:.3f} UIpp at 40 MHz, under "
-              f"{JTOL_MIN_40MHZ_UIPP} (row cdr_jtol_40mhz)", file=sys.stderr)
-    return fig, miss
-
-
-def cdr_summary(figs, cases):
-    """(figures, notes): the bench's worst figures over the clock-recovery cases (the project
-    rows): cdr_lock_us_max and cdr_slips_max over the lock cases, cdr_jtol_40mhz_uipp; each only
-    when every lock case printed its own, so that a case without the figure leaves the row's
-    figure missing (a failed row), never a better worst. notes: which case set each worst."""
-    out, notes = {}, []
-    lock = [c.name for c in cases if c.expect == "lock"]
-    for key, fig_name in (("lock_us", "cdr_lock_us_max"), ("slips_after_lock", "cdr_slips_max")):
-        vals = [(figs.get(f"{key}_{n}"), n) for n in lock]
-        if lock and all(v is not None and np.isfinite(v) for v, _ in vals):
-            v, n = max(vals, key=lambda x: x[0])
-            out[fig_name] = v
-            notes.append(f"{fig_name} = {v} from case {n}")
-    if any(c.expect == "jtol" and abs(c.cdr.sj_hz - 40e6) < 1 for c in cases):
-        v = figs.get("jtol_uipp_40mhz")
-        if v is not None and np.isfinite(v):
-            out["cdr_jtol_40mhz_uipp"] = v
-    return out, notes
-
-
 def check(c, r, params):
     """(figures, misses) of one case's TrainResult."""
     fig, miss = {}, []
@@ -600,7 +395,7 @@ def check(c, r, params):
     ctle = (r.final["ctle_rd"], r.final["ctle_cd"])
     if ctle != CTLE:
         miss.append(f"CTLE outputs {ctle}, written {CTLE}")
-    if c.expect in ("train", "lock"):
+    if c.expect == "train":
         if not r.flags["cal_done"]:
             miss.append("cal_done_o never set")
         if r.flags["fail"]:
@@ -675,56 +470,13 @@ def check(c, r, params):
         if not to:
             miss.append("no failure with a time-out cause: fail_o = %d, FAIL = %s"
                         % (r.flags["fail"], ", ".join(k for k, v in fb.items() if v) or "0"))
-    elif c.expect == "jtol":
-        if not r.flags["cal_done"]:
-            miss.append("cal_done_o never set")
-        if r.flags["fail"]:
-            miss.append("fail_o set, FAIL = " + ", ".join(k for k, v in fb.items() if v))
-        f2, m2 = jtol_checks(c, r)
-        fig.update(f2)
-        miss += m2
     else:
         raise ValueError(c.expect)
-    if c.expect == "lock":
-        f2, m2 = lock_checks(c, r)
-        fig.update(f2)
-        miss += m2
     return fig, miss
-
-
-def cdr_registers(table, kp=None, ki=None, fine_start="4ghz"):
-    """The register overrides of the clock recovery's runs on the model: CDR_CTRL's gains (CDR_KP,
-    CDR_KI unless given) and CDR_CODE: coarse DCO_COARSE0 and the fine start nearest 4 GHz on
-    `table` ("4ghz") or the code given. Shared by these cases and the lane benches' training."""
-    fine = (fine_nearest(table, DCO_COARSE0, F_TX) if fine_start == "4ghz" else int(fine_start))
-    return {"CDR_CTRL": {"kp": CDR_KP if kp is None else int(kp),
-                         "ki": CDR_KI if ki is None else int(ki)},
-            "CDR_CODE": {"coarse": DCO_COARSE0, "fine_start": fine}}
-
-
-def cdr_setup(c):
-    """(PhaseParams, CdrSetup, register overrides) of a clock-recovery case: the stated model
-    with its pulse, the stated DCO table and period jitter, CDR_CTRL's gains (CDR_KP, CDR_KI unless the case
-    names its own) and CDR_CODE: coarse DCO_COARSE0, the fine start nearest 4 GHz on the table
-    (or the case's own code)."""
-    from pilark import phase, stated, training
-    cc = c.cdr
-    pp = phase.PhaseParams.stated(c.loss_db, CTLE, seed=1)
-    jit = stated.DCO_PERIOD_JITTER if cc.dco_jitter_s == "stated" else float(cc.dco_jitter_s)
-    table = dco_table()
-    ovr = cdr_registers(table, cc.kp, cc.ki, cc.fine_start)
-    setup = training.CdrSetup(table, ppm=cc.ppm, phase0_ui=cc.phase0_ui, sj_uipp=cc.sj_uipp,
-                              sj_hz=cc.sj_hz, dco_jitter_s=jit)
-    return pp, setup, ovr
 
 
 def run_case(c, out, bdir, jobs):
     from pilark import training
-    if c.cdr is not None:
-        pp, setup, ovr = cdr_setup(c)
-        r = training.train(pp, CTLE, out / c.name, c.words, seed=1, overrides=ovr,
-                           build_dir=bdir, jobs=jobs, cdr=setup)
-        return r, pp
     params = case_params(c)
     r = training.train(params, CTLE, out / c.name, c.words, seed=1, build_dir=bdir, jobs=jobs)
     return r, params
@@ -786,10 +538,6 @@ def main(argv=None):
         failures += bool(miss)
     if any(c.expect == "saturate" for c in cases):
         figs.setdefault("saturation_flagged", 0)
-    summary, notes = cdr_summary(figs, cases)
-    figs.update(summary)
-    for n in notes:
-        print("note: " + n, file=sys.stderr)
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     for k, v in figs.items():

@@ -85,6 +85,28 @@ drawn: the decisions are those without it, bit for bit. The loop sees the walk t
 detector and corrects it as it corrects any phase error; that is the point of modelling it. The
 spectrum of the period errors (white here) and any flicker component are left out.
 
+The DCO's supply
+----------------
+The ring's frequency follows its rail: with v(t) the disturbance on the rail (pilark.phase
+.SupplyWave: a step and sines) and S(f) its sensitivity in ppm per mV at the disturbance's
+frequency (SupplySensitivity: a stated table at dc, 10, 40 and 200 MHz, pilark.stated
+.DCO_SUPPLY_*, interpolated linearly),
+
+    f_rx(c_j, t) = table(c_j) (1 + 1e-3 sum_i S(f_i) v_i(t))      (S ppm/mV, v in V)
+
+taken once a word at the receiver's time t of the word's start (the disturbances meant here are
+at most 200 MHz, five words a period). A step enters through S(0) (its settled response). The
+receiver's time is the sum of its own periods: t_rx grows by 4 / f_rx a word (16 symbols are four
+periods of the quarter-rate clock), at the frequency the word ran at, supply included; it is the
+time that the reference clock of the frequency acquisition is drawn on (refclk_level: floor(2
+f_ref t) mod 2). With no supply nothing of this is drawn and the decisions are as before.
+
+Phase skew between slices
+-------------------------
+slice_skew_ui (4 values, UI): slice s = k mod 4 samples decision k at Phi_k + skew_s, its data
+and its edge samplers alike (a static skew of its clock phases); the slips are counted on Phi_k
+itself.
+
 Cycle slips
 -----------
 Decision k is taken as a decision of transmitter symbol k + m_k, m_k = round(Phi_k) (the nearest
@@ -104,7 +126,10 @@ API (for the logic's closed-loop bench):
     pp = PhaseParams.from_blocks(t, p, t_s, samp, iir, ...)   # or from_picked, from_pulse, stated
     dco = DcoTable(f)           # f[16384] over code = (coarse << 8) | fine, or f[64, 256]
     m = PhaseLaneModel(pp, dco, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, phase0_ui=0.0, seed=1,
-                       dco_jitter_s=0.0)
+                       dco_jitter_s=0.0, supply=None, supply_sens=None, slice_skew_ui=None,
+                       t0_s=0.0)
+    dco = DcoTable.stated("ss"); sens = SupplySensitivity.stated("ss")
+    m.t_rx (the receiver's time at the next word), m.last_f_rx
     therm, err, edge = m.step(cw, dco_code)   # the next 16 symbols, as LaneModel.step(cw)
     m.phase_ui, m.slips, m.sent_levels(n0, n1), m.levels_at_decisions(n0, n1)
 
@@ -226,6 +251,98 @@ class DcoTable:
         c = np.arange(1 << N_COARSE)
         tab = np.array([np.interp(c, cc, rows[:, j]) for j in range(len(m))]).T   # (64, 256)
         return cls(1.0 / tab)
+
+
+    @classmethod
+    def stated(cls, corner) -> "DcoTable":
+        """The corner's stated table (pilark.stated.dco_grid: the dco bench's coarse sweep at
+        fine 0 and 255, the period interpolated linearly between the swept codes)."""
+        from pilark import stated
+        return cls.from_grid(*stated.dco_grid(corner))
+
+
+# ---------------------------------------------------------------------------------------------
+# The oscillator's supply: its sensitivity and the rail's waveform
+
+class SupplySensitivity:
+    """The DCO's frequency sensitivity to its supply, ppm per mV, as a function of the
+    disturbance's frequency: a table at rising frequencies (the first at 0 Hz, dc), interpolated
+    linearly in frequency and held flat past the last. S(f) = at(f)."""
+
+    def __init__(self, freqs_hz, ppm_per_mv):
+        f = _arr(freqs_hz, "freqs_hz", ndim=1)
+        s = _arr(ppm_per_mv, "ppm_per_mv", shape=f.shape)
+        if f.size < 1 or f[0] != 0.0 or np.any(np.diff(f) <= 0):
+            raise ValueError("supply sensitivity: frequencies must rise from 0 Hz (dc)")
+        self.freqs = f.copy()
+        self.ppm_per_mv = s.copy()
+
+    @classmethod
+    def stated(cls, corner) -> "SupplySensitivity":
+        """pilark.stated's table of the corner (DCO_SUPPLY_*)."""
+        from pilark import stated
+        return cls(*stated.dco_supply(corner))
+
+    def at(self, f_hz) -> float:
+        f = _num(f_hz, "f_hz", lo=0.0)
+        return float(np.interp(f, self.freqs, self.ppm_per_mv))
+
+
+@dataclass
+class SupplyWave:
+    """A disturbance v(t) on the DCO's rail (volts, t in s of the receiver's time from the
+    release of reset): a step of `step_v` at `step_s`, plus sines (v peak to peak, Hz, phase rad)
+    in `sines`. Its effect on the DCO (the module's "Supply"):
+
+        f_rx(c, t) = table(c) (1 + 1e-3 sum_i S(f_i) v_i(t))      (S in ppm per mV, v in V)
+
+    the step through S(0) (its settled response; the transient of a rail filter is left out) and
+    each sine through S at its own frequency."""
+    step_v: float = 0.0
+    step_s: float = 0.0
+    sines: tuple = ()
+
+    def __post_init__(self):
+        self.step_v = _num(self.step_v, "step_v", lo=-0.1, hi=0.1)
+        self.step_s = _num(self.step_s, "step_s", lo=0.0)
+        out = []
+        for x in self.sines:
+            if len(x) != 3:
+                raise ValueError("a supply sine is (v peak to peak, Hz, phase rad)")
+            out.append((_num(x[0], "sine v_pp", lo=0.0, hi=0.2), _num(x[1], "sine f", lo=0.0,
+                        lo_open=True), _num(x[2], "sine phase")))
+        self.sines = tuple(out)
+
+    def spec(self):
+        return {"step_v": self.step_v, "step_s": self.step_s, "sines": [list(x) for x in self.sines]}
+
+    @classmethod
+    def from_spec(cls, d):
+        return cls(d["step_v"], d["step_s"], tuple(tuple(x) for x in d["sines"]))
+
+    def v(self, t_s) -> float:
+        """v(t) in volts."""
+        t = float(t_s)
+        v = self.step_v if t >= self.step_s else 0.0
+        for a, f, th in self.sines:
+            v += 0.5 * a * math.sin(2 * math.pi * f * t + th)
+        return v
+
+    def frac(self, t_s, sens: SupplySensitivity) -> float:
+        """The fractional frequency change 1e-3 sum_i S(f_i) v_i(t) (S ppm/mV, v V)."""
+        t = float(t_s)
+        x = sens.at(0.0) * (self.step_v if t >= self.step_s else 0.0)
+        for a, f, th in self.sines:
+            x += sens.at(f) * 0.5 * a * math.sin(2 * math.pi * f * t + th)
+        return 1e-3 * x
+
+
+def refclk_level(t_s, f_ref_hz) -> int:
+    """The reference clock's level at the receiver's time t_s: floor(2 f_ref t) mod 2 (high in
+    the first half of each of its periods from t = 0)."""
+    t = _num(t_s, "t_s")
+    f = _num(f_ref_hz, "f_ref_hz", lo=0.0, lo_open=True)
+    return int(math.floor(2.0 * f * t)) % 2
 
 
 # ---------------------------------------------------------------------------------------------
@@ -437,7 +554,7 @@ class PhaseLaneModel(LaneModel):
 
     def __init__(self, params: PhaseParams, dco_table: DcoTable, ppm=0.0, sj_uipp=0.0, sj_hz=0.0,
                  phase0_ui=0.0, seed: int = 1, sj_theta=0.0, grid: int = GRID, interp: str = "cubic",
-                 dco_jitter_s=0.0):
+                 dco_jitter_s=0.0, supply=None, supply_sens=None, slice_skew_ui=None, t0_s=0.0):
         if not isinstance(params, PhaseParams):
             raise ValueError("params must be a PhaseParams (ModelParams with its pulse response)")
         if not isinstance(dco_table, DcoTable):
@@ -454,6 +571,20 @@ class PhaseLaneModel(LaneModel):
         self._walk_sigma = self.dco_jitter_s / (2.0 * self.p.ui)      # UI a symbol
         self._walk_rng = (np.random.default_rng([int(seed), DCO_JITTER_STREAM])
                           if self._walk_sigma > 0.0 else None)
+        if (supply is None) != (supply_sens is None):
+            raise ValueError("a supply waveform needs its sensitivity, and the other way round")
+        if supply is not None and not (isinstance(supply, SupplyWave)
+                                       and isinstance(supply_sens, SupplySensitivity)):
+            raise ValueError("supply must be a SupplyWave and supply_sens a SupplySensitivity")
+        self.supply = supply
+        self.supply_sens = supply_sens
+        skew = np.zeros(N_SLICES) if slice_skew_ui is None else _arr(slice_skew_ui, "slice_skew_ui",
+                                                                     shape=(N_SLICES,))
+        if np.any(np.abs(skew) >= 0.5):
+            raise ValueError("a slice's phase skew must lie within half a UI")
+        self.slice_skew_ui = [float(x) for x in skew]
+        self.t_rx = _num(t0_s, "t0_s", lo=0.0)   # the receiver's time at the next word (s)
+        self.last_f_rx = float("nan")
         self.tables = SignalTables(params, grid, interp)
         self._phif = _num(phase0_ui, "phase0_ui", lo=-1e6, hi=1e6)   # Phi without the SJ
         self._m = None                       # alignment m of the last decision
@@ -513,6 +644,10 @@ class PhaseLaneModel(LaneModel):
         if dco_code is None:
             raise ValueError("step() needs the DCO code of the word")
         f_rx = self.dco.freq(dco_code)
+        if self.supply is not None:
+            f_rx *= 1.0 + self.supply.frac(self.t_rx, self.supply_sens)
+        self.last_f_rx = f_rx
+        self.t_rx += (WORD / 4) / f_rx          # a word: 16 symbols, 4 periods of the DCO
         delta = self.f_tx / f_rx - 1.0
         w1, vth, gd, ge2, ge1, r = self._codes(cw)
         cal = cw.cal
@@ -566,8 +701,9 @@ class PhaseLaneModel(LaneModel):
             ye_l = []
             jd = self._jd_l
             je = self._je_l
+            sk = self.slice_skew_ui
             for i in range(WORD):
-                yv, sv, ev, esv = tb.at_scalar((n + i) + phi[i])
+                yv, sv, ev, esv = tb.at_scalar((n + i) + phi[i] + sk[(n + i) % N_SLICES])
                 yd_l.append(yv + sv * jd[b0 + i])
                 ye_l.append(ev + esv * je[b0 + i])
         return self._decide_word(yd_l, ye_l, 0, b0, w1, vth, gd, ge2, ge1, r, cal, stuck)

@@ -93,14 +93,30 @@ NOISE_SOURCE = ("pilark.frontend.noise_rms at tt, CTLE rd = 7, cd = 4, nominal c
                 "1 MHz to 200 GHz), run of 2026-12-19 on the schematics then committed; rounded up. "
                 "The same bench gave 1.97 mV at ss and 1.49 mV at ff.")
 JITTER_RMS = 0.5e-12
-# The lane's own oscillator (circuits/dco.sp): period jitter, an estimate at tt only, used by the
-# model with the sampling phase as a state (pilark.phase, "The DCO's own jitter").
-DCO_PERIOD_JITTER = 95.2e-15
-DCO_JITTER_SOURCE = ("python -m pilark.dco_bench --jitter 20 128 at tt, run by hand on the schematic "
-                     "on 2026-12-20 (README, Oscillator (DCO)), the ring four times the first one: "
-                     "the trip point's .noise current density (8.0 pA/sqrt(Hz)) injected on the eight "
-                     "phase nodes, 100 periods at 4.018 GHz: 95.2 fs rms period jitter (the first "
-                     "ring 194 fs); not run at ss or ff, flicker noise left out")
+# The lane's own oscillator (circuits/dco.sp with its regulator circuits/dco_reg.sp): period
+# jitter, used by the model with the sampling phase as a state (pilark.phase, "The DCO's own
+# jitter"), per corner. Source: `make clock-jitter` (pilark.clock_bench's jitter run, tt and ss side
+# by side, 2026-12-21, schematic; README, "Clock phases and jitter"): every device of the dco and
+# the clkbufs with its own seeded noise current from its .noise (white and, on the ring's stages,
+# flicker; the inverters' density following their gate voltage, the on switches' own), 114
+# periods read after 40 skipped, each rms known to about 7 %: 162.1 fs rms at tt and 204.9 fs at
+# ss at the ring's output. Not run at ff: ff takes the tt figure (an assumption, stated; a faster
+# corner's ring has more current per edge). The first estimate (95.2 fs at tt, white noise at the
+# trip point on the eight phase nodes only, no flicker) is superseded.
+DCO_PERIOD_JITTER_BY_CORNER = {"tt": 162.1e-15, "ss": 204.9e-15, "ff": 162.1e-15}
+DCO_PERIOD_JITTER = DCO_PERIOD_JITTER_BY_CORNER["tt"]
+DCO_JITTER_SOURCE = ("make clock-jitter (pilark.clock_bench, tt and ss, 2026-12-21, schematic): "
+                     "every device's own seeded noise current from its .noise, white and flicker, "
+                     "114 periods: 162.1 fs rms at tt, 204.9 fs at ss; ff not run, the tt figure "
+                     "taken there")
+
+
+def dco_period_jitter(corner):
+    """The oscillator's stated period jitter at a corner (s rms; DCO_PERIOD_JITTER_BY_CORNER)."""
+    c = str(corner).strip().lower()
+    if c not in DCO_PERIOD_JITTER_BY_CORNER:
+        raise ValueError("no stated oscillator jitter for corner %r" % (corner,))
+    return DCO_PERIOD_JITTER_BY_CORNER[c]
 
 # Mismatch (the specification: 20 mV threshold sigma for two fins, falling as 1/sqrt(fins)):
 # the sampler's input pair (NA1/NA2, the summing stage ahead of the latch) has 24 fins a device
@@ -238,3 +254,111 @@ def needed_codes(p: ModelParams, taus=None):
 # channel family: the weight h1 / 3 it needs peaks near 13 mV (14 to 16 dB) and falls with more
 # loss, against the 30.9 mV of code 63.
 SATURATING_LOSS_DB = 34.0
+
+
+# ---- The oscillator (circuits/dco.sp) at each corner, for the clock recovery's benches ----------
+# ONE place to retype when the ring changes: the frequencies of the `dco` bench's runs (GHz at
+# (coarse, fine)), its supply sensitivity, and the reference clock. Source of every figure below:
+# the `dco` command bench (signoff sim, 2026-12-21, schematic, transistors; README, "Oscillator
+# (DCO)") on the ring on its regulator (circuits/dco.sp, circuits/dco_reg.sp), each corner's run
+# log: the fastest code (coarse 0, fine 0), the slowest (63, 255), the regulator's calibration run
+# at fine 128 (tt coarse 20, ss 9, ff 33), the coarse code nearest 4 GHz (tt 20, ss 10, ff 33) at
+# fine 0, 128 and 255, and its neighbour(s) at fine 128; tt and ss from one run each, ff from its
+# rerun after the bench's start-check fix. The rail's sensitivity from the rail moved by -10 and
+# +10 mV at that code (dc) and from one run with 40 and 200 MHz sines on the rail; 10 MHz only at
+# tt (make dco-supply-10mhz).
+DCO_RUN = ("dco bench (pilark/dco_bench.py), signoff sim at tt, ss and ff, 2026-12-21, schematic "
+           "of circuits/dco.sp on its regulator circuits/dco_reg.sp")
+DCO_POINTS_GHZ = {
+    "tt": {(0, 0): 7.0739, (63, 255): 2.0505, (20, 0): 4.0665, (20, 128): 4.0099,
+           (20, 255): 3.9552, (21, 128): 3.9171},
+    "ss": {(0, 0): 5.7799, (63, 255): 1.4836, (9, 128): 4.1011, (10, 0): 4.0658,
+           (10, 128): 3.9842, (10, 255): 3.9061, (11, 128): 3.8519},
+    "ff": {(0, 0): 8.0947, (63, 255): 2.6906, (32, 128): 4.0527, (33, 0): 4.0245,
+           (33, 128): 3.9856, (33, 255): 3.9475, (34, 128): 3.9260},
+}
+DCO_COARSE_4GHZ = {"tt": 20, "ss": 10, "ff": 33}     # the bench's coarse code nearest 4 GHz
+# The ring these figures are of: the device lines (M or N) of the dco subcircuit in the netlist
+# that run simulated (its cells.spice; circuits/dco.sp with its output buffers and code
+# inverters on the regulated supply), 24 ports. The cdr bench reads the netlist it is given and
+# prints whether its dco has this count (a changed ring has another: retype the figures above
+# from its dco bench run, and this count).
+DCO_TABLE_DEVICES = 202
+DCO_PORTS = 24
+# Sensitivity of the frequency to the lane's rail (the regulator's input), ppm per mV, at dc, 10,
+# 40 and 200 MHz of a disturbance on the rail (the dco bench's figures: dc +8.99 / +28.62 / +6.14,
+# 40 MHz 14.45 / 37.16 / 12.10, 200 MHz 69.62 / 52.63 / 66.92 at tt / ss / ff; 10 MHz measured at
+# tt only, 11.9 ppm/mV, by make dco-supply-10mhz). At ss and ff the 10 MHz entry is the dc and
+# 40 MHz figures interpolated linearly in frequency (not measured there). The 40 and 200 MHz
+# figures are the modulation's size; their sign is taken as the dc figure's (the phase of the
+# regulator's response is not stated).
+DCO_SUPPLY_FREQS_HZ = (0.0, 10e6, 40e6, 200e6)
+DCO_SUPPLY_PPM_PER_MV = {
+    "tt": (8.99, 11.9, 14.45, 69.62),
+    "ss": (28.62, 30.75, 37.16, 52.63),
+    "ff": (6.14, 7.63, 12.10, 66.92),
+}
+DCO_SUPPLY_SOURCE = (DCO_RUN + ": dc from the rail moved -10 / +10 mV at the coarse code nearest "
+                     "4 GHz, fine 128; 40 and 200 MHz from one run with both sines on the rail; "
+                     "10 MHz measured at tt only (make dco-supply-10mhz), interpolated at ss and ff")
+# The reference clock of the frequency acquisition (pilark_logic's refclk_i): 156.25 MHz, with an
+# offset of its own (ppm, 0 unless a case states one).
+REFCLK_HZ = 156.25e6
+REFCLK_PPM = 0.0
+CORNERS = ("tt", "ss", "ff")
+
+
+def dco_corner(corner):
+    """The corner's name checked against the stated oscillator tables (tt, ss, ff)."""
+    c = str(corner).strip().lower()
+    if c not in DCO_POINTS_GHZ:
+        raise ValueError("no stated oscillator table for corner %r (have %s)"
+                         % (corner, ", ".join(sorted(DCO_POINTS_GHZ))))
+    return c
+
+
+def dco_grid(corner):
+    """(coarse codes, fine codes (0, 255), f[coarse, fine] in Hz): the grid that
+    pilark.phase.DcoTable.from_grid interpolates (the period linear between rows and between fine
+    0 and 255), from the corner's DCO_POINTS_GHZ. The coarse code nearest 4 GHz, cn, was run at
+    fine 0, 128 and 255: its row is measured, and its fine bank's span in period,
+    dP = 1/f(cn, 255) - 1/f(cn, 0), is what the other rows are derived with (a derived row, not a
+    measurement):
+    - a code run at fine 128 only: that point scaled by cn's own ratios f(cn, 0) / f(cn, 128) and
+      f(cn, 255) / f(cn, 128), so that the coarse step there is the measured one;
+    - the fastest code, run at fine 0 only: its fine 255 at the period 1/f(0, 0) + dP; the
+      slowest, run at fine 255 only: its fine 0 at 1/f(63, 255) - dP (the fine bank adds the same
+      capacitance, hence about the same period, at every coarse code).
+    cn's point at fine 128 is not on the grid: it checks the fine interpolation
+    (tests/test_phase.py)."""
+    c = dco_corner(corner)
+    pts = DCO_POINTS_GHZ[c]
+    cn = DCO_COARSE_4GHZ[c]
+    need = [(cn, 0), (cn, 128), (cn, 255), (0, 0), (63, 255)]
+    if any(k not in pts for k in need):
+        raise ValueError("stated oscillator table of %s: needs the points %s" % (corner, need))
+    dp = 1.0 / pts[(cn, 255)] - 1.0 / pts[(cn, 0)]
+    if not dp > 0:
+        raise ValueError("stated oscillator table of %s: the fine bank does not lower the "
+                         "frequency at coarse %d" % (corner, cn))
+    rows = {cn: (pts[(cn, 0)], pts[(cn, 255)])}
+    rows[0] = (pts[(0, 0)], 1.0 / (1.0 / pts[(0, 0)] + dp))
+    rows[63] = (1.0 / (1.0 / pts[(63, 255)] - dp), pts[(63, 255)])
+    for (k, f), ghz in pts.items():
+        if k in rows:
+            continue
+        if f != 128 or (k, 0) in pts or (k, 255) in pts:
+            raise ValueError("stated oscillator table of %s: coarse %d is neither a measured "
+                             "row nor a fine-128 point" % (corner, k))
+        rows[k] = (ghz * pts[(cn, 0)] / pts[(cn, 128)], ghz * pts[(cn, 255)] / pts[(cn, 128)])
+    coarse = sorted(rows)
+    f = np.array([rows[k] for k in coarse]) * 1e9
+    if np.any(np.diff(f[:, 0]) >= 0) or np.any(np.diff(f[:, 1]) >= 0):
+        raise ValueError("stated oscillator table of %s: the frequency does not fall with the "
+                         "coarse code" % corner)
+    return np.array(coarse), np.array([0, 255]), f
+
+
+def dco_supply(corner):
+    """(frequencies Hz, ppm per mV): the corner's supply sensitivity table (DCO_SUPPLY_*)."""
+    return DCO_SUPPLY_FREQS_HZ, DCO_SUPPLY_PPM_PER_MV[dco_corner(corner)]

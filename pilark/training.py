@@ -37,6 +37,23 @@ next symbol), its slips (skipped, repeated) and the DCO code (TrainResult.cdr, C
 word adds its first symbol's phase, the DCO code it ran at and cdr_lock_o (TrainResult.word_phase,
 word_code, word_lock; word w is at word_t0_us + w / 1000 us). Without `cdr` nothing of this is
 read or recorded and the run is as before.
+
+With the clock recovery the decisions of word w are driven DECISION_DELAY_WORDS words later (a
+FIFO; zeros before the first), so that the loop's delay is the hardware's (the derivation is at
+DECISION_DELAY_WORDS); the model still decides word w at the code read at w. CdrSetup also
+carries a supply waveform on the oscillator's rail with its sensitivity and the slices' clock
+skew (pilark.phase), and each word records the model's cumulative slips (word_slips), the
+receiver's time at its start (word_t_rx, s: the sum of the oscillator's periods, 4 a word, at the
+codes it ran at, supply included, from the first falling edge of clk_1g_i on) and the reference
+clock's level driven there (word_refclk).
+
+The reference clock: on every falling edge of clk_1g_i from the start of the clocks, the bench
+sets pilark_logic's refclk_i (where the logic has the port; TrainResult.refclk_driven says
+whether it did) to floor(2 f_ref t) mod 2 (pilark.phase.refclk_level), f_ref the stated 156.25
+MHz (pilark.stated.REFCLK_HZ) times (1 + ppm / 1e6), t the receiver's time at that edge: with the
+clock recovery the sum of the oscillator's periods as above (before the loop's first word, through
+the reset and the writes, the same sum at the codes the logic puts out then), without it the
+bench's 1 ns a word.
 """
 from __future__ import annotations
 
@@ -72,6 +89,26 @@ CDR_STATUS_REGS = ["CDR_STATUS", "CDR_INTEG"]
 CDR_NAMES = ["phase_ui", "slips", "skipped", "repeated", "dco_coarse", "dco_fine"]
 IN_CDR = "train_cdr.npz"
 
+# The words by which the bench holds the model's decisions back before it drives them (with the
+# clock recovery), so that the loop's delay is the hardware's. The bench asks the model for word
+# w at the code it reads on clk_1g_i's falling edge and drives the decisions at once, for the
+# logic's next rising edge: the word's 16 symbols, which span the 1 ns after that read in the
+# receiver's time tau, reach the logic at tau + 0.5 ns. In the hardware each decision passes its
+# sampler, its cml2cmos latch and its deser4; the deser bench (pilark/deser_bench.py, clean-clone
+# CI run of a96b1f9, 2026-12-20, tt, schematic) finds every word at latency 3: the word captured
+# at a rising edge of clk_1g_i holds its latch's decisions 3 to 6 decisions (0.75 to 1.5 ns) before
+# that edge, plus up to one decision of the edges' phase on the decisions' grid (word_index), so
+# a word's symbols spanning tau .. tau + 1 ns reach the logic at tau + 1.5 to 1.75 ns (its outputs
+# change 0.46 to 0.68 ns after an edge in the lane's load, lane_q_after_clk1g, well inside the next
+# word: the latency is the same at every start state). The decisions path is so 1.0 to 1.25 ns
+# longer in the hardware. The code path: the logic's dco_coarse_o / dco_fine_o are its flops
+# straight to the ring's switch gates (circuits/dco.sp has no code latch of its own: static CMOS
+# bits), so a code acts about a clock-to-q after its clk_i edge, where the bench lets it act from
+# the next falling edge of clk_1g_i, 0.5 ns after that edge (0.4 ns later than the hardware).
+# One word on the decisions makes the bench's loop 0.0 to 0.4 ns (under half a word) longer than
+# the hardware's; two would make it 1.0 to 1.4 ns longer, none 0.6 to 1.25 ns shorter.
+DECISION_DELAY_WORDS = 1
+
 
 def status_names(cdr=False):
     """The status columns of a run: STATUS_NAMES, with the clock recovery's port and registers
@@ -96,13 +133,31 @@ class CdrSetup:
     sj_hz: float = 0.0
     sj_theta: float = 0.0
     dco_jitter_s: float = 0.0
+    refclk_ppm: float = 0.0
+    supply: object = None           # a pilark.phase.SupplyWave on the DCO's rail, or None
+    supply_sens: object = None      # its pilark.phase.SupplySensitivity (with supply)
+    slice_skew_ui: tuple = (0.0, 0.0, 0.0, 0.0)
+    decision_delay: int = DECISION_DELAY_WORDS
 
-    FIELDS = ("ppm", "phase0_ui", "sj_uipp", "sj_hz", "sj_theta", "dco_jitter_s")
+    FIELDS = ("ppm", "phase0_ui", "sj_uipp", "sj_hz", "sj_theta", "dco_jitter_s", "refclk_ppm")
 
     def __post_init__(self):
         from pilark import phase
         if not isinstance(self.table, phase.DcoTable):
             raise TypeError("CdrSetup.table must be a pilark.phase.DcoTable")
+        if (self.supply is None) != (self.supply_sens is None):
+            raise TypeError("CdrSetup: a supply waveform needs its sensitivity and the other way")
+        if self.supply is not None and not (isinstance(self.supply, phase.SupplyWave) and
+                                            isinstance(self.supply_sens, phase.SupplySensitivity)):
+            raise TypeError("CdrSetup.supply must be a SupplyWave, supply_sens a "
+                            "SupplySensitivity")
+        sk = np.asarray(self.slice_skew_ui, dtype=float)
+        if sk.shape != (4,) or not np.all(np.isfinite(sk)) or np.any(np.abs(sk) >= 0.5):
+            raise ValueError("CdrSetup.slice_skew_ui: four finite skews within half a UI")
+        self.slice_skew_ui = tuple(float(x) for x in sk)
+        if (isinstance(self.decision_delay, bool) or not isinstance(self.decision_delay, int)
+                or not 0 <= self.decision_delay <= 16):
+            raise ValueError("CdrSetup.decision_delay: a count of words 0..16")
         for name in self.FIELDS:
             v = getattr(self, name)
             if isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)):
@@ -115,7 +170,14 @@ class CdrSetup:
 
     def spec(self):
         """The scalars for the run's JSON (the table goes into its own file)."""
-        return {k: getattr(self, k) for k in self.FIELDS}
+        out = {k: getattr(self, k) for k in self.FIELDS}
+        out["slice_skew_ui"] = list(self.slice_skew_ui)
+        out["decision_delay"] = self.decision_delay
+        if self.supply is not None:
+            out["supply"] = self.supply.spec()
+            out["supply_sens"] = [list(map(float, self.supply_sens.freqs)),
+                                  list(map(float, self.supply_sens.ppm_per_mv))]
+        return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -187,6 +249,10 @@ class TrainResult:
     word_code: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
     word_lock: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
     word_t0_us: float = float("nan")
+    word_slips: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
+    word_refclk: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int64))
+    word_t_rx: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    refclk_driven: int = -1
 
     @property
     def has_cdr(self):
@@ -216,13 +282,15 @@ class TrainResult:
         if self.has_cdr:
             extra = dict(cdr_names=np.array(self.cdr_names), cdr=self.cdr,
                          word_phase=self.word_phase, word_code=self.word_code,
-                         word_lock=self.word_lock, word_t0_us=self.word_t0_us)
+                         word_lock=self.word_lock, word_t0_us=self.word_t0_us,
+                         word_slips=self.word_slips, word_refclk=self.word_refclk,
+                         word_t_rx=self.word_t_rx)
         np.savez(path, times_us=self.times_us, names=np.array(self.names), codes=self.codes,
                  status_names=np.array(self.status_names), status=self.status,
                  shares=self.shares, words=self.words, wall_s=self.wall_s,
                  settle_us=self.settle_us, settle_note=self.settle_note,
                  reg_names=np.array(list(self.regs)), reg_values=np.array(list(self.regs.values())),
-                 **extra)
+                 refclk_driven=self.refclk_driven, **extra)
 
     @classmethod
     def load(cls, path):
@@ -242,6 +310,12 @@ class TrainResult:
                 r.word_code = np.array(z["word_code"], dtype=np.int64)
                 r.word_lock = np.array(z["word_lock"], dtype=np.int64)
                 r.word_t0_us = float(z["word_t0_us"])
+                if "word_slips" in z:
+                    r.word_slips = np.array(z["word_slips"], dtype=np.int64)
+                    r.word_refclk = np.array(z["word_refclk"], dtype=np.int64)
+                    r.word_t_rx = np.array(z["word_t_rx"], dtype=float)
+            if "refclk_driven" in z:
+                r.refclk_driven = int(z["refclk_driven"])
         r._finish()
         return r
 
@@ -262,6 +336,10 @@ class TrainResult:
                                  "unequal length")
             if not (np.all(np.isfinite(self.word_phase)) and np.isfinite(self.word_t0_us)):
                 raise ValueError("training trace: a phase that is not finite")
+            if any(x.size not in (0, n) for x in (self.word_slips, self.word_refclk,
+                                                  self.word_t_rx)):
+                raise ValueError("training trace: per-word slips or reference clock of another "
+                                 "length")
         self.final = {n: int(v) for n, v in zip(self.names, self.codes[-1])}
         self.flags = {n: int(v) for n, v in zip(self.status_names, self.status[-1])}
 
@@ -380,7 +458,8 @@ def run_cocotb(build_dir, module, testcase, workdir, env, seed=1, jobs=2):
 
 
 def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
-          record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None, cdr=None):
+          record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None, cdr=None,
+          refclk_hz=None, refclk_ppm=None):
     """Run the logic closed around the model for `words` 1 GHz words from reset.
 
     params: pilark.decide.ModelParams (or a stand-in: the model class is taken from the module
@@ -389,10 +468,15 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     written after the CTLE code (names of pilark.regmap); build_dir: a folder made by `build`
     (else the run builds into workdir/sim_build); cdr: a CdrSetup to close the clock recovery
     around pilark.phase.PhaseLaneModel (params then a pilark.phase.PhaseParams; the module's
-    docstring). Returns a TrainResult; raises RuntimeError when the simulation crashes or did
-    not run all its words."""
-    from pilark import settle
+    docstring); refclk_hz, refclk_ppm: the reference clock (pilark.stated's unless given; with
+    `cdr` its refclk_ppm is used). Returns a TrainResult; raises RuntimeError when the simulation
+    crashes or did not run all its words."""
+    from pilark import settle, stated
 
+    refclk_hz = stated.REFCLK_HZ if refclk_hz is None else float(refclk_hz)
+    refclk_ppm = stated.REFCLK_PPM if refclk_ppm is None else float(refclk_ppm)
+    if not (np.isfinite(refclk_hz) and refclk_hz > 0 and np.isfinite(refclk_ppm)):
+        raise ValueError("train: the reference clock needs a frequency > 0 and a finite ppm")
     words = int(words)
     if words < 2 * record_every:
         raise ValueError(f"train: {words} words is too short a run")
@@ -417,7 +501,8 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
            "model_class": type(model_params).__name__,
            "params": _params_to_files(model_params, wd), "seed": int(seed), "words": words,
            "record_every": int(record_every), "reset_ns": RESET_NS, "writes": writes,
-           "status_addrs": status_addresses(regmap), "dump": all_registers(regmap)}
+           "status_addrs": status_addresses(regmap), "dump": all_registers(regmap),
+           "refclk_hz": float(refclk_hz), "refclk_ppm": float(refclk_ppm)}
     if cdr is not None:
         cfg["cdr"] = cdr.spec()
         cfg["status_addrs"] = status_addresses(regmap, cdr=True)
@@ -540,10 +625,16 @@ if cocotb is not None:
             with np.load(wd / IN_CDR, allow_pickle=False) as z:
                 pp = phase.PhaseParams(params, z["t"], z["p"])
                 table = phase.DcoTable(z["dco_f"])
+            sup = sens = None
+            if "supply" in ccfg:
+                sup = phase.SupplyWave.from_spec(ccfg["supply"])
+                sens = phase.SupplySensitivity(*ccfg["supply_sens"])
             model = phase.PhaseLaneModel(pp, table, ppm=ccfg["ppm"], sj_uipp=ccfg["sj_uipp"],
                                          sj_hz=ccfg["sj_hz"], phase0_ui=ccfg["phase0_ui"],
                                          seed=cfg["seed"], sj_theta=ccfg["sj_theta"],
-                                         dco_jitter_s=ccfg["dco_jitter_s"])
+                                         dco_jitter_s=ccfg["dco_jitter_s"], supply=sup,
+                                         supply_sens=sens,
+                                         slice_skew_ui=ccfg["slice_skew_ui"])
         CodeWord = mod.CodeWord
         nwords, every = cfg["words"], cfg["record_every"]
 
@@ -555,6 +646,37 @@ if cocotb is not None:
         sa = cfg["status_addrs"]
         dut.reg_addr_i.value = sa[0]
         dut.reg_wdata_i.value = 0
+        # The reference clock (refclk_i, where the logic has it): floor(2 f_ref t) mod 2 set on
+        # every falling edge of clk_1g_i, t the receiver's time at that edge: with the clock
+        # recovery the sum of the DCO's periods (4 a word at the code read at each edge, its
+        # supply term included: the model's t_rx once the loop below runs, and the same sum
+        # here before it), without it the bench's 1 ns a word.
+        try:
+            refclk = dut.refclk_i
+        except AttributeError:
+            refclk = None
+        f_ref = cfg["refclk_hz"] * (1 + (ccfg["refclk_ppm"] if ccfg else cfg["refclk_ppm"]) / 1e6)
+        rc_state = {"t": 0.0, "main": False}
+        from pilark import phase as ph
+        if refclk is not None:
+            refclk.value = 0
+
+        async def refclk_before_loop():
+            while True:
+                await FallingEdge(dut.clk_1g_i)
+                if rc_state["main"]:
+                    return
+                if refclk is not None:
+                    refclk.value = ph.refclk_level(rc_state["t"], f_ref)
+                if ccfg is None:
+                    rc_state["t"] += 1e-9
+                else:
+                    f = model.dco.freq((_uint(dut.dco_coarse_o) << 8) | _uint(dut.dco_fine_o))
+                    if model.supply is not None:
+                        f *= 1.0 + model.supply.frac(rc_state["t"], model.supply_sens)
+                    rc_state["t"] += 4.0 / f
+
+        cocotb.start_soon(refclk_before_loop())
         Clock(dut.clk_1g_i, 1, unit="ns").start(start_high=True)
         Clock(dut.clk_i, 2, unit="ns").start(start_high=True)
         for _ in range(cfg["reset_ns"]):
@@ -588,8 +710,12 @@ if cocotb is not None:
             wph = np.zeros(nwords)
             wcode = np.zeros(nwords, dtype=np.int64)
             wlock = np.zeros(nwords, dtype=np.int64)
+            wslip = np.zeros(nwords, dtype=np.int64)
+            wref = np.zeros(nwords, dtype=np.int64)
+            wtrx = np.zeros(nwords)
             cdr_rec = []
             t_w0 = None
+            fifo = [(0, 0, 0)] * int(ccfg["decision_delay"])   # DECISION_DELAY_WORDS
         rdata = dut.reg_rdata_o
         regs = [0] * len(sa)
         k_reg = 0
@@ -602,8 +728,15 @@ if cocotb is not None:
         block = []
         last_raw, cw, row = None, None, None
         clk1g = FallingEdge(dut.clk_1g_i)
+        rc_state["main"] = True
         for w in range(nwords):
             await clk1g
+            if w == 0 and ccfg is not None:
+                model.t_rx = rc_state["t"]
+            t_now = model.t_rx if ccfg is not None else rc_state["t"] + w * 1e-9
+            lvl = ph.refclk_level(t_now, f_ref)
+            if refclk is not None:
+                refclk.value = lvl
             raw = tuple(_uint(x) for x in h)
             changed = raw != last_raw
             if changed:
@@ -616,9 +749,13 @@ if cocotb is not None:
             else:
                 coarse, fine = _uint(hd[0]), _uint(hd[1])
                 dco = (coarse << 8) | fine
-                therm, err, edge = model.step(cw, dco)
+                fifo.append(model.step(cw, dco))
+                therm, err, edge = fifo.pop(0)
                 wph[w] = model.last_phases[0]
                 wcode[w] = dco
+                wslip[w] = model.slips
+                wref[w] = lvl
+                wtrx[w] = t_now
                 wlock[w] = _uint(dut.cdr_lock_o)
                 if t_w0 is None:
                     t_w0 = (get_sim_time(unit="ns") - t_rst) * 1e-3
@@ -647,10 +784,12 @@ if cocotb is not None:
         extra = {}
         if ccfg is not None:
             extra = dict(cdr_names=np.array(CDR_NAMES), cdr=np.array(cdr_rec, dtype=float),
-                         word_phase=wph, word_code=wcode, word_lock=wlock, word_t0_us=t_w0)
+                         word_phase=wph, word_code=wcode, word_lock=wlock, word_t0_us=t_w0,
+                         word_slips=wslip, word_refclk=wref, word_t_rx=wtrx)
         np.savez(wd / OUT_NPZ, times_us=np.array(t_rec), names=np.array(CODE_NAMES),
                  codes=np.array(c_rec, dtype=np.int64),
                  status_names=np.array(status_names(ccfg is not None)),
                  status=np.array(s_rec, dtype=np.int64),
                  shares=np.array(sh_rec), words=nwords, wall_s=0.0,
-                 reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val), **extra)
+                 reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val),
+                 refclk_driven=int(refclk is not None), **extra)

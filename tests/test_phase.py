@@ -278,9 +278,14 @@ def test_the_dcos_walk_leaves_the_models_own_draws_and_is_absent_at_zero():
             PhaseLaneModel(pp, dco(), dco_jitter_s=bad)
 
 
-def test_the_stated_dco_jitter_is_the_oscillator_benchs_estimate():
-    assert stated.DCO_PERIOD_JITTER == pytest.approx(95.2e-15)
-    assert "dco_bench --jitter" in stated.DCO_JITTER_SOURCE
+def test_the_stated_dco_jitter_is_the_clock_benchs_figure_at_each_corner():
+    assert stated.dco_period_jitter("tt") == pytest.approx(162.1e-15)
+    assert stated.dco_period_jitter("SS") == pytest.approx(204.9e-15)
+    assert stated.dco_period_jitter("ff") == stated.dco_period_jitter("tt")
+    assert stated.DCO_PERIOD_JITTER == stated.dco_period_jitter("tt")
+    assert "clock-jitter" in stated.DCO_JITTER_SOURCE
+    with pytest.raises(ValueError):
+        stated.dco_period_jitter("nokit")
 
 
 def test_a_slip_is_counted_when_the_phase_passes_a_ui_and_the_alignment_shifts_by_one():
@@ -505,3 +510,108 @@ def test_the_constructors_keep_the_pulse_that_the_block_benches_cursors_came_fro
     assert PhaseParams.wrap(ref, t, p).model is ref
     with pytest.raises(ValueError):
         PhaseParams.wrap(ref, t, np.roll(p, 8))        # the pulse 2 ps later: not these cursors
+
+
+# ---------------------------------------------------------------------------------------------
+# the oscillator's supply, the receiver's time, the slices' skew, the stated corner tables
+
+def _flat_table(f=4e9):
+    return DcoTable(np.full(phase.N_CODE, f))
+
+
+def test_a_supply_step_moves_the_phase_by_its_sensitivity_per_ui():
+    # a 1 mV step at S ppm/mV on a receiver at exactly the transmitter's 4 GHz: after it the
+    # receiver runs S ppm fast, so the phase falls S x 1e-6 UI a UI (16 UI a word); before it
+    # the phase stands still. A swapped sign (a faster clock sampling later) or mV taken as V
+    # fails.
+    pp = synth()
+    for s_ppm in (1333.25, 500.0):
+        sens = phase.SupplySensitivity([0.0, 10e6, 40e6, 200e6], [s_ppm] * 4)
+        sup = phase.SupplyWave(1e-3, 1e-6)
+        m = PhaseLaneModel(pp, _flat_table(), supply=sup, supply_sens=sens)
+        cw = CodeWord(th=th_all())
+        ph = []
+        for _ in range(2000):
+            m.step(cw, code())
+            ph.append(m.phase_ui)
+        ph = np.array(ph)
+        t = np.arange(1, 2001) * 1e-9               # about 1 ns a word
+        before = ph[t < 0.9e-6]
+        assert np.ptp(before) < 1e-12
+        after = np.diff(ph[t > 1.1e-6]) / 16.0      # UI a UI
+        want = 1.0 / (1 + s_ppm * 1e-6) - 1.0
+        assert np.allclose(after, want, rtol=1e-9)
+        assert after.mean() == pytest.approx(-s_ppm * 1e-6, rel=2e-3)
+
+
+def test_supply_sine_and_sensitivity_interpolation():
+    sens = phase.SupplySensitivity([0.0, 10e6, 40e6, 200e6], [1000.0, 800.0, 400.0, 100.0])
+    assert sens.at(0.0) == 1000.0 and sens.at(40e6) == 400.0
+    assert sens.at(25e6) == pytest.approx(600.0)             # halfway between 10 and 40 MHz
+    assert sens.at(1e9) == 100.0                              # held past the last
+    w = phase.SupplyWave(0.0, 0.0, ((10e-3, 40e6, 0.0),))    # 10 mV peak to peak
+    t = 1.0 / (4 * 40e6)                                      # a quarter period: the peak
+    assert w.v(t) == pytest.approx(5e-3)
+    assert w.frac(t, sens) == pytest.approx(400.0 * 5.0 * 1e-6)     # S(40 MHz) x 5 mV
+    w2 = phase.SupplyWave(2e-3, 1e-6, ((10e-3, 10e6, 0.0),))
+    assert w2.frac(0.5e-6, sens) == pytest.approx(0.0, abs=1e-15)   # the sine's zero, no step
+    assert w2.frac(1.0e-6, sens) == pytest.approx(1000.0 * 2.0 * 1e-6, abs=1e-12)
+    assert phase.SupplyWave.from_spec(w2.spec()) == w2
+    for bad in (lambda: phase.SupplySensitivity([10e6, 40e6], [1.0, 2.0]),   # no dc
+                lambda: phase.SupplySensitivity([0.0, 0.0], [1.0, 2.0]),
+                lambda: phase.SupplySensitivity([0.0, 1e6], [1.0]),
+                lambda: phase.SupplyWave(0.0, 0.0, ((1e-3, 0.0, 0.0),)),
+                lambda: phase.SupplyWave(0.0, 0.0, ((1e-3, 1e6),)),
+                lambda: phase.SupplyWave(float("nan"))):
+        with pytest.raises(ValueError):
+            bad()
+    with pytest.raises(ValueError):                           # a waveform needs its sensitivity
+        PhaseLaneModel(synth(), _flat_table(), supply=w)
+
+
+def test_the_receivers_time_is_four_periods_a_word_and_the_reference_clock_on_it():
+    m = PhaseLaneModel(synth(), _flat_table(3.2e9), t0_s=5e-9)
+    cw = CodeWord(th=th_all())
+    for _ in range(10):
+        m.step(cw, code())
+    assert m.t_rx == pytest.approx(5e-9 + 10 * 4 / 3.2e9, rel=1e-12)
+    assert m.last_f_rx == 3.2e9
+    # 156.25 MHz: high for the first 3.2 ns of each 6.4 ns period
+    f = 156.25e6
+    assert [phase.refclk_level(t * 1e-9, f) for t in (0.0, 3.1, 3.2, 6.3, 6.4, 9.7)] == \
+        [0, 0, 1, 1, 0, 1]
+    with pytest.raises(ValueError):
+        phase.refclk_level(1e-9, 0.0)
+
+
+def test_a_slices_skew_moves_only_its_own_sampling_instants():
+    # the edge of a lone bump: a slice skewed by +0.25 UI sees at phase 0 what an unskewed model
+    # sees at phase 0.25, on its own symbols only (symbols k with k mod 4 == 1)
+    pp = synth(noise_rms=0.0, jitter_rms=0.0)
+    cw = CodeWord(th=th_all())
+    a = PhaseLaneModel(pp, _flat_table(), slice_skew_ui=(0.0, 0.25, 0.0, 0.0))
+    b = PhaseLaneModel(pp, _flat_table(), phase0_ui=0.25)
+    c = PhaseLaneModel(pp, _flat_table())
+    ta, tb, tc = (therm_levels(x.step(cw, code())[0]) for x in (a, b, c))
+    for i in range(16):
+        assert ta[i] == (tb[i] if i % 4 == 1 else tc[i])
+    assert a.slips == 0
+    with pytest.raises(ValueError):
+        PhaseLaneModel(pp, _flat_table(), slice_skew_ui=(0.0, 0.5, 0.0, 0.0))
+
+
+def test_the_stated_corner_tables_hold_the_dco_benchs_points():
+    for corner in stated.CORNERS:
+        t = DcoTable.stated(corner)
+        for (c, f), ghz in stated.DCO_POINTS_GHZ[corner].items():
+            # on the grid exactly; fine 128 (between the grid's fine 0 and 255) within 100 ppm
+            assert t.freq(dco_code(c, f)) == pytest.approx(ghz * 1e9, rel=1e-4 if f == 128 else 1e-9)
+        cn = stated.DCO_COARSE_4GHZ[corner]
+        assert abs(t.freq(dco_code(cn, 128)) / 4e9 - 1) < 0.01
+    # the reset code (coarse 20, fine 128) is the tt code: far off 4 GHz at ss and ff
+    assert DcoTable.stated("ss").freq(dco_code(20, 128)) == pytest.approx(3.026e9, rel=1e-3)
+    assert DcoTable.stated("ff").freq(dco_code(20, 128)) > 4.9e9
+    assert phase.SupplySensitivity.stated("ss").at(40e6) == 37.16
+    assert stated.dco_supply("ff")[1][0] == 6.14
+    with pytest.raises(ValueError):
+        DcoTable.stated("nokit")

@@ -262,14 +262,28 @@ def test_result_round_trip_and_plot(tmp_path):
 # (no simulator; each measurement on a synthetic trace with a known answer) ------------------
 
 def _table():
-    from pilark import logic_bench as lb
-    return lb.dco_table()
+    from pilark import cdr_bench
+    return cdr_bench.dco_table("tt")
 
 
 def test_cdr_setup_checks_its_input():
     s = training.CdrSetup(_table(), ppm=200, phase0_ui=0.25, sj_uipp=0.2, sj_hz=4e6)
     assert s.spec() == {"ppm": 200.0, "phase0_ui": 0.25, "sj_uipp": 0.2, "sj_hz": 4e6,
-                        "sj_theta": 0.0, "dco_jitter_s": 0.0}
+                        "sj_theta": 0.0, "dco_jitter_s": 0.0, "refclk_ppm": 0.0,
+                        "slice_skew_ui": [0.0] * 4,
+                        "decision_delay": training.DECISION_DELAY_WORDS}
+    from pilark import phase
+    sup = phase.SupplyWave(1e-3, 2e-6, ((0.01, 40e6, 0.0),))
+    sens = phase.SupplySensitivity([0.0, 40e6], [1000.0, 500.0])
+    sp = training.CdrSetup(_table(), supply=sup, supply_sens=sens).spec()
+    assert sp["supply"] == {"step_v": 1e-3, "step_s": 2e-6, "sines": [[0.01, 40e6, 0.0]]}
+    assert sp["supply_sens"] == [[0.0, 40e6], [1000.0, 500.0]]
+    with pytest.raises(TypeError):
+        training.CdrSetup(_table(), supply=sup)                  # no sensitivity
+    with pytest.raises(ValueError):
+        training.CdrSetup(_table(), slice_skew_ui=(0.0, 0.6, 0.0, 0.0))
+    with pytest.raises(ValueError):
+        training.CdrSetup(_table(), decision_delay=-1)
     with pytest.raises(ValueError):
         training.CdrSetup(_table(), dco_jitter_s=-1e-15)
     with pytest.raises(TypeError):
@@ -494,100 +508,6 @@ def test_tolerance_from_eye_and_error_transfer():
         lb.tolerance_uipp({0: eye}, 0.0, complex("nan"))
 
 
-def test_lock_checks_on_a_made_up_run():
-    from pilark import logic_bench as lb
-    c = lb.Case("lock_x", 10.2, 4000, "lock", cdr=lb.CdrCase(200, 0.0))
-    saved = (lb.LOCK_HOLD_US, lb.LOCK_REF_US, lb.LOCK_MAX_US)
-    try:
-        lb.LOCK_HOLD_US = 2.0                                   # the made-up run is 4 us long
-        lb.LOCK_REF_US = 0.5
-        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000))
-        assert miss == [] and fig["lock_us_lock_x"] == pytest.approx(1.5)
-        assert fig["lock_from_enable_us_lock_x"] == pytest.approx(0.5)
-        assert fig["slips_after_lock_lock_x"] == 0 and fig["cdr_phase_ui_lock_x"] == pytest.approx(0.1, abs=0.01)
-        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000, slip_at=2500))
-        assert fig["slips_after_lock_lock_x"] == 1 and any("slips" in m for m in miss)
-        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=3000))  # 1 us of hold left
-        assert any("short of" in m for m in miss)
-        lb.LOCK_MAX_US = 1.0
-        fig, miss = lb.lock_checks(c, _cdr_result(lock_from=1000))
-        assert any("over 1.0 us" in m for m in miss)
-    finally:
-        lb.LOCK_HOLD_US, lb.LOCK_REF_US, lb.LOCK_MAX_US = saved
-    assert lb.lock_checks(c, _result())[1] == ["no clock-recovery record in the run"]
-
-
-def test_cdr_summary_takes_the_worst_and_needs_every_case():
-    from pilark import logic_bench as lb
-    cases = [lb.Case("lock_a", 10.2, 1, "lock", cdr=lb.CdrCase(200)),
-             lb.Case("lock_b", 10.2, 1, "lock", cdr=lb.CdrCase(-200)),
-             lb.Case("jtol_40mhz", 10.2, 1, "jtol", cdr=lb.CdrCase(200, sj_uipp=0.2, sj_hz=40e6))]
-    figs = {"lock_us_lock_a": 3.0, "lock_us_lock_b": 7.5, "slips_after_lock_lock_a": 0,
-            "slips_after_lock_lock_b": 2, "jtol_uipp_40mhz": 0.21}
-    out, notes = lb.cdr_summary(figs, cases)
-    assert out == {"cdr_lock_us_max": 7.5, "cdr_slips_max": 2, "cdr_jtol_40mhz_uipp": 0.21}
-    figs2 = dict(figs, lock_us_lock_a=7.5, lock_us_lock_b=3.0, slips_after_lock_lock_a=2,
-                 slips_after_lock_lock_b=0)                    # the other order
-    out2, notes2 = lb.cdr_summary(figs2, cases)
-    assert out2 == out and "lock_a" in notes2[0] and "lock_b" in notes[0]
-    del figs["lock_us_lock_b"]                                 # a case that never locked
-    out, _ = lb.cdr_summary(figs, cases)
-    assert "cdr_lock_us_max" not in out and out["cdr_slips_max"] == 2
-    assert lb.cdr_summary({}, cases[:2])[0] == {}
-
-
-def test_stated_dco_table_and_start_code():
-    from pilark import logic_bench as lb, phase
-    t = lb.dco_table()
-    assert t.freq(phase.dco_code(20, 128)) == pytest.approx(4.016e9)
-    # a fine LSB lowers the frequency by about 95.0 ppm
-    assert t.freq(phase.dco_code(20, 129)) / t.freq(phase.dco_code(20, 128)) == pytest.approx(
-        1 - 95.0e-6, abs=1e-8)
-    f = lb.fine_nearest(t, 20, 4e9)
-    assert f == 170                                    # 3990 ppm / 95.0 ppm = 42 codes up
-    assert abs(t.freq(phase.dco_code(20, f)) / 4e9 - 1) < 0.5 * 95.0e-6
-    assert lb.fine_nearest(t, 20, 4.016e9) == 128
-    pp, setup, ovr = lb.cdr_setup(lb.Case("x", 10.2, 1, "lock", cdr=lb.CdrCase(-200, 0.5)))
-    assert ovr["CDR_CODE"] == {"coarse": 20, "fine_start": 170}
-    assert ovr["CDR_CTRL"] == {"kp": lb.CDR_KP, "ki": lb.CDR_KI}
-    assert setup.ppm == -200 and setup.phase0_ui == 0.5
-    w = training.register_writes(7, 4, ovr)
-    assert regmap.decode("CDR_CODE", w[2][1])["fine_start"] == 170
-    assert regmap.decode("CDR_CTRL", w[1][1])["en"] == 1          # the enable keeps its reset
-
-
-def test_jtol_checks_on_a_made_up_run(monkeypatch, capsys):
-    from pilark import logic_bench as lb, phase
-    f, a = 40e6, 0.2
-    r = _cdr_result(n_words=30_000, lock_from=2000)
-    w = np.arange(r.word_phase.size)
-    err = 0.9 * np.exp(0.3j)                              # the loop's 1 - H, made up
-    s = 0.5 * a * np.exp(1j * np.pi / 2)
-    r.word_phase = 0.05 + np.real(err * s * np.exp(2j * np.pi * f * w * 16 * phase.UI))
-    r.word_lock = np.ones(w.size, dtype=int)
-    eyes_seen = {}
-
-    def fake_eyes(final, loss_db, ctle, jitter_rms):
-        eyes_seen["jit"] = jitter_rms
-        eyes_seen["codes"] = dict(final)
-        return {0: _tri_eye(0.2), 1: _tri_eye(0.15)}
-
-    monkeypatch.setattr(lb, "cdr_eyes", fake_eyes)
-    c = lb.Case("jtol_40mhz", 10.2, 30_000, "jtol", cdr=lb.CdrCase(200, sj_uipp=a, sj_hz=f))
-    fig, miss = lb.jtol_checks(c, r)
-    assert fig["jtol_err_transfer_40mhz"] == pytest.approx(0.9, abs=2e-3)
-    assert fig["jtol_phase_ui_40mhz"] == pytest.approx(0.05, abs=1e-3)
-    # slice 1 is the narrower: 2 x (0.15 - 0.05) / 0.9
-    assert fig["jtol_uipp_40mhz"] == pytest.approx(2 * 0.10 / 0.9, abs=3e-3)
-    assert fig["jtol_worst_slice_40mhz"] == 1 and miss == []
-    assert eyes_seen["jit"] == pytest.approx(0.5e-12, rel=1e-3)      # no dither in this trace
-    assert eyes_seen["codes"]["tap2"] == 12                           # the code held in the window
-    monkeypatch.setattr(lb, "cdr_eyes", lambda *a_, **k: {0: _tri_eye(0.1)})
-    fig, miss = lb.jtol_checks(c, r)                    # 2 x 0.05 / 0.9 = 0.11 < 0.15
-    assert fig["jtol_uipp_40mhz"] == pytest.approx(2 * 0.05 / 0.9, abs=3e-3) and miss == []
-    assert "under 0.15" in capsys.readouterr().err      # noted; the row cdr_jtol_40mhz judges it
-
-
 def test_held_codes_take_the_longest_held_value():
     from pilark import logic_bench as lb
     r = _result(t_end=10.0)                      # records every 0.5 us from 0 to 9.5
@@ -609,8 +529,8 @@ def test_cdr_held_code_sets_the_models_clock(built, tmp_path):
     # table's frequency at (20 << 8) | fine_start, so the phase moves by 16 (f_tx / f - 1) a word,
     # a known slope of opposite signs for the two codes (a swapped coarse / fine read, or a code
     # not passed, gives another)
-    from pilark import logic_bench as lb, phase
-    table = lb.dco_table()
+    from pilark import phase
+    table = _table()
     pp = phase.PhaseParams.stated(10.2, (7, 4))
     slopes = []
     for fine in (100, 200):
@@ -631,11 +551,12 @@ def test_cdr_held_code_sets_the_models_clock(built, tmp_path):
     assert slopes[0] < 0 < slopes[1]          # fine 100 faster than 4 GHz, 200 slower (Phi grows)
 
 def test_cdr_closed_loop_locks_at_200ppm(built, tmp_path):
-    # the loop closed around the model at +200 ppm from phase 0.5 UI with the stated DCO walk:
-    # locked within a few us (a loop of the wrong sign runs away and slips all along)
-    from pilark import logic_bench as lb
-    c = lb.Case("lock_t", 10.2, 8000, "lock", cdr=lb.CdrCase(200, 0.5))
-    pp, setup, ovr = lb.cdr_setup(c)
+    # the loop closed around the model at +200 ppm from phase 0.5 UI with the stated DCO walk,
+    # the code written (the start before the frequency acquisition): locked within a few us (a
+    # loop of the wrong sign runs away and slips all along)
+    from pilark import cdr_bench as cb, logic_bench as lb, phase
+    c = cb.Case("lock_t", 8000, "lock", cb.CdrCase(200, 0.5))
+    pp, setup, ovr = cb.cdr_setup(c, "tt", "written")
     r = training.train(pp, (7, 4), tmp_path, 8000, seed=1, build_dir=built, overrides=ovr,
                        cdr=setup)
     tw = r.word_times_us()
@@ -643,6 +564,40 @@ def test_cdr_closed_loop_locks_at_200ppm(built, tmp_path):
     ref = lb.lock_phase(r.word_phase[tail])
     assert np.abs(lb.wrap_ui(r.word_phase[tail] - ref)).max() < lb.LOCK_BAND_UI
     assert lb.slips_between(r.times_us, r.cdr_col("slips"), 5.0, r.times_us[-1]) == 0
+    assert r.word_slips[-1] == r.cdr_col("slips")[-1]
     assert r.word_lock[-1] == 1 and r.word_lock[tail].mean() > 0.9
-    # the integral holds the offset: fine codes about 200 ppm / 95.0 ppm below the 4 GHz code
-    assert np.mean(r.word_code[tail] & 0xFF) == pytest.approx(170 - 200 / 95.0, abs=0.5)
+    # the integral holds the offset: the mean fine code where the table gives 4 GHz + 200 ppm
+    t = setup.table
+    f = np.array([t.freq(phase.dco_code(20, k)) for k in range(256)])
+    want = float(np.interp(-4e9 * (1 + 200e-6), -f, np.arange(256)))
+    assert np.mean(r.word_code[tail] & 0xFF) == pytest.approx(want, abs=0.5)
+
+
+def test_the_reference_clock_follows_the_receivers_time(built, tmp_path):
+    # the oscillator held (CDR_CTRL.en 0) at fine 40, a code well off 4 GHz whose frequency f is
+    # known on the table: the receiver's time runs 4 / f a word (the nominal 1 ns, or 2 or 8
+    # periods a word, would differ by 1.2 % or a factor 2), and the reference clock driven on
+    # each word is floor(2 f_ref t) mod 2 there: 156.25 MHz, so over the run's words its rising
+    # edges number f_ref x the time (one period is 6.4 ns, 25.6 / f x 1e9 words)
+    from pilark import phase
+    table = _table()
+    pp = phase.PhaseParams.stated(10.2, (7, 4))
+    ovr = {"CDR_CTRL": {"en": 0}, "CDR_CODE": {"coarse": 20, "fine_start": 40}}
+    if __import__("pilark.cdr_bench", fromlist=["x"]).has_register("CDR_FREQ"):
+        ovr["CDR_FREQ"] = {"acq_off": 1}
+    n = 3000
+    r = training.train(pp, (7, 4), tmp_path, n, seed=1, build_dir=built, overrides=ovr,
+                       cdr=training.CdrSetup(table))
+    f = table.freq(phase.dco_code(20, 40))
+    assert f > 4.04e9                                      # 1.2 % above the nominal 1 ns a word
+    w = np.arange(200, n)
+    assert np.allclose(np.diff(r.word_t_rx[w]), 4.0 / f, rtol=1e-9, atol=0)
+    want = np.floor(2 * stated.REFCLK_HZ * r.word_t_rx[w]).astype(int) % 2
+    assert np.array_equal(r.word_refclk[w], want)
+    rises = int(np.sum(np.diff(r.word_refclk[w]) == 1))
+    span = r.word_t_rx[w[-1]] - r.word_t_rx[w[0]]
+    assert abs(rises - stated.REFCLK_HZ * span) <= 1
+    assert r.refclk_driven in (0, 1)
+    # before the loop the time ran at the reset code's frequency (20, 128) for the reset and the
+    # writes: the first word's time is their sum, not 0
+    assert r.word_t_rx[0] > 10e-9

@@ -1,0 +1,281 @@
+"""Tests of the `cdr` bench's measurements (pilark.cdr_bench) on made-up traces with known
+answers, its search, its registers and its corner; no simulator."""
+import numpy as np
+import pytest
+
+from pilark import cdr_bench as cb, logic_bench as lb, phase, stated, training
+
+
+def _run(n_words=70_000, lock_from=10_000, slip_words=(), ppm_until=None, ppm=3000.0,
+         phase_ref=0.1, lock=None):
+    """A made-up clock-recovery run: words 1 ns apart from 0.5 us; the phase drifting at `ppm`
+    (UI a symbol x 1e6) until word ppm_until, then settling onto phase_ref by lock_from; a slip
+    (+1 UI) at each of slip_words; cdr_lock_o from lock_from (or the array `lock`)."""
+    w = np.arange(n_words)
+    ph = np.full(n_words, phase_ref, dtype=float)
+    if ppm_until:
+        ph[:ppm_until] = phase_ref - ppm * 1e-6 * 16 * (ppm_until - w[:ppm_until])
+    ph += 0.01 * np.sin(w * 0.3)
+    sl = np.zeros(n_words, dtype=np.int64)
+    for k in slip_words:
+        ph[w >= k] += 1.0
+        sl[w >= k] += 1
+    t_rec = np.arange(0.0, n_words * 1e-3 + 1.0, 0.5)
+    names = training.CODE_NAMES
+    codes = np.zeros((t_rec.size, len(names)), dtype=np.int64)
+    codes[:, names.index("cal")] = (t_rec < 1.0).astype(int)
+    st = np.zeros((t_rec.size, len(training.status_names(cdr=True))), dtype=np.int64)
+    r = training.TrainResult(times_us=t_rec, names=list(names), codes=codes,
+                             status_names=training.status_names(cdr=True), status=st,
+                             shares=np.zeros((t_rec.size, 20)), words=n_words, wall_s=0.0)
+    r.cdr_names = list(training.CDR_NAMES)
+    r.cdr = np.zeros((t_rec.size, len(r.cdr_names)))
+    r.word_phase = ph
+    r.word_code = np.full(n_words, (5 << 8) | 128)
+    r.word_lock = (w >= lock_from).astype(int) if lock is None else np.asarray(lock)
+    r.word_slips = sl
+    r.word_t0_us = 0.5
+    r.word_t_rx = (0.5 + w * 1e-3) * 1e-6
+    r.refclk_driven = 1
+    r._finish()
+    return r
+
+
+def test_frequency_error_from_the_phase_slope_and_its_acquisition():
+    r = _run(ppm_until=5000, ppm=3000.0)
+    e = cb.freq_error_ppm(r.word_phase)
+    assert e[3000] == pytest.approx(3000.0, abs=2.0)            # drifting: +3000 ppm (slower)
+    assert abs(e[-1]) < 5.0
+    t = cb.freq_acquired_us(r.word_times_us(), r.word_phase)
+    # the slope over the 500 words that end at a word falls within 1000 ppm once at most a third
+    # of them drift: from word 5000 + 500 x 2 / 3
+    assert t == pytest.approx(0.5 + (5000 + 500 * 2 / 3) * 1e-3, abs=0.002)
+    r2 = _run(ppm_until=5000, ppm=-3000.0)                       # the other sign
+    assert cb.freq_error_ppm(r2.word_phase)[3000] == pytest.approx(-3000.0, abs=2.0)
+    drift = r.word_phase.copy()
+    drift[-2000:] += np.arange(2000) * 16 * 2000e-6              # off in frequency at the end
+    assert np.isnan(cb.freq_acquired_us(r.word_times_us(), drift))
+    with pytest.raises(ValueError):
+        cb.freq_error_ppm(np.zeros(100))                         # shorter than twice the span
+    with pytest.raises(ValueError):
+        cb.freq_error_ppm([0.0, np.nan] * 1000)
+
+
+def test_false_lock_counts_lock_words_inside_a_run_of_slips_only():
+    n = 4000
+    t = 0.5 + np.arange(n) * 1e-3
+    sl = np.zeros(n, dtype=np.int64)
+    for k in (1000, 1030, 1060, 1090):                  # a run of slips 30 ns apart
+        sl[k:] += 1
+    sl[3500:] += 1                                      # a lone slip, far from the run
+    lock = np.zeros(n, dtype=int)
+    lock[1040:1070] = 1                                 # 30 words inside the run: false
+    assert cb.false_lock_words(t, lock, sl) == 30
+    lock[:] = 0
+    lock[1500:] = 1                                     # after the run, with the lone slip
+    assert cb.false_lock_words(t, lock, sl) == 1        # only the slip's own word
+    lock[:] = 0
+    lock[1090] = 1                                      # the run's last slip word itself
+    assert cb.false_lock_words(t, lock, sl) == 1
+    assert cb.false_lock_words(t, np.ones(n, dtype=int), np.zeros(n, dtype=np.int64)) == 0
+    with pytest.raises(ValueError):
+        cb.false_lock_words(t, lock, sl[::-1])          # a count that falls
+    with pytest.raises(ValueError):
+        cb.false_lock_words(t, lock[:-1], sl)
+    with pytest.raises(ValueError):
+        cb.false_lock_words(t, lock * 2, sl)
+
+
+def test_lock_checks_on_made_up_runs():
+    c = cb.Case("lock_x", 70_000, "lock", cb.CdrCase(200, 0.0))
+    fig, miss = cb.lock_checks(c, _run(lock_from=10_000, ppm_until=5000), refclk_needed=True)
+    assert miss == []
+    assert fig["lock_us_lock_x"] == pytest.approx(10.5)
+    assert fig["freq_acq_us_lock_x"] == pytest.approx(0.5 + (5000 + 500 * 2 / 3) * 1e-3, abs=0.002)
+    assert fig["lock_after_freq_us_lock_x"] == pytest.approx(10.5 - fig["freq_acq_us_lock_x"],
+                                                             abs=1e-3)
+    assert fig["slips_after_lock_lock_x"] == 0 and fig["false_lock_words_lock_x"] == 0
+    assert fig["cdr_coarse_end_lock_x"] == 5
+    # a slip 20 us after the lock: counted, a miss
+    fig, miss = cb.lock_checks(c, _run(lock_from=10_000, slip_words=(30_000,)), True)
+    assert fig["false_lock_words_lock_x"] == 1           # the slip's own word, locked
+    assert fig["slips_after_lock_lock_x"] == 1 and any("slips in the" in m for m in miss)
+    # locked at 35 us from reset: over 30 us, and too little of the run left after it
+    fig, miss = cb.lock_checks(c, _run(n_words=90_000, lock_from=35_000), True)
+    assert any("over 30.0 us" in m for m in miss)
+    # locked 25 us after the frequency: over 20 us (the reset lock within 30 us)
+    fig, miss = cb.lock_checks(c, _run(n_words=90_000, lock_from=28_000, ppm_until=3000), True)
+    assert any("after the frequency" in m for m in miss) and not any("from reset" in m for m in miss)
+    # no reference clock driven: a from-reset case misses, a written one does not
+    r = _run()
+    r.refclk_driven = 0
+    assert any("refclk_i" in m for m in cb.lock_checks(c, r, True)[1])
+    assert cb.lock_checks(c, r, False)[1] == []
+    # a false lock inside a run of slips
+    lk = (np.arange(70_000) >= 10_000).astype(int)
+    lk[2000:2100] = 1
+    r = _run(lock=lk, slip_words=(2000, 2030, 2060, 2090))
+    fig, miss = cb.lock_checks(c, r, True)
+    assert fig["false_lock_words_lock_x"] == 91 and any("cdr_lock_o 1" in m for m in miss)
+
+
+def test_supply_cases_count_slips_to_the_end_and_the_steps_deviation():
+    c = cb.Case("supply_step", 90_000, "supply_step", cb.CdrCase(200, 0.5))
+    r = _run(n_words=90_000, lock_from=10_000)
+    r.word_phase[40_000:] += 0.05                       # the step moves the phase by 0.05 UI
+    fig, miss = cb.lock_checks(c, r, True)
+    assert fig["step_phase_dev_ui_supply_step"] == pytest.approx(0.06, abs=0.011)
+    assert fig["lock_us_supply_step"] == pytest.approx(10.5)
+    assert fig["slips_to_end_supply_step"] == 0 and miss == []
+    r = _run(n_words=90_000, lock_from=10_000, slip_words=(85_000,))   # long after the step
+    fig, miss = cb.lock_checks(c, r, True)
+    assert fig["slips_to_end_supply_step"] == 1 and fig["lock_us_supply_step"] == pytest.approx(10.5)
+    assert any("to the run's end" in m for m in miss)
+    # the loop unlocked by the step and locked again later: the lock is the one before the step
+    lk = np.ones(90_000, dtype=int)
+    lk[:10_000] = 0
+    lk[42_000:50_000] = 0
+    r = _run(n_words=90_000, lock=lk, slip_words=(43_000, 43_020, 43_040))
+    fig, miss = cb.lock_checks(c, r, True)
+    assert fig["lock_us_supply_step"] == pytest.approx(10.5)
+    assert fig["slips_to_end_supply_step"] == 3 and fig["false_lock_words_supply_step"] == 0
+    # never locked (the phase runs away): the slips of the last 50 us, and a miss
+    c3 = cb.Case("ripple_10mhz", 90_000, "ripple", cb.CdrCase(200, 0.5))
+    r = _run(n_words=90_000, lock=np.zeros(90_000, dtype=int),
+             slip_words=tuple(range(1000, 90_000, 1000)))
+    r.word_phase += np.arange(90_000) * 1e-3 * 0.37                # spread: no one phase
+    fig, miss = cb.lock_checks(c3, r, True)
+    assert fig["slips_to_end_ripple_10mhz"] == 50 and any("never stayed locked" in m for m in miss)
+    c2 = cb.Case("ripple_40mhz", 90_000, "ripple", cb.CdrCase(200, 0.5))
+    fig, _ = cb.lock_checks(c2, _run(n_words=90_000, lock_from=10_000), True)
+    # the made-up limit cycle: 0.01 sin -> rms 0.00707, peak to peak 0.02
+    assert fig["phase_err_rms_ui_ripple_40mhz"] == pytest.approx(0.00707, abs=2e-4)
+    assert fig["phase_err_pp_ui_ripple_40mhz"] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_summary_takes_the_worst_in_both_orders_and_needs_every_case():
+    lock = ["case_a", "case_b"]
+    figs = {"lock_after_freq_us_case_a": 3.0, "lock_after_freq_us_case_b": 7.5,
+            "lock_us_case_a": 14.0, "lock_us_case_b": 12.0,
+            "slips_after_lock_case_a": 0, "slips_after_lock_case_b": 2,
+            "false_lock_words_case_a": 3, "false_lock_words_case_b": 4,
+            "false_lock_words_supply_step": 0, "slips_to_end_supply_step": 1,
+            "false_lock_words_ripple_10mhz": 0, "false_lock_words_ripple_40mhz": 5,
+            "slips_to_end_ripple_10mhz": 9, "slips_to_end_ripple_40mhz": 2}
+    out, notes = cb.summary(figs, lock, ["supply_step"], ["ripple_10mhz", "ripple_40mhz"])
+    assert out == {"cdr_lock_us_max": 7.5, "cdr_reset_lock_us_max": 14.0, "cdr_slips_max": 2,
+                   "cdr_false_lock_words": 12, "cdr_supply_step_slips": 1,
+                   "cdr_ripple_slips_max": 9}
+    swapped = {k.replace("case_a", "tmp").replace("case_b", "case_a").replace("tmp", "case_b"): v
+               for k, v in figs.items()}
+    out2, _ = cb.summary(swapped, lock, ["supply_step"], ["ripple_10mhz", "ripple_40mhz"])
+    assert out2 == out
+    del figs["lock_us_case_b"]                          # a case that never locked
+    out3, _ = cb.summary(figs, lock, ["supply_step"], ["ripple_10mhz", "ripple_40mhz"])
+    assert "cdr_reset_lock_us_max" not in out3 and out3["cdr_lock_us_max"] == 7.5
+
+
+def test_the_search_brackets_the_tolerance_within_ten_percent_of_a_run():
+    for true in (0.13, 0.42, 0.031):
+        seen = []
+
+        def run(a):
+            seen.append(a)
+            return a <= true, 2 * true - a, {}
+        fig, runs = cb.jtol_search(run, 0.1)
+        assert fig <= true and fig in seen                  # an amplitude that was run
+        fails = [x[0] for x in runs if not x[1]]
+        assert fails and min(fails) <= fig * 1.1 + 1e-12    # bracketed within 10 %
+        assert all(x[1] == (x[0] <= true) for x in runs)
+    fig, runs = cb.jtol_search(lambda a: (False, 0.0, {}), 0.1)
+    assert fig == 0.0 and all(x[0] >= cb.JTOL_FLOOR for x in runs)
+    with pytest.raises(ValueError):
+        cb.jtol_search(lambda a: (True, 1.0, {}), 0.0)
+    out = cb.jtol_figures("jtol_40mhz", 40, 0.12, [(0.1, True, 0.2, {"slips": 0}),
+                                                   (0.15, False, 0.1, {}), (0.12, True, 0.13, {"slips": 0})])
+    assert out["jtol_uipp_40mhz"] == 0.12 and out["jtol_fail_above_40mhz"] == 0.15
+    assert out["jtol_estimate_at_figure_40mhz"] == 0.13
+
+
+def test_registers_corner_offsets_and_the_lane_start(monkeypatch):
+    t = cb.dco_table("ss")
+    assert cb.cdr_registers(t, "ss", "reset") == {}
+    w = cb.cdr_registers(t, "ss", "written")
+    assert w["CDR_CODE"]["coarse"] == 10
+    f = t.freq(phase.dco_code(10, w["CDR_CODE"]["fine_start"]))
+    assert abs(f / 4e9 - 1) < 100e-6                     # within a fine LSB (157 ppm) of 4 GHz
+    with pytest.raises(ValueError):
+        cb.cdr_registers(t, "ss", "guess")
+    table, ovr = cb.lane_cdr("ff")
+    assert ovr == cb.cdr_registers(table, "ff", cb.LANE_START)
+    o = cb.uniform_offsets()
+    assert o.shape == (20,) and np.abs(o).max() <= 8e-3 and np.abs(o).max() > 6e-3
+    assert np.array_equal(o, cb.uniform_offsets())       # a fixed seed
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert cb.corner_of("tt") == "ff"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert cb.corner_of("ss") == "ss"
+    with pytest.raises(ValueError):
+        cb.corner_of(None)
+    with pytest.raises(ValueError):
+        cb.corner_of("nokit")
+
+
+def test_every_case_has_its_setup_at_every_corner():
+    assert [len(cb.cases(c)) for c in stated.CORNERS] == [12, 8, 8]
+    for corner in stated.CORNERS:
+        for c in cb.cases(corner):
+            pp, setup, ovr = cb.cdr_setup(c, corner, "reset")
+            assert ovr == {} and setup.table.freq(phase.dco_code(20, 128)) > 0
+            assert (setup.supply is None) == (c.kind not in ("supply_step", "ripple"))
+            if c.kind == "ripple":
+                assert setup.supply.sines[0][0] == 10e-3
+                assert setup.supply_sens.at(0) == stated.DCO_SUPPLY_PPM_PER_MV[corner][0]
+        case = [c for c in cb.cases(corner) if c.name == "offsets_skew"][0]
+        off = cb.cdr_setup(case, corner, "reset")
+        assert off[1].slice_skew_ui[0] == pytest.approx(1e-12 / phase.UI)
+        assert np.array_equal(off[0].model.offsets, cb.uniform_offsets())
+
+
+def test_the_pool_runs_the_lower_priority_number_first_and_passes_errors():
+    import threading
+    pool = cb.PriorityPool(1)
+    go = threading.Event()
+    order = []
+    started = threading.Event()
+    first = pool.submit(1, lambda: (started.set(), go.wait(), order.append("first")))
+    assert started.wait(timeout=30)                 # the worker is busy with it
+    jobs = [pool.submit(p, order.append, n) for p, n in ((1, "a"), (0, "b"), (1, "c"), (0, "d"))]
+    bad = pool.submit(2, lambda: 1 / 0)
+    go.set()
+    for j in [first] + jobs:
+        j.result(timeout=30)
+    with pytest.raises(ZeroDivisionError):
+        bad.result(timeout=30)
+    pool.shutdown()
+    assert order == ["first", "b", "d", "a", "c"]
+
+
+def test_the_netlists_dco_and_the_headers_corner(tmp_path):
+    ports = " ".join([f"q{k}" for k in range(8)] + [f"c{k}" for k in range(6)]
+                     + [f"f{k}" for k in range(8)] + ["vdd", "vss"])
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt other a b\nN9 a b b b nmos_lvt\n.ends\n"
+                   f".subckt dco {ports}\nN1 q0 q1 vss vss nmos_lvt\nN2 q0 q1 vdd vdd pmos_lvt\n"
+                   "m3 q1 q2 vss vss nmos_lvt\nC1 q0 vss 1f\nX1 q0 q1 inv\n.ends dco\n")
+    assert cb.netlist_dco_devices(net) == 3             # N, N, m; not C, X or the other cell's
+    net.write_text(".subckt dco a b vdd vss\nN1 a b vss vss nmos_lvt\n.ends\n")
+    with pytest.raises(ValueError):
+        cb.netlist_dco_devices(net)                     # 4 ports
+    net.write_text(".subckt clkbuf a b\n.ends\n")
+    with pytest.raises(ValueError):
+        cb.netlist_dco_devices(net)
+    with pytest.raises(OSError):
+        cb.netlist_dco_devices(tmp_path / "missing.spice")
+    h = tmp_path / "header.spice"
+    h.write_text("* ss\n.include /x/asap7/models/ngspice/7nm_SS.pm\n.temp 85\n")
+    assert cb.header_process(h) == "ss"
+    h.write_text("* none\n.temp 85\n")
+    with pytest.raises(ValueError):
+        cb.header_process(h)
+    assert stated.DCO_TABLE_DEVICES == 202 and stated.DCO_PORTS == 24

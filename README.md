@@ -77,8 +77,8 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
 | Eye height lost with every wire load doubled (same codes) | | 0.15 % | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 18 (six training cases, eight lock cases, four of sinusoidal jitter); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
-| Clock recovery: longest lock time from reset over the eight lock cases; slips in the 50 us after lock | 1.65 us; 0 | | | logic in Verilator on the model with the phase as a state, logic bench | project rows: at most 20 us; 0 |
-| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.54 / 0.418 / 0.150 / 0.101 UIpp | | | the same, with the model's statistical eye | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
+| Clock recovery: longest lock time from reset over the eight lock cases; slips in the 50 us after lock | 1.65 us; 0 | | | logic in Verilator on the model with the phase as a state, logic bench (of that run, the code written; since then the cdr bench's cases at every corner, "Clock recovery" below) | project rows: at most 20 us; 0 |
+| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.54 / 0.418 / 0.150 / 0.101 UIpp | | | the same, with the model's statistical eye (of that run; the searches of "Clock recovery" below since) | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
 | Logic's flow: cells after synthesis; clock period; derate early and late | 13,985; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
 | Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.080 / +0.019 ns | | | the same, timed with the slow Liberty alone | at least 0 |
@@ -88,19 +88,23 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Oscillator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error (all runs); duty (all runs); power near 4 GHz | 49.5 / 41.5 %; 97.2 ppm; 0.07 ps; 50.06..50.42 %; 1.08 mW | 17.8 / 59.6 %; 158.4 ppm; 0.10 ps; 50.10..50.39 %; 0.69 mW | 77.2 / 19.2 %; 66.4 ppm; 0.05 ps; 50.09..50.48 %; 1.64 mW | transistors, dco bench | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 % |
 
 Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
-40 MHz (0.101 UIpp in this run against 0.15, an estimate; docs/attempts/cdr-jtol.md); no frequency
-acquisition from the reset code (the benches write the oscillator's start code); the oscillator
-straight on its supply; the specification's edge-based rules selectable but not the default, and
-their time-constant loop, which does not move; CI's time (over the 30 minutes and 200 CPU-minutes
-it aims at) and the flow's (over the 10 minutes aimed at; docs/attempts/ci-time.md and
-docs/attempts/flow-time.md); the logic's cells over 12,000 with the clock recovery inside; the
-layout fault, which reruns the whole flow and so runs with `--release` only; the 14 dB stretch
-row, missed at the codes the logic trains to; and the open design faults of docs/failures.md (the
-bottom data sampler's 10.9 mV of latch-edge threshold shift at ss at a large threshold code, a
-cml2cmos level near its trip point under mismatch, the front end's static deck's several operating
-points, the large-signal bench's fixed window) and the decision-margin row not yet built. At these
-codes the model's nominal eye at 1e-12 with the 8 mV offset is closed at ff (-7.35 mV, an
-estimate; "Statistical eye" below), though the ff lane made no error on the 130 symbols it compares.
+40 MHz (an estimate short of 0.15 UIpp at every corner; "Clock recovery" below and
+docs/attempts/cdr-jtol.md); a transmitter beyond the loop's pull-in from the reference clock, which
+slips with the lock flag up (the frequency acquisition itself is built: "Clock recovery"); the
+oscillator regulator's reference, which follows its reference current, so the ring follows the rail
+through it when that current does ("Oscillator (DCO)"); the phases at the clkbuf outputs, whose
+spacing with mismatch and the route pattern is picoseconds off T/8 and whose duty falls under 48 %
+("Clock phases and jitter"); the specification's edge-based rules selectable but not the default,
+and their time-constant loop, which does not move; CI's time (over the 30 minutes and 200
+CPU-minutes it aims at) and the flow's (over the 10 minutes aimed at; docs/attempts/ci-time.md and
+docs/attempts/flow-time.md); the logic's cells over 12,000 with the clock recovery and its
+acquisition inside; the layout fault, which reruns the whole flow and so runs with `--release`
+only; the 14 dB stretch row, missed at the codes the logic trains to; the lane's decision margin at
+ss (under the project's 12 mV; "The lane's eye and its decision margin" below); and the open design
+faults of docs/failures.md (the bottom data sampler's 10.9 mV of latch-edge threshold shift at ss
+at a large threshold code, a cml2cmos level near its trip point under mismatch, the front end's
+static deck's several operating points). The table above is of the run it names; the figures of
+the blocks and benches changed since are in their own sections below, each with its run.
 
 ![channel loss](docs/channel_loss.png)
 
@@ -117,6 +121,87 @@ clock recovery's instant on the model, the codes of the data-instant rules), on 
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
 against the sampling phase, for the transistor lane and for the model at the same codes and
 symbols (`python -m pilark.plots margin`), with no noise, jitter or offset taken off.
+
+## The lane's eye and its decision margin
+
+The eye rows (`eye_height`, `eye_width`, the specification's) read each DFE-conditioned eye's
+height at its own best phase: a gap between adjacent levels that does not see where each sampler's
+threshold sits. A decision fails on the sampler's margin to its own threshold at its own clock
+instant, and the lane bench reads that too (`pilark/lanerun.py`, `pilark/thresholds.py`):
+
+- Thresholds: one DC sweep of the transistor sampler (circuits/cml_sampler.sp) in track mode at
+  each combined code the lane holds: the slice's tap code, the sampler's threshold code (trims
+  included) and the previous level 0 to 3 on its FIR pairs, one instance per distinct combination
+  (32 to 44 at the codes trained so far), the input swept symmetric about the summer's output
+  common mode (the front-end .ac's operating point at the lane's CTLE code), each input through
+  50 ohm. The sampler's stage 1 compresses where the threshold and FIR currents add, so these
+  thresholds are not the sum of the sampler bench's single-code tables: the outer ones sit up to
+  8.5 mV further out at ss, 6.3 mV at tt and 4.7 mV at ff (the thresholds' largest difference
+  from that sum, `decision_margin_linear_mv` the margin on the sum). A sweep of one input alone
+  moves the common mode by half the difference, and the thresholds with it: the deck drives both
+  inputs. The sweep's deck runs on KLU: against the default solver on the same
+  deck every threshold agreed within 1e-9 V at tt, ss and ff (2026-12-20, the lane's codes of CI's
+  run of a96b1f9); its 4 mV grid read every threshold within 0.011 mV of a 1 mV grid at tt. It
+  costs one ngspice run of 20 to 30 s on one core a corner, queued behind the deser bench and the
+  oscillator's power run on their thread beside the lane transient (`threshold_sweep_s`).
+- Margin: for data sampler k of slice s and each symbol n it decides, v(t_n) - vth(L) when the
+  level sent is k or more and vth(L) - v(t_n) when it is below, v the slice's summer output, t_n
+  where the slice's data clock (its clkbuf's outp, saved by the deck) crosses vdd/2 rising, L the
+  level the previous decision put on the FIR pairs (its high data bits as read from the latches;
+  an undecided bit takes the worst of the four). Each sampler's smallest margin over every
+  decision read is printed (`decision_margin_<slice><k>_mv`), the worst of the twelve as
+  `decision_margin_mv`, judged by the project's row `lane_decision_margin`: at least 12 mV at every
+  corner, the trimmed offset (3.3 mV at ss, mismatch bench) plus 4.75 times the noise at the
+  sampler (1.8 mV rms at ss): a decision right at 1e-6 without the statistical eye's help.
+- The eye centres: each eye's peak phase against its slice's clock as it reached the samplers
+  (`eye_phase_<slice><eye>_ps`, the lower, middle and upper eye; `clock_offset_<slice>_ps`, the
+  clock's crossing less the instant the bench meant).
+- The lead decisions: the bench reads two decisions before its first compared symbol (for the
+  latency search); they are compared too, at the latency found, and counted in `symbol_errors`
+  and `symbols_checked` (132 now), and printed apart (`lead_symbol_errors`).
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Worst data sampler's decision margin (sampler: level sent, level fed back) | 21.87 mV (d1: 0, 0) | 7.45 mV (a1: 0, 0) | 17.54 mV (c3: 2, 2) | transistors, lane bench (row lane_decision_margin: at least 12 mV) |
+| The same on the sum of the single-code tables | 23.13 mV | 15.63 mV | 16.62 mV | the same waveform |
+| Largest difference of a threshold from that sum | 6.29 mV | 8.50 mV | 4.73 mV | the DC sweep |
+| Smallest DFE-conditioned eye height (the eye row, each eye at its best phase) | 50.43 mV | 56.35 mV | 46.7 mV | transistors, lane bench |
+| Eye centres against their slice's clock, earliest to latest of twelve | -1.6 to +4.6 ps | -2.2 to +5.7 ps | -4.3 to +3.1 ps | transistors, lane bench |
+| Data clocks at the samplers against the bench's intent | +0.18 to +0.29 ps | +0.15 to +0.26 ps | +0.33 ps (slice a) | transistors, lane bench |
+| Symbol errors of 132 compared (of the 2 lead decisions) | 0 (0) | 0 (0) | 0 (0) | transistors, lane bench |
+| The threshold sweep (one ngspice run, one core) | 27 s wall, 23 s CPU | 20 s, 20 s | 20 s, 20 s | the DC sweep |
+
+tt and ss: `signoff sim signoff/pilark.toml lane --corner tt` (and `ss`) on this tree, 2026-12-21
+(00:18 and 00:44 UTC; PILARK_JOBS=2, the machine shared), schematic netlists, the codes the logic
+trained to on the model at each corner (ss: taps 4 3 4 3, slice a's thresholds -30/+1/+32). ff:
+not run in full here: the ff lane waveform of CI's clean-clone run of a96b1f9 (2026-12-20, its
+codes) read again with this measurement and a sweep at those codes; that run's deck saved slice
+a's data clock alone, so slices b to d were read at slice a's clock moved by their phase. At ss
+the worst is slice a's bottom sampler on a level 0 after a level 0: its threshold at -123.14 mV,
+where the tables sum to -115.0 mV.
+
+Still open: the ss figure misses the 12 mV (`signoff/pending`, pilark:spec:lane_decision_margin;
+docs/failures.md). Not done here: no circuit was changed to meet it; the model the logic trains on
+still takes the linear tables.
+
+A longer channel: `make lane-25db` runs the lane bench's block benches (`--bench blocks`) on a
+channel of the nominal construction with 25 dB at 8 GHz (benches/lane_25db.toml). The large-signal
+bench's window follows the channel's delay (the clocked transient ends 0.1 ns past the last fitted
+symbol's arrival; the sampling instant may lie anywhere in the first 10 ns, half the front-end
+pulse response's periodic window), where its first cut stopped at 3 ns. At tt
+(`signoff sim benches/lane_25db.toml lane25 --corner tt`, 2026-12-20, 23:47 UTC, this tree) the
+25 dB channel (24.74 dB in the ngspice .ac of
+its netlist) ran through every block bench, no error: the main cursor at 4.24 ns; the model's pick
+rd 0, cd 7, tap 3, IIR m 18, its eye 6.40 mV (noise 1.46 mV rms); 431 s wall and 666 s CPU on two
+jobs. The large-signal fit is poorer there than on the nominal channel: rms 1.38 and 1.73 mV at
+rd 3 and 7 (0.28 and 0.31 mV on the nominal one). The whole lane bench on the same channel
+(`make lane-25db-lane`: `signoff sim benches/lane_25db.toml lane25_lane --corner tt`, 2026-12-21,
+00:45 UTC, the working tree with the clock recovery's start-up as it stood then: no start code
+written, its frequency acquisition on) ran the block benches again (the same pick) and stopped
+after the logic's training on the model: the logic raised its failure flag (FAIL 4128, SAT_SLICE
+set), never finished its calibration, and the clock recovery slipped 20,000 times in the 300 us,
+so the bench stopped with "lock_phase: the phases hold no one phase (resultant 0.02)" and the
+transistor lane was not run at 25 dB.
 
 ## Block benches
 
@@ -372,6 +457,14 @@ With the clock recovery in `pilark_logic` (flow/run.sh on a copy of the working 
 synthesis (1,926 um^2), an 84.1 um square die at the same 30 %, setup +0.066 ns and hold +0.040
 ns at the slow corner, setup +0.245 ns and hold +0.012 ns at the fast one, 0 route violations
 (docs/logic.md, "Clock recovery (pilark_cdr)").
+With the frequency acquisition (`signoff sim signoff/pilark.toml flow`, working tree, 2026-12-21
+01:06 to 01:51 UTC, eight threads beside the other work on the machine and the test suite; not a
+sign-off run): 15,164 cells after synthesis (2,120 um^2; core 7,033 um^2 at the same 30 %), every
+flow row met: setup +0.067 ns and hold +0.014 ns at the slow corner, setup +0.211 ns and hold
++0.006 ns at the fast one, 0 route violations; 427 hold buffers at the clock tree; 45.1 minutes
+and 122 CPU-minutes for the bench, the detailed router 32.9 minutes and 104 CPU-minutes of it.
+Three earlier versions of the acquisition's 1 GHz logic failed the setup repair and were stopped
+(docs/failures.md, "Frequency acquisition: a window's verdict in one 1 GHz cycle").
 Synthesis took 1.7 minutes, global placement 1.2, global routing 1.2 and the detailed router 25.5
 (5,157 CPU seconds), beside the rest of the spec check at a load near 20 on the eight cores. Run
 outside CI on the working tree of the same logic (flow/run.sh, 2026-12-20 05:45 to 06:07 UTC,
@@ -524,6 +617,8 @@ doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md
     make lane     # the transistor lane at the typical corner through signoff
     make model    # the model bench (block benches, model, the logic trained on it) at tt
     make logic    # the logic's closed-loop bench (cocotb, Verilator, the stated model)
+    make cdr      # the clock recovery's bench (the logic on the model, each corner's oscillator), tt ss ff
+    make jtol     # its jitter-tolerance searches at 1, 4, 10, 40 MHz, tt ss ff (about 30 minutes)
     make reset    # the logic's reset test (Icarus)
     make sampler  # the sampler's transient bench at tt, ss and ff (15 to 25 minutes a corner)
     make deser    # deser4's setup and hold margins and its divider's start states, tt ss ff
@@ -596,7 +691,8 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
   training beside the nominal one, the comparison of trained codes and the model's pick),
   `flow_bench` (the flow's bench), `datasheet` (`make datasheet`), `progress` (the make targets'
   progress), `plots`, `plot_training`; for the clock recovery, `phase` (the model with the
-  sampling phase as a state), `edgerules` (the edge-based tap rules beside a CDR, open loop) and
+  sampling phase as a state, the oscillator's supply term), `cdr_bench` (the clock recovery's
+  bench at each corner, `make cdr`, `make jtol`), `edgerules` (the edge-based tap rules beside a CDR, open loop) and
   `edge_compare` (`make edge-rules`).
 - `flow/`: the logic's flow through the stock OpenROAD-flow-scripts (`run.sh`, `config.mk`,
   `pilark_logic.sdc`, `sta_corner.tcl`) and the layout plot (`plot.py`).
@@ -612,108 +708,207 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
 
 `circuits/dco.sp` is the oscillator of the bang-bang clock recovery (below): a four-stage
 pseudo-differential ring of CMOS inverters (32/24 fins) with cross-coupled pairs (24/12) between each phase and its
-complement, whose eight nodes are the eight quarter-rate phases, full swing, each driving its two
-clkbuf inputs directly. A 6-bit coarse code and an 8-bit fine code (static CMOS bits from the logic,
-a set bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the nodes;
-the fine bank's LSB is about 42 aF of the ring's 400 fF, a static step (no dither is needed). It is
-four times the first ring (8/6, 6/3, its banks a quarter of today's), for half its period jitter:
-every device and every bank capacitor four times, and on every node a pair of MOS capacitors (232
-pmos + 116 nmos gate fins) in place of the growth that the clkbufs' input load cannot have (it does
-not grow with the ring), sized so that coarse 20, fine 128 stays near 4 GHz at tt. A plain capacitor
-there (17.1 fF a node) gave the same frequency at tt but squeezed the coarse range to 4.1 % over 4
-GHz at ss, since it follows the corners' capacitor scale while the gate load it stands for does the
-opposite; the MOS capacitors follow the gate load. Its ports, the scaling and the reason for every
-size, with the runs that chose them, are in the file's header. It does not replace the bench phases
-in the lane yet.
+complement, whose eight nodes are the eight quarter-rate phases, full swing; each node drives one
+output buffer (16/12) whose output is a phase port, and each phase port its two clkbuf inputs. A
+6-bit coarse code and an 8-bit fine code (static CMOS bits from the logic, buffered inside; a set
+bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the nodes. It is
+four times the first ring (8/6, 6/3), for half its period jitter, with a pair of MOS capacitors
+(122 pmos + 61 nmos gate fins) on every node in place of the growth that the clkbufs' input load
+cannot have, sized so that coarse 20, fine 128 sits near 4 GHz at tt. Its ports (unchanged in
+order: ph0..ph7, c0..c5, f0..f7, vdd, vss), the scaling and the reason for every size, with the
+runs that chose them, are in the file's header. It does not replace the bench phases in the lane
+yet.
 
-Its bench is the command bench `dco` (`pilark/dco_bench.py`): the dco on its own supply, the
-lane's eight clkbufs on its phases as the lane wires them, each clkbuf output loaded by the gate
-fins of the blocks it clocks in the lane (the deser bench's stated equivalent); a fixed count of
-periods (4 skipped, 6 measured) in each of 15 runs. Figures of
-`signoff sim signoff/pilark.toml dco --corner CORNER --out ...` (working tree on ca6e67d with
-today's circuits/dco.sp, 2026-12-20, schematic, transistors), each corner on one thread:
+The ring does not sit on the lane's rail: `circuits/dco_reg.sp`, a low-dropout regulator of real
+transistors, feeds its vdd from the lane's 0.7 V rail (0.665 V at ss): 0.566 / 0.567 / 0.552 V at tt / ss /
+ff. A PMOS pass device (768 fins) whose gate is the output of a five-transistor error
+amplifier with a pmos mirror load on the rail, so that the gate follows the rail and the pass
+device's VSG does not; unity feedback (vreg on one input); the reference on the other input is the
+block's reference-current input (20 uA, as the lane's bias takes) through two stacked
+diode-connected nmos in weak inversion, whose voltage at that current hardly moves over the
+corners; 200 pF of decoupling on the output (about 4300 um^2 as a MOS capacitor), which is also
+the loop's dominant pole. Its topology, sizes from gm/ID, AC runs and area are in its header. On
+the regulated ring two more paths from the rail showed (-168 ppm per mV at tt): the clkbufs'
+inputs on the ring's nodes (their pmos sources are on the rail) and the bank switches' gates on
+the rail; the output buffers and two inverters a code bit, on the ring's supply, took them out
+(docs/failures.md).
+
+Its bench is the command bench `dco` (`pilark/dco_bench.py`): the regulator on the lane's rail
+(through a 0 V ammeter: the regulator's and the ring's current), its reference current from a
+20 uA source with 100 kohm across it on a supply of its own, the ring on the regulator's output
+(through a 0 V ammeter), the lane's eight clkbufs on the rail on its phases as the lane wires
+them, each clkbuf output loaded by the gate fins of the blocks it clocks in the lane (the deser
+bench's stated equivalent); a calibration run first (40 periods from the regulator's operating
+point, where the still ring draws nothing), whose regulator state starts every later run; then a
+fixed count of periods (4 skipped, 6 measured) in each run; the rail 10 mV either way (8 skipped);
+and one run with 3 mV sines at 40 and 200 MHz on the rail at once, whose period sequence (16
+periods skipped, the next 100: one 40 MHz period, five 200 MHz ones) is fitted by least squares
+with the mean period and a cosine and a sine at each tone's known frequency (the method is in the
+bench's docstring). Figures of `signoff sim signoff/pilark.toml dco --corner CORNER --out ...`
+(working tree on d6f6ed3 with today's circuits/dco.sp and circuits/dco_reg.sp, 2026-12-21,
+schematic, transistors), each corner on one thread, beside other benches on the machine (load
+8 to 16 on 8 cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 5.98; 49.5 % | 4.71; 17.8 % | 7.09; 77.2 % |
-| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.34; 41.5 % | 1.62; 59.6 % | 3.23; 19.2 % |
-| coarse sweep at fine 0 / 255: coarse 32, GHz | 3.413 / 3.343 | 2.448 / 2.390 | 4.486 / 4.410 |
-| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.016 | 5: 4.029 | 41: 4.020 |
-| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -82.0 / -97.2 | -89.7 / -158.4 | -66.4 / -60.4 |
-| fine LSB, mean over 0..255, ppm; fine range | 95.0; 2.42 % | 146.3; 3.73 % | 60.9; 1.55 % |
-| coarse step there; fine range over it | 1.73 %; 1.40 | 2.25 %; 1.65 | 1.02 %; 1.52 |
-| phase spacing error near 4 GHz (all runs), ps | 0.027 (0.069) | 0.037 (0.104) | 0.018 (0.047) |
-| duty cycle near 4 GHz (all runs), % | 50.27..50.28 (50.06..50.42) | 50.18..50.19 (50.10..50.39) | 50.40..50.41 (50.09..50.48) |
-| started from its common-mode state | runs, 4.016 GHz | runs, 4.029 GHz | runs, 4.020 GHz |
-| supply sensitivity (dco supply +-10 mV), ppm/mV | +1333 | +1513 | +1105 |
-| supply current near 4 GHz, uA; power, uW | 1537; 1076 | 1032; 686 | 2229; 1638 |
-| largest drift of a window's period (settling), ppm | 11.9 | 9.9 | 4.7 |
-| bench cost: wall / CPU (one thread), s | 598 / 574 | 666 / 643 | 571 / 507 |
+| regulator output, V; dropout from the rail, mV | 0.5656; 134.4 | 0.5674; 97.6 | 0.5522; 182.8 |
+| regulator output with the rail 10 mV down / up, V | 0.56553 / 0.56558 | 0.56724 / 0.56746 | 0.55216 / 0.55219 |
+| regulator's own current (running / operating point), uA | 55.6 / 55.7 | 53.8 / 55.0 | 56.0 / 56.8 |
+| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 7.07; 76.8 % | 5.78; 44.5 % | 8.09; 102.4 % |
+| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.05; 48.7 % | 1.48; 62.9 % | 2.69; 32.7 % |
+| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.0099 | 10: 3.9842 | 33: 3.9856 |
+| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -97.6 / -109.4 | -103.7 / -167.9 | -43.3 / -112.4 |
+| fine LSB, mean over 0..255, ppm; fine range | 108.8; 2.77 % | 157.2; 4.01 % | 75.8; 1.93 % |
+| coarse step there; fine range over it | 2.31 %; 1.20 | 3.32 %; 1.21 | 1.50 %; 1.29 |
+| rail sensitivity at dc (rail +-10 mV), ppm/mV (signed) | 9.0 (+9.0) | 28.6 (+28.6) | 6.1 (+6.1) |
+| rail sensitivity, 3 mV sine at 40 / 200 MHz, ppm/mV | 14.4 / 69.6 | 37.2 / 52.6 | 12.1 / 66.9 |
+| phase spacing error near 4 GHz (all runs), ps | 0.043 (0.100) | 0.057 (0.137) | 0.033 (0.074) |
+| duty cycle near 4 GHz (all runs), % | 49.60..49.61 (49.58..49.66) | 49.80..49.80 (49.78..49.92) | 49.56..49.56 (49.53..49.59) |
+| started from its common-mode state | runs, 4.012 GHz | runs, 3.981 GHz | runs, 3.986 GHz |
+| current from the rail near 4 GHz (ring alone), uA; power from the rail, uW | 1061 (1005); 743 | 859 (805); 571 | 1251 (1195); 919 |
+| largest drift of a window's period / calibration run's, ppm | 113.5 / 1.8 | 80.1 / 6.7 | 90.5 / 11.2 |
+| bench cost: wall / CPU (one thread), s | 1232 / 1106 | 1284 / 1158 | 1207 / 1192 |
 
-The first ring's figures (same bench, working tree on a374b90): fastest 5.99 / 4.57 / 7.40 GHz,
-slowest 2.34 / 1.59 / 3.29 GHz, coarse code nearest 4 GHz 20 / 4 / 43, largest fine step 98.7 /
-164.9 / 69.1 ppm, 275 / 176 / 417 uW at tt / ss / ff.
+The 10 MHz sine (`make dco-supply-10mhz`: the same deck at the corner's code nearest 4 GHz, the
+3 mV sine alone on the rail, fitted over half its period, 200 periods; benches/dco_tone.toml):
+tt: 11.9 ppm/mV at coarse 20 (4.0099 GHz), 200 periods, 1006 s CPU (`signoff sim
+benches/dco_tone.toml dco_tone10 --corner tt`, 2026-12-21, schematic; ss and ff not run). In the
+sign-off's window (one 40 MHz period) a 10 MHz fit depended on where the window began (3.5 to 51 ppm/mV at tt over windows of 80 to 160 periods from 4 to 30 periods in, on a
+run of this regulator and ring before the fine bank's last change, 2026-12-21: a fit over 0.2 to
+0.4 of a period cannot tell the tone from the regulator's settling), so it is not printed there.
 
-Period jitter, an estimate at tt only (`python -m pilark.dco_bench --jitter 20 128` by hand in the
-environment of the tt run above, 2026-12-20, 1342 s on one thread; the method is in the bench's
-docstring): the devices driving a phase node give 8.0 pA/sqrt(Hz) of noise current at their trip
-point (.noise, white at 1 GHz; the first ring's 4.0); with that density injected on each of the
-eight nodes (seeded trrandom, held 1 ps) 100 periods at 4.018 GHz gave 95.2 fs rms period jitter and
-138.9 fs rms cycle to cycle, against 1.0 fs without the sources (the numerical floor); the first
-ring gave 194 fs and 268 fs in the same kind of run. The injected density is the trip point's all
-period long, not the running ring's cyclostationary noise, and flicker noise is left out: its order,
-not a noise analysis (100 periods: the rms itself is known to some 7 %). Not run at ss or ff, and
+The fine LSB toggled every 2 ns (the clock recovery's sigma-delta at its fastest;
+`python -m pilark.dco_bench --toggle C 128` by hand in the environment of the tt run above, the
+bit driven by a CMOS inverter on the rail from a square wave with 20 ps edges, three periods,
+coarse 20; 2026-12-21): the five toggles after the
+first half stepped -134.3 ppm (out of the first half, still settling), then -119.7, -114.7, -109.8
+and -112.2 ppm, against -109.4 ppm between the static codes 128 and 129 from the same regulator
+state, and no half after the first drifted more than 2.2 ppm: the step holds within about 10 % at
+that rate, so the off cells' floating nodes were left as they are. Not run at ss or ff.
+
+Before the regulator (the ring on the lane's rail, 232/116 MOS capacitors, the same bench on
+ca6e67d, 2026-12-20): rail sensitivity +1333 / +1513 / +1105 ppm/mV at tt / ss / ff, coarse code
+nearest 4 GHz 20 / 5 / 41, fine LSB mean 95.0 / 146.3 / 60.9 ppm, 1076 / 686 / 1638 uW. The first
+ring (working tree on a374b90): fastest 5.99 / 4.57 / 7.40 GHz, slowest 2.34 / 1.59 / 3.29 GHz,
+275 / 176 / 417 uW.
+
+Period jitter, an estimate at tt only, of the ring before the regulator (`python -m
+pilark.dco_bench --jitter 20 128` by hand, 2026-12-20, 1342 s on one thread; the method is in the
+bench's docstring): the devices driving a phase node give 8.0 pA/sqrt(Hz) of noise current at
+their trip point (.noise, white at 1 GHz; the first ring's 4.0); with that density injected on
+each of the eight nodes (seeded trrandom, held 1 ps) 100 periods at 4.018 GHz gave 95.2 fs rms
+period jitter and 138.9 fs rms cycle to cycle, against 1.0 fs without the sources; the first ring
+gave 194 fs and 268 fs in the same kind of run. Not run on the regulated ring (its lower supply and
+smaller swing change it; the regulator's own noise is not injected either), not at ss or ff, and
 not in the sign-off's run.
 
 Every row of the oscillator (`dco_range_high`, `dco_range_low`, `dco_fine_step`,
-`dco_fine_overlap`, `dco_spacing`, `dco_duty_low`, `dco_duty_high`, `dco_start`) was met at tt,
-ss and ff in those runs. In the lane's energy row (its power run beside the lane): 1.076 mW at tt is 33.6 fJ per lane bit
-at 32 Gb/s (the clkbufs are counted apart, as now; the first ring's 0.275 mW was 8.6 fJ).
+`dco_fine_overlap`, `dco_spacing`, `dco_duty_low`, `dco_duty_high`, `dco_start`, and the rail's
+`dco_supply_dc` and `dco_supply_40mhz`, at most 40 ppm/mV each) was met at tt, ss and ff in those
+runs (at ff in a second run, after the start from the common-mode state had read 0.12 % fast 4
+periods in, inside the regulator's recovery from that start: the bench now skips 30 periods there;
+the tt and ss runs above read it after 4 and passed; docs/failures.md). `dco_supply_40mhz` at ss
+has little to spare: 37.2 ppm/mV in the bench's window; refitted
+from the same run's waveform over windows from 8 to 24 periods in it read 34.5 to 41.4 ppm/mV,
+lower the later the window starts (the loop's response to the sines' start is still dying out at
+16 periods); at tt 14.0 to 16.0. The ss corner's regulator works with 98 mV of dropout, where its
+pass device is near its linear region (gm/gds 3.3 at its operating point), hence its weaker
+rejection.
+
+The tables the clock recovery's model takes (the same runs; fine 128):
+
+| corner | coarse code nearest 4 GHz | f there, GHz | coarse step, % | fine LSB mean, ppm | dc / 10 / 40 / 200 MHz, ppm/mV |
+|---|---|---|---|---|---|
+| tt | 20 | 4.0099 | 2.31 | 108.8 | 9.0 / 11.9 / 14.4 / 69.6 |
+| ss | 10 | 3.9842 | 3.32 | 157.2 | 28.6 / not run / 37.2 / 52.6 |
+| ff | 33 | 3.9856 | 1.50 | 75.8 | 6.1 / not run / 12.1 / 66.9 |
+
+The lane's energy row now takes the oscillator's power as the regulator's and the ring's from the
+lane's rail at the corner's coarse code nearest 4 GHz, fine 128 (its power runs beside the lane:
+the ring's own current plus the regulator's at its operating point, which the table above shows
+to agree with the rail's current within 0.3 %; the clkbufs are counted apart, as before). From
+this bench's runs: power near 4 GHz, 743 / 571 / 919 uW at tt / ss / ff, is 23.2 / 17.8 / 28.7
+fJ per lane bit at 32 Gb/s (before the regulator 1.076 mW at tt, 33.6 fJ). The lane bench itself
+was not run with it here.
 
 Not done yet, or open:
-- The supply sensitivity, about 0.13 % per mV at tt, is that of an inverter ring straight on
-  vdd; the CDR's loop must track supply noise, or the ring needs a regulated supply (not
-  designed).
-- Mismatch: the ring was not run with `delvtrand`; its spacing error with device mismatch is
-  not measured. The fine bank's capacitors (112 aF to 464 aF) carry no mismatch either.
+- The reference current's own rejection of the rail (pending row dco-iref-rail): the bench feeds
+  the regulator's reference from a source on a supply of its own, which no run moves. With the
+  100 kohm across it returned to the lane's rail (as the lane benches feed the bias block: 10 nA
+  per mV on 21 uA), the tt run's decks of the rail 10 mV either way, by hand, gave vreg 49 uV per
+  mV and the ring +131.5 ppm per mV (against 9.0): the block needs a reference current held
+  against the rail (some ten times that output resistance), which is not designed.
+- 200 MHz: 69.6 / 52.6 / 66.9 ppm/mV at tt / ss / ff (no row): above the loop's bandwidth the
+  decoupling against the pass device's output resistance sets it. 10 MHz was run at tt only.
+- Cost: the bench took 18.4 / 19.3 / 19.9 CPU-minutes at tt / ss / ff on this loaded machine, over
+  the 15 it was to stay under (the 40/200 MHz run is a third of it, the calibration run a sixth);
+  the lane bench's power runs are now two or three short runs a corner instead of one.
+- The phase outputs now swing 0 / 0.566 V into clkbufs on the 0.7 V rail (no level shifter); the
+  clkbufs' own delay moves with the rail (a phase common to all eight, not the ring's frequency),
+  and their duty and skew were benched with 0 / vdd inputs (benches/clkbuf_tran.sp), not with
+  these.
+- Mismatch: the ring, buffers and regulator were not run with `delvtrand`; the regulator's offset
+  moves vreg (and the centre code) and is left to the clock recovery's coarse code.
 - The route from the oscillator to the eight clkbufs is only `{cwire}` on each phase net (nothing
-  is drawn); a longer wire slows the ring (about 5.1 ps of period per fF on every node at tt, from
-  the plain-capacitor runs in the file's header; the first ring's 19.6 ps) and the coarse margins
-  above are what covers it.
-- The MOS capacitors' channel noise and the switches' noise are not in the jitter estimate (only
-  the ring and cross-pair devices' .noise at the trip point is injected).
-- Power-up, by hand (the bench's deck at the coarse code nearest 4 GHz, fine 128, with no initial
-  state and the dco's supply ramped from 0 to vdd in 1 ns, 8 ns, 2026-12-20, schematic): at tt the
-  ring ran from 0.79 to 0.95 ns on (each phase's first rise), and after 5 ns at 4.0160 GHz with
-  0.026 ps spacing error, as the bench's run from its initial state (4.0158 GHz); at ss (coarse 5)
-  from 0.75 to 0.91 ns, 4.0294 GHz (4.0292 GHz); at ff (coarse 41) from 0.79 to 0.94 ns, 4.0199 GHz
-  (4.0198 GHz). In a simulation without noise its start rests on the ring's small asymmetries (the
-  fine cells on single nodes).
+  is drawn).
+- Power-up from a ramped supply was run on the ring before the regulator only (its header); the
+  regulator's start from a ramped rail with the ring on it was not run.
 
 ## Clock recovery
 
 The lane's clock is recovered by the logic: `rtl/pilark_cdr.sv`, inside `pilark_logic`, a PAM4
 bang-bang phase detector on the symmetric transitions ((3,0), (0,3), (2,1), (1,2): their crossing
 lies at the edge sampler's threshold 0 whatever the ISI), a proportional-plus-integral loop onto the
-oscillator's fine code with a sigma-delta fraction, and a lock detector; the coarse code is a
-register (CDR_CODE). Its ports `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` are the oscillator's
-c0..c5 and f0..f7; `cdr_lock_o` and the registers CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_STATUS and
-CDR_INTEG are its controls and read-back (docs/logic.md, "Clock recovery (pilark_cdr)"). It runs
-from the end of the offset trim (the samplers' inputs are shorted during it: no data).
+oscillator's fine code with a sigma-delta fraction, and a lock detector; before it, a frequency
+acquisition against a reference clock (the chosen design: `rtl/pilark_fll.sv`, the port
+`refclk_i`, 156.25 MHz nominal): clk_1g_i (the oscillator / 4) counted over reference windows, a
+binary search of the coarse code and a search of the fine code on the count error, handing over
+to the bang-bang loop within about 500 ppm of the reference. Its pull-in range is the whole
+oscillator (every coarse code); it takes about 11.4 us from the reset, and `cdr_lock_o` follows
+about 2.6 us later (module bench at tt-, ss- and ff-like tables; docs/logic.md, "Frequency
+acquisition (pilark_fll)"). `cdr_lock_o` needs quiet vote windows and a frequency window within
+977 ppm of the reference. Its ports `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` are the
+oscillator's c0..c5 and f0..f7; `cdr_lock_o` and the registers CDR_CTRL, CDR_LOCK, CDR_CODE,
+CDR_ACQ, CDR_FREQ, CDR_STATUS, CDR_INTEG, CDR_FOUND and CDR_FERR are its controls and read-back
+(docs/logic.md, "Clock recovery (pilark_cdr)"); every reset value is the working one, and
+CDR_FREQ.acq_off with CDR_CODE still forces the codes. The acquisition runs from the reset; the
+phase loop from the end of the offset trim (the samplers' inputs are shorted during it: no
+data).
 
 What is closed where:
-- **The logic bench** closes the clock recovery and the adaptation together around the model with
-  the sampling phase as a state (`pilark/phase.py`: every sampler decides at the instants the
-  oscillator's code gives, the IIR windows move with the receiver's clock, the transmitter's ppm
-  offset and sinusoidal jitter, the oscillator's period jitter as a walk of the phase, slips
-  counted), the oscillator on a stated table (its tt figures, linear in the period). Cases from
-  reset: eight lock cases (start phases 0, 0.25, 0.5, 0.75 UI at +200 and -200 ppm) and four of
-  sinusoidal jitter (1, 4, 10, 40 MHz), with rows for the lock time (at most 20 us), the slips in
-  the 50 us after lock (0) and the jitter tolerance at 40 MHz (at least 0.15 UIpp, an estimate:
-  the loop's error transfer measured in the closed loop, with the model's statistical eye at 1e-6
-  at the trained codes; the method is in the bench's docstring).
+- **The cdr bench** (`pilark/cdr_bench.py`, a command bench at tt, ss and ff) closes the clock
+  recovery and the adaptation together around the model with the sampling phase as a state
+  (`pilark/phase.py`: every sampler decides at the instants the oscillator's code gives, the IIR
+  windows move with the receiver's clock, the transmitter's ppm offset and sinusoidal jitter, the
+  oscillator's period jitter as a walk of the phase, its supply as a term of its frequency, the
+  slices' clock skew, slips counted), from reset with no register written, the reference clock
+  driven from the receiver's own time (the sum of the oscillator's periods at its codes), the
+  decisions held back one word so that the loop's delay is the hardware's (the derivation from the
+  deser bench's latency is at `pilark.training.DECISION_DELAY_WORDS`). The oscillator is the
+  corner's: its table and supply sensitivity typed from the dco bench's run at that corner
+  (`pilark.stated.DCO_POINTS_GHZ`, `DCO_SUPPLY_PPM_PER_MV`, one place to retype when the ring
+  changes; now the regulated ring's runs of 2026-12-21), its period jitter the clock bench's
+  (`pilark.stated.dco_period_jitter`: 162 / 205 fs rms at tt / ss, the tt figure at ff, not run
+  there); the rest of the model is the stated tt set. Cases: lock cases at +200 and -200 ppm (start phases 0, 0.25, 0.5,
+  0.75 UI at tt; 0 and 0.5 at ss and ff, for CI's budget), sampler offsets drawn within +-8 mV
+  with +-1 ps of skew between the slices, a 1 mV supply step, 10 mV peak to peak of 10 and 40 MHz
+  ripple, and the 40 MHz tolerance search. Rows (every corner): the phase lock time from the
+  frequency's acquisition (at most 20 us), the lock time from reset (at most 30 us), the slips in
+  the 50 us after lock (0), words with `cdr_lock_o` 1 while the phase slips (0), slips under the
+  supply step and the ripple (0), the 40 MHz tolerance (at least 0.15 UIpp), and whether the
+  netlist's oscillator is the ring the stated table is of (cdr_dco_table, by its device count,
+  1). The method of
+  each figure is in the bench's docstring. `make cdr` runs it at the three corners; `make jtol`
+  runs the tolerance searches at 1, 4, 10 and 40 MHz at each corner (not part of CI).
+- **The logic bench** keeps the six training cases (no phase model); its clock-recovery cases moved
+  to the cdr bench.
 - **The lane, model and wireload benches** train the logic on the corner's model with the clock
-  recovery closed (0 ppm), and the lane runs its transistors at the instant the clock recovery
+  recovery closed (0 ppm), on the corner's oscillator table from reset with nothing written
+  (`pilark.cdr_bench.lane_cdr`: in the model bench at tt on the working tree of 2026-12-21, stopped
+  after its trainings, the nominal training settled in 24.0 us with the data-instant rules and 28.2
+  us with the edge rules, 14 dB in 25.3 us, each locked at the end; the figures of the CI run named
+  above wrote the fine code nearest 4 GHz on the tt table instead), and the lane runs its transistors at the instant
+  the clock recovery
   locked to there (the pick's instant moved by the lock phase: the circular mean of the phase over
   the training's last 10 us), with the bench's eight phases placed for it (the lane on the
   oscillator itself is later work).
@@ -723,20 +918,47 @@ What is closed where:
   reset default (below). The model bench trains both rules on both channels with the clock
   recovery closed and prints their eyes side by side (`rules_*`).
 
+Figures of the cdr bench (the logic in Verilator on the model, one seed, each corner's table of the
+regulated ring and its stated period jitter; no process corner enters otherwise): `signoff sim
+signoff/pilark.toml cdr --corner CORNER` on the working tree of 2026-12-21, tt from 01:55 to 02:04
+UTC, ss and ff side by side from 02:04 to 02:12:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock cases (start phases); longest lock time from reset (row at most 30 us) | 8 (0, 0.25, 0.5, 0.75 UI) + offsets; 13.88 us | 4 (0, 0.5 UI) + offsets; 13.68 us | 4 (0, 0.5 UI) + offsets; 13.82 us |
+| Frequency acquired (within 1000 ppm) at +200 / -200 ppm; longest phase lock after it (row at most 20 us) | 5.20 / 3.72 us; 10.16 us | 3.60 / 4.98 us; 10.08 us | 4.14 / 3.98 us; 9.85 us |
+| Slips in the 50 us after lock; words locked while slipping, every case | 0; 0 | 0; 0 | 0; 0 |
+| Codes held at the end (coarse; mean fine at +200 / -200 ppm) | 20; 148.8 / 152.5 | 10; 101.3 / 103.9 | 33; 77.4 / 82.7 |
+| Offsets within +-8 mV (7.54 mV the largest drawn) and +-1 ps slice skew: residual after trim; lock | 2.49 mV; 13.88 us, 0 slips | 2.49 mV; 13.68 us, 0 slips | 2.49 mV; 13.82 us, 0 slips |
+| 1 mV rail step at 40 us; 10 mV pp ripple at 10 and 40 MHz: slips from the lock to the end (rows 0) | 0; 0, 0 | 0; 0, 0 | 0; 0, 0 |
+| The eye's phase error under the 40 MHz ripple (rms from the lock) | 0.029 UI | 0.035 UI | 0.029 UI |
+| Jitter tolerance at 40 MHz, the CI search: figure (first failing run); estimate at the figure; \|1 - H\| there (row at least 0.15 UIpp) | 0.0951 (0.100) UIpp; 0.113; 1.24 | 0.0517 (0.0544) UIpp; 0.0518; 1.45 | 0.1052 (0.1107) UIpp; 0.114; 1.15 |
+| The netlist's dco: devices; the stated table's ring (row cdr_dco_table) | 202; 202 (met) | 202; 202 (met) | 202; 202 (met) |
+
+`make jtol` (the searches at 1, 4, 10 and 40 MHz at each corner, not part of CI) was run on the
+unregulated ring's tables with the earlier 95 fs jitter (2026-12-21, 00:29 to 00:57 UTC, 48.8
+CPU-minutes): 0.951 / 0.271 / 0.143 / 0.100 UIpp at tt, 1.50 / 0.349 / 0.166 / 0.090 at ss, 0.602 /
+0.172 / 0.105 / 0.105 at ff (each figure an amplitude that was run, the first failing run within
+10 % above it); not rerun on the regulated ring's tables (`signoff/pending`, jtol-curve).
+
+Each tolerance figure is an amplitude that was run: the largest at which the closed loop did not
+slip in its last 20 us and the 1e-6 estimate made at that amplitude (the error transfer measured in
+that run, the model's statistical eye at the codes held, noise 1.7 mV rms, 8 mV offset, 0.5 ps
+random jitter plus the loop's residual phase) held it; the first failing amplitude is within 10 %
+above it. None is extrapolated. The estimates are not monotonic in the amplitude (a bang-bang
+loop's transfer depends on it), so a figure is the search's, not a bound. The 40 MHz row is missed
+at every corner (docs/attempts/cdr-jtol.md): with the clock bench's larger period jitter the ss
+figure fell from 0.086 to 0.052 UIpp. The supply rows and the false-lock row, missed on the
+unregulated ring's table (+1333 / +1513 / +1105 ppm per mV; docs/failures.md, "Clock recovery on
+the unregulated ring"), are met on the regulated ring's.
+
 Figures of the clean-clone CI run of a96b1f9 (2026-12-20; model and logic unless marked; one run
 and one seed each; the data-instant rules, the reset):
-- Lock (logic bench, stated model, the oscillator's tt table and 95 fs period jitter): the longest
-  lock time from reset over the eight lock cases 1.65 us, 0 slips in the 50 us after lock, no
-  PRBS7 error after settling; 18 cases, 0 failed.
-- Jitter tolerance at 1e-6 (estimate: the closed loop's error transfer with the model's
-  statistical eye, noise 1.7 mV rms, 8 mV offset, 0.5 ps random jitter plus the loop's residual
-  phase): 1.54 / 0.418 / 0.150 / 0.101 UIpp at 1 / 4 / 10 / 40 MHz (|1 - H| 0.087 / 0.323 / 0.904 /
-  1.328, measured at 0.6 / 0.1 / 0.06 / 0.06 UIpp of sinusoidal jitter: the 1 and 4 MHz figures lie
-  past the amplitudes run, linear in |1 - H|, and hold only as far as that does). The 40 MHz row (at
-  least 0.15) is missed; the run of 418fd37 gave 0.126 under the edge rules, the first oscillator
-  (194 fs) 0.068, the quieter one 0.153 on the first RTL and 0.10 to 0.14 at other gains on the RTL
-  as merged (four attempts: docs/attempts/cdr-jtol.md). What is left short is the eye's early side
-  at 1e-6 at the loop's lock.
+- Lock and tolerance (the logic bench then, the fine code nearest 4 GHz written, the tt table, the
+  decisions driven at once): lock from reset 1.65 us at the longest, 0 slips after it; tolerance
+  estimates 1.54 / 0.418 / 0.150 / 0.101 UIpp at 1 / 4 / 10 / 40 MHz, measured at 0.6 / 0.1 / 0.06
+  / 0.06 UIpp (the 1 and 4 MHz figures extrapolated past the amplitudes run, which the search
+  above no longer does).
 - The transistor lane at the clock recovery's instant (lane bench, schematic): locked at -0.0071 /
   -0.0072 / -0.0016 UI from the pick's instant at tt / ss / ff with 0.013 to 0.014 UI rms of
   residual phase on the model; 0 symbol errors of 130 at every corner; eye 50.4 / 56.3 / 46.7 mV
@@ -757,7 +979,11 @@ and one seed each; the data-instant rules, the reset):
   docs/attempts/edge-rules.md and in the datasheet, and a row of `signoff/pending`
   (edge-rules-default, edge-rules-tau). The faults check of the run of a96b1f9, on that default,
   caught the C-DAC fault.
-- No frequency acquisition: from CDR_CODE's reset fine code the oscillator runs some 4000 ppm fast
-  on the stated table at tt, beyond what the bang-bang loop pulls in at its delay (about 1/(4 D) UI
-  a cycle); the benches write the fine code nearest 4 GHz on the table (170) before the loop starts
-  (docs/failures.md, open; `signoff/pending`, cdr-freq-acq).
+- Frequency acquisition (RTL, module bench; the figures above are of the runs before it, whose
+  benches wrote the fine code nearest 4 GHz, 170): from the reset with no register written, on
+  tables like the stated ring's at tt, ss and ff with the transmitter at +-200 ppm, the codes
+  found 20 / 170, 5 / 154, 41 / 192, the hand-over at 11.40 us and `cdr_lock_o` at 13.99 us, no
+  slip after it (Icarus, working tree, 2026-12-21; docs/logic.md). In the closed loop on the
+  model: the cdr bench above. Not caught by the lock: a transmitter beyond the pull-in
+  from the reference (out of the specification's 200 ppm), whose fast slip at the reference's
+  frequency reads as locked (docs/failures.md; `signoff/pending`, cdr-freq-acq).

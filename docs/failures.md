@@ -533,10 +533,34 @@ FAIL.eye_closed (lock_p200_50 with the register's reset, model, 2026-12-20). In 
 check (an ideal phase integrator, loop delay 5 cycles) none of 15 gain pairs acquired 2250 ppm.
 Cause: at this loop delay a bang-bang loop pulls in at most about 1/(4 D) UI a cycle (about
 1560 ppm at D = 5), and the lock detector reads a slip far faster than its window as quiet.
-Still open: a frequency detector, or a lock detector that sees slips; until then the code
-nearest the transmitter's frequency is written before the loop starts (the benches write the
-stated table's, 170 for the scaled ring at tt), and the sequencer's wait guards the adaptation
-only against a loop that is slow to lock, not against a false lock. (`signoff/pending`: cdr-freq-acq)
+Fix (RTL): a frequency acquisition against a reference clock (rtl/pilark_fll.sv, port refclk_i:
+a coarse binary search and a fine search on the count error, from the reset with no register
+written, handing over within about 500 ppm of the reference) and a lock that also needs a
+frequency window within 977 ppm of the reference; in the module bench, on tables like the
+stated ring's at tt, ss and ff at +-200 ppm, the hand-over came at 11.40 us and the lock at 13.99
+us with no slip after it (tests/test_rtl_cdr.py, Icarus, working tree, 2026-12-21); closed around
+the model from reset with nothing written (the cdr bench, each corner's table of the regulated
+ring, signoff sim at tt, ss and ff, 2026-12-21) every lock case locked at 13.7 to 13.9 us with no
+slip after it and no locked word while slipping. Still open: one false lock: a transmitter beyond the pull-in from the reference (3000 ppm in the module
+bench at tt) slips fast at the reference's frequency, which the monitor passes, and the vote
+windows read it quiet (cdr_lock_o 1 in 4050 of 5000 cycles with 462 slips); a data-side slip
+detector would see it. (`signoff/pending`: cdr-freq-acq)
+
+## Frequency acquisition: a window's verdict in one 1 GHz cycle
+The first pilark_fll (on clk_1g_i, 1 ns) took a window's count error, its clamp, the fine move's
+shift, the moved code's sum and clamp and the search's next code in one cycle: the flow's
+clock-tree repair left -1.67 ns of setup slack on u_cdr.u_fll.coarse_o (signoff sim flow, working
+tree, 2026-12-21, stopped there). With the verdict in three register stages but the error still
+accumulated per cycle (+1, -ref_cnt at each base window: one 14-bit sum behind the registered
+tick's fanout) it left -92 ps there (repair target 40 ps) on u_cdr.u_fll.err_q; with a plain
+counter less a register of the expected count in the first of four stages, -172 ps on err_q after
+global routing (a 16-bit subtraction in 1 ns; each run stopped there). Fix: the count error as a
+counter started at minus the expected count (from a register computed a cycle before from
+another), so that no 1 GHz cycle holds more than an increment; the hand-over's enable and the
+monitor's verdict taken into clk_i registers (a synthesis of pilark_cdr alone with the slow
+Liberty, unsized, no wires: +105 ps on clk_1g_i, the worst a fanout the repair buffers). The
+routed logic then met every flow row: setup +67.3 ps slow, +211.0 ps fast (signoff sim flow,
+working tree, 2026-12-21 01:06 to 01:51 UTC).
 
 ## Clock recovery: the flags and the vote in separate register stages
 The phase detector's flags, then its counts and vote, then the code were three register stages:
@@ -549,7 +573,9 @@ with it (flow/run.sh on a copy, 2026-12-20), the register read path still the wo
 ## (open) pilark_logic over its 12,000-cell goal with the clock recovery
 13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with
 pilark_cdr inside, 2026-12-20). Cause: pilark_cdr (about 2,000 cells; its 169 flops all have an
-asynchronous reset) and its five registers. (`signoff/pending`: logic-cells)
+asynchronous reset) and its five registers. With the frequency acquisition (pilark_fll, its four
+verdict stages at 1 GHz, pilark_cdr_regs) 15,164 (signoff sim flow, working tree, 2026-12-21).
+(`signoff/pending`: logic-cells)
 
 ## dco scaled four times: a plain capacitor on each node squeezed the coarse range at ss
 For half its period jitter the ring was scaled four times (every device and bank capacitor), and
@@ -595,3 +621,139 @@ written again against the constraints as they are, and `tests/test_faults.py`, w
 `git apply --check` that every planted patch applies to the tree (and fails on the old patch).
 Planted on a clone of c4a1822 the refreshed fault missed flow_setup_slow at -0.978 ns and
 flow_setup_fast at -0.579 ns (`signoff sim signoff/pilark.toml flow`, 2026-12-20).
+
+## DCO: the ring followed the lane's rail, +1333 ppm per mV at tt (mended with a regulator)
+The inverter ring sat straight on the lane's rail: +1333 / +1513 / +1105 ppm per mV of it at tt /
+ss / ff (dco bench, the rail 10 mV either way, schematic, 2026-12-20), against a clock-recovery
+proportional step of about 190 ppm. Fix: the ring on its own regulator (circuits/dco_reg.sp: a PMOS
+pass device whose gate follows the rail, a five-transistor error amplifier with unity feedback, its
+reference the reference current through two stacked diodes, 200 pF of decoupling), and the MOS
+capacitors shrunk for the lower supply (README, "Oscillator (DCO)", for the figures now; rows
+dco_supply_dc and dco_supply_40mhz).
+
+## DCO: on its regulator the ring still moved -168 ppm per mV through the clkbufs and the bank's gates
+With the regulator holding the ring's supply within 0.02 mV for the rail 10 mV down and up, the
+frequency still moved -168 ppm per mV at tt (coarse 20, fine 128; scratch runs of the dco bench's
+deck, 2026-12-20, schematic): -146 ppm/mV stayed with the code bits on a fixed level (the clkbufs'
+inputs, on the ring's nodes, have their pmos sources on the rail, so their gate and Miller charge
+over a swing of the ring moves with the rail), and -22 ppm/mV came from the bank switches' gates on
+the rail. Fix (circuits/dco.sp): an output buffer on the ring's supply between each ring node and
+its phase port, and two inverters on the ring's supply for each code bit.
+
+## DCO bench: the regulator settling from its operating point moved the period by 300 ppm in a window
+In the operating point the ring stands still and draws nothing, so each run started with the pass
+device nearly off; as the ring started, the decoupling capacitor carried its current while the loop
+caught up, and the period moved by up to 351 ppm between the halves of a 6-period window (tt,
+coarse 32, `signoff sim signoff/pilark.toml dco`, 2026-12-20, schematic), more than a fine LSB.
+Fix (pilark/dco_bench.py): a first, long calibration run (40 periods skipped) whose regulator state
+(output and pass gate) is the initial state of every later run (the ring's current changes little
+with the code); the calibration runs then drifted 1.8 / 6.7 / 11.2 ppm at tt / ss / ff and the
+runs at the centre code at most about 30 ppm (2026-12-21). The lane's energy row, whose short
+power runs skip the calibration, takes the rail's current as the ring's own plus the regulator's
+quiescent current, which the capacitor's share does not touch.
+
+## Clock recovery on the unregulated ring: a 1 mV supply step slipped it, 10 mV of ripple kept it from locking (model; mended with the regulated ring)
+The cdr bench (pilark/cdr_bench.py: the logic in Verilator closed around the model from reset, the
+ring's supply term of pilark.phase at its stated sensitivity, +1333 / +1513 / +1105 ppm per mV at
+tt / ss / ff, the dco bench's dc figure taken at every frequency; runs of 2026-12-21 on the working
+tree) found: a 1 mV step on the ring's rail 40 us after reset, on a loop locked since 13.7 to
+14.0 us, slipped it 74 / 62 / 62 times at tt / ss / ff before it locked again, with cdr_lock_o
+still 1 for about 2.1 us of the slipping; 10 mV peak to peak of 10 or 40 MHz ripple (6700 ppm peak
+of frequency at tt) kept it from locking at all, at every corner, and cdr_lock_o read 1 on many
+slipping words (the rows cdr_false_lock, cdr_supply_step, cdr_supply_ripple). Cause: the step is
+about 7 proportional steps (Kp = 2 fine LSB, 190 ppm at tt) of frequency, which only the integral
+(2^-8 LSB a vote: about 7 us for 14 LSB) follows, so the phase runs off by more than half a UI
+first; the ripple's frequency swing is some 35 times Kp. Fix: the ring on its regulator (circuits/dco_reg.sp), its dco bench figures typed into pilark.stated (DCO_POINTS_GHZ, DCO_SUPPLY_PPM_PER_MV: 9.0 / 28.6 / 6.1 ppm per mV of the rail at dc, 14.4 / 37.2 / 12.1 at 40 MHz, tt / ss / ff; DCO_TABLE_DEVICES 202) and the period jitter of the clock bench (162 / 205 fs at tt / ss): the cdr bench at tt, ss and ff (signoff sim, working tree, 2026-12-21) read 0 slips after the step and under either ripple, 0 locked words while slipping, the eye's phase error under the 40 MHz ripple 0.029 / 0.035 / 0.029 UI rms.
+
+## Large-signal bench: its window ended at 3 ns
+The large-signal block bench (pilark.frontend) took the sampling instant only within its first
+3 ns (a check in its transient's stop time): on a channel longer than the specification's (a run on a
+channel of more than 16 dB, not kept in the project) the main cursor arrived later and the bench stopped in the
+block benches with "sampling instant 3.03075e-09 s is not within the first 3 ns". Fix: the window
+follows the sampling instant, and so the channel's delay: the clocked transient ends 0.1 ns past
+the last fitted symbol's arrival wherever that lies, and the instant need only lie in the first
+10 ns, half the front-end pulse response's periodic window (tests/test_frontend_deck.py, on a
+25 dB channel's pulse). A 25 dB channel ran through the block benches at tt (`make lane-25db`,
+`signoff sim benches/lane_25db.toml lane25 --corner tt`, 2026-12-20: the main cursor at 4.24 ns,
+every block bench through, no error); the whole lane bench on it stopped later, after the logic's
+training on the model failed there (README, "The lane's eye and its decision margin").
+
+## Lane bench: the lead decisions read but not compared
+The lane bench reads two decisions before its first compared symbol, for its latency search, and
+did not compare them: in a run at ss on a channel of more than 16 dB (not kept in the project) the
+same pattern that failed in the compared symbols failed a PRBS period earlier in them, uncounted. Fix: they are compared at
+the latency found and counted in symbol_errors and symbols_checked (132 symbols now), and printed
+apart as lead_symbol_errors.
+
+## (open) Lane: the worst data sampler's decision margin under 12 mV at ss
+The eye rows read a gap between adjacent levels at each eye's best phase (56.3 mV at ss in CI's
+run of a96b1f9) and cannot see where each sampler's threshold sits. The lane bench's decision
+margin (each data sampler against its own threshold at its clock instant, the thresholds from a
+DC sweep of the transistor sampler at the lane's combined codes) read 7.45 mV at ss against at least 12 mV (slice a's bottom sampler on a level 0 after a level 0; signoff sim of the lane bench at ss, 2026-12-21, schematic), 21.87 mV at tt and 17.54 mV at ff, where the eye rows read 56.35 / 50.43 / 46.7 mV. Cause: the sampler's
+stage 1 compresses where the threshold and FIR currents add, so the outer thresholds sit up to
+8.5 mV further out at ss than the sum of the single-code tables; the model the logic trains
+on takes that sum, so the trained codes leave the bottom and top samplers closer to the outer
+levels than the model believes (on the sum the same lane keeps 15.63 mV). Not fixed: no circuit or
+model was changed to meet it; next to try: the model's threshold from a sweep of the combined
+codes (or a correction per code) so that the logic trains against the thresholds the samplers
+take, or stage 1 with more headroom (more tail current with the codes scaled, as for
+sampler-bottom-shift). (`signoff/pending`: pilark:spec:lane_decision_margin)
+
+## (open) Clock phases: the edge clocks run ahead of the data clocks at the clkbuf outputs
+The clock bench (`signoff sim signoff/pilark.toml clock`, tt, ss and ff, working tree of 2026-12-21, schematic; README, "Clock phases and jitter") with no mismatch and the mean
+route on every phase net: the eight phases at the clkbuf outputs alternate by 1.57 / 2.05 / 1.33
+ps (tt / ss / ff) about T/8 while the dco's outputs keep 0.07 ps: each edge phase (clkbufs 1, 3,
+5, 7) rises that much before the middle of its two data neighbours. Cause: the data clkbufs (0, 2,
+4, 6) drive four samplers, four latches and the IIR mux window, 256 gate fins on each output, the
+edge clkbufs one sampler and one latch, 52 fins, and both are one clkbuf, so the heavier outputs
+come later. Under a bang-bang loop that centres the edge samplers on the crossings the data
+samplers sit that far off the eye's middle. Fix: not made (the clkbuf and the lane's wiring are
+outside this bench): a dummy load on the edge clkbufs' outputs for the difference, or an edge
+clkbuf sized for its own load, so that both delays match. (`signoff/pending`:
+pilark:spec:clock_spacing)
+
+## (open) Clock phases: the phase nets' route and the mismatch move the spacings by picoseconds
+Same bench and runs: the dco's output buffers (16/12 fins on the ring's regulated supply) drive
+the phase nets, and one net's route moves a spacing by up to 1.19 / 1.59 / 0.96 ps per fF;
+the worst +-2 fF pattern (one complementary pair of nets against the other six, found from eight
+one-net runs and confirmed by its own run within 4 %) moved one spacing by 8.5 / 11.1 / 6.9 ps,
+and the 20 mismatch seeds spread each spacing by a sigma of up to 1.24 / 1.36 / 1.18 ps, so
+that the worst |mean| + 3 sigma came to 11.6 / 14.5 / 10.2 ps against the row's 1 ps. Cause: the
+spacing is set by the eight stage delays and the eight buffer delays, each its node's load over its
+drive; nothing corrects it after the ring. Fix: not made; output buffers strong enough that 2 fF
+is a small part of their load (or none: the ring's nodes driving the clkbufs as before), routes
+matched well within 2 fF, and for the mismatch (3 sigma about 3 to 4 ps) a per-phase delay trim
+from a skew measurement, or devices large enough (the sigma falls as 1/sqrt(fins)).
+(`signoff/pending`: pilark:spec:clock_spacing)
+
+## (open) Clock phases: the ring's regulated swing into clkbufs on the lane's rail skews the duty
+Same bench and runs: with no mismatch the lowest duty of the sixteen clkbuf outputs is 47.51 /
+47.68 / 47.17 % (tt / ss / ff), and 45.07 / 45.06 / 45.33 % at mean - 3 sigma over the seeds (the
+row asks 48 %; the highest, 51.30 / 51.48 / 51.11 %, meets 52 %). Cause: the ring and its output
+buffers swing between 0 and the regulator's output (0.57 V) into clkbufs on the lane's 0.7 V rail,
+whose first inverters trip near 0.35 V, above the middle of that swing, so a phase is high for less
+than half a period after them. Fix: not made (circuits/dco.sp, circuits/dco_reg.sp and
+circuits/clkbuf.sp are outside this bench): a level shift to the lane's rail in the dco's output
+stage, the clkbufs' first stage sized for the ring's swing (its trip point at the middle of
+0..0.57 V), or a clkbuf duty correction. (`signoff/pending`: pilark:spec:clock_duty_low)
+
+## (open) DCO: the regulator's reference follows its reference current (dco-iref-rail)
+The regulator's reference is its reference-current input through two stacked diodes, so a change
+of that current moves the ring's supply (two diodes in weak inversion: about 45 mV per e-fold of
+current each). The dco bench feeds the current from a source on a supply of its own; with the
+source's 100 kohm returned to the lane's rail instead, as the lane benches feed the bias block
+(10 nA per mV on 21 uA), vreg moved 49 uV per mV and the ring +131.5 ppm per mV of the rail at tt
+(the tt run's decks of the rail 10 mV either way, by hand, 2026-12-21, schematic), against 9.0
+ppm/mV with the reference's source on its own supply. Not fixed: the block needs a reference
+current held against the rail (an output resistance some 10 times the 100 kohm, or a reference
+on the regulated side); pending row dco-iref-rail.
+
+
+## DCO bench: the start from the common-mode state read 0.12 % fast at ff on the regulator
+Started from the state in which each phase equals its complement, the ring ran in its eight-phase
+mode, but its first periods draw more current (the cross pairs fight the inverters), the
+regulator's output dipped by 1.5 mV and overshot, and the window after 4 periods read 3.9906 GHz
+against 3.9856 GHz from the normal start (0.12 %, the check asks 0.1 %; `signoff sim
+signoff/pilark.toml dco --corner ff`, 2026-12-21, schematic): start_common_ok 0. The ring had not
+latched; the window fell inside the regulator's recovery. Fix (pilark/dco_bench.py): that run
+skips COMMON_SETTLE = 30 periods before its window.
