@@ -45,7 +45,7 @@ ENERGY_BLOCKS = [
     ("iir_mux", 1, "energy_iir_mux_pj_per_bit"),
     ("clkbuf", 8, "energy_clkbuf_pj_per_bit"),
     ("deser4 (and the shared wordclk divider, once)", 20, "energy_deser4_pj_per_bit"),
-    ("dco (its power run at the CDR's reset code)", 1, "energy_dco_pj_per_bit"),
+    ("dco and its regulator (their power from the rail at the corner's code nearest 4 GHz)", 1, "energy_dco_pj_per_bit"),
 ]
 
 # The link budget: (line, bench, figure, unit, where it comes from). The bench `tx` stands for
@@ -151,6 +151,9 @@ BENCH_SOURCE = {
     "logic": "logic in Verilator, closed around the stated model",
     "reset": "logic in Icarus",
     "flow": "routed logic, stock OpenROAD flow",
+    "cdr": "logic in Verilator, closed around the model on the corner's oscillator table",
+    "clock": "transistors, clock bench",
+    "dco": "transistors, dco bench",
 }
 
 

@@ -43,14 +43,16 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores, exit 0; tests
-672 passed in 75 s, the spec check 44 of 45 items in 2840 s, the one missed the clock recovery's
-40 MHz jitter tolerance, which is on the pending list, the faults check 3 of 3 in 903 s, so the
-verdict is SIGNOFF OPEN, not PASS). The lane, model and wireload benches train the logic with its
+clone of commit 4d9ea0f with an empty HOME (2026-12-21, 02:14 to 03:54 UTC, 8 cores, exit 0; tests
+748 passed in 137 s, the spec check 52 of 56 items in 4698 s, the four missed (the lane's decision
+margin at ss, the clock recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and low
+duty) on the pending list, the faults check 3 of 3 in 1086 s, so the verdict is SIGNOFF OPEN, not
+PASS; 99.8 minutes and 656 CPU-minutes, over the 90 minutes CI must stay under: `signoff/pending`,
+ci-time). The lane, model and wireload benches train the logic with its
 clock recovery closed around the model, on the data-instant tap rules (CTRL.edge_mode's reset),
 and run the lane at the instant it locked to ("Clock recovery" below).
-At each corner the lane compares 130 symbols (260 bits) of PRBS7 after
-12 symbols of settling; ngspice's devices are silent in transient (no noise, no jitter), so no
+At each corner the lane compares 132 symbols (264 bits) of PRBS7: the 130 after 12 symbols of
+settling and the two lead decisions read before them; ngspice's devices are silent in transient (no noise, no jitter), so no
 error rate follows from it: it shows whether the decisions are right on the data simulated.
 Error rates are the model's statistical eye, an estimate with the noise, jitter and offset it
 states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
@@ -60,32 +62,35 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd, of 130 compared | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
+| Symbol errors, PRBS7 at 16 GBd, of 132 compared (the 2 lead decisions among them) | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 50.4 mV | 56.3 mV | 46.7 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.52 UI | 0.52 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
-| The clock recovery's lock on the model: phase from the pick's instant; residual phase | -0.0071 UI; 0.013 UI rms | -0.0072 UI; 0.014 UI rms | -0.0016 UI; 0.014 UI rms | logic on the model, lane bench | |
-| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator (its reset code) | 0.727 pJ/bit (0.680 + 0.0136 + 0.0336) | 0.581 pJ/bit | 0.875 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 53.1 mV (5.3 %) | 56.6 mV (0.6 %) | 47.3 mV (1.4 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 11.9 us | 11.5 us | 10.4 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 5 4 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 3 3 4; 16, 7, 1; -30/+1/+32/+46 | 7/4; 6 6 5 6; 14, 7, 2; -27/+1/+29/+41 | logic on the model, lane bench | |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 50.5 mV | 53.0 mV | 43.1 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.52 UI | 0.54 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
+| Smallest decision margin of the twelve data samplers to their own thresholds (DC sweeps at the combined codes) at their clock instants | 22.1 mV | 7.0 mV | 18.4 mV | transistors, lane bench | project row: at least 12 mV (missed at ss, pending) |
+| The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0098 UI; 0.021 UI rms | -0.0134 UI; 0.028 UI rms | -0.0020 UI; 0.021 UI rms | logic on the model, lane bench | |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.718 pJ/bit (0.681 + 0.0140 + 0.0232) | 0.576 pJ/bit | 0.852 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 53.2 mV (5.4 %) | 55.6 mV (4.8 %) | 45.3 mV (5.2 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 24.0 us | 26.5 us | 25.4 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 5 5 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 3 4 3; 11, 7, 0; -29/+1/+31/+45 | 7/4; 5 5 6 6; 18, 7, 3; -27/+1/+29/+41 | logic on the model, lane bench | |
 | deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.07 fJ; 13.4 fJ | 0, 0; 4.57 fJ; 11.6 fJ | 0, 0; 6.01 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
 | Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
 | Eye height lost with every wire load doubled (same codes) | | 0.15 % | | transistors, wireload bench | stretch: at most 20 % at ss |
-| Logic bench: failed cases of 18 (six training cases, eight lock cases, four of sinusoidal jitter); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
-| Clock recovery: longest lock time from reset over the eight lock cases; slips in the 50 us after lock | 1.65 us; 0 | | | logic in Verilator on the model with the phase as a state, logic bench (of that run, the code written; since then the cdr bench's cases at every corner, "Clock recovery" below) | project rows: at most 20 us; 0 |
-| Clock recovery: sinusoidal jitter tolerance at 1e-6 at 1 / 4 / 10 / 40 MHz (estimate) | 1.54 / 0.418 / 0.150 / 0.101 UIpp | | | the same, with the model's statistical eye (of that run; the searches of "Clock recovery" below since) | project row: at least 0.15 UIpp at 40 MHz (missed, pending) |
+| Logic bench: failed cases of 6 (the training cases; the clock recovery's cases are the cdr bench's); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
+| Clock recovery from reset, nothing written, on the corner's oscillator table: longest lock time from reset; phase lock after the frequency's acquisition; slips in the 50 us after lock; words locked while slipping | 13.88 us; 10.16 us; 0; 0 | 13.68 us; 10.08 us; 0; 0 | 13.82 us; 9.85 us; 0; 0 | logic in Verilator on the model with the phase as a state, cdr bench | project rows: at most 30 us; at most 20 us; 0; 0 |
+| Clock recovery under a 1 mV rail step and 10 mV of 10 and 40 MHz ripple (the dco bench's rejection): slips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | the same | project rows: 0 |
+| Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.095 UIpp | 0.052 UIpp | 0.105 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
-| Logic's flow: cells after synthesis; clock period; derate early and late | 13,985; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.080 / +0.019 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.237 / +0.009 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Logic's flow: cells after synthesis; clock period; derate early and late | 15,179; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.042 / +0.036 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.247 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
-| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -8.98 mV (0 UI) | -1.24 mV (0 UI) | -1.32 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at every corner) |
-| Oscillator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error (all runs); duty (all runs); power near 4 GHz | 49.5 / 41.5 %; 97.2 ppm; 0.07 ps; 50.06..50.42 %; 1.08 mW | 17.8 / 59.6 %; 158.4 ppm; 0.10 ps; 50.10..50.39 %; 0.69 mW | 77.2 / 19.2 %; 66.4 ppm; 0.05 ps; 50.09..50.48 %; 1.64 mW | transistors, dco bench | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 % |
+| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -8.75 mV (0 UI) | +1.06 mV (0.067 UI) | -2.80 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
+| Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.8 / 48.7 %; 109.4 ppm; 0.04 ps; 49.60..49.61 %; 9.0 / 14.4 ppm/mV; 0.74 mW | 44.5 / 62.9 %; 167.9 ppm; 0.06 ps; 49.80 %; 28.6 / 37.2 ppm/mV; 0.57 mW | 102.4 / 32.7 %; 112.4 ppm; 0.03 ps; 49.56 %; 6.1 / 12.1 ppm/mV; 0.92 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
+| Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 11.6 ps; 45.07..51.30 % | 14.5 ps; 45.06..51.48 % | 10.2 ps; 45.33..51.11 % | transistors, clock bench | project rows: at most 1 ps; 48 to 52 % (spacing and low duty missed, pending) |
 
 Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
 40 MHz (an estimate short of 0.15 UIpp at every corner; "Clock recovery" below and
@@ -447,8 +452,12 @@ in global placement and one in detailed placement (which took the router's pin a
 three minutes to seconds in each routing step), the repair margins 40 ps (setup) and 10 ps (hold),
 timing-driven global placement off, and the placer, repair and router threads NUM_CORES from
 nproc (flow/config.mk and flow/run.sh, whose comments hold each run's figures).
-In the clean-clone CI run of a96b1f9 (the logic with the clock recovery, 13,985 cells; the flow
-bench 30.7 minutes) every flow row was met: setup +0.080 ns and hold +0.019 ns at the slow corner,
+In the clean-clone CI run of 4d9ea0f (2026-12-21, the logic with the clock recovery and its
+frequency acquisition, 15,179 cells after synthesis; the flow bench 40.5 minutes beside the other
+benches) every flow row was met: setup +0.042 ns and hold +0.036 ns at the slow corner, setup
++0.247 ns and hold +0.012 ns at the fast one, 0 route violations, on an 88.0 um square die. In
+that of a96b1f9 (the logic with the clock recovery, 13,985 cells; the flow bench 30.7 minutes)
+every flow row was met: setup +0.080 ns and hold +0.019 ns at the slow corner,
 setup +0.237 ns and hold +0.009 ns at the fast one, each
 corner timed alone with a 5 % early and late derate on cell and net delays; the clock period the
 timer holds is 2.0 ns; 0 violations left by the detailed router, on an 84.7 um square die.
@@ -481,7 +490,7 @@ after it at the earliest and 700 ps at the latest.
 
 ![routed logic](docs/layout_logic.png)
 
-The picture is the routed logic of the clean-clone run of a96b1f9 (13,985 cells, 84.7 um die),
+The picture is the routed logic of the clean-clone run of 4d9ea0f (15,179 cells, 88.0 um die),
 rendered from the flow's 6_final.gds by
 `flow/plot.py` with KLayout (routing metals M2 to M7 only: M2 blue, M3 red, M4 green, M5 purple,
 M6 orange, M7 black; the power grid's M2 rails and upper stripes among them); the GDS is not kept
@@ -544,7 +553,13 @@ background adaptation, `cal` value, edge_mode); OVR 0x02 (an override bit per co
 trim, THER, tap, IIR amplitude or time constant; closed eye; time-out of each phase); saturation
 masks 0x06 to 0x08; PRBS_ERR 0x09; BUBBLES 0x0A; CAL_TIME 0x0B; IIR_M 0x0C; IIR_RC 0x0D (the
 time-constant rank); TAP 0x10 + s; THER 0x14 + s; TRIM 0x20 + q; TH 0x40 + q (sampler q = 5 s + w:
-bottom, middle, top, error, edge). Every code reads back the value in effect and can be forced.
+bottom, middle, top, error, edge). The clock recovery's: CDR_FREQ 0x0E (the reference's expected
+count and window, the acquisition's off bit, the frequency monitor's tolerance), CDR_CTRL 0x18
+(enable, phase-detector rule, tracking gains), CDR_LOCK 0x19 (the lock detector's window, fraction
+and count), CDR_CODE 0x1A (the forced coarse and fine codes), CDR_STATUS 0x1B, CDR_INTEG 0x1C,
+CDR_ACQ 0x1D (the bang-bang loop's gains until its first lock), CDR_FOUND 0x1E (the codes the
+acquisition found) and CDR_FERR 0x1F (the last count error); their fields are in docs/logic.md.
+Every code reads back the value in effect and can be forced.
 
 ## Sign-off
 
@@ -557,8 +572,17 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-whole run, a clean clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores,
-nothing else running beside it but file edits), took 64.5 minutes (3870 s) and 444
+whole run, a clean clone of 4d9ea0f with an empty HOME (2026-12-21, 02:14 to 03:54 UTC, 8 cores,
+nothing else running beside it but file edits and, in its last 20 minutes, the datasheet and plot
+generators), took 99.8 minutes (5990 s) and 656 CPU-minutes and ended with exit 0, SIGNOFF OPEN:
+tests 137 s (748 passed), the spec check 78.3 minutes (4698 s, 52 of 56, the four missed on the
+pending list; the flow bench 40.5 minutes of it), the faults check 18.1 minutes (1086 s, 3 of 3
+caught). That is over the 90 minutes CI must stay under: the cdr bench (three corners), the clock
+bench (three corners, 20 seeds each) and the dco bench's longer runs (18 to 20 CPU-minutes a
+corner, the regulator's calibration and the 40 / 200 MHz sines) came in, and the dco and clock
+benches, last in the configuration, ran in the check's last 25 minutes at a load of 3 to 4 on the
+8 cores (docs/attempts/ci-time.md, the run of 4d9ea0f). The one before, a clean clone of a96b1f9
+(2026-12-20, 19:43 to 20:48 UTC), took 64.5 minutes (3870 s) and 444
 CPU-minutes and ended with exit 0, SIGNOFF OPEN: tests 75 s (672 passed), the spec check 47.3
 minutes (2840 s, 44 of 45, the one missed, cdr_jtol_40mhz, on the pending list; the flow bench
 30.7 minutes of it), the faults check 15.1 minutes (903 s, 3 of 3 caught). The same on a clean
@@ -672,11 +696,11 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
 ## Layout of the repository
 
 - `circuits/`: one leaf block a file (`rx_term`, `ctle`, `summer`, `cml_sampler`, `cml2cmos`,
-  `iir_mux`, `clkbuf`, `bias`, `deser4`, `wordclk`, `dco`) and the levels `rx_slice.sp`,
+  `iir_mux`, `clkbuf`, `bias`, `deser4`, `wordclk`, `dco`, `dco_reg`) and the levels `rx_slice.sp`,
   `rx_lane.sp`.
 - `benches/`: block bench decks (plain ngspice, cells supplied by the sign-off tool) and the
   configurations of the longer runs that are make targets (`sampler_tran.toml`, `deser.toml`,
-  `clkbuf.toml`).
+  `clkbuf.toml`, `clock.toml`, `dco_tone.toml`, `lane_25db.toml`).
 - `rtl/`: the SystemVerilog (`pilark_logic` and its modules, the generated register map and DAC
   tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, codes,
   votes, sequencer, the clock recovery alone and inside the logic).
@@ -685,7 +709,8 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
   model), `decide` (every sampler's decision, symbol by symbol), `frontend` (the front end at
   full swing, the noise bench), `stated` (the no-corner parameter set), `spice` (ngspice runner),
   `bench`, `blocks`, `codepick`, `lanerun` and `lane` (the model, lane and wireload benches),
-  `deser_bench`, `side_bench`, `mismatch_bench`, `dco_bench` (block benches), `training` and `settle` (the
+  `deser_bench`, `side_bench`, `mismatch_bench`, `dco_bench`, `clock_bench` (block benches),
+  `thresholds` (the samplers' thresholds from DC sweeps, for the decision margin), `training` and `settle` (the
   logic on the model), `logic_bench`, `reset_bench`, `regmap`, `sizing`, `wire2x` (`make
   wire2x`), `stateye` (the statistical eye), `margins` (the lane's sampling instant, the 14 dB
   training beside the nominal one, the comparison of trained codes and the model's pick),
@@ -847,12 +872,166 @@ Not done yet, or open:
   clkbufs' own delay moves with the rail (a phase common to all eight, not the ring's frequency),
   and their duty and skew were benched with 0 / vdd inputs (benches/clkbuf_tran.sp), not with
   these.
-- Mismatch: the ring, buffers and regulator were not run with `delvtrand`; the regulator's offset
-  moves vreg (and the centre code) and is left to the clock recovery's coarse code.
+- Mismatch: this bench draws none; the clock bench ("Clock phases and jitter" below) runs the
+  ring, its buffers, the regulator and the clkbufs with `delvtrand` over 20 seeds for the phases'
+  spacing and duty; the regulator's offset moves vreg (and the centre code), which is left to the
+  clock recovery's coarse code and acquisition.
 - The route from the oscillator to the eight clkbufs is only `{cwire}` on each phase net (nothing
   is drawn).
 - Power-up from a ramped supply was run on the ring before the regulator only (its header); the
   regulator's start from a ramped rail with the ring on it was not run.
+
+### Clock phases and jitter
+
+The samplers see the eight phases at the clkbuf outputs, not at the ring. The command bench
+`clock` (`pilark/clock_bench.py`) runs the dco bench's own deck (the dco with its regulator, the
+lane's eight clkbufs on its outputs, each clkbuf output loaded as in the lane) with three changes:
+a route on every phase net (the net from the dco's output k to clkbuf k's inp and clkbuf k+4's inn)
+of 2 fF +- 2 fF, written in units of the corner's `{cwire}`; device mismatch; and the sixteen clkbuf
+outputs saved. Phase k rises on ck{k}p and on ck{k+4}n; for each of the two sets the spacing of
+adjacent phases (rising edges at vdd/2, the mean over two periods after one skipped) is compared
+with T/8, and the duty cycle of each of the sixteen outputs is measured. A run holds still from its
+first period: in a run of 14 periods at tt (one seed, the ring of 2026-12-20 23:45 UTC with its
+regulator) the deviations of every two-period window agreed within 10 fs while the period drifted
+0.1 % (the regulator settling from its operating point: the runs start there, not from the dco
+bench's calibrated state).
+
+- Mismatch: every transistor of the dco, its regulator and the clkbufs gets `delvtrand` drawn as
+  the mismatch bench draws it (`pilark.mismatch_bench.draw`: sigma 20 mV for two fins, falling as
+  1/sqrt(nfin/2), each fin-count group of at least 16 devices moment-matched; the bench prints the
+  drawn sigma in two-fin units, `sigma_norm_mv`), 20 fixed seeds (1..20), each in a per-instance
+  copy of the netlists. The load devices on the clkbuf outputs stand for other blocks' gates and
+  are not drawn. No capacitor carries mismatch (the kit has none).
+- The wire imbalance's pattern: at the coarse code nearest 4 GHz (fine 128, no mismatch, the mean
+  route on every net) one run with 2 fF more on one net, for each of the eight nets, gives the
+  sensitivity S of each of the 16 deviations to each net's load. A pattern of +-2 fF moves deviation
+  i by sum_j S_ij delta_j, largest in size with delta_j = +-2 fF x sign(S_ij); the bench picks the
+  deviation and sign that make the nominal deviation plus that sum largest and runs that pattern
+  (predicted and simulated deviation printed: the linearity check, within 4 % in every run). The
+  pattern it found at every corner was one complementary pair of nets against the other six (-2 fF
+  on phases k and k+4 and +2 fF on the rest, or the reverse), k the phase that opens or closes the
+  spacing: a phase's edge moves with its own net's load and, through the cross pairs, with its
+  complement's, while the six others move the rest of the period the other way.
+- Rows (`signoff/pilark.toml`, at every corner): `clock_spacing`, the largest |mean| + 3 sigma over
+  the seeds of the 16 deviations, at most 1 ps; `clock_duty_low` / `clock_duty_high`, the lowest
+  mean - 3 sigma and highest mean + 3 sigma of the sixteen outputs' duty, 48 to 52 %. sigma is the
+  sample deviation of 20 seeds, itself known to about 1/sqrt(2 x 19) = 16 %.
+
+Figures of `signoff sim signoff/pilark.toml clock --corner CORNER --out ...` (the working tree
+of 2026-12-21, schematic, transistors: tt at 01:05 UTC, ss at 00:51, ff at 00:58, on one
+circuits/dco.sp netlist, its regulator and the clkbufs; two ngspice processes a corner):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| coarse code (fine 128); frequency, GHz | 20; 4.0128 | 10; 3.9959 | 33; 3.9808 |
+| no mismatch, mean route: spacing error at the outputs / at the dco's outputs, ps | 1.57 / 0.048 | 2.05 / 0.062 | 1.33 / 0.045 |
+| no mismatch, mean route: largest edge-phase offset from its data neighbours' middle, ps | 1.57 | 2.05 | 1.31 |
+| no mismatch, mean route: duty, lowest..highest output, % | 47.51..49.22 | 47.68..49.34 | 47.17..49.01 |
+| largest sensitivity of a spacing to one net's route, ps/fF | 1.190 | 1.587 | 0.958 |
+| worst +-2 fF pattern: its deviation predicted / simulated, ps | 8.30 / 8.54 | 10.77 / 11.09 | -6.77 / -6.90 |
+| pattern, no mismatch: duty, % | 47.33..49.16 | 47.48..49.28 | 47.36..49.08 |
+| 20 seeds + pattern: spacing, largest abs(mean) + 3 sigma, ps (row: at most 1) | **11.63** | **14.45** | **10.22** |
+|   its mean; sigma; largest sigma of any deviation, ps | 8.47; 1.05; 1.24 | 11.02; 1.15; 1.36 | 6.69; 1.18; 1.18 |
+|   largest abs(deviation) of any seed, ps | 11.21 | 13.93 | 9.23 |
+|   data phases against T/4; edge phases against their neighbours' middle, 3 sigma, ps | 3.68; 11.03 | 3.91; 13.71 | 9.66; 6.57 |
+| 20 seeds + pattern: duty, lowest mean - 3 sigma .. highest mean + 3 sigma, % (rows: 48..52) | **45.07..51.30** | **45.06..51.48** | **45.33..51.11** |
+|   duty of any seed, %; largest sigma of an output's duty, % | 45.75..50.70; 0.786 | 45.78..50.90; 0.833 | 45.85..50.49; 0.775 |
+|   largest skew of a phase's two outputs (ck{k}p, ck{k+4}n), ps | 2.21 | 2.27 | 2.05 |
+|   largest spacing error at the dco's outputs, ps | 7.42 | 8.64 | 7.07 |
+| drawn sigma in two-fin units, mV | 19.95 | 19.95 | 19.95 |
+| runs; wall / CPU, s | 31; 310 / 520 | 33; 358 / 577 | 33; 356 / 554 |
+
+Cost in CI: 31 to 33 runs a corner (the code search, eight one-net runs, the pattern, 20 seeds),
+8.7 to 9.6 CPU-minutes and 5 to 6 minutes of wall a corner on two processes (beside other work),
+about 28 CPU-minutes for the three corners, over the 25 aimed at. The eight one-net runs could be
+two (the ring repeats every two phases but for the fine bank's single cells and clkbuf 0's extra
+deser load), some 4.5 CPU-minutes less; not done.
+
+What the runs show (each a design fault, open, in docs/failures.md; every row missed, in
+signoff/pending):
+- The data clkbufs (0, 2, 4, 6: four samplers, four latches and the IIR mux window, 256 gate fins
+  on each output) are later than the edge clkbufs (1, 3, 5, 7: one sampler and one latch, 52
+  fins): with no mismatch and the mean route, each edge phase rises 1.57 / 2.05 / 1.31 (tt / ss / ff) ps before the middle
+  of its data neighbours, while the dco's own outputs keep spacing within 0.07 ps. A bang-bang
+  loop that centres the edge samplers on the crossings puts the data samplers that far off the
+  eye's middle. Fix (not made: the clkbuf and the lane's wiring): load or size the edge clkbufs so
+  that both delays match.
+- The phase nets are now driven by the dco's output buffers (16/12 fins on the ring's regulated
+  supply): one net's route moves a spacing by up to 1.19 / 1.59 / 0.96 ps per fF, so the worst +-2 fF pattern
+  alone moves a spacing by 8.5 / 11.1 / 6.9 ps. The mismatch adds a sigma of 1.2 / 1.4 / 1.2 ps per spacing.
+- The duty at the clkbuf outputs: the ring and its output buffers swing 0..0.57 V (the
+  regulator's output) into clkbufs on the lane's 0.7 V rail, whose first inverter trips above the
+  middle of that swing, so each output is high for less than half a period: 47.2 to 47.7 % at the
+  lowest output with no mismatch, 45.1 / 45.1 / 45.3 % at mean - 3 sigma. The highest side (mean + 3 sigma at most
+  52 %) is met.
+
+Period jitter (`make clock-jitter`, not in CI: some 35 CPU-minutes a corner). Method (`pilark.clock_bench --jitter`,
+in the environment the sign-off gives a command bench, `benches/clock.toml`): the dco bench's deck
+at the coarse code nearest 4 GHz (fine 128, the mean route, no mismatch), every transistor of the
+dco and of the eight clkbufs with its own noise, from .noise of that device alone at the kit's
+model:
+- each driving device (drain on a node, source and bulk on a rail: the ring's and cross pairs'
+  inverters, the dco's output and code buffers, every clkbuf stage): .noise at 15 gate voltages
+  0..its supply with its drain held at half its supply through a noiseless 100 ohm, fitted as
+  S_w + K_f / f at 1 MHz and 1 GHz and checked at 10 and 100 MHz (within 10 %); the two devices of
+  an inverter lumped (their densities added), injected from its output to ground as a B source
+  whose amplitude follows the inverter's gate voltage (a pwl of sqrt(density)): cyclostationary,
+  large while a device conducts, gone while it is off. The white part is a seeded Gaussian
+  sequence (trrandom, held 2 ps, the header's `.option seed`); the flicker part (the dco's stages)
+  a sum of nine one-pole sections 1 MHz .. 10 GHz fed by their own sequences, 1/f within 0.15 dB
+  from 10 MHz to 1 GHz, each section started from a draw of its stationary state;
+- each bank switch that is on: the white density of .noise at its operating point (gate at vdd,
+  drain at 0 V), injected across it, so that its capacitor shapes it as the circuit does; the off
+  switches carry no channel current and get none;
+- the MOS capacitors: .noise at the gate over the node's voltage gives W + S2 f^2 (gate leakage's
+  shot noise and the channel's thermal noise through the gate capacitance); at 30 GHz it is 1.6e-5 (tt) of the smallest driver's largest white density, so they
+  are left out (the bench raises if they were within 1e-4 of the drivers' density);
+- 150 periods of the dco's output 0 and of ck0p after 40 skipped (the regulator's settling); the same deck with every
+  source scaled to 0 over 30 periods gives the numerical floor.
+
+Run: `make clock-jitter` on the working tree of 2026-12-21 00:10 UTC (circuits/dco.sp as it stood
+then, with its regulator circuits/dco_reg.sp and output buffers; its netlist differs from that of
+the phase runs above only in the fine bank's capacitors; schematic), tt and ss side by
+side, one ngspice process each, 40.9 minutes; tt 33.6 and ss 36.3 CPU-minutes (24 noise tables of
+15 points, the code search, the noisy run and the floor's). That run skipped 4 periods; its floor's
+run showed the regulator settling from its operating point over the first 30 periods (a damped
+swing of 0.3 ps in the period, no noise: 21.5 fs cycle to cycle), so the figures below are read
+from the same waveforms over periods 40 to 154 (114 periods; the bench now skips 40):
+
+| Figure (114 periods, coarse code nearest 4 GHz, fine 128) | tt | ss |
+|---|---|---|
+| coarse code; frequency, GHz | 20; 4.0018 | 10; 3.9717 |
+| the regulated ring supply (v(vreg)), V | 0.565 | 0.568 |
+| period jitter at the dco's output 0, fs rms | 162.1 | 204.9 |
+| cycle-to-cycle jitter there, fs rms | 237.3 | 305.4 |
+| period jitter at ck0p (clkbuf 0's outp), fs rms | 161.5 | 209.1 |
+| cycle-to-cycle jitter at ck0p, fs rms | 223.5 | 302.3 |
+| the same with a straight-line drift taken out (ring), fs rms | 162.8 | 205.8 |
+| statistical uncertainty of an rms from 114 periods, 1 sigma | 6.7 % | 6.7 % |
+| floor: all sources at 0, 30 periods after 4, cycle to cycle, fs rms | 21.5 | 24.3 |
+| MOS capacitors' noise at 30 GHz over the drivers' smallest largest white density | 1.6e-5 | 2.2e-5 |
+| largest flicker corner of a driver (at full gate drive) | 13.9 MHz | 9.9 MHz |
+
+The cycle-to-cycle figure is about sqrt(2) times the period jitter (1.46 and 1.49): successive
+periods are nearly independent, as white noise makes them. The floor's 21.5 fs cycle to cycle
+includes the settling swing; it adds at most some 2 % in quadrature. The first ring (the dco
+bench's `--jitter` estimate: the trip point's white density on the eight nodes, 0.7 V, no
+regulator) gave 95.2 fs at tt; these runs differ in the ring (on its regulator at 0.565 V, smaller
+MOS capacitors, output buffers), in the noise (each device's own, following its gate, the clkbufs,
+buffers and switches included) and in the record, and no run separates the three. For the model's
+stated period jitter: 162 fs rms at tt and 205 fs at ss at the dco's output (162 / 209 fs at
+ck0p), each known to about 7 %.
+
+Left out of the jitter: the regulator's own noise (its error amplifier and reference: the ring's
+supply follows them within the regulator's loop bandwidth), the clkbufs' flicker part and their
+input gates' noise, flicker below 1 MHz (within a 40 ns record a static frequency offset), the
+channel noise of the off switches; the drivers' densities are tabulated at half the supply on the
+drain, where an edge crosses (at the rails a device sits in triode with another density, but a
+node held at a rail has no timing to move). A 2 ps hold makes the white sequences' density fall by
+3 % at 50 GHz (sinc^2); the ring's edges take some 10 ps.
+
+The model's stated period jitter (`pilark.stated.dco_period_jitter`) now takes these figures: 162.1 fs
+rms at tt and 204.9 fs at ss; ff takes the tt figure (not run there).
 
 ## Clock recovery
 

@@ -6,14 +6,14 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: .ci/run on a clean clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, 8 cores) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 4d9ea0f (.ci/run with an empty HOME, 2026-12-21, 8 cores) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
   doubled run printed no figure for the row (rows whose figures it predates). A figure in
   bold misses its limit.
 - Error rates from the model are estimates, with the noise, jitter and offset below. The
-  transistor lane checks 130 PRBS7 symbols (260 bits) per corner, and ngspice's devices are
+  transistor lane checks 132 PRBS7 symbols (264 bits) per corner, and ngspice's devices are
   silent in transient: it proves no low error rate.
 
 ## Conditions
@@ -30,25 +30,25 @@ parameters from block benches at the same corner.
 |---|---|---|---|---|---|---|---|---|
 | flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 2 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_derate | at least 5 | % | routed logic, stock OpenROAD flow | 5 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.0802 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01922 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2372 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.009099 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.04169 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.03566 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2467 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01243 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_route | at most 0 | violations | routed logic, stock OpenROAD flow | 0 (no corner) |  |  | not run (the logic's flow) | met |
 | prbs_tt | at most 0 | symbols | transistors, lane run | 0 | (0) | (0) | 0 | met |
 | prbs | at most 0 | symbols | transistors, lane run | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| prbs_symbols | at least 127 | symbols | transistors, lane run | 130 | 130 | 130 | 130 / 130 / 130 | met |
+| prbs_symbols | at least 127 | symbols | transistors, lane run | 132 | 132 | 132 | 130 / 130 / 130 | met |
 | prbs_baud | at least 16 | GBd | transistors, lane run | 16 | 16 | 16 | 16 / 16 / 16 | met |
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
-| eye_height | at least 25 | mV | transistors, lane run | (50.41) | 56.27 | (46.7) | 55.239 | met |
-| eye_width | at least 0.3 | UI | transistors, lane run | (0.5174) | 0.5249 | (0.5192) | 0.51752 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.7274 | (0.5805) | (0.875) | 0.70179 | met |
+| eye_height | at least 25 | mV | transistors, lane run | (50.46) | 53.02 | (43.09) | 55.239 | met |
+| eye_width | at least 0.3 | UI | transistors, lane run | (0.5231) | 0.5437 | (0.5185) | 0.51752 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.7175 | (0.5759) | (0.852) | 0.70179 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| model_agreement | at most 20 | % | model against transistors | 5.263 | 0.6302 | 1.356 | 5.0792 / 1.4662 / 1.5965 | met |
-| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.1505 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 11.93 | 11.47 | 10.44 | 7.427 / 12.259 / 9.347 | met |
-| eye_14db | at least 0 | mV | model, estimate | **-8.984** | **-1.237** | **-1.317** | - / - / - | stretch: tt missed; ss missed; ff missed |
-| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0 | 0 | - / - / - | stretch: met |
+| model_agreement | at most 20 | % | model against transistors | 5.354 | 4.826 | 5.217 | 5.0792 / 1.4662 / 1.5965 | met |
+| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.357 | - | its own doubled run | stretch: met |
+| settle | at most 250 | us | the logic on the model | 24.02 | 26.49 | 25.4 | 7.427 / 12.259 / 9.347 | met |
+| eye_14db | at least 0 | mV | model, estimate | **-8.746** | 1.061 | **-2.805** | - / - / - | stretch: tt missed; ff missed |
+| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0.06682 | 0 | - / - / - | stretch: met |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
 | iir_tau_high | at least 300 | ps | transistors, block bench | - | 367.1 | - | 367.65 | met |
 | offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.525 | 3.291 | 2.166 | 2.5248 / 3.2907 / 2.1658 | met |
@@ -60,23 +60,34 @@ parameters from block benches at the same corner.
 | deser | at most 0 | bits | transistors, block bench | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | deser_count | at least 127 | bits | transistors, block bench | 288 | 288 | 288 | 132 / 132 / 132 | met |
 | logic_bench | at most 0 | cases | logic in Verilator, closed around the stated model | 0 (no corner) |  |  | no wires (RTL) | met |
-| logic_cases | at least 3 | cases | logic in Verilator, closed around the stated model | 18 (no corner) |  |  | no wires (RTL) | met |
+| logic_cases | at least 3 | cases | logic in Verilator, closed around the stated model | 6 (no corner) |  |  | no wires (RTL) | met |
 | logic_cannot_calibrate | at least 1 | flag | logic in Verilator, closed around the stated model | 1 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset | at most 0 | bits | Icarus | 0 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset_count | at least 64 | bits | Icarus | 298 (no corner) |  |  | no wires (RTL) | met |
+| lane_decision_margin | at least 12 | mV | transistors, lane run | 22.15 | **7.005** | 18.39 | - / - / - | ss MISSED |
 | deser_words_aligned | at most 0 | words | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
-| cdr_lock_time | at most 20 | us | the logic on the model | 1.651 (no corner) |  |  | no wires (RTL) | met |
-| cdr_slips | at most 0 | slips | the logic on the model | 0 (no corner) |  |  | no wires (RTL) | met |
-| cdr_jtol_40mhz | at least 0.15 | UIpp | noise and jitter stated in the bench's output | 0.1008 (no corner) |  |  | no wires (RTL) | MISSED |
-| dco_range_high | at least 5 | % | transistors, block bench | 49.49 | 17.84 | 77.21 | - / - / - | met |
-| dco_range_low | at least 5 | % | transistors, block bench | 41.45 | 59.62 | 19.2 | - / - / - | met |
-| dco_fine_step | at most 200 | ppm | transistors, block bench | 97.22 | 158.4 | 66.44 | - / - / - | met |
-| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.397 | 1.655 | 1.52 | - / - / - | met |
-| dco_spacing | at most 1 | ps | transistors, block bench | 0.02671 | 0.03718 | 0.01763 | - / - / - | met |
-| dco_duty_low | at least 48 | % | transistors, block bench | 50.27 | 50.18 | 50.4 | - / - / - | met |
-| dco_duty_high | at most 52 | % | transistors, block bench | 50.27 | 50.19 | 50.41 | - / - / - | met |
+| cdr_lock_time | at most 20 | us | the logic on the model | 10.16 | 10.08 | 9.846 | - / - / - | met |
+| cdr_reset_lock_time | at most 30 | us | the logic on the model | 13.88 | 13.68 | 13.82 | - / - / - | met |
+| cdr_slips | at most 0 | slips | the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
+| cdr_false_lock | at most 0 | words | the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
+| cdr_supply_step | at most 0 | slips | the logic on the model | 0 | 0 | 0 | - / - / - | met |
+| cdr_supply_ripple | at most 0 | slips | the logic on the model | 0 | 0 | 0 | - / - / - | met |
+| cdr_dco_table | at least 1 | flag | logic in Verilator, closed around the model on the corner's oscillator table | 1 | 1 | 1 | - / - / - | met |
+| cdr_jtol_40mhz | at least 0.15 | UIpp | logic in Verilator, closed around the model on the corner's oscillator table | **0.0951** | **0.0517** | **0.1052** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| dco_range_high | at least 5 | % | transistors, block bench | 76.85 | 44.5 | 102.4 | - / - / - | met |
+| dco_range_low | at least 5 | % | transistors, block bench | 48.74 | 62.91 | 32.73 | - / - / - | met |
+| dco_fine_step | at most 200 | ppm | transistors, block bench | 109.4 | 167.9 | 112.4 | - / - / - | met |
+| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.199 | 1.207 | 1.292 | - / - / - | met |
+| dco_spacing | at most 1 | ps | transistors, block bench | 0.04258 | 0.05693 | 0.03283 | - / - / - | met |
+| dco_duty_low | at least 48 | % | transistors, block bench | 49.6 | 49.8 | 49.56 | - / - / - | met |
+| dco_duty_high | at most 52 | % | transistors, block bench | 49.61 | 49.8 | 49.56 | - / - / - | met |
 | dco_start | at least 1 | flag | transistors, block bench | 1 | 1 | 1 | - / - / - | met |
+| dco_supply_dc | at most 40 | ppm/mV | transistors, block bench | 8.991 | 28.62 | 6.139 | - / - / - | met |
+| dco_supply_40mhz | at most 40 | ppm/mV | transistors, block bench: a fit of the period sequence | 14.45 | 37.16 | 12.1 | - / - / - | met |
+| clock_spacing | at most 1 | ps | transistors, block bench | **11.63** | **14.45** | **10.22** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| clock_duty_low | at least 48 | % | transistors, block bench | **45.07** | **45.06** | **45.33** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| clock_duty_high | at most 52 | % | transistors, block bench | 51.3 | 51.48 | 51.11 | - / - / - | met |
 
 ## Energy per block
 
@@ -89,16 +100,16 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 |---|---|---|---|---|
 | rx_term | 1 | 0.0000 (0.00) | 0.0000 (0.00) | 0.0000 (0.00) |
 | bias | 1 | 0.0022 (0.07) | 0.0016 (0.05) | 0.0030 (0.10) |
-| ctle | 1 | 0.0716 (2.29) | 0.0602 (1.93) | 0.0810 (2.59) |
-| summer | 4 | 0.1743 (5.58) | 0.1533 (4.90) | 0.1943 (6.22) |
-| cml_sampler | 20 | 0.3392 (10.86) | 0.2634 (8.43) | 0.4008 (12.83) |
+| ctle | 1 | 0.0716 (2.29) | 0.0601 (1.92) | 0.0809 (2.59) |
+| summer | 4 | 0.1743 (5.58) | 0.1537 (4.92) | 0.1940 (6.21) |
+| cml_sampler | 20 | 0.3398 (10.87) | 0.2630 (8.41) | 0.3998 (12.79) |
 | cml2cmos | 20 | 0.0662 (2.12) | 0.0461 (1.48) | 0.0965 (3.09) |
-| iir_mux | 1 | 0.0029 (0.09) | 0.0023 (0.07) | 0.0025 (0.08) |
+| iir_mux | 1 | 0.0029 (0.09) | 0.0016 (0.05) | 0.0032 (0.10) |
 | clkbuf | 8 | 0.0233 (0.74) | 0.0193 (0.62) | 0.0291 (0.93) |
 | deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.52) |
-| dco (its power run at the CDR's reset code) | 1 | 0.0336 (1.08) | 0.0217 (0.69) | 0.0511 (1.63) |
-| sum of the blocks | | 0.7269 (23.26) | 0.5800 (18.56) | 0.8745 (27.98) |
-| lane supply (measured) + deser4 + dco = row energy | | 0.6802 + 0.0136 + 0.0336 = 0.7274 | 0.5467 + 0.0121 + 0.0217 = 0.5805 | 0.8078 + 0.0161 + 0.0511 = 0.8750 |
+| dco and its regulator (their power from the rail at the corner's code nearest 4 GHz) | 1 | 0.0232 (0.74) | 0.0179 (0.57) | 0.0287 (0.92) |
+| sum of the blocks | | 0.7170 (22.94) | 0.5755 (18.42) | 0.8515 (27.25) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6807 + 0.0136 + 0.0232 = 0.7175 | 0.5459 + 0.0121 + 0.0179 = 0.5759 | 0.8072 + 0.0161 + 0.0287 = 0.8520 |
 
 ## Link budget
 
@@ -113,13 +124,13 @@ rms), the clock jitter and the offset of the assumptions below.
 | Channel insertion loss at 8 GHz, pads excluded | 10.16 | 10.16 | 10.16 | dB | row channel_loss (lane bench, ngspice .ac of the channel netlist) |
 | CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/4 |  | model bench (pilark.codepick) |
 | Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 96.37 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
-| PAM4 level spacing at the summer output, after the front end's compression | 71.81 | 73.99 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
-| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 29.04 | 30.88 | 28.42 | mV | model bench, statistical eye (pilark.stateye) |
+| PAM4 level spacing at the summer output, after the front end's compression | 71.8 | 73.98 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
+| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 29.37 | 38.59 | 23.77 | mV | model bench, statistical eye (pilark.stateye) |
 | Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.525 | 3.291 | 2.166 | mV | row offset_trimmed (mismatch bench, transistors) |
 | Noise at the sampler input, rms | 1.456 | 1.79 | 1.369 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
-| Eye height at 1e-6, smallest of three (estimate) | 16.17 | 16.16 | 5.325 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
-| Eye height at 1e-12, smallest of three (estimate) | 3.94 | 1.687 | -7.35 | mV | model bench, statistical eye (pilark.stateye) |
-| Eye height of the transistor lane, smallest of three, no device noise | 50.41 | 56.27 | 46.7 | mV | row eye_height (lane bench, transistors, 130 symbols) |
+| Eye height at 1e-6, smallest of three (estimate) | 15.57 | 4.356 | 11.81 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
+| Eye height at 1e-12, smallest of three (estimate) | 3.323 | -12.53 | 0.7095 | mV | model bench, statistical eye (pilark.stateye) |
+| Eye height of the transistor lane, smallest of three, no device noise | 50.46 | 53.02 | 43.09 | mV | row eye_height (lane bench, transistors, 132 symbols) |
 
 ## Statistical eye
 
@@ -129,10 +140,10 @@ Estimates from the model with the assumptions below, not measured rates.
 
 | Eye (model estimate) | tt mV, UI | ss mV, UI | ff mV, UI |
 |---|---|---|---|
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 16.17, 0.2353 | 16.16, 0.2283 | 5.325, 0.137 |
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 3.94, 0.1304 | 1.687, 0.1067 | -7.35, 0 |
-| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 21.74, 0.2353 | 21.43, 0.2283 | 7.887, 0.137 |
-| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -8.984, 0 | -1.237, 0 | -1.317, 0 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 15.57, 0.2355 | 4.356, 0.1448 | 11.81, 0.1999 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 3.323, 0.1305 | -12.53, 0 | 0.7095, 0.0816 |
+| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 21.82, 0.2355 | 10.65, 0.1448 | 14.59, 0.1999 |
+| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -8.746, 0 | 1.061, 0.06682 | -2.805, 0 |
 | 14 dB channel, the model's pick, its best phase, 1e-6 | 11.53, 0.1651 | 12.64, 0.2007 | 5.72, 0.1179 |
 | 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.291, 0.1651 | 11.24, 0.2007 | 4.095, 0.1179 |
 | 14 dB channel's loss at 8 GHz (dB) | 13.91 | 13.91 | 13.91 |
@@ -146,12 +157,12 @@ instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.
 
 | Channel | Rule | tt | ss | ff |
 |---|---|---|---|---|
-| nominal | data-instant | 3.94 mV (lock -0.0071 UI) | 1.69 mV (lock -0.0072 UI) | -7.35 mV (lock -0.0016 UI) |
-| nominal | edge | 1.69 mV (lock -0.0078 UI) | 7.64 mV (lock -0.0054 UI) | -0.70 mV (lock +0.0003 UI) |
-| nominal | edge less data-instant | **-2.25 mV** | +5.95 mV | +6.65 mV |
-| 14 dB | data-instant | -24.87 mV (lock +0.0318 UI) | -12.32 mV (lock +0.0019 UI) | -12.03 mV (lock +0.0229 UI) |
-| 14 dB | edge | -17.80 mV (lock +0.0342 UI) | -10.31 mV (lock +0.0023 UI) | -17.71 mV (lock +0.0212 UI) |
-| 14 dB | edge less data-instant | +7.06 mV | +2.01 mV | **-5.69 mV** |
+| nominal | data-instant | 3.32 mV (lock -0.0098 UI) | -12.53 mV (lock -0.0134 UI) | 0.71 mV (lock -0.0020 UI) |
+| nominal | edge | 7.26 mV (lock -0.0041 UI) | 7.74 mV (lock -0.0049 UI) | -1.25 mV (lock -0.0025 UI) |
+| nominal | edge less data-instant | +3.94 mV | +20.27 mV | **-1.96 mV** |
+| 14 dB | data-instant | -24.66 mV (lock +0.0275 UI) | -9.06 mV (lock +0.0016 UI) | -13.48 mV (lock +0.0188 UI) |
+| 14 dB | edge | -15.44 mV (lock +0.0342 UI) | -7.74 mV (lock +0.0030 UI) | -15.40 mV (lock +0.0180 UI) |
+| 14 dB | edge less data-instant | +9.22 mV | +1.32 mV | **-1.93 mV** |
 
 The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
 

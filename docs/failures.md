@@ -693,7 +693,9 @@ DC sweep of the transistor sampler at the lane's combined codes) read 7.45 mV at
 stage 1 compresses where the threshold and FIR currents add, so the outer thresholds sit up to
 8.5 mV further out at ss than the sum of the single-code tables; the model the logic trains
 on takes that sum, so the trained codes leave the bottom and top samplers closer to the outer
-levels than the model believes (on the sum the same lane keeps 15.63 mV). Not fixed: no circuit or
+levels than the model believes (on the sum the same lane keeps 15.63 mV). In the clean-clone CI run of
+4d9ea0f (2026-12-21, its codes from the training with the clock recovery from reset): 22.15 / 7.00 /
+18.39 mV at tt / ss / ff, slice c's top sampler the worst at ss (15.19 mV on the sum). Not fixed: no circuit or
 model was changed to meet it; next to try: the model's threshold from a sweep of the combined
 codes (or a correction per code) so that the logic trains against the thresholds the samplers
 take, or stage 1 with more headroom (more tail current with the codes scaled, as for

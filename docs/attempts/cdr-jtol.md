@@ -97,3 +97,21 @@ SJ; residual phase 0.014 to 0.0145 UI rms; the eye at 1e-6 0.067 UI early and 0.
 40 MHz). The row stays unmet at 0.101 UIpp; it moves with the run (0.126 under the edge rules in
 the run of 418fd37). The 1 and 4 MHz figures are |1 - H| measured at 0.6 and 0.1 UIpp taken as
 linear up to the tolerance, past the amplitudes run.
+
+## Since then: tested amplitudes, every corner, the regulated ring and the clock bench's jitter
+
+The tolerance is now a search over closed-loop runs (pilark/cdr_bench.py: each amplitude run from
+reset, the estimate taken at that amplitude, the figure the largest amplitude that held, the first
+failing one within 10 % above it; nothing extrapolated), on each corner's oscillator table, with
+the frequency acquisition from reset and the decisions a word late (the hardware's loop delay).
+
+| Run (model, one seed, 2026-12-21) | tt | ss | ff |
+|---|---|---|---|
+| unregulated ring's tables, 95 fs period jitter (signoff sim of the cdr bench, 01:07 to 01:33 UTC) | 0.100 UIpp | 0.0859 | 0.1052 |
+| regulated ring's tables, the clock bench's 162 / 205 / 162 fs (signoff sim, 01:55 to 02:12 UTC) | 0.0951 | 0.0517 | 0.1052 |
+
+At ss the larger period jitter (205 fs, with flicker noise and every device's own noise: README,
+"Clock phases and jitter") raises the loop's residual phase, and the estimate at 0.0544 UIpp
+(0.0529) was already under its amplitude, |1 - H| 1.43 at 40 MHz. No gain or loop change was tried
+on this ring: the levers named above (a phase offset between the edge and data clocks, a shorter
+loop delay) still stand, and the row stays unmet and pending.

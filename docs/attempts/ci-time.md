@@ -188,3 +188,19 @@ CPU-minutes; tests 9.8 minutes, the spec check 52.9 minutes, the faults check 14
    A second clean-clone run, of 176ef5a (comments and docs only since; 2026-12-20, 20:59 to 22:10
    UTC, exit 0, every figure the same), took 70.5 minutes and 488 CPU-minutes: tests 79 s, the
    spec check 51.2 minutes (the flow bench 32.3), the faults check 17.2.
+
+Since the attempts: the run of 4d9ea0f (2026-12-21, 02:14 to 03:54 UTC, clean clone, empty HOME,
+8 cores, exit 0, SIGNOFF OPEN) took 99.8 minutes and 656 CPU-minutes, over the 90 minutes CI must
+stay under: tests 137 s (748 passed), the spec check 78.3 minutes (the flow bench 40.5, with the
+15,179-cell logic), the faults check 18.1. What came in since the run of a96b1f9: the cdr bench at
+three corners (the clock recovery's cases from reset on each corner's oscillator table: 8.4 minutes
+and about 16 CPU-minutes at tt alone in a run of the same day), the clock bench at three corners
+(31 to 33 runs a corner, about 9 CPU-minutes each), the dco bench's regulator calibration and its
+40 / 200 MHz sine run (18 to 20 CPU-minutes a corner, from about 10), and the logic's larger flow;
+the logic bench lost its twelve clock-recovery cases (about 7.6 CPU-minutes). The dco and clock
+benches stand last in the configuration and ran in the spec check's last 25 minutes or so with
+the machine at a load of 3 to 4: the check's tail was the three dco runs' 40 / 200 MHz transients
+(over 5 CPU-minutes each). Not tried in this run: listing the dco and clock benches first (their
+single-threaded runs beside the lane and flow benches, not after them), the clock bench's eight
+one-net route runs cut to two (the ring repeats every two phases; about 4.5 CPU-minutes), the dco
+bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
