@@ -21,7 +21,7 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
    own training from reset, in a process beside the nominal training), with the model's own pick
    on it as a second figure, and stops there;
 4. pilark.lanerun: the transistor lane deck with the codes the logic settled to, PRBS7 through
-   pads and channel, the levels read from the twelve data latches (the lead decisions read before
+   pads and channel, the levels read from the twelve data latches (the leading decisions read before
    the first compared symbol compared too), the DFE-conditioned eyes of the lane and of the model
    at the same codes with each eye centre's phase against its slice's clock, each data sampler's
    decision margin to its own threshold at its clock instant (pilark.thresholds: one DC sweep of

@@ -14,7 +14,7 @@ output, t_n the instant slice s's data clock (its clkbuf's outp, saved by the de
 rising, vth_sk(L) the threshold of a DC sweep of the transistor sampler at its tap and threshold
 codes with level L fed back (pilark.thresholds), L the level the previous decision put on the FIR
 pairs (its high data bits, as read from the latches). The lane prints each sampler's smallest
-margin over every decision read (the lead ones included) and the worst of them.
+margin over every decision read (the leading ones included) and the worst of them.
 """
 from __future__ import annotations
 
@@ -322,14 +322,14 @@ def lane_eyes(wave: dict, levels, t_s: float, first: int, last: int, w1: dict, s
     return {s: measure.worst_eye(e) for s, e in sets.items()}
 
 
-def lead_comparison(sent, received, latency: int):
-    """The lead decisions against what was sent: received[j] (j < latency, read before the first
+def leading_comparison(sent, received, latency: int):
+    """The leading decisions against what was sent: received[j] (j < latency, read before the first
     compared symbol) against sent[N_SETTLE - latency + j], at the latency that compare_symbols
     found (measure.compare_symbols with no latency search). None when the latency is 0."""
     if latency <= 0:
         return None
     if latency > N_SETTLE or len(received) < latency:
-        raise measure.MeasurementError("lead_comparison: latency %d with %d decisions read"
+        raise measure.MeasurementError("leading_comparison: latency %d with %d decisions read"
                                        % (latency, len(received)))
     return measure.compare_symbols(np.asarray(sent)[N_SETTLE - latency:N_SETTLE],
                                    np.asarray(received)[:latency], max_latency=0,
@@ -423,9 +423,9 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None, thresh
     received = measure.thermometer_to_level(bits["1"], bits["2"], bits["3"])[1:]
     cmp_ = measure.compare_symbols(sent[N_SETTLE:last + 1], received, max_latency=MAX_LATENCY,
                                    min_checked=MIN_CHECKED)
-    lead = lead_comparison(sent, received, cmp_.latency)
-    lead_err = (0, 0, 0) if lead is None else (lead.symbol_errors, lead.bit_errors, lead.checked)
-    log("lead decisions (read before the first compared symbol, at latency %d): %d symbol errors "
+    leading = leading_comparison(sent, received, cmp_.latency)
+    lead_err = (0, 0, 0) if leading is None else (leading.symbol_errors, leading.bit_errors, leading.checked)
+    log("leading decisions (read before the first compared symbol, at latency %d): %d symbol errors "
         "of %d" % (cmp_.latency, lead_err[0], lead_err[2]))
     # each slice's data clock as it reached its samplers, against the instant the bench meant
     offsets = {s: clock_offset(wave["time"], wave[DATA_CLOCKS[s]], c.vdd, at.t_s + s_i * UI,

@@ -242,7 +242,7 @@ def test_the_lanes_tap_rules_are_the_registers_reset(monkeypatch):
 
 
 # ---------------------------------------------------------------------------------------------
-# The decision margins, the clocks and the lead decisions (pilark.lanerun)
+# The decision margins, the clocks and the leading decisions (pilark.lanerun)
 
 def test_fed_back_levels_count_the_high_bits_and_mark_an_undecided_one():
     u = {"1": np.array([0, 1, 1, 1, 1, -1]), "2": np.array([0, 0, 1, 1, 0, 1]),
@@ -308,18 +308,18 @@ def test_clock_offset_reads_the_rising_crossings_against_the_intent():
         lanerun.clock_offset(t, np.zeros_like(t), 0.7, t_nom, 10 * ui)
 
 
-def test_lead_comparison_reads_the_decisions_before_the_first_compared_symbol():
+def test_leading_comparison_reads_the_decisions_before_the_first_compared_symbol():
     from pilark import pam4
     sent = pam4.symbols(bench.N_SYMBOLS)
     L = bench.LEAD
     received = np.asarray(sent[bench.N_SETTLE - L:]).copy()
-    lead = lanerun.lead_comparison(sent, received, L)
-    assert (lead.checked, lead.symbol_errors) == (L, 0)
-    received[0] = (received[0] + 1) % 4         # the first lead decision wrong
-    lead = lanerun.lead_comparison(sent, received, L)
-    assert (lead.checked, lead.symbol_errors) == (L, 1)
+    leading = lanerun.leading_comparison(sent, received, L)
+    assert (leading.checked, leading.symbol_errors) == (L, 0)
+    received[0] = (received[0] + 1) % 4         # the first leading decision wrong
+    leading = lanerun.leading_comparison(sent, received, L)
+    assert (leading.checked, leading.symbol_errors) == (L, 1)
     # the compared symbols do not see it
     cmp_ = __import__("pilark.measure", fromlist=["x"]).compare_symbols(
         sent[bench.N_SETTLE:], received, max_latency=bench.MAX_LATENCY, min_checked=bench.MIN_CHECKED)
     assert cmp_.latency == L and cmp_.symbol_errors == 0
-    assert lanerun.lead_comparison(sent, received, 0) is None
+    assert lanerun.leading_comparison(sent, received, 0) is None

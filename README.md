@@ -52,7 +52,7 @@ ci-time). The lane, model and wireload benches train the logic with its
 clock recovery closed around the model, on the data-instant tap rules (CTRL.edge_mode's reset),
 and run the lane at the instant it locked to ("Clock recovery" below).
 At each corner the lane compares 132 symbols (264 bits) of PRBS7: the 130 after 12 symbols of
-settling and the two lead decisions read before them; ngspice's devices are silent in transient (no noise, no jitter), so no
+settling and the two leading decisions read before them; ngspice's devices are silent in transient (no noise, no jitter), so no
 error rate follows from it: it shows whether the decisions are right on the data simulated.
 Error rates are the model's statistical eye, an estimate with the noise, jitter and offset it
 states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
@@ -62,7 +62,7 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 at 16 GBd, of 132 compared (the 2 lead decisions among them) | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
+| Symbol errors, PRBS7 at 16 GBd, of 132 compared (the 2 leading decisions among them) | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
 | Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 50.5 mV | 53.0 mV | 43.1 mV | transistors, lane bench | at least 25 mV at ss |
@@ -161,7 +161,7 @@ instant, and the lane bench reads that too (`pilark/lanerun.py`, `pilark/thresho
 - The eye centres: each eye's peak phase against its slice's clock as it reached the samplers
   (`eye_phase_<slice><eye>_ps`, the lower, middle and upper eye; `clock_offset_<slice>_ps`, the
   clock's crossing less the instant the bench meant).
-- The lead decisions: the bench reads two decisions before its first compared symbol (for the
+- The leading decisions: the bench reads two decisions before its first compared symbol (for the
   latency search); they are compared too, at the latency found, and counted in `symbol_errors`
   and `symbols_checked` (132 now), and printed apart (`lead_symbol_errors`).
 
@@ -173,7 +173,7 @@ instant, and the lane bench reads that too (`pilark/lanerun.py`, `pilark/thresho
 | Smallest DFE-conditioned eye height (the eye row, each eye at its best phase) | 50.43 mV | 56.35 mV | 46.7 mV | transistors, lane bench |
 | Eye centres against their slice's clock, earliest to latest of twelve | -1.6 to +4.6 ps | -2.2 to +5.7 ps | -4.3 to +3.1 ps | transistors, lane bench |
 | Data clocks at the samplers against the bench's intent | +0.18 to +0.29 ps | +0.15 to +0.26 ps | +0.33 ps (slice a) | transistors, lane bench |
-| Symbol errors of 132 compared (of the 2 lead decisions) | 0 (0) | 0 (0) | 0 (0) | transistors, lane bench |
+| Symbol errors of 132 compared (of the 2 leading decisions) | 0 (0) | 0 (0) | 0 (0) | transistors, lane bench |
 | The threshold sweep (one ngspice run, one core) | 27 s wall, 23 s CPU | 20 s, 20 s | 20 s, 20 s | the DC sweep |
 
 tt and ss: `signoff sim signoff/pilark.toml lane --corner tt` (and `ss`) on this tree, 2026-12-21
@@ -601,7 +601,7 @@ past CI's limit of 120 (an estimate: the flow's threads and the benches' content
 cost the same there; `signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
 - The flow bench: 30.7 minutes in the run of a96b1f9 for the 13,985-cell logic (35.1 minutes,
   its detailed router 25.5 minutes and 5,157 CPU seconds, for the 11,736-cell logic in the run of
-  094204f), beside the analog benches; its rows lead the locked file, so it starts first.
+  094204f), beside the analog benches; its rows open the locked file, so it starts first.
 - The analog benches are CPU-bound: eight benches side by side from the start, each lane or
   model bench with several ngspice processes of its own; the load stays near 20 on 8 cores. In
   the run of 094204f the lane benches took 34 to 36 minutes (1407 to 1557 CPU seconds each; the lane's

@@ -678,7 +678,7 @@ the last fitted symbol's arrival wherever that lies, and the instant need only l
 every block bench through, no error); the whole lane bench on it stopped later, after the logic's
 training on the model failed there (README, "The lane's eye and its decision margin").
 
-## Lane bench: the lead decisions read but not compared
+## Lane bench: the leading decisions read but not compared
 The lane bench reads two decisions before its first compared symbol, for its latency search, and
 did not compare them: in a run at ss on a channel of more than 16 dB (not kept in the project) the
 same pattern that failed in the compared symbols failed a PRBS period earlier in them, uncounted. Fix: they are compared at
