@@ -42,9 +42,17 @@ PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
 .PHONY: lane-25db lane-25db-lane
-.PHONY: all venv channel sizing test lane model logic reset sampler deser clkbuf dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
+.PHONY: all venv channel sizing logic-sim test lane model logic reset sampler deser clkbuf dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
-all: venv channel sizing
+all: venv channel sizing logic-sim
+
+# pilark_logic's Verilator simulator, built once: the benches that train the logic run this build
+# when the digest it recorded equals their RTL's (pilark.training.prebuilt), else build their own
+# (a planted fault's patched RTL does).
+build/logic_sim/sources.sha256: $(wildcard rtl/*.sv) pilark/training.py pilark/reset_bench.py $(VENV)
+	$(PY) -B -m pilark.training --prebuild build/logic_sim --jobs $$(nproc)
+
+logic-sim: build/logic_sim/sources.sha256
 
 $(VENV): requirements.txt
 	python3 -m venv build/venv

@@ -6,9 +6,11 @@ decisions from the NumPy model, one 1 GHz word at a time (docs/logic.md, "The mo
     r.settle_us, r.flags, r.final, r.times_us, r.codes, r.names
 
 Host side (`train`): builds pilark_logic from rtl/*.sv with cocotb's Verilator runner into
-`workdir/sim_build` (or reuses a build made by `build`), writes the run's inputs into workdir
+`workdir/sim_build` (or reuses a build made by `build`; `build` returns the build that `make all`
+made in build/logic_sim when that was made from the same RTL bytes, build arguments, Verilator and
+cocotb, by the digest it recorded, and builds anew otherwise, as under a patched RTL), writes the run's inputs into workdir
 (train_in.json and train_params.npz), runs the cocotb test `closed_loop` of this module in the
-simulator and reads back what it wrote (train_out.npz). Nothing is shared between runs.
+simulator and reads back what it wrote (train_out.npz). No run reads another's results.
 
 Simulator side (`closed_loop`): clk_1g_i (1 ns) and clk_i (2 ns) start together at t = 0, so
 every other rising edge of clk_1g_i is a rising edge of clk_i; rst_ni is held low for
@@ -416,22 +418,80 @@ def _quiet_env():
         sys.path.insert(0, str(ROOT))
 
 
-def build(build_dir, rtl_dir=RTL_DIR, jobs=2):
-    """Verilate and compile pilark_logic into build_dir (its log in build_dir/build.log).
-    Returns build_dir. Raises RuntimeError when the build fails."""
+PREBUILT_DIR = ROOT / "build" / "logic_sim"    # `make all` builds pilark_logic here once
+DIGEST_FILE = "sources.sha256"
+BUILD_ARGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style"]
+
+
+def sources_digest(rtl_dir=RTL_DIR) -> str:
+    """SHA-256 over what a build of pilark_logic is made from: each RTL source's name and bytes
+    (rtl_sources' order), the build's arguments, Verilator's version and cocotb's version. A build
+    whose recorded digest equals this one was made from the same sources by the same tools."""
+    import hashlib
+    import subprocess
+    import cocotb
+    h = hashlib.sha256()
+    for p in rtl_sources(rtl_dir):
+        data = p.read_bytes()
+        h.update(f"{p.name}\0{len(data)}\0".encode())
+        h.update(data)
+    ver = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True)
+    h.update(("\0".join([TOP, *BUILD_ARGS, ver.stdout.strip(), cocotb.__version__])).encode())
+    return h.hexdigest()
+
+
+
+def prebuilt(rtl_dir=RTL_DIR, prebuilt_dir=PREBUILT_DIR):
+    """The build that `make all` made (prebuilt_dir), when its recorded digest equals
+    sources_digest(rtl_dir) and its executable is there; else None (a patched or edited RTL, a
+    missing or garbled digest file: the caller builds its own)."""
+    d = Path(prebuilt_dir)
+    f = d / DIGEST_FILE
+    if not (f.is_file() and (d / TOP).is_file()):
+        return None
+    try:
+        rec = f.read_text().split()
+    except (OSError, UnicodeDecodeError):
+        return None
+    if len(rec) != 1 or rec[0] != sources_digest(rtl_dir):
+        return None
+    return d.resolve()
+
+
+def build(build_dir, rtl_dir=RTL_DIR, jobs=2, reuse=True):
+    """A Verilator build of pilark_logic from rtl_dir: the one `make all` made (`prebuilt`) when it
+    was made from the same sources and tools and `reuse` is set, else a new build into build_dir
+    (its log in build_dir/build.log). Returns the build's folder. Raises RuntimeError when the
+    build fails."""
     _quiet_env()
+    if reuse:
+        pre = prebuilt(rtl_dir)
+        if pre is not None:
+            print(f"training: the logic's build of `make all` ({pre}), made from these sources",
+                  flush=True)
+            return pre
     bdir = Path(build_dir).resolve()
     bdir.mkdir(parents=True, exist_ok=True)
     try:
         _runner(jobs).build(sources=rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=bdir,
                             always=True, timescale=("1ns", "1ps"),
-                            build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style"],
-                            log_file=bdir / "build.log")
+                            build_args=list(BUILD_ARGS), log_file=bdir / "build.log")
     except (RuntimeError, SystemExit) as e:
         raise RuntimeError(f"Verilator build of {TOP} failed ({e}); see {bdir / 'build.log'}")
     if not (bdir / TOP).is_file():
         raise RuntimeError(f"Verilator build left no {TOP} executable in {bdir}")
     return bdir
+
+
+def make_prebuilt(out=PREBUILT_DIR, rtl_dir=RTL_DIR, jobs=2) -> Path:
+    """`make all`'s build: a new build into out, then its digest (written last, so an interrupted
+    build is never taken for a finished one)."""
+    out = Path(out)
+    (out / DIGEST_FILE).unlink(missing_ok=True)
+    digest = sources_digest(rtl_dir)
+    build(out, rtl_dir, jobs, reuse=False)
+    (out / DIGEST_FILE).write_text(digest + "\n")
+    return out
 
 
 def run_cocotb(build_dir, module, testcase, workdir, env, seed=1, jobs=2):
@@ -793,3 +853,19 @@ if cocotb is not None:
                  shares=np.array(sh_rec), words=nwords, wall_s=0.0,
                  reg_names=np.array([d[0] for d in dump]), reg_values=np.array(dump_val),
                  refclk_driven=int(refclk is not None), **extra)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="Build pilark_logic's Verilator simulator once "
+                                 "(make all), with the digest of its sources")
+    ap.add_argument("--prebuild", default=str(PREBUILT_DIR), help="the build's folder")
+    ap.add_argument("--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    out = make_prebuilt(a.prebuild, jobs=a.jobs)
+    print(f"training: built {TOP} into {out} ({(out / DIGEST_FILE).read_text().strip()})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -96,8 +96,9 @@
 // W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can read
 // quiet: the vote windows are for the tracking range; the frequency monitor (above) for the rest.
 // The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8. A slip much
-// faster than the window (at 2250 ppm, a slip every 14 cycles) reads quiet: its mean vote, Kp /
-// Delta, is small, and a window holds several slips (loop check above: locked_o at 258 cycles).
+// faster than the window (at 2250 ppm, the first ring's reset offset, a slip every 14 cycles)
+// reads quiet: its mean vote, Kp / Delta, is small, and a window holds several slips (loop check
+// above: locked_o at 258 cycles).
 //
 // Latency (clk_i edges): the word on the inputs at edge t sets the vote at t (stage 1: the flags,
 // the two counts, the difference and the vote rule in one cycle), and at t + 1 (stage 2,
@@ -126,10 +127,11 @@
 // with 3 edges before; the code goes straight to the DCO; a further code register adds one).
 //   Tracking. Phase step of the proportional path s = Kp x LSB x 2 ns = 2 x 98 ppm x 2 ns = 0.39
 //   ps a cycle at tt (0.0063 UI), 2 x 165 ppm x 2 ns = 0.66 ps at ss's largest step; the
-//   oscillator's own period jitter walks the phase sqrt(8) times its period jitter a cycle: 0.0088
-//   UI rms for the first ring's 194 fs, which a Kp of 2 LSB about matched (the logic bench's runs
-//   chose kp 5), and 0.0043 UI for the scaled ring's 95 fs (pilark.stated, an estimate at tt;
-//   README, "Oscillator (DCO)"). A bang-bang loop with
+//   oscillator's own period jitter walks the phase sqrt(8) times its period jitter a cycle: 0.0073
+//   / 0.0093 UI rms at tt / ss for the regulated ring's 162 / 205 fs (make clock-jitter; the
+//   stated figures of pilark.stated; README, "Clock phases and jitter"); the first ring's 194 fs
+//   gave 0.0088 UI, which a Kp of 2 LSB about matched (the logic bench's runs chose kp 5).
+//   A bang-bang loop with
 //   delay D keeps stepping D cycles after the phase crosses its lock point: limit cycle peak to
 //   peak about 2 (D + 1) s = 12 s = 4.7 ps (0.075 UI) at tt, 7.9 ps at ss (14 s, 5.5 ps and
 //   9.2 ps, with D = 6). Ki D = 5 / 256 LSB against Kp = 2 LSB (Kp / (Ki D) = 102): the integral

@@ -53,6 +53,44 @@ def test_register_writes():
         training.register_writes(5, 2, {"NOPE": {"x": 1}})
 
 
+def _rtl_copy(tmp_path):
+    import shutil
+    d = tmp_path / "rtl"
+    shutil.copytree(training.RTL_DIR, d)
+    return d
+
+
+def test_sources_digest_follows_one_byte_of_one_source(tmp_path):
+    d = _rtl_copy(tmp_path)
+    a = training.sources_digest(d)
+    assert a == training.sources_digest(d) and len(a) == 64
+    p = training.rtl_sources(d)[-1]
+    p.write_bytes(p.read_bytes() + b" ")
+    assert training.sources_digest(d) != a
+
+
+def test_prebuilt_only_when_its_digest_matches(tmp_path):
+    d = _rtl_copy(tmp_path)
+    pre = tmp_path / "pre"
+    pre.mkdir()
+    digest = training.sources_digest(d)
+    assert training.prebuilt(d, pre) is None                    # no executable, no digest
+    (pre / training.TOP).write_text("")
+    assert training.prebuilt(d, pre) is None                    # no digest
+    (pre / training.DIGEST_FILE).write_text("garbled digest\n")
+    assert training.prebuilt(d, pre) is None
+    (pre / training.DIGEST_FILE).write_bytes(b"\xff\xfe")
+    assert training.prebuilt(d, pre) is None
+    (pre / training.DIGEST_FILE).write_text(digest + "\n")
+    assert training.prebuilt(d, pre) == pre.resolve()
+    p = training.rtl_sources(d)[0]                             # a patched source: build anew
+    p.write_bytes(p.read_bytes() + b"\n")
+    assert training.prebuilt(d, pre) is None
+    (pre / training.TOP).unlink()
+    (pre / training.DIGEST_FILE).write_text(training.sources_digest(d) + "\n")
+    assert training.prebuilt(d, pre) is None                    # digest but no executable
+
+
 def test_params_round_trip(tmp_path):
     p = stated.params(loss_db=10.2, ctle=(7, 4), offsets="random", seed=3, err_stuck=0)
     spec = training._params_to_files(p, tmp_path)

@@ -823,9 +823,10 @@ bench's docstring): the devices driving a phase node give 8.0 pA/sqrt(Hz) of noi
 their trip point (.noise, white at 1 GHz; the first ring's 4.0); with that density injected on
 each of the eight nodes (seeded trrandom, held 1 ps) 100 periods at 4.018 GHz gave 95.2 fs rms
 period jitter and 138.9 fs rms cycle to cycle, against 1.0 fs without the sources; the first ring
-gave 194 fs and 268 fs in the same kind of run. Not run on the regulated ring (its lower supply and
-smaller swing change it; the regulator's own noise is not injected either), not at ss or ff, and
-not in the sign-off's run.
+gave 194 fs and 268 fs in the same kind of run. These figures are of the ring before the
+regulator and are superseded: on the regulated ring, with flicker noise and every device's own
+noise, `make clock-jitter` gave 162.1 fs rms at tt and 204.9 fs at ss (the method and its run are
+under "Clock phases and jitter" below), which the model's stated jitter takes.
 
 Every row of the oscillator (`dco_range_high`, `dco_range_low`, `dco_fine_step`,
 `dco_fine_overlap`, `dco_spacing`, `dco_duty_low`, `dco_duty_high`, `dco_start`, and the rail's

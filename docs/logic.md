@@ -730,14 +730,15 @@ design note (rules, arithmetic, figures); in short:
   the code stage's 27-bit sum behind it in the same cycle would be about twice the cycle, so the
   proportional step is at the second edge after the pair, not the first.
 - Defaults (the registers' reset values): tracking kp 5 (Kp = 2 LSB), ki 8 (Ki = 2^-8 LSB a
-  vote), from the logic bench's closed-loop runs (the oscillator's period jitter walks the phase
-  0.0088 UI rms a cycle, which kp 2 could not follow); acquisition kp_acq 6 (4 LSB), ki_acq 5
+  vote), from the logic bench's closed-loop runs (the first ring's period jitter, 194 fs, walked the phase
+  0.0088 UI rms a cycle, which kp 2 could not follow; the regulated ring's 162 / 205 fs at tt /
+  ss, from `make clock-jitter`, walk it 0.0073 / 0.0093 UI); acquisition kp_acq 6 (4 LSB), ki_acq 5
   (2^-5 LSB); pd_mode 0, lock_win 5, lock_frac 1, lock_n 8. With a loop delay D of about 5
   cycles (an estimate of the path from the edge sampler through the deserialisers and this
   module, 6 before the cut; not measured), the tracking limit cycle is about 2 (D + 1) Kp LSB
   2 ns = 4.7 ps (0.075 UI) at tt peak to peak (5.5 ps with D = 6).
 - Acquisition: Delta0^2 / (2 Ki Kp) cycles for an offset of Delta0 LSB, on paper; for the 2250
-  ppm of CDR_CODE.fine_start's reset 128 at tt (23 LSB; 14.2 at ss, 37.5 at ff) at the
+  ppm of CDR_CODE.fine_start's reset 128 at tt on the first ring (23 LSB; 14.2 at ss, 37.5 at ff) at the
   acquisition defaults, 2116 cycles (4.2 us) at tt, 807 (1.6 us) at ss, 5625 (11 us) at ff,
   against 68k cycles (135 us) at tt on the tracking gains. It does not hold there: with the
   loop delay the proportional correction is D cycles late, and for a slip period of T cycles
@@ -899,9 +900,9 @@ UTC, 20 000 cycles each, about 45 s each on one core):
 | +200 ppm, LSB 60.3 ppm (ff) | 7266 | 6767 | 124.684 (124.683) | 0.63 ps (0.010 UI) |
 | +200 ppm, tt, edge noise 0.03 UI rms | 2978 | 2581 | 125.954 | 1.54 ps |
 
-With a random walk of the phase added, 0.0088 UI (0.55 ps) rms a cycle (the DCO's estimated 194
-fs rms period jitter accumulated over the 8 periods of a cycle, free running; 12 000 cycles, tt
-LSB), the phase error was 3.8, 2.5 and 2.0 ps rms at Kp = 1/4, 1/2 and 1 LSB (kp 2, 3, 4), and
+With a random walk of the phase added, 0.0088 UI (0.55 ps) rms a cycle (the first ring's estimated
+194 fs rms period jitter accumulated over the 8 periods of a cycle, free running; the regulated
+ring's 162 / 205 fs at tt / ss give 0.0073 / 0.0093 UI; 12 000 cycles, tt LSB), the phase error was 3.8, 2.5 and 2.0 ps rms at Kp = 1/4, 1/2 and 1 LSB (kp 2, 3, 4), and
 at the default `locked_o` never rose: the default's proportional slew (0.049 ps a cycle) is
 below that walk. The gain that balances the limit cycle against the oscillator's jitter is for
 the closed-loop bench with the lane to choose; the pytest runs the first three rows at 6 000
@@ -1005,10 +1006,11 @@ the model's edge samples and the oscillator's measured steps (`pilark.phase`), a
 where the oscillator's codes move a clock.
 
 Left open:
-- a frequency acquisition from 2250 ppm (CDR_CODE.fine_start's reset at tt): outside a bang-bang
-  loop's pull-in range at this loop delay (above), and the lock detector reads the fast slip as
-  locked; a start code nearer the transmitter (as the logic bench writes) or a frequency
-  detector is needed;
+- (since built: the frequency acquisition against the reference clock, pilark_fll, below) a
+  frequency acquisition from the first ring's 2250 ppm at CDR_CODE.fine_start's reset: outside a
+  bang-bang loop's pull-in range at this loop delay (above); what is left of it is a transmitter
+  beyond the pull-in from the reference, whose fast slip the vote windows read as quiet (the
+  pending row cdr-freq-acq);
 - a failure cause for `near_end` or for a lock lost after the wait;
 - the closed-loop bench with the model's edge samples and the oscillator's measured steps, which
   is to choose kp (its reset value trades the limit cycle against the oscillator's jitter,
