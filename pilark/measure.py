@@ -326,6 +326,23 @@ def _levels(x, what: str, name: str, allow_undecided: bool) -> np.ndarray:
     return xi
 
 
+def _decided_samples(what: str, t, v, levels, other, other_name: str, t_sample,
+                     allow_undecided: bool):
+    """The checked inputs of a measurement of decided symbols on a waveform: the time axis, the
+    waveform on it, the symbols' levels (0..3), a second level per symbol (other: the previous or
+    fed-back level; -1 for none where allow_undecided) and each symbol's instant, all three of one
+    length. Raises MeasurementError otherwise."""
+    t = _time_axis(t, what)
+    v = _signal(v, t.size, what, "v")
+    levels = _levels(levels, what, "levels", allow_undecided=False)
+    other = _levels(other, what, other_name, allow_undecided=allow_undecided)
+    t_sample = np.atleast_1d(np.asarray(t_sample, dtype=float))
+    if not (levels.shape == other.shape == t_sample.shape):
+        raise MeasurementError(f"{what}: levels, {other_name} and t_sample differ in length "
+                               f"({levels.size}, {other.size}, {t_sample.size})")
+    return t, v, levels, other, t_sample
+
+
 def gray_bits(level) -> tuple[np.ndarray, np.ndarray]:
     """(MSB, LSB) of PAM4 levels by the Gray rule 0 -> 00, 1 -> 01, 2 -> 11, 3 -> 10.
 
@@ -553,14 +570,8 @@ def dfe_eyes(t, v, levels, t_sample, prev, w1: float, ui: float,
     waveform.
     """
     what = "dfe_eyes"
-    t = _time_axis(t, what)
-    v = _signal(v, t.size, what, "v")
-    levels = _levels(levels, what, "levels", allow_undecided=False)
-    prev = _levels(prev, what, "prev", allow_undecided=False)
-    t_sample = np.atleast_1d(np.asarray(t_sample, dtype=float))
-    if not (levels.shape == prev.shape == t_sample.shape):
-        raise MeasurementError(
-            f"{what}: levels, t_sample and prev differ in length ({levels.size}, {t_sample.size}, {prev.size})")
+    t, v, levels, prev, t_sample = _decided_samples(what, t, v, levels, prev, "prev", t_sample,
+                                                    allow_undecided=False)
     if not np.all(np.isfinite(t_sample)):
         raise MeasurementError(f"{what}: t_sample holds a value that is not finite")
     if not math.isfinite(w1):
@@ -623,14 +634,8 @@ def decision_margins(t, v, t_sample, levels, fed_back, thresholds, k: int) -> np
     thresholds that are not four finite values, k not 1..3, or an instant outside the waveform.
     """
     what = "decision_margins"
-    t = _time_axis(t, what)
-    v = _signal(v, t.size, what, "v")
-    levels = _levels(levels, what, "levels", allow_undecided=False)
-    fed = _levels(fed_back, what, "fed_back", allow_undecided=True)
-    t_sample = np.atleast_1d(np.asarray(t_sample, dtype=float))
-    if not (levels.shape == fed.shape == t_sample.shape):
-        raise MeasurementError(f"{what}: levels, fed_back and t_sample differ in length "
-                               f"({levels.size}, {fed.size}, {t_sample.size})")
+    t, v, levels, fed, t_sample = _decided_samples(what, t, v, levels, fed_back, "fed_back",
+                                                   t_sample, allow_undecided=True)
     vth = np.asarray(thresholds, dtype=float)
     if vth.shape != (_N_LEVELS,) or not np.all(np.isfinite(vth)):
         raise MeasurementError(f"{what}: thresholds must be four finite values, got {thresholds!r}")

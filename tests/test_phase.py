@@ -17,6 +17,19 @@ IIR_LSB = 1e-3
 CENTER = (20, 128)
 
 
+
+def _phases(m, cw, words, per_symbol=False):
+    """Step the model `words` words at one CodeWord and code(): each symbol's phase (per_symbol)
+    or each word's phase_ui after it, as an array."""
+    out = []
+    for _ in range(words):
+        m.step(cw, code())
+        if per_symbol:
+            out.extend(m.last_phases)
+        else:
+            out.append(m.phase_ui)
+    return np.array(out)
+
 def dco():
     # 4 GHz at (20, 128); a fine LSB 100 ppm of period, a coarse code 1 %
     return DcoTable.from_linear(4e9, 1.0, 100.0, *CENTER)
@@ -115,11 +128,7 @@ def test_sinusoidal_jitter_gives_its_peak_to_peak_phase_at_its_frequency():
     # 0.3 UIpp at 10 MHz: one period is 100 ns = 1600 symbols = 100 words
     m = PhaseLaneModel(pp, dco(), sj_uipp=0.3, sj_hz=10e6)
     cw = CodeWord(th=th_all())
-    ph = []
-    for w in range(200):
-        m.step(cw, code())
-        ph.extend(m.last_phases)
-    ph = np.array(ph)
+    ph = _phases(m, cw, 200, per_symbol=True)
     assert ph.max() - ph.min() == pytest.approx(0.3, abs=1e-5)
     assert ph[0] == 0.0
     assert ph[400] == pytest.approx(-0.15, abs=1e-12)     # a quarter period: -A/2 (a later TX edge)
@@ -530,11 +539,7 @@ def test_a_supply_step_moves_the_phase_by_its_sensitivity_per_ui():
         sup = phase.SupplyWave(1e-3, 1e-6)
         m = PhaseLaneModel(pp, _flat_table(), supply=sup, supply_sens=sens)
         cw = CodeWord(th=th_all())
-        ph = []
-        for _ in range(2000):
-            m.step(cw, code())
-            ph.append(m.phase_ui)
-        ph = np.array(ph)
+        ph = _phases(m, cw, 2000)
         t = np.arange(1, 2001) * 1e-9               # about 1 ns a word
         before = ph[t < 0.9e-6]
         assert np.ptp(before) < 1e-12
