@@ -1,65 +1,77 @@
 * clkbuf: local clock buffer of one quarter-rate phase pair.
 *
-* Function: turns one bench phase pair (inp, inn: 0 / vdd square waves at 4 GHz, driven through
-* 50 ohm with 15 ps edges) into complementary full-swing CMOS clocks: outp with the polarity of
-* inp (it drives the clkp inputs of its slice) and outn with the polarity of inn (the clkn inputs).
+* Function: turns one phase pair (inp, inn: phase k and its complement k+4) into complementary
+* full-swing CMOS clocks on the lane's rail: outp with the polarity of inp (it drives the clkp
+* inputs of its slice) and outn with the polarity of inn (the clkn inputs). Two sources drive it:
+* the oscillator's phase ports (circuits/dco.sp: 0 / the ring's regulated supply, about 0.566 V
+* at tt, through the dco's output buffers; the clock bench, pilark/clock_bench.py) and the lane
+* benches' phases (0 / vdd square waves at 4 GHz through 50 ohm with 15 ps edges).
 *
 * Topology: two CMOS inverters per side, so each output keeps its input's polarity, and a weak
 * pair of cross-coupled inverters IXA/IXB between the first-stage outputs xn and xp. The cross
 * pair pulls the two sides into step (an early edge on one side speeds the late edge on the other),
-* so outp and outn cross near vdd/2 at the same instant.
+* so outp and outn cross near vdd/2 at the same instant. Both sides are the same size.
 *
-*     inp --[I1P 20/10]-- xn ---+---------------[I2P 64/40]-- outp   (clkp side)
+*     inp --[I1P 24/30]-- xn ---+---------------[I2P 128/116]-- outp   (clkp side)
 *                               |      ^
-*                  IXA 8/6 xn->xp      xp->xn IXB 8/6
+*                 IXA 12/9 xn->xp      xp->xn IXB 12/9
 *                               v      |
-*     inn --[I1N 28/14]-- xp ---+---------------[I2N 90/56]-- outn   (clkn side)
+*     inn --[I1N 24/30]-- xp ---+---------------[I2N 128/116]-- outn   (clkn side)
 *
 *     (fin counts pmos/nmos; every device l = 21n, LVT; nmos bulk vss, pmos bulk vdd)
 *
 * The block is CMOS and needs no bias: vbn is a port of the uniform port list and is not used
 * inside this cell (no device connects to it).
 *
-* Load (the first-cut sampler's, for which these sizes were chosen; see the note below). The two
-* outputs carry unequal loads: in the first-cut cml_sampler the clkn input drove the track switch
-* (32 fins) and the FIR and threshold clock switches (16 + 16 fins), clkp only the latch switch
-* (32 fins); cml2cmos has 12 fins on each; the IIR mux window switches were about 24 fins a side.
-* Its present load (the reworked cml_sampler puts 40 fins on each of clkp and clkn, its summing
-* stage is not clocked; the reworked iir_mux 48 fins on each of ckap and ckan) was benched with
-* the cells themselves: benches/clkbuf_tran.sp, five cml_sampler, five cml2cmos, one deser4 and
-* four deser4 input stages on outn, one 48-fin mux window gate a side, vbn from bias (signoff sim
-* of that deck, 2026-12-19, schematic): slowest 10-90 % edge 8.7 / 11.5 / 7.1 ps at tt / ss / ff,
-* delay inp -> outp 15.5 / 18.8 / 13.4 ps, largest skew outp against outn 1.6 / 2.2 / 1.2 ps,
-* duty-cycle error at most 0.52 %, supply current 172 / 149 / 205 uA. The sizes below were chosen
-* at the first cut's load (the figures that follow); they were not re-chosen for this one.
-* At the first cut, five samplers and five latches were 404 nmos_lvt gate fins on outn and 244 on outp
-* (ratio 1.66; four samplers and latches, as a data clock of rx_slice drives, give 328 / 200, and
-* the edge clock of one sampler and latch 76 / 44). Gate capacitance, nmos_lvt at tt, op, drain,
-* source and bulk at vss: 404 fins 9.1 fF (gate at 0 V) to 27.8 fF (gate at vdd); 244 fins
-* 5.5 fF to 16.8 fF. So the n side is the p side scaled by 1.4 (not the full load ratio; see below).
+* Load in the lane (circuits/rx_lane.sp; the dco bench's clkbuf_load stands for it with gate fins):
+* a data clkbuf (0, 2, 4, 6) drives four samplers, four latches and the IIR mux window, 256 nmos
+* gate fins on each output; an edge clkbuf (1, 3, 5, 7) one sampler and one latch, 52 fins; outn
+* also the deser4 inputs (a few fins). The reworked cml_sampler puts the same 40 fins on clkp and
+* clkn, so both sides carry about the same load and are sized alike.
 *
-* Sizes (figures from the clkbuf_tran bench, 244 fins on outp and 404 on outn, with the sizes
-* varied one at a time in ngspice):
-* - Last stages I2P 64/40, I2N 90/56. Drive per fin at VGS = vdd (ASAP7 sizing summary,
-*   "VDS(sat) guidance"): nmos_lvt tt 37.31 uA at VDS 0.35 V, pmos_lvt tt 29.62 uA; at ss 26.42 and
-*   19.70 uA, so the weaker pmos takes about 1.6 times the nmos fins. Slowest 10-90 % edge at ss:
-*   12.9 ps with 48/30 and 67/42, 12.1 ps with 56/36 and 78/50, 11.6 ps with 64/40 and 90/56;
-*   the last keeps 14.9 ps at ss with 10 fF of extra wire on each output.
-* - Side ratio 1.4 (n side against p side, both stages). Largest skew at tt / ss with the bench
-*   load: 3.1 / 3.5 ps for equal sides (ratio 1.0), 1.4 / 1.6 ps at 1.3, 1.1 / 1.1 ps at 1.4,
-*   1.0 / 1.2 ps at 1.6; with the light edge-clock load (44 / 76 fins) 1.3 / 1.4, 1.0 / 1.0,
-*   1.1 / 1.2 and 1.4 / 1.5 ps. 1.4 holds both loads near 1.2 ps.
-* - First stages I1P 20/10, I1N 28/14 (fan-out about 3.5 into the last stage). The pmos/nmos
-*   ratio balances the paths inp rise -> outp rise and inp fall -> outp fall. Largest skew at ss,
-*   bench load / edge-clock load: 2.6 / 0.8 ps with 16/10, 1.1 / 1.2 ps with 20/10, 0.3 / 2.1 ps
-*   with 24/10 (p side; n side scaled by 1.4).
-* - Cross pair IXA/IXB 8/6. With inn 5 ps late or early (tt, bench load) the output skew was up
-*   to 5.3 ps with a 1/1-fin pair, 4.1 ps with 4/3, 2.9 ps with 8/6 and 2.2 ps with 12/8, and the
-*   delay inp -> outp was 13.8, 14.4, 15.2 and 16.0 ps: 8/6 takes out about half the input skew.
-* Supply current at tt with the bench load: 182 uA (0.13 mW) at 4 GHz.
-* With the cells themselves as the load (five cml_sampler and five cml2cmos on outp/outn, 24 fins
-* of mux switch a side, vbn from bias) the slowest edge was 10.5 ps at ss, the skew at most
-* 0.9 ps and the duty-cycle error at most 0.4 % at tt, ss and ff.
+* Sizes (chosen on the clock bench's deck, by hand: the regulated dco, the eight clkbufs with
+* their lane load, coarse 20, fine 128, tt, no mismatch, the mean route of 2 fF a phase net;
+* scratch runs in ngspice, 2026-12-21, schematic, the regulator of circuits/dco_reg.sp as it stood
+* at 05:45 UTC; the dco's output buffers of those sweeps were a three-stage 16/12 -> 48/36 ->
+* 144/108, and with the two-stage ones of circuits/dco.sp the taken sizes gave 0.03 ps more dev
+* and a duty 0.3 % higher (the clock bench at tt, below); "dev" the largest spacing error against
+* T/8 at the outputs, "duty" the range of the sixteen outputs' duty cycles):
+* - Why every stage changed (the clock bench's rows clock_spacing and clock_duty_low, README "Clock
+*   phases and jitter"): the cell before (I1P 20/10, I1N 28/14, IX 8/6, I2P 64/40, I2N 90/56, sized
+*   for the first-cut sampler's unequal clkp / clkn loads and for 0 / vdd bench phases) gave dev
+*   1.57 ps and duty 47.51 .. 49.22 % on the old one-stage buffers, 1.63 ps and 48.10 .. 49.42 % on
+*   the three-stage ones: its first stages trip near 0.36 V (p/n 2:1, a dc sweep of the inverter at
+*   tt), above the middle (0.283 V) of the ring's 0 .. 0.566 V swing, so a phase was high for less
+*   than half a period after them; and the edge clkbufs' light load made their rising edges 1.6 ps
+*   earlier than the data clkbufs'.
+* - Last stages 128/116 (pmos/nmos, both sides). The data / edge difference of the rising edges is
+*   the last stage's pull-up resistance times the 204 fins of load between them: dev 1.63 ps with
+*   64/40, 1.09 ps with 112/88, 0.98 ps with 128/100, 0.76 ps with 176/140 (each with a first
+*   stage scaled to it: docs/attempts/clock-phases.md; 176/140 not taken: more current, and the
+*   ring's own mismatch keeps the row missed either way). The nmos share: 128/100 -> 128/116 moved
+*   duty from 49.39 .. 49.75 to 49.16 .. 49.48 % at the same first stage (an earlier fall).
+* - First stages 24/30 (p/n 0.8: a trip near 0.33 V at tt, dc sweep: 0.364 V at 2:1, 0.337 V at
+*   1:1, 0.328 V at 0.8, 0.303 V at 0.4). Duty with the 128/116 last stage: 49.16 .. 49.48 % with
+*   28/28, 49.75 .. 50.07 % with 24/30; with 128/100: 48.76 .. 49.16 % with 28/22, 49.39 .. 49.75 %
+*   with 28/28, 50.61 .. 50.96 % with 20/32. 24/30 centres the duty; its fan-out into the last
+*   stage is about 4.5. Input load 54 gate fins an input (108 on a phase net, two inputs).
+* - Cross pair 12/9 (about the old pair's share of the first stage). Duty 49.26 .. 49.62 % with 8/6
+*   and 49.39 .. 49.75 % with 12/9 (28/28, 128/100); with 24/18 (24/30, 128/116) 49.94 .. 50.25 %,
+*   but over 8 mismatch seeds with the route pattern 5.56 ps and 48.00 .. 52.08 % on the rows'
+*   measures against 5.07 ps and 47.64 .. 52.16 % with 12/9 (the same seeds): no clear gain for a
+*   pair twice the size, so 12/9.
+* - The edge / data difference left (dev 0.98 ps nominal) is the load difference, which one cell
+*   cannot remove: a dummy load on the edge clkbufs' outputs (matched gate fins, 204 a side) where
+*   the lane instantiates them would (not built: circuits/rx_lane.sp and the dco bench's load).
+* The clock bench with this cell (signoff sim, tt / ss / ff, 2026-12-21, schematic): see README
+* "Clock phases and jitter" and docs/attempts/clock-phases.md.
+* The lane with this cell (bench phases 0 / vdd through 50 ohm; `signoff sim signoff/pilark.toml
+* lane --corner tt`, working tree of 2026-12-21, 06:11 to 06:33 UTC, schematic): 0 symbol errors
+* of 132, eye height 54.43 mV, eye width 0.52 UI, decision margin 23.67 mV, the model's clock
+* buffer delay 12.2 ps (14.6 ps with the cell before), the eight clkbufs 0.0374 pJ per lane bit
+* (0.0233 before). Not run at ss or ff. Earlier figures at the first-cut cell's sizes
+* (benches/clkbuf_tran.sp, 0 / vdd bench phases, 2026-12-19) are of the cell before and were not
+* rerun on this one.
 *
 * Junction areas from the fin count (ASAP7 sizing summary, "Junction-area rule"); every local
 * net carries {cwire} to vss.
@@ -67,22 +79,22 @@
 .subckt clkbuf inp inn outp outn vbn vdd vss
 
 * first stage
-NI1Pp xn inp vdd vdd pmos_lvt nfin=20 l=21n asej=18.36e-15 adej=18.36e-15 psej=608e-9 pdej=608e-9
-NI1Pn xn inp vss vss nmos_lvt nfin=10 l=21n asej=9.18e-15 adej=9.18e-15 psej=338e-9 pdej=338e-9
-NI1Np xp inn vdd vdd pmos_lvt nfin=28 l=21n asej=25.704e-15 adej=25.704e-15 psej=824e-9 pdej=824e-9
-NI1Nn xp inn vss vss nmos_lvt nfin=14 l=21n asej=12.852e-15 adej=12.852e-15 psej=446e-9 pdej=446e-9
+NI1Pp xn inp vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NI1Pn xn inp vss vss nmos_lvt nfin=30 l=21n asej=27.54e-15 adej=27.54e-15 psej=878e-9 pdej=878e-9
+NI1Np xp inn vdd vdd pmos_lvt nfin=24 l=21n asej=22.032e-15 adej=22.032e-15 psej=716e-9 pdej=716e-9
+NI1Nn xp inn vss vss nmos_lvt nfin=30 l=21n asej=27.54e-15 adej=27.54e-15 psej=878e-9 pdej=878e-9
 
-* weak cross-coupled pair between the first-stage outputs
-NIXAp xp xn vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NIXAn xp xn vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
-NIXBp xn xp vdd vdd pmos_lvt nfin=8 l=21n asej=7.344e-15 adej=7.344e-15 psej=284e-9 pdej=284e-9
-NIXBn xn xp vss vss nmos_lvt nfin=6 l=21n asej=5.508e-15 adej=5.508e-15 psej=230e-9 pdej=230e-9
+* cross-coupled pair between the first-stage outputs
+NIXAp xp xn vdd vdd pmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NIXAn xp xn vss vss nmos_lvt nfin=9 l=21n asej=8.262e-15 adej=8.262e-15 psej=311e-9 pdej=311e-9
+NIXBp xn xp vdd vdd pmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NIXBn xn xp vss vss nmos_lvt nfin=9 l=21n asej=8.262e-15 adej=8.262e-15 psej=311e-9 pdej=311e-9
 
 * last stage
-NI2Pp outp xn vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
-NI2Pn outp xn vss vss nmos_lvt nfin=40 l=21n asej=36.72e-15 adej=36.72e-15 psej=1.148e-6 pdej=1.148e-6
-NI2Np outn xp vdd vdd pmos_lvt nfin=90 l=21n asej=82.62e-15 adej=82.62e-15 psej=2.498e-6 pdej=2.498e-6
-NI2Nn outn xp vss vss nmos_lvt nfin=56 l=21n asej=51.408e-15 adej=51.408e-15 psej=1.58e-6 pdej=1.58e-6
+NI2Pp outp xn vdd vdd pmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+NI2Pn outp xn vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
+NI2Np outn xp vdd vdd pmos_lvt nfin=128 l=21n asej=117.504e-15 adej=117.504e-15 psej=3.524e-6 pdej=3.524e-6
+NI2Nn outn xp vss vss nmos_lvt nfin=116 l=21n asej=106.488e-15 adej=106.488e-15 psej=3.2e-6 pdej=3.2e-6
 
 * wire loads
 Cwinp inp vss {cwire}

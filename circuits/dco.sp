@@ -8,9 +8,9 @@
 *
 * Function: a four-stage pseudo-differential ring of CMOS inverters whose eight nodes (ph0..ph7
 * inside) are the eight phases (phase k delayed k x 31.25 ps at 4 GHz, 45 degrees apart), full
-* swing 0 / vdd; each ring node drives one output buffer (an inverter on vdd) whose output is a
-* phase port, and each phase port drives its two clkbuf inputs (clkbuf k's inp and clkbuf k+4's
-* inn: the same load on every phase). Frequency set by a 6-bit coarse code c0..c5 and an 8-bit
+* swing 0 / vdd; each ring node drives one output buffer (two inverters on vdd, tapered) whose
+* output is a phase port, and each phase port drives its two clkbuf inputs (clkbuf k's inp and
+* clkbuf k+4's inn: the same load on every phase). Frequency set by a 6-bit coarse code c0..c5 and an 8-bit
 * fine code f0..f7, static CMOS levels from the logic (bit 0 the LSB). A set bit switches
 * capacitance onto the ring: a higher code is a lower frequency.
 *
@@ -34,8 +34,8 @@
 *   ({cwire} and the switch's drain, about 40 aF a fin), so a cell adds
 *   delta = Cs^2 / (Cs + C_x) when its bit is set.
 *
-*   output buffer k (OB*, 16/12): ring node ph(k+4) -> q k (phase port k): the inverse of the
-*   complementary node, so q k follows ring node k one buffer delay later, every phase alike
+*   output buffer k (OB*A 16/12, then OB*B 64/48): ring node ph k -> ob<k>a -> q k (phase port
+*   k), so q k follows ring node k two inverter delays later, every phase alike
 *   code-bit buffer (BA*, 2/1, then BB*, 4/2): ci<i> -> c<i>b -> c<i> (fi<i> -> f<i>b -> f<i>),
 *   both on vdd, so that every bank switch's gate is 0 or vdd (the regulated level)
 *
@@ -136,11 +136,34 @@
 *   2026-12-20, schematic): with the clkbufs on the nodes, 80/40 3.920 GHz and 68/34 4.004 GHz;
 *   with the buffers, 68/34 4.424 GHz and 100/50 4.161 GHz, 1/f linear in the fins putting 4 GHz
 *   at 122/61 (the bench's runs below).
-* - Output buffers 16/12 (half the ring inverter): each drives the two clkbuf inputs of its phase
-*   (48 pmos + 24 nmos gate fins) and its wires, a fan-out near 2.6, and loads its ring node with
-*   28 fins of gate against the clkbufs' 72. Its p/n ratio is the ring inverter's (pmos_lvt 29.6
-*   against nmos_lvt 37.3 uA a fin, above); the duty cycle read at the ports (half the regulated
-*   level) was 49.55 % at tt in the scratch runs above, within the rows' 48 to 52 %.
+* - Output buffers, first stage OB*A 16/12 (half the ring inverter): it loads its ring node with
+*   28 fins of gate against the clkbufs' 72, and the ring's MOS capacitors and tables above are
+*   for that load; its p/n ratio is the ring inverter's (pmos_lvt 29.6 against nmos_lvt 37.3 uA a
+*   fin, above). It now drives only the second stage OB*B 64/48 (fan-out 4), which drives the
+*   phase net: the two clkbuf inputs (2 x 54 gate fins), their wires and the route to them. Why
+*   two stages (the clock bench, pilark/clock_bench.py, README "Clock phases and jitter"): with
+*   16/12 alone on the phase net one net's route moved a spacing at the clkbuf outputs by up to
+*   1.19 ps per fF at tt and the worst +-2 fF pattern by 8.5 ps (clock bench, signoff sim at tt,
+*   2026-12-21, the one-stage buffers and the earlier clkbuf). On the clock bench's deck by hand
+*   (tt, coarse 20, fine 128, the clkbuf of circuits/clkbuf.sp, 2026-12-21, scratch runs,
+*   schematic): 16/12 -> 64/48 0.35 ps per fF, worst pattern 2.88 ps, the ring and its buffers
+*   1256 uA from the regulator against 1042 uA with 16/12 alone and the earlier clkbuf (72 input
+*   fins a phase net against 108; +21 %, means over two periods of those short runs, not the
+*   settled state), 4.0049 GHz against 4.0134 GHz at coarse 20 (-0.21 %: the first stage's lighter
+*   load changes its Miller charge on the ring node, and the regulator carries more current); three
+*   stages 16/12 -> 40/30 -> 100/75
+*   0.23 ps per fF, 2.16 ps, 1467 uA, 3.9942 GHz, and 16/12 -> 48/36 -> 144/108 0.17 ps per fF,
+*   1.87 ps, 1604 uA (+54 %), 3.9911 GHz. Two stages: the ring's mismatch (about 0.6 ps rms on a
+*   spacing) and the first stage's keep the spacing row missed either way, and a third stage more
+*   than doubles the extra current for 1 ps. The figures of the dco bench below ("Figures on the
+*   regulator", "Before the regulator") were taken with the one-stage buffers (16/12 alone, q k the
+*   inverse of ring node k+4, 202 devices in the cell; now 218) and were not rerun on these but at
+*   tt: the dco bench with these buffers and the regulator of the working tree then (`signoff sim
+*   signoff/pilark.toml dco --corner tt`, 2026-12-21, 06:53 to 07:10 UTC, schematic) met every
+*   row; fastest / slowest code 7.063 / 2.049 GHz, coarse 20, fine 128 4.0053 GHz (coarse 21
+*   3.9127), fine LSB mean 108.7 ppm, fine step 103.9 ppm, duty 50.59 %, spacing error 0.046 ps,
+*   the ring and its buffers 1219 uA, 913 uW from the rail, the rail at dc 0.75 and at 40 MHz 7.1
+*   ppm/mV. Not run at ss or ff.
 * - Bit buffers 2/1 then 4/2: static levels (the code changes at the logic's 1 GHz at most, the
 *   fine LSB's sigma-delta every 2 ns), so only leakage and an edge well inside 2 ns matter; the
 *   largest load, coarse bit 5's 8 x 48 switch fins (about 25 fF of gate), takes an RC of some
@@ -187,30 +210,55 @@
 *
 .subckt dco q0 q1 q2 q3 q4 q5 q6 q7 ci0 ci1 ci2 ci3 ci4 ci5 fi0 fi1 fi2 fi3 fi4 fi5 fi6 fi7 vdd vss
 
-* output buffers on the ring's supply: phase k's output q k is the inverse of ring node k+4
-NOB0p q0 ph4 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB0n q0 ph4 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+* output buffers on the ring's supply, two inverters a phase (OB*A 16/12 on ring node k, OB*B 64/48
+* on the phase port): phase k's output q k follows ring node k
+NOB0Ap ob0a ph0 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB0An ob0a ph0 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob0a ob0a vss {cwire}
+NOB0Bp q0 ob0a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB0Bn q0 ob0a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq0 q0 vss {cwire}
-NOB1p q1 ph5 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB1n q1 ph5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB1Ap ob1a ph1 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB1An ob1a ph1 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob1a ob1a vss {cwire}
+NOB1Bp q1 ob1a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB1Bn q1 ob1a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq1 q1 vss {cwire}
-NOB2p q2 ph6 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB2n q2 ph6 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB2Ap ob2a ph2 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB2An ob2a ph2 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob2a ob2a vss {cwire}
+NOB2Bp q2 ob2a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB2Bn q2 ob2a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq2 q2 vss {cwire}
-NOB3p q3 ph7 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB3n q3 ph7 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB3Ap ob3a ph3 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB3An ob3a ph3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob3a ob3a vss {cwire}
+NOB3Bp q3 ob3a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB3Bn q3 ob3a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq3 q3 vss {cwire}
-NOB4p q4 ph0 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB4n q4 ph0 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB4Ap ob4a ph4 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB4An ob4a ph4 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob4a ob4a vss {cwire}
+NOB4Bp q4 ob4a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB4Bn q4 ob4a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq4 q4 vss {cwire}
-NOB5p q5 ph1 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB5n q5 ph1 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB5Ap ob5a ph5 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB5An ob5a ph5 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob5a ob5a vss {cwire}
+NOB5Bp q5 ob5a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB5Bn q5 ob5a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq5 q5 vss {cwire}
-NOB6p q6 ph2 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB6n q6 ph2 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB6Ap ob6a ph6 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB6An ob6a ph6 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob6a ob6a vss {cwire}
+NOB6Bp q6 ob6a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB6Bn q6 ob6a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq6 q6 vss {cwire}
-NOB7p q7 ph3 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
-NOB7n q7 ph3 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+NOB7Ap ob7a ph7 vdd vdd pmos_lvt nfin=16 l=21n asej=14.688e-15 adej=14.688e-15 psej=500e-9 pdej=500e-9
+NOB7An ob7a ph7 vss vss nmos_lvt nfin=12 l=21n asej=11.016e-15 adej=11.016e-15 psej=392e-9 pdej=392e-9
+Cwob7a ob7a vss {cwire}
+NOB7Bp q7 ob7a vdd vdd pmos_lvt nfin=64 l=21n asej=58.752e-15 adej=58.752e-15 psej=1.796e-6 pdej=1.796e-6
+NOB7Bn q7 ob7a vss vss nmos_lvt nfin=48 l=21n asej=44.064e-15 adej=44.064e-15 psej=1.364e-6 pdej=1.364e-6
 Cwq7 q7 vss {cwire}
 
 * code-bit buffers on the ring's supply: two inverters a bit, the switches' gates on c<i> / f<i>

@@ -4,6 +4,7 @@ cocotb) closed around the lane model with the receiver's phase as a state (pilar
 
     build/venv/bin/python -m pilark.cdr_bench [--corner tt] [--out DIR] [--jobs 2]
                                               [--only CASE ...] [--start reset|written]
+                                              [--write REG.field=VALUE ...]
     build/venv/bin/python -m pilark.cdr_bench --jtol 1,4,10,40 --corner ss --out DIR   (make jtol)
 
 The corner is $SIGNOFF_CORNER (else --corner): it picks the oscillator's stated table and supply
@@ -78,6 +79,9 @@ changes, then bisects (geometric) until the failing amplitude is within JTOL_REL
 passing one: the figure is the largest passing amplitude that was run (its own estimate beside
 it), never an extrapolation. No passing amplitude down to the search's floor: the figure is 0.
 `--jtol` runs the search at each frequency listed (MHz) as its own bench (make jtol).
+`--write REG.field=VALUE` (parse_writes; repeatable) writes a register field after reset in
+every case, as software would (a gain or the phase detector's vote, CDR_CTRL): for studies by
+hand, printed as write_REG_field; the sign-off's runs write none.
 """
 from __future__ import annotations
 
@@ -277,8 +281,38 @@ def uniform_offsets(seed=OFFSET_SEED, vmax=OFFSET_MAX_V):
     return np.random.default_rng(int(seed)).uniform(-vmax, vmax, N_SAMPLERS)
 
 
-def cdr_setup(c, corner, start):
-    """(PhaseParams, CdrSetup, overrides) of a case at a corner."""
+def parse_writes(items):
+    """{register: {field: value}} from `--write REG.field=VALUE` arguments (a bench-side register
+    write after reset, as software would make it, on top of the start's; none by default, so
+    the sign-off's runs write nothing). Raises ValueError on a garbled item, a register or field
+    pilark.regmap does not have, a field that is not read-write, a value outside the field, or
+    a field written twice."""
+    from pilark import regmap
+    out = {}
+    for item in items or ():
+        try:
+            name, val = str(item).split("=")
+            reg_name, fname = name.strip().split(".")
+            v = int(val.strip(), 0)
+        except ValueError:
+            raise ValueError(f"--write {item!r}: not REG.field=VALUE") from None
+        try:
+            f = regmap.register(reg_name).field(fname)
+        except KeyError:
+            raise ValueError(f"--write {item!r}: no register field {reg_name}.{fname}") from None
+        if f.access != "rw":
+            raise ValueError(f"--write {item!r}: {reg_name}.{fname} is not read-write")
+        if not 0 <= v < (1 << f.width):
+            raise ValueError(f"--write {item!r}: {v} outside the field's {f.width} bits")
+        if fname in out.get(reg_name, {}):
+            raise ValueError(f"--write {item!r}: {reg_name}.{fname} written twice")
+        out.setdefault(reg_name, {})[fname] = v
+    return out
+
+
+def cdr_setup(c, corner, start, writes=None):
+    """(PhaseParams, CdrSetup, overrides) of a case at a corner; `writes` (parse_writes) added to
+    the start's register overrides (a field of both: the write's value)."""
     from pilark import phase, stated, training
     cc = c.cdr
     off = uniform_offsets() if cc.offsets == "uniform8" else None
@@ -293,6 +327,8 @@ def cdr_setup(c, corner, start):
                               refclk_ppm=stated.REFCLK_PPM, supply=cc.supply, supply_sens=sens,
                               slice_skew_ui=skew)
     ovr = cdr_registers(table, corner, cc.start or start)
+    for reg, fields in (writes or {}).items():
+        ovr[reg] = dict(ovr.get(reg, {}), **fields)
     return pp, setup, ovr
 
 
@@ -573,7 +609,7 @@ def jtol_search(run, a0, floor=JTOL_FLOOR, step=JTOL_STEP, rel=JTOL_REL, max_run
     return (0.0 if lo is None else lo), runs
 
 
-def jtol_run_fn(f_hz, corner, start, out, bdir, pool, tag):
+def jtol_run_fn(f_hz, corner, start, out, bdir, pool, tag, writes=None):
     """run(a) for jtol_search: a closed-loop run of JTOL_WORDS at amplitude a and f_hz in the
     pool; passed = no slip in the window and the estimate at a at least a."""
     from pilark import training
@@ -583,7 +619,7 @@ def jtol_run_fn(f_hz, corner, start, out, bdir, pool, tag):
         count[0] += 1
         c = Case(f"{tag}_{count[0]}", JTOL_WORDS, "jtol",
                  CdrCase(200, 0.0, sj_uipp=float(a), sj_hz=float(f_hz)))
-        pp, setup, ovr = cdr_setup(c, corner, start)
+        pp, setup, ovr = cdr_setup(c, corner, start, writes)
         fut = pool.submit(0, training.train, pp, CTLE, out / c.name, c.words, seed=1,
                           overrides=ovr, build_dir=bdir, jobs=1, cdr=setup)
         try:
@@ -662,9 +698,9 @@ class PriorityPool:
             th.join()
 
 
-def run_case(c, corner, start, out, bdir):
+def run_case(c, corner, start, out, bdir, writes=None):
     from pilark import training
-    pp, setup, ovr = cdr_setup(c, corner, start)
+    pp, setup, ovr = cdr_setup(c, corner, start, writes)
     r = training.train(pp, CTLE, out / c.name, c.words, seed=1, overrides=ovr, build_dir=bdir,
                        jobs=1, cdr=setup)
     return r, pp.model
@@ -679,7 +715,14 @@ def main(argv=None):
     ap.add_argument("--start", default=DEFAULT_START, choices=("reset", "written"))
     ap.add_argument("--jtol", default=None, help="MHz list: the tolerance searches only")
     ap.add_argument("--rtl", default=None, help="the RTL folder (default rtl/)")
+    ap.add_argument("--write", action="append", default=None, metavar="REG.field=VALUE",
+                    help="a register write after reset in every case (none by default)")
     a = ap.parse_args(argv)
+    try:
+        writes = parse_writes(a.write)
+    except ValueError as e:
+        print(f"cdr_bench: {e}", file=sys.stderr)
+        return 2
     wd = os.environ.get("SIGNOFF_DIR") or a.out
     if not wd:
         print("cdr_bench: no $SIGNOFF_DIR and no --out", file=sys.stderr)
@@ -732,17 +775,21 @@ def main(argv=None):
         print(f"cdr_bench: build failed: {e}", file=sys.stderr)
         return 1
     figs = dict(head, build_s=round(time.time() - t0, 1))
+    for reg, fields in writes.items():          # printed only when a write was asked for
+        figs.update({f"write_{reg}_{k}": v for k, v in fields.items()})
     crashed, results = [], {}
     jt = {}
     pool = PriorityPool(a.jobs)
     try:
         def search(f_mhz):
-            fn = jtol_run_fn(f_mhz * 1e6, corner, a.start, out, bdir, pool, f"jtol_{f_mhz}mhz")
+            fn = jtol_run_fn(f_mhz * 1e6, corner, a.start, out, bdir, pool, f"jtol_{f_mhz}mhz",
+                             writes)
             jt[f_mhz] = jtol_search(fn, JTOL_START[f_mhz])
         threads = [threading.Thread(target=search, args=(f,)) for f in searches]
         for th in threads:
             th.start()
-        futs = {c.name: pool.submit(1, run_case, c, corner, a.start, out, bdir) for c in sel}
+        futs = {c.name: pool.submit(1, run_case, c, corner, a.start, out, bdir, writes)
+                for c in sel}
         for c in sel:
             try:
                 results[c.name] = futs[c.name].result()
@@ -754,24 +801,13 @@ def main(argv=None):
             th.join()
     finally:
         pool.shutdown()
-    failures = 0
-    for c in sel:
-        if c.name not in results:
-            failures += 1
-            print(f"miss: {c.name}: the simulation did not finish", file=sys.stderr)
-            continue
-        r, params = results[c.name]
-        try:
-            f, miss = training_checks(c, r, params)
-            f2, m2 = lock_checks(c, r, refclk_needed=(c.cdr.start or a.start) == "reset")
-            f.update(f2)
-            miss += m2
-        except (ValueError, KeyError) as e:
-            f, miss = {}, [f"the checks could not read the run: {e}"]
-        figs.update(f)
-        for m in miss:
-            print(f"miss: {c.name}: {m}", file=sys.stderr)
-        failures += bool(miss)
+    def checks(c, r, params):
+        f, miss = training_checks(c, r, params)
+        f2, m2 = lock_checks(c, r, refclk_needed=(c.cdr.start or a.start) == "reset")
+        f.update(f2)
+        return f, miss + m2
+
+    failures = lb.judge_cases(sel, results, checks, figs)
     for f_mhz in searches:
         if f_mhz not in jt:
             failures += 1
@@ -795,13 +831,8 @@ def main(argv=None):
     figs.update(s)
     for n in notes:
         print("note: " + n, file=sys.stderr)
-    print(f"corner_{corner} = 1")
-    print(f"cases = {len(sel) + len(searches)}")
-    print(f"failures = {failures}")
-    for k, v in figs.items():
-        print(f"{k} = {v}")
-    sys.stdout.flush()
-    return 1 if crashed else 0
+    return lb.print_figures(figs, len(sel) + len(searches), failures, crashed,
+                            lead={f"corner_{corner}": 1})
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 device mismatch in the ring and the clkbufs and a wire imbalance on the phase nets, at every corner.
 
 Run by the sign-off tool once per corner as `python -m pilark.clock_bench`. Every deck is the dco
-bench's own (pilark.dco_bench.dco_deck: the dco on its own supply, the eight clkbufs of the lane on
+bench's own (pilark.dco_bench.dco_deck: the dco on its regulator from the lane's rail, the
+regulator's reference current from a source returned to that rail, the eight clkbufs of the lane on
 its phases, each output loaded as in the lane), changed in three ways only, each kept in the run
 folder (clock_*.sp, its log and waveform file):
 
@@ -29,17 +30,22 @@ The order of the runs at a corner:
 1. the coarse code nearest 4 GHz at fine code 128 with the mean route on every net, no mismatch
    (`next_code`: from a start code per corner, 1/f linear in the code, until the code and its
    neighbour on the other side of 4 GHz have both run);
-2. the imbalance's worst pattern, measured: at that code, one run with D_ROUTE more on one phase
-   net, for each of the eight nets, gives the sensitivity of every spacing deviation to each net
-   (`sensitivity`); a pattern of +-D_ROUTE on the eight nets moves deviation i by sum_j S_ij delta_j
-   (linear in small loads), largest in size when delta_j = +-D_ROUTE sign(S_ij): `worst_pattern`
-   picks the deviation (of the 16) and the sign that the nominal deviation plus that sum makes
-   largest, and the pattern is run without mismatch (predicted and simulated deviation printed:
-   the linearity check);
+2. the imbalance's worst pattern, measured: at that code, a run with D_ROUTE more on one phase
+   net gives the sensitivity of every spacing deviation to that net (`sensitivity`). Two nets are
+   run, 0 and 1 (a data clkbuf's inp and an edge clkbuf's); the other six columns follow from the
+   deck's symmetry under a turn of every phase index by two (`rotated_sensitivity`, which says why),
+   used where the nominal run keeps it within ROTATION_TOL (`rotation_error`, printed). A pattern
+   of +-D_ROUTE on the eight nets moves deviation i by sum_j S_ij delta_j (linear in small loads),
+   largest in size when delta_j = +-D_ROUTE sign(S_ij): `worst_pattern` picks the deviation (of
+   the 16) and the sign that the nominal deviation plus that sum makes largest, and the pattern is
+   run without mismatch, the confirmation (predicted and simulated deviation printed): where it
+   misses the prediction by more than PATTERN_TOL of the predicted shift (`pattern_confirmed`), the
+   other six nets are run, the pattern is found from all eight and run again (and the bench fails
+   where that one misses too). Before, all eight nets ran at every corner: six runs more;
 3. the SEEDS, each with its own draws and the worst pattern.
 
 Figures (`name = number`): the code and its frequency; the nominal and pattern runs' spacing error
-and duty; for the seeds, per deviation its mean and sample standard deviation over the seeds:
+and duty; the nominal run's rotation error and the one-net runs made (route_net_runs, 2 or 8); for the seeds, per deviation its mean and sample standard deviation over the seeds:
 spacing_3sigma_ps = max over the 16 deviations of |mean| + 3 sigma (`spacing_3sigma`), the largest
 |deviation| of any seed, duty_low_3sigma_pct / duty_high_3sigma_pct = the lowest mean - 3 sigma and
 highest mean + 3 sigma of the sixteen outputs (`duty_3sigma`), and the lowest and highest duty of
@@ -85,6 +91,8 @@ CWIRE_NOMINAL = 1.5e-16        # F: the {cwire} the route is written in units of
 START_COARSE = {"tt": 20, "ss": 10, "ff": 33}  # first code tried (this bench's picks on the ring of
                                                 # 2026-12-21 00:38; the search moves from there)
 MAX_CODE_RUNS = 6
+ROTATION_TOL = 0.2e-12         # s: largest nominal rotation error at which the symmetry is used
+PATTERN_TOL = 0.15             # the pattern's run within 15 % of its predicted shift (else 8 nets run)
 JOBS = 2                       # ngspice processes side by side (fewer if PILARK_JOBS says so)
 
 OUT_P = ["v(ck%dp)" % k for k in range(N_PHASES)]                       # phase k on ck{k}p
@@ -203,6 +211,56 @@ def sensitivity(base, perturbed, dc: float) -> np.ndarray:
     if p.ndim != 2 or p.shape[1] != base.size or not (np.all(np.isfinite(p)) and np.all(np.isfinite(base))):
         raise MeasurementError("sensitivity: one finite run of every deviation per net is needed")
     return (p - base[None, :]).T / dc
+
+
+ROTATION = 2     # phases: the deck's symmetry (below, `rotated_sensitivity`)
+
+
+def rotate_deviations(dev, r: int) -> np.ndarray:
+    """The 16 deviations (outp set pairs 0..7, outn set pairs 0..7) of the deck rotated by r
+    phases: deviation m of each set moves to pair m + r (mod 8)."""
+    d = np.asarray(dev, dtype=float)
+    if d.shape != (2 * N_PHASES,):
+        raise MeasurementError("rotate_deviations: 16 deviations are needed")
+    return np.concatenate([np.roll(d[:N_PHASES], r), np.roll(d[N_PHASES:], r)])
+
+
+def rotation_error(dev) -> float:
+    """Largest |deviation - the deviation ROTATION phases on| of one run with every net alike: how
+    far the deck is from the symmetry `rotated_sensitivity` relies on."""
+    d = np.asarray(dev, dtype=float)
+    if d.shape != (2 * N_PHASES,) or not np.all(np.isfinite(d)):
+        raise MeasurementError("rotation_error: 16 finite deviations are needed")
+    return float(np.max(np.abs(rotate_deviations(d, ROTATION) - d)))
+
+
+def rotated_sensitivity(cols: dict) -> np.ndarray:
+    """The 16 x 8 sensitivity table from the columns of the nets in `cols` ({net: 16 values},
+    nets 0 .. ROTATION - 1) by the deck's symmetry: turning every phase index by ROTATION maps
+    the deck onto itself (the ring's loop k -> k + 5 and its cross pairs k, k + 4; clkbuf k of
+    the same kind as clkbuf k + 2, data on even k and edge on odd k, with the same lane load;
+    the route alike on every net), so net j + ROTATION moves the deviations of net j turned by
+    ROTATION: S[:, j + 2r] = rotate(S[:, j], 2r). What breaks the symmetry (the fine bank's bits
+    0..2 on ph0, ph2, ph1, off at fine 128; the extra deser input on ck0n) is small: the nominal
+    run's rotation_error is printed, and the worst pattern's own run confirms the prediction."""
+    if set(cols) != set(range(ROTATION)):
+        raise MeasurementError("rotated_sensitivity: the columns of nets 0..%d are needed" % (ROTATION - 1))
+    S = np.zeros((2 * N_PHASES, N_PHASES))
+    for j, col in cols.items():
+        c = np.asarray(col, dtype=float)
+        if c.shape != (2 * N_PHASES,) or not np.all(np.isfinite(c)):
+            raise MeasurementError("rotated_sensitivity: net %d needs 16 finite values" % j)
+        for r in range(0, N_PHASES, ROTATION):
+            S[:, (j + r) % N_PHASES] = rotate_deviations(c, r)
+    return S
+
+
+def pattern_confirmed(pred: float, sim: float, base: float, tol: float) -> bool:
+    """The worst pattern's own run against its prediction: the simulated deviation within `tol`
+    (a fraction) of the pattern's predicted shift from the nominal deviation, or within 0.05 ps."""
+    if not all(np.isfinite(x) for x in (pred, sim, base)) or not tol > 0:
+        raise MeasurementError("pattern_confirmed: finite figures and a positive tolerance are needed")
+    return abs(sim - pred) <= max(tol * abs(pred - base), 0.05e-12)
 
 
 def worst_pattern(base, sens, d: float) -> tuple[np.ndarray, int, float]:
@@ -850,6 +908,57 @@ def header_seed(text: str) -> int:
     return int(hits[0])
 
 
+@dataclass(frozen=True)
+class RoutePattern:
+    pattern: np.ndarray          # F, the +-D_ROUTE pattern on the eight nets
+    i_worst: int                 # the deviation it makes largest
+    predicted: float             # s, that deviation predicted from the sensitivity table
+    run: Phases                  # the pattern's own run (no mismatch)
+    sens: np.ndarray             # s/F, the 16 x 8 table used
+    rotation_error: float        # s, the nominal run's (rotation_error)
+    net_runs: int                # one-net runs made (2, or 8 where the symmetry did not serve)
+
+
+def route_pattern(b, code: int, nom: Phases, f0: float) -> RoutePattern:
+    """Step 2 of the bench: the one-net runs (nets 0 .. ROTATION - 1 and the table by the deck's
+    symmetry where the nominal run keeps it within ROTATION_TOL, else all eight), the worst
+    pattern and its confirming run; where that run misses the prediction (`pattern_confirmed`)
+    the other nets are run and the pattern found again from all eight and run; raises where that
+    one misses too. `b.batch` runs (name, code, pattern, seed, f_guess) specs."""
+    zero = np.zeros(N_PHASES)
+
+    def net_runs(nets):
+        specs = []
+        for j in nets:
+            p = zero.copy()
+            p[j] = D_ROUTE
+            specs.append(("clock_c%02d_net%d" % (code, j), code, p, None, f0))
+        return dict(zip(nets, b.batch(specs)))
+
+    rot_err = rotation_error(nom.dev)
+    sens = net_runs(list(range(ROTATION))) if rot_err <= ROTATION_TOL else {}
+    if not sens:
+        log("nominal rotation error %.3f ps > %.3f ps: every net is run" % (rot_err * 1e12, ROTATION_TOL * 1e12))
+    for attempt in ("symmetry", "eight nets"):
+        if attempt == "symmetry":
+            if not sens:
+                continue
+            S = rotated_sensitivity({j: sensitivity(nom.dev, [r.dev], D_ROUTE)[:, 0] for j, r in sens.items()})
+        else:
+            sens.update(net_runs([j for j in range(N_PHASES) if j not in sens]))
+            S = sensitivity(nom.dev, [sens[j].dev for j in range(N_PHASES)], D_ROUTE)
+        pattern, i_worst, pred = worst_pattern(nom.dev, S, D_ROUTE)
+        pat = b.batch([("clock_c%02d_pattern%s" % (code, "" if attempt == "symmetry" else "8"), code, pattern,
+                        None, f0)])[0]
+        log("worst pattern (fF) %s on deviation %d (%s): predicted %.3f ps, simulated %.3f ps"
+            % (" ".join("%+.0f" % (x * 1e15) for x in pattern), i_worst, attempt, pred * 1e12,
+               pat.dev[i_worst] * 1e12))
+        if pattern_confirmed(pred, pat.dev[i_worst], nom.dev[i_worst], PATTERN_TOL):
+            return RoutePattern(pattern, i_worst, pred, pat, S, rot_err, len(sens))
+    raise MeasurementError("the worst pattern's run is %.3f ps against the %.3f ps predicted from all "
+                           "eight nets: the route's effect is not linear" % (pat.dev[i_worst] * 1e12, pred * 1e12))
+
+
 def find_code(b: "Bench") -> tuple[int, dict]:
     """The coarse code nearest 4 GHz at fine 128, mean route, no mismatch: (code, {code: Phases})."""
     freqs, results = {}, {}
@@ -1006,7 +1115,6 @@ def main(argv=None) -> int:
         print_figures(figures + [("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)])
         return 0
     b = Bench(c)
-    zero = np.zeros(N_PHASES)
 
     # 1. the coarse code nearest 4 GHz, mean route, no mismatch
     code, results = find_code(b)
@@ -1015,18 +1123,10 @@ def main(argv=None) -> int:
     log("code %d / %d: %.4f GHz, spacing error %.3f ps, duty %.2f..%.2f %%"
         % (code, FINE_CODE, f0 / 1e9, np.max(np.abs(nom.dev)) * 1e12, 100 * nom.duty.min(), 100 * nom.duty.max()))
 
-    # 2. sensitivity to each net's route, the worst pattern, its run
-    specs = []
-    for j in range(N_PHASES):
-        p = zero.copy()
-        p[j] = D_ROUTE
-        specs.append(("clock_c%02d_net%d" % (code, j), code, p, None, f0))
-    sens_runs = b.batch(specs)
-    S = sensitivity(nom.dev, [r.dev for r in sens_runs], D_ROUTE)
-    pattern, i_worst, pred = worst_pattern(nom.dev, S, D_ROUTE)
-    pat = b.batch([("clock_c%02d_pattern" % code, code, pattern, None, f0)])[0]
-    log("worst pattern (fF) %s on deviation %d: predicted %.3f ps, simulated %.3f ps"
-        % (" ".join("%+.0f" % (x * 1e15) for x in pattern), i_worst, pred * 1e12, pat.dev[i_worst] * 1e12))
+    # 2. sensitivity to each net's route, the worst pattern, its run (`route_pattern`)
+    rp = route_pattern(b, code, nom, f0)
+    pattern, i_worst, pred, pat, S, rot_err, net_count = (rp.pattern, rp.i_worst, rp.predicted, rp.run,
+                                                          rp.sens, rp.rotation_error, rp.net_runs)
 
     # 3. the seeds with the pattern
     specs = [("clock_c%02d_seed%02d" % (code, s), code, pattern, s, f0) for s in SEEDS]
@@ -1047,6 +1147,7 @@ def main(argv=None) -> int:
         ("nominal_duty_min_pct", 100 * nom.duty.min()), ("nominal_duty_max_pct", 100 * nom.duty.max()),
         ("nominal_ring_spacing_error_ps", nom.ring_err * 1e12),
         ("route_sens_max_ps_per_ff", np.max(np.abs(S)) * 1e-15 * 1e12),
+        ("nominal_rotation_error_ps", rot_err * 1e12), ("route_net_runs", net_count),
         ("pattern_deviation", i_worst),
         ("pattern_predicted_ps", pred * 1e12), ("pattern_spacing_ps", pat.dev[i_worst] * 1e12),
         ("pattern_spacing_error_ps", np.max(np.abs(pat.dev)) * 1e12),

@@ -6,8 +6,9 @@ Run by the sign-off tool once per corner as `python -m pilark.dco_bench`. Each r
 
 * the regulator on the lane's rail (vsup, the corner's vdd) through a 0 V ammeter (vdco: the
   current of the regulator and the ring from the rail), its reference current (20 uA with
-  100 kohm across the source, as the lane's bias takes its own) from a supply of its own that no
-  run moves; the ring on the regulator's output through a 0 V ammeter (vring: the ring's current);
+  100 kohm across the source) returned to the lane's rail, as the lane's benches feed the bias
+  block, so that every step and sine of the rail reaches it too; the ring on the regulator's output
+  through a 0 V ammeter (vring: the ring's current);
 * the dco's coarse and fine code bits tied to the lane's rail or to ground (static CMOS levels, as
   the logic's code registers hold them);
 * its eight phase ports into the eight clkbufs as the lane wires them (clkbuf k takes phase k on
@@ -26,6 +27,10 @@ Run by the sign-off tool once per corner as `python -m pilark.dco_bench`. Each r
   the still ring draws no current) ended in. The ring's current hardly changes with its code (887
   to 893 uA at tt over every code), so one state serves every code; the gate, which follows the
   rail, is moved with it in the runs on a moved rail.
+
+The runs read only against themselves or each other (the calibration, the rail moved either way,
+the rail's sines) take a 2 ps largest step (T_STEP_RELATIVE), every other run 1 ps (T_STEP): a
+2 ps step reads every frequency about 0.11 % low but the same differences (see T_STEP_RELATIVE).
 
 The count of periods sets each run: SETTLE_PERIODS rising edges of phase 0 are skipped, the next
 MEASURE_PERIODS periods are measured (the stop time is taken from the period the sweep expects,
@@ -48,7 +53,8 @@ and a run that holds too few edges is run again twice as long, once). Figures:
   (reg_iq_ua: the rail's less the ring's in the running state; reg_iq_op_ua: at its operating
   point in the calibration run, the ring still, which power_run adds to the ring's current);
 * the rail's sensitivity at that code: at dc from the lane's rail 10 mV above and below
-  (SUPPLY_SETTLE edges skipped), supply_dc_ppm_per_mv = |f(+10) - f(-10)| / 20 mV / f; and one run
+  (SUPPLY_SETTLE edges skipped), supply_dc_ppm_per_mv = |f(+10) - f(-10)| / 20 mV / f (f the
+  two runs' mean); and one run
   with two sines of 3 mV on the rail at once (40 and 200 MHz, in series with its dc): after
   TONE_SETTLE edges of phase 0 (the loop's response to the sines' start dies out), the next
   TONE_PERIODS periods (25 ns at 4 GHz: one period of the 40 MHz sine, five of the 200 MHz one)
@@ -106,8 +112,20 @@ N_FINE = 8
 F_TARGET = 4e9               # Hz: the quarter-rate clock
 N_PHASES = 8
 SETTLE_PERIODS = 4           # rising edges of phase 0 skipped (the start from the initial state)
-MEASURE_PERIODS = 6          # periods measured after them
-T_STEP = "1p"                # largest step (ASAP7 may need 1 ps or less)
+MEASURE_PERIODS = 4          # periods measured after them (6 until 2026-12-21: the frequencies
+                             # read over 4 of those runs' periods lay +1.5 to +7.4 ppm from the 6
+                             # at every code near 4 GHz and the slowest, +38 ppm at the fastest;
+                             # the steps between codes within 0.5 ppm)
+T_STEP = "1p"                # largest step (ASAP7 may need 1 ps or less): every run whose
+                             # frequency is printed or compared with another 1 ps run's
+T_STEP_RELATIVE = "2p"       # the runs read only against themselves or each other: the
+                             # calibration (the regulator's state; its frequency is not used),
+                             # the rail moved either way and the rail's sines. On the tt runs of
+                             # 2026-12-21 a 2 ps step ran 1.8 to 2.0 times faster and read every
+                             # frequency 1086 +- 2 ppm low, but the same steps between codes
+                             # (-208.4 against -207.1 ppm), dc sensitivity (8.96 against 8.99
+                             # ppm/mV), sines (14.4 / 69.5 against 14.4 / 69.6 ppm/mV), regulator
+                             # output and gate (within 13 uV)
 DV_SUPPLY = 0.010            # V: the dco's supply moved this much either way (supply sensitivity)
 FINE_MID = 1 << (N_FINE - 1)  # 128: the fine code at which the coarse code is chosen
 F_GUESS_FAST = 5.0e9         # Hz: the first run's stop time only (a run too short is run again longer)
@@ -502,7 +520,8 @@ def rail_source(dv: float, tones=()) -> str:
 
 def dco_deck(c: Corner, cells, coarse: int, fine: int, t_stop: float, dv: float = 0.0,
              cscale: float = 1.0, cwire: float = 1.5e-16, wave: str = "dco.txt", extra: str = "",
-             high=IC_HIGH, tones=(), vring: float | None = None, reg_ic=None, nets=None) -> str:
+             high=IC_HIGH, tones=(), vring: float | None = None, reg_ic=None, nets=None,
+             t_step: str = T_STEP) -> str:
     lv = bit_levels(coarse, fine)
     nets = nets or {}
     bits = " ".join(nets.get("c%d" % i, tie(lv["c%d" % i])) for i in range(N_COARSE)) + " " + \
@@ -510,8 +529,9 @@ def dco_deck(c: Corner, cells, coarse: int, fine: int, t_stop: float, dv: float 
     deck = c.preamble("dco bench, coarse %d fine %d, rail %+g mV%s" % (coarse, fine, dv * 1e3,
                                                                        ", " + tones_title(tones) if tones else ""))
     deck += rail_source(dv, tones)
-    deck += ("* the regulator's reference current: %g uA with %g kohm across it, from a supply of its own\n"
-             "Vrs vrs 0 {vdd}\nIREFD vrs irefd %g\nRREFD vrs irefd %g\n"
+    deck += ("* the regulator's reference current: %g uA with %g kohm across it, returned to the lane's\n"
+             "* rail (as the lane's benches feed the bias block): the rail's steps and sines reach it\n"
+             "IREFD vsup irefd %g\nRREFD vsup irefd %g\n"
              % (IREF * 1e6, R_IREF / 1e3, IREF, R_IREF))
     deck += "* the regulator on the lane's rail through an ammeter (its current and the ring's)\n"
     deck += "Vdco vsup vdco 0\nXreg vreg irefd vdco 0 dco_reg\n"
@@ -528,7 +548,7 @@ def dco_deck(c: Corner, cells, coarse: int, fine: int, t_stop: float, dv: float 
     deck += extra
     deck += ".option method=gear\n"
     deck += ".save " + " ".join(VECTORS) + "\n"
-    deck += ".tran %s %.6g 0 %s\n" % (T_STEP, t_stop, T_STEP)
+    deck += ".tran %s %.6g 0 %s\n" % (t_step, t_stop, t_step)
     deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "run",
                        "wrdata %s %s" % (wave, " ".join(VECTORS)), ".endc", ".end", ""])
     return deck
@@ -607,6 +627,22 @@ class Bench:
         self.runs: dict = {}
         self.reg_ic = None
 
+    def run_long_enough(self, name: str, t_stop: float, deck_for, measure):
+        """Runs deck_for(t_stop) as `name` in the run folder and returns measure(t_stop, wall_s).
+        A run whose waveform holds too few edges (a MeasurementError that names edges) is run
+        again twice as long, once; any other error, or too few edges again, is raised."""
+        for attempt in (0, 1):
+            t0 = time.time()
+            run(deck_for(t_stop), name, self.c.workdir)
+            try:
+                return measure(t_stop, time.time() - t0)
+            except MeasurementError as e:
+                if attempt or "edges" not in str(e):
+                    raise
+                log("%s: %s; run again twice as long" % (name, e))
+                t_stop *= 2
+        raise AssertionError("unreachable")
+
     def calibrate(self, coarse: int, fine: int, f_guess: float) -> RunResult:
         """A long run (CAL_SETTLE periods, then MEASURE_PERIODS measured) from the regulator's own
         operating point, whose regulator state is the initial state of every later run. The ring's
@@ -614,49 +650,36 @@ class Bench:
         one state serves every code."""
         t_stop = (CAL_SETTLE + MEASURE_PERIODS + 2) * 1.15 / f_guess
         name = "dco_cal_c%02d_f%03d" % (coarse, fine)
-        for attempt in (0, 1):
-            t0 = time.time()
-            deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, 0.0, self.cscale, self.cwire,
-                            wave=name + ".txt", vring=VRING_IC)
-            run(deck, name, self.c.workdir)
-            try:
-                r = analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t_stop, coarse, fine, 0.0,
-                            time.time() - t0, CAL_SETTLE, MEASURE_PERIODS)
-                break
-            except MeasurementError as e:
-                if attempt or "edges" not in str(e):
-                    raise
-                log("%s: %s; run again twice as long" % (name, e))
-                t_stop *= 2
+        r = self.run_long_enough(
+            name, t_stop,
+            lambda t: dco_deck(self.c, self.cells, coarse, fine, t, 0.0, self.cscale, self.cwire,
+                               wave=name + ".txt", vring=VRING_IC, t_step=T_STEP_RELATIVE),
+            lambda t, wall: analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t, coarse, fine, 0.0,
+                                    wall, CAL_SETTLE, MEASURE_PERIODS))
         self.reg_ic = RegState(r.vreg, r.vg)
-        # the run at this code: better settled than a run from the state it ends in
-        self.runs.setdefault((coarse, fine, 0), r)
+        # its frequency (a 2 ps run) is not this code's: a 1 ps run from the state it ends in is
         log("calibration at coarse %d fine %d: %.4f GHz, regulator %.4f V, gate %.4f V, drift %.1f ppm, %.0f s"
             % (coarse, fine, r.f / 1e9, r.vreg, r.vg, r.drift_ppm, r.wall_s))
         return r
 
     def simulate(self, coarse: int, fine: int, f_guess: float, dv: float = 0.0, high=IC_HIGH,
-                 settle: int = SETTLE_PERIODS, count: int = MEASURE_PERIODS) -> RunResult:
-        key = (coarse, fine, round(dv * 1e4)) + (() if high == IC_HIGH else (tuple(high),))
+                 settle: int = SETTLE_PERIODS, count: int = MEASURE_PERIODS,
+                 t_step: str = T_STEP) -> RunResult:
+        key = (coarse, fine, round(dv * 1e4)) + (() if high == IC_HIGH else (tuple(high),)) + \
+            (() if t_step == T_STEP else (t_step,))
         if key in self.runs:
             return self.runs[key]
-        name = "dco_c%02d_f%03d%s%s" % (coarse, fine, "" if dv == 0 else ("_%+dmv" % round(dv * 1e3)),
-                                        "" if high == IC_HIGH else "_common")
+        name = "dco_c%02d_f%03d%s%s%s" % (coarse, fine, "" if dv == 0 else ("_%+dmv" % round(dv * 1e3)),
+                                          "" if high == IC_HIGH else "_common",
+                                          "" if t_step == T_STEP else "_" + t_step)
         t_stop = (settle + count + 2) * 1.15 / f_guess
-        for attempt in (0, 1):
-            t0 = time.time()
-            deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, dv, self.cscale, self.cwire,
-                            wave=name + ".txt", high=high, vring=VRING_IC, reg_ic=self.reg_ic)
-            run(deck, name, self.c.workdir)
-            try:
-                r = analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t_stop, coarse, fine, dv,
-                            time.time() - t0, settle, count)
-                break
-            except MeasurementError as e:
-                if attempt or "edges" not in str(e):
-                    raise
-                log("%s: %s; run again twice as long" % (name, e))
-                t_stop *= 2
+        r = self.run_long_enough(
+            name, t_stop,
+            lambda t: dco_deck(self.c, self.cells, coarse, fine, t, dv, self.cscale, self.cwire,
+                               wave=name + ".txt", high=high, vring=VRING_IC, reg_ic=self.reg_ic,
+                               t_step=t_step),
+            lambda t, wall: analyse(self.c.workdir / (name + ".txt"), self.c.vdd, t, coarse, fine, dv,
+                                    wall, settle, count))
         log("coarse %2d fine %3d rail %+3.0f mV: %.4f GHz, spacing error %.3f ps, duty %.2f..%.2f %%, "
             "rail %.1f uA, ring %.1f uA at %.4f V, drift %.1f ppm, %.0f s"
             % (coarse, fine, dv * 1e3, r.f / 1e9, r.spacing_err * 1e12, 100 * r.duty_min,
@@ -673,7 +696,8 @@ class Bench:
         t_stop = (TONE_SETTLE + periods + 2) * 1.05 / f_guess
         t0 = time.time()
         deck = dco_deck(self.c, self.cells, coarse, fine, t_stop, 0.0, self.cscale, self.cwire,
-                        wave=name + ".txt", tones=tones, vring=VRING_IC, reg_ic=self.reg_ic)
+                        wave=name + ".txt", tones=tones, vring=VRING_IC, reg_ic=self.reg_ic,
+                        t_step=T_STEP_RELATIVE)
         run(deck, name, self.c.workdir)
         w = read_wrdata(self.c.workdir / (name + ".txt"), VECTORS, t_stop=t_stop)
         r0 = rising_edges(w["time"], w["v(ph0)"], ring_level(w["time"], w["v(vreg)"]))
@@ -959,10 +983,10 @@ def main(argv=None) -> int:
         raise MeasurementError("the coarse step at code %d is not positive (%.4g)" % (cc, coarse_step))
 
     # spacing, duty, power at that code; the lane's rail 10 mV either way, and three sines on it
-    lo = b.simulate(cc, FINE_MID, mid.f, dv=-DV_SUPPLY, settle=SUPPLY_SETTLE)
-    hi = b.simulate(cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE)
+    lo = b.simulate(cc, FINE_MID, mid.f, dv=-DV_SUPPLY, settle=SUPPLY_SETTLE, t_step=T_STEP_RELATIVE)
+    hi = b.simulate(cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE, t_step=T_STEP_RELATIVE)
     ac = b.tones(cc, FINE_MID, mid.f)
-    s_dc = sensitivity_ppm_per_mv(lo.f, hi.f, mid.f, DV_SUPPLY)
+    s_dc = sensitivity_ppm_per_mv(lo.f, hi.f, 0.5 * (lo.f + hi.f), DV_SUPPLY)   # over their own mean (2 ps)
     figures += [("supply_dc_signed_ppm_per_mv", s_dc), ("supply_dc_ppm_per_mv", abs(s_dc))]
     figures += [("supply_%dmhz_ppm_per_mv" % round(f / 1e6), ac[f]) for _, f in RAIL_TONES]
     # the regulator's own current: from the rail less the ring's, in the running state (a run from
@@ -988,7 +1012,8 @@ def main(argv=None) -> int:
                 ("duty_min_all_pct", 100 * min(r.duty_min for r in b.runs.values())),
                 ("duty_max_all_pct", 100 * max(r.duty_max for r in b.runs.values())),
                 ("idd_ua", mid.idd * 1e6), ("power_uw", mid.idd * c.vdd * 1e6),
-                ("drift_ppm", max(abs(r.drift_ppm) for k, r in b.runs.items() if len(k) == 3)),
+                ("drift_ppm", max(abs(r.drift_ppm) for k, r in b.runs.items()
+                                   if not any(isinstance(x, tuple) for x in k))),
                 ("runs", len(b.runs)), ("periods", MEASURE_PERIODS),
                 ("wall_s", time.time() - t_wall), ("cpu_s", cpu_seconds() - t_cpu)]
     print_figures(figures)

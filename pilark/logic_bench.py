@@ -482,6 +482,55 @@ def run_case(c, out, bdir, jobs):
     return r, params
 
 
+def print_figures(figs, n_cases, failures, crashed, lead=None):
+    """The command bench's tail (this bench's and pilark.cdr_bench's): prints `name = number`
+    lines on stdout, `lead`'s first (in its order), then cases, failures and `figs` in its order,
+    and returns the exit code: 1 when a case crashed (a non-empty `crashed`), else 0. Raises
+    ValueError on a figure name that is not a plain word (empty, or holding a space or `=`,
+    which would print a line the sign-off tool reads otherwise), a repeated name, or counts
+    that are not whole numbers >= 0."""
+    lines = list((lead or {}).items())
+    for name, v in (("cases", n_cases), ("failures", failures)):
+        if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < 0:
+            raise ValueError(f"print_figures: {name} {v!r} is not a whole number >= 0")
+        lines.append((name, int(v)))
+    lines += list(figs.items())
+    seen = set()
+    for k, _v in lines:
+        if not isinstance(k, str) or not k or any(ch.isspace() or ch == "=" for ch in k):
+            raise ValueError(f"print_figures: figure name {k!r} is not a plain word")
+        if k in seen:
+            raise ValueError(f"print_figures: figure {k!r} printed twice")
+        seen.add(k)
+    for k, v in lines:
+        print(f"{k} = {v}")
+    sys.stdout.flush()
+    return 1 if crashed else 0
+
+
+def judge_cases(cases, results, check_fn, figs: dict) -> int:
+    """Each case's checks on its run: check_fn(case, result, params) -> (figures, misses), the
+    figures added to figs and each miss printed as "miss: CASE: ..."; a case with no result (its
+    simulation did not finish) or whose run the checks cannot read (ValueError, KeyError) is a
+    failure. Returns the count of failed cases."""
+    failures = 0
+    for c in cases:
+        if c.name not in results:
+            failures += 1
+            print(f"miss: {c.name}: the simulation did not finish", file=sys.stderr)
+            continue
+        r, params = results[c.name]
+        try:
+            f, miss = check_fn(c, r, params)
+        except (ValueError, KeyError) as e:        # a trace the checks cannot read fails
+            f, miss = {}, [f"the checks could not read the run: {e}"]
+        figs.update(f)
+        for m in miss:
+            print(f"miss: {c.name}: {m}", file=sys.stderr)
+        failures += bool(miss)
+    return failures
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=None, help="work folder when $SIGNOFF_DIR is not set")
@@ -520,30 +569,11 @@ def main(argv=None):
                 print(f"logic_bench: case {c.name} did not run: {e}", file=sys.stderr)
                 traceback.print_exc(file=sys.stderr)
 
-    failures = 0
     figs = {"build_s": round(build_s, 1)}
-    for c in cases:
-        if c.name not in results:
-            failures += 1
-            print(f"miss: {c.name}: the simulation did not finish", file=sys.stderr)
-            continue
-        r, params = results[c.name]
-        try:
-            f, miss = check(c, r, params)
-        except (ValueError, KeyError) as e:        # a trace the checks cannot read fails
-            f, miss = {}, [f"the checks could not read the run: {e}"]
-        figs.update(f)
-        for m in miss:
-            print(f"miss: {c.name}: {m}", file=sys.stderr)
-        failures += bool(miss)
+    failures = judge_cases(cases, results, check, figs)
     if any(c.expect == "saturate" for c in cases):
         figs.setdefault("saturation_flagged", 0)
-    print(f"cases = {len(cases)}")
-    print(f"failures = {failures}")
-    for k, v in figs.items():
-        print(f"{k} = {v}")
-    sys.stdout.flush()
-    return 1 if crashed else 0
+    return print_figures(figs, len(cases), failures, crashed)
 
 
 if __name__ == "__main__":

@@ -259,48 +259,49 @@ SATURATING_LOSS_DB = 34.0
 # ---- The oscillator (circuits/dco.sp) at each corner, for the clock recovery's benches ----------
 # ONE place to retype when the ring changes: the frequencies of the `dco` bench's runs (GHz at
 # (coarse, fine)), its supply sensitivity, and the reference clock. Source of every figure below:
-# the `dco` command bench (signoff sim, 2026-12-21, schematic, transistors; README, "Oscillator
-# (DCO)") on the ring on its regulator (circuits/dco.sp, circuits/dco_reg.sp), each corner's run
-# log: the fastest code (coarse 0, fine 0), the slowest (63, 255), the regulator's calibration run
-# at fine 128 (tt coarse 20, ss 9, ff 33), the coarse code nearest 4 GHz (tt 20, ss 10, ff 33) at
-# fine 0, 128 and 255, and its neighbour(s) at fine 128; tt and ss from one run each, ff from its
-# rerun after the bench's start-check fix. The rail's sensitivity from the rail moved by -10 and
-# +10 mV at that code (dc) and from one run with 40 and 200 MHz sines on the rail; 10 MHz only at
-# tt (make dco-supply-10mhz).
-DCO_RUN = ("dco bench (pilark/dco_bench.py), signoff sim at tt, ss and ff, 2026-12-21, schematic "
-           "of circuits/dco.sp on its regulator circuits/dco_reg.sp")
+# the `dco` command bench (signoff sim, 2026-12-21, tt and ss from 06:49 UTC, ff from 07:05 UTC,
+# schematic, transistors; README, "Oscillator (DCO)") on the ring with its two-stage output
+# buffers on its regulator with the reference held against the rail (circuits/dco.sp,
+# circuits/dco_reg.sp), each corner's run log: the fastest code (coarse 0, fine 0), the slowest
+# (63, 255), the regulator's calibration code at fine 128 (tt coarse 20, ss 9, ff 32; the point
+# from a 1 ps run from the calibrated state), the coarse code nearest 4 GHz (tt 20, ss 10, ff 32)
+# at fine 0, 128 and 255, and its neighbour(s) at fine 128. The rail's sensitivity from the rail
+# moved by -10 and +10 mV at that code (dc) and from one run with 40 and 200 MHz sines on the
+# rail; 10 MHz not run on this regulator.
+DCO_RUN = ("dco bench (pilark/dco_bench.py), signoff sim at tt, ss and ff, 2026-12-21 from 06:49 "
+           "UTC, schematic of circuits/dco.sp (two-stage output buffers) on its regulator "
+           "circuits/dco_reg.sp (its reference held against the rail)")
 DCO_POINTS_GHZ = {
-    "tt": {(0, 0): 7.0739, (63, 255): 2.0505, (20, 0): 4.0665, (20, 128): 4.0099,
-           (20, 255): 3.9552, (21, 128): 3.9171},
-    "ss": {(0, 0): 5.7799, (63, 255): 1.4836, (9, 128): 4.1011, (10, 0): 4.0658,
-           (10, 128): 3.9842, (10, 255): 3.9061, (11, 128): 3.8519},
-    "ff": {(0, 0): 8.0947, (63, 255): 2.6906, (32, 128): 4.0527, (33, 0): 4.0245,
-           (33, 128): 3.9856, (33, 255): 3.9475, (34, 128): 3.9260},
+    "tt": {(0, 0): 7.0629, (63, 255): 2.0489, (20, 0): 4.0617, (20, 128): 4.0053,
+           (20, 255): 3.9507, (21, 128): 3.9127},
+    "ss": {(0, 0): 5.7827, (63, 255): 1.4868, (9, 128): 4.1047, (10, 0): 4.0690,
+           (10, 128): 3.9875, (10, 255): 3.9094, (11, 128): 3.8552},
+    "ff": {(0, 0): 7.9821, (63, 255): 2.6479, (31, 128): 4.0272, (32, 0): 4.0297,
+           (32, 128): 3.9900, (32, 255): 3.9513, (33, 128): 3.9238},
 }
-DCO_COARSE_4GHZ = {"tt": 20, "ss": 10, "ff": 33}     # the bench's coarse code nearest 4 GHz
+DCO_COARSE_4GHZ = {"tt": 20, "ss": 10, "ff": 32}     # the bench's coarse code nearest 4 GHz
 # The ring these figures are of: the device lines (M or N) of the dco subcircuit in the netlist
-# that run simulated (its cells.spice; circuits/dco.sp with its output buffers and code
+# that run simulated (its cells.spice; circuits/dco.sp with its two-stage output buffers and code
 # inverters on the regulated supply), 24 ports. The cdr bench reads the netlist it is given and
 # prints whether its dco has this count (a changed ring has another: retype the figures above
 # from its dco bench run, and this count).
-DCO_TABLE_DEVICES = 202
+DCO_TABLE_DEVICES = 218
 DCO_PORTS = 24
 # Sensitivity of the frequency to the lane's rail (the regulator's input), ppm per mV, at dc, 10,
-# 40 and 200 MHz of a disturbance on the rail (the dco bench's figures: dc +8.99 / +28.62 / +6.14,
-# 40 MHz 14.45 / 37.16 / 12.10, 200 MHz 69.62 / 52.63 / 66.92 at tt / ss / ff; 10 MHz measured at
-# tt only, 11.9 ppm/mV, by make dco-supply-10mhz). At ss and ff the 10 MHz entry is the dc and
-# 40 MHz figures interpolated linearly in frequency (not measured there). The 40 and 200 MHz
-# figures are the modulation's size; their sign is taken as the dc figure's (the phase of the
-# regulator's response is not stated).
+# 40 and 200 MHz of a disturbance on the rail (the dco bench's figures: dc +0.75 / +24.08 / +2.90,
+# 40 MHz 7.15 / 26.12 / 6.78, 200 MHz 52.32 / 54.50 / 48.16 at tt / ss / ff). The 10 MHz entry is
+# the dc and 40 MHz figures interpolated linearly in frequency at every corner (not measured on
+# this regulator). The 40 and 200 MHz figures are the modulation's size; their sign is taken as
+# the dc figure's (the phase of the regulator's response is not stated).
 DCO_SUPPLY_FREQS_HZ = (0.0, 10e6, 40e6, 200e6)
 DCO_SUPPLY_PPM_PER_MV = {
-    "tt": (8.99, 11.9, 14.45, 69.62),
-    "ss": (28.62, 30.75, 37.16, 52.63),
-    "ff": (6.14, 7.63, 12.10, 66.92),
+    "tt": (0.75, 2.35, 7.15, 52.32),
+    "ss": (24.08, 24.59, 26.12, 54.50),
+    "ff": (2.90, 3.87, 6.78, 48.16),
 }
 DCO_SUPPLY_SOURCE = (DCO_RUN + ": dc from the rail moved -10 / +10 mV at the coarse code nearest "
                      "4 GHz, fine 128; 40 and 200 MHz from one run with both sines on the rail; "
-                     "10 MHz measured at tt only (make dco-supply-10mhz), interpolated at ss and ff")
+                     "10 MHz interpolated between dc and 40 MHz (not run on this regulator)")
 # The reference clock of the frequency acquisition (pilark_logic's refclk_i): 156.25 MHz, with an
 # offset of its own (ppm, 0 unless a case states one).
 REFCLK_HZ = 156.25e6

@@ -278,4 +278,71 @@ def test_the_netlists_dco_and_the_headers_corner(tmp_path):
     h.write_text("* none\n.temp 85\n")
     with pytest.raises(ValueError):
         cb.header_process(h)
-    assert stated.DCO_TABLE_DEVICES == 202 and stated.DCO_PORTS == 24
+    assert stated.DCO_TABLE_DEVICES == 218 and stated.DCO_PORTS == 24
+
+
+def test_both_benches_print_their_figures_through_one_tail(capsys):
+    """lb.print_figures: the lead's lines, cases, failures, then the figures in their order; the
+    exit code 1 only when a case crashed; a garbled name or count raises."""
+    figs = {"build_s": 12.5, "jtol_uipp_40mhz": 0.0951, "failures_note": 3}
+    assert lb.print_figures(figs, 4, 1, [], lead={"corner_ss": 1}) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "corner_ss = 1", "cases = 4", "failures = 1", "build_s = 12.5",
+        "jtol_uipp_40mhz = 0.0951", "failures_note = 3"]
+    assert lb.print_figures({"b": 2, "a": 1}, 2, 0, ["lock_p200_00"]) == 1   # crashed: exit 1
+    assert capsys.readouterr().out.splitlines() == ["cases = 2", "failures = 0", "b = 2", "a = 1"]
+    for bad in ({"eye left": 1}, {"a=b": 1}, {"": 1}, {"cases": 3}):
+        with pytest.raises(ValueError):
+            lb.print_figures(bad, 1, 0, [])
+    for n, f in ((-1, 0), (1, -2), (1.5, 0), (1, None), (True, 0)):
+        with pytest.raises(ValueError):
+            lb.print_figures({}, n, f, [])
+    with pytest.raises(ValueError):
+        lb.print_figures({"corner_tt": 1}, 1, 0, [], lead={"corner_tt": 1})
+    assert capsys.readouterr().out == ""               # nothing printed before a raise
+
+
+def test_register_writes_parse_and_join_the_starts_overrides():
+    w = cb.parse_writes(["CDR_CTRL.kp=4", "CDR_CTRL.pd_mode=1", "CDR_CTRL.pd_margin=0x3"])
+    assert w == {"CDR_CTRL": {"kp": 4, "pd_mode": 1, "pd_margin": 3}}
+    assert cb.parse_writes(None) == {}
+    c = cb.Case("x", 1000, "jtol", cb.CdrCase(200, 0.0, sj_uipp=0.1, sj_hz=40e6))
+    assert cb.cdr_setup(c, "ss", "reset", w)[2] == w
+    _pp, _s, ovr = cb.cdr_setup(c, "ss", "written", {"CDR_CODE": {"coarse": 9}})
+    assert ovr["CDR_CODE"]["coarse"] == 9                 # the write over the start's value
+    assert ovr["CDR_CODE"]["fine_start"] == cb.cdr_registers(
+        cb.dco_table("ss"), "ss", "written")["CDR_CODE"]["fine_start"]
+    assert cb.cdr_setup(c, "ss", "reset")[2] == {}
+    for bad in (["CDR_CTRL.kp"], ["CDR_CTRL=4"], ["CDR_CTRL.kp=four"], ["CDR_NONE.kp=1"],
+                ["CDR_CTRL.gain=1"], ["CDR_CTRL.kp=8"], ["CDR_CTRL.kp=-1"],
+                ["CDR_STATUS.locked=1"], ["CDR_CTRL.kp=4", "CDR_CTRL.kp=5"]):
+        with pytest.raises(ValueError):
+            cb.parse_writes(bad)
+    regs = training.register_writes(7, 4, w)
+    from pilark import regmap
+    assert regs[-1] == (regmap.address("CDR_CTRL"),
+                        regmap.encode("CDR_CTRL", en=1, pd_mode=1, pd_margin=3, kp=4, ki=8))
+
+
+def test_judge_cases_counts_missing_unreadable_and_missed_cases(capsys):
+    from types import SimpleNamespace as NS
+    from pilark import logic_bench as lb
+    cases = [NS(name=n) for n in ("ok", "missed", "unread", "absent")]
+    results = {"ok": ("r_ok", 1), "missed": ("r_missed", 2), "unread": ("r_unread", 3)}
+
+    def check(c, r, params):
+        assert r == "r_" + c.name                    # each case judged on its own run
+        if c.name == "unread":
+            raise KeyError("no such trace")
+        return {f"fig_{c.name}": params}, (["too slow"] if c.name == "missed" else [])
+
+    figs = {}
+    assert lb.judge_cases(cases, results, check, figs) == 3
+    assert figs == {"fig_ok": 1, "fig_missed": 2}
+    err = capsys.readouterr().err
+    assert "miss: missed: too slow" in err
+    assert "miss: unread: the checks could not read the run" in err
+    assert "miss: absent: the simulation did not finish" in err
+    assert "miss: ok" not in err
+    assert lb.judge_cases(cases[:1], results, check, {}) == 0
+

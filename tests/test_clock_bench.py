@@ -219,6 +219,63 @@ def test_pattern_garbled_raises():
         cb.route_lines(np.zeros(7))
 
 
+def _symmetric_table(seed=3):
+    """A 16 x 8 sensitivity table with the deck's turn-by-two symmetry, data and edge nets unlike."""
+    rng = np.random.default_rng(seed)
+    c0, c1 = rng.normal(size=16), 3 * rng.normal(size=16)
+    S = np.zeros((16, 8))
+    for r in range(0, 8, 2):
+        for j, c in ((0, c0), (1, c1)):
+            S[:, j + r] = np.concatenate([np.roll(c[:8], r), np.roll(c[8:], r)])
+    return S
+
+
+def test_rotated_sensitivity_rebuilds_the_table_from_two_nets():
+    S = _symmetric_table()
+    got = cb.rotated_sensitivity({0: S[:, 0], 1: S[:, 1]})
+    assert got == pytest.approx(S)
+    # net 2's column: net 0's turned by two phases (pair m -> m + 2 in each set), not by one
+    assert got[2, 2] == pytest.approx(S[0, 0]) and got[10, 2] == pytest.approx(S[8, 0])
+    assert got[3, 3] == pytest.approx(S[1, 1]) and got[1, 3] != pytest.approx(S[1, 1])
+    # the data and the edge net swapped give another table
+    assert not np.allclose(cb.rotated_sensitivity({0: S[:, 1], 1: S[:, 0]}), S)
+    # the worst pattern from the rebuilt table is the full table's
+    base = 0.1 * np.ones(16)
+    assert cb.worst_pattern(base, got, 2.0)[1:] == pytest.approx(cb.worst_pattern(base, S, 2.0)[1:])
+
+
+def test_rotation_error_known_answer_and_garbled():
+    d = np.tile([-1.0, 1.0], 8)                       # data/edge alternation: symmetric under two
+    assert cb.rotation_error(d) == 0.0
+    d2 = d.copy()
+    d2[3] += 0.3                                      # one pair off by 0.3: seen twice (at 3 and 5)
+    assert cb.rotation_error(d2) == pytest.approx(0.3)
+    assert cb.rotation_error(np.tile([-1.0, 1.0, 0.5, 0.2], 4)) == pytest.approx(1.5)   # a turn by one is no symmetry
+    assert cb.rotate_deviations(np.arange(16.0), 2)[2] == 0.0 and cb.rotate_deviations(np.arange(16.0), 2)[10] == 8.0
+    with pytest.raises(MeasurementError):
+        cb.rotation_error(np.zeros(8))
+    with pytest.raises(MeasurementError):
+        cb.rotation_error(np.full(16, np.nan))
+    with pytest.raises(MeasurementError):
+        cb.rotated_sensitivity({0: np.zeros(16)})                 # net 1 missing
+    with pytest.raises(MeasurementError):
+        cb.rotated_sensitivity({0: np.zeros(16), 1: np.zeros(15)})
+
+
+def test_pattern_confirmed_both_sides():
+    ps = 1e-12
+    # predicted shift 2 ps from the nominal -1 ps to -3 ps; 15 % of it is 0.3 ps
+    assert cb.pattern_confirmed(-3 * ps, -3.25 * ps, -1 * ps, 0.15)
+    assert cb.pattern_confirmed(-3 * ps, -2.75 * ps, -1 * ps, 0.15)
+    assert not cb.pattern_confirmed(-3 * ps, -3.4 * ps, -1 * ps, 0.15)
+    assert not cb.pattern_confirmed(-3 * ps, -2.0 * ps, -1 * ps, 0.15)     # half the shift: not linear
+    assert cb.pattern_confirmed(0.0, 0.04 * ps, 0.0, 0.15)                # within the 0.05 ps floor
+    with pytest.raises(MeasurementError):
+        cb.pattern_confirmed(np.nan, 0.0, 0.0, 0.15)
+    with pytest.raises(MeasurementError):
+        cb.pattern_confirmed(0.0, 0.0, 0.0, 0.0)
+
+
 def test_route_lines_in_units_of_cwire():
     lines = cb.route_lines(np.array([2e-15, -2e-15, 0, 0, 0, 0, 0, 0])).splitlines()
     assert lines[0] == "CRT0 ph0 0 {26.6667*cwire}"                 # 4 fF / 0.15 fF
@@ -502,3 +559,58 @@ def test_run_side_by_side_caps_the_processes_and_restores(monkeypatch):
     monkeypatch.delenv("PILARK_JOBS")
     cb.run_side_by_side([], ".", 2)
     assert seen[-1] == "2" and "PILARK_JOBS" not in os.environ
+
+
+# --- step 2 of the bench: the one-net runs, the table, the pattern and its confirmation ------
+
+class _LinearDeck:
+    """A stand-in for the bench's batch: each run's 16 deviations are nominal + S @ pattern
+    (+ `bend` x the pattern's squared size, a nonlinearity), no simulation."""
+
+    def __init__(self, S, nominal, bend=0.0):
+        self.S, self.nominal, self.bend, self.names = S, nominal, bend, []
+
+    def batch(self, specs):
+        out = []
+        for name, code, pattern, seed, f_guess in specs:
+            self.names.append(name)
+            p = np.asarray(pattern, dtype=float)
+            dev = self.nominal + self.S @ p + self.bend * np.sum(p ** 2) * np.ones(16)
+            out.append(cb.Phases(T, dev, np.full(16, 0.5), 0.0, 0.0))
+        return out
+
+
+def _nominal(dev):
+    return cb.Phases(T, np.asarray(dev, dtype=float), np.full(16, 0.5), 0.0, 0.0)
+
+
+def test_route_pattern_two_nets_where_the_deck_is_symmetric():
+    S = _symmetric_table() * 1e-12 / 1e-15          # about a ps per fF
+    nom = np.tile([-1.0, 1.0], 8) * 1e-12
+    deck = _LinearDeck(S, nom)
+    rp = cb.route_pattern(deck, 20, _nominal(nom), 4e9)
+    assert rp.net_runs == 2 and deck.names == ["clock_c20_net0", "clock_c20_net1", "clock_c20_pattern"]
+    assert rp.sens == pytest.approx(S)
+    full = cb.worst_pattern(nom, S, cb.D_ROUTE)
+    assert rp.pattern == pytest.approx(full[0]) and rp.i_worst == full[1]
+    assert rp.run.dev[rp.i_worst] == pytest.approx(rp.predicted)
+
+
+def test_route_pattern_runs_all_nets_where_the_symmetry_or_the_prediction_fails():
+    S = _symmetric_table() * 1e-12 / 1e-15
+    nom = np.tile([-1.0, 1.0], 8) * 1e-12
+    S2 = S.copy()
+    S2[:, 2:] = 0                                    # only nets 0 and 1 move anything: no symmetry
+    deck = _LinearDeck(S2, nom)
+    rp = cb.route_pattern(deck, 20, _nominal(nom), 4e9)
+    # the symmetric table's pattern misses its prediction: all eight nets, the pattern again
+    assert rp.net_runs == 8 and deck.names[-1] == "clock_c20_pattern8"
+    assert sorted(n for n in deck.names if "_net" in n) == ["clock_c20_net%d" % j for j in range(8)]
+    assert rp.sens == pytest.approx(S2)
+    nom_asym = nom.copy()
+    nom_asym[3] += 0.5e-12                           # the nominal run not symmetric: no two-net table
+    deck = _LinearDeck(S, nom_asym)
+    rp = cb.route_pattern(deck, 20, _nominal(nom_asym), 4e9)
+    assert rp.net_runs == 8 and "clock_c20_pattern" not in deck.names
+    with pytest.raises(MeasurementError):            # not linear even from eight nets: the bench fails
+        cb.route_pattern(_LinearDeck(S, nom, bend=2e-12 / (4 * (2e-15) ** 2)), 20, _nominal(nom), 4e9)

@@ -445,3 +445,72 @@ def test_toggle_driver_starts_low_and_toggles_every_half():
     assert (2e-9, 0.7) in pts and (2.02e-9, 0.0) in pts and (4.02e-9, 0.7) in pts
     assert len(pts) == 1 + 2 * 4
     assert "NTGP ftog tin vsup vsup pmos_lvt" in src and "NTGN ftog tin 0 0 nmos_lvt" in src
+
+
+# --- the reference current's feed, the run helper, the time step ---------------------------------
+
+def test_deck_returns_the_reference_current_to_the_lane_rail(tmp_path):
+    c = _power_corner(tmp_path)
+    cells = d.bank_cells(Path(c.netlist).read_text())
+    for tones in ((), d.RAIL_TONES):
+        deck = d.dco_deck(c, cells, 20, 128, 1e-9, 0.0, tones=tones)
+        # the source and its 100 kohm both on vsup, the node that carries the rail's dc and sines
+        assert "IREFD vsup irefd 2e-05\n" in deck and "RREFD vsup irefd 100000\n" in deck
+        assert "Xreg vreg irefd vdco 0 dco_reg\n" in deck and "Vrs " not in deck
+        assert (tones == ()) == ("Vsup vsup 0 {vdd+0}\n" in deck)
+    assert ".tran 1p 1e-09 0 1p\n" in d.dco_deck(c, cells, 20, 128, 1e-9)
+    assert ".tran 2p 1e-09 0 2p\n" in d.dco_deck(c, cells, 20, 128, 1e-9, t_step="2p")
+
+
+def test_run_long_enough_reruns_once_twice_as_long(tmp_path, monkeypatch):
+    c = _power_corner(tmp_path)
+    b = d.Bench(c, 1.0, 1.5e-16)
+    ran = []
+    monkeypatch.setattr(d, "run", lambda deck, name, workdir: ran.append((deck, name)))
+
+    def measure_after(n_short):
+        calls = []
+
+        def m(t, wall):
+            calls.append(t)
+            if len(calls) <= n_short:
+                raise MeasurementError("window: 3 edges, 11 needed")
+            return ("ok", t)
+        return m, calls
+
+    m, calls = measure_after(0)
+    assert b.run_long_enough("x", 1e-9, lambda t: "deck %g" % t, m) == ("ok", 1e-9)
+    assert ran == [("deck 1e-09", "x")]
+    ran.clear()
+    m, calls = measure_after(1)                                    # too few edges once: twice as long
+    assert b.run_long_enough("x", 1e-9, lambda t: "deck %g" % t, m) == ("ok", 2e-9)
+    assert [r[0] for r in ran] == ["deck 1e-09", "deck 2e-09"] and calls == [1e-9, 2e-9]
+    ran.clear()
+    m, calls = measure_after(2)                                    # and again: raised, no third run
+    with pytest.raises(MeasurementError, match="edges"):
+        b.run_long_enough("x", 1e-9, lambda t: "deck %g" % t, m)
+    assert len(ran) == 2
+    ran.clear()
+
+    def garbled(t, wall):
+        raise MeasurementError("ring_level: no supply for the ring")
+    with pytest.raises(MeasurementError, match="no supply"):
+        b.run_long_enough("x", 1e-9, lambda t: "d", garbled)
+    assert len(ran) == 1
+
+
+def test_simulate_keeps_2ps_runs_apart_and_steps_the_deck(tmp_path, monkeypatch):
+    c = _power_corner(tmp_path)
+    b = d.Bench(c, 1.0, 1.5e-16)
+    decks, names = [], []
+    monkeypatch.setattr(d, "run", lambda deck, name, workdir: (decks.append(deck), names.append(name)))
+    f_by_name = {"dco_c20_f128_+10mv": 4.0e9, "dco_c20_f128_+10mv_2p": 3.99e9}
+
+    def fake_analyse(path, vdd, t_stop, coarse, fine, dv, wall, settle, count):
+        return d.RunResult(coarse, fine, dv, f_by_name[Path(path).stem], 0.0, 0.5, 0.5, 1e-3, 0.0, wall)
+    monkeypatch.setattr(d, "analyse", fake_analyse)
+    a = b.simulate(20, 128, 4e9, dv=0.01)
+    r2 = b.simulate(20, 128, 4e9, dv=0.01, t_step=d.T_STEP_RELATIVE)
+    assert (a.f, r2.f) == (4.0e9, 3.99e9) and names == ["dco_c20_f128_+10mv", "dco_c20_f128_+10mv_2p"]
+    assert " 0 1p\n" in decks[0] and " 0 2p\n" in decks[1]
+    assert b.simulate(20, 128, 4e9, dv=0.01, t_step="2p") is r2 and len(decks) == 2   # kept, not rerun

@@ -614,9 +614,9 @@ def test_the_stated_corner_tables_hold_the_dco_benchs_points():
         cn = stated.DCO_COARSE_4GHZ[corner]
         assert abs(t.freq(dco_code(cn, 128)) / 4e9 - 1) < 0.01
     # the reset code (coarse 20, fine 128) is the tt code: far off 4 GHz at ss and ff
-    assert DcoTable.stated("ss").freq(dco_code(20, 128)) == pytest.approx(3.026e9, rel=1e-3)
-    assert DcoTable.stated("ff").freq(dco_code(20, 128)) > 4.9e9
-    assert phase.SupplySensitivity.stated("ss").at(40e6) == 37.16
-    assert stated.dco_supply("ff")[1][0] == 6.14
+    assert DcoTable.stated("ss").freq(dco_code(20, 128)) == pytest.approx(3.030e9, rel=1e-3)
+    assert DcoTable.stated("ff").freq(dco_code(20, 128)) > 4.8e9
+    assert phase.SupplySensitivity.stated("ss").at(40e6) == 26.12
+    assert stated.dco_supply("ff")[1][0] == 2.90
     with pytest.raises(ValueError):
         DcoTable.stated("nokit")

@@ -90,7 +90,7 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 | Violations left by the detailed router | 0 | | | the same | 0 |
 | Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -8.75 mV (0 UI) | +1.06 mV (0.067 UI) | -2.80 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
 | Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.8 / 48.7 %; 109.4 ppm; 0.04 ps; 49.60..49.61 %; 9.0 / 14.4 ppm/mV; 0.74 mW | 44.5 / 62.9 %; 167.9 ppm; 0.06 ps; 49.80 %; 28.6 / 37.2 ppm/mV; 0.57 mW | 102.4 / 32.7 %; 112.4 ppm; 0.03 ps; 49.56 %; 6.1 / 12.1 ppm/mV; 0.92 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
-| Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 11.6 ps; 45.07..51.30 % | 14.5 ps; 45.06..51.48 % | 10.2 ps; 45.33..51.11 % | transistors, clock bench | project rows: at most 1 ps; 48 to 52 % (spacing and low duty missed, pending) |
+| Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 5.81 ps; 47.83..52.17 % | 6.81 ps; 48.53..52.93 % | 5.17 ps; 47.43..51.65 % | transistors, clock bench (signoff sim on the working tree of 2026-12-21 with the two-stage output buffers and the resized clkbuf, not the CI run; 11.6 / 14.5 / 10.2 ps and 45.07 / 45.06 / 45.33 % low in the CI run) | project rows: at most 1 ps; 48 to 52 % (spacing missed; low duty missed at tt and ff, high at tt and ss: pending) |
 
 Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
 40 MHz (an estimate short of 0.15 UIpp at every corner; "Clock recovery" below and
@@ -98,8 +98,8 @@ docs/attempts/cdr-jtol.md); a transmitter beyond the loop's pull-in from the ref
 slips with the lock flag up (the frequency acquisition itself is built: "Clock recovery"); the
 oscillator regulator's reference, which follows its reference current, so the ring follows the rail
 through it when that current does ("Oscillator (DCO)"); the phases at the clkbuf outputs, whose
-spacing with mismatch and the route pattern is picoseconds off T/8 and whose duty falls under 48 %
-("Clock phases and jitter"); the specification's edge-based rules selectable but not the default,
+spacing with mismatch and the route pattern is picoseconds off T/8 and whose duty spreads past 48
+and 52 % ("Clock phases and jitter"); the specification's edge-based rules selectable but not the default,
 and their time-constant loop, which does not move; CI's time (over the 30 minutes and 200
 CPU-minutes it aims at) and the flow's (over the 10 minutes aimed at; docs/attempts/ci-time.md and
 docs/attempts/flow-time.md); the logic's cells over 12,000 with the clock recovery and its
@@ -278,7 +278,8 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   54.7 mV (other codes), the energy 0.702 against 0.696 pJ/bit.
 - **clkbuf** at its present load (`make clkbuf`, `benches/clkbuf_tran.sp`: five samplers, five
   latches, deser4 clock inputs, a mux window gate): slowest edge 8.7 / 11.5 / 7.1 ps, skew at most
-  1.6 / 2.2 / 1.2 ps at tt / ss / ff.
+  1.6 / 2.2 / 1.2 ps at tt / ss / ff, for the cell before its resize of 2026-12-21 (both sides
+  alike, last stages 128/116: "Clock phases and jitter"); not rerun on today's cell.
 
 ## Training: the logic on the model
 
@@ -523,7 +524,8 @@ names at every corner of that row, which must turn from met to missed:
 - `flow_output_delay_after_edge.patch` (layout): the output budget in the flow's constraints
   written as the time after the launching edge (1600 ps) instead of before the capturing edge
   (400 ps), aimed at `flow_setup_slow`. It reruns the whole flow, which with the 13,985-cell
-  logic takes about 23 minutes and 90 CPU-minutes on eight threads, so it keeps `release = true`
+  logic took about 23 minutes and 90 CPU-minutes on eight threads alone and with the 15,179-cell
+  logic 53 minutes beside other simulations (below), so it keeps `release = true`
   and CI's run does not plant it (`signoff/pending`, fault-layout). Its patch had stopped applying
   when the constraints' comment on the outputs changed with the clock recovery; it was written
   again, and `tests/test_faults.py` now checks that every planted patch applies to the tree.
@@ -531,8 +533,13 @@ names at every corner of that row, which must turn from met to missed:
   signoff/pilark.toml flow` there, 2026-12-20 from 19:20 UTC, 23.0 minutes and 90 CPU-minutes on
   eight threads beside the test suite), the flow ran to the end and the bench printed every
   figure: setup slack -0.978 ns at the slow corner and -0.579 ns at the fast one (rows
-  flow_setup_slow and flow_setup_fast missed), hold +0.043 / +0.013 ns, 0 route violations. That
-  is a `signoff sim` run, not the sign-off's faults check.
+  flow_setup_slow and flow_setup_fast missed), hold +0.043 / +0.013 ns, 0 route violations. On
+  the present logic (15,179 cells after synthesis, with the frequency acquisition), planted on a
+  clone of 1811dcc (`git apply` of the patch as committed, then `signoff sim signoff/pilark.toml
+  flow` there, 2026-12-21, 05:34 to 06:27 UTC, 53 minutes on eight threads beside three other
+  processes' simulations): setup slack -0.953 ns at the slow corner and -0.573 ns at the fast one
+  (flow_setup_slow and flow_setup_fast missed), hold +0.033 / +0.013 ns, 0 route violations. These
+  are `signoff sim` runs, not the sign-off's faults check.
 
 ## Datasheet
 
@@ -693,6 +700,12 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
 | margin | | 6.0 | |
 | **total** | | **44.8** | 23.28 (0.7274, the energy row; the blocks' sum 0.7269) |
 
+The clkbuf resized on 2026-12-21 (both sides alike, last stages 128/116; "Clock phases and
+jitter") draws 0.0374 pJ per lane bit (1.20 mW for the eight) at tt against the 0.0233 above, in
+`signoff sim signoff/pilark.toml lane --corner tt` on the working tree (2026-12-21, 06:11 to
+06:33 UTC, schematic: energy row 0.7405 pJ/bit, the oscillator's power run 914 uW with its
+two-stage output buffers and the regulator of that tree); the table is not retyped from that run.
+
 ## Layout of the repository
 
 - `circuits/`: one leaf block a file (`rx_term`, `ctle`, `summer`, `cml_sampler`, `cml2cmos`,
@@ -734,7 +747,7 @@ jitter draws 1.08 mW at tt (33.6 fJ per lane bit):
 `circuits/dco.sp` is the oscillator of the bang-bang clock recovery (below): a four-stage
 pseudo-differential ring of CMOS inverters (32/24 fins) with cross-coupled pairs (24/12) between each phase and its
 complement, whose eight nodes are the eight quarter-rate phases, full swing; each node drives one
-output buffer (16/12) whose output is a phase port, and each phase port its two clkbuf inputs. A
+output buffer (16/12, then 64/48) whose output is a phase port, and each phase port its two clkbuf inputs. A
 6-bit coarse code and an 8-bit fine code (static CMOS bits from the logic, buffered inside; a set
 bit adds capacitance: a higher code is a lower frequency) switch capacitors onto the nodes. It is
 four times the first ring (8/6, 6/3), for half its period jitter, with a pair of MOS capacitors
@@ -745,14 +758,21 @@ runs that chose them, are in the file's header. It does not replace the bench ph
 yet.
 
 The ring does not sit on the lane's rail: `circuits/dco_reg.sp`, a low-dropout regulator of real
-transistors, feeds its vdd from the lane's 0.7 V rail (0.665 V at ss): 0.566 / 0.567 / 0.552 V at tt / ss /
-ff. A PMOS pass device (768 fins) whose gate is the output of a five-transistor error
+transistors, feeds its vdd from the lane's 0.7 V rail (0.665 V at ss): 0.5649 / 0.5674 / 0.5467 V at tt / ss /
+ff in the runs below. A PMOS pass device (1024 fins) whose gate is the output of a five-transistor error
 amplifier with a pmos mirror load on the rail, so that the gate follows the rail and the pass
-device's VSG does not; unity feedback (vreg on one input); the reference on the other input is the
-block's reference-current input (20 uA, as the lane's bias takes) through two stacked
-diode-connected nmos in weak inversion, whose voltage at that current hardly moves over the
-corners; 200 pF of decoupling on the output (about 4300 um^2 as a MOS capacitor), which is also
-the loop's dominant pole. Its topology, sizes from gm/ID, AC runs and area are in its header. On
+device's VSG does not; divided feedback (0.787 vreg on one input); the reference on the other
+input is the block's reference-current input (20 uA from a source with 100 kohm across it,
+returned to the lane's rail, as the lane's bias takes its own) through two stacked
+diode-connected nmos_slvt in weak inversion, whose voltage at that current hardly moves over the
+corners, filtered (50 kohm, 4 pF) into the amplifier. The input is held a fixed voltage below the
+rail by a regulated common-gate stage (a pmos_slvt on the rail senses it and drives the gate of the
+pmos that passes the current down into the diodes, with a start-up for its empty state), so the
+voltage across the source, and the current, do not follow the rail: before it, with the source returned to the rail, vreg moved 49
+uV and the ring +131.5 ppm per mV of the rail at tt (docs/failures.md, "DCO: the regulator's
+reference followed its reference current"). 200 pF of decoupling on the output (about 4300 um^2 as
+a MOS capacitor), which is also the loop's dominant pole. Its topology, sizes from gm/ID, AC runs
+and area are in its header. On
 the regulated ring two more paths from the rail showed (-168 ppm per mV at tt): the clkbufs'
 inputs on the ring's nodes (their pmos sources are on the rail) and the bank switches' gates on
 the rail; the output buffers and two inverters a code bit, on the ring's supply, took them out
@@ -760,42 +780,48 @@ the rail; the output buffers and two inverters a code bit, on the ring's supply,
 
 Its bench is the command bench `dco` (`pilark/dco_bench.py`): the regulator on the lane's rail
 (through a 0 V ammeter: the regulator's and the ring's current), its reference current from a
-20 uA source with 100 kohm across it on a supply of its own, the ring on the regulator's output
+20 uA source with 100 kohm across it, both returned to the lane's rail (every step and sine of the
+rail reaches them), the ring on the regulator's output
 (through a 0 V ammeter), the lane's eight clkbufs on the rail on its phases as the lane wires
 them, each clkbuf output loaded by the gate fins of the blocks it clocks in the lane (the deser
 bench's stated equivalent); a calibration run first (40 periods from the regulator's operating
 point, where the still ring draws nothing), whose regulator state starts every later run; then a
-fixed count of periods (4 skipped, 6 measured) in each run; the rail 10 mV either way (8 skipped);
+fixed count of periods (4 skipped, 4 measured) in each run; the rail 10 mV either way (8 skipped);
 and one run with 3 mV sines at 40 and 200 MHz on the rail at once, whose period sequence (16
 periods skipped, the next 100: one 40 MHz period, five 200 MHz ones) is fitted by least squares
 with the mean period and a cosine and a sine at each tone's known frequency (the method is in the
-bench's docstring). Figures of `signoff sim signoff/pilark.toml dco --corner CORNER --out ...`
-(working tree on d6f6ed3 with today's circuits/dco.sp and circuits/dco_reg.sp, 2026-12-21,
-schematic, transistors), each corner on one thread, beside other benches on the machine (load
-8 to 16 on 8 cores):
+bench's docstring). The calibration, the rail moved either way and the sines run with a 2 ps
+largest step, every other run with 1 ps (on the tt runs a 2 ps step read every frequency 0.11 %
+low and the same differences, sensitivities and regulator levels: the bench's docstring). Figures
+of `signoff sim signoff/pilark.toml dco --corner CORNER --out build/...` (working tree of
+2026-12-21 on dfaac9b, tt and ss started at 06:49 UTC, ff at 07:05, with that tree's
+circuits/dco.sp, circuits/clkbuf.sp and circuits/dco_reg.sp; schematic, transistors), each corner
+on one thread, beside other benches on the machine (load about 12 on 8 cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| regulator output, V; dropout from the rail, mV | 0.5656; 134.4 | 0.5674; 97.6 | 0.5522; 182.8 |
-| regulator output with the rail 10 mV down / up, V | 0.56553 / 0.56558 | 0.56724 / 0.56746 | 0.55216 / 0.55219 |
-| regulator's own current (running / operating point), uA | 55.6 / 55.7 | 53.8 / 55.0 | 56.0 / 56.8 |
-| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 7.07; 76.8 % | 5.78; 44.5 % | 8.09; 102.4 % |
-| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.05; 48.7 % | 1.48; 62.9 % | 2.69; 32.7 % |
-| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.0099 | 10: 3.9842 | 33: 3.9856 |
-| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -97.6 / -109.4 | -103.7 / -167.9 | -43.3 / -112.4 |
-| fine LSB, mean over 0..255, ppm; fine range | 108.8; 2.77 % | 157.2; 4.01 % | 75.8; 1.93 % |
-| coarse step there; fine range over it | 2.31 %; 1.20 | 3.32 %; 1.21 | 1.50 %; 1.29 |
-| rail sensitivity at dc (rail +-10 mV), ppm/mV (signed) | 9.0 (+9.0) | 28.6 (+28.6) | 6.1 (+6.1) |
-| rail sensitivity, 3 mV sine at 40 / 200 MHz, ppm/mV | 14.4 / 69.6 | 37.2 / 52.6 | 12.1 / 66.9 |
-| phase spacing error near 4 GHz (all runs), ps | 0.043 (0.100) | 0.057 (0.137) | 0.033 (0.074) |
-| duty cycle near 4 GHz (all runs), % | 49.60..49.61 (49.58..49.66) | 49.80..49.80 (49.78..49.92) | 49.56..49.56 (49.53..49.59) |
-| started from its common-mode state | runs, 4.012 GHz | runs, 3.981 GHz | runs, 3.986 GHz |
-| current from the rail near 4 GHz (ring alone), uA; power from the rail, uW | 1061 (1005); 743 | 859 (805); 571 | 1251 (1195); 919 |
-| largest drift of a window's period / calibration run's, ppm | 113.5 / 1.8 | 80.1 / 6.7 | 90.5 / 11.2 |
-| bench cost: wall / CPU (one thread), s | 1232 / 1106 | 1284 / 1158 | 1207 / 1192 |
+| regulator output, V; dropout from the rail, mV | 0.5649; 135.1 | 0.5674; 97.6 | 0.5467; 188.3 |
+| regulator output with the rail 10 mV down / up, V | 0.56492 / 0.56493 | 0.56727 / 0.56747 | 0.54673 / 0.54673 |
+| regulator's own current (running / operating point), uA | 85.6 / 90.6 | 86.9 / 88.4 | 91.4 / 92.7 |
+| fastest code (coarse 0, fine 0), GHz; margin over 4 GHz | 7.06; 76.6 % | 5.78; 44.6 % | 7.98; 99.6 % |
+| slowest code (coarse 63, fine 255), GHz; margin under 4 GHz | 2.05; 48.8 % | 1.49; 62.8 % | 2.65; 33.8 % |
+| coarse code nearest 4 GHz (fine 128), GHz | 20: 4.0053 | 10: 3.9875 | 32: 3.9900 |
+| fine step 127 -> 128 (all bits) / 128 -> 129, ppm | -97.0 / -103.9 | -102.2 / -165.5 | -83.6 / -80.7 |
+| fine LSB, mean over 0..255, ppm; fine range | 108.7; 2.77 % | 157.0; 4.00 % | 77.1; 1.97 % |
+| coarse step there; fine range over it | 2.31 %; 1.20 | 3.32 %; 1.21 | 1.66 %; 1.18 |
+| rail sensitivity at dc (rail +-10 mV), ppm/mV (signed) | 0.7 (+0.7) | 24.1 (+24.1) | 2.9 (+2.9) |
+| rail sensitivity, 3 mV sine at 40 / 200 MHz, ppm/mV | 7.1 / 52.3 | 26.1 / 54.5 | 6.8 / 48.2 |
+| phase spacing error near 4 GHz (all runs), ps | 0.046 (0.113) | 0.063 (0.157) | 0.036 (0.082) |
+| duty cycle near 4 GHz (all runs), % | 50.59..50.60 (50.47..50.72) | 50.64..50.64 (50.32..50.78) | 50.58..50.58 (50.52..50.70) |
+| started from its common-mode state | runs, 4.005 GHz | runs, 3.987 GHz | runs, 3.990 GHz |
+| current from the rail near 4 GHz (ring alone), uA; power from the rail, uW | 1305 (1219); 913 | 1099 (1012); 731 | 1482 (1391); 1090 |
+| largest drift of a window's period / calibration run's, ppm | 308.4 / 0.3 | 233.7 / 6.5 | 258.8 / 20.1 |
+| bench cost: wall / CPU (one thread), s | 875 / 872 | 877 / 875 | 793 / 793 |
+| the same before (first regulator, its reference's source on a supply of its own; d6f6ed3): rail sensitivity dc; 40 / 200 MHz, ppm/mV; CPU, s | 9.0; 14.4 / 69.6; 1106 | 28.6; 37.2 / 52.6; 1158 | 6.1; 12.1 / 66.9; 1192 |
 
 The 10 MHz sine (`make dco-supply-10mhz`: the same deck at the corner's code nearest 4 GHz, the
-3 mV sine alone on the rail, fitted over half its period, 200 periods; benches/dco_tone.toml):
+3 mV sine alone on the rail, fitted over half its period, 200 periods; benches/dco_tone.toml), on
+the first regulator with its reference's source on a supply of its own (not rerun since):
 tt: 11.9 ppm/mV at coarse 20 (4.0099 GHz), 200 periods, 1006 s CPU (`signoff sim
 benches/dco_tone.toml dco_tone10 --corner tt`, 2026-12-21, schematic; ss and ff not run). In the
 sign-off's window (one 40 MHz period) a 10 MHz fit depended on where the window began (3.5 to 51 ppm/mV at tt over windows of 80 to 160 periods from 4 to 30 periods in, on a
@@ -833,46 +859,55 @@ Every row of the oscillator (`dco_range_high`, `dco_range_low`, `dco_fine_step`,
 `dco_supply_dc` and `dco_supply_40mhz`, at most 40 ppm/mV each) was met at tt, ss and ff in those
 runs (at ff in a second run, after the start from the common-mode state had read 0.12 % fast 4
 periods in, inside the regulator's recovery from that start: the bench now skips 30 periods there;
-the tt and ss runs above read it after 4 and passed; docs/failures.md). `dco_supply_40mhz` at ss
-has little to spare: 37.2 ppm/mV in the bench's window; refitted
-from the same run's waveform over windows from 8 to 24 periods in it read 34.5 to 41.4 ppm/mV,
-lower the later the window starts (the loop's response to the sines' start is still dying out at
-16 periods); at tt 14.0 to 16.0. The ss corner's regulator works with 98 mV of dropout, where its
-pass device is near its linear region (gm/gds 3.3 at its operating point), hence its weaker
-rejection.
+the tt and ss runs above read it after 4 and passed; docs/failures.md); and again in the runs of
+the table above, with the reference's source returned to the rail. `dco_supply_40mhz` at ss:
+26.1 ppm/mV in the bench's window; refitted from the same run's waveform over windows of 100
+periods from 4 to 23 periods in it read 20.7 to 32.8 ppm/mV, lower the later the window starts
+(the loop's response to the sines' start is still dying out at 16 periods); at tt 6.4 to 8.2. The
+ss corner's regulator works with 98 mV of dropout, where its pass device is near its linear
+region, hence its weaker rejection (the first regulator's fit read 34.5 to 41.4 at ss).
 
-The tables the clock recovery's model takes (the same runs; fine 128):
+The tables the clock recovery's model takes (pilark/stated.py), retyped from the runs of the table
+above (fine 128; the 10 MHz entry the dc and 40 MHz figures interpolated, not run on this
+regulator):
 
 | corner | coarse code nearest 4 GHz | f there, GHz | coarse step, % | fine LSB mean, ppm | dc / 10 / 40 / 200 MHz, ppm/mV |
 |---|---|---|---|---|---|
-| tt | 20 | 4.0099 | 2.31 | 108.8 | 9.0 / 11.9 / 14.4 / 69.6 |
-| ss | 10 | 3.9842 | 3.32 | 157.2 | 28.6 / not run / 37.2 / 52.6 |
-| ff | 33 | 3.9856 | 1.50 | 75.8 | 6.1 / not run / 12.1 / 66.9 |
+| tt | 20 | 4.0053 | 2.31 | 108.7 | 0.75 / 2.35 (interpolated) / 7.15 / 52.3 |
+| ss | 10 | 3.9875 | 3.32 | 157.0 | 24.1 / 24.6 (interpolated) / 26.1 / 54.5 |
+| ff | 32 | 3.9900 | 1.66 | 77.1 | 2.9 / 3.87 (interpolated) / 6.78 / 48.2 |
+
+Before (the first regulator's runs of d6f6ed3, its reference's source on a supply of its own, the
+dco with one-stage output buffers): 20 / 10 / 33 at 4.0099 / 3.9842 / 3.9856 GHz, 9.0 / 11.9 / 14.4
+/ 69.6, 28.6 / - / 37.2 / 52.6 and 6.1 / - / 12.1 / 66.9 ppm/mV; the jitter-tolerance curve of
+`make jtol` ("Clock recovery") ran on those tables.
 
 The lane's energy row now takes the oscillator's power as the regulator's and the ring's from the
 lane's rail at the corner's coarse code nearest 4 GHz, fine 128 (its power runs beside the lane:
 the ring's own current plus the regulator's at its operating point, which the table above shows
 to agree with the rail's current within 0.3 %; the clkbufs are counted apart, as before). From
-this bench's runs: power near 4 GHz, 743 / 571 / 919 uW at tt / ss / ff, is 23.2 / 17.8 / 28.7
-fJ per lane bit at 32 Gb/s (before the regulator 1.076 mW at tt, 33.6 fJ). The lane bench itself
-was not run with it here.
+this bench's runs (the table above): power near 4 GHz, 913 / 731 / 1090 uW at tt / ss / ff, is
+28.5 / 22.8 / 34.1 fJ per lane bit at 32 Gb/s (the first regulator's runs on d6f6ed3 743 / 571 / 919
+uW; before the regulator 1.076 mW at tt, 33.6 fJ). The lane bench itself was not run with it here.
 
 Not done yet, or open:
-- The reference current's own rejection of the rail (pending row dco-iref-rail): the bench feeds
-  the regulator's reference from a source on a supply of its own, which no run moves. With the
-  100 kohm across it returned to the lane's rail (as the lane benches feed the bias block: 10 nA
-  per mV on 21 uA), the tt run's decks of the rail 10 mV either way, by hand, gave vreg 49 uV per
-  mV and the ring +131.5 ppm per mV (against 9.0): the block needs a reference current held
-  against the rail (some ten times that output resistance), which is not designed.
-- 200 MHz: 69.6 / 52.6 / 66.9 ppm/mV at tt / ss / ff (no row): above the loop's bandwidth the
-  decoupling against the pass device's output resistance sets it. 10 MHz was run at tt only.
-- Cost: the bench took 18.4 / 19.3 / 19.9 CPU-minutes at tt / ss / ff on this loaded machine, over
-  the 15 it was to stay under (the 40/200 MHz run is a third of it, the calibration run a sixth);
-  the lane bench's power runs are now two or three short runs a corner instead of one.
+- 200 MHz: 52.3 / 54.5 / 48.2 ppm/mV at tt / ss / ff (no row): above the loop's bandwidth the
+  decoupling against the pass device's output resistance sets it. 10 MHz was run at tt only, on
+  the first regulator.
+- Cost: the bench took 14.5 / 14.6 / 13.2 CPU-minutes at tt / ss / ff on this loaded machine (18.4 /
+  19.3 / 19.9 before the 2 ps step and the 4 measured periods; 14.7 at tt on the tree before the
+  dco's two-stage output buffers), over the 10 it aims at: of the wall time the sines' run took
+  219 / 206 / 252 s, the calibration 146 / 130 / 81 s, the start from the common-mode state (1 ps,
+  compared with the 1 ps run at the code) 105 to 123 s; refits of the first regulator's ss sine run
+  over 40 to 80 periods instead of 100 read 36.7 to 41.2 against 37.2 ppm/mV at 40 MHz, so the
+  window was kept. The lane bench's power runs are two or three short runs a corner.
+- The regulator's reference current is now taken with the lane's feed (20 uA with 100 kohm from
+  the rail) in this bench only; the lane deck has no regulator and ring yet.
 - The phase outputs now swing 0 / 0.566 V into clkbufs on the 0.7 V rail (no level shifter); the
   clkbufs' own delay moves with the rail (a phase common to all eight, not the ring's frequency),
-  and their duty and skew were benched with 0 / vdd inputs (benches/clkbuf_tran.sp), not with
-  these.
+  and their duty and skew were benched with 0 / vdd inputs (benches/clkbuf_tran.sp); the clock
+  bench reads them on these phases ("Clock phases and jitter"), where the clkbuf's first stage
+  now trips near 0.33 V.
 - Mismatch: this bench draws none; the clock bench ("Clock phases and jitter" below) runs the
   ring, its buffers, the regulator and the clkbufs with `delvtrand` over 20 seeds for the phases'
   spacing and duty; the regulator's offset moves vreg (and the centre code), which is left to the
@@ -904,67 +939,98 @@ bench's calibrated state).
   copy of the netlists. The load devices on the clkbuf outputs stand for other blocks' gates and
   are not drawn. No capacitor carries mismatch (the kit has none).
 - The wire imbalance's pattern: at the coarse code nearest 4 GHz (fine 128, no mismatch, the mean
-  route on every net) one run with 2 fF more on one net, for each of the eight nets, gives the
-  sensitivity S of each of the 16 deviations to each net's load. A pattern of +-2 fF moves deviation
-  i by sum_j S_ij delta_j, largest in size with delta_j = +-2 fF x sign(S_ij); the bench picks the
-  deviation and sign that make the nominal deviation plus that sum largest and runs that pattern
-  (predicted and simulated deviation printed: the linearity check, within 4 % in every run). The
-  pattern it found at every corner was one complementary pair of nets against the other six (-2 fF
-  on phases k and k+4 and +2 fF on the rest, or the reverse), k the phase that opens or closes the
-  spacing: a phase's edge moves with its own net's load and, through the cross pairs, with its
-  complement's, while the six others move the rest of the period the other way.
+  route on every net) a run with 2 fF more on one net gives the sensitivity of each of the 16
+  deviations to that net's load. Two nets are run, 0 (a data clkbuf's inp) and 1 (an edge
+  clkbuf's); the other six columns of the table S follow from the deck's symmetry under a turn of
+  every phase index by two (the ring's loop and cross pairs, clkbuf k and k+2 of one kind with the
+  same load; the fine bank's single cells, off at fine 128, and clkbuf 0's extra deser input break
+  it slightly: the nominal run's deviations must repeat under the turn within 0.2 ps, printed as
+  `nominal_rotation_error_ps`, or all eight nets are run). A pattern of +-2 fF moves deviation i by
+  sum_j S_ij delta_j, largest in size with delta_j = +-2 fF x sign(S_ij); the bench picks the
+  deviation and sign that make the nominal deviation plus that sum largest and runs that pattern,
+  the confirmation: where its run misses the prediction by more than 15 % of the predicted shift,
+  the six other nets are run, the pattern is found again from all eight and run, and the bench
+  fails if that one misses too. Before, all eight nets ran at every corner (the figures of the
+  earlier cell below); the prediction held within 4 % in every run.
 - Rows (`signoff/pilark.toml`, at every corner): `clock_spacing`, the largest |mean| + 3 sigma over
   the seeds of the 16 deviations, at most 1 ps; `clock_duty_low` / `clock_duty_high`, the lowest
   mean - 3 sigma and highest mean + 3 sigma of the sixteen outputs' duty, 48 to 52 %. sigma is the
   sample deviation of 20 seeds, itself known to about 1/sqrt(2 x 19) = 16 %.
 
-Figures of `signoff sim signoff/pilark.toml clock --corner CORNER --out ...` (the working tree
-of 2026-12-21, schematic, transistors: tt at 01:05 UTC, ss at 00:51, ff at 00:58, on one
-circuits/dco.sp netlist, its regulator and the clkbufs; two ngspice processes a corner):
+The cells these figures are of (2026-12-21): the dco's output buffers are two inverters a phase
+(16/12 on the ring node, then 64/48 on the phase net; circuits/dco.sp), and the clkbuf has both
+sides alike, first stages 24/30, cross pair 12/9, last stages 128/116 (circuits/clkbuf.sp); the
+headers give the sweeps that chose them. Figures of `signoff sim signoff/pilark.toml clock
+--corner CORNER` (the working tree of 2026-12-21, schematic,
+transistors: finished at 06:10 (tt), 06:41 (ss) and 06:46 (ff) UTC, with the regulator of
+circuits/dco_reg.sp as it stood then, which changed between the tt run and the ss / ff runs (its
+feedback divider and tail device); two ngspice processes a corner, on a machine at a load of
+about 12 on 8 cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| coarse code (fine 128); frequency, GHz | 20; 4.0128 | 10; 3.9959 | 33; 3.9808 |
-| no mismatch, mean route: spacing error at the outputs / at the dco's outputs, ps | 1.57 / 0.048 | 2.05 / 0.062 | 1.33 / 0.045 |
-| no mismatch, mean route: largest edge-phase offset from its data neighbours' middle, ps | 1.57 | 2.05 | 1.31 |
-| no mismatch, mean route: duty, lowest..highest output, % | 47.51..49.22 | 47.68..49.34 | 47.17..49.01 |
-| largest sensitivity of a spacing to one net's route, ps/fF | 1.190 | 1.587 | 0.958 |
-| worst +-2 fF pattern: its deviation predicted / simulated, ps | 8.30 / 8.54 | 10.77 / 11.09 | -6.77 / -6.90 |
-| pattern, no mismatch: duty, % | 47.33..49.16 | 47.48..49.28 | 47.36..49.08 |
-| 20 seeds + pattern: spacing, largest abs(mean) + 3 sigma, ps (row: at most 1) | **11.63** | **14.45** | **10.22** |
-|   its mean; sigma; largest sigma of any deviation, ps | 8.47; 1.05; 1.24 | 11.02; 1.15; 1.36 | 6.69; 1.18; 1.18 |
-|   largest abs(deviation) of any seed, ps | 11.21 | 13.93 | 9.23 |
-|   data phases against T/4; edge phases against their neighbours' middle, 3 sigma, ps | 3.68; 11.03 | 3.91; 13.71 | 9.66; 6.57 |
-| 20 seeds + pattern: duty, lowest mean - 3 sigma .. highest mean + 3 sigma, % (rows: 48..52) | **45.07..51.30** | **45.06..51.48** | **45.33..51.11** |
-|   duty of any seed, %; largest sigma of an output's duty, % | 45.75..50.70; 0.786 | 45.78..50.90; 0.833 | 45.85..50.49; 0.775 |
-|   largest skew of a phase's two outputs (ck{k}p, ck{k+4}n), ps | 2.21 | 2.27 | 2.05 |
-|   largest spacing error at the dco's outputs, ps | 7.42 | 8.64 | 7.07 |
-| drawn sigma in two-fin units, mV | 19.95 | 19.95 | 19.95 |
-| runs; wall / CPU, s | 31; 310 / 520 | 33; 358 / 577 | 33; 356 / 554 |
+| coarse code (fine 128); frequency, GHz | 20; 4.0049 | 10; 3.9975 | 32; 4.0023 |
+| no mismatch, mean route: spacing error at the outputs / at the dco's outputs, ps | 1.00 / 0.057 | 1.28 / 0.066 | 0.88 / 0.098 |
+| no mismatch, mean route: largest edge-phase offset from its data neighbours' middle, ps | 0.99 | 1.27 | 0.82 |
+| no mismatch, mean route: duty, lowest..highest output, % | 50.05..50.36 | 50.63..50.92 | 49.51..49.85 |
+| nominal deviations' largest change under a turn by two phases, ps; one-net runs | 0.062; 2 | 0.075; 2 | 0.140; 2 |
+| largest sensitivity of a spacing to one net's route, ps/fF | 0.348 | 0.488 | 0.268 |
+| worst +-2 fF pattern: its deviation predicted / simulated, ps | -2.86 / -2.88 | -3.71 / -3.75 | -2.37 / -2.38 |
+| pattern, no mismatch: duty, % | 50.04..50.34 | 50.50..50.90 | 49.48..49.83 |
+| 20 seeds + pattern: spacing, largest abs(mean) + 3 sigma, ps (row: at most 1) | **5.81** | **6.81** | **5.17** |
+|   its mean; sigma; largest sigma of any deviation, ps | -2.42; 1.13; 1.13 | -3.22; 1.20; 1.20 | -1.94; 1.08; 1.08 |
+|   largest abs(deviation) of any seed, ps | 5.08 | 6.20 | 4.31 |
+|   data phases against T/4; edge phases against their neighbours' middle, 3 sigma, ps | 4.43; 4.95 | 4.80; 5.95 | 4.13; 4.32 |
+| 20 seeds + pattern: duty, lowest mean - 3 sigma .. highest mean + 3 sigma, % (rows: 48..52) | **47.83..52.17** | **48.53..52.93** | **47.43..51.65** |
+|   duty of any seed, %; largest sigma of an output's duty, % | 48.81..51.65; 0.724 | 49.52..52.23; 0.733 | 48.51..51.18; 0.703 |
+|   largest skew of a phase's two outputs (ck{k}p, ck{k+4}n), ps | 1.03 | 1.22 | 0.90 |
+|   largest spacing error at the dco's outputs, ps | 3.71 | 4.19 | 3.58 |
+| drawn sigma in two-fin units, mV | 19.91 | 19.92 | 19.92 |
+| runs; wall / CPU, s | 25; 311 / 532 | 25; 355 / 614 | 25; 299 / 511 |
 
-Cost in CI: 31 to 33 runs a corner (the code search, eight one-net runs, the pattern, 20 seeds),
-8.7 to 9.6 CPU-minutes and 5 to 6 minutes of wall a corner on two processes (beside other work),
-about 28 CPU-minutes for the three corners, over the 25 aimed at. The eight one-net runs could be
-two (the ring repeats every two phases but for the fine bank's single cells and clkbuf 0's extra
-deser load), some 4.5 CPU-minutes less; not done.
+Before these cells (the one-stage 16/12 output buffers and the clkbuf sized for the first-cut
+sampler; the same bench with eight one-net runs, 01:05 / 00:51 / 00:58 UTC the same day): spacing
+11.63 / 14.45 / 10.22 ps, duty 45.07..51.30 / 45.06..51.48 / 45.33..51.11 %, 1.19 / 1.59 / 0.96 ps
+per fF of route, no mismatch 1.57 / 2.05 / 1.33 ps and 47.51 / 47.68 / 47.17 % at the lowest
+output. The three attempts and the scratch runs behind them: docs/attempts/clock-phases.md.
 
-What the runs show (each a design fault, open, in docs/failures.md; every row missed, in
-signoff/pending):
-- The data clkbufs (0, 2, 4, 6: four samplers, four latches and the IIR mux window, 256 gate fins
-  on each output) are later than the edge clkbufs (1, 3, 5, 7: one sampler and one latch, 52
-  fins): with no mismatch and the mean route, each edge phase rises 1.57 / 2.05 / 1.31 (tt / ss / ff) ps before the middle
-  of its data neighbours, while the dco's own outputs keep spacing within 0.07 ps. A bang-bang
-  loop that centres the edge samplers on the crossings puts the data samplers that far off the
-  eye's middle. Fix (not made: the clkbuf and the lane's wiring): load or size the edge clkbufs so
-  that both delays match.
-- The phase nets are now driven by the dco's output buffers (16/12 fins on the ring's regulated
-  supply): one net's route moves a spacing by up to 1.19 / 1.59 / 0.96 ps per fF, so the worst +-2 fF pattern
-  alone moves a spacing by 8.5 / 11.1 / 6.9 ps. The mismatch adds a sigma of 1.2 / 1.4 / 1.2 ps per spacing.
-- The duty at the clkbuf outputs: the ring and its output buffers swing 0..0.57 V (the
-  regulator's output) into clkbufs on the lane's 0.7 V rail, whose first inverter trips above the
-  middle of that swing, so each output is high for less than half a period: 47.2 to 47.7 % at the
-  lowest output with no mismatch, 45.1 / 45.1 / 45.3 % at mean - 3 sigma. The highest side (mean + 3 sigma at most
-  52 %) is met.
+Cost in CI: 25 runs a corner (the code search, two one-net runs, the pattern, 20 seeds)
+against 31 to 33 before, 8.9 / 10.2 / 8.5 CPU-minutes and 5.2 / 5.9 / 5.0 minutes of wall a corner at tt / ss /
+ff on two processes (beside other work, at a load of about 12 on 8 cores; before 8.7 / 9.6 / 9.2
+CPU-minutes at a like load). The route's search (the one-net runs and the pattern's run) took
+44 / 67 / 58 CPU-seconds a corner against 169 CPU-seconds at tt for eight one-net runs and the
+pattern before (01:05 UTC): six runs fewer a corner. The netlist costs more a run: one seed's deck
+took 22.0 CPU-seconds against 20.4 for the earlier cells' (the two decks side by side at a load of
+about 1, 06:49 UTC), about 1.6 CPU-seconds more on each of the 25 runs. So a corner comes to some
+80 CPU-seconds less than before (six runs of about 20 saved, 25 x 1.6 added), about 4 CPU-minutes
+over the three corners; the totals measured under load (1651 CPU-seconds for the three corners
+before, 1657 now) do not separate it from the machine's load.
+
+What the runs show (design faults, open, in docs/failures.md; the rows missed in signoff/pending):
+- The data clkbufs (0, 2, 4, 6: 256 gate fins on each output) are still later than the edge
+  clkbufs (1, 3, 5, 7: 52 fins): with no mismatch and the mean route each edge phase rises
+  0.99 / 1.27 / 0.82 ps (tt / ss / ff) before the middle of its data neighbours (1.57 / 2.05 / 1.31 ps with
+  the earlier clkbuf). One cell for both loads cannot remove it; a dummy load on the edge clkbufs'
+  outputs where the lane instantiates them would (not built).
+- The route: one net's route moves a spacing by up to 0.35 / 0.49 / 0.27 ps per fF through the two-stage
+  output buffers (1.19 / 1.59 / 0.96 with the one-stage ones), the worst +-2 fF pattern
+  2.88 / 3.75 / 2.38 ps with no mismatch.
+- The mismatch: a sigma of up to 1.13 / 1.20 / 1.08 ps a spacing; split by device group at tt (scratch runs,
+  docs/attempts/clock-phases.md) the ring's own inverters and cross pairs give about 0.6 ps rms
+  and the output buffers' first stage 0.5 to 0.6 ps, both held by the ring's node load and its
+  tables; 3 sigma of the ring alone is about 2 ps, twice the row.
+- The duty is now centred (the clkbuf's first stage trips near 0.33 V, nearer the middle of the
+  ring's 0..0.566 V swing; no mismatch 50.05..50.36 / 50.63..50.92 / 49.51..49.85 %), but its spread over the seeds (the largest
+  sigma of an output 0.72 / 0.73 / 0.70 %, the ring's share about 0.5 %) and a centre that moves with the
+  corner put mean - 3 sigma at 47.83 / 48.53 / 47.43 % and mean + 3 sigma at 52.17 / 52.93 / 51.65 %: the low row is
+  missed at tt and ff by less than before (met at ss), and the high row, met while the duty sat
+  low, is now missed at tt and ss.
+- The ring's frequency at coarse 20, tt, moved from 4.0134 to 4.0049 GHz (scratch runs of the
+  clock bench's deck on one regulator, by hand, 2026-12-21; the output
+  buffers' first stage now drives a light load, and the regulator carries about 21 % more current,
+  its buffers' second stage and the clkbufs' larger inputs): the oscillator's tables in
+  pilark.stated are of the one-stage ring (202 devices; now 218), and the cdr bench's check of the
+  ring's device count (row cdr_dco_table) reads 0 until they are retyped from a dco bench run.
 
 Period jitter (`make clock-jitter`, not in CI: some 35 CPU-minutes a corner). Method (`pilark.clock_bench --jitter`,
 in the environment the sign-off gives a command bench, `benches/clock.toml`): the dco bench's deck
@@ -1115,11 +1181,29 @@ UTC, ss and ff side by side from 02:04 to 02:12:
 | Jitter tolerance at 40 MHz, the CI search: figure (first failing run); estimate at the figure; \|1 - H\| there (row at least 0.15 UIpp) | 0.0951 (0.100) UIpp; 0.113; 1.24 | 0.0517 (0.0544) UIpp; 0.0518; 1.45 | 0.1052 (0.1107) UIpp; 0.114; 1.15 |
 | The netlist's dco: devices; the stated table's ring (row cdr_dco_table) | 202; 202 (met) | 202; 202 (met) | 202; 202 (met) |
 
-`make jtol` (the searches at 1, 4, 10 and 40 MHz at each corner, not part of CI) was run on the
-unregulated ring's tables with the earlier 95 fs jitter (2026-12-21, 00:29 to 00:57 UTC, 48.8
-CPU-minutes): 0.951 / 0.271 / 0.143 / 0.100 UIpp at tt, 1.50 / 0.349 / 0.166 / 0.090 at ss, 0.602 /
-0.172 / 0.105 / 0.105 at ff (each figure an amplitude that was run, the first failing run within
-10 % above it); not rerun on the regulated ring's tables (`signoff/pending`, jtol-curve).
+`make jtol` (the searches at 1, 4, 10 and 40 MHz at each corner, not part of CI), its commands run
+on the working tree of 2026-12-21 (05:30 to 05:55 UTC, 25 minutes and 50.0 CPU-minutes, two
+processes; model, one seed; each corner's table of the regulated ring as it then stood, the dco
+with one-stage output buffers on the first regulator (before the tables' retyping of the same day,
+"Oscillator (DCO)"; not rerun on the present tables), and its stated period jitter, 162 / 205 /
+162 fs rms): the figure (the first failing amplitude run) in UIpp, and |1 - H|
+measured at the figure:
+
+| SJ frequency | tt | ss | ff |
+|---|---|---|---|
+| 1 MHz | 0.904 (0.951); 0.097 | 1.22 (1.29); 0.069 | 0.701 (0.738); 0.152 |
+| 4 MHz | 0.271 (0.285); 0.43 | 0.258 (0.271); 0.27 | 0.163 (0.172); 0.53 |
+| 10 MHz | 0.0951 (0.100); 0.99 | 0.100 (0.105); 0.79 | 0.0776 (0.0816); 1.13 |
+| 40 MHz | 0.0951 (0.100); 1.24 | 0.0517 (0.0544); 1.45 | 0.1052 (0.1107); 1.15 |
+
+The 40 MHz figures repeat, to the last digit, those of the cdr bench's own search above (the same
+seed and tables). The loop's residual phase in the window was 0.023 to 0.028 UI rms at every point
+(mostly the oscillator's walk over the loop's delay: "Clock recovery: jitter tolerance at 40 MHz",
+Analysis). At 10 MHz the loop no longer removes the jitter
+(|1 - H| 0.79 to 1.13), so at tt and ff the 10 MHz figure is no larger than the 40 MHz one. On
+the unregulated ring's tables with the earlier 95 fs (00:29 to 00:57 UTC the same day) the curve
+read 0.951 / 0.271 / 0.143 / 0.100 UIpp at tt, 1.50 / 0.349 / 0.166 / 0.090 at ss, 0.602 / 0.172 /
+0.105 / 0.105 at ff. Only the 40 MHz point has a row.
 
 Each tolerance figure is an amplitude that was run: the largest at which the closed loop did not
 slip in its last 20 us and the 1e-6 estimate made at that amplitude (the error transfer measured in
@@ -1128,7 +1212,11 @@ random jitter plus the loop's residual phase) held it; the first failing amplitu
 above it. None is extrapolated. The estimates are not monotonic in the amplitude (a bang-bang
 loop's transfer depends on it), so a figure is the search's, not a bound. The 40 MHz row is missed
 at every corner (docs/attempts/cdr-jtol.md): with the clock bench's larger period jitter the ss
-figure fell from 0.086 to 0.052 UIpp. The supply rows and the false-lock row, missed on the
+figure fell from 0.086 to 0.052 UIpp. Register writes by the bench (`--write`: kp per corner, the
+phase detector's majority vote; model, 2026-12-21, 05:56 to 06:26 UTC) gave at best 0.100 / 0.070 /
+0.105 UIpp at tt / ss / ff, none 0.15: the oscillator's walk over the loop's delay leaves about
+0.019 UI rms of residual phase whatever the gains, about all the row allows at the eye seen
+(ibid., "Analysis on the regulated ring" and "Attempt 5"); the reset's gains stay. The supply rows and the false-lock row, missed on the
 unregulated ring's table (+1333 / +1513 / +1105 ppm per mV; docs/failures.md, "Clock recovery on
 the unregulated ring"), are met on the regulated ring's.
 

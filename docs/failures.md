@@ -508,7 +508,11 @@ phase wander, and at 40 MHz the loop does not track (|1 - H| 1.18). Without the 
 jitter the estimate was 0.13 UIpp (kp 5) and 0.21 (kp 2). Attempts in docs/attempts/cdr-jtol.md:
 the loop's delay cut by a cycle, the oscillator scaled for half its jitter (95 fs) and the gain
 tuned again on it gave 0.10 to 0.15 UIpp, 0.126 at the reset's kp 5 on the merged RTL; the eye's
-early side at 1e-6 at the loop's lock is what is left short. Open. (`signoff/pending`: pilark:spec:cdr_jtol_40mhz)
+early side at 1e-6 at the loop's lock is what is left short. Since then, on the regulated ring's
+tables at tt, ss and ff with the clock bench's period jitter (162 / 205 / 162 fs), from reset and
+with the decisions a word late (the cdr bench's search and `make jtol`, 2026-12-21, model): 0.0951
+/ 0.0517 / 0.1052 UIpp; a fifth attempt (the proportional gain and the vote's majority written per
+corner) reached 0.0701 at ss at best. Open. (`signoff/pending`: pilark:spec:cdr_jtol_40mhz)
 
 ## Clock recovery at its first reset gain (kp 2) lost the lock under the oscillator's jitter
 On the logic bench's `lock_p200_50` (model, 2026-12-20) the loop locked, lost the lock at about
@@ -620,7 +624,9 @@ runs only with `--release`, so CI's run did not plant it and nothing showed it. 
 written again against the constraints as they are, and `tests/test_faults.py`, which checks with
 `git apply --check` that every planted patch applies to the tree (and fails on the old patch).
 Planted on a clone of c4a1822 the refreshed fault missed flow_setup_slow at -0.978 ns and
-flow_setup_fast at -0.579 ns (`signoff sim signoff/pilark.toml flow`, 2026-12-20).
+flow_setup_fast at -0.579 ns (`signoff sim signoff/pilark.toml flow`, 2026-12-20); on a clone of
+1811dcc, with the frequency acquisition's 15,179-cell logic, the same patch applied and missed
+them at -0.953 and -0.573 ns (the same command, 2026-12-21).
 
 ## DCO: the ring followed the lane's rail, +1333 ppm per mV at tt (mended with a regulator)
 The inverter ring sat straight on the lane's rail: +1333 / +1513 / +1105 ppm per mV of it at tt /
@@ -703,53 +709,91 @@ sampler-bottom-shift). (`signoff/pending`: pilark:spec:lane_decision_margin)
 
 ## (open) Clock phases: the edge clocks run ahead of the data clocks at the clkbuf outputs
 The clock bench (`signoff sim signoff/pilark.toml clock`, tt, ss and ff, working tree of 2026-12-21, schematic; README, "Clock phases and jitter") with no mismatch and the mean
-route on every phase net: the eight phases at the clkbuf outputs alternate by 1.57 / 2.05 / 1.33
-ps (tt / ss / ff) about T/8 while the dco's outputs keep 0.07 ps: each edge phase (clkbufs 1, 3,
+route on every phase net: the eight phases at the clkbuf outputs alternated by 1.57 / 2.05 / 1.33
+ps (tt / ss / ff) about T/8 while the dco's outputs kept 0.07 ps: each edge phase (clkbufs 1, 3,
 5, 7) rises that much before the middle of its two data neighbours. Cause: the data clkbufs (0, 2,
 4, 6) drive four samplers, four latches and the IIR mux window, 256 gate fins on each output, the
 edge clkbufs one sampler and one latch, 52 fins, and both are one clkbuf, so the heavier outputs
 come later. Under a bang-bang loop that centres the edge samplers on the crossings the data
-samplers sit that far off the eye's middle. Fix: not made (the clkbuf and the lane's wiring are
-outside this bench): a dummy load on the edge clkbufs' outputs for the difference, or an edge
-clkbuf sized for its own load, so that both delays match. (`signoff/pending`:
+samplers sit that far off the eye's middle. Fix, in part (circuits/clkbuf.sp): last stages
+128/116 on both sides (from 64/40 and 90/56), so the 204 fins of difference meet a third of the
+resistance: 0.99 / 1.27 / 0.82 ps (the same bench, runs finished at 06:10 / 06:41 / 06:46 UTC). Left: a dummy load
+on the edge clkbufs' outputs (204 matched gate fins a side) where the lane instantiates them
+(circuits/rx_lane.sp and the dco bench's load), not built. (`signoff/pending`:
 pilark:spec:clock_spacing)
 
 ## (open) Clock phases: the phase nets' route and the mismatch move the spacings by picoseconds
-Same bench and runs: the dco's output buffers (16/12 fins on the ring's regulated supply) drive
-the phase nets, and one net's route moves a spacing by up to 1.19 / 1.59 / 0.96 ps per fF;
-the worst +-2 fF pattern (one complementary pair of nets against the other six, found from eight
-one-net runs and confirmed by its own run within 4 %) moved one spacing by 8.5 / 11.1 / 6.9 ps,
-and the 20 mismatch seeds spread each spacing by a sigma of up to 1.24 / 1.36 / 1.18 ps, so
-that the worst |mean| + 3 sigma came to 11.6 / 14.5 / 10.2 ps against the row's 1 ps. Cause: the
-spacing is set by the eight stage delays and the eight buffer delays, each its node's load over its
-drive; nothing corrects it after the ring. Fix: not made; output buffers strong enough that 2 fF
-is a small part of their load (or none: the ring's nodes driving the clkbufs as before), routes
-matched well within 2 fF, and for the mismatch (3 sigma about 3 to 4 ps) a per-phase delay trim
-from a skew measurement, or devices large enough (the sigma falls as 1/sqrt(fins)).
+Same bench: the dco's output buffers (16/12 fins on the ring's regulated supply) drove the phase
+nets, and one net's route moved a spacing by up to 1.19 / 1.59 / 0.96 ps per fF; the worst +-2 fF
+pattern moved one spacing by 8.5 / 11.1 / 6.9 ps, and the 20 mismatch seeds spread each spacing by
+a sigma of up to 1.24 / 1.36 / 1.18 ps, so that the worst |mean| + 3 sigma came to 11.6 / 14.5 /
+10.2 ps against the row's 1 ps. Cause: the spacing is set by the eight stage delays and the eight
+buffer delays, each its node's load over its drive; nothing corrects it after the ring. Fix, in
+part (circuits/dco.sp): the output buffers tapered, 16/12 on the ring node (its load on the ring
+unchanged) then 64/48 on the phase net: 0.35 / 0.49 / 0.27 ps per fF, the pattern 2.88 / 3.75 / 2.38 ps, and with the
+clkbuf resized the row 5.81 / 6.81 / 5.17 ps (same bench, the times above). Left: the mismatch, a sigma of up
+to 1.13 / 1.20 / 1.08 ps a spacing; split at tt (scratch runs, docs/attempts/clock-phases.md) the ring's own
+devices give about 0.6 ps rms and the buffers' first stage 0.5 to 0.6 ps, neither of which may
+grow without changing the ring's node load and its tables: a per-phase delay trim from a skew
+measurement, or a ring sized for mismatch (sixteen times the fins for a quarter of the sigma).
 (`signoff/pending`: pilark:spec:clock_spacing)
 
 ## (open) Clock phases: the ring's regulated swing into clkbufs on the lane's rail skews the duty
-Same bench and runs: with no mismatch the lowest duty of the sixteen clkbuf outputs is 47.51 /
-47.68 / 47.17 % (tt / ss / ff), and 45.07 / 45.06 / 45.33 % at mean - 3 sigma over the seeds (the
-row asks 48 %; the highest, 51.30 / 51.48 / 51.11 %, meets 52 %). Cause: the ring and its output
-buffers swing between 0 and the regulator's output (0.57 V) into clkbufs on the lane's 0.7 V rail,
-whose first inverters trip near 0.35 V, above the middle of that swing, so a phase is high for less
-than half a period after them. Fix: not made (circuits/dco.sp, circuits/dco_reg.sp and
-circuits/clkbuf.sp are outside this bench): a level shift to the lane's rail in the dco's output
-stage, the clkbufs' first stage sized for the ring's swing (its trip point at the middle of
-0..0.57 V), or a clkbuf duty correction. (`signoff/pending`: pilark:spec:clock_duty_low)
+Same bench: with no mismatch the lowest duty of the sixteen clkbuf outputs was 47.51 / 47.68 /
+47.17 % (tt / ss / ff), and 45.07 / 45.06 / 45.33 % at mean - 3 sigma over the seeds (the row asks
+48 %). Cause: the ring and its output buffers swing between 0 and the regulator's output (0.57 V)
+into clkbufs on the lane's 0.7 V rail, whose first inverters (p/n 2:1) tripped near 0.36 V, above
+the middle of that swing, so a phase was high for less than half a period after them. Fix, in part
+(circuits/clkbuf.sp, circuits/dco.sp): the clkbuf's first stages 24/30 (a trip near 0.33 V) with
+faster edges from the two-stage output buffers: no mismatch 50.05..50.36 / 50.63..50.92 / 49.51..49.85 %, mean - 3 sigma
+47.83 / 48.53 / 47.43 % and mean + 3 sigma 52.17 / 52.93 / 51.65 % (same bench, the times above). Left: the spread over the
+seeds (the largest sigma of an output 0.72 / 0.73 / 0.70 %, the ring's own devices about 0.5 %) with a
+centre that moves with the corner (the first stage's trip against the regulated swing): mean - 3
+sigma misses 48 % at tt and ff, mean + 3 sigma misses 52 % at tt and ss (met before while the duty
+sat low); a duty corrector (each output's average steering its first stage) would take it out. (`signoff/pending`: pilark:spec:clock_duty_low,
+pilark:spec:clock_duty_high)
 
-## (open) DCO: the regulator's reference follows its reference current (dco-iref-rail)
-The regulator's reference is its reference-current input through two stacked diodes, so a change
-of that current moves the ring's supply (two diodes in weak inversion: about 45 mV per e-fold of
-current each). The dco bench feeds the current from a source on a supply of its own; with the
+## DCO: the regulator's reference followed its reference current (mended)
+The regulator's reference was its reference-current input through two stacked diodes, so a change
+of that current moved the ring's supply (two diodes in weak inversion: about 45 mV per e-fold of
+current each). The dco bench fed the current from a source on a supply of its own; with the
 source's 100 kohm returned to the lane's rail instead, as the lane benches feed the bias block
 (10 nA per mV on 21 uA), vreg moved 49 uV per mV and the ring +131.5 ppm per mV of the rail at tt
 (the tt run's decks of the rail 10 mV either way, by hand, 2026-12-21, schematic), against 9.0
-ppm/mV with the reference's source on its own supply. Not fixed: the block needs a reference
-current held against the rail (an output resistance some 10 times the 100 kohm, or a reference
-on the regulated side); pending row dco-iref-rail.
+ppm/mV with the reference's source on its own supply.
+Cause: the input node sat on the ground-referred diode stack, so the voltage across the source and
+its 100 kohm, and with it the current, moved one for one with the rail. A mirror of that current,
+however high its output resistance, carries the same change.
+Fix (circuits/dco_reg.sp): the input is held a fixed voltage below the rail by a regulated
+common-gate stage (a pmos_slvt on the rail senses iref and drives the gate of a pmos_lvt whose
+source is iref and whose drain feeds the stack), so the source sees 0.112 to 0.153 V whatever the
+rail does; the stack is two nmos_slvt diodes (0.443 V, which leaves the common-gate device room on
+the ss rail) and the amplifier compares 0.787 vreg with it through a 50 kohm / 4 pF filter; the
+pass device grew from 768 to 1024 fins and the amplifier's tail from 57 to 86 uA (the divided
+feedback costs loop gain, and the bigger gate wanted the current back for damping). In the block's
+AC decks (2026-12-21, schematic) the reference moves 0.18 / 0.37 / 0.08 uV per mV of the rail at
+tt / ss / ff. The dco bench now returns the source to the lane's rail (every step and sine of the
+rail reaches it): `signoff sim signoff/pilark.toml dco` on the working tree of 2026-12-21 (tt and
+ss started 06:49 UTC, ff 07:05, with the start-up of the next entry; schematic): at dc 0.75 / 24.1
+/ 2.9 ppm/mV and at 40 MHz 7.1 / 26.1 / 6.8 ppm/mV at tt / ss / ff (rows dco_supply_dc and
+dco_supply_40mhz, at most 40; every other dco row met too).
+What it costs: the regulator draws 86 to 93 uA from the rail instead of 54 to 57 (the tail), and
+vreg is 0.5649 / 0.5674 / 0.5467 V against 0.5656 / 0.5674 / 0.5522 V before: the ff corner's
+slvt diodes sit 5 mV lower; with the dco's output buffers of the same tree, ff's coarse code
+nearest 4 GHz is now 32 (33 before; the tables in pilark/stated.py are not retyped from these
+runs).
 
+
+## DCO regulator: the held input latched off at power-up with a real source (mended)
+The regulated common-gate input of the regulator's reference (circuits/dco_reg.sp) has a second
+state with no current: NPF's gate g at the rail, NPF and NSA off, the diode stack and NB empty. The
+bench's ideal 20 uA source cannot stay in it (it lifts iref until NPF conducts), but a source with
+a real compliance can: with a pmos mirror as the source and the rail ramped from 0 in 200 ns,
+vreg stayed at 0.35 / 0.40 / 0.30 V at tt / ss / ff with g at the rail (scratch transients,
+2026-12-21, schematic, the ring stood in by 213 ohm). Cause: nothing pulled g down while the
+stack was empty. Fix: a start-up (NSP, NSN, NSU: with r at 0 it pulls g down; the stack's own
+current switches it off, su at 1.4 to 4.6 mV); the same transients then reached their deck's
+operating point at every corner, and the block's AC figures did not move.
 
 ## DCO bench: the start from the common-mode state read 0.12 % fast at ff on the regulator
 Started from the state in which each phase equals its complement, the ring ran in its eight-phase

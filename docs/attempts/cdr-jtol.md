@@ -115,3 +115,79 @@ At ss the larger period jitter (205 fs, with flicker noise and every device's ow
 (0.0529) was already under its amplitude, |1 - H| 1.43 at 40 MHz. No gain or loop change was tried
 on this ring: the levers named above (a phase offset between the edge and data clocks, a shorter
 loop delay) still stand, and the row stays unmet and pending.
+
+## The curve on the regulated ring's tables (make jtol)
+
+`make jtol`'s commands (`python -m pilark.cdr_bench --jtol 1,4,10,40 --corner C`, one corner after
+another, two processes) on the working tree of 2026-12-21, 05:30 to 05:55 UTC (25 minutes, 50.0
+CPU-minutes), model, one seed, each corner's table of the regulated ring and its stated period
+jitter (162 / 205 / 162 fs rms; ff takes the tt figure, not run there). Each figure is an
+amplitude that was run, the first failing amplitude within 10 % above it (in brackets); then
+|1 - H| and the residual phase (UI rms) measured in the run at the figure:
+
+| SJ | tt | ss | ff |
+|---|---|---|---|
+| 1 MHz | 0.904 (0.951); 0.097; 0.023 | 1.22 (1.29); 0.069; 0.028 | 0.701 (0.738); 0.152; 0.027 |
+| 4 MHz | 0.271 (0.285); 0.43; 0.026 | 0.258 (0.271); 0.27; 0.028 | 0.163 (0.172); 0.53; 0.025 |
+| 10 MHz | 0.0951 (0.100); 0.99; 0.024 | 0.100 (0.105); 0.79; 0.028 | 0.0776 (0.0816); 1.13; 0.024 |
+| 40 MHz | 0.0951 (0.100); 1.24; 0.024 | 0.0517 (0.0544); 1.45; 0.027 | 0.1052 (0.1107); 1.15; 0.026 |
+
+The 40 MHz figures repeat the cdr bench's own search of 01:55 to 02:12 UTC to the last digit (same
+seed, same tables). The estimates are not monotonic in the amplitude: at ss 4 MHz 0.258 UIpp
+estimated 0.448 and 0.271 estimated 0.263; at 1 and 4 MHz cdr_lock_o read 1 for 0 to 10 % of the
+window (the loud votes of a large tracked jitter), which the search does not ask for.
+
+## Analysis on the regulated ring: the walk over the loop's delay
+
+The oscillator's walk per 2 ns cycle (32 symbols, sigma_T / (2 UI) a symbol) is sqrt(32) sigma_T
+/ (2 UI): 0.0073 UI rms at tt and ff, 0.0093 at ss. No vote reaches the code sooner than the loop's
+delay (about 6 cycles with the decisions a word late: Attempt 2), so the walk over about 6.5
+cycles, sqrt(6.5) x 0.0073 = 0.019 UI rms at tt and ff and 0.024 at ss, is left whatever the
+gains: measured 0.024 / 0.027 / 0.026 UI rms at 40 MHz, of which that walk is about 61 / 76 / 52 %
+of the variance. From the tt point (the eye's early side 0.0704 UI with 0.0252 UI rms in all, the
+residual and the stated 0.5 ps in quadrature, 4.75 sigma at 1e-6), the eye with no jitter is about
+0.19 UI a side; 0.15 UIpp at |1 - H| 1.24 needs 0.093 UI a side, so at most 0.0204 UI rms in all,
+0.019 of residual: the walk over the delay alone (the best eye of Attempt 5 below, 0.074 UI early
+at 0.0231 UI rms, gives the same 0.19). So no setting of the loop's gains or of its vote
+reaches the row on this ring (an estimate from one tt point, a linear eye edge assumed); the
+levers are the oscillator's jitter (about half of today's, as Attempt 3's 95 fs gave 0.153 UIpp
+once) and the loop's delay.
+
+## Attempt 5: the gain per corner and the phase detector's vote, by register writes (model)
+
+The logic's registers written after reset by the bench (`python -m pilark.cdr_bench --jtol 40
+--corner C --write CDR_CTRL.FIELD=V`, one process a search, two searches at a time; working tree
+of 2026-12-21, 05:56 to 06:15 UTC, 32.8 CPU-minutes for these seven searches, five runs each;
+model, one seed, the tables and jitter above). No RTL changed: a gain set per corner by the logic
+from the fine LSB its acquisition measures would be an RTL change; here each corner's kp is
+written instead. The fine LSB at the lock's coarse code moves the phase 0.0035 / 0.0050 / 0.0024
+UI a cycle at tt / ss / ff (the tables' fine span at coarse 20 / 10 / 33), so the reset's kp 5
+(2 LSB) steps 0.0069 / 0.0101 / 0.0049 UI a cycle against the walk's 0.0073 / 0.0093 / 0.0073.
+The phase detector's vote filtering is CDR_CTRL.pd_mode 1: a cycle votes only when late and early
+differ by at least pd_margin (about 8 symmetric transitions a 32-symbol word). Each cell: the
+figure (the first failing amplitude run) in UIpp; |1 - H|; the residual phase in UI rms, at the
+figure. The last two rows' searches ran from 06:15 to 06:26 UTC (19.4 CPU-minutes, four searches).
+
+| Writes | tt | ss | ff |
+|---|---|---|---|
+| none (the reset: kp 5, pd_mode 0; the curve above) | 0.0951 (0.100); 1.24; 0.024 | 0.0517 (0.0544); 1.45; 0.027 | 0.1052 (0.1107); 1.15; 0.026 |
+| kp 4 (1 LSB a vote) | 0.0701 (0.0738); 1.12; 0.026 | 0.0701 (0.0738); 1.18; 0.029 | 0.0859 (0.0904); 1.07; 0.032 (cdr_lock_o 1 for 80 % of the window) |
+| kp 6 (4 LSB) | | | 0.0667 (0.0701); 1.42; 0.023 |
+| pd_mode 1, pd_margin 3 (a vote only on a majority of 3) | 0.100 (0.105); 1.20; 0.023 | 0.0701 (0.0738); 1.33; 0.026 | 0.0776 (0.0816); 1.14; 0.025 |
+| pd_mode 1, pd_margin 2 | 0.0776 (0.0816); 1.25; 0.022 | 0.0573 (0.0602); 1.40; 0.026 | 0.0776 (0.0816); 1.17; 0.024 |
+| pd_mode 1, pd_margin 3, kp 4 | | 0.0544 (0.0573); 1.15; 0.030 | |
+
+Outcome: the best at each table is 0.100 (pd_margin 3) / 0.0701 (kp 4, or pd_margin 3) / 0.1052
+(the reset) UIpp at tt / ss / ff; a kp per corner from the fine LSB (the step nearest the walk's:
+kp 5 at tt and ff, kp 4 at ss, whose LSB is 1.45 times tt's) gives 0.0951 / 0.0701 / 0.1052, the
+worst corner up from 0.0517 to 0.0701, all far under 0.15. The trade is the one of Attempt 4: a
+smaller step lowers |1 - H| at 40 MHz (1.07 to 1.18 at kp 4) but lets the walk through (0.026
+to 0.032 UI rms; at ff cdr_lock_o read 1 for only 80 % of the window), a larger one the reverse
+(1.42 at kp 6 with 0.023 UI rms). The residual phase stayed at 0.022 to 0.032 UI rms in every
+search, above the 0.019 the analysis above asks. What moved the figures further was the eye: its
+early side at 1e-6 read 0.032 to 0.074 UI at the figures (at 0.022 to 0.032 UI rms), with the
+codes held in the window and the window's mean phase (-0.003 to -0.008 UI); at the figure the
+estimate also jumps between neighbouring amplitudes (at tt with pd_margin 3, 0.124 UIpp at 0.100
+and 0.083 at 0.105), more than the settings differ. No setting is adopted: the reset stays (kp 5,
+pd_mode 0), and the row stays unmet. An RTL change that picks kp from the acquisition's measured
+LSB would move only ss, to about 0.07 UIpp on this model; not built.
