@@ -193,6 +193,25 @@ def default_edge_mode() -> int:
     return int(regmap.register("CTRL").field("edge_mode").reset)
 
 
+def settle_figure(r, run_us: float) -> tuple[float, str]:
+    """The settling time a training run shows, and why it is the run's length when it is: the codes'
+    settling time (r.settle_us) when they settled within the run and the sequencer ended with
+    cal_done 1 and fail_o 0; else run_us (a lower bound: not settled), with the reason. A sequencer
+    that gives up holds its codes, so the codes' settling alone would read a failed training as
+    settled (docs/failures.md, "Planted faults: the IIR C-DAC fault's settle row met while the
+    logic flagged a failure")."""
+    if not (math.isfinite(run_us) and run_us > 0):
+        raise ValueError("settle_figure: the run's length %r us" % (run_us,))
+    cal, fail = r.flags.get("cal_done"), r.flags.get("fail")
+    if cal is None or fail is None:
+        raise ValueError("settle_figure: the run's flags lack cal_done or fail: %r" % (r.flags,))
+    if not math.isfinite(r.settle_us):
+        return run_us, "the codes did not settle: %s" % r.settle_note
+    if not cal or fail:
+        return run_us, "the sequencer ended with cal_done %d, fail %d" % (int(cal), int(fail))
+    return float(r.settle_us), ""
+
+
 def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, words: int,
                 edge_mode=None, what: str = "", tag: str = "lane", build_dir=None):
     """The logic trained from reset on the model of `picked` (its pulse at its instant), at the
@@ -228,13 +247,10 @@ def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, wo
     r.save(workdir / "train_result.npz")
     lock = cdr_lock(r)
     run_us = words * 1e-3
-    if math.isfinite(r.settle_us):
-        settle = r.settle_us
-    else:
-        # not settled within the run: the figure printed is the run's length, a lower bound
-        log("the codes did not settle within the run (%s): settle_us printed as the run's %.0f us, "
-            "a lower bound" % (r.settle_note, run_us), tag)
-        settle = run_us
+    settle, why = settle_figure(r, run_us)
+    if why:
+        log("the logic did not settle within the run (%s): settle_us printed as the run's %.0f us, "
+            "a lower bound" % (why, run_us), tag)
     ok = (bool(r.flags.get("cal_done")) and not r.flags.get("fail") and math.isfinite(r.settle_us)
           and bool(lock.locked))
     log("logic%s: settle %.1f us, cal_done %s, fail %s, final %s"

@@ -67,6 +67,9 @@ figures in 1305 CPU seconds against 1467 (signoff sim, 2026-12-19, beside other 
 decision a window (0.82 ns in place of 1.07 ns) was not taken: at tt seed 2 split two windows (a
 sampler read one of its two decisions high), so a shorter window would change what the trim sees
 near a flip.
+A window whose run on KLU fails (at ff, seed 1, window 1 of the clean-clone CI run of d5a1c89,
+its operating point) is run once more on the default solver in files of its own
+(`simulate_window`), and logged; a failure there fails the bench.
 
 It prints, in `name = number` lines: residual_offset_mv, offset_before_trim_mv (worst of 20
 samplers over all seeds), samplers_trimmed (samplers drawn and trimmed in every seed with no
@@ -310,7 +313,8 @@ def written_sigma_2fin(text: str) -> tuple[float, int]:
 # ---------------------------------------------------------------------------------------------
 # 2. The deck
 
-def trim_deck(c, includes, trims, t_stop: float, title: str, vpad=None, control=None) -> str:
+def trim_deck(c, includes, trims, t_stop: float, title: str, vpad=None, control=None,
+              klu: bool = True) -> str:
     """The lane at trim codes `trims` (20 signed codes, sampler order q = 5 s + w), cal high,
     taps and IIR amplitude 0, pads at rest, bench clock phases; runs `t_stop` of transient and
     writes the twenty latch outputs to `<title>.txt` (or runs the `control` lines instead).
@@ -359,7 +363,8 @@ def trim_deck(c, includes, trims, t_stop: float, title: str, vpad=None, control=
         return deck + "\n".join([".control"] + list(control) + [".endc", ".end", ""])
     vecs = latch_vectors()
     deck += ".save " + " ".join(vecs) + "\n"
-    deck += KLU + "\n"                      # compared with the default solver: pilark.spice.KLU
+    if klu:
+        deck += KLU + "\n"                  # compared with the default solver: pilark.spice.KLU
     deck += ".tran %s %.6g\n" % (T_STEP, t_stop)
     deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "run",
                        "wrdata %s.txt %s" % (title, " ".join(vecs)), ".endc", ".end", ""])
@@ -744,10 +749,21 @@ def simulate_window(c, flat: Path, trims, tag: str, vpad: float):
     t_stop = window_t_stop(DECISIONS)
     if vpad is None:
         raise ValueError("the window's deck needs the pads' rest voltage")
-    run(trim_deck(c, [flat], trims, t_stop, tag, vpad=vpad), tag, c.workdir,
-        timeout_s=WINDOW_TIMEOUT_S)
+    try:
+        run(trim_deck(c, [flat], trims, t_stop, tag, vpad=vpad), tag, c.workdir,
+            timeout_s=WINDOW_TIMEOUT_S)
+        out = tag
+    except measure.SimulationError as e:
+        # KLU's operating point can fail where the default solver's holds: at ff, seed 1, window
+        # 1 of the clean-clone CI run of d5a1c89 (gmin and source stepping failed, "timestep too
+        # small" at iref) the same deck without `.option klu` ran to its end. The window is run
+        # once more on the default solver, in its own files, and a failure there fails the bench.
+        out = tag + "_default_solver"
+        log("%s: %s; run again on the default solver as %s" % (tag, e, out))
+        run(trim_deck(c, [flat], trims, t_stop, out, vpad=vpad, klu=False), out, c.workdir,
+            timeout_s=WINDOW_TIMEOUT_S)
     names = latch_vectors()
-    wave = measure.read_wrdata(c.workdir / ("%s.txt" % tag), names, t_stop=t_stop)
+    wave = measure.read_wrdata(c.workdir / ("%s.txt" % out), names, t_stop=t_stop)
     ones, und, split = [], 0, 0
     for q, n in enumerate(names):
         bits = measure.sample_latches(wave["time"], wave[n], read_instants(q, DECISIONS), c.vdd)

@@ -323,3 +323,26 @@ def test_leading_comparison_reads_the_decisions_before_the_first_compared_symbol
         sent[bench.N_SETTLE:], received, max_latency=bench.MAX_LATENCY, min_checked=bench.MIN_CHECKED)
     assert cmp_.latency == L and cmp_.symbol_errors == 0
     assert lanerun.leading_comparison(sent, received, 0) is None
+
+
+def test_settle_figure_reads_a_failed_training_as_not_settled():
+    from types import SimpleNamespace as NS
+
+    from pilark import lane
+    ok = NS(settle_us=23.5, settle_note="", flags={"cal_done": 1, "fail": 0})
+    assert lane.settle_figure(ok, 300.0) == (23.5, "")
+    failed = NS(settle_us=31.7, settle_note="", flags={"cal_done": 0, "fail": 1})
+    s, why = lane.settle_figure(failed, 300.0)
+    assert s == 300.0 and "cal_done 0, fail 1" in why
+    flagged = NS(settle_us=31.7, settle_note="", flags={"cal_done": 1, "fail": 1})
+    assert lane.settle_figure(flagged, 300.0)[0] == 300.0
+    undone = NS(settle_us=31.7, settle_note="", flags={"cal_done": 0, "fail": 0})
+    assert lane.settle_figure(undone, 300.0)[0] == 300.0
+    moving = NS(settle_us=float("nan"), settle_note="tap0 moved at 290 us",
+                flags={"cal_done": 1, "fail": 0})
+    s, why = lane.settle_figure(moving, 100.0)
+    assert s == 100.0 and "tap0 moved" in why
+    with pytest.raises(ValueError):
+        lane.settle_figure(NS(settle_us=1.0, settle_note="", flags={"cal_done": 1}), 300.0)
+    with pytest.raises(ValueError):
+        lane.settle_figure(ok, float("nan"))

@@ -353,3 +353,39 @@ def test_deck_ties_the_trim_codes_and_cal(tmp_path):
         mb.trim_deck(c, [], [0] * 19, 1e-9, "w0", vpad=0.56)
     with pytest.raises(ValueError):
         mb.trim_deck(c, [], [64] + [0] * 19, 1e-9, "w0", vpad=0.56)
+
+
+def test_a_window_whose_klu_run_fails_runs_once_more_on_the_default_solver(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from pilark import measure, spice
+    c = SimpleNamespace(name="ff", header=tmp_path / "h.sp", netlist=tmp_path / "n.sp",
+                        workdir=tmp_path, vdd=0.735)
+    calls = []
+
+    class Read(Exception):
+        pass
+
+    def fake_run(deck, name, workdir, timeout_s=0):
+        calls.append((name, ".option klu" in deck))
+        if len(calls) == 1 or name == "w1_fails_twice":
+            raise SimulationError("ngspice run %s exited with code 1" % name)
+        return workdir / (name + ".log")
+
+    def fake_read(path, names, t_stop=None):
+        raise Read(path.name)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(measure, "read_wrdata", fake_read)
+    with pytest.raises(Read, match="^w1_default_solver.txt$"):   # the retry's own files are read
+        mb.simulate_window(c, tmp_path / "copy.sp", [0] * 20, "w1", vpad=0.56)
+    assert calls == [("w1", True), ("w1_default_solver", False)]
+    calls.clear()
+    calls.append(("earlier", True))                  # a first run that passes: no retry
+    with pytest.raises(Read, match="^w2.txt$"):
+        mb.simulate_window(c, tmp_path / "copy.sp", [0] * 20, "w2", vpad=0.56)
+    assert calls[1:] == [("w2", True)]
+    monkeypatch.setattr(spice, "run", lambda deck, name, workdir, timeout_s=0: (_ for _ in ()).throw(
+        SimulationError("ngspice run %s exited with code 1" % name)))
+    with pytest.raises(SimulationError, match="w3_default_solver"):   # both fail: the bench fails
+        mb.simulate_window(c, tmp_path / "copy.sp", [0] * 20, "w3", vpad=0.56)

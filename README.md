@@ -43,12 +43,16 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit 4d9ea0f with an empty HOME (2026-12-21, 02:14 to 03:54 UTC, 8 cores, exit 0; tests
-748 passed in 137 s, the spec check 52 of 56 items in 4698 s, the four missed (the lane's decision
-margin at ss, the clock recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and low
-duty) on the pending list, the faults check 3 of 3 in 1086 s, so the verdict is SIGNOFF OPEN, not
-PASS; 99.8 minutes and 656 CPU-minutes, over the 90 minutes CI must stay under: `signoff/pending`,
-ci-time). The lane, model and wireload benches train the logic with its
+clone of commit d5a1c89 with an empty HOME (2026-12-21, from 08:06 UTC, 8 cores, 88.5 minutes and
+573.8 CPU-minutes; tests 761 passed, the spec check 48 of 56 items in 4039 s, the faults check 2
+of 3 in 1029 s): its verdict is SIGNOFF FAIL, CI's exit 1. The faults check missed the planted
+IIR C-DAC fault (its settle row stayed met, while at ss the logic flagged the failure: now a
+listed miss, `signoff/pending`, pilark:faults:iir_cdac_bit0_gate). In the spec check, besides the five rows missed on the pending list (the lane's decision margin at ss, the
+clock recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and low and high duty), the
+mismatch bench stopped at ff (one window's operating point failed on KLU: docs/failures.md,
+"Mismatch bench: a window's operating point failed on KLU at ff"; mended since, not yet through CI),
+so its four rows have no ff figure in this run (the CI run before, of 4d9ea0f: 2026-12-21, 02:14
+to 03:54 UTC, exit 0, SIGNOFF OPEN, 99.8 minutes and 656 CPU-minutes: `signoff/pending`, ci-time). The lane, model and wireload benches train the logic with its
 clock recovery closed around the model, on the data-instant tap rules (CTRL.edge_mode's reset),
 and run the lane at the instant it locked to ("Clock recovery" below).
 At each corner the lane compares 132 symbols (264 bits) of PRBS7: the 130 after 12 symbols of
@@ -58,53 +62,52 @@ Error rates are the model's statistical eye, an estimate with the noise, jitter 
 states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
 resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %. Every row
 with its source, the doubled-wire-load figures and the link budget: [docs/datasheet.md](docs/datasheet.md)
-(generated from the run above); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
+(generated from the CI run of 4d9ea0f; not from that of d5a1c89, whose mismatch bench left no ff figure, which its generator refuses); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 at 16 GBd, of 132 compared (the 2 leading decisions among them) | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 50.5 mV | 53.0 mV | 43.1 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.52 UI | 0.54 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
-| Smallest decision margin of the twelve data samplers to their own thresholds (DC sweeps at the combined codes) at their clock instants | 22.1 mV | 7.0 mV | 18.4 mV | transistors, lane bench | project row: at least 12 mV (missed at ss, pending) |
-| The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0098 UI; 0.021 UI rms | -0.0134 UI; 0.028 UI rms | -0.0020 UI; 0.021 UI rms | logic on the model, lane bench | |
-| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.718 pJ/bit (0.681 + 0.0140 + 0.0232) | 0.576 pJ/bit | 0.852 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 53.2 mV (5.4 %) | 55.6 mV (4.8 %) | 45.3 mV (5.2 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same) | 24.0 us | 26.5 us | 25.4 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 5 5 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 3 4 3; 11, 7, 0; -29/+1/+31/+45 | 7/4; 5 5 6 6; 18, 7, 3; -27/+1/+29/+41 | logic on the model, lane bench | |
-| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.07 fJ; 13.4 fJ | 0, 0; 4.57 fJ; 11.6 fJ | 0, 0; 6.01 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
-| Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 160 (30) | 0 of 148 (42) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 51.0 mV | 56.2 mV | 46.7 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.52 UI | 0.55 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
+| Smallest decision margin of the twelve data samplers to their own thresholds (DC sweeps at the combined codes) at their clock instants | 22.0 mV | 5.8 mV | 18.7 mV | transistors, lane bench | project row: at least 12 mV (missed at ss, pending) |
+| The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0100 UI; 0.020 UI rms | -0.0108 UI; 0.027 UI rms | -0.0119 UI; 0.020 UI rms | logic on the model, lane bench | |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.741 pJ/bit (the oscillator 0.0286) | 0.598 pJ/bit | 0.879 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 53.3 mV (4.4 %) | 56.8 mV (1.0 %) | 47.6 mV (2.0 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same within 0.2 us) | 23.5 us | 23.4 us | 23.6 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 5 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 4 4 4; 16, 7, 1; -30/+1/+32/+46 | 7/6; 5 6 6 6; 15, 7, 2; -27/+1/+29/+42 | logic on the model, lane bench | |
+| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 13.4 fJ | 0, 0; 4.56 fJ; 11.6 fJ | 0, 0; 5.99 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
+| Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 158 (32) | 0 of 142 (48) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
-| Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (48.5 mV) | 3.29 mV (53.4 mV) | 2.17 mV (55.2 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
+| Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (46.0 mV) | 3.29 mV (47.0 mV) | no figure: the bench stopped (above); 2.17 mV (50.9 mV) in a signoff sim of the mismatch bench at ff after the fix | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
-| Eye height lost with every wire load doubled (same codes) | | 0.15 % | | transistors, wireload bench | stretch: at most 20 % at ss |
+| Eye height lost with every wire load doubled (same codes) | | 0.33 % | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 6 (the training cases; the clock recovery's cases are the cdr bench's); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
-| Clock recovery from reset, nothing written, on the corner's oscillator table: longest lock time from reset; phase lock after the frequency's acquisition; slips in the 50 us after lock; words locked while slipping | 13.88 us; 10.16 us; 0; 0 | 13.68 us; 10.08 us; 0; 0 | 13.82 us; 9.85 us; 0; 0 | logic in Verilator on the model with the phase as a state, cdr bench | project rows: at most 30 us; at most 20 us; 0; 0 |
+| Clock recovery from reset, nothing written, on the corner's oscillator table: longest lock time from reset; phase lock after the frequency's acquisition; slips in the 50 us after lock; words locked while slipping | 13.88 us; 9.58 us; 0; 0 | 13.68 us; 9.73 us; 0; 0 | 13.77 us; 10.13 us; 0; 0 | logic in Verilator on the model with the phase as a state, cdr bench | project rows: at most 30 us; at most 20 us; 0; 0 |
 | Clock recovery under a 1 mV rail step and 10 mV of 10 and 40 MHz ripple (the dco bench's rejection): slips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | the same | project rows: 0 |
-| Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.095 UIpp | 0.052 UIpp | 0.105 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
+| Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.074 UIpp | 0.049 UIpp | 0.111 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
 | Logic's flow: cells after synthesis; clock period; derate early and late | 15,179; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
 | Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.042 / +0.036 ns | | | the same, timed with the slow Liberty alone | at least 0 |
 | Worst setup / hold slack, fast corner (FF Liberty) | +0.247 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
-| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -8.75 mV (0 UI) | +1.06 mV (0.067 UI) | -2.80 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at tt and ff) |
-| Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.8 / 48.7 %; 109.4 ppm; 0.04 ps; 49.60..49.61 %; 9.0 / 14.4 ppm/mV; 0.74 mW | 44.5 / 62.9 %; 167.9 ppm; 0.06 ps; 49.80 %; 28.6 / 37.2 ppm/mV; 0.57 mW | 102.4 / 32.7 %; 112.4 ppm; 0.03 ps; 49.56 %; 6.1 / 12.1 ppm/mV; 0.92 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
-| Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 5.81 ps; 47.83..52.17 % | 6.81 ps; 48.53..52.93 % | 5.17 ps; 47.43..51.65 % | transistors, clock bench (signoff sim on the working tree of 2026-12-21 with the two-stage output buffers and the resized clkbuf, not the CI run; 11.6 / 14.5 / 10.2 ps and 45.07 / 45.06 / 45.33 % low in the CI run) | project rows: at most 1 ps; 48 to 52 % (spacing missed; low duty missed at tt and ff, high at tt and ss: pending) |
+| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | +1.22 mV (0.109 UI) | +0.18 mV (0.038 UI) | +0.12 mV (0.090 UI) | model, model bench | stretch eye_14db: at least 0 (met, by under 1.3 mV) |
+| Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.6 / 48.8 %; 103.9 ppm; 0.05 ps; 50.59..50.60 %; 0.75 / 7.1 ppm/mV; 0.91 mW | 44.6 / 62.8 %; 165.5 ppm; 0.06 ps; 50.64 %; 24.1 / 26.1 ppm/mV; 0.73 mW | 99.6 / 33.8 %; 83.6 ppm; 0.04 ps; 50.58 %; 2.9 / 6.8 ppm/mV; 1.08 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
+| Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 6.19 ps; 48.17..52.29 % | 7.32 ps; 48.72..52.91 % | 5.40 ps; 47.81..51.72 % | transistors, clock bench | project rows: at most 1 ps; 48 to 52 % (spacing missed; low duty missed at ff, high at tt and ss: pending) |
 
 Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
 40 MHz (an estimate short of 0.15 UIpp at every corner; "Clock recovery" below and
 docs/attempts/cdr-jtol.md); a transmitter beyond the loop's pull-in from the reference clock, which
 slips with the lock flag up (the frequency acquisition itself is built: "Clock recovery"); the
-oscillator regulator's reference, which follows its reference current, so the ring follows the rail
-through it when that current does ("Oscillator (DCO)"); the phases at the clkbuf outputs, whose
+phases at the clkbuf outputs, whose
 spacing with mismatch and the route pattern is picoseconds off T/8 and whose duty spreads past 48
 and 52 % ("Clock phases and jitter"); the specification's edge-based rules selectable but not the default,
 and their time-constant loop, which does not move; CI's time (over the 30 minutes and 200
 CPU-minutes it aims at) and the flow's (over the 10 minutes aimed at; docs/attempts/ci-time.md and
 docs/attempts/flow-time.md); the logic's cells over 12,000 with the clock recovery and its
 acquisition inside; the layout fault, which reruns the whole flow and so runs with `--release`
-only; the 14 dB stretch row, missed at the codes the logic trains to; the lane's decision margin at
+only; the lane's decision margin at
 ss (under the project's 12 mV; "The lane's eye and its decision margin" below); and the open design
 faults of docs/failures.md (the bottom data sampler's 10.9 mV of latch-edge threshold shift at ss
 at a large threshold code, a cml2cmos level near its trip point under mismatch, the front end's
@@ -120,7 +123,7 @@ the blocks and benches changed since are in their own sections below, each with 
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the clean-clone run of a96b1f9 (sampled at the
+previous symbol) from the ss and tt lane runs of the clean-clone CI run of d5a1c89 (sampled at the
 clock recovery's instant on the model, the codes of the data-instant rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
@@ -306,14 +309,16 @@ from that paper (the FIR on the edge bit against D-1) drove the FIR taps to 0 an
 amplitude to its top at a fixed phase (docs/failures.md, "the edge-based tap loops at a fixed
 clock phase") and are no longer in the RTL.
 
-In the clean-clone run of a96b1f9 the logic, with its clock recovery closed around the model and
-the data-instant rules, settled in 11.9 / 11.5 / 10.4 us at tt / ss / ff (the model bench's
+In the clean-clone CI run of d5a1c89 the logic, with its clock recovery closed around the model
+from reset (its frequency acquisition and phase lock first, about 14 us) and the data-instant
+rules, settled in 23.5 / 23.4 / 23.6 us at tt / ss / ff; in that of a96b1f9, from a written
+oscillator code, 11.9 / 11.5 / 10.4 us (the model bench's
 `settle`; the lane bench's own training gave the same; 10.6 / 11.2 / 12.4 us under the edge rules in
 CI's run of 418fd37, 11.1 / 25.5 / 11.7 us at fixed phase with the data-instant rules in CI's run of
 094204f, 7.1 / 8.5 / 7.0 us with the earlier logic in dd843ea), with calibration done, no failure flag and the PRBS7
 checker locked; the paper's measured convergence
 is within 2 us for the taps and 16 us for the first threshold adaptation (Roshan-Zamir et al.,
-2019, Section V). The plot is the lane bench's training at tt in that run: every code against time from reset,
+2019, Section V). The plot is the model bench's training at tt in the run of d5a1c89: every code against time from reset,
 with `settle_us` dashed (`python -m pilark.plot_training training RUN/train_result.npz
 docs/training.png`). The FIR taps dither by one code in the background adaptation, inside the one
 LSB that `settle_us` allows.
@@ -397,6 +402,13 @@ error rate.
 | The same, at the lane's instant (`eye14_pick_lane_*`) | the lane's instant | 7.29 mV / 0.17 UI | 11.24 mV / 0.20 UI | 4.10 mV / 0.12 UI |
 | Noise assumed (the corner's .noise; 14 dB), jitter, offset | | 1.456 mV (1.457), 0.5 ps, 8 mV | 1.790 mV (1.790), 0.5 ps, 8 mV | 1.369 mV (1.370), 0.5 ps, 8 mV |
 
+In CI's clean-clone run of d5a1c89 (2026-12-21, the resized clkbufs, the retyped oscillator
+tables; model bench, estimates as above) the same rows read, at tt / ss / ff: nominal at 1e-6
+15.37 / 22.25 / 8.09 mV (0.23 / 0.26 / 0.18 UI), at 1e-12 3.07 / 9.67 / -4.57 mV; 14 dB at the
+trained codes +1.22 / +0.18 / +0.12 mV (0.109 / 0.038 / 0.090 UI), so the stretch rows eye_14db and
+eye_14db_width were met at every corner there, by under 1.3 mV; the pick at the lane's instant
+7.71 / 11.45 / 4.41 mV.
+
 The logic's nominal codes (taps a b c d; IIR m, r, c): 4 5 4 5; 18, 7, 2 at tt, 4 3 3 4; 16, 7, 1
 at ss, 6 6 5 6; 14, 7, 2 at ff. On the 14 dB channel it trained to 6 6 6 6; 19, 7, 1 (CTLE 7/7)
 at tt, 2 2 2 1; 6, 7, 2 (CTLE 0/7) at ss and 5 5 5 5; 17, 7, 3 (CTLE 3/7) at ff, settling in
@@ -426,8 +438,8 @@ the slower tail; and the sign-sign dither of the FIR tap moves the figure by 8 m
 
 The bathtub is the model's estimate at tt (slice a's worst eye against the sampling phase, the
 offset at its worst for either side) beside the transistor lane's DFE-conditioned eye opening at
-tt, both from CI's clean-clone run of a96b1f9 at the logic's codes and the clock recovery's instant
-(142 symbols simulated, 130 of them compared; no device noise: an opening, not a rate).
+tt, both from CI's clean-clone run of d5a1c89 at the logic's codes and the clock recovery's instant
+(142 symbols simulated, 132 of them compared; no device noise: an opening, not a rate).
 
 ## The logic through the OpenROAD flow
 
@@ -510,7 +522,12 @@ names at every corner of that row, which must turn from met to missed:
   training came in) `settle` read 300 us, the run's length (not settled); in the faults check
   of the clean-clone run of a96b1f9 it read 300 us at tt and ss and 13.5 us at ff (where the
   faulty C DAC still settles: the row is missed at two of its three corners; 300 / over 250 / 19.8
-  us in the run of 094204f). Under the edge rules it went unnoticed (docs/failures.md).
+  us in the run of 094204f). Under the edge rules it went unnoticed (docs/failures.md). In the
+  faults check of the clean-clone run of d5a1c89 (the clock recovery from reset, the resized
+  clkbufs) it was missed: settle 29.2 / 31.7 / 46.0 us at tt / ss / ff, every one met, while at ss
+  the sequencer ended with its failure flag up (cal_done 0, fail_o 1), which the settle figure
+  does not read; a listed miss (`signoff/pending`, pilark:faults:iir_cdac_bit0_gate; in the faults
+  check of 4d9ea0f it read 300 us at tt).
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
   clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
   --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words
@@ -1099,6 +1116,17 @@ node held at a rail has no timing to move). A 2 ps hold makes the white sequence
 
 The model's stated period jitter (`pilark.stated.dco_period_jitter`) now takes these figures: 162.1 fs
 rms at tt and 204.9 fs at ss; ff takes the tt figure (not run there).
+
+Rerun on the present ring and regulator (`make clock-jitter` on the working tree of d5a1c89, the
+dco's two-stage output buffers, the resized clkbufs and the regulator with its reference held
+against the rail; 2026-12-21, 07:20 to 08:29 UTC, tt and ss side by side beside other simulations,
+48 and 51 CPU-minutes; 150 periods after 40, schematic): period jitter at the dco's output 0
+159.2 fs rms at tt (4.0059 GHz, coarse 20) and 194.2 fs at ss (3.9861 GHz, coarse 10), cycle to
+cycle 247.5 / 302.3 fs, at ck0p 149.7 / 185.7 fs; the floor with every source at 0, 2.1 / 3.0 fs;
+a 1-sigma uncertainty of 5.8 % from 150 periods. Both are within that of the figures above
+(-1.8 % and -5.2 %), so the stated figures are kept. That run's noise list has the same 180 noisy
+devices in 98 sources as the run above: the output buffers' second stage (64/48, 16 devices) has no
+noise source of its own in it, which the figure leaves out (as it leaves out the regulator's).
 
 ## Clock recovery
 

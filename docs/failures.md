@@ -803,3 +803,29 @@ against 3.9856 GHz from the normal start (0.12 %, the check asks 0.1 %; `signoff
 signoff/pilark.toml dco --corner ff`, 2026-12-21, schematic): start_common_ok 0. The ring had not
 latched; the window fell inside the regulator's recovery. Fix (pilark/dco_bench.py): that run
 skips COMMON_SETTLE = 30 periods before its window.
+
+## Mismatch bench: a window's operating point failed on KLU at ff
+In the clean-clone CI run of d5a1c89 (2026-12-21) the mismatch bench stopped at ff: seed 1's
+window 1 (trim codes +-32) could not find its operating point on KLU (gmin stepping, then source
+stepping failed, "timestep too small" with trouble at node iref), so the bench exited 1 and its
+four rows had no ff figure (the spec check's verdict ERROR, CI's exit 1). The deck had run at ff
+before; the clkbufs' resize of the same day (last stages 128/116, both sides alike) is the change
+in it. The same deck without `.option klu` ran to its end, as did KLU with `rshunt=1e12` (by hand,
+the CI run's deck, ngspice, 2026-12-21). Fix (pilark/mismatch_bench.py, `simulate_window`): a window
+whose run on KLU fails is run once more on the default solver in files of its own, with a log line;
+a failure there still fails the bench (tests/test_mismatch_bench.py). Rerun of the mismatch bench
+at ff with the fix (`signoff sim signoff/pilark.toml mismatch --corner ff`, working tree after
+d5a1c89, 2026-12-21, 813 s): the same window failed on KLU again and ran on the default solver;
+every row met, residual offset after trim 2.17 mV (50.9 mV before). Not yet through CI.
+
+## (open) Planted faults: the IIR C-DAC fault's settle row met while the logic flagged a failure
+In the faults check of the clean-clone CI run of d5a1c89 (2026-12-21) the planted IIR mux fault
+(tests/faults/iir_cdac_bit0_gate.patch: the C-DAC's bit-0 switch on bit 1's gate) left the settle
+row met at every corner: 29.2 / 31.7 / 46.0 us at tt / ss / ff against at most 250 (the run of
+4d9ea0f: 300 us at tt, the run's end), so the fault check failed ("no item of spec:settle went
+from pass to fail"). At ss the logic had flagged it: its sequencer ended with cal_done 0 and fail_o
+1. Cause: the model bench's settle figure is the time after which no code moves, and a sequencer
+that gives up holds its codes as well; the figure does not read the failure flag, so a training
+that ends in a failure reads as settled. The fault is kept as planted (a listed miss:
+`signoff/pending`, pilark:faults:iir_cdac_bit0_gate). Next: a settle figure that reads a run ending
+with fail_o 1 or cal_done 0 as not settled (the run's length), with its tests; not made.

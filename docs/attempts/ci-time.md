@@ -204,3 +204,25 @@ the machine at a load of 3 to 4: the check's tail was the three dco runs' 40 / 2
 single-threaded runs beside the lane and flow benches, not after them), the clock bench's eight
 one-net route runs cut to two (the ring repeats every two phases; about 4.5 CPU-minutes), the dco
 bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
+
+8. **One build of the logic, the tail's benches cheaper** (commits 1811dcc to d5a1c89, clean-clone
+   run of d5a1c89, 2026-12-21 from 08:06 UTC, 8 cores, empty HOME). The order cannot be chosen in
+   the configuration: in the run of 4d9ea0f the sign-off started each bench at the first row that
+   names it, the locked rows first (flow, lane, wireload, model; then iir, mismatch, side_samplers,
+   deser, logic, reset), so the project's own benches (cdr, dco, clock) start last whatever the
+   order of their [[bench]] entries. What was done instead: `make all` builds pilark_logic's
+   Verilator simulator once (build/logic_sim, with a digest of its sources, build arguments and
+   tools), which every bench that trains the logic runs when the digest matches its RTL (fourteen
+   builds in the spec check of 4d9ea0f, about 65 CPU seconds each and up to 290 s of wall each under
+   its load; a patched RTL still builds its own); the logic bench runs three cases at a time at nice
+   5 (two at nice 10 before, 20 minutes of the tail); the dco bench's runs compared only with each
+   other at a 2 ps step and 4 measured periods (18.4 to 19.9 CPU-minutes a corner before, 13.2 to
+   14.6 after, in signoff sims of the same day); the clock bench's route search from two one-net
+   runs (25 runs a corner from 31 to 33). The spec check took 67.3 minutes (4039 s) against 78.3,
+   the faults check 17.2 (1029 s), the whole run 88.5 minutes (5308 s) and 573.8 CPU-minutes
+   against 99.8 and 656: under the 90 minutes by 1.5, over the 30 and 200 it aims at. Its exit was 1
+   (SIGNOFF FAIL: the mismatch bench stopped at ff and a planted fault was missed, docs/failures.md),
+   so the run's time holds for a run that stopped no bench early: the mismatch bench at ff ended
+   after 1058 s of its usual 1150 or so. The dco bench, started about 50 minutes into the spec
+   check, was its tail again (its 40 / 200 MHz sine runs on one thread at a load of 3).
+
