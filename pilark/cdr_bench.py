@@ -832,7 +832,7 @@ def main(argv=None):
     for n in notes:
         print("note: " + n, file=sys.stderr)
     return lb.print_figures(figs, len(sel) + len(searches), failures, crashed,
-                            lead={f"corner_{corner}": 1})
+                            first={f"corner_{corner}": 1})
 
 
 if __name__ == "__main__":

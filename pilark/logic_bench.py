@@ -482,14 +482,14 @@ def run_case(c, out, bdir, jobs):
     return r, params
 
 
-def print_figures(figs, n_cases, failures, crashed, lead=None):
+def print_figures(figs, n_cases, failures, crashed, first=None):
     """The command bench's tail (this bench's and pilark.cdr_bench's): prints `name = number`
-    lines on stdout, `lead`'s first (in its order), then cases, failures and `figs` in its order,
-    and returns the exit code: 1 when a case crashed (a non-empty `crashed`), else 0. Raises
+    lines on stdout, `first` before them (in its order), then cases, failures and `figs` in its
+    order, and returns the exit code: 1 when a case crashed (a non-empty `crashed`), else 0. Raises
     ValueError on a figure name that is not a plain word (empty, or holding a space or `=`,
     which would print a line the sign-off tool reads otherwise), a repeated name, or counts
     that are not whole numbers >= 0."""
-    lines = list((lead or {}).items())
+    lines = list((first or {}).items())
     for name, v in (("cases", n_cases), ("failures", failures)):
         if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < 0:
             raise ValueError(f"print_figures: {name} {v!r} is not a whole number >= 0")

@@ -282,10 +282,10 @@ def test_the_netlists_dco_and_the_headers_corner(tmp_path):
 
 
 def test_both_benches_print_their_figures_through_one_tail(capsys):
-    """lb.print_figures: the lead's lines, cases, failures, then the figures in their order; the
+    """lb.print_figures: the first lines, cases, failures, then the figures in their order; the
     exit code 1 only when a case crashed; a garbled name or count raises."""
     figs = {"build_s": 12.5, "jtol_uipp_40mhz": 0.0951, "failures_note": 3}
-    assert lb.print_figures(figs, 4, 1, [], lead={"corner_ss": 1}) == 0
+    assert lb.print_figures(figs, 4, 1, [], first={"corner_ss": 1}) == 0
     assert capsys.readouterr().out.splitlines() == [
         "corner_ss = 1", "cases = 4", "failures = 1", "build_s = 12.5",
         "jtol_uipp_40mhz = 0.0951", "failures_note = 3"]
@@ -298,7 +298,7 @@ def test_both_benches_print_their_figures_through_one_tail(capsys):
         with pytest.raises(ValueError):
             lb.print_figures({}, n, f, [])
     with pytest.raises(ValueError):
-        lb.print_figures({"corner_tt": 1}, 1, 0, [], lead={"corner_tt": 1})
+        lb.print_figures({"corner_tt": 1}, 1, 0, [], first={"corner_tt": 1})
     assert capsys.readouterr().out == ""               # nothing printed before a raise
 
 

@@ -46,8 +46,9 @@ OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/
 clone of commit d5a1c89 with an empty HOME (2026-12-21, from 08:06 UTC, 8 cores, 88.5 minutes and
 573.8 CPU-minutes; tests 761 passed, the spec check 48 of 56 items in 4039 s, the faults check 2
 of 3 in 1029 s): its verdict is SIGNOFF FAIL, CI's exit 1. The faults check missed the planted
-IIR C-DAC fault (its settle row stayed met, while at ss the logic flagged the failure: now a
-listed miss, `signoff/pending`, pilark:faults:iir_cdac_bit0_gate). In the spec check, besides the five rows missed on the pending list (the lane's decision margin at ss, the
+IIR C-DAC fault (its settle row stayed met, while at ss the logic flagged the failure, which the
+settle figure did not read; mended since, "Planted faults" below, not yet through CI). In the
+spec check, besides the five rows missed on the pending list (the lane's decision margin at ss, the
 clock recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and low and high duty), the
 mismatch bench stopped at ff (one window's operating point failed on KLU: docs/failures.md,
 "Mismatch bench: a window's operating point failed on KLU at ff"; mended since, not yet through CI),
@@ -295,7 +296,9 @@ logic (`rtl/`, in Verilator through cocotb) closed around the model from reset f
 with the top and bottom data thresholds at two thirds of it in volts, and the sign-sign tap loops
 (FIR per slice over 256 symbols, IIR amplitude and time constant over 1024). `settle_us` is the
 time from reset until every code stays within one LSB of its final value to the end of the run
-(`pilark/settle.py`). The `lane` bench then runs the transistor lane on the codes the logic
+(`pilark/settle.py`); a run whose sequencer ends with calibration not done or its failure flag up
+prints the run's length in its place (not settled: a sequencer that gives up holds its codes,
+`pilark.lane.settle_figure`). The `lane` bench then runs the transistor lane on the codes the logic
 settled to and prints `codes_from_logic = 1` when the logic ended with calibration done, no
 failure and every code settled.
 
@@ -526,8 +529,10 @@ names at every corner of that row, which must turn from met to missed:
   faults check of the clean-clone run of d5a1c89 (the clock recovery from reset, the resized
   clkbufs) it was missed: settle 29.2 / 31.7 / 46.0 us at tt / ss / ff, every one met, while at ss
   the sequencer ended with its failure flag up (cal_done 0, fail_o 1), which the settle figure
-  does not read; a listed miss (`signoff/pending`, pilark:faults:iir_cdac_bit0_gate; in the faults
-  check of 4d9ea0f it read 300 us at tt).
+  did not read then (in the faults check of 4d9ea0f it read 300 us at tt). The settle figure now
+  reads such a run as not settled (the run's length): on a patched clone of 94ad4bf the model
+  bench at ss printed 300 us, the row missed (`signoff sim`, 2026-12-21; docs/failures.md); not yet
+  through CI's faults check.
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
   clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
   --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words

@@ -818,7 +818,7 @@ at ff with the fix (`signoff sim signoff/pilark.toml mismatch --corner ff`, work
 d5a1c89, 2026-12-21, 813 s): the same window failed on KLU again and ran on the default solver;
 every row met, residual offset after trim 2.17 mV (50.9 mV before). Not yet through CI.
 
-## (open) Planted faults: the IIR C-DAC fault's settle row met while the logic flagged a failure
+## Planted faults: the IIR C-DAC fault's settle row met while the logic flagged a failure
 In the faults check of the clean-clone CI run of d5a1c89 (2026-12-21) the planted IIR mux fault
 (tests/faults/iir_cdac_bit0_gate.patch: the C-DAC's bit-0 switch on bit 1's gate) left the settle
 row met at every corner: 29.2 / 31.7 / 46.0 us at tt / ss / ff against at most 250 (the run of
@@ -826,6 +826,9 @@ row met at every corner: 29.2 / 31.7 / 46.0 us at tt / ss / ff against at most 2
 from pass to fail"). At ss the logic had flagged it: its sequencer ended with cal_done 0 and fail_o
 1. Cause: the model bench's settle figure is the time after which no code moves, and a sequencer
 that gives up holds its codes as well; the figure does not read the failure flag, so a training
-that ends in a failure reads as settled. The fault is kept as planted (a listed miss:
-`signoff/pending`, pilark:faults:iir_cdac_bit0_gate). Next: a settle figure that reads a run ending
-with fail_o 1 or cal_done 0 as not settled (the run's length), with its tests; not made.
+that ends in a failure reads as settled. Fix (pilark/lane.py, `settle_figure`, with its test in
+tests/test_lane_helpers.py): a run whose sequencer ends with cal_done 0 or fail_o 1 prints the run's
+length, not settled, as one whose codes still move does. With it, the model bench under the fault
+at ss (a clone of 94ad4bf with the patch applied, `signoff sim signoff/pilark.toml model --corner
+ss`, 2026-12-21) printed settle 300 us, the row missed; the nominal runs of the CI run of d5a1c89
+all ended with cal_done 1 and fail_o 0. Not yet through CI's faults check.
