@@ -1,21 +1,35 @@
 # Constraints of pilark_logic for the stock ORFS asap7 flow (flow/config.mk). The asap7 Liberty
 # counts time in ps and capacitance in fF, so every number here is in ps or fF.
 #
-# Clocks (rtl/pilark_logic.sv, rtl/pilark_deser2.sv): clk_i (500 MHz) runs everything but the
-# input capture; clk_1g_i (1 GHz) clocks only the input words' two-word shift register in
-# pilark_deser2 and its reset synchroniser. Both come from one source with coincident rising
-# edges (every other clk_1g_i edge is a clk_i edge), so both are declared with their first rising
-# edge at 0 and the paths between them stay timed: no clock groups, no false or multicycle path.
-# The only crossing is word0_q/word1_q and fill_1g_q (clk_1g_i) to pair_o and valid_o (clk_i),
-# which the timer checks as a single-cycle path of one clk_1g_i period (launch at 1000 ps,
-# capture at 2000 ps) with its hold check at the coincident edge, as the RTL's header intends.
-# Nothing runs from clk_i to clk_1g_i.
+# Clocks (rtl/pilark_logic.sv, rtl/pilark_deser2.sv, rtl/pilark_fll.sv): clk_i (500 MHz at the
+# ring's 4 GHz) runs everything but the input capture and the frequency acquisition; clk_1g_i
+# (1 GHz there) clocks the input words' two-word shift register in pilark_deser2, the clock
+# recovery's frequency acquisition and monitor (pilark_fll) and their reset synchroniser. Both are
+# the lane's oscillator divided by 4 and 8 (circuits/wordclk.sp), from one source with coincident
+# rising edges (every other clk_1g_i edge is a clk_i edge), so both are declared with their first
+# rising edge at 0 and the paths between them stay timed: no clock groups, no false or multicycle
+# path. The crossings: pilark_deser2's word0_q/word1_q and fill_1g_q (clk_1g_i) to pair_o and
+# valid_o (clk_i), and pilark_fll's registers read at clk_i edges (its done, monitor verdict and
+# codes, into pilark_cdr and pilark_cdr_regs), each a single-cycle path of one clk_1g_i period
+# with its hold check at the coincident edge; and from clk_i to clk_1g_i, pilark_cdr's loop enable,
+# restart and integral-at-a-rail flags and the register block's CDR_FREQ / CDR_DATA fields into
+# pilark_fll, the same single-cycle paths the other way.
+#
+# The period: the logic runs on the ring it steers, and the frequency acquisition presents codes
+# off 4 GHz while it searches. From the reset the ring is at its slowest code (63, 255: 2.05 /
+# 1.49 / 2.65 GHz at tt / ss / ff on pilark.stated's tables); the approach's trials lie below the
+# target but its last, at most about 1.9 % over it (ss's 3.4 % coarse step less the approach's
+# 1.56 % stop), the fine search comes down from its slowest code, and a locked loop sits at the
+# transmitter's 4 GHz +-200 ppm (rtl/pilark_fll.sv, "The fastest code presented"; the module
+# bench on the stated tables checks every code presented against this period,
+# tests/test_rtl_cdr.py). clk_1g_i is timed at 970 ps (4.124 GHz at the ring, 3.1 % over 4 GHz)
+# and clk_i at twice that.
 
 current_design pilark_logic
 
 # The first period in this file is the main clock's: the flow reads it for ABC's target.
-set clk_period 2000
-set clk_1g_period 1000
+set clk_period 1940
+set clk_1g_period 970
 
 create_clock -name clk_i -period $clk_period [get_ports clk_i]
 create_clock -name clk_1g_i -period $clk_1g_period [get_ports clk_1g_i]

@@ -111,6 +111,12 @@ LOCK_REF_US = lb.LOCK_REF_US                   # the lock phase over the last 10
 FREQ_BAND_PPM = 1000.0         # the frequency acquired: within the phase loop's pull-in
 FREQ_SPAN_WORDS = 500          # the frequency error's slope taken over 0.5 us
 SLIP_SPAN_US = 1.0             # a word within 1 us of a slip is a slipping word
+NOLOCK_WORDS = 45_000          # the wait's time-out (32.77 us after the trim) and 10 us more
+RESTART_WORDS = 100_000        # a lock, a restart at RESTART_AT_WORD, a lock again, 30 us after it
+RESTART_AT_WORD = 35_000
+RESTART_LOCK_MAX_US = 30.0     # project row cdr_restart_lock: from the restart to the lock
+REF_CASES = ((20, 250.0), (64, 78.125))   # CDR_FREQ.ref_cnt and the matching reference (MHz)
+MISSET_REF_CNT = 31            # CDR_FREQ.ref_cnt mis-set by -3.1 % for the 156.25 MHz reference
 SUPPLY_STEP_US = 40.0
 SUPPLY_STEP_V = 1e-3
 RIPPLE_VPP = 10e-3
@@ -149,13 +155,17 @@ class CdrCase:
     offsets: object = None
     skew_ps: tuple = (0.0, 0.0, 0.0, 0.0)
     start: object = None
+    no_data: bool = False           # constant decisions in place of the model's (training.CdrSetup)
+    writes: object = None           # {register: {field: value}} written after reset, on the start's
+    refclk_hz: object = None        # the reference clock (Hz; None: pilark.stated's)
+    restart_word: object = None     # CTRL.restart written at this word
 
 
 @dataclass
 class Case:
     name: str
     words: int
-    kind: str                   # "lock", "supply_step", "ripple", "jtol"
+    kind: str                   # "lock", "supply_step", "ripple", "jtol", "nolock", "restart"
     cdr: CdrCase = field(default_factory=lambda: CdrCase(200.0))
 
 
@@ -182,6 +192,24 @@ def cases(corner="tt"):
         out.append(Case(f"ripple_{f_mhz}mhz", LOCK_WORDS, "ripple",
                         CdrCase(200, 0.5, supply=phase.SupplyWave(
                             0.0, 0.0, ((RIPPLE_VPP, f_mhz * 1e6, 0.0),)))))
+    for cnt, mhz in REF_CASES:
+        out.append(Case(f"ref_cnt_{cnt}", LOCK_WORDS, "lock",
+                        CdrCase(200, 0.0, writes={"CDR_FREQ": {"ref_cnt": cnt}},
+                                refclk_hz=mhz * 1e6)))
+    out.append(Case("restart", RESTART_WORDS, "restart",
+                    CdrCase(200, 0.5, restart_word=RESTART_AT_WORD)))
+    # the cases that must not lock: each ends flagged (FAIL.to_cdr, the sequencer in its wait)
+    coarse = stated.DCO_COARSE_4GHZ[stated.dco_corner(corner)]
+    out.append(Case("no_data", NOLOCK_WORDS, "nolock", CdrCase(200, 0.5, no_data=True)))
+    out.append(Case("tx_p3000", NOLOCK_WORDS, "nolock", CdrCase(3000, 0.5)))
+    out.append(Case("tx_m10000", NOLOCK_WORDS, "nolock", CdrCase(-10000, 0.5)))
+    out.append(Case("ref_misset", NOLOCK_WORDS, "nolock",
+                    CdrCase(200, 0.5, writes={"CDR_FREQ": {"ref_cnt": MISSET_REF_CNT}})))
+    for tag, fine in (("low", 0), ("high", 255)):
+        out.append(Case(f"rail_{tag}", NOLOCK_WORDS, "nolock",
+                        CdrCase(200, 0.5, writes={"CDR_FREQ": {"acq_off": 1},
+                                                  "CDR_CODE": {"coarse": coarse,
+                                                               "fine_start": fine}})))
     return out
 
 
@@ -325,11 +353,22 @@ def cdr_setup(c, corner, start, writes=None):
     setup = training.CdrSetup(table, ppm=cc.ppm, phase0_ui=cc.phase0_ui, sj_uipp=cc.sj_uipp,
                               sj_hz=cc.sj_hz, dco_jitter_s=stated.dco_period_jitter(corner),
                               refclk_ppm=stated.REFCLK_PPM, supply=cc.supply, supply_sens=sens,
-                              slice_skew_ui=skew)
+                              slice_skew_ui=skew, no_data=bool(cc.no_data))
     ovr = cdr_registers(table, corner, cc.start or start)
-    for reg, fields in (writes or {}).items():
+    for reg, fields in list((cc.writes or {}).items()) + list((writes or {}).items()):
         ovr[reg] = dict(ovr.get(reg, {}), **fields)
     return pp, setup, ovr
+
+
+def train_kw(c):
+    """train()'s keywords of a case beyond cdr_setup's: its reference clock and its writes
+    during the run (CTRL.restart at restart_word)."""
+    kw = {}
+    if c.cdr.refclk_hz is not None:
+        kw["refclk_hz"] = float(c.cdr.refclk_hz)
+    if c.cdr.restart_word is not None:
+        kw["writes_at"] = [(int(c.cdr.restart_word), {"CTRL": {"restart": 1}})]
+    return kw
 
 
 # ---- Measurements (pure functions of a trace; tests/test_cdr_bench.py) ------------------------
@@ -402,6 +441,43 @@ def phase_error(word_phase, ref_ui, sel):
     return float(np.sqrt(np.mean((e - e.mean()) ** 2))), float(np.ptp(e))
 
 
+def rx_times_us(r):
+    """The receiver's time of every word (us): the sum of the oscillator's periods, 4 a word at
+    the code it ran at (its supply term included), from the start of the clocks (the reset's 20
+    clk_1g_i periods at the reset code included: about 40 to 54 ns at the slowest code). The
+    physical time of the run, where the word count is the logic's clock. Raises ValueError on a
+    run without it."""
+    t = np.asarray(r.word_t_rx, dtype=float)
+    if t.size != r.word_phase.size or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("no rising per-word receiver time in the run")
+    return t * 1e6
+
+
+FERR_TRACK = 4                 # CDR_FERR.state: the loop runs from the found codes
+
+
+def ferr_states(r):
+    """(receiver time of each record (us), CDR_FERR.state at it), from the register turn."""
+    st = (np.asarray(r.stat("CDR_FERR"), dtype=np.int64) >> 12) & 7
+    t = np.interp(r.times_us, r.word_times_us(), rx_times_us(r))
+    return t, st
+
+
+def handover_us(t_rec, states, t_lock):
+    """The time from which the acquisition's state stayed FERR_TRACK up to t_lock (the hand-over
+    the lock followed): the first record of that stretch; NaN when the record at or before t_lock
+    is not in it. Raises ValueError on garbled input."""
+    t = lb._vec(t_rec, "t_rec")
+    st = lb._vec(states, "states", n=t.size, integer=True)
+    i = int(np.searchsorted(t, float(t_lock), side="right")) - 1
+    if not np.isfinite(t_lock) or i < 0 or st[i] != FERR_TRACK:
+        return float("nan")
+    j = i
+    while j > 0 and st[j - 1] == FERR_TRACK:
+        j -= 1
+    return float(t[j])
+
+
 def lock_checks(c, r, refclk_needed):
     """(figures, misses) of a case with a lock (every case but the tolerance search). The lock
     is read on the span the case's disturbance has not reached: the whole run, or, for
@@ -416,7 +492,7 @@ def lock_checks(c, r, refclk_needed):
     fig[f"refclk_driven_{n}"] = int(r.refclk_driven)
     if refclk_needed and r.refclk_driven != 1:
         miss.append("the logic has no refclk_i: no frequency acquisition to run from reset")
-    tw = r.word_times_us()
+    tw = rx_times_us(r)
     supply = c.kind in ("supply_step", "ripple")
     if c.kind == "supply_step":
         # the step is at the receiver's time SUPPLY_STEP_US (word_t_rx, which runs ahead of or
@@ -469,10 +545,16 @@ def lock_checks(c, r, refclk_needed):
     if t_lock > RESET_LOCK_MAX_US:
         miss.append(f"locked at {t_lock:.2f} us from reset, over {RESET_LOCK_MAX_US} us")
     if np.isfinite(t_f):
-        d = max(0.0, t_lock - t_f)
-        fig[f"lock_after_freq_us_{n}"] = round(d, 3)
+        fig[f"lock_after_freq_us_{n}"] = round(max(0.0, t_lock - t_f), 3)
+    t_ho = handover_us(*ferr_states(r), t_lock)
+    if not np.isfinite(t_ho):
+        miss.append("no hand-over of the frequency acquisition (CDR_FERR.state 4) before the lock")
+    else:
+        d = t_lock - t_ho
+        fig[f"handover_us_{n}"] = round(t_ho, 3)
+        fig[f"lock_after_handover_us_{n}"] = round(d, 3)
         if d > LOCK_MAX_US:
-            miss.append(f"locked {d:.2f} us after the frequency's acquisition, over "
+            miss.append(f"locked {d:.2f} us after the acquisition's hand-over, over "
                         f"{LOCK_MAX_US} us")
     after = tw >= t_lock
     fig[f"cdr_phase_pp_ui_{n}"] = round(float(np.ptp(lb.wrap_ui(r.word_phase[after & span]
@@ -503,6 +585,109 @@ def lock_checks(c, r, refclk_needed):
     return fig, miss
 
 
+def end_state(r):
+    """(FAIL.to_cdr, STATUS.phase, cal_done) at the run's end, from the registers read there."""
+    from pilark import regmap
+    if "FAIL" not in r.regs or "STATUS" not in r.regs:
+        raise KeyError("the run's end read no FAIL or STATUS register")
+    fail = regmap.decode("FAIL", int(r.regs["FAIL"]))
+    st = regmap.decode("STATUS", int(r.regs["STATUS"]))
+    return int(fail["to_cdr"]), int(st["phase"]), int(r.flags["cal_done"])
+
+
+SEQ_CDR_WAIT = 7               # STATUS.phase of the sequencer's wait for the lock
+
+
+def nolock_checks(c, r):
+    """(figures, misses) of a case that must not lock (no data, beyond the pull-in, a mis-set
+    count, a rail): no word with cdr_lock_o 1 while the phase slips (with no data, none at all),
+    and unless the run ends truly locked (cdr_lock_o 1 and no slip in its last LOCK_HOLD_US), the
+    sequencer ends flagged: FAIL.to_cdr set, in its wait (STATUS.phase 7), cal_done 0."""
+    fig, miss = {}, []
+    n = c.name
+    if not r.has_cdr or r.word_slips.size != r.word_phase.size:
+        return fig, ["no per-word clock-recovery record in the run"]
+    tw = rx_times_us(r)
+    lk = r.word_lock
+    fig[f"lock_words_{n}"] = int(lk.sum())
+    fig[f"cdr_slips_total_{n}"] = int(r.word_slips[-1])
+    fl = false_lock_words(tw, lk, r.word_slips)
+    fig[f"false_lock_words_{n}"] = fl
+    if fl:
+        miss.append(f"{fl} words with cdr_lock_o 1 while the phase slipped")
+    if c.cdr.no_data and lk.sum():
+        miss.append(f"cdr_lock_o 1 in {int(lk.sum())} words with no data")
+    to_cdr, phase_end, done = end_state(r)
+    fig[f"fail_to_cdr_{n}"] = to_cdr
+    fig[f"seq_phase_end_{n}"] = phase_end
+    fig[f"cal_done_{n}"] = done
+    i0 = int(np.searchsorted(tw, tw[-1] - LOCK_HOLD_US))
+    locked_end = bool(lk[-1]) and int(r.word_slips[-1] - r.word_slips[i0]) == 0
+    flagged = bool(to_cdr) and phase_end == SEQ_CDR_WAIT and not done
+    fig[f"locked_at_end_{n}"] = int(locked_end)
+    fig[f"unflagged_{n}"] = int(not locked_end and not flagged)
+    if not locked_end and not flagged:
+        miss.append(f"unlocked at the end without the flag: FAIL.to_cdr {to_cdr}, sequencer "
+                    f"phase {phase_end}, cal_done {done}")
+    if done and not locked_end:
+        miss.append("the sequencer reached its done state with no lock")
+    return fig, miss
+
+
+def restart_checks(c, r):
+    """(figures, misses) of the restart case: locked before CTRL.restart (within
+    RESET_LOCK_MAX_US of the start), the acquisition back in its approach after it (CDR_FERR
+    .state 1), locked again within RESTART_LOCK_MAX_US of the restart, no slip from that lock to
+    the run's end, and no word with cdr_lock_o 1 while the phase slips over the whole run."""
+    fig, miss = {}, []
+    n = c.name
+    if not r.has_cdr or r.word_slips.size != r.word_phase.size:
+        return fig, ["no per-word clock-recovery record in the run"]
+    tw = rx_times_us(r)
+    w_rs = int(c.cdr.restart_word)
+    if not 0 < w_rs < tw.size - 2:
+        return fig, [f"the restart word {w_rs} lies outside the run"]
+    t_rs = float(tw[w_rs])
+    fig[f"restart_us_{n}"] = round(t_rs, 3)
+    fl = false_lock_words(tw, r.word_lock, r.word_slips)
+    fig[f"false_lock_words_{n}"] = fl
+    if fl:
+        miss.append(f"{fl} words with cdr_lock_o 1 while the phase slipped")
+    for tag, sel in (("before", np.arange(tw.size) < w_rs), ("after", np.arange(tw.size) > w_rs)):
+        ts, ph, lk = tw[sel], r.word_phase[sel], r.word_lock[sel]
+        try:
+            ref = lb.lock_phase(ph[ts >= ts[-1] - LOCK_REF_US])
+            t_l = lb.lock_time_us(ts, lk, ph, ref, LOCK_BAND_UI)
+        except ValueError:
+            t_l = float("nan")
+        if not np.isfinite(t_l):
+            miss.append(f"not locked {tag} the restart")
+            continue
+        if tag == "before":
+            fig[f"lock_us_{n}"] = round(t_l, 3)
+            if t_l > RESET_LOCK_MAX_US:
+                miss.append(f"locked at {t_l:.2f} us from reset, over {RESET_LOCK_MAX_US} us")
+        else:
+            d = t_l - t_rs
+            fig[f"restart_lock_us_{n}"] = round(d, 3)
+            if d > RESTART_LOCK_MAX_US:
+                miss.append(f"locked {d:.2f} us after the restart, over {RESTART_LOCK_MAX_US} us")
+            i1 = int(np.searchsorted(tw, t_l))
+            k = int(r.word_slips[-1] - r.word_slips[i1])
+            fig[f"slips_after_relock_{n}"] = k
+            if k:
+                miss.append(f"{k} slips from the lock after the restart to the run's end")
+            if tw[-1] - t_l < LOCK_HOLD_US * 0.5:
+                miss.append(f"the run ends {tw[-1] - t_l:.1f} us after the second lock, short of "
+                            f"{LOCK_HOLD_US * 0.5} us")
+    t_rec, st = ferr_states(r)
+    after = t_rec > t_rs
+    fig[f"restart_approach_{n}"] = int(np.any(st[after] == 1))
+    if not np.any(st[after] == 1):
+        miss.append("the frequency acquisition did not run its approach again after the restart")
+    return fig, miss
+
+
 def training_checks(c, r, params):
     """The logic bench's checks of a trained case (cal_done, no failure, codes settled within the
     specification's 250 us, PRBS7 locked with no error after settling), by its own check."""
@@ -512,7 +697,7 @@ def training_checks(c, r, params):
     return ({k: v for k, v in fig.items() if not k.startswith(("tap", "iir_", "ther"))}, miss)
 
 
-def summary(figs, names_lock, names_step, names_ripple):
+def summary(figs, names_lock, names_step, names_ripple, names_nolock=(), names_restart=()):
     """The rows' figures: each only when every case it is taken over printed its own (a case
     without it leaves the row's figure missing). Returns (figures, notes)."""
     out, notes = {}, []
@@ -528,13 +713,17 @@ def summary(figs, names_lock, names_step, names_ripple):
                 out[fig_name] = v
                 notes.append(f"{fig_name} = {v} from case {n}")
 
-    worst("lock_after_freq_us", names_lock, "cdr_lock_us_max")
+    names_nolock, names_restart = list(names_nolock), list(names_restart)
+    worst("lock_after_handover_us", names_lock, "cdr_lock_us_max")
     worst("lock_us", names_lock, "cdr_reset_lock_us_max")
     worst("slips_after_lock", names_lock, "cdr_slips_max")
-    worst("false_lock_words", names_lock + names_step + names_ripple, "cdr_false_lock_words",
-          agg=sum)
+    worst("false_lock_words", names_lock + names_step + names_ripple + names_nolock
+          + names_restart, "cdr_false_lock_words", agg=sum)
     worst("slips_to_end", names_step, "cdr_supply_step_slips")
     worst("slips_to_end", names_ripple, "cdr_ripple_slips_max")
+    worst("lock_words", [n for n in names_nolock if n == "no_data"], "cdr_nodata_lock_words")
+    worst("unflagged", names_nolock, "cdr_nolock_unflagged", agg=sum)
+    worst("restart_lock_us", names_restart, "cdr_restart_lock_us")
     return out, notes
 
 
@@ -702,7 +891,7 @@ def run_case(c, corner, start, out, bdir, writes=None):
     from pilark import training
     pp, setup, ovr = cdr_setup(c, corner, start, writes)
     r = training.train(pp, CTLE, out / c.name, c.words, seed=1, overrides=ovr, build_dir=bdir,
-                       jobs=1, cdr=setup)
+                       jobs=1, cdr=setup, **train_kw(c))
     return r, pp.model
 
 
@@ -802,8 +991,13 @@ def main(argv=None):
     finally:
         pool.shutdown()
     def checks(c, r, params):
+        if c.kind == "nolock":
+            return nolock_checks(c, r)
         f, miss = training_checks(c, r, params)
-        f2, m2 = lock_checks(c, r, refclk_needed=(c.cdr.start or a.start) == "reset")
+        if c.kind == "restart":
+            f2, m2 = restart_checks(c, r)
+        else:
+            f2, m2 = lock_checks(c, r, refclk_needed=(c.cdr.start or a.start) == "reset")
         f.update(f2)
         return f, miss + m2
 
@@ -825,9 +1019,12 @@ def main(argv=None):
         if f_mhz == 40:
             figs["cdr_jtol_40mhz_uipp"] = round(fig_v, 4)
     names = [c.name for c in sel]
-    s, notes = summary(figs, [n for n in names if n.startswith(("lock_", "offsets_"))],
+    kinds = {c.name: c.kind for c in sel}
+    s, notes = summary(figs, [n for n in names if n.startswith(("lock_", "offsets_", "ref_cnt_"))],
                        [n for n in names if n.startswith("supply_")],
-                       [n for n in names if n.startswith("ripple_")])
+                       [n for n in names if n.startswith("ripple_")],
+                       [n for n in names if kinds[n] == "nolock"],
+                       [n for n in names if kinds[n] == "restart"])
     figs.update(s)
     for n in notes:
         print("note: " + n, file=sys.stderr)

@@ -146,11 +146,13 @@ def model_params(run: Run):
 
 
 def overrides(mode):
-    """CTRL written through the register port after the CTLE code: edge_mode, the other rw
-    fields at their reset values."""
+    """The registers written through the register port after the CTLE code: CTRL.edge_mode, the
+    other rw fields at their reset values, and CDR_CTRL.en 0 (the phases are held here: the
+    logic's oscillator codes drive nothing, so the clock recovery is off and the sequencer does
+    not wait for a lock; pilark.logic_bench.FIXED_CLOCK)."""
     if mode not in (0, 1):
         raise ValueError("edge_mode must be 0 or 1, got %r" % (mode,))
-    return {"CTRL": {"edge_mode": int(mode)}}
+    return {"CTRL": {"edge_mode": int(mode)}, "CDR_CTRL": {"en": 0}}
 
 
 PHASE_KINDS = {"lock": 0.0, "lock_fir": 1.0}     # kind: the edge samplers' FIR (EdgeModel edge_fir)

@@ -39,7 +39,10 @@ must train, so that a settling time up to the limit can be seen with 30 us of ho
 The clock recovery's cases (lock, supply, jitter tolerance) are the `cdr` bench's
 (pilark.cdr_bench), which runs them at every corner on that corner's oscillator; the training
 cases here run without the phase model (the samplers at the model's fixed instant; the logic's
-oscillator codes drive nothing). The clock recovery's measurements that the cdr bench shares (wrap_ui, lock_phase,
+oscillator codes drive nothing), so each writes CDR_CTRL.en 0 after reset (FIXED_CLOCK), as for a
+lane on a fixed clock: the sequencer then does not wait for a lock. (With the loop enabled on a
+clock its codes do not move, the loop runs its integral to a rail and the lock, which the
+sequencer now needs before it adapts and after, does not hold: docs/failures.md.) The clock recovery's measurements that the cdr bench shares (wrap_ui, lock_phase,
 lock_time_us, slips_between, tracking, held_codes, cdr_eyes, tolerance_uipp) stay here, with their
 tests in tests/test_training.py.
 """
@@ -475,10 +478,16 @@ def check(c, r, params):
     return fig, miss
 
 
+# The register write of every training case here: the clock recovery off (its codes drive nothing
+# on the model's fixed instant).
+FIXED_CLOCK = {"CDR_CTRL": {"en": 0}}
+
+
 def run_case(c, out, bdir, jobs):
     from pilark import training
     params = case_params(c)
-    r = training.train(params, CTLE, out / c.name, c.words, seed=1, build_dir=bdir, jobs=jobs)
+    r = training.train(params, CTLE, out / c.name, c.words, seed=1, build_dir=bdir, jobs=jobs,
+                       overrides=dict(FIXED_CLOCK))
     return r, params
 
 

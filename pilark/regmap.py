@@ -81,7 +81,8 @@ REGISTERS = (
     Register("ID", 0x00, (F("value", 0, 16, "ro", ID_VALUE, "constant 0x504C"),),
              "identification"),
     Register("CTRL", 0x01, (
-        F("restart", 0, 1, "w1p", 0, "restart the sequencer from the offset trim"),
+        F("restart", 0, 1, "w1p", 0, "restart the sequencer from the offset trim and the "
+                                     "clock recovery's frequency acquisition from its start"),
         F("prbs_clear", 1, 1, "w1p", 0, "clear the PRBS error count"),
         F("bubble_clear", 2, 1, "w1p", 0, "clear the bubble count"),
         F("bg_adapt", 3, 1, "rw", 1, "1: adaptation goes on after the first pass"),
@@ -129,7 +130,8 @@ REGISTERS = (
         F("to_adapt", 11, 1, "ro", 0, "the tap adaptation phase timed out"),
         F("to_cdr", 12, 1, "ro", 0, "the wait for the clock recovery's lock (after the trim, "
                                     "CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 16384 "
-                                    "cycles (32.77 us)"),
+                                    "cycles (32.77 us); the sequencer waits on, adapting "
+                                    "nothing, until the lock comes"),
     ), "failure causes, sticky until a restart"),
     Register("SAT_SLICE", 0x06, (
         F("tap", 0, 4, "ro", 0, "slices whose FIR tap saturated"),
@@ -157,15 +159,29 @@ REGISTERS = (
     Register("CDR_FREQ", 0x0E, (
         F("ref_cnt", 0, 8, "rw", 32, "the frequency acquisition's expected count of clk_1g_i "
                                      "cycles (the oscillator / 4) in ref_div reference periods: "
-                                     "32 for 156.25 MHz and 4 GHz"),
+                                     "32 for 156.25 MHz and 4 GHz; a count that puts the target "
+                                     "over 4.12 GHz runs the logic past its timed clock"),
         F("ref_div", 8, 4, "rw", 5, "reference periods in the acquisition's base window (0 taken "
                                     "as 1)"),
         F("acq_off", 12, 1, "rw", 0, "1: no frequency acquisition: the loop starts from "
-                                     "CDR_CODE and the lock ignores the frequency monitor"),
+                                     "CDR_CODE (which must then keep the ring under 4.12 GHz, "
+                                     "the logic's timed clock) and the lock ignores the "
+                                     "frequency monitor"),
         F("mon_tol", 13, 3, "rw", 1, "the frequency monitor's tolerance: |count error| in a "
-                                     "window of 64 base windows (2048 ns, 488 ppm a count) "
-                                     "above it clears cdr_lock_o"),
+                                     "monitor window (2048 ns and 488 ppm a count at ref_cnt "
+                                     "32) above it clears cdr_lock_o"),
     ), "clock recovery frequency acquisition (reference clock refclk_i)"),
+    Register("CDR_DATA", 0x0F, (
+        F("sym_min", 0, 4, "rw", 4, "a lock window counts as quiet only with at least sym_min "
+                                    "2^(lock_win - 1) symmetric transitions (sym_min / 2 a "
+                                    "cycle; 0: no floor)"),
+        F("miss_max", 4, 4, "rw", 2, "a lock window is loud at miss_max 2^lock_win / 8 edge "
+                                     "misses (an edge bit against the two decisions around it) "
+                                     "and clears cdr_lock_o at twice that (0: not read)"),
+        F("reacq_n", 8, 3, "rw", 4, "monitor windows in a row out of CDR_FREQ.mon_tol, or with "
+                                    "the loop's integral at an end, before the fine search runs "
+                                    "again (0 taken as 1)"),
+    ), "clock recovery lock on the data"),
     Register("TAP", 0x10, (F("tap", 0, 6, "frc", 0, "first-tap code of slice s (tap_o[6s +: 6])"),),
              "FIR tap of slice s", count=4),
     Register("THER", 0x14, (F("ther", 0, 6, "ro", 0, "adapted error-sampler threshold of slice s, "
@@ -188,21 +204,23 @@ REGISTERS = (
         F("lock_n", 8, 4, "rw", 8, "quiet windows for cdr_lock_o (0 taken as 1)"),
     ), "clock recovery lock detector"),
     Register("CDR_CODE", 0x1A, (
-        F("coarse", 0, 6, "rw", 20, "the oscillator's coarse code (dco_coarse_o), held; not "
-                                    "stepped by the loop"),
-        F("fine_start", 6, 8, "rw", 128, "the fine code (dco_fine_o) while the loop holds, and "
-                                         "the integral's start"),
+        F("coarse", 0, 6, "rw", 63, "the oscillator's coarse code (dco_coarse_o) with "
+                                    "CDR_FREQ.acq_off 1, held; not stepped by the loop; its "
+                                    "reset, the slowest code, is also the code from the reset "
+                                    "to the acquisition's first window"),
+        F("fine_start", 6, 8, "rw", 255, "the fine code (dco_fine_o) while the loop holds, and "
+                                         "the integral's start (with acq_off 1)"),
     ), "oscillator codes"),
     Register("CDR_STATUS", 0x1B, (
         F("locked", 0, 1, "ro", 0, "cdr_lock_o"),
         F("acq", 3, 1, "ro", 1, "1: the loop runs on the acquisition gains (CDR_ACQ), from its "
                                 "start until cdr_lock_o first rises; 0: on CDR_CTRL's kp, ki"),
-        F("near_end", 1, 2, "ro", 0, "{integral above 239 LSB, below 16 LSB}: the fine code near "
+        F("near_end", 1, 2, "ro", 2, "{integral above 239 LSB, below 16 LSB}: the fine code near "
                                      "an end of its range"),
-        F("fine", 8, 8, "ro", 128, "the fine code in effect (dco_fine_o)"),
+        F("fine", 8, 8, "ro", 255, "the fine code in effect (dco_fine_o)"),
     ), "clock recovery status"),
     Register("CDR_INTEG", 0x1C, (
-        F("integ", 0, 16, "ro", 128 << 8, "the loop's integral, its upper 16 bits: fine LSB in "
+        F("integ", 0, 16, "ro", 255 << 8, "the loop's integral, its upper 16 bits: fine LSB in "
                                           "8.8"),
     ), "clock recovery integral"),
     Register("CDR_ACQ", 0x1D, (
@@ -211,9 +229,9 @@ REGISTERS = (
         F("ki_acq", 4, 4, "rw", 5, "the acquisition's integral step 2^-ki_acq fine LSB a vote"),
     ), "clock recovery acquisition gains"),
     Register("CDR_FOUND", 0x1E, (
-        F("coarse", 0, 6, "ro", 20, "the coarse code the frequency acquisition found (held by "
+        F("coarse", 0, 6, "ro", 63, "the coarse code the frequency acquisition found (held by "
                                     "the loop; CDR_CODE.coarse with CDR_FREQ.acq_off 1)"),
-        F("fine", 6, 8, "ro", 128, "the fine code it found (the integral's start)"),
+        F("fine", 6, 8, "ro", 255, "the fine code it found (the integral's start)"),
     ), "clock recovery acquisition result"),
     Register("CDR_FERR", 0x1F, (
         F("err", 0, 12, "ro", 0, "the last frequency window's count error: count - expected "
@@ -225,6 +243,11 @@ REGISTERS = (
     Register("TRIM", 0x20, (F("trim", 0, 7, "frc", 0, "signed offset trim of sampler q = 5s + w "
                                                       "(two's complement, -63..63)"),),
              "offset trim of sampler q", count=20),
+    Register("CDR_DSTAT", 0x34, (
+        F("misses", 0, 8, "ro", 0, "the last lock window's edge misses (saturating at 255)"),
+        F("syms", 8, 8, "ro", 0, "the last lock window's symmetric transitions / 4 (saturating "
+                                 "at 255)"),
+    ), "clock recovery lock window statistics"),
     Register("TH", 0x40, (F("word", 0, 7, "frc", 0, "signed threshold word of sampler q (adapted "
                                                     "+ trim, saturated; two's complement)"),),
              "threshold word of sampler q", count=20),

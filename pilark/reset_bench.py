@@ -188,6 +188,33 @@ def verilator_build(workdir: Path, tb: Path, top: str, sources, name: str = "vsi
     return exe
 
 
+def verilator_build_once(tmp_path_factory, worker_id, tb: Path, top: str, sources, name: str,
+                         jobs: int = 4) -> Path:
+    """verilator_build once for a pytest run (the tests' session fixtures): under pytest-xdist
+    (worker_id other than "master") in the workers' shared temporary folder NAME_build, where the
+    first worker to take its lock file builds and marks it built and the others wait for the lock
+    and reuse the binary; alone, in a temporary folder of its own. Returns the binary's path;
+    raises BenchError as verilator_build does."""
+    import fcntl
+    if worker_id == "master":
+        root = Path(tmp_path_factory.mktemp(f"{name}_build"))
+    else:
+        root = Path(tmp_path_factory.getbasetemp()).parent / f"{name}_build"
+        root.mkdir(parents=True, exist_ok=True)
+    with open(root / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if not (root / "built").is_file():
+                verilator_build(root, tb, top, sources, name=name, jobs=jobs)
+                (root / "built").write_text("ok\n")
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+    exe = root / f"{name}.obj" / top
+    if not exe.is_file():
+        raise BenchError(f"simulation binary {exe} missing after its build")
+    return exe
+
+
 def run_binary(workdir: Path, exe: Path, plusargs=(), name: str = "sim") -> str:
     """Run a simulation binary from verilator_build in `workdir` with +plusargs; return its
     standard output. Raises BenchError when it is missing or exits non-zero. Writes NAME.log."""

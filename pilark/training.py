@@ -87,7 +87,7 @@ STATUS_NAMES = ["cal_done", "fail", "prbs_lock", "prbs_err",
 # With the clock recovery (CdrSetup): the port cdr_lock_o after the other ports, and two more
 # registers in the turn; per record the model's phase, slips and the DCO code (CDR_NAMES).
 CDR_PORT_NAMES = ["cdr_lock"]
-CDR_STATUS_REGS = ["CDR_STATUS", "CDR_INTEG"]
+CDR_STATUS_REGS = ["CDR_STATUS", "CDR_INTEG", "CDR_FERR", "CDR_DSTAT"]
 CDR_NAMES = ["phase_ui", "slips", "skipped", "repeated", "dco_coarse", "dco_fine"]
 IN_CDR = "train_cdr.npz"
 
@@ -127,7 +127,9 @@ class CdrSetup:
     transmitter's offset from 4 GHz; phase0_ui: the receiver's phase at the first symbol (UI);
     sj_uipp, sj_hz, sj_theta: the transmitter's sinusoidal jitter (UI peak to peak, Hz, phase in
     rad at the first symbol); dco_jitter_s: the DCO's period jitter (s rms, pilark.phase's walk
-    of the receiver's phase)."""
+    of the receiver's phase); no_data: the bench drives constant decisions (every therm, error
+    and edge bit 0: level 0 at every symbol, the edges below 0) in place of the model's, which
+    still runs (its phase and slips are recorded as in any run)."""
     table: object
     ppm: float = 0.0
     phase0_ui: float = 0.0
@@ -140,6 +142,7 @@ class CdrSetup:
     supply_sens: object = None      # its pilark.phase.SupplySensitivity (with supply)
     slice_skew_ui: tuple = (0.0, 0.0, 0.0, 0.0)
     decision_delay: int = DECISION_DELAY_WORDS
+    no_data: bool = False
 
     FIELDS = ("ppm", "phase0_ui", "sj_uipp", "sj_hz", "sj_theta", "dco_jitter_s", "refclk_ppm")
 
@@ -157,6 +160,8 @@ class CdrSetup:
         if sk.shape != (4,) or not np.all(np.isfinite(sk)) or np.any(np.abs(sk) >= 0.5):
             raise ValueError("CdrSetup.slice_skew_ui: four finite skews within half a UI")
         self.slice_skew_ui = tuple(float(x) for x in sk)
+        if not isinstance(self.no_data, bool):
+            raise TypeError("CdrSetup.no_data must be True or False")
         if (isinstance(self.decision_delay, bool) or not isinstance(self.decision_delay, int)
                 or not 0 <= self.decision_delay <= 16):
             raise ValueError("CdrSetup.decision_delay: a count of words 0..16")
@@ -175,6 +180,7 @@ class CdrSetup:
         out = {k: getattr(self, k) for k in self.FIELDS}
         out["slice_skew_ui"] = list(self.slice_skew_ui)
         out["decision_delay"] = self.decision_delay
+        out["no_data"] = self.no_data
         if self.supply is not None:
             out["supply"] = self.supply.spec()
             out["supply_sens"] = [list(map(float, self.supply_sens.freqs)),
@@ -519,7 +525,7 @@ def run_cocotb(build_dir, module, testcase, workdir, env, seed=1, jobs=2):
 
 def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
           record_every=16, hold_us=None, jobs=2, rtl_dir=RTL_DIR, regmap=None, cdr=None,
-          refclk_hz=None, refclk_ppm=None):
+          refclk_hz=None, refclk_ppm=None, writes_at=None):
     """Run the logic closed around the model for `words` 1 GHz words from reset.
 
     params: pilark.decide.ModelParams (or a stand-in: the model class is taken from the module
@@ -529,8 +535,11 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     (else the run builds into workdir/sim_build); cdr: a CdrSetup to close the clock recovery
     around pilark.phase.PhaseLaneModel (params then a pilark.phase.PhaseParams; the module's
     docstring); refclk_hz, refclk_ppm: the reference clock (pilark.stated's unless given; with
-    `cdr` its refclk_ppm is used). Returns a TrainResult; raises RuntimeError when the simulation
-    crashes or did not run all its words."""
+    `cdr` its refclk_ppm is used); writes_at: register writes during the run, [(word, {register:
+    {field: value}})] (as `overrides`; each at that word, as software would make it, held over
+    two words so that one clk_i edge takes it; the register turn's reads of those words are
+    skipped). Returns a TrainResult; raises RuntimeError when the simulation crashes or did not
+    run all its words."""
     from pilark import settle, stated
 
     refclk_hz = stated.REFCLK_HZ if refclk_hz is None else float(refclk_hz)
@@ -557,12 +566,22 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     for f in (OUT_NPZ, "results.xml", IN_CDR):
         (wd / f).unlink(missing_ok=True)
     writes = register_writes(rd, cd, overrides or {}, regmap)
+    late = []
+    for w, ovr in (writes_at or ()):
+        w = int(w)
+        if not 0 < w < words // 2:
+            raise ValueError(f"train: a write at word {w} outside the run's first half")
+        for addr, data in register_writes(rd, cd, ovr, regmap)[1:]:
+            late.append((w, addr, data))
+    late.sort()
+    if any(b[0] - a[0] < 3 for a, b in zip(late, late[1:])):
+        raise ValueError("train: writes during the run need at least 3 words between them")
     cfg = {"model_module": type(model_params).__module__,
            "model_class": type(model_params).__name__,
            "params": _params_to_files(model_params, wd), "seed": int(seed), "words": words,
            "record_every": int(record_every), "reset_ns": RESET_NS, "writes": writes,
            "status_addrs": status_addresses(regmap), "dump": all_registers(regmap),
-           "refclk_hz": float(refclk_hz), "refclk_ppm": float(refclk_ppm)}
+           "refclk_hz": float(refclk_hz), "refclk_ppm": float(refclk_ppm), "writes_at": late}
     if cdr is not None:
         cfg["cdr"] = cdr.spec()
         cfg["status_addrs"] = status_addresses(regmap, cdr=True)
@@ -784,6 +803,9 @@ if cocotb is not None:
         if w_dump < nwords // 2:
             raise ValueError(f"{nwords} words leave no room to read {len(dump)} registers")
         dump_val = []
+        late = {int(w): (int(a), int(d)) for w, a, d in cfg.get("writes_at", [])}
+        writing = 0                            # words left of a write in progress
+        no_data = bool(ccfg.get("no_data", False)) if ccfg is not None else False
         t_rec, c_rec, s_rec, sh_rec = [], [], [], []
         block = []
         last_raw, cw, row = None, None, None
@@ -811,6 +833,8 @@ if cocotb is not None:
                 dco = (coarse << 8) | fine
                 fifo.append(model.step(cw, dco))
                 therm, err, edge = fifo.pop(0)
+                if no_data:
+                    therm = err = edge = 0
                 wph[w] = model.last_phases[0]
                 wcode[w] = dco
                 wslip[w] = model.slips
@@ -823,7 +847,18 @@ if cocotb is not None:
             dut.err_i.value = int(err)
             dut.edge_i.value = int(edge)
             block.append((therm, err, edge))
-            if w < w_dump:
+            if w in late:
+                # a write during the run: set up on this falling edge of clk_1g_i and held two
+                # words, so that exactly one rising edge of clk_i takes it
+                dut.reg_we_i.value = 1
+                dut.reg_addr_i.value, dut.reg_wdata_i.value = late[w]
+                writing = 2
+            elif writing:
+                writing -= 1
+                if writing == 0:
+                    dut.reg_we_i.value = 0
+                    dut.reg_addr_i.value = sa[k_reg]   # read again a word later
+            elif w < w_dump:
                 regs[k_reg] = _uint(rdata)             # the register addressed a word ago
                 k_reg = (k_reg + 1) % len(sa)
                 dut.reg_addr_i.value = sa[k_reg] if w + 1 < w_dump else dump[0][1]

@@ -34,7 +34,7 @@
 // (x takes the integral before this vote's step, so that one adder lies between the vote and the
 // code: the integral's step reaches the code one edge after the proportional step.)
 // I saturates at 0 and at 255 + (2^16 - 1) / 2^16 and never wraps; so does the fine code. The
-// integral's fraction: the transmitter's 200 ppm is 1.3 to 3.3 fine LSB (158 to 60 ppm a LSB,
+// integral's fraction: the transmitter's 200 ppm is 1.3 to 2.6 fine LSB (160 to 78 ppm a LSB,
 // ss to ff), a code between two LSBs that only the sigma-delta can give, and the integral step
 // Ki must be far below Kp (below): 16 fraction bits take Ki down to 2^-15 LSB (0.003 ppm at tt),
 // and the sigma-delta's residue has the same 16 bits, so the mean fine code is the integral's
@@ -43,62 +43,83 @@
 // {the acquisition's fine, its coarse} with acq_en_i, {fine_start_i, coarse_i} without.
 //
 // Coarse code: the acquisition's (with acq_en_i; coarse_i, a register, without it), held while
-// the loop runs. No coarse step in the loop: a coarse step is 1.1 to 2.6 % and the fine range is
-// 1.38 to 1.58 coarse steps (README, "Oscillator (DCO)"), so a coarse step is 161 to 185 fine LSB
-// and not known in the logic to better than about 7 %; a coarse step with a compensating fine jump
-// would leave up to about 12 LSB (0.12 % at tt, 2.3 ps a cycle of phase) of frequency error that
-// the integral takes 12 / Ki cycles to remove, a phase excursion of many UI: the data would be
-// lost at every step. Held coarse leaves the fine code +-0.69 coarse steps (+-0.77 % at ff) of
-// range about its middle, 38 times the 200 ppm; near_end_o flags an integral within NearEnd LSB
-// of either end (the acquisition hands over at 16 to 239 where it can: pilark_fll, "Coarse
-// boundary").
+// the loop runs. No coarse step in the loop: a coarse step is 1.7 to 3.4 % and about 215 fine LSB
+// of 78 to 160 ppm (pilark.stated's tables of the regulated ring at ff to ss; the fine range is
+// about 1.2 coarse steps), not known in the logic to better than about 7 %; a coarse step with a
+// compensating fine jump would leave up to about 15 LSB (0.16 % at tt, 3 ps a cycle of phase) of
+// frequency error that the integral takes 15 / Ki cycles to remove, a phase excursion of many UI:
+// the data would be lost at every step. Held coarse leaves the fine code about +-0.6 coarse steps
+// of range about its middle, tens of times the 200 ppm; near_end_o flags an integral within
+// NearEnd LSB of either end (the acquisition hands over at 16 to 239 where it can: pilark_fll,
+// "Coarse boundary").
 //
 // Frequency acquisition (pilark_fll; its header holds the design and the figures). With
 // acq_en_i (CDR_CTRL.en 1 and CDR_FREQ.acq_off 0, the reset) it counts clk_1g_i cycles over
-// windows of the reference refclk_i (one count 1 ns; the reference enters through two flops on
-// clk_1g_i, the only clock crossing), searches the coarse code (6 windows of 512 ns at fine 40)
-// and then the fine code (5 windows of 256 ns to 4096 ns, each moving the code by its count
-// error), steps the coarse code at a fine range's end, and holds the found codes (CDR_FOUND)
-// until en_i lets the loop run from them: the whole coarse range (0 to 63) is its pull-in, and
-// it hands over within about 530 ppm of the reference (its model; 80 to 196 ppm in the module
-// bench's tables) where the bang-bang loop pulls in about 1560 ppm. About 11.4 us from the
-// reset (reference time). Then the same counter runs on as the frequency monitor (windows of
-// 2048 ns). run = en_i and (the acquisition done, or
-// acq_en_i 0): the loop's enable from here on. fll_* are clk_1g_i registers sampled at clk_i
+// windows of the reference refclk_i (one count 1 ns at 4 GHz; the reference enters through two
+// flops on clk_1g_i, the only clock crossing), approaches the coarse code from the slowest one
+// (63, fine 255) by steps that never pass the target, then searches the fine code from 255 (5
+// windows, each moving the code by its count error, scaled to CDR_FREQ.ref_cnt), steps the coarse
+// code at a fine range's end, and holds the found codes (CDR_FOUND) until en_i lets the loop run
+// from them: the whole coarse range (0 to 63) is its pull-in, and it hands over within about 500
+// ppm of the reference, where the bang-bang loop pulls in about 1560 ppm; no code it presents runs
+// the ring faster than about 2 % over its target (the logic's clock is the ring divided by 4: the
+// flow times it there, flow/pilark_logic.sdc). Then the same counter runs on as the frequency
+// monitor; reacq_n_i monitor windows in a row out of tolerance or with the integral at either
+// rail (rail_q), or one window over 16 counts, search the fine code again (the loop holds
+// meanwhile); restart_i (CTRL.restart) runs the whole acquisition again. run = en_i and (the
+// acquisition done, or acq_en_i 0): the loop's enable from here on. fll_* are clk_1g_i registers
+// sampled at clk_i edges and rail_q, en_i and restart_i are clk_i registers sampled at clk_1g_i
 // edges: the clocks have coincident rising edges (one source), so these are timed paths.
 //
-// Lock detector: locked_o needs both parts below: the vote windows' score and, with acq_en_i,
-// the frequency monitor (fll_ok: the last monitor window within mon_tol_i counts); a failed
-// frequency window, or the integral at either rail (0 or its top: a loop against an end cannot
-// hold the phase), clears the score and locked_o as a hold does (lock_clr). Which slips each part
-// catches: the vote windows read a slip slower than about 325 ppm loud (below); the monitor reads
-// the oscillator against the reference and fails surely on an offset over (mon_tol_i + 1) counts
-// of 488 ppm, 977 ppm at the reset (mon_tol 1; a lock at the transmitter's +-200 ppm against the
-// reference reads |e| <= 1 and passes), and a window over 16 counts (7800 ppm) makes the
-// acquisition search the fine code again. Within the loop's pull-in (1560 ppm) a closed loop does
-// not keep slipping, so a lasting slip between 325 and 977 ppm needs the loop at a rail (caught)
-// or open. Not caught: a transmitter beyond the pull-in from the reference (the specification's
-// is 200 ppm): the oscillator then stays at the reference's frequency, which the monitor passes,
-// and the fast slip reads quiet in the vote windows: the module bench's tt case with the
-// transmitter 3000 ppm off read locked_o 1 on a slipping clock (Icarus, working tree,
-// 2026-12-21); a data-side slip detector (decisions against edges) would see it, not built.
+// Lock detector: locked_o needs the vote windows' score (below) and, with acq_en_i, the frequency
+// monitor (fll_ok: the last monitor window within mon_tol_i counts); a failed frequency window,
+// or the integral at either rail (0 or its top: a loop against an end cannot hold the phase),
+// clears the score and locked_o as a hold does (lock_clr). Which slips each part catches: the
+// vote sums read a slip slower than about 325 ppm loud; the edge misses (below) read every slip
+// whose phase sweeps the UI, however fast, and the absence of data; the monitor reads the
+// oscillator against the reference and fails surely on an offset over (mon_tol_i + 1) counts of
+// 488 ppm, 977 ppm at the reset (mon_tol 1; a lock at the transmitter's +-200 ppm against the
+// reference reads |e| <= 1 and passes).
 //
-// Vote windows: over windows of 2^lock_win_i cycles (2..15), S = the sum of the votes v. A window
-// is quiet when |S| <= 2^(lock_win_i - lock_frac_i) (a mean vote within 2^-lock_frac_i), loud
+// Vote windows: over windows of W = 2^lock_win_i cycles (2..15): S = the sum of the votes v, T =
+// the symmetric transitions (the votes of the symbols) and M = the edge misses of the window's
+// first W - 1 cycles (T and M saturate at 4095; the last cycle's counts are left out so that no
+// adder lies before their comparisons). A window is quiet when |S| <= 2^(lock_win_i -
+// lock_frac_i) (a mean vote within 2^-lock_frac_i), T >= sym_min_i 2^(lock_win_i - 1) (at least
+// sym_min_i / 2 transitions a cycle: "Data") and M < miss_max_i W / 8 ("Slip detector"); loud
 // otherwise. A score (0..15) rises by 1 at a quiet window and falls by 4 at a loud one (floor 0);
-// locked_o is set when the score reaches lock_n_i (0 is taken as 1) and cleared when it falls to 0
-// (and while the loop holds or lock_clr): lock_n_i quiet windows in a row lock it; a slipping
-// clock, whose windows are loud about every other one, never builds a score; a locked loop whose
-// votes are noise loses lock only after several loud windows close together (with random votes a
-// 32-cycle window is loud, |S| > 16, about once in 200 windows). A clock slipping at a residual
-// offset Delta votes one way for half a slip period, h = UI / (2 Delta 2 ns) cycles (78 cycles at
-// 200 ppm); a window of W cycles then holds at least h / 2 of one run, |S| >= h - W, loud when h -
-// W > W / 2 at lock_frac_i = 1: with W = 32, slips up to 325 ppm read loud. A faster slip can read
-// quiet: the vote windows are for the tracking range; the frequency monitor (above) for the rest.
-// The registers' reset values: lock_win 5 (32 cycles), lock_frac 1 (1/2), lock_n 8. A slip much
-// faster than the window (at 2250 ppm, the first ring's reset offset, a slip every 14 cycles)
-// reads quiet: its mean vote, Kp / Delta, is small, and a window holds several slips (loop check
-// above: locked_o at 258 cycles).
+// locked_o is set when the score reaches lock_n_i (0 is taken as 1) and cleared when it falls to
+// 0, at once at a window with M >= miss_max_i W / 4 (a slip), and while the loop holds or
+// lock_clr: lock_n_i quiet windows in a row lock it; a slipping clock, whose windows are loud
+// about every other one, never builds a score; a locked loop whose votes are noise loses lock only
+// after several loud windows close together (with random votes a 32-cycle window is loud, |S| >
+// 16, about once in 200 windows). A clock slipping at a residual offset Delta votes one way for
+// half a slip period, h = UI / (2 Delta 2 ns) cycles (78 cycles at 200 ppm); a window of W cycles
+// then holds at least h / 2 of one run, |S| >= h - W, loud when h - W > W / 2 at lock_frac_i = 1:
+// with W = 32, slips up to 325 ppm read loud on their votes. A faster slip reads quiet there (its
+// mean vote, Kp / Delta, is small, and a window holds several slips: the module bench's tt case
+// with the transmitter 3000 ppm off read locked_o 1 on a slipping clock before the edge misses
+// came in, Icarus, 2026-12-21); the edge misses read it.
+//
+// Data. With no data (every decision constant, or the decisions of a dead input that never makes a
+// symmetric pair) every vote is 0 and every window's sum is quiet: T is what tells. PRBS7 as PAM4
+// decided at the trained thresholds holds 258 symmetric transitions in the 1024 symbols of a
+// 32-cycle window (the model at ff's trained codes on the nominal channel; about a quarter, as
+// four of the sixteen level pairs are symmetric), and at the wait's thresholds (all three data
+// samplers near 0: every sign change pairs 0 and 3) about 450: the reset sym_min 4 asks for 64, a
+// quarter of the lower (docs/logic.md, "Lock on the data").
+//
+// Slip detector. An edge miss is a symbol pair whose two decisions lie on one side of 0 (their
+// middle samplers' bits u2 equal, neither a bubble) with the edge bit between them on the other.
+// Sampled near its lock the edge between two symbols of one sign sits on that sign; when the
+// phase sweeps the UI the data instants reach the crossings of the symbols sent, their decisions
+// lose their sign, and the edge bits between symbols of one sign as decided disagree with them
+// (a sent (3, 1, 3) decided half a UI off reads (2, 2) with the edge at the 1: a miss). The model
+// (pilark.phase at fixed phases, the nominal channel, ff's codes at the lock and trained; a study
+// run of 2026-12-21, not kept) gave 0 misses in a 32-cycle window within about 0.1 UI of the lock,
+// 6 at +0.1 UI on a 14 dB channel, 30 to 70 at 0.2 to 0.5 UI, and, slipping at 300 to 10 000 ppm,
+// 19 to 26 a window (16 at least) on the nominal channel and 8 to 14 on the 14 dB channel: the
+// reset miss_max 2 reads 8 or more loud (a slip never builds a score) and 16 or more a slip.
 //
 // Latency (clk_i edges): the word on the inputs at edge t sets the vote at t (stage 1: the flags,
 // the two counts, the difference and the vote rule in one cycle), and at t + 1 (stage 2,
@@ -177,12 +198,14 @@
 //   784 of the last 2000 cycles, the vote windows as above, with no slip; the monitor passed).
 //
 // Reset: asynchronous (rst_ni; pilark_fll on rst_1g_ni, the clk_1g_i domain's); every register
-// has a reset value: code_o {FineReset, CoarseReset} (the fine code's middle, the coarse code
-// nearest 4 GHz at tt; the ports keep them until the reference's first base window), I =
-// FineReset, r = 0, the history empty, the lock detector cleared, the acquisition off.
+// has a reset value: code_o {FineReset, CoarseReset} (CDR_CODE's resets: the slowest code, 63
+// and 255, at every corner below 4 GHz (2.05 / 1.49 / 2.65 GHz at tt / ss / ff on pilark.stated's
+// tables), so that the ring, and the logic it clocks, never runs faster than timed from the reset
+// on; the ports keep them until the reference's first base window), I = FineReset, r = 0, the
+// history empty, the lock detector cleared, the acquisition off.
 module pilark_cdr #(
-  parameter logic [7:0] FineReset   = 8'd128,
-  parameter logic [5:0] CoarseReset = 6'd20,
+  parameter logic [7:0] FineReset   = 8'd255,
+  parameter logic [5:0] CoarseReset = 6'd63,
   parameter int unsigned NearEnd    = 16     // near_end_o: the integral within 16 LSB of an end
 ) (
   input  logic        clk_i,
@@ -202,6 +225,9 @@ module pilark_cdr #(
   input  logic [3:0]  lock_win_i,   // window 2^lock_win_i cycles (below 2 taken as 2)
   input  logic [3:0]  lock_frac_i,  // quiet: |sum| <= 2^(lock_win_i - lock_frac_i)
   input  logic [3:0]  lock_n_i,     // quiet windows for locked_o
+  input  logic [3:0]  sym_min_i,    // a window counts: >= sym_min_i 2^(lock_win - 1) transitions
+  input  logic [3:0]  miss_max_i,   // loud at miss_max_i 2^lock_win / 8 edge misses (0: off)
+  input  logic        restart_i,    // CTRL.restart: the acquisition from its start again
   output logic [13:0] code_o,       // {f7..f0, c5..c0}: fine at [13:6], coarse at [5:0]
   output logic [23:0] integ_o,      // the integral I, 8.16 fine LSB
   output logic [6:0]  pd_sum_o,     // d of the last cycle (signed, -32..32)
@@ -209,6 +235,8 @@ module pilark_cdr #(
   output logic        locked_o,
   output logic        acq_o,        // 1: the acquisition gains are in use
   output logic [1:0]  near_end_o,   // {integral above 255 - NearEnd, below NearEnd}
+  output logic [7:0]  win_miss_o,   // the last vote window's edge misses (saturating at 255)
+  output logic [7:0]  win_sym_o,    // its symmetric transitions / 4 (saturating at 255)
   // frequency acquisition and monitor (pilark_fll, on clk_1g_i)
   input  logic        clk_1g_i,
   input  logic        rst_1g_ni,
@@ -217,6 +245,7 @@ module pilark_cdr #(
   input  logic [7:0]  ref_cnt_i,    // expected counts in a base window
   input  logic [3:0]  ref_div_i,    // reference periods in a base window
   input  logic [2:0]  mon_tol_i,    // the monitor's tolerance, counts
+  input  logic [2:0]  reacq_n_i,    // monitor windows out of tolerance before a new fine search
   output logic [5:0]  found_coarse_o,
   output logic [7:0]  found_fine_o,
   output logic [2:0]  acq_state_o,
@@ -235,7 +264,7 @@ module pilark_cdr #(
   logic [N:0]         ok_x;          // the symbol is known and not a bubble
   logic [2:0]         hist_th_q;
   logic               hist_ok_q;
-  logic [N-1:0]       late_d, early_d;
+  logic [N-1:0]       late_d, early_d, miss_d;
 
   assign th_x = {therm_i, hist_th_q};
 
@@ -256,6 +285,10 @@ module pilark_cdr #(
       late = rise ? edge_i[m] : !edge_i[m];
       late_d[m]  = valid_i && sym && late;
       early_d[m] = valid_i && sym && !late;
+      // an edge miss: the two symbols on one side of 0 (their u2 bits equal), the edge bit
+      // between them on the other ("Slip detector" in the header)
+      miss_d[m]  = valid_i && ok_x[m] && ok_x[m+1] &&
+                   (th_x[3*m+1] == th_x[3*(m+1)+1]) && (edge_i[m] != th_x[3*(m+1)+1]);
     end
   end
 
@@ -273,11 +306,17 @@ module pilark_cdr #(
   endfunction
 
   logic signed [6:0] d_sum;
+  logic [5:0]        n_late, n_early, n_miss;
+  logic [5:0]        n_trn;            // symmetric transitions of the word pair (at most 32)
   logic [4:0]        margin;
   logic              up_d, dn_d;       // up: late (v = +1)
 
   always_comb begin
-    d_sum  = $signed({1'b0, ones(late_d)}) - $signed({1'b0, ones(early_d)});
+    n_late = ones(late_d);
+    n_early = ones(early_d);
+    n_miss = ones(miss_d);
+    n_trn  = n_late + n_early;
+    d_sum  = $signed({1'b0, n_late}) - $signed({1'b0, n_early});
     margin = (pd_margin_i == 5'd0) ? 5'd1 : pd_margin_i;
     if (pd_mode_i) begin
       up_d = (d_sum >= $signed({2'b00, margin}));
@@ -288,7 +327,8 @@ module pilark_cdr #(
     end
   end
 
-  logic late_v_q, early_v_q;
+  logic       late_v_q, early_v_q;
+  logic [5:0] trn_q, mis_q;            // the cycle's transitions and edge misses, beside its vote
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       hist_th_q <= 3'd0;
@@ -296,6 +336,8 @@ module pilark_cdr #(
       pd_sum_o  <= '0;
       late_v_q  <= 1'b0;
       early_v_q <= 1'b0;
+      trn_q     <= '0;
+      mis_q     <= '0;
     end else begin
       hist_th_q <= therm_i[3*N-1 -: 3];
       hist_ok_q <= valid_i && ok_x[N];
@@ -303,6 +345,8 @@ module pilark_cdr #(
       pd_sum_o  <= d_sum;
       late_v_q  <= up_d;
       early_v_q <= dn_d;
+      trn_q     <= n_trn;
+      mis_q     <= n_miss;
     end
   end
   assign vote_o = {late_v_q, early_v_q};
@@ -315,7 +359,7 @@ module pilark_cdr #(
   // are clk_1g_i registers read at clk_i edges: the two clocks have coincident rising edges (one
   // source, clk_i = clk_1g_i / 2), so these are timed synchronous paths of one clk_1g_i period,
   // not crossings.
-  logic       fll_done, fll_ok, run;
+  logic       fll_done, fll_ok, run, rail_q;
   logic [5:0] fll_coarse, coarse_src;
   logic [7:0] fll_fine, fine_src;
 
@@ -326,11 +370,13 @@ module pilark_cdr #(
     .clk_i      (clk_1g_i),
     .rst_ni     (rst_1g_ni),
     .refclk_i,
-    .en_i       (acq_en_i),
+    .en_i       (acq_en_i && !restart_i),
     .loop_run_i (en_i),
+    .rail_i     (rail_q),
     .ref_cnt_i,
     .ref_div_i,
     .mon_tol_i,
+    .reacq_n_i,
     .coarse_o   (fll_coarse),
     .fine_o     (fll_fine),
     .done_o     (fll_done),
@@ -439,17 +485,27 @@ module pilark_cdr #(
   // ---- Lock detector -------------------------------------------------------------------------
   logic [14:0]        win_cnt_q;
   logic signed [16:0] s_q;
+  logic [11:0]        t_acc_q, m_acc_q;   // the window's transitions and edge misses (saturating)
+  logic [11:0]        sym_thr_q, miss_thr_q, slip_thr_q;
   logic [3:0]         score_q, score_d;   // the score: +1 a quiet window, -4 a loud one
   logic [3:0]         win;
   logic [3:0]         need;
-  logic               win_end, quiet;
+  logic               win_end, quiet, enough, missed, slipped;
   logic signed [16:0] s_last, s_abs;
   logic [16:0]        bound;
   logic               lock_clr;           // the frequency monitor's verdict, or a rail
+  logic [12:0]        t_sum, m_sum;
+  logic [26:0]        sym_thr_w, miss_thr_w;
 
   // A failed frequency window (with the acquisition on) or an integral at either rail clears the
   // score and the lock, as a hold does; the window counter and the gear restart with them.
-  assign lock_clr = (acq_en_i && !fll_ok_q) || (integ_q == '0) || (integ_q == IMax);
+  assign lock_clr = (acq_en_i && !fll_ok_q) || rail_q;
+
+  // the thresholds from the registers, registered (static between writes: off the window's path)
+  always_comb begin
+    sym_thr_w  = {23'd0, sym_min_i} << (win - 4'd1);
+    miss_thr_w = ({23'd0, miss_max_i} << win) >> 3;
+  end
 
   always_comb begin
     win     = (lock_win_i < 4'd2) ? 4'd2 : lock_win_i;
@@ -460,39 +516,79 @@ module pilark_cdr #(
     else if (early_v_q) s_last = s_q - 17'sd1;
     s_abs   = (s_last < 17'sd0) ? -s_last : s_last;
     bound   = (lock_frac_i >= win) ? 17'd1 : (17'd1 << (win - lock_frac_i));
-    quiet   = ($unsigned(s_abs) <= bound);
+    // the transitions and misses are those of the window's first 2^win - 1 cycles (the last
+    // cycle's count is not added: no adder before the comparison)
+    enough  = (t_acc_q >= sym_thr_q);
+    missed  = (miss_max_i != 4'd0) && (m_acc_q >= miss_thr_q);
+    slipped = (miss_max_i != 4'd0) && (m_acc_q >= slip_thr_q);
+    quiet   = ($unsigned(s_abs) <= bound) && enough && !missed;
     if (quiet)                score_d = (score_q == 4'd15) ? 4'd15 : score_q + 4'd1;
     else if (score_q > 4'd4)  score_d = score_q - 4'd4;
     else                      score_d = 4'd0;
+    t_sum   = {1'b0, t_acc_q} + {7'd0, trn_q};
+    m_sum   = {1'b0, m_acc_q} + {7'd0, mis_q};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      win_cnt_q <= '0;
-      s_q       <= '0;
-      score_q   <= '0;
-      locked_o  <= 1'b0;
-      acq_q     <= 1'b1;
+      rail_q     <= 1'b0;
+      sym_thr_q  <= '0;
+      miss_thr_q <= '0;
+      slip_thr_q <= '0;
+    end else begin
+      rail_q     <= (integ_q == '0) || (integ_q == IMax);
+      sym_thr_q  <= (|sym_thr_w[26:12]) ? 12'hFFF : sym_thr_w[11:0];
+      miss_thr_q <= (|miss_thr_w[26:12]) ? 12'hFFF : miss_thr_w[11:0];
+      slip_thr_q <= (|miss_thr_w[26:11]) ? 12'hFFF : {miss_thr_w[10:0], 1'b0};   // twice
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      win_cnt_q  <= '0;
+      s_q        <= '0;
+      t_acc_q    <= '0;
+      m_acc_q    <= '0;
+      score_q    <= '0;
+      locked_o   <= 1'b0;
+      acq_q      <= 1'b1;
+      win_miss_o <= '0;
+      win_sym_o  <= '0;
     end else if (!run || lock_clr) begin
       win_cnt_q <= '0;
       s_q       <= '0;
+      t_acc_q   <= '0;
+      m_acc_q   <= '0;
       score_q   <= '0;
       locked_o  <= 1'b0;
       acq_q     <= 1'b1;
     end else if (win_end) begin
-      win_cnt_q <= '0;
-      s_q       <= '0;
-      score_q   <= score_d;
-      // the gears shift at the edge where locked_o rises, and stay until the loop holds again
-      if (score_d >= need) begin
-        locked_o <= 1'b1;
-        acq_q    <= 1'b0;
-      end else if (score_d == 4'd0) begin
+      win_cnt_q  <= '0;
+      s_q        <= '0;
+      t_acc_q    <= '0;
+      m_acc_q    <= '0;
+      win_miss_o <= (|m_acc_q[11:8]) ? 8'hFF : m_acc_q[7:0];
+      win_sym_o  <= (|t_acc_q[11:10]) ? 8'hFF : t_acc_q[9:2];
+      if (slipped) begin
+        // the edges disagree with the decisions in a quarter of the cycles or more: a slipping
+        // clock; the lock is cleared at once (the gear stays until the loop holds again)
+        score_q  <= '0;
         locked_o <= 1'b0;
+      end else begin
+        score_q <= score_d;
+        // the gears shift at the edge where locked_o rises, and stay until the loop holds again
+        if (score_d >= need) begin
+          locked_o <= 1'b1;
+          acq_q    <= 1'b0;
+        end else if (score_d == 4'd0) begin
+          locked_o <= 1'b0;
+        end
       end
     end else begin
       win_cnt_q <= win_cnt_q + 15'd1;
       s_q       <= s_last;
+      t_acc_q   <= t_sum[12] ? 12'hFFF : t_sum[11:0];
+      m_acc_q   <= m_sum[12] ? 12'hFFF : m_sum[11:0];
     end
   end
 

@@ -17,9 +17,11 @@
 // Clock recovery (pilark_cdr; its header holds the design note; its frequency acquisition
 // pilark_fll, on clk_1g_i, the only reader of refclk_i). The acquisition runs from the reset on
 // CDR_CTRL.en alone (it needs no data) against refclk_i (CDR_FREQ: the expected count, the
-// divider, acq_off, the monitor's tolerance; CDR_FOUND and CDR_FERR read it back, through
-// pilark_cdr_regs, whose read word is ORed with pilark_regs': each reads 0 at the other's
-// addresses); the phase loop below runs only once it has found the codes. Its input is the same as
+// divider, acq_off, the monitor's tolerance; CDR_DATA: the lock window's data floor and edge-miss
+// bound, the monitor windows before a new fine search; CDR_FOUND, CDR_FERR and CDR_DSTAT read it
+// back, through pilark_cdr_regs, whose read word is ORed with pilark_regs': each reads 0 at the
+// other's addresses); the phase loop below runs only once it has found the codes. CTRL.restart
+// (pilark_regs' one-cycle restart pulse, not the votes' valid) restarts the acquisition too. Its input is the same as
 // pilark_votes': the 32 symbols of pilark_deser2's pair as pilark_decode's wires (therm and edge
 // bits by symbol) and the pair's valid. Its controls are the registers CDR_CTRL (the tracking
 // gains), CDR_ACQ (the acquisition gains), CDR_LOCK and CDR_CODE; CDR_STATUS and CDR_INTEG read
@@ -38,11 +40,12 @@
 // integral's step at t + 3; from the input ports, the later of the two 1 GHz words is captured at
 // the clk_1g_i edge 1 ns before t: 5 ns to the proportional step, 7 ns to the integral's (6 and
 // 8 ns for the earlier word). With CDR_CTRL.en 1 the sequencer waits after its offset trim for
-// cdr_lock_o (pilark_seq, SeqCdrWait; time-out FAIL.to_cdr) before the threshold and tap
-// passes, and returns to that wait when the frequency monitor fails after it (cdr_freq_ok;
-// held 1 with the acquisition off). After reset the codes are CDR_CODE's reset values (coarse
-// 20, fine 128) until the reference's first base window, and cdr_lock_o is 0; cal_o is 1 from
-// the reset on, so the loop holds at least until the trim ends.
+// cdr_lock_o (pilark_seq, SeqCdrWait; its time-out sets FAIL.to_cdr and the wait goes on) before
+// the threshold and tap passes, and returns to that wait when cdr_lock_o falls or the frequency
+// monitor fails after it (cdr_freq_ok; held 1 with the acquisition off). After reset the codes
+// are CDR_CODE's reset values (coarse 63, fine 255: the slowest code) until the reference's first
+// base window, and cdr_lock_o is 0; cal_o is 1 from the reset on, so the loop holds at least until
+// the trim ends.
 module pilark_logic import pilark_pkg::*; (
   input  logic         clk_1g_i,
   input  logic         clk_i,
@@ -282,7 +285,9 @@ module pilark_logic import pilark_pkg::*; (
   // the frequency acquisition (pilark_fll inside pilark_cdr; registers in pilark_cdr_regs)
   logic [7:0]  cdr_ref_cnt;
   logic [3:0]  cdr_ref_div;
-  logic [2:0]  cdr_mon_tol, cdr_acq_state;
+  logic [2:0]  cdr_mon_tol, cdr_acq_state, cdr_reacq_n;
+  logic [3:0]  cdr_sym_min, cdr_miss_max;
+  logic [7:0]  cdr_win_miss, cdr_win_sym;
   logic        cdr_acq_off;
   logic [5:0]  cdr_found_coarse;
   logic [7:0]  cdr_found_fine;
@@ -323,6 +328,9 @@ module pilark_logic import pilark_pkg::*; (
     .lock_win_i   (cdr_lock_win),
     .lock_frac_i  (cdr_lock_frac),
     .lock_n_i     (cdr_lock_n),
+    .sym_min_i    (cdr_sym_min),
+    .miss_max_i   (cdr_miss_max),
+    .restart_i    (restart),
     .code_o       (cdr_code),
     .integ_o      (cdr_integ),
     .pd_sum_o     (unused_cdr_sum),
@@ -330,6 +338,8 @@ module pilark_logic import pilark_pkg::*; (
     .locked_o     (cdr_lock_o),
     .acq_o        (cdr_acq),
     .near_end_o   (cdr_near_end),
+    .win_miss_o   (cdr_win_miss),
+    .win_sym_o    (cdr_win_sym),
     .clk_1g_i,
     .rst_1g_ni      (rst_1g_n),
     .refclk_i,
@@ -337,6 +347,7 @@ module pilark_logic import pilark_pkg::*; (
     .ref_cnt_i      (cdr_ref_cnt),
     .ref_div_i      (cdr_ref_div),
     .mon_tol_i      (cdr_mon_tol),
+    .reacq_n_i      (cdr_reacq_n),
     .found_coarse_o (cdr_found_coarse),
     .found_fine_o   (cdr_found_fine),
     .acq_state_o    (cdr_acq_state),
@@ -425,6 +436,11 @@ module pilark_logic import pilark_pkg::*; (
     .ref_div_o      (cdr_ref_div),
     .acq_off_o      (cdr_acq_off),
     .mon_tol_o      (cdr_mon_tol),
+    .sym_min_o      (cdr_sym_min),
+    .miss_max_o     (cdr_miss_max),
+    .reacq_n_o      (cdr_reacq_n),
+    .win_miss_i     (cdr_win_miss),
+    .win_sym_i      (cdr_win_sym),
     .found_coarse_i (cdr_found_coarse),
     .found_fine_i   (cdr_found_fine),
     .state_i        (cdr_acq_state),

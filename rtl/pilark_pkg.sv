@@ -13,8 +13,10 @@
 // StartCycles + TimeoutTrim + TimeoutCdr + TimeoutThCoarse + TimeoutThTrack + TimeoutAdapt
 //   + EyeWaitCycles + EyeCycles + 2
 //   = 16 + 1024 + 16384 + 4225 + 8192 + 16384 + 194 = 46419 cycles = 92.8 us,
-// so the first pass ends (settled, saturated or timed out) well inside 250 us. Roshan-Zamir et al.,
-// 2019, Section V, reports taps within 2 us and the first threshold adaptation within 16 us.
+// so the first pass ends (settled, saturated or timed out) well inside 250 us, but with the clock
+// recovery on (CDR_CTRL.en 1) and no lock: its wait's time-out raises FAIL.to_cdr and the pass waits
+// on for the lock, adapting nothing (pilark_seq). Roshan-Zamir et al., 2019, Section V, reports
+// taps within 2 us and the first threshold adaptation within 16 us.
 // Waiver: not every module uses every constant of the package.
 /* verilator lint_off UNUSEDPARAM */
 package pilark_pkg;
@@ -142,12 +144,14 @@ package pilark_pkg;
   localparam int unsigned StartCycles     = 16;
   localparam int unsigned TimeoutTrim     = 1024;   // nominal 7 windows and the last serial
                                                     // pass (pilark_trim): 475 cycles
-  // The wait for the clock recovery's lock (SeqCdrWait): 16384 cycles, 32.77 us from the end of
-  // the trim (the loop itself starts CdrCalWait = 8 cycles after cal_o falls, pilark_logic). It
-  // holds the frequency acquisition's longest path: the searches and the phase lock in about 14 us
-  // from reset, and about 22 us where the fine search ends near an end of its range and the coarse
-  // code steps once (pilark_fll; the module bench, tests/test_rtl_cdr.py, 2026-12-21); the
-  // project's row on the lock from reset asks at most 30 us. (10240 cycles, 20.48 us, before the
+  // The wait for the clock recovery's lock (SeqCdrWait): 16384 cycles, 32.77 us of clk_i from the
+  // end of the trim (the loop itself starts CdrCalWait = 8 cycles after cal_o falls, pilark_logic;
+  // the ring, and so this count, runs slow while the acquisition approaches from the slowest code).
+  // It holds the frequency acquisition's path: the approach, the fine search and the phase lock in
+  // 15.7 to 16.7 us of the receiver's time from reset at the reset values and 21.9 us at the
+  // longest, with CDR_FREQ.ref_cnt 20 at ss (the cdr bench at tt, ss and ff, working tree,
+  // 2026-12-21); the project's row on the lock from reset asks at most 30 us. Its time-out raises
+  // FAIL.to_cdr and the wait goes on (pilark_seq). (10240 cycles, 20.48 us, before the
   // acquisition: that path timed out.)
   localparam int unsigned TimeoutCdr      = 16384;
   // THER rises a code a window: 63 windows at most (4095 cycles), and two windows to spare.

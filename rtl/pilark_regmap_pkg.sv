@@ -25,7 +25,8 @@ package pilark_regmap_pkg;
   // CTRL: control
   localparam logic [7:0] PILARK_CTRL_OFFSET = 8'h01;
   localparam logic [15:0] PILARK_CTRL_RESVAL = 16'h0008;
-  // restart (w1p): restart the sequencer from the offset trim
+  // restart (w1p): restart the sequencer from the offset trim and the clock recovery's
+  //   frequency acquisition from its start
   localparam int unsigned PILARK_CTRL_RESTART_LSB = 0;
   localparam int unsigned PILARK_CTRL_RESTART_WIDTH = 1;
   localparam logic [0:0] PILARK_CTRL_RESTART_RESVAL = 1'h0;
@@ -162,7 +163,8 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_FAIL_TO_ADAPT_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_TO_ADAPT_RESVAL = 1'h0;
   // to_cdr (ro): the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed
-  //   out: cdr_lock_o not 1 within 16384 cycles (32.77 us)
+  //   out: cdr_lock_o not 1 within 16384 cycles (32.77 us); the sequencer waits on, adapting
+  //   nothing, until the lock comes
   localparam int unsigned PILARK_FAIL_TO_CDR_LSB = 12;
   localparam int unsigned PILARK_FAIL_TO_CDR_WIDTH = 1;
   localparam logic [0:0] PILARK_FAIL_TO_CDR_RESVAL = 1'h0;
@@ -244,7 +246,8 @@ package pilark_regmap_pkg;
   localparam logic [7:0] PILARK_CDR_FREQ_OFFSET = 8'h0e;
   localparam logic [15:0] PILARK_CDR_FREQ_RESVAL = 16'h2520;
   // ref_cnt (rw): the frequency acquisition's expected count of clk_1g_i cycles (the oscillator
-  //   / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz
+  //   / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz; a count that puts the
+  //   target over 4.12 GHz runs the logic past its timed clock
   localparam int unsigned PILARK_CDR_FREQ_REF_CNT_LSB = 0;
   localparam int unsigned PILARK_CDR_FREQ_REF_CNT_WIDTH = 8;
   localparam logic [7:0] PILARK_CDR_FREQ_REF_CNT_RESVAL = 8'h20;
@@ -252,16 +255,36 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CDR_FREQ_REF_DIV_LSB = 8;
   localparam int unsigned PILARK_CDR_FREQ_REF_DIV_WIDTH = 4;
   localparam logic [3:0] PILARK_CDR_FREQ_REF_DIV_RESVAL = 4'h5;
-  // acq_off (rw): 1: no frequency acquisition: the loop starts from CDR_CODE and the lock
-  //   ignores the frequency monitor
+  // acq_off (rw): 1: no frequency acquisition: the loop starts from CDR_CODE (which must then
+  //   keep the ring under 4.12 GHz, the logic's timed clock) and the lock ignores the frequency
+  //   monitor
   localparam int unsigned PILARK_CDR_FREQ_ACQ_OFF_LSB = 12;
   localparam int unsigned PILARK_CDR_FREQ_ACQ_OFF_WIDTH = 1;
   localparam logic [0:0] PILARK_CDR_FREQ_ACQ_OFF_RESVAL = 1'h0;
-  // mon_tol (rw): the frequency monitor's tolerance: |count error| in a window of 64 base
-  //   windows (2048 ns, 488 ppm a count) above it clears cdr_lock_o
+  // mon_tol (rw): the frequency monitor's tolerance: |count error| in a monitor window (2048 ns
+  //   and 488 ppm a count at ref_cnt 32) above it clears cdr_lock_o
   localparam int unsigned PILARK_CDR_FREQ_MON_TOL_LSB = 13;
   localparam int unsigned PILARK_CDR_FREQ_MON_TOL_WIDTH = 3;
   localparam logic [2:0] PILARK_CDR_FREQ_MON_TOL_RESVAL = 3'h1;
+
+  // CDR_DATA: clock recovery lock on the data
+  localparam logic [7:0] PILARK_CDR_DATA_OFFSET = 8'h0f;
+  localparam logic [15:0] PILARK_CDR_DATA_RESVAL = 16'h0424;
+  // sym_min (rw): a lock window counts as quiet only with at least sym_min 2^(lock_win - 1)
+  //   symmetric transitions (sym_min / 2 a cycle; 0: no floor)
+  localparam int unsigned PILARK_CDR_DATA_SYM_MIN_LSB = 0;
+  localparam int unsigned PILARK_CDR_DATA_SYM_MIN_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_DATA_SYM_MIN_RESVAL = 4'h4;
+  // miss_max (rw): a lock window is loud at miss_max 2^lock_win / 8 edge misses (an edge bit
+  //   against the two decisions around it) and clears cdr_lock_o at twice that (0: not read)
+  localparam int unsigned PILARK_CDR_DATA_MISS_MAX_LSB = 4;
+  localparam int unsigned PILARK_CDR_DATA_MISS_MAX_WIDTH = 4;
+  localparam logic [3:0] PILARK_CDR_DATA_MISS_MAX_RESVAL = 4'h2;
+  // reacq_n (rw): monitor windows in a row out of CDR_FREQ.mon_tol, or with the loop's integral
+  //   at an end, before the fine search runs again (0 taken as 1)
+  localparam int unsigned PILARK_CDR_DATA_REACQ_N_LSB = 8;
+  localparam int unsigned PILARK_CDR_DATA_REACQ_N_WIDTH = 3;
+  localparam logic [2:0] PILARK_CDR_DATA_REACQ_N_RESVAL = 3'h4;
 
   // TAP: FIR tap of slice s (4 registers)
   localparam logic [7:0] PILARK_TAP_OFFSET = 8'h10;
@@ -325,19 +348,22 @@ package pilark_regmap_pkg;
 
   // CDR_CODE: oscillator codes
   localparam logic [7:0] PILARK_CDR_CODE_OFFSET = 8'h1a;
-  localparam logic [15:0] PILARK_CDR_CODE_RESVAL = 16'h2014;
-  // coarse (rw): the oscillator's coarse code (dco_coarse_o), held; not stepped by the loop
+  localparam logic [15:0] PILARK_CDR_CODE_RESVAL = 16'h3fff;
+  // coarse (rw): the oscillator's coarse code (dco_coarse_o) with CDR_FREQ.acq_off 1, held; not
+  //   stepped by the loop; its reset, the slowest code, is also the code from the reset to the
+  //   acquisition's first window
   localparam int unsigned PILARK_CDR_CODE_COARSE_LSB = 0;
   localparam int unsigned PILARK_CDR_CODE_COARSE_WIDTH = 6;
-  localparam logic [5:0] PILARK_CDR_CODE_COARSE_RESVAL = 6'h14;
+  localparam logic [5:0] PILARK_CDR_CODE_COARSE_RESVAL = 6'h3f;
   // fine_start (rw): the fine code (dco_fine_o) while the loop holds, and the integral's start
+  //   (with acq_off 1)
   localparam int unsigned PILARK_CDR_CODE_FINE_START_LSB = 6;
   localparam int unsigned PILARK_CDR_CODE_FINE_START_WIDTH = 8;
-  localparam logic [7:0] PILARK_CDR_CODE_FINE_START_RESVAL = 8'h80;
+  localparam logic [7:0] PILARK_CDR_CODE_FINE_START_RESVAL = 8'hff;
 
   // CDR_STATUS: clock recovery status
   localparam logic [7:0] PILARK_CDR_STATUS_OFFSET = 8'h1b;
-  localparam logic [15:0] PILARK_CDR_STATUS_RESVAL = 16'h8008;
+  localparam logic [15:0] PILARK_CDR_STATUS_RESVAL = 16'hff0c;
   // locked (ro): cdr_lock_o
   localparam int unsigned PILARK_CDR_STATUS_LOCKED_LSB = 0;
   localparam int unsigned PILARK_CDR_STATUS_LOCKED_WIDTH = 1;
@@ -351,19 +377,19 @@ package pilark_regmap_pkg;
   //   range
   localparam int unsigned PILARK_CDR_STATUS_NEAR_END_LSB = 1;
   localparam int unsigned PILARK_CDR_STATUS_NEAR_END_WIDTH = 2;
-  localparam logic [1:0] PILARK_CDR_STATUS_NEAR_END_RESVAL = 2'h0;
+  localparam logic [1:0] PILARK_CDR_STATUS_NEAR_END_RESVAL = 2'h2;
   // fine (ro): the fine code in effect (dco_fine_o)
   localparam int unsigned PILARK_CDR_STATUS_FINE_LSB = 8;
   localparam int unsigned PILARK_CDR_STATUS_FINE_WIDTH = 8;
-  localparam logic [7:0] PILARK_CDR_STATUS_FINE_RESVAL = 8'h80;
+  localparam logic [7:0] PILARK_CDR_STATUS_FINE_RESVAL = 8'hff;
 
   // CDR_INTEG: clock recovery integral
   localparam logic [7:0] PILARK_CDR_INTEG_OFFSET = 8'h1c;
-  localparam logic [15:0] PILARK_CDR_INTEG_RESVAL = 16'h8000;
+  localparam logic [15:0] PILARK_CDR_INTEG_RESVAL = 16'hff00;
   // integ (ro): the loop's integral, its upper 16 bits: fine LSB in 8.8
   localparam int unsigned PILARK_CDR_INTEG_INTEG_LSB = 0;
   localparam int unsigned PILARK_CDR_INTEG_INTEG_WIDTH = 16;
-  localparam logic [15:0] PILARK_CDR_INTEG_INTEG_RESVAL = 16'h8000;
+  localparam logic [15:0] PILARK_CDR_INTEG_INTEG_RESVAL = 16'hff00;
 
   // CDR_ACQ: clock recovery acquisition gains
   localparam logic [7:0] PILARK_CDR_ACQ_OFFSET = 8'h1d;
@@ -380,16 +406,16 @@ package pilark_regmap_pkg;
 
   // CDR_FOUND: clock recovery acquisition result
   localparam logic [7:0] PILARK_CDR_FOUND_OFFSET = 8'h1e;
-  localparam logic [15:0] PILARK_CDR_FOUND_RESVAL = 16'h2014;
+  localparam logic [15:0] PILARK_CDR_FOUND_RESVAL = 16'h3fff;
   // coarse (ro): the coarse code the frequency acquisition found (held by the loop;
   //   CDR_CODE.coarse with CDR_FREQ.acq_off 1)
   localparam int unsigned PILARK_CDR_FOUND_COARSE_LSB = 0;
   localparam int unsigned PILARK_CDR_FOUND_COARSE_WIDTH = 6;
-  localparam logic [5:0] PILARK_CDR_FOUND_COARSE_RESVAL = 6'h14;
+  localparam logic [5:0] PILARK_CDR_FOUND_COARSE_RESVAL = 6'h3f;
   // fine (ro): the fine code it found (the integral's start)
   localparam int unsigned PILARK_CDR_FOUND_FINE_LSB = 6;
   localparam int unsigned PILARK_CDR_FOUND_FINE_WIDTH = 8;
-  localparam logic [7:0] PILARK_CDR_FOUND_FINE_RESVAL = 8'h80;
+  localparam logic [7:0] PILARK_CDR_FOUND_FINE_RESVAL = 8'hff;
 
   // CDR_FERR: clock recovery frequency error and acquisition state
   localparam logic [7:0] PILARK_CDR_FERR_OFFSET = 8'h1f;
@@ -417,6 +443,18 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_TRIM_TRIM_LSB = 0;
   localparam int unsigned PILARK_TRIM_TRIM_WIDTH = 7;
   localparam logic [6:0] PILARK_TRIM_TRIM_RESVAL = 7'h0;
+
+  // CDR_DSTAT: clock recovery lock window statistics
+  localparam logic [7:0] PILARK_CDR_DSTAT_OFFSET = 8'h34;
+  localparam logic [15:0] PILARK_CDR_DSTAT_RESVAL = 16'h0000;
+  // misses (ro): the last lock window's edge misses (saturating at 255)
+  localparam int unsigned PILARK_CDR_DSTAT_MISSES_LSB = 0;
+  localparam int unsigned PILARK_CDR_DSTAT_MISSES_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_DSTAT_MISSES_RESVAL = 8'h0;
+  // syms (ro): the last lock window's symmetric transitions / 4 (saturating at 255)
+  localparam int unsigned PILARK_CDR_DSTAT_SYMS_LSB = 8;
+  localparam int unsigned PILARK_CDR_DSTAT_SYMS_WIDTH = 8;
+  localparam logic [7:0] PILARK_CDR_DSTAT_SYMS_RESVAL = 8'h0;
 
   // TH: threshold word of sampler q (20 registers)
   localparam logic [7:0] PILARK_TH_OFFSET = 8'h40;

@@ -7,21 +7,20 @@
 //   SeqCdrWait   only with cdr_en_i (CDR_CTRL.en) 1: cal_o is low, the clock recovery runs
 //                (pilark_logic starts it CdrCalWait cycles after cal_o falls) and the sequencer
 //                waits for cdr_lock_i, so that the threshold and tap passes run on a recovered
-//                clock. Time-out TimeoutCdr (FAIL.to_cdr). With cdr_en_i 0 the trim goes straight
-//                to SeqThCoarse, as without a clock recovery; cdr_en_i falling during the wait
-//                ends it without a cause. cdr_lock_i is pilark_cdr's true lock (the vote
-//                windows quiet, a frequency window against the reference within its tolerance
+//                clock. Time-out TimeoutCdr: it sets FAIL.to_cdr and the wait goes on, adapting
+//                nothing, until the lock comes (no threshold or tap pass, and no SeqDone, without
+//                a lock). With cdr_en_i 0 the trim goes straight to SeqThCoarse, as without a
+//                clock recovery; cdr_en_i falling during the wait ends it without a cause.
+//                cdr_lock_i is pilark_cdr's lock (quiet vote windows with data in them and no
+//                edge misses, and a frequency window against the reference within its tolerance
 //                after the acquisition's hand-over: pilark_cdr, "Lock detector"). A loss of the
-//                frequency (cdr_freq_ok_i falling: a monitor window beyond its tolerance; 1 when
-//                the acquisition is off) after a wait that ended on the lock (cdr_held_q), in
-//                any later state (SeqDone included), comes back here: a vote window's loss of
-//                cdr_lock_i alone does not (on a locked loop at ff the vote windows read loud at
-//                times with no slip: pilark_cdr's header). Back here the adaptation stops, the
-//                loops hold their codes (no clear), cal_done_o falls, and once the lock is back
-//                the pass resumes from SeqThCoarse on those codes, the flags of the phases done
-//                still set (a done coarse phase moves straight on; time-out and FAIL.to_cdr as
-//                above). After a wait that timed out the pass goes on without the lock, as
-//                before, so that it still reaches SeqDone with its causes.
+//                lock (cdr_lock_i falling) or of the frequency (cdr_freq_ok_i falling: a monitor
+//                window beyond its tolerance; 1 when the acquisition is off) after a wait that
+//                ended on the lock (cdr_held_q), in any later state (SeqDone included), comes back
+//                here. Back here the adaptation stops, the loops hold their codes (no clear),
+//                cal_done_o falls, and once the lock is back the pass resumes from SeqThCoarse on
+//                those codes, the flags of the phases done still set (a done coarse phase moves
+//                straight on; time-out and FAIL.to_cdr as above).
 //   SeqThCoarse  pilark_ther coarse phase in every slice, until all four are done.
 //                Time-out TimeoutThCoarse (an error sampler stuck at 0 or 1 ends here).
 //   SeqThTrack   THER tracking in every slice, until each has settled or saturated.
@@ -42,8 +41,10 @@
 // docs/logic.md, "Tap rules") or edge-based (for the clock that pilark_cdr positions: the FIR vote
 // the data-instant one, the IIR votes on the edge bits against D-3 and D-4: docs/logic.md, "Edge
 // rules beside a CDR").
-// A time-out sets its cause and moves on to the next phase; a saturation sets its cause and the
-// loop stays at its limit; the sequencer always runs to SeqDone, so that every cause is recorded.
+// A time-out sets its cause and moves on to the next phase (but SeqCdrWait's, which waits on for
+// the lock); a saturation sets its cause and the loop stays at its limit; without a clock
+// recovery, or once it has locked, the sequencer always runs to SeqDone, so that every cause is
+// recorded.
 // fail_o is any cause; the causes are sticky until restart_i. A group under override (ovr_*_i)
 // is not adapted: its phase is skipped (trim, thresholds) or its loop counts as settled.
 module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
@@ -372,9 +373,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
                       (ovr_iir_m_i || m_settled || m_sat) &&
                       (ovr_iir_rc_i || tau_settled || tau_sat);
 
-  // the wait ended on the lock: a later loss of it returns to SeqCdrWait
+  // the wait ended on the lock: a later loss of it (the phase lock or the frequency) returns to
+  // SeqCdrWait
   logic cdr_held_q, cdr_lost;
-  assign cdr_lost = cdr_held_q && cdr_en_i && !cdr_freq_ok_i;
+  assign cdr_lost = cdr_held_q && cdr_en_i && (!cdr_freq_ok_i || !cdr_lock_i);
 
   always_comb begin
     state_d = state_q;
@@ -384,7 +386,8 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
         if (cdr_en_i) state_d = SeqCdrWait;
         else          state_d = SeqThCoarse;
       end
-      SeqCdrWait:  if (!cdr_en_i || cdr_lock_i || timeout) state_d = SeqThCoarse;
+      // the time-out sets FAIL.to_cdr (below) and the wait goes on: no adaptation without a lock
+      SeqCdrWait:  if (!cdr_en_i || cdr_lock_i) state_d = SeqThCoarse;
       SeqThCoarse: begin
         if (ovr_th_i) state_d = SeqAdapt;
         else if (&coarse_done || timeout) state_d = SeqThTrack;

@@ -6,11 +6,17 @@ import pytest
 from pilark import cdr_bench as cb, logic_bench as lb, phase, stated, training
 
 
+def _ferr(state):
+    return state << 12
+
+
 def _run(n_words=70_000, lock_from=10_000, slip_words=(), ppm_until=None, ppm=3000.0,
-         phase_ref=0.1, lock=None):
+         phase_ref=0.1, lock=None, handover_word=None):
     """A made-up clock-recovery run: words 1 ns apart from 0.5 us; the phase drifting at `ppm`
     (UI a symbol x 1e6) until word ppm_until, then settling onto phase_ref by lock_from; a slip
-    (+1 UI) at each of slip_words; cdr_lock_o from lock_from (or the array `lock`)."""
+    (+1 UI) at each of slip_words; cdr_lock_o from lock_from (or the array `lock`); CDR_FERR's
+    state 2 (the fine search) until the record at handover_word (default lock_from - 2000), 4
+    (tracking) from it on; the receiver's time that of the words."""
     w = np.arange(n_words)
     ph = np.full(n_words, phase_ref, dtype=float)
     if ppm_until:
@@ -25,6 +31,9 @@ def _run(n_words=70_000, lock_from=10_000, slip_words=(), ppm_until=None, ppm=30
     codes = np.zeros((t_rec.size, len(names)), dtype=np.int64)
     codes[:, names.index("cal")] = (t_rec < 1.0).astype(int)
     st = np.zeros((t_rec.size, len(training.status_names(cdr=True))), dtype=np.int64)
+    ho = (lock_from - 2000) if handover_word is None else handover_word
+    st[:, training.status_names(cdr=True).index("CDR_FERR")] = np.where(
+        t_rec >= 0.5 + ho * 1e-3, _ferr(4), _ferr(2))
     r = training.TrainResult(times_us=t_rec, names=list(names), codes=codes,
                              status_names=training.status_names(cdr=True), status=st,
                              shares=np.zeros((t_rec.size, 20)), words=n_words, wall_s=0.0)
@@ -94,6 +103,9 @@ def test_lock_checks_on_made_up_runs():
     assert fig["freq_acq_us_lock_x"] == pytest.approx(0.5 + (5000 + 500 * 2 / 3) * 1e-3, abs=0.002)
     assert fig["lock_after_freq_us_lock_x"] == pytest.approx(10.5 - fig["freq_acq_us_lock_x"],
                                                              abs=1e-3)
+    # the hand-over at word 8000 (8.5 us, a record on the 0.5 us grid): 2 us before the lock
+    assert fig["handover_us_lock_x"] == pytest.approx(8.5)
+    assert fig["lock_after_handover_us_lock_x"] == pytest.approx(2.0)
     assert fig["slips_after_lock_lock_x"] == 0 and fig["false_lock_words_lock_x"] == 0
     assert fig["cdr_coarse_end_lock_x"] == 5
     # a slip 20 us after the lock: counted, a miss
@@ -103,9 +115,22 @@ def test_lock_checks_on_made_up_runs():
     # locked at 35 us from reset: over 30 us, and too little of the run left after it
     fig, miss = cb.lock_checks(c, _run(n_words=90_000, lock_from=35_000), True)
     assert any("over 30.0 us" in m for m in miss)
-    # locked 25 us after the frequency: over 20 us (the reset lock within 30 us)
-    fig, miss = cb.lock_checks(c, _run(n_words=90_000, lock_from=28_000, ppm_until=3000), True)
-    assert any("after the frequency" in m for m in miss) and not any("from reset" in m for m in miss)
+    # locked 25 us after the hand-over: over 20 us (the reset lock within 30 us)
+    fig, miss = cb.lock_checks(c, _run(n_words=90_000, lock_from=28_000, ppm_until=3000,
+                                       handover_word=3000), True)
+    assert fig["lock_after_handover_us_lock_x"] == pytest.approx(25.0)
+    assert any("after the acquisition's hand-over" in m for m in miss)
+    assert not any("from reset" in m for m in miss)
+    # the tracking state broken before the lock (a new fine search at 9 us): the hand-over is
+    # the later one
+    r = _run(lock_from=10_000)
+    col = r.status_names.index("CDR_FERR")
+    r.status[(r.times_us >= 9.0) & (r.times_us < 9.5), col] = _ferr(2)
+    fig, miss = cb.lock_checks(c, r, True)
+    assert fig["handover_us_lock_x"] == pytest.approx(9.5) and miss == []
+    # no tracking state at the lock: a miss
+    r.status[:, col] = _ferr(3)
+    assert any("no hand-over" in m for m in cb.lock_checks(c, r, True)[1])
     # no reference clock driven: a from-reset case misses, a written one does not
     r = _run()
     r.refclk_driven = 0
@@ -155,7 +180,7 @@ def test_supply_cases_count_slips_to_the_end_and_the_steps_deviation():
 
 def test_summary_takes_the_worst_in_both_orders_and_needs_every_case():
     lock = ["case_a", "case_b"]
-    figs = {"lock_after_freq_us_case_a": 3.0, "lock_after_freq_us_case_b": 7.5,
+    figs = {"lock_after_handover_us_case_a": 3.0, "lock_after_handover_us_case_b": 7.5,
             "lock_us_case_a": 14.0, "lock_us_case_b": 12.0,
             "slips_after_lock_case_a": 0, "slips_after_lock_case_b": 2,
             "false_lock_words_case_a": 3, "false_lock_words_case_b": 4,
@@ -222,11 +247,23 @@ def test_registers_corner_offsets_and_the_lane_start(monkeypatch):
 
 
 def test_every_case_has_its_setup_at_every_corner():
-    assert [len(cb.cases(c)) for c in stated.CORNERS] == [12, 8, 8]
+    assert [len(cb.cases(c)) for c in stated.CORNERS] == [21, 17, 17]
     for corner in stated.CORNERS:
         for c in cb.cases(corner):
             pp, setup, ovr = cb.cdr_setup(c, corner, "reset")
-            assert ovr == {} and setup.table.freq(phase.dco_code(20, 128)) > 0
+            assert ovr == (c.cdr.writes or {}) and setup.table.freq(phase.dco_code(20, 128)) > 0
+            assert setup.no_data == (c.name == "no_data")
+            kw = cb.train_kw(c)
+            if c.name.startswith("ref_cnt_"):
+                cnt = ovr["CDR_FREQ"]["ref_cnt"]
+                # the matching reference: ref_div (5) periods of it are cnt ns
+                assert kw["refclk_hz"] == pytest.approx(5 / (cnt * 1e-9))
+            if c.kind == "restart":
+                assert kw["writes_at"] == [(cb.RESTART_AT_WORD, {"CTRL": {"restart": 1}})]
+            if c.name.startswith("rail_"):
+                assert ovr["CDR_FREQ"] == {"acq_off": 1}
+                assert ovr["CDR_CODE"] == {"coarse": stated.DCO_COARSE_4GHZ[corner],
+                                           "fine_start": 0 if c.name == "rail_low" else 255}
             assert (setup.supply is None) == (c.kind not in ("supply_step", "ripple"))
             if c.kind == "ripple":
                 assert setup.supply.sines[0][0] == 10e-3
@@ -235,6 +272,110 @@ def test_every_case_has_its_setup_at_every_corner():
         off = cb.cdr_setup(case, corner, "reset")
         assert off[1].slice_skew_ui[0] == pytest.approx(1e-12 / phase.UI)
         assert np.array_equal(off[0].model.offsets, cb.uniform_offsets())
+
+
+def test_handover_and_receiver_time_known_answers():
+    t = np.arange(10.0)
+    st = np.array([0, 1, 2, 4, 4, 2, 4, 4, 4, 3])
+    assert cb.handover_us(t, st, 7.2) == 6.0             # the stretch of 4 that holds 7.2
+    assert cb.handover_us(t, st, 4.0) == 3.0
+    assert np.isnan(cb.handover_us(t, st, 9.5))          # state 3 at the lock: not handed over
+    assert np.isnan(cb.handover_us(t, st, 2.5))
+    assert np.isnan(cb.handover_us(t, st, np.nan))
+    with pytest.raises(ValueError):
+        cb.handover_us(t, st[:-1], 7.0)
+    r = _run(n_words=5000, lock_from=3000)
+    assert np.allclose(cb.rx_times_us(r), r.word_times_us())
+    # a receiver at half the rate: its time runs twice as fast as the word count
+    r.word_t_rx = (0.5 + np.arange(5000) * 2e-3) * 1e-6
+    assert cb.rx_times_us(r)[-1] == pytest.approx(0.5 + 4999 * 2e-3)
+    r.word_t_rx = r.word_t_rx[::-1].copy()
+    with pytest.raises(ValueError):
+        cb.rx_times_us(r)
+
+
+def _regs(to_cdr, phase):
+    from pilark import regmap
+    return {"FAIL": regmap.encode("FAIL", to_cdr=to_cdr),
+            "STATUS": regmap.encode("STATUS", phase=phase)}
+
+
+def test_nolock_checks_need_the_flag_or_a_true_lock():
+    c = cb.Case("tx_far", 45_000, "nolock", cb.CdrCase(3000, 0.5))
+    slips = tuple(range(1000, 45_000, 20))
+    r = _run(n_words=45_000, lock=np.zeros(45_000, dtype=int), slip_words=slips)
+    r.regs = _regs(1, 7)
+    fig, miss = cb.nolock_checks(c, r)
+    assert miss == [] and fig["unflagged_tx_far"] == 0 and fig["lock_words_tx_far"] == 0
+    assert fig["fail_to_cdr_tx_far"] == 1 and fig["seq_phase_end_tx_far"] == 7
+    for regs in (_regs(0, 7), _regs(1, 4)):              # no flag, or past the wait
+        r.regs = regs
+        fig, miss = cb.nolock_checks(c, r)
+        assert fig["unflagged_tx_far"] == 1 and any("without the flag" in m for m in miss)
+    # a lock read on the slipping clock: false-lock words, a miss
+    lk = np.zeros(45_000, dtype=int)
+    lk[20_000:20_500] = 1
+    r = _run(n_words=45_000, lock=lk, slip_words=slips)
+    r.regs = _regs(1, 7)
+    fig, miss = cb.nolock_checks(c, r)
+    assert fig["false_lock_words_tx_far"] == 500 and any("while the phase slipped" in m
+                                                         for m in miss)
+    # a true lock at the end (no slip in its last 50 us, the sequencer done): no flag needed
+    r = _run(n_words=70_000, lock_from=10_000)
+    r.regs = _regs(0, 5)
+    r.flags["cal_done"] = 1
+    fig, miss = cb.nolock_checks(c, r)
+    assert miss == [] and fig["locked_at_end_tx_far"] == 1 and fig["unflagged_tx_far"] == 0
+    # no data: any word locked is a miss, slips or not
+    c0 = cb.Case("no_data", 45_000, "nolock", cb.CdrCase(200, 0.5, no_data=True))
+    lk = np.zeros(45_000, dtype=int)
+    lk[30_000:30_010] = 1
+    r = _run(n_words=45_000, lock=lk)
+    r.regs = _regs(1, 7)
+    fig, miss = cb.nolock_checks(c0, r)
+    assert fig["lock_words_no_data"] == 10 and any("with no data" in m for m in miss)
+    r.regs = {}
+    with pytest.raises(KeyError):
+        cb.nolock_checks(c0, r)
+
+
+def test_restart_checks_read_both_locks():
+    c = cb.Case("restart", 100_000, "restart", cb.CdrCase(200, 0.5, restart_word=35_000))
+    lk = np.zeros(100_000, dtype=int)
+    lk[10_000:35_000] = 1
+    lk[52_000:] = 1
+    slips = (36_000, 36_020, 36_040)
+    r = _run(n_words=100_000, lock=lk, slip_words=slips)
+    col = r.status_names.index("CDR_FERR")
+    r.status[:, col] = np.where((r.times_us > 36.0) & (r.times_us < 40.0), _ferr(1), _ferr(4))
+    fig, miss = cb.restart_checks(c, r)
+    assert miss == []
+    assert fig["lock_us_restart"] == pytest.approx(10.5)
+    assert fig["restart_lock_us_restart"] == pytest.approx(17.0)
+    assert fig["slips_after_relock_restart"] == 0 and fig["restart_approach_restart"] == 1
+    # the acquisition never back in its approach, and a slip after the second lock
+    r = _run(n_words=100_000, lock=lk, slip_words=slips + (80_000,))
+    fig, miss = cb.restart_checks(c, r)
+    assert fig["slips_after_relock_restart"] == 1 and fig["restart_approach_restart"] == 0
+    assert any("approach again" in m for m in miss) and any("slips from the lock" in m for m in miss)
+    # locked again only 40 us after the restart: over the 30 us
+    lk2 = lk.copy()
+    lk2[52_000:75_000] = 0
+    fig, miss = cb.restart_checks(c, _run(n_words=100_000, lock=lk2, slip_words=slips))
+    assert fig["restart_lock_us_restart"] == pytest.approx(40.0)
+    assert any("after the restart, over" in m for m in miss)
+
+
+def test_summary_of_the_nolock_and_restart_cases():
+    figs = {"lock_words_no_data": 0, "unflagged_no_data": 0, "unflagged_tx_p3000": 1,
+            "false_lock_words_no_data": 0, "false_lock_words_tx_p3000": 7,
+            "false_lock_words_restart": 2, "restart_lock_us_restart": 16.0}
+    out, _ = cb.summary(figs, [], [], [], ["no_data", "tx_p3000"], ["restart"])
+    assert out == {"cdr_false_lock_words": 9, "cdr_nodata_lock_words": 0,
+                   "cdr_nolock_unflagged": 1, "cdr_restart_lock_us": 16.0}
+    del figs["unflagged_tx_p3000"]
+    out, _ = cb.summary(figs, [], [], [], ["no_data", "tx_p3000"], ["restart"])
+    assert "cdr_nolock_unflagged" not in out            # a case without its figure
 
 
 def test_the_pool_runs_the_lower_priority_number_first_and_passes_errors():

@@ -73,6 +73,8 @@ def test_the_rule_is_written_through_ctrl():
         assert regmap.decode("CTRL", w[ctrl])["edge_mode"] == mode
         assert regmap.decode("CTRL", w[ctrl])["bg_adapt"] == 1        # its reset value kept
     assert dict(training.register_writes(7, 4, ec.overrides(1)))[ctrl] == 0x28
+    cdr = dict(training.register_writes(7, 4, ec.overrides(0)))[regmap.address("CDR_CTRL")]
+    assert regmap.decode("CDR_CTRL", cdr)["en"] == 0 and regmap.decode("CDR_CTRL", cdr)["kp"] == 5
     with pytest.raises(ValueError):
         ec.overrides(2)
 

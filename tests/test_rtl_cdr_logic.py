@@ -1,7 +1,11 @@
 """The clock recovery inside pilark_logic (rtl/tb/tb_cdr_logic.sv, Icarus): the CDR registers'
 reset values, fields and read-back, the oscillator code ports, the enable rule (CDR_CTRL.en and
-cal_o, with the sequencer's own offset trim and with cal_o forced) and the latency from the input
-ports to dco_fine_o. pilark_cdr's own arithmetic is tests/test_rtl_cdr.py's.
+cal_o, with the sequencer's own offset trim and with cal_o forced), the latency from the input
+ports to dco_fine_o, the lock on the data (CDR_DATA's floor of symmetric transitions and bound on
+edge misses, CDR_DSTAT's counts), the sequencer's wait for the lock (its time-out, after which it
+stays in the wait), and the frequency acquisition on a reference clock (its timeline against the
+bench's fixed clocks, a loss of the frequency, CTRL.restart). pilark_cdr's own arithmetic is
+tests/test_rtl_cdr.py's.
 
 Row r of the bench is the r-th rising edge of clk_i after the reset's release (t_r = 6500 + 2000 r
 ps): its outputs 100 ps after that edge, then line r's inputs (the register port sampled at edge
@@ -115,9 +119,10 @@ def first_change(rows, key, start):
 # ---- tests ------------------------------------------------------------------------------------
 def test_reset_values_and_register_fields(tmp_path):
     """Each CDR register reads its reset value from the table; the ports start at CDR_CODE's reset
-    (coarse 20, fine 128) with the lock low; fields written with unequal values read back at their
-    positions (CDR_CTRL written all ones reads its 14 bits, CDR_ACQ its 7), and CDR_CODE drives
-    the ports while the loop holds (cal_o is 1 through the sequencer's start and trim)."""
+    (coarse 63, fine 255: the slowest code) with the lock low; fields written with unequal values
+    read back at their positions (CDR_CTRL written all ones reads its 14 bits, CDR_ACQ its 7), and
+    CDR_CODE drives the ports while the loop holds (CDR_CTRL.en written 0, so the acquisition is
+    off; cal_o is 1 through the sequencer's start and trim)."""
     names = ["CDR_CTRL", "CDR_LOCK", "CDR_CODE", "CDR_STATUS", "CDR_INTEG", "CDR_ACQ"]
     lines = [ln()] * LEAD + [rd(nm) for nm in names]
     ctrl = dict(en=0, pd_mode=1, pd_margin=19, kp=5, ki=11)
@@ -129,11 +134,18 @@ def test_reset_values_and_register_fields(tmp_path):
     lines += [wr("CDR_ACQ", kp_acq=3, ki_acq=11), rd("CDR_ACQ"),
               ln(we=1, addr=regmap.address("CDR_ACQ"), wdata=0xFFFF), rd("CDR_ACQ"), ln()]
     rows = run(tmp_path, lines)
-    assert regmap.register("CDR_CTRL").reset == 0x2281 and regmap.register("CDR_CODE").reset == 0x2014
+    assert regmap.register("CDR_CTRL").reset == 0x2281
+    assert regmap.register("CDR_CODE").reset == 0x3FFF
     assert regmap.register("CDR_ACQ").reset == 0x56
     for k, nm in enumerate(names):      # line LEAD + k is read in row LEAD + k + 1
-        assert rows[LEAD + k + 1]["rdata"] == regmap.register(nm).reset, nm
-    assert all(row["coarse"] == 20 and row["fine"] == 128 and row["lock"] == 0
+        if nm != "CDR_STATUS":          # its table reset: test_cdr_status_reads_its_table_reset
+            assert rows[LEAD + k + 1]["rdata"] == regmap.register(nm).reset, nm
+    # CDR_STATUS from its fields' definitions: locked 0, near_end {255 > 239, 255 < 16} = 2 (the
+    # integral's reset, fine 255, lies above 239), acq 1, fine 255; CDR_INTEG 255 in 8.8
+    assert regmap.decode("CDR_STATUS", rows[LEAD + 4]["rdata"]) == dict(locked=0, near_end=2,
+                                                                        acq=1, fine=255)
+    assert rows[LEAD + 5]["rdata"] == 0xFF00
+    assert all(row["coarse"] == 63 and row["fine"] == 255 and row["lock"] == 0
                for row in rows[:LEAD + 7])
     b = LEAD + 6                        # the writes: lines b, b + 1, b + 2; reads from line b + 3
     assert regmap.decode("CDR_CTRL", rows[b + 4]["rdata"]) == ctrl
@@ -143,7 +155,7 @@ def test_reset_values_and_register_fields(tmp_path):
     assert st == dict(locked=0, near_end=0, acq=1, fine=77)
     assert rows[b + 8]["rdata"] == 77 << 8              # the integral loaded with fine_start
     # CDR_CODE written at edge b + 3: pilark_cdr's registers take it at edge b + 4
-    assert (rows[b + 3]["coarse"], rows[b + 3]["fine"]) == (20, 128)
+    assert (rows[b + 3]["coarse"], rows[b + 3]["fine"]) == (63, 255)
     assert (rows[b + 4]["coarse"], rows[b + 4]["fine"]) == (45, 77)
     assert rows[b + 10]["rdata"] == 0x3FFF
     assert regmap.decode("CDR_ACQ", rows[b + 13]["rdata"]) == dict(kp_acq=3, ki_acq=11)
@@ -151,30 +163,40 @@ def test_reset_values_and_register_fields(tmp_path):
     assert all(row["cal"] == 1 for row in rows)
 
 
+def test_cdr_status_reads_its_table_reset(tmp_path):
+    """CDR_STATUS read after the reset equals its reset value in the table (pilark/regmap.py)."""
+    rows = run(tmp_path, [ln()] * LEAD + [rd("CDR_STATUS"), ln()], name="stat")
+    assert rows[LEAD + 1]["rdata"] == regmap.register("CDR_STATUS").reset
+
+
 @pytest.mark.parametrize("kind,sign", [("late", -1), ("early", +1)])
 def test_holds_through_the_trim_then_runs(tmp_path, kind, sign):
-    """Late (early) words from the start, no override: the sequencer's start and offset trim keep
-    cal_o at 1 and the fine code at 128; the loop runs from the 9th edge after cal_o falls
-    (CdrCalWait = 8 edges of cal_o at 0, then pilark_cdr's code stage): from that edge on the fine
-    code is the header's arithmetic for one vote a cycle on the acquisition gains (CDR_ACQ's
-    reset: a one-sided vote never locks), bit for bit (down for a late clock, up for an early
-    one; a late clock moves it at that very edge, 128 - Kp_acq); CDR_STATUS.fine reads
-    dco_fine_o."""
+    """Late (early) words from the start, no override, the acquisition off and CDR_CODE written
+    to fine_start 128 (mid-range: from its reset, 255, an early clock's code could not rise): the
+    fine code is CDR_CODE's reset 255 until the write reaches the ports (two edges after its
+    line), then 128; the sequencer's start and offset trim keep cal_o at 1 and the fine code at
+    128; the loop runs from the 9th edge after cal_o falls (CdrCalWait = 8 edges of cal_o at 0,
+    then pilark_cdr's code stage): from that edge on the fine code is the header's arithmetic for
+    one vote a cycle on the acquisition gains (CDR_ACQ's reset: a one-sided vote never locks),
+    bit for bit (down for a late clock, up for an early one; a late clock moves it at that very
+    edge, 128 - Kp_acq); CDR_STATUS.fine reads dco_fine_o."""
     w = LATE if kind == "late" else EARLY
     n = 1400
-    lines = [ln(w, w)] * LEAD + [wr("CDR_FREQ", w, w, **ACQ_OFF)]
-    lines += [rd("CDR_STATUS", w, w)] * (n - LEAD - 1)
+    lines = [ln(w, w)] * LEAD + [wr("CDR_FREQ", w, w, **ACQ_OFF),
+                                 wr("CDR_CODE", w, w, coarse=20, fine_start=128)]
+    lines += [rd("CDR_STATUS", w, w)] * (n - LEAD - 2)
     rows = run(tmp_path, lines, name=kind)
     fall = next(row["r"] for row in rows if row["r"] > 0 and row["cal"] == 0)
     assert 16 < fall < n - 200 and all(row["cal"] == 0 for row in rows[fall:])
-    assert all(row["fine"] == 128 for row in rows[:fall + 9])
+    assert all((row["fine"], row["coarse"]) == (255, 63) for row in rows[:LEAD + 3])
+    assert all((row["fine"], row["coarse"]) == (128, 20) for row in rows[LEAD + 3:fall + 9])
     fines = [row["fine"] for row in rows[fall + 9:]]
     assert fines == ref_fine([-sign] * len(fines), kp=KP_ACQ, ki=KI_ACQ)
     assert fines[0] == 128 + sign * (1 << KP_ACQ) // 16
     if kind == "late":
-        assert first_change(rows, "fine", 0) == fall + 9
+        assert first_change(rows, "fine", LEAD + 3) == fall + 9
     assert (fines[-1] - 128) * sign >= 1
-    for row in rows[LEAD + 2:]:
+    for row in rows[LEAD + 3:]:
         st = regmap.decode("CDR_STATUS", row["rdata"])
         assert st["fine"] == row["fine"] and st["locked"] == row["lock"]
 
@@ -210,7 +232,7 @@ def test_latency_from_the_input_ports(tmp_path, which):
     word B (the earlier one) of line k0: dco_fine_o first moves 5 ns after the capture edge of the
     first late word when it is the later one, 6 ns when it is the earlier one (the pair register,
     the vote, the code: three clk_i edges). The acquisition's Kp written to 1/4 LSB, so that the
-    first step is one LSB down."""
+    first step is one LSB down, from CDR_CODE's reset fine_start 255 to 254."""
     lines = [ln()] * LEAD + [wr("CDR_FREQ", **ACQ_OFF), wr("CDR_ACQ", kp_acq=2, ki_acq=8),
                              wr("OVR", cal=1)] + [ln()] * 40
     k0 = len(lines)
@@ -221,9 +243,9 @@ def test_latency_from_the_input_ports(tmp_path, which):
         lines += [ln(QUIET, LATE)] + [ln(LATE, LATE)] * 29
         capture = T0_PS + CYCLE_PS * k0 + 2000
     rows = run(tmp_path, lines, name="lat" + which)
-    assert all(row["fine"] == 128 for row in rows[:k0])
+    assert all(row["fine"] == 255 for row in rows[:k0])
     ch = first_change(rows, "fine", k0)
-    assert ch is not None and rows[ch]["fine"] == 127
+    assert ch is not None and rows[ch]["fine"] == 254
     # t: the rising edge of clk_i that moved the code
     assert rows[ch]["t"] - capture == (5000 if which == "A" else 6000)
 
@@ -232,8 +254,12 @@ def test_lock_on_zero_mean_votes_and_cleared_by_en(tmp_path):
     """Alternating late and early cycles (mean vote 0) with cal_o forced to 0: cdr_lock_o rises
     after lock_n = 8 quiet windows of 32 cycles (not before 8 x 32 cycles of running) and
     CDR_STATUS.locked with it; CDR_CTRL.en written 0 clears it at once and loads fine_start.
-    Both gears written to Kp 1/4 LSB, Ki 2^-8 LSB (so that the code stays at 128, below)."""
+    Both gears written to Kp 1/4 LSB, Ki 2^-8 LSB and CDR_CODE to fine_start 128 (so that the
+    code stays at 128, below, away from the reset's 255 at the top of the range). These words
+    hold 28 symmetric transitions a cycle (14 a word), over CDR_DATA.sym_min's floor (reset 4: 64
+    in a 32-cycle window), and no edge miss."""
     lines = [ln()] * LEAD + [wr("CDR_FREQ", **ACQ_OFF), wr("CDR_ACQ", kp_acq=2, ki_acq=8),
+                             wr("CDR_CODE", coarse=20, fine_start=128),
                              wr("CDR_CTRL", en=1, kp=2, ki=8), wr("OVR", cal=1)]
     run_from = len(lines) + 9
     # word A of line k and word B of line k - 1 pair up: kinds by line, K(k) for A, K(k + 1) for B
@@ -249,7 +275,7 @@ def test_lock_on_zero_mean_votes_and_cleared_by_en(tmp_path):
     # the first vote is early (word A of the first line with B of the line before, quiet), then
     # late, early ...: 128 + 1/4, 128 + 1/256 - 1/4 + 1/4 ... the code stays at 128 (a late vote
     # first would swing it 127, 129, 127 ...)
-    assert {row["fine"] for row in rows[:off + 3]} == {128}
+    assert {row["fine"] for row in rows[LEAD + 4:off + 3]} == {128}
     assert lk[off + 2] == 0 and rows[off + 2]["fine"] == 128
     assert all(regmap.decode("CDR_STATUS", row["rdata"])["locked"] == 0 for row in rows[off + 3:])
 
@@ -306,21 +332,40 @@ def test_sequencer_waits_for_the_lock_after_the_trim(tmp_path):
     assert regmap.decode("FAIL", rows[-1]["rdata"])["to_cdr"] == 0
 
 
+def reads_by_line(rows, lines, names):
+    """{name: {row: decoded value}}: row r shows the read of line r - 1 (the registers after edge
+    r), for the lines that read one of names (no write)."""
+    addr = {regmap.address(nm): nm for nm in names}
+    out = {nm: {} for nm in names}
+    for r in range(1, len(rows)):
+        we, a = lines[r - 1][0], lines[r - 1][1]
+        if not we and a in addr:
+            out[addr[a]][r] = regmap.decode(addr[a], rows[r]["rdata"])
+    return out
+
+
 def test_sequencer_wait_times_out_with_its_cause(tmp_path):
-    """Late words only (the loop never reads a quiet window): the wait lasts TimeoutCdr = 16384
-    cycles, then FAIL.to_cdr is set (sticky; STATUS.fail with it) and the sequencer goes on to
-    the threshold coarse phase."""
+    """Late words only, no reference clock (the acquisition never ends, the loop holds and never
+    reads a window): TimeoutCdr = 16384 cycles after the wait's start FAIL.to_cdr is set (sticky)
+    and the sequencer stays in its wait (7) to the end of the run, 600 cycles later; cdr_lock_o
+    never rises. STATUS and FAIL read on alternate lines: each is seen every other edge, so the
+    time-out's edge is known to one edge."""
     n = 16 + 1100 + TIMEOUT_CDR + 60
-    lines = [ln(LATE, LATE)] * LEAD + [rd("STATUS", LATE, LATE)] * (n - LEAD - 40)
-    lines += [rd("FAIL", LATE, LATE)] * 40
+    names = ["STATUS", "FAIL"]
+    lines = [ln(LATE, LATE)] * LEAD
+    lines += [rd(names[k % 2], LATE, LATE) for k in range(n - LEAD)]
     rows = run(tmp_path, lines, name="wait_to")
-    ph = phases(rows, LEAD + 1)[:n - LEAD - 41]
+    rd_ = reads_by_line(rows, lines, names)
+    ph = [v["phase"] for _, v in sorted(rd_["STATUS"].items())]
     rl = runs_of(ph)
-    assert [v for v, _ in rl][:4] == [0, 1, PHASE_WAIT, 2], rl[:6]
-    assert rl[2][1] == TIMEOUT_CDR
+    assert [v for v, _ in rl] == [0, 1, PHASE_WAIT], rl
+    w0 = min(r for r, v in rd_["STATUS"].items() if v["phase"] == PHASE_WAIT)
+    to = min(r for r, v in rd_["FAIL"].items() if v["to_cdr"])
+    assert abs(to - w0 - TIMEOUT_CDR) <= 1, (w0, to)
+    assert all(v["to_cdr"] == 1 for r, v in rd_["FAIL"].items() if r >= to)
+    assert n - to > 500 and ph[-1] == PHASE_WAIT
     assert all(row["lock"] == 0 for row in rows)
-    assert regmap.decode("STATUS", rows[-41]["rdata"])["fail"] == 1
-    assert regmap.decode("FAIL", rows[-1]["rdata"])["to_cdr"] == 1
+    assert rd_["STATUS"][max(rd_["STATUS"])]["fail"] == 1
 
 
 def test_no_wait_with_en_low(tmp_path):
@@ -340,9 +385,10 @@ def test_no_wait_with_en_low(tmp_path):
 # ---- the frequency acquisition's registers and its chain to the sequencer ---------------------
 def test_frequency_registers_reset_and_fields(tmp_path):
     """CDR_FREQ, CDR_FOUND and CDR_FERR read their table resets (ref_cnt 32, ref_div 5, acq_off 0,
-    mon_tol 1; found coarse 20, fine 128; error 0, state 1 with CDR_CTRL.en 1 and no reference
-    edge yet, freq_ok 0); CDR_FREQ written with unequal fields reads them back at their places,
-    all ones reads 0xFFFF; without a reference the ports keep CDR_CODE's reset codes."""
+    mon_tol 1; found coarse 63, fine 255, the slowest code; error 0, state 1 with CDR_CTRL.en 1
+    and no reference edge yet, freq_ok 0); CDR_FREQ written with unequal fields reads them back
+    at their places, all ones reads 0xFFFF; without a reference the ports keep CDR_CODE's reset
+    codes (63, 255)."""
     names = ["CDR_FREQ", "CDR_FOUND", "CDR_FERR"]
     lines = [ln()] * LEAD + [rd(nm) for nm in names]
     val = dict(ref_cnt=0xA5, ref_div=9, acq_off=1, mon_tol=6)
@@ -351,64 +397,295 @@ def test_frequency_registers_reset_and_fields(tmp_path):
     rows = run(tmp_path, lines, name="freqregs")
     assert regmap.register("CDR_FREQ").reset == 0x2520
     assert rows[LEAD + 1]["rdata"] == 0x2520
-    assert regmap.decode("CDR_FOUND", rows[LEAD + 2]["rdata"]) == dict(coarse=20, fine=128)
+    assert regmap.decode("CDR_FOUND", rows[LEAD + 2]["rdata"]) == dict(coarse=63, fine=255)
     assert regmap.decode("CDR_FERR", rows[LEAD + 3]["rdata"]) == dict(err=0, state=1, freq_ok=0)
     b = LEAD + 3
     assert regmap.decode("CDR_FREQ", rows[b + 2]["rdata"]) == val
     assert rows[b + 4]["rdata"] == 0xFFFF
-    assert all(row["coarse"] == 20 and row["fine"] == 128 and row["lock"] == 0 for row in rows)
+    assert all(row["coarse"] == 63 and row["fine"] == 255 and row["lock"] == 0 for row in rows)
+
+
+def test_data_registers_reset_and_fields(tmp_path):
+    """CDR_DATA reads its table reset, 0x0424 (sym_min 4, miss_max 2, reacq_n 4), and CDR_DSTAT
+    0 (no lock window yet: the loop holds without a reference); CDR_DATA written with unequal
+    fields (sym_min 9, miss_max 6, reacq_n 3) reads them back at their places, written all ones
+    reads its 11 bits (0x07FF); CDR_DSTAT, read-only, still reads 0 after a write of all ones;
+    the registers beside them (CDR_FREQ at 0x0E, TAP 0 at 0x10) keep their values."""
+    lines = [ln()] * LEAD + [rd("CDR_DATA"), rd("CDR_DSTAT"), rd("CDR_FREQ")]
+    val = dict(sym_min=9, miss_max=6, reacq_n=3)
+    lines += [wr("CDR_DATA", **val), rd("CDR_DATA"),
+              ln(we=1, addr=regmap.address("CDR_DATA"), wdata=0xFFFF), rd("CDR_DATA"),
+              ln(we=1, addr=regmap.address("CDR_DSTAT"), wdata=0xFFFF), rd("CDR_DSTAT"),
+              rd("CDR_FREQ"), rd("TAP"), ln()]
+    rows = run(tmp_path, lines, name="dataregs")
+    assert regmap.address("CDR_DATA") == 0x0F and regmap.address("CDR_DSTAT") == 0x34
+    assert regmap.register("CDR_DATA").reset == 0x0424 and regmap.register("CDR_DSTAT").reset == 0
+    assert regmap.decode("CDR_DATA", rows[LEAD + 1]["rdata"]) == dict(sym_min=4, miss_max=2,
+                                                                      reacq_n=4)
+    assert rows[LEAD + 1]["rdata"] == 0x0424 and rows[LEAD + 2]["rdata"] == 0
+    freq = rows[LEAD + 3]["rdata"]
+    assert freq == regmap.register("CDR_FREQ").reset
+    b = LEAD + 3
+    assert regmap.decode("CDR_DATA", rows[b + 2]["rdata"]) == val
+    assert rows[b + 2]["rdata"] == 9 | 6 << 4 | 3 << 8
+    assert rows[b + 4]["rdata"] == 0x07FF
+    assert rows[b + 6]["rdata"] == 0
+    assert rows[b + 7]["rdata"] == freq and rows[b + 8]["rdata"] == 0
+
+
+# The acquisition against the bench's fixed clocks, which are the target exactly (a 156.25 MHz
+# reference: 5 periods of 6400 ps are 32 clk_1g_i cycles; every window a whole number of both, so
+# every count error is 0): the approach's first window reads 0 and stops at the slowest code, 63;
+# the fine search's five windows move 0 from 255 and, at coarse 63, take what they found. In
+# rows (2 ns): the fine search from about 18 base windows of 32 ns after the start (the first
+# tick loads the code, the next opens the 16-window approach), the hand-over 4048 rows later
+# (five windows of 8 to 128 base windows, 7936 ns, and five waits of one base window for the next
+# tick), the first monitor verdict one monitor window (64 base windows, 1024 rows) and a wait
+# later, the lock 8 quiet windows (256 rows) after it (the monitor's failed verdicts, freq_ok 0,
+# clear the score until then).
+BASE_ROWS = 16                # a base window of 5 reference periods, 32 ns
+FINE_ROWS = 4048              # the fine search: (8 + 16 + 32 + 64 + 128 + 5) base windows
+MON_ROWS = 1024               # a monitor window of 64 base windows
+
+
+def check_acquisition(rows, ferr, stat, found, start, end, first_fine):
+    """The acquisition and lock from `start` (the reset's row, or a restart's) to `end`, by the
+    timeline above; first_fine: the rows in which the fine search's first read may fall. Returns
+    (hand-over row, lock row)."""
+    fr = {r: v for r, v in ferr.items() if start < r < end}
+    states = [v["state"] for _, v in sorted(fr.items())]
+    order = [x for i, x in enumerate(states) if i == 0 or states[i - 1] != x]
+    assert order[:3] == [1, 2, 3] or order[:3] == [1, 2, 4], order
+    f2 = min(r for r, v in fr.items() if v["state"] == 2)
+    assert first_fine[0] <= f2 <= first_fine[1], f2
+    ho = min(r for r, v in fr.items() if v["state"] >= 3)
+    assert abs(ho - f2 - FINE_ROWS) <= 3, (f2, ho)
+    assert all(v["err"] == 0 for v in fr.values())
+    assert all(v["state"] == 4 for r, v in fr.items() if r > ho + 3)
+    assert all(v == dict(coarse=63, fine=255) for r, v in found.items() if ho + 3 < r < end)
+    ok1 = min(r for r, v in fr.items() if v["freq_ok"])
+    assert MON_ROWS <= ok1 - ho <= MON_ROWS + 3 * BASE_ROWS, (ho, ok1)
+    assert all(v["freq_ok"] for r, v in fr.items() if r > ok1)
+    lk = next(row["r"] for row in rows[start + 1:end] if row["lock"])
+    assert 8 * 32 - 3 <= lk - ok1 <= 8 * 32 + 40, (ok1, lk)
+    assert all(row["lock"] for row in rows[lk:end])
+    assert all((row["coarse"], row["fine"]) == (63, 255) for row in rows[start + 1:lk])
+    ph = {r: v["phase"] for r, v in stat.items() if start < r < end}
+    wait_end = min(r for r, p in ph.items() if r > lk - 3 and p == 2)
+    assert all(p == 7 for r, p in ph.items() if start + 600 < r < lk - 3), "not waiting"
+    assert wait_end - lk < 6
+    return ho, lk
+
+
+def three_reads(n, w):
+    """Lines from LEAD to n reading CDR_FERR, STATUS and CDR_FOUND in turn."""
+    return [ln(*w)] * LEAD + [rd(("CDR_FERR", "STATUS", "CDR_FOUND")[(k - LEAD) % 3], *w)
+                              for k in range(LEAD, n)]
 
 
 def test_acquisition_lock_and_the_sequencer_on_a_reference(tmp_path):
     """A 156.25 MHz reference (6400 ps) against the bench's fixed clocks, which are the target
     exactly: with no register written the acquisition runs from the reset through its searches
-    (CDR_FERR.state 1, 2, then 3 or 4), the ports take the found codes (CDR_FOUND), the monitor
-    reads |err| <= 1 (freq_ok 1); on mean-zero words the loop locks only after that, and the
-    sequencer leaves its wait (7) for the threshold coarse phase (2) at the lock. Then the
-    reference's period grows by 1 % (6464 ps: +20.5 counts a monitor window): freq_ok and
-    cdr_lock_o fall, the acquisition starts its fine search again (state 2, the count error over
-    its 16), and the sequencer goes back to its wait (7)."""
-    n, step = 9200, 7800
+    (CDR_FERR.state 1, 2, then 3 or 4) on the timeline above (Icarus, working tree, 2026-12-21:
+    the fine search read from row 293, the hand-over at 4340 (8.7 us), freq_ok at 5381, the lock
+    at 5634), the codes found and on the ports 63 / 255, the monitor's count error 0; on
+    mean-zero words the loop locks only after the monitor's first good window, and the sequencer
+    leaves its wait (7) for the threshold coarse phase (2) at the lock. Then the reference's
+    period grows by 1 % (6464 ps: +20.48 counts a monitor window): the monitor window that spans
+    the change reads part of it (9 counts in that run, the lock's fall at row 7432), over
+    mon_tol, so freq_ok and cdr_lock_o fall, and the sequencer goes back to its wait (7); the
+    next, whole window reads 20 or 21 counts (20 there), over the 16 that start the fine search
+    again at once (state 2, read from row 8465)."""
+    n, step = 9400, 7000
     w = (LATE, EARLY)
-    lines = [ln(*w)] * LEAD
-    for k in range(LEAD, n):
-        lines.append(rd("CDR_FERR" if k % 3 == 0 else ("STATUS" if k % 3 == 1 else "CDR_FOUND"),
-                        *w))
-    stim_rows = None
-    out_rows = run_ref(tmp_path, lines, ref=6400, ref2=6464, ref2_at=step)
-    rows = out_rows
-    # row r shows the read of line r - 1
-    ferr = {r: regmap.decode("CDR_FERR", rows[r]["rdata"]) for r in range(LEAD + 1, n)
-            if (r - 1) % 3 == 0}
-    stat = {r: regmap.decode("STATUS", rows[r]["rdata"]) for r in range(LEAD + 1, n)
-            if (r - 1) % 3 == 1}
-    found = {r: regmap.decode("CDR_FOUND", rows[r]["rdata"]) for r in range(LEAD + 1, n)
-             if (r - 1) % 3 == 2}
-    states = [v["state"] for _, v in sorted(ferr.items())]
-    order = [s for i, s in enumerate(states) if i == 0 or states[i - 1] != s]
-    assert order[:3] == [1, 2, 3] or order[:3] == [1, 2, 4], order
-    ho = min(r for r, v in ferr.items() if v["state"] >= 3)
-    assert 5000 < ho < 6000, ho                    # about 11.4 us from the reset
-    lk = next(row["r"] for row in rows if row["lock"])
-    assert lk > ho
-    ok_rows = [r for r, v in ferr.items() if v["freq_ok"]]
-    assert ok_rows and min(ok_rows) < lk
-    assert all(abs(v["err"] - (4096 if v["err"] >= 2048 else 0)) <= 1
-               for r, v in ferr.items() if ho + 60 < r < step)
-    f = found[max(r for r in found if r < step)]
-    assert all((row["coarse"], row["fine"]) == (f["coarse"], f["fine"])
-               for row in rows[ho + 10:lk - 10])
-    ph = {r: v["phase"] for r, v in stat.items()}
-    wait_end = min(r for r, p in ph.items() if r > lk - 3 and p == 2)
-    assert all(p == 7 for r, p in ph.items() if 1200 < r < lk - 3), "not waiting for the lock"
-    assert wait_end - lk < 6
-    assert all(row["lock"] for row in rows[lk:step])
-    # the reference moves at row `step`: within two monitor windows (1024 rows each) all falls
+    lines = three_reads(n, w)
+    rows = run_ref(tmp_path, lines, ref=6400, ref2=6464, ref2_at=step)
+    rr = reads_by_line(rows, lines, ["CDR_FERR", "STATUS", "CDR_FOUND"])
+    ferr, stat, found = rr["CDR_FERR"], rr["STATUS"], rr["CDR_FOUND"]
+    # from the reset: the first tick about 16 rows after the release (the fifth reference edge
+    # after the 1 GHz domain's reset), one base window to the approach's window and 16 in it
+    ho, lk = check_acquisition(rows, ferr, stat, found, 0, step, (286, 296))
+    # the reference moves at row `step`: the window under way ends within one monitor window
     lost = next(row["r"] for row in rows[step:] if not row["lock"])
-    assert lost - step < 2 * 1024 + 60
-    assert any(v["state"] == 2 for r, v in ferr.items() if r > lost)
-    assert any(p == 7 for r, p in ph.items() if r > lost)
+    assert lost - step <= MON_ROWS + 3 * BASE_ROWS
+    part = [v["err"] for r, v in sorted(ferr.items()) if r > step and v["err"] != 0]
+    assert 1 < part[0] < 20, part[:3]
+    assert not any(v["freq_ok"] for r, v in ferr.items() if r > lost + 3)
+    re2 = min(r for r, v in ferr.items() if r > lost and v["state"] == 2)
+    assert MON_ROWS - 3 <= re2 - lost <= MON_ROWS + 3 * BASE_ROWS, (lost, re2)
+    assert ferr[re2]["err"] in (20, 21), ferr[re2]
+    ph = {r: v["phase"] for r, v in stat.items()}
+    assert all(p == 7 for r, p in ph.items() if r > lost + 3)
     assert not any(row["lock"] for row in rows[lost:])
+
+
+def test_restart_runs_the_acquisition_and_the_sequencer_again(tmp_path):
+    """The reference case above up to the lock, then CTRL.restart written (bg_adapt kept at 1) at
+    line R0, after the lock and the wait's end: cdr_lock_o falls within a few edges, the
+    acquisition starts again from its start (CDR_FERR.state 4 before, back to 1 after; then 2,
+    then 3 or 4 on the same timeline as from the reset, the codes found 63 / 255 again) and the
+    sequencer from its start (STATUS.phase 0, 1, the wait 7, then 2 at the new lock). Icarus,
+    working tree, 2026-12-21, R0 = 5700: the lock fell at row 5703, CDR_FERR.state read 0 (off)
+    at 5702 and 1 from 5705, 2 from 5990, 4 from 10037; the phase 0 from 5703, 1 from 5718, 7
+    from 6195, 2 from 11331 with the lock from 11330 (5630 rows after R0; 5634 from the reset)."""
+    r0, n = 5700, 11500
+    w = (LATE, EARLY)
+    lines = three_reads(n, w)
+    lines[r0] = wr("CTRL", *w, restart=1, bg_adapt=1)
+    rows = run_ref(tmp_path, lines, ref=6400)
+    rr = reads_by_line(rows, lines, ["CDR_FERR", "STATUS", "CDR_FOUND"])
+    ferr, stat, found = rr["CDR_FERR"], rr["STATUS"], rr["CDR_FOUND"]
+    ho1, lk1 = check_acquisition(rows, ferr, stat, found, 0, r0, (286, 296))
+    assert all(row["lock"] for row in rows[lk1:r0 + 2])
+    assert ferr[max(r for r in ferr if r <= r0)]["state"] == 4
+    assert stat[max(r for r in stat if r <= r0)]["phase"] == 2
+    # the write is sampled at edge r0 + 1, the restart pulse acts at the next
+    assert not any(row["lock"] for row in rows[r0 + 4:r0 + 600])
+    assert ferr[min(r for r in ferr if r > r0 + 3)]["state"] == 1
+    ph = [v["phase"] for r, v in sorted(stat.items()) if r > r0 + 3]
+    assert [v for v, _ in runs_of(ph)][:4] == [0, 1, PHASE_WAIT, 2], runs_of(ph)[:5]
+    ho2, lk2 = check_acquisition(rows, ferr, stat, found, r0 + 3, n, (r0 + 270, r0 + 300))
+    assert abs((lk2 - r0) - lk1) <= 2 * BASE_ROWS, (lk1, r0, lk2)
+
+
+# ---- the lock on the data: CDR_DATA's floor of transitions and bound on edge misses, CDR_DSTAT --
+def pair_counts(period):
+    """Symmetric transitions and edge misses (pilark_cdr's header, "Phase detector" and "Slip
+    detector") in one period of the symbol stream made of the words `period` repeated, each (levels,
+    edge bits) of 16 symbols: a pair (L[m-1], L[m]) is symmetric when the levels sum to 3, a miss
+    when both lie on one side of 0 (L >= 2 or not) and the edge bit E_m on the other."""
+    lv = [x for w in period for x in w[0]]
+    ed = [x for w in period for x in w[1]]
+    t = m = 0
+    for k in range(len(lv)):
+        a, b = lv[k - 1], lv[k]
+        t += a + b == 3
+        m += (a >= 2) == (b >= 2) and ed[k] != (b >= 2)
+    return t, m
+
+
+def lv_word(lv, ed):
+    """(levels, edge bits) and the bench's word of them."""
+    return (lv, ed), word(lv, ed)
+
+
+# A word of zeros then threes with the rise late (E 1), and one of threes then zeros with the
+# fall early (E 1 on a falling pair): two symmetric transitions a cycle, one vote each way (the
+# cycle's sum 0, no vote), the other edge bits on their symbols' side (no miss); MISS_B, one edge
+# bit between two zeros set: one miss a cycle.
+SYM_A = lv_word([0] * 8 + [3] * 8, [int(i >= 8) for i in range(16)])
+SYM_B = lv_word([3] * 8 + [0] * 8, [int(i <= 8) for i in range(16)])
+MISS_B = lv_word([3] * 8 + [0] * 8, [int(i <= 8 or i == 12) for i in range(16)])
+CONST = lv_word([0] * 16, [0] * 16)
+DATA_WORDS = {"sym": (SYM_A, SYM_B), "miss": (SYM_A, MISS_B), "const": (CONST, CONST)}
+
+
+@pytest.mark.parametrize("kind,sym_min,miss_max,locks", [
+    ("sym", 3, 2, True),       # 62 transitions in a window's first 31 cycles >= 3 x 16
+    ("sym", 4, 2, False),      # 62 < 4 x 16, the reset floor
+    ("miss", 3, 8, True),      # 31 misses < 8 x 32 / 8
+    ("miss", 3, 7, False),     # 31 >= 7 x 32 / 8 = 28: loud (a slip at 56)
+    ("const", 0, 2, True),     # constant decisions, no floor: every window quiet
+    ("const", 1, 2, False),    # no transition against a floor of 16
+])
+def test_lock_window_counts_and_data_bounds(tmp_path, kind, sym_min, miss_max, locks):
+    """The acquisition off, cal_o forced to 0, CDR_DATA written (sym_min, miss_max; reacq_n 4),
+    lock windows of 32 cycles (CDR_LOCK's reset), and words of a known count a cycle (pair_counts:
+    2 symmetric transitions a cycle for sym and miss, one edge miss a cycle for miss, none for
+    const; every cycle's vote 0, so every window's sum is quiet): CDR_DSTAT reads 0 until the
+    first window ends, 32 edges after the loop starts, then the window's counts over its first 31
+    cycles (syms = 62 / 4 = 15, misses 31 or 0); cdr_lock_o rises after 8 quiet windows where the
+    floor and the bound let the windows be quiet, and never where they do not. A count over all
+    32 cycles (64 transitions, 32 misses) would turn the sym 4 and miss 8 cases around."""
+    a, b = DATA_WORDS[kind]
+    t, m = pair_counts([a[0], b[0]])
+    assert (t, m) == {"sym": (2, 0), "miss": (2, 1), "const": (0, 0)}[kind]
+    w = (a[1], b[1])
+    lines = [ln(*w)] * LEAD + [wr("CDR_FREQ", *w, **ACQ_OFF),
+                               wr("CDR_DATA", *w, sym_min=sym_min, miss_max=miss_max, reacq_n=4),
+                               wr("OVR", *w, cal=1)]
+    run_from = len(lines) + 9
+    lines += [rd("CDR_DSTAT", *w)] * (8 * 32 + 100)
+    rows = run(tmp_path, lines, name=f"data_{kind}_{sym_min}_{miss_max}")
+    want = dict(misses=31 * m, syms=31 * t // 4)
+    ds = reads_by_line(rows, lines, ["CDR_DSTAT"])["CDR_DSTAT"]
+    zero = dict(misses=0, syms=0)
+    first = min((r for r, d in ds.items() if d != zero), default=None)
+    if kind != "const":
+        assert first is not None and abs(first - (run_from + 32)) <= 2, (first, run_from)
+        assert all(d == zero for r, d in ds.items() if r < first)
+    assert all(d == want for r, d in ds.items() if r >= run_from + 34), ds[max(ds)]
+    lk = [row["lock"] for row in rows]
+    if locks:
+        up = lk.index(1)
+        assert run_from + 8 * 32 - 32 <= up <= run_from + 8 * 32 + 40, (up, run_from)
+        assert all(lk[up:])
+    else:
+        assert not any(lk)
+
+
+@pytest.mark.parametrize("kind,miss_max", [("slip", 2), ("loud", 7)])
+def test_edge_misses_clear_the_lock(tmp_path, kind, miss_max):
+    """The words of the sym case (no miss) until the lock has risen and its score has reached 15
+    (17 windows of running), then those of the miss case (31 misses in a window's first 31
+    cycles): with miss_max 2 (loud at 8, a slip at 16) the first window that counts 16 misses
+    clears cdr_lock_o at once, within two windows of the change; with miss_max 7 (loud at 28, a
+    slip at 56) the windows are loud but no slip, and the score falls by 4 a window, 15, 11, 7, 3,
+    0: the lock falls at the fourth loud window, three to five windows after the change.
+    Icarus, working tree, 2026-12-21: the lock from 256 edges of running; its fall 27 rows
+    after the change with miss_max 2, 155 with miss_max 7."""
+    ws, wm = (SYM_A[1], SYM_B[1]), (SYM_A[1], MISS_B[1])
+    lines = [ln(*ws)] * LEAD + [wr("CDR_FREQ", *ws, **ACQ_OFF),
+                                wr("CDR_DATA", *ws, sym_min=3, miss_max=miss_max, reacq_n=4),
+                                wr("OVR", *ws, cal=1)]
+    run_from = len(lines) + 9
+    change = run_from + 17 * 32 + 5
+    lines += [rd("CDR_STATUS", *ws)] * (change - len(lines))
+    lines += [rd("CDR_STATUS", ws[0], wm[1])] + [rd("CDR_STATUS", *wm)] * 240
+    rows = run(tmp_path, lines, name=f"miss_{kind}")
+    lk = [row["lock"] for row in rows]
+    up = lk.index(1)
+    assert run_from + 8 * 32 - 32 <= up <= run_from + 8 * 32 + 40, (up, run_from)
+    lost = next(r for r in range(up, len(rows)) if not lk[r])
+    assert lost > change and not any(lk[lost:])
+    if kind == "slip":
+        assert lost - change <= 2 * 32 + 3, lost - change
+    else:
+        assert 3 * 32 <= lost - change <= 5 * 32 + 3, lost - change
+
+
+def test_no_data_no_lock_and_the_wait_times_out(tmp_path):
+    """Every register at its reset (CDR_DATA.sym_min 4) and the reference of the acquisition case
+    (the acquisition hands over and the loop runs: CDR_FERR.state 4, freq_ok 1), with constant
+    decisions (every symbol level 0, every edge bit 0: no symmetric transition, no edge miss,
+    every vote 0, so every window's sum is quiet): cdr_lock_o never rises, CDR_DSTAT reads 0, and
+    TimeoutCdr = 16384 cycles after the wait's start FAIL.to_cdr is set and STATUS.phase stays 7
+    to the end of the run, 600 cycles later (the constant decisions saturate the trims as well:
+    FAIL is sat_trim and to_cdr at the end). STATUS, FAIL, CDR_FERR and CDR_DSTAT read in turn:
+    each every fourth edge. Icarus, working tree, 2026-12-21: the wait read from row 497,
+    FAIL.to_cdr from 16882, the hand-over at 4343, freq_ok from 5379."""
+    names = ["STATUS", "FAIL", "CDR_FERR", "CDR_DSTAT"]
+    n = 16 + 1100 + TIMEOUT_CDR + 60
+    w = (QUIET, QUIET)
+    lines = [ln(*w)] * LEAD + [rd(names[k % 4], *w) for k in range(n - LEAD)]
+    rows = run_ref(tmp_path, lines, name="nodata", ref=6400)
+    rr = reads_by_line(rows, lines, names)
+    ph = [v["phase"] for _, v in sorted(rr["STATUS"].items())]
+    assert [v for v, _ in runs_of(ph)] == [0, 1, PHASE_WAIT], runs_of(ph)
+    w0 = min(r for r, v in rr["STATUS"].items() if v["phase"] == PHASE_WAIT)
+    to = min(r for r, v in rr["FAIL"].items() if v["to_cdr"])
+    assert abs(to - w0 - TIMEOUT_CDR) <= 3, (w0, to)
+    assert all(v["to_cdr"] for r, v in rr["FAIL"].items() if r >= to)
+    assert n - to > 500
+    assert not any(row["lock"] for row in rows)
+    ho = min(r for r, v in rr["CDR_FERR"].items() if v["state"] >= 3)
+    ok1 = min(r for r, v in rr["CDR_FERR"].items() if v["freq_ok"])
+    assert 4300 < ho < 4400 and ok1 - ho <= MON_ROWS + 3 * BASE_ROWS, (ho, ok1)
+    assert all(v["state"] == 4 and v["freq_ok"] and v["err"] == 0
+               for r, v in rr["CDR_FERR"].items() if r > ok1)
+    assert all(v == dict(misses=0, syms=0) for v in rr["CDR_DSTAT"].values())
+    last = rr["FAIL"][max(rr["FAIL"])]
+    assert {k for k, v in last.items() if v} == {"sat_trim", "to_cdr"}, last
 
 
 def run_ref(tmp_path, lines, name="ref", **plus):

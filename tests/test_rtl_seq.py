@@ -7,42 +7,38 @@ of its pulse, taps at H1, the IIR amplitude at H2 and its tau rank at 64 H3 / H2
 under both tap rules (the data-instant default and CTRL.edge_mode; for the edge-based rules the
 edge sampler sees the residual half a UI before the data instant, rtl/tb/tb_seq.sv). Each case
 runs a few thousand clk_i cycles (3 500 to 13 000 in the runs of 2026-12-19). The bench is built
-once into one Verilator binary (pilark.reset_bench.verilator_build, about 45 s on one core),
+once into one Verilator binary (pilark.reset_bench.verilator_build_once, about 45 s on one core),
 shared by the pytest workers, and each case runs it with its plusargs in well under a second;
 in Icarus the same cases took 30 to 230 s each (tests of 2026-12-20 on 8 workers), the longest
-tail of the test run. On the eleven plusarg sets of these tests the two simulators printed the
-same lines, the bench as it is here (Icarus 13 and Verilator 5.046, run side by side outside
-pytest, 2026-12-20).
+tail of the test run. On the eleven plusarg sets of these tests of 2026-12-20 the two simulators
+printed the same lines (Icarus 13 and Verilator 5.046, run side by side outside pytest, the bench
+of that day). The bench as it is here (its st lines, the reads 100 ps after each edge, the forced
+lock of +lock_on) was run in both on five sets, outside pytest, on the working tree of
+2026-12-21, and printed the same lines in both: the known-answer lane (15, 10, 6, 3) without the
+wait, the two lock-loss cases, the wait's time-out with +max=17000 (not the test's 40 000) and
+the lock after the time-out (43, 75, 61, 224 and 335 s of Icarus CPU); the other sets were not
+run in Icarus on this bench. The cases with CDR_CTRL.en 1 drive the wait's inputs from the bench
+(rtl/tb/tb_seq.sv, +lock_on): this lane has no reference clock, so pilark_cdr's own lock never
+comes; the clock recovery's lock itself is tests/test_rtl_cdr_logic.py's and test_rtl_cdr.py's.
 """
-import fcntl
 
 import pytest
 
 from pilark import regmap
-from pilark.reset_bench import RTL, rtl_paths, run_binary, verilator_build
+from pilark.reset_bench import RTL, rtl_paths, run_binary, verilator_build_once
 
 FAIL = {f.name: f.lsb for f in regmap.register("FAIL").fields}
 CYCLES_250US = 125_000
 UNIT = 14                     # tb_seq's lane unit in 0.1 mV (its +unit default)
+TIMEOUT_CDR = 16384           # pilark_pkg's TimeoutCdr
 
 
 @pytest.fixture(scope="session")
 def seq_exe(tmp_path_factory, worker_id):
-    """tb_seq built once for the session: under pytest-xdist in the workers' shared temporary
-    folder, under a lock, by the first worker that asks; the others wait and reuse it."""
-    if worker_id == "master":
-        root = tmp_path_factory.mktemp("tb_seq")
-    else:
-        root = tmp_path_factory.getbasetemp().parent / "tb_seq"
-        root.mkdir(exist_ok=True)
-    exe = root / "seq.obj" / "tb_seq"
-    with open(root / "build.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (root / "built").is_file():
-            verilator_build(root, RTL / "tb" / "tb_seq.sv", "tb_seq", rtl_paths(), name="seq")
-            (root / "built").write_text("ok\n")
-        fcntl.flock(lock, fcntl.LOCK_UN)
-    return exe
+    """tb_seq built once for the session, shared by pytest-xdist's workers
+    (pilark.reset_bench.verilator_build_once)."""
+    return verilator_build_once(tmp_path_factory, worker_id, RTL / "tb" / "tb_seq.sv", "tb_seq",
+                                rtl_paths(), "seq")
 
 
 def cdr_ctrl_word(en):
@@ -52,8 +48,10 @@ def cdr_ctrl_word(en):
 
 
 def run_seq(exe, tmp_path, cdr_en=0, **plus):
-    """exe: the tb_seq binary (seq_exe). cdr_en: CDR_CTRL.en written after the reset (0 by default: this lane's clock is fixed, and
-    with en 1 the sequencer waits for the clock recovery's lock after the trim)."""
+    """exe: the tb_seq binary (seq_exe). cdr_en: CDR_CTRL.en written after the reset (0 by
+    default: this lane's clock is fixed, and with en 1 the sequencer waits for the clock
+    recovery's lock after the trim). r["st"]: the bench's st lines (every change of the state,
+    cal_done_o, fail_o or the sequencer's cdr_lock_i, with the codes after it)."""
     vrom = tmp_path / "vrom.hex"
     vrom.write_text("".join(f"{v:04x}\n" for v in regmap.vth_rom()))
     args = [f"{k}={v}" for k, v in plus.items()] + [f"vrom={vrom}"]
@@ -61,7 +59,7 @@ def run_seq(exe, tmp_path, cdr_en=0, **plus):
     out = run_binary(tmp_path, exe, args, name="seq")
     lines = [ln.split() for ln in out.splitlines()]
     assert ["end"] in lines, "the bench did not reach its end"
-    r = {"trim": {}, "tap": {}, "ther": {}}
+    r = {"trim": {}, "tap": {}, "ther": {}, "st": []}
     for f in lines:
         if f and f[0] in ("trim",):
             r["trim"][int(f[1])] = (int(f[2]), int(f[3]))
@@ -75,12 +73,20 @@ def run_seq(exe, tmp_path, cdr_en=0, **plus):
             r["mode"] = int(f[1])
         elif f and f[0] == "cdrwait":
             r["cdr_wait"] = int(f[1])
+        elif f and f[0] == "st":
+            assert len(f) == 36, f"garbled st line {f}"
+            v = [int(x) for x in f[1:]]
+            r["st"].append(dict(k=v[0], state=v[1], cal_done=v[2], fail=v[3], lock=v[4],
+                                codes=tuple(v[5:]), tap=v[5:9], ther=v[9:13], m=v[13],
+                                index=v[14], trim=v[15:35]))
         elif f and f[0] == "result":
             kv = dict(zip(f[1::2], f[2::2]))
             r["cal_done"], r["fail"] = kv["cal_done"] == "1", kv["fail"] == "1"
             r["cause"], r["state"] = int(kv["cause"]), int(kv["state"])
     assert len(r["trim"]) == 20 and len(r["tap"]) == 4 and "cause" in r and "mode" in r
     assert "cdr_wait" in r, "the bench printed no cdrwait line"
+    assert r["st"] and r["st"][0]["k"] == -1 and r["st"][0]["state"] == 0, "no st line at the start"
+    assert [t["k"] for t in r["st"]] == sorted({t["k"] for t in r["st"]}), "st lines out of order"
     assert r["mode"] == int(plus.get("edge_mode", 0)), "CTRL.edge_mode not as written"
     return r
 
@@ -153,17 +159,115 @@ def test_small_uncancelled_isi_passes_the_eye_check(seq_exe, tmp_path):
 
 def test_cdr_wait_times_out_on_the_fixed_clock(seq_exe, tmp_path):
     """CDR_CTRL.en 1 (its reset): after the trim the sequencer waits for the clock recovery's lock,
-    which this lane's fixed clock never gives (its edge samples are the residual ISI, not a
-    recovered clock's): after TimeoutCdr = 16384 cycles FAIL.to_cdr alone is set, and the pass goes
-    on to its end, the taps where the same case without the wait puts them."""
+    which this lane never gives (no reference clock: the frequency acquisition never ends and the
+    loop holds). TimeoutCdr = 16384 cycles after the wait's start FAIL.to_cdr alone is set, and
+    the sequencer stays in its wait (state 7) to the end of the run, 40 000 cycles, adapting
+    nothing: the taps, THER and the IIR codes at their start values (0, 0, 0, rank 39) and the
+    trims as the trim left them, the trim's end at the same edge as in the same case without the
+    wait (CDR_CTRL.en 0), with the same trims. Verilator, working tree, 2026-12-21: the wait from
+    edge 490, fail_o from edge 16874."""
     base = run_seq(seq_exe, tmp_path, a=15, h1=10, h2=6, h3=3, max=20000)
     r = run_seq(seq_exe, tmp_path, cdr_en=1, a=15, h1=10, h2=6, h3=3, max=40000)
-    assert r["fail"] and not r["cal_done"] and r["state"] == 5
+    assert r["fail"] and not r["cal_done"] and r["state"] == 7 and "done" not in r
     assert r["cause"] == 1 << FAIL["to_cdr"]
-    # the wait lasts exactly TimeoutCdr cycles (the bench counts the cycles in SeqCdrWait), and none
-    # without CDR_CTRL.en; the rest of the pass runs on the lane's noise from another point of its
-    # sequence, so its end moves by more than the wait (195 cycles more with the 10240-cycle wait,
-    # 2015 with this one in the runs of 2026-12-20 and 2026-12-21): it still ends after the wait
-    assert r["cdr_wait"] == 16384 and base["cdr_wait"] == 0, (r["cdr_wait"], base["cdr_wait"])
-    assert r["done"] - base["done"] >= 16384, r["done"] - base["done"]
-    assert all(r["tap"][s] == base["tap"][s] for s in range(4))
+    st = r["st"]
+    # every change the bench saw: the start, the trim, the wait, then fail_o alone
+    assert [(t["state"], t["cal_done"], t["fail"], t["lock"]) for t in st] == \
+        [(0, 0, 0, 0), (1, 0, 0, 0), (7, 0, 0, 0), (7, 0, 1, 0)], st
+    w0 = st[2]["k"]
+    trim_end = next(t for t in base["st"] if t["state"] == 2)
+    assert w0 == trim_end["k"] and st[2]["trim"] == trim_end["trim"]
+    assert st[3]["k"] - w0 == TIMEOUT_CDR
+    # in the wait (the bench counts its cycles) from its start to the run's end; none without it
+    assert r["cdr_wait"] == 40000 - w0 and base["cdr_wait"] == 0, (r["cdr_wait"], base["cdr_wait"])
+    # nothing adapted: the codes at the time-out and at the end as at the wait's start
+    assert st[3]["codes"] == st[2]["codes"]
+    assert st[2]["tap"] == [0] * 4 and st[2]["ther"] == [0] * 4
+    assert (st[2]["m"], st[2]["index"]) == (0, 39)
+    assert [r["tap"][s] for s in range(4)] == st[2]["tap"]
+    assert [r["ther"][s] for s in range(4)] == st[2]["ther"]
+    assert (r["m"], r["index"]) == (st[2]["m"], st[2]["index"])
+    assert [r["trim"][q][0] for q in range(20)] == st[2]["trim"]
+
+
+def test_a_lock_after_the_time_out_runs_the_pass(seq_exe, tmp_path):
+    """The time-out case above with the lock forced from edge 20 000 (cdr_freq_ok held 1;
+    rtl/tb/tb_seq.sv, +lock_on): the wait times out at 16384 cycles (FAIL.to_cdr) and goes on,
+    nothing adapted, until the lock's edge, then the pass runs from the threshold coarse phase (2)
+    to SeqDone (5) with the codes at the lane's known answers; FAIL.to_cdr, sticky, is the only
+    cause, so cal_done_o stays 0."""
+    r = run_seq(seq_exe, tmp_path, cdr_en=1, a=15, h1=10, h2=6, h3=3, max=60000, lock_on=20000)
+    st = r["st"]
+    assert [t["state"] for t in st[:5]] == [0, 1, 7, 7, 2], st[:6]
+    w0 = st[2]["k"]
+    assert (st[3]["k"] - w0, st[3]["fail"]) == (TIMEOUT_CDR, 1)
+    assert (st[4]["k"], st[4]["lock"]) == (20000, 1)
+    assert st[4]["codes"] == st[2]["codes"]
+    after = [t["state"] for t in st[4:]]
+    assert [v for i, v in enumerate(after) if i == 0 or after[i - 1] != v] == [2, 3, 4, 6, 5]
+    assert all(t["cal_done"] == 0 for t in st) and all(t["fail"] for t in st[3:])
+    assert r["cdr_wait"] == 20000 - w0
+    assert r["state"] == 5 and r["fail"] and not r["cal_done"]
+    assert r["cause"] == 1 << FAIL["to_cdr"]
+    _assert_forced_lock_codes(r)
+
+
+
+def _assert_forced_lock_codes(r):
+    """The codes a pass on the bench's fixed-clock lane (+a=15 +h1=10 +h2=6 +h3=3) reaches after a
+    forced lock: each trim the offset's nearest code to 2, THER that of 3 x 15 code units to 3,
+    every tap 10 to 2, the IIR amplitude 6 and index 32 to 2 and 8."""
+    for q, (trim, off) in r["trim"].items():
+        assert abs(trim - regmap.nearest_code(UNIT * off)) <= 2, (q, trim, off)
+    for s in range(4):
+        assert abs(r["ther"][s] - regmap.nearest_code(UNIT * 3 * 15)) <= 3, r["ther"]
+        assert abs(r["tap"][s] - 10) <= 2, r["tap"]
+    assert abs(r["m"] - 6) <= 2 and abs(r["index"] - 64 * 3 / 6) <= 8
+
+LOCK_ON = 1000                # the forced lock's rise (edge), 510 cycles into the wait here
+
+
+@pytest.mark.parametrize("drop_state,drop_after,drop_len", [(5, 100, 300), (4, 50, 300)])
+def test_lock_loss_alone_returns_to_the_wait(seq_exe, tmp_path, drop_state, drop_after, drop_len):
+    """CDR_CTRL.en 1 with the bench forcing the sequencer's inputs (rtl/tb/tb_seq.sv, +lock_on):
+    cdr_freq_ok held 1 throughout, cdr_lock_o 0 until edge LOCK_ON, then 1. The wait ends at that
+    edge (state 2 after it). With the lock's fall alone, drop_after edges after the sequencer first
+    reaches SeqDone (5, cal_done_o 1) or SeqAdapt (4), the sequencer is back in SeqCdrWait (7)
+    after that very edge, cal_done_o 0, and stays there with every code held while the lock is 0
+    (drop_len cycles); at the edge where the lock is back it resumes at the threshold coarse
+    phase (2), and the coarse and tracking phases done before move on at once (3, then 4, one
+    edge each); the pass ends in SeqDone with cal_done_o 1, no failure cause, and the codes at
+    the lane's known answers (those of test_every_loop_reaches_its_known_answer). Before the
+    change of pilark_seq of 2026-12-21 only a loss of cdr_freq_ok brought it back."""
+    r = run_seq(seq_exe, tmp_path, cdr_en=1, a=15, h1=10, h2=6, h3=3, max=40000,
+                lock_on=LOCK_ON, drop_state=drop_state, drop_after=drop_after, drop_len=drop_len)
+    st = r["st"]
+    by_k = {t["k"]: t for t in st}
+    assert all(t["fail"] == 0 for t in st), st
+    assert [t["state"] for t in st[:3]] == [0, 1, 7]
+    w0 = st[2]["k"]
+    # the wait ends at the lock's edge
+    assert by_k[LOCK_ON]["state"] == 2 and by_k[LOCK_ON]["lock"] == 1
+    assert all(t["state"] == 7 and t["lock"] == 0 for t in st if w0 <= t["k"] < LOCK_ON)
+    e = next(t["k"] for t in st if t["k"] > LOCK_ON and t["state"] == drop_state)
+    d = e + drop_after
+    before = [t for t in st if t["k"] < d][-1]
+    assert before["state"] == drop_state and before["lock"] == 1
+    assert before["cal_done"] == int(drop_state == 5)
+    # back in the wait after the edge where the lock falls, cal_done_o with it, the codes held
+    assert (by_k[d]["state"], by_k[d]["cal_done"], by_k[d]["lock"]) == (7, 0, 0), by_k.get(d)
+    assert by_k[d]["codes"] == before["codes"]
+    assert not any(d < t["k"] < d + drop_len for t in st), "a change while the lock was 0"
+    back = by_k[d + drop_len]
+    assert (back["state"], back["lock"], back["codes"]) == (2, 1, by_k[d]["codes"])
+    assert [by_k[d + drop_len + i]["state"] for i in (1, 2)] == [3, 4]
+    after = [t["state"] for t in st if t["k"] >= d + drop_len]
+    assert [v for i, v in enumerate(after) if i == 0 or after[i - 1] != v] == [2, 3, 4, 6, 5]
+    # the eye check: EyeWaitCycles + EyeCycles + 2 = 194 cycles
+    k6 = next(t["k"] for t in st if t["k"] > d and t["state"] == 6)
+    k5 = next(t["k"] for t in st if t["k"] > d and t["state"] == 5)
+    assert k5 - k6 == 194
+    assert by_k[k5]["cal_done"] == 1
+    assert r["cdr_wait"] == (LOCK_ON - w0) + drop_len
+    assert r["cal_done"] and not r["fail"] and r["cause"] == 0 and r["state"] == 5
+    _assert_forced_lock_codes(r)

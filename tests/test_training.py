@@ -309,7 +309,8 @@ def test_cdr_setup_checks_its_input():
     assert s.spec() == {"ppm": 200.0, "phase0_ui": 0.25, "sj_uipp": 0.2, "sj_hz": 4e6,
                         "sj_theta": 0.0, "dco_jitter_s": 0.0, "refclk_ppm": 0.0,
                         "slice_skew_ui": [0.0] * 4,
-                        "decision_delay": training.DECISION_DELAY_WORDS}
+                        "decision_delay": training.DECISION_DELAY_WORDS, "no_data": False}
+    assert training.CdrSetup(_table(), no_data=True).spec()["no_data"] is True
     from pilark import phase
     sup = phase.SupplyWave(1e-3, 2e-6, ((0.01, 40e6, 0.0),))
     sens = phase.SupplySensitivity([0.0, 40e6], [1000.0, 500.0])
@@ -332,6 +333,8 @@ def test_cdr_setup_checks_its_input():
         training.CdrSetup(_table(), sj_uipp=-0.1)
     with pytest.raises(TypeError):
         training.CdrSetup(_table(), ppm="200")
+    with pytest.raises(TypeError):
+        training.CdrSetup(_table(), no_data=1)                  # not a bool
 
 
 def test_train_with_cdr_needs_phase_params(tmp_path):
@@ -348,10 +351,12 @@ def test_status_names_and_addresses_with_and_without_cdr():
     assert training.status_names() == training.STATUS_NAMES
     n = training.status_names(cdr=True)
     assert n[:4] == training.STATUS_NAMES[:4] and n[4] == "cdr_lock"
-    assert n[-2:] == ["CDR_STATUS", "CDR_INTEG"] and len(n) == len(training.STATUS_NAMES) + 3
+    assert n[-4:] == ["CDR_STATUS", "CDR_INTEG", "CDR_FERR", "CDR_DSTAT"]
+    assert len(n) == len(training.STATUS_NAMES) + 5
     a0, a1 = training.status_addresses(), training.status_addresses(cdr=True)
     assert a1[:len(a0)] == a0
-    assert a1[len(a0):] == [regmap.address("CDR_STATUS"), regmap.address("CDR_INTEG")]
+    assert a1[len(a0):] == [regmap.address(x) for x in ("CDR_STATUS", "CDR_INTEG", "CDR_FERR",
+                                                         "CDR_DSTAT")]
 
 
 def _cdr_result(n_words=4000, lock_from=1000, slip_at=None, phase_ref=0.1):
@@ -587,6 +592,47 @@ def test_cdr_held_code_sets_the_models_clock(built, tmp_path):
         assert r.cdr_col("dco_fine")[-1] == fine and r.cdr_col("dco_coarse")[-1] == 20
         assert r.cdr_col("slips")[-1] == r.cdr_col("skipped")[-1] + r.cdr_col("repeated")[-1]
     assert slopes[0] < 0 < slopes[1]          # fine 100 faster than 4 GHz, 200 slower (Phi grows)
+
+def test_a_write_during_the_run_takes_effect_at_its_word(built, tmp_path):
+    # the loop held (CDR_CTRL.en 0) at fine_start 100, then CDR_CODE.fine_start 200 written at
+    # word 1400: the model's clock runs at fine 100 before and at 200 a few words after (the
+    # code register's latency), and the register turn goes on reading after the write
+    from pilark import phase
+    pp = phase.PhaseParams.stated(10.2, (7, 4))
+    ovr = {"CDR_CTRL": {"en": 0}, "CDR_CODE": {"coarse": 20, "fine_start": 100}}
+    r = training.train(pp, (7, 4), tmp_path, 3000, seed=1, build_dir=built, overrides=ovr,
+                       cdr=training.CdrSetup(_table(), ppm=0.0),
+                       writes_at=[(1400, {"CDR_CODE": {"coarse": 20, "fine_start": 200}})])
+    assert np.all(r.word_code[100:1400] == phase.dco_code(20, 100))
+    assert np.all(r.word_code[1410:] == phase.dco_code(20, 200))
+    assert regmap.decode("CDR_STATUS", int(r.flags["CDR_STATUS"]))["fine"] == 200
+    with pytest.raises(ValueError):                            # past the run's first half
+        training.train(pp, (7, 4), tmp_path, 3000, seed=1, build_dir=built,
+                       cdr=training.CdrSetup(_table()), writes_at=[(2000, {"CTRL": {"restart": 1}})])
+    with pytest.raises(ValueError):                            # two writes a word apart
+        training.train(pp, (7, 4), tmp_path, 3000, seed=1, build_dir=built,
+                       cdr=training.CdrSetup(_table()),
+                       writes_at=[(500, {"CTRL": {"restart": 1}}), (501, {"CTRL": {"restart": 1}})])
+
+
+def test_no_data_drives_constant_decisions(built, tmp_path):
+    # the written start at tt (the loop runs from CDR_CODE, the acquisition off): with the model's
+    # decisions the lock windows count their symmetric transitions (CDR_DSTAT.syms, a quarter of
+    # the count: PRBS7 gives about 250 to 450 in a 32-cycle window); with no data, none, and
+    # cdr_lock_o never rises
+    from pilark import cdr_bench as cb
+    c = cb.Case("nd", 6000, "lock", cb.CdrCase(200, 0.5))
+    pp, setup, ovr = cb.cdr_setup(c, "tt", "written")
+    r = training.train(pp, (7, 4), tmp_path / "data", 6000, seed=1, build_dir=built,
+                       overrides=ovr, cdr=setup)
+    syms = regmap.decode("CDR_DSTAT", int(r.flags["CDR_DSTAT"]))["syms"]
+    assert 40 <= syms <= 130, syms
+    setup.no_data = True
+    r = training.train(pp, (7, 4), tmp_path / "none", 6000, seed=1, build_dir=built,
+                       overrides=ovr, cdr=setup)
+    assert regmap.decode("CDR_DSTAT", int(r.flags["CDR_DSTAT"]))["syms"] == 0
+    assert not np.any(r.word_lock)
+
 
 def test_cdr_closed_loop_locks_at_200ppm(built, tmp_path):
     # the loop closed around the model at +200 ppm from phase 0.5 UI with the stated DCO walk,

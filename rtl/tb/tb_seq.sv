@@ -31,11 +31,23 @@
 // +cdr_addr=A +cdr_ctrl=V (both needed): the word V written to register address A (CDR_CTRL)
 // after the reset, with CTRL: tests/test_rtl_seq.py writes CDR_CTRL's reset with en 0 (the
 // sequencer's pass without the wait for the clock recovery: this lane's clock is fixed and its
-// edge samples are not a recovered clock's) or with en 1 (the wait, which times out here).
+// edge samples are not a recovered clock's) or with en 1 (the wait: without +lock_on its
+// time-out sets FAIL.to_cdr and the sequencer stays in it, since the lock never comes here).
 // (The FIR term above is ((D H1 - tap) a[-1]) / D.)
-// Runs until 200 cycles after the sequencer's first pass ends (or +max cycles) and prints:
-//   done CYCLE | trim Q VALUE OFFSET WORD | tap S VALUE | ther S VALUE | eye S TOP LOW |
-//   iir M RANK RC | result ...
+// +lock_on=N (the wait's lock, forced): refclk_i stays 0, so pilark_cdr's frequency acquisition
+// never ends, its loop holds and its own lock never comes here; with +lock_on the bench forces,
+// from the start, pilark_logic's cdr_freq_ok to 1 and its cdr_lock_o (the sequencer's
+// cdr_lock_i) to 0, then to 1 from edge N on. +drop_state=S +drop_after=D +drop_len=L: with the
+// sequencer entering state S at edge e, the first time after the lock's rise (S 5, SeqDone, by
+// default), cdr_lock_o is forced back to 0 at edges e + D to e + D + L - 1, and 1 again from
+// e + D + L to the end (without +drop_after it stays 1). Edges (cycles) k: the rising edges of
+// clk_i after the register writes, k = 0 the first (the loop below).
+// Runs until 200 cycles after the sequencer's first pass ends (or +max cycles; with a drop, 200
+// cycles after it first reaches SeqDone once the lock is back) and prints:
+//   st CYCLE STATE CAL_DONE FAIL LOCK TAP0..3 THER0..3 M RANK TRIM0..19 (at the start, CYCLE -1,
+//   and at every edge after which the state, cal_done_o, fail_o or the sequencer's cdr_lock_i
+//   has changed: the values 100 ps after that edge) | done CYCLE | trim Q VALUE OFFSET WORD |
+//   tap S VALUE | ther S VALUE | eye S TOP LOW | iir M RANK RC | result ...
 `timescale 1ps/1ps
 module tb_seq;
   logic         clk_1g_i = 1'b0, clk_i = 1'b0, rst_ni = 1'b0;
@@ -70,6 +82,10 @@ module tb_seq;
   int H4 = 0;   // a fourth post-cursor that no loop cancels (+h4=): the eye check's case
   int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000, edge_mode = 0, tapdiv = 1;
   int cdr_addr = -1, cdr_ctrl = -1;
+  // the forced lock (+lock_on ..): cyc, the loop's cycle (-1 before it)
+  int cyc = -1, lock_on = -1, drop_state = 5, drop_after = -1, drop_len = 0;
+  int drop_at = -1, back_at = -1;
+  logic lock_v = 1'b0;
   // The lane's unit is U tenths of a mV at the samplers: a threshold word w reads as the stated
   // DAC's signed volts, vrom[|w|] in 0.1 mV (+vrom=FILE: 64 hex lines, the ROM vth_mv10 of
   // pilark_tables_pkg as pilark.regmap.vth_rom gives it), so the lane sees the DAC's compression.
@@ -132,8 +148,45 @@ module tb_seq;
     end
   end
 
+  // the forced lock's schedule, applied at the falling edges of clk_i (cyc is the last rising
+  // edge's cycle)
+  always @(negedge clk_i) begin
+    logic v;
+    if (lock_on >= 0 && cyc >= 0) begin
+      if (drop_after >= 0 && drop_at < 0 && cyc >= lock_on &&
+          int'(dut.u_seq.state_q) == drop_state && lock_v) begin
+        drop_at = cyc + drop_after;
+        back_at = drop_at + drop_len;
+      end
+      v = (cyc >= lock_on - 1) && !(drop_at >= 0 && cyc >= drop_at - 1 && cyc < back_at - 1);
+      // a force of a constant at each change (Verilator 5.046 applied a force of a variable
+      // right-hand side one clk_i cycle late)
+      if (v != lock_v) begin
+        lock_v = v;
+        if (v) force dut.cdr_lock_o = 1'b1;
+        else   force dut.cdr_lock_o = 1'b0;
+      end
+    end
+  end
+
+  int st_q = -1;
+  logic cd_q, fl_q, lk_q;
+  task automatic show(input int kk);
+    string l;
+    st_q = int'(dut.u_seq.state_q);
+    cd_q = cal_done_o;
+    fl_q = fail_o;
+    lk_q = dut.u_seq.cdr_lock_i;
+    l = $sformatf("st %0d %0d %0d %0d %0d", kk, st_q, cd_q, fl_q, lk_q);
+    for (int s = 0; s < 4; s++) l = {l, $sformatf(" %0d", tap_o[6*s +: 6])};
+    for (int s = 0; s < 4; s++) l = {l, $sformatf(" %0d", dut.seq_ther[s])};
+    l = {l, $sformatf(" %0d %0d", iir_m_o, dut.iir_rc_eff)};
+    for (int q = 0; q < 20; q++) l = {l, $sformatf(" %0d", $signed(dut.trim_eff[q]))};
+    $display("%s", l);
+  endtask
+
   initial begin
-    int k, done_at, wait_cyc;
+    int k, done_at, wait_cyc, fin_at;
     void'($value$plusargs("a=%d", A));
     void'($value$plusargs("h1=%d", H1));
     void'($value$plusargs("h2=%d", H2));
@@ -149,6 +202,13 @@ module tb_seq;
     void'($value$plusargs("max=%d", max_cyc));
     void'($value$plusargs("edge_mode=%d", edge_mode));
     void'($value$plusargs("tapdiv=%d", tapdiv));
+    if ($value$plusargs("lock_on=%d", lock_on)) begin
+      void'($value$plusargs("drop_state=%d", drop_state));
+      void'($value$plusargs("drop_after=%d", drop_after));
+      void'($value$plusargs("drop_len=%d", drop_len));
+      force dut.cdr_freq_ok = 1'b1;
+      force dut.cdr_lock_o = 1'b0;
+    end
     if (!$value$plusargs("cdr_addr=%d", cdr_addr) || !$value$plusargs("cdr_ctrl=%d", cdr_ctrl)) begin
       $display("Error: +cdr_addr=A and +cdr_ctrl=V needed");
       $finish;
@@ -171,14 +231,25 @@ module tb_seq;
     reg_addr_i  = 8'h05;
     done_at = -1;
     wait_cyc = 0;
+    fin_at = -1;
+    #100 show(-1);
     for (k = 0; k < max_cyc; k++) begin
       @(posedge clk_i);
+      cyc = k;
+      #100;   // the values after the edge
+      if (int'(dut.u_seq.state_q) != st_q || cal_done_o != cd_q || fail_o != fl_q ||
+          dut.u_seq.cdr_lock_i != lk_q)
+        show(k);
       if (int'(dut.u_seq.state_q) == 7) wait_cyc++;   // SeqCdrWait: the wait for the lock
       if (done_at < 0 && int'(dut.u_seq.state_q) == 5) begin
         done_at = k;
         $display("done %0d", k);
       end
-      if (done_at >= 0 && k >= done_at + 200) break;
+      // the end: 200 cycles after the first SeqDone (with a drop, the first once the lock is back)
+      if (fin_at < 0 && int'(dut.u_seq.state_q) == 5 &&
+          (drop_after < 0 || (back_at >= 0 && k >= back_at)))
+        fin_at = k;
+      if (fin_at >= 0 && k >= fin_at + 200) break;
     end
     #100;
     for (int q = 0; q < 20; q++)

@@ -99,9 +99,10 @@ with its source, the doubled-wire-load figures and the link budget: [docs/datash
 
 Still open (`signoff/pending`, which CI prints whole): the clock recovery's jitter tolerance at
 40 MHz (an estimate short of 0.15 UIpp at every corner; "Clock recovery" below and
-docs/attempts/cdr-jtol.md); a transmitter beyond the loop's pull-in from the reference clock, which
-slips with the lock flag up (the frequency acquisition itself is built: "Clock recovery"); the
-phases at the clkbuf outputs, whose
+docs/attempts/cdr-jtol.md); the lock's vote sums, which read loud with no slip on the module
+bench's ideal loop (a lock loss now pauses the adaptation; not seen closed around the model), and
+register writes that can run the logic's own clock past its timed period (cdr-lock-vote-walk,
+cdr-overclock-by-register); the phases at the clkbuf outputs, whose
 spacing with mismatch and the route pattern is picoseconds off T/8 and whose duty spreads past 48
 and 52 % ("Clock phases and jitter"); the specification's edge-based rules selectable but not the default,
 and their time-constant loop, which does not move; CI's time (over the 30 minutes and 200
@@ -451,7 +452,9 @@ tt, both from CI's clean-clone run of d5a1c89 at the logic's codes and the clock
 slow Liberty (`CORNER = WC`), floorplan, placement, clock tree, global and detailed routing, with
 both corners repaired (`CORNERS = slow fast` on the WC and BC NLDM lists); then the routed design
 is timed once per corner with only that corner's Liberty loaded (`flow/sta_corner.tcl`). The
-constraints are in ps: clk_i at 2000 ps, clk_1g_i at 1000 ps from the same source, a 5 % early and
+constraints are in ps: clk_i at 1940 ps, clk_1g_i at 970 ps from the same source (the logic runs on
+the ring it steers: 970 ps is 4.12 GHz at the ring, above every code the frequency acquisition
+presents on the stated tables, 4.086 GHz at the most in the module bench), a 5 % early and
 late derate on cell and net delays, port budgets counted from a register's clock pin. The bench
 `flow` (`pilark/flow_bench.py`, no corner) runs it in the sign-off's run folder and parses the
 flow's own reports: the period from the timer's clock report, the derate from the constraints the
@@ -1138,21 +1141,27 @@ noise source of its own in it, which the figure leaves out (as it leaves out the
 The lane's clock is recovered by the logic: `rtl/pilark_cdr.sv`, inside `pilark_logic`, a PAM4
 bang-bang phase detector on the symmetric transitions ((3,0), (0,3), (2,1), (1,2): their crossing
 lies at the edge sampler's threshold 0 whatever the ISI), a proportional-plus-integral loop onto the
-oscillator's fine code with a sigma-delta fraction, and a lock detector; before it, a frequency
-acquisition against a reference clock (the chosen design: `rtl/pilark_fll.sv`, the port
-`refclk_i`, 156.25 MHz nominal): clk_1g_i (the oscillator / 4) counted over reference windows, a
-binary search of the coarse code and a search of the fine code on the count error, handing over
-to the bang-bang loop within about 500 ppm of the reference. Its pull-in range is the whole
-oscillator (every coarse code); it takes about 11.4 us from the reset, and `cdr_lock_o` follows
-about 2.6 us later (module bench at tt-, ss- and ff-like tables; docs/logic.md, "Frequency
-acquisition (pilark_fll)"). `cdr_lock_o` needs quiet vote windows and a frequency window within
-977 ppm of the reference. Its ports `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` are the
-oscillator's c0..c5 and f0..f7; `cdr_lock_o` and the registers CDR_CTRL, CDR_LOCK, CDR_CODE,
-CDR_ACQ, CDR_FREQ, CDR_STATUS, CDR_INTEG, CDR_FOUND and CDR_FERR are its controls and read-back
+oscillator's fine code with a sigma-delta fraction, and a lock detector that needs data; before it,
+a frequency acquisition against a reference clock (the chosen design: `rtl/pilark_fll.sv`, the port
+`refclk_i`, 156.25 MHz nominal): clk_1g_i (the oscillator / 4) counted over reference windows, an
+approach of the coarse code from the slowest code by steps that never pass the target, and a
+search of the fine code on the count error, handing over to the bang-bang loop within 500 ppm of
+the reference, its windows and moves scaled to whatever reference count CDR_FREQ.ref_cnt holds.
+Its pull-in range is the whole oscillator (every coarse code); no code it presents runs the ring,
+and so the logic's own clock, more than about 2 % over 4 GHz (the flow times `clk_1g_i` at 970
+ps). `cdr_lock_o` needs quiet vote windows that hold symmetric transitions (at least 64 in a
+32-cycle window, a quarter of what PRBS7 gives), fewer than 8 edge misses a window (an edge bit
+against the two decisions of one sign around it: a clock slipping at any rate makes them), and a
+frequency window within 977 ppm of the reference; with no data, beyond the pull-in, or while
+slipping it reads 0. The sequencer waits for it after the trim, raises FAIL.to_cdr after 32.77 us
+and waits on without adapting, and returns to the wait on any loss of it (docs/logic.md, "Lock on
+the data"). Its ports `dco_coarse_o[5:0]` and `dco_fine_o[7:0]` are the oscillator's c0..c5 and
+f0..f7; `cdr_lock_o` and the registers CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_ACQ, CDR_FREQ, CDR_DATA,
+CDR_STATUS, CDR_INTEG, CDR_FOUND, CDR_FERR and CDR_DSTAT are its controls and read-back
 (docs/logic.md, "Clock recovery (pilark_cdr)"); every reset value is the working one, and
-CDR_FREQ.acq_off with CDR_CODE still forces the codes. The acquisition runs from the reset; the
-phase loop from the end of the offset trim (the samplers' inputs are shorted during it: no
-data).
+CDR_FREQ.acq_off with CDR_CODE still forces the codes (software's, then, to keep them under the
+timed frequency). The acquisition runs from the reset and again on CTRL.restart; the phase loop
+from the end of the offset trim (the samplers' inputs are shorted during it: no data).
 
 What is closed where:
 - **The cdr bench** (`pilark/cdr_bench.py`, a command bench at tt, ss and ff) closes the clock
@@ -1171,12 +1180,18 @@ What is closed where:
   there); the rest of the model is the stated tt set. Cases: lock cases at +200 and -200 ppm (start phases 0, 0.25, 0.5,
   0.75 UI at tt; 0 and 0.5 at ss and ff, for CI's budget), sampler offsets drawn within +-8 mV
   with +-1 ps of skew between the slices, a 1 mV supply step, 10 mV peak to peak of 10 and 40 MHz
-  ripple, and the 40 MHz tolerance search. Rows (every corner): the phase lock time from the
-  frequency's acquisition (at most 20 us), the lock time from reset (at most 30 us), the slips in
-  the 50 us after lock (0), words with `cdr_lock_o` 1 while the phase slips (0), slips under the
-  supply step and the ripple (0), the 40 MHz tolerance (at least 0.15 UIpp), and whether the
-  netlist's oscillator is the ring the stated table is of (cdr_dco_table, by its device count,
-  1). The method of
+  ripple, CDR_FREQ.ref_cnt 20 and 64 with their references (250 and 78.125 MHz), CTRL.restart on
+  a locked loop, the cases that must not lock (no data: every decision the bench drives constant;
+  the transmitter +3000 ppm and -1 %, beyond the pull-in; ref_cnt mis-set to 31; the loop started
+  at fine 0 and 255 with the acquisition off), and the 40 MHz tolerance search. Times are the
+  receiver's (the sum of the oscillator's periods), not the logic's word count. Rows (every
+  corner): the phase lock time from the acquisition's hand-over (at most 20 us), the lock time from
+  reset (at most 30 us), the slips in the 50 us after lock (0), words with `cdr_lock_o` 1 while
+  the phase slips, over every case (0), words with `cdr_lock_o` 1 with no data (0), cases that must
+  not lock ending without FAIL.to_cdr or past the sequencer's wait (0), the lock again after a
+  restart (at most 30 us), slips under the supply step and the ripple (0), the 40 MHz tolerance
+  (at least 0.15 UIpp), and whether the netlist's oscillator is the ring the stated table is of
+  (cdr_dco_table, by its device count, 1). The method of
   each figure is in the bench's docstring. `make cdr` runs it at the three corners; `make jtol`
   runs the tolerance searches at 1, 4, 10 and 40 MHz at each corner (not part of CI).
 - **The logic bench** keeps the six training cases (no phase model); its clock-recovery cases moved
@@ -1198,21 +1213,29 @@ What is closed where:
   recovery closed and prints their eyes side by side (`rules_*`).
 
 Figures of the cdr bench (the logic in Verilator on the model, one seed, each corner's table of the
-regulated ring and its stated period jitter; no process corner enters otherwise): `signoff sim
-signoff/pilark.toml cdr --corner CORNER` on the working tree of 2026-12-21, tt from 01:55 to 02:04
-UTC, ss and ff side by side from 02:04 to 02:12:
+regulated ring and its stated period jitter; no process corner enters otherwise; times in the
+receiver's time): `signoff sim signoff/pilark.toml cdr --corner tt,ss,ff -j 8` on the working tree
+of 2026-12-21, 15:53 to 16:01 UTC (the RTL of this section, the lock on the data and the approach
+from the slowest code):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock cases (start phases); longest lock time from reset (row at most 30 us) | 8 (0, 0.25, 0.5, 0.75 UI) + offsets; 13.88 us | 4 (0, 0.5 UI) + offsets; 13.68 us | 4 (0, 0.5 UI) + offsets; 13.82 us |
-| Frequency acquired (within 1000 ppm) at +200 / -200 ppm; longest phase lock after it (row at most 20 us) | 5.20 / 3.72 us; 10.16 us | 3.60 / 4.98 us; 10.08 us | 4.14 / 3.98 us; 9.85 us |
+| Lock cases (start phases) and offsets; longest lock time from reset (row at most 30 us; ref_cnt 20 the longest) | 8 (0, 0.25, 0.5, 0.75 UI) + offsets + ref_cnt 20, 64; 19.78 us (16.20 at ref_cnt 32) | 4 (0, 0.5 UI) + offsets + ref_cnt 20, 64; 21.95 us (15.67) | 4 (0, 0.5 UI) + offsets + ref_cnt 20, 64; 20.43 us (16.73) |
+| The acquisition's hand-over at ref_cnt 32 / 20 / 64; longest phase lock after it (row at most 20 us) | 13.62 / 16.71 / 14.14 us; 3.07 us | 13.09 / 18.89 / 13.57 us; 3.07 us | 14.16 / 17.36 / 14.70 us; 3.07 us |
 | Slips in the 50 us after lock; words locked while slipping, every case | 0; 0 | 0; 0 | 0; 0 |
-| Codes held at the end (coarse; mean fine at +200 / -200 ppm) | 20; 148.8 / 152.5 | 10; 101.3 / 103.9 | 33; 77.4 / 82.7 |
-| Offsets within +-8 mV (7.54 mV the largest drawn) and +-1 ps slice skew: residual after trim; lock | 2.49 mV; 13.88 us, 0 slips | 2.49 mV; 13.68 us, 0 slips | 2.49 mV; 13.82 us, 0 slips |
+| Codes held at the end (coarse; mean fine at +200 / -200 ppm) | 20; 138.1 / 141.8 | 10; 106.5 / 109.0 | 32; 92.8 / 98.0 |
+| CTRL.restart at word 35,000 on a locked loop: lock again after it (row at most 30 us) | 16.16 us | 15.62 us | 16.70 us |
+| No data; the transmitter +3000 ppm and -1 %; ref_cnt mis-set to 31; the loop from fine 0 and 255 with the acquisition off: words with `cdr_lock_o` 1 (row 0 with no data); cases ending without FAIL.to_cdr or past the wait (row 0) | 0 in every case; 0 of 6 | 0; 0 of 6 | 0; 0 of 6 |
 | 1 mV rail step at 40 us; 10 mV pp ripple at 10 and 40 MHz: slips from the lock to the end (rows 0) | 0; 0, 0 | 0; 0, 0 | 0; 0, 0 |
-| The eye's phase error under the 40 MHz ripple (rms from the lock) | 0.029 UI | 0.035 UI | 0.029 UI |
-| Jitter tolerance at 40 MHz, the CI search: figure (first failing run); estimate at the figure; \|1 - H\| there (row at least 0.15 UIpp) | 0.0951 (0.100) UIpp; 0.113; 1.24 | 0.0517 (0.0544) UIpp; 0.0518; 1.45 | 0.1052 (0.1107) UIpp; 0.114; 1.15 |
-| The netlist's dco: devices; the stated table's ring (row cdr_dco_table) | 202; 202 (met) | 202; 202 (met) | 202; 202 (met) |
+| The eye's phase error under the 40 MHz ripple (rms from the lock) | 0.029 UI | 0.034 UI | 0.029 UI |
+| Jitter tolerance at 40 MHz, the CI search: figure (first failing run); estimate at the figure; \|1 - H\| there (row at least 0.15 UIpp) | 0.100 (0.1052) UIpp; 0.115; 1.24 | 0.0738 (0.0776) UIpp; 0.086; 1.39 | 0.0776 (0.0816) UIpp; 0.079; 1.18 |
+| The netlist's dco: devices; the stated table's ring (row cdr_dco_table) | 218; 218 (met) | 218; 218 (met) | 218; 218 (met) |
+
+The lock from reset is longer than before the approach (13.7 to 13.9 us in the runs of the same
+morning, when the binary search started from code 32 and the reset code was the tt code): the
+approach from the slowest code takes 9 to 11 windows where the binary search took 6, and the
+receiver's time, in which these figures are now taken, runs longer than the word count while the
+ring is slow.
 
 `make jtol` (the searches at 1, 4, 10 and 40 MHz at each corner, not part of CI), its commands run
 on the working tree of 2026-12-21 (05:30 to 05:55 UTC, 25 minutes and 50.0 CPU-minutes, two
@@ -1229,8 +1252,9 @@ measured at the figure:
 | 10 MHz | 0.0951 (0.100); 0.99 | 0.100 (0.105); 0.79 | 0.0776 (0.0816); 1.13 |
 | 40 MHz | 0.0951 (0.100); 1.24 | 0.0517 (0.0544); 1.45 | 0.1052 (0.1107); 1.15 |
 
-The 40 MHz figures repeat, to the last digit, those of the cdr bench's own search above (the same
-seed and tables). The loop's residual phase in the window was 0.023 to 0.028 UI rms at every point
+The 40 MHz figures of that run repeated, to the last digit, those of the cdr bench's own search of
+the same morning (the same seed and tables); `make jtol` was not rerun on the present RTL, whose
+40 MHz search gave the figures of the table above. The loop's residual phase in the window was 0.023 to 0.028 UI rms at every point
 (mostly the oscillator's walk over the loop's delay: "Clock recovery: jitter tolerance at 40 MHz",
 Analysis). At 10 MHz the loop no longer removes the jitter
 (|1 - H| 0.79 to 1.13), so at tt and ff the 10 MHz figure is no larger than the 40 MHz one. On
@@ -1285,6 +1309,6 @@ and one seed each; the data-instant rules, the reset):
   tables like the stated ring's at tt, ss and ff with the transmitter at +-200 ppm, the codes
   found 20 / 170, 5 / 154, 41 / 192, the hand-over at 11.40 us and `cdr_lock_o` at 13.99 us, no
   slip after it (Icarus, working tree, 2026-12-21; docs/logic.md). In the closed loop on the
-  model: the cdr bench above. Not caught by the lock: a transmitter beyond the pull-in
-  from the reference (out of the specification's 200 ppm), whose fast slip at the reference's
-  frequency reads as locked (docs/failures.md; `signoff/pending`, cdr-freq-acq).
+  model: the cdr bench above. The transmitter beyond the pull-in from the reference (out of the
+  specification's 200 ppm), whose fast slip at the reference's frequency read as locked then, no
+  longer locks: the lock reads the data ("Clock recovery", docs/logic.md, "Lock on the data").

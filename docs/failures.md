@@ -545,10 +545,79 @@ stated ring's at tt, ss and ff at +-200 ppm, the hand-over came at 11.40 us and 
 us with no slip after it (tests/test_rtl_cdr.py, Icarus, working tree, 2026-12-21); closed around
 the model from reset with nothing written (the cdr bench, each corner's table of the regulated
 ring, signoff sim at tt, ss and ff, 2026-12-21) every lock case locked at 13.7 to 13.9 us with no
-slip after it and no locked word while slipping. Still open: one false lock: a transmitter beyond the pull-in from the reference (3000 ppm in the module
-bench at tt) slips fast at the reference's frequency, which the monitor passes, and the vote
-windows read it quiet (cdr_lock_o 1 in 4050 of 5000 cycles with 462 slips); a data-side slip
-detector would see it. (`signoff/pending`: cdr-freq-acq)
+slip after it and no locked word while slipping. The false lock left then (a transmitter beyond
+the pull-in from the reference, 3000 ppm in the module bench at tt, slipping fast at the
+reference's frequency, which the monitor passes and the vote windows read quiet: cdr_lock_o 1 in
+4050 of 5000 cycles with 462 slips) is mended since: "Clock recovery: a lock on no data and on a
+clock slipping beyond the pull-in" below.
+
+## Clock recovery: a lock on no data and on a clock slipping beyond the pull-in
+The lock detector counted a vote window as quiet when its early-minus-late sum stayed within its
+bound, with no floor on the votes it held: with no data every vote is 0 and every window quiet,
+and with decisions that bear no relation to the clock (a transmitter beyond the pull-in, the
+oscillator at the reference) the sum stays small: cdr_lock_o read 1 on a slipping clock (the
+module bench at 3000 ppm, above; a design review's reading of the RTL for the no-data case). The
+sequencer's wait then ended on its time-out and went on to the thresholds and taps with no lock
+and no flag, and a later loss of the phase lock alone never brought it back. Fix (RTL): a window
+counts as quiet only with at least sym_min 2^(lock_win - 1) symmetric transitions in it (CDR_DATA
+.sym_min, reset 4: 64 in a 32-cycle window, a quarter of the 258 that PRBS7 gives at the trained
+thresholds), and an edge-miss count on the data side (an edge bit against the two decisions of one
+sign around it; a window with 8 or more is loud, 16 or more clears the lock; CDR_DATA.miss_max,
+reset 2); the sequencer's wait ends only on the lock, its time-out raises FAIL.to_cdr and holds
+the adaptation, and any loss of the lock (phase or frequency) returns it to the wait. Closed
+around the model (cdr bench, tt / ss / ff tables, working tree, 2026-12-21): no word locked with no
+data, with the transmitter at +3000 ppm or -1 %, or with CDR_FREQ.ref_cnt mis-set by -3.1 %,
+each run ending in the wait with FAIL.to_cdr; the model bench's trainings on the nominal and 14 dB
+channels read 0 edge misses a window after the lock and 196 symmetric transitions a window at the
+least, with no loss of lock (model bench at tt, ss and ff, working tree, 2026-12-21).
+
+## Frequency acquisition: the binary coarse search ran the logic's clock far over its timed period
+The coarse search was a binary search from code 32 at fine 40, and the reset code the tt code
+(20, 128): the logic's clock is the ring divided by 4, timed at 1000 ps, and the search presented
+codes up to 15 coarse steps faster than its target (on pilark.stated's tables 4.42 GHz at tt at
+code 16; a target at 31 at ff would have tried code 16, about 25 % fast), and the reset code ran
+the ring at 4.87 GHz at ff until the reference's first window (a design review's reading, not
+simulated). Fix (RTL): the reset code is the slowest (63, 255) at every corner, and the coarse
+search approaches the target from there by steps that never pass it (the ring's period about
+linear in the code: the step is the count error over a bound of the largest period step), stopping
+within 1.56 % below it, the fine search coming down from fine 255; the fastest code it presents is
+one coarse step less that 1.56 % over the target (+1.9 % at ss), and flow/pilark_logic.sdc times
+clk_1g_i at 970 ps (4.12 GHz at the ring).
+
+## Frequency acquisition: the fine move and the windows tied to a reference count of 32
+The fine search moved the code by e 2^(8 - j) LSB, right only for CDR_FREQ.ref_cnt 32: at 20 the
+gain per window would have been about 2.5 at ff (it would diverge) and the windows 0.6 times as
+long (a design review's estimate from the tables). The monitor's re-search could also stick: with
+the integral at a rail and the monitor between its tolerance and 16 counts the fine search was
+never entered again, and CTRL.restart did not run the acquisition again. Fix (RTL): the windows
+scaled to ref_cnt's power of two and each count error by 1/(1 + f) to 12.5 % (f its fraction over
+that power: "Any reference" in rtl/pilark_fll.sv); CDR_DATA.reacq_n (reset 4) monitor windows in a
+row out of tolerance or with the integral at a rail start the fine search again; CTRL.restart
+restarts the acquisition. In the closed loop on the model (cdr bench, working tree, 2026-12-21)
+ref_cnt 20 (a 250 MHz reference) and 64 (78.125 MHz) locked at 19.8 / 21.9 / 20.4 us and 16.7 /
+16.2 / 17.3 us from reset at tt / ss / ff, and a restart after the lock locked again within 15.6 to
+16.7 us.
+
+## Frequency acquisition: the scaled count error in one 1 GHz cycle, and the window's length computed in it
+With the count error scaled in one stage (a clamp, a shifted and negated term, an 18-bit sum) the
+flow's clock-tree repair left -513 ps on u_cdr.u_fll.p3_q at 970 ps; with the negation folded
+into the adder's carry and p3 one 17-bit adder from registers, -92 ps there, and -258 ps on
+at_last_q before the repair, whose compare took the window's length (state, step and the
+reference's scale: two short additions and a shift) in the same cycle (signoff sim flow, working
+tree, 2026-12-21, each stopped at the clock tree). Fix: p3 in two stages (its lower 9 bits with
+their carry, then the upper 8), the window's length, its last base window and its expected count
+each a register of registers, a window opening only once they hold the next window's (busy_q);
+the verdict passes seven stages.
+
+## Logic bench: the clock recovery enabled on a clock its codes do not move
+The logic bench trains the logic on the model at its fixed instant, where the oscillator's codes
+drive nothing. With the sequencer now waiting for the lock before it adapts and returning to its
+wait at any loss of it, five of its six cases stopped in the wait (cal_done 0, FAIL.to_cdr): the
+loop, whose votes a fixed phase keeps one-sided, ran its integral to a rail and the lock it had
+held fell (signoff sim logic, working tree, 2026-12-21; before, the lock's loss alone did not
+bring the sequencer back). Fix (bench): the logic bench and the tap rules' fixed-phase comparison
+(pilark.edge_compare) write CDR_CTRL.en 0, as a lane on a fixed clock would; the clock recovery's
+cases are the cdr bench's, on the phase model.
 
 ## Frequency acquisition: a window's verdict in one 1 GHz cycle
 The first pilark_fll (on clk_1g_i, 1 ns) took a window's count error, its clamp, the fine move's

@@ -120,10 +120,16 @@ depends on it (the PRBS checker and the loops keep three symbols of history acro
 
 ## Timing
 
-`clk_i` (2 ns) and `clk_1g_i` (1 ns) come from one source with coincident rising edges, so the
-constraints declare both clocks at time 0 and leave the paths between them timed (no false path,
-no multicycle): the only ones are `word0`/`word1` (clk_1g_i) to the 160-bit pair register
-(clk_i), single flop-to-flop paths of 1 ns. Everything else is on `clk_i` with registered
+`clk_i` (2 ns at the ring's 4 GHz) and `clk_1g_i` (1 ns) come from one source, the ring the
+clock recovery steers, with coincident rising edges, so the constraints declare both clocks at
+time 0 and leave the paths between them timed (no false path, no multicycle): `word0`/`word1`
+(clk_1g_i) to the 160-bit pair register (clk_i), and between `pilark_fll` (clk_1g_i) and
+`pilark_cdr` / `pilark_cdr_regs` (clk_i) both ways, single flop-to-flop paths of one `clk_1g_i`
+period. The flow times them at 970 and 1940 ps (4.12 GHz at the ring), above every code the
+frequency acquisition presents ("Frequency acquisition (pilark_fll)"): the routed logic met it
+with +50.9 ps of setup slack at the slow corner, on the count error's 16-bit increment in
+`pilark_fll` (signoff sim flow, working tree, 2026-12-21 15:17 to 15:52 UTC, before the fine
+search's K28 table: the project overview, "The logic through the OpenROAD flow"). Everything else is on `clk_i` with registered
 stages: the decode (`data_o` and the bubble flags' count registered; the loops' statistics are
 counted straight from the pair register), the bubble count (the registered count delayed a cycle,
 then added), the PRBS comparison (64 bits counted and registered, delayed a cycle, then the
@@ -294,7 +300,7 @@ symbols of one slice, or 1024 symbols of all four. A window is 65 cycles, 130 ns
 |---|---|---|---|
 | 0 start | nothing; every loop at its start value; `cal_o` 1 | 16 cycles | - |
 | 1 trim | binary search of every sampler's trim (steps 32..1 codes, majority of 256 decisions), one check window; `cal_o` 1, taps and IIR 0 | 7 windows and the last serial pass (475 cycles) | 1024 |
-| 7 wait for the clock recovery (only with CDR_CTRL.en 1) | nothing adapts; `cal_o` 0, the clock recovery runs from CdrCalWait = 8 cycles after the trim ("Clock recovery") | `cdr_lock_o` 1 (or CDR_CTRL.en written 0) | 16384 (32.77 us: the frequency acquisition's longest path, with one coarse step, about 22 us from reset; FAIL.to_cdr) |
+| 7 wait for the clock recovery (only with CDR_CTRL.en 1; and again after a loss of the lock or the frequency, from any later state) | nothing adapts; `cal_o` 0, the clock recovery runs from CdrCalWait = 8 cycles after the trim ("Clock recovery") | `cdr_lock_o` 1 (or CDR_CTRL.en written 0) only | 16384 (32.77 us: the lock from reset takes 15.7 to 21.9 us of the receiver's time on the cdr bench's cases): sets FAIL.to_cdr, and the wait goes on |
 | 2 threshold coarse | THER of each slice rises one code a window while the error sampler reads one on more than 64 of 256 symbols | every slice crossed under 25 % after being over it | 4225 (65 windows: THER's 63 steps and two) |
 | 3 threshold tracking | sign-sign on level-3 symbols (u3 = 1): +1 when the error bit is 1, -1 when 0; goes on after this phase. The tap loops start here too (below) | every slice settled or saturated | 8192 |
 | 4 tap adaptation | FIR tap per slice (D-1's polarity), IIR amplitude (D-2), then, once the amplitude has settled, the IIR index {r, c} (D-3), by the tap rule of CTRL.edge_mode ("Tap rules") | every loop settled or saturated | 16384 |
@@ -620,7 +626,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | Address | Register | Field | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|---|
 | 0x00 | ID | value | 15:0 | ro | 0x504c | constant 0x504C |
-| 0x01 | CTRL | restart | 0 | w1p | 0x0 | restart the sequencer from the offset trim |
+| 0x01 | CTRL | restart | 0 | w1p | 0x0 | restart the sequencer from the offset trim and the clock recovery's frequency acquisition from its start |
 | 0x01 | CTRL | prbs_clear | 1 | w1p | 0x0 | clear the PRBS error count |
 | 0x01 | CTRL | bubble_clear | 2 | w1p | 0x0 | clear the bubble count |
 | 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
@@ -649,7 +655,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x05 | FAIL | to_th_coarse | 9 | ro | 0x0 | the threshold coarse phase timed out |
 | 0x05 | FAIL | to_th_track | 10 | ro | 0x0 | the threshold tracking phase timed out |
 | 0x05 | FAIL | to_adapt | 11 | ro | 0x0 | the tap adaptation phase timed out |
-| 0x05 | FAIL | to_cdr | 12 | ro | 0x0 | the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 16384 cycles (32.77 us) |
+| 0x05 | FAIL | to_cdr | 12 | ro | 0x0 | the wait for the clock recovery's lock (after the trim, CDR_CTRL.en 1) timed out: cdr_lock_o not 1 within 16384 cycles (32.77 us); the sequencer waits on, adapting nothing, until the lock comes |
 | 0x06 | SAT_SLICE | tap | 3:0 | ro | 0x0 | slices whose FIR tap saturated |
 | 0x06 | SAT_SLICE | ther | 7:4 | ro | 0x0 | slices whose THER saturated |
 | 0x06 | SAT_SLICE | eye | 11:8 | ro | 0x0 | slices whose eye check failed |
@@ -660,10 +666,13 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x0b | CAL_TIME | t64 | 15:0 | ro | 0x0 | clk_i cycles / 64 from the start to the end of the first pass (saturating) |
 | 0x0c | IIR_M | m | 5:0 | frc | 0x0 | IIR amplitude code (iir_m_o) |
 | 0x0d | IIR_RC | index | 5:0 | frc | 0x27 | tau rank (0 shortest): {iir_r_o, iir_c_o} = tau_rc(index) of pilark_tables_pkg; 39 is {7, 2}, 129 ps on the stated table |
-| 0x0e | CDR_FREQ | ref_cnt | 7:0 | rw | 0x20 | the frequency acquisition's expected count of clk_1g_i cycles (the oscillator / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz |
+| 0x0e | CDR_FREQ | ref_cnt | 7:0 | rw | 0x20 | the frequency acquisition's expected count of clk_1g_i cycles (the oscillator / 4) in ref_div reference periods: 32 for 156.25 MHz and 4 GHz; a count that puts the target over 4.12 GHz runs the logic past its timed clock |
 | 0x0e | CDR_FREQ | ref_div | 11:8 | rw | 0x5 | reference periods in the acquisition's base window (0 taken as 1) |
-| 0x0e | CDR_FREQ | acq_off | 12 | rw | 0x0 | 1: no frequency acquisition: the loop starts from CDR_CODE and the lock ignores the frequency monitor |
-| 0x0e | CDR_FREQ | mon_tol | 15:13 | rw | 0x1 | the frequency monitor's tolerance: |count error| in a window of 64 base windows (2048 ns, 488 ppm a count) above it clears cdr_lock_o |
+| 0x0e | CDR_FREQ | acq_off | 12 | rw | 0x0 | 1: no frequency acquisition: the loop starts from CDR_CODE (which must then keep the ring under 4.12 GHz, the logic's timed clock) and the lock ignores the frequency monitor |
+| 0x0e | CDR_FREQ | mon_tol | 15:13 | rw | 0x1 | the frequency monitor's tolerance: |count error| in a monitor window (2048 ns and 488 ppm a count at ref_cnt 32) above it clears cdr_lock_o |
+| 0x0f | CDR_DATA | sym_min | 3:0 | rw | 0x4 | a lock window counts as quiet only with at least sym_min 2^(lock_win - 1) symmetric transitions (sym_min / 2 a cycle; 0: no floor) |
+| 0x0f | CDR_DATA | miss_max | 7:4 | rw | 0x2 | a lock window is loud at miss_max 2^lock_win / 8 edge misses (an edge bit against the two decisions around it) and clears cdr_lock_o at twice that (0: not read) |
+| 0x0f | CDR_DATA | reacq_n | 10:8 | rw | 0x4 | monitor windows in a row out of CDR_FREQ.mon_tol, or with the loop's integral at an end, before the fine search runs again (0 taken as 1) |
 | 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
 | 0x14..0x17 | THER | ther | 5:0 | ro | 0x0 | adapted error-sampler threshold of slice s, before the trim |
 | 0x18 | CDR_CTRL | en | 0 | rw | 0x1 | 1: the clock recovery runs once the sequencer is past the offset trim (cal_o 0); 0: it holds CDR_CODE.fine_start, lock cleared |
@@ -674,21 +683,23 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x19 | CDR_LOCK | lock_win | 3:0 | rw | 0x5 | lock window 2^lock_win cycles (below 2 taken as 2) |
 | 0x19 | CDR_LOCK | lock_frac | 7:4 | rw | 0x1 | a window is quiet when |sum of votes| <= 2^(lock_win - lock_frac) |
 | 0x19 | CDR_LOCK | lock_n | 11:8 | rw | 0x8 | quiet windows for cdr_lock_o (0 taken as 1) |
-| 0x1a | CDR_CODE | coarse | 5:0 | rw | 0x14 | the oscillator's coarse code (dco_coarse_o), held; not stepped by the loop |
-| 0x1a | CDR_CODE | fine_start | 13:6 | rw | 0x80 | the fine code (dco_fine_o) while the loop holds, and the integral's start |
+| 0x1a | CDR_CODE | coarse | 5:0 | rw | 0x3f | the oscillator's coarse code (dco_coarse_o) with CDR_FREQ.acq_off 1, held; not stepped by the loop; its reset, the slowest code, is also the code from the reset to the acquisition's first window |
+| 0x1a | CDR_CODE | fine_start | 13:6 | rw | 0xff | the fine code (dco_fine_o) while the loop holds, and the integral's start (with acq_off 1) |
 | 0x1b | CDR_STATUS | locked | 0 | ro | 0x0 | cdr_lock_o |
 | 0x1b | CDR_STATUS | acq | 3 | ro | 0x1 | 1: the loop runs on the acquisition gains (CDR_ACQ), from its start until cdr_lock_o first rises; 0: on CDR_CTRL's kp, ki |
-| 0x1b | CDR_STATUS | near_end | 2:1 | ro | 0x0 | {integral above 239 LSB, below 16 LSB}: the fine code near an end of its range |
-| 0x1b | CDR_STATUS | fine | 15:8 | ro | 0x80 | the fine code in effect (dco_fine_o) |
-| 0x1c | CDR_INTEG | integ | 15:0 | ro | 0x8000 | the loop's integral, its upper 16 bits: fine LSB in 8.8 |
+| 0x1b | CDR_STATUS | near_end | 2:1 | ro | 0x2 | {integral above 239 LSB, below 16 LSB}: the fine code near an end of its range |
+| 0x1b | CDR_STATUS | fine | 15:8 | ro | 0xff | the fine code in effect (dco_fine_o) |
+| 0x1c | CDR_INTEG | integ | 15:0 | ro | 0xff00 | the loop's integral, its upper 16 bits: fine LSB in 8.8 |
 | 0x1d | CDR_ACQ | kp_acq | 2:0 | rw | 0x6 | the acquisition's proportional step 2^kp_acq / 16 fine LSB a vote (from the loop's start until cdr_lock_o first rises) |
 | 0x1d | CDR_ACQ | ki_acq | 7:4 | rw | 0x5 | the acquisition's integral step 2^-ki_acq fine LSB a vote |
-| 0x1e | CDR_FOUND | coarse | 5:0 | ro | 0x14 | the coarse code the frequency acquisition found (held by the loop; CDR_CODE.coarse with CDR_FREQ.acq_off 1) |
-| 0x1e | CDR_FOUND | fine | 13:6 | ro | 0x80 | the fine code it found (the integral's start) |
+| 0x1e | CDR_FOUND | coarse | 5:0 | ro | 0x3f | the coarse code the frequency acquisition found (held by the loop; CDR_CODE.coarse with CDR_FREQ.acq_off 1) |
+| 0x1e | CDR_FOUND | fine | 13:6 | ro | 0xff | the fine code it found (the integral's start) |
 | 0x1f | CDR_FERR | err | 11:0 | ro | 0x0 | the last frequency window's count error: count - expected (two's complement, clamped to -2048..2047) |
 | 0x1f | CDR_FERR | state | 14:12 | ro | 0x0 | acquisition: 0 off, 1 coarse search, 2 fine search, 3 found (the loop not yet running), 4 tracking (the monitor) |
 | 0x1f | CDR_FERR | freq_ok | 15 | ro | 0x0 | the last monitor window within CDR_FREQ.mon_tol |
 | 0x20..0x33 | TRIM | trim | 6:0 | frc | 0x0 | signed offset trim of sampler q = 5s + w (two's complement, -63..63) |
+| 0x34 | CDR_DSTAT | misses | 7:0 | ro | 0x0 | the last lock window's edge misses (saturating at 255) |
+| 0x34 | CDR_DSTAT | syms | 15:8 | ro | 0x0 | the last lock window's symmetric transitions / 4 (saturating at 255) |
 | 0x40..0x53 | TH | word | 6:0 | frc | 0x0 | signed threshold word of sampler q (adapted + trim, saturated; two's complement) |
 <!-- regmap table: end -->
 
@@ -713,15 +724,18 @@ design note (rules, arithmetic, figures); in short:
   code; two gears: CDR_ACQ's kp_acq, ki_acq from the loop's start until `locked_o` first rises,
   then CDR_CTRL's kp, ki until the loop holds again (CDR_STATUS.acq says which); I and the code saturate at both ends (never wrap). A late clock (v = +1) lowers the code:
   a set bit lowers the frequency. The coarse code is held while the loop runs, the frequency
-  acquisition's (`coarse_i`, CDR_CODE, with CDR_FREQ.acq_off 1) (a coarse step is 161 to 185 fine
-  LSB, not known to better than about 7 %: a step inside the loop would lose the data);
-  `near_end_o` flags an integral within 16 LSB of an end.
+  acquisition's (`coarse_i`, CDR_CODE, with CDR_FREQ.acq_off 1) (a coarse step is about 215 fine
+  LSB of 78 to 160 ppm on pilark.stated's tables, not known to better than about 7 %: a step
+  inside the loop would lose the data); `near_end_o` flags an integral within 16 LSB of an end.
 - Lock detector: windows of 2^`lock_win_i` cycles, quiet when |sum of votes| <= 2^(`lock_win_i` -
-  `lock_frac_i`); a score +1 a quiet window, -4 a loud one; `locked_o` from a score of `lock_n_i`
-  until it falls to 0. With the acquisition on, a frequency window beyond CDR_FREQ.mon_tol (the
-  monitor, below) clears the score and `locked_o`, and so does the integral at either rail: the
-  vote windows catch slips slower than about 325 ppm, the monitor offsets over 977 ppm from the
-  reference (mon_tol 1); a transmitter beyond the pull-in from the reference is not caught (below).
+  `lock_frac_i`), the window holds at least CDR_DATA.sym_min 2^(`lock_win_i` - 1) symmetric
+  transitions, and fewer than CDR_DATA.miss_max 2^`lock_win_i` / 8 edge misses ("Lock on the
+  data", below); a score +1 a quiet window, -4 a loud one; `locked_o` from a score of `lock_n_i`
+  until it falls to 0, and at once at a window with twice the misses (a slip). With the
+  acquisition on, a frequency window beyond CDR_FREQ.mon_tol (the monitor, below) clears the
+  score and `locked_o`, and so does the integral at either rail: the vote sums catch slips
+  slower than about 325 ppm, the edge misses every slip that sweeps the phase through the UI and
+  the absence of data, the monitor offsets over 977 ppm from the reference (mon_tol 1).
 - Latency: the word on the inputs at clk_i edge t sets the vote at t (the flags, the two counts,
   the difference and the vote rule in one stage) and moves `code_o` by the proportional step at
   edge t + 1 and by the integral's step at t + 2: 2 and 3 edges from `pilark_deser2`'s pair
@@ -749,89 +763,136 @@ design note (rules, arithmetic, figures); in short:
   range (at +200 ppm, tt: 322 cycles against 1154 on the tracking gains alone). The frequency
   acquisition (below) now brings the loop within the pull-in from any code.
 
+### Lock on the data
+
+The lock detector's design note is `rtl/pilark_cdr.sv`'s header ("Lock detector", "Data",
+"Slip detector"); in short:
+
+- Data: a window counts as quiet only with at least `sym_min` 2^(`lock_win` - 1) symmetric
+  transitions in its first 2^`lock_win` - 1 cycles (CDR_DATA.sym_min, reset 4: 64 in the 32-cycle
+  window). With no data every vote is 0 and the sum alone reads quiet. PRBS7 as PAM4 holds about a
+  quarter of its symbol pairs symmetric: 258 in the 1024 symbols of a 32-cycle window at ff's
+  trained codes on the nominal channel, about 450 at the wait's thresholds (all three data
+  samplers near 0, so every sign change pairs 0 and 3), the model at fixed phases (a study run of
+  2026-12-21, not kept); the reset asks for a quarter of the lower. In the closed loop on the model
+  (the model bench at tt, ss and ff, working tree, 2026-12-21: its four trainings a corner, two
+  tap rules on the nominal and 14 dB channels) CDR_DSTAT.syms read 49 to 62 (196 to 248
+  transitions) in every window recorded after the lock.
+- Slip detector: an edge miss is a symbol pair whose decisions lie on one side of 0 (their middle
+  samplers' bits equal) with the edge bit between them on the other. Near the lock it does not
+  happen; when the phase sweeps the UI, the data instants reach the crossings of the symbols sent
+  and their decisions lose their sign while the edge bit between them does not. The same study at
+  fixed phases: 0 misses in a 32-cycle window within about 0.1 UI of the lock point, 6 at +0.1 UI
+  on a 14 dB channel, 30 to 70 at 0.2 to 0.5 UI; slipping at 300 to 10 000 ppm, 19 to 26 a window
+  (16 at the least) on the nominal channel and 8 to 14 on the 14 dB one. CDR_DATA.miss_max 2 (the
+  reset) makes a window with 8 misses or more loud (a slip never builds a score) and one with 16
+  or more clear the lock at once. In the closed loop on the model (as above) CDR_DSTAT.misses read 0
+  in every window recorded after the lock, and `cdr_lock_o` did not fall after it in any of the
+  twelve trainings.
+- What each part reads: the vote sums slips up to about 325 ppm; the edge misses a slip however
+  fast, whatever the frequency monitor says (a transmitter beyond the pull-in with the oscillator
+  at the reference: 3000 ppm read locked in 4050 of 5000 cycles before it); the transition floor
+  the absence of data; the monitor the oscillator against the reference.
+- The sequencer ("The sequencer", state 7): its wait ends only on `cdr_lock_o`; its time-out
+  (16384 cycles) raises FAIL.to_cdr and the wait goes on, adapting nothing, so that the done state
+  is reached only through a lock; after a wait that ended on the lock, any loss of the lock (the
+  phase lock or the frequency monitor) brings it back to the wait.
+
 ### Frequency acquisition (pilark_fll)
 
 The chosen design is a reference-clock frequency-locked acquisition (`rtl/pilark_fll.sv`, inside
 `pilark_cdr`, on `clk_1g_i`; its header is the design note). Its pull-in range is the whole
 oscillator: every coarse code 0 to 63 with the fine code, against a reference the registers
 describe (CDR_FREQ: `ref_cnt` counts of `clk_1g_i` in `ref_div` reference periods, reset 32 in 5,
-156.25 MHz against 4 GHz). From the reset, with no register written:
+156.25 MHz against 4 GHz). From the reset, with no register written (times at ref_cnt 32, in the
+reference's time):
 
 | Step | Windows | Resolution (1 count) | Time |
 |---|---|---|---|
-| first base window (loads coarse 32, fine 40) | 32 ns | | 32 ns |
-| coarse binary search, fine held at 40, bit 5 first | 6 x 512 ns, a 32 ns skip after each | 1953 ppm | 3.26 us |
-| fine search: fine += e 2^(8 - j) LSB, from 128 | 256, 512, 1024, 2048, 4096 ns, each with its skip | 3906 to 244 ppm | 8.10 us |
-| hand-over to the bang-bang loop (its integral loaded with the found fine code; each window's verdict 4 cycles after it) | | | 11.40 us |
-| monitor windows (`freq_ok`), vote windows (`cdr_lock_o`) | 2048 ns, back to back | 488 ppm | about 2.6 us more |
+| the reset code (63, 255): the slowest at every corner | | | to the first base window, 32 ns |
+| coarse approach from code 63 at fine 255, down by n = |e_n| / 21.3 codes a window (at least 1), stopping at x >= -1.56 % (a one-code step past the target steps back) | about 9 to 11 windows of 512 ns, each opening at the first reference edge after its predecessor's verdict | 1953 ppm | about 5.5 to 6 us |
+| fine search from 255: fine += 28 e_n / 2^step LSB | 256, 512, 1024, 2048, 4096 ns | 3906 to 244 ppm | about 8.1 us |
+| hand-over to the bang-bang loop (its integral loaded with the found fine code) | | | about 13.6 us |
+| monitor windows (`freq_ok`), vote windows (`cdr_lock_o`) | 2048 ns back to back; 64 ns | 488 ppm | about 2.6 us more |
 
 - Counting: the reference through two flops (the only clock crossing; the metastability
   argument is in the module's header: a late resolution moves an edge by one cycle, which is
   the count's own +-1), a base-window divider, and one counter of the count error, started at
-  1 - `ref_cnt` 2^j when a window opens (from registers: no 1 GHz cycle holds more than an
-  increment; the verdict then takes four register stages: the module's header, "Timing", with
-  the three versions that failed the flow's setup repair at 1 GHz).
-- Coarse search: fine 40 rather than 128 during it puts the target between fine 40 and 40 plus
-  one coarse step (161 to 185 LSB), the middle of the range, give or take the 1953 ppm
-  resolution (13 to 32 LSB): fine 8 to 247; at 128 about half the cases would end past 255.
-- Fine search: the move is the count error's LSB on 122 ppm a LSB (the middle of 61 to 146),
-  so each window removes 50 to 120 % of the error and the windows double as it shrinks. A
-  binary search on the sign alone cannot end finer than its shortest window (a wrong decision
-  near the target is never undone): a Python model of the counts' quantisation (fine LSB 61, 95
-  and 146 ppm, targets over the range; run 2026-12-21, not kept in the repository) ended the
-  sign search with windows of 256 to 4096 ns up to 4700 ppm off and this one within 532 ppm
-  (over two draws; 486 / 254 / 378 ppm at 61 / 95 / 146 ppm a LSB in one).
+  1 - `ref_cnt` 2^j' when a window opens (from registers: no 1 GHz cycle holds more than an
+  increment; the verdict then takes seven register stages: the module's header, "Timing", with
+  the versions that failed the flow's setup repair at 1 GHz and 970 ps).
+- Any reference: the windows are 2^j' base windows with j' = j + 5 - k for `ref_cnt` in [2^k,
+  2^(k+1)), so that a window's expected count is 2^(j+5) (1 + f) whatever `ref_cnt`, and every
+  count error is scaled by 1 / (1 + f) to 12.5 % (a constant of the three bits after
+  `ref_cnt`'s leading one: one adder); at the reset (32) nothing changes.
+- Coarse approach: the ring's period is about linear in the coarse code (5.2 to 8.0 ps a code on
+  the stated tables), so the codes between a period P and the target's are at least 29 |x| for a
+  count that reads x below the target; the step 24 |x| never passes it. It replaces a binary search
+  that presented codes up to 15 coarse steps faster than its target and so ran the logic's clock
+  far over its timed period (docs/failures.md). The fastest code it presents is its last trial, at
+  most one coarse step less the 1.56 % over the target (+1.9 % at ss's 3.4 % step); the fine
+  search then comes down from 255; `flow/pilark_logic.sdc` times `clk_1g_i` at 970 ps (4.12 GHz
+  at the ring), above every code the module bench saw presented on the stated tables.
+- Fine search: the move is the error's LSB on 140 ppm a LSB (between the stated tables' 78 and
+  160), so each window removes 56 to 114 % of the error (within the 11 % of the scale) and the
+  windows double as it shrinks. On 163 ppm a LSB (the slowest LSB, so that the search would never
+  pass its target) the module bench handed over up to 821 ppm off at ff's 78 ppm (each window took
+  out only 48 %); a Python model of the counts' quantisation (a study run, not kept) ended within
+  433 / 298 / 356 ppm at 78 / 110 / 160 ppm a LSB with 140 ppm, and presented at most 0.84 % over
+  the target.
 - Coarse boundary: a fine search ending below 16 or above 239 steps the coarse code (once more
-  at most, and only on in the same direction) and searches again (8.1 us more).
+  at most, and only on in the same direction) and searches again (8.1 us more). With the
+  approach's stop a target at 4 GHz on the stated tables lies at fine 24 to 239, inside it, on
+  paper; the module bench took the step with the reference moved +1 % at tt and +0.8 % at ss, and
+  on a table whose coarse step the approach's stop leaves beyond the window.
 - Monitor: after the hand-over the same counter over 2048 ns windows; `freq_ok` is |e| <=
   `mon_tol` (reset 1): it passes any offset under 488 ppm from the reference and fails any over
-  977 ppm; over 16 counts (7800 ppm) the fine search starts again.
+  977 ppm; one window over 16 counts (7800 ppm), or CDR_DATA.reacq_n (reset 4) windows in a row out
+  of tolerance or with the loop's integral at either rail, start the fine search again (coarse
+  kept), so that no state stays unlocked for good; CTRL.restart runs the whole acquisition again.
 - Status: CDR_FOUND (the codes found), CDR_FERR (the last window's count error, the state: 0
-  off, 1 coarse, 2 fine, 3 found, 4 tracking; `freq_ok`); CDR_FREQ.acq_off 1 gives the loop of
+  off, 1 approach, 2 fine, 3 found, 4 tracking; `freq_ok`); CDR_FREQ.acq_off 1 gives the loop of
   before (CDR_CODE's codes, the lock without the monitor).
-- Not caught by the lock: a transmitter beyond the loop's pull-in (about 1560 ppm) from the
-  reference, out of the specification's 200 ppm: the oscillator stays at the reference's
-  frequency, the monitor passes it and the vote windows read the fast slip quiet (the module
-  bench with the transmitter 3000 ppm off at tt: `locked_o` 1 in 4050 of the last 5000 cycles,
-  462 slips; Icarus, working tree, 2026-12-21). A detector on the data side (decisions against
-  the edge samples) would see it; not built (`signoff/pending`, cdr-freq-acq).
 
-Module bench (`tests/test_rtl_cdr.py`, `rtl/tb/tb_cdr.sv`'s loop mode with `+dco=1`: the
-oscillator from a table, coarse steps of cstep spread 0.94 to 1.06 over the codes, the fine LSB
-constant, fc at the coarse code nearest 4 GHz 4000 ppm fast at fine 128; the reference as
-floor(2 f_ref t) mod 2 of the oscillator's accumulated time t, set at each falling edge of
-`clk_1g_i`; the phase integrator of the loop mode with the walk of 0.0088 UI rms a cycle, seed 1,
-the reset gains; Icarus, working tree, 2026-12-21; the RTL, not the schematic). Times are of the
-oscillator's time:
+Module bench (`tests/test_rtl_cdr.py`, `rtl/tb/tb_cdr.sv`'s loop mode with `+dco=1` in Verilator,
+built once a pytest run; the stimulus mode in Icarus; a test runs two loop cases in both and
+requires the same lines): the oscillator from a table (`+tab`: pilark.stated's tables of tt, ss
+and ff, `pilark.phase.DcoTable.stated`, or a synthetic one of coarse steps spread 0.94 to 1.06
+over the codes), the reference as floor(2 f_ref t) mod 2 of the oscillator's accumulated time t;
+the decisions and every edge bit sampled at the phase on the straight line between the symbols
+sent (so that edge misses come only from a phase far from the lock), the walk of 0.0088 UI rms a
+cycle, seed 1, the reset gains; the RTL, not the schematic (Verilator, working tree, 2026-12-21,
+after the fine search's move on 140 ppm a LSB):
 
-| Table (cstep, LSB, code nearest 4 GHz), transmitter | found coarse / fine, ppm from the reference at the hand-over | hand-over | `cdr_lock_o` | after the lock |
-|---|---|---|---|---|
-| tt (1.7 %, 95 ppm, 20), +200 ppm | 20 / 170, -196 ppm | 11.40 us | 13.99 us | no slip, locked to the end |
-| tt, -200 ppm | 20 / 170, -196 ppm | 11.40 us | 13.99 us | no slip, locked |
-| ss (2.5 %, 146 ppm, 5; the reset code 31 % slow), +200 ppm | 5 / 154, -104 ppm | 11.40 us | 13.99 us | no slip, locked |
-| ff (1.1 %, 61 ppm, 41; the reset code 26 % fast), -200 ppm | 41 / 192, +80 ppm | 11.40 us | 13.99 us | no slip; `cdr_lock_o` 0 in 784 of the last 2000 cycles (the vote windows at ff, as before), `freq_ok` 1 |
-| a boundary table (2.146 %, 95 ppm, fc[20] 11200 ppm fast), 0 ppm | 21 / 14 after a coarse step, -118 ppm | 19.49 us | 22.09 us | locked |
+| Case | Result |
+|---|---|
+| stated tables from reset, the reference moved -20000 to +20000 ppm over a coarse step, the transmitter +-200 ppm | hand-over within -78.5 to +192.7 ppm at tt, -233.1 to +432.6 at ss, -290.5 to -0.4 at ff; locked from cycle 6877 to 8200, 11 184 to 11 579 for the two cases that took the coarse boundary step (tt +1 %, ss +0.8 %); no slip after the lock |
+| the fastest ring frequency presented from the reset | 4.0832 / 4.0859 / 4.0823 GHz at tt / ss / ff, under the 4.1237 GHz at which `flow/pilark_logic.sdc` times `clk_1g_i` |
+| CDR_FREQ.ref_cnt 20, 32, 64 with their references | hand-over at -0.4 / +108.1 / +108.1 ppm (tt), -39.8 / +432.6 / -197.1 (ss), -353.3 / -121.7 / -121.7 (ff); each locked |
+| no data, tt / ss / ff | one hand-over; `locked_o` never 1; CDR_DSTAT 0 |
+| the transmitter +-3000 and +-10000 ppm (beyond the pull-in) | `locked_o` never 1 (329 to 926 slips in the last 3000 cycles; 89 to 90 % of the windows with 16 edge misses or more); before the lock read the data, 3000 ppm read locked in 4050 of 5000 cycles |
+| the integral put at 0 or at its top on a locked tt case | `locked_o` 0 from the next window; the fine search again 2.7 us later (reacq_n 4 windows); found 20 / 140 and locked again |
+| CTRL.restart on a locked tt case; and during the fine search | the approach and the fine search again, found 20 / 140, locked again at cycle 16 543; a restart during the fine search: one hand-over and a lock |
+| ref_cnt mis-set to 33 and 31 | never locked; found 19 / 53 and 21 / 217; with 33 the ring reached 4.1276 GHz, over the timed 4.1237 GHz (a register's misuse: `signoff/pending`, cdr-overclock-by-register) |
+| a synthetic table whose target lies beyond the fine window at the approach's code (2.146 %, 95 ppm, fc[20] 11200 ppm fast) | nine approach windows, a boundary step, found 21 / 16 (-118.3 ppm), locked from cycle 11 317; `cdr_lock_o` then 0 in 256 of the last 1000 cycles with no slip (the vote windows on this ideal loop: a strict xfail, `signoff/pending`, cdr-lock-vote-walk) |
 
-Forced slips: the loop opened at the hand-over (the oscillator keeps the found code; +200 ppm at
-tt): `cdr_lock_o` never rose (the vote windows read the slow slip; 44 slips after cycle 6000). The reference moved by +3000
-ppm at row 8000 of a locked tt case: the monitor's windows read -4 (the partial one) and -6
-counts, `cdr_lock_o` fell 742 cycles after the step (at the first window's verdict) and stayed 0,
-no re-acquisition (under 16 counts). Count known answers: an oscillator that no code moves, 1 %
-fast (slow): the coarse windows read +5 or +6 (-5 or -6) counts, the fine windows 2 or 3, 5 or 6,
-10 or 11, 20 or 21, 40 or 41, the coarse search ends at 63 (0) and the fine at 255 (0); a 125 MHz
-reference with ref_div 1, ref_cnt 8 reads 1 or 2 a 128 ns window. In `pilark_logic`
-(`tests/test_rtl_cdr_logic.py`, a 6400 ps reference against the bench's fixed clocks): the
-searches, the found codes on the ports, |err| <= 1, the lock after `freq_ok`, the sequencer's
-wait ending at the lock, and with the reference's period 1 % longer the lock and `freq_ok`
-falling, the fine search again and the sequencer back in its wait. `tests/test_rtl_cdr.py` (37
-tests, 10 of them these) and `tests/test_rtl_cdr_logic.py` (15, 2 of them) passed with the
-sequencer's, reset, lint and word-order tests (89 in all; `pytest -n 2`, working tree, 2026-12-21
-01:10 UTC, 237 s); the 12 new ones take about 3 CPU-minutes (Icarus, 5 to 22 s each). The
-flow on this RTL met every flow row (setup +67.3 ps at the slow corner, 15,164 cells after
-synthesis: the project overview, "The logic through the OpenROAD flow").
+The file holds 218 tests, 217 passing and that one xfail (`build/venv/bin/python -m pytest -q -n 3
+tests/test_rtl_cdr.py`, working tree, 2026-12-21, 66 s wall, 2.9 CPU-minutes with the build).
+Lock detector known answers in the stimulus mode (Icarus): the transition floor at exactly 64
+against 63 in a window, the miss bound at 8 against 7 (11 against 12 at miss_max 3), the clear at
+16 against 15, the window's last cycle left out, miss_max 0, CDR_DSTAT's saturation, and the edge
+miss's truth table over the 16 level pairs with bubbles; seven hand-made mutants of the lock
+detector (a scratch copy, not kept) each failed a test. In `pilark_logic`
+(`tests/test_rtl_cdr_logic.py`, Icarus, a reference against the bench's fixed clocks): the
+acquisition's timeline from the reset, CTRL.restart after the lock (CDR_FERR.state 4, 0, 1, 2, 4
+and the sequencer 0, 1, 7, 2 at the new lock), CDR_DATA's resets and read-back, CDR_DSTAT's
+counts, no data (the loop runs, the lock never rises, FAIL.to_cdr 16384 cycles into the wait and
+the sequencer in it to the run's end); `tests/test_rtl_seq.py`: the wait's time-out with the codes
+held, a loss of the lock alone bringing the sequencer back from SeqDone and from SeqAdapt.
 
-Tests (`tests/test_rtl_cdr.py`, Icarus with `rtl/tb/tb_cdr.sv`; RTL, not the schematic): the
-phase detector on all 16 level pairs with E = 0 and 1 (the four symmetric pairs both ways as
+The module's first tests, before the frequency acquisition (`tests/test_rtl_cdr.py`, Icarus with
+`rtl/tb/tb_cdr.sv`; RTL, not the schematic; they stand, with their stimulus words' edge bits now
+following the sign between symbols of one sign): the phase detector on all 16 level pairs with E = 0 and 1 (the four symmetric pairs both ways as
 the rule says, the other twelve ignored), the pair across words, a word that is not valid, a
 bubble on either side; the sum and both vote rules against a reference count on 200 random
 words; the loop filter's constant late and constant early, bit for bit against the header's
@@ -927,28 +988,34 @@ In `pilark_logic` (its header; `rtl/pilark_logic.sv`):
 - Ports: `dco_coarse_o[5:0]` (the oscillator's c0..c5, bit `k` to `c_k`), `dco_fine_o[7:0]`
   (f0..f7) and `cdr_lock_o`, static CMOS levels: `pilark_cdr`'s registers (`code_o` = {fine,
   coarse}, `locked_o`) straight to the ports, no logic after the flops, so no further code
-  register adds to the loop delay. After reset: coarse 20, fine 128 (CDR_CODE's reset values,
-  also `pilark_cdr`'s FineReset and CoarseReset), lock 0.
+  register adds to the loop delay. After reset: coarse 63, fine 255 (CDR_CODE's reset values,
+  also `pilark_cdr`'s FineReset and CoarseReset: the slowest code at every corner, so that the
+  ring, and the logic it clocks, never runs faster than timed; 20 and 128 before the approach),
+  lock 0.
 - Latency from the input ports: a pair in `pilark_deser2`'s pair register at `clk_i` edge t moves
   `dco_fine_o` by the proportional step at edge t + 2 and by the integral's step at t + 3. The
   later of the pair's two 1 GHz words is captured at the `clk_1g_i` edge 1 ns before t, the
   earlier one 2 ns before it: 5 ns (6 ns) from the capture of the later (earlier) word to the
   proportional step, 7 ns (8 ns) to the integral's (7 and 9 ns, 8 and 10 ns, before the cut).
 - The sequencer's wait ("The sequencer", state 7): with CDR_CTRL.en 1, after the offset trim the
-  sequencer waits for `cdr_lock_o` before the threshold and tap passes, up to 16384 cycles (32.77 us)
-  (FAIL.to_cdr); with en 0 it does not wait. After a wait that ended on the lock, a failed
-  frequency window (the monitor's `freq_ok` falling) brings it back to the wait from any later
-  state: the loops hold their codes and the pass resumes once the lock is back. A vote window's
-  loss of `cdr_lock_o` alone does not (at ff the vote windows read loud at times on a locked
-  loop).
-- Registers (addresses 0x18 to 0x1d, 0x0e, 0x1e, 0x1f): CDR_CTRL (en, pd_mode, pd_margin, kp,
-  ki: the tracking gains), CDR_LOCK (lock_win, lock_frac, lock_n), CDR_CODE (coarse, fine_start
-  at the bits of `code_o`'s layout), CDR_ACQ (kp_acq, ki_acq), CDR_FREQ (ref_cnt, ref_div,
-  acq_off, mon_tol), read/write; CDR_STATUS (locked, near_end, acq, the fine code in effect),
-  CDR_INTEG (the integral's upper 16 bits, fine LSB in 8.8), CDR_FOUND (the acquisition's codes)
-  and CDR_FERR (its last count error, state and freq_ok), read only. CDR_FREQ, CDR_FOUND and
-  CDR_FERR are `pilark_cdr_regs`' (its status captured on `clk_i` from `pilark_fll`'s clk_1g_i
-  registers), the others `pilark_regs`'; `reg_rdata_o` is the OR of the two blocks' read words. A register written at edge t is in `pilark_cdr`'s
+  sequencer waits for `cdr_lock_o` before the threshold and tap passes; after 16384 cycles (32.77
+  us) it raises FAIL.to_cdr and waits on, adapting nothing; with en 0 it does not wait. After a
+  wait that ended on the lock, a loss of `cdr_lock_o` or a failed frequency window (the monitor's
+  `freq_ok` falling) brings it back to the wait from any later state: the loops hold their codes
+  and the pass resumes once the lock is back. (Before the lock read the data, a loss of
+  `cdr_lock_o` alone did not bring it back: on the module bench's ideal loop at ff the vote
+  windows read loud at times with no slip. In the closed loop on the model at ff, and at tt on the
+  nominal and 14 dB channels, `cdr_lock_o` did not fall after the lock in any run of 2026-12-21.)
+- Registers (addresses 0x18 to 0x1d, 0x0e, 0x0f, 0x1e, 0x1f, 0x34): CDR_CTRL (en, pd_mode,
+  pd_margin, kp, ki: the tracking gains), CDR_LOCK (lock_win, lock_frac, lock_n), CDR_CODE
+  (coarse, fine_start at the bits of `code_o`'s layout), CDR_ACQ (kp_acq, ki_acq), CDR_FREQ
+  (ref_cnt, ref_div, acq_off, mon_tol), CDR_DATA (sym_min, miss_max, reacq_n), read/write;
+  CDR_STATUS (locked, near_end, acq, the fine code in effect), CDR_INTEG (the integral's upper 16
+  bits, fine LSB in 8.8), CDR_FOUND (the acquisition's codes), CDR_FERR (its last count error,
+  state and freq_ok) and CDR_DSTAT (the last lock window's edge misses and symmetric transitions /
+  4), read only. CDR_FREQ, CDR_DATA, CDR_FOUND, CDR_FERR and CDR_DSTAT are `pilark_cdr_regs`' (its
+  acquisition status captured on `clk_i` from `pilark_fll`'s clk_1g_i registers), the others
+  `pilark_regs`'; CTRL.restart also restarts the frequency acquisition; `reg_rdata_o` is the OR of the two blocks' read words. A register written at edge t is in `pilark_cdr`'s
   inputs from t on: CDR_CODE.coarse reaches `dco_coarse_o` at t + 1; a loop that holds loads a
   new fine_start at t + 1; CDR_CTRL.en written 1 with the enable rule met lets the first vote
   reach `dco_fine_o` at t + 1.
@@ -1006,12 +1073,12 @@ the model's edge samples and the oscillator's measured steps (`pilark.phase`), a
 where the oscillator's codes move a clock.
 
 Left open:
-- (since built: the frequency acquisition against the reference clock, pilark_fll, below) a
-  frequency acquisition from the first ring's 2250 ppm at CDR_CODE.fine_start's reset: outside a
-  bang-bang loop's pull-in range at this loop delay (above); what is left of it is a transmitter
-  beyond the pull-in from the reference, whose fast slip the vote windows read as quiet (the
-  pending row cdr-freq-acq);
-- a failure cause for `near_end` or for a lock lost after the wait;
+- (since built: the frequency acquisition against the reference clock, pilark_fll, and the lock
+  on the data, "Lock on the data") a frequency acquisition from the first ring's 2250 ppm at
+  CDR_CODE.fine_start's reset, and a transmitter beyond the pull-in from the reference read as
+  locked;
+- a failure cause for `near_end` or for a lock lost after the wait (the wait itself now holds the
+  adaptation);
 - the closed-loop bench with the model's edge samples and the oscillator's measured steps, which
   is to choose kp (its reset value trades the limit cycle against the oscillator's jitter,
   above).
