@@ -430,6 +430,26 @@ def iir_bench_from_log(logp):
 # ---------------------------------------------------------------------------------------------
 # 2d. Clock buffer delay
 
+def tau_order_steps(tau):
+    """The IIR load's measured time constants along the order the logic's time-constant loop
+    steps through (pilark.regmap.tau_pairs: the {r, c} pairs it uses, sorted by the stated tau):
+    (the smallest step from one pair to the next, in % of the lower, and the count of steps that do
+    not rise). The loop takes each rank's tau for longer than the last; a step of 0 or below leaves
+    two ranks that it cannot tell apart, or sends it the wrong way. tau: the 8 x 8 array of
+    iir_bench (s, [r, c]). Raises ValueError on another shape, a value that is not finite or not
+    above 0."""
+    from pilark import regmap
+    t = np.asarray(tau, dtype=float)
+    if t.shape != (8, 8):
+        raise ValueError("tau_order_steps: tau must be 8 x 8 (r, c), got %s" % (t.shape,))
+    if not np.all(np.isfinite(t)) or np.any(t <= 0):
+        raise ValueError("tau_order_steps: a time constant that is not finite and above 0")
+    pairs, _ = regmap.tau_pairs()
+    seq = np.array([t[p // 8, p % 8] for p in pairs])
+    steps = np.diff(seq) / seq[:-1] * 100.0
+    return float(steps.min()), int(np.sum(steps <= 0.0))
+
+
 def clkbuf_delay(c: Corner) -> float:
     """Delay from a bench phase's crossing of vdd/2 to the buffered clock at a sampler's gate."""
     deck = c.preamble("clock buffer delay at its lane load", levels_includes())

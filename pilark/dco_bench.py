@@ -92,6 +92,7 @@ its order, not a noise analysis; flicker noise is left out.
 from __future__ import annotations
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import math
 import re
 import time
@@ -709,13 +710,15 @@ class Bench:
         return out
 
 
-# The code the clock recovery starts from out of reset (rtl/pilark_cdr.sv: CoarseReset, FineReset):
-# the calibration run's code.
+# The calibration run's code where a corner has no CENTRE_GUESS: the tt code nearest 4 GHz (coarse
+# 20, fine 128; the clock recovery's reset code before its acquisition came to start from the
+# slowest code, 63 and 255).
 RESET_CODE = (20, 128)
 # The coarse code nearest 4 GHz at fine 128 at each corner (this bench's runs on the regulated ring,
 # 2026-12-21, schematic): where power_run starts its search.
 CENTRE_GUESS = {"tt": 20, "ss": 9, "ff": 33}
 MAX_STEPS = 12               # nearest_code: coarse steps at most from its start
+PARALLEL_RUNS = 4            # main: the runs at and about the code nearest 4 GHz, side by side
 
 
 def nearest_code(b: "Bench", start: int, fine: int = FINE_MID, max_steps: int = MAX_STEPS) -> RunResult:
@@ -968,8 +971,26 @@ def main(argv=None) -> int:
     cc = mid.coarse
     if cc >= (1 << N_COARSE) - 1:
         raise MeasurementError("the coarse code nearest 4 GHz is the last one: no coarse step above it")
-    nxt = b.simulate(cc + 1, FINE_MID, mid.f)
-    fine = {n: b.simulate(cc, n, mid.f).f for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1, 0, 255)}
+    # the runs at and about that code are independent decks (each its own files, all from the
+    # calibrated state): PARALLEL_RUNS ngspice processes side by side, the same decks and figures as
+    # one after the other
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        f_nxt = pool.submit(b.simulate, cc + 1, FINE_MID, mid.f)
+        f_fine = {n: pool.submit(b.simulate, cc, n, mid.f)
+                  for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1, 0, 255)}
+        f_lo = pool.submit(b.simulate, cc, FINE_MID, mid.f, dv=-DV_SUPPLY, settle=SUPPLY_SETTLE,
+                           t_step=T_STEP_RELATIVE)
+        f_hi = pool.submit(b.simulate, cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE,
+                           t_step=T_STEP_RELATIVE)
+        f_ac = pool.submit(b.tones, cc, FINE_MID, mid.f)
+        f_cm = pool.submit(b.simulate, cc, FINE_MID, mid.f, high=IC_COMMON, settle=COMMON_SETTLE)
+        nxt = f_nxt.result()
+        fine = {n: f.result().f for n, f in f_fine.items()}
+        lo, hi, ac = f_lo.result(), f_hi.result(), f_ac.result()
+        try:
+            cm = f_cm.result()
+        except MeasurementError as e:
+            cm = e
     steps = steps_ppm({n: fine[n] for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1)})
     fine_range = (fine[0] - fine[255]) / mid.f
     coarse_step = (mid.f - nxt.f) / mid.f
@@ -982,10 +1003,7 @@ def main(argv=None) -> int:
     if not coarse_step > 0:
         raise MeasurementError("the coarse step at code %d is not positive (%.4g)" % (cc, coarse_step))
 
-    # spacing, duty, power at that code; the lane's rail 10 mV either way, and three sines on it
-    lo = b.simulate(cc, FINE_MID, mid.f, dv=-DV_SUPPLY, settle=SUPPLY_SETTLE, t_step=T_STEP_RELATIVE)
-    hi = b.simulate(cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE, t_step=T_STEP_RELATIVE)
-    ac = b.tones(cc, FINE_MID, mid.f)
+    # spacing, duty, power at that code; the lane's rail 10 mV either way, and the sines on it
     s_dc = sensitivity_ppm_per_mv(lo.f, hi.f, 0.5 * (lo.f + hi.f), DV_SUPPLY)   # over their own mean (2 ps)
     figures += [("supply_dc_signed_ppm_per_mv", s_dc), ("supply_dc_ppm_per_mv", abs(s_dc))]
     figures += [("supply_%dmhz_ppm_per_mv" % round(f / 1e6), ac[f]) for _, f in RAIL_TONES]
@@ -997,14 +1015,13 @@ def main(argv=None) -> int:
                 ("reg_iq_ua", (mid.idd - mid.iring) * 1e6), ("reg_iq_op_ua", cal.iq * 1e6),
                 ("ring_idd_ua", mid.iring * 1e6), ("reg_gate_v", mid.vg),
                 ("cal_drift_ppm", cal.drift_ppm)]
-    # start-up from the ring's common-mode state (every phase equal to its complement)
-    try:
-        cm = b.simulate(cc, FINE_MID, mid.f, high=IC_COMMON, settle=COMMON_SETTLE)
+    # start-up from the ring's common-mode state (every phase equal to its complement; run above)
+    if isinstance(cm, MeasurementError):
+        log("start from the common-mode state: no running ring (%s)" % cm)
+        start_ok, f_cm = 0, 0.0
+    else:
         start_ok = int(abs(cm.f / mid.f - 1) < START_TOL and cm.spacing_err < 1e-12)
         f_cm = cm.f
-    except MeasurementError as e:
-        log("start from the common-mode state: no running ring (%s)" % e)
-        start_ok, f_cm = 0, 0.0
     figures += [("start_common_ok", start_ok), ("start_common_f_ghz", f_cm / 1e9)]
     worst_sp = max(r.spacing_err for r in b.runs.values())
     figures += [("spacing_error_ps", mid.spacing_err * 1e12), ("spacing_error_all_ps", worst_sp * 1e12),

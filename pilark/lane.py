@@ -28,6 +28,12 @@ own run folder. It reads as the order of the sign-off; each step lives in its ow
    the sampler at the combined codes, run beside the transient after the side runs), and the
    energy per bit.
 
+`--bench iir_order` runs, of step 1, only what the IIR bench needs (the channel, the front end's
+operating point and .ac at the first coarse CTLE code, whose operating point gives the CTLE
+output's common mode, as in step 1) and the IIR bench, and prints the measured time constant's
+smallest step along the order the logic's time-constant loop steps through
+(pilark.blocks.tau_order_steps; the model bench prints the same figures from its own step 1): the
+row iir_tau_order and its planted fault, at a few minutes a corner against the model bench's.
 `--bench blocks` runs step 1 alone and prints the pick (a study run); `--loss-db L` puts a channel
 of the nominal construction with L dB at 8 GHz in place of the specification's (make lane-25db);
 the sign-off passes neither.
@@ -54,7 +60,8 @@ import numpy as np
 
 from pilark import channel, dco_bench, decide, deser_bench, frontend, margins, stated, stateye, training, tx
 from pilark.bench import SAMPLERS, SLICES, UI, Codes, command_main, log, print_figures, step
-from pilark.blocks import channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc
+from pilark.blocks import (channel_loss_db, clkbuf_delay, frontend_ac, iir_bench, sampler_dc,
+                           tau_order_steps)
 from pilark.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
                              realise, sampling_instants)
 from pilark.lanerun import data_thresholds, transistor_lane
@@ -134,6 +141,27 @@ def block_benches(c: Corner, loss_db=None) -> CornerBlocks:
     log("noise at the sampler input %.3f mV rms (track gain %.2f)" % (noise_in * 1e3, g_track))
     log("model's pick: " + picked.codes.describe())
     return CornerBlocks(loss, chan, fe, samp, iir, d_clk, ls, noise_in, picked)
+
+
+def iir_order(c: Corner) -> list:
+    """--bench iir_order: the IIR bench as block_benches runs it (the CTLE output's common mode
+    from the front end's operating point at the first coarse code, COARSE_SEARCH[0], on the same
+    deck), and the figures of pilark.blocks.tau_order_steps."""
+    chan = c.workdir / "channel.sp"
+    channel.write_spice(chan)
+    with step("front-end .ac at the first coarse CTLE code"):
+        fe = frontend_ac(c, chan, COARSE_SEARCH[:1], Codes(**BASE_IIR))
+    op = next(iter(fe.values()))[2]
+    ct_cm = 0.5 * (op["v(xlane.ctp)"] + op["v(xlane.ctn)"])
+    log("front end: CTLE output %.3f V" % ct_cm)
+    with step("IIR tap bench"):
+        iir = iir_bench(c, ct_cm)
+    step_min, falls = tau_order_steps(iir[0])
+    log("iir: tau %.1f .. %.1f ps; along the time-constant loop's order: smallest step %.1f %%, "
+        "%d steps that do not rise" % (iir[0].min() * 1e12, iir[0].max() * 1e12, step_min, falls))
+    return [("ctle_cm_v", ct_cm), ("iir_tau_min_ps", iir[0].min() * 1e12),
+            ("iir_tau_max_ps", iir[0].max() * 1e12), ("iir_tau_order_step_min_pct", step_min),
+            ("iir_tau_order_falls", falls)]
 
 
 def block_figures(b: CornerBlocks) -> list:
@@ -629,7 +657,8 @@ def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dic
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Pilark model, lane and wireload benches (run by signoff)")
-    ap.add_argument("--bench", choices=("model", "lane", "wireload", "blocks"), required=True)
+    ap.add_argument("--bench", choices=("model", "lane", "wireload", "blocks", "iir_order"),
+                    required=True)
     ap.add_argument("--loss-db", type=float, default=None,
                     help="a study run: a channel of the nominal construction with this loss at "
                          "8 GHz in place of the specification's (make lane-25db); the sign-off "
@@ -637,6 +666,9 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t_start = time.time()
     c = Corner.from_env()
+    if args.bench == "iir_order":
+        print_figures(iir_order(c))
+        return 0
     with step("block benches"):
         b = block_benches(c, args.loss_db)
     if args.bench == "blocks":
@@ -670,6 +702,10 @@ def main(argv=None) -> int:
                ("pick_instant_ps", b.picked.t_s * 1e12), ("lane_instant_ps", t_s * 1e12)]
     figures += code_figures("", codes)
     if args.bench == "model":
+        step_min, falls = tau_order_steps(b.iir[0])
+        log("iir: the measured tau along the time-constant loop's order: smallest step %.1f %%, "
+            "%d steps that do not rise" % (step_min, falls))
+        figures += [("iir_tau_order_step_min_pct", step_min), ("iir_tau_order_falls", falls)]
         figures += stat_eye_figures(c, b, codes, ch14, lock)
         dflt = RULES[default_edge_mode()]
         figures += rule_figures("nominal", b.fe, b.samp, b.iir, b.ls, b.picked, b.noise_in,

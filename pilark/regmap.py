@@ -174,7 +174,8 @@ REGISTERS = (
     Register("CDR_DATA", 0x0F, (
         F("sym_min", 0, 4, "rw", 4, "a lock window counts as quiet only with at least sym_min "
                                     "2^(lock_win - 1) symmetric transitions (sym_min / 2 a "
-                                    "cycle; 0: no floor)"),
+                                    "cycle; 0: no floor; the reset asks for 64 in a 32-cycle "
+                                    "window, where PRBS7 gives 248 to 253)"),
         F("miss_max", 4, 4, "rw", 2, "a lock window is loud at miss_max 2^lock_win / 8 edge "
                                      "misses (an edge bit against the two decisions around it) "
                                      "and clears cdr_lock_o at twice that (0: not read)"),

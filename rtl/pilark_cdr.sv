@@ -102,12 +102,12 @@
 // came in, Icarus, 2026-12-21); the edge misses read it.
 //
 // Data. With no data (every decision constant, or the decisions of a dead input that never makes a
-// symmetric pair) every vote is 0 and every window's sum is quiet: T is what tells. PRBS7 as PAM4
-// decided at the trained thresholds holds 258 symmetric transitions in the 1024 symbols of a
-// 32-cycle window (the model at ff's trained codes on the nominal channel; about a quarter, as
-// four of the sixteen level pairs are symmetric), and at the wait's thresholds (all three data
-// samplers near 0: every sign change pairs 0 and 3) about 450: the reset sym_min 4 asks for 64, a
-// quarter of the lower (docs/logic.md, "Lock on the data").
+// symmetric pair) every vote is 0 and every window's sum is quiet: T is what tells. PRBS7 as the
+// lane's Gray PAM4 (pilark.pam4) holds 32 symmetric pairs in its period of 127 symbols, 248 to 253
+// in the 992 symbols of a 32-cycle window's counted 31 cycles, wherever the window starts; decided
+// at the wait's thresholds (all three data samplers near 0, so that every sign change pairs 0 and
+// 3) the sign changes count, 64 a period. The reset sym_min 4 asks for 64 in that window, a quarter
+// of the least (docs/logic.md, "Lock on the data").
 //
 // Slip detector. An edge miss is a symbol pair whose two decisions lie on one side of 0 (their
 // middle samplers' bits u2 equal, neither a bubble) with the edge bit between them on the other.

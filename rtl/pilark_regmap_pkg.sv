@@ -271,7 +271,8 @@ package pilark_regmap_pkg;
   localparam logic [7:0] PILARK_CDR_DATA_OFFSET = 8'h0f;
   localparam logic [15:0] PILARK_CDR_DATA_RESVAL = 16'h0424;
   // sym_min (rw): a lock window counts as quiet only with at least sym_min 2^(lock_win - 1)
-  //   symmetric transitions (sym_min / 2 a cycle; 0: no floor)
+  //   symmetric transitions (sym_min / 2 a cycle; 0: no floor; the reset asks for 64 in a
+  //   32-cycle window, where PRBS7 gives 248 to 253)
   localparam int unsigned PILARK_CDR_DATA_SYM_MIN_LSB = 0;
   localparam int unsigned PILARK_CDR_DATA_SYM_MIN_WIDTH = 4;
   localparam logic [3:0] PILARK_CDR_DATA_SYM_MIN_RESVAL = 4'h4;

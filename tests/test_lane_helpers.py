@@ -346,3 +346,31 @@ def test_settle_figure_reads_a_failed_training_as_not_settled():
         lane.settle_figure(NS(settle_us=1.0, settle_note="", flags={"cal_done": 1}), 300.0)
     with pytest.raises(ValueError):
         lane.settle_figure(ok, float("nan"))
+
+
+def test_tau_order_steps_known_answers():
+    # the stated table itself: every pair of the loop's order above the last (its own order)
+    from pilark import blocks, regmap, stated
+    _, tau = stated.iir_tables()
+    step, falls = blocks.tau_order_steps(tau)
+    pairs, taus = regmap.tau_pairs()
+    want = min(100.0 * (b - a) / a for a, b in zip(taus, taus[1:]))
+    assert step == pytest.approx(want) and step > 0 and falls == 0
+    # two pairs of the order given one time constant (as a C-DAC bit that does nothing): 0 %, and a
+    # pair moved below the one before it: a negative step; both counted
+    t = np.array(tau, dtype=float)
+    p0, p1, p2 = pairs[0], pairs[1], pairs[2]
+    t[p1 // 8, p1 % 8] = t[p0 // 8, p0 % 8]
+    assert blocks.tau_order_steps(t) == (0.0, 1)
+    t = np.array(tau, dtype=float)
+    t[p2 // 8, p2 % 8] = 0.9 * t[p1 // 8, p1 % 8]
+    step, falls = blocks.tau_order_steps(t)
+    assert step == pytest.approx(-10.0) and falls == 1
+    # the codes the loop does not use move nothing
+    t = np.array(tau, dtype=float)
+    unused = [k for k in range(64) if k not in pairs][0]
+    t[unused // 8, unused % 8] *= 5.0
+    assert blocks.tau_order_steps(t) == blocks.tau_order_steps(tau)
+    for bad in (np.ones((8, 7)), np.full((8, 8), np.nan), np.zeros((8, 8))):
+        with pytest.raises(ValueError):
+            blocks.tau_order_steps(bad)

@@ -521,21 +521,21 @@ Four `[[fault]]` entries in `signoff/pilark.toml`, each a patch in `tests/faults
 lines say it is a deliberate test bug; the sign-off applies each to a copy and reruns the row it
 names at every corner of that row, which must turn from met to missed:
 
-- `iir_cdac_bit0_gate.patch` (circuit, a row of the model): in the IIR mux's C DAC the bit-0
-  switches are written on bit 1's gate; the model bench's measured time constants per code lose
-  their even spacing, and the logic trained on that model does not settle. Planted by hand on a copy of the working
-  tree (`signoff sim signoff/pilark.toml model --corner tt`, 2026-12-19, before the 14 dB
-  training came in) `settle` read 300 us, the run's length (not settled); in the faults check
-  of the clean-clone run of a96b1f9 it read 300 us at tt and ss and 13.5 us at ff (where the
-  faulty C DAC still settles: the row is missed at two of its three corners; 300 / over 250 / 19.8
-  us in the run of 094204f). Under the edge rules it went unnoticed (docs/failures.md). In the
-  faults check of the clean-clone run of d5a1c89 (the clock recovery from reset, the resized
-  clkbufs) it was missed: settle 29.2 / 31.7 / 46.0 us at tt / ss / ff, every one met, while at ss
-  the sequencer ended with its failure flag up (cal_done 0, fail_o 1), which the settle figure
-  did not read then (in the faults check of 4d9ea0f it read 300 us at tt). The settle figure now
-  reads such a run as not settled (the run's length): on a patched clone of 94ad4bf the model
-  bench at ss printed 300 us, the row missed (`signoff sim`, 2026-12-21; docs/failures.md); not yet
-  through CI's faults check.
+- `iir_cdac_bit0_gate.patch` (circuit, a row of the model's IIR table): in the IIR mux's C DAC
+  the bit-0 switches are written on bit 1's gate, so that codes c = 0 and 1 give one time
+  constant. It is aimed at the project row `iir_tau_order`: the IIR load's measured time constant
+  along the order the logic's time-constant loop steps through, its smallest step from one pair to
+  the next, at least 5 % (the `iir_order` bench: the IIR bench of the model bench's first step,
+  its CTLE output's common mode from the same front-end operating point, alone: under a minute a
+  corner). Without the fault 10.92 / 10.70 / 11.09 % at tt / ss / ff, the same figures as the model
+  bench's own IIR bench read in the clean-clone CI run of 1c52945; on a patched copy 0 % at every
+  corner, four steps that do not rise (`signoff sim signoff/pilark.toml iir_order --corner
+  tt,ss,ff`, working tree, 2026-12-21). It was aimed at the settle row before: the logic trained on
+  the faulty model swung between neighbouring time-constant codes and settled late or not in some
+  runs (300 us at tt and ss in the faults checks of a96b1f9 and 4d9ea0f), in time in others (29.2 /
+  31.7 / 46.0 us in that of d5a1c89; 69.7 / 32.8 / 27.7 us in that of 1c52945, every one met: the
+  fault uncaught there; docs/failures.md). The settle figure still reads a training that ends with
+  the failure flag up as not settled.
 - `deser_f2_clock_swapped.patch` (circuit, a block bench): one deser4 shift-register flop with its
   clock pins swapped. On a patched copy of the working tree (`signoff sim signoff/pilark.toml deser
   --corner tt`, 2026-12-20) the deser bench counted 39 bit errors of 288 and 27 misaligned words

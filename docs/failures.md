@@ -901,3 +901,18 @@ length, not settled, as one whose codes still move does. With it, the model benc
 at ss (a clone of 94ad4bf with the patch applied, `signoff sim signoff/pilark.toml model --corner
 ss`, 2026-12-21) printed settle 300 us, the row missed; the nominal runs of the CI run of d5a1c89
 all ended with cal_done 1 and fail_o 0. Not yet through CI's faults check.
+
+## Planted faults: the IIR C-DAC fault's settle row met at every corner (mended by aiming it at the time constants' order)
+In the clean-clone CI run of 1c52945 (the clock recovery that reads the data and acquires from
+the slowest code) the planted IIR C-DAC fault (bit 0's switch on bit 1's gate) went uncaught
+again: the logic trained on the faulty model settled at 69.7 / 32.8 / 27.7 us at tt / ss / ff,
+on iir_c 1 where the clean run settled on 2, with no failure flag; the settle row can see the
+fault only where the time-constant loop fails to settle, which changes from run to run. Cause:
+the fault moves what the loop has to choose from (two of its ranks of one time constant), not
+necessarily its settling. Fix (bench and row): the project row iir_tau_order reads the IIR load's
+measured time constant along the loop's order (its smallest step between adjacent pairs, at
+least 5 %: 10.7 to 11.1 % without the fault, 0 with it, from that run's own IIR bench logs), on
+the light iir_order bench (the model bench's IIR bench alone, under a minute a corner), and the
+fault is aimed at it: caught at tt, ss and ff on a patched copy (signoff sim, working tree,
+2026-12-21).
+

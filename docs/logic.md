@@ -670,7 +670,7 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x0e | CDR_FREQ | ref_div | 11:8 | rw | 0x5 | reference periods in the acquisition's base window (0 taken as 1) |
 | 0x0e | CDR_FREQ | acq_off | 12 | rw | 0x0 | 1: no frequency acquisition: the loop starts from CDR_CODE (which must then keep the ring under 4.12 GHz, the logic's timed clock) and the lock ignores the frequency monitor |
 | 0x0e | CDR_FREQ | mon_tol | 15:13 | rw | 0x1 | the frequency monitor's tolerance: |count error| in a monitor window (2048 ns and 488 ppm a count at ref_cnt 32) above it clears cdr_lock_o |
-| 0x0f | CDR_DATA | sym_min | 3:0 | rw | 0x4 | a lock window counts as quiet only with at least sym_min 2^(lock_win - 1) symmetric transitions (sym_min / 2 a cycle; 0: no floor) |
+| 0x0f | CDR_DATA | sym_min | 3:0 | rw | 0x4 | a lock window counts as quiet only with at least sym_min 2^(lock_win - 1) symmetric transitions (sym_min / 2 a cycle; 0: no floor; the reset asks for 64 in a 32-cycle window, where PRBS7 gives 248 to 253) |
 | 0x0f | CDR_DATA | miss_max | 7:4 | rw | 0x2 | a lock window is loud at miss_max 2^lock_win / 8 edge misses (an edge bit against the two decisions around it) and clears cdr_lock_o at twice that (0: not read) |
 | 0x0f | CDR_DATA | reacq_n | 10:8 | rw | 0x4 | monitor windows in a row out of CDR_FREQ.mon_tol, or with the loop's integral at an end, before the fine search runs again (0 taken as 1) |
 | 0x10..0x13 | TAP | tap | 5:0 | frc | 0x0 | first-tap code of slice s (tap_o[6s +: 6]) |
@@ -770,11 +770,13 @@ The lock detector's design note is `rtl/pilark_cdr.sv`'s header ("Lock detector"
 
 - Data: a window counts as quiet only with at least `sym_min` 2^(`lock_win` - 1) symmetric
   transitions in its first 2^`lock_win` - 1 cycles (CDR_DATA.sym_min, reset 4: 64 in the 32-cycle
-  window). With no data every vote is 0 and the sum alone reads quiet. PRBS7 as PAM4 holds about a
-  quarter of its symbol pairs symmetric: 258 in the 1024 symbols of a 32-cycle window at ff's
-  trained codes on the nominal channel, about 450 at the wait's thresholds (all three data
-  samplers near 0, so every sign change pairs 0 and 3), the model at fixed phases (a study run of
-  2026-12-21, not kept); the reset asks for a quarter of the lower. In the closed loop on the model
+  window). With no data every vote is 0 and the sum alone reads quiet. PRBS7 as the lane's Gray
+  PAM4 (`pilark.pam4`) holds 32 symmetric pairs in its period of 127 symbols (25.2 %), 248 to 253
+  in the 992 symbols of a window's counted 31 cycles wherever the window starts (counted from the
+  generator, 2026-12-21); at the wait's thresholds (all three data samplers near 0, so every sign
+  change pairs 0 and 3) every sign change counts, 64 a period. The model at fixed phases gave 258
+  a window at ff's trained codes and about 450 at the wait's (a study run of 2026-12-21, not
+  kept). The reset asks for 64, a quarter of the least. In the closed loop on the model
   (the model bench at tt, ss and ff, working tree, 2026-12-21: its four trainings a corner, two
   tap rules on the nominal and 14 dB channels) CDR_DSTAT.syms read 49 to 62 (196 to 248
   transitions) in every window recorded after the lock.
