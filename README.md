@@ -43,17 +43,13 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit d5a1c89 with an empty HOME (2026-12-21, from 08:06 UTC, 8 cores, 88.5 minutes and
-573.8 CPU-minutes; tests 761 passed, the spec check 48 of 56 items in 4039 s, the faults check 2
-of 3 in 1029 s): its verdict is SIGNOFF FAIL, CI's exit 1. The faults check missed the planted
-IIR C-DAC fault (its settle row stayed met, while at ss the logic flagged the failure, which the
-settle figure did not read; mended since, "Planted faults" below, not yet through CI). In the
-spec check, besides the five rows missed on the pending list (the lane's decision margin at ss, the
-clock recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and low and high duty), the
-mismatch bench stopped at ff (one window's operating point failed on KLU: docs/failures.md,
-"Mismatch bench: a window's operating point failed on KLU at ff"; mended since, not yet through CI),
-so its four rows have no ff figure in this run (the CI run before, of 4d9ea0f: 2026-12-21, 02:14
-to 03:54 UTC, exit 0, SIGNOFF OPEN, 99.8 minutes and 656 CPU-minutes: `signoff/pending`, ci-time). The lane, model and wireload benches train the logic with its
+clone of commit 9fcd242 with an empty HOME (2026-12-21, 18:17 to 19:46 UTC, 8 cores, 88.5 minutes
+and 589.1 CPU-minutes; tests 965 passed and 1 strict expected failure, the spec check 55 of 60
+items in 4214 s, the faults check 3 of 3 in 848 s): its verdict is SIGNOFF OPEN, CI's exit 0. The
+five rows it missed are those on the pending list: the lane's decision margin at ss, the clock
+recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and their low and high duty; the
+stretch row eye_14db, met at tt and ss, missed at ff by 1.83 mV (a stretch row, printed as a
+note). The lane, model and wireload benches train the logic with its
 clock recovery closed around the model, on the data-instant tap rules (CTRL.edge_mode's reset),
 and run the lane at the instant it locked to ("Clock recovery" below).
 At each corner the lane compares 132 symbols (264 bits) of PRBS7: the 130 after 12 symbols of
@@ -63,37 +59,38 @@ Error rates are the model's statistical eye, an estimate with the noise, jitter 
 states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
 resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %. Every row
 with its source, the doubled-wire-load figures and the link budget: [docs/datasheet.md](docs/datasheet.md)
-(generated from the CI run of 4d9ea0f; not from that of d5a1c89, whose mismatch bench left no ff figure, which its generator refuses); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
+(generated from the same CI run of 9fcd242); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 at 16 GBd, of 132 compared (the 2 leading decisions among them) | 0 | 0 | 0 | transistors, lane bench | 0 at every corner, over at least 127 |
 | Lane run on the codes the logic settled to on the model (`codes_from_logic`) | 1 | 1 | | lane bench | 1 |
 | Channel insertion loss at 8 GHz (ngspice .ac of the simulated netlist, pads excluded) | 10.16 dB | 10.16 dB | | channel netlist | at least 10 dB |
-| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 51.0 mV | 56.2 mV | 46.7 mV | transistors, lane bench | at least 25 mV at ss |
-| The same eye, width | 0.52 UI | 0.55 UI | 0.52 UI | transistors, lane bench | at least 0.30 UI at ss |
-| Smallest decision margin of the twelve data samplers to their own thresholds (DC sweeps at the combined codes) at their clock instants | 22.0 mV | 5.8 mV | 18.7 mV | transistors, lane bench | project row: at least 12 mV (missed at ss, pending) |
-| The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0100 UI; 0.020 UI rms | -0.0108 UI; 0.027 UI rms | -0.0119 UI; 0.020 UI rms | logic on the model, lane bench | |
-| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.741 pJ/bit (the oscillator 0.0286) | 0.598 pJ/bit | 0.879 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
-| Model's smallest eye height at the same codes (its error against the lane's) | 53.3 mV (4.4 %) | 56.8 mV (1.0 %) | 47.6 mV (2.0 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same within 0.2 us) | 23.5 us | 23.4 us | 23.6 us | logic on the model, model bench | at most 250 us |
-| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 4 5 5; 18, 7, 2; -28/+1/+30/+44 | 7/7; 4 4 4 4; 16, 7, 1; -30/+1/+32/+46 | 7/6; 5 6 6 6; 15, 7, 2; -27/+1/+29/+42 | logic on the model, lane bench | |
+| Smallest DFE-conditioned eye height (worst of 3 eyes and 4 slices), at the clock recovery's instant | 52.2 mV | 55.3 mV | 46.4 mV | transistors, lane bench | at least 25 mV at ss |
+| The same eye, width | 0.51 UI | 0.53 UI | 0.53 UI | transistors, lane bench | at least 0.30 UI at ss |
+| Smallest decision margin of the twelve data samplers to their own thresholds (DC sweeps at the combined codes) at their clock instants | 21.8 mV | 5.8 mV | 17.7 mV | transistors, lane bench | project row: at least 12 mV (missed at ss, pending) |
+| The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0124 UI; 0.021 UI rms | -0.0107 UI; 0.027 UI rms | -0.0101 UI; 0.020 UI rms | logic on the model, lane bench | |
+| Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.740 pJ/bit (the oscillator 0.0286) | 0.597 pJ/bit | 0.879 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
+| Model's smallest eye height at the same codes (its error against the lane's) | 54.9 mV (5.1 %) | 56.8 mV (2.7 %) | 47.5 mV (2.3 %) | model, lane bench | within 20 % at every corner |
+| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same within 0.2 us) | 25.7 us | 27.0 us | 26.0 us | logic on the model, model bench | at most 250 us |
+| Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 4 5 5 5; 15, 7, 1; -29/+1/+31/+45 | 7/7; 3 4 4 4; 16, 7, 1; -30/+1/+32/+46 | 7/6; 5 6 5 6; 17, 7, 3; -28/+1/+30/+43 | logic on the model, lane bench | |
 | deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 13.4 fJ | 0, 0; 4.56 fJ; 11.6 fJ | 0, 0; 5.99 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 158 (32) | 0 of 142 (48) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | IIR time constant, shortest and longest R and C codes (step into four summers) | | 33.8 ps, 367.1 ps | | transistors, iir bench | at most 40 and at least 300 ps at ss |
-| Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (46.0 mV) | 3.29 mV (47.0 mV) | no figure: the bench stopped (above); 2.17 mV (50.9 mV) in a signoff sim of the mismatch bench at ff after the fix | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
+| Offset after trim, worst of 20 samplers over 2 seeds (before trim) | 2.52 mV (46.0 mV) | 3.29 mV (47.0 mV) | 2.17 mV (50.9 mV) | transistors and the logic's trim, mismatch bench | at most 8 mV; before: reported |
 | Samplers drawn and trimmed; two-fin sigma drawn | 20; 20.0 mV | 20; 20.0 mV | 20; 20.0 mV | mismatch bench | at least 20; at least 20 mV |
-| Eye height lost with every wire load doubled (same codes) | | 0.33 % | | transistors, wireload bench | stretch: at most 20 % at ss |
+| Eye height lost with every wire load doubled (same codes) | | 0.22 % | | transistors, wireload bench | stretch: at most 20 % at ss |
 | Logic bench: failed cases of 6 (the training cases; the clock recovery's cases are the cdr bench's); failure flagged on the saturating channel | 0; 1 | | | logic in Verilator on the stated model | 0 failed of at least 3; 1 |
-| Clock recovery from reset, nothing written, on the corner's oscillator table: longest lock time from reset; phase lock after the frequency's acquisition; slips in the 50 us after lock; words locked while slipping | 13.88 us; 9.58 us; 0; 0 | 13.68 us; 9.73 us; 0; 0 | 13.77 us; 10.13 us; 0; 0 | logic in Verilator on the model with the phase as a state, cdr bench | project rows: at most 30 us; at most 20 us; 0; 0 |
+| Clock recovery from reset, nothing written, on the corner's oscillator table: longest lock time from reset; phase lock after the frequency's acquisition; slips in the 50 us after lock; words locked while slipping | 19.78 us; 3.07 us; 0; 0 | 21.95 us; 3.07 us; 0; 0 | 20.43 us; 3.07 us; 0; 0 | logic in Verilator on the model with the phase as a state, cdr bench | project rows: at most 30 us; at most 20 us; 0; 0 |
+| Clock recovery's other cases: relock after CTRL.restart on a locked loop; words locked with no data; cases that must not lock (no data, the transmitter +3000 ppm and -1 %, a mis-set reference count, each rail with the acquisition off) that end unlocked unflagged | 16.16 us; 0; 0 | 15.62 us; 0; 0 | 16.70 us; 0; 0 | the same | project rows: at most 30 us; 0; 0 |
 | Clock recovery under a 1 mV rail step and 10 mV of 10 and 40 MHz ripple (the dco bench's rejection): slips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | the same | project rows: 0 |
-| Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.074 UIpp | 0.049 UIpp | 0.111 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
+| Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.100 UIpp | 0.074 UIpp | 0.078 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
-| Logic's flow: cells after synthesis; clock period; derate early and late | 15,179; 2.0 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.042 / +0.036 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.247 / +0.012 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Logic's flow: cells after synthesis; clock period; derate early and late | 16,641; 1.94 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.059 / +0.036 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.205 / +0.013 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
-| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | +1.22 mV (0.109 UI) | +0.18 mV (0.038 UI) | +0.12 mV (0.090 UI) | model, model bench | stretch eye_14db: at least 0 (met, by under 1.3 mV) |
+| Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | +1.31 mV (0.110 UI) | +1.09 mV (0.068 UI) | -1.83 mV (0 UI) | model, model bench | stretch eye_14db: at least 0 (missed at ff, a stretch row) |
 | Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.6 / 48.8 %; 103.9 ppm; 0.05 ps; 50.59..50.60 %; 0.75 / 7.1 ppm/mV; 0.91 mW | 44.6 / 62.8 %; 165.5 ppm; 0.06 ps; 50.64 %; 24.1 / 26.1 ppm/mV; 0.73 mW | 99.6 / 33.8 %; 83.6 ppm; 0.04 ps; 50.58 %; 2.9 / 6.8 ppm/mV; 1.08 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
 | Phases at the clkbuf outputs, 20 mismatch seeds with the worst +-2 fF route pattern: spacing error, abs(mean) + 3 sigma; duty, mean - 3 sigma .. mean + 3 sigma | 6.19 ps; 48.17..52.29 % | 7.32 ps; 48.72..52.91 % | 5.40 ps; 47.81..51.72 % | transistors, clock bench | project rows: at most 1 ps; 48 to 52 % (spacing missed; low duty missed at ff, high at tt and ss: pending) |
 
@@ -125,7 +122,7 @@ the blocks and benches changed since are in their own sections below, each with 
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the clean-clone CI run of d5a1c89 (sampled at the
+previous symbol) from the ss and tt lane runs of the clean-clone CI run of 9fcd242 (sampled at the
 clock recovery's instant on the model, the codes of the data-instant rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)

@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 4d9ea0f (.ci/run with an empty HOME, 2026-12-21, 8 cores) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 9fcd242 (2026-12-21, 18:17 to 19:46 UTC, 8 cores, empty HOME) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -28,35 +28,35 @@ parameters from block benches at the same corner.
 
 | Row | Limit | Unit | Source | tt | ss | ff | Doubled wires (tt, ss, ff) | Status |
 |---|---|---|---|---|---|---|---|---|
-| flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 2 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 1.94 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_derate | at least 5 | % | routed logic, stock OpenROAD flow | 5 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.04169 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.03566 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2467 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01243 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.05907 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.03604 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2049 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01317 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_route | at most 0 | violations | routed logic, stock OpenROAD flow | 0 (no corner) |  |  | not run (the logic's flow) | met |
 | prbs_tt | at most 0 | symbols | transistors, lane run | 0 | (0) | (0) | 0 | met |
 | prbs | at most 0 | symbols | transistors, lane run | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | prbs_symbols | at least 127 | symbols | transistors, lane run | 132 | 132 | 132 | 130 / 130 / 130 | met |
 | prbs_baud | at least 16 | GBd | transistors, lane run | 16 | 16 | 16 | 16 / 16 / 16 | met |
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
-| eye_height | at least 25 | mV | transistors, lane run | (50.46) | 53.02 | (43.09) | 55.239 | met |
-| eye_width | at least 0.3 | UI | transistors, lane run | (0.5231) | 0.5437 | (0.5185) | 0.51752 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.7175 | (0.5759) | (0.852) | 0.70179 | met |
+| eye_height | at least 25 | mV | transistors, lane run | (52.25) | 55.28 | (46.37) | 55.239 | met |
+| eye_width | at least 0.3 | UI | transistors, lane run | (0.5149) | 0.5277 | (0.5263) | 0.51752 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.74 | (0.5972) | (0.8785) | 0.70179 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| model_agreement | at most 20 | % | model against transistors | 5.354 | 4.826 | 5.217 | 5.0792 / 1.4662 / 1.5965 | met |
-| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.357 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 24.02 | 26.49 | 25.4 | 7.427 / 12.259 / 9.347 | met |
-| eye_14db | at least 0 | mV | model, estimate | **-8.746** | 1.061 | **-2.805** | - / - / - | stretch: tt missed; ff missed |
-| eye_14db_width | at least 0 | UI | model, estimate | 0 | 0.06682 | 0 | - / - / - | stretch: met |
+| model_agreement | at most 20 | % | model against transistors | 5.15 | 2.666 | 2.346 | 5.0792 / 1.4662 / 1.5965 | met |
+| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2178 | - | its own doubled run | stretch: met |
+| settle | at most 250 | us | the logic on the model | 25.73 | 26.97 | 25.98 | 7.427 / 12.259 / 9.347 | met |
+| eye_14db | at least 0 | mV | model, estimate | 1.312 | 1.086 | **-1.827** | - / - / - | stretch: ff missed |
+| eye_14db_width | at least 0 | UI | model, estimate | 0.1095 | 0.06756 | 0 | - / - / - | stretch: met |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
 | iir_tau_high | at least 300 | ps | transistors, block bench | - | 367.1 | - | 367.65 | met |
-| offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.525 | 3.291 | 2.166 | 2.5248 / 3.2907 / 2.1658 | met |
-| offset_untrimmed | reported | mV | transistors, mismatch bench | 48.53 | 53.4 | 55.21 | 48.528 / 53.4 / 53.048 | reported |
+| offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.521 | 3.291 | 2.165 | 2.5248 / 3.2907 / 2.1658 | met |
+| offset_untrimmed | reported | mV | transistors, mismatch bench | 46.01 | 46.96 | 50.88 | 48.528 / 53.4 / 53.048 | reported |
 | offset_samplers | at least 20 | samplers | transistors, mismatch bench | 20 | 20 | 20 | 20 / 20 / 20 | met |
 | offset_sigma | at least 20 | mV | transistors, mismatch bench | 20 | 20 | 20 | 20 / 20 / 20 | met |
 | side_samplers | at most 0 | decisions | transistors, block bench | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| side_samplers_count | at least 127 | decisions | transistors, block bench | 160 | 148 | 172 | 160 / 145 / 172 | met |
+| side_samplers_count | at least 127 | decisions | transistors, block bench | 158 | 142 | 172 | 160 / 145 / 172 | met |
 | deser | at most 0 | bits | transistors, block bench | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | deser_count | at least 127 | bits | transistors, block bench | 288 | 288 | 288 | 132 / 132 / 132 | met |
 | logic_bench | at most 0 | cases | logic in Verilator, closed around the stated model | 0 (no corner) |  |  | no wires (RTL) | met |
@@ -64,30 +64,34 @@ parameters from block benches at the same corner.
 | logic_cannot_calibrate | at least 1 | flag | logic in Verilator, closed around the stated model | 1 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset | at most 0 | bits | Icarus | 0 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset_count | at least 64 | bits | Icarus | 298 (no corner) |  |  | no wires (RTL) | met |
-| lane_decision_margin | at least 12 | mV | transistors, lane run | 22.15 | **7.005** | 18.39 | - / - / - | ss MISSED |
+| iir_tau_order | at least 5 | % | transistors, the IIR bench of the model bench's first step | 10.92 | 10.7 | 11.09 | - / - / - | met |
+| lane_decision_margin | at least 12 | mV | transistors, lane run | 21.81 | **5.753** | 17.72 | - / - / - | ss MISSED |
 | deser_words_aligned | at most 0 | words | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
-| cdr_lock_time | at most 20 | us | the logic on the model | 10.16 | 10.08 | 9.846 | - / - / - | met |
-| cdr_reset_lock_time | at most 30 | us | the logic on the model | 13.88 | 13.68 | 13.82 | - / - / - | met |
+| dco_range_high | at least 5 | % | transistors, block bench | 76.57 | 44.57 | 99.55 | - / - / - | met |
+| dco_range_low | at least 5 | % | transistors, block bench | 48.78 | 62.83 | 33.8 | - / - / - | met |
+| dco_fine_step | at most 200 | ppm | transistors, block bench | 103.9 | 165.5 | 83.63 | - / - / - | met |
+| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.199 | 1.207 | 1.184 | - / - / - | met |
+| dco_spacing | at most 1 | ps | transistors, block bench | 0.04623 | 0.06272 | 0.0361 | - / - / - | met |
+| dco_duty_low | at least 48 | % | transistors, block bench | 50.59 | 50.64 | 50.58 | - / - / - | met |
+| dco_duty_high | at most 52 | % | transistors, block bench | 50.6 | 50.64 | 50.58 | - / - / - | met |
+| dco_start | at least 1 | flag | transistors, block bench | 1 | 1 | 1 | - / - / - | met |
+| dco_supply_dc | at most 40 | ppm/mV | transistors, block bench | 0.7499 | 24.08 | 2.897 | - / - / - | met |
+| dco_supply_40mhz | at most 40 | ppm/mV | transistors, block bench: a fit of the period sequence | 7.149 | 26.12 | 6.778 | - / - / - | met |
+| clock_spacing | at most 1 | ps | transistors, block bench | **6.192** | **7.325** | **5.399** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| clock_duty_low | at least 48 | % | transistors, block bench | 48.17 | 48.72 | **47.81** | - / - / - | ff MISSED |
+| clock_duty_high | at most 52 | % | transistors, block bench | **52.29** | **52.91** | 51.72 | - / - / - | tt MISSED; ss MISSED |
+| cdr_lock_time | at most 20 | us | the logic on the model | 3.065 | 3.065 | 3.072 | - / - / - | met |
+| cdr_reset_lock_time | at most 30 | us | the logic on the model | 19.78 | 21.95 | 20.43 | - / - / - | met |
 | cdr_slips | at most 0 | slips | the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
 | cdr_false_lock | at most 0 | words | the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
+| cdr_nodata_lock | at most 0 | words | every decision the bench drives constant; the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
+| cdr_nolock_unflagged | at most 0 | cases | the logic on the model, the corner's oscillator table | 0 | 0 | 0 | - / - / - | met |
+| cdr_restart_lock | at most 30 | us | the frequency acquisition from its approach, the trim, the phase lock; the logic on the model, the corner's oscillator table, the receiver's time | 16.16 | 15.62 | 16.7 | - / - / - | met |
 | cdr_supply_step | at most 0 | slips | the logic on the model | 0 | 0 | 0 | - / - / - | met |
 | cdr_supply_ripple | at most 0 | slips | the logic on the model | 0 | 0 | 0 | - / - / - | met |
 | cdr_dco_table | at least 1 | flag | logic in Verilator, closed around the model on the corner's oscillator table | 1 | 1 | 1 | - / - / - | met |
-| cdr_jtol_40mhz | at least 0.15 | UIpp | logic in Verilator, closed around the model on the corner's oscillator table | **0.0951** | **0.0517** | **0.1052** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
-| dco_range_high | at least 5 | % | transistors, block bench | 76.85 | 44.5 | 102.4 | - / - / - | met |
-| dco_range_low | at least 5 | % | transistors, block bench | 48.74 | 62.91 | 32.73 | - / - / - | met |
-| dco_fine_step | at most 200 | ppm | transistors, block bench | 109.4 | 167.9 | 112.4 | - / - / - | met |
-| dco_fine_overlap | at least 1 | ratio | transistors, block bench | 1.199 | 1.207 | 1.292 | - / - / - | met |
-| dco_spacing | at most 1 | ps | transistors, block bench | 0.04258 | 0.05693 | 0.03283 | - / - / - | met |
-| dco_duty_low | at least 48 | % | transistors, block bench | 49.6 | 49.8 | 49.56 | - / - / - | met |
-| dco_duty_high | at most 52 | % | transistors, block bench | 49.61 | 49.8 | 49.56 | - / - / - | met |
-| dco_start | at least 1 | flag | transistors, block bench | 1 | 1 | 1 | - / - / - | met |
-| dco_supply_dc | at most 40 | ppm/mV | transistors, block bench | 8.991 | 28.62 | 6.139 | - / - / - | met |
-| dco_supply_40mhz | at most 40 | ppm/mV | transistors, block bench: a fit of the period sequence | 14.45 | 37.16 | 12.1 | - / - / - | met |
-| clock_spacing | at most 1 | ps | transistors, block bench | **11.63** | **14.45** | **10.22** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
-| clock_duty_low | at least 48 | % | transistors, block bench | **45.07** | **45.06** | **45.33** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
-| clock_duty_high | at most 52 | % | transistors, block bench | 51.3 | 51.48 | 51.11 | - / - / - | met |
+| cdr_jtol_40mhz | at least 0.15 | UIpp | logic in Verilator, closed around the model on the corner's oscillator table | **0.1** | **0.0738** | **0.0776** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
 
 ## Energy per block
 
@@ -100,16 +104,16 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 |---|---|---|---|---|
 | rx_term | 1 | 0.0000 (0.00) | 0.0000 (0.00) | 0.0000 (0.00) |
 | bias | 1 | 0.0022 (0.07) | 0.0016 (0.05) | 0.0030 (0.10) |
-| ctle | 1 | 0.0716 (2.29) | 0.0601 (1.92) | 0.0809 (2.59) |
-| summer | 4 | 0.1743 (5.58) | 0.1537 (4.92) | 0.1940 (6.21) |
-| cml_sampler | 20 | 0.3398 (10.87) | 0.2630 (8.41) | 0.3998 (12.79) |
-| cml2cmos | 20 | 0.0662 (2.12) | 0.0461 (1.48) | 0.0965 (3.09) |
-| iir_mux | 1 | 0.0029 (0.09) | 0.0016 (0.05) | 0.0032 (0.10) |
-| clkbuf | 8 | 0.0233 (0.74) | 0.0193 (0.62) | 0.0291 (0.93) |
-| deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.52) |
-| dco and its regulator (their power from the rail at the corner's code nearest 4 GHz) | 1 | 0.0232 (0.74) | 0.0179 (0.57) | 0.0287 (0.92) |
-| sum of the blocks | | 0.7170 (22.94) | 0.5755 (18.42) | 0.8515 (27.25) |
-| lane supply (measured) + deser4 + dco = row energy | | 0.6807 + 0.0136 + 0.0232 = 0.7175 | 0.5459 + 0.0121 + 0.0179 = 0.5759 | 0.8072 + 0.0161 + 0.0287 = 0.8520 |
+| ctle | 1 | 0.0717 (2.29) | 0.0602 (1.93) | 0.0810 (2.59) |
+| summer | 4 | 0.1745 (5.58) | 0.1533 (4.90) | 0.1941 (6.21) |
+| cml_sampler | 20 | 0.3421 (10.95) | 0.2661 (8.51) | 0.4020 (12.86) |
+| cml2cmos | 20 | 0.0670 (2.14) | 0.0471 (1.51) | 0.0975 (3.12) |
+| iir_mux | 1 | 0.0024 (0.08) | 0.0023 (0.07) | 0.0031 (0.10) |
+| clkbuf | 8 | 0.0374 (1.20) | 0.0312 (1.00) | 0.0475 (1.52) |
+| deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.51) |
+| dco and its regulator (their power from the rail at the corner's code nearest 4 GHz) | 1 | 0.0286 (0.91) | 0.0229 (0.73) | 0.0338 (1.08) |
+| sum of the blocks | | 0.7395 (23.66) | 0.5967 (19.09) | 0.8779 (28.09) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6978 + 0.0136 + 0.0286 = 0.7400 | 0.5622 + 0.0121 + 0.0229 = 0.5972 | 0.8286 + 0.0161 + 0.0338 = 0.8785 |
 
 ## Link budget
 
@@ -122,15 +126,15 @@ rms), the clock jitter and the offset of the assumptions below.
 | Transmitter swing, differential peak to peak | 600 | 600 | 600 | mV | the specification's bench transmitter (pilark.tx) |
 | Transmitter pre-cursor FFE tap | -0.0583 | -0.0583 | -0.0583 |  | fixed in the bench transmitter (pilark.tx) |
 | Channel insertion loss at 8 GHz, pads excluded | 10.16 | 10.16 | 10.16 | dB | row channel_loss (lane bench, ngspice .ac of the channel netlist) |
-| CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/4 |  | model bench (pilark.codepick) |
-| Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 96.37 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
-| PAM4 level spacing at the summer output, after the front end's compression | 71.8 | 73.98 | 60.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
-| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 29.37 | 38.59 | 23.77 | mV | model bench, statistical eye (pilark.stateye) |
-| Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.525 | 3.291 | 2.166 | mV | row offset_trimmed (mismatch bench, transistors) |
-| Noise at the sampler input, rms | 1.456 | 1.79 | 1.369 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
-| Eye height at 1e-6, smallest of three (estimate) | 15.57 | 4.356 | 11.81 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
-| Eye height at 1e-12, smallest of three (estimate) | 3.323 | -12.53 | 0.7095 | mV | model bench, statistical eye (pilark.stateye) |
-| Eye height of the transistor lane, smallest of three, no device noise | 50.46 | 53.02 | 43.09 | mV | row eye_height (lane bench, transistors, 132 symbols) |
+| CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/6 |  | model bench (pilark.codepick) |
+| Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 97.69 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
+| PAM4 level spacing at the summer output, after the front end's compression | 72.16 | 74.19 | 61.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
+| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 33.64 | 31.3 | 24.85 | mV | model bench, statistical eye (pilark.stateye) |
+| Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.521 | 3.291 | 2.165 | mV | row offset_trimmed (mismatch bench, transistors) |
+| Noise at the sampler input, rms | 1.457 | 1.79 | 1.37 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
+| Eye height at 1e-6, smallest of three (estimate) | 10.15 | 15.28 | 11.28 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
+| Eye height at 1e-12, smallest of three (estimate) | -4.022 | 0.7223 | -0.2776 | mV | model bench, statistical eye (pilark.stateye) |
+| Eye height of the transistor lane, smallest of three, no device noise | 52.25 | 55.28 | 46.37 | mV | row eye_height (lane bench, transistors, 132 symbols) |
 
 ## Statistical eye
 
@@ -140,12 +144,12 @@ Estimates from the model with the assumptions below, not measured rates.
 
 | Eye (model estimate) | tt mV, UI | ss mV, UI | ff mV, UI |
 |---|---|---|---|
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 15.57, 0.2355 | 4.356, 0.1448 | 11.81, 0.1999 |
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 3.323, 0.1305 | -12.53, 0 | 0.7095, 0.0816 |
-| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 21.82, 0.2355 | 10.65, 0.1448 | 14.59, 0.1999 |
-| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -8.746, 0 | 1.061, 0.06682 | -2.805, 0 |
-| 14 dB channel, the model's pick, its best phase, 1e-6 | 11.53, 0.1651 | 12.64, 0.2007 | 5.72, 0.1179 |
-| 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.291, 0.1651 | 11.24, 0.2007 | 4.095, 0.1179 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 10.15, 0.1963 | 15.28, 0.2274 | 11.28, 0.205 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | -4.022, 0 | 0.7223, 0.1052 | -0.2776, 0 |
+| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 16.58, 0.1963 | 21.4, 0.2274 | 16.21, 0.205 |
+| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | 1.312, 0.1095 | 1.086, 0.06756 | -1.827, 0 |
+| 14 dB channel, the model's pick, its best phase, 1e-6 | 11.79, 0.1667 | 12.81, 0.2015 | 5.914, 0.1195 |
+| 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.714, 0.1667 | 11.45, 0.2015 | 4.413, 0.1195 |
 | 14 dB channel's loss at 8 GHz (dB) | 13.91 | 13.91 | 13.91 |
 
 ## Tap rules compared
@@ -157,20 +161,20 @@ instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.
 
 | Channel | Rule | tt | ss | ff |
 |---|---|---|---|---|
-| nominal | data-instant | 3.32 mV (lock -0.0098 UI) | -12.53 mV (lock -0.0134 UI) | 0.71 mV (lock -0.0020 UI) |
-| nominal | edge | 7.26 mV (lock -0.0041 UI) | 7.74 mV (lock -0.0049 UI) | -1.25 mV (lock -0.0025 UI) |
-| nominal | edge less data-instant | +3.94 mV | +20.27 mV | **-1.96 mV** |
-| 14 dB | data-instant | -24.66 mV (lock +0.0275 UI) | -9.06 mV (lock +0.0016 UI) | -13.48 mV (lock +0.0188 UI) |
-| 14 dB | edge | -15.44 mV (lock +0.0342 UI) | -7.74 mV (lock +0.0030 UI) | -15.40 mV (lock +0.0180 UI) |
-| 14 dB | edge less data-instant | +9.22 mV | +1.32 mV | **-1.93 mV** |
+| nominal | data-instant | -4.02 mV (lock -0.0124 UI) | 0.72 mV (lock -0.0107 UI) | -0.28 mV (lock -0.0101 UI) |
+| nominal | edge | 1.44 mV (lock -0.0078 UI) | 7.39 mV (lock -0.0060 UI) | -2.18 mV (lock -0.0112 UI) |
+| nominal | edge less data-instant | +5.47 mV | +6.67 mV | **-1.90 mV** |
+| 14 dB | data-instant | -11.60 mV (lock +0.0313 UI) | -9.05 mV (lock +0.0015 UI) | -12.11 mV (lock +0.0187 UI) |
+| 14 dB | edge | -21.97 mV (lock +0.0337 UI) | -10.63 mV (lock +0.0040 UI) | -15.70 mV (lock +0.0180 UI) |
+| 14 dB | edge less data-instant | **-10.37 mV** | **-1.58 mV** | **-3.59 mV** |
 
-The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
+The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 4 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
 
 ## What the error-rate estimates assume
 
 | Assumption | tt | ss | ff |
 |---|---|---|---|
-| noise at the sampler input, rms (mV), from the corner's .noise run | 1.456 | 1.79 | 1.369 |
+| noise at the sampler input, rms (mV), from the corner's .noise run | 1.457 | 1.79 | 1.37 |
 | clock jitter, rms (ps), stated (pilark.stated) | 0.5 | 0.5 | 0.5 |
 | residual offset after trim (mV), the specification's limit, assumed | 8 | 8 | 8 |
 

@@ -226,3 +226,37 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
    after 1058 s of its usual 1150 or so. The dco bench, started about 50 minutes into the spec
    check, was its tail again (its 40 / 200 MHz sine runs on one thread at a load of 3).
 
+
+9. **The clock recovery's new cases paid for** (commits 1c52945 and 9fcd242, clean-clone runs of
+   2026-12-21, 8 cores, empty HOME). The clean-clone run of 1c52945 (the lock that reads the data,
+   the acquisition from the slowest code, the cdr bench's nine new cases a corner at three jobs,
+   the logic timed at 970 / 1940 ps) took 101.0 minutes (6059 s) and 659.7 CPU-minutes: tests
+   236 s, the spec check 81.4 minutes (4884 s), the faults check 15.6 (939 s); its exit 1 (SIGNOFF
+   FAIL: a pending row under a stretch row, and the IIR C-DAC fault uncaught by the settle row).
+   Where its spec check went (each folder's start and its log's last write): the first wave of
+   eight (flow, lane x3, model x3, wireload) from 16:22, the lane, model and wireload benches 40 to
+   42 minutes each, the flow 51 (16,619 cells against 15,179, at the shorter period); then iir,
+   mismatch (19 to 27 minutes), side_samplers (10 to 11), deser (7 to 10), logic (7), reset, the
+   cdr bench (11 to 15 minutes a corner from 17:16), the dco bench (17 minutes a corner from 17:23,
+   single-threaded: the check's tail, to 17:41) and the clock bench (5 to 8). In its faults check
+   the model bench ran at three corners under the IIR fault (7 to 8 minutes each), the deser bench
+   at three and the logic bench, about five at a time.
+   Changed for 9fcd242: the dco bench runs its ten independent decks about its centre code four at a
+   time (pilark.dco_bench.PARALLEL_RUNS; at tt alone 475 s of wall and 761 CPU s, every printed
+   figure the same as the one-at-a-time bench's, which took 1146 s and 898 CPU s inside the run of
+   1c52945: that figure is under CI's load, not a run alone); the dco and clock benches' rows stand
+   before the clock recovery's, so that the sign-off starts them first of the project's own; the
+   cdr bench runs four cases at a time (three before); the IIR C-DAC fault is aimed at the new row
+   iir_tau_order on the iir_order bench (the IIR bench alone: 41 s of wall for the three corners
+   side by side, 114 CPU s, against the model bench's 7 to 8 minutes a corner in the faults check).
+   The clean-clone run of 9fcd242 (2026-12-21, 18:17 to 19:46 UTC, 8 cores, empty HOME): exit 0,
+   SIGNOFF OPEN, 88.5 minutes (5312 s) and 589.1 CPU-minutes: tests 248 s, the spec check 70.2
+   minutes (4214 s, 18:21 to 19:31), the faults check 14.1 (848 s). The first wave of eight (flow,
+   lane x3, model x3, wireload) from 18:21: the lane, model and wireload benches 34 to 36 minutes
+   each (to 18:57), the flow 42 (to 19:03); mismatch 15 to 25 minutes, side_samplers 9, deser 7
+   to 10, logic 6, iir_order under 1 a corner; the dco bench from 19:07 to 19:10, 21 to 22 minutes
+   a corner beside the others (475 s at tt alone), the clock bench 12 to 13, the cdr bench 8 to 15
+   (its tt case to 19:28, ff to 19:31: the tail). In the faults check the iir_order bench at three
+   corners (under a minute each), the logic bench (3 minutes) and the deser bench: its ss and tt
+   runs from the start, its ff run only after ss ended (19:38), alone for its last 7 minutes. Still
+   1.5 minutes under the 90; the row stays open.
