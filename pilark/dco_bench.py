@@ -973,8 +973,10 @@ def main(argv=None) -> int:
         raise MeasurementError("the coarse code nearest 4 GHz is the last one: no coarse step above it")
     # the runs at and about that code are independent decks (each its own files, all from the
     # calibrated state): PARALLEL_RUNS ngspice processes side by side, the same decks and figures as
-    # one after the other
+    # one after the other; the rail's sines, the longest of them (some three times another's), go
+    # first, so that the others run beside it
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        f_ac = pool.submit(b.tones, cc, FINE_MID, mid.f)
         f_nxt = pool.submit(b.simulate, cc + 1, FINE_MID, mid.f)
         f_fine = {n: pool.submit(b.simulate, cc, n, mid.f)
                   for n in (FINE_MID - 1, FINE_MID, FINE_MID + 1, 0, 255)}
@@ -982,7 +984,6 @@ def main(argv=None) -> int:
                            t_step=T_STEP_RELATIVE)
         f_hi = pool.submit(b.simulate, cc, FINE_MID, mid.f, dv=+DV_SUPPLY, settle=SUPPLY_SETTLE,
                            t_step=T_STEP_RELATIVE)
-        f_ac = pool.submit(b.tones, cc, FINE_MID, mid.f)
         f_cm = pool.submit(b.simulate, cc, FINE_MID, mid.f, high=IC_COMMON, settle=COMMON_SETTLE)
         nxt = f_nxt.result()
         fine = {n: f.result().f for n, f in f_fine.items()}

@@ -379,7 +379,8 @@ class LaneModel:
         off = p.offsets.reshape(N_SLICES, N_PER_SLICE)[n % N_SLICES]
         self._yd = (self._xd[ph] + self._sd[ph] * jd).tolist()
         self._ye = (self._xe[ph] + self._se[ph] * je).tolist()
-        self._nz = (noise + off).tolist()
+        # flat: symbol b's sampler w at N_PER_SLICE b + w (one list of floats, not a list a symbol)
+        self._nz = (noise + off).ravel().tolist()
         self._block_start = start
 
     def _codes(self, cw: CodeWord):
@@ -411,16 +412,17 @@ class LaneModel:
 
     def _decide_word(self, yd_l, ye_l, off, b0, w1, vth, gd, ge2, ge1, r, cal, stuck):
         """The decisions of the next WORD symbols from their signal terms at the data and edge
-        instants (yd_l[off + i], ye_l[off + i]) and the noise draws self._nz[b0 + i]: the FIR and
-        IIR feedback of the model's own decisions, every sampler's comparison, the state advanced
-        (shared with pilark.phase, whose instants move with the clock)."""
+        instants (yd_l[off + i], ye_l[off + i]) and the noise draws of symbol b0 + i in the block
+        (self._nz, flat: N_PER_SLICE of them a symbol): the FIR and IIR feedback of the model's own
+        decisions, every sampler's comparison, the state advanced (shared with pilark.phase, whose
+        instants move with the clock)."""
         therm = err = edge = 0
         n = self.n
         nz_l = self._nz
         prev, d1, d2, S, Sp = self._prev_sum, self._d1, self._d2, self._S, self._Sp
         dec = self.decided
         for i in range(WORD):
-            b = b0 + i
+            b = N_PER_SLICE * (b0 + i)
             s = (n + i) & 3
             fir = w1[s] * (2 * prev - 3)
             iir_d = gd * S
@@ -431,16 +433,15 @@ class LaneModel:
             else:
                 yd = yd_l[off + i] - iir_d - fir
                 ye = ye_l[off + i] - iir_e
-            nz = nz_l[b]
             q = 5 * s
-            u1 = 1 if yd + nz[0] > vth[q] else 0
-            u2 = 1 if yd + nz[1] > vth[q + 1] else 0
-            u3 = 1 if yd + nz[2] > vth[q + 2] else 0
+            u1 = 1 if yd + nz_l[b] > vth[q] else 0
+            u2 = 1 if yd + nz_l[b + 1] > vth[q + 1] else 0
+            u3 = 1 if yd + nz_l[b + 2] > vth[q + 2] else 0
             if stuck is None:
-                e = 1 if yd + nz[3] > vth[q + 3] else 0
+                e = 1 if yd + nz_l[b + 3] > vth[q + 3] else 0
             else:
                 e = stuck
-            x = 1 if ye + nz[4] > vth[q + 4] else 0
+            x = 1 if ye + nz_l[b + 4] > vth[q + 4] else 0
             therm |= (u1 | (u2 << 1) | (u3 << 2)) << (3 * i)
             err |= e << i
             edge |= x << i

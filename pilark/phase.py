@@ -571,6 +571,8 @@ class PhaseLaneModel(LaneModel):
         self._walk_sigma = self.dco_jitter_s / (2.0 * self.p.ui)      # UI a symbol
         self._walk_rng = (np.random.default_rng([int(seed), DCO_JITTER_STREAM])
                           if self._walk_sigma > 0.0 else None)
+        self._walk_buf = []
+        self._walk_pos = 0
         if (supply is None) != (supply_sens is None):
             raise ValueError("a supply waveform needs its sensitivity, and the other way round")
         if supply is not None and not (isinstance(supply, SupplyWave)
@@ -633,8 +635,19 @@ class PhaseLaneModel(LaneModel):
         self._je_l = (self.rng.standard_normal(BLOCK) * p.jitter_rms).tolist()
         noise = self.rng.standard_normal((BLOCK, N_PER_SLICE)) * p.noise_rms
         off = p.offsets.reshape(N_SLICES, N_PER_SLICE)[n % N_SLICES]
-        self._nz = (noise + off).tolist()
+        self._nz = (noise + off).ravel().tolist()          # flat, as LaneModel's
         self._block_start = start
+
+    def _walk_draws(self):
+        """The DCO walk's next WORD steps (UI), from self._walk_rng: drawn BLOCK at a time (the
+        generator gives the same numbers in the same order however many it is asked for at once),
+        WORD of them handed out a word."""
+        if self._walk_pos + WORD > len(self._walk_buf):
+            self._walk_buf = (self._walk_rng.standard_normal(BLOCK) * self._walk_sigma).tolist()
+            self._walk_pos = 0
+        k = self._walk_pos
+        self._walk_pos = k + WORD
+        return self._walk_buf[k:k + WORD]
 
     def step(self, cw, dco_code=None):
         """The next 16 symbols' decisions at the codes `cw`, the receiver's clock at `dco_code`
@@ -663,12 +676,11 @@ class PhaseLaneModel(LaneModel):
             base = [phif + delta * i for i in range(WORD)]
             self._phif = phif + delta * WORD
         else:                                  # the DCO's walk: w_j before each symbol's step
-            w = self._walk_rng.standard_normal(WORD) * self._walk_sigma
             base = []
             acc = phif
-            for i in range(WORD):
+            for wj in self._walk_draws():
                 base.append(acc)
-                acc += delta + float(w[i])
+                acc += delta + wj
             self._phif = acc
         if self.sj_uipp == 0.0:
             phi = base
@@ -702,10 +714,40 @@ class PhaseLaneModel(LaneModel):
             jd = self._jd_l
             je = self._je_l
             sk = self.slice_skew_ui
-            for i in range(WORD):
-                yv, sv, ev, esv = tb.at_scalar((n + i) + phi[i] + sk[(n + i) % N_SLICES])
-                yd_l.append(yv + sv * jd[b0 + i])
-                ye_l.append(ev + esv * je[b0 + i])
+            if tb.interp == "linear":
+                for i in range(WORD):
+                    yv, sv, ev, esv = tb.at_scalar((n + i) + phi[i] + sk[(n + i) % N_SLICES])
+                    yd_l.append(yv + sv * jd[b0 + i])
+                    ye_l.append(ev + esv * je[b0 + i])
+            else:
+                # SignalTables.at_scalar's cubic path written out here, the same arithmetic in
+                # the same order (this loop runs 16 times a word of every closed-loop run)
+                G, size = tb.grid, tb.size
+                dt = tb.ui / G
+                Yd, Sd, Ye, Se = tb._yd, tb._sd, tb._ye, tb._se
+                floor = math.floor
+                for i in range(WORD):
+                    k = n + i
+                    g = (k + phi[i] + sk[k % N_SLICES]) * G
+                    g0 = floor(g)
+                    u = g - g0
+                    i0 = g0 % size
+                    if u == 0:
+                        yv, sv, ev, esv = Yd[i0], Sd[i0], Ye[i0], Se[i0]
+                    else:
+                        i1 = (i0 + 1) % size
+                        u2 = u * u
+                        u3 = u2 * u
+                        a0 = 2 * u3 - 3 * u2 + 1
+                        c0 = (u3 - 2 * u2 + u) * dt
+                        a1 = 3 * u2 - 2 * u3
+                        c1 = (u3 - u2) * dt
+                        yv = a0 * Yd[i0] + c0 * Sd[i0] + a1 * Yd[i1] + c1 * Sd[i1]
+                        sv = Sd[i0] + u * (Sd[i1] - Sd[i0])
+                        ev = a0 * Ye[i0] + c0 * Se[i0] + a1 * Ye[i1] + c1 * Se[i1]
+                        esv = Se[i0] + u * (Se[i1] - Se[i0])
+                    yd_l.append(yv + sv * jd[b0 + i])
+                    ye_l.append(ev + esv * je[b0 + i])
         return self._decide_word(yd_l, ye_l, 0, b0, w1, vth, gd, ge2, ge1, r, cal, stuck)
 
 

@@ -201,25 +201,38 @@ def unpack_codes(cal, tap, th_sign, th_mag, iir_m, iir_r, iir_c):
     return int(cal) & 1, taps, th, int(iir_m), int(iir_r), int(iir_c)
 
 
+def _sampler_masks():
+    """(port, bit mask) of each sampler q = 5 s + w: w = 0..2 the data samplers (therm bit
+    3 i + w), 3 the error, 4 the edge sampler, over the symbols i = s, s + 4, s + 8, s + 12 of
+    slice s (port 0 therm, 1 err, 2 edge)."""
+    out = []
+    for s in range(4):
+        syms = range(s, 16, 4)
+        for w in range(3):
+            out.append((0, sum(1 << (3 * i + w) for i in syms)))
+        out.append((1, sum(1 << i for i in syms)))
+        out.append((2, sum(1 << i for i in syms)))
+    return tuple(out)
+
+
+_SAMPLER_MASKS = _sampler_masks()
+
+
 def decision_shares(words):
     """Share of ones of each sampler q = 5 s + w over a block of words.
 
     words: sequence of (therm, err, edge) integers as driven (48, 16, 16 bits). Returns 20
     floats: w = 0..2 the data samplers (therm bit 3 i + w), 3 the error, 4 the edge sampler,
-    each over the symbols i of its slice s = i mod 4."""
+    each over the symbols i of its slice s = i mod 4: the count of ones over the block's
+    words divided by 4 times the words (an exact count, one rounding: what the mean of the
+    bits gives)."""
     if len(words) == 0:
         raise ValueError("decision_shares: no words")
-    arr = np.array([[int(t), int(e), int(g)] for t, e, g in words], dtype=object)
-    therm = np.array([[(int(t) >> b) & 1 for b in range(48)] for t in arr[:, 0]])
-    err = np.array([[(int(e) >> b) & 1 for b in range(16)] for e in arr[:, 1]])
-    edge = np.array([[(int(g) >> b) & 1 for b in range(16)] for g in arr[:, 2]])
+    ports = [[int(t), int(e), int(g)] for t, e, g in words]
+    n = 4 * len(ports)
     out = np.empty(20)
-    for s in range(4):
-        syms = np.arange(s, 16, 4)
-        for w in range(3):
-            out[5 * s + w] = therm[:, 3 * syms + w].mean()
-        out[5 * s + 3] = err[:, syms].mean()
-        out[5 * s + 4] = edge[:, syms].mean()
+    for q, (k, mask) in enumerate(_SAMPLER_MASKS):
+        out[q] = sum((w[k] & mask).bit_count() for w in ports) / n
     return out
 
 
@@ -418,7 +431,7 @@ def _runner(jobs):
 
 
 def _quiet_env():
-    os.environ["OBJCACHE"] = ""                     # no compiler cache (benches keep no cache)
+    os.environ["OBJCACHE"] = ""                     # no compiler cache
     os.environ.setdefault("PYTHONDONTWRITEBYTECODE", "1")
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
@@ -685,7 +698,10 @@ except ImportError:                                    # the host side needs no 
 
 
 def _uint(h):
-    return int(h.value)          # raises on X or Z
+    """A port's value as an unsigned integer; raises ValueError on X or Z (or any bit that is
+    not 0 or 1). Read as the handle's own value getter reads it (the simulator's binary string,
+    most significant bit first), without building cocotb's LogicArray on every word."""
+    return int(h._handle.get_signal_val_binstr(), 2)
 
 
 if cocotb is not None:
@@ -735,7 +751,9 @@ if cocotb is not None:
         except AttributeError:
             refclk = None
         f_ref = cfg["refclk_hz"] * (1 + (ccfg["refclk_ppm"] if ccfg else cfg["refclk_ppm"]) / 1e6)
-        rc_state = {"t": 0.0, "main": False}
+        # "lvl": the level last written (a write of the same level again is left out: the port
+        # holds it)
+        rc_state = {"t": 0.0, "main": False, "lvl": 0}
         from pilark import phase as ph
         if refclk is not None:
             refclk.value = 0
@@ -746,7 +764,10 @@ if cocotb is not None:
                 if rc_state["main"]:
                     return
                 if refclk is not None:
-                    refclk.value = ph.refclk_level(rc_state["t"], f_ref)
+                    lvl = ph.refclk_level(rc_state["t"], f_ref)
+                    if lvl != rc_state["lvl"]:
+                        refclk.value = lvl
+                        rc_state["lvl"] = lvl
                 if ccfg is None:
                     rc_state["t"] += 1e-9
                 else:
@@ -756,8 +777,11 @@ if cocotb is not None:
                     rc_state["t"] += 4.0 / f
 
         cocotb.start_soon(refclk_before_loop())
-        Clock(dut.clk_1g_i, 1, unit="ns").start(start_high=True)
-        Clock(dut.clk_i, 2, unit="ns").start(start_high=True)
+        # the clocks toggled by the simulator interface (impl "gpi", cocotb's C++ clock) rather
+        # than by a Python task: the same edges at the same times, without three Python task
+        # resumptions a word
+        Clock(dut.clk_1g_i, 1, unit="ns", impl="gpi").start(start_high=True)
+        Clock(dut.clk_i, 2, unit="ns", impl="gpi").start(start_high=True)
         for _ in range(cfg["reset_ns"]):
             await FallingEdge(dut.clk_1g_i)
         dut.rst_ni.value = 1
@@ -810,6 +834,11 @@ if cocotb is not None:
         block = []
         last_raw, cw, row = None, None, None
         clk1g = FallingEdge(dut.clk_1g_i)
+        # the ports the loop drives and reads every word, looked up once
+        therm_h, err_h, edge_h = dut.therm_i, dut.err_i, dut.edge_i
+        we_h, addr_h, wdata_h = dut.reg_we_i, dut.reg_addr_i, dut.reg_wdata_i
+        lock_h = dut.cdr_lock_o if ccfg is not None else None
+        h_bin = [x._handle.get_signal_val_binstr for x in h]
         rc_state["main"] = True
         for w in range(nwords):
             await clk1g
@@ -817,9 +846,10 @@ if cocotb is not None:
                 model.t_rx = rc_state["t"]
             t_now = model.t_rx if ccfg is not None else rc_state["t"] + w * 1e-9
             lvl = ph.refclk_level(t_now, f_ref)
-            if refclk is not None:
+            if refclk is not None and lvl != rc_state["lvl"]:
                 refclk.value = lvl
-            raw = tuple(_uint(x) for x in h)
+                rc_state["lvl"] = lvl
+            raw = tuple([int(f(), 2) for f in h_bin])     # as _uint, each code port
             changed = raw != last_raw
             if changed:
                 cal, taps, th, m, r, c = unpack_codes(*raw)
@@ -840,33 +870,33 @@ if cocotb is not None:
                 wslip[w] = model.slips
                 wref[w] = lvl
                 wtrx[w] = t_now
-                wlock[w] = _uint(dut.cdr_lock_o)
+                wlock[w] = _uint(lock_h)
                 if t_w0 is None:
                     t_w0 = (get_sim_time(unit="ns") - t_rst) * 1e-3
-            dut.therm_i.value = int(therm)
-            dut.err_i.value = int(err)
-            dut.edge_i.value = int(edge)
+            therm_h.value = int(therm)
+            err_h.value = int(err)
+            edge_h.value = int(edge)
             block.append((therm, err, edge))
             if w in late:
                 # a write during the run: set up on this falling edge of clk_1g_i and held two
                 # words, so that exactly one rising edge of clk_i takes it
-                dut.reg_we_i.value = 1
-                dut.reg_addr_i.value, dut.reg_wdata_i.value = late[w]
+                we_h.value = 1
+                addr_h.value, wdata_h.value = late[w]
                 writing = 2
             elif writing:
                 writing -= 1
                 if writing == 0:
-                    dut.reg_we_i.value = 0
-                    dut.reg_addr_i.value = sa[k_reg]   # read again a word later
+                    we_h.value = 0
+                    addr_h.value = sa[k_reg]   # read again a word later
             elif w < w_dump:
                 regs[k_reg] = _uint(rdata)             # the register addressed a word ago
                 k_reg = (k_reg + 1) % len(sa)
-                dut.reg_addr_i.value = sa[k_reg] if w + 1 < w_dump else dump[0][1]
+                addr_h.value = sa[k_reg] if w + 1 < w_dump else dump[0][1]
             else:                                      # dump[w - w_dump] was addressed
                 dump_val.append(_uint(rdata))
                 k = w - w_dump + 1
                 if k < len(dump):
-                    dut.reg_addr_i.value = dump[k][1]
+                    addr_h.value = dump[k][1]
             if changed or (w + 1) % every == 0 or w == nwords - 1:
                 t_rec.append((get_sim_time(unit="ns") - t_rst) * 1e-3)
                 c_rec.append(list(row))

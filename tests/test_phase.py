@@ -270,6 +270,33 @@ def test_the_dcos_period_jitter_walks_the_phase_by_its_known_spread_per_word():
     assert m4.phase_ui == pytest.approx(ph[19] + 20 * 16 * 50e-6, abs=1e-9)
 
 
+def test_the_dcos_walk_is_its_generators_stream_in_order_across_its_blocks():
+    # the walk is drawn BLOCK steps at a time; a word's sixteen steps are the generator's next
+    # sixteen numbers, as if drawn a word at a time: over 600 words (more than two blocks) each
+    # symbol's phase is the running sum of sigma times default_rng([seed, DCO_JITTER_STREAM])'s
+    # numbers, to the last bit
+    pp = synth()
+    cw = CodeWord(th=th_all())
+    sigma_s = 1e-12
+    m = PhaseLaneModel(pp, dco(), dco_jitter_s=sigma_s, seed=3)
+    ref = np.random.default_rng([3, phase.DCO_JITTER_STREAM])
+    sig = sigma_s / (2.0 * UI)
+    acc = 0.0
+    delta = m.f_tx / m.dco.freq(code()) - 1.0
+    for w in range(600):
+        m.step(cw, code())
+        want = []
+        for x in ref.standard_normal(16) * sig:
+            want.append(acc)
+            acc += delta + float(x)
+        assert list(m.last_phases) == want, w
+    # another seed is another stream
+    m2 = PhaseLaneModel(pp, dco(), dco_jitter_s=sigma_s, seed=4)
+    for w in range(600):
+        m2.step(cw, code())
+    assert m2.phase_ui != m.phase_ui
+
+
 def test_the_dcos_walk_leaves_the_models_own_draws_and_is_absent_at_zero():
     pp = PhaseParams.stated(noise_rms=stated.NOISE_RMS, jitter_rms=2e-12, seed=5)
     cw = CodeWord(tap=[5, 5, 5, 5], th=[-30, 1, 30, 44, 0] * 4, iir_m=14, iir_r=7, iir_c=1)

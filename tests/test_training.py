@@ -37,6 +37,23 @@ def test_decision_shares_each_sampler_from_its_own_bits():
         training.decision_shares([])
 
 
+
+def test_decision_shares_are_the_mean_of_each_samplers_bits():
+    # against the plain mean over the bits (sampler q = 5 s + w: therm bit 3 i + w for w < 3, err
+    # bit i, edge bit i, symbols i = s mod 4), on random words, and with the words reversed
+    rng = np.random.default_rng(11)
+    words = [(int(rng.integers(0, 1 << 48)), int(rng.integers(0, 1 << 16)),
+              int(rng.integers(0, 1 << 16))) for _ in range(37)]
+    for ws in (words, words[::-1], words[:1]):
+        want = []
+        for s_ in range(4):
+            syms = range(s_, 16, 4)
+            for w in range(3):
+                want.append(np.mean([(t >> (3 * i + w)) & 1 for t, _, _ in ws for i in syms]))
+            want.append(np.mean([(e >> i) & 1 for _, e, _ in ws for i in syms]))
+            want.append(np.mean([(g >> i) & 1 for _, _, g in ws for i in syms]))
+        assert list(training.decision_shares(ws)) == want
+
 def test_register_writes():
     w = training.register_writes(5, 2, {"OVR": {"th": 1, "cal": 1}, "CTRL": {"cal_val": 1},
                                         "TH[7]": {"word": -40}, "TH[3]": {"word": 40}})
