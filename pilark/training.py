@@ -12,8 +12,8 @@ cocotb, by the digest it recorded, and builds anew otherwise, as under a patched
 (train_in.json and train_params.npz), runs the cocotb test `closed_loop` of this module in the
 simulator and reads back what it wrote (train_out.npz). No run reads another's results.
 
-Simulator side (`closed_loop`): clk_1g_i (1 ns) and clk_i (2 ns) start together at t = 0, so
-every other rising edge of clk_1g_i is a rising edge of clk_i; rst_ni is held low for
+Simulator side (`closed_loop`): clk_1g_i (1 ns) and clk_i (2 ns) start together at t = 0 (both
+toggled by cocotb's C++ clock), so every other rising edge of clk_1g_i is a rising edge of clk_i; rst_ni is held low for
 `RESET_NS` and released on a falling edge of clk_1g_i (t = 0 of the trace). After reset the
 CTLE code and any overrides are written through the register port, one write per clk_i cycle,
 set up on clk_i's falling edge (the inputs are 0 until then: about 2 ns a write). Then, on
@@ -50,7 +50,7 @@ codes it ran at, supply included, from the first falling edge of clk_1g_i on) an
 clock's level driven there (word_refclk).
 
 The reference clock: on every falling edge of clk_1g_i from the start of the clocks, the bench
-sets pilark_logic's refclk_i (where the logic has the port; TrainResult.refclk_driven says
+sets pilark_logic's refclk_i (a write only where the level changes: the port holds it otherwise) (where the logic has the port; TrainResult.refclk_driven says
 whether it did) to floor(2 f_ref t) mod 2 (pilark.phase.refclk_level), f_ref the stated 156.25
 MHz (pilark.stated.REFCLK_HZ) times (1 + ppm / 1e6), t the receiver's time at that edge: with the
 clock recovery the sum of the oscillator's periods as above (before the loop's first word, through

@@ -43,9 +43,12 @@ is fitted to block benches at each corner, and the logic is trained on it.
 Every figure below is from ngspice runs of the schematic netlists (transistors), from the NumPy
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
-clone of commit 9fcd242 with an empty HOME (2026-12-21, 18:17 to 19:46 UTC, 8 cores, 88.5 minutes
-and 589.1 CPU-minutes; tests 965 passed and 1 strict expected failure, the spec check 55 of 60
-items in 4214 s, the faults check 3 of 3 in 848 s): its verdict is SIGNOFF OPEN, CI's exit 0. The
+clone of commit 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, 8 cores, 72.6 minutes
+and 550.8 CPU-minutes; tests 967 passed and 1 strict expected failure, the spec check 55 of 60
+items in 3818 s, the faults check 3 of 3 in 350 s): its verdict is SIGNOFF OPEN, CI's exit 0, and
+every figure of its values.csv is the same as in the run of 9fcd242 before it (2026-12-21, 18:17 to
+19:46 UTC, 88.5 minutes and 589.1 CPU-minutes: the changes between them made the benches cheaper,
+docs/attempts/ci-time.md, attempt 10). The
 five rows it missed are those on the pending list: the lane's decision margin at ss, the clock
 recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and their low and high duty; the
 stretch row eye_14db, met at tt and ss, missed at ff by 1.83 mV (a stretch row, printed as a
@@ -59,7 +62,7 @@ Error rates are the model's statistical eye, an estimate with the noise, jitter 
 states (below). Corners, as the locked limits define them: tt 0.70 V 25 C; ss 0.665 V 85 C,
 resistors +20 %, capacitors +10 %; ff 0.735 V 0 C, resistors -20 %, capacitors -10 %. Every row
 with its source, the doubled-wire-load figures and the link budget: [docs/datasheet.md](docs/datasheet.md)
-(generated from the same CI run of 9fcd242); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
+(generated from the same CI run of 8486817); the doubled-wire study alone: [docs/wire2x.md](docs/wire2x.md).
 
 | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|
@@ -122,7 +125,7 @@ the blocks and benches changed since are in their own sections below, each with 
 ![ss margin](docs/margin_ss.png)
 
 The eyes above are slice a's sampler input (the summer output minus the first-tap weight times the
-previous symbol) from the ss and tt lane runs of the clean-clone CI run of 9fcd242 (sampled at the
+previous symbol) from the ss and tt lane runs of the clean-clone CI run of 8486817 (sampled at the
 clock recovery's instant on the model, the codes of the data-instant rules), on the schematic netlists: the 33 symbols of slice a among those compared, coloured by the level sent
 (`python -m pilark.plots eye`, from the waveform the lane bench keeps in its run folder). The
 margin plot is the same ss run's slice a: each DFE-conditioned eye's height (the worst symbol pair)
@@ -560,8 +563,12 @@ names at every corner of that row, which must turn from met to missed:
   clone of 1811dcc (`git apply` of the patch as committed, then `signoff sim signoff/pilark.toml
   flow` there, 2026-12-21, 05:34 to 06:27 UTC, 53 minutes on eight threads beside three other
   processes' simulations): setup slack -0.953 ns at the slow corner and -0.573 ns at the fast one
-  (flow_setup_slow and flow_setup_fast missed), hold +0.033 / +0.013 ns, 0 route violations. These
-  are `signoff sim` runs, not the sign-off's faults check.
+  (flow_setup_slow and flow_setup_fast missed), hold +0.033 / +0.013 ns, 0 route violations. On
+  the logic of 9fcd242 (16,641 cells, timed at 970 / 1940 ps), planted on a clone of that commit
+  the same way (2026-12-21, 21:19 to 22:08 UTC, 49 minutes on eight threads beside other
+  simulations): setup slack -1.113 ns at the slow corner and -0.677 ns at the fast one (both rows
+  missed), hold +0.027 / +0.008 ns, 0 route violations. These are `signoff sim` runs, not the
+  sign-off's faults check.
 
 ## Datasheet
 
@@ -601,33 +608,26 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-whole run, a clean clone of 4d9ea0f with an empty HOME (2026-12-21, 02:14 to 03:54 UTC, 8 cores,
-nothing else running beside it but file edits and, in its last 20 minutes, the datasheet and plot
-generators), took 99.8 minutes (5990 s) and 656 CPU-minutes and ended with exit 0, SIGNOFF OPEN:
-tests 137 s (748 passed), the spec check 78.3 minutes (4698 s, 52 of 56, the four missed on the
-pending list; the flow bench 40.5 minutes of it), the faults check 18.1 minutes (1086 s, 3 of 3
-caught). That is over the 90 minutes CI must stay under: the cdr bench (three corners), the clock
-bench (three corners, 20 seeds each) and the dco bench's longer runs (18 to 20 CPU-minutes a
-corner, the regulator's calibration and the 40 / 200 MHz sines) came in, and the dco and clock
-benches, last in the configuration, ran in the check's last 25 minutes at a load of 3 to 4 on the
-8 cores (docs/attempts/ci-time.md, the run of 4d9ea0f). The one before, a clean clone of a96b1f9
-(2026-12-20, 19:43 to 20:48 UTC), took 64.5 minutes (3870 s) and 444
-CPU-minutes and ended with exit 0, SIGNOFF OPEN: tests 75 s (672 passed), the spec check 47.3
-minutes (2840 s, 44 of 45, the one missed, cdr_jtol_40mhz, on the pending list; the flow bench
-30.7 minutes of it), the faults check 15.1 minutes (903 s, 3 of 3 caught). The same on a clean
-clone of 176ef5a (only comments and docs changed since; 2026-12-20, 20:59 to 22:10 UTC): exit 0,
-SIGNOFF OPEN, every row's figure the same as in the run of a96b1f9, 70.5 minutes (4227 s) and 488
-CPU-minutes (tests 79 s, the spec check 51.2 minutes with its flow bench 32.3, the faults check
-17.2): one run to the next moves the time by some 10 %. The tests took 13.3
-minutes in the run before (418fd37, 83.1 minutes and 505 CPU-minutes, exit 1: its faults check
-missed the IIR C-DAC fault under the edge rules, then the default): the sequencer's cases ran
-20,000 to 40,000 cycles each in Icarus, 30 to 230 s a case; they now run on one Verilator build
-of their bench, well under a second a case (docs/attempts/ci-time.md, attempt 7). The run of
-580e300 (2026-12-20, 07:49 to 08:58 UTC, exit 0, SIGNOFF PASS, before the clock recovery was in
-the logic) took 69.4 minutes and 430 CPU-minutes. All are over the 30 minutes and the 200
-CPU-minutes CI aims at; on a 2-core machine the same CPU would be about 220 minutes of wall time,
-past CI's limit of 120 (an estimate: the flow's threads and the benches' contention would not
-cost the same there; `signoff/pending`, ci-time; docs/attempts/ci-time.md). What limits it:
+whole run, a clean clone of 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, 8 cores,
+nothing else running beside it but file edits and one 50-second closed-loop case), took 72.6
+minutes (4356 s) and 550.8 CPU-minutes and ended with exit 0, SIGNOFF OPEN: build and tests 187 s
+(967 passed), the spec check 63.6 minutes (3818 s, 55 of 60, the five missed on the pending list;
+the flow bench 42.3 minutes of it), the faults check 5.8 minutes (350 s, 3 of 3 caught). The run
+of 9fcd242 before it took 88.5 minutes and 589.1 CPU-minutes with every figure the same: since
+then the closed loop's co-simulation runs at about half its CPU, the deser bench's four start
+states run side by side and the dco bench starts its longest run first (docs/attempts/ci-time.md,
+attempt 10, with a table of every bench's wall and CPU time in both runs). It is under the 90
+minutes CI must stay under, and over the 30 minutes and 200 CPU-minutes it aims at and the 70
+minutes and 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
+eight cores busy from its start to its last minute, so its wall time follows its CPU, of which the
+flow is some 128 CPU-minutes (its detailed router 110: two passes that rip up and route every net),
+the five lane transients some 74 (with the lane bench's side runs beside them), and the mismatch, dco and clock benches some 58, 44 and 27, all
+of them ngspice or OpenROAD runs whose figures the project keeps as they are. On a 2-core machine
+the same CPU would be about 275 minutes of wall time, past CI's limit of 120 (an estimate: the
+flow's threads and the benches' contention would not cost the same there). Earlier runs, for the
+record: a96b1f9 (2026-12-20) 64.5 minutes and 444 CPU-minutes, before the clock recovery's cdr,
+dco and clock benches came in; 4d9ea0f (2026-12-21) 99.8 minutes and 656 CPU-minutes;
+d5a1c89 88.5 and 573.8. What limits it:
 - The flow bench: 30.7 minutes in the run of a96b1f9 for the 13,985-cell logic (35.1 minutes,
   its detailed router 25.5 minutes and 5,157 CPU seconds, for the 11,736-cell logic in the run of
   094204f), beside the analog benches; its rows open the locked file, so it starts first.

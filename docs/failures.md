@@ -695,7 +695,8 @@ written again against the constraints as they are, and `tests/test_faults.py`, w
 Planted on a clone of c4a1822 the refreshed fault missed flow_setup_slow at -0.978 ns and
 flow_setup_fast at -0.579 ns (`signoff sim signoff/pilark.toml flow`, 2026-12-20); on a clone of
 1811dcc, with the frequency acquisition's 15,179-cell logic, the same patch applied and missed
-them at -0.953 and -0.573 ns (the same command, 2026-12-21).
+them at -0.953 and -0.573 ns (the same command, 2026-12-21); on a clone of 9fcd242 (the 16,641-cell
+logic at 970 / 1940 ps) at -1.113 and -0.677 ns (the same command, 2026-12-21).
 
 ## DCO: the ring followed the lane's rail, +1333 ppm per mV at tt (mended with a regulator)
 The inverter ring sat straight on the lane's rail: +1333 / +1513 / +1105 ppm per mV of it at tt /

@@ -5,6 +5,9 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
 
 ## Best figure
 
+With the clock recovery's cdr, dco and clock benches in CI: 72.6 minutes and 550.8 CPU-minutes,
+`.ci/run` on a clean clone of 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, exit 0,
+SIGNOFF OPEN on the five pending rows; attempt 10). Before them:
 With the flow bench and the faults in CI: 64.5 minutes and 444 CPU-minutes, `.ci/run` on a clean
 clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, exit 0, SIGNOFF OPEN: the one
 missed row, cdr_jtol_40mhz, on the pending list; attempt 7). The figures below are the earlier
@@ -260,3 +263,110 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
    corners (under a minute each), the logic bench (3 minutes) and the deser bench: its ss and tt
    runs from the start, its ff run only after ss ended (19:38), alone for its last 7 minutes. Still
    1.5 minutes under the 90; the row stays open.
+
+10. **Measure, then cut** (2026-12-21, from 21:19 UTC). Where the clean-clone run of 9fcd242 went
+    (18:17 to 19:46 UTC, 88.5 minutes, 589.1 CPU-minutes; each folder's start, its log's last
+    write, and the CPU that the bench's own closing line printed: its process and its children;
+    "-" where the bench prints none; the flow's CPU is the sum of its steps' own `time` lines):
+
+    | bench | corners | start to end (UTC) | wall s a corner | CPU s a corner |
+    |---|---|---|---|---|
+    | tests (make test, after the build) | | 18:17 to 18:21 | 248 (with the build) | - |
+    | flow | tt | 18:21 to 19:03 | 2513 | 7613 (the detailed router 6592) |
+    | lane | tt, ss, ff | 18:21 to 18:56 | 2116, 2116, 2139 | 1578, 1576, 1692 |
+    | model | tt, ss, ff | 18:21 to 18:56 | 2144, 2047, 2129 | 1047, 1006, 1044 |
+    | wireload | ss | 18:21 to 18:56 | 2103 | 2069 |
+    | iir (a deck bench) | ss | 18:55 to 18:57 | 98 | - |
+    | mismatch | tt, ss, ff | 18:56 to 19:21 | 988, 913, 1510 (ff: a window again on the default solver) | 1058, 982, 1362 |
+    | side_samplers | tt, ss, ff | 18:56 to 19:06 | 549, 521, 544 | 309, 308, 315 |
+    | deser | tt, ss, ff | 18:57 to 19:13 | 408, 419, 580 | - |
+    | logic | | 19:05 to 19:11 | 358 | - |
+    | reset | | 19:05 | under 1 | - |
+    | iir_order | tt, ss, ff | 19:05 to 19:07 | 47, 44, 52 | 46, 42, 50 |
+    | dco | tt, ss, ff | 19:06 to 19:30 | 1311, 1301, 1237 | 889, 927, 940 |
+    | clock | tt, ss, ff | 19:11 to 19:25 | 702, 753, 789 | 537, 556, 549 |
+    | cdr | tt, ss, ff | 19:13 to 19:31 | 913, 554, 491 | - |
+    | faults: iir_order under the IIR C-DAC fault | tt, ss, ff | 19:31 to 19:33 | 51, 54, 55 | 46, 49, 51 |
+    | faults: logic under the FIR vote fault | | 19:31 to 19:34 | 187 | - |
+    | faults: deser under the clock-swap fault | tt, ss, ff | 19:31 to 19:45 | 462, 415, 427 (ff from 19:38, after ss) | - |
+
+    The printed CPU adds to some 444 CPU-minutes of the 589; the rest (about 145) is the benches
+    that print none (deser, logic, cdr, their faults), the tests and the build. In a spec check
+    that keeps the eight cores busy the wall time follows the CPU (589 CPU-minutes over 88.5
+    minutes is 6.7 cores busy on average): a lever that moves no CPU moves the wall only where
+    cores stand idle, as in the faults check, where the deser fault's ff run waited for its ss run
+    and then ran alone for seven minutes.
+
+    Levers, each measured in runs of the bench alone or side by side with its old version (same
+    load), every figure the same:
+    - **The closed loop's co-simulation** (pilark.training, pilark.phase, pilark.decide), behind
+      every training (the lane, model and wireload benches: 16 trainings of 300,000 or 100,000
+      words), the logic bench's six cases and all of the cdr bench's: the ports read as the
+      simulator's binary string (int(s, 2), which raises on X or Z as before) in place of cocotb's
+      LogicArray a read, and looked up once; the two clocks toggled by cocotb's C++ clock (impl
+      "gpi": the same edges at the same times) in place of a Python task an edge; the reference
+      clock written only when its level changes; the decision shares counted by bit masks; in the
+      model, the noise of a block in one flat list, the oscillator's walk drawn a block at a time
+      from its generator (the same numbers in the same order: a test holds it to the bit), and
+      the cubic interpolation of the cursor tables written out in the word's loop. The cdr bench's
+      case lock_p200_00 at tt (85,000 words), the old tree (a worktree of e242ea2) and the new
+      side by side: 63.1 against 34.0 CPU seconds, every array of its train_out.npz identical; the
+      model alone, old and new in one process: 132.5 against 119.8 us a word. `signoff sim
+      signoff/pilark.toml cdr --corner tt` on the new tree: 222.7 s of wall and 760 CPU seconds
+      alone (913 s of wall inside the run above), every one of its 399 printed figures but the
+      times the same as that run's; `signoff sim ... logic`: 115 s of wall and 319 CPU seconds
+      (358 s inside the run above), every printed figure but the times the same.
+    - **The deser bench's four start states side by side** (`--jobs 4`): at tt alone 120 s of
+      wall and 464 CPU seconds, every printed figure the same as the run above's, whose four runs
+      took 81 to 110 s each one after the other (408 s; not rerun alone).
+    - **The dco bench's rail sines first** among its runs about the centre code (its longest run
+      had started in the third batch of four): at tt alone 455 s of wall and 761 CPU seconds, every
+      printed figure the same as the run above's, against 475 s and 761 CPU seconds alone before.
+    Not taken:
+    - the lane, model and wireload benches' common front half (the block benches and the training
+      at the reset's rules) computed once and read by the others: built and run once at ss (a lock
+      and a stored result in the run's folder, keyed by the corner, its netlist and every source),
+      and taken out again, as the project's benches share no results and write no cache;
+    - the lane's transient on KLU (the divider's clock pair stopped it at ff: docs/failures.md);
+      a shorter training (its last codes, which the lane runs on, would move); the flow's router
+      (its first two passes rip up and route every net whatever the violations: about 45
+      CPU-minutes each with this logic; docs/attempts/flow-time.md).
+
+    The clean-clone run of 8486817 (these three levers; 2026-12-21, 22:18 to 23:31 UTC, 8 cores,
+    empty HOME, nothing else running but file edits and one 50-second closed-loop case): exit 0,
+    SIGNOFF OPEN on the same five rows, **72.6 minutes (4356 s) and 550.8 CPU-minutes**, every
+    figure of its spec/values.csv the same as in the run of 9fcd242 (a diff of the two files).
+    Build and tests 187 s (248 before; the tests 112 s against 158), the spec check 3818 s (4214),
+    the faults check 350 s (848). Where it went:
+
+    | bench | corners | start to end (UTC) | wall s a corner | CPU s a corner |
+    |---|---|---|---|---|
+    | flow | tt | 22:21 to 23:04 | 2539 | 7666 (the detailed router 6573) |
+    | lane | tt, ss, ff | 22:21 to 22:54 | 1936, 1848, 1933 | 1523, 1427, 1580 |
+    | model | tt, ss, ff | 22:21 to 22:50 | 1724, 1616, 1678 | 814, 786, 807 |
+    | wireload | ss | 22:21 to 22:53 | 1899 | 2005 |
+    | mismatch | tt, ss, ff | 22:49 to 23:23 | 1421, 1233, 1975 | 1088, 994, 1427 |
+    | side_samplers | tt, ss, ff | 22:52 to 23:07 | 891, 865, 808 | 334, 325, 319 |
+    | deser | tt, ss, ff | 22:54 to 23:03 | 182, 177, 183 | - |
+    | logic | | 23:03 to 23:06 | 186 | - |
+    | iir_order | tt, ss, ff | 23:04 to 23:06 | 57, 42, 47 | 55, 41, 45 |
+    | dco | tt, ss, ff | 23:06 to 23:25 | 1098, 1099, 1077 | 856, 882, 885 |
+    | clock | tt, ss, ff | 23:07 to 23:23 | 499, 582, 731 | 518, 549, 538 |
+    | cdr | tt, ss, ff | 23:13 to 23:24 | 591, 510, 434 | - |
+    | faults: iir_order | tt, ss, ff | 23:25 to 23:28 | 86, 80, 79 | 58, 55, 58 |
+    | faults: logic | | 23:25 to 23:30 | 301 | - |
+    | faults: deser | tt, ss, ff | 23:25 to 23:31 | 173, 156, 186 (ff after tt and ss) | - |
+
+    The model bench's CPU fell by a fifth (its four trainings), the lane's and wireload's by a
+    tenth or less (one training each beside a transient of some 900 to 1100 CPU seconds), the
+    logic bench to about half its wall inside the run and the cdr bench's tt run to two thirds;
+    the deser bench is no longer
+    the faults check's tail. What is left is CPU-bound from the spec check's start to its last
+    minute (the dco, cdr and mismatch benches ended within two minutes of each other): the flow
+    some 128 CPU-minutes, the five lane transients with the lane bench's side runs some 74, the
+    mismatch, dco and clock benches some 58, 44 and 27, all of them ngspice or OpenROAD runs whose
+    figures are kept as they are. The 70 minutes were missed by 2.6 and the 450 CPU-minutes by 101;
+    the row stays open. What would move it: a logic the router takes less time over (its first two
+    passes follow the nets, logic-cells), and transistor benches made cheaper where their own
+    comparisons show figures that do not move (the mismatch windows' operating points, a fifth of
+    each window's CPU, started from the previous window's; not tried here).
