@@ -324,9 +324,11 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
       printed figure the same as the run above's, against 475 s and 761 CPU seconds alone before.
     Not taken:
     - the lane, model and wireload benches' common front half (the block benches and the training
-      at the reset's rules) computed once and read by the others: built and run once at ss (a lock
-      and a stored result in the run's folder, keyed by the corner, its netlist and every source),
-      and taken out again, as the project's benches share no results and write no cache;
+      at the reset's rules) computed once and read by the others: built (a lock and a stored result
+      in the run's folder, keyed by the corner, its netlist and every source) and started once at
+      ss, where the model and wireload benches read the lane bench's block benches and training;
+      stopped before the lane transients ended and taken out again, as the project's benches share
+      no results and write no cache;
     - the lane's transient on KLU (the divider's clock pair stopped it at ff: docs/failures.md);
       a shorter training (its last codes, which the lane runs on, would move); the flow's router
       (its first two passes rip up and route every net whatever the violations: about 45
