@@ -620,7 +620,7 @@ attempt 10, with a table of every bench's wall and CPU time in both runs). It is
 minutes CI must stay under, and over the 30 minutes and 200 CPU-minutes it aims at and the 70
 minutes and 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
 eight cores busy from its start to its last minute, so its wall time follows its CPU, of which the
-flow is some 128 CPU-minutes (its detailed router 110: two passes that rip up and route every net),
+flow is some 128 CPU-minutes (its detailed router 110, whose first two passes follow the nets, not the violations),
 the five lane transients some 74 (with the lane bench's side runs beside them), and the mismatch, dco and clock benches some 58, 44 and 27, all
 of them ngspice or OpenROAD runs whose figures the project keeps as they are. On a 2-core machine
 the same CPU would be about 275 minutes of wall time, past CI's limit of 120 (an estimate: the

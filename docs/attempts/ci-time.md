@@ -331,8 +331,8 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
       no results and write no cache;
     - the lane's transient on KLU (the divider's clock pair stopped it at ff: docs/failures.md);
       a shorter training (its last codes, which the lane runs on, would move); the flow's router
-      (its first two passes rip up and route every net whatever the violations: about 45
-      CPU-minutes each with this logic; docs/attempts/flow-time.md).
+      (its first two passes cost about 45 CPU-minutes each with this logic whatever the
+      violations; docs/attempts/flow-time.md, attempt 5 among them).
 
     The clean-clone run of 8486817 (these three levers; 2026-12-21, 22:18 to 23:31 UTC, 8 cores,
     empty HOME, nothing else running but file edits and one 50-second closed-loop case): exit 0,

@@ -70,6 +70,17 @@ detailed router 12.2 minutes and 78 CPU-minutes (passes: 4.2 minutes to 2,720 vi
    register every cycle, counts as full-adder trees), with the padding: 21.4 minutes and 89
    CPU-minutes, the detailed router's first pass 26.6 CPU-minutes (35.3 in attempt 3), its second
    34.8 (35.0). The best figure.
+5. **A sparser floorplan again, on the 16,641-cell logic** (2026-12-21, 23:38 to 00:05 UTC,
+   `flow/run.sh` on a worktree of 7262bce with only CORE_UTILIZATION 25 and PLACE_DENSITY 0.45 in
+   place of 30 and 0.50, eight threads, nothing else running): the detailed router's passes took
+   41.4, 45.7, 11.8, 3.8 and 0.1 CPU-minutes (3,828 violations after the first, 0 after the
+   fifth), 102.9 CPU-minutes in 14.8 minutes of wall, against 40.0, 47.7, 14.2, 4.7 and 0.3
+   (107.0) at 30 % and 0.50 inside the clean-clone CI run of 8486817; the whole flow 27.1 minutes
+   and 124.5 CPU-minutes (127.8 in that run). Every slack moved towards its limit: setup +54.4 ps
+   and hold +25.8 ps at the slow corner, +195.1 and +8.9 ps at the fast one, against +59.1 / +36.0
+   and +204.9 / +13.2 ps. Not taken: the first two passes cost what they did (their CPU follows the
+   nets, not the violations, as the analysis above has it), and the hold slack at the fast
+   corner lost a third.
 
 Not tried: moving signal routing off M2 (the lowest routing layer of the kit's platform) or
 other per-layer capacities of global routing, which would change the guides that the detailed
