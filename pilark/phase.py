@@ -510,27 +510,41 @@ class SignalTables:
     def at_scalar(self, pos: float):
         """(data value, data slope, edge value, edge slope) at one position, in plain floats
         with the same arithmetic as data() and edge() (the stepping model's path)."""
-        G = self.grid
-        g = pos * G
-        g0 = math.floor(g)
-        u = g - g0
-        i0 = g0 % self.size
-        if u == 0:
-            return self._yd[i0], self._sd[i0], self._ye[i0], self._se[i0]
-        i1 = (i0 + 1) % self.size
+        return self.at_positions((pos,))[0]
+
+    def at_positions(self, positions):
+        """at_scalar at each of `positions` (a word's symbols: one call, not one a symbol), a list
+        of (data value, data slope, edge value, edge slope) in plain floats."""
+        G, size = self.grid, self.size
         yd, sd, ye, se = self._yd, self._sd, self._ye, self._se
-        if self.interp == "linear":
-            return (yd[i0] + u * (yd[i1] - yd[i0]), sd[i0] + u * (sd[i1] - sd[i0]),
-                    ye[i0] + u * (ye[i1] - ye[i0]), se[i0] + u * (se[i1] - se[i0]))
+        linear = self.interp == "linear"
         dt = self.ui / G
-        u2 = u * u
-        u3 = u2 * u
-        a0 = 2 * u3 - 3 * u2 + 1
-        b0 = (u3 - 2 * u2 + u) * dt
-        a1 = 3 * u2 - 2 * u3
-        b1 = (u3 - u2) * dt
-        return (a0 * yd[i0] + b0 * sd[i0] + a1 * yd[i1] + b1 * sd[i1], sd[i0] + u * (sd[i1] - sd[i0]),
-                a0 * ye[i0] + b0 * se[i0] + a1 * ye[i1] + b1 * se[i1], se[i0] + u * (se[i1] - se[i0]))
+        floor = math.floor
+        out = []
+        for pos in positions:
+            g = pos * G
+            g0 = floor(g)
+            u = g - g0
+            i0 = g0 % size
+            if u == 0:
+                out.append((yd[i0], sd[i0], ye[i0], se[i0]))
+                continue
+            i1 = (i0 + 1) % size
+            if linear:
+                out.append((yd[i0] + u * (yd[i1] - yd[i0]), sd[i0] + u * (sd[i1] - sd[i0]),
+                            ye[i0] + u * (ye[i1] - ye[i0]), se[i0] + u * (se[i1] - se[i0])))
+                continue
+            u2 = u * u
+            u3 = u2 * u
+            a0 = 2 * u3 - 3 * u2 + 1
+            b0 = (u3 - 2 * u2 + u) * dt
+            a1 = 3 * u2 - 2 * u3
+            b1 = (u3 - u2) * dt
+            out.append((a0 * yd[i0] + b0 * sd[i0] + a1 * yd[i1] + b1 * sd[i1],
+                        sd[i0] + u * (sd[i1] - sd[i0]),
+                        a0 * ye[i0] + b0 * se[i0] + a1 * ye[i1] + b1 * se[i1],
+                        se[i0] + u * (se[i1] - se[i0])))
+        return out
 
     def data(self, pos):
         """(F(x_d), its slope in V/s) at stream positions pos = n + Phi (symbols of the stream)."""
@@ -714,40 +728,10 @@ class PhaseLaneModel(LaneModel):
             jd = self._jd_l
             je = self._je_l
             sk = self.slice_skew_ui
-            if tb.interp == "linear":
-                for i in range(WORD):
-                    yv, sv, ev, esv = tb.at_scalar((n + i) + phi[i] + sk[(n + i) % N_SLICES])
-                    yd_l.append(yv + sv * jd[b0 + i])
-                    ye_l.append(ev + esv * je[b0 + i])
-            else:
-                # SignalTables.at_scalar's cubic path written out here, the same arithmetic in
-                # the same order (this loop runs 16 times a word of every closed-loop run)
-                G, size = tb.grid, tb.size
-                dt = tb.ui / G
-                Yd, Sd, Ye, Se = tb._yd, tb._sd, tb._ye, tb._se
-                floor = math.floor
-                for i in range(WORD):
-                    k = n + i
-                    g = (k + phi[i] + sk[k % N_SLICES]) * G
-                    g0 = floor(g)
-                    u = g - g0
-                    i0 = g0 % size
-                    if u == 0:
-                        yv, sv, ev, esv = Yd[i0], Sd[i0], Ye[i0], Se[i0]
-                    else:
-                        i1 = (i0 + 1) % size
-                        u2 = u * u
-                        u3 = u2 * u
-                        a0 = 2 * u3 - 3 * u2 + 1
-                        c0 = (u3 - 2 * u2 + u) * dt
-                        a1 = 3 * u2 - 2 * u3
-                        c1 = (u3 - u2) * dt
-                        yv = a0 * Yd[i0] + c0 * Sd[i0] + a1 * Yd[i1] + c1 * Sd[i1]
-                        sv = Sd[i0] + u * (Sd[i1] - Sd[i0])
-                        ev = a0 * Ye[i0] + c0 * Se[i0] + a1 * Ye[i1] + c1 * Se[i1]
-                        esv = Se[i0] + u * (Se[i1] - Se[i0])
-                    yd_l.append(yv + sv * jd[b0 + i])
-                    ye_l.append(ev + esv * je[b0 + i])
+            vals = tb.at_positions([(n + i) + phi[i] + sk[(n + i) % N_SLICES] for i in range(WORD)])
+            for i, (yv, sv, ev, esv) in enumerate(vals):
+                yd_l.append(yv + sv * jd[b0 + i])
+                ye_l.append(ev + esv * je[b0 + i])
         return self._decide_word(yd_l, ye_l, 0, b0, w1, vth, gd, ge2, ge1, r, cal, stuck)
 
 
