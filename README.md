@@ -46,7 +46,8 @@ OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/
 clone of commit 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, 8 cores, 72.6 minutes
 and 550.8 CPU-minutes; tests 967 passed and 1 strict expected failure, the spec check 55 of 60
 items in 3818 s, the faults check 3 of 3 in 350 s): its verdict is SIGNOFF OPEN, CI's exit 0, and
-every figure of its values.csv is the same as in the run of 9fcd242 before it (2026-12-21, 18:17 to
+every figure of its values.csv is the same as in the run of 9fcd242 before it and in the run of
+6cd1873 after it (2026-12-22, 00:10 to 01:19 UTC, 68.9 minutes and 525.2 CPU-minutes, exit 0) (2026-12-21, 18:17 to
 19:46 UTC, 88.5 minutes and 589.1 CPU-minutes: the changes between them made the benches cheaper,
 docs/attempts/ci-time.md, attempt 10). The
 five rows it missed are those on the pending list: the lane's decision margin at ss, the clock
@@ -608,7 +609,10 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-whole run, a clean clone of 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, 8 cores,
+whole run, a clean clone of 6cd1873 with an empty HOME (2026-12-22, 00:10 to 01:19 UTC, 8 cores,
+nothing else running), took 68.9 minutes (4136 s) and 525.2 CPU-minutes, exit 0, SIGNOFF OPEN,
+every figure the same as the run before it. That run, a clean clone of 8486817 (2026-12-21, 22:18
+to 23:31 UTC, 8 cores,
 nothing else running beside it but file edits and one 50-second closed-loop case), took 72.6
 minutes (4356 s) and 550.8 CPU-minutes and ended with exit 0, SIGNOFF OPEN: build and tests 187 s
 (967 passed), the spec check 63.6 minutes (3818 s, 55 of 60, the five missed on the pending list;
@@ -617,8 +621,9 @@ of 9fcd242 before it took 88.5 minutes and 589.1 CPU-minutes with every figure t
 then the closed loop's co-simulation runs at about half its CPU, the deser bench's four start
 states run side by side and the dco bench starts its longest run first (docs/attempts/ci-time.md,
 attempt 10, with a table of every bench's wall and CPU time in both runs). It is under the 90
-minutes CI must stay under, and over the 30 minutes and 200 CPU-minutes it aims at and the 70
-minutes and 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
+minutes CI must stay under and, in the last run, the 70 minutes sought next (by 1.1 minutes; one
+run to the next moves by some 5 %), and over the 30 minutes and 200 CPU-minutes it aims at and
+the 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
 eight cores busy from its start to its last minute, so its wall time follows its CPU, of which the
 flow is some 128 CPU-minutes (its detailed router 110, whose first two passes follow the nets, not the violations),
 the five lane transients some 74 (with the lane bench's side runs beside them), and the mismatch, dco and clock benches some 58, 44 and 27, all

@@ -5,8 +5,8 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
 
 ## Best figure
 
-With the clock recovery's cdr, dco and clock benches in CI: 72.6 minutes and 550.8 CPU-minutes,
-`.ci/run` on a clean clone of 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, exit 0,
+With the clock recovery's cdr, dco and clock benches in CI: 68.9 minutes and 525.2 CPU-minutes,
+`.ci/run` on a clean clone of 6cd1873 with an empty HOME (2026-12-22, 00:10 to 01:19 UTC, exit 0,
 SIGNOFF OPEN on the five pending rows; attempt 10). Before them:
 With the flow bench and the faults in CI: 64.5 minutes and 444 CPU-minutes, `.ci/run` on a clean
 clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, exit 0, SIGNOFF OPEN: the one
@@ -372,3 +372,11 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
     passes follow the nets, logic-cells), and transistor benches made cheaper where their own
     comparisons show figures that do not move (the mismatch windows' operating points, a fifth of
     each window's CPU, started from the previous window's; not tried here).
+
+    A second clean-clone run, of 6cd1873 (the model's cursor interpolation in one place since,
+    every decision the same; 2026-12-22, 00:10 to 01:19 UTC, 8 cores, empty HOME, nothing else
+    running): exit 0, SIGNOFF OPEN on the same five rows, **68.9 minutes (4136 s) and 525.2
+    CPU-minutes**, every figure of values.csv the same again; build and tests 198 s, the spec
+    check 3658 s, the faults check 279 s. Between the two runs of the same benches the time moved
+    by some 5 % (as between the runs of a96b1f9 and 176ef5a, attempt 7): the 70 minutes are met in
+    this run with 1.1 minutes to spare, not with room; the 450 CPU-minutes stay missed by 75.
