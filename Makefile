@@ -49,7 +49,7 @@ all: venv channel sizing logic-sim
 # pilark_logic's Verilator simulator, built once: the benches that train the logic run this build
 # when the digest it recorded equals their RTL's (pilark.training.prebuilt), else build their own
 # (a planted fault's patched RTL does).
-build/logic_sim/sources.sha256: $(wildcard rtl/*.sv) pilark/training.py pilark/reset_bench.py $(VENV)
+build/logic_sim/sources.sha256: $(wildcard rtl/*.sv) rtl/pilark_logic.vlt pilark/training.py pilark/reset_bench.py $(VENV)
 	$(PY) -B -m pilark.training --prebuild build/logic_sim --jobs $$(nproc)
 
 logic-sim: build/logic_sim/sources.sha256

@@ -439,18 +439,26 @@ def _quiet_env():
 
 PREBUILT_DIR = ROOT / "build" / "logic_sim"    # `make all` builds pilark_logic here once
 DIGEST_FILE = "sources.sha256"
-BUILD_ARGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style"]
+BUILD_ARGS = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "--no-public-flat-rw"]
+# Verilator's configuration file in the RTL folder (read after the arguments above): with it only
+# the top module's signals are VPI-visible (rtl/pilark_logic.vlt). cocotb's runner asks for
+# --public-flat-rw, every signal of every instance writable through VPI, which keeps Verilator from
+# optimising them; the benches read and write pilark_logic's ports only. Measured on the cdr bench's
+# case lock_p200_00 at tt alone (2026-12-22, perf sampling of the whole run): the Verilated model's
+# share of the case's CPU from 27 % to 11 %, every figure and every array of the run the same.
+VLT_FILE = "pilark_logic.vlt"
 
 
 def sources_digest(rtl_dir=RTL_DIR) -> str:
     """SHA-256 over what a build of pilark_logic is made from: each RTL source's name and bytes
-    (rtl_sources' order), the build's arguments, Verilator's version and cocotb's version. A build
-    whose recorded digest equals this one was made from the same sources by the same tools."""
+    (rtl_sources' order) and the Verilator configuration file's (VLT_FILE), the build's
+    arguments, Verilator's version and cocotb's version. A build whose recorded digest equals this
+    one was made from the same sources by the same tools."""
     import hashlib
     import subprocess
     import cocotb
     h = hashlib.sha256()
-    for p in rtl_sources(rtl_dir):
+    for p in rtl_sources(rtl_dir) + [Path(rtl_dir) / VLT_FILE]:
         data = p.read_bytes()
         h.update(f"{p.name}\0{len(data)}\0".encode())
         h.update(data)
@@ -494,7 +502,8 @@ def build(build_dir, rtl_dir=RTL_DIR, jobs=2, reuse=True):
     try:
         _runner(jobs).build(sources=rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=bdir,
                             always=True, timescale=("1ns", "1ps"),
-                            build_args=list(BUILD_ARGS), log_file=bdir / "build.log")
+                            build_args=list(BUILD_ARGS) + [str(Path(rtl_dir).resolve() / VLT_FILE)],
+                            log_file=bdir / "build.log")
     except (RuntimeError, SystemExit) as e:
         raise RuntimeError(f"Verilator build of {TOP} failed ({e}); see {bdir / 'build.log'}")
     if not (bdir / TOP).is_file():

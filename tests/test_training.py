@@ -83,7 +83,15 @@ def test_sources_digest_follows_one_byte_of_one_source(tmp_path):
     assert a == training.sources_digest(d) and len(a) == 64
     p = training.rtl_sources(d)[-1]
     p.write_bytes(p.read_bytes() + b" ")
-    assert training.sources_digest(d) != a
+    b = training.sources_digest(d)
+    assert b != a
+    # the Verilator configuration file is part of the build: one byte of it, or its absence
+    v = d / training.VLT_FILE
+    v.write_bytes(v.read_bytes() + b"\n")
+    assert training.sources_digest(d) not in (a, b)
+    v.unlink()
+    with pytest.raises(FileNotFoundError):
+        training.sources_digest(d)
 
 
 def test_prebuilt_only_when_its_digest_matches(tmp_path):
