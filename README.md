@@ -47,9 +47,10 @@ clone of commit 8486817 with an empty HOME (2026-12-21, 22:18 to 23:31 UTC, 8 co
 and 550.8 CPU-minutes; tests 967 passed and 1 strict expected failure, the spec check 55 of 60
 items in 3818 s, the faults check 3 of 3 in 350 s): its verdict is SIGNOFF OPEN, CI's exit 0, and
 every figure of its values.csv is the same as in the run of 9fcd242 before it and in the run of
-6cd1873 after it (2026-12-22, 00:10 to 01:19 UTC, 68.9 minutes and 525.2 CPU-minutes, exit 0) (2026-12-21, 18:17 to
-19:46 UTC, 88.5 minutes and 589.1 CPU-minutes: the changes between them made the benches cheaper,
-docs/attempts/ci-time.md, attempt 10). The
+6cd1873 and 919e32c after it (2026-12-22, 00:10 to 01:19 UTC, 68.9 minutes and 525.2 CPU-minutes,
+and 04:51 to 05:59 UTC, 68.0 minutes and 515.1 CPU-minutes, both exit 0; the run of 9fcd242:
+2026-12-21, 18:17 to 19:46 UTC, 88.5 minutes and 589.1 CPU-minutes; the changes between them made
+the benches cheaper, docs/attempts/ci-time.md, attempts 10 and 11). The
 five rows it missed are those on the pending list: the lane's decision margin at ss, the clock
 recovery's 40 MHz jitter tolerance, the clkbuf outputs' spacing and their low and high duty; the
 stretch row eye_14db, met at tt and ss, missed at ff by 1.83 mV (a stretch row, printed as a
@@ -609,9 +610,13 @@ everything that failed is on the pending list (`signoff/pending`), which CI prin
 CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
-whole run, a clean clone of 6cd1873 with an empty HOME (2026-12-22, 00:10 to 01:19 UTC, 8 cores,
-nothing else running), took 68.9 minutes (4136 s) and 525.2 CPU-minutes, exit 0, SIGNOFF OPEN,
-every figure the same as the run before it. That run, a clean clone of 8486817 (2026-12-21, 22:18
+whole run, a clean clone of 919e32c with an empty HOME (2026-12-22, 04:51 to 05:59 UTC, 8 cores,
+nothing else running), took 68.0 minutes (4081 s) and 515.1 CPU-minutes, exit 0, SIGNOFF OPEN,
+every figure the same as the two runs before it (since them the logic's simulator is built with
+only its top module's signals visible through VPI, `rtl/pilark_logic.vlt`: the cdr bench 16 %
+cheaper alone; docs/attempts/ci-time.md, attempt 11, with what the rest of the CPU is). The run
+of 6cd1873 before it took 68.9 minutes (4136 s) and 525.2 CPU-minutes. The one before, a clean
+clone of 8486817 (2026-12-21, 22:18
 to 23:31 UTC, 8 cores,
 nothing else running beside it but file edits and one 50-second closed-loop case), took 72.6
 minutes (4356 s) and 550.8 CPU-minutes and ended with exit 0, SIGNOFF OPEN: build and tests 187 s
@@ -621,14 +626,15 @@ of 9fcd242 before it took 88.5 minutes and 589.1 CPU-minutes with every figure t
 then the closed loop's co-simulation runs at about half its CPU, the deser bench's four start
 states run side by side and the dco bench starts its longest run first (docs/attempts/ci-time.md,
 attempt 10, with a table of every bench's wall and CPU time in both runs). It is under the 90
-minutes CI must stay under and, in the last run, the 70 minutes sought next (by 1.1 minutes; one
-run to the next moves by some 5 %), and over the 30 minutes and 200 CPU-minutes it aims at and
-the 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
+minutes CI must stay under and, in the last two runs, the 70 minutes sought next (by 2.0 and 1.1
+minutes; one run to the next moves by some 5 %), and over the 30 minutes and 200 CPU-minutes it
+aims at and the 450 CPU-minutes sought next (`signoff/pending`, ci-time): the spec check keeps the
 eight cores busy from its start to its last minute, so its wall time follows its CPU, of which the
-flow is some 128 CPU-minutes (its detailed router 110, whose first two passes follow the nets, not the violations),
-the five lane transients some 74 (with the lane bench's side runs beside them), and the mismatch, dco and clock benches some 58, 44 and 27, all
-of them ngspice or OpenROAD runs whose figures the project keeps as they are. On a 2-core machine
-the same CPU would be about 275 minutes of wall time, past CI's limit of 120 (an estimate: the
+flow is 125 CPU-minutes in the last run (its detailed route step 109, which alone takes 81: the
+rest is its sharing of the machine's cores), the lane and wireload benches 106 (their five
+transistor transients, the lane bench's side runs and their front halves), and the mismatch, dco
+and clock benches 57, 41 and 24, all of them ngspice or OpenROAD runs whose figures the project
+keeps as they are. On a 2-core machine the same CPU would be about 260 minutes of wall time, past CI's limit of 120 (an estimate: the
 flow's threads and the benches' contention would not cost the same there). Earlier runs, for the
 record: a96b1f9 (2026-12-20) 64.5 minutes and 444 CPU-minutes, before the clock recovery's cdr,
 dco and clock benches came in; 4d9ea0f (2026-12-21) 99.8 minutes and 656 CPU-minutes;
@@ -742,7 +748,8 @@ two-stage output buffers and the regulator of that tree); the table is not retyp
   configurations of the longer runs that are make targets (`sampler_tran.toml`, `deser.toml`,
   `clkbuf.toml`, `clock.toml`, `dco_tone.toml`, `lane_25db.toml`).
 - `rtl/`: the SystemVerilog (`pilark_logic` and its modules, the generated register map and DAC
-  tables); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, codes,
+  tables) and `pilark_logic.vlt`, the configuration of its Verilated simulator for the benches
+  (only the top module's signals visible through VPI); `rtl/tb/`: its SystemVerilog testbenches (reset, decode, PRBS, word order, codes,
   votes, sequencer, the clock recovery alone and inside the logic).
 - `pilark/`: the Python package: `channel` (scikit-rf RLGC model and its SPICE form), `tx` (bench
   transmitter), `pam4`, `measure` (eye, symbol comparison, energy), `model` (pulse-response

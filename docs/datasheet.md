@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 8486817 (2026-12-21, 22:18 to 23:31 UTC, 8 cores, empty HOME) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 919e32c (2026-12-22, 04:51 to 05:59 UTC, 8 cores, empty HOME) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the

@@ -5,9 +5,10 @@ results are recorded". Kept in `signoff/pending` (key `ci-time`) with its best f
 
 ## Best figure
 
-With the clock recovery's cdr, dco and clock benches in CI: 68.9 minutes and 525.2 CPU-minutes,
-`.ci/run` on a clean clone of 6cd1873 with an empty HOME (2026-12-22, 00:10 to 01:19 UTC, exit 0,
-SIGNOFF OPEN on the five pending rows; attempt 10). Before them:
+With the clock recovery's cdr, dco and clock benches in CI: 68.0 minutes and 515.1 CPU-minutes,
+`.ci/run` on a clean clone of 919e32c with an empty HOME (2026-12-22, 04:51 to 05:59 UTC, exit 0,
+SIGNOFF OPEN on the five pending rows; attempt 11); 68.9 minutes and 525.2 CPU-minutes on a clean
+clone of 6cd1873 (attempt 10). Before them:
 With the flow bench and the faults in CI: 64.5 minutes and 444 CPU-minutes, `.ci/run` on a clean
 clone of a96b1f9 with an empty HOME (2026-12-20, 19:43 to 20:48 UTC, exit 0, SIGNOFF OPEN: the one
 missed row, cdr_jtol_40mhz, on the pending list; attempt 7). The figures below are the earlier
@@ -380,3 +381,90 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
     check 3658 s, the faults check 279 s. Between the two runs of the same benches the time moved
     by some 5 % (as between the runs of a96b1f9 and 176ef5a, attempt 7): the 70 minutes are met in
     this run with 1.1 minutes to spare, not with room; the 450 CPU-minutes stay missed by 75.
+11. **Where the CPU goes beside other work, and the logic's simulator** (2026-12-22, from 02:27
+    UTC; each measurement below a run on this machine, its time from /usr/bin/time or the tool's
+    own log; the flow's figures from OpenROAD's own lines).
+    - **The detailed router alone and beside other work.** The detailed route step alone, from the
+      5_1_grt of the clean-clone CI run of 6cd1873, eight threads, nothing else running (02:29 to
+      02:41 UTC): 4,670.5 s user and 193.1 s system in 11.6 minutes, its passes 31:36, 34:38,
+      10:06, 2:48 and 0:12 (minutes:seconds of CPU), 3,972 / 423 / 226 / 7 / 0 violations and
+      98,788 um of wire, every one as inside the CI run, where the same step took 6,177.3 s user
+      and 234.5 s system in 28.7 minutes: 32 % more CPU beside the other benches. The first pass
+      alone, in the variants tried (CPU, then wall, minutes:seconds):
+
+      | the router's setting | beside it | first pass CPU | wall |
+      |---|---|---|---|
+      | eight threads (as in CI) | nothing | 31:36 | 4:19 |
+      | OMP_WAIT_POLICY=PASSIVE | nothing | 33:18 | 4:31 |
+      | four threads | nothing (3,972 violations, as on eight) | 30:16 | 7:51 |
+      | eight threads | eight NumPy loops at nice 5 | 30:24 | 5:31 |
+      | eight threads | eight NumPy loops at nice 0 | 42:47 | 11:23 |
+      | OMP_WAIT_POLICY=PASSIVE | eight NumPy loops at nice 0 | 48:31 | 13:10 |
+      | at nice -5 | eight NumPy loops at nice 0 | 36:04 | 6:30 |
+      | at nice -10 | eight NumPy loops at nice 0 | 41:41 | 6:26 |
+      | eight threads | eight ngspice loops at nice 0 (the lane bench's IIR deck), in a session of their own | 37:57 | 9:51 |
+      | at nice -10 | eight ngspice loops at nice 0, in the router's session | 37:09 | 5:35 |
+
+      (The NumPy loops stream a 3.2 MB array: a load harder on the cache than ngspice's. They ran
+      in the router's session, where priorities count: the kernel's autogroups, on here, share
+      the CPU between sessions first; the CI's benches all run in one.) The router's extra CPU beside other work
+      is its threads' work slowed by what runs on the other cores, whatever its priority or its
+      threads' wait policy: at nice -10 beside ngspice it finished in 5.6 minutes against 9.9 at
+      the same priority, with the same CPU. None taken: a higher priority would only move wall
+      time from the lane benches, which start with the flow, to the router.
+    - **ngspice beside other work.** The lane bench's IIR deck (iir_bench.sp of that CI run) alone:
+      24.0, 26.7 and 28.6 s user in three runs; eight copies at once: 21.4 to 25.2 s each; beside
+      seven NumPy loops 39.6 s, beside eight 42.1 s. Eight ngspice runs side by side cost what
+      they cost alone, within the run-to-run spread of some 10 %.
+    - **The closed loop's co-simulation**, the cdr bench's case lock_p200_00 at tt (--jobs 1,
+      85,000 words): 23.0 to 30.9 s of CPU in seven runs of the same build on the idle machine (a
+      lever under some 15 % needs a profile or a whole bench). perf sampling of one run: in the
+      simulator's process Python 53 %, the Verilated model 27 % (15 % in one function, the
+      input-combinational logic that the ports feed: the full-adder-tree counters), NumPy 2.5 %.
+      The model's step alone, replayed on that run's codes: 9.58 s for the 85,000 words
+      (pilark.phase.PhaseLaneModel), 3.85 s without the clock recovery (pilark.decide.LaneModel),
+      the decision shares 0.51 s.
+      - **Taken: the logic's simulator without --public-flat-rw** (commit 919e32c). cocotb's
+        runner builds with every signal of every instance VPI-writable, which keeps Verilator from
+        folding any; the benches touch pilark_logic's ports only. Built with --no-public-flat-rw
+        and a configuration file that keeps the top module's signals visible (rtl/pilark_logic.vlt;
+        without it cocotb found no root handle): the Verilated model's share of that case 11 %
+        (perf), every figure and every array of the run the same. The cdr bench at tt alone
+        (--jobs 4, its 22 cases): 655.1 s user and 5.9 s system in 166 s before, 550.0 s and 6.1 s
+        in 143 s after, every figure the same (the build check's build_s 0.1 against 0.2 s and the
+        cases' wall_s aside): 16 % of that bench's CPU; the trainings of the lane, model, wireload
+        and logic benches run the same build.
+      - Not taken: COCOTB_TRUST_INERTIAL_WRITES (writes applied as made, not at the ReadWrite
+        phase): the case 28.8 and 24.6 s against 30.9 and 23.8 s in runs between them, the same
+        arrays: no change beyond the spread.
+    - **The tests' BLAS threads.** make test (outside the sign-off, so OpenBLAS may start a thread a
+      core in each of pytest-xdist's eight workers): 477.8 s user and 19.1 s system in 102.6 s;
+      with OPENBLAS_NUM_THREADS=1 575.9 s and 21.6 s in 126.5 s. Not taken.
+    - **The clean-clone run of 919e32c** (the simulator without --public-flat-rw; 2026-12-22,
+      04:51 to 05:59 UTC, 8 cores, empty HOME, nothing else running): exit 0, SIGNOFF OPEN on the
+      same five rows, **68.0 minutes (4081 s) and 515.1 CPU-minutes**, every figure of values.csv
+      the same as in the run of 6cd1873 (all 155 lines); build and tests 197 s (967 passed), the
+      spec check 3636 s, the faults check 247 s. Against that run (each bench's own `[wall, cpu]`
+      line; signoff's log times for the others): the model bench 749 / 725 / 745 CPU s at tt /
+      ss / ff against 811 / 785 / 809 (its four trainings), the cdr bench 454 / 407 / 336 s of
+      wall against 548 / 496 / 442, the logic bench 146 s against 203, its planted fault 180 s
+      against 232; the flow's detailed router 106.2 CPU-minutes in 28.2 minutes. 10.1 CPU-minutes
+      less in all, within the 5 % that one run moves from the next (attempt 10), and in the
+      direction the bench runs alone measured. The 70 minutes are met by 2.0 minutes; the 450
+      CPU-minutes stay missed by 65.
+    - **Analysis: the 450 CPU-minutes with every row, case, corner, seed and symbol count kept.**
+      In this run (each bench's own closing CPU line, the flow's steps' own time lines) the flow
+      took 125.4 CPU-minutes, its detailed route step 108.9 (6,304.7 s user and 228.9 s system),
+      where that step alone takes 81.1 (above): the rest of it is the router's sharing of the
+      machine. The lane and wireload benches took 106 CPU-minutes (their four front halves, the
+      block benches and the training, some 7 each, and the five transistor transients with the
+      lane's side runs), the model bench 37 at three corners, the mismatch, dco, clock and
+      side-sampler benches 57.5, 41.3, 24.4 and 16.6, all ngspice decks whose steps and windows
+      set their figures; the deser bench and its planted fault some 46 (six runs of its four
+      decks, 464 CPU s a run at tt alone, attempt 10), the cdr bench some 28 (556 CPU s at tt
+      alone, above, at three corners), the tests 8. Short of dropping or sharing work (benches
+      share no results, as the sign-off's own notes require), what is left is the simulators'
+      own CPU per step (ngspice's device evaluation, the router's passes), which the project does
+      not set. So the 450 CPU-minutes are out of reach by these levers; what would move them is a
+      smaller logic for the router (logic-cells) or a cheaper lane transient (its figures would
+      move, to be compared with the present ones).
