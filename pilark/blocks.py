@@ -257,11 +257,14 @@ def sampler_dc(c: Corner, vcm_in: float):
         SUPPLY_AND_BIAS,
         "VCKN clkn 0 {vdd}",
         "VCKP clkp 0 0",
-        "VCM cm 0 %g" % vcm_in,
-        "VID d 0 0",
-        "* the sweep moves inp alone: the differential input is VIP, inn stays at the common mode",
-        "VIP inp cm dc 0",
-        "RIN cm inn 50",
+        "* the swept difference VIP, each input through 50 ohm, symmetric about the summer's common",
+        "* mode as the summer drives it (a sweep of inp alone moved the common mode by half the",
+        "* difference, and the outer thresholds with it)",
+        "VIP vd 0 dc 0",
+        "BIP ips 0 V = %.6g + 0.5*v(vd)" % vcm_in,
+        "BIN ins 0 V = %.6g - 0.5*v(vd)" % vcm_in,
+        "RIP ips inp 50",
+        "RIN ins inn 50",
     ]) + "\n"
     for k in (1, 2, 3):
         deck += "VF%dP f%dp 0 %g\nVF%dN f%dn 0 %g\n" % (k, k, vdd - 0.33, k, k, vdd)
@@ -299,7 +302,7 @@ def sampler_dc_from_log(logp):
     names = (["vth_t%d_L%d" % (t_, L) for t_ in taps for L in (0, 3)]
              + ["vth_h%d_p" % h for h in ths] + ["vth_h%d_n" % h for h in (8, 32)])
     vals = measures(logp, names)
-    # the sweep moves only inp: the differential input is VIP, so vth is read directly
+    # the sweep's difference is VIP (both inputs move, symmetric), so vth is read directly
     w1 = [(vals["vth_t%d_L3" % t_] - vals["vth_t%d_L0" % t_]) / 6.0 for t_ in taps]
     vth = [vals["vth_h%d_p" % h] - vals["vth_h0_p"] for h in ths]
     mirror = [(vals["vth_h%d_n" % h] - vals["vth_h0_p"], vals["vth_h%d_p" % h] - vals["vth_h0_p"]) for h in (8, 32)]
