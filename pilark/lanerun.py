@@ -19,6 +19,7 @@ margin over every decision read (the leading ones included) and the worst of the
 from __future__ import annotations
 
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -260,13 +261,21 @@ def fed_back_levels(u: dict) -> np.ndarray:
     return np.where(np.all(b >= 0, axis=0), b.clip(0).sum(axis=0), -1)
 
 
-def lane_margins(wave: dict, sent, idx, fed, t_s: float, vth: dict, offsets=None) -> dict:
+def lane_margins(wave: dict, sent, idx, fed, t_s: float, vth: dict, offsets=None, latch=None,
+                 decided=None) -> dict:
     """{(slice, sampler): margins} of the twelve data samplers, each to its own threshold at its
     clock instant t_s + n UI + offsets[slice] (clock_offset; 0 where not given), for the symbols n
     of idx[1:] (the decisions read, less the first, whose previous decision was not read); fed:
     fed_back_levels of the decisions of idx (the level decision n - 1 fed back to decision n);
-    vth: {(slice, sampler): four thresholds at fed-back level 0..3} (pilark.thresholds)."""
+    vth: {(slice, sampler): four thresholds at fed-back level 0..3} (pilark.thresholds).
+    latch: None for the margin at the clock's crossing, or a LatchModel: the margin where the latch
+    decides (measure.latch_margins: at the aperture instant, less the latch-edge shift after an own
+    opposite decision and the residual offset), with decided: the levels decided at idx (the
+    sampler's own previous decision is the one of its slice four symbols earlier)."""
     offsets = offsets or {}
+    if latch is not None and (decided is None or len(decided) != len(idx)):
+        raise measure.MeasurementError("lane_margins: the latch's margin needs one decided level a "
+                                       "decision read")
     t = wave["time"]
     sent = np.asarray(sent)
     idx = np.asarray(idx)
@@ -278,10 +287,47 @@ def lane_margins(wave: dict, sent, idx, fed, t_s: float, vth: dict, offsets=None
     for s_i, s in enumerate(SLICES):
         sel = (n % 4) == s_i
         v = wave["v(xlane.xs%s.sp)" % s] - wave["v(xlane.xs%s.sn)" % s]
+        t_clk = n[sel] * UI + t_s + offsets.get(s, 0.0)
         for k in ("1", "2", "3"):
-            out[(s, k)] = measure.decision_margins(t, v, n[sel] * UI + t_s + offsets.get(s, 0.0),
-                                                   sent[n[sel]], prev[sel], vth[(s, k)], int(k))
+            if latch is None:
+                out[(s, k)] = measure.decision_margins(t, v, t_clk, sent[n[sel]], prev[sel],
+                                                       vth[(s, k)], int(k))
+                continue
+            j = n[sel] - 4 - idx[0]                  # the same sampler's previous decision
+            own = np.where(j >= 0, np.asarray(decided)[np.clip(j, 0, None)], -1)
+            rise, fall = latch.shift[k]
+            out[(s, k)] = measure.latch_margins(t, v, t_clk + latch.aperture, sent[n[sel]],
+                                                prev[sel], own, vth[(s, k)], int(k), rise, fall,
+                                                latch.offset)
     return out
+
+
+@dataclass(frozen=True)
+class LatchModel:
+    """Where a data sampler's latch decides, as stated figures of one corner (pilark.stated):
+    aperture, the instant of its impulse sensitivity's peak less its clock's crossing of vdd/2
+    (s); shift, {sampler: (rise, fall)} the latch-edge shift (V) after an opposite decision;
+    offset, the residual input offset after trim at the trained outer codes (V)."""
+    aperture: float
+    shift: dict
+    offset: float
+
+    @classmethod
+    def at(cls, corner: str) -> "LatchModel":
+        from pilark import stated
+        for name, table in (("SAMPLER_APERTURE_PS", stated.SAMPLER_APERTURE_PS),
+                            ("SAMPLER_LATCH_SHIFT_MV", stated.SAMPLER_LATCH_SHIFT_MV),
+                            ("SAMPLER_RESIDUAL_OUTER_MV", stated.SAMPLER_RESIDUAL_OUTER_MV)):
+            if corner not in table:
+                raise measure.MeasurementError("pilark.stated.%s has no figure at corner %r"
+                                               % (name, corner))
+        shift = stated.SAMPLER_LATCH_SHIFT_MV[corner]
+        if sorted(shift) != ["1", "2", "3"]:
+            raise measure.MeasurementError("pilark.stated.SAMPLER_LATCH_SHIFT_MV[%r] must hold the "
+                                           "samplers 1, 2 and 3" % corner)
+        return cls(stated.SAMPLER_APERTURE_PS[corner] * 1e-12,
+                   {k: (r * 1e-3, f * 1e-3) for k, (r, f) in shift.items()},
+                   stated.SAMPLER_RESIDUAL_OUTER_MV[corner] * 1e-3)
 
 
 DATA_CLOCKS = {s: "v(xlane.ck%dp)" % (2 * s_i) for s_i, s in enumerate(SLICES)}  # clkbuf 2s: slice s
@@ -435,8 +481,17 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None, thresh
     fed = fed_back_levels(bits)
     margins = lane_margins(wave, sent, idx_all, fed, at.t_s, vth, offsets)
     margins_lin = lane_margins(wave, sent, idx_all, fed, at.t_s, lin, offsets)
+    latch = LatchModel.at(c.name)
+    decided = measure.thermometer_to_level(bits["1"], bits["2"], bits["3"])
+    margins_latch = lane_margins(wave, sent, idx_all, fed, at.t_s, vth, offsets, latch, decided)
     key = lambda m: {"%s%s" % k: v for k, v in m.items()}
     w_name, w_margin, w_i = measure.worst_margin(key(margins))
+    wx_name, wx_margin, _ = measure.worst_margin(key(margins_latch))
+    log("decision margins where the latch decides (mV; the clock's crossing %+.2f ps, the latch-edge "
+        "shift after an own opposite decision, %.2f mV of residual offset; pilark.stated): "
+        % (latch.aperture * 1e12, latch.offset * 1e3)
+        + ", ".join("%s%s %.2f" % (k[0], k[1], margins_latch[k].min() * 1e3) for k in sorted(margins_latch))
+        + "; worst %.2f mV (sampler %s)" % (wx_margin * 1e3, wx_name))
     wl_name, wl_margin, _ = measure.worst_margin(key(margins_lin))
     n_w = idx_all[1:][(idx_all[1:] % 4) == SLICES.index(w_name[0])][w_i]
     log("decision margins at each sampler's clock instant (mV; thresholds from the DC sweep at the "
@@ -478,7 +533,9 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None, thresh
         ("bits_checked", 2 * (cmp_.checked + lead_err[2])),
         ("lead_symbol_errors", lead_err[0]), ("lead_symbols_checked", lead_err[2]),
         ("latency_symbols", cmp_.latency), ("baud_gbd", BAUD_GBD),
-        ("decision_margin_mv", w_margin * 1e3), ("decision_margin_linear_mv", wl_margin * 1e3),
+        ("decision_margin_mv", wx_margin * 1e3), ("decision_margin_clock_mv", w_margin * 1e3),
+        ("decision_margin_linear_mv", wl_margin * 1e3),
+        ("latch_aperture_ps", latch.aperture * 1e12), ("latch_offset_mv", latch.offset * 1e3),
         ("threshold_sweep_s", sweep_s),
         ("eye_height_mv", eye_h * 1e3), ("eye_width_ui", eye_w),
         ("model_eye_height_mv", m_h * 1e3), ("model_eye_error_pct", err_pct),
@@ -487,7 +544,8 @@ def transistor_lane(c: Corner, b, codes: Codes, t_s: float | None = None, thresh
         ("iir_tau_ps", at.tau * 1e12), ("sample_phase_ps", at.t_s * 1e12),
     ]
     figures += [("eye_height_%s_mv" % s, eyes[s].height * 1e3) for s in SLICES]
-    figures += [("decision_margin_%s%s_mv" % k, margins[k].min() * 1e3) for k in sorted(margins)]
+    figures += [("decision_margin_%s%s_mv" % k, margins_latch[k].min() * 1e3) for k in sorted(margins_latch)]
+    figures += [("decision_margin_clock_%s%s_mv" % k, margins[k].min() * 1e3) for k in sorted(margins)]
     figures += [("clock_offset_%s_ps" % s, offsets[s] * 1e12) for s in SLICES]
     figures += [("eye_phase_%s%d_ps" % k, phases[k] * 1e12) for k in sorted(phases)]
     figures += [("eye_phase_min_ps", min(phases.values()) * 1e12),

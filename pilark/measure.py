@@ -58,6 +58,7 @@ __all__ = [
     "dfe_eyes",
     "worst_eye",
     "decision_margins",
+    "latch_margins",
     "worst_margin",
     "supply_energy",
     "energy_per_bit",
@@ -652,6 +653,38 @@ def decision_margins(t, v, t_sample, levels, fed_back, thresholds, k: int) -> np
     out[known] = each[known, fed[known]]
     return out
 
+
+
+def latch_margins(t, v, t_sample, levels, fed_back, own_prev, thresholds, k: int,
+                  shift_rise: float, shift_fall: float, offset: float) -> np.ndarray:
+    """Margin of one data sampler where its latch decides (volts): decision_margins at the
+    sampler's aperture instants, less the latch-edge shift where the sampler's own previous
+    decision lay on the other side of this one, less a residual offset.
+
+    t_sample : the aperture instants (the clock's crossing plus the sampler's aperture offset).
+    own_prev : the level of the sampler's own previous decision (its slice's symbol four UI
+        earlier), -1 where it was not read: then the shift is taken as if it lay on the other side.
+    shift_rise, shift_fall : the extra input (volts, at least 0) the latch needs past its DC
+        threshold to decide high after a low decision, and low after a high one (sampler_tran's
+        smallest inputs decided right after an opposite full-scale decision).
+    offset : the residual input offset (volts, at least 0) taken off every decision, its sign
+        unknown.
+    The rest as decision_margins. Raises MeasurementError on a shift or offset that is negative
+    or not finite, own_prev of another length or out of -1..3, and as decision_margins does.
+    """
+    what = "latch_margins"
+    for name, x in (("shift_rise", shift_rise), ("shift_fall", shift_fall), ("offset", offset)):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x) and x >= 0):
+            raise MeasurementError(f"{what}: {name} must be a finite value of at least 0, got {x!r}")
+    base = decision_margins(t, v, t_sample, levels, fed_back, thresholds, k)
+    levels = _levels(levels, what, "levels", allow_undecided=False)
+    prev = _levels(own_prev, what, "own_prev", allow_undecided=True)
+    if prev.shape != levels.shape:
+        raise MeasurementError(f"{what}: own_prev and levels differ in length ({prev.size}, {levels.size})")
+    high = levels >= k
+    opposite = (prev < 0) | ((prev >= k) != high)
+    shift = np.where(opposite, np.where(high, shift_rise, shift_fall), 0.0)
+    return base - shift - offset
 
 def worst_margin(margins: Mapping[str, Sequence[float]]) -> tuple[str, float, int]:
     """(name, smallest margin, index) over samplers {name: margins per decision}; on a tie the

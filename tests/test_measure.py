@@ -471,6 +471,43 @@ def test_decision_margins_read_the_fed_back_level_and_the_worst_when_undecided()
     assert got == pytest.approx([4e-3, 16e-3, 4e-3], abs=1e-9)
 
 
+def test_latch_margins_take_the_shift_on_a_change_of_side_and_the_offset_on_every_decision():
+    levels = np.array([0, 2, 2, 0, 3])
+    t, v = _staircase(levels)            # -30, +10, +10, -30, +30 mV
+    ts = (np.arange(len(levels)) + 0.5) * UI
+    fed = [0, 0, 0, 0, 0]
+    prev = [-1, 0, 2, 2, 0]              # unknown, low, high, high, low (middle sampler, k = 2)
+    base = m.decision_margins(t, v, ts, levels, fed, [0.0] * 4, 2)
+    got = m.latch_margins(t, v, ts, levels, fed, prev, [0.0] * 4, 2, shift_rise=4e-3,
+                          shift_fall=1e-3, offset=0.5e-3)
+    # decision 0: low, previous unknown -> taken as opposite: the fall shift; 1: high after low ->
+    # the rise shift; 2: high after high -> none; 3: low after high -> fall; 4: high after low
+    want = base - np.array([1e-3, 4e-3, 0.0, 1e-3, 4e-3]) - 0.5e-3
+    assert got == pytest.approx(want, abs=1e-12)
+    # the two shifts exchanged: each decision takes the other one (a swapped direction is caught)
+    swapped = m.latch_margins(t, v, ts, levels, fed, prev, [0.0] * 4, 2, shift_rise=1e-3,
+                              shift_fall=4e-3, offset=0.5e-3)
+    assert swapped == pytest.approx(base - np.array([4e-3, 1e-3, 0.0, 4e-3, 1e-3]) - 0.5e-3, abs=1e-12)
+    # a zero shift and offset give decision_margins itself
+    assert m.latch_margins(t, v, ts, levels, fed, prev, [0.0] * 4, 2, 0.0, 0.0, 0.0) == pytest.approx(base)
+
+
+def test_latch_margins_refuse_garbled_inputs():
+    levels = np.array([0, 1, 2, 3])
+    t, v = _staircase(levels)
+    ts = (np.arange(4) + 0.5) * UI
+    fed = [0, 0, 1, 2]
+    good = dict(shift_rise=1e-3, shift_fall=1e-3, offset=1e-3)
+    for bad in (dict(good, shift_rise=-1e-3), dict(good, shift_fall=np.nan), dict(good, offset=-1e-6),
+                dict(good, offset=float("inf"))):
+        with pytest.raises(m.MeasurementError):
+            m.latch_margins(t, v, ts, levels, fed, [0, 1, 2, 3], [0.0] * 4, 2, **bad)
+    with pytest.raises(m.MeasurementError):
+        m.latch_margins(t, v, ts, levels, fed, [0, 1, 2], [0.0] * 4, 2, **good)          # short
+    with pytest.raises(m.MeasurementError):
+        m.latch_margins(t, v, ts, levels, fed, [0, 1, 2, 5], [0.0] * 4, 2, **good)       # level 5
+
+
 def test_decision_margins_refuse_garbled_inputs():
     levels = np.array([0, 1, 2, 3])
     t, v = _staircase(levels)
