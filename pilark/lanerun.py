@@ -13,8 +13,16 @@ m = v_s(t_n) - vth_sk(L) when level n >= k and vth_sk(L) - v_s(t_n) otherwise, v
 output, t_n the instant slice s's data clock (its clkbuf's outp, saved by the deck) crosses vdd/2
 rising, vth_sk(L) the threshold of a DC sweep of the transistor sampler at its tap and threshold
 codes with level L fed back (pilark.thresholds), L the level the previous decision put on the FIR
-pairs (its high data bits, as read from the latches). The lane prints each sampler's smallest
-margin over every decision read (the leading ones included) and the worst of them.
+pairs (its high data bits, as read from the latches). That is the margin at the clock's crossing
+(`decision_margin_clock_*`). Where the latch decides (`decision_margin_*`, the row's figure), the
+same margin is read at the sampler's aperture instant t_n + a (a the offset of its impulse
+sensitivity's peak from its clock's crossing, from the aperture bench), less the latch-edge shift
+(sampler_tran's smallest input decided right after an opposite full-scale decision, per sampler
+and direction) where the sampler's own previous decision, four UI earlier, lay on the other side,
+and less the residual offset after trim at the trained outer codes (the mismatch bench): stated
+figures of those benches' runs (pilark.stated), since the benches share no results. The lane prints
+each sampler's smallest margin over every decision read (the leading ones included) and the worst
+of them, both ways.
 """
 from __future__ import annotations
 

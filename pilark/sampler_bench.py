@@ -272,9 +272,29 @@ def _head(c: Corner, title: str) -> str:
 OP_VECTORS = ("@n.x{u}.n7[ids]", "@n.x{u}.n7[vdssat]", "v(x{u}.t)", "@n.x{u}.na7p[ids]",
               "@n.x{u}.na7n[ids]", "v(x{u}.sap)", "v(x{u}.san)", "i(vm_{u})")
 OP_KEYS = ("i7", "vdsat7", "vds7", "ia7p", "ia7n", "vsap", "vsan", "isup")
+# the cell with one input tail (NA7 on the pair's common source sa): both entries read it
+OP_VECTORS_ONE_TAIL = ("@n.x{u}.n7[ids]", "@n.x{u}.n7[vdssat]", "v(x{u}.t)", "@n.x{u}.na7[ids]",
+                       "@n.x{u}.na7[ids]", "v(x{u}.sa)", "v(x{u}.sa)", "i(vm_{u})")
 
 
-def op_deck(c: Corner, vcm: float, at: dict) -> tuple[str, dict]:
+def op_vectors(netlist_text: str) -> tuple:
+    """The operating-point vectors for the input tails the cml_sampler of `netlist_text` has: two
+    tails NA7P / NA7N on sources sap / san, or one, NA7 on sa. Raises ValueError when the netlist
+    holds no cml_sampler subcircuit or neither set of tails."""
+    low = netlist_text.lower()
+    i = low.find(".subckt cml_sampler")
+    if i < 0:
+        raise ValueError("the netlist holds no cml_sampler subcircuit")
+    j = low.find(".ends", i)
+    body = [ln.split()[0] for ln in low[i:j if j > 0 else None].splitlines()[1:] if ln.strip() and not ln.startswith("*")]
+    if "na7p" in body and "na7n" in body:
+        return OP_VECTORS
+    if "na7" in body:
+        return OP_VECTORS_ONE_TAIL
+    raise ValueError("the cml_sampler holds neither NA7P and NA7N nor NA7 (its input tails)")
+
+
+def op_deck(c: Corner, vcm: float, at: dict, vectors=OP_VECTORS) -> tuple[str, dict]:
     """The .op of one instance per code of `at` ({(tap, th, level): vd}), each with its own input
     pair (inp - inn = vd, symmetric about vcm, each through 50 ohm) and its supply pin through its
     own 0 V source vm_<u>; returns the deck and {code: unit name}."""
@@ -295,16 +315,16 @@ def op_deck(c: Corner, vcm: float, at: dict) -> tuple[str, dict]:
                  "VM_%s vsup vs_%s 0\n" % (u, u, vcm + 0.5 * vd, u, u, vcm - 0.5 * vd,
                                            u, u, u, u, u, u, u, u))
         deck += instance(u, u + "_ip", u + "_in", *code, supply="vs_" + u)
-        ctl.append("print " + " ".join(v.format(u=u) for v in OP_VECTORS))
+        ctl.append("print " + " ".join(v.format(u=u) for v in vectors))
     return deck + "\n".join(ctl + [".endc", ".end", ""]), units
 
 
-def read_op(logp: Path, units: dict) -> dict:
+def read_op(logp: Path, units: dict, vectors=OP_VECTORS) -> dict:
     """{code: {OP_KEYS: value}} from the op deck's log (pilark.spice.measures: every value there
     once and a number)."""
-    names = [v.format(u=u) for u in units.values() for v in OP_VECTORS]
+    names = sorted({v.format(u=u) for u in units.values() for v in vectors})
     m = measures(logp, names)
-    return {code: {k: m[v.format(u=u)] for k, v in zip(OP_KEYS, OP_VECTORS)} for code, u in units.items()}
+    return {code: {k: m[v.format(u=u)] for k, v in zip(OP_KEYS, vectors)} for code, u in units.items()}
 
 
 def cm_grid(vdd: float) -> np.ndarray:
@@ -505,21 +525,22 @@ def main() -> int:
     log("common-mode window (gain >= %.0f %% of %.3f): %.4f .. %.4f V; summer %.4f V, margin %.1f mV, "
         "gain there %.3f" % (WINDOW_FRACTION * 100, g_grid.max(), low, high, vcm, margin * 1e3, g_cm))
     # tails at each code's own threshold: one .op per sweep part, each with its codes 0
+    vectors = op_vectors(c.netlist.read_text(errors="replace"))
     decks, units = [], {}
     for k, combos in parts.items():
-        deck, u = op_deck(c, vcm, {x: (v0s[k] if x == CODES0 else vth[x]) for x in combos})
+        deck, u = op_deck(c, vcm, {x: (v0s[k] if x == CODES0 else vth[x]) for x in combos}, vectors)
         decks.append((deck, "%s_%s" % (OP_NAME, k[len("sweep_"):])))
         units[k] = u
     with step("%d operating points (%d instances) at their own thresholds, side by side"
               % (len(decks), sum(len(u) for u in units.values()))):
         logs = run_many(decks, c.workdir)
-    t = tail_summary({k: read_op(logp, u) for (k, u), logp in zip(units.items(), logs)})
+    t = tail_summary({k: read_op(logp, u, vectors) for (k, u), logp in zip(units.items(), logs)})
     o0 = t["codes0"]
     log("stage 2 tail N7: %.1f uA at codes 0 (VDS %.4f V, VDSAT %.4f V); largest deviation %+.2f %% "
         "at %s; smallest VDS %.4f V at %s; smallest VDS - VDSAT %.1f mV at %s; largest VDSAT %.4f V"
         % (o0["i7"] * 1e6, o0["vds7"], o0["vdsat7"], t["tail2"][1] * 100, t["tail2"][0],
            t["vds7_min"][1], t["vds7_min"][0], t["head7_min"][1] * 1e3, t["head7_min"][0], t["vdsat7_max"]))
-    log("input tails NA7P / NA7N: %.1f / %.1f uA at codes 0; largest deviation %+.2f %% (NA7P, at %s) / "
+    log("input tails (NA7P / NA7N, or NA7 twice): %.1f / %.1f uA at codes 0; largest deviation %+.2f %% (NA7P, at %s) / "
         "%+.2f %% (NA7N, at %s); smallest VDS %.4f V at %s"
         % (o0["ia7p"] * 1e6, o0["ia7n"] * 1e6, t["tail1p"][1] * 100, t["tail1p"][0], t["tail1n"][1] * 100,
            t["tail1n"][0], t["vdsa_min"][1], t["vdsa_min"][0]))

@@ -271,3 +271,14 @@ def test_a_missing_or_garbled_sweep_file_is_raised(tmp_path, monkeypatch):
         sb.run_side_by_side({"a": lambda: sb.run_sweep(c, 0.55, combos, "sweep_t2d"),
                              "b": lambda: done.append(1)})
     assert done == [1]
+
+
+def test_op_vectors_follow_the_cells_input_tails():
+    two = ".subckt cml_sampler a b\nNA7P sap vbn 0 0 nmos_lvt nfin=2\nNA7N san vbn 0 0 nmos_lvt nfin=2\n.ends cml_sampler\n"
+    one = ".subckt cml_sampler a b\n* NA7P in a comment only\nNA7 sa vbn 0 0 nmos_lvt nfin=2\n.ends cml_sampler\n"
+    assert sb.op_vectors(two) == sb.OP_VECTORS
+    assert sb.op_vectors(one) == sb.OP_VECTORS_ONE_TAIL
+    with pytest.raises(ValueError):
+        sb.op_vectors(".subckt summer a b\nNA7 sa vbn 0 0 nmos_lvt nfin=2\n.ends summer\n")
+    with pytest.raises(ValueError):
+        sb.op_vectors(".subckt cml_sampler a b\nN1 x y 0 0 nmos_lvt nfin=2\n.ends cml_sampler\n")

@@ -130,6 +130,15 @@ lane's codes then differ from the sum of the tables by 5.8 mV at most at tap 4 a
 tables cannot describe: the tables the model trains on need the combined codes (tap, threshold,
 previous level) themselves, which "The lane trains itself to its widest eye" builds.
 
+The whole lane on the landed cell with the symmetric tables (`signoff sim signoff/pilark.toml lane
+--corner tt|ss|ff`, this tree, 2026-12-22, 11:12 to 11:23 UTC, schematic, the codes the logic
+trained on the model from them: taps 5 5 5 5 / 3 3 3 4 / 5 6 6 6, slice a's thresholds
+-28/+1/+30/+44, -28/+1/+30/+43, -28/+1/+30/+43 at tt / ss / ff): 0 symbol errors of 132 at each
+corner; the decision margin at the clock's crossing (the row's earlier reading) 20.68 / 13.23 /
+18.05 mV, against 21.81 / 5.75 / 17.72 mV in the clean-clone CI run of 9fcd242 with the one-sided
+tables; the sweep's thresholds 5.84 / 5.59 / 4.71 mV at most from the sum of the tables (8.50 mV at
+ss before); eye height 55.4 / 55.3 / 46.1 mV; energy 0.740 / 0.595 / 0.879 pJ/bit.
+
 ## What is left
 
 The three properties trade against each other at 0.7 V in a resistively loaded current-summing
