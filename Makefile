@@ -14,6 +14,8 @@
 #   make sampler the sampler's transient bench at tt, ss and ff (long: not part of CI)
 #   make deser   the deserialiser's setup/hold margins and start states at tt, ss and ff
 #   make clkbuf  the clock buffer's transient bench at its lane load at tt, ss and ff
+#   make aperture  the data sampler's aperture: its impulse sensitivity against its clock's
+#                crossing (pilark.aperture_bench), at tt, ss and ff
 #   make dco     the oscillator's bench (range, fine step, phases, duty, supply) at tt, ss and ff
 #   make dco-supply-10mhz  the oscillator's sensitivity to a 10 MHz sine on the lane's rail, alone,
 #                over half its period (benches/dco_tone.toml), at tt, ss and ff (not part of CI)
@@ -42,7 +44,7 @@ PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
 .PHONY: lane-25db lane-25db-lane
-.PHONY: all venv channel sizing logic-sim test lane model logic reset sampler deser clkbuf dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
+.PHONY: all venv channel sizing logic-sim test lane model logic reset sampler deser clkbuf aperture dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
 all: venv channel sizing logic-sim
 
@@ -104,6 +106,9 @@ deser: $(VENV)
 
 clkbuf: $(VENV)
 	$(SIM) build/clkbuf -- signoff sim benches/clkbuf.toml clkbuf_tran --corner tt,ss,ff --out build/clkbuf
+
+aperture: $(VENV)
+	$(SIM) build/aperture -- signoff sim signoff/pilark.toml aperture --corner tt,ss,ff --out build/aperture
 
 dco: $(VENV)
 	$(SIM) build/dco -- signoff sim signoff/pilark.toml dco --corner tt,ss,ff --out build/dco
