@@ -608,7 +608,15 @@ def main() -> int:
                     ("vth_dc_%s_mv" % cfg, vth[cfg] * 1e3),
                     ("vth_clocked_%s_mv" % cfg, (vclk[cfg] + 0.5 * SCAN_STEP) * 1e3)]
         if cfg == "lane":
-            figures.append(("aperture_offset_ps", (ap.peak_t + pin_delay[cfg]) * 1e12))
+            offset_ps = (ap.peak_t + pin_delay[cfg]) * 1e12
+            figures.append(("aperture_offset_ps", offset_ps))
+            # the figure the lane bench's decision margin takes for this corner (pilark.stated)
+            from pilark import stated
+            if c.name not in stated.SAMPLER_APERTURE_PS:
+                raise MeasurementError("pilark.stated.SAMPLER_APERTURE_PS has no figure at corner %r"
+                                       % c.name)
+            figures.append(("aperture_stated_error_ps",
+                            abs(offset_ps - stated.SAMPLER_APERTURE_PS[c.name])))
     log("clkp crossings of the steps within %.4f ps of the scan's" % (clk_drift * 1e12))
     figures += [("clkbuf_delay_ps", (t_clk["lane"] - t_ph) * 1e12),
                 ("wall_s", time.time() - t_start), ("cpu_s", cpu_seconds() - c_start)]

@@ -123,7 +123,14 @@ for each side of the threshold pair: the bottom sampler still decided +10 mV low
 ss). A 16-fin input pair (same tail) at the same codes moved the thresholds out to -173/+101 mV
 and the bottom sampler then needed 32.5 mV (same bench at ss, two bisection steps): the codes
 would have to be scaled to compare. The ss lane picked -27 (-78 mV) and made no error. Fix: open;
-next to try more stage-1 tail current, with the codes scaled to the same thresholds. (`signoff/pending`: sampler-bottom-shift)
+next to try more stage-1 tail current, with the codes scaled to the same thresholds.
+Tried (2026-12-22, docs/attempts/sampler-linearity.md): a candidate with twice the stage-1 tail, a
+steered threshold DAC of constant total current and stage 2's tail current within 5 % at every
+code (E8) still needed 12.8 mV past its DC threshold at the bottom sampler at ss (sampler_tran,
+same codes, its DC thresholds -139/-14/+96 mV), so the stage-2 current the review pointed at is not
+the cause; the stage-1 gain at the threshold (compressed there in both cells) is left. A first
+stage balanced at its threshold (the tail-imbalance candidates of that record) has its code-0 gain
+there, but those were not run through sampler_tran. (`signoff/pending`: sampler-bottom-shift)
 
 ## Lane: the model's eye further from the transistors' after the sampler rework (mended)
 Lane bench, schematic, 2026-12-19, with the reworked `cml_sampler`: 0 symbol errors of 130 at tt,
@@ -775,7 +782,17 @@ levels than the model believes (on the sum the same lane keeps 15.63 mV). In the
 model was changed to meet it; next to try: the model's threshold from a sweep of the combined
 codes (or a correction per code) so that the logic trains against the thresholds the samplers
 take, or stage 1 with more headroom (more tail current with the codes scaled, as for
-sampler-bottom-shift). (`signoff/pending`: pilark:spec:lane_decision_margin)
+sampler-bottom-shift).
+Part mended (2026-12-22): the model's single-code tables came from a sweep of inp alone
+(pilark.blocks.sampler_dc), which moved the sampler's input common mode by half the difference;
+they now drive both inputs symmetric about the summer's common mode, as the lane's combined sweep
+and the summer do. With that alone (no circuit changed) the lane bench read 20.68 / 13.23 / 18.05
+mV at tt / ss / ff at the clock's crossing (signoff sim of the lane bench, 2026-12-22, 11:12 to 11:23
+UTC, schematic; the sweep's thresholds 5.59 mV at most from the sum of the tables at ss, 8.50 mV
+before). The row now reads the margin where the latch decides (the aperture instant, the latch-edge
+shift after an own opposite decision, the residual offset at the outer codes: README, "The lane's
+eye and its decision margin"), which takes the bottom sampler's shift at ss (sampler-bottom-shift)
+off it. (`signoff/pending`: pilark:spec:lane_decision_margin)
 
 ## (open) Clock phases: the edge clocks run ahead of the data clocks at the clkbuf outputs
 The clock bench (`signoff sim signoff/pilark.toml clock`, tt, ss and ff, working tree of 2026-12-21, schematic; README, "Clock phases and jitter") with no mismatch and the mean
@@ -917,3 +934,19 @@ the light iir_order bench (the model bench's IIR bench alone, under a minute a c
 fault is aimed at it: caught at tt, ss and ff on a patched copy (signoff sim, working tree,
 2026-12-21).
 
+
+## (open) Sampler: outer thresholds off the sum of the single-code tables, and stage 2's tail current with the codes
+The sampler DC bench (pilark/sampler_bench.py; signoff sim of bench sampler_dc at tt / ss / ff,
+2026-12-22, 11:33 UTC, schematic, the landed cml_sampler) over the lane's order of codes (tap 2 to
+6, thresholds +-20 to +-38, level 0 to 3): the combined-code thresholds sit up to 10.87 / 12.97 /
+8.36 mV from the sum of the single-code tables (row sampler_linear, at most 2 mV), largest at tap
+6 and threshold +-38 with level 0 or 3 fed back; stage 2's tail current moves by up to 21.3 /
+28.8 / 8.5 % from its codes-0 value (row sampler_tail2_current, at most 5 %), its VDS down to 0.073
+V at ss against a VDSAT of 0.189 V. The common-mode window holds (27.7 mV inside at ss). Cause:
+every threshold and FIR current flows into stage 1's loads, so its common mode falls with the code
+and its input pair compresses at the outer thresholds. Two families of candidates and the tables'
+fix are recorded in docs/attempts/sampler-linearity.md: a constant-current DAC held the common
+mode but halved the stage-1 gain and nearly doubled the sampler's input-referred noise; a
+threshold made in the input pair's tails stayed linear and kept most of the gain but made the
+outer thresholds follow the input common mode. Not fixed. (`signoff/pending`: sampler-linearity,
+pilark:spec:sampler_linear, pilark:spec:sampler_tail2_current)
