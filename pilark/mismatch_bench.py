@@ -41,6 +41,28 @@ SEEDS:
    trim is bounded by the DAC step across the bracket (`residual_bound`): the flip lies inside
    the bracket and the trimmed code is one end of it. The residual printed is that bound, not an
    interpolation.
+5. The offset at the lane's outer codes (`outer_sweep`). The trim sets every sampler at threshold
+   code 0 with the taps at 0; a data sampler decides at its trained word, where the part of its
+   offset that follows the codes (the threshold DAC's and the FIR tap DAC's devices against the
+   input pair's tails, their current ratio) is not trimmed. After its trim, each seed runs one DC
+   sweep in its own folder (pilark.thresholds.sweep_deck, track mode, the input swept symmetric
+   about the common mode of slice a's summer output in the bench's .op of the lane without
+   mismatch, nominal_op; the FIR pairs at static CML levels) holding the twelve data samplers'
+   drawn copies (instance_copies' subcircuits, cml_sampler__xs<slice>_xd<k>, with this seed's
+   values) and the undrawn cml_sampler, at the lane's codes: the slice's tap code and the word of
+   the sampler's place (bottom, middle, top; pilark.stated.LANE_OUTER_CODES, typed from a lane run:
+   the benches share no results) plus the sampler's trimmed code (outer_word; the sign port high
+   for a positive word, as pilark.bench.Codes ties it), at previous levels 0..3; and the drawn
+   copies at their trim codes with tap 0, the undrawn one at code 0 with tap 0. Of each data
+   sampler, at each level L,
+       d(L) = [vth_drawn(word, L) - vth_undrawn(outer, L)] - [vth_drawn(trim, tap 0) - vth_undrawn(0, tap 0)]
+   is the offset that the outer code adds to the one left at code 0 (`outer_shifts`), and the
+   residual at the outer code is bounded by residual_bound at the trim code plus max |d| over
+   the levels (`outer_figures`). The word set is the sum of the two codes; the logic's
+   threshold-word engine sends the code nearest the sum of their ROM values (rtl/pilark_thword.sv),
+   which may lie a code away: the log names each sampler where the two differ. The drawn copies
+   sit on the sweep's undrawn bias block (the lane's drawn bias and summers are not in the deck);
+   the reference cancels what is common to both codes.
 
 Cost, and the choice of one ngspice run a window. Each window is its own run from an operating
 point at that window's codes (tied to the rails as in the lane deck), clocked until every
@@ -74,7 +96,9 @@ its operating point) is run once more on the default solver in files of its own
 It prints, in `name = number` lines: residual_offset_mv, offset_before_trim_mv (worst of 20
 samplers over all seeds), samplers_trimmed (samplers drawn and trimmed in every seed with no
 saturation), sigma_2fin_mv (np.std of the two-fin values written into the netlists), seeds,
-and per seed its worst figures. Progress and the plain statement that each window's counts
+residual_outer_mv (step 5's residual at the outer codes, worst of the trimmed data samplers, their
+four levels and the seeds), outer_shift_max_mv (the largest |d| of every data sampler, level and
+seed), and per seed its worst figures. Progress and the plain statement that each window's counts
 are a few simulated decisions repeated go to stderr. It exits non-zero when a simulation fails
 or the RTL and the bench disagree.
 """
@@ -710,6 +734,7 @@ class SeedResult:
     splits: int                     # windows x samplers whose simulated decisions disagreed
     undecided: int                  # latch reads neither high nor low
     seconds: float
+    outer: dict | None = None       # outer_sweep's shifts at the lane's outer codes (V)
 
 
 def lane_text(c) -> str:
@@ -774,14 +799,20 @@ def simulate_window(c, flat: Path, trims, tag: str, vpad: float):
     return ones, und, split
 
 
-def run_seed(c, rtl: RtlTrim, seed: int, simulate=None, vpad=None) -> SeedResult:
-    """Draw, trim (the RTL's windows on the transistors) and bracket every sampler of one seed.
+def run_seed(c, rtl: RtlTrim, seed: int, simulate=None, vpad=None, vcm=None,
+             lane_codes=None) -> SeedResult:
+    """Draw, trim (the RTL's windows on the transistors) and bracket every sampler of one seed;
+    then, on the transistors, the data samplers' offset at the lane's outer codes (`lane_codes`:
+    pilark.stated.lane_outer_codes' (taps, words); the sweep's common mode `vcm`, outer_sweep).
 
     `simulate(trims, tag) -> (ones, undecided, splits)` is the transistor window (a synthetic
-    sampler in the tests)."""
+    sampler in the tests, which runs no sweep: the result's `outer` is None)."""
     import time
     t_start = time.time()
+    flat = None
     if simulate is None:
+        if vcm is None or lane_codes is None:
+            raise ValueError("the seed's sweep at the outer codes needs vcm and the lane's codes")
         flat, two, n_dev = write_seed_netlist(c, seed)
         log("seed %d: %d devices drawn, two-fin sigma as written %.4f mV (%d devices)"
             % (seed, n_dev, np.std(two) * 1e3, two.size))
@@ -841,11 +872,269 @@ def run_seed(c, rtl: RtlTrim, seed: int, simulate=None, vpad=None) -> SeedResult
     for q in range(20):
         lo, hi = bracket(visits[q])
         brackets.append((lo, hi) if lo is not None and hi is not None and hi - lo == 1 else None)
-    return SeedResult(seed, two, trimmed, sat, brackets, w + extra, splits, und, time.time() - t_start)
+    outer = None
+    if flat is not None:
+        outer = outer_sweep(c, flat, seed, trimmed, lane_codes, vcm)
+    return SeedResult(seed, two, trimmed, sat, brackets, w + extra, splits, und, time.time() - t_start,
+                      outer)
 
 
 # ---------------------------------------------------------------------------------------------
-# 6. The bench
+# 6. The data samplers' offset at the lane's outer codes (one DC sweep a seed)
+
+DATA_Q = tuple(5 * s_i + w_i for s_i in range(4) for w_i in range(3))   # the twelve data samplers
+REF_LEVEL = 0             # the previous level at the code-0 reference (tap 0: no FIR current)
+OUTER_DIR = "outer_seed%d"
+OUTER_TIMEOUT_S = 900     # the seed's sweep fails past this
+
+
+def sampler_cell(q: int) -> str:
+    """The per-instance copy of data sampler q (= 5 s + w) in a seed's netlist (instance_copies)."""
+    from pilark.bench import SAMPLERS, SLICES
+    if q not in DATA_Q:
+        raise ValueError("sampler %r is not a data sampler" % (q,))
+    s, w = divmod(q, 5)
+    return copy_name("cml_sampler", "xlane.xs%s.xd%s" % (SLICES[s], SAMPLERS[w]), "xlane")
+
+
+def outer_word(outer: int, trim: int) -> int:
+    """The threshold word of a data sampler at the lane's word `outer` with its trim `trim`: their
+    sum, held at +-63."""
+    outer, trim = int(outer), int(trim)
+    if abs(outer) > 63 or abs(trim) > 63:
+        raise ValueError("word %d or trim %d out of -63..63" % (outer, trim))
+    return max(-63, min(63, outer + trim))
+
+
+def logic_word(outer: int, trim: int) -> int:
+    """The word the logic's threshold-word engine sends for the adapted word `outer` and the trim
+    `trim` (rtl/pilark_thword.sv: the code nearest the sum of the two codes' ROM values, a tie to
+    the smaller magnitude; pilark.regmap.nearest_code). For the log only: the bench sets the sum
+    of the codes (outer_word); where the two differ, it says so."""
+    from pilark import regmap
+    rom = regmap.vth_rom()
+
+    def volts(c):
+        return rom[abs(int(c))] * (1 if c >= 0 else -1)
+    return regmap.nearest_code(volts(outer) + volts(trim), rom)
+
+
+@dataclass(frozen=True)
+class OuterSampler:
+    """One data sampler's instances in the sweep: its drawn copy at its word and the lane's tap at
+    previous levels 0..3 (drawn_name(L)) and at its trim code with tap 0 (ref_name); the undrawn
+    cml_sampler at the lane's word and tap (undrawn(L)) and at code 0 with tap 0 (UNDRAWN_REF)."""
+    q: int
+    tap: int         # the slice's FIR tap code
+    outer: int       # the lane's word (trims 0)
+    trim: int        # the sampler's trimmed code
+    word: int        # outer_word(outer, trim)
+
+    @property
+    def cell(self) -> str:
+        return sampler_cell(self.q)
+
+    @property
+    def tag(self) -> str:
+        from pilark.bench import SAMPLERS, SLICES
+        s, w = divmod(self.q, 5)
+        return SLICES[s] + SAMPLERS[w]
+
+    def drawn_name(self, level: int) -> str:
+        return "m_%s_l%d" % (self.tag, level)
+
+    @property
+    def ref_name(self) -> str:
+        return "m_%s_r" % self.tag
+
+    def undrawn(self, level: int) -> tuple[int, int, int]:
+        from pilark import thresholds
+        return thresholds.combination(self.tap, self.outer, level)
+
+    def drawn_units(self):
+        """(name, tap, word, level) of the drawn copy's instances."""
+        from pilark import thresholds
+        out = [(self.drawn_name(L),) + thresholds.combination(self.tap, self.word, L)
+               for L in thresholds.LEVELS]
+        return out + [(self.ref_name,) + thresholds.combination(0, self.trim, REF_LEVEL)]
+
+
+UNDRAWN_REF = (0, 0, REF_LEVEL)
+
+
+def outer_plan(trimmed, lane_codes) -> list[OuterSampler]:
+    """The twelve data samplers at the lane's codes: lane_codes = (taps of slices a..d, {"1", "2",
+    "3": word}) (pilark.stated.lane_outer_codes), `trimmed` the seed's twenty trim codes."""
+    from pilark.bench import SAMPLERS
+    taps, th = lane_codes
+    trimmed = [int(t) for t in trimmed]
+    if len(trimmed) != 20 or len(taps) != 4:
+        raise ValueError("need 20 trim codes and 4 taps, got %d and %d" % (len(trimmed), len(taps)))
+    plan = []
+    for q in DATA_Q:
+        s, w = divmod(q, 5)
+        outer = int(th[SAMPLERS[w]])
+        plan.append(OuterSampler(q, int(taps[s]), outer, trimmed[q], outer_word(outer, trimmed[q])))
+    return plan
+
+
+def unit_line(name: str, tap: int, th: int, level: int, cell: str) -> str:
+    """A sampler instance of the sweep deck, wired as pilark.thresholds.sweep_deck wires its own
+    (its inputs, track-mode clocks, previous level `level` on the FIR pairs, the codes tied, the
+    threshold's sign port high for a positive code), of subcircuit `cell`."""
+    from pilark import thresholds
+    from pilark.spice import code_bits, tie
+    tap, th, L = thresholds.combination(tap, th, level)
+    tb = " ".join(tie(b) for b in code_bits(tap, 6))
+    hb = " ".join(tie(b) for b in code_bits(abs(th), 6))
+    return ("X%s inp inn clkp clkn f%d1p f%d1n f%d2p f%d2n f%d3p f%d3n %s %s %s %s_p %s_n "
+            "vbn vsup 0 %s" % (name, L, L, L, L, L, L, tb, tie(1 if th > 0 else 0), hb, name, name, cell))
+
+
+def outer_deck(c, vcm: float, copies, plan) -> tuple[str, list[str]]:
+    """The seed's sweep: pilark.thresholds.sweep_deck over the undrawn combinations of `plan`
+    (each distinct one once, UNDRAWN_REF among them), with the drawn copies (the file `copies`)
+    added at their codes; returns the deck and its output vectors."""
+    from pilark import thresholds
+    combos = [UNDRAWN_REF] + [p.undrawn(L) for p in plan for L in thresholds.LEVELS]
+    deck, names = thresholds.sweep_deck(c, vcm, combos)
+    head, sep, ctl = deck.partition("\n.control\n")
+    if not sep or sep in ctl:
+        raise RuntimeError("the sweep deck has not one .control block")
+    # noopiter: the operating point at the sweep's first point goes to gmin stepping at once. On
+    # this deck (85 instances; tt, seed 1's draws with trim codes set by hand; 2026-12-22, beside
+    # other work) ngspice's direct iteration first spent 100 iterations failing, and the operating
+    # point took 44 of the run's 51 s; with noopiter the run took 33 s, and every one of the 85
+    # thresholds read from it was the same to the last digit.
+    lines = ["* the data samplers' drawn copies (this seed's delvtrand values) at the lane's words",
+             "* and taps, and at their trim codes with tap 0",
+             ".include %s" % copies,
+             ".option noopiter"]
+    drawn = []
+    for p in plan:
+        for name, tap, th, L in p.drawn_units():
+            lines.append(unit_line(name, tap, th, L, p.cell))
+            drawn.append(name)
+    if len(set(drawn) | set(names)) != len(drawn) + len(names):
+        raise RuntimeError("the sweep's instance names are not distinct")
+    ctl_lines = ctl.split("\n")
+    at = [i for i, ln in enumerate(ctl_lines) if ln.startswith("wrdata ")]
+    if len(at) != 1:
+        raise RuntimeError("the sweep deck has not one wrdata line")
+    i = at[0]
+    ctl_lines[i] += " " + " ".join(drawn)
+    ctl_lines[i:i] = ["let %s = v(%s_p) - v(%s_n)" % (u, u, u) for u in drawn]
+    return head + "\n" + "\n".join(lines) + sep + "\n".join(ctl_lines), names + drawn
+
+
+def outer_shifts(plan, vth) -> dict:
+    """{q: the code-dependent part of data sampler q's offset at previous levels 0..3 (V)}:
+        d(L) = [vth_drawn(word, L) - vth_undrawn(outer, L)] - [vth_drawn(trim, tap 0) - vth_undrawn(0, tap 0)]
+    from the sweep's thresholds `vth` ({name: V}, pilark.thresholds.read_sweep). The first bracket is
+    the drawn sampler's offset at the lane's codes, the second its offset at the trim's codes (the
+    residual that the trim leaves, as this sweep sees it): d is what the outer code adds to it."""
+    from pilark import measure, thresholds
+
+    def get(name):
+        if name not in vth:
+            raise measure.MeasurementError("outer sweep: no threshold of instance %s" % name)
+        v = float(vth[name])
+        if not math.isfinite(v):
+            raise measure.MeasurementError("outer sweep: threshold of %s is not finite" % name)
+        return v
+    ref0 = get(thresholds.unit_name(*UNDRAWN_REF))
+    out = {}
+    for p in plan:
+        ref = get(p.ref_name) - ref0
+        out[p.q] = np.array([get(p.drawn_name(L)) - get(thresholds.unit_name(*p.undrawn(L))) - ref
+                             for L in thresholds.LEVELS])
+    return out
+
+
+def read_outer(path, plan, names) -> tuple[dict, dict]:
+    """(outer_shifts, {q: the drawn offset at the trim's codes (V)}) from the sweep file `path`
+    with vectors `names` (outer_deck's); raises on a missing or garbled file or instance."""
+    from pilark import thresholds
+    vth = thresholds.read_sweep(path, names)
+    ref0 = vth[thresholds.unit_name(*UNDRAWN_REF)]
+    return outer_shifts(plan, vth), {p.q: vth[p.ref_name] - ref0 for p in plan}
+
+
+def sampler_copies(text: str) -> str:
+    """The twelve data samplers' copies, as instance_copies wrote them, out of a seed's netlist."""
+    subs = parse_subckts(text)
+    out = ["* the data samplers' per-instance copies of one seed (Pilark mismatch bench)"]
+    for q in DATA_Q:
+        name = sampler_cell(q)
+        if name not in subs:
+            raise SimulationError("the seed's netlist has no %s" % name)
+        out += subs[name] + [""]
+    return "\n".join(out) + "\n"
+
+
+def outer_sweep(c, flat: Path, seed: int, trimmed, lane_codes, vcm: float) -> dict:
+    """The seed's DC sweep at the lane's outer codes after its trim, in its own folder; returns
+    outer_shifts' dict and logs each sampler's words and shifts."""
+    import time
+
+    from pilark import thresholds
+    from pilark.spice import run
+    t0 = time.time()
+    plan = outer_plan(trimmed, lane_codes)
+    wd = Path(c.workdir) / (OUTER_DIR % seed)
+    wd.mkdir(parents=True, exist_ok=True)
+    copies = (wd / "samplers.sp").resolve()
+    copies.write_text(sampler_copies(Path(flat).read_text()))
+    deck, names = outer_deck(c, vcm, copies, plan)
+    run(deck, "outer_dc", wd, timeout_s=OUTER_TIMEOUT_S)
+    d, ref = read_outer(wd / thresholds.OUT_FILE, plan, names)
+    for p in plan:
+        lw = logic_word(p.outer, p.trim)
+        log("seed %d sampler %s (q %d): tap %d, word %+d = lane %+d + trim %+d%s; offset at the trim "
+            "code %.3f mV (DC); shift at the outer code, levels 0..3: %s mV"
+            % (seed, p.tag, p.q, p.tap, p.word, p.outer, p.trim,
+               "" if lw == p.word else " (the logic's word engine would send %+d)" % lw,
+               ref[p.q] * 1e3, " ".join("%+.3f" % (v * 1e3) for v in d[p.q])))
+    log("seed %d: the sweep at the outer codes, %d instances, %.0f s of wall"
+        % (seed, len(names), time.time() - t0))
+    return d
+
+
+def outer_figures(results, dac: DacTransfer):
+    """The residual at the outer codes (mV): for each data sampler, the residual bound at its trim
+    code (residual_bound) plus its largest |d| over the four levels; worst over samplers and
+    seeds, and per seed. The largest |d| is over every data sampler, trimmed or not."""
+    shift_all, resid_all, lines = [], [], []
+    for r in results:
+        if r.outer is None:
+            raise SimulationError("seed %d has no sweep at the outer codes" % r.seed)
+        if sorted(r.outer) != sorted(DATA_Q):
+            raise SimulationError("seed %d: the outer sweep holds samplers %s, not the twelve data "
+                                  "samplers" % (r.seed, sorted(r.outer)))
+        shifts, resid = [], []
+        for q in DATA_Q:
+            d = np.asarray(r.outer[q], dtype=float)
+            if d.shape != (4,):
+                raise SimulationError("seed %d sampler %d: %d shifts, not 4" % (r.seed, q, d.size))
+            m, _ = worst(d)
+            shifts.append(m)
+            b = r.brackets[q]
+            if not r.sat[q] and b is not None:
+                resid.append(residual_bound(b[0], b[1], r.trimmed[q], dac) + m)
+        ws, _ = worst(shifts)
+        shift_all.append(ws)
+        lines.append(("outer_shift_seed%d_mv" % r.seed, ws * 1e3))
+        if resid:
+            wr, _ = worst(resid)
+            resid_all.append(wr)
+            lines.append(("residual_outer_seed%d_mv" % r.seed, wr * 1e3))
+    if not resid_all:
+        raise SimulationError("no data sampler was trimmed: no residual at the outer codes")
+    return [("residual_outer_mv", max(resid_all) * 1e3), ("outer_shift_max_mv", max(shift_all) * 1e3)] + lines
+
+
+# ---------------------------------------------------------------------------------------------
+# 7. The bench
 
 def nominal_op(c) -> tuple[float, float]:
     """Common mode of slice a's summer output (the samplers' input, for the DAC's DC bench) and
@@ -921,6 +1210,10 @@ def main() -> int:
         log("corner %s: %d seeds %s, %d decisions of every sampler simulated a window; ngspice's "
             "transient is noiseless, so each window's counts are those %d decisions repeated over "
             "the RTL's 256" % (c.name, len(SEEDS), SEEDS, DECISIONS, DECISIONS))
+        from pilark.stated import LANE_OUTER_CODES_RUN, lane_outer_codes
+        lane_codes = lane_outer_codes(c.name)
+        log("the lane's outer codes (stated: %s): taps %s, words %s"
+            % (LANE_OUTER_CODES_RUN, lane_codes[0], lane_codes[1]))
         rtl = RtlTrim(c.workdir / "rtl")
         vcm, vpad = nominal_op(c)
         dac = dac_transfer(c, vcm)
@@ -928,11 +1221,12 @@ def main() -> int:
             "(sampler_dc, this corner)" % (vpad, vcm, dac.shift(1) * 1e3, dac.shift(8) * 1e3, dac.shift(-8) * 1e3))
         from pilark.spice import jobs
         with ThreadPoolExecutor(max_workers=min(JOBS, jobs(), len(SEEDS))) as pool:
-            results = list(pool.map(lambda s: run_seed(c, rtl, s, vpad=vpad), SEEDS))
+            results = list(pool.map(lambda s: run_seed(c, rtl, s, vpad=vpad, vcm=vcm,
+                                                        lane_codes=lane_codes), SEEDS))
         for r in results:
             log("seed %d: %d windows in %.0f s, trimmed %s, saturated %s, %d undecided reads"
                 % (r.seed, r.windows, r.seconds, r.trimmed, [q for q in range(20) if r.sat[q]], r.undecided))
-        out = figures(results, dac)
+        out = figures(results, dac) + outer_figures(results, dac)
     except (SimulationError, ValueError, OSError) as e:
         print("mismatch bench failed: %s" % e, file=sys.stderr)
         return 1

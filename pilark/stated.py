@@ -126,6 +126,47 @@ def dco_period_jitter(corner):
 TRACK_PAIR_FINS = 24
 OFFSET_SIGMA = math.sqrt(2) * 20e-3 * math.sqrt(2.0 / TRACK_PAIR_FINS)
 
+# ---- The lane's trained codes at the data samplers, for the mismatch bench -----------------------
+# ONE place to retype: the codes that the mismatch bench (pilark.mismatch_bench, its residual at
+# the outer codes) sets its data samplers to, as the lane holds them; the benches share no results,
+# so these are stated figures. Per corner: the FIR tap code of slices a, b, c, d, and the threshold
+# words of the bottom ("1"), middle ("2") and top ("3") data samplers, taken for all four slices.
+# Typed from the lane bench's codes in the clean-clone CI run of 8486817 (2026-12-21, tt, ss and
+# ff, schematic; README, the table's row "Codes the logic settled to": taps a b c d and slice a's
+# thresholds bottom/middle/top, trims included, which are 0 on the schematic). That run's
+# sampler is the one before the present circuits/cml_sampler.sp (steered threshold DAC, split
+# degenerated input tails): these are that run's codes, not the present sampler's, and are to be
+# retyped from a lane run on the present sampler.
+LANE_OUTER_CODES_RUN = ("lane bench, clean-clone CI run of 8486817 (2026-12-21, schematic, the "
+                        "cml_sampler before the steered threshold DAC): taps a b c d and slice a's "
+                        "data thresholds; to be retyped from a lane run on the present sampler")
+LANE_OUTER_CODES = {
+    "tt": {"tap": (4, 5, 5, 5), "th": {"1": -29, "2": +1, "3": +31}},
+    "ss": {"tap": (3, 4, 4, 4), "th": {"1": -30, "2": +1, "3": +32}},
+    "ff": {"tap": (5, 6, 5, 6), "th": {"1": -28, "2": +1, "3": +30}},
+}
+
+
+def lane_outer_codes(corner):
+    """(taps of slices a..d, {"1", "2", "3": threshold word}) of LANE_OUTER_CODES at a corner,
+    checked: taps 0..63, words -63..63, bottom below middle below top. Raises ValueError for a
+    corner the table does not hold or a garbled entry."""
+    c = str(corner).strip().lower()
+    if c not in LANE_OUTER_CODES:
+        raise ValueError("no stated lane codes for corner %r (have %s)"
+                         % (corner, ", ".join(sorted(LANE_OUTER_CODES))))
+    e = LANE_OUTER_CODES[c]
+    taps = tuple(int(t) for t in e["tap"])
+    th = {k: int(v) for k, v in e["th"].items()}
+    if len(taps) != 4 or any(not 0 <= t <= 63 for t in taps):
+        raise ValueError("stated lane codes of %s: four taps 0..63, got %s" % (c, e["tap"]))
+    if sorted(th) != ["1", "2", "3"] or any(abs(v) > 63 for v in th.values()):
+        raise ValueError("stated lane codes of %s: words of samplers 1, 2, 3 within -63..63, got %s"
+                         % (c, e["th"]))
+    if not th["1"] < th["2"] < th["3"]:
+        raise ValueError("stated lane codes of %s: bottom, middle, top not in order: %s" % (c, th))
+    return taps, th
+
 
 def ctle_transfer(f, rd, cd):
     """H_ctle(f) of the stated pole-zero CTLE at codes (rd, cd)."""

@@ -389,3 +389,240 @@ def test_a_window_whose_klu_run_fails_runs_once_more_on_the_default_solver(tmp_p
         SimulationError("ngspice run %s exited with code 1" % name)))
     with pytest.raises(SimulationError, match="w3_default_solver"):   # both fail: the bench fails
         mb.simulate_window(c, tmp_path / "copy.sp", [0] * 20, "w3", vpad=0.56)
+
+
+# ---- the offset at the lane's outer codes --------------------------------------------------
+
+LANE = ((4, 5, 6, 7), {"1": -29, "2": 1, "3": 31})     # synthetic codes (not the stated table)
+
+
+def nominal_vth(tap, th, level):
+    """A synthetic undrawn sampler: 2.5 mV a threshold code, 3 mV a tap code per unit of 2L-3."""
+    return 2.5e-3 * th + 3e-3 * tap * (2 * level - 3)
+
+
+def synthetic_vth(plan, gain, offset):
+    """Thresholds of every instance of the sweep: the undrawn ones nominal; sampler q's drawn copy
+    nominal * (1 + gain[q]) + offset[q]. Then d(L) = gain[q] * nominal(tap, outer, L) exactly."""
+    from pilark import thresholds
+    vth = {thresholds.unit_name(*mb.UNDRAWN_REF): nominal_vth(*mb.UNDRAWN_REF)}
+    for p in plan:
+        for L in thresholds.LEVELS:
+            vth[thresholds.unit_name(*p.undrawn(L))] = nominal_vth(*p.undrawn(L))
+        for name, tap, th, L in p.drawn_units():
+            vth[name] = nominal_vth(tap, th, L) * (1 + gain[p.q]) + offset[p.q]
+    return vth
+
+
+def test_outer_words_and_plan():
+    assert mb.outer_word(-29, -10) == -39 and mb.outer_word(31, 2) == 33
+    assert mb.outer_word(60, 10) == 63 and mb.outer_word(-60, -10) == -63
+    with pytest.raises(ValueError):
+        mb.outer_word(64, 0)
+    for c in (-40, -1, 0, 1, 31):
+        assert mb.logic_word(c, 0) == c and mb.logic_word(0, c) == c
+    trims = [q - 10 for q in range(20)]
+    plan = mb.outer_plan(trims, LANE)
+    assert [p.q for p in plan] == [0, 1, 2, 5, 6, 7, 10, 11, 12, 15, 16, 17]
+    b3 = plan[5]
+    assert (b3.q, b3.tap, b3.outer, b3.trim, b3.word) == (7, 5, 31, -3, 28)
+    assert b3.cell == "cml_sampler__xsb_xd3"
+    assert b3.drawn_units()[-1] == ("m_b3_r", 0, -3, mb.REF_LEVEL)
+    assert [u[2] for u in b3.drawn_units()[:4]] == [28] * 4 and b3.undrawn(2) == (5, 31, 2)
+    with pytest.raises(ValueError):
+        mb.outer_plan(trims[:19], LANE)
+    with pytest.raises(ValueError):
+        mb.sampler_cell(3)                                 # an error sampler
+
+
+def test_outer_shift_known_answer():
+    plan = mb.outer_plan([(-1) ** q * (q % 7) for q in range(20)], LANE)
+    gain = {p.q: 0.0 for p in plan}
+    gain[2], gain[10] = 0.05, -0.10                         # a3: tap 4, +31; c1: tap 6, -29
+    offset = {p.q: 0.04 - 0.007 * i for i, p in enumerate(plan)}    # cancels in d
+    d = mb.outer_shifts(plan, synthetic_vth(plan, gain, offset))
+    assert sorted(d) == sorted(mb.DATA_Q)
+    for p in plan:
+        want = [gain[p.q] * nominal_vth(p.tap, p.outer, L) for L in range(4)]
+        assert d[p.q] == pytest.approx(want, abs=1e-12)
+    # a3 at +31 and tap 4: 0.05 * (77.5 mV + 12 mV (2L-3)); c1 at -29 and tap 6: -0.1 * (-72.5 mV + 18 mV (2L-3))
+    assert d[2] == pytest.approx([2.075e-3, 3.275e-3, 4.475e-3, 5.675e-3], abs=1e-12)
+    assert d[10] == pytest.approx([12.65e-3, 9.05e-3, 5.45e-3, 1.85e-3], abs=1e-12)
+    vth = synthetic_vth(plan, gain, offset)
+    del vth["m_c1_r"]
+    with pytest.raises(ValueError):
+        mb.outer_shifts(plan, vth)
+
+
+def write_sweep_file(path, vth):
+    """A wrdata file as the sweep writes it: v-sweep, then one column a vector crossing at vth."""
+    vd = np.linspace(-0.2, 0.2, 101)
+    names = list(vth)
+    rows = [" ".join(["v-sweep"] + names)]
+    rows += [" ".join("%.9e" % x for x in [v] + [v - vth[n] for n in names]) for v in vd]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_outer_read_from_the_sweep_file_and_a_missing_instance(tmp_path):
+    from pilark import measure
+    plan = mb.outer_plan([3] * 20, LANE)
+    gain = {p.q: 0.02 * (i - 6) for i, p in enumerate(plan)}
+    offset = {p.q: 0.0 for p in plan}
+    vth = synthetic_vth(plan, gain, offset)
+    names = list(vth)
+    write_sweep_file(tmp_path / "a.txt", vth)
+    d, ref = mb.read_outer(tmp_path / "a.txt", plan, names)
+    for p in plan:
+        assert d[p.q] == pytest.approx([gain[p.q] * nominal_vth(p.tap, p.outer, L) for L in range(4)],
+                                       abs=1e-9)
+        # the drawn offset at the trim's codes: code 3 on a copy with no offset of its own
+        assert ref[p.q] == pytest.approx((1 + gain[p.q]) * 7.5e-3, abs=1e-9)
+    write_sweep_file(tmp_path / "b.txt", {n: v for n, v in vth.items() if n != "m_d2_l3"})
+    with pytest.raises(measure.WaveformError):
+        mb.read_outer(tmp_path / "b.txt", plan, names)
+    with pytest.raises(measure.WaveformError):
+        mb.read_outer(tmp_path / "none.txt", plan, names)
+
+
+def test_outer_deck(tmp_path):
+    from pilark import thresholds
+    from pilark.spice import Corner
+    c = Corner("tt", 0.7, 25.0, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path)
+    trims = [0] * 20
+    trims[0], trims[2], trims[12] = -5, 40, 1
+    plan = mb.outer_plan(trims, LANE)
+    deck, names = mb.outer_deck(c, 0.55, tmp_path / "samplers.sp", plan)
+    lines = deck.splitlines()
+    x = {ln.split()[0][1:]: ln for ln in lines if ln.startswith("X")}
+    assert sorted(x) == sorted(names) and len(names) == 12 * 5 + 1 + 4 * 3 * 4
+    # the undrawn lines are sweep_deck's own, and unit_line writes them the same way
+    for n in names:
+        if n.startswith("u_"):
+            tap, th, L = next(cb for cb in [mb.UNDRAWN_REF] + [p.undrawn(k) for p in plan for k in range(4)]
+                              if thresholds.unit_name(*cb) == n)
+            assert x[n] == mb.unit_line(n, tap, th, L, "cml_sampler")
+    # a1 at -29 - 5 = -34: sign low, magnitude 100010; tap 4 = 001000; level 2 on the FIR pairs
+    t = x["m_a1_l2"].split()
+    assert t[5:11] == ["f21p", "f21n", "f22p", "f22n", "f23p", "f23n"]
+    assert t[11:17] == ["0", "0", "vsup", "0", "0", "0"]
+    assert t[17] == "0" and t[18:24] == ["0", "vsup", "0", "0", "0", "vsup"]
+    assert t[-1] == "cml_sampler__xsa_xd1"
+    # a3 at 31 + 40, held at +63; its reference at the trim code +40, tap 0, sign high
+    t = x["m_a3_l0"].split()
+    assert t[17] == "vsup" and t[18:24] == ["vsup"] * 6
+    t = x["m_a3_r"].split()
+    assert t[11:17] == ["0"] * 6 and t[17] == "vsup" and t[18:24] == ["0", "0", "0", "vsup", "0", "vsup"]
+    assert ".include %s" % (tmp_path / "samplers.sp") in lines and ".option noopiter" in lines
+    wr = [ln for ln in lines if ln.startswith("wrdata ")]
+    assert len(wr) == 1 and wr[0].split()[2:] == names
+    assert all(("let %s = v(%s_p) - v(%s_n)" % (n, n, n)) in lines for n in names)
+    assert lines.index(".control") > max(i for i, ln in enumerate(lines) if ln.startswith("X"))
+
+
+def test_sampler_copies_from_the_lane_copy():
+    subs = mb.parse_subckts(lane_text())
+    _, devices = mb.walk(subs, "rx_lane", "xlane")
+    text = mb.instance_copies(subs, "rx_lane", "xlane", mb.draw(devices, 5))
+    out = mb.sampler_copies(text)
+    got = mb.parse_subckts(out)
+    assert sorted(got) == sorted(mb.sampler_cell(q) for q in mb.DATA_Q)
+    vals = mb.written_values(text)
+    for name, body in got.items():
+        assert body == mb.parse_subckts(text)[name]
+        assert len([ln for ln in body if mb.is_device(ln)]) == len([ln for ln in subs["cml_sampler"] if mb.is_device(ln)])
+        assert any(k.startswith(name + ".") for k in vals)
+    with pytest.raises(SimulationError):
+        mb.sampler_copies(text.replace("cml_sampler__xsc_xd2", "cml_sampler__xsc_xdz"))
+
+
+def outer_result(seed, shifts, brackets=None, trimmed=None, sat=None):
+    """A seed with the twelve data samplers' shifts (V, four levels each) as given by {q: d}; the
+    other data samplers 0."""
+    outer = {q: np.zeros(4) for q in mb.DATA_Q}
+    outer.update({q: np.asarray(v, float) for q, v in shifts.items()})
+    r = seed_result(seed, brackets or [(0, 1)] * 20, trimmed or [1] * 20, sat)
+    r.outer = outer
+    return r
+
+
+def test_outer_figures_pick_the_worst_in_both_orders():
+    dac = linear_dac()
+    br = [(0, 1)] * 20
+    tr = [1] * 20
+    br[5], tr[5] = (-9, -8), -6                            # b1: bound 7.5 mV at its trim code
+    # seed 1: a1 shifts by -3 mV at level 2 (bound 2.5: 5.5 mV); b1 by 0.5 mV (7.5 + 0.5 = 8.0)
+    big = outer_result(1, {0: [0.001, -0.0005, -0.003, 0.0], 5: [0.0, 0.0005, 0.0, -0.0002]}, br, tr)
+    # seed 2: every shift below 0.4 mV, c3's -0.4 the largest: 2.5 + 0.4
+    small = outer_result(2, {12: [0.0, 0.0, -0.0004, 0.0], 17: [0.0003, 0.0, 0.0, 0.0]})
+    for order in ((big, small), (small, big)):
+        f = dict(mb.outer_figures(list(order), dac))
+        assert f["outer_shift_max_mv"] == pytest.approx(3.0)
+        assert f["residual_outer_mv"] == pytest.approx(8.0)
+        assert f["outer_shift_seed1_mv"] == pytest.approx(3.0)
+        assert f["residual_outer_seed1_mv"] == pytest.approx(8.0)
+        assert f["outer_shift_seed2_mv"] == pytest.approx(0.4)
+        assert f["residual_outer_seed2_mv"] == pytest.approx(2.9)
+    # the same shifts on the other samplers: the bound is that sampler's own
+    swapped = outer_result(1, {5: [0.001, -0.0005, -0.003, 0.0], 0: [0.0, 0.0005, 0.0, -0.0002]}, br, tr)
+    f = dict(mb.outer_figures([swapped], dac))
+    assert f["residual_outer_mv"] == pytest.approx(10.5) and f["outer_shift_max_mv"] == pytest.approx(3.0)
+    # a saturated sampler has no residual; its shift still counts
+    sat = [0] * 20
+    sat[5] = 1
+    br2 = list(br)
+    br2[5] = None
+    f = dict(mb.outer_figures([outer_result(1, {5: [0.009, 0, 0, 0]}, br2, tr, sat)], dac))
+    assert f["outer_shift_max_mv"] == pytest.approx(9.0) and f["residual_outer_mv"] == pytest.approx(2.5)
+
+
+def test_outer_figures_without_the_sweep_raise():
+    dac = linear_dac()
+    with pytest.raises(SimulationError):
+        mb.outer_figures([seed_result(1, [(0, 1)] * 20, [1] * 20)], dac)          # no sweep
+    r = outer_result(1, {})
+    del r.outer[16]
+    with pytest.raises(SimulationError):
+        mb.outer_figures([r], dac)                                                 # a sampler missing
+    r = outer_result(1, {16: [0.001, 0.0, 0.0]})
+    with pytest.raises(SimulationError):
+        mb.outer_figures([r], dac)                                                 # three levels
+    r = outer_result(1, {16: [0.001, float("nan"), 0.0, 0.0]})
+    with pytest.raises(ValueError):
+        mb.outer_figures([r], dac)
+    with pytest.raises(ValueError):
+        mb.run_seed(None, None, 1)                  # the transistor seed needs vcm and the codes
+
+
+def test_lane_outer_codes_a_missing_corner_raises(monkeypatch):
+    from pilark import stated
+    for corner in ("tt", "ss", "ff"):
+        taps, th = stated.lane_outer_codes(corner)
+        assert len(taps) == 4 and sorted(th) == ["1", "2", "3"]
+        assert th == {k: stated.LANE_OUTER_CODES[corner]["th"][k] for k in "123"}
+    with pytest.raises(ValueError, match="no stated lane codes"):
+        stated.lane_outer_codes("sf")
+    monkeypatch.delitem(stated.LANE_OUTER_CODES, "ss")
+    with pytest.raises(ValueError, match="no stated lane codes"):
+        stated.lane_outer_codes("ss")
+    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (3, 4, 4), "th": {"1": -30, "2": 1, "3": 32}})
+    with pytest.raises(ValueError):
+        stated.lane_outer_codes("ss")                                   # three taps
+    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (3, 4, 4, 4), "th": {"1": 30, "2": 1, "3": 32}})
+    with pytest.raises(ValueError):
+        stated.lane_outer_codes("ss")                                   # bottom above middle
+
+
+def test_main_fails_on_a_corner_without_stated_codes_before_simulating(monkeypatch, tmp_path, capsys):
+    from types import SimpleNamespace
+
+    from pilark import spice
+    monkeypatch.setattr(spice.Corner, "from_env",
+                        classmethod(lambda cls: SimpleNamespace(name="sf", workdir=tmp_path)))
+
+    def no_sim(*a, **k):
+        raise AssertionError("simulated before the codes were checked")
+    monkeypatch.setattr(mb, "nominal_op", no_sim)
+    monkeypatch.setattr(mb, "RtlTrim", no_sim)
+    assert mb.main() != 0
+    cap = capsys.readouterr()
+    assert "residual_outer_mv" not in cap.out and "no stated lane codes" in cap.err
