@@ -62,7 +62,9 @@ SEEDS:
    threshold-word engine sends the code nearest the sum of their ROM values (rtl/pilark_thword.sv),
    which may lie a code away: the log names each sampler where the two differ. The drawn copies
    sit on the sweep's undrawn bias block (the lane's drawn bias and summers are not in the deck);
-   the reference cancels what is common to both codes.
+   the reference cancels what is common to both codes. d also holds the DAC's own curve: where the
+   DAC compresses, the trim's codes step less at a large word than at code 0; the log gives that
+   part from sampler_dc's table at tap 0 (`dac_curve_part`), and the largest |d| less it.
 
 Cost, and the choice of one ngspice run a window. Each window is its own run from an operating
 point at that window's codes (tied to the rails as in the lane deck), clocked until every
@@ -1031,8 +1033,10 @@ def outer_shifts(plan, vth) -> dict:
     """{q: the code-dependent part of data sampler q's offset at previous levels 0..3 (V)}:
         d(L) = [vth_drawn(word, L) - vth_undrawn(outer, L)] - [vth_drawn(trim, tap 0) - vth_undrawn(0, tap 0)]
     from the sweep's thresholds `vth` ({name: V}, pilark.thresholds.read_sweep). The first bracket is
-    the drawn sampler's offset at the lane's codes, the second its offset at the trim's codes (the
-    residual that the trim leaves, as this sweep sees it): d is what the outer code adds to it."""
+    the drawn sampler's offset at the lane's codes, the second its offset at the trim's codes: d is
+    what the outer code adds to the offset left at code 0. (The deck holds the sampler alone; the
+    lane's trim also takes out the drawn summer's, CTLE's and latch's offsets, which do not follow
+    the sampler's codes and are not in d.)"""
     from pilark import measure, thresholds
 
     def get(name):
@@ -1091,13 +1095,37 @@ def outer_sweep(c, flat: Path, seed: int, trimmed, lane_codes, vcm: float) -> di
     for p in plan:
         lw = logic_word(p.outer, p.trim)
         log("seed %d sampler %s (q %d): tap %d, word %+d = lane %+d + trim %+d%s; offset at the trim "
-            "code %.3f mV (DC); shift at the outer code, levels 0..3: %s mV"
+            "codes %.3f mV (DC, the copy against the undrawn sampler at code 0: the trim also takes out "
+            "the lane's drawn summer, CTLE and latch, not in this deck); shift d at the outer code, "
+            "levels 0..3: %s mV"
             % (seed, p.tag, p.q, p.tap, p.word, p.outer, p.trim,
                "" if lw == p.word else " (the logic's word engine would send %+d)" % lw,
                ref[p.q] * 1e3, " ".join("%+.3f" % (v * 1e3) for v in d[p.q])))
     log("seed %d: the sweep at the outer codes, %d instances, %.0f s of wall"
         % (seed, len(names), time.time() - t0))
     return d
+
+
+def dac_curve_part(dac: DacTransfer, outer: int, trim: int) -> float:
+    """The part of d that the DAC's own curve (sampler_dc at tap 0, no mismatch) gives: the trim's
+    step at the outer code less its step at code 0, [V(word) - V(outer)] - [V(trim) - V(0)] (V),
+    word = outer_word(outer, trim). An estimate for the log (the taps and levels move the point on
+    the curve); d less it is about the mismatch's share."""
+    return (dac.shift(outer_word(outer, trim)) - dac.shift(outer)) - (dac.shift(trim) - dac.shift(0))
+
+
+def log_outer_split(r, dac: DacTransfer, lane_codes) -> None:
+    """Per seed: the largest |d|, and the largest |d - dac_curve_part| (about the mismatch's share)."""
+    if r.outer is None:
+        return
+    plan = {p.q: p for p in outer_plan(r.trimmed, lane_codes)}
+    parts = {q: dac_curve_part(dac, plan[q].outer, plan[q].trim) for q in DATA_Q}
+    d_max, qd = worst([worst(r.outer[q])[0] for q in DATA_Q])
+    m_max, qm = worst([worst(np.asarray(r.outer[q]) - parts[q])[0] for q in DATA_Q])
+    log("seed %d: largest |d| %.3f mV (sampler %s; the DAC's curve at tap 0 gives %+.3f mV of it); "
+        "largest |d less the DAC curve's part| %.3f mV (sampler %s)"
+        % (r.seed, d_max * 1e3, plan[DATA_Q[qd]].tag, parts[DATA_Q[qd]] * 1e3, m_max * 1e3,
+           plan[DATA_Q[qm]].tag))
 
 
 def outer_figures(results, dac: DacTransfer):
@@ -1226,6 +1254,8 @@ def main() -> int:
         for r in results:
             log("seed %d: %d windows in %.0f s, trimmed %s, saturated %s, %d undecided reads"
                 % (r.seed, r.windows, r.seconds, r.trimmed, [q for q in range(20) if r.sat[q]], r.undecided))
+        for r in results:
+            log_outer_split(r, dac, lane_codes)
         out = figures(results, dac) + outer_figures(results, dac)
     except (SimulationError, ValueError, OSError) as e:
         print("mismatch bench failed: %s" % e, file=sys.stderr)

@@ -626,3 +626,12 @@ def test_main_fails_on_a_corner_without_stated_codes_before_simulating(monkeypat
     assert mb.main() != 0
     cap = capsys.readouterr()
     assert "residual_outer_mv" not in cap.out and "no stated lane codes" in cap.err
+
+
+def test_dac_curve_part():
+    assert mb.dac_curve_part(linear_dac(), 31, 11) == pytest.approx(0.0, abs=1e-15)
+    # a DAC of 4 mV a code to 32 and 1 mV a code above: +11 at 31 steps 4 + 10 mV, at 0 44 mV
+    dac = mb.DacTransfer([0, 32, 63], [0.0, 0.128, 0.159], {8: -0.032, 32: -0.128})
+    assert mb.dac_curve_part(dac, 31, 11) == pytest.approx(-0.030)
+    assert mb.dac_curve_part(dac, -31, -11) == pytest.approx(+0.030)
+    assert mb.dac_curve_part(dac, 31, -11) == pytest.approx(0.0)
