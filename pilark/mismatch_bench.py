@@ -94,6 +94,13 @@ near a flip.
 A window whose run on KLU fails (at ff, seed 1, window 1 of the clean-clone CI run of d5a1c89,
 its operating point) is run once more on the default solver in files of its own
 (`simulate_window`), and logged; a failure there fails the bench.
+The sweep at the outer codes (step 5) is one DC run a seed after its trim, beside the other seed's
+last windows: 85 sampler instances with the stated codes (the twelve copies at four levels and at
+their trim codes, 25 undrawn combinations). On circuits/cml_sampler.sp with its steered threshold
+DAC (signoff sim, 2026-12-22, beside other work) it took 30 and 17 s of wall at tt and 12 and
+12 s at ss (seeds 1 and 2), and the bench ended 20 s (tt) and 12 s (ss) later than its last
+trim window: 285 s of wall and 546 CPU seconds in all at tt, 311 s and 591 at ss. Most of the
+sweep is its first operating point (the noopiter note in outer_deck).
 
 It prints, in `name = number` lines: residual_offset_mv, offset_before_trim_mv (worst of 20
 samplers over all seeds), samplers_trimmed (samplers drawn and trimmed in every seed with no

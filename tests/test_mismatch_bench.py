@@ -604,10 +604,10 @@ def test_lane_outer_codes_a_missing_corner_raises(monkeypatch):
     monkeypatch.delitem(stated.LANE_OUTER_CODES, "ss")
     with pytest.raises(ValueError, match="no stated lane codes"):
         stated.lane_outer_codes("ss")
-    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (3, 4, 4), "th": {"1": -30, "2": 1, "3": 32}})
+    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (1, 2, 3), "th": {"1": -10, "2": 0, "3": 10}})
     with pytest.raises(ValueError):
         stated.lane_outer_codes("ss")                                   # three taps
-    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (3, 4, 4, 4), "th": {"1": 30, "2": 1, "3": 32}})
+    monkeypatch.setitem(stated.LANE_OUTER_CODES, "ss", {"tap": (1, 2, 3, 4), "th": {"1": 10, "2": 0, "3": 12}})
     with pytest.raises(ValueError):
         stated.lane_outer_codes("ss")                                   # bottom above middle
 
