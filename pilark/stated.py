@@ -131,20 +131,43 @@ OFFSET_SIGMA = math.sqrt(2) * 20e-3 * math.sqrt(2.0 / TRACK_PAIR_FINS)
 # the outer codes) sets its data samplers to, as the lane holds them; the benches share no results,
 # so these are stated figures. Per corner: the FIR tap code of slices a, b, c, d, and the threshold
 # words of the bottom ("1"), middle ("2") and top ("3") data samplers, taken for all four slices.
-# Typed from the lane bench's codes in the clean-clone CI run of 8486817 (2026-12-21, tt, ss and
-# ff, schematic; README, the table's row "Codes the logic settled to": taps a b c d and slice a's
-# thresholds bottom/middle/top, trims included, which are 0 on the schematic). That run's
-# sampler is the one before the present circuits/cml_sampler.sp (steered threshold DAC, split
-# degenerated input tails): these are that run's codes, not the present sampler's, and are to be
-# retyped from a lane run on the present sampler.
-LANE_OUTER_CODES_RUN = ("lane bench, clean-clone CI run of 8486817 (2026-12-21, schematic, the "
-                        "cml_sampler before the steered threshold DAC): taps a b c d and slice a's "
-                        "data thresholds; to be retyped from a lane run on the present sampler")
+# Typed from the lane bench's runs of 2026-12-22 (signoff sim of the lane bench at tt, ss and ff,
+# 11:12 to 11:23 UTC, schematic, the landed cml_sampler with the model's tables swept symmetric
+# about the summer's common mode): taps a b c d and slice a's thresholds bottom/middle/top as the
+# logic settled them on the model (trims included, which are about 0 on the schematic).
+LANE_OUTER_CODES_RUN = ("lane bench, signoff sim at tt, ss and ff, 2026-12-22 11:12 to 11:23 UTC, "
+                        "schematic: taps a b c d and slice a's data thresholds as the logic settled "
+                        "them on the model")
 LANE_OUTER_CODES = {
-    "tt": {"tap": (4, 5, 5, 5), "th": {"1": -29, "2": +1, "3": +31}},
-    "ss": {"tap": (3, 4, 4, 4), "th": {"1": -30, "2": +1, "3": +32}},
-    "ff": {"tap": (5, 6, 5, 6), "th": {"1": -28, "2": +1, "3": +30}},
+    "tt": {"tap": (5, 5, 5, 5), "th": {"1": -28, "2": +1, "3": +30}},
+    "ss": {"tap": (3, 3, 3, 4), "th": {"1": -28, "2": +1, "3": +30}},
+    "ff": {"tap": (5, 6, 6, 6), "th": {"1": -28, "2": +1, "3": +30}},
 }
+
+# ---- Where a data sampler's latch decides, for the lane bench's decision margin -----------------
+# The lane bench (pilark.lanerun, LatchModel) reads each data sampler's margin at its aperture
+# instant, less the latch-edge shift after an own opposite decision and the residual offset at the
+# outer codes; the benches share no results, so these are stated figures of the benches that
+# measure them, each from the run named, on the landed cml_sampler (schematic):
+# - SAMPLER_APERTURE_PS: the aperture bench's aperture_offset_ps (its impulse sensitivity's peak
+#   less its clkp crossing, lane configuration: tap 4, threshold +32, level 3), signoff sim of the
+#   aperture bench at tt, ss and ff, 2026-12-22, 11:27 to 11:31 UTC; the bench's row
+#   sampler_aperture_stated holds this table to its measurement within 0.5 ps.
+# - SAMPLER_LATCH_SHIFT_MV: {sampler: (rise, fall)}, sampler_tran's smallest input past the DC
+#   threshold decided right after an opposite full-scale decision or with the next symbol at the
+#   opposite full scale (the larger of the two), deciding high after low (rise) and low after high
+#   (fall), bottom (1), middle (2), top (3) sampler at tap 6 and thresholds -33/0/+33 (the lane's
+#   order of codes), bisection to 0.3125 mV; signoff sim of benches/sampler_tran.toml at tt, ss and
+#   ff, 2026-12-22, 11:16 to 11:31 UTC.
+# - SAMPLER_RESIDUAL_OUTER_MV: the mismatch bench's residual_outer_mv (residual after trim at
+#   LANE_OUTER_CODES, worst of the data samplers, levels and seeds).
+SAMPLER_APERTURE_PS = {"tt": +0.150, "ss": +0.814, "ff": +0.014}
+SAMPLER_LATCH_SHIFT_MV = {
+    "tt": {"1": (3.4375, 0.3125), "2": (0.625, 0.9375), "3": (1.25, 0.625)},
+    "ss": {"1": (10.9375, 0.3125), "2": (0.9375, 0.9375), "3": (2.1875, 0.3125)},
+    "ff": {"1": (1.875, 0.3125), "2": (0.9375, 0.9375), "3": (0.9375, 0.9375)},
+}
+SAMPLER_RESIDUAL_OUTER_MV = {"tt": None, "ss": None, "ff": None}
 
 
 def lane_outer_codes(corner):
