@@ -58,9 +58,10 @@ SEEDS:
        d(L) = [vth_drawn(word, L) - vth_undrawn(outer, L)] - [vth_drawn(trim, tap 0) - vth_undrawn(0, tap 0)]
    is the offset that the outer code adds to the one left at code 0 (`outer_shifts`), and the
    residual at the outer code is bounded by residual_bound at the trim code plus max |d| over
-   the levels (`outer_figures`). The word set is the sum of the two codes; the logic's
-   threshold-word engine sends the code nearest the sum of their ROM values (rtl/pilark_thword.sv),
-   which may lie a code away: the log names each sampler where the two differ. The drawn copies
+   the levels (`outer_figures`). The word set is the one the logic's threshold-word engine sends:
+   the code nearest the sum of the two codes' ROM values (rtl/pilark_thword.sv, `logic_word`; the
+   ROM is the stated tt table at every corner, as in the logic); the log names each sampler where
+   the plain sum of the codes differs. The drawn copies
    sit on the sweep's undrawn bias block (the lane's drawn bias and summers are not in the deck);
    the reference cancels what is common to both codes. d also holds the DAC's own curve: where the
    DAC compresses, the trim's codes step less at a large word than at code 0; the log gives that
@@ -918,8 +919,9 @@ def outer_word(outer: int, trim: int) -> int:
 def logic_word(outer: int, trim: int) -> int:
     """The word the logic's threshold-word engine sends for the adapted word `outer` and the trim
     `trim` (rtl/pilark_thword.sv: the code nearest the sum of the two codes' ROM values, a tie to
-    the smaller magnitude; pilark.regmap.nearest_code). For the log only: the bench sets the sum
-    of the codes (outer_word); where the two differ, it says so."""
+    the smaller magnitude; pilark.regmap.nearest_code): the word the bench sets, as the lane's
+    sampler gets it (the ROM is the stated tt table, pilark.stated.VTH_POINTS, at every corner, as
+    in the logic); where the plain sum of the codes (outer_word) differs, the log says so."""
     from pilark import regmap
     rom = regmap.vth_rom()
 
@@ -937,7 +939,7 @@ class OuterSampler:
     tap: int         # the slice's FIR tap code
     outer: int       # the lane's word (trims 0)
     trim: int        # the sampler's trimmed code
-    word: int        # outer_word(outer, trim)
+    word: int        # logic_word(outer, trim): the word the logic sends
 
     @property
     def cell(self) -> str:
@@ -983,7 +985,7 @@ def outer_plan(trimmed, lane_codes) -> list[OuterSampler]:
     for q in DATA_Q:
         s, w = divmod(q, 5)
         outer = int(th[SAMPLERS[w]])
-        plan.append(OuterSampler(q, int(taps[s]), outer, trimmed[q], outer_word(outer, trimmed[q])))
+        plan.append(OuterSampler(q, int(taps[s]), outer, trimmed[q], logic_word(outer, trimmed[q])))
     return plan
 
 
@@ -1100,13 +1102,13 @@ def outer_sweep(c, flat: Path, seed: int, trimmed, lane_codes, vcm: float) -> di
     run(deck, "outer_dc", wd, timeout_s=OUTER_TIMEOUT_S)
     d, ref = read_outer(wd / thresholds.OUT_FILE, plan, names)
     for p in plan:
-        lw = logic_word(p.outer, p.trim)
-        log("seed %d sampler %s (q %d): tap %d, word %+d = lane %+d + trim %+d%s; offset at the trim "
+        sw = outer_word(p.outer, p.trim)
+        log("seed %d sampler %s (q %d): tap %d, word %+d for lane %+d and trim %+d%s; offset at the trim "
             "codes %.3f mV (DC, the copy against the undrawn sampler at code 0: the trim also takes out "
             "the lane's drawn summer, CTLE and latch, not in this deck); shift d at the outer code, "
             "levels 0..3: %s mV"
             % (seed, p.tag, p.q, p.tap, p.word, p.outer, p.trim,
-               "" if lw == p.word else " (the logic's word engine would send %+d)" % lw,
+               "" if sw == p.word else " (their sum would be %+d)" % sw,
                ref[p.q] * 1e3, " ".join("%+.3f" % (v * 1e3) for v in d[p.q])))
     log("seed %d: the sweep at the outer codes, %d instances, %.0f s of wall"
         % (seed, len(names), time.time() - t0))
@@ -1116,9 +1118,9 @@ def outer_sweep(c, flat: Path, seed: int, trimmed, lane_codes, vcm: float) -> di
 def dac_curve_part(dac: DacTransfer, outer: int, trim: int) -> float:
     """The part of d that the DAC's own curve (sampler_dc at tap 0, no mismatch) gives: the trim's
     step at the outer code less its step at code 0, [V(word) - V(outer)] - [V(trim) - V(0)] (V),
-    word = outer_word(outer, trim). An estimate for the log (the taps and levels move the point on
+    word = logic_word(outer, trim). An estimate for the log (the taps and levels move the point on
     the curve); d less it is about the mismatch's share."""
-    return (dac.shift(outer_word(outer, trim)) - dac.shift(outer)) - (dac.shift(trim) - dac.shift(0))
+    return (dac.shift(logic_word(outer, trim)) - dac.shift(outer)) - (dac.shift(trim) - dac.shift(0))
 
 
 def log_outer_split(r, dac: DacTransfer, lane_codes) -> None:

@@ -297,6 +297,54 @@ def test_lane_margins_take_each_sampler_at_its_clock_against_its_own_threshold()
         lanerun.lane_margins(wave, sent, idx, fed[:-1], 0.5 * bench.UI, vth)
 
 
+def test_lane_margins_where_the_latch_decides_take_the_own_previous_decision_four_symbols_back():
+    sent = np.array([0, 1, 2, 3, 3, 2, 1, 0, 0, 2, 1, 3, 2, 0, 3, 1])
+    wave = _flat_lane(sent)
+    idx = np.arange(3, 15)
+    vth = {(s, k): np.full(4, (int(k) - 2) * 20e-3) for s in bench.SLICES for k in "123"}
+    fed = sent[idx]
+    plain = lanerun.lane_margins(wave, sent, idx, fed, 0.5 * bench.UI, vth)
+    latch = lanerun.LatchModel(aperture=0.0, shift={"1": (5e-3, 1e-3), "2": (2e-3, 3e-3),
+                                                     "3": (4e-3, 0.5e-3)}, offset=0.25e-3)
+    got = lanerun.lane_margins(wave, sent, idx, fed, 0.5 * bench.UI, vth, latch=latch, decided=sent[idx])
+    for (s, k), v in got.items():
+        n = idx[1:][(idx[1:] % 4) == bench.SLICES.index(s)]
+        high = sent[n] >= int(k)
+        prev = np.where(n - 4 >= idx[0], sent[np.clip(n - 4, 0, None)], -1)
+        opposite = (prev < 0) | ((prev >= int(k)) != high)
+        rise, fall = latch.shift[k]
+        want = plain[(s, k)] - np.where(opposite, np.where(high, rise, fall), 0.0) - 0.25e-3
+        assert v == pytest.approx(want, abs=1e-12), (s, k)
+    # symbol 11 (slice d, level 3) after symbol 7 (level 0): the top sampler rises, takes 4 mV;
+    # symbol 14 (slice c, level 3) after symbol 10 (level 1): the same
+    d3 = got[("d", "3")][list(idx[1:][(idx[1:] % 4) == 3]).index(11)]
+    assert d3 == pytest.approx(plain[("d", "3")][list(idx[1:][(idx[1:] % 4) == 3]).index(11)] - 4.25e-3, abs=1e-12)
+    # an aperture a whole UI late reads the next symbol: some margin goes negative
+    late = lanerun.LatchModel(aperture=bench.UI, shift=latch.shift, offset=0.0)
+    m_late = lanerun.lane_margins(wave, sent, idx[:-1], fed[:-1], 0.5 * bench.UI, vth, latch=late,
+                                  decided=sent[idx[:-1]])
+    assert min(v.min() for v in m_late.values()) < 0
+    with pytest.raises(Exception):
+        lanerun.lane_margins(wave, sent, idx, fed, 0.5 * bench.UI, vth, latch=latch)       # no decisions
+    with pytest.raises(Exception):
+        lanerun.lane_margins(wave, sent, idx, fed, 0.5 * bench.UI, vth, latch=latch, decided=sent[idx[:-1]])
+
+
+def test_latch_model_reads_every_corner_of_the_stated_tables_and_refuses_a_missing_one(monkeypatch):
+    from pilark import stated
+    monkeypatch.setattr(stated, "SAMPLER_APERTURE_PS", {"tt": 0.5})
+    monkeypatch.setattr(stated, "SAMPLER_LATCH_SHIFT_MV", {"tt": {"1": (3.0, 1.0), "2": (1.0, 1.0), "3": (2.0, 0.5)}})
+    monkeypatch.setattr(stated, "SAMPLER_RESIDUAL_OUTER_MV", {"tt": 4.0})
+    m = lanerun.LatchModel.at("tt")
+    assert m.aperture == pytest.approx(0.5e-12) and m.offset == pytest.approx(4e-3)
+    assert m.shift["1"] == pytest.approx((3e-3, 1e-3))
+    with pytest.raises(Exception):
+        lanerun.LatchModel.at("ss")
+    monkeypatch.setattr(stated, "SAMPLER_LATCH_SHIFT_MV", {"tt": {"1": (3.0, 1.0), "2": (1.0, 1.0)}})
+    with pytest.raises(Exception):
+        lanerun.LatchModel.at("tt")
+
+
 def test_clock_offset_reads_the_rising_crossings_against_the_intent():
     ui = bench.UI
     t = np.arange(0, 100 * ui, 0.25e-12)

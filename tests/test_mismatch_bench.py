@@ -629,9 +629,17 @@ def test_main_fails_on_a_corner_without_stated_codes_before_simulating(monkeypat
 
 
 def test_dac_curve_part():
-    assert mb.dac_curve_part(linear_dac(), 31, 11) == pytest.approx(0.0, abs=1e-15)
-    # a DAC of 4 mV a code to 32 and 1 mV a code above: +11 at 31 steps 4 + 10 mV, at 0 44 mV
+    # the word is the logic's (the code nearest the sum of the ROM's values): on a linear DAC the
+    # curve part is the word's distance from the plain sum, in its volts
+    lin = linear_dac()
+    w = mb.logic_word(31, 11)
+    assert 40 <= w <= 44
+    assert mb.dac_curve_part(lin, 31, 11) == pytest.approx(lin.shift(w) - lin.shift(31) - lin.shift(11), abs=1e-15)
+    # a DAC of 4 mV a code to 32 and 1 mV a code above: +11 at 31 steps less than at 0
     dac = mb.DacTransfer([0, 32, 63], [0.0, 0.128, 0.159], {8: -0.032, 32: -0.128})
-    assert mb.dac_curve_part(dac, 31, 11) == pytest.approx(-0.030)
-    assert mb.dac_curve_part(dac, -31, -11) == pytest.approx(+0.030)
-    assert mb.dac_curve_part(dac, 31, -11) == pytest.approx(0.0)
+    want = (dac.shift(w) - dac.shift(31)) - (dac.shift(11) - dac.shift(0))
+    assert want < -0.02
+    assert mb.dac_curve_part(dac, 31, 11) == pytest.approx(want)
+    assert mb.dac_curve_part(dac, -31, -11) == pytest.approx(-want)
+    w2 = mb.logic_word(31, -11)
+    assert mb.dac_curve_part(dac, 31, -11) == pytest.approx((dac.shift(w2) - dac.shift(31)) - dac.shift(-11))

@@ -263,6 +263,31 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   threshold (the sampler's known latch-edge shift) are ambiguous and counted apart; each latch is
   read where its deser4 captures it. In the CI run above, tt / ss / ff: 0 errors of 160 / 148 /
   172 compared (30 / 42 / 18 ambiguous).
+- **Data sampler, DC** (bench `sampler_dc`, `pilark/sampler_bench.py`): the sampler at the lane's
+  order of codes (tap 2, 4, 6; thresholds +-20 to +-38 and the error sampler's +44 to +56;
+  previous level 0 to 3), its inputs symmetric about the summer's output common mode (from the
+  front end's .op at the first coarse CTLE code): each combined-code threshold against the sum of
+  the single-code tables the model uses, stage 2's and the input tail's currents with each code's
+  input at its own threshold, and the track gain against the input common mode (the window where
+  it is at least 95 % of its peak). On the landed cell (signoff sim at tt / ss / ff, 2026-12-22,
+  11:26 to 11:29 UTC, schematic): the thresholds up to 10.87 / 12.97 / 8.36 mV off the sum (row
+  sampler_linear: at most 2 mV, missed), stage 2's tail current up to 21.3 / 28.8 / 8.5 % off its
+  codes-0 value (row sampler_tail2_current: at most 5 %, missed; its VDS 0.073 V at ss against a
+  VDSAT of 0.189 V), the summer's common mode 79.8 / 27.7 / 122.2 mV inside the window (row
+  sampler_cm_window: at least 20 mV), track gain 3.12 / 2.48 / 3.08 there, one sampler's supply
+  673.5 / 555.0 / 748.3 uA at codes 0; about a minute a corner. The candidates that tried to meet
+  the first two rows are in docs/attempts/sampler-linearity.md.
+- **Data sampler, aperture** (bench `aperture`, `pilark/aperture_bench.py`): where the sampler
+  decides against its clkp pin's crossing of vdd/2: a 4 ps pulse at instant tau on an input held
+  1 to 1.5 mV on the wrong side of its clocked threshold, the smallest amplitude that flips the
+  decision per tau (one copy of the bench per tau a deck, a deck per bisection step), the peak of
+  the sensitivity (1 / amplitude) and its width at half the peak; clocked through a clkbuf at a
+  data clkbuf's lane load, its outputs loaded by its cml2cmos and the lane's gate load. On the
+  landed cell, lane configuration (tap 4, threshold +32, level 3; signoff sim at tt / ss / ff,
+  2026-12-22, 11:27 to 11:31 UTC, schematic): the peak +0.15 / +0.81 / +0.01 ps after the crossing,
+  10.4 / 11.6 / 9.3 ps wide; the clkbuf's delay 12.5 / 14.8 / 10.9 ps. The lane's decision margin
+  takes the offset as a stated figure (pilark.stated), which the bench's row sampler_aperture_stated
+  holds within 0.5 ps of its measurement.
 - **IIR load** (bench `iir`, `benches/iir_tau.sp`): the mux with its RC load driving four summer
   cells on their IIR inputs; a step at the shortest and at the longest R and C codes: 33.8 ps and
   367.1 ps at ss (rows: at most 40 and at least 300 ps).

@@ -937,7 +937,7 @@ fault is aimed at it: caught at tt, ss and ff on a patched copy (signoff sim, wo
 
 ## (open) Sampler: outer thresholds off the sum of the single-code tables, and stage 2's tail current with the codes
 The sampler DC bench (pilark/sampler_bench.py; signoff sim of bench sampler_dc at tt / ss / ff,
-2026-12-22, 11:33 UTC, schematic, the landed cml_sampler) over the lane's order of codes (tap 2 to
+2026-12-22, 11:26 to 11:29 UTC, schematic, the landed cml_sampler) over the lane's order of codes (tap 2 to
 6, thresholds +-20 to +-38, level 0 to 3): the combined-code thresholds sit up to 10.87 / 12.97 /
 8.36 mV from the sum of the single-code tables (row sampler_linear, at most 2 mV), largest at tap
 6 and threshold +-38 with level 0 or 3 fed back; stage 2's tail current moves by up to 21.3 /
