@@ -948,5 +948,5 @@ and its input pair compresses at the outer thresholds. Two families of candidate
 fix are recorded in docs/attempts/sampler-linearity.md: a constant-current DAC held the common
 mode but halved the stage-1 gain and nearly doubled the sampler's input-referred noise; a
 threshold made in the input pair's tails stayed linear and kept most of the gain but made the
-outer thresholds follow the input common mode. Not fixed. (`signoff/pending`: sampler-linearity,
-pilark:spec:sampler_linear, pilark:spec:sampler_tail2_current)
+outer thresholds follow the input common mode. Not fixed. (`signoff/pending`: pilark:spec:sampler_linear,
+pilark:spec:sampler_tail2_current)

@@ -17,7 +17,7 @@ every threshold and FIR current lowers stage 1's common mode.
 None of the candidates below went into circuits/: each one bought its linearity or its constant
 current with gain, and with the gain the sampler's input-referred noise, or with thresholds that
 follow the input common mode. The cell stays as landed; the rows stay pending (signoff/pending:
-sampler-linearity, and the rows the sampler DC bench prints).
+pilark:spec:sampler_linear and pilark:spec:sampler_tail2_current).
 
 ## How the candidates were measured
 
