@@ -161,7 +161,7 @@ LANE_OUTER_CODES = {
 #   ff, 2026-12-22, 11:16 to 11:31 UTC.
 # - SAMPLER_RESIDUAL_OUTER_MV: the mismatch bench's residual_outer_mv (residual after trim at
 #   LANE_OUTER_CODES, worst of the data samplers, levels and seeds), signoff sim of the mismatch
-#   bench at tt, ss and ff, 2026-12-22, 11:49 to 11:57 UTC.
+#   bench at tt, ss and ff, 2026-12-22, 11:39 to 11:47 UTC.
 SAMPLER_APERTURE_PS = {"tt": +0.150, "ss": +0.814, "ff": +0.014}
 SAMPLER_LATCH_SHIFT_MV = {
     "tt": {"1": (3.4375, 0.3125), "2": (0.625, 0.9375), "3": (1.25, 0.625)},
