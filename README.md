@@ -138,63 +138,65 @@ symbols (`python -m pilark.plots margin`), with no noise, jitter or offset taken
 
 The eye rows (`eye_height`, `eye_width`, the specification's) read each DFE-conditioned eye's
 height at its own best phase: a gap between adjacent levels that does not see where each sampler's
-threshold sits. A decision fails on the sampler's margin to its own threshold at its own clock
-instant, and the lane bench reads that too (`pilark/lanerun.py`, `pilark/thresholds.py`):
+threshold sits. A decision fails on the sampler's margin to its own threshold where its latch
+decides, and the lane bench reads that (`pilark/lanerun.py`, `pilark/thresholds.py`):
 
 - Thresholds: one DC sweep of the transistor sampler (circuits/cml_sampler.sp) in track mode at
-  each combined code the lane holds: the slice's tap code, the sampler's threshold code (trims
-  included) and the previous level 0 to 3 on its FIR pairs, one instance per distinct combination
-  (32 to 44 at the codes trained so far), the input swept symmetric about the summer's output
-  common mode (the front-end .ac's operating point at the lane's CTLE code), each input through
-  50 ohm. The sampler's stage 1 compresses where the threshold and FIR currents add, so these
-  thresholds are not the sum of the sampler bench's single-code tables: the outer ones sit up to
-  8.5 mV further out at ss, 6.3 mV at tt and 4.7 mV at ff (the thresholds' largest difference
-  from that sum, `decision_margin_linear_mv` the margin on the sum). A sweep of one input alone
-  moves the common mode by half the difference, and the thresholds with it: the deck drives both
-  inputs. The sweep's deck runs on KLU: against the default solver on the same
-  deck every threshold agreed within 1e-9 V at tt, ss and ff (2026-12-20, the lane's codes of CI's
-  run of a96b1f9); its 4 mV grid read every threshold within 0.011 mV of a 1 mV grid at tt. It
-  costs one ngspice run of 20 to 30 s on one core a corner, queued behind the deser bench and the
-  oscillator's power run on their thread beside the lane transient (`threshold_sweep_s`).
-- Margin: for data sampler k of slice s and each symbol n it decides, v(t_n) - vth(L) when the
-  level sent is k or more and vth(L) - v(t_n) when it is below, v the slice's summer output, t_n
-  where the slice's data clock (its clkbuf's outp, saved by the deck) crosses vdd/2 rising, L the
-  level the previous decision put on the FIR pairs (its high data bits as read from the latches;
-  an undecided bit takes the worst of the four). Each sampler's smallest margin over every
-  decision read is printed (`decision_margin_<slice><k>_mv`), the worst of the twelve as
-  `decision_margin_mv`, judged by the project's row `lane_decision_margin`: at least 12 mV at every
-  corner, the trimmed offset (3.3 mV at ss, mismatch bench) plus 4.75 times the noise at the
-  sampler (1.8 mV rms at ss): a decision right at 1e-6 without the statistical eye's help.
+  each combined code the lane holds (the slice's tap code, the sampler's threshold code, trims
+  included, and the previous level 0 to 3 on its FIR pairs), the input swept symmetric about the
+  summer's output common mode, each input through 50 ohm. The sampler's stage 1 compresses where
+  the threshold and FIR currents add, so these thresholds are not the sum of the single-code tables
+  the model trains on (`decision_margin_linear_mv` is the margin on that sum).
+- The tables themselves (pilark.blocks.sampler_dc) now drive both inputs symmetric about the
+  summer's common mode as the summer does; they swept inp alone before, which moved the common
+  mode by half the difference. With that alone the lane's margin at the clock's crossing at ss
+  went from 5.75 mV (the clean-clone CI run of 9fcd242) to 13.23 mV, and the sweep's largest
+  difference from the sum of the tables from 8.50 to 5.59 mV (runs below).
+- Margin where the latch decides (`decision_margin_mv`, the row `lane_decision_margin`): for data
+  sampler k of slice s and each symbol n it decides, v(t_n + a) - vth(L) when the level sent is k
+  or more and vth(L) - v(t_n + a) when it is below, v the slice's summer output, t_n where the
+  slice's data clock (its clkbuf's outp, saved by the deck) crosses vdd/2 rising, a the sampler's
+  aperture offset (its impulse sensitivity's peak against that crossing: the aperture bench), L the
+  level the previous decision put on the FIR pairs; less the latch-edge shift (sampler_tran's
+  smallest input decided right after an opposite full-scale decision, per sampler and direction)
+  where the sampler's own previous decision, four UI earlier, lay on the other side; less the
+  residual offset after trim at the trained outer codes (the mismatch bench's residual_outer_mv).
+  The three are stated figures of those benches' runs (pilark.stated.SAMPLER_APERTURE_PS,
+  SAMPLER_LATCH_SHIFT_MV, SAMPLER_RESIDUAL_OUTER_MV), since the benches share no results; the
+  aperture bench's row sampler_aperture_stated holds the first to its measurement. The earlier
+  reading, at the clock's crossing with neither shift nor offset, is printed beside it
+  (`decision_margin_clock_mv`, per sampler `decision_margin_clock_<slice><k>_mv`). The row's
+  12 mV is the trimmed offset at code 0 (3.3 mV at ss) plus 4.75 times the noise at the sampler
+  (1.8 mV rms at ss), the earlier budget, kept.
 - The eye centres: each eye's peak phase against its slice's clock as it reached the samplers
-  (`eye_phase_<slice><eye>_ps`, the lower, middle and upper eye; `clock_offset_<slice>_ps`, the
-  clock's crossing less the instant the bench meant).
-- The leading decisions: the bench reads two decisions before its first compared symbol (for the
-  latency search); they are compared too, at the latency found, and counted in `symbol_errors`
-  and `symbols_checked` (132 now), and printed apart (`lead_symbol_errors`).
+  (`eye_phase_<slice><eye>_ps`; `clock_offset_<slice>_ps`, the clock's crossing less the instant
+  the bench meant).
+- The leading decisions: two decisions read before the first compared symbol are compared too,
+  and counted in `symbol_errors` and `symbols_checked` (132 now), and printed apart.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Worst data sampler's decision margin (sampler: level sent, level fed back) | 21.87 mV (d1: 0, 0) | 7.45 mV (a1: 0, 0) | 17.54 mV (c3: 2, 2) | transistors, lane bench (row lane_decision_margin: at least 12 mV) |
-| The same on the sum of the single-code tables | 23.13 mV | 15.63 mV | 16.62 mV | the same waveform |
-| Largest difference of a threshold from that sum | 6.29 mV | 8.50 mV | 4.73 mV | the DC sweep |
-| Smallest DFE-conditioned eye height (the eye row, each eye at its best phase) | 50.43 mV | 56.35 mV | 46.7 mV | transistors, lane bench |
-| Eye centres against their slice's clock, earliest to latest of twelve | -1.6 to +4.6 ps | -2.2 to +5.7 ps | -4.3 to +3.1 ps | transistors, lane bench |
-| Data clocks at the samplers against the bench's intent | +0.18 to +0.29 ps | +0.15 to +0.26 ps | +0.33 ps (slice a) | transistors, lane bench |
-| Symbol errors of 132 compared (of the 2 leading decisions) | 0 (0) | 0 (0) | 0 (0) | transistors, lane bench |
-| The threshold sweep (one ngspice run, one core) | 27 s wall, 23 s CPU | 20 s, 20 s | 20 s, 20 s | the DC sweep |
+| Worst data sampler's margin where the latch decides (sampler) | 7.40 mV (b3) | -10.46 mV (d3) | 3.94 mV (d1) | transistors, lane bench (row lane_decision_margin: at least 12 mV, missed) |
+| The same at the clock's crossing, no shift or offset (the row's earlier reading) | 20.68 mV | 13.23 mV | 18.05 mV | the same waveform |
+| Of which taken off: residual offset at the outer codes; largest latch-edge shift (rise, bottom sampler); aperture offset | 11.89 mV; 3.44 mV; +0.15 ps | 20.86 mV; 10.94 mV; +0.81 ps | 13.33 mV; 1.88 mV; +0.01 ps | mismatch bench; sampler_tran; aperture bench (stated) |
+| The margin at the clock's crossing on the sum of the single-code tables | 20.57 mV | 15.47 mV | 17.31 mV | the same waveform |
+| Largest difference of a threshold from that sum | 5.84 mV | 5.59 mV | 4.71 mV | the DC sweep |
+| Smallest DFE-conditioned eye height (the eye row, each eye at its best phase) | 55.41 mV | 55.31 mV | 46.05 mV | transistors, lane bench |
+| Symbol errors of 132 compared | 0 | 0 | 0 | transistors, lane bench |
 
-tt and ss: `signoff sim signoff/pilark.toml lane --corner tt` (and `ss`) on this tree, 2026-12-21
-(00:18 and 00:44 UTC; PILARK_JOBS=2, the machine shared), schematic netlists, the codes the logic
-trained to on the model at each corner (ss: taps 4 3 4 3, slice a's thresholds -30/+1/+32). ff:
-not run in full here: the ff lane waveform of CI's clean-clone run of a96b1f9 (2026-12-20, its
-codes) read again with this measurement and a sweep at those codes; that run's deck saved slice
-a's data clock alone, so slices b to d were read at slice a's clock moved by their phase. At ss
-the worst is slice a's bottom sampler on a level 0 after a level 0: its threshold at -123.14 mV,
-where the tables sum to -115.0 mV.
+Runs: `signoff sim signoff/pilark.toml lane --corner tt|ss|ff` on this tree, 2026-12-22, 11:48 to
+11:57 UTC, schematic netlists, the codes the logic trained to on the model at each corner (taps 5
+5 5 5 / 3 3 3 4 / 5 6 6 6, slice a's thresholds -28/+1/+30 at every corner); the stated figures
+from the aperture bench (11:27 to 11:31 UTC), sampler_tran (11:16 to 11:31 UTC) and the mismatch
+bench (11:39 to 11:47 UTC), the same day, on the same cells. At ss the worst is slice d's top
+sampler on a level 3 after a level 3 (its threshold 120.66 mV): 13.23 mV at the clock's crossing,
+less the 20.86 mV of residual offset. The residual offset at the outer codes is the largest term:
+the trim is found at code 0, where the threshold DAC is steeper than at the outer codes, and is
+added through the stated tt table (pending offset_residual_outer).
 
-Still open: the ss figure misses the 12 mV (`signoff/pending`, pilark:spec:lane_decision_margin;
-docs/failures.md). Not done here: no circuit was changed to meet it; the model the logic trains on
-still takes the linear tables.
+Still open: the row misses at every corner (`signoff/pending`, pilark:spec:lane_decision_margin);
+the samplers whose outer thresholds would be linear and whose trim would hold at the outer codes
+were tried and not taken (docs/attempts/sampler-linearity.md).
 
 A longer channel: `make lane-25db` runs the lane bench's block benches (`--bench blocks`) on a
 channel of the nominal construction with 25 dB at 8 GHz (benches/lane_25db.toml). The large-signal
