@@ -792,7 +792,9 @@ UTC, schematic; the sweep's thresholds 5.59 mV at most from the sum of the table
 before). The row now reads the margin where the latch decides (the aperture instant, the latch-edge
 shift after an own opposite decision, the residual offset at the outer codes: README, "The lane's
 eye and its decision margin"), which takes the bottom sampler's shift at ss (sampler-bottom-shift)
-off it. (`signoff/pending`: pilark:spec:lane_decision_margin)
+off it: 7.40 / -10.46 / 3.94 mV at tt / ss / ff (the same bench, 11:48 to 11:57 UTC), most of it the
+residual offset at the outer codes (11.89 / 20.86 / 13.33 mV, the mismatch bench). (`signoff/pending`:
+pilark:spec:lane_decision_margin, pilark:spec:offset_residual_outer)
 
 ## (open) Clock phases: the edge clocks run ahead of the data clocks at the clkbuf outputs
 The clock bench (`signoff sim signoff/pilark.toml clock`, tt, ss and ff, working tree of 2026-12-21, schematic; README, "Clock phases and jitter") with no mismatch and the mean
