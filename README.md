@@ -303,6 +303,12 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   measured `sigma_2fin_mv` is 20 mV to rounding: it checks the sigma rule and the values written
   into the netlist copy, not sampling luck. The residual is the bound that the bracket of each
   sampler's flip implies (one DAC step at the trimmed code, the DAC measured in the same bench).
+  After each seed's trim one DC sweep holds the twelve drawn data samplers at the lane's trained
+  outer codes (stated: pilark.stated.LANE_OUTER_CODES, the word the logic's threshold-word engine
+  sends for the trained code and the trim) against an undrawn one, less the same at the trim code:
+  the offset the outer code adds, and `residual_outer_mv` (row offset_residual_outer, at most 8
+  mV): 11.89 / 20.86 / 13.33 mV at tt / ss / ff (signoff sim, 2026-12-22, 11:39 to 11:47 UTC,
+  schematic), the code-dependent part up to 9.40 / 17.74 / 11.27 mV; about 20 to 30 s a seed more.
 - **Wire loads** (bench `wireload`, the design's layout step, as nothing analog is drawn): the
   lane bench's steps once at nominal loads at ss, then the lane twice side by side on the logic's
   codes, nominal and with every `{cwire}` doubled; the logic is not trained again on a
@@ -712,6 +718,7 @@ doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md
     make jtol     # its jitter-tolerance searches at 1, 4, 10, 40 MHz, tt ss ff (about 30 minutes)
     make reset    # the logic's reset test (Icarus)
     make sampler  # the sampler's transient bench at tt, ss and ff (15 to 25 minutes a corner)
+    make aperture # the data sampler's aperture (impulse sensitivity against its clock), tt ss ff
     make deser    # deser4's setup and hold margins and its divider's start states, tt ss ff
     make clkbuf   # the clock buffer's transient bench at its lane load, tt ss ff
     make wire2x   # every bench with corners again with every wire load doubled: docs/wire2x.md
