@@ -36,6 +36,10 @@
 #   make edge-rules  the two tap rules (CTRL.edge_mode 0 and 1) trained from reset on the stated
 #                model at fixed sampling phases, with the model's eye at their codes, into
 #                build/edge-rules (pilark.edge_compare; long: not part of CI)
+#   make margin-scan  the voltage margin scan of the twelve data samplers (pilark.margin_scan):
+#                the lane bench at tt and ss into build/lane_scan/CORNER, then each sampler's
+#                threshold code stepped up and down to its first wrong decision on those recorded
+#                summer outputs, into build/margin_scan (long: not part of CI; docs/margin_scan.md)
 #   make lane-25db  the lane bench's block benches on a 25 dB channel of the nominal construction
 #                at tt (benches/lane_25db.toml; a study run, not part of CI); make lane-25db-lane
 #                the whole lane bench on it (long)
@@ -43,7 +47,7 @@ SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: lane-25db lane-25db-lane
+.PHONY: lane-25db lane-25db-lane margin-scan
 .PHONY: all venv channel sizing logic-sim test lane model logic reset sampler deser clkbuf aperture dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
 all: venv channel sizing logic-sim
@@ -146,6 +150,18 @@ flow: $(VENV)
 
 edge-rules: $(VENV)
 	OMP_NUM_THREADS=1 $(PY) -m pilark.edge_compare --out build/edge-rules --jobs 2
+
+# The lane bench at tt and ss, one corner after the other, each into its own folder (the scan reads
+# build/lane_scan/CORNER/spec/lane/CORNER); then the scan at both corners, one after the other,
+# each running its up and down decks side by side (two ngspice processes). `signoff sim` exits
+# non-zero when a row misses (lane_decision_margin does, pending), so the lane's exit code
+# does not stop the target: the scan reads the recording and refuses one that is missing, cut
+# short, or holds an error (pilark.margin_scan.read_lane_run).
+LANE_SCAN_NOTE = echo "margin-scan: the lane bench exited non-zero (a row missed, or a run failed: the scan checks its recording)"
+margin-scan: $(VENV)
+	$(SIM) build/lane_scan/tt -- signoff sim signoff/pilark.toml lane --corner tt --out build/lane_scan/tt || $(LANE_SCAN_NOTE)
+	$(SIM) build/lane_scan/ss -- signoff sim signoff/pilark.toml lane --corner ss --out build/lane_scan/ss || $(LANE_SCAN_NOTE)
+	$(SIM) build/margin_scan -- signoff sim benches/margin_scan.toml margin_scan --corner tt,ss -j 1 --out build/margin_scan
 
 lane-25db: $(VENV)
 	PILARK_JOBS=2 $(SIM) build/lane-25db -- signoff sim benches/lane_25db.toml lane25 --corner tt --out build/lane-25db
