@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 919e32c (2026-12-22, 04:51 to 05:59 UTC, 8 cores, empty HOME) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 219860a (2026-12-22, 12:00 to 12:36 UTC) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 47138d6; signoff sim build/wire2x/pilark.toml model lane iir side_samplers mismatch deser -j 6 --out build/wire2x/run; 2026-12-19 09:26 to 09:57 UTC; exit 0).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -40,19 +40,19 @@ parameters from block benches at the same corner.
 | prbs_symbols | at least 127 | symbols | transistors, lane run | 132 | 132 | 132 | 130 / 130 / 130 | met |
 | prbs_baud | at least 16 | GBd | transistors, lane run | 16 | 16 | 16 | 16 / 16 / 16 | met |
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
-| eye_height | at least 25 | mV | transistors, lane run | (52.25) | 55.28 | (46.37) | 55.239 | met |
-| eye_width | at least 0.3 | UI | transistors, lane run | (0.5149) | 0.5277 | (0.5263) | 0.51752 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.74 | (0.5972) | (0.8785) | 0.70179 | met |
+| eye_height | at least 25 | mV | transistors, lane run | (55.41) | 55.31 | (46.05) | 55.239 | met |
+| eye_width | at least 0.3 | UI | transistors, lane run | (0.5396) | 0.5265 | (0.5329) | 0.51752 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.7398 | (0.5952) | (0.879) | 0.70179 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| model_agreement | at most 20 | % | model against transistors | 5.15 | 2.666 | 2.346 | 5.0792 / 1.4662 / 1.5965 | met |
-| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2178 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 25.73 | 26.97 | 25.98 | 7.427 / 12.259 / 9.347 | met |
-| eye_14db | at least 0 | mV | model, estimate | 1.312 | 1.086 | **-1.827** | - / - / - | stretch: ff missed |
-| eye_14db_width | at least 0 | UI | model, estimate | 0.1095 | 0.06756 | 0 | - / - / - | stretch: met |
+| model_agreement | at most 20 | % | model against transistors | 1.798 | 2.614 | 1.913 | 5.0792 / 1.4662 / 1.5965 | met |
+| wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2157 | - | its own doubled run | stretch: met |
+| settle | at most 250 | us | the logic on the model | 25.41 | 23.59 | 26.3 | 7.427 / 12.259 / 9.347 | met |
+| eye_14db | at least 0 | mV | model, estimate | **-9.232** | **-1.281** | **-1.815** | - / - / - | stretch: tt missed; ss missed; ff missed |
+| eye_14db_width | at least 0.001 | UI | the logic on the model | **0** | **0** | **0** | - / - / - | stretch: tt missed; ss missed; ff missed |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
 | iir_tau_high | at least 300 | ps | transistors, block bench | - | 367.1 | - | 367.65 | met |
-| offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.521 | 3.291 | 2.165 | 2.5248 / 3.2907 / 2.1658 | met |
-| offset_untrimmed | reported | mV | transistors, mismatch bench | 46.01 | 46.96 | 50.88 | 48.528 / 53.4 / 53.048 | reported |
+| offset_trimmed | at most 8 | mV | transistors, mismatch bench | 2.485 | 3.227 | 2.151 | 2.5248 / 3.2907 / 2.1658 | met |
+| offset_untrimmed | reported | mV | transistors, mismatch bench | 45.58 | 45.66 | 50.75 | 48.528 / 53.4 / 53.048 | reported |
 | offset_samplers | at least 20 | samplers | transistors, mismatch bench | 20 | 20 | 20 | 20 / 20 / 20 | met |
 | offset_sigma | at least 20 | mV | transistors, mismatch bench | 20 | 20 | 20 | 20 / 20 / 20 | met |
 | side_samplers | at most 0 | decisions | transistors, block bench | 0 | 0 | 0 | 0 / 0 / 0 | met |
@@ -65,7 +65,12 @@ parameters from block benches at the same corner.
 | logic_reset | at most 0 | bits | Icarus | 0 (no corner) |  |  | no wires (RTL) | met |
 | logic_reset_count | at least 64 | bits | Icarus | 298 (no corner) |  |  | no wires (RTL) | met |
 | iir_tau_order | at least 5 | % | transistors, the IIR bench of the model bench's first step | 10.92 | 10.7 | 11.09 | - / - / - | met |
-| lane_decision_margin | at least 12 | mV | transistors, lane run | 21.81 | **5.753** | 17.72 | - / - / - | ss MISSED |
+| lane_decision_margin | at least 12 | mV | transistors, lane run | **7.397** | **-10.46** | **3.937** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| sampler_linear | at most 2 | mV | transistors, block bench, DC track mode | **10.87** | **12.97** | **8.36** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| sampler_tail2_current | at most 5 | % | transistors, block bench, DC track mode | **21.31** | **28.8** | **8.539** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+| sampler_cm_window | at least 20 | mV | transistors, block bench | 79.83 | 27.68 | 122.2 | - / - / - | met |
+| sampler_aperture_stated | at most 0.5 | ps | transistors, aperture bench | 0.0001805 | 4.498e-05 | 0.000234 | - / - / - | met |
+| offset_residual_outer | at most 8 | mV | transistors, mismatch bench | **11.89** | **20.86** | **13.33** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
 | deser_words_aligned | at most 0 | words | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
 | dco_range_high | at least 5 | % | transistors, block bench | 76.57 | 44.57 | 99.55 | - / - / - | met |
@@ -104,16 +109,16 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 |---|---|---|---|---|
 | rx_term | 1 | 0.0000 (0.00) | 0.0000 (0.00) | 0.0000 (0.00) |
 | bias | 1 | 0.0022 (0.07) | 0.0016 (0.05) | 0.0030 (0.10) |
-| ctle | 1 | 0.0717 (2.29) | 0.0602 (1.93) | 0.0810 (2.59) |
-| summer | 4 | 0.1745 (5.58) | 0.1533 (4.90) | 0.1941 (6.21) |
-| cml_sampler | 20 | 0.3421 (10.95) | 0.2661 (8.51) | 0.4020 (12.86) |
+| ctle | 1 | 0.0716 (2.29) | 0.0602 (1.93) | 0.0810 (2.59) |
+| summer | 4 | 0.1745 (5.58) | 0.1533 (4.90) | 0.1940 (6.21) |
+| cml_sampler | 20 | 0.3422 (10.95) | 0.2641 (8.45) | 0.4023 (12.87) |
 | cml2cmos | 20 | 0.0670 (2.14) | 0.0471 (1.51) | 0.0975 (3.12) |
-| iir_mux | 1 | 0.0024 (0.08) | 0.0023 (0.07) | 0.0031 (0.10) |
+| iir_mux | 1 | 0.0023 (0.07) | 0.0023 (0.07) | 0.0032 (0.10) |
 | clkbuf | 8 | 0.0374 (1.20) | 0.0312 (1.00) | 0.0475 (1.52) |
 | deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.51) |
 | dco and its regulator (their power from the rail at the corner's code nearest 4 GHz) | 1 | 0.0286 (0.91) | 0.0229 (0.73) | 0.0338 (1.08) |
-| sum of the blocks | | 0.7395 (23.66) | 0.5967 (19.09) | 0.8779 (28.09) |
-| lane supply (measured) + deser4 + dco = row energy | | 0.6978 + 0.0136 + 0.0286 = 0.7400 | 0.5622 + 0.0121 + 0.0229 = 0.5972 | 0.8286 + 0.0161 + 0.0338 = 0.8785 |
+| sum of the blocks | | 0.7393 (23.66) | 0.5948 (19.03) | 0.8784 (28.11) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6977 + 0.0136 + 0.0286 = 0.7398 | 0.5602 + 0.0121 + 0.0229 = 0.5952 | 0.8291 + 0.0161 + 0.0338 = 0.8790 |
 
 ## Link budget
 
@@ -129,12 +134,12 @@ rms), the clock jitter and the offset of the assumptions below.
 | CTLE codes picked by the model (R, C) | 7/6 | 7/7 | 7/6 |  | model bench (pilark.codepick) |
 | Main cursor at the summer output, full-scale symbol | 116 | 120.3 | 97.69 | mV | model bench: the front end's pulse response (.ac of the transistor front end) at the codes |
 | PAM4 level spacing at the summer output, after the front end's compression | 72.16 | 74.19 | 61.06 | mV | model bench: (F(h0) - F(-h0)) / 3, F the large-signal term |
-| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 33.64 | 31.3 | 24.85 | mV | model bench, statistical eye (pilark.stateye) |
-| Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.521 | 3.291 | 2.165 | mV | row offset_trimmed (mismatch bench, transistors) |
+| Residual ISI after the one-tap FIR and IIR DFE, sum of magnitudes | 31.08 | 31.33 | 23.73 | mV | model bench, statistical eye (pilark.stateye) |
+| Sampler offset after trim, worst of 20 (assumed in the estimate: 8 mV) | 2.485 | 3.227 | 2.151 | mV | row offset_trimmed (mismatch bench, transistors) |
 | Noise at the sampler input, rms | 1.457 | 1.79 | 1.37 | mV | model bench: ngspice .noise of the front end and sampler at the corner |
-| Eye height at 1e-6, smallest of three (estimate) | 10.15 | 15.28 | 11.28 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
-| Eye height at 1e-12, smallest of three (estimate) | -4.022 | 0.7223 | -0.2776 | mV | model bench, statistical eye (pilark.stateye) |
-| Eye height of the transistor lane, smallest of three, no device noise | 52.25 | 55.28 | 46.37 | mV | row eye_height (lane bench, transistors, 132 symbols) |
+| Eye height at 1e-6, smallest of three (estimate) | 15.72 | 15.21 | 12.79 | mV | model bench, statistical eye (pilark.stateye), with the noise, jitter and offset above |
+| Eye height at 1e-12, smallest of three (estimate) | 1.184 | 0.6523 | 1.565 | mV | model bench, statistical eye (pilark.stateye) |
+| Eye height of the transistor lane, smallest of three, no device noise | 55.41 | 55.31 | 46.05 | mV | row eye_height (lane bench, transistors, 132 symbols) |
 
 ## Statistical eye
 
@@ -144,12 +149,12 @@ Estimates from the model with the assumptions below, not measured rates.
 
 | Eye (model estimate) | tt mV, UI | ss mV, UI | ff mV, UI |
 |---|---|---|---|
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 10.15, 0.1963 | 15.28, 0.2274 | 11.28, 0.205 |
-| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | -4.022, 0 | 0.7223, 0.1052 | -0.2776, 0 |
-| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 16.58, 0.1963 | 21.4, 0.2274 | 16.21, 0.205 |
-| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | 1.312, 0.1095 | 1.086, 0.06756 | -1.827, 0 |
-| 14 dB channel, the model's pick, its best phase, 1e-6 | 11.79, 0.1667 | 12.81, 0.2015 | 5.914, 0.1195 |
-| 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.714, 0.1667 | 11.45, 0.2015 | 4.413, 0.1195 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-6 | 15.72, 0.2114 | 15.21, 0.227 | 12.79, 0.2168 |
+| nominal channel, the logic's codes, the lane's sampling instant, 1e-12 | 1.184, 0.1022 | 0.6523, 0.1044 | 1.565, 0.1092 |
+| nominal channel, the logic's codes, each eye at its best phase, 1e-6 | 20.71, 0.2114 | 21.32, 0.227 | 17.78, 0.2168 |
+| 14 dB channel, the codes the logic trained to on it, the lane's sampling instant, 1e-6 (rows eye_14db, eye_14db_width) | -9.232, 0 | -1.281, 0 | -1.815, 0 |
+| 14 dB channel, the model's pick, its best phase, 1e-6 | 11.79, 0.1667 | 12.84, 0.2014 | 5.914, 0.1195 |
+| 14 dB channel, the model's pick, the lane's sampling instant, 1e-6 | 7.738, 0.1667 | 11.5, 0.2014 | 4.417, 0.1195 |
 | 14 dB channel's loss at 8 GHz (dB) | 13.91 | 13.91 | 13.91 |
 
 ## Tap rules compared
@@ -161,14 +166,14 @@ instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.
 
 | Channel | Rule | tt | ss | ff |
 |---|---|---|---|---|
-| nominal | data-instant | -4.02 mV (lock -0.0124 UI) | 0.72 mV (lock -0.0107 UI) | -0.28 mV (lock -0.0101 UI) |
-| nominal | edge | 1.44 mV (lock -0.0078 UI) | 7.39 mV (lock -0.0060 UI) | -2.18 mV (lock -0.0112 UI) |
-| nominal | edge less data-instant | +5.47 mV | +6.67 mV | **-1.90 mV** |
-| 14 dB | data-instant | -11.60 mV (lock +0.0313 UI) | -9.05 mV (lock +0.0015 UI) | -12.11 mV (lock +0.0187 UI) |
-| 14 dB | edge | -21.97 mV (lock +0.0337 UI) | -10.63 mV (lock +0.0040 UI) | -15.70 mV (lock +0.0180 UI) |
-| 14 dB | edge less data-instant | **-10.37 mV** | **-1.58 mV** | **-3.59 mV** |
+| nominal | data-instant | 1.18 mV (lock -0.0123 UI) | 0.65 mV (lock -0.0106 UI) | 1.56 mV (lock -0.0102 UI) |
+| nominal | edge | 1.42 mV (lock -0.0078 UI) | 13.53 mV (lock -0.0060 UI) | -2.18 mV (lock -0.0112 UI) |
+| nominal | edge less data-instant | +0.23 mV | +12.88 mV | **-3.75 mV** |
+| 14 dB | data-instant | -25.24 mV (lock +0.0274 UI) | -12.39 mV (lock +0.0012 UI) | -12.10 mV (lock +0.0182 UI) |
+| 14 dB | edge | -21.83 mV (lock +0.0334 UI) | -7.13 mV (lock +0.0042 UI) | -15.70 mV (lock +0.0181 UI) |
+| 14 dB | edge less data-instant | +3.41 mV | +5.26 mV | **-3.60 mV** |
 
-The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 4 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
+The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique (README, "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case (README, "Clock recovery").
 
 ## What the error-rate estimates assume
 
