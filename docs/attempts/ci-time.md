@@ -468,3 +468,19 @@ bench's sine run shortened. The row stays open (`signoff/pending`, ci-time).
       not set. So the 450 CPU-minutes are out of reach by these levers; what would move them is a
       smaller logic for the router (logic-cells) or a cheaper lane transient (its figures would
       move, to be compared with the present ones).
+
+## The runs of 2026-12-22 afternoon (not an attempt: a record)
+
+Two clean-clone runs with an empty HOME on 8 cores, after the sampler DC bench, the aperture bench,
+the mismatch bench's outer-code step and the lane's margin where the latch decides came in:
+
+| commit | time (UTC) | beside it | wall | CPU-minutes | build and tests | spec check | faults check | exit |
+|---|---|---|---|---|---|---|---|---|
+| 219860a | 12:00 to 12:36 | two margin scans at nice 19 | 35.4 min (2126 s) | 224.6 | 84 s | 1933 s | 108 s | 1 (two pending rows refused) |
+| e01dca8 | 12:39 to 13:31 | two margin scans at nice 19, one at nice 5 | 51.8 min (3105 s) | 243.7 | 92 s | 2871 s | 142 s | 0, SIGNOFF OPEN |
+
+Every figure of the two runs' values.csv is the same. Against the run of 919e32c (68.0 minutes,
+515.1 CPU-minutes, nothing beside it) they took less than half the CPU with more benches; no bench
+was made cheaper between them, and the cause was not looked for (the flow's wall in the run of
+219860a was 1240 s, against 2513 s inside CI's run of 9fcd242). Whether the next run repeats it is
+open.
