@@ -741,6 +741,8 @@ doubled-wire-load study (`make wire2x`, 31 minutes with six jobs, docs/wire2x.md
     make reset    # the logic's reset test (Icarus)
     make sampler  # the sampler's transient bench at tt, ss and ff (15 to 25 minutes a corner)
     make aperture # the data sampler's aperture (impulse sensitivity against its clock), tt ss ff
+    make margin-scan  # the lane at tt and ss, then each data sampler's threshold stepped to its
+                  # first wrong decision on that recording (about an hour a corner): docs/margin_scan.md
     make deser    # deser4's setup and hold margins and its divider's start states, tt ss ff
     make clkbuf   # the clock buffer's transient bench at its lane load, tt ss ff
     make wire2x   # every bench with corners again with every wire load doubled: docs/wire2x.md
