@@ -44,13 +44,13 @@ Every figure below is from ngspice runs of the schematic netlists (transistors),
 model, from the logic in Verilator on the model, or from the logic's routed layout in the stock
 OpenROAD flow, as marked; no analog layout exists. The run that made them: `.ci/run` on a clean
 clone of commit 219860a with an empty HOME (2026-12-22, 12:00 to 12:36 UTC, 8 cores, 35.4 minutes
-and 224.6 CPU-minutes, the make target margin-scan's two scans at nice 19 beside it; tests 1030
+and 224.6 CPU-minutes, runs of the margin-scan bench beside it at nice 5 and, for its last 8 minutes, nice 19; tests 1030
 passed and 1 strict expected failure, the spec check 57 of 67 items in 1933 s, the faults check 3
 of 3 in 108 s). Its verdict was SIGNOFF FAIL, CI's exit 1, for one reason only: signoff refuses a
 pending row under a stretch row ("nothing fails under the pending row"), and two such rows
 (eye_14db, eye_14db_width) stood on the list; they now stand under keys of the project's own. The
 clean-clone run of e01dca8, which made only that change and the documents from the run of 219860a
-(12:39 to 13:31 UTC, 51.8 minutes and 243.7 CPU-minutes, three scans beside it), ended SIGNOFF
+(12:39 to 13:31 UTC, 51.8 minutes and 243.7 CPU-minutes, four margin-scan runs beside it), ended SIGNOFF
 OPEN, CI's exit 0, every figure of its values.csv the same as the run of 219860a's. The ten rows it missed: the lane's decision
 margin where the latch decides, the sampler's linearity and stage-2 tail current, the residual
 offset at the outer codes (these four new or redefined here), the clock recovery's 40 MHz jitter
@@ -655,11 +655,11 @@ CI (`.ci/run`) installs what it uses, builds from source, runs `make test`, runs
 each configuration in `signoff/`, prints `signoff/pending`, and at its end prints its wall time
 and the CPU time of all its processes (bash's `times`: the children that it waited for). The last
 whole run, a clean clone of e01dca8 with an empty HOME (2026-12-22, 12:39 to 13:31 UTC, 8 cores,
-beside it the make target margin-scan's two scans at nice 19 and a third scan at nice 5), took
+beside it runs of the margin-scan bench, two at nice 5 and two at nice 19), took
 51.8 minutes (3105 s) and 243.7 CPU-minutes, exit 0, SIGNOFF OPEN (tests 1030 passed and 1 strict
 expected failure in 92 s with the build, the spec check 57 of 65 items in 2871 s, the faults check
 3 of 3 in 142 s), every figure of its values.csv the same as in the run of 219860a before it
-(12:00 to 12:36 UTC, the two scans beside it, 35.4 minutes and 224.6 CPU-minutes, the spec check
+(12:00 to 12:36 UTC, margin-scan runs beside it, 35.4 minutes and 224.6 CPU-minutes, the spec check
 1933 s, exit 1: signoff refused the two pending rows under the stretch rows eye_14db and
 eye_14db_width, the only change between the two). Those two runs carry the new sampler DC and
 aperture benches, the mismatch bench's outer-code step and the lane's margin where the latch

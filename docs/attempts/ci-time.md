@@ -476,8 +476,8 @@ the mismatch bench's outer-code step and the lane's margin where the latch decid
 
 | commit | time (UTC) | beside it | wall | CPU-minutes | build and tests | spec check | faults check | exit |
 |---|---|---|---|---|---|---|---|---|
-| 219860a | 12:00 to 12:36 | two margin scans at nice 19 | 35.4 min (2126 s) | 224.6 | 84 s | 1933 s | 108 s | 1 (two pending rows refused) |
-| e01dca8 | 12:39 to 13:31 | two margin scans at nice 19, one at nice 5 | 51.8 min (3105 s) | 243.7 | 92 s | 2871 s | 142 s | 0, SIGNOFF OPEN |
+| 219860a | 12:00 to 12:36 | margin-scan runs at nice 5, and two at nice 19 in its last 8 minutes | 35.4 min (2126 s) | 224.6 | 84 s | 1933 s | 108 s | 1 (two pending rows refused) |
+| e01dca8 | 12:39 to 13:31 | margin-scan runs, two at nice 5 and two at nice 19 | 51.8 min (3105 s) | 243.7 | 92 s | 2871 s | 142 s | 0, SIGNOFF OPEN |
 
 Every figure of the two runs' values.csv is the same. Against the run of 919e32c (68.0 minutes,
 515.1 CPU-minutes, nothing beside it) they took less than half the CPU with more benches; no bench
