@@ -6,17 +6,21 @@
 # (1 GHz there) clocks the input words' two-word shift register in pilark_deser2, the clock
 # recovery's frequency acquisition and monitor (pilark_fll) and their reset synchroniser.
 # clk_1g_i is the twenty deser4's shared word-clock divider's clk1g (circuits/wordclk.sp: the
-# ring's quarter-rate 4 GHz clock divided by 4). clk_i has no designed source yet: nothing in
-# circuits/ or rtl/ divides by 8 (signoff/pending, logic-clock-source). These constraints assume
-# one: clk_1g_i divided by 2 from the same edges, with coincident rising edges (every other
-# clk_1g_i edge is a clk_i edge), so both are declared with their first rising edge at 0 and the
-# paths between them stay timed: no clock groups, no false or multicycle path; the skew between
-# the two at the ports is the uncertainty below, not a figure of a built divider. The crossings: pilark_deser2's word0_q/word1_q and fill_1g_q (clk_1g_i) to pair_o and
-# valid_o (clk_i), and pilark_fll's registers read at clk_i edges (its done, monitor verdict and
-# codes, into pilark_cdr and pilark_cdr_regs), each a single-cycle path of one clk_1g_i period
-# with its hold check at the coincident edge; and from clk_i to clk_1g_i, pilark_cdr's loop enable,
-# restart and integral-at-a-rail flags and the register block's CDR_FREQ / CDR_DATA fields into
-# pilark_fll, the same single-cycle paths the other way.
+# ring's quarter-rate 4 GHz clock divided by 4) and clk_i is the same divider's clk500: its flop
+# D3, on the counter's own 4 GHz clock, toggles on the edge on which clk1g's flop D2 rises, so
+# clk_i is clk_1g_i divided by 2 on the same 4 GHz edges, every other clk_1g_i rise a clk_i rise,
+# through a driver matched to clk1g's (circuits/wordclk.sp, "The logic's 500 MHz"). Both are
+# declared with their first rising edge at 0 and the paths between them stay timed: no clock
+# groups, no false or multicycle path; the skew between the two at the divider's outputs is the
+# deser bench's (clk_i's source latency below), and the uncertainty below covers what that bench
+# leaves out. The logic's cocotb, Verilator and Icarus benches drive clk_i and clk_1g_i from one
+# ideal source with coincident rising edges, which is what the divider gives them. The crossings:
+# pilark_deser2's word0_q/word1_q and fill_1g_q (clk_1g_i) to pair_o and valid_o (clk_i), and
+# pilark_fll's registers read at clk_i edges (its done, monitor verdict and codes, into pilark_cdr
+# and pilark_cdr_regs), each a single-cycle path of one clk_1g_i period with its hold check at the
+# coincident edge; and from clk_i to clk_1g_i, pilark_cdr's loop enable, restart and
+# integral-at-a-rail flags and the register block's CDR_FREQ / CDR_DATA fields into pilark_fll, the
+# same single-cycle paths the other way.
 #
 # The period: the logic runs on the ring it steers, and the frequency acquisition presents codes
 # off 4 GHz while it searches. From the reset the ring is at its slowest code (63, 255: 2.05 /
@@ -37,7 +41,16 @@ set clk_1g_period 970
 create_clock -name clk_i -period $clk_period [get_ports clk_i]
 create_clock -name clk_1g_i -period $clk_1g_period [get_ports clk_1g_i]
 
-# Jitter and the two clocks' skew where they leave the analog side: 20 ps for setup, 10 for hold.
+# clk_i's skew against clk_1g_i at the divider's outputs: t(clk500 rise) - t(clk1g rise), every
+# rise after the settle from the divider's four start states, -0.030 to +0.020 ps over tt, ss
+# and ff (deser bench, signoff sim of the schematics at each corner, 2026-12-22, 19:59 to 20:02
+# UTC, rows deser_clk500_skew and deser_clk500_edges), rounded outward to 0.1 ps.
+set_clock_latency -source -early -0.1 [get_clocks clk_i]
+set_clock_latency -source -late 0.1 [get_clocks clk_i]
+
+# Jitter and the two clocks' skew where they reach the logic's ports beyond the divider's
+# outputs (the two drivers' mismatch and their wires to the logic, which the deser bench does not
+# simulate): 20 ps for setup, 10 for hold.
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
 

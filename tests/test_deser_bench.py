@@ -303,14 +303,25 @@ def test_lane_window_from_the_phases_both_ways():
 
 # --- the bench's reading of a waveform file ------------------------------------------------
 
-def _write_wave(path, latency=5, slip_c=0, n_words=db.N_WORDS, cut=None, garble=False, offset=0):
+def _square(t, t_rise, period, t_edge=20 * PS):
+    """A clock of 0/VDD with linear edges of t_edge, crossing VDD/2 rising at t_rise + k period and
+    falling half a period later."""
+    x = (t - t_rise + period / 4) % period - period / 4
+    return VDD * np.clip(np.minimum(0.5 + x / t_edge, 0.5 + (period / 2 - x) / t_edge), 0.0, 1.0)
+
+
+def _write_wave(path, latency=5, slip_c=0, n_words=db.N_WORDS, cut=None, garble=False, offset=0,
+                skew=3 * PS, drop_500=None, d3_stuck=False):
     """A wrdata file as the bench's deck writes it: clk1g rising at 0.3 ns + k ns; both deser4's
     q0..q3 a correct word at `latency` (slice c's `slip_c` decisions later), changing 0.4 ns after
-    each edge; the supplies drawing 10, 12 and 3 uA; the divider counting from 00."""
+    each edge; the supplies drawing 10, 12 and 3 uA; the divider counting from 00 with D3 from 0,
+    toggling on D2's rises; clk500 rising `skew` after every other clk1g rise (0.3 ns + 2 k ns;
+    its rise k = `drop_500` left out); the divider's ck rising at each of its moves, and D3's
+    input changing 60 ps after one ck rise of four and 90 ps after another."""
     t_stop = db.T_SETTLE + (n_words + 0.75) * NS
     t = np.arange(0.0, t_stop + 0.5 * PS, 2 * PS)
     t_clk = 0.3 * NS
-    clk1g = np.where(((t - t_clk) % NS) < 0.5 * NS, VDD, 0.0)
+    clk1g = _square(t, t_clk, NS)
     # the word held around edge k is valid from 0.6 ns before it to 0.4 ns after it
     k = np.floor((t - t_clk + 0.6 * NS) / NS).astype(int)
     t_edge = t_clk + k * NS
@@ -329,6 +340,21 @@ def _write_wave(path, latency=5, slip_c=0, n_words=db.N_WORDS, cut=None, garble=
     ph = np.floor((t - db.divider_samples(1)[0] - db.T_BIT / 2) / db.T_BIT).astype(int) + 1
     cols["v(xw.d1)"] = VDD * np.array([seq[p % 4][0] for p in ph])
     cols["v(xw.d2)"] = VDD * np.array([seq[p % 4][1] for p in ph])
+    d3 = ((ph + 2) // 4) % 2                         # D3 toggles as D2 rises (10 -> 11)
+    cols["v(xw.d3)"] = VDD * (np.zeros_like(d3) if d3_stuck else d3)
+    t_move = db.divider_samples(1)[0] + db.T_BIT / 2
+    cols["v(xw.ck)"] = np.where(((t - t_move) % db.T_BIT) < db.T_BIT / 2, VDD, 0.0)
+    kk = np.floor((t - t_move) / db.T_BIT).astype(int)            # the ck rise before t
+    dt = t - (t_move + kk * db.T_BIT)
+    # D3's input toggles 60 ps after ck rises 4 m and 90 ps after ck rises 4 m + 2
+    n_tog = 2 * (kk // 4) + ((kk % 4 > 0) | (dt >= 60 * PS)) + ((kk % 4 > 2) | ((kk % 4 == 2) & (dt >= 90 * PS)))
+    cols["v(xw.d3n)"] = VDD * (n_tog % 2)
+    t500 = t_clk + skew
+    k500 = np.floor((t - t500) / (2 * NS)).astype(int)
+    clk500 = _square(t, t500, 2 * NS)
+    if drop_500 is not None:
+        clk500[(k500 == drop_500) & (t >= t500)] = 0.0
+    cols["v(clk500)"] = clk500
     for n in ("v(db)", "v(dc)", "v(fra)", "v(frb)"):
         cols[n] = np.zeros_like(t)
     names = ["time"] + db.VECTORS
@@ -415,11 +441,13 @@ def test_divider_samples_sit_between_its_clock_edges():
     assert np.allclose(np.diff(s), db.T_BIT)
 
 
-def _result(states, words=9, bits=72):
-    runs = tuple(db.RunResult(st, {}, db.WordAlignment(3, words, 0, None), {}, 1e-15, 8, {}, [], 0.1, 1.0)
+def _result(states, words=9, bits=72, edges_500=5):
+    runs = tuple(db.RunResult(st, {}, db.WordAlignment(3, words, 0, None), {}, 1e-15, 8, {}, None, 50e-12,
+                              [], 0.1, 1.0)
                  for st in states)
     return db.DeserResult("tt", 0, bits * len(states), 0, words * len(states), (3,) * len(states),
-                          0.005, 0.013, 32, (0, 1), (0, 1), runs, 1.0)
+                          0.005, 0.013, 32, (0, 1), (0, 1), (0, 0, 0), (2000, 2000), 0,
+                          edges_500 * len(states), 50.0, runs, 1.0)
 
 
 def test_check_counts_wants_every_start_state_and_enough_words():
@@ -432,6 +460,10 @@ def test_check_counts_wants_every_start_state_and_enough_words():
         db.check_counts(_result(db.START_STATES, words=7))
     with pytest.raises(MeasurementError):                           # 120 bits
         db.check_counts(_result(db.START_STATES, bits=30))
+    with pytest.raises(MeasurementError):                           # 12 clk500 rises
+        db.check_counts(_result(db.START_STATES, edges_500=3))
+    with pytest.raises(MeasurementError):                           # D3 started at 0 only
+        db.check_counts(_result([(0, 0), (1, 1), (0, 0), (1, 1)]))
 
 
 def test_deser_run_refuses_a_state_off_the_cycle(tmp_path):
@@ -439,3 +471,114 @@ def test_deser_run_refuses_a_state_off_the_cycle(tmp_path):
         db.deser_run(None, tmp_path, states=[(2, 0)])
     with pytest.raises(ValueError):
         db.deser_run(None, tmp_path, states=[])
+
+
+# --- the 500 MHz output: D3's start states and sequence, clk500 against clk1g --------------------
+
+def test_d3_starts_at_both_levels_with_clk1g_low_and_high():
+    start = {st: db.d3_start(st) for st in db.START_STATES}
+    assert start == {(0, 0): 0, (1, 0): 1, (1, 1): 0, (0, 1): 1}
+    # each D3 level once with D2 (clk1g) low and once high
+    assert {(d3, st[1]) for st, d3 in start.items()} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def test_d3_follows_toggles_on_the_rise_of_d2_only():
+    seq = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (1, 0), (1, 1)]
+    assert db.d3_follows(seq, [0, 0, 1, 1, 1, 1, 0])
+    assert db.d3_follows(seq, [1, 1, 0, 0, 0, 0, 1])
+    assert not db.d3_follows(seq, [0, 0, 0, 0, 0, 0, 0])          # stuck
+    assert not db.d3_follows(seq, [0, 1, 1, 1, 1, 0, 0])          # toggling as D1 rises
+    assert not db.d3_follows(seq, [0, 0, 1, 0, 1, 0, 1])          # toggling at every edge
+    assert not db.d3_follows(seq, [0, 0, 1])                      # a level per state wanted
+    assert not db.d3_follows(seq[:1], [0])                        # too short to tell
+    assert not db.d3_follows(seq[:3], [0, 0, -1])                 # undecided
+
+
+_R1G = 0.3 * NS + np.arange(12) * NS                             # clk1g rises, 1 ns apart
+
+
+def test_pair_clocks_known_skew_and_sign():
+    for skew in (3 * PS, -4 * PS):
+        r500 = _R1G[::2] + skew
+        p = db.pair_clocks(_R1G, r500, NS, 1.0 * NS)
+        # clk1g rises after 1 ns: 1.3 .. 11.3 ns; clk500's at 2.3, 4.3, ..., 10.3 ns (+ skew)
+        assert p.edges_1g == 11
+        assert p.skews.size == 5
+        assert np.allclose(p.skews, skew, rtol=0, atol=1e-15)
+        assert np.allclose(p.periods, 2 * NS, rtol=0, atol=1e-15)
+        assert p.bad_edges == 0
+    # on the other parity of clk1g's rises (an odd D3 start): the same
+    p = db.pair_clocks(_R1G, _R1G[1::2] + 2 * PS, NS, 1.0 * NS)
+    assert (p.skews.size, p.bad_edges) == (6, 0) and np.allclose(p.skews, 2 * PS, rtol=0, atol=1e-15)
+
+
+def test_pair_clocks_counts_missing_and_extra_rises():
+    r500 = _R1G[::2] + 1 * PS
+    assert db.pair_clocks(_R1G, np.delete(r500, 3), NS, 1.0 * NS).bad_edges == 1        # one missing
+    extra = np.sort(np.append(r500, _R1G[5] + 1 * PS))
+    p = db.pair_clocks(_R1G, extra, NS, 1.0 * NS)
+    assert p.bad_edges == 1                                                              # one extra
+    assert db.pair_clocks(_R1G, _R1G + 1 * PS, NS, 1.0 * NS).bad_edges == 5              # 1 GHz: 5 of 11
+    assert db.pair_clocks(_R1G, _R1G[::4] + 1 * PS, NS, 0.0).bad_edges == 3              # 250 MHz
+    glitch = np.sort(np.append(r500, r500[2] + 30 * PS))                                 # two rises at one edge
+    assert db.pair_clocks(_R1G, glitch, NS, 1.0 * NS).bad_edges == 1
+    # a rise far off its clk1g edge is still paired (and shows in the skew), not dropped
+    off = r500.copy()
+    off[2] += 300 * PS
+    p = db.pair_clocks(_R1G, off, NS, 1.0 * NS)
+    assert p.bad_edges == 0 and p.skews.max() == pytest.approx(301 * PS, abs=1e-15)
+
+
+def test_pair_clocks_garbled_or_missing_input_raises():
+    r500 = _R1G[::2] + 1 * PS
+    for bad_1g, bad_500 in [(None, r500), (_R1G, None), (np.array([]), r500), (_R1G, np.array([])),
+                            (_R1G[::-1], r500), (_R1G, np.append(r500, np.nan)),
+                            (np.delete(_R1G, 6), r500),             # a clk1g rise missing
+                            (_R1G, np.array([0.2 * NS]))]:          # no clk500 rise beside clk1g's
+        with pytest.raises(MeasurementError):
+            db.pair_clocks(bad_1g, bad_500, NS, 1.0 * NS)
+    with pytest.raises(MeasurementError):
+        db.pair_clocks(_R1G, r500, 0.0, 1.0 * NS)
+    with pytest.raises(MeasurementError):                           # fewer clk500 rises than asked
+        db.pair_clocks(_R1G, r500, NS, 1.0 * NS, min_edges=6)
+
+
+def test_skew_range_picks_the_worst_either_way():
+    a, b = np.array([2.0, -5.0]) * PS, np.array([1.0, 7.0]) * PS
+    for parts in ([a, b], [b, a], [a[::-1], b[::-1]]):
+        lo, hi, mag = db.skew_range(parts)
+        assert (lo, hi, mag) == pytest.approx((-5 * PS, 7 * PS, 7 * PS), abs=1e-18)
+    lo, hi, mag = db.skew_range([np.array([-9.0, 3.0]) * PS])
+    assert mag == pytest.approx(9 * PS, abs=1e-18)                  # the magnitude of a negative worst
+    for bad in (None, [], [np.array([])], [np.array([1.0, np.nan])]):
+        with pytest.raises(MeasurementError):
+            db.skew_range(bad)
+
+
+def test_analyse_divider_known_file(tmp_path):
+    f = tmp_path / "deser.txt"
+    _, t_stop = _write_wave(f, skew=-2 * PS)
+    wave = db.measure.read_wrdata(f, db.VECTORS, t_stop=t_stop)
+    seq, clocks, settle = db.analyse_divider(wave, (0, 0), VDD)
+    assert seq[:5] == [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)]
+    assert np.allclose(clocks.skews, -2 * PS, rtol=0, atol=0.05 * PS)
+    assert clocks.bad_edges == 0 and clocks.skews.size >= 4
+    assert np.allclose(clocks.periods, 2 * NS, rtol=0, atol=0.1 * PS)
+    assert settle == pytest.approx(90 * PS, abs=1 * PS)             # the later of 60 and 90 ps
+    with pytest.raises(db.SimulationError):                          # started from another state
+        db.analyse_divider(wave, (1, 0), VDD)
+
+
+def test_analyse_divider_a_missing_clk500_rise_or_a_stuck_d3(tmp_path):
+    f = tmp_path / "drop.txt"
+    _, t_stop = _write_wave(f, drop_500=2)                            # the rise at 4.3 ns missing
+    wave = db.measure.read_wrdata(f, db.VECTORS, t_stop=t_stop)
+    assert db.analyse_divider(wave, (0, 0), VDD)[1].bad_edges == 1
+    del wave["v(clk500)"]                                             # no clk500 vector
+    with pytest.raises(MeasurementError):
+        db.analyse_divider(wave, (0, 0), VDD)
+    g = tmp_path / "stuck.txt"
+    _, t_stop = _write_wave(g, d3_stuck=True)
+    wave = db.measure.read_wrdata(g, db.VECTORS, t_stop=t_stop)
+    with pytest.raises(db.SimulationError):
+        db.analyse_divider(wave, (0, 0), VDD)

@@ -15,8 +15,9 @@ state of the divider (kept in the run folder as deser_start_D1D2/deser.sp):
   clkbuf 5's outn for slice b's data, clkbuf 6's outn for slice c's edge), and the deser4 on the
   frame the lane gives it (deser_frame: fra for slices a and b, frb for c and d);
 * the shared divider wordclk on clkbuf 0's outn (on bench phases of its own, so that the margin
-  runs can move it alone), its .ic setting the counter's start state (D1, D2) (the one place .ic
-  is used); its clk1g, the logic's clk_1g_i, loaded by the logic's clock input;
+  runs can move it alone), its .ic setting the counter's start state (D1, D2) and the 500 MHz
+  flop's D3 (d3_start: D1 xor D2, both values over the four runs) (the one place .ic is used);
+  its clk1g and clk500, the logic's clk_1g_i and clk_i, each loaded by the logic's clock input;
 * every clkbuf output carrying the rest of its load in the lane (gate fins of the CML blocks'
   clock switches, the clock inputs of the other deser4), each frame the other nine deser4 frame
   inputs and its wire across the lane, every q the logic's input flip-flop;
@@ -29,12 +30,16 @@ captures them), places each word on the decisions' time grid, and compares:
 * words_misaligned / words_checked: each word of the two deser4 together against the layout of
   docs/logic.md (symbol i of a word is slice i mod 4's decision i div 4: both deser4 hold the
   same four decisions m .. m + 3), at the one latency that both share (count_misaligned).
+At the divider's outputs (vdd/2 crossings) it pairs each rising edge of clk500 with the clk1g
+rise it shares (pair_clocks): the skew t(clk500) - t(clk1g) of every clk500 rise after T_SETTLE,
+clk500's period, and the count of clk500 rises missing or extra against one on every other clk1g
+rise; and the latest change of D3's input after the divider's ck rises (the gating's timing).
 It sums these over the four start states, checks that the divider held each start state and
-counted (a Johnson cycle), and prints the deser4's energy per decision (its own supply over whole
-1 GHz periods, mean of the two), the divider's energy per word, the outputs' change after clk1g
-and wall_s. With --margins it moves the divider's clock (frame margins) and the deser4s' clocks
-with the divider's (data margins) earlier and later by bisection at the first start state's
-latency and prints the four margins.
+counted (a Johnson cycle, D3 toggling on every rise of D2), and prints the deser4's energy per
+decision (its own supply over whole 1 GHz periods, mean of the two), the divider's energy per
+word, the outputs' change after clk1g, the clk500 figures and wall_s. With --margins it moves
+the divider's clock (frame margins) and the deser4s' clocks with the divider's (data margins)
+earlier and later by bisection at the first start state's latency and prints the four margins.
 
 `deser_run(corner, workdir)` is the plain measurement for another bench to call (the lane bench,
 to add the twenty deser4 and the divider to its energy): the four start-state runs.
@@ -91,7 +96,19 @@ FRAME_INPUTS = 10        # deser4 on each frame (slices a and b on fra, c and d 
 
 VECTORS = ["v(clk1g)", "v(bq0)", "v(bq1)", "v(bq2)", "v(bq3)", "v(cq0)", "v(cq1)", "v(cq2)",
            "v(cq3)", "i(vdb)", "i(vdc)", "i(vdw)", "v(xw.d1)", "v(xw.d2)", "v(db)", "v(dc)",
-           "v(fra)", "v(frb)"]
+           "v(fra)", "v(frb)", "v(clk500)", "v(xw.d3)", "v(xw.d3n)", "v(xw.ck)"]
+MIN_CLK500_EDGES = 16    # clk500 rises compared over all runs, at least (row deser_clk500_count;
+                         # 4 or 5 a run after T_SETTLE)
+
+
+def d3_start(state: tuple[int, int]) -> int:
+    """D3's start state (the 500 MHz flop) in the run from counter state (D1, D2): D1 xor D2, so
+    that D3 starts at 0 from 00 and 11 and at 1 from 10 and 01: both values, each with D2 (clk1g)
+    low and high, and the runs start at positions 0, 5, 6 and 3 of the eight-state cycle of
+    (D1, D2, D3), both halves of it (clk500 on either parity of clk1g's rises)."""
+    a, b = state
+    return int(a) ^ int(b)
+
 
 _J1 = "l=21n asej=918e-18 adej=918e-18 psej=95e-9 pdej=95e-9"
 
@@ -411,6 +428,56 @@ def change_after_edges(t_changes, edges, period: float) -> np.ndarray:
     return c - edges[k]
 
 
+@dataclass(frozen=True)
+class ClockPair:
+    skews: np.ndarray    # t(clk500 rise) - t(clk1g rise) of each clk500 rise compared (s)
+    periods: np.ndarray  # clk500's rise-to-rise intervals among those (s)
+    bad_edges: int       # clk500 rises missing or extra against one on every other clk1g rise
+    edges_1g: int        # clk1g rises compared
+
+
+def _edge_times(x, what: str) -> np.ndarray:
+    if x is None:
+        raise MeasurementError("pair_clocks: no %s edges given" % what)
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
+        raise MeasurementError("pair_clocks: the %s edges must be a non-empty 1-D array of finite, "
+                               "increasing times" % what)
+    return x
+
+
+def pair_clocks(rise_1g, rise_500, period_1g: float, t_from: float, min_edges: int = 2) -> ClockPair:
+    """clk500's rising edges against the clk1g rises that they share (wordclk's two outputs).
+
+    clk1g's rises after t_from must lie period_1g apart (within 5 %); each clk500 rise within half
+    a clk1g period of them is paired with the nearest clk1g rise, and its skew is
+    t(clk500) - t(clk1g). A divider by 2 puts exactly one clk500 rise on every other clk1g rise:
+    the count of missing or extra rises is the distance of the rises per clk1g edge from the
+    nearer of the two alternating patterns 1 0 1 0 ... and 0 1 0 1 ... (a clk500 at 1 GHz counts
+    half the clk1g edges, one rise missing counts 1). Raises MeasurementError on garbled or
+    missing input, on irregular clk1g edges, or when fewer than min_edges clk500 rises are paired.
+    """
+    r1 = _edge_times(rise_1g, "clk1g")
+    r5 = _edge_times(rise_500, "clk500")
+    if not (math.isfinite(period_1g) and period_1g > 0 and math.isfinite(t_from)):
+        raise MeasurementError("pair_clocks: period_1g must be positive and t_from finite")
+    if int(min_edges) != min_edges or min_edges < 1:
+        raise MeasurementError("pair_clocks: min_edges must be a positive integer")
+    e1 = r1[r1 > t_from]
+    if e1.size < 2 or np.any(np.abs(np.diff(e1) - period_1g) > 0.05 * period_1g):
+        raise MeasurementError("pair_clocks: clk1g's rises after %.4g s are fewer than two or not "
+                               "%.4g s apart" % (t_from, period_1g))
+    r = r5[(r5 >= e1[0] - period_1g / 2) & (r5 < e1[-1] + period_1g / 2)]
+    if r.size < min_edges:
+        raise MeasurementError("pair_clocks: %d clk500 rises beside clk1g's %d, fewer than %d"
+                               % (r.size, e1.size, min_edges))
+    j = np.argmin(np.abs(r[:, None] - e1[None, :]), axis=1)
+    per_edge = np.bincount(j, minlength=e1.size)
+    alt = np.arange(e1.size) % 2
+    bad = int(min(np.abs(per_edge - (1 - alt)).sum(), np.abs(per_edge - alt).sum()))
+    return ClockPair(r - e1[j], np.diff(r), bad, int(e1.size))
+
+
 # ---------------------------------------------------------------------------------------------
 # The divider's start state
 
@@ -428,12 +495,69 @@ def is_johnson_cycle(seq) -> bool:
     return len(seq) >= 2 and all(n == (1 - p[1], p[0]) for p, n in zip(seq, seq[1:]))
 
 
+def d3_follows(seq, d3) -> bool:
+    """True when D3 (one level per state of `seq`) follows D3' = D3 xor (D1 and not D2): it
+    toggles on the edge on which D2 rises and holds on the other three."""
+    d3 = list(d3)
+    if len(seq) < 2 or len(d3) != len(seq) or any(x not in (0, 1) for x in d3):
+        return False
+    return all(n == (p ^ (s[0] & (1 - s[1]))) for s, p, n in zip(seq, d3, d3[1:]))
+
+
 def divider_samples(n: int) -> np.ndarray:
     """Instants half a 4 GHz period before each of the divider's moves (its clock, clkbuf
     WORDCLK_CLKBUF's outn, rising at phase WORDCLK_CLKBUF + 4), starting with the first one after
     t = 0 (which reads the .ic state)."""
     t_first = (T0 + WORDCLK_CLKBUF * T_PHASE + 4 * T_PHASE - T_BIT / 2) % T_BIT
     return t_first + np.arange(n) * T_BIT
+
+
+def analyse_divider(wave: dict, state: tuple[int, int], vdd: float):
+    """The divider's part of a plain run's waveform (the vectors of VECTORS): its states
+    (D1, D2) and D3 at 12 instants from the start (divider_samples), which must start at `state`
+    and d3_start(state), count a Johnson cycle, and toggle D3 on every rise of D2 (raises
+    SimulationError otherwise); clk500's rises against clk1g's after T_SETTLE (pair_clocks, at
+    least two of them); and the latest change of D3's input after the divider's ck rises
+    after T_SETTLE (the gating's settling within a 4 GHz period). Returns (the (D1, D2) states,
+    the ClockPair, the settling in seconds)."""
+    need = ("time", "v(xw.d1)", "v(xw.d2)", "v(xw.d3)", "v(clk1g)", "v(clk500)", "v(xw.ck)",
+            "v(xw.d3n)")
+    missing = [k for k in need if k not in wave]
+    if missing:
+        raise MeasurementError("analyse_divider: the waveform has no %s" % ", ".join(missing))
+    t = wave["time"]
+    samples = divider_samples(12)
+    seq = divider_sequence(t, wave["v(xw.d1)"], wave["v(xw.d2)"], vdd, samples)
+    d3 = measure.sample_latches(t, wave["v(xw.d3)"], samples, vdd)
+    if np.any(d3 < 0):
+        raise SimulationError("divider from %d%d: D3 between levels at a sample" % tuple(state))
+    if seq[0] != tuple(state) or d3[0] != d3_start(state):
+        raise SimulationError("divider did not hold its start state %d%d, D3 %d: %s, D3 %s"
+                              % (tuple(state) + (d3_start(state), seq[:3], d3[:3].tolist())))
+    if not is_johnson_cycle(seq):
+        raise SimulationError("divider from %d%d does not count: %s" % (tuple(state) + (seq,)))
+    if not d3_follows(seq, d3.tolist()):
+        raise SimulationError("divider from %d%d: D3 does not toggle on D2's rises: %s, D3 %s"
+                              % (tuple(state) + (seq, d3.tolist())))
+    clocks = pair_clocks(rising_edges(t, wave["v(clk1g)"], vdd / 2),
+                         rising_edges(t, wave["v(clk500)"], vdd / 2), T_WORD, T_SETTLE)
+    ck = rising_edges(t, wave["v(xw.ck)"], vdd / 2)
+    ck = ck[ck > T_SETTLE]
+    if ck.size < 2:
+        raise MeasurementError("analyse_divider: fewer than two ck rises after the settle")
+    d3n = transitions(t, wave["v(xw.d3n)"], vdd / 2)
+    settle = float(np.max(change_after_edges(d3n[d3n > ck[0]], ck, T_BIT)))
+    return seq, clocks, settle
+
+
+def skew_range(skews) -> tuple[float, float, float]:
+    """(min, max, largest magnitude) of the skews of every run (arrays, seconds); raises when
+    none is given or one is not finite."""
+    parts = [np.asarray(x, dtype=float).ravel() for x in (skews if skews is not None else [])]
+    s = np.concatenate(parts) if parts else np.zeros(0)
+    if s.size == 0 or not np.all(np.isfinite(s)):
+        raise MeasurementError("skew_range: no skew, or one not finite")
+    return float(s.min()), float(s.max()), float(np.max(np.abs(s)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -555,15 +679,18 @@ def deser_deck(c: Corner, state: tuple[int, int], bits: dict, t_stop: float,
             deck += "NLGP%s%d vsup %sq%d vsup vsup pmos_lvt nfin=1 %s\n" % (ch.tag, j, ch.tag, j, _J1)
             deck += "NLGN%s%d 0 %sq%d 0 0 nmos_lvt nfin=1 %s\n" % (ch.tag, j, ch.tag, j, _J1)
             deck += "CLW%s%d %sq%d 0 {cwire}\n" % (ch.tag, j, ch.tag, j)
-    deck += "XW ckWn fra frb clk1g vdw 0 wordclk\n"
+    deck += "XW ckWn fra frb clk1g clk500 vdw 0 wordclk\n"
     deck += "* each frame: nine more deser4 frame inputs (1 + 1 fin) and its wire across the lane\n"
     deck += _gate_load("FA", "fra", FRAME_INPUTS - 1, FRAME_INPUTS - 1, FRAME_INPUTS - 1)
     deck += _gate_load("FB", "frb", FRAME_INPUTS - 1, FRAME_INPUTS - 1, FRAME_INPUTS - 1)
     deck += "* clk1g: the logic's clock input (its first buffer, 2 + 2 fins) and the wire to it\n"
     deck += _gate_load("G", "clk1g", 2, 2, 9)
+    deck += "* clk500: the logic's clk_i input, the same load as clk1g's\n"
+    deck += _gate_load("H", "clk500", 2, 2, 9)
     a, b2 = state
-    deck += (".ic v(xw.d1)=%g v(xw.xd1.x1)=%g v(xw.d2)=%g v(xw.xd2.x1)=%g\n"
-             % (a * vdd, (1 - a) * vdd, b2 * vdd, (1 - b2) * vdd))
+    d3 = d3_start(state)
+    deck += (".ic v(xw.d1)=%g v(xw.xd1.x1)=%g v(xw.d2)=%g v(xw.xd2.x1)=%g v(xw.d3)=%g v(xw.xd3.x1)=%g\n"
+             % (a * vdd, (1 - a) * vdd, b2 * vdd, (1 - b2) * vdd, d3 * vdd, (1 - d3) * vdd))
     # KLU: with the default solver the operating point from start state 10 failed at tt (gmin and
     # source stepping); on start state 00 at tt, where both ran, KLU gave the same crossings of
     # clk1g, the frames, the latch outputs and q within 0.001 ps and the same energies within 1e-6.
@@ -592,6 +719,8 @@ class RunResult:
     e_div_word: float        # joules per 1 GHz period
     periods: int
     q_delay: dict            # channel tag -> delays of q changes after clk1g (s)
+    clocks: ClockPair | None  # clk500 against clk1g (plain runs)
+    gate_settle: float | None  # latest change of D3's input after the divider's ck rises (s)
     divider_seq: list | None
     phase: float
     wall_s: float
@@ -660,15 +789,9 @@ def _simulate(c: Corner, workdir: Path, name: str, state: tuple[int, int], offse
     cmps, align, e_des, e_div, periods, q_delay, phase, wave = analyse(
         wd / "deser.txt", sent, c.vdd, t_stop, n_words, shift_div + shift_des, latency, 1, 1, phase,
         timing=plain)
-    seq = None
-    if plain:
-        seq = divider_sequence(wave["time"], wave["v(xw.d1)"], wave["v(xw.d2)"], c.vdd, divider_samples(8))
-        if seq[0] != tuple(state):
-            raise SimulationError("divider did not hold its start state %d%d: %s" % (state + (seq[:3],)))
-        if not is_johnson_cycle(seq):
-            raise SimulationError("divider from %d%d does not count: %s" % (state + (seq,)))
-    return RunResult(tuple(state), cmps, align, e_des, e_div, periods, q_delay, seq, phase,
-                     time.time() - t_start)
+    seq, clocks, settle = analyse_divider(wave, state, c.vdd) if plain else (None, None, None)
+    return RunResult(tuple(state), cmps, align, e_des, e_div, periods, q_delay, clocks, settle, seq,
+                     phase, time.time() - t_start)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -687,6 +810,11 @@ class DeserResult:
     energy_periods: int
     q_after_clk1g_ps: tuple      # (earliest, latest) change of the simulated q after clk1g
     lane_q_after_clk1g_ps: tuple  # the same for all twenty deser4, from the phase offsets
+    clk500_skew_ps: tuple        # (min, max, largest magnitude) of t(clk500) - t(clk1g), every run
+    clk500_period_ps: tuple      # (min, max) of clk500's rise-to-rise
+    clk500_bad_edges: int        # clk500 rises missing or extra, every run
+    clk500_edges: int            # clk500 rises compared, every run
+    gate_settle_ps: float        # latest change of D3's input after ck rises, every run
     runs: tuple                  # RunResult of each start state
     wall_s: float
 
@@ -715,10 +843,18 @@ def summarise(c: Corner, runs, wall_s: float) -> DeserResult:
     qd = {ch.tag: np.concatenate([r.q_delay[ch.tag] for r in runs]) for ch in CHANNELS}
     q_all = np.concatenate(list(qd.values()))
     lo, hi = lane_window(qd)
+    if any(r.clocks is None or r.gate_settle is None for r in runs):
+        raise MeasurementError("deser: a run has no clk500 measurement")
+    sk_lo, sk_hi, sk_abs = skew_range([r.clocks.skews for r in runs])
+    pers = np.concatenate([r.clocks.periods for r in runs])
+    if pers.size == 0:
+        raise MeasurementError("deser: no clk500 period measured")
     return DeserResult(c.name, bit_errors, bits, mis, words, tuple(r.align.latency for r in runs),
                        e * 1e12, e_div * 1e12, sum(r.periods for r in runs),
                        (q_all.min() * 1e12, q_all.max() * 1e12), (lo * 1e12, hi * 1e12),
-                       tuple(runs), wall_s)
+                       (sk_lo * 1e12, sk_hi * 1e12, sk_abs * 1e12), (pers.min() * 1e12, pers.max() * 1e12),
+                       sum(r.clocks.bad_edges for r in runs), sum(r.clocks.skews.size for r in runs),
+                       max(r.gate_settle for r in runs) * 1e12, tuple(runs), wall_s)
 
 
 def deser_run(c: Corner, workdir: Path, states=START_STATES[:1], jobs: int = 1) -> DeserResult:
@@ -738,13 +874,17 @@ def deser_run(c: Corner, workdir: Path, states=START_STATES[:1], jobs: int = 1) 
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         runs = list(pool.map(one, states))
     for r in runs:
-        log("start %d%d: latency %d; errors %s; misaligned words %d of %d; divider %s; %.0f s"
-            % (r.state + (r.align.latency,
+        log("start %d%d, D3 %d: latency %d; errors %s; misaligned words %d of %d; divider %s; "
+            "clk500 skew %+.2f..%+.2f ps over %d rises, %d missing or extra; D3's input settles "
+            "%.1f ps after ck; %.0f s"
+            % (r.state + (d3_start(r.state), r.align.latency,
                           " ".join("%s %d/%d (lat %d)" % (ch.tag, r.compare[ch.tag].bit_errors,
                                                           r.compare[ch.tag].bits_checked,
                                                           r.compare[ch.tag].latency) for ch in CHANNELS),
                           r.align.words_misaligned, r.align.words_checked,
-                          " ".join("%d%d" % x for x in r.divider_seq[:5]), r.wall_s)))
+                          " ".join("%d%d" % x for x in r.divider_seq[:5]),
+                          r.clocks.skews.min() * 1e12, r.clocks.skews.max() * 1e12,
+                          r.clocks.skews.size, r.clocks.bad_edges, r.gate_settle * 1e12, r.wall_s)))
     return summarise(c, runs, time.time() - t0)
 
 
@@ -756,6 +896,11 @@ def check_counts(r: DeserResult) -> None:
     if r.bits_checked < MIN_BITS or r.words_checked < MIN_WORDS:
         raise MeasurementError("deser: %d bits and %d words compared, fewer than %d and %d"
                                % (r.bits_checked, r.words_checked, MIN_BITS, MIN_WORDS))
+    if r.clk500_edges < MIN_CLK500_EDGES:
+        raise MeasurementError("deser: %d clk500 rises compared, fewer than %d"
+                               % (r.clk500_edges, MIN_CLK500_EDGES))
+    if {d3_start(x.state) for x in r.runs} != {0, 1}:
+        raise MeasurementError("deser: D3 did not start at both levels over the runs")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -835,7 +980,15 @@ def main(argv=None) -> int:
                ("q_after_clk1g_min_ps", r.q_after_clk1g_ps[0]),
                ("q_after_clk1g_max_ps", r.q_after_clk1g_ps[1]),
                ("lane_q_after_clk1g_min_ps", r.lane_q_after_clk1g_ps[0]),
-               ("lane_q_after_clk1g_max_ps", r.lane_q_after_clk1g_ps[1])]
+               ("lane_q_after_clk1g_max_ps", r.lane_q_after_clk1g_ps[1]),
+               ("clk500_skew_min_ps", r.clk500_skew_ps[0]),
+               ("clk500_skew_max_ps", r.clk500_skew_ps[1]),
+               ("clk500_skew_abs_max_ps", r.clk500_skew_ps[2]),
+               ("clk500_period_min_ps", r.clk500_period_ps[0]),
+               ("clk500_period_max_ps", r.clk500_period_ps[1]),
+               ("clk500_edges_bad", r.clk500_bad_edges),
+               ("clk500_edges_checked", r.clk500_edges),
+               ("clk500_gate_settle_ps", r.gate_settle_ps)]
     if args.start_states:
         for run_ in r.runs:
             log("divider from %d%d: %s" % (run_.state + (" ".join("%d%d" % x for x in run_.divider_seq),)))

@@ -165,8 +165,9 @@ def wordclk_load(supply: str = "vdes") -> str:
     """The shared word-clock divider's load on its clkbuf (outn of clkbuf WORDCLK_CLOCK, net
     dck0): its local clock pair, wordclk_ckinv IC1 and IC2 as the cell has them, on the deser
     supply (the divider's energy is the deser bench's, counted once by the lane bench), with
-    {cwire} on each node. The rest of the divider (counter, frames) is not carried, as the rest of
-    each deser4 is not; the deser bench simulates it whole."""
+    {cwire} on each node. The rest of the divider (counter, frames, the 500 MHz flop and its
+    gating, all on the local pair) is not carried, as the rest of each deser4 is not; the deser
+    bench simulates it whole."""
     ck = "dck%d" % WORDCLK_CLOCK
     return "\n".join([
         "* the shared word-clock divider's local clock pair on %s (circuits/wordclk.sp)" % ck,

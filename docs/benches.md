@@ -117,7 +117,9 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   with no reset, its frame in two copies half a 4 GHz period apart), which each deser4 retimes
   into its own clock phase, so that all twenty form their words from the same four decisions of
   their slices whatever state the counter powers up in (with a counter in each deser4 they did
-  not: docs/failures.md); the logic's clk_1g_i is the divider's clk1g. The bench feeds slice b's
+  not: docs/failures.md); the logic's clk_1g_i is the divider's clk1g, and its clk_i the
+  divider's clk500 (a third flop on the counter's clock, toggling on the edge on which clk1g's
+  flop rises, through a driver matched to clk1g's). The bench feeds slice b's
   data latch and slice c's edge latch (transistor `cml2cmos`, CML through 50 ohm) with one PRBS7
   Gray PAM4 symbol stream as their samplers decide it, clocks them and their deser4 from
   `clkbuf`s on the lane's phases and frames, starts the divider from each of its four states
@@ -125,6 +127,16 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   0 bit errors of 288 and 0 misaligned words of 36 at tt, ss and ff; 5.07 / 4.57 / 6.01 fJ per
   decision on a deser4's own supply and 13.4 / 11.6 / 15.9 fJ per word on the divider's; the
   twenty words change 453 to 690 ps after clk1g (from the two simulated, by their phase offsets).
+  It also starts the divider's 500 MHz flop at both levels (D1 xor D2 in the four start states'
+  runs) and pairs every clk500 rise after its 2 ns settle with the clk1g rise it shares: with
+  clk500 (signoff sim of the deser bench at tt, ss and ff, working tree, 2026-12-22, 19:59 to
+  20:02 UTC) the skew t(clk500) - t(clk1g) was -0.030 to +0.020 ps over the three corners (19
+  rises a corner), clk500's period 1999.8 to 2000.4 ps, 0 rises missing or extra (project rows
+  deser_clk500_skew, at most 10 ps in magnitude, deser_clk500_edges 0 and deser_clk500_count at
+  least 16), D3's input settled 72.8 / 100.3 / 56.0 ps after the divider's clock rose at tt / ss
+  / ff, and the divider took 16.5 / 14.3 / 19.6 fJ per word; the words as before (0 of 288, 0 of
+  36), and the twenty change 452.8 (ff) to 689.6 ps (ss) after clk1g, clk1g 3.3 to 5.3 ps later
+  with the new flop's gates on the divider's clock. The margin runs were not repeated with it.
   A latch on clkbuf k is captured on the rising edge of clkbuf k+3's outn: the latch
   output falls only when the latch regenerates, after its clkn edge, so its own clkn edge sampled
   on the transitions (docs/failures.md). Margins at ss (`make deser`'s margin runs, the clocks

@@ -1041,7 +1041,7 @@ the doubled loads. Cause not found: the run was not repeated, and neither a diff
 state for the reference node nor a second solver (as the mismatch bench's retry on the default
 solver) was tried. Open (`signoff/pending`: wire2x-clock-ff).
 
-## (open) Logic: clk_i has no designed source
+## (open: the flow not yet run) Logic: clk_i has no designed source
 The constraints (flow/pilark_logic.sdc) time pilark_logic on two clocks, clk_1g_i and clk_i, with
 coincident rising edges, and its header said both were the lane's oscillator divided by 4 and 8
 (circuits/wordclk.sp). wordclk divides by 4 only (its clk1g is clk_1g_i), and nothing in circuits/
@@ -1053,7 +1053,25 @@ divider that does not exist. Found by reading rtl/, circuits/ and the constraint
 says so. A divider by 2 of clk_1g_i inside the logic was built and not merged: every bench
 figure the same, but the flow's two clock trees unbalanced by 0.3 to 0.76 ns missed setup at the
 slow corner (-0.058 ns) and hold at the fast (-0.032 ns) (docs/attempts/clock-source.md, attempt
-1). Open (`signoff/pending`: logic-clock-source).
+1). Fix (transistors): the shared divider `wordclk` got a third flop D3 on the counter's own 4 GHz
+clock, toggling on the edge on which D2 (clk1g) rises, through a driver matched to clk1g's, and a
+new output `clk500`, pilark_logic's clk_i (circuits/wordclk.sp, "The logic's 500 MHz"): both
+clocks rise on the same 4 GHz edge from two identical flops and drivers on equal loads. A first
+cut of its gating (a NAND2 and a mux of transmission gates) put 8.08 ps between them at tt; the
+gating of a NOR2 and two clocked inverters that loads D3 as D2 is loaded left -0.030 to +0.020 ps
+over tt, ss and ff. The deser bench now starts D3 at both levels and measures clk500 at the
+divider's outputs (signoff sim of the deser bench at tt, ss and ff, schematics, working tree,
+2026-12-22, 19:59 to 20:02 UTC): skew t(clk500 rise) - t(clk1g rise) +0.002 to +0.005 / -0.030 to
+-0.029 / +0.017 to +0.020 ps at tt / ss / ff over 19 rises a corner, clk500's period 1999.8 to
+2000.4 ps, 0 rises missing or extra, every word right as before (0 of 288 bit errors, 0 of 36
+words misaligned), the divider's energy 16.5 / 14.3 / 19.6 fJ a word (13.4 / 11.6 / 15.9 before:
+the clean-clone CI run of 62ad49d); new project rows deser_clk500_skew (at most 10 ps),
+deser_clk500_edges (0) and deser_clk500_count (at least 16). The constraints take the measured
+skew as clk_i's source latency (-0.1 / +0.1 ps) and keep their uncertainty for the drivers'
+mismatch and the wires to the logic. The logic's benches drive both clocks from one source with
+coincident edges, as the divider gives them, and are unchanged. Open until the flow has run on
+the new constraints (docs/attempts/clock-source.md, attempt 2; `signoff/pending`:
+logic-clock-source).
 
 ## Clock recovery: the lock held through slips in bursts (mended)
 The lock detector of `rtl/pilark_cdr.sv` read a vote window loud at 8 edge misses (CDR_DATA

@@ -53,12 +53,17 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
 - `cml2cmos` output: its `deser4` input (`deser4_in`: the first clocked inverter and the local
   clock inverters) plus wire. The lane carries `deser4_in` on every latch output, on its own
   supply; the rest of `deser4` is proven by the `deser` bench.
-- `wordclk` (the word-clock divider that the twenty `deser4` share; ports `clk fra frb clk1g vdd
-  vss`): its clock is clkbuf 0's outn, where it adds its local clock pair (`wordclk_ckinv` IC1
-  and IC2, 3 + 2 fins of gate on the clkbuf); the lane carries that pair on clkbuf 0's outn, on the
-  deser supply (pilark.benches.lanerun.wordclk_load). `fra` goes to the ten `deser4` of slices a and b,
-  `frb` to the ten of slices c and d (each `deser4`'s `fr` input, its 1-fin retiming flip-flop),
-  and `clk1g` is the logic's `clk_1g_i`. `deser4`'s ports are `d clk fr q0 q1 q2 q3 vdd vss`: its
+- `wordclk` (the word-clock divider that the twenty `deser4` share; ports `clk fra frb clk1g
+  clk500 vdd vss`): its clock is clkbuf 0's outn, where it adds its local clock pair
+  (`wordclk_ckinv` IC1 and IC2, 3 + 2 fins of gate on the clkbuf; everything else of the cell,
+  the 500 MHz flop included, hangs on that local pair); the lane carries that pair on clkbuf 0's
+  outn, on the deser supply (pilark.benches.lanerun.wordclk_load). `fra` goes to the ten `deser4`
+  of slices a and b, `frb` to the ten of slices c and d (each `deser4`'s `fr` input, its 1-fin
+  retiming flip-flop), `clk1g` is the logic's `clk_1g_i` and `clk500` the logic's `clk_i`:
+  full-swing CMOS (0 / vdd), each from a 3 pmos / 2 nmos-fin driver into one clock input of the
+  logic and its wire; every other rise of `clk1g` is a rise of `clk500`, within 0.03 ps at the
+  divider's outputs at every corner (circuits/wordclk.sp, "The logic's 500 MHz"; row
+  deser_clk500_skew at most 10 ps). `deser4`'s ports are `d clk fr q0 q1 q2 q3 vdd vss`: its
   own divider and clkout are gone (circuits/deser4.sp, "Start-up").
 - `dco` (the oscillator of the coming clock recovery; ports `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 c0 c1
   c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 vdd vss`): the eight ring nodes are the eight quarter-rate
