@@ -136,7 +136,9 @@ netlists (2026-12-19); the sign-off run's figures are in the table above.
   least 16), D3's input settled 72.8 / 100.3 / 56.0 ps after the divider's clock rose at tt / ss
   / ff, and the divider took 16.5 / 14.3 / 19.6 fJ per word; the words as before (0 of 288, 0 of
   36), and the twenty change 452.8 (ff) to 689.6 ps (ss) after clk1g, clk1g 3.3 to 5.3 ps later
-  with the new flop's gates on the divider's clock. The margin runs were not repeated with it.
+  with the new flop's gates on the divider's clock. Its margin runs at ss (`make deser`'s
+  configuration, 2026-12-22, 20:10 to 20:15 UTC): frame setup 78.1 ps, frame hold 91.8 ps, data
+  setup 68.4 ps, data hold 82.0 ps.
   A latch on clkbuf k is captured on the rising edge of clkbuf k+3's outn: the latch
   output falls only when the latch regenerates, after its clkn edge, so its own clkn edge sampled
   on the transitions (docs/failures.md). Margins at ss (`make deser`'s margin runs, the clocks

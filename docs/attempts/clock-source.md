@@ -83,5 +83,9 @@ Built 2026-12-22, 19:50 to 20:15 UTC, on branch clk500 from 29858f7.
 Tests: the whole suite (`pytest -n 4 tests`, 1095 passed, 89 s) on the branch. Open: the flow
 (`signoff sim signoff/pilark.toml flow`) is not run on it. The skew is
 of identical devices on equal loads with no mismatch (ASAP7 has no mismatch models) and no
-route. The margin runs of `make deser` (the frames' setup and hold) were not repeated with D3.
+route. The margin runs with D3 (`signoff sim benches/deser.toml deser_margins --corner ss`, `make
+deser`'s configuration, nice 5, 2026-12-22, 20:10 to 20:15 UTC, 275 s wall, 32 runs): frame setup
+78.1 ps, frame hold 91.8 ps, data setup 68.4 ps, data hold 82.0 ps (80.1 / 91.8 / 62.5 / 78.1 ps
+in circuits/deser4.sp's figures, from the deck before its last changes, so not a like-for-like
+comparison); tt and ff not run.
 
