@@ -1,5 +1,6 @@
 // The code outputs: adapted codes or their forced values, the threshold words, all registered
-// (static levels to the analog lane that change only on a clk_i edge).
+// (static levels to the analog lane that change only on a clk_i edge). A forced code has no
+// storage of its own: these registers are it (OVR, below).
 //
 // Threshold word of sampler q = 5 s + w (signed, -63..63): the code nearest V(a) + V(t) in volts,
 // V the threshold DAC's signed curve (pilark_tables_pkg::vth_mv10, 0.1 mV a unit), t the
@@ -23,18 +24,24 @@
 // results are held here in the code registers, written only when the engine delivers a sampler's
 // word. A change of THER, a trim or the eye check is in every word within ThLatency cycles
 // (pilark_pkg), which the loops' windows discard.
-// With OVR.th the forced words (clamped to -63..63 by pilark_regs at the write) are sent
-// instead, written every cycle; with OVR.trim the forced trims (clamped there) are the trims in
-// effect.
+// Overrides (register OVR): while a group's bit is set its code registers here hold, and a write
+// to its frc register (TH[q], TAP[s], IIR_M, IIR_RC: pilark_regs' strobe, index and value, a word
+// clamped to -63..63 and converted to {word > 0, |word|} there once) loads the register; while the
+// bit is 0 the registers take the adapted codes (the engine's words) and a write is ignored.
+// Setting the bit so freezes the codes in effect, and nothing but a write or the reset moves them
+// (the sequencer's clears at a CTRL.restart reach the loops, not these registers). Under OVR.th
+// the port write takes the engine's write path (its sampler decoder, the index and value
+// multiplexed in): the engine writes no word, and the words need no second decoder. The trims in
+// effect are pilark_trim's registers, which OVR.trim and TRIM[q] load the same way.
 // The ROMs (T, E, vth_mv10, vth_pair, tau_rc) are in the generated pilark_tables_pkg
 // (pilark/logic/regmap.py --tables).
-// IIR time constant: the loop's code (and IIR_RC's force value) is a rank of the tau-sorted
+// IIR time constant: the loop's code (and IIR_RC's forced value) is a rank of the tau-sorted
 // index; {iir_r_o, iir_c_o} = tau_rc(rank). The {r, c} index itself is not monotonic in tau
 // (index 15 = 124 ps, index 16 = 31 ps on the stated table), the rank is.
 module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,
-  // adapted
+  // adapted (the trims: the trims in effect, pilark_trim's registers, forced ones included)
   input  logic [NumSamplers-1:0][TrimW-1:0] trim_i,
   input  logic [NumSlices-1:0][CodeW-1:0]   ther_i,
   input  logic [NumSlices-1:0][CodeW-1:0]   tap_i,
@@ -42,18 +49,22 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
   input  logic [CodeW-1:0]                  iir_rc_i,
   input  logic                              cal_i,
   input  logic                              eye_chk_i,   // error samplers at E(THER)
-  // overrides and forced values
-  input  logic                              ovr_trim_i,
+  // overrides and the frc writes (pilark_regs: a strobe per group, the index, the value)
   input  logic                              ovr_th_i,
   input  logic                              ovr_tap_i,
   input  logic                              ovr_iir_m_i,
   input  logic                              ovr_iir_rc_i,
   input  logic                              ovr_cal_i,
-  input  logic [NumSamplers-1:0][TrimW-1:0] trim_f_i,   // forced trims, clamped (pilark_regs)
-  input  logic [NumSamplers-1:0][TrimW-1:0] th_f_i,     // forced words: {word > 0, |word|}
-  input  logic [NumSlices-1:0][CodeW-1:0]   tap_f_i,
-  input  logic [CodeW-1:0]                  iir_m_f_i,
-  input  logic [CodeW-1:0]                  iir_rc_f_i,
+  input  logic                              th_we_i,
+  input  logic [4:0]                        th_idx_i,
+  input  logic [TrimW-1:0]                  th_val_i,   // {word > 0, |word|}, clamped
+  input  logic                              tap_we_i,
+  input  logic [1:0]                        tap_idx_i,
+  input  logic [CodeW-1:0]                  tap_val_i,
+  input  logic                              iir_m_we_i,
+  input  logic [CodeW-1:0]                  iir_m_val_i,
+  input  logic                              iir_rc_we_i,
+  input  logic [CodeW-1:0]                  iir_rc_val_i,
   input  logic                              cal_f_i,
   // outputs to the lane
   output logic                              cal_o,
@@ -65,17 +76,9 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
   output logic [2:0]                        iir_c_o,
   // the engine's round robin (pilark_trim updates the sampler taken next)
   output logic [4:0]                        th_sel_o,
-  // codes in effect, for the register read-back
-  output logic [NumSamplers-1:0][TrimW-1:0] trim_eff_o,
+  // the tau rank in effect, for the register read-back
   output logic [CodeW-1:0]                  iir_rc_eff_o
 );
-
-  // ---- Trims in effect (the registers they come from: pilark_trim, pilark_regs) -----------------
-  always_comb begin
-    for (int q = 0; q < NumSamplers; q++) begin
-      trim_eff_o[q] = ovr_trim_i ? trim_f_i[q] : trim_i[q];
-    end
-  end
 
   // ---- The threshold-word engine ------------------------------------------------------------------
   logic             w_ready, w_neg, w_tie, keep;
@@ -87,7 +90,7 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
     .clk_i,
     .rst_ni,
     .ther_i,
-    .trim_i    (trim_eff_o),
+    .trim_i,
     .eye_chk_i,
     .sel_o     (th_sel_o),
     .tie_o     (w_tie),
@@ -97,14 +100,36 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
     .mag_o     (w_mag)
   );
 
+  // The rank into the ROM: the loop's, or under OVR.iir_rc the held rank or a port write's.
   logic [CodeW-1:0] rank;
-  assign rank = ovr_iir_rc_i ? iir_rc_f_i : iir_rc_i;
+  always_comb begin
+    if (!ovr_iir_rc_i)    rank = iir_rc_i;
+    else if (iir_rc_we_i) rank = iir_rc_val_i;
+    else                  rank = iir_rc_eff_o;
+  end
 
   // A tie keeps the word in effect: on the midpoint between m and m + 1, with m + 1 in effect (of the
   // target's sign), the word stays m + 1.
   assign cur_mag = th_mag_o[CodeW*w_q +: CodeW];
   assign keep    = w_tie && (cur_mag > w_mag) && (th_sign_o[w_q] == !w_neg);
   assign new_mag = keep ? w_mag + 1'b1 : w_mag;
+
+  // The words' one write path: the engine's word, or under OVR.th the port write (the engine's
+  // word is dropped), each as {sign, magnitude} complemented, for the register of sampler wr_q.
+  logic             wr_en;
+  logic [4:0]       wr_q;
+  logic [TrimW-1:0] wr_n;
+  always_comb begin
+    if (ovr_th_i) begin
+      wr_en = th_we_i;
+      wr_q  = th_idx_i;
+      wr_n  = ~th_val_i;
+    end else begin
+      wr_en = w_ready;
+      wr_q  = w_q;
+      wr_n  = {!(!w_neg && (new_mag != '0)), ~new_mag};
+    end
+  end
 
   // ---- Code registers ---------------------------------------------------------------------------
   // The code registers hold the complement of the codes (the kit's one flop with a reset has only
@@ -134,17 +159,22 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
     end else begin
       cal_o <= ovr_cal_i ? cal_f_i : cal_i;
       for (int s = 0; s < NumSlices; s++) begin
-        tap_n_q[CodeW*s +: CodeW] <= ~(ovr_tap_i ? tap_f_i[s] : tap_i[s]);
-      end
-      for (int q = 0; q < NumSamplers; q++) begin
-        if (ovr_th_i) begin
-          {th_sign_n_q[q], th_mag_n_q[CodeW*q +: CodeW]} <= ~th_f_i[q];
-        end else if (w_ready && (w_q == 5'(q))) begin
-          th_sign_n_q[q]               <= !(!w_neg && (new_mag != '0));
-          th_mag_n_q[CodeW*q +: CodeW] <= ~new_mag;
+        if (!ovr_tap_i) begin
+          tap_n_q[CodeW*s +: CodeW] <= ~tap_i[s];
+        end else if (tap_we_i && (tap_idx_i == 2'(s))) begin
+          tap_n_q[CodeW*s +: CodeW] <= ~tap_val_i;
         end
       end
-      iir_m_n_q      <= ~(ovr_iir_m_i ? iir_m_f_i : iir_m_i);
+      for (int q = 0; q < NumSamplers; q++) begin
+        if (wr_en && (wr_q == 5'(q))) begin
+          {th_sign_n_q[q], th_mag_n_q[CodeW*q +: CodeW]} <= wr_n;
+        end
+      end
+      if (!ovr_iir_m_i) begin
+        iir_m_n_q <= ~iir_m_i;
+      end else if (iir_m_we_i) begin
+        iir_m_n_q <= ~iir_m_val_i;
+      end
       iir_rc_eff_n_q <= ~rank;
       iir_rc_n_q     <= ~tau_rc(rank);
     end

@@ -4,7 +4,8 @@
 //     -> data_o, pilark_prbs_chk (PRBS7 lock and errors)
 //     -> pilark_votes (per-cycle statistics) -> pilark_seq (trim, thresholds, taps, time-outs)
 //     -> pilark_codes (overrides, registered code outputs; the threshold words from one shared
-//        engine, pilark_thword)
+//        engine, pilark_thword; a forced code is loaded into these registers, a forced trim
+//        into pilark_trim's: no separate storage)
 //     -> pilark_cdr (the clock recovery: the oscillator's codes dco_coarse_o, dco_fine_o and
 //        cdr_lock_o, below)
 //   pilark_regs: the register port (pilark_regmap_pkg).
@@ -172,10 +173,16 @@ module pilark_logic import pilark_pkg::*; (
 
   logic                              restart, bg_adapt, cal_val;
   logic                              ovr_trim, ovr_th, ovr_tap, ovr_iir_m, ovr_iir_rc, ovr_cal;
-  logic [NumSamplers-1:0][TrimW-1:0] seq_trim, trim_f, th_f, trim_eff;
+  logic [NumSamplers-1:0][TrimW-1:0] seq_trim;    // the trims in effect (pilark_trim's)
   logic [4:0]                        th_sel;
-  logic [NumSlices-1:0][CodeW-1:0]   seq_ther, seq_tap, tap_f;
-  logic [CodeW-1:0]                  seq_iir_m, seq_iir_rc, iir_m_f, iir_rc_f, iir_rc_eff;
+  logic [NumSlices-1:0][CodeW-1:0]   seq_ther, seq_tap;
+  logic [CodeW-1:0]                  seq_iir_m, seq_iir_rc, iir_rc_eff;
+  // frc writes (pilark_regs): a strobe per group, the index, the value
+  logic                              trim_we, th_we, tap_we, iir_m_we, iir_rc_we;
+  logic [4:0]                        trim_idx, th_idx;
+  logic [1:0]                        tap_idx;
+  logic [TrimW-1:0]                  trim_val, th_val;
+  logic [CodeW-1:0]                  tap_val, iir_m_val, iir_rc_val;
   logic                              seq_cal;
   seq_state_e                        seq_state;
   logic [15:0]                       fail_cause;
@@ -211,6 +218,9 @@ module pilark_logic import pilark_pkg::*; (
     .m_vote_i     (m_vote),
     .tau_vote_i   (tau_vote),
     .th_sel_i     (th_sel),
+    .trim_we_i    (trim_we),
+    .trim_idx_i   (trim_idx),
+    .trim_val_i   (trim_val),
     .trim_o       (seq_trim),
     .ther_o       (seq_ther),
     .tap_o        (seq_tap),
@@ -239,17 +249,21 @@ module pilark_logic import pilark_pkg::*; (
     .iir_rc_i     (seq_iir_rc),
     .cal_i        (seq_cal),
     .eye_chk_i    (eye_chk),
-    .ovr_trim_i   (ovr_trim),
     .ovr_th_i     (ovr_th),
     .ovr_tap_i    (ovr_tap),
     .ovr_iir_m_i  (ovr_iir_m),
     .ovr_iir_rc_i (ovr_iir_rc),
     .ovr_cal_i    (ovr_cal),
-    .trim_f_i     (trim_f),
-    .th_f_i       (th_f),
-    .tap_f_i      (tap_f),
-    .iir_m_f_i    (iir_m_f),
-    .iir_rc_f_i   (iir_rc_f),
+    .th_we_i      (th_we),
+    .th_idx_i     (th_idx),
+    .th_val_i     (th_val),
+    .tap_we_i     (tap_we),
+    .tap_idx_i    (tap_idx),
+    .tap_val_i    (tap_val),
+    .iir_m_we_i   (iir_m_we),
+    .iir_m_val_i  (iir_m_val),
+    .iir_rc_we_i  (iir_rc_we),
+    .iir_rc_val_i (iir_rc_val),
     .cal_f_i      (cal_val),
     .cal_o,
     .tap_o,
@@ -259,7 +273,6 @@ module pilark_logic import pilark_pkg::*; (
     .iir_r_o,
     .iir_c_o,
     .th_sel_o     (th_sel),
-    .trim_eff_o   (trim_eff),
     .iir_rc_eff_o (iir_rc_eff)
   );
 
@@ -382,11 +395,19 @@ module pilark_logic import pilark_pkg::*; (
     .ovr_cal_o    (ovr_cal),
     .ctle_rd_o,
     .ctle_cd_o,
-    .trim_f_o     (trim_f),
-    .th_f_o       (th_f),
-    .tap_f_o      (tap_f),
-    .iir_m_f_o    (iir_m_f),
-    .iir_rc_f_o   (iir_rc_f),
+    .trim_we_o    (trim_we),
+    .th_we_o      (th_we),
+    .tap_we_o     (tap_we),
+    .iir_m_we_o   (iir_m_we),
+    .iir_rc_we_o  (iir_rc_we),
+    .trim_idx_o   (trim_idx),
+    .th_idx_o     (th_idx),
+    .tap_idx_o    (tap_idx),
+    .trim_val_o   (trim_val),
+    .th_val_o     (th_val),
+    .tap_val_o    (tap_val),
+    .iir_m_val_o  (iir_m_val),
+    .iir_rc_val_o (iir_rc_val),
     .cdr_en_o         (cdr_en),
     .cdr_pd_mode_o    (cdr_pd_mode),
     .cdr_pd_margin_o  (cdr_pd_margin),
@@ -416,7 +437,7 @@ module pilark_logic import pilark_pkg::*; (
     .iir_rc_i     (iir_rc_eff),
     .tap_i        (tap_o),
     .ther_i       (seq_ther),
-    .trim_i       (trim_eff),
+    .trim_i       (seq_trim),
     .th_sign_i    (th_sign_o),
     .th_mag_i     (th_mag_o),
     .cdr_locked_i   (cdr_lock_o),

@@ -4,8 +4,8 @@
 //   python -m pilark.logic.regmap --sv rtl/pilark_regmap_pkg.sv
 // Do not edit: change the table and regenerate.
 // Access: ro read only; rw read/write; w1p write 1 for a one-cycle pulse (reads 0);
-// frc write the forced value (driven while the group's OVR bit is set), read the code in
-// effect.
+// frc write: loads the code's own register while the group's OVR bit is set (ignored
+// while it is 0); read: the code in effect.
 // Waiver: a register map's constants are not all used by the logic (widths, reset values
 // of every field are here for completeness and for the benches).
 /* verilator lint_off UNUSEDPARAM */
@@ -56,23 +56,29 @@ package pilark_regmap_pkg;
   // OVR: override bit per code group
   localparam logic [7:0] PILARK_OVR_OFFSET = 8'h02;
   localparam logic [15:0] PILARK_OVR_RESVAL = 16'h0000;
-  // trim (rw): drive TRIM[q] force values as the trims; skip the trim phase
+  // trim (rw): hold the trims in effect, a TRIM[q] write loads trim q (a CTRL.restart keeps
+  //   them); skip the trim phase. Cleared: the trims stay until the sequencer's next start
+  //   state (a restart) clears them for its trim phase
   localparam int unsigned PILARK_OVR_TRIM_LSB = 0;
   localparam int unsigned PILARK_OVR_TRIM_WIDTH = 1;
   localparam logic [0:0] PILARK_OVR_TRIM_RESVAL = 1'h0;
-  // th (rw): drive TH[q] force values as the threshold words; skip the threshold phases
+  // th (rw): hold the threshold words in effect, a TH[q] write loads word q; skip the threshold
+  //   phases. Cleared: the adapted words within 25 cycles
   localparam int unsigned PILARK_OVR_TH_LSB = 1;
   localparam int unsigned PILARK_OVR_TH_WIDTH = 1;
   localparam logic [0:0] PILARK_OVR_TH_RESVAL = 1'h0;
-  // tap (rw): drive TAP[s] force values; freeze the FIR loops
+  // tap (rw): hold the FIR taps in effect, a TAP[s] write loads tap s; freeze the FIR loops.
+  //   Cleared: the loops' codes
   localparam int unsigned PILARK_OVR_TAP_LSB = 2;
   localparam int unsigned PILARK_OVR_TAP_WIDTH = 1;
   localparam logic [0:0] PILARK_OVR_TAP_RESVAL = 1'h0;
-  // iir_m (rw): drive the IIR_M force value; freeze its loop
+  // iir_m (rw): hold the IIR amplitude in effect, an IIR_M write loads it; freeze its loop.
+  //   Cleared: the loop's code
   localparam int unsigned PILARK_OVR_IIR_M_LSB = 3;
   localparam int unsigned PILARK_OVR_IIR_M_WIDTH = 1;
   localparam logic [0:0] PILARK_OVR_IIR_M_RESVAL = 1'h0;
-  // iir_rc (rw): drive the IIR_RC force value; freeze its loop
+  // iir_rc (rw): hold the IIR tau rank in effect, an IIR_RC write loads it; freeze its loop.
+  //   Cleared: the loop's code
   localparam int unsigned PILARK_OVR_IIR_RC_LSB = 4;
   localparam int unsigned PILARK_OVR_IIR_RC_WIDTH = 1;
   localparam logic [0:0] PILARK_OVR_IIR_RC_RESVAL = 1'h0;

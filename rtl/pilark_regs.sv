@@ -2,8 +2,16 @@
 //
 // Writes take effect at the clk_i edge where reg_we_i is high; reads are combinational from
 // registers (reg_rdata_o follows reg_addr_i), and an address outside the map reads 0. A w1p field
-// gives a one-cycle pulse in the cycle after the write. A frc register stores the forced value on
-// a write and reads the code in effect (forced or adapted). The CTLE codes are a plain register,
+// gives a one-cycle pulse in the cycle after the write. A frc register has no storage here: a
+// write is decoded here once (a strobe per group, the array index, and the value converted and
+// clamped here once) and loads the register that holds the code for the lane (pilark_codes: the
+// threshold words, taps, IIR amplitude and tau rank; pilark_trim: the trims), which takes it while
+// the group's OVR bit is set and ignores it while the bit is 0; it reads the code in effect
+// (forced or adapted), that register itself. The index is the address less the array's offset:
+// the arrays sit on multiples of their sizes rounded up to a power of two (TAP 0x10, TRIM 0x20,
+// TH 0x40), so it is the address's low bits, no logic; the holder's own decoder of the index
+// (pilark_thword's and pilark_trim's sampler select, shared under the override) costs fewer cells
+// than twenty decoded strobes from here. The CTLE codes are a plain register,
 // and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_ACQ: pilark_cdr's
 // inputs);
 // CDR_STATUS and CDR_INTEG read pilark_cdr's registered outputs.
@@ -29,11 +37,20 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic                              ovr_cal_o,
   output logic [2:0]                        ctle_rd_o,
   output logic [2:0]                        ctle_cd_o,
-  output logic [NumSamplers-1:0][TrimW-1:0] trim_f_o,   // clamped to -63..63
-  output logic [NumSamplers-1:0][TrimW-1:0] th_f_o,     // {word > 0, |word|}, clamped
-  output logic [NumSlices-1:0][CodeW-1:0]   tap_f_o,
-  output logic [CodeW-1:0]                  iir_m_f_o,
-  output logic [CodeW-1:0]                  iir_rc_f_o,
+  // frc writes: a strobe per group in the write's cycle, the array index and the value
+  output logic                              trim_we_o,
+  output logic                              th_we_o,
+  output logic                              tap_we_o,
+  output logic                              iir_m_we_o,
+  output logic                              iir_rc_we_o,
+  output logic [4:0]                        trim_idx_o,   // sampler q of TRIM[q]
+  output logic [4:0]                        th_idx_o,     // sampler q of TH[q]
+  output logic [1:0]                        tap_idx_o,    // slice s of TAP[s]
+  output logic [TrimW-1:0]                  trim_val_o,   // clamped to -63..63
+  output logic [TrimW-1:0]                  th_val_o,     // {word > 0, |word|}, clamped
+  output logic [CodeW-1:0]                  tap_val_o,
+  output logic [CodeW-1:0]                  iir_m_val_o,
+  output logic [CodeW-1:0]                  iir_rc_val_o,
   // clock recovery (pilark_cdr)
   output logic                              cdr_en_o,
   output logic                              cdr_pd_mode_o,
@@ -82,30 +99,46 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   endfunction
 
 
-  logic wr_ctrl, wr_ovr, wr_ctle, wr_iir_m, wr_iir_rc, wr_cdr_ctrl, wr_cdr_lock, wr_cdr_code;
+  logic wr_ctrl, wr_ovr, wr_ctle, wr_cdr_ctrl, wr_cdr_lock, wr_cdr_code;
   logic wr_cdr_acq;
   assign wr_ctrl   = we_i && (addr_i == PILARK_CTRL_OFFSET);
   assign wr_ovr    = we_i && (addr_i == PILARK_OVR_OFFSET);
   assign wr_ctle   = we_i && (addr_i == PILARK_CTLE_OFFSET);
-  assign wr_iir_m  = we_i && (addr_i == PILARK_IIR_M_OFFSET);
-  assign wr_iir_rc = we_i && (addr_i == PILARK_IIR_RC_OFFSET);
   assign wr_cdr_ctrl = we_i && (addr_i == PILARK_CDR_CTRL_OFFSET);
   assign wr_cdr_lock = we_i && (addr_i == PILARK_CDR_LOCK_OFFSET);
   assign wr_cdr_code = we_i && (addr_i == PILARK_CDR_CODE_OFFSET);
   assign wr_cdr_acq  = we_i && (addr_i == PILARK_CDR_ACQ_OFFSET);
 
-  // ---- Forced trims and words, clamped to -63..63 once at the write --------------------------------
-  // (-64, the one two's-complement value outside, becomes -63). A forced word is kept as the sign
-  // and magnitude that pilark_codes sends.
-  logic [TrimW-1:0] wr_trim_val, wr_th_val, wr_word;
+  // ---- frc writes: the strobes, the index, the values ------------------------------------------
+  // Trims and words are clamped to -63..63 once at the write (-64, the one two's-complement value
+  // outside, becomes -63); a word is converted to the sign and magnitude that pilark_codes sends.
+  assign trim_we_o   = we_i && in_array(addr_i, PILARK_TRIM_OFFSET, 9'(PILARK_TRIM_COUNT));
+  assign th_we_o     = we_i && in_array(addr_i, PILARK_TH_OFFSET, 9'(PILARK_TH_COUNT));
+  assign tap_we_o    = we_i && in_array(addr_i, PILARK_TAP_OFFSET, 9'(PILARK_TAP_COUNT));
+  assign iir_m_we_o  = we_i && (addr_i == PILARK_IIR_M_OFFSET);
+  assign iir_rc_we_o = we_i && (addr_i == PILARK_IIR_RC_OFFSET);
+  logic [7:0] trim_off, th_off, tap_off;
+  assign trim_off   = addr_i - PILARK_TRIM_OFFSET;
+  assign th_off     = addr_i - PILARK_TH_OFFSET;
+  assign tap_off    = addr_i - PILARK_TAP_OFFSET;
+  assign trim_idx_o = trim_off[4:0];
+  assign th_idx_o   = th_off[4:0];
+  assign tap_idx_o  = tap_off[1:0];
+  logic unused_off;   // the offsets' upper bits: the range checks above cover them
+  assign unused_off = ^{trim_off[7:5], th_off[7:5], tap_off[7:2]};
+
+  logic [TrimW-1:0] wr_word;
   always_comb begin
-    wr_word     = wdata_i[PILARK_TH_WORD_LSB +: PILARK_TH_WORD_WIDTH];
-    wr_word     = (wr_word == 7'h40) ? 7'h41 : wr_word;
-    wr_th_val   = {!wr_word[TrimW-1] && (wr_word != '0),
-                   wr_word[TrimW-1] ? CodeW'(7'd0 - wr_word) : wr_word[CodeW-1:0]};
-    wr_trim_val = wdata_i[PILARK_TRIM_TRIM_LSB +: PILARK_TRIM_TRIM_WIDTH];
-    wr_trim_val = (wr_trim_val == 7'h40) ? 7'h41 : wr_trim_val;
+    wr_word    = wdata_i[PILARK_TH_WORD_LSB +: PILARK_TH_WORD_WIDTH];
+    wr_word    = (wr_word == 7'h40) ? 7'h41 : wr_word;
+    th_val_o   = {!wr_word[TrimW-1] && (wr_word != '0),
+                  wr_word[TrimW-1] ? CodeW'(7'd0 - wr_word) : wr_word[CodeW-1:0]};
+    trim_val_o = wdata_i[PILARK_TRIM_TRIM_LSB +: PILARK_TRIM_TRIM_WIDTH];
+    trim_val_o = (trim_val_o == 7'h40) ? 7'h41 : trim_val_o;
   end
+  assign tap_val_o    = wdata_i[PILARK_TAP_TAP_LSB +: PILARK_TAP_TAP_WIDTH];
+  assign iir_m_val_o  = wdata_i[PILARK_IIR_M_M_LSB +: PILARK_IIR_M_M_WIDTH];
+  assign iir_rc_val_o = wdata_i[PILARK_IIR_RC_INDEX_LSB +: PILARK_IIR_RC_INDEX_WIDTH];
 
   // ---- Registers -------------------------------------------------------------------------------
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -124,11 +157,6 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       ovr_cal_o    <= PILARK_OVR_CAL_RESVAL;
       ctle_rd_o    <= PILARK_CTLE_RD_RESVAL;
       ctle_cd_o    <= PILARK_CTLE_CD_RESVAL;
-      iir_m_f_o    <= PILARK_IIR_M_M_RESVAL;
-      iir_rc_f_o   <= PILARK_IIR_RC_INDEX_RESVAL;
-      tap_f_o      <= {NumSlices{PILARK_TAP_TAP_RESVAL}};
-      trim_f_o     <= {NumSamplers{PILARK_TRIM_TRIM_RESVAL}};
-      th_f_o       <= {NumSamplers{PILARK_TH_WORD_RESVAL}};
       cdr_en_o         <= PILARK_CDR_CTRL_EN_RESVAL;
       cdr_pd_mode_o    <= PILARK_CDR_CTRL_PD_MODE_RESVAL;
       cdr_pd_margin_o  <= PILARK_CDR_CTRL_PD_MARGIN_RESVAL;
@@ -162,12 +190,6 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         ctle_rd_o <= wdata_i[PILARK_CTLE_RD_LSB +: PILARK_CTLE_RD_WIDTH];
         ctle_cd_o <= wdata_i[PILARK_CTLE_CD_LSB +: PILARK_CTLE_CD_WIDTH];
       end
-      if (wr_iir_m) begin
-        iir_m_f_o <= wdata_i[PILARK_IIR_M_M_LSB +: PILARK_IIR_M_M_WIDTH];
-      end
-      if (wr_iir_rc) begin
-        iir_rc_f_o <= wdata_i[PILARK_IIR_RC_INDEX_LSB +: PILARK_IIR_RC_INDEX_WIDTH];
-      end
       if (wr_cdr_ctrl) begin
         cdr_en_o        <= wdata_i[PILARK_CDR_CTRL_EN_LSB];
         cdr_pd_mode_o   <= wdata_i[PILARK_CDR_CTRL_PD_MODE_LSB];
@@ -190,19 +212,6 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         cdr_coarse_o     <= wdata_i[PILARK_CDR_CODE_COARSE_LSB +: PILARK_CDR_CODE_COARSE_WIDTH];
         cdr_fine_start_o <= wdata_i[PILARK_CDR_CODE_FINE_START_LSB +:
                                     PILARK_CDR_CODE_FINE_START_WIDTH];
-      end
-      for (int s = 0; s < NumSlices; s++) begin
-        if (we_i && (addr_i == PILARK_TAP_OFFSET + 8'(s))) begin
-          tap_f_o[s] <= wdata_i[PILARK_TAP_TAP_LSB +: PILARK_TAP_TAP_WIDTH];
-        end
-      end
-      for (int q = 0; q < NumSamplers; q++) begin
-        if (we_i && (addr_i == PILARK_TRIM_OFFSET + 8'(q))) begin
-          trim_f_o[q] <= wr_trim_val;
-        end
-        if (we_i && (addr_i == PILARK_TH_OFFSET + 8'(q))) begin
-          th_f_o[q] <= wr_th_val;
-        end
       end
     end
   end

@@ -55,7 +55,10 @@
 // The causes (fail_cause_o, register FAIL) are sticky until restart_i. fail_o (STATUS.fail) is
 // live: every cause but FAIL.to_cdr, and the wait past its time-out with no lock since
 // (cdr_late_q); cal_done_o needs fail_o 0. A group under override (ovr_*_i)
-// is not adapted: its phase is skipped (trim, thresholds) or its loop counts as settled.
+// is not adapted: its phase is skipped (trim, thresholds) or its loop counts as settled. The
+// forced codes are held in the code registers (pilark_codes; the trims in pilark_trim, which takes
+// the TRIM[q] writes, trim_we_i ..), not in the loops: the start state's clear, at every
+// restart_i, clears the loops but no forced code (pilark_trim keeps its trims under OVR.trim).
 module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,
@@ -79,6 +82,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic [6:0]                        m_vote_i,
   input  logic [6:0]                        tau_vote_i,
   input  logic [4:0]                        th_sel_i,       // pilark_thword's round robin
+  // a TRIM[q] write (pilark_regs), loaded under OVR.trim (pilark_trim)
+  input  logic                              trim_we_i,
+  input  logic [4:0]                        trim_idx_i,
+  input  logic [TrimW-1:0]                  trim_val_i,
   // adapted codes
   output logic [NumSamplers-1:0][TrimW-1:0] trim_o,
   output logic [NumSlices-1:0][CodeW-1:0]   ther_o,
@@ -252,6 +259,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .ones_i   (trim_ones_i),
     .lent_i   (lent_ones),
     .sel_i    (th_sel_i),
+    .ovr_i    (ovr_trim_i),
+    .we_i     (trim_we_i),
+    .wq_i     (trim_idx_i),
+    .wval_i   (trim_val_i),
     .trim_o,
     .done_o   (trim_done),
     .sat_o      (sat_trim_o),

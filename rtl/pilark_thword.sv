@@ -104,7 +104,8 @@ module pilark_thword import pilark_pkg::*; import pilark_tables_pkg::*; (
   always_ff @(posedge clk_i) begin
     am0_q <= a_mag;
     an0_q <= (w_q == 3'(SmpBottom));
-    // -64 (outside -63..63) cannot come here: pilark_codes clamps a forced trim
+    // -64 (outside -63..63) cannot come here: the search stays in -63..63 and pilark_regs clamps
+    // a forced trim at the write
     tm0_q <= trim[TrimW-1] ? CodeW'(7'd0 - trim) : trim[CodeW-1:0];
     tn0_q <= trim[TrimW-1];
   end

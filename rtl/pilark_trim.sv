@@ -21,6 +21,15 @@
 // and every phase change begin with). Ten of the twenty are window sums of the sequencer's loops,
 // lent while those do not step (lent_i, pilark_pkg::TrimLent), among them the error samplers',
 // which also give the threshold coarse phase its verdict (err_high_o).
+// Forced trims (OVR.trim, ovr_i): the trim registers here are the trims in effect, forced or
+// found. While ovr_i is set they hold, the search writes none of them, and a TRIM[q] write
+// (pilark_regs' strobe we_i, the sampler wq_i and the value wval_i, clamped to -63..63 there) loads
+// trim q through the search's own write path (its sampler decoder, the index and value multiplexed
+// in); clear_i (the sequencer's start state, at the reset and at every CTRL.restart) clears them
+// only while ovr_i is 0, so that a restart keeps the forced trims. While ovr_i is 0 a write is
+// ignored. Clearing OVR.trim leaves the trims where they are until the sequencer's next start
+// state (a CTRL.restart, or the one in progress), which clears them; its trim phase then searches
+// from 0.
 module pilark_trim import pilark_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,
@@ -32,6 +41,11 @@ module pilark_trim import pilark_pkg::*; (
   // the window counts of the samplers in TrimLent (pilark_pkg), from the sequencer's loops
   input  logic [NumSamplers-1:0][TrimCntW-1:0] lent_i,
   input  logic [4:0]                        sel_i,    // the engine's sampler this cycle
+  // forced trims: OVR.trim and the TRIM[q] write (pilark_regs)
+  input  logic                              ovr_i,
+  input  logic                              we_i,
+  input  logic [4:0]                        wq_i,
+  input  logic [TrimW-1:0]                  wval_i,
   output logic [NumSamplers-1:0][TrimW-1:0] trim_o,   // signed
   output logic                              done_o,
   output logic [NumSamplers-1:0]            sat_o,
@@ -106,26 +120,52 @@ module pilark_trim import pilark_pkg::*; (
   logic [NumSamplers-1:0][TrimW-1:0] trim_n_q;
   assign trim_o = ~trim_n_q;
 
+  // The trims' one write path: the search's step, or under ovr_i the port write.
+  logic             t_en;
+  logic [4:0]       t_q;
+  logic [TrimW-1:0] t_val;
+  always_comb begin
+    if (ovr_i) begin
+      t_en  = we_i;
+      t_q   = wq_i;
+      t_val = wval_i;
+    end else begin
+      t_en  = pass && (idx_q < 3'(TrimSteps));   // (with clear_i the trims clear, below)
+      t_q   = k;
+      t_val = hi ? cur + step_size : cur - step_size;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      trim_n_q <= '1;
+    end else if (clear_i && !ovr_i) begin
+      trim_n_q <= '1;
+    end else begin
+      for (int q = 0; q < NumSamplers; q++) begin
+        if (t_en && (t_q == 5'(q))) begin
+          trim_n_q[q] <= ~t_val;
+        end
+      end
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       idx_q  <= '0;
       busy_q <= 1'b0;
       cnt_q  <= '0;
-      trim_n_q <= '1;
       done_o <= 1'b0;
       sat_o  <= '0;
     end else if (clear_i) begin
       idx_q  <= '0;
       busy_q <= 1'b0;
       cnt_q  <= '0;
-      trim_n_q <= '1;
       done_o <= 1'b0;
       sat_o  <= '0;
     end else begin
       if (pass) begin
-        if (idx_q < 3'(TrimSteps)) begin
-          trim_n_q[k] <= ~(hi ? cur + step_size : cur - step_size);
-        end else begin
+        if (idx_q >= 3'(TrimSteps)) begin
           sat_o[k] <= ((cur == 7'(TrimMax)) && hi) || ((cur == 7'(-TrimMax)) && !hi);
         end
         cnt_q  <= cnt + 5'd1;

@@ -488,7 +488,8 @@ module tb_mismatch_trim;
 
   logic [NumSamplers-1:0][TrimCntW-1:0] lent;
   pilark_trim dut (.clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .en_i(en), .acc_en_i(acc_en),
-                   .step_i(step), .ones_i(ones), .lent_i(lent), .sel_i(sel), .trim_o(trim),
+                   .step_i(step), .ones_i(ones), .lent_i(lent), .sel_i(sel), .ovr_i(1'b0),
+                   .we_i(1'b0), .wq_i(5'd0), .wval_i(7'd0), .trim_o(trim),
                    .done_o(done), .sat_o(sat), .err_high_o(err_high));
   for (genvar g = 0; g < NumSamplers; g++) begin : g_lent
     if (TrimLent[g]) begin : g_loop

@@ -9,8 +9,9 @@ Access kinds of a field:
   ro   read only (status)
   rw   plain read/write register
   w1p  write 1 for a one-cycle pulse; reads 0
-  frc  write: the forced value, driven when the group's override bit (register OVR) is set;
-       read: the code in effect (forced or adapted)
+  frc  write: while the group's override bit (register OVR) is set, loads the register that
+       drives the code (it holds between writes; the sequencer's clears leave it); while the
+       bit is 0 the write is ignored; read: the code in effect (forced or adapted)
 
     python -m pilark.logic.regmap --sv rtl/pilark_regmap_pkg.sv      # write the package
     python -m pilark.logic.regmap --check rtl/pilark_regmap_pkg.sv   # exit 1 if it differs
@@ -95,13 +96,19 @@ REGISTERS = (
                                       "edge bit against D-3 and D-4 on symmetric transitions)"),
     ), "control"),
     Register("OVR", 0x02, (
-        F("trim", 0, 1, "rw", 0, "drive TRIM[q] force values as the trims; skip the trim "
-                                  "phase"),
-        F("th", 1, 1, "rw", 0, "drive TH[q] force values as the threshold words; skip the "
-                                "threshold phases"),
-        F("tap", 2, 1, "rw", 0, "drive TAP[s] force values; freeze the FIR loops"),
-        F("iir_m", 3, 1, "rw", 0, "drive the IIR_M force value; freeze its loop"),
-        F("iir_rc", 4, 1, "rw", 0, "drive the IIR_RC force value; freeze its loop"),
+        F("trim", 0, 1, "rw", 0, "hold the trims in effect, a TRIM[q] write loads trim q (a "
+                                  "CTRL.restart keeps them); skip the trim phase. Cleared: the "
+                                  "trims stay until the sequencer's next start state (a "
+                                  "restart) clears them for its trim phase"),
+        F("th", 1, 1, "rw", 0, "hold the threshold words in effect, a TH[q] write loads word "
+                                "q; skip the threshold phases. Cleared: the adapted words "
+                                "within 25 cycles"),
+        F("tap", 2, 1, "rw", 0, "hold the FIR taps in effect, a TAP[s] write loads tap s; "
+                                 "freeze the FIR loops. Cleared: the loops' codes"),
+        F("iir_m", 3, 1, "rw", 0, "hold the IIR amplitude in effect, an IIR_M write loads it; "
+                                   "freeze its loop. Cleared: the loop's code"),
+        F("iir_rc", 4, 1, "rw", 0, "hold the IIR tau rank in effect, an IIR_RC write loads it; "
+                                    "freeze its loop. Cleared: the loop's code"),
         F("cal", 5, 1, "rw", 0, "drive CTRL.cal_val as cal_o"),
     ), "override bit per code group"),
     Register("CTLE", 0x03, (
@@ -359,8 +366,8 @@ def sv_package(regs=REGISTERS) -> str:
         f"//   {GENERATOR}",
         "// Do not edit: change the table and regenerate.",
         "// Access: ro read only; rw read/write; w1p write 1 for a one-cycle pulse (reads 0);",
-        "// frc write the forced value (driven while the group's OVR bit is set), read the code in",
-        "// effect.",
+        "// frc write: loads the code's own register while the group's OVR bit is set (ignored",
+        "// while it is 0); read: the code in effect.",
         "// Waiver: a register map's constants are not all used by the logic (widths, reset values",
         "// of every field are here for completeness and for the benches).",
         "/* verilator lint_off UNUSEDPARAM */",

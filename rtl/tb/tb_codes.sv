@@ -13,7 +13,7 @@ module tb_codes;
   logic clk = 1'b0, rst_n = 1'b0;
   always #1 clk = ~clk;
 
-  logic [20-1:0][7-1:0] trim, trim_eff;
+  logic [20-1:0][7-1:0] trim;
   logic [4:0]           sel;
   logic [4-1:0][6-1:0]   ther, tap;
   logic [6-1:0]                  rank, rc_eff, iir_m;
@@ -27,11 +27,13 @@ module tb_codes;
     .clk_i (clk), .rst_ni (rst_n),
     .trim_i (trim), .ther_i (ther), .tap_i ('0), .iir_m_i ('0), .iir_rc_i (rank), .cal_i (1'b0),
     .eye_chk_i (eye),
-    .ovr_trim_i (1'b0), .ovr_th_i (1'b0), .ovr_tap_i (1'b0), .ovr_iir_m_i (1'b0),
-    .ovr_iir_rc_i (1'b0), .ovr_cal_i (1'b0),
-    .trim_f_i ('0), .th_f_i ('0), .tap_f_i ('0), .iir_m_f_i ('0), .iir_rc_f_i ('0), .cal_f_i (1'b0),
+    .ovr_th_i (1'b0), .ovr_tap_i (1'b0), .ovr_iir_m_i (1'b0), .ovr_iir_rc_i (1'b0),
+    .ovr_cal_i (1'b0),
+    .th_we_i (1'b0), .th_idx_i ('0), .th_val_i ('0), .tap_we_i (1'b0), .tap_idx_i ('0),
+    .tap_val_i ('0), .iir_m_we_i (1'b0), .iir_m_val_i ('0), .iir_rc_we_i (1'b0),
+    .iir_rc_val_i ('0), .cal_f_i (1'b0),
     .cal_o (cal), .tap_o (tap_o), .th_sign_o (th_sign), .th_mag_o (th_mag), .iir_m_o (iir_m),
-    .iir_r_o (r), .iir_c_o (c), .th_sel_o (sel), .trim_eff_o (trim_eff), .iir_rc_eff_o (rc_eff)
+    .iir_r_o (r), .iir_c_o (c), .th_sel_o (sel), .iir_rc_eff_o (rc_eff)
   );
 
   function automatic int sw(input int q);   // sampler q's word sent, signed

@@ -186,7 +186,7 @@ module tb_seq;
     for (int s = 0; s < 4; s++) l = {l, $sformatf(" %0d", tap_o[6*s +: 6])};
     for (int s = 0; s < 4; s++) l = {l, $sformatf(" %0d", dut.seq_ther[s])};
     l = {l, $sformatf(" %0d %0d", iir_m_o, dut.iir_rc_eff)};
-    for (int q = 0; q < 20; q++) l = {l, $sformatf(" %0d", $signed(dut.trim_eff[q]))};
+    for (int q = 0; q < 20; q++) l = {l, $sformatf(" %0d", $signed(dut.seq_trim[q]))};
     $display("%s", l);
   endtask
 
@@ -278,7 +278,7 @@ module tb_seq;
     end
     #100;
     for (int q = 0; q < 20; q++)
-      $display("trim %0d %0d %0d %0d", q, $signed(dut.trim_eff[q]), off[q],
+      $display("trim %0d %0d %0d %0d", q, $signed(dut.seq_trim[q]), off[q],
                th_sign_o[q] ? int'(th_mag_o[6*q +: 6]) : -int'(th_mag_o[6*q +: 6]));
     for (int s = 0; s < 4; s++) begin
       $display("tap %0d %0d", s, tap_o[6*s +: 6]);

@@ -102,11 +102,11 @@ decisions of all twenty samplers at those codes, and drive `therm_i`, `err_i`, `
 | `pilark_votes` | per-cycle statistics for the loops (trim ones, the threshold votes and the eye check's counts as wires; the sign-sign votes of the data-instant or the edge-based tap rule registered twice) |
 | `pilark_ss_loop` | one sign-sign loop (code 0..63, settled and saturated flags, background dead band); its window sum can be lent as a counter while the loop does not step |
 | `pilark_ther` | THER of one slice: coarse phase, then tracking |
-| `pilark_trim` | offset trim of the 20 samplers (binary search, check window): a counter a sampler (ten of them lent by the loops), one shared unit that decides and updates the samplers in turn |
+| `pilark_trim` | offset trim of the 20 samplers (binary search, check window): a counter a sampler (ten of them lent by the loops), one shared unit that decides and updates the samplers in turn; its trim registers are the trims in effect, forced ones (OVR.trim, TRIM[q]) included |
 | `pilark_seq` | the sequencer: phases, windows, time-outs, failure causes |
 | `pilark_thword` | the threshold-word engine: one pipeline for the 20 samplers in turn, the code nearest adapted + trim in volts (T, E and the DAC's volts from ROMs, a radix-8 search over the DAC's midpoints) |
-| `pilark_codes` | overrides, the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
-| `pilark_regs` | the register block |
+| `pilark_codes` | overrides (the forced codes are these registers, loaded by a frc write), the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
+| `pilark_regs` | the register block (a frc write decoded once into a strobe per group, the index and the clamped value, for the register that holds the code) |
 | `pilark_cdr` | the clock recovery: phase detector on symmetric transitions, PI loop with a sigma-delta onto the oscillator's fine code, the coarse code held, lock detector |
 | `pilark_logic` | the top |
 
@@ -396,7 +396,7 @@ finds the nearest code for each sampler in turn (a tie keeps the word in effect)
 adapted code or the trim at 0 the word is the other exactly. A loop's step is in every word
 within 25 cycles, inside the 33 cycles a window discards; so is the eye check's jump of up to
 about 30 codes (inside its 64-cycle wait) and a forced trim (OVR.trim); OVR.th's forced words are
-written every cycle.
+written at the write (the engine writes none while OVR.th is set).
 T(c) is the code whose threshold is two thirds of code c's in volts (a ROM in `pilark_tables_pkg`, from
 the threshold DAC's stated curve, `pilark.model.stated.VTH_POINTS`): the DAC compresses (3.4 mV a code
 near 0, 87 mV at 32, 108 mV at 63), and two thirds of the code, the first rule, put the top data
@@ -439,10 +439,33 @@ settled at 11.9 us (cal_done, no failure), and the model bench at tt, run again 
 tree (2026-12-20 00:48 to 00:54 UTC; its own CTLE pick, rd 7, cd 6), printed settle 11.1 us;
 at ss and ff (00:54 to 01:01 UTC) 25.5 and 11.7 us (the earlier RTL: 7.0 to 8.5 us).
 
-Overrides (register OVR, one bit per group): while set, the group's codes are the forced values
-written to its registers (TRIM, TH, TAP, IIR_M, IIR_RC, CTRL.cal_val) and its loop does not step
-(the trim and threshold phases are skipped; a forced loop counts as settled). A frc register reads
-the code in effect.
+Overrides (register OVR, one bit per group): while set, the group's loop does not step (the trim
+and threshold phases are skipped; a forced loop counts as settled) and the group's codes are held
+in the registers that drive them, which a write to the group's frc register loads: TH[q] the
+threshold word's register of sampler q and TAP[s], IIR_M, IIR_RC the tap, amplitude and tau rank
+registers (`pilark_codes`), TRIM[q] trim q of `pilark_trim` (the trim in effect, which the
+threshold-word engine reads). A forced code has no storage of its own, and `pilark_regs` decodes
+the write once (a strobe per group, the array index, the value: TRIM and TH clamped from -64 to
+-63 and TH converted to the sign and magnitude sent, once at the write). The semantics:
+
+- Setting the bit freezes the group's codes in effect (the adapted ones, or the last forced
+  ones); each write after it loads its code at the next `clk_i` edge, and the code holds until
+  the next write, the bit's clearing or the reset.
+- A write while the bit is 0 is ignored: the adapted code stays in effect (write OVR first,
+  then the codes).
+- Neither CTRL.restart nor the sequencer's start state clears a forced code: the loops' own
+  registers are cleared (they are not the codes in effect while forced), and `pilark_trim`
+  clears its trims at the start state only while OVR.trim is 0.
+- Clearing the bit: taps, IIR amplitude and tau rank are the loops' codes again at the next
+  edge, the threshold words the engine's within ThLatency (25 cycles); the trims stay at their
+  forced values until the sequencer's next start state (a CTRL.restart, or the start state in
+  progress), which clears them, and its trim phase searches from 0.
+
+CTRL.cal_val (OVR.cal) is a plain register, `cal_o` its value while OVR.cal is set. A frc
+register reads the code in effect (the register itself). Before this design (to 29858f7) each frc
+register stored its forced value in `pilark_regs` (316 flops with their write enables) and a
+multiplexer per code chose it under the override: a write while the bit was 0 was kept and took
+effect when the bit was set, and a forced trim was a value beside the found one.
 
 ## Tap rules (CTRL.edge_mode)
 
@@ -668,11 +691,11 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
 | 0x01 | CTRL | cal_val | 4 | rw | 0x0 | cal_o while OVR.cal is set |
 | 0x01 | CTRL | edge_mode | 5 | rw | 0x0 | tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions) |
-| 0x02 | OVR | trim | 0 | rw | 0x0 | drive TRIM[q] force values as the trims; skip the trim phase |
-| 0x02 | OVR | th | 1 | rw | 0x0 | drive TH[q] force values as the threshold words; skip the threshold phases |
-| 0x02 | OVR | tap | 2 | rw | 0x0 | drive TAP[s] force values; freeze the FIR loops |
-| 0x02 | OVR | iir_m | 3 | rw | 0x0 | drive the IIR_M force value; freeze its loop |
-| 0x02 | OVR | iir_rc | 4 | rw | 0x0 | drive the IIR_RC force value; freeze its loop |
+| 0x02 | OVR | trim | 0 | rw | 0x0 | hold the trims in effect, a TRIM[q] write loads trim q (a CTRL.restart keeps them); skip the trim phase. Cleared: the trims stay until the sequencer's next start state (a restart) clears them for its trim phase |
+| 0x02 | OVR | th | 1 | rw | 0x0 | hold the threshold words in effect, a TH[q] write loads word q; skip the threshold phases. Cleared: the adapted words within 25 cycles |
+| 0x02 | OVR | tap | 2 | rw | 0x0 | hold the FIR taps in effect, a TAP[s] write loads tap s; freeze the FIR loops. Cleared: the loops' codes |
+| 0x02 | OVR | iir_m | 3 | rw | 0x0 | hold the IIR amplitude in effect, an IIR_M write loads it; freeze its loop. Cleared: the loop's code |
+| 0x02 | OVR | iir_rc | 4 | rw | 0x0 | hold the IIR tau rank in effect, an IIR_RC write loads it; freeze its loop. Cleared: the loop's code |
 | 0x02 | OVR | cal | 5 | rw | 0x0 | drive CTRL.cal_val as cal_o |
 | 0x03 | CTLE | rd | 2:0 | rw | 0x7 | CTLE R DAC code (ctle_rd_o) |
 | 0x03 | CTLE | cd | 5:3 | rw | 0x4 | CTLE C DAC code (ctle_cd_o) |
