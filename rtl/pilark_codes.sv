@@ -28,11 +28,13 @@
 // to its frc register (TH[q], TAP[s], IIR_M, IIR_RC: pilark_regs' strobe, index and value, a word
 // clamped to -63..63 and converted to {word > 0, |word|} there once) loads the register; while the
 // bit is 0 the registers take the adapted codes (the engine's words) and a write is ignored.
-// Setting the bit so freezes the codes in effect, and nothing but a write or the reset moves them
-// (the sequencer's clears at a CTRL.restart reach the loops, not these registers). Under OVR.th
-// the port write takes the engine's write path (its sampler decoder, the index and value
-// multiplexed in): the engine writes no word, and the words need no second decoder. The trims in
-// effect are pilark_trim's registers, which OVR.trim and TRIM[q] load the same way.
+// Setting the bit so freezes the codes in effect, and while it is set nothing but a write or the
+// reset moves them (the sequencer's clears at a CTRL.restart reach the loops, not these
+// registers); the clk_i edge after the bit is cleared takes the adapted codes again (the words:
+// the engine's round, within ThLatency). Under OVR.th the port write takes the engine's write
+// path (its sampler decoder, the index and value multiplexed in): the engine writes no word, and
+// the words need no second decoder. The trims in effect are pilark_trim's registers, which
+// OVR.trim and TRIM[q] load the same way (pilark_trim's header).
 // The ROMs (T, E, vth_mv10, vth_pair, tau_rc) are in the generated pilark_tables_pkg
 // (pilark/logic/regmap.py --tables).
 // IIR time constant: the loop's code (and IIR_RC's forced value) is a rank of the tau-sorted

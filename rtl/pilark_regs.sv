@@ -2,19 +2,19 @@
 //
 // Writes take effect at the clk_i edge where reg_we_i is high; reads are combinational from
 // registers (reg_rdata_o follows reg_addr_i), and an address outside the map reads 0. A w1p field
-// gives a one-cycle pulse in the cycle after the write. A frc register has no storage here: a
-// write is decoded here once (a strobe per group, the array index, and the value converted and
-// clamped here once) and loads the register that holds the code for the lane (pilark_codes: the
-// threshold words, taps, IIR amplitude and tau rank; pilark_trim: the trims), which takes it while
-// the group's OVR bit is set and ignores it while the bit is 0; it reads the code in effect
-// (forced or adapted), that register itself. The index is the address less the array's offset:
-// the arrays sit on multiples of their sizes rounded up to a power of two (TAP 0x10, TRIM 0x20,
-// TH 0x40), so it is the address's low bits, no logic; the holder's own decoder of the index
-// (pilark_thword's and pilark_trim's sampler select, shared under the override) costs fewer cells
-// than twenty decoded strobes from here. The CTLE codes are a plain register,
-// and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE, CDR_ACQ: pilark_cdr's
-// inputs);
-// CDR_STATUS and CDR_INTEG read pilark_cdr's registered outputs.
+// gives a one-cycle pulse in the cycle after the write. A frc register has no storage here: its
+// write is decoded here once into a strobe per group, the array index and the value (TRIM and TH
+// clamped to -63..63, TH converted to the sign and magnitude sent), and loads the register that
+// drives the code (pilark_codes: the threshold words, taps, IIR amplitude and tau rank;
+// pilark_trim: the trims), which takes it while the group's OVR bit is set and ignores it while
+// the bit is 0; the read is the code in effect (forced or adapted), that register itself. The
+// index is the address less the array's offset; the arrays sit on multiples of their sizes
+// rounded up to a power of two (TAP 0x10, TRIM 0x20, TH 0x40), so it is the address's low bits.
+// It is decoded where the register is: the threshold words and the trims have a sampler decoder
+// for the engine's and the search's writes already, which the port write shares under the
+// override, where twenty strobes from here would need a second set of enables. The CTLE codes are
+// a plain register, and so are the clock recovery's controls (CDR_CTRL, CDR_LOCK, CDR_CODE,
+// CDR_ACQ: pilark_cdr's inputs); CDR_STATUS and CDR_INTEG read pilark_cdr's registered outputs.
 module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              clk_i,
   input  logic                              rst_ni,

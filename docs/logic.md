@@ -159,9 +159,49 @@ state or a flag has its reset, and the code outputs are at their start values fr
 
 ## Cells
 
-The flow's synthesis (`flow/run.sh`'s synthesis step alone: `make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=flow/config.mk synth`, the stock asap7 platform, slow Liberty) maps the flat logic
-of the working tree (2026-12-20 05:29 UTC) onto 11 736 cells (1 678 um^2), against 12 719
+The forced codes held in the code registers ("The sequencer", the Overrides paragraph; 2026-12-22):
+the flow's synthesis (`flow/run.sh`'s synthesis step alone: `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk synth` with NUM_CORES 1, the stock asap7 platform, slow Liberty)
+maps the flat logic onto 15 236 cells (2 096 um^2; working tree on 29858f7, 20:01 UTC, and the same on the RTL as committed, 20:17 UTC), against
+16 681 (2 318 um^2) for 29858f7 in the same kind of run (19:59 UTC): 1 445 fewer. The flops with a
+reset (DFFASRHQNx1) went from 1 398 to 1 082, the 316 of the forced storage that `pilark_regs`
+held (TRIM and TH 20 x 7 bits each, TAP 4 x 6, IIR_M and IIR_RC 6 each); the plain flops
+(DFFHQx4) stayed at 1 137; INVx1 2 456 to 2 432, BUFx2 1 028 to 900. The goal of at most 12 000
+cells is not met (3 236 over). A scratch copy of 29858f7 with that storage removed and nothing
+in its place (the frc registers held at their reset values: not a design, measured in the same
+kind of run before this change, not rerun here) gave 14 942: this design's load paths, hold
+multiplexers and single write decode cost about 300 cells over it. Yosys generic cells
+(`yosys -p "read_slang <rtl/ in pilark.logic.rtl.RTL_SOURCES order> --top pilark_logic; synth
+-top pilark_logic; stat"`, the same two RTLs, 19:59 and 20:02 UTC): 17 365 cells, 2 535 of them
+flops (`$_*DFF*_` cells), before; 16 365 and 2 219 after.
+
+Per module, from the same synthesis with the hierarchy kept (`SYNTH_HIERARCHICAL=1` on that
+command, 2026-12-22 20:05 to 20:07 UTC, each module on its own boundary, its submodules not
+included; that run stops after writing its statistics, at the constraints' reference pin (the
+clock pin of `cal_o`'s flop in `u_codes`, which the kept hierarchy names differently), and
+nothing but its statistics was used):
+
+| Module | 29858f7 | forced codes in the code registers |
+|---|---|---|
+| `pilark_regs` (the register block) | 2 355 | 949 |
+| `pilark_codes` (the code registers, overrides, tau ROM) | 1 512 | 1 088 |
+| `pilark_thword` (the shared threshold-word engine) | 1 377 | 1 369 |
+| `pilark_trim` (ten own counters, the serial unit, the trims) | 1 679 | 1 535 |
+| `pilark_seq` (sequencer, ten loops with THER's) | 2 782 | 2 783 |
+| `pilark_votes` | 2 182 | 2 155 |
+| `pilark_prbs_chk` | 710 | 768 |
+| `pilark_cdr` (the clock recovery's loop and lock) | 2 736 | 2 736 |
+| `pilark_fll` (its frequency acquisition) | 1 825 | 1 798 |
+| `pilark_logic` (with `pilark_deser2`, `pilark_decode`, `pilark_rst_sync`, `pilark_cdr_regs`) | 1 083 | 1 086 |
+| total | 18 241 | 16 267 |
+
+The modules whose RTL did not change (`pilark_prbs_chk`, `pilark_fll`, `pilark_votes`) moved by
++58, -27 and -27: ABC's variation between the two runs. `pilark_trim` came out 144 smaller
+although it gained the load path (its trims' registers now in their own block, apart from the
+search's state; not analysed further).
+
+Earlier (2026-12-20), before the clock recovery: the flow's synthesis (the same command) mapped
+the flat logic of the working tree (2026-12-20 05:29 UTC) onto 11 736 cells (1 678 um^2), against 12 719
 (1 799 um^2) for the RTL of a374b90 (the same run, 04:37 UTC) and 30 568 before the
 threshold-word engine was shared. Of the 11 736, 1 893 are flops (822 DFFASRHQNx1, the kit's only
 flop with a reset, and 1 071 DFFHQx4; 1 049 and 988 before), 1 483 are INVx1 (1 961 before) and
@@ -216,7 +256,7 @@ engine's midpoints as well moved the count by +33 and +39 cells: on changes this
 mapping moves the count by tens of cells either way (keeping `cal_o` a plain register alone gave
 +53).
 
-The flat netlist has no modules, so the count per module is from a second synthesis with the
+The flat netlist has no modules, so the count per module in that work was from a second synthesis with the
 hierarchy kept (`SYNTH_HIERARCHICAL=1` on that command, working tree, 2026-12-20 05:32 UTC; each
 module synthesised on its own boundary, 12 740 cells in all; the modules below the top that Yosys
 flattened into their parents are counted there), against the same run on the RTL of a374b90
@@ -449,10 +489,12 @@ the write once (a strobe per group, the array index, the value: TRIM and TH clam
 -63 and TH converted to the sign and magnitude sent, once at the write). The semantics:
 
 - Setting the bit freezes the group's codes in effect (the adapted ones, or the last forced
-  ones); each write after it loads its code at the next `clk_i` edge, and the code holds until
-  the next write, the bit's clearing or the reset.
+  ones); each write after it loads its code at the `clk_i` edge that takes the write, and the
+  code holds until the next write, the bit's clearing or the reset.
 - A write while the bit is 0 is ignored: the adapted code stays in effect (write OVR first,
-  then the codes).
+  then the codes). Chosen as the cheaper: the register's input already chooses the adapted code
+  while the bit is 0, where a write taken as a start value for the loop would need a load path
+  into each loop's own register (and the trim search would have to start from it).
 - Neither CTRL.restart nor the sequencer's start state clears a forced code: the loops' own
   registers are cleared (they are not the codes in effect while forced), and `pilark_trim`
   clears its trims at the start state only while OVR.trim is 0.

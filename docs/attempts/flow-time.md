@@ -189,6 +189,49 @@ detailed router 12.2 minutes and 78 CPU-minutes (passes: 4.2 minutes to 2,720 vi
    were run on them. What the goal needs is a change of architecture, not rewrites (pending
    logic-cells).
 
+7. **The forced codes in the registers that drive the codes** (2026-12-22, 19:57 to 20:25 UTC,
+   branch `frc` from 29858f7; toward the goal of at most 12 000 cells after the flow's
+   synthesis): a change of architecture, not a rewrite. Before it each frc register (TRIM[q],
+   TH[q], TAP[s], IIR_M, IIR_RC) stored its forced value in `pilark_regs` (316 flops with a reset,
+   each with its write enable) and a multiplexer per code in `pilark_codes` chose the forced or
+   the adapted code. Now a forced code has no storage of its own: `pilark_regs` decodes the write
+   once (a strobe per group, the array index, the value clamped and converted there) and the
+   write loads the register that drives the code while the group's OVR bit is set: the threshold
+   words' and the taps', IIR amplitude's and tau rank's registers of `pilark_codes`, and the
+   trims of `pilark_trim` (the trims in effect, which the threshold-word engine reads). The
+   threshold words and the trims take the port write through their existing write path (the
+   engine's and the search's sampler decoder), so no second decoder of 20 was added. A write
+   while the OVR bit is 0 is ignored (before, it was stored and took effect when the bit was
+   set); setting the bit freezes the codes in effect; CTRL.restart and the start state keep
+   every forced code, the trims included (docs/logic.md, "The sequencer", the Overrides
+   paragraph). The flow's synthesis alone (`make -f $FLOW_HOME/Makefile
+   DESIGN_CONFIG=flow/config.mk synth`, NUM_CORES 1, 38 to 40 s each): 16 681 cells (2 318 um^2)
+   on 29858f7 (19:59 UTC), 15 236 (2 096 um^2) with the change (20:01 UTC), -1 445; the flops with
+   a reset 1 398 to 1 082, the plain flops 1 137 both. A scratch copy with the forced storage
+   removed and nothing in its place (not a design; measured before this attempt, not rerun) gave
+   14 942: the load paths cost about 300 cells over it. Yosys generic cells (`synth -top
+   pilark_logic` on the `read_slang` reading): 17 365 to 16 365, flops 2 535 to 2 219. Per module
+   (the same synthesis with SYNTH_HIERARCHICAL=1, 20:05 to 20:07 UTC): `pilark_regs` 2 355 to 949,
+   `pilark_codes` 1 512 to 1 088, `pilark_trim` 1 679 to 1 535, the unchanged modules within
+   +-58 (docs/logic.md, "Cells"). A static timing of the two synthesised netlists (OpenSTA, slow
+   Liberty, ideal clocks, no wires; not the flow's timing): the worst register-to-register setup
+   slack on `clk_i` 209.7 ps before (in `pilark_cdr`) and 215.8 ps after (a THER loop's sum); the
+   new write paths from the register port 451 ps (a threshold word), 483 ps (a trim) and 832 ps (a
+   tap); `reg_rdata_o` 259.4 to 223.0 ps. Run on the RTL as committed (nice 5): the whole test
+   suite, `build/venv/bin/python -m pytest -q -n 4 tests`, 1 100 passed (20:17 to 20:18 UTC; the
+   13 new ones tests/test_rtl_frc.py's, on rtl/tb/tb_frc.sv in Icarus); the flow's synthesis
+   again, 15 236 (20:17 UTC); the logic, cdr and reset benches at tt (`signoff sim
+   signoff/pilark.toml logic --corner tt`, 20:18 to 20:19 UTC, 42 s; `cdr`, 20:19 to 20:21 UTC,
+   1.7 minutes; `reset`, 20:16 UTC, on the same RTL but its comments), whose every `name = value`
+   line of command.log is the same as in the clean-clone CI run of 62ad49d but the build and wall
+   seconds (logic: 77 the same, 7 timing lines; cdr: 451 and 16; reset: 2 and 0): the forced
+   codes are written by no case of these benches, and with every OVR bit 0 the code registers
+   take the same codes at the same edges as before. Not run: the whole flow (placement, routing,
+   the routed timing and its slacks), the logic and cdr benches at ss and ff, the lane, model and
+   mismatch benches (the mismatch bench's replay of `pilark_trim` got the new ports tied to 0;
+   its tests, tests/test_mismatch_bench.py, passed in the suite). Still 3 236 over the goal
+   (pending logic-cells).
+
 Not tried: moving signal routing off M2 (the lowest routing layer of the kit's platform) or
 other per-layer capacities of global routing, which would change the guides that the detailed
 router follows but not its two full passes.
