@@ -102,11 +102,11 @@ decisions of all twenty samplers at those codes, and drive `therm_i`, `err_i`, `
 | `pilark_votes` | per-cycle statistics for the loops (trim ones, the threshold votes and the eye check's counts as wires; the sign-sign votes of the data-instant or the edge-based tap rule registered twice) |
 | `pilark_ss_loop` | one sign-sign loop (code 0..63, settled and saturated flags, background dead band); its window sum can be lent as a counter while the loop does not step |
 | `pilark_ther` | THER of one slice: coarse phase, then tracking |
-| `pilark_trim` | offset trim of the 20 samplers (binary search, check window): a counter a sampler (ten of them lent by the loops), one shared unit that decides and updates the samplers in turn |
+| `pilark_trim` | offset trim of the 20 samplers (binary search, check window): a counter a sampler (ten of them lent by the loops), one shared unit that decides and updates the samplers in turn; its trim registers are the trims in effect, forced ones (OVR.trim, TRIM[q]) included |
 | `pilark_seq` | the sequencer: phases, windows, time-outs, failure causes |
 | `pilark_thword` | the threshold-word engine: one pipeline for the 20 samplers in turn, the code nearest adapted + trim in volts (T, E and the DAC's volts from ROMs, a radix-8 search over the DAC's midpoints) |
-| `pilark_codes` | overrides, the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
-| `pilark_regs` | the register block |
+| `pilark_codes` | overrides (the forced codes are these registers, loaded by a frc write), the threshold words' registers (written by `pilark_thword`, a tie keeps the word), the tau rank to {r, c}, registered code outputs |
+| `pilark_regs` | the register block (a frc write decoded once into a strobe per group, the index and the clamped value, for the register that holds the code) |
 | `pilark_cdr` | the clock recovery: phase detector on symmetric transitions, PI loop with a sigma-delta onto the oscillator's fine code, the coarse code held, lock detector |
 | `pilark_logic` | the top |
 
@@ -159,9 +159,49 @@ state or a flag has its reset, and the code outputs are at their start values fr
 
 ## Cells
 
-The flow's synthesis (`flow/run.sh`'s synthesis step alone: `make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=flow/config.mk synth`, the stock asap7 platform, slow Liberty) maps the flat logic
-of the working tree (2026-12-20 05:29 UTC) onto 11 736 cells (1 678 um^2), against 12 719
+The forced codes held in the code registers ("The sequencer", the Overrides paragraph; 2026-12-22):
+the flow's synthesis (`flow/run.sh`'s synthesis step alone: `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk synth` with NUM_CORES 1, the stock asap7 platform, slow Liberty)
+maps the flat logic onto 15 236 cells (2 096 um^2; working tree on 29858f7, 20:01 UTC, and the same on the RTL as committed, 20:17 UTC), against
+16 681 (2 318 um^2) for 29858f7 in the same kind of run (19:59 UTC): 1 445 fewer. The flops with a
+reset (DFFASRHQNx1) went from 1 398 to 1 082, the 316 of the forced storage that `pilark_regs`
+held (TRIM and TH 20 x 7 bits each, TAP 4 x 6, IIR_M and IIR_RC 6 each); the plain flops
+(DFFHQx4) stayed at 1 137; INVx1 2 456 to 2 432, BUFx2 1 028 to 900. The goal of at most 12 000
+cells is not met (3 236 over). A scratch copy of 29858f7 with that storage removed and nothing
+in its place (the frc registers held at their reset values: not a design, measured in the same
+kind of run before this change, not rerun here) gave 14 942: this design's load paths, hold
+multiplexers and single write decode cost about 300 cells over it. Yosys generic cells
+(`yosys -p "read_slang <rtl/ in pilark.logic.rtl.RTL_SOURCES order> --top pilark_logic; synth
+-top pilark_logic; stat"`, the same two RTLs, 19:59 and 20:02 UTC): 17 365 cells, 2 535 of them
+flops (`$_*DFF*_` cells), before; 16 365 and 2 219 after.
+
+Per module, from the same synthesis with the hierarchy kept (`SYNTH_HIERARCHICAL=1` on that
+command, 2026-12-22 20:05 to 20:07 UTC, each module on its own boundary, its submodules not
+included; that run stops after writing its statistics, at the constraints' reference pin (the
+clock pin of `cal_o`'s flop in `u_codes`, which the kept hierarchy names differently), and
+nothing but its statistics was used):
+
+| Module | 29858f7 | forced codes in the code registers |
+|---|---|---|
+| `pilark_regs` (the register block) | 2 355 | 949 |
+| `pilark_codes` (the code registers, overrides, tau ROM) | 1 512 | 1 088 |
+| `pilark_thword` (the shared threshold-word engine) | 1 377 | 1 369 |
+| `pilark_trim` (ten own counters, the serial unit, the trims) | 1 679 | 1 535 |
+| `pilark_seq` (sequencer, ten loops with THER's) | 2 782 | 2 783 |
+| `pilark_votes` | 2 182 | 2 155 |
+| `pilark_prbs_chk` | 710 | 768 |
+| `pilark_cdr` (the clock recovery's loop and lock) | 2 736 | 2 736 |
+| `pilark_fll` (its frequency acquisition) | 1 825 | 1 798 |
+| `pilark_logic` (with `pilark_deser2`, `pilark_decode`, `pilark_rst_sync`, `pilark_cdr_regs`) | 1 083 | 1 086 |
+| total | 18 241 | 16 267 |
+
+The modules whose RTL did not change (`pilark_prbs_chk`, `pilark_fll`, `pilark_votes`) moved by
++58, -27 and -27: ABC's variation between the two runs. `pilark_trim` came out 144 smaller
+although it gained the load path (its trims' registers now in their own block, apart from the
+search's state; not analysed further).
+
+Earlier (2026-12-20), before the clock recovery: the flow's synthesis (the same command) mapped
+the flat logic of the working tree (2026-12-20 05:29 UTC) onto 11 736 cells (1 678 um^2), against 12 719
 (1 799 um^2) for the RTL of a374b90 (the same run, 04:37 UTC) and 30 568 before the
 threshold-word engine was shared. Of the 11 736, 1 893 are flops (822 DFFASRHQNx1, the kit's only
 flop with a reset, and 1 071 DFFHQx4; 1 049 and 988 before), 1 483 are INVx1 (1 961 before) and
@@ -216,7 +256,7 @@ engine's midpoints as well moved the count by +33 and +39 cells: on changes this
 mapping moves the count by tens of cells either way (keeping `cal_o` a plain register alone gave
 +53).
 
-The flat netlist has no modules, so the count per module is from a second synthesis with the
+The flat netlist has no modules, so the count per module in that work was from a second synthesis with the
 hierarchy kept (`SYNTH_HIERARCHICAL=1` on that command, working tree, 2026-12-20 05:32 UTC; each
 module synthesised on its own boundary, 12 740 cells in all; the modules below the top that Yosys
 flattened into their parents are counted there), against the same run on the RTL of a374b90
@@ -396,7 +436,7 @@ finds the nearest code for each sampler in turn (a tie keeps the word in effect)
 adapted code or the trim at 0 the word is the other exactly. A loop's step is in every word
 within 25 cycles, inside the 33 cycles a window discards; so is the eye check's jump of up to
 about 30 codes (inside its 64-cycle wait) and a forced trim (OVR.trim); OVR.th's forced words are
-written every cycle.
+written at the write (the engine writes none while OVR.th is set).
 T(c) is the code whose threshold is two thirds of code c's in volts (a ROM in `pilark_tables_pkg`, from
 the threshold DAC's stated curve, `pilark.model.stated.VTH_POINTS`): the DAC compresses (3.4 mV a code
 near 0, 87 mV at 32, 108 mV at 63), and two thirds of the code, the first rule, put the top data
@@ -439,10 +479,35 @@ settled at 11.9 us (cal_done, no failure), and the model bench at tt, run again 
 tree (2026-12-20 00:48 to 00:54 UTC; its own CTLE pick, rd 7, cd 6), printed settle 11.1 us;
 at ss and ff (00:54 to 01:01 UTC) 25.5 and 11.7 us (the earlier RTL: 7.0 to 8.5 us).
 
-Overrides (register OVR, one bit per group): while set, the group's codes are the forced values
-written to its registers (TRIM, TH, TAP, IIR_M, IIR_RC, CTRL.cal_val) and its loop does not step
-(the trim and threshold phases are skipped; a forced loop counts as settled). A frc register reads
-the code in effect.
+Overrides (register OVR, one bit per group): while set, the group's loop does not step (the trim
+and threshold phases are skipped; a forced loop counts as settled) and the group's codes are held
+in the registers that drive them, which a write to the group's frc register loads: TH[q] the
+threshold word's register of sampler q and TAP[s], IIR_M, IIR_RC the tap, amplitude and tau rank
+registers (`pilark_codes`), TRIM[q] trim q of `pilark_trim` (the trim in effect, which the
+threshold-word engine reads). A forced code has no storage of its own, and `pilark_regs` decodes
+the write once (a strobe per group, the array index, the value: TRIM and TH clamped from -64 to
+-63 and TH converted to the sign and magnitude sent, once at the write). The semantics:
+
+- Setting the bit freezes the group's codes in effect (the adapted ones, or the last forced
+  ones); each write after it loads its code at the `clk_i` edge that takes the write, and the
+  code holds until the next write, the bit's clearing or the reset.
+- A write while the bit is 0 is ignored: the adapted code stays in effect (write OVR first,
+  then the codes). Chosen as the cheaper: the register's input already chooses the adapted code
+  while the bit is 0, where a write taken as a start value for the loop would need a load path
+  into each loop's own register (and the trim search would have to start from it).
+- Neither CTRL.restart nor the sequencer's start state clears a forced code: the loops' own
+  registers are cleared (they are not the codes in effect while forced), and `pilark_trim`
+  clears its trims at the start state only while OVR.trim is 0.
+- Clearing the bit: taps, IIR amplitude and tau rank are the loops' codes again at the next
+  edge, the threshold words the engine's within ThLatency (25 cycles); the trims stay at their
+  forced values until the sequencer's next start state (a CTRL.restart, or the start state in
+  progress), which clears them, and its trim phase searches from 0.
+
+CTRL.cal_val (OVR.cal) is a plain register, `cal_o` its value while OVR.cal is set. A frc
+register reads the code in effect (the register itself). Before this design (to 29858f7) each frc
+register stored its forced value in `pilark_regs` (316 flops with their write enables) and a
+multiplexer per code chose it under the override: a write while the bit was 0 was kept and took
+effect when the bit was set, and a forced trim was a value beside the found one.
 
 ## Tap rules (CTRL.edge_mode)
 
@@ -668,11 +733,11 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
 | 0x01 | CTRL | cal_val | 4 | rw | 0x0 | cal_o while OVR.cal is set |
 | 0x01 | CTRL | edge_mode | 5 | rw | 0x0 | tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions) |
-| 0x02 | OVR | trim | 0 | rw | 0x0 | drive TRIM[q] force values as the trims; skip the trim phase |
-| 0x02 | OVR | th | 1 | rw | 0x0 | drive TH[q] force values as the threshold words; skip the threshold phases |
-| 0x02 | OVR | tap | 2 | rw | 0x0 | drive TAP[s] force values; freeze the FIR loops |
-| 0x02 | OVR | iir_m | 3 | rw | 0x0 | drive the IIR_M force value; freeze its loop |
-| 0x02 | OVR | iir_rc | 4 | rw | 0x0 | drive the IIR_RC force value; freeze its loop |
+| 0x02 | OVR | trim | 0 | rw | 0x0 | hold the trims in effect, a TRIM[q] write loads trim q (a CTRL.restart keeps them); skip the trim phase. Cleared: the trims stay until the sequencer's next start state (a restart) clears them for its trim phase |
+| 0x02 | OVR | th | 1 | rw | 0x0 | hold the threshold words in effect, a TH[q] write loads word q; skip the threshold phases. Cleared: the adapted words within 25 cycles |
+| 0x02 | OVR | tap | 2 | rw | 0x0 | hold the FIR taps in effect, a TAP[s] write loads tap s; freeze the FIR loops. Cleared: the loops' codes |
+| 0x02 | OVR | iir_m | 3 | rw | 0x0 | hold the IIR amplitude in effect, an IIR_M write loads it; freeze its loop. Cleared: the loop's code |
+| 0x02 | OVR | iir_rc | 4 | rw | 0x0 | hold the IIR tau rank in effect, an IIR_RC write loads it; freeze its loop. Cleared: the loop's code |
 | 0x02 | OVR | cal | 5 | rw | 0x0 | drive CTRL.cal_val as cal_o |
 | 0x03 | CTLE | rd | 2:0 | rw | 0x7 | CTLE R DAC code (ctle_rd_o) |
 | 0x03 | CTLE | cd | 5:3 | rw | 0x4 | CTLE C DAC code (ctle_cd_o) |
