@@ -177,7 +177,7 @@ Every key of `signoff/pending` (CI prints the file whole, each key with its figu
 - `fault-layout`: the layout fault reruns the whole flow, so it runs with `--release` only, not in CI's run.
 - `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.0 minutes and 262.2 CPU-minutes in the last clean-clone run).
 - `flow-time`: the flow is over the 10 minutes it aims at.
-- `logic-cells`: the logic has 16,681 cells after the flow's synthesis (the table) against the goal of 12,000.
+- `logic-cells`: the logic has 15,236 cells after the flow's synthesis (the table) against the goal of 12,000.
 - `pilark:spec:cdr_jtol_40mhz`: the 40 MHz jitter tolerance, a model estimate, is short of 0.15 UIpp at every corner.
 - `cdr-bound-trusts-refclk`: the logic's bound on its own clock trusts the 156.25 MHz reference; a forced code reaches 4 GHz at ff only.
 - `cdr-lone-slip`: design fault: a lone cycle slip reads locked until its lock window's end.
@@ -196,7 +196,6 @@ Every key of `signoff/pending` (CI prints the file whole, each key with its figu
 - `pilark:spec:sampler_tail2_current`: the sampler's stage-2 tail current moves with the codes (at most 5 %).
 - `pilark:spec:offset_residual_outer`: the residual offset at the trained outer codes is over 8 mV.
 - `wire2x-clock-ff`: the doubled-wire study's clock bench at ff failed one seed's operating point.
-- `logic-clock-source`: design fault: the logic's 500 MHz clk_i has no designed source (nothing divides by 8).
 - `stretch-eye_14db`: the model's eye at 1e-6 over 14 dB at the trained codes is closed at every corner.
 - `stretch-eye_14db_width`: the same eye's width is 0 UI at every corner.
 

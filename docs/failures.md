@@ -730,8 +730,13 @@ with it (flow/run.sh on a copy, 2026-12-20), the register read path still the wo
 13,701 cells after the flow's synthesis (11,736 before; flow/run.sh on a copy of the tree with
 pilark_cdr inside, 2026-12-20). Cause: pilark_cdr (about 2,000 cells; its 169 flops all have an
 asynchronous reset) and its five registers. With the frequency acquisition (pilark_fll, its four
-verdict stages at 1 GHz, pilark_cdr_regs) 15,164 (signoff sim flow, working tree, 2026-12-21).
-(`signoff/pending`: logic-cells)
+verdict stages at 1 GHz, pilark_cdr_regs) 15,164 (signoff sim flow, working tree, 2026-12-21),
+16,681 with the lock that needs data, the register bounds and the lock that drops at a slip
+(2026-12-22). Partly mended: the forced codes now live in the registers that drive the codes
+(no forced storage in pilark_regs, 316 flops fewer): 15,236 (signoff sim of the flow at tt on
+c189829, 2026-12-22, 20:23 to 20:35 UTC, every flow row met). What the rest would need, from
+synthesis-only bounds, is in docs/attempts/flow-time.md ("The gap that is left"). (`signoff/pending`:
+logic-cells)
 
 ## dco scaled four times: a plain capacitor on each node squeezed the coarse range at ss
 For half its period jitter the ring was scaled four times (every device and bank capacitor), and
@@ -1041,7 +1046,7 @@ the doubled loads. Cause not found: the run was not repeated, and neither a diff
 state for the reference node nor a second solver (as the mismatch bench's retry on the default
 solver) was tried. Open (`signoff/pending`: wire2x-clock-ff).
 
-## (open: the flow not yet run) Logic: clk_i has no designed source
+## Logic: clk_i has no designed source
 The constraints (flow/pilark_logic.sdc) time pilark_logic on two clocks, clk_1g_i and clk_i, with
 coincident rising edges, and its header said both were the lane's oscillator divided by 4 and 8
 (circuits/wordclk.sp). wordclk divides by 4 only (its clk1g is clk_1g_i), and nothing in circuits/
@@ -1069,9 +1074,10 @@ the clean-clone CI run of 62ad49d); new project rows deser_clk500_skew (at most 
 deser_clk500_edges (0) and deser_clk500_count (at least 16). The constraints take the measured
 skew as clk_i's source latency (-0.1 / +0.1 ps) and keep their uncertainty for the drivers'
 mismatch and the wires to the logic. The logic's benches drive both clocks from one source with
-coincident edges, as the divider gives them, and are unchanged. Open until the flow has run on
-the new constraints (docs/attempts/clock-source.md, attempt 2; `signoff/pending`:
-logic-clock-source).
+coincident edges, as the divider gives them, and are unchanged. The flow on these constraints
+(signoff sim of the flow at tt on main, c189829, the 15,236-cell logic, 2026-12-22, 20:23 to
+20:35 UTC): setup +0.0337 / hold +0.0159 ns at the slow corner, +0.2050 / +0.0112 ns at the fast,
+0 route violations (docs/attempts/clock-source.md, attempt 2). Closed.
 
 ## Clock recovery: the lock held through slips in bursts (mended)
 The lock detector of `rtl/pilark_cdr.sv` read a vote window loud at 8 edge misses (CDR_DATA

@@ -80,8 +80,12 @@ Built 2026-12-22, 19:50 to 20:15 UTC, on branch clk500 from 29858f7.
   the main tree's flow runs timed (two clock ports with coincident edges, a tree each), with
   0.1 ps more pessimism on each side of the crossings' checks.
 
-Tests: the whole suite (`pytest -n 4 tests`, 1095 passed, 89 s) on the branch. Open: the flow
-(`signoff sim signoff/pilark.toml flow`) is not run on it. The skew is
+Tests: the whole suite (`pytest -n 4 tests`, 1095 passed, 89 s) on the branch. The flow
+(`signoff sim signoff/pilark.toml flow --corner tt`) on main after the merge of this branch and of
+the forced codes' change (c189829, the 15,236-cell logic; 2026-12-22, 20:23 to 20:35 UTC, 11.6
+minutes and 44 user CPU-minutes beside two other jobs): setup +0.0337 ns and hold +0.0159 ns at
+the slow corner, setup +0.2050 ns and hold +0.0112 ns at the fast one, 0 route violations: every
+flow row met on these constraints. Taken: the design fault leaves signoff/pending. The skew is
 of identical devices on equal loads with no mismatch (ASAP7 has no mismatch models) and no
 route. The margin runs with D3 (`signoff sim benches/deser.toml deser_margins --corner ss`, `make
 deser`'s configuration, nice 5, 2026-12-22, 20:10 to 20:15 UTC, 275 s wall, 32 runs): frame setup

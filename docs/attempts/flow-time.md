@@ -232,6 +232,48 @@ detailed router 12.2 minutes and 78 CPU-minutes (passes: 4.2 minutes to 2,720 vi
    its tests, tests/test_mismatch_bench.py, passed in the suite). Still 3 236 over the goal
    (pending logic-cells).
 
+   The flow on main after this change was merged with the transistor clock divider (c189829;
+   `signoff sim signoff/pilark.toml flow --corner tt`, 2026-12-22, 20:23 to 20:35 UTC, eight
+   threads beside two other jobs of one to three processes): 15 236 cells after synthesis, every
+   flow row met (setup +0.0337 / hold +0.0159 ns at the slow corner, +0.2050 / +0.0112 ns at the
+   fast, 0 route violations); the whole flow 11.6 minutes wall and 44.4 user CPU-minutes; the
+   detailed router 6.0 minutes wall and 37.5 CPU-minutes (user and system; violations 3 540, 341,
+   155, 1, 0 over five passes). Before it, inside the clean-clone CI run of 62ad49d (the 16 681-cell
+   logic, beside the other benches): the flow 18.0 minutes (1 080 s), the detailed router 10.9
+   minutes wall and 40.3 CPU-minutes. The two runs had different work beside them, so the wall
+   times are not a like-for-like comparison; the router's CPU fell by 7 %.
+
+### The gap that is left
+
+Bounds from the flow's synthesis alone (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+synth` on scratch copies of the RTL of 29858f7, one thread, 2026-12-22, 19:57 to 20:20 UTC; each
+copy a measurement of what a part costs, not a design):
+
+| copy of the RTL of 29858f7 | cells | against 16 681 |
+|---|---|---|
+| as it is | 16 681 | 0 |
+| ABC's area script (ABC_AREA=1) in place of its speed script | 16 937 | +256 |
+| every asynchronous reset made synchronous (the same clear, in the D logic) | 17 922 | +1 241 |
+| the forced-code storage held at its reset values (the bound of attempt 7) | 14 942 | -1 739 |
+| the clock recovery's phase-detector flags replaced by one gate each (the bound of sharing them with pilark_votes) | 16 418 | -263 |
+| the register read multiplexer removed (reg_rdata_o 0; Yosys then also removes what only the reads observe) | 15 620 | -1 061 |
+
+Per module, the same synthesis with SYNTH_HIERARCHICAL=1 on 29858f7 (18 805 in all, ABC per
+module): pilark_cdr 2 736, pilark_fll 1 838, pilark_regs 2 355, pilark_votes 2 174, pilark_trim
+1 679, pilark_codes 1 512, pilark_thword 1 369, the ten pilark_ss_loop 2 377 (235 to 250 each),
+pilark_seq 715, the four pilark_ther 100, pilark_prbs_chk 733, pilark_decode 549, pilark_deser2 333,
+pilark_cdr_regs 286. After attempt 7, 3 236 cells remain over the goal. No single part left is
+that large: the read multiplexer (about 1 000 by its bound; the register map reads every code
+back, as the README states it), the shared phase-detector flags (about 260 at most), one
+register stage fewer in pilark_deser2 (80 flops, not tried), and one step unit shared by the
+eight slice loops in place of eight (an estimate of 400 to 600 from the loops' 237 cells each, not
+tried: it moves each loop's step by up to seven cycles, into the 8 cycles of slack of the windows'
+33-cycle wait, and with it the closed-loop trajectories, so the benches' figures would not stay the
+same by construction). Together these reach about 14 000, not 12 000; the rest would need fewer
+functions (a trim that searches one sampler at a time, 20 times longer, against the settle row;
+fewer parallel loops), which the goal's condition (every logic bench and cdr bench figure the same
+or better) excludes. logic-cells stays pending with attempts 4, 6 and 7 and this bound.
+
 Not tried: moving signal routing off M2 (the lowest routing layer of the kit's platform) or
 other per-layer capacities of global routing, which would change the guides that the detailed
 router follows but not its two full passes.
