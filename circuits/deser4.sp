@@ -115,6 +115,12 @@
 *   outputs of all twenty change after the rising edge of clk1g, from the two simulated, each other
 *   phase by its offset (identical cells): a clk1g edge takes the word that settled that much less
 *   than 1 ns before it and holds until the earliest change after it.)
+*   With the divider's third flop (clk500, circuits/wordclk.sp; the same bench, working tree,
+*   2026-12-22, 19:59 to 20:02 UTC, tt / ss / ff): bit errors and misaligned words as above, the
+*   divider 16.5 / 14.3 / 19.6 fJ a word, q after clk1g 457.8 to 681.8 / 465.7 to 689.6 / 452.8 to
+*   677.2 ps (clk1g leaves 3.3 to 5.3 ps later, D3's clock gates on the counter's clock); the
+*   margins at ss with it (20:10 to 20:15 UTC): frame setup 78.1, frame hold 91.8, data setup
+*   68.4, data hold 82.0 ps.
 *   Margins at ss (`signoff sim benches/deser.toml deser_margins --corner ss`, `make deser`'s
 *   configuration, the first start state, 6 words a run, bisection to 2 ps, each within 2 ps below
 *   the edge found; run on the deck before its last changes: the trapezoidal rule, a 5 ps step and
