@@ -51,6 +51,7 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
   input  logic [CodeW-1:0]                  iir_rc_i,
   input  logic                              cal_i,
   input  logic                              eye_chk_i,   // error samplers at E(THER)
+  input  logic                              inner_i,    // error samplers at V(T(THER)) / 2
   // overrides and the frc writes (pilark_regs: a strobe per group, the index, the value)
   input  logic                              ovr_th_i,
   input  logic                              ovr_tap_i,
@@ -94,6 +95,7 @@ module pilark_codes import pilark_pkg::*; import pilark_tables_pkg::*; (
     .ther_i,
     .trim_i,
     .eye_chk_i,
+    .inner_i,
     .sel_o     (th_sel_o),
     .tie_o     (w_tie),
     .ready_o   (w_ready),

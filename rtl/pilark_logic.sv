@@ -151,12 +151,18 @@ module pilark_logic import pilark_pkg::*; (
   logic [6:0]                  m_vote, tau_vote;
   logic                        votes_valid;
   logic                        edge_mode;     // CTRL.edge_mode: the tap rule
+  logic                        two_level_reg; // CTRL.two_level
+  logic                        two_level;     // the two-level rules (CTRL.two_level, edge_mode 0)
+  logic                        inner;         // their inner window (pilark_seq)
+  assign two_level = two_level_reg && !edge_mode;
 
   pilark_votes u_votes (
     .clk_i,
     .rst_ni       (rst_sync_n),
     .valid_i     (pair_valid),
     .edge_mode_i (edge_mode),
+    .two_level_i (two_level),
+    .inner_i     (inner),
     .therm_i     (dec_therm),
     .err_i       (dec_err),
     .edge_i      (dec_edge),
@@ -201,6 +207,8 @@ module pilark_logic import pilark_pkg::*; (
     .rst_ni       (rst_sync_n),
     .restart_i    (restart || !votes_valid),
     .bg_adapt_i   (bg_adapt),
+    .two_level_i  (two_level),
+    .inner_o      (inner),
     .ovr_trim_i   (ovr_trim),
     .ovr_th_i     (ovr_th),
     .ovr_tap_i    (ovr_tap),
@@ -249,6 +257,7 @@ module pilark_logic import pilark_pkg::*; (
     .iir_rc_i     (seq_iir_rc),
     .cal_i        (seq_cal),
     .eye_chk_i    (eye_chk),
+    .inner_i      (inner),
     .ovr_th_i     (ovr_th),
     .ovr_tap_i    (ovr_tap),
     .ovr_iir_m_i  (ovr_iir_m),
@@ -387,6 +396,7 @@ module pilark_logic import pilark_pkg::*; (
     .bg_adapt_o   (bg_adapt),
     .cal_val_o    (cal_val),
     .edge_mode_o  (edge_mode),
+    .two_level_o  (two_level_reg),
     .ovr_trim_o   (ovr_trim),
     .ovr_th_o     (ovr_th),
     .ovr_tap_o    (ovr_tap),

@@ -104,6 +104,20 @@ package pilark_pkg;
   // past the band stepped it at 235.7 us and back at 261.8 us, and the amplitude with it, so
   // that the codes settled only at 262.8 us (Pilark logic, "The sequencer").
   localparam int unsigned DeadBandTau  = 256;
+  // Under the two-level rules a loop decides on the sum of a window pair, the outer window's
+  // level-3 votes and the inner window's level-2 votes (pilark_seq): twice the votes, the sum's
+  // sigma sqrt(2) times a window's. The FIR's band doubled (32: 1.4 sigma of the pair, holding a
+  // tap at its zero against most windows' noise; the nearer of two codes is NearHold's, in
+  // pilark_ss_loop). The amplitude's 96, 2 sigma of the pair as 64 is of a window: at 64 it moved
+  // by two codes late in the clock recovery bench's runs at -200 ppm (settled only within their
+  // last 8.5 us). The time constant's stays 256 (5.7 sigma of the pair), with Persist and
+  // NearHold; in the background under these rules it is not paced by the amplitude's reversals
+  // (pilark_seq), which the amplitude's band makes rare (with the pacing kept, the index never
+  // stepped in the background and the nominal channel at tt kept C code 1: docs/logic.md, "Rules
+  // for the widest eye").
+  localparam int unsigned DeadBandFirTwo  = 2 * DeadBandFir;
+  localparam int unsigned DeadBandIirMTwo = 96;
+  localparam int unsigned DeadBandTauTwo  = DeadBandTau;
   // The IIR time-constant loop steps only after the amplitude loop has reversed its direction
   // TauPaceRevs times since the time constant's last step: a step of the index moves the
   // amplitude the lane needs by up to about 10 codes, and the time-constant votes are only

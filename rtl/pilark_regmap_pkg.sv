@@ -46,12 +46,19 @@ package pilark_regmap_pkg;
   localparam int unsigned PILARK_CTRL_CAL_VAL_LSB = 4;
   localparam int unsigned PILARK_CTRL_CAL_VAL_WIDTH = 1;
   localparam logic [0:0] PILARK_CTRL_CAL_VAL_RESVAL = 1'h0;
-  // edge_mode (rw): tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-
-  //   based (the FIR vote at the data instant, the IIR's amplitude and time constant on the
-  //   edge bit against D-3 and D-4 on symmetric transitions)
+  // edge_mode (rw): tap rules: 0 data-instant sign-sign on the error bit (the set that
+  //   two_level chooses), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude
+  //   and time constant on the edge bit against D-3 and D-4 on symmetric transitions)
   localparam int unsigned PILARK_CTRL_EDGE_MODE_LSB = 5;
   localparam int unsigned PILARK_CTRL_EDGE_MODE_WIDTH = 1;
   localparam logic [0:0] PILARK_CTRL_EDGE_MODE_RESVAL = 1'h0;
+  // two_level (rw): with edge_mode 0: 1 the two-level rules (the data-instant votes on the
+  //   level-3 and the level-2 decisions in alternate windows, the error sampler at THER and at
+  //   half of T(THER) in volts, the loops stepped on the pair's sum, the time constant on D-4),
+  //   0 the data-instant rules (the default)
+  localparam int unsigned PILARK_CTRL_TWO_LEVEL_LSB = 6;
+  localparam int unsigned PILARK_CTRL_TWO_LEVEL_WIDTH = 1;
+  localparam logic [0:0] PILARK_CTRL_TWO_LEVEL_RESVAL = 1'h0;
 
   // OVR: override bit per code group
   localparam logic [7:0] PILARK_OVR_OFFSET = 8'h02;

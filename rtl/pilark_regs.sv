@@ -29,6 +29,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic                              bg_adapt_o,
   output logic                              cal_val_o,
   output logic                              edge_mode_o,
+  output logic                              two_level_o,
   output logic                              ovr_trim_o,
   output logic                              ovr_th_o,
   output logic                              ovr_tap_o,
@@ -149,6 +150,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
       bg_adapt_o   <= PILARK_CTRL_BG_ADAPT_RESVAL;
       cal_val_o    <= PILARK_CTRL_CAL_VAL_RESVAL;
       edge_mode_o  <= PILARK_CTRL_EDGE_MODE_RESVAL;
+      two_level_o  <= PILARK_CTRL_TWO_LEVEL_RESVAL;
       ovr_trim_o   <= PILARK_OVR_TRIM_RESVAL;
       ovr_th_o     <= PILARK_OVR_TH_RESVAL;
       ovr_tap_o    <= PILARK_OVR_TAP_RESVAL;
@@ -177,6 +179,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         bg_adapt_o <= wdata_i[PILARK_CTRL_BG_ADAPT_LSB];
         cal_val_o  <= wdata_i[PILARK_CTRL_CAL_VAL_LSB];
         edge_mode_o <= wdata_i[PILARK_CTRL_EDGE_MODE_LSB];
+        two_level_o <= wdata_i[PILARK_CTRL_TWO_LEVEL_LSB];
       end
       if (wr_ovr) begin
         ovr_trim_o   <= wdata_i[PILARK_OVR_TRIM_LSB];
@@ -229,6 +232,7 @@ module pilark_regs import pilark_pkg::*; import pilark_regmap_pkg::*; (
         rdata_o[PILARK_CTRL_BG_ADAPT_LSB] = bg_adapt_o;
         rdata_o[PILARK_CTRL_CAL_VAL_LSB]  = cal_val_o;
         rdata_o[PILARK_CTRL_EDGE_MODE_LSB] = edge_mode_o;
+        rdata_o[PILARK_CTRL_TWO_LEVEL_LSB] = two_level_o;
       end
       PILARK_OVR_OFFSET: begin
         rdata_o[PILARK_OVR_TRIM_LSB]   = ovr_trim_o;

@@ -44,10 +44,17 @@
 //                FAIL.eye_closed: a closed eye on which no loop saturates. Fixed length.
 //   SeqDone      first pass over: cal_done_o if no failure; the loops go on while bg_adapt_i,
 //                with windows four times longer and a dead band on every loop (pilark_pkg).
-// The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (the reset default:
-// docs/logic.md, "Tap rules") or edge-based (for the clock that pilark_cdr positions: the FIR vote
+// The tap votes follow the rule of CTRL.edge_mode (pilark_votes): data-instant (docs/logic.md,
+// "Tap rules") or edge-based (for the clock that pilark_cdr positions: the FIR vote
 // the data-instant one, the IIR votes on the edge bits against D-3 and D-4: docs/logic.md, "Edge
-// rules beside a CDR").
+// rules beside a CDR"), or, with two_level_i (CTRL.two_level, edge_mode 0), two-level: the
+// windows of the threshold tracking, the tap adaptation and the background adaptation alternate,
+// outer (inner_o 0: the error samplers at THER, the votes on the level-3 decisions) and inner
+// (inner_o 1: the error samplers at half of T(THER) in volts, the votes on the level-2
+// decisions); THER steps at the end of an outer window only, the tap loops at the end of an inner
+// window on the sum of the pair (their sums kept through the inner window's discarded cycles),
+// so that they null the two levels' residuals together (docs/logic.md, "Rules for the widest
+// eye"; selectable, not the reset). The pair starts outer at every change of state.
 // A time-out sets its cause and moves on to the next phase (but SeqCdrWait's, which waits on for
 // the lock); a saturation sets its cause and the loop stays at its limit; without a clock
 // recovery, or once it has locked, the sequencer always runs to SeqDone, so that every cause is
@@ -64,6 +71,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   input  logic                              rst_ni,
   input  logic                              restart_i,
   input  logic                              bg_adapt_i,
+  input  logic                              two_level_i,    // the two-level rules
   input  logic                              ovr_trim_i,
   input  logic                              ovr_th_i,
   input  logic                              ovr_tap_i,
@@ -100,6 +108,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   output logic [NumSlices-1:0]              sat_ther_o,
   output logic [NumSamplers-1:0]            sat_trim_o,
   output logic                              eye_chk_o,      // error samplers at E(THER)
+  output logic                              inner_o,        // two-level: the inner window
   output logic [NumSlices-1:0]              eye_closed_o,
   output logic                              fail_o,
   output logic                              cal_done_o,
@@ -174,6 +183,27 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     endcase
   end
 
+  // The two-level rules' window pair: half_q 1 in the inner window, toggled at each window's end
+  // in the states that adapt the taps (taps_on, below); 0 at every change of state. inner_o
+  // reaches the votes and the threshold-word engine; the window's WaitCycles discard the
+  // engine's ThLatency after the toggle, as after a step.
+  logic half_q, step_half_q, pair_on, ther_step, tap_step, tap_keep;
+  always_ff @(posedge clk_i) begin
+    if (restart_i || moving || !pair_on) begin
+      half_q      <= 1'b0;
+      step_half_q <= 1'b0;
+    end else if (last) begin
+      half_q      <= !half_q;
+      step_half_q <= half_q;     // the window that ends: its step comes in the next cycle
+    end
+  end
+  assign inner_o   = pair_on && half_q;
+  // THER steps after an outer window, the tap loops after an inner one (every window without the
+  // pair); in the inner window's discarded cycles the tap loops keep the outer window's sum
+  assign ther_step = step_q && !(pair_on && step_half_q);
+  assign tap_step  = step_q && (!pair_on || step_half_q);
+  assign tap_keep  = inner_o;
+
   always_ff @(posedge clk_i) begin
     if (restart_i || moving) begin
       win_q <= '0;
@@ -213,6 +243,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   assign fir_en        = taps_on && !ovr_tap_i;
   assign m_en          = taps_on && !ovr_iir_m_i;
   assign tau_en        = taps_on && !ovr_iir_rc_i && tau_go_q;
+  assign pair_on       = two_level_i && taps_on;
 
   // ---- Window sums lent as counters ---------------------------------------------------------
   // A loop that does not step in a phase lends its window sum (pilark_ss_loop, cnt_mode_i) as a
@@ -224,8 +255,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   // over the check's counting cycles. The other samplers' trim counters are pilark_trim's own.
   logic                                  lend_trim, lend_eye, eye_acc, acc_eye;
   logic [NumSlices-1:0][3:0]             fir_cnt, ther_cnt;
-  logic [NumSlices-1:0][11:0]            fir_acc, ther_acc;
-  logic [13:0]                           m_acc, tau_acc;
+  // (the tap loops' sums one bit wider than a window needs: the two-level rules sum a pair)
+  logic [NumSlices-1:0][12:0]            fir_acc;
+  logic [NumSlices-1:0][11:0]            ther_acc;
+  logic [14:0]                           m_acc, tau_acc;
   logic [NumSamplers-1:0][TrimCntW-1:0]  lent_ones;
   logic [NumSlices-1:0]                  err_high;   // the coarse phase's verdicts
 
@@ -247,7 +280,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     lent_ones[6] = tau_acc[TrimCntW-1:0];
   end
   logic unused_lent;   // the IIR sums' upper bits: a count of 256 at most
-  assign unused_lent = ^{m_acc[13:TrimCntW], tau_acc[13:TrimCntW]};
+  assign unused_lent = ^{m_acc[14:TrimCntW], tau_acc[14:TrimCntW]};
 
   pilark_trim u_trim (
     .clk_i,
@@ -277,7 +310,7 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
       .coarse_en_i   (coarse_en),
       .track_en_i    (ther_track_en),
       .acc_en_i      (acc_eye),
-      .step_i        (step_q),
+      .step_i        (ther_step),
       .db_en_i       (bg),
       .high_i        (err_high[s]),
       .vote_i        (ther_vote_i[s]),
@@ -292,17 +325,21 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
 
     pilark_ss_loop #(
       .VoteW    (5),
-      .AccW     (12),
+      .AccW     (13),
       .Start    (TapStart),
-      .DeadBand (DeadBandFir)
+      .DeadBand (DeadBandFir),
+      .DeadBandTwo (DeadBandFirTwo),
+      .NearHold (1'b1)
     ) u_fir (
       .clk_i,
       .rst_ni,
       .clear_i    (clear),
       .en_i       (fir_en),
       .acc_en_i   (acc_eye),
-      .step_i     (step_q),
+      .keep_i     (tap_keep),
+      .step_i     (tap_step),
       .db_en_i    (bg),
+      .two_i      (pair_on),
       .vote_i     (fir_vote_i[s]),
       .load_i     (1'b0),
       .load_val_i ('0),
@@ -318,9 +355,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
 
   pilark_ss_loop #(
     .VoteW    (7),
-    .AccW     (14),
+    .AccW     (15),
     .Start    (IirMStart),
     .DeadBand (DeadBandIirM),
+    .DeadBandTwo (DeadBandIirMTwo),
     .Ripple   (1'b1)
   ) u_iir_m (
     .clk_i,
@@ -328,8 +366,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .clear_i    (clear),
     .en_i       (m_en),
     .acc_en_i   (acc_en),
-    .step_i     (step_q),
+    .keep_i     (tap_keep),
+    .step_i     (tap_step),
     .db_en_i    (bg),
+    .two_i      (pair_on),
     .vote_i     (m_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),
@@ -348,15 +388,19 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
   // amplitude; with the amplitude lagging, the residual looks like too short a tau).
   logic [1:0] m_revs_q;
   logic       tau_step, m_paced;
-  assign m_paced  = (m_revs_q >= 2'(TauPaceRevs)) || m_sat || ovr_iir_m_i;
-  assign tau_step = step_q && m_paced;
+  // (in the background under the two-level rules the amplitude's band holds it still, so its
+  // reversals do not pace the time constant there: its own band, Persist and NearHold do)
+  assign m_paced  = (m_revs_q >= 2'(TauPaceRevs)) || m_sat || ovr_iir_m_i || (bg && pair_on);
+  assign tau_step = tap_step && m_paced;
 
   pilark_ss_loop #(
     .VoteW    (7),
-    .AccW     (14),
+    .AccW     (15),
     .Start    (IirRcStart),
     .DeadBand (DeadBandTau),
+    .DeadBandTwo (DeadBandTauTwo),
     .Persist  (1'b1),
+    .NearHold (1'b1),
     .Ripple   (1'b1)
   ) u_iir_rc (
     .clk_i,
@@ -364,8 +408,10 @@ module pilark_seq import pilark_pkg::*; import pilark_regmap_pkg::*; (
     .clear_i    (clear),
     .en_i       (tau_en),
     .acc_en_i   (acc_en),
+    .keep_i     (tap_keep),
     .step_i     (tau_step),
     .db_en_i    (bg),
+    .two_i      (pair_on),
     .vote_i     (tau_vote_i),
     .load_i     (1'b0),
     .load_val_i ('0),

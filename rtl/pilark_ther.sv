@@ -68,6 +68,8 @@ module pilark_ther import pilark_pkg::*; (
     .clear_i,
     .en_i       (track_en_i),
     .acc_en_i,
+    .keep_i     (1'b0),
+    .two_i      (1'b0),
     .step_i,
     .db_en_i,
     .vote_i,

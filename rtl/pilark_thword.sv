@@ -3,7 +3,9 @@
 // threshold DAC's signed curve (pilark_tables_pkg::vth_mv10, 0.1 mV a unit), a the sampler's
 // adapted code and t its trim in effect (two's complement). The adapted code of slice s's
 // samplers: w = 0 bottom data -T(THER_s), w = 2 top data +T(THER_s), w = 3 error THER_s (E(THER_s)
-// in the eye check), w = 1 middle data and w = 4 edge 0; T(c) = argmin_k |vth(k) - 2/3 vth(c)| and
+// in the eye check; in the two-level rules' inner window, inner_i, half of V(T(THER_s)): about
+// the level-2 mean, 1/3 of the outer level), w = 1 middle data and w = 4 edge 0;
+// T(c) = argmin_k |vth(k) - 2/3 vth(c)| and
 // E(c) = argmin_k |vth(k) - 3/4 vth(c)| are the ROMs two_thirds and eye_code. A tie between two
 // codes goes to the smaller magnitude (pilark.logic.regmap.nearest_code) unless the word in effect is
 // the other one, which stays (pilark_codes; a tie keeps the word); a target beyond code 63's
@@ -19,9 +21,11 @@
 //
 // Pipeline (a stage a clock cycle; no ROM read and compare in one cycle):
 //   S0  sampler sel_o: its THER (4:1) through the ROM T or E (or THER itself, or 0) -> |a| and
-//       sign; its trim (20:1) -> |t| and sign
+//       sign, and whether V(a) is halved (the error sampler in the inner window); its trim
+//       (20:1) -> |t| and sign
 //   S1  the ROM vth_mv10 of |a| and of |t|
-//   S2  the signed sum of the two, then its magnitude, doubled: x2 = 2 |V(a) + V(t)|, and sign
+//   S2  the signed sum of the two (V(a) halved where marked, 0.05 mV dropped), then its
+//       magnitude, doubled: x2 = 2 |V(a) + V(t)|, and sign
 //   CH  the magnitude's upper three bits h: the count of j = 1..7 with x2 > vth_pair(8 j), seven
 //       comparisons against constants (vth_pair(k) = vth_mv10(k-1) + vth_mv10(k), the doubled
 //       midpoint between codes k-1 and k)
@@ -38,6 +42,7 @@ module pilark_thword import pilark_pkg::*; import pilark_tables_pkg::*; (
   input  logic [NumSlices-1:0][CodeW-1:0]   ther_i,
   input  logic [NumSamplers-1:0][TrimW-1:0] trim_i,      // trims in effect (two's complement)
   input  logic                              eye_chk_i,   // error samplers at E(THER)
+  input  logic                              inner_i,     // error samplers at V(T(THER)) / 2
   output logic [4:0]                        sel_o,       // the sampler taken in this cycle
   output logic                              ready_o,     // the pipeline holds words
   output logic [4:0]                        q_o,         // the sampler of this cycle's word
@@ -94,16 +99,18 @@ module pilark_thword import pilark_pkg::*; import pilark_tables_pkg::*; (
   always_comb begin
     unique case (w_q)
       3'(SmpBottom), 3'(SmpTop): a_mag = two_thirds(ther);
-      3'(SmpErr):                a_mag = eye_chk_i ? eye_code(ther) : ther;
+      3'(SmpErr):                a_mag = eye_chk_i ? eye_code(ther) :
+                                         inner_i   ? two_thirds(ther) : ther;
       default:                   a_mag = '0;   // middle data, edge
     endcase
   end
 
-  logic             an0_q, tn0_q;
+  logic             an0_q, tn0_q, ah0_q;
   logic [CodeW-1:0] am0_q, tm0_q;
   always_ff @(posedge clk_i) begin
     am0_q <= a_mag;
     an0_q <= (w_q == 3'(SmpBottom));
+    ah0_q <= (w_q == 3'(SmpErr)) && inner_i && !eye_chk_i;
     // -64 (outside -63..63) cannot come here: the search stays in -63..63 and pilark_regs clamps
     // a forced trim at the write
     tm0_q <= trim[TrimW-1] ? CodeW'(7'd0 - trim) : trim[CodeW-1:0];
@@ -112,9 +119,10 @@ module pilark_thword import pilark_pkg::*; import pilark_tables_pkg::*; (
 
   // ---- S1: volts ---------------------------------------------------------------------------------
   logic        an1_q, tn1_q;
-  logic [10:0] va1_q, vt1_q;
+  logic [10:0] va0, va1_q, vt1_q;
+  assign va0 = vth_mv10(am0_q);
   always_ff @(posedge clk_i) begin
-    va1_q <= vth_mv10(am0_q);
+    va1_q <= ah0_q ? {1'b0, va0[10:1]} : va0;
     vt1_q <= vth_mv10(tm0_q);
     an1_q <= an0_q;
     tn1_q <= tn0_q;

@@ -19,9 +19,10 @@
 //                 symbols. Polarity + is a level >= 2, the bit u2. A positive vote means too
 //                 little tap in both rule sets (pilark_seq raises the FIR tap, the IIR amplitude,
 //                 the IIR time constant).
-//     data-instant (edge_mode_i = 0, the reset default): over the symbols D0 decided as level 3
-//                 (u3 = 1, not a bubble), whose error bit e says whether the sample at the data
-//                 instant is above THER (tracked to the median of the level-3 samples). A vote is
+//     data-instant (edge_mode_i = 0, two_level_i = 0, the reset default): over the symbols D0
+//                 decided as level 3 (u3 = 1, not a bubble), whose error bit e says whether the
+//                 sample at the data instant is above THER (tracked to the median of the level-3
+//                 samples). A vote is
 //                 (2e - 1) * sgn(D-k): +1 when e agrees with the polarity of D-1 (FIR, per slice of
 //                 D0), of D-2 (IIR amplitude, all slices) or of D-3 (IIR time constant, all
 //                 slices), -1 otherwise. e agreeing with D-k means a positive residual k-th
@@ -56,11 +57,34 @@
 //                 data-instant rules' time-constant loop reacts (docs/attempts/edge-rules.md).
 //                 Held 0.14 UI early of the peak the edge rules ran the time constant to 39 ps and
 //                 closed the eye (model runs at fixed phases).
+//     two-level (edge_mode_i = 0, two_level_i = 1; docs/logic.md, "Rules for the widest eye"):
+//                 the data-instant votes over two windows, the error sampler at THER in the
+//                 first (outer) and at an inner target (half of T(THER) in volts, about the
+//                 level-2 mean: pilark_thword) in the second (inner_i): in the outer window the
+//                 symbols decided as level 3, in the inner one those decided as level 2 (u2, not
+//                 u3, not a bubble) vote; the sequencer steps the tap loops on the two windows'
+//                 sum. The FIR and IIR amplitude votes are e against D-1 and D-2 as above; the
+//                 time constant's is e against D-4 (not D-3). Why: the loops zero-force the sum
+//                 of the two levels' residuals, F'(outer) h_k + F'(inner) h_k = 2 (cancelled
+//                 part), not the outer level's alone, which the front end compresses to 0.80 of
+//                 the inner levels' slope (the inner levels then kept 17 % of every cursor); and
+//                 with the amplitude pinned to the second post-cursor, D-4 sees the tail two UI
+//                 further out than D-3, where the pulse decays more slowly than the IIR's
+//                 exponential fitted to k = 2, 3. The vote of a sign-sign loop vanishes where the
+//                 residual does, whatever the target within the level's spread, so the inner
+//                 target needs no loop of its own (the model's expected votes: the document's
+//                 section). Selectable, not the reset: with the clock recovery closed around the
+//                 model they gave the wider eye than the data-instant rules in 10 of 12 cases
+//                 (two channels, three corners, 1e-6 and 1e-12) of the model bench with them as
+//                 the reset, the smaller on the 14 dB channel at tt (docs/logic.md, the same
+//                 section).
 module pilark_votes import pilark_pkg::*; (
   input  logic                         clk_i,
   input  logic                         rst_ni,
   input  logic                         valid_i,
   input  logic                         edge_mode_i,  // 1: edge-based tap votes
+  input  logic                         two_level_i,  // 1 (edge_mode_i 0): the two-level votes
+  input  logic                         inner_i,      // two-level: the inner window (level 2)
   input  logic [3*SymPerCycle-1:0]     therm_i,   // [3m +: 3] = {u3, u2, u1}
   input  logic [SymPerCycle-1:0]       err_i,
   input  logic [SymPerCycle-1:0]       edge_i,
@@ -89,16 +113,20 @@ module pilark_votes import pilark_pkg::*; (
   logic [SymPerCycle+H-2:0]     pol_x;     // u2 (of every symbol but the last)
   logic [SymPerCycle-1:0]       sym;       // symbol m ends a symmetric transition
   logic [SymPerCycle-1:0]       top;       // symbol m decided as level 3 (u3, not a bubble)
+  logic [SymPerCycle-1:0]       lvl2;      // symbol m decided as level 2 (u2, not u3, no bubble)
+  logic [SymPerCycle-1:0]       tap_sym;   // the data-instant votes' symbols (top or lvl2)
   logic [SymPerCycle-1:0]       iir_ref;   // IIR votes' reference: edge bit (edge-based) or e
   logic [SymPerCycle-1:0]       iir_sym;   // symbols that vote on the IIR under the selected rule
 
+  assign tap_sym = inner_i ? lvl2 : top;
   assign iir_ref = edge_mode_i ? edge_i : err_i;
-  assign iir_sym = edge_mode_i ? sym : top;
+  assign iir_sym = edge_mode_i ? sym : tap_sym;
 
   always_comb begin
     pol_x  = '0;
     sym    = '0;
     top    = '0;
+    lvl2   = '0;
     for (int e = 0; e < SymPerCycle + H - 1; e++) begin
       pol_x[e] = th_x[3*e+1];
     end
@@ -109,6 +137,7 @@ module pilark_votes import pilark_pkg::*; (
                (th_x[3*(m+H)] ^ th_x[3*(m+H-1)+2]) && (th_x[3*(m+H)+1] ^ th_x[3*(m+H-1)+1]) &&
                (th_x[3*(m+H)+2] ^ th_x[3*(m+H-1)]);
       top[m] = th_x[3*(m+H)+2] && !bub_x[m+H];
+      lvl2[m] = th_x[3*(m+H)+1] && !th_x[3*(m+H)+2] && !bub_x[m+H];
     end
   end
 
@@ -116,20 +145,22 @@ module pilark_votes import pilark_pkg::*; (
   // bits than the three agreement flags of every symbol); the agreements and the tap votes'
   // counts are formed from them in stage 2 (the path from the thermometer bits through a
   // 32-symbol count is split in two). The FIR votes take the level-3 symbols and their error
-  // bits under both rules; the IIR votes take the rule's symbols and reference bits (the same
-  // as the FIR's under the data-instant rule).
+  // bits under every rule (the level-2 symbols in the two-level rules' inner window); the IIR
+  // votes take the rule's symbols and reference bits (the same as the FIR's under the
+  // data-instant and two-level rules).
   logic [SymPerCycle-1:0]     fir_q, err_q;   // fir_q: the level-3 symbols (FIR votes)
   logic [SymPerCycle-1:0]     iir_q, iref_q;  // iir_q: the IIR votes' symbols
   logic [SymPerCycle+H-2:0]   pol_q;          // the polarities of D-4 .. D-1 of every symbol
   logic                       mode_q;         // the rule the stage-1 flags were taken under
+  logic                       lag4_q;         // the time constant's vote on D-4 (edge, two-level)
   logic [SymPerCycle-1:0]     agree_fir, agree_m, agree_tau;
   always_comb begin
     for (int m = 0; m < SymPerCycle; m++) begin
-      // FIR: e against D-1; IIR amplitude: D-2 (data-instant) or D-3 (edge-based); IIR time
-      // constant: D-3 (data-instant) or D-4 (edge-based)
+      // FIR: e against D-1; IIR amplitude: D-2 (data-instant, two-level) or D-3 (edge-based);
+      // IIR time constant: D-3 (data-instant) or D-4 (edge-based, two-level)
       agree_fir[m] = (err_q[m] == pol_q[m+H-1]);
       agree_m[m]   = (iref_q[m] == (mode_q ? pol_q[m+H-3] : pol_q[m+H-2]));
-      agree_tau[m] = (iref_q[m] == (mode_q ? pol_q[m+H-4] : pol_q[m+H-3]));
+      agree_tau[m] = (iref_q[m] == (lag4_q ? pol_q[m+H-4] : pol_q[m+H-3]));
     end
   end
   logic                   valid_q;
@@ -207,7 +238,8 @@ module pilark_votes import pilark_pkg::*; (
     iref_q   <= iir_ref;
     pol_q    <= pol_x;
     mode_q   <= edge_mode_i;
-    fir_q    <= valid_i ? top : '0;
+    lag4_q   <= edge_mode_i || two_level_i;
+    fir_q    <= valid_i ? tap_sym : '0;
     iir_q    <= valid_i ? iir_sym : '0;
   end
 

@@ -156,3 +156,65 @@ def test_rules_table_states_the_deviation_under_the_data_instant_default(tmp_pat
     # under the edge rules' default no deviation is stated
     lines = datasheet.rules_table(datasheet.Run(CASES / "spec"), ["tt"])
     assert not any("deviation" in ln for ln in lines)
+
+
+def _two_level_case(tmp_path, two14=-7.0, two14_1e6=1.0, data14_1e6=-2.0):
+    """The stored case with the two-level rules as the reset (rules_default_edge_mode 2) and
+    their figures: nominal +4 mV at 1e-12 and +6 mV at 1e-6 over the data-instant rules; 14 dB
+    as given."""
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    log = tmp_path / "spec" / "model" / "tt" / "command.log"
+    text = log.read_text().replace("rules_default_edge_mode = 1\n", "rules_default_edge_mode = 2\n")
+    text += ("rules_nominal_two_eye_1e12_off8_mv = 7.0\nrules_nominal_two_cdr_phase_ui = -0.0070\n"
+             "rules_nominal_two_minus_data_mv = 4.0\nrules_nominal_two_eye_1e6_off8_mv = 16.0\n"
+             "rules_nominal_data_eye_1e6_off8_mv = 10.0\nrules_nominal_two_minus_data_1e6_mv = 6.0\n"
+             "rules_14db_two_eye_1e12_off8_mv = %.1f\nrules_14db_two_cdr_phase_ui = 0.0350\n"
+             "rules_14db_two_minus_data_mv = %.1f\nrules_14db_two_eye_1e6_off8_mv = %.1f\n"
+             "rules_14db_data_eye_1e6_off8_mv = %.1f\nrules_14db_two_minus_data_1e6_mv = %.1f\n"
+             % (two14, two14 + 10.0, two14_1e6, data14_1e6, two14_1e6 - data14_1e6))
+    log.write_text(text)
+    return datasheet.Run(tmp_path / "spec")
+
+
+def test_rules_table_under_the_two_level_default_states_the_deviation(tmp_path):
+    lines = datasheet.rules_table(_two_level_case(tmp_path / "a"), ["tt"])
+    assert "| nominal | two-level (the reset) | 7.00 mV (lock -0.0070 UI) |" in lines
+    assert "| nominal | two-level less data-instant, at 1e-12 / 1e-6 | +4.00 / +6.00 mV |" in lines
+    assert "| 14 dB | two-level less data-instant, at 1e-12 / 1e-6 | +3.00 / +3.00 mV |" in lines
+    note = [ln for ln in lines if "CTRL.two_level = 1" in ln]
+    assert len(note) == 1 and "a deviation from the specification's technique" in note[0]
+    assert "wider than the data-instant rules' in every case" in note[0]
+    # the two-level rules smaller on 14 dB at 1e-6 (1.0 against 2.0): bold, counted
+    lines = datasheet.rules_table(_two_level_case(tmp_path / "b", two14_1e6=1.0,
+                                                  data14_1e6=2.0), ["tt"])
+    assert "| 14 dB | two-level less data-instant, at 1e-12 / 1e-6 | **+3.00 / -1.00 mV** |" in lines
+    assert any("1 of 2 in this run" in ln for ln in lines)
+
+
+def test_rules_table_two_level_refuses_a_missing_or_inconsistent_figure(tmp_path):
+    run = _two_level_case(tmp_path / "a")
+    log = tmp_path / "a" / "spec" / "model" / "tt" / "command.log"
+    text = log.read_text()
+    log.write_text(text.replace("rules_14db_two_minus_data_mv = 3.0\n",
+                                "rules_14db_two_minus_data_mv = -3.0\n"))
+    with pytest.raises(ValueError):
+        datasheet.rules_table(datasheet.Run(tmp_path / "a" / "spec"), ["tt"])
+    log.write_text(text.replace("rules_nominal_two_eye_1e6_off8_mv = 16.0\n", ""))
+    with pytest.raises(KeyError):
+        datasheet.rules_table(datasheet.Run(tmp_path / "a" / "spec"), ["tt"])
+    assert run is not None
+
+
+def test_rules_table_under_the_data_instant_default_adds_the_two_level_rows(tmp_path):
+    run = _two_level_case(tmp_path / "a")
+    log = tmp_path / "a" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("rules_default_edge_mode = 2\n",
+                                           "rules_default_edge_mode = 0\n"))
+    lines = datasheet.rules_table(datasheet.Run(tmp_path / "a" / "spec"), ["tt"])
+    assert "| nominal | two-level (selectable) | 7.00 mV (lock -0.0070 UI) |" in lines
+    note = [ln for ln in lines if "CTRL.edge_mode = 0, the reset" in ln]
+    assert len(note) == 1 and "in 0 of 2 cases in this run" in note[0]
+    # a run without the two-level rules' figures says so
+    lines = datasheet.rules_table(datasheet.Run(CASES / "spec"), ["tt"])
+    assert any("no figures of the two-level rules" in ln for ln in lines)
+    assert run is not None

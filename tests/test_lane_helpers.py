@@ -213,14 +213,15 @@ def test_rule_figures_compare_the_two_rules_at_their_own_lock_instants(monkeypat
     picked = SimpleNamespace(codes=SimpleNamespace(rd=7, cd=4), t_s=100e-12)
     seen = []
 
-    def fake_eye(fe, samp, iir, ls, codes, t_s, noise_in, offset):
+    def fake_eye(fe, samp, iir, ls, codes, t_s, noise_in, offset, rate=1e-12):
         seen.append((codes.tap["a"], round(t_s * 1e15), offset))
         # data rules' eye 20 mV (12 with 8 mV), the edge rules' 25 mV (17 with 8 mV)
         return (25.0 if codes.tap["a"] == 6 else 20.0) - 1e3 * offset
     monkeypatch.setattr(lane, "rule_eye_mv", fake_eye)
     runs = {"data": (run_d, 11.0, True, lane.CdrLock(0.0, 1, 0, 0.02)),
             "edge": (run_e, 14.0, True, lane.CdrLock(-0.08, 1, 0, 0.02))}
-    f = dict(lane.rule_figures("nominal", None, None, None, None, picked, 1.5e-3, runs))
+    f = dict(lane.rule_figures("nominal", None, None, None, None, picked, 1.5e-3, runs,
+                               rules=("data", "edge")))
     assert f["rules_nominal_data_eye_1e12_mv"] == 20.0 and f["rules_nominal_edge_eye_1e12_off8_mv"] == 17.0
     assert f["rules_nominal_edge_minus_data_mv"] == pytest.approx(5.0)      # edge less data, not the reverse
     assert f["rules_nominal_edge_cdr_phase_ui"] == -0.08 and f["rules_nominal_edge_iir_m"] == 20
@@ -228,19 +229,62 @@ def test_rule_figures_compare_the_two_rules_at_their_own_lock_instants(monkeypat
     assert (5, 100000, 0.0) in seen and (6, 95000, 0.008) in seen
     # the rules in the other order of merit give a negative difference
     runs = {"data": runs["edge"], "edge": runs["data"]}
-    f = dict(lane.rule_figures("14db", None, None, None, None, picked, 1.5e-3, runs))
+    f = dict(lane.rule_figures("14db", None, None, None, None, picked, 1.5e-3, runs,
+                               rules=("data", "edge")))
     assert f["rules_14db_edge_minus_data_mv"] == pytest.approx(-5.0)
     with pytest.raises(KeyError):
-        lane.rule_figures("x", None, None, None, None, picked, 1.5e-3, {"data": runs["data"]})
+        lane.rule_figures("x", None, None, None, None, picked, 1.5e-3, {"data": runs["data"]},
+                          rules=("data", "edge"))
+    with pytest.raises(KeyError):                 # the model bench's three rules: "two" missing
+        lane.rule_figures("x", None, None, None, None, picked, 1.5e-3, runs)
+
+
+def test_rule_figures_two_level_less_data_at_both_rates(monkeypatch):
+    """The two-level rules' figures beside the others': their eye less the data-instant rules'
+    at 1e-12 and at 1e-6 (8 mV offset), each the right way round, unequal values in both
+    orders; each rule's eye at its own lock instant and rate."""
+    from types import SimpleNamespace
+    from pilark.benches import lane
+    from pilark.logic import training
+    final = {n: 0 for n in training.CODE_NAMES}
+    final.update({"tap0": 5, "tap1": 5, "tap2": 5, "tap3": 5, "iir_m": 14, "iir_r": 7, "iir_c": 1})
+    fins = {"data": final, "edge": dict(final, tap0=6), "two": dict(final, tap0=7, iir_m=19)}
+    picked = SimpleNamespace(codes=SimpleNamespace(rd=7, cd=4), t_s=100e-12)
+    base = {5: 20.0, 6: 22.0, 7: 26.0}            # eye at 1e-12 without offset, by slice a's tap
+    seen = []
+
+    def fake_eye(fe, samp, iir, ls, codes, t_s, noise_in, offset, rate=1e-12):
+        seen.append((codes.tap["a"], rate))
+        return base[codes.tap["a"]] - 1e3 * offset + (10.0 if rate == 1e-6 else 0.0) \
+            + (3.0 * (codes.tap["a"] == 5) if rate == 1e-6 else 0.0)
+    monkeypatch.setattr(lane, "rule_eye_mv", fake_eye)
+    lock = lane.CdrLock(0.0, 1, 0, 0.02)
+    runs = {k: (SimpleNamespace(final=v), 20.0, True, lock) for k, v in fins.items()}
+    f = dict(lane.rule_figures("nominal", None, None, None, None, picked, 1.5e-3, runs))
+    assert f["rules_nominal_two_minus_data_mv"] == pytest.approx(6.0)       # 18 - 12
+    assert f["rules_nominal_two_minus_data_1e6_mv"] == pytest.approx(3.0)   # 28 - 25
+    assert f["rules_nominal_two_eye_1e6_off8_mv"] == pytest.approx(28.0)
+    assert f["rules_nominal_two_iir_m"] == 19 and f["rules_nominal_edge_tap_a"] == 6
+    assert (7, 1e-6) in seen and (5, 1e-6) in seen
+    runs = {"data": runs["two"], "edge": runs["edge"], "two": runs["data"]}
+    f = dict(lane.rule_figures("14db", None, None, None, None, picked, 1.5e-3, runs))
+    assert f["rules_14db_two_minus_data_mv"] == pytest.approx(-6.0)
+    assert f["rules_14db_two_minus_data_1e6_mv"] == pytest.approx(-3.0)
 
 
 def test_the_lanes_tap_rules_are_the_registers_reset(monkeypatch):
     from pilark.benches import lane
     from pilark.logic import regmap
-    f = regmap.register("CTRL").field("edge_mode")
-    assert lane.default_edge_mode() == f.reset and lane.RULES[f.reset] in ("data", "edge")
-    with pytest.raises(ValueError):             # a mode that is neither rule is refused
-        lane.train_model(None, None, None, None, None, 1e-3, 10, edge_mode=2)
+    ctrl = regmap.register("CTRL")
+    e, t = ctrl.field("edge_mode").reset, ctrl.field("two_level").reset
+    want = 1 if e else (2 if t else 0)
+    assert lane.default_edge_mode() == want and lane.RULES[want] in ("data", "edge", "two")
+    # each rule written as both CTRL fields, so that a reset of the other field does not leak in
+    assert lane.RULE_CTRL == {0: {"edge_mode": 0, "two_level": 0},
+                              1: {"edge_mode": 1, "two_level": 0},
+                              2: {"edge_mode": 0, "two_level": 1}}
+    with pytest.raises(ValueError):             # a mode that is none of the rules is refused
+        lane.train_model(None, None, None, None, None, 1e-3, 10, edge_mode=3)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -102,8 +102,9 @@ def vs(c):
 
 def run_codes(tmp_path, vecs):
     stim = tmp_path / "codes.hex"
-    stim.write_text("".join(f"{(e << 19) | (k << 13) | (t << 7) | (m & 0x7F):05x}\n"
-                            for e, k, t, m in vecs))
+    stim.write_text("".join(f"{(inner << 20) | (e << 19) | (k << 13) | (t << 7) | (m & 0x7F):06x}\n"
+                            for e, k, t, m, inner in (tuple(v) + (0,) * (5 - len(v))
+                                                      for v in vecs)))
     out = icarus(tmp_path, RTL / "tb" / "tb_codes.sv", "tb_codes", rtl_paths(),
                  [f"n={len(vecs)}", f"stim={stim}"], name="codes")
     lines = [ln.split() for ln in out.splitlines()]
@@ -166,6 +167,43 @@ def test_engine_every_code_and_its_latency(tmp_path):
         assert n <= lat, (n, lat)
     # a full-range change reaches the last word in its last round: not much sooner than that
     assert max(n for *_, n in rows) >= lat - 5
+
+
+def test_inner_window_error_word_is_half_of_two_thirds(tmp_path):
+    """The two-level rules' inner window (inner 1): the error sampler's word is the code nearest
+    half of V(T(THER)) (the ROM's 0.1 mV units halved, rounded down) plus its trim in volts,
+    about a third of THER's volts; the data and edge samplers' words are those of the outer
+    window; the eye check (eye 1) takes E(THER) whatever inner is. THER 0..63 with trims of both
+    signs, unequal: an engine that took T(THER) unhalved, THER itself or the trim halved too
+    would give another word at most of them."""
+    rng = np.random.default_rng(9)
+    vecs = [(0, 39, int(c), int(t), 1) for c, t in zip(range(64), rng.integers(-20, 21, 64))]
+    vecs += [(1, 39, 58, -6, 1), (0, 39, 58, -6, 0), (0, 39, 58, -6, 1), (0, 39, 0, 0, 1)]
+    rows = run_codes(tmp_path, vecs)
+    rom = regmap.vth_rom()
+    t3, ey = (rom_of(committed(), n) for n in ("two_thirds", "eye_code"))
+    differ = 0
+    for (e, k, ther, trim, inner), (_, w0, w2, w3, w1, r, c, w4, n) in zip(vecs, rows):
+        if e:
+            want = nearest(vs(ey[ther]) + vs(trim))
+        elif inner:
+            tgt = (rom[t3[ther]] >> 1) + vs(trim)
+            want = nearest(tgt)
+            differ += want != nearest(vs(t3[ther]) + vs(trim))
+            if want >= 0 and 2 * tgt == rom[want] + rom[min(want + 1, 63)] and w3 == want + 1:
+                want = w3                       # a tie: the word in effect (the upper) stays
+        else:
+            want = nearest(vs(ther) + vs(trim))
+        assert w3 == want, (e, ther, trim, inner)
+        assert w2 == nearest(vs(t3[ther]) + vs(trim)) and w0 == nearest(vs(-t3[ther]) + vs(trim))
+        assert w1 == trim and w4 == trim
+        assert n <= 25
+    assert differ >= 50
+    # THER 58, trim -6: the outer word, then the inner one a third of its volts or so
+    outer, inner = rows[-3][3], rows[-2][3]
+    assert outer == nearest(vs(58) + vs(-6)) and inner < outer
+    assert abs(vs(inner) - (vs(58) / 3 + vs(-6))) < 0.06 * vs(58)
+    assert rows[-1][3] == 0
 
 
 def test_a_tie_keeps_the_word_in_effect(tmp_path):

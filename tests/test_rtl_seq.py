@@ -71,6 +71,8 @@ def run_seq(exe, tmp_path, cdr_en=0, **plus):
             r["done"] = int(f[1])
         elif f and f[0] == "mode":
             r["mode"] = int(f[1])
+        elif f and f[0] == "two":
+            r["two"] = int(f[1])
         elif f and f[0] == "cdrwait":
             r["cdr_wait"] = int(f[1])
         elif f and f[0] == "st":
@@ -88,6 +90,9 @@ def run_seq(exe, tmp_path, cdr_en=0, **plus):
     assert r["st"] and r["st"][0]["k"] == -1 and r["st"][0]["state"] == 0, "no st line at the start"
     assert [t["k"] for t in r["st"]] == sorted({t["k"] for t in r["st"]}), "st lines out of order"
     assert r["mode"] == int(plus.get("edge_mode", 0)), "CTRL.edge_mode not as written"
+    assert "two" in r, "the bench printed no two line"
+    assert r["two"] == int(plus.get("two_level", 0) and not plus.get("edge_mode", 0)), \
+        "CTRL.two_level not as written"
     return r
 
 
@@ -105,6 +110,27 @@ def test_every_loop_reaches_its_known_answer(seq_exe, tmp_path, a, h1, h2, h3, m
         assert abs(r["tap"][s] - h1) <= 2, r["tap"]
     assert abs(r["m"] - h2) <= 2
     assert abs(r["index"] - 64 * h3 / h2) <= 8
+
+
+@pytest.mark.parametrize("a,h1,h2,h3,h4", [(15, 10, 6, 3, 1), (12, 20, 8, 2, 1)])
+def test_two_level_rules_reach_their_known_answer(seq_exe, tmp_path, a, h1, h2, h3, h4):
+    """CTRL.two_level (edge_mode 0): the window pairs, the error samplers at THER and at half of
+    T(THER) in volts in turn, the loops stepped on the pair's sum and the time constant on D-4.
+    On the linear lane with the IIR's D-4 term (rtl/tb/tb_seq.sv, +two_level) the answers: taps
+    H1, amplitude H2, rank 64 sqrt(H4 / H2) (26 and 23 here), THER at 3 A. The data-instant
+    rules on the same words (their lane's D-4 term H4 a[-4], which no loop of theirs cancels)
+    end farther from that rank. Settled, calibration done, no failure, within 250 us."""
+    r = run_seq(seq_exe, tmp_path, a=a, h1=h1, h2=h2, h3=h3, h4=h4, two_level=1, max=40000)
+    assert r["cal_done"] and not r["fail"] and r["cause"] == 0 and r["state"] == 5
+    assert r["done"] < CYCLES_250US
+    for s in range(4):
+        assert abs(r["ther"][s] - regmap.nearest_code(UNIT * 3 * a)) <= 3, r["ther"]
+        assert abs(r["tap"][s] - h1) <= 2, r["tap"]
+    assert abs(r["m"] - h2) <= 2
+    want = 64 * (h4 / h2) ** 0.5
+    assert abs(r["index"] - want) <= 6, (r["index"], want)
+    d = run_seq(seq_exe, tmp_path, a=a, h1=h1, h2=h2, h3=h3, h4=h4, max=40000)
+    assert abs(r["index"] - want) < abs(d["index"] - want), (r["index"], d["index"], want)
 
 
 def test_lossy_channel_saturates_the_taps(seq_exe, tmp_path):

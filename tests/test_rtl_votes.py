@@ -4,8 +4,10 @@ Rows of the stimulus bench: line k of the stimulus is sampled at rising edge k +
 the votes after r rising edges, line k's votes in row k + 2. The rules (the module's header):
 data-instant (mode 0): over the level-3 symbols, e against D-1 (FIR, per slice), D-2 (IIR
 amplitude) and D-3 (IIR time constant); edge-based (mode 1): the FIR the same, the IIR amplitude
-E against D-3 and the time constant E against D-4 over the symmetric transitions. A vote is
-agreements minus disagreements; polarity + is u2 (a level >= 2)."""
+E against D-3 and the time constant E against D-4 over the symmetric transitions; two-level
+(mode 2, its outer window; mode 6, its inner window): e against D-1, D-2 and D-4 over the level-3
+symbols (outer) or the level-2 symbols (inner). A vote is agreements minus disagreements;
+polarity + is u2 (a level >= 2)."""
 import random
 
 import pytest
@@ -100,11 +102,16 @@ def ref_run(lines):
             u = lambda x, i: (x >> i) & 1
             sym = (not bub[e] and not bub[e - 1] and u(th[e], 0) != u(th[e - 1], 2)
                    and u(th[e], 1) != u(th[e - 1], 1) and u(th[e], 2) != u(th[e - 1], 0))
-            if top:
+            lvl2 = (th[e] >> 1) & 1 and not (th[e] >> 2) & 1 and not bub[e]
+            voter = lvl2 if ln["mode"] == 6 else top
+            if voter:
                 fir[m % 4] += 1 if ln["err"][m] == sgn(1) else -1
             if ln["mode"] == 0 and top:
                 m_v += 1 if ln["err"][m] == sgn(2) else -1
                 tau_v += 1 if ln["err"][m] == sgn(3) else -1
+            if ln["mode"] in (2, 6) and voter:
+                m_v += 1 if ln["err"][m] == sgn(2) else -1
+                tau_v += 1 if ln["err"][m] == sgn(4) else -1
             if ln["mode"] == 1 and sym:
                 m_v += 1 if ln["edge"][m] == sgn(3) else -1
                 tau_v += 1 if ln["edge"][m] == sgn(4) else -1
@@ -300,6 +307,131 @@ def test_random_words_every_cycle_against_the_rules(tmp_path, mode):
         assert votes(rows, k) == (list(fir), m, tau), f"cycle {k}"
         seen.add((m > 0, tau > 0))
     assert len(seen) == 4                       # both signs of both IIR votes occurred
+
+
+def level2_word(slice_, p1, p2, p4, agree_k, agree):
+    """Level-2 symbols only in slice `slice_` (m = slice_ + 8 j, j = 1..3), each after
+    [D-4, D-3, D-2, D-1] of polarities (p4, -, p2, p1) (levels 3 or 0 and 2 or 1 that never make
+    level 2 themselves where they stand: D-1 level 3 or 0, D-2 level 3 or 0, D-3 level 1, D-4
+    level 3 or 0), the error bit equal to the polarity of D-agree_k (agree) or its inverse; every
+    other symbol level 1 or as placed. Returns (levels, err, edge, count)."""
+    levels = [1] * 32
+    err = [0] * 32
+    n = 0
+    pol = {1: p1, 2: p2, 4: p4}
+    for j in range(1, 4):
+        m = slice_ + 8 * j
+        levels[m] = 2
+        levels[m - 1] = 3 if p1 else 0
+        levels[m - 2] = 3 if p2 else 0
+        levels[m - 3] = 1
+        levels[m - 4] = 3 if p4 else 0
+        n += 1
+    for j in range(1, 4):
+        m = slice_ + 8 * j
+        if levels[m] == 2:
+            err[m] = int(pol[agree_k]) if agree else 1 - int(pol[agree_k])
+    edge = [1 - b for b in err]
+    return levels, err, edge, n
+
+
+@pytest.mark.parametrize("pols", [(1, 0, 1), (0, 1, 0)])
+def test_two_level_inner_window_votes_on_level_2(tmp_path, pols):
+    """Two-level rules, inner window (mode 6): the level-2 symbols of one slice vote, e against
+    D-1 (FIR), D-2 (amplitude) and D-4 (time constant; D-3 is level 1, polarity -, unlike D-4
+    in the first case). e agreeing with D-1: FIR +n, against: -n; the amplitude and tau votes
+    follow D-2's and D-4's polarities against e. The same word in the outer window (mode 2) or
+    under the data-instant rules (mode 0) has no level-3 symbol of that slice vote with those
+    error bits: its votes are the reference's (the level-3 D-1 and D-2 symbols with e = 0)."""
+    p1, p2, p4 = pols
+    lines, want = [], []
+    for k in (1, 2, 4):
+        for agree in (True, False):
+            lv, err, edge, n = level2_word(1, p1, p2, p4, k, agree)
+            assert n == 3
+            lines += [idle(6), line(lv, err, edge, 6)]
+            pol = {1: p1, 2: p2, 4: p4}
+            e_bit = int(pol[k]) if agree else 1 - int(pol[k])
+            s = lambda kk: n if e_bit == pol[kk] else -n
+            fir = [0] * 4
+            fir[1] = s(1)
+            want.append((len(lines) - 1, fir, s(2), s(4)))
+            for md in (2, 0):
+                lines += [idle(md), line(lv, err, edge, md)]
+                want.append((len(lines) - 1, None, None, None))
+    rows = run(tmp_path, lines + [idle()] * 3, name="inner")
+    ref = ref_run(lines)
+    for k, fir, m_w, tau_w in want:
+        got = votes(rows, k)
+        assert got == (list(ref[k][0]), ref[k][1], ref[k][2]), f"line {k}"
+        if fir is not None:
+            assert got == (fir, m_w, tau_w), f"line {k}: {got}"
+    # both signs of the FIR vote and of the tau vote occurred in the inner window
+    inner = [votes(rows, k) for k, fir, _m, _t in want if fir is not None]
+    assert {v[0][1] > 0 for v in inner} == {True, False}
+    assert {v[2] > 0 for v in inner} == {True, False}
+
+
+def test_two_level_outer_window_tau_on_d4(tmp_path):
+    """Two-level rules, outer window (mode 2): seven level-3 symbols, D-1 level 0, D-2 and D-3
+    level 1 (polarity -), D-4 set to level 3 (polarity +) before every one: e = 0 gives FIR,
+    amplitude +7 and tau -7 (the data-instant rule, on D-3, gives +7 for all three on the
+    same word), e = 1 the opposite."""
+    lines, want = [], []
+    for e in (0, 1):
+        lv, _err, _edge, n = top_word(1, 0, True)
+        for m in range(32):
+            if lv[m] == 3 and m >= 4:
+                lv[m - 4] = 3 if lv[m - 4] != 3 else 3
+        lv2 = list(lv)
+        for m in range(4, 32):
+            if lv[m] == 3:
+                lv2[m - 4] = 3
+                lv2[m - 3] = 1
+                lv2[m - 2] = 1
+                lv2[m - 1] = 0
+        lv2 = [3 if x == 3 else x for x in lv2]
+        err = [e if lv2[m] == 3 else 1 - e for m in range(32)]
+        edge = [1 - b for b in err]
+        for md in (2, 0):
+            lines += [idle(md), line(lv2, err, edge, md)]
+            want.append((len(lines) - 1, md))
+    rows = run(tmp_path, lines + [idle()] * 3, name="outer")
+    ref = ref_run(lines)
+    for k, md in want:
+        got = votes(rows, k)
+        assert got == (list(ref[k][0]), ref[k][1], ref[k][2]), f"line {k}"
+    # the sign of tau differs between the two rules on the same word, and flips with e
+    taus = {(md, k): votes(rows, k)[2] for k, md in want}
+    t2 = [votes(rows, k)[2] for k, md in want if md == 2]
+    t0 = [votes(rows, k)[2] for k, md in want if md == 0]
+    assert t2[0] < 0 < t2[1] and t0[0] > 0 > t0[1], taus
+
+
+@pytest.mark.parametrize("mode", [2, 6])
+def test_two_level_random_words_against_the_rules(tmp_path, mode):
+    """300 cycles of random words under the two-level rules, the window (mode 2 outer, 6 inner)
+    flipped every 5 cycles after the first 150: every registered vote is the reference's."""
+    rnd = random.Random(11 + mode)
+    lines = []
+    for i in range(300):
+        if rnd.random() < 0.05:
+            lines.append(idle(mode))
+            continue
+        lv = [rnd.randrange(4) for _ in range(32)]
+        err = [int(rnd.random() < 0.55) for _ in range(32)]
+        edge = [int(rnd.random() < 0.4) for _ in range(32)]
+        bub = tuple(m for m in range(32) if rnd.random() < 0.02)
+        md = mode if i < 150 else (mode ^ (4 if (i // 5) & 1 else 0))
+        lines.append(line(lv, err, edge, md, bubble_at=bub))
+    lines += [idle()] * 3
+    rows = run(tmp_path, lines, name=f"rand2_{mode}")
+    ref = ref_run(lines)
+    seen = set()
+    for k, (fir, m, tau) in enumerate(ref[:-2]):
+        assert votes(rows, k) == (list(fir), m, tau), f"cycle {k}"
+        seen.add((m > 0, tau > 0))
+    assert len(seen) == 4
 
 
 def test_garbled_stimulus_fails(tmp_path):

@@ -216,12 +216,20 @@ def cdr_lock(r) -> CdrLock:
     return CdrLock(phi, int(r.word_lock[-1]), int(r.cdr_col("slips")[-1]), wander)
 
 
-RULES = {0: "data", 1: "edge"}   # CTRL.edge_mode: the tap rules' names in the figures
+# The tap rules by number, their names in the figures and the CTRL fields that select them:
+# 0 data-instant, 1 edge-based (CTRL.edge_mode), 2 two-level (CTRL.two_level with edge_mode 0).
+RULES = {0: "data", 1: "edge", 2: "two"}
+RULE_CTRL = {0: {"edge_mode": 0, "two_level": 0}, 1: {"edge_mode": 1, "two_level": 0},
+             2: {"edge_mode": 0, "two_level": 1}}
 
 
 def default_edge_mode() -> int:
-    """CTRL.edge_mode's reset value (pilark.logic.regmap): the tap rules the lane trains with."""
-    return int(regmap.register("CTRL").field("edge_mode").reset)
+    """The tap rules the lane trains with, by CTRL's reset values (pilark.logic.regmap): 1 where
+    edge_mode resets to 1, else 2 where two_level does, else 0 (RULES)."""
+    ctrl = regmap.register("CTRL")
+    if int(ctrl.field("edge_mode").reset):
+        return 1
+    return 2 if int(ctrl.field("two_level").reset) else 0
 
 
 def settle_figure(r, run_us: float) -> tuple[float, str]:
@@ -250,13 +258,14 @@ def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, wo
     the transmitter at 0 ppm, the oscillator on the corner's stated table and with the stated
     period jitter, the registers of pilark.benches.cdr.lane_cdr: its LANE_START) and CTRL.edge_mode
     written as given (0:
-    the data-instant tap rules, 1: the edge rules; None: not written, the reset's rules, which the
-    lane trains with: default_edge_mode). Returns the run, its settling
+    the data-instant tap rules, 1: the edge rules, 2: the two-level rules, each written as both
+    CTRL fields of RULE_CTRL; None: not written, the reset's rules, which the lane trains with:
+    default_edge_mode). Returns the run, its settling
     time, whether it trained (cal_done, no failure, settled, the clock recovery locked at the end)
     and its CdrLock. build_dir: a Verilator build of pilark_logic to reuse (training.build), else
     one is made in workdir."""
     if edge_mode is not None and edge_mode not in RULES:
-        raise ValueError("edge_mode %r is neither 0 nor 1" % (edge_mode,))
+        raise ValueError("edge_mode %r is none of the rules %s" % (edge_mode, sorted(RULES)))
     rd, cd = picked.codes.rd, picked.codes.cd
     params = phase.PhaseParams.from_picked(picked, samp, iir, noise_rms=noise_in,
                                            jitter_rms=stated.JITTER_RMS)
@@ -264,7 +273,7 @@ def train_model(c: Corner, workdir: Path, picked, samp, iir, noise_in: float, wo
     jit = stated.dco_period_jitter(c.name)
     setup = training.CdrSetup(table, ppm=0.0, phase0_ui=0.0, dco_jitter_s=jit)
     if edge_mode is not None:
-        ovr["CTRL"] = {"edge_mode": int(edge_mode)}
+        ovr["CTRL"] = dict(RULE_CTRL[int(edge_mode)])
     mode = default_edge_mode() if edge_mode is None else int(edge_mode)
     log("training the logic on the model%s: ctle rd=%d cd=%d, %d words, noise %.2f mV rms, "
         "jitter %.2f ps rms, edge_mode %d; the clock recovery closed (0 ppm, oscillator jitter "
@@ -443,8 +452,8 @@ class Channel14:
     settle_us: float        # the run's settling time (NaN: not settled within the run)
     ok: bool                # cal_done, no failure flag, settled, the clock recovery locked
     lock: object = None     # its CdrLock (the lock phase on this channel's model)
-    other: object = None    # the same training with the other tap rules than the reset's:
-                            # (run, settle, ok, CdrLock)
+    other: object = None    # the same training with each of the other tap rules than the
+                            # reset's: {rule's name: (run, settle, ok, CdrLock)}
     wall_s: float = float("nan")   # the whole step (benches and training), measured by main
     cpu_s: float = float("nan")
 
@@ -456,8 +465,8 @@ def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
     code; then the logic trained from reset (Verilator, pilark.logic.training, TRAIN14_WORDS words) on
     the model of this channel at the corner (train_model: the pick's pulse, sampled at the lane's
     instant for that CTLE code, margins.lane_instant, with the clock recovery closed), the CTLE
-    code of the pick written into its register as the nominal bench does, once with the
-    data-instant tap rules and once with the edge rules."""
+    code of the pick written into its register as the nominal bench does, once with each tap
+    rule set (RULES; the reset's first, then the others in turn)."""
     c14 = dataclasses.replace(c, workdir=c.workdir / "ch14")
     c14.workdir.mkdir(parents=True, exist_ok=True)
     chan = c14.workdir / "channel_14db.sp"
@@ -481,10 +490,10 @@ def channel_14db(c: Corner, b: CornerBlocks) -> Channel14:
         bdir = training.build(c14.workdir / "sim_build", jobs=JOBS)
     r, _settle, ok, lock = train_model(c14, c14.workdir / "train", picked, b.samp, b.iir, noise_in,
                                        TRAIN14_WORDS, None, " (14 dB)", "lane14", bdir)
-    other = 1 - default_edge_mode()
-    alt = train_model(c14, c14.workdir / ("train_" + RULES[other]), picked, b.samp, b.iir,
-                      noise_in, TRAIN14_WORDS, other, " (14 dB, %s rules)" % RULES[other],
-                      "lane14", bdir)
+    alt = {RULES[m]: train_model(c14, c14.workdir / ("train_" + RULES[m]), picked, b.samp, b.iir,
+                                 noise_in, TRAIN14_WORDS, m, " (14 dB, %s rules)" % RULES[m],
+                                 "lane14", bdir)
+           for m in RULES if m != default_edge_mode()}
     return Channel14(loss, fe, picked, noise_in, r, r.settle_us, ok, lock, alt)
 
 
@@ -604,31 +613,41 @@ RULE_CMP_RATE = 1e-12       # the rules' comparison: the statistical eye at 1e-1
 RULE_CMP_OFFSETS = (0.0, stateye.OFFSET_TRIMMED)    # ... with no offset and the specification's 8 mV
 
 
-def rule_eye_mv(fe, samp, iir, ls, codes: Codes, t_s: float, noise_in: float, offset: float) -> float:
-    """The model's eye height at RULE_CMP_RATE at `codes` sampled at t_s: the worst slice's
-    height at that instant (mV; negative when closed), the stated random jitter."""
+def rule_eye_mv(fe, samp, iir, ls, codes: Codes, t_s: float, noise_in: float, offset: float,
+                rate: float = RULE_CMP_RATE) -> float:
+    """The model's eye height at `rate` (RULE_CMP_RATE unless given) at `codes` sampled at t_s:
+    the worst slice's height at that instant (mV; negative when closed), the stated random
+    jitter."""
     at = realise(codes, fe, samp, iir, tx.PRE_TAP, ls=ls, t_s=t_s)
     eyes = stateye.slice_eyes(at, noise_rms=noise_in, jitter_rms=stated.JITTER_RMS, offset=offset,
-                              rates=(RULE_CMP_RATE,))
-    _s, e = stateye.worst_slice_at(eyes, RULE_CMP_RATE, 0.0)
-    return float(e.height_at(RULE_CMP_RATE, 0.0)[0] * 1e3)
+                              rates=(rate,))
+    _s, e = stateye.worst_slice_at(eyes, rate, 0.0)
+    return float(e.height_at(rate, 0.0)[0] * 1e3)
 
 
-def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dict) -> list:
-    """The two tap rules side by side on one channel (the model bench's comparison): for each of
-    runs {"data": (run, settle, ok, CdrLock), "edge": ...}, trained from reset with the clock
-    recovery closed, whether it trained, its lock phase, its codes, and the model's eye at 1e-12
-    at its codes and its lock instant with no offset and with 8 mV (rule_eye_mv). Printed as
-    rules_TAG_RULE_*; rules_TAG_edge_minus_data_mv the edge rules' eye less the data-instant
-    rules' (8 mV case), at least 0 where the edge rules are at least as good."""
-    out, eye8 = [], {}
-    for rule in ("data", "edge"):
+def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dict,
+                 rules=("data", "edge", "two")) -> list:
+    """The tap rules side by side on one channel (the model bench's comparison): for each of
+    `rules` in runs {"data": (run, settle, ok, CdrLock), "edge": ..., "two": ...}, trained from
+    reset with the clock recovery closed, whether it trained, its lock phase, its codes, and the
+    model's eye at 1e-12 at its codes and its lock instant with no offset and with 8 mV
+    (rule_eye_mv), and (the two-level rules) at 1e-6 with 8 mV. Printed as rules_TAG_RULE_*;
+    rules_TAG_edge_minus_data_mv the edge rules' eye less the data-instant rules' (8 mV case), at
+    least 0 where the edge rules are at least as good; rules_TAG_two_minus_data_mv and
+    rules_TAG_two_minus_data_1e6_mv the same for the two-level rules, at 1e-12 and 1e-6. A rule
+    missing from runs raises KeyError."""
+    out, eye8, eye6 = [], {}, {}
+    for rule in rules:
         r, settle, ok, lock = runs[rule]
+        k = k_of(tag, rule)
         codes = logic_codes(r.final, picked.codes.rd, picked.codes.cd)
         t_s = lock.instant(picked.t_s)
         h0, h8 = (rule_eye_mv(fe, samp, iir, ls, codes, t_s, noise_in, off) for off in RULE_CMP_OFFSETS)
         eye8[rule] = h8
-        k = "rules_%s_%s_" % (tag, rule)
+        if "two" in rules:
+            eye6[rule] = rule_eye_mv(fe, samp, iir, ls, codes, t_s, noise_in, RULE_CMP_OFFSETS[1],
+                                     rate=1e-6)
+            out.append((k + "eye_1e6_off8_mv", eye6[rule]))
         out += [(k + "trained", int(bool(ok))), (k + "settle_us", settle),
                 (k + "cdr_phase_ui", lock.phase_ui), (k + "eye_1e12_mv", h0),
                 (k + "eye_1e12_off8_mv", h8), (k + "tap_a", codes.tap["a"]),
@@ -637,7 +656,15 @@ def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dic
             "%.2f mV (no offset), %.2f mV (8 mV)" % (tag, rule, int(bool(ok)), settle, lock.phase_ui,
                                                     codes.describe(), h0, h8))
     out.append(("rules_%s_edge_minus_data_mv" % tag, eye8["edge"] - eye8["data"]))
+    if "two" in rules:
+        out.append(("rules_%s_two_minus_data_mv" % tag, eye8["two"] - eye8["data"]))
+        out.append(("rules_%s_two_minus_data_1e6_mv" % tag, eye6["two"] - eye6["data"]))
     return out
+
+
+def k_of(tag: str, rule: str) -> str:
+    """The figures' prefix of one rule set on one channel: rules_TAG_RULE_."""
+    return "rules_%s_%s_" % (tag, rule)
 
 
 def main(argv=None) -> int:
@@ -666,11 +693,12 @@ def main(argv=None) -> int:
         job14 = margins.fork_call(channel_14db, c, b)
         with step("the logic's Verilator build"):
             bdir = training.build(c.workdir / "sim_build", jobs=JOBS)
-        other = 1 - default_edge_mode()
-        with ThreadPoolExecutor(max_workers=1) as pool:     # the other rules' training beside
-            f_other = pool.submit(train_logic, c, b, other, bdir)
+        others = [m for m in RULES if m != default_edge_mode()]
+        with ThreadPoolExecutor(max_workers=1) as pool:     # the other rules' trainings beside,
+            # one after the other
+            f_other = {RULES[m]: pool.submit(train_logic, c, b, m, bdir) for m in others}
             r, settle, ok, lock = train_logic(c, b, None, bdir)
-            other_run = f_other.result()
+            other_run = {k: f.result() for k, f in f_other.items()}
         ch14, wall14, cpu14 = job14.result()
         ch14 = dataclasses.replace(ch14, wall_s=wall14, cpu_s=cpu14)
         log("14 dB step (its own process): %.0f s wall, %.0f s CPU" % (wall14, cpu14))
@@ -694,10 +722,10 @@ def main(argv=None) -> int:
         figures += stat_eye_figures(c, b, codes, ch14, lock)
         dflt = RULES[default_edge_mode()]
         figures += rule_figures("nominal", b.fe, b.samp, b.iir, b.ls, b.picked, b.noise_in,
-                                {dflt: (r, settle, ok, lock), RULES[other]: other_run})
+                                dict(other_run, **{dflt: (r, settle, ok, lock)}))
         figures += rule_figures("14db", ch14.fe, b.samp, b.iir, b.ls, ch14.picked, ch14.noise_in,
-                                {dflt: (ch14.train, ch14.settle_us, ch14.ok, ch14.lock),
-                                 RULES[other]: ch14.other})
+                                dict(ch14.other, **{dflt: (ch14.train, ch14.settle_us, ch14.ok,
+                                                           ch14.lock)}))
         figures.append(("rules_default_edge_mode", default_edge_mode()))
     if args.bench == "wireload":
         figures = wireload(c, b, codes, t_s) + [("codes_from_logic", 1 if ok else 0)]

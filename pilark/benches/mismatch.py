@@ -498,7 +498,7 @@ module tb_mismatch_trim;
       logic        unused_settled, unused_sat, unused_rev;
       pilark_ss_loop #(.VoteW(5), .AccW(12)) u_sum (
         .clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .en_i(1'b0), .acc_en_i(acc_en),
-        .step_i(1'b0), .db_en_i(1'b0), .vote_i(5'd0), .load_i(1'b0), .load_val_i(6'd0),
+        .keep_i(1'b0), .step_i(1'b0), .db_en_i(1'b0), .two_i(1'b0), .vote_i(5'd0), .load_i(1'b0), .load_val_i(6'd0),
         .cnt_mode_i(1'b1), .cnt_i(ones[g]), .acc_o(acc), .code_o(unused_code),
         .settled_o(unused_settled), .sat_o(unused_sat), .rev_o(unused_rev));
       assign lent[g] = acc[TrimCntW-1:0];

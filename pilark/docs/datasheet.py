@@ -293,9 +293,10 @@ def energy_table(run: Run, corners: list[str]) -> list[str]:
 
 
 def rules_table(run: Run, corners: list[str]) -> list[str]:
-    """The two tap rules side by side, as the model bench trains them with the clock recovery
+    """The tap rules side by side, as the model bench trains them with the clock recovery
     closed (pilark.benches.lane.rule_figures): the eye at 1e-12 with the 8 mV offset under each, and the
-    edge rules' less the data-instant rules', per channel and corner; the default named."""
+    edge rules' less the data-instant rules', per channel and corner; the two-level rules' rows
+    where the run printed them at every corner (said so where it did not); the default named."""
     lines = ["| Channel | Rule | " + " | ".join(corners) + " |", "|" + "---|" * (2 + len(corners))]
     for tag, label in (("nominal", "nominal"), ("14db", "14 dB")):
         for rule, name in (("data", "data-instant"), ("edge", "edge")):
@@ -316,6 +317,18 @@ def rules_table(run: Run, corners: list[str]) -> list[str]:
     modes = {int(run.figure("model", "rules_default_edge_mode", c)) for c in corners}
     if len(modes) != 1:
         raise ValueError("the model bench's default tap rules differ between corners: %s" % modes)
+    if modes == {2}:
+        return two_level_rules_table(run, corners, lines)
+    two_note = ""
+    if all("rules_nominal_two_minus_data_mv" in run.printed("model", c) for c in corners):
+        lines = two_level_rows(run, corners, lines, "two-level (selectable)")
+        worse = two_level_worse(run, corners)
+        two_note = (" The two-level rules (CTRL.two_level = 1, selectable; \"Pilark logic: ports, "
+                    "word layout and the model's interface\", section \"Rules for the widest "
+                    "eye\") gave a smaller eye than the data-instant rules at either rate in "
+                    "%d of %d cases in this run." % (worse, 2 * len(corners)))
+    else:
+        two_note = " This run has no figures of the two-level rules."
     smaller = sum(run.figure("model", "rules_%s_edge_minus_data_mv" % tag, c) < 0
                   for tag in ("nominal", "14db") for c in corners)
     mode = modes.pop()
@@ -331,8 +344,67 @@ def rules_table(run: Run, corners: list[str]) -> list[str]:
                 "section \"Clock recovery\")." % (smaller, 2 * len(corners)))
     else:
         tail = "in this run the edge rules' eye was at least the data-instant rules' in every case."
-    lines += ["", head + tail]
+    lines += ["", head + tail + two_note]
     return lines
+
+
+def two_level_rows(run: Run, corners: list[str], lines: list[str], label2: str) -> list[str]:
+    """`lines` with, per channel, the two-level rules' eye at 1e-12 (8 mV offset) and their
+    difference from the data-instant rules' at 1e-12 and at 1e-6, each checked against the
+    eyes printed (ValueError when not the difference; KeyError for a figure missing); a
+    difference below 0 at either rate in bold."""
+    lines = list(lines)
+    for tag, label in (("nominal", "nominal"), ("14db", "14 dB")):
+        cells, diffs = [], []
+        for c in corners:
+            two = run.figure("model", "rules_%s_two_eye_1e12_off8_mv" % tag, c)
+            data = run.figure("model", "rules_%s_data_eye_1e12_off8_mv" % tag, c)
+            d12 = run.figure("model", "rules_%s_two_minus_data_mv" % tag, c)
+            d6 = run.figure("model", "rules_%s_two_minus_data_1e6_mv" % tag, c)
+            e6 = (run.figure("model", "rules_%s_two_eye_1e6_off8_mv" % tag, c)
+                  - run.figure("model", "rules_%s_data_eye_1e6_off8_mv" % tag, c))
+            if abs(d12 - (two - data)) > 1e-3 or abs(d6 - e6) > 1e-3:
+                raise ValueError("model bench at %s: %s two-level less data-instant is not the "
+                                 "difference of the eyes printed" % (c, tag))
+            cells.append("%.2f mV (lock %+.4f UI)" % (two, run.figure(
+                "model", "rules_%s_two_cdr_phase_ui" % tag, c)))
+            diffs.append(("**%+.2f / %+.2f mV**" if min(d12, d6) < 0 else "%+.2f / %+.2f mV")
+                         % (d12, d6))
+        lines.append("| %s | %s | %s |" % (label, label2, " | ".join(cells)))
+        lines.append("| %s | two-level less data-instant, at 1e-12 / 1e-6 | %s |"
+                     % (label, " | ".join(diffs)))
+    return lines
+
+
+def two_level_worse(run: Run, corners: list[str]) -> int:
+    """The cases (channel and corner) where the two-level rules' eye was under the data-instant
+    rules' at 1e-12 or at 1e-6."""
+    return sum(min(run.figure("model", "rules_%s_two_minus_data_mv" % tag, c),
+                   run.figure("model", "rules_%s_two_minus_data_1e6_mv" % tag, c)) < 0
+               for tag in ("nominal", "14db") for c in corners)
+
+
+def two_level_rules_table(run: Run, corners: list[str], lines: list[str]) -> list[str]:
+    """rules_table under the two-level rules' reset (rules_default_edge_mode 2): the data-instant
+    and edge rows of `lines`, then the two-level rules' (two_level_rows), and the deviation from
+    the specification's technique stated. Raises KeyError for a figure missing."""
+    lines = two_level_rows(run, corners, lines, "two-level (the reset)")
+    smaller = two_level_worse(run, corners)
+    head = ("The lane trains with the two-level rules (CTRL.two_level = 1 with CTRL.edge_mode = 0, "
+            "the reset: data-instant sign-sign votes on the level-3 and the level-2 decisions in "
+            "alternate windows, summed over the pair; \"Pilark logic: ports, word layout and the "
+            "model's interface\", section \"Rules for the widest eye\"), not with the "
+            "specification's edge-based rules, which are selectable (CTRL.edge_mode = 1), as are "
+            "the data-instant rules (CTRL.two_level = 0): a deviation from the specification's "
+            "technique; ")
+    if smaller:
+        tail = ("a difference in bold is a case where the two-level rules' eye was smaller than "
+                "the data-instant rules' at either rate: %d of %d in this run."
+                % (smaller, 2 * len(corners)))
+    else:
+        tail = ("in this run the two-level rules' eye was wider than the data-instant rules' in "
+                "every case, at 1e-12 and at 1e-6.")
+    return lines + ["", head + tail]
 
 
 def budget_table(run: Run, corners: list[str]) -> list[str]:

@@ -91,9 +91,15 @@ REGISTERS = (
         F("bg_adapt", 3, 1, "rw", 1, "1: adaptation goes on after the first pass"),
         F("cal_val", 4, 1, "rw", 0, "cal_o while OVR.cal is set"),
         F("edge_mode", 5, 1, "rw", 0, "tap rules: 0 data-instant sign-sign on the error bit "
-                                      "(the default), 1 edge-based (the FIR vote at the data "
+                                      "(the set that two_level chooses), 1 edge-based (the FIR vote at the data "
                                       "instant, the IIR's amplitude and time constant on the "
                                       "edge bit against D-3 and D-4 on symmetric transitions)"),
+        F("two_level", 6, 1, "rw", 0, "with edge_mode 0: 1 the two-level rules (the data-instant "
+                                      "votes on the level-3 and the level-2 decisions in "
+                                      "alternate windows, the error sampler at THER and at half "
+                                      "of T(THER) in volts, the loops stepped on the pair's sum, "
+                                      "the time constant on D-4), 0 the data-instant rules (the "
+                                      "default)"),
     ), "control"),
     Register("OVR", 0x02, (
         F("trim", 0, 1, "rw", 0, "hold the trims in effect, a TRIM[q] write loads trim q (a "

@@ -84,6 +84,11 @@ IN_JSON, IN_PARAMS, OUT_NPZ = "train_in.json", "train_params.npz", "train_out.np
 # Code columns of a trace, in order. th<q> is sampler q's signed threshold word (trim included).
 CODE_NAMES = (["cal"] + [f"tap{s}" for s in range(4)] + [f"th{q}" for q in range(20)]
               + ["iir_m", "iir_r", "iir_c", "ctle_rd", "ctle_cd"])
+# The error samplers (q = 5 s + 3) and the span over which a two-level run's error word is read
+# as its two targets (TrainResult.settle_trace): a pair of background windows is 2 x 161 cycles
+# at 500 MHz, 0.64 us; 1 us holds one at least with the records between.
+ERR_SAMPLERS = tuple(5 * s + 3 for s in range(4))
+PAIR_SPAN_US = 1.0
 # Status columns: the ports, then the registers of STATUS_REGS as read (raw 16-bit words).
 STATUS_NAMES = ["cal_done", "fail", "prbs_lock", "prbs_err",
                 "STATUS", "FAIL", "SAT_SLICE", "CAL_TIME", "BUBBLES", "PRBS_ERR"]
@@ -395,6 +400,44 @@ class TrainResult:
                                  "length")
         self.final = {n: int(v) for n, v in zip(self.names, self.codes[-1])}
         self.flags = {n: int(v) for n, v in zip(self.status_names, self.status[-1])}
+        if self.two_level():
+            _t, env, names = self.settle_trace()
+            for q in ERR_SAMPLERS:
+                self.final[f"th{q}"] = int(env[-1, names.index(f"th{q}")])
+
+    def two_level(self) -> bool:
+        """Whether the run ended under the two-level rules (the CTRL word of the registers read
+        at the end: two_level 1, edge_mode 0); False for a run without that read."""
+        if "CTRL" not in self.regs:
+            return False
+        reg = _regmap().register("CTRL")
+        v = int(self.regs["CTRL"])
+        bit = lambda name: (v >> reg.field(name).lsb) & 1
+        return bool(bit("two_level")) and not bit("edge_mode")
+
+    def settle_trace(self):
+        """(times_us, codes, names) that the settling time is measured on: the recorded codes,
+        but under the two-level rules each error sampler's word, which the sequencer steps
+        between THER (outer windows) and the inner target (inner windows) every window, as two
+        codes: its largest (THER's word, named thQ) and its smallest value (the inner target's,
+        thQ_inner) over the last PAIR_SPAN_US of records, so that the alternation by design
+        does not read as an unsettled code while each target is judged on its own."""
+        if not self.two_level():
+            return self.times_us, self.codes, list(self.names)
+        t = self.times_us
+        hi_cols, lo_cols = [], []
+        for q in ERR_SAMPLERS:
+            col = self.codes[:, self.names.index(f"th{q}")]
+            lo = np.searchsorted(t, t - PAIR_SPAN_US, side="left")
+            hi_cols.append(np.array([col[a:i + 1].max() for i, a in enumerate(lo)]))
+            lo_cols.append(np.array([col[a:i + 1].min() for i, a in enumerate(lo)]))
+        codes = self.codes.copy()
+        names = list(self.names)
+        for q, h in zip(ERR_SAMPLERS, hi_cols):
+            codes[:, names.index(f"th{q}")] = h
+        codes = np.column_stack([codes] + lo_cols)
+        names += [f"th{q}_inner" for q in ERR_SAMPLERS]
+        return t, codes, names
 
 
 # ---------------------------------------------------------------------------------------------
@@ -659,11 +702,12 @@ def train(params, ctle, workdir, words, seed, overrides=None, *, build_dir=None,
     if (cdr is not None) != r.has_cdr or (cdr is not None and r.word_phase.size != words):
         raise RuntimeError("closed-loop run: the clock recovery's record is missing or short")
     r.wall_s = time.time() - t0
+    st, sc, sn = r.settle_trace()
     try:
-        r.settle_us = settle.settle_us(r.times_us, r.codes, hold_us=hold_us)
+        r.settle_us = settle.settle_us(st, sc, hold_us=hold_us)
     except settle.NotSettledError as e:
         r.settle_us = float("nan")
-        r.settle_note = str(e).replace(f"code {e.code} ", f"code {e.code} ({r.names[e.code]}) ", 1)
+        r.settle_note = str(e).replace(f"code {e.code} ", f"code {e.code} ({sn[e.code]}) ", 1)
     r.save(wd / "train_result.npz")
     return r
 

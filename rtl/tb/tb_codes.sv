@@ -1,7 +1,8 @@
 // pilark_codes alone (Icarus only, not synthesisable): the threshold words' engine in volts, the
 // eye check's error code and the tau-sorted IIR index. tests/test_rtl_codes.py writes the vector
 // file and checks the printed words.
-// +n=N +stim=FILE: N lines of hex {eye, rank[5:0], ther0[5:0], trim0[6:0]}, slice 0's THER and
+// +n=N +stim=FILE: N lines of hex {inner, eye, rank[5:0], ther0[5:0], trim0[6:0]} (inner: the
+// two-level rules' inner window, the error samplers at V(T(THER)) / 2), slice 0's THER and
 // sampler 0's trim (the bottom data sampler) ... applied as: every slice's THER = ther0, every
 // sampler's trim = trim0. Each vector is held 160 cycles, then the bench prints
 //   out K TH0 TH2 TH3 TH1 R C TH4 LAT
@@ -17,7 +18,7 @@ module tb_codes;
   logic [4:0]           sel;
   logic [4-1:0][6-1:0]   ther, tap;
   logic [6-1:0]                  rank, rc_eff, iir_m;
-  logic                              eye, cal;
+  logic                              eye, inner, cal;
   logic [23:0]                       tap_o;
   logic [20-1:0]            th_sign;
   logic [119:0]                      th_mag;
@@ -26,7 +27,7 @@ module tb_codes;
   pilark_codes dut (
     .clk_i (clk), .rst_ni (rst_n),
     .trim_i (trim), .ther_i (ther), .tap_i ('0), .iir_m_i ('0), .iir_rc_i (rank), .cal_i (1'b0),
-    .eye_chk_i (eye),
+    .eye_chk_i (eye), .inner_i (inner),
     .ovr_th_i (1'b0), .ovr_tap_i (1'b0), .ovr_iir_m_i (1'b0), .ovr_iir_rc_i (1'b0),
     .ovr_cal_i (1'b0),
     .th_we_i (1'b0), .th_idx_i ('0), .th_val_i ('0), .tap_we_i (1'b0), .tap_idx_i ('0),
@@ -40,7 +41,7 @@ module tb_codes;
     return th_sign[q] ? int'(th_mag[6*q +: 6]) : -int'(th_mag[6*q +: 6]);
   endfunction
 
-  logic [19:0] vec [0:255];
+  logic [20:0] vec [0:255];
   int n, edges, last_change;
   string stim;
 
@@ -62,10 +63,11 @@ module tb_codes;
       $finish;
     end
     $readmemh(stim, vec);
-    trim = '0; ther = '0; rank = '0; eye = 1'b0; edges = 0; last_change = 0;
+    trim = '0; ther = '0; rank = '0; eye = 1'b0; inner = 1'b0; edges = 0; last_change = 0;
     #5 rst_n = 1'b1;
     for (int k = 0; k < n; k++) begin
       @(negedge clk);
+      inner = vec[k][20];
       eye  = vec[k][19];
       rank = vec[k][18:13];
       for (int s = 0; s < 4; s++) ther[s] = vec[k][12:7];

@@ -28,6 +28,11 @@
 // the edge instants, which the same m and rc do). Plusargs: +a=A +h1= +h2=
 // +h3= +stuck=0|1 (error samplers stuck) +edge_mode=1 (CTRL written after reset) +max=N
 // +tapdiv=D (the FIR tap's weight is 1/D of a threshold code: the taps' answer is D H1).
+// +two_level=1 (CTRL.two_level written after reset): the two-level rules, and the data and error
+// samplers' D-4 term is the IIR's exponential against the fourth cursor,
+// (H4 - m (rank / 64)^2) a[-4] (rounded down in 1/4096 of a unit), so that their time-constant
+// vote on D-4 has the answer rank = 64 sqrt(H4 / H2) (the lane is linear: every level has the
+// same residual, and the taps' and the amplitude's answers stay H1 and H2).
 // +cdr_addr=A +cdr_ctrl=V (both needed): the word V written to register address A (CDR_CTRL)
 // after the reset, with CTRL: tests/test_rtl_seq.py writes CDR_CTRL's reset with en 0 (the
 // sequencer's pass without the wait for the clock recovery: this lane's clock is fixed and its
@@ -84,6 +89,7 @@ module tb_seq;
 
   int H4 = 0;   // a fourth post-cursor that no loop cancels (+h4=): the eye check's case
   int A = 15, H1 = 10, H2 = 6, H3 = 3, stuck = -1, max_cyc = 20000, edge_mode = 0, tapdiv = 1;
+  int two_level = 0;
   int cdr_addr = -1, cdr_ctrl = -1;
   int w2_addr = -1, w2_data = 0;                 // a third write after the reset (+w2_addr)
   int cw1_at = -1, cw1 = 0, cw2_at = -1, cw2 = 0; // CDR_CTRL written during the run
@@ -131,7 +137,8 @@ module tb_seq;
         e  = cal_o ? 0 : (((tapdiv * H1 - int'(tap_o[6*s +: 6])) * a1) / tapdiv +
                           (H2 - int'(iir_m_o)) * a2 +
                           ((64 * H3 - int'(iir_m_o) * int'(dut.iir_rc_eff)) * a3) / 64);
-        x  = cal_o ? 0 : A * a + e + H4 * a4;
+        x  = cal_o ? 0 : A * a + e + (two_level ? ((4096 * H4 - int'(iir_m_o) * int'(dut.iir_rc_eff) *
+                                                    int'(dut.iir_rc_eff)) * a4) / 4096 : H4 * a4);
         // the edge instant's residual (header): the tail's D-3 and D-4 terms half a UI earlier
         rho  = (H2 > 0) ? real'(H3) / real'(H2) : 0.0;
         rc   = real'(dut.iir_rc_eff) / 64.0;
@@ -206,6 +213,7 @@ module tb_seq;
     void'($value$plusargs("stuck=%d", stuck));
     void'($value$plusargs("max=%d", max_cyc));
     void'($value$plusargs("edge_mode=%d", edge_mode));
+    void'($value$plusargs("two_level=%d", two_level));
     void'($value$plusargs("tapdiv=%d", tapdiv));
     if ($value$plusargs("lock_on=%d", lock_on)) begin
       void'($value$plusargs("drop_state=%d", drop_state));
@@ -220,12 +228,12 @@ module tb_seq;
     end
     for (int q = 0; q < 20; q++) off[q] = ((q * 37) % 41) - 20;
     #3700 rst_ni = 1'b1;
-    // CTRL: bg_adapt (its reset value) and edge_mode, written after the reset synchronisers
+    // CTRL: bg_adapt (its reset value), edge_mode and two_level, written after the reset synchronisers
     // have released the logic; then the address goes back to FAIL for the final read.
     repeat (4) @(posedge clk_i);
     @(negedge clk_i);
     reg_addr_i  = 8'h01;
-    reg_wdata_i = 16'h0008 | (16'(edge_mode & 1) << 5);
+    reg_wdata_i = 16'h0008 | (16'(edge_mode & 1) << 5) | (16'(two_level & 1) << 6);
     reg_we_i    = 1'b1;
     @(negedge clk_i);
     // CDR_CTRL (+cdr_addr, +cdr_ctrl)
@@ -287,6 +295,7 @@ module tb_seq;
     end
     $display("iir %0d %0d %0d", iir_m_o, dut.iir_rc_eff, {iir_r_o, iir_c_o});
     $display("mode %0d", dut.edge_mode);
+    $display("two %0d", dut.two_level);
     $display("cdrwait %0d", wait_cyc);
     $display("result cycles %0d cal_done %b fail %b cause %0d state %0d lock %b",
              k, cal_done_o, fail_o, reg_rdata_o, dut.u_seq.state_q, prbs_lock_o);

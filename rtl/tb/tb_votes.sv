@@ -1,8 +1,9 @@
 // pilark_votes alone in Icarus (not synthesisable; driven by tests/test_rtl_votes.py): the tap
-// votes of both rules (edge_mode_i) from a stimulus file.
+// votes of every rule set (edge_mode_i, two_level_i and its inner window inner_i) from a
+// stimulus file.
 //
-// +stim=FILE +n=LINES, one line a cycle "mode valid edge err bubble therm" in hex (mode and valid
-// one bit, edge, err and bubble 32 bits, therm 96 bits, symbol m at [3m +: 3] = {u3, u2, u1}).
+// +stim=FILE +n=LINES, one line a cycle "mode valid edge err bubble therm" in hex (mode a digit:
+// bit 0 edge_mode_i, bit 1 two_level_i, bit 2 inner_i; valid one bit, edge, err and bubble 32 bits, therm 96 bits, symbol m at [3m +: 3] = {u3, u2, u1}).
 // The inputs are 0 during the reset; the reset is released between two rising edges. At each
 // falling edge of clk_i the bench prints the outputs
 //   o ROW FIR0 FIR1 FIR2 FIR3 M TAU VALID
@@ -12,7 +13,7 @@
 module tb_votes;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        valid = 1'b0, mode = 1'b0;
+  logic        valid = 1'b0, mode = 1'b0, two = 1'b0, inner = 1'b0;
   logic [95:0] therm = '0;
   logic [31:0] err = '0, edges = '0, bubble = '0;
   logic                        valid_o;
@@ -22,7 +23,8 @@ module tb_votes;
   logic [6:0]                  m_vote, tau_vote;
 
   pilark_votes dut (
-    .clk_i(clk), .rst_ni(rst_n), .valid_i(valid), .edge_mode_i(mode), .therm_i(therm),
+    .clk_i(clk), .rst_ni(rst_n), .valid_i(valid), .edge_mode_i(mode), .two_level_i(two),
+    .inner_i(inner), .therm_i(therm),
     .err_i(err), .edge_i(edges), .bubble_i(bubble), .valid_o(valid_o), .trim_ones_o(trim_ones),
     .ther_vote_o(ther_vote), .top_cnt_o(top_cnt), .top_low_o(top_low), .fir_vote_o(fir_vote),
     .m_vote_o(m_vote), .tau_vote_o(tau_vote));
@@ -60,7 +62,7 @@ module tb_votes;
         $display("error: line %0d of the stimulus not read", k);
         $finish;
       end
-      mode = mode_r[0]; valid = valid_r[0]; edges = edge_r; err = err_r; bubble = bub_r;
+      mode = mode_r[0]; two = mode_r[1]; inner = mode_r[2]; valid = valid_r[0]; edges = edge_r; err = err_r; bubble = bub_r;
       therm = therm_r;
     end
     @(negedge clk);

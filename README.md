@@ -38,6 +38,19 @@ is fitted to block benches at each corner, and the logic is trained on it.
  bench: 20 uA reference --> bias --> vbn (every tail), vcm (termination centre tap)
 ```
 
+Tap rules. The specification asks for edge-based sign-sign adaptation on symmetric transitions;
+the logic's reset trains with the data-instant rules (CTRL.edge_mode 0, CTRL.two_level 0), a
+deviation from the specification's technique stated with its reasons in "Pilark training and
+statistical eye". The edge-based rules (CTRL.edge_mode 1) and, since 2026-12-22, the two-level
+rules (CTRL.two_level 1: data-instant sign-sign votes on the level-3 and the level-2 decisions in
+alternate windows, the loops stepped on the pair's sum, the time constant against D-4) are
+selectable. The two-level rules are not the reset: trained from reset with the clock recovery
+closed around the model they gave the wider eye than the data-instant rules in ten of the twelve
+comparisons of the model bench with them as the reset (two channels, three corners, 1e-6 and
+1e-12; on the 14 dB channel at tt 0.37 and 0.79 mV less), and in every one with the data-instant
+rules as the reset (signoff sim of the model bench on the working tree, 2026-12-22, one seed a
+case); docs/logic.md, "Rules for the widest eye".
+
 ## Results
 
 Every figure in the table is of one run: `.ci/run` on a clean clone of commit 4711506 with an
@@ -177,7 +190,7 @@ Every key of `signoff/pending` (CI prints the file whole, each key with its figu
 - `fault-layout`: the layout fault reruns the whole flow, so it runs with `--release` only, not in CI's run.
 - `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.0 minutes and 262.2 CPU-minutes in the last clean-clone run).
 - `flow-time`: the flow is over the 10 minutes it aims at.
-- `logic-cells`: the logic has 16,681 cells after the flow's synthesis (the table) against the goal of 12,000.
+- `logic-cells`: the logic has 15,790 cells after the flow's synthesis with the two-level tap rules built in (15,236 before them) against the goal of 12,000.
 - `pilark:spec:cdr_jtol_40mhz`: the 40 MHz jitter tolerance, a model estimate, is short of 0.15 UIpp at every corner.
 - `cdr-bound-trusts-refclk`: the logic's bound on its own clock trusts the 156.25 MHz reference; a forced code reaches 4 GHz at ff only.
 - `cdr-lone-slip`: design fault: a lone cycle slip reads locked until its lock window's end.
@@ -197,7 +210,7 @@ Every key of `signoff/pending` (CI prints the file whole, each key with its figu
 - `pilark:spec:offset_residual_outer`: the residual offset at the trained outer codes is over 8 mV.
 - `wire2x-clock-ff`: the doubled-wire study's clock bench at ff failed one seed's operating point.
 - `logic-clock-source`: design fault: the logic's 500 MHz clk_i has no designed source (nothing divides by 8).
-- `stretch-eye_14db`: the model's eye at 1e-6 over 14 dB at the trained codes is closed at every corner.
+- `stretch-eye_14db`: the model's eye at 1e-6 over 14 dB at the trained codes is closed at every corner (the data-instant rules, the reset; the selectable two-level rules held it open in the model bench with them as the reset: docs/logic.md, "Rules for the widest eye").
 - `stretch-eye_14db_width`: the same eye's width is 0 UI at every corner.
 
 ## Layout of the repository

@@ -515,7 +515,7 @@ Both rules are sign-sign votes counted by `pilark_votes` and stepped by the same
 engine (windows, settled, saturated, time-outs); a positive vote means too little tap. Polarity +
 is a decided level >= 2 (the bit u2).
 
-- Data-instant (CTRL.edge_mode = 0, the reset default). On the symbols D0 decided as level 3 (u3,
+- Data-instant (CTRL.edge_mode = 0, CTRL.two_level = 0, the reset default). On the symbols D0 decided as level 3 (u3,
   not a bubble) the error bit e says whether the sample at the data instant is above THER, which
   the threshold loop tracks to the median of the level-3 samples. FIR tap of slice s: the sum over
   that slice's level-3 symbols of (2e - 1) sgn(D-1), 256 symbols of the slice a window; IIR
@@ -535,6 +535,10 @@ is a decided level >= 2 (the bit u2).
   as decided, neither a bubble), E the edge bit of D0. A positive vote is too little amplitude
   or too short a time constant, as in the data-instant rule. `pilark_votes` keeps four symbols of
   the previous word for D-4. The sequencer and its windows are the same for both rules.
+- Two-level (CTRL.edge_mode = 0, CTRL.two_level = 1, selectable): the data-instant votes over a
+  pair of windows, the error sampler at THER in the first (level-3 symbols) and at half of
+  V(T(THER)) in the second (level-2 symbols), the loops stepped on the pair's sum, the time
+  constant on D-4; derived, built and compared in "Rules for the widest eye".
 
 Edge-based rules before these (until 2026-12-20; Roshan-Zamir et al., 2019, Section IV-B as
 first read here): the FIR on E against D-1, the IIR amplitude on E against D-2 and the index on E
@@ -718,6 +722,248 @@ The rules are not changed here; the stretch rows (eye_14db, eye_14db_width) are 
 logic's codes and the lane's instant and read as missed at tt in this run (-7.79 mV; the width
 row's 0 UI of a closed eye meets its limit of at least 0).
 
+## Rules for the widest eye (CTRL.two_level)
+
+The two-level rules, derived on the model from the causes found in "Trained codes against the
+model's pick", and built in the RTL beside the specification's rules (CTRL.two_level 1 with
+CTRL.edge_mode 0, selectable; the reset stays the data-instant rules, CTRL.two_level 0, and the
+edge-based rules are CTRL.edge_mode 1, as before: why, below). Everything in this section is the
+model's (an estimate, not the transistors), and every closed-loop figure is of the logic in
+Verilator on the model.
+
+### The algebra
+
+To first order about each level's mean (pilark.model.stateye), the residual of cursor k at
+level L is r_{L,k} = F'_L h_k - c_k, with F'_L the front end's large-signal slope at that level
+and c_k what the DFE cancels there (3 w1 at k = 1, the IIR's q_k at k >= 2). A sign-sign vote
+over the symbols decided as level L, E[(2e - 1) sgn(D-k)] with e = [y > theta], is, for
+independent symbols, P(n > theta - mu_L - r_{L,k}) - P(n > theta - mu_L + r_{L,k}) (n: the
+level's other ISI and noise): zero exactly where r_{L,k} = 0, whatever theta is within the
+level's spread, and about 2 f_L(theta) r_{L,k} for a small residual (f_L the density of the
+level's samples at theta). So:
+
+- The data-instant rules vote on level 3 only: c_k = F'_3 h_k, and the inner levels keep
+  r_{2,k} = (F'_2 - F'_3) h_k = (1 - F'_3 / F'_2) c_k, 17 % of every cursor at tt (F' 0.80 and
+  0.97). In the peak-distortion view the middle eye (levels 1 and 2) loses 2 sum_k |r_{2,k}|,
+  the outer eyes (2 and 3) sum_k (|r_{2,k}| + |r_{3,k}|); the middle eye is the worst.
+- Summing the votes of level 3 and level 2 (each over its own symbols, their counts alike on
+  PRBS7) puts the zero at f_3 r_{3,k} + f_2 r_{2,k} = 0: with f_3 near f_2, c_k = (F'_3 + F'_2) / 2
+  h_k and r_{2,k} = -r_{3,k} = (F'_2 - F'_3) h_k / 2. The middle eye's loss from the compression
+  halves, and the outer eyes' stays: the two are balanced. The vote on level 2 alone (r_{2,k} = 0)
+  moves the loss onto the outer eyes.
+- The time constant. With the amplitude pinned to the second post-cursor (r_2 = 0 in the sum
+  above), a vote against D-k zero-forces the k-th: A (1 - rho) rho^(k-2) = F' h_k with
+  A (1 - rho) = F' h_2, so rho = h_3 / h_2 with D-3 (the data-instant rule) and
+  rho = sqrt(h_4 / h_2) with D-4. Where the pulse decays more slowly than a geometric series
+  (h_4 / h_3 > h_3 / h_2) D-4 gives the longer time constant, which leaves less of the tail
+  beyond k = 3 uncancelled. The pulses at the lane's instant (from the files of the clean-clone CI
+  run of 62ad49d, at the picks' CTLE codes) do so at every corner and on both channels: h_3 / h_2, h_4 / h_3, h_5 / h_4
+  = 0.509, 0.612, 0.700 on the nominal channel at tt (h_2 .. h_4 13.03, 6.63, 4.06 mV), 0.539,
+  0.625, 0.702 on the 14 dB one, and 0.505 to 0.734, 0.609 to 0.847, 0.699 to 0.836 over ss and
+  ff. A sum of several lags (D-3 and
+  D-4, D-3 to D-5) or a lag further out (D-5) were compared on the model below.
+- The dither. A sign-sign tap whose equilibrium falls between two codes swings between them. The
+  noise is small against a code's step (1.5 mV rms against 3 to 5 mV of w1 a code), so its vote a
+  code from the zero is near its full count on either side (ff, nominal channel, the two-level
+  votes summed over the two levels, each a mean over its symbols, so in -2..2: -0.015 at tap 6,
+  +1.01 at tap 5): no dead band tells the two codes apart. The loop is made to stay on the code
+  whose expected vote is the smaller in magnitude (the nearer code to the zero): in the
+  background adaptation a step that would reverse the last one is taken only when its window
+  sum is larger in magnitude than the sum that made the last step (pilark_ss_loop, NearHold), for
+  the FIR taps and for the IIR time constant, whose rank moves from one {r, c} pair to the next
+  (at the long end the rank path holds only r = 7 and C codes 1, 2, 3 at 84.2, 115.8 and 146.8 ps
+  on the IIR bench at tt, so the loop sits at a pair's boundary).
+
+### The candidates on the model
+
+The continuous equilibrium of each candidate (the zeros of its expected votes over w1, the IIR
+amplitude and tau, found by bisection on pilark.benches.margins.sampler_inputs of the PRBS7
+stream, the inner votes with the error sampler at a third of the outer level's median, as the
+RTL puts it) and the worst eye there at 1e-6 and 1e-12 (pilark.model.stateye, the 8 mV offset,
+the clock recovery's lock instant of the data-instant run): the model rebuilt from the files of
+the clean-clone CI run of 62ad49d (2026-12-22, build/signoff/pilark/spec/model/<corner>, read by
+pilark.benches.margins.run_from_folder's readers), computed 2026-12-22 20:30 to 20:40 UTC. Not
+codes: the equilibria lie between codes. Figures in mV, 1e-6 / 1e-12.
+
+| Candidate (FIR; IIR amplitude; time constant) | nominal tt | ss | ff | 14 dB tt | ss | ff |
+|---|---|---|---|---|---|---|
+| data-instant: level 3; D-2; D-3 | 17.74 / 4.05 | 17.71 / 2.58 | 12.18 / -0.01 | -1.42 / -15.41 | 11.29 / 1.26 | 0.31 / -10.10 |
+| both levels; D-2; D-3 | 20.73 / 8.51 | 19.87 / 6.18 | 14.62 / 3.64 | 1.26 / -12.17 | 7.68 / -3.61 | -1.85 / -12.79 |
+| both levels; D-2; D-3 + D-4 | 23.09 / 11.59 | 22.46 / 9.55 | 16.71 / 6.34 | 2.13 / -11.02 | 12.13 / 2.27 | 0.89 / -9.31 |
+| both levels; D-2; D-3 + D-4 + D-5 | 23.74 / 12.50 | 23.22 / 10.62 | 17.30 / 7.16 | 3.04 / -9.80 | 12.83 / 3.29 | 2.01 / -7.85 |
+| **both levels; D-2; D-4 (chosen)** | 24.38 / 13.43 | 23.84 / 11.55 | 17.81 / 7.88 | 2.46 / -10.58 | 13.07 / 3.64 | 2.19 / -7.61 |
+| both levels; D-2; D-5 | 24.60 / 13.87 | 24.12 / 12.07 | 18.04 / 8.32 | 3.85 / -8.65 | 13.23 / 3.88 | 3.21 / -6.24 |
+| both levels, the inner target at the level-2 median | 23.57 / 12.21 | 22.94 / 10.21 | 17.23 / 7.02 | 2.66 / -10.31 | 13.07 / 3.64 | 2.29 / -7.48 |
+
+Level 2 alone with D-3 (nominal, tt): 13.51 / 0.49 mV at tau 55.8 ps; on the 14 dB channel its
+votes had no zero inside the ranges (the amplitude and tau ran to their ends). The best eye the
+one FIR tap and the IIR tap give at tt on the nominal channel (Nelder-Mead over w1, A and tau,
+70 evaluations): 25.40 / 15.18 mV at w1 9.92 mV, A 29.03 mV, tau 136.7 ps; the chosen rules'
+equilibrium: 24.38 / 13.43 mV at 9.72 mV, 27.98 mV, 112.0 ps. D-4 was chosen over D-5 (0.2 to
+1.4 mV more) because the votes keep four symbols of history already (the edge rules' D-4) and
+D-5 needs a fifth; over the sums of lags because one lag is one popcount.
+
+### What the RTL does
+
+`pilark_seq`: in the threshold tracking, the tap adaptation and the background adaptation the
+windows alternate, outer and inner (`inner_o`), starting outer at every change of state. In an
+outer window the error samplers sit at THER (the threshold-word engine as before) and the votes
+count the level-3 symbols; in an inner window the error samplers sit at half of V(T(THER)) in
+volts (`pilark_thword`: the ROM T of THER, its 0.1 mV units halved, plus the trim; about a third
+of the outer level, near the level-2 mean: 35.7 against 38.5 mV on the model at tt, nominal
+channel, at the data-instant rules' codes of the CI run)
+and the votes (`pilark_votes`) count the symbols decided as level 2 (u2, not u3, not a bubble),
+e against D-1 (the slice's FIR), D-2 (the amplitude) and D-4 (the time constant; D-4 in both
+windows). THER steps after an outer window only; the tap loops keep the outer window's sum
+through the inner window's discarded cycles (`pilark_ss_loop`, keep_i) and step after the inner
+window on the pair's sum, so that a loop's step takes twice the time (the tap loops' window sums
+are one bit wider). The inner target needs no loop of its own: for independent symbols the
+vote's zero does not move with theta (above), and on PRBS7 it moved little (the candidates'
+table: the level-2 median against a third of the outer level, 0.9 mV or less at 1e-6). The
+background bands on the pair's sums (`pilark_pkg`, with the reasons): the
+FIR's 32 (doubled), the amplitude's 96 (2 sigma of the pair, as 64 is of one window), the time
+constant's 256 as before; in the background under these rules the time constant is not paced by
+the amplitude's reversals, which that band makes rare. The FIR taps and the time constant hold
+the nearer code (NearHold, above).
+
+### The logic on the model
+
+The logic in Verilator closed around the model with the clock recovery (pilark.logic.training,
+as the model bench's rules_* runs: 300 000 words on the nominal channel, 100 000 on the 14 dB
+one, seed 1), at the codes and the lock instant each run ended with; eye at 1e-6 / at 1e-12, the
+8 mV offset, mV. Two runs of the model bench on the working tree
+(`signoff sim signoff/pilark.toml model --corner C --out build/...`, 2026-12-22), each at tt, ss
+and ff:
+
+(A) the data-instant rules the reset, the two-level rules written (the RTL as committed; tt
+21:37 to 21:41, ss 21:41 to 21:46, ff 21:46 to 21:49 UTC); every figure it printed before these
+rules is that of the clean-clone CI run of 62ad49d at every corner (the model rebuilt from the
+same benches and the runs seeded), its data-instant and edge figures among them:
+
+| Channel, corner | data-instant | edge | two-level | two-level less data-instant | settle (data / two-level) | two-level codes (tap a, m, r, c) |
+|---|---|---|---|---|---|---|
+| nominal, tt | 15.72 / 1.18 | 14.08 / 1.42 | 24.98 / 14.29 | +9.26 / +13.10 | 25.4 / 35.4 us | 5, 20, 7, 2 |
+| nominal, ss | 15.21 / 0.65 | 24.91 / 13.53 | 19.15 / 5.39 | +3.93 / +4.74 | 23.6 / 39.0 us | 4, 18, 7, 1 |
+| nominal, ff | 12.79 / 1.56 | 10.07 / -2.18 | 17.86 / 7.87 | +5.06 / +6.30 | 26.3 / 28.5 us | 6, 19, 7, 3 |
+| 14 dB, tt | -9.23 / -25.24 | -6.61 / -21.83 | -0.05 / -13.42 | +9.18 / +11.82 | 26.4 / 35.1 us | 7, 26, 7, 2 |
+| 14 dB, ss | -1.28 / -12.39 | 2.39 / -7.13 | 9.38 / -1.25 | +10.66 / +11.14 | 20.9 / 23.2 us | 2, 8, 7, 3 |
+| 14 dB, ff | -1.82 / -12.10 | -4.54 / -15.70 | 0.05 / -10.44 | +1.86 / +1.66 | 25.2 / 33.6 us | 5, 19, 7, 3 |
+
+(B) the two-level rules the reset (CTRL.two_level reset 1), the data-instant and edge rules
+written (tt 21:16 to 21:20, ss 21:20 to 21:24, ff 21:24 to 21:28 UTC, the RTL as committed but
+for that reset):
+
+| Channel, corner | data-instant | edge | two-level | two-level less data-instant | settle (data / two-level) | two-level codes (tap a, m, r, c) |
+|---|---|---|---|---|---|---|
+| nominal, tt | 15.89 / 3.60 | 14.08 / 1.42 | 24.74 / 14.05 | +8.85 / +10.44 | 25.2 / 35.1 us | 5, 20, 7, 2 |
+| nominal, ss | 15.92 / 1.40 | 24.91 / 13.53 | 23.26 / 10.80 | +7.33 / +9.39 | 35.2 / 33.3 us | 4, 18, 7, 1 |
+| nominal, ff | 14.12 / 2.17 | 10.07 / -2.18 | 17.85 / 7.86 | +3.73 / +5.70 | 26.4 / 28.3 us | 6, 19, 7, 3 |
+| 14 dB, tt | 0.97 / -11.93 | -6.61 / -21.83 | 0.60 / -12.72 | **-0.37 / -0.79** | 24.1 / 35.0 us | 7, 26, 7, 2 |
+| 14 dB, ss | 7.16 / -4.27 | 2.39 / -7.13 | 10.56 / 0.41 | +3.40 / +4.67 | 21.4 / 31.2 us | 2, 9, 7, 4 |
+| 14 dB, ff | -1.84 / -12.13 | -4.54 / -15.70 | 1.14 / -8.86 | +2.99 / +3.27 | 24.8 / 34.9 us | 5, 22, 7, 4 |
+
+Every run trained (calibration done, no failure, settled, the clock recovery locked at the end);
+the settling times stay inside the specification's 250 us (39.0 us at most under the two-level
+rules, a step of their loops taking a window pair). In (B) the bench's own eyes at the trained
+codes (the two-level rules') were eye_1e6 24.74 / 23.26 / 17.85 mV and eye_1e12 14.05 / 10.80 / 7.86 mV at
+tt / ss / ff, and the stretch row eye_14db +0.60 / +10.56 / +1.14 mV, width 0.130 / 0.193 /
+0.117 UI, met at every corner there; settle 35.1 / 33.3 / 28.3 us.
+
+Which rules are the reset. Written or not, a rule set's run moves with the cycle at which its
+register write lands (the data-instant rules' run written in (B) is not (A)'s run from reset:
+15.89 against 15.72 mV on the nominal channel at tt, +0.97 against -9.23 mV at 14 dB), and where
+an equilibrium lies near the middle between two codes the code a run ends on is the draw's. In
+(A) the two-level rules gave the wider eye in all twelve comparisons (two channels, three
+corners, 1e-6 and 1e-12); in (B), with them as the reset, in ten: on the 14 dB channel at tt they
+were 0.37 mV (1e-6) and 0.79 mV (1e-12) under the data-instant rules' written run (slice a's FIR
+tap ended at 7; the model's expected two-level FIR votes there, at IIR m 26, C code 2: +0.355 at
+tap 6, -0.446 at tap 7, a zero near the middle, which NearHold resolves only as well as a
+window's noise allows). So they are
+not the wider in every case, and the reset stays the data-instant rules (CTRL.two_level 0); the
+two-level rules are selectable. Against the edge rules they gave the smaller eye on the nominal
+channel at ss in both runs (5.76 / 8.14 mV under in (A), 1.65 / 2.73 mV in (B)) and the wider in
+the other cases.
+
+Four seeds of the model's draws (1 to 4; the same harness as the earlier builds below, both rule
+sets written, so that neither is the reset's unwritten run; the RTL as committed, 2026-12-22
+21:28 to 21:37 UTC), eye at 1e-6 / 1e-12 with the 8 mV offset, mV:
+
+| Channel, corner | seed | data-instant 1e-6 / 1e-12 | two-level 1e-6 / 1e-12 | two-level less data-instant | codes data (taps, m, c) | codes two-level |
+|---|---|---|---|---|---|---|
+| nominal, tt | 1 | 15.89 / 3.60 | 24.98 / 14.29 | +9.09 / +10.68 | 5/5/5/4, 18, 2 | 5/5/6/5, 20, 2 |
+| nominal, tt | 2 | 8.17 / -6.35 | 25.03 / 13.36 | +16.86 / +19.71 | 4/5/4/4, 14, 1 | 5/5/5/5, 19, 2 |
+| nominal, tt | 3 | 15.52 / 3.22 | 24.77 / 14.08 | +9.25 / +10.85 | 5/4/5/4, 18, 2 | 6/5/6/6, 20, 2 |
+| nominal, tt | 4 | 16.08 / 3.80 | 25.04 / 14.34 | +8.96 / +10.54 | 4/4/4/4, 18, 2 | 6/5/5/6, 20, 2 |
+| nominal, ss | 1 | 15.92 / 1.40 | 19.15 / 5.39 | +3.22 / +3.99 | 4/3/4/4, 16, 1 | 4/4/4/3, 18, 1 |
+| nominal, ss | 2 | 15.90 / 1.38 | 19.20 / 5.46 | +3.30 / +4.09 | 4/4/3/3, 16, 1 | 4/3/4/4, 18, 1 |
+| nominal, ss | 3 | 22.33 / 9.74 | 23.28 / 10.83 | +0.95 / +1.09 | 4/4/4/4, 16, 1 | 4/4/4/4, 18, 1 |
+| nominal, ss | 4 | 4.95 / -11.90 | 19.66 / 6.08 | +14.71 / +17.98 | 3/4/3/4, 11, 0 | 4/3/4/3, 18, 1 |
+| nominal, ff | 1 | 14.12 / 2.17 | 17.86 / 7.87 | +3.73 / +5.70 | 6/6/6/6, 15, 2 | 6/6/6/6, 19, 3 |
+| nominal, ff | 2 | 8.44 / -4.19 | 18.02 / 8.04 | +9.59 / +12.24 | 5/5/5/6, 15, 2 | 6/6/6/6, 19, 3 |
+| nominal, ff | 3 | 12.98 / 1.76 | 17.90 / 7.91 | +4.92 / +6.15 | 6/5/6/6, 18, 3 | 6/6/6/6, 19, 3 |
+| nominal, ff | 4 | 11.90 / 0.38 | 18.10 / 8.13 | +6.20 / +7.75 | 5/6/6/6, 17, 3 | 6/6/6/6, 19, 3 |
+| 14 dB, tt | 1 | 0.97 / -11.93 | -0.05 / -13.42 | -1.02 / -1.50 | 6/6/6/6, 25, 2 | 7/6/6/6, 26, 2 |
+| 14 dB, tt | 2 | 0.94 / -11.96 | -0.17 / -13.55 | -1.10 / -1.59 | 6/6/6/6, 25, 2 | 6/6/7/6, 26, 2 |
+| 14 dB, tt | 3 | -9.41 / -25.40 | 0.30 / -13.03 | +9.71 / +12.37 | 6/6/6/6, 19, 1 | 6/7/6/7, 25, 2 |
+| 14 dB, tt | 4 | -9.45 / -25.44 | -0.67 / -14.08 | +8.79 / +11.36 | 6/6/7/6, 19, 1 | 6/6/7/6, 25, 2 |
+| 14 dB, ss | 1 | 7.16 / -4.27 | 9.38 / -1.25 | +2.22 / +3.01 | 2/2/2/2, 6, 2 | 2/2/2/2, 8, 3 |
+| 14 dB, ss | 2 | 1.12 / -9.03 | 9.43 / -1.19 | +8.31 / +7.84 | 1/2/2/2, 8, 3 | 2/2/2/2, 8, 3 |
+| 14 dB, ss | 3 | -1.47 / -12.61 | 10.07 / -0.36 | +11.54 / +12.25 | 1/2/1/1, 6, 2 | 2/2/2/2, 8, 3 |
+| 14 dB, ss | 4 | 0.16 / -10.39 | 9.66 / -0.90 | +9.50 / +9.50 | 1/1/2/1, 7, 3 | 2/2/2/2, 8, 3 |
+| 14 dB, ff | 1 | -1.84 / -12.13 | 0.05 / -10.44 | +1.89 / +1.69 | 4/4/5/4, 18, 3 | 5/5/5/5, 19, 3 |
+| 14 dB, ff | 2 | -3.12 / -13.87 | -0.39 / -10.90 | +2.73 / +2.97 | 4/5/5/4, 17, 3 | 5/5/5/5, 18, 3 |
+| 14 dB, ff | 3 | -3.05 / -13.79 | 1.47 / -8.37 | +4.52 / +5.42 | 4/4/4/4, 17, 3 | 5/5/5/5, 20, 4 |
+| 14 dB, ff | 4 | -1.11 / -11.84 | 0.95 / -8.96 | +2.07 / +2.88 | 5/5/5/5, 17, 3 | 5/5/5/5, 21, 4 |
+
+The two-level rules were the wider in 22 of the 24 (channel, corner, seed) cases at both rates;
+the two others are the 14 dB channel at tt, seeds 1 and 2 (1.0 to 1.6 mV under), where the
+data-instant rules ended at IIR m 25, C code 2 (+0.94 to +0.97 mV at 1e-6) and not at m 19, C code 1
+as under seeds 3 and 4 (-9.41 and -9.45 mV): their outcome there is one of two, the two-level
+rules' is near 0 mV under every seed (-0.67 to +0.30 mV). Over the four seeds the two-level
+rules' eye at 1e-6 spread by 0.27, 4.14 and 0.25 mV on the nominal channel at tt, ss and ff and
+by 0.96, 0.69 and 1.86 mV on the 14 dB one (the data-instant rules': 7.91, 17.38, 5.68 and
+10.42, 8.64, 2.01 mV).
+
+Earlier builds on the way (the same harness: the logic on the model rebuilt from the CI run's
+files with the rules written, 2026-12-22 20:41 to 21:16 UTC, 1e-6 / 1e-12 in mV): (a) the pair
+and D-4 with no NearHold and the bands unchanged: nominal 24.97 / 14.28, 19.13 / 5.38, 14.26 /
+3.33 at tt / ss / ff, 14 dB 1.71 / -11.07, 1.14 / -9.01, -1.86 / -12.15; the FIR swung between two
+codes (at ff the final word had slices b and d at tap 5, 14.26 against 17.85 mV with every tap at
+6; at ss on 14 dB slices b and c at tap 1, 1.14 against 9.37 mV), and the nominal channel's
+settling at ss read 166.5 us (the index stepped at 163.3 us). (b) A FIR band of half the pair's
+votes (256) held whichever code the first pass ended on (14 dB, tt: tap 7, -0.05 mV). (c)
+NearHold on the FIR and every band doubled: the amplitude held still in the background, so the
+index, paced by its reversals, never stepped again (nominal, tt: C code 1, 18.74 / 4.61 mV; ss: C
+code 0, 14.62 / 0.13 mV). (e) NearHold on the FIR and the time constant, the amplitude's band 64
+(the build of run (A)): the clock recovery bench's two cases at -200 ppm (lock_m200_00,
+lock_m200_75, tt, with the two-level rules as the reset) failed, the amplitude still moving by two
+codes in their last 8.5 us; with its band 96 (2 sigma of the pair) and the pacing kept, the index
+again never stepped in the background (nominal, tt: 18.74 / 4.61 mV); with the band 96 and no
+pacing in the background (the build committed) both cases passed (settled in 56.4 and 55.9 us).
+
+### Cost
+
+The flow's synthesis (its synthesis step alone, `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk synth` with NUM_CORES 1, the stock asap7 platform, 2026-12-22
+21:53 UTC, the RTL as committed): 15 790 cells against 15 236 before these rules (c189829, the
+same kind of run, 20:38 UTC): +554, 3.6 %; the goal of 12 000 is further off. An earlier build of
+them (NearHold's magnitudes unsaturated, 8 and 10 bits; the kept sum through a hold multiplexer,
+not through the adder) took 15 982. Per module, with the hierarchy kept (SYNTH_HIERARCHICAL=1 on
+the same command, each module on its own boundary, its submodules not included; 21:02 and 21:54
+UTC): `pilark_seq` 2 783 to 3 188 (the window pair, the tap loops' wider sums, NearHold's six-bit
+magnitudes on five loops, the FIR's second band), `pilark_votes` 2 155 to 2 353 (the level-2
+symbols, the D-4 choice), `pilark_thword` 1 369 to 1 418 (the halved volts), `pilark_regs` 949 to
+936; the modules whose RTL did not change moved by -53 to +35 (ABC's variation between runs).
+
+The model bench's time (CI): one training more on each channel, the two-level rules' (the
+nominal one after the edge rules' on the same thread, beside the reset's; the 14 dB one after the
+other two in the 14 dB step's process), and six more eye estimates at 1e-6. In the runs of (A) the
+nominal channel's third training took 37 to 41 s wall and the 14 dB one 15 to 18 s, the bench
+210 to 239 s in all at a corner with nothing else of this tree running; in the clean-clone CI run
+of 62ad49d a nominal training took 242 s wall under CI's load (40 s of CPU), so the bench gains
+about 40 s a corner unloaded and up to about 240 s under that load, and about 60 s of CPU a
+corner.
+
 ## Register map
 
 Generated from the table in `pilark/logic/regmap.py` (`python -m pilark.logic.regmap --markdown`); 16-bit
@@ -732,7 +978,8 @@ registers. TRIM and TH hold 7-bit two's-complement words.
 | 0x01 | CTRL | bubble_clear | 2 | w1p | 0x0 | clear the bubble count |
 | 0x01 | CTRL | bg_adapt | 3 | rw | 0x1 | 1: adaptation goes on after the first pass |
 | 0x01 | CTRL | cal_val | 4 | rw | 0x0 | cal_o while OVR.cal is set |
-| 0x01 | CTRL | edge_mode | 5 | rw | 0x0 | tap rules: 0 data-instant sign-sign on the error bit (the default), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions) |
+| 0x01 | CTRL | edge_mode | 5 | rw | 0x0 | tap rules: 0 data-instant sign-sign on the error bit (the set that two_level chooses), 1 edge-based (the FIR vote at the data instant, the IIR's amplitude and time constant on the edge bit against D-3 and D-4 on symmetric transitions) |
+| 0x01 | CTRL | two_level | 6 | rw | 0x0 | with edge_mode 0: 1 the two-level rules (the data-instant votes on the level-3 and the level-2 decisions in alternate windows, the error sampler at THER and at half of T(THER) in volts, the loops stepped on the pair's sum, the time constant on D-4), 0 the data-instant rules (the default) |
 | 0x02 | OVR | trim | 0 | rw | 0x0 | hold the trims in effect, a TRIM[q] write loads trim q (a CTRL.restart keeps them); skip the trim phase. Cleared: the trims stay until the sequencer's next start state (a restart) clears them for its trim phase |
 | 0x02 | OVR | th | 1 | rw | 0x0 | hold the threshold words in effect, a TH[q] write loads word q; skip the threshold phases. Cleared: the adapted words within 25 cycles |
 | 0x02 | OVR | tap | 2 | rw | 0x0 | hold the FIR taps in effect, a TAP[s] write loads tap s; freeze the FIR loops. Cleared: the loops' codes |

@@ -19,7 +19,10 @@ prints the run's length in its place (not settled: a sequencer that gives up hol
 settled to and prints `codes_from_logic = 1` when the logic ended with calibration done, no
 failure and every code settled.
 
-The tap loops use the error sampler at the data instant (CTRL.edge_mode = 0, the reset default).
+The tap loops use the error sampler at the data instant (CTRL.edge_mode = 0, CTRL.two_level = 0,
+the reset default). The two-level rules (CTRL.two_level = 1: the votes of the level-3 and the
+level-2 decisions summed over a pair of windows, the time constant on D-4) are selectable and not
+the default; docs/logic.md, "Rules for the widest eye", has the comparison.
 The specification's technique, the edge-based rules (Roshan-Zamir et al., 2019, Section IV-B),
 derived again for the clock recovery (the FIR vote at the data instant, the IIR's amplitude and
 time constant on the edge bit against D-3 and D-4 on symmetric transitions; docs/logic.md, "Tap
