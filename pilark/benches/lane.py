@@ -631,7 +631,8 @@ def rule_figures(tag: str, fe, samp, iir, ls, picked, noise_in: float, runs: dic
     `rules` in runs {"data": (run, settle, ok, CdrLock), "edge": ..., "two": ...}, trained from
     reset with the clock recovery closed, whether it trained, its lock phase, its codes, and the
     model's eye at 1e-12 at its codes and its lock instant with no offset and with 8 mV
-    (rule_eye_mv), and (the two-level rules) at 1e-6 with 8 mV. Printed as rules_TAG_RULE_*;
+    (rule_eye_mv), and, where the two-level rules are among them, each at 1e-6 with 8 mV
+    (rules_TAG_RULE_eye_1e6_off8_mv). Printed as rules_TAG_RULE_*;
     rules_TAG_edge_minus_data_mv the edge rules' eye less the data-instant rules' (8 mV case), at
     least 0 where the edge rules are at least as good; rules_TAG_two_minus_data_mv and
     rules_TAG_two_minus_data_1e6_mv the same for the two-level rules, at 1e-12 and 1e-6. A rule

@@ -778,8 +778,8 @@ level's samples at theta). So:
 
 The continuous equilibrium of each candidate (the zeros of its expected votes over w1, the IIR
 amplitude and tau, found by bisection on pilark.benches.margins.sampler_inputs of the PRBS7
-stream, the inner votes with the error sampler at a third of the outer level's median, as the
-RTL puts it) and the worst eye there at 1e-6 and 1e-12 (pilark.model.stateye, the 8 mV offset,
+stream, the inner votes with the error sampler at a third of the outer level's median, near
+where the RTL puts it: half of the code nearest two thirds) and the worst eye there at 1e-6 and 1e-12 (pilark.model.stateye, the 8 mV offset,
 the clock recovery's lock instant of the data-instant run): the model rebuilt from the files of
 the clean-clone CI run of 62ad49d (2026-12-22, build/signoff/pilark/spec/model/<corner>, read by
 pilark.benches.margins.run_from_folder's readers), computed 2026-12-22 20:30 to 20:40 UTC. Not
@@ -795,12 +795,13 @@ codes: the equilibria lie between codes. Figures in mV, 1e-6 / 1e-12.
 | both levels; D-2; D-5 | 24.60 / 13.87 | 24.12 / 12.07 | 18.04 / 8.32 | 3.85 / -8.65 | 13.23 / 3.88 | 3.21 / -6.24 |
 | both levels, the inner target at the level-2 median | 23.57 / 12.21 | 22.94 / 10.21 | 17.23 / 7.02 | 2.66 / -10.31 | 13.07 / 3.64 | 2.29 / -7.48 |
 
-Level 2 alone with D-3 (nominal, tt): 13.51 / 0.49 mV at tau 55.8 ps; on the 14 dB channel its
+Level 2 alone with D-3 (nominal, tt, the level-2 median as the target): 13.51 / 0.49 mV at tau
+55.8 ps; on the 14 dB channel its
 votes had no zero inside the ranges (the amplitude and tau ran to their ends). The best eye the
-one FIR tap and the IIR tap give at tt on the nominal channel (Nelder-Mead over w1, A and tau,
-70 evaluations): 25.40 / 15.18 mV at w1 9.92 mV, A 29.03 mV, tau 136.7 ps; the chosen rules'
-equilibrium: 24.38 / 13.43 mV at 9.72 mV, 27.98 mV, 112.0 ps. D-4 was chosen over D-5 (0.2 to
-1.4 mV more) because the votes keep four symbols of history already (the edge rules' D-4) and
+one FIR tap and the IIR tap give at tt on the nominal channel (Nelder-Mead over w1, A and tau on
+the eye at 1e-6, 70 evaluations): 25.40 / 15.18 mV at w1 9.92 mV, A 29.03 mV, tau 136.7 ps; the chosen rules'
+equilibrium: 24.38 / 13.43 mV at 9.72 mV, 27.98 mV, 112.0 ps. D-4 was chosen over D-5 (0.16 to
+1.39 mV more at 1e-6) because the votes keep four symbols of history already (the edge rules' D-4) and
 D-5 needs a fifth; over the sums of lags because one lag is one popcount.
 
 ### What the RTL does
@@ -934,12 +935,30 @@ settling at ss read 166.5 us (the index stepped at 163.3 us). (b) A FIR band of 
 votes (256) held whichever code the first pass ended on (14 dB, tt: tap 7, -0.05 mV). (c)
 NearHold on the FIR and every band doubled: the amplitude held still in the background, so the
 index, paced by its reversals, never stepped again (nominal, tt: C code 1, 18.74 / 4.61 mV; ss: C
-code 0, 14.62 / 0.13 mV). (e) NearHold on the FIR and the time constant, the amplitude's band 64
-(the build of run (A)): the clock recovery bench's two cases at -200 ppm (lock_m200_00,
+code 0, 14.62 / 0.13 mV). (d) NearHold on the FIR and the time constant, the amplitude's band 64
+(its model bench at tt, ss and ff, 20:52 to 21:05 UTC, the data-instant rules the reset: the
+two-level rules less the data-instant rules +9.39 / +12.32, +8.23 / +10.46, +5.06 / +6.30 mV on the
+nominal channel and +9.18 / +11.82, +10.66 / +11.14, +1.86 / +1.66 mV on the 14 dB one): the clock
+recovery bench's two cases at -200 ppm (lock_m200_00,
 lock_m200_75, tt, with the two-level rules as the reset) failed, the amplitude still moving by two
 codes in their last 8.5 us; with its band 96 (2 sigma of the pair) and the pacing kept, the index
 again never stepped in the background (nominal, tt: 18.74 / 4.61 mV); with the band 96 and no
 pacing in the background (the build committed) both cases passed (settled in 56.4 and 55.9 us).
+
+### Checks
+
+With the RTL as committed (the data-instant rules the reset), 2026-12-22: the logic bench
+(`signoff sim signoff/pilark.toml logic --corner tt`, 21:49 to 21:50 UTC) and the clock
+recovery's bench (`python -m pilark.benches.cdr --jobs 3 --corner tt`, 21:50 to 21:53 UTC, run
+without signoff, so without the ring's netlist check) printed every figure of the clean-clone CI
+run of 62ad49d but their wall and build times: 0 failures of 6 and of 32 cases. The planted logic
+fault (tests/faults/logic_fir_vote_sign.patch) applied to a copy of the commit: the logic bench's
+nominal, 14 dB and offsets cases failed (FIR taps 0, FAIL.sat_tap), 22:01 UTC. With the two-level
+rules as the reset on an earlier build (build (d) above, the amplitude's band 64): the logic bench
+passed (0 failures of 6, saturation and the closed eye flagged, 21:05 UTC) and the clock recovery's
+bench failed two cases; with the build committed and the two-level reset, only
+those two cases were rerun (passed). Not run: the lane, mismatch and other transistor benches, the
+flow, CI's whole run.
 
 ### Cost
 
