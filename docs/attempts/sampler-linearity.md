@@ -128,7 +128,7 @@ lane's codes then differ from the sum of the tables by 5.8 mV at most at tap 4 a
 +32 (7.9 / 8.4 mV with the one-sided tables), 10.7 mV at tap 6 and thresholds -33 / +33 (13.1 /
 13.3 mV). The rest is stage 1's compression at the outer codes, which the model's single-code
 tables cannot describe: the tables the model trains on need the combined codes (tap, threshold,
-previous level) themselves, which "The lane trains itself to its widest eye" builds.
+previous level) themselves, which are not built.
 
 The whole lane on the landed cell with the symmetric tables (`signoff sim signoff/pilark.toml lane
 --corner tt|ss|ff`, this tree, 2026-12-22, 11:12 to 11:23 UTC, schematic, the codes the logic
