@@ -47,7 +47,7 @@ SHELL := /bin/bash
 PY    := build/venv/bin/python
 VENV  := build/venv/.installed
 
-.PHONY: lane-25db lane-25db-lane margin-scan
+.PHONY: lane-25db lane-25db-lane margin-scan best-codes-full
 .PHONY: all venv channel sizing logic-sim test lane model logic reset sampler deser clkbuf aperture dco clock clock-jitter cdr jtol wire2x datasheet flow lint synth regmap signoff plots edge-rules clean
 
 all: venv channel sizing logic-sim
@@ -168,6 +168,16 @@ lane-25db: $(VENV)
 
 lane-25db-lane: $(VENV)
 	PILARK_JOBS=2 $(SIM) build/lane-25db-lane -- signoff sim benches/lane_25db.toml lane25_lane --corner tt --out build/lane-25db-lane
+
+# The best-code search against every IIR code at every tap and CTLE code, on a model bench's run
+# folder (tens of CPU-minutes a channel, three processes; simulates nothing): make best-codes-full
+# BEST_RUN=build/model/spec/model/tt BEST_CORNER=tt
+BEST_RUN ?= build/model/spec/model/tt
+BEST_CORNER ?= tt
+best-codes-full: $(VENV)
+	mkdir -p build/best-codes-full
+	$(PY) -B -m pilark.benches.best_codes_full $(BEST_RUN) --corner $(BEST_CORNER) --full --jobs 3 \
+	  > build/best-codes-full/$(BEST_CORNER).txt
 
 RUN ?= the last make signoff
 datasheet: $(VENV)

@@ -60,8 +60,8 @@ import numpy as np
 
 from pilark.model import channel, decide, phase, stated, stateye, tx
 from pilark.logic import regmap, training
-from pilark.benches import (cdr as cdr_bench, dco as dco_bench, deser as deser_bench, frontend,
-                            logic as logic_bench, margins)
+from pilark.benches import (best_codes, cdr as cdr_bench, dco as dco_bench, deser as deser_bench,
+                            frontend, logic as logic_bench, margins)
 from pilark.benches.blocks import (channel_loss_db, clkbuf_delay, frontend_ac, iir_bench,
                                    sampler_dc, tau_order_steps)
 from pilark.benches.codepick import (BASE_IIR, COARSE_SEARCH, code_eyes, fine_search, pick_codes,
@@ -692,6 +692,13 @@ def main(argv=None) -> int:
             "%d steps that do not rise" % (step_min, falls))
         figures += [("iir_tau_order_step_min_pct", step_min), ("iir_tau_order_falls", falls)]
         figures += stat_eye_figures(c, b, codes, ch14, lock)
+        # the best codes on the model at the same instants (pilark.benches.best_codes)
+        codes14 = logic_codes(ch14.train.final, ch14.picked.codes.rd, ch14.picked.codes.cd)
+        with step("best codes: the search on both channels, side by side"):
+            figures += best_codes.bench_figures(
+                c.name, [("nominal", b.fe, b.noise_in, codes, lock.phase_ui),
+                         ("14db", ch14.fe, ch14.noise_in, codes14, ch14.lock.phase_ui)],
+                b.samp, b.iir, b.ls)
         dflt = RULES[default_edge_mode()]
         figures += rule_figures("nominal", b.fe, b.samp, b.iir, b.ls, b.picked, b.noise_in,
                                 {dflt: (r, settle, ok, lock), RULES[other]: other_run})

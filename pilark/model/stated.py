@@ -170,6 +170,32 @@ SAMPLER_LATCH_SHIFT_MV = {
 }
 SAMPLER_RESIDUAL_OUTER_MV = {"tt": 11.89, "ss": 20.86, "ff": 13.33}
 
+# ---- Residual offsets after trim, for the model bench's best-code search ---------------------
+# The statistical eye takes the specification's 8 mV as every comparator's residual offset; the
+# model bench also reads its eyes at the residuals the mismatch bench measured (benches share no
+# results, so they are stated here): per corner (residual_offset_mv, residual_outer_mv) of the
+# mismatch bench in the clean-clone CI run of 62ad49d (2026-12-22, 18:34 to 19:08 UTC,
+# schematic): the worst of the 20 samplers after trim at code 0 over its two seeds, and the worst
+# of the trimmed data samplers at the lane's trained outer codes, their four levels and the seeds.
+# tests/cases/mismatch_62ad49d.txt holds the lines that run printed; a test holds this table to it.
+RESIDUAL_OFFSETS_RUN = ("mismatch bench, clean-clone CI run of 62ad49d, 2026-12-22, 18:34 to "
+                        "19:08 UTC, schematic: residual_offset_mv, residual_outer_mv")
+RESIDUAL_OFFSETS_MV = {"tt": (2.4848, 11.8875), "ss": (3.2265, 20.8583), "ff": (2.1508, 13.3323)}
+
+
+def residual_offsets(corner):
+    """(offset at code 0, offset at the outer codes) in volts of RESIDUAL_OFFSETS_MV at a corner.
+    Raises ValueError for a corner the table does not hold or an entry that is not two finite
+    values above 0."""
+    c = str(corner).strip().lower()
+    if c not in RESIDUAL_OFFSETS_MV:
+        raise ValueError("no stated residual offsets for corner %r (have %s)"
+                         % (corner, ", ".join(sorted(RESIDUAL_OFFSETS_MV))))
+    e = tuple(float(v) for v in RESIDUAL_OFFSETS_MV[c])
+    if len(e) != 2 or not all(math.isfinite(v) and v > 0 for v in e):
+        raise ValueError("stated residual offsets of %s: two values above 0, got %r" % (c, e))
+    return e[0] * 1e-3, e[1] * 1e-3
+
 
 def lane_outer_codes(corner):
     """(taps of slices a..d, {"1", "2", "3": threshold word}) of LANE_OUTER_CODES at a corner,

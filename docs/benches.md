@@ -259,6 +259,10 @@ two-stage output buffers and the regulator of that tree); the table is not retyp
     make test     # installs the Python packages (build/venv) and runs the tests
     make lane     # the transistor lane at the typical corner through signoff
     make model    # the model bench (block benches, model, the logic trained on it) at tt
+    make best-codes-full BEST_RUN=build/model/spec/model/tt BEST_CORNER=tt   # the model bench's
+                  # best-code search on a run folder against every IIR code at every tap and CTLE
+                  # code (three processes, simulates nothing): "Pilark training and statistical
+                  # eye", section "The best codes on the model"
     make logic    # the logic's closed-loop bench (cocotb, Verilator, the stated model)
     make cdr      # the clock recovery's bench (the logic on the model, each corner's oscillator), tt ss ff
     make jtol     # its jitter-tolerance searches at 1, 4, 10, 40 MHz, tt ss ff (about 30 minutes)

@@ -161,6 +161,87 @@ offset at its worst for either side) beside the transistor lane's DFE-conditione
 tt, both from CI's clean-clone run of d5a1c89 at the logic's codes and the clock recovery's instant
 (142 symbols simulated, 132 of them compared; no device noise: an opening, not a rate).
 
+### The best codes on the model (`best_*`, estimate)
+
+How far the codes the logic trained to are from the best the blocks allow, on the same model and
+at the same instant. `pilark/benches/best_codes.py` (its docstring holds the equations and the
+search) searches the codes that give the widest worst eye (the worst of three eyes and four
+slices, as the figures above take it) at the instant the model bench reads its eyes: for each
+CTLE code, that code's lane instant (the main cursor's peak) moved by the clock recovery's lock
+phase of the training on that channel (`cdr_phase_ui`; at the trained CTLE code this is the
+instant of `eye_1e6_height_mv`). The thresholds are not searched: the height is the statistical
+eye's, whose thresholds sit anywhere between the two error-rate crossings. The offsets are taken
+two ways: the specification's 8 mV at every comparator (`off8`, the eyes above), and the mismatch
+bench's measured residuals (`offm`; pilark.model.stated.RESIDUAL_OFFSETS_MV, from the clean-clone
+CI run of 62ad49d, held by a test to the lines that run printed): residual_outer_mv at the bottom
+and top data samplers, residual_offset_mv (the trim at code 0) at the middle one.
+
+What the search covers: every FIR tap code (0 to 63, one for all four slices) at every IIR point
+of both stages; the CTLE codes whose pulse the bench's front end computed (8 of the 64 on the
+nominal channel, the 3 of the 14 dB channel's search; the others are not searched); the IIR codes
+(m, r, c) on a coarse grid (r and c 1, 3, 5, 7; m every 8th code and 63) at each of those CTLE
+codes, then boxes of every IIR code whose time constant and amplitude lie inside the span of a
+seed's and its coarse neighbours', about the coarse local maxima from the best down while one is
+within twice the largest rise a box gave over its seed (at least 0.5 mV) of the best found. It
+is exhaustive over those points, not over every code: the worst eye is not unimodal on the
+coarse grid (the coarse local maxima in the table), since a higher R raises the IIR's amplitude and its time
+constant together and the maxima lie along a ridge of about equal first post-cursor. Along the
+tap axis the worst eye had one maximum at every best found. `make best-codes-full` evaluates the
+whole grid (every IIR code at every tap and CTLE code) of a model bench's run folder (below).
+The printed heights at the best codes are the statistical eye's own (pilark.model.stateye at
+pilark.benches.codepick.realise's Picked); the search ranks with its own evaluation of the same
+equations, within 0.01 mV of those at every best below. Each channel's search runs in a process of
+its own, the two side by side, after the eyes above.
+
+| Estimate (`signoff sim signoff/pilark.toml model` on the working tree of this search, 2026-12-22, tt 21:22 to 21:27, ss 21:27 to 21:32, ff 21:32 to 21:36 UTC, nothing else beside them; every other figure of the bench the same as in CI's clean-clone run of 62ad49d but the 14 dB step's wall and CPU seconds); each cell: trained / best (their ratio) | tt | ss | ff |
+|---|---|---|---|
+| Nominal, 1e-6, 8 mV | 15.72 / 25.69 mV (0.612) | 15.21 / 24.67 mV (0.617) | 12.79 / 18.80 mV (0.680) |
+| Nominal, 1e-6, measured | 10.76 / 17.91 mV (0.601) | -8.13 / -1.05 mV (best closed) | 3.83 / 8.14 mV (0.471) |
+| Nominal, 1e-12, 8 mV | 1.18 / 15.66 mV (0.076) | 0.65 / 13.26 mV (0.049) | 1.56 / 9.50 mV (0.165) |
+| Nominal, 1e-12, measured | -1.67 / 7.89 mV (-0.211) | -21.24 / -12.46 mV (best closed) | -6.46 / -1.17 mV (best closed) |
+| Nominal, best codes at 1e-6 (CTLE; tap; IIR m, r, c) | 7/7; 5; 41, 3, 7 | 7/7; 4; 36, 4, 4 | 7/7; 6; 30, 5, 7 |
+| Nominal, best codes at 1e-12 (CTLE; tap; IIR m, r, c) | 7/7; 6; 41, 3, 7 | 7/7; 4; 21, 7, 2 | 7/7; 6; 26, 6, 6 |
+| Nominal, the search: IIR points (coarse); coarse local maxima; boxes; best on an inner edge; CPU | 2106 (coarse 1032); 30/31/33; 2/4; 0; 91 s | 2907 (coarse 1032); 34/35/37; 1/4; 0; 123 s | 1797 (coarse 1032); 26/28; 2/3; 0; 83 s |
+| 14 dB, 1e-6, 8 mV | -9.23 / 9.13 mV (-1.011) | -1.28 / 11.38 mV (-0.113) | -1.82 / 2.55 mV (-0.713) |
+| 14 dB, 1e-6, measured | -13.87 / 1.36 mV (-10.229) | -27.00 / -14.34 mV (best closed) | -11.70 / -8.12 mV (best closed) |
+| 14 dB, 1e-12, 8 mV | -25.24 / -0.19 mV (best closed) | -12.39 / 1.61 mV (-7.673) | -12.10 / -6.93 mV (best closed) |
+| 14 dB, 1e-12, measured | -28.94 / -7.97 mV (best closed) | -38.03 / -24.10 mV (best closed) | -21.69 / -17.59 mV (best closed) |
+| 14 dB, best codes at 1e-6 (CTLE; tap; IIR m, r, c) | 3/7; 4; 37, 4, 7 | 0/7; 2; 11, 7, 6 | 3/7; 5; 22, 7, 5 |
+| 14 dB, best codes at 1e-12 (CTLE; tap; IIR m, r, c) | 0/7; 1; 9, 7, 7 | 0/7; 2; 11, 7, 6 | 3/7; 5; 22, 7, 5 |
+| 14 dB, the search: IIR points (coarse); coarse local maxima; boxes; best on an inner edge; CPU | 728 (coarse 387); 10; 1; 0; 49 s | 544 (coarse 387); 12/13/14/15; 1; 1; 27 s | 947 (coarse 387); 8/9; 2/3; 0; 69 s |
+| Measured offsets (outer / middle sampler) | 11.89 / 2.48 mV | 20.86 / 3.23 mV | 13.33 / 2.15 mV |
+| Wall of the step (both channels side by side) | 91 s | 123 s | 83 s |
+
+A ratio is printed (`best_*_ratio`) only where the best eye is open; a negative one is a closed
+trained eye against an open best. The trained codes keep 0.61 to 0.68 of the best eye at 1e-6 on
+the nominal channel with 8 mV, and 0.05 to 0.17 of it at 1e-12. On the 14 dB channel the best
+codes open the eye at 1e-6 at every corner (2.55 to 11.38 mV with 8 mV) where the trained ones do
+not, each with a CTLE code other than the model's pick (rd 0 or 3 against 7; the logic does not
+adapt the CTLE, the bench writes the pick's). With the measured residuals, the outer samplers'
+20.86 mV at ss closes the nominal eye at 1e-6 even at the best codes. The boxes' best lay on a
+box's inner edge at ss on the 14 dB channel (edge 1 at its four objectives, all at one code set):
+that best may have a better neighbour outside the boxes. The step adds 83 to 123 s of wall to the bench at a corner
+(the nominal channel's process; its CPU 83 to 123 s, over the minute a channel it aims at, and
+the 14 dB channel's 27 to 69 s beside it); the bench ran 246 to 289 s in all in those runs.
+
+The whole grid against the search (`make best-codes-full`, pilark.benches.best_codes_full, on the
+tt run folder of the table, 2026-12-22, 21:40 to 22:02 UTC, three processes; the search's own
+evaluation of the eye, no simulation): every IIR code (4033 points) at every tap and CTLE code,
+573 s of wall for the nominal channel's 8 CTLE codes and 381 s for the 14 dB channel's 3. At all
+eight objectives (two channels, two rates, two offset assumptions) its best was the search's code
+set: nominal 25.684 / 17.909 mV at 1e-6 and 15.657 / 7.882 mV at 1e-12 (8 mV / measured), 14 dB
+9.128 / 1.353 and -0.200 / -7.975 mV. Not run at ss or ff. A first form of the search (m every
+16th code on the coarse grid, boxes of r and c within 1 and m within 15 of a seed) missed the
+14 dB channel's best at 1e-12 there by 0.74 mV (-0.94 mV at CTLE 3/7 against the grid's -0.20 mV
+at 0/7, 2026-12-22, 20:55 to 21:14 UTC, on an earlier tt folder of the same figures); the boxes in
+(tau, A) replaced it.
+
+Rows that would gauge these figures, not added (they come with the rules that are to meet them):
+`model.best_nominal_1e12_off8_ratio` and `model.best_nominal_1e6_offm_ratio` at least a goal the
+tap rules are designed to, at every corner; `model.best_14db_1e6_off8_trained_mv` at least 0 (the
+stretch row eye_14db's figure at the same instant); and `model.best_*_edge` at most 0, which holds
+the search's own bracket.
+
 ## Register map
 
 One table, `pilark/logic/regmap.py`, from which `rtl/pilark_regmap_pkg.sv` and the table in
