@@ -83,7 +83,8 @@ exhaustive over the coarse grid and the boxes it searched, not over every code. 
 axis the worst eye had one maximum at every best found; at ss the 14 dB channel's best held its
 box's inner edge (edge 1). pilark.benches.best_codes_full (make best-codes-full) evaluates the
 whole grid (every IIR code at every tap and CTLE code) of a run folder, to measure what the two
-stages leave out ("Pilark training and statistical eye", section "The best codes on the model").
+stages leave out: on the tt and ss run folders of those runs its best was the search's at every
+objective ("Pilark training and statistical eye", section "The best codes on the model").
 Not searched at all: the CTLE codes the front-end bench did not run.
 """
 from __future__ import annotations

@@ -184,8 +184,9 @@ codes, then boxes of every IIR code whose time constant and amplitude lie inside
 seed's and its coarse neighbours', about the coarse local maxima from the best down while one is
 within twice the largest rise a box gave over its seed (at least 0.5 mV) of the best found. It
 is exhaustive over those points, not over every code: the worst eye is not unimodal on the
-coarse grid (the coarse local maxima in the table), since a higher R raises the IIR's amplitude and its time
-constant together and the maxima lie along a ridge of about equal first post-cursor. Along the
+coarse grid (the coarse local maxima in the table), since a higher R raises the IIR's amplitude
+and its time constant together and the maxima lie along a ridge of about equal first
+post-cursor. Along the
 tap axis the worst eye had one maximum at every best found. `make best-codes-full` evaluates the
 whole grid (every IIR code at every tap and CTLE code) of a model bench's run folder (below).
 The printed heights at the best codes are the statistical eye's own (pilark.model.stateye at
@@ -216,13 +217,14 @@ A ratio is printed (`best_*_ratio`) only where the best eye is open; a negative 
 trained eye against an open best. The trained codes keep 0.61 to 0.68 of the best eye at 1e-6 on
 the nominal channel with 8 mV, and 0.05 to 0.17 of it at 1e-12. On the 14 dB channel the best
 codes open the eye at 1e-6 at every corner (2.55 to 11.38 mV with 8 mV) where the trained ones do
-not, each with a CTLE code other than the model's pick (rd 0 or 3 against 7; the logic does not
-adapt the CTLE, the bench writes the pick's). With the measured residuals, the outer samplers'
-20.86 mV at ss closes the nominal eye at 1e-6 even at the best codes. The boxes' best lay on a
-box's inner edge at ss on the 14 dB channel (edge 1 at its four objectives, all at one code set):
-that best may have a better neighbour outside the boxes. The step adds 83 to 123 s of wall to the bench at a corner
-(the nominal channel's process; its CPU 83 to 123 s, over the minute a channel it aims at, and
-the 14 dB channel's 27 to 69 s beside it); the bench ran 246 to 289 s in all in those runs.
+not; at ss and ff at the CTLE code the bench wrote (the model's pick, 0/7 and 3/7), at tt at 3/7
+against the pick's 7/7 (the logic does not adapt the CTLE). With the measured residuals, the
+outer samplers' 20.86 mV at ss closes the nominal eye at 1e-6 even at the best codes. The best
+lay on a box's inner edge at ss on the 14 dB channel (edge 1 at its four objectives, all at one
+code set); the whole grid found none better (below). The step adds 83 to 123 s of
+wall to the bench at a corner (the nominal channel's process; its CPU 83 to 123 s, over the
+minute a channel it aims at, and the 14 dB channel's 27 to 69 s beside it); the bench ran 246 to
+289 s in all in those runs.
 
 The whole grid against the search (`make best-codes-full`, pilark.benches.best_codes_full, on the
 tt run folder of the table, 2026-12-22, 21:40 to 22:02 UTC, three processes; the search's own
@@ -230,7 +232,10 @@ evaluation of the eye, no simulation): every IIR code (4033 points) at every tap
 573 s of wall for the nominal channel's 8 CTLE codes and 381 s for the 14 dB channel's 3. At all
 eight objectives (two channels, two rates, two offset assumptions) its best was the search's code
 set: nominal 25.684 / 17.909 mV at 1e-6 and 15.657 / 7.882 mV at 1e-12 (8 mV / measured), 14 dB
-9.128 / 1.353 and -0.200 / -7.975 mV. Not run at ss or ff. A first form of the search (m every
+9.128 / 1.353 and -0.200 / -7.975 mV. On the ss run folder of the table (22:05 to 22:27 UTC, 513
+and 300 s of wall) the same held at all eight: nominal 24.665 / -1.052 and 13.251 / -12.465 mV,
+14 dB 11.376 / -14.340 and 1.608 / -24.109 mV, the 14 dB one whose best held its box's inner
+edge among them. Not run at ff. A first form of the search (m every
 16th code on the coarse grid, boxes of r and c within 1 and m within 15 of a seed) missed the
 14 dB channel's best at 1e-12 there by 0.74 mV (-0.94 mV at CTLE 3/7 against the grid's -0.20 mV
 at 0/7, 2026-12-22, 20:55 to 21:14 UTC, on an earlier tt folder of the same figures); the boxes in
