@@ -18,7 +18,7 @@ import numpy as np
 
 from pilark.model import pulse, stated, tx
 from pilark.logic import training
-from pilark.benches import blocks, codepick, frontend, lane, margins
+from pilark.benches import codepick, lane, margins
 from pilark.benches.best_codes import (channel_instant, channel_search, InstantEye, offset_cases,
                                        RATE_TAGS, RATES, Tables, worst_eye)
 from pilark.benches.fixtures import logic_codes
@@ -49,18 +49,7 @@ def run_folder(wd):
     simulated): per channel (tag, fe, noise, the codes the logic trained to, the lock phase from
     the training's own record). Raises OSError or ValueError for a file missing or garbled."""
     wd = Path(wd)
-    fe, f_top = margins._fe_from_files(wd, codepick.CTLE_SEARCH)
-    samp = blocks.sampler_dc_from_log(wd / "sampler_dc.log")
-    iir = blocks.iir_bench_from_log(wd / "iir_bench.log")
-    t_s = codepick.sampling_instants(fe, tx.PRE_TAP)
-    saved = frontend.AC_FMAX
-    try:
-        frontend.AC_FMAX = f_top
-        fits = frontend.fit_from_files(wd, frontend.FIT_CODES, "ls",
-                                       {k: t_s[k] for k in frontend.FIT_CODES})
-    finally:
-        frontend.AC_FMAX = saved
-    ls = lambda rd, cd: frontend.interpolate(fits, rd, cd)
+    fe, samp, iir, ls, _fits = margins.tables_from_files(wd)
     chans = []
     for tag, sub, codes_run in (("nominal", wd, codepick.CTLE_SEARCH),
                                 ("14db", wd / "ch14", margins.STAT_CTLE_SEARCH)):

@@ -275,13 +275,11 @@ def _fe_from_files(wd, ctle_codes):
     return out, f_top
 
 
-def run_from_folder(wd):
-    """What a model bench's run folder holds, read again from its simulators' files (nothing is
-    simulated): the nominal channel's front end, sampler and IIR tables, large-signal fits,
-    the pick and its noise, the logic's trained codes (train_result.npz); the 14 dB channel's
-    front end, pick, noise and (where the run trained on it) codes, from ch14/. Returns a
-    SimpleNamespace. Raises OSError or ValueError for a file missing or garbled."""
-    from types import SimpleNamespace
+def tables_from_files(wd):
+    """The nominal channel's tables of a model bench's run folder, read again from its
+    simulators' files (nothing is simulated): (fe, samp, iir, ls, fits), the front end at the
+    CTLE codes it ran, the sampler and IIR tables, the large-signal term ls(rd, cd) and its fits.
+    Raises OSError or ValueError for a file missing or garbled."""
     from pathlib import Path
     wd = Path(wd)
     fe, f_top = _fe_from_files(wd, codepick.CTLE_SEARCH)
@@ -298,6 +296,19 @@ def run_from_folder(wd):
     finally:
         frontend.AC_FMAX = saved
     ls = lambda rd, cd: frontend.interpolate(fits, rd, cd)
+    return fe, samp, iir, ls, fits
+
+
+def run_from_folder(wd):
+    """What a model bench's run folder holds, read again from its simulators' files (nothing is
+    simulated): the nominal channel's front end, sampler and IIR tables, large-signal fits,
+    the pick and its noise, the logic's trained codes (train_result.npz); the 14 dB channel's
+    front end, pick, noise and (where the run trained on it) codes, from ch14/. Returns a
+    SimpleNamespace. Raises OSError or ValueError for a file missing or garbled."""
+    from types import SimpleNamespace
+    from pathlib import Path
+    wd = Path(wd)
+    fe, samp, iir, ls, fits = tables_from_files(wd)
     picked = codepick.pick_codes(fe, samp, iir, tx.PRE_TAP, ls=ls)
     rd, cd = picked.codes.rd, picked.codes.cd
     out = SimpleNamespace(wd=wd, fe=fe, samp=samp, iir=iir, ls=ls, fits=fits, picked=picked,
