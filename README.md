@@ -53,16 +53,14 @@ case); docs/logic.md, "Rules for the widest eye".
 
 ## Results
 
-Every figure in the table is of one run: `.ci/run` on a clean clone of commit 4711506 with an
-empty HOME (2026-12-22, 16:43 to 17:28 UTC, 8 cores; a study of the logic's cells ran beside it at
-nice 19 until 17:15), which ended SIGNOFF OPEN, CI's exit 0, in 44.3 minutes and 310.6
-CPU-minutes (tests 1086 passed, the spec check 61 of 69 items, the faults check 3 of 3). Every
-figure of its values.csv is the same as in the clean-clone run of e01dca8 before it (and of
-219860a before that) but the flow's slacks, on the logic with the clock recovery's register
-bounds and its lock that drops at a slip, and the four new clock-recovery rows. The clean-clone
-run of 62ad49d after it (two helpers folded, 18:34 to 19:08 UTC, nothing beside it, exit 0,
-SIGNOFF OPEN, 34.0 minutes and 262.2 CPU-minutes, tests 1087 passed) gave every figure of its
-values.csv the same. The Source column says what made each figure:
+Every figure in the table is of one run: `.ci/run` on a clean clone of commit 303d797 with an
+empty HOME (2026-12-22, 22:37 to 23:14 UTC, 8 cores, nothing beside it), which ended SIGNOFF OPEN,
+CI's exit 0, in 36.8 minutes and 284.2 CPU-minutes (tests 1139 passed, the spec check 64 of 72
+items, the faults check 3 of 3). Against the clean-clone run of 62ad49d before it every figure
+of its values.csv is the same but the flow's slacks and the energy per bit (0.739842 to 0.739939
+pJ/bit: the divider's third flop), on the logic with the forced codes held in the code registers,
+the two-level tap rules selectable, and clk_i from the divider's clk500, and the three new rows of
+the divider's clk500. The Source column says what made each figure:
 transistors (the schematic netlists in ngspice; no analog layout exists), the NumPy model, the
 logic in Verilator on the model (the reset test in Icarus), or the routed logic (the logic's
 layout in the stock OpenROAD flow).
@@ -93,7 +91,8 @@ the same circuits and benches, 2026-12-22).
 | Model's smallest eye height at the same codes (its error against the lane's) | 56.4 mV (1.8 %) | 56.8 mV (2.6 %) | 46.9 mV (1.9 %) | model, lane bench | within 20 % at every corner |
 | Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same within 0.2 us) | 25.4 us | 23.6 us | 26.3 us | logic on the model, model bench | at most 250 us |
 | Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -28/+1/+30/+44 | 7/7; 3 3 3 4; 16, 7, 1; -28/+1/+30/+43 | 7/6; 5 6 6 6; 18, 7, 3; -28/+1/+30/+43 | logic on the model, lane bench | |
-| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 13.4 fJ | 0, 0; 4.56 fJ; 11.6 fJ | 0, 0; 5.99 fJ; 15.9 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
+| deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 16.5 fJ | 0, 0; 4.56 fJ; 14.3 fJ | 0, 0; 6.00 fJ; 19.6 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
+| wordclk's clk500 (pilark_logic's clk_i) against clk1g (clk_1g_i) at the divider's outputs: largest skew; rises missing or extra of those compared | 0.005 ps; 0 of 19 | 0.030 ps; 0 of 19 | 0.020 ps; 0 of 19 | transistors, deser bench | project rows: at most 10 ps (the constraints' hold uncertainty); 0 of at least 16 |
 | Error and edge samplers: wrong decisions of those compared (ambiguous, within 12 mV of the threshold) | 0 of 158 (32) | 0 of 142 (48) | 0 of 172 (18) | transistors, side_samplers bench | 0 over at least 127 |
 | Data sampler, DC, over the lane's order of codes: largest distance of a combined-code threshold from the sum of the single-code tables; stage 2's tail current against codes 0; the summer's common mode inside the flat-gain window | 10.87 mV; 21.3 %; 79.8 mV | 12.97 mV; 28.8 %; 27.7 mV | 8.36 mV; 8.5 %; 122.2 mV | transistors, sampler_dc bench | project rows: at most 2 mV, at most 5 % (both missed, pending); at least 20 mV |
 | Data sampler's aperture: its impulse sensitivity's peak after its clkp crossing; the width at half the peak | +0.15 ps; 10.4 ps | +0.81 ps; 11.6 ps | +0.01 ps; 9.3 ps | transistors, aperture bench | project row: within 0.5 ps of the stated figure the lane's margin takes |
@@ -109,9 +108,9 @@ the same circuits and benches, 2026-12-22).
 | Clock recovery under a 1 mV rail step and 10 mV of 10 and 40 MHz ripple (the dco bench's rejection): slips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | the same | project rows: 0 |
 | Clock recovery: sinusoidal jitter tolerance at 40 MHz at 1e-6 (estimate; a search over tested amplitudes) | 0.100 UIpp | 0.074 UIpp | 0.078 UIpp | the same, with the model's statistical eye | project row: at least 0.15 UIpp (missed, pending) |
 | Reset test: unknown output bits of 298 | 0 | | | logic in Icarus | 0 of at least 64 |
-| Logic's flow: cells after synthesis; clock period; derate early and late | 16,681; 1.94 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
-| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.054 / +0.030 ns | | | the same, timed with the slow Liberty alone | at least 0 |
-| Worst setup / hold slack, fast corner (FF Liberty) | +0.209 / +0.011 ns | | | the same, timed with the fast Liberty alone | at least 0 |
+| Logic's flow: cells after synthesis; clock period; derate early and late | 15,790; 1.94 ns; 5 % | | | routed logic, stock OpenROAD flow (asap7), flow bench | at most 2.0 ns; at least 5 % |
+| Worst setup / hold slack of the routed logic, slow corner (SS Liberty) | +0.025 / +0.026 ns | | | the same, timed with the slow Liberty alone | at least 0 |
+| Worst setup / hold slack, fast corner (FF Liberty) | +0.209 / +0.013 ns | | | the same, timed with the fast Liberty alone | at least 0 |
 | Violations left by the detailed router | 0 | | | the same | 0 |
 | Model's eye at 1e-6 over 14 dB at the codes the logic trained to on it and the clock recovery's instant there (estimate; more in "Statistical eye" below) | -9.23 mV (0 UI) | -1.28 mV (0 UI) | -1.82 mV (0 UI) | model, model bench | stretch eye_14db: at least 0, and an open eye (missed at every corner; a stretch row) |
 | Oscillator on its regulator (not yet in the lane): margin of its coarse range over / under 4 GHz; largest fine step; phase spacing error at the ring's outputs; duty there; the rail's sensitivity at dc / 40 MHz; power from the rail near 4 GHz | 76.6 / 48.8 %; 103.9 ppm; 0.05 ps; 50.59..50.60 %; 0.75 / 7.1 ppm/mV; 0.91 mW | 44.6 / 62.8 %; 165.5 ppm; 0.06 ps; 50.64 %; 24.1 / 26.1 ppm/mV; 0.73 mW | 99.6 / 33.8 %; 83.6 ppm; 0.04 ps; 50.58 %; 2.9 / 6.8 ppm/mV; 1.08 mW | transistors, dco bench (power: the lane bench's power run) | project rows: at least 5 % each way; at most 200 ppm; at most 1 ps; 48 to 52 %; at most 40 ppm/mV |
@@ -131,8 +130,8 @@ measures are in the documents listed at the end, each figure with its run.
     make test     # installs the Python packages (build/venv) and runs the tests
     make lane     # the transistor lane at the typical corner through signoff
 
-`make test` ran in the clean-clone CI run of 4711506 (1086 passed); `make lane` and `make model`
-(the model bench at tt) ran on that clone after it (2026-12-22, 18:23 to 18:30 UTC): `make lane` printed every figure of that run's lane bench at tt
+`make test` ran in the clean-clone CI run of 303d797 (1139 passed); `make lane` and `make model`
+(the model bench at tt) ran on a clone of 4711506 after its CI run (2026-12-22, 18:23 to 18:30 UTC): `make lane` printed every figure of that run's lane bench at tt
 but a timing line, and make exited 2 on signoff sim's exit 1, which it gives while a row it judges
 is missed (lane_decision_margin, on the pending list); `make model` printed every figure of that
 run's model bench at tt and exited 0 (the stretch rows it misses do not fail it).
@@ -188,7 +187,7 @@ forced. Every register and its address: "Pilark training and statistical eye", s
 Every key of `signoff/pending` (CI prints the file whole, each key with its figures and runs):
 
 - `fault-layout`: the layout fault reruns the whole flow, so it runs with `--release` only, not in CI's run.
-- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.0 minutes and 262.2 CPU-minutes in the last clean-clone run).
+- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (36.8 minutes and 284.2 CPU-minutes in the last clean-clone run).
 - `flow-time`: the flow is over the 10 minutes it aims at.
 - `logic-cells`: the logic has 15,790 cells after the flow's synthesis with the two-level tap rules built in (15,236 before them) against the goal of 12,000.
 - `pilark:spec:cdr_jtol_40mhz`: the 40 MHz jitter tolerance, a model estimate, is short of 0.15 UIpp at every corner.

@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 4711506 (2026-12-22, 16:43 to 17:28 UTC) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 303d797 (2026-12-22, 22:37 to 23:14 UTC) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 16f7ec5; signoff sim build/wire2x/pilark.toml model iir_order lane iir side_samplers sampler_dc aperture mismatch deser dco clock cdr -j 6 --out build/wire2x/run; 2026-12-22 15:08 to 15:39 UTC; exit 1).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -30,10 +30,10 @@ parameters from block benches at the same corner.
 |---|---|---|---|---|---|---|---|---|
 | flow_period | at most 2 | ns | routed logic, stock OpenROAD flow | 1.94 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_derate | at least 5 | % | routed logic, stock OpenROAD flow | 5 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.05374 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.03045 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_setup_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.02531 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_slow | at least 0 | ns | routed logic, stock OpenROAD flow | 0.02628 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_setup_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.2093 (no corner) |  |  | not run (the logic's flow) | met |
-| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01108 (no corner) |  |  | not run (the logic's flow) | met |
+| flow_hold_fast | at least 0 | ns | routed logic, stock OpenROAD flow | 0.01273 (no corner) |  |  | not run (the logic's flow) | met |
 | flow_route | at most 0 | violations | routed logic, stock OpenROAD flow | 0 (no corner) |  |  | not run (the logic's flow) | met |
 | prbs_tt | at most 0 | symbols | transistors, lane run | 0 | (0) | (0) | 0 | met |
 | prbs | at most 0 | symbols | transistors, lane run | 0 | 0 | 0 | 0 / 0 / 0 | met |
@@ -42,7 +42,7 @@ parameters from block benches at the same corner.
 | channel_loss | at least 10 | dB | ngspice ac | 10.16 | 10.16 | 10.16 | 10.157 / 10.157 / 10.157 | met |
 | eye_height | at least 25 | mV | transistors, lane run | (55.41) | 55.31 | (46.05) | 52.815 | met |
 | eye_width | at least 0.3 | UI | transistors, lane run | (0.5396) | 0.5265 | (0.5329) | 0.50671 | met |
-| energy | at most 1.4 | pJ/bit | transistors | 0.7398 | (0.5952) | (0.879) | 0.74511 | met |
+| energy | at most 1.4 | pJ/bit | transistors | 0.7399 | (0.5953) | (0.8791) | 0.74511 | met |
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
 | model_agreement | at most 20 | % | model against transistors | 1.798 | 2.614 | 1.913 | 4.7568 / 4.0353 / 2.0753 | met |
 | wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2157 | - | its own doubled run | stretch: met |
@@ -73,6 +73,9 @@ parameters from block benches at the same corner.
 | offset_residual_outer | at most 8 | mV | transistors, mismatch bench | **11.89** | **20.86** | **13.33** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
 | deser_words_aligned | at most 0 | words | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
 | deser_words_count | at least 32 | words | transistors, block bench | 36 | 36 | 36 | - / - / - | met |
+| deser_clk500_skew | at most 10 | ps | transistors, block bench | 0.005109 | 0.02964 | 0.01981 | - / - / - | met |
+| deser_clk500_edges | at most 0 | edges | transistors, block bench | 0 | 0 | 0 | - / - / - | met |
+| deser_clk500_count | at least 16 | edges | transistors, block bench | 19 | 19 | 19 | - / - / - | met |
 | dco_range_high | at least 5 | % | transistors, block bench | 76.57 | 44.57 | 99.55 | - / - / - | met |
 | dco_range_low | at least 5 | % | transistors, block bench | 48.78 | 62.83 | 33.8 | - / - / - | met |
 | dco_fine_step | at most 200 | ppm | transistors, block bench | 103.9 | 165.5 | 83.63 | - / - / - | met |
@@ -119,10 +122,10 @@ they share once, at 1 GHz. Per lane bit at 32 Gb/s.
 | cml2cmos | 20 | 0.0670 (2.14) | 0.0471 (1.51) | 0.0975 (3.12) |
 | iir_mux | 1 | 0.0023 (0.07) | 0.0023 (0.07) | 0.0032 (0.10) |
 | clkbuf | 8 | 0.0374 (1.20) | 0.0312 (1.00) | 0.0475 (1.52) |
-| deser4 (and the shared wordclk divider, once) | 20 | 0.0136 (0.43) | 0.0121 (0.39) | 0.0161 (0.51) |
+| deser4 (and the shared wordclk divider, once) | 20 | 0.0137 (0.44) | 0.0122 (0.39) | 0.0162 (0.52) |
 | dco and its regulator (their power from the rail at the corner's code nearest 4 GHz) | 1 | 0.0286 (0.91) | 0.0229 (0.73) | 0.0338 (1.08) |
-| sum of the blocks | | 0.7393 (23.66) | 0.5948 (19.03) | 0.8784 (28.11) |
-| lane supply (measured) + deser4 + dco = row energy | | 0.6977 + 0.0136 + 0.0286 = 0.7398 | 0.5602 + 0.0121 + 0.0229 = 0.5952 | 0.8291 + 0.0161 + 0.0338 = 0.8790 |
+| sum of the blocks | | 0.7394 (23.66) | 0.5949 (19.04) | 0.8786 (28.11) |
+| lane supply (measured) + deser4 + dco = row energy | | 0.6977 + 0.0137 + 0.0286 = 0.7399 | 0.5602 + 0.0122 + 0.0229 = 0.5953 | 0.8291 + 0.0162 + 0.0338 = 0.8791 |
 
 ## Link budget
 
@@ -176,8 +179,12 @@ instant (model estimates, one run and one seed a case; docs/attempts/edge-rules.
 | 14 dB | data-instant | -25.24 mV (lock +0.0274 UI) | -12.39 mV (lock +0.0012 UI) | -12.10 mV (lock +0.0182 UI) |
 | 14 dB | edge | -21.83 mV (lock +0.0334 UI) | -7.13 mV (lock +0.0042 UI) | -15.70 mV (lock +0.0181 UI) |
 | 14 dB | edge less data-instant | +3.41 mV | +5.26 mV | **-3.60 mV** |
+| nominal | two-level (selectable) | 14.29 mV (lock -0.0069 UI) | 5.39 mV (lock -0.0071 UI) | 7.87 mV (lock -0.0092 UI) |
+| nominal | two-level less data-instant, at 1e-12 / 1e-6 | +13.10 / +9.26 mV | +4.74 / +3.93 mV | +6.30 / +5.06 mV |
+| 14 dB | two-level (selectable) | -13.42 mV (lock +0.0358 UI) | -1.25 mV (lock +0.0039 UI) | -10.44 mV (lock +0.0197 UI) |
+| 14 dB | two-level less data-instant, at 1e-12 / 1e-6 | +11.82 / +9.18 mV | +11.14 / +10.66 mV | +1.66 / +1.86 mV |
 
-The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique ("Pilark clock", section "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case ("Pilark clock", section "Clock recovery").
+The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not with the specification's edge-based rules, which are selectable (CTRL.edge_mode = 1): a deviation from the specification's technique ("Pilark clock", section "Clock recovery"); a difference in bold is a case where the edge rules' eye was the smaller: 2 of 6 in this run, so they are not at least as good in every case ("Pilark clock", section "Clock recovery"). The two-level rules (CTRL.two_level = 1, selectable; "Pilark logic: ports, word layout and the model's interface", section "Rules for the widest eye") gave a smaller eye than the data-instant rules at either rate in 0 of 6 cases in this run.
 
 ## What the error-rate estimates assume
 

@@ -242,6 +242,11 @@ detailed router 12.2 minutes and 78 CPU-minutes (passes: 4.2 minutes to 2,720 vi
    logic, beside the other benches): the flow 18.0 minutes (1 080 s), the detailed router 10.9
    minutes wall and 40.3 CPU-minutes. The two runs had different work beside them, so the wall
    times are not a like-for-like comparison; the router's CPU fell by 7 %.
+   With the two-level tap rules merged as well (15 790 cells), inside the clean-clone CI run of
+   303d797 (2026-12-22, 22:37 to 23:14 UTC, beside the other benches, as the run of 62ad49d): the
+   flow's steps 18.6 minutes (1 114 s, 1 080 s in that run), the detailed router 11.6 minutes and
+   43.1 CPU-minutes (violations 3 456, 400, 282, 14, 0): no faster; setup +0.0253 / hold +0.0263 ns
+   at the slow corner, +0.2093 / +0.0127 ns at the fast, 0 route violations.
 
 ### The gap that is left
 
