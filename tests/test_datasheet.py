@@ -108,8 +108,12 @@ def test_a_figure_a_bench_did_not_print_fails(tmp_path):
 
 def test_open_failures_lists_only_open_entries(tmp_path):
     f = tmp_path / "failures.md"
-    f.write_text("# notes\n## A (open)\ntext\n## B (mended)\n## C\n")
-    assert datasheet.open_failures(f) == ["A"]
+    f.write_text("# notes\n## A (open)\ntext\n## B (mended)\n## C\n## (open) D\n"
+                 "## (open: a part) E (mended)\n## F, reopened later\n")
+    assert datasheet.open_failures(f) == ["A", "D", "(open: a part) E (mended)"]
+    g = tmp_path / "none.md"
+    with pytest.raises(FileNotFoundError):
+        datasheet.open_failures(g)
 
 
 def test_project_rows_follow_the_locked_ones():

@@ -13,7 +13,7 @@ r + 1; word A captured at t_r + 1000 ps, word B at t_r + 2000 ps)."""
 import pytest
 
 from pilark.logic import regmap
-from pilark.benches.reset import RTL, BenchError, icarus, rtl_paths
+from pilark.benches.reset import RTL, BenchError, bench_rows, icarus, rtl_paths
 
 TB = RTL / "tb" / "tb_cdr_logic.sv"
 T0_PS, CYCLE_PS = 6500, 2000
@@ -66,27 +66,15 @@ def run(tmp_path, lines, name="cdrl"):
     return parse(out, len(lines))
 
 
+ROW_FIELDS = 13      # r t_r cal fine coarse lock rdata tap th_sign th_mag iir_m iir_r iir_c
+
+
 def parse(out, n):
     rows = []
-    seen_end = False
-    for s in out.splitlines():
-        f = s.split()
-        if not f:
-            continue
-        if f[0].startswith("error"):
-            raise BenchError("bench error: " + s)
-        if f == ["end"]:
-            seen_end = True
-        elif f[0] == "o":
-            if len(f) != 8 or any(c in "xXzZ" for c in "".join(f[1:])):
-                raise BenchError(f"garbled or unknown row {f}")
-            r, t, cal, fine, coarse, lock = (int(v) for v in f[1:7])
-            rows.append(dict(r=r, t=t, cal=cal, fine=fine, coarse=coarse, lock=lock,
-                             rdata=int(f[7], 16)))
-    if not seen_end:
-        raise BenchError("the bench did not reach its end")
-    if [row["r"] for row in rows] != list(range(n)):
-        raise BenchError("rows missing or out of order")
+    for f in bench_rows(out, n, ROW_FIELDS):
+        r, t, cal, fine, coarse, lock = (int(v) for v in f[0:6])
+        rows.append(dict(r=r, t=t, cal=cal, fine=fine, coarse=coarse, lock=lock,
+                         rdata=int(f[6], 16)))
     if any(row["t"] != T0_PS + CYCLE_PS * row["r"] for row in rows):
         raise BenchError("rows not at the stated edges")
     return rows

@@ -1,4 +1,4 @@
-"""The forced codes of pilark_logic (rtl/tb/tb_frc.sv, Icarus): a write to a frc register (TRIM[q],
+"""The forced codes of pilark_logic (rtl/tb/tb_cdr_logic.sv, Icarus, its input words 0): a write to a frc register (TRIM[q],
 TH[q], TAP[s], IIR_M, IIR_RC) loads the register that drives the code while the group's OVR bit is
 set (the code ports and the read-back at the next clk_i edge), clamped and converted once at the
 write (-64 to -63; a word to sign and magnitude); a write while the bit is 0 is ignored; setting
@@ -12,9 +12,10 @@ runs every trim down to -63 (its search from 0 in steps of 32 .. 1)."""
 import pytest
 
 from pilark.logic import regmap
-from pilark.benches.reset import RTL, BenchError, icarus, rtl_paths
+from pilark.benches.reset import RTL, BenchError, bench_rows, icarus, rtl_paths
 
-TB = RTL / "tb" / "tb_frc.sv"
+TB = RTL / "tb" / "tb_cdr_logic.sv"   # the register port's bench, every input word 0
+ROW_FIELDS = 13      # r t_r cal fine coarse lock rdata tap th_sign th_mag iir_m iir_r iir_c
 LEAD = 4          # lines before the first write (the logic leaves reset after the second edge)
 ALL_OVR = dict(trim=1, th=1, tap=1, iir_m=1, iir_rc=1)
 RANK_START = regmap.register("IIR_RC").reset          # 39
@@ -40,35 +41,21 @@ def s7(v):
 
 def run(tmp_path, lines, name="frc"):
     stim = tmp_path / f"{name}.hex"
-    stim.write_text("".join(f"{we:x} {addr:x} {wd:x}\n" for we, addr, wd in lines))
-    out = icarus(tmp_path, TB, "tb_frc", rtl_paths(), [f"stim={stim}", f"n={len(lines)}"],
+    stim.write_text("".join(f"{we:x} {addr:x} {wd:x} 0 0 0 0\n" for we, addr, wd in lines))
+    out = icarus(tmp_path, TB, "tb_cdr_logic", rtl_paths(), [f"stim={stim}", f"n={len(lines)}"],
                  name=name)
     return parse(out, len(lines))
 
 
 def parse(out, n):
-    rows, seen_end = [], False
-    for s in out.splitlines():
-        f = s.split()
-        if not f:
-            continue
-        if f[0].startswith("error"):
-            raise BenchError("bench error: " + s)
-        if f == ["end"]:
-            seen_end = True
-        elif f[0] == "o":
-            if len(f) != 10 or any(c in "xXzZ" for c in "".join(f[1:])):
-                raise BenchError(f"garbled or unknown row {f}")
-            tap, sign, mag = int(f[3], 16), int(f[4], 16), int(f[5], 16)
-            rows.append(dict(
-                r=int(f[1]), cal=int(f[2]),
-                tap=[(tap >> (6 * s)) & 63 for s in range(4)],
-                th=[((mag >> (6 * q)) & 63) * (1 if (sign >> q) & 1 else -1) for q in range(20)],
-                m=int(f[6]), rc=(int(f[7]), int(f[8])), rdata=int(f[9], 16)))
-    if not seen_end:
-        raise BenchError("the bench did not reach its end")
-    if [row["r"] for row in rows] != list(range(n)):
-        raise BenchError("rows missing or out of order")
+    rows = []
+    for f in bench_rows(out, n, ROW_FIELDS):
+        tap, sign, mag = int(f[7], 16), int(f[8], 16), int(f[9], 16)
+        rows.append(dict(
+            r=int(f[0]), cal=int(f[2]),
+            tap=[(tap >> (6 * s)) & 63 for s in range(4)],
+            th=[((mag >> (6 * q)) & 63) * (1 if (sign >> q) & 1 else -1) for q in range(20)],
+            m=int(f[10]), rc=(int(f[11]), int(f[12])), rdata=int(f[6], 16)))
     return rows
 
 
@@ -80,16 +67,18 @@ def rc_of(rank):
 
 # ---- the bench's own checks -------------------------------------------------------------------
 def test_parse_refuses_garbled_missing_and_unfinished_output():
-    good = "o 0 1 0 0 0 0 7 2 0\nend\n"
-    assert parse(good, 1)[0]["rc"] == (7, 2)
+    # fields: r t_r cal fine coarse lock rdata tap th_sign th_mag iir_m iir_r iir_c
+    good = "o 0 6500 1 0 0 0 3f 0 0 0 9 7 2\nend\n"
+    row = parse(good, 1)[0]
+    assert row["rc"] == (7, 2) and row["m"] == 9 and row["cal"] == 1 and row["rdata"] == 0x3F
     with pytest.raises(BenchError):
-        parse("o 0 1 0 0 0 0 7 2 x\nend\n", 1)        # an unknown bit
+        parse("o 0 6500 1 0 0 0 3f 0 0 0 9 7 x\nend\n", 1)     # an unknown bit
     with pytest.raises(BenchError):
-        parse("o 0 1 0 0 0 0 7 2\nend\n", 1)          # a field missing
+        parse("o 0 6500 1 0 0 0 3f 0 0 0 9 7\nend\n", 1)       # a field missing
     with pytest.raises(BenchError):
-        parse("o 0 1 0 0 0 0 7 2 0\n", 1)             # no end
+        parse("o 0 6500 1 0 0 0 3f 0 0 0 9 7 2\n", 1)           # no end
     with pytest.raises(BenchError):
-        parse(good, 2)                                # a row missing
+        parse(good, 2)                                          # a row missing
     with pytest.raises(BenchError):
         parse("error: line 0 not read\n", 1)
 
@@ -98,7 +87,7 @@ def test_parse_reads_signs_and_slices():
     # word of sampler 1 = +40, sampler 2 = -5; tap of slice 3 = 45
     sign = 1 << 1
     mag = (40 << 6) | (5 << 12)
-    row = parse(f"o 0 0 {45 << 18:x} {sign:x} {mag:x} 0 0 0 0\nend\n", 1)[0]
+    row = parse(f"o 0 6500 0 0 0 0 0 {45 << 18:x} {sign:x} {mag:x} 0 0 0\nend\n", 1)[0]
     assert row["th"][:3] == [0, 40, -5] and row["tap"] == [0, 0, 0, 45]
 
 

@@ -279,34 +279,48 @@ def test_history_of_four_symbols_across_words(tmp_path):
         assert votes(rows, k) == (list(ref[k][0]), ref[k][1], ref[k][2]), f"line {k}"
 
 
-@pytest.mark.parametrize("mode", [0, 1])
-def test_random_words_every_cycle_against_the_rules(tmp_path, mode):
-    """300 cycles of random words (more symmetric pairs than PRBS gives, biased edge and error
-    bits, a few bubbles, an invalid word now and then) in one mode, then the same words with the
-    mode flipped every 7 cycles: every registered vote is the reference's."""
-    rnd = random.Random(5 + mode)
+def random_lines(rnd, n, mode, mode_of, err_p, sym_p):
+    """n lines of random words: each level random, then (sym_p > 0) every third symbol from 1 on
+    made the other half of a symmetric pair with chance sym_p, error bits 1 with chance err_p,
+    edge bits with 0.4, a few bubbles; an idle line in `mode` now and then; a word's rule
+    mode_of(i)."""
     lines = []
-    for i in range(300):
+    for i in range(n):
         if rnd.random() < 0.05:
             lines.append(idle(mode))
             continue
         lv = [rnd.randrange(4) for _ in range(32)]
-        for m in range(1, 32, 3):
-            if rnd.random() < 0.6:
-                lv[m] = 3 - lv[m - 1]
-        err = [int(rnd.random() < 0.6) for _ in range(32)]
+        if sym_p > 0:
+            for m in range(1, 32, 3):
+                if rnd.random() < sym_p:
+                    lv[m] = 3 - lv[m - 1]
+        err = [int(rnd.random() < err_p) for _ in range(32)]
         edge = [int(rnd.random() < 0.4) for _ in range(32)]
         bub = tuple(m for m in range(32) if rnd.random() < 0.02)
-        md = mode if i < 150 else (mode ^ ((i // 7) & 1))
-        lines.append(line(lv, err, edge, md, bubble_at=bub))
-    lines += [idle()] * 3
-    rows = run(tmp_path, lines, name=f"rand{mode}")
+        lines.append(line(lv, err, edge, mode_of(i), bubble_at=bub))
+    return lines + [idle()] * 3
+
+
+def check_against_the_rules(tmp_path, lines, name):
+    """Every registered vote of the bench over `lines` is the reference's, and both signs of
+    both IIR votes occur."""
+    rows = run(tmp_path, lines, name=name)
     ref = ref_run(lines)
     seen = set()
     for k, (fir, m, tau) in enumerate(ref[:-2]):       # the last two lines' votes: no row
         assert votes(rows, k) == (list(fir), m, tau), f"cycle {k}"
         seen.add((m > 0, tau > 0))
     assert len(seen) == 4                       # both signs of both IIR votes occurred
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_random_words_every_cycle_against_the_rules(tmp_path, mode):
+    """300 cycles of random words (more symmetric pairs than PRBS gives, biased edge and error
+    bits, a few bubbles, an invalid word now and then) in one mode, then the same words with the
+    mode flipped every 7 cycles: every registered vote is the reference's."""
+    lines = random_lines(random.Random(5 + mode), 300, mode,
+                         lambda i: mode if i < 150 else (mode ^ ((i // 7) & 1)), 0.6, 0.6)
+    check_against_the_rules(tmp_path, lines, f"rand{mode}")
 
 
 def level2_word(slice_, p1, p2, p4, agree_k, agree):
@@ -412,26 +426,10 @@ def test_two_level_outer_window_tau_on_d4(tmp_path):
 def test_two_level_random_words_against_the_rules(tmp_path, mode):
     """300 cycles of random words under the two-level rules, the window (mode 2 outer, 6 inner)
     flipped every 5 cycles after the first 150: every registered vote is the reference's."""
-    rnd = random.Random(11 + mode)
-    lines = []
-    for i in range(300):
-        if rnd.random() < 0.05:
-            lines.append(idle(mode))
-            continue
-        lv = [rnd.randrange(4) for _ in range(32)]
-        err = [int(rnd.random() < 0.55) for _ in range(32)]
-        edge = [int(rnd.random() < 0.4) for _ in range(32)]
-        bub = tuple(m for m in range(32) if rnd.random() < 0.02)
-        md = mode if i < 150 else (mode ^ (4 if (i // 5) & 1 else 0))
-        lines.append(line(lv, err, edge, md, bubble_at=bub))
-    lines += [idle()] * 3
-    rows = run(tmp_path, lines, name=f"rand2_{mode}")
-    ref = ref_run(lines)
-    seen = set()
-    for k, (fir, m, tau) in enumerate(ref[:-2]):
-        assert votes(rows, k) == (list(fir), m, tau), f"cycle {k}"
-        seen.add((m > 0, tau > 0))
-    assert len(seen) == 4
+    lines = random_lines(random.Random(11 + mode), 300, mode,
+                         lambda i: mode if i < 150 else (mode ^ (4 if (i // 5) & 1 else 0)),
+                         0.55, 0)
+    check_against_the_rules(tmp_path, lines, f"rand2_{mode}")
 
 
 def test_garbled_stimulus_fails(tmp_path):

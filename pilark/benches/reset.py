@@ -123,6 +123,31 @@ def parse_log(text: str, ports: dict[str, int]) -> tuple[int, int]:
     return unknown, sum(ports.values())
 
 
+def bench_rows(out: str, n: int, fields: int) -> list[list[str]]:
+    """The rows of a testbench that prints one line "o r ..." a clk_i cycle and "end" at its end
+    (rtl/tb/tb_cdr_logic.sv): each row's `fields` fields after the "o", rows 0 .. n - 1 in order.
+    Raises BenchError on an "error" line, a row of another length or with an unknown (x or z)
+    digit, a row missing or out of order, or no end."""
+    rows, seen_end = [], False
+    for s in out.splitlines():
+        f = s.split()
+        if not f:
+            continue
+        if f[0].startswith("error"):
+            raise BenchError("bench error: " + s)
+        if f == ["end"]:
+            seen_end = True
+        elif f[0] == "o":
+            if len(f) != fields + 1 or any(c in "xXzZ" for c in "".join(f[1:])):
+                raise BenchError(f"garbled or unknown row {f}")
+            rows.append(f[1:])
+    if not seen_end:
+        raise BenchError("the bench did not reach its end")
+    if [int(row[0]) for row in rows] != list(range(n)):
+        raise BenchError("rows missing or out of order")
+    return rows
+
+
 def icarus(workdir: Path, tb: Path, top: str, sources, plusargs=(), name: str = "sim") -> str:
     """Compile `tb` with `sources` (iverilog -g2012) and run it (vvp) in `workdir`; return its
     standard output. Raises BenchError when a tool is missing, the compile fails or warns of an

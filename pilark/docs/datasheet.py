@@ -458,12 +458,24 @@ def assumptions_table(run: Run, corners: list[str]) -> list[str]:
 
 
 def open_failures(path: Path) -> list[str]:
-    """The headings of docs/failures.md marked '(open)': design faults found and not yet mended."""
+    """The headings of docs/failures.md marked open: design faults found and not yet mended, the
+    mark '(open)' at a heading's end, or '(open)' or '(open: what is open)' at its start (the
+    mark at the end dropped, the one at the start kept with what it says)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError("no failure notes: %s" % path)
-    return [ln[3:].replace(" (open)", "") for ln in path.read_text().splitlines()
-            if ln.startswith("## ") and ln.rstrip().endswith("(open)")]
+    out = []
+    for ln in path.read_text().splitlines():
+        if not ln.startswith("## "):
+            continue
+        h = ln[3:].rstrip()
+        if h.endswith("(open)"):
+            out.append(h[:-len("(open)")].rstrip())
+        elif h.startswith("(open)"):
+            out.append(h[len("(open)"):].lstrip())
+        elif h.startswith("(open:"):
+            out.append(h)
+    return out
 
 
 def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: str,

@@ -1,12 +1,15 @@
-// The clock recovery inside pilark_logic (Icarus; driven by tests/test_rtl_cdr_logic.py; not
-// synthesisable): its registers, its enable rule and its latency from the input ports.
+// pilark_logic's register port and its clock recovery (Icarus; driven by
+// tests/test_rtl_cdr_logic.py and tests/test_rtl_frc.py; not synthesisable): the clock
+// recovery's registers, its enable rule and its latency from the input ports, and the forced codes
+// (the frc registers under their OVR bits) at the code ports and in their read-back.
 //
 // +stim=FILE +n=LINES: one line a clk_i cycle, "we addr wdata thA edA thB edB" in hex (thA, thB
 // 48 bits, edA, edB 16 bits: two 1 GHz words, err_i 0). The inputs are known from time 0; rst_ni
 // rises at 6.2 ns, between rising edges of clk_i (4.5 and 6.5 ns). Row r is the r-th rising edge
 // of clk_i after the release (row 0 at 6.5 ns, t_r = 6500 + 2000 r ps): 100 ps after it the bench
-// prints "o r t_r cal_o dco_fine_o dco_coarse_o cdr_lock_o reg_rdata_o" (decimal, reg_rdata_o
-// in hex), then applies line r: the register port (sampled at edge r + 1) and word A, then 1 ns
+// prints "o r t_r cal_o dco_fine_o dco_coarse_o cdr_lock_o reg_rdata_o tap_o th_sign_o th_mag_o
+// iir_m_o iir_r_o iir_c_o" (decimal; reg_rdata_o, tap_o, th_sign_o and th_mag_o in hex), then
+// applies line r: the register port (sampled at edge r + 1) and word A, then 1 ns
 // later word B. Word A is captured at clk_1g_i's edge t_r + 1000 ps and word B at t_r + 2000 ps
 // (the next clk_i edge); pilark_deser2 pairs A of line r with B of line r - 1. The clocks are
 // fixed (1 GHz, 500 MHz): against a reference of +ref=PS the frequency acquisition measures them
@@ -79,8 +82,9 @@ module tb_cdr_logic;
     for (r = 0; r < n; r++) begin
       @(posedge clk_i);
       #100;
-      $display("o %0d %0t %0d %0d %0d %0d %h", r, $time - 100, cal_o, dco_fine_o, dco_coarse_o,
-               cdr_lock_o, reg_rdata_o);
+      $display("o %0d %0t %0d %0d %0d %0d %h %h %h %h %0d %0d %0d", r, $time - 100, cal_o,
+               dco_fine_o, dco_coarse_o, cdr_lock_o, reg_rdata_o, tap_o, th_sign_o, th_mag_o,
+               iir_m_o, iir_r_o, iir_c_o);
       rc = $fscanf(fd, "%h %h %h %h %h %h %h\n", we, addr, wdata, th_a, ed_a, th_b, ed_b);
       if (rc != 7) begin
         $display("error: line %0d of %s not read (%0d fields)", r, stim, rc);

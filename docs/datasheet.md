@@ -199,5 +199,19 @@ The lane trains with the data-instant rules (CTRL.edge_mode = 0, the reset), not
 Entries of docs/failures.md marked open (their cause and what was tried are there):
 
 - Sampler: the bottom data sampler's latch-edge threshold moves at a large threshold code
+- cml2cmos under mismatch: a level near the trip point in the transparent half
 - Front end's .ac deck: more than one operating point, and KLU found another
+- Clock recovery: the jitter tolerance at 40 MHz under 0.15 UIpp (model, estimate)
+- (open: the bound trusts the reference) Clock recovery: a register write ran the logic's own clock past its timed period (cdr-overclock-by-register, mended)
+- pilark_logic over its 12,000-cell goal with the clock recovery
+- Edge-rule IIR votes trained off the main cursor's peak give errors with no flag
+- Under the edge rules the IIR time-constant loop settles at its start
+- Under the edge rules a broken bit of the IIR load's C DAC went unnoticed
+- Lane: the worst data sampler's decision margin under 12 mV at ss
+- Clock phases: the edge clocks run ahead of the data clocks at the clkbuf outputs
+- Clock phases: the phase nets' route and the mismatch move the spacings by picoseconds
+- Clock phases: the ring's regulated swing into clkbufs on the lane's rail skews the duty
+- Sampler: outer thresholds off the sum of the single-code tables, and stage 2's tail current with the codes
+- Clock bench: one mismatch seed's operating point fails at ff with every wire load doubled
+- (open: a lone slip) Clock recovery: the lock held through slips in bursts (mended)
 

@@ -282,12 +282,12 @@ samplers decided high on their first edge and low after it, and one sampler near
 same on its first valid edge (seed 1, window 5, tt). Fix: only edges after a whole track phase are
 read, and one more is skipped.
 
-## cml2cmos under mismatch: a level near the trip point in the transparent half
+## (open) cml2cmos under mismatch: a level near the trip point in the transparent half
 With seed 1's draws at tt, slice a's bottom latch had node lp at 0.336 V in its transparent half,
 near the output inverters' 0.35 V trip point: its output read high while the decision was low, and
 right (lp 0.22 V) in the hold half. The lane and the mismatch bench read latches in the hold half
 and deser4 samples there (its valid window, circuits/deser4.sp); cml2cmos's header claim "held for
-a whole period" does not hold under mismatch. Open: not re-sized.
+a whole period" does not hold under mismatch. Open: not re-sized. (`signoff/pending`: cml2cmos-mismatch)
 
 ## Lane bench: the latches read on their falling transitions with doubled wire loads
 The lane bench read each data latch 2.5 UI after its decision ("half-way through its hold"). The
@@ -642,7 +642,7 @@ Liberty, unsized, no wires: +105 ps on clk_1g_i, the worst a fanout the repair b
 routed logic then met every flow row: setup +67.3 ps slow, +211.0 ps fast (signoff sim flow,
 working tree, 2026-12-21 01:06 to 01:51 UTC).
 
-## Clock recovery: a register write ran the logic's own clock past its timed period (cdr-overclock-by-register)
+## (open: the bound trusts the reference) Clock recovery: a register write ran the logic's own clock past its timed period (cdr-overclock-by-register, mended)
 The logic's clock `clk_1g_i` is the ring divided by 4, timed at 970 ps (4.1237 GHz at the ring,
 flow/pilark_logic.sdc), and nothing in the logic bounded the ring. The acquisition's target is
 4 ref_cnt f_ref / ref_div, so every CDR_FREQ pair over about 6.6 reference periods a count ran
@@ -1079,7 +1079,7 @@ coincident edges, as the divider gives them, and are unchanged. The flow on thes
 20:35 UTC): setup +0.0337 / hold +0.0159 ns at the slow corner, +0.2050 / +0.0112 ns at the fast,
 0 route violations (docs/attempts/clock-source.md, attempt 2). Closed.
 
-## Clock recovery: the lock held through slips in bursts (mended)
+## (open: a lone slip) Clock recovery: the lock held through slips in bursts (mended)
 The lock detector of `rtl/pilark_cdr.sv` read a vote window loud at 8 edge misses (CDR_DATA
 .miss_max 2) and cleared the lock only at a score of 0 or at 16 misses in one window, its score
 saturating at 15 and a loud window costing 4: a loop that slips in bursts (a 40 MHz jitter past

@@ -219,7 +219,8 @@ detailed router 12.2 minutes and 78 CPU-minutes (passes: 4.2 minutes to 2,720 vi
    new write paths from the register port 451 ps (a threshold word), 483 ps (a trim) and 832 ps (a
    tap); `reg_rdata_o` 259.4 to 223.0 ps. Run on the RTL as committed (nice 5): the whole test
    suite, `build/venv/bin/python -m pytest -q -n 4 tests`, 1 100 passed (20:17 to 20:18 UTC; the
-   13 new ones tests/test_rtl_frc.py's, on rtl/tb/tb_frc.sv in Icarus); the flow's synthesis
+   13 new ones tests/test_rtl_frc.py's, on rtl/tb/tb_frc.sv in Icarus, a testbench since folded
+   into rtl/tb/tb_cdr_logic.sv); the flow's synthesis
    again, 15 236 (20:17 UTC); the logic, cdr and reset benches at tt (`signoff sim
    signoff/pilark.toml logic --corner tt`, 20:18 to 20:19 UTC, 42 s; `cdr`, 20:19 to 20:21 UTC,
    1.7 minutes; `reset`, 20:16 UTC, on the same RTL but its comments), whose every `name = value`
