@@ -56,7 +56,10 @@ case); docs/logic.md, "Rules for the widest eye".
 Every figure in the table is of one run: `.ci/run` on a clean clone of commit 303d797 with an
 empty HOME (2026-12-22, 22:37 to 23:14 UTC, 8 cores, nothing beside it), which ended SIGNOFF OPEN,
 CI's exit 0, in 36.8 minutes and 284.2 CPU-minutes (tests 1139 passed, the spec check 64 of 72
-items, the faults check 3 of 3). Against the clean-clone run of 62ad49d before it every figure
+items, the faults check 3 of 3); the clean-clone run of 05f7ca7 after it (one testbench folded
+into another, 23:21 to 23:56 UTC, nothing beside it, exit 0, SIGNOFF OPEN, 34.8 minutes and 268.0
+CPU-minutes, tests 1139 passed) gave every figure of its values.csv the same. Against the
+clean-clone run of 62ad49d before them every figure
 of its values.csv is the same but the flow's slacks and the energy per bit (0.739842 to 0.739939
 pJ/bit: the divider's third flop), on the logic with the forced codes held in the code registers,
 the two-level tap rules selectable, and clk_i from the divider's clk500, and the three new rows of
@@ -130,7 +133,7 @@ measures are in the documents listed at the end, each figure with its run.
     make test     # installs the Python packages (build/venv) and runs the tests
     make lane     # the transistor lane at the typical corner through signoff
 
-`make test` ran in the clean-clone CI run of 303d797 (1139 passed); `make lane` and `make model`
+`make test` ran in the clean-clone CI runs of 303d797 and 05f7ca7 (1139 passed); `make lane` and `make model`
 (the model bench at tt) ran on a clone of 4711506 after its CI run (2026-12-22, 18:23 to 18:30 UTC): `make lane` printed every figure of that run's lane bench at tt
 but a timing line, and make exited 2 on signoff sim's exit 1, which it gives while a row it judges
 is missed (lane_decision_margin, on the pending list); `make model` printed every figure of that
@@ -187,7 +190,7 @@ forced. Every register and its address: "Pilark training and statistical eye", s
 Every key of `signoff/pending` (CI prints the file whole, each key with its figures and runs):
 
 - `fault-layout`: the layout fault reruns the whole flow, so it runs with `--release` only, not in CI's run.
-- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (36.8 minutes and 284.2 CPU-minutes in the last clean-clone run).
+- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.8 minutes and 268.0 CPU-minutes in the last clean-clone run).
 - `flow-time`: the flow is over the 10 minutes it aims at.
 - `logic-cells`: the logic has 15,790 cells after the flow's synthesis with the two-level tap rules built in (15,236 before them) against the goal of 12,000.
 - `pilark:spec:cdr_jtol_40mhz`: the 40 MHz jitter tolerance, a model estimate, is short of 0.15 UIpp at every corner.

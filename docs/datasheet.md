@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 303d797 (2026-12-22, 22:37 to 23:14 UTC) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 05f7ca7 (2026-12-22, 23:21 to 23:56 UTC) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 16f7ec5; signoff sim build/wire2x/pilark.toml model iir_order lane iir side_samplers sampler_dc aperture mismatch deser dco clock cdr -j 6 --out build/wire2x/run; 2026-12-22 15:08 to 15:39 UTC; exit 1).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
