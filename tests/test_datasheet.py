@@ -222,3 +222,27 @@ def test_rules_table_under_the_data_instant_default_adds_the_two_level_rows(tmp_
     lines = datasheet.rules_table(datasheet.Run(CASES / "spec"), ["tt"])
     assert any("no figures of the two-level rules" in ln for ln in lines)
     assert run is not None
+
+
+def test_settle_row_names_its_clock_and_the_bench_phases_figure_beside_it(tmp_path):
+    run = datasheet.Run(CASES / "spec")
+    text = " ".join(datasheet.settle_on_bench_phases(run))
+    # the nominal case's figure (12.5 us), not the 14 dB case's (25.0) printed beside it
+    assert "nominal case settled in 12.5 us" in text and "25" not in text
+    assert "CDR_CTRL.en is written 0" in text and "model's oscillator" in text
+    settle = {"name": "settle", "figure": "model.settle_us", "max": 250, "unit": "us",
+              "about": "Time until every code has settled (the logic on the model)"}
+    other = dict(settle, name="prbs_settle")
+    lines = datasheet.rows_table({"spec": [settle, other]}, run, {}, ["tt"], set())
+    assert lines[2].startswith("| settle |") and \
+        "| the logic on the model; the clock recovery closed around the model's oscillator |" in lines[2]
+    assert "| the logic on the model |" in lines[3]        # only the settle row says so
+    # a logic run that printed no such figure, or no logic run, stops the document
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    log = tmp_path / "spec" / "logic" / "nominal" / "command.log"
+    log.write_text("failures = 0\nsettle_us_loss14 = 25.0\n")
+    with pytest.raises(KeyError):
+        datasheet.settle_on_bench_phases(datasheet.Run(tmp_path / "spec"))
+    shutil.rmtree(tmp_path / "spec" / "logic")
+    with pytest.raises(FileNotFoundError):
+        datasheet.settle_on_bench_phases(datasheet.Run(tmp_path / "spec"))

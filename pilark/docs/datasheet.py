@@ -158,6 +158,14 @@ BENCH_SOURCE = {
 }
 
 
+# What a row's locked `about` text leaves unsaid of its figure's source, said after it: the clock
+# the logic ran on. The model bench's training closes the clock recovery around the model's
+# oscillator; the lane as shipped runs on the bench's phases (settle_on_bench_phases).
+SOURCE_MORE = {
+    "settle": "the clock recovery closed around the model's oscillator",
+}
+
+
 def source_of(row: dict) -> str:
     """The figure's source: the last parenthesis of the row's `about` text, else its bench's."""
     m = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
@@ -260,9 +268,27 @@ def rows_table(limits: dict, run: Run, doubled: dict, corners: list[str], no_cor
         elif row.get("stretch"):
             stat = "stretch: " + stat
         lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
-            name, limit_text(row), row.get("unit", ""), source_of(row), " | ".join(cells),
+            name, limit_text(row), row.get("unit", ""),
+            "; ".join([source_of(row)] + ([SOURCE_MORE[name]] if name in SOURCE_MORE else [])),
+            " | ".join(cells),
             " / ".join(dbl), stat))
     return lines
+
+
+def settle_on_bench_phases(run: Run) -> list[str]:
+    """The settle row's clocking, and beside it the settling on the bench's phases, the lane as
+    shipped: the logic bench's nominal case (`settle_us_nominal`), which writes CDR_CTRL.en 0
+    after the reset. Raises when the run has no logic bench folder or its bench printed no such
+    figure."""
+    v = run.figure("logic", "settle_us_nominal", run.no_corner("logic"))
+    return [
+        "The settle row is the model bench's: the logic trained from reset with its clock recovery",
+        "closed around the model's oscillator (the corner's table, every register at its reset but",
+        "the CTLE code). On the bench's phases, which the lane runs on, CDR_CTRL.en is written 0",
+        "after the reset (\"Pilark: electrical conventions between blocks\", section \"Reference",
+        "clock and frequency acquisition\"); so written, the logic bench's nominal case settled in",
+        "%s us (logic in Verilator on the stated model, no corner)." % fmt(v),
+    ]
 
 
 def energy_table(run: Run, corners: list[str]) -> list[str]:
@@ -516,6 +542,8 @@ def document(limits: dict, run: Run, doubled: dict, run_words: str, wire_words: 
         "## Every row",
         "",
     ] + rows_table(limits, run, doubled, corners, no_corner) + [
+        "",
+    ] + settle_on_bench_phases(run) + [
         "",
         "## Energy per block",
         "",

@@ -92,7 +92,7 @@ the same circuits and benches, 2026-12-22).
 | The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0123 UI; 0.021 UI rms | -0.0106 UI; 0.027 UI rms | -0.0102 UI; 0.020 UI rms | logic on the model, lane bench | |
 | Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.740 pJ/bit (the oscillator 0.0286) | 0.595 pJ/bit | 0.879 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
 | Model's smallest eye height at the same codes (its error against the lane's) | 56.4 mV (1.8 %) | 56.8 mV (2.6 %) | 46.9 mV (1.9 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled (the model bench's `settle` row; the lane bench's own training gave the same within 0.2 us) | 25.4 us | 23.6 us | 26.3 us | logic on the model, model bench | at most 250 us |
+| Time from reset until every code settled, the clock recovery closed around the model's oscillator (the model bench's `settle` row: the corner's oscillator table, every register at its reset but the CTLE code; the lane bench's own training gave the same within 0.2 us) | 25.4 us | 23.6 us | 26.3 us | logic on the model, model bench | at most 250 us |
 | Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -28/+1/+30/+44 | 7/7; 3 3 3 4; 16, 7, 1; -28/+1/+30/+43 | 7/6; 5 6 6 6; 18, 7, 3; -28/+1/+30/+43 | logic on the model, lane bench | |
 | deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 16.5 fJ | 0, 0; 4.56 fJ; 14.3 fJ | 0, 0; 6.00 fJ; 19.6 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | wordclk's clk500 (pilark_logic's clk_i) against clk1g (clk_1g_i) at the divider's outputs: largest skew; rises missing or extra of those compared | 0.005 ps; 0 of 19 | 0.030 ps; 0 of 19 | 0.020 ps; 0 of 19 | transistors, deser bench | project rows: at most 10 ps (the constraints' hold uncertainty); 0 of at least 16 |

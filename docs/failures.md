@@ -626,6 +626,21 @@ bring the sequencer back). Fix (bench): the logic bench and the tap rules' fixed
 (pilark.logic.edge_compare) write CDR_CTRL.en 0, as a lane on a fixed clock would; the clock recovery's
 cases are the cdr bench's, on the phase model.
 
+The documents did not follow that fix. The register list of "Pilark: electrical conventions
+between blocks" (section "Reference clock and frequency acquisition") said that nothing needed
+writing after the reset; "The sequencer" of "Pilark logic: ports, word layout and the model's
+interface" still cited the six cases passing with en 1 on the fixed clock, from a run of
+2026-12-20, before the sequencer returned to its wait at a loss of the lock; and the README's and
+the datasheet's settle figures named no clock, though they come from the clock recovery closed
+around the model's oscillator. On the bench's phases, which the lane as shipped runs on, the
+registers at their reset put the logic on the fixed clock of the cases above, five of which
+stopped in the wait with en 1. No bench runs the reset
+registers on a fixed clock (the logic bench writes en 0; the model and cdr benches close the loop
+around the model's oscillator), so none showed it. Fix (documents): the register list says to
+write CDR_CTRL.en 0 after the reset on the bench's phases, and that nothing needs writing on the
+lane's own oscillator; "The sequencer" says that en 1 fails on a fixed clock; the settle rows name
+their clock, with the logic bench's nominal figure with en 0 beside them.
+
 ## Frequency acquisition: a window's verdict in one 1 GHz cycle
 The first pilark_fll (on clk_1g_i, 1 ns) took a window's count error, its clamp, the fine move's
 shift, the moved code's sum and clamp and the search's next code in one cycle: the flow's

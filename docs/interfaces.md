@@ -90,7 +90,8 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
   the reference (19.5 us where a coarse boundary step is needed); `cdr_lock_o` 13.99 us from the
   reset (module bench; docs/logic.md, "Frequency acquisition (pilark_fll)"). The sequencer's
   wait for the lock starts at the trim's end and times out 16,384 cycles (32.77 us) later at the reset ref_cnt, scaled with the acquisition's windows (docs/logic.md).
-- Registers (pilark/logic/regmap.py is the table; reset values are the working ones):
+- Registers (pilark/logic/regmap.py is the table; reset values are the working ones on the lane's
+  own oscillator; on the bench's phases CDR_CTRL.en is written, below):
   - CDR_FREQ (0x0E, rw): `ref_cnt` [7:0] reset 32, the expected count of `clk_1g_i` cycles in
     `ref_div` reference periods (32 for 156.25 MHz and a 4 GHz oscillator); `ref_div` [11:8]
     reset 5; `acq_off` [12] reset 0 (1: no acquisition, the loop starts from CDR_CODE as before
@@ -107,7 +108,9 @@ the rising edge of phase 2s and holds for two UI. Slice s decides symbols 4m + s
     3 found, waiting for the loop, 4 tracking with the monitor), `freq_ok` [15] (the last monitor
     window within `mon_tol`).
   - CDR_CTRL's reset is kp 5, ki 8 and CDR_CODE's coarse 63, fine_start 255: nothing needs
-    writing. CDR_CODE is used only with CDR_FREQ.acq_off 1 or CDR_CTRL.en 0 (a forced code);
-    a forced coarse code below 32 is held at 32, the stated ff table's fastest coarse code under
-    the logic's timed clock (rtl/pilark_cdr.sv, "Bound"), so a forced code reaches 4 GHz at ff
+    writing on the lane's own oscillator. On the bench's phases (a fixed clock, the lane as
+    shipped) write CDR_CTRL.en 0 after the reset: with en 1 the sequencer stops in its wait
+    (FAIL.to_cdr) and no code settles. CDR_CODE is used only with CDR_FREQ.acq_off 1 or
+    CDR_CTRL.en 0 (a forced code); a forced coarse code below 32 is held at 32, the stated ff
+    table's fastest coarse code under the logic's timed clock (rtl/pilark_cdr.sv, "Bound"), so a forced code reaches 4 GHz at ff
     only (3.20 / 2.39 GHz at most at tt / ss).

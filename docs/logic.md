@@ -388,15 +388,10 @@ time-out is 2048 (8 + m + r) cycles, m the three bits of R after its leading one
 lower bit is set, rounded up to an eighth; 16384 at R 32 and 64 (and below 16), 30720 at 30,
 20480 at 20, 32768 at 31 or 255 (tests/test_rtl_seq.py). At the reset it is the fixed time-out
 it was. Near ref_cnt 30 the acquisition's windows are 1.9 times the reset's and the lock from
-reset an estimated 31 to 33 us against the fixed 32.8 us, now 61.4 us. The logic bench's six cases without a clock recovery run
-with en 1 (the reset) on the model's fixed clock, where the loop moves no clock: the sequencer
-waited 0.52 us (loss14, closed_eye), 0.60 us (saturate), 2.6 us (offsets) and 3.5 us (nominal,
-err_stuck) from the trim's end at 0.995 us for `cdr_lock_o`, and the six passed with no
-FAIL.to_cdr (`python -m pilark.benches.logic --only ...`, working tree, 2026-12-20 11:50 to 12:00
-UTC, the model, not the schematic; first pass 15.1, 12.0 and 13.8 us on nominal, loss14 and
-offsets). A lock on a clock that the loop does not move is not a recovered clock: the wait
-then only delays the pass. With the shared threshold-word engine and its 65-cycle windows, on the model with the
-stated parameters (`signoff sim signoff/pilark.toml logic`, working tree, 2026-12-19 23:46 to
+reset an estimated 31 to 33 us against the fixed 32.8 us, now 61.4 us. On a fixed clock en 1
+fails: the lock falls once the passes move the codes, and the sequencer waits with FAIL.to_cdr;
+the logic bench writes en 0. With the shared threshold-word engine and its 65-cycle windows, on
+the model with the stated parameters (`signoff sim signoff/pilark.toml logic`, working tree, 2026-12-19 23:46 to
 00:03 UTC, the model, not the schematic): 6 cases, 0 failures; the first pass took 12.9, 12.4 and
 11.4 us and every code settled at 14.6, 14.1 and 12.7 us (nominal, 14 dB, offsets; residual
 offset 2.49 mV at most, no PRBS7 error after settling); saturate, closed_eye and err_stuck
