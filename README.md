@@ -53,12 +53,17 @@ case); docs/logic.md, "Rules for the widest eye".
 
 ## Results
 
-Every figure in the table is of one run: `.ci/run` on a clean clone of commit 303d797 with an
+Every figure in the table but the settle row's on the bench's phases (of the run of 87d47ce,
+below) is of one run: `.ci/run` on a clean clone of commit 303d797 with an
 empty HOME (2026-12-22, 22:37 to 23:14 UTC, 8 cores, nothing beside it), which ended SIGNOFF OPEN,
 CI's exit 0, in 36.8 minutes and 284.2 CPU-minutes (tests 1139 passed, the spec check 64 of 72
 items, the faults check 3 of 3); the clean-clone run of 05f7ca7 after it (one testbench folded
 into another, 23:21 to 23:56 UTC, nothing beside it, exit 0, SIGNOFF OPEN, 34.8 minutes and 268.0
-CPU-minutes, tests 1139 passed) gave every figure of its values.csv the same. Against the
+CPU-minutes, tests 1139 passed) gave every figure of its values.csv the same, and the clean-clone
+run of 87d47ce (documents and the datasheet's generator changed, 2026-12-23, 07:23 to 07:57 UTC,
+nothing beside it, exit 0, SIGNOFF OPEN, 34.7 minutes and 267.4 CPU-minutes, tests 1140 passed,
+the spec check 64 of 72 items, the faults check 3 of 3) gave every figure that the datasheet prints
+(four significant figures) the same as the run of 05f7ca7. Against the
 clean-clone run of 62ad49d before them every figure
 of its values.csv is the same but the flow's slacks and the energy per bit (0.739842 to 0.739939
 pJ/bit: the divider's third flop), on the logic with the forced codes held in the code registers,
@@ -78,7 +83,7 @@ decision margin where the latch decides, the sampler's linearity and stage-2 tai
 residual offset at the outer codes, the clock recovery's 40 MHz jitter tolerance, the clkbuf
 outputs' spacing and their low and high duty, and the stretch rows eye_14db and eye_14db_width.
 Every row with its source, the doubled-wire-load figures and the link budget is in the datasheet
-(generated from this run; its doubled-wire column from `make wire2x` on commit 16f7ec5,
+(generated from the run of 87d47ce; its doubled-wire column from `make wire2x` on commit 16f7ec5,
 the same circuits and benches, 2026-12-22).
 
 | Figure | tt | ss | ff | Source | Specification |
@@ -92,7 +97,7 @@ the same circuits and benches, 2026-12-22).
 | The clock recovery's lock on the model (from reset, the corner's oscillator table): phase from the pick's instant; wander | -0.0123 UI; 0.021 UI rms | -0.0106 UI; 0.027 UI rms | -0.0102 UI; 0.020 UI rms | logic on the model, lane bench | |
 | Energy per bit: the lane's supply plus twenty deser4 and their shared divider plus the oscillator and its regulator (from the rail, at the corner's code nearest 4 GHz) | 0.740 pJ/bit (the oscillator 0.0286) | 0.595 pJ/bit | 0.879 pJ/bit | transistors, lane bench (with the deser bench and the oscillator's power run) | at most 1.4 pJ/bit at tt |
 | Model's smallest eye height at the same codes (its error against the lane's) | 56.4 mV (1.8 %) | 56.8 mV (2.6 %) | 46.9 mV (1.9 %) | model, lane bench | within 20 % at every corner |
-| Time from reset until every code settled, the clock recovery closed around the model's oscillator (the model bench's `settle` row: the corner's oscillator table, every register at its reset but the CTLE code; the lane bench's own training gave the same within 0.2 us) | 25.4 us | 23.6 us | 26.3 us | logic on the model, model bench | at most 250 us |
+| Time from reset until every code settled, the clock recovery closed around the model's oscillator (the model bench's `settle` row: the corner's oscillator table, every register at its reset but the CTLE code; the lane bench's own training gave the same within 0.2 us); on the bench's phases, which the lane runs on, with CDR_CTRL.en 0 written after the reset: 12.37 us (the logic bench's nominal case, the stated model, no corner; the clean-clone CI run of 87d47ce) | 25.4 us | 23.6 us | 26.3 us | logic on the model, model bench; on the bench's phases, logic in Verilator on the stated model, logic bench | at most 250 us |
 | Codes the logic settled to (the data-instant rules, the reset; CTLE rd/cd set by the bench; taps a b c d; IIR m, r, c; slice a's thresholds bottom/middle/top/error, trims included) | 7/6; 5 5 5 5; 14, 7, 1; -28/+1/+30/+44 | 7/7; 3 3 3 4; 16, 7, 1; -28/+1/+30/+43 | 7/6; 5 6 6 6; 18, 7, 3; -28/+1/+30/+43 | logic on the model, lane bench | |
 | deser4: bit errors of 288, misaligned words of 36 (two deser4 on different phases, the divider from each of its four start states); energy per decision; the divider per word | 0, 0; 5.06 fJ; 16.5 fJ | 0, 0; 4.56 fJ; 14.3 fJ | 0, 0; 6.00 fJ; 19.6 fJ | transistors, deser bench | 0 over at least 127 bits; 0 misaligned of at least 32 words (project rows) |
 | wordclk's clk500 (pilark_logic's clk_i) against clk1g (clk_1g_i) at the divider's outputs: largest skew; rises missing or extra of those compared | 0.005 ps; 0 of 19 | 0.030 ps; 0 of 19 | 0.020 ps; 0 of 19 | transistors, deser bench | project rows: at most 10 ps (the constraints' hold uncertainty); 0 of at least 16 |
@@ -133,7 +138,8 @@ measures are in the documents listed at the end, each figure with its run.
     make test     # installs the Python packages (build/venv) and runs the tests
     make lane     # the transistor lane at the typical corner through signoff
 
-`make test` ran in the clean-clone CI runs of 303d797 and 05f7ca7 (1139 passed); `make lane` and `make model`
+`make test` ran in the clean-clone CI runs of 303d797 and 05f7ca7 (1139 passed) and of 87d47ce
+(1140 passed); `make lane` and `make model`
 (the model bench at tt) ran on a clone of 4711506 after its CI run (2026-12-22, 18:23 to 18:30 UTC): `make lane` printed every figure of that run's lane bench at tt
 but a timing line, and make exited 2 on signoff sim's exit 1, which it gives while a row it judges
 is missed (lane_decision_margin, on the pending list); `make model` printed every figure of that
@@ -190,7 +196,7 @@ forced. Every register and its address: "Pilark training and statistical eye", s
 Every key of `signoff/pending` (CI prints the file whole, each key with its figures and runs):
 
 - `fault-layout`: the layout fault reruns the whole flow, so it runs with `--release` only, not in CI's run.
-- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.8 minutes and 268.0 CPU-minutes in the last clean-clone run).
+- `ci-time`: CI is over the 30 minutes and 200 CPU-minutes it aims at (34.7 minutes and 267.4 CPU-minutes in the last clean-clone run).
 - `flow-time`: the flow is over the 10 minutes it aims at.
 - `logic-cells`: the logic has 15,790 cells after the flow's synthesis with the two-level tap rules built in (15,236 before them) against the goal of 12,000.
 - `pilark:spec:cdr_jtol_40mhz`: the 40 MHz jitter tolerance, a model estimate, is short of 0.15 UIpp at every corner.

@@ -6,7 +6,7 @@ figure is from the schematics in ngspice (pre-layout, with junction areas and th
 {cwire} wire loads), every model figure from the NumPy pulse-response model with its
 parameters from block benches at the same corner.
 
-- Figures: the clean-clone CI run of 05f7ca7 (2026-12-22, 23:21 to 23:56 UTC) (its spec/values.csv and each bench's printed figures).
+- Figures: the clean-clone CI run of 87d47ce (2026-12-23, 07:23 to 07:57 UTC) (its spec/values.csv and each bench's printed figures).
 - Doubled wire loads: docs/wire2x.md (Doubled run: commit 16f7ec5; signoff sim build/wire2x/pilark.toml model iir_order lane iir side_samplers sampler_dc aperture mismatch deser dco clock cdr -j 6 --out build/wire2x/run; 2026-12-22 15:08 to 15:39 UTC; exit 1).
 - A figure in parentheses was printed by the row's bench at a corner where the row is not
   judged; '-' means the bench did not run there, or, in the doubled-wire column, that the
@@ -46,7 +46,7 @@ parameters from block benches at the same corner.
 | lane_codes | at least 1 | flag | transistors, lane run | 1 | 1 | 1 | 1 / 1 / 1 | met |
 | model_agreement | at most 20 | % | model against transistors | 1.798 | 2.614 | 1.913 | 4.7568 / 4.0353 / 2.0753 | met |
 | wire_loads | at most 20 | % | transistors, lane run twice | - | 0.2157 | - | its own doubled run | stretch: met |
-| settle | at most 250 | us | the logic on the model | 25.41 | 23.59 | 26.3 | 25.995 / 27.761 / 26.305 | met |
+| settle | at most 250 | us | the logic on the model; the clock recovery closed around the model's oscillator | 25.41 | 23.59 | 26.3 | 25.995 / 27.761 / 26.305 | met |
 | eye_14db | at least 0 | mV | model, estimate | **-9.232** | **-1.281** | **-1.815** | -9.1604 / 0.63172 / -1.6281 | stretch: tt missed; ss missed; ff missed |
 | eye_14db_width | at least 0.001 | UI | the logic on the model | **0** | **0** | **0** | 0 / 0.051281 / 0 | stretch: tt missed; ss missed; ff missed |
 | iir_tau_low | at most 40 | ps | transistors, block bench | - | 33.78 | - | 34.174 | met |
@@ -104,6 +104,13 @@ parameters from block benches at the same corner.
 | cdr_supply_ripple | at most 0 | slips | the logic on the model | 0 | 0 | 0 | - / - / - | met |
 | cdr_dco_table | at least 1 | flag | logic in Verilator, closed around the model on the corner's oscillator table | 1 | 1 | 1 | - / - / - | met |
 | cdr_jtol_40mhz | at least 0.15 | UIpp | logic in Verilator, closed around the model on the corner's oscillator table | **0.1** | **0.0738** | **0.0776** | - / - / - | tt MISSED; ss MISSED; ff MISSED |
+
+The settle row is the model bench's: the logic trained from reset with its clock recovery
+closed around the model's oscillator (the corner's table, every register at its reset but
+the CTLE code). On the bench's phases, which the lane runs on, CDR_CTRL.en is written 0
+after the reset ("Pilark: electrical conventions between blocks", section "Reference
+clock and frequency acquisition"); so written, the logic bench's nominal case settled in
+12.37 us (logic in Verilator on the stated model, no corner).
 
 ## Energy per block
 
